@@ -1,0 +1,43 @@
+VENV ?= .venv
+PYTHON ?= $(VENV)/bin/python
+UTDRIP = $(PYTHON) -m utdrip.cli
+JOBS ?= $(shell nproc)
+
+.PHONY: all venv netlists states study compare lib gates signoff test clean
+
+all: netlists states study compare lib gates signoff
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e ".[test]"
+	touch $@
+
+netlists: venv
+	$(UTDRIP) netlists
+
+states: venv
+	$(UTDRIP) states -j $(JOBS)
+
+study: venv
+	$(UTDRIP) study -j $(JOBS)
+
+compare: venv
+	$(UTDRIP) compare
+
+lib: venv
+	$(UTDRIP) lib
+
+gates: venv
+	$(UTDRIP) gates
+
+signoff:
+	signoff run signoff/lpflow.toml -j $(JOBS)
+
+test: venv
+	$(PYTHON) -m pytest -q
+
+clean:
+	rm -rf build

@@ -1,0 +1,82 @@
+import argparse
+import sys
+
+from .config import ConfigError, load
+
+
+def netlists(argv):
+    from . import netlist
+
+    parser = argparse.ArgumentParser(prog="utdrip netlists")
+    parser.add_argument("--config", default=None)
+    args = parser.parse_args(argv)
+    config = load(args.config)
+    netlist.extract([cell.name for cell in config.cells])
+    return 0
+
+
+def lib(argv):
+    from .liberty import writer
+
+    parser = argparse.ArgumentParser(prog="utdrip lib")
+    parser.add_argument("--config", default=None)
+    args = parser.parse_args(argv)
+    config = load(args.config)
+    extra = ["--config", args.config] if args.config else []
+    for corner in config.corners:
+        status = writer.main(["char", "--corner", corner.name, *extra])
+        if status:
+            return status
+    for corner in config.corners:
+        if corner.released:
+            status = writer.main(["merge", "--corner", corner.name, *extra])
+            if status:
+                return status
+    return 0
+
+
+def compare(argv):
+    from . import compare as comparator
+
+    parser = argparse.ArgumentParser(prog="utdrip compare")
+    parser.add_argument("--config", default=None)
+    args, rest = parser.parse_known_args(argv)
+    config = load(args.config)
+    for corner in config.corners:
+        status = comparator.main(["--corner", corner.name, *rest])
+        if status:
+            return status
+    return 0
+
+
+def dispatch(name):
+    def run(argv):
+        module = __import__(f"utdrip.{name}", fromlist=["main"])
+        return module.main(argv)
+    return run
+
+
+COMMANDS = {
+    "netlists": netlists,
+    "states": dispatch("states"),
+    "study": dispatch("study"),
+    "compare": compare,
+    "lib": lib,
+    "gates": dispatch("gates"),
+}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv or argv[0] not in COMMANDS:
+        print(f"usage: utdrip {{{','.join(COMMANDS)}}} [options]", file=sys.stderr)
+        return 2
+    try:
+        return COMMANDS[argv[0]](argv[1:])
+    except ConfigError as error:
+        print(f"utdrip: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,135 @@
+import os
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+SUPPLY_PINS = ("VPWR", "KAPWR", "LOWLVPWR")
+WELL_PINS = ("VPB", "VNB")
+GROUND_PINS = ("VGND",)
+PG_PINS = SUPPLY_PINS + WELL_PINS + GROUND_PINS
+
+
+class ConfigError(Exception):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    models: str
+    vdd: float
+    temp: float
+    gmin: float
+    released: bool
+    reason: str = ""
+    median_pct: float | None = None
+    run: str = ""
+    left_out: dict = field(default_factory=dict)
+
+
+@dataclass
+class Cell:
+    name: str
+    functions: dict
+    pg_types: dict
+    signal_power: str
+    always_on: bool = False
+    is_isolation_cell: bool = False
+    isolation_enable: list = field(default_factory=list)
+    isolation_data: list = field(default_factory=list)
+    power_down: dict = field(default_factory=dict)
+
+    @property
+    def short(self):
+        return self.name.split("__", 1)[-1]
+
+
+@dataclass
+class Config:
+    path: Path
+    kit: str
+    library: str
+    models: str
+    liberty: str
+    lef: str
+    solver: dict
+    screen: dict
+    grade: dict
+    corners: list
+    cells: list
+
+    def corner(self, name):
+        for corner in self.corners:
+            if corner.name == name:
+                return corner
+        raise ConfigError(f"corner {name} is not in {self.path.name}")
+
+    def cell(self, name):
+        for cell in self.cells:
+            if cell.name == name or cell.short == name:
+                return cell
+        raise ConfigError(f"cell {name} is not in {self.path.name}")
+
+    def kit_liberty(self, corner):
+        return Path(self.liberty.replace("{corner}", corner))
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    return Path(root)
+
+
+def expand(text, kit, library):
+    text = text.replace("{kit}", kit).replace("{library}", library)
+    text = text.replace("$PDK_ROOT", str(pdk_root()))
+    return text
+
+
+def load(path=None, kit=None):
+    path = Path(path) if path else ROOT / "utdrip.toml"
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise ConfigError(f"configuration {path} not found")
+    except tomllib.TOMLDecodeError as error:
+        raise ConfigError(f"{path}: {error}")
+
+    kit_table = data["kit"]
+    kit = kit or kit_table["name"]
+    library = kit_table["library"]
+    kit_dir = pdk_root() / kit
+    if not (kit_dir / "libs.ref" / library).is_dir():
+        raise ConfigError(
+            f"kit {kit} with library {library} is not installed under {pdk_root()}; "
+            f"utdrip characterises only kits present on this machine")
+
+    corners = []
+    for entry in data["corner"]:
+        corners.append(Corner(
+            name=entry["name"], models=entry["models"], vdd=float(entry["vdd"]),
+            temp=float(entry["temp"]), gmin=float(entry["gmin"]),
+            released=bool(entry["released"]), reason=entry.get("reason", ""),
+            median_pct=entry.get("median_pct"), run=entry.get("run", ""),
+            left_out=dict(entry.get("left_out", {}))))
+        if not corners[-1].released and not corners[-1].reason:
+            raise ConfigError(f"left-out corner {entry['name']} needs a reason")
+
+    cells = []
+    for entry in data["cell"]:
+        cells.append(Cell(
+            name=entry["name"], functions=dict(entry["functions"]),
+            pg_types=dict(entry["pg_types"]), signal_power=entry["signal_power"],
+            always_on=entry.get("always_on", False),
+            is_isolation_cell=entry.get("is_isolation_cell", False),
+            isolation_enable=list(entry.get("isolation_enable", [])),
+            isolation_data=list(entry.get("isolation_data", [])),
+            power_down=dict(entry.get("power_down", {}))))
+
+    return Config(
+        path=path, kit=kit, library=library,
+        models=expand(kit_table["models"], kit, library),
+        liberty=expand(kit_table["liberty"], kit, library),
+        lef=expand(kit_table["lef"], kit, library),
+        solver=dict(data["solver"]), screen=dict(data["screen"]),
+        grade=dict(data["grade"]), corners=corners, cells=cells)

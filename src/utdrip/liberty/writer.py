@@ -1,0 +1,390 @@
+import argparse
+import math
+import re
+import sys
+from decimal import Decimal
+from pathlib import Path
+
+import jinja2
+
+from .. import config as configuration
+from ..config import GROUND_PINS, PG_PINS, SUPPLY_PINS, WELL_PINS
+from ..lef import LefError, cell_area, pin_directions, pin_uses
+from ..records import BUILD, read_states
+
+LEAKAGE_UNIT_W = 1e-9
+DIGITS = 7
+NOM_PROCESS = 1.0
+USER_ATTRIBUTES = ("leakage_state_least", "leakage_state_greatest")
+SIGNAL_USES = ("signal", "clock", "analog")
+
+TEMPLATES = jinja2.Environment(
+    loader=jinja2.PackageLoader("utdrip", "templates"),
+    undefined=jinja2.StrictUndefined,
+    trim_blocks=True,
+    lstrip_blocks=True,
+    keep_trailing_newline=True,
+)
+
+
+class WriterError(Exception):
+    pass
+
+
+class FailedCell(WriterError):
+    def __init__(self, cell, corner, failed):
+        self.cell = cell
+        self.corner = corner
+        self.failed = failed
+        super().__init__(
+            f"{cell} at {corner} has failed states ({'; '.join(failed)}); "
+            f"a missing state would be read as the cell mean, so the cell is not written")
+
+
+def liberty_number(value, digits=DIGITS):
+    value = float(value)
+    if not math.isfinite(value):
+        raise WriterError(f"{value} cannot be written as a Liberty number")
+    text = format(Decimal(f"{value:.{digits}g}"), "f")
+    if "." in text:
+        text = text.rstrip("0").rstrip(".")
+    return "0" if text == "-0" else text
+
+
+def power_column(pin):
+    return f"power_{pin}_W"
+
+
+# NETLIST WELLS
+def bias_pins(netlist_path, cell):
+    path = Path(netlist_path)
+    if not path.is_file():
+        raise WriterError(f"{path} is missing; run 'make netlists' first")
+
+    lines = []
+    for line in path.read_text().splitlines():
+        line = line.strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+
+    inside = False
+    found = False
+    bias = {}
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            found = found or inside
+            continue
+        if keyword == ".ends":
+            inside = False
+            continue
+        if not inside or keyword[0] not in "xm":
+            continue
+
+        nodes = [word for word in words[1:] if "=" not in word]
+        if len(nodes) < 5:
+            continue
+        drain, _, source, bulk = nodes[:4]
+        if bulk not in WELL_PINS:
+            continue
+        for terminal in (drain, source):
+            if terminal in SUPPLY_PINS + GROUND_PINS:
+                bias.setdefault(terminal, set()).add(bulk)
+
+    if not found:
+        raise WriterError(f"{path}: no subcircuit {cell}")
+    return {pin: " ".join(sorted(wells)) for pin, wells in bias.items()}
+
+
+def default_bias(cell):
+    bias = {}
+    for pin in cell.pg_types:
+        if pin in SUPPLY_PINS and "VPB" in cell.pg_types:
+            bias[pin] = "VPB"
+        elif pin in GROUND_PINS and "VNB" in cell.pg_types:
+            bias[pin] = "VNB"
+    return bias
+
+
+# STATES
+def check_states(corner, cell, states):
+    if len(states) == 0:
+        raise WriterError(f"{cell.name} has no states at {corner.name}")
+
+    foreign = states[(states["cell"] != cell.name) | (states["corner"] != corner.name)]
+    if len(foreign):
+        raise WriterError(
+            f"states given for {cell.name} at {corner.name} include other cells or corners")
+
+    failed = states[states["status"] != "pass"]
+    if len(failed):
+        raise FailedCell(cell.name, corner.name,
+                         [f"{row.state}: {row.status} {row.reason}".strip()
+                          for row in failed.itertuples()])
+
+    whens = list(states["when"])
+    if any(not isinstance(when, str) or not when for when in whens):
+        raise WriterError(f"{cell.name} at {corner.name} has a state without a when")
+    if len(set(whens)) != len(whens):
+        raise WriterError(f"{cell.name} at {corner.name} repeats a when")
+
+    if (states["vdd"] - corner.vdd).abs().max() > 1e-9:
+        raise WriterError(
+            f"{cell.name} states at {corner.name} were measured at a VDD other than {corner.vdd} V")
+
+
+def shared_pins(corner, cell, states):
+    pins = []
+    for pin in SUPPLY_PINS:
+        values = states[power_column(pin)]
+        empty = values.isna()
+        if empty.all():
+            if pin in cell.pg_types:
+                raise WriterError(
+                    f"{cell.name} has pg_pin {pin} but no {pin} power at {corner.name}")
+            continue
+        if empty.any():
+            raise WriterError(f"{cell.name} at {corner.name} books {pin} in some states only")
+        if pin not in cell.pg_types:
+            raise WriterError(f"{cell.name} books power to {pin}, which is not one of its pg pins")
+        if (values != 0).any():
+            pins.append(pin)
+    return pins
+
+
+def extremes(states):
+    totals = list(states["total_W"])
+    whens = list(states["when"])
+    least = min(range(len(totals)), key=lambda index: (totals[index], index))
+    greatest = max(range(len(totals)), key=lambda index: (totals[index], -index))
+    return whens[least], whens[greatest]
+
+
+# CELL GROUP
+def pg_order(pin):
+    return PG_PINS.index(pin) if pin in PG_PINS else len(PG_PINS)
+
+
+def write_cell(config, corner, cell, states, capacitance=None, bias=None):
+    if isinstance(corner, str):
+        corner = config.corner(corner)
+    if isinstance(cell, str):
+        cell = config.cell(cell)
+    capacitance = capacitance or {}
+    bias = default_bias(cell) if bias is None else bias
+
+    states = states.reset_index(drop=True)
+    check_states(corner, cell, states)
+
+    directions = pin_directions(config.lef, cell.name)
+    uses = pin_uses(config.lef, cell.name)
+    lef_pg = {pin for pin, use in uses.items() if use not in SIGNAL_USES}
+    if lef_pg != set(cell.pg_types):
+        raise WriterError(
+            f"{cell.name}: pg_types name {sorted(cell.pg_types)} but the LEF has {sorted(lef_pg)}")
+
+    ground = GROUND_PINS[0]
+    if ground not in cell.pg_types or cell.signal_power not in cell.pg_types:
+        raise WriterError(f"{cell.name}: signal pins need {cell.signal_power} and {ground}")
+
+    pg_pins = []
+    for pin in sorted(cell.pg_types, key=pg_order):
+        wells = bias.get(pin, "") if pin not in WELL_PINS else ""
+        pg_pins.append({"name": pin, "type": cell.pg_types[pin], "bias": wells})
+
+    shares = shared_pins(corner, cell, states)
+    leakage = []
+    for row in states.itertuples(index=False):
+        for pin in shares:
+            value = getattr(row, power_column(pin)) / LEAKAGE_UNIT_W
+            leakage.append({"when": row.when, "pin": pin, "value": liberty_number(value)})
+
+    signals = [pin for pin in directions if pin not in cell.pg_types]
+    outputs = [pin for pin in signals if directions[pin] == "output"]
+    for pin in cell.functions:
+        if pin not in outputs:
+            raise WriterError(f"{cell.name}: function given for {pin}, which is not an output")
+    for pin in outputs:
+        if pin not in cell.functions:
+            raise WriterError(f"{cell.name}: output {pin} has no function")
+    for pin in list(capacitance) + cell.isolation_enable + cell.isolation_data:
+        if directions.get(pin) != "input" or pin not in signals:
+            raise WriterError(f"{cell.name}: {pin} is not an input")
+
+    pins = []
+    for pin in signals:
+        load = capacitance.get(pin)
+        pins.append({
+            "name": pin,
+            "direction": directions[pin],
+            "power": cell.signal_power,
+            "ground": ground,
+            "capacitance": None if load is None else liberty_number(load),
+            "isolation_enable": pin in cell.isolation_enable,
+            "isolation_data": pin in cell.isolation_data,
+            "function": cell.functions.get(pin, ""),
+            "power_down": cell.power_down.get(pin, ""),
+        })
+
+    least, greatest = extremes(states)
+    return TEMPLATES.get_template("cell.lib.j2").render(
+        name=cell.name,
+        area=liberty_number(cell_area(config.lef, cell.name)),
+        always_on=cell.always_on,
+        is_isolation_cell=cell.is_isolation_cell,
+        mean=liberty_number(states["total_W"].mean() / LEAKAGE_UNIT_W),
+        least=least,
+        greatest=greatest,
+        pg_pins=pg_pins,
+        leakage=leakage,
+        pins=pins,
+    )
+
+
+# LIBRARY HEADER
+def write_header(config, corner, library_name):
+    if isinstance(corner, str):
+        corner = config.corner(corner)
+    voltages = [(pin, liberty_number(corner.vdd)) for pin in SUPPLY_PINS + ("VPB",)]
+    voltages += [(pin, "0") for pin in GROUND_PINS + ("VNB",)]
+    return TEMPLATES.get_template("header.lib.j2").render(
+        library_name=library_name,
+        corner=corner.name,
+        process=liberty_number(NOM_PROCESS),
+        vdd=liberty_number(corner.vdd),
+        temp=liberty_number(corner.temp),
+        voltages=voltages,
+        user_attributes=USER_ATTRIBUTES,
+    )
+
+
+def library(header, cells):
+    return header + "".join("\n" + cell for cell in cells) + "}\n"
+
+
+# CHARACTERISATION LIBRARIES
+def write_char(config, corner_name, out_dir, root=BUILD, netlist_dir=None, capacitance=None):
+    corner = config.corner(corner_name)
+    table = read_states(corner.name, root)
+    netlist_dir = Path(netlist_dir) if netlist_dir else Path(root) / "netlists"
+    capacitance = capacitance or {}
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+
+    # Old files go first, so a cell that fails now cannot be merged from an earlier run.
+    for old in out_dir.glob("*.lib"):
+        old.unlink()
+
+    unknown = sorted(set(table["cell"]) - {cell.name for cell in config.cells})
+    if unknown:
+        raise WriterError(f"{corner.name} states name cells that are not configured: "
+                          f"{', '.join(unknown)}")
+
+    written = []
+    for cell in config.cells:
+        states = table[table["cell"] == cell.name]
+        if len(states) == 0:
+            print(f"{cell.name} at {corner.name}: skipped, no states")
+            continue
+        bias = bias_pins(netlist_dir / f"{cell.name}.spice", cell.name)
+        try:
+            text = write_cell(config, corner, cell, states,
+                              capacitance.get(cell.name), bias)
+        except FailedCell as refusal:
+            print(f"{cell.name} at {corner.name}: skipped, failed states:")
+            for state in refusal.failed:
+                print(f"  {state}")
+            continue
+        header = write_header(config, corner, f"utdrip_{cell.short}_{corner.name}")
+        path = out_dir / f"{cell.name}.lib"
+        path.write_text(library(header, [text]))
+        written.append(path)
+    return written
+
+
+# RELEASED LIBRARY
+def cell_group(text, cell):
+    match = re.search(r'^[ \t]*cell \("' + re.escape(cell) + r'"\) \{', text, re.MULTILINE)
+    if not match:
+        raise WriterError(f"no cell group {cell}")
+    start = text.rfind("\n", 0, match.start()) + 1
+    depth = 0
+    quoted = False
+    for index in range(match.end() - 1, len(text)):
+        character = text[index]
+        if character == '"':
+            quoted = not quoted
+        elif quoted:
+            continue
+        elif character == "{":
+            depth += 1
+        elif character == "}":
+            depth -= 1
+            if depth == 0:
+                return text[start:index + 1] + "\n"
+    raise WriterError(f"cell group {cell} is not closed")
+
+
+def merge(config, corner_name, char_dir, out_path):
+    corner = config.corner(corner_name)
+    if not corner.released:
+        raise WriterError(f"{corner.name} is not released ({corner.reason}); no library is written")
+
+    left_out = set()
+    for name in corner.left_out:
+        left_out.add(config.cell(name).name)
+
+    char_dir = Path(char_dir)
+    operating = f'default_operating_conditions : "{corner.name}" ;'
+    cells = []
+    for cell in config.cells:
+        if cell.name in left_out:
+            continue
+        path = char_dir / f"{cell.name}.lib"
+        if not path.is_file():
+            raise WriterError(
+                f"{path} is missing; {cell.name} must be characterised at {corner.name} "
+                f"or named in the corner's left_out")
+        text = path.read_text()
+        if operating not in text:
+            raise WriterError(f"{path} was not written for {corner.name}")
+        cells.append(cell_group(text, cell.name))
+
+    out_path = Path(out_path)
+    out_path.parent.mkdir(parents=True, exist_ok=True)
+    header = write_header(config, corner, f"utdrip_lpflow_{corner.name}")
+    out_path.write_text(library(header, cells))
+    return out_path
+
+
+# COMMAND LINE
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m utdrip.liberty.writer")
+    parser.add_argument("action", choices=("char", "merge"))
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--config", default=None)
+    arguments = parser.parse_args(argv)
+
+    try:
+        config = configuration.load(arguments.config)
+        corner = config.corner(arguments.corner).name
+        char_dir = BUILD / "char" / corner
+        if arguments.action == "char":
+            for path in write_char(config, corner, char_dir):
+                print(f"wrote {path}")
+        else:
+            path = BUILD / "lib" / corner / f"utdrip_lpflow_{corner}.lib"
+            print(f"wrote {merge(config, corner, char_dir, path)}")
+    except (configuration.ConfigError, WriterError, LefError, FileNotFoundError,
+            ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,187 @@
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from .config import GROUND_PINS, PG_PINS, ROOT, SUPPLY_PINS, WELL_PINS
+
+SIGNOFF_CONFIG = "signoff/lpflow.toml"
+
+
+class NetlistError(Exception):
+    pass
+
+
+@dataclass
+class Device:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    model: str
+    width: float
+    length: float
+
+    @property
+    def polarity(self):
+        return "p" if "pfet" in self.model else "n"
+
+    @property
+    def type_sign(self):
+        return -1 if self.polarity == "p" else 1
+
+    def probe(self, instance="x1"):
+        return f"@m.{instance}.{self.name.lower()}.m{self.model}"
+
+
+@dataclass
+class Subcircuit:
+    name: str
+    ports: list
+    devices: list
+
+    def inputs(self, outputs):
+        return [port for port in self.ports if port not in PG_PINS and port not in outputs]
+
+    def supplies(self):
+        return [port for port in self.ports if port in SUPPLY_PINS]
+
+    def inner_nodes(self):
+        nodes = []
+        for device in self.devices:
+            for node in (device.drain, device.source, device.gate):
+                if node not in self.ports and node not in nodes:
+                    nodes.append(node)
+        return nodes
+
+
+def parse(path, cell):
+    text = Path(path).read_text()
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+
+    ports = None
+    devices = []
+    inside = False
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and words[1] == cell:
+            ports = [word for word in words[2:] if "=" not in word]
+            inside = True
+            continue
+        if keyword == ".ends" and inside:
+            break
+        if inside and keyword[0] in "xm":
+            devices.append(device_line(path, words))
+    if ports is None:
+        raise NetlistError(f"{path}: no .subckt {cell}")
+    if not devices:
+        raise NetlistError(f"{path}: {cell} has no transistors")
+    return Subcircuit(cell, ports, devices)
+
+
+def device_line(path, words):
+    if len(words) < 6 or "fet" not in words[5].lower():
+        raise NetlistError(f"{path}: {words[0]} is not a transistor line of the form "
+                           f"NAME D G S B MODEL w=.. l=..")
+    try:
+        params = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
+        width, length = float(params["w"]), float(params["l"])
+    except (KeyError, ValueError):
+        raise NetlistError(f"{path}: {words[0]} has no readable w and l")
+    return Device(name=words[0], drain=words[1], gate=words[2], source=words[3],
+                  bulk=words[4], model=words[5].lower(), width=width, length=length)
+
+
+# STACKS
+def stacks(subckt, outputs):
+    terminals = set(PG_PINS) | set(outputs)
+    result = {}
+    for polarity in ("n", "p"):
+        members = [device for device in subckt.devices if device.polarity == polarity]
+        groups = []
+        for device in members:
+            nodes = {device.drain, device.source} - terminals
+            joined = [group for group in groups if group["nodes"] & nodes]
+            merged = {"devices": [device], "nodes": set(nodes),
+                      "ends": {device.drain, device.source} & terminals}
+            for group in joined:
+                merged["devices"] += group["devices"]
+                merged["nodes"] |= group["nodes"]
+                merged["ends"] |= group["ends"]
+                groups.remove(group)
+            groups.append(merged)
+
+        keyed = {}
+        for group in groups:
+            key = ">".join(sorted(group["ends"]) + sorted(group["nodes"]))
+            keyed.setdefault(f"{polarity.upper()}:{key}", []).extend(group["devices"])
+        for key, devices in keyed.items():
+            result[key] = sorted(devices, key=lambda device: device.name)
+    return result
+
+
+def feeding_supply(subckt, device, outputs):
+    """Supply pin that feeds the p-channel stack holding this device."""
+    if device.polarity != "p":
+        return None
+    terminals = set(PG_PINS) | set(outputs)
+    seen = {device.drain, device.source}
+    frontier = [node for node in seen if node not in terminals]
+    while frontier:
+        node = frontier.pop()
+        for other in subckt.devices:
+            if other.polarity != "p" or node not in (other.drain, other.source):
+                continue
+            for end in (other.drain, other.source):
+                if end not in seen:
+                    seen.add(end)
+                    if end not in terminals:
+                        frontier.append(end)
+    supplies = sorted(seen & set(SUPPLY_PINS))
+    if len(supplies) != 1:
+        raise NetlistError(
+            f"{subckt.name}: p-channel {device.name} reaches supplies {supplies or 'none'}; "
+            f"its well current can't be booked")
+    return supplies[0]
+
+
+# EXTRACTION
+def extract(cells, extracted=ROOT / "build" / "extracted", copies=ROOT / "build" / "netlists"):
+    if shutil.which("signoff") is None:
+        raise NetlistError("signoff is not on PATH; it extracts the kit layouts")
+    command = ["signoff", "extract", SIGNOFF_CONFIG, *cells, "--to", str(extracted)]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise NetlistError(f"{' '.join(command)} failed:\n{done.stdout}{done.stderr}")
+    Path(copies).mkdir(parents=True, exist_ok=True)
+    for cell in cells:
+        source = Path(extracted) / f"{cell}.spice"
+        if not source.is_file():
+            raise NetlistError(f"signoff extract wrote no {source}")
+        shutil.copyfile(source, Path(copies) / f"{cell}.spice")
+        parse(Path(copies) / f"{cell}.spice", cell)
+        print(f"netlists: {cell}")
+
+
+def check_pins(subckt, cell):
+    unknown = [port for port in subckt.ports
+               if re.fullmatch(r"V[A-Z]+", port) and port not in PG_PINS
+               and port not in cell.functions]
+    if unknown:
+        raise NetlistError(f"{cell.name}: supply-like ports {unknown} have no role")
+    missing = [pin for pin in cell.functions if pin not in subckt.ports]
+    if missing:
+        raise NetlistError(f"{cell.name}: outputs {missing} are not ports of the netlist")
+    for pin in GROUND_PINS + WELL_PINS:
+        if pin not in subckt.ports:
+            raise NetlistError(f"{cell.name}: no {pin} port")

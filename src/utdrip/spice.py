@@ -1,0 +1,117 @@
+import math
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import jinja2
+
+DECKS = Path(__file__).parent / "decks"
+
+# ngspice prints these and still prints currents afterwards
+FAILURES = (
+    re.compile(r"gmin stepping failed", re.I),
+    re.compile(r"source stepping failed", re.I),
+    re.compile(r"transient op", re.I),
+    re.compile(r"timestep too small", re.I),
+    re.compile(r"simulation\(s\) aborted", re.I),
+    re.compile(r"iteration limit", re.I),
+    re.compile(r"singular matrix", re.I),
+    re.compile(r"no convergence", re.I),
+    re.compile(r"^\s*error", re.I),
+)
+VALUE = re.compile(r"^(\S+?)(\[length\([^\]]*\)-1\])?\s+=\s+(\S+)\s*$")
+BEGIN = re.compile(r"^UTDRIP BEGIN (\S+) (\S+)\s*$")
+END = re.compile(r"^UTDRIP END (\S+) (\S+)\s*$")
+
+
+class SpiceError(Exception):
+    pass
+
+
+@dataclass
+class Block:
+    state: str
+    observation: str
+    values: dict = field(default_factory=dict)
+    failures: list = field(default_factory=list)
+    closed: bool = False
+
+    @property
+    def converged(self):
+        return self.closed and not self.failures
+
+
+def render(template, **context):
+    environment = jinja2.Environment(
+        loader=jinja2.FileSystemLoader(DECKS), undefined=jinja2.StrictUndefined,
+        keep_trailing_newline=True)
+    return environment.get_template(template).render(**context)
+
+
+def run(deck, folder, name="deck", reuse=False):
+    folder = Path(folder)
+    deck_path = folder / f"{name}.sp"
+    log_path = folder / f"{name}.log"
+    if reuse and log_path.is_file() and deck_path.is_file() and deck_path.read_text() == deck:
+        return log_path.read_text(errors="replace")
+    if shutil.which("ngspice") is None:
+        raise SpiceError("ngspice is not on PATH")
+    folder.mkdir(parents=True, exist_ok=True)
+    log_path.unlink(missing_ok=True)
+    deck_path.write_text(deck)
+    done = subprocess.run(
+        ["ngspice", "-b", "-o", log_path.name, deck_path.name],
+        cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    if not log_path.is_file():
+        raise SpiceError(f"ngspice wrote no log in {folder}: {done.stderr.strip()}")
+    text = log_path.read_text(errors="replace")
+    if done.returncode != 0:
+        raise SpiceError(f"ngspice exited {done.returncode} in {folder}\n{text[-2000:]}")
+    return text
+
+
+def number(text):
+    value = float(text)
+    if not math.isfinite(value):
+        raise ValueError(text)
+    return value
+
+
+def parse_blocks(text):
+    blocks = []
+    current = None
+    for line in text.splitlines():
+        begin = BEGIN.match(line)
+        if begin:
+            if current is not None:
+                current.failures.append("block not closed")
+                blocks.append(current)
+            current = Block(begin.group(1), begin.group(2))
+            continue
+        if current is None:
+            continue
+        end = END.match(line)
+        if end:
+            if (end.group(1), end.group(2)) != (current.state, current.observation):
+                current.failures.append(f"block closed as {end.group(1)} {end.group(2)}")
+            current.closed = True
+            blocks.append(current)
+            current = None
+            continue
+        for pattern in FAILURES:
+            if pattern.search(line):
+                current.failures.append(line.strip())
+                break
+        else:
+            match = VALUE.match(line)
+            if match:
+                try:
+                    current.values[match.group(1).lower()] = number(match.group(3))
+                except ValueError:
+                    current.failures.append(f"unreadable value: {line.strip()}")
+    if current is not None:
+        current.failures.append("block not closed")
+        blocks.append(current)
+    return blocks

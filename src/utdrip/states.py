@@ -1,0 +1,367 @@
+import argparse
+import csv
+import itertools
+import os
+import statistics
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import booking, netlist, screen, spice
+from .config import ROOT, SUPPLY_PINS, load
+from .liberty.when import evaluate, state_when
+from .records import POWER_PINS, SOURCE_PINS, STATE_COLUMNS, states_path
+
+DEVICE_FIELDS = ("id", "ibd", "ibs", "igidl", "igisl", "isub", "igb", "igs", "igd", "vgs", "vth", "vds")
+OBSERVATIONS = ("op", "op_gmin", "op_src", "settle_low", "settle_high")
+HOLD_OHMS = 1e3
+RELEASE_STEP = 0.0625
+PRINT_GROUP = 12
+
+
+@dataclass
+class Node:
+    name: str
+    spice: str
+
+
+@dataclass
+class State:
+    index: str
+    values: dict
+    label: str
+    when: str
+    levels: dict
+    alters: list
+
+
+# STATES
+def enumerate_states(subckt, cell, vdd):
+    inputs = subckt.inputs(cell.functions)
+    states = []
+    for number, bits in enumerate(itertools.product((0, 1), repeat=len(inputs))):
+        values = dict(zip(inputs, bits))
+        levels = {pin: evaluate(function, values) for pin, function in cell.functions.items()}
+        states.append(State(
+            index=f"s{number}", values=values,
+            label=" ".join(f"{pin}={bit}" for pin, bit in values.items()),
+            when=state_when(values, inputs), levels=levels,
+            alters=[f"alter V{pin} dc={0.0 if bit else -vdd:g}" for pin, bit in values.items()]))
+    return states
+
+
+def source_pins(subckt):
+    return [pin for pin in subckt.ports if pin in SOURCE_PINS]
+
+
+def free_nodes(subckt, cell):
+    nodes = [Node(pin, pin) for pin in cell.functions]
+    nodes += [Node(node, f"x1.{node}") for node in subckt.inner_nodes()]
+    return nodes
+
+
+# DECK
+def observation_plan(vdd, resolve_only=False):
+    op = {"name": "op", "start": None, "analysis": "op", "suffix": "", "after": []}
+    if resolve_only:
+        return [{"title": "PLAIN", "setup": [], "observations": [op]}]
+    last = "[length(v(hold))-1]"
+    release = f"dc Vhold 1 0 -{RELEASE_STEP}"
+    settles = [
+        {"name": "settle_low", "start": f"{-vdd:g}", "analysis": release, "suffix": last,
+         "after": ["alter Vhold dc=0"]},
+        {"name": "settle_high", "start": "0", "analysis": release, "suffix": last,
+         "after": ["alter Vhold dc=0"]},
+    ]
+    return [
+        {"title": "PLAIN", "setup": [], "observations": [op]},
+        {"title": "SETTLED FROM HELD STARTS", "setup": [], "observations": settles},
+        {"title": "GMIN STEPPING", "setup": ["option noopiter"],
+         "observations": [dict(op, name="op_gmin")]},
+        {"title": "SOURCE STEPPING", "setup": ["option gminsteps=0"],
+         "observations": [dict(op, name="op_src")]},
+    ]
+
+
+def build_deck(config, corner, cell, subckt, netlist_path, gmin, tolerances, resolve_only=False):
+    vdd = corner.vdd
+    pg_levels = {pin: (0.0 if pin in SUPPLY_PINS or pin == "VPB" else -vdd)
+                 for pin in source_pins(subckt)}
+    nodes = free_nodes(subckt, cell)
+    probes = [f"{device.probe()}[{name}]" for device in subckt.devices for name in DEVICE_FIELDS]
+    printed = [f"i(V{pin})" for pin in source_pins(subckt)]
+    printed += [f"v({node.spice})" for node in nodes] + probes
+    groups = [printed[i:i + PRINT_GROUP] for i in range(0, len(printed), PRINT_GROUP)]
+    return spice.render(
+        "states.sp.j2", cell=cell.name, corner=corner, gmin=f"{gmin:g}",
+        models=config.models, netlist=str(netlist_path), pg_pins=source_pins(subckt),
+        pg_levels={pin: f"{level:g}" for pin, level in pg_levels.items()},
+        inputs=subckt.inputs(cell.functions), ports=subckt.ports, free_nodes=nodes,
+        hold_ohms=f"{HOLD_OHMS:g}", probes=probes, print_groups=groups,
+        phases=observation_plan(vdd, resolve_only),
+        states=enumerate_states(subckt, cell, vdd), **tolerances)
+
+
+# MEASUREMENT
+def read_observation(block, subckt, cell, state, vdd, output_pct):
+    if not block.converged:
+        return None, "; ".join(block.failures) or "not converged"
+    values = block.values
+    drawn = {}
+    for pin in source_pins(subckt):
+        key = f"i(v{pin.lower()})"
+        if key not in values:
+            return None, f"no {key} printed"
+        drawn[pin] = -values[key]
+    for pin, level in state.levels.items():
+        key = f"v({pin.lower()})"
+        if key not in values:
+            return None, f"no {key} printed"
+        above_ground = values[key] + vdd
+        if abs(above_ground - level * vdd) > output_pct / 100.0 * vdd:
+            return None, f"{pin} at {above_ground:.4g} V, expected {level * vdd:g} V"
+    devices = {}
+    for device in subckt.devices:
+        record = {}
+        for name in DEVICE_FIELDS:
+            key = f"{device.probe()}[{name}]"
+            if key not in values:
+                return None, f"no {key} printed"
+            record[name] = values[key]
+        devices[device.name] = record
+    return {"drawn": drawn, "devices": devices}, ""
+
+
+def power_pins(drawn):
+    """VGND and VNB currents are left out: with node 0 at the supply they carry roundoff only."""
+    return {pin: value for pin, value in drawn.items() if pin in POWER_PINS}
+
+
+def is_off(record):
+    return max(record["vgs"], record["vgs"] - record["vds"]) < record["vth"]
+
+
+def device_total(record):
+    return sum(abs(record[name]) for name in ("id", "ibd", "ibs", "igidl", "igisl"))
+
+
+class Cellview:
+    def __init__(self, subckt, cell, corner, settings):
+        self.subckt = subckt
+        self.cell = cell
+        self.corner = corner
+        self.settings = settings
+        outputs = list(cell.functions)
+        self.feeds = {device.name: netlist.feeding_supply(subckt, device, outputs)
+                      for device in subckt.devices if device.polarity == "p"}
+        self.stacks = netlist.stacks(subckt, outputs)
+
+    def observe(self, block, state):
+        """(observation, booking, reason) of one log block."""
+        if block is None:
+            return None, None, "not in log"
+        observation, reason = read_observation(
+            block, self.subckt, self.cell, state, self.corner.vdd, self.settings["output_pct"])
+        if observation is None:
+            return None, None, reason
+        pfets = [(booking.bulk_current(observation["devices"][device.name], "p"),
+                  self.feeds[device.name])
+                 for device in self.subckt.devices if device.polarity == "p"]
+        try:
+            booked = booking.book(observation["drawn"], self.corner.vdd, pfets,
+                                  self.settings["split_pct"], self.settings["split_floor_A"])
+        except booking.BookingError as error:
+            return None, None, str(error)
+        return observation, booked, ""
+
+
+def analyse(blocks, coarse_blocks, view, states):
+    by_key = {(block.state, block.observation): block for block in blocks}
+    coarse = {(block.state, block.observation): block for block in coarse_blocks}
+    cell, corner, settings = view.cell, view.corner, view.settings
+    rows, observation_rows = [], []
+    for state in states:
+        accepted, bookings, rejected = {}, {}, []
+        for name in OBSERVATIONS:
+            observation, booked, reason = view.observe(by_key.get((state.index, name)), state)
+            if observation is None:
+                rejected.append(f"{name}: {reason}")
+            else:
+                accepted[name], bookings[name] = observation, booked
+            observation_rows.append({
+                "corner": corner.name, "cell": cell.name, "state": state.label,
+                "observation": name, "accepted": observation is not None, "reason": reason,
+                **{f"current_{pin}_A": (observation["drawn"].get(pin, "") if observation else "")
+                   for pin in POWER_PINS}})
+
+        screened = screen.screen({name: power_pins(accepted[name]["drawn"]) for name in accepted},
+                                 settings["range_pct"], settings["floor_A"],
+                                 settings["min_accepted"])
+        row = {column: "" for column in STATE_COLUMNS}
+        row.update(corner=corner.name, cell=cell.name, state=state.label, when=state.when,
+                   vdd=corner.vdd, accepted=len(screened.kept))
+        if not screened.passed:
+            row.update(status="fail", reason="; ".join([screened.reason] + rejected))
+            rows.append(row)
+            continue
+
+        kept = [bookings[name] for name in screened.kept]
+        power = {pin: statistics.median(b.power[pin] for b in kept) for pin in kept[0].power}
+        total = statistics.median(b.total for b in kept)
+        representative = min(screened.kept, key=lambda name: abs(bookings[name].total - total))
+        devices = accepted[representative]["devices"]
+        off = [device for device in view.subckt.devices if is_off(devices[device.name])]
+        leaking = max(off, key=lambda device: device_total(devices[device.name]), default=None)
+        dominant = []
+        for key, members in view.stacks.items():
+            candidates = [device for device in members if device in off]
+            if candidates:
+                top = max(candidates, key=lambda device: abs(devices[device.name]["id"]))
+                dominant.append(f"{key}:{top.name}")
+
+        row.update(status="pass", total_W=total, dominant=";".join(dominant),
+                   unresolved=unresolved_pins(view, coarse.get((state.index, "op")), state, power))
+        for pin, value in power.items():
+            row[f"power_{pin}_W"] = value
+        for pin, value in screened.values.items():
+            row[f"current_{pin}_A"] = value
+        if leaking is not None:
+            row.update(leaking_device=leaking.name, leaking_model=leaking.model,
+                       leaking_w_um=leaking.width, leaking_l_um=leaking.length,
+                       leaking_current_A=device_total(devices[leaking.name]))
+        rows.append(row)
+    return rows, observation_rows
+
+
+def unresolved_pins(view, block, state, power):
+    """Pins whose share moves by 5% or the floor when gmin is ten times larger."""
+    _, booked, _ = view.observe(block, state)
+    if booked is None:
+        return " ".join(sorted(power))
+    floor = view.settings["resolve_floor_W"]
+    return " ".join(pin for pin, value in power.items()
+                    if abs(booked.power[pin] - value) >= max(0.05 * abs(value), floor))
+
+
+# RUNS
+def settings_of(config):
+    settings = dict(config.screen)
+    settings["resolve_floor_W"] = config.solver["resolve_floor_W"]
+    return settings
+
+
+def tolerances_of(config, overrides=None):
+    tolerances = {name: config.solver[name] for name in ("reltol", "vntol", "abstol")}
+    tolerances.update(overrides or {})
+    return {name: f"{value:g}" for name, value in tolerances.items()}
+
+
+def prepare(config, corner_name, cell_name, netlists):
+    corner = config.corner(corner_name)
+    cell = config.cell(cell_name)
+    netlist_path = Path(netlists) / f"{cell.name}.spice"
+    if not netlist_path.is_file():
+        raise netlist.NetlistError(f"{netlist_path} is missing; run 'make netlists' first")
+    subckt = netlist.parse(netlist_path, cell.name)
+    netlist.check_pins(subckt, cell)
+    return corner, cell, subckt, netlist_path.resolve()
+
+
+def simulate(config_path, corner_name, cell_name, run_root, gmin, tolerances=None,
+             netlists=ROOT / "build" / "netlists", resolve_only=False, reuse=False):
+    """One ngspice session; returns its parsed blocks and seconds taken."""
+    config = load(config_path)
+    corner, cell, subckt, netlist_path = prepare(config, corner_name, cell_name, netlists)
+    deck = build_deck(config, corner, cell, subckt, netlist_path, gmin,
+                      tolerances_of(config, tolerances), resolve_only)
+    kind = "resolve" if resolve_only else "states"
+    folder = Path(run_root) / f"{corner.name}__{cell.short}__{kind}__{gmin:g}"
+    started = time.monotonic()
+    log = spice.run(deck, folder, kind, reuse)
+    return spice.parse_blocks(log), time.monotonic() - started
+
+
+def measure(config_path, corner_name, cell_name, blocks, coarse_blocks,
+            netlists=ROOT / "build" / "netlists"):
+    config = load(config_path)
+    corner, cell, subckt, _ = prepare(config, corner_name, cell_name, netlists)
+    view = Cellview(subckt, cell, corner, settings_of(config))
+    return analyse(blocks, coarse_blocks, view, enumerate_states(subckt, cell, corner.vdd))
+
+
+def write_table(path, rows, columns):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=columns, extrasaction="raise")
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({column: _format(row.get(column, "")) for column in columns})
+
+
+def _format(value):
+    if isinstance(value, float):
+        return f"{value + 0.0:.10g}"
+    return value
+
+
+OBSERVATION_COLUMNS = (["corner", "cell", "state", "observation", "accepted", "reason"]
+                       + [f"current_{pin}_A" for pin in POWER_PINS])
+
+
+def run_corners(config_path, corners, cells, workers, build=ROOT / "build"):
+    config = load(config_path)
+    run_root = Path(build) / "run" / "states"
+    netlists = Path(build) / "netlists"
+    jobs = {}
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        for corner in corners:
+            gmin = config.corner(corner).gmin
+            for cell in cells:
+                jobs[(corner, cell, "states")] = pool.submit(
+                    simulate, config_path, corner, cell, run_root, gmin, None, netlists)
+                jobs[(corner, cell, "resolve")] = pool.submit(
+                    simulate, config_path, corner, cell, run_root, 10 * gmin, None, netlists, True)
+
+        results = {}
+        for corner in corners:
+            for cell in cells:
+                blocks, seconds = jobs[(corner, cell, "states")].result()
+                coarse, coarse_seconds = jobs[(corner, cell, "resolve")].result()
+                rows, observation_rows = measure(config_path, corner, cell, blocks, coarse, netlists)
+                failed = [row["state"] for row in rows if row["status"] != "pass"]
+                print(f"states: {corner} {config.cell(cell).short}: {len(rows)} states, "
+                      f"{len(failed)} failed{' (' + ', '.join(failed) + ')' if failed else ''}, "
+                      f"{seconds:.1f} s + {coarse_seconds:.1f} s", flush=True)
+                results[(corner, cell)] = (rows, observation_rows)
+
+    for corner in corners:
+        rows = [row for cell in cells for row in results[(corner, cell)][0]]
+        observation_rows = [row for cell in cells for row in results[(corner, cell)][1]]
+        write_table(states_path(corner, Path(build)), rows, STATE_COLUMNS)
+        write_table(Path(build) / "states" / f"{corner}_observations.csv", observation_rows,
+                    OBSERVATION_COLUMNS)
+    return results
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="utdrip states")
+    parser.add_argument("--config", default=str(ROOT / "utdrip.toml"))
+    parser.add_argument("--corner", action="append")
+    parser.add_argument("--cell", action="append")
+    parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
+    args = parser.parse_args(argv)
+    config = load(args.config)
+    corners = args.corner or [corner.name for corner in config.corners]
+    cells = args.cell or [cell.name for cell in config.cells]
+    started = time.monotonic()
+    results = run_corners(args.config, corners, cells, args.jobs)
+    failed = sum(row["status"] != "pass" for rows, _ in results.values() for row in rows)
+    print(f"states: {len(results)} cell-corners in {time.monotonic() - started:.1f} s wall, "
+          f"{failed} failed states")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

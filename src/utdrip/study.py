@@ -1,0 +1,283 @@
+import argparse
+import datetime
+import os
+import statistics
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from . import screen, states
+from .config import ROOT, load
+
+TOLERANCE_STEPS = {
+    "reltol": [1e-3, 1e-4, 1e-5],
+    "vntol": [1e-6, 1e-7, 1e-8, 1e-9],
+    "abstol": [1e-18, 1e-19, 1e-20, 1e-21, 1e-22],
+}
+MOVE_PCT = 0.5
+STUDY_CORNER = "ss_n40C_1v60"
+
+
+# GMIN
+def observation_table(config_path, corner, cell, blocks):
+    """{(state label, observation): (converged, reason, {pin: A})} for one session."""
+    config = load(config_path)
+    corner_entry, cell_entry, subckt, _ = states.prepare(
+        config, corner, cell, ROOT / "build" / "netlists")
+    view = states.Cellview(subckt, cell_entry, corner_entry, states.settings_of(config))
+    by_key = {(block.state, block.observation): block for block in blocks}
+    table = {}
+    for state in states.enumerate_states(subckt, cell_entry, corner_entry.vdd):
+        for name in states.OBSERVATIONS:
+            observation, booked, reason = view.observe(by_key.get((state.index, name)), state)
+            currents = states.power_pins(observation["drawn"]) if observation else {}
+            table[(state.label, name)] = (observation is not None, reason, currents,
+                                          booked.total if booked else None,
+                                          booked.power if booked else {})
+    return table
+
+
+def state_passes(table, label, settings):
+    """The screen of one state over the observations of one session."""
+    converged = {name: row[2] for (state, name), row in table.items()
+                 if state == label and row[0]}
+    result = screen.screen(converged, settings["range_pct"], settings["floor_A"],
+                           settings["min_accepted"])
+    return result
+
+
+def choose_gmin(results, candidates, settings):
+    """Lowest candidate at which every state of every cell passes its screen.
+
+    Every observation converging at one candidate is not asked for: source stepping at
+    -40 C and one held-low settle fail at every candidate, so no gmin would qualify.
+    """
+    clean = []
+    for gmin in candidates:
+        tables = results[gmin].values()
+        if all(state_passes(table, label, settings).passed
+               for table in tables for label in {state for state, _ in table}):
+            clean.append(gmin)
+    return min(clean) if clean else None
+
+
+def shares(table, label):
+    """Median booked power (W) of each supply pin over the converged observations."""
+    powers = [row[4] for (state, _), row in table.items() if state == label and row[0]]
+    return {pin: statistics.median(power[pin] for power in powers) for pin in powers[0]}
+
+
+def resolved_shares(fine, coarse, settings):
+    """Rail shares (W) that move by less than 5% or the floor between gmin and ten times it."""
+    floor = settings["resolve_floor_W"]
+    found = []
+    for cell, table in fine.items():
+        for label in sorted({state for state, _ in table}):
+            if not (state_passes(table, label, settings).passed
+                    and state_passes(coarse[cell], label, settings).passed):
+                continue
+            low, high = shares(table, label), shares(coarse[cell], label)
+            for pin, value in low.items():
+                if abs(value) > floor and abs(high[pin] - value) < max(0.05 * abs(value), floor):
+                    found.append((abs(value), cell, label, pin))
+    return found
+
+
+# TOLERANCES
+def moved(fine, coarse, floor):
+    """Largest relative move of any pin current, or None when it is within the floor."""
+    worst = 0.0
+    for pin, value in fine.items():
+        delta = abs(coarse[pin] - value)
+        if delta <= floor:
+            continue
+        worst = max(worst, delta / abs(value) * 100.0 if value else float("inf"))
+    return worst
+
+
+def tolerance_verdict(loose, tight, floor):
+    """Worst move over observations converged in both runs, and the observations that were not."""
+    worst, skipped = 0.0, []
+    for key, (converged, _, currents, *_) in tight.items():
+        other = loose[key]
+        if not (converged and other[0]):
+            skipped.append(key)
+            continue
+        worst = max(worst, moved(currents, other[2], floor))
+    return worst, skipped
+
+
+def choose_tolerance(verdicts, steps):
+    """Loosest value whose currents move less than MOVE_PCT when tightened tenfold."""
+    passing = [value for value in steps if verdicts[value][0] < MOVE_PCT]
+    return max(passing) if passing else None
+
+
+# RUNS
+def run_study(config_path, workers, out, reuse=False):
+    config = load(config_path)
+    settings = states.settings_of(config)
+    run_root = ROOT / "build" / "run" / "study"
+    candidates = [float(value) for value in config.solver["gmin_candidates"]]
+    base = {name: config.solver[name] for name in ("reltol", "vntol", "abstol")}
+    jobs = {}
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        for corner in config.corners:
+            for gmin in candidates:
+                for cell in config.cells:
+                    jobs[("gmin", corner.name, cell.name, gmin)] = pool.submit(
+                        states.simulate, config_path, corner.name, cell.name,
+                        run_root / f"gmin_{gmin:g}", gmin, None, ROOT / "build" / "netlists",
+                        False, reuse)
+        study_gmin = config.corner(STUDY_CORNER).gmin
+        for name, steps in TOLERANCE_STEPS.items():
+            for value in sorted(set(steps + [step / 10 for step in steps])):
+                for cell in config.cells:
+                    jobs[("tol", name, cell.name, value)] = pool.submit(
+                        states.simulate, config_path, STUDY_CORNER, cell.name,
+                        run_root / f"{name}_{value:g}", study_gmin, dict(base, **{name: value}),
+                        ROOT / "build" / "netlists", False, reuse)
+
+        gmin_results = {}
+        for corner in config.corners:
+            gmin_results[corner.name] = {}
+            for gmin in candidates:
+                tables = {}
+                for cell in config.cells:
+                    blocks, _ = jobs[("gmin", corner.name, cell.name, gmin)].result()
+                    tables[cell.short] = observation_table(config_path, corner.name, cell.name, blocks)
+                gmin_results[corner.name][gmin] = tables
+            print(f"study: gmin at {corner.name} done", flush=True)
+
+        tolerance_tables = {}
+        for (kind, name, cell, value), future in jobs.items():
+            if kind != "tol":
+                continue
+            blocks, _ = future.result()
+            tolerance_tables[(name, config.cell(cell).short, value)] = observation_table(
+                config_path, STUDY_CORNER, cell, blocks)
+        print("study: tolerances done", flush=True)
+
+    floor = config.screen["floor_A"]
+    verdicts = {}
+    for name, steps in TOLERANCE_STEPS.items():
+        verdicts[name] = {}
+        for value in steps:
+            worst, skipped = 0.0, []
+            for cell in config.cells:
+                loose = tolerance_tables[(name, cell.short, value)]
+                tight = tolerance_tables[(name, cell.short, value / 10)]
+                move, missing = tolerance_verdict(loose, tight, floor)
+                worst = max(worst, move)
+                skipped += [(cell.short,) + key for key in missing]
+            verdicts[name][value] = (worst, skipped)
+    return write_report(out, config, settings, candidates, gmin_results, verdicts)
+
+
+def fmt(value):
+    return f"{value:.4g}"
+
+
+def write_report(out, config, settings, candidates, gmin_results, verdicts):
+    lines = ["# Solver settings", ""]
+    lines += [
+        "We choose gmin per corner as the lowest candidate at which every state of both cells "
+        "passes its screen. The rule of the plan, every observation converged, is met by no "
+        "candidate at tt and ss (see the failures below), because source stepping at -40 C and "
+        "one held-low settle fail whatever gmin is. reltol, vntol and abstol are the loosest "
+        f"values whose state currents move by less than {MOVE_PCT}% when each is tightened "
+        f"tenfold at {STUDY_CORNER}, each observation compared on its own, and abstol is held "
+        "three decades below the smallest resolved pin current. A current that moves by no "
+        f"more than the screening floor ({config.screen['floor_A']:g} A) counts as unmoved.",
+        "",
+        f"Made by `make study` (`utdrip study`) on {datetime.date.today().isoformat()}; "
+        "the decks and logs are under build/run/study.",
+        "",
+        "## gmin", "",
+        "Converged observations out of all observations of both cells, and the total "
+        "leakage (pW, median of the converged observations) of each state.",
+        "",
+    ]
+    smallest, disagreements = [], []
+    for corner in config.corners:
+        results = gmin_results[corner.name]
+        chosen = choose_gmin(results, candidates, settings)
+        if chosen is not None and chosen * 10 in results:
+            found = resolved_shares(results[chosen], results[chosen * 10], settings)
+            smallest += [(value / corner.vdd, corner.name, cell, label, pin)
+                         for value, cell, label, pin in found]
+        lines += [f"### {corner.name}", ""]
+        header = "| cell | state | " + " | ".join(f"{gmin:g} S" for gmin in candidates) + " |"
+        lines += [header, "|" + " --- |" * (2 + len(candidates))]
+        first = results[candidates[0]]
+        for cell, table in first.items():
+            labels = list(dict.fromkeys(label for label, _ in table))
+            for label in labels:
+                cells = []
+                for gmin in candidates:
+                    rows = [results[gmin][cell][(label, name)] for name in states.OBSERVATIONS]
+                    totals = sorted(row[3] for row in rows if row[0])
+                    converged = len(totals)
+                    median = totals[len(totals) // 2] * 1e12 if totals else None
+                    cells.append(f"{converged}/5, {fmt(median) if median is not None else '-'}")
+                lines.append(f"| {cell} | {label} | " + " | ".join(cells) + " |")
+        failures = sorted({f"{gmin:g} S: {cell} {label} {name} ({reason[:60]})"
+                           for gmin in candidates for cell, table in results[gmin].items()
+                           for (label, name), (ok, reason, *_) in table.items() if not ok})
+        lines += ["", f"Chosen: {f'{chosen:g} S' if chosen else 'none of the candidates'}; "
+                  f"utdrip.toml holds {corner.gmin:g} S.", ""]
+        if chosen != corner.gmin:
+            disagreements.append(f"gmin at {corner.name}: study {chosen}, utdrip.toml {corner.gmin:g}")
+        if failures:
+            lines += ["Observations that did not converge:", ""]
+            lines += [f"- {failure}" for failure in failures[:40]]
+            if len(failures) > 40:
+                lines.append(f"- and {len(failures) - 40} more")
+            lines.append("")
+
+    lines += ["## Tolerances", "",
+              f"At {STUDY_CORNER}, with the other two settings at their utdrip.toml values.", "",
+              "| setting | value | worst move when tightened tenfold (%) | observations not converged in both |",
+              "| --- | --- | --- | --- |"]
+    for name, table in verdicts.items():
+        for value, (worst, skipped) in table.items():
+            lines.append(f"| {name} | {value:g} | {fmt(worst)} | {len(skipped)} |")
+    lines.append("")
+    least = min(smallest) if smallest else None
+    for name, table in verdicts.items():
+        chosen = choose_tolerance(table, TOLERANCE_STEPS[name])
+        if name == "abstol" and least is not None and chosen is not None:
+            chosen = min(chosen, least[0] / 1000)
+        lines.append(f"- {name}: chosen {f'{chosen:g}' if chosen else 'none'}, "
+                     f"utdrip.toml holds {config.solver[name]:g}.")
+        held = config.solver[name]
+        if chosen is None or held > chosen or table.get(held, (MOVE_PCT,))[0] >= MOVE_PCT:
+            disagreements.append(f"{name}: study {chosen}, utdrip.toml {held:g}")
+    if least is not None:
+        value, corner, cell, label, pin = least
+        lines.append(f"- smallest resolved rail share: {value:.4g} A, {cell} {label} {pin} "
+                     f"at {corner}.")
+    lines.append("")
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(out).write_text("\n".join(lines))
+    return disagreements
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="utdrip study")
+    parser.add_argument("--config", default=str(ROOT / "utdrip.toml"))
+    parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
+    parser.add_argument("--out", default=str(ROOT / "reports" / "tolerance.md"))
+    parser.add_argument("--reuse", action="store_true", help="read logs of unchanged decks again")
+    args = parser.parse_args(argv)
+    started = time.monotonic()
+    disagreements = run_study(args.config, args.jobs, args.out, args.reuse)
+    print(f"study: {time.monotonic() - started:.1f} s wall, report in {args.out}")
+    for line in disagreements:
+        print(f"study: FAIL {line}")
+    return 1 if disagreements else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

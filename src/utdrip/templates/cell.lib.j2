@@ -1,0 +1,53 @@
+  cell ("{{ name }}") {
+    area : {{ area }} ;
+{% if always_on %}
+    always_on : true ;
+{% endif %}
+{% if is_isolation_cell %}
+    is_isolation_cell : true ;
+{% endif %}
+    cell_leakage_power : {{ mean }} ;
+    leakage_state_least : "{{ least }}" ;
+    leakage_state_greatest : "{{ greatest }}" ;
+
+{% for pg in pg_pins %}
+    pg_pin ("{{ pg.name }}") {
+      pg_type : {{ pg.type }} ;
+      voltage_name : "{{ pg.name }}" ;
+{% if pg.bias %}
+      related_bias_pin : "{{ pg.bias }}" ;
+{% endif %}
+    }
+{% endfor %}
+
+{% for group in leakage %}
+    leakage_power () {
+      when : "{{ group.when }}" ;
+      related_pg_pin : "{{ group.pin }}" ;
+      value : {{ group.value }} ;
+    }
+{% endfor %}
+
+{% for pin in pins %}
+    pin ("{{ pin.name }}") {
+      direction : {{ pin.direction }} ;
+      related_power_pin : "{{ pin.power }}" ;
+      related_ground_pin : "{{ pin.ground }}" ;
+{% if pin.capacitance %}
+      capacitance : {{ pin.capacitance }} ;
+{% endif %}
+{% if pin.isolation_enable %}
+      isolation_cell_enable_pin : true ;
+{% endif %}
+{% if pin.isolation_data %}
+      isolation_cell_data_pin : true ;
+{% endif %}
+{% if pin.function %}
+      function : "{{ pin.function }}" ;
+{% endif %}
+{% if pin.power_down %}
+      power_down_function : "{{ pin.power_down }}" ;
+{% endif %}
+    }
+{% endfor %}
+  }

@@ -1,0 +1,15 @@
+library ("kit_unit_1nW") {
+    leakage_power_unit : "1nW";
+    cell ("cell_a") {
+        leakage_power () {
+            value : 2.0000000000;
+            when : "A";
+        }
+        leakage_power () {
+            value : 4.0000000000;
+            when : "!A";
+            related_pg_pin : "VPWR";
+        }
+        cell_leakage_power : 3.0000000000;
+    }
+}

@@ -1,0 +1,93 @@
+from pathlib import Path
+
+import pandas as pd
+import pytest
+
+from utdrip import compare
+from utdrip.compare import grade_corner, kit_median, write_findings
+from utdrip.config import Cell, Config, Corner
+from utdrip.liberty.kit import read_kit
+from utdrip.records import STATE_COLUMNS
+
+CASES = Path(__file__).parent / "cases"
+CORNER = "tt_025C_1v80"
+CELL = "cell_iso"
+
+
+def config():
+    return Config(
+        path=Path("utdrip.toml"), kit="sky130A", library="sky130_fd_sc_hd", models="", liberty="", lef="",
+        solver={}, screen={}, grade={"kit_median_max_pct": 50.0},
+        corners=[Corner(name=CORNER, models="tt", vdd=1.8, temp=25.0, gmin=1e-18, released=False, reason="test")],
+        cells=[Cell(name=CELL, functions={"X": "A&!SLEEP"}, signal_power="VPWR",
+                    pg_types={"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"})])
+
+
+def states(rows):
+    records = []
+    for state, when, status, total in rows:
+        record = dict.fromkeys(STATE_COLUMNS)
+        record.update(corner=CORNER, cell=CELL, state=state, when=when, status=status, total_W=total,
+                      power_VPWR_W=total, leaking_device="XM3", leaking_model="nfet_01v8",
+                      leaking_w_um=0.65, leaking_l_um=0.15, unresolved=False)
+        records.append(record)
+    return pd.DataFrame(records, columns=STATE_COLUMNS)
+
+
+# kit_cover.lib: !A&SLEEP 1 pW, A 2 pW, A&!SLEEP 3 pW
+TABLE = [("A=0 SLEEP=0", "!A&!SLEEP", "pass", 5e-12),
+         ("A=0 SLEEP=1", "!A&SLEEP", "pass", 1.5e-12),
+         ("A=1 SLEEP=0", "A&!SLEEP", "pass", 3e-12),
+         ("A=1 SLEEP=1", "A&SLEEP", "pass", 2.2e-12)]
+
+
+def test_kit_median():
+    assert kit_median([10.0, -80.0, 30.0, -5.0, 200.0]) == 30.0
+    assert kit_median([-10.0, 40.0]) == 25.0
+    with pytest.raises(ValueError):
+        kit_median([])
+
+
+def test_uncovered_and_overlap():
+    grade = grade_corner(config(), CORNER, states(TABLE), read_kit(CASES / "kit_cover.lib", [CELL]))
+    assert grade.uncovered[CELL] == ["A=0 SLEEP=0"]
+    assert grade.overlap[CELL] == ["A=1 SLEEP=0"]
+
+    graded = {row["state"]: row for row in grade.rows if row["digit"] is not None}
+    assert sorted(graded) == ["A=0 SLEEP=1", "A=1 SLEEP=1"]
+    assert graded["A=0 SLEEP=1"]["error_pct"] == pytest.approx(50.0)
+    assert graded["A=0 SLEEP=1"]["digit"] == 7
+    assert graded["A=1 SLEEP=1"]["digit"] == 5
+    assert grade.median_pct == pytest.approx(30.0)
+    assert grade.within
+
+
+def test_failed_states_not_graded():
+    table = [(state, when, "fail", total) for state, when, _, total in TABLE]
+    with pytest.raises(ValueError, match="no graded state"):
+        grade_corner(config(), CORNER, states(table), read_kit(CASES / "kit_cover.lib", [CELL]))
+
+
+def test_missing_pin_power_fails():
+    table = states(TABLE)
+    table.loc[1, "power_VPWR_W"] = None
+    with pytest.raises(ValueError, match="power_VPWR_W"):
+        grade_corner(config(), CORNER, table, read_kit(CASES / "kit_cover.lib", [CELL]))
+
+
+def test_findings(tmp_path):
+    grade = grade_corner(config(), CORNER, states(TABLE), read_kit(CASES / "kit_cover.lib", [CELL]))
+    path = write_findings(
+        tmp_path / f"findings_{CORNER}.md", CORNER, grade.rows, grade.median_pct, limit_pct=grade.limit_pct,
+        uncovered=grade.uncovered, overlap=grade.overlap, means=grade.means, kit_path=grade.kit_path,
+        states_path=tmp_path / "states" / f"{CORNER}.csv", run="python -m utdrip.compare --corner tt_025C_1v80, 2000-01-01 00:00 UTC")
+    text = path.read_text()
+    assert "--corner tt_025C_1v80, 2000-01-01" in text
+    assert "| cell_iso | A=0 SLEEP=1 | 1.500 | 1.500 |  |  | 1.000 | +50.0 | 7 | XM3 nfet_01v8 0.65/0.15 |  |" in text
+    assert "| cell_iso | 0 7 0 5 |" in text
+    assert "Kit median: 30.0% over 2 graded states" in text
+
+
+def test_missing_table(tmp_path, capsys):
+    assert compare.main(["--corner", CORNER, "--build", str(tmp_path), "--out", str(tmp_path)]) != 0
+    assert "missing" in capsys.readouterr().err

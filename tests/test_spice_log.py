@@ -1,0 +1,47 @@
+import pytest
+
+from conftest import FIXTURES
+from utdrip.spice import parse_blocks
+
+CLEAN = (FIXTURES / "clean_op.log").read_text()
+END = "UTDRIP END s1 op"
+
+
+def only_block(text):
+    blocks = parse_blocks(text)
+    assert len(blocks) == 1
+    return blocks[0]
+
+
+def test_failed_stepping_is_rejected():
+    block = only_block((FIXTURES / "gmin_fail.log").read_text())
+    assert "i(vvpb)" in block.values  # ngspice still printed its currents
+    assert block.closed and not block.converged
+    assert any("gmin stepping failed" in failure for failure in block.failures)
+    assert any("source stepping failed" in failure for failure in block.failures)
+
+
+def test_clean_block_is_read():
+    block = only_block(CLEAN)
+    assert (block.state, block.observation) == ("s1", "op")
+    assert block.converged and block.failures == []
+    assert block.values["i(vvpb)"] == -1.02595623128e-12
+    assert block.values["v(x)"] == -1.59999999981
+    assert block.values["@m.x1.x9.msky130_fd_pr__pfet_01v8_hvt[igidl]"] == 2.564874459671e-13
+
+
+def test_no_end_line():
+    block = only_block(CLEAN.replace(END, ""))
+    assert not block.converged and "block not closed" in block.failures
+
+
+def test_closed_under_another_name():
+    block = only_block(CLEAN.replace(END, "UTDRIP END s2 op"))
+    assert not block.converged and "block closed as s2 op" in block.failures
+
+
+@pytest.mark.parametrize("reading", ["nan", "-nan", "inf"])
+def test_unreadable_value(reading):
+    block = only_block(CLEAN.replace("-1.02595623128e-12", reading))
+    assert not block.converged
+    assert block.failures == [f"unreadable value: i(vvpb) = {reading}"]

@@ -1,0 +1,147 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from utdrip import config as configuration
+from utdrip.lef import LefError, cell_area
+from utdrip.liberty import writer
+from utdrip.records import read_states
+
+CASES = Path(__file__).parent / "cases" / "writer"
+CLKINV = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
+ISOBUF = "sky130_fd_sc_hd__lpflow_isobufsrc_4"
+SS = "ss_n40C_1v60"
+GROUP = re.compile(
+    r'leakage_power \(\) \{\s*when : "([^"]*)" ;\s*related_pg_pin : "(\w+)" ;\s*value : ([^ ;]+) ;')
+
+
+@pytest.fixture(scope="module")
+def config():
+    return configuration.load(CASES / "writer.toml")
+
+
+def cell_states(corner, cell):
+    table = read_states(corner, CASES)
+    return table[table["cell"] == cell]
+
+
+def attribute(text, name):
+    return re.search(rf"^\s*{name} : (.+) ;$", text, re.MULTILINE).group(1)
+
+
+def groups(text):
+    return [(when, pin, value) for when, pin, value in GROUP.findall(text)]
+
+
+# LEAST AND GREATEST
+@pytest.mark.parametrize("cell, least, greatest", [
+    (CLKINV, "!A", "A"),
+    (ISOBUF, "A&!SLEEP", "!A&SLEEP"),
+])
+def test_least_and_greatest_in_both_orders(config, cell, least, greatest):
+    states = cell_states(SS, cell)
+    for table in (states, states.iloc[::-1]):
+        text = writer.write_cell(config, SS, cell, table)
+        assert attribute(text, "leakage_state_least") == f'"{least}"'
+        assert attribute(text, "leakage_state_greatest") == f'"{greatest}"'
+
+
+def test_tie_goes_to_first_state_in_order(config):
+    states = cell_states(SS, CLKINV).copy()
+    states["total_W"] = 3e-12
+    forward = writer.write_cell(config, SS, CLKINV, states)
+    backward = writer.write_cell(config, SS, CLKINV, states.iloc[::-1])
+    assert attribute(forward, "leakage_state_least") == '"!A"'
+    assert attribute(forward, "leakage_state_greatest") == '"!A"'
+    assert attribute(backward, "leakage_state_least") == '"A"'
+    assert attribute(backward, "leakage_state_greatest") == '"A"'
+
+
+# REFUSALS
+def test_cell_with_failed_state_is_refused(config, tmp_path, capsys):
+    with pytest.raises(writer.FailedCell, match="A=1 SLEEP=1"):
+        writer.write_cell(config, "tt_025C_1v80", ISOBUF, cell_states("tt_025C_1v80", ISOBUF))
+
+    written = writer.write_char(config, "tt_025C_1v80", tmp_path, root=CASES)
+    assert [path.name for path in written] == [f"{CLKINV}.lib"]
+    assert "A=1 SLEEP=1: fail" in capsys.readouterr().out
+
+
+def test_merge_refuses_corner_not_released(config, tmp_path):
+    writer.write_char(config, "tt_025C_1v80", tmp_path, root=CASES)
+    with pytest.raises(writer.WriterError, match="not released"):
+        writer.merge(config, "tt_025C_1v80", tmp_path, tmp_path / "out.lib")
+    assert not (tmp_path / "out.lib").exists()
+
+
+def test_merge_leaves_out_cell(config, tmp_path):
+    char_dir = tmp_path / "char"
+    writer.write_char(config, "ff_100C_1v95", char_dir, root=CASES)
+    assert (char_dir / f"{ISOBUF}.lib").is_file()
+
+    text = writer.merge(config, "ff_100C_1v95", char_dir, tmp_path / "ff.lib").read_text()
+    assert f'cell ("{CLKINV}")' in text
+    assert ISOBUF not in text
+    assert text.count("library (") == 1
+
+
+# VALUES
+def test_value_has_seven_significant_digits_in_nanowatts(config):
+    text = writer.write_cell(config, SS, CLKINV, cell_states(SS, CLKINV))
+    assert ("!A", "KAPWR", "0.0027") in groups(text)
+    assert ("A", "KAPWR", "0.004123457") in groups(text)
+    assert writer.liberty_number(1.234567891e-5) == "0.00001234568"
+
+
+def test_cell_leakage_power_is_mean(config):
+    states = cell_states(SS, ISOBUF)
+    text = writer.write_cell(config, SS, ISOBUF, states)
+    assert attribute(text, "cell_leakage_power") == "0.0019375"
+    assert float(attribute(text, "cell_leakage_power")) == pytest.approx(
+        states["total_W"].mean() * 1e9, rel=1e-9)
+
+
+def test_groups_only_on_pins_with_a_share(config):
+    isobuf = groups(writer.write_cell(config, SS, ISOBUF, cell_states(SS, ISOBUF)))
+    assert {pin for _, pin, _ in isobuf} == {"VPWR"}
+    assert len(isobuf) == 4
+
+    clkinv = groups(writer.write_cell(config, SS, CLKINV, cell_states(SS, CLKINV)))
+    assert {pin for _, pin, _ in clkinv} == {"KAPWR"}
+
+
+def test_related_bias_pin_follows_netlist(config, tmp_path):
+    writer.write_char(config, SS, tmp_path, root=CASES)
+    text = (tmp_path / f"{CLKINV}.lib").read_text()
+    vpwr = re.search(r'pg_pin \("VPWR"\) \{[^}]*\}', text).group(0)
+    kapwr = re.search(r'pg_pin \("KAPWR"\) \{[^}]*\}', text).group(0)
+    assert "related_bias_pin" not in vpwr
+    assert 'related_bias_pin : "VPB"' in kapwr
+
+
+# LEF
+def test_area_from_lef(config):
+    assert cell_area(config.lef, CLKINV) == pytest.approx(1.84 * 2.72)
+    assert writer.liberty_number(cell_area(config.lef, CLKINV)) == "5.0048"
+    with pytest.raises(LefError):
+        cell_area(config.lef, "sky130_fd_sc_hd__lpflow_missing_1")
+
+
+# OPENSTA
+def test_opensta_reads_library_without_warning(config, tmp_path):
+    sta = shutil.which("sta")
+    assert sta, "OpenSTA (sta) is not on PATH"
+
+    writer.write_char(config, SS, tmp_path / "char", root=CASES)
+    library = writer.merge(config, SS, tmp_path / "char", tmp_path / "ss.lib")
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {library}\n")
+
+    result = subprocess.run([sta, "-no_splash", "-exit", str(script)],
+                            capture_output=True, text=True, timeout=60)
+    lines = (result.stdout + result.stderr).splitlines()
+    assert result.returncode == 0
+    assert [line for line in lines if "Warning" in line or "Error" in line] == []

@@ -1,0 +1,38 @@
+# utdrip
+
+utdrip measures the state-dependent leakage of six lpflow cells of sky130_fd_sc_hd from their extracted transistor netlists in ngspice, grades the kit's shipped Liberty against those figures, and writes a leakage Liberty of its own that OpenSTA and Yosys read. Every figure in a written file comes from the project's own ngspice runs.
+
+This release characterises two cells, sky130_fd_sc_hd__lpflow_clkinvkapwr_2 and sky130_fd_sc_hd__lpflow_isobufsrc_4, at tt_025C_1v80, ss_n40C_1v60 and ff_100C_1v95. Only ss_n40C_1v60 is released, because the kit's own tables miss our figures by a median of 77.6% at tt and 91.9% at ff (reports/findings_CORNER.md). What is not built yet stands in signoff/pending.
+
+## Set-up
+
+On a machine of the chip kind (ngspice 45, OpenSTA, Yosys, `signoff` and the sky130A PDK under $PDK_ROOT), from a clone:
+
+```
+make all     # venv in .venv, netlists, states, solver study, kit grading, Liberty, gates, signoff run
+make test    # the pytest suite
+```
+
+`bash .ci/run` does both from a clean tree and prints the stage times and signoff/pending.
+
+## Sign-off
+
+The project is signed off with `signoff`, a tool it needs and does not contain (`signoff help models`). `make signoff` runs `signoff run signoff/lpflow.toml`, which re-simulates the written library against the same extracted netlists. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
+
+signoff/lpflow.limits.toml is the locked part of the specification and must equal the shared lock; `signoff lock` compares them.
+
+## Flow
+
+| target | reads | writes |
+| --- | --- | --- |
+| netlists | kit GDS through `signoff extract` | build/extracted, build/netlists |
+| states | build/netlists | build/states/CORNER.csv, CORNER_observations.csv |
+| study | build/netlists | reports/tolerance.md |
+| compare | build/states, kit Liberty | reports/findings_CORNER.md, build/compare/CORNER.json |
+| lib | build/states, utdrip.toml | build/char/CORNER/CELL.lib, build/lib/CORNER/utdrip_lpflow_CORNER.lib (released corners) |
+| gates | build/compare, signoff/pending, utdrip.toml | nothing; fails on a missed gate |
+| signoff | build/lib, build/extracted | build/signoff/lpflow/report.json |
+
+Which corners and cells are released is a committed decision in utdrip.toml, never computed on the fly. `make gates` fails when a released corner's kit median is over 50%, when a left-out corner now passes, when a left-out corner or cell has no pending row, and when an accuracy gate stands on the pending list. `make study` fails when utdrip.toml holds solver settings other than the ones the study chooses.
+
+The method is described in doc/method.md and the review of the plan in doc/design_review.rst.

@@ -1,0 +1,41 @@
+# Leakage findings at ss_n40C_1v60
+
+Run: `python -m utdrip.compare --corner ss_n40C_1v60, 2026-12-19 21:34 UTC`
+
+We grade the state leakage measured in ngspice (build/states/ss_n40C_1v60.csv) against the shipped Liberty $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v60.lib. The error is e = (utdrip − shipped) / shipped, and the digit is the wafer-map code of TE04 (5 within 10%, 4 and 6 within 30%, 3 and 7 within 50%, 2 and 8 within 70%, 1 and 9 beyond). Powers are in pW. A state is graded when it passed the screen and exactly one shipped `when` holds for it. A share marked in the last column is a gmin upper bound.
+
+| cell | state | utdrip | VPWR | KAPWR | LOWLVPWR | shipped | error (%) | digit | leaking device (W/L um) | note |
+| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | :---: | --- | --- |
+| lpflow_clkinvkapwr_2 | A=0 | 0.000005722 | 0 | 0.000005722 |  | 0.08864 | -100.0 | 1 | X0 sky130_fd_pr__nfet_01v8 0.42/0.15 | unresolved KAPWR |
+| lpflow_clkinvkapwr_2 | A=1 | 1.231 | 0 | 1.231 |  | 1.531 | -19.6 | 4 | X2 sky130_fd_pr__pfet_01v8_hvt 1/0.15 |  |
+| lpflow_isobufsrc_4 | A=0 SLEEP=0 | 1.642 | 1.642 |  |  | 2.041 | -19.6 | 4 | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15 |  |
+| lpflow_isobufsrc_4 | A=0 SLEEP=1 | 1.642 | 1.642 |  |  | 2.038 | -19.4 | 4 | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15 |  |
+| lpflow_isobufsrc_4 | A=1 SLEEP=0 | 0.4111 | 0.4111 |  |  | 0.6662 | -38.3 | 3 | X14 sky130_fd_pr__pfet_01v8_hvt 1/0.15 |  |
+| lpflow_isobufsrc_4 | A=1 SLEEP=1 | 0.4143 | 0.4143 |  |  | 0.6355 | -34.8 | 3 | X14 sky130_fd_pr__pfet_01v8_hvt 1/0.15 |  |
+
+Kit median: 27.2% over 6 graded states, within the 50% limit.
+
+## Digit map
+
+One row per cell, states in table order; 0 marks a state that was not graded.
+
+| cell | digits |
+| --- | --- |
+| lpflow_clkinvkapwr_2 | 1 4 |
+| lpflow_isobufsrc_4 | 4 4 3 3 |
+
+## Coverage of the shipped when
+
+| cell | uncovered states | overlapping states |
+| --- | --- | --- |
+| lpflow_clkinvkapwr_2 | none | none |
+| lpflow_isobufsrc_4 | none | none |
+
+## Cell leakage
+
+The measured mean is left blank for a cell with a state that did not pass.
+
+| cell | shipped cell_leakage_power | mean of shipped states | mean of utdrip states |
+| --- | ---: | ---: | ---: |
+| lpflow_clkinvkapwr_2 | 0.8100 | 0.8100 | 0.6156 |
+| lpflow_isobufsrc_4 | 1.345 | 1.345 | 1.027 |

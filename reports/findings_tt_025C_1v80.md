@@ -1,0 +1,41 @@
+# Leakage findings at tt_025C_1v80
+
+Run: `python -m utdrip.compare --corner tt_025C_1v80, 2026-12-19 21:34 UTC`
+
+We grade the state leakage measured in ngspice (build/states/tt_025C_1v80.csv) against the shipped Liberty $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib. The error is e = (utdrip − shipped) / shipped, and the digit is the wafer-map code of TE04 (5 within 10%, 4 and 6 within 30%, 3 and 7 within 50%, 2 and 8 within 70%, 1 and 9 beyond). Powers are in pW. A state is graded when it passed the screen and exactly one shipped `when` holds for it. A share marked in the last column is a gmin upper bound.
+
+| cell | state | utdrip | VPWR | KAPWR | LOWLVPWR | shipped | error (%) | digit | leaking device (W/L um) | note |
+| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | :---: | --- | --- |
+| lpflow_clkinvkapwr_2 | A=0 | 0.1094 | 0 | 0.1094 |  | 0.6400 | -82.9 | 1 | X0 sky130_fd_pr__nfet_01v8 0.42/0.15 |  |
+| lpflow_clkinvkapwr_2 | A=1 | 8.121 | 0 | 8.121 |  | 7.180 | +13.1 | 6 | X2 sky130_fd_pr__pfet_01v8_hvt 1/0.15 |  |
+| lpflow_isobufsrc_4 | A=0 SLEEP=0 | 11.03 | 11.03 |  |  | 4.105 | +168.8 | 9 | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15 |  |
+| lpflow_isobufsrc_4 | A=0 SLEEP=1 | 11.01 | 11.01 |  |  | 0.4812 | +2187.0 | 9 | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15 |  |
+| lpflow_isobufsrc_4 | A=1 SLEEP=0 | 4.341 | 4.341 |  |  | 12.88 | -66.3 | 2 | X14 sky130_fd_pr__pfet_01v8_hvt 1/0.15 |  |
+| lpflow_isobufsrc_4 | A=1 SLEEP=1 | 3.208 | 3.208 |  |  | 11.56 | -72.2 | 1 | X14 sky130_fd_pr__pfet_01v8_hvt 1/0.15 |  |
+
+Kit median: 77.6% over 6 graded states, over the 50% limit.
+
+## Digit map
+
+One row per cell, states in table order; 0 marks a state that was not graded.
+
+| cell | digits |
+| --- | --- |
+| lpflow_clkinvkapwr_2 | 1 6 |
+| lpflow_isobufsrc_4 | 9 9 2 1 |
+
+## Coverage of the shipped when
+
+| cell | uncovered states | overlapping states |
+| --- | --- | --- |
+| lpflow_clkinvkapwr_2 | none | none |
+| lpflow_isobufsrc_4 | none | none |
+
+## Cell leakage
+
+The measured mean is left blank for a cell with a state that did not pass.
+
+| cell | shipped cell_leakage_power | mean of shipped states | mean of utdrip states |
+| --- | ---: | ---: | ---: |
+| lpflow_clkinvkapwr_2 | 3.910 | 3.910 | 4.115 |
+| lpflow_isobufsrc_4 | 7.257 | 7.257 | 7.396 |

@@ -1,0 +1,92 @@
+# Solver settings
+
+We choose gmin per corner as the lowest candidate at which every state of both cells passes its screen. The rule of the plan, every observation converged, is met by no candidate at tt and ss (see the failures below), because source stepping at -40 C and one held-low settle fail whatever gmin is. reltol, vntol and abstol are the loosest values whose state currents move by less than 0.5% when each is tightened tenfold at ss_n40C_1v60, each observation compared on its own, and abstol is held three decades below the smallest resolved pin current. A current that moves by no more than the screening floor (1e-21 A) counts as unmoved.
+
+Made by `make study` (`utdrip study`) on 2026-12-19; the decks and logs are under build/run/study.
+
+## gmin
+
+Converged observations out of all observations of both cells, and the total leakage (pW, median of the converged observations) of each state.
+
+### tt_025C_1v80
+
+| cell | state | 1e-15 S | 1e-16 S | 1e-17 S | 1e-18 S |
+| --- | --- | --- | --- | --- | --- |
+| lpflow_clkinvkapwr_2 | A=0 | 5/5, 0.1159 | 5/5, 0.1101 | 5/5, 0.1095 | 5/5, 0.1094 |
+| lpflow_clkinvkapwr_2 | A=1 | 5/5, 8.131 | 5/5, 8.122 | 5/5, 8.121 | 5/5, 8.121 |
+| lpflow_isobufsrc_4 | A=0 SLEEP=0 | 5/5, 11.05 | 5/5, 11.03 | 5/5, 11.03 | 5/5, 11.03 |
+| lpflow_isobufsrc_4 | A=0 SLEEP=1 | 5/5, 11.02 | 5/5, 11.01 | 5/5, 11.01 | 5/5, 11.01 |
+| lpflow_isobufsrc_4 | A=1 SLEEP=0 | 5/5, 4.37 | 5/5, 4.344 | 5/5, 4.341 | 5/5, 4.341 |
+| lpflow_isobufsrc_4 | A=1 SLEEP=1 | 5/5, 3.24 | 5/5, 3.211 | 5/5, 3.208 | 4/5, 3.208 |
+
+Chosen: 1e-18 S; utdrip.toml holds 1e-18 S.
+
+Observations that did not converge:
+
+- 1e-18 S: lpflow_isobufsrc_4 A=1 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+
+### ss_n40C_1v60
+
+| cell | state | 1e-15 S | 1e-16 S | 1e-17 S | 1e-18 S |
+| --- | --- | --- | --- | --- | --- |
+| lpflow_clkinvkapwr_2 | A=0 | 5/5, 0.005121 | 5/5, 0.0005126 | 5/5, 5.18e-05 | 4/5, 5.722e-06 |
+| lpflow_clkinvkapwr_2 | A=1 | 5/5, 1.239 | 5/5, 1.232 | 5/5, 1.231 | 5/5, 1.231 |
+| lpflow_isobufsrc_4 | A=0 SLEEP=0 | 5/5, 1.654 | 4/5, 1.643 | 4/5, 1.642 | 4/5, 1.642 |
+| lpflow_isobufsrc_4 | A=0 SLEEP=1 | 5/5, 1.654 | 4/5, 1.643 | 4/5, 1.642 | 3/5, 1.642 |
+| lpflow_isobufsrc_4 | A=1 SLEEP=0 | 5/5, 0.4341 | 5/5, 0.4134 | 4/5, 0.4113 | 4/5, 0.4111 |
+| lpflow_isobufsrc_4 | A=1 SLEEP=1 | 5/5, 0.439 | 4/5, 0.4166 | 4/5, 0.4145 | 4/5, 0.4143 |
+
+Chosen: 1e-18 S; utdrip.toml holds 1e-18 S.
+
+Observations that did not converge:
+
+- 1e-16 S: lpflow_isobufsrc_4 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-16 S: lpflow_isobufsrc_4 A=0 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-16 S: lpflow_isobufsrc_4 A=1 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-17 S: lpflow_isobufsrc_4 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-17 S: lpflow_isobufsrc_4 A=0 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-17 S: lpflow_isobufsrc_4 A=1 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-17 S: lpflow_isobufsrc_4 A=1 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-18 S: lpflow_clkinvkapwr_2 A=0 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-18 S: lpflow_isobufsrc_4 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-18 S: lpflow_isobufsrc_4 A=0 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-18 S: lpflow_isobufsrc_4 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-18 S: lpflow_isobufsrc_4 A=1 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-18 S: lpflow_isobufsrc_4 A=1 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
+
+### ff_100C_1v95
+
+| cell | state | 1e-15 S | 1e-16 S | 1e-17 S | 1e-18 S |
+| --- | --- | --- | --- | --- | --- |
+| lpflow_clkinvkapwr_2 | A=0 | 5/5, 101.4 | 5/5, 101.4 | 5/5, 101.4 | 5/5, 101.4 |
+| lpflow_clkinvkapwr_2 | A=1 | 5/5, 1431 | 5/5, 1431 | 5/5, 1431 | 5/5, 1431 |
+| lpflow_isobufsrc_4 | A=0 SLEEP=0 | 5/5, 1982 | 5/5, 1982 | 5/5, 1982 | 5/5, 1982 |
+| lpflow_isobufsrc_4 | A=0 SLEEP=1 | 5/5, 184.2 | 5/5, 184.2 | 5/5, 184.2 | 5/5, 184.2 |
+| lpflow_isobufsrc_4 | A=1 SLEEP=0 | 5/5, 1087 | 5/5, 1087 | 5/5, 1087 | 5/5, 1087 |
+| lpflow_isobufsrc_4 | A=1 SLEEP=1 | 5/5, 1589 | 5/5, 1588 | 5/5, 1588 | 5/5, 1588 |
+
+Chosen: 1e-18 S; utdrip.toml holds 1e-18 S.
+
+## Tolerances
+
+At ss_n40C_1v60, with the other two settings at their utdrip.toml values.
+
+| setting | value | worst move when tightened tenfold (%) | observations not converged in both |
+| --- | --- | --- | --- |
+| reltol | 0.001 | 0.0007198 | 7 |
+| reltol | 0.0001 | 0.0005297 | 7 |
+| reltol | 1e-05 | 0.0009042 | 7 |
+| vntol | 1e-06 | 0 | 6 |
+| vntol | 1e-07 | 0 | 6 |
+| vntol | 1e-08 | 0 | 6 |
+| vntol | 1e-09 | 0 | 6 |
+| abstol | 1e-18 | 0.0009688 | 6 |
+| abstol | 1e-19 | 0 | 6 |
+| abstol | 1e-20 | 0 | 6 |
+| abstol | 1e-21 | 0.0001263 | 6 |
+| abstol | 1e-22 | 0 | 6 |
+
+- reltol: chosen 0.001, utdrip.toml holds 0.001.
+- vntol: chosen 1e-06, utdrip.toml holds 1e-06.
+- abstol: chosen 1e-18, utdrip.toml holds 1e-18.
+- smallest resolved rail share: 6.078e-14 A, lpflow_clkinvkapwr_2 A=0 KAPWR at tt_025C_1v80.
