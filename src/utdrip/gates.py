@@ -37,7 +37,10 @@ def read_summary(corner, build=BUILD):
     path = Path(build) / "compare" / f"{corner}.json"
     if not path.is_file():
         raise GateError(f"{path} is missing; run 'make compare' first")
-    summary = json.loads(path.read_text())
+    try:
+        summary = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise GateError(f"{path} is not readable: {error}")
     for key in ("median_pct", "limit_pct", "graded"):
         if key not in summary:
             raise GateError(f"{path} has no {key}")
@@ -51,6 +54,15 @@ def specified_cells(path=SIGNOFF_CONFIG.parent / "lpflow.limits.toml"):
     if not cells:
         raise GateError(f"{path} names no cell")
     return cells
+
+
+def left_out(corner, cell):
+    short = cell.split("__", 1)[-1]
+    return cell in corner.left_out or short in corner.left_out
+
+
+def states_median(text, median):
+    return re.search(rf"(?<![\d.]){re.escape(f'{median:.1f}')}%", text) is not None
 
 
 def check(config, pending, summaries, specified):
@@ -78,7 +90,7 @@ def check(config, pending, summaries, specified):
                                 f"within {limit:g}%: release it and remove {row}")
             if row not in pending:
                 failures.append(f"{corner.name} is left out and has no row {row}")
-            elif f"{median:.1f}%" not in pending[row]:
+            elif not states_median(pending[row], median):
                 failures.append(f"{row} does not give the measured median {median:.1f}%")
             for cell in built:
                 if f"lpflow:liberty:{cell}/{corner.name}/present" in pending:
@@ -86,7 +98,7 @@ def check(config, pending, summaries, specified):
 
         for cell in specified:
             key = f"lpflow:liberty:{cell}/{corner.name}/present"
-            leave = cell not in built or cell in corner.left_out
+            leave = cell not in built or left_out(corner, cell)
             if corner.released and leave and key not in pending:
                 failures.append(f"{cell} is not in the {corner.name} library and has no row {key}")
             if corner.released and not leave and key in pending:

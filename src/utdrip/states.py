@@ -28,6 +28,29 @@ class Node:
 
 
 @dataclass
+class Placement:
+    number: int
+    suffix: str
+
+    @property
+    def instance(self):
+        return f"x{self.number}"
+
+    @property
+    def prefix(self):
+        return f"c{self.number}" if self.suffix else ""
+
+    def net(self, pin):
+        return f"{pin}{self.suffix}"
+
+    def source(self, pin):
+        return f"V{pin}{self.suffix}"
+
+
+SINGLE = Placement(1, "")
+
+
+@dataclass
 class State:
     index: str
     values: dict
@@ -38,17 +61,18 @@ class State:
 
 
 # STATES
-def enumerate_states(subckt, cell, vdd):
+def enumerate_states(subckt, cell, vdd, place=SINGLE):
     inputs = subckt.inputs(cell.functions)
     states = []
     for number, bits in enumerate(itertools.product((0, 1), repeat=len(inputs))):
         values = dict(zip(inputs, bits))
         levels = {pin: evaluate(function, values) for pin, function in cell.functions.items()}
         states.append(State(
-            index=f"s{number}", values=values,
+            index=f"{place.prefix}s{number}", values=values,
             label=" ".join(f"{pin}={bit}" for pin, bit in values.items()),
             when=state_when(values, inputs), levels=levels,
-            alters=[f"alter V{pin} dc={0.0 if bit else -vdd:g}" for pin, bit in values.items()]))
+            alters=[f"alter {place.source(pin)} dc={0.0 if bit else -vdd:g}"
+                    for pin, bit in values.items()]))
     return states
 
 
@@ -56,10 +80,18 @@ def source_pins(subckt):
     return [pin for pin in subckt.ports if pin in SOURCE_PINS]
 
 
-def free_nodes(subckt, cell):
-    nodes = [Node(pin, pin) for pin in cell.functions]
-    nodes += [Node(node, f"x1.{node}") for node in subckt.inner_nodes()]
+def free_nodes(subckt, cell, place=SINGLE):
+    nodes = [Node(pin, place.net(pin)) for pin in cell.functions]
+    nodes += [Node(node, f"{place.instance}.{node}") for node in subckt.inner_nodes()]
     return nodes
+
+
+def printed_names(subckt, cell, place):
+    names = [f"i({place.source(pin)})" for pin in source_pins(subckt)]
+    names += [f"v({node.spice})" for node in free_nodes(subckt, cell, place)]
+    names += [f"{device.probe(place.instance)}[{name}]"
+              for device in subckt.devices for name in DEVICE_FIELDS]
+    return names
 
 
 # DECK
@@ -85,38 +117,48 @@ def observation_plan(vdd, resolve_only=False):
     ]
 
 
-def build_deck(config, corner, cell, subckt, netlist_path, gmin, tolerances, resolve_only=False):
+def build_deck(config, corner, entries, gmin, tolerances, resolve_only=False):
+    """entries: [(cell, subckt, netlist path)]; more than one only for the resolution run."""
+    if len(entries) != 1 and not resolve_only:
+        raise ValueError("a states deck holds exactly one cell")
     vdd = corner.vdd
-    pg_levels = {pin: (0.0 if pin in SUPPLY_PINS or pin == "VPB" else -vdd)
-                 for pin in source_pins(subckt)}
-    nodes = free_nodes(subckt, cell)
-    probes = [f"{device.probe()}[{name}]" for device in subckt.devices for name in DEVICE_FIELDS]
-    printed = [f"i(V{pin})" for pin in source_pins(subckt)]
-    printed += [f"v({node.spice})" for node in nodes] + probes
-    groups = [printed[i:i + PRINT_GROUP] for i in range(0, len(printed), PRINT_GROUP)]
+    instances, states, probes = [], [], []
+    for number, (cell, subckt, netlist_path) in enumerate(entries, 1):
+        place = SINGLE if len(entries) == 1 else Placement(number, f"_{number}")
+        names = printed_names(subckt, cell, place)
+        probes += [name for name in names if name.startswith("@")]
+        groups = [names[i:i + PRINT_GROUP] for i in range(0, len(names), PRINT_GROUP)]
+        instances.append({
+            "cell": cell.name, "netlist": str(netlist_path), "instance": place.instance,
+            "nets": [place.net(port) for port in subckt.ports],
+            "sources": [(place.source(pin), place.net(pin),
+                         f"{0.0 if pin in SUPPLY_PINS or pin == 'VPB' else -vdd:g}")
+                        for pin in source_pins(subckt)],
+            "inputs": [(place.source(pin), place.net(pin))
+                       for pin in subckt.inputs(cell.functions)]})
+        for state in enumerate_states(subckt, cell, vdd, place):
+            states.append({"index": state.index, "alters": state.alters, "print_groups": groups})
+    holds = [] if resolve_only else free_nodes(entries[0][1], entries[0][0])
     return spice.render(
-        "states.sp.j2", cell=cell.name, corner=corner, gmin=f"{gmin:g}",
-        models=config.models, netlist=str(netlist_path), pg_pins=source_pins(subckt),
-        pg_levels={pin: f"{level:g}" for pin, level in pg_levels.items()},
-        inputs=subckt.inputs(cell.functions), ports=subckt.ports, free_nodes=nodes,
-        hold_ohms=f"{HOLD_OHMS:g}", probes=probes, print_groups=groups,
-        phases=observation_plan(vdd, resolve_only),
-        states=enumerate_states(subckt, cell, vdd), **tolerances)
+        "states.sp.j2", title=" ".join(cell.name for cell, _, _ in entries), corner=corner,
+        gmin=f"{gmin:g}", models=config.models, instances=instances, free_nodes=holds,
+        hold_ohms=f"{HOLD_OHMS:g}", probes=probes, phases=observation_plan(vdd, resolve_only),
+        states=states, **tolerances)
 
 
 # MEASUREMENT
-def read_observation(block, subckt, cell, state, vdd, output_pct):
+def read_observation(block, subckt, cell, state, vdd, output_pct, place=SINGLE):
     if not block.converged:
         return None, "; ".join(block.failures) or "not converged"
     values = block.values
     drawn = {}
     for pin in source_pins(subckt):
-        key = f"i(v{pin.lower()})"
+        key = f"i({place.source(pin).lower()})"
         if key not in values:
             return None, f"no {key} printed"
         drawn[pin] = -values[key]
     for pin, level in state.levels.items():
-        key = f"v({pin.lower()})"
+        key = f"v({place.net(pin).lower()})"
         if key not in values:
             return None, f"no {key} printed"
         above_ground = values[key] + vdd
@@ -126,7 +168,7 @@ def read_observation(block, subckt, cell, state, vdd, output_pct):
     for device in subckt.devices:
         record = {}
         for name in DEVICE_FIELDS:
-            key = f"{device.probe()}[{name}]"
+            key = f"{device.probe(place.instance)}[{name}]"
             if key not in values:
                 return None, f"no {key} printed"
             record[name] = values[key]
@@ -148,7 +190,8 @@ def device_total(record):
 
 
 class Cellview:
-    def __init__(self, subckt, cell, corner, settings):
+    def __init__(self, subckt, cell, corner, settings, place=SINGLE):
+        self.place = place
         self.subckt = subckt
         self.cell = cell
         self.corner = corner
@@ -163,7 +206,8 @@ class Cellview:
         if block is None:
             return None, None, "not in log"
         observation, reason = read_observation(
-            block, self.subckt, self.cell, state, self.corner.vdd, self.settings["output_pct"])
+            block, self.subckt, self.cell, state, self.corner.vdd, self.settings["output_pct"],
+            self.place)
         if observation is None:
             return None, None, reason
         pfets = [(booking.bulk_current(observation["devices"][device.name], "p"),
@@ -177,9 +221,10 @@ class Cellview:
         return observation, booked, ""
 
 
-def analyse(blocks, coarse_blocks, view, states):
+def analyse(blocks, coarse_blocks, view, states, coarse_view=None):
     by_key = {(block.state, block.observation): block for block in blocks}
     coarse = {(block.state, block.observation): block for block in coarse_blocks}
+    coarse_view = coarse_view or view
     cell, corner, settings = view.cell, view.corner, view.settings
     rows, observation_rows = [], []
     for state in states:
@@ -222,7 +267,7 @@ def analyse(blocks, coarse_blocks, view, states):
                 dominant.append(f"{key}:{top.name}")
 
         row.update(status="pass", total_W=total, dominant=";".join(dominant),
-                   unresolved=unresolved_pins(view, coarse.get((state.index, "op")), state, power))
+                   unresolved=unresolved_pins(coarse_view, coarse, state, power))
         for pin, value in power.items():
             row[f"power_{pin}_W"] = value
         for pin, value in screened.values.items():
@@ -235,9 +280,11 @@ def analyse(blocks, coarse_blocks, view, states):
     return rows, observation_rows
 
 
-def unresolved_pins(view, block, state, power):
+def unresolved_pins(view, blocks, state, power):
     """Pins whose share moves by 5% or the floor when gmin is ten times larger."""
-    _, booked, _ = view.observe(block, state)
+    coarse_state = next(item for item in enumerate_states(view.subckt, view.cell, view.corner.vdd,
+                                                          view.place) if item.label == state.label)
+    _, booked, _ = view.observe(blocks.get((coarse_state.index, "op")), coarse_state)
     if booked is None:
         return " ".join(sorted(power))
     floor = view.settings["resolve_floor_W"]
@@ -269,26 +316,34 @@ def prepare(config, corner_name, cell_name, netlists):
     return corner, cell, subckt, netlist_path.resolve()
 
 
-def simulate(config_path, corner_name, cell_name, run_root, gmin, tolerances=None,
+def simulate(config_path, corner_name, cell_names, run_root, gmin, tolerances=None,
              netlists=ROOT / "build" / "netlists", resolve_only=False, reuse=False):
     """One ngspice session; returns its parsed blocks and seconds taken."""
     config = load(config_path)
-    corner, cell, subckt, netlist_path = prepare(config, corner_name, cell_name, netlists)
-    deck = build_deck(config, corner, cell, subckt, netlist_path, gmin,
-                      tolerances_of(config, tolerances), resolve_only)
+    if isinstance(cell_names, str):
+        cell_names = [cell_names]
+    entries = []
+    for name in cell_names:
+        corner, cell, subckt, netlist_path = prepare(config, corner_name, name, netlists)
+        entries.append((cell, subckt, netlist_path))
+    deck = build_deck(config, corner, entries, gmin, tolerances_of(config, tolerances), resolve_only)
     kind = "resolve" if resolve_only else "states"
-    folder = Path(run_root) / f"{corner.name}__{cell.short}__{kind}__{gmin:g}"
+    who = "all" if len(entries) > 1 else entries[0][0].short
+    folder = Path(run_root) / f"{corner.name}__{who}__{kind}__{gmin:g}"
     started = time.monotonic()
     log = spice.run(deck, folder, kind, reuse)
     return spice.parse_blocks(log), time.monotonic() - started
 
 
 def measure(config_path, corner_name, cell_name, blocks, coarse_blocks,
-            netlists=ROOT / "build" / "netlists"):
+            netlists=ROOT / "build" / "netlists", coarse_place=SINGLE):
     config = load(config_path)
     corner, cell, subckt, _ = prepare(config, corner_name, cell_name, netlists)
-    view = Cellview(subckt, cell, corner, settings_of(config))
-    return analyse(blocks, coarse_blocks, view, enumerate_states(subckt, cell, corner.vdd))
+    settings = settings_of(config)
+    view = Cellview(subckt, cell, corner, settings)
+    coarse_view = Cellview(subckt, cell, corner, settings, coarse_place)
+    return analyse(blocks, coarse_blocks, view, enumerate_states(subckt, cell, corner.vdd),
+                   coarse_view)
 
 
 def write_table(path, rows, columns):
@@ -311,6 +366,7 @@ OBSERVATION_COLUMNS = (["corner", "cell", "state", "observation", "accepted", "r
 
 
 def run_corners(config_path, corners, cells, workers, build=ROOT / "build"):
+    """One states session per cell and corner, and one resolution session per corner."""
     config = load(config_path)
     run_root = Path(build) / "run" / "states"
     netlists = Path(build) / "netlists"
@@ -319,22 +375,26 @@ def run_corners(config_path, corners, cells, workers, build=ROOT / "build"):
         for corner in corners:
             gmin = config.corner(corner).gmin
             for cell in cells:
-                jobs[(corner, cell, "states")] = pool.submit(
+                jobs[(corner, cell)] = pool.submit(
                     simulate, config_path, corner, cell, run_root, gmin, None, netlists)
-                jobs[(corner, cell, "resolve")] = pool.submit(
-                    simulate, config_path, corner, cell, run_root, 10 * gmin, None, netlists, True)
+            jobs[(corner, "resolve")] = pool.submit(
+                simulate, config_path, corner, cells, run_root, 10 * gmin, None, netlists, True)
 
         results = {}
         for corner in corners:
-            for cell in cells:
-                blocks, seconds = jobs[(corner, cell, "states")].result()
-                coarse, coarse_seconds = jobs[(corner, cell, "resolve")].result()
-                rows, observation_rows = measure(config_path, corner, cell, blocks, coarse, netlists)
+            coarse, coarse_seconds = jobs[(corner, "resolve")].result()
+            for number, cell in enumerate(cells, 1):
+                blocks, seconds = jobs[(corner, cell)].result()
+                place = SINGLE if len(cells) == 1 else Placement(number, f"_{number}")
+                rows, observation_rows = measure(config_path, corner, cell, blocks, coarse,
+                                                 netlists, place)
                 failed = [row["state"] for row in rows if row["status"] != "pass"]
                 print(f"states: {corner} {config.cell(cell).short}: {len(rows)} states, "
                       f"{len(failed)} failed{' (' + ', '.join(failed) + ')' if failed else ''}, "
-                      f"{seconds:.1f} s + {coarse_seconds:.1f} s", flush=True)
+                      f"{seconds:.1f} s", flush=True)
                 results[(corner, cell)] = (rows, observation_rows)
+            print(f"states: {corner} resolution run at ten times gmin, {coarse_seconds:.1f} s",
+                  flush=True)
 
     for corner in corners:
         rows = [row for cell in cells for row in results[(corner, cell)][0]]

@@ -86,7 +86,7 @@ def resolved_shares(fine, coarse, settings):
 
 # TOLERANCES
 def moved(fine, coarse, floor):
-    """Largest relative move of any pin current, or None when it is within the floor."""
+    """Largest relative move (%) of any pin current; a move within the floor counts as none."""
     worst = 0.0
     for pin, value in fine.items():
         delta = abs(coarse[pin] - value)
@@ -105,6 +105,8 @@ def tolerance_verdict(loose, tight, floor):
             skipped.append(key)
             continue
         worst = max(worst, moved(currents, other[2], floor))
+    if len(skipped) == len(tight):
+        worst = float("inf")
     return worst, skipped
 
 

@@ -1,22 +1,23 @@
-* utdrip states {{ cell }} {{ corner.name }} gmin {{ gmin }}
+* utdrip states {{ title }} {{ corner.name }} gmin {{ gmin }}
 .lib "{{ models }}" {{ corner.models }}
-.include "{{ netlist }}"
+{% for instance in instances -%}
+.include "{{ instance.netlist }}"
+{% endfor -%}
 .temp {{ corner.temp }}
 .option gmin={{ gmin }} reltol={{ reltol }} vntol={{ vntol }} abstol={{ abstol }}
 
-* PG SOURCES
 * Node 0 sits at the supply level, so supply and well currents are not lost
 * to roundoff of VDD across the 50 ohm body resistors (rbodymod=1).
-{% for pin in pg_pins -%}
-V{{ pin }} {{ pin }} 0 {{ pg_levels[pin] }}
+{% for instance in instances %}
+* {{ instance.cell }}
+{% for name, net, level in instance.sources -%}
+{{ name }} {{ net }} 0 {{ level }}
+{% endfor -%}
+{% for name, net in instance.inputs -%}
+{{ name }} {{ net }} 0 0
+{% endfor -%}
+{{ instance.instance | upper }} {{ instance.nets | join(" ") }} {{ instance.cell }}
 {% endfor %}
-* INPUT SOURCES
-{% for pin in inputs -%}
-V{{ pin }} {{ pin }} 0 0
-{% endfor %}
-* CELL
-X1 {{ ports | join(" ") }} {{ cell }}
-
 * START HOLDS
 Vhold hold 0 0
 .model start_switch sw vt=0.5 vh=0.1 ron={{ hold_ohms }} roff=1e30
@@ -28,16 +29,15 @@ Sstart{{ loop.index }} {{ node.spice }} start{{ loop.index }} hold 0 start_switc
 set num_threads=1
 set numdgt=12
 save all {{ probes | join(" ") }}
-
 {% for phase in phases %}
 * {{ phase.title }}
 {% for line in phase.setup -%}
 {{ line }}
-{% endfor %}
+{% endfor -%}
 {% for state in states %}
 {% for line in state.alters -%}
 {{ line }}
-{% endfor %}
+{% endfor -%}
 {% for obs in phase.observations -%}
 {% if obs.start is not none -%}
 {% for node in free_nodes -%}
@@ -46,15 +46,15 @@ alter Vstart{{ loop.index }} dc={{ obs.start }}
 {% endif -%}
 echo UTDRIP BEGIN {{ state.index }} {{ obs.name }}
 {{ obs.analysis }}
-{% for group in print_groups -%}
+{% for group in state.print_groups -%}
 print {% for name in group %}{{ name }}{{ obs.suffix }} {% endfor %}
 {% endfor -%}
 {% for line in obs.after -%}
 {{ line }}
 {% endfor -%}
 echo UTDRIP END {{ state.index }} {{ obs.name }}
-{% endfor %}
-{% endfor %}
+{% endfor -%}
+{% endfor -%}
 {% endfor %}
 .endc
 .end

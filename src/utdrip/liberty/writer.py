@@ -8,6 +8,7 @@ from pathlib import Path
 import jinja2
 
 from .. import config as configuration
+from .. import netlist
 from ..config import GROUND_PINS, PG_PINS, SUPPLY_PINS, WELL_PINS
 from ..lef import LefError, cell_area, pin_directions, pin_uses
 from ..records import BUILD, read_states
@@ -60,43 +61,18 @@ def bias_pins(netlist_path, cell):
     path = Path(netlist_path)
     if not path.is_file():
         raise WriterError(f"{path} is missing; run 'make netlists' first")
+    try:
+        subckt = netlist.parse(path, cell)
+    except netlist.NetlistError as error:
+        raise WriterError(str(error))
 
-    lines = []
-    for line in path.read_text().splitlines():
-        line = line.strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line and not line.startswith("*"):
-            lines.append(line)
-
-    inside = False
-    found = False
     bias = {}
-    for line in lines:
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-            found = found or inside
+    for device in subckt.devices:
+        if device.bulk not in WELL_PINS:
             continue
-        if keyword == ".ends":
-            inside = False
-            continue
-        if not inside or keyword[0] not in "xm":
-            continue
-
-        nodes = [word for word in words[1:] if "=" not in word]
-        if len(nodes) < 5:
-            continue
-        drain, _, source, bulk = nodes[:4]
-        if bulk not in WELL_PINS:
-            continue
-        for terminal in (drain, source):
+        for terminal in (device.drain, device.source):
             if terminal in SUPPLY_PINS + GROUND_PINS:
-                bias.setdefault(terminal, set()).add(bulk)
-
-    if not found:
-        raise WriterError(f"{path}: no subcircuit {cell}")
+                bias.setdefault(terminal, set()).add(device.bulk)
     return {pin: " ".join(sorted(wells)) for pin, wells in bias.items()}
 
 

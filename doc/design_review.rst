@@ -1,0 +1,153 @@
+Design review
+=============
+
+The plan was reviewed once before any code was written, and a second set of cases was read from the plan later. This table keeps each finding with the case that fails, its severity, what was done and the test or run that covers it. Rows whose part is not built yet point to their row in signoff/pending. Findings made while building the first slice follow under their own heading.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 34 30
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - 1
+     - At ss a doubled nfet length moves no state by more than 0.0007 pW, so a fault aimed at ss can't fail; special_nfet_01v8 has no model at L 0.30 um.
+     - high
+     - Not built: the proof and all five faults wait on it. The proof is to run at every characterised corner, and the length fault is to be aimed at tt on an nfet_01v8.
+     - pending ``utdrip:stage:proof``, ``utdrip:fault:length_doubled``
+   * - 2
+     - A corner that missed the kit median was dropped before the gate ran, so the gate could never fail.
+     - high
+     - Released corners are committed in utdrip.toml. ``make gates`` reads the kit median of every corner and fails on a released miss, on a left-out corner that now passes, on a left-out corner without its pending row, and on a pending row that does not give the measured median.
+     - tests/test_gates.py; CI stage ``gates`` (tt 77.6%, ss 27.2%, ff 91.9%)
+   * - 3
+     - The latch's hold states keep two observations and fail.
+     - high
+     - Not built: the latch comes with its own issue. The held-start continuation of the settles (doc/method.md) is the mechanism it will use for the stored level.
+     - pending ``utdrip:stage:latch``
+   * - 4
+     - Well current of KAPWR-fed devices was booked to VPWR.
+     - high
+     - The VPB current is split among the p-channel devices by bulk current and booked to the supply that feeds each stack, with a KCL check on the split. clkinvkapwr_2 books all its leakage to KAPWR and none to VPWR.
+     - tests/test_booking.py; tests/test_hand.py (KAPWR 8.1214 pW against 8.1214 pW by hand, VPWR 0)
+   * - 5
+     - Rail views reported a cell's mean where the cell had no group.
+     - high
+     - Not built: the rail views belong to the proof.
+     - pending ``utdrip:stage:proof``
+   * - 6
+     - The monitor's fit window was empty at ff.
+     - high
+     - Not built: the device monitor comes later.
+     - pending ``utdrip:stage:monitor``
+   * - 7
+     - gmin 1e-15 S set the smallest ss figures.
+     - medium
+     - gmin is chosen per corner by a study over 1e-15 to 1e-18 S in per-cell decks; 1e-18 S at every corner. Each state is also run at ten times gmin and a share that moves is marked as a gmin upper bound. KAPWR of clkinvkapwr_2 with A=0 at ss is the one such share (5.7e-18 W, ninefold at 1e-17 S).
+     - reports/tolerance.md (``make study``); ``unresolved`` column of build/states/CORNER.csv; reports/findings_ss_n40C_1v60.md
+   * - 8
+     - The leaking device was named from [id] and [ibd] only, so an on nfet was named.
+     - medium
+     - [igidl], [igisl], [ibs] and [vth] are saved; the leaking device is the off device with the largest total. clkinvkapwr_2 with A=1 names a pfet_01v8_hvt at every corner.
+     - tests/test_states.py; reports/findings_CORNER.md
+   * - 9
+     - Default abstol let a stepped point converge 51% low at ss.
+     - medium
+     - abstol 1e-18 A, more than four decades below the smallest resolved share, from a tolerance study at ss on each observation. The screening floor is 1e-21 A.
+     - reports/tolerance.md; tests/test_study.py
+   * - 10
+     - OpenSTA does not read a missing state as zero.
+     - medium
+     - A cell with a failed state is not written at that corner, and the merge refuses a cell with no Liberty entry that is not listed as left out.
+     - tests/test_writer.py
+   * - 11
+     - At ss the instance bound is a flat 1 pW.
+     - medium
+     - Not built: belongs to the proof.
+     - pending ``utdrip:stage:proof``
+   * - 12
+     - The plan's reason for the extracted netlist was wrong.
+     - medium
+     - The extracted netlist is characterised; the plain netlist study is not built in this slice.
+     - ``make netlists``
+   * - 13
+     - Digit boundaries fell outside by rounding (1.1 against 1.0 graded 4 or 6).
+     - low
+     - Boundaries are compared with a relative tolerance of 1e-9.
+     - tests/test_digit.py
+
+Cases from the second reading
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 34 30
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - The library that ships is never held to SPICE in OpenSTA. All groups of clkinvkapwr_2 are on KAPWR (backup_power), which OpenSTA drops, so A high and A low report the cell mean.
+     - high
+     - Not built: the proof must also hold an OpenSTA library with each state's total in one counted group, unmodified, to the instance bound. The rule stands in the proof's pending row.
+     - pending ``utdrip:stage:proof``
+   * - R2
+     - At ss the 0.2 fA screening floor was 56 times the KAPWR current of clkinvkapwr_2 with A=0 (3.6e-18 A), so it could not reject an observation 51% low.
+     - high
+     - Held for the screen and the split: with node 0 at the supply the power-pin currents resolve to about 1e-24 A, so both floors are now 1e-21 A. The bound of a rail view belongs to the proof and its floor rule stands in the proof's pending row.
+     - tests/test_screen.py; tests/test_booking.py; pending ``utdrip:stage:proof``
+   * - R3
+     - A cell that misses can't be left out: the merge includes it, and a cell with a failed state breaks the proof.
+     - high
+     - Left-out cells are committed per corner in utdrip.toml (``left_out``). The merge omits them and refuses a cell missing for any other reason; ``make gates`` fails when a left-out cell has no pending row. The proof's part is not built.
+     - tests/test_writer.py; tests/test_gates.py
+
+Findings while building the first slice
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 34 30
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - B1
+     - With node 0 at ground, I(VPB) of isobufsrc_4 at ss carried 3e-16 to 5e-16 A of roundoff from the 50 ohm body resistors, and the well split failed its 0.1% check on A=1, SLEEP=0 at every gmin.
+     - high
+     - Node 0 at the supply level (doc/method.md). The split now closes within 4e-24 A.
+     - tests/test_booking.py; build/states/ss_n40C_1v60_observations.csv
+   * - B2
+     - No gmin candidate lets every observation converge at tt and ss: op_src fails at -40 C and one held-low settle fails at tt, at every candidate.
+     - medium
+     - gmin is the lowest candidate at which every state passes its screen. The failing observations are listed in reports/tolerance.md.
+     - reports/tolerance.md; tests/test_study.py
+   * - B3
+     - ``option gmin=`` within a session changes only part of the circuit's gmin; the next operating points carried 27 gmin currents of the old value.
+     - medium
+     - The run at ten times gmin is a session of its own.
+     - ``states`` runs two sessions per cell and corner
+   * - B4
+     - ngspice 45 falls back to a transient op after failed stepping and prints currents far from the true point.
+     - medium
+     - Any stepping failure or transient-op message rejects the observation.
+     - tests/test_spice_log.py on tests/fixtures/gmin_fail.log
+   * - B5
+     - A transient settle stopped with "timestep too small" at the release of the held nodes.
+     - low
+     - The settles are DC continuations from the held start.
+     - ``make states`` (no settle fails for that reason)
+   * - B6
+     - signoff reads KAPWR of clkinvkapwr_2 with A=0 at ss as 4.163e-06 pW against our 5.722e-06 pW. The state draws 3.58e-18 A, and our own ground-referenced run of it read the KAPWR current as 3.47e-18 A flowing the wrong way.
+     - low
+     - Not fixed: the figure is a gmin upper bound below what a ground-referenced supply current resolves. The item stands as a ``tool:`` row, and our supply-referenced observations stand in.
+     - pending ``lpflow:arcs:...clkinvkapwr_2/ss_n40C_1v60/leakage/!A``

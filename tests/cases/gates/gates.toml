@@ -1,0 +1,60 @@
+[kit]
+name = "sky130A"
+library = "sky130_fd_sc_hd"
+models = "$PDK_ROOT/{kit}/libs.tech/combined/sky130.lib.spice"
+liberty = "$PDK_ROOT/{kit}/libs.ref/{library}/lib/{library}__{corner}.lib"
+lef = "$PDK_ROOT/{kit}/libs.ref/{library}/lef/{library}.lef"
+
+[solver]
+reltol = 1e-3
+vntol = 1e-6
+abstol = 1e-18
+gmin_candidates = [1e-15, 1e-16, 1e-17, 1e-18]
+resolve_floor_W = 1e-20
+
+[screen]
+range_pct = 2.0
+floor_A = 1e-21
+min_accepted = 3
+
+[grade]
+kit_median_max_pct = 50.0
+
+# CORNERS
+[[corner]]
+name = "ss_n40C_1v60"
+models = "ss"
+vdd = 1.6
+temp = -40.0
+gmin = 1e-18
+released = true
+reason = "kit median 27.2% within the 50% limit"
+left_out = {}
+
+[[corner]]
+name = "tt_025C_1v80"
+models = "tt"
+vdd = 1.8
+temp = 25.0
+gmin = 1e-18
+released = false
+median_pct = 77.6
+reason = "kit median 77.6% over the 50% limit"
+
+# CELLS
+[[cell]]
+name = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
+functions = {Y = "!A"}
+always_on = true
+pg_types = {KAPWR = "backup_power", VPWR = "primary_power", VGND = "primary_ground", VPB = "nwell", VNB = "pwell"}
+signal_power = "KAPWR"
+power_down = {Y = "!KAPWR+VGND"}
+
+[[cell]]
+name = "sky130_fd_sc_hd__lpflow_isobufsrc_4"
+functions = {X = "A&!SLEEP"}
+is_isolation_cell = true
+isolation_enable = ["SLEEP"]
+isolation_data = ["A"]
+pg_types = {VPWR = "primary_power", VGND = "primary_ground", VPB = "nwell", VNB = "pwell"}
+signal_power = "VPWR"

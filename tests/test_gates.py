@@ -1,0 +1,174 @@
+import json
+from pathlib import Path
+
+import pytest
+
+from utdrip import gates
+from utdrip.config import load
+from utdrip.gates import GateError, check, read_pending, read_summary
+
+CASES = Path(__file__).parent / "cases" / "gates"
+CLKINV = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
+ISOBUF = "sky130_fd_sc_hd__lpflow_isobufsrc_4"
+INPUTISO = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
+RELEASED, LEFT_OUT = "ss_n40C_1v60", "tt_025C_1v80"
+TT_ROW = f"lpflow:liberty:{LEFT_OUT}/present"
+SPECIFIED = [INPUTISO, ISOBUF, CLKINV]
+
+
+def present(cell, corner=RELEASED):
+    return f"lpflow:liberty:{cell}/{corner}/present"
+
+
+@pytest.fixture
+def config():
+    return load(CASES / "gates.toml")
+
+
+@pytest.fixture
+def pending():
+    return read_pending(CASES / "pending")
+
+
+@pytest.fixture
+def summaries(config):
+    limit = config.grade["kit_median_max_pct"]
+    return {RELEASED: {"median_pct": 27.2, "limit_pct": limit, "graded": 6},
+            LEFT_OUT: {"median_pct": 77.6, "limit_pct": limit, "graded": 6}}
+
+
+def write_summary(build, corner, **summary):
+    path = Path(build) / "compare" / f"{corner}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(summary))
+    return path
+
+
+def failing(config, pending, summaries, *words):
+    failures = check(config, pending, summaries, SPECIFIED)
+    return any(all(word in failure for word in words) for failure in failures)
+
+
+# PENDING LIST
+def test_pending_skips_comments_and_blanks(pending):
+    assert pending == {present(INPUTISO): "not characterised yet",
+                       TT_ROW: "left out: kit median 77.6% over the 50% limit"}
+
+
+@pytest.mark.parametrize("text, words", [
+    ("utdrip:stage:proof\n", "a key and a reason"),
+    ("utdrip:stage:proof    \n", "a key and a reason"),
+    ("utdrip:stage:proof  not built\nutdrip:stage:proof  not built either\n", "stands twice"),
+])
+def test_pending_rejects(tmp_path, text, words):
+    path = tmp_path / "pending"
+    path.write_text(text)
+    with pytest.raises(GateError, match=words):
+        read_pending(path)
+
+
+def test_pending_missing(tmp_path):
+    with pytest.raises(GateError, match="missing"):
+        read_pending(tmp_path / "pending")
+
+
+# SUMMARY
+def test_summary_reads(tmp_path):
+    write_summary(tmp_path, RELEASED, median_pct=27.2, limit_pct=50.0, graded=6)
+    assert read_summary(RELEASED, tmp_path)["median_pct"] == 27.2
+
+
+def test_summary_missing(tmp_path):
+    with pytest.raises(GateError, match="make compare"):
+        read_summary(RELEASED, tmp_path)
+
+
+@pytest.mark.parametrize("summary, words", [
+    ({"limit_pct": 50.0, "graded": 6}, "no median_pct"),
+    ({"median_pct": 27.2, "limit_pct": 50.0, "graded": 0}, "no state was graded"),
+])
+def test_summary_rejects(tmp_path, summary, words):
+    write_summary(tmp_path, RELEASED, **summary)
+    with pytest.raises(GateError, match=words):
+        read_summary(RELEASED, tmp_path)
+
+
+# CORNERS
+def test_clean_case_passes(config, pending, summaries):
+    assert check(config, pending, summaries, SPECIFIED) == []
+
+
+@pytest.mark.parametrize("median, fails", [(50.01, True), (50.0, False), (49.99, False)])
+def test_released_median_against_limit(config, pending, summaries, median, fails):
+    summaries[RELEASED]["median_pct"] = median
+    assert failing(config, pending, summaries, RELEASED, "is released but") == fails
+
+
+def test_released_corner_keeps_no_row(config, pending, summaries):
+    pending[f"lpflow:liberty:{RELEASED}/present"] = "left out: kit median 27.2%"
+    assert failing(config, pending, summaries, RELEASED, "still stands")
+
+
+@pytest.mark.parametrize("median", [50.0, 49.9])
+def test_left_out_within_limit(config, pending, summaries, median):
+    summaries[LEFT_OUT]["median_pct"] = median
+    pending[TT_ROW] = f"left out: kit median {median:.1f}%"
+    assert failing(config, pending, summaries, LEFT_OUT, "release it")
+
+
+def test_left_out_needs_row(config, pending, summaries):
+    del pending[TT_ROW]
+    assert failing(config, pending, summaries, LEFT_OUT, "has no row")
+
+
+@pytest.mark.parametrize("reason", [
+    "left out: kit median 77.5% over the 50% limit",
+    "left out: kit median 78% over the 50% limit",
+    "left out: kit median 177.6% over the 50% limit",
+])
+def test_left_out_reason_gives_median(config, pending, summaries, reason):
+    pending[TT_ROW] = reason
+    assert failing(config, pending, summaries, TT_ROW, "measured median 77.6%")
+
+
+def test_left_out_corner_needs_no_cell_rows(config, pending, summaries):
+    pending[present(ISOBUF, LEFT_OUT)] = "left out with its corner"
+    assert failing(config, pending, summaries, ISOBUF, "needs no row")
+
+
+def test_accuracy_gate_never_pending(config, pending, summaries):
+    pending["utdrip:gate:proof"] = "not met yet"
+    assert failing(config, pending, summaries, "utdrip:gate:proof")
+
+
+# CELLS
+def test_unbuilt_cell_needs_row(config, pending, summaries):
+    del pending[present(INPUTISO)]
+    assert failing(config, pending, summaries, INPUTISO, "has no row")
+
+
+def test_left_out_cell_needs_row(config, pending, summaries):
+    config.corner(RELEASED).left_out = {ISOBUF: "misses the instance bound"}
+    assert failing(config, pending, summaries, ISOBUF, "has no row")
+    pending[present(ISOBUF)] = "misses the instance bound"
+    assert check(config, pending, summaries, SPECIFIED) == []
+
+
+def test_left_out_cell_by_short_name_needs_row(config, pending, summaries):
+    config.corner(RELEASED).left_out = {"lpflow_isobufsrc_4": "misses the instance bound"}
+    assert failing(config, pending, summaries, ISOBUF, "has no row")
+
+
+def test_built_cell_keeps_no_row(config, pending, summaries):
+    pending[present(CLKINV)] = "not characterised yet"
+    assert failing(config, pending, summaries, CLKINV, "is in the")
+
+
+# MAIN
+def test_main_without_summary(tmp_path, capsys):
+    write_summary(tmp_path, RELEASED, median_pct=27.2, limit_pct=50.0, graded=6)
+    argv = ["--config", str(CASES / "gates.toml"), "--pending", str(CASES / "pending"),
+            "--build", str(tmp_path)]
+    assert gates.main(argv) != 0
+    error = capsys.readouterr().err
+    assert f"{LEFT_OUT}.json is missing" in error and "make compare" in error

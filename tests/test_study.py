@@ -1,0 +1,112 @@
+import math
+
+import pytest
+
+from utdrip import states
+from utdrip.states import OBSERVATIONS
+from utdrip.study import MOVE_PCT, choose_gmin, choose_tolerance, moved, resolved_shares, tolerance_verdict
+
+CANDIDATES = [1e-15, 1e-16, 1e-17, 1e-18]
+
+
+@pytest.fixture(scope="module")
+def settings(config):
+    found = states.settings_of(config)
+    assert (found["range_pct"], found["floor_A"], found["min_accepted"]) == (2.0, 1e-21, 3)
+    return found
+
+
+def table(*rows, converged=OBSERVATIONS):
+    """rows of (state label, {pin: A}, {pin: W}); the same values for every converged observation."""
+    found = {}
+    for label, currents, power in rows:
+        for name in OBSERVATIONS:
+            ok = name in converged
+            found[(label, name)] = (ok, "" if ok else "no convergence", currents if ok else {},
+                                    sum(power.values()) if ok else None, power if ok else {})
+    return found
+
+
+def quiet(label="A=0", converged=OBSERVATIONS):
+    return table((label, {"VPWR": 2e-12, "VPB": 1e-15}, {"VPWR": 3.2e-12}), converged=converged)
+
+
+def spread(label="A=1"):
+    found = table((label, {"VPWR": 2e-12}, {"VPWR": 3.2e-12}))
+    for name, factor in zip(OBSERVATIONS[2:], (1.5, 0.5, 1.3)):
+        found[(label, name)] = (True, "", {"VPWR": 2e-12 * factor}, 3.2e-12, {"VPWR": 3.2e-12})
+    return found
+
+
+# GMIN
+@pytest.mark.parametrize("candidates", [CANDIDATES, CANDIDATES[::-1]])
+def test_gmin_lowest_clean(settings, candidates):
+    # At 1e-17 two observations fail but the three left still pass the screen.
+    results = {1e-15: {"clkinv": quiet(), "isobuf": quiet()},
+               1e-16: {"clkinv": quiet(), "isobuf": quiet() | spread()},
+               1e-17: {"clkinv": quiet(converged=OBSERVATIONS[:3]), "isobuf": quiet()},
+               1e-18: {"clkinv": quiet(converged=OBSERVATIONS[:2]), "isobuf": quiet()}}
+    assert choose_gmin(results, candidates, settings) == 1e-17
+
+
+@pytest.mark.parametrize("candidates", [CANDIDATES, CANDIDATES[::-1]])
+def test_gmin_none_clean(settings, candidates):
+    results = {gmin: {"clkinv": quiet(), "isobuf": quiet() | spread()} for gmin in CANDIDATES}
+    assert choose_gmin(results, candidates, settings) is None
+
+
+# TOLERANCES
+@pytest.mark.parametrize("coarse, passes", [(1.00499e-12, True), (1.00501e-12, False),
+                                            (0.99501e-12, True), (0.99499e-12, False)])
+def test_move_against_limit(settings, coarse, passes):
+    worst = moved({"VPWR": 1e-12, "VPB": 4e-15}, {"VPWR": coarse, "VPB": 4e-15}, settings["floor_A"])
+    assert (worst < MOVE_PCT) == passes
+
+
+def test_move_within_floor(settings):
+    floor = settings["floor_A"]
+    assert moved({"VPWR": 1e-12, "KAPWR": 1e-23}, {"VPWR": 1e-12, "KAPWR": 1e-23 + 0.9 * floor}, floor) == 0
+    assert moved({"KAPWR": 0.0}, {"KAPWR": floor}, floor) == 0
+
+
+def test_move_from_zero(settings):
+    assert moved({"KAPWR": 0.0}, {"KAPWR": 1e-18}, settings["floor_A"]) == math.inf
+
+
+def test_verdict_skips_unconverged(settings):
+    tight = table(("A=0", {"VPWR": 1e-12}, {}), converged=OBSERVATIONS[1:])
+    loose = table(("A=0", {"VPWR": 1.003e-12}, {}), converged=OBSERVATIONS[:-1])
+    worst, skipped = tolerance_verdict(loose, tight, settings["floor_A"])
+    assert worst == pytest.approx(0.3)
+    assert sorted(skipped) == [("A=0", OBSERVATIONS[0]), ("A=0", OBSERVATIONS[-1])]
+
+
+@pytest.mark.parametrize("steps", [[1e-3, 1e-4, 1e-5], [1e-5, 1e-4, 1e-3]])
+def test_tolerance_loosest_passing(steps):
+    verdicts = {1e-3: (0.51, []), 1e-4: (0.49, []), 1e-5: (0.01, [])}
+    assert choose_tolerance(verdicts, steps) == 1e-4
+
+
+@pytest.mark.parametrize("steps", [[1e-3, 1e-4], [1e-4, 1e-3]])
+def test_tolerance_none_passing(steps):
+    verdicts = {1e-3: (math.inf, []), 1e-4: (MOVE_PCT, [])}
+    assert choose_tolerance(verdicts, steps) is None
+
+
+# RAIL SHARES
+@pytest.mark.parametrize("factor, resolved", [(1.049, True), (0.951, True), (1.051, False), (0.949, False)])
+def test_share_resolved(settings, factor, resolved):
+    currents = {"VPWR": 2e-12}
+    fine = {"clkinv": table(("A=0", currents, {"VPWR": 3.2e-12}))}
+    coarse = {"clkinv": table(("A=0", currents, {"VPWR": 3.2e-12 * factor}))}
+    found = resolved_shares(fine, coarse, settings)
+    assert found == ([(3.2e-12, "clkinv", "A=0", "VPWR")] if resolved else [])
+
+
+def test_share_under_floor(settings):
+    floor = settings["resolve_floor_W"]
+    assert floor == 1e-20
+    power = {"VPWR": 3.2e-12, "KAPWR": 0.9 * floor}
+    fine = {"clkinv": table(("A=0", {"VPWR": 2e-12}, power))}
+    found = resolved_shares(fine, fine, settings)
+    assert [pin for *_, pin in found] == ["VPWR"]

@@ -1,0 +1,39 @@
+# Leakage measurement
+
+We measure each input state of a cell in one ngspice session per cell and corner. The session loads the kit's combined models once (libs.tech/combined/sky130.lib.spice, section tt, ss or ff), instantiates the netlist that `signoff extract` wrote from the kit layout, and drives every pg pin and input from its own DC source. Every transistor's [id], [ibd], [ibs], [igidl], [igisl], [isub], [igb], [igs], [igd], [vgs], [vth] and [vds] are saved with the pin currents and node voltages. Each run has its own folder under build/run and one ngspice thread.
+
+## Sources and reference node
+
+Node 0 sits at the supply level. The supplies and VPB are at 0 V, VGND and VNB at -VDD, and an input is at 0 V for a 1 and at -VDD for a 0. Only the reference moves, so every device sees the biases of the corner.
+
+We do this because sky130's FET models use the BSIM4 body network (rbodymod = 1, 50 ohm per branch). With node 0 at ground, a source at VDD computes its branch current across those resistors from node voltages near VDD, and the result carries roundoff in steps of about 2e-17 A per device. In isobufsrc_4 at ss that was 5e-16 A on I(VPB), 0.2% of the state, enough to fail the booking check on roundoff alone. With node 0 at the supply the same check closes within 4e-24 A. The VGND and VNB currents now carry the roundoff instead, so they are not used for any figure.
+
+## Observations
+
+| observation | set-up |
+| --- | --- |
+| op | plain operating point |
+| settle_low | every free node (outputs and inner nets) held at the low rail through a 1 kohm switch, then released by a DC sweep of the switch control in 16 steps, the last point being the free circuit |
+| settle_high | the same, held at the high rail |
+| op_gmin | operating point with `noopiter`, so gmin stepping always runs |
+| op_src | operating point with `noopiter` and `gminsteps=0`, so source stepping always runs |
+
+The settles start from a held level and reach the free operating point by continuation. A transient with the project's tolerances stopped with "timestep too small" at the release in our trial runs, and we found no way to start ngspice's `op` from a transient's end point within one session, so the continuation takes the place of the plan's transient. The stepped observations run last, after `noopiter` and then `gminsteps=0` are set for the rest of the session.
+
+An observation is rejected when its log block reports a convergence failure (gmin or source stepping failed, the transient-op fallback, timestep too small, iteration limit, singular matrix, an error), when a value is missing or unreadable, when an output sits more than 10% of VDD from its level, or when the well split below does not close. ngspice 45 falls back to a transient op after failed stepping and prints currents that can be far off (tests/fixtures/gmin_fail.log), so a block with any such message is never used.
+
+The accepted observations are screened around their median on every power pin (VPWR, KAPWR, LOWLVPWR, VPB): each is kept when it lies within 2% of the median or 1e-21 A. The state's figures are the medians of what is kept, and a state with fewer than three fails. A cell with a failed state at a corner is not written there.
+
+## Booking
+
+The power of a state is the sum of V × I over the supply pins and VPB. The n-well current is split among the p-channel devices by their bulk current, -(ibd + ibs - igidl - igisl) in ngspice's n-channel sense, and each share is booked to the supply that feeds its stack. The split must close on I(VPB) within 0.1% or 1e-21 A. The stack of a device is found by walking the p-channel channel graph from it to a supply. A device reaching two supplies is refused.
+
+A device is off when max(vgs, vgs - vds) < vth, all in ngspice's n-channel sense. The leaking device of a state is the off device with the largest sum of abs(id), abs(ibd), abs(ibs), abs(igidl) and abs(igisl). A stack is a group of same-polarity devices joined through inner nets, keyed by the rails, outputs and nets it touches, and its dominant device is its off device with the largest abs(id).
+
+## Solver settings
+
+reports/tolerance.md holds the study and the commands that made it. gmin is 1e-18 S at every corner. No candidate from 1e-15 to 1e-18 S lets every observation converge at tt and ss, because source stepping fails at -40 C and the held-low settle of isobufsrc_4 with A=0 and SLEEP=1 fails at tt at every candidate. We therefore take the lowest candidate at which every state passes its screen. reltol 1e-3, vntol 1e-6 and abstol 1e-18 are the loosest values whose state currents move by less than 0.5% when tightened tenfold at ss, and abstol is more than four decades below the smallest resolved rail share (6.1e-14 A).
+
+A share is resolved when a separate session at ten times gmin moves it by less than 5% or 1e-20 W. An unresolved share is written as measured and marked as a gmin upper bound in the findings. The one such share in this release is KAPWR of clkinvkapwr_2 with A=0 at ss (5.7e-18 W at 1e-18 S, 5.2e-17 W at 1e-17 S).
+
+Note that `option gmin=` given within a session changes only part of the circuit's gmin, so each gmin has a session of its own.
