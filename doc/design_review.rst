@@ -135,7 +135,7 @@ Findings while building the first slice
      - ``option gmin=`` within a session changes only part of the circuit's gmin; the next operating points carried 27 gmin currents of the old value.
      - medium
      - The run at ten times gmin is a session of its own.
-     - ``states`` runs two sessions per cell and corner
+     - ``states`` runs the ten-times-gmin point in a session of its own per corner
    * - B4
      - ngspice 45 falls back to a transient op after failed stepping and prints currents far from the true point.
      - medium

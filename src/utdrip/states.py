@@ -14,7 +14,7 @@ from .config import ROOT, SUPPLY_PINS, load
 from .liberty.when import evaluate, state_when
 from .records import POWER_PINS, SOURCE_PINS, STATE_COLUMNS, states_path
 
-DEVICE_FIELDS = ("id", "ibd", "ibs", "igidl", "igisl", "isub", "igb", "igs", "igd", "vgs", "vth", "vds")
+DEVICE_FIELDS = ("id", "ibd", "ibs", "igidl", "igisl", "vgs", "vth", "vds")
 OBSERVATIONS = ("op", "op_gmin", "op_src", "settle_low", "settle_high")
 HOLD_OHMS = 1e3
 RELEASE_STEP = 0.0625

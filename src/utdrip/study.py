@@ -21,7 +21,7 @@ STUDY_CORNER = "ss_n40C_1v60"
 
 # GMIN
 def observation_table(config_path, corner, cell, blocks):
-    """{(state label, observation): (converged, reason, {pin: A})} for one session."""
+    """{(state label, observation): (converged, reason, {pin: A}, total W, {pin: booked W})}."""
     config = load(config_path)
     corner_entry, cell_entry, subckt, _ = states.prepare(
         config, corner, cell, ROOT / "build" / "netlists")

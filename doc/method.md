@@ -1,6 +1,6 @@
 # Leakage measurement
 
-We measure each input state of a cell in one ngspice session per cell and corner. The session loads the kit's combined models once (libs.tech/combined/sky130.lib.spice, section tt, ss or ff), instantiates the netlist that `signoff extract` wrote from the kit layout, and drives every pg pin and input from its own DC source. Every transistor's [id], [ibd], [ibs], [igidl], [igisl], [isub], [igb], [igs], [igd], [vgs], [vth] and [vds] are saved with the pin currents and node voltages. Each run has its own folder under build/run and one ngspice thread.
+We measure each input state of a cell in one ngspice session per cell and corner. The session loads the kit's combined models once (libs.tech/combined/sky130.lib.spice, section tt, ss or ff), instantiates the netlist that `signoff extract` wrote from the kit layout, and drives every pg pin and input from its own DC source. Every transistor's [id], [ibd], [ibs], [igidl], [igisl], [vgs], [vth] and [vds] are saved with the pin currents and node voltages. Each run has its own folder under build/run and one ngspice thread.
 
 ## Sources and reference node
 
@@ -34,6 +34,6 @@ A device is off when max(vgs, vgs - vds) < vth, all in ngspice's n-channel sense
 
 reports/tolerance.md holds the study and the commands that made it. gmin is 1e-18 S at every corner. No candidate from 1e-15 to 1e-18 S lets every observation converge at tt and ss, because source stepping fails at -40 C and the held-low settle of isobufsrc_4 with A=0 and SLEEP=1 fails at tt at every candidate. We therefore take the lowest candidate at which every state passes its screen. reltol 1e-3, vntol 1e-6 and abstol 1e-18 are the loosest values whose state currents move by less than 0.5% when tightened tenfold at ss, and abstol is more than four decades below the smallest resolved rail share (6.1e-14 A).
 
-A share is resolved when a separate session at ten times gmin moves it by less than 5% or 1e-20 W. An unresolved share is written as measured and marked as a gmin upper bound in the findings. The one such share in this release is KAPWR of clkinvkapwr_2 with A=0 at ss (5.7e-18 W at 1e-18 S, 5.2e-17 W at 1e-17 S).
+A share is resolved when it moves by less than 5% or 1e-20 W in a separate session at ten times gmin. That session holds every cell of the corner, each with its own sources, and takes only the plain operating point. An unresolved share is written as measured and marked as a gmin upper bound in the findings. The one such share in this release is KAPWR of clkinvkapwr_2 with A=0 at ss (5.7e-18 W at 1e-18 S, 5.2e-17 W at 1e-17 S).
 
 Note that `option gmin=` given within a session changes only part of the circuit's gmin, so each gmin has a session of its own.

@@ -81,9 +81,9 @@ At ss_n40C_1v60, with the other two settings at their utdrip.toml values.
 | vntol | 1e-08 | 0 | 6 |
 | vntol | 1e-09 | 0 | 6 |
 | abstol | 1e-18 | 0.0009688 | 6 |
-| abstol | 1e-19 | 0 | 6 |
+| abstol | 1e-19 | inf | 30 |
 | abstol | 1e-20 | 0 | 6 |
-| abstol | 1e-21 | 0.0001263 | 6 |
+| abstol | 1e-21 | inf | 30 |
 | abstol | 1e-22 | 0 | 6 |
 
 - reltol: chosen 0.001, utdrip.toml holds 0.001.
