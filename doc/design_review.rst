@@ -151,3 +151,8 @@ Findings while building the first slice
      - low
      - Not fixed: the figure is a gmin upper bound below what a ground-referenced supply current resolves. The item stands as a ``tool:`` row, and our supply-referenced observations stand in.
      - pending ``lpflow:arcs:...clkinvkapwr_2/ss_n40C_1v60/leakage/!A``
+   * - B7
+     - The written cells carried no input capacitance, so OpenSTA read 0 pF on every input.
+     - medium
+     - Input capacitance is measured by charge over swing at every corner and written as capacitance, rise_capacitance and fall_capacitance. A cell whose measurement fails is not written.
+     - tests/test_capacitance.py (10 fF added reads back within 1%); signoff arcs, capacitance items at ss_n40C_1v60

@@ -59,6 +59,7 @@ def dispatch(name):
 COMMANDS = {
     "netlists": netlists,
     "states": dispatch("states"),
+    "capacitance": dispatch("capacitance"),
     "study": dispatch("study"),
     "compare": compare,
     "lib": lib,

@@ -192,7 +192,7 @@ def where(path):
     return str(path)
 
 
-def write_findings(path, corner, rows, median, *, limit_pct, uncovered, overlap, means, kit_path, states_path, run):
+def write_findings(path, corner, rows, median, *, limit_pct, uncovered, overlap, means, kit_path, states_path, run, sections=()):
     graded = [row for row in rows if row["digit"] is not None]
     verdict = "within" if median <= limit_pct else "over"
     lines = [
@@ -245,6 +245,9 @@ def write_findings(path, corner, rows, median, *, limit_pct, uncovered, overlap,
         lines.append(f"| {short(cell)} | {picowatts(mean['cell_leakage_W'])} "
                      f"| {picowatts(mean['shipped_mean_W'])} | {picowatts(mean['measured_mean_W'])} |")
 
+    for section in sections:
+        lines += [""] + list(section)
+
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
@@ -268,6 +271,9 @@ def main(argv=None):
         print(f"compare: {error}", file=sys.stderr)
         return 2
 
+    from .pgbooking import pg_findings, write_section
+    from .plots import write_plots
+
     try:
         config = load()
         names = [cell.name for cell in config.cells]
@@ -277,11 +283,15 @@ def main(argv=None):
         print(f"compare: {options.corner}: {error}", file=sys.stderr)
         return 1
 
+    findings = [finding for cell in config.cells
+                for finding in pg_findings(cell, grade.rows, kit[cell.name])]
     path = write_findings(
         options.out / f"findings_{grade.corner}.md", grade.corner, grade.rows, grade.median_pct,
         limit_pct=grade.limit_pct, uncovered=grade.uncovered, overlap=grade.overlap,
         means=grade.means, kit_path=grade.kit_path,
-        states_path=records.states_path(options.corner, options.build), run=run)
+        states_path=records.states_path(options.corner, options.build), run=run,
+        sections=[write_section(findings)])
+    plots = write_plots(grade, options.out / "plots")
     summary = options.build / "compare" / f"{grade.corner}.json"
     summary.parent.mkdir(parents=True, exist_ok=True)
     summary.write_text(json.dumps({
@@ -289,7 +299,8 @@ def main(argv=None):
         "within": grade.within, "graded": sum(row["digit"] is not None for row in grade.rows),
         "run": run}, indent=1))
     verdict = "within" if grade.within else "over"
-    print(f"{grade.corner}: kit median {grade.median_pct:.1f}% ({verdict} {grade.limit_pct:g}%), {path}")
+    print(f"{grade.corner}: kit median {grade.median_pct:.1f}% ({verdict} {grade.limit_pct:g}%), "
+          f"{path}, {', '.join(plot.name for plot in plots)}")
     return 0
 
 

@@ -11,6 +11,7 @@ from .. import config as configuration
 from .. import netlist
 from ..config import GROUND_PINS, PG_PINS, SUPPLY_PINS, WELL_PINS
 from ..lef import LefError, cell_area, pin_directions, pin_uses
+from ..capacitance import read_table as read_capacitance
 from ..records import BUILD, read_states
 
 LEAKAGE_UNIT_W = 1e-9
@@ -199,7 +200,9 @@ def write_cell(config, corner, cell, states, capacitance=None, bias=None):
             "direction": directions[pin],
             "power": cell.signal_power,
             "ground": ground,
-            "capacitance": None if load is None else liberty_number(load),
+            "capacitance": None if load is None else {
+                "mean": liberty_number((load["rise"] + load["fall"]) / 2),
+                "rise": liberty_number(load["rise"]), "fall": liberty_number(load["fall"])},
             "isolation_enable": pin in cell.isolation_enable,
             "isolation_data": pin in cell.isolation_data,
             "function": cell.functions.get(pin, ""),
@@ -247,7 +250,8 @@ def write_char(config, corner_name, out_dir, root=BUILD, netlist_dir=None, capac
     corner = config.corner(corner_name)
     table = read_states(corner.name, root)
     netlist_dir = Path(netlist_dir) if netlist_dir else Path(root) / "netlists"
-    capacitance = capacitance or {}
+    if capacitance is None:
+        capacitance = read_capacitance(corner.name, root)
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
 
@@ -266,10 +270,17 @@ def write_char(config, corner_name, out_dir, root=BUILD, netlist_dir=None, capac
         if len(states) == 0:
             print(f"{cell.name} at {corner.name}: skipped, no states")
             continue
+        loads = capacitance.get(cell.name, {})
+        inputs = [pin for pin, direction in pin_directions(config.lef, cell.name).items()
+                  if direction == "input"]
+        unmeasured = [pin for pin in inputs if pin not in loads]
+        if unmeasured:
+            print(f"{cell.name} at {corner.name}: skipped, no pin capacitance for "
+                  f"{', '.join(unmeasured)}")
+            continue
         bias = bias_pins(netlist_dir / f"{cell.name}.spice", cell.name)
         try:
-            text = write_cell(config, corner, cell, states,
-                              capacitance.get(cell.name), bias)
+            text = write_cell(config, corner, cell, states, loads, bias)
         except FailedCell as refusal:
             print(f"{cell.name} at {corner.name}: skipped, failed states:")
             for state in refusal.failed:

@@ -34,7 +34,9 @@
       related_power_pin : "{{ pin.power }}" ;
       related_ground_pin : "{{ pin.ground }}" ;
 {% if pin.capacitance %}
-      capacitance : {{ pin.capacitance }} ;
+      capacitance : {{ pin.capacitance.mean }} ;
+      rise_capacitance : {{ pin.capacitance.rise }} ;
+      fall_capacitance : {{ pin.capacitance.fall }} ;
 {% endif %}
 {% if pin.isolation_enable %}
       isolation_cell_enable_pin : true ;

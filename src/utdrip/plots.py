@@ -1,0 +1,155 @@
+import io
+import math
+import os
+import tempfile
+from pathlib import Path
+
+import numpy as np
+from matplotlib import colormaps
+from matplotlib.backends.backend_agg import FigureCanvasAgg
+from matplotlib.figure import Figure
+from matplotlib.lines import Line2D
+from matplotlib.patches import Patch
+from matplotlib.ticker import MaxNLocator
+
+FIGSIZE = (8.0, 4.5)  # inches
+DPI = 90
+BIN_DECADES = 0.1
+METADATA = {"Software": None}  # keeps the PNG bytes identical from run to run
+
+
+# GRADED ROWS
+def graded(rows):
+    kept = [row for row in rows if row["digit"] is not None]
+    if not kept:
+        raise ValueError("no graded state, so there is nothing to plot")
+    for row in kept:
+        for column in ("total_W", "shipped_W"):
+            value = row[column]
+            if value is None or not math.isfinite(value) or value <= 0:
+                raise ValueError(f"{row['cell']} {row['state']}: {column} is {value}, not a positive power")
+    return kept
+
+
+def label(row):
+    return f"{row['cell'].split('__', 1)[-1]}: {row['state']}"
+
+
+def colours(count):
+    if count <= 10:
+        return [colormaps["tab10"](index) for index in range(count)]
+    return [colormaps["turbo"](index / (count - 1)) for index in range(count)]
+
+
+def log_ratios(rows):
+    return [math.log10(row["total_W"] / row["shipped_W"]) for row in graded(rows)]
+
+
+def pp_points(rows):
+    kept = graded(rows)
+    utdrip = sorted(row["total_W"] for row in kept)
+    shipped = sorted(row["shipped_W"] for row in kept)
+
+    # Plotting position rank / (M + 1), the one used for the normal-scaled
+    # cumulative probability plots in the matched-pairs thesis (section 3.5).
+    scale = len(kept) + 1
+    points = []
+    for value in sorted(set(utdrip) | set(shipped)):
+        below_shipped = sum(other <= value for other in shipped)
+        below_utdrip = sum(other <= value for other in utdrip)
+        points.append((value, below_shipped / scale, below_utdrip / scale))
+    return points
+
+
+# HISTOGRAM
+def histogram_figure(corner, rows):
+    kept = graded(rows)
+    ratios = log_ratios(kept)
+    palette = colours(len(kept))
+
+    low = math.floor(min(min(ratios), 0.0) / BIN_DECADES) - 1
+    high = math.ceil(max(max(ratios), 0.0) / BIN_DECADES) + 1
+    edges = np.arange(low, high + 1) * BIN_DECADES
+
+    figure = Figure(figsize=FIGSIZE, dpi=DPI)
+    FigureCanvasAgg(figure)
+    axes = figure.add_subplot()
+    axes.hist([[ratio] for ratio in ratios], bins=edges, stacked=True, color=palette,
+              label=[label(row) for row in kept], edgecolor="white", linewidth=0.5)
+    axes.axvline(0.0, color="black", linestyle="--", linewidth=0.8, label="utdrip = shipped")
+
+    axes.set_xlabel("log10(utdrip / shipped) (decades)")
+    axes.set_ylabel("graded states (count)")
+    axes.yaxis.set_major_locator(MaxNLocator(integer=True))
+    axes.set_title(f"State leakage, utdrip against shipped Liberty, {corner}")
+    axes.legend(loc="upper left", bbox_to_anchor=(1.02, 1.0), fontsize="small", frameon=False)
+    figure.subplots_adjust(left=0.08, right=0.64, bottom=0.12, top=0.91)
+    return figure
+
+
+# P-P PLOT
+def pp_figure(corner, rows):
+    kept = graded(rows)
+    points = pp_points(kept)
+    at = {value: (shipped, utdrip) for value, shipped, utdrip in points}
+    palette = colours(len(kept))
+
+    figure = Figure(figsize=FIGSIZE, dpi=DPI)
+    FigureCanvasAgg(figure)
+    axes = figure.add_subplot()
+    axes.plot([0, 1], [0, 1], color="black", linestyle="--", linewidth=0.8)
+    axes.plot([shipped for _, shipped, _ in points], [utdrip for _, _, utdrip in points],
+              color="grey", linewidth=0.8, zorder=1)
+    for row, colour in zip(kept, palette):
+        axes.plot(*at[row["total_W"]], marker="o", color=colour, linestyle="none", zorder=2)
+        axes.plot(*at[row["shipped_W"]], marker="s", markerfacecolor="none", color=colour,
+                  linestyle="none", zorder=2)
+
+    axes.set_xlim(-0.02, 1.02)
+    axes.set_ylim(-0.02, 1.02)
+    axes.set_aspect("equal")
+    axes.set_xlabel("shipped cumulative probability (rank / (M + 1))")
+    axes.set_ylabel("utdrip cumulative probability\n(rank / (M + 1))")
+    axes.set_title(f"P-P plot of state leakage, {corner}, M = {len(kept)}")
+
+    handles = [Patch(color=colour, label=label(row)) for row, colour in zip(kept, palette)]
+    handles += [
+        Line2D([], [], marker="o", color="black", linestyle="none", label="at a utdrip total"),
+        Line2D([], [], marker="s", markerfacecolor="none", color="black", linestyle="none",
+               label="at a shipped value"),
+        Line2D([], [], color="black", linestyle="--", linewidth=0.8, label="equal distributions")]
+    axes.legend(handles=handles, loc="upper left", bbox_to_anchor=(1.02, 1.0), fontsize="small", frameon=False)
+    figure.subplots_adjust(left=0.02, right=0.64, bottom=0.12, top=0.91)
+    return figure
+
+
+# OUTPUT
+def png(figure):
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png", dpi=DPI, metadata=METADATA)
+    return buffer.getvalue()
+
+
+def replace(path, data):
+    # Write beside the target and rename, so that a failure leaves no partial PNG.
+    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
+    try:
+        with os.fdopen(handle, "wb") as stream:
+            stream.write(data)
+        os.chmod(temporary, 0o644)
+        os.replace(temporary, path)
+    except BaseException:
+        Path(temporary).unlink(missing_ok=True)
+        raise
+
+
+def write_plots(grade, out_dir):
+    out_dir = Path(out_dir)
+    images = {
+        out_dir / f"hist_{grade.corner}.png": png(histogram_figure(grade.corner, grade.rows)),
+        out_dir / f"pp_{grade.corner}.png": png(pp_figure(grade.corner, grade.rows))}
+
+    out_dir.mkdir(parents=True, exist_ok=True)
+    for path, data in images.items():
+        replace(path, data)
+    return list(images)

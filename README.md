@@ -9,7 +9,7 @@ This release characterises two cells, sky130_fd_sc_hd__lpflow_clkinvkapwr_2 and 
 On a machine of the chip kind (ngspice 45, OpenSTA, Yosys, `signoff` and the sky130A PDK under $PDK_ROOT), from a clone:
 
 ```
-make all     # venv in .venv, netlists, states, solver study, kit grading, Liberty, gates, signoff run
+make all     # venv in .venv, netlists, states, pin capacitance, solver study, kit grading, Liberty, gates, signoff run
 make test    # the pytest suite
 ```
 
@@ -27,9 +27,10 @@ signoff/lpflow.limits.toml is the locked part of the specification and must equa
 | --- | --- | --- |
 | netlists | kit GDS through `signoff extract` | build/extracted, build/netlists |
 | states | build/netlists | build/states/CORNER.csv, CORNER_observations.csv |
+| capacitance | build/netlists | build/capacitance/CORNER.csv |
 | study | build/netlists | reports/tolerance.md |
-| compare | build/states, kit Liberty | reports/findings_CORNER.md, build/compare/CORNER.json |
-| lib | build/states, utdrip.toml | build/char/CORNER/CELL.lib, build/lib/CORNER/utdrip_lpflow_CORNER.lib (released corners) |
+| compare | build/states, kit Liberty | reports/findings_CORNER.md, reports/plots/*.png, build/compare/CORNER.json |
+| lib | build/states, build/capacitance, utdrip.toml | build/char/CORNER/CELL.lib, build/lib/CORNER/utdrip_lpflow_CORNER.lib (released corners) |
 | gates | build/compare, signoff/pending, utdrip.toml | nothing; fails on a missed gate |
 | signoff | build/lib, build/extracted | build/signoff/lpflow/report.json |
 

@@ -37,3 +37,17 @@ reports/tolerance.md holds the study and the commands that made it. gmin is 1e-1
 A share is resolved when it moves by less than 5% or 1e-20 W in a separate session at ten times gmin. That session holds every cell of the corner, each with its own sources, and takes only the plain operating point. An unresolved share is written as measured and marked as a gmin upper bound in the findings. The one such share in this release is KAPWR of clkinvkapwr_2 with A=0 at ss (5.7e-18 W at 1e-18 S, 5.2e-17 W at 1e-17 S).
 
 Note that `option gmin=` given within a session changes only part of the circuit's gmin, so each gmin has a session of its own.
+
+## Pin capacitance
+
+Each input is measured by charge over swing in a session of its own per cell and corner, with node 0 at the supply level as above. The input is ramped from one rail to the other in 100 ps, 1 ns into a 6 ns transient, with every other input held at each of its levels in turn and no load on the outputs. The charge drawn from the input source from 0.5 ns to 6 ns, divided by VDD, is the capacitance of that edge. rise_capacitance and fall_capacitance are the means over the held states, and capacitance is the mean of the two. A run that reports a convergence failure or prints no charge fails the cell at that corner, and the writer leaves such a cell out. The transient uses reltol 1e-4, vntol 1e-6 and abstol 1e-15 with the corner's gmin.
+
+A 10 fF capacitor added from A to VGND inside clkinvkapwr_2 reads back as 9.97 fF rising and 9.95 fF falling at tt (tests/test_capacitance.py).
+
+## Supply booking finding
+
+For each state, a share drawn through a supply other than the cell's primary one (KAPWR, LOWLVPWR) is listed when no shipped leakage group that matches the state books it to that pin, and so is a shipped group that books to a pin our booking gives nothing. The kit's groups for clkinvkapwr_2 name no related_pg_pin, so both of its states are listed at every corner with their whole power on KAPWR.
+
+## Plots
+
+reports/plots holds, per corner, a histogram of log10(utdrip/shipped) with one colour per state and a P-P plot of the utdrip totals against the shipped values, the cumulative probability of each taken as rank/(M + 1) as in Electrical characterisation of matched pairs, section 3.5. The axes are linear in probability because the two samples barely overlap at ff, so a normal-scaled axis would lose the points at probability 0.

@@ -1,6 +1,6 @@
 # Leakage findings at tt_025C_1v80
 
-Run: `python -m utdrip.compare --corner tt_025C_1v80, 2026-12-19 21:44 UTC`
+Run: `python -m utdrip.compare --corner tt_025C_1v80, 2026-12-19 21:48 UTC`
 
 We grade the state leakage measured in ngspice (build/states/tt_025C_1v80.csv) against the shipped Liberty $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib. The error is e = (utdrip − shipped) / shipped, and the digit is the wafer-map code of TE04 (5 within 10%, 4 and 6 within 30%, 3 and 7 within 50%, 2 and 8 within 70%, 1 and 9 beyond). Powers are in pW. A state is graded when it passed the screen and exactly one shipped `when` holds for it. A share marked in the last column is a gmin upper bound.
 
@@ -39,3 +39,12 @@ The measured mean is left blank for a cell with a state that did not pass.
 | --- | ---: | ---: | ---: |
 | lpflow_clkinvkapwr_2 | 3.910 | 3.910 | 4.115 |
 | lpflow_isobufsrc_4 | 7.257 | 7.257 | 7.396 |
+
+## Supply booking
+
+A state is listed when a supply other than the primary one draws a share that no matching shipped leakage group books to that pin, or when a matching shipped group books to a pin that draws nothing in our booking.
+
+| cell | state | pin | share (pW) | share of state (%) | shipped group books to |
+| --- | --- | --- | ---: | ---: | --- |
+| lpflow_clkinvkapwr_2 | A=0 | KAPWR | 0.1094 | 100.0 | none |
+| lpflow_clkinvkapwr_2 | A=1 | KAPWR | 8.121 | 100.0 | none |
