@@ -3,9 +3,9 @@ PYTHON ?= $(VENV)/bin/python
 UTDRIP = $(PYTHON) -m utdrip.cli
 JOBS ?= $(shell nproc)
 
-.PHONY: all venv netlists states capacitance study compare lib gates signoff test clean
+.PHONY: all venv netlists states plain capacitance study compare lib gates signoff test clean
 
-all: netlists states capacitance study compare lib gates signoff
+all: netlists states plain capacitance study compare lib gates signoff
 
 venv: $(VENV)/.installed
 
@@ -20,6 +20,9 @@ netlists: venv
 
 states: venv
 	$(UTDRIP) states -j $(JOBS)
+
+plain: venv
+	$(UTDRIP) states --plain -j $(JOBS)
 
 capacitance: venv
 	$(UTDRIP) capacitance -j $(JOBS)

@@ -73,8 +73,8 @@ Findings of the first review
    * - 12
      - The plan's reason for the extracted netlist was wrong.
      - medium
-     - The extracted netlist is characterised; the plain netlist study is not built in this slice.
-     - ``make netlists``
+     - The extracted netlist is characterised. The kit's plain netlist is run through the same states as a study and graded beside it. At ss the plain netlist reads clkinvkapwr_2 with A=0 5,590 times higher (0.032 pW against 5.7e-06 pW), and its kit median is 16.1% against 27.2%; at tt the two agree within 1% to 32%.
+     - ``make plain``; reports/findings_CORNER.md, section Plain netlist study
    * - 13
      - Digit boundaries fell outside by rounding (1.1 against 1.0 graded 4 or 6).
      - low

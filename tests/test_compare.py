@@ -16,7 +16,7 @@ CELL = "cell_iso"
 
 def config():
     return Config(
-        path=Path("utdrip.toml"), kit="sky130A", library="sky130_fd_sc_hd", models="", liberty="", lef="",
+        path=Path("utdrip.toml"), kit="sky130A", library="sky130_fd_sc_hd", models="", liberty="", lef="", spice="",
         solver={}, screen={}, grade={"kit_median_max_pct": 50.0},
         corners=[Corner(name=CORNER, models="tt", vdd=1.8, temp=25.0, gmin=1e-18, released=False, reason="test")],
         cells=[Cell(name=CELL, functions={"X": "A&!SLEEP"}, signal_power="VPWR",
@@ -91,3 +91,18 @@ def test_findings(tmp_path):
 def test_missing_table(tmp_path, capsys):
     assert compare.main(["--corner", CORNER, "--build", str(tmp_path), "--out", str(tmp_path)]) != 0
     assert "missing" in capsys.readouterr().err
+
+
+# PLAIN NETLIST STUDY
+def test_plain_section_ratio_and_missing_twin():
+    from types import SimpleNamespace
+
+    def grade(total, median, state="A=1"):
+        row = {"cell": CELL, "state": state, "total_W": total, "error_pct": 10.0, "digit": 5}
+        return SimpleNamespace(rows=[row], median_pct=median)
+
+    lines = compare.plain_section(grade(2e-12, 27.2), grade(3e-12, 16.1))
+    assert any("| 2.000 | 3.000 | 1.5 | +10.0 | 5 |" in line for line in lines)
+    assert lines[-1] == "Kit median of the plain netlist: 16.1% (extracted: 27.2%)."
+    with pytest.raises(ValueError, match="no extracted twin"):
+        compare.plain_section(grade(2e-12, 27.2), grade(3e-12, 16.1, state="A=0"))

@@ -1,7 +1,9 @@
 import argparse
 import sys
 
-from .config import ConfigError, load
+from .config import ROOT, ConfigError, load
+
+PLAIN = ROOT / "build" / "plain"
 
 
 def netlists(argv):
@@ -11,7 +13,9 @@ def netlists(argv):
     parser.add_argument("--config", default=None)
     args = parser.parse_args(argv)
     config = load(args.config)
-    netlist.extract([cell.name for cell in config.cells])
+    cells = [cell.name for cell in config.cells]
+    netlist.extract(cells)
+    netlist.extract_plain(cells, config.spice, PLAIN / "netlists")
     return 0
 
 

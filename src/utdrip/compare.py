@@ -254,6 +254,29 @@ def write_findings(path, corner, rows, median, *, limit_pct, uncovered, overlap,
     return path
 
 
+# PLAIN NETLIST STUDY
+def plain_section(grade, plain):
+    """The kit's plain netlist graded beside the extracted one."""
+    extracted = {(row["cell"], row["state"]): row for row in grade.rows}
+    lines = ["## Plain netlist study", "",
+             "The same states measured on the kit's plain SPICE, which gives no drain and source "
+             "areas, graded against the same shipped values. The written library never uses it.", "",
+             "| cell | state | extracted | plain | plain / extracted | plain error (%) | digit |",
+             "| --- | --- | ---: | ---: | ---: | ---: | :---: |"]
+    for row in plain.rows:
+        other = extracted.get((row["cell"], row["state"]))
+        if other is None:
+            raise ValueError(f"plain state {row['cell']} {row['state']} has no extracted twin")
+        ratio = ("" if row["total_W"] is None or not other["total_W"]
+                 else f"{row['total_W'] / other['total_W']:.3g}")
+        error = "" if row["error_pct"] is None else f"{row['error_pct']:+.1f}"
+        lines.append(f"| {short(row['cell'])} | {row['state']} | {picowatts(other['total_W'])} "
+                     f"| {picowatts(row['total_W'])} | {ratio} | {error} | {row['digit'] or ''} |")
+    lines += ["", f"Kit median of the plain netlist: {plain.median_pct:.1f}% "
+              f"(extracted: {grade.median_pct:.1f}%)."]
+    return lines
+
+
 # COMMAND LINE
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
@@ -261,12 +284,15 @@ def main(argv=None):
     parser.add_argument("--corner", required=True)
     parser.add_argument("--out", type=Path, default=ROOT / "reports")
     parser.add_argument("--build", type=Path, default=records.BUILD)
+    parser.add_argument("--plain", type=Path, default=records.BUILD / "plain",
+                        help="build folder of the plain netlist study")
     options = parser.parse_args(argv)
     run = (" ".join(["python -m utdrip.compare"] + argv)
            + datetime.now(timezone.utc).strftime(", %Y-%m-%d %H:%M UTC"))
 
     try:
         table = records.read_states(options.corner, options.build)
+        plain_table = records.read_states(options.corner, options.plain)
     except (FileNotFoundError, ValueError) as error:
         print(f"compare: {error}", file=sys.stderr)
         return 2
@@ -279,6 +305,8 @@ def main(argv=None):
         names = [cell.name for cell in config.cells]
         kit = read_kit(config.kit_liberty(options.corner), names)
         grade = grade_corner(config, options.corner, table, kit)
+        plain = grade_corner(config, options.corner, plain_table, kit)
+        study = plain_section(grade, plain)
     except (ConfigError, KitError, ValueError) as error:
         print(f"compare: {options.corner}: {error}", file=sys.stderr)
         return 1
@@ -290,13 +318,14 @@ def main(argv=None):
         limit_pct=grade.limit_pct, uncovered=grade.uncovered, overlap=grade.overlap,
         means=grade.means, kit_path=grade.kit_path,
         states_path=records.states_path(options.corner, options.build), run=run,
-        sections=[write_section(findings)])
+        sections=[write_section(findings), study])
     plots = write_plots(grade, options.out / "plots")
     summary = options.build / "compare" / f"{grade.corner}.json"
     summary.parent.mkdir(parents=True, exist_ok=True)
     summary.write_text(json.dumps({
         "corner": grade.corner, "median_pct": grade.median_pct, "limit_pct": grade.limit_pct,
         "within": grade.within, "graded": sum(row["digit"] is not None for row in grade.rows),
+        "plain_median_pct": plain.median_pct,
         "run": run}, indent=1))
     verdict = "within" if grade.within else "over"
     print(f"{grade.corner}: kit median {grade.median_pct:.1f}% ({verdict} {grade.limit_pct:g}%), "

@@ -53,6 +53,7 @@ class Config:
     models: str
     liberty: str
     lef: str
+    spice: str
     solver: dict
     screen: dict
     grade: dict
@@ -131,5 +132,6 @@ def load(path=None, kit=None):
         models=expand(kit_table["models"], kit, library),
         liberty=expand(kit_table["liberty"], kit, library),
         lef=expand(kit_table["lef"], kit, library),
+        spice=expand(kit_table["spice"], kit, library),
         solver=dict(data["solver"]), screen=dict(data["screen"]),
         grade=dict(data["grade"]), corners=corners, cells=cells)

@@ -89,13 +89,26 @@ def parse(path, cell):
     return Subcircuit(cell, ports, devices)
 
 
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+            "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", re.I)
+
+
+def spice_number(text):
+    match = NUMBER.fullmatch(text.strip())
+    if not match:
+        raise ValueError(f"'{text}' is not a SPICE number")
+    value = float(match.group(1))
+    return value * SUFFIXES[match.group(2).lower()] if match.group(2) else value
+
+
 def device_line(path, words):
     if len(words) < 6 or "fet" not in words[5].lower():
         raise NetlistError(f"{path}: {words[0]} is not a transistor line of the form "
                            f"NAME D G S B MODEL w=.. l=..")
     try:
         params = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
-        width, length = float(params["w"]), float(params["l"])
+        width, length = spice_number(params["w"]), spice_number(params["l"])
     except (KeyError, ValueError):
         raise NetlistError(f"{path}: {words[0]} has no readable w and l")
     return Device(name=words[0], drain=words[1], gate=words[2], source=words[3],
@@ -171,6 +184,20 @@ def extract(cells, extracted=ROOT / "build" / "extracted", copies=ROOT / "build"
         shutil.copyfile(source, Path(copies) / f"{cell}.spice")
         parse(Path(copies) / f"{cell}.spice", cell)
         print(f"netlists: {cell}")
+
+
+def extract_plain(cells, library_spice, copies):
+    """Copy each cell's subcircuit out of the kit's plain SPICE, which has no drain or source areas."""
+    text = Path(library_spice).read_text()
+    Path(copies).mkdir(parents=True, exist_ok=True)
+    for cell in cells:
+        match = re.search(rf"^\.subckt {re.escape(cell)} .*?^\.ends\b.*?$", text, re.M | re.S | re.I)
+        if match is None:
+            raise NetlistError(f"{library_spice}: no .subckt {cell}")
+        path = Path(copies) / f"{cell}.spice"
+        path.write_text(f"* {cell}, from the kit's plain SPICE\n{match.group(0)}\n")
+        parse(path, cell)
+        print(f"netlists: {cell} (plain)")
 
 
 def check_pins(subckt, cell):

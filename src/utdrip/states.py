@@ -411,12 +411,15 @@ def main(argv=None):
     parser.add_argument("--corner", action="append")
     parser.add_argument("--cell", action="append")
     parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
+    parser.add_argument("--plain", action="store_true",
+                        help="the kit's plain netlists, in build/plain, as a study")
     args = parser.parse_args(argv)
     config = load(args.config)
     corners = args.corner or [corner.name for corner in config.corners]
     cells = args.cell or [cell.name for cell in config.cells]
+    build = ROOT / "build" / "plain" if args.plain else ROOT / "build"
     started = time.monotonic()
-    results = run_corners(args.config, corners, cells, args.jobs)
+    results = run_corners(args.config, corners, cells, args.jobs, build)
     failed = sum(row["status"] != "pass" for rows, _ in results.values() for row in rows)
     print(f"states: {len(results)} cell-corners in {time.monotonic() - started:.1f} s wall, "
           f"{failed} failed states")

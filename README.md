@@ -9,7 +9,7 @@ This release characterises two cells, sky130_fd_sc_hd__lpflow_clkinvkapwr_2 and 
 On a machine of the chip kind (ngspice 45, OpenSTA, Yosys, `signoff` and the sky130A PDK under $PDK_ROOT), from a clone:
 
 ```
-make all     # venv in .venv, netlists, states, pin capacitance, solver study, kit grading, Liberty, gates, signoff run
+make all     # venv, netlists, states, plain study, pin capacitance, solver study, kit grading, Liberty, gates, signoff
 make test    # the pytest suite
 ```
 
@@ -25,11 +25,12 @@ signoff/lpflow.limits.toml is the locked part of the specification and must equa
 
 | target | reads | writes |
 | --- | --- | --- |
-| netlists | kit GDS through `signoff extract` | build/extracted, build/netlists |
+| netlists | kit GDS through `signoff extract`, kit SPICE | build/extracted, build/netlists, build/plain/netlists |
 | states | build/netlists | build/states/CORNER.csv, CORNER_observations.csv |
+| plain | build/plain/netlists | build/plain/states/CORNER.csv (a study, never written to Liberty) |
 | capacitance | build/netlists | build/capacitance/CORNER.csv |
 | study | build/netlists | reports/tolerance.md |
-| compare | build/states, kit Liberty | reports/findings_CORNER.md, reports/plots/*.png, build/compare/CORNER.json |
+| compare | build/states, build/plain/states, kit Liberty | reports/findings_CORNER.md, reports/plots/*.png, build/compare/CORNER.json |
 | lib | build/states, build/capacitance, utdrip.toml | build/char/CORNER/CELL.lib, build/lib/CORNER/utdrip_lpflow_CORNER.lib (released corners) |
 | gates | build/compare, signoff/pending, utdrip.toml | nothing; fails on a missed gate |
 | signoff | build/lib, build/extracted | build/signoff/lpflow/report.json |

@@ -51,3 +51,7 @@ For each state, a share drawn through a supply other than the cell's primary one
 ## Plots
 
 reports/plots holds, per corner, a histogram of log10(utdrip/shipped) with one colour per state and a P-P plot of the utdrip totals against the shipped values, the cumulative probability of each taken as rank/(M + 1) as in Electrical characterisation of matched pairs, section 3.5. The axes are linear in probability because the two samples barely overlap at ff, so a normal-scaled axis would lose the points at probability 0.
+
+## Plain netlist study
+
+The kit's plain SPICE (libs.ref/sky130_fd_sc_hd/spice) is run through the same states into build/plain and graded beside the extracted netlist in the findings. It gives no drain and source areas, so BSIM4 falls back to its fixed junction saturation current. The written library never uses it.

@@ -1,6 +1,6 @@
 # Leakage findings at ff_100C_1v95
 
-Run: `python -m utdrip.compare --corner ff_100C_1v95, 2026-12-19 21:49 UTC`
+Run: `python -m utdrip.compare --corner ff_100C_1v95, 2026-12-19 21:54 UTC`
 
 We grade the state leakage measured in ngspice (build/states/ff_100C_1v95.csv) against the shipped Liberty $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_100C_1v95.lib. The error is e = (utdrip − shipped) / shipped, and the digit is the wafer-map code of TE04 (5 within 10%, 4 and 6 within 30%, 3 and 7 within 50%, 2 and 8 within 70%, 1 and 9 beyond). Powers are in pW. A state is graded when it passed the screen and exactly one shipped `when` holds for it. A share marked in the last column is a gmin upper bound.
 
@@ -48,3 +48,18 @@ A state is listed when a supply other than the primary one draws a share that no
 | --- | --- | --- | ---: | ---: | --- |
 | lpflow_clkinvkapwr_2 | A=0 | KAPWR | 101.4 | 100.0 | none |
 | lpflow_clkinvkapwr_2 | A=1 | KAPWR | 1431 | 100.0 | none |
+
+## Plain netlist study
+
+The same states measured on the kit's plain SPICE, which gives no drain and source areas, graded against the same shipped values. The written library never uses it.
+
+| cell | state | extracted | plain | plain / extracted | plain error (%) | digit |
+| --- | --- | ---: | ---: | ---: | ---: | :---: |
+| lpflow_clkinvkapwr_2 | A=0 | 101.4 | 100.0 | 0.986 | -94.4 | 1 |
+| lpflow_clkinvkapwr_2 | A=1 | 1431 | 1427 | 0.997 | -91.6 | 1 |
+| lpflow_isobufsrc_4 | A=0 SLEEP=0 | 1982 | 1977 | 0.998 | -84.5 | 1 |
+| lpflow_isobufsrc_4 | A=0 SLEEP=1 | 184.2 | 170.8 | 0.927 | -86.5 | 1 |
+| lpflow_isobufsrc_4 | A=1 SLEEP=0 | 1087 | 1077 | 0.991 | -95.7 | 1 |
+| lpflow_isobufsrc_4 | A=1 SLEEP=1 | 1588 | 1573 | 0.99 | -92.4 | 1 |
+
+Kit median of the plain netlist: 92.0% (extracted: 91.9%).

@@ -1,6 +1,6 @@
 # Leakage findings at ss_n40C_1v60
 
-Run: `python -m utdrip.compare --corner ss_n40C_1v60, 2026-12-19 21:48 UTC`
+Run: `python -m utdrip.compare --corner ss_n40C_1v60, 2026-12-19 21:53 UTC`
 
 We grade the state leakage measured in ngspice (build/states/ss_n40C_1v60.csv) against the shipped Liberty $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v60.lib. The error is e = (utdrip − shipped) / shipped, and the digit is the wafer-map code of TE04 (5 within 10%, 4 and 6 within 30%, 3 and 7 within 50%, 2 and 8 within 70%, 1 and 9 beyond). Powers are in pW. A state is graded when it passed the screen and exactly one shipped `when` holds for it. A share marked in the last column is a gmin upper bound.
 
@@ -48,3 +48,18 @@ A state is listed when a supply other than the primary one draws a share that no
 | --- | --- | --- | ---: | ---: | --- |
 | lpflow_clkinvkapwr_2 | A=0 | KAPWR | 0.000005722 | 100.0 | none |
 | lpflow_clkinvkapwr_2 | A=1 | KAPWR | 1.231 | 100.0 | none |
+
+## Plain netlist study
+
+The same states measured on the kit's plain SPICE, which gives no drain and source areas, graded against the same shipped values. The written library never uses it.
+
+| cell | state | extracted | plain | plain / extracted | plain error (%) | digit |
+| --- | --- | ---: | ---: | ---: | ---: | :---: |
+| lpflow_clkinvkapwr_2 | A=0 | 0.000005722 | 0.03201 | 5.59e+03 | -63.9 | 2 |
+| lpflow_clkinvkapwr_2 | A=1 | 1.231 | 1.279 | 1.04 | -16.5 | 4 |
+| lpflow_isobufsrc_4 | A=0 SLEEP=0 | 1.642 | 1.722 | 1.05 | -15.6 | 4 |
+| lpflow_isobufsrc_4 | A=0 SLEEP=1 | 1.642 | 1.722 | 1.05 | -15.5 | 4 |
+| lpflow_isobufsrc_4 | A=1 SLEEP=0 | 0.4111 | 0.5551 | 1.35 | -16.7 | 4 |
+| lpflow_isobufsrc_4 | A=1 SLEEP=1 | 0.4143 | 0.6194 | 1.5 | -2.5 | 5 |
+
+Kit median of the plain netlist: 16.1% (extracted: 27.2%).

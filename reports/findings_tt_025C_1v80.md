@@ -1,6 +1,6 @@
 # Leakage findings at tt_025C_1v80
 
-Run: `python -m utdrip.compare --corner tt_025C_1v80, 2026-12-19 21:48 UTC`
+Run: `python -m utdrip.compare --corner tt_025C_1v80, 2026-12-19 21:53 UTC`
 
 We grade the state leakage measured in ngspice (build/states/tt_025C_1v80.csv) against the shipped Liberty $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib. The error is e = (utdrip − shipped) / shipped, and the digit is the wafer-map code of TE04 (5 within 10%, 4 and 6 within 30%, 3 and 7 within 50%, 2 and 8 within 70%, 1 and 9 beyond). Powers are in pW. A state is graded when it passed the screen and exactly one shipped `when` holds for it. A share marked in the last column is a gmin upper bound.
 
@@ -48,3 +48,18 @@ A state is listed when a supply other than the primary one draws a share that no
 | --- | --- | --- | ---: | ---: | --- |
 | lpflow_clkinvkapwr_2 | A=0 | KAPWR | 0.1094 | 100.0 | none |
 | lpflow_clkinvkapwr_2 | A=1 | KAPWR | 8.121 | 100.0 | none |
+
+## Plain netlist study
+
+The same states measured on the kit's plain SPICE, which gives no drain and source areas, graded against the same shipped values. The written library never uses it.
+
+| cell | state | extracted | plain | plain / extracted | plain error (%) | digit |
+| --- | --- | ---: | ---: | ---: | ---: | :---: |
+| lpflow_clkinvkapwr_2 | A=0 | 0.1094 | 0.1448 | 1.32 | -77.4 | 1 |
+| lpflow_clkinvkapwr_2 | A=1 | 8.121 | 8.174 | 1.01 | +13.8 | 6 |
+| lpflow_isobufsrc_4 | A=0 SLEEP=0 | 11.03 | 11.12 | 1.01 | +170.9 | 9 |
+| lpflow_isobufsrc_4 | A=0 SLEEP=1 | 11.01 | 11.11 | 1.01 | +2209.4 | 9 |
+| lpflow_isobufsrc_4 | A=1 SLEEP=0 | 4.341 | 4.499 | 1.04 | -65.1 | 2 |
+| lpflow_isobufsrc_4 | A=1 SLEEP=1 | 3.208 | 3.410 | 1.06 | -70.5 | 1 |
+
+Kit median of the plain netlist: 73.9% (extracted: 77.6%).
