@@ -96,8 +96,8 @@ Cases from the second reading
    * - R1
      - The library that ships is never held to SPICE in OpenSTA. All groups of clkinvkapwr_2 are on KAPWR (backup_power), which OpenSTA drops, so A high and A low report the cell mean.
      - high
-     - Not built: the proof must also hold an OpenSTA library with each state's total in one counted group, unmodified, to the instance bound. The rule stands in the proof's pending row.
-     - pending ``utdrip:stage:proof``
+     - Held for the written ss library: with case analysis A=0 and A=1, report_power gives clkinvkapwr_2 6.155765e-13 W both times, its cell_leakage_power, against 5.7e-18 W and 1.231e-12 W measured. Not built: the proof must also hold an OpenSTA library with each state's total in one counted group, unmodified, to the instance bound. The rule stands in the proof's pending row.
+     - OpenSTA run on build/lib/ss_n40C_1v60 (report_power -digits 6 on one instance); pending ``utdrip:stage:proof``
    * - R2
      - At ss the 0.2 fA screening floor was 56 times the KAPWR current of clkinvkapwr_2 with A=0 (3.6e-18 A), so it could not reject an observation 51% low.
      - high
