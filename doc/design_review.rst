@@ -34,7 +34,7 @@ Findings of the first review
      - Well current of KAPWR-fed devices was booked to VPWR.
      - high
      - The VPB current is split among the p-channel devices by bulk current and booked to the supply that feeds each stack, with a KCL check on the split. clkinvkapwr_2 books all its leakage to KAPWR and none to VPWR.
-     - tests/test_booking.py; tests/test_hand.py (KAPWR 8.1214 pW against 8.1214 pW by hand, VPWR 0)
+     - tests/test_booking.py; tests/test_hand.py (KAPWR 8.1214 pW against 8.1214 pW summed from three single-device runs, VPWR 0)
    * - 5
      - Rail views reported a cell's mean where the cell had no group.
      - high

@@ -89,14 +89,9 @@ def capacitances(found, vdd):
 
 def measure(config_path, corner_name, cell_name, run_root, netlists=BUILD / "netlists"):
     config = load(config_path)
-    corner = config.corner(corner_name)
-    cell = config.cell(cell_name)
-    netlist_path = Path(netlists) / f"{cell.name}.spice"
-    if not netlist_path.is_file():
-        raise netlist.NetlistError(f"{netlist_path} is missing; run 'make netlists' first")
-    subckt = netlist.parse(netlist_path, cell.name)
+    corner, cell, subckt, netlist_path = netlist.prepare(config, corner_name, cell_name, netlists)
     runs = plan(subckt, cell, corner.vdd)
-    deck = build_deck(config, corner, cell, subckt, netlist_path.resolve(), runs)
+    deck = build_deck(config, corner, cell, subckt, netlist_path, runs)
     started = time.monotonic()
     log = spice.run(deck, Path(run_root) / f"{corner.name}__{cell.short}", "capacitance")
     table = capacitances(charges(spice.parse_blocks(log), runs), corner.vdd)

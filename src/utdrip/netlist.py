@@ -200,6 +200,18 @@ def extract_plain(cells, library_spice, copies):
         print(f"netlists: {cell} (plain)")
 
 
+def prepare(config, corner_name, cell_name, netlists):
+    """Corner, cell, parsed subcircuit and netlist path of one cell to be simulated."""
+    corner = config.corner(corner_name)
+    cell = config.cell(cell_name)
+    netlist_path = Path(netlists) / f"{cell.name}.spice"
+    if not netlist_path.is_file():
+        raise NetlistError(f"{netlist_path} is missing; run 'make netlists' first")
+    subckt = parse(netlist_path, cell.name)
+    check_pins(subckt, cell)
+    return corner, cell, subckt, netlist_path.resolve()
+
+
 def check_pins(subckt, cell):
     unknown = [port for port in subckt.ports
                if re.fullmatch(r"V[A-Z]+", port) and port not in PG_PINS

@@ -305,17 +305,6 @@ def tolerances_of(config, overrides=None):
     return {name: f"{value:g}" for name, value in tolerances.items()}
 
 
-def prepare(config, corner_name, cell_name, netlists):
-    corner = config.corner(corner_name)
-    cell = config.cell(cell_name)
-    netlist_path = Path(netlists) / f"{cell.name}.spice"
-    if not netlist_path.is_file():
-        raise netlist.NetlistError(f"{netlist_path} is missing; run 'make netlists' first")
-    subckt = netlist.parse(netlist_path, cell.name)
-    netlist.check_pins(subckt, cell)
-    return corner, cell, subckt, netlist_path.resolve()
-
-
 def simulate(config_path, corner_name, cell_names, run_root, gmin, tolerances=None,
              netlists=ROOT / "build" / "netlists", resolve_only=False, reuse=False):
     """One ngspice session; returns its parsed blocks and seconds taken."""
@@ -324,7 +313,7 @@ def simulate(config_path, corner_name, cell_names, run_root, gmin, tolerances=No
         cell_names = [cell_names]
     entries = []
     for name in cell_names:
-        corner, cell, subckt, netlist_path = prepare(config, corner_name, name, netlists)
+        corner, cell, subckt, netlist_path = netlist.prepare(config, corner_name, name, netlists)
         entries.append((cell, subckt, netlist_path))
     deck = build_deck(config, corner, entries, gmin, tolerances_of(config, tolerances), resolve_only)
     kind = "resolve" if resolve_only else "states"
@@ -338,7 +327,7 @@ def simulate(config_path, corner_name, cell_names, run_root, gmin, tolerances=No
 def measure(config_path, corner_name, cell_name, blocks, coarse_blocks,
             netlists=ROOT / "build" / "netlists", coarse_place=SINGLE):
     config = load(config_path)
-    corner, cell, subckt, _ = prepare(config, corner_name, cell_name, netlists)
+    corner, cell, subckt, _ = netlist.prepare(config, corner_name, cell_name, netlists)
     settings = settings_of(config)
     view = Cellview(subckt, cell, corner, settings)
     coarse_view = Cellview(subckt, cell, corner, settings, coarse_place)

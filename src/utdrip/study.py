@@ -7,7 +7,7 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from . import screen, states
+from . import netlist, screen, states
 from .config import ROOT, load
 
 TOLERANCE_STEPS = {
@@ -23,7 +23,7 @@ STUDY_CORNER = "ss_n40C_1v60"
 def observation_table(config_path, corner, cell, blocks):
     """{(state label, observation): (converged, reason, {pin: A}, total W, {pin: booked W})}."""
     config = load(config_path)
-    corner_entry, cell_entry, subckt, _ = states.prepare(
+    corner_entry, cell_entry, subckt, _ = netlist.prepare(
         config, corner, cell, ROOT / "build" / "netlists")
     view = states.Cellview(subckt, cell_entry, corner_entry, states.settings_of(config))
     by_key = {(block.state, block.observation): block for block in blocks}

@@ -29,4 +29,4 @@ The states of both cells at the three corners, five observations each, with the 
 | the CI run above, state table line | 25.5 |
 | the CI run above, plain netlist study | 28.3 |
 
-The target is 30 s. It is met, with about 2 s of margin when the cores are shared.
+The target is 30 s. All four runs met it, the slowest at 29.6 s.
