@@ -8,8 +8,8 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from . import netlist, spice
-from .config import ROOT, SUPPLY_PINS, load
+from . import netlist, spice, states
+from .config import load
 from .records import BUILD
 
 # EDGE
@@ -33,8 +33,9 @@ def plan(subckt, cell, vdd):
         for bits in itertools.product((0, 1), repeat=len(others)):
             held = dict(zip(others, bits))
             label = " ".join(f"{other}={bit}" for other, bit in held.items()) or "-"
-            for edge, (first, second) in (("rise", (-vdd, 0.0)), ("fall", (0.0, -vdd))):
-                levels = [(f"V{other}", -vdd if not bit else 0.0, -vdd if not bit else 0.0)
+            low, high = states.input_level(0, vdd), states.input_level(1, vdd)
+            for edge, (first, second) in (("rise", (low, high)), ("fall", (high, low))):
+                levels = [(f"V{other}", states.input_level(bit, vdd), states.input_level(bit, vdd))
                           for other, bit in held.items()]
                 levels.append((f"V{pin}", first, second))
                 runs.append({"pin": pin, "held": label, "edge": edge,
@@ -48,10 +49,10 @@ def build_deck(config, corner, cell, subckt, netlist_path, runs):
     return spice.render(
         "capacitance.sp.j2", cell=cell.name, corner=corner, models=config.models,
         netlist=str(netlist_path), gmin=f"{corner.gmin:g}",
-        sources=[(f"V{pin}", pin, f"{0.0 if pin in SUPPLY_PINS or pin == 'VPB' else -vdd:g}")
-                 for pin in subckt.ports if pin in SUPPLY_PINS + ("VPB", "VNB", "VGND")],
+        sources=[(f"V{pin}", pin, f"{states.source_level(pin, vdd):g}")
+                 for pin in states.source_pins(subckt)],
         inputs=[(f"V{pin}", pin) for pin in subckt.inputs(cell.functions)],
-        ports=subckt.ports, low=f"{-vdd:g}", delay=f"{DELAY:g}", edge=f"{EDGE:g}",
+        ports=subckt.ports, low=f"{states.input_level(0, vdd):g}", delay=f"{DELAY:g}", edge=f"{EDGE:g}",
         width=f"{WIDTH:g}", period=f"{PERIOD:g}", start=f"{START:g}", stop=f"{STOP:g}",
         step=f"{STEP:g}", runs=runs, **{name: f"{value:g}" for name, value in TOLERANCES.items()})
 

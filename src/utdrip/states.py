@@ -60,6 +60,16 @@ class State:
     alters: list
 
 
+# LEVELS
+def source_level(pin, vdd):
+    """Node 0 sits at the supply level: supplies and VPB at 0 V, grounds at -VDD."""
+    return 0.0 if pin in SUPPLY_PINS or pin == "VPB" else -vdd
+
+
+def input_level(bit, vdd):
+    return 0.0 if bit else -vdd
+
+
 # STATES
 def enumerate_states(subckt, cell, vdd, place=SINGLE):
     inputs = subckt.inputs(cell.functions)
@@ -71,7 +81,7 @@ def enumerate_states(subckt, cell, vdd, place=SINGLE):
             index=f"{place.prefix}s{number}", values=values,
             label=" ".join(f"{pin}={bit}" for pin, bit in values.items()),
             when=state_when(values, inputs), levels=levels,
-            alters=[f"alter {place.source(pin)} dc={0.0 if bit else -vdd:g}"
+            alters=[f"alter {place.source(pin)} dc={input_level(bit, vdd):g}"
                     for pin, bit in values.items()]))
     return states
 
@@ -132,7 +142,7 @@ def build_deck(config, corner, entries, gmin, tolerances, resolve_only=False):
             "cell": cell.name, "netlist": str(netlist_path), "instance": place.instance,
             "nets": [place.net(port) for port in subckt.ports],
             "sources": [(place.source(pin), place.net(pin),
-                         f"{0.0 if pin in SUPPLY_PINS or pin == 'VPB' else -vdd:g}")
+                         f"{source_level(pin, vdd):g}")
                         for pin in source_pins(subckt)],
             "inputs": [(place.source(pin), place.net(pin))
                        for pin in subckt.inputs(cell.functions)]})
