@@ -28,5 +28,7 @@ The states of both cells at the three corners, five observations each, with the 
 | `utdrip states -j 2` under `taskset -c 4,5`, idle cores, twice | 27.7, 29.6 |
 | the CI run above, state table line | 25.5 |
 | the CI run above, plain netlist study | 28.3 |
+| CI run on commit a8b4fce, state table line | 31.9 |
+| CI run on commit a8b4fce, plain netlist study | 31.3 |
 
-The target is 30 s. All four runs met it, the slowest at 29.6 s.
+The target is 30 s. Four runs met it and the two on a8b4fce missed it by up to 1.9 s, so the stage sits at the target rather than under it. Nine sessions at 4 to 6 s of model load each leave no room on two cores; putting both cells of a corner in one session would, at the cost of one cell's convergence failures rejecting the other's observations.
