@@ -80,6 +80,11 @@ Findings of the first review
      - low
      - Boundaries are compared with a relative tolerance of 1e-9.
      - tests/test_digit.py
+   * - 14
+     - The zero-gmin figure is not linear in gmin when an inner node moves. In a hold state of inputisolatch_1 at ss the pass node moved 1.240 to 1.279 V between gmin 1e-17 and 1e-18 S, and the pair gave an I0 33% low.
+     - high
+     - Every state records the largest move of any free node between the run at gmin and the run at ten times gmin. The findings give I0 = I(g) − (I(10g) − I(g)) / 9 beside an unresolved share only when that move is under 1 mV, and say "no zero-gmin figure" otherwise. inputisolatch_1 itself is not built.
+     - tests/test_states.py (moves of 0.99 and 1.01 mV, I0 by hand, runs swapped); tests/test_hand.py::test_kapwr_share_at_ss (I0 of clkinvkapwr_2 with A=0 at ss within 5% of two single-device subthreshold currents); pending ``utdrip:stage:latch``
 
 Cases from the second reading
 -----------------------------
@@ -96,8 +101,8 @@ Cases from the second reading
    * - R1
      - The library that ships is never held to SPICE in OpenSTA. All groups of clkinvkapwr_2 are on KAPWR (backup_power), which OpenSTA drops, so A high and A low report the cell mean.
      - high
-     - Held for the written ss library: with case analysis A=0 and A=1, report_power gives clkinvkapwr_2 6.155765e-13 W both times, its cell_leakage_power, against 5.7e-18 W and 1.231e-12 W measured. Not built: the proof must also hold an OpenSTA library with each state's total in one counted group, unmodified, to the instance bound. The rule stands in the proof's pending row.
-     - OpenSTA run on build/lib/ss_n40C_1v60 (report_power -digits 6 on one instance); pending ``utdrip:stage:proof``
+     - Not built: the proof must report what report_power gives on the written library, and hold an OpenSTA library with each state's total in one counted group, unmodified, to the instance bound. The rule stands in the proof's pending row.
+     - pending ``utdrip:stage:proof``
    * - R2
      - At ss the 0.2 fA screening floor was 56 times the KAPWR current of clkinvkapwr_2 with A=0 (3.6e-18 A), so it could not reject an observation 51% low.
      - high
@@ -127,9 +132,9 @@ Findings while building the first slice
      - Node 0 at the supply level (doc/method.md). The split now closes within 4e-24 A.
      - tests/test_booking.py; build/states/ss_n40C_1v60_observations.csv
    * - B2
-     - No gmin candidate lets every observation converge at tt and ss: op_src fails at -40 C and one held-low settle fails at tt, at every candidate.
+     - Not every observation converges at one gmin at every corner. In the study of 2026-12-20 every observation converged only at 1e-15 S at ss (op_src fails at -40 C below it) and down to 1e-17 S at tt, where the plan's rule would write clkinvkapwr_2 with A=0 at 895 times its figure at 1e-18 S.
      - medium
-     - gmin is the lowest candidate at which every state passes its screen. The failing observations are listed in reports/tolerance.md.
+     - gmin is the lowest candidate at which every state passes its screen. reports/tolerance.md gives, per corner, the candidates at which every observation converged, those at which every state passed, and what each rule takes.
      - reports/tolerance.md; tests/test_study.py
    * - B3
      - ``option gmin=`` within a session changes only part of the circuit's gmin; the next operating points carried 27 gmin currents of the old value.
@@ -147,12 +152,40 @@ Findings while building the first slice
      - The settles are DC continuations from the held start.
      - ``make states`` (no settle fails for that reason)
    * - B6
-     - signoff reads KAPWR of clkinvkapwr_2 with A=0 at ss as 4.163e-06 pW against our 5.722e-06 pW. The state draws 3.58e-18 A, and our own ground-referenced run of it read the KAPWR current as 3.47e-18 A flowing the wrong way.
+     - signoff reads KAPWR of clkinvkapwr_2 with A=0 at ss as 4.163e-06 pW against our 5.722e-06 pW, a difference of 9.7e-19 A at 1.6 V. A supply current read with node 0 at ground is quantised at 2^-60 A (8.7e-19 A).
      - low
-     - Not fixed: the figure is a gmin upper bound below what a ground-referenced supply current resolves. The item stands as a ``tool:`` row, and our supply-referenced observations stand in.
-     - pending ``lpflow:arcs:...clkinvkapwr_2/ss_n40C_1v60/leakage/!A``
+     - Not fixed: the figure is a gmin upper bound below what a ground-referenced supply current resolves. The item stands as a ``tool:`` row. A hand sum stands in: two drain junctions at 1.6 V times gmin plus the subthreshold currents of the two off nfets, each from a single-device deck, must give the written figure within 5%.
+     - tests/test_hand.py::test_kapwr_share_at_ss; pending ``lpflow:arcs:...clkinvkapwr_2/ss_n40C_1v60/leakage/!A``
    * - B7
      - The written cells carried no input capacitance, so OpenSTA read 0 pF on every input.
      - medium
      - Input capacitance is measured by charge over swing at every corner and written as capacitance, rise_capacitance and fall_capacitance. A cell whose measurement fails is not written.
      - tests/test_capacitance.py (10 fF added reads back within 1%); signoff arcs, capacitance items at ss_n40C_1v60
+
+Findings of the review of the first slice
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 34 30
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - S1
+     - The study's report always said that no candidate lets every observation converge at tt and ss, while its own table showed every observation converged at 1e-15 S at ss and at 1e-15 to 1e-17 S at tt.
+     - medium
+     - The report is built from the run: per corner it lists the candidates at which every observation converged and those at which every state passed its screen, names the rule that chose the gmin, and gives what the convergence rule would take. doc/method.md and row B2 follow the run of 2026-12-20.
+     - tests/test_study.py::test_report_states_the_run; reports/tolerance.md
+   * - S2
+     - Two tolerance runs shared one run folder. 1e-18 / 10 is 1.0000000000000001e-19, so both it and 1e-19 were run and printed to one folder, and the two ngspice processes overwrote each other's logs. The abstol rows 1e-19 and 1e-21 read inf with 30 observations skipped.
+     - high
+     - Tolerance values are kept once by their printed value. A session holds its run folder under a lock and a second job given the same folder fails. A log block that is missing, cut short or repeated is an error that stops the stage rather than a point that did not converge. The rerun study shows every abstol row with 6 observations not converged in both, as at the other settings.
+     - tests/test_spice_log.py::test_two_jobs_one_folder; tests/test_study.py::test_tolerance_runs_once_by_printed_value; tests/test_states.py (missing, cut and repeated blocks)
+   * - S3
+     - The tool row for clkinvkapwr_2 with A=0 at ss gave the difference as 1.6e-18 A, where it is 1.56e-18 W or 9.7e-19 A, and its stand-in check compared our decks with themselves.
+     - medium
+     - The row gives the corrected figures and the 2^-60 A quantisation. The stand-in is a hand sum from single-device decks (2 × 1e-18 S × 1.6 V plus two subthreshold currents of 1.83e-19 A), which gives 5.704e-18 W against the written 5.722e-18 W.
+     - tests/test_hand.py::test_kapwr_share_at_ss

@@ -29,7 +29,8 @@ def test_split_adds_up(limits):
     assert booked.power["VPWR"] == 0.0
 
 
-@pytest.mark.parametrize("miss, fails", [(1.00099, False), (1.00101, True)])
+@pytest.mark.parametrize("miss, fails", [(1.00099, False), (1.00101, True),
+                                         (0.99901, False), (0.99899, True)])
 def test_split_limit(limits, miss, fails):
     assert limits == (0.1, 1e-21)
     pfets = [(1.5e-12 * miss, "KAPWR")] * 3
@@ -39,6 +40,21 @@ def test_split_limit(limits, miss, fails):
     else:
         _, error = split_well(4.5e-12, pfets, *limits)
         assert error == pytest.approx(4.5e-12 * (miss - 1))
+
+
+@pytest.mark.parametrize("error, fails", [(0.99e-21, False), (1.01e-21, True),
+                                          (-0.99e-21, False), (-1.01e-21, True)])
+def test_split_floor(limits, error, fails):
+    # 0.1% of 1e-19 A is below the floor, so the floor decides
+    drawn = 1e-19
+    pfets = [(drawn / 2, "KAPWR"), (drawn / 2 + error, "VPWR")]
+    if fails:
+        with pytest.raises(BookingError, match="I\\(VPB\\)"):
+            split_well(drawn, pfets, *limits)
+    else:
+        shares, found = split_well(drawn, pfets, *limits)
+        assert found == pytest.approx(error, rel=1e-6)
+        assert shares["VPWR"] == drawn / 2 + error
 
 
 def test_bulk_current_from_log(clean):

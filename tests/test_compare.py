@@ -4,7 +4,8 @@ import pandas as pd
 import pytest
 
 from utdrip import compare
-from utdrip.compare import grade_corner, kit_median, write_findings
+from utdrip.compare.grade import grade_corner, kit_median
+from utdrip.compare.report import plain_section, write_findings
 from utdrip.config import Cell, Config, Corner
 from utdrip.liberty.kit import read_kit
 from utdrip.records import STATE_COLUMNS
@@ -88,6 +89,21 @@ def test_findings(tmp_path):
     assert "Kit median: 30.0% over 2 graded states" in text
 
 
+def test_findings_zero_gmin(tmp_path):
+    table = states(TABLE)
+    table["unresolved"] = table["unresolved"].astype(object)
+    table.loc[1, ["unresolved", "node_move_V", "zero_gmin_VPWR_W"]] = ["VPWR", 0.2e-3, 0.6e-12]
+    table.loc[3, ["unresolved", "node_move_V"]] = ["VPWR", 39e-3]
+    grade = grade_corner(config(), CORNER, table, read_kit(CASES / "kit_cover.lib", [CELL]))
+    path = write_findings(
+        tmp_path / "findings.md", CORNER, grade.rows, grade.median_pct, limit_pct=grade.limit_pct,
+        uncovered=grade.uncovered, overlap=grade.overlap, means=grade.means, kit_path=grade.kit_path,
+        states_path=tmp_path / "states.csv", run="test")
+    text = path.read_text()
+    assert "| unresolved VPWR, zero-gmin VPWR 0.6000 |" in text
+    assert "| unresolved VPWR, no zero-gmin figure (a free node moved 39 mV) |" in text
+
+
 def test_missing_table(tmp_path, capsys):
     assert compare.main(["--corner", CORNER, "--build", str(tmp_path), "--out", str(tmp_path)]) != 0
     assert "missing" in capsys.readouterr().err
@@ -101,8 +117,8 @@ def test_plain_section_ratio_and_missing_twin():
         row = {"cell": CELL, "state": state, "total_W": total, "error_pct": 10.0, "digit": 5}
         return SimpleNamespace(rows=[row], median_pct=median)
 
-    lines = compare.plain_section(grade(2e-12, 27.2), grade(3e-12, 16.1))
+    lines = plain_section(grade(2e-12, 27.2), grade(3e-12, 16.1))
     assert any("| 2.000 | 3.000 | 1.5 | +10.0 | 5 |" in line for line in lines)
     assert lines[-1] == "Kit median of the plain netlist: 16.1% (extracted: 27.2%)."
     with pytest.raises(ValueError, match="no extracted twin"):
-        compare.plain_section(grade(2e-12, 27.2), grade(3e-12, 16.1, state="A=0"))
+        plain_section(grade(2e-12, 27.2), grade(3e-12, 16.1, state="A=0"))

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from utdrip.compare import digit
+from utdrip.compare.grade import digit
 
 STEP = 1e-6
 

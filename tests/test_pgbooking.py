@@ -2,7 +2,7 @@ import pytest
 
 from utdrip.config import Cell
 from utdrip.liberty.kit import KitCell, LeakageGroup
-from utdrip.pgbooking import pg_findings, write_section
+from utdrip.compare.pgbooking import pg_findings, write_section
 
 CLKINV = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 ISOBUF = "sky130_fd_sc_hd__lpflow_isobufsrc_4"

@@ -1,7 +1,9 @@
+import multiprocessing
+
 import pytest
 
 from conftest import FIXTURES
-from utdrip.spice import parse_blocks
+from utdrip.spice import SpiceError, claim, parse_blocks, run
 
 CLEAN = (FIXTURES / "clean_op.log").read_text()
 END = "UTDRIP END s1 op"
@@ -16,7 +18,7 @@ def only_block(text):
 def test_failed_stepping_is_rejected():
     block = only_block((FIXTURES / "gmin_fail.log").read_text())
     assert "i(vvpb)" in block.values  # ngspice still printed its currents
-    assert block.closed and not block.converged
+    assert block.closed and not block.converged and not block.damage
     assert any("gmin stepping failed" in failure for failure in block.failures)
     assert any("source stepping failed" in failure for failure in block.failures)
 
@@ -33,11 +35,13 @@ def test_clean_block_is_read():
 def test_no_end_line():
     block = only_block(CLEAN.replace(END, ""))
     assert not block.converged and "block not closed" in block.failures
+    assert block.damage == "block not closed"
 
 
 def test_closed_under_another_name():
     block = only_block(CLEAN.replace(END, "UTDRIP END s2 op"))
     assert not block.converged and "block closed as s2 op" in block.failures
+    assert block.damage == "block closed as s2 op"
 
 
 @pytest.mark.parametrize("reading", ["nan", "-nan", "inf"])
@@ -45,3 +49,33 @@ def test_unreadable_value(reading):
     block = only_block(CLEAN.replace("-1.02595623128e-12", reading))
     assert not block.converged
     assert block.failures == [f"unreadable value: i(vvpb) = {reading}"]
+
+
+# RUN FOLDERS
+def hold(folder, held, done):
+    with claim(folder):
+        held.set()
+        done.wait(30)
+
+
+def test_two_jobs_one_folder(tmp_path):
+    folder = tmp_path / "s1"
+    context = multiprocessing.get_context("spawn")
+    held, done = context.Event(), context.Event()
+    other = context.Process(target=hold, args=(folder, held, done))
+    other.start()
+    try:
+        assert held.wait(30)
+        with pytest.raises(SpiceError, match="in use by another job"):
+            run("* two jobs\n.end\n", folder, "deck")
+    finally:
+        done.set()
+        other.join(30)
+    assert not (folder / "deck.sp").exists()
+
+
+def test_folder_free_again(tmp_path):
+    with claim(tmp_path):
+        pass
+    with claim(tmp_path):
+        pass

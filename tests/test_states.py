@@ -2,9 +2,9 @@ import pytest
 
 from conftest import CLKINV, ISOBUF, NETLISTS
 from utdrip import netlist
-from utdrip.spice import Block
+from utdrip.spice import Block, SpiceError
 from utdrip.states import (DEVICE_FIELDS, OBSERVATIONS, Cellview, analyse, enumerate_states,
-                           is_off, settings_of)
+                           is_off, node_move, settings_of, unresolved_pins, zero_gmin)
 
 
 @pytest.mark.parametrize("record, off", [
@@ -33,37 +33,54 @@ def view(config):
     return Cellview(subckt, config.cell(CLKINV), corner, settings_of(config))
 
 
-def blocks(view, y, gidl):
-    """Five observations of A=1 with Y at y volts; gidl gives the p-channel GIDL by name."""
+def blocks(view, y, gidl, state="s1", names=OBSERVATIONS):
+    """Observations of A=1 (s1) or A=0 (s0) with Y at y volts; gidl gives the p-channel GIDL by name."""
     vdd = view.corner.vdd
-    records = {"X0": {"id": 2.3e-12, "vgs": vdd, "vth": 0.78},
-               "X3": {"id": 2.3e-12, "vgs": vdd, "vth": 0.78}}
+    on, off = (vdd, 0.0) if state == "s1" else (0.0, vdd)
+    records = {"X0": {"id": 2.3e-12, "vgs": on, "vth": 0.78},
+               "X3": {"id": 2.3e-12, "vgs": on, "vth": 0.78}}
     for name, current in gidl.items():
-        records[name] = {"id": 4.6e-15, "igidl": current, "vgs": 0.0, "vds": vdd, "vth": 0.84}
+        records[name] = {"id": 4.6e-15, "igidl": current, "vgs": -off, "vds": vdd, "vth": 0.84}
     well = sum(gidl.values())
     values = {"i(vkapwr)": -1.4e-14, "i(vvpwr)": 0.0, "i(vvpb)": -well, "i(vvnb)": 0.0,
               "i(vvgnd)": well + 1.4e-14, "v(y)": y - vdd}
     for device in view.subckt.devices:
         for field in DEVICE_FIELDS:
             values[f"{device.probe()}[{field}]"] = records[device.name].get(field, 0.0)
-    return [Block("s1", name, dict(values), closed=True) for name in OBSERVATIONS]
+    return [Block(state, name, dict(values), closed=True) for name in names]
+
+
+def analysed(view, fine, coarse, when="A"):
+    states = [state for state in enumerate_states(view.subckt, view.cell, view.corner.vdd)
+              if state.when == when]
+    rows, _ = analyse(fine, coarse, view, states)
+    return rows[0]
 
 
 def state_row(view, y, gidl):
-    states = [state for state in enumerate_states(view.subckt, view.cell, view.corner.vdd)
-              if state.when == "A"]
-    rows, _ = analyse(blocks(view, y, gidl), [], view, states)
-    return rows[0]
+    return analysed(view, blocks(view, y, gidl), blocks(view, y, gidl, names=["op"]))
+
+
+GIDL = {"X1": 1.5e-12, "X2": 1.5e-12, "X4": 1.5e-12}
 
 
 @pytest.mark.parametrize("y, status", [(0.17, "pass"), (0.19, "fail")])
 def test_output_level(view, y, status):
-    row = state_row(view, y, {"X1": 1.5e-12, "X2": 1.5e-12, "X4": 1.5e-12})
+    row = state_row(view, y, GIDL)
     assert row["status"] == status
     if status == "fail":
         assert row["accepted"] == 0 and "Y at 0.19 V, expected 0 V" in row["reason"]
     else:
         assert row["power_KAPWR_W"] == pytest.approx(1.8 * (1.4e-14 + 4.5e-12))
+
+
+@pytest.mark.parametrize("y, status", [(1.63, "pass"), (1.61, "fail")])
+def test_output_level_high(view, y, status):
+    fine = blocks(view, y, GIDL, state="s0")
+    row = analysed(view, fine, blocks(view, y, GIDL, state="s0", names=["op"]), when="!A")
+    assert row["status"] == status
+    if status == "fail":
+        assert "Y at 1.61 V, expected 1.8 V" in row["reason"]
 
 
 @pytest.mark.parametrize("gidl, greatest", [
@@ -75,3 +92,88 @@ def test_leaking_device(view, gidl, greatest):
     assert row["status"] == "pass"
     assert row["leaking_device"] == greatest  # the on n-channel pair leaks more but is not off
     assert row["leaking_current_A"] == pytest.approx(4.6e-15 + gidl[greatest])
+
+
+# LOG BLOCKS
+def test_missing_observation_fails(view):
+    fine = blocks(view, 0.0, GIDL)[1:]
+    with pytest.raises(SpiceError, match="A=1 op: not in the log"):
+        analysed(view, fine, blocks(view, 0.0, GIDL, names=["op"]))
+
+
+def test_cut_observation_fails(view):
+    fine = blocks(view, 0.0, GIDL)
+    fine[2].closed, fine[2].damage = False, "block not closed"
+    with pytest.raises(SpiceError, match="op_src: block not closed"):
+        analysed(view, fine, blocks(view, 0.0, GIDL, names=["op"]))
+
+
+def test_observation_twice_fails(view):
+    fine = blocks(view, 0.0, GIDL)
+    with pytest.raises(SpiceError, match="twice"):
+        analysed(view, fine + fine[:1], blocks(view, 0.0, GIDL, names=["op"]))
+
+
+# RESOLUTION AT TEN TIMES GMIN
+def test_resolution_block_missing_fails(view):
+    with pytest.raises(SpiceError, match="ten times gmin op: not in the log"):
+        analysed(view, blocks(view, 0.0, GIDL), [])
+
+
+def test_resolution_not_converged_fails(view):
+    coarse = blocks(view, 0.0, GIDL, names=["op"])
+    coarse[0].failures.append("Warning: gmin stepping failed")
+    with pytest.raises(SpiceError, match="ten times gmin: Warning: gmin stepping failed"):
+        analysed(view, blocks(view, 0.0, GIDL), coarse)
+
+
+def test_resolution_read_from_its_run(view):
+    coarse = blocks(view, 0.0, {"X1": 1.5e-12, "X2": 1.5e-12, "X4": 2.0e-12}, names=["op"])
+    row = analysed(view, blocks(view, 0.0, GIDL), coarse)
+    assert row["unresolved"] == "KAPWR"
+    assert row["node_move_V"] == 0.0
+    fine = 1.8 * (1.4e-14 + 4.5e-12)
+    assert row["zero_gmin_KAPWR_W"] == pytest.approx(fine - 1.8 * 0.5e-12 / 9)
+
+
+@pytest.mark.parametrize("coarse, moved", [(1.049, False), (1.051, True), (0.951, False), (0.949, True)])
+def test_unresolved_against_five_percent(config, coarse, moved):
+    floor = settings_of(config)["resolve_floor_W"]
+    found = unresolved_pins({"VPWR": 2e-12, "KAPWR": 3e-15},
+                            {"VPWR": 2e-12 * coarse, "KAPWR": 3e-15}, floor)
+    assert found == (["VPWR"] if moved else [])
+
+
+@pytest.mark.parametrize("delta, moved", [(0.99e-20, False), (1.01e-20, True)])
+def test_unresolved_against_floor(config, delta, moved):
+    floor = settings_of(config)["resolve_floor_W"]
+    assert floor == 1e-20
+    for sign in (1, -1):
+        found = unresolved_pins({"KAPWR": 1e-19}, {"KAPWR": 1e-19 + sign * delta}, floor)
+        assert found == (["KAPWR"] if moved else [])
+
+
+# ZERO-GMIN FIGURE
+def test_zero_gmin_by_hand():
+    # clkinvkapwr_2 with A low at ss: two drain junctions at 1.6 V and two subthreshold currents
+    gmin, volts, channel = 1e-18, 1.6, 2 * 1.83e-19
+    fine = volts * (channel + 2 * gmin * volts)
+    coarse = volts * (channel + 2 * 10 * gmin * volts)
+    found = zero_gmin({"KAPWR": fine, "VPWR": 0.0}, {"KAPWR": coarse, "VPWR": 0.0}, 0.0, ["KAPWR"])
+    assert found == {"KAPWR": pytest.approx(volts * channel, rel=1e-12)}
+    swapped = zero_gmin({"KAPWR": coarse}, {"KAPWR": fine}, 0.0, ["KAPWR"])
+    assert swapped["KAPWR"] > 10 * found["KAPWR"]
+
+
+@pytest.mark.parametrize("move, given", [(0.99e-3, True), (1.01e-3, False)])
+def test_zero_gmin_needs_still_nodes(move, given):
+    nodes = {"Y": -0.1, "pass": 1.279 - 1.6}
+    moved = node_move(nodes, {"Y": -0.1, "pass": nodes["pass"] - move})
+    assert moved == pytest.approx(move)
+    found = zero_gmin({"VPWR": 9.70e-18}, {"VPWR": 7.58e-17}, moved, ["VPWR"])
+    assert (found != {}) is given
+
+
+def test_node_lists_must_match():
+    with pytest.raises(ValueError, match="free nodes differ"):
+        node_move({"Y": 0.0, "a": 0.0}, {"Y": 0.0})

@@ -1,10 +1,13 @@
+import dataclasses
 import math
 
 import pytest
 
 from utdrip import states
 from utdrip.states import OBSERVATIONS
-from utdrip.study import MOVE_PCT, choose_gmin, choose_tolerance, moved, resolved_shares, tolerance_verdict
+from utdrip.study import (MOVE_PCT, TOLERANCE_STEPS, all_converged, choose_gmin, choose_tolerance,
+                          held_differs, median_total, moved, printed, resolved_shares,
+                          tolerance_runs, tolerance_verdict, write_report)
 
 CANDIDATES = [1e-15, 1e-16, 1e-17, 1e-18]
 
@@ -110,3 +113,77 @@ def test_share_under_floor(settings):
     fine = {"clkinv": table(("A=0", {"VPWR": 2e-12}, power))}
     found = resolved_shares(fine, fine, settings)
     assert [pin for *_, pin in found] == ["VPWR"]
+
+
+@pytest.mark.parametrize("candidates", [CANDIDATES, CANDIDATES[::-1]])
+def test_all_converged(settings, candidates):
+    results = {1e-15: {"clkinv": quiet(), "isobuf": quiet()},
+               1e-16: {"clkinv": quiet(), "isobuf": quiet()},
+               1e-17: {"clkinv": quiet(converged=OBSERVATIONS[:4]), "isobuf": quiet()},
+               1e-18: {"clkinv": quiet(), "isobuf": quiet(converged=OBSERVATIONS[1:])}}
+    assert all_converged(results, candidates) == [1e-15, 1e-16]
+    assert choose_gmin(results, candidates, settings) == 1e-18
+
+
+# RUN FOLDERS
+def test_tolerance_runs_once_by_printed_value():
+    assert 1e-18 / 10 != 1e-19
+    runs = tolerance_runs(TOLERANCE_STEPS["abstol"])
+    assert runs == [1e-18, 1e-19, 1e-20, 1e-21, 1e-22, 1e-23]
+    folders = [f"abstol_{value:g}" for value in runs]
+    assert len(set(folders)) == len(folders)
+    for step in TOLERANCE_STEPS["abstol"]:
+        assert printed(step / 10) in runs
+
+
+# SETTINGS HELD IN UTDRIP.TOML
+@pytest.mark.parametrize("held, chosen, differs", [
+    (1e-4, 1e-3, True),     # tighter than chosen
+    (1e-2, 1e-3, True),     # looser than chosen
+    (1e-3, 1e-3, False),
+    (1e-19, 1e-18 / 10, False),
+    (1e-3, None, True),
+])
+def test_held_setting(held, chosen, differs):
+    assert held_differs(held, chosen) is differs
+
+
+def report_of(config, tmp_path, **solver):
+    """The study report over made-up results: every state passes at every candidate,
+    and every observation converges only at 1e-15 S, where the state reads twice its power."""
+    settings = states.settings_of(config)
+    results = {}
+    for corner in config.corners:
+        results[corner.name] = {gmin: {"clkinv": quiet(converged=OBSERVATIONS if gmin >= 1e-15
+                                                        else OBSERVATIONS[:4])}
+                                for gmin in CANDIDATES}
+        low = table(("A=0", {"VPWR": 2e-12, "VPB": 1e-15}, {"VPWR": 6.4e-12}))
+        results[corner.name][1e-15] = {"clkinv": low}
+    verdicts = {name: {value: (0.0, []) for value in steps} for name, steps in TOLERANCE_STEPS.items()}
+    held = dataclasses.replace(config, solver=dict(config.solver, **solver))
+    out = tmp_path / "tolerance.md"
+    disagreements = write_report(out, held, settings, CANDIDATES, results, verdicts)
+    return out.read_text(), disagreements
+
+
+def test_report_states_the_run(config, tmp_path):
+    text, disagreements = report_of(config, tmp_path)
+    assert "- Every observation converged at: 1e-15 S." in text
+    assert "- Every state passed its screen at: 1e-15 S, 1e-16 S, 1e-17 S, 1e-18 S." in text
+    assert "- Chosen by the screen rule: 1e-18 S; utdrip.toml holds 1e-18 S." in text
+    assert "- The convergence rule would take 1e-15 S, where clkinv A=0 reads 2 times" in text
+    assert "whatever gmin is" not in text
+    assert disagreements == []
+
+
+@pytest.mark.parametrize("reltol", [1e-4, 1e-2])
+def test_report_fails_other_setting(config, tmp_path, reltol):
+    _, disagreements = report_of(config, tmp_path, reltol=reltol)
+    assert disagreements == [f"reltol: study 0.001, utdrip.toml {reltol:g}"]
+
+
+def test_median_of_even_count():
+    found = table(("A=0", {"VPWR": 1e-12}, {"VPWR": 1e-12}), converged=OBSERVATIONS[:4])
+    for name, total in zip(OBSERVATIONS[:4], (4e-12, 1e-12, 3e-12, 2e-12)):
+        found[("A=0", name)] = (True, "", {"VPWR": 1e-12}, total, {"VPWR": total})
+    assert median_total({1e-18: {"clkinv": found}}, 1e-18, "clkinv", "A=0") == pytest.approx(2.5e-12)

@@ -29,11 +29,11 @@ def test_operators():
 
 
 def test_precedence():
-    values = {"A": 1, "B": 0, "C": 1}
-    assert evaluate("A|B&C", {"A": 1, "B": 0, "C": 0}) == 1
-    assert evaluate("A^B&C", values) == 1  # A ^ (B & C)
-    assert evaluate("A^C|A", values) == 1  # (A ^ C) | A
-    assert evaluate("A|C^A", values) == 1  # A | (C ^ A)
+    values = {"A": 1, "B": 1, "C": 0}
+    assert evaluate("B|A&C", values) == 1  # B | (A & C); (B | A) & C is 0
+    assert evaluate("A^B&C", values) == 1  # A ^ (B & C); (A ^ B) & C is 0
+    assert evaluate("A^C|A", values) == 1  # (A ^ C) | A; A ^ (C | A) is 0
+    assert evaluate("A|C^A", values) == 1  # A | (C ^ A); (A | C) ^ A is 0
     assert evaluate("!A&B", {"A": 0, "B": 1}) == 1
     assert evaluate("!(A&B)", {"A": 0, "B": 1}) == 1
     assert evaluate("A'&B", {"A": 0, "B": 1}) == 1

@@ -59,12 +59,10 @@ def build_deck(config, corner, cell, subckt, netlist_path, runs):
 
 def charges(blocks, runs):
     """{(pin, held, edge): charge drawn from the input source (C)}; a failed run raises."""
-    by_key = {(block.state, block.observation): block for block in blocks}
+    by_key = spice.index_blocks(blocks)
     found = {}
     for run in runs:
-        block = by_key.get((run["index"], run["edge"]))
-        if block is None:
-            raise spice.SpiceError(f"no log block for {run['index']} {run['edge']}")
+        block = spice.expected_block(by_key, run["index"], run["edge"])
         if not block.converged or "charge" not in block.values:
             raise spice.SpiceError(f"{run['index']} {run['edge']}: "
                                    f"{'; '.join(block.failures) or 'no charge printed'}")

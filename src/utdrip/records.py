@@ -13,7 +13,8 @@ STATE_COLUMNS = (
     ["corner", "cell", "state", "when", "status", "reason", "accepted", "vdd", "total_W"]
     + [f"power_{pin}_W" for pin in SUPPLY_PINS]
     + [f"current_{pin}_A" for pin in POWER_PINS]
-    + ["unresolved", "leaking_device", "leaking_model", "leaking_w_um",
+    + ["unresolved", "node_move_V"] + [f"zero_gmin_{pin}_W" for pin in SUPPLY_PINS]
+    + ["leaking_device", "leaking_model", "leaking_w_um",
        "leaking_l_um", "leaking_current_A", "dominant"]
 )
 

@@ -1,3 +1,5 @@
+import contextlib
+import fcntl
 import math
 import re
 import shutil
@@ -37,6 +39,7 @@ class Block:
     values: dict = field(default_factory=dict)
     failures: list = field(default_factory=list)
     closed: bool = False
+    damage: str = ""     # the log itself is cut or garbled here
 
     @property
     def converged(self):
@@ -50,23 +53,36 @@ def render(template, **context):
     return environment.get_template(template).render(**context)
 
 
+@contextlib.contextmanager
+def claim(folder):
+    """Hold a run folder for one job; a second job given the same folder fails."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / ".claim", "w") as handle:
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            raise SpiceError(f"run folder {folder} is in use by another job") from None
+        yield folder
+
+
 def run(deck, folder, name="deck", reuse=False):
     folder = Path(folder)
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
-    if reuse and log_path.is_file() and deck_path.is_file() and deck_path.read_text() == deck:
-        return log_path.read_text(errors="replace")
-    if shutil.which("ngspice") is None:
-        raise SpiceError("ngspice is not on PATH")
-    folder.mkdir(parents=True, exist_ok=True)
-    log_path.unlink(missing_ok=True)
-    deck_path.write_text(deck)
-    done = subprocess.run(
-        ["ngspice", "-b", "-o", log_path.name, deck_path.name],
-        cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    if not log_path.is_file():
-        raise SpiceError(f"ngspice wrote no log in {folder}: {done.stderr.strip()}")
-    text = log_path.read_text(errors="replace")
+    with claim(folder):
+        if reuse and log_path.is_file() and deck_path.is_file() and deck_path.read_text() == deck:
+            return log_path.read_text(errors="replace")
+        if shutil.which("ngspice") is None:
+            raise SpiceError("ngspice is not on PATH")
+        log_path.unlink(missing_ok=True)
+        deck_path.write_text(deck)
+        done = subprocess.run(
+            ["ngspice", "-b", "-o", log_path.name, deck_path.name],
+            cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+        if not log_path.is_file():
+            raise SpiceError(f"ngspice wrote no log in {folder}: {done.stderr.strip()}")
+        text = log_path.read_text(errors="replace")
     if done.returncode != 0:
         raise SpiceError(f"ngspice exited {done.returncode} in {folder}\n{text[-2000:]}")
     return text
@@ -87,6 +103,7 @@ def parse_blocks(text):
         if begin:
             if current is not None:
                 current.failures.append("block not closed")
+                current.damage = "block not closed"
                 blocks.append(current)
             current = Block(begin.group(1), begin.group(2))
             continue
@@ -96,6 +113,7 @@ def parse_blocks(text):
         if end:
             if (end.group(1), end.group(2)) != (current.state, current.observation):
                 current.failures.append(f"block closed as {end.group(1)} {end.group(2)}")
+                current.damage = current.failures[-1]
             current.closed = True
             blocks.append(current)
             current = None
@@ -113,5 +131,28 @@ def parse_blocks(text):
                     current.failures.append(f"unreadable value: {line.strip()}")
     if current is not None:
         current.failures.append("block not closed")
+        current.damage = "block not closed"
         blocks.append(current)
     return blocks
+
+
+def index_blocks(blocks):
+    """{(state, observation): block}; a block that appears twice is an error."""
+    found = {}
+    for block in blocks:
+        key = (block.state, block.observation)
+        if key in found:
+            raise SpiceError(f"the log holds {key[0]} {key[1]} twice")
+        found[key] = block
+    return found
+
+
+def expected_block(index, state, observation, label=None):
+    """The block of one observation; missing or cut is an error, never a failure to converge."""
+    block = index.get((state, observation))
+    who = f"{label or state} {observation}"
+    if block is None:
+        raise SpiceError(f"{who}: not in the log")
+    if block.damage:
+        raise SpiceError(f"{who}: {block.damage}")
+    return block

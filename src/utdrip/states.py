@@ -167,11 +167,14 @@ def read_observation(block, subckt, cell, state, vdd, output_pct, place=SINGLE):
         if key not in values:
             return None, f"no {key} printed"
         drawn[pin] = -values[key]
-    for pin, level in state.levels.items():
-        key = f"v({place.net(pin).lower()})"
+    nodes = {}
+    for node in free_nodes(subckt, cell, place):
+        key = f"v({node.spice.lower()})"
         if key not in values:
             return None, f"no {key} printed"
-        above_ground = values[key] + vdd
+        nodes[node.name] = values[key]
+    for pin, level in state.levels.items():
+        above_ground = nodes[pin] + vdd
         if abs(above_ground - level * vdd) > output_pct / 100.0 * vdd:
             return None, f"{pin} at {above_ground:.4g} V, expected {level * vdd:g} V"
     devices = {}
@@ -183,7 +186,7 @@ def read_observation(block, subckt, cell, state, vdd, output_pct, place=SINGLE):
                 return None, f"no {key} printed"
             record[name] = values[key]
         devices[device.name] = record
-    return {"drawn": drawn, "devices": devices}, ""
+    return {"drawn": drawn, "nodes": nodes, "devices": devices}, ""
 
 
 def power_pins(drawn):
@@ -213,8 +216,6 @@ class Cellview:
 
     def observe(self, block, state):
         """(observation, booking, reason) of one log block."""
-        if block is None:
-            return None, None, "not in log"
         observation, reason = read_observation(
             block, self.subckt, self.cell, state, self.corner.vdd, self.settings["output_pct"],
             self.place)
@@ -232,15 +233,16 @@ class Cellview:
 
 
 def analyse(blocks, coarse_blocks, view, states, coarse_view=None):
-    by_key = {(block.state, block.observation): block for block in blocks}
-    coarse = {(block.state, block.observation): block for block in coarse_blocks}
+    by_key = spice.index_blocks(blocks)
+    coarse = spice.index_blocks(coarse_blocks)
     coarse_view = coarse_view or view
     cell, corner, settings = view.cell, view.corner, view.settings
     rows, observation_rows = [], []
     for state in states:
         accepted, bookings, rejected = {}, {}, []
         for name in OBSERVATIONS:
-            observation, booked, reason = view.observe(by_key.get((state.index, name)), state)
+            block = spice.expected_block(by_key, state.index, name, f"{cell.name} {state.label}")
+            observation, booked, reason = view.observe(block, state)
             if observation is None:
                 rejected.append(f"{name}: {reason}")
             else:
@@ -276,8 +278,13 @@ def analyse(blocks, coarse_blocks, view, states, coarse_view=None):
                 top = max(candidates, key=lambda device: abs(devices[device.name]["id"]))
                 dominant.append(f"{key}:{top.name}")
 
+        coarse_power, coarse_nodes = resolution(coarse_view, coarse, state)
+        unresolved = unresolved_pins(power, coarse_power, settings["resolve_floor_W"])
+        move = node_move(accepted[representative]["nodes"], coarse_nodes)
         row.update(status="pass", total_W=total, dominant=";".join(dominant),
-                   unresolved=unresolved_pins(coarse_view, coarse, state, power))
+                   unresolved=" ".join(unresolved), node_move_V=move)
+        for pin, value in zero_gmin(power, coarse_power, move, unresolved).items():
+            row[f"zero_gmin_{pin}_W"] = value
         for pin, value in power.items():
             row[f"power_{pin}_W"] = value
         for pin, value in screened.values.items():
@@ -290,16 +297,41 @@ def analyse(blocks, coarse_blocks, view, states, coarse_view=None):
     return rows, observation_rows
 
 
-def unresolved_pins(view, blocks, state, power):
+# RESOLUTION AT TEN TIMES GMIN
+MOVE_LIMIT_V = 1e-3
+
+
+def resolution(view, blocks, state):
+    """Booked power (W) and free-node levels of a state in the run at ten times gmin."""
+    coarse_state, = [item for item in enumerate_states(view.subckt, view.cell, view.corner.vdd,
+                                                        view.place) if item.label == state.label]
+    label = f"{view.cell.name} {state.label} at ten times gmin"
+    block = spice.expected_block(blocks, coarse_state.index, "op", label)
+    observation, booked, reason = view.observe(block, coarse_state)
+    if observation is None:
+        raise spice.SpiceError(f"{label}: {reason}")
+    return booked.power, observation["nodes"]
+
+
+def unresolved_pins(power, coarse_power, floor):
     """Pins whose share moves by 5% or the floor when gmin is ten times larger."""
-    coarse_state = next(item for item in enumerate_states(view.subckt, view.cell, view.corner.vdd,
-                                                          view.place) if item.label == state.label)
-    _, booked, _ = view.observe(blocks.get((coarse_state.index, "op")), coarse_state)
-    if booked is None:
-        return " ".join(sorted(power))
-    floor = view.settings["resolve_floor_W"]
-    return " ".join(pin for pin, value in power.items()
-                    if abs(booked.power[pin] - value) >= max(0.05 * abs(value), floor))
+    return [pin for pin, value in power.items()
+            if abs(coarse_power[pin] - value) >= max(0.05 * abs(value), floor)]
+
+
+def node_move(nodes, coarse_nodes):
+    """Largest move (V) of any free node between gmin and ten times gmin."""
+    if sorted(nodes) != sorted(coarse_nodes):
+        raise ValueError(f"free nodes differ between the runs: {sorted(nodes)} against "
+                         f"{sorted(coarse_nodes)}")
+    return max(abs(coarse_nodes[name] - value) for name, value in nodes.items())
+
+
+def zero_gmin(power, coarse_power, move, pins):
+    """I0 = I(g) - (I(10g) - I(g)) / 9, in W, for the given pins; none when a node moved."""
+    if move >= MOVE_LIMIT_V:
+        return {}
+    return {pin: power[pin] - (coarse_power[pin] - power[pin]) / 9.0 for pin in pins}
 
 
 # RUNS

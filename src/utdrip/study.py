@@ -7,7 +7,7 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from . import netlist, screen, states
+from . import netlist, screen, spice, states
 from .config import ROOT, load
 
 TOLERANCE_STEPS = {
@@ -26,11 +26,12 @@ def observation_table(config_path, corner, cell, blocks):
     corner_entry, cell_entry, subckt, _ = netlist.prepare(
         config, corner, cell, ROOT / "build" / "netlists")
     view = states.Cellview(subckt, cell_entry, corner_entry, states.settings_of(config))
-    by_key = {(block.state, block.observation): block for block in blocks}
+    by_key = spice.index_blocks(blocks)
     table = {}
     for state in states.enumerate_states(subckt, cell_entry, corner_entry.vdd):
         for name in states.OBSERVATIONS:
-            observation, booked, reason = view.observe(by_key.get((state.index, name)), state)
+            block = spice.expected_block(by_key, state.index, name, f"{cell} {state.label}")
+            observation, booked, reason = view.observe(block, state)
             currents = states.power_pins(observation["drawn"]) if observation else {}
             table[(state.label, name)] = (observation is not None, reason, currents,
                                           booked.total if booked else None,
@@ -47,19 +48,26 @@ def state_passes(table, label, settings):
     return result
 
 
-def choose_gmin(results, candidates, settings):
-    """Lowest candidate at which every state of every cell passes its screen.
+def screened(results, candidates, settings):
+    """Candidates at which every state of every cell passes its screen."""
+    return sorted((gmin for gmin in candidates
+                   if all(state_passes(table, label, settings).passed
+                          for table in results[gmin].values()
+                          for label in {state for state, _ in table})),
+                  reverse=True)
 
-    Every observation converging at one candidate is not asked for: source stepping at
-    -40 C and one held-low settle fail at every candidate, so no gmin would qualify.
-    """
-    clean = []
-    for gmin in candidates:
-        tables = results[gmin].values()
-        if all(state_passes(table, label, settings).passed
-               for table in tables for label in {state for state, _ in table}):
-            clean.append(gmin)
+
+def choose_gmin(results, candidates, settings):
+    """The screen rule: lowest candidate at which every state passes its screen."""
+    clean = screened(results, candidates, settings)
     return min(clean) if clean else None
+
+
+def all_converged(results, candidates):
+    """Candidates at which every observation of every state converged."""
+    return sorted((gmin for gmin in candidates
+                   if all(row[0] for table in results[gmin].values() for row in table.values())),
+                  reverse=True)
 
 
 def shares(table, label):
@@ -116,6 +124,20 @@ def choose_tolerance(verdicts, steps):
     return max(passing) if passing else None
 
 
+def printed(value):
+    """A setting as the deck prints it; 1e-18 / 10 is 1.0000000000000001e-19 in floating point."""
+    return float(f"{value:g}")
+
+
+def tolerance_runs(steps):
+    """Every value of a setting and its tenfold tighter twin, once each by printed value."""
+    return sorted({printed(value) for step in steps for value in (step, step / 10)}, reverse=True)
+
+
+def held_differs(held, chosen):
+    return chosen is None or printed(held) != printed(chosen)
+
+
 # RUNS
 def run_study(config_path, workers, out, reuse=False):
     config = load(config_path)
@@ -134,7 +156,7 @@ def run_study(config_path, workers, out, reuse=False):
                         False, reuse)
         study_gmin = config.corner(STUDY_CORNER).gmin
         for name, steps in TOLERANCE_STEPS.items():
-            for value in sorted(set(steps + [step / 10 for step in steps])):
+            for value in tolerance_runs(steps):
                 for cell in config.cells:
                     jobs[("tol", name, cell.name, value)] = pool.submit(
                         states.simulate, config_path, STUDY_CORNER, cell.name,
@@ -168,8 +190,8 @@ def run_study(config_path, workers, out, reuse=False):
         for value in steps:
             worst, skipped = 0.0, []
             for cell in config.cells:
-                loose = tolerance_tables[(name, cell.short, value)]
-                tight = tolerance_tables[(name, cell.short, value / 10)]
+                loose = tolerance_tables[(name, cell.short, printed(value))]
+                tight = tolerance_tables[(name, cell.short, printed(value / 10))]
                 move, missing = tolerance_verdict(loose, tight, floor)
                 worst = max(worst, move)
                 skipped += [(cell.short,) + key for key in missing]
@@ -181,62 +203,94 @@ def fmt(value):
     return f"{value:.4g}"
 
 
+def median_total(results, gmin, cell, label):
+    totals = [row[3] for name in states.OBSERVATIONS
+              for row in [results[gmin][cell][(label, name)]] if row[0]]
+    return statistics.median(totals) if totals else None
+
+
+def gmin_lines(corner, results, candidates, settings):
+    """The table and verdict of one corner; returns (lines, chosen gmin)."""
+    chosen = choose_gmin(results, candidates, settings)
+    converged = all_converged(results, candidates)
+    passing = screened(results, candidates, settings)
+    lines = [f"### {corner.name}", ""]
+    lines += ["| cell | state | " + " | ".join(f"{gmin:g} S" for gmin in candidates) + " |",
+              "|" + " --- |" * (2 + len(candidates))]
+    for cell, table in results[candidates[0]].items():
+        for label in dict.fromkeys(label for label, _ in table):
+            cells = []
+            for gmin in candidates:
+                count = sum(results[gmin][cell][(label, name)][0] for name in states.OBSERVATIONS)
+                median = median_total(results, gmin, cell, label)
+                shown = fmt(median * 1e12) if median is not None else "-"
+                cells.append(f"{count}/{len(states.OBSERVATIONS)}, {shown}")
+            lines.append(f"| {cell} | {label} | " + " | ".join(cells) + " |")
+
+    def listed(values):
+        return ", ".join(f"{gmin:g} S" for gmin in sorted(values, reverse=True)) or "none"
+
+    lines += ["", f"- Every observation converged at: {listed(converged)}.",
+              f"- Every state passed its screen at: {listed(passing)}.",
+              f"- Chosen by the screen rule: {f'{chosen:g} S' if chosen else 'none'}; "
+              f"utdrip.toml holds {corner.gmin:g} S."]
+    if converged and chosen is not None and min(converged) != chosen:
+        lowest = min(converged)
+        ratios = []
+        for cell, table in results[chosen].items():
+            for label in dict.fromkeys(label for label, _ in table):
+                at_chosen = median_total(results, chosen, cell, label)
+                at_lowest = median_total(results, lowest, cell, label)
+                if at_chosen and at_lowest:
+                    ratios.append((at_lowest / at_chosen, cell, label))
+        ratio, cell, label = max(ratios)
+        lines.append(f"- The convergence rule would take {lowest:g} S, where {cell} {label} "
+                     f"reads {ratio:.4g} times its value at {chosen:g} S.")
+    failures = sorted({f"{gmin:g} S: {cell} {label} {name} ({reason[:60]})"
+                       for gmin in candidates for cell, table in results[gmin].items()
+                       for (label, name), (ok, reason, *_) in table.items() if not ok})
+    lines.append("")
+    if failures:
+        lines += ["Observations that did not converge:", ""]
+        lines += [f"- {failure}" for failure in failures[:40]]
+        if len(failures) > 40:
+            lines.append(f"- and {len(failures) - 40} more")
+        lines.append("")
+    return lines, chosen
+
+
 def write_report(out, config, settings, candidates, gmin_results, verdicts):
     lines = ["# Solver settings", ""]
     lines += [
-        "We choose gmin per corner as the lowest candidate at which every state of both cells "
-        "passes its screen. The rule of the plan, every observation converged, is met by no "
-        "candidate at tt and ss (see the failures below), because source stepping at -40 C and "
-        "one held-low settle fail whatever gmin is. reltol, vntol and abstol are the loosest "
+        "We choose gmin per corner as the lowest candidate at which every state of every cell "
+        "passes its screen (the screen rule). Each corner below also lists the candidates at "
+        "which every observation converged, which is the plan's rule, and what that rule would "
+        "take. reltol, vntol and abstol are the loosest "
         f"values whose state currents move by less than {MOVE_PCT}% when each is tightened "
         f"tenfold at {STUDY_CORNER}, each observation compared on its own, and abstol is held "
         "three decades below the smallest resolved pin current. A current that moves by no "
-        f"more than the screening floor ({config.screen['floor_A']:g} A) counts as unmoved.",
+        f"more than the screening floor ({config.screen['floor_A']:g} A) counts as unmoved. "
+        "`make study` fails when utdrip.toml holds any setting other than the chosen one.",
         "",
         f"Made by `make study` (`utdrip study`) on {datetime.date.today().isoformat()}; "
         "the decks and logs are under build/run/study.",
         "",
         "## gmin", "",
-        "Converged observations out of all observations of both cells, and the total "
-        "leakage (pW, median of the converged observations) of each state.",
+        "Converged observations out of all observations of each state, and the total "
+        "leakage (pW, median of the converged observations).",
         "",
     ]
     smallest, disagreements = [], []
     for corner in config.corners:
         results = gmin_results[corner.name]
-        chosen = choose_gmin(results, candidates, settings)
+        corner_lines, chosen = gmin_lines(corner, results, candidates, settings)
+        lines += corner_lines
         if chosen is not None and chosen * 10 in results:
             found = resolved_shares(results[chosen], results[chosen * 10], settings)
             smallest += [(value / corner.vdd, corner.name, cell, label, pin)
                          for value, cell, label, pin in found]
-        lines += [f"### {corner.name}", ""]
-        header = "| cell | state | " + " | ".join(f"{gmin:g} S" for gmin in candidates) + " |"
-        lines += [header, "|" + " --- |" * (2 + len(candidates))]
-        first = results[candidates[0]]
-        for cell, table in first.items():
-            labels = list(dict.fromkeys(label for label, _ in table))
-            for label in labels:
-                cells = []
-                for gmin in candidates:
-                    rows = [results[gmin][cell][(label, name)] for name in states.OBSERVATIONS]
-                    totals = sorted(row[3] for row in rows if row[0])
-                    converged = len(totals)
-                    median = totals[len(totals) // 2] * 1e12 if totals else None
-                    cells.append(f"{converged}/5, {fmt(median) if median is not None else '-'}")
-                lines.append(f"| {cell} | {label} | " + " | ".join(cells) + " |")
-        failures = sorted({f"{gmin:g} S: {cell} {label} {name} ({reason[:60]})"
-                           for gmin in candidates for cell, table in results[gmin].items()
-                           for (label, name), (ok, reason, *_) in table.items() if not ok})
-        lines += ["", f"Chosen: {f'{chosen:g} S' if chosen else 'none of the candidates'}; "
-                  f"utdrip.toml holds {corner.gmin:g} S.", ""]
-        if chosen != corner.gmin:
+        if held_differs(corner.gmin, chosen):
             disagreements.append(f"gmin at {corner.name}: study {chosen}, utdrip.toml {corner.gmin:g}")
-        if failures:
-            lines += ["Observations that did not converge:", ""]
-            lines += [f"- {failure}" for failure in failures[:40]]
-            if len(failures) > 40:
-                lines.append(f"- and {len(failures) - 40} more")
-            lines.append("")
 
     lines += ["## Tolerances", "",
               f"At {STUDY_CORNER}, with the other two settings at their utdrip.toml values.", "",
@@ -251,10 +305,11 @@ def write_report(out, config, settings, candidates, gmin_results, verdicts):
         chosen = choose_tolerance(table, TOLERANCE_STEPS[name])
         if name == "abstol" and least is not None and chosen is not None:
             chosen = min(chosen, least[0] / 1000)
-        lines.append(f"- {name}: chosen {f'{chosen:g}' if chosen else 'none'}, "
-                     f"utdrip.toml holds {config.solver[name]:g}.")
+            chosen = max((step for step in TOLERANCE_STEPS[name] if step <= chosen), default=None)
         held = config.solver[name]
-        if chosen is None or held > chosen or table.get(held, (MOVE_PCT,))[0] >= MOVE_PCT:
+        lines.append(f"- {name}: chosen {f'{chosen:g}' if chosen else 'none'}, "
+                     f"utdrip.toml holds {held:g}.")
+        if held_differs(held, chosen):
             disagreements.append(f"{name}: study {chosen}, utdrip.toml {held:g}")
     if least is not None:
         value, corner, cell, label, pin = least

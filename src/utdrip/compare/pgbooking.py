@@ -1,5 +1,6 @@
-from .compare import blank, match, parse_state, picowatts, short
-from .config import SUPPLY_PINS
+from ..config import SUPPLY_PINS
+from .grade import blank, match, parse_state
+from .report import picowatts, short
 
 
 def share_of(row, pin):

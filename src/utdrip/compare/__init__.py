@@ -1,0 +1,67 @@
+import argparse
+import json
+import sys
+from datetime import datetime, timezone
+from pathlib import Path
+
+from .. import records
+from ..config import ROOT, ConfigError, load
+from ..liberty.kit import KitError, read_kit
+from ..plots import write_plots
+from .grade import grade_corner
+from .pgbooking import pg_findings, write_section
+from .report import plain_section, write_findings
+
+
+# COMMAND LINE
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    parser = argparse.ArgumentParser(prog="python -m utdrip.compare")
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--out", type=Path, default=ROOT / "reports")
+    parser.add_argument("--build", type=Path, default=records.BUILD)
+    parser.add_argument("--plain", type=Path, default=records.BUILD / "plain",
+                        help="build folder of the plain netlist study")
+    options = parser.parse_args(argv)
+    run = (" ".join(["python -m utdrip.compare"] + argv)
+           + datetime.now(timezone.utc).strftime(", %Y-%m-%d %H:%M UTC"))
+
+    try:
+        table = records.read_states(options.corner, options.build)
+        plain_table = records.read_states(options.corner, options.plain)
+    except (FileNotFoundError, ValueError) as error:
+        print(f"compare: {error}", file=sys.stderr)
+        return 2
+
+    try:
+        config = load()
+        names = [cell.name for cell in config.cells]
+        kit = read_kit(config.kit_liberty(options.corner), names)
+        grade = grade_corner(config, options.corner, table, kit)
+        plain = grade_corner(config, options.corner, plain_table, kit)
+        study = plain_section(grade, plain)
+    except (ConfigError, KitError, ValueError) as error:
+        print(f"compare: {options.corner}: {error}", file=sys.stderr)
+        return 1
+
+    findings = [finding for cell in config.cells
+                for finding in pg_findings(cell, grade.rows, kit[cell.name])]
+    path = write_findings(
+        options.out / f"findings_{grade.corner}.md", grade.corner, grade.rows, grade.median_pct,
+        limit_pct=grade.limit_pct, uncovered=grade.uncovered, overlap=grade.overlap,
+        means=grade.means, kit_path=grade.kit_path,
+        states_path=records.states_path(options.corner, options.build), run=run,
+        sections=[write_section(findings), study])
+    plots = write_plots(grade, options.out / "plots")
+    summary = options.build / "compare" / f"{grade.corner}.json"
+    summary.parent.mkdir(parents=True, exist_ok=True)
+    summary.write_text(json.dumps({
+        "corner": grade.corner, "median_pct": grade.median_pct, "limit_pct": grade.limit_pct,
+        "within": grade.within, "graded": sum(row["digit"] is not None for row in grade.rows),
+        "plain_median_pct": plain.median_pct,
+        "run": run}, indent=1))
+    verdict = "within" if grade.within else "over"
+    print(f"{grade.corner}: kit median {grade.median_pct:.1f}% ({verdict} {grade.limit_pct:g}%), "
+          f"{path}, {', '.join(plot.name for plot in plots)}")
+    return 0
+

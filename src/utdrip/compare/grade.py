@@ -1,0 +1,159 @@
+import math
+import statistics
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..config import SUPPLY_PINS
+from ..liberty.when import evaluate, parse
+
+BANDS = (0.10, 0.30, 0.50, 0.70)  # wafer-map digit code
+POWER_COLUMNS = [f"power_{pin}_W" for pin in SUPPLY_PINS]
+
+
+@dataclass
+class Grade:
+    corner: str
+    kit_path: Path
+    rows: list
+    median_pct: float
+    limit_pct: float
+    within: bool
+    uncovered: dict
+    overlap: dict
+    means: dict
+
+
+# DIGIT CODE
+def digit(measured, shipped):
+    if not (math.isfinite(measured) and math.isfinite(shipped)):
+        raise ValueError(f"cannot grade {measured} against {shipped}")
+    if shipped <= 0:
+        raise ValueError(f"shipped value {shipped} is not positive")
+    error = (measured - shipped) / shipped
+    size = abs(error)
+    for band, limit in enumerate(BANDS):
+        if size <= limit or math.isclose(size, limit, rel_tol=1e-9):
+            break
+    else:
+        band = len(BANDS)
+    return 5 - band if error < 0 else 5 + band
+
+
+def kit_median(errors_pct):
+    errors = [abs(float(error)) for error in errors_pct]
+    if not errors:
+        raise ValueError("no graded state, so there is no kit median")
+    if not all(math.isfinite(error) for error in errors):
+        raise ValueError("kit median over a non-finite error")
+    return statistics.median(errors)
+
+
+# STATE MATCHING
+def parse_state(text):
+    assign = {}
+    for term in str(text).split():
+        name, _, level = term.partition("=")
+        if not name or level not in ("0", "1") or name in assign:
+            raise ValueError(f"state '{text}' is not written as PIN=0 PIN=1 ...")
+        assign[name] = int(level)
+    if not assign:
+        raise ValueError("empty state")
+    return assign
+
+
+def match(groups, assign):
+    hits = [group for group in groups if evaluate(group.when, assign)]
+    pins = [group.related_pg_pin for group in hits]
+    overlap = len(set(pins)) < len(pins) or (None in pins and len(pins) > 1)
+    return hits, overlap
+
+
+def blank(value):
+    return value is None or (isinstance(value, float) and math.isnan(value)) or value == ""
+
+
+def unresolved_mark(value):
+    if blank(value) or value is False or value == 0 or str(value).lower() in ("false", "0"):
+        return ""
+    return "yes" if value is True else str(value)
+
+
+# GRADING
+def grade_corner(config, corner_name, states_table, kit):
+    corner = config.corner(corner_name)
+    limit = float(config.grade["kit_median_max_pct"])
+    table = states_table
+    if table.empty:
+        raise ValueError(f"state table for {corner.name} has no rows")
+    strays = sorted(set(table["corner"]) - {corner.name})
+    if strays:
+        raise ValueError(f"state table for {corner.name} holds rows of {', '.join(map(str, strays))}")
+    cells = [config.cell(name) for name in dict.fromkeys(table["cell"])]
+    missing = [cell.name for cell in config.cells if cell not in cells]
+    if missing:
+        raise ValueError(f"state table for {corner.name} has no rows for {', '.join(missing)}")
+
+    rows, uncovered, overlap, means = [], {}, {}, {}
+    for cell in config.cells:
+        shipped_cell = kit[cell.name]
+        for group in shipped_cell.groups:
+            parse(group.when)
+        uncovered[cell.name], overlap[cell.name] = [], []
+        measured = []
+
+        for record in table[table["cell"] == cell.name].to_dict("records"):
+            assign = parse_state(record["state"])
+            if not evaluate(record["when"], assign):
+                raise ValueError(f"{cell.name}: when '{record['when']}' does not hold for state {record['state']}")
+            hits, twice = match(shipped_cell.groups, assign)
+            if not hits:
+                uncovered[cell.name].append(record["state"])
+            if twice:
+                overlap[cell.name].append(record["state"])
+
+            row = {
+                "cell": cell.name, "state": record["state"], "when": record["when"],
+                "status": record["status"], "reason": record["reason"], "total_W": None, "shipped_W": None,
+                "shipped_when": " ; ".join(group.when for group in hits),
+                "error_pct": None, "digit": None,
+                "leaking_device": record["leaking_device"], "leaking_model": record["leaking_model"],
+                "leaking_w_um": record["leaking_w_um"], "leaking_l_um": record["leaking_l_um"],
+                "unresolved": unresolved_mark(record["unresolved"]),
+                "node_move_V": None if blank(record["node_move_V"]) else float(record["node_move_V"]),
+                "zero_gmin": {pin: float(record[f"zero_gmin_{pin}_W"]) for pin in SUPPLY_PINS
+                              if not blank(record[f"zero_gmin_{pin}_W"])}}
+            row.update(dict.fromkeys(POWER_COLUMNS))
+
+            if record["status"] == "pass":
+                total = float(record["total_W"])
+                if not math.isfinite(total):
+                    raise ValueError(f"{cell.name} {record['state']}: total_W is missing")
+                row["total_W"] = total
+                measured.append(total)
+                for column, pin in zip(POWER_COLUMNS, SUPPLY_PINS):
+                    if pin in cell.pg_types:
+                        if blank(record[column]):
+                            raise ValueError(f"{cell.name} {record['state']}: {column} is missing")
+                        row[column] = float(record[column])
+                    elif not blank(record[column]) and float(record[column]) != 0:
+                        raise ValueError(f"{cell.name} {record['state']}: {column} is booked but the cell has no {pin}")
+                if hits and not twice:
+                    shipped = sum(group.power_W for group in hits)
+                    row["shipped_W"] = shipped
+                    row["error_pct"] = 100.0 * (total - shipped) / shipped
+                    row["digit"] = digit(total, shipped)
+            rows.append(row)
+
+        by_when = {}
+        for group in shipped_cell.groups:
+            by_when[group.when] = by_when.get(group.when, 0.0) + group.power_W
+        all_pass = len(measured) == int((table["cell"] == cell.name).sum())
+        means[cell.name] = {
+            "cell_leakage_W": shipped_cell.cell_leakage_W,
+            "shipped_mean_W": statistics.fmean(by_when.values()),
+            "measured_mean_W": statistics.fmean(measured) if all_pass else None}
+
+    median = kit_median([row["error_pct"] for row in rows if row["digit"] is not None])
+    return Grade(corner=corner.name, kit_path=kit.path, rows=rows, median_pct=median,
+                 limit_pct=limit, within=median <= limit, uncovered=uncovered,
+                 overlap=overlap, means=means)

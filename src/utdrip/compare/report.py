@@ -1,0 +1,133 @@
+import math
+from pathlib import Path
+
+from ..config import ROOT, pdk_root
+from .grade import POWER_COLUMNS, blank
+
+
+# FINDINGS REPORT
+def picowatts(value):
+    if value is None:
+        return ""
+    value = float(f"{value * 1e12:.4g}")
+    if value == 0:
+        return "0"
+    places = 3 - math.floor(math.log10(abs(value)))
+    return f"{value:.{places}f}" if places > 0 else f"{value:.0f}"
+
+
+def short(name):
+    return name.split("__", 1)[-1]
+
+
+def device(row):
+    if blank(row["leaking_device"]):
+        return ""
+    return (f"{row['leaking_device']} {row['leaking_model']} "
+            f"{float(row['leaking_w_um']):g}/{float(row['leaking_l_um']):g}")
+
+
+def zero_gmin_note(row):
+    pins = row["unresolved"].split()
+    if all(pin in row["zero_gmin"] for pin in pins):
+        return ", ".join(f"zero-gmin {pin} {picowatts(row['zero_gmin'][pin])}" for pin in pins)
+    move = row["node_move_V"]
+    moved = "" if move is None else f" (a free node moved {move * 1e3:.3g} mV)"
+    return f"no zero-gmin figure{moved}"
+
+
+def where(path):
+    path = Path(path)
+    for base, label in ((ROOT, ""), (pdk_root(), "$PDK_ROOT/")):
+        if path.is_relative_to(base):
+            return label + str(path.relative_to(base))
+    return str(path)
+
+
+def write_findings(path, corner, rows, median, *, limit_pct, uncovered, overlap, means, kit_path, states_path, run, sections=()):
+    graded = [row for row in rows if row["digit"] is not None]
+    verdict = "within" if median <= limit_pct else "over"
+    lines = [
+        f"# Leakage findings at {corner}", "",
+        f"Run: `{run}`", "",
+        f"We grade the state leakage measured in ngspice ({where(states_path)}) against "
+        f"the shipped Liberty {where(kit_path)}. The error is e = (utdrip − shipped) / shipped, and "
+        f"the digit is the wafer-map code of CMOS Testing for the Student Run Factory "
+        f"(Test 04, NMOS VT wafer map), with 5 within 10%, 4 and 6 within 30%, 3 and 7 "
+        f"within 50%, 2 and 8 within 70% and 1 and 9 beyond. Powers are in pW. A state is graded "
+        f"when it passed the screen and exactly one shipped `when` holds for it. "
+        f"A share marked unresolved in the last column moved by 5% or more between gmin and "
+        f"ten times gmin, so it is a gmin upper bound. Beside it stands the zero-gmin figure "
+        f"I0 = I(g) − (I(10g) − I(g)) / 9, given only where every free node moved by less "
+        f"than 1 mV between the two runs.", "",
+        "| cell | state | utdrip | VPWR | KAPWR | LOWLVPWR | shipped | error (%) | digit "
+        "| leaking device (W/L um) | note |",
+        "| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | :---: | --- | --- |"]
+    for row in rows:
+        note = [] if row["status"] == "pass" else [" ".join(str(part) for part in (row["status"], row["reason"]) if not blank(part))]
+        if row["state"] in uncovered.get(row["cell"], []):
+            note.append("uncovered")
+        if row["state"] in overlap.get(row["cell"], []):
+            note.append("overlap")
+        if row["unresolved"]:
+            note.append(f"unresolved {row['unresolved']}, {zero_gmin_note(row)}")
+        error = "" if row["error_pct"] is None else f"{row['error_pct']:+.1f}"
+        lines.append(
+            f"| {short(row['cell'])} | {row['state']} | {picowatts(row['total_W'])} "
+            + "".join(f"| {picowatts(row[column])} " for column in POWER_COLUMNS)
+            + f"| {picowatts(row['shipped_W'])} | {error} | {row['digit'] or ''} "
+            f"| {device(row)} | {', '.join(note)} |")
+
+    lines += ["", f"Kit median: {median:.1f}% over {len(graded)} graded states, "
+              f"{verdict} the {limit_pct:g}% limit.", ""]
+
+    lines += ["## Digit map", "", "One row per cell, states in table order; 0 marks a state that was not graded.", "",
+              "| cell | digits |", "| --- | --- |"]
+    for cell in dict.fromkeys(row["cell"] for row in rows):
+        digits = " ".join(str(row["digit"] or 0) for row in rows if row["cell"] == cell)
+        lines.append(f"| {short(cell)} | {digits} |")
+
+    lines += ["", "## Coverage of the shipped when", "",
+              "| cell | uncovered states | overlapping states |", "| --- | --- | --- |"]
+    for cell in uncovered:
+        lines.append(f"| {short(cell)} | {', '.join(uncovered[cell]) or 'none'} "
+                     f"| {', '.join(overlap[cell]) or 'none'} |")
+
+    lines += ["", "## Cell leakage", "",
+              "The measured mean is left blank for a cell with a state that did not pass.", "",
+              "| cell | shipped cell_leakage_power | mean of shipped states | mean of utdrip states |",
+              "| --- | ---: | ---: | ---: |"]
+    for cell, mean in means.items():
+        lines.append(f"| {short(cell)} | {picowatts(mean['cell_leakage_W'])} "
+                     f"| {picowatts(mean['shipped_mean_W'])} | {picowatts(mean['measured_mean_W'])} |")
+
+    for section in sections:
+        lines += [""] + list(section)
+
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# PLAIN NETLIST STUDY
+def plain_section(grade, plain):
+    """The kit's plain netlist graded beside the extracted one."""
+    extracted = {(row["cell"], row["state"]): row for row in grade.rows}
+    lines = ["## Plain netlist study", "",
+             "The same states measured on the kit's plain SPICE, which gives no drain and source "
+             "areas, graded against the same shipped values. The written library never uses it.", "",
+             "| cell | state | extracted | plain | plain / extracted | plain error (%) | digit |",
+             "| --- | --- | ---: | ---: | ---: | ---: | :---: |"]
+    for row in plain.rows:
+        other = extracted.get((row["cell"], row["state"]))
+        if other is None:
+            raise ValueError(f"plain state {row['cell']} {row['state']} has no extracted twin")
+        ratio = ("" if row["total_W"] is None or not other["total_W"]
+                 else f"{row['total_W'] / other['total_W']:.3g}")
+        error = "" if row["error_pct"] is None else f"{row['error_pct']:+.1f}"
+        lines.append(f"| {short(row['cell'])} | {row['state']} | {picowatts(other['total_W'])} "
+                     f"| {picowatts(row['total_W'])} | {ratio} | {error} | {row['digit'] or ''} |")
+    lines += ["", f"Kit median of the plain netlist: {plain.median_pct:.1f}% "
+              f"(extracted: {grade.median_pct:.1f}%)."]
+    return lines

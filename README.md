@@ -37,6 +37,6 @@ signoff/lpflow.limits.toml is the locked part of the specification and must equa
 
 Which corners and cells are released is a committed decision in utdrip.toml, never computed on the fly. `make gates` fails when a released corner's kit median is over 50%, when a left-out corner now passes, when a left-out corner or cell has no pending row, and when an accuracy gate stands on the pending list. `make study` fails when utdrip.toml holds solver settings other than the ones the study chooses.
 
-OpenSTA 3.1.0 drops leakage groups whose related_pg_pin is a backup_power pin. clkinvkapwr_2 books all its leakage to KAPWR (backup_power), so report_power on the written library gives that cell its cell_leakage_power in every state (0.6156 pW at ss). A library with one counted group per state is to come with the proof (utdrip:stage:proof in signoff/pending).
+clkinvkapwr_2 books all its leakage to KAPWR, a backup_power pin. OpenSTA 3.1.0 drops leakage groups on such pins, so report_power on the written library is expected to give that cell its cell_leakage_power in every state. No committed run measures this yet. The proof (utdrip:stage:proof in signoff/pending) is to report it, and to hold a library with one counted group per state.
 
 The method is described in doc/method.md and the review of the plan in doc/design_review.rst.

@@ -20,7 +20,7 @@ We do this because sky130's FET models use the BSIM4 body network (rbodymod = 1,
 
 The settles start from a held level and reach the free operating point by continuation. A transient with the project's tolerances stopped with "timestep too small" at the release in our trial runs, and we found no way to start ngspice's `op` from a transient's end point within one session, so the continuation takes the place of the plan's transient. The stepped observations run last, after `noopiter` and then `gminsteps=0` are set for the rest of the session.
 
-An observation is rejected when its log block reports a convergence failure (gmin or source stepping failed, the transient-op fallback, timestep too small, iteration limit, singular matrix, an error), when a value is missing or unreadable, when an output sits more than 10% of VDD from its level, or when the well split below does not close. ngspice 45 falls back to a transient op after failed stepping and prints currents that can be far off (tests/fixtures/gmin_fail.log), so a block with any such message is never used.
+An observation is rejected when its log block reports a convergence failure (gmin or source stepping failed, the transient-op fallback, timestep too small, iteration limit, singular matrix, an error), when a value is missing or unreadable, when an output sits more than 10% of VDD from its level, or when the well split below does not close. ngspice 45 falls back to a transient op after failed stepping and prints currents that can be far off (tests/fixtures/gmin_fail.log), so a block with any such message is never used. A block that is missing, cut short or repeated in the log is an error that stops the stage, not a rejected observation. Every session holds its run folder alone, and a second job given the same folder fails.
 
 The accepted observations are screened around their median on every power pin (VPWR, KAPWR, LOWLVPWR, VPB): each is kept when it lies within 2% of the median or 1e-21 A. The state's figures are the medians of what is kept, and a state with fewer than three fails. A cell with a failed state at a corner is not written there.
 
@@ -32,9 +32,11 @@ A device is off when max(vgs, vgs - vds) < vth, all in ngspice's n-channel sense
 
 ## Solver settings
 
-reports/tolerance.md holds the study and the commands that made it. gmin is 1e-18 S at every corner. No candidate from 1e-15 to 1e-18 S lets every observation converge at tt and ss, because source stepping fails at -40 C and the held-low settle of isobufsrc_4 with A=0 and SLEEP=1 fails at tt at every candidate. We therefore take the lowest candidate at which every state passes its screen. reltol 1e-3, vntol 1e-6 and abstol 1e-18 are the loosest values whose state currents move by less than 0.5% when tightened tenfold at ss, and abstol is more than four decades below the smallest resolved rail share (6.1e-14 A).
+reports/tolerance.md holds the study and the command that made it. gmin is the lowest candidate at which every state of every cell passes its screen, and that is 1e-18 S at every corner. The plan's rule takes the lowest candidate at which every observation converges. In the study of 2026-12-20 that was 1e-17 S at tt, 1e-15 S at ss and 1e-18 S at ff, because op_src fails at -40 C below 1e-15 S and one held-low settle of isobufsrc_4 fails at tt at 1e-18 S. At tt the two rules differ by 0.1% in the largest state. At ss the plan's rule would write clkinvkapwr_2 with A=0 at 895 times its figure at 1e-18 S, almost all of it gmin current, so we keep the screen rule, which still asks for three accepted observations in every state. reltol 1e-3, vntol 1e-6 and abstol 1e-18 are the loosest values whose state currents move by less than 0.5% when tightened tenfold at ss, and abstol is more than four decades below the smallest resolved rail share (6.1e-14 A). `make study` fails when utdrip.toml holds any other value, tighter or looser.
 
-A share is resolved when it moves by less than 5% or 1e-20 W in a separate session at ten times gmin. That session holds every cell of the corner, each with its own sources, and takes only the plain operating point. An unresolved share is written as measured and marked as a gmin upper bound in the findings. The one such share in this release is KAPWR of clkinvkapwr_2 with A=0 at ss (5.7e-18 W at 1e-18 S, 5.2e-17 W at 1e-17 S).
+A share is resolved when it moves by less than 5% or 1e-20 W in a separate session at ten times gmin. That session holds every cell of the corner, each with its own sources, and takes only the plain operating point. A state whose block is missing from that session, or whose point there did not converge, fails the states stage. An unresolved share is written as measured and marked as a gmin upper bound in the findings. The one such share in this release is KAPWR of clkinvkapwr_2 with A=0 at ss (5.7e-18 W at 1e-18 S, 5.2e-17 W at 1e-17 S).
+
+The gmin current of a junction is gmin times the voltage across it, so a share is linear in gmin while the operating point stays put. Beside each unresolved share the findings give the zero-gmin figure I0 = I(g) − (I(10g) − I(g)) / 9 from the two sessions, but only where every free node (outputs and inner nodes) moves by less than 1 mV between them. Otherwise they say "no zero-gmin figure", because an inner node that moves changes the device currents as well. For the share above I0 is 6.0e-19 W, against 5.8e-19 W from two subthreshold currents of 1.83e-19 A at 1.6 V in single-device decks (tests/test_hand.py). Liberty keeps the figure at the configured gmin, because that is what signoff and the proof simulate.
 
 Note that `option gmin=` given within a session changes only part of the circuit's gmin, so each gmin has a session of its own.
 

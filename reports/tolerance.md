@@ -1,12 +1,12 @@
 # Solver settings
 
-We choose gmin per corner as the lowest candidate at which every state of both cells passes its screen. The rule of the plan, every observation converged, is met by no candidate at tt and ss (see the failures below), because source stepping at -40 C and one held-low settle fail whatever gmin is. reltol, vntol and abstol are the loosest values whose state currents move by less than 0.5% when each is tightened tenfold at ss_n40C_1v60, each observation compared on its own, and abstol is held three decades below the smallest resolved pin current. A current that moves by no more than the screening floor (1e-21 A) counts as unmoved.
+We choose gmin per corner as the lowest candidate at which every state of every cell passes its screen (the screen rule). Each corner below also lists the candidates at which every observation converged, which is the plan's rule, and what that rule would take. reltol, vntol and abstol are the loosest values whose state currents move by less than 0.5% when each is tightened tenfold at ss_n40C_1v60, each observation compared on its own, and abstol is held three decades below the smallest resolved pin current. A current that moves by no more than the screening floor (1e-21 A) counts as unmoved. `make study` fails when utdrip.toml holds any setting other than the chosen one.
 
-Made by `make study` (`utdrip study`) on 2026-12-19; the decks and logs are under build/run/study.
+Made by `make study` (`utdrip study`) on 2026-12-20; the decks and logs are under build/run/study.
 
 ## gmin
 
-Converged observations out of all observations of both cells, and the total leakage (pW, median of the converged observations) of each state.
+Converged observations out of all observations of each state, and the total leakage (pW, median of the converged observations).
 
 ### tt_025C_1v80
 
@@ -19,7 +19,10 @@ Converged observations out of all observations of both cells, and the total leak
 | lpflow_isobufsrc_4 | A=1 SLEEP=0 | 5/5, 4.37 | 5/5, 4.344 | 5/5, 4.341 | 5/5, 4.341 |
 | lpflow_isobufsrc_4 | A=1 SLEEP=1 | 5/5, 3.24 | 5/5, 3.211 | 5/5, 3.208 | 4/5, 3.208 |
 
-Chosen: 1e-18 S; utdrip.toml holds 1e-18 S.
+- Every observation converged at: 1e-15 S, 1e-16 S, 1e-17 S.
+- Every state passed its screen at: 1e-15 S, 1e-16 S, 1e-17 S, 1e-18 S.
+- Chosen by the screen rule: 1e-18 S; utdrip.toml holds 1e-18 S.
+- The convergence rule would take 1e-17 S, where lpflow_clkinvkapwr_2 A=0 reads 1.001 times its value at 1e-18 S.
 
 Observations that did not converge:
 
@@ -36,7 +39,10 @@ Observations that did not converge:
 | lpflow_isobufsrc_4 | A=1 SLEEP=0 | 5/5, 0.4341 | 5/5, 0.4134 | 4/5, 0.4113 | 4/5, 0.4111 |
 | lpflow_isobufsrc_4 | A=1 SLEEP=1 | 5/5, 0.439 | 4/5, 0.4166 | 4/5, 0.4145 | 4/5, 0.4143 |
 
-Chosen: 1e-18 S; utdrip.toml holds 1e-18 S.
+- Every observation converged at: 1e-15 S.
+- Every state passed its screen at: 1e-15 S, 1e-16 S, 1e-17 S, 1e-18 S.
+- Chosen by the screen rule: 1e-18 S; utdrip.toml holds 1e-18 S.
+- The convergence rule would take 1e-15 S, where lpflow_clkinvkapwr_2 A=0 reads 894.8 times its value at 1e-18 S.
 
 Observations that did not converge:
 
@@ -65,7 +71,9 @@ Observations that did not converge:
 | lpflow_isobufsrc_4 | A=1 SLEEP=0 | 5/5, 1087 | 5/5, 1087 | 5/5, 1087 | 5/5, 1087 |
 | lpflow_isobufsrc_4 | A=1 SLEEP=1 | 5/5, 1589 | 5/5, 1588 | 5/5, 1588 | 5/5, 1588 |
 
-Chosen: 1e-18 S; utdrip.toml holds 1e-18 S.
+- Every observation converged at: 1e-15 S, 1e-16 S, 1e-17 S, 1e-18 S.
+- Every state passed its screen at: 1e-15 S, 1e-16 S, 1e-17 S, 1e-18 S.
+- Chosen by the screen rule: 1e-18 S; utdrip.toml holds 1e-18 S.
 
 ## Tolerances
 
@@ -81,9 +89,9 @@ At ss_n40C_1v60, with the other two settings at their utdrip.toml values.
 | vntol | 1e-08 | 0 | 6 |
 | vntol | 1e-09 | 0 | 6 |
 | abstol | 1e-18 | 0.0009688 | 6 |
-| abstol | 1e-19 | inf | 30 |
+| abstol | 1e-19 | 0 | 6 |
 | abstol | 1e-20 | 0 | 6 |
-| abstol | 1e-21 | inf | 30 |
+| abstol | 1e-21 | 0.0001263 | 6 |
 | abstol | 1e-22 | 0 | 6 |
 
 - reltol: chosen 0.001, utdrip.toml holds 0.001.
