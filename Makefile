@@ -1,11 +1,11 @@
 VENV ?= .venv
 PYTHON ?= $(VENV)/bin/python
-UTDRIP = $(PYTHON) -m utdrip.cli
+UTDRIP = PYTHONPATH=$(CURDIR)/src $(PYTHON) -m utdrip.cli
 JOBS ?= $(shell nproc)
 
-.PHONY: all venv netlists states plain capacitance study compare lib gates signoff test clean
+.PHONY: all venv netlists states plain capacitance study compare lib proof gates signoff test clean
 
-all: netlists states plain capacitance study compare lib gates signoff
+all: netlists states plain capacitance study compare lib proof gates signoff
 
 venv: $(VENV)/.installed
 
@@ -36,6 +36,9 @@ compare: venv
 lib: venv
 	$(UTDRIP) lib
 
+proof: venv
+	$(UTDRIP) proof -j $(JOBS)
+
 gates: venv
 	$(UTDRIP) gates
 
@@ -43,7 +46,7 @@ signoff:
 	signoff run signoff/lpflow.toml -j $(JOBS)
 
 test: venv
-	$(PYTHON) -m pytest -q
+	PYTHONPATH=$(CURDIR)/src $(PYTHON) -m pytest -q
 
 clean:
 	rm -rf build

@@ -18,8 +18,8 @@ Findings of the first review
    * - 1
      - At ss a doubled nfet length moves no state by more than 0.0007 pW, so a fault aimed at ss can't fail; special_nfet_01v8 has no model at L 0.30 um.
      - high
-     - Not built: the proof and all five faults wait on it. The proof is to run at every characterised corner, and the length fault is to be aimed at tt on an nfet_01v8.
-     - pending ``utdrip:stage:proof``, ``utdrip:fault:length_doubled``
+     - The proof runs at every characterised corner, released or not, and each [[fault]] names the corner, instance, vector and view that must fail. The unit fault is aimed at tt (clkinvkapwr_2 with A=1, instance bound) and the booking fault at ss (clkinvkapwr_2 with A=1, KAPWR view). The length fault is still to be built, aimed at tt on an nfet_01v8.
+     - ``make proof`` at tt, ss and ff; ``signoff run signoff/lpflow.toml --only faults`` (unit_1000, kapwr_to_vpwr); pending ``utdrip:fault:length_doubled``
    * - 2
      - A corner that missed the kit median was dropped before the gate ran, so the gate could never fail.
      - high
@@ -38,8 +38,8 @@ Findings of the first review
    * - 5
      - Rail views reported a cell's mean where the cell had no group.
      - high
-     - Not built: the rail views belong to the proof.
-     - pending ``utdrip:stage:proof``
+     - The view builder removes cell_leakage_power and default_cell_leakage_power, keeps only its pin's groups with that pin made primary_power, and writes a zero-valued group for every legal state without a share. It refuses a view that keeps a fallback or misses a state.
+     - tests/test_proof.py (isobufsrc_4 reads exactly 0 W in the KAPWR view in every vector; a planted cell_leakage_power, default_cell_leakage_power or foreign group is refused); reports/proof_CORNER.md
    * - 6
      - The monitor's fit window was empty at ff.
      - high
@@ -63,13 +63,13 @@ Findings of the first review
    * - 10
      - OpenSTA does not read a missing state as zero.
      - medium
-     - A cell with a failed state is not written at that corner, and the merge refuses a cell with no Liberty entry that is not listed as left out.
-     - tests/test_writer.py
+     - A cell with a failed state is not written at that corner, and the merge refuses a cell with no Liberty entry that is not listed as left out. The proof gives every legal state a counted group in each view, so no state falls back to the cell mean, and it fails when a configured cell has no characterisation file at a corner.
+     - tests/test_writer.py; tests/test_proof.py; ``make proof``
    * - 11
      - At ss the instance bound is a flat 1 pW.
      - medium
-     - Not built: belongs to the proof.
-     - pending ``utdrip:stage:proof``
+     - The rail views carry the proof at ss with their 1 fW floor, and reports/proof_CORNER.md lists the states below the 1 pW instance floor (three of six at ss). The unit fault is aimed at tt. At ss the KAPWR share of clkinvkapwr_2 with A=0 (5.7e-06 pW) is also below the 1 fW view floor, so a zero there would pass; the tighter rule for resolved shares stays in the pending list.
+     - reports/proof_ss_n40C_1v60.md; tests/test_proof.py (floors just inside and outside); pending ``utdrip:proof:rules``
    * - 12
      - The plan's reason for the extracted netlist was wrong.
      - medium
@@ -101,18 +101,18 @@ Cases from the second reading
    * - R1
      - The library that ships is never held to SPICE in OpenSTA. All groups of clkinvkapwr_2 are on KAPWR (backup_power), which OpenSTA drops, so A high and A low report the cell mean.
      - high
-     - Not built: the proof must report what report_power gives on the written library, and hold an OpenSTA library with each state's total in one counted group, unmodified, to the instance bound. The rule stands in the proof's pending row.
-     - pending ``utdrip:stage:proof``
+     - The proof reports what report_power gives on the written library (clkinvkapwr_2 reads its cell_leakage_power, 0.6156 pW at ss, in both states). Not built: holding an OpenSTA library with each state's total in one counted group, unmodified, to the instance bound.
+     - reports/proof_CORNER.md, section What report_power leaves out; pending ``utdrip:proof:rules``
    * - R2
      - At ss the 0.2 fA screening floor was 56 times the KAPWR current of clkinvkapwr_2 with A=0 (3.6e-18 A), so it could not reject an observation 51% low.
      - high
-     - Held for the screen and the split: with node 0 at the supply the power-pin currents resolve to about 1e-24 A, so both floors are now 1e-21 A. The bound of a rail view belongs to the proof and its floor rule stands in the proof's pending row.
-     - tests/test_screen.py; tests/test_booking.py; pending ``utdrip:stage:proof``
+     - Held for the screen and the split: with node 0 at the supply the power-pin currents resolve to about 1e-24 A, so both floors are now 1e-21 A. The rail views use the 1 fW floor of the specification; the tighter rule for resolved shares stands in the pending row.
+     - tests/test_screen.py; tests/test_booking.py; pending ``utdrip:proof:rules``
    * - R3
      - A cell that misses can't be left out: the merge includes it, and a cell with a failed state breaks the proof.
      - high
-     - Left-out cells are committed per corner in utdrip.toml (``left_out``). The merge omits them and refuses a cell missing for any other reason; ``make gates`` fails when a left-out cell has no pending row. The proof's part is not built.
-     - tests/test_writer.py; tests/test_gates.py
+     - Left-out cells are committed per corner in utdrip.toml (``left_out``). The merge omits them and refuses a cell missing for any other reason; ``make gates`` fails when a left-out cell has no pending row. The proof still asks for every configured cell at every corner and fails without it; proving only the cells that are not left out is not built.
+     - tests/test_writer.py; tests/test_gates.py; pending ``utdrip:proof:rules``
 
 Findings while building the first slice
 ---------------------------------------

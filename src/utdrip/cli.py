@@ -67,6 +67,7 @@ COMMANDS = {
     "study": dispatch("study"),
     "compare": compare,
     "lib": lib,
+    "proof": dispatch("proof"),
     "gates": dispatch("gates"),
 }
 

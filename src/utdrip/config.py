@@ -59,6 +59,7 @@ class Config:
     grade: dict
     corners: list
     cells: list
+    proof: dict = field(default_factory=dict)
 
     def corner(self, name):
         for corner in self.corners:
@@ -134,4 +135,4 @@ def load(path=None, kit=None):
         lef=expand(kit_table["lef"], kit, library),
         spice=expand(kit_table["spice"], kit, library),
         solver=dict(data["solver"]), screen=dict(data["screen"]),
-        grade=dict(data["grade"]), corners=corners, cells=cells)
+        grade=dict(data["grade"]), corners=corners, cells=cells, proof=dict(data["proof"]))

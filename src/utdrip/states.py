@@ -232,6 +232,48 @@ class Cellview:
         return observation, booked, ""
 
 
+@dataclass
+class Measured:
+    passed: bool
+    reason: str
+    accepted: int
+    power: dict              # W per supply pin, median of the kept observations
+    total: float             # W
+    screened: dict           # A per power pin
+    representative: dict     # the kept observation nearest the median total
+    observation_rows: list
+
+
+def measure_state(by_key, view, state):
+    """Every observation of one state, its screen and its booking."""
+    cell, corner, settings = view.cell, view.corner, view.settings
+    accepted, bookings, rejected, observation_rows = {}, {}, [], []
+    for name in OBSERVATIONS:
+        block = spice.expected_block(by_key, state.index, name, f"{cell.name} {state.label}")
+        observation, booked, reason = view.observe(block, state)
+        if observation is None:
+            rejected.append(f"{name}: {reason}")
+        else:
+            accepted[name], bookings[name] = observation, booked
+        observation_rows.append({
+            "corner": corner.name, "cell": cell.name, "state": state.label,
+            "observation": name, "accepted": observation is not None, "reason": reason,
+            **{f"current_{pin}_A": (observation["drawn"].get(pin, "") if observation else "")
+               for pin in POWER_PINS}})
+
+    screened = screen.screen({name: power_pins(accepted[name]["drawn"]) for name in accepted},
+                             settings["range_pct"], settings["floor_A"], settings["min_accepted"])
+    if not screened.passed:
+        return Measured(False, "; ".join([screened.reason] + rejected), len(screened.kept),
+                        {}, None, {}, None, observation_rows)
+    kept = [bookings[name] for name in screened.kept]
+    power = {pin: statistics.median(b.power[pin] for b in kept) for pin in kept[0].power}
+    total = statistics.median(b.total for b in kept)
+    representative = min(screened.kept, key=lambda name: abs(bookings[name].total - total))
+    return Measured(True, "", len(screened.kept), power, total, screened.values,
+                    accepted[representative], observation_rows)
+
+
 def analyse(blocks, coarse_blocks, view, states, coarse_view=None):
     by_key = spice.index_blocks(blocks)
     coarse = spice.index_blocks(coarse_blocks)
@@ -239,36 +281,18 @@ def analyse(blocks, coarse_blocks, view, states, coarse_view=None):
     cell, corner, settings = view.cell, view.corner, view.settings
     rows, observation_rows = [], []
     for state in states:
-        accepted, bookings, rejected = {}, {}, []
-        for name in OBSERVATIONS:
-            block = spice.expected_block(by_key, state.index, name, f"{cell.name} {state.label}")
-            observation, booked, reason = view.observe(block, state)
-            if observation is None:
-                rejected.append(f"{name}: {reason}")
-            else:
-                accepted[name], bookings[name] = observation, booked
-            observation_rows.append({
-                "corner": corner.name, "cell": cell.name, "state": state.label,
-                "observation": name, "accepted": observation is not None, "reason": reason,
-                **{f"current_{pin}_A": (observation["drawn"].get(pin, "") if observation else "")
-                   for pin in POWER_PINS}})
-
-        screened = screen.screen({name: power_pins(accepted[name]["drawn"]) for name in accepted},
-                                 settings["range_pct"], settings["floor_A"],
-                                 settings["min_accepted"])
+        measured = measure_state(by_key, view, state)
+        observation_rows += measured.observation_rows
         row = {column: "" for column in STATE_COLUMNS}
         row.update(corner=corner.name, cell=cell.name, state=state.label, when=state.when,
-                   vdd=corner.vdd, accepted=len(screened.kept))
-        if not screened.passed:
-            row.update(status="fail", reason="; ".join([screened.reason] + rejected))
+                   vdd=corner.vdd, accepted=measured.accepted)
+        if not measured.passed:
+            row.update(status="fail", reason=measured.reason)
             rows.append(row)
             continue
 
-        kept = [bookings[name] for name in screened.kept]
-        power = {pin: statistics.median(b.power[pin] for b in kept) for pin in kept[0].power}
-        total = statistics.median(b.total for b in kept)
-        representative = min(screened.kept, key=lambda name: abs(bookings[name].total - total))
-        devices = accepted[representative]["devices"]
+        power, total = measured.power, measured.total
+        devices = measured.representative["devices"]
         off = [device for device in view.subckt.devices if is_off(devices[device.name])]
         leaking = max(off, key=lambda device: device_total(devices[device.name]), default=None)
         dominant = []
@@ -280,14 +304,14 @@ def analyse(blocks, coarse_blocks, view, states, coarse_view=None):
 
         coarse_power, coarse_nodes = resolution(coarse_view, coarse, state)
         unresolved = unresolved_pins(power, coarse_power, settings["resolve_floor_W"])
-        move = node_move(accepted[representative]["nodes"], coarse_nodes)
+        move = node_move(measured.representative["nodes"], coarse_nodes)
         row.update(status="pass", total_W=total, dominant=";".join(dominant),
                    unresolved=" ".join(unresolved), node_move_V=move)
         for pin, value in zero_gmin(power, coarse_power, move, unresolved).items():
             row[f"zero_gmin_{pin}_W"] = value
         for pin, value in power.items():
             row[f"power_{pin}_W"] = value
-        for pin, value in screened.values.items():
+        for pin, value in measured.screened.items():
             row[f"current_{pin}_A"] = value
         if leaking is not None:
             row.update(leaking_device=leaking.name, leaking_model=leaking.model,

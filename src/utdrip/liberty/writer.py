@@ -324,27 +324,30 @@ def merge(config, corner_name, char_dir, out_path):
     left_out = set()
     for name in corner.left_out:
         left_out.add(config.cell(name).name)
+    cells = [cell.name for cell in config.cells if cell.name not in left_out]
+    return combine(config, corner, char_dir, out_path, cells, f"utdrip_lpflow_{corner.name}")
 
+
+def combine(config, corner, char_dir, out_path, cells, library_name):
+    """The cell groups of the characterisation files under one library header."""
     char_dir = Path(char_dir)
     operating = f'default_operating_conditions : "{corner.name}" ;'
-    cells = []
-    for cell in config.cells:
-        if cell.name in left_out:
-            continue
-        path = char_dir / f"{cell.name}.lib"
+    groups = []
+    for name in cells:
+        path = char_dir / f"{name}.lib"
         if not path.is_file():
             raise WriterError(
-                f"{path} is missing; {cell.name} must be characterised at {corner.name} "
+                f"{path} is missing; {name} must be characterised at {corner.name} "
                 f"or named in the corner's left_out")
         text = path.read_text()
         if operating not in text:
             raise WriterError(f"{path} was not written for {corner.name}")
-        cells.append(cell_group(text, cell.name))
+        groups.append(cell_group(text, name))
 
     out_path = Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)
-    header = write_header(config, corner, f"utdrip_lpflow_{corner.name}")
-    out_path.write_text(library(header, cells))
+    header = write_header(config, corner, library_name)
+    out_path.write_text(library(header, groups))
     return out_path
 
 

@@ -21,6 +21,12 @@ min_accepted = 3
 [grade]
 kit_median_max_pct = 50.0
 
+[proof]
+instance_pct = 5.0
+instance_floor_W = 1e-12
+view_pct = 5.0
+view_floor_W = 1e-15
+
 # CORNERS
 [[corner]]
 name = "ss_n40C_1v60"

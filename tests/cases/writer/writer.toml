@@ -12,6 +12,12 @@ spice = "$PDK_ROOT/{kit}/libs.ref/{library}/spice/{library}.spice"
 
 [grade]
 
+[proof]
+instance_pct = 5.0
+instance_floor_W = 1e-12
+view_pct = 5.0
+view_floor_W = 1e-15
+
 # CORNERS
 [[corner]]
 name = "ss_n40C_1v60"

@@ -1,0 +1,144 @@
+import argparse
+import json
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from datetime import datetime, timezone
+from pathlib import Path
+
+from .. import netlist, spice, states
+from ..config import ROOT, SUPPLY_PINS, ConfigError, load
+from ..liberty import writer
+from ..records import BUILD
+from . import design, reference, report, sta, views
+from .bounds import Check, allowed
+
+REPORTS = ROOT / "reports"
+
+
+class ProofError(Exception):
+    pass
+
+
+def written_library(corner):
+    return BUILD / "lib" / corner.name / f"utdrip_lpflow_{corner.name}.lib"
+
+
+def view_pins(config):
+    return [pin for pin in SUPPLY_PINS if any(pin in cell.pg_types for cell in config.cells)]
+
+
+def prove(config, corner, folder):
+    """(totals, views, unsplit findings, sources) of one corner."""
+    proof_design = design.read_netlist()
+    design.check_netlist(proof_design, config)
+    vectors = design.read_vectors(proof_design)
+    walked = design.cases(proof_design, vectors, config)
+    group = reference.members(config, proof_design)
+    legal = {member.cell.name: enumerate_legal(member, corner) for member in group}
+    design.check_coverage(walked, {cell: [state.values for state in found]
+                                   for cell, found in legal.items()})
+    whens = {cell: [state.when for state in found] for cell, found in legal.items()}
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    char = writer.combine(config, corner, BUILD / "char" / corner.name, folder / "char.lib",
+                          [cell.name for cell in config.cells], f"utdrip_proof_{corner.name}")
+    libraries = {"unsplit": written_library(corner) if corner.released else char}
+    for pin in view_pins(config):
+        path = folder / f"view_{pin}.lib"
+        path.write_text(views.build_view(char.read_text(), pin, whens))
+        libraries[pin] = path
+
+    names = [instance.name for instance in proof_design.instances]
+    vector_values = {vector: {case.instance.name: case.values for case in walked
+                              if case.vector == vector} for vector in vectors}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        spice_job = pool.submit(reference.measure, config, corner, group, vector_values,
+                                BUILD / "run" / "proof" / corner.name)
+        sta_jobs = {name: pool.submit(sta.run, path, design.NETLIST, proof_design.module,
+                                      design.VECTORS, folder / "sta" / name, name)
+                    for name, path in libraries.items()}
+        readings = spice_job.result()
+        figures = {name: sta.parse(job.result(), list(vectors), names)
+                   for name, job in sta_jobs.items()}
+
+    limits = config.proof
+    totals, checks, unsplit, below = [], [], [], []
+    for case in walked:
+        key = (case.vector, case.instance.name)
+        reading = readings[key]
+        cell = config.cell(case.instance.cell)
+        reason = "" if reading.passed else f"SPICE reference failed: {reading.reason}"
+        spice_total = reading.total if reading.passed else float("nan")
+        shares = {pin: figures[pin][key] for pin in view_pins(config)}
+        totals.append(Check(corner.name, case.vector, case.instance.name, case.label, "total",
+                            sum(shares.values()), spice_total,
+                            allowed(spice_total if reading.passed else 0.0,
+                                    limits["instance_pct"], limits["instance_floor_W"]), reason))
+        for pin, value in shares.items():
+            booked = reading.power.get(pin, 0.0) if reading.passed else float("nan")
+            checks.append(Check(corner.name, case.vector, case.instance.name, case.label, pin,
+                                value, booked,
+                                allowed(booked if reading.passed else 0.0, limits["view_pct"],
+                                        limits["view_floor_W"]), reason))
+        if reading.passed:
+            if reading.total < limits["instance_floor_W"]:
+                below.append((cell.short, case.label, reading.total))
+            dropped = sum(value for pin, value in shares.items()
+                          if cell.pg_types.get(pin) != "primary_power")
+            unsplit.append({"vector": case.vector, "instance": case.instance.name,
+                            "state": case.label, "sta": figures["unsplit"][key],
+                            "spice": reading.total, "dropped": dropped})
+    below = sorted(set(below))
+    sources = {name: where(path) for name, path in libraries.items()}
+    return totals, checks, unsplit, below, sources
+
+
+def enumerate_legal(member, corner):
+    return states.enumerate_states(member.subckt, member.cell, corner.vdd)
+
+
+def where(path):
+    path = Path(path)
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+# COMMAND LINE
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="utdrip proof")
+    parser.add_argument("--config", default=None)
+    parser.add_argument("--corner", action="append")
+    parser.add_argument("-j", "--jobs", type=int, default=2)
+    parser.add_argument("--out", type=Path, default=REPORTS)
+    args = parser.parse_args(argv)
+    config = load(args.config)
+    corners = [config.corner(name) for name in args.corner] if args.corner else config.corners
+    run = ("utdrip proof" + "".join(f" --corner {corner.name}" for corner in corners
+                                    if args.corner)
+           + datetime.now(timezone.utc).strftime(", %Y-%m-%d %H:%M UTC"))
+    failed = 0
+    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        jobs = {corner.name: pool.submit(prove, config, corner, BUILD / "proof" / corner.name)
+                for corner in corners}
+        for corner in corners:
+            try:
+                totals, checks, unsplit, below, sources = jobs[corner.name].result()
+            except (ConfigError, design.DesignError, views.ViewError, sta.StaError,
+                    spice.SpiceError, netlist.NetlistError, writer.WriterError,
+                    ValueError) as error:
+                print(f"proof: {corner.name}: FAIL, {error}", file=sys.stderr)
+                failed += 1
+                continue
+            path = report.write(args.out / f"proof_{corner.name}.md", corner.name, run, sources,
+                                config.proof, totals, checks, unsplit, below)
+            misses = [check for check in totals + checks if not check.passed]
+            summary = BUILD / "proof" / f"{corner.name}.json"
+            summary.write_text(json.dumps({
+                "corner": corner.name, "checks": len(totals) + len(checks),
+                "misses": len(misses), "run": run}, indent=1))
+            for check in misses:
+                print(f"proof: FAIL {corner.name} {report.describe(check)}")
+            print(f"proof: {corner.name}: {len(totals)} instance checks, {len(checks)} view "
+                  f"checks, {len(misses)} missed, {where(path)}")
+            failed += bool(misses)
+    return 1 if failed else 0

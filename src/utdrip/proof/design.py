@@ -1,0 +1,145 @@
+import csv
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..config import ROOT
+
+NETLIST = ROOT / "proof" / "lpflow_cells.v"
+VECTORS = ROOT / "proof" / "vectors.csv"
+
+MODULE = re.compile(r"\bmodule\s+(\w+)\s*\((.*?)\);", re.S)
+DECLARATION = re.compile(r"^\s*(input|output)\s+(\w+)\s*;\s*$", re.M)
+INSTANCE = re.compile(r"^\s*(sky130_\w+)\s+(\w+)\s*\((.*?)\);", re.M | re.S)
+CONNECTION = re.compile(r"\.(\w+)\s*\(\s*(\w+)\s*\)")
+
+
+class DesignError(Exception):
+    pass
+
+
+@dataclass
+class Instance:
+    name: str
+    cell: str
+    nets: dict           # pin: port
+
+
+@dataclass
+class Design:
+    module: str
+    inputs: list
+    outputs: list
+    instances: list
+
+
+@dataclass
+class Case:
+    """One instance in one vector."""
+    vector: str
+    instance: Instance
+    values: dict         # input pin: 0 or 1
+
+    @property
+    def label(self):
+        return " ".join(f"{pin}={bit}" for pin, bit in self.values.items())
+
+
+def key(values):
+    return tuple(sorted(values.items()))
+
+
+# NETLIST
+def read_netlist(path=NETLIST):
+    text = re.sub(r"//[^\n]*", "", Path(path).read_text())
+    module = MODULE.search(text)
+    if module is None:
+        raise DesignError(f"{path}: no module header")
+    ports = [port.strip() for port in module.group(2).split(",") if port.strip()]
+    directions = {name: kind for kind, name in DECLARATION.findall(text)}
+    undeclared = [port for port in ports if port not in directions]
+    if undeclared:
+        raise DesignError(f"{path}: ports without a direction: {', '.join(undeclared)}")
+    instances = []
+    for cell, name, body in INSTANCE.findall(text):
+        nets = dict(CONNECTION.findall(body))
+        if not nets:
+            raise DesignError(f"{path}: instance {name} has no named connection")
+        instances.append(Instance(name, cell, nets))
+    if not instances:
+        raise DesignError(f"{path}: no cell instance")
+    return Design(module.group(1), [port for port in ports if directions[port] == "input"],
+                  [port for port in ports if directions[port] == "output"], instances)
+
+
+def check_netlist(design, config):
+    """One instance of each configured cell, and every input on a port of its own."""
+    cells = [instance.cell for instance in design.instances]
+    for cell in config.cells:
+        if cells.count(cell.name) != 1:
+            raise DesignError(f"{cell.name} has {cells.count(cell.name)} instances, not one")
+    unknown = sorted(set(cells) - {cell.name for cell in config.cells})
+    if unknown:
+        raise DesignError(f"instances of cells that are not configured: {', '.join(unknown)}")
+    seen = {}
+    for instance in design.instances:
+        cell = config.cell(instance.cell)
+        for pin, net in instance.nets.items():
+            wanted = design.outputs if pin in cell.functions else design.inputs
+            if net not in wanted:
+                raise DesignError(f"{instance.name}.{pin} is on {net}, which is not a module "
+                                  f"{'output' if pin in cell.functions else 'input'}")
+            if net in seen:
+                raise DesignError(f"{instance.name}.{pin} shares {net} with {seen[net]}")
+            seen[net] = f"{instance.name}.{pin}"
+    unused = [port for port in design.inputs + design.outputs if port not in seen]
+    if unused:
+        raise DesignError(f"ports on no pin: {', '.join(unused)}")
+
+
+# VECTORS
+def read_vectors(design, path=VECTORS):
+    """{vector: {input port: 0 or 1}} in file order."""
+    with open(path, newline="") as handle:
+        rows = list(csv.reader(handle))
+    if not rows or rows[0][:1] != ["vector"]:
+        raise DesignError(f"{path}: the first column must be 'vector'")
+    ports = rows[0][1:]
+    if sorted(ports) != sorted(design.inputs):
+        raise DesignError(f"{path}: columns {ports} are not the inputs {design.inputs}")
+    vectors = {}
+    for number, row in enumerate(rows[1:], 2):
+        if len(row) != len(ports) + 1 or row[0] in vectors or not row[0]:
+            raise DesignError(f"{path}:{number}: not a vector with one value per input")
+        if any(value not in ("0", "1") for value in row[1:]):
+            raise DesignError(f"{path}:{number}: values must be 0 or 1")
+        vectors[row[0]] = {port: int(value) for port, value in zip(ports, row[1:])}
+    if not vectors:
+        raise DesignError(f"{path}: no vector")
+    return vectors
+
+
+def cases(design, vectors, config):
+    """Every instance in every vector, with the state it is in."""
+    found = []
+    for vector, levels in vectors.items():
+        for instance in design.instances:
+            cell = config.cell(instance.cell)
+            inputs = [pin for pin in instance.nets if pin not in cell.functions]
+            found.append(Case(vector, instance, {pin: levels[instance.nets[pin]] for pin in inputs}))
+    return found
+
+
+def check_coverage(found, legal):
+    """legal: {cell: [{input pin: 0 or 1}]}; every legal state must be walked at least once."""
+    missing = []
+    for cell, states in legal.items():
+        walked = {key(case.values) for case in found if case.instance.cell == cell}
+        wanted = {key(values) for values in states}
+        stray = sorted(walked - wanted)
+        if stray:
+            raise DesignError(f"{cell}: vectors walk states that are not legal: {stray}")
+        missing += [f"{cell} {' '.join(f'{pin}={bit}' for pin, bit in state)}"
+                    for state in sorted(wanted - walked)]
+    if missing:
+        raise DesignError(f"states no vector walks: {', '.join(missing)}")

@@ -1,0 +1,228 @@
+import math
+import shutil
+
+import pandas as pd
+import pytest
+
+from conftest import CLKINV, ISOBUF
+from utdrip import config as configuration
+from utdrip.liberty import writer
+from utdrip.proof import design, sta, views
+from utdrip.proof.bounds import Check, allowed, worst
+
+from test_writer import CASES
+
+CORNER = "ss_n40C_1v60"
+LEGAL = {CLKINV: ["!A", "A"], ISOBUF: ["!A&!SLEEP", "!A&SLEEP", "A&!SLEEP", "A&SLEEP"]}
+INSTANCES = ["clkinvkapwr_2", "isobufsrc_4"]
+VECTORS = ["v0", "v1", "v2", "v3"]
+
+
+@pytest.fixture(scope="module")
+def case_config():
+    return configuration.load(CASES / "writer.toml")
+
+
+def char_library(config, folder, vpwr_share=0.0):
+    """The case states of ss written and combined; vpwr_share (W) is added to VPWR of
+    clkinvkapwr_2 with A high, so that cell draws from both supplies in that state."""
+    root = folder / "root"
+    shutil.copytree(CASES, root)
+    path = root / "states" / f"{CORNER}.csv"
+    table = pd.read_csv(path, keep_default_na=False, na_values=[""])
+    rows = (table["cell"] == CLKINV) & (table["state"] == "A=1")
+    table.loc[rows, "power_VPWR_W"] = vpwr_share
+    table.loc[rows, "total_W"] = table.loc[rows, "total_W"] + vpwr_share
+    table.to_csv(path, index=False)
+    corner = config.corner(CORNER)
+    writer.write_char(config, CORNER, folder / "char", root=root)
+    library = writer.combine(config, corner, folder / "char", folder / "char.lib",
+                             [CLKINV, ISOBUF], "case")
+    return library, table
+
+
+def report_power(library, folder, name):
+    return sta.parse(sta.run(library, design.NETLIST, "lpflow_cells", design.VECTORS,
+                             folder / name, name), VECTORS, INSTANCES)
+
+
+def view_file(library, folder, pin):
+    path = folder / f"view_{pin}.lib"
+    path.write_text(views.build_view(library.read_text(), pin, LEGAL))
+    return path
+
+
+# RAIL VIEWS
+def test_view_of_a_pin_the_cell_lacks_reads_zero(case_config, tmp_path):
+    library, table = char_library(case_config, tmp_path)
+    figures = report_power(view_file(library, tmp_path, "KAPWR"), tmp_path, "kapwr")
+    kapwr = table[table["cell"] == CLKINV].set_index("state")["power_KAPWR_W"]
+    for vector in VECTORS:
+        assert figures[(vector, "isobufsrc_4")] == 0.0
+    assert figures[("v0", "clkinvkapwr_2")] == pytest.approx(kapwr["A=0"], rel=1e-6)
+    assert figures[("v1", "clkinvkapwr_2")] == pytest.approx(kapwr["A=1"], rel=1e-6)
+
+
+def test_view_keeps_only_its_pin(case_config, tmp_path):
+    library, _ = char_library(case_config, tmp_path, vpwr_share=2e-12)
+    text = views.build_view(library.read_text(), "VPWR", LEGAL)
+    assert "cell_leakage_power" not in text
+    assert 'related_pg_pin : "KAPWR"' not in text
+    assert text.count("leakage_power ()") == 6
+
+
+@pytest.mark.parametrize("planted", [
+    ("    leakage_state_least", "    cell_leakage_power : 0.01;\n    leakage_state_least"),
+    ("  technology (cmos);", "  default_cell_leakage_power : 0.01;\n  technology (cmos);"),
+    ('      related_pg_pin : "VPWR";', '      related_pg_pin : "VGND";'),
+])
+def test_view_with_a_fallback_is_refused(case_config, tmp_path, planted):
+    library, _ = char_library(case_config, tmp_path)
+    text = views.build_view(library.read_text(), "VPWR", LEGAL)
+    old, new = planted
+    assert old in text
+    with pytest.raises(views.ViewError):
+        views.check_view(text.replace(old, new, 1), "VPWR", LEGAL)
+
+
+def test_view_missing_a_state_is_refused(case_config, tmp_path):
+    library, _ = char_library(case_config, tmp_path)
+    with pytest.raises(views.ViewError, match="not legal"):
+        views.build_view(library.read_text(), "VPWR", {CLKINV: ["A"], ISOBUF: LEGAL[ISOBUF]})
+    with pytest.raises(views.ViewError, match="no legal states"):
+        views.build_view(library.read_text(), "VPWR", {CLKINV: LEGAL[CLKINV]})
+
+
+# HAND SUM OF THE VIEWS
+def test_views_add_up_to_report_power_and_the_dropped_share(case_config, tmp_path):
+    # clkinvkapwr_2 with A high draws 2 pW from VPWR and the rest from KAPWR. OpenSTA counts
+    # the VPWR group of the unsplit library and drops the KAPWR one.
+    library, table = char_library(case_config, tmp_path, vpwr_share=2e-12)
+    row = table[(table["cell"] == CLKINV) & (table["state"] == "A=1")].iloc[0]
+    unsplit = report_power(library, tmp_path, "unsplit")[("v1", "clkinvkapwr_2")]
+    vpwr = report_power(view_file(library, tmp_path, "VPWR"), tmp_path, "vpwr")[("v1", "clkinvkapwr_2")]
+    kapwr = report_power(view_file(library, tmp_path, "KAPWR"), tmp_path, "kapwr")[("v1", "clkinvkapwr_2")]
+    print(f"\nviews {vpwr:.6e} + {kapwr:.6e} W; report_power {unsplit:.6e} W "
+          f"+ KAPWR share {row['power_KAPWR_W']:.6e} W")
+    assert unsplit == pytest.approx(2e-12, rel=1e-6)
+    assert kapwr == pytest.approx(row["power_KAPWR_W"], rel=1e-6)
+    assert vpwr + kapwr == pytest.approx(unsplit + row["power_KAPWR_W"], rel=1e-6)
+
+
+# BOUNDS
+@pytest.fixture(scope="module")
+def limits(config):
+    assert config.proof == {"instance_pct": 5.0, "instance_floor_W": 1e-12,
+                            "view_pct": 5.0, "view_floor_W": 1e-15}
+    return config.proof
+
+
+def check(sta_value, spice_value, bound):
+    return Check("tt", "v0", "clkinvkapwr_2", "A=1", "total", sta_value, spice_value, bound)
+
+
+@pytest.mark.parametrize("sta_value, passed", [(104.9e-12, True), (105.1e-12, False),
+                                               (95.1e-12, True), (94.9e-12, False)])
+def test_instance_bound_percent(limits, sta_value, passed):
+    bound = allowed(100e-12, limits["instance_pct"], limits["instance_floor_W"])
+    assert check(sta_value, 100e-12, bound).passed is passed
+
+
+@pytest.mark.parametrize("sta_value, passed", [(1.19e-12, True), (1.21e-12, False), (0.0, True)])
+def test_instance_bound_floor(limits, sta_value, passed):
+    bound = allowed(0.2e-12, limits["instance_pct"], limits["instance_floor_W"])
+    assert bound == 1e-12
+    assert check(sta_value, 0.2e-12, bound).passed is passed
+
+
+@pytest.mark.parametrize("sta_value, passed", [(0.99e-15, True), (1.01e-15, False),
+                                               (4.2e-15 - 0.99e-15, True), (4.2e-15 - 1.01e-15, False)])
+def test_view_bound_floor(limits, sta_value, passed):
+    spice_value = 0.0 if sta_value < 2e-15 else 4.2e-15
+    bound = allowed(spice_value, limits["view_pct"], limits["view_floor_W"])
+    assert check(sta_value, spice_value, bound).passed is passed
+
+
+@pytest.mark.parametrize("sta_value, passed", [(1.0499e-12, True), (1.0501e-12, False)])
+def test_view_bound_percent(limits, sta_value, passed):
+    bound = allowed(1e-12, limits["view_pct"], limits["view_floor_W"])
+    assert check(sta_value, 1e-12, bound).passed is passed
+
+
+def test_failed_reference_never_passes():
+    assert not Check("tt", "v0", "x", "A=1", "total", 1e-12, float("nan"), 1e-12, "no screen").passed
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_case(order):
+    checks = [check(1.02e-10, 1e-10, 5e-12), check(1.04e-10, 1e-10, 5e-12),
+              check(0.5e-12, 0.0, 1e-12)]
+    assert worst(checks[::order]) is checks[1]
+
+
+def test_worst_case_with_a_failed_reference():
+    broken = Check("tt", "v2", "x", "A=1", "total", 1e-12, float("nan"), 1e-12, "no screen")
+    assert worst([check(1.04e-10, 1e-10, 5e-12), broken]) is broken
+
+
+# OPENSTA OUTPUT
+ONE = ('[\n{\n  "name": "clkinvkapwr_2",\n  "leakage": 1.5e-12\n}\n,\n'
+       '{\n  "name": "isobufsrc_4",\n  "leakage": 2.5e-12\n}\n]')
+
+
+def output(*bodies):
+    return "".join(f"UTDRIP BEGIN v{number}\n{body}\nUTDRIP END v{number}\n"
+                   for number, body in enumerate(bodies))
+
+
+def test_report_power_read():
+    found = sta.parse(output(ONE, ONE), ["v0", "v1"], INSTANCES)
+    assert found[("v1", "isobufsrc_4")] == 2.5e-12 and len(found) == 4
+
+
+@pytest.mark.parametrize("text, message", [
+    (output(ONE, ONE.replace('"isobufsrc_4"', '"other"')), "not a proof instance"),
+    (output(ONE, ONE.split(",\n{")[0] + "\n]"), "no report_power figure for v1 isobufsrc_4"),
+    ("Warning: proof.v line 3, module not found\n" + output(ONE, ONE), "not read"),
+    (output(ONE, ONE.replace("2.5e-12", "-nan")), "JSON"),
+    (output(ONE, ONE.replace("2.5e-12", "-2.5e-12")), "reads"),
+    (output(ONE).replace("UTDRIP END v0\n", ""), "not closed"),
+    (output(ONE), "no report_power figure for v1"),
+])
+def test_report_power_that_cannot_be_read(text, message):
+    with pytest.raises(sta.StaError, match=message):
+        sta.parse(text, ["v0", "v1"], INSTANCES)
+
+
+# NETLIST AND VECTORS
+def test_vectors_walk_every_state(config):
+    netlist = design.read_netlist()
+    design.check_netlist(netlist, config)
+    cases = design.cases(netlist, design.read_vectors(netlist), config)
+    legal = {CLKINV: [{"A": 0}, {"A": 1}],
+             ISOBUF: [{"A": a, "SLEEP": s} for a in (0, 1) for s in (0, 1)]}
+    design.check_coverage(cases, legal)
+    with pytest.raises(design.DesignError, match="states no vector walks"):
+        design.check_coverage(cases[:-2], legal)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("vector,clkinvkapwr_2_A,isobufsrc_4_A\nv0,0,0\n", "not the inputs"),
+    ("vector,clkinvkapwr_2_A,isobufsrc_4_A,isobufsrc_4_SLEEP\nv0,0,2,0\n", "0 or 1"),
+    ("vector,clkinvkapwr_2_A,isobufsrc_4_A,isobufsrc_4_SLEEP\nv0,0,1\n", "one value per input"),
+    ("vector,clkinvkapwr_2_A,isobufsrc_4_A,isobufsrc_4_SLEEP\n", "no vector"),
+    ("port,clkinvkapwr_2_A\n", "first column"),
+])
+def test_garbled_vectors(tmp_path, text, message):
+    path = tmp_path / "vectors.csv"
+    path.write_text(text)
+    with pytest.raises(design.DesignError, match=message):
+        design.read_vectors(design.read_netlist(), path)
+
+
+def test_shared_input_is_refused(config, tmp_path):
+    text = design.NETLIST.read_text().replace(".SLEEP(isobufsrc_4_SLEEP)", ".SLEEP(isobufsrc_4_A)")
+    path = tmp_path / "shared.v"
+    path.write_text(text)
+    with pytest.raises(design.DesignError):
+        design.check_netlist(design.read_netlist(path), config)

@@ -9,7 +9,7 @@ This release characterises two cells, sky130_fd_sc_hd__lpflow_clkinvkapwr_2 and 
 On a machine of the chip kind (ngspice 45, OpenSTA, Yosys, `signoff` and the sky130A PDK under $PDK_ROOT), from a clone:
 
 ```
-make all     # venv, netlists, states, plain study, pin capacitance, solver study, kit grading, Liberty, gates, signoff
+make all     # venv, netlists, states, plain study, pin capacitance, solver study, kit grading, Liberty, proof, gates, signoff
 make test    # the pytest suite
 ```
 
@@ -32,11 +32,12 @@ signoff/lpflow.limits.toml is the locked part of the specification and must equa
 | study | build/netlists | reports/tolerance.md |
 | compare | build/states, build/plain/states, kit Liberty | reports/findings_CORNER.md, reports/plots/*.png, build/compare/CORNER.json |
 | lib | build/states, build/capacitance, utdrip.toml | build/char/CORNER/CELL.lib, build/lib/CORNER/utdrip_lpflow_CORNER.lib (released corners) |
+| proof | build/char, build/lib, build/extracted, proof/, sta/proof.tcl | reports/proof_CORNER.md, build/proof/CORNER; fails on a missed bound |
 | gates | build/compare, signoff/pending, utdrip.toml | nothing; fails on a missed gate |
 | signoff | build/lib, build/extracted | build/signoff/lpflow/report.json |
 
 Which corners and cells are released is a committed decision in utdrip.toml, never computed on the fly. `make gates` fails when a released corner's kit median is over 50%, when a left-out corner now passes, when a left-out corner or cell has no pending row, and when an accuracy gate stands on the pending list. `make study` fails when utdrip.toml holds solver settings other than the ones the study chooses.
 
-clkinvkapwr_2 books all its leakage to KAPWR, a backup_power pin. OpenSTA 3.1.0 drops leakage groups on such pins, so report_power on the written library is expected to give that cell its cell_leakage_power in every state. No committed run measures this yet. The proof (utdrip:stage:proof in signoff/pending) is to report it, and to hold a library with one counted group per state.
+clkinvkapwr_2 books all its leakage to KAPWR, a backup_power pin. OpenSTA 3.1.0 drops leakage groups on such pins, so report_power on the written library gives that cell its cell_leakage_power in every state. At ss that is 0.6156 pW against 5.7e-06 pW and 1.231 pW measured (`make proof`, section What report_power leaves out of reports/proof_ss_n40C_1v60.md). The proof holds the written figures through one rail view per supply pin, which OpenSTA reads as primary_power (doc/method.md, section Proof).
 
 The method is described in doc/method.md and the review of the plan in doc/design_review.rst.

@@ -57,3 +57,26 @@ reports/plots holds, per corner, a histogram of log10(utdrip/shipped) with one c
 ## Plain netlist study
 
 The kit's plain SPICE (libs.ref/sky130_fd_sc_hd/spice) is run through the same states into build/plain and graded beside the extracted netlist in the findings. It gives no drain and source areas, so BSIM4 falls back to its fixed junction saturation current. The written library never uses it.
+
+## Proof
+
+proof/lpflow_cells.v holds one instance of each characterised cell with every input on a port of its own, and proof/vectors.csv is a fixed list of vectors that walks every legal state of every cell at least once. `make proof` fails when a state is not walked, when an input shares a port, or when a configured cell has no instance. The proof runs at every characterised corner, released or not.
+
+| library | built from | what OpenSTA reads |
+| --- | --- | --- |
+| unsplit | build/lib for a released corner, else the characterisation files combined | the library as written |
+| VPWR view | the characterisation files combined | VPWR groups only, VPWR primary_power |
+| KAPWR view | the characterisation files combined | KAPWR groups only, KAPWR made primary_power |
+
+OpenSTA 3.1.0 counts only leakage_power groups on primary_power pins and falls back to cell_leakage_power where no group holds. A view therefore drops cell_leakage_power and default_cell_leakage_power and writes a zero-valued group for every legal state without a share on its pin. A cell without the pin gets zero groups on its primary_power pin. The builder refuses a view that keeps either fallback, misses a state or counts a group of another pin. The views live under build/proof and are never shipped.
+
+sta/proof.tcl reads each library and the netlist, applies every vector with set_case_analysis and prints report_power of every instance as JSON. An output line that is not read, a missing instance or vector, a negative or unreadable figure or anything on stderr fails the proof.
+
+The reference is one ngspice session per corner that places every instance from build/extracted with its own sources, takes the five observations of every vector and screens and books each instance as the states stage does. The netlists' digest is in the deck's title, so the log of an unchanged deck is read again and a changed netlist is simulated anew.
+
+| check | STA | SPICE | bound |
+| --- | --- | --- | --- |
+| instance | sum of the views | booked total | max(5% of SPICE, 1 pW) |
+| view | that view | power booked to its pin | max(5%, 1 fW) |
+
+A failed reference reading fails its checks. reports/proof_CORNER.md gives every check with both figures, names the worst of each kind, lists the states below the 1 pW floor, and gives what report_power on the unsplit library leaves out. The two planted faults in tests/faults (leakage_power_unit off by 1000, KAPWR booked to VPWR) are [[fault]] entries of signoff/lpflow.toml that rebuild the libraries and run `make proof`.
