@@ -3,9 +3,9 @@ PYTHON ?= $(VENV)/bin/python
 UTDRIP = PYTHONPATH=$(CURDIR)/src $(PYTHON) -m utdrip.cli
 JOBS ?= $(shell nproc)
 
-.PHONY: all venv netlists states plain capacitance study compare lib proof gates signoff test clean
+.PHONY: all venv netlists models states loadcheck plain capacitance study compare lib proof gates signoff test clean
 
-all: netlists states plain capacitance study compare lib proof gates signoff
+all: netlists models states loadcheck plain capacitance study compare lib proof gates signoff
 
 venv: $(VENV)/.installed
 
@@ -18,8 +18,14 @@ $(VENV)/.installed: pyproject.toml
 netlists: venv
 	$(UTDRIP) netlists
 
+models: venv
+	$(UTDRIP) models
+
 states: venv
 	$(UTDRIP) states -j $(JOBS)
+
+loadcheck: venv
+	$(UTDRIP) models --check ss_n40C_1v60 -j $(JOBS)
 
 plain: venv
 	$(UTDRIP) states --plain -j $(JOBS)

@@ -24,7 +24,7 @@ Findings of the first review
      - A corner that missed the kit median was dropped before the gate ran, so the gate could never fail.
      - high
      - Released corners are committed in utdrip.toml. ``make gates`` reads the kit median of every corner and fails on a released miss, on a left-out corner that now passes, on a left-out corner without its pending row, and on a pending row that does not give the measured median.
-     - tests/test_gates.py; CI stage ``gates`` (tt 77.6%, ss 27.2%, ff 91.9%)
+     - tests/test_gates.py; CI stage ``gates`` (four cells, 2026-12-20: tt 97.5%, ss 34.7%, ff 92.1%)
    * - 3
      - The latch's hold states keep two observations and fail.
      - high
@@ -58,7 +58,7 @@ Findings of the first review
    * - 9
      - Default abstol let a stepped point converge 51% low at ss.
      - medium
-     - abstol 1e-18 A, more than four decades below the smallest resolved share, from a tolerance study at ss on each observation. The screening floor is 1e-21 A.
+     - abstol is chosen by a tolerance study at ss on each observation and held at least three decades below the smallest resolved share. With inputiso1p_1 built that share is 8.55e-16 A, so abstol is 1e-19 A. The screening floor is 1e-21 A.
      - reports/tolerance.md; tests/test_study.py
    * - 10
      - OpenSTA does not read a missing state as zero.
@@ -73,7 +73,7 @@ Findings of the first review
    * - 12
      - The plan's reason for the extracted netlist was wrong.
      - medium
-     - The extracted netlist is characterised. The kit's plain netlist is run through the same states as a study and graded beside it. At ss the plain netlist reads clkinvkapwr_2 with A=0 5,590 times higher (0.032 pW against 5.7e-06 pW), and its kit median is 16.1% against 27.2%; at tt the two agree within 1% to 32%.
+     - The extracted netlist is characterised. The kit's plain netlist is run through the same states as a study and graded beside it. At ss the plain netlist reads clkinvkapwr_2 with A=0 5,590 times higher (0.032 pW against 5.7e-06 pW), and over the four cells its kit median is 17.9% against 34.7%; at tt the two agree within 1% to 32% (``make compare`` of 2026-12-20).
      - ``make plain``; reports/findings_CORNER.md, section Plain netlist study
    * - 13
      - Digit boundaries fell outside by rounding (1.1 against 1.0 graded 4 or 6).
@@ -132,7 +132,7 @@ Findings while building the first slice
      - Node 0 at the supply level (doc/method.md). The split now closes within 4e-24 A.
      - tests/test_booking.py; build/states/ss_n40C_1v60_observations.csv
    * - B2
-     - Not every observation converges at one gmin at every corner. In the study of 2026-12-20 every observation converged only at 1e-15 S at ss (op_src fails at -40 C below it) and down to 1e-17 S at tt, where the plan's rule would write clkinvkapwr_2 with A=0 at 895 times its figure at 1e-18 S.
+     - Not every observation converges at one gmin at every corner. In the study of 2026-12-20 over four cells every observation converged only at 1e-15 S at tt and ss (op_src fails at -40 C below it, and held-low settles of isobufsrc_4 and isobufsrckapwr_16 at tt), and the plan's rule would write clkinvkapwr_2 with A=0 at ss at 895 times its figure at 1e-18 S.
      - medium
      - gmin is the lowest candidate at which every state passes its screen. reports/tolerance.md gives, per corner, the candidates at which every observation converged, those at which every state passed, and what each rule takes.
      - reports/tolerance.md; tests/test_study.py
@@ -189,3 +189,41 @@ Findings of the review of the first slice
      - medium
      - The row gives the corrected figures and the 2^-60 A quantisation. The stand-in is a hand sum from single-device decks (2 × 1e-18 S × 1.6 V plus two subthreshold currents of 1.83e-19 A), which gives 5.704e-18 W against the written 5.722e-18 W.
      - tests/test_hand.py::test_kapwr_share_at_ss
+
+Findings while building inputiso1p_1 and isobufsrckapwr_16
+----------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 34 30
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - 17
+     - The plan's list of files for the FET-only model file was short: without the resistor and capacitor parameter files models_global stops with "Undefined parameter [sw_rdp]" (finding 17 of the plan's review).
+     - low
+     - ``make models`` keeps every parameter file of the section, models_global, models_fet and the discrete corner file, and fails naming a model a netlist asks for that the kept files do not define.
+     - ``make loadcheck`` in CI (reports/model_load.md: 14,088 values of the four cells at ss, largest relative difference 0); tests/test_models.py
+   * - C1
+     - With the FET-only load the states session of isobufsrckapwr_16 still took 6.8 s, 2.8 s of it reading the last sweep point of the settles through ``length()``, so the stage missed a fivefold gain over the whole section.
+     - low
+     - The settles read the last point by a literal index, and v(hold) is printed at that index and must read 0 V, so a sweep of another length is rejected rather than read at the wrong point.
+     - tests/test_states.py::test_settle_read_before_the_end_of_the_release; reports/ci_time.md (states stage with both loads)
+   * - C2
+     - A netlist cut before its ``.ends`` was read as a whole cell.
+     - medium
+     - The parser refuses a subcircuit without ``.ends``.
+     - tests/test_models.py::test_garbled_netlist_fails
+   * - C3
+     - The KAPWR-to-VPWR fault wrote a second VPWR group for every state of isobufsrckapwr_16, which draws from both supplies, so the view builder refused the library and the proof failed without naming a view.
+     - medium
+     - The planted patch adds the KAPWR share to the VPWR group of the same state, as a booking error would. The view builder still refuses a state with two groups on one pin.
+     - ``signoff run signoff/lpflow.toml --only faults`` (kapwr_to_vpwr); a copy with the earlier patch, where the view builder refused isobufsrckapwr_16 at all three corners
+   * - C4
+     - isobufsrckapwr_16 takes its A input from VPWR but SLEEP and X from KAPWR, which one signal supply per cell could not write.
+     - medium
+     - A cell may name the supply of single pins (``pin_power``) and its always-on pins (``always_on_pins``); a pin or supply that the cell lacks is refused.
+     - tests/test_writer.py::test_pins_on_kapwr_are_written_always_on; signoff logic and arcs at ss

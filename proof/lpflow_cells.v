@@ -4,13 +4,25 @@ module lpflow_cells (
   clkinvkapwr_2_Y,
   isobufsrc_4_A,
   isobufsrc_4_SLEEP,
-  isobufsrc_4_X
+  isobufsrc_4_X,
+  inputiso1p_1_A,
+  inputiso1p_1_SLEEP,
+  inputiso1p_1_X,
+  isobufsrckapwr_16_A,
+  isobufsrckapwr_16_SLEEP,
+  isobufsrckapwr_16_X
 );
   input clkinvkapwr_2_A;
   output clkinvkapwr_2_Y;
   input isobufsrc_4_A;
   input isobufsrc_4_SLEEP;
   output isobufsrc_4_X;
+  input inputiso1p_1_A;
+  input inputiso1p_1_SLEEP;
+  output inputiso1p_1_X;
+  input isobufsrckapwr_16_A;
+  input isobufsrckapwr_16_SLEEP;
+  output isobufsrckapwr_16_X;
 
   sky130_fd_sc_hd__lpflow_clkinvkapwr_2 clkinvkapwr_2 (
     .A(clkinvkapwr_2_A),
@@ -21,5 +33,17 @@ module lpflow_cells (
     .A(isobufsrc_4_A),
     .SLEEP(isobufsrc_4_SLEEP),
     .X(isobufsrc_4_X)
+  );
+
+  sky130_fd_sc_hd__lpflow_inputiso1p_1 inputiso1p_1 (
+    .A(inputiso1p_1_A),
+    .SLEEP(inputiso1p_1_SLEEP),
+    .X(inputiso1p_1_X)
+  );
+
+  sky130_fd_sc_hd__lpflow_isobufsrckapwr_16 isobufsrckapwr_16 (
+    .A(isobufsrckapwr_16_A),
+    .SLEEP(isobufsrckapwr_16_SLEEP),
+    .X(isobufsrckapwr_16_X)
   );
 endmodule

@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+from utdrip import models
 from utdrip.config import load
 
 FIXTURES = Path(__file__).parent / "fixtures"
@@ -22,10 +23,21 @@ def config():
 
 
 @pytest.fixture(scope="session")
-def simulator(config):
+def simulator(config, tmp_path_factory):
+    """The configuration with its FET-only model files generated under a folder of the tests."""
     # A missing simulator or model library fails the test rather than skipping it.
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH; the simulation tests need it")
     if not Path(config.models).is_file():
         pytest.fail(f"sky130 models not found at {config.models}; set PDK_ROOT")
-    return config
+    folder = tmp_path_factory.mktemp("models")
+    text = config.path.read_text()
+    line = f'generated_models = "{config.generated}"'
+    assert line in text
+    path = folder / "utdrip.toml"
+    path.write_text(text.replace(line, f'generated_models = "{folder}/{{corner}}.spice"'))
+    found = load(path)
+    needed = models.needed_models(found, NETLISTS)
+    for corner in found.corners:
+        models.generate(found.models, corner.models, needed, found.model_file(corner))
+    return found

@@ -12,6 +12,9 @@ from utdrip.proof.bounds import Check, allowed, worst
 
 from test_writer import CASES
 
+TWO = CASES.parent / "proof" / "lpflow_two.v"
+TWO_VECTORS = CASES.parent / "proof" / "vectors.csv"
+
 CORNER = "ss_n40C_1v60"
 LEGAL = {CLKINV: ["!A", "A"], ISOBUF: ["!A&!SLEEP", "!A&SLEEP", "A&!SLEEP", "A&SLEEP"]}
 INSTANCES = ["clkinvkapwr_2", "isobufsrc_4"]
@@ -42,8 +45,8 @@ def char_library(config, folder, vpwr_share=0.0):
 
 
 def report_power(library, folder, name):
-    return sta.parse(sta.run(library, design.NETLIST, "lpflow_cells", design.VECTORS,
-                             folder / name, name), VECTORS, INSTANCES)
+    return sta.parse(sta.run(library, TWO, "lpflow_two", TWO_VECTORS, folder / name, name),
+                     VECTORS, INSTANCES)
 
 
 def view_file(library, folder, pin):
@@ -199,11 +202,17 @@ def test_vectors_walk_every_state(config):
     netlist = design.read_netlist()
     design.check_netlist(netlist, config)
     cases = design.cases(netlist, design.read_vectors(netlist), config)
-    legal = {CLKINV: [{"A": 0}, {"A": 1}],
-             ISOBUF: [{"A": a, "SLEEP": s} for a in (0, 1) for s in (0, 1)]}
+    legal = {cell.name: [{"A": a, "SLEEP": sleep} for a in (0, 1) for sleep in (0, 1)]
+             for cell in config.cells if cell.name != CLKINV}
+    legal[CLKINV] = [{"A": 0}, {"A": 1}]
     design.check_coverage(cases, legal)
     with pytest.raises(design.DesignError, match="states no vector walks"):
-        design.check_coverage(cases[:-2], legal)
+        design.check_coverage([case for case in cases if case.vector != "v3"], legal)
+
+
+def test_netlist_without_a_configured_cell_is_refused(config):
+    with pytest.raises(design.DesignError, match="has 0 instances"):
+        design.check_netlist(design.read_netlist(TWO), config)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -217,7 +226,7 @@ def test_garbled_vectors(tmp_path, text, message):
     path = tmp_path / "vectors.csv"
     path.write_text(text)
     with pytest.raises(design.DesignError, match=message):
-        design.read_vectors(design.read_netlist(), path)
+        design.read_vectors(design.read_netlist(TWO), path)
 
 
 def test_shared_input_is_refused(config, tmp_path):

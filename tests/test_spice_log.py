@@ -79,3 +79,8 @@ def test_folder_free_again(tmp_path):
         pass
     with claim(tmp_path):
         pass
+
+
+def test_last_point_of_a_sweep_is_read():
+    text = CLEAN.replace("UTDRIP END s1 op", "v(hold)[16] = 0.000000000000e+00\nUTDRIP END s1 op")
+    assert only_block(text).values["v(hold)"] == 0.0

@@ -47,7 +47,8 @@ def blocks(view, y, gidl, state="s1", names=OBSERVATIONS):
     for device in view.subckt.devices:
         for field in DEVICE_FIELDS:
             values[f"{device.probe()}[{field}]"] = records[device.name].get(field, 0.0)
-    return [Block(state, name, dict(values), closed=True) for name in names]
+    return [Block(state, name, dict(values, **({"v(hold)": 0.0} if name.startswith("settle") else {})),
+                  closed=True) for name in names]
 
 
 def analysed(view, fine, coarse, when="A"):
@@ -92,6 +93,27 @@ def test_leaking_device(view, gidl, greatest):
     assert row["status"] == "pass"
     assert row["leaking_device"] == greatest  # the on n-channel pair leaks more but is not off
     assert row["leaking_current_A"] == pytest.approx(4.6e-15 + gidl[greatest])
+
+
+def test_all_five_observations_accepted(view):
+    assert state_row(view, 0.0, GIDL)["accepted"] == 5
+
+
+@pytest.mark.parametrize("hold", [0.0625, None])
+def test_settle_read_before_the_end_of_the_release(view, hold):
+    fine = blocks(view, 0.0, GIDL)
+    for block in fine:
+        if block.observation == "settle_low":
+            if hold is None:
+                del block.values["v(hold)"]
+            else:
+                block.values["v(hold)"] = hold
+    states = [state for state in enumerate_states(view.subckt, view.cell, view.corner.vdd)
+              if state.when == "A"]
+    rows, observation_rows = analyse(fine, blocks(view, 0.0, GIDL, names=["op"]), view, states)
+    rejected, = [row for row in observation_rows if row["observation"] == "settle_low"]
+    assert not rejected["accepted"] and "not the end of the release" in rejected["reason"]
+    assert rows[0]["accepted"] == 4
 
 
 # LOG BLOCKS

@@ -150,7 +150,8 @@ def test_held_setting(held, chosen, differs):
 
 def report_of(config, tmp_path, **solver):
     """The study report over made-up results: every state passes at every candidate,
-    and every observation converges only at 1e-15 S, where the state reads twice its power."""
+    and every observation converges only at 1e-15 S, where the state reads twice its power.
+    The made-up shares choose abstol 1e-18, which utdrip.toml is taken to hold."""
     settings = states.settings_of(config)
     results = {}
     for corner in config.corners:
@@ -160,7 +161,7 @@ def report_of(config, tmp_path, **solver):
         low = table(("A=0", {"VPWR": 2e-12, "VPB": 1e-15}, {"VPWR": 6.4e-12}))
         results[corner.name][1e-15] = {"clkinv": low}
     verdicts = {name: {value: (0.0, []) for value in steps} for name, steps in TOLERANCE_STEPS.items()}
-    held = dataclasses.replace(config, solver=dict(config.solver, **solver))
+    held = dataclasses.replace(config, solver=dict(config.solver, **({"abstol": 1e-18} | solver)))
     out = tmp_path / "tolerance.md"
     disagreements = write_report(out, held, settings, CANDIDATES, results, verdicts)
     return out.read_text(), disagreements

@@ -3,12 +3,13 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import pandas as pd
 import pytest
 
 from utdrip import config as configuration
 from utdrip.lef import LefError, cell_area
 from utdrip.liberty import writer
-from utdrip.records import read_states
+from utdrip.records import STATE_COLUMNS, read_states
 
 CASES = Path(__file__).parent / "cases" / "writer"
 CLKINV = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
@@ -145,3 +146,40 @@ def test_opensta_reads_library_without_warning(config, tmp_path):
     lines = (result.stdout + result.stderr).splitlines()
     assert result.returncode == 0
     assert [line for line in lines if "Warning" in line or "Error" in line] == []
+
+
+# PINS ON ANOTHER SUPPLY
+KAPWR16 = "sky130_fd_sc_hd__lpflow_isobufsrckapwr_16"
+
+
+def kapwr16_states(corner):
+    rows = []
+    for a in (0, 1):
+        for sleep in (0, 1):
+            when = f"{'' if a else '!'}A&{'' if sleep else '!'}SLEEP"
+            rows.append(dict.fromkeys(STATE_COLUMNS, None) | {
+                "corner": corner.name, "cell": KAPWR16, "state": f"A={a} SLEEP={sleep}",
+                "when": when, "status": "pass", "vdd": corner.vdd, "total_W": 3e-12,
+                "power_VPWR_W": 1e-12, "power_KAPWR_W": 2e-12})
+    return pd.DataFrame(rows, columns=STATE_COLUMNS)
+
+
+def test_pins_on_kapwr_are_written_always_on():
+    config = configuration.load()
+    corner = config.corner(SS)
+    loads = {"A": {"rise": 0.0025, "fall": 0.0025}, "SLEEP": {"rise": 0.008, "fall": 0.008}}
+    text = writer.write_cell(config, corner, KAPWR16, kapwr16_states(corner), loads)
+    pins = {name: body for name, body in re.findall(r'pin \("(\w+)"\) \{(.*?)\n    \}', text, re.S)}
+    assert 'related_power_pin : "VPWR"' in pins["A"] and "always_on" not in pins["A"]
+    for pin in ("SLEEP", "X"):
+        assert 'related_power_pin : "KAPWR"' in pins[pin] and "always_on : true" in pins[pin]
+    assert [pin for _, pin, _ in groups(text)] == ["VPWR", "KAPWR"] * 4
+
+
+def test_pin_power_on_a_missing_supply_is_refused(tmp_path):
+    text = configuration.ROOT.joinpath("utdrip.toml").read_text()
+    bad = tmp_path / "utdrip.toml"
+    bad.write_text(text.replace('pin_power = {SLEEP = "KAPWR", X = "KAPWR"}',
+                                'pin_power = {SLEEP = "LOWLVPWR", X = "KAPWR"}'))
+    with pytest.raises(configuration.ConfigError, match="LOWLVPWR"):
+        configuration.load(bad)

@@ -47,7 +47,7 @@ def plan(subckt, cell, vdd):
 def build_deck(config, corner, cell, subckt, netlist_path, runs):
     vdd = corner.vdd
     return spice.render(
-        "capacitance.sp.j2", cell=cell.name, corner=corner, models=config.models,
+        "capacitance.sp.j2", cell=cell.name, corner=corner, models=config.deck_models(corner),
         netlist=str(netlist_path), gmin=f"{corner.gmin:g}",
         sources=[(f"V{pin}", pin, f"{states.source_level(pin, vdd):g}")
                  for pin in states.source_pins(subckt)],

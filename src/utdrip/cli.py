@@ -62,6 +62,7 @@ def dispatch(name):
 
 COMMANDS = {
     "netlists": netlists,
+    "models": dispatch("models"),
     "states": dispatch("states"),
     "capacitance": dispatch("capacitance"),
     "study": dispatch("study"),

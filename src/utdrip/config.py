@@ -39,6 +39,11 @@ class Cell:
     isolation_enable: list = field(default_factory=list)
     isolation_data: list = field(default_factory=list)
     power_down: dict = field(default_factory=dict)
+    pin_power: dict = field(default_factory=dict)       # signal pins off signal_power
+    always_on_pins: list = field(default_factory=list)
+
+    def power_of(self, pin):
+        return self.pin_power.get(pin, self.signal_power)
 
     @property
     def short(self):
@@ -60,6 +65,24 @@ class Config:
     corners: list
     cells: list
     proof: dict = field(default_factory=dict)
+    generated: str = ""
+
+    def model_file(self, corner):
+        """The FET-only model file generated for a corner (utdrip models)."""
+        name = corner if isinstance(corner, str) else corner.name
+        if not self.generated:
+            raise ConfigError(f"{self.path.name} names no generated model file")
+        path = Path(self.generated.replace("{corner}", name))
+        return path if path.is_absolute() else self.path.parent / path
+
+    def deck_models(self, corner, whole=False):
+        """The model file a deck loads: the kit's whole library, or the generated one."""
+        if whole:
+            return self.models
+        path = self.model_file(corner)
+        if not path.is_file():
+            raise ConfigError(f"{path} is missing; run 'make models' first")
+        return str(path)
 
     def corner(self, name):
         for corner in self.corners:
@@ -126,7 +149,12 @@ def load(path=None, kit=None):
             is_isolation_cell=entry.get("is_isolation_cell", False),
             isolation_enable=list(entry.get("isolation_enable", [])),
             isolation_data=list(entry.get("isolation_data", [])),
-            power_down=dict(entry.get("power_down", {}))))
+            power_down=dict(entry.get("power_down", {})),
+            pin_power=dict(entry.get("pin_power", {})),
+            always_on_pins=list(entry.get("always_on_pins", []))))
+        stray = [pin for pin in cells[-1].pin_power.values() if pin not in cells[-1].pg_types]
+        if stray:
+            raise ConfigError(f"{entry['name']}: pin_power names {stray}, which are not pg pins")
 
     return Config(
         path=path, kit=kit, library=library,
@@ -135,4 +163,5 @@ def load(path=None, kit=None):
         lef=expand(kit_table["lef"], kit, library),
         spice=expand(kit_table["spice"], kit, library),
         solver=dict(data["solver"]), screen=dict(data["screen"]),
-        grade=dict(data["grade"]), corners=corners, cells=cells, proof=dict(data["proof"]))
+        grade=dict(data["grade"]), corners=corners, cells=cells, proof=dict(data["proof"]),
+        generated=kit_table["generated_models"])

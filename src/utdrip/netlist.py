@@ -68,7 +68,7 @@ def parse(path, cell):
 
     ports = None
     devices = []
-    inside = False
+    inside = closed = False
     for line in lines:
         words = line.split()
         if not words or words[0].startswith("*"):
@@ -79,11 +79,14 @@ def parse(path, cell):
             inside = True
             continue
         if keyword == ".ends" and inside:
+            closed = True
             break
         if inside and keyword[0] in "xm":
             devices.append(device_line(path, words))
     if ports is None:
         raise NetlistError(f"{path}: no .subckt {cell}")
+    if not closed:
+        raise NetlistError(f"{path}: .subckt {cell} has no .ends")
     if not devices:
         raise NetlistError(f"{path}: {cell} has no transistors")
     return Subcircuit(cell, ports, devices)

@@ -23,7 +23,7 @@ FAILURES = (
     re.compile(r"no convergence", re.I),
     re.compile(r"^\s*error", re.I),
 )
-VALUE = re.compile(r"^(\S+?)(\[length\([^\]]*\)-1\])?\s+=\s+(\S+)\s*$")
+VALUE = re.compile(r"^(\S+?)(\[\d+\])?\s+=\s+(\S+)\s*$")
 BEGIN = re.compile(r"^UTDRIP BEGIN (\S+) (\S+)\s*$")
 END = re.compile(r"^UTDRIP END (\S+) (\S+)\s*$")
 

@@ -109,7 +109,9 @@ def observation_plan(vdd, resolve_only=False):
     op = {"name": "op", "start": None, "analysis": "op", "suffix": "", "after": []}
     if resolve_only:
         return [{"title": "PLAIN", "setup": [], "observations": [op]}]
-    last = "[length(v(hold))-1]"
+    # A literal index reads the last sweep point far faster than length(); v(hold) is
+    # printed with it and must read 0, so a sweep of another length is caught.
+    last = f"[{round(1 / RELEASE_STEP)}]"
     release = f"dc Vhold 1 0 -{RELEASE_STEP}"
     settles = [
         {"name": "settle_low", "start": f"{-vdd:g}", "analysis": release, "suffix": last,
@@ -127,7 +129,7 @@ def observation_plan(vdd, resolve_only=False):
     ]
 
 
-def build_deck(config, corner, entries, gmin, tolerances, resolve_only=False):
+def build_deck(config, corner, entries, gmin, tolerances, resolve_only=False, whole=False):
     """entries: [(cell, subckt, netlist path)]; more than one only for the resolution run."""
     if len(entries) != 1 and not resolve_only:
         raise ValueError("a states deck holds exactly one cell")
@@ -151,7 +153,8 @@ def build_deck(config, corner, entries, gmin, tolerances, resolve_only=False):
     holds = [] if resolve_only else free_nodes(entries[0][1], entries[0][0])
     return spice.render(
         "states.sp.j2", title=" ".join(cell.name for cell, _, _ in entries), corner=corner,
-        gmin=f"{gmin:g}", models=config.models, instances=instances, free_nodes=holds,
+        gmin=f"{gmin:g}", models=config.deck_models(corner, whole), instances=instances,
+        free_nodes=holds,
         hold_ohms=f"{HOLD_OHMS:g}", probes=probes, phases=observation_plan(vdd, resolve_only),
         states=states, **tolerances)
 
@@ -161,6 +164,8 @@ def read_observation(block, subckt, cell, state, vdd, output_pct, place=SINGLE):
     if not block.converged:
         return None, "; ".join(block.failures) or "not converged"
     values = block.values
+    if block.observation.startswith("settle") and values.get("v(hold)") != 0.0:
+        return None, f"the printed point is not the end of the release (v(hold) {values.get('v(hold)')})"
     drawn = {}
     for pin in source_pins(subckt):
         key = f"i({place.source(pin).lower()})"
@@ -372,7 +377,7 @@ def tolerances_of(config, overrides=None):
 
 
 def simulate(config_path, corner_name, cell_names, run_root, gmin, tolerances=None,
-             netlists=ROOT / "build" / "netlists", resolve_only=False, reuse=False):
+             netlists=ROOT / "build" / "netlists", resolve_only=False, reuse=False, whole=False):
     """One ngspice session; returns its parsed blocks and seconds taken."""
     config = load(config_path)
     if isinstance(cell_names, str):
@@ -381,8 +386,9 @@ def simulate(config_path, corner_name, cell_names, run_root, gmin, tolerances=No
     for name in cell_names:
         corner, cell, subckt, netlist_path = netlist.prepare(config, corner_name, name, netlists)
         entries.append((cell, subckt, netlist_path))
-    deck = build_deck(config, corner, entries, gmin, tolerances_of(config, tolerances), resolve_only)
-    kind = "resolve" if resolve_only else "states"
+    deck = build_deck(config, corner, entries, gmin, tolerances_of(config, tolerances),
+                      resolve_only, whole)
+    kind = ("resolve" if resolve_only else "states") + ("_whole" if whole else "")
     who = "all" if len(entries) > 1 else entries[0][0].short
     folder = Path(run_root) / f"{corner.name}__{who}__{kind}__{gmin:g}"
     started = time.monotonic()
@@ -420,20 +426,23 @@ OBSERVATION_COLUMNS = (["corner", "cell", "state", "observation", "accepted", "r
                        + [f"current_{pin}_A" for pin in POWER_PINS])
 
 
-def run_corners(config_path, corners, cells, workers, build=ROOT / "build"):
+def run_corners(config_path, corners, cells, workers, build=ROOT / "build", netlists=None,
+                whole=False):
     """One states session per cell and corner, and one resolution session per corner."""
     config = load(config_path)
     run_root = Path(build) / "run" / "states"
-    netlists = Path(build) / "netlists"
+    netlists = Path(netlists) if netlists else Path(build) / "netlists"
     jobs = {}
     with ProcessPoolExecutor(max_workers=workers) as pool:
         for corner in corners:
             gmin = config.corner(corner).gmin
             for cell in cells:
                 jobs[(corner, cell)] = pool.submit(
-                    simulate, config_path, corner, cell, run_root, gmin, None, netlists)
+                    simulate, config_path, corner, cell, run_root, gmin, None, netlists, False,
+                    False, whole)
             jobs[(corner, "resolve")] = pool.submit(
-                simulate, config_path, corner, cells, run_root, 10 * gmin, None, netlists, True)
+                simulate, config_path, corner, cells, run_root, 10 * gmin, None, netlists, True,
+                False, whole)
 
         results = {}
         for corner in corners:
@@ -468,13 +477,21 @@ def main(argv=None):
     parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
     parser.add_argument("--plain", action="store_true",
                         help="the kit's plain netlists, in build/plain, as a study")
+    parser.add_argument("--whole-models", action="store_true",
+                        help="load the kit's whole model section, to time it against the "
+                             "generated file; writes under build/whole")
     args = parser.parse_args(argv)
     config = load(args.config)
     corners = args.corner or [corner.name for corner in config.corners]
     cells = args.cell or [cell.name for cell in config.cells]
-    build = ROOT / "build" / "plain" if args.plain else ROOT / "build"
+    build, netlists = ROOT / "build", None
+    if args.plain:
+        build = ROOT / "build" / "plain"
+    if args.whole_models:
+        build, netlists = ROOT / "build" / "whole", ROOT / "build" / "netlists"
     started = time.monotonic()
-    results = run_corners(args.config, corners, cells, args.jobs, build)
+    results = run_corners(args.config, corners, cells, args.jobs, build, netlists,
+                          args.whole_models)
     failed = sum(row["status"] != "pass" for rows, _ in results.values() for row in rows)
     print(f"states: {len(results)} cell-corners in {time.monotonic() - started:.1f} s wall, "
           f"{failed} failed states")

@@ -46,6 +46,9 @@ alter Vstart{{ loop.index }} dc={{ obs.start }}
 {% endif -%}
 echo UTDRIP BEGIN {{ state.index }} {{ obs.name }}
 {{ obs.analysis }}
+{% if obs.suffix -%}
+print v(hold){{ obs.suffix }}
+{% endif -%}
 {% for group in state.print_groups -%}
 print {% for name in group %}{{ name }}{{ obs.suffix }} {% endfor %}
 {% endfor -%}

@@ -191,6 +191,9 @@ def write_cell(config, corner, cell, states, capacitance=None, bias=None):
     for pin in list(capacitance) + cell.isolation_enable + cell.isolation_data:
         if directions.get(pin) != "input" or pin not in signals:
             raise WriterError(f"{cell.name}: {pin} is not an input")
+    for pin in list(cell.pin_power) + cell.always_on_pins:
+        if pin not in signals:
+            raise WriterError(f"{cell.name}: {pin} is not a signal pin")
 
     pins = []
     for pin in signals:
@@ -198,7 +201,8 @@ def write_cell(config, corner, cell, states, capacitance=None, bias=None):
         pins.append({
             "name": pin,
             "direction": directions[pin],
-            "power": cell.signal_power,
+            "power": cell.power_of(pin),
+            "always_on": pin in cell.always_on_pins,
             "ground": ground,
             "capacitance": None if load is None else {
                 "mean": liberty_number((load["rise"] + load["fall"]) / 2),

@@ -88,7 +88,8 @@ def build_deck(config, corner, group, vector_values, folder):
     # The netlists' digest goes into the title, so a changed netlist never reuses an old log.
     return spice.render(
         "states.sp.j2", title=f"proof {digest.hexdigest()[:16]}", corner=corner,
-        gmin=f"{corner.gmin:g}", models=config.models, instances=instances, free_nodes=nodes,
+        gmin=f"{corner.gmin:g}", models=os.path.relpath(config.deck_models(corner), folder), instances=instances,
+        free_nodes=nodes,
         hold_ohms=f"{states.HOLD_OHMS:g}", probes=probes, phases=states.observation_plan(vdd),
         states=vectors, **states.tolerances_of(config))
 

@@ -31,6 +31,9 @@
 {% for pin in pins %}
     pin ("{{ pin.name }}") {
       direction : {{ pin.direction }} ;
+{% if pin.always_on %}
+      always_on : true ;
+{% endif %}
       related_power_pin : "{{ pin.power }}" ;
       related_ground_pin : "{{ pin.ground }}" ;
 {% if pin.capacitance %}

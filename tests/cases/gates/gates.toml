@@ -5,6 +5,7 @@ models = "$PDK_ROOT/{kit}/libs.tech/combined/sky130.lib.spice"
 liberty = "$PDK_ROOT/{kit}/libs.ref/{library}/lib/{library}__{corner}.lib"
 lef = "$PDK_ROOT/{kit}/libs.ref/{library}/lef/{library}.lef"
 spice = "$PDK_ROOT/{kit}/libs.ref/{library}/spice/{library}.spice"
+generated_models = "build/models/{corner}.spice"
 
 [solver]
 reltol = 1e-3

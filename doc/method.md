@@ -32,13 +32,22 @@ A device is off when max(vgs, vgs - vds) < vth, all in ngspice's n-channel sense
 
 ## Solver settings
 
-reports/tolerance.md holds the study and the command that made it. gmin is the lowest candidate at which every state of every cell passes its screen, and that is 1e-18 S at every corner. The plan's rule takes the lowest candidate at which every observation converges. In the study of 2026-12-20 that was 1e-17 S at tt, 1e-15 S at ss and 1e-18 S at ff, because op_src fails at -40 C below 1e-15 S and one held-low settle of isobufsrc_4 fails at tt at 1e-18 S. At tt the two rules differ by 0.1% in the largest state. At ss the plan's rule would write clkinvkapwr_2 with A=0 at 895 times its figure at 1e-18 S, almost all of it gmin current, so we keep the screen rule, which still asks for three accepted observations in every state. reltol 1e-3, vntol 1e-6 and abstol 1e-18 are the loosest values whose state currents move by less than 0.5% when tightened tenfold at ss, and abstol is more than four decades below the smallest resolved rail share (6.1e-14 A). `make study` fails when utdrip.toml holds any other value, tighter or looser.
+reports/tolerance.md holds the study and the command that made it. gmin is the lowest candidate at which every state of every cell passes its screen, and that is 1e-18 S at every corner. The plan's rule takes the lowest candidate at which every observation converges. In the study of 2026-12-20 over the four built cells that was 1e-15 S at tt and ss and 1e-18 S at ff, because op_src fails at -40 C below 1e-15 S and held-low settles of isobufsrc_4 and isobufsrckapwr_16 fail at tt below it. At tt the two rules differ by 6% in clkinvkapwr_2 with A=0. At ss the plan's rule would write that state at 895 times its figure at 1e-18 S, almost all of it gmin current, so we keep the screen rule, which still asks for three accepted observations in every state. reltol 1e-3 and vntol 1e-6 are the loosest values whose state currents move by less than 0.5% when tightened tenfold at ss. abstol is 1e-19, the largest step at least three decades below the smallest resolved rail share (8.55e-16 A, VPWR of inputiso1p_1 with A=0 and SLEEP=1 at ss). `make study` fails when utdrip.toml holds any other value, tighter or looser.
 
 A share is resolved when it moves by less than 5% or 1e-20 W in a separate session at ten times gmin. That session holds every cell of the corner, each with its own sources, and takes only the plain operating point. A state whose block is missing from that session, or whose point there did not converge, fails the states stage. An unresolved share is written as measured and marked as a gmin upper bound in the findings. The one such share in this release is KAPWR of clkinvkapwr_2 with A=0 at ss (5.7e-18 W at 1e-18 S, 5.2e-17 W at 1e-17 S).
 
 The gmin current of a junction is gmin times the voltage across it, so a share is linear in gmin while the operating point stays put. Beside each unresolved share the findings give the zero-gmin figure I0 = I(g) − (I(10g) − I(g)) / 9 from the two sessions, but only where every free node (outputs and inner nodes) moves by less than 1 mV between them. Otherwise they say "no zero-gmin figure", because an inner node that moves changes the device currents as well. For the share above I0 is 6.0e-19 W, against 5.8e-19 W from two subthreshold currents of 1.83e-19 A at 1.6 V in single-device decks (tests/test_hand.py). Liberty keeps the figure at the configured gmin, because that is what signoff and the proof simulate.
 
 Note that `option gmin=` given within a session changes only part of the circuit's gmin, so each gmin has a session of its own.
+
+## Model load
+
+The states, capacitance, study and proof decks load a model file that `make models` generates per corner into build/models/CORNER.spice from the kit's own section of libs.tech/combined/sky130.lib.spice. It keeps the section's .param lines, its three parameter files (FET, resistor and capacitor, because models_global reads all three), models_global, models_fet and the discrete corner file, and leaves out the bipolar, diode, resistor and capacitor models. The generator lists every .subckt and .model the kept files define, following their includes, and fails naming any model that a cell's netlist asks for and the file lacks. The file is never committed.
+
+`make loadcheck` runs the states of every built cell at ss again with the whole section and compares every printed value, currents, node voltages and device fields alike. A relative difference above 1e-9, a missing block or value, or a block that converged in one run only fails CI. reports/model_load.md gives the counts and the largest difference.
+
+A settle reads its last sweep point by a literal index, which ngspice evaluates far faster than `length()`. The deck prints v(hold) at the same index, and the observation is rejected unless it reads 0 V, so a sweep of another length can't be read at the wrong point.
+
 
 ## Pin capacitance
 

@@ -1,6 +1,6 @@
 # Leakage findings at ff_100C_1v95
 
-Run: `python -m utdrip.compare --corner ff_100C_1v95, 2026-12-20 01:24 UTC`
+Run: `python -m utdrip.compare --corner ff_100C_1v95, 2026-12-20 02:04 UTC`
 
 We grade the state leakage measured in ngspice (build/states/ff_100C_1v95.csv) against the shipped Liberty $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_100C_1v95.lib. The error is e = (utdrip − shipped) / shipped, and the digit is the wafer-map code of CMOS Testing for the Student Run Factory (Test 04, NMOS VT wafer map), with 5 within 10%, 4 and 6 within 30%, 3 and 7 within 50%, 2 and 8 within 70% and 1 and 9 beyond. Powers are in pW. A state is graded when it passed the screen and exactly one shipped `when` holds for it. A share marked unresolved in the last column moved by 5% or more between gmin and ten times gmin, so it is a gmin upper bound. Beside it stands the zero-gmin figure I0 = I(g) − (I(10g) − I(g)) / 9, given only where every free node moved by less than 1 mV between the two runs.
 
@@ -12,8 +12,16 @@ We grade the state leakage measured in ngspice (build/states/ff_100C_1v95.csv) a
 | lpflow_isobufsrc_4 | A=0 SLEEP=1 | 184.2 | 184.2 |  |  | 1269 | -85.5 | 1 | X12 sky130_fd_pr__nfet_01v8 0.65/0.15 |  |
 | lpflow_isobufsrc_4 | A=1 SLEEP=0 | 1087 | 1087 |  |  | 25210 | -95.7 | 1 | X14 sky130_fd_pr__pfet_01v8_hvt 1/0.15 |  |
 | lpflow_isobufsrc_4 | A=1 SLEEP=1 | 1588 | 1588 |  |  | 20660 | -92.3 | 1 | X14 sky130_fd_pr__pfet_01v8_hvt 1/0.15 |  |
+| lpflow_inputiso1p_1 | A=0 SLEEP=0 | 580.5 | 580.5 |  |  | 10620 | -94.5 | 1 | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15 |  |
+| lpflow_inputiso1p_1 | A=0 SLEEP=1 | 148.6 | 148.6 |  |  | 3893 | -96.2 | 1 | X2 sky130_fd_pr__nfet_01v8 0.65/0.15 |  |
+| lpflow_inputiso1p_1 | A=1 SLEEP=0 | 170.7 | 170.7 |  |  | 6883 | -97.5 | 1 | X5 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15 |  |
+| lpflow_inputiso1p_1 | A=1 SLEEP=1 | 105.1 | 105.1 |  |  | 1301 | -91.9 | 1 | X2 sky130_fd_pr__nfet_01v8 0.65/0.15 |  |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=0 | 9803 | 1982 | 7821 |  | 48980 | -80.0 | 1 | X53 sky130_fd_pr__pfet_01v8_hvt 1/0.15 |  |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 8005 | 184.2 | 7821 |  | 37490 | -78.6 | 1 | X53 sky130_fd_pr__pfet_01v8_hvt 1/0.15 |  |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 3803 | 1087 | 2716 |  | 61050 | -93.8 | 1 | X26 sky130_fd_pr__pfet_01v8_hvt 1/0.15 |  |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 9410 | 1588 | 7821 |  | 56870 | -83.5 | 1 | X26 sky130_fd_pr__pfet_01v8_hvt 1/0.15 |  |
 
-Kit median: 91.9% over 6 graded states, over the 50% limit.
+Kit median: 92.1% over 14 graded states, over the 50% limit.
 
 ## Digit map
 
@@ -23,6 +31,8 @@ One row per cell, states in table order; 0 marks a state that was not graded.
 | --- | --- |
 | lpflow_clkinvkapwr_2 | 1 1 |
 | lpflow_isobufsrc_4 | 1 1 1 1 |
+| lpflow_inputiso1p_1 | 1 1 1 1 |
+| lpflow_isobufsrckapwr_16 | 1 1 1 1 |
 
 ## Coverage of the shipped when
 
@@ -30,6 +40,8 @@ One row per cell, states in table order; 0 marks a state that was not graded.
 | --- | --- | --- |
 | lpflow_clkinvkapwr_2 | none | none |
 | lpflow_isobufsrc_4 | none | none |
+| lpflow_inputiso1p_1 | none | none |
+| lpflow_isobufsrckapwr_16 | none | none |
 
 ## Cell leakage
 
@@ -39,6 +51,8 @@ The measured mean is left blank for a cell with a state that did not pass.
 | --- | ---: | ---: | ---: |
 | lpflow_clkinvkapwr_2 | 9331 | 9331 | 766.3 |
 | lpflow_isobufsrc_4 | 14970 | 14970 | 1210 |
+| lpflow_inputiso1p_1 | 5674 | 5674 | 251.2 |
+| lpflow_isobufsrckapwr_16 | 51100 | 51100 | 7755 |
 
 ## Supply booking
 
@@ -48,6 +62,10 @@ A state is listed when a supply other than the primary one draws a share that no
 | --- | --- | --- | ---: | ---: | --- |
 | lpflow_clkinvkapwr_2 | A=0 | KAPWR | 101.4 | 100.0 | none |
 | lpflow_clkinvkapwr_2 | A=1 | KAPWR | 1431 | 100.0 | none |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=0 | KAPWR | 7821 | 79.8 | none |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | KAPWR | 7821 | 97.7 | none |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | KAPWR | 2716 | 71.4 | none |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 7821 | 83.1 | none |
 
 ## Plain netlist study
 
@@ -61,5 +79,13 @@ The same states measured on the kit's plain SPICE, which gives no drain and sour
 | lpflow_isobufsrc_4 | A=0 SLEEP=1 | 184.2 | 170.8 | 0.927 | -86.5 | 1 |
 | lpflow_isobufsrc_4 | A=1 SLEEP=0 | 1087 | 1077 | 0.991 | -95.7 | 1 |
 | lpflow_isobufsrc_4 | A=1 SLEEP=1 | 1588 | 1573 | 0.99 | -92.4 | 1 |
+| lpflow_inputiso1p_1 | A=0 SLEEP=0 | 580.5 | 575.6 | 0.991 | -94.6 | 1 |
+| lpflow_inputiso1p_1 | A=0 SLEEP=1 | 148.6 | 143.3 | 0.964 | -96.3 | 1 |
+| lpflow_inputiso1p_1 | A=1 SLEEP=0 | 170.7 | 166.2 | 0.974 | -97.6 | 1 |
+| lpflow_inputiso1p_1 | A=1 SLEEP=1 | 105.1 | 100.1 | 0.952 | -92.3 | 1 |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=0 | 9803 | 9786 | 0.998 | -80.0 | 1 |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 8005 | 7980 | 0.997 | -78.7 | 1 |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 3803 | 3779 | 0.994 | -93.8 | 1 |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 9410 | 9382 | 0.997 | -83.5 | 1 |
 
-Kit median of the plain netlist: 92.0% (extracted: 91.9%).
+Kit median of the plain netlist: 92.3% (extracted: 92.1%).

@@ -1,6 +1,6 @@
 # Leakage findings at ss_n40C_1v60
 
-Run: `python -m utdrip.compare --corner ss_n40C_1v60, 2026-12-20 01:24 UTC`
+Run: `python -m utdrip.compare --corner ss_n40C_1v60, 2026-12-20 02:04 UTC`
 
 We grade the state leakage measured in ngspice (build/states/ss_n40C_1v60.csv) against the shipped Liberty $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v60.lib. The error is e = (utdrip − shipped) / shipped, and the digit is the wafer-map code of CMOS Testing for the Student Run Factory (Test 04, NMOS VT wafer map), with 5 within 10%, 4 and 6 within 30%, 3 and 7 within 50%, 2 and 8 within 70% and 1 and 9 beyond. Powers are in pW. A state is graded when it passed the screen and exactly one shipped `when` holds for it. A share marked unresolved in the last column moved by 5% or more between gmin and ten times gmin, so it is a gmin upper bound. Beside it stands the zero-gmin figure I0 = I(g) − (I(10g) − I(g)) / 9, given only where every free node moved by less than 1 mV between the two runs.
 
@@ -12,8 +12,16 @@ We grade the state leakage measured in ngspice (build/states/ss_n40C_1v60.csv) a
 | lpflow_isobufsrc_4 | A=0 SLEEP=1 | 1.642 | 1.642 |  |  | 2.038 | -19.4 | 4 | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15 |  |
 | lpflow_isobufsrc_4 | A=1 SLEEP=0 | 0.4111 | 0.4111 |  |  | 0.6662 | -38.3 | 3 | X14 sky130_fd_pr__pfet_01v8_hvt 1/0.15 |  |
 | lpflow_isobufsrc_4 | A=1 SLEEP=1 | 0.4143 | 0.4143 |  |  | 0.6355 | -34.8 | 3 | X14 sky130_fd_pr__pfet_01v8_hvt 1/0.15 |  |
+| lpflow_inputiso1p_1 | A=0 SLEEP=0 | 0.4104 | 0.4104 |  |  | 0.6278 | -34.6 | 3 | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15 |  |
+| lpflow_inputiso1p_1 | A=0 SLEEP=1 | 0.001368 | 0.001368 |  |  | 0.02003 | -93.2 | 1 | X5 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15 |  |
+| lpflow_inputiso1p_1 | A=1 SLEEP=0 | 0.9497 | 0.9497 |  |  | 0.01934 | +4809.5 | 9 | X5 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15 |  |
+| lpflow_inputiso1p_1 | A=1 SLEEP=1 | 0.9497 | 0.9497 |  |  | 0.01471 | +6354.6 | 9 | X5 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15 |  |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=0 | 8.208 | 1.642 | 6.566 |  | 10.49 | -21.7 | 4 | X15 sky130_fd_pr__pfet_01v8_hvt 1/0.15 |  |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 8.208 | 1.642 | 6.566 |  | 10.48 | -21.7 | 4 | X49 sky130_fd_pr__pfet_01v8_hvt 1/0.15 |  |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 2.053 | 0.4111 | 1.642 |  | 4.258 | -51.8 | 2 | X26 sky130_fd_pr__pfet_01v8_hvt 1/0.15 |  |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 6.980 | 0.4143 | 6.566 |  | 9.081 | -23.1 | 4 | X26 sky130_fd_pr__pfet_01v8_hvt 1/0.15 |  |
 
-Kit median: 27.2% over 6 graded states, within the 50% limit.
+Kit median: 34.7% over 14 graded states, within the 50% limit.
 
 ## Digit map
 
@@ -23,6 +31,8 @@ One row per cell, states in table order; 0 marks a state that was not graded.
 | --- | --- |
 | lpflow_clkinvkapwr_2 | 1 4 |
 | lpflow_isobufsrc_4 | 4 4 3 3 |
+| lpflow_inputiso1p_1 | 3 1 9 9 |
+| lpflow_isobufsrckapwr_16 | 4 4 2 4 |
 
 ## Coverage of the shipped when
 
@@ -30,6 +40,8 @@ One row per cell, states in table order; 0 marks a state that was not graded.
 | --- | --- | --- |
 | lpflow_clkinvkapwr_2 | none | none |
 | lpflow_isobufsrc_4 | none | none |
+| lpflow_inputiso1p_1 | none | none |
+| lpflow_isobufsrckapwr_16 | none | none |
 
 ## Cell leakage
 
@@ -39,6 +51,8 @@ The measured mean is left blank for a cell with a state that did not pass.
 | --- | ---: | ---: | ---: |
 | lpflow_clkinvkapwr_2 | 0.8100 | 0.8100 | 0.6156 |
 | lpflow_isobufsrc_4 | 1.345 | 1.345 | 1.027 |
+| lpflow_inputiso1p_1 | 0.1705 | 0.1705 | 0.5778 |
+| lpflow_isobufsrckapwr_16 | 8.578 | 8.578 | 6.362 |
 
 ## Supply booking
 
@@ -48,6 +62,10 @@ A state is listed when a supply other than the primary one draws a share that no
 | --- | --- | --- | ---: | ---: | --- |
 | lpflow_clkinvkapwr_2 | A=0 | KAPWR | 0.000005722 | 100.0 | none |
 | lpflow_clkinvkapwr_2 | A=1 | KAPWR | 1.231 | 100.0 | none |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=0 | KAPWR | 6.566 | 80.0 | none |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | KAPWR | 6.566 | 80.0 | none |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | KAPWR | 1.642 | 80.0 | none |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 6.566 | 94.1 | none |
 
 ## Plain netlist study
 
@@ -61,5 +79,13 @@ The same states measured on the kit's plain SPICE, which gives no drain and sour
 | lpflow_isobufsrc_4 | A=0 SLEEP=1 | 1.642 | 1.722 | 1.05 | -15.5 | 4 |
 | lpflow_isobufsrc_4 | A=1 SLEEP=0 | 0.4111 | 0.5551 | 1.35 | -16.7 | 4 |
 | lpflow_isobufsrc_4 | A=1 SLEEP=1 | 0.4143 | 0.6194 | 1.5 | -2.5 | 5 |
+| lpflow_inputiso1p_1 | A=0 SLEEP=0 | 0.4104 | 0.4584 | 1.12 | -27.0 | 4 |
+| lpflow_inputiso1p_1 | A=0 SLEEP=1 | 0.001368 | 0.06444 | 47.1 | +221.7 | 9 |
+| lpflow_inputiso1p_1 | A=1 SLEEP=0 | 0.9497 | 0.9817 | 1.03 | +4974.9 | 9 |
+| lpflow_inputiso1p_1 | A=1 SLEEP=1 | 0.9497 | 0.9817 | 1.03 | +6572.0 | 9 |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=0 | 8.208 | 8.608 | 1.05 | -17.9 | 4 |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 8.208 | 8.608 | 1.05 | -17.9 | 4 |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 2.053 | 2.517 | 1.23 | -40.9 | 3 |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 6.980 | 7.506 | 1.08 | -17.4 | 4 |
 
-Kit median of the plain netlist: 16.1% (extracted: 27.2%).
+Kit median of the plain netlist: 17.9% (extracted: 34.7%).

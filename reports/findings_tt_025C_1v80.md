@@ -1,6 +1,6 @@
 # Leakage findings at tt_025C_1v80
 
-Run: `python -m utdrip.compare --corner tt_025C_1v80, 2026-12-20 01:23 UTC`
+Run: `python -m utdrip.compare --corner tt_025C_1v80, 2026-12-20 02:03 UTC`
 
 We grade the state leakage measured in ngspice (build/states/tt_025C_1v80.csv) against the shipped Liberty $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib. The error is e = (utdrip − shipped) / shipped, and the digit is the wafer-map code of CMOS Testing for the Student Run Factory (Test 04, NMOS VT wafer map), with 5 within 10%, 4 and 6 within 30%, 3 and 7 within 50%, 2 and 8 within 70% and 1 and 9 beyond. Powers are in pW. A state is graded when it passed the screen and exactly one shipped `when` holds for it. A share marked unresolved in the last column moved by 5% or more between gmin and ten times gmin, so it is a gmin upper bound. Beside it stands the zero-gmin figure I0 = I(g) − (I(10g) − I(g)) / 9, given only where every free node moved by less than 1 mV between the two runs.
 
@@ -12,8 +12,16 @@ We grade the state leakage measured in ngspice (build/states/tt_025C_1v80.csv) a
 | lpflow_isobufsrc_4 | A=0 SLEEP=1 | 11.01 | 11.01 |  |  | 0.4812 | +2187.0 | 9 | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15 |  |
 | lpflow_isobufsrc_4 | A=1 SLEEP=0 | 4.341 | 4.341 |  |  | 12.88 | -66.3 | 2 | X14 sky130_fd_pr__pfet_01v8_hvt 1/0.15 |  |
 | lpflow_isobufsrc_4 | A=1 SLEEP=1 | 3.208 | 3.208 |  |  | 11.56 | -72.2 | 1 | X14 sky130_fd_pr__pfet_01v8_hvt 1/0.15 |  |
+| lpflow_inputiso1p_1 | A=0 SLEEP=0 | 2.817 | 2.817 |  |  | 5.249 | -46.3 | 3 | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15 |  |
+| lpflow_inputiso1p_1 | A=0 SLEEP=1 | 0.3534 | 0.3534 |  |  | 0.6548 | -46.0 | 3 | X2 sky130_fd_pr__nfet_01v8 0.65/0.15 |  |
+| lpflow_inputiso1p_1 | A=1 SLEEP=0 | 4.257 | 4.257 |  |  | 1.145 | +271.8 | 9 | X5 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15 |  |
+| lpflow_inputiso1p_1 | A=1 SLEEP=1 | 4.254 | 4.254 |  |  | 0.3472 | +1125.3 | 9 | X5 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15 |  |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=0 | 54.56 | 11.03 | 43.53 |  | 14.58 | +274.2 | 9 | X53 sky130_fd_pr__pfet_01v8_hvt 1/0.15 |  |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 54.53 | 11.01 | 43.53 |  | 10.96 | +397.7 | 9 | X53 sky130_fd_pr__pfet_01v8_hvt 1/0.15 |  |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 16.04 | 4.341 | 11.70 |  | 27.04 | -40.7 | 3 | X26 sky130_fd_pr__pfet_01v8_hvt 1/0.15 |  |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 46.74 | 3.208 | 43.53 |  | 22.03 | +112.1 | 9 | X26 sky130_fd_pr__pfet_01v8_hvt 1/0.15 |  |
 
-Kit median: 77.6% over 6 graded states, over the 50% limit.
+Kit median: 97.5% over 14 graded states, over the 50% limit.
 
 ## Digit map
 
@@ -23,6 +31,8 @@ One row per cell, states in table order; 0 marks a state that was not graded.
 | --- | --- |
 | lpflow_clkinvkapwr_2 | 1 6 |
 | lpflow_isobufsrc_4 | 9 9 2 1 |
+| lpflow_inputiso1p_1 | 3 3 9 9 |
+| lpflow_isobufsrckapwr_16 | 9 9 3 9 |
 
 ## Coverage of the shipped when
 
@@ -30,6 +40,8 @@ One row per cell, states in table order; 0 marks a state that was not graded.
 | --- | --- | --- |
 | lpflow_clkinvkapwr_2 | none | none |
 | lpflow_isobufsrc_4 | none | none |
+| lpflow_inputiso1p_1 | none | none |
+| lpflow_isobufsrckapwr_16 | none | none |
 
 ## Cell leakage
 
@@ -39,6 +51,8 @@ The measured mean is left blank for a cell with a state that did not pass.
 | --- | ---: | ---: | ---: |
 | lpflow_clkinvkapwr_2 | 3.910 | 3.910 | 4.115 |
 | lpflow_isobufsrc_4 | 7.257 | 7.257 | 7.396 |
+| lpflow_inputiso1p_1 | 1.849 | 1.849 | 2.921 |
+| lpflow_isobufsrckapwr_16 | 18.65 | 18.65 | 42.97 |
 
 ## Supply booking
 
@@ -48,6 +62,10 @@ A state is listed when a supply other than the primary one draws a share that no
 | --- | --- | --- | ---: | ---: | --- |
 | lpflow_clkinvkapwr_2 | A=0 | KAPWR | 0.1094 | 100.0 | none |
 | lpflow_clkinvkapwr_2 | A=1 | KAPWR | 8.121 | 100.0 | none |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=0 | KAPWR | 43.53 | 79.8 | none |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | KAPWR | 43.53 | 79.8 | none |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | KAPWR | 11.70 | 72.9 | none |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 43.53 | 93.1 | none |
 
 ## Plain netlist study
 
@@ -61,5 +79,13 @@ The same states measured on the kit's plain SPICE, which gives no drain and sour
 | lpflow_isobufsrc_4 | A=0 SLEEP=1 | 11.01 | 11.11 | 1.01 | +2209.4 | 9 |
 | lpflow_isobufsrc_4 | A=1 SLEEP=0 | 4.341 | 4.499 | 1.04 | -65.1 | 2 |
 | lpflow_isobufsrc_4 | A=1 SLEEP=1 | 3.208 | 3.410 | 1.06 | -70.5 | 1 |
+| lpflow_inputiso1p_1 | A=0 SLEEP=0 | 2.817 | 2.869 | 1.02 | -45.3 | 3 |
+| lpflow_inputiso1p_1 | A=0 SLEEP=1 | 0.3534 | 0.4162 | 1.18 | -36.4 | 3 |
+| lpflow_inputiso1p_1 | A=1 SLEEP=0 | 4.257 | 4.292 | 1.01 | +274.7 | 9 |
+| lpflow_inputiso1p_1 | A=1 SLEEP=1 | 4.254 | 4.291 | 1.01 | +1135.9 | 9 |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=0 | 54.56 | 55.00 | 1.01 | +277.2 | 9 |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 54.53 | 55.00 | 1.01 | +401.9 | 9 |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 16.04 | 16.55 | 1.03 | -38.8 | 3 |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 46.74 | 47.29 | 1.01 | +114.6 | 9 |
 
-Kit median of the plain netlist: 73.9% (extracted: 77.6%).
+Kit median of the plain netlist: 96.0% (extracted: 97.5%).

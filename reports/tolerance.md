@@ -15,18 +15,32 @@ Converged observations out of all observations of each state, and the total leak
 | lpflow_clkinvkapwr_2 | A=0 | 5/5, 0.1159 | 5/5, 0.1101 | 5/5, 0.1095 | 5/5, 0.1094 |
 | lpflow_clkinvkapwr_2 | A=1 | 5/5, 8.131 | 5/5, 8.122 | 5/5, 8.121 | 5/5, 8.121 |
 | lpflow_isobufsrc_4 | A=0 SLEEP=0 | 5/5, 11.05 | 5/5, 11.03 | 5/5, 11.03 | 5/5, 11.03 |
-| lpflow_isobufsrc_4 | A=0 SLEEP=1 | 5/5, 11.02 | 5/5, 11.01 | 5/5, 11.01 | 5/5, 11.01 |
+| lpflow_isobufsrc_4 | A=0 SLEEP=1 | 5/5, 11.02 | 4/5, 11.01 | 5/5, 11.01 | 4/5, 11.01 |
 | lpflow_isobufsrc_4 | A=1 SLEEP=0 | 5/5, 4.37 | 5/5, 4.344 | 5/5, 4.341 | 5/5, 4.341 |
-| lpflow_isobufsrc_4 | A=1 SLEEP=1 | 5/5, 3.24 | 5/5, 3.211 | 5/5, 3.208 | 4/5, 3.208 |
+| lpflow_isobufsrc_4 | A=1 SLEEP=1 | 5/5, 3.24 | 5/5, 3.21 | 5/5, 3.208 | 5/5, 3.208 |
+| lpflow_inputiso1p_1 | A=0 SLEEP=0 | 5/5, 2.827 | 5/5, 2.818 | 5/5, 2.817 | 5/5, 2.817 |
+| lpflow_inputiso1p_1 | A=0 SLEEP=1 | 5/5, 0.3638 | 5/5, 0.3544 | 5/5, 0.3535 | 5/5, 0.3534 |
+| lpflow_inputiso1p_1 | A=1 SLEEP=0 | 5/5, 4.264 | 5/5, 4.258 | 5/5, 4.257 | 5/5, 4.257 |
+| lpflow_inputiso1p_1 | A=1 SLEEP=1 | 5/5, 4.261 | 5/5, 4.255 | 5/5, 4.254 | 5/5, 4.254 |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=0 | 5/5, 54.64 | 5/5, 54.57 | 5/5, 54.56 | 5/5, 54.56 |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 5/5, 54.61 | 4/5, 54.54 | 4/5, 54.53 | 5/5, 54.53 |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 5/5, 16.14 | 5/5, 16.05 | 5/5, 16.04 | 5/5, 16.04 |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 5/5, 46.83 | 4/5, 46.74 | 4/5, 46.74 | 4/5, 46.74 |
 
-- Every observation converged at: 1e-15 S, 1e-16 S, 1e-17 S.
+- Every observation converged at: 1e-15 S.
 - Every state passed its screen at: 1e-15 S, 1e-16 S, 1e-17 S, 1e-18 S.
 - Chosen by the screen rule: 1e-18 S; utdrip.toml holds 1e-18 S.
-- The convergence rule would take 1e-17 S, where lpflow_clkinvkapwr_2 A=0 reads 1.001 times its value at 1e-18 S.
+- The convergence rule would take 1e-15 S, where lpflow_clkinvkapwr_2 A=0 reads 1.059 times its value at 1e-18 S.
 
 Observations that did not converge:
 
-- 1e-18 S: lpflow_isobufsrc_4 A=1 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-16 S: lpflow_isobufsrc_4 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-16 S: lpflow_isobufsrckapwr_16 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: Dynamic gmin)
+- 1e-16 S: lpflow_isobufsrckapwr_16 A=1 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-17 S: lpflow_isobufsrckapwr_16 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed)
+- 1e-17 S: lpflow_isobufsrckapwr_16 A=1 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-18 S: lpflow_isobufsrc_4 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-18 S: lpflow_isobufsrckapwr_16 A=1 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 
 ### ss_n40C_1v60
 
@@ -35,9 +49,17 @@ Observations that did not converge:
 | lpflow_clkinvkapwr_2 | A=0 | 5/5, 0.005121 | 5/5, 0.0005126 | 5/5, 5.18e-05 | 4/5, 5.722e-06 |
 | lpflow_clkinvkapwr_2 | A=1 | 5/5, 1.239 | 5/5, 1.232 | 5/5, 1.231 | 5/5, 1.231 |
 | lpflow_isobufsrc_4 | A=0 SLEEP=0 | 5/5, 1.654 | 4/5, 1.643 | 4/5, 1.642 | 4/5, 1.642 |
-| lpflow_isobufsrc_4 | A=0 SLEEP=1 | 5/5, 1.654 | 4/5, 1.643 | 4/5, 1.642 | 3/5, 1.642 |
+| lpflow_isobufsrc_4 | A=0 SLEEP=1 | 5/5, 1.654 | 3/5, 1.643 | 3/5, 1.642 | 3/5, 1.642 |
 | lpflow_isobufsrc_4 | A=1 SLEEP=0 | 5/5, 0.4341 | 5/5, 0.4134 | 4/5, 0.4113 | 4/5, 0.4111 |
 | lpflow_isobufsrc_4 | A=1 SLEEP=1 | 5/5, 0.439 | 4/5, 0.4166 | 4/5, 0.4145 | 4/5, 0.4143 |
+| lpflow_inputiso1p_1 | A=0 SLEEP=0 | 5/5, 0.4181 | 4/5, 0.4111 | 4/5, 0.4105 | 5/5, 0.4104 |
+| lpflow_inputiso1p_1 | A=0 SLEEP=1 | 5/5, 0.009301 | 5/5, 0.002124 | 3/5, 0.001436 | 4/5, 0.001368 |
+| lpflow_inputiso1p_1 | A=1 SLEEP=0 | 5/5, 0.9548 | 5/5, 0.9502 | 4/5, 0.9497 | 4/5, 0.9497 |
+| lpflow_inputiso1p_1 | A=1 SLEEP=1 | 5/5, 0.9548 | 5/5, 0.9502 | 4/5, 0.9497 | 4/5, 0.9497 |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=0 | 5/5, 8.272 | 4/5, 8.214 | 4/5, 8.208 | 4/5, 8.208 |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 5/5, 8.272 | 5/5, 8.214 | 3/5, 8.208 | 4/5, 8.208 |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 5/5, 2.127 | 5/5, 2.06 | 4/5, 2.053 | 4/5, 2.053 |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 5/5, 7.056 | 5/5, 6.988 | 4/5, 6.981 | 4/5, 6.98 |
 
 - Every observation converged at: 1e-15 S.
 - Every state passed its screen at: 1e-15 S, 1e-16 S, 1e-17 S, 1e-18 S.
@@ -46,19 +68,40 @@ Observations that did not converge:
 
 Observations that did not converge:
 
+- 1e-16 S: lpflow_inputiso1p_1 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-16 S: lpflow_isobufsrc_4 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-16 S: lpflow_isobufsrc_4 A=0 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-16 S: lpflow_isobufsrc_4 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-16 S: lpflow_isobufsrc_4 A=1 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-16 S: lpflow_isobufsrckapwr_16 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-17 S: lpflow_inputiso1p_1 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-17 S: lpflow_inputiso1p_1 A=0 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-17 S: lpflow_inputiso1p_1 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-17 S: lpflow_inputiso1p_1 A=1 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-17 S: lpflow_inputiso1p_1 A=1 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-17 S: lpflow_isobufsrc_4 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-17 S: lpflow_isobufsrc_4 A=0 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-17 S: lpflow_isobufsrc_4 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-17 S: lpflow_isobufsrc_4 A=1 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-17 S: lpflow_isobufsrc_4 A=1 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-17 S: lpflow_isobufsrckapwr_16 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-17 S: lpflow_isobufsrckapwr_16 A=0 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-17 S: lpflow_isobufsrckapwr_16 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-17 S: lpflow_isobufsrckapwr_16 A=1 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-17 S: lpflow_isobufsrckapwr_16 A=1 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-18 S: lpflow_clkinvkapwr_2 A=0 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-18 S: lpflow_inputiso1p_1 A=0 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-18 S: lpflow_inputiso1p_1 A=1 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-18 S: lpflow_inputiso1p_1 A=1 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-18 S: lpflow_isobufsrc_4 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-18 S: lpflow_isobufsrc_4 A=0 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-18 S: lpflow_isobufsrc_4 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-18 S: lpflow_isobufsrc_4 A=1 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-18 S: lpflow_isobufsrc_4 A=1 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-18 S: lpflow_isobufsrckapwr_16 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-18 S: lpflow_isobufsrckapwr_16 A=0 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-18 S: lpflow_isobufsrckapwr_16 A=1 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-18 S: lpflow_isobufsrckapwr_16 A=1 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
 
 ### ff_100C_1v95
 
@@ -70,6 +113,14 @@ Observations that did not converge:
 | lpflow_isobufsrc_4 | A=0 SLEEP=1 | 5/5, 184.2 | 5/5, 184.2 | 5/5, 184.2 | 5/5, 184.2 |
 | lpflow_isobufsrc_4 | A=1 SLEEP=0 | 5/5, 1087 | 5/5, 1087 | 5/5, 1087 | 5/5, 1087 |
 | lpflow_isobufsrc_4 | A=1 SLEEP=1 | 5/5, 1589 | 5/5, 1588 | 5/5, 1588 | 5/5, 1588 |
+| lpflow_inputiso1p_1 | A=0 SLEEP=0 | 5/5, 580.5 | 5/5, 580.5 | 5/5, 580.5 | 5/5, 580.5 |
+| lpflow_inputiso1p_1 | A=0 SLEEP=1 | 5/5, 148.6 | 5/5, 148.6 | 5/5, 148.6 | 5/5, 148.6 |
+| lpflow_inputiso1p_1 | A=1 SLEEP=0 | 5/5, 170.7 | 5/5, 170.7 | 5/5, 170.7 | 5/5, 170.7 |
+| lpflow_inputiso1p_1 | A=1 SLEEP=1 | 5/5, 105.1 | 5/5, 105.1 | 5/5, 105.1 | 5/5, 105.1 |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=0 | 5/5, 9803 | 5/5, 9803 | 5/5, 9803 | 5/5, 9803 |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 5/5, 8005 | 5/5, 8005 | 5/5, 8005 | 5/5, 8005 |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 5/5, 3803 | 5/5, 3803 | 5/5, 3803 | 5/5, 3803 |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 5/5, 9410 | 5/5, 9410 | 5/5, 9410 | 5/5, 9410 |
 
 - Every observation converged at: 1e-15 S, 1e-16 S, 1e-17 S, 1e-18 S.
 - Every state passed its screen at: 1e-15 S, 1e-16 S, 1e-17 S, 1e-18 S.
@@ -81,20 +132,20 @@ At ss_n40C_1v60, with the other two settings at their utdrip.toml values.
 
 | setting | value | worst move when tightened tenfold (%) | observations not converged in both |
 | --- | --- | --- | --- |
-| reltol | 0.001 | 0.0007198 | 7 |
-| reltol | 0.0001 | 0.0005297 | 7 |
-| reltol | 1e-05 | 0.0009042 | 7 |
-| vntol | 1e-06 | 0 | 6 |
-| vntol | 1e-07 | 0 | 6 |
-| vntol | 1e-08 | 0 | 6 |
-| vntol | 1e-09 | 0 | 6 |
-| abstol | 1e-18 | 0.0009688 | 6 |
-| abstol | 1e-19 | 0 | 6 |
-| abstol | 1e-20 | 0 | 6 |
-| abstol | 1e-21 | 0.0001263 | 6 |
-| abstol | 1e-22 | 0 | 6 |
+| reltol | 0.001 | 0.01363 | 15 |
+| reltol | 0.0001 | 0.005402 | 15 |
+| reltol | 1e-05 | 0.008945 | 25 |
+| vntol | 1e-06 | 0 | 14 |
+| vntol | 1e-07 | 0 | 14 |
+| vntol | 1e-08 | 0 | 14 |
+| vntol | 1e-09 | 0 | 14 |
+| abstol | 1e-18 | 0.007752 | 14 |
+| abstol | 1e-19 | 0.006792 | 13 |
+| abstol | 1e-20 | 0.002324 | 13 |
+| abstol | 1e-21 | 0.0001263 | 13 |
+| abstol | 1e-22 | 0 | 13 |
 
 - reltol: chosen 0.001, utdrip.toml holds 0.001.
 - vntol: chosen 1e-06, utdrip.toml holds 1e-06.
-- abstol: chosen 1e-18, utdrip.toml holds 1e-18.
-- smallest resolved rail share: 6.078e-14 A, lpflow_clkinvkapwr_2 A=0 KAPWR at tt_025C_1v80.
+- abstol: chosen 1e-19, utdrip.toml holds 1e-19.
+- smallest resolved rail share: 8.55e-16 A, lpflow_inputiso1p_1 A=0 SLEEP=1 VPWR at ss_n40C_1v60.
