@@ -24,12 +24,12 @@ Findings of the first review
      - A corner that missed the kit median was dropped before the gate ran, so the gate could never fail.
      - high
      - Released corners are committed in utdrip.toml. ``make gates`` reads the kit median of every corner and fails on a released miss, on a left-out corner that now passes, on a left-out corner without its pending row, and on a pending row that does not give the measured median.
-     - tests/test_gates.py; CI stage ``gates`` (four cells, 2026-12-20: tt 97.5%, ss 34.7%, ff 92.1%)
+     - tests/test_gates.py; CI stage ``gates`` (five cells, 2026-12-20: tt 79.5%, ss 34.7%, ff 94.1%)
    * - 3
      - The latch's hold states keep two observations and fail.
      - high
-     - Not built: the latch comes with its own issue. The held-start continuation of the settles (doc/method.md) is the mechanism it will use for the stored level.
-     - pending ``utdrip:stage:latch``
+     - Every observation of inputisolatch_1 starts from the named stored level: its storage nodes (found from the netlist's feedback loop) and Q are held and released, the other nodes held at a rail in the settles and left free in op, op_gmin and op_src. A lost level rejects the observation with that reason, and the inner nodes are screened with the currents. All six states pass at every corner; at ss the hold state D=0 SLEEP_B=0 Q=1 keeps 4 of 5 observations (op does not converge).
+     - tests/test_latch.py; ``make states`` and reports/findings_CORNER.md (level kept per state)
    * - 4
      - Well current of KAPWR-fed devices was booked to VPWR.
      - high
@@ -73,7 +73,7 @@ Findings of the first review
    * - 12
      - The plan's reason for the extracted netlist was wrong.
      - medium
-     - The extracted netlist is characterised. The kit's plain netlist is run through the same states as a study and graded beside it. At ss the plain netlist reads clkinvkapwr_2 with A=0 5,590 times higher (0.032 pW against 5.7e-06 pW), and over the four cells its kit median is 17.9% against 34.7%; at tt the two agree within 1% to 32% (``make compare`` of 2026-12-20).
+     - The extracted netlist is characterised. The kit's plain netlist is run through the same states as a study and graded beside it. At ss the plain netlist reads clkinvkapwr_2 with A=0 5,590 times higher (0.032 pW against 5.7e-06 pW), and over the five cells its kit median is 17.9% against 34.7%; at tt the two agree within 1% to 32% (``make compare`` of 2026-12-20).
      - ``make plain``; reports/findings_CORNER.md, section Plain netlist study
    * - 13
      - Digit boundaries fell outside by rounding (1.1 against 1.0 graded 4 or 6).
@@ -132,7 +132,7 @@ Findings while building the first slice
      - Node 0 at the supply level (doc/method.md). The split now closes within 4e-24 A.
      - tests/test_booking.py; build/states/ss_n40C_1v60_observations.csv
    * - B2
-     - Not every observation converges at one gmin at every corner. In the study of 2026-12-20 over four cells every observation converged only at 1e-15 S at tt and ss (op_src fails at -40 C below it, and held-low settles of isobufsrc_4 and isobufsrckapwr_16 at tt), and the plan's rule would write clkinvkapwr_2 with A=0 at ss at 895 times its figure at 1e-18 S.
+     - Not every observation converges at one gmin at every corner. In the study of 2026-12-20 over five cells no candidate lets every observation converge at tt and ff (a held-low settle of inputisolatch_1 fails at each), and at ss only 1e-15 S does, where clkinvkapwr_2 with A=0 reads 895 times its figure at 1e-18 S.
      - medium
      - gmin is the lowest candidate at which every state passes its screen. reports/tolerance.md gives, per corner, the candidates at which every observation converged, those at which every state passed, and what each rule takes.
      - reports/tolerance.md; tests/test_study.py
@@ -206,7 +206,7 @@ Findings while building inputiso1p_1 and isobufsrckapwr_16
      - The plan's list of files for the FET-only model file was short: without the resistor and capacitor parameter files models_global stops with "Undefined parameter [sw_rdp]" (finding 17 of the plan's review).
      - low
      - ``make models`` keeps every parameter file of the section, models_global, models_fet and the discrete corner file, and fails naming a model a netlist asks for that the kept files do not define.
-     - ``make loadcheck`` in CI (reports/model_load.md: 14,088 values of the four cells at ss, largest relative difference 0); tests/test_models.py
+     - ``make loadcheck`` in CI (reports/model_load.md: 18,348 values of the five cells at ss, largest relative difference 0); tests/test_models.py
    * - C1
      - With the FET-only load the states session of isobufsrckapwr_16 still took 6.8 s, 2.8 s of it reading the last sweep point of the settles through ``length()``, so the stage missed a fivefold gain over the whole section.
      - low
@@ -227,3 +227,36 @@ Findings while building inputiso1p_1 and isobufsrckapwr_16
      - medium
      - A cell may name the supply of single pins (``pin_power``) and its always-on pins (``always_on_pins``); a pin or supply that the cell lacks is refused.
      - tests/test_writer.py::test_pins_on_kapwr_are_written_always_on; signoff logic and arcs at ss
+
+Findings while building inputisolatch_1
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 34 30
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - D1
+     - In the latch at ss VPWR itself carries 7e-18 A beside 9e-13 A in the well. Tightening reltol from 1e-3 to 1e-4 moved it by 11%, so the tolerance study chose no reltol although no booked figure moved by 0.02%.
+     - medium
+     - The study judges each observation's booked figures (power per supply pin and the total), which is what the library carries, and reports the raw pin currents beside them.
+     - tests/test_study.py::test_verdict_on_booked_figures; reports/tolerance.md
+   * - D2
+     - With every instance in one reference session, the latch's failing op at ss rejected the observations of all five instances in that vector, and the proof read no SPICE figure for them.
+     - high
+     - The reference runs one session per instance and corner.
+     - ``make proof`` (90 checks per corner, none missed)
+   * - D3
+     - set_case_analysis on the latch's output port did not reach its `when` conditions, so OpenSTA gave the latch one figure in every vector.
+     - high
+     - The proof sets a stored output on the cell's own Q pin.
+     - ``make proof``; reports/proof_CORNER.md
+   * - D4
+     - A configuration path given relative to the working folder made the generated model file path relative too, and ngspice, run in its own folder, could not find it.
+     - low
+     - The model file path is resolved to an absolute path.
+     - tests/test_models.py::test_model_file_is_absolute_from_a_relative_configuration

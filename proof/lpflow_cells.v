@@ -10,7 +10,10 @@ module lpflow_cells (
   inputiso1p_1_X,
   isobufsrckapwr_16_A,
   isobufsrckapwr_16_SLEEP,
-  isobufsrckapwr_16_X
+  isobufsrckapwr_16_X,
+  inputisolatch_1_D,
+  inputisolatch_1_SLEEP_B,
+  inputisolatch_1_Q
 );
   input clkinvkapwr_2_A;
   output clkinvkapwr_2_Y;
@@ -23,6 +26,9 @@ module lpflow_cells (
   input isobufsrckapwr_16_A;
   input isobufsrckapwr_16_SLEEP;
   output isobufsrckapwr_16_X;
+  input inputisolatch_1_D;
+  input inputisolatch_1_SLEEP_B;
+  output inputisolatch_1_Q;
 
   sky130_fd_sc_hd__lpflow_clkinvkapwr_2 clkinvkapwr_2 (
     .A(clkinvkapwr_2_A),
@@ -45,5 +51,11 @@ module lpflow_cells (
     .A(isobufsrckapwr_16_A),
     .SLEEP(isobufsrckapwr_16_SLEEP),
     .X(isobufsrckapwr_16_X)
+  );
+
+  sky130_fd_sc_hd__lpflow_inputisolatch_1 inputisolatch_1 (
+    .D(inputisolatch_1_D),
+    .SLEEP_B(inputisolatch_1_SLEEP_B),
+    .Q(inputisolatch_1_Q)
   );
 endmodule

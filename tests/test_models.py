@@ -4,6 +4,7 @@ import pytest
 
 from conftest import NETLISTS
 from utdrip import models, netlist, spice
+from utdrip.config import ROOT, load
 
 PASS_LVT = "sky130_fd_pr__special_nfet_pass_lvt"  # only in the dropped specialized_cells file
 FETS = ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"]
@@ -118,3 +119,9 @@ def test_load_with_a_value_or_block_missing_fails():
         models.compare_blocks(blocks(a=1.0), [])
     with pytest.raises(models.ModelError, match="no value"):
         models.compare_blocks(blocks(), blocks())
+
+
+def test_model_file_is_absolute_from_a_relative_configuration(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    found = load("utdrip.toml").model_file("ss_n40C_1v60")
+    assert found.is_absolute() and found == ROOT / "build" / "models" / "ss_n40C_1v60.spice"

@@ -16,6 +16,7 @@ TWO = CASES.parent / "proof" / "lpflow_two.v"
 TWO_VECTORS = CASES.parent / "proof" / "vectors.csv"
 
 CORNER = "ss_n40C_1v60"
+LATCH = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
 LEGAL = {CLKINV: ["!A", "A"], ISOBUF: ["!A&!SLEEP", "!A&SLEEP", "A&!SLEEP", "A&SLEEP"]}
 INSTANCES = ["clkinvkapwr_2", "isobufsrc_4"]
 VECTORS = ["v0", "v1", "v2", "v3"]
@@ -201,10 +202,12 @@ def test_report_power_that_cannot_be_read(text, message):
 def test_vectors_walk_every_state(config):
     netlist = design.read_netlist()
     design.check_netlist(netlist, config)
-    cases = design.cases(netlist, design.read_vectors(netlist), config)
+    cases = design.cases(netlist, design.read_vectors(netlist, config), config)
     legal = {cell.name: [{"A": a, "SLEEP": sleep} for a in (0, 1) for sleep in (0, 1)]
-             for cell in config.cells if cell.name != CLKINV}
+             for cell in config.cells if "SLEEP" in cell.isolation_enable}
     legal[CLKINV] = [{"A": 0}, {"A": 1}]
+    legal[LATCH] = [{"D": d, "SLEEP_B": enable, "Q": q} for d in (0, 1) for enable in (0, 1)
+                    for q in (0, 1) if not (enable and q != d)]
     design.check_coverage(cases, legal)
     with pytest.raises(design.DesignError, match="states no vector walks"):
         design.check_coverage([case for case in cases if case.vector != "v3"], legal)
@@ -222,11 +225,11 @@ def test_netlist_without_a_configured_cell_is_refused(config):
     ("vector,clkinvkapwr_2_A,isobufsrc_4_A,isobufsrc_4_SLEEP\n", "no vector"),
     ("port,clkinvkapwr_2_A\n", "first column"),
 ])
-def test_garbled_vectors(tmp_path, text, message):
+def test_garbled_vectors(config, tmp_path, text, message):
     path = tmp_path / "vectors.csv"
     path.write_text(text)
     with pytest.raises(design.DesignError, match=message):
-        design.read_vectors(design.read_netlist(TWO), path)
+        design.read_vectors(design.read_netlist(TWO), config, path)
 
 
 def test_shared_input_is_refused(config, tmp_path):

@@ -77,22 +77,32 @@ def test_move_from_zero(settings):
 
 
 def test_verdict_skips_unconverged(settings):
-    tight = table(("A=0", {"VPWR": 1e-12}, {}), converged=OBSERVATIONS[1:])
-    loose = table(("A=0", {"VPWR": 1.003e-12}, {}), converged=OBSERVATIONS[:-1])
-    worst, skipped = tolerance_verdict(loose, tight, settings["floor_A"])
-    assert worst == pytest.approx(0.3)
+    tight = table(("A=0", {"VPWR": 1e-12}, {"VPWR": 1.6e-12}), converged=OBSERVATIONS[1:])
+    loose = table(("A=0", {"VPWR": 1.003e-12}, {"VPWR": 1.6048e-12}), converged=OBSERVATIONS[:-1])
+    worst, skipped, raw = tolerance_verdict(loose, tight, settings["floor_A"], 1.6e-21)
+    assert worst == pytest.approx(0.3) and raw == pytest.approx(0.3)
     assert sorted(skipped) == [("A=0", OBSERVATIONS[0]), ("A=0", OBSERVATIONS[-1])]
+
+
+@pytest.mark.parametrize("share, passes", [(1.6e-12 * 1.00499, True), (1.6e-12 * 1.00501, False)])
+def test_verdict_on_booked_figures(settings, share, passes):
+    # The VPWR pin itself carries 7e-18 A and moves by 11%; the booked share is what counts.
+    tight = table(("A=0", {"VPWR": 7.4e-18, "VPB": 1e-12}, {"VPWR": 1.6e-12}))
+    loose = table(("A=0", {"VPWR": 8.2e-18, "VPB": 1e-12}, {"VPWR": share}))
+    worst, _, raw = tolerance_verdict(loose, tight, settings["floor_A"], 1.6e-21)
+    assert raw == pytest.approx(100 * 0.8 / 7.4, rel=1e-6)
+    assert (worst < MOVE_PCT) is passes
 
 
 @pytest.mark.parametrize("steps", [[1e-3, 1e-4, 1e-5], [1e-5, 1e-4, 1e-3]])
 def test_tolerance_loosest_passing(steps):
-    verdicts = {1e-3: (0.51, []), 1e-4: (0.49, []), 1e-5: (0.01, [])}
+    verdicts = {1e-3: (0.51, [], 0.0), 1e-4: (0.49, [], 0.0), 1e-5: (0.01, [], 0.0)}
     assert choose_tolerance(verdicts, steps) == 1e-4
 
 
 @pytest.mark.parametrize("steps", [[1e-3, 1e-4], [1e-4, 1e-3]])
 def test_tolerance_none_passing(steps):
-    verdicts = {1e-3: (math.inf, []), 1e-4: (MOVE_PCT, [])}
+    verdicts = {1e-3: (math.inf, [], math.inf), 1e-4: (MOVE_PCT, [], 0.0)}
     assert choose_tolerance(verdicts, steps) is None
 
 
@@ -160,7 +170,8 @@ def report_of(config, tmp_path, **solver):
                                 for gmin in CANDIDATES}
         low = table(("A=0", {"VPWR": 2e-12, "VPB": 1e-15}, {"VPWR": 6.4e-12}))
         results[corner.name][1e-15] = {"clkinv": low}
-    verdicts = {name: {value: (0.0, []) for value in steps} for name, steps in TOLERANCE_STEPS.items()}
+    verdicts = {name: {value: (0.0, [], 0.0) for value in steps}
+                for name, steps in TOLERANCE_STEPS.items()}
     held = dataclasses.replace(config, solver=dict(config.solver, **({"abstol": 1e-18} | solver)))
     out = tmp_path / "tolerance.md"
     disagreements = write_report(out, held, settings, CANDIDATES, results, verdicts)

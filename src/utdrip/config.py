@@ -41,6 +41,14 @@ class Cell:
     power_down: dict = field(default_factory=dict)
     pin_power: dict = field(default_factory=dict)       # signal pins off signal_power
     always_on_pins: list = field(default_factory=list)
+    latch: dict = field(default_factory=dict)           # enable, data_in, state
+
+    def stored(self):
+        """{output: state variable} of the outputs that hold a stored level."""
+        if not self.latch:
+            return {}
+        return {pin: function for pin, function in self.functions.items()
+                if function == self.latch["state"]}
 
     def power_of(self, pin):
         return self.pin_power.get(pin, self.signal_power)
@@ -73,7 +81,7 @@ class Config:
         if not self.generated:
             raise ConfigError(f"{self.path.name} names no generated model file")
         path = Path(self.generated.replace("{corner}", name))
-        return path if path.is_absolute() else self.path.parent / path
+        return path if path.is_absolute() else (self.path.parent / path).resolve()
 
     def deck_models(self, corner, whole=False):
         """The model file a deck loads: the kit's whole library, or the generated one."""
@@ -151,7 +159,12 @@ def load(path=None, kit=None):
             isolation_data=list(entry.get("isolation_data", [])),
             power_down=dict(entry.get("power_down", {})),
             pin_power=dict(entry.get("pin_power", {})),
-            always_on_pins=list(entry.get("always_on_pins", []))))
+            always_on_pins=list(entry.get("always_on_pins", [])),
+            latch=dict(entry.get("latch", {}))))
+        latch = cells[-1].latch
+        if latch and (sorted(latch) != ["data_in", "enable", "state"] or not cells[-1].stored()):
+            raise ConfigError(f"{entry['name']}: a latch names enable, data_in and state, and an "
+                              f"output whose function is the state")
         stray = [pin for pin in cells[-1].pin_power.values() if pin not in cells[-1].pg_types]
         if stray:
             raise ConfigError(f"{entry['name']}: pin_power names {stray}, which are not pg pins")

@@ -171,6 +171,59 @@ def feeding_supply(subckt, device, outputs):
     return supplies[0]
 
 
+# STORAGE
+def channel_groups(subckt):
+    """{net: group} where a group is a set of nets joined through channels, rails left out."""
+    rails = set(PG_PINS)
+    group = {}
+    for device in subckt.devices:
+        ends = [net for net in (device.drain, device.source) if net not in rails]
+        joined = set(ends).union(*(group.get(net, set()) for net in ends))
+        for net in joined:
+            group[net] = joined
+    return {net: frozenset(members) for net, members in group.items()}
+
+
+def storage_nodes(subckt, output):
+    """{net: True when the net sits at the output's level, False when inverted} for the nets
+    of the feedback loop that drive gates inside it. A static CMOS stage inverts, so the
+    level follows from the number of stages between a net and the output."""
+    group = channel_groups(subckt)
+    fanout = {}
+    for device in subckt.devices:
+        if device.gate not in group:
+            continue
+        for end in (device.drain, device.source):
+            if end in group:
+                fanout.setdefault(device.gate, set()).add(group[end])
+
+    def reach(start):
+        """{group: set of stage counts} from the net start."""
+        seen, frontier = {}, [(target, 1) for target in fanout.get(start, ())]
+        while frontier:
+            target, hops = frontier.pop()
+            if hops in seen.setdefault(target, set()) or hops > 2 * len(subckt.devices):
+                continue
+            seen[target].add(hops)
+            for net in target:
+                frontier += [(after, hops + 1) for after in fanout.get(net, ())]
+        return seen
+
+    loop = [net for net in fanout if group[net] in reach(net)]
+    if not loop:
+        raise NetlistError(f"{subckt.name} has no feedback loop, so it stores no level")
+    if output not in group:
+        raise NetlistError(f"{subckt.name}: output {output} is on no channel")
+    found = {}
+    for net in loop:
+        parities = {hops % 2 for hops in reach(net).get(group[output], set())}
+        if len(parities) != 1:
+            raise NetlistError(f"{subckt.name}: {net} reaches {output} "
+                               f"{'both inverted and not' if parities else 'never'}")
+        found[net] = parities == {0}
+    return found
+
+
 # EXTRACTION
 def extract(cells, extracted=ROOT / "build" / "extracted", copies=ROOT / "build" / "netlists"):
     if shutil.which("signoff") is None:

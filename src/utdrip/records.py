@@ -15,7 +15,7 @@ STATE_COLUMNS = (
     + [f"current_{pin}_A" for pin in POWER_PINS]
     + ["unresolved", "node_move_V"] + [f"zero_gmin_{pin}_W" for pin in SUPPLY_PINS]
     + ["leaking_device", "leaking_model", "leaking_w_um",
-       "leaking_l_um", "leaking_current_A", "dominant"]
+       "leaking_l_um", "leaking_current_A", "dominant", "kept_level"]
 )
 
 

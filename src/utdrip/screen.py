@@ -19,8 +19,10 @@ def window(median, range_pct, floor):
     return max(abs(median) * range_pct / 100.0, floor)
 
 
-def screen(observations, range_pct, floor, min_accepted):
-    """observations: {name: {pin: value}} of the converged, level-checked observations."""
+def screen(observations, range_pct, floor, min_accepted, floors=None):
+    """observations: {name: {pin: value}} of the converged, level-checked observations;
+    floors gives another floor to some keys, such as node voltages."""
+    floors = floors or {}
     if min_accepted < 1:
         raise ScreenError("min_accepted must be at least 1")
     names = sorted(observations)
@@ -35,7 +37,7 @@ def screen(observations, range_pct, floor, min_accepted):
     kept, dropped = [], []
     for name in names:
         inside = all(abs(observations[name][pin] - medians[pin])
-                     <= window(medians[pin], range_pct, floor) for pin in pins)
+                     <= window(medians[pin], range_pct, floors.get(pin, floor)) for pin in pins)
         (kept if inside else dropped).append(name)
 
     if len(kept) < min_accepted:

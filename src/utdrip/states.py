@@ -6,7 +6,7 @@ import statistics
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import booking, netlist, screen, spice
@@ -18,6 +18,7 @@ DEVICE_FIELDS = ("id", "ibd", "ibs", "igidl", "igisl", "vgs", "vth", "vds")
 OBSERVATIONS = ("op", "op_gmin", "op_src", "settle_low", "settle_high")
 HOLD_OHMS = 1e3
 RELEASE_STEP = 0.0625
+LEVEL_LOST = "stored level lost:"
 PRINT_GROUP = 12
 
 
@@ -25,6 +26,7 @@ PRINT_GROUP = 12
 class Node:
     name: str
     spice: str
+    named: bool = False    # held at a stored level in every observation
 
 
 @dataclass
@@ -58,6 +60,7 @@ class State:
     when: str
     levels: dict
     alters: list
+    named: dict = field(default_factory=dict)    # node name: stored level (0 or 1)
 
 
 # LEVELS
@@ -71,19 +74,68 @@ def input_level(bit, vdd):
 
 
 # STATES
+def storage(subckt, cell):
+    """{net: (output, True when at the output's level)} of every stored output."""
+    found = {}
+    for output in cell.stored():
+        for net, same in netlist.storage_nodes(subckt, output).items():
+            found[net] = (output, same)
+    return found
+
+
+def dropped(cell, values, memory):
+    """Why an input and stored-level combination can't be held, or ''."""
+    if not cell.latch:
+        return ""
+    enable, data = cell.latch["enable"], cell.latch["data_in"]
+    if values[enable] == 1 and memory[cell.latch["state"]] != values[data]:
+        return f"{enable}=1 makes the latch transparent, so the stored level follows {data}"
+    return ""
+
+
+def combinations(subckt, cell):
+    """(number, input values, stored values, reason dropped) of every combination."""
+    inputs = subckt.inputs(cell.functions)
+    variables = [cell.latch["state"]] if cell.stored() else []
+    for number, bits in enumerate(itertools.product((0, 1), repeat=len(inputs) + len(variables))):
+        values = dict(zip(inputs, bits))
+        memory = dict(zip(variables, bits[len(inputs):]))
+        yield number, values, memory, dropped(cell, values, memory)
+
+
 def enumerate_states(subckt, cell, vdd, place=SINGLE):
     inputs = subckt.inputs(cell.functions)
+    stored = list(cell.stored())
+    nets = storage(subckt, cell) if stored else {}
     states = []
-    for number, bits in enumerate(itertools.product((0, 1), repeat=len(inputs))):
-        values = dict(zip(inputs, bits))
-        levels = {pin: evaluate(function, values) for pin, function in cell.functions.items()}
+    for number, values, memory, reason in combinations(subckt, cell):
+        if reason:
+            continue
+        levels = {pin: evaluate(function, values | memory)
+                  for pin, function in cell.functions.items()}
+        shown = values | {pin: levels[pin] for pin in stored}
+        named = {pin: levels[pin] for pin in stored}
+        named |= {net: levels[output] if same else 1 - levels[output]
+                  for net, (output, same) in nets.items()}
         states.append(State(
             index=f"{place.prefix}s{number}", values=values,
-            label=" ".join(f"{pin}={bit}" for pin, bit in values.items()),
-            when=state_when(values, inputs), levels=levels,
+            label=" ".join(f"{pin}={bit}" for pin, bit in shown.items()),
+            when=state_when(shown, inputs + stored), levels=levels,
             alters=[f"alter {place.source(pin)} dc={input_level(bit, vdd):g}"
-                    for pin, bit in values.items()]))
+                    for pin, bit in values.items()],
+            named=named))
     return states
+
+
+def dropped_states(subckt, cell):
+    """(label, reason) of every combination that is not a legal state."""
+    stored = list(cell.stored())
+    found = []
+    for _, values, memory, reason in combinations(subckt, cell):
+        if reason:
+            shown = values | {pin: memory[cell.functions[pin]] for pin in stored}
+            found.append((" ".join(f"{pin}={bit}" for pin, bit in shown.items()), reason))
+    return found
 
 
 def source_pins(subckt):
@@ -91,8 +143,10 @@ def source_pins(subckt):
 
 
 def free_nodes(subckt, cell, place=SINGLE):
-    nodes = [Node(pin, place.net(pin)) for pin in cell.functions]
-    nodes += [Node(node, f"{place.instance}.{node}") for node in subckt.inner_nodes()]
+    named = set(cell.stored()) | (set(storage(subckt, cell)) if cell.stored() else set())
+    nodes = [Node(pin, place.net(pin), pin in named) for pin in cell.functions]
+    nodes += [Node(node, f"{place.instance}.{node}", node in named)
+              for node in subckt.inner_nodes()]
     return nodes
 
 
@@ -105,14 +159,18 @@ def printed_names(subckt, cell, place):
 
 
 # DECK
-def observation_plan(vdd, resolve_only=False):
-    op = {"name": "op", "start": None, "analysis": "op", "suffix": "", "after": []}
-    if resolve_only:
-        return [{"title": "PLAIN", "setup": [], "observations": [op]}]
+def observation_plan(vdd, resolve_only=False, named=False):
+    """With named nodes every observation is a release from the stored level; the op
+    observations hold only those nodes and leave the rest free."""
     # A literal index reads the last sweep point far faster than length(); v(hold) is
     # printed with it and must read 0, so a sweep of another length is caught.
     last = f"[{round(1 / RELEASE_STEP)}]"
     release = f"dc Vhold 1 0 -{RELEASE_STEP}"
+    op = {"name": "op", "start": None, "analysis": "op", "suffix": "", "after": []}
+    if named:
+        op.update(analysis=release, suffix=last, after=["alter Vhold dc=0"])
+    if resolve_only:
+        return [{"title": "PLAIN", "setup": [], "observations": [op]}]
     settles = [
         {"name": "settle_low", "start": f"{-vdd:g}", "analysis": release, "suffix": last,
          "after": ["alter Vhold dc=0"]},
@@ -134,7 +192,7 @@ def build_deck(config, corner, entries, gmin, tolerances, resolve_only=False, wh
     if len(entries) != 1 and not resolve_only:
         raise ValueError("a states deck holds exactly one cell")
     vdd = corner.vdd
-    instances, states, probes = [], [], []
+    instances, states, probes, holds = [], [], [], []
     for number, (cell, subckt, netlist_path) in enumerate(entries, 1):
         place = SINGLE if len(entries) == 1 else Placement(number, f"_{number}")
         names = printed_names(subckt, cell, place)
@@ -148,15 +206,27 @@ def build_deck(config, corner, entries, gmin, tolerances, resolve_only=False, wh
                         for pin in source_pins(subckt)],
             "inputs": [(place.source(pin), place.net(pin))
                        for pin in subckt.inputs(cell.functions)]})
+        nodes = free_nodes(subckt, cell, place)
+        first = len(holds) + 1
+        holds += [node for node in nodes if node.named or not resolve_only]
+        index = {node.name: number for number, node in enumerate(
+            [node for node in nodes if node.named or not resolve_only], first)}
         for state in enumerate_states(subckt, cell, vdd, place):
-            states.append({"index": state.index, "alters": state.alters, "print_groups": groups})
-    holds = [] if resolve_only else free_nodes(entries[0][1], entries[0][0])
+            states.append({"index": state.index, "alters": state.alters, "print_groups": groups,
+                           "holds": hold_alters(state, index, vdd)})
+    named = any(node.named for node in holds)
     return spice.render(
         "states.sp.j2", title=" ".join(cell.name for cell, _, _ in entries), corner=corner,
         gmin=f"{gmin:g}", models=config.deck_models(corner, whole), instances=instances,
-        free_nodes=holds,
-        hold_ohms=f"{HOLD_OHMS:g}", probes=probes, phases=observation_plan(vdd, resolve_only),
-        states=states, **tolerances)
+        free_nodes=holds, named=named,
+        hold_ohms=f"{HOLD_OHMS:g}", probes=probes,
+        phases=observation_plan(vdd, resolve_only, named), states=states, **tolerances)
+
+
+def hold_alters(state, index, vdd):
+    """The start source of every named node set to its stored level."""
+    return [f"alter Vstart{index[name]} dc={input_level(level, vdd):g}"
+            for name, level in state.named.items()]
 
 
 # MEASUREMENT
@@ -178,6 +248,10 @@ def read_observation(block, subckt, cell, state, vdd, output_pct, place=SINGLE):
         if key not in values:
             return None, f"no {key} printed"
         nodes[node.name] = values[key]
+    for name, level in state.named.items():
+        above_ground = nodes[name] + vdd
+        if abs(above_ground - level * vdd) > output_pct / 100.0 * vdd:
+            return None, f"{LEVEL_LOST} {name} at {above_ground:.4g} V, expected {level * vdd:g} V"
     for pin, level in state.levels.items():
         above_ground = nodes[pin] + vdd
         if abs(above_ground - level * vdd) > output_pct / 100.0 * vdd:
@@ -247,15 +321,19 @@ class Measured:
     screened: dict           # A per power pin
     representative: dict     # the kept observation nearest the median total
     observation_rows: list
+    kept_level: str = ""     # converged observations that kept the stored level, of all converged
 
 
 def measure_state(by_key, view, state):
     """Every observation of one state, its screen and its booking."""
     cell, corner, settings = view.cell, view.corner, view.settings
     accepted, bookings, rejected, observation_rows = {}, {}, [], []
+    kept, converged = 0, 0
     for name in OBSERVATIONS:
         block = spice.expected_block(by_key, state.index, name, f"{cell.name} {state.label}")
         observation, booked, reason = view.observe(block, state)
+        converged += block.converged
+        kept += block.converged and not reason.startswith(LEVEL_LOST)
         if observation is None:
             rejected.append(f"{name}: {reason}")
         else:
@@ -266,17 +344,29 @@ def measure_state(by_key, view, state):
             **{f"current_{pin}_A": (observation["drawn"].get(pin, "") if observation else "")
                for pin in POWER_PINS}})
 
-    screened = screen.screen({name: power_pins(accepted[name]["drawn"]) for name in accepted},
-                             settings["range_pct"], settings["floor_A"], settings["min_accepted"])
+    # In a latch an inner node left between two off devices can settle anywhere, so its
+    # level is screened with the currents.
+    inner, floors = [], {}
+    if cell.stored():
+        inner = [node.name for node in free_nodes(view.subckt, cell) if not node.named
+                 and node.name not in cell.functions]
+        floors = {f"node {name}": settings["node_floor_V"] for name in inner}
+    screened = screen.screen(
+        {name: power_pins(accepted[name]["drawn"])
+         | {f"node {node}": accepted[name]["nodes"][node] + corner.vdd for node in inner}
+         for name in accepted},
+        settings["range_pct"], settings["floor_A"], settings["min_accepted"], floors)
+    currents = {pin: value for pin, value in screened.values.items() if pin in POWER_PINS}
+    kept_level = f"{kept}/{converged}"
     if not screened.passed:
         return Measured(False, "; ".join([screened.reason] + rejected), len(screened.kept),
-                        {}, None, {}, None, observation_rows)
+                        {}, None, {}, None, observation_rows, kept_level)
     kept = [bookings[name] for name in screened.kept]
     power = {pin: statistics.median(b.power[pin] for b in kept) for pin in kept[0].power}
     total = statistics.median(b.total for b in kept)
     representative = min(screened.kept, key=lambda name: abs(bookings[name].total - total))
-    return Measured(True, "", len(screened.kept), power, total, screened.values,
-                    accepted[representative], observation_rows)
+    return Measured(True, "", len(screened.kept), power, total, currents,
+                    accepted[representative], observation_rows, kept_level)
 
 
 def analyse(blocks, coarse_blocks, view, states, coarse_view=None):
@@ -290,7 +380,8 @@ def analyse(blocks, coarse_blocks, view, states, coarse_view=None):
         observation_rows += measured.observation_rows
         row = {column: "" for column in STATE_COLUMNS}
         row.update(corner=corner.name, cell=cell.name, state=state.label, when=state.when,
-                   vdd=corner.vdd, accepted=measured.accepted)
+                   vdd=corner.vdd, accepted=measured.accepted,
+                   kept_level=measured.kept_level if cell.stored() else "")
         if not measured.passed:
             row.update(status="fail", reason=measured.reason)
             rows.append(row)

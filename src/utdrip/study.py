@@ -104,22 +104,29 @@ def moved(fine, coarse, floor):
     return worst
 
 
-def tolerance_verdict(loose, tight, floor):
-    """Worst move over observations converged in both runs, and the observations that were not."""
-    worst, skipped = 0.0, []
-    for key, (converged, _, currents, *_) in tight.items():
+def written(row):
+    """The figures an observation books: power per supply pin and the total, in W."""
+    return dict(row[4], total=row[3])
+
+
+def tolerance_verdict(loose, tight, floor, power_floor):
+    """(worst move of the booked figures, observations not converged in both runs, worst move
+    of any raw pin current) over the observations converged in both runs."""
+    worst, raw, skipped = 0.0, 0.0, []
+    for key, row in tight.items():
         other = loose[key]
-        if not (converged and other[0]):
+        if not (row[0] and other[0]):
             skipped.append(key)
             continue
-        worst = max(worst, moved(currents, other[2], floor))
+        worst = max(worst, moved(written(row), written(other), power_floor))
+        raw = max(raw, moved(row[2], other[2], floor))
     if len(skipped) == len(tight):
-        worst = float("inf")
-    return worst, skipped
+        worst = raw = float("inf")
+    return worst, skipped, raw
 
 
 def choose_tolerance(verdicts, steps):
-    """Loosest value whose currents move less than MOVE_PCT when tightened tenfold."""
+    """Loosest value whose booked figures move less than MOVE_PCT when tightened tenfold."""
     passing = [value for value in steps if verdicts[value][0] < MOVE_PCT]
     return max(passing) if passing else None
 
@@ -184,18 +191,19 @@ def run_study(config_path, workers, out, reuse=False):
         print("study: tolerances done", flush=True)
 
     floor = config.screen["floor_A"]
+    power_floor = floor * config.corner(STUDY_CORNER).vdd
     verdicts = {}
     for name, steps in TOLERANCE_STEPS.items():
         verdicts[name] = {}
         for value in steps:
-            worst, skipped = 0.0, []
+            worst, raw, skipped = 0.0, 0.0, []
             for cell in config.cells:
                 loose = tolerance_tables[(name, cell.short, printed(value))]
                 tight = tolerance_tables[(name, cell.short, printed(value / 10))]
-                move, missing = tolerance_verdict(loose, tight, floor)
-                worst = max(worst, move)
+                move, missing, current = tolerance_verdict(loose, tight, floor, power_floor)
+                worst, raw = max(worst, move), max(raw, current)
                 skipped += [(cell.short,) + key for key in missing]
-            verdicts[name][value] = (worst, skipped)
+            verdicts[name][value] = (worst, skipped, raw)
     return write_report(out, config, settings, candidates, gmin_results, verdicts)
 
 
@@ -266,7 +274,7 @@ def write_report(out, config, settings, candidates, gmin_results, verdicts):
         "passes its screen (the screen rule). Each corner below also lists the candidates at "
         "which every observation converged, which is the plan's rule, and what that rule would "
         "take. reltol, vntol and abstol are the loosest "
-        f"values whose state currents move by less than {MOVE_PCT}% when each is tightened "
+        f"values whose booked state figures move by less than {MOVE_PCT}% when each is tightened "
         f"tenfold at {STUDY_CORNER}, each observation compared on its own, and abstol is held "
         "three decades below the smallest resolved pin current. A current that moves by no "
         f"more than the screening floor ({config.screen['floor_A']:g} A) counts as unmoved. "
@@ -294,11 +302,15 @@ def write_report(out, config, settings, candidates, gmin_results, verdicts):
 
     lines += ["## Tolerances", "",
               f"At {STUDY_CORNER}, with the other two settings at their utdrip.toml values.", "",
-              "| setting | value | worst move when tightened tenfold (%) | observations not converged in both |",
-              "| --- | --- | --- | --- |"]
+              "Each observation's booked figures (power per supply pin and total) are compared "
+              "with the same observation in the run tightened tenfold. The raw pin currents are "
+              "shown beside them: a pin that carries a few 1e-18 A while the well carries 1e-12 A "
+              "can move by percent while no booked figure moves.", "",
+              "| setting | value | worst move of a booked figure (%) | worst move of a raw pin current (%) | observations not converged in both |",
+              "| --- | --- | --- | --- | --- |"]
     for name, table in verdicts.items():
-        for value, (worst, skipped) in table.items():
-            lines.append(f"| {name} | {value:g} | {fmt(worst)} | {len(skipped)} |")
+        for value, (worst, skipped, raw) in table.items():
+            lines.append(f"| {name} | {value:g} | {fmt(worst)} | {fmt(raw)} | {len(skipped)} |")
     lines.append("")
     least = min(smallest) if smallest else None
     for name, table in verdicts.items():

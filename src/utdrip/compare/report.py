@@ -71,6 +71,9 @@ def write_findings(path, corner, rows, median, *, limit_pct, uncovered, overlap,
             note.append("overlap")
         if row["unresolved"]:
             note.append(f"unresolved {row['unresolved']}, {zero_gmin_note(row)}")
+        if row.get("kept_level") is not None:
+            kept, converged = row["kept_level"].split("/")
+            note.append(f"level kept in {kept} of {converged} converged")
         error = "" if row["error_pct"] is None else f"{row['error_pct']:+.1f}"
         lines.append(
             f"| {short(row['cell'])} | {row['state']} | {picowatts(row['total_W'])} "

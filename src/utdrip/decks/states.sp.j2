@@ -20,10 +20,15 @@
 {% endfor %}
 * START HOLDS
 Vhold hold 0 0
+{% if named -%}
+* Nodes at a stored level are held on every release; the others follow Erest, whose
+* gain is 0 when they are left free.
+Erest rest 0 hold 0 1
+{% endif -%}
 .model start_switch sw vt=0.5 vh=0.1 ron={{ hold_ohms }} roff=1e30
 {% for node in free_nodes -%}
 Vstart{{ loop.index }} start{{ loop.index }} 0 0
-Sstart{{ loop.index }} {{ node.spice }} start{{ loop.index }} hold 0 start_switch
+Sstart{{ loop.index }} {{ node.spice }} start{{ loop.index }} {{ "rest" if named and not node.named else "hold" }} 0 start_switch
 {% endfor %}
 .control
 set num_threads=1
@@ -39,11 +44,19 @@ save all {{ probes | join(" ") }}
 {{ line }}
 {% endfor -%}
 {% for obs in phase.observations -%}
+{% if named -%}
+alter @Erest[gain] = {{ 0 if obs.start is none else 1 }}
+{% endif -%}
 {% if obs.start is not none -%}
 {% for node in free_nodes -%}
+{% if not node.named -%}
 alter Vstart{{ loop.index }} dc={{ obs.start }}
+{% endif -%}
 {% endfor -%}
 {% endif -%}
+{% for line in state.holds -%}
+{{ line }}
+{% endfor -%}
 echo UTDRIP BEGIN {{ state.index }} {{ obs.name }}
 {{ obs.analysis }}
 {% if obs.suffix -%}

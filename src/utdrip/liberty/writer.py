@@ -194,6 +194,9 @@ def write_cell(config, corner, cell, states, capacitance=None, bias=None):
     for pin in list(cell.pin_power) + cell.always_on_pins:
         if pin not in signals:
             raise WriterError(f"{cell.name}: {pin} is not a signal pin")
+    for pin in [cell.latch[key] for key in ("enable", "data_in") if key in cell.latch]:
+        if directions.get(pin) != "input":
+            raise WriterError(f"{cell.name}: latch pin {pin} is not an input")
 
     pins = []
     for pin in signals:
@@ -218,6 +221,7 @@ def write_cell(config, corner, cell, states, capacitance=None, bias=None):
         name=cell.name,
         area=liberty_number(cell_area(config.lef, cell.name)),
         always_on=cell.always_on,
+        latch=cell.latch,
         is_isolation_cell=cell.is_isolation_cell,
         mean=liberty_number(states["total_W"].mean() / LEAKAGE_UNIT_W),
         least=least,

@@ -31,12 +31,13 @@ def prove(config, corner, folder):
     """(totals, views, unsplit findings, sources) of one corner."""
     proof_design = design.read_netlist()
     design.check_netlist(proof_design, config)
-    vectors = design.read_vectors(proof_design)
+    vectors = design.read_vectors(proof_design, config)
     walked = design.cases(proof_design, vectors, config)
     group = reference.members(config, proof_design)
     legal = {member.cell.name: enumerate_legal(member, corner) for member in group}
-    design.check_coverage(walked, {cell: [state.values for state in found]
-                                   for cell, found in legal.items()})
+    design.check_coverage(walked, {member.cell.name: [reference.shown(member.cell, state)
+                                                      for state in legal[member.cell.name]]
+                                   for member in group})
     whens = {cell: [state.when for state in found] for cell, found in legal.items()}
 
     folder = Path(folder)

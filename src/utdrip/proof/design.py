@@ -98,15 +98,23 @@ def check_netlist(design, config):
 
 
 # VECTORS
-def read_vectors(design, path=VECTORS):
-    """{vector: {input port: 0 or 1}} in file order."""
+def vector_ports(design, config):
+    """Every input, and every output that holds a stored level, which a vector sets too."""
+    stored = [instance.nets[pin] for instance in design.instances
+              for pin in config.cell(instance.cell).stored()]
+    return design.inputs + stored
+
+
+def read_vectors(design, config, path=VECTORS):
+    """{vector: {port: 0 or 1}} in file order."""
     with open(path, newline="") as handle:
         rows = list(csv.reader(handle))
     if not rows or rows[0][:1] != ["vector"]:
         raise DesignError(f"{path}: the first column must be 'vector'")
     ports = rows[0][1:]
-    if sorted(ports) != sorted(design.inputs):
-        raise DesignError(f"{path}: columns {ports} are not the inputs {design.inputs}")
+    wanted = vector_ports(design, config)
+    if sorted(ports) != sorted(wanted):
+        raise DesignError(f"{path}: columns {ports} are not the inputs and stored outputs {wanted}")
     vectors = {}
     for number, row in enumerate(rows[1:], 2):
         if len(row) != len(ports) + 1 or row[0] in vectors or not row[0]:
@@ -125,8 +133,9 @@ def cases(design, vectors, config):
     for vector, levels in vectors.items():
         for instance in design.instances:
             cell = config.cell(instance.cell)
-            inputs = [pin for pin in instance.nets if pin not in cell.functions]
-            found.append(Case(vector, instance, {pin: levels[instance.nets[pin]] for pin in inputs}))
+            pins = [pin for pin in instance.nets
+                    if pin not in cell.functions or pin in cell.stored()]
+            found.append(Case(vector, instance, {pin: levels[instance.nets[pin]] for pin in pins}))
     return found
 
 

@@ -1,10 +1,11 @@
+import dataclasses
 import hashlib
 import os
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from .. import netlist, spice, states
-from ..liberty.when import evaluate, state_when
 from ..records import BUILD
 
 EXTRACTED = BUILD / "extracted"
@@ -43,31 +44,33 @@ def members(config, design, extracted=EXTRACTED):
 
 
 def state_of(member, vector, values, vdd):
-    inputs = member.subckt.inputs(member.cell.functions)
-    if sorted(inputs) != sorted(values):
-        raise ValueError(f"{member.instance.name}: vector {vector} sets {sorted(values)}, "
-                         f"the cell has inputs {inputs}")
-    ordered = {pin: values[pin] for pin in inputs}
-    return states.State(
-        index=vector, values=ordered,
-        label=" ".join(f"{pin}={bit}" for pin, bit in ordered.items()),
-        when=state_when(ordered, inputs),
-        levels={pin: evaluate(function, ordered) for pin, function in member.cell.functions.items()},
-        alters=[f"alter {member.place.source(pin)} dc={states.input_level(bit, vdd):g}"
-                for pin, bit in ordered.items()])
+    """The legal state an instance is in under one vector, named by the vector."""
+    for state in states.enumerate_states(member.subckt, member.cell, vdd, member.place):
+        if shown(member.cell, state) == values:
+            return dataclasses.replace(state, index=vector)
+    raise ValueError(f"{member.instance.name}: vector {vector} sets {values}, which is no legal "
+                     f"state of {member.cell.name}")
+
+
+def shown(cell, state):
+    """Inputs and stored outputs of a state, as a vector sets them."""
+    return state.values | {pin: state.levels[pin] for pin in cell.stored()}
 
 
 def build_deck(config, corner, group, vector_values, folder):
-    """vector_values: {vector: {instance name: {pin: bit}}}. One deck holds every instance."""
+    """vector_values: {vector: {instance name: {pin: bit}}}; the deck holds the given instances."""
     vdd = corner.vdd
-    instances, probes, names, nodes = [], [], [], []
+    instances, probes, names, nodes, index = [], [], [], [], {}
     digest = hashlib.sha256()
     for member in group:
         digest.update(member.path.read_bytes())
         printed = states.printed_names(member.subckt, member.cell, member.place)
         probes += [name for name in printed if name.startswith("@")]
         names += printed
-        nodes += states.free_nodes(member.subckt, member.cell, member.place)
+        found = states.free_nodes(member.subckt, member.cell, member.place)
+        index[member.instance.name] = {node.name: len(nodes) + number
+                                       for number, node in enumerate(found, 1)}
+        nodes += found
         instances.append({
             "cell": member.cell.name,
             "netlist": os.path.relpath(member.path, folder),
@@ -81,32 +84,47 @@ def build_deck(config, corner, group, vector_values, folder):
     groups = [names[i:i + states.PRINT_GROUP] for i in range(0, len(names), states.PRINT_GROUP)]
     vectors = []
     for vector, by_instance in vector_values.items():
-        alters = []
+        alters, holds = [], []
         for member in group:
-            alters += state_of(member, vector, by_instance[member.instance.name], vdd).alters
-        vectors.append({"index": vector, "alters": alters, "print_groups": groups})
+            state = state_of(member, vector, by_instance[member.instance.name], vdd)
+            alters += state.alters
+            holds += states.hold_alters(state, index[member.instance.name], vdd)
+        vectors.append({"index": vector, "alters": alters, "print_groups": groups,
+                        "holds": holds})
+    named = any(node.named for node in nodes)
     # The netlists' digest goes into the title, so a changed netlist never reuses an old log.
     return spice.render(
         "states.sp.j2", title=f"proof {digest.hexdigest()[:16]}", corner=corner,
         gmin=f"{corner.gmin:g}", models=os.path.relpath(config.deck_models(corner), folder), instances=instances,
         free_nodes=nodes,
-        hold_ohms=f"{states.HOLD_OHMS:g}", probes=probes, phases=states.observation_plan(vdd),
-        states=vectors, **states.tolerances_of(config))
+        named=named, hold_ohms=f"{states.HOLD_OHMS:g}", probes=probes,
+        phases=states.observation_plan(vdd, named=named), states=vectors,
+        **states.tolerances_of(config))
 
 
-def measure(config, corner, group, vector_values, folder):
-    """{(vector, instance name): Reading} from one ngspice session."""
-    folder = Path(folder)
+def measure(config, corner, group, vector_values, folder, workers=2):
+    """{(vector, instance name): Reading}, one ngspice session for each instance, so that a
+    convergence failure of one cell can't reject another cell's observations."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        jobs = [pool.submit(measure_member, config, corner, member, vector_values,
+                            Path(folder) / member.instance.name)
+                for member in group]
+        readings = {}
+        for job in jobs:
+            readings.update(job.result())
+    return readings
+
+
+def measure_member(config, corner, member, vector_values, folder):
     folder.mkdir(parents=True, exist_ok=True)
-    deck = build_deck(config, corner, group, vector_values, folder)
+    deck = build_deck(config, corner, [member], vector_values, folder)
     blocks = spice.index_blocks(spice.parse_blocks(spice.run(deck, folder, "proof", reuse=True)))
-    settings = states.settings_of(config)
+    view = states.Cellview(member.subckt, member.cell, corner, states.settings_of(config),
+                           member.place)
     readings = {}
-    for member in group:
-        view = states.Cellview(member.subckt, member.cell, corner, settings, member.place)
-        for vector, by_instance in vector_values.items():
-            state = state_of(member, vector, by_instance[member.instance.name], corner.vdd)
-            measured = states.measure_state(blocks, view, state)
-            readings[(vector, member.instance.name)] = Reading(
-                measured.passed, measured.reason, measured.total, measured.power)
+    for vector, by_instance in vector_values.items():
+        state = state_of(member, vector, by_instance[member.instance.name], corner.vdd)
+        measured = states.measure_state(blocks, view, state)
+        readings[(vector, member.instance.name)] = Reading(
+            measured.passed, measured.reason, measured.total, measured.power)
     return readings

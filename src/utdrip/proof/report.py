@@ -34,8 +34,9 @@ def write(path, corner, run, sources, limits, totals, views, unsplit, below):
              f"Run: `{run}`", "",
              "OpenSTA reads the characterisation library and one rail view per supply pin, "
              "applies each vector of proof/vectors.csv with set_case_analysis, and reports the "
-             "leakage of every instance of proof/lpflow_cells.v. A separate ngspice session holds "
-             "the same instances from build/extracted and books each by the device split. The "
+             "leakage of every instance of proof/lpflow_cells.v. A separate ngspice session for each "
+             "instance holds the same cell from build/extracted and books it by the device "
+             "split. The "
              f"sum of the views must meet max({limits['instance_pct']:g}% of SPICE, "
              f"{limits['instance_floor_W'] * 1e12:g} pW) against the SPICE total, and each view "
              f"max({limits['view_pct']:g}%, {limits['view_floor_W'] * 1e15:g} fW) against the "

@@ -20,6 +20,13 @@
     }
 {% endfor %}
 
+{% if latch %}
+    latch ("{{ latch.state }}", "{{ latch.state }}_N") {
+      enable : "{{ latch.enable }}" ;
+      data_in : "{{ latch.data_in }}" ;
+    }
+
+{% endif %}
 {% for group in leakage %}
     leakage_power () {
       when : "{{ group.when }}" ;

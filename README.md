@@ -2,7 +2,7 @@
 
 utdrip measures the state-dependent leakage of six lpflow cells of sky130_fd_sc_hd from their extracted transistor netlists in ngspice, grades the kit's shipped Liberty against those figures, and writes a leakage Liberty of its own that OpenSTA and Yosys read. Every figure in a written file comes from the project's own ngspice runs.
 
-This release characterises four cells, sky130_fd_sc_hd__lpflow_clkinvkapwr_2, sky130_fd_sc_hd__lpflow_isobufsrc_4, sky130_fd_sc_hd__lpflow_inputiso1p_1 and sky130_fd_sc_hd__lpflow_isobufsrckapwr_16, at tt_025C_1v80, ss_n40C_1v60 and ff_100C_1v95. Only ss_n40C_1v60 is released (kit median 34.7%), because the kit's own tables miss our figures by a median of 97.5% at tt and 92.1% at ff (`make compare` of 2026-12-20, reports/findings_CORNER.md). What is not built yet stands in signoff/pending.
+This release characterises five cells, sky130_fd_sc_hd__lpflow_clkinvkapwr_2, sky130_fd_sc_hd__lpflow_isobufsrc_4, sky130_fd_sc_hd__lpflow_inputiso1p_1, sky130_fd_sc_hd__lpflow_isobufsrckapwr_16 and the isolation latch sky130_fd_sc_hd__lpflow_inputisolatch_1, at tt_025C_1v80, ss_n40C_1v60 and ff_100C_1v95. Only ss_n40C_1v60 is released (kit median 34.7%), because the kit's own tables miss our figures by a median of 79.5% at tt and 94.1% at ff (`make compare` of 2026-12-20, reports/findings_CORNER.md). What is not built yet stands in signoff/pending.
 
 ## Set-up
 

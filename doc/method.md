@@ -1,6 +1,6 @@
 # Leakage measurement
 
-We measure each input state of a cell in one ngspice session per cell and corner. The session loads the kit's combined models once (libs.tech/combined/sky130.lib.spice, section tt, ss or ff), instantiates the netlist that `signoff extract` wrote from the kit layout, and drives every pg pin and input from its own DC source. Every transistor's [id], [ibd], [ibs], [igidl], [igisl], [vgs], [vth] and [vds] are saved with the pin currents and node voltages. Each run has its own folder under build/run and one ngspice thread.
+We measure each input state of a cell in one ngspice session per cell and corner. The session loads the corner's models once (the FET-only file of section Model load below), instantiates the netlist that `signoff extract` wrote from the kit layout, and drives every pg pin and input from its own DC source. Every transistor's [id], [ibd], [ibs], [igidl], [igisl], [vgs], [vth] and [vds] are saved with the pin currents and node voltages. Each run has its own folder under build/run and one ngspice thread.
 
 ## Sources and reference node
 
@@ -24,6 +24,20 @@ An observation is rejected when its log block reports a convergence failure (gmi
 
 The accepted observations are screened around their median on every power pin (VPWR, KAPWR, LOWLVPWR, VPB): each is kept when it lies within 2% of the median or 1e-21 A. The state's figures are the medians of what is kept, and a state with fewer than three fails. A cell with a failed state at a corner is not written there.
 
+## Stored levels
+
+inputisolatch_1 holds a level, so its states are D, SLEEP_B and the stored value named through Q, as the kit names them. With SLEEP_B = 1 the latch is transparent and can only hold Q = D, so D=0 SLEEP_B=1 Q=1 and D=1 SLEEP_B=1 Q=0 are dropped and six states are legal.
+
+The storage nodes are found from the netlist. Nets joined through channels form a stage, a net that drives a gate links its stage to the stage of that device's channel, and the nets of a loop of stages that drive gates inside the loop are the storage nodes (a_476_47 and a_629_21). Each static CMOS stage inverts, so the number of stages from a storage node to Q gives its level. A latch whose netlist has no loop fails with the cell named.
+
+| observation | set-up for the latch |
+| --- | --- |
+| op | storage nodes and Q held at the named level, every other node free, released in 16 steps |
+| settle_low, settle_high | storage nodes and Q held at the named level, every other node held at the low or high rail, released together |
+| op_gmin, op_src | as op, with gmin or source stepping forced on the held start |
+
+An observation whose storage node or Q is more than 10% of VDD from the named level is rejected as a lost level. A node between two off devices can settle anywhere in a hold state, so the latch's other inner nodes are screened with the currents, each within 2% of its median or 10 mV. The findings give, for every latch state, how many converged observations kept the level. The session at ten times gmin holds the same nodes and releases them.
+
 ## Booking
 
 The power of a state is the sum of V × I over the supply pins and VPB. The n-well current is split among the p-channel devices by their bulk current, -(ibd + ibs - igidl - igisl) in ngspice's n-channel sense, and each share is booked to the supply that feeds its stack. The split must close on I(VPB) within 0.1% or 1e-21 A. The stack of a device is found by walking the p-channel channel graph from it to a supply. A device reaching two supplies is refused.
@@ -32,7 +46,7 @@ A device is off when max(vgs, vgs - vds) < vth, all in ngspice's n-channel sense
 
 ## Solver settings
 
-reports/tolerance.md holds the study and the command that made it. gmin is the lowest candidate at which every state of every cell passes its screen, and that is 1e-18 S at every corner. The plan's rule takes the lowest candidate at which every observation converges. In the study of 2026-12-20 over the four built cells that was 1e-15 S at tt and ss and 1e-18 S at ff, because op_src fails at -40 C below 1e-15 S and held-low settles of isobufsrc_4 and isobufsrckapwr_16 fail at tt below it. At tt the two rules differ by 6% in clkinvkapwr_2 with A=0. At ss the plan's rule would write that state at 895 times its figure at 1e-18 S, almost all of it gmin current, so we keep the screen rule, which still asks for three accepted observations in every state. reltol 1e-3 and vntol 1e-6 are the loosest values whose state currents move by less than 0.5% when tightened tenfold at ss. abstol is 1e-19, the largest step at least three decades below the smallest resolved rail share (8.55e-16 A, VPWR of inputiso1p_1 with A=0 and SLEEP=1 at ss). `make study` fails when utdrip.toml holds any other value, tighter or looser.
+reports/tolerance.md holds the study and the command that made it. gmin is the lowest candidate at which every state of every cell passes its screen, and that is 1e-18 S at every corner. The plan's rule takes the lowest candidate at which every observation converges. In the study of 2026-12-20 over the five built cells no candidate met it at tt and ff, because a held-low settle of inputisolatch_1 (D=0 SLEEP_B=0 Q=1) fails at every candidate there, and at ss it took 1e-15 S, because op_src fails at -40 C below it. At ss the plan's rule would write that state at 895 times its figure at 1e-18 S, almost all of it gmin current, so we keep the screen rule, which still asks for three accepted observations in every state. reltol 1e-3 and vntol 1e-6 are the loosest values whose booked figures (power per supply pin and the total) move by less than 0.5% when tightened tenfold at ss, each observation compared with itself. The raw pin currents are reported beside them and are not the criterion, because in the latch at ss VPWR itself carries 7e-18 A beside 9e-13 A in the well and moves by 11% while its booked share moves by less than 0.01%. abstol is 1e-19, the largest step at least three decades below the smallest resolved rail share (8.55e-16 A, VPWR of inputiso1p_1 with A=0 and SLEEP=1 at ss). `make study` fails when utdrip.toml holds any other value, tighter or looser.
 
 A share is resolved when it moves by less than 5% or 1e-20 W in a separate session at ten times gmin. That session holds every cell of the corner, each with its own sources, and takes only the plain operating point. A state whose block is missing from that session, or whose point there did not converge, fails the states stage. An unresolved share is written as measured and marked as a gmin upper bound in the findings. The one such share in this release is KAPWR of clkinvkapwr_2 with A=0 at ss (5.7e-18 W at 1e-18 S, 5.2e-17 W at 1e-17 S).
 
@@ -69,7 +83,7 @@ The kit's plain SPICE (libs.ref/sky130_fd_sc_hd/spice) is run through the same s
 
 ## Proof
 
-proof/lpflow_cells.v holds one instance of each characterised cell with every input on a port of its own, and proof/vectors.csv is a fixed list of vectors that walks every legal state of every cell at least once. `make proof` fails when a state is not walked, when an input shares a port, or when a configured cell has no instance. The proof runs at every characterised corner, released or not.
+proof/lpflow_cells.v holds one instance of each characterised cell with every input on a port of its own, and proof/vectors.csv is a fixed list of vectors that walks every legal state of every cell at least once. A vector also sets the latch's Q, which OpenSTA takes through set_case_analysis on the cell's Q pin (a case on the output port does not reach its `when` conditions) and the reference holds as the stored level. `make proof` fails when a state is not walked, when an input shares a port, or when a configured cell has no instance. The proof runs at every characterised corner, released or not.
 
 | library | built from | what OpenSTA reads |
 | --- | --- | --- |
@@ -81,7 +95,7 @@ OpenSTA 3.1.0 counts only leakage_power groups on primary_power pins and falls b
 
 sta/proof.tcl reads each library and the netlist, applies every vector with set_case_analysis and prints report_power of every instance as JSON. An output line that is not read, a missing instance or vector, a negative or unreadable figure or anything on stderr fails the proof.
 
-The reference is one ngspice session per corner that places every instance from build/extracted with its own sources, takes the five observations of every vector and screens and books each instance as the states stage does. The netlists' digest is in the deck's title, so the log of an unchanged deck is read again and a changed netlist is simulated anew.
+The reference is one ngspice session per instance and corner that places the instance from build/extracted with its own sources, takes the five observations of every vector and screens and books it as the states stage does. One session for all instances would let a convergence failure of one cell reject the observations of every other cell in that vector, which the latch did at ss. A latch instance is held at the stored level that the vector gives its output. The netlists' digest is in the deck's title, so the log of an unchanged deck is read again and a changed netlist is simulated anew.
 
 | check | STA | SPICE | bound |
 | --- | --- | --- | --- |

@@ -1,6 +1,6 @@
 # Leakage findings at ff_100C_1v95
 
-Run: `python -m utdrip.compare --corner ff_100C_1v95, 2026-12-20 02:04 UTC`
+Run: `python -m utdrip.compare --corner ff_100C_1v95, 2026-12-20 02:29 UTC`
 
 We grade the state leakage measured in ngspice (build/states/ff_100C_1v95.csv) against the shipped Liberty $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_100C_1v95.lib. The error is e = (utdrip − shipped) / shipped, and the digit is the wafer-map code of CMOS Testing for the Student Run Factory (Test 04, NMOS VT wafer map), with 5 within 10%, 4 and 6 within 30%, 3 and 7 within 50%, 2 and 8 within 70% and 1 and 9 beyond. Powers are in pW. A state is graded when it passed the screen and exactly one shipped `when` holds for it. A share marked unresolved in the last column moved by 5% or more between gmin and ten times gmin, so it is a gmin upper bound. Beside it stands the zero-gmin figure I0 = I(g) − (I(10g) − I(g)) / 9, given only where every free node moved by less than 1 mV between the two runs.
 
@@ -20,8 +20,14 @@ We grade the state leakage measured in ngspice (build/states/ff_100C_1v95.csv) a
 | lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 8005 | 184.2 | 7821 |  | 37490 | -78.6 | 1 | X53 sky130_fd_pr__pfet_01v8_hvt 1/0.15 |  |
 | lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 3803 | 1087 | 2716 |  | 61050 | -93.8 | 1 | X26 sky130_fd_pr__pfet_01v8_hvt 1/0.15 |  |
 | lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 9410 | 1588 | 7821 |  | 56870 | -83.5 | 1 | X26 sky130_fd_pr__pfet_01v8_hvt 1/0.15 |  |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 1391 | 1391 |  |  | 25920 | -94.6 | 1 | X10 sky130_fd_pr__pfet_01v8_hvt 1/0.15 | level kept in 5 of 5 converged |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 543.8 | 543.8 |  |  | 18480 | -97.1 | 1 | X6 sky130_fd_pr__pfet_01v8_hvt 0.55/0.15 | level kept in 4 of 4 converged |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1247 | 1247 |  |  | 25940 | -95.2 | 1 | X10 sky130_fd_pr__pfet_01v8_hvt 1/0.15 | level kept in 5 of 5 converged |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1636 | 1636 |  |  | 27030 | -93.9 | 1 | X10 sky130_fd_pr__pfet_01v8_hvt 1/0.15 | level kept in 5 of 5 converged |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 480.9 | 480.9 |  |  | 15490 | -96.9 | 1 | X6 sky130_fd_pr__pfet_01v8_hvt 0.55/0.15 | level kept in 5 of 5 converged |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 572.8 | 572.8 |  |  | 16990 | -96.6 | 1 | X13 sky130_fd_pr__pfet_01v8_hvt 0.55/0.15 | level kept in 4 of 4 converged |
 
-Kit median: 92.1% over 14 graded states, over the 50% limit.
+Kit median: 94.1% over 20 graded states, over the 50% limit.
 
 ## Digit map
 
@@ -33,6 +39,7 @@ One row per cell, states in table order; 0 marks a state that was not graded.
 | lpflow_isobufsrc_4 | 1 1 1 1 |
 | lpflow_inputiso1p_1 | 1 1 1 1 |
 | lpflow_isobufsrckapwr_16 | 1 1 1 1 |
+| lpflow_inputisolatch_1 | 1 1 1 1 1 1 |
 
 ## Coverage of the shipped when
 
@@ -42,6 +49,7 @@ One row per cell, states in table order; 0 marks a state that was not graded.
 | lpflow_isobufsrc_4 | none | none |
 | lpflow_inputiso1p_1 | none | none |
 | lpflow_isobufsrckapwr_16 | none | none |
+| lpflow_inputisolatch_1 | none | none |
 
 ## Cell leakage
 
@@ -53,6 +61,7 @@ The measured mean is left blank for a cell with a state that did not pass.
 | lpflow_isobufsrc_4 | 14970 | 14970 | 1210 |
 | lpflow_inputiso1p_1 | 5674 | 5674 | 251.2 |
 | lpflow_isobufsrckapwr_16 | 51100 | 51100 | 7755 |
+| lpflow_inputisolatch_1 | 21640 | 21640 | 978.6 |
 
 ## Supply booking
 
@@ -87,5 +96,11 @@ The same states measured on the kit's plain SPICE, which gives no drain and sour
 | lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 8005 | 7980 | 0.997 | -78.7 | 1 |
 | lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 3803 | 3779 | 0.994 | -93.8 | 1 |
 | lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 9410 | 9382 | 0.997 | -83.5 | 1 |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 1391 | 1376 | 0.99 | -94.7 | 1 |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 543.8 | 532.2 | 0.979 | -97.1 | 1 |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1247 | 1233 | 0.988 | -95.2 | 1 |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1636 | 1623 | 0.992 | -94.0 | 1 |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 480.9 | 468.2 | 0.974 | -97.0 | 1 |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 572.8 | 559.9 | 0.978 | -96.7 | 1 |
 
-Kit median of the plain netlist: 92.3% (extracted: 92.1%).
+Kit median of the plain netlist: 94.2% (extracted: 94.1%).

@@ -1,6 +1,6 @@
 # Leakage findings at ss_n40C_1v60
 
-Run: `python -m utdrip.compare --corner ss_n40C_1v60, 2026-12-20 02:04 UTC`
+Run: `python -m utdrip.compare --corner ss_n40C_1v60, 2026-12-20 02:29 UTC`
 
 We grade the state leakage measured in ngspice (build/states/ss_n40C_1v60.csv) against the shipped Liberty $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v60.lib. The error is e = (utdrip − shipped) / shipped, and the digit is the wafer-map code of CMOS Testing for the Student Run Factory (Test 04, NMOS VT wafer map), with 5 within 10%, 4 and 6 within 30%, 3 and 7 within 50%, 2 and 8 within 70% and 1 and 9 beyond. Powers are in pW. A state is graded when it passed the screen and exactly one shipped `when` holds for it. A share marked unresolved in the last column moved by 5% or more between gmin and ten times gmin, so it is a gmin upper bound. Beside it stands the zero-gmin figure I0 = I(g) − (I(10g) − I(g)) / 9, given only where every free node moved by less than 1 mV between the two runs.
 
@@ -20,8 +20,14 @@ We grade the state leakage measured in ngspice (build/states/ss_n40C_1v60.csv) a
 | lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 8.208 | 1.642 | 6.566 |  | 10.48 | -21.7 | 4 | X49 sky130_fd_pr__pfet_01v8_hvt 1/0.15 |  |
 | lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 2.053 | 0.4111 | 1.642 |  | 4.258 | -51.8 | 2 | X26 sky130_fd_pr__pfet_01v8_hvt 1/0.15 |  |
 | lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 6.980 | 0.4143 | 6.566 |  | 9.081 | -23.1 | 4 | X26 sky130_fd_pr__pfet_01v8_hvt 1/0.15 |  |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 1.478 | 1.478 |  |  | 1.698 | -13.0 | 4 | X6 sky130_fd_pr__pfet_01v8_hvt 0.55/0.15 | level kept in 5 of 5 converged |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 1.608 | 1.608 |  |  | 0.6617 | +143.0 | 9 | X2 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15 | level kept in 4 of 4 converged |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1.478 | 1.478 |  |  | 1.697 | -12.9 | 4 | X13 sky130_fd_pr__pfet_01v8_hvt 0.55/0.15 | level kept in 5 of 5 converged |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1.478 | 1.478 |  |  | 1.762 | -16.1 | 4 | X6 sky130_fd_pr__pfet_01v8_hvt 0.55/0.15 | level kept in 5 of 5 converged |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 1.608 | 1.608 |  |  | 0.6603 | +143.5 | 9 | X2 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15 | level kept in 5 of 5 converged |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 1.608 | 1.608 |  |  | 0.6859 | +134.4 | 9 | X14 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15 | level kept in 5 of 5 converged |
 
-Kit median: 34.7% over 14 graded states, within the 50% limit.
+Kit median: 34.7% over 20 graded states, within the 50% limit.
 
 ## Digit map
 
@@ -33,6 +39,7 @@ One row per cell, states in table order; 0 marks a state that was not graded.
 | lpflow_isobufsrc_4 | 4 4 3 3 |
 | lpflow_inputiso1p_1 | 3 1 9 9 |
 | lpflow_isobufsrckapwr_16 | 4 4 2 4 |
+| lpflow_inputisolatch_1 | 4 9 4 4 9 9 |
 
 ## Coverage of the shipped when
 
@@ -42,6 +49,7 @@ One row per cell, states in table order; 0 marks a state that was not graded.
 | lpflow_isobufsrc_4 | none | none |
 | lpflow_inputiso1p_1 | none | none |
 | lpflow_isobufsrckapwr_16 | none | none |
+| lpflow_inputisolatch_1 | none | none |
 
 ## Cell leakage
 
@@ -53,6 +61,7 @@ The measured mean is left blank for a cell with a state that did not pass.
 | lpflow_isobufsrc_4 | 1.345 | 1.345 | 1.027 |
 | lpflow_inputiso1p_1 | 0.1705 | 0.1705 | 0.5778 |
 | lpflow_isobufsrckapwr_16 | 8.578 | 8.578 | 6.362 |
+| lpflow_inputisolatch_1 | 1.194 | 1.194 | 1.543 |
 
 ## Supply booking
 
@@ -87,5 +96,11 @@ The same states measured on the kit's plain SPICE, which gives no drain and sour
 | lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 8.208 | 8.608 | 1.05 | -17.9 | 4 |
 | lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 2.053 | 2.517 | 1.23 | -40.9 | 3 |
 | lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 6.980 | 7.506 | 1.08 | -17.4 | 4 |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 1.478 | 1.606 | 1.09 | -5.4 | 5 |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 1.608 | 1.735 | 1.08 | +162.2 | 9 |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1.478 | 1.606 | 1.09 | -5.4 | 5 |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1.478 | 1.606 | 1.09 | -8.9 | 5 |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 1.608 | 1.735 | 1.08 | +162.8 | 9 |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 1.608 | 1.735 | 1.08 | +153.0 | 9 |
 
 Kit median of the plain netlist: 17.9% (extracted: 34.7%).

@@ -1,6 +1,6 @@
 # Leakage findings at tt_025C_1v80
 
-Run: `python -m utdrip.compare --corner tt_025C_1v80, 2026-12-20 02:03 UTC`
+Run: `python -m utdrip.compare --corner tt_025C_1v80, 2026-12-20 02:29 UTC`
 
 We grade the state leakage measured in ngspice (build/states/tt_025C_1v80.csv) against the shipped Liberty $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib. The error is e = (utdrip − shipped) / shipped, and the digit is the wafer-map code of CMOS Testing for the Student Run Factory (Test 04, NMOS VT wafer map), with 5 within 10%, 4 and 6 within 30%, 3 and 7 within 50%, 2 and 8 within 70% and 1 and 9 beyond. Powers are in pW. A state is graded when it passed the screen and exactly one shipped `when` holds for it. A share marked unresolved in the last column moved by 5% or more between gmin and ten times gmin, so it is a gmin upper bound. Beside it stands the zero-gmin figure I0 = I(g) − (I(10g) − I(g)) / 9, given only where every free node moved by less than 1 mV between the two runs.
 
@@ -20,8 +20,14 @@ We grade the state leakage measured in ngspice (build/states/tt_025C_1v80.csv) a
 | lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 54.53 | 11.01 | 43.53 |  | 10.96 | +397.7 | 9 | X53 sky130_fd_pr__pfet_01v8_hvt 1/0.15 |  |
 | lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 16.04 | 4.341 | 11.70 |  | 27.04 | -40.7 | 3 | X26 sky130_fd_pr__pfet_01v8_hvt 1/0.15 |  |
 | lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 46.74 | 3.208 | 43.53 |  | 22.03 | +112.1 | 9 | X26 sky130_fd_pr__pfet_01v8_hvt 1/0.15 |  |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 8.087 | 8.087 |  |  | 10.17 | -20.5 | 4 | X10 sky130_fd_pr__pfet_01v8_hvt 1/0.15 | level kept in 5 of 5 converged |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 7.220 | 7.220 |  |  | 3.479 | +107.5 | 9 | X2 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15 | level kept in 4 of 4 converged |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 8.075 | 8.075 |  |  | 10.21 | -20.9 | 4 | X10 sky130_fd_pr__pfet_01v8_hvt 1/0.15 | level kept in 5 of 5 converged |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 8.156 | 8.156 |  |  | 10.52 | -22.5 | 4 | X10 sky130_fd_pr__pfet_01v8_hvt 1/0.15 | level kept in 5 of 5 converged |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 7.217 | 7.217 |  |  | 3.234 | +123.2 | 9 | X2 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15 | level kept in 4 of 4 converged |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 7.177 | 7.177 |  |  | 4.077 | +76.0 | 9 | X14 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15 | level kept in 4 of 4 converged |
 
-Kit median: 97.5% over 14 graded states, over the 50% limit.
+Kit median: 79.5% over 20 graded states, over the 50% limit.
 
 ## Digit map
 
@@ -33,6 +39,7 @@ One row per cell, states in table order; 0 marks a state that was not graded.
 | lpflow_isobufsrc_4 | 9 9 2 1 |
 | lpflow_inputiso1p_1 | 3 3 9 9 |
 | lpflow_isobufsrckapwr_16 | 9 9 3 9 |
+| lpflow_inputisolatch_1 | 4 9 4 4 9 9 |
 
 ## Coverage of the shipped when
 
@@ -42,6 +49,7 @@ One row per cell, states in table order; 0 marks a state that was not graded.
 | lpflow_isobufsrc_4 | none | none |
 | lpflow_inputiso1p_1 | none | none |
 | lpflow_isobufsrckapwr_16 | none | none |
+| lpflow_inputisolatch_1 | none | none |
 
 ## Cell leakage
 
@@ -53,6 +61,7 @@ The measured mean is left blank for a cell with a state that did not pass.
 | lpflow_isobufsrc_4 | 7.257 | 7.257 | 7.396 |
 | lpflow_inputiso1p_1 | 1.849 | 1.849 | 2.921 |
 | lpflow_isobufsrckapwr_16 | 18.65 | 18.65 | 42.97 |
+| lpflow_inputisolatch_1 | 6.948 | 6.948 | 7.655 |
 
 ## Supply booking
 
@@ -87,5 +96,11 @@ The same states measured on the kit's plain SPICE, which gives no drain and sour
 | lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 54.53 | 55.00 | 1.01 | +401.9 | 9 |
 | lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 16.04 | 16.55 | 1.03 | -38.8 | 3 |
 | lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 46.74 | 47.29 | 1.01 | +114.6 | 9 |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 8.087 | 8.245 | 1.02 | -18.9 | 4 |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 7.220 | 7.352 | 1.02 | +111.3 | 9 |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 8.075 | 8.231 | 1.02 | -19.3 | 4 |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 8.156 | 8.294 | 1.02 | -21.2 | 4 |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 7.217 | 7.352 | 1.02 | +127.3 | 9 |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 7.177 | 7.312 | 1.02 | +79.3 | 9 |
 
-Kit median of the plain netlist: 96.0% (extracted: 97.5%).
+Kit median of the plain netlist: 78.4% (extracted: 79.5%).

@@ -1,12 +1,13 @@
 # Model load
 
-Run: `utdrip models --check ss_n40C_1v60, 2026-12-20 02:02 UTC`
+Run: `utdrip models --check ss_n40C_1v60, 2026-12-20 02:27 UTC`
 
 Every value printed by the states session of each built cell at ss_n40C_1v60, from the generated FET-only model file against the kit's whole section. A relative difference above 1e-09 fails.
 
 | cell | values | largest relative difference | where | whole-section session (s) |
 | --- | ---: | ---: | --- | ---: |
-| lpflow_clkinvkapwr_2 | 464 | 0 | - | 9.8 |
-| lpflow_isobufsrc_4 | 3028 | 0 | - | 13.1 |
-| lpflow_inputiso1p_1 | 1108 | 0 | - | 10.3 |
-| lpflow_isobufsrckapwr_16 | 9488 | 0 | - | 15.7 |
+| lpflow_clkinvkapwr_2 | 464 | 0 | - | 8.5 |
+| lpflow_isobufsrc_4 | 3028 | 0 | - | 9.8 |
+| lpflow_inputiso1p_1 | 1108 | 0 | - | 8.7 |
+| lpflow_isobufsrckapwr_16 | 9488 | 0 | - | 14.1 |
+| lpflow_inputisolatch_1 | 4260 | 0 | - | 8.2 |

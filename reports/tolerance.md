@@ -1,6 +1,6 @@
 # Solver settings
 
-We choose gmin per corner as the lowest candidate at which every state of every cell passes its screen (the screen rule). Each corner below also lists the candidates at which every observation converged, which is the plan's rule, and what that rule would take. reltol, vntol and abstol are the loosest values whose state currents move by less than 0.5% when each is tightened tenfold at ss_n40C_1v60, each observation compared on its own, and abstol is held three decades below the smallest resolved pin current. A current that moves by no more than the screening floor (1e-21 A) counts as unmoved. `make study` fails when utdrip.toml holds any setting other than the chosen one.
+We choose gmin per corner as the lowest candidate at which every state of every cell passes its screen (the screen rule). Each corner below also lists the candidates at which every observation converged, which is the plan's rule, and what that rule would take. reltol, vntol and abstol are the loosest values whose booked state figures move by less than 0.5% when each is tightened tenfold at ss_n40C_1v60, each observation compared on its own, and abstol is held three decades below the smallest resolved pin current. A current that moves by no more than the screening floor (1e-21 A) counts as unmoved. `make study` fails when utdrip.toml holds any setting other than the chosen one.
 
 Made by `make study` (`utdrip study`) on 2026-12-20; the decks and logs are under build/run/study.
 
@@ -26,19 +26,30 @@ Converged observations out of all observations of each state, and the total leak
 | lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 5/5, 54.61 | 4/5, 54.54 | 4/5, 54.53 | 5/5, 54.53 |
 | lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 5/5, 16.14 | 5/5, 16.05 | 5/5, 16.04 | 5/5, 16.04 |
 | lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 5/5, 46.83 | 4/5, 46.74 | 4/5, 46.74 | 4/5, 46.74 |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 5/5, 8.112 | 5/5, 8.09 | 5/5, 8.088 | 5/5, 8.087 |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 4/5, 7.242 | 5/5, 7.222 | 4/5, 7.22 | 4/5, 7.22 |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 5/5, 8.096 | 5/5, 8.077 | 5/5, 8.075 | 5/5, 8.075 |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 5/5, 8.18 | 5/5, 8.158 | 5/5, 8.156 | 5/5, 8.156 |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 5/5, 7.239 | 5/5, 7.22 | 4/5, 7.218 | 4/5, 7.217 |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 5/5, 7.199 | 5/5, 7.18 | 5/5, 7.177 | 4/5, 7.177 |
 
-- Every observation converged at: 1e-15 S.
+- Every observation converged at: none.
 - Every state passed its screen at: 1e-15 S, 1e-16 S, 1e-17 S, 1e-18 S.
 - Chosen by the screen rule: 1e-18 S; utdrip.toml holds 1e-18 S.
-- The convergence rule would take 1e-15 S, where lpflow_clkinvkapwr_2 A=0 reads 1.059 times its value at 1e-18 S.
 
 Observations that did not converge:
 
+- 1e-15 S: lpflow_inputisolatch_1 D=0 SLEEP_B=0 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-16 S: lpflow_isobufsrc_4 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-16 S: lpflow_isobufsrckapwr_16 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: Dynamic gmin)
 - 1e-16 S: lpflow_isobufsrckapwr_16 A=1 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-17 S: lpflow_inputisolatch_1 D=0 SLEEP_B=0 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-17 S: lpflow_inputisolatch_1 D=1 SLEEP_B=0 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-17 S: lpflow_isobufsrckapwr_16 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed)
 - 1e-17 S: lpflow_isobufsrckapwr_16 A=1 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-18 S: lpflow_inputisolatch_1 D=0 SLEEP_B=0 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-18 S: lpflow_inputisolatch_1 D=1 SLEEP_B=0 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-18 S: lpflow_inputisolatch_1 D=1 SLEEP_B=1 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-18 S: lpflow_isobufsrc_4 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-18 S: lpflow_isobufsrckapwr_16 A=1 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 
@@ -60,15 +71,25 @@ Observations that did not converge:
 | lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 5/5, 8.272 | 5/5, 8.214 | 3/5, 8.208 | 4/5, 8.208 |
 | lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 5/5, 2.127 | 5/5, 2.06 | 4/5, 2.053 | 4/5, 2.053 |
 | lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 5/5, 7.056 | 5/5, 6.988 | 4/5, 6.981 | 4/5, 6.98 |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 5/5, 1.497 | 5/5, 1.48 | 5/5, 1.478 | 5/5, 1.478 |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 5/5, 1.626 | 2/5, 1.61 | 5/5, 1.608 | 4/5, 1.608 |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 5/5, 1.497 | 5/5, 1.48 | 5/5, 1.478 | 5/5, 1.478 |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 5/5, 1.497 | 5/5, 1.48 | 4/5, 1.478 | 5/5, 1.478 |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 5/5, 1.626 | 5/5, 1.61 | 5/5, 1.608 | 5/5, 1.608 |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 5/5, 1.626 | 4/5, 1.609 | 5/5, 1.608 | 5/5, 1.608 |
 
 - Every observation converged at: 1e-15 S.
-- Every state passed its screen at: 1e-15 S, 1e-16 S, 1e-17 S, 1e-18 S.
+- Every state passed its screen at: 1e-15 S, 1e-17 S, 1e-18 S.
 - Chosen by the screen rule: 1e-18 S; utdrip.toml holds 1e-18 S.
 - The convergence rule would take 1e-15 S, where lpflow_clkinvkapwr_2 A=0 reads 894.8 times its value at 1e-18 S.
 
 Observations that did not converge:
 
 - 1e-16 S: lpflow_inputiso1p_1 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-16 S: lpflow_inputisolatch_1 D=0 SLEEP_B=0 Q=1 op (stored level lost: Q at 3.9e-10 V, expected 1.6 V)
+- 1e-16 S: lpflow_inputisolatch_1 D=0 SLEEP_B=0 Q=1 settle_high (stored level lost: Q at 3.9e-10 V, expected 1.6 V)
+- 1e-16 S: lpflow_inputisolatch_1 D=0 SLEEP_B=0 Q=1 settle_low (stored level lost: Q at 3.9e-10 V, expected 1.6 V)
+- 1e-16 S: lpflow_inputisolatch_1 D=1 SLEEP_B=1 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-16 S: lpflow_isobufsrc_4 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-16 S: lpflow_isobufsrc_4 A=0 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-16 S: lpflow_isobufsrc_4 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
@@ -79,6 +100,7 @@ Observations that did not converge:
 - 1e-17 S: lpflow_inputiso1p_1 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-17 S: lpflow_inputiso1p_1 A=1 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-17 S: lpflow_inputiso1p_1 A=1 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-17 S: lpflow_inputisolatch_1 D=1 SLEEP_B=0 Q=0 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-17 S: lpflow_isobufsrc_4 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-17 S: lpflow_isobufsrc_4 A=0 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-17 S: lpflow_isobufsrc_4 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
@@ -93,6 +115,7 @@ Observations that did not converge:
 - 1e-18 S: lpflow_inputiso1p_1 A=0 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-18 S: lpflow_inputiso1p_1 A=1 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-18 S: lpflow_inputiso1p_1 A=1 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-18 S: lpflow_inputisolatch_1 D=0 SLEEP_B=0 Q=1 op (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-18 S: lpflow_isobufsrc_4 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-18 S: lpflow_isobufsrc_4 A=0 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-18 S: lpflow_isobufsrc_4 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
@@ -121,29 +144,45 @@ Observations that did not converge:
 | lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 5/5, 8005 | 5/5, 8005 | 5/5, 8005 | 5/5, 8005 |
 | lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 5/5, 3803 | 5/5, 3803 | 5/5, 3803 | 5/5, 3803 |
 | lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 5/5, 9410 | 5/5, 9410 | 5/5, 9410 | 5/5, 9410 |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 5/5, 1391 | 5/5, 1391 | 5/5, 1391 | 5/5, 1391 |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 4/5, 543.8 | 5/5, 543.8 | 5/5, 543.8 | 4/5, 543.8 |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 5/5, 1247 | 5/5, 1247 | 5/5, 1247 | 5/5, 1247 |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 5/5, 1636 | 5/5, 1636 | 5/5, 1636 | 5/5, 1636 |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 5/5, 480.9 | 4/5, 480.9 | 5/5, 480.9 | 5/5, 480.9 |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 5/5, 572.8 | 5/5, 572.8 | 4/5, 572.8 | 4/5, 572.8 |
 
-- Every observation converged at: 1e-15 S, 1e-16 S, 1e-17 S, 1e-18 S.
+- Every observation converged at: none.
 - Every state passed its screen at: 1e-15 S, 1e-16 S, 1e-17 S, 1e-18 S.
 - Chosen by the screen rule: 1e-18 S; utdrip.toml holds 1e-18 S.
+
+Observations that did not converge:
+
+- 1e-15 S: lpflow_inputisolatch_1 D=0 SLEEP_B=0 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-16 S: lpflow_inputisolatch_1 D=1 SLEEP_B=0 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-17 S: lpflow_inputisolatch_1 D=1 SLEEP_B=1 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-18 S: lpflow_inputisolatch_1 D=0 SLEEP_B=0 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-18 S: lpflow_inputisolatch_1 D=1 SLEEP_B=1 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 
 ## Tolerances
 
 At ss_n40C_1v60, with the other two settings at their utdrip.toml values.
 
-| setting | value | worst move when tightened tenfold (%) | observations not converged in both |
-| --- | --- | --- | --- |
-| reltol | 0.001 | 0.01363 | 15 |
-| reltol | 0.0001 | 0.005402 | 15 |
-| reltol | 1e-05 | 0.008945 | 25 |
-| vntol | 1e-06 | 0 | 14 |
-| vntol | 1e-07 | 0 | 14 |
-| vntol | 1e-08 | 0 | 14 |
-| vntol | 1e-09 | 0 | 14 |
-| abstol | 1e-18 | 0.007752 | 14 |
-| abstol | 1e-19 | 0.006792 | 13 |
-| abstol | 1e-20 | 0.002324 | 13 |
-| abstol | 1e-21 | 0.0001263 | 13 |
-| abstol | 1e-22 | 0 | 13 |
+Each observation's booked figures (power per supply pin and total) are compared with the same observation in the run tightened tenfold. The raw pin currents are shown beside them: a pin that carries a few 1e-18 A while the well carries 1e-12 A can move by percent while no booked figure moves.
+
+| setting | value | worst move of a booked figure (%) | worst move of a raw pin current (%) | observations not converged in both |
+| --- | --- | --- | --- | --- |
+| reltol | 0.001 | 0.01273 | 12.06 | 21 |
+| reltol | 0.0001 | 0.005045 | 2.604 | 24 |
+| reltol | 1e-05 | 0.008354 | 2.537 | 42 |
+| vntol | 1e-06 | 7.915e-06 | 7.916e-06 | 15 |
+| vntol | 1e-07 | 0 | 0 | 15 |
+| vntol | 1e-08 | 0 | 0 | 15 |
+| vntol | 1e-09 | 5.784e-06 | 5.784e-06 | 15 |
+| abstol | 1e-18 | 0.007241 | 4.452 | 15 |
+| abstol | 1e-19 | 0.006397 | 2.923 | 15 |
+| abstol | 1e-20 | 0.002171 | 3.192 | 15 |
+| abstol | 1e-21 | 0.0001263 | 1.973 | 15 |
+| abstol | 1e-22 | 0 | 0 | 15 |
 
 - reltol: chosen 0.001, utdrip.toml holds 0.001.
 - vntol: chosen 1e-06, utdrip.toml holds 1e-06.
