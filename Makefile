@@ -3,9 +3,9 @@ PYTHON ?= $(VENV)/bin/python
 UTDRIP = PYTHONPATH=$(CURDIR)/src $(PYTHON) -m utdrip.cli
 JOBS ?= $(shell nproc)
 
-.PHONY: all venv netlists models states loadcheck plain capacitance study compare lib proof gates signoff test clean
+.PHONY: all venv netlists models states loadcheck lowsupply plain capacitance study compare lib proof gates signoff test clean
 
-all: netlists models states loadcheck plain capacitance study compare lib proof gates signoff
+all: netlists models states loadcheck lowsupply plain capacitance study compare lib proof gates signoff
 
 venv: $(VENV)/.installed
 
@@ -26,6 +26,9 @@ states: venv
 
 loadcheck: venv
 	$(UTDRIP) models --check ss_n40C_1v60 -j $(JOBS)
+
+lowsupply: venv
+	$(UTDRIP) lowsupply -j $(JOBS)
 
 plain: venv
 	$(UTDRIP) states --plain -j $(JOBS)

@@ -24,7 +24,7 @@ Findings of the first review
      - A corner that missed the kit median was dropped before the gate ran, so the gate could never fail.
      - high
      - Released corners are committed in utdrip.toml. ``make gates`` reads the kit median of every corner and fails on a released miss, on a left-out corner that now passes, on a left-out corner without its pending row, and on a pending row that does not give the measured median.
-     - tests/test_gates.py; CI stage ``gates`` (five cells, 2026-12-20: tt 79.5%, ss 34.7%, ff 94.1%)
+     - tests/test_gates.py; CI stage ``gates`` (six cells, 2026-12-20: tt 74.1%, ss 36.6%, ff 94.4%)
    * - 3
      - The latch's hold states keep two observations and fail.
      - high
@@ -73,7 +73,7 @@ Findings of the first review
    * - 12
      - The plan's reason for the extracted netlist was wrong.
      - medium
-     - The extracted netlist is characterised. The kit's plain netlist is run through the same states as a study and graded beside it. At ss the plain netlist reads clkinvkapwr_2 with A=0 5,590 times higher (0.032 pW against 5.7e-06 pW), and over the five cells its kit median is 17.9% against 34.7%; at tt the two agree within 1% to 32% (``make compare`` of 2026-12-20).
+     - The extracted netlist is characterised. The kit's plain netlist is run through the same states as a study and graded beside it. At ss the plain netlist reads clkinvkapwr_2 with A=0 5,590 times higher (0.032 pW against 5.7e-06 pW), and over the six cells its kit median is 22.5% against 36.6%; at tt the two agree within 1% to 32% (``make compare`` of 2026-12-20).
      - ``make plain``; reports/findings_CORNER.md, section Plain netlist study
    * - 13
      - Digit boundaries fell outside by rounding (1.1 against 1.0 graded 4 or 6).
@@ -132,7 +132,7 @@ Findings while building the first slice
      - Node 0 at the supply level (doc/method.md). The split now closes within 4e-24 A.
      - tests/test_booking.py; build/states/ss_n40C_1v60_observations.csv
    * - B2
-     - Not every observation converges at one gmin at every corner. In the study of 2026-12-20 over five cells no candidate lets every observation converge at tt and ff (a held-low settle of inputisolatch_1 fails at each), and at ss only 1e-15 S does, where clkinvkapwr_2 with A=0 reads 895 times its figure at 1e-18 S.
+     - Not every observation converges at one gmin at every corner. In the study of 2026-12-20 over six cells no candidate lets every observation converge at tt and ff (a held-low settle of inputisolatch_1 fails at each), and at ss only 1e-15 S does, where clkinvkapwr_2 with A=0 reads 895 times its figure at 1e-18 S.
      - medium
      - gmin is the lowest candidate at which every state passes its screen. reports/tolerance.md gives, per corner, the candidates at which every observation converged, those at which every state passed, and what each rule takes.
      - reports/tolerance.md; tests/test_study.py
@@ -206,7 +206,7 @@ Findings while building inputiso1p_1 and isobufsrckapwr_16
      - The plan's list of files for the FET-only model file was short: without the resistor and capacitor parameter files models_global stops with "Undefined parameter [sw_rdp]" (finding 17 of the plan's review).
      - low
      - ``make models`` keeps every parameter file of the section, models_global, models_fet and the discrete corner file, and fails naming a model a netlist asks for that the kept files do not define.
-     - ``make loadcheck`` in CI (reports/model_load.md: 18,348 values of the five cells at ss, largest relative difference 0); tests/test_models.py
+     - ``make loadcheck`` in CI (reports/model_load.md: 19,722 values of the six cells at ss, largest relative difference 0); tests/test_models.py
    * - C1
      - With the FET-only load the states session of isobufsrckapwr_16 still took 6.8 s, 2.8 s of it reading the last sweep point of the settles through ``length()``, so the stage missed a fivefold gain over the whole section.
      - low
@@ -260,3 +260,31 @@ Findings while building inputisolatch_1
      - low
      - The model file path is resolved to an absolute path.
      - tests/test_models.py::test_model_file_is_absolute_from_a_relative_configuration
+
+Findings while building lsbuf_lh_isowell_tap_1
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 34 30
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - E1
+     - Every cell was required to have a VNB port, and the level shifter has none.
+     - medium
+     - A well pin may be missing when every body of that polarity sits on a rail; a body on no pg pin is refused.
+     - tests/test_shifter.py::test_pins_and_wells; tests/test_shifter.py::test_body_off_the_rails_is_refused
+   * - E2
+     - The VPB split summed the bulk current of every pfet, so X10 in its LOWLVPWR well would have failed the KCL check against I(VPB) or been booked as well current.
+     - high
+     - Only devices whose body is VPB share the VPB current; X10's well current is drawn from LOWLVPWR and booked there.
+     - tests/test_hand.py::test_lowlvpwr_share_of_the_shifter (2.7078e-12 W by hand and from the states)
+   * - E3
+     - Every input 1 was driven at VPWR, and every pin's power taken at VDD, which the low-supply study can't use.
+     - medium
+     - A 1 is driven at the level of the input's own supply and every pin's power is taken at its own level.
+     - tests/test_shifter.py::test_input_driven_at_lowlvpwr; tests/test_shifter.py::test_output_judged_against_vpwr

@@ -13,7 +13,9 @@ module lpflow_cells (
   isobufsrckapwr_16_X,
   inputisolatch_1_D,
   inputisolatch_1_SLEEP_B,
-  inputisolatch_1_Q
+  inputisolatch_1_Q,
+  lsbuf_lh_isowell_tap_1_A,
+  lsbuf_lh_isowell_tap_1_X
 );
   input clkinvkapwr_2_A;
   output clkinvkapwr_2_Y;
@@ -29,6 +31,8 @@ module lpflow_cells (
   input inputisolatch_1_D;
   input inputisolatch_1_SLEEP_B;
   output inputisolatch_1_Q;
+  input lsbuf_lh_isowell_tap_1_A;
+  output lsbuf_lh_isowell_tap_1_X;
 
   sky130_fd_sc_hd__lpflow_clkinvkapwr_2 clkinvkapwr_2 (
     .A(clkinvkapwr_2_A),
@@ -57,5 +61,10 @@ module lpflow_cells (
     .D(inputisolatch_1_D),
     .SLEEP_B(inputisolatch_1_SLEEP_B),
     .Q(inputisolatch_1_Q)
+  );
+
+  sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 lsbuf_lh_isowell_tap_1 (
+    .A(lsbuf_lh_isowell_tap_1_A),
+    .X(lsbuf_lh_isowell_tap_1_X)
   );
 endmodule

@@ -9,6 +9,7 @@ from utdrip import spice, states
 PFET_DECK = string.Template((CASES / "hand_pfet.sp").read_text())
 NFET_DECK = string.Template((CASES / "hand_nfet.sp").read_text())
 KAPWR16 = "sky130_fd_sc_hd__lpflow_isobufsrckapwr_16"
+SHIFTER = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1"
 
 
 def devices(cell, kind, gate, ends):
@@ -150,3 +151,19 @@ def test_split_of_isobufsrckapwr(simulator, tmp_path):
     assert row["power_KAPWR_W"] == pytest.approx(kapwr, rel=0.05)
     assert row["power_VPWR_W"] == pytest.approx(vpwr, rel=0.05)
     assert row["current_VPB_A"] > 0.5 * (row["current_KAPWR_A"] + row["current_VPWR_A"])
+
+
+# LOWLVPWR SHARE OF THE LEVEL SHIFTER AT TT
+def test_lowlvpwr_share_of_the_shifter(simulator, tmp_path):
+    # With A high the input pfet X10, alone in its LOWLVPWR well, is off with its drain
+    # pulled low by X14, so LOWLVPWR feeds only its channel and its well.
+    corner = simulator.corner("tt_025C_1v80")
+    isolated = devices(SHIFTER, "pfet", "A", ("a_505_297", "LOWLVPWR"))
+    assert [name for name, *_ in isolated] == ["X10"]
+
+    row, hand = with_hands(simulator, corner, tmp_path, SHIFTER, "A=1",
+                           [(pfet_power, {"a_505_297": "out", "LOWLVPWR": "supply"}, isolated)])
+
+    print(f"\nhand: {listed(hand)} W; states LOWLVPWR {row['power_LOWLVPWR_W']:.4e} W, "
+          f"VPWR {row['power_VPWR_W']:.4e} W")
+    assert row["power_LOWLVPWR_W"] == pytest.approx(sum(hand.values()), rel=0.05)

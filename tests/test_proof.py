@@ -206,6 +206,7 @@ def test_vectors_walk_every_state(config):
     legal = {cell.name: [{"A": a, "SLEEP": sleep} for a in (0, 1) for sleep in (0, 1)]
              for cell in config.cells if "SLEEP" in cell.isolation_enable}
     legal[CLKINV] = [{"A": 0}, {"A": 1}]
+    legal["sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1"] = [{"A": 0}, {"A": 1}]
     legal[LATCH] = [{"D": d, "SLEEP_B": enable, "Q": q} for d in (0, 1) for enable in (0, 1)
                     for q in (0, 1) if not (enable and q != d)]
     design.check_coverage(cases, legal)

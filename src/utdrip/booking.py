@@ -34,10 +34,12 @@ def split_well(drawn_vpb, pfets, split_pct, split_floor):
     return shares, error
 
 
-def book(drawn, vdd, pfets, split_pct, split_floor):
-    """drawn: A drawn from each source pin (positive into the cell)."""
+def book(drawn, vdd, pfets, split_pct, split_floor, levels=None):
+    """drawn: A drawn from each source pin (positive into the cell); levels gives a supply
+    pin another level above ground than vdd."""
     if "VPB" not in drawn:
         raise BookingError("no VPB current")
+    volts = {pin: (levels or {}).get(pin, vdd) for pin in SUPPLY_PINS + ("VPB",)}
     shares, error = split_well(drawn["VPB"], pfets, split_pct, split_floor)
     stray = [supply for supply in shares if supply not in drawn]
     if stray:
@@ -45,6 +47,7 @@ def book(drawn, vdd, pfets, split_pct, split_floor):
     power = {}
     for pin in SUPPLY_PINS:
         if pin in drawn:
-            power[pin] = vdd * (drawn[pin] + shares.get(pin, 0.0))
-    total = vdd * (sum(drawn[pin] for pin in SUPPLY_PINS if pin in drawn) + drawn["VPB"])
+            power[pin] = volts[pin] * drawn[pin] + volts["VPB"] * shares.get(pin, 0.0)
+    total = (sum(volts[pin] * drawn[pin] for pin in SUPPLY_PINS if pin in drawn)
+             + volts["VPB"] * drawn["VPB"])
     return Booking(power, total, shares, error)

@@ -65,6 +65,7 @@ COMMANDS = {
     "models": dispatch("models"),
     "states": dispatch("states"),
     "capacitance": dispatch("capacitance"),
+    "lowsupply": dispatch("lowsupply"),
     "study": dispatch("study"),
     "compare": compare,
     "lib": lib,

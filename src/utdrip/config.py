@@ -42,6 +42,7 @@ class Cell:
     pin_power: dict = field(default_factory=dict)       # signal pins off signal_power
     always_on_pins: list = field(default_factory=list)
     latch: dict = field(default_factory=dict)           # enable, data_in, state
+    level_shifter: dict = field(default_factory=dict)   # type, data
 
     def stored(self):
         """{output: state variable} of the outputs that hold a stored level."""
@@ -74,6 +75,7 @@ class Config:
     cells: list
     proof: dict = field(default_factory=dict)
     generated: str = ""
+    lowsupply: dict = field(default_factory=dict)
 
     def model_file(self, corner):
         """The FET-only model file generated for a corner (utdrip models)."""
@@ -160,7 +162,12 @@ def load(path=None, kit=None):
             power_down=dict(entry.get("power_down", {})),
             pin_power=dict(entry.get("pin_power", {})),
             always_on_pins=list(entry.get("always_on_pins", [])),
-            latch=dict(entry.get("latch", {}))))
+            latch=dict(entry.get("latch", {})),
+            level_shifter=dict(entry.get("level_shifter", {}))))
+        shifter = cells[-1].level_shifter
+        if shifter and (sorted(shifter) != ["data", "type"] or shifter["type"] not in ("LH", "HL")):
+            raise ConfigError(f"{entry['name']}: a level shifter names its type (LH or HL) and "
+                              f"its data pins")
         latch = cells[-1].latch
         if latch and (sorted(latch) != ["data_in", "enable", "state"] or not cells[-1].stored()):
             raise ConfigError(f"{entry['name']}: a latch names enable, data_in and state, and an "
@@ -177,4 +184,4 @@ def load(path=None, kit=None):
         spice=expand(kit_table["spice"], kit, library),
         solver=dict(data["solver"]), screen=dict(data["screen"]),
         grade=dict(data["grade"]), corners=corners, cells=cells, proof=dict(data["proof"]),
-        generated=kit_table["generated_models"])
+        generated=kit_table["generated_models"], lowsupply=dict(data.get("lowsupply", {})))

@@ -277,6 +277,19 @@ def check_pins(subckt, cell):
     missing = [pin for pin in cell.functions if pin not in subckt.ports]
     if missing:
         raise NetlistError(f"{cell.name}: outputs {missing} are not ports of the netlist")
-    for pin in GROUND_PINS + WELL_PINS:
+    for pin in GROUND_PINS:
         if pin not in subckt.ports:
             raise NetlistError(f"{cell.name}: no {pin} port")
+    # A cell may go without a well pin when every body of that polarity sits on a rail.
+    for well, polarity, rails in (("VNB", "n", GROUND_PINS), ("VPB", "p", SUPPLY_PINS)):
+        if well in subckt.ports:
+            continue
+        loose = [device.name for device in subckt.devices
+                 if device.polarity == polarity and device.bulk not in rails]
+        if loose:
+            raise NetlistError(f"{cell.name}: no {well} port, and the bodies of "
+                               f"{', '.join(loose)} are on no rail")
+    stray = [device.name for device in subckt.devices
+             if device.bulk not in subckt.ports or device.bulk in cell.functions]
+    if stray:
+        raise NetlistError(f"{cell.name}: the bodies of {', '.join(stray)} are on no pg pin")

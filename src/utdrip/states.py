@@ -64,13 +64,17 @@ class State:
 
 
 # LEVELS
-def source_level(pin, vdd):
-    """Node 0 sits at the supply level: supplies and VPB at 0 V, grounds at -VDD."""
-    return 0.0 if pin in SUPPLY_PINS or pin == "VPB" else -vdd
+def source_level(pin, vdd, levels=None):
+    """Node 0 sits at VPWR: supplies at their level less VDD, so at 0 V on the kit's
+    voltage map, and grounds at -VDD. levels gives a supply another level above ground."""
+    if pin in SUPPLY_PINS or pin == "VPB":
+        return (levels or {}).get(pin, vdd) - vdd
+    return -vdd
 
 
-def input_level(bit, vdd):
-    return 0.0 if bit else -vdd
+def input_level(bit, vdd, high=None):
+    """A 1 sits at the level of the input's own supply, VDD unless given."""
+    return (vdd if high is None else high) - vdd if bit else -vdd
 
 
 # STATES
@@ -103,8 +107,9 @@ def combinations(subckt, cell):
         yield number, values, memory, dropped(cell, values, memory)
 
 
-def enumerate_states(subckt, cell, vdd, place=SINGLE):
+def enumerate_states(subckt, cell, vdd, place=SINGLE, levels=None):
     inputs = subckt.inputs(cell.functions)
+    highs = {pin: (levels or {}).get(cell.power_of(pin)) for pin in inputs}
     stored = list(cell.stored())
     nets = storage(subckt, cell) if stored else {}
     states = []
@@ -121,7 +126,7 @@ def enumerate_states(subckt, cell, vdd, place=SINGLE):
             index=f"{place.prefix}s{number}", values=values,
             label=" ".join(f"{pin}={bit}" for pin, bit in shown.items()),
             when=state_when(shown, inputs + stored), levels=levels,
-            alters=[f"alter {place.source(pin)} dc={input_level(bit, vdd):g}"
+            alters=[f"alter {place.source(pin)} dc={input_level(bit, vdd, highs[pin]):g}"
                     for pin, bit in values.items()],
             named=named))
     return states
@@ -187,7 +192,8 @@ def observation_plan(vdd, resolve_only=False, named=False):
     ]
 
 
-def build_deck(config, corner, entries, gmin, tolerances, resolve_only=False, whole=False):
+def build_deck(config, corner, entries, gmin, tolerances, resolve_only=False, whole=False,
+               levels=None):
     """entries: [(cell, subckt, netlist path)]; more than one only for the resolution run."""
     if len(entries) != 1 and not resolve_only:
         raise ValueError("a states deck holds exactly one cell")
@@ -202,7 +208,7 @@ def build_deck(config, corner, entries, gmin, tolerances, resolve_only=False, wh
             "cell": cell.name, "netlist": str(netlist_path), "instance": place.instance,
             "nets": [place.net(port) for port in subckt.ports],
             "sources": [(place.source(pin), place.net(pin),
-                         f"{source_level(pin, vdd):g}")
+                         f"{source_level(pin, vdd, levels):g}")
                         for pin in source_pins(subckt)],
             "inputs": [(place.source(pin), place.net(pin))
                        for pin in subckt.inputs(cell.functions)]})
@@ -211,7 +217,7 @@ def build_deck(config, corner, entries, gmin, tolerances, resolve_only=False, wh
         holds += [node for node in nodes if node.named or not resolve_only]
         index = {node.name: number for number, node in enumerate(
             [node for node in nodes if node.named or not resolve_only], first)}
-        for state in enumerate_states(subckt, cell, vdd, place):
+        for state in enumerate_states(subckt, cell, vdd, place, levels):
             states.append({"index": state.index, "alters": state.alters, "print_groups": groups,
                            "holds": hold_alters(state, index, vdd)})
     named = any(node.named for node in holds)
@@ -282,16 +288,20 @@ def device_total(record):
 
 
 class Cellview:
-    def __init__(self, subckt, cell, corner, settings, place=SINGLE):
+    def __init__(self, subckt, cell, corner, settings, place=SINGLE, levels=None):
         self.place = place
         self.subckt = subckt
         self.cell = cell
         self.corner = corner
         self.settings = settings
+        self.levels = levels
         outputs = list(cell.functions)
         self.feeds = {device.name: netlist.feeding_supply(subckt, device, outputs)
                       for device in subckt.devices if device.polarity == "p"}
         self.stacks = netlist.stacks(subckt, outputs)
+        # Only the devices in VPB share its current; a body on a supply draws from it directly.
+        self.in_vpb = [device for device in subckt.devices
+                       if device.polarity == "p" and device.bulk == "VPB"]
 
     def observe(self, block, state):
         """(observation, booking, reason) of one log block."""
@@ -302,10 +312,11 @@ class Cellview:
             return None, None, reason
         pfets = [(booking.bulk_current(observation["devices"][device.name], "p"),
                   self.feeds[device.name])
-                 for device in self.subckt.devices if device.polarity == "p"]
+                 for device in self.in_vpb]
         try:
             booked = booking.book(observation["drawn"], self.corner.vdd, pfets,
-                                  self.settings["split_pct"], self.settings["split_floor_A"])
+                                  self.settings["split_pct"], self.settings["split_floor_A"],
+                                  self.levels)
         except booking.BookingError as error:
             return None, None, str(error)
         return observation, booked, ""
@@ -468,7 +479,8 @@ def tolerances_of(config, overrides=None):
 
 
 def simulate(config_path, corner_name, cell_names, run_root, gmin, tolerances=None,
-             netlists=ROOT / "build" / "netlists", resolve_only=False, reuse=False, whole=False):
+             netlists=ROOT / "build" / "netlists", resolve_only=False, reuse=False, whole=False,
+             levels=None):
     """One ngspice session; returns its parsed blocks and seconds taken."""
     config = load(config_path)
     if isinstance(cell_names, str):
@@ -478,7 +490,7 @@ def simulate(config_path, corner_name, cell_names, run_root, gmin, tolerances=No
         corner, cell, subckt, netlist_path = netlist.prepare(config, corner_name, name, netlists)
         entries.append((cell, subckt, netlist_path))
     deck = build_deck(config, corner, entries, gmin, tolerances_of(config, tolerances),
-                      resolve_only, whole)
+                      resolve_only, whole, levels)
     kind = ("resolve" if resolve_only else "states") + ("_whole" if whole else "")
     who = "all" if len(entries) > 1 else entries[0][0].short
     folder = Path(run_root) / f"{corner.name}__{who}__{kind}__{gmin:g}"

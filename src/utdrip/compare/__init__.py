@@ -4,13 +4,13 @@ import sys
 from datetime import datetime, timezone
 from pathlib import Path
 
-from .. import records
+from .. import lowsupply, records
 from ..config import ROOT, ConfigError, load
 from ..liberty.kit import KitError, read_kit
 from ..plots import write_plots
 from .grade import grade_corner
 from .pgbooking import pg_findings, write_section
-from .report import plain_section, write_findings
+from .report import lowsupply_section, plain_section, write_findings
 
 
 # COMMAND LINE
@@ -40,7 +40,11 @@ def main(argv=None):
         grade = grade_corner(config, options.corner, table, kit)
         plain = grade_corner(config, options.corner, plain_table, kit)
         study = plain_section(grade, plain)
-    except (ConfigError, KitError, ValueError) as error:
+        sections = [study]
+        if config.lowsupply.get("corner") == options.corner and lowsupply.shifters(config):
+            rows, made = lowsupply.read_table(options.corner, options.build)
+            sections.append(lowsupply_section(grade, rows, made))
+    except (ConfigError, KitError, ValueError, FileNotFoundError) as error:
         print(f"compare: {options.corner}: {error}", file=sys.stderr)
         return 1
 
@@ -51,7 +55,7 @@ def main(argv=None):
         limit_pct=grade.limit_pct, uncovered=grade.uncovered, overlap=grade.overlap,
         means=grade.means, kit_path=grade.kit_path,
         states_path=records.states_path(options.corner, options.build), run=run,
-        sections=[write_section(findings), study])
+        sections=[write_section(findings)] + sections)
     plots = write_plots(grade, options.out / "plots")
     summary = options.build / "compare" / f"{grade.corner}.json"
     summary.parent.mkdir(parents=True, exist_ok=True)

@@ -134,3 +134,36 @@ def plain_section(grade, plain):
     lines += ["", f"Kit median of the plain netlist: {plain.median_pct:.1f}% "
               f"(extracted: {grade.median_pct:.1f}%)."]
     return lines
+
+
+# LOW-SUPPLY STUDY
+def lowsupply_section(grade, rows, run):
+    """The level shifters with LOWLVPWR below VPWR, beside their figures at the kit's levels."""
+    kit = {(row["cell"], row["state"]): row for row in grade.rows}
+    lines = ["## Low-supply study", "",
+             f"Run: `{run}`", "",
+             "The level shifters with LOWLVPWR below VPWR and every other supply at VDD, A high "
+             "driven at the LOWLVPWR level. The row at VDD is the state as graded above. A study "
+             "only, never written to the library. Powers in pW, currents in A.", "",
+             "| cell | state | LOWLVPWR (V) | total | VPWR | LOWLVPWR | I(LOWLVPWR) | note |",
+             "| --- | --- | ---: | ---: | ---: | ---: | ---: | --- |"]
+    cells = dict.fromkeys(row["cell"] for row in rows)
+    for cell in cells:
+        for state in dict.fromkeys(row["state"] for row in rows if row["cell"] == cell):
+            graded = kit.get((cell, state))
+            if graded is None:
+                raise ValueError(f"low-supply point {cell} {state} has no graded state")
+            points = sorted((row for row in rows if row["cell"] == cell and row["state"] == state),
+                            key=lambda row: float(row["lowlvpwr_V"]))
+            for row in points:
+                passed = row["status"] == "pass"
+                value = (lambda key: float(row[key]) if passed else None)
+                current = f"{float(row['current_LOWLVPWR_A']):.3g}" if passed else ""
+                lines.append(f"| {short(cell)} | {state} | {float(row['lowlvpwr_V']):g} "
+                             f"| {picowatts(value('total_W'))} | {picowatts(value('power_VPWR_W'))} "
+                             f"| {picowatts(value('power_LOWLVPWR_W'))} | {current} "
+                             f"| {'' if passed else 'fail: ' + row['reason']} |")
+            lines.append(f"| {short(cell)} | {state} | VDD | {picowatts(graded['total_W'])} "
+                         f"| {picowatts(graded['power_VPWR_W'])} "
+                         f"| {picowatts(graded['power_LOWLVPWR_W'])} | | as graded |")
+    return lines

@@ -188,7 +188,8 @@ def write_cell(config, corner, cell, states, capacitance=None, bias=None):
     for pin in outputs:
         if pin not in cell.functions:
             raise WriterError(f"{cell.name}: output {pin} has no function")
-    for pin in list(capacitance) + cell.isolation_enable + cell.isolation_data:
+    for pin in (list(capacitance) + cell.isolation_enable + cell.isolation_data
+                + cell.level_shifter.get("data", [])):
         if directions.get(pin) != "input" or pin not in signals:
             raise WriterError(f"{cell.name}: {pin} is not an input")
     for pin in list(cell.pin_power) + cell.always_on_pins:
@@ -212,6 +213,7 @@ def write_cell(config, corner, cell, states, capacitance=None, bias=None):
                 "rise": liberty_number(load["rise"]), "fall": liberty_number(load["fall"])},
             "isolation_enable": pin in cell.isolation_enable,
             "isolation_data": pin in cell.isolation_data,
+            "level_shifter_data": pin in cell.level_shifter.get("data", []),
             "function": cell.functions.get(pin, ""),
             "power_down": cell.power_down.get(pin, ""),
         })
@@ -222,6 +224,7 @@ def write_cell(config, corner, cell, states, capacitance=None, bias=None):
         area=liberty_number(cell_area(config.lef, cell.name)),
         always_on=cell.always_on,
         latch=cell.latch,
+        level_shifter=cell.level_shifter,
         is_isolation_cell=cell.is_isolation_cell,
         mean=liberty_number(states["total_W"].mean() / LEAKAGE_UNIT_W),
         least=least,

@@ -6,6 +6,10 @@
 {% if is_isolation_cell %}
     is_isolation_cell : true ;
 {% endif %}
+{% if level_shifter %}
+    is_level_shifter : true ;
+    level_shifter_type : {{ level_shifter.type }} ;
+{% endif %}
     cell_leakage_power : {{ mean }} ;
     leakage_state_least : "{{ least }}" ;
     leakage_state_greatest : "{{ greatest }}" ;
@@ -53,6 +57,10 @@
 {% endif %}
 {% if pin.isolation_data %}
       isolation_cell_data_pin : true ;
+{% endif %}
+{% if pin.level_shifter_data %}
+      level_shifter_data_pin : true ;
+      input_signal_level : "{{ pin.power }}" ;
 {% endif %}
 {% if pin.function %}
       function : "{{ pin.function }}" ;

@@ -1,0 +1,112 @@
+import argparse
+import csv
+import json
+import os
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from datetime import datetime, timezone
+from pathlib import Path
+
+from . import netlist, spice, states
+from .config import ROOT, SUPPLY_PINS, ConfigError, load
+from .records import BUILD
+
+COLUMNS = (["corner", "cell", "state", "lowlvpwr_V", "status", "reason", "accepted", "total_W"]
+           + [f"power_{pin}_W" for pin in SUPPLY_PINS] + ["current_LOWLVPWR_A"])
+
+
+def shifters(config):
+    return [cell for cell in config.cells if "LOWLVPWR" in cell.pg_types]
+
+
+def plan(config):
+    study = config.lowsupply
+    if sorted(study) != ["corner", "levels_V"] or not study["levels_V"]:
+        raise ConfigError(f"{config.path.name}: [lowsupply] names a corner and its levels_V")
+    corner = config.corner(study["corner"])
+    levels = [float(level) for level in study["levels_V"]]
+    high = [level for level in levels if not 0 < level < corner.vdd]
+    if high:
+        raise ConfigError(f"LOWLVPWR levels {high} are not between 0 and VPWR ({corner.vdd} V)")
+    return corner, levels
+
+
+def measure(config_path, corner_name, cell_name, level, run_root, netlists=BUILD / "netlists"):
+    """The states of one cell with LOWLVPWR at level volts and every other supply at VDD."""
+    config = load(config_path)
+    corner, cell, subckt, _ = netlist.prepare(config, corner_name, cell_name, netlists)
+    levels = {"LOWLVPWR": level}
+    blocks, _ = states.simulate(config_path, corner.name, cell.name,
+                                Path(run_root) / f"lowlvpwr_{level:g}", corner.gmin,
+                                netlists=netlists, levels=levels)
+    view = states.Cellview(subckt, cell, corner, states.settings_of(config), levels=levels)
+    index = spice.index_blocks(blocks)
+    rows = []
+    for state in states.enumerate_states(subckt, cell, corner.vdd, levels=levels):
+        measured = states.measure_state(index, view, state)
+        row = {"corner": corner.name, "cell": cell.name, "state": state.label,
+               "lowlvpwr_V": level, "status": "pass" if measured.passed else "fail",
+               "reason": measured.reason, "accepted": measured.accepted}
+        if measured.passed:
+            row["total_W"] = measured.total
+            row.update({f"power_{pin}_W": value for pin, value in measured.power.items()})
+            row["current_LOWLVPWR_A"] = measured.screened["LOWLVPWR"]
+        rows.append(row)
+    return rows
+
+
+def table_path(corner, build=BUILD):
+    return Path(build) / "lowsupply" / f"{corner}.csv"
+
+
+def read_table(corner, build=BUILD):
+    """(rows, the run that made them)."""
+    path = table_path(corner, build)
+    if not path.is_file() or not path.with_suffix(".json").is_file():
+        raise FileNotFoundError(f"{path} or its run record is missing; run 'make lowsupply' first")
+    with open(path, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows or sorted(rows[0]) != sorted(COLUMNS):
+        raise ValueError(f"{path} holds no rows or other columns than {', '.join(COLUMNS)}")
+    return rows, json.loads(path.with_suffix(".json").read_text())["run"]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="utdrip lowsupply")
+    parser.add_argument("--config", default=None)
+    parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
+    args = parser.parse_args(argv)
+    config = load(args.config)
+    cells = shifters(config)
+    if not cells:
+        print("lowsupply: no cell has a LOWLVPWR pin", file=sys.stderr)
+        return 1
+    corner, levels = plan(config)
+    started = time.monotonic()
+    run_root = BUILD / "run" / "lowsupply"
+    with ProcessPoolExecutor(max_workers=args.jobs) as pool:
+        jobs = [pool.submit(measure, config.path, corner.name, cell.name, level, run_root)
+                for cell in cells for level in levels]
+        rows = [row for job in jobs for row in job.result()]
+    path = table_path(corner.name)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=COLUMNS, restval="")
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({key: f"{value:.10g}" if isinstance(value, float) else value
+                             for key, value in row.items()})
+    run = (" ".join(["utdrip lowsupply"] + list(argv if argv is not None else sys.argv[1:]))
+           + datetime.now(timezone.utc).strftime(", %Y-%m-%d %H:%M UTC"))
+    path.with_suffix(".json").write_text(json.dumps({"run": run}))
+    failed = [f"{row['cell']} {row['state']} at {row['lowlvpwr_V']} V" for row in rows
+              if row["status"] != "pass"]
+    print(f"lowsupply: {len(rows)} points at {corner.name}, {len(failed)} failed"
+          f"{' (' + '; '.join(failed) + ')' if failed else ''}, "
+          f"{time.monotonic() - started:.1f} s, {path.relative_to(ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -2,14 +2,14 @@
 
 utdrip measures the state-dependent leakage of six lpflow cells of sky130_fd_sc_hd from their extracted transistor netlists in ngspice, grades the kit's shipped Liberty against those figures, and writes a leakage Liberty of its own that OpenSTA and Yosys read. Every figure in a written file comes from the project's own ngspice runs.
 
-This release characterises five cells, sky130_fd_sc_hd__lpflow_clkinvkapwr_2, sky130_fd_sc_hd__lpflow_isobufsrc_4, sky130_fd_sc_hd__lpflow_inputiso1p_1, sky130_fd_sc_hd__lpflow_isobufsrckapwr_16 and the isolation latch sky130_fd_sc_hd__lpflow_inputisolatch_1, at tt_025C_1v80, ss_n40C_1v60 and ff_100C_1v95. Only ss_n40C_1v60 is released (kit median 34.7%), because the kit's own tables miss our figures by a median of 79.5% at tt and 94.1% at ff (`make compare` of 2026-12-20, reports/findings_CORNER.md). What is not built yet stands in signoff/pending.
+This release characterises the six lpflow cells of sky130_fd_sc_hd (clkinvkapwr_2, isobufsrc_4, inputiso1p_1, isobufsrckapwr_16, the isolation latch inputisolatch_1 and the level shifter lsbuf_lh_isowell_tap_1) at tt_025C_1v80, ss_n40C_1v60 and ff_100C_1v95. Only ss_n40C_1v60 is released (kit median 36.6%), because the kit's own tables miss our figures by a median of 74.1% at tt and 94.4% at ff (`make compare` of 2026-12-20, reports/findings_CORNER.md). What is not built yet stands in signoff/pending.
 
 ## Set-up
 
 On a machine of the chip kind (ngspice 45, OpenSTA, Yosys, `signoff` and the sky130A PDK under $PDK_ROOT), from a clone:
 
 ```
-make all     # venv, netlists, model files, states, load check, plain study, pin capacitance, solver study, kit grading, Liberty, proof, gates, signoff
+make all     # venv, netlists, model files, states, load check, low-supply study, plain study, pin capacitance, solver study, kit grading, Liberty, proof, gates, signoff
 make test    # the pytest suite
 ```
 
@@ -29,6 +29,7 @@ signoff/lpflow.limits.toml is the locked part of the specification and must equa
 | models | kit model library, build/netlists | build/models/CORNER.spice (generated FET-only load, never committed) |
 | states | build/netlists, build/models | build/states/CORNER.csv, CORNER_observations.csv |
 | loadcheck | build/netlists, kit model library | reports/model_load.md; fails when the generated load moves a printed value by more than 1e-9 |
+| lowsupply | build/netlists, build/models | build/lowsupply/tt_025C_1v80.csv, shown in the tt findings (a study, never written to Liberty) |
 | plain | build/plain/netlists | build/plain/states/CORNER.csv (a study, never written to Liberty) |
 | capacitance | build/netlists | build/capacitance/CORNER.csv |
 | study | build/netlists | reports/tolerance.md |

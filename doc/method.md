@@ -38,15 +38,23 @@ The storage nodes are found from the netlist. Nets joined through channels form 
 
 An observation whose storage node or Q is more than 10% of VDD from the named level is rejected as a lost level. A node between two off devices can settle anywhere in a hold state, so the latch's other inner nodes are screened with the currents, each within 2% of its median or 10 mV. The findings give, for every latch state, how many converged observations kept the level. The session at ten times gmin holds the same nodes and releases them.
 
+## Level shifter
+
+lsbuf_lh_isowell_tap_1 has no VNB pin, because its n-channel bodies tie to VGND, and its input pfet X10 sits in a well of its own on LOWLVPWR while the output stages sit in VPB on VPWR. Both are read from the netlist: a cell may go without a well pin when every body of that polarity sits on a rail, and only the devices whose body is VPB share the VPB current, so X10's well current is drawn from LOWLVPWR and booked there.
+
+A 1 on an input is driven at the level of that input's own supply (`pin_power`, LOWLVPWR for A), which on the kit's voltage map equals VPWR at every corner. The states are measured at those levels and written with is_level_shifter, level_shifter_type, level_shifter_data_pin and input_signal_level from the configuration.
+
+The low-supply study (`make lowsupply`) measures both states at tt with LOWLVPWR at 1.2, 1.4 and 1.6 V and every other supply at 1.8 V, A high driven at the LOWLVPWR level. Power is taken at each pin's own level. The tt findings give the points beside the graded states, and a point that fails its screen is listed with its reason. The study is never written to the library.
+
 ## Booking
 
-The power of a state is the sum of V × I over the supply pins and VPB. The n-well current is split among the p-channel devices by their bulk current, -(ibd + ibs - igidl - igisl) in ngspice's n-channel sense, and each share is booked to the supply that feeds its stack. The split must close on I(VPB) within 0.1% or 1e-21 A. The stack of a device is found by walking the p-channel channel graph from it to a supply. A device reaching two supplies is refused.
+The power of a state is the sum of V × I over the supply pins and VPB, each pin at its own level. The n-well current is split among the p-channel devices by their bulk current, -(ibd + ibs - igidl - igisl) in ngspice's n-channel sense, and each share is booked to the supply that feeds its stack. The split must close on I(VPB) within 0.1% or 1e-21 A. The stack of a device is found by walking the p-channel channel graph from it to a supply. A device reaching two supplies is refused.
 
 A device is off when max(vgs, vgs - vds) < vth, all in ngspice's n-channel sense. The leaking device of a state is the off device with the largest sum of abs(id), abs(ibd), abs(ibs), abs(igidl) and abs(igisl). A stack is a group of same-polarity devices joined through inner nets, keyed by the rails, outputs and nets it touches, and its dominant device is its off device with the largest abs(id).
 
 ## Solver settings
 
-reports/tolerance.md holds the study and the command that made it. gmin is the lowest candidate at which every state of every cell passes its screen, and that is 1e-18 S at every corner. The plan's rule takes the lowest candidate at which every observation converges. In the study of 2026-12-20 over the five built cells no candidate met it at tt and ff, because a held-low settle of inputisolatch_1 (D=0 SLEEP_B=0 Q=1) fails at every candidate there, and at ss it took 1e-15 S, because op_src fails at -40 C below it. At ss the plan's rule would write that state at 895 times its figure at 1e-18 S, almost all of it gmin current, so we keep the screen rule, which still asks for three accepted observations in every state. reltol 1e-3 and vntol 1e-6 are the loosest values whose booked figures (power per supply pin and the total) move by less than 0.5% when tightened tenfold at ss, each observation compared with itself. The raw pin currents are reported beside them and are not the criterion, because in the latch at ss VPWR itself carries 7e-18 A beside 9e-13 A in the well and moves by 11% while its booked share moves by less than 0.01%. abstol is 1e-19, the largest step at least three decades below the smallest resolved rail share (8.55e-16 A, VPWR of inputiso1p_1 with A=0 and SLEEP=1 at ss). `make study` fails when utdrip.toml holds any other value, tighter or looser.
+reports/tolerance.md holds the study and the command that made it. gmin is the lowest candidate at which every state of every cell passes its screen, and that is 1e-18 S at every corner. The plan's rule takes the lowest candidate at which every observation converges. In the study of 2026-12-20 over the six cells no candidate met it at tt and ff, because a held-low settle of inputisolatch_1 (D=0 SLEEP_B=0 Q=1) fails at every candidate there, and at ss it took 1e-15 S, because op_src fails at -40 C below it. At ss the plan's rule would write that state at 895 times its figure at 1e-18 S, almost all of it gmin current, so we keep the screen rule, which still asks for three accepted observations in every state. reltol 1e-3 and vntol 1e-6 are the loosest values whose booked figures (power per supply pin and the total) move by less than 0.5% when tightened tenfold at ss, each observation compared with itself. The raw pin currents are reported beside them and are not the criterion, because in the latch at ss VPWR itself carries 7e-18 A beside 9e-13 A in the well and moves by 11% while its booked share moves by less than 0.01%. abstol is 1e-19, the largest step at least three decades below the smallest resolved rail share (8.55e-16 A, VPWR of inputiso1p_1 with A=0 and SLEEP=1 at ss). `make study` fails when utdrip.toml holds any other value, tighter or looser.
 
 A share is resolved when it moves by less than 5% or 1e-20 W in a separate session at ten times gmin. That session holds every cell of the corner, each with its own sources, and takes only the plain operating point. A state whose block is missing from that session, or whose point there did not converge, fails the states stage. An unresolved share is written as measured and marked as a gmin upper bound in the findings. The one such share in this release is KAPWR of clkinvkapwr_2 with A=0 at ss (5.7e-18 W at 1e-18 S, 5.2e-17 W at 1e-17 S).
 

@@ -1,6 +1,6 @@
 # Leakage findings at ff_100C_1v95
 
-Run: `python -m utdrip.compare --corner ff_100C_1v95, 2026-12-20 02:29 UTC`
+Run: `python -m utdrip.compare --corner ff_100C_1v95, 2026-12-20 02:39 UTC`
 
 We grade the state leakage measured in ngspice (build/states/ff_100C_1v95.csv) against the shipped Liberty $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_100C_1v95.lib. The error is e = (utdrip − shipped) / shipped, and the digit is the wafer-map code of CMOS Testing for the Student Run Factory (Test 04, NMOS VT wafer map), with 5 within 10%, 4 and 6 within 30%, 3 and 7 within 50%, 2 and 8 within 70% and 1 and 9 beyond. Powers are in pW. A state is graded when it passed the screen and exactly one shipped `when` holds for it. A share marked unresolved in the last column moved by 5% or more between gmin and ten times gmin, so it is a gmin upper bound. Beside it stands the zero-gmin figure I0 = I(g) − (I(10g) − I(g)) / 9, given only where every free node moved by less than 1 mV between the two runs.
 
@@ -26,8 +26,10 @@ We grade the state leakage measured in ngspice (build/states/ff_100C_1v95.csv) a
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1636 | 1636 |  |  | 27030 | -93.9 | 1 | X10 sky130_fd_pr__pfet_01v8_hvt 1/0.15 | level kept in 5 of 5 converged |
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 480.9 | 480.9 |  |  | 15490 | -96.9 | 1 | X6 sky130_fd_pr__pfet_01v8_hvt 0.55/0.15 | level kept in 5 of 5 converged |
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 572.8 | 572.8 |  |  | 16990 | -96.6 | 1 | X13 sky130_fd_pr__pfet_01v8_hvt 0.55/0.15 | level kept in 4 of 4 converged |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 1087 | 1035 |  | 51.87 | 21690 | -95.0 | 1 | X11 sky130_fd_pr__pfet_01v8_hvt 0.79/0.15 |  |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 1514 | 1036 |  | 478.9 | 34540 | -95.6 | 1 | X10 sky130_fd_pr__pfet_01v8_hvt 1/0.15 |  |
 
-Kit median: 94.1% over 20 graded states, over the 50% limit.
+Kit median: 94.4% over 22 graded states, over the 50% limit.
 
 ## Digit map
 
@@ -40,6 +42,7 @@ One row per cell, states in table order; 0 marks a state that was not graded.
 | lpflow_inputiso1p_1 | 1 1 1 1 |
 | lpflow_isobufsrckapwr_16 | 1 1 1 1 |
 | lpflow_inputisolatch_1 | 1 1 1 1 1 1 |
+| lpflow_lsbuf_lh_isowell_tap_1 | 1 1 |
 
 ## Coverage of the shipped when
 
@@ -50,6 +53,7 @@ One row per cell, states in table order; 0 marks a state that was not graded.
 | lpflow_inputiso1p_1 | none | none |
 | lpflow_isobufsrckapwr_16 | none | none |
 | lpflow_inputisolatch_1 | none | none |
+| lpflow_lsbuf_lh_isowell_tap_1 | none | none |
 
 ## Cell leakage
 
@@ -62,6 +66,7 @@ The measured mean is left blank for a cell with a state that did not pass.
 | lpflow_inputiso1p_1 | 5674 | 5674 | 251.2 |
 | lpflow_isobufsrckapwr_16 | 51100 | 51100 | 7755 |
 | lpflow_inputisolatch_1 | 21640 | 21640 | 978.6 |
+| lpflow_lsbuf_lh_isowell_tap_1 | 28110 | 28110 | 1301 |
 
 ## Supply booking
 
@@ -102,5 +107,7 @@ The same states measured on the kit's plain SPICE, which gives no drain and sour
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1636 | 1623 | 0.992 | -94.0 | 1 |
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 480.9 | 468.2 | 0.974 | -97.0 | 1 |
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 572.8 | 559.9 | 0.978 | -96.7 | 1 |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 1087 | 1074 | 0.987 | -95.0 | 1 |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 1514 | 1499 | 0.99 | -95.7 | 1 |
 
-Kit median of the plain netlist: 94.2% (extracted: 94.1%).
+Kit median of the plain netlist: 94.5% (extracted: 94.4%).

@@ -1,6 +1,6 @@
 # Leakage findings at ss_n40C_1v60
 
-Run: `python -m utdrip.compare --corner ss_n40C_1v60, 2026-12-20 02:29 UTC`
+Run: `python -m utdrip.compare --corner ss_n40C_1v60, 2026-12-20 02:38 UTC`
 
 We grade the state leakage measured in ngspice (build/states/ss_n40C_1v60.csv) against the shipped Liberty $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v60.lib. The error is e = (utdrip − shipped) / shipped, and the digit is the wafer-map code of CMOS Testing for the Student Run Factory (Test 04, NMOS VT wafer map), with 5 within 10%, 4 and 6 within 30%, 3 and 7 within 50%, 2 and 8 within 70% and 1 and 9 beyond. Powers are in pW. A state is graded when it passed the screen and exactly one shipped `when` holds for it. A share marked unresolved in the last column moved by 5% or more between gmin and ten times gmin, so it is a gmin upper bound. Beside it stands the zero-gmin figure I0 = I(g) − (I(10g) − I(g)) / 9, given only where every free node moved by less than 1 mV between the two runs.
 
@@ -26,8 +26,10 @@ We grade the state leakage measured in ngspice (build/states/ss_n40C_1v60.csv) a
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1.478 | 1.478 |  |  | 1.762 | -16.1 | 4 | X6 sky130_fd_pr__pfet_01v8_hvt 0.55/0.15 | level kept in 5 of 5 converged |
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 1.608 | 1.608 |  |  | 0.6603 | +143.5 | 9 | X2 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15 | level kept in 5 of 5 converged |
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 1.608 | 1.608 |  |  | 0.6859 | +134.4 | 9 | X14 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15 | level kept in 5 of 5 converged |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 0.9706 | 0.9706 |  | 0.000002876 | 0.1262 | +669.1 | 9 | X11 sky130_fd_pr__pfet_01v8_hvt 0.79/0.15 | unresolved LOWLVPWR, zero-gmin LOWLVPWR 0.0000003162 |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 1.381 | 0.9706 |  | 0.4104 | 0.6235 | +121.5 | 9 | X13 sky130_fd_pr__pfet_01v8_hvt 0.79/0.15 |  |
 
-Kit median: 34.7% over 20 graded states, within the 50% limit.
+Kit median: 36.6% over 22 graded states, within the 50% limit.
 
 ## Digit map
 
@@ -40,6 +42,7 @@ One row per cell, states in table order; 0 marks a state that was not graded.
 | lpflow_inputiso1p_1 | 3 1 9 9 |
 | lpflow_isobufsrckapwr_16 | 4 4 2 4 |
 | lpflow_inputisolatch_1 | 4 9 4 4 9 9 |
+| lpflow_lsbuf_lh_isowell_tap_1 | 9 9 |
 
 ## Coverage of the shipped when
 
@@ -50,6 +53,7 @@ One row per cell, states in table order; 0 marks a state that was not graded.
 | lpflow_inputiso1p_1 | none | none |
 | lpflow_isobufsrckapwr_16 | none | none |
 | lpflow_inputisolatch_1 | none | none |
+| lpflow_lsbuf_lh_isowell_tap_1 | none | none |
 
 ## Cell leakage
 
@@ -62,6 +66,7 @@ The measured mean is left blank for a cell with a state that did not pass.
 | lpflow_inputiso1p_1 | 0.1705 | 0.1705 | 0.5778 |
 | lpflow_isobufsrckapwr_16 | 8.578 | 8.578 | 6.362 |
 | lpflow_inputisolatch_1 | 1.194 | 1.194 | 1.543 |
+| lpflow_lsbuf_lh_isowell_tap_1 | 0.3749 | 0.3749 | 1.176 |
 
 ## Supply booking
 
@@ -102,5 +107,7 @@ The same states measured on the kit's plain SPICE, which gives no drain and sour
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1.478 | 1.606 | 1.09 | -8.9 | 5 |
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 1.608 | 1.735 | 1.08 | +162.8 | 9 |
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 1.608 | 1.735 | 1.08 | +153.0 | 9 |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 0.9706 | 1.099 | 1.13 | +770.5 | 9 |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 1.381 | 1.509 | 1.09 | +142.0 | 9 |
 
-Kit median of the plain netlist: 17.9% (extracted: 34.7%).
+Kit median of the plain netlist: 22.5% (extracted: 36.6%).

@@ -1,6 +1,6 @@
 # Leakage findings at tt_025C_1v80
 
-Run: `python -m utdrip.compare --corner tt_025C_1v80, 2026-12-20 02:29 UTC`
+Run: `python -m utdrip.compare --corner tt_025C_1v80, 2026-12-20 02:38 UTC`
 
 We grade the state leakage measured in ngspice (build/states/tt_025C_1v80.csv) against the shipped Liberty $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib. The error is e = (utdrip − shipped) / shipped, and the digit is the wafer-map code of CMOS Testing for the Student Run Factory (Test 04, NMOS VT wafer map), with 5 within 10%, 4 and 6 within 30%, 3 and 7 within 50%, 2 and 8 within 70% and 1 and 9 beyond. Powers are in pW. A state is graded when it passed the screen and exactly one shipped `when` holds for it. A share marked unresolved in the last column moved by 5% or more between gmin and ten times gmin, so it is a gmin upper bound. Beside it stands the zero-gmin figure I0 = I(g) − (I(10g) − I(g)) / 9, given only where every free node moved by less than 1 mV between the two runs.
 
@@ -26,8 +26,10 @@ We grade the state leakage measured in ngspice (build/states/tt_025C_1v80.csv) a
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 8.156 | 8.156 |  |  | 10.52 | -22.5 | 4 | X10 sky130_fd_pr__pfet_01v8_hvt 1/0.15 | level kept in 5 of 5 converged |
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 7.217 | 7.217 |  |  | 3.234 | +123.2 | 9 | X2 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15 | level kept in 4 of 4 converged |
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 7.177 | 7.177 |  |  | 4.077 | +76.0 | 9 | X14 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15 | level kept in 4 of 4 converged |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 6.341 | 6.286 |  | 0.05523 | 4.011 | +58.1 | 8 | X11 sky130_fd_pr__pfet_01v8_hvt 0.79/0.15 |  |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 8.993 | 6.286 |  | 2.708 | 12.89 | -30.2 | 3 | X10 sky130_fd_pr__pfet_01v8_hvt 1/0.15 |  |
 
-Kit median: 79.5% over 20 graded states, over the 50% limit.
+Kit median: 74.1% over 22 graded states, over the 50% limit.
 
 ## Digit map
 
@@ -40,6 +42,7 @@ One row per cell, states in table order; 0 marks a state that was not graded.
 | lpflow_inputiso1p_1 | 3 3 9 9 |
 | lpflow_isobufsrckapwr_16 | 9 9 3 9 |
 | lpflow_inputisolatch_1 | 4 9 4 4 9 9 |
+| lpflow_lsbuf_lh_isowell_tap_1 | 8 3 |
 
 ## Coverage of the shipped when
 
@@ -50,6 +53,7 @@ One row per cell, states in table order; 0 marks a state that was not graded.
 | lpflow_inputiso1p_1 | none | none |
 | lpflow_isobufsrckapwr_16 | none | none |
 | lpflow_inputisolatch_1 | none | none |
+| lpflow_lsbuf_lh_isowell_tap_1 | none | none |
 
 ## Cell leakage
 
@@ -62,6 +66,7 @@ The measured mean is left blank for a cell with a state that did not pass.
 | lpflow_inputiso1p_1 | 1.849 | 1.849 | 2.921 |
 | lpflow_isobufsrckapwr_16 | 18.65 | 18.65 | 42.97 |
 | lpflow_inputisolatch_1 | 6.948 | 6.948 | 7.655 |
+| lpflow_lsbuf_lh_isowell_tap_1 | 8.450 | 8.450 | 7.667 |
 
 ## Supply booking
 
@@ -102,5 +107,24 @@ The same states measured on the kit's plain SPICE, which gives no drain and sour
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 8.156 | 8.294 | 1.02 | -21.2 | 4 |
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 7.217 | 7.352 | 1.02 | +127.3 | 9 |
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 7.177 | 7.312 | 1.02 | +79.3 | 9 |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 6.341 | 6.479 | 1.02 | +61.5 | 8 |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 8.993 | 9.131 | 1.02 | -29.2 | 4 |
 
-Kit median of the plain netlist: 78.4% (extracted: 79.5%).
+Kit median of the plain netlist: 73.9% (extracted: 74.1%).
+
+## Low-supply study
+
+Run: `utdrip lowsupply -j 4, 2026-12-20 02:34 UTC`
+
+The level shifters with LOWLVPWR below VPWR and every other supply at VDD, A high driven at the LOWLVPWR level. The row at VDD is the state as graded above. A study only, never written to the library. Powers in pW, currents in A.
+
+| cell | state | LOWLVPWR (V) | total | VPWR | LOWLVPWR | I(LOWLVPWR) | note |
+| --- | --- | ---: | ---: | ---: | ---: | ---: | --- |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 1.2 | 6.306 | 6.286 | 0.02019 | 1.68e-14 |  |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 1.4 | 6.315 | 6.286 | 0.02916 | 2.08e-14 |  |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 1.6 | 6.326 | 6.286 | 0.04068 | 2.54e-14 |  |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=0 | VDD | 6.341 | 6.286 | 0.05523 | | as graded |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 1.2 | 6.295 | 6.286 | 0.009915 | 8.26e-15 |  |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 1.4 | 6.368 | 6.286 | 0.08212 | 5.87e-14 |  |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 1.6 | 6.845 | 6.286 | 0.5597 | 3.5e-13 |  |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=1 | VDD | 8.993 | 6.286 | 2.708 | | as graded |

@@ -32,6 +32,8 @@ Converged observations out of all observations of each state, and the total leak
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 5/5, 8.18 | 5/5, 8.158 | 5/5, 8.156 | 5/5, 8.156 |
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 5/5, 7.239 | 5/5, 7.22 | 4/5, 7.218 | 4/5, 7.217 |
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 5/5, 7.199 | 5/5, 7.18 | 5/5, 7.177 | 4/5, 7.177 |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 5/5, 6.367 | 5/5, 6.343 | 5/5, 6.341 | 5/5, 6.341 |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 5/5, 9.019 | 5/5, 8.996 | 5/5, 8.994 | 5/5, 8.993 |
 
 - Every observation converged at: none.
 - Every state passed its screen at: 1e-15 S, 1e-16 S, 1e-17 S, 1e-18 S.
@@ -77,6 +79,8 @@ Observations that did not converge:
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 5/5, 1.497 | 5/5, 1.48 | 4/5, 1.478 | 5/5, 1.478 |
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 5/5, 1.626 | 5/5, 1.61 | 5/5, 1.608 | 5/5, 1.608 |
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 5/5, 1.626 | 4/5, 1.609 | 5/5, 1.608 | 5/5, 1.608 |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 5/5, 0.991 | 4/5, 0.9726 | 4/5, 0.9707 | 4/5, 0.9706 |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 5/5, 1.401 | 5/5, 1.383 | 4/5, 1.381 | 4/5, 1.381 |
 
 - Every observation converged at: 1e-15 S.
 - Every state passed its screen at: 1e-15 S, 1e-17 S, 1e-18 S.
@@ -95,6 +99,7 @@ Observations that did not converge:
 - 1e-16 S: lpflow_isobufsrc_4 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-16 S: lpflow_isobufsrc_4 A=1 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-16 S: lpflow_isobufsrckapwr_16 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-16 S: lpflow_lsbuf_lh_isowell_tap_1 A=0 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-17 S: lpflow_inputiso1p_1 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-17 S: lpflow_inputiso1p_1 A=0 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-17 S: lpflow_inputiso1p_1 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
@@ -111,6 +116,8 @@ Observations that did not converge:
 - 1e-17 S: lpflow_isobufsrckapwr_16 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-17 S: lpflow_isobufsrckapwr_16 A=1 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-17 S: lpflow_isobufsrckapwr_16 A=1 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-17 S: lpflow_lsbuf_lh_isowell_tap_1 A=0 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-17 S: lpflow_lsbuf_lh_isowell_tap_1 A=1 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-18 S: lpflow_clkinvkapwr_2 A=0 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-18 S: lpflow_inputiso1p_1 A=0 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-18 S: lpflow_inputiso1p_1 A=1 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
@@ -122,9 +129,7 @@ Observations that did not converge:
 - 1e-18 S: lpflow_isobufsrc_4 A=1 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-18 S: lpflow_isobufsrc_4 A=1 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-18 S: lpflow_isobufsrckapwr_16 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-18 S: lpflow_isobufsrckapwr_16 A=0 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-18 S: lpflow_isobufsrckapwr_16 A=1 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-18 S: lpflow_isobufsrckapwr_16 A=1 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
+- and 5 more
 
 ### ff_100C_1v95
 
@@ -150,6 +155,8 @@ Observations that did not converge:
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 5/5, 1636 | 5/5, 1636 | 5/5, 1636 | 5/5, 1636 |
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 5/5, 480.9 | 4/5, 480.9 | 5/5, 480.9 | 5/5, 480.9 |
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 5/5, 572.8 | 5/5, 572.8 | 4/5, 572.8 | 4/5, 572.8 |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 5/5, 1087 | 5/5, 1087 | 5/5, 1087 | 5/5, 1087 |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 5/5, 1514 | 5/5, 1514 | 5/5, 1514 | 5/5, 1514 |
 
 - Every observation converged at: none.
 - Every state passed its screen at: 1e-15 S, 1e-16 S, 1e-17 S, 1e-18 S.
@@ -171,18 +178,18 @@ Each observation's booked figures (power per supply pin and total) are compared 
 
 | setting | value | worst move of a booked figure (%) | worst move of a raw pin current (%) | observations not converged in both |
 | --- | --- | --- | --- | --- |
-| reltol | 0.001 | 0.01273 | 12.06 | 21 |
-| reltol | 0.0001 | 0.005045 | 2.604 | 24 |
-| reltol | 1e-05 | 0.008354 | 2.537 | 42 |
-| vntol | 1e-06 | 7.915e-06 | 7.916e-06 | 15 |
-| vntol | 1e-07 | 0 | 0 | 15 |
-| vntol | 1e-08 | 0 | 0 | 15 |
-| vntol | 1e-09 | 5.784e-06 | 5.784e-06 | 15 |
-| abstol | 1e-18 | 0.007241 | 4.452 | 15 |
-| abstol | 1e-19 | 0.006397 | 2.923 | 15 |
-| abstol | 1e-20 | 0.002171 | 3.192 | 15 |
-| abstol | 1e-21 | 0.0001263 | 1.973 | 15 |
-| abstol | 1e-22 | 0 | 0 | 15 |
+| reltol | 0.001 | 0.01273 | 12.06 | 23 |
+| reltol | 0.0001 | 0.005045 | 2.604 | 26 |
+| reltol | 1e-05 | 0.008354 | 2.537 | 44 |
+| vntol | 1e-06 | 7.915e-06 | 7.916e-06 | 17 |
+| vntol | 1e-07 | 0 | 0 | 17 |
+| vntol | 1e-08 | 0 | 0 | 17 |
+| vntol | 1e-09 | 5.784e-06 | 5.784e-06 | 17 |
+| abstol | 1e-18 | 0.007241 | 4.452 | 17 |
+| abstol | 1e-19 | 0.006397 | 2.923 | 17 |
+| abstol | 1e-20 | 0.002171 | 3.192 | 17 |
+| abstol | 1e-21 | 0.0001263 | 1.973 | 17 |
+| abstol | 1e-22 | 0 | 0 | 17 |
 
 - reltol: chosen 0.001, utdrip.toml holds 0.001.
 - vntol: chosen 1e-06, utdrip.toml holds 1e-06.
