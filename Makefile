@@ -3,9 +3,9 @@ PYTHON ?= $(VENV)/bin/python
 UTDRIP = PYTHONPATH=$(CURDIR)/src $(PYTHON) -m utdrip.cli
 JOBS ?= $(shell nproc)
 
-.PHONY: all venv netlists models states loadcheck lowsupply plain capacitance study compare lib proof gates signoff test clean
+.PHONY: all venv netlists models monitor states loadcheck lowsupply plain capacitance study compare lib proof gates signoff test clean
 
-all: netlists models states loadcheck lowsupply plain capacitance study compare lib proof gates signoff
+all: netlists models monitor states loadcheck lowsupply plain capacitance study compare lib proof gates signoff
 
 venv: $(VENV)/.installed
 
@@ -20,6 +20,9 @@ netlists: venv
 
 models: venv
 	$(UTDRIP) models
+
+monitor: venv
+	$(UTDRIP) monitor -j $(JOBS)
 
 states: venv
 	$(UTDRIP) states -j $(JOBS)

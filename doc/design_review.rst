@@ -43,8 +43,8 @@ Findings of the first review
    * - 6
      - The monitor's fit window was empty at ff.
      - high
-     - Not built: the device monitor comes later.
-     - pending ``utdrip:stage:monitor``
+     - The gate sweeps from -0.5 V. The window is the longest run of steps within 10% of the steepest step above ten times the floor, the steepest being taken above the floor only. All 26 sweeps at ff fit, with windows of 15 to 110 points, and every sweep reaches 1 nA/um. 18 of the 78 sweeps at the three corners miss the fit limits (3 at tt, 15 at ss), most by a residual of 0.051 to 0.062 decade over windows of 86 to 133 points, and the VDD sweeps of the pfet_01v8 twins at ss by holding 11 points; each stands in the pending list with its fit figures.
+     - ``make monitor``; reports/monitor_CORNER.md; tests/test_monitor.py (kink and flat sweeps, limits at 11 and 12 points, R2 0.999, 0.05 decade); pending ``utdrip:monitor:*``
    * - 7
      - gmin 1e-15 S set the smallest ss figures.
      - medium
@@ -288,3 +288,41 @@ Findings while building lsbuf_lh_isowell_tap_1
      - medium
      - A 1 is driven at the level of the input's own supply and every pin's power is taken at its own level.
      - tests/test_shifter.py::test_input_driven_at_lowlvpwr; tests/test_shifter.py::test_output_judged_against_vpwr
+
+Findings of the plan's review on the device monitor
+---------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 34 30
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - 15
+     - The monitor asked for device sizes that have no model bin, which aborts the whole session.
+     - medium
+     - The device list is read from the netlists and checked against the size bins of every binned subcircuit the section loads before the session. A cell's device with no bin fails the stage with the device named; the twin nfet_01v8 at W 0.36 um has none and is left out with that reason in the report.
+     - tests/test_monitor.py::test_size_bins and ::test_missing_bin_aborts_ngspice; reports/monitor_CORNER.md, section Left out
+   * - 16
+     - The monitor's budget could not be met once the states use the FET-only model file.
+     - low
+     - The monitor loads the whole library once per corner and is held against three bare whole-library loads: on two cores its three sessions took 20.8 s of wall time against 18.8 s for the bare loads, a ratio of 1.11.
+     - ``utdrip monitor --budget``; reports/ci_time.md
+   * - G1
+     - At ss the drain branch of an off nfet_01v8 carries the gmin current of its drain junction (1.6e-18 A at 1e-18 S against a channel of 1.8e-19 A) and is quantised at 2^-60 A, so it can't give Ioff.
+     - high
+     - Ioff is the source-terminal current with source and bulk at node 0. The drain current for the fits is minus the source and bulk currents. A GIDL figure of which 0.9 gmin × VDD is more than 5% is marked a gmin upper bound (every n-channel device at ss).
+     - tests/test_monitor.py::test_ioff_against_a_single_device_deck (1.8264e-19 A from both); reports/monitor_ss_n40C_1v60.md
+   * - G2
+     - At the states' solver settings (reltol 1e-3, abstol 1e-19) the monitor read the Ioff of nfet_01v8 at ss 1.7% under a single-device deck.
+     - medium
+     - The monitor runs at reltol 1e-4, vntol 1e-9 and abstol 1e-24, three decades under the smallest channel current it reads; no figure moves by 0.1% at 1e-25.
+     - tests/test_monitor.py::test_ioff_against_a_single_device_deck
+   * - G3
+     - ``pytest.approx`` keeps an absolute tolerance of 1e-12 unless told otherwise, so every comparison of a current or power under 1 pW passed whatever the value, the hand sums of tests/test_hand.py among them.
+     - high
+     - Every approx in the tests now gives ``abs=0`` and a relative tolerance. The hand sums, the proof's view tests and the monitor's second simulation pass with it; the monitor's Ioff was the one comparison it caught, at 1.7% (G2).
+     - the test suite

@@ -70,8 +70,8 @@ def measured(simulator, tmp_path_factory):
 def test_charge_over_swing():
     found = {("A", "-", "rise"): 9.0e-15, ("A", "-", "fall"): -8.1e-15}
     table = capacitance.capacitances(found, 1.8)
-    assert table["A"]["rise"] == pytest.approx(0.005)
-    assert table["A"]["fall"] == pytest.approx(0.0045)
+    assert table["A"]["rise"] == pytest.approx(0.005, rel=1e-6, abs=0)
+    assert table["A"]["fall"] == pytest.approx(0.0045, rel=1e-6, abs=0)
 
 
 def test_mean_over_held_states_in_both_orders():
@@ -80,8 +80,8 @@ def test_mean_over_held_states_in_both_orders():
     second = dict(reversed(list(first.items())))
     for found in (first, second):
         table = capacitance.capacitances(found, 2.0)
-        assert table["A"]["rise"] == pytest.approx(0.0015)
-        assert table["A"]["fall"] == pytest.approx(0.0015)
+        assert table["A"]["rise"] == pytest.approx(0.0015, rel=1e-6, abs=0)
+        assert table["A"]["fall"] == pytest.approx(0.0015, rel=1e-6, abs=0)
         assert table["A"]["runs"] == 4
 
 
@@ -137,7 +137,7 @@ def test_added_load_reads_back(measured):
         added = measured["extra"][edge] - measured["plain"][edge]
         print(f"A {edge}: {measured['plain'][edge]:.4f} fF, with 10 fF added "
               f"{measured['extra'][edge]:.4f} fF")
-        assert added == pytest.approx(EXTRA_FARADS * 1e15, rel=0.01)
+        assert added == pytest.approx(EXTRA_FARADS * 1e15, rel=0.01, abs=0)
 
 
 def test_pulldown_sets_rise_apart_from_fall(measured):

@@ -56,10 +56,10 @@ def test_uncovered_and_overlap():
 
     graded = {row["state"]: row for row in grade.rows if row["digit"] is not None}
     assert sorted(graded) == ["A=0 SLEEP=1", "A=1 SLEEP=1"]
-    assert graded["A=0 SLEEP=1"]["error_pct"] == pytest.approx(50.0)
+    assert graded["A=0 SLEEP=1"]["error_pct"] == pytest.approx(50.0, rel=1e-6, abs=0)
     assert graded["A=0 SLEEP=1"]["digit"] == 7
     assert graded["A=1 SLEEP=1"]["digit"] == 5
-    assert grade.median_pct == pytest.approx(30.0)
+    assert grade.median_pct == pytest.approx(30.0, rel=1e-6, abs=0)
     assert grade.within
 
 

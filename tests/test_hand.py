@@ -93,7 +93,7 @@ def test_gidl_of_clkinvkapwr(simulator, tmp_path):
     print(f"\nhand: {listed(hand)} = {total:.4e} W; states KAPWR {row['power_KAPWR_W']:.4e} W, "
           f"VPWR {row['power_VPWR_W']:.4e} W")
     assert row["current_VPB_A"] > 0.99 * (row["current_VPB_A"] + row["current_KAPWR_A"])
-    assert row["power_KAPWR_W"] == pytest.approx(total, rel=0.05)
+    assert row["power_KAPWR_W"] == pytest.approx(total, rel=0.05, abs=0)
     assert abs(row["power_VPWR_W"]) < 0.01 * total
 
 
@@ -115,10 +115,10 @@ def test_kapwr_share_at_ss(simulator, tmp_path):
           f"-> {hand:.4e} W; states KAPWR {row['power_KAPWR_W']:.4e} W, zero-gmin "
           f"{row['zero_gmin_KAPWR_W']:.4e} W")
     assert all(1e-20 < value < 1e-18 for value in channel.values())
-    assert row["power_KAPWR_W"] == pytest.approx(hand, rel=0.05)
+    assert row["power_KAPWR_W"] == pytest.approx(hand, rel=0.05, abs=0)
     assert row["unresolved"] == "KAPWR"
     assert row["node_move_V"] < 1e-3
-    assert row["zero_gmin_KAPWR_W"] == pytest.approx(corner.vdd * sum(channel.values()), rel=0.05)
+    assert row["zero_gmin_KAPWR_W"] == pytest.approx(corner.vdd * sum(channel.values()), rel=0.05, abs=0)
 
 
 # SUPPLY SPLIT OF ISOBUFSRCKAPWR_16 AT TT
@@ -148,8 +148,8 @@ def test_split_of_isobufsrckapwr(simulator, tmp_path):
     vpwr = summed(middle) + summed(inverter, corner.vdd)
     print(f"\nhand: KAPWR {kapwr:.4e} W, VPWR {vpwr:.4e} W; states KAPWR "
           f"{row['power_KAPWR_W']:.4e} W, VPWR {row['power_VPWR_W']:.4e} W")
-    assert row["power_KAPWR_W"] == pytest.approx(kapwr, rel=0.05)
-    assert row["power_VPWR_W"] == pytest.approx(vpwr, rel=0.05)
+    assert row["power_KAPWR_W"] == pytest.approx(kapwr, rel=0.05, abs=0)
+    assert row["power_VPWR_W"] == pytest.approx(vpwr, rel=0.05, abs=0)
     assert row["current_VPB_A"] > 0.5 * (row["current_KAPWR_A"] + row["current_VPWR_A"])
 
 
@@ -166,4 +166,4 @@ def test_lowlvpwr_share_of_the_shifter(simulator, tmp_path):
 
     print(f"\nhand: {listed(hand)} W; states LOWLVPWR {row['power_LOWLVPWR_W']:.4e} W, "
           f"VPWR {row['power_VPWR_W']:.4e} W")
-    assert row["power_LOWLVPWR_W"] == pytest.approx(sum(hand.values()), rel=0.05)
+    assert row["power_LOWLVPWR_W"] == pytest.approx(sum(hand.values()), rel=0.05, abs=0)

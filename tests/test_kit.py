@@ -30,10 +30,10 @@ def test_bad_unit():
 def test_unit_conversion(name, scale):
     cell = read_kit(CASES / name, ["cell_a"])["cell_a"]
     assert [group.when for group in cell.groups] == ["A", "!A"]
-    assert cell.groups[0].power_W == pytest.approx(2.0 * scale, rel=1e-12)
-    assert cell.groups[1].power_W == pytest.approx(4.0 * scale, rel=1e-12)
+    assert cell.groups[0].power_W == pytest.approx(2.0 * scale, rel=1e-12, abs=0)
+    assert cell.groups[1].power_W == pytest.approx(4.0 * scale, rel=1e-12, abs=0)
     assert [group.related_pg_pin for group in cell.groups] == [None, "VPWR"]
-    assert cell.cell_leakage_W == pytest.approx(3.0 * scale, rel=1e-12)
+    assert cell.cell_leakage_W == pytest.approx(3.0 * scale, rel=1e-12, abs=0)
 
 
 def test_missing_cell():
@@ -56,5 +56,5 @@ def test_shipped_tt():
     assert shipped.unit == "1nW"
     cell = shipped["sky130_fd_sc_hd__lpflow_clkinvkapwr_2"]
     powers = {group.when: group.power_W for group in cell.groups}
-    assert powers == pytest.approx({"A": 7.1803e-12, "!A": 6.4e-13}, rel=1e-9)
-    assert cell.cell_leakage_W == pytest.approx(3.910154e-12, rel=1e-9)
+    assert powers == pytest.approx({"A": 7.1803e-12, "!A": 6.4e-13}, rel=1e-9, abs=0)
+    assert cell.cell_leakage_W == pytest.approx(3.910154e-12, rel=1e-9, abs=0)

@@ -28,7 +28,7 @@ def test_unbooked_kapwr_share_found():
     shipped = kit(LeakageGroup("A", 7.18e-12), LeakageGroup("!A", 0.64e-12))
     findings = pg_findings(CLKINV_CELL, [row("A=1", 1.231e-12, 0.0, 1.231e-12)], shipped)
     assert findings == [{"cell": CLKINV, "state": "A=1", "pin": "KAPWR", "share_W": 1.231e-12,
-                         "share_pct": pytest.approx(100.0), "shipped_pins": ["none"]}]
+                         "share_pct": pytest.approx(100.0, rel=1e-6, abs=0), "shipped_pins": ["none"]}]
 
 
 def test_kapwr_share_booked_to_kapwr_passes():
@@ -40,7 +40,7 @@ def test_kapwr_share_booked_to_vpwr_found():
     shipped = kit(LeakageGroup("A", 7.18e-12, "VPWR"), LeakageGroup("!A", 0.64e-12, "VPWR"))
     findings = pg_findings(CLKINV_CELL, [row("A=0", 1.2e-12, 0.9e-12, 0.3e-12)], shipped)
     assert [(item["pin"], item["shipped_pins"]) for item in findings] == [("KAPWR", ["VPWR"])]
-    assert findings[0]["share_pct"] == pytest.approx(25.0)
+    assert findings[0]["share_pct"] == pytest.approx(25.0, rel=1e-6, abs=0)
 
 
 def test_zero_kapwr_share_not_found():
@@ -77,7 +77,7 @@ def test_vpwr_booked_with_zero_vpwr_share():
     shipped = kit(LeakageGroup("A", 7.18e-12, "VPWR"), LeakageGroup("!A", 0.64e-12, "VPWR"))
     findings = pg_findings(CLKINV_CELL, [row("A=1", 1.231e-12, 0.0, 1.231e-12)], shipped)
     assert [(item["pin"], item["share_W"], item["share_pct"]) for item in findings] == [
-        ("KAPWR", 1.231e-12, pytest.approx(100.0)), ("VPWR", 0.0, 0.0)]
+        ("KAPWR", 1.231e-12, pytest.approx(100.0, rel=1e-6, abs=0)), ("VPWR", 0.0, 0.0)]
 
 
 @pytest.mark.parametrize("kapwr, total, percent", [
@@ -85,7 +85,7 @@ def test_vpwr_booked_with_zero_vpwr_share():
 def test_share_percentage(kapwr, total, percent):
     shipped = kit(LeakageGroup("A", 7.18e-12), LeakageGroup("!A", 0.64e-12))
     findings = pg_findings(CLKINV_CELL, [row("A=0", total, total - kapwr, kapwr)], shipped)
-    assert findings[0]["share_pct"] == pytest.approx(percent)
+    assert findings[0]["share_pct"] == pytest.approx(percent, rel=1e-6, abs=0)
 
 
 # REPORT SECTION

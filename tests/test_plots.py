@@ -29,7 +29,7 @@ def grade(table):
 
 def test_log_ratios():
     ratios = log_ratios(rows())
-    assert ratios == pytest.approx([-0.6020600, 0.4771213, 0.3979400])
+    assert ratios == pytest.approx([-0.6020600, 0.4771213, 0.3979400], rel=1e-6, abs=0)
     assert ratios[0] < 0 < ratios[1]
 
 
@@ -44,7 +44,7 @@ def test_histogram_plots_the_ratios():
     assert len(bars) == 3
     for bar, ratio in zip(bars, log_ratios(rows())):
         assert bar.get_x() <= ratio <= bar.get_x() + bar.get_width()
-        assert bar.get_height() == pytest.approx(1.0)
+        assert bar.get_height() == pytest.approx(1.0, rel=1e-6, abs=0)
 
     labels = [text.get_text() for text in axes.get_legend().get_texts()]
     assert labels[:3] == ["lpflow_clkinvkapwr_2: A=0", "lpflow_isobufsrc_4: A=0 SLEEP=1",
@@ -57,7 +57,7 @@ def test_pp_points():
                 (4.0, 0.75, 0.25), (5.0, 0.75, 0.5), (9.0, 0.75, 0.75)]
     for order in (ROWS, ROWS[::-1]):
         points = pp_points(rows(order))
-        assert [value * 1e12 for value, _, _ in points] == pytest.approx([value for value, _, _ in expected])
+        assert [value * 1e12 for value, _, _ in points] == pytest.approx([value for value, _, _ in expected], rel=1e-6, abs=0)
         assert [(shipped, utdrip) for _, shipped, utdrip in points] == [(shipped, utdrip) for _, shipped, utdrip in expected]
 
 

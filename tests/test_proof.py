@@ -63,8 +63,8 @@ def test_view_of_a_pin_the_cell_lacks_reads_zero(case_config, tmp_path):
     kapwr = table[table["cell"] == CLKINV].set_index("state")["power_KAPWR_W"]
     for vector in VECTORS:
         assert figures[(vector, "isobufsrc_4")] == 0.0
-    assert figures[("v0", "clkinvkapwr_2")] == pytest.approx(kapwr["A=0"], rel=1e-6)
-    assert figures[("v1", "clkinvkapwr_2")] == pytest.approx(kapwr["A=1"], rel=1e-6)
+    assert figures[("v0", "clkinvkapwr_2")] == pytest.approx(kapwr["A=0"], rel=1e-6, abs=0)
+    assert figures[("v1", "clkinvkapwr_2")] == pytest.approx(kapwr["A=1"], rel=1e-6, abs=0)
 
 
 def test_view_keeps_only_its_pin(case_config, tmp_path):
@@ -108,9 +108,9 @@ def test_views_add_up_to_report_power_and_the_dropped_share(case_config, tmp_pat
     kapwr = report_power(view_file(library, tmp_path, "KAPWR"), tmp_path, "kapwr")[("v1", "clkinvkapwr_2")]
     print(f"\nviews {vpwr:.6e} + {kapwr:.6e} W; report_power {unsplit:.6e} W "
           f"+ KAPWR share {row['power_KAPWR_W']:.6e} W")
-    assert unsplit == pytest.approx(2e-12, rel=1e-6)
-    assert kapwr == pytest.approx(row["power_KAPWR_W"], rel=1e-6)
-    assert vpwr + kapwr == pytest.approx(unsplit + row["power_KAPWR_W"], rel=1e-6)
+    assert unsplit == pytest.approx(2e-12, rel=1e-6, abs=0)
+    assert kapwr == pytest.approx(row["power_KAPWR_W"], rel=1e-6, abs=0)
+    assert vpwr + kapwr == pytest.approx(unsplit + row["power_KAPWR_W"], rel=1e-6, abs=0)
 
 
 # BOUNDS

@@ -71,7 +71,7 @@ def test_output_judged_against_vpwr(config, subckt, x, status):
     assert rows[0]["status"] == status
     if status == "pass":
         # LOWLVPWR power is taken at its own level, not at VDD
-        assert rows[0]["power_LOWLVPWR_W"] == pytest.approx(1.2 * 1e-14)
+        assert rows[0]["power_LOWLVPWR_W"] == pytest.approx(1.2 * 1e-14, rel=1e-6, abs=0)
     else:
         assert "X at 1.61 V, expected 1.8 V" in rows[0]["reason"]
 

@@ -72,7 +72,7 @@ def test_output_level(view, y, status):
     if status == "fail":
         assert row["accepted"] == 0 and "Y at 0.19 V, expected 0 V" in row["reason"]
     else:
-        assert row["power_KAPWR_W"] == pytest.approx(1.8 * (1.4e-14 + 4.5e-12))
+        assert row["power_KAPWR_W"] == pytest.approx(1.8 * (1.4e-14 + 4.5e-12), rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("y, status", [(1.63, "pass"), (1.61, "fail")])
@@ -92,7 +92,7 @@ def test_leaking_device(view, gidl, greatest):
     row = state_row(view, 0.0, gidl)
     assert row["status"] == "pass"
     assert row["leaking_device"] == greatest  # the on n-channel pair leaks more but is not off
-    assert row["leaking_current_A"] == pytest.approx(4.6e-15 + gidl[greatest])
+    assert row["leaking_current_A"] == pytest.approx(4.6e-15 + gidl[greatest], rel=1e-6, abs=0)
 
 
 def test_all_five_observations_accepted(view):
@@ -155,7 +155,7 @@ def test_resolution_read_from_its_run(view):
     assert row["unresolved"] == "KAPWR"
     assert row["node_move_V"] == 0.0
     fine = 1.8 * (1.4e-14 + 4.5e-12)
-    assert row["zero_gmin_KAPWR_W"] == pytest.approx(fine - 1.8 * 0.5e-12 / 9)
+    assert row["zero_gmin_KAPWR_W"] == pytest.approx(fine - 1.8 * 0.5e-12 / 9, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("coarse, moved", [(1.049, False), (1.051, True), (0.951, False), (0.949, True)])
@@ -182,7 +182,7 @@ def test_zero_gmin_by_hand():
     fine = volts * (channel + 2 * gmin * volts)
     coarse = volts * (channel + 2 * 10 * gmin * volts)
     found = zero_gmin({"KAPWR": fine, "VPWR": 0.0}, {"KAPWR": coarse, "VPWR": 0.0}, 0.0, ["KAPWR"])
-    assert found == {"KAPWR": pytest.approx(volts * channel, rel=1e-12)}
+    assert found == {"KAPWR": pytest.approx(volts * channel, rel=1e-12, abs=0)}
     swapped = zero_gmin({"KAPWR": coarse}, {"KAPWR": fine}, 0.0, ["KAPWR"])
     assert swapped["KAPWR"] > 10 * found["KAPWR"]
 
@@ -191,7 +191,7 @@ def test_zero_gmin_by_hand():
 def test_zero_gmin_needs_still_nodes(move, given):
     nodes = {"Y": -0.1, "pass": 1.279 - 1.6}
     moved = node_move(nodes, {"Y": -0.1, "pass": nodes["pass"] - move})
-    assert moved == pytest.approx(move)
+    assert moved == pytest.approx(move, rel=1e-6, abs=0)
     found = zero_gmin({"VPWR": 9.70e-18}, {"VPWR": 7.58e-17}, moved, ["VPWR"])
     assert (found != {}) is given
 

@@ -80,7 +80,7 @@ def test_verdict_skips_unconverged(settings):
     tight = table(("A=0", {"VPWR": 1e-12}, {"VPWR": 1.6e-12}), converged=OBSERVATIONS[1:])
     loose = table(("A=0", {"VPWR": 1.003e-12}, {"VPWR": 1.6048e-12}), converged=OBSERVATIONS[:-1])
     worst, skipped, raw = tolerance_verdict(loose, tight, settings["floor_A"], 1.6e-21)
-    assert worst == pytest.approx(0.3) and raw == pytest.approx(0.3)
+    assert worst == pytest.approx(0.3, rel=1e-6, abs=0) and raw == pytest.approx(0.3, rel=1e-6, abs=0)
     assert sorted(skipped) == [("A=0", OBSERVATIONS[0]), ("A=0", OBSERVATIONS[-1])]
 
 
@@ -90,7 +90,7 @@ def test_verdict_on_booked_figures(settings, share, passes):
     tight = table(("A=0", {"VPWR": 7.4e-18, "VPB": 1e-12}, {"VPWR": 1.6e-12}))
     loose = table(("A=0", {"VPWR": 8.2e-18, "VPB": 1e-12}, {"VPWR": share}))
     worst, _, raw = tolerance_verdict(loose, tight, settings["floor_A"], 1.6e-21)
-    assert raw == pytest.approx(100 * 0.8 / 7.4, rel=1e-6)
+    assert raw == pytest.approx(100 * 0.8 / 7.4, rel=1e-6, abs=0)
     assert (worst < MOVE_PCT) is passes
 
 
@@ -198,4 +198,4 @@ def test_median_of_even_count():
     found = table(("A=0", {"VPWR": 1e-12}, {"VPWR": 1e-12}), converged=OBSERVATIONS[:4])
     for name, total in zip(OBSERVATIONS[:4], (4e-12, 1e-12, 3e-12, 2e-12)):
         found[("A=0", name)] = (True, "", {"VPWR": 1e-12}, total, {"VPWR": total})
-    assert median_total({1e-18: {"clkinv": found}}, 1e-18, "clkinv", "A=0") == pytest.approx(2.5e-12)
+    assert median_total({1e-18: {"clkinv": found}}, 1e-18, "clkinv", "A=0") == pytest.approx(2.5e-12, rel=1e-6, abs=0)

@@ -102,7 +102,7 @@ def test_cell_leakage_power_is_mean(config):
     text = writer.write_cell(config, SS, ISOBUF, states)
     assert attribute(text, "cell_leakage_power") == "0.0019375"
     assert float(attribute(text, "cell_leakage_power")) == pytest.approx(
-        states["total_W"].mean() * 1e9, rel=1e-9)
+        states["total_W"].mean() * 1e9, rel=1e-9, abs=0)
 
 
 def test_groups_only_on_pins_with_a_share(config):
@@ -125,7 +125,7 @@ def test_related_bias_pin_follows_netlist(config, tmp_path):
 
 # LEF
 def test_area_from_lef(config):
-    assert cell_area(config.lef, CLKINV) == pytest.approx(1.84 * 2.72)
+    assert cell_area(config.lef, CLKINV) == pytest.approx(1.84 * 2.72, rel=1e-6, abs=0)
     assert writer.liberty_number(cell_area(config.lef, CLKINV)) == "5.0048"
     with pytest.raises(LefError):
         cell_area(config.lef, "sky130_fd_sc_hd__lpflow_missing_1")

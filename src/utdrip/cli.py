@@ -66,6 +66,7 @@ COMMANDS = {
     "states": dispatch("states"),
     "capacitance": dispatch("capacitance"),
     "lowsupply": dispatch("lowsupply"),
+    "monitor": dispatch("monitor"),
     "study": dispatch("study"),
     "compare": compare,
     "lib": lib,

@@ -75,25 +75,36 @@ def reduce(library, section):
     return params, includes
 
 
-def definitions(paths, seen=None):
-    """Names of every .subckt and .model in the files and in all they include."""
+def walk(paths, seen=None):
+    """Every file of paths and of all they include, once each."""
     seen = set() if seen is None else seen
-    names = set()
     for path in paths:
         path = Path(path).resolve()
-        if path in seen:
+        if path in seen or not path.is_file():
             continue
         seen.add(path)
+        yield path
+        for line in path.read_text(errors="replace").splitlines():
+            match = INCLUDE.match(line)
+            if match and not line.lstrip().lower().startswith(".lib"):
+                yield from walk([(path.parent / match.group(2)).resolve()], seen)
+
+
+def section_files(library, section):
+    """The files a section includes, all of them."""
+    base = Path(library).resolve().parent
+    return [(base / match.group(2)).resolve()
+            for match in map(INCLUDE.match, section_lines(library, section)) if match]
+
+
+def definitions(paths):
+    """Names of every .subckt and .model in the files and in all they include."""
+    names = set()
+    for path in walk(paths):
         for line in path.read_text(errors="replace").splitlines():
             found = DEFINITION.match(line)
             if found:
                 names.add(found.group(2).lower())
-                continue
-            match = INCLUDE.match(line)
-            if match and not line.lstrip().lower().startswith(".lib"):
-                inner = (path.parent / match.group(2)).resolve()
-                if inner.is_file():
-                    names |= definitions([inner], seen)
     return names
 
 

@@ -153,3 +153,34 @@ def write_plots(grade, out_dir):
     for path, data in images.items():
         replace(path, data)
     return list(images)
+
+
+# DEVICE MONITOR
+def monitor_figure(corner, devices, sweeps, fits):
+    """log10 abs(Id/W) against Vgs at VDD for every device, the fit window drawn bold."""
+    palette = colours(len(devices))
+    figure = Figure(figsize=(9.0, 5.0), dpi=DPI)
+    FigureCanvasAgg(figure)
+    axes = figure.add_subplot()
+    for device, colour in zip(devices, palette):
+        vgs, source = sweeps[(device.name, "high")][:2]
+        density = np.log10(np.maximum(np.abs(source), 1e-30) / device.width)
+        axes.plot(vgs, density, color=colour, linewidth=0.8, label=device.name)
+        first, last = fits[(device.name, "high")].window
+        if first is not None:
+            inside = (vgs >= first) & (vgs <= last)
+            axes.plot(vgs[inside], density[inside], color=colour, linewidth=2.5)
+    axes.axhline(-9.0, color="black", linestyle="--", linewidth=0.8, label="1 nA/um")
+    axes.set_xlabel("abs(Vgs) (V)")
+    axes.set_ylabel("log10 abs(Id / W) (A/um)")
+    axes.set_title(f"Device monitor at {corner}, abs(Vds) = VDD, fit window bold")
+    axes.legend(loc="upper left", bbox_to_anchor=(1.02, 1.0), fontsize="x-small", frameon=False)
+    figure.subplots_adjust(left=0.08, right=0.70, bottom=0.11, top=0.92)
+    return figure
+
+
+def monitor_plot(path, corner, devices, sweeps, fits):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    replace(path, png(monitor_figure(corner, devices, sweeps, fits)))
+    return path

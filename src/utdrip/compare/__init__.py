@@ -4,13 +4,26 @@ import sys
 from datetime import datetime, timezone
 from pathlib import Path
 
-from .. import lowsupply, records
+from .. import lowsupply, monitor, records
 from ..config import ROOT, ConfigError, load
 from ..liberty.kit import KitError, read_kit
 from ..plots import write_plots
-from .grade import grade_corner
+from .grade import blank, grade_corner
 from .pgbooking import pg_findings, write_section
 from .report import lowsupply_section, plain_section, write_findings
+
+
+def attach_monitor(rows, figures):
+    """The monitor figures of every row's leaking device; a device the monitor lacks fails."""
+    for row in rows:
+        if blank(row["leaking_device"]):
+            row["monitor"] = None
+            continue
+        key = (row["leaking_model"], float(row["leaking_w_um"]), float(row["leaking_l_um"]))
+        if key not in figures:
+            raise ValueError(f"{row['cell']} {row['state']}: the monitor has no {key[0]} "
+                             f"W {key[1]:g} L {key[2]:g}")
+        row["monitor"] = figures[key]
 
 
 # COMMAND LINE
@@ -39,6 +52,7 @@ def main(argv=None):
         kit = read_kit(config.kit_liberty(options.corner), names)
         grade = grade_corner(config, options.corner, table, kit)
         plain = grade_corner(config, options.corner, plain_table, kit)
+        attach_monitor(grade.rows, monitor.read_figures(options.corner, options.build))
         study = plain_section(grade, plain)
         sections = [study]
         if config.lowsupply.get("corner") == options.corner and lowsupply.shifters(config):

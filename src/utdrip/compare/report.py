@@ -23,8 +23,15 @@ def short(name):
 def device(row):
     if blank(row["leaking_device"]):
         return ""
-    return (f"{row['leaking_device']} {row['leaking_model']} "
+    text = (f"{row['leaking_device']} {row['leaking_model']} "
             f"{float(row['leaking_w_um']):g}/{float(row['leaking_l_um']):g}")
+    figures = row.get("monitor")
+    if figures:
+        fitted = " (no fit)" if figures["fit_high"].startswith("no fit") else ""
+        text += (f"; Ioff {float(figures['ioff_sat_A_um']):.3g} A/um, "
+                 f"SS {float(figures['ss_high_mV_dec']):.1f} mV/dec{fitted}, "
+                 f"DIBL {float(figures['dibl_mV_V']):.1f} mV/V")
+    return text
 
 
 def zero_gmin_note(row):
@@ -61,7 +68,7 @@ def write_findings(path, corner, rows, median, *, limit_pct, uncovered, overlap,
         f"I0 = I(g) − (I(10g) − I(g)) / 9, given only where every free node moved by less "
         f"than 1 mV between the two runs.", "",
         "| cell | state | utdrip | VPWR | KAPWR | LOWLVPWR | shipped | error (%) | digit "
-        "| leaking device (W/L um) | note |",
+        "| leaking device (W/L um); its monitor figures at VDD | note |",
         "| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | :---: | --- | --- |"]
     for row in rows:
         note = [] if row["status"] == "pass" else [" ".join(str(part) for part in (row["status"], row["reason"]) if not blank(part))]

@@ -9,7 +9,7 @@ This release characterises the six lpflow cells of sky130_fd_sc_hd (clkinvkapwr_
 On a machine of the chip kind (ngspice 45, OpenSTA, Yosys, `signoff` and the sky130A PDK under $PDK_ROOT), from a clone:
 
 ```
-make all     # venv, netlists, model files, states, load check, low-supply study, plain study, pin capacitance, solver study, kit grading, Liberty, proof, gates, signoff
+make all     # venv, netlists, model files, device monitor, states, load check, low-supply study, plain study, pin capacitance, solver study, kit grading, Liberty, proof, gates, signoff
 make test    # the pytest suite
 ```
 
@@ -27,13 +27,14 @@ signoff/lpflow.limits.toml is the locked part of the specification and must equa
 | --- | --- | --- |
 | netlists | kit GDS through `signoff extract`, kit SPICE | build/extracted, build/netlists, build/plain/netlists |
 | models | kit model library, build/netlists | build/models/CORNER.spice (generated FET-only load, never committed) |
+| monitor | build/netlists, kit model library | build/monitor/CORNER.csv, reports/monitor_CORNER.md, reports/plots/monitor_CORNER.png; fails on a sweep that does not fit and stands in no pending row |
 | states | build/netlists, build/models | build/states/CORNER.csv, CORNER_observations.csv |
 | loadcheck | build/netlists, kit model library | reports/model_load.md; fails when the generated load moves a printed value by more than 1e-9 |
 | lowsupply | build/netlists, build/models | build/lowsupply/tt_025C_1v80.csv, shown in the tt findings (a study, never written to Liberty) |
 | plain | build/plain/netlists | build/plain/states/CORNER.csv (a study, never written to Liberty) |
 | capacitance | build/netlists | build/capacitance/CORNER.csv |
 | study | build/netlists | reports/tolerance.md |
-| compare | build/states, build/plain/states, kit Liberty | reports/findings_CORNER.md, reports/plots/*.png, build/compare/CORNER.json |
+| compare | build/states, build/plain/states, build/monitor, kit Liberty | reports/findings_CORNER.md, reports/plots/*.png, build/compare/CORNER.json |
 | lib | build/states, build/capacitance, utdrip.toml | build/char/CORNER/CELL.lib, build/lib/CORNER/utdrip_lpflow_CORNER.lib (released corners) |
 | proof | build/char, build/lib, build/extracted, proof/, sta/proof.tcl | reports/proof_CORNER.md, build/proof/CORNER; fails on a missed bound |
 | gates | build/compare, signoff/pending, utdrip.toml | nothing; fails on a missed gate |

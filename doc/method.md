@@ -71,6 +71,24 @@ The states, capacitance, study and proof decks load a model file that `make mode
 A settle reads its last sweep point by a literal index, which ngspice evaluates far faster than `length()`. The deck prints v(hold) at the same index, and the observation is rejected unless it reads 0 V, so a sweep of another length can't be read at the wrong point.
 
 
+## Device monitor
+
+`make monitor` sweeps every (model, W, L) of the six cells' netlists, and nfet_01v8 and pfet_01v8 at the sizes of their own polarity, in one session per corner that loads the whole combined library. The device list is read from the netlists and checked against the size bins of every binned subcircuit that the section loads, before the session starts. A device of a cell with no bin fails the stage with the device named, and a twin with no bin is left out with that reason (nfet_01v8 at W 0.36 um).
+
+Every device has its own drain, source and bulk source. Source and bulk sit at node 0, the gate sweeps from -0.5 V to VDD in 5 mV steps (mirrored for the p-channel devices) at abs(Vds) = 0.05 V and at VDD, and drain and source areas are W × 0.29 um. The source terminal carries the channel current alone. A drain branch at Vds is quantised at about 2^-60 A, so the drain current is taken as minus the source and bulk currents. The session runs at reltol 1e-4, vntol 1e-9 and abstol 1e-24, three decades under the smallest channel current read (1.1e-21 A, pfet_01v8_hvt W 0.42 um at ss and 0.05 V). No figure moves by 0.1% at 1e-25, and at the states' settings (reltol 1e-3, abstol 1e-19) the Ioff of nfet_01v8 at ss read 1.7% low.
+
+| figure | read from |
+| --- | --- |
+| Ioff (A/um) at 0.05 V and VDD | source current at Vgs = 0, over W |
+| GIDL (A/um) | bulk current at Vgs = 0, Vds = VDD, over W |
+| SS (mV/dec) at both biases | straight fit of log10 abs(Id) over the subthreshold window |
+| DIBL (mV/V) | shift of the 1 nA/um crossing between the two biases, over the Vds step |
+| Ion/Ioff (decades) | source current at Vgs = Vds = VDD over that at Vgs = 0 |
+
+The window is the longest run of steps whose slope is within 10% of the steepest step, both ends at least ten times the sweep's floor; the steepest step is taken among those above the floor only. A fit needs 12 points, R² of 0.999 and no residual above 0.05 decade, limits that are never eased. A sweep that does not fit fails the stage with device, corner and bias named unless it stands in signoff/pending with its fit figures, and a listed sweep that now fits fails it too. The gmin current of the drain junction is gmin × Vdb and lands in the bulk current, so a GIDL figure of which 0.9 gmin × VDD is more than 5% is marked a gmin upper bound. At ss that is the GIDL of every n-channel device.
+
+reports/monitor_CORNER.md gives the figures and fits with the run that made them, reports/plots/monitor_CORNER.png the sweeps at VDD with the window drawn bold, and every findings row names its leaking device with Ioff at VDD, SS at VDD and DIBL.
+
 ## Pin capacitance
 
 Each input is measured by charge over swing in a session of its own per cell and corner, with node 0 at the supply level as above. The input is ramped from one rail to the other in 100 ps, 1 ns into a 6 ns transient, with every other input held at each of its levels in turn and no load on the outputs. The charge drawn from the input source from 0.5 ns to 6 ns, divided by VDD, is the capacitance of that edge. rise_capacitance and fall_capacitance are the means over the held states, and capacitance is the mean of the two. A run that reports a convergence failure or prints no charge fails the cell at that corner, and the writer leaves such a cell out. The transient uses reltol 1e-4, vntol 1e-6 and abstol 1e-15 with the corner's gmin.

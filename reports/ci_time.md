@@ -31,3 +31,15 @@ The states stage of the four cells at the three corners (five observations each,
 | ratio | 5.8 |
 
 The target is a ratio of at least 5. Before the settles read their last sweep point by a literal index the same pair of runs took 81.9 s and 19.8 s, a ratio of 4.1, because printing through `length()` cost isobufsrckapwr_16 2.8 s a session whatever the model load. In the CI run above the stage took 20 s.
+
+## Device monitor
+
+The monitor loads the whole combined library, as the specification asks, so its floor is one whole-library load per corner. `utdrip monitor -j 2 --budget` under `taskset -c 2,3` on otherwise idle cores, on 2026-12-20, ran the three corner sessions and then three bare loads (one op on one device) of the same library.
+
+| run | wall time (s) | each session (s) |
+| --- | ---: | --- |
+| three monitor sessions | 20.8 | 9.6, 9.9, 10.4 |
+| three bare whole-library loads | 18.8 | 9.6, 9.3, 9.5 |
+| ratio | 1.11 | |
+
+The target is a ratio of at most 1.5.
