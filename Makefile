@@ -3,9 +3,9 @@ PYTHON ?= $(VENV)/bin/python
 UTDRIP = PYTHONPATH=$(CURDIR)/src $(PYTHON) -m utdrip.cli
 JOBS ?= $(shell nproc)
 
-.PHONY: all venv netlists models monitor states loadcheck lowsupply plain capacitance study compare lib proof gates signoff test clean
+.PHONY: all venv netlists models monitor states loadcheck lowsupply plain capacitance study compare lib libcheck mapcheck proof gates signoff test clean
 
-all: netlists models monitor states loadcheck lowsupply plain capacitance study compare lib proof gates signoff
+all: netlists models monitor states loadcheck lowsupply plain capacitance study compare lib libcheck mapcheck proof gates signoff
 
 venv: $(VENV)/.installed
 
@@ -47,6 +47,12 @@ compare: venv
 
 lib: venv
 	$(UTDRIP) lib
+
+libcheck: venv
+	$(UTDRIP) libcheck
+
+mapcheck: venv
+	$(UTDRIP) mapcheck
 
 proof: venv
 	$(UTDRIP) proof -j $(JOBS)

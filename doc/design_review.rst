@@ -18,8 +18,8 @@ Findings of the first review
    * - 1
      - At ss a doubled nfet length moves no state by more than 0.0007 pW, so a fault aimed at ss can't fail; special_nfet_01v8 has no model at L 0.30 um.
      - high
-     - The proof runs at every characterised corner, released or not, and each [[fault]] names the corner, instance, vector and view that must fail. The unit fault is aimed at tt (clkinvkapwr_2 with A=1, instance bound) and the booking fault at ss (clkinvkapwr_2 with A=1, KAPWR view). The length fault is still to be built, aimed at tt on an nfet_01v8.
-     - ``make proof`` at tt, ss and ff; ``signoff run signoff/lpflow.toml --only faults`` (unit_1000, kapwr_to_vpwr); pending ``utdrip:fault:length_doubled``
+     - The proof runs at every characterised corner, released or not, and each [[fault]] names the corner, instance, vector and view that must fail. The unit fault is aimed at tt (clkinvkapwr_2 with A=1, instance bound) and the booking fault at ss (clkinvkapwr_2 with A=1, KAPWR view). The length fault doubles L of X0, the dominant off nfet_01v8 of clkinvkapwr_2 with A=0, in build/netlists and is caught at tt in the KAPWR view (0.410 pW written against 0.109 pW).
+     - ``make proof`` at tt, ss and ff; ``signoff run signoff/lpflow.toml --only faults`` (unit_1000, kapwr_to_vpwr, when_inverted, length_doubled, least_greatest_swapped)
    * - 2
      - A corner that missed the kit median was dropped before the gate ran, so the gate could never fail.
      - high
@@ -68,8 +68,8 @@ Findings of the first review
    * - 11
      - At ss the instance bound is a flat 1 pW.
      - medium
-     - The rail views carry the proof at ss with their 1 fW floor, and reports/proof_CORNER.md lists the states below the 1 pW instance floor (three of six at ss). The unit fault is aimed at tt. At ss the KAPWR share of clkinvkapwr_2 with A=0 (5.7e-06 pW) is also below the 1 fW view floor, so a zero there would pass; the tighter rule for resolved shares stays in the pending list.
-     - reports/proof_ss_n40C_1v60.md; tests/test_proof.py (floors just inside and outside); pending ``utdrip:proof:rules``
+     - The rail views carry the proof at ss with their 1 fW floor, and reports/proof_CORNER.md lists the states below the 1 pW instance floor (three of six at ss). The unit fault is aimed at tt. A share resolved in gmin is held to a 0.01 fW floor in its view. The KAPWR share of clkinvkapwr_2 with A=0 at ss (5.7e-06 pW) is a gmin upper bound and keeps the 1 fW floor, so a zero there would still pass.
+     - reports/proof_ss_n40C_1v60.md; tests/test_proof.py (floors just inside and outside)
    * - 12
      - The plan's reason for the extracted netlist was wrong.
      - medium
@@ -106,8 +106,8 @@ Cases from the second reading
    * - R2
      - At ss the 0.2 fA screening floor was 56 times the KAPWR current of clkinvkapwr_2 with A=0 (3.6e-18 A), so it could not reject an observation 51% low.
      - high
-     - Held for the screen and the split: with node 0 at the supply the power-pin currents resolve to about 1e-24 A, so both floors are now 1e-21 A. The rail views use the 1 fW floor of the specification; the tighter rule for resolved shares stands in the pending row.
-     - tests/test_screen.py; tests/test_booking.py; pending ``utdrip:proof:rules``
+     - Held for the screen and the split: with node 0 at the supply the power-pin currents resolve to about 1e-24 A, so both floors are now 1e-21 A. A rail share resolved in gmin is held to max(5%, 0.01 fW) in its view, and the specification's 1 fW floor stays for a share that is a gmin upper bound.
+     - tests/test_screen.py; tests/test_booking.py; tests/test_proof.py::test_resolved_share_floor; ``make proof``
    * - R3
      - A cell that misses can't be left out: the merge includes it, and a cell with a failed state breaks the proof.
      - high
@@ -326,3 +326,39 @@ Findings of the plan's review on the device monitor
      - high
      - Every approx in the tests now gives ``abs=0`` and a relative tolerance. The hand sums, the proof's view tests and the monitor's second simulation pass with it; the monitor's Ioff was the one comparison it caught, at 1.7% (G2).
      - the test suite
+
+Findings while building the library check
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 34 30
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - H1
+     - cell_leakage_power and the least and greatest states were taken from the state totals, which hold the VPB current as measured, while the groups hold the booked shares, whose sum differs by the split's KCL error. Six of the ff cells carried a cell_leakage_power up to 9e-6 above the mean of their groups.
+     - low
+     - The writer takes cell_leakage_power and the least and greatest states from the groups it writes, and ``make libcheck`` holds every written cell to its own groups.
+     - ``make libcheck``; tests/test_libcheck.py; the least_greatest_swapped fault
+
+Findings while mapping with Yosys
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 34 30
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - K1
+     - ABC maps with no library of fewer than three gate classes ("Library with only 2 cell classes cannot be used") and crashed ("failed with status B") on one of an inverter, an AND-NOT and an OR alone.
+     - low
+     - No fix in the project: the written libraries hold six cells. A library that ABC refuses fails the check; the test library carries a buffer as well.
+     - tests/test_mapping.py; ``make mapcheck``

@@ -117,7 +117,7 @@ def test_views_add_up_to_report_power_and_the_dropped_share(case_config, tmp_pat
 @pytest.fixture(scope="module")
 def limits(config):
     assert config.proof == {"instance_pct": 5.0, "instance_floor_W": 1e-12,
-                            "view_pct": 5.0, "view_floor_W": 1e-15}
+                            "view_pct": 5.0, "view_floor_W": 1e-15, "resolved_floor_W": 1e-17}
     return config.proof
 
 
@@ -145,6 +145,12 @@ def test_view_bound_floor(limits, sta_value, passed):
     spice_value = 0.0 if sta_value < 2e-15 else 4.2e-15
     bound = allowed(spice_value, limits["view_pct"], limits["view_floor_W"])
     assert check(sta_value, spice_value, bound).passed is passed
+
+
+@pytest.mark.parametrize("sta_value, passed", [(0.99e-17, True), (1.01e-17, False)])
+def test_resolved_share_floor(limits, sta_value, passed):
+    bound = allowed(0.0, limits["view_pct"], limits["resolved_floor_W"])
+    assert check(sta_value, 0.0, bound).passed is passed
 
 
 @pytest.mark.parametrize("sta_value, passed", [(1.0499e-12, True), (1.0501e-12, False)])

@@ -52,7 +52,7 @@ def test_least_and_greatest_in_both_orders(config, cell, least, greatest):
 
 def test_tie_goes_to_first_state_in_order(config):
     states = cell_states(SS, CLKINV).copy()
-    states["total_W"] = 3e-12
+    states["total_W"] = states["power_KAPWR_W"] = 3e-12
     forward = writer.write_cell(config, SS, CLKINV, states)
     backward = writer.write_cell(config, SS, CLKINV, states.iloc[::-1])
     assert attribute(forward, "leakage_state_least") == '"!A"'
@@ -97,12 +97,12 @@ def test_value_has_seven_significant_digits_in_nanowatts(config):
     assert writer.liberty_number(1.234567891e-5) == "0.00001234568"
 
 
-def test_cell_leakage_power_is_mean(config):
+def test_cell_leakage_power_is_the_mean_of_the_groups(config):
     states = cell_states(SS, ISOBUF)
     text = writer.write_cell(config, SS, ISOBUF, states)
     assert attribute(text, "cell_leakage_power") == "0.0019375"
     assert float(attribute(text, "cell_leakage_power")) == pytest.approx(
-        states["total_W"].mean() * 1e9, rel=1e-9, abs=0)
+        sum(float(value) for _, _, value in groups(text)) / 4, rel=1e-9, abs=0)
 
 
 def test_groups_only_on_pins_with_a_share(config):

@@ -70,6 +70,8 @@ COMMANDS = {
     "study": dispatch("study"),
     "compare": compare,
     "lib": lib,
+    "libcheck": dispatch("liberty.check"),
+    "mapcheck": dispatch("mapping"),
     "proof": dispatch("proof"),
     "gates": dispatch("gates"),
 }

@@ -133,11 +133,19 @@ def shared_pins(corner, cell, states):
     return pins
 
 
-def extremes(states):
-    totals = list(states["total_W"])
-    whens = list(states["when"])
-    least = min(range(len(totals)), key=lambda index: (totals[index], index))
-    greatest = max(range(len(totals)), key=lambda index: (totals[index], -index))
+def state_totals(leakage):
+    """{when: sum of its written groups} in state order, so that cell_leakage_power and the
+    least and greatest states agree with the groups as OpenSTA adds them."""
+    totals = {}
+    for group in leakage:
+        totals[group["when"]] = totals.get(group["when"], 0.0) + float(group["value"])
+    return totals
+
+
+def extremes(totals):
+    whens, values = list(totals), list(totals.values())
+    least = min(range(len(values)), key=lambda index: (values[index], index))
+    greatest = max(range(len(values)), key=lambda index: (values[index], -index))
     return whens[least], whens[greatest]
 
 
@@ -218,7 +226,10 @@ def write_cell(config, corner, cell, states, capacitance=None, bias=None):
             "power_down": cell.power_down.get(pin, ""),
         })
 
-    least, greatest = extremes(states)
+    totals = state_totals(leakage)
+    if sorted(totals) != sorted(states["when"]):
+        raise WriterError(f"{cell.name} at {corner.name} has a state with no share on any pin")
+    least, greatest = extremes(totals)
     return TEMPLATES.get_template("cell.lib.j2").render(
         name=cell.name,
         area=liberty_number(cell_area(config.lef, cell.name)),
@@ -226,7 +237,7 @@ def write_cell(config, corner, cell, states, capacitance=None, bias=None):
         latch=cell.latch,
         level_shifter=cell.level_shifter,
         is_isolation_cell=cell.is_isolation_cell,
-        mean=liberty_number(states["total_W"].mean() / LEAKAGE_UNIT_W),
+        mean=liberty_number(sum(totals.values()) / len(totals)),
         least=least,
         greatest=greatest,
         pg_pins=pg_pins,

@@ -5,7 +5,8 @@ from concurrent.futures import ThreadPoolExecutor
 from datetime import datetime, timezone
 from pathlib import Path
 
-from .. import netlist, spice, states
+from .. import netlist, records, spice, states
+from ..compare.grade import parse_state
 from ..config import ROOT, SUPPLY_PINS, ConfigError, load
 from ..liberty import writer
 from ..records import BUILD
@@ -64,6 +65,7 @@ def prove(config, corner, folder):
                    for name, job in sta_jobs.items()}
 
     limits = config.proof
+    unresolved = unresolved_shares(corner)
     totals, checks, unsplit, below = [], [], [], []
     for case in walked:
         key = (case.vector, case.instance.name)
@@ -76,12 +78,16 @@ def prove(config, corner, folder):
                             sum(shares.values()), spice_total,
                             allowed(spice_total if reading.passed else 0.0,
                                     limits["instance_pct"], limits["instance_floor_W"]), reason))
+        loose = unresolved[(cell.name, key_of(case.values))]
         for pin, value in shares.items():
             booked = reading.power.get(pin, 0.0) if reading.passed else float("nan")
+            # a share resolved in gmin is held to a floor of its own, the specification's
+            # 1 fW staying for a gmin upper bound
+            floor = limits["view_floor_W"] if pin in loose else limits["resolved_floor_W"]
             checks.append(Check(corner.name, case.vector, case.instance.name, case.label, pin,
                                 value, booked,
                                 allowed(booked if reading.passed else 0.0, limits["view_pct"],
-                                        limits["view_floor_W"]), reason))
+                                        floor), reason))
         if reading.passed:
             if reading.total < limits["instance_floor_W"]:
                 below.append((cell.short, case.label, reading.total))
@@ -93,6 +99,19 @@ def prove(config, corner, folder):
     below = sorted(set(below))
     sources = {name: where(path) for name, path in libraries.items()}
     return totals, checks, unsplit, below, sources
+
+
+def key_of(values):
+    return tuple(sorted(values.items()))
+
+
+def unresolved_shares(corner):
+    """{(cell, state): pins whose share is a gmin upper bound} from the states table."""
+    found = {}
+    for row in records.read_states(corner.name).to_dict("records"):
+        pins = row["unresolved"] if isinstance(row["unresolved"], str) else ""
+        found[(row["cell"], key_of(parse_state(row["state"])))] = set(pins.split())
+    return found
 
 
 def enumerate_legal(member, corner):

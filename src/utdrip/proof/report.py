@@ -39,8 +39,10 @@ def write(path, corner, run, sources, limits, totals, views, unsplit, below):
              "split. The "
              f"sum of the views must meet max({limits['instance_pct']:g}% of SPICE, "
              f"{limits['instance_floor_W'] * 1e12:g} pW) against the SPICE total, and each view "
-             f"max({limits['view_pct']:g}%, {limits['view_floor_W'] * 1e15:g} fW) against the "
-             "power booked to its pin. Powers are in pW.", "",
+             f"max({limits['view_pct']:g}%, {limits['resolved_floor_W'] * 1e15:g} fW) against "
+             "the power booked to its pin, or "
+             f"max({limits['view_pct']:g}%, {limits['view_floor_W'] * 1e15:g} fW) where that "
+             "share is a gmin upper bound. Powers are in pW.", "",
              "| library | file |", "| --- | --- |"]
     lines += [f"| {name} | {file} |" for name, file in sources.items()]
 

@@ -27,6 +27,7 @@ instance_pct = 5.0
 instance_floor_W = 1e-12
 view_pct = 5.0
 view_floor_W = 1e-15
+resolved_floor_W = 1e-17
 
 # CORNERS
 [[corner]]

@@ -9,7 +9,7 @@ This release characterises the six lpflow cells of sky130_fd_sc_hd (clkinvkapwr_
 On a machine of the chip kind (ngspice 45, OpenSTA, Yosys, `signoff` and the sky130A PDK under $PDK_ROOT), from a clone:
 
 ```
-make all     # venv, netlists, model files, device monitor, states, load check, low-supply study, plain study, pin capacitance, solver study, kit grading, Liberty, proof, gates, signoff
+make all     # venv, netlists, model files, device monitor, states, load check, low-supply study, plain study, pin capacitance, solver study, kit grading, Liberty, library check, Yosys mapping, proof, gates, signoff
 make test    # the pytest suite
 ```
 
@@ -36,6 +36,8 @@ signoff/lpflow.limits.toml is the locked part of the specification and must equa
 | study | build/netlists | reports/tolerance.md |
 | compare | build/states, build/plain/states, build/monitor, kit Liberty | reports/findings_CORNER.md, reports/plots/*.png, build/compare/CORNER.json |
 | lib | build/states, build/capacitance, utdrip.toml | build/char/CORNER/CELL.lib, build/lib/CORNER/utdrip_lpflow_CORNER.lib (released corners) |
+| libcheck | build/char, build/lib | nothing; fails when a cell's least or greatest state or cell_leakage_power disagrees with its groups |
+| mapcheck | build/lib, yosys/iso_wrap.v | build/map/CORNER; fails unless Yosys maps the wrapper onto the library and OpenSTA reads it back silently |
 | proof | build/char, build/lib, build/extracted, proof/, sta/proof.tcl | reports/proof_CORNER.md, build/proof/CORNER; fails on a missed bound |
 | gates | build/compare, signoff/pending, utdrip.toml | nothing; fails on a missed gate |
 | signoff | build/lib, build/extracted | build/signoff/lpflow/report.json |

@@ -126,6 +126,23 @@ The reference is one ngspice session per instance and corner that places the ins
 | check | STA | SPICE | bound |
 | --- | --- | --- | --- |
 | instance | sum of the views | booked total | max(5% of SPICE, 1 pW) |
-| view | that view | power booked to its pin | max(5%, 1 fW) |
+| view | that view | power booked to its pin | max(5%, 0.01 fW), or max(5%, 1 fW) where the share is a gmin upper bound |
 
-A failed reference reading fails its checks. reports/proof_CORNER.md gives every check with both figures, names the worst of each kind, lists the states below the 1 pW floor, and gives what report_power on the unsplit library leaves out. The two planted faults in tests/faults (leakage_power_unit off by 1000, KAPWR booked to VPWR) are [[fault]] entries of signoff/lpflow.toml that rebuild the libraries and run `make proof`.
+A failed reference reading fails its checks. reports/proof_CORNER.md gives every check with both figures, names the worst of each kind, lists the states below the 1 pW floor, and gives what report_power on the unsplit library leaves out. The faults of the specification are [[fault]] entries of signoff/lpflow.toml, planted in a copy of the project by signoff:
+
+| fault | planted as | caught by |
+| --- | --- | --- |
+| leakage_power_unit off by 1000 | patch to the header template | proof at tt, instance bound of clkinvkapwr_2 with A high |
+| KAPWR leakage booked to VPWR | patch to the writer's booking | proof at ss, KAPWR view of clkinvkapwr_2 with A high |
+| `when` inverted on clkinvkapwr_2 (8 pW between its states at tt) | patch to the writer | proof at tt, instance bound of clkinvkapwr_2 with A high |
+| dominant off nfet_01v8 with L doubled (X0 of clkinvkapwr_2) | build step that edits build/netlists | proof at tt, KAPWR view of clkinvkapwr_2 with A low (0.410 pW written against 0.109 pW) |
+| least and greatest state swapped | patch to the writer | `make libcheck` |
+
+## Library consistency
+
+`make libcheck` reads every characterisation file and written library back with a Liberty parser and holds each cell to its own groups: leakage_state_least and leakage_state_greatest must name the states with the smallest and largest sum of groups, and cell_leakage_power must be their mean within 1e-6. The writer takes both from the groups it writes, so the library agrees with itself as OpenSTA adds it up.
+
+## Mapping with Yosys
+
+`make mapcheck` maps yosys/iso_wrap.v, a small isolation wrapper (an AND with an inverted sleep input, an OR with sleep and an inverter), onto every written library with `synth` and `abc -liberty`, and reads the mapped netlist back in OpenSTA. It fails when Yosys exits with an error or prints a warning, when the mapped netlist uses a cell the library lacks or none at all, or when OpenSTA prints anything while reading the library and linking the netlist. ABC's note that a network is combinational is the one message let through. At ss the wrapper maps onto isobufsrc_4, inputiso1p_1 and clkinvkapwr_2.
+

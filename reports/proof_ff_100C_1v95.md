@@ -1,8 +1,8 @@
 # Proof at ff_100C_1v95
 
-Run: `utdrip proof, 2026-12-20 02:39 UTC`
+Run: `utdrip proof, 2026-12-20 03:08 UTC`
 
-OpenSTA reads the characterisation library and one rail view per supply pin, applies each vector of proof/vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/lpflow_cells.v. A separate ngspice session for each instance holds the same cell from build/extracted and books it by the device split. The sum of the views must meet max(5% of SPICE, 1 pW) against the SPICE total, and each view max(5%, 1 fW) against the power booked to its pin. Powers are in pW.
+OpenSTA reads the characterisation library and one rail view per supply pin, applies each vector of proof/vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/lpflow_cells.v. A separate ngspice session for each instance holds the same cell from build/extracted and books it by the device split. The sum of the views must meet max(5% of SPICE, 1 pW) against the SPICE total, and each view max(5%, 0.01 fW) against the power booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
 
 | library | file |
 | --- | --- |
@@ -56,113 +56,113 @@ OpenSTA reads the characterisation library and one rail view per supply pin, app
 
 | vector | instance | state | view | STA | SPICE booked | error | allowed | verdict |
 | --- | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
-| v0 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v0 | clkinvkapwr_2 | A=0 | KAPWR | 101.4 | 101.4 | 1.457e-05 | 5.07 | pass |
-| v0 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | VPWR | 1982 | 1982 | -1.683e-05 | 99.11 | pass |
-| v0 | isobufsrc_4 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | isobufsrc_4 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | isobufsrc_4 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | isobufsrc_4 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | VPWR | 105.1 | 105.1 | 2.012e-05 | 5.254 | pass |
-| v0 | inputiso1p_1 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | inputiso1p_1 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | inputiso1p_1 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | inputiso1p_1 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | VPWR | 184.2 | 184.2 | -3.143e-05 | 9.21 | pass |
 | v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | KAPWR | 7821 | 7821 | -0.0003276 | 391 | pass |
-| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | VPWR | 1391 | 1391 | -0.0001513 | 69.55 | pass |
-| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 1035 | 1035 | -0.0001995 | 51.77 | pass |
-| v0 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 51.87 | 51.87 | -8.425e-06 | 2.593 | pass |
-| v1 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | clkinvkapwr_2 | A=1 | KAPWR | 1431 | 1431 | 9.855e-06 | 71.56 | pass |
-| v1 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 184.2 | 184.2 | -3.142e-05 | 9.21 | pass |
-| v1 | isobufsrc_4 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | isobufsrc_4 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | isobufsrc_4 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | isobufsrc_4 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | VPWR | 170.7 | 170.7 | -1.649e-05 | 8.533 | pass |
-| v1 | inputiso1p_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | inputiso1p_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | inputiso1p_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | inputiso1p_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 1588 | 1588 | -0.0002532 | 79.42 | pass |
 | v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 7821 | 7821 | -0.0001973 | 391 | pass |
-| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | VPWR | 543.8 | 543.8 | -4.041e-05 | 27.19 | pass |
-| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 1036 | 1036 | -9.296e-05 | 51.78 | pass |
-| v1 | lsbuf_lh_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | lsbuf_lh_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 478.9 | 478.9 | -2.693e-06 | 23.94 | pass |
-| v2 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | clkinvkapwr_2 | A=0 | KAPWR | 101.4 | 101.4 | 1.457e-05 | 5.07 | pass |
-| v2 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 1087 | 1087 | 0.0001296 | 54.34 | pass |
-| v2 | isobufsrc_4 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | isobufsrc_4 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | isobufsrc_4 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | isobufsrc_4 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 148.6 | 148.6 | -1.873e-05 | 7.429 | pass |
-| v2 | inputiso1p_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | inputiso1p_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | inputiso1p_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | inputiso1p_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWR | 1982 | 1982 | -1.683e-05 | 99.11 | pass |
 | v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | KAPWR | 7821 | 7821 | -0.0007689 | 391 | pass |
-| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | VPWR | 1636 | 1636 | -0.0003024 | 81.79 | pass |
-| v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 1035 | 1035 | -0.0001995 | 51.77 | pass |
-| v2 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 51.87 | 51.87 | -8.425e-06 | 2.593 | pass |
-| v3 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | clkinvkapwr_2 | A=1 | KAPWR | 1431 | 1431 | 9.855e-06 | 71.56 | pass |
-| v3 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | VPWR | 1588 | 1588 | -0.0002529 | 79.42 | pass |
-| v3 | isobufsrc_4 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | isobufsrc_4 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | isobufsrc_4 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | isobufsrc_4 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | VPWR | 580.5 | 580.5 | -2.052e-05 | 29.03 | pass |
-| v3 | inputiso1p_1 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | inputiso1p_1 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | inputiso1p_1 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | inputiso1p_1 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | VPWR | 1087 | 1087 | 0.0001296 | 54.34 | pass |
 | v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | KAPWR | 2716 | 2716 | 0.0001885 | 135.8 | pass |
-| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | VPWR | 480.9 | 480.9 | 3.192e-05 | 24.04 | pass |
-| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 1036 | 1036 | -9.296e-05 | 51.78 | pass |
-| v3 | lsbuf_lh_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | lsbuf_lh_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 478.9 | 478.9 | -2.693e-06 | 23.94 | pass |
-| v4 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | clkinvkapwr_2 | A=0 | KAPWR | 101.4 | 101.4 | 1.457e-05 | 5.07 | pass |
-| v4 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 184.2 | 184.2 | -3.142e-05 | 9.21 | pass |
-| v4 | isobufsrc_4 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | isobufsrc_4 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | isobufsrc_4 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | isobufsrc_4 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 148.6 | 148.6 | -1.873e-05 | 7.429 | pass |
-| v4 | inputiso1p_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | inputiso1p_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | inputiso1p_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | inputiso1p_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 1588 | 1588 | -0.0002532 | 79.42 | pass |
 | v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 7821 | 7821 | -0.0001973 | 391 | pass |
-| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | VPWR | 1247 | 1247 | -0.000429 | 62.36 | pass |
-| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 1035 | 1035 | -0.0001995 | 51.77 | pass |
-| v4 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 51.87 | 51.87 | -8.425e-06 | 2.593 | pass |
-| v5 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | clkinvkapwr_2 | A=1 | KAPWR | 1431 | 1431 | 9.855e-06 | 71.56 | pass |
-| v5 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 1087 | 1087 | 0.0001296 | 54.34 | pass |
-| v5 | isobufsrc_4 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | isobufsrc_4 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | isobufsrc_4 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | isobufsrc_4 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | VPWR | 170.7 | 170.7 | -1.649e-05 | 8.533 | pass |
-| v5 | inputiso1p_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | inputiso1p_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | inputiso1p_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | inputiso1p_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWR | 1982 | 1982 | -1.683e-05 | 99.11 | pass |
 | v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | KAPWR | 7821 | 7821 | -0.0007689 | 391 | pass |
-| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | VPWR | 572.8 | 572.8 | 5.31e-06 | 28.64 | pass |
-| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 1036 | 1036 | -9.296e-05 | 51.78 | pass |
-| v5 | lsbuf_lh_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | lsbuf_lh_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 478.9 | 478.9 | -2.693e-06 | 23.94 | pass |
 
 ## Worst cases

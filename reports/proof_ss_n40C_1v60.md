@@ -1,8 +1,8 @@
 # Proof at ss_n40C_1v60
 
-Run: `utdrip proof, 2026-12-20 02:39 UTC`
+Run: `utdrip proof, 2026-12-20 03:08 UTC`
 
-OpenSTA reads the characterisation library and one rail view per supply pin, applies each vector of proof/vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/lpflow_cells.v. A separate ngspice session for each instance holds the same cell from build/extracted and books it by the device split. The sum of the views must meet max(5% of SPICE, 1 pW) against the SPICE total, and each view max(5%, 1 fW) against the power booked to its pin. Powers are in pW.
+OpenSTA reads the characterisation library and one rail view per supply pin, applies each vector of proof/vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/lpflow_cells.v. A separate ngspice session for each instance holds the same cell from build/extracted and books it by the device split. The sum of the views must meet max(5% of SPICE, 1 pW) against the SPICE total, and each view max(5%, 0.01 fW) against the power booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
 
 | library | file |
 | --- | --- |
@@ -56,113 +56,113 @@ OpenSTA reads the characterisation library and one rail view per supply pin, app
 
 | vector | instance | state | view | STA | SPICE booked | error | allowed | verdict |
 | --- | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
-| v0 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v0 | clkinvkapwr_2 | A=0 | KAPWR | 5.722e-06 | 5.722e-06 | -1.286e-13 | 0.001 | pass |
-| v0 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | VPWR | 1.642 | 1.642 | -4.266e-07 | 0.08208 | pass |
-| v0 | isobufsrc_4 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | isobufsrc_4 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | isobufsrc_4 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | isobufsrc_4 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | VPWR | 0.9497 | 0.9497 | -5.053e-08 | 0.04748 | pass |
-| v0 | inputiso1p_1 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | inputiso1p_1 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | inputiso1p_1 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | inputiso1p_1 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | VPWR | 1.642 | 1.642 | -4.515e-07 | 0.08208 | pass |
 | v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | KAPWR | 6.566 | 6.566 | -3.715e-07 | 0.3283 | pass |
-| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | VPWR | 1.478 | 1.478 | 2.198e-07 | 0.07389 | pass |
-| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 0.9706 | 0.9706 | -1.135e-07 | 0.04853 | pass |
-| v0 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 2.876e-06 | 2.876e-06 | -2.626e-13 | 0.001 | pass |
-| v1 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | clkinvkapwr_2 | A=1 | KAPWR | 1.231 | 1.231 | -5.725e-07 | 0.06156 | pass |
-| v1 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 1.642 | 1.642 | -4.407e-07 | 0.08208 | pass |
-| v1 | isobufsrc_4 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | isobufsrc_4 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | isobufsrc_4 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | isobufsrc_4 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | VPWR | 0.9497 | 0.9497 | -4.5e-08 | 0.04748 | pass |
-| v1 | inputiso1p_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | inputiso1p_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | inputiso1p_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | inputiso1p_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 0.4143 | 0.4143 | 2.242e-08 | 0.02071 | pass |
 | v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 6.566 | 6.566 | -3.715e-07 | 0.3283 | pass |
-| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | VPWR | 1.608 | 1.608 | -2.699e-07 | 0.08041 | pass |
-| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 0.9706 | 0.9706 | -1.149e-07 | 0.04853 | pass |
-| v1 | lsbuf_lh_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | lsbuf_lh_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 0.4104 | 0.4104 | -3.316e-08 | 0.02052 | pass |
-| v2 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | clkinvkapwr_2 | A=0 | KAPWR | 5.722e-06 | 5.722e-06 | -1.286e-13 | 0.001 | pass |
-| v2 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 0.4111 | 0.4111 | -2.577e-08 | 0.02056 | pass |
-| v2 | isobufsrc_4 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | isobufsrc_4 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 0.001368 | 0.001368 | -3.957e-10 | 0.001 | pass |
-| v2 | inputiso1p_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | inputiso1p_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | isobufsrc_4 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | isobufsrc_4 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 0.001368 | 0.001368 | -3.957e-10 | 6.84e-05 | pass |
+| v2 | inputiso1p_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | inputiso1p_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWR | 1.642 | 1.642 | -4.266e-07 | 0.08208 | pass |
 | v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | KAPWR | 6.566 | 6.566 | -3.715e-07 | 0.3283 | pass |
-| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | VPWR | 1.478 | 1.478 | -2.369e-08 | 0.07389 | pass |
-| v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 0.9706 | 0.9706 | -1.135e-07 | 0.04853 | pass |
-| v2 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 2.876e-06 | 2.876e-06 | -2.626e-13 | 0.001 | pass |
-| v3 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | clkinvkapwr_2 | A=1 | KAPWR | 1.231 | 1.231 | -5.725e-07 | 0.06156 | pass |
-| v3 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | VPWR | 0.4143 | 0.4143 | 8.381e-09 | 0.02071 | pass |
-| v3 | isobufsrc_4 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | isobufsrc_4 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | isobufsrc_4 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | isobufsrc_4 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | VPWR | 0.4104 | 0.4104 | -3.907e-08 | 0.02052 | pass |
-| v3 | inputiso1p_1 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | inputiso1p_1 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | inputiso1p_1 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | inputiso1p_1 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | VPWR | 0.4111 | 0.4111 | -2.577e-08 | 0.02056 | pass |
 | v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | KAPWR | 1.642 | 1.642 | 1.362e-07 | 0.08208 | pass |
-| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | VPWR | 1.608 | 1.608 | -2.223e-07 | 0.08041 | pass |
-| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 0.9706 | 0.9706 | -1.149e-07 | 0.04853 | pass |
-| v3 | lsbuf_lh_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | lsbuf_lh_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 0.4104 | 0.4104 | -3.316e-08 | 0.02052 | pass |
-| v4 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | clkinvkapwr_2 | A=0 | KAPWR | 5.722e-06 | 5.722e-06 | -1.286e-13 | 0.001 | pass |
-| v4 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 1.642 | 1.642 | -4.407e-07 | 0.08208 | pass |
-| v4 | isobufsrc_4 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | isobufsrc_4 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 0.001368 | 0.001368 | -3.957e-10 | 0.001 | pass |
-| v4 | inputiso1p_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | inputiso1p_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | isobufsrc_4 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | isobufsrc_4 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 0.001368 | 0.001368 | -3.957e-10 | 6.84e-05 | pass |
+| v4 | inputiso1p_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | inputiso1p_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 0.4143 | 0.4143 | 2.242e-08 | 0.02071 | pass |
 | v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 6.566 | 6.566 | -3.715e-07 | 0.3283 | pass |
-| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | VPWR | 1.478 | 1.478 | 2.95e-07 | 0.07389 | pass |
-| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 0.9706 | 0.9706 | -1.135e-07 | 0.04853 | pass |
-| v4 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 2.876e-06 | 2.876e-06 | -2.626e-13 | 0.001 | pass |
-| v5 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | clkinvkapwr_2 | A=1 | KAPWR | 1.231 | 1.231 | -5.725e-07 | 0.06156 | pass |
-| v5 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 0.4111 | 0.4111 | -2.577e-08 | 0.02056 | pass |
-| v5 | isobufsrc_4 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | isobufsrc_4 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | isobufsrc_4 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | isobufsrc_4 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | VPWR | 0.9497 | 0.9497 | -4.5e-08 | 0.04748 | pass |
-| v5 | inputiso1p_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | inputiso1p_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | inputiso1p_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | inputiso1p_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWR | 1.642 | 1.642 | -4.266e-07 | 0.08208 | pass |
 | v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | KAPWR | 6.566 | 6.566 | -3.715e-07 | 0.3283 | pass |
-| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | VPWR | 1.608 | 1.608 | -3.085e-08 | 0.08039 | pass |
-| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 0.9706 | 0.9706 | -1.149e-07 | 0.04853 | pass |
-| v5 | lsbuf_lh_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | lsbuf_lh_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 0.4104 | 0.4104 | -3.316e-08 | 0.02052 | pass |
 
 ## Worst cases

@@ -1,8 +1,8 @@
 # Proof at tt_025C_1v80
 
-Run: `utdrip proof, 2026-12-20 02:39 UTC`
+Run: `utdrip proof, 2026-12-20 03:08 UTC`
 
-OpenSTA reads the characterisation library and one rail view per supply pin, applies each vector of proof/vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/lpflow_cells.v. A separate ngspice session for each instance holds the same cell from build/extracted and books it by the device split. The sum of the views must meet max(5% of SPICE, 1 pW) against the SPICE total, and each view max(5%, 1 fW) against the power booked to its pin. Powers are in pW.
+OpenSTA reads the characterisation library and one rail view per supply pin, applies each vector of proof/vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/lpflow_cells.v. A separate ngspice session for each instance holds the same cell from build/extracted and books it by the device split. The sum of the views must meet max(5% of SPICE, 1 pW) against the SPICE total, and each view max(5%, 0.01 fW) against the power booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
 
 | library | file |
 | --- | --- |
@@ -56,113 +56,113 @@ OpenSTA reads the characterisation library and one rail view per supply pin, app
 
 | vector | instance | state | view | STA | SPICE booked | error | allowed | verdict |
 | --- | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
-| v0 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v0 | clkinvkapwr_2 | A=0 | KAPWR | 0.1094 | 0.1094 | 3.226e-08 | 0.00547 | pass |
-| v0 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | VPWR | 11.03 | 11.03 | -6.755e-07 | 0.5516 | pass |
-| v0 | isobufsrc_4 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | isobufsrc_4 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | isobufsrc_4 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | isobufsrc_4 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | VPWR | 4.254 | 4.254 | -2.065e-07 | 0.2127 | pass |
-| v0 | inputiso1p_1 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | inputiso1p_1 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | inputiso1p_1 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | inputiso1p_1 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | VPWR | 11.01 | 11.01 | -7.09e-08 | 0.5503 | pass |
 | v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | KAPWR | 43.53 | 43.53 | -6.733e-06 | 2.176 | pass |
-| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | VPWR | 8.087 | 8.087 | -8.298e-07 | 0.4044 | pass |
-| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 6.286 | 6.286 | -6.619e-07 | 0.3143 | pass |
-| v0 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 0.05523 | 0.05523 | -3.989e-09 | 0.002762 | pass |
-| v1 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | clkinvkapwr_2 | A=1 | KAPWR | 8.121 | 8.121 | -3.792e-07 | 0.4061 | pass |
-| v1 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 11.01 | 11.01 | -5.271e-08 | 0.5503 | pass |
-| v1 | isobufsrc_4 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | isobufsrc_4 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | isobufsrc_4 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | isobufsrc_4 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | VPWR | 4.257 | 4.257 | -5.49e-09 | 0.2129 | pass |
-| v1 | inputiso1p_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | inputiso1p_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | inputiso1p_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | inputiso1p_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 3.208 | 3.208 | -5.395e-07 | 0.1604 | pass |
 | v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 43.53 | 43.53 | -6.727e-06 | 2.176 | pass |
-| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | VPWR | 7.22 | 7.22 | -2.941e-07 | 0.361 | pass |
-| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 6.286 | 6.286 | 8.729e-09 | 0.3143 | pass |
-| v1 | lsbuf_lh_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | lsbuf_lh_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 2.708 | 2.708 | -6.494e-07 | 0.1354 | pass |
-| v2 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | clkinvkapwr_2 | A=0 | KAPWR | 0.1094 | 0.1094 | 3.226e-08 | 0.00547 | pass |
-| v2 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 4.341 | 4.341 | 1.013e-07 | 0.217 | pass |
-| v2 | isobufsrc_4 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | isobufsrc_4 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | isobufsrc_4 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | isobufsrc_4 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 0.3534 | 0.3534 | -1.574e-08 | 0.01767 | pass |
-| v2 | inputiso1p_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | inputiso1p_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | inputiso1p_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | inputiso1p_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWR | 11.03 | 11.03 | -6.755e-07 | 0.5516 | pass |
 | v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | KAPWR | 43.53 | 43.53 | -6.739e-06 | 2.176 | pass |
-| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | VPWR | 8.156 | 8.156 | -2.151e-07 | 0.4078 | pass |
-| v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 6.286 | 6.286 | -6.619e-07 | 0.3143 | pass |
-| v2 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 0.05523 | 0.05523 | -3.989e-09 | 0.002762 | pass |
-| v3 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | clkinvkapwr_2 | A=1 | KAPWR | 8.121 | 8.121 | -3.792e-07 | 0.4061 | pass |
-| v3 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | VPWR | 3.208 | 3.208 | -2.402e-07 | 0.1604 | pass |
-| v3 | isobufsrc_4 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | isobufsrc_4 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | isobufsrc_4 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | isobufsrc_4 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | VPWR | 2.817 | 2.817 | -1.882e-07 | 0.1409 | pass |
-| v3 | inputiso1p_1 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | inputiso1p_1 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | inputiso1p_1 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | inputiso1p_1 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | VPWR | 4.341 | 4.341 | 1.013e-07 | 0.217 | pass |
 | v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | KAPWR | 11.7 | 11.7 | -1.663e-06 | 0.5851 | pass |
-| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | VPWR | 7.217 | 7.217 | 3.787e-07 | 0.3609 | pass |
-| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 6.286 | 6.286 | 8.729e-09 | 0.3143 | pass |
-| v3 | lsbuf_lh_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | lsbuf_lh_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 2.708 | 2.708 | -6.494e-07 | 0.1354 | pass |
-| v4 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | clkinvkapwr_2 | A=0 | KAPWR | 0.1094 | 0.1094 | 3.226e-08 | 0.00547 | pass |
-| v4 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 11.01 | 11.01 | -5.271e-08 | 0.5503 | pass |
-| v4 | isobufsrc_4 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | isobufsrc_4 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | isobufsrc_4 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | isobufsrc_4 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 0.3534 | 0.3534 | -1.574e-08 | 0.01767 | pass |
-| v4 | inputiso1p_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | inputiso1p_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | inputiso1p_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | inputiso1p_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 3.208 | 3.208 | 7.101e-07 | 0.1604 | pass |
 | v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 43.53 | 43.53 | -6.727e-06 | 2.176 | pass |
-| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | VPWR | 8.075 | 8.075 | -3.735e-07 | 0.4037 | pass |
-| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 6.286 | 6.286 | -6.619e-07 | 0.3143 | pass |
-| v4 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 0.05523 | 0.05523 | -3.989e-09 | 0.002762 | pass |
-| v5 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | clkinvkapwr_2 | A=1 | KAPWR | 8.121 | 8.121 | -3.792e-07 | 0.4061 | pass |
-| v5 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 4.341 | 4.341 | 1.013e-07 | 0.217 | pass |
-| v5 | isobufsrc_4 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | isobufsrc_4 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | isobufsrc_4 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | isobufsrc_4 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | VPWR | 4.257 | 4.257 | -5.49e-09 | 0.2129 | pass |
-| v5 | inputiso1p_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | inputiso1p_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | inputiso1p_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | inputiso1p_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWR | 11.03 | 11.03 | -6.755e-07 | 0.5516 | pass |
 | v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | KAPWR | 43.53 | 43.53 | -6.739e-06 | 2.176 | pass |
-| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | VPWR | 7.177 | 7.177 | -4.575e-07 | 0.3589 | pass |
-| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 6.286 | 6.286 | 8.729e-09 | 0.3143 | pass |
-| v5 | lsbuf_lh_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | lsbuf_lh_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 2.708 | 2.708 | -6.494e-07 | 0.1354 | pass |
 
 ## Worst cases
