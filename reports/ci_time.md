@@ -1,24 +1,28 @@
 # CI time
 
-Measured with `bash .ci/run` on a fresh clone of commit 254dad1 (four cells), HOME empty, pinned to two cores (`taskset -c 0,1`, so `nproc` gave 2), on 2026-12-20. The limit is 60 minutes on two cores.
+Measured with `bash .ci/run` on a fresh clone of commit 7b1148d (six cells), HOME empty, pinned to two cores (`taskset -c 0,1`, so `nproc` gave 2), on 2026-12-20. The limit is 60 minutes on two cores.
 
 | stage | seconds |
 | --- | ---: |
-| venv (pip install into .venv) | 73 |
-| test (pytest, 278 tests) | 45 |
+| venv (pip install into .venv) | 79 |
+| test (pytest, 336 tests) | 60 |
 | netlists (`signoff extract`, kit SPICE) | 4 |
 | models (FET-only model files) | 1 |
-| states (extracted) | 20 |
-| loadcheck (whole section at ss) | 29 |
-| plain (plain netlist study) | 18 |
-| capacitance | 13 |
-| study (gmin and tolerances) | 144 |
-| compare | 59 |
+| monitor (whole library, three corners) | 24 |
+| states (extracted) | 37 |
+| loadcheck (whole section at ss) | 40 |
+| lowsupply | 2 |
+| plain (plain netlist study) | 34 |
+| capacitance | 17 |
+| study (gmin and tolerances) | 202 |
+| compare | 58 |
 | lib | 2 |
-| proof | 35 |
+| libcheck | 2 |
+| mapcheck | 1 |
+| proof | 34 |
 | gates | 1 |
-| signoff run, two fault copies included | 45 |
-| total | 489 |
+| signoff run, five fault copies included | 161 |
+| total | 759 |
 
 ## Model load
 
@@ -30,7 +34,7 @@ The states stage of the four cells at the three corners (five observations each,
 | generated FET-only file | 16.0 |
 | ratio | 5.8 |
 
-The target is a ratio of at least 5. Before the settles read their last sweep point by a literal index the same pair of runs took 81.9 s and 19.8 s, a ratio of 4.1, because printing through `length()` cost isobufsrckapwr_16 2.8 s a session whatever the model load. In the CI run above the stage took 20 s.
+The target is a ratio of at least 5. Before the settles read their last sweep point by a literal index the same pair of runs took 81.9 s and 19.8 s, a ratio of 4.1, because printing through `length()` cost isobufsrckapwr_16 2.8 s a session whatever the model load. In the CI run of commit 254dad1 the four-cell stage took 20 s; with six cells it takes 37 s (above).
 
 ## Device monitor
 
