@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before any code was written, and a second set of cases was read from the plan later. This table keeps each finding with the case that fails, its severity, what was done and the test or run that covers it. Rows whose part is not built yet point to their row in signoff/pending. Findings made while building the first slice follow under their own heading.
+The plan was reviewed once before any code was written, and a second set of cases was read from the plan later. This table keeps each finding with the case that fails, its severity, what was done and the test or run that covers it. Rows whose part is not built yet point to their row in signoff/pending. Findings made while building each later part follow under their own headings.
 
 Findings of the first review
 ----------------------------
@@ -289,8 +289,8 @@ Findings while building lsbuf_lh_isowell_tap_1
      - A 1 is driven at the level of the input's own supply and every pin's power is taken at its own level.
      - tests/test_shifter.py::test_input_driven_at_lowlvpwr; tests/test_shifter.py::test_output_judged_against_vpwr
 
-Findings of the plan's review on the device monitor
----------------------------------------------------
+Findings on the device monitor
+------------------------------
 
 .. list-table::
    :header-rows: 1
