@@ -192,6 +192,20 @@ def observation_plan(vdd, resolve_only=False, named=False):
     ]
 
 
+def deck_instance(cell, subckt, netlist_text, place, vdd, levels=None):
+    """One instance of a states deck: its netlist, nets, supply sources and input sources."""
+    return {
+        "cell": cell.name, "netlist": netlist_text, "instance": place.instance,
+        "nets": [place.net(port) for port in subckt.ports],
+        "sources": [(place.source(pin), place.net(pin), f"{source_level(pin, vdd, levels):g}")
+                    for pin in source_pins(subckt)],
+        "inputs": [(place.source(pin), place.net(pin)) for pin in subckt.inputs(cell.functions)]}
+
+
+def print_groups(names):
+    return [names[i:i + PRINT_GROUP] for i in range(0, len(names), PRINT_GROUP)]
+
+
 def build_deck(config, corner, entries, gmin, tolerances, resolve_only=False, whole=False,
                levels=None):
     """entries: [(cell, subckt, netlist path)]; more than one only for the resolution run."""
@@ -203,20 +217,11 @@ def build_deck(config, corner, entries, gmin, tolerances, resolve_only=False, wh
         place = SINGLE if len(entries) == 1 else Placement(number, f"_{number}")
         names = printed_names(subckt, cell, place)
         probes += [name for name in names if name.startswith("@")]
-        groups = [names[i:i + PRINT_GROUP] for i in range(0, len(names), PRINT_GROUP)]
-        instances.append({
-            "cell": cell.name, "netlist": str(netlist_path), "instance": place.instance,
-            "nets": [place.net(port) for port in subckt.ports],
-            "sources": [(place.source(pin), place.net(pin),
-                         f"{source_level(pin, vdd, levels):g}")
-                        for pin in source_pins(subckt)],
-            "inputs": [(place.source(pin), place.net(pin))
-                       for pin in subckt.inputs(cell.functions)]})
-        nodes = free_nodes(subckt, cell, place)
-        first = len(holds) + 1
-        holds += [node for node in nodes if node.named or not resolve_only]
-        index = {node.name: number for number, node in enumerate(
-            [node for node in nodes if node.named or not resolve_only], first)}
+        groups = print_groups(names)
+        instances.append(deck_instance(cell, subckt, str(netlist_path), place, vdd, levels))
+        held = [node for node in free_nodes(subckt, cell, place) if node.named or not resolve_only]
+        index = {node.name: number for number, node in enumerate(held, len(holds) + 1)}
+        holds += held
         for state in enumerate_states(subckt, cell, vdd, place, levels):
             states.append({"index": state.index, "alters": state.alters, "print_groups": groups,
                            "holds": hold_alters(state, index, vdd)})
@@ -236,7 +241,8 @@ def hold_alters(state, index, vdd):
 
 
 # MEASUREMENT
-def read_observation(block, subckt, cell, state, vdd, output_pct, place=SINGLE):
+def read_observation(block, subckt, nodes, state, vdd, output_pct, place=SINGLE):
+    """nodes: the free nodes of the placed cell."""
     if not block.converged:
         return None, "; ".join(block.failures) or "not converged"
     values = block.values
@@ -248,18 +254,18 @@ def read_observation(block, subckt, cell, state, vdd, output_pct, place=SINGLE):
         if key not in values:
             return None, f"no {key} printed"
         drawn[pin] = -values[key]
-    nodes = {}
-    for node in free_nodes(subckt, cell, place):
+    levels = {}
+    for node in nodes:
         key = f"v({node.spice.lower()})"
         if key not in values:
             return None, f"no {key} printed"
-        nodes[node.name] = values[key]
+        levels[node.name] = values[key]
     for name, level in state.named.items():
-        above_ground = nodes[name] + vdd
+        above_ground = levels[name] + vdd
         if abs(above_ground - level * vdd) > output_pct / 100.0 * vdd:
             return None, f"{LEVEL_LOST} {name} at {above_ground:.4g} V, expected {level * vdd:g} V"
     for pin, level in state.levels.items():
-        above_ground = nodes[pin] + vdd
+        above_ground = levels[pin] + vdd
         if abs(above_ground - level * vdd) > output_pct / 100.0 * vdd:
             return None, f"{pin} at {above_ground:.4g} V, expected {level * vdd:g} V"
     devices = {}
@@ -271,7 +277,7 @@ def read_observation(block, subckt, cell, state, vdd, output_pct, place=SINGLE):
                 return None, f"no {key} printed"
             record[name] = values[key]
         devices[device.name] = record
-    return {"drawn": drawn, "nodes": nodes, "devices": devices}, ""
+    return {"drawn": drawn, "nodes": levels, "devices": devices}, ""
 
 
 def power_pins(drawn):
@@ -299,6 +305,7 @@ class Cellview:
         self.feeds = {device.name: netlist.feeding_supply(subckt, device, outputs)
                       for device in subckt.devices if device.polarity == "p"}
         self.stacks = netlist.stacks(subckt, outputs)
+        self.nodes = free_nodes(subckt, cell, place)
         # Only the devices in VPB share its current; a body on a supply draws from it directly.
         self.in_vpb = [device for device in subckt.devices
                        if device.polarity == "p" and device.bulk == "VPB"]
@@ -306,7 +313,7 @@ class Cellview:
     def observe(self, block, state):
         """(observation, booking, reason) of one log block."""
         observation, reason = read_observation(
-            block, self.subckt, self.cell, state, self.corner.vdd, self.settings["output_pct"],
+            block, self.subckt, self.nodes, state, self.corner.vdd, self.settings["output_pct"],
             self.place)
         if observation is None:
             return None, None, reason
@@ -339,12 +346,12 @@ def measure_state(by_key, view, state):
     """Every observation of one state, its screen and its booking."""
     cell, corner, settings = view.cell, view.corner, view.settings
     accepted, bookings, rejected, observation_rows = {}, {}, [], []
-    kept, converged = 0, 0
+    held, converged = 0, 0
     for name in OBSERVATIONS:
         block = spice.expected_block(by_key, state.index, name, f"{cell.name} {state.label}")
         observation, booked, reason = view.observe(block, state)
         converged += block.converged
-        kept += block.converged and not reason.startswith(LEVEL_LOST)
+        held += block.converged and not reason.startswith(LEVEL_LOST)
         if observation is None:
             rejected.append(f"{name}: {reason}")
         else:
@@ -359,7 +366,7 @@ def measure_state(by_key, view, state):
     # level is screened with the currents.
     inner, floors = [], {}
     if cell.stored():
-        inner = [node.name for node in free_nodes(view.subckt, cell) if not node.named
+        inner = [node.name for node in view.nodes if not node.named
                  and node.name not in cell.functions]
         floors = {f"node {name}": settings["node_floor_V"] for name in inner}
     screened = screen.screen(
@@ -368,7 +375,7 @@ def measure_state(by_key, view, state):
          for name in accepted},
         settings["range_pct"], settings["floor_A"], settings["min_accepted"], floors)
     currents = {pin: value for pin, value in screened.values.items() if pin in POWER_PINS}
-    kept_level = f"{kept}/{converged}"
+    kept_level = f"{held}/{converged}"
     if not screened.passed:
         return Measured(False, "; ".join([screened.reason] + rejected), len(screened.kept),
                         {}, None, {}, None, observation_rows, kept_level)

@@ -219,9 +219,9 @@ def median_total(results, gmin, cell, label):
 
 def gmin_lines(corner, results, candidates, settings):
     """The table and verdict of one corner; returns (lines, chosen gmin)."""
-    chosen = choose_gmin(results, candidates, settings)
-    converged = all_converged(results, candidates)
     passing = screened(results, candidates, settings)
+    chosen = min(passing) if passing else None
+    converged = all_converged(results, candidates)
     lines = [f"### {corner.name}", ""]
     lines += ["| cell | state | " + " | ".join(f"{gmin:g} S" for gmin in candidates) + " |",
               "|" + " --- |" * (2 + len(candidates))]

@@ -71,17 +71,10 @@ def build_deck(config, corner, group, vector_values, folder):
         index[member.instance.name] = {node.name: len(nodes) + number
                                        for number, node in enumerate(found, 1)}
         nodes += found
-        instances.append({
-            "cell": member.cell.name,
-            "netlist": os.path.relpath(member.path, folder),
-            "instance": member.place.instance,
-            "nets": [member.place.net(port) for port in member.subckt.ports],
-            "sources": [(member.place.source(pin), member.place.net(pin),
-                         f"{states.source_level(pin, vdd):g}")
-                        for pin in states.source_pins(member.subckt)],
-            "inputs": [(member.place.source(pin), member.place.net(pin))
-                       for pin in member.subckt.inputs(member.cell.functions)]})
-    groups = [names[i:i + states.PRINT_GROUP] for i in range(0, len(names), states.PRINT_GROUP)]
+        instances.append(states.deck_instance(member.cell, member.subckt,
+                                              os.path.relpath(member.path, folder),
+                                              member.place, vdd))
+    groups = states.print_groups(names)
     vectors = []
     for vector, by_instance in vector_values.items():
         alters, holds = [], []
