@@ -324,7 +324,7 @@ Findings on the device monitor
    * - G3
      - ``pytest.approx`` keeps an absolute tolerance of 1e-12 unless told otherwise, so every comparison of a current or power under 1 pW passed whatever the value, the hand sums of tests/test_hand.py among them.
      - high
-     - Every approx in the tests now gives ``abs=0`` and a relative tolerance. The hand sums, the proof's view tests and the monitor's second simulation pass with it; the monitor's Ioff was the one comparison it caught, at 1.7% (G2).
+     - Every approx of a current or power in the tests gives ``abs=0`` and a relative tolerance. The hand sums, the proof's view tests and the monitor's second simulation pass with it; the monitor's Ioff was the one comparison it caught, at 1.7% (G2). Four absolute bounds are deliberate: the capacitance of the pull-down case within its own size in fF (tests/test_capacitance.py), DIBL within one sweep step (tests/test_monitor.py), the monitor window's edges within 1e-9 V, and the reference's rail shares against the states run within max(5%, 1 fW), the view bound of the proof (tests/test_reference.py).
      - the test suite
 
 Findings while building the library check
@@ -362,3 +362,54 @@ Findings while mapping with Yosys
      - low
      - No fix in the project: the written libraries hold six cells. A library that ABC refuses fails the check; the test library carries a buffer as well.
      - tests/test_mapping.py; ``make mapcheck``
+
+Findings of the review of the six-cell landing
+----------------------------------------------
+
+Rows M1 and P1 are the two faults found in the landed code. Rows 18 to 22 are the findings of the third round of the plan's review, with the fix each received here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 34 30
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - M1
+     - The monitor's SS window (local slope within 10% of the best, longest run) spanned 6 to 10 decades and was fitted on the drain current. 13 clean sweeps failed the 0.05 decade limit on arithmetic alone and 5 pfet_01v8 sweeps at ss were fits of a 2.4e-13 A floor, while a sweep bending from 80 to 160 mV/dec passed on its steep half, and SLOPE_SPREAD = 0.5 failed no test.
+     - high
+     - SS is fitted on the source current over the two decades of channel current that end at the lower of Ioff and 1 nA/um × W, found downward from Vgs = 0. The sweep starts at -1.0 V and a window that meets the start fails. 75 of the 78 sweeps fit. The three that do not are pfet_01v8 at VDD drain bias (W 0.79 and 1 um at tt, W 1 um at ff), whose slope moves from about 90 to 125 mV/dec within two decades under Ioff, and they stand in signoff/pending with their fits.
+     - tests/test_monitor.py (bend.csv fails, floor.csv fits on the source current, start.csv fails, flat.csv fails; window edges and the lower of the two tops in both orders); ``make monitor``, 2026-12-20
+   * - P1
+     - The proof's reference was built by the states' own deck builder and read by its measurement, so STA and SPICE agreed to Liberty's rounding and a fault in the deck builder reached both.
+     - high
+     - The reference is the proof's own: its own deck template and code, built from proof/lpflow_cells.v, one session per cell and vector from build/extracted, node 0 at ground, the total from the ground side, each rail from its source and its VPB share from the saved device bulk currents. It imports nothing from the states run. Each view is held to the reference's rail within max(5%, 1 fW) besides the states' booking. A sixth fault (sleep_mislabelled) drives SLEEP of inputiso1p_1 low in A=0 SLEEP=1 in the states deck builder and is caught by the VPWR view against the reference at ss.
+     - tests/test_reference.py (imports, readings just past each limit, the latch without its hold, three states against a states run); ``make proof`` at tt, ss and ff; ``signoff run signoff/lpflow.toml`` (sleep_mislabelled)
+   * - 18
+     - The monitor's 18 listed misses were arithmetic and a truly bending sweep passed.
+     - high
+     - As M1.
+     - as M1
+   * - 19
+     - The reference used the states' deck builder, so a deck-builder fault reached both sides.
+     - high
+     - As P1.
+     - as P1
+   * - 20
+     - The reference deck with node 0 at ground does not converge for six cells at ss, and ``.nodeset`` does not keep the latch's level.
+     - high
+     - One session per cell and vector. The latch's stored level (Q and the gate of its output inverter) is held by a conductance that a DC sweep releases in 16 steps to exactly zero, and Q is checked at the last point. A plain ``op`` after the sweep starts afresh and lost Q = 0, so it is not used. The reference's settings are its own (abstol 1e-17 A, itl2 500): at abstol 1e-18 and 1e-19 A the release restarted gmin stepping and the latch lost its level at ss. All 108 sessions converge with every output at its level.
+     - tests/test_reference.py::test_hold_keeps_the_stored_level (without the hold one of the two hold states fails its Q check); ``make proof``
+   * - 21
+     - At ss a state written at 300 times its figure (inputiso1p_1 A=0 SLEEP=1 at the figure of SLEEP low) passes the 1 pW instance floor and a view held to the same split.
+     - high
+     - Each view is held to the reference's own reading of its rail within max(5%, 1 fW). The example of the finding, SLEEP at 80% of its level, moved the ss figure by 0.41 fW (under the floor) and was refused by the states' own well split at tt and ff, so the fault drives SLEEP low with the output checked against the driven level, which no check of the states run sees (4.104e-13 W written against 1.368e-15 W).
+     - tests/test_reference.py::test_state_under_the_floor_fails_only_against_the_reference; the sleep_mislabelled fault
+   * - 22
+     - The steepest point of the channel current follows noise deep below threshold, so a window placed there met the sweep's end.
+     - medium-high
+     - The window is placed by current level (M1) and a window that meets the sweep's start fails.
+     - tests/test_monitor.py (start.csv); ``make monitor``
+

@@ -74,6 +74,7 @@ class Config:
     corners: list
     cells: list
     proof: dict = field(default_factory=dict)
+    reference: dict = field(default_factory=dict)
     generated: str = ""
     lowsupply: dict = field(default_factory=dict)
 
@@ -184,4 +185,5 @@ def load(path=None, kit=None):
         spice=expand(kit_table["spice"], kit, library),
         solver=dict(data["solver"]), screen=dict(data["screen"]),
         grade=dict(data["grade"]), corners=corners, cells=cells, proof=dict(data["proof"]),
+        reference=dict(data.get("reference", {})),
         generated=kit_table["generated_models"], lowsupply=dict(data.get("lowsupply", {})))

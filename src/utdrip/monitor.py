@@ -17,20 +17,21 @@ from .plots import monitor_plot
 from .config import ROOT, ConfigError, load
 from .records import BUILD
 
-START_V = -0.5
+# Deep enough for every window at every corner up to 150 C. The deepest window starts at
+# -0.775 V (pfet_01v8 W 1 um at ff 150 C and VDD).
+START_V = -1.0
 STEP_V = 0.005
 LOW_VDS = 0.05
 REFERENCE_A_UM = 1e-9          # DIBL is read at 1 nA/um
-SLOPE_SPREAD = 0.10            # window: local slope within 10% of the best
-FLOOR_FACTOR = 10.0            # window: current at least ten times the sweep's floor
+WINDOW_DEC = 2.0               # decades of channel current under the window's top
 MIN_POINTS = 12
 MIN_R2 = 0.999
 MAX_RESIDUAL_DEC = 0.05
 GMIN_MOVE = 0.05
 DIFFUSION_UM = 0.29            # drawn source and drain length, the kit's schematic default
 TWINS = {"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8"}
-# abstol three decades under the smallest channel current read (1.1e-21 A, pfet_01v8_hvt
-# W 0.42 um at ss and 0.05 V); the figures move by less than 0.1% at 1e-25.
+# The smallest current in any window is 1.1e-23 A (pfet_01v8_hvt W 0.42 um at ss and
+# 0.05 V). Every window current reads the same to ten digits at abstol 1e-27.
 TOLERANCES = {"reltol": 1e-4, "vntol": 1e-9, "abstol": 1e-24}
 BIASES = ("low", "high")
 FIGURE_COLUMNS = ["corner", "device", "model", "w_um", "l_um", "origin", "ioff_lin_A_um",
@@ -207,7 +208,11 @@ def read_sweeps(path):
             found.setdefault((row["device"], row["bias"]), []).append(values)
     if not found:
         raise MonitorError(f"{path} holds no sweep")
-    return {key: tuple(np.array(column) for column in zip(*values)) for key, values in found.items()}
+    sweeps = {key: tuple(np.array(column) for column in zip(*values)) for key, values in found.items()}
+    for (device, bias), (vgs, *_) in sweeps.items():
+        if not np.all(np.diff(vgs) > 0):
+            raise MonitorError(f"{path}: the {bias} sweep of {device} does not rise in Vgs")
+    return sweeps
 
 
 # FIT
@@ -222,52 +227,52 @@ class Fit:
     window: tuple      # (first Vgs, last Vgs)
 
 
-def window(vgs, current):
-    """(first, last) index of the subthreshold window, or None."""
+def window(vgs, current, width):
+    """(first, last) index of the subthreshold window; first > last when it holds no point.
+
+    The window's top is the lower of Ioff and the reference density. From Vgs = 0 the
+    search steps down to the last point at or under the top, then takes every point down
+    to two decades under it."""
     size = np.abs(current)
-    if not np.any(size > 0):
-        return None
-    size = np.where(size > 0, size, np.min(size[size > 0]))
-    logs = np.log10(size)
-    slopes = np.diff(logs) / np.diff(vgs)
-    floor = np.min(size)
-    eligible = (size[:-1] >= FLOOR_FACTOR * floor) & (size[1:] >= FLOOR_FACTOR * floor)
-    if not np.any(eligible):
-        return None
-    best = np.max(slopes[eligible])
-    if best <= 0:
-        return None
-    good = eligible & (slopes >= (1 - SLOPE_SPREAD) * best)
-    longest, start, run = None, None, 0
-    for index, ok in enumerate(good):
-        if ok:
-            start = index if run == 0 else start
-            run += 1
-            if longest is None or run > longest[1] - longest[0]:
-                longest = (start, index + 1)
-        else:
-            run = 0
-    return longest
+    top = min(abs(at(vgs, current, 0.0)), REFERENCE_A_UM * width)
+    if not top > 0:
+        raise MonitorError("the sweep carries no channel current at Vgs 0 V")
+    bottom = top / 10 ** WINDOW_DEC
+    last = int(np.argmin(np.abs(vgs)))
+    while last >= 0 and size[last] > top:
+        last -= 1
+    first = last + 1
+    while first > 0 and bottom <= size[first - 1] <= top:
+        first -= 1
+    return first, last
 
 
-def fit(vgs, current):
-    found = window(vgs, current)
-    if found is None:
-        return Fit(False, "no rising subthreshold region", 0, 0.0, math.inf, math.nan, (None, None))
-    first, last = found
+def fit(vgs, current, width):
+    """The straight fit of log10 abs(current) over the window of one sweep."""
+    vgs, current = np.asarray(vgs, dtype=float), np.asarray(current, dtype=float)
+    if (vgs.ndim != 1 or vgs.shape != current.shape or not width > 0
+            or not np.all(np.isfinite(vgs)) or not np.all(np.isfinite(current))
+            or not np.all(np.diff(vgs) > 0)):
+        raise MonitorError("the sweep is not a rising Vgs with one finite current per point")
+    first, last = window(vgs, current, width)
+    reasons = []
+    if first == 0 or last < 0:
+        reasons.append(f"the window meets the start of the sweep at {vgs[0]:g} V")
     x, y = vgs[first:last + 1], np.log10(np.abs(current[first:last + 1]))
     count = len(x)
+    span = (float(x[0]), float(x[-1])) if count else (None, None)
     if count < 2:
-        return Fit(False, judge(count, 0.0, math.inf), count, 0.0, math.inf, math.nan,
-                   (float(x[0]), float(x[-1])))
+        reasons.append(judge(count, 0.0, math.inf))
+        return Fit(False, "; ".join(reasons), count, 0.0, math.inf, math.nan, span)
     slope, offset = np.polyfit(x, y, 1)
     residuals = y - (slope * x + offset)
     total = np.sum((y - np.mean(y)) ** 2)
     r2 = 1 - np.sum(residuals ** 2) / total if total > 0 else 0.0
     worst = float(np.max(np.abs(residuals)))
-    reason = judge(count, r2, worst)
-    return Fit(not reason, reason, count, float(r2), worst, float(1000.0 / slope),
-               (float(x[0]), float(x[-1])))
+    if judge(count, r2, worst):
+        reasons.append(judge(count, r2, worst))
+    return Fit(not reasons, "; ".join(reasons), count, float(r2), worst,
+               float(1000.0 / slope) if slope else math.nan, span)
 
 
 def judge(count, r2, worst):
@@ -303,20 +308,14 @@ def at(vgs, values, target):
     return float(values[index])
 
 
-def drain(sweep):
-    """The drain current as the transistor test reads it, junction and GIDL floor included.
-
-    It is taken as minus the source and bulk currents, whose sources sit at node 0: the drain
-    source sits at Vds, and its own branch current is quantised at about 2^-60 A."""
-    _, source, _, bulk = sweep
-    return -(source + bulk)
-
-
 def figures(device, sweeps, vdd, gmin):
     """The monitor figures of one device and its two fits."""
     width = device.width
+    missing = [bias for bias in BIASES if (device.name, bias) not in sweeps]
+    if missing:
+        raise MonitorError(f"{device.name}: no {' or '.join(missing)} sweep in the sweep file")
     low, high = sweeps[(device.name, "low")], sweeps[(device.name, "high")]
-    fits = {"low": fit(low[0], drain(low)), "high": fit(high[0], drain(high))}
+    fits = {"low": fit(low[0], low[1], width), "high": fit(high[0], high[1], width)}
     ioff_sat = abs(at(high[0], high[1], 0.0))
     bulk = abs(at(high[0], high[3], 0.0))
     vlow = crossing(low[0], low[1], width)
@@ -366,11 +365,15 @@ def write_report(path, corner, rows, fits, left_out, run):
     lines = [f"# Device monitor at {corner}", "", f"Run: `{run}`", "",
              "Every (model, W, L) of the six cells, and nfet_01v8 and pfet_01v8 at the sizes "
              "of their own polarity, swept in one session that loads the whole combined "
-             "library. Currents are read at the source terminal, where no junction carries "
-             "gmin current. The subthreshold window is the longest run of points whose local "
-             f"slope is within {SLOPE_SPREAD:.0%} of the best and whose current is at least "
-             f"{FLOOR_FACTOR:g} times the sweep's floor; a fit needs {MIN_POINTS} points, "
-             f"R2 of {MIN_R2} and no residual above {MAX_RESIDUAL_DEC} decade.", "",
+             f"library. The gate runs from {START_V:g} V to VDD in {STEP_V * 1000:g} mV steps, "
+             "mirrored for the p-channel devices, so a window given as a Vgs span is that of "
+             "the n-channel gate. Currents are read at the source terminal, where no junction "
+             "carries gmin current, and SS is fitted on that channel current. The subthreshold "
+             f"window holds the {WINDOW_DEC:g} decades of channel current that end at the lower "
+             f"of Ioff at the sweep's drain bias and {REFERENCE_A_UM * 1e9:g} nA/um times W. "
+             f"A fit needs {MIN_POINTS} points, R2 of {MIN_R2}, no residual above "
+             f"{MAX_RESIDUAL_DEC} decade and a window that does not meet the start of the "
+             "sweep.", "",
              "| device | origin | Ioff 0.05 V (A/um) | Ioff VDD (A/um) | GIDL (A/um) "
              "| SS 0.05 V (mV/dec) | SS VDD (mV/dec) | DIBL (mV/V) | Ion/Ioff (dec) "
              "| fit 0.05 V | fit VDD |",

@@ -157,7 +157,7 @@ def write_plots(grade, out_dir):
 
 # DEVICE MONITOR
 def monitor_figure(corner, devices, sweeps, fits):
-    """log10 abs(Id/W) against Vgs at VDD for every device, the fit window drawn bold."""
+    """log10 abs(Is/W) against Vgs at VDD for every device, the fit window drawn bold."""
     palette = colours(len(devices))
     figure = Figure(figsize=(9.0, 5.0), dpi=DPI)
     FigureCanvasAgg(figure)
@@ -171,8 +171,8 @@ def monitor_figure(corner, devices, sweeps, fits):
             inside = (vgs >= first) & (vgs <= last)
             axes.plot(vgs[inside], density[inside], color=colour, linewidth=2.5)
     axes.axhline(-9.0, color="black", linestyle="--", linewidth=0.8, label="1 nA/um")
-    axes.set_xlabel("abs(Vgs) (V)")
-    axes.set_ylabel("log10 abs(Id / W) (A/um)")
+    axes.set_xlabel("Vgs, mirrored for p-channel (V)")
+    axes.set_ylabel("log10 abs(Is / W) (A/um)")
     axes.set_title(f"Device monitor at {corner}, abs(Vds) = VDD, fit window bold")
     axes.legend(loc="upper left", bbox_to_anchor=(1.02, 1.0), fontsize="x-small", frameon=False)
     figure.subplots_adjust(left=0.08, right=0.70, bottom=0.11, top=0.92)

@@ -5,12 +5,14 @@ from concurrent.futures import ThreadPoolExecutor
 from datetime import datetime, timezone
 from pathlib import Path
 
+import pandas as pd
+
 from .. import netlist, records, spice, states
 from ..compare.grade import parse_state
 from ..config import ROOT, SUPPLY_PINS, ConfigError, load
 from ..liberty import writer
 from ..records import BUILD
-from . import design, reference, report, sta, views
+from . import bounds, design, reference, report, sta, views
 from .bounds import Check, allowed
 
 REPORTS = ROOT / "reports"
@@ -28,17 +30,17 @@ def view_pins(config):
     return [pin for pin in SUPPLY_PINS if any(pin in cell.pg_types for cell in config.cells)]
 
 
-def prove(config, corner, folder):
-    """(totals, views, unsplit findings, sources) of one corner."""
+def prove(config, corner, folder, workers=2):
+    """(totals, views, unsplit findings, states under the floor, sources, readings) of a corner."""
     proof_design = design.read_netlist()
     design.check_netlist(proof_design, config)
     vectors = design.read_vectors(proof_design, config)
     walked = design.cases(proof_design, vectors, config)
     group = reference.members(config, proof_design)
-    legal = {member.cell.name: enumerate_legal(member, corner) for member in group}
-    design.check_coverage(walked, {member.cell.name: [reference.shown(member.cell, state)
-                                                      for state in legal[member.cell.name]]
-                                   for member in group})
+    legal = {member.cell.name: states.enumerate_states(member.subckt, member.cell, corner.vdd)
+             for member in group}
+    design.check_coverage(walked, {cell: [shown(config.cell(cell), state) for state in found]
+                                   for cell, found in legal.items()})
     whens = {cell: [state.when for state in found] for cell, found in legal.items()}
 
     folder = Path(folder)
@@ -56,7 +58,7 @@ def prove(config, corner, folder):
                               if case.vector == vector} for vector in vectors}
     with ThreadPoolExecutor(max_workers=2) as pool:
         spice_job = pool.submit(reference.measure, config, corner, group, vector_values,
-                                BUILD / "run" / "proof" / corner.name)
+                                BUILD / "run" / "proof" / corner.name, workers)
         sta_jobs = {name: pool.submit(sta.run, path, design.NETLIST, proof_design.module,
                                       design.VECTORS, folder / "sta" / name, name)
                     for name, path in libraries.items()}
@@ -65,29 +67,39 @@ def prove(config, corner, folder):
                    for name, job in sta_jobs.items()}
 
     limits = config.proof
-    unresolved = unresolved_shares(corner)
+    booked = states_booking(corner)
     totals, checks, unsplit, below = [], [], [], []
     for case in walked:
         key = (case.vector, case.instance.name)
         reading = readings[key]
         cell = config.cell(case.instance.cell)
         reason = "" if reading.passed else f"SPICE reference failed: {reading.reason}"
-        spice_total = reading.total if reading.passed else float("nan")
         shares = {pin: figures[pin][key] for pin in view_pins(config)}
         totals.append(Check(corner.name, case.vector, case.instance.name, case.label, "total",
-                            sum(shares.values()), spice_total,
-                            allowed(spice_total if reading.passed else 0.0,
-                                    limits["instance_pct"], limits["instance_floor_W"]), reason))
-        loose = unresolved[(cell.name, key_of(case.values))]
+                            sum(shares.values()), reading.total,
+                            allowed(reading.total if reading.passed else 0.0,
+                                    limits["instance_pct"], limits["instance_floor_W"]), reason,
+                            "reference"))
+        row = booked.get((cell.name, key_of(case.values)))
         for pin, value in shares.items():
-            booked = reading.power.get(pin, 0.0) if reading.passed else float("nan")
+            spice_value = reading.power.get(pin, 0.0) if reading.passed else float("nan")
+            checks.append(Check(corner.name, case.vector, case.instance.name, case.label, pin,
+                                value, spice_value,
+                                allowed(spice_value if reading.passed else 0.0,
+                                        limits["view_pct"], limits["view_floor_W"]), reason,
+                                "reference"))
+            if row is None:
+                checks.append(Check(corner.name, case.vector, case.instance.name, case.label,
+                                    pin, value, float("nan"), limits["view_floor_W"],
+                                    "no passing state in the states table", "states"))
+                continue
+            share = row["power"].get(pin, 0.0)
             # a share resolved in gmin is held to a floor of its own, the specification's
             # 1 fW staying for a gmin upper bound
-            floor = limits["view_floor_W"] if pin in loose else limits["resolved_floor_W"]
+            floor = limits["view_floor_W"] if pin in row["unresolved"] else limits["resolved_floor_W"]
             checks.append(Check(corner.name, case.vector, case.instance.name, case.label, pin,
-                                value, booked,
-                                allowed(booked if reading.passed else 0.0, limits["view_pct"],
-                                        floor), reason))
+                                value, share, allowed(share, limits["view_pct"], floor), "",
+                                "states"))
         if reading.passed:
             if reading.total < limits["instance_floor_W"]:
                 below.append((cell.short, case.label, reading.total))
@@ -98,24 +110,30 @@ def prove(config, corner, folder):
                             "spice": reading.total, "dropped": dropped})
     below = sorted(set(below))
     sources = {name: where(path) for name, path in libraries.items()}
-    return totals, checks, unsplit, below, sources
+    return totals, checks, unsplit, below, sources, readings
+
+
+def shown(cell, state):
+    """Inputs and stored outputs of a state, as a vector sets them."""
+    return state.values | {pin: state.levels[pin] for pin in cell.stored()}
 
 
 def key_of(values):
     return tuple(sorted(values.items()))
 
 
-def unresolved_shares(corner):
-    """{(cell, state): pins whose share is a gmin upper bound} from the states table."""
+def states_booking(corner, root=BUILD):
+    """{(cell, state): {"power": W per supply pin, "unresolved": pins}} of the passing states."""
     found = {}
-    for row in records.read_states(corner.name).to_dict("records"):
+    for row in records.read_states(corner.name, root).to_dict("records"):
+        if row["status"] != "pass":
+            continue
         pins = row["unresolved"] if isinstance(row["unresolved"], str) else ""
-        found[(row["cell"], key_of(parse_state(row["state"])))] = set(pins.split())
+        power = {pin: float(row[f"power_{pin}_W"]) for pin in SUPPLY_PINS
+                 if not pd.isna(row[f"power_{pin}_W"])}
+        found[(row["cell"], key_of(parse_state(row["state"])))] = {
+            "power": power, "unresolved": set(pins.split())}
     return found
-
-
-def enumerate_legal(member, corner):
-    return states.enumerate_states(member.subckt, member.cell, corner.vdd)
 
 
 def where(path):
@@ -138,24 +156,29 @@ def main(argv=None):
            + datetime.now(timezone.utc).strftime(", %Y-%m-%d %H:%M UTC"))
     failed = 0
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-        jobs = {corner.name: pool.submit(prove, config, corner, BUILD / "proof" / corner.name)
+        share = max(1, args.jobs // len(corners))
+        jobs = {corner.name: pool.submit(prove, config, corner, BUILD / "proof" / corner.name,
+                                         share)
                 for corner in corners}
         for corner in corners:
             try:
-                totals, checks, unsplit, below, sources = jobs[corner.name].result()
+                totals, checks, unsplit, below, sources, readings = jobs[corner.name].result()
             except (ConfigError, design.DesignError, views.ViewError, sta.StaError,
                     spice.SpiceError, netlist.NetlistError, writer.WriterError,
-                    ValueError) as error:
+                    reference.ReferenceError, ValueError) as error:
                 print(f"proof: {corner.name}: FAIL, {error}", file=sys.stderr)
                 failed += 1
                 continue
+            settings = reference.settings_of(config) | {"gmin": corner.gmin}
             path = report.write(args.out / f"proof_{corner.name}.md", corner.name, run, sources,
-                                config.proof, totals, checks, unsplit, below)
+                                config.proof, settings, totals, checks, unsplit, below, readings)
             misses = [check for check in totals + checks if not check.passed]
             summary = BUILD / "proof" / f"{corner.name}.json"
             summary.write_text(json.dumps({
                 "corner": corner.name, "checks": len(totals) + len(checks),
-                "misses": len(misses), "run": run}, indent=1))
+                "misses": len(misses), "run": run,
+                "worst": {name: report.describe(bounds.worst(found))
+                          for name, found in report.kinds(totals, checks).items()}}, indent=1))
             for check in misses:
                 print(f"proof: FAIL {corner.name} {report.describe(check)}")
             print(f"proof: {corner.name}: {len(totals)} instance checks, {len(checks)} view "

@@ -12,6 +12,7 @@ class Check:
     spice: float         # W
     allowed: float       # W
     reason: str = ""     # a reference reading that failed
+    basis: str = "reference"    # "reference" or "states", what SPICE stands for
 
     @property
     def error(self):

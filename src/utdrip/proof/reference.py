@@ -1,123 +1,256 @@
-import dataclasses
 import hashlib
+import math
 import os
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import netlist, spice, states
+from .. import netlist, spice
+from ..config import GROUND_PINS, SUPPLY_PINS
+from ..liberty.when import evaluate
 from ..records import BUILD
 
 EXTRACTED = BUILD / "extracted"
+BULK_FIELDS = ("ibd", "ibs", "igidl", "igisl", "isub")
+WELL = "VPB"
+GROUNDS = GROUND_PINS + ("VNB",)
+PRINT_GROUP = 8
+SETTINGS = ("reltol", "vntol", "abstol", "itl2", "hold_ohms", "release_steps", "output_pct",
+            "kcl_pct", "kcl_floor_A")
+
+
+class ReferenceError(Exception):
+    pass
 
 
 @dataclass
 class Member:
-    """One proof instance as the reference deck places it."""
     instance: object
     cell: object
     subckt: object
     path: Path
-    place: states.Placement
 
 
 @dataclass
 class Reading:
     passed: bool
     reason: str
-    total: float         # W
-    power: dict          # W per supply pin
+    total: float = math.nan                     # W, from the ground side
+    power: dict = field(default_factory=dict)   # W per supply pin, its own share of VPB included
+    supply_side: float = math.nan               # W, every driven source at its level
+    well: float = math.nan                      # A, I(VPB)
+    well_error: float = math.nan                # A, device bulk currents less I(VPB)
 
 
+def settings_of(config):
+    found = dict(config.reference)
+    missing = [name for name in SETTINGS if name not in found]
+    stray = sorted(set(found) - set(SETTINGS))
+    if missing or stray:
+        raise ReferenceError(f"[reference] in {config.path.name} must hold exactly "
+                             f"{', '.join(SETTINGS)}")
+    if found["release_steps"] < 1 or found["hold_ohms"] <= 0:
+        raise ReferenceError("[reference] needs at least one release step and a positive hold")
+    return found
+
+
+# CELL
 def members(config, design, extracted=EXTRACTED):
     found = []
-    for number, instance in enumerate(design.instances, 1):
+    for instance in design.instances:
         cell = config.cell(instance.cell)
         path = Path(extracted) / f"{cell.name}.spice"
         if not path.is_file():
             raise netlist.NetlistError(f"{path} is missing; run 'make netlists' first")
         subckt = netlist.parse(path, cell.name)
-        netlist.check_pins(subckt, cell)
-        found.append(Member(instance, cell, subckt, path.resolve(),
-                            states.Placement(number, f"_{number}")))
+        signals = [port for port in subckt.ports if port not in cell.pg_types]
+        if sorted(signals) != sorted(instance.nets):
+            raise ReferenceError(f"{instance.name}: the proof netlist connects "
+                                 f"{sorted(instance.nets)}, the cell has {sorted(signals)}")
+        unknown = [port for port in subckt.ports if port in cell.pg_types
+                   and port not in SUPPLY_PINS + (WELL,) + GROUNDS]
+        if unknown:
+            raise ReferenceError(f"{cell.name}: pg pins {unknown} have no reference level")
+        found.append(Member(instance, cell, subckt, path.resolve()))
     return found
 
 
-def state_of(member, vector, values, vdd):
-    """The legal state an instance is in under one vector, named by the vector."""
-    for state in states.enumerate_states(member.subckt, member.cell, vdd, member.place):
-        if shown(member.cell, state) == values:
-            return dataclasses.replace(state, index=vector)
-    raise ValueError(f"{member.instance.name}: vector {vector} sets {values}, which is no legal "
-                     f"state of {member.cell.name}")
+def feeders(subckt):
+    """{p-channel device in VPB: the one supply its channel reaches through p-channel devices}."""
+    stops = set(subckt.ports)
+    found = {}
+    for device in subckt.devices:
+        if device.polarity != "p" or device.bulk != WELL:
+            continue
+        seen, frontier = set(), [device.drain, device.source]
+        while frontier:
+            net = frontier.pop()
+            if net in seen:
+                continue
+            seen.add(net)
+            if net in stops:
+                continue
+            for other in subckt.devices:
+                if other.polarity == "p" and net in (other.drain, other.source):
+                    frontier += [other.drain, other.source]
+        supplies = sorted(seen & set(SUPPLY_PINS))
+        if len(supplies) != 1:
+            raise ReferenceError(f"{subckt.name}: {device.name} reaches supplies "
+                                 f"{supplies or 'none'} through p-channel devices")
+        found[device.name] = supplies[0]
+    return found
 
 
-def shown(cell, state):
-    """Inputs and stored outputs of a state, as a vector sets them."""
-    return state.values | {pin: state.levels[pin] for pin in cell.stored()}
+def driver_input(subckt, pin):
+    """The gate of the inverter that drives an output."""
+    drivers = [device for device in subckt.devices if pin in (device.drain, device.source)]
+    gates = {device.gate for device in drivers}
+    polarities = sorted(device.polarity for device in drivers)
+    if len(gates) != 1 or polarities != ["n", "p"]:
+        raise ReferenceError(f"{subckt.name}: {pin} is not driven by one inverter "
+                             f"({', '.join(device.name for device in drivers) or 'no device'})")
+    return gates.pop()
 
 
-def build_deck(config, corner, group, vector_values, folder):
-    """vector_values: {vector: {instance name: {pin: bit}}}; the deck holds the given instances."""
+def expected_levels(cell, values):
+    """{output: 0 or 1}; a stored output keeps the level the vector names."""
+    stored = cell.stored()
+    return {pin: values[pin] if pin in stored else evaluate(function, values)
+            for pin, function in cell.functions.items()}
+
+
+def devices(subckt):
+    return {device.name: device for device in subckt.devices}
+
+
+def probe(device):
+    return f"@m.x1.{device.name.lower()}.m{device.model}"
+
+
+def bulk_drawn(record):
+    """Current a p-channel device draws from its well; ngspice gives BSIM4 currents in the
+    n-channel sense, so the junction currents change sign and GIDL, GISL and impact
+    ionisation, which flow from the well into drain or source, count as drawn."""
+    return -(record["ibd"] + record["ibs"]) + record["igidl"] + record["igisl"] + record["isub"]
+
+
+# DECK
+def levels(member, values, vdd):
+    """{port: V} of every driven port; node 0 is ground."""
+    found = {}
+    for port in member.subckt.ports:
+        if port in SUPPLY_PINS or port == WELL:
+            found[port] = vdd
+        elif port in GROUNDS:
+            found[port] = 0.0
+        elif port not in member.cell.functions:
+            found[port] = vdd * values[port]
+    return found
+
+
+def digest(*paths):
+    found = hashlib.sha256()
+    for path in paths:
+        found.update(Path(path).read_bytes())
+    return found.hexdigest()[:16]
+
+
+def printed_names(member):
+    names = [f"i(v{port.lower()})" for port in member.subckt.ports
+             if port not in member.cell.functions]
+    names += [f"v({pin.lower()})" for pin in member.cell.functions]
+    by_name = devices(member.subckt)
+    names += [f"{probe(by_name[name])}[{field}]"
+              for name in feeders(member.subckt) for field in BULK_FIELDS]
+    return names
+
+
+def build_deck(config, corner, member, vector, values, folder, settings):
     vdd = corner.vdd
-    instances, probes, names, nodes, index = [], [], [], [], {}
-    digest = hashlib.sha256()
-    for member in group:
-        digest.update(member.path.read_bytes())
-        printed = states.printed_names(member.subckt, member.cell, member.place)
-        probes += [name for name in printed if name.startswith("@")]
-        names += printed
-        found = states.free_nodes(member.subckt, member.cell, member.place)
-        index[member.instance.name] = {node.name: len(nodes) + number
-                                       for number, node in enumerate(found, 1)}
-        nodes += found
-        instances.append(states.deck_instance(member.cell, member.subckt,
-                                              os.path.relpath(member.path, folder),
-                                              member.place, vdd))
-    groups = states.print_groups(names)
-    vectors = []
-    for vector, by_instance in vector_values.items():
-        alters, holds = [], []
-        for member in group:
-            state = state_of(member, vector, by_instance[member.instance.name], vdd)
-            alters += state.alters
-            holds += states.hold_alters(state, index[member.instance.name], vdd)
-        vectors.append({"index": vector, "alters": alters, "print_groups": groups,
-                        "holds": holds})
-    named = any(node.named for node in nodes)
-    # The netlists' digest goes into the title, so a changed netlist never reuses an old log.
+    models = config.deck_models(corner)
+    expected = expected_levels(member.cell, values)
+    holds = [{"node": pin, "level": f"{vdd * level:g}"} for pin, level in expected.items()]
+    holds += [{"node": f"x1.{driver_input(member.subckt, pin)}",
+               "level": f"{vdd * (1 - values[pin]):g}"} for pin in member.cell.stored()]
+    driven = levels(member, values, vdd)
+    sources = [(f"V{port}", port, f"{level:g}") for port, level in driven.items()]
+    names = printed_names(member)
+    probes = [name for name in names if name.startswith("@")]
+    steps = int(settings["release_steps"])
     return spice.render(
-        "states.sp.j2", title=f"proof {digest.hexdigest()[:16]}", corner=corner,
-        gmin=f"{corner.gmin:g}", models=os.path.relpath(config.deck_models(corner), folder), instances=instances,
-        free_nodes=nodes,
-        named=named, hold_ohms=f"{states.HOLD_OHMS:g}", probes=probes,
-        phases=states.observation_plan(vdd, named=named), states=vectors,
-        **states.tolerances_of(config))
+        "reference.sp.j2", cell=member.cell.name, vector=vector, corner=corner,
+        digest=digest(member.path, models), models=os.path.relpath(models, folder),
+        netlist=os.path.relpath(member.path, folder), gmin=f"{corner.gmin:g}",
+        reltol=f"{settings['reltol']:g}", vntol=f"{settings['vntol']:g}",
+        abstol=f"{settings['abstol']:g}", itl2=int(settings["itl2"]), sources=sources, ports=member.subckt.ports,
+        holds=holds, hold_ohms=f"{settings['hold_ohms']:g}", release_step=f"{1 / steps:g}",
+        last=f"[{steps}]" if holds else "", probes=probes,
+        printed=[names[i:i + PRINT_GROUP] for i in range(0, len(names), PRINT_GROUP)])
 
 
+# READING
+def read(block, member, values, vdd, settings):
+    if not block.converged:
+        return Reading(False, "; ".join(block.failures) or "not converged")
+    found = block.values
+    if found.get("v(release)") != 0.0:
+        return Reading(False, f"the printed point is not the end of the release "
+                              f"(v(release) {found.get('v(release)')})")
+    missing = [name for name in printed_names(member) if name.lower() not in found]
+    if missing:
+        return Reading(False, f"not printed: {', '.join(missing)}")
+
+    for pin, level in expected_levels(member.cell, values).items():
+        volts = found[f"v({pin.lower()})"]
+        if abs(volts - level * vdd) > settings["output_pct"] / 100.0 * vdd:
+            return Reading(False, f"{pin} at {volts:.4g} V, expected {level * vdd:g} V")
+
+    driven = levels(member, values, vdd)
+    drawn = {port: -found[f"i(v{port.lower()})"] for port in driven}
+    total = vdd * -sum(drawn[port] for port in driven if port in GROUNDS)
+    supply_side = sum(level * drawn[port] for port, level in driven.items())
+
+    shares = {}
+    by_name = devices(member.subckt)
+    for name, supply in feeders(member.subckt).items():
+        record = {field: found[f"{probe(by_name[name])}[{field}]".lower()] for field in BULK_FIELDS}
+        shares[supply] = shares.get(supply, 0.0) + bulk_drawn(record)
+    well = drawn.get(WELL, 0.0)
+    well_error = sum(shares.values()) - well
+    power = {pin: vdd * (drawn[pin] + shares.get(pin, 0.0))
+             for pin in member.subckt.ports if pin in SUPPLY_PINS}
+    reading = Reading(True, "", total, power, supply_side, well, well_error)
+
+    bound = max(abs(well) * settings["kcl_pct"] / 100.0, settings["kcl_floor_A"])
+    if abs(well_error) > bound:
+        reading.passed = False
+        reading.reason = (f"device bulk currents add to {sum(shares.values()):.4e} A against "
+                          f"I(VPB) {well:.4e} A")
+    bound = max(abs(total) * settings["kcl_pct"] / 100.0, vdd * settings["kcl_floor_A"])
+    if reading.passed and abs(supply_side - total) > bound:
+        reading.passed = False
+        reading.reason = (f"the supply side gives {supply_side:.4e} W against {total:.4e} W "
+                          f"on the ground side")
+    return reading
+
+
+# RUNS
 def measure(config, corner, group, vector_values, folder, workers=2):
-    """{(vector, instance name): Reading}, one ngspice session for each instance, so that a
-    convergence failure of one cell can't reject another cell's observations."""
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        jobs = [pool.submit(measure_member, config, corner, member, vector_values,
-                            Path(folder) / member.instance.name)
-                for member in group]
-        readings = {}
-        for job in jobs:
-            readings.update(job.result())
-    return readings
+    """{(vector, instance name): Reading}; one ngspice session for each cell of each vector."""
+    settings = settings_of(config)
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        jobs = {(vector, member.instance.name): pool.submit(
+                    measure_one, config, corner, member, vector,
+                    by_instance[member.instance.name], Path(folder) / vector / member.instance.name,
+                    settings)
+                for vector, by_instance in vector_values.items() for member in group}
+        return {key: job.result() for key, job in jobs.items()}
 
 
-def measure_member(config, corner, member, vector_values, folder):
+def measure_one(config, corner, member, vector, values, folder, settings):
     folder.mkdir(parents=True, exist_ok=True)
-    deck = build_deck(config, corner, [member], vector_values, folder)
-    blocks = spice.index_blocks(spice.parse_blocks(spice.run(deck, folder, "proof", reuse=True)))
-    view = states.Cellview(member.subckt, member.cell, corner, states.settings_of(config),
-                           member.place)
-    readings = {}
-    for vector, by_instance in vector_values.items():
-        state = state_of(member, vector, by_instance[member.instance.name], corner.vdd)
-        measured = states.measure_state(blocks, view, state)
-        readings[(vector, member.instance.name)] = Reading(
-            measured.passed, measured.reason, measured.total, measured.power)
-    return readings
+    deck = build_deck(config, corner, member, vector, values, folder, settings)
+    blocks = spice.index_blocks(spice.parse_blocks(spice.run(deck, folder, "reference",
+                                                             reuse=True)))
+    block = spice.expected_block(blocks, vector, "reference", f"{member.instance.name}")
+    return read(block, member, values, corner.vdd, settings)

@@ -2,6 +2,8 @@ from pathlib import Path
 
 from .bounds import worst
 
+BASES = {"reference": "the reference", "states": "the states' booking"}
+
 
 def pw(value):
     return "" if value is None else f"{value * 1e12:.4g}"
@@ -14,8 +16,17 @@ def verdict(check):
 
 
 def describe(check):
-    return (f"{check.vector} {check.instance} ({check.state}) {check.view}: STA {pw(check.sta)} pW, "
-            f"SPICE {pw(check.spice)} pW, error {pw(check.error)} pW against {pw(check.allowed)} pW")
+    return (f"{check.vector} {check.instance} ({check.state}) {check.view} against "
+            f"{BASES[check.basis]}: STA {pw(check.sta)} pW, SPICE {pw(check.spice)} pW, "
+            f"error {pw(check.error)} pW against {pw(check.allowed)} pW")
+
+
+def kinds(totals, views):
+    """The three kinds of check, each ranked on its own."""
+    return {"instance": totals,
+            "view against the reference": [check for check in views if check.basis == "reference"],
+            "view against the states' booking": [check for check in views
+                                                 if check.basis == "states"]}
 
 
 def table(checks, figures, with_view):
@@ -29,43 +40,66 @@ def table(checks, figures, with_view):
     return lines
 
 
-def write(path, corner, run, sources, limits, totals, views, unsplit, below):
+def write(path, corner, run, sources, limits, settings, totals, views, unsplit, below, readings):
+    found = kinds(totals, views)
+    passed = [reading for reading in readings.values() if reading.passed]
     lines = [f"# Proof at {corner}", "",
              f"Run: `{run}`", "",
              "OpenSTA reads the characterisation library and one rail view per supply pin, "
              "applies each vector of proof/vectors.csv with set_case_analysis, and reports the "
-             "leakage of every instance of proof/lpflow_cells.v. A separate ngspice session for each "
-             "instance holds the same cell from build/extracted and books it by the device "
-             "split. The "
-             f"sum of the views must meet max({limits['instance_pct']:g}% of SPICE, "
-             f"{limits['instance_floor_W'] * 1e12:g} pW) against the SPICE total, and each view "
+             "leakage of every instance of proof/lpflow_cells.v. The reference is a separate "
+             "ngspice session for each cell of each vector, built by the proof from the same "
+             "netlist and build/extracted, with node 0 at ground and one source per pin. It "
+             "takes the instance total from the ground side (VGND and VNB), reads each supply "
+             "from its own source and splits VPB among the supplies by the saved bulk currents "
+             "of the p-channel devices in it. The sum of the views must meet "
+             f"max({limits['instance_pct']:g}% of SPICE, {limits['instance_floor_W'] * 1e12:g} pW) "
+             "against the reference total. Each view must meet "
+             f"max({limits['view_pct']:g}%, {limits['view_floor_W'] * 1e15:g} fW) against the "
+             "reference's reading of its rail, and "
              f"max({limits['view_pct']:g}%, {limits['resolved_floor_W'] * 1e15:g} fW) against "
-             "the power booked to its pin, or "
+             "the power the states run booked to its pin, or "
              f"max({limits['view_pct']:g}%, {limits['view_floor_W'] * 1e15:g} fW) where that "
              "share is a gmin upper bound. Powers are in pW.", "",
              "| library | file |", "| --- | --- |"]
     lines += [f"| {name} | {file} |" for name, file in sources.items()]
 
+    lines += ["", "## Reference", "",
+              "| setting | value |", "| --- | ---: |"]
+    lines += [f"| {name} | {value:g} |" for name, value in settings.items()]
+    lines += ["", f"{len(passed)} of {len(readings)} sessions converged and held every output "
+                  "at its level."]
+    if passed:
+        well = max(passed, key=lambda reading: abs(reading.well_error))
+        sides = max(passed, key=lambda reading: abs(reading.supply_side - reading.total))
+        lines += [f"The largest difference between the device bulk currents and I(VPB) was "
+                  f"{well.well_error:.3g} A (I(VPB) {well.well:.4g} A), and between the supply "
+                  f"side and the ground side {(sides.supply_side - sides.total) * 1e12:.3g} pW "
+                  f"(ground side {pw(sides.total)} pW)."]
+
     lines += ["", "## Instances", ""]
-    lines += table(totals, ["STA, sum of views", "SPICE"], with_view=False)
-    lines += ["", "## Rail views", ""]
-    lines += table(views, ["STA", "SPICE booked"], with_view=True)
+    lines += table(totals, ["STA, sum of views", "reference"], with_view=False)
+    lines += ["", "## Rail views against the reference", ""]
+    lines += table(found["view against the reference"], ["STA", "reference"], with_view=True)
+    lines += ["", "## Rail views against the states' booking", ""]
+    lines += table(found["view against the states' booking"], ["STA", "states booked"],
+                   with_view=True)
 
-    lines += ["", "## Worst cases", "",
-              f"- Instance bound: {describe(worst(totals))}.",
-              f"- Rail views: {describe(worst(views))}.", ""]
+    lines += ["", "## Worst cases", ""]
+    lines += [f"- {name.capitalize()}: {describe(worst(checks))}."
+              for name, checks in found.items()]
 
-    lines += ["## Below the instance floor", "",
-              f"States whose SPICE total is under {limits['instance_floor_W'] * 1e12:g} pW, "
+    lines += ["", "## Below the instance floor", "",
+              f"States whose reference total is under {limits['instance_floor_W'] * 1e12:g} pW, "
               "where the instance bound is the floor and the rail views carry the proof.", ""]
     lines += [f"- {cell} {state}: {pw(total)} pW" for cell, state, total in below] or ["- none"]
 
     lines += ["", "## What report_power leaves out", "",
-              "report_power on the library itself, unsplit, against the SPICE total. OpenSTA "
-              "counts only leakage groups on primary_power pins, so the share booked to a "
-              "backup_power pin (KAPWR) is dropped, and a cell with no counted group is given "
+              "report_power on the library itself, unsplit, against the reference total. "
+              "OpenSTA counts only leakage groups on primary_power pins, so the share booked to "
+              "a backup_power pin (KAPWR) is dropped, and a cell with no counted group is given "
               "its cell_leakage_power.", "",
-              "| vector | instance | state | report_power | SPICE | SPICE − report_power | dropped share |",
+              "| vector | instance | state | report_power | reference | reference − report_power | dropped share |",
               "| --- | --- | --- | ---: | ---: | ---: | ---: |"]
     for item in unsplit:
         lines.append(f"| {item['vector']} | {item['instance']} | {item['state']} "

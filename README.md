@@ -44,6 +44,6 @@ signoff/lpflow.limits.toml is the locked part of the specification and must equa
 
 Which corners and cells are released is a committed decision in utdrip.toml, never computed on the fly. `make gates` fails when a released corner's kit median is over 50%, when a left-out corner now passes, when a left-out corner or cell has no pending row, and when an accuracy gate stands on the pending list. `make study` fails when utdrip.toml holds solver settings other than the ones the study chooses.
 
-clkinvkapwr_2 books all its leakage to KAPWR, a backup_power pin. OpenSTA 3.1.0 drops leakage groups on such pins, so report_power on the written library gives that cell its cell_leakage_power in every state. At ss that is 0.6156 pW against 5.7e-06 pW and 1.231 pW measured, and isobufsrckapwr_16 keeps only its VPWR share, 6% to 20% of each state (`make proof`, section What report_power leaves out of reports/proof_ss_n40C_1v60.md). The proof holds the written figures through one rail view per supply pin, which OpenSTA reads as primary_power (doc/method.md, section Proof).
+clkinvkapwr_2 books all its leakage to KAPWR, a backup_power pin. OpenSTA 3.1.0 drops leakage groups on such pins, so report_power on the written library gives that cell its cell_leakage_power in every state. At ss that is 0.6156 pW against 5.7e-06 pW and 1.231 pW measured, and isobufsrckapwr_16 keeps only its VPWR share, 6% to 20% of each state (`make proof`, section What report_power leaves out of reports/proof_ss_n40C_1v60.md). The proof holds the written figures through one rail view per supply pin, which OpenSTA reads as primary_power, against a separate ngspice reference that shares no code with the states decks (doc/method.md, section Proof).
 
 The method is described in doc/method.md and the review of the plan in doc/design_review.rst.

@@ -75,17 +75,17 @@ A settle reads its last sweep point by a literal index, which ngspice evaluates 
 
 `make monitor` sweeps every (model, W, L) of the six cells' netlists, and nfet_01v8 and pfet_01v8 at the sizes of their own polarity, in one session per corner that loads the whole combined library. The device list is read from the netlists and checked against the size bins of every binned subcircuit that the section loads, before the session starts. A device of a cell with no bin fails the stage with the device named, and a twin with no bin is left out with that reason (nfet_01v8 at W 0.36 um).
 
-Every device has its own drain, source and bulk source. Source and bulk sit at node 0, the gate sweeps from -0.5 V to VDD in 5 mV steps (mirrored for the p-channel devices) at abs(Vds) = 0.05 V and at VDD, and drain and source areas are W × 0.29 um. The source terminal carries the channel current alone. A drain branch at Vds is quantised at about 2^-60 A, so the drain current is taken as minus the source and bulk currents. The session runs at reltol 1e-4, vntol 1e-9 and abstol 1e-24, three decades under the smallest channel current read (1.1e-21 A, pfet_01v8_hvt W 0.42 um at ss and 0.05 V). No figure moves by 0.1% at 1e-25, and at the states' settings (reltol 1e-3, abstol 1e-19) the Ioff of nfet_01v8 at ss read 1.7% low.
+Every device has its own drain, source and bulk source. Source and bulk sit at node 0, the gate sweeps from -1.0 V to VDD in 5 mV steps (mirrored for the p-channel devices) at abs(Vds) = 0.05 V and at VDD, and drain and source areas are W × 0.29 um. The source terminal carries the channel current alone, without the drain junction's floor or GIDL. The start is deep enough for every window to lie inside the sweep at every corner up to 150 C. The deepest window seen starts at -0.775 V (pfet_01v8 W 1 um at ff, 150 C and VDD drain bias). The session runs at reltol 1e-4, vntol 1e-9 and abstol 1e-24. The smallest current in any window is 1.1e-23 A (pfet_01v8_hvt W 0.42 um at ss and 0.05 V), and every window current reads the same to ten digits at abstol 1e-27. At the states' settings (reltol 1e-3, abstol 1e-19) the Ioff of nfet_01v8 at ss read 1.7% low.
 
 | figure | read from |
 | --- | --- |
 | Ioff (A/um) at 0.05 V and VDD | source current at Vgs = 0, over W |
 | GIDL (A/um) | bulk current at Vgs = 0, Vds = VDD, over W |
-| SS (mV/dec) at both biases | straight fit of log10 abs(Id) over the subthreshold window |
+| SS (mV/dec) at both biases | straight fit of log10 of the source current over the subthreshold window |
 | DIBL (mV/V) | shift of the 1 nA/um crossing between the two biases, over the Vds step |
 | Ion/Ioff (decades) | source current at Vgs = Vds = VDD over that at Vgs = 0 |
 
-The window is the longest run of steps whose slope is within 10% of the steepest step, both ends at least ten times the sweep's floor; the steepest step is taken among those above the floor only. A fit needs 12 points, R² of 0.999 and no residual above 0.05 decade, limits that are never eased. A sweep that does not fit fails the stage with device, corner and bias named unless it stands in signoff/pending with its fit figures, and a listed sweep that now fits fails it too. The gmin current of the drain junction is gmin × Vdb and lands in the bulk current, so a GIDL figure of which 0.9 gmin × VDD is more than 5% is marked a gmin upper bound. At ss that is the GIDL of every n-channel device.
+The window holds the points of channel current from the lower of Ioff (Vgs = 0 at that sweep's drain bias) and 1 nA/um times W down to two decades under it. It is found from Vgs = 0 downward, so it ends at the off point of a device that is well off and at the 1 nA/um crossing of one that is not. Its place follows the current level and not the local slope, because deep below threshold the slope barely changes and its steepest point wanders with noise. A window that meets the start of the sweep fails. A fit needs 12 points, R² of 0.999 and no residual above 0.05 decade, limits that are never eased. A sweep that does not fit fails the stage with device, corner and bias named unless it stands in signoff/pending with its fit figures, and a listed sweep that now fits fails it too. The gmin current of the drain junction is gmin × Vdb and lands in the bulk current, so a GIDL figure of which 0.9 gmin × VDD is more than 5% is marked a gmin upper bound. At ss that is the GIDL of every n-channel device.
 
 reports/monitor_CORNER.md gives the figures and fits with the run that made them, reports/plots/monitor_CORNER.png the sweeps at VDD with the window drawn bold, and every findings row names its leaking device with Ioff at VDD, SS at VDD and DIBL.
 
@@ -121,12 +121,29 @@ OpenSTA 3.1.0 counts only leakage_power groups on primary_power pins and falls b
 
 sta/proof.tcl reads each library and the netlist, applies every vector with set_case_analysis and prints report_power of every instance as JSON. An output line that is not read, a missing instance or vector, a negative or unreadable figure or anything on stderr fails the proof.
 
-The reference is one ngspice session per instance and corner that places the instance from build/extracted with its own sources, takes the five observations of every vector and screens and books it as the states stage does. One session for all instances would let a convergence failure of one cell reject the observations of every other cell in that vector, which the latch did at ss. A latch instance is held at the stored level that the vector gives its output. The netlists' digest is in the deck's title, so the log of an unchanged deck is read again and a changed netlist is simulated anew.
+The reference is a separate ngspice run that shares no code with the states decks. src/utdrip/proof/reference.py builds it from proof/lpflow_cells.v with a deck template of its own (reference.sp.j2) and uses only the netlist parser, the ngspice runner and log reader, the configuration and the `when` evaluator. Each cell of each vector runs in a session of its own from build/extracted, with node 0 at ground and one source per pin at the corner's levels (supplies and VPB at VDD, VGND and VNB at 0 V, inputs at 0 V or VDD). One session for all six cells failed gmin and source stepping at ss, while each cell alone converges.
+
+The latch's stored level is held through the stepping. A conductance of 1 mS from Q and from the gate of Q's output inverter to their named levels is scaled by a control source, which a DC sweep takes from 1 to 0 in 16 steps. The last point has no hold at all and is reached by continuation from the held solution, so it is the plain operating point of the free latch at that level. A separate `op` after the sweep is not used, because ngspice starts it afresh and the latch fell to Q = 1 from a held Q = 0. Every output, Q included, must end within 10% of VDD of its level, or the vector fails. The combinational cells hold their outputs the same way, which gives Newton a start at the right levels.
+
+The reference reads its figures on its own terms:
+
+| figure | read from |
+| --- | --- |
+| instance total | VDD × (I(VGND) + I(VNB)), the ground side |
+| supply rail (VPWR, KAPWR, LOWLVPWR) | VDD × (its own source current + its share of VPB) |
+| share of VPB | the saved bulk currents of the p-channel devices in VPB ([ibd], [ibs], [igidl], [igisl], [isub]), each booked to the one supply its channel reaches through p-channel devices |
+
+With node 0 at ground a branch near VDD carries roundoff, which is why the total comes from the ground side. Two checks close each reading. The device bulk currents must add up to I(VPB), and the supply side (every source at its level) must agree with the ground side, each within 0.5% or 5e-16 A. The largest roundoff seen on such a branch was 2.1e-16 A (VPB of clkinvkapwr_2 with A low at ff), and the largest relative difference 0.17% (`utdrip proof`, 2026-12-20). A session that does not converge, a reading that fails either check or an output off its level fails that vector, and no other figure stands in.
+
+The reference's solver settings are its own ([reference] in utdrip.toml) and stand in each proof report. gmin is the corner's, because the written figures carry that gmin. abstol is 1e-17 A, 60 times under the 1 fW view floor at 1.6 V. At 1e-18 and 1e-19 A the release sweep restarted gmin stepping at some points at ss and the latch lost its level, and itl2 is raised to 500 so that a release step is not cut off by the iteration count. Each deck's title carries the digest of its netlist and model file, so a changed file is simulated anew.
 
 | check | STA | SPICE | bound |
 | --- | --- | --- | --- |
-| instance | sum of the views | booked total | max(5% of SPICE, 1 pW) |
-| view | that view | power booked to its pin | max(5%, 0.01 fW), or max(5%, 1 fW) where the share is a gmin upper bound |
+| instance | sum of the views | reference total | max(5% of SPICE, 1 pW) |
+| view against the reference | that view | the reference's reading of its rail | max(5%, 1 fW) |
+| view against the states' booking | that view | power booked to its pin in build/states | max(5%, 0.01 fW), or max(5%, 1 fW) where the share is a gmin upper bound |
+
+The view held to the reference is what catches a wrong state under the instance floor. At ss 8 of the 22 states are under 1 pW, and a state written at 300 times its figure there passes the instance bound, while its view agrees with the states' booking, which carries the same error.
 
 A failed reference reading fails its checks. reports/proof_CORNER.md gives every check with both figures, names the worst of each kind, lists the states below the 1 pW floor, and gives what report_power on the unsplit library leaves out. The faults of the specification are [[fault]] entries of signoff/lpflow.toml, planted in a copy of the project by signoff:
 
@@ -137,6 +154,7 @@ A failed reference reading fails its checks. reports/proof_CORNER.md gives every
 | `when` inverted on clkinvkapwr_2 (8 pW between its states at tt) | patch to the writer | proof at tt, instance bound of clkinvkapwr_2 with A high |
 | dominant off nfet_01v8 with L doubled (X0 of clkinvkapwr_2) | build step that edits build/netlists | proof at tt, KAPWR view of clkinvkapwr_2 with A low (0.410 pW written against 0.109 pW) |
 | least and greatest state swapped | patch to the writer | `make libcheck` |
+| SLEEP of inputiso1p_1 driven low in A=0 SLEEP=1, the output checked against the driven levels | patch to the states deck builder | proof at ss, VPWR view of inputiso1p_1 against the reference (0.4104 pW written against 0.001361 pW) |
 
 ## Library consistency
 

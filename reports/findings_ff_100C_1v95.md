@@ -1,33 +1,33 @@
 # Leakage findings at ff_100C_1v95
 
-Run: `python -m utdrip.compare --corner ff_100C_1v95, 2026-12-20 02:59 UTC`
+Run: `python -m utdrip.compare --corner ff_100C_1v95, 2026-12-20 05:42 UTC`
 
 We grade the state leakage measured in ngspice (build/states/ff_100C_1v95.csv) against the shipped Liberty $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_100C_1v95.lib. The error is e = (utdrip − shipped) / shipped, and the digit is the wafer-map code of CMOS Testing for the Student Run Factory (Test 04, NMOS VT wafer map), with 5 within 10%, 4 and 6 within 30%, 3 and 7 within 50%, 2 and 8 within 70% and 1 and 9 beyond. Powers are in pW. A state is graded when it passed the screen and exactly one shipped `when` holds for it. A share marked unresolved in the last column moved by 5% or more between gmin and ten times gmin, so it is a gmin upper bound. Beside it stands the zero-gmin figure I0 = I(g) − (I(10g) − I(g)) / 9, given only where every free node moved by less than 1 mV between the two runs.
 
 | cell | state | utdrip | VPWR | KAPWR | LOWLVPWR | shipped | error (%) | digit | leaking device (W/L um); its monitor figures at VDD | note |
 | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | :---: | --- | --- |
-| lpflow_clkinvkapwr_2 | A=0 | 101.4 | 0 | 101.4 |  | 1771 | -94.3 | 1 | X0 sky130_fd_pr__nfet_01v8 0.42/0.15; Ioff 6.1e-11 A/um, SS 115.6 mV/dec, DIBL 65.7 mV/V |  |
-| lpflow_clkinvkapwr_2 | A=1 | 1431 | 0 | 1431 |  | 16890 | -91.5 | 1 | X2 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 105.2 mV/dec, DIBL 90.1 mV/V |  |
-| lpflow_isobufsrc_4 | A=0 SLEEP=0 | 1982 | 1982 |  |  | 12760 | -84.5 | 1 | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 105.2 mV/dec, DIBL 90.1 mV/V |  |
-| lpflow_isobufsrc_4 | A=0 SLEEP=1 | 184.2 | 184.2 |  |  | 1269 | -85.5 | 1 | X12 sky130_fd_pr__nfet_01v8 0.65/0.15; Ioff 5.93e-11 A/um, SS 118.8 mV/dec, DIBL 68.1 mV/V |  |
-| lpflow_isobufsrc_4 | A=1 SLEEP=0 | 1087 | 1087 |  |  | 25210 | -95.7 | 1 | X14 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 105.2 mV/dec, DIBL 90.1 mV/V |  |
-| lpflow_isobufsrc_4 | A=1 SLEEP=1 | 1588 | 1588 |  |  | 20660 | -92.3 | 1 | X14 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 105.2 mV/dec, DIBL 90.1 mV/V |  |
-| lpflow_inputiso1p_1 | A=0 SLEEP=0 | 580.5 | 580.5 |  |  | 10620 | -94.5 | 1 | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 105.2 mV/dec, DIBL 90.1 mV/V |  |
-| lpflow_inputiso1p_1 | A=0 SLEEP=1 | 148.6 | 148.6 |  |  | 3893 | -96.2 | 1 | X2 sky130_fd_pr__nfet_01v8 0.65/0.15; Ioff 5.93e-11 A/um, SS 118.8 mV/dec, DIBL 68.1 mV/V |  |
-| lpflow_inputiso1p_1 | A=1 SLEEP=0 | 170.7 | 170.7 |  |  | 6883 | -97.5 | 1 | X5 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 9.98e-11 A/um, SS 108.4 mV/dec, DIBL 40.4 mV/V |  |
-| lpflow_inputiso1p_1 | A=1 SLEEP=1 | 105.1 | 105.1 |  |  | 1301 | -91.9 | 1 | X2 sky130_fd_pr__nfet_01v8 0.65/0.15; Ioff 5.93e-11 A/um, SS 118.8 mV/dec, DIBL 68.1 mV/V |  |
-| lpflow_isobufsrckapwr_16 | A=0 SLEEP=0 | 9803 | 1982 | 7821 |  | 48980 | -80.0 | 1 | X53 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 105.2 mV/dec, DIBL 90.1 mV/V |  |
-| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 8005 | 184.2 | 7821 |  | 37490 | -78.6 | 1 | X53 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 105.2 mV/dec, DIBL 90.1 mV/V |  |
-| lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 3803 | 1087 | 2716 |  | 61050 | -93.8 | 1 | X26 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 105.2 mV/dec, DIBL 90.1 mV/V |  |
-| lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 9410 | 1588 | 7821 |  | 56870 | -83.5 | 1 | X26 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 105.2 mV/dec, DIBL 90.1 mV/V |  |
-| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 1391 | 1391 |  |  | 25920 | -94.6 | 1 | X10 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 105.2 mV/dec, DIBL 90.1 mV/V | level kept in 5 of 5 converged |
-| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 543.8 | 543.8 |  |  | 18480 | -97.1 | 1 | X6 sky130_fd_pr__pfet_01v8_hvt 0.55/0.15; Ioff 1.57e-10 A/um, SS 106.7 mV/dec, DIBL 44.0 mV/V | level kept in 4 of 4 converged |
-| lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1247 | 1247 |  |  | 25940 | -95.2 | 1 | X10 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 105.2 mV/dec, DIBL 90.1 mV/V | level kept in 5 of 5 converged |
-| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1636 | 1636 |  |  | 27030 | -93.9 | 1 | X10 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 105.2 mV/dec, DIBL 90.1 mV/V | level kept in 5 of 5 converged |
-| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 480.9 | 480.9 |  |  | 15490 | -96.9 | 1 | X6 sky130_fd_pr__pfet_01v8_hvt 0.55/0.15; Ioff 1.57e-10 A/um, SS 106.7 mV/dec, DIBL 44.0 mV/V | level kept in 5 of 5 converged |
-| lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 572.8 | 572.8 |  |  | 16990 | -96.6 | 1 | X13 sky130_fd_pr__pfet_01v8_hvt 0.55/0.15; Ioff 1.57e-10 A/um, SS 106.7 mV/dec, DIBL 44.0 mV/V | level kept in 4 of 4 converged |
-| lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 1087 | 1035 |  | 51.87 | 21690 | -95.0 | 1 | X11 sky130_fd_pr__pfet_01v8_hvt 0.79/0.15; Ioff 2.05e-10 A/um, SS 105.6 mV/dec, DIBL 74.7 mV/V |  |
-| lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 1514 | 1036 |  | 478.9 | 34540 | -95.6 | 1 | X10 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 105.2 mV/dec, DIBL 90.1 mV/V |  |
+| lpflow_clkinvkapwr_2 | A=0 | 101.4 | 0 | 101.4 |  | 1771 | -94.3 | 1 | X0 sky130_fd_pr__nfet_01v8 0.42/0.15; Ioff 6.1e-11 A/um, SS 113.3 mV/dec, DIBL 65.7 mV/V |  |
+| lpflow_clkinvkapwr_2 | A=1 | 1431 | 0 | 1431 |  | 16890 | -91.5 | 1 | X2 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
+| lpflow_isobufsrc_4 | A=0 SLEEP=0 | 1982 | 1982 |  |  | 12760 | -84.5 | 1 | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
+| lpflow_isobufsrc_4 | A=0 SLEEP=1 | 184.2 | 184.2 |  |  | 1269 | -85.5 | 1 | X12 sky130_fd_pr__nfet_01v8 0.65/0.15; Ioff 5.93e-11 A/um, SS 116.5 mV/dec, DIBL 68.1 mV/V |  |
+| lpflow_isobufsrc_4 | A=1 SLEEP=0 | 1087 | 1087 |  |  | 25210 | -95.7 | 1 | X14 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
+| lpflow_isobufsrc_4 | A=1 SLEEP=1 | 1588 | 1588 |  |  | 20660 | -92.3 | 1 | X14 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
+| lpflow_inputiso1p_1 | A=0 SLEEP=0 | 580.5 | 580.5 |  |  | 10620 | -94.5 | 1 | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
+| lpflow_inputiso1p_1 | A=0 SLEEP=1 | 148.6 | 148.6 |  |  | 3893 | -96.2 | 1 | X2 sky130_fd_pr__nfet_01v8 0.65/0.15; Ioff 5.93e-11 A/um, SS 116.5 mV/dec, DIBL 68.1 mV/V |  |
+| lpflow_inputiso1p_1 | A=1 SLEEP=0 | 170.7 | 170.7 |  |  | 6883 | -97.5 | 1 | X5 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 9.98e-11 A/um, SS 98.0 mV/dec, DIBL 40.4 mV/V |  |
+| lpflow_inputiso1p_1 | A=1 SLEEP=1 | 105.1 | 105.1 |  |  | 1301 | -91.9 | 1 | X2 sky130_fd_pr__nfet_01v8 0.65/0.15; Ioff 5.93e-11 A/um, SS 116.5 mV/dec, DIBL 68.1 mV/V |  |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=0 | 9803 | 1982 | 7821 |  | 48980 | -80.0 | 1 | X53 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 8005 | 184.2 | 7821 |  | 37490 | -78.6 | 1 | X53 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 3803 | 1087 | 2716 |  | 61050 | -93.8 | 1 | X26 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 9410 | 1588 | 7821 |  | 56870 | -83.5 | 1 | X26 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 1391 | 1391 |  |  | 25920 | -94.6 | 1 | X10 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V | level kept in 5 of 5 converged |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 543.8 | 543.8 |  |  | 18480 | -97.1 | 1 | X6 sky130_fd_pr__pfet_01v8_hvt 0.55/0.15; Ioff 1.57e-10 A/um, SS 98.3 mV/dec, DIBL 44.0 mV/V | level kept in 4 of 4 converged |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1247 | 1247 |  |  | 25940 | -95.2 | 1 | X10 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V | level kept in 5 of 5 converged |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1636 | 1636 |  |  | 27030 | -93.9 | 1 | X10 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V | level kept in 5 of 5 converged |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 480.9 | 480.9 |  |  | 15490 | -96.9 | 1 | X6 sky130_fd_pr__pfet_01v8_hvt 0.55/0.15; Ioff 1.57e-10 A/um, SS 98.3 mV/dec, DIBL 44.0 mV/V | level kept in 5 of 5 converged |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 572.8 | 572.8 |  |  | 16990 | -96.6 | 1 | X13 sky130_fd_pr__pfet_01v8_hvt 0.55/0.15; Ioff 1.57e-10 A/um, SS 98.3 mV/dec, DIBL 44.0 mV/V | level kept in 4 of 4 converged |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 1087 | 1035 |  | 51.87 | 21690 | -95.0 | 1 | X11 sky130_fd_pr__pfet_01v8_hvt 0.79/0.15; Ioff 2.05e-10 A/um, SS 98.6 mV/dec, DIBL 74.7 mV/V |  |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 1514 | 1036 |  | 478.9 | 34540 | -95.6 | 1 | X10 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
 
 Kit median: 94.4% over 22 graded states, over the 50% limit.
 

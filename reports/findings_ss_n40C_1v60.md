@@ -1,33 +1,33 @@
 # Leakage findings at ss_n40C_1v60
 
-Run: `python -m utdrip.compare --corner ss_n40C_1v60, 2026-12-20 02:58 UTC`
+Run: `python -m utdrip.compare --corner ss_n40C_1v60, 2026-12-20 05:42 UTC`
 
 We grade the state leakage measured in ngspice (build/states/ss_n40C_1v60.csv) against the shipped Liberty $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v60.lib. The error is e = (utdrip − shipped) / shipped, and the digit is the wafer-map code of CMOS Testing for the Student Run Factory (Test 04, NMOS VT wafer map), with 5 within 10%, 4 and 6 within 30%, 3 and 7 within 50%, 2 and 8 within 70% and 1 and 9 beyond. Powers are in pW. A state is graded when it passed the screen and exactly one shipped `when` holds for it. A share marked unresolved in the last column moved by 5% or more between gmin and ten times gmin, so it is a gmin upper bound. Beside it stands the zero-gmin figure I0 = I(g) − (I(10g) − I(g)) / 9, given only where every free node moved by less than 1 mV between the two runs.
 
 | cell | state | utdrip | VPWR | KAPWR | LOWLVPWR | shipped | error (%) | digit | leaking device (W/L um); its monitor figures at VDD | note |
 | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | :---: | --- | --- |
-| lpflow_clkinvkapwr_2 | A=0 | 0.000005722 | 0 | 0.000005722 |  | 0.08864 | -100.0 | 1 | X0 sky130_fd_pr__nfet_01v8 0.42/0.15; Ioff 4.35e-19 A/um, SS 58.5 mV/dec (no fit), DIBL 37.2 mV/V | unresolved KAPWR, zero-gmin KAPWR 0.0000006025 |
-| lpflow_clkinvkapwr_2 | A=1 | 1.231 | 0 | 1.231 |  | 1.531 | -19.6 | 4 | X2 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 62.8 mV/dec, DIBL 43.4 mV/V |  |
-| lpflow_isobufsrc_4 | A=0 SLEEP=0 | 1.642 | 1.642 |  |  | 2.041 | -19.6 | 4 | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 62.8 mV/dec, DIBL 43.4 mV/V |  |
-| lpflow_isobufsrc_4 | A=0 SLEEP=1 | 1.642 | 1.642 |  |  | 2.038 | -19.4 | 4 | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 62.8 mV/dec, DIBL 43.4 mV/V |  |
-| lpflow_isobufsrc_4 | A=1 SLEEP=0 | 0.4111 | 0.4111 |  |  | 0.6662 | -38.3 | 3 | X14 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 62.8 mV/dec, DIBL 43.4 mV/V |  |
-| lpflow_isobufsrc_4 | A=1 SLEEP=1 | 0.4143 | 0.4143 |  |  | 0.6355 | -34.8 | 3 | X14 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 62.8 mV/dec, DIBL 43.4 mV/V |  |
-| lpflow_inputiso1p_1 | A=0 SLEEP=0 | 0.4104 | 0.4104 |  |  | 0.6278 | -34.6 | 3 | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 62.8 mV/dec, DIBL 43.4 mV/V |  |
-| lpflow_inputiso1p_1 | A=0 SLEEP=1 | 0.001368 | 0.001368 |  |  | 0.02003 | -93.2 | 1 | X5 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 9.57e-21 A/um, SS 64.9 mV/dec, DIBL 28.3 mV/V |  |
-| lpflow_inputiso1p_1 | A=1 SLEEP=0 | 0.9497 | 0.9497 |  |  | 0.01934 | +4809.5 | 9 | X5 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 9.57e-21 A/um, SS 64.9 mV/dec, DIBL 28.3 mV/V |  |
-| lpflow_inputiso1p_1 | A=1 SLEEP=1 | 0.9497 | 0.9497 |  |  | 0.01471 | +6354.6 | 9 | X5 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 9.57e-21 A/um, SS 64.9 mV/dec, DIBL 28.3 mV/V |  |
-| lpflow_isobufsrckapwr_16 | A=0 SLEEP=0 | 8.208 | 1.642 | 6.566 |  | 10.49 | -21.7 | 4 | X15 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 62.8 mV/dec, DIBL 43.4 mV/V |  |
-| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 8.208 | 1.642 | 6.566 |  | 10.48 | -21.7 | 4 | X49 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 62.8 mV/dec, DIBL 43.4 mV/V |  |
-| lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 2.053 | 0.4111 | 1.642 |  | 4.258 | -51.8 | 2 | X26 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 62.8 mV/dec, DIBL 43.4 mV/V |  |
-| lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 6.980 | 0.4143 | 6.566 |  | 9.081 | -23.1 | 4 | X26 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 62.8 mV/dec, DIBL 43.4 mV/V |  |
-| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 1.478 | 1.478 |  |  | 1.698 | -13.0 | 4 | X6 sky130_fd_pr__pfet_01v8_hvt 0.55/0.15; Ioff 1.49e-20 A/um, SS 64.2 mV/dec, DIBL 38.9 mV/V | level kept in 5 of 5 converged |
-| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 1.608 | 1.608 |  |  | 0.6617 | +143.0 | 9 | X2 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 9.57e-21 A/um, SS 64.9 mV/dec, DIBL 28.3 mV/V | level kept in 4 of 4 converged |
-| lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1.478 | 1.478 |  |  | 1.697 | -12.9 | 4 | X13 sky130_fd_pr__pfet_01v8_hvt 0.55/0.15; Ioff 1.49e-20 A/um, SS 64.2 mV/dec, DIBL 38.9 mV/V | level kept in 5 of 5 converged |
-| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1.478 | 1.478 |  |  | 1.762 | -16.1 | 4 | X6 sky130_fd_pr__pfet_01v8_hvt 0.55/0.15; Ioff 1.49e-20 A/um, SS 64.2 mV/dec, DIBL 38.9 mV/V | level kept in 5 of 5 converged |
-| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 1.608 | 1.608 |  |  | 0.6603 | +143.5 | 9 | X2 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 9.57e-21 A/um, SS 64.9 mV/dec, DIBL 28.3 mV/V | level kept in 5 of 5 converged |
-| lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 1.608 | 1.608 |  |  | 0.6859 | +134.4 | 9 | X14 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 9.57e-21 A/um, SS 64.9 mV/dec, DIBL 28.3 mV/V | level kept in 5 of 5 converged |
-| lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 0.9706 | 0.9706 |  | 0.000002876 | 0.1262 | +669.1 | 9 | X11 sky130_fd_pr__pfet_01v8_hvt 0.79/0.15; Ioff 1.07e-20 A/um, SS 63.2 mV/dec, DIBL 42.1 mV/V | unresolved LOWLVPWR, zero-gmin LOWLVPWR 0.0000003162 |
-| lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 1.381 | 0.9706 |  | 0.4104 | 0.6235 | +121.5 | 9 | X13 sky130_fd_pr__pfet_01v8_hvt 0.79/0.15; Ioff 1.07e-20 A/um, SS 63.2 mV/dec, DIBL 42.1 mV/V |  |
+| lpflow_clkinvkapwr_2 | A=0 | 0.000005722 | 0 | 0.000005722 |  | 0.08864 | -100.0 | 1 | X0 sky130_fd_pr__nfet_01v8 0.42/0.15; Ioff 4.35e-19 A/um, SS 58.1 mV/dec, DIBL 37.2 mV/V | unresolved KAPWR, zero-gmin KAPWR 0.0000006025 |
+| lpflow_clkinvkapwr_2 | A=1 | 1.231 | 0 | 1.231 |  | 1.531 | -19.6 | 4 | X2 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
+| lpflow_isobufsrc_4 | A=0 SLEEP=0 | 1.642 | 1.642 |  |  | 2.041 | -19.6 | 4 | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
+| lpflow_isobufsrc_4 | A=0 SLEEP=1 | 1.642 | 1.642 |  |  | 2.038 | -19.4 | 4 | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
+| lpflow_isobufsrc_4 | A=1 SLEEP=0 | 0.4111 | 0.4111 |  |  | 0.6662 | -38.3 | 3 | X14 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
+| lpflow_isobufsrc_4 | A=1 SLEEP=1 | 0.4143 | 0.4143 |  |  | 0.6355 | -34.8 | 3 | X14 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
+| lpflow_inputiso1p_1 | A=0 SLEEP=0 | 0.4104 | 0.4104 |  |  | 0.6278 | -34.6 | 3 | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
+| lpflow_inputiso1p_1 | A=0 SLEEP=1 | 0.001368 | 0.001368 |  |  | 0.02003 | -93.2 | 1 | X5 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 9.57e-21 A/um, SS 60.6 mV/dec, DIBL 28.3 mV/V |  |
+| lpflow_inputiso1p_1 | A=1 SLEEP=0 | 0.9497 | 0.9497 |  |  | 0.01934 | +4809.5 | 9 | X5 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 9.57e-21 A/um, SS 60.6 mV/dec, DIBL 28.3 mV/V |  |
+| lpflow_inputiso1p_1 | A=1 SLEEP=1 | 0.9497 | 0.9497 |  |  | 0.01471 | +6354.6 | 9 | X5 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 9.57e-21 A/um, SS 60.6 mV/dec, DIBL 28.3 mV/V |  |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=0 | 8.208 | 1.642 | 6.566 |  | 10.49 | -21.7 | 4 | X15 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 8.208 | 1.642 | 6.566 |  | 10.48 | -21.7 | 4 | X49 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 2.053 | 0.4111 | 1.642 |  | 4.258 | -51.8 | 2 | X26 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 6.980 | 0.4143 | 6.566 |  | 9.081 | -23.1 | 4 | X26 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 1.478 | 1.478 |  |  | 1.698 | -13.0 | 4 | X6 sky130_fd_pr__pfet_01v8_hvt 0.55/0.15; Ioff 1.49e-20 A/um, SS 60.6 mV/dec, DIBL 38.9 mV/V | level kept in 5 of 5 converged |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 1.608 | 1.608 |  |  | 0.6617 | +143.0 | 9 | X2 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 9.57e-21 A/um, SS 60.6 mV/dec, DIBL 28.3 mV/V | level kept in 4 of 4 converged |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1.478 | 1.478 |  |  | 1.697 | -12.9 | 4 | X13 sky130_fd_pr__pfet_01v8_hvt 0.55/0.15; Ioff 1.49e-20 A/um, SS 60.6 mV/dec, DIBL 38.9 mV/V | level kept in 5 of 5 converged |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1.478 | 1.478 |  |  | 1.762 | -16.1 | 4 | X6 sky130_fd_pr__pfet_01v8_hvt 0.55/0.15; Ioff 1.49e-20 A/um, SS 60.6 mV/dec, DIBL 38.9 mV/V | level kept in 5 of 5 converged |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 1.608 | 1.608 |  |  | 0.6603 | +143.5 | 9 | X2 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 9.57e-21 A/um, SS 60.6 mV/dec, DIBL 28.3 mV/V | level kept in 5 of 5 converged |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 1.608 | 1.608 |  |  | 0.6859 | +134.4 | 9 | X14 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 9.57e-21 A/um, SS 60.6 mV/dec, DIBL 28.3 mV/V | level kept in 5 of 5 converged |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 0.9706 | 0.9706 |  | 0.000002876 | 0.1262 | +669.1 | 9 | X11 sky130_fd_pr__pfet_01v8_hvt 0.79/0.15; Ioff 1.07e-20 A/um, SS 60.3 mV/dec, DIBL 42.1 mV/V | unresolved LOWLVPWR, zero-gmin LOWLVPWR 0.0000003162 |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 1.381 | 0.9706 |  | 0.4104 | 0.6235 | +121.5 | 9 | X13 sky130_fd_pr__pfet_01v8_hvt 0.79/0.15; Ioff 1.07e-20 A/um, SS 60.3 mV/dec, DIBL 42.1 mV/V |  |
 
 Kit median: 36.6% over 22 graded states, within the 50% limit.
 

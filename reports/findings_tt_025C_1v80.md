@@ -1,33 +1,33 @@
 # Leakage findings at tt_025C_1v80
 
-Run: `python -m utdrip.compare --corner tt_025C_1v80, 2026-12-20 02:58 UTC`
+Run: `python -m utdrip.compare --corner tt_025C_1v80, 2026-12-20 05:42 UTC`
 
 We grade the state leakage measured in ngspice (build/states/tt_025C_1v80.csv) against the shipped Liberty $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib. The error is e = (utdrip − shipped) / shipped, and the digit is the wafer-map code of CMOS Testing for the Student Run Factory (Test 04, NMOS VT wafer map), with 5 within 10%, 4 and 6 within 30%, 3 and 7 within 50%, 2 and 8 within 70% and 1 and 9 beyond. Powers are in pW. A state is graded when it passed the screen and exactly one shipped `when` holds for it. A share marked unresolved in the last column moved by 5% or more between gmin and ten times gmin, so it is a gmin upper bound. Beside it stands the zero-gmin figure I0 = I(g) − (I(10g) − I(g)) / 9, given only where every free node moved by less than 1 mV between the two runs.
 
 | cell | state | utdrip | VPWR | KAPWR | LOWLVPWR | shipped | error (%) | digit | leaking device (W/L um); its monitor figures at VDD | note |
 | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | :---: | --- | --- |
-| lpflow_clkinvkapwr_2 | A=0 | 0.1094 | 0 | 0.1094 |  | 0.6400 | -82.9 | 1 | X0 sky130_fd_pr__nfet_01v8 0.42/0.15; Ioff 7.19e-14 A/um, SS 85.8 mV/dec (no fit), DIBL 47.3 mV/V |  |
-| lpflow_clkinvkapwr_2 | A=1 | 8.121 | 0 | 8.121 |  | 7.180 | +13.1 | 6 | X2 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 82.0 mV/dec, DIBL 50.6 mV/V |  |
-| lpflow_isobufsrc_4 | A=0 SLEEP=0 | 11.03 | 11.03 |  |  | 4.105 | +168.8 | 9 | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 82.0 mV/dec, DIBL 50.6 mV/V |  |
-| lpflow_isobufsrc_4 | A=0 SLEEP=1 | 11.01 | 11.01 |  |  | 0.4812 | +2187.0 | 9 | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 82.0 mV/dec, DIBL 50.6 mV/V |  |
-| lpflow_isobufsrc_4 | A=1 SLEEP=0 | 4.341 | 4.341 |  |  | 12.88 | -66.3 | 2 | X14 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 82.0 mV/dec, DIBL 50.6 mV/V |  |
-| lpflow_isobufsrc_4 | A=1 SLEEP=1 | 3.208 | 3.208 |  |  | 11.56 | -72.2 | 1 | X14 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 82.0 mV/dec, DIBL 50.6 mV/V |  |
-| lpflow_inputiso1p_1 | A=0 SLEEP=0 | 2.817 | 2.817 |  |  | 5.249 | -46.3 | 3 | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 82.0 mV/dec, DIBL 50.6 mV/V |  |
-| lpflow_inputiso1p_1 | A=0 SLEEP=1 | 0.3534 | 0.3534 |  |  | 0.6548 | -46.0 | 3 | X2 sky130_fd_pr__nfet_01v8 0.65/0.15; Ioff 1.74e-13 A/um, SS 89.4 mV/dec (no fit), DIBL 49.3 mV/V |  |
-| lpflow_inputiso1p_1 | A=1 SLEEP=0 | 4.257 | 4.257 |  |  | 1.145 | +271.8 | 9 | X5 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 5.62e-15 A/um, SS 85.2 mV/dec, DIBL 33.2 mV/V |  |
-| lpflow_inputiso1p_1 | A=1 SLEEP=1 | 4.254 | 4.254 |  |  | 0.3472 | +1125.3 | 9 | X5 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 5.62e-15 A/um, SS 85.2 mV/dec, DIBL 33.2 mV/V |  |
-| lpflow_isobufsrckapwr_16 | A=0 SLEEP=0 | 54.56 | 11.03 | 43.53 |  | 14.58 | +274.2 | 9 | X53 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 82.0 mV/dec, DIBL 50.6 mV/V |  |
-| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 54.53 | 11.01 | 43.53 |  | 10.96 | +397.7 | 9 | X53 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 82.0 mV/dec, DIBL 50.6 mV/V |  |
-| lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 16.04 | 4.341 | 11.70 |  | 27.04 | -40.7 | 3 | X26 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 82.0 mV/dec, DIBL 50.6 mV/V |  |
-| lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 46.74 | 3.208 | 43.53 |  | 22.03 | +112.1 | 9 | X26 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 82.0 mV/dec, DIBL 50.6 mV/V |  |
-| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 8.087 | 8.087 |  |  | 10.17 | -20.5 | 4 | X10 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 82.0 mV/dec, DIBL 50.6 mV/V | level kept in 5 of 5 converged |
-| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 7.220 | 7.220 |  |  | 3.479 | +107.5 | 9 | X2 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 5.62e-15 A/um, SS 85.2 mV/dec, DIBL 33.2 mV/V | level kept in 4 of 4 converged |
-| lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 8.075 | 8.075 |  |  | 10.21 | -20.9 | 4 | X10 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 82.0 mV/dec, DIBL 50.6 mV/V | level kept in 5 of 5 converged |
-| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 8.156 | 8.156 |  |  | 10.52 | -22.5 | 4 | X10 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 82.0 mV/dec, DIBL 50.6 mV/V | level kept in 5 of 5 converged |
-| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 7.217 | 7.217 |  |  | 3.234 | +123.2 | 9 | X2 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 5.62e-15 A/um, SS 85.2 mV/dec, DIBL 33.2 mV/V | level kept in 4 of 4 converged |
-| lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 7.177 | 7.177 |  |  | 4.077 | +76.0 | 9 | X14 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 5.62e-15 A/um, SS 85.2 mV/dec, DIBL 33.2 mV/V | level kept in 4 of 4 converged |
-| lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 6.341 | 6.286 |  | 0.05523 | 4.011 | +58.1 | 8 | X11 sky130_fd_pr__pfet_01v8_hvt 0.79/0.15; Ioff 6.91e-15 A/um, SS 82.7 mV/dec, DIBL 47.6 mV/V |  |
-| lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 8.993 | 6.286 |  | 2.708 | 12.89 | -30.2 | 3 | X10 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 82.0 mV/dec, DIBL 50.6 mV/V |  |
+| lpflow_clkinvkapwr_2 | A=0 | 0.1094 | 0 | 0.1094 |  | 0.6400 | -82.9 | 1 | X0 sky130_fd_pr__nfet_01v8 0.42/0.15; Ioff 7.19e-14 A/um, SS 85.0 mV/dec, DIBL 47.3 mV/V |  |
+| lpflow_clkinvkapwr_2 | A=1 | 8.121 | 0 | 8.121 |  | 7.180 | +13.1 | 6 | X2 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
+| lpflow_isobufsrc_4 | A=0 SLEEP=0 | 11.03 | 11.03 |  |  | 4.105 | +168.8 | 9 | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
+| lpflow_isobufsrc_4 | A=0 SLEEP=1 | 11.01 | 11.01 |  |  | 0.4812 | +2187.0 | 9 | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
+| lpflow_isobufsrc_4 | A=1 SLEEP=0 | 4.341 | 4.341 |  |  | 12.88 | -66.3 | 2 | X14 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
+| lpflow_isobufsrc_4 | A=1 SLEEP=1 | 3.208 | 3.208 |  |  | 11.56 | -72.2 | 1 | X14 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
+| lpflow_inputiso1p_1 | A=0 SLEEP=0 | 2.817 | 2.817 |  |  | 5.249 | -46.3 | 3 | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
+| lpflow_inputiso1p_1 | A=0 SLEEP=1 | 0.3534 | 0.3534 |  |  | 0.6548 | -46.0 | 3 | X2 sky130_fd_pr__nfet_01v8 0.65/0.15; Ioff 1.74e-13 A/um, SS 88.6 mV/dec, DIBL 49.3 mV/V |  |
+| lpflow_inputiso1p_1 | A=1 SLEEP=0 | 4.257 | 4.257 |  |  | 1.145 | +271.8 | 9 | X5 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 5.62e-15 A/um, SS 77.5 mV/dec, DIBL 33.2 mV/V |  |
+| lpflow_inputiso1p_1 | A=1 SLEEP=1 | 4.254 | 4.254 |  |  | 0.3472 | +1125.3 | 9 | X5 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 5.62e-15 A/um, SS 77.5 mV/dec, DIBL 33.2 mV/V |  |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=0 | 54.56 | 11.03 | 43.53 |  | 14.58 | +274.2 | 9 | X53 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 54.53 | 11.01 | 43.53 |  | 10.96 | +397.7 | 9 | X53 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 16.04 | 4.341 | 11.70 |  | 27.04 | -40.7 | 3 | X26 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 46.74 | 3.208 | 43.53 |  | 22.03 | +112.1 | 9 | X26 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 8.087 | 8.087 |  |  | 10.17 | -20.5 | 4 | X10 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V | level kept in 5 of 5 converged |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 7.220 | 7.220 |  |  | 3.479 | +107.5 | 9 | X2 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 5.62e-15 A/um, SS 77.5 mV/dec, DIBL 33.2 mV/V | level kept in 4 of 4 converged |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 8.075 | 8.075 |  |  | 10.21 | -20.9 | 4 | X10 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V | level kept in 5 of 5 converged |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 8.156 | 8.156 |  |  | 10.52 | -22.5 | 4 | X10 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V | level kept in 5 of 5 converged |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 7.217 | 7.217 |  |  | 3.234 | +123.2 | 9 | X2 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 5.62e-15 A/um, SS 77.5 mV/dec, DIBL 33.2 mV/V | level kept in 4 of 4 converged |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 7.177 | 7.177 |  |  | 4.077 | +76.0 | 9 | X14 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 5.62e-15 A/um, SS 77.5 mV/dec, DIBL 33.2 mV/V | level kept in 4 of 4 converged |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 6.341 | 6.286 |  | 0.05523 | 4.011 | +58.1 | 8 | X11 sky130_fd_pr__pfet_01v8_hvt 0.79/0.15; Ioff 6.91e-15 A/um, SS 77.5 mV/dec, DIBL 47.6 mV/V |  |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 8.993 | 6.286 |  | 2.708 | 12.89 | -30.2 | 3 | X10 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
 
 Kit median: 74.1% over 22 graded states, over the 50% limit.
 
@@ -114,7 +114,7 @@ Kit median of the plain netlist: 73.9% (extracted: 74.1%).
 
 ## Low-supply study
 
-Run: `utdrip lowsupply -j 4, 2026-12-20 02:34 UTC`
+Run: `utdrip lowsupply -j 8, 2026-12-20 05:41 UTC`
 
 The level shifters with LOWLVPWR below VPWR and every other supply at VDD, A high driven at the LOWLVPWR level. The row at VDD is the state as graded above. A study only, never written to the library. Powers in pW, currents in A.
 

@@ -1,8 +1,8 @@
 # Proof at ss_n40C_1v60
 
-Run: `utdrip proof, 2026-12-20 03:08 UTC`
+Run: `utdrip proof, 2026-12-20 05:43 UTC`
 
-OpenSTA reads the characterisation library and one rail view per supply pin, applies each vector of proof/vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/lpflow_cells.v. A separate ngspice session for each instance holds the same cell from build/extracted and books it by the device split. The sum of the views must meet max(5% of SPICE, 1 pW) against the SPICE total, and each view max(5%, 0.01 fW) against the power booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
+OpenSTA reads the characterisation library and one rail view per supply pin, applies each vector of proof/vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/lpflow_cells.v. The reference is a separate ngspice session for each cell of each vector, built by the proof from the same netlist and build/extracted, with node 0 at ground and one source per pin. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views must meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
 
 | library | file |
 | --- | --- |
@@ -11,168 +11,300 @@ OpenSTA reads the characterisation library and one rail view per supply pin, app
 | KAPWR | build/proof/ss_n40C_1v60/view_KAPWR.lib |
 | LOWLVPWR | build/proof/ss_n40C_1v60/view_LOWLVPWR.lib |
 
+## Reference
+
+| setting | value |
+| --- | ---: |
+| reltol | 0.001 |
+| vntol | 1e-06 |
+| abstol | 1e-17 |
+| itl2 | 500 |
+| hold_ohms | 1000 |
+| release_steps | 16 |
+| output_pct | 10 |
+| kcl_pct | 0.5 |
+| kcl_floor_A | 5e-16 |
+| gmin | 1e-18 |
+
+36 of 36 sessions converged and held every output at its level.
+The largest difference between the device bulk currents and I(VPB) was -4.06e-15 A (I(VPB) 4.367e-12 A), and between the supply side and the ground side 0.00709 pW (ground side 6.98 pW).
+
 ## Instances
 
-| vector | instance | state | STA, sum of views | SPICE | error | allowed | verdict |
+| vector | instance | state | STA, sum of views | reference | error | allowed | verdict |
 | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
 | v0 | clkinvkapwr_2 | A=0 | 5.722e-06 | 5.722e-06 | -1.286e-13 | 1 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | 1.642 | 1.642 | -4.266e-07 | 1 | pass |
-| v0 | inputiso1p_1 | A=1 SLEEP=1 | 0.9497 | 0.9497 | -5.053e-08 | 1 | pass |
-| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 8.208 | 8.208 | -8.23e-07 | 1 | pass |
-| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 1.478 | 1.478 | 2.198e-07 | 1 | pass |
+| v0 | inputiso1p_1 | A=1 SLEEP=1 | 0.9497 | 0.9497 | -4.46e-08 | 1 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 8.208 | 8.208 | -6.56e-06 | 1 | pass |
+| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 1.478 | 1.478 | -5.246e-07 | 1 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | 0.9706 | 0.9706 | -1.135e-07 | 1 | pass |
 | v1 | clkinvkapwr_2 | A=1 | 1.231 | 1.231 | -5.725e-07 | 1 | pass |
-| v1 | isobufsrc_4 | A=0 SLEEP=1 | 1.642 | 1.642 | -4.407e-07 | 1 | pass |
+| v1 | isobufsrc_4 | A=0 SLEEP=1 | 1.642 | 1.642 | -3.906e-06 | 1 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | 0.9497 | 0.9497 | -4.5e-08 | 1 | pass |
-| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 6.98 | 6.98 | -1.523e-07 | 1 | pass |
-| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 1.608 | 1.608 | -2.699e-07 | 1 | pass |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 6.98 | 6.98 | 0.0006773 | 1 | pass |
+| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 1.608 | 1.608 | -1.663e-06 | 1 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | 1.381 | 1.381 | -1.481e-07 | 1 | pass |
 | v2 | clkinvkapwr_2 | A=0 | 5.722e-06 | 5.722e-06 | -1.286e-13 | 1 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | 0.4111 | 0.4111 | -2.577e-08 | 1 | pass |
-| v2 | inputiso1p_1 | A=0 SLEEP=1 | 0.001368 | 0.001368 | -2.509e-11 | 1 | pass |
-| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 8.208 | 8.208 | -7.981e-07 | 1 | pass |
-| v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1.478 | 1.478 | -2.369e-08 | 1 | pass |
+| v2 | inputiso1p_1 | A=0 SLEEP=1 | 0.001368 | 0.001368 | 2.747e-08 | 1 | pass |
+| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 8.208 | 8.207 | 0.0006804 | 1 | pass |
+| v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1.478 | 1.478 | -5.236e-07 | 1 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | 0.9706 | 0.9706 | -1.135e-07 | 1 | pass |
 | v3 | clkinvkapwr_2 | A=1 | 1.231 | 1.231 | -5.725e-07 | 1 | pass |
-| v3 | isobufsrc_4 | A=1 SLEEP=1 | 0.4143 | 0.4143 | 1.16e-07 | 1 | pass |
+| v3 | isobufsrc_4 | A=1 SLEEP=1 | 0.4143 | 0.4143 | 1.558e-06 | 1 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | 0.4104 | 0.4104 | -3.907e-08 | 1 | pass |
 | v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | 2.053 | 2.053 | 1.104e-07 | 1 | pass |
-| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 1.608 | 1.608 | -2.223e-07 | 1 | pass |
+| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 1.608 | 1.608 | -1.81e-06 | 1 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | 1.381 | 1.381 | -1.481e-07 | 1 | pass |
 | v4 | clkinvkapwr_2 | A=0 | 5.722e-06 | 5.722e-06 | -1.286e-13 | 1 | pass |
-| v4 | isobufsrc_4 | A=0 SLEEP=1 | 1.642 | 1.642 | -4.407e-07 | 1 | pass |
-| v4 | inputiso1p_1 | A=0 SLEEP=1 | 0.001368 | 0.001368 | -2.509e-11 | 1 | pass |
-| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 6.98 | 6.98 | -1.523e-07 | 1 | pass |
-| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1.478 | 1.478 | 2.95e-07 | 1 | pass |
+| v4 | isobufsrc_4 | A=0 SLEEP=1 | 1.642 | 1.642 | -3.906e-06 | 1 | pass |
+| v4 | inputiso1p_1 | A=0 SLEEP=1 | 0.001368 | 0.001368 | 2.747e-08 | 1 | pass |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 6.98 | 6.98 | 0.0006773 | 1 | pass |
+| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1.478 | 1.478 | -8.383e-07 | 1 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | 0.9706 | 0.9706 | -1.135e-07 | 1 | pass |
 | v5 | clkinvkapwr_2 | A=1 | 1.231 | 1.231 | -5.725e-07 | 1 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | 0.4111 | 0.4111 | -2.577e-08 | 1 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | 0.9497 | 0.9497 | -4.5e-08 | 1 | pass |
-| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 8.208 | 8.208 | -7.981e-07 | 1 | pass |
-| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 1.608 | 1.608 | -3.085e-08 | 1 | pass |
+| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 8.208 | 8.207 | 0.0006804 | 1 | pass |
+| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 1.608 | 1.608 | -1.417e-06 | 1 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | 1.381 | 1.381 | -1.481e-07 | 1 | pass |
 
-## Rail views
+## Rail views against the reference
 
-| vector | instance | state | view | STA | SPICE booked | error | allowed | verdict |
+| vector | instance | state | view | STA | reference | error | allowed | verdict |
+| --- | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
+| v0 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkinvkapwr_2 | A=0 | KAPWR | 5.722e-06 | 5.551e-06 | 1.713e-07 | 0.001 | pass |
+| v0 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | isobufsrc_4 | A=0 SLEEP=0 | VPWR | 1.642 | 1.642 | 3.169e-05 | 0.08208 | pass |
+| v0 | isobufsrc_4 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | isobufsrc_4 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | inputiso1p_1 | A=1 SLEEP=1 | VPWR | 0.9497 | 0.9497 | 8.046e-06 | 0.04748 | pass |
+| v0 | inputiso1p_1 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | inputiso1p_1 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | VPWR | 1.642 | 1.642 | 8.336e-06 | 0.08208 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | KAPWR | 6.566 | 6.566 | 6.955e-05 | 0.3283 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | VPWR | 1.478 | 1.478 | 1.18e-06 | 0.07389 | pass |
+| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 0.9706 | 0.9706 | 6.143e-06 | 0.04853 | pass |
+| v0 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 2.876e-06 | 4.025e-05 | -3.737e-05 | 0.001 | pass |
+| v1 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkinvkapwr_2 | A=1 | KAPWR | 1.231 | 1.231 | -5.365e-07 | 0.06156 | pass |
+| v1 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 1.642 | 1.642 | 4.573e-06 | 0.08208 | pass |
+| v1 | isobufsrc_4 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | isobufsrc_4 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | inputiso1p_1 | A=1 SLEEP=0 | VPWR | 0.9497 | 0.9497 | 4.277e-06 | 0.04748 | pass |
+| v1 | inputiso1p_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | inputiso1p_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 0.4143 | 0.4143 | 8.839e-06 | 0.02071 | pass |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 6.566 | 6.566 | 6.816e-05 | 0.3283 | pass |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | VPWR | 1.608 | 1.608 | -5.492e-06 | 0.08041 | pass |
+| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 0.9706 | 0.9705 | 1.863e-05 | 0.04853 | pass |
+| v1 | lsbuf_lh_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 0.4104 | 0.4104 | -3.922e-05 | 0.02052 | pass |
+| v2 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkinvkapwr_2 | A=0 | KAPWR | 5.722e-06 | 5.551e-06 | 1.713e-07 | 0.001 | pass |
+| v2 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 0.4111 | 0.411 | 7.736e-05 | 0.02055 | pass |
+| v2 | isobufsrc_4 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | isobufsrc_4 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 0.001368 | 0.001361 | 7.076e-06 | 0.001 | pass |
+| v2 | inputiso1p_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | inputiso1p_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWR | 1.642 | 1.642 | 2.476e-05 | 0.08208 | pass |
+| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | KAPWR | 6.566 | 6.566 | 7.094e-05 | 0.3283 | pass |
+| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | VPWR | 1.478 | 1.478 | 4.956e-06 | 0.07389 | pass |
+| v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 0.9706 | 0.9706 | 6.143e-06 | 0.04853 | pass |
+| v2 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 2.876e-06 | 4.025e-05 | -3.737e-05 | 0.001 | pass |
+| v3 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkinvkapwr_2 | A=1 | KAPWR | 1.231 | 1.231 | -5.365e-07 | 0.06156 | pass |
+| v3 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | isobufsrc_4 | A=1 SLEEP=1 | VPWR | 0.4143 | 0.4143 | 4.893e-06 | 0.02071 | pass |
+| v3 | isobufsrc_4 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | isobufsrc_4 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | inputiso1p_1 | A=0 SLEEP=0 | VPWR | 0.4104 | 0.4104 | 1.531e-06 | 0.02052 | pass |
+| v3 | inputiso1p_1 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | inputiso1p_1 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | VPWR | 0.4111 | 0.411 | 6.21e-05 | 0.02055 | pass |
+| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | KAPWR | 1.642 | 1.642 | -0.0002191 | 0.08209 | pass |
+| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | VPWR | 1.608 | 1.608 | -9.24e-06 | 0.08041 | pass |
+| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 0.9706 | 0.9705 | 1.863e-05 | 0.04853 | pass |
+| v3 | lsbuf_lh_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 0.4104 | 0.4104 | -3.922e-05 | 0.02052 | pass |
+| v4 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkinvkapwr_2 | A=0 | KAPWR | 5.722e-06 | 5.551e-06 | 1.713e-07 | 0.001 | pass |
+| v4 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 1.642 | 1.642 | 4.573e-06 | 0.08208 | pass |
+| v4 | isobufsrc_4 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | isobufsrc_4 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 0.001368 | 0.001361 | 7.076e-06 | 0.001 | pass |
+| v4 | inputiso1p_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | inputiso1p_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 0.4143 | 0.4143 | 8.839e-06 | 0.02071 | pass |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 6.566 | 6.566 | 6.816e-05 | 0.3283 | pass |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | VPWR | 1.478 | 1.478 | 3.801e-06 | 0.07389 | pass |
+| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 0.9706 | 0.9706 | 6.143e-06 | 0.04853 | pass |
+| v4 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 2.876e-06 | 4.025e-05 | -3.737e-05 | 0.001 | pass |
+| v5 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkinvkapwr_2 | A=1 | KAPWR | 1.231 | 1.231 | -5.365e-07 | 0.06156 | pass |
+| v5 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 0.4111 | 0.411 | 7.736e-05 | 0.02055 | pass |
+| v5 | isobufsrc_4 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | isobufsrc_4 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | inputiso1p_1 | A=1 SLEEP=0 | VPWR | 0.9497 | 0.9497 | 4.277e-06 | 0.04748 | pass |
+| v5 | inputiso1p_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | inputiso1p_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWR | 1.642 | 1.642 | 2.476e-05 | 0.08208 | pass |
+| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | KAPWR | 6.566 | 6.566 | 7.094e-05 | 0.3283 | pass |
+| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | VPWR | 1.608 | 1.608 | -5.318e-06 | 0.08039 | pass |
+| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 0.9706 | 0.9705 | 1.863e-05 | 0.04853 | pass |
+| v5 | lsbuf_lh_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 0.4104 | 0.4104 | -3.922e-05 | 0.02052 | pass |
+
+## Rail views against the states' booking
+
+| vector | instance | state | view | STA | states booked | error | allowed | verdict |
 | --- | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
 | v0 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v0 | clkinvkapwr_2 | A=0 | KAPWR | 5.722e-06 | 5.722e-06 | -1.286e-13 | 0.001 | pass |
+| v0 | clkinvkapwr_2 | A=0 | KAPWR | 5.722e-06 | 5.722e-06 | -1.29e-13 | 0.001 | pass |
 | v0 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v0 | isobufsrc_4 | A=0 SLEEP=0 | VPWR | 1.642 | 1.642 | -4.266e-07 | 0.08208 | pass |
+| v0 | isobufsrc_4 | A=0 SLEEP=0 | VPWR | 1.642 | 1.642 | -4.27e-07 | 0.08208 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v0 | inputiso1p_1 | A=1 SLEEP=1 | VPWR | 0.9497 | 0.9497 | -5.053e-08 | 0.04748 | pass |
+| v0 | inputiso1p_1 | A=1 SLEEP=1 | VPWR | 0.9497 | 0.9497 | -5.05e-08 | 0.04748 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | VPWR | 1.642 | 1.642 | -4.515e-07 | 0.08208 | pass |
-| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | KAPWR | 6.566 | 6.566 | -3.715e-07 | 0.3283 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | VPWR | 1.642 | 1.642 | -4.51e-07 | 0.08208 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | KAPWR | 6.566 | 6.566 | -3.72e-07 | 0.3283 | pass |
 | v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | VPWR | 1.478 | 1.478 | 2.198e-07 | 0.07389 | pass |
+| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | VPWR | 1.478 | 1.478 | 2.2e-07 | 0.07389 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 0.9706 | 0.9706 | -1.135e-07 | 0.04853 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v0 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 2.876e-06 | 2.876e-06 | -2.626e-13 | 0.001 | pass |
+| v0 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 2.876e-06 | 2.876e-06 | -2.63e-13 | 0.001 | pass |
 | v1 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v1 | clkinvkapwr_2 | A=1 | KAPWR | 1.231 | 1.231 | -5.725e-07 | 0.06156 | pass |
+| v1 | clkinvkapwr_2 | A=1 | KAPWR | 1.231 | 1.231 | -5.73e-07 | 0.06156 | pass |
 | v1 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v1 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 1.642 | 1.642 | -4.407e-07 | 0.08208 | pass |
+| v1 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 1.642 | 1.642 | -4.41e-07 | 0.08208 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | VPWR | 0.9497 | 0.9497 | -4.5e-08 | 0.04748 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 0.4143 | 0.4143 | 2.242e-08 | 0.02071 | pass |
-| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 6.566 | 6.566 | -3.715e-07 | 0.3283 | pass |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 0.4143 | 0.4143 | 2.24e-08 | 0.02071 | pass |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 6.566 | 6.566 | -3.72e-07 | 0.3283 | pass |
 | v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | VPWR | 1.608 | 1.608 | -2.699e-07 | 0.08041 | pass |
+| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | VPWR | 1.608 | 1.608 | -2.7e-07 | 0.08041 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 0.9706 | 0.9706 | -1.149e-07 | 0.04853 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v1 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 0.4104 | 0.4104 | -3.316e-08 | 0.02052 | pass |
+| v1 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 0.4104 | 0.4104 | -3.32e-08 | 0.02052 | pass |
 | v2 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v2 | clkinvkapwr_2 | A=0 | KAPWR | 5.722e-06 | 5.722e-06 | -1.286e-13 | 0.001 | pass |
+| v2 | clkinvkapwr_2 | A=0 | KAPWR | 5.722e-06 | 5.722e-06 | -1.29e-13 | 0.001 | pass |
 | v2 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v2 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 0.4111 | 0.4111 | -2.577e-08 | 0.02056 | pass |
+| v2 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 0.4111 | 0.4111 | -2.58e-08 | 0.02056 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v2 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 0.001368 | 0.001368 | -3.957e-10 | 6.84e-05 | pass |
+| v2 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 0.001368 | 0.001368 | -3.96e-10 | 6.84e-05 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWR | 1.642 | 1.642 | -4.266e-07 | 0.08208 | pass |
-| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | KAPWR | 6.566 | 6.566 | -3.715e-07 | 0.3283 | pass |
+| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWR | 1.642 | 1.642 | -4.27e-07 | 0.08208 | pass |
+| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | KAPWR | 6.566 | 6.566 | -3.72e-07 | 0.3283 | pass |
 | v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | VPWR | 1.478 | 1.478 | -2.369e-08 | 0.07389 | pass |
+| v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | VPWR | 1.478 | 1.478 | -2.4e-08 | 0.07389 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 0.9706 | 0.9706 | -1.135e-07 | 0.04853 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v2 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 2.876e-06 | 2.876e-06 | -2.626e-13 | 0.001 | pass |
+| v2 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 2.876e-06 | 2.876e-06 | -2.63e-13 | 0.001 | pass |
 | v3 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v3 | clkinvkapwr_2 | A=1 | KAPWR | 1.231 | 1.231 | -5.725e-07 | 0.06156 | pass |
+| v3 | clkinvkapwr_2 | A=1 | KAPWR | 1.231 | 1.231 | -5.73e-07 | 0.06156 | pass |
 | v3 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v3 | isobufsrc_4 | A=1 SLEEP=1 | VPWR | 0.4143 | 0.4143 | 8.381e-09 | 0.02071 | pass |
+| v3 | isobufsrc_4 | A=1 SLEEP=1 | VPWR | 0.4143 | 0.4143 | 8.4e-09 | 0.02071 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v3 | inputiso1p_1 | A=0 SLEEP=0 | VPWR | 0.4104 | 0.4104 | -3.907e-08 | 0.02052 | pass |
+| v3 | inputiso1p_1 | A=0 SLEEP=0 | VPWR | 0.4104 | 0.4104 | -3.91e-08 | 0.02052 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | VPWR | 0.4111 | 0.4111 | -2.577e-08 | 0.02056 | pass |
-| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | KAPWR | 1.642 | 1.642 | 1.362e-07 | 0.08208 | pass |
+| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | VPWR | 0.4111 | 0.4111 | -2.58e-08 | 0.02056 | pass |
+| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | KAPWR | 1.642 | 1.642 | 1.36e-07 | 0.08208 | pass |
 | v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | VPWR | 1.608 | 1.608 | -2.223e-07 | 0.08041 | pass |
+| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | VPWR | 1.608 | 1.608 | -2.22e-07 | 0.08041 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 0.9706 | 0.9706 | -1.149e-07 | 0.04853 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v3 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 0.4104 | 0.4104 | -3.316e-08 | 0.02052 | pass |
+| v3 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 0.4104 | 0.4104 | -3.32e-08 | 0.02052 | pass |
 | v4 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v4 | clkinvkapwr_2 | A=0 | KAPWR | 5.722e-06 | 5.722e-06 | -1.286e-13 | 0.001 | pass |
+| v4 | clkinvkapwr_2 | A=0 | KAPWR | 5.722e-06 | 5.722e-06 | -1.29e-13 | 0.001 | pass |
 | v4 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v4 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 1.642 | 1.642 | -4.407e-07 | 0.08208 | pass |
+| v4 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 1.642 | 1.642 | -4.41e-07 | 0.08208 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v4 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 0.001368 | 0.001368 | -3.957e-10 | 6.84e-05 | pass |
+| v4 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 0.001368 | 0.001368 | -3.96e-10 | 6.84e-05 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 0.4143 | 0.4143 | 2.242e-08 | 0.02071 | pass |
-| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 6.566 | 6.566 | -3.715e-07 | 0.3283 | pass |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 0.4143 | 0.4143 | 2.24e-08 | 0.02071 | pass |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 6.566 | 6.566 | -3.72e-07 | 0.3283 | pass |
 | v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | VPWR | 1.478 | 1.478 | 2.95e-07 | 0.07389 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 0.9706 | 0.9706 | -1.135e-07 | 0.04853 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v4 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 2.876e-06 | 2.876e-06 | -2.626e-13 | 0.001 | pass |
+| v4 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 2.876e-06 | 2.876e-06 | -2.63e-13 | 0.001 | pass |
 | v5 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v5 | clkinvkapwr_2 | A=1 | KAPWR | 1.231 | 1.231 | -5.725e-07 | 0.06156 | pass |
+| v5 | clkinvkapwr_2 | A=1 | KAPWR | 1.231 | 1.231 | -5.73e-07 | 0.06156 | pass |
 | v5 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v5 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 0.4111 | 0.4111 | -2.577e-08 | 0.02056 | pass |
+| v5 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 0.4111 | 0.4111 | -2.58e-08 | 0.02056 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | VPWR | 0.9497 | 0.9497 | -4.5e-08 | 0.04748 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWR | 1.642 | 1.642 | -4.266e-07 | 0.08208 | pass |
-| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | KAPWR | 6.566 | 6.566 | -3.715e-07 | 0.3283 | pass |
+| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWR | 1.642 | 1.642 | -4.27e-07 | 0.08208 | pass |
+| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | KAPWR | 6.566 | 6.566 | -3.72e-07 | 0.3283 | pass |
 | v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | VPWR | 1.608 | 1.608 | -3.085e-08 | 0.08039 | pass |
+| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | VPWR | 1.608 | 1.608 | -3.1e-08 | 0.08039 | pass |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 0.9706 | 0.9706 | -1.149e-07 | 0.04853 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v5 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 0.4104 | 0.4104 | -3.316e-08 | 0.02052 | pass |
+| v5 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 0.4104 | 0.4104 | -3.32e-08 | 0.02052 | pass |
 
 ## Worst cases
 
-- Instance bound: v0 isobufsrckapwr_16 (A=0 SLEEP=1) total: STA 8.208 pW, SPICE 8.208 pW, error -8.23e-07 pW against 1 pW.
-- Rail views: v1 clkinvkapwr_2 (A=1) KAPWR: STA 1.231 pW, SPICE 1.231 pW, error -5.725e-07 pW against 0.06156 pW.
+- Instance: v2 isobufsrckapwr_16 (A=0 SLEEP=0) total against the reference: STA 8.208 pW, SPICE 8.207 pW, error 0.0006804 pW against 1 pW.
+- View against the reference: v0 lsbuf_lh_isowell_tap_1 (A=0) LOWLVPWR against the reference: STA 2.876e-06 pW, SPICE 4.025e-05 pW, error -3.737e-05 pW against 0.001 pW.
+- View against the states' booking: v1 clkinvkapwr_2 (A=1) KAPWR against the states' booking: STA 1.231 pW, SPICE 1.231 pW, error -5.73e-07 pW against 0.06156 pW.
 
 ## Below the instance floor
 
-States whose SPICE total is under 1 pW, where the instance bound is the floor and the rail views carry the proof.
+States whose reference total is under 1 pW, where the instance bound is the floor and the rail views carry the proof.
 
 - lpflow_clkinvkapwr_2 A=0: 5.722e-06 pW
 - lpflow_inputiso1p_1 A=0 SLEEP=0: 0.4104 pW
@@ -185,43 +317,43 @@ States whose SPICE total is under 1 pW, where the instance bound is the floor an
 
 ## What report_power leaves out
 
-report_power on the library itself, unsplit, against the SPICE total. OpenSTA counts only leakage groups on primary_power pins, so the share booked to a backup_power pin (KAPWR) is dropped, and a cell with no counted group is given its cell_leakage_power.
+report_power on the library itself, unsplit, against the reference total. OpenSTA counts only leakage groups on primary_power pins, so the share booked to a backup_power pin (KAPWR) is dropped, and a cell with no counted group is given its cell_leakage_power.
 
-| vector | instance | state | report_power | SPICE | SPICE − report_power | dropped share |
+| vector | instance | state | report_power | reference | reference − report_power | dropped share |
 | --- | --- | --- | ---: | ---: | ---: | ---: |
 | v0 | clkinvkapwr_2 | A=0 | 0.6156 | 5.722e-06 | -0.6156 | 5.722e-06 |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | 1.642 | 1.642 | 4.266e-07 | 0 |
-| v0 | inputiso1p_1 | A=1 SLEEP=1 | 0.9497 | 0.9497 | 5.053e-08 | 0 |
+| v0 | inputiso1p_1 | A=1 SLEEP=1 | 0.9497 | 0.9497 | 4.46e-08 | 0 |
 | v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 1.642 | 8.208 | 6.566 | 6.566 |
-| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 1.478 | 1.478 | -2.198e-07 | 0 |
+| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 1.478 | 1.478 | 5.246e-07 | 0 |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | 0.9706 | 0.9706 | 6.262e-08 | 0 |
 | v1 | clkinvkapwr_2 | A=1 | 0.6156 | 1.231 | 0.6156 | 1.231 |
-| v1 | isobufsrc_4 | A=0 SLEEP=1 | 1.642 | 1.642 | 4.407e-07 | 0 |
+| v1 | isobufsrc_4 | A=0 SLEEP=1 | 1.642 | 1.642 | 3.906e-06 | 0 |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | 0.9497 | 0.9497 | 4.5e-08 | 0 |
-| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 0.4143 | 6.98 | 6.566 | 6.566 |
-| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 1.608 | 1.608 | 2.699e-07 | 0 |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 0.4143 | 6.98 | 6.565 | 6.566 |
+| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 1.608 | 1.608 | 1.663e-06 | 0 |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | 1.381 | 1.381 | 1.721e-07 | 0 |
 | v2 | clkinvkapwr_2 | A=0 | 0.6156 | 5.722e-06 | -0.6156 | 5.722e-06 |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | 0.4111 | 0.4111 | 2.577e-08 | 0 |
-| v2 | inputiso1p_1 | A=0 SLEEP=1 | 0.001368 | 0.001368 | 2.509e-11 | 0 |
-| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 1.642 | 8.208 | 6.566 | 6.566 |
-| v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1.478 | 1.478 | 2.369e-08 | 0 |
+| v2 | inputiso1p_1 | A=0 SLEEP=1 | 0.001368 | 0.001368 | -2.747e-08 | 0 |
+| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 1.642 | 8.207 | 6.565 | 6.566 |
+| v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1.478 | 1.478 | 5.236e-07 | 0 |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | 0.9706 | 0.9706 | 6.262e-08 | 0 |
 | v3 | clkinvkapwr_2 | A=1 | 0.6156 | 1.231 | 0.6156 | 1.231 |
-| v3 | isobufsrc_4 | A=1 SLEEP=1 | 0.4143 | 0.4143 | -1.16e-07 | 0 |
+| v3 | isobufsrc_4 | A=1 SLEEP=1 | 0.4143 | 0.4143 | -1.558e-06 | 0 |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | 0.4104 | 0.4104 | 3.907e-08 | 0 |
 | v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | 0.4111 | 2.053 | 1.642 | 1.642 |
-| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 1.608 | 1.608 | 2.223e-07 | 0 |
+| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 1.608 | 1.608 | 1.81e-06 | 0 |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | 1.381 | 1.381 | 1.721e-07 | 0 |
 | v4 | clkinvkapwr_2 | A=0 | 0.6156 | 5.722e-06 | -0.6156 | 5.722e-06 |
-| v4 | isobufsrc_4 | A=0 SLEEP=1 | 1.642 | 1.642 | 4.407e-07 | 0 |
-| v4 | inputiso1p_1 | A=0 SLEEP=1 | 0.001368 | 0.001368 | 2.509e-11 | 0 |
-| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 0.4143 | 6.98 | 6.566 | 6.566 |
-| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1.478 | 1.478 | -2.95e-07 | 0 |
+| v4 | isobufsrc_4 | A=0 SLEEP=1 | 1.642 | 1.642 | 3.906e-06 | 0 |
+| v4 | inputiso1p_1 | A=0 SLEEP=1 | 0.001368 | 0.001368 | -2.747e-08 | 0 |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 0.4143 | 6.98 | 6.565 | 6.566 |
+| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1.478 | 1.478 | 8.383e-07 | 0 |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | 0.9706 | 0.9706 | 6.262e-08 | 0 |
 | v5 | clkinvkapwr_2 | A=1 | 0.6156 | 1.231 | 0.6156 | 1.231 |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | 0.4111 | 0.4111 | 2.577e-08 | 0 |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | 0.9497 | 0.9497 | 4.5e-08 | 0 |
-| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 1.642 | 8.208 | 6.566 | 6.566 |
-| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 1.608 | 1.608 | 3.085e-08 | 0 |
+| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 1.642 | 8.207 | 6.565 | 6.566 |
+| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 1.608 | 1.608 | 1.417e-06 | 0 |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | 1.381 | 1.381 | 1.721e-07 | 0 |
