@@ -3,9 +3,9 @@ PYTHON ?= $(VENV)/bin/python
 UTDRIP = PYTHONPATH=$(CURDIR)/src $(PYTHON) -m utdrip.cli
 JOBS ?= $(shell nproc)
 
-.PHONY: all venv netlists models monitor states loadcheck lowsupply plain capacitance study compare lib libcheck mapcheck proof gates signoff test clean
+.PHONY: all venv netlists models monitor states loadcheck lowsupply plain capacitance study temperature compare lib libcheck mapcheck proof gates signoff test clean
 
-all: netlists models monitor states loadcheck lowsupply plain capacitance study compare lib libcheck mapcheck proof gates signoff
+all: netlists models monitor states loadcheck lowsupply plain capacitance study temperature compare lib libcheck mapcheck proof gates signoff
 
 venv: $(VENV)/.installed
 
@@ -42,6 +42,9 @@ capacitance: venv
 study: venv
 	$(UTDRIP) study -j $(JOBS)
 
+temperature: venv
+	$(UTDRIP) temperature -j $(JOBS)
+
 compare: venv
 	$(UTDRIP) compare
 
@@ -62,6 +65,7 @@ gates: venv
 
 signoff:
 	signoff run signoff/lpflow.toml -j $(JOBS)
+	signoff run signoff/lpflow-hot.toml -j $(JOBS)
 
 test: venv
 	PYTHONPATH=$(CURDIR)/src $(PYTHON) -m pytest -q

@@ -413,3 +413,42 @@ Rows M1 and P1 are the two faults found in the landed code. Rows 18 to 22 are th
      - The window is placed by current level (M1) and a window that meets the sweep's start fails.
      - tests/test_monitor.py (start.csv); ``make monitor``
 
+
+Findings while building the corners past 125 C
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 34 30
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - T1
+     - At ff_150C_1v95 six states failed the well split, Σ device bulk currents against I(VPB), by 0.12% to 0.25% (clkinvkapwr_2 with A high: 1.1445e-10 A against 1.1459e-10 A). The booking left out impact ionisation, 4.5e-14 A in each on pfet_01v8_hvt there.
+     - medium
+     - [isub] is saved and counted in the bulk current of the states run and of the proof's reference. Every state passes at every corner.
+     - tests/test_booking.py::test_impact_ionisation_is_drawn_from_the_well (the split closes with isub and fails without it); ``make states`` at six corners
+   * - T2
+     - With [isub] saved, the six-cell resolution deck named 1,071 probes on one ``save`` line. ngspice answered "save: too many args", saved no device probe and every resolution block failed with "indexing a scalar".
+     - medium
+     - The decks save a hundred names to a line after ``save all``.
+     - tests/test_states.py::test_resolution_deck_saves_every_probe_in_short_lines; ``make states``
+   * - T3
+     - The kit ships no table at 150 C. The comparator and the gates needed a kit median at every corner, so a hot corner could neither be graded nor released.
+     - medium
+     - A corner is set ``shipped = false`` in utdrip.toml. Its findings say in one line that no kit median applies and list the measured states, and it is released on its own measurements. ``make gates`` fails when the kit has a table at such a corner, when its findings were graded after all, and when it stands as left out; the configuration refuses one set as left out.
+     - tests/test_gates.py (corners without a shipped table); tests/test_compare.py::test_corner_without_table_is_measured_not_graded; ``make gates``
+   * - T4
+     - Every figure past 125 C is a model extrapolation, and a reader of the written library or a report could take it for a characterised figure.
+     - medium
+     - The configuration marks a corner above 125 C as extrapolated from its temperature. The written library carries a library-level ``comment``, and the findings, monitor and proof reports say so in the heading. OpenSTA and Yosys read the libraries without a message.
+     - tests/test_writer.py::test_extrapolated_corner_says_so_at_library_level; ``make mapcheck``; ``signoff run signoff/lpflow-hot.toml`` (SIGNOFF PASS, 2026-12-20)
+   * - 23
+     - A latch hold state at ss (D=0 SLEEP_B=0, Q named 1) read Q = 0 V at -40 and -35 C and 1.6 V from -30 C on with no message, so an unchecked sweep mixed two states. One Arrhenius line over -40 to 125 C reached R² 0.843 (isobufsrc_4 A=1 SLEEP=0, ss) and put the 150 C ratio at 8.31.
+     - medium-high
+     - ``make temperature`` sweeps each process from 175 C down to -40 C. The latch is held and released at its named level at every step, and every step is checked and booked as an observation of the states stage is. A sweep whose block reports a convergence message is halved down to single steps, and a step still rejected is measured again alone from the states stage's settle starts; one rejected from every start is named. The energy is given only at R² ≥ 0.99 (2 of 66 states), and the 150 C ratio comes from a fit over 100 to 125 C (0.98 to 1.35). The sweep agrees with the states stage within max(5%, 0.01 fW) at every compared corner, the ss hold state at -40 C from its settle start.
+     - tests/test_temperature.py (a fit of three points of known energy, the R² gate either side of 0.99, the 150 C ratio by hand, a non-converged step rejected there and kept elsewhere, the step measured again from a settle start against a states run, agreement either side of the bound, missing or garbled data); ``make temperature`` (reports/temperature.md)
+

@@ -4,7 +4,7 @@ from conftest import FIXTURES, ISOBUF, NETLISTS
 from utdrip import netlist, spice
 from utdrip.booking import BookingError, book, bulk_current, split_well
 
-FIELDS = ("ibd", "ibs", "igidl", "igisl")
+FIELDS = ("ibd", "ibs", "igidl", "igisl", "isub")
 
 
 @pytest.fixture
@@ -69,12 +69,31 @@ def test_bulk_current_from_log(clean):
 
     # X12 has its source junction reverse biased by 1.6 V, so its bulk returns
     # current to VNB. I(VNB) cannot confirm it because with VNB at -VDD it sits at
-    # roundoff (about 6e-16 A), so the junction value itself is checked.
-    assert records["X12"]["ibs"] < 0
-    assert bulk_current(records["X12"], "n") == pytest.approx(-1.62096e-18, rel=1e-4, abs=0)
+    # roundoff (about 6e-16 A), so the junction value itself is checked. Its channel carries
+    # 5.5e-17 A with Vds at VDD, and the impact ionisation of that leaves the bulk too.
+    assert records["X12"]["ibs"] < 0 and records["X12"]["isub"] > 0
+    assert bulk_current(records["X12"], "n") == pytest.approx(-1.62096e-18 - 3.41599e-20,
+                                                              rel=1e-4, abs=0)
 
 
 def test_pin_the_cell_lacks(limits):
     drawn = {"VPWR": 1e-13, "VPB": 3e-12, "VGND": -3.1e-12}
     with pytest.raises(BookingError, match="KAPWR"):
         book(drawn, 1.8, [(3e-12, "KAPWR")], *limits)
+
+
+def test_impact_ionisation_is_drawn_from_the_well(limits):
+    # clkinvkapwr_2 with A high at ff_150C_1v95: X1 and X2 in the n-channel sense, X4 as X1;
+    # without isub the split misses I(VPB) by 1.4e-13 A, 0.12%
+    x1 = {"ibd": -1.33814e-11, "ibs": -3.42894e-16, "igidl": 5.06424e-12, "igisl": 0.0,
+          "isub": 4.53396e-14}
+    x2 = {"ibd": -3.42786e-16, "ibs": -7.24956e-11, "igidl": 0.0, "igisl": 5.06424e-12,
+          "isub": 4.53396e-14}
+    well = 1.14590e-10
+    pfets = [(bulk_current(record, "p"), "KAPWR") for record in (x1, x2, x1)]
+    assert bulk_current(x1, "p") == pytest.approx(1.33814e-11 + 3.42894e-16 + 5.06424e-12
+                                                  + 4.53396e-14, rel=1e-12, abs=0)
+    split_well(well, pfets, *limits)
+    without = [(current - 4.53396e-14, supply) for current, supply in pfets]
+    with pytest.raises(BookingError):
+        split_well(well, without, *limits)

@@ -122,3 +122,23 @@ def test_plain_section_ratio_and_missing_twin():
     assert lines[-1] == "Kit median of the plain netlist: 16.1% (extracted: 27.2%)."
     with pytest.raises(ValueError, match="no extracted twin"):
         plain_section(grade(2e-12, 27.2), grade(3e-12, 16.1, state="A=0"))
+
+
+# CORNER WITHOUT A SHIPPED TABLE
+def test_corner_without_table_is_measured_not_graded(tmp_path):
+    found = config()
+    found.corners[0].temp, found.corners[0].shipped = 150.0, False
+    grade = grade_corner(found, CORNER, states(TABLE), None)
+    assert grade.median_pct is None and grade.within is None and grade.kit_path is None
+    assert [row["digit"] for row in grade.rows] == [None] * 4
+    assert [row["total_W"] for row in grade.rows] == [5e-12, 1.5e-12, 3e-12, 2.2e-12]
+
+    path = write_findings(tmp_path / "findings.md", CORNER, grade.rows, grade.median_pct,
+                          limit_pct=50.0, uncovered=grade.uncovered, overlap=grade.overlap,
+                          means=grade.means, kit_path=None, states_path=tmp_path / "states.csv",
+                          run="test", extrapolated=True)
+    text = path.read_text()
+    assert text.startswith(f"# Leakage findings at {CORNER}, model extrapolation\n")
+    assert text.count("no kit median applies") == 1
+    assert "Kit median" not in text and "shipped" not in text.split("|", 1)[1]
+    assert "| cell_iso | A=0 SLEEP=1 | 1.500 | 1.500 |" in text

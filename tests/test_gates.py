@@ -4,14 +4,14 @@ from pathlib import Path
 import pytest
 
 from utdrip import gates
-from utdrip.config import load
+from utdrip.config import ConfigError, load
 from utdrip.gates import GateError, check, read_pending, read_summary
 
 CASES = Path(__file__).parent / "cases" / "gates"
 CLKINV = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 ISOBUF = "sky130_fd_sc_hd__lpflow_isobufsrc_4"
 INPUTISO = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
-RELEASED, LEFT_OUT = "ss_n40C_1v60", "tt_025C_1v80"
+RELEASED, LEFT_OUT, HOT = "ss_n40C_1v60", "tt_025C_1v80", "tt_150C_1v80"
 TT_ROW = f"lpflow:liberty:{LEFT_OUT}/present"
 SPECIFIED = [INPUTISO, ISOBUF, CLKINV]
 
@@ -33,8 +33,9 @@ def pending():
 @pytest.fixture
 def summaries(config):
     limit = config.grade["kit_median_max_pct"]
-    return {RELEASED: {"median_pct": 27.2, "limit_pct": limit, "graded": 6},
-            LEFT_OUT: {"median_pct": 77.6, "limit_pct": limit, "graded": 6}}
+    return {RELEASED: {"shipped": True, "median_pct": 27.2, "limit_pct": limit, "graded": 6},
+            LEFT_OUT: {"shipped": True, "median_pct": 77.6, "limit_pct": limit, "graded": 6},
+            HOT: {"shipped": False, "median_pct": None, "limit_pct": limit, "graded": 0}}
 
 
 def write_summary(build, corner, **summary):
@@ -52,6 +53,7 @@ def failing(config, pending, summaries, *words):
 # PENDING LIST
 def test_pending_skips_comments_and_blanks(pending):
     assert pending == {present(INPUTISO): "not characterised yet",
+                       present(INPUTISO, HOT): "not characterised yet",
                        TT_ROW: "left out: kit median 77.6% over the 50% limit"}
 
 
@@ -74,8 +76,10 @@ def test_pending_missing(tmp_path):
 
 # SUMMARY
 def test_summary_reads(tmp_path):
-    write_summary(tmp_path, RELEASED, median_pct=27.2, limit_pct=50.0, graded=6)
+    write_summary(tmp_path, RELEASED, shipped=True, median_pct=27.2, limit_pct=50.0, graded=6)
     assert read_summary(RELEASED, tmp_path)["median_pct"] == 27.2
+    write_summary(tmp_path, HOT, shipped=False, median_pct=None, limit_pct=50.0, graded=0)
+    assert read_summary(HOT, tmp_path)["median_pct"] is None
 
 
 def test_summary_missing(tmp_path):
@@ -84,8 +88,10 @@ def test_summary_missing(tmp_path):
 
 
 @pytest.mark.parametrize("summary, words", [
-    ({"limit_pct": 50.0, "graded": 6}, "no median_pct"),
-    ({"median_pct": 27.2, "limit_pct": 50.0, "graded": 0}, "no state was graded"),
+    ({"shipped": True, "limit_pct": 50.0, "graded": 6}, "no median_pct"),
+    ({"median_pct": 27.2, "limit_pct": 50.0, "graded": 6}, "no shipped"),
+    ({"shipped": True, "median_pct": 27.2, "limit_pct": 50.0, "graded": 0}, "no state was graded"),
+    ({"shipped": True, "median_pct": None, "limit_pct": 50.0, "graded": 6}, "no state was graded"),
 ])
 def test_summary_rejects(tmp_path, summary, words):
     write_summary(tmp_path, RELEASED, **summary)
@@ -141,6 +147,42 @@ def test_accuracy_gate_never_pending(config, pending, summaries):
     assert failing(config, pending, summaries, "utdrip:gate:proof")
 
 
+# CORNERS WITHOUT A SHIPPED TABLE
+def test_corner_without_table_needs_no_median(config, pending, summaries):
+    assert config.corner(HOT).extrapolated and not config.corner(HOT).shipped
+    assert check(config, pending, summaries, SPECIFIED) == []
+
+
+def test_corner_without_table_graded_all_the_same(config, pending, summaries):
+    summaries[HOT] = dict(summaries[RELEASED])
+    assert failing(config, pending, summaries, HOT, "not set as shipped")
+    summaries[RELEASED]["shipped"] = False
+    assert failing(config, pending, summaries, RELEASED, "is set as shipped")
+
+
+def test_corner_without_table_that_the_kit_ships(config, pending, summaries):
+    # tt_025C_1v80 set as shipping no table, while the kit has one
+    corner = config.corner(LEFT_OUT)
+    corner.shipped, corner.released = False, True
+    summaries[LEFT_OUT] = dict(summaries[HOT])
+    del pending[TT_ROW]
+    assert failing(config, pending, summaries, LEFT_OUT, "the kit has")
+
+
+def test_corner_without_table_keeps_no_row(config, pending, summaries):
+    pending[f"lpflow:liberty:{HOT}/present"] = "no kit median"
+    assert failing(config, pending, summaries, HOT, "still stands")
+
+
+def test_corner_without_table_cannot_be_left_out(tmp_path):
+    text = (CASES / "gates.toml").read_text().replace(
+        "released = true\nshipped = false", "released = false\nreason = \"no median\"\nshipped = false")
+    path = tmp_path / "gates.toml"
+    path.write_text(text)
+    with pytest.raises(ConfigError, match="can't be left out"):
+        load(path)
+
+
 # CELLS
 def test_unbuilt_cell_needs_row(config, pending, summaries):
     del pending[present(INPUTISO)]
@@ -166,7 +208,7 @@ def test_built_cell_keeps_no_row(config, pending, summaries):
 
 # MAIN
 def test_main_without_summary(tmp_path, capsys):
-    write_summary(tmp_path, RELEASED, median_pct=27.2, limit_pct=50.0, graded=6)
+    write_summary(tmp_path, RELEASED, shipped=True, median_pct=27.2, limit_pct=50.0, graded=6)
     argv = ["--config", str(CASES / "gates.toml"), "--pending", str(CASES / "pending"),
             "--build", str(tmp_path)]
     assert gates.main(argv) != 0

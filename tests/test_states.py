@@ -199,3 +199,19 @@ def test_zero_gmin_needs_still_nodes(move, given):
 def test_node_lists_must_match():
     with pytest.raises(ValueError, match="free nodes differ"):
         node_move({"Y": 0.0, "a": 0.0}, {"Y": 0.0})
+
+
+def test_resolution_deck_saves_every_probe_in_short_lines(simulator):
+    # one save line of 1,071 names made ngspice refuse it and lose every device probe
+    from utdrip import states
+    corner = simulator.corner("ss_n40C_1v60")
+    entries = [netlist.prepare(simulator, corner.name, cell.name, NETLISTS)[1:]
+               for cell in simulator.cells]
+    deck = states.build_deck(simulator, corner, entries, 10 * corner.gmin,
+                             states.tolerances_of(simulator), resolve_only=True)
+    saves = [line.split()[1:] for line in deck.splitlines() if line.startswith("save ")]
+    probes = [name for line in saves for name in line if name.startswith("@")]
+    assert saves[0] == ["all"] and all(len(line) <= 100 for line in saves)
+    assert len(probes) == len(set(probes)) > 1000
+    assert all(f"{probe}[isub]" in probes
+               for probe in {name.rsplit("[", 1)[0] for name in probes})

@@ -183,3 +183,27 @@ def test_pin_power_on_a_missing_supply_is_refused(tmp_path):
                                 'pin_power = {SLEEP = "LOWLVPWR", X = "KAPWR"}'))
     with pytest.raises(configuration.ConfigError, match="LOWLVPWR"):
         configuration.load(bad)
+
+
+# MODEL EXTRAPOLATION
+def test_extrapolated_corner_says_so_at_library_level(config, tmp_path):
+    import dataclasses
+    from liberty.parser import parse_liberty
+
+    hot = dataclasses.replace(config.corner(SS), name="ss_150C_1v60", temp=150.0)
+    warm = dataclasses.replace(config.corner(SS), name="ss_125C_1v60", temp=125.0)
+    assert hot.extrapolated and not warm.extrapolated
+    assert "comment" not in writer.write_header(config, warm, "warm")
+    text = writer.write_header(config, hot, "hot") + "}\n"
+    comment = str(parse_liberty(text)["comment"])
+    assert "Model extrapolation" in comment and "150 C" in comment and "125 C" in comment
+
+    path = tmp_path / "hot.lib"
+    path.write_text(text)
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\n")
+    result = subprocess.run([shutil.which("sta"), "-no_splash", "-exit", str(script)],
+                            capture_output=True, text=True, timeout=60)
+    lines = (result.stdout + result.stderr).splitlines()
+    assert result.returncode == 0
+    assert [line for line in lines if "Warning" in line or "Error" in line] == []

@@ -16,9 +16,13 @@ class Booking:
 
 
 def bulk_current(record, polarity):
-    """Current a device draws through its bulk terminal (ngspice reports BSIM4 values in n-channel sense)."""
+    """Current a device draws through its bulk terminal (ngspice reports BSIM4 values in n-channel sense).
+
+    Impact ionisation flows into the bulk as GIDL does. It is 4.5e-14 A in each on pfet_01v8_hvt
+    of clkinvkapwr_2 at ff and 150 C, which is 0.12% of the well current there."""
     sign = -1.0 if polarity == "p" else 1.0
-    return sign * (record["ibd"] + record["ibs"] - record["igidl"] - record["igisl"])
+    return sign * (record["ibd"] + record["ibs"] - record["igidl"] - record["igisl"]
+                   - record["isub"])
 
 
 def split_well(drawn_vpb, pfets, split_pct, split_floor):

@@ -68,6 +68,7 @@ COMMANDS = {
     "lowsupply": dispatch("lowsupply"),
     "monitor": dispatch("monitor"),
     "study": dispatch("study"),
+    "temperature": dispatch("temperature"),
     "compare": compare,
     "lib": lib,
     "libcheck": dispatch("liberty.check"),

@@ -8,6 +8,7 @@ SUPPLY_PINS = ("VPWR", "KAPWR", "LOWLVPWR")
 WELL_PINS = ("VPB", "VNB")
 GROUND_PINS = ("VGND",)
 PG_PINS = SUPPLY_PINS + WELL_PINS + GROUND_PINS
+TRUSTED_MAX_C = 125.0          # the models are extrapolated above this temperature
 
 
 class ConfigError(Exception):
@@ -26,6 +27,11 @@ class Corner:
     median_pct: float | None = None
     run: str = ""
     left_out: dict = field(default_factory=dict)
+    shipped: bool = True       # the kit ships a Liberty at this corner
+
+    @property
+    def extrapolated(self):
+        return self.temp > TRUSTED_MAX_C
 
 
 @dataclass
@@ -147,9 +153,12 @@ def load(path=None, kit=None):
             temp=float(entry["temp"]), gmin=float(entry["gmin"]),
             released=bool(entry["released"]), reason=entry.get("reason", ""),
             median_pct=entry.get("median_pct"), run=entry.get("run", ""),
-            left_out=dict(entry.get("left_out", {}))))
+            left_out=dict(entry.get("left_out", {})), shipped=bool(entry.get("shipped", True))))
         if not corners[-1].released and not corners[-1].reason:
             raise ConfigError(f"left-out corner {entry['name']} needs a reason")
+        if not corners[-1].shipped and not corners[-1].released:
+            raise ConfigError(f"corner {entry['name']} has no shipped table to be graded "
+                              f"against, so it can't be left out on a kit median")
 
     cells = []
     for entry in data["cell"]:

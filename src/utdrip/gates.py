@@ -41,10 +41,10 @@ def read_summary(corner, build=BUILD):
         summary = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise GateError(f"{path} is not readable: {error}")
-    for key in ("median_pct", "limit_pct", "graded"):
+    for key in ("shipped", "median_pct", "limit_pct", "graded"):
         if key not in summary:
             raise GateError(f"{path} has no {key}")
-    if summary["graded"] < 1:
+    if summary["shipped"] and (summary["graded"] < 1 or summary["median_pct"] is None):
         raise GateError(f"{path}: no state was graded")
     return summary
 
@@ -78,7 +78,16 @@ def check(config, pending, summaries, specified):
         summary = summaries[corner.name]
         median, limit = summary["median_pct"], summary["limit_pct"]
         row = f"lpflow:liberty:{corner.name}/present"
-        if corner.released:
+        if summary["shipped"] != corner.shipped:
+            failures.append(f"{corner.name} is {'' if corner.shipped else 'not '}set as shipped "
+                            f"in the configuration, but its findings were made otherwise")
+        elif not corner.shipped:
+            if config.kit_liberty(corner.name).is_file():
+                failures.append(f"{corner.name} is set as shipping no table, but the kit has "
+                                f"{config.kit_liberty(corner.name)}")
+            if row in pending:
+                failures.append(f"{corner.name} is released and still stands as {row}")
+        elif corner.released:
             if median > limit:
                 failures.append(f"{corner.name} is released but its kit median is {median:.1f}% "
                                 f"(limit {limit:g}%)")
@@ -123,7 +132,10 @@ def main(argv=None):
     for corner in config.corners:
         summary = summaries[corner.name]
         state = "released" if corner.released else "left out"
-        print(f"gates: {corner.name} kit median {summary['median_pct']:.1f}% ({state})")
+        if summary["median_pct"] is None:
+            print(f"gates: {corner.name} no shipped table, no kit median ({state})")
+        else:
+            print(f"gates: {corner.name} kit median {summary['median_pct']:.1f}% ({state})")
     for failure in failures:
         print(f"gates: FAIL {failure}")
     print(f"gates: {'FAIL' if failures else 'PASS'}")

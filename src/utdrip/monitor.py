@@ -14,7 +14,7 @@ import numpy as np
 
 from . import models, netlist, spice
 from .plots import monitor_plot
-from .config import ROOT, ConfigError, load
+from .config import ROOT, TRUSTED_MAX_C, ConfigError, load
 from .records import BUILD
 
 # Deep enough for every window at every corner up to 150 C. The deepest window starts at
@@ -361,8 +361,14 @@ def gate(fits, listed):
 
 
 # REPORT
-def write_report(path, corner, rows, fits, left_out, run):
-    lines = [f"# Device monitor at {corner}", "", f"Run: `{run}`", "",
+def write_report(path, corner, rows, fits, left_out, run, extrapolated=False):
+    title = f"# Device monitor at {corner}" + (", model extrapolation" if extrapolated else "")
+    lines = [title, "", f"Run: `{run}`", ""]
+    if extrapolated:
+        lines += [f"The models are used here past {TRUSTED_MAX_C:g} C, the highest temperature "
+                  "they are trusted at, so every figure of this corner is a model "
+                  "extrapolation.", ""]
+    lines += [
              "Every (model, W, L) of the six cells, and nfet_01v8 and pfet_01v8 at the sizes "
              "of their own polarity, swept in one session that loads the whole combined "
              f"library. The gate runs from {START_V:g} V to VDD in {STEP_V * 1000:g} mV steps, "
@@ -475,7 +481,7 @@ def main(argv=None):
                 writer.writerows({key: f"{value:.6g}" if isinstance(value, float) else value
                                   for key, value in row.items()} for row in figure_rows)
             write_report(ROOT / "reports" / f"monitor_{corner.name}.md", corner.name,
-                         figure_rows, fits, left_out, run)
+                         figure_rows, fits, left_out, run, corner.extrapolated)
             monitor_plot(ROOT / "reports" / "plots" / f"monitor_{corner.name}.png", corner.name,
                          devices, sweeps, fits)
             print(f"monitor: {corner.name}: {len(devices)} devices, session {seconds:.1f} s",
@@ -488,7 +494,7 @@ def main(argv=None):
                 bare = [pool.submit(bare_load, config.path, corner.name,
                                     run_root / f"bare_{corner.name}") for corner in config.corners]
                 seconds = [job.result() for job in bare]
-            print(f"monitor: three bare whole-library loads "
+            print(f"monitor: {len(seconds)} bare whole-library loads "
                   f"{', '.join(f'{value:.1f}' for value in seconds)} s, "
                   f"{time.monotonic() - started:.1f} s wall")
     except (MonitorError, ConfigError, spice.SpiceError, netlist.NetlistError,

@@ -184,3 +184,68 @@ def monitor_plot(path, corner, devices, sweeps, fits):
     path.parent.mkdir(parents=True, exist_ok=True)
     replace(path, png(monitor_figure(corner, devices, sweeps, fits)))
     return path
+
+
+# TEMPERATURE STUDY
+PROCESS_STYLES = ("-", "--", ":", "-.")
+MARKED_C = (-40, 0, 25, 50, 75, 100, 125, 150, 175)
+
+
+def inverse_kelvin(celsius):
+    return 1000.0 / (np.asarray(celsius, dtype=float) + 273.15)
+
+
+def temperature_figure(cell, series, trusted_C):
+    """series: [(state, process, temperatures in C, W or None at a rejected step)]. log10 P
+    against 1000/T, a colour per state and a line style per process; a rejected step leaves a
+    gap and a cross on the lower edge."""
+    labels = list(dict.fromkeys(item[0] for item in series))
+    processes = list(dict.fromkeys(item[1] for item in series))
+    palette = colours(len(labels))
+    styles = {process: PROCESS_STYLES[number % len(PROCESS_STYLES)]
+              for number, process in enumerate(processes)}
+
+    figure = Figure(figsize=(9.0, 5.0), dpi=DPI)
+    FigureCanvasAgg(figure)
+    axes = figure.add_subplot()
+    everything = [value for item in series for value in item[2]]
+    hottest = inverse_kelvin(max(everything + [trusted_C]))
+    axes.axvspan(hottest, inverse_kelvin(trusted_C), color="0.92", zorder=0)
+    for label, process, celsius, watts in series:
+        colour = palette[labels.index(label)]
+        x = inverse_kelvin(celsius)
+        y = [math.log10(value) if value is not None and value > 0 else math.nan
+             for value in watts]
+        axes.plot(x, y, color=colour, linestyle=styles[process], linewidth=1.0)
+        gaps = [position for position, value in zip(x, watts) if value is None]
+        if gaps:
+            axes.plot(gaps, [0.02] * len(gaps), transform=axes.get_xaxis_transform(),
+                      marker="x", color=colour, linestyle="none")
+
+    axes.set_xlabel("1000 / T (1/K)")
+    axes.set_ylabel("log10 leakage power (W)")
+    top = axes.twiny()
+    top.set_xlim(axes.get_xlim())
+    marked = [value for value in MARKED_C if min(everything) <= value <= max(everything)]
+    top.set_xticks(inverse_kelvin(marked))
+    top.set_xticklabels([f"{value:g}" for value in marked])
+    top.set_xlabel("temperature (C)")
+    axes.set_title(f"Leakage against temperature, {cell}", pad=32)
+
+    handles = [Patch(color=colour, label=label) for label, colour in zip(labels, palette)]
+    handles += [Line2D([], [], color="black", linestyle=styles[process], label=process)
+                for process in processes]
+    handles += [Line2D([], [], color="black", marker="x", linestyle="none",
+                       label="rejected step"),
+                Patch(color="0.92", label=f"model extrapolation above {trusted_C:g} C")]
+    axes.legend(handles=handles, loc="upper left", bbox_to_anchor=(1.02, 1.0),
+                fontsize="small", frameon=False)
+    figure.subplots_adjust(left=0.09, right=0.70, bottom=0.11, top=0.84)
+    return figure
+
+
+def temperature_plot(path, cell, series, trusted_C):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    replace(path, png(temperature_figure(cell, series, trusted_C)))
+    return path

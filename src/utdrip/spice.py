@@ -66,7 +66,9 @@ def claim(folder):
         yield folder
 
 
-def run(deck, folder, name="deck", reuse=False):
+def run(deck, folder, name="deck", reuse=False, exit_codes=(0,)):
+    """exit_codes: what ngspice may return. It returns 1 when the last analysis of a batch run
+    stopped, which a caller that reads every block's messages can accept."""
     folder = Path(folder)
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
@@ -83,7 +85,7 @@ def run(deck, folder, name="deck", reuse=False):
         if not log_path.is_file():
             raise SpiceError(f"ngspice wrote no log in {folder}: {done.stderr.strip()}")
         text = log_path.read_text(errors="replace")
-    if done.returncode != 0:
+    if done.returncode not in exit_codes:
         raise SpiceError(f"ngspice exited {done.returncode} in {folder}\n{text[-2000:]}")
     return text
 

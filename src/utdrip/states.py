@@ -14,7 +14,7 @@ from .config import ROOT, SUPPLY_PINS, load
 from .liberty.when import evaluate, state_when
 from .records import POWER_PINS, SOURCE_PINS, STATE_COLUMNS, states_path
 
-DEVICE_FIELDS = ("id", "ibd", "ibs", "igidl", "igisl", "vgs", "vth", "vds")
+DEVICE_FIELDS = ("id", "ibd", "ibs", "igidl", "igisl", "isub", "vgs", "vth", "vds")
 OBSERVATIONS = ("op", "op_gmin", "op_src", "settle_low", "settle_high")
 HOLD_OHMS = 1e3
 RELEASE_STEP = 0.0625
@@ -592,7 +592,9 @@ def main(argv=None):
                              "generated file; writes under build/whole")
     args = parser.parse_args(argv)
     config = load(args.config)
-    corners = args.corner or [corner.name for corner in config.corners]
+    # the plain netlist study is graded against the kit, so only where it ships a table
+    corners = args.corner or [corner.name for corner in config.corners
+                              if corner.shipped or not args.plain]
     cells = args.cell or [cell.name for cell in config.cells]
     build, netlists = ROOT / "build", None
     if args.plain:

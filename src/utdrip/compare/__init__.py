@@ -40,21 +40,32 @@ def main(argv=None):
            + datetime.now(timezone.utc).strftime(", %Y-%m-%d %H:%M UTC"))
 
     try:
+        config = load()
+        corner = config.corner(options.corner)
+    except ConfigError as error:
+        print(f"compare: {error}", file=sys.stderr)
+        return 2
+
+    # The plain netlist study is graded against the kit, so it runs only where the kit ships
+    # a table.
+    try:
         table = records.read_states(options.corner, options.build)
-        plain_table = records.read_states(options.corner, options.plain)
+        plain_table = records.read_states(options.corner, options.plain) if corner.shipped else None
     except (FileNotFoundError, ValueError) as error:
         print(f"compare: {error}", file=sys.stderr)
         return 2
 
     try:
-        config = load()
         names = [cell.name for cell in config.cells]
-        kit = read_kit(config.kit_liberty(options.corner), names)
+        kit = read_kit(config.kit_liberty(options.corner), names) if corner.shipped else None
         grade = grade_corner(config, options.corner, table, kit)
-        plain = grade_corner(config, options.corner, plain_table, kit)
         attach_monitor(grade.rows, monitor.read_figures(options.corner, options.build))
-        study = plain_section(grade, plain)
-        sections = [study]
+        sections, plain = [], None
+        if kit is not None:
+            plain = grade_corner(config, options.corner, plain_table, kit)
+            findings = [finding for cell in config.cells
+                        for finding in pg_findings(cell, grade.rows, kit[cell.name])]
+            sections = [write_section(findings), plain_section(grade, plain)]
         if config.lowsupply.get("corner") == options.corner and lowsupply.shifters(config):
             rows, made = lowsupply.read_table(options.corner, options.build)
             sections.append(lowsupply_section(grade, rows, made))
@@ -62,22 +73,24 @@ def main(argv=None):
         print(f"compare: {options.corner}: {error}", file=sys.stderr)
         return 1
 
-    findings = [finding for cell in config.cells
-                for finding in pg_findings(cell, grade.rows, kit[cell.name])]
     path = write_findings(
         options.out / f"findings_{grade.corner}.md", grade.corner, grade.rows, grade.median_pct,
         limit_pct=grade.limit_pct, uncovered=grade.uncovered, overlap=grade.overlap,
         means=grade.means, kit_path=grade.kit_path,
         states_path=records.states_path(options.corner, options.build), run=run,
-        sections=[write_section(findings)] + sections)
-    plots = write_plots(grade, options.out / "plots")
+        sections=sections, extrapolated=corner.extrapolated)
+    plots = write_plots(grade, options.out / "plots") if kit is not None else []
     summary = options.build / "compare" / f"{grade.corner}.json"
     summary.parent.mkdir(parents=True, exist_ok=True)
     summary.write_text(json.dumps({
-        "corner": grade.corner, "median_pct": grade.median_pct, "limit_pct": grade.limit_pct,
-        "within": grade.within, "graded": sum(row["digit"] is not None for row in grade.rows),
-        "plain_median_pct": plain.median_pct,
+        "corner": grade.corner, "shipped": corner.shipped, "median_pct": grade.median_pct,
+        "limit_pct": grade.limit_pct, "within": grade.within,
+        "graded": sum(row["digit"] is not None for row in grade.rows),
+        "plain_median_pct": plain.median_pct if plain else None,
         "run": run}, indent=1))
+    if kit is None:
+        print(f"{grade.corner}: the kit ships no table, so no kit median applies, {path}")
+        return 0
     verdict = "within" if grade.within else "over"
     print(f"{grade.corner}: kit median {grade.median_pct:.1f}% ({verdict} {grade.limit_pct:g}%), "
           f"{path}, {', '.join(plot.name for plot in plots)}")

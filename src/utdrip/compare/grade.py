@@ -80,6 +80,7 @@ def unresolved_mark(value):
 
 # GRADING
 def grade_corner(config, corner_name, states_table, kit):
+    """kit is None at a corner where the kit ships no table: rows stay ungraded."""
     corner = config.corner(corner_name)
     limit = float(config.grade["kit_median_max_pct"])
     table = states_table
@@ -95,8 +96,8 @@ def grade_corner(config, corner_name, states_table, kit):
 
     rows, uncovered, overlap, means = [], {}, {}, {}
     for cell in config.cells:
-        shipped_cell = kit[cell.name]
-        for group in shipped_cell.groups:
+        shipped_cell = kit[cell.name] if kit is not None else None
+        for group in shipped_cell.groups if shipped_cell else []:
             parse(group.when)
         uncovered[cell.name], overlap[cell.name] = [], []
         measured = []
@@ -105,8 +106,8 @@ def grade_corner(config, corner_name, states_table, kit):
             assign = parse_state(record["state"])
             if not evaluate(record["when"], assign):
                 raise ValueError(f"{cell.name}: when '{record['when']}' does not hold for state {record['state']}")
-            hits, twice = match(shipped_cell.groups, assign)
-            if not hits:
+            hits, twice = match(shipped_cell.groups, assign) if shipped_cell else ([], False)
+            if shipped_cell and not hits:
                 uncovered[cell.name].append(record["state"])
             if twice:
                 overlap[cell.name].append(record["state"])
@@ -146,14 +147,18 @@ def grade_corner(config, corner_name, states_table, kit):
             rows.append(row)
 
         by_when = {}
-        for group in shipped_cell.groups:
+        for group in shipped_cell.groups if shipped_cell else []:
             by_when[group.when] = by_when.get(group.when, 0.0) + group.power_W
         all_pass = len(measured) == int((table["cell"] == cell.name).sum())
         means[cell.name] = {
-            "cell_leakage_W": shipped_cell.cell_leakage_W,
-            "shipped_mean_W": statistics.fmean(by_when.values()),
+            "cell_leakage_W": shipped_cell.cell_leakage_W if shipped_cell else None,
+            "shipped_mean_W": statistics.fmean(by_when.values()) if by_when else None,
             "measured_mean_W": statistics.fmean(measured) if all_pass else None}
 
+    if kit is None:
+        return Grade(corner=corner.name, kit_path=None, rows=rows, median_pct=None,
+                     limit_pct=limit, within=None, uncovered=uncovered, overlap=overlap,
+                     means=means)
     median = kit_median([row["error_pct"] for row in rows if row["digit"] is not None])
     return Grade(corner=corner.name, kit_path=kit.path, rows=rows, median_pct=median,
                  limit_pct=limit, within=median <= limit, uncovered=uncovered,

@@ -1,7 +1,7 @@
 import math
 from pathlib import Path
 
-from ..config import ROOT, pdk_root
+from ..config import ROOT, TRUSTED_MAX_C, pdk_root
 from .grade import POWER_COLUMNS, blank
 
 
@@ -51,12 +51,61 @@ def where(path):
     return str(path)
 
 
-def write_findings(path, corner, rows, median, *, limit_pct, uncovered, overlap, means, kit_path, states_path, run, sections=()):
+def row_notes(row):
+    if row["status"] == "pass":
+        return []
+    return [" ".join(str(part) for part in (row["status"], row["reason"]) if not blank(part))]
+
+
+def state_notes(row):
+    notes = []
+    if row["unresolved"]:
+        notes.append(f"unresolved {row['unresolved']}, {zero_gmin_note(row)}")
+    if row.get("kept_level") is not None:
+        kept, converged = row["kept_level"].split("/")
+        notes.append(f"level kept in {kept} of {converged} converged")
+    return notes
+
+
+def write_unshipped(path, corner, rows, states_path, run, sections, extrapolated):
+    """Findings at a corner where the kit ships no table: the measured states alone."""
+    lines = [f"# Leakage findings at {corner}" + (", model extrapolation" if extrapolated else ""),
+             "", f"Run: `{run}`", ""]
+    if extrapolated:
+        lines += [f"The models are used here past {TRUSTED_MAX_C:g} C, the highest temperature "
+                  "they are trusted at, so every figure of this corner is a model "
+                  "extrapolation.", ""]
+    lines += ["The kit ships no Liberty at this corner, so no state is graded and no kit median "
+              "applies.", "",
+              f"The states are measured in ngspice ({where(states_path)}). Powers are in pW. A "
+              "share marked unresolved in the last column moved by 5% or more between gmin and "
+              "ten times gmin, so it is a gmin upper bound, with the zero-gmin figure beside it "
+              "where every free node moved by less than 1 mV.", "",
+              "| cell | state | utdrip | VPWR | KAPWR | LOWLVPWR "
+              "| leaking device (W/L um); its monitor figures at VDD | note |",
+              "| --- | --- | ---: | ---: | ---: | ---: | --- | --- |"]
+    for row in rows:
+        note = row_notes(row) + state_notes(row)
+        lines.append(
+            f"| {short(row['cell'])} | {row['state']} | {picowatts(row['total_W'])} "
+            + "".join(f"| {picowatts(row[column])} " for column in POWER_COLUMNS)
+            + f"| {device(row)} | {', '.join(note)} |")
+    for section in sections:
+        lines += [""] + list(section)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def write_findings(path, corner, rows, median, *, limit_pct, uncovered, overlap, means, kit_path, states_path, run, sections=(), extrapolated=False):
+    if kit_path is None:
+        return write_unshipped(path, corner, rows, states_path, run, sections, extrapolated)
     graded = [row for row in rows if row["digit"] is not None]
     verdict = "within" if median <= limit_pct else "over"
     lines = [
-        f"# Leakage findings at {corner}", "",
-        f"Run: `{run}`", "",
+        f"# Leakage findings at {corner}" + (", model extrapolation" if extrapolated else ""),
+        "", f"Run: `{run}`", "",
         f"We grade the state leakage measured in ngspice ({where(states_path)}) against "
         f"the shipped Liberty {where(kit_path)}. The error is e = (utdrip − shipped) / shipped, and "
         f"the digit is the wafer-map code of CMOS Testing for the Student Run Factory "
@@ -71,16 +120,12 @@ def write_findings(path, corner, rows, median, *, limit_pct, uncovered, overlap,
         "| leaking device (W/L um); its monitor figures at VDD | note |",
         "| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | :---: | --- | --- |"]
     for row in rows:
-        note = [] if row["status"] == "pass" else [" ".join(str(part) for part in (row["status"], row["reason"]) if not blank(part))]
+        note = row_notes(row)
         if row["state"] in uncovered.get(row["cell"], []):
             note.append("uncovered")
         if row["state"] in overlap.get(row["cell"], []):
             note.append("overlap")
-        if row["unresolved"]:
-            note.append(f"unresolved {row['unresolved']}, {zero_gmin_note(row)}")
-        if row.get("kept_level") is not None:
-            kept, converged = row["kept_level"].split("/")
-            note.append(f"level kept in {kept} of {converged} converged")
+        note += state_notes(row)
         error = "" if row["error_pct"] is None else f"{row['error_pct']:+.1f}"
         lines.append(
             f"| {short(row['cell'])} | {row['state']} | {picowatts(row['total_W'])} "

@@ -23,7 +23,11 @@ Bhold{{ loop.index }} {{ hold.node }} 0 I = v(release) * (v({{ hold.node }}) - v
 .control
 set num_threads=1
 set numdgt=12
-save all {{ probes | join(" ") }}
+* ngspice refuses a save line of more than about a thousand names
+save all
+{% for group in probes | batch(100) -%}
+save {{ group | join(" ") }}
+{% endfor -%}
 echo UTDRIP BEGIN {{ vector }} reference
 {% if holds -%}
 dc Vrelease 1 0 -{{ release_step }}

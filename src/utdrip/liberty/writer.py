@@ -9,7 +9,7 @@ import jinja2
 
 from .. import config as configuration
 from .. import netlist
-from ..config import GROUND_PINS, PG_PINS, SUPPLY_PINS, WELL_PINS
+from ..config import GROUND_PINS, PG_PINS, SUPPLY_PINS, TRUSTED_MAX_C, WELL_PINS
 from ..lef import LefError, cell_area, pin_directions, pin_uses
 from ..capacitance import read_table as read_capacitance
 from ..records import BUILD, read_states
@@ -260,6 +260,9 @@ def write_header(config, corner, library_name):
         temp=liberty_number(corner.temp),
         voltages=voltages,
         user_attributes=USER_ATTRIBUTES,
+        extrapolation=(f"Model extrapolation: {corner.models} models at {corner.temp:g} C, past "
+                       f"the {TRUSTED_MAX_C:g} C they are trusted at. Every figure of this "
+                       f"library is extrapolated.") if corner.extrapolated else "",
     )
 
 

@@ -171,7 +171,8 @@ def main(argv=None):
                 continue
             settings = reference.settings_of(config) | {"gmin": corner.gmin}
             path = report.write(args.out / f"proof_{corner.name}.md", corner.name, run, sources,
-                                config.proof, settings, totals, checks, unsplit, below, readings)
+                                config.proof, settings, totals, checks, unsplit, below, readings,
+                                corner.extrapolated)
             misses = [check for check in totals + checks if not check.passed]
             summary = BUILD / "proof" / f"{corner.name}.json"
             summary.write_text(json.dumps({

@@ -40,10 +40,11 @@ def table(checks, figures, with_view):
     return lines
 
 
-def write(path, corner, run, sources, limits, settings, totals, views, unsplit, below, readings):
+def write(path, corner, run, sources, limits, settings, totals, views, unsplit, below, readings,
+          extrapolated=False):
     found = kinds(totals, views)
     passed = [reading for reading in readings.values() if reading.passed]
-    lines = [f"# Proof at {corner}", "",
+    lines = [f"# Proof at {corner}" + (", model extrapolation" if extrapolated else ""), "",
              f"Run: `{run}`", "",
              "OpenSTA reads the characterisation library and one rail view per supply pin, "
              "applies each vector of proof/vectors.csv with set_case_analysis, and reports the "

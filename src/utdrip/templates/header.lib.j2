@@ -1,4 +1,7 @@
 library ("{{ library_name }}") {
+{% if extrapolation %}
+  comment : "{{ extrapolation }}" ;
+{% endif %}
   technology (cmos) ;
   delay_model : table_lookup ;
   time_unit : "1ns" ;

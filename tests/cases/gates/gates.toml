@@ -50,6 +50,15 @@ released = false
 median_pct = 77.6
 reason = "kit median 77.6% over the 50% limit"
 
+[[corner]]
+name = "tt_150C_1v80"
+models = "tt"
+vdd = 1.8
+temp = 150.0
+gmin = 1e-18
+released = true
+shipped = false
+
 # CELLS
 [[cell]]
 name = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"

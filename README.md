@@ -2,14 +2,27 @@
 
 utdrip measures the state-dependent leakage of six lpflow cells of sky130_fd_sc_hd from their extracted transistor netlists in ngspice, grades the kit's shipped Liberty against those figures, and writes a leakage Liberty of its own that OpenSTA and Yosys read. Every figure in a written file comes from the project's own ngspice runs.
 
-This release characterises the six lpflow cells of sky130_fd_sc_hd (clkinvkapwr_2, isobufsrc_4, inputiso1p_1, isobufsrckapwr_16, the isolation latch inputisolatch_1 and the level shifter lsbuf_lh_isowell_tap_1) at tt_025C_1v80, ss_n40C_1v60 and ff_100C_1v95. Only ss_n40C_1v60 is released (kit median 36.6%), because the kit's own tables miss our figures by a median of 74.1% at tt and 94.4% at ff (`make compare` of 2026-12-20, reports/findings_CORNER.md). What is not built yet stands in signoff/pending.
+This release characterises the six lpflow cells of sky130_fd_sc_hd (clkinvkapwr_2, isobufsrc_4, inputiso1p_1, isobufsrckapwr_16, the isolation latch inputisolatch_1 and the level shifter lsbuf_lh_isowell_tap_1) at six corners. The kit's own tables miss our figures by a median of 74.1% at tt and 94.4% at ff (`make compare` of 2026-12-20, reports/findings_CORNER.md), so those corners are left out. What is not built yet stands in signoff/pending.
+
+| corner | models | VDD (V) | temperature (C) | kit median | written library |
+| --- | --- | ---: | ---: | --- | --- |
+| tt_025C_1v80 | tt | 1.80 | 25 | 74.1% | none, left out |
+| ss_n40C_1v60 | ss | 1.60 | -40 | 36.6% | utdrip_lpflow_ss_n40C_1v60.lib |
+| ff_100C_1v95 | ff | 1.95 | 100 | 94.4% | none, left out |
+| tt_150C_1v80 | tt | 1.80 | 150 | none, the kit ships no table | utdrip_lpflow_tt_150C_1v80.lib, model extrapolation |
+| ss_150C_1v60 | ss | 1.60 | 150 | none, the kit ships no table | utdrip_lpflow_ss_150C_1v60.lib, model extrapolation |
+| ff_150C_1v95 | ff | 1.95 | 150 | none, the kit ships no table | utdrip_lpflow_ff_150C_1v95.lib, model extrapolation |
+
+Past 125 C the models are used beyond the range they are trusted at, so every figure at the 150 C corners is a model extrapolation. Their libraries say so in a library-level comment, and their findings, monitor and proof reports say so in the heading. They are signed off by signoff/lpflow-hot.toml, and CI runs it beside signoff/lpflow.toml.
+
+A temperature study sweeps every state of the three processes from -40 C to 175 C at its own supply (`make temperature`, reports/temperature.md). Only 2 of the 66 states fit a single activation energy over -40 to 125 C with R² of 0.99 or more, because GIDL and subthreshold current share most states. The 150 C figure is 0.98 to 1.35 times the extrapolation of a fit over 100 to 125 C, and no state's leakage falls as temperature rises. The kit's own 100 C tables miss the sweep by a median of 94.8% (tt), 99.8% (ss) and 94.4% (ff).
 
 ## Set-up
 
 On a machine of the chip kind (ngspice 45, OpenSTA, Yosys, `signoff` and the sky130A PDK under $PDK_ROOT), from a clone:
 
 ```
-make all     # venv, netlists, model files, device monitor, states, load check, low-supply study, plain study, pin capacitance, solver study, kit grading, Liberty, library check, Yosys mapping, proof, gates, signoff
+make all     # venv, netlists, model files, device monitor, states, load check, low-supply study, plain study, pin capacitance, solver study, temperature study, kit grading, Liberty, library check, Yosys mapping, proof, gates, signoff
 make test    # the pytest suite
 ```
 
@@ -17,9 +30,9 @@ make test    # the pytest suite
 
 ## Sign-off
 
-The project is signed off with `signoff`, a tool it needs and does not contain (`signoff help models`). `make signoff` runs `signoff run signoff/lpflow.toml`, which re-simulates the written library against the same extracted netlists. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
+The project is signed off with `signoff`, a tool it needs and does not contain (`signoff help models`). `make signoff` runs `signoff run signoff/lpflow.toml` and `signoff run signoff/lpflow-hot.toml`, which re-simulate the written libraries against the same extracted netlists. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
 
-signoff/lpflow.limits.toml is the locked part of the specification and must equal the shared lock; `signoff lock` compares them.
+signoff/lpflow.limits.toml, signoff/lpflow-hot.limits.toml and signoff/lpflow-hdll.limits.toml are the locked part of the specification and must equal the shared lock; `signoff lock` compares them.
 
 ## Flow
 
@@ -31,18 +44,19 @@ signoff/lpflow.limits.toml is the locked part of the specification and must equa
 | states | build/netlists, build/models | build/states/CORNER.csv, CORNER_observations.csv |
 | loadcheck | build/netlists, kit model library | reports/model_load.md; fails when the generated load moves a printed value by more than 1e-9 |
 | lowsupply | build/netlists, build/models | build/lowsupply/tt_025C_1v80.csv, shown in the tt findings (a study, never written to Liberty) |
-| plain | build/plain/netlists | build/plain/states/CORNER.csv (a study, never written to Liberty) |
+| plain | build/plain/netlists | build/plain/states/CORNER.csv at the corners with a shipped table (a study, never written to Liberty) |
 | capacitance | build/netlists | build/capacitance/CORNER.csv |
 | study | build/netlists | reports/tolerance.md |
+| temperature | build/netlists, build/models, build/states, kit Liberty at 100 C | reports/temperature.md, reports/plots/temperature_CELL.png, build/temperature/steps.csv (a study, never written to Liberty); fails when the sweep misses the states stage at a compared corner |
 | compare | build/states, build/plain/states, build/monitor, kit Liberty | reports/findings_CORNER.md, reports/plots/*.png, build/compare/CORNER.json |
 | lib | build/states, build/capacitance, utdrip.toml | build/char/CORNER/CELL.lib, build/lib/CORNER/utdrip_lpflow_CORNER.lib (released corners) |
 | libcheck | build/char, build/lib | nothing; fails when a cell's least or greatest state or cell_leakage_power disagrees with its groups |
 | mapcheck | build/lib, yosys/iso_wrap.v | build/map/CORNER; fails unless Yosys maps the wrapper onto the library and OpenSTA reads it back silently |
 | proof | build/char, build/lib, build/extracted, proof/, sta/proof.tcl | reports/proof_CORNER.md, build/proof/CORNER; fails on a missed bound |
 | gates | build/compare, signoff/pending, utdrip.toml | nothing; fails on a missed gate |
-| signoff | build/lib, build/extracted | build/signoff/lpflow/report.json |
+| signoff | build/lib, build/extracted | build/signoff/lpflow/report.json, build/signoff/lpflow-hot/report.json |
 
-Which corners and cells are released is a committed decision in utdrip.toml, never computed on the fly. `make gates` fails when a released corner's kit median is over 50%, when a left-out corner now passes, when a left-out corner or cell has no pending row, and when an accuracy gate stands on the pending list. `make study` fails when utdrip.toml holds solver settings other than the ones the study chooses.
+Which corners and cells are released is a committed decision in utdrip.toml, never computed on the fly. `make gates` fails when a released corner's kit median is over 50%, when a corner set as having no shipped table has one in the kit or was graded, when a left-out corner now passes, when a left-out corner or cell has no pending row, and when an accuracy gate stands on the pending list. `make study` fails when utdrip.toml holds solver settings other than the ones the study chooses.
 
 clkinvkapwr_2 books all its leakage to KAPWR, a backup_power pin. OpenSTA 3.1.0 drops leakage groups on such pins, so report_power on the written library gives that cell its cell_leakage_power in every state. At ss that is 0.6156 pW against 5.7e-06 pW and 1.231 pW measured, and isobufsrckapwr_16 keeps only its VPWR share, 6% to 20% of each state (`make proof`, section What report_power leaves out of reports/proof_ss_n40C_1v60.md). The proof holds the written figures through one rail view per supply pin, which OpenSTA reads as primary_power, against a separate ngspice reference that shares no code with the states decks (doc/method.md, section Proof).
 

@@ -1,12 +1,27 @@
 # Leakage measurement
 
-We measure each input state of a cell in one ngspice session per cell and corner. The session loads the corner's models once (the FET-only file of section Model load below), instantiates the netlist that `signoff extract` wrote from the kit layout, and drives every pg pin and input from its own DC source. Every transistor's [id], [ibd], [ibs], [igidl], [igisl], [vgs], [vth] and [vds] are saved with the pin currents and node voltages. Each run has its own folder under build/run and one ngspice thread.
+We measure each input state of a cell in one ngspice session per cell and corner. The session loads the corner's models once (the FET-only file of section Model load below), instantiates the netlist that `signoff extract` wrote from the kit layout, and drives every pg pin and input from its own DC source. Every transistor's [id], [ibd], [ibs], [igidl], [igisl], [isub], [vgs], [vth] and [vds] are saved with the pin currents and node voltages. ngspice refuses a `save` line of more than about a thousand names (the six-cell resolution deck has 1,071), so the names are saved a hundred to a line. Each run has its own folder under build/run and one ngspice thread.
 
 ## Sources and reference node
 
 Node 0 sits at the supply level. The supplies and VPB are at 0 V, VGND and VNB at -VDD, and an input is at 0 V for a 1 and at -VDD for a 0. Only the reference moves, so every device sees the biases of the corner.
 
 We do this because sky130's FET models use the BSIM4 body network (rbodymod = 1, 50 ohm per branch). With node 0 at ground, a source at VDD computes its branch current across those resistors from node voltages near VDD, and the result carries roundoff in steps of about 2e-17 A per device. In isobufsrc_4 at ss that was 5e-16 A on I(VPB), 0.2% of the state, enough to fail the booking check on roundoff alone. With node 0 at the supply the same check closes within 4e-24 A. The VGND and VNB currents now carry the roundoff instead, so they are not used for any figure.
+
+## Corners
+
+| corner | models | VDD (V) | temperature (C) | kit table |
+| --- | --- | ---: | ---: | --- |
+| tt_025C_1v80 | tt | 1.80 | 25 | shipped |
+| ss_n40C_1v60 | ss | 1.60 | -40 | shipped |
+| ff_100C_1v95 | ff | 1.95 | 100 | shipped |
+| tt_150C_1v80 | tt | 1.80 | 150 | none |
+| ss_150C_1v60 | ss | 1.60 | 150 | none |
+| ff_150C_1v95 | ff | 1.95 | 150 | none |
+
+Every corner goes through the same stages: monitor, states with the resolution run, capacitance, booking, writer, library check, Yosys mapping and proof. The 150 C corners take the three processes of the named corners past 125 C, the highest temperature the models are trusted at, so every figure there is a model extrapolation. The configuration derives that from the temperature, and the library header (a `comment` attribute), the findings, the monitor and the proof reports say so.
+
+A corner whose kit ships no table is set `shipped = false` in utdrip.toml. It has no kit median, its findings say so in one line, and the plain netlist study, which exists to be graded, is not run there. Such a corner is released on its own measurements, because no kit median can hold it back. `make gates` fails when the kit has a table at a corner set as having none, when the findings of such a corner were graded, and when one stands as left out. Its gmin comes from the same study as at every corner (1e-18 S at all three, reports/tolerance.md).
 
 ## Observations
 
@@ -48,7 +63,7 @@ The low-supply study (`make lowsupply`) measures both states at tt with LOWLVPWR
 
 ## Booking
 
-The power of a state is the sum of V × I over the supply pins and VPB, each pin at its own level. The n-well current is split among the p-channel devices by their bulk current, -(ibd + ibs - igidl - igisl) in ngspice's n-channel sense, and each share is booked to the supply that feeds its stack. The split must close on I(VPB) within 0.1% or 1e-21 A. The stack of a device is found by walking the p-channel channel graph from it to a supply. A device reaching two supplies is refused.
+The power of a state is the sum of V × I over the supply pins and VPB, each pin at its own level. The n-well current is split among the p-channel devices by their bulk current, -(ibd + ibs - igidl - igisl - isub) in ngspice's n-channel sense, and each share is booked to the supply that feeds its stack. The split must close on I(VPB) within 0.1% or 1e-21 A. Impact ionisation (isub) leaves through the bulk as GIDL does. It is negligible up to 100 C, but at ff and 150 C each on pfet_01v8_hvt of clkinvkapwr_2 carries 4.5e-14 A of it, and without it the split missed I(VPB) by 0.12% to 0.25% in six states. The stack of a device is found by walking the p-channel channel graph from it to a supply. A device reaching two supplies is refused.
 
 A device is off when max(vgs, vgs - vds) < vth, all in ngspice's n-channel sense. The leaking device of a state is the off device with the largest sum of abs(id), abs(ibd), abs(ibs), abs(igidl) and abs(igisl). A stack is a group of same-polarity devices joined through inner nets, keyed by the rails, outputs and nets it touches, and its dominant device is its off device with the largest abs(id).
 
@@ -164,3 +179,50 @@ A failed reference reading fails its checks. reports/proof_CORNER.md gives every
 
 `make mapcheck` maps yosys/iso_wrap.v, a small isolation wrapper (an AND with an inverted sleep input, an OR with sleep and an inverter), onto every written library with `synth` and `abc -liberty`, and reads the mapped netlist back in OpenSTA. It fails when Yosys exits with an error or prints a warning, when the mapped netlist uses a cell the library lacks or none at all, or when OpenSTA prints anything while reading the library and linking the netlist. ABC's note that a network is combinational is the one message let through. At ss the wrapper maps onto isobufsrc_4, inputiso1p_1 and clkinvkapwr_2.
 
+
+## Temperature study
+
+`make temperature` puts every state in a trend over temperature. A process is the models, supply and gmin of one named corner (tt_025C_1v80, ss_n40C_1v60 and ff_100C_1v95). Each process is swept at its own supply from 175 C down to -40 C in 5 C steps, in one ngspice session per cell. The deck is the states deck, with the same sources and node 0 at the supply level, the generated FET-only model file, the [solver] tolerances, the corner's gmin and one thread. A behavioural source writes `temper` into every row, and every value is read from a `wrdata` file.
+
+| cells | analysis | start of each step |
+| --- | --- | --- |
+| combinational | `dc temp 175 -40 -5` | the previous step's solution, and the plain operating point at 175 C |
+| inputisolatch_1 | `dc Vhold 1 0 -0.0625 temp 175 -40 -5` | storage nodes and Q held at the named level through 1 kohm and released in 16 steps, from the previous step's solution |
+
+The combinational states take the plain operating point, which is the states stage's op observation for them and has a single solution. The latch is held and released at every step, because a hold state can settle at the other level without a message.
+
+We sweep from hot to cold because a start from scratch is least reliable where the off currents are smallest. In our runs every convergence message came from a step at -35 C or -40 C. A held start of the ss hold state D=0 SLEEP_B=0 Q=1 at -40 C released to Q = 0 V, and the states stage's op observation of that state fails at -40 C too. The same state kept its level at every step above -40 C.
+
+itl2, the Newton limit of each DC sweep step, is 500 rather than 50. With abstol 1e-19 A several steps needed more than 50 iterations, and a step past the limit falls back to gmin and source stepping inside the sweep, where its messages can't be tied to that step.
+
+Every step is checked as follows:
+
+- A sweep whose log block holds any convergence message of section Observations is split in halves, which run again in the next session, down to single steps. A single step with a message is rejected as not converged, so no step is taken from a block with a message.
+- Every kept row goes through the states stage's observation check and booking. Outputs must lie within 10% of VDD of their level, the latch's storage nodes and Q at the named level, every value must be present, and the well split must close within 0.1% or 1e-21 A. A step that fails is rejected with that reason.
+- A step still rejected is measured again alone from the settle starts of the states stage: the free nodes that hold no stored level start low, then high, while the stored levels are held, and the hold is released at that temperature. The first start that converges and keeps every level stands, and the report names the step and its start. The states stage reaches these states the same way, through its settles, where a plain operating point fails.
+- A step rejected from every start is named in the report and never interpolated over.
+- The data file of a clean block must hold the deck's columns and one row per step (17 per step for the latch, v(hold) running from 1 to 0), each row at its own step's temperature, with finite values. A missing block, a cut log, or a missing, short or garbled data file fails the stage.
+
+ngspice exits with status 1 when the last analysis of a batch run stopped, so this stage accepts that status and relies on the block messages.
+
+A step started afresh stops once Newton is within reltol 1e-3, which equals the 0.1% bound of the well split. The split can therefore reject such a step on solver tolerance alone. With a failure planted at 65 C, the A=0 step of lsbuf_lh_isowell_tap_1 at tt and 25 C missed the split by 0.15% in its halved run, while the whole sweep booked it within the bound.
+
+| figure | rule |
+| --- | --- |
+| Ea (eV) | least-squares line of ln P against 1/T (T in K) over the accepted steps from -40 C to 125 C, at least 3 steps, given when R² of ln P is at least 0.99, otherwise "no single energy" |
+| 150 C ratio | P at 150 C over the value at 150 C of a line fitted from 100 C to 125 C alone |
+| falling leakage | a drop of more than 1% between neighbouring accepted steps, taken from cold to hot, neighbouring drops joined into one span |
+| agreement | at every configured corner of a swept process and supply whose temperature is a sweep step, abs(sweep − states) ≤ max(5% of the states figure, 0.01 fW) |
+| kit at 100 C | the kit's tt_100C_1v80, ss_100C_1v60 and ff_100C_1v95 tables against the 100 C step, with the comparator's digit and median abs error, releasing nothing |
+
+P is the state's total booked power and k is 8.617333262e-5 eV/K. The wide fit ends at 125 C because the models are extrapolated past it. The ratio takes the narrow range because GIDL and subthreshold current share most states, so a single line over -40 C to 125 C is curved (R² 0.843 for isobufsrc_4 A=1 SLEEP=0 at ss).
+
+The stage fails when a compared state misses the bound or can't be compared (its step rejected, its states row failed or missing, or build/states/CORNER.csv missing), and when a kit file can't be read. A rejected step at any other temperature is reported only. Nothing is written to Liberty. reports/temperature.md gives every figure with the run that made it, reports/plots/temperature_CELL.png plots log10 P against 1000/T with a gap at each rejected step, and build/temperature/steps.csv holds every step.
+
+| process | one energy | 150 C ratio | rejected steps | falling | worst agreement | kit 100 C median |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt 1.80 V | 1 of 22 (clkinvkapwr_2 A=0, 0.598 eV) | 1.049 to 1.349 | inputisolatch_1 D=1 SLEEP_B=0 Q=1 at -35 C, not converged in the sweep and level lost from both settle starts | none | −0.017% at tt_025C_1v80, −0.0002% at tt_150C_1v80 | 94.8% |
+| ss 1.60 V | 0 of 22 | 1.034 to 1.233 | none | none | −0.086% at ss_n40C_1v60, −0.0001% at ss_150C_1v60 | 99.8% |
+| ff 1.95 V | 1 of 22 (clkinvkapwr_2 A=0, 0.531 eV) | 0.980 to 1.296 | none | none | −0.0003% at ff_100C_1v95 and ff_150C_1v95 | 94.4% |
+
+Two steps are measured from a settle start: isobufsrc_4 A=0 SLEEP=1 at tt and -40 C, and the ss hold state D=0 SLEEP_B=0 Q=1 at -40 C, whose step from the sweep released to Q = 0 V. Every compared state agrees within 0.02 of its bound (`utdrip temperature`, 2026-12-20).

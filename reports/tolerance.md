@@ -170,6 +170,132 @@ Observations that did not converge:
 - 1e-18 S: lpflow_inputisolatch_1 D=0 SLEEP_B=0 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-18 S: lpflow_inputisolatch_1 D=1 SLEEP_B=1 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 
+### tt_150C_1v80
+
+| cell | state | 1e-15 S | 1e-16 S | 1e-17 S | 1e-18 S |
+| --- | --- | --- | --- | --- | --- |
+| lpflow_clkinvkapwr_2 | A=0 | 5/5, 146.5 | 5/5, 146.5 | 5/5, 146.5 | 5/5, 146.5 |
+| lpflow_clkinvkapwr_2 | A=1 | 5/5, 1030 | 5/5, 1030 | 5/5, 1030 | 5/5, 1030 |
+| lpflow_isobufsrc_4 | A=0 SLEEP=0 | 5/5, 1435 | 5/5, 1435 | 5/5, 1435 | 5/5, 1435 |
+| lpflow_isobufsrc_4 | A=0 SLEEP=1 | 5/5, 696 | 5/5, 696 | 5/5, 696 | 5/5, 696 |
+| lpflow_isobufsrc_4 | A=1 SLEEP=0 | 5/5, 1580 | 5/5, 1580 | 5/5, 1580 | 5/5, 1580 |
+| lpflow_isobufsrc_4 | A=1 SLEEP=1 | 5/5, 1798 | 5/5, 1798 | 5/5, 1798 | 5/5, 1798 |
+| lpflow_inputiso1p_1 | A=0 SLEEP=0 | 5/5, 571.8 | 5/5, 571.8 | 5/5, 571.8 | 5/5, 571.8 |
+| lpflow_inputiso1p_1 | A=0 SLEEP=1 | 5/5, 370.7 | 5/5, 370.7 | 5/5, 370.7 | 5/5, 370.7 |
+| lpflow_inputiso1p_1 | A=1 SLEEP=0 | 5/5, 347.5 | 5/5, 347.5 | 5/5, 347.5 | 5/5, 347.5 |
+| lpflow_inputiso1p_1 | A=1 SLEEP=1 | 5/5, 315.9 | 5/5, 315.8 | 5/5, 315.8 | 5/5, 315.8 |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=0 | 5/5, 6652 | 5/5, 6652 | 5/5, 6652 | 5/5, 6652 |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 5/5, 5913 | 5/5, 5913 | 5/5, 5913 | 5/5, 5913 |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 5/5, 3983 | 5/5, 3983 | 5/5, 3983 | 5/5, 3983 |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 5/5, 7015 | 5/5, 7015 | 5/5, 7015 | 5/5, 7015 |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 4/5, 1408 | 4/5, 1408 | 4/5, 1408 | 4/5, 1408 |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 4/5, 1026 | 4/5, 1026 | 4/5, 1026 | 5/5, 1026 |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 5/5, 1408 | 5/5, 1408 | 5/5, 1408 | 5/5, 1408 |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 4/5, 1442 | 4/5, 1442 | 4/5, 1442 | 4/5, 1442 |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 5/5, 1007 | 4/5, 1007 | 4/5, 1007 | 5/5, 1007 |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 5/5, 1148 | 4/5, 1148 | 4/5, 1148 | 4/5, 1148 |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 5/5, 1671 | 5/5, 1671 | 5/5, 1671 | 5/5, 1671 |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 5/5, 1976 | 5/5, 1976 | 5/5, 1976 | 5/5, 1976 |
+
+- Every observation converged at: none.
+- Every state passed its screen at: 1e-15 S, 1e-16 S, 1e-17 S, 1e-18 S.
+- Chosen by the screen rule: 1e-18 S; utdrip.toml holds 1e-18 S.
+
+Observations that did not converge:
+
+- 1e-15 S: lpflow_inputisolatch_1 D=0 SLEEP_B=0 Q=0 settle_high (stored level lost: Q at 0.7758 V, expected 0 V)
+- 1e-15 S: lpflow_inputisolatch_1 D=0 SLEEP_B=0 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-15 S: lpflow_inputisolatch_1 D=1 SLEEP_B=0 Q=0 settle_high (stored level lost: Q at 0.7758 V, expected 0 V)
+- 1e-16 S: lpflow_inputisolatch_1 D=0 SLEEP_B=0 Q=0 settle_high (stored level lost: Q at 0.7758 V, expected 0 V)
+- 1e-16 S: lpflow_inputisolatch_1 D=0 SLEEP_B=0 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-16 S: lpflow_inputisolatch_1 D=1 SLEEP_B=0 Q=0 settle_high (stored level lost: Q at 0.7758 V, expected 0 V)
+- 1e-16 S: lpflow_inputisolatch_1 D=1 SLEEP_B=0 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-16 S: lpflow_inputisolatch_1 D=1 SLEEP_B=1 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-17 S: lpflow_inputisolatch_1 D=0 SLEEP_B=0 Q=0 settle_high (stored level lost: Q at 0.7758 V, expected 0 V)
+- 1e-17 S: lpflow_inputisolatch_1 D=0 SLEEP_B=0 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-17 S: lpflow_inputisolatch_1 D=1 SLEEP_B=0 Q=0 settle_high (stored level lost: Q at 0.7758 V, expected 0 V)
+- 1e-17 S: lpflow_inputisolatch_1 D=1 SLEEP_B=0 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-17 S: lpflow_inputisolatch_1 D=1 SLEEP_B=1 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-18 S: lpflow_inputisolatch_1 D=0 SLEEP_B=0 Q=0 settle_high (stored level lost: Q at 0.7758 V, expected 0 V)
+- 1e-18 S: lpflow_inputisolatch_1 D=1 SLEEP_B=0 Q=0 settle_high (stored level lost: Q at 0.7758 V, expected 0 V)
+- 1e-18 S: lpflow_inputisolatch_1 D=1 SLEEP_B=1 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+
+### ss_150C_1v60
+
+| cell | state | 1e-15 S | 1e-16 S | 1e-17 S | 1e-18 S |
+| --- | --- | --- | --- | --- | --- |
+| lpflow_clkinvkapwr_2 | A=0 | 5/5, 48.35 | 5/5, 48.34 | 5/5, 48.34 | 5/5, 48.34 |
+| lpflow_clkinvkapwr_2 | A=1 | 5/5, 230.9 | 5/5, 230.9 | 5/5, 230.9 | 5/5, 230.9 |
+| lpflow_isobufsrc_4 | A=0 SLEEP=0 | 5/5, 299.2 | 5/5, 299.2 | 5/5, 299.2 | 5/5, 299.2 |
+| lpflow_isobufsrc_4 | A=0 SLEEP=1 | 5/5, 278 | 5/5, 278 | 5/5, 278 | 5/5, 278 |
+| lpflow_isobufsrc_4 | A=1 SLEEP=0 | 5/5, 662.8 | 5/5, 662.8 | 5/5, 662.8 | 5/5, 662.8 |
+| lpflow_isobufsrc_4 | A=1 SLEEP=1 | 5/5, 662.1 | 5/5, 662.1 | 5/5, 662.1 | 5/5, 662.1 |
+| lpflow_inputiso1p_1 | A=0 SLEEP=0 | 5/5, 198.3 | 5/5, 198.3 | 5/5, 198.3 | 5/5, 198.3 |
+| lpflow_inputiso1p_1 | A=0 SLEEP=1 | 5/5, 222 | 5/5, 222 | 5/5, 222 | 5/5, 222 |
+| lpflow_inputiso1p_1 | A=1 SLEEP=0 | 5/5, 191.5 | 5/5, 191.5 | 5/5, 191.5 | 5/5, 191.5 |
+| lpflow_inputiso1p_1 | A=1 SLEEP=1 | 5/5, 191.2 | 5/5, 191.2 | 5/5, 191.2 | 5/5, 191.2 |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=0 | 5/5, 1123 | 5/5, 1123 | 5/5, 1123 | 5/5, 1123 |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 5/5, 1102 | 5/5, 1102 | 5/5, 1102 | 5/5, 1102 |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 5/5, 1231 | 5/5, 1231 | 5/5, 1231 | 5/5, 1231 |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 5/5, 1486 | 5/5, 1486 | 5/5, 1486 | 5/5, 1486 |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 5/5, 540.7 | 5/5, 540.7 | 5/5, 540.7 | 5/5, 540.7 |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 5/5, 488.7 | 5/5, 488.7 | 4/5, 488.7 | 5/5, 488.7 |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 5/5, 549.6 | 5/5, 549.6 | 5/5, 549.6 | 5/5, 549.6 |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 5/5, 541.2 | 5/5, 541.2 | 5/5, 541.2 | 5/5, 541.2 |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 4/5, 488.6 | 5/5, 488.6 | 5/5, 488.6 | 5/5, 488.6 |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 4/5, 516 | 4/5, 516 | 5/5, 516 | 4/5, 516 |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 5/5, 692.2 | 5/5, 692.2 | 5/5, 692.2 | 5/5, 692.2 |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 5/5, 776.2 | 5/5, 776.1 | 5/5, 776.1 | 5/5, 776.1 |
+
+- Every observation converged at: none.
+- Every state passed its screen at: 1e-15 S, 1e-16 S, 1e-17 S, 1e-18 S.
+- Chosen by the screen rule: 1e-18 S; utdrip.toml holds 1e-18 S.
+
+Observations that did not converge:
+
+- 1e-15 S: lpflow_inputisolatch_1 D=1 SLEEP_B=0 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: Dynamic gmin)
+- 1e-15 S: lpflow_inputisolatch_1 D=1 SLEEP_B=1 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-16 S: lpflow_inputisolatch_1 D=1 SLEEP_B=1 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-17 S: lpflow_inputisolatch_1 D=0 SLEEP_B=0 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-18 S: lpflow_inputisolatch_1 D=1 SLEEP_B=1 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+
+### ff_150C_1v95
+
+| cell | state | 1e-15 S | 1e-16 S | 1e-17 S | 1e-18 S |
+| --- | --- | --- | --- | --- | --- |
+| lpflow_clkinvkapwr_2 | A=0 | 5/5, 754.6 | 5/5, 754.6 | 5/5, 754.6 | 5/5, 754.6 |
+| lpflow_clkinvkapwr_2 | A=1 | 5/5, 2.673e+04 | 5/5, 2.673e+04 | 5/5, 2.673e+04 | 5/5, 2.673e+04 |
+| lpflow_isobufsrc_4 | A=0 SLEEP=0 | 5/5, 3.604e+04 | 5/5, 3.604e+04 | 5/5, 3.604e+04 | 5/5, 3.604e+04 |
+| lpflow_isobufsrc_4 | A=0 SLEEP=1 | 5/5, 2635 | 5/5, 2635 | 5/5, 2635 | 5/5, 2635 |
+| lpflow_isobufsrc_4 | A=1 SLEEP=0 | 5/5, 1.306e+04 | 5/5, 1.306e+04 | 5/5, 1.306e+04 | 5/5, 1.306e+04 |
+| lpflow_isobufsrc_4 | A=1 SLEEP=1 | 5/5, 3.137e+04 | 5/5, 3.137e+04 | 5/5, 3.137e+04 | 5/5, 3.137e+04 |
+| lpflow_inputiso1p_1 | A=0 SLEEP=0 | 5/5, 9753 | 5/5, 9753 | 5/5, 9753 | 5/5, 9753 |
+| lpflow_inputiso1p_1 | A=0 SLEEP=1 | 5/5, 1715 | 5/5, 1715 | 5/5, 1715 | 5/5, 1715 |
+| lpflow_inputiso1p_1 | A=1 SLEEP=0 | 5/5, 1884 | 5/5, 1884 | 5/5, 1884 | 5/5, 1884 |
+| lpflow_inputiso1p_1 | A=1 SLEEP=1 | 5/5, 960.3 | 5/5, 960.3 | 5/5, 960.3 | 5/5, 960.3 |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=0 | 5/5, 1.795e+05 | 5/5, 1.795e+05 | 5/5, 1.795e+05 | 5/5, 1.795e+05 |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 5/5, 1.461e+05 | 5/5, 1.461e+05 | 5/5, 1.461e+05 | 5/5, 1.461e+05 |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 5/5, 5.458e+04 | 5/5, 5.458e+04 | 5/5, 5.458e+04 | 5/5, 5.458e+04 |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 5/5, 1.748e+05 | 5/5, 1.748e+05 | 5/5, 1.748e+05 | 5/5, 1.748e+05 |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 5/5, 2.244e+04 | 5/5, 2.244e+04 | 5/5, 2.244e+04 | 5/5, 2.244e+04 |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 5/5, 6628 | 5/5, 6628 | 5/5, 6628 | 5/5, 6628 |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 5/5, 2.167e+04 | 5/5, 2.167e+04 | 5/5, 2.167e+04 | 5/5, 2.167e+04 |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 5/5, 2.379e+04 | 5/5, 2.379e+04 | 5/5, 2.379e+04 | 5/5, 2.379e+04 |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 5/5, 5806 | 5/5, 5806 | 5/5, 5806 | 5/5, 5806 |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 4/5, 7481 | 4/5, 7481 | 4/5, 7481 | 5/5, 7481 |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 5/5, 1.463e+04 | 5/5, 1.463e+04 | 5/5, 1.463e+04 | 5/5, 1.463e+04 |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 5/5, 2.32e+04 | 5/5, 2.32e+04 | 5/5, 2.32e+04 | 5/5, 2.32e+04 |
+
+- Every observation converged at: 1e-18 S.
+- Every state passed its screen at: 1e-15 S, 1e-16 S, 1e-17 S, 1e-18 S.
+- Chosen by the screen rule: 1e-18 S; utdrip.toml holds 1e-18 S.
+
+Observations that did not converge:
+
+- 1e-15 S: lpflow_inputisolatch_1 D=1 SLEEP_B=1 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-16 S: lpflow_inputisolatch_1 D=1 SLEEP_B=1 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-17 S: lpflow_inputisolatch_1 D=1 SLEEP_B=1 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+
 ## Tolerances
 
 At ss_n40C_1v60, with the other two settings at their utdrip.toml values.

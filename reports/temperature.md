@@ -1,0 +1,399 @@
+# Temperature study
+
+Run: `utdrip temperature -j 8, 2026-12-20 06:11 UTC`
+
+Every figure above 125 C is a model extrapolation, because the models are used there past the highest temperature they are trusted at.
+
+Each process is swept at its own supply from 175 C down to -40 C in 5 C steps, in one ngspice session per cell. The states of a combinational cell are swept with `dc temp 175 -40 -5` from the plain operating point at 175 C. The states of lpflow_inputisolatch_1 are swept with `dc Vhold 1 0 -0.0625 temp 175 -40 -5`, so at every step the storage nodes and Q are held at the named level through 1000 ohm and released in 16 steps, starting from the previous step's solution. Every step is checked as an observation of the states stage is and booked as the states are. A sweep whose log block reports any convergence message is split in halves that are run again, down to single steps, so no step is taken from a block with a message. A step still rejected then is measured again alone from the settle starts of the states stage (the free nodes that hold no stored level started low, then high, while the stored levels are held, and released), and the first start that converges and keeps every level stands. A step rejected from both is named and never interpolated over. Nothing of this study is written to Liberty.
+
+| process | model file | VDD (V) | gmin (S) | reltol | vntol (V) | abstol (A) |
+| --- | --- | ---: | ---: | ---: | ---: | ---: |
+| tt 1.80 V | tt_025C_1v80.spice | 1.8 | 1e-18 | 0.001 | 1e-06 | 1e-19 |
+| ss 1.60 V | ss_n40C_1v60.spice | 1.6 | 1e-18 | 0.001 | 1e-06 | 1e-19 |
+| ff 1.95 V | ff_100C_1v95.spice | 1.95 | 1e-18 | 0.001 | 1e-06 | 1e-19 |
+
+Every session runs one ngspice thread with itl2 = 500. The 36 sessions of 18 cell sweeps took 7.4 s wall.
+
+## Activation energy and the 150 C ratio
+
+The energy comes from a least-squares line of ln P against 1/T over the accepted steps from -40 to 125 C, and is given only where that line reaches R² ≥ 0.99. The ratio is the 150 C figure over the extrapolation to 150 C of a line fitted from 100 to 125 C alone.
+
+### tt 1.80 V
+
+| cell | state | Ea (eV) | R² -40 to 125 C | P at 150 C (W) | ratio to the extrapolation | analyses |
+| --- | --- | ---: | ---: | ---: | ---: | --- |
+| lpflow_clkinvkapwr_2 | A=0 | 0.598 | 0.9999 | 1.465e-10 | 1.094 | 1 |
+| lpflow_clkinvkapwr_2 | A=1 | no single energy | 0.5156 | 1.03e-09 | 1.144 | 1 |
+| lpflow_isobufsrc_4 | A=0 SLEEP=0 | no single energy | 0.5729 | 1.435e-09 | 1.166 | 1 |
+| lpflow_isobufsrc_4 | A=0 SLEEP=1 | no single energy | 0.5501 | 6.96e-10 | 1.349 | 6 |
+| lpflow_isobufsrc_4 | A=1 SLEEP=0 | no single energy | 0.8234 | 1.58e-09 | 1.123 | 1 |
+| lpflow_isobufsrc_4 | A=1 SLEEP=1 | no single energy | 0.6364 | 1.798e-09 | 1.049 | 1 |
+| lpflow_inputiso1p_1 | A=0 SLEEP=0 | no single energy | 0.6256 | 5.718e-10 | 1.162 | 1 |
+| lpflow_inputiso1p_1 | A=0 SLEEP=1 | no single energy | 0.9478 | 3.707e-10 | 1.179 | 1 |
+| lpflow_inputiso1p_1 | A=1 SLEEP=0 | no single energy | 0.6363 | 3.475e-10 | 1.258 | 1 |
+| lpflow_inputiso1p_1 | A=1 SLEEP=1 | no single energy | 0.6353 | 3.158e-10 | 1.285 | 1 |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=0 | no single energy | 0.5437 | 6.652e-09 | 1.155 | 1 |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | no single energy | 0.5369 | 5.913e-09 | 1.178 | 1 |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | no single energy | 0.7382 | 3.983e-09 | 1.146 | 1 |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | no single energy | 0.5466 | 7.015e-09 | 1.132 | 1 |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | no single energy | 0.5738 | 1.408e-09 | 1.148 | 1 |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | no single energy | 0.6662 | 1.026e-09 | 1.203 | 1 |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | no single energy | 0.5696 | 1.408e-09 | 1.148 | 1 |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | no single energy | 0.5940 | 1.442e-09 | 1.159 | 1 |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | no single energy | 0.6767 | 1.007e-09 | 1.209 | 6 |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | no single energy | 0.6629 | 1.148e-09 | 1.193 | 1 |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=0 | no single energy | 0.7437 | 1.671e-09 | 1.161 | 1 |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=1 | no single energy | 0.7059 | 1.976e-09 | 1.174 | 1 |
+
+### ss 1.60 V
+
+| cell | state | Ea (eV) | R² -40 to 125 C | P at 150 C (W) | ratio to the extrapolation | analyses |
+| --- | --- | ---: | ---: | ---: | ---: | --- |
+| lpflow_clkinvkapwr_2 | A=0 | no single energy | 0.9852 | 4.834e-11 | 1.046 | 1 |
+| lpflow_clkinvkapwr_2 | A=1 | no single energy | 0.5024 | 2.309e-10 | 1.153 | 1 |
+| lpflow_isobufsrc_4 | A=0 SLEEP=0 | no single energy | 0.5924 | 2.992e-10 | 1.210 | 1 |
+| lpflow_isobufsrc_4 | A=0 SLEEP=1 | no single energy | 0.5904 | 2.78e-10 | 1.227 | 1 |
+| lpflow_isobufsrc_4 | A=1 SLEEP=0 | no single energy | 0.8430 | 6.628e-10 | 1.153 | 1 |
+| lpflow_isobufsrc_4 | A=1 SLEEP=1 | no single energy | 0.6390 | 6.621e-10 | 1.034 | 1 |
+| lpflow_inputiso1p_1 | A=0 SLEEP=0 | no single energy | 0.5672 | 1.983e-10 | 1.080 | 1 |
+| lpflow_inputiso1p_1 | A=0 SLEEP=1 | no single energy | 0.9720 | 2.22e-10 | 1.153 | 1 |
+| lpflow_inputiso1p_1 | A=1 SLEEP=0 | no single energy | 0.6311 | 1.915e-10 | 1.233 | 1 |
+| lpflow_inputiso1p_1 | A=1 SLEEP=1 | no single energy | 0.6310 | 1.912e-10 | 1.233 | 1 |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=0 | no single energy | 0.5173 | 1.123e-09 | 1.209 | 1 |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | no single energy | 0.5159 | 1.102e-09 | 1.214 | 1 |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | no single energy | 0.7335 | 1.231e-09 | 1.174 | 1 |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | no single energy | 0.5154 | 1.486e-09 | 1.138 | 1 |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | no single energy | 0.5526 | 5.407e-10 | 1.099 | 1 |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | no single energy | 0.6453 | 4.887e-10 | 1.198 | 6 |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | no single energy | 0.5492 | 5.496e-10 | 1.093 | 1 |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | no single energy | 0.5566 | 5.412e-10 | 1.104 | 1 |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | no single energy | 0.6453 | 4.886e-10 | 1.198 | 1 |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | no single energy | 0.6447 | 5.16e-10 | 1.191 | 1 |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=0 | no single energy | 0.7517 | 6.922e-10 | 1.182 | 1 |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=1 | no single energy | 0.7249 | 7.761e-10 | 1.188 | 1 |
+
+### ff 1.95 V
+
+| cell | state | Ea (eV) | R² -40 to 125 C | P at 150 C (W) | ratio to the extrapolation | analyses |
+| --- | --- | ---: | ---: | ---: | ---: | --- |
+| lpflow_clkinvkapwr_2 | A=0 | 0.531 | 1.0000 | 7.546e-10 | 1.024 | 1 |
+| lpflow_clkinvkapwr_2 | A=1 | no single energy | 0.7017 | 2.673e-08 | 0.984 | 1 |
+| lpflow_isobufsrc_4 | A=0 SLEEP=0 | no single energy | 0.7140 | 3.604e-08 | 0.990 | 1 |
+| lpflow_isobufsrc_4 | A=0 SLEEP=1 | no single energy | 0.5948 | 2.635e-09 | 1.296 | 1 |
+| lpflow_isobufsrc_4 | A=1 SLEEP=0 | no single energy | 0.8597 | 1.306e-08 | 1.068 | 1 |
+| lpflow_isobufsrc_4 | A=1 SLEEP=1 | no single energy | 0.7722 | 3.137e-08 | 0.980 | 1 |
+| lpflow_inputiso1p_1 | A=0 SLEEP=0 | no single energy | 0.7498 | 9.753e-09 | 1.012 | 1 |
+| lpflow_inputiso1p_1 | A=0 SLEEP=1 | no single energy | 0.9440 | 1.715e-09 | 1.072 | 1 |
+| lpflow_inputiso1p_1 | A=1 SLEEP=0 | no single energy | 0.7352 | 1.884e-09 | 1.083 | 1 |
+| lpflow_inputiso1p_1 | A=1 SLEEP=1 | no single energy | 0.7315 | 9.603e-10 | 1.155 | 1 |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=0 | no single energy | 0.7101 | 1.795e-07 | 0.988 | 1 |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | no single energy | 0.6984 | 1.461e-07 | 0.993 | 1 |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | no single energy | 0.8052 | 5.458e-08 | 1.041 | 1 |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | no single energy | 0.7159 | 1.748e-07 | 0.986 | 1 |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | no single energy | 0.7604 | 2.244e-08 | 1.021 | 1 |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | no single energy | 0.7759 | 6.628e-09 | 1.053 | 1 |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | no single energy | 0.7263 | 2.167e-08 | 1.002 | 1 |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | no single energy | 0.7993 | 2.379e-08 | 1.044 | 1 |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | no single energy | 0.7727 | 5.806e-09 | 1.065 | 1 |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | no single energy | 0.7719 | 7.481e-09 | 1.052 | 1 |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=0 | no single energy | 0.8047 | 1.463e-08 | 1.050 | 1 |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=1 | no single energy | 0.7710 | 2.32e-08 | 1.030 | 1 |
+
+## Rejected steps
+
+- tt 1.80 V, lpflow_inputisolatch_1 D=1 SLEEP_B=0 Q=1, -35 C: not converged: Warning: Dynamic gmin stepping failed; settle_low: stored level lost: Q at 1.729e-09 V, expected 1.8 V; settle_high: stored level lost: Q at 1.729e-09 V, expected 1.8 V
+
+## Steps measured again from a settle start
+
+- tt 1.80 V, lpflow_isobufsrc_4 A=0 SLEEP=1, -40 C: settle_high, 1.079e-11 W
+- ss 1.60 V, lpflow_inputisolatch_1 D=0 SLEEP_B=0 Q=1, -40 C: settle_high, 1.608e-12 W
+
+## Halved sweeps
+
+- tt 1.80 V, lpflow_isobufsrc_4 A=0 SLEEP=1, 175 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
+- tt 1.80 V, lpflow_isobufsrc_4 A=0 SLEEP=1, 65 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
+- tt 1.80 V, lpflow_isobufsrc_4 A=0 SLEEP=1, 10 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
+- tt 1.80 V, lpflow_isobufsrc_4 A=0 SLEEP=1, -20 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
+- tt 1.80 V, lpflow_isobufsrc_4 A=0 SLEEP=1, -35 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
+- tt 1.80 V, lpflow_inputisolatch_1 D=1 SLEEP_B=0 Q=1, 175 to -40 C: Warning: Dynamic gmin stepping failed
+- tt 1.80 V, lpflow_inputisolatch_1 D=1 SLEEP_B=0 Q=1, 65 to -40 C: Warning: Dynamic gmin stepping failed
+- tt 1.80 V, lpflow_inputisolatch_1 D=1 SLEEP_B=0 Q=1, 10 to -40 C: Warning: Dynamic gmin stepping failed
+- tt 1.80 V, lpflow_inputisolatch_1 D=1 SLEEP_B=0 Q=1, -20 to -40 C: Warning: Dynamic gmin stepping failed
+- tt 1.80 V, lpflow_inputisolatch_1 D=1 SLEEP_B=0 Q=1, -35 to -40 C: Warning: Dynamic gmin stepping failed
+- ss 1.60 V, lpflow_inputisolatch_1 D=0 SLEEP_B=0 Q=1, 175 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
+- ss 1.60 V, lpflow_inputisolatch_1 D=0 SLEEP_B=0 Q=1, 65 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
+- ss 1.60 V, lpflow_inputisolatch_1 D=0 SLEEP_B=0 Q=1, 10 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
+- ss 1.60 V, lpflow_inputisolatch_1 D=0 SLEEP_B=0 Q=1, -20 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
+- ss 1.60 V, lpflow_inputisolatch_1 D=0 SLEEP_B=0 Q=1, -35 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
+
+## Leakage that falls as temperature rises
+
+A state is listed where its figure drops by more than 1% between neighbouring accepted steps. Neighbouring drops are joined into one span.
+
+- none
+
+## Agreement with the states stage
+
+At every configured corner of a swept process and supply whose temperature is a sweep step, the sweep's figure must lie within max(5%, 0.01 fW) of the states stage's.
+
+| corner | states | worst difference | verdict |
+| --- | ---: | --- | --- |
+| tt_025C_1v80 | 22 | lpflow_isobufsrckapwr_16 A=1 SLEEP=1 -0.017%, 0.0034 of the bound | agrees |
+| tt_150C_1v80 | 22 | lpflow_isobufsrckapwr_16 A=1 SLEEP=1 -0.00021%, 4.3e-05 of the bound | agrees |
+| ss_n40C_1v60 | 22 | lpflow_inputiso1p_1 A=0 SLEEP=1 -0.086%, 0.017 of the bound | agrees |
+| ss_150C_1v60 | 22 | lpflow_isobufsrckapwr_16 A=1 SLEEP=1 -0.00014%, 2.8e-05 of the bound | agrees |
+| ff_100C_1v95 | 22 | lpflow_isobufsrckapwr_16 A=1 SLEEP=1 -0.00027%, 5.5e-05 of the bound | agrees |
+| ff_150C_1v95 | 22 | lpflow_isobufsrckapwr_16 A=1 SLEEP=1 -0.00029%, 5.9e-05 of the bound | agrees |
+
+### tt_025C_1v80
+
+| cell | state | states stage (W) | sweep (W) | difference (%) | bound (W) | verdict |
+| --- | --- | ---: | ---: | ---: | ---: | --- |
+| lpflow_clkinvkapwr_2 | A=0 | 1.094e-13 | 1.094e-13 | +4.1e-08 | 5.47e-15 | agrees |
+| lpflow_clkinvkapwr_2 | A=1 | 8.121e-12 | 8.121e-12 | -5.2e-09 | 4.061e-13 | agrees |
+| lpflow_isobufsrc_4 | A=0 SLEEP=0 | 1.103e-11 | 1.103e-11 | -4.2e-08 | 5.516e-13 | agrees |
+| lpflow_isobufsrc_4 | A=0 SLEEP=1 | 1.101e-11 | 1.101e-11 | +2.9e-07 | 5.503e-13 | agrees |
+| lpflow_isobufsrc_4 | A=1 SLEEP=0 | 4.341e-12 | 4.341e-12 | +2.9e-09 | 2.17e-13 | agrees |
+| lpflow_isobufsrc_4 | A=1 SLEEP=1 | 3.208e-12 | 3.207e-12 | -0.0057 | 1.604e-13 | agrees |
+| lpflow_inputiso1p_1 | A=0 SLEEP=0 | 2.817e-12 | 2.817e-12 | -1.1e-08 | 1.409e-13 | agrees |
+| lpflow_inputiso1p_1 | A=0 SLEEP=1 | 3.534e-13 | 3.533e-13 | -0.012 | 1.767e-14 | agrees |
+| lpflow_inputiso1p_1 | A=1 SLEEP=0 | 4.257e-12 | 4.257e-12 | -2.1e-09 | 2.129e-13 | agrees |
+| lpflow_inputiso1p_1 | A=1 SLEEP=1 | 4.254e-12 | 4.254e-12 | +1.1e-08 | 2.127e-13 | agrees |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=0 | 5.456e-11 | 5.456e-11 | +7.3e-09 | 2.728e-12 | agrees |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 5.453e-11 | 5.453e-11 | +2.5e-08 | 2.727e-12 | agrees |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 1.604e-11 | 1.604e-11 | -5.6e-09 | 8.022e-13 | agrees |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 4.674e-11 | 4.673e-11 | -0.017 | 2.337e-12 | agrees |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 8.087e-12 | 8.087e-12 | +2.2e-05 | 4.044e-13 | agrees |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 7.22e-12 | 7.22e-12 | +2.1e-05 | 3.61e-13 | agrees |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 8.075e-12 | 8.075e-12 | +4.1e-05 | 4.037e-13 | agrees |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 8.156e-12 | 8.156e-12 | +6.1e-06 | 4.078e-13 | agrees |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 7.217e-12 | 7.217e-12 | +2.1e-05 | 3.609e-13 | agrees |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 7.177e-12 | 7.177e-12 | +2e-05 | 3.589e-13 | agrees |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 6.341e-12 | 6.341e-12 | -4e-09 | 3.17e-13 | agrees |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 8.993e-12 | 8.993e-12 | -1.1e-09 | 4.497e-13 | agrees |
+
+### tt_150C_1v80
+
+| cell | state | states stage (W) | sweep (W) | difference (%) | bound (W) | verdict |
+| --- | --- | ---: | ---: | ---: | ---: | --- |
+| lpflow_clkinvkapwr_2 | A=0 | 1.465e-10 | 1.465e-10 | +3.2e-08 | 7.326e-12 | agrees |
+| lpflow_clkinvkapwr_2 | A=1 | 1.03e-09 | 1.03e-09 | -5.8e-09 | 5.148e-11 | agrees |
+| lpflow_isobufsrc_4 | A=0 SLEEP=0 | 1.435e-09 | 1.435e-09 | +2.1e-08 | 7.177e-11 | agrees |
+| lpflow_isobufsrc_4 | A=0 SLEEP=1 | 6.96e-10 | 6.96e-10 | -3.2e-05 | 3.48e-11 | agrees |
+| lpflow_isobufsrc_4 | A=1 SLEEP=0 | 1.58e-09 | 1.58e-09 | -1.7e-08 | 7.901e-11 | agrees |
+| lpflow_isobufsrc_4 | A=1 SLEEP=1 | 1.798e-09 | 1.798e-09 | -2.2e-07 | 8.992e-11 | agrees |
+| lpflow_inputiso1p_1 | A=0 SLEEP=0 | 5.718e-10 | 5.718e-10 | +5.3e-09 | 2.859e-11 | agrees |
+| lpflow_inputiso1p_1 | A=0 SLEEP=1 | 3.707e-10 | 3.707e-10 | -0.0002 | 1.853e-11 | agrees |
+| lpflow_inputiso1p_1 | A=1 SLEEP=0 | 3.475e-10 | 3.475e-10 | +5.6e-09 | 1.738e-11 | agrees |
+| lpflow_inputiso1p_1 | A=1 SLEEP=1 | 3.158e-10 | 3.158e-10 | -3.5e-05 | 1.579e-11 | agrees |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=0 | 6.652e-09 | 6.652e-09 | -3.6e-09 | 3.326e-10 | agrees |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 5.913e-09 | 5.913e-09 | -3.7e-06 | 2.956e-10 | agrees |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 3.983e-09 | 3.983e-09 | -4.7e-09 | 1.992e-10 | agrees |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 7.015e-09 | 7.015e-09 | -0.00021 | 3.508e-10 | agrees |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 1.408e-09 | 1.408e-09 | +1.6e-08 | 7.042e-11 | agrees |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 1.026e-09 | 1.026e-09 | +8.3e-09 | 5.132e-11 | agrees |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1.408e-09 | 1.408e-09 | +1.2e-08 | 7.041e-11 | agrees |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1.442e-09 | 1.442e-09 | +1.1e-08 | 7.208e-11 | agrees |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 1.007e-09 | 1.007e-09 | +2.8e-08 | 5.033e-11 | agrees |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 1.148e-09 | 1.148e-09 | +3.8e-08 | 5.741e-11 | agrees |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 1.671e-09 | 1.671e-09 | -1.4e-08 | 8.354e-11 | agrees |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 1.976e-09 | 1.976e-09 | -5.7e-09 | 9.879e-11 | agrees |
+
+### ss_n40C_1v60
+
+| cell | state | states stage (W) | sweep (W) | difference (%) | bound (W) | verdict |
+| --- | --- | ---: | ---: | ---: | ---: | --- |
+| lpflow_clkinvkapwr_2 | A=0 | 5.722e-18 | 5.722e-18 | -6.5e-09 | 1e-17 | agrees |
+| lpflow_clkinvkapwr_2 | A=1 | 1.231e-12 | 1.231e-12 | -3.7e-08 | 6.156e-14 | agrees |
+| lpflow_isobufsrc_4 | A=0 SLEEP=0 | 1.642e-12 | 1.642e-12 | -2.7e-08 | 8.208e-14 | agrees |
+| lpflow_isobufsrc_4 | A=0 SLEEP=1 | 1.642e-12 | 1.642e-12 | -1.8e-08 | 8.208e-14 | agrees |
+| lpflow_isobufsrc_4 | A=1 SLEEP=0 | 4.111e-13 | 4.111e-13 | -6.2e-09 | 2.056e-14 | agrees |
+| lpflow_isobufsrc_4 | A=1 SLEEP=1 | 4.143e-13 | 4.143e-13 | -0.0013 | 2.071e-14 | agrees |
+| lpflow_inputiso1p_1 | A=0 SLEEP=0 | 4.104e-13 | 4.104e-13 | -6.5e-09 | 2.052e-14 | agrees |
+| lpflow_inputiso1p_1 | A=0 SLEEP=1 | 1.368e-15 | 1.367e-15 | -0.086 | 6.84e-17 | agrees |
+| lpflow_inputiso1p_1 | A=1 SLEEP=0 | 9.497e-13 | 9.497e-13 | -3.1e-10 | 4.748e-14 | agrees |
+| lpflow_inputiso1p_1 | A=1 SLEEP=1 | 9.497e-13 | 9.497e-13 | +2.9e-09 | 4.748e-14 | agrees |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=0 | 8.208e-12 | 8.208e-12 | +1.2e-09 | 4.104e-13 | agrees |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 8.208e-12 | 8.208e-12 | +7.1e-10 | 4.104e-13 | agrees |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 2.053e-12 | 2.053e-12 | -1.9e-08 | 1.026e-13 | agrees |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 6.98e-12 | 6.98e-12 | -7.2e-05 | 3.49e-13 | agrees |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 1.478e-12 | 1.478e-12 | +0.00013 | 7.389e-14 | agrees |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 1.608e-12 | 1.608e-12 | +8.6e-05 | 8.041e-14 | agrees |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1.478e-12 | 1.478e-12 | -2.1e-05 | 7.389e-14 | agrees |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1.478e-12 | 1.478e-12 | -2.1e-08 | 7.389e-14 | agrees |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 1.608e-12 | 1.608e-12 | -2.9e-06 | 8.041e-14 | agrees |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 1.608e-12 | 1.608e-12 | +1.3e-06 | 8.039e-14 | agrees |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 9.706e-13 | 9.706e-13 | +2.3e-09 | 4.853e-14 | agrees |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 1.381e-12 | 1.381e-12 | +6.7e-09 | 6.905e-14 | agrees |
+
+### ss_150C_1v60
+
+| cell | state | states stage (W) | sweep (W) | difference (%) | bound (W) | verdict |
+| --- | --- | ---: | ---: | ---: | ---: | --- |
+| lpflow_clkinvkapwr_2 | A=0 | 4.834e-11 | 4.834e-11 | -2.6e-10 | 2.417e-12 | agrees |
+| lpflow_clkinvkapwr_2 | A=1 | 2.309e-10 | 2.309e-10 | +1.3e-08 | 1.154e-11 | agrees |
+| lpflow_isobufsrc_4 | A=0 SLEEP=0 | 2.992e-10 | 2.992e-10 | +1.2e-08 | 1.496e-11 | agrees |
+| lpflow_isobufsrc_4 | A=0 SLEEP=1 | 2.78e-10 | 2.78e-10 | -9.6e-06 | 1.39e-11 | agrees |
+| lpflow_isobufsrc_4 | A=1 SLEEP=0 | 6.628e-10 | 6.628e-10 | +2.7e-09 | 3.314e-11 | agrees |
+| lpflow_isobufsrc_4 | A=1 SLEEP=1 | 6.621e-10 | 6.621e-10 | -1.7e-07 | 3.31e-11 | agrees |
+| lpflow_inputiso1p_1 | A=0 SLEEP=0 | 1.983e-10 | 1.983e-10 | -1.3e-08 | 9.913e-12 | agrees |
+| lpflow_inputiso1p_1 | A=0 SLEEP=1 | 2.22e-10 | 2.22e-10 | -6.2e-05 | 1.11e-11 | agrees |
+| lpflow_inputiso1p_1 | A=1 SLEEP=0 | 1.915e-10 | 1.915e-10 | +2.1e-08 | 9.576e-12 | agrees |
+| lpflow_inputiso1p_1 | A=1 SLEEP=1 | 1.912e-10 | 1.912e-10 | -1e-06 | 9.562e-12 | agrees |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=0 | 1.123e-09 | 1.123e-09 | +3.8e-08 | 5.615e-11 | agrees |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 1.102e-09 | 1.102e-09 | -2.4e-06 | 5.508e-11 | agrees |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 1.231e-09 | 1.231e-09 | +2.9e-08 | 6.156e-11 | agrees |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 1.486e-09 | 1.486e-09 | -0.00014 | 7.429e-11 | agrees |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 5.407e-10 | 5.407e-10 | +2.8e-08 | 2.703e-11 | agrees |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 4.887e-10 | 4.887e-10 | -3.2e-09 | 2.444e-11 | agrees |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 5.496e-10 | 5.496e-10 | -2.8e-07 | 2.748e-11 | agrees |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 5.412e-10 | 5.412e-10 | -1.1e-07 | 2.706e-11 | agrees |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 4.886e-10 | 4.886e-10 | -1.8e-09 | 2.443e-11 | agrees |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 5.16e-10 | 5.16e-10 | -7.5e-09 | 2.58e-11 | agrees |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 6.922e-10 | 6.922e-10 | +3.3e-09 | 3.461e-11 | agrees |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 7.761e-10 | 7.761e-10 | +5.4e-09 | 3.881e-11 | agrees |
+
+### ff_100C_1v95
+
+| cell | state | states stage (W) | sweep (W) | difference (%) | bound (W) | verdict |
+| --- | --- | ---: | ---: | ---: | ---: | --- |
+| lpflow_clkinvkapwr_2 | A=0 | 1.014e-10 | 1.014e-10 | +2.8e-08 | 5.07e-12 | agrees |
+| lpflow_clkinvkapwr_2 | A=1 | 1.431e-09 | 1.431e-09 | -9.7e-09 | 7.156e-11 | agrees |
+| lpflow_isobufsrc_4 | A=0 SLEEP=0 | 1.982e-09 | 1.982e-09 | -1.9e-08 | 9.911e-11 | agrees |
+| lpflow_isobufsrc_4 | A=0 SLEEP=1 | 1.842e-10 | 1.842e-10 | -5e-05 | 9.21e-12 | agrees |
+| lpflow_isobufsrc_4 | A=1 SLEEP=0 | 1.087e-09 | 1.087e-09 | +5.4e-10 | 5.434e-11 | agrees |
+| lpflow_isobufsrc_4 | A=1 SLEEP=1 | 1.588e-09 | 1.588e-09 | -2.8e-07 | 7.942e-11 | agrees |
+| lpflow_inputiso1p_1 | A=0 SLEEP=0 | 5.805e-10 | 5.805e-10 | -1.2e-09 | 2.903e-11 | agrees |
+| lpflow_inputiso1p_1 | A=0 SLEEP=1 | 1.486e-10 | 1.486e-10 | -9.5e-06 | 7.429e-12 | agrees |
+| lpflow_inputiso1p_1 | A=1 SLEEP=0 | 1.707e-10 | 1.707e-10 | -1.7e-08 | 8.533e-12 | agrees |
+| lpflow_inputiso1p_1 | A=1 SLEEP=1 | 1.051e-10 | 1.051e-10 | +1.1e-05 | 5.254e-12 | agrees |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=0 | 9.803e-09 | 9.803e-09 | -8.1e-10 | 4.902e-10 | agrees |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 8.005e-09 | 8.005e-09 | -1.2e-06 | 4.003e-10 | agrees |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 3.803e-09 | 3.803e-09 | +1.7e-10 | 1.901e-10 | agrees |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 9.41e-09 | 9.41e-09 | -0.00027 | 4.705e-10 | agrees |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 1.391e-09 | 1.391e-09 | +1.1e-07 | 6.955e-11 | agrees |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 5.438e-10 | 5.438e-10 | +4.7e-08 | 2.719e-11 | agrees |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1.247e-09 | 1.247e-09 | +3.5e-07 | 6.236e-11 | agrees |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1.636e-09 | 1.636e-09 | +4.8e-08 | 8.179e-11 | agrees |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 4.809e-10 | 4.809e-10 | +5.1e-09 | 2.404e-11 | agrees |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 5.728e-10 | 5.728e-10 | +6.1e-08 | 2.864e-11 | agrees |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 1.087e-09 | 1.087e-09 | +6.6e-09 | 5.436e-11 | agrees |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 1.514e-09 | 1.514e-09 | -2.2e-08 | 7.572e-11 | agrees |
+
+### ff_150C_1v95
+
+| cell | state | states stage (W) | sweep (W) | difference (%) | bound (W) | verdict |
+| --- | --- | ---: | ---: | ---: | ---: | --- |
+| lpflow_clkinvkapwr_2 | A=0 | 7.546e-10 | 7.546e-10 | -2.7e-09 | 3.773e-11 | agrees |
+| lpflow_clkinvkapwr_2 | A=1 | 2.673e-08 | 2.673e-08 | +8.2e-11 | 1.336e-09 | agrees |
+| lpflow_isobufsrc_4 | A=0 SLEEP=0 | 3.604e-08 | 3.604e-08 | -5.8e-07 | 1.802e-09 | agrees |
+| lpflow_isobufsrc_4 | A=0 SLEEP=1 | 2.635e-09 | 2.635e-09 | -2.6e-05 | 1.317e-10 | agrees |
+| lpflow_isobufsrc_4 | A=1 SLEEP=0 | 1.306e-08 | 1.306e-08 | -7.5e-09 | 6.529e-10 | agrees |
+| lpflow_isobufsrc_4 | A=1 SLEEP=1 | 3.137e-08 | 3.137e-08 | -3.1e-07 | 1.569e-09 | agrees |
+| lpflow_inputiso1p_1 | A=0 SLEEP=0 | 9.753e-09 | 9.753e-09 | -1.1e-08 | 4.877e-10 | agrees |
+| lpflow_inputiso1p_1 | A=0 SLEEP=1 | 1.715e-09 | 1.715e-09 | -8.4e-05 | 8.574e-11 | agrees |
+| lpflow_inputiso1p_1 | A=1 SLEEP=0 | 1.884e-09 | 1.884e-09 | -6e-08 | 9.419e-11 | agrees |
+| lpflow_inputiso1p_1 | A=1 SLEEP=1 | 9.603e-10 | 9.603e-10 | +1e-05 | 4.801e-11 | agrees |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=0 | 1.795e-07 | 1.795e-07 | -1.4e-07 | 8.974e-09 | agrees |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 1.461e-07 | 1.461e-07 | -5e-07 | 7.303e-09 | agrees |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 5.458e-08 | 5.458e-08 | -2.4e-08 | 2.729e-09 | agrees |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 1.748e-07 | 1.748e-07 | -0.00029 | 8.74e-09 | agrees |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 2.244e-08 | 2.244e-08 | -1.9e-08 | 1.122e-09 | agrees |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 6.628e-09 | 6.628e-09 | +2.4e-09 | 3.314e-10 | agrees |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 2.167e-08 | 2.167e-08 | -5.8e-10 | 1.083e-09 | agrees |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 2.379e-08 | 2.379e-08 | +1e-08 | 1.189e-09 | agrees |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 5.806e-09 | 5.806e-09 | -6.3e-10 | 2.903e-10 | agrees |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 7.481e-09 | 7.481e-09 | +4.6e-09 | 3.741e-10 | agrees |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 1.463e-08 | 1.463e-08 | -2.5e-08 | 7.313e-10 | agrees |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 2.32e-08 | 2.32e-08 | -3.3e-08 | 1.16e-09 | agrees |
+
+## Kit tables at 100 C
+
+The kit's own 100 C table of each process is graded against the sweep's 100 C step with the wafer-map digit of the comparator, so each process has one shipped point beside the extrapolation. This grading releases nothing.
+
+| process | kit corner | graded states | median abs error (%) |
+| --- | --- | ---: | ---: |
+| tt 1.80 V | tt_100C_1v80 | 22 | 94.8 |
+| ss 1.60 V | ss_100C_1v60 | 22 | 99.8 |
+| ff 1.95 V | ff_100C_1v95 | 22 | 94.4 |
+
+### tt_100C_1v80
+
+| cell | state | sweep (W) | shipped (W) | error (%) | digit |
+| --- | --- | ---: | ---: | ---: | ---: |
+| lpflow_clkinvkapwr_2 | A=0 | 1.233e-11 | 2.473e-11 | -50.1 | 2 |
+| lpflow_clkinvkapwr_2 | A=1 | 4.284e-11 | 2.638e-09 | -98.4 | 1 |
+| lpflow_isobufsrc_4 | A=0 SLEEP=0 | 7.134e-11 | 1.891e-09 | -96.2 | 1 |
+| lpflow_isobufsrc_4 | A=0 SLEEP=1 | 4.169e-11 | 2.813e-10 | -85.2 | 1 |
+| lpflow_isobufsrc_4 | A=1 SLEEP=0 | 1.44e-10 | 2.339e-09 | -93.8 | 1 |
+| lpflow_isobufsrc_4 | A=1 SLEEP=1 | 6.018e-11 | 3.45e-09 | -98.3 | 1 |
+| lpflow_inputiso1p_1 | A=0 SLEEP=0 | 2.852e-11 | 1.363e-09 | -97.9 | 1 |
+| lpflow_inputiso1p_1 | A=0 SLEEP=1 | 2.295e-11 | 3.404e-10 | -93.3 | 1 |
+| lpflow_inputiso1p_1 | A=1 SLEEP=0 | 2.628e-11 | 5.938e-10 | -95.6 | 1 |
+| lpflow_inputiso1p_1 | A=1 SLEEP=1 | 2.45e-11 | 1.178e-10 | -79.2 | 1 |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=0 | 3.112e-10 | 6.759e-09 | -95.4 | 1 |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 2.815e-10 | 5.15e-09 | -94.5 | 1 |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 2.965e-10 | 4.416e-09 | -93.3 | 1 |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 3e-10 | 8.319e-09 | -96.4 | 1 |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 6.206e-11 | 3.008e-09 | -97.9 | 1 |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 6.732e-11 | 1.291e-09 | -94.8 | 1 |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 6.098e-11 | 3.002e-09 | -98.0 | 1 |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 6.777e-11 | 3.03e-09 | -97.8 | 1 |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 6.607e-11 | 1.09e-09 | -93.9 | 1 |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 7.113e-11 | 1.282e-09 | -94.5 | 1 |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 1.203e-10 | 3.914e-10 | -69.3 | 2 |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 1.291e-10 | 2.483e-09 | -94.8 | 1 |
+
+### ss_100C_1v60
+
+| cell | state | sweep (W) | shipped (W) | error (%) | digit |
+| --- | --- | ---: | ---: | ---: | ---: |
+| lpflow_clkinvkapwr_2 | A=0 | 1.46e-12 | 1.051e-09 | -99.9 | 1 |
+| lpflow_clkinvkapwr_2 | A=1 | 7.071e-12 | 8.443e-09 | -99.9 | 1 |
+| lpflow_isobufsrc_4 | A=0 SLEEP=0 | 1.306e-11 | 6.264e-09 | -99.8 | 1 |
+| lpflow_isobufsrc_4 | A=0 SLEEP=1 | 1.23e-11 | 8.274e-10 | -98.5 | 1 |
+| lpflow_isobufsrc_4 | A=1 SLEEP=0 | 4.556e-11 | 1.397e-08 | -99.7 | 1 |
+| lpflow_isobufsrc_4 | A=1 SLEEP=1 | 1.662e-11 | 1.07e-08 | -99.8 | 1 |
+| lpflow_inputiso1p_1 | A=0 SLEEP=0 | 5.521e-12 | 5.601e-09 | -99.9 | 1 |
+| lpflow_inputiso1p_1 | A=0 SLEEP=1 | 9.08e-12 | 2.266e-09 | -99.6 | 1 |
+| lpflow_inputiso1p_1 | A=1 SLEEP=0 | 9.277e-12 | 3.927e-09 | -99.8 | 1 |
+| lpflow_inputiso1p_1 | A=1 SLEEP=1 | 9.261e-12 | 8.428e-10 | -98.9 | 1 |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=0 | 4.187e-11 | 2.413e-08 | -99.8 | 1 |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 4.111e-11 | 1.869e-08 | -99.8 | 1 |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 6.371e-11 | 3.413e-08 | -99.8 | 1 |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 4.543e-11 | 2.857e-08 | -99.8 | 1 |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 1.563e-11 | 1.311e-08 | -99.9 | 1 |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 2.115e-11 | 9.868e-09 | -99.8 | 1 |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1.563e-11 | 1.313e-08 | -99.9 | 1 |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1.578e-11 | 1.375e-08 | -99.9 | 1 |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 2.114e-11 | 8.286e-09 | -99.7 | 1 |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 2.186e-11 | 8.902e-09 | -99.8 | 1 |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 3.633e-11 | 1.154e-08 | -99.7 | 1 |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 3.86e-11 | 1.822e-08 | -99.8 | 1 |
+
+### ff_100C_1v95
+
+| cell | state | sweep (W) | shipped (W) | error (%) | digit |
+| --- | --- | ---: | ---: | ---: | ---: |
+| lpflow_clkinvkapwr_2 | A=0 | 1.014e-10 | 1.771e-09 | -94.3 | 1 |
+| lpflow_clkinvkapwr_2 | A=1 | 1.431e-09 | 1.689e-08 | -91.5 | 1 |
+| lpflow_isobufsrc_4 | A=0 SLEEP=0 | 1.982e-09 | 1.276e-08 | -84.5 | 1 |
+| lpflow_isobufsrc_4 | A=0 SLEEP=1 | 1.842e-10 | 1.269e-09 | -85.5 | 1 |
+| lpflow_isobufsrc_4 | A=1 SLEEP=0 | 1.087e-09 | 2.521e-08 | -95.7 | 1 |
+| lpflow_isobufsrc_4 | A=1 SLEEP=1 | 1.588e-09 | 2.066e-08 | -92.3 | 1 |
+| lpflow_inputiso1p_1 | A=0 SLEEP=0 | 5.805e-10 | 1.062e-08 | -94.5 | 1 |
+| lpflow_inputiso1p_1 | A=0 SLEEP=1 | 1.486e-10 | 3.893e-09 | -96.2 | 1 |
+| lpflow_inputiso1p_1 | A=1 SLEEP=0 | 1.707e-10 | 6.883e-09 | -97.5 | 1 |
+| lpflow_inputiso1p_1 | A=1 SLEEP=1 | 1.051e-10 | 1.301e-09 | -91.9 | 1 |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=0 | 9.803e-09 | 4.898e-08 | -80.0 | 1 |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 8.005e-09 | 3.749e-08 | -78.6 | 1 |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 3.803e-09 | 6.105e-08 | -93.8 | 1 |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 9.41e-09 | 5.687e-08 | -83.5 | 1 |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 1.391e-09 | 2.592e-08 | -94.6 | 1 |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 5.438e-10 | 1.848e-08 | -97.1 | 1 |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1.247e-09 | 2.594e-08 | -95.2 | 1 |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1.636e-09 | 2.703e-08 | -93.9 | 1 |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 4.809e-10 | 1.549e-08 | -96.9 | 1 |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 5.728e-10 | 1.699e-08 | -96.6 | 1 |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 1.087e-09 | 2.169e-08 | -95.0 | 1 |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 1.514e-09 | 3.454e-08 | -95.6 | 1 |
