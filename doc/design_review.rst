@@ -452,3 +452,25 @@ Findings while building the corners past 125 C
      - ``make temperature`` sweeps each process from 175 C down to -40 C. The latch is held and released at its named level at every step, and every step is checked and booked as an observation of the states stage is. A sweep whose block reports a convergence message is halved down to single steps, and a step still rejected is measured again alone from the states stage's settle starts; one rejected from every start is named. The energy is given only at R² ≥ 0.99 (2 of 66 states), and the 150 C ratio comes from a fit over 100 to 125 C (0.98 to 1.35). The sweep agrees with the states stage within max(5%, 0.01 fW) at every compared corner, the ss hold state at -40 C from its settle start.
      - tests/test_temperature.py (a fit of three points of known energy, the R² gate either side of 0.99, the 150 C ratio by hand, a non-converged step rejected there and kept elsewhere, the step measured again from a settle start against a states run, agreement either side of the bound, missing or garbled data); ``make temperature`` (reports/temperature.md)
 
+Findings while building the kit disagreement study
+--------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 34 30
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - 24
+     - The label search found a mislabelling in correctly labelled data: the signed error cannot fall below -100%, so with shipped = 14 × measured the median fell from 92.9% as labelled to 50.1% with A inverted in clkinvkapwr_2.
+     - medium
+     - The search scores abs(log10(utdrip / shipped)) after dividing out the cell's common ratio, so a scale alone changes no score, and reports a relabelling only when it beats the labels as shipped by more than the largest gain found in 200 seeded draws of correctly labelled data.
+     - tests/test_labels.py (the inversion found, nothing on right labels at 1 and 14 times, ties and unequal scores in both orders); ``make compare``
+   * - L1
+     - The noise of the correctly labelled draws, sized by the plain standard deviation of the ss residuals, was 0.84 decade, set by clkinvkapwr_2 and inputiso1p_1 A high, which the kit gets wholly wrong. At that size the draws gained up to 0.54 decade and no relabelling could pass.
+     - medium
+     - The spread is 1.4826 × the median abs residual, a robust standard deviation (0.33 decade at ss).
+     - tests/test_labels.py::test_spread_by_hand (an outlier does not move it)

@@ -8,6 +8,7 @@ from .. import lowsupply, monitor, records
 from ..config import ROOT, ConfigError, load
 from ..liberty.kit import KitError, read_kit
 from ..plots import write_plots
+from . import disagreement, labels
 from .grade import blank, grade_corner
 from .pgbooking import pg_findings, write_section
 from .report import lowsupply_section, plain_section, write_findings
@@ -24,6 +25,23 @@ def attach_monitor(rows, figures):
             raise ValueError(f"{row['cell']} {row['state']}: the monitor has no {key[0]} "
                              f"W {key[1]:g} L {key[2]:g}")
         row["monitor"] = figures[key]
+
+
+def reference_grade(config, grade, names, build):
+    """The grading of the corner whose spread sizes the label search's noise."""
+    name = config.grade["spread_corner"]
+    if name == grade.corner:
+        return grade
+    return grade_corner(config, name, records.read_states(name, build),
+                        read_kit(config.kit_liberty(name), names))
+
+
+def graded_pairs(grade):
+    found = {}
+    for row in grade.rows:
+        if row["digit"] is not None:
+            found.setdefault(row["cell"], []).append((row["total_W"], row["shipped_W"]))
+    return found
 
 
 # COMMAND LINE
@@ -60,12 +78,18 @@ def main(argv=None):
         kit = read_kit(config.kit_liberty(options.corner), names) if corner.shipped else None
         grade = grade_corner(config, options.corner, table, kit)
         attach_monitor(grade.rows, monitor.read_figures(options.corner, options.build))
-        sections, plain = [], None
+        sections, plain, study = [], None, None
         if kit is not None:
             plain = grade_corner(config, options.corner, plain_table, kit)
             findings = [finding for cell in config.cells
                         for finding in pg_findings(cell, grade.rows, kit[cell.name])]
             sections = [write_section(findings), plain_section(grade, plain)]
+            steps = disagreement.read_steps(options.build / "temperature" / "steps.csv")
+            spread = labels.spread_of(graded_pairs(reference_grade(config, grade, names,
+                                                                   options.build)))
+            lines, study = disagreement.section(config, corner, grade, kit, steps,
+                                                sorted({key[0] for key in steps}), spread)
+            sections.append(lines)
         if config.lowsupply.get("corner") == options.corner and lowsupply.shifters(config):
             rows, made = lowsupply.read_table(options.corner, options.build)
             sections.append(lowsupply_section(grade, rows, made))
@@ -87,7 +111,7 @@ def main(argv=None):
         "limit_pct": grade.limit_pct, "within": grade.within,
         "graded": sum(row["digit"] is not None for row in grade.rows),
         "plain_median_pct": plain.median_pct if plain else None,
-        "run": run}, indent=1))
+        "study": study, "run": run}, indent=1))
     if kit is None:
         print(f"{grade.corner}: the kit ships no table, so no kit median applies, {path}")
         return 0

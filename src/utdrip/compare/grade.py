@@ -122,6 +122,7 @@ def grade_corner(config, corner_name, states_table, kit):
                 "unresolved": unresolved_mark(record["unresolved"]),
                 "node_move_V": None if blank(record["node_move_V"]) else float(record["node_move_V"]),
                 "kept_level": None if blank(record["kept_level"]) else str(record["kept_level"]),
+                "current_VPB_A": None if blank(record["current_VPB_A"]) else float(record["current_VPB_A"]),
                 "zero_gmin": {pin: float(record[f"zero_gmin_{pin}_W"]) for pin in SUPPLY_PINS
                               if not blank(record[f"zero_gmin_{pin}_W"])}}
             row.update(dict.fromkeys(POWER_COLUMNS))

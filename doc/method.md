@@ -114,6 +114,30 @@ A 10 fF capacitor added from A to VGND inside clkinvkapwr_2 reads back as 9.97 f
 
 For each state, a share drawn through a supply other than the cell's primary one (KAPWR, LOWLVPWR) is listed when no shipped leakage group that matches the state books it to that pin, and so is a shipped group that books to a pin our booking gives nothing. The kit's groups for clkinvkapwr_2 name no related_pg_pin, so both of its states are listed at every corner with their whole power on KAPWR.
 
+## Kit disagreement study
+
+At every corner with a shipped table the findings test three explanations of the kit's disagreement, each from our own runs. None of them changes what is graded or released.
+
+| explanation | test |
+| --- | --- |
+| temperature | the temperature at which each state's figure in the temperature study, swept at the corner's own process and supply, meets the shipped value, read between two steps on the Arrhenius line through them (straight in ln P against 1/T); of several crossings the one nearest the corner's temperature |
+| state labels | every relabelling of a cell's shipped groups by inverting one input (Q of the latch counts as one) or by another order of its inputs, scored by the median of abs(log10(utdrip / shipped)) over the cell's graded states after the cell's common ratio is divided out |
+| booking | a shipped cell-state within ±10% of one rail's share (VPWR, KAPWR, LOWLVPWR as booked, or VDD × I(VPB)) while the total is not |
+
+A state whose sweep lacks an accepted step has no crossing, and the findings name the step. A state that meets its shipped value nowhere from -40 to 175 C is reported as such, with the side the model stays on. Per corner we give the median and the spread of the crossings, and the kit median that every state taken at that median temperature would give.
+
+The label score divides out the common ratio, because the signed error cannot fall below -100%, so a uniform scale error alone made an inverted pin look better (shipped set to 14 times measured gave clkinvkapwr_2 92.9% as labelled and 50.1% with A inverted). A relabelling is reported only when it beats the labels as shipped by more than the largest gain that the same search finds in 200 seeded draws of correctly labelled data: the cell's measured figures as the shipped ones, at the cell's common ratio, with log-normal noise of the spread at ss_n40C_1v60, the released corner. That spread is 1.4826 times the median abs residual of log10(utdrip / shipped) about each cell's common ratio, a robust standard deviation, 0.33 decade. The plain standard deviation is 0.84 decade, set by the two cells whose states the kit gets wholly wrong, and noise that large hid every relabelling. Ties go to the first relabelling in order (inversions, then orders).
+
+Each result carries the kit median it would give: at the median crossing temperature, with the relabelling applied to that cell, or with each matching state graded against its rail.
+
+| corner | states that meet the shipped value | median crossing (C) | kit median there | relabelling reported | booking matches |
+| --- | --- | ---: | ---: | --- | --- |
+| tt_025C_1v80 | 10 of 22 | 54.3 | 148.6% | isobufsrc_4 with A inverted, 0.046 against 0.493 decade, kit median 52.2% | isobufsrckapwr_16 A=0 SLEEP=1 on VPWR (+0.4%), kit median 69.3% |
+| ss_n40C_1v60 | 15 of 22 | 54.7 | 25.0% | inputiso1p_1 with SLEEP inverted, 0.249 against 0.997 decade, kit median 45.0% | none |
+| ff_100C_1v95 | 21 of 22 | 152.9 | 51.1% | none | none |
+
+The figures are those of `make compare`, 2026-12-20, in reports/findings_CORNER.md.
+
 ## Plots
 
 reports/plots holds, per corner, a histogram of log10(utdrip/shipped) with one colour per state and a P-P plot of the utdrip totals against the shipped values, the cumulative probability of each taken as rank/(M + 1) as in Electrical characterisation of matched pairs, section 3.5. The axes are linear in probability because the two samples barely overlap at ff, so a normal-scaled axis would lose the points at probability 0.

@@ -112,3 +112,59 @@ The same states measured on the kit's plain SPICE, which gives no drain and sour
 
 Kit median of the plain netlist: 94.5% (extracted: 94.4%).
 
+## Why the shipped values differ
+
+Three explanations are tested from our own runs. None changes what is graded or released: the kit median above stands as measured.
+
+### Temperature
+
+The temperature at which each state's figure, swept at ff and 1.95 V (reports/temperature.md), meets the shipped value. Between two steps the sweep is read as an Arrhenius line, straight in ln P against 1/T.
+
+| cell | state | shipped | utdrip at the corner | meets at (C) | note |
+| --- | --- | ---: | ---: | ---: | --- |
+| lpflow_clkinvkapwr_2 | A=0 | 1771 | 101.4 | 174.1 |  |
+| lpflow_clkinvkapwr_2 | A=1 | 1.689e+04 | 1431 | 141.2 |  |
+| lpflow_isobufsrc_4 | A=0 SLEEP=0 | 1.276e+04 | 1982 | 130.5 |  |
+| lpflow_isobufsrc_4 | A=0 SLEEP=1 | 1269 | 184.2 | 136.7 |  |
+| lpflow_isobufsrc_4 | A=1 SLEEP=0 | 2.521e+04 | 1087 | 164.8 |  |
+| lpflow_isobufsrc_4 | A=1 SLEEP=1 | 2.066e+04 | 1588 | 142.1 |  |
+| lpflow_inputiso1p_1 | A=0 SLEEP=0 | 1.062e+04 | 580.5 | 151.7 |  |
+| lpflow_inputiso1p_1 | A=0 SLEEP=1 | 3893 | 148.6 | 168.5 |  |
+| lpflow_inputiso1p_1 | A=1 SLEEP=0 | 6883 | 170.7 |  | meets nowhere from -40 to 175 C (the model stays below the shipped value) |
+| lpflow_inputiso1p_1 | A=1 SLEEP=1 | 1301 | 105.1 | 156.9 |  |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=0 | 4.898e+04 | 9803 | 126.0 |  |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 3.749e+04 | 8005 | 124.9 |  |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 6.105e+04 | 3803 | 152.3 |  |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 5.687e+04 | 9410 | 129.1 |  |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 2.592e+04 | 1391 | 152.9 |  |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 1.848e+04 | 543.8 | 173.5 |  |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 2.594e+04 | 1247 | 153.6 |  |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 2.703e+04 | 1636 | 152.7 |  |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 1.549e+04 | 480.9 | 172.3 |  |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 1.699e+04 | 572.8 | 168.2 |  |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 2.169e+04 | 1087 | 158.5 |  |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 3.454e+04 | 1514 | 158.3 |  |
+
+21 of 22 states meet their shipped value, at a median of 152.9 C against the corner's 100 C, spread from 124.9 to 174.1 C (quartiles 138.9 and 166.5 C).
+Every state taken at 152.9 C would give a kit median of 51.1% over 22 states, against 94.4% as measured.
+
+### State labels
+
+Each cell's shipped groups relabelled by inverting one input, or by another order of its inputs, scored by the median of abs(log10(utdrip / shipped)) over the cell's states after the cell's common ratio is divided out. A relabelling is reported only when it beats the labels as shipped by more than the largest gain that the same search finds in 200 draws of correctly labelled data (the measured figures as shipped ones, at the cell's common ratio, with seeded log-normal noise of 0.331 decade, the spread at the released corner). Scores and gains are in decades.
+
+| cell | as shipped | best relabelling | its score | gain | largest gain on right labels | reported | kit median with it (%) |
+| --- | ---: | --- | ---: | ---: | ---: | --- | ---: |
+| lpflow_clkinvkapwr_2 | 0.085 | A inverted | 1.065 | -0.979 | 0.000 | no |  |
+| lpflow_isobufsrc_4 | 0.153 | SLEEP inverted | 0.320 | -0.167 | 0.350 | no |  |
+| lpflow_inputiso1p_1 | 0.163 | A from SLEEP, SLEEP from A | 0.133 | 0.030 | 0.364 | no |  |
+| lpflow_isobufsrckapwr_16 | 0.055 | A from SLEEP, SLEEP from A | 0.092 | -0.036 | 0.256 | no |  |
+| lpflow_inputisolatch_1 | 0.119 | D from Q, Q from D | 0.119 | 0.000 | 0.251 | no |  |
+| lpflow_lsbuf_lh_isowell_tap_1 | 0.029 | A inverted | 0.173 | -0.144 | 0.144 | no |  |
+
+No relabelling beats the labels as shipped by more than the search gains on correctly labelled data.
+
+### Booking
+
+Whether a shipped cell-state equals one rail's share (VPWR, KAPWR, LOWLVPWR or VPB at VDD) within ±10% where the total does not.
+
+No shipped state equals a single rail's share within the band while its total misses it.

@@ -112,3 +112,59 @@ The same states measured on the kit's plain SPICE, which gives no drain and sour
 
 Kit median of the plain netlist: 22.5% (extracted: 36.6%).
 
+## Why the shipped values differ
+
+Three explanations are tested from our own runs. None changes what is graded or released: the kit median above stands as measured.
+
+### Temperature
+
+The temperature at which each state's figure, swept at ss and 1.6 V (reports/temperature.md), meets the shipped value. Between two steps the sweep is read as an Arrhenius line, straight in ln P against 1/T.
+
+| cell | state | shipped | utdrip at the corner | meets at (C) | note |
+| --- | --- | ---: | ---: | ---: | --- |
+| lpflow_clkinvkapwr_2 | A=0 | 0.08864 | 5.722e-06 | 66.1 |  |
+| lpflow_clkinvkapwr_2 | A=1 | 1.531 | 1.231 | 66.9 |  |
+| lpflow_isobufsrc_4 | A=0 SLEEP=0 | 2.041 | 1.642 | 52.1 |  |
+| lpflow_isobufsrc_4 | A=0 SLEEP=1 | 2.038 | 1.642 | 52.4 |  |
+| lpflow_isobufsrc_4 | A=1 SLEEP=0 | 0.6662 | 0.4111 | 19.6 |  |
+| lpflow_isobufsrc_4 | A=1 SLEEP=1 | 0.6355 | 0.4143 | 52.0 |  |
+| lpflow_inputiso1p_1 | A=0 SLEEP=0 | 0.6278 | 0.4104 | 64.5 |  |
+| lpflow_inputiso1p_1 | A=0 SLEEP=1 | 0.02003 | 0.001368 | 9.0 |  |
+| lpflow_inputiso1p_1 | A=1 SLEEP=0 | 0.01934 | 0.9497 |  | meets nowhere from -40 to 175 C (the model stays above the shipped value) |
+| lpflow_inputiso1p_1 | A=1 SLEEP=1 | 0.01471 | 0.9497 |  | meets nowhere from -40 to 175 C (the model stays above the shipped value) |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=0 | 10.49 | 8.208 | 66.5 |  |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 10.48 | 8.208 | 66.7 |  |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 4.258 | 2.053 | 48.1 |  |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 9.081 | 6.98 | 67.0 |  |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 1.698 | 1.478 | 53.8 |  |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 0.6617 | 1.608 |  | meets nowhere from -40 to 175 C (the model stays above the shipped value) |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1.697 | 1.478 | 54.7 |  |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1.762 | 1.478 | 55.6 |  |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 0.6603 | 1.608 |  | meets nowhere from -40 to 175 C (the model stays above the shipped value) |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 0.6859 | 1.608 |  | meets nowhere from -40 to 175 C (the model stays above the shipped value) |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 0.1262 | 0.9706 |  | meets nowhere from -40 to 175 C (the model stays above the shipped value) |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 0.6235 | 1.381 |  | meets nowhere from -40 to 175 C (the model stays above the shipped value) |
+
+15 of 22 states meet their shipped value, at a median of 54.7 C against the corner's -40 C, spread from 9.0 to 67.0 C (quartiles 52.0 and 66.5 C).
+Every state taken at 54.7 C would give a kit median of 25.0% over 22 states, against 36.6% as measured.
+
+### State labels
+
+Each cell's shipped groups relabelled by inverting one input, or by another order of its inputs, scored by the median of abs(log10(utdrip / shipped)) over the cell's states after the cell's common ratio is divided out. A relabelling is reported only when it beats the labels as shipped by more than the largest gain that the same search finds in 200 draws of correctly labelled data (the measured figures as shipped ones, at the cell's common ratio, with seeded log-normal noise of 0.331 decade, the spread at the released corner). Scores and gains are in decades.
+
+| cell | as shipped | best relabelling | its score | gain | largest gain on right labels | reported | kit median with it (%) |
+| --- | ---: | --- | ---: | ---: | ---: | --- | ---: |
+| lpflow_clkinvkapwr_2 | 2.048 | A inverted | 3.285 | -1.237 | 0.000 | no |  |
+| lpflow_isobufsrc_4 | 0.046 | SLEEP inverted | 0.048 | -0.002 | 0.274 | no |  |
+| lpflow_inputiso1p_1 | 0.997 | SLEEP inverted | 0.249 | 0.748 | 0.000 | yes | 45.0 |
+| lpflow_isobufsrckapwr_16 | 0.004 | SLEEP inverted | 0.161 | -0.157 | 0.274 | no |  |
+| lpflow_inputisolatch_1 | 0.223 | D from Q, Q from D | 0.215 | 0.008 | 0.037 | no |  |
+| lpflow_lsbuf_lh_isowell_tap_1 | 0.270 | A inverted | 0.423 | -0.153 | 0.153 | no |  |
+
+- lpflow_inputiso1p_1: SLEEP inverted scores 0.249 against 0.997 as shipped; the kit median with it is 45.0%.
+
+### Booking
+
+Whether a shipped cell-state equals one rail's share (VPWR, KAPWR, LOWLVPWR or VPB at VDD) within ±10% where the total does not.
+
+No shipped state equals a single rail's share within the band while its total misses it.

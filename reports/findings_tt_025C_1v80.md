@@ -112,6 +112,67 @@ The same states measured on the kit's plain SPICE, which gives no drain and sour
 
 Kit median of the plain netlist: 73.9% (extracted: 74.1%).
 
+## Why the shipped values differ
+
+Three explanations are tested from our own runs. None changes what is graded or released: the kit median above stands as measured.
+
+### Temperature
+
+The temperature at which each state's figure, swept at tt and 1.8 V (reports/temperature.md), meets the shipped value. Between two steps the sweep is read as an Arrhenius line, straight in ln P against 1/T.
+
+| cell | state | shipped | utdrip at the corner | meets at (C) | note |
+| --- | --- | ---: | ---: | ---: | --- |
+| lpflow_clkinvkapwr_2 | A=0 | 0.64 | 0.1094 | 49.6 |  |
+| lpflow_clkinvkapwr_2 | A=1 | 7.18 | 8.121 |  | meets nowhere from -40 to 175 C (the model stays above the shipped value) |
+| lpflow_isobufsrc_4 | A=0 SLEEP=0 | 4.105 | 11.03 |  | meets nowhere from -40 to 175 C (the model stays above the shipped value) |
+| lpflow_isobufsrc_4 | A=0 SLEEP=1 | 0.4812 | 11.01 |  | meets nowhere from -40 to 175 C (the model stays above the shipped value) |
+| lpflow_isobufsrc_4 | A=1 SLEEP=0 | 12.88 | 4.341 | 52.3 |  |
+| lpflow_isobufsrc_4 | A=1 SLEEP=1 | 11.56 | 3.208 | 76.4 |  |
+| lpflow_inputiso1p_1 | A=0 SLEEP=0 | 5.249 | 2.817 | 65.9 |  |
+| lpflow_inputiso1p_1 | A=0 SLEEP=1 | 0.6548 | 0.3534 | 36.5 |  |
+| lpflow_inputiso1p_1 | A=1 SLEEP=0 | 1.145 | 4.257 |  | meets nowhere from -40 to 175 C (the model stays above the shipped value) |
+| lpflow_inputiso1p_1 | A=1 SLEEP=1 | 0.3472 | 4.254 |  | meets nowhere from -40 to 175 C (the model stays above the shipped value) |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=0 | 14.58 | 54.56 |  | meets nowhere from -40 to 175 C (the model stays above the shipped value) |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 10.96 | 54.53 |  | meets nowhere from -40 to 175 C (the model stays above the shipped value) |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 27.04 | 16.04 | 48.8 |  |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 22.03 | 46.74 |  | meets nowhere from -40 to 175 C (the model stays above the shipped value) |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 10.17 | 8.087 | 57.6 |  |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 3.479 | 7.22 |  | meets nowhere from -40 to 175 C (the model stays above the shipped value) |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 10.21 | 8.075 | 58.6 |  |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 10.52 | 8.156 | 56.3 |  |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 3.234 | 7.217 |  | no accepted step at -35 C (not converged: Warning: Dynamic gmin stepping failed; settle_low: stored level lost: Q at 1.729e-09 V, expected 1.8 V; settle_high: stored level lost: Q at 1.729e-09 V, expected 1.8 V) |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 4.077 | 7.177 |  | meets nowhere from -40 to 175 C (the model stays above the shipped value) |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 4.011 | 6.341 |  | meets nowhere from -40 to 175 C (the model stays above the shipped value) |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 12.89 | 8.993 | 47.2 |  |
+
+10 of 22 states meet their shipped value, at a median of 54.3 C against the corner's 25 C, spread from 36.5 to 76.4 C (quartiles 48.4 and 60.4 C).
+Every state taken at 54.3 C would give a kit median of 148.6% over 22 states, against 74.1% as measured.
+
+### State labels
+
+Each cell's shipped groups relabelled by inverting one input, or by another order of its inputs, scored by the median of abs(log10(utdrip / shipped)) over the cell's states after the cell's common ratio is divided out. A relabelling is reported only when it beats the labels as shipped by more than the largest gain that the same search finds in 200 draws of correctly labelled data (the measured figures as shipped ones, at the cell's common ratio, with seeded log-normal noise of 0.331 decade, the spread at the released corner). Scores and gains are in decades.
+
+| cell | as shipped | best relabelling | its score | gain | largest gain on right labels | reported | kit median with it (%) |
+| --- | ---: | --- | ---: | ---: | ---: | --- | ---: |
+| lpflow_clkinvkapwr_2 | 0.410 | A inverted | 1.460 | -1.050 | 0.000 | no |  |
+| lpflow_isobufsrc_4 | 0.493 | A inverted | 0.046 | 0.447 | 0.221 | yes | 52.2 |
+| lpflow_inputiso1p_1 | 0.420 | A inverted | 0.241 | 0.179 | 0.274 | no |  |
+| lpflow_isobufsrckapwr_16 | 0.185 | A from SLEEP, SLEEP from A | 0.080 | 0.105 | 0.282 | no |  |
+| lpflow_inputisolatch_1 | 0.179 | D from Q, Q from D | 0.206 | -0.026 | 0.053 | no |  |
+| lpflow_lsbuf_lh_isowell_tap_1 | 0.178 | A inverted | 0.329 | -0.152 | 0.152 | no |  |
+
+- lpflow_isobufsrc_4: A inverted scores 0.046 against 0.493 as shipped; the kit median with it is 52.2%.
+
+### Booking
+
+Whether a shipped cell-state equals one rail's share (VPWR, KAPWR, LOWLVPWR or VPB at VDD) within ±10% where the total does not.
+
+| cell | state | shipped | utdrip total | rail | its share | error against it (%) |
+| --- | --- | ---: | ---: | --- | ---: | ---: |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 10.96 | 54.53 | VPWR | 11.01 | +0.4 |
+
+1 of 22 graded states match one rail. Graded against that rail where one matches, the kit median would be 69.3%, against 74.1% as measured.
+
 ## Low-supply study
 
 Run: `utdrip lowsupply -j 8, 2026-12-20 06:11 UTC`
