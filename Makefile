@@ -2,10 +2,19 @@ VENV ?= .venv
 PYTHON ?= $(VENV)/bin/python
 UTDRIP = PYTHONPATH=$(CURDIR)/src $(PYTHON) -m utdrip.cli
 JOBS ?= $(shell nproc)
+# The hdll twins run the same stages with a configuration, build and reports of their own.
+HDLL = UTDRIP_CONFIG=utdrip-hdll.toml UTDRIP_BUILD=build/hdll UTDRIP_REPORTS=reports/hdll
+HDLL_STAGES = netlists models monitor states capacitance study compare lib libcheck mapcheck proof gates
 
-.PHONY: all venv netlists models monitor states loadcheck lowsupply plain capacitance study temperature compare lib libcheck mapcheck proof gates signoff test clean
+.PHONY: all hdll venv netlists models monitor states loadcheck lowsupply plain capacitance study temperature compare lib libcheck mapcheck proof gates signoff test clean
 
-all: netlists models monitor states loadcheck lowsupply plain capacitance study temperature compare lib libcheck mapcheck proof gates signoff
+all: netlists models monitor states loadcheck lowsupply plain capacitance study temperature compare lib libcheck mapcheck proof gates hdll signoff
+
+hdll: venv
+	$(HDLL) $(MAKE) $(HDLL_STAGES)
+
+hdll-%: venv
+	$(HDLL) $(MAKE) $*
 
 venv: $(VENV)/.installed
 
@@ -66,6 +75,7 @@ gates: venv
 signoff:
 	signoff run signoff/lpflow.toml -j $(JOBS)
 	signoff run signoff/lpflow-hot.toml -j $(JOBS)
+	signoff run signoff/lpflow-hdll.toml -j $(JOBS)
 
 test: venv
 	PYTHONPATH=$(CURDIR)/src $(PYTHON) -m pytest -q

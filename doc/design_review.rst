@@ -474,3 +474,41 @@ Findings while building the kit disagreement study
      - medium
      - The spread is 1.4826 × the median abs residual, a robust standard deviation (0.33 decade at ss).
      - tests/test_labels.py::test_spread_by_hand (an outlier does not move it)
+
+Findings while building the hdll twins
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 34 30
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - W1
+     - The hdll twins share two corner names with the hd cells (tt_025C_1v80, ff_100C_1v95), and every stage wrote to build/ and reports/ by corner name, so one library's states, findings and proof would overwrite the other's.
+     - high
+     - The twins have a configuration of their own (utdrip-hdll.toml), and UTDRIP_CONFIG, UTDRIP_BUILD and UTDRIP_REPORTS point every stage at it and at build/hdll and reports/hdll. ``make hdll`` sets them. The written library's name, the proof netlist and vectors, the Yosys wrapper and the signoff configuration come from the configuration.
+     - ``make hdll``; ``make all`` (both libraries side by side)
+   * - W2
+     - At ss_n40C_1v44 the kit ships no leakage_power group and a cell_leakage_power of 0 for both twins. The kit reader stopped on such a cell, and an empty median would have stopped the comparator or, read as zero, released the corner.
+     - high
+     - Such a cell's states are listed as ungraded with the reason. A corner where nothing can be graded has no kit median, its findings say so, and ``make gates`` fails when it is released and when it has no pending row. A corner whose own states fail is still an error.
+     - tests/test_kit.py (a cell without a group, the shipped hdll ss table); tests/test_compare.py::test_cell_without_shipped_state_is_listed_ungraded; tests/test_gates.py (nothing graded); ``make hdll-gates``
+   * - W3
+     - The hdll kit ships its tables gzipped.
+     - medium
+     - The kit reader opens .lib.gz through gzip, and a truncated or garbled file fails with its name.
+     - tests/test_kit.py (gzip read, truncated and garbled files)
+   * - W4
+     - ABC maps with no library of fewer than three cell classes, and the hdll library has two.
+     - medium
+     - A library too small for ABC is mapped through Yosys's own gates: each two-input cell is matched to the gate its function is, ``abc -g`` maps onto those gates alone, and ``techmap`` puts the cells in. A left-out corner is mapped on its combined characterisation files.
+     - tests/test_mapping.py::test_two_cells_are_mapped_as_the_gates_they_are; ``make hdll-mapcheck``
+   * - W5
+     - No hdll corner is released, so signoff/lpflow-hdll.toml names no lib, and ``signoff run`` stops the logic, liberty, arcs and reference checks with "no [[corner]] has a lib" instead of listing each corner as CORNER/present.
+     - medium
+     - Four ``tool:`` rows in signoff/pending, with ``make hdll-libcheck``, ``hdll-mapcheck`` and ``hdll-proof`` on the characterisation library of every hdll corner standing in. The fault hdll_sleep_inverted, aimed at isobufsrc_4 of hdll, fails the proof at tt on its own item.
+     - ``signoff run signoff/lpflow-hdll.toml`` (SIGNOFF OPEN, faults 1 of 1)

@@ -142,3 +142,46 @@ def test_corner_without_table_is_measured_not_graded(tmp_path):
     assert text.count("no kit median applies") == 1
     assert "Kit median" not in text and "shipped" not in text.split("|", 1)[1]
     assert "| cell_iso | A=0 SLEEP=1 | 1.500 | 1.500 |" in text
+
+
+# A SHIPPED CORNER WITH NO STATE
+def test_cell_without_shipped_state_is_listed_ungraded(tmp_path):
+    from utdrip.liberty.kit import Kit, KitCell
+    kit = Kit(path=tmp_path / "kit.lib", unit="1nW", unit_W=1e-9,
+              cells={CELL: KitCell(CELL, [], 0.0)})
+    grade = grade_corner(config(), CORNER, states(TABLE), kit)
+    assert grade.median_pct is None and grade.within is None
+    assert all(row["digit"] is None and row["ungraded"] for row in grade.rows)
+    assert grade.uncovered[CELL] == []
+    path = write_findings(tmp_path / "findings.md", CORNER, grade.rows, grade.median_pct,
+                          limit_pct=50.0, uncovered=grade.uncovered, overlap=grade.overlap,
+                          means=grade.means, kit_path=kit.path, states_path=tmp_path / "s.csv",
+                          run="test")
+    text = path.read_text()
+    assert text.count("ungraded: the kit ships no leakage_power group for the cell") == 4
+    assert "no kit median" in text and "Kit median:" not in text
+
+
+# TWINS
+def test_twins_beside_each_other(tmp_path):
+    from utdrip.compare import twins
+    from utdrip.config import ROOT, load
+    hdll = load(ROOT / "utdrip-hdll.toml")
+    hdll.twin_build = str(tmp_path)
+    (tmp_path / "states").mkdir()
+    theirs = states(TABLE)
+    theirs["cell"] = "sky130_fd_sc_hd__lpflow_isobufsrc_4"
+    theirs["corner"] = "tt_025C_1v80"
+    theirs.to_csv(tmp_path / "states" / "tt_025C_1v80.csv", index=False)
+    rows = [{"cell": "sky130_fd_sc_hdll__isobufsrc_4", "state": state, "total_W": total / 4,
+             "leaking_device": "X5", "leaking_model": "sky130_fd_pr__pfet_01v8_hvt",
+             "leaking_w_um": 1.0, "leaking_l_um": 0.18}
+            for state, _, _, total in TABLE]
+    rows[2]["total_W"] = TABLE[2][3] / 10
+    hdll.cells = [cell for cell in hdll.cells if cell.name.endswith("isobufsrc_4")]
+    lines, largest = twins.section(hdll, hdll.corner("tt_025C_1v80"), rows)
+    text = "\n".join(lines)
+    assert "| isobufsrc_4 | lpflow_isobufsrc_4 | A=1 SLEEP=0 | 0.3000 | 3.000 | 0.1 |" in text
+    assert largest[0] == pytest.approx(0.1, rel=1e-12) and largest[2] == "A=1 SLEEP=0"
+    assert "lpflow_clkinvkapwr_2" in text and "no such macro" in text
+    assert twins.section(hdll, hdll.corner("ss_n40C_1v44"), rows) == (None, None)

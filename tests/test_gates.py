@@ -90,8 +90,8 @@ def test_summary_missing(tmp_path):
 @pytest.mark.parametrize("summary, words", [
     ({"shipped": True, "limit_pct": 50.0, "graded": 6}, "no median_pct"),
     ({"median_pct": 27.2, "limit_pct": 50.0, "graded": 6}, "no shipped"),
-    ({"shipped": True, "median_pct": 27.2, "limit_pct": 50.0, "graded": 0}, "no state was graded"),
-    ({"shipped": True, "median_pct": None, "limit_pct": 50.0, "graded": 6}, "no state was graded"),
+    ({"shipped": True, "median_pct": 27.2, "limit_pct": 50.0, "graded": 0}, "0 graded states"),
+    ({"shipped": True, "median_pct": None, "limit_pct": 50.0, "graded": 6}, "6 graded states"),
 ])
 def test_summary_rejects(tmp_path, summary, words):
     write_summary(tmp_path, RELEASED, **summary)
@@ -181,6 +181,19 @@ def test_corner_without_table_cannot_be_left_out(tmp_path):
     path.write_text(text)
     with pytest.raises(ConfigError, match="can't be left out"):
         load(path)
+
+
+def test_shipped_corner_with_nothing_graded_is_never_released(config, pending, summaries):
+    summaries[RELEASED].update(median_pct=None, graded=0)
+    assert failing(config, pending, summaries, RELEASED, "no cell-state can be graded")
+
+
+def test_shipped_corner_with_nothing_graded_stands_left_out(config, pending, summaries):
+    summaries[LEFT_OUT].update(median_pct=None, graded=0)
+    pending[TT_ROW] = "left out: no cell-state can be graded, the kit ships no leakage group"
+    assert check(config, pending, summaries, SPECIFIED) == []
+    del pending[TT_ROW]
+    assert failing(config, pending, summaries, LEFT_OUT, "has no row")
 
 
 # CELLS

@@ -58,3 +58,42 @@ def test_shipped_tt():
     powers = {group.when: group.power_W for group in cell.groups}
     assert powers == pytest.approx({"A": 7.1803e-12, "!A": 6.4e-13}, rel=1e-9, abs=0)
     assert cell.cell_leakage_W == pytest.approx(3.910154e-12, rel=1e-9, abs=0)
+
+
+# GZIPPED LIBERTY
+def test_gzipped_liberty_reads_as_the_plain_file(tmp_path):
+    import gzip
+    path = tmp_path / "kit_unit_1nW.lib.gz"
+    path.write_bytes(gzip.compress((CASES / "kit_unit_1nW.lib").read_bytes()))
+    cell = read_kit(path, ["cell_a"])["cell_a"]
+    assert cell.groups[0].power_W == pytest.approx(2.0e-9, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("damage", ["truncated", "garbled"])
+def test_damaged_gzipped_liberty_fails_with_its_name(tmp_path, damage):
+    import gzip
+    data = gzip.compress((CASES / "kit_unit_1nW.lib").read_bytes())
+    data = data[:len(data) // 2] if damage == "truncated" else data[:10] + b"\x00" * 40 + data[50:]
+    path = tmp_path / f"{damage}.lib.gz"
+    path.write_bytes(data)
+    with pytest.raises(KitError, match=f"{damage}.lib.gz"):
+        read_kit(path, ["cell_a"])
+
+
+def test_cell_without_a_group_is_read_with_none(tmp_path):
+    path = tmp_path / "kit_empty.lib"
+    path.write_text('library ("kit_empty") {\n  leakage_power_unit : "1nW";\n'
+                    '  cell ("cell_a") {\n    cell_leakage_power : 0;\n  }\n}\n')
+    cell = read_kit(path, ["cell_a"])["cell_a"]
+    assert cell.groups == [] and cell.cell_leakage_W == 0.0
+
+
+@pytest.mark.kit
+def test_shipped_hdll_ss_has_no_state():
+    config = load(Path(__file__).parents[1] / "utdrip-hdll.toml")
+    shipped = read_kit(config.kit_liberty("ss_n40C_1v44"), [cell.name for cell in config.cells])
+    for cell in config.cells:
+        assert shipped[cell.name].groups == [] and shipped[cell.name].cell_leakage_W == 0.0
+    tt = read_kit(config.kit_liberty("tt_025C_1v80"), [cell.name for cell in config.cells])
+    assert all(group.related_pg_pin is None for cell in config.cells
+               for group in tt[cell.name].groups)

@@ -10,6 +10,8 @@ from utdrip.records import STATE_COLUMNS
 
 ISO1P = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
 SHIFTER = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1"
+WRAPPER = configuration.ROOT / "yosys" / "iso_wrap.v"
+HDLL_WRAPPER = configuration.ROOT / "yosys" / "iso_wrap_hdll.v"
 
 
 def made_up_states(corner, cell, whens, watts):
@@ -45,15 +47,39 @@ def four_cells(config, folder):
 
 
 def test_wrapper_maps_onto_a_written_library(config, tmp_path):
-    used = mapping.map_library(four_cells(config, tmp_path), tmp_path / "map")
+    used = mapping.map_library(four_cells(config, tmp_path), tmp_path / "map", WRAPPER)
     assert sorted(used) == sorted([ISOBUF, ISO1P, CLKINV])
 
 
-def test_library_abc_refuses_fails(tmp_path):
-    # ABC maps with no library of fewer than three cell classes
+def two_cells(config, folder):
+    """isobufsrc_4 and inputiso1p_1 alone, as the hdll twins are: too few classes for ABC."""
+    corner = config.corner("ss_n40C_1v60")
+    isolation = ["!A&!SLEEP", "!A&SLEEP", "A&!SLEEP", "A&SLEEP"]
+    load = {"rise": 0.002, "fall": 0.002}
+    cells = [writer.write_cell(config, corner, cell, made_up_states(corner, cell, isolation, watts),
+                               {"A": load, "SLEEP": load})
+             for cell, watts in ((ISOBUF, [1e-12, 2e-12, 3e-12, 4e-12]),
+                                 (ISO1P, [5e-13, 6e-13, 7e-13, 8e-13]))]
+    path = folder / "two.lib"
+    path.write_text(writer.library(writer.write_header(config, corner, "two"), cells))
+    return path
+
+
+def test_two_cells_are_mapped_as_the_gates_they_are(config, tmp_path):
+    library = two_cells(config, tmp_path)
+    assert mapping.gate_map(library) == {"ANDNOT": (ISOBUF, "A", "SLEEP", "X"),
+                                         "OR": (ISO1P, "A", "SLEEP", "X")}
+    used = mapping.map_library(library, tmp_path / "map", HDLL_WRAPPER)
+    assert sorted(used) == sorted([ISOBUF, ISO1P])
+
+
+def test_gate_list_short_of_the_wrapper_fails(tmp_path):
+    # clkinvkapwr_2 is no two-input gate, so only AND-NOT is offered, and the wrapper's OR and
+    # inverter have no cell
     library, _ = char_library(configuration.load(CASES / "writer.toml"), tmp_path)
-    with pytest.raises(mapping.MappingError, match="yosys exited"):
-        mapping.map_library(library, tmp_path / "map")
+    assert list(mapping.gate_map(library)) == ["ANDNOT"]
+    with pytest.raises(mapping.MappingError):
+        mapping.map_library(library, tmp_path / "map", WRAPPER)
 
 
 @pytest.mark.parametrize("log, complaints", [

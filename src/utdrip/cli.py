@@ -1,9 +1,10 @@
 import argparse
 import sys
 
-from .config import ROOT, ConfigError, load
+from .config import ConfigError, load
+from .records import BUILD
 
-PLAIN = ROOT / "build" / "plain"
+PLAIN = BUILD / "plain"
 
 
 def netlists(argv):
@@ -14,8 +15,9 @@ def netlists(argv):
     args = parser.parse_args(argv)
     config = load(args.config)
     cells = [cell.name for cell in config.cells]
-    netlist.extract(cells)
-    netlist.extract_plain(cells, config.spice, PLAIN / "netlists")
+    netlist.extract(cells, config.signoff)
+    if config.spice:
+        netlist.extract_plain(cells, config.spice, PLAIN / "netlists")
     return 0
 
 

@@ -4,6 +4,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+# A second library (sky130_fd_sc_hdll) runs the same flow with a configuration, build folder and
+# report folder of its own, named by these.
+CONFIG = ROOT / os.environ.get("UTDRIP_CONFIG", "utdrip.toml")
+REPORTS = ROOT / os.environ.get("UTDRIP_REPORTS", "reports")
 SUPPLY_PINS = ("VPWR", "KAPWR", "LOWLVPWR")
 WELL_PINS = ("VPB", "VNB")
 GROUND_PINS = ("VGND",)
@@ -49,6 +53,7 @@ class Cell:
     always_on_pins: list = field(default_factory=list)
     latch: dict = field(default_factory=dict)           # enable, data_in, state
     level_shifter: dict = field(default_factory=dict)   # type, data
+    twin: str = ""                                      # the same cell of another library
 
     def stored(self):
         """{output: state variable} of the outputs that hold a stored level."""
@@ -81,6 +86,11 @@ class Config:
     cells: list
     proof: dict = field(default_factory=dict)
     reference: dict = field(default_factory=dict)
+    signoff: str = "signoff/lpflow.toml"     # the signoff configuration of this library
+    library_name: str = "utdrip_lpflow"      # of the written libraries, before the corner
+    design: dict = field(default_factory=dict)   # proof netlist, vectors, Yosys wrapper
+    twin_config: str = ""        # the configuration and build folder of the library whose
+    twin_build: str = ""         # cells the twins of this one are
     generated: str = ""
     lowsupply: dict = field(default_factory=dict)
 
@@ -129,7 +139,7 @@ def expand(text, kit, library):
 
 
 def load(path=None, kit=None):
-    path = Path(path) if path else ROOT / "utdrip.toml"
+    path = Path(path) if path else CONFIG
     try:
         data = tomllib.loads(path.read_text())
     except FileNotFoundError:
@@ -140,8 +150,8 @@ def load(path=None, kit=None):
     kit_table = data["kit"]
     kit = kit or kit_table["name"]
     library = kit_table["library"]
-    kit_dir = pdk_root() / kit
-    if not (kit_dir / "libs.ref" / library).is_dir():
+    shipped = Path(expand(kit_table["liberty"], kit, library)).parent
+    if not (pdk_root() / kit).is_dir() or not shipped.is_dir():
         raise ConfigError(
             f"kit {kit} with library {library} is not installed under {pdk_root()}; "
             f"utdrip characterises only kits present on this machine")
@@ -173,7 +183,8 @@ def load(path=None, kit=None):
             pin_power=dict(entry.get("pin_power", {})),
             always_on_pins=list(entry.get("always_on_pins", [])),
             latch=dict(entry.get("latch", {})),
-            level_shifter=dict(entry.get("level_shifter", {}))))
+            level_shifter=dict(entry.get("level_shifter", {})),
+            twin=entry.get("twin", "")))
         shifter = cells[-1].level_shifter
         if shifter and (sorted(shifter) != ["data", "type"] or shifter["type"] not in ("LH", "HL")):
             raise ConfigError(f"{entry['name']}: a level shifter names its type (LH or HL) and "
@@ -191,8 +202,11 @@ def load(path=None, kit=None):
         models=expand(kit_table["models"], kit, library),
         liberty=expand(kit_table["liberty"], kit, library),
         lef=expand(kit_table["lef"], kit, library),
-        spice=expand(kit_table["spice"], kit, library),
+        spice=expand(kit_table.get("spice", ""), kit, library),
         solver=dict(data["solver"]), screen=dict(data["screen"]),
         grade=dict(data["grade"]), corners=corners, cells=cells, proof=dict(data["proof"]),
         reference=dict(data.get("reference", {})),
+        signoff=kit_table["signoff"], library_name=kit_table["library_name"],
+        design=dict(data["design"]),
+        twin_config=kit_table.get("twin_config", ""), twin_build=kit_table.get("twin_build", ""),
         generated=kit_table["generated_models"], lowsupply=dict(data.get("lowsupply", {})))

@@ -8,8 +8,7 @@ from .config import ROOT, load
 from .records import BUILD
 
 PENDING = ROOT / "signoff" / "pending"
-SIGNOFF_CONFIG = ROOT / "signoff" / "lpflow.toml"
-SIGNOFF_CELLS = re.compile(r"\"(sky130_fd_sc_hd__lpflow_\w+)\"")
+SIGNOFF_CELLS = re.compile(r"\"(sky130_fd_sc_\w+?__\w+)\"")
 GATE_PREFIX = "utdrip:gate:"
 
 
@@ -44,12 +43,18 @@ def read_summary(corner, build=BUILD):
     for key in ("shipped", "median_pct", "limit_pct", "graded"):
         if key not in summary:
             raise GateError(f"{path} has no {key}")
-    if summary["shipped"] and (summary["graded"] < 1 or summary["median_pct"] is None):
-        raise GateError(f"{path}: no state was graded")
+    if summary["shipped"] and (summary["graded"] < 1) != (summary["median_pct"] is None):
+        raise GateError(f"{path}: {summary['graded']} graded states and a median of "
+                        f"{summary['median_pct']}")
     return summary
 
 
-def specified_cells(path=SIGNOFF_CONFIG.parent / "lpflow.limits.toml"):
+def limits_file(signoff_config):
+    path = ROOT / signoff_config
+    return path.with_name(path.name.replace(".toml", ".limits.toml"))
+
+
+def specified_cells(path):
     cells = SIGNOFF_CELLS.findall(Path(path).read_text())
     if not cells:
         raise GateError(f"{path} names no cell")
@@ -67,6 +72,7 @@ def states_median(text, median):
 
 def check(config, pending, summaries, specified):
     """Messages of every gate that fails; an empty list passes."""
+    name = Path(config.signoff).stem
     failures = []
     built = {cell.name for cell in config.cells}
 
@@ -77,7 +83,7 @@ def check(config, pending, summaries, specified):
     for corner in config.corners:
         summary = summaries[corner.name]
         median, limit = summary["median_pct"], summary["limit_pct"]
-        row = f"lpflow:liberty:{corner.name}/present"
+        row = f"{name}:liberty:{corner.name}/present"
         if summary["shipped"] != corner.shipped:
             failures.append(f"{corner.name} is {'' if corner.shipped else 'not '}set as shipped "
                             f"in the configuration, but its findings were made otherwise")
@@ -87,6 +93,13 @@ def check(config, pending, summaries, specified):
                                 f"{config.kit_liberty(corner.name)}")
             if row in pending:
                 failures.append(f"{corner.name} is released and still stands as {row}")
+        elif median is None:
+            # the kit ships the corner, but no state of it can be graded
+            if corner.released:
+                failures.append(f"{corner.name} is released, but no cell-state can be graded "
+                                f"there, so it has no kit median")
+            elif row not in pending:
+                failures.append(f"{corner.name} is left out and has no row {row}")
         elif corner.released:
             if median > limit:
                 failures.append(f"{corner.name} is released but its kit median is {median:.1f}% "
@@ -102,11 +115,11 @@ def check(config, pending, summaries, specified):
             elif not states_median(pending[row], median):
                 failures.append(f"{row} does not give the measured median {median:.1f}%")
             for cell in built:
-                if f"lpflow:liberty:{cell}/{corner.name}/present" in pending:
+                if f"{name}:liberty:{cell}/{corner.name}/present" in pending:
                     failures.append(f"{cell} at left-out {corner.name} needs no row of its own")
 
         for cell in specified:
-            key = f"lpflow:liberty:{cell}/{corner.name}/present"
+            key = f"{name}:liberty:{cell}/{corner.name}/present"
             leave = cell not in built or left_out(corner, cell)
             if corner.released and leave and key not in pending:
                 failures.append(f"{cell} is not in the {corner.name} library and has no row {key}")
@@ -125,15 +138,18 @@ def main(argv=None):
     try:
         pending = read_pending(args.pending)
         summaries = {corner.name: read_summary(corner.name, args.build) for corner in config.corners}
-        failures = check(config, pending, summaries, specified_cells())
+        failures = check(config, pending, summaries,
+                         specified_cells(limits_file(config.signoff)))
     except GateError as error:
         print(f"gates: {error}", file=sys.stderr)
         return 1
     for corner in config.corners:
         summary = summaries[corner.name]
         state = "released" if corner.released else "left out"
-        if summary["median_pct"] is None:
+        if not summary["shipped"]:
             print(f"gates: {corner.name} no shipped table, no kit median ({state})")
+        elif summary["median_pct"] is None:
+            print(f"gates: {corner.name} no cell-state graded, no kit median ({state})")
         else:
             print(f"gates: {corner.name} kit median {summary['median_pct']:.1f}% ({state})")
     for failure in failures:

@@ -8,7 +8,7 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from . import netlist, spice, states
-from .config import ROOT, ConfigError, load
+from .config import REPORTS, ROOT, ConfigError, load
 from .records import BUILD
 
 LOAD_RELATIVE = 1e-9
@@ -216,7 +216,7 @@ def main(argv=None):
             results = check_load(config.path, args.check, args.jobs)
             run = (f"utdrip models --check {args.check}"
                    + datetime.now(timezone.utc).strftime(", %Y-%m-%d %H:%M UTC"))
-            write_check(ROOT / "reports" / "model_load.md", args.check, results, run)
+            write_check(REPORTS / "model_load.md", args.check, results, run)
             failed = [cell for cell, (_, worst, _, _) in results.items() if worst > LOAD_RELATIVE]
             for cell, (count, worst, where, _) in results.items():
                 verdict = "FAIL" if cell in failed else "pass"

@@ -14,7 +14,7 @@ import numpy as np
 
 from . import models, netlist, spice
 from .plots import monitor_plot
-from .config import ROOT, TRUSTED_MAX_C, ConfigError, load
+from .config import REPORTS, ROOT, TRUSTED_MAX_C, ConfigError, load
 from .records import BUILD
 
 # Deep enough for every window at every corner up to 150 C. The deepest window starts at
@@ -480,9 +480,9 @@ def main(argv=None):
                 writer.writeheader()
                 writer.writerows({key: f"{value:.6g}" if isinstance(value, float) else value
                                   for key, value in row.items()} for row in figure_rows)
-            write_report(ROOT / "reports" / f"monitor_{corner.name}.md", corner.name,
+            write_report(REPORTS / f"monitor_{corner.name}.md", corner.name,
                          figure_rows, fits, left_out, run, corner.extrapolated)
-            monitor_plot(ROOT / "reports" / "plots" / f"monitor_{corner.name}.png", corner.name,
+            monitor_plot(REPORTS / "plots" / f"monitor_{corner.name}.png", corner.name,
                          devices, sweeps, fits)
             print(f"monitor: {corner.name}: {len(devices)} devices, session {seconds:.1f} s",
                   flush=True)

@@ -225,10 +225,13 @@ def storage_nodes(subckt, output):
 
 
 # EXTRACTION
-def extract(cells, extracted=ROOT / "build" / "extracted", copies=ROOT / "build" / "netlists"):
+def extract(cells, signoff_config, extracted=None, copies=None):
+    from .records import BUILD
+    extracted = Path(extracted) if extracted else BUILD / "extracted"
+    copies = Path(copies) if copies else BUILD / "netlists"
     if shutil.which("signoff") is None:
         raise NetlistError("signoff is not on PATH; it extracts the kit layouts")
-    command = ["signoff", "extract", SIGNOFF_CONFIG, *cells, "--to", str(extracted)]
+    command = ["signoff", "extract", signoff_config, *cells, "--to", str(extracted)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if done.returncode != 0:
         raise NetlistError(f"{' '.join(command)} failed:\n{done.stdout}{done.stderr}")

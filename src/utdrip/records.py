@@ -2,9 +2,11 @@ from pathlib import Path
 
 import pandas as pd
 
+import os
+
 from .config import ROOT, SUPPLY_PINS
 
-BUILD = ROOT / "build"
+BUILD = ROOT / os.environ.get("UTDRIP_BUILD", "build")
 SOURCE_PINS = SUPPLY_PINS + ("VPB", "VNB", "VGND")
 POWER_PINS = SUPPLY_PINS + ("VPB",)
 

@@ -10,9 +10,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import booking, netlist, screen, spice
-from .config import ROOT, SUPPLY_PINS, load
+from .config import CONFIG, SUPPLY_PINS, load
 from .liberty.when import evaluate, state_when
-from .records import POWER_PINS, SOURCE_PINS, STATE_COLUMNS, states_path
+from .records import BUILD, POWER_PINS, SOURCE_PINS, STATE_COLUMNS, states_path
 
 DEVICE_FIELDS = ("id", "ibd", "ibs", "igidl", "igisl", "isub", "vgs", "vth", "vds")
 OBSERVATIONS = ("op", "op_gmin", "op_src", "settle_low", "settle_high")
@@ -486,7 +486,7 @@ def tolerances_of(config, overrides=None):
 
 
 def simulate(config_path, corner_name, cell_names, run_root, gmin, tolerances=None,
-             netlists=ROOT / "build" / "netlists", resolve_only=False, reuse=False, whole=False,
+             netlists=BUILD / "netlists", resolve_only=False, reuse=False, whole=False,
              levels=None):
     """One ngspice session; returns its parsed blocks and seconds taken."""
     config = load(config_path)
@@ -507,7 +507,7 @@ def simulate(config_path, corner_name, cell_names, run_root, gmin, tolerances=No
 
 
 def measure(config_path, corner_name, cell_name, blocks, coarse_blocks,
-            netlists=ROOT / "build" / "netlists", coarse_place=SINGLE):
+            netlists=BUILD / "netlists", coarse_place=SINGLE):
     config = load(config_path)
     corner, cell, subckt, _ = netlist.prepare(config, corner_name, cell_name, netlists)
     settings = settings_of(config)
@@ -536,7 +536,7 @@ OBSERVATION_COLUMNS = (["corner", "cell", "state", "observation", "accepted", "r
                        + [f"current_{pin}_A" for pin in POWER_PINS])
 
 
-def run_corners(config_path, corners, cells, workers, build=ROOT / "build", netlists=None,
+def run_corners(config_path, corners, cells, workers, build=BUILD, netlists=None,
                 whole=False):
     """One states session per cell and corner, and one resolution session per corner."""
     config = load(config_path)
@@ -581,7 +581,7 @@ def run_corners(config_path, corners, cells, workers, build=ROOT / "build", netl
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="utdrip states")
-    parser.add_argument("--config", default=str(ROOT / "utdrip.toml"))
+    parser.add_argument("--config", default=str(CONFIG))
     parser.add_argument("--corner", action="append")
     parser.add_argument("--cell", action="append")
     parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
@@ -595,12 +595,15 @@ def main(argv=None):
     # the plain netlist study is graded against the kit, so only where it ships a table
     corners = args.corner or [corner.name for corner in config.corners
                               if corner.shipped or not args.plain]
+    if args.plain and not config.spice:
+        print("states: the library has no plain SPICE, so there is no plain netlist study")
+        return 0
     cells = args.cell or [cell.name for cell in config.cells]
-    build, netlists = ROOT / "build", None
+    build, netlists = BUILD, None
     if args.plain:
-        build = ROOT / "build" / "plain"
+        build = BUILD / "plain"
     if args.whole_models:
-        build, netlists = ROOT / "build" / "whole", ROOT / "build" / "netlists"
+        build, netlists = BUILD / "whole", BUILD / "netlists"
     started = time.monotonic()
     results = run_corners(args.config, corners, cells, args.jobs, build, netlists,
                           args.whole_models)

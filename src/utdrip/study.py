@@ -8,7 +8,8 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from . import netlist, screen, spice, states
-from .config import ROOT, load
+from .config import CONFIG, REPORTS, load
+from .records import BUILD
 
 TOLERANCE_STEPS = {
     "reltol": [1e-3, 1e-4, 1e-5],
@@ -16,7 +17,6 @@ TOLERANCE_STEPS = {
     "abstol": [1e-18, 1e-19, 1e-20, 1e-21, 1e-22],
 }
 MOVE_PCT = 0.5
-STUDY_CORNER = "ss_n40C_1v60"
 
 
 # GMIN
@@ -24,7 +24,7 @@ def observation_table(config_path, corner, cell, blocks):
     """{(state label, observation): (converged, reason, {pin: A}, total W, {pin: booked W})}."""
     config = load(config_path)
     corner_entry, cell_entry, subckt, _ = netlist.prepare(
-        config, corner, cell, ROOT / "build" / "netlists")
+        config, corner, cell, BUILD / "netlists")
     view = states.Cellview(subckt, cell_entry, corner_entry, states.settings_of(config))
     by_key = spice.index_blocks(blocks)
     table = {}
@@ -149,7 +149,7 @@ def held_differs(held, chosen):
 def run_study(config_path, workers, out, reuse=False):
     config = load(config_path)
     settings = states.settings_of(config)
-    run_root = ROOT / "build" / "run" / "study"
+    run_root = BUILD / "run" / "study"
     candidates = [float(value) for value in config.solver["gmin_candidates"]]
     base = {name: config.solver[name] for name in ("reltol", "vntol", "abstol")}
     jobs = {}
@@ -159,16 +159,16 @@ def run_study(config_path, workers, out, reuse=False):
                 for cell in config.cells:
                     jobs[("gmin", corner.name, cell.name, gmin)] = pool.submit(
                         states.simulate, config_path, corner.name, cell.name,
-                        run_root / f"gmin_{gmin:g}", gmin, None, ROOT / "build" / "netlists",
+                        run_root / f"gmin_{gmin:g}", gmin, None, BUILD / "netlists",
                         False, reuse)
-        study_gmin = config.corner(STUDY_CORNER).gmin
+        study_gmin = config.corner(config.solver["study_corner"]).gmin
         for name, steps in TOLERANCE_STEPS.items():
             for value in tolerance_runs(steps):
                 for cell in config.cells:
                     jobs[("tol", name, cell.name, value)] = pool.submit(
-                        states.simulate, config_path, STUDY_CORNER, cell.name,
+                        states.simulate, config_path, config.solver["study_corner"], cell.name,
                         run_root / f"{name}_{value:g}", study_gmin, dict(base, **{name: value}),
-                        ROOT / "build" / "netlists", False, reuse)
+                        BUILD / "netlists", False, reuse)
 
         gmin_results = {}
         for corner in config.corners:
@@ -187,11 +187,11 @@ def run_study(config_path, workers, out, reuse=False):
                 continue
             blocks, _ = future.result()
             tolerance_tables[(name, config.cell(cell).short, value)] = observation_table(
-                config_path, STUDY_CORNER, cell, blocks)
+                config_path, config.solver["study_corner"], cell, blocks)
         print("study: tolerances done", flush=True)
 
     floor = config.screen["floor_A"]
-    power_floor = floor * config.corner(STUDY_CORNER).vdd
+    power_floor = floor * config.corner(config.solver["study_corner"]).vdd
     verdicts = {}
     for name, steps in TOLERANCE_STEPS.items():
         verdicts[name] = {}
@@ -275,7 +275,7 @@ def write_report(out, config, settings, candidates, gmin_results, verdicts):
         "which every observation converged, which is the plan's rule, and what that rule would "
         "take. reltol, vntol and abstol are the loosest "
         f"values whose booked state figures move by less than {MOVE_PCT}% when each is tightened "
-        f"tenfold at {STUDY_CORNER}, each observation compared on its own, and abstol is held "
+        f"tenfold at {config.solver['study_corner']}, each observation compared on its own, and abstol is held "
         "three decades below the smallest resolved pin current. A current that moves by no "
         f"more than the screening floor ({config.screen['floor_A']:g} A) counts as unmoved. "
         "`make study` fails when utdrip.toml holds any setting other than the chosen one.",
@@ -301,7 +301,7 @@ def write_report(out, config, settings, candidates, gmin_results, verdicts):
             disagreements.append(f"gmin at {corner.name}: study {chosen}, utdrip.toml {corner.gmin:g}")
 
     lines += ["## Tolerances", "",
-              f"At {STUDY_CORNER}, with the other two settings at their utdrip.toml values.", "",
+              f"At {config.solver['study_corner']}, with the other two settings at their utdrip.toml values.", "",
               "Each observation's booked figures (power per supply pin and total) are compared "
               "with the same observation in the run tightened tenfold. The raw pin currents are "
               "shown beside them: a pin that carries a few 1e-18 A while the well carries 1e-12 A "
@@ -335,9 +335,9 @@ def write_report(out, config, settings, candidates, gmin_results, verdicts):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="utdrip study")
-    parser.add_argument("--config", default=str(ROOT / "utdrip.toml"))
+    parser.add_argument("--config", default=str(CONFIG))
     parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
-    parser.add_argument("--out", default=str(ROOT / "reports" / "tolerance.md"))
+    parser.add_argument("--out", default=str(REPORTS / "tolerance.md"))
     parser.add_argument("--reuse", action="store_true", help="read logs of unchanged decks again")
     args = parser.parse_args(argv)
     started = time.monotonic()

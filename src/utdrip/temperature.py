@@ -13,7 +13,7 @@ import numpy as np
 
 from . import netlist, spice, states
 from .compare import grade
-from .config import ROOT, SUPPLY_PINS, TRUSTED_MAX_C, ConfigError, load
+from .config import REPORTS, SUPPLY_PINS, TRUSTED_MAX_C, ConfigError, load
 from .liberty.kit import KitError, read_kit
 from .plots import temperature_plot
 from .records import BUILD, read_states
@@ -849,9 +849,9 @@ def main(argv=None):
     kits = [grade_kit(process, [run for run in runs if run.process == process.name],
                       *kits_read[process.name])
             for process in process_list]
-    write_report(ROOT / "reports" / "temperature.md", run_line, config, process_list, runs,
+    write_report(REPORTS / "temperature.md", run_line, config, process_list, runs,
                  trends, agreements, kits, wall)
-    plot_cells(config, process_list, runs, ROOT / "reports" / "plots")
+    plot_cells(config, process_list, runs, REPORTS / "plots")
 
     failures = stage_failures(agreements, kits)
     for found in agreements:

@@ -5,10 +5,10 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from .. import lowsupply, monitor, records
-from ..config import ROOT, ConfigError, load
+from ..config import REPORTS, ConfigError, load
 from ..liberty.kit import KitError, read_kit
 from ..plots import write_plots
-from . import disagreement, labels
+from . import disagreement, labels, twins
 from .grade import blank, grade_corner
 from .pgbooking import pg_findings, write_section
 from .report import lowsupply_section, plain_section, write_findings
@@ -49,7 +49,7 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
     parser = argparse.ArgumentParser(prog="python -m utdrip.compare")
     parser.add_argument("--corner", required=True)
-    parser.add_argument("--out", type=Path, default=ROOT / "reports")
+    parser.add_argument("--out", type=Path, default=REPORTS)
     parser.add_argument("--build", type=Path, default=records.BUILD)
     parser.add_argument("--plain", type=Path, default=records.BUILD / "plain",
                         help="build folder of the plain netlist study")
@@ -68,7 +68,8 @@ def main(argv=None):
     # a table.
     try:
         table = records.read_states(options.corner, options.build)
-        plain_table = records.read_states(options.corner, options.plain) if corner.shipped else None
+        plain_table = (records.read_states(options.corner, options.plain)
+                       if corner.shipped and config.spice else None)
     except (FileNotFoundError, ValueError) as error:
         print(f"compare: {error}", file=sys.stderr)
         return 2
@@ -78,18 +79,25 @@ def main(argv=None):
         kit = read_kit(config.kit_liberty(options.corner), names) if corner.shipped else None
         grade = grade_corner(config, options.corner, table, kit)
         attach_monitor(grade.rows, monitor.read_figures(options.corner, options.build))
-        sections, plain, study = [], None, None
+        sections, plain, study, largest = [], None, None, None
         if kit is not None:
-            plain = grade_corner(config, options.corner, plain_table, kit)
+            if plain_table is not None:
+                plain = grade_corner(config, options.corner, plain_table, kit)
             findings = [finding for cell in config.cells
                         for finding in pg_findings(cell, grade.rows, kit[cell.name])]
-            sections = [write_section(findings), plain_section(grade, plain)]
-            steps = disagreement.read_steps(options.build / "temperature" / "steps.csv")
-            spread = labels.spread_of(graded_pairs(reference_grade(config, grade, names,
-                                                                   options.build)))
-            lines, study = disagreement.section(config, corner, grade, kit, steps,
-                                                sorted({key[0] for key in steps}), spread)
-            sections.append(lines)
+            sections = [write_section(findings)]
+            if plain_table is not None:
+                sections.append(plain_section(grade, plain))
+            if grade.median_pct is not None and config.grade.get("spread_corner"):
+                steps = disagreement.read_steps(options.build / "temperature" / "steps.csv")
+                spread = labels.spread_of(graded_pairs(reference_grade(config, grade, names,
+                                                                       options.build)))
+                lines, study = disagreement.section(config, corner, grade, kit, steps,
+                                                    sorted({key[0] for key in steps}), spread)
+                sections.append(lines)
+        paired, largest = twins.section(config, corner, grade.rows)
+        if paired:
+            sections.append(paired)
         if config.lowsupply.get("corner") == options.corner and lowsupply.shifters(config):
             rows, made = lowsupply.read_table(options.corner, options.build)
             sections.append(lowsupply_section(grade, rows, made))
@@ -103,17 +111,20 @@ def main(argv=None):
         means=grade.means, kit_path=grade.kit_path,
         states_path=records.states_path(options.corner, options.build), run=run,
         sections=sections, extrapolated=corner.extrapolated)
-    plots = write_plots(grade, options.out / "plots") if kit is not None else []
+    plots = write_plots(grade, options.out / "plots") if grade.median_pct is not None else []
     summary = options.build / "compare" / f"{grade.corner}.json"
     summary.parent.mkdir(parents=True, exist_ok=True)
     summary.write_text(json.dumps({
         "corner": grade.corner, "shipped": corner.shipped, "median_pct": grade.median_pct,
         "limit_pct": grade.limit_pct, "within": grade.within,
         "graded": sum(row["digit"] is not None for row in grade.rows),
-        "plain_median_pct": plain.median_pct if plain else None,
-        "study": study, "run": run}, indent=1))
+        "plain_median_pct": plain.median_pct if plain_table is not None else None,
+        "study": study, "largest_twin_difference": largest, "run": run}, indent=1))
     if kit is None:
         print(f"{grade.corner}: the kit ships no table, so no kit median applies, {path}")
+        return 0
+    if grade.median_pct is None:
+        print(f"{grade.corner}: no cell-state can be graded, so there is no kit median, {path}")
         return 0
     verdict = "within" if grade.within else "over"
     print(f"{grade.corner}: kit median {grade.median_pct:.1f}% ({verdict} {grade.limit_pct:g}%), "

@@ -175,8 +175,8 @@ def temperature_part(config, corner, grade, steps, processes):
     summary = {"states": len(graded), "met": len(found)}
     lines.append("")
     if not found:
-        lines.append(f"No state meets its shipped value between -40 and 175 C, so no "
-                     f"characterisation temperature explains the disagreement.")
+        lines.append("No state meets its shipped value between -40 and 175 C, so no "
+                     "characterisation temperature explains the disagreement.")
         return lines, summary
     middle = statistics.median(found)
     quartiles = statistics.quantiles(found, n=4) if len(found) > 1 else [middle, middle, middle]

@@ -107,7 +107,7 @@ def grade_corner(config, corner_name, states_table, kit):
             if not evaluate(record["when"], assign):
                 raise ValueError(f"{cell.name}: when '{record['when']}' does not hold for state {record['state']}")
             hits, twice = match(shipped_cell.groups, assign) if shipped_cell else ([], False)
-            if shipped_cell and not hits:
+            if shipped_cell and shipped_cell.groups and not hits:
                 uncovered[cell.name].append(record["state"])
             if twice:
                 overlap[cell.name].append(record["state"])
@@ -123,6 +123,8 @@ def grade_corner(config, corner_name, states_table, kit):
                 "node_move_V": None if blank(record["node_move_V"]) else float(record["node_move_V"]),
                 "kept_level": None if blank(record["kept_level"]) else str(record["kept_level"]),
                 "current_VPB_A": None if blank(record["current_VPB_A"]) else float(record["current_VPB_A"]),
+                "ungraded": ("the kit ships no leakage_power group for the cell"
+                             if shipped_cell is not None and not shipped_cell.groups else ""),
                 "zero_gmin": {pin: float(record[f"zero_gmin_{pin}_W"]) for pin in SUPPLY_PINS
                               if not blank(record[f"zero_gmin_{pin}_W"])}}
             row.update(dict.fromkeys(POWER_COLUMNS))
@@ -160,7 +162,10 @@ def grade_corner(config, corner_name, states_table, kit):
         return Grade(corner=corner.name, kit_path=None, rows=rows, median_pct=None,
                      limit_pct=limit, within=None, uncovered=uncovered, overlap=overlap,
                      means=means)
-    median = kit_median([row["error_pct"] for row in rows if row["digit"] is not None])
+    errors = [row["error_pct"] for row in rows if row["digit"] is not None]
+    # No kit median where the kit ships no state at all; a corner whose own states fail is an error.
+    shipless = rows and all(row["ungraded"] and row["status"] == "pass" for row in rows)
+    median = None if shipless and not errors else kit_median(errors)
     return Grade(corner=corner.name, kit_path=kit.path, rows=rows, median_pct=median,
-                 limit_pct=limit, within=median <= limit, uncovered=uncovered,
-                 overlap=overlap, means=means)
+                 limit_pct=limit, within=None if median is None else median <= limit,
+                 uncovered=uncovered, overlap=overlap, means=means)

@@ -90,6 +90,10 @@ def write_unshipped(path, corner, rows, states_path, run, sections, extrapolated
             f"| {short(row['cell'])} | {row['state']} | {picowatts(row['total_W'])} "
             + "".join(f"| {picowatts(row[column])} " for column in POWER_COLUMNS)
             + f"| {device(row)} | {', '.join(note)} |")
+    return write_lines(path, lines, sections)
+
+
+def write_lines(path, lines, sections):
     for section in sections:
         lines += [""] + list(section)
     path = Path(path)
@@ -102,7 +106,7 @@ def write_findings(path, corner, rows, median, *, limit_pct, uncovered, overlap,
     if kit_path is None:
         return write_unshipped(path, corner, rows, states_path, run, sections, extrapolated)
     graded = [row for row in rows if row["digit"] is not None]
-    verdict = "within" if median <= limit_pct else "over"
+    verdict = "" if median is None else ("within" if median <= limit_pct else "over")
     lines = [
         f"# Leakage findings at {corner}" + (", model extrapolation" if extrapolated else ""),
         "", f"Run: `{run}`", "",
@@ -121,6 +125,8 @@ def write_findings(path, corner, rows, median, *, limit_pct, uncovered, overlap,
         "| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | :---: | --- | --- |"]
     for row in rows:
         note = row_notes(row)
+        if row.get("ungraded"):
+            note.append(f"ungraded: {row['ungraded']}")
         if row["state"] in uncovered.get(row["cell"], []):
             note.append("uncovered")
         if row["state"] in overlap.get(row["cell"], []):
@@ -133,8 +139,12 @@ def write_findings(path, corner, rows, median, *, limit_pct, uncovered, overlap,
             + f"| {picowatts(row['shipped_W'])} | {error} | {row['digit'] or ''} "
             f"| {device(row)} | {', '.join(note)} |")
 
-    lines += ["", f"Kit median: {median:.1f}% over {len(graded)} graded states, "
-              f"{verdict} the {limit_pct:g}% limit.", ""]
+    if median is None:
+        lines += ["", "No cell-state can be graded at this corner, so it has no kit median and "
+                  "can't be released on one.", ""]
+    else:
+        lines += ["", f"Kit median: {median:.1f}% over {len(graded)} graded states, "
+                  f"{verdict} the {limit_pct:g}% limit.", ""]
 
     lines += ["## Digit map", "", "One row per cell, states in table order; 0 marks a state that was not graded.", "",
               "| cell | digits |", "| --- | --- |"]
@@ -155,14 +165,7 @@ def write_findings(path, corner, rows, median, *, limit_pct, uncovered, overlap,
     for cell, mean in means.items():
         lines.append(f"| {short(cell)} | {picowatts(mean['cell_leakage_W'])} "
                      f"| {picowatts(mean['shipped_mean_W'])} | {picowatts(mean['measured_mean_W'])} |")
-
-    for section in sections:
-        lines += [""] + list(section)
-
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    return write_lines(path, lines, sections)
 
 
 # PLAIN NETLIST STUDY

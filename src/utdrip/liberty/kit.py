@@ -1,5 +1,7 @@
 import functools
+import gzip
 import re
+import zlib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -24,7 +26,7 @@ class LeakageGroup:
 @dataclass
 class KitCell:
     name: str
-    groups: list
+    groups: list            # empty where the kit ships no state of the cell
     cell_leakage_W: float
 
 
@@ -66,7 +68,12 @@ def library(path):
     path = Path(path)
     if not path.is_file():
         raise KitError(f"kit Liberty {path} not found")
-    top = parse_liberty(path.read_text())
+    try:
+        with gzip.open(path, "rt") if path.suffix == ".gz" else open(path) as handle:
+            source = handle.read()
+    except (OSError, EOFError, zlib.error, UnicodeDecodeError) as error:
+        raise KitError(f"{path} can't be read: {error}") from None
+    top = parse_liberty(source)
 
     units = top.get_attributes("leakage_power_unit")
     if len(units) != 1:
@@ -96,8 +103,6 @@ def read_kit(path, wanted):
         if name not in cells:
             raise KitError(f"{path}: cell {name} not found")
         groups, totals = cells[name]
-        if not groups:
-            raise KitError(f"{path}: cell {name} has no leakage_power group")
         if len(totals) != 1:
             raise KitError(f"{path}: cell {name} has {len(totals)} cell_leakage_power attributes, needs one")
 

@@ -341,6 +341,10 @@ def cell_group(text, cell):
     raise WriterError(f"cell group {cell} is not closed")
 
 
+def written_name(config, corner_name):
+    return f"{config.library_name}_{corner_name}"
+
+
 def merge(config, corner_name, char_dir, out_path):
     corner = config.corner(corner_name)
     if not corner.released:
@@ -350,7 +354,7 @@ def merge(config, corner_name, char_dir, out_path):
     for name in corner.left_out:
         left_out.add(config.cell(name).name)
     cells = [cell.name for cell in config.cells if cell.name not in left_out]
-    return combine(config, corner, char_dir, out_path, cells, f"utdrip_lpflow_{corner.name}")
+    return combine(config, corner, char_dir, out_path, cells, written_name(config, corner.name))
 
 
 def combine(config, corner, char_dir, out_path, cells, library_name):
@@ -392,7 +396,7 @@ def main(argv=None):
             for path in write_char(config, corner, char_dir):
                 print(f"wrote {path}")
         else:
-            path = BUILD / "lib" / corner / f"utdrip_lpflow_{corner}.lib"
+            path = BUILD / "lib" / corner / f"{written_name(config, corner)}.lib"
             print(f"wrote {merge(config, corner, char_dir, path)}")
     except (configuration.ConfigError, WriterError, LefError, FileNotFoundError,
             ValueError) as error:

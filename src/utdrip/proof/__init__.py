@@ -9,21 +9,20 @@ import pandas as pd
 
 from .. import netlist, records, spice, states
 from ..compare.grade import parse_state
-from ..config import ROOT, SUPPLY_PINS, ConfigError, load
+from ..config import REPORTS, ROOT, SUPPLY_PINS, ConfigError, load
 from ..liberty import writer
 from ..records import BUILD
 from . import bounds, design, reference, report, sta, views
 from .bounds import Check, allowed
 
-REPORTS = ROOT / "reports"
 
 
 class ProofError(Exception):
     pass
 
 
-def written_library(corner):
-    return BUILD / "lib" / corner.name / f"utdrip_lpflow_{corner.name}.lib"
+def written_library(config, corner):
+    return BUILD / "lib" / corner.name / f"{writer.written_name(config, corner.name)}.lib"
 
 
 def view_pins(config):
@@ -32,9 +31,10 @@ def view_pins(config):
 
 def prove(config, corner, folder, workers=2):
     """(totals, views, unsplit findings, states under the floor, sources, readings) of a corner."""
-    proof_design = design.read_netlist()
+    netlist_path, vectors_path = ROOT / config.design["netlist"], ROOT / config.design["vectors"]
+    proof_design = design.read_netlist(netlist_path)
     design.check_netlist(proof_design, config)
-    vectors = design.read_vectors(proof_design, config)
+    vectors = design.read_vectors(proof_design, config, vectors_path)
     walked = design.cases(proof_design, vectors, config)
     group = reference.members(config, proof_design)
     legal = {member.cell.name: states.enumerate_states(member.subckt, member.cell, corner.vdd)
@@ -47,7 +47,7 @@ def prove(config, corner, folder, workers=2):
     folder.mkdir(parents=True, exist_ok=True)
     char = writer.combine(config, corner, BUILD / "char" / corner.name, folder / "char.lib",
                           [cell.name for cell in config.cells], f"utdrip_proof_{corner.name}")
-    libraries = {"unsplit": written_library(corner) if corner.released else char}
+    libraries = {"unsplit": written_library(config, corner) if corner.released else char}
     for pin in view_pins(config):
         path = folder / f"view_{pin}.lib"
         path.write_text(views.build_view(char.read_text(), pin, whens))
@@ -59,8 +59,8 @@ def prove(config, corner, folder, workers=2):
     with ThreadPoolExecutor(max_workers=2) as pool:
         spice_job = pool.submit(reference.measure, config, corner, group, vector_values,
                                 BUILD / "run" / "proof" / corner.name, workers)
-        sta_jobs = {name: pool.submit(sta.run, path, design.NETLIST, proof_design.module,
-                                      design.VECTORS, folder / "sta" / name, name)
+        sta_jobs = {name: pool.submit(sta.run, path, netlist_path, proof_design.module,
+                                      vectors_path, folder / "sta" / name, name)
                     for name, path in libraries.items()}
         readings = spice_job.result()
         figures = {name: sta.parse(job.result(), list(vectors), names)

@@ -6,6 +6,13 @@ liberty = "$PDK_ROOT/{kit}/libs.ref/{library}/lib/{library}__{corner}.lib"
 lef = "$PDK_ROOT/{kit}/libs.ref/{library}/lef/{library}.lef"
 spice = "$PDK_ROOT/{kit}/libs.ref/{library}/spice/{library}.spice"
 generated_models = "build/models/{corner}.spice"
+signoff = "signoff/lpflow.toml"
+library_name = "utdrip_lpflow"
+
+[design]
+netlist = "proof/lpflow_cells.v"
+vectors = "proof/vectors.csv"
+wrapper = "yosys/iso_wrap.v"
 
 [solver]
 reltol = 1e-3

@@ -19,12 +19,14 @@ The findings also test why the tt and ff tables miss (doc/method.md, section Kit
 
 A temperature study sweeps every state of the three processes from -40 C to 175 C at its own supply (`make temperature`, reports/temperature.md). Only 2 of the 66 states fit a single activation energy over -40 to 125 C with R² of 0.99 or more, because GIDL and subthreshold current share most states. The 150 C figure is 0.98 to 1.35 times the extrapolation of a fit over 100 to 125 C, and no state's leakage falls as temperature rises. The kit's own 100 C tables miss the sweep by a median of 94.8% (tt), 99.8% (ss) and 94.4% (ff).
 
+The hdll twins of inputiso1p_1 and isobufsrc_4 (sky130_fd_sc_hdll__inputiso1p_1 and sky130_fd_sc_hdll__isobufsrc_4) run the same flow with utdrip-hdll.toml (`make hdll`, reports under reports/hdll). The other four cells have no hdll twin. No hdll corner is released: the kit's tables miss our figures by a median of 85.4% at tt_025C_1v80 and 95.7% at ff_100C_1v95, and at ss_n40C_1v44 the kit ships no leakage state for either twin (cell_leakage_power 0), so that corner has no kit median. The twins leak 0.038 to 0.88 times their hd cells, whose p-channel devices are drawn at L 0.15 um where the hdll ones are at 0.18 um (reports/hdll/findings_CORNER.md, section Twins in the other library).
+
 ## Set-up
 
 On a machine of the chip kind (ngspice 45, OpenSTA, Yosys, `signoff` and the sky130A PDK under $PDK_ROOT), from a clone:
 
 ```
-make all     # venv, netlists, model files, device monitor, states, load check, low-supply study, plain study, pin capacitance, solver study, temperature study, kit grading, Liberty, library check, Yosys mapping, proof, gates, signoff
+make all     # venv, netlists, model files, device monitor, states, load check, low-supply study, plain study, pin capacitance, solver study, temperature study, kit grading, Liberty, library check, Yosys mapping, proof, gates, the hdll twins, signoff
 make test    # the pytest suite
 ```
 
@@ -32,7 +34,7 @@ make test    # the pytest suite
 
 ## Sign-off
 
-The project is signed off with `signoff`, a tool it needs and does not contain (`signoff help models`). `make signoff` runs `signoff run signoff/lpflow.toml` and `signoff run signoff/lpflow-hot.toml`, which re-simulate the written libraries against the same extracted netlists. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
+The project is signed off with `signoff`, a tool it needs and does not contain (`signoff help models`). `make signoff` runs `signoff run` on signoff/lpflow.toml, signoff/lpflow-hot.toml and signoff/lpflow-hdll.toml, which re-simulate the written libraries against the same extracted netlists. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
 
 signoff/lpflow.limits.toml, signoff/lpflow-hot.limits.toml and signoff/lpflow-hdll.limits.toml are the locked part of the specification and must equal the shared lock; `signoff lock` compares them.
 
@@ -56,7 +58,8 @@ signoff/lpflow.limits.toml, signoff/lpflow-hot.limits.toml and signoff/lpflow-hd
 | mapcheck | build/lib, yosys/iso_wrap.v | build/map/CORNER; fails unless Yosys maps the wrapper onto the library and OpenSTA reads it back silently |
 | proof | build/char, build/lib, build/extracted, proof/, sta/proof.tcl | reports/proof_CORNER.md, build/proof/CORNER; fails on a missed bound |
 | gates | build/compare, signoff/pending, utdrip.toml | nothing; fails on a missed gate |
-| signoff | build/lib, build/extracted | build/signoff/lpflow/report.json, build/signoff/lpflow-hot/report.json |
+| hdll | the same stages with utdrip-hdll.toml | build/hdll, reports/hdll |
+| signoff | build/lib, build/extracted, build/hdll | build/signoff/NAME/report.json for lpflow, lpflow-hot and lpflow-hdll |
 
 Which corners and cells are released is a committed decision in utdrip.toml, never computed on the fly. `make gates` fails when a released corner's kit median is over 50%, when a corner set as having no shipped table has one in the kit or was graded, when a left-out corner now passes, when a left-out corner or cell has no pending row, and when an accuracy gate stands on the pending list. `make study` fails when utdrip.toml holds solver settings other than the ones the study chooses.
 

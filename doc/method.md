@@ -23,6 +23,29 @@ Every corner goes through the same stages: monitor, states with the resolution r
 
 A corner whose kit ships no table is set `shipped = false` in utdrip.toml. It has no kit median, its findings say so in one line, and the plain netlist study, which exists to be graded, is not run there. Such a corner is released on its own measurements, because no kit median can hold it back. `make gates` fails when the kit has a table at a corner set as having none, when the findings of such a corner were graded, and when one stands as left out. Its gmin comes from the same study as at every corner (1e-18 S at all three, reports/tolerance.md).
 
+## hdll twins
+
+Of the six cells, only inputiso1p_1 and isobufsrc_4 have a twin in sky130_fd_sc_hdll (sky130_fd_sc_hdll__inputiso1p_1 and sky130_fd_sc_hdll__isobufsrc_4). The other four have no macro in the hdll LEF, which the findings check. The twins run every stage of the flow but the load check, the low-supply and plain studies and the temperature study, with a configuration, build folder and reports of their own:
+
+| | hd cells | hdll twins |
+| --- | --- | --- |
+| configuration | utdrip.toml | utdrip-hdll.toml |
+| build and reports | build/, reports/ | build/hdll/, reports/hdll/ |
+| extraction | `signoff extract` with signoff/lpflow.toml (kit sky130hd) | the same with signoff/lpflow-hdll.toml (kit sky130hdll) |
+| corners | the six above | tt_025C_1v80, ss_n40C_1v44 (1.44 V, -40 C) and ff_100C_1v95 |
+| shipped tables | libs.ref/sky130_fd_sc_hd/lib/*.lib | sky130_fd_sc_hdll/nldm/*.lib.gz, read through gzip |
+| written library | utdrip_lpflow_CORNER.lib | utdrip_lpflow_hdll_CORNER.lib |
+| proof | proof/lpflow_cells.v, proof/vectors.csv | proof/hdll_cells.v, proof/hdll_vectors.csv |
+| Yosys wrapper | yosys/iso_wrap.v | yosys/iso_wrap_hdll.v |
+
+`make hdll` sets UTDRIP_CONFIG, UTDRIP_BUILD and UTDRIP_REPORTS and runs the stages, and `make hdll-STAGE` runs one. ss_n40C_1v44 takes its solver settings from a study of its own, which chose gmin 1e-18 S there and ran the tolerance study at that corner (reports/hdll/tolerance.md). The twins' p-channel devices are pfet_01v8_hvt at L 0.18 um, and the monitor covers them and pfet_01v8 at that length at every hdll corner.
+
+A shipped corner where the kit has no leakage_power group for a cell lists the cell's states as ungraded with that reason. At ss_n40C_1v44 the kit ships no group and a cell_leakage_power of 0 for both twins, so no cell-state can be graded, the corner has no kit median, and it stands left out on that reason. A damaged .lib.gz fails the comparator with the file named.
+
+The findings at tt_025C_1v80 and ff_100C_1v95, the corners both kits ship, set each twin beside its hd cell state by state, both from our own extractions, so a difference is a layout difference. The leaking device of each state is named in both.
+
+ABC maps with no library of fewer than three cell classes, and the hdll library holds two. `make mapcheck` therefore maps such a library through Yosys's own gates: it finds the two-input gate that each cell's `function` is (A&!SLEEP is AND-NOT, A|SLEEP is OR), runs `abc -g` on those gates alone and replaces each by its cell with `techmap`. A left-out corner is mapped on its characterisation files, combined under the library header, for hd and hdll alike.
+
 ## Observations
 
 | observation | set-up |

@@ -1,6 +1,6 @@
 # Temperature study
 
-Run: `utdrip temperature -j 8, 2026-12-20 06:11 UTC`
+Run: `utdrip temperature -j 6, 2026-12-20 06:30 UTC`
 
 Every figure above 125 C is a model extrapolation, because the models are used there past the highest temperature they are trusted at.
 
@@ -12,7 +12,7 @@ Each process is swept at its own supply from 175 C down to -40 C in 5 C steps, i
 | ss 1.60 V | ss_n40C_1v60.spice | 1.6 | 1e-18 | 0.001 | 1e-06 | 1e-19 |
 | ff 1.95 V | ff_100C_1v95.spice | 1.95 | 1e-18 | 0.001 | 1e-06 | 1e-19 |
 
-Every session runs one ngspice thread with itl2 = 500. The 36 sessions of 18 cell sweeps took 7.4 s wall.
+Every session runs one ngspice thread with itl2 = 500. The 36 sessions of 18 cell sweeps took 14.3 s wall.
 
 ## Activation energy and the 150 C ratio
 
