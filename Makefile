@@ -4,7 +4,7 @@ UTDRIP = PYTHONPATH=$(CURDIR)/src $(PYTHON) -m utdrip.cli
 JOBS ?= $(shell nproc)
 # The hdll twins run the same stages with a configuration, build and reports of their own.
 HDLL = UTDRIP_CONFIG=utdrip-hdll.toml UTDRIP_BUILD=build/hdll UTDRIP_REPORTS=reports/hdll
-HDLL_STAGES = netlists models monitor states capacitance study compare lib libcheck mapcheck proof gates
+HDLL_STAGES = netlists models monitor states capacitance study temperature compare lib libcheck mapcheck proof gates
 
 .PHONY: all hdll venv netlists models monitor states loadcheck lowsupply plain capacitance study temperature compare lib libcheck mapcheck proof gates signoff test clean
 

@@ -89,6 +89,7 @@ class Config:
     signoff: str = "signoff/lpflow.toml"     # the signoff configuration of this library
     library_name: str = "utdrip_lpflow"      # of the written libraries, before the corner
     design: dict = field(default_factory=dict)   # proof netlist, vectors, Yosys wrapper
+    temperature: dict = field(default_factory=dict)   # swept processes, kit tables at 100 C
     twin_config: str = ""        # the configuration and build folder of the library whose
     twin_build: str = ""         # cells the twins of this one are
     generated: str = ""
@@ -207,6 +208,6 @@ def load(path=None, kit=None):
         grade=dict(data["grade"]), corners=corners, cells=cells, proof=dict(data["proof"]),
         reference=dict(data.get("reference", {})),
         signoff=kit_table["signoff"], library_name=kit_table["library_name"],
-        design=dict(data["design"]),
+        design=dict(data["design"]), temperature=dict(data.get("temperature", {})),
         twin_config=kit_table.get("twin_config", ""), twin_build=kit_table.get("twin_build", ""),
         generated=kit_table["generated_models"], lowsupply=dict(data.get("lowsupply", {})))

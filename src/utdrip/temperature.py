@@ -13,12 +13,11 @@ import numpy as np
 
 from . import netlist, spice, states
 from .compare import grade
-from .config import REPORTS, SUPPLY_PINS, TRUSTED_MAX_C, ConfigError, load
+from .config import REPORTS, ROOT, SUPPLY_PINS, TRUSTED_MAX_C, ConfigError, load
 from .liberty.kit import KitError, read_kit
 from .plots import temperature_plot
 from .records import BUILD, read_states
 
-PROCESS_CORNERS = ("tt_025C_1v80", "ss_n40C_1v60", "ff_100C_1v95")
 COLDEST_C, HOTTEST_C, STEP_C = -40.0, 175.0, 5.0
 KELVIN = 273.15
 BOLTZMANN_EV = 8.617333262e-5     # eV/K
@@ -60,7 +59,12 @@ def on_grid(celsius):
 
 
 def processes(config):
-    return [config.corner(name) for name in PROCESS_CORNERS]
+    return [config.corner(name) for name in config.temperature["processes"]]
+
+
+def graded_at_100(config, process):
+    """Whether the kit ships a 100 C table of the process, as the configuration lists."""
+    return kit_corner(process) in config.temperature["kit_corners"]
 
 
 def process_label(corner):
@@ -734,6 +738,10 @@ def write_report(path, run_line, config, process_list, runs, trends, agreements,
         median = f"{found.median_pct:.1f}" if found.median_pct is not None else found.failure
         lines.append(f"| {process_label(config.corner(found.process))} | {found.corner} "
                      f"| {graded} | {median} |")
+    unshipped = [process for process in process_list if not graded_at_100(config, process)]
+    if unshipped:
+        lines += ["", "The kit ships no 100 C table of "
+                  + ", ".join(process_label(process) for process in unshipped) + "."]
     for found in kits:
         lines += ["", f"### {found.corner}", ""]
         if found.path is None:
@@ -825,7 +833,7 @@ def main(argv=None):
             # Each kit file takes seconds to parse, so they are read beside the sessions.
             kit_jobs = {process.name: pool.submit(load_kit,
                                                   config.kit_liberty(kit_corner(process)), cells)
-                        for process in process_list}
+                        for process in process_list if graded_at_100(config, process)}
             jobs = [pool.submit(simulate_cell, config.path, process.name, cell, run_root)
                     for process in process_list for cell in cells]
             runs = [job.result() for job in jobs]
@@ -848,7 +856,7 @@ def main(argv=None):
                   for process in process_list for corner in compared[process.name]]
     kits = [grade_kit(process, [run for run in runs if run.process == process.name],
                       *kits_read[process.name])
-            for process in process_list]
+            for process in process_list if graded_at_100(config, process)]
     write_report(REPORTS / "temperature.md", run_line, config, process_list, runs,
                  trends, agreements, kits, wall)
     plot_cells(config, process_list, runs, REPORTS / "plots")
@@ -862,7 +870,7 @@ def main(argv=None):
     for failure in failures:
         print(f"temperature: FAIL {failure}")
     print(f"temperature: {len(runs)} cell sweeps in {sum(run.sessions for run in runs)} "
-          f"sessions, {wall:.1f} s wall, reports/temperature.md")
+          f"sessions, {wall:.1f} s wall, {(REPORTS / 'temperature.md').relative_to(ROOT)}")
     return 1 if failures else 0
 
 

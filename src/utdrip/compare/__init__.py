@@ -5,7 +5,7 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from .. import lowsupply, monitor, records
-from ..config import REPORTS, ConfigError, load
+from ..config import REPORTS, ROOT, ConfigError, load
 from ..liberty.kit import KitError, read_kit
 from ..plots import write_plots
 from . import disagreement, labels, twins
@@ -28,10 +28,17 @@ def attach_monitor(rows, figures):
 
 
 def reference_grade(config, grade, names, build):
-    """The grading of the corner whose spread sizes the label search's noise."""
+    """The grading of the corner whose spread sizes the label search's noise, taken from the
+    twin library where this one has no such corner."""
     name = config.grade["spread_corner"]
     if name == grade.corner:
         return grade
+    if name not in [corner.name for corner in config.corners]:
+        other = twins.twin_config(config)
+        if other is None:
+            raise ConfigError(f"spread corner {name} is neither a corner nor a twin's")
+        return grade_corner(other, name, records.read_states(name, ROOT / config.twin_build),
+                            read_kit(other.kit_liberty(name), [cell.name for cell in other.cells]))
     return grade_corner(config, name, records.read_states(name, build),
                         read_kit(config.kit_liberty(name), names))
 

@@ -4,9 +4,10 @@ import statistics
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..config import SUPPLY_PINS
+from ..config import REPORTS, SUPPLY_PINS
 from . import labels
 from .grade import parse_state
+from .report import where
 
 KELVIN = 273.15
 BOOKING_PCT = 10.0
@@ -154,8 +155,9 @@ def temperature_part(config, corner, grade, steps, processes):
     graded = [row for row in grade.rows if row["digit"] is not None]
     lines = ["### Temperature", "",
              f"The temperature at which each state's figure, swept at {process.models} and "
-             f"{process.vdd:g} V (reports/temperature.md), meets the shipped value. Between two "
-             "steps the sweep is read as an Arrhenius line, straight in ln P against 1/T.", "",
+             f"{process.vdd:g} V ({where(REPORTS / 'temperature.md')}), meets the shipped value. "
+             "Between two steps the sweep is read as an Arrhenius line, straight in ln P "
+             "against 1/T.", "",
              "| cell | state | shipped | utdrip at the corner | meets at (C) | note |",
              "| --- | --- | ---: | ---: | ---: | --- |"]
     found, results = [], {}
@@ -168,9 +170,9 @@ def temperature_part(config, corner, grade, steps, processes):
         results[(row["cell"], row["state"])] = result
         if result.celsius is not None:
             found.append(result.celsius)
-        where = "" if result.celsius is None else f"{result.celsius:.1f}"
+        meets = "" if result.celsius is None else f"{result.celsius:.1f}"
         lines.append(f"| {row['cell'].split('__', 1)[-1]} | {row['state']} "
-                     f"| {picowatts(row['shipped_W'])} | {picowatts(row['total_W'])} | {where} "
+                     f"| {picowatts(row['shipped_W'])} | {picowatts(row['total_W'])} | {meets} "
                      f"| {result.reason} |")
     summary = {"states": len(graded), "met": len(found)}
     lines.append("")
@@ -202,6 +204,9 @@ def temperature_part(config, corner, grade, steps, processes):
 
 
 def label_part(config, grade, kit, spread):
+    source = config.grade["spread_corner"]
+    if source not in [corner.name for corner in config.corners]:
+        source += " of the twin library"
     lines = ["### State labels", "",
              "Each cell's shipped groups relabelled by inverting one input, or by another order "
              "of its inputs, scored by the median of abs(log10(utdrip / shipped)) over the "
@@ -209,8 +214,8 @@ def label_part(config, grade, kit, spread):
              "reported only when it beats the labels as shipped by more than the largest gain "
              f"that the same search finds in {labels.NULL_DRAWS} draws of correctly labelled "
              "data (the measured figures as shipped ones, at the cell's common ratio, with "
-             f"seeded log-normal noise of {spread:.3f} decade, the spread at the released "
-             "corner). Scores and gains are in decades.", "",
+             f"seeded log-normal noise of {spread:.3f} decade, the spread at {source}). Scores "
+             "and gains are in decades.", "",
              "| cell | as shipped | best relabelling | its score | gain | largest gain on right labels | reported | kit median with it (%) |",
              "| --- | ---: | --- | ---: | ---: | ---: | --- | ---: |"]
     reported = []

@@ -15,7 +15,7 @@ This release characterises the six lpflow cells of sky130_fd_sc_hd (clkinvkapwr_
 
 Past 125 C the models are used beyond the range they are trusted at, so every figure at the 150 C corners is a model extrapolation. Their libraries say so in a library-level comment, and their findings, monitor and proof reports say so in the heading. They are signed off by signoff/lpflow-hot.toml, and CI runs it beside signoff/lpflow.toml.
 
-The findings also test why the tt and ff tables miss (doc/method.md, section Kit disagreement study). At ff 21 of the 22 states meet their shipped value only at a median of 152.9 C rather than 100 C, and every state taken there would give a kit median of 51.1%, so the ff tables read as made hotter than their name. At tt only 10 states meet theirs at any temperature (median 54.3 C), and one relabelling passes the search's rule: isobufsrc_4 with A inverted (0.046 against 0.493 decade, kit median 52.2% with it). At ss inputiso1p_1 with SLEEP inverted passes it too (kit median 45.0% with it, against 36.6% as shipped). One shipped state equals a single rail's share: isobufsrckapwr_16 A=0 SLEEP=1 at tt matches its VPWR share within 0.4%, the KAPWR share left out. These are findings only, and the kit medians and left-out corners stand as measured.
+The findings also test why the tt and ff tables miss (doc/method.md, section Kit disagreement study). At ff 21 of the 22 states meet their shipped value only at a median of 152.9 C rather than 100 C, and every state taken there would give a kit median of 51.1%, so the ff tables read as made hotter than their name. At tt only 10 states meet theirs at any temperature (median 54.3 C), and one relabelling passes the search's rule: isobufsrc_4 with A inverted (0.046 against 0.493 decade, kit median 52.2% with it). At ss inputiso1p_1 with SLEEP inverted passes it too (kit median 45.0% with it, against 36.6% as shipped). One shipped state equals a single rail's share: isobufsrckapwr_16 A=0 SLEEP=1 at tt matches its VPWR share within 0.4%, the KAPWR share left out. The hdll ff tables read the same way: 5 of 8 twin states meet theirs at a median of 163.5 C, and there the hdll kit median would be 35.6%. These are findings only, and the kit medians and left-out corners stand as measured.
 
 A temperature study sweeps every state of the three processes from -40 C to 175 C at its own supply (`make temperature`, reports/temperature.md). Only 2 of the 66 states fit a single activation energy over -40 to 125 C with R² of 0.99 or more, because GIDL and subthreshold current share most states. The 150 C figure is 0.98 to 1.35 times the extrapolation of a fit over 100 to 125 C, and no state's leakage falls as temperature rises. The kit's own 100 C tables miss the sweep by a median of 94.8% (tt), 99.8% (ss) and 94.4% (ff).
 

@@ -25,7 +25,7 @@ A corner whose kit ships no table is set `shipped = false` in utdrip.toml. It ha
 
 ## hdll twins
 
-Of the six cells, only inputiso1p_1 and isobufsrc_4 have a twin in sky130_fd_sc_hdll (sky130_fd_sc_hdll__inputiso1p_1 and sky130_fd_sc_hdll__isobufsrc_4). The other four have no macro in the hdll LEF, which the findings check. The twins run every stage of the flow but the load check, the low-supply and plain studies and the temperature study, with a configuration, build folder and reports of their own:
+Of the six cells, only inputiso1p_1 and isobufsrc_4 have a twin in sky130_fd_sc_hdll (sky130_fd_sc_hdll__inputiso1p_1 and sky130_fd_sc_hdll__isobufsrc_4). The other four have no macro in the hdll LEF, which the findings check. The twins run every stage of the flow but the load check and the low-supply and plain studies, with a configuration, build folder and reports of their own:
 
 | | hd cells | hdll twins |
 | --- | --- | --- |
@@ -158,8 +158,10 @@ Each result carries the kit median it would give: at the median crossing tempera
 | tt_025C_1v80 | 10 of 22 | 54.3 | 148.6% | isobufsrc_4 with A inverted, 0.046 against 0.493 decade, kit median 52.2% | isobufsrckapwr_16 A=0 SLEEP=1 on VPWR (+0.4%), kit median 69.3% |
 | ss_n40C_1v60 | 15 of 22 | 54.7 | 25.0% | inputiso1p_1 with SLEEP inverted, 0.249 against 0.997 decade, kit median 45.0% | none |
 | ff_100C_1v95 | 21 of 22 | 152.9 | 51.1% | none | none |
+| hdll tt_025C_1v80 | 5 of 8 | 55.4 | 112.5% | none | none |
+| hdll ff_100C_1v95 | 5 of 8 | 163.5 | 35.6% | none | none |
 
-The figures are those of `make compare`, 2026-12-20, in reports/findings_CORNER.md.
+The figures are those of `make compare` and `make hdll-compare`, 2026-12-20, in reports/findings_CORNER.md and reports/hdll/findings_CORNER.md. The hdll twins are swept by the temperature study at their own processes (tt 1.80 V, ss 1.44 V, ff 1.95 V, reports/hdll/temperature.md), and their label search takes its noise from the spread of the hd cells at ss_n40C_1v60, because no hdll state at ss_n40C_1v44 can be graded. hdll ships no 100 C table but ff_100C_1v95, so the temperature study grades that one alone.
 
 ## Plots
 

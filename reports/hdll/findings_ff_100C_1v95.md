@@ -1,6 +1,6 @@
 # Leakage findings at ff_100C_1v95
 
-Run: `python -m utdrip.compare --corner ff_100C_1v95, 2026-12-20 06:32 UTC`
+Run: `python -m utdrip.compare --corner ff_100C_1v95, 2026-12-20 06:39 UTC`
 
 We grade the state leakage measured in ngspice (build/hdll/states/ff_100C_1v95.csv) against the shipped Liberty $PDK_ROOT/sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__ff_100C_1v95.lib.gz. The error is e = (utdrip − shipped) / shipped, and the digit is the wafer-map code of CMOS Testing for the Student Run Factory (Test 04, NMOS VT wafer map), with 5 within 10%, 4 and 6 within 30%, 3 and 7 within 50%, 2 and 8 within 70% and 1 and 9 beyond. Powers are in pW. A state is graded when it passed the screen and exactly one shipped `when` holds for it. A share marked unresolved in the last column moved by 5% or more between gmin and ten times gmin, so it is a gmin upper bound. Beside it stands the zero-gmin figure I0 = I(g) − (I(10g) − I(g)) / 9, given only where every free node moved by less than 1 mV between the two runs.
 
@@ -47,6 +47,45 @@ The measured mean is left blank for a cell with a state that did not pass.
 A state is listed when a supply other than the primary one draws a share that no matching shipped leakage group books to that pin, or when a matching shipped group books to a pin that draws nothing in our booking.
 
 None found.
+
+## Why the shipped values differ
+
+Three explanations are tested from our own runs. None changes what is graded or released: the kit median above stands as measured.
+
+### Temperature
+
+The temperature at which each state's figure, swept at ff and 1.95 V (reports/hdll/temperature.md), meets the shipped value. Between two steps the sweep is read as an Arrhenius line, straight in ln P against 1/T.
+
+| cell | state | shipped | utdrip at the corner | meets at (C) | note |
+| --- | --- | ---: | ---: | ---: | --- |
+| inputiso1p_1 | A=0 SLEEP=0 | 4436 | 117.1 |  | meets nowhere from -40 to 175 C (the model stays below the shipped value) |
+| inputiso1p_1 | A=0 SLEEP=1 | 1748 | 93.36 | 163.5 |  |
+| inputiso1p_1 | A=1 SLEEP=0 | 2171 | 100.8 | 169.3 |  |
+| inputiso1p_1 | A=1 SLEEP=1 | 1286 | 92.15 | 161.3 |  |
+| isobufsrc_4 | A=0 SLEEP=0 | 4214 | 127.4 | 171.4 |  |
+| isobufsrc_4 | A=0 SLEEP=1 | 1457 | 105.4 | 156.5 |  |
+| isobufsrc_4 | A=1 SLEEP=0 | 1.609e+04 | 625 |  | meets nowhere from -40 to 175 C (the model stays below the shipped value) |
+| isobufsrc_4 | A=1 SLEEP=1 | 6862 | 59.73 |  | meets nowhere from -40 to 175 C (the model stays below the shipped value) |
+
+5 of 8 states meet their shipped value, at a median of 163.5 C against the corner's 100 C, spread from 156.5 to 171.4 C (quartiles 158.9 and 170.4 C).
+Every state taken at 163.5 C would give a kit median of 35.6% over 8 states, against 95.7% as measured.
+
+### State labels
+
+Each cell's shipped groups relabelled by inverting one input, or by another order of its inputs, scored by the median of abs(log10(utdrip / shipped)) over the cell's states after the cell's common ratio is divided out. A relabelling is reported only when it beats the labels as shipped by more than the largest gain that the same search finds in 200 draws of correctly labelled data (the measured figures as shipped ones, at the cell's common ratio, with seeded log-normal noise of 0.331 decade, the spread at ss_n40C_1v60 of the twin library). Scores and gains are in decades.
+
+| cell | as shipped | best relabelling | its score | gain | largest gain on right labels | reported | kit median with it (%) |
+| --- | ---: | --- | ---: | ---: | ---: | --- | ---: |
+| inputiso1p_1 | 0.094 | A inverted | 0.069 | 0.025 | 0.098 | no |  |
+| isobufsrc_4 | 0.189 | SLEEP inverted | 0.281 | -0.091 | 0.450 | no |  |
+
+No relabelling beats the labels as shipped by more than the search gains on correctly labelled data.
+
+### Booking
+
+Whether a shipped cell-state equals one rail's share (VPWR, KAPWR, LOWLVPWR or VPB at VDD) within ±10% where the total does not.
+
+No shipped state equals a single rail's share within the band while its total misses it.
 
 ## Twins in the other library
 
