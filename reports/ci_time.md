@@ -1,28 +1,34 @@
 # CI time
 
-Measured with `bash .ci/run` on a fresh clone of commit 7b1148d (six cells), HOME empty, pinned to two cores (`taskset -c 0,1`, so `nproc` gave 2), on 2026-12-20. The limit is 60 minutes on two cores.
+Measured with `bash .ci/run` on a fresh clone of commit 8a3a52f (six cells at six corners, the two hdll twins at three), HOME empty, the shared folder beside the clone, pinned to two cores (`taskset -c 0,1`, so `nproc` gave 2), on 2026-12-20. The limit is 60 minutes on two cores.
 
 | stage | seconds |
 | --- | ---: |
-| venv (pip install into .venv) | 79 |
-| test (pytest, 336 tests) | 60 |
+| venv (pip install into .venv) | 47 |
+| test (pytest, 497 tests) | 92 |
 | netlists (`signoff extract`, kit SPICE) | 4 |
 | models (FET-only model files) | 1 |
-| monitor (whole library, three corners) | 24 |
-| states (extracted) | 37 |
-| loadcheck (whole section at ss) | 40 |
+| monitor (whole library, six corners) | 27 |
+| states (extracted, six corners) | 43 |
+| loadcheck (whole section at ss) | 26 |
 | lowsupply | 2 |
-| plain (plain netlist study) | 34 |
-| capacitance | 17 |
-| study (gmin and tolerances) | 202 |
-| compare | 58 |
-| lib | 2 |
+| plain (plain netlist study, three shipped corners) | 20 |
+| capacitance | 21 |
+| study (gmin at six corners, tolerances) | 181 |
+| temperature (three processes, -40 to 175 C) | 39 |
+| compare (with the kit disagreement study) | 37 |
+| lib | 1 |
 | libcheck | 2 |
-| mapcheck | 1 |
-| proof | 34 |
+| mapcheck | 3 |
+| proof (six corners, a reference session for each cell of each vector) | 43 |
 | gates | 1 |
-| signoff run, five fault copies included | 161 |
-| total | 759 |
+| hdll (every stage of the twins at three corners) | 131 |
+| signoff run signoff/lpflow.toml, six fault copies included | 162 |
+| signoff run signoff/lpflow-hot.toml | 18 |
+| signoff run signoff/lpflow-hdll.toml, one fault copy | 21 |
+| total | 922 |
+
+The six-cell flow at three corners took 759 s in the run of commit 7b1148d. The 150 C corners, the temperature study and the hdll twins add about 160 s net: the proof's own reference costs about as much as the states-built one did, and the study and signoff stages took less on this run than on that one.
 
 ## Model load
 
@@ -38,12 +44,12 @@ The target is a ratio of at least 5. Before the settles read their last sweep po
 
 ## Device monitor
 
-The monitor loads the whole combined library, as the specification asks, so its floor is one whole-library load per corner. `utdrip monitor -j 2 --budget` under `taskset -c 2,3` on otherwise idle cores, on 2026-12-20, ran the three corner sessions and then three bare loads (one op on one device) of the same library.
+The monitor loads the whole combined library, as the specification asks, so its floor is one whole-library load per corner. `utdrip monitor -j 2 --budget` under `taskset -c 2,3` on cores that the CI run above left free, on 2026-12-20, ran the six corner sessions and then six bare loads (one op on one device) of the same library.
 
-| run | wall time (s) | each session (s) |
-| --- | ---: | --- |
-| three monitor sessions | 20.8 | 9.6, 9.9, 10.4 |
-| three bare whole-library loads | 18.8 | 9.6, 9.3, 9.5 |
-| ratio | 1.11 | |
+| run | wall time (s) |
+| --- | ---: |
+| six monitor sessions | 22.7 |
+| six bare whole-library loads | 20.9 |
+| ratio | 1.09 |
 
 The target is a ratio of at most 1.5.
