@@ -28,7 +28,7 @@ Measured with `bash .ci/run` on a fresh clone of commit 8a3a52f (six cells at si
 | signoff run signoff/lpflow-hdll.toml, one fault copy | 21 |
 | total | 922 |
 
-The six-cell flow at three corners took 759 s in the run of commit 7b1148d. The 150 C corners, the temperature study and the hdll twins add about 160 s net: the proof's own reference costs about as much as the states-built one did, and the study and signoff stages took less on this run than on that one.
+The six-cell flow at three corners took 759 s in the run of commit 7b1148d. The 150 C corners, the temperature study and the hdll twins add 163 s to that, most of it the hdll stage (131 s) and the temperature study (39 s).
 
 ## Model load
 
