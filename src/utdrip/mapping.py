@@ -9,6 +9,7 @@ from liberty.parser import parse_liberty
 
 from .config import ROOT, load
 from .liberty import writer
+from .liberty.kit import text
 from .liberty.when import evaluate
 from .records import BUILD
 
@@ -37,23 +38,19 @@ GATES = {"AND": lambda a, b: a & b, "NAND": lambda a, b: 1 - (a & b),
 MIN_ABC_CLASSES = 3      # ABC refuses a library of fewer cell classes
 
 
-def text_of(value):
-    return str(getattr(value, "value", value)).strip('"')
-
-
 def cell_functions(library):
     """{cell: (input pins, output pin, function)} of the cells with one output."""
     found = {}
     for cell in parse_liberty(Path(library).read_text()).get_groups("cell"):
         inputs, outputs = [], []
         for pin in cell.get_groups("pin"):
-            direction = text_of(pin["direction"])
+            direction = text(pin["direction"])
             if direction == "input":
-                inputs.append(text_of(pin.args[0]))
+                inputs.append(text(pin.args[0]))
             elif direction == "output" and pin["function"] is not None:
-                outputs.append((text_of(pin.args[0]), text_of(pin["function"])))
+                outputs.append((text(pin.args[0]), text(pin["function"])))
         if len(outputs) == 1:
-            found[text_of(cell.args[0])] = (inputs, *outputs[0])
+            found[text(cell.args[0])] = (inputs, *outputs[0])
     return found
 
 

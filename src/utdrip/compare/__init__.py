@@ -88,12 +88,11 @@ def main(argv=None):
         attach_monitor(grade.rows, monitor.read_figures(options.corner, options.build))
         sections, plain, study, largest = [], None, None, None
         if kit is not None:
-            if plain_table is not None:
-                plain = grade_corner(config, options.corner, plain_table, kit)
             findings = [finding for cell in config.cells
                         for finding in pg_findings(cell, grade.rows, kit[cell.name])]
             sections = [write_section(findings)]
             if plain_table is not None:
+                plain = grade_corner(config, options.corner, plain_table, kit)
                 sections.append(plain_section(grade, plain))
             if grade.median_pct is not None and config.grade.get("spread_corner"):
                 steps = disagreement.read_steps(options.build / "temperature" / "steps.csv")

@@ -16,7 +16,6 @@ from . import bounds, design, reference, report, sta, views
 from .bounds import Check, allowed
 
 
-
 class ProofError(Exception):
     pass
 
