@@ -13,7 +13,8 @@ ISOBUF = "sky130_fd_sc_hd__lpflow_isobufsrc_4"
 INPUTISO = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
 RELEASED, LEFT_OUT, HOT = "ss_n40C_1v60", "tt_025C_1v80", "tt_150C_1v80"
 TT_ROW = f"lpflow:liberty:{LEFT_OUT}/present"
-SPECIFIED = [INPUTISO, ISOBUF, CLKINV]
+SPECIFIED = {"signoff/lpflow.toml": [INPUTISO, ISOBUF, CLKINV]}
+HOT_SIGNOFF = "signoff/lpflow-hot.toml"
 
 
 def present(cell, corner=RELEASED):
@@ -207,6 +208,21 @@ def test_left_out_cell_needs_row(config, pending, summaries):
     assert failing(config, pending, summaries, ISOBUF, "has no row")
     pending[present(ISOBUF)] = "misses the instance bound"
     assert check(config, pending, summaries, SPECIFIED) == []
+
+
+def test_corner_judged_by_its_own_signoff(config, pending, summaries):
+    # a corner with a signoff configuration of its own needs rows under that name, for the
+    # cells that its own locked list names
+    config.corner(HOT).signoff = HOT_SIGNOFF
+    del pending[present(INPUTISO, HOT)]
+    specified = dict(SPECIFIED, **{HOT_SIGNOFF: [ISOBUF, CLKINV]})
+    assert check(config, pending, summaries, specified) == []
+    specified[HOT_SIGNOFF] = [INPUTISO, ISOBUF, CLKINV]
+    assert check(config, pending, summaries, specified) == [
+        f"{INPUTISO} is not in the {HOT} library and has no row "
+        f"lpflow-hot:liberty:{INPUTISO}/{HOT}/present"]
+    pending[f"lpflow-hot:liberty:{INPUTISO}/{HOT}/present"] = "not characterised yet"
+    assert check(config, pending, summaries, specified) == []
 
 
 def test_left_out_cell_by_short_name_needs_row(config, pending, summaries):

@@ -32,6 +32,7 @@ class Corner:
     run: str = ""
     left_out: dict = field(default_factory=dict)
     shipped: bool = True       # the kit ships a Liberty at this corner
+    signoff: str = ""          # the signoff configuration judging it, when not the library's
 
     @property
     def extrapolated(self):
@@ -112,6 +113,10 @@ class Config:
             raise ConfigError(f"{path} is missing; run 'make models' first")
         return str(path)
 
+    def signoff_of(self, corner):
+        """The signoff configuration that judges a corner's library."""
+        return corner.signoff or self.signoff
+
     def corner(self, name):
         for corner in self.corners:
             if corner.name == name:
@@ -164,7 +169,8 @@ def load(path=None, kit=None):
             temp=float(entry["temp"]), gmin=float(entry["gmin"]),
             released=bool(entry["released"]), reason=entry.get("reason", ""),
             median_pct=entry.get("median_pct"), run=entry.get("run", ""),
-            left_out=dict(entry.get("left_out", {})), shipped=bool(entry.get("shipped", True))))
+            left_out=dict(entry.get("left_out", {})), shipped=bool(entry.get("shipped", True)),
+            signoff=entry.get("signoff", "")))
         if not corners[-1].released and not corners[-1].reason:
             raise ConfigError(f"left-out corner {entry['name']} needs a reason")
         if not corners[-1].shipped and not corners[-1].released:

@@ -71,8 +71,8 @@ def states_median(text, median):
 
 
 def check(config, pending, summaries, specified):
-    """Messages of every gate that fails; an empty list passes."""
-    name = Path(config.signoff).stem
+    """Messages of every gate that fails; an empty list passes. specified: {signoff
+    configuration: the cells its locked limits name}."""
     failures = []
     built = {cell.name for cell in config.cells}
 
@@ -81,6 +81,7 @@ def check(config, pending, summaries, specified):
             failures.append(f"accuracy gate {key} stands on the pending list")
 
     for corner in config.corners:
+        name = Path(config.signoff_of(corner)).stem
         summary = summaries[corner.name]
         median, limit = summary["median_pct"], summary["limit_pct"]
         row = f"{name}:liberty:{corner.name}/present"
@@ -118,7 +119,7 @@ def check(config, pending, summaries, specified):
                 if f"{name}:liberty:{cell}/{corner.name}/present" in pending:
                     failures.append(f"{cell} at left-out {corner.name} needs no row of its own")
 
-        for cell in specified:
+        for cell in specified[config.signoff_of(corner)]:
             key = f"{name}:liberty:{cell}/{corner.name}/present"
             leave = cell not in built or left_out(corner, cell)
             if corner.released and leave and key not in pending:
@@ -138,8 +139,9 @@ def main(argv=None):
     try:
         pending = read_pending(args.pending)
         summaries = {corner.name: read_summary(corner.name, args.build) for corner in config.corners}
-        failures = check(config, pending, summaries,
-                         specified_cells(limits_file(config.signoff)))
+        specified = {path: specified_cells(limits_file(path))
+                     for path in {config.signoff_of(corner) for corner in config.corners}}
+        failures = check(config, pending, summaries, specified)
     except GateError as error:
         print(f"gates: {error}", file=sys.stderr)
         return 1
