@@ -116,6 +116,18 @@ def test_settle_read_before_the_end_of_the_release(view, hold):
     assert rows[0]["accepted"] == 4
 
 
+
+@pytest.mark.parametrize("y, kept", [(0.17, True), (0.19, False)])
+def test_reading_judged_as_an_observation(view, y, kept):
+    state, = [state for state in enumerate_states(view.subckt, view.cell, view.corner.vdd)
+              if state.when == "A"]
+    booked, reason = view.judge(state, blocks(view, y, GIDL, names=["op"])[0].values)
+    if kept:
+        assert reason == ""
+        assert booked.power["KAPWR"] == pytest.approx(1.8 * (1.4e-14 + 4.5e-12), rel=1e-6, abs=0)
+    else:
+        assert booked is None and "Y at 0.19 V, expected 0 V" in reason
+
 # LOG BLOCKS
 def test_missing_observation_fails(view):
     fine = blocks(view, 0.0, GIDL)[1:]

@@ -4,16 +4,19 @@ import math
 import pytest
 
 from conftest import CLKINV, NETLISTS
-from utdrip import netlist, spice, states, temperature
+from utdrip import netlist, spice, states
 from utdrip.config import ConfigError
 from utdrip.liberty.kit import Kit, KitCell, LeakageGroup
 from utdrip.plots import temperature_figure, temperature_plot
 from utdrip.records import STATE_COLUMNS
-from utdrip.temperature import (BOLTZMANN_EV, KELVIN, CellRun, FitError, StateRun,
-                                Step, TemperatureError, agrees, analysis, arrhenius,
-                                compare_corner, compared_corners, falls, grade_kit, grid,
-                                hot_ratio, kit_corner, load_kit, read_data, simulate_cell,
-                                single_energy, stage_failures)
+from utdrip.temperature.agreement import agrees, compare_corner, compared_corners
+from utdrip.temperature.fits import (BOLTZMANN_EV, KELVIN, FitError, arrhenius, falls, hot_ratio,
+                                     single_energy)
+from utdrip.temperature.kit import grade_kit, kit_corner, load_kit
+from utdrip.temperature.report import stage_failures
+from utdrip.temperature.sweep import (SETTLES, CellRun, StateRun, Step, TemperatureError,
+                                      analysis, build_deck, grid, processes, read_data,
+                                      simulate_cell, start_alters)
 
 SS = "ss_n40C_1v60"
 TT = "tt_025C_1v80"
@@ -46,7 +49,7 @@ def test_sweep_analyses():
 
 
 def test_kit_corner_of_each_process(config):
-    assert [kit_corner(process) for process in temperature.processes(config)] == [
+    assert [kit_corner(process) for process in processes(config)] == [
         "tt_100C_1v80", "ss_100C_1v60", "ff_100C_1v95"]
 
 
@@ -406,7 +409,7 @@ def test_data_file_lost_after_the_run_fails(simulator, monkeypatch, tmp_path):
 def test_deck_keeps_the_states_conventions(simulator):
     process, cell, subckt, path = netlist.prepare(simulator, SS, CLKINV, NETLISTS)
     state = states.enumerate_states(subckt, cell, process.vdd)[0]
-    deck = temperature.build_deck(simulator, process, cell, subckt, path, [(state, grid())])
+    deck = build_deck(simulator, process, cell, subckt, path, [(state, grid())])
     assert f'.lib "{simulator.deck_models(process)}" ss' in deck
     assert "set num_threads=1" in deck and "option itl2=500" in deck
     assert ".option gmin=1e-18 reltol=0.001 vntol=1e-06 abstol=1e-19" in deck
@@ -434,7 +437,7 @@ def test_step_lost_in_the_sweep_is_measured_again_from_a_settle_start(simulator,
     found = simulate_cell(simulator.path, SS, latch, tmp_path / "sweep", NETLISTS)
     state, = [state for state in found.states if state.label == "D=0 SLEEP_B=0 Q=1"]
     cold = state.at(-40.0)
-    assert cold.accepted and cold.start in temperature.SETTLES
+    assert cold.accepted and cold.start in SETTLES
     assert all(step.accepted for step in state.steps)
     assert all(step.start == "sweep" for step in state.steps if step.temperature > -40.0)
 
@@ -453,9 +456,9 @@ def test_step_lost_in_the_sweep_is_measured_again_from_a_settle_start(simulator,
 def test_settle_starts_leave_the_stored_levels_to_the_holds():
     nodes = [states.Node("Q", "Q", True), states.Node("a_381_369", "x1.a_381_369"),
              states.Node("a_476_47", "x1.a_476_47", True), states.Node("a_27_47", "x1.a_27_47")]
-    assert temperature.start_alters(nodes, None, 1.6) == []
-    assert temperature.start_alters(nodes, "settle_low", 1.6) == [
+    assert start_alters(nodes, None, 1.6) == []
+    assert start_alters(nodes, "settle_low", 1.6) == [
         "alter Vstart2 dc=-1.6", "alter Vstart4 dc=-1.6"]
-    assert temperature.start_alters(nodes, "settle_high", 1.6) == [
+    assert start_alters(nodes, "settle_high", 1.6) == [
         "alter Vstart2 dc=0", "alter Vstart4 dc=0"]
     assert analysis([-40.0], False, "settle_low") == "dc Vhold 1 0 -0.0625 temp -40 -40 5"

@@ -240,6 +240,30 @@ def hold_alters(state, index, vdd):
             for name, level in state.named.items()]
 
 
+# DECKS OF OTHER STAGES
+@dataclass
+class Placed:
+    nodes: list          # free nodes, in the order of their start sources
+    names: list          # printed names
+    instance: dict
+    tolerances: dict
+
+    @property
+    def named(self):
+        return any(node.named for node in self.nodes)
+
+    def holds(self, state, vdd):
+        index = {node.name: number for number, node in enumerate(self.nodes, 1)}
+        return hold_alters(state, index, vdd)
+
+
+def place_alone(config, cell, subckt, netlist_path, vdd):
+    """A cell placed alone as in its states deck, for a deck of another stage."""
+    return Placed(free_nodes(subckt, cell), printed_names(subckt, cell, SINGLE),
+                  deck_instance(cell, subckt, str(netlist_path), SINGLE, vdd),
+                  tolerances_of(config))
+
+
 # MEASUREMENT
 def read_observation(block, subckt, nodes, state, vdd, output_pct, place=SINGLE):
     """nodes: the free nodes of the placed cell."""
@@ -327,6 +351,14 @@ class Cellview:
         except booking.BookingError as error:
             return None, None, str(error)
         return observation, booked, ""
+
+    def judge(self, state, values):
+        """(booking, reason) of values printed outside a states deck, checked and booked as
+        a converged observation; a reading that fails the check has no booking. The reading
+        is not taken as a settle, so the caller must check that its release ended."""
+        _, booked, reason = self.observe(spice.Block(state.index, "reading", values=values,
+                                                     closed=True), state)
+        return booked, reason
 
 
 @dataclass
