@@ -56,7 +56,8 @@ def blocks(view, state, x):
     for device in view.subckt.devices:
         for field in DEVICE_FIELDS:
             values[f"{device.probe()}[{field}]"] = 0.0
-    return [Block(state.index, name, dict(values), closed=True) for name in OBSERVATIONS]
+    return [Block(state.index, name, dict(values), closed=True, gmin_stepped=name == "op_gmin")
+            for name in OBSERVATIONS]
 
 
 @pytest.mark.parametrize("x, status", [(1.8 - 0.17, "pass"), (1.8 - 0.19, "fail")])

@@ -32,6 +32,13 @@ def test_clean_block_is_read():
     assert block.values["@m.x1.x9.msky130_fd_pr__pfet_01v8_hvt[igidl]"] == 2.564874459671e-13
 
 
+def test_gmin_stepping_read():
+    assert not only_block(CLEAN).gmin_stepped
+    block = only_block(CLEAN.replace(END, "Note: Dynamic gmin stepping completed\n" + END))
+    assert block.gmin_stepped and block.converged
+    assert not only_block((FIXTURES / "gmin_fail.log").read_text()).gmin_stepped
+
+
 def test_no_end_line():
     block = only_block(CLEAN.replace(END, ""))
     assert not block.converged and "block not closed" in block.failures

@@ -48,7 +48,7 @@ def blocks(view, y, gidl, state="s1", names=OBSERVATIONS):
         for field in DEVICE_FIELDS:
             values[f"{device.probe()}[{field}]"] = records[device.name].get(field, 0.0)
     return [Block(state, name, dict(values, **({"v(hold)": 0.0} if name.startswith("settle") else {})),
-                  closed=True) for name in names]
+                  closed=True, gmin_stepped=name == "op_gmin") for name in names]
 
 
 def analysed(view, fine, coarse, when="A"):
@@ -116,7 +116,6 @@ def test_settle_read_before_the_end_of_the_release(view, hold):
     assert rows[0]["accepted"] == 4
 
 
-
 @pytest.mark.parametrize("y, kept", [(0.17, True), (0.19, False)])
 def test_reading_judged_as_an_observation(view, y, kept):
     state, = [state for state in enumerate_states(view.subckt, view.cell, view.corner.vdd)
@@ -127,6 +126,19 @@ def test_reading_judged_as_an_observation(view, y, kept):
         assert booked.power["KAPWR"] == pytest.approx(1.8 * (1.4e-14 + 4.5e-12), rel=1e-6, abs=0)
     else:
         assert booked is None and "Y at 0.19 V, expected 0 V" in reason
+
+
+def test_op_gmin_without_gmin_stepping_is_rejected(view):
+    fine = blocks(view, 0.0, GIDL)
+    for block in fine:
+        block.gmin_stepped = False
+    states = [state for state in enumerate_states(view.subckt, view.cell, view.corner.vdd)
+              if state.when == "A"]
+    rows, observation_rows = analyse(fine, blocks(view, 0.0, GIDL, names=["op"]), view, states)
+    rejected, = [row for row in observation_rows if row["observation"] == "op_gmin"]
+    assert not rejected["accepted"] and rejected["reason"] == "no gmin stepping in the log"
+    assert rows[0]["status"] == "pass" and rows[0]["accepted"] == 4
+
 
 # LOG BLOCKS
 def test_missing_observation_fails(view):

@@ -23,6 +23,7 @@ FAILURES = (
     re.compile(r"no convergence", re.I),
     re.compile(r"^\s*error", re.I),
 )
+GMIN_STEPPED = re.compile(r"gmin stepping completed", re.I)
 VALUE = re.compile(r"^(\S+?)(\[\d+\])?\s+=\s+(\S+)\s*$")
 BEGIN = re.compile(r"^UTDRIP BEGIN (\S+) (\S+)\s*$")
 END = re.compile(r"^UTDRIP END (\S+) (\S+)\s*$")
@@ -40,6 +41,7 @@ class Block:
     failures: list = field(default_factory=list)
     closed: bool = False
     damage: str = ""     # the log itself is cut or garbled here
+    gmin_stepped: bool = False
 
     @property
     def converged(self):
@@ -125,6 +127,9 @@ def parse_blocks(text):
                 current.failures.append(line.strip())
                 break
         else:
+            if GMIN_STEPPED.search(line):
+                current.gmin_stepped = True
+                continue
             match = VALUE.match(line)
             if match:
                 try:

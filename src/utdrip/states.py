@@ -185,6 +185,8 @@ def observation_plan(vdd, resolve_only=False, named=False):
     return [
         {"title": "PLAIN", "setup": [], "observations": [op]},
         {"title": "SETTLED FROM HELD STARTS", "setup": [], "observations": settles},
+        # noopiter sends op straight to gmin stepping. A dc sweep steps gmin only at a point
+        # where Newton iteration fails, so under noopiter a release still repeats op.
         {"title": "GMIN STEPPING", "setup": ["option noopiter"],
          "observations": [dict(op, name="op_gmin")]},
         {"title": "SOURCE STEPPING", "setup": ["option gminsteps=0"],
@@ -269,6 +271,9 @@ def read_observation(block, subckt, nodes, state, vdd, output_pct, place=SINGLE)
     """nodes: the free nodes of the placed cell."""
     if not block.converged:
         return None, "; ".join(block.failures) or "not converged"
+    # a release steps gmin only where Newton iteration fails, so only an op must show it
+    if block.observation == "op_gmin" and not state.named and not block.gmin_stepped:
+        return None, "no gmin stepping in the log"
     values = block.values
     if block.observation.startswith("settle") and values.get("v(hold)") != 0.0:
         return None, f"the printed point is not the end of the release (v(hold) {values.get('v(hold)')})"

@@ -53,7 +53,7 @@ ABC maps with no library of fewer than three cell classes, and the hdll library 
 | op | plain operating point |
 | settle_low | every free node (outputs and inner nets) held at the low rail through a 1 kohm switch, then released by a DC sweep of the switch control in 16 steps, the last point being the free circuit |
 | settle_high | the same, held at the high rail |
-| op_gmin | operating point with `noopiter`, so gmin stepping always runs |
+| op_gmin | operating point with `noopiter`, which sends ngspice straight to gmin stepping |
 | op_src | operating point with `noopiter` and `gminsteps=0`, so source stepping always runs |
 
 The settles start from a held level and reach the free operating point by continuation. A transient with the project's tolerances stopped with "timestep too small" at the release in our trial runs, and we found no way to start ngspice's `op` from a transient's end point within one session, so the continuation takes the place of the plan's transient. The stepped observations run last, after `noopiter` and then `gminsteps=0` are set for the rest of the session.
@@ -61,6 +61,26 @@ The settles start from a held level and reach the free operating point by contin
 An observation is rejected when its log block reports a convergence failure (gmin or source stepping failed, the transient-op fallback, timestep too small, iteration limit, singular matrix, an error), when a value is missing or unreadable, when an output sits more than 10% of VDD from its level, or when the well split below does not close. ngspice 45 falls back to a transient op after failed stepping and prints currents that can be far off (tests/fixtures/gmin_fail.log), so a block with any such message is never used. A block that is missing, cut short or repeated in the log is an error that stops the stage, not a rejected observation. Every session holds its run folder alone, and a second job given the same folder fails.
 
 The accepted observations are screened around their median on every power pin (VPWR, KAPWR, LOWLVPWR, VPB): each is kept when it lies within 2% of the median or 1e-21 A. The state's figures are the medians of what is kept, and a state with fewer than three fails. A cell with a failed state at a corner is not written there.
+
+## Gmin stepping
+
+`option noopiter` makes ngspice 45 skip the plain Newton iteration of an operating point and start dynamic gmin stepping at once. The stepping ends with a solve at the configured gmin, so op_gmin is read at the same gmin as every other observation, and in isobufsrc_4 at ss its supply and well currents lie within 4e-6 of those of op. We measured this in the isobufsrc_4 states deck at ss_n40C_1v60 (build/run/states/ss_n40C_1v60__lpflow_isobufsrc_4__states__1e-18/states.sp), run of 2026-12-20, as built and with its `option noopiter` line removed. The iterations of a block are the difference of `rusage totiter` printed at its two ends in a copy of the deck.
+
+| state | op | op_gmin with noopiter | op_gmin without |
+| --- | ---: | ---: | ---: |
+| A=0 SLEEP=0 | 8 | 45 | 8 |
+| A=0 SLEEP=1 | 31 | 48 | 31 |
+| A=1 SLEEP=0 | 13 | 48 | 13 |
+| A=1 SLEEP=1 | 26 | 78 | 26 |
+
+With the option every op_gmin block logs "Note: Starting dynamic gmin stepping" and "Note: Dynamic gmin stepping completed", and without it no block does. A two-transistor deck gave the same with `.option noopiter` in the netlist and with `option noopiter` in the control block (8 iterations plain, 43 with either). In the `make states` run of 2026-12-20 every op_gmin block of the five cells without a stored level logged completed gmin stepping at all six corners. The states stage rejects an op_gmin operating point whose block shows no completed gmin stepping, and tests/test_gmin_stepping.py runs the isobufsrc_4 deck and fails on such a block.
+
+A release sweep is not forced. ngspice solves each point of a dc sweep by Newton iteration and steps gmin or sources only at a point where that fails, so noopiter and `gminsteps=0` do not reach it. The six op_gmin blocks of the inputisolatch_1 deck at ss took 109, 90, 135, 101, 72 and 79 iterations with and without the option and logged no stepping, and at all six corners op_gmin printed exactly the values of op_src. We tried two ways to step gmin in the release and kept neither:
+
+- An `op` of the held circuit ahead of the sweep steps gmin, but the sweep solves its first point afresh from the junction guesses, in as many iterations as without the `op` (33 to 60 in five of the six states), so the read point does not come from the stepped solution.
+- Shunt conductances stepped down by the sweep itself (behavioural current sources on every free node, zero in every other observation) moved VPWR in the latch's other observations at ss by up to 2.6%, because any added element moves its floating inner nodes.
+
+Note that at ss the latch's VPWR current is about 1e-17 A and moves by several percent from one release path to another. The state D=0 SLEEP_B=1 Q=0 passes its screen on op, op_gmin and op_src, which print the same 7.395e-18 A, while both settles lie 2.4% to 2.7% lower.
 
 ## Stored levels
 
@@ -72,7 +92,7 @@ The storage nodes are found from the netlist. Nets joined through channels form 
 | --- | --- |
 | op | storage nodes and Q held at the named level, every other node free, released in 16 steps |
 | settle_low, settle_high | storage nodes and Q held at the named level, every other node held at the low or high rail, released together |
-| op_gmin, op_src | as op, with gmin or source stepping forced on the held start |
+| op_gmin, op_src | as op; the sweep steps neither gmin nor sources (section Gmin stepping), so both repeat op |
 
 An observation whose storage node or Q is more than 10% of VDD from the named level is rejected as a lost level. A node between two off devices can settle anywhere in a hold state, so the latch's other inner nodes are screened with the currents, each within 2% of its median or 10 mV. The findings give, for every latch state, how many converged observations kept the level. The session at ten times gmin holds the same nodes and releases them.
 
