@@ -512,3 +512,43 @@ Findings while building the hdll twins
      - medium
      - Four ``tool:`` rows in signoff/pending, with ``make hdll-libcheck``, ``hdll-mapcheck`` and ``hdll-proof`` on the characterisation library of every hdll corner standing in. The fault hdll_sleep_inverted, aimed at isobufsrc_4 of hdll, fails the proof at tt on its own item.
      - ``signoff run signoff/lpflow-hdll.toml`` (SIGNOFF OPEN, faults 1 of 1)
+
+Findings of the review of the next release
+------------------------------------------
+
+Rows R1 to R3 are the three weaknesses the review of the next release named. R4 and R5 were found while mending them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 34 30
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - The temperature study had grown to one module of 878 lines with a 160-line ``write_report``, and it built its decks and judged its readings through the states stage's internals (free_nodes, printed_names, deck_instance, a hand-built log block passed to Cellview.observe).
+     - low
+     - A package src/utdrip/temperature/ with one module each for the sweep decks and their reading, the fits and the 150 C ratio, the agreement with the states stage, the kit's 100 C grading, and the report, one function a section. The states stage offers ``place_alone`` (free nodes, printed names, deck instance, tolerances and holds of one placed cell) and ``Cellview.judge`` (a reading checked and booked as an observation). Crossing temperatures stay in the comparator, which reads the steps table. Behaviour is unchanged.
+     - reports/temperature.md and reports/hdll/temperature.md made by the old and the new code from one build (run of 2026-12-20) differ only in the run line and the wall time; steps.csv and the plots are byte-identical; tests/test_temperature.py; tests/test_states.py::test_reading_judged_as_an_observation
+   * - R2
+     - The well split's 0.1% bound equalled the states' reltol of 1e-3, and the reference's 0.5% KCL checks stood only five times above its reltol of 1e-3, so either could judge the solver's own tolerance. A temperature test run saw a fresh start miss the split by 0.15%.
+     - medium-high
+     - The configuration loader refuses a bound under ten times the reltol of the runs it judges (the well split and the observation range against [solver], the KCL checks against [reference]) and names both figures. reltol is 1e-4 in both, and the study offers only reltol steps that keep the rule. At reltol 1e-4 the release sweeps and one hdll operating point needed more Newton iterations, so the states and study decks set itl1 = 500 and itl2 = 2000, the temperature study itl1 = 500 and itl2 = 10000, and the reference itl1 = 500 and itl2 = 2000. Against the figures at reltol 1e-3 the written figures moved by at most 0.0048% (VPWR of inputiso1p_1 with A=0 and SLEEP=1 at ss) and, for the hdll twins, 0.023% (isobufsrc_4 with A=1 and SLEEP=1 at ss_n40C_1v44), under the study's 0.5%. The states stage costs more, because a settle that fails now fails with a higher limit at every step (reports/ci_time.md).
+     - tests/test_config.py (just past ten times on both sides, the two figures swapped, each bound against its own runs); tests/test_study.py::test_study_offers_only_reltol_under_the_bounds; ``make study`` (reltol 1e-4 chosen); reports/ci_time.md, section Solver tolerance
+   * - R3
+     - ``option noopiter`` was thought to have no effect in ngspice 45, so op_gmin might not step gmin.
+     - medium
+     - Measured: for an operating point noopiter sends ngspice straight to dynamic gmin stepping (isobufsrc_4 at ss, 45 to 78 iterations against 8 to 31 without, every block logging completed stepping). The states stage rejects an op_gmin operating point whose log shows no completed stepping. doc/method.md, section Gmin stepping, gives the table.
+     - tests/test_gmin_stepping.py::test_op_gmin_steps_gmin (a real deck; fails with the option removed); tests/test_states.py::test_op_gmin_without_gmin_stepping_is_rejected; tests/test_spice_log.py::test_gmin_stepping_read
+   * - R4
+     - In a release sweep, which every observation of inputisolatch_1 is, noopiter and ``gminsteps=0`` have no effect, because ngspice steps only at a sweep point whose Newton iteration fails. The latch's op_gmin and op_src print exactly the values of its op, so a latch state can meet the screen's three observations with three copies of one solution. At reltol 1e-3 D=0 SLEEP_B=1 Q=0 at ss passed so, its two settles 2.4% to 2.7% below the copies; at reltol 1e-4 the settles lie 0.6% and 1.8% below and all five are kept.
+     - medium
+     - None yet. An op ahead of the sweep is stepped, but the sweep solves its first point afresh; stepped shunts moved the other observations by up to 2.6%. The row utdrip:states:lpflow_inputisolatch_1/stepped in signoff/pending keeps it open.
+     - tests/test_gmin_stepping.py::test_latch_release_is_not_gmin_stepped
+   * - R5
+     - The lock now names all 34 lpflow cells, but the hot corners are judged by signoff/lpflow-hot.toml, whose locked list keeps six. ``make gates`` read every corner against the lpflow list and asked for 28 rows at each hot corner that signoff never reads.
+     - medium
+     - A corner may name the signoff configuration that judges it (``signoff`` in its [[corner]] entry), and the gates read that configuration's locked list and its row names. Every unbuilt cell has a row at ss_n40C_1v60 naming the family that builds it, and each of the seven new hdll twins a row under lpflow-hdll.
+     - tests/test_gates.py::test_corner_judged_by_its_own_signoff; ``make gates``; ``signoff run signoff/lpflow.toml`` (SIGNOFF OPEN with the 28 rows)

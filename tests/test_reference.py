@@ -13,8 +13,9 @@ KAPWR16 = "sky130_fd_sc_hd__lpflow_isobufsrckapwr_16"
 LATCH = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
 INPUTISO = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
 CELLS = sorted(path.stem for path in NETLISTS.glob("*.spice"))
-SETTINGS = {"reltol": 1e-3, "vntol": 1e-6, "abstol": 1e-17, "itl2": 500, "hold_ohms": 1e3,
-            "release_steps": 16, "output_pct": 10.0, "kcl_pct": 0.5, "kcl_floor_A": 5e-16}
+SETTINGS = {"reltol": 1e-4, "vntol": 1e-6, "abstol": 1e-17, "itl1": 500, "itl2": 2000,
+            "hold_ohms": 1e3, "release_steps": 16, "output_pct": 10.0, "kcl_pct": 0.5,
+            "kcl_floor_A": 5e-16}
 
 
 def subckt(cell):

@@ -6,8 +6,8 @@ import pytest
 from utdrip import states
 from utdrip.states import OBSERVATIONS
 from utdrip.study import (MOVE_PCT, TOLERANCE_STEPS, all_converged, choose_gmin, choose_tolerance,
-                          held_differs, median_total, moved, printed, resolved_shares,
-                          tolerance_runs, tolerance_verdict, write_report)
+                          held_differs, median_total, moved, offered_steps, printed,
+                          resolved_shares, tolerance_runs, tolerance_verdict, write_report)
 
 CANDIDATES = [1e-15, 1e-16, 1e-17, 1e-18]
 
@@ -170,11 +170,12 @@ def report_of(config, tmp_path, **solver):
                                 for gmin in CANDIDATES}
         low = table(("A=0", {"VPWR": 2e-12, "VPB": 1e-15}, {"VPWR": 6.4e-12}))
         results[corner.name][1e-15] = {"clkinv": low}
-    verdicts = {name: {value: (0.0, [], 0.0) for value in steps}
-                for name, steps in TOLERANCE_STEPS.items()}
     held = dataclasses.replace(config, solver=dict(config.solver, **({"abstol": 1e-18} | solver)))
+    steps = offered_steps(held)
+    verdicts = {name: {value: (0.0, [], 0.0) for value in values}
+                for name, values in steps[0].items()}
     out = tmp_path / "tolerance.md"
-    disagreements = write_report(out, held, settings, CANDIDATES, results, verdicts)
+    disagreements = write_report(out, held, settings, CANDIDATES, results, verdicts, steps)
     return out.read_text(), disagreements
 
 
@@ -188,10 +189,31 @@ def test_report_states_the_run(config, tmp_path):
     assert disagreements == []
 
 
-@pytest.mark.parametrize("reltol", [1e-4, 1e-2])
+@pytest.mark.parametrize("reltol", [1e-5, 1e-3])
 def test_report_fails_other_setting(config, tmp_path, reltol):
     _, disagreements = report_of(config, tmp_path, reltol=reltol)
-    assert disagreements == [f"reltol: study 0.001, utdrip.toml {reltol:g}"]
+    assert disagreements == [f"reltol: study 0.0001, utdrip.toml {reltol:g}"]
+
+
+# AGREEMENT BOUNDS
+@pytest.mark.parametrize("split_pct, offered, withheld", [
+    (0.1, [1e-4, 1e-5], [1e-3]),
+    (0.099, [1e-5], [1e-3, 1e-4]),      # just under ten times 1e-4
+    (1.0, [1e-3, 1e-4, 1e-5], []),
+])
+def test_study_offers_only_reltol_under_the_bounds(config, split_pct, offered, withheld):
+    held = dataclasses.replace(config, screen=dict(config.screen, split_pct=split_pct))
+    steps, dropped, _ = offered_steps(held)
+    assert steps["reltol"] == offered
+    assert dropped == withheld
+    assert steps["abstol"] == TOLERANCE_STEPS["abstol"]
+
+
+def test_report_names_withheld_reltol(config, tmp_path):
+    text, _ = report_of(config, tmp_path)
+    assert "reltol is offered only at 0.0001 or tighter" in text
+    assert "so 0.001 is not run." in text
+    assert "| reltol | 0.001 |" not in text
 
 
 def test_median_of_even_count():

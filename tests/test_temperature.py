@@ -363,9 +363,9 @@ def inject_failure_at_65_c(monkeypatch):
 
 def test_non_converged_step_is_rejected_there_and_kept_elsewhere(simulator, clean, monkeypatch,
                                                                  tmp_path):
-    # A halved run starts afresh, and Newton then stops once within reltol 1e-3, which is also
-    # the 0.1% bound of the well split. So a step elsewhere may still be rejected by the split
-    # (25 C of A=0 here, 0.15% off), but never for convergence.
+    # A halved run starts afresh. At reltol 1e-3, which equalled the 0.1% bound of the well
+    # split, the split rejected the 25 C step of A=0 here (0.15% off); a step elsewhere may
+    # still be rejected by the split, but never for convergence.
     inject_failure_at_65_c(monkeypatch)
     found = simulate_cell(simulator.path, TT, SHIFTER, tmp_path, NETLISTS)
     assert found.sessions > 1
@@ -411,8 +411,8 @@ def test_deck_keeps_the_states_conventions(simulator):
     state = states.enumerate_states(subckt, cell, process.vdd)[0]
     deck = build_deck(simulator, process, cell, subckt, path, [(state, grid())])
     assert f'.lib "{simulator.deck_models(process)}" ss' in deck
-    assert "set num_threads=1" in deck and "option itl2=500" in deck
-    assert ".option gmin=1e-18 reltol=0.001 vntol=1e-06 abstol=1e-19" in deck
+    assert "set num_threads=1" in deck and "option itl1=500 itl2=10000" in deck
+    assert ".option gmin=1e-18 reltol=0.0001 vntol=1e-06 abstol=1e-19" in deck
     assert "VVPWR VPWR 0 0\n" in deck and "VVGND VGND 0 -1.6\n" in deck
     assert "dc temp 175 -40 -5\nwrdata s0_t175_-40.txt v(hold) v(temperature)" in deck
 
@@ -431,10 +431,22 @@ def test_plot_leaves_a_gap_at_a_rejected_step(tmp_path):
 
 
 def test_step_lost_in_the_sweep_is_measured_again_from_a_settle_start(simulator, tmp_path):
-    # The hold state D=0 SLEEP_B=0 Q=1 at ss releases to Q = 0 at -40 C from the sweep's start;
-    # the states stage keeps it there through its settles, and so does the step measured again.
+    # At the former settings (reltol 1e-3, itl1 100, itl2 500) the hold state D=0 SLEEP_B=0 Q=1
+    # at ss releases to Q = 0 at -40 C from the sweep's start; the states stage keeps it there
+    # through its settles, and so does the step measured again. The split bound is widened to
+    # 1% here only so that the loader takes reltol 1e-3; the project's own settings hold the
+    # level from the sweep (test below).
     latch = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
-    found = simulate_cell(simulator.path, SS, latch, tmp_path / "sweep", NETLISTS)
+    text = simulator.path.read_text()
+    loose = text.replace("reltol = 1e-4\nvntol", "reltol = 1e-3\nvntol", 1)
+    loose = loose.replace("split_pct = 0.1\n", "split_pct = 1.0\n", 1)
+    loose = loose.replace("itl1 = 500            # Newton limits", "itl1 = 100  # Newton limits")
+    loose = loose.replace("itl2 = 10000 ", "itl2 = 500 ")
+    assert loose.count("reltol = 1e-3") == 1 and "split_pct = 1.0" in loose
+    assert "itl1 = 100  # Newton limits" in loose and "itl2 = 500 " in loose
+    path = tmp_path / "loose.toml"
+    path.write_text(loose)
+    found = simulate_cell(path, SS, latch, tmp_path / "sweep", NETLISTS)
     state, = [state for state in found.states if state.label == "D=0 SLEEP_B=0 Q=1"]
     cold = state.at(-40.0)
     assert cold.accepted and cold.start in SETTLES
@@ -451,6 +463,14 @@ def test_step_lost_in_the_sweep_is_measured_again_from_a_settle_start(simulator,
     row, = [row for row in rows if row["state"] == "D=0 SLEEP_B=0 Q=1"]
     assert row["status"] == "pass"
     assert cold.total_W == pytest.approx(row["total_W"], rel=1e-3, abs=0)
+
+
+def test_hold_state_kept_through_the_sweep_at_the_project_reltol(simulator, tmp_path):
+    latch = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
+    assert simulator.solver["reltol"] == 1e-4
+    found = simulate_cell(simulator.path, SS, latch, tmp_path / "sweep", NETLISTS)
+    state, = [state for state in found.states if state.label == "D=0 SLEEP_B=0 Q=1"]
+    assert all(step.accepted and step.start == "sweep" for step in state.steps)
 
 
 def test_settle_starts_leave_the_stored_levels_to_the_holds():

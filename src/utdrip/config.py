@@ -14,6 +14,17 @@ GROUND_PINS = ("VGND",)
 PG_PINS = SUPPLY_PINS + WELL_PINS + GROUND_PINS
 TRUSTED_MAX_C = 125.0          # the models are extrapolated above this temperature
 
+# AGREEMENT BOUNDS
+# (table, bound in %, table of the solver settings of the runs it judges). A bound on two
+# readings of one solution must stand at least ten times above the runs' reltol, or it judges
+# the solver's own tolerance.
+AGREEMENT_BOUNDS = (
+    ("screen", "split_pct", "solver"),
+    ("screen", "range_pct", "solver"),
+    ("reference", "kcl_pct", "reference"),
+)
+AGREEMENT_MARGIN = 10.0
+
 
 class ConfigError(Exception):
     pass
@@ -144,6 +155,36 @@ def expand(text, kit, library):
     return text
 
 
+def rounded(value):
+    """Compared in printed digits, so that 0.1% against reltol 1e-4 is exactly ten times."""
+    return float(f"{value:.12g}")
+
+
+def loosest_reltol(tables, solver):
+    """The loosest reltol that the agreement bounds on runs of [solver] allow, or None."""
+    bounds = [float(tables[table][key]) for table, key, judged in AGREEMENT_BOUNDS
+              if judged == solver and key in tables.get(table, {})]
+    return rounded(min(bounds) / 100.0 / AGREEMENT_MARGIN) if bounds else None
+
+
+def agreement_faults(data):
+    """A line for every agreement bound under AGREEMENT_MARGIN times the reltol it judges."""
+    faults = []
+    for table, key, solver in AGREEMENT_BOUNDS:
+        if key not in data.get(table, {}):
+            continue
+        if "reltol" not in data.get(solver, {}):
+            faults.append(f"[{table}] {key} judges runs of [{solver}], which gives no reltol")
+            continue
+        bound, reltol = float(data[table][key]), float(data[solver]["reltol"])
+        if rounded(bound / 100.0) < rounded(AGREEMENT_MARGIN * reltol):
+            faults.append(f"[{table}] {key} = {bound:g}% is under {AGREEMENT_MARGIN:g} times "
+                          f"[{solver}] reltol = {reltol:g}, so it would judge the solver's "
+                          f"tolerance; tighten reltol to {bound / 100.0 / AGREEMENT_MARGIN:g} "
+                          f"or less")
+    return faults
+
+
 def load(path=None, kit=None):
     path = Path(path) if path else CONFIG
     try:
@@ -152,6 +193,10 @@ def load(path=None, kit=None):
         raise ConfigError(f"configuration {path} not found")
     except tomllib.TOMLDecodeError as error:
         raise ConfigError(f"{path}: {error}")
+
+    faults = agreement_faults(data)
+    if faults:
+        raise ConfigError(f"{path}: " + "; ".join(faults))
 
     kit_table = data["kit"]
     kit = kit or kit_table["name"]

@@ -232,7 +232,7 @@ def build_deck(config, corner, entries, gmin, tolerances, resolve_only=False, wh
         "states.sp.j2", title=" ".join(cell.name for cell, _, _ in entries), corner=corner,
         gmin=f"{gmin:g}", models=config.deck_models(corner, whole), instances=instances,
         free_nodes=holds, named=named,
-        hold_ohms=f"{HOLD_OHMS:g}", probes=probes,
+        hold_ohms=f"{HOLD_OHMS:g}", probes=probes, **iteration_limits(config.solver),
         phases=observation_plan(vdd, resolve_only, named), states=states, **tolerances)
 
 
@@ -514,6 +514,11 @@ def settings_of(config):
     settings = dict(config.screen)
     settings["resolve_floor_W"] = config.solver["resolve_floor_W"]
     return settings
+
+
+def iteration_limits(settings):
+    """Newton limits of an operating point (itl1) and of each sweep step (itl2)."""
+    return {name: int(settings[name]) for name in ("itl1", "itl2")}
 
 
 def tolerances_of(config, overrides=None):

@@ -8,7 +8,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from . import netlist, screen, spice, states
-from .config import CONFIG, REPORTS, load
+from .config import CONFIG, REPORTS, load, loosest_reltol
 from .records import BUILD
 
 TOLERANCE_STEPS = {
@@ -145,6 +145,19 @@ def held_differs(held, chosen):
     return chosen is None or printed(held) != printed(chosen)
 
 
+def offered_steps(config):
+    """The steps of each setting the study may choose, and the reltol steps withheld because
+    an agreement bound on the states runs would then judge the solver's tolerance."""
+    limit = loosest_reltol({"screen": config.screen, "reference": config.reference}, "solver")
+    offered = dict(TOLERANCE_STEPS)
+    withheld = []
+    if limit is not None:
+        offered["reltol"] = [value for value in TOLERANCE_STEPS["reltol"]
+                             if printed(value) <= limit]
+        withheld = [value for value in TOLERANCE_STEPS["reltol"] if printed(value) > limit]
+    return offered, withheld, limit
+
+
 # RUNS
 def run_study(config_path, workers, out, reuse=False):
     config = load(config_path)
@@ -162,7 +175,8 @@ def run_study(config_path, workers, out, reuse=False):
                         run_root / f"gmin_{gmin:g}", gmin, None, BUILD / "netlists",
                         False, reuse)
         study_gmin = config.corner(config.solver["study_corner"]).gmin
-        for name, steps in TOLERANCE_STEPS.items():
+        offered, withheld, limit = offered_steps(config)
+        for name, steps in offered.items():
             for value in tolerance_runs(steps):
                 for cell in config.cells:
                     jobs[("tol", name, cell.name, value)] = pool.submit(
@@ -193,7 +207,7 @@ def run_study(config_path, workers, out, reuse=False):
     floor = config.screen["floor_A"]
     power_floor = floor * config.corner(config.solver["study_corner"]).vdd
     verdicts = {}
-    for name, steps in TOLERANCE_STEPS.items():
+    for name, steps in offered.items():
         verdicts[name] = {}
         for value in steps:
             worst, raw, skipped = 0.0, 0.0, []
@@ -204,7 +218,8 @@ def run_study(config_path, workers, out, reuse=False):
                 worst, raw = max(worst, move), max(raw, current)
                 skipped += [(cell.short,) + key for key in missing]
             verdicts[name][value] = (worst, skipped, raw)
-    return write_report(out, config, settings, candidates, gmin_results, verdicts)
+    return write_report(out, config, settings, candidates, gmin_results, verdicts,
+                        (offered, withheld, limit))
 
 
 def fmt(value):
@@ -267,7 +282,8 @@ def gmin_lines(corner, results, candidates, settings):
     return lines, chosen
 
 
-def write_report(out, config, settings, candidates, gmin_results, verdicts):
+def write_report(out, config, settings, candidates, gmin_results, verdicts, steps):
+    offered, withheld, limit = steps
     lines = ["# Solver settings", ""]
     lines += [
         "We choose gmin per corner as the lowest candidate at which every state of every cell "
@@ -306,6 +322,10 @@ def write_report(out, config, settings, candidates, gmin_results, verdicts):
               "with the same observation in the run tightened tenfold. The raw pin currents are "
               "shown beside them: a pin that carries a few 1e-18 A while the well carries 1e-12 A "
               "can move by percent while no booked figure moves.", "",
+              f"reltol is offered only at {limit:g} or tighter, ten times under the tightest "
+              f"agreement bound on these runs (well split {config.screen['split_pct']:g}%, "
+              f"observation range {config.screen['range_pct']:g}%), so "
+              f"{', '.join(f'{value:g}' for value in withheld) or 'no step'} is not run.", "",
               "| setting | value | worst move of a booked figure (%) | worst move of a raw pin current (%) | observations not converged in both |",
               "| --- | --- | --- | --- | --- |"]
     for name, table in verdicts.items():
@@ -314,10 +334,10 @@ def write_report(out, config, settings, candidates, gmin_results, verdicts):
     lines.append("")
     least = min(smallest) if smallest else None
     for name, table in verdicts.items():
-        chosen = choose_tolerance(table, TOLERANCE_STEPS[name])
+        chosen = choose_tolerance(table, offered[name])
         if name == "abstol" and least is not None and chosen is not None:
             chosen = min(chosen, least[0] / 1000)
-            chosen = max((step for step in TOLERANCE_STEPS[name] if step <= chosen), default=None)
+            chosen = max((step for step in offered[name] if step <= chosen), default=None)
         held = config.solver[name]
         lines.append(f"- {name}: chosen {f'{chosen:g}' if chosen else 'none'}, "
                      f"utdrip.toml holds {held:g}.")

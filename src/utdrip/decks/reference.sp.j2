@@ -2,7 +2,7 @@
 .lib "{{ models }}" {{ corner.models }}
 .include "{{ netlist }}"
 .temp {{ corner.temp }}
-.option gmin={{ gmin }} reltol={{ reltol }} vntol={{ vntol }} abstol={{ abstol }} itl2={{ itl2 }}
+.option gmin={{ gmin }} reltol={{ reltol }} vntol={{ vntol }} abstol={{ abstol }} itl1={{ itl1 }} itl2={{ itl2 }}
 
 * Node 0 is ground. Supply branches near VDD carry roundoff, so the total is read
 * on the ground side.

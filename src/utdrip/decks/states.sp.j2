@@ -3,6 +3,7 @@
 .control
 set num_threads=1
 set numdgt=12
+option itl1={{ itl1 }} itl2={{ itl2 }}
 * ngspice refuses a save line of more than about a thousand names
 save all
 {% for group in probes | batch(100) -%}

@@ -10,7 +10,7 @@ set wr_vecnames
 option numdgt=12
 * A step that needs more Newton iterations than the default 50 would otherwise fall back
 * to stepping, and that fallback can't be tied to its step.
-option itl2={{ itl2 }}
+option itl1={{ itl1 }} itl2={{ itl2 }}
 * ngspice refuses a save line of more than about a thousand names
 save all
 {% for group in probes | batch(100) -%}

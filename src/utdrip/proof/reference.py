@@ -15,7 +15,7 @@ BULK_FIELDS = ("ibd", "ibs", "igidl", "igisl", "isub")
 WELL = "VPB"
 GROUNDS = GROUND_PINS + ("VNB",)
 PRINT_GROUP = 8
-SETTINGS = ("reltol", "vntol", "abstol", "itl2", "hold_ohms", "release_steps", "output_pct",
+SETTINGS = ("reltol", "vntol", "abstol", "itl1", "itl2", "hold_ohms", "release_steps", "output_pct",
             "kcl_pct", "kcl_floor_A")
 
 
@@ -182,8 +182,8 @@ def build_deck(config, corner, member, vector, values, folder, settings):
         digest=digest(member.path, models), models=os.path.relpath(models, folder),
         netlist=os.path.relpath(member.path, folder), gmin=f"{corner.gmin:g}",
         reltol=f"{settings['reltol']:g}", vntol=f"{settings['vntol']:g}",
-        abstol=f"{settings['abstol']:g}", itl2=int(settings["itl2"]), sources=sources,
-        ports=member.subckt.ports,
+        abstol=f"{settings['abstol']:g}", itl1=int(settings["itl1"]), itl2=int(settings["itl2"]),
+        sources=sources, ports=member.subckt.ports,
         holds=holds, hold_ohms=f"{settings['hold_ohms']:g}", release_step=f"{1 / steps:g}",
         last=f"[{steps}]" if holds else "", probes=probes,
         printed=[names[i:i + PRINT_GROUP] for i in range(0, len(names), PRINT_GROUP)])

@@ -8,7 +8,7 @@ from ..plots import temperature_plot
 from .agreement import AGREE_FLOOR_W, AGREE_PCT
 from .fits import FALL_PCT, HOT_C, LOCAL_FIT_C, MIN_R2, WIDE_FIT_C
 from .kit import KIT_C, graded_at_100
-from .sweep import ITL2, RELEASE_POINTS, STEP_C, analysis, grid, process_label
+from .sweep import RELEASE_POINTS, STEP_C, analysis, grid, process_label
 
 STEP_COLUMNS = (["process", "cell", "state", "temperature_C", "status", "reason", "reached",
                  "start", "total_W"] + [f"power_{pin}_W" for pin in SUPPLY_PINS])
@@ -133,7 +133,8 @@ def method_section(run_line, config, process_list, runs, wall):
                      f"| {process.vdd:g} | {process.gmin:g} | {config.solver['reltol']:g} "
                      f"| {config.solver['vntol']:g} | {config.solver['abstol']:g} |")
     sessions = sum(run.sessions for run in runs)
-    lines += ["", f"Every session runs one ngspice thread with itl2 = {ITL2}. The "
+    lines += ["", f"Every session runs one ngspice thread with itl1 = {config.temperature['itl1']} "
+              f"and itl2 = {config.temperature['itl2']}. The "
               f"{sessions} sessions of {len(runs)} cell sweeps took {wall:.1f} s wall.", ""]
     return lines
 

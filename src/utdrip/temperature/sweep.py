@@ -11,7 +11,6 @@ from ..records import BUILD
 
 COLDEST_C, HOTTEST_C, STEP_C = -40.0, 175.0, 5.0
 RELEASE_POINTS = round(1 / states.RELEASE_STEP) + 1
-ITL2 = 500
 GRID_SLACK_C = 1e-6
 SETTLES = ("settle_low", "settle_high")     # starts of a rejected step measured again
 
@@ -95,7 +94,8 @@ def build_deck(config, process, cell, subckt, netlist_path, sweeps):
         instances=[placed.instance], free_nodes=placed.nodes, named=placed.named,
         hold_ohms=f"{states.HOLD_OHMS:g}",
         probes=[name for name in placed.names if name.startswith("@")],
-        columns=columns(placed.names), sweeps=entries, itl2=ITL2, **placed.tolerances)
+        columns=columns(placed.names), sweeps=entries, **states.iteration_limits(config.temperature),
+        **placed.tolerances)
 
 
 # SWEEP DATA

@@ -64,7 +64,7 @@ The accepted observations are screened around their median on every power pin (V
 
 ## Gmin stepping
 
-`option noopiter` makes ngspice 45 skip the plain Newton iteration of an operating point and start dynamic gmin stepping at once. The stepping ends with a solve at the configured gmin, so op_gmin is read at the same gmin as every other observation, and in isobufsrc_4 at ss its supply and well currents lie within 4e-6 of those of op. We measured this in the isobufsrc_4 states deck at ss_n40C_1v60 (build/run/states/ss_n40C_1v60__lpflow_isobufsrc_4__states__1e-18/states.sp), run of 2026-12-20, as built and with its `option noopiter` line removed. The iterations of a block are the difference of `rusage totiter` printed at its two ends in a copy of the deck.
+`option noopiter` makes ngspice 45 skip the plain Newton iteration of an operating point and start dynamic gmin stepping at once. The stepping ends with a solve at the configured gmin, so op_gmin is read at the same gmin as every other observation, and in isobufsrc_4 at ss its supply and well currents lie within 4e-6 of those of op. We measured this in the isobufsrc_4 states deck at ss_n40C_1v60 (build/run/states/ss_n40C_1v60__lpflow_isobufsrc_4__states__1e-18/states.sp), run of 2026-12-20, as built and with its `option noopiter` line removed. The iterations of a block are the difference of `rusage totiter` printed at its two ends in a copy of the deck. That run used reltol 1e-3 and ngspice's default iteration limits, the settings before section Solver settings tightened them.
 
 | state | op | op_gmin with noopiter | op_gmin without |
 | --- | ---: | ---: | ---: |
@@ -80,7 +80,7 @@ A release sweep is not forced. ngspice solves each point of a dc sweep by Newton
 - An `op` of the held circuit ahead of the sweep steps gmin, but the sweep solves its first point afresh from the junction guesses, in as many iterations as without the `op` (33 to 60 in five of the six states), so the read point does not come from the stepped solution.
 - Shunt conductances stepped down by the sweep itself (behavioural current sources on every free node, zero in every other observation) moved VPWR in the latch's other observations at ss by up to 2.6%, because any added element moves its floating inner nodes.
 
-Note that at ss the latch's VPWR current is about 1e-17 A and moves by several percent from one release path to another. The state D=0 SLEEP_B=1 Q=0 passes its screen on op, op_gmin and op_src, which print the same 7.395e-18 A, while both settles lie 2.4% to 2.7% lower.
+Note that at ss the latch's VPWR current is about 1e-17 A and moves by percent from one release path to another. At reltol 1e-3 the state D=0 SLEEP_B=1 Q=0 passed its screen on op, op_gmin and op_src, which printed the same 7.395e-18 A, while both settles lay 2.4% to 2.7% lower. At reltol 1e-4 the three print 7.352e-18 A and the settles lie 0.6% and 1.8% lower, so all five are kept, but the three copies still count as three observations. The row utdrip:states:lpflow_inputisolatch_1/stepped in signoff/pending keeps this open.
 
 ## Stored levels
 
@@ -112,7 +112,11 @@ A device is off when max(vgs, vgs - vds) < vth, all in ngspice's n-channel sense
 
 ## Solver settings
 
-reports/tolerance.md holds the study and the command that made it. gmin is the lowest candidate at which every state of every cell passes its screen, and that is 1e-18 S at every corner. The plan's rule takes the lowest candidate at which every observation converges. In the study of 2026-12-20 over the six cells no candidate met it at tt and ff, because a held-low settle of inputisolatch_1 (D=0 SLEEP_B=0 Q=1) fails at every candidate there, and at ss it took 1e-15 S, because op_src fails at -40 C below it. At ss the plan's rule would write that state at 895 times its figure at 1e-18 S, almost all of it gmin current, so we keep the screen rule, which still asks for three accepted observations in every state. reltol 1e-3 and vntol 1e-6 are the loosest values whose booked figures (power per supply pin and the total) move by less than 0.5% when tightened tenfold at ss, each observation compared with itself. The raw pin currents are reported beside them and are not the criterion, because in the latch at ss VPWR itself carries 7e-18 A beside 9e-13 A in the well and moves by 11% while its booked share moves by less than 0.01%. abstol is 1e-19, the largest step at least three decades below the smallest resolved rail share (8.55e-16 A, VPWR of inputiso1p_1 with A=0 and SLEEP=1 at ss). `make study` fails when utdrip.toml holds any other value, tighter or looser.
+reports/tolerance.md holds the study and the command that made it. gmin is the lowest candidate at which every state of every cell passes its screen, and that is 1e-18 S at every corner. The plan's rule takes the lowest candidate at which every observation converges. In the study of 2026-12-20 over the six cells at reltol 1e-3 no candidate met it at tt and ff, because a held-low settle of inputisolatch_1 (D=0 SLEEP_B=0 Q=1) fails at every candidate there, and at ss it took 1e-15 S, because op_src fails at -40 C below it. At ss that rule would have written a state at 895 times its figure at 1e-18 S, almost all of it gmin current. At reltol 1e-4 no candidate meets it at any corner (at ss a settle or op_src fails at every candidate), so we keep the screen rule, which still asks for three accepted observations in every state. reltol 1e-4 and vntol 1e-6 are the loosest values offered whose booked figures (power per supply pin and the total) move by less than 0.5% when tightened tenfold at ss, each observation compared with itself. The raw pin currents are reported beside them and are not the criterion, because in the latch at ss VPWR itself carries 7e-18 A beside 9e-13 A in the well and moves by 11% while its booked share moves by less than 0.01%. abstol is 1e-19, the largest step at least three decades below the smallest resolved rail share (8.55e-16 A, VPWR of inputiso1p_1 with A=0 and SLEEP=1 at ss). `make study` fails when utdrip.toml holds any other value, tighter or looser.
+
+A bound on two readings of one solution judges the solver's own tolerance when it stands near reltol. The well split (0.1%) compares I(VPB) with the sum of the bulk currents of the same operating point, and the reference's KCL checks (0.5%) compare rails of one reference solution, so each must stand at least ten times above the reltol of the runs it judges. The screen's 2% range across observations is held to the same rule. The configuration loader refuses any configuration that breaks it and names both figures, and the study offers only reltol steps that keep it, so 1e-3 is no longer run. At reltol 1e-3 the split had rejected a step of the temperature study that was 0.15% off on a fresh start (section Temperature study).
+
+At reltol 1e-4 the release sweeps need more Newton iterations than ngspice's defaults allow. With the default itl2 the session at ten times gmin failed the latch at ss (D=0 SLEEP_B=0 Q=0, and Q=1 at itl2 1000), and with the default itl1 the plain operating point of the hdll inputiso1p_1 with A=0 and SLEEP=1 failed at ss_n40C_1v44. The states and study decks therefore set itl1 = 500 and itl2 = 2000 ([solver] in utdrip.toml), and the temperature study, whose cold latch steps need more, itl2 = 10000 (section Temperature study). A sweep step that still fails falls back to stepping with the same limit for every step, so a settle that does not converge costs far more iterations than before. On two cores the states stage took 157.5 s against 44.5 s at reltol 1e-3 and the former limits, median of three runs each (reports/ci_time.md, section Solver tolerance).
 
 A share is resolved when it moves by less than 5% or 1e-20 W in a separate session at ten times gmin. That session holds every cell of the corner, each with its own sources, and takes only the plain operating point. A state whose block is missing from that session, or whose point there did not converge, fails the states stage. An unresolved share is written as measured and marked as a gmin upper bound in the findings. The one such share in this release is KAPWR of clkinvkapwr_2 with A=0 at ss (5.7e-18 W at 1e-18 S, 5.2e-17 W at 1e-17 S).
 
@@ -133,7 +137,7 @@ A settle reads its last sweep point by a literal index, which ngspice evaluates 
 
 `make monitor` sweeps every (model, W, L) of the six cells' netlists, and nfet_01v8 and pfet_01v8 at the sizes of their own polarity, in one session per corner that loads the whole combined library. The device list is read from the netlists and checked against the size bins of every binned subcircuit that the section loads, before the session starts. A device of a cell with no bin fails the stage with the device named, and a twin with no bin is left out with that reason (nfet_01v8 at W 0.36 um).
 
-Every device has its own drain, source and bulk source. Source and bulk sit at node 0, the gate sweeps from -1.0 V to VDD in 5 mV steps (mirrored for the p-channel devices) at abs(Vds) = 0.05 V and at VDD, and drain and source areas are W × 0.29 um. The source terminal carries the channel current alone, without the drain junction's floor or GIDL. The start is deep enough for every window to lie inside the sweep at every corner up to 150 C. The deepest window seen starts at -0.775 V (pfet_01v8 W 1 um at ff, 150 C and VDD drain bias). The session runs at reltol 1e-4, vntol 1e-9 and abstol 1e-24. The smallest current in any window is 1.1e-23 A (pfet_01v8_hvt W 0.42 um at ss and 0.05 V), and every window current reads the same to ten digits at abstol 1e-27. At the states' settings (reltol 1e-3, abstol 1e-19) the Ioff of nfet_01v8 at ss read 1.7% low.
+Every device has its own drain, source and bulk source. Source and bulk sit at node 0, the gate sweeps from -1.0 V to VDD in 5 mV steps (mirrored for the p-channel devices) at abs(Vds) = 0.05 V and at VDD, and drain and source areas are W × 0.29 um. The source terminal carries the channel current alone, without the drain junction's floor or GIDL. The start is deep enough for every window to lie inside the sweep at every corner up to 150 C. The deepest window seen starts at -0.775 V (pfet_01v8 W 1 um at ff, 150 C and VDD drain bias). The session runs at reltol 1e-4, vntol 1e-9 and abstol 1e-24. The smallest current in any window is 1.1e-23 A (pfet_01v8_hvt W 0.42 um at ss and 0.05 V), and every window current reads the same to ten digits at abstol 1e-27. At reltol 1e-3 and abstol 1e-19, the states' settings before reltol was tightened, the Ioff of nfet_01v8 at ss read 1.7% low.
 
 | figure | read from |
 | --- | --- |
@@ -219,7 +223,7 @@ The reference reads its figures on its own terms:
 
 With node 0 at ground a branch near VDD carries roundoff, which is why the total comes from the ground side. Two checks close each reading. The device bulk currents must add up to I(VPB), and the supply side (every source at its level) must agree with the ground side, each within 0.5% or 5e-16 A. The largest roundoff seen on such a branch was 2.1e-16 A (VPB of clkinvkapwr_2 with A low at ff), and the largest relative difference 0.17% (`utdrip proof`, 2026-12-20). A session that does not converge, a reading that fails either check or an output off its level fails that vector, and no other figure stands in.
 
-The reference's solver settings are its own ([reference] in utdrip.toml) and stand in each proof report. gmin is the corner's, because the written figures carry that gmin. abstol is 1e-17 A, 60 times under the 1 fW view floor at 1.6 V. At 1e-18 and 1e-19 A the release sweep restarted gmin stepping at some points at ss and the latch lost its level, and itl2 is raised to 500 so that a release step is not cut off by the iteration count. Each deck's title carries the digest of its netlist and model file, so a changed file is simulated anew.
+The reference's solver settings are its own ([reference] in utdrip.toml) and stand in each proof report. gmin is the corner's, because the written figures carry that gmin. abstol is 1e-17 A, 60 times under the 1 fW view floor at 1.6 V. At 1e-18 and 1e-19 A the release sweep restarted gmin stepping at some points at ss and the latch lost its level. reltol is 1e-4, so that the 0.5% KCL checks stand 50 times above it (section Solver settings), and itl1 is 500 and itl2 2000 so that neither the first point nor a later step of a release is cut off by the iteration count. At reltol 1e-4 the reference did not converge for the latch at ss with D=0 SLEEP_B=0 Q=0 at itl2 500, nor for the hdll isobufsrc_4 with A=0 and SLEEP=1 at ss_n40C_1v44 at the default itl1. Each deck's title carries the digest of its netlist and model file, so a changed file is simulated anew.
 
 | check | STA | SPICE | bound |
 | --- | --- | --- | --- |
@@ -260,9 +264,9 @@ A failed reference reading fails its checks. reports/proof_CORNER.md gives every
 
 The combinational states take the plain operating point, which is the states stage's op observation for them and has a single solution. The latch is held and released at every step, because a hold state can settle at the other level without a message.
 
-We sweep from hot to cold because a start from scratch is least reliable where the off currents are smallest. In our runs every convergence message came from a step at -35 C or -40 C. A held start of the ss hold state D=0 SLEEP_B=0 Q=1 at -40 C released to Q = 0 V, and the states stage's op observation of that state fails at -40 C too. The same state kept its level at every step above -40 C.
+We sweep from hot to cold because a start from scratch is least reliable where the off currents are smallest. In our runs every convergence message came from a step at or below -25 C. At reltol 1e-3 a held start of the ss hold state D=0 SLEEP_B=0 Q=1 at -40 C released to Q = 0 V, and the states stage's op observation of that state fails at -40 C at either reltol. At reltol 1e-4 the sweep keeps that state's level at every step.
 
-itl2, the Newton limit of each DC sweep step, is 500 rather than 50. With abstol 1e-19 A several steps needed more than 50 iterations, and a step past the limit falls back to gmin and source stepping inside the sweep, where its messages can't be tied to that step.
+itl1 is 500 and itl2 10000 ([temperature] in utdrip.toml), rather than ngspice's 100 and 50. With abstol 1e-19 A several steps needed more than 50 iterations, and a step past the limit falls back to gmin and source stepping inside the sweep, where its messages can't be tied to that step. At reltol 1e-4 the latch at ss left steps unconverged with the states stage's itl2 of 2000 (-40 C of D=0 SLEEP_B=0 Q=1, which neither settle start recovered, and -25 C of Q=0), and at itl2 500 (-25 C and -30 C).
 
 Every step is checked as follows:
 
@@ -274,7 +278,7 @@ Every step is checked as follows:
 
 ngspice exits with status 1 when the last analysis of a batch run stopped, so this stage accepts that status and relies on the block messages.
 
-A step started afresh stops once Newton is within reltol 1e-3, which equals the 0.1% bound of the well split. The split can therefore reject such a step on solver tolerance alone. With a failure planted at 65 C, the A=0 step of lsbuf_lh_isowell_tap_1 at tt and 25 C missed the split by 0.15% in its halved run, while the whole sweep booked it within the bound.
+A step started afresh stops once Newton is within reltol. At reltol 1e-3, which equalled the 0.1% bound of the well split, the split rejected such a step on solver tolerance alone: with a failure planted at 65 C, the A=0 step of lsbuf_lh_isowell_tap_1 at tt and 25 C missed the split by 0.15% in its halved run, while the whole sweep booked it within the bound. reltol is now 1e-4 (section Solver settings).
 
 | figure | rule |
 | --- | --- |
@@ -290,8 +294,8 @@ The stage fails when a compared state misses the bound or can't be compared (its
 
 | process | one energy | 150 C ratio | rejected steps | falling | worst agreement | kit 100 C median |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt 1.80 V | 1 of 22 (clkinvkapwr_2 A=0, 0.598 eV) | 1.049 to 1.349 | inputisolatch_1 D=1 SLEEP_B=0 Q=1 at -35 C, not converged in the sweep and level lost from both settle starts | none | −0.017% at tt_025C_1v80, −0.0002% at tt_150C_1v80 | 94.8% |
-| ss 1.60 V | 0 of 22 | 1.034 to 1.233 | none | none | −0.086% at ss_n40C_1v60, −0.0001% at ss_150C_1v60 | 99.8% |
+| tt 1.80 V | 1 of 22 (clkinvkapwr_2 A=0, 0.598 eV) | 1.049 to 1.349 | inputisolatch_1 D=0 SLEEP_B=0 Q=0 at -25 C, not converged in the sweep and level lost from both settle starts | none | −0.0058% at tt_025C_1v80, −0.0002% at tt_150C_1v80 | 94.8% |
+| ss 1.60 V | 0 of 22 | 1.034 to 1.233 | none | none | −0.0033% at ss_n40C_1v60, −0.0001% at ss_150C_1v60 | 99.8% |
 | ff 1.95 V | 1 of 22 (clkinvkapwr_2 A=0, 0.531 eV) | 0.980 to 1.296 | none | none | −0.0003% at ff_100C_1v95 and ff_150C_1v95 | 94.4% |
 
-Two steps are measured from a settle start: isobufsrc_4 A=0 SLEEP=1 at tt and -40 C, and the ss hold state D=0 SLEEP_B=0 Q=1 at -40 C, whose step from the sweep released to Q = 0 V. Every compared state agrees within 0.02 of its bound (`utdrip temperature`, 2026-12-20).
+Two steps are measured from a settle start, both at tt: isobufsrc_4 A=0 SLEEP=1 at -40 C and inputiso1p_1 A=1 SLEEP=1 at -35 C. Every compared state agrees within 0.002 of its bound (`utdrip temperature`, run of 2026-12-20 at 11:33 UTC).

@@ -53,3 +53,26 @@ The monitor loads the whole combined library, as the specification asks, so its 
 | ratio | 1.09 |
 
 The target is a ratio of at most 1.5.
+
+## Solver tolerance
+
+The states stage of the six cells at the six corners (`utdrip states -j 2`), run as a whole process three times each after one warm-up, the two alternating, pinned to cores 0 and 1 of an otherwise idle machine, on 2026-12-20. Before is commit 01e81b6 with the lock of 85dd53f (reltol 1e-3, ngspice's default itl1 and itl2); after is the tree of this change (reltol 1e-4, itl1 500, itl2 2000). Figures are medians.
+
+| run | wall (s) | user CPU (s) |
+| --- | ---: | ---: |
+| before, reltol 1e-3 | 44.5 | 71.0 |
+| after, reltol 1e-4 | 157.5 | 296.4 |
+| after / before, median over the run pairs | 3.58 | 4.18 |
+
+The cost is in settles that fail. A release step that does not converge falls back to gmin and source stepping, each step of which may now take 2000 iterations instead of 100. At tt the session of inputisolatch_1, whose three held-low settles fail, took 81.6 s in a run on seven workers against 5.5 s before. Every state passes as before, and the written figures moved by at most 0.0048% (0.023% for the hdll twins).
+
+The other stages that run the states decks grew the same way. Wall times of `make all` on seven workers, against the same stages of the run before the change on six:
+
+| stage | before (s) | after (s) |
+| --- | ---: | ---: |
+| states | 15.9 | 82.1 |
+| study | 65.0 | 337.5 |
+| temperature (itl2 10000) | 16.8 | 173.4 to 222.9 |
+| hdll states | 1.6 | 24.9 |
+| hdll study | 16.9 | 131.8 |
+| hdll temperature | 11.5 | 184.1 |

@@ -1,6 +1,6 @@
 # Leakage findings at tt_025C_1v80
 
-Run: `python -m utdrip.compare --corner tt_025C_1v80, 2026-12-20 06:37 UTC`
+Run: `python -m utdrip.compare --corner tt_025C_1v80, 2026-12-20 11:36 UTC`
 
 We grade the state leakage measured in ngspice (build/states/tt_025C_1v80.csv) against the shipped Liberty $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib. The error is e = (utdrip − shipped) / shipped, and the digit is the wafer-map code of CMOS Testing for the Student Run Factory (Test 04, NMOS VT wafer map), with 5 within 10%, 4 and 6 within 30%, 3 and 7 within 50%, 2 and 8 within 70% and 1 and 9 beyond. Powers are in pW. A state is graded when it passed the screen and exactly one shipped `when` holds for it. A share marked unresolved in the last column moved by 5% or more between gmin and ten times gmin, so it is a gmin upper bound. Beside it stands the zero-gmin figure I0 = I(g) − (I(10g) − I(g)) / 9, given only where every free node moved by less than 1 mV between the two runs.
 
@@ -136,17 +136,17 @@ The temperature at which each state's figure, swept at tt and 1.8 V (reports/tem
 | lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 10.96 | 54.53 |  | meets nowhere from -40 to 175 C (the model stays above the shipped value) |
 | lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 27.04 | 16.04 | 48.8 |  |
 | lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 22.03 | 46.74 |  | meets nowhere from -40 to 175 C (the model stays above the shipped value) |
-| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 10.17 | 8.087 | 57.6 |  |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 10.17 | 8.087 |  | no accepted step at -25 C (not converged: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more; settle_low: stored level lost: Q at 1.8 V, expected 0 V; settle_high: stored level lost: Q at 1.8 V, expected 0 V) |
 | lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 3.479 | 7.22 |  | meets nowhere from -40 to 175 C (the model stays above the shipped value) |
 | lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 10.21 | 8.075 | 58.6 |  |
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 10.52 | 8.156 | 56.3 |  |
-| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 3.234 | 7.217 |  | no accepted step at -35 C (not converged: Warning: Dynamic gmin stepping failed; settle_low: stored level lost: Q at 1.729e-09 V, expected 1.8 V; settle_high: stored level lost: Q at 1.729e-09 V, expected 1.8 V) |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 3.234 | 7.217 |  | meets nowhere from -40 to 175 C (the model stays above the shipped value) |
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 4.077 | 7.177 |  | meets nowhere from -40 to 175 C (the model stays above the shipped value) |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 4.011 | 6.341 |  | meets nowhere from -40 to 175 C (the model stays above the shipped value) |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 12.89 | 8.993 | 47.2 |  |
 
-10 of 22 states meet their shipped value, at a median of 54.3 C against the corner's 25 C, spread from 36.5 to 76.4 C (quartiles 48.4 and 60.4 C).
-Every state taken at 54.3 C would give a kit median of 148.6% over 22 states, against 74.1% as measured.
+9 of 22 states meet their shipped value, at a median of 52.3 C against the corner's 25 C, spread from 36.5 to 76.4 C (quartiles 48.0 and 62.2 C).
+Every state taken at 52.3 C would give a kit median of 138.2% over 22 states, against 74.1% as measured.
 
 ### State labels
 
@@ -175,7 +175,7 @@ Whether a shipped cell-state equals one rail's share (VPWR, KAPWR, LOWLVPWR or V
 
 ## Low-supply study
 
-Run: `utdrip lowsupply -j 6, 2026-12-20 06:28 UTC`
+Run: `utdrip lowsupply -j 7, 2026-12-20 10:56 UTC`
 
 The level shifters with LOWLVPWR below VPWR and every other supply at VDD, A high driven at the LOWLVPWR level. The row at VDD is the state as graded above. A study only, never written to the library. Powers in pW, currents in A.
 

@@ -1,6 +1,6 @@
 # Leakage findings at tt_150C_1v80, model extrapolation
 
-Run: `python -m utdrip.compare --corner tt_150C_1v80, 2026-12-20 06:38 UTC`
+Run: `python -m utdrip.compare --corner tt_150C_1v80, 2026-12-20 11:36 UTC`
 
 The models are used here past 125 C, the highest temperature they are trusted at, so every figure of this corner is a model extrapolation.
 
@@ -24,7 +24,7 @@ The states are measured in ngspice (build/states/tt_150C_1v80.csv). Powers are i
 | lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 5913 | 696.0 | 5217 |  | X53 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 1.56e-10 A/um, SS 110.7 mV/dec, DIBL 55.1 mV/V |  |
 | lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 3983 | 1580 | 2403 |  | X26 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 1.56e-10 A/um, SS 110.7 mV/dec, DIBL 55.1 mV/V |  |
 | lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 7015 | 1798 | 5217 |  | X49 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 1.56e-10 A/um, SS 110.7 mV/dec, DIBL 55.1 mV/V |  |
-| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 1408 | 1408 |  |  | X11 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 1.56e-10 A/um, SS 110.7 mV/dec, DIBL 55.1 mV/V | level kept in 4 of 5 converged |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 1408 | 1408 |  |  | X10 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 1.56e-10 A/um, SS 110.7 mV/dec, DIBL 55.1 mV/V | level kept in 4 of 5 converged |
 | lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 1026 | 1026 |  |  | X6 sky130_fd_pr__pfet_01v8_hvt 0.55/0.15; Ioff 1.94e-10 A/um, SS 111.1 mV/dec, DIBL 42.5 mV/V | level kept in 5 of 5 converged |
 | lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1408 | 1408 |  |  | X11 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 1.56e-10 A/um, SS 110.7 mV/dec, DIBL 55.1 mV/V | level kept in 5 of 5 converged |
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1442 | 1442 |  |  | X10 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 1.56e-10 A/um, SS 110.7 mV/dec, DIBL 55.1 mV/V | level kept in 4 of 5 converged |

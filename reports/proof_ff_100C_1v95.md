@@ -1,6 +1,6 @@
 # Proof at ff_100C_1v95
 
-Run: `utdrip proof, 2026-12-20 06:31 UTC`
+Run: `utdrip proof, 2026-12-20 11:21 UTC`
 
 OpenSTA reads the characterisation library and one rail view per supply pin, applies each vector of proof/vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/lpflow_cells.v. The reference is a separate ngspice session for each cell of each vector, built by the proof from the same netlist and build/extracted, with node 0 at ground and one source per pin. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views must meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
 
@@ -15,10 +15,11 @@ OpenSTA reads the characterisation library and one rail view per supply pin, app
 
 | setting | value |
 | --- | ---: |
-| reltol | 0.001 |
+| reltol | 0.0001 |
 | vntol | 1e-06 |
 | abstol | 1e-17 |
-| itl2 | 500 |
+| itl1 | 500 |
+| itl2 | 2000 |
 | hold_ohms | 1000 |
 | release_steps | 16 |
 | output_pct | 10 |
@@ -27,15 +28,15 @@ OpenSTA reads the characterisation library and one rail view per supply pin, app
 | gmin | 1e-18 |
 
 36 of 36 sessions converged and held every output at its level.
-The largest difference between the device bulk currents and I(VPB) was 1.22e-15 A (I(VPB) 1.076e-10 A), and between the supply side and the ground side 0.867 pW (ground side 1981 pW).
+The largest difference between the device bulk currents and I(VPB) was 1.22e-15 A (I(VPB) 1.076e-10 A), and between the supply side and the ground side 0.556 pW (ground side 8005 pW).
 
 ## Instances
 
 | vector | instance | state | STA, sum of views | reference | error | allowed | verdict |
 | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
 | v0 | clkinvkapwr_2 | A=0 | 101.4 | 101.4 | 1.457e-05 | 5.07 | pass |
-| v0 | isobufsrc_4 | A=0 SLEEP=0 | 1982 | 1981 | 0.8671 | 99.07 | pass |
-| v0 | inputiso1p_1 | A=1 SLEEP=1 | 105.1 | 105.1 | -1.282e-05 | 5.254 | pass |
+| v0 | isobufsrc_4 | A=0 SLEEP=0 | 1982 | 1982 | -0.0001467 | 99.11 | pass |
+| v0 | inputiso1p_1 | A=1 SLEEP=1 | 105.1 | 105.1 | -1.399e-05 | 5.254 | pass |
 | v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 8005 | 8005 | 0.5555 | 400.2 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 1391 | 1391 | -0.0001863 | 69.55 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | 1087 | 1087 | -0.0004409 | 54.36 | pass |
@@ -43,23 +44,23 @@ The largest difference between the device bulk currents and I(VPB) was 1.22e-15 
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | 184.2 | 184.2 | 0.01223 | 9.209 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | 170.7 | 170.7 | -1.687e-05 | 8.533 | pass |
 | v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 9410 | 9409 | 0.5555 | 470.4 | pass |
-| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 543.8 | 543.8 | 4.455e-05 | 27.19 | pass |
+| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 543.8 | 543.8 | 4.453e-05 | 27.19 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | 1514 | 1514 | -0.0003287 | 75.72 | pass |
 | v2 | clkinvkapwr_2 | A=0 | 101.4 | 101.4 | 1.457e-05 | 5.07 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | 1087 | 1087 | 0.000377 | 54.34 | pass |
-| v2 | inputiso1p_1 | A=0 SLEEP=1 | 148.6 | 148.6 | -4.054e-05 | 7.429 | pass |
+| v2 | inputiso1p_1 | A=0 SLEEP=1 | 148.6 | 148.6 | -4.044e-05 | 7.429 | pass |
 | v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 9803 | 9803 | 0.5549 | 490.1 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1636 | 1636 | -0.0005555 | 81.79 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | 1087 | 1087 | -0.0004409 | 54.36 | pass |
 | v3 | clkinvkapwr_2 | A=1 | 1431 | 1431 | -0.0003679 | 71.56 | pass |
-| v3 | isobufsrc_4 | A=1 SLEEP=1 | 1588 | 1588 | 0.5052 | 79.4 | pass |
+| v3 | isobufsrc_4 | A=1 SLEEP=1 | 1588 | 1588 | -0.0001225 | 79.42 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | 580.5 | 580.5 | 5.68e-05 | 29.03 | pass |
 | v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | 3803 | 3803 | 0.000425 | 190.1 | pass |
-| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 480.9 | 480.9 | 3.094e-05 | 24.04 | pass |
+| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 480.9 | 480.9 | 3.365e-05 | 24.04 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | 1514 | 1514 | -0.0003287 | 75.72 | pass |
 | v4 | clkinvkapwr_2 | A=0 | 101.4 | 101.4 | 1.457e-05 | 5.07 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | 184.2 | 184.2 | 0.01223 | 9.209 | pass |
-| v4 | inputiso1p_1 | A=0 SLEEP=1 | 148.6 | 148.6 | -4.054e-05 | 7.429 | pass |
+| v4 | inputiso1p_1 | A=0 SLEEP=1 | 148.6 | 148.6 | -4.044e-05 | 7.429 | pass |
 | v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 9410 | 9409 | 0.5555 | 470.4 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1247 | 1247 | 0.000429 | 62.36 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | 1087 | 1087 | -0.0004409 | 54.36 | pass |
@@ -67,7 +68,7 @@ The largest difference between the device bulk currents and I(VPB) was 1.22e-15 
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | 1087 | 1087 | 0.000377 | 54.34 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | 170.7 | 170.7 | -1.687e-05 | 8.533 | pass |
 | v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 9803 | 9803 | 0.5549 | 490.1 | pass |
-| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 572.8 | 572.8 | -8.073e-06 | 28.64 | pass |
+| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 572.8 | 572.8 | -7.716e-06 | 28.64 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | 1514 | 1514 | -0.0003287 | 75.72 | pass |
 
 ## Rail views against the reference
@@ -77,34 +78,34 @@ The largest difference between the device bulk currents and I(VPB) was 1.22e-15 
 | v0 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | clkinvkapwr_2 | A=0 | KAPWR | 101.4 | 101.4 | 2.25e-05 | 5.07 | pass |
 | v0 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | isobufsrc_4 | A=0 SLEEP=0 | VPWR | 1982 | 1982 | -0.0001558 | 99.11 | pass |
+| v0 | isobufsrc_4 | A=0 SLEEP=0 | VPWR | 1982 | 1982 | -0.0001135 | 99.11 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | inputiso1p_1 | A=1 SLEEP=1 | VPWR | 105.1 | 105.1 | -2.004e-05 | 5.254 | pass |
+| v0 | inputiso1p_1 | A=1 SLEEP=1 | VPWR | 105.1 | 105.1 | -2.172e-05 | 5.254 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | VPWR | 184.2 | 184.2 | -2.774e-06 | 9.21 | pass |
-| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | KAPWR | 7821 | 7821 | -4.9e-05 | 391.1 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | VPWR | 184.2 | 184.2 | -1.127e-06 | 9.21 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | KAPWR | 7821 | 7821 | -6.928e-05 | 391.1 | pass |
 | v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | VPWR | 1391 | 1391 | -0.0001875 | 69.55 | pass |
+| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | VPWR | 1391 | 1391 | -0.0001858 | 69.55 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 1035 | 1035 | -0.0004418 | 51.77 | pass |
+| v0 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 1035 | 1035 | -0.0004435 | 51.77 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 51.87 | 51.87 | -5.357e-05 | 2.593 | pass |
+| v0 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 51.87 | 51.87 | -5.865e-05 | 2.593 | pass |
 | v1 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | clkinvkapwr_2 | A=1 | KAPWR | 1431 | 1431 | -0.0003803 | 71.56 | pass |
 | v1 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 184.2 | 184.2 | -1.793e-05 | 9.21 | pass |
+| v1 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 184.2 | 184.2 | -9.539e-06 | 9.21 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | inputiso1p_1 | A=1 SLEEP=0 | VPWR | 170.7 | 170.7 | -2.67e-05 | 8.533 | pass |
+| v1 | inputiso1p_1 | A=1 SLEEP=0 | VPWR | 170.7 | 170.7 | -2.331e-05 | 8.533 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 1588 | 1588 | -0.0001307 | 79.42 | pass |
-| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 7821 | 7821 | 5.96e-05 | 391.1 | pass |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 7821 | 7821 | 5.792e-05 | 391.1 | pass |
 | v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | VPWR | 543.8 | 543.8 | 2.988e-05 | 27.19 | pass |
+| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | VPWR | 543.8 | 543.8 | 2.649e-05 | 27.19 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 1036 | 1036 | -0.0003346 | 51.78 | pass |
@@ -113,7 +114,7 @@ The largest difference between the device bulk currents and I(VPB) was 1.22e-15 
 | v2 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | clkinvkapwr_2 | A=0 | KAPWR | 101.4 | 101.4 | 2.25e-05 | 5.07 | pass |
 | v2 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 1087 | 1087 | 0.000389 | 54.34 | pass |
+| v2 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 1087 | 1087 | 0.0003975 | 54.34 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 148.6 | 148.6 | -4.452e-05 | 7.429 | pass |
@@ -122,25 +123,25 @@ The largest difference between the device bulk currents and I(VPB) was 1.22e-15 
 | v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWR | 1982 | 1982 | -0.0001439 | 99.11 | pass |
 | v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | KAPWR | 7821 | 7821 | -0.0004833 | 391.1 | pass |
 | v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | VPWR | 1636 | 1636 | -0.0005473 | 81.79 | pass |
+| v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | VPWR | 1636 | 1636 | -0.0005456 | 81.79 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 1035 | 1035 | -0.0004418 | 51.77 | pass |
+| v2 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 1035 | 1035 | -0.0004435 | 51.77 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 51.87 | 51.87 | -5.357e-05 | 2.593 | pass |
+| v2 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 51.87 | 51.87 | -5.865e-05 | 2.593 | pass |
 | v3 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | clkinvkapwr_2 | A=1 | KAPWR | 1431 | 1431 | -0.0003803 | 71.56 | pass |
 | v3 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | isobufsrc_4 | A=1 SLEEP=1 | VPWR | 1588 | 1588 | -0.000129 | 79.42 | pass |
+| v3 | isobufsrc_4 | A=1 SLEEP=1 | VPWR | 1588 | 1588 | -0.0001273 | 79.42 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | inputiso1p_1 | A=0 SLEEP=0 | VPWR | 580.5 | 580.5 | 5.161e-05 | 29.03 | pass |
+| v3 | inputiso1p_1 | A=0 SLEEP=0 | VPWR | 580.5 | 580.5 | 4.823e-05 | 29.03 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | VPWR | 1087 | 1087 | 0.0003653 | 54.34 | pass |
+| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | VPWR | 1087 | 1087 | 0.0003687 | 54.34 | pass |
 | v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | KAPWR | 2716 | 2716 | 0.1407 | 135.8 | pass |
 | v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | VPWR | 480.9 | 480.9 | 1.782e-05 | 24.04 | pass |
+| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | VPWR | 480.9 | 480.9 | 1.268e-05 | 24.04 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 1036 | 1036 | -0.0003346 | 51.78 | pass |
@@ -149,34 +150,34 @@ The largest difference between the device bulk currents and I(VPB) was 1.22e-15 
 | v4 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | clkinvkapwr_2 | A=0 | KAPWR | 101.4 | 101.4 | 2.25e-05 | 5.07 | pass |
 | v4 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 184.2 | 184.2 | -1.793e-05 | 9.21 | pass |
+| v4 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 184.2 | 184.2 | -9.539e-06 | 9.21 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 148.6 | 148.6 | -4.452e-05 | 7.429 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 1588 | 1588 | -0.0001307 | 79.42 | pass |
-| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 7821 | 7821 | 5.96e-05 | 391.1 | pass |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 7821 | 7821 | 5.792e-05 | 391.1 | pass |
 | v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | VPWR | 1247 | 1247 | 0.0004301 | 62.36 | pass |
+| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | VPWR | 1247 | 1247 | 0.0004352 | 62.36 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 1035 | 1035 | -0.0004418 | 51.77 | pass |
+| v4 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 1035 | 1035 | -0.0004435 | 51.77 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 51.87 | 51.87 | -5.357e-05 | 2.593 | pass |
+| v4 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 51.87 | 51.87 | -5.865e-05 | 2.593 | pass |
 | v5 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | clkinvkapwr_2 | A=1 | KAPWR | 1431 | 1431 | -0.0003803 | 71.56 | pass |
 | v5 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 1087 | 1087 | 0.000389 | 54.34 | pass |
+| v5 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 1087 | 1087 | 0.0003975 | 54.34 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | inputiso1p_1 | A=1 SLEEP=0 | VPWR | 170.7 | 170.7 | -2.67e-05 | 8.533 | pass |
+| v5 | inputiso1p_1 | A=1 SLEEP=0 | VPWR | 170.7 | 170.7 | -2.331e-05 | 8.533 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWR | 1982 | 1982 | -0.0001439 | 99.11 | pass |
 | v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | KAPWR | 7821 | 7821 | -0.0004833 | 391.1 | pass |
 | v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | VPWR | 572.8 | 572.8 | -3.702e-05 | 28.64 | pass |
+| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | VPWR | 572.8 | 572.8 | -2.518e-05 | 28.64 | pass |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 1036 | 1036 | -0.0003346 | 51.78 | pass |
@@ -196,7 +197,7 @@ The largest difference between the device bulk currents and I(VPB) was 1.22e-15 
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | VPWR | 105.1 | 105.1 | -1.33e-05 | 5.254 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | VPWR | 184.2 | 184.2 | -6.9e-06 | 9.21 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | VPWR | 184.2 | 184.2 | -7e-06 | 9.21 | pass |
 | v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | KAPWR | 7821 | 7821 | 1.1e-05 | 391.1 | pass |
 | v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | VPWR | 1391 | 1391 | -0.000184 | 69.55 | pass |
@@ -244,7 +245,7 @@ The largest difference between the device bulk currents and I(VPB) was 1.22e-15 
 | v3 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | clkinvkapwr_2 | A=1 | KAPWR | 1431 | 1431 | -0.000368 | 71.56 | pass |
 | v3 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v3 | isobufsrc_4 | A=1 SLEEP=1 | VPWR | 1588 | 1588 | -0.000118 | 79.42 | pass |
+| v3 | isobufsrc_4 | A=1 SLEEP=1 | VPWR | 1588 | 1588 | -0.000119 | 79.42 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | VPWR | 580.5 | 580.5 | 5.68e-05 | 29.03 | pass |
@@ -271,7 +272,7 @@ The largest difference between the device bulk currents and I(VPB) was 1.22e-15 
 | v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 1588 | 1588 | -0.000119 | 79.42 | pass |
 | v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 7821 | 7821 | 0.000141 | 391.1 | pass |
 | v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | VPWR | 1247 | 1247 | 0.000433 | 62.36 | pass |
+| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | VPWR | 1247 | 1247 | 0.000432 | 62.36 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 1035 | 1035 | -0.000432 | 51.77 | pass |
@@ -298,7 +299,7 @@ The largest difference between the device bulk currents and I(VPB) was 1.22e-15 
 
 ## Worst cases
 
-- Instance: v0 isobufsrc_4 (A=0 SLEEP=0) total against the reference: STA 1982 pW, SPICE 1981 pW, error 0.8671 pW against 99.07 pW.
+- Instance: v0 isobufsrckapwr_16 (A=0 SLEEP=1) total against the reference: STA 8005 pW, SPICE 8005 pW, error 0.5555 pW against 400.2 pW.
 - View against the reference: v3 isobufsrckapwr_16 (A=1 SLEEP=0) KAPWR against the reference: STA 2716 pW, SPICE 2716 pW, error 0.1407 pW against 135.8 pW.
 - View against the states' booking: v0 lsbuf_lh_isowell_tap_1 (A=0) VPWR against the states' booking: STA 1035 pW, SPICE 1035 pW, error -0.000432 pW against 51.77 pW.
 
@@ -315,8 +316,8 @@ report_power on the library itself, unsplit, against the reference total. OpenST
 | vector | instance | state | report_power | reference | reference − report_power | dropped share |
 | --- | --- | --- | ---: | ---: | ---: | ---: |
 | v0 | clkinvkapwr_2 | A=0 | 766.3 | 101.4 | -664.9 | 101.4 |
-| v0 | isobufsrc_4 | A=0 SLEEP=0 | 1982 | 1981 | -0.8671 | 0 |
-| v0 | inputiso1p_1 | A=1 SLEEP=1 | 105.1 | 105.1 | 1.282e-05 | 0 |
+| v0 | isobufsrc_4 | A=0 SLEEP=0 | 1982 | 1982 | 0.0001467 | 0 |
+| v0 | inputiso1p_1 | A=1 SLEEP=1 | 105.1 | 105.1 | 1.399e-05 | 0 |
 | v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 184.2 | 8005 | 7821 | 7821 |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 1391 | 1391 | 0.0001863 | 0 |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | 1087 | 1087 | 0.0004071 | 0 |
@@ -324,23 +325,23 @@ report_power on the library itself, unsplit, against the reference total. OpenST
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | 184.2 | 184.2 | -0.01223 | 0 |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | 170.7 | 170.7 | 1.687e-05 | 0 |
 | v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 1588 | 9409 | 7821 | 7821 |
-| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 543.8 | 543.8 | -4.455e-05 | 0 |
+| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 543.8 | 543.8 | -4.453e-05 | 0 |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | 1514 | 1514 | 0.0002727 | 0 |
 | v2 | clkinvkapwr_2 | A=0 | 766.3 | 101.4 | -664.9 | 101.4 |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | 1087 | 1087 | -0.000377 | 0 |
-| v2 | inputiso1p_1 | A=0 SLEEP=1 | 148.6 | 148.6 | 4.054e-05 | 0 |
+| v2 | inputiso1p_1 | A=0 SLEEP=1 | 148.6 | 148.6 | 4.044e-05 | 0 |
 | v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 1982 | 9803 | 7821 | 7821 |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1636 | 1636 | 0.0005555 | 0 |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | 1087 | 1087 | 0.0004071 | 0 |
 | v3 | clkinvkapwr_2 | A=1 | 766.3 | 1431 | 664.9 | 1431 |
-| v3 | isobufsrc_4 | A=1 SLEEP=1 | 1588 | 1588 | -0.5052 | 0 |
+| v3 | isobufsrc_4 | A=1 SLEEP=1 | 1588 | 1588 | 0.0001225 | 0 |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | 580.5 | 580.5 | -5.68e-05 | 0 |
 | v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | 1087 | 3803 | 2716 | 2716 |
-| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 480.9 | 480.9 | -3.094e-05 | 0 |
+| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 480.9 | 480.9 | -3.365e-05 | 0 |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | 1514 | 1514 | 0.0002727 | 0 |
 | v4 | clkinvkapwr_2 | A=0 | 766.3 | 101.4 | -664.9 | 101.4 |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | 184.2 | 184.2 | -0.01223 | 0 |
-| v4 | inputiso1p_1 | A=0 SLEEP=1 | 148.6 | 148.6 | 4.054e-05 | 0 |
+| v4 | inputiso1p_1 | A=0 SLEEP=1 | 148.6 | 148.6 | 4.044e-05 | 0 |
 | v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 1588 | 9409 | 7821 | 7821 |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1247 | 1247 | -0.000429 | 0 |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | 1087 | 1087 | 0.0004071 | 0 |
@@ -348,5 +349,5 @@ report_power on the library itself, unsplit, against the reference total. OpenST
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | 1087 | 1087 | -0.000377 | 0 |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | 170.7 | 170.7 | 1.687e-05 | 0 |
 | v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 1982 | 9803 | 7821 | 7821 |
-| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 572.8 | 572.8 | 8.073e-06 | 0 |
+| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 572.8 | 572.8 | 7.716e-06 | 0 |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | 1514 | 1514 | 0.0002727 | 0 |

@@ -1,6 +1,6 @@
 # Proof at ff_150C_1v95, model extrapolation
 
-Run: `utdrip proof, 2026-12-20 06:31 UTC`
+Run: `utdrip proof, 2026-12-20 11:21 UTC`
 
 OpenSTA reads the characterisation library and one rail view per supply pin, applies each vector of proof/vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/lpflow_cells.v. The reference is a separate ngspice session for each cell of each vector, built by the proof from the same netlist and build/extracted, with node 0 at ground and one source per pin. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views must meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
 
@@ -15,10 +15,11 @@ OpenSTA reads the characterisation library and one rail view per supply pin, app
 
 | setting | value |
 | --- | ---: |
-| reltol | 0.001 |
+| reltol | 0.0001 |
 | vntol | 1e-06 |
 | abstol | 1e-17 |
-| itl2 | 500 |
+| itl1 | 500 |
+| itl2 | 2000 |
 | hold_ohms | 1000 |
 | release_steps | 16 |
 | output_pct | 10 |
@@ -27,20 +28,20 @@ OpenSTA reads the characterisation library and one rail view per supply pin, app
 | gmin | 1e-18 |
 
 36 of 36 sessions converged and held every output at its level.
-The largest difference between the device bulk currents and I(VPB) was -6.25e-15 A (I(VPB) 6.526e-10 A), and between the supply side and the ground side 20.4 pW (ground side 3.602e+04 pW).
+The largest difference between the device bulk currents and I(VPB) was -6.25e-15 A (I(VPB) 6.526e-10 A), and between the supply side and the ground side 12.6 pW (ground side 1.748e+05 pW).
 
 ## Instances
 
 | vector | instance | state | STA, sum of views | reference | error | allowed | verdict |
 | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
 | v0 | clkinvkapwr_2 | A=0 | 754.6 | 754.6 | 2.342e-05 | 37.73 | pass |
-| v0 | isobufsrc_4 | A=0 SLEEP=0 | 3.604e+04 | 3.602e+04 | 20.36 | 1801 | pass |
-| v0 | inputiso1p_1 | A=1 SLEEP=1 | 960.3 | 960.3 | -5.072e-05 | 48.01 | pass |
+| v0 | isobufsrc_4 | A=0 SLEEP=0 | 3.604e+04 | 3.604e+04 | -0.0006371 | 1802 | pass |
+| v0 | inputiso1p_1 | A=1 SLEEP=1 | 960.3 | 960.3 | -5.088e-05 | 48.01 | pass |
 | v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 1.461e+05 | 1.461e+05 | 12.55 | 7303 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 2.244e+04 | 2.244e+04 | -0.005625 | 1122 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | 1.463e+04 | 1.463e+04 | 0.004142 | 731.3 | pass |
 | v1 | clkinvkapwr_2 | A=1 | 2.673e+04 | 2.673e+04 | -0.00213 | 1336 | pass |
-| v1 | isobufsrc_4 | A=0 SLEEP=1 | 2635 | 2634 | 0.2993 | 131.7 | pass |
+| v1 | isobufsrc_4 | A=0 SLEEP=1 | 2635 | 2635 | -1.486e-06 | 131.7 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | 1884 | 1884 | -0.0001207 | 94.19 | pass |
 | v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 1.748e+05 | 1.748e+05 | 12.56 | 8740 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 6628 | 6628 | -0.0009019 | 331.4 | pass |
@@ -52,13 +53,13 @@ The largest difference between the device bulk currents and I(VPB) was -6.25e-15
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 2.379e+04 | 2.379e+04 | 0.003511 | 1189 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | 1.463e+04 | 1.463e+04 | 0.004142 | 731.3 | pass |
 | v3 | clkinvkapwr_2 | A=1 | 2.673e+04 | 2.673e+04 | -0.00213 | 1336 | pass |
-| v3 | isobufsrc_4 | A=1 SLEEP=1 | 3.137e+04 | 3.136e+04 | 12.85 | 1568 | pass |
+| v3 | isobufsrc_4 | A=1 SLEEP=1 | 3.137e+04 | 3.137e+04 | 0.003289 | 1569 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | 9753 | 9753 | -8.371e-05 | 487.7 | pass |
 | v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | 5.458e+04 | 5.458e+04 | 0.002291 | 2729 | pass |
-| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 5806 | 5806 | 0.0004596 | 290.3 | pass |
+| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 5806 | 5806 | 0.0004605 | 290.3 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | 2.32e+04 | 2.32e+04 | 0.002303 | 1160 | pass |
 | v4 | clkinvkapwr_2 | A=0 | 754.6 | 754.6 | 2.342e-05 | 37.73 | pass |
-| v4 | isobufsrc_4 | A=0 SLEEP=1 | 2635 | 2634 | 0.2993 | 131.7 | pass |
+| v4 | isobufsrc_4 | A=0 SLEEP=1 | 2635 | 2635 | -1.486e-06 | 131.7 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | 1715 | 1715 | 0.0001229 | 85.74 | pass |
 | v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 1.748e+05 | 1.748e+05 | 12.56 | 8740 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 2.167e+04 | 2.167e+04 | 0.003242 | 1083 | pass |
@@ -77,43 +78,43 @@ The largest difference between the device bulk currents and I(VPB) was -6.25e-15
 | v0 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | clkinvkapwr_2 | A=0 | KAPWR | 754.6 | 754.6 | 3.47e-05 | 37.73 | pass |
 | v0 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | isobufsrc_4 | A=0 SLEEP=0 | VPWR | 3.604e+04 | 3.604e+04 | -0.0008414 | 1802 | pass |
+| v0 | isobufsrc_4 | A=0 SLEEP=0 | VPWR | 3.604e+04 | 3.604e+04 | -0.0006393 | 1802 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | inputiso1p_1 | A=1 SLEEP=1 | VPWR | 960.3 | 960.3 | -5.677e-05 | 48.01 | pass |
+| v0 | inputiso1p_1 | A=1 SLEEP=1 | VPWR | 960.3 | 960.3 | -6.353e-05 | 48.01 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | VPWR | 2635 | 2635 | 9.836e-06 | 131.7 | pass |
-| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | KAPWR | 1.434e+05 | 1.434e+05 | -0.03525 | 7172 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | VPWR | 2635 | 2635 | 1.979e-05 | 131.7 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | KAPWR | 1.434e+05 | 1.434e+05 | -0.03522 | 7172 | pass |
 | v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | VPWR | 2.244e+04 | 2.244e+04 | -0.005605 | 1122 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 1.42e+04 | 1.42e+04 | 0.004225 | 710.2 | pass |
+| v0 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 1.42e+04 | 1.42e+04 | 0.004219 | 710.2 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 422 | 422 | -0.0001446 | 21.1 | pass |
+| v0 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 422 | 422 | -0.0001463 | 21.1 | pass |
 | v1 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | clkinvkapwr_2 | A=1 | KAPWR | 2.673e+04 | 2.673e+04 | -0.002128 | 1336 | pass |
 | v1 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 2635 | 2635 | 1.632e-05 | 131.7 | pass |
+| v1 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 2635 | 2635 | 7.891e-06 | 131.7 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | inputiso1p_1 | A=1 SLEEP=0 | VPWR | 1884 | 1884 | -0.0001313 | 94.19 | pass |
+| v1 | inputiso1p_1 | A=1 SLEEP=0 | VPWR | 1884 | 1884 | -0.0001245 | 94.19 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 3.137e+04 | 3.137e+04 | 0.003301 | 1569 | pass |
 | v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 1.434e+05 | 1.434e+05 | -0.028 | 7172 | pass |
 | v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | VPWR | 6628 | 6628 | -0.000899 | 331.4 | pass |
+| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | VPWR | 6628 | 6628 | -0.0009176 | 331.4 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 1.421e+04 | 1.421e+04 | 0.00312 | 710.4 | pass |
+| v1 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 1.421e+04 | 1.421e+04 | 0.003127 | 710.4 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 8987 | 8987 | -0.000877 | 449.4 | pass |
 | v2 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | clkinvkapwr_2 | A=0 | KAPWR | 754.6 | 754.6 | 3.47e-05 | 37.73 | pass |
 | v2 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 1.306e+04 | 1.306e+04 | 0.0021 | 652.9 | pass |
+| v2 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 1.306e+04 | 1.306e+04 | 0.002111 | 652.9 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 1715 | 1715 | 0.0001159 | 85.74 | pass |
@@ -122,16 +123,16 @@ The largest difference between the device bulk currents and I(VPB) was -6.25e-15
 | v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWR | 3.604e+04 | 3.604e+04 | -0.0006461 | 1802 | pass |
 | v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | KAPWR | 1.434e+05 | 1.434e+05 | -0.008297 | 7172 | pass |
 | v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | VPWR | 2.379e+04 | 2.379e+04 | 0.003524 | 1189 | pass |
+| v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | VPWR | 2.379e+04 | 2.379e+04 | 0.003527 | 1189 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 1.42e+04 | 1.42e+04 | 0.004225 | 710.2 | pass |
+| v2 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 1.42e+04 | 1.42e+04 | 0.004219 | 710.2 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 422 | 422 | -0.0001446 | 21.1 | pass |
+| v2 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 422 | 422 | -0.0001463 | 21.1 | pass |
 | v3 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | clkinvkapwr_2 | A=1 | KAPWR | 2.673e+04 | 2.673e+04 | -0.002128 | 1336 | pass |
 | v3 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | isobufsrc_4 | A=1 SLEEP=1 | VPWR | 3.137e+04 | 3.137e+04 | 0.003296 | 1569 | pass |
+| v3 | isobufsrc_4 | A=1 SLEEP=1 | VPWR | 3.137e+04 | 3.137e+04 | 0.003293 | 1569 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | VPWR | 9753 | 9753 | -9.035e-05 | 487.7 | pass |
@@ -140,16 +141,16 @@ The largest difference between the device bulk currents and I(VPB) was -6.25e-15
 | v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | VPWR | 1.306e+04 | 1.306e+04 | 0.002138 | 652.9 | pass |
 | v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | KAPWR | 4.152e+04 | 4.152e+04 | 1.031 | 2076 | pass |
 | v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | VPWR | 5806 | 5806 | 0.0004499 | 290.3 | pass |
+| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | VPWR | 5806 | 5806 | 0.0004515 | 290.3 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 1.421e+04 | 1.421e+04 | 0.00312 | 710.4 | pass |
+| v3 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 1.421e+04 | 1.421e+04 | 0.003127 | 710.4 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 8987 | 8987 | -0.000877 | 449.4 | pass |
 | v4 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | clkinvkapwr_2 | A=0 | KAPWR | 754.6 | 754.6 | 3.47e-05 | 37.73 | pass |
 | v4 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 2635 | 2635 | 1.632e-05 | 131.7 | pass |
+| v4 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 2635 | 2635 | 7.891e-06 | 131.7 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 1715 | 1715 | 0.0001159 | 85.74 | pass |
@@ -158,28 +159,28 @@ The largest difference between the device bulk currents and I(VPB) was -6.25e-15
 | v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 3.137e+04 | 3.137e+04 | 0.003301 | 1569 | pass |
 | v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 1.434e+05 | 1.434e+05 | -0.028 | 7172 | pass |
 | v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | VPWR | 2.167e+04 | 2.167e+04 | 0.003257 | 1083 | pass |
+| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | VPWR | 2.167e+04 | 2.167e+04 | 0.00325 | 1083 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 1.42e+04 | 1.42e+04 | 0.004225 | 710.2 | pass |
+| v4 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 1.42e+04 | 1.42e+04 | 0.004219 | 710.2 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 422 | 422 | -0.0001446 | 21.1 | pass |
+| v4 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 422 | 422 | -0.0001463 | 21.1 | pass |
 | v5 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | clkinvkapwr_2 | A=1 | KAPWR | 2.673e+04 | 2.673e+04 | -0.002128 | 1336 | pass |
 | v5 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 1.306e+04 | 1.306e+04 | 0.0021 | 652.9 | pass |
+| v5 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 1.306e+04 | 1.306e+04 | 0.002111 | 652.9 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | inputiso1p_1 | A=1 SLEEP=0 | VPWR | 1884 | 1884 | -0.0001313 | 94.19 | pass |
+| v5 | inputiso1p_1 | A=1 SLEEP=0 | VPWR | 1884 | 1884 | -0.0001245 | 94.19 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWR | 3.604e+04 | 3.604e+04 | -0.0006461 | 1802 | pass |
 | v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | KAPWR | 1.434e+05 | 1.434e+05 | -0.008297 | 7172 | pass |
 | v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | VPWR | 7481 | 7481 | -0.0005279 | 374.1 | pass |
+| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | VPWR | 7481 | 7481 | -0.0005262 | 374.1 | pass |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 1.421e+04 | 1.421e+04 | 0.00312 | 710.4 | pass |
+| v5 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 1.421e+04 | 1.421e+04 | 0.003127 | 710.4 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 8987 | 8987 | -0.000877 | 449.4 | pass |
 
@@ -193,7 +194,7 @@ The largest difference between the device bulk currents and I(VPB) was -6.25e-15
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | VPWR | 3.604e+04 | 3.604e+04 | -0.00064 | 1802 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v0 | inputiso1p_1 | A=1 SLEEP=1 | VPWR | 960.3 | 960.3 | -5.17e-05 | 48.01 | pass |
+| v0 | inputiso1p_1 | A=1 SLEEP=1 | VPWR | 960.3 | 960.3 | -5.16e-05 | 48.01 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | VPWR | 2635 | 2635 | 1.7e-05 | 131.7 | pass |
@@ -298,7 +299,7 @@ The largest difference between the device bulk currents and I(VPB) was -6.25e-15
 
 ## Worst cases
 
-- Instance: v0 isobufsrc_4 (A=0 SLEEP=0) total against the reference: STA 3.604e+04 pW, SPICE 3.602e+04 pW, error 20.36 pW against 1801 pW.
+- Instance: v0 isobufsrckapwr_16 (A=0 SLEEP=1) total against the reference: STA 1.461e+05 pW, SPICE 1.461e+05 pW, error 12.55 pW against 7303 pW.
 - View against the reference: v3 isobufsrckapwr_16 (A=1 SLEEP=0) KAPWR against the reference: STA 4.152e+04 pW, SPICE 4.152e+04 pW, error 1.031 pW against 2076 pW.
 - View against the states' booking: v0 lsbuf_lh_isowell_tap_1 (A=0) VPWR against the states' booking: STA 1.42e+04 pW, SPICE 1.42e+04 pW, error 0.00422 pW against 710.2 pW.
 
@@ -315,13 +316,13 @@ report_power on the library itself, unsplit, against the reference total. OpenST
 | vector | instance | state | report_power | reference | reference − report_power | dropped share |
 | --- | --- | --- | ---: | ---: | ---: | ---: |
 | v0 | clkinvkapwr_2 | A=0 | 1.374e+04 | 754.6 | -1.299e+04 | 754.6 |
-| v0 | isobufsrc_4 | A=0 SLEEP=0 | 3.604e+04 | 3.602e+04 | -20.36 | 0 |
-| v0 | inputiso1p_1 | A=1 SLEEP=1 | 960.3 | 960.3 | 5.072e-05 | 0 |
+| v0 | isobufsrc_4 | A=0 SLEEP=0 | 3.604e+04 | 3.604e+04 | 0.0006371 | 0 |
+| v0 | inputiso1p_1 | A=1 SLEEP=1 | 960.3 | 960.3 | 5.088e-05 | 0 |
 | v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 2635 | 1.461e+05 | 1.434e+05 | 1.434e+05 |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 2.244e+04 | 2.244e+04 | 0.005625 | 0 |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | 1.463e+04 | 1.463e+04 | -0.004373 | 0 |
 | v1 | clkinvkapwr_2 | A=1 | 1.374e+04 | 2.673e+04 | 1.299e+04 | 2.673e+04 |
-| v1 | isobufsrc_4 | A=0 SLEEP=1 | 2635 | 2634 | -0.2993 | 0 |
+| v1 | isobufsrc_4 | A=0 SLEEP=1 | 2635 | 2635 | 1.486e-06 | 0 |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | 1884 | 1884 | 0.0001207 | 0 |
 | v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 3.137e+04 | 1.748e+05 | 1.434e+05 | 1.434e+05 |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 6628 | 6628 | 0.0009019 | 0 |
@@ -333,13 +334,13 @@ report_power on the library itself, unsplit, against the reference total. OpenST
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 2.379e+04 | 2.379e+04 | -0.003511 | 0 |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | 1.463e+04 | 1.463e+04 | -0.004373 | 0 |
 | v3 | clkinvkapwr_2 | A=1 | 1.374e+04 | 2.673e+04 | 1.299e+04 | 2.673e+04 |
-| v3 | isobufsrc_4 | A=1 SLEEP=1 | 3.137e+04 | 3.136e+04 | -12.85 | 0 |
+| v3 | isobufsrc_4 | A=1 SLEEP=1 | 3.137e+04 | 3.137e+04 | -0.003289 | 0 |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | 9753 | 9753 | 8.371e-05 | 0 |
 | v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | 1.306e+04 | 5.458e+04 | 4.152e+04 | 4.152e+04 |
-| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 5806 | 5806 | -0.0004596 | 0 |
+| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 5806 | 5806 | -0.0004605 | 0 |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | 2.32e+04 | 2.32e+04 | -0.001443 | 0 |
 | v4 | clkinvkapwr_2 | A=0 | 1.374e+04 | 754.6 | -1.299e+04 | 754.6 |
-| v4 | isobufsrc_4 | A=0 SLEEP=1 | 2635 | 2634 | -0.2993 | 0 |
+| v4 | isobufsrc_4 | A=0 SLEEP=1 | 2635 | 2635 | 1.486e-06 | 0 |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | 1715 | 1715 | -0.0001229 | 0 |
 | v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 3.137e+04 | 1.748e+05 | 1.434e+05 | 1.434e+05 |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 2.167e+04 | 2.167e+04 | -0.003242 | 0 |

@@ -1,6 +1,6 @@
 # Proof at ss_n40C_1v60
 
-Run: `utdrip proof, 2026-12-20 06:31 UTC`
+Run: `utdrip proof, 2026-12-20 11:21 UTC`
 
 OpenSTA reads the characterisation library and one rail view per supply pin, applies each vector of proof/vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/lpflow_cells.v. The reference is a separate ngspice session for each cell of each vector, built by the proof from the same netlist and build/extracted, with node 0 at ground and one source per pin. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views must meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
 
@@ -15,10 +15,11 @@ OpenSTA reads the characterisation library and one rail view per supply pin, app
 
 | setting | value |
 | --- | ---: |
-| reltol | 0.001 |
+| reltol | 0.0001 |
 | vntol | 1e-06 |
 | abstol | 1e-17 |
-| itl2 | 500 |
+| itl1 | 500 |
+| itl2 | 2000 |
 | hold_ohms | 1000 |
 | release_steps | 16 |
 | output_pct | 10 |
@@ -36,38 +37,38 @@ The largest difference between the device bulk currents and I(VPB) was -4.06e-15
 | v0 | clkinvkapwr_2 | A=0 | 5.722e-06 | 5.722e-06 | -1.286e-13 | 1 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | 1.642 | 1.642 | -4.266e-07 | 1 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | 0.9497 | 0.9497 | -4.46e-08 | 1 | pass |
-| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 8.208 | 8.208 | -6.56e-06 | 1 | pass |
-| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 1.478 | 1.478 | -5.246e-07 | 1 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 8.208 | 8.208 | -1.74e-06 | 1 | pass |
+| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 1.478 | 1.478 | -5.117e-07 | 1 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | 0.9706 | 0.9706 | -1.135e-07 | 1 | pass |
 | v1 | clkinvkapwr_2 | A=1 | 1.231 | 1.231 | -5.725e-07 | 1 | pass |
-| v1 | isobufsrc_4 | A=0 SLEEP=1 | 1.642 | 1.642 | -3.906e-06 | 1 | pass |
+| v1 | isobufsrc_4 | A=0 SLEEP=1 | 1.642 | 1.642 | -2.666e-06 | 1 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | 0.9497 | 0.9497 | -4.5e-08 | 1 | pass |
-| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 6.98 | 6.98 | 0.0006773 | 1 | pass |
-| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 1.608 | 1.608 | -1.663e-06 | 1 | pass |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 6.98 | 6.98 | 0.000678 | 1 | pass |
+| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 1.608 | 1.608 | -1.637e-06 | 1 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | 1.381 | 1.381 | -1.481e-07 | 1 | pass |
 | v2 | clkinvkapwr_2 | A=0 | 5.722e-06 | 5.722e-06 | -1.286e-13 | 1 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | 0.4111 | 0.4111 | -2.577e-08 | 1 | pass |
-| v2 | inputiso1p_1 | A=0 SLEEP=1 | 0.001368 | 0.001368 | 2.747e-08 | 1 | pass |
+| v2 | inputiso1p_1 | A=0 SLEEP=1 | 0.001368 | 0.001368 | 5.374e-08 | 1 | pass |
 | v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 8.208 | 8.207 | 0.0006804 | 1 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1.478 | 1.478 | -5.236e-07 | 1 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | 0.9706 | 0.9706 | -1.135e-07 | 1 | pass |
 | v3 | clkinvkapwr_2 | A=1 | 1.231 | 1.231 | -5.725e-07 | 1 | pass |
-| v3 | isobufsrc_4 | A=1 SLEEP=1 | 0.4143 | 0.4143 | 1.558e-06 | 1 | pass |
+| v3 | isobufsrc_4 | A=1 SLEEP=1 | 0.4143 | 0.4143 | -2.54e-06 | 1 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | 0.4104 | 0.4104 | -3.907e-08 | 1 | pass |
 | v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | 2.053 | 2.053 | 1.104e-07 | 1 | pass |
-| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 1.608 | 1.608 | -1.81e-06 | 1 | pass |
+| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 1.608 | 1.608 | -1.971e-06 | 1 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | 1.381 | 1.381 | -1.481e-07 | 1 | pass |
 | v4 | clkinvkapwr_2 | A=0 | 5.722e-06 | 5.722e-06 | -1.286e-13 | 1 | pass |
-| v4 | isobufsrc_4 | A=0 SLEEP=1 | 1.642 | 1.642 | -3.906e-06 | 1 | pass |
-| v4 | inputiso1p_1 | A=0 SLEEP=1 | 0.001368 | 0.001368 | 2.747e-08 | 1 | pass |
-| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 6.98 | 6.98 | 0.0006773 | 1 | pass |
-| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1.478 | 1.478 | -8.383e-07 | 1 | pass |
+| v4 | isobufsrc_4 | A=0 SLEEP=1 | 1.642 | 1.642 | -2.666e-06 | 1 | pass |
+| v4 | inputiso1p_1 | A=0 SLEEP=1 | 0.001368 | 0.001368 | 5.374e-08 | 1 | pass |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 6.98 | 6.98 | 0.000678 | 1 | pass |
+| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1.478 | 1.478 | -8.395e-07 | 1 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | 0.9706 | 0.9706 | -1.135e-07 | 1 | pass |
 | v5 | clkinvkapwr_2 | A=1 | 1.231 | 1.231 | -5.725e-07 | 1 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | 0.4111 | 0.4111 | -2.577e-08 | 1 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | 0.9497 | 0.9497 | -4.5e-08 | 1 | pass |
 | v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 8.208 | 8.207 | 0.0006804 | 1 | pass |
-| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 1.608 | 1.608 | -1.417e-06 | 1 | pass |
+| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 1.608 | 1.608 | -1.53e-06 | 1 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | 1.381 | 1.381 | -1.481e-07 | 1 | pass |
 
 ## Rail views against the reference
@@ -77,34 +78,34 @@ The largest difference between the device bulk currents and I(VPB) was -4.06e-15
 | v0 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | clkinvkapwr_2 | A=0 | KAPWR | 5.722e-06 | 5.551e-06 | 1.713e-07 | 0.001 | pass |
 | v0 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | isobufsrc_4 | A=0 SLEEP=0 | VPWR | 1.642 | 1.642 | 3.169e-05 | 0.08208 | pass |
+| v0 | isobufsrc_4 | A=0 SLEEP=0 | VPWR | 1.642 | 1.642 | 1.643e-05 | 0.08208 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | VPWR | 0.9497 | 0.9497 | 8.046e-06 | 0.04748 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | VPWR | 1.642 | 1.642 | 8.336e-06 | 0.08208 | pass |
-| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | KAPWR | 6.566 | 6.566 | 6.955e-05 | 0.3283 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | VPWR | 1.642 | 1.642 | 4.872e-06 | 0.08208 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | KAPWR | 6.566 | 6.566 | 6.816e-05 | 0.3283 | pass |
 | v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | VPWR | 1.478 | 1.478 | 1.18e-06 | 0.07389 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 0.9706 | 0.9706 | 6.143e-06 | 0.04853 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 2.876e-06 | 4.025e-05 | -3.737e-05 | 0.001 | pass |
+| v0 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 2.876e-06 | 3.886e-05 | -3.598e-05 | 0.001 | pass |
 | v1 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | clkinvkapwr_2 | A=1 | KAPWR | 1.231 | 1.231 | -5.365e-07 | 0.06156 | pass |
 | v1 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 1.642 | 1.642 | 4.573e-06 | 0.08208 | pass |
+| v1 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 1.642 | 1.642 | 6.26e-06 | 0.08208 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | VPWR | 0.9497 | 0.9497 | 4.277e-06 | 0.04748 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 0.4143 | 0.4143 | 8.839e-06 | 0.02071 | pass |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 0.4143 | 0.4143 | 9.543e-06 | 0.02071 | pass |
 | v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 6.566 | 6.566 | 6.816e-05 | 0.3283 | pass |
 | v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | VPWR | 1.608 | 1.608 | -5.492e-06 | 0.08041 | pass |
+| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | VPWR | 1.608 | 1.608 | -9.665e-06 | 0.08041 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 0.9706 | 0.9705 | 1.863e-05 | 0.04853 | pass |
@@ -116,22 +117,22 @@ The largest difference between the device bulk currents and I(VPB) was -4.06e-15
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 0.4111 | 0.411 | 7.736e-05 | 0.02055 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 0.001368 | 0.001361 | 7.076e-06 | 0.001 | pass |
+| v2 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 0.001368 | 0.001362 | 5.588e-06 | 0.001 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWR | 1.642 | 1.642 | 2.476e-05 | 0.08208 | pass |
 | v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | KAPWR | 6.566 | 6.566 | 7.094e-05 | 0.3283 | pass |
 | v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | VPWR | 1.478 | 1.478 | 4.956e-06 | 0.07389 | pass |
+| v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | VPWR | 1.478 | 1.478 | 3.484e-06 | 0.07389 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 0.9706 | 0.9706 | 6.143e-06 | 0.04853 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 2.876e-06 | 4.025e-05 | -3.737e-05 | 0.001 | pass |
+| v2 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 2.876e-06 | 3.886e-05 | -3.598e-05 | 0.001 | pass |
 | v3 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | clkinvkapwr_2 | A=1 | KAPWR | 1.231 | 1.231 | -5.365e-07 | 0.06156 | pass |
 | v3 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | isobufsrc_4 | A=1 SLEEP=1 | VPWR | 0.4143 | 0.4143 | 4.893e-06 | 0.02071 | pass |
+| v3 | isobufsrc_4 | A=1 SLEEP=1 | VPWR | 0.4143 | 0.4143 | 6.49e-06 | 0.02071 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | VPWR | 0.4104 | 0.4104 | 1.531e-06 | 0.02052 | pass |
@@ -140,7 +141,7 @@ The largest difference between the device bulk currents and I(VPB) was -4.06e-15
 | v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | VPWR | 0.4111 | 0.411 | 6.21e-05 | 0.02055 | pass |
 | v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | KAPWR | 1.642 | 1.642 | -0.0002191 | 0.08209 | pass |
 | v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | VPWR | 1.608 | 1.608 | -9.24e-06 | 0.08041 | pass |
+| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | VPWR | 1.608 | 1.608 | -6.376e-06 | 0.08041 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 0.9706 | 0.9705 | 1.863e-05 | 0.04853 | pass |
@@ -149,21 +150,21 @@ The largest difference between the device bulk currents and I(VPB) was -4.06e-15
 | v4 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | clkinvkapwr_2 | A=0 | KAPWR | 5.722e-06 | 5.551e-06 | 1.713e-07 | 0.001 | pass |
 | v4 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 1.642 | 1.642 | 4.573e-06 | 0.08208 | pass |
+| v4 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 1.642 | 1.642 | 6.26e-06 | 0.08208 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 0.001368 | 0.001361 | 7.076e-06 | 0.001 | pass |
+| v4 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 0.001368 | 0.001362 | 5.588e-06 | 0.001 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 0.4143 | 0.4143 | 8.839e-06 | 0.02071 | pass |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 0.4143 | 0.4143 | 9.543e-06 | 0.02071 | pass |
 | v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 6.566 | 6.566 | 6.816e-05 | 0.3283 | pass |
 | v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | VPWR | 1.478 | 1.478 | 3.801e-06 | 0.07389 | pass |
+| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | VPWR | 1.478 | 1.478 | 1.025e-06 | 0.07389 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 0.9706 | 0.9706 | 6.143e-06 | 0.04853 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 2.876e-06 | 4.025e-05 | -3.737e-05 | 0.001 | pass |
+| v4 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 2.876e-06 | 3.886e-05 | -3.598e-05 | 0.001 | pass |
 | v5 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | clkinvkapwr_2 | A=1 | KAPWR | 1.231 | 1.231 | -5.365e-07 | 0.06156 | pass |
 | v5 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
@@ -176,7 +177,7 @@ The largest difference between the device bulk currents and I(VPB) was -4.06e-15
 | v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWR | 1.642 | 1.642 | 2.476e-05 | 0.08208 | pass |
 | v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | KAPWR | 6.566 | 6.566 | 7.094e-05 | 0.3283 | pass |
 | v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | VPWR | 1.608 | 1.608 | -5.318e-06 | 0.08039 | pass |
+| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | VPWR | 1.608 | 1.608 | 3.05e-06 | 0.08039 | pass |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 0.9706 | 0.9705 | 1.863e-05 | 0.04853 | pass |
@@ -214,10 +215,10 @@ The largest difference between the device bulk currents and I(VPB) was -4.06e-15
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | VPWR | 0.9497 | 0.9497 | -4.5e-08 | 0.04748 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 0.4143 | 0.4143 | 2.24e-08 | 0.02071 | pass |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 0.4143 | 0.4143 | -1.4e-08 | 0.02071 | pass |
 | v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 6.566 | 6.566 | -3.72e-07 | 0.3283 | pass |
 | v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | VPWR | 1.608 | 1.608 | -2.7e-07 | 0.08041 | pass |
+| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | VPWR | 1.608 | 1.608 | -1.83e-07 | 0.08041 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 0.9706 | 0.9706 | -1.149e-07 | 0.04853 | pass |
@@ -229,7 +230,7 @@ The largest difference between the device bulk currents and I(VPB) was -4.06e-15
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 0.4111 | 0.4111 | -2.58e-08 | 0.02056 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v2 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 0.001368 | 0.001368 | -3.96e-10 | 6.84e-05 | pass |
+| v2 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 0.001368 | 0.001368 | -1.39e-10 | 6.84e-05 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWR | 1.642 | 1.642 | -4.27e-07 | 0.08208 | pass |
@@ -244,7 +245,7 @@ The largest difference between the device bulk currents and I(VPB) was -4.06e-15
 | v3 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | clkinvkapwr_2 | A=1 | KAPWR | 1.231 | 1.231 | -5.73e-07 | 0.06156 | pass |
 | v3 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v3 | isobufsrc_4 | A=1 SLEEP=1 | VPWR | 0.4143 | 0.4143 | 8.4e-09 | 0.02071 | pass |
+| v3 | isobufsrc_4 | A=1 SLEEP=1 | VPWR | 0.4143 | 0.4143 | 1.05e-08 | 0.02071 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | VPWR | 0.4104 | 0.4104 | -3.91e-08 | 0.02052 | pass |
@@ -253,7 +254,7 @@ The largest difference between the device bulk currents and I(VPB) was -4.06e-15
 | v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | VPWR | 0.4111 | 0.4111 | -2.58e-08 | 0.02056 | pass |
 | v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | KAPWR | 1.642 | 1.642 | 1.36e-07 | 0.08208 | pass |
 | v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | VPWR | 1.608 | 1.608 | -2.22e-07 | 0.08041 | pass |
+| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | VPWR | 1.608 | 1.608 | -4.43e-07 | 0.08041 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 0.9706 | 0.9706 | -1.149e-07 | 0.04853 | pass |
@@ -265,13 +266,13 @@ The largest difference between the device bulk currents and I(VPB) was -4.06e-15
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 1.642 | 1.642 | -4.41e-07 | 0.08208 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v4 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 0.001368 | 0.001368 | -3.96e-10 | 6.84e-05 | pass |
+| v4 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 0.001368 | 0.001368 | -1.39e-10 | 6.84e-05 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 0.4143 | 0.4143 | 2.24e-08 | 0.02071 | pass |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 0.4143 | 0.4143 | -1.4e-08 | 0.02071 | pass |
 | v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 6.566 | 6.566 | -3.72e-07 | 0.3283 | pass |
 | v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | VPWR | 1.478 | 1.478 | 2.95e-07 | 0.07389 | pass |
+| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | VPWR | 1.478 | 1.478 | 3.65e-07 | 0.07389 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 0.9706 | 0.9706 | -1.135e-07 | 0.04853 | pass |
@@ -289,7 +290,7 @@ The largest difference between the device bulk currents and I(VPB) was -4.06e-15
 | v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWR | 1.642 | 1.642 | -4.27e-07 | 0.08208 | pass |
 | v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | KAPWR | 6.566 | 6.566 | -3.72e-07 | 0.3283 | pass |
 | v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | VPWR | 1.608 | 1.608 | -3.1e-08 | 0.08039 | pass |
+| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | VPWR | 1.608 | 1.608 | -7.8e-08 | 0.08039 | pass |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 0.9706 | 0.9706 | -1.149e-07 | 0.04853 | pass |
@@ -299,7 +300,7 @@ The largest difference between the device bulk currents and I(VPB) was -4.06e-15
 ## Worst cases
 
 - Instance: v2 isobufsrckapwr_16 (A=0 SLEEP=0) total against the reference: STA 8.208 pW, SPICE 8.207 pW, error 0.0006804 pW against 1 pW.
-- View against the reference: v0 lsbuf_lh_isowell_tap_1 (A=0) LOWLVPWR against the reference: STA 2.876e-06 pW, SPICE 4.025e-05 pW, error -3.737e-05 pW against 0.001 pW.
+- View against the reference: v0 lsbuf_lh_isowell_tap_1 (A=0) LOWLVPWR against the reference: STA 2.876e-06 pW, SPICE 3.886e-05 pW, error -3.598e-05 pW against 0.001 pW.
 - View against the states' booking: v1 clkinvkapwr_2 (A=1) KAPWR against the states' booking: STA 1.231 pW, SPICE 1.231 pW, error -5.73e-07 pW against 0.06156 pW.
 
 ## Below the instance floor
@@ -325,35 +326,35 @@ report_power on the library itself, unsplit, against the reference total. OpenST
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | 1.642 | 1.642 | 4.266e-07 | 0 |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | 0.9497 | 0.9497 | 4.46e-08 | 0 |
 | v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 1.642 | 8.208 | 6.566 | 6.566 |
-| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 1.478 | 1.478 | 5.246e-07 | 0 |
+| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 1.478 | 1.478 | 5.117e-07 | 0 |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | 0.9706 | 0.9706 | 6.262e-08 | 0 |
 | v1 | clkinvkapwr_2 | A=1 | 0.6156 | 1.231 | 0.6156 | 1.231 |
-| v1 | isobufsrc_4 | A=0 SLEEP=1 | 1.642 | 1.642 | 3.906e-06 | 0 |
+| v1 | isobufsrc_4 | A=0 SLEEP=1 | 1.642 | 1.642 | 2.666e-06 | 0 |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | 0.9497 | 0.9497 | 4.5e-08 | 0 |
 | v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 0.4143 | 6.98 | 6.565 | 6.566 |
-| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 1.608 | 1.608 | 1.663e-06 | 0 |
+| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 1.608 | 1.608 | 1.637e-06 | 0 |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | 1.381 | 1.381 | 1.721e-07 | 0 |
 | v2 | clkinvkapwr_2 | A=0 | 0.6156 | 5.722e-06 | -0.6156 | 5.722e-06 |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | 0.4111 | 0.4111 | 2.577e-08 | 0 |
-| v2 | inputiso1p_1 | A=0 SLEEP=1 | 0.001368 | 0.001368 | -2.747e-08 | 0 |
+| v2 | inputiso1p_1 | A=0 SLEEP=1 | 0.001368 | 0.001368 | -5.374e-08 | 0 |
 | v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 1.642 | 8.207 | 6.565 | 6.566 |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1.478 | 1.478 | 5.236e-07 | 0 |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | 0.9706 | 0.9706 | 6.262e-08 | 0 |
 | v3 | clkinvkapwr_2 | A=1 | 0.6156 | 1.231 | 0.6156 | 1.231 |
-| v3 | isobufsrc_4 | A=1 SLEEP=1 | 0.4143 | 0.4143 | -1.558e-06 | 0 |
+| v3 | isobufsrc_4 | A=1 SLEEP=1 | 0.4143 | 0.4143 | 2.54e-06 | 0 |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | 0.4104 | 0.4104 | 3.907e-08 | 0 |
 | v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | 0.4111 | 2.053 | 1.642 | 1.642 |
-| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 1.608 | 1.608 | 1.81e-06 | 0 |
+| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 1.608 | 1.608 | 1.971e-06 | 0 |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | 1.381 | 1.381 | 1.721e-07 | 0 |
 | v4 | clkinvkapwr_2 | A=0 | 0.6156 | 5.722e-06 | -0.6156 | 5.722e-06 |
-| v4 | isobufsrc_4 | A=0 SLEEP=1 | 1.642 | 1.642 | 3.906e-06 | 0 |
-| v4 | inputiso1p_1 | A=0 SLEEP=1 | 0.001368 | 0.001368 | -2.747e-08 | 0 |
+| v4 | isobufsrc_4 | A=0 SLEEP=1 | 1.642 | 1.642 | 2.666e-06 | 0 |
+| v4 | inputiso1p_1 | A=0 SLEEP=1 | 0.001368 | 0.001368 | -5.374e-08 | 0 |
 | v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 0.4143 | 6.98 | 6.565 | 6.566 |
-| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1.478 | 1.478 | 8.383e-07 | 0 |
+| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1.478 | 1.478 | 8.395e-07 | 0 |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | 0.9706 | 0.9706 | 6.262e-08 | 0 |
 | v5 | clkinvkapwr_2 | A=1 | 0.6156 | 1.231 | 0.6156 | 1.231 |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | 0.4111 | 0.4111 | 2.577e-08 | 0 |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | 0.9497 | 0.9497 | 4.5e-08 | 0 |
 | v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 1.642 | 8.207 | 6.565 | 6.566 |
-| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 1.608 | 1.608 | 1.417e-06 | 0 |
+| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 1.608 | 1.608 | 1.53e-06 | 0 |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | 1.381 | 1.381 | 1.721e-07 | 0 |

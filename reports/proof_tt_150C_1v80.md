@@ -1,6 +1,6 @@
 # Proof at tt_150C_1v80, model extrapolation
 
-Run: `utdrip proof, 2026-12-20 06:31 UTC`
+Run: `utdrip proof, 2026-12-20 11:21 UTC`
 
 OpenSTA reads the characterisation library and one rail view per supply pin, applies each vector of proof/vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/lpflow_cells.v. The reference is a separate ngspice session for each cell of each vector, built by the proof from the same netlist and build/extracted, with node 0 at ground and one source per pin. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views must meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
 
@@ -15,10 +15,11 @@ OpenSTA reads the characterisation library and one rail view per supply pin, app
 
 | setting | value |
 | --- | ---: |
-| reltol | 0.001 |
+| reltol | 0.0001 |
 | vntol | 1e-06 |
 | abstol | 1e-17 |
-| itl2 | 500 |
+| itl1 | 500 |
+| itl2 | 2000 |
 | hold_ohms | 1000 |
 | release_steps | 16 |
 | output_pct | 10 |
@@ -27,20 +28,20 @@ OpenSTA reads the characterisation library and one rail view per supply pin, app
 | gmin | 1e-18 |
 
 36 of 36 sessions converged and held every output at its level.
-The largest difference between the device bulk currents and I(VPB) was -6.19e-15 A (I(VPB) 4.273e-10 A), and between the supply side and the ground side 1.22 pW (ground side 1797 pW).
+The largest difference between the device bulk currents and I(VPB) was -6e-15 A (I(VPB) 4.273e-10 A), and between the supply side and the ground side 0.698 pW (ground side 7015 pW).
 
 ## Instances
 
 | vector | instance | state | STA, sum of views | reference | error | allowed | verdict |
 | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
 | v0 | clkinvkapwr_2 | A=0 | 146.5 | 146.5 | 1.753e-06 | 7.326 | pass |
-| v0 | isobufsrc_4 | A=0 SLEEP=0 | 1435 | 1434 | 1.085 | 71.71 | pass |
-| v0 | inputiso1p_1 | A=1 SLEEP=1 | 315.8 | 315.8 | -4.164e-05 | 15.79 | pass |
-| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 5913 | 5912 | 0.6867 | 295.6 | pass |
-| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 1408 | 1408 | -0.0001858 | 70.42 | pass |
+| v0 | isobufsrc_4 | A=0 SLEEP=0 | 1435 | 1435 | -0.0001163 | 71.77 | pass |
+| v0 | inputiso1p_1 | A=1 SLEEP=1 | 315.8 | 315.8 | -4.186e-05 | 15.79 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 5913 | 5913 | -0.0008507 | 295.6 | pass |
+| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 1408 | 1408 | -0.0001859 | 70.42 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | 1671 | 1671 | -0.0003898 | 83.54 | pass |
 | v1 | clkinvkapwr_2 | A=1 | 1030 | 1030 | -0.0005359 | 51.48 | pass |
-| v1 | isobufsrc_4 | A=0 SLEEP=1 | 696 | 695.9 | 0.1097 | 34.79 | pass |
+| v1 | isobufsrc_4 | A=0 SLEEP=1 | 696 | 696 | 9.45e-06 | 34.8 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | 347.5 | 347.5 | -4.892e-05 | 17.38 | pass |
 | v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 7015 | 7015 | 0.6873 | 350.7 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 1026 | 1026 | -0.000528 | 51.32 | pass |
@@ -48,26 +49,26 @@ The largest difference between the device bulk currents and I(VPB) was -6.19e-15
 | v2 | clkinvkapwr_2 | A=0 | 146.5 | 146.5 | 1.753e-06 | 7.326 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | 1580 | 1580 | 0.0003493 | 79.01 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | 370.7 | 370.7 | -1.826e-05 | 18.53 | pass |
-| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 6652 | 6652 | 0.6874 | 332.6 | pass |
+| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 6652 | 6652 | -0.0001478 | 332.6 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1442 | 1442 | -0.0002021 | 72.08 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | 1671 | 1671 | -0.0003898 | 83.54 | pass |
 | v3 | clkinvkapwr_2 | A=1 | 1030 | 1030 | -0.0005359 | 51.48 | pass |
-| v3 | isobufsrc_4 | A=1 SLEEP=1 | 1798 | 1797 | 1.223 | 89.86 | pass |
+| v3 | isobufsrc_4 | A=1 SLEEP=1 | 1798 | 1798 | -1.222e-05 | 89.92 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | 571.8 | 571.8 | -6.394e-05 | 28.59 | pass |
-| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | 3983 | 3983 | 0.0002161 | 199.2 | pass |
-| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 1007 | 1007 | -0.0002872 | 50.33 | pass |
+| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | 3983 | 3983 | 0.0002162 | 199.2 | pass |
+| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 1007 | 1007 | -0.0002873 | 50.33 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | 1976 | 1976 | -0.0002119 | 98.79 | pass |
 | v4 | clkinvkapwr_2 | A=0 | 146.5 | 146.5 | 1.753e-06 | 7.326 | pass |
-| v4 | isobufsrc_4 | A=0 SLEEP=1 | 696 | 695.9 | 0.1097 | 34.79 | pass |
+| v4 | isobufsrc_4 | A=0 SLEEP=1 | 696 | 696 | 9.45e-06 | 34.8 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | 370.7 | 370.7 | -1.826e-05 | 18.53 | pass |
 | v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 7015 | 7015 | 0.6873 | 350.7 | pass |
-| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1408 | 1408 | -0.0001401 | 70.41 | pass |
+| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1408 | 1408 | -0.0001402 | 70.41 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | 1671 | 1671 | -0.0003898 | 83.54 | pass |
 | v5 | clkinvkapwr_2 | A=1 | 1030 | 1030 | -0.0005359 | 51.48 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | 1580 | 1580 | 0.0003493 | 79.01 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | 347.5 | 347.5 | -4.892e-05 | 17.38 | pass |
-| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 6652 | 6652 | 0.6874 | 332.6 | pass |
-| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 1148 | 1148 | 0.0001742 | 57.41 | pass |
+| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 6652 | 6652 | -0.0001478 | 332.6 | pass |
+| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 1148 | 1148 | 0.0001739 | 57.41 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | 1976 | 1976 | -0.0002119 | 98.79 | pass |
 
 ## Rail views against the reference
@@ -77,34 +78,34 @@ The largest difference between the device bulk currents and I(VPB) was -6.19e-15
 | v0 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | clkinvkapwr_2 | A=0 | KAPWR | 146.5 | 146.5 | -1.145e-06 | 7.326 | pass |
 | v0 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | isobufsrc_4 | A=0 SLEEP=0 | VPWR | 1435 | 1435 | -0.0001229 | 71.77 | pass |
+| v0 | isobufsrc_4 | A=0 SLEEP=0 | VPWR | 1435 | 1435 | -9.793e-05 | 71.77 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | inputiso1p_1 | A=1 SLEEP=1 | VPWR | 315.8 | 315.8 | -4.821e-05 | 15.79 | pass |
+| v0 | inputiso1p_1 | A=1 SLEEP=1 | VPWR | 315.8 | 315.8 | -4.964e-05 | 15.79 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | VPWR | 696 | 696 | 5.597e-06 | 34.8 | pass |
-| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | KAPWR | 5217 | 5217 | -0.00094 | 260.8 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | VPWR | 696 | 696 | 1.312e-05 | 34.8 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | KAPWR | 5217 | 5217 | -0.0009368 | 260.8 | pass |
 | v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | VPWR | 1408 | 1408 | -0.0001821 | 70.42 | pass |
+| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | VPWR | 1408 | 1408 | -0.0001837 | 70.42 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 1556 | 1556 | -0.0004094 | 77.81 | pass |
+| v0 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 1556 | 1556 | -0.0004126 | 77.81 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 114.5 | 114.5 | -4.082e-05 | 5.726 | pass |
+| v0 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 114.5 | 114.5 | -4.55e-05 | 5.726 | pass |
 | v1 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | clkinvkapwr_2 | A=1 | KAPWR | 1030 | 1030 | -0.0005378 | 51.48 | pass |
 | v1 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 696 | 696 | 1.328e-05 | 34.8 | pass |
+| v1 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 696 | 696 | 6.601e-06 | 34.8 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | VPWR | 347.5 | 347.5 | -4.634e-05 | 17.38 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 1798 | 1798 | -4.849e-06 | 89.92 | pass |
-| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 5217 | 5217 | -0.000256 | 260.8 | pass |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 1798 | 1798 | -6.41e-06 | 89.92 | pass |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 5217 | 5217 | -0.0002856 | 260.8 | pass |
 | v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | VPWR | 1026 | 1026 | -0.0005333 | 51.32 | pass |
+| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | VPWR | 1026 | 1026 | -0.0005255 | 51.32 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 1560 | 1560 | -0.0001984 | 78 | pass |
@@ -113,34 +114,34 @@ The largest difference between the device bulk currents and I(VPB) was -6.19e-15
 | v2 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | clkinvkapwr_2 | A=0 | KAPWR | 146.5 | 146.5 | -1.145e-06 | 7.326 | pass |
 | v2 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 1580 | 1580 | 0.0003672 | 79.01 | pass |
+| v2 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 1580 | 1580 | 0.0003797 | 79.01 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 370.7 | 370.7 | -2.362e-05 | 18.53 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWR | 1435 | 1435 | -0.0001198 | 71.77 | pass |
-| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | KAPWR | 5217 | 5217 | -0.0001545 | 260.8 | pass |
+| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWR | 1435 | 1435 | -0.0001011 | 71.77 | pass |
+| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | KAPWR | 5217 | 5217 | -2.177e-05 | 260.8 | pass |
 | v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | VPWR | 1442 | 1442 | -0.0001953 | 72.08 | pass |
+| v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | VPWR | 1442 | 1442 | -0.0001955 | 72.08 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 1556 | 1556 | -0.0004094 | 77.81 | pass |
+| v2 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 1556 | 1556 | -0.0004126 | 77.81 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 114.5 | 114.5 | -4.082e-05 | 5.726 | pass |
+| v2 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 114.5 | 114.5 | -4.55e-05 | 5.726 | pass |
 | v3 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | clkinvkapwr_2 | A=1 | KAPWR | 1030 | 1030 | -0.0005378 | 51.48 | pass |
 | v3 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | isobufsrc_4 | A=1 SLEEP=1 | VPWR | 1798 | 1798 | -1.726e-06 | 89.92 | pass |
+| v3 | isobufsrc_4 | A=1 SLEEP=1 | VPWR | 1798 | 1798 | -1.635e-07 | 89.92 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | VPWR | 571.8 | 571.8 | -7.26e-05 | 28.59 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | VPWR | 1580 | 1580 | 0.0003188 | 79.01 | pass |
-| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | KAPWR | 2403 | 2403 | 0.3019 | 120.1 | pass |
+| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | VPWR | 1580 | 1580 | 0.000336 | 79.01 | pass |
+| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | KAPWR | 2403 | 2403 | -0.0002304 | 120.2 | pass |
 | v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | VPWR | 1007 | 1007 | -0.000286 | 50.33 | pass |
+| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | VPWR | 1007 | 1007 | -0.0002876 | 50.33 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 1560 | 1560 | -0.0001984 | 78 | pass |
@@ -149,34 +150,34 @@ The largest difference between the device bulk currents and I(VPB) was -6.19e-15
 | v4 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | clkinvkapwr_2 | A=0 | KAPWR | 146.5 | 146.5 | -1.145e-06 | 7.326 | pass |
 | v4 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 696 | 696 | 1.328e-05 | 34.8 | pass |
+| v4 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 696 | 696 | 6.601e-06 | 34.8 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 370.7 | 370.7 | -2.362e-05 | 18.53 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 1798 | 1798 | -4.849e-06 | 89.92 | pass |
-| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 5217 | 5217 | -0.000256 | 260.8 | pass |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 1798 | 1798 | -6.41e-06 | 89.92 | pass |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 5217 | 5217 | -0.0002856 | 260.8 | pass |
 | v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | VPWR | 1408 | 1408 | -0.0001494 | 70.41 | pass |
+| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | VPWR | 1408 | 1408 | -0.0001432 | 70.41 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 1556 | 1556 | -0.0004094 | 77.81 | pass |
+| v4 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 1556 | 1556 | -0.0004126 | 77.81 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 114.5 | 114.5 | -4.082e-05 | 5.726 | pass |
+| v4 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 114.5 | 114.5 | -4.55e-05 | 5.726 | pass |
 | v5 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | clkinvkapwr_2 | A=1 | KAPWR | 1030 | 1030 | -0.0005378 | 51.48 | pass |
 | v5 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 1580 | 1580 | 0.0003672 | 79.01 | pass |
+| v5 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 1580 | 1580 | 0.0003797 | 79.01 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | VPWR | 347.5 | 347.5 | -4.634e-05 | 17.38 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWR | 1435 | 1435 | -0.0001198 | 71.77 | pass |
-| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | KAPWR | 5217 | 5217 | -0.0001545 | 260.8 | pass |
+| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWR | 1435 | 1435 | -0.0001011 | 71.77 | pass |
+| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | KAPWR | 5217 | 5217 | -2.177e-05 | 260.8 | pass |
 | v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | VPWR | 1148 | 1148 | 0.0001672 | 57.41 | pass |
+| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | VPWR | 1148 | 1148 | 0.0001627 | 57.41 | pass |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 1560 | 1560 | -0.0001984 | 78 | pass |
@@ -199,7 +200,7 @@ The largest difference between the device bulk currents and I(VPB) was -6.19e-15
 | v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | VPWR | 696 | 696 | 7.9e-06 | 34.8 | pass |
 | v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | KAPWR | 5217 | 5217 | -0.000838 | 260.8 | pass |
 | v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | VPWR | 1408 | 1408 | -0.000185 | 70.42 | pass |
+| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | VPWR | 1408 | 1408 | -0.000184 | 70.42 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 1556 | 1556 | -0.000418 | 77.81 | pass |
@@ -298,8 +299,8 @@ The largest difference between the device bulk currents and I(VPB) was -6.19e-15
 
 ## Worst cases
 
-- Instance: v0 isobufsrc_4 (A=0 SLEEP=0) total against the reference: STA 1435 pW, SPICE 1434 pW, error 1.085 pW against 71.71 pW.
-- View against the reference: v3 isobufsrckapwr_16 (A=1 SLEEP=0) KAPWR against the reference: STA 2403 pW, SPICE 2403 pW, error 0.3019 pW against 120.1 pW.
+- Instance: v1 isobufsrckapwr_16 (A=1 SLEEP=1) total against the reference: STA 7015 pW, SPICE 7015 pW, error 0.6873 pW against 350.7 pW.
+- View against the reference: v1 clkinvkapwr_2 (A=1) KAPWR against the reference: STA 1030 pW, SPICE 1030 pW, error -0.0005378 pW against 51.48 pW.
 - View against the states' booking: v1 clkinvkapwr_2 (A=1) KAPWR against the states' booking: STA 1030 pW, SPICE 1030 pW, error -0.000536 pW against 51.48 pW.
 
 ## Below the instance floor
@@ -315,13 +316,13 @@ report_power on the library itself, unsplit, against the reference total. OpenST
 | vector | instance | state | report_power | reference | reference − report_power | dropped share |
 | --- | --- | --- | ---: | ---: | ---: | ---: |
 | v0 | clkinvkapwr_2 | A=0 | 588.1 | 146.5 | -441.6 | 146.5 |
-| v0 | isobufsrc_4 | A=0 SLEEP=0 | 1435 | 1434 | -1.085 | 0 |
-| v0 | inputiso1p_1 | A=1 SLEEP=1 | 315.8 | 315.8 | 4.164e-05 | 0 |
-| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 696 | 5912 | 5216 | 5217 |
-| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 1408 | 1408 | 0.0001858 | 0 |
+| v0 | isobufsrc_4 | A=0 SLEEP=0 | 1435 | 1435 | 0.0001163 | 0 |
+| v0 | inputiso1p_1 | A=1 SLEEP=1 | 315.8 | 315.8 | 4.186e-05 | 0 |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 696 | 5913 | 5217 | 5217 |
+| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 1408 | 1408 | 0.0001859 | 0 |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | 1671 | 1671 | 0.0004198 | 0 |
 | v1 | clkinvkapwr_2 | A=1 | 588.1 | 1030 | 441.6 | 1030 |
-| v1 | isobufsrc_4 | A=0 SLEEP=1 | 696 | 695.9 | -0.1097 | 0 |
+| v1 | isobufsrc_4 | A=0 SLEEP=1 | 696 | 696 | -9.45e-06 | 0 |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | 347.5 | 347.5 | 4.892e-05 | 0 |
 | v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 1798 | 7015 | 5216 | 5217 |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 1026 | 1026 | 0.000528 | 0 |
@@ -329,24 +330,24 @@ report_power on the library itself, unsplit, against the reference total. OpenST
 | v2 | clkinvkapwr_2 | A=0 | 588.1 | 146.5 | -441.6 | 146.5 |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | 1580 | 1580 | -0.0003493 | 0 |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | 370.7 | 370.7 | 1.826e-05 | 0 |
-| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 1435 | 6652 | 5216 | 5217 |
+| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 1435 | 6652 | 5217 | 5217 |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1442 | 1442 | 0.0002021 | 0 |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | 1671 | 1671 | 0.0004198 | 0 |
 | v3 | clkinvkapwr_2 | A=1 | 588.1 | 1030 | 441.6 | 1030 |
-| v3 | isobufsrc_4 | A=1 SLEEP=1 | 1798 | 1797 | -1.223 | 0 |
+| v3 | isobufsrc_4 | A=1 SLEEP=1 | 1798 | 1798 | 1.222e-05 | 0 |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | 571.8 | 571.8 | 6.394e-05 | 0 |
 | v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | 1580 | 3983 | 2403 | 2403 |
-| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 1007 | 1007 | 0.0002872 | 0 |
+| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 1007 | 1007 | 0.0002873 | 0 |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | 1976 | 1976 | 0.0001559 | 0 |
 | v4 | clkinvkapwr_2 | A=0 | 588.1 | 146.5 | -441.6 | 146.5 |
-| v4 | isobufsrc_4 | A=0 SLEEP=1 | 696 | 695.9 | -0.1097 | 0 |
+| v4 | isobufsrc_4 | A=0 SLEEP=1 | 696 | 696 | -9.45e-06 | 0 |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | 370.7 | 370.7 | 1.826e-05 | 0 |
 | v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 1798 | 7015 | 5216 | 5217 |
-| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1408 | 1408 | 0.0001401 | 0 |
+| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1408 | 1408 | 0.0001402 | 0 |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | 1671 | 1671 | 0.0004198 | 0 |
 | v5 | clkinvkapwr_2 | A=1 | 588.1 | 1030 | 441.6 | 1030 |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | 1580 | 1580 | -0.0003493 | 0 |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | 347.5 | 347.5 | 4.892e-05 | 0 |
-| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 1435 | 6652 | 5216 | 5217 |
-| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 1148 | 1148 | -0.0001742 | 0 |
+| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 1435 | 6652 | 5217 | 5217 |
+| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 1148 | 1148 | -0.0001739 | 0 |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | 1976 | 1976 | 0.0001559 | 0 |

@@ -1,6 +1,6 @@
 # Temperature study
 
-Run: `utdrip temperature -j 6, 2026-12-20 06:30 UTC`
+Run: `utdrip temperature -j 7, 2026-12-20 11:33 UTC`
 
 Every figure above 125 C is a model extrapolation, because the models are used there past the highest temperature they are trusted at.
 
@@ -8,11 +8,11 @@ Each process is swept at its own supply from 175 C down to -40 C in 5 C steps, i
 
 | process | model file | VDD (V) | gmin (S) | reltol | vntol (V) | abstol (A) |
 | --- | --- | ---: | ---: | ---: | ---: | ---: |
-| tt 1.80 V | tt_025C_1v80.spice | 1.8 | 1e-18 | 0.001 | 1e-06 | 1e-19 |
-| ss 1.60 V | ss_n40C_1v60.spice | 1.6 | 1e-18 | 0.001 | 1e-06 | 1e-19 |
-| ff 1.95 V | ff_100C_1v95.spice | 1.95 | 1e-18 | 0.001 | 1e-06 | 1e-19 |
+| tt 1.80 V | tt_025C_1v80.spice | 1.8 | 1e-18 | 0.0001 | 1e-06 | 1e-19 |
+| ss 1.60 V | ss_n40C_1v60.spice | 1.6 | 1e-18 | 0.0001 | 1e-06 | 1e-19 |
+| ff 1.95 V | ff_100C_1v95.spice | 1.95 | 1e-18 | 0.0001 | 1e-06 | 1e-19 |
 
-Every session runs one ngspice thread with itl2 = 500. The 36 sessions of 18 cell sweeps took 14.3 s wall.
+Every session runs one ngspice thread with itl1 = 500 and itl2 = 10000. The 37 sessions of 18 cell sweeps took 173.4 s wall.
 
 ## Activation energy and the 150 C ratio
 
@@ -27,20 +27,20 @@ The energy comes from a least-squares line of ln P against 1/T over the accepted
 | lpflow_isobufsrc_4 | A=0 SLEEP=0 | no single energy | 0.5729 | 1.435e-09 | 1.166 | 1 |
 | lpflow_isobufsrc_4 | A=0 SLEEP=1 | no single energy | 0.5501 | 6.96e-10 | 1.349 | 6 |
 | lpflow_isobufsrc_4 | A=1 SLEEP=0 | no single energy | 0.8234 | 1.58e-09 | 1.123 | 1 |
-| lpflow_isobufsrc_4 | A=1 SLEEP=1 | no single energy | 0.6364 | 1.798e-09 | 1.049 | 1 |
+| lpflow_isobufsrc_4 | A=1 SLEEP=1 | no single energy | 0.6365 | 1.798e-09 | 1.049 | 1 |
 | lpflow_inputiso1p_1 | A=0 SLEEP=0 | no single energy | 0.6256 | 5.718e-10 | 1.162 | 1 |
-| lpflow_inputiso1p_1 | A=0 SLEEP=1 | no single energy | 0.9478 | 3.707e-10 | 1.179 | 1 |
+| lpflow_inputiso1p_1 | A=0 SLEEP=1 | no single energy | 0.9477 | 3.707e-10 | 1.179 | 1 |
 | lpflow_inputiso1p_1 | A=1 SLEEP=0 | no single energy | 0.6363 | 3.475e-10 | 1.258 | 1 |
-| lpflow_inputiso1p_1 | A=1 SLEEP=1 | no single energy | 0.6353 | 3.158e-10 | 1.285 | 1 |
+| lpflow_inputiso1p_1 | A=1 SLEEP=1 | no single energy | 0.6353 | 3.158e-10 | 1.285 | 6 |
 | lpflow_isobufsrckapwr_16 | A=0 SLEEP=0 | no single energy | 0.5437 | 6.652e-09 | 1.155 | 1 |
 | lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | no single energy | 0.5369 | 5.913e-09 | 1.178 | 1 |
 | lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | no single energy | 0.7382 | 3.983e-09 | 1.146 | 1 |
 | lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | no single energy | 0.5466 | 7.015e-09 | 1.132 | 1 |
-| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | no single energy | 0.5738 | 1.408e-09 | 1.148 | 1 |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | no single energy | 0.5750 | 1.408e-09 | 1.148 | 7 |
 | lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | no single energy | 0.6662 | 1.026e-09 | 1.203 | 1 |
 | lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | no single energy | 0.5696 | 1.408e-09 | 1.148 | 1 |
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | no single energy | 0.5940 | 1.442e-09 | 1.159 | 1 |
-| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | no single energy | 0.6767 | 1.007e-09 | 1.209 | 6 |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | no single energy | 0.6655 | 1.007e-09 | 1.209 | 6 |
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | no single energy | 0.6629 | 1.148e-09 | 1.193 | 1 |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=0 | no single energy | 0.7437 | 1.671e-09 | 1.161 | 1 |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=1 | no single energy | 0.7059 | 1.976e-09 | 1.174 | 1 |
@@ -64,7 +64,7 @@ The energy comes from a least-squares line of ln P against 1/T over the accepted
 | lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | no single energy | 0.7335 | 1.231e-09 | 1.174 | 1 |
 | lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | no single energy | 0.5154 | 1.486e-09 | 1.138 | 1 |
 | lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | no single energy | 0.5526 | 5.407e-10 | 1.099 | 1 |
-| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | no single energy | 0.6453 | 4.887e-10 | 1.198 | 6 |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | no single energy | 0.6453 | 4.887e-10 | 1.198 | 1 |
 | lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | no single energy | 0.5492 | 5.496e-10 | 1.093 | 1 |
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | no single energy | 0.5566 | 5.412e-10 | 1.104 | 1 |
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | no single energy | 0.6453 | 4.886e-10 | 1.198 | 1 |
@@ -101,12 +101,12 @@ The energy comes from a least-squares line of ln P against 1/T over the accepted
 
 ## Rejected steps
 
-- tt 1.80 V, lpflow_inputisolatch_1 D=1 SLEEP_B=0 Q=1, -35 C: not converged: Warning: Dynamic gmin stepping failed; settle_low: stored level lost: Q at 1.729e-09 V, expected 1.8 V; settle_high: stored level lost: Q at 1.729e-09 V, expected 1.8 V
+- tt 1.80 V, lpflow_inputisolatch_1 D=0 SLEEP_B=0 Q=0, -25 C: not converged: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more; settle_low: stored level lost: Q at 1.8 V, expected 0 V; settle_high: stored level lost: Q at 1.8 V, expected 0 V
 
 ## Steps measured again from a settle start
 
 - tt 1.80 V, lpflow_isobufsrc_4 A=0 SLEEP=1, -40 C: settle_high, 1.079e-11 W
-- ss 1.60 V, lpflow_inputisolatch_1 D=0 SLEEP_B=0 Q=1, -40 C: settle_high, 1.608e-12 W
+- tt 1.80 V, lpflow_inputiso1p_1 A=1 SLEEP=1, -35 C: settle_high, 4.048e-12 W
 
 ## Halved sweeps
 
@@ -115,16 +115,22 @@ The energy comes from a least-squares line of ln P against 1/T over the accepted
 - tt 1.80 V, lpflow_isobufsrc_4 A=0 SLEEP=1, 10 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
 - tt 1.80 V, lpflow_isobufsrc_4 A=0 SLEEP=1, -20 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
 - tt 1.80 V, lpflow_isobufsrc_4 A=0 SLEEP=1, -35 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
-- tt 1.80 V, lpflow_inputisolatch_1 D=1 SLEEP_B=0 Q=1, 175 to -40 C: Warning: Dynamic gmin stepping failed
-- tt 1.80 V, lpflow_inputisolatch_1 D=1 SLEEP_B=0 Q=1, 65 to -40 C: Warning: Dynamic gmin stepping failed
-- tt 1.80 V, lpflow_inputisolatch_1 D=1 SLEEP_B=0 Q=1, 10 to -40 C: Warning: Dynamic gmin stepping failed
-- tt 1.80 V, lpflow_inputisolatch_1 D=1 SLEEP_B=0 Q=1, -20 to -40 C: Warning: Dynamic gmin stepping failed
-- tt 1.80 V, lpflow_inputisolatch_1 D=1 SLEEP_B=0 Q=1, -35 to -40 C: Warning: Dynamic gmin stepping failed
-- ss 1.60 V, lpflow_inputisolatch_1 D=0 SLEEP_B=0 Q=1, 175 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
-- ss 1.60 V, lpflow_inputisolatch_1 D=0 SLEEP_B=0 Q=1, 65 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
-- ss 1.60 V, lpflow_inputisolatch_1 D=0 SLEEP_B=0 Q=1, 10 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
-- ss 1.60 V, lpflow_inputisolatch_1 D=0 SLEEP_B=0 Q=1, -20 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
-- ss 1.60 V, lpflow_inputisolatch_1 D=0 SLEEP_B=0 Q=1, -35 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
+- tt 1.80 V, lpflow_inputiso1p_1 A=1 SLEEP=1, 175 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
+- tt 1.80 V, lpflow_inputiso1p_1 A=1 SLEEP=1, 65 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
+- tt 1.80 V, lpflow_inputiso1p_1 A=1 SLEEP=1, 10 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
+- tt 1.80 V, lpflow_inputiso1p_1 A=1 SLEEP=1, -20 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
+- tt 1.80 V, lpflow_inputiso1p_1 A=1 SLEEP=1, -35 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
+- tt 1.80 V, lpflow_inputisolatch_1 D=0 SLEEP_B=0 Q=0, 175 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
+- tt 1.80 V, lpflow_inputisolatch_1 D=0 SLEEP_B=0 Q=0, 65 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
+- tt 1.80 V, lpflow_inputisolatch_1 D=0 SLEEP_B=0 Q=0, 10 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
+- tt 1.80 V, lpflow_inputisolatch_1 D=0 SLEEP_B=0 Q=0, -20 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
+- tt 1.80 V, lpflow_inputisolatch_1 D=0 SLEEP_B=0 Q=0, -20 to -30 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
+- tt 1.80 V, lpflow_inputisolatch_1 D=0 SLEEP_B=0 Q=0, -20 to -25 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
+- tt 1.80 V, lpflow_inputisolatch_1 D=1 SLEEP_B=0 Q=1, 175 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
+- tt 1.80 V, lpflow_inputisolatch_1 D=1 SLEEP_B=0 Q=1, 65 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
+- tt 1.80 V, lpflow_inputisolatch_1 D=1 SLEEP_B=0 Q=1, 10 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
+- tt 1.80 V, lpflow_inputisolatch_1 D=1 SLEEP_B=0 Q=1, -20 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
+- tt 1.80 V, lpflow_inputisolatch_1 D=1 SLEEP_B=0 Q=1, -35 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
 
 ## Leakage that falls as temperature rises
 
@@ -138,9 +144,9 @@ At every configured corner of a swept process and supply whose temperature is a 
 
 | corner | states | worst difference | verdict |
 | --- | ---: | --- | --- |
-| tt_025C_1v80 | 22 | lpflow_isobufsrckapwr_16 A=1 SLEEP=1 -0.017%, 0.0034 of the bound | agrees |
+| tt_025C_1v80 | 22 | lpflow_isobufsrc_4 A=1 SLEEP=1 -0.0058%, 0.0012 of the bound | agrees |
 | tt_150C_1v80 | 22 | lpflow_isobufsrckapwr_16 A=1 SLEEP=1 -0.00021%, 4.3e-05 of the bound | agrees |
-| ss_n40C_1v60 | 22 | lpflow_inputiso1p_1 A=0 SLEEP=1 -0.086%, 0.017 of the bound | agrees |
+| ss_n40C_1v60 | 22 | lpflow_inputiso1p_1 A=0 SLEEP=1 -0.0033%, 0.00065 of the bound | agrees |
 | ss_150C_1v60 | 22 | lpflow_isobufsrckapwr_16 A=1 SLEEP=1 -0.00014%, 2.8e-05 of the bound | agrees |
 | ff_100C_1v95 | 22 | lpflow_isobufsrckapwr_16 A=1 SLEEP=1 -0.00027%, 5.5e-05 of the bound | agrees |
 | ff_150C_1v95 | 22 | lpflow_isobufsrckapwr_16 A=1 SLEEP=1 -0.00029%, 5.9e-05 of the bound | agrees |
@@ -152,23 +158,23 @@ At every configured corner of a swept process and supply whose temperature is a 
 | lpflow_clkinvkapwr_2 | A=0 | 1.094e-13 | 1.094e-13 | +4.1e-08 | 5.47e-15 | agrees |
 | lpflow_clkinvkapwr_2 | A=1 | 8.121e-12 | 8.121e-12 | -5.2e-09 | 4.061e-13 | agrees |
 | lpflow_isobufsrc_4 | A=0 SLEEP=0 | 1.103e-11 | 1.103e-11 | -4.2e-08 | 5.516e-13 | agrees |
-| lpflow_isobufsrc_4 | A=0 SLEEP=1 | 1.101e-11 | 1.101e-11 | +2.9e-07 | 5.503e-13 | agrees |
+| lpflow_isobufsrc_4 | A=0 SLEEP=1 | 1.101e-11 | 1.101e-11 | +1.1e-07 | 5.503e-13 | agrees |
 | lpflow_isobufsrc_4 | A=1 SLEEP=0 | 4.341e-12 | 4.341e-12 | +2.9e-09 | 2.17e-13 | agrees |
-| lpflow_isobufsrc_4 | A=1 SLEEP=1 | 3.208e-12 | 3.207e-12 | -0.0057 | 1.604e-13 | agrees |
+| lpflow_isobufsrc_4 | A=1 SLEEP=1 | 3.208e-12 | 3.207e-12 | -0.0058 | 1.604e-13 | agrees |
 | lpflow_inputiso1p_1 | A=0 SLEEP=0 | 2.817e-12 | 2.817e-12 | -1.1e-08 | 1.409e-13 | agrees |
-| lpflow_inputiso1p_1 | A=0 SLEEP=1 | 3.534e-13 | 3.533e-13 | -0.012 | 1.767e-14 | agrees |
+| lpflow_inputiso1p_1 | A=0 SLEEP=1 | 3.534e-13 | 3.534e-13 | -8.2e-06 | 1.767e-14 | agrees |
 | lpflow_inputiso1p_1 | A=1 SLEEP=0 | 4.257e-12 | 4.257e-12 | -2.1e-09 | 2.129e-13 | agrees |
-| lpflow_inputiso1p_1 | A=1 SLEEP=1 | 4.254e-12 | 4.254e-12 | +1.1e-08 | 2.127e-13 | agrees |
+| lpflow_inputiso1p_1 | A=1 SLEEP=1 | 4.254e-12 | 4.254e-12 | +2.3e-08 | 2.127e-13 | agrees |
 | lpflow_isobufsrckapwr_16 | A=0 SLEEP=0 | 5.456e-11 | 5.456e-11 | +7.3e-09 | 2.728e-12 | agrees |
-| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 5.453e-11 | 5.453e-11 | +2.5e-08 | 2.727e-12 | agrees |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 5.453e-11 | 5.453e-11 | +8e-08 | 2.727e-12 | agrees |
 | lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 1.604e-11 | 1.604e-11 | -5.6e-09 | 8.022e-13 | agrees |
-| lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 4.674e-11 | 4.673e-11 | -0.017 | 2.337e-12 | agrees |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 4.674e-11 | 4.673e-11 | -0.00039 | 2.337e-12 | agrees |
 | lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 8.087e-12 | 8.087e-12 | +2.2e-05 | 4.044e-13 | agrees |
-| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 7.22e-12 | 7.22e-12 | +2.1e-05 | 3.61e-13 | agrees |
-| lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 8.075e-12 | 8.075e-12 | +4.1e-05 | 4.037e-13 | agrees |
-| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 8.156e-12 | 8.156e-12 | +6.1e-06 | 4.078e-13 | agrees |
-| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 7.217e-12 | 7.217e-12 | +2.1e-05 | 3.609e-13 | agrees |
-| lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 7.177e-12 | 7.177e-12 | +2e-05 | 3.589e-13 | agrees |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 7.22e-12 | 7.22e-12 | -2.9e-06 | 3.61e-13 | agrees |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 8.075e-12 | 8.075e-12 | +2.6e-06 | 4.037e-13 | agrees |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 8.156e-12 | 8.156e-12 | -3.9e-09 | 4.078e-13 | agrees |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 7.217e-12 | 7.217e-12 | +3.6e-07 | 3.609e-13 | agrees |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 7.177e-12 | 7.177e-12 | -1.3e-06 | 3.589e-13 | agrees |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 6.341e-12 | 6.341e-12 | -4e-09 | 3.17e-13 | agrees |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 8.993e-12 | 8.993e-12 | -1.1e-09 | 4.497e-13 | agrees |
 
@@ -181,7 +187,7 @@ At every configured corner of a swept process and supply whose temperature is a 
 | lpflow_isobufsrc_4 | A=0 SLEEP=0 | 1.435e-09 | 1.435e-09 | +2.1e-08 | 7.177e-11 | agrees |
 | lpflow_isobufsrc_4 | A=0 SLEEP=1 | 6.96e-10 | 6.96e-10 | -3.2e-05 | 3.48e-11 | agrees |
 | lpflow_isobufsrc_4 | A=1 SLEEP=0 | 1.58e-09 | 1.58e-09 | -1.7e-08 | 7.901e-11 | agrees |
-| lpflow_isobufsrc_4 | A=1 SLEEP=1 | 1.798e-09 | 1.798e-09 | -2.2e-07 | 8.992e-11 | agrees |
+| lpflow_isobufsrc_4 | A=1 SLEEP=1 | 1.798e-09 | 1.798e-09 | -2.3e-07 | 8.992e-11 | agrees |
 | lpflow_inputiso1p_1 | A=0 SLEEP=0 | 5.718e-10 | 5.718e-10 | +5.3e-09 | 2.859e-11 | agrees |
 | lpflow_inputiso1p_1 | A=0 SLEEP=1 | 3.707e-10 | 3.707e-10 | -0.0002 | 1.853e-11 | agrees |
 | lpflow_inputiso1p_1 | A=1 SLEEP=0 | 3.475e-10 | 3.475e-10 | +5.6e-09 | 1.738e-11 | agrees |
@@ -190,12 +196,12 @@ At every configured corner of a swept process and supply whose temperature is a 
 | lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 5.913e-09 | 5.913e-09 | -3.7e-06 | 2.956e-10 | agrees |
 | lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 3.983e-09 | 3.983e-09 | -4.7e-09 | 1.992e-10 | agrees |
 | lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 7.015e-09 | 7.015e-09 | -0.00021 | 3.508e-10 | agrees |
-| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 1.408e-09 | 1.408e-09 | +1.6e-08 | 7.042e-11 | agrees |
-| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 1.026e-09 | 1.026e-09 | +8.3e-09 | 5.132e-11 | agrees |
-| lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1.408e-09 | 1.408e-09 | +1.2e-08 | 7.041e-11 | agrees |
-| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1.442e-09 | 1.442e-09 | +1.1e-08 | 7.208e-11 | agrees |
-| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 1.007e-09 | 1.007e-09 | +2.8e-08 | 5.033e-11 | agrees |
-| lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 1.148e-09 | 1.148e-09 | +3.8e-08 | 5.741e-11 | agrees |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 1.408e-09 | 1.408e-09 | +8.7e-08 | 7.042e-11 | agrees |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 1.026e-09 | 1.026e-09 | +7e-10 | 5.132e-11 | agrees |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1.408e-09 | 1.408e-09 | -2e-07 | 7.041e-11 | agrees |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1.442e-09 | 1.442e-09 | -2.8e-08 | 7.208e-11 | agrees |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 1.007e-09 | 1.007e-09 | +1.7e-08 | 5.033e-11 | agrees |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 1.148e-09 | 1.148e-09 | +2.3e-08 | 5.741e-11 | agrees |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 1.671e-09 | 1.671e-09 | -1.4e-08 | 8.354e-11 | agrees |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 1.976e-09 | 1.976e-09 | -5.7e-09 | 9.879e-11 | agrees |
 
@@ -210,19 +216,19 @@ At every configured corner of a swept process and supply whose temperature is a 
 | lpflow_isobufsrc_4 | A=1 SLEEP=0 | 4.111e-13 | 4.111e-13 | -6.2e-09 | 2.056e-14 | agrees |
 | lpflow_isobufsrc_4 | A=1 SLEEP=1 | 4.143e-13 | 4.143e-13 | -0.0013 | 2.071e-14 | agrees |
 | lpflow_inputiso1p_1 | A=0 SLEEP=0 | 4.104e-13 | 4.104e-13 | -6.5e-09 | 2.052e-14 | agrees |
-| lpflow_inputiso1p_1 | A=0 SLEEP=1 | 1.368e-15 | 1.367e-15 | -0.086 | 6.84e-17 | agrees |
+| lpflow_inputiso1p_1 | A=0 SLEEP=1 | 1.368e-15 | 1.368e-15 | -0.0033 | 6.84e-17 | agrees |
 | lpflow_inputiso1p_1 | A=1 SLEEP=0 | 9.497e-13 | 9.497e-13 | -3.1e-10 | 4.748e-14 | agrees |
 | lpflow_inputiso1p_1 | A=1 SLEEP=1 | 9.497e-13 | 9.497e-13 | +2.9e-09 | 4.748e-14 | agrees |
 | lpflow_isobufsrckapwr_16 | A=0 SLEEP=0 | 8.208e-12 | 8.208e-12 | +1.2e-09 | 4.104e-13 | agrees |
-| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 8.208e-12 | 8.208e-12 | +7.1e-10 | 4.104e-13 | agrees |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 8.208e-12 | 8.208e-12 | +7.3e-10 | 4.104e-13 | agrees |
 | lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 2.053e-12 | 2.053e-12 | -1.9e-08 | 1.026e-13 | agrees |
-| lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 6.98e-12 | 6.98e-12 | -7.2e-05 | 3.49e-13 | agrees |
-| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 1.478e-12 | 1.478e-12 | +0.00013 | 7.389e-14 | agrees |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 6.98e-12 | 6.98e-12 | -0.0001 | 3.49e-13 | agrees |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 1.478e-12 | 1.478e-12 | +6.9e-05 | 7.389e-14 | agrees |
 | lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 1.608e-12 | 1.608e-12 | +8.6e-05 | 8.041e-14 | agrees |
-| lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1.478e-12 | 1.478e-12 | -2.1e-05 | 7.389e-14 | agrees |
-| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1.478e-12 | 1.478e-12 | -2.1e-08 | 7.389e-14 | agrees |
-| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 1.608e-12 | 1.608e-12 | -2.9e-06 | 8.041e-14 | agrees |
-| lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 1.608e-12 | 1.608e-12 | +1.3e-06 | 8.039e-14 | agrees |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1.478e-12 | 1.478e-12 | +8.9e-05 | 7.389e-14 | agrees |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1.478e-12 | 1.478e-12 | +3.4e-05 | 7.389e-14 | agrees |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 1.608e-12 | 1.608e-12 | +7.5e-05 | 8.041e-14 | agrees |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 1.608e-12 | 1.608e-12 | +8.6e-05 | 8.039e-14 | agrees |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 9.706e-13 | 9.706e-13 | +2.3e-09 | 4.853e-14 | agrees |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 1.381e-12 | 1.381e-12 | +6.7e-09 | 6.905e-14 | agrees |
 
@@ -244,12 +250,12 @@ At every configured corner of a swept process and supply whose temperature is a 
 | lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 1.102e-09 | 1.102e-09 | -2.4e-06 | 5.508e-11 | agrees |
 | lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 1.231e-09 | 1.231e-09 | +2.9e-08 | 6.156e-11 | agrees |
 | lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 1.486e-09 | 1.486e-09 | -0.00014 | 7.429e-11 | agrees |
-| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 5.407e-10 | 5.407e-10 | +2.8e-08 | 2.703e-11 | agrees |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 5.407e-10 | 5.407e-10 | -2.6e-08 | 2.703e-11 | agrees |
 | lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 4.887e-10 | 4.887e-10 | -3.2e-09 | 2.444e-11 | agrees |
-| lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 5.496e-10 | 5.496e-10 | -2.8e-07 | 2.748e-11 | agrees |
-| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 5.412e-10 | 5.412e-10 | -1.1e-07 | 2.706e-11 | agrees |
-| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 4.886e-10 | 4.886e-10 | -1.8e-09 | 2.443e-11 | agrees |
-| lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 5.16e-10 | 5.16e-10 | -7.5e-09 | 2.58e-11 | agrees |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 5.496e-10 | 5.496e-10 | -2.2e-08 | 2.748e-11 | agrees |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 5.412e-10 | 5.412e-10 | +6.9e-09 | 2.706e-11 | agrees |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 4.886e-10 | 4.886e-10 | +7.2e-10 | 2.443e-11 | agrees |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 5.16e-10 | 5.16e-10 | -5.9e-10 | 2.58e-11 | agrees |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 6.922e-10 | 6.922e-10 | +3.3e-09 | 3.461e-11 | agrees |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 7.761e-10 | 7.761e-10 | +5.4e-09 | 3.881e-11 | agrees |
 
@@ -262,7 +268,7 @@ At every configured corner of a swept process and supply whose temperature is a 
 | lpflow_isobufsrc_4 | A=0 SLEEP=0 | 1.982e-09 | 1.982e-09 | -1.9e-08 | 9.911e-11 | agrees |
 | lpflow_isobufsrc_4 | A=0 SLEEP=1 | 1.842e-10 | 1.842e-10 | -5e-05 | 9.21e-12 | agrees |
 | lpflow_isobufsrc_4 | A=1 SLEEP=0 | 1.087e-09 | 1.087e-09 | +5.4e-10 | 5.434e-11 | agrees |
-| lpflow_isobufsrc_4 | A=1 SLEEP=1 | 1.588e-09 | 1.588e-09 | -2.8e-07 | 7.942e-11 | agrees |
+| lpflow_isobufsrc_4 | A=1 SLEEP=1 | 1.588e-09 | 1.588e-09 | -3.4e-07 | 7.942e-11 | agrees |
 | lpflow_inputiso1p_1 | A=0 SLEEP=0 | 5.805e-10 | 5.805e-10 | -1.2e-09 | 2.903e-11 | agrees |
 | lpflow_inputiso1p_1 | A=0 SLEEP=1 | 1.486e-10 | 1.486e-10 | -9.5e-06 | 7.429e-12 | agrees |
 | lpflow_inputiso1p_1 | A=1 SLEEP=0 | 1.707e-10 | 1.707e-10 | -1.7e-08 | 8.533e-12 | agrees |
@@ -273,10 +279,10 @@ At every configured corner of a swept process and supply whose temperature is a 
 | lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 9.41e-09 | 9.41e-09 | -0.00027 | 4.705e-10 | agrees |
 | lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 1.391e-09 | 1.391e-09 | +1.1e-07 | 6.955e-11 | agrees |
 | lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 5.438e-10 | 5.438e-10 | +4.7e-08 | 2.719e-11 | agrees |
-| lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1.247e-09 | 1.247e-09 | +3.5e-07 | 6.236e-11 | agrees |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1.247e-09 | 1.247e-09 | +2.8e-07 | 6.236e-11 | agrees |
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1.636e-09 | 1.636e-09 | +4.8e-08 | 8.179e-11 | agrees |
-| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 4.809e-10 | 4.809e-10 | +5.1e-09 | 2.404e-11 | agrees |
-| lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 5.728e-10 | 5.728e-10 | +6.1e-08 | 2.864e-11 | agrees |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 4.809e-10 | 4.809e-10 | +5.5e-09 | 2.404e-11 | agrees |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 5.728e-10 | 5.728e-10 | +6.4e-08 | 2.864e-11 | agrees |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 1.087e-09 | 1.087e-09 | +6.6e-09 | 5.436e-11 | agrees |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 1.514e-09 | 1.514e-09 | -2.2e-08 | 7.572e-11 | agrees |
 
@@ -289,7 +295,7 @@ At every configured corner of a swept process and supply whose temperature is a 
 | lpflow_isobufsrc_4 | A=0 SLEEP=0 | 3.604e-08 | 3.604e-08 | -5.8e-07 | 1.802e-09 | agrees |
 | lpflow_isobufsrc_4 | A=0 SLEEP=1 | 2.635e-09 | 2.635e-09 | -2.6e-05 | 1.317e-10 | agrees |
 | lpflow_isobufsrc_4 | A=1 SLEEP=0 | 1.306e-08 | 1.306e-08 | -7.5e-09 | 6.529e-10 | agrees |
-| lpflow_isobufsrc_4 | A=1 SLEEP=1 | 3.137e-08 | 3.137e-08 | -3.1e-07 | 1.569e-09 | agrees |
+| lpflow_isobufsrc_4 | A=1 SLEEP=1 | 3.137e-08 | 3.137e-08 | -2.9e-07 | 1.569e-09 | agrees |
 | lpflow_inputiso1p_1 | A=0 SLEEP=0 | 9.753e-09 | 9.753e-09 | -1.1e-08 | 4.877e-10 | agrees |
 | lpflow_inputiso1p_1 | A=0 SLEEP=1 | 1.715e-09 | 1.715e-09 | -8.4e-05 | 8.574e-11 | agrees |
 | lpflow_inputiso1p_1 | A=1 SLEEP=0 | 1.884e-09 | 1.884e-09 | -6e-08 | 9.419e-11 | agrees |
@@ -300,9 +306,9 @@ At every configured corner of a swept process and supply whose temperature is a 
 | lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 1.748e-07 | 1.748e-07 | -0.00029 | 8.74e-09 | agrees |
 | lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 2.244e-08 | 2.244e-08 | -1.9e-08 | 1.122e-09 | agrees |
 | lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 6.628e-09 | 6.628e-09 | +2.4e-09 | 3.314e-10 | agrees |
-| lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 2.167e-08 | 2.167e-08 | -5.8e-10 | 1.083e-09 | agrees |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 2.167e-08 | 2.167e-08 | -2.2e-10 | 1.083e-09 | agrees |
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 2.379e-08 | 2.379e-08 | +1e-08 | 1.189e-09 | agrees |
-| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 5.806e-09 | 5.806e-09 | -6.3e-10 | 2.903e-10 | agrees |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 5.806e-09 | 5.806e-09 | -6.6e-10 | 2.903e-10 | agrees |
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 7.481e-09 | 7.481e-09 | +4.6e-09 | 3.741e-10 | agrees |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 1.463e-08 | 1.463e-08 | -2.5e-08 | 7.313e-10 | agrees |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 2.32e-08 | 2.32e-08 | -3.3e-08 | 1.16e-09 | agrees |

@@ -15,23 +15,23 @@ Converged observations out of all observations of each state, and the total leak
 | lpflow_clkinvkapwr_2 | A=0 | 5/5, 0.1159 | 5/5, 0.1101 | 5/5, 0.1095 | 5/5, 0.1094 |
 | lpflow_clkinvkapwr_2 | A=1 | 5/5, 8.131 | 5/5, 8.122 | 5/5, 8.121 | 5/5, 8.121 |
 | lpflow_isobufsrc_4 | A=0 SLEEP=0 | 5/5, 11.05 | 5/5, 11.03 | 5/5, 11.03 | 5/5, 11.03 |
-| lpflow_isobufsrc_4 | A=0 SLEEP=1 | 5/5, 11.02 | 4/5, 11.01 | 5/5, 11.01 | 4/5, 11.01 |
+| lpflow_isobufsrc_4 | A=0 SLEEP=1 | 4/5, 11.02 | 4/5, 11.01 | 4/5, 11.01 | 4/5, 11.01 |
 | lpflow_isobufsrc_4 | A=1 SLEEP=0 | 5/5, 4.37 | 5/5, 4.344 | 5/5, 4.341 | 5/5, 4.341 |
-| lpflow_isobufsrc_4 | A=1 SLEEP=1 | 5/5, 3.24 | 5/5, 3.21 | 5/5, 3.208 | 5/5, 3.208 |
+| lpflow_isobufsrc_4 | A=1 SLEEP=1 | 5/5, 3.236 | 5/5, 3.21 | 4/5, 3.208 | 4/5, 3.208 |
 | lpflow_inputiso1p_1 | A=0 SLEEP=0 | 5/5, 2.827 | 5/5, 2.818 | 5/5, 2.817 | 5/5, 2.817 |
-| lpflow_inputiso1p_1 | A=0 SLEEP=1 | 5/5, 0.3638 | 5/5, 0.3544 | 5/5, 0.3535 | 5/5, 0.3534 |
+| lpflow_inputiso1p_1 | A=0 SLEEP=1 | 4/5, 0.363 | 4/5, 0.3543 | 5/5, 0.3535 | 4/5, 0.3534 |
 | lpflow_inputiso1p_1 | A=1 SLEEP=0 | 5/5, 4.264 | 5/5, 4.258 | 5/5, 4.257 | 5/5, 4.257 |
 | lpflow_inputiso1p_1 | A=1 SLEEP=1 | 5/5, 4.261 | 5/5, 4.255 | 5/5, 4.254 | 5/5, 4.254 |
 | lpflow_isobufsrckapwr_16 | A=0 SLEEP=0 | 5/5, 54.64 | 5/5, 54.57 | 5/5, 54.56 | 5/5, 54.56 |
-| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 5/5, 54.61 | 4/5, 54.54 | 4/5, 54.53 | 5/5, 54.53 |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 5/5, 54.61 | 4/5, 54.54 | 4/5, 54.53 | 4/5, 54.53 |
 | lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 5/5, 16.14 | 5/5, 16.05 | 5/5, 16.04 | 5/5, 16.04 |
-| lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 5/5, 46.83 | 4/5, 46.74 | 4/5, 46.74 | 4/5, 46.74 |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 4/5, 46.83 | 5/5, 46.74 | 4/5, 46.74 | 5/5, 46.74 |
 | lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 5/5, 8.112 | 5/5, 8.09 | 5/5, 8.088 | 5/5, 8.087 |
-| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 4/5, 7.242 | 5/5, 7.222 | 4/5, 7.22 | 4/5, 7.22 |
-| lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 5/5, 8.096 | 5/5, 8.077 | 5/5, 8.075 | 5/5, 8.075 |
-| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 5/5, 8.18 | 5/5, 8.158 | 5/5, 8.156 | 5/5, 8.156 |
-| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 5/5, 7.239 | 5/5, 7.22 | 4/5, 7.218 | 4/5, 7.217 |
-| lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 5/5, 7.199 | 5/5, 7.18 | 5/5, 7.177 | 4/5, 7.177 |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 4/5, 7.243 | 5/5, 7.222 | 4/5, 7.22 | 4/5, 7.22 |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 5/5, 8.1 | 5/5, 8.077 | 5/5, 8.075 | 5/5, 8.075 |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 5/5, 8.181 | 5/5, 8.158 | 5/5, 8.156 | 5/5, 8.156 |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 5/5, 7.241 | 5/5, 7.22 | 4/5, 7.218 | 4/5, 7.217 |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 5/5, 7.201 | 5/5, 7.18 | 5/5, 7.177 | 4/5, 7.177 |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 5/5, 6.367 | 5/5, 6.343 | 5/5, 6.341 | 5/5, 6.341 |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 5/5, 9.019 | 5/5, 8.996 | 5/5, 8.994 | 5/5, 8.993 |
 
@@ -41,19 +41,26 @@ Converged observations out of all observations of each state, and the total leak
 
 Observations that did not converge:
 
+- 1e-15 S: lpflow_inputiso1p_1 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-15 S: lpflow_inputisolatch_1 D=0 SLEEP_B=0 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-15 S: lpflow_isobufsrc_4 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-15 S: lpflow_isobufsrckapwr_16 A=1 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-16 S: lpflow_inputiso1p_1 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-16 S: lpflow_isobufsrc_4 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
-- 1e-16 S: lpflow_isobufsrckapwr_16 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: Dynamic gmin)
-- 1e-16 S: lpflow_isobufsrckapwr_16 A=1 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-16 S: lpflow_isobufsrckapwr_16 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-17 S: lpflow_inputisolatch_1 D=0 SLEEP_B=0 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-17 S: lpflow_inputisolatch_1 D=1 SLEEP_B=0 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-17 S: lpflow_isobufsrc_4 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-17 S: lpflow_isobufsrc_4 A=1 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-17 S: lpflow_isobufsrckapwr_16 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed)
-- 1e-17 S: lpflow_isobufsrckapwr_16 A=1 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-17 S: lpflow_isobufsrckapwr_16 A=1 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: Dynamic gmin)
+- 1e-18 S: lpflow_inputiso1p_1 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: Dynamic gmin)
 - 1e-18 S: lpflow_inputisolatch_1 D=0 SLEEP_B=0 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-18 S: lpflow_inputisolatch_1 D=1 SLEEP_B=0 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-18 S: lpflow_inputisolatch_1 D=1 SLEEP_B=1 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-18 S: lpflow_isobufsrc_4 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
-- 1e-18 S: lpflow_isobufsrckapwr_16 A=1 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-18 S: lpflow_isobufsrc_4 A=1 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-18 S: lpflow_isobufsrckapwr_16 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 
 ### ss_n40C_1v60
 
@@ -61,45 +68,57 @@ Observations that did not converge:
 | --- | --- | --- | --- | --- | --- |
 | lpflow_clkinvkapwr_2 | A=0 | 5/5, 0.005121 | 5/5, 0.0005126 | 5/5, 5.18e-05 | 4/5, 5.722e-06 |
 | lpflow_clkinvkapwr_2 | A=1 | 5/5, 1.239 | 5/5, 1.232 | 5/5, 1.231 | 5/5, 1.231 |
-| lpflow_isobufsrc_4 | A=0 SLEEP=0 | 5/5, 1.654 | 4/5, 1.643 | 4/5, 1.642 | 4/5, 1.642 |
-| lpflow_isobufsrc_4 | A=0 SLEEP=1 | 5/5, 1.654 | 3/5, 1.643 | 3/5, 1.642 | 3/5, 1.642 |
+| lpflow_isobufsrc_4 | A=0 SLEEP=0 | 4/5, 1.654 | 4/5, 1.643 | 4/5, 1.642 | 4/5, 1.642 |
+| lpflow_isobufsrc_4 | A=0 SLEEP=1 | 4/5, 1.654 | 3/5, 1.643 | 3/5, 1.642 | 3/5, 1.642 |
 | lpflow_isobufsrc_4 | A=1 SLEEP=0 | 5/5, 0.4341 | 5/5, 0.4134 | 4/5, 0.4113 | 4/5, 0.4111 |
-| lpflow_isobufsrc_4 | A=1 SLEEP=1 | 5/5, 0.439 | 4/5, 0.4166 | 4/5, 0.4145 | 4/5, 0.4143 |
-| lpflow_inputiso1p_1 | A=0 SLEEP=0 | 5/5, 0.4181 | 4/5, 0.4111 | 4/5, 0.4105 | 5/5, 0.4104 |
-| lpflow_inputiso1p_1 | A=0 SLEEP=1 | 5/5, 0.009301 | 5/5, 0.002124 | 3/5, 0.001436 | 4/5, 0.001368 |
-| lpflow_inputiso1p_1 | A=1 SLEEP=0 | 5/5, 0.9548 | 5/5, 0.9502 | 4/5, 0.9497 | 4/5, 0.9497 |
+| lpflow_isobufsrc_4 | A=1 SLEEP=1 | 5/5, 0.439 | 3/5, 0.4166 | 3/5, 0.4145 | 4/5, 0.4143 |
+| lpflow_inputiso1p_1 | A=0 SLEEP=0 | 5/5, 0.4181 | 4/5, 0.4111 | 4/5, 0.4105 | 4/5, 0.4104 |
+| lpflow_inputiso1p_1 | A=0 SLEEP=1 | 5/5, 0.009301 | 3/5, 0.002124 | 3/5, 0.001436 | 4/5, 0.001368 |
+| lpflow_inputiso1p_1 | A=1 SLEEP=0 | 5/5, 0.9548 | 4/5, 0.9502 | 4/5, 0.9497 | 4/5, 0.9497 |
 | lpflow_inputiso1p_1 | A=1 SLEEP=1 | 5/5, 0.9548 | 5/5, 0.9502 | 4/5, 0.9497 | 4/5, 0.9497 |
-| lpflow_isobufsrckapwr_16 | A=0 SLEEP=0 | 5/5, 8.272 | 4/5, 8.214 | 4/5, 8.208 | 4/5, 8.208 |
-| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 5/5, 8.272 | 5/5, 8.214 | 3/5, 8.208 | 4/5, 8.208 |
-| lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 5/5, 2.127 | 5/5, 2.06 | 4/5, 2.053 | 4/5, 2.053 |
-| lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 5/5, 7.056 | 5/5, 6.988 | 4/5, 6.981 | 4/5, 6.98 |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=0 | 4/5, 8.272 | 4/5, 8.214 | 4/5, 8.208 | 4/5, 8.208 |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 4/5, 8.272 | 4/5, 8.214 | 3/5, 8.208 | 4/5, 8.208 |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 5/5, 2.127 | 4/5, 2.06 | 4/5, 2.053 | 4/5, 2.053 |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 4/5, 7.056 | 4/5, 6.988 | 4/5, 6.981 | 4/5, 6.98 |
 | lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 5/5, 1.497 | 5/5, 1.48 | 5/5, 1.478 | 5/5, 1.478 |
-| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 5/5, 1.626 | 2/5, 1.61 | 5/5, 1.608 | 4/5, 1.608 |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 5/5, 1.626 | 4/5, 1.61 | 5/5, 1.608 | 4/5, 1.608 |
 | lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 5/5, 1.497 | 5/5, 1.48 | 5/5, 1.478 | 5/5, 1.478 |
-| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 5/5, 1.497 | 5/5, 1.48 | 4/5, 1.478 | 5/5, 1.478 |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 4/5, 1.497 | 5/5, 1.48 | 4/5, 1.478 | 5/5, 1.478 |
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 5/5, 1.626 | 5/5, 1.61 | 5/5, 1.608 | 5/5, 1.608 |
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 5/5, 1.626 | 4/5, 1.609 | 5/5, 1.608 | 5/5, 1.608 |
-| lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 5/5, 0.991 | 4/5, 0.9726 | 4/5, 0.9707 | 4/5, 0.9706 |
-| lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 5/5, 1.401 | 5/5, 1.383 | 4/5, 1.381 | 4/5, 1.381 |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 4/5, 0.991 | 4/5, 0.9726 | 4/5, 0.9707 | 4/5, 0.9706 |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 5/5, 1.401 | 4/5, 1.383 | 4/5, 1.381 | 4/5, 1.381 |
 
-- Every observation converged at: 1e-15 S.
+- Every observation converged at: none.
 - Every state passed its screen at: 1e-15 S, 1e-17 S, 1e-18 S.
 - Chosen by the screen rule: 1e-18 S; utdrip.toml holds 1e-18 S.
-- The convergence rule would take 1e-15 S, where lpflow_clkinvkapwr_2 A=0 reads 894.8 times its value at 1e-18 S.
 
 Observations that did not converge:
 
+- 1e-15 S: lpflow_inputisolatch_1 D=1 SLEEP_B=0 Q=0 settle_low (Warning: Dynamic gmin stepping failed; Warning: Dynamic gmin)
+- 1e-15 S: lpflow_isobufsrc_4 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-15 S: lpflow_isobufsrc_4 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-15 S: lpflow_isobufsrckapwr_16 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-15 S: lpflow_isobufsrckapwr_16 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-15 S: lpflow_isobufsrckapwr_16 A=1 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-15 S: lpflow_lsbuf_lh_isowell_tap_1 A=0 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-16 S: lpflow_inputiso1p_1 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-16 S: lpflow_inputisolatch_1 D=0 SLEEP_B=0 Q=1 op (stored level lost: Q at 3.9e-10 V, expected 1.6 V)
-- 1e-16 S: lpflow_inputisolatch_1 D=0 SLEEP_B=0 Q=1 settle_high (stored level lost: Q at 3.9e-10 V, expected 1.6 V)
-- 1e-16 S: lpflow_inputisolatch_1 D=0 SLEEP_B=0 Q=1 settle_low (stored level lost: Q at 3.9e-10 V, expected 1.6 V)
+- 1e-16 S: lpflow_inputiso1p_1 A=0 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-16 S: lpflow_inputiso1p_1 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-16 S: lpflow_inputiso1p_1 A=1 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-16 S: lpflow_inputisolatch_1 D=0 SLEEP_B=0 Q=1 op (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-16 S: lpflow_inputisolatch_1 D=1 SLEEP_B=1 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-16 S: lpflow_isobufsrc_4 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-16 S: lpflow_isobufsrc_4 A=0 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-16 S: lpflow_isobufsrc_4 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-16 S: lpflow_isobufsrc_4 A=1 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-16 S: lpflow_isobufsrc_4 A=1 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-16 S: lpflow_isobufsrckapwr_16 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-16 S: lpflow_isobufsrckapwr_16 A=0 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-16 S: lpflow_isobufsrckapwr_16 A=1 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-16 S: lpflow_isobufsrckapwr_16 A=1 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-16 S: lpflow_lsbuf_lh_isowell_tap_1 A=0 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-16 S: lpflow_lsbuf_lh_isowell_tap_1 A=1 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-17 S: lpflow_inputiso1p_1 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-17 S: lpflow_inputiso1p_1 A=0 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-17 S: lpflow_inputiso1p_1 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
@@ -108,28 +127,15 @@ Observations that did not converge:
 - 1e-17 S: lpflow_inputisolatch_1 D=1 SLEEP_B=0 Q=0 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-17 S: lpflow_isobufsrc_4 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-17 S: lpflow_isobufsrc_4 A=0 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-17 S: lpflow_isobufsrc_4 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-17 S: lpflow_isobufsrc_4 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: Dynamic gmin)
 - 1e-17 S: lpflow_isobufsrc_4 A=1 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-17 S: lpflow_isobufsrc_4 A=1 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-17 S: lpflow_isobufsrc_4 A=1 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-17 S: lpflow_isobufsrckapwr_16 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-17 S: lpflow_isobufsrckapwr_16 A=0 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-17 S: lpflow_isobufsrckapwr_16 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-17 S: lpflow_isobufsrckapwr_16 A=1 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-17 S: lpflow_isobufsrckapwr_16 A=1 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-17 S: lpflow_lsbuf_lh_isowell_tap_1 A=0 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-17 S: lpflow_lsbuf_lh_isowell_tap_1 A=1 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-18 S: lpflow_clkinvkapwr_2 A=0 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-18 S: lpflow_inputiso1p_1 A=0 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-18 S: lpflow_inputiso1p_1 A=1 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-18 S: lpflow_inputiso1p_1 A=1 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-18 S: lpflow_inputisolatch_1 D=0 SLEEP_B=0 Q=1 op (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
-- 1e-18 S: lpflow_isobufsrc_4 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-18 S: lpflow_isobufsrc_4 A=0 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-18 S: lpflow_isobufsrc_4 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
-- 1e-18 S: lpflow_isobufsrc_4 A=1 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-18 S: lpflow_isobufsrc_4 A=1 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-18 S: lpflow_isobufsrckapwr_16 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
-- and 5 more
+- and 20 more
 
 ### ff_100C_1v95
 
@@ -153,7 +159,7 @@ Observations that did not converge:
 | lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 4/5, 543.8 | 5/5, 543.8 | 5/5, 543.8 | 4/5, 543.8 |
 | lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 5/5, 1247 | 5/5, 1247 | 5/5, 1247 | 5/5, 1247 |
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 5/5, 1636 | 5/5, 1636 | 5/5, 1636 | 5/5, 1636 |
-| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 5/5, 480.9 | 4/5, 480.9 | 5/5, 480.9 | 5/5, 480.9 |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 4/5, 480.9 | 4/5, 480.9 | 4/5, 480.9 | 5/5, 480.9 |
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 5/5, 572.8 | 5/5, 572.8 | 4/5, 572.8 | 4/5, 572.8 |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 5/5, 1087 | 5/5, 1087 | 5/5, 1087 | 5/5, 1087 |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 5/5, 1514 | 5/5, 1514 | 5/5, 1514 | 5/5, 1514 |
@@ -165,7 +171,9 @@ Observations that did not converge:
 Observations that did not converge:
 
 - 1e-15 S: lpflow_inputisolatch_1 D=0 SLEEP_B=0 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-15 S: lpflow_inputisolatch_1 D=1 SLEEP_B=0 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-16 S: lpflow_inputisolatch_1 D=1 SLEEP_B=0 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-17 S: lpflow_inputisolatch_1 D=1 SLEEP_B=0 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-17 S: lpflow_inputisolatch_1 D=1 SLEEP_B=1 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-18 S: lpflow_inputisolatch_1 D=0 SLEEP_B=0 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-18 S: lpflow_inputisolatch_1 D=1 SLEEP_B=1 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
@@ -278,15 +286,15 @@ Observations that did not converge:
 | lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 5/5, 5.458e+04 | 5/5, 5.458e+04 | 5/5, 5.458e+04 | 5/5, 5.458e+04 |
 | lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 5/5, 1.748e+05 | 5/5, 1.748e+05 | 5/5, 1.748e+05 | 5/5, 1.748e+05 |
 | lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 5/5, 2.244e+04 | 5/5, 2.244e+04 | 5/5, 2.244e+04 | 5/5, 2.244e+04 |
-| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 5/5, 6628 | 5/5, 6628 | 5/5, 6628 | 5/5, 6628 |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 5/5, 6628 | 5/5, 6628 | 4/5, 6628 | 4/5, 6628 |
 | lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 5/5, 2.167e+04 | 5/5, 2.167e+04 | 5/5, 2.167e+04 | 5/5, 2.167e+04 |
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 5/5, 2.379e+04 | 5/5, 2.379e+04 | 5/5, 2.379e+04 | 5/5, 2.379e+04 |
-| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 5/5, 5806 | 5/5, 5806 | 5/5, 5806 | 5/5, 5806 |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 5/5, 5806 | 5/5, 5806 | 4/5, 5806 | 4/5, 5806 |
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 4/5, 7481 | 4/5, 7481 | 4/5, 7481 | 5/5, 7481 |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 5/5, 1.463e+04 | 5/5, 1.463e+04 | 5/5, 1.463e+04 | 5/5, 1.463e+04 |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 5/5, 2.32e+04 | 5/5, 2.32e+04 | 5/5, 2.32e+04 | 5/5, 2.32e+04 |
 
-- Every observation converged at: 1e-18 S.
+- Every observation converged at: none.
 - Every state passed its screen at: 1e-15 S, 1e-16 S, 1e-17 S, 1e-18 S.
 - Chosen by the screen rule: 1e-18 S; utdrip.toml holds 1e-18 S.
 
@@ -294,7 +302,11 @@ Observations that did not converge:
 
 - 1e-15 S: lpflow_inputisolatch_1 D=1 SLEEP_B=1 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-16 S: lpflow_inputisolatch_1 D=1 SLEEP_B=1 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-17 S: lpflow_inputisolatch_1 D=0 SLEEP_B=0 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-17 S: lpflow_inputisolatch_1 D=1 SLEEP_B=0 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-17 S: lpflow_inputisolatch_1 D=1 SLEEP_B=1 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-18 S: lpflow_inputisolatch_1 D=0 SLEEP_B=0 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: Dynamic gmin)
+- 1e-18 S: lpflow_inputisolatch_1 D=1 SLEEP_B=0 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 
 ## Tolerances
 
@@ -302,22 +314,23 @@ At ss_n40C_1v60, with the other two settings at their utdrip.toml values.
 
 Each observation's booked figures (power per supply pin and total) are compared with the same observation in the run tightened tenfold. The raw pin currents are shown beside them: a pin that carries a few 1e-18 A while the well carries 1e-12 A can move by percent while no booked figure moves.
 
+reltol is offered only at 0.0001 or tighter, ten times under the tightest agreement bound on these runs (well split 0.1%, observation range 2%), so 0.001 is not run.
+
 | setting | value | worst move of a booked figure (%) | worst move of a raw pin current (%) | observations not converged in both |
 | --- | --- | --- | --- | --- |
-| reltol | 0.001 | 0.01273 | 12.06 | 23 |
-| reltol | 0.0001 | 0.005045 | 2.604 | 26 |
-| reltol | 1e-05 | 0.008354 | 2.537 | 44 |
-| vntol | 1e-06 | 7.915e-06 | 7.916e-06 | 17 |
+| reltol | 0.0001 | 0.005045 | 2.083 | 20 |
+| reltol | 1e-05 | 0.008354 | 2.537 | 38 |
+| vntol | 1e-06 | 4.544e-06 | 0.5677 | 17 |
 | vntol | 1e-07 | 0 | 0 | 17 |
 | vntol | 1e-08 | 0 | 0 | 17 |
-| vntol | 1e-09 | 5.784e-06 | 5.784e-06 | 17 |
-| abstol | 1e-18 | 0.007241 | 4.452 | 17 |
-| abstol | 1e-19 | 0.006397 | 2.923 | 17 |
-| abstol | 1e-20 | 0.002171 | 3.192 | 17 |
-| abstol | 1e-21 | 0.0001263 | 1.973 | 17 |
-| abstol | 1e-22 | 0 | 0 | 17 |
+| vntol | 1e-09 | 2.642e-06 | 2.642e-06 | 17 |
+| abstol | 1e-18 | 0.01273 | 0.8285 | 17 |
+| abstol | 1e-19 | 0.005045 | 2.845 | 17 |
+| abstol | 1e-20 | 0.001763 | 2.212 | 18 |
+| abstol | 1e-21 | 1.161e-05 | 1.475 | 17 |
+| abstol | 1e-22 | 0 | 0 | 20 |
 
-- reltol: chosen 0.001, utdrip.toml holds 0.001.
+- reltol: chosen 0.0001, utdrip.toml holds 0.0001.
 - vntol: chosen 1e-06, utdrip.toml holds 1e-06.
 - abstol: chosen 1e-19, utdrip.toml holds 1e-19.
 - smallest resolved rail share: 8.55e-16 A, lpflow_inputiso1p_1 A=0 SLEEP=1 VPWR at ss_n40C_1v60.

@@ -1,6 +1,6 @@
 # Proof at ff_100C_1v95
 
-Run: `utdrip proof, 2026-12-20 06:32 UTC`
+Run: `utdrip proof, 2026-12-20 11:29 UTC`
 
 OpenSTA reads the characterisation library and one rail view per supply pin, applies each vector of proof/vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/lpflow_cells.v. The reference is a separate ngspice session for each cell of each vector, built by the proof from the same netlist and build/extracted, with node 0 at ground and one source per pin. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views must meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
 
@@ -13,10 +13,11 @@ OpenSTA reads the characterisation library and one rail view per supply pin, app
 
 | setting | value |
 | --- | ---: |
-| reltol | 0.001 |
+| reltol | 0.0001 |
 | vntol | 1e-06 |
 | abstol | 1e-17 |
-| itl2 | 500 |
+| itl1 | 500 |
+| itl2 | 2000 |
 | hold_ohms | 1000 |
 | release_steps | 16 |
 | output_pct | 10 |
@@ -25,33 +26,33 @@ OpenSTA reads the characterisation library and one rail view per supply pin, app
 | gmin | 1e-18 |
 
 8 of 8 sessions converged and held every output at its level.
-The largest difference between the device bulk currents and I(VPB) was -1.78e-16 A (I(VPB) 1.067e-11 A), and between the supply side and the ground side 0.106 pW (ground side 117 pW).
+The largest difference between the device bulk currents and I(VPB) was -1.78e-16 A (I(VPB) 1.067e-11 A), and between the supply side and the ground side 0.00352 pW (ground side 105.4 pW).
 
 ## Instances
 
 | vector | instance | state | STA, sum of views | reference | error | allowed | verdict |
 | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
-| v0 | inputiso1p_1 | A=0 SLEEP=0 | 117.1 | 117 | 0.1059 | 5.848 | pass |
-| v0 | isobufsrc_4 | A=1 SLEEP=1 | 59.73 | 59.71 | 0.02029 | 2.985 | pass |
-| v1 | inputiso1p_1 | A=0 SLEEP=1 | 93.36 | 93.36 | -7.299e-06 | 4.668 | pass |
+| v0 | inputiso1p_1 | A=0 SLEEP=0 | 117.1 | 117.1 | -4.839e-05 | 5.854 | pass |
+| v0 | isobufsrc_4 | A=1 SLEEP=1 | 59.73 | 59.73 | -5.956e-06 | 2.986 | pass |
+| v1 | inputiso1p_1 | A=0 SLEEP=1 | 93.36 | 93.36 | -7.275e-06 | 4.668 | pass |
 | v1 | isobufsrc_4 | A=1 SLEEP=0 | 625 | 625 | 2.737e-05 | 31.25 | pass |
 | v2 | inputiso1p_1 | A=1 SLEEP=0 | 100.8 | 100.8 | -2.644e-05 | 5.041 | pass |
 | v2 | isobufsrc_4 | A=0 SLEEP=1 | 105.4 | 105.4 | 0.003129 | 5.269 | pass |
-| v3 | inputiso1p_1 | A=1 SLEEP=1 | 92.15 | 92.15 | 3.27e-06 | 4.608 | pass |
-| v3 | isobufsrc_4 | A=0 SLEEP=0 | 127.4 | 127.4 | 0.02266 | 6.37 | pass |
+| v3 | inputiso1p_1 | A=1 SLEEP=1 | 92.15 | 92.15 | 3.112e-06 | 4.608 | pass |
+| v3 | isobufsrc_4 | A=0 SLEEP=0 | 127.4 | 127.4 | 4.43e-05 | 6.371 | pass |
 
 ## Rail views against the reference
 
 | vector | instance | state | view | STA | reference | error | allowed | verdict |
 | --- | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
-| v0 | inputiso1p_1 | A=0 SLEEP=0 | VPWR | 117.1 | 117.1 | -5.371e-05 | 5.854 | pass |
-| v0 | isobufsrc_4 | A=1 SLEEP=1 | VPWR | 59.73 | 59.73 | 8.901e-06 | 2.986 | pass |
-| v1 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 93.36 | 93.36 | -1.317e-05 | 4.668 | pass |
+| v0 | inputiso1p_1 | A=0 SLEEP=0 | VPWR | 117.1 | 117.1 | -5.201e-05 | 5.854 | pass |
+| v0 | isobufsrc_4 | A=1 SLEEP=1 | VPWR | 59.73 | 59.73 | -6.31e-06 | 2.986 | pass |
+| v1 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 93.36 | 93.36 | -9.786e-06 | 4.668 | pass |
 | v1 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 625 | 625 | -6.36e-05 | 31.25 | pass |
 | v2 | inputiso1p_1 | A=1 SLEEP=0 | VPWR | 100.8 | 100.8 | -2.702e-05 | 5.041 | pass |
 | v2 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 105.4 | 105.4 | -5.879e-05 | 5.269 | pass |
-| v3 | inputiso1p_1 | A=1 SLEEP=1 | VPWR | 92.15 | 92.15 | -8.984e-07 | 4.608 | pass |
-| v3 | isobufsrc_4 | A=0 SLEEP=0 | VPWR | 127.4 | 127.4 | 2.566e-05 | 6.371 | pass |
+| v3 | inputiso1p_1 | A=1 SLEEP=1 | VPWR | 92.15 | 92.15 | -8.826e-07 | 4.608 | pass |
+| v3 | isobufsrc_4 | A=0 SLEEP=0 | VPWR | 127.4 | 127.4 | 5.442e-05 | 6.371 | pass |
 
 ## Rail views against the states' booking
 
@@ -59,7 +60,7 @@ The largest difference between the device bulk currents and I(VPB) was -1.78e-16
 | --- | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
 | v0 | inputiso1p_1 | A=0 SLEEP=0 | VPWR | 117.1 | 117.1 | -4.84e-05 | 5.854 | pass |
 | v0 | isobufsrc_4 | A=1 SLEEP=1 | VPWR | 59.73 | 59.73 | -1.5e-07 | 2.986 | pass |
-| v1 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 93.36 | 93.36 | -7.34e-06 | 4.668 | pass |
+| v1 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 93.36 | 93.36 | -7.33e-06 | 4.668 | pass |
 | v1 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 625 | 625 | 2.74e-05 | 31.25 | pass |
 | v2 | inputiso1p_1 | A=1 SLEEP=0 | VPWR | 100.8 | 100.8 | -2.64e-05 | 5.041 | pass |
 | v2 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 105.4 | 105.4 | -4.37e-05 | 5.269 | pass |
@@ -68,7 +69,7 @@ The largest difference between the device bulk currents and I(VPB) was -1.78e-16
 
 ## Worst cases
 
-- Instance: v0 inputiso1p_1 (A=0 SLEEP=0) total against the reference: STA 117.1 pW, SPICE 117 pW, error 0.1059 pW against 5.848 pW.
+- Instance: v2 isobufsrc_4 (A=0 SLEEP=1) total against the reference: STA 105.4 pW, SPICE 105.4 pW, error 0.003129 pW against 5.269 pW.
 - View against the reference: v2 isobufsrc_4 (A=0 SLEEP=1) VPWR against the reference: STA 105.4 pW, SPICE 105.4 pW, error -5.879e-05 pW against 5.269 pW.
 - View against the states' booking: v2 isobufsrc_4 (A=0 SLEEP=1) VPWR against the states' booking: STA 105.4 pW, SPICE 105.4 pW, error -4.37e-05 pW against 5.269 pW.
 
@@ -84,11 +85,11 @@ report_power on the library itself, unsplit, against the reference total. OpenST
 
 | vector | instance | state | report_power | reference | reference − report_power | dropped share |
 | --- | --- | --- | ---: | ---: | ---: | ---: |
-| v0 | inputiso1p_1 | A=0 SLEEP=0 | 117.1 | 117 | -0.1059 | 0 |
-| v0 | isobufsrc_4 | A=1 SLEEP=1 | 59.73 | 59.71 | -0.02029 | 0 |
-| v1 | inputiso1p_1 | A=0 SLEEP=1 | 93.36 | 93.36 | 7.299e-06 | 0 |
+| v0 | inputiso1p_1 | A=0 SLEEP=0 | 117.1 | 117.1 | 4.839e-05 | 0 |
+| v0 | isobufsrc_4 | A=1 SLEEP=1 | 59.73 | 59.73 | 5.956e-06 | 0 |
+| v1 | inputiso1p_1 | A=0 SLEEP=1 | 93.36 | 93.36 | 7.275e-06 | 0 |
 | v1 | isobufsrc_4 | A=1 SLEEP=0 | 625 | 625 | -2.737e-05 | 0 |
 | v2 | inputiso1p_1 | A=1 SLEEP=0 | 100.8 | 100.8 | 2.644e-05 | 0 |
 | v2 | isobufsrc_4 | A=0 SLEEP=1 | 105.4 | 105.4 | -0.003129 | 0 |
-| v3 | inputiso1p_1 | A=1 SLEEP=1 | 92.15 | 92.15 | -3.27e-06 | 0 |
-| v3 | isobufsrc_4 | A=0 SLEEP=0 | 127.4 | 127.4 | -0.02266 | 0 |
+| v3 | inputiso1p_1 | A=1 SLEEP=1 | 92.15 | 92.15 | -3.112e-06 | 0 |
+| v3 | isobufsrc_4 | A=0 SLEEP=0 | 127.4 | 127.4 | -4.43e-05 | 0 |

@@ -1,6 +1,6 @@
 # Temperature study
 
-Run: `utdrip temperature -j 6, 2026-12-20 06:36 UTC`
+Run: `utdrip temperature -j 7, 2026-12-20 11:25 UTC`
 
 Every figure above 125 C is a model extrapolation, because the models are used there past the highest temperature they are trusted at.
 
@@ -8,11 +8,11 @@ Each process is swept at its own supply from 175 C down to -40 C in 5 C steps, i
 
 | process | model file | VDD (V) | gmin (S) | reltol | vntol (V) | abstol (A) |
 | --- | --- | ---: | ---: | ---: | ---: | ---: |
-| tt 1.80 V | tt_025C_1v80.spice | 1.8 | 1e-18 | 0.001 | 1e-06 | 1e-19 |
-| ss 1.44 V | ss_n40C_1v44.spice | 1.44 | 1e-18 | 0.001 | 1e-06 | 1e-19 |
-| ff 1.95 V | ff_100C_1v95.spice | 1.95 | 1e-18 | 0.001 | 1e-06 | 1e-19 |
+| tt 1.80 V | tt_025C_1v80.spice | 1.8 | 1e-18 | 0.0001 | 1e-06 | 1e-19 |
+| ss 1.44 V | ss_n40C_1v44.spice | 1.44 | 1e-18 | 0.0001 | 1e-06 | 1e-19 |
+| ff 1.95 V | ff_100C_1v95.spice | 1.95 | 1e-18 | 0.0001 | 1e-06 | 1e-19 |
 
-Every session runs one ngspice thread with itl2 = 500. The 14 sessions of 6 cell sweeps took 16.6 s wall.
+Every session runs one ngspice thread with itl1 = 500 and itl2 = 10000. The 19 sessions of 6 cell sweeps took 184.1 s wall.
 
 ## Activation energy and the 150 C ratio
 
@@ -25,7 +25,7 @@ The energy comes from a least-squares line of ln P against 1/T over the accepted
 | inputiso1p_1 | A=0 SLEEP=0 | no single energy | 0.7327 | 3.415e-10 | 1.174 | 1 |
 | inputiso1p_1 | A=0 SLEEP=1 | no single energy | 0.9582 | 3.793e-10 | 1.193 | 1 |
 | inputiso1p_1 | A=1 SLEEP=0 | no single energy | 0.6518 | 3.356e-10 | 1.265 | 1 |
-| inputiso1p_1 | A=1 SLEEP=1 | no single energy | 0.6514 | 3.288e-10 | 1.272 | 3 |
+| inputiso1p_1 | A=1 SLEEP=1 | no single energy | 0.6514 | 3.288e-10 | 1.272 | 7 |
 | isobufsrc_4 | A=0 SLEEP=0 | no single energy | 0.6733 | 4.731e-10 | 1.200 | 1 |
 | isobufsrc_4 | A=0 SLEEP=1 | no single energy | 0.6720 | 4.255e-10 | 1.227 | 1 |
 | isobufsrc_4 | A=1 SLEEP=0 | no single energy | 0.9057 | 1.407e-09 | 1.112 | 1 |
@@ -63,12 +63,17 @@ The energy comes from a least-squares line of ln P against 1/T over the accepted
 
 ## Steps measured again from a settle start
 
+- tt 1.80 V, inputiso1p_1 A=1 SLEEP=1, -20 C: settle_high, 3.242e-12 W
 - ff 1.95 V, isobufsrc_4 A=0 SLEEP=1, -40 C: settle_high, 1.219e-11 W
 
 ## Halved sweeps
 
-- tt 1.80 V, inputiso1p_1 A=1 SLEEP=1, 175 to -40 C: Warning: Dynamic gmin stepping failed
-- tt 1.80 V, inputiso1p_1 A=1 SLEEP=1, 65 to -40 C: Warning: Dynamic gmin stepping failed
+- tt 1.80 V, inputiso1p_1 A=1 SLEEP=1, 175 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
+- tt 1.80 V, inputiso1p_1 A=1 SLEEP=1, 65 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
+- tt 1.80 V, inputiso1p_1 A=1 SLEEP=1, 10 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
+- tt 1.80 V, inputiso1p_1 A=1 SLEEP=1, -20 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
+- tt 1.80 V, inputiso1p_1 A=1 SLEEP=1, -20 to -30 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
+- tt 1.80 V, inputiso1p_1 A=1 SLEEP=1, -20 to -25 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
 - ff 1.95 V, isobufsrc_4 A=0 SLEEP=1, 175 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
 - ff 1.95 V, isobufsrc_4 A=0 SLEEP=1, 65 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
 - ff 1.95 V, isobufsrc_4 A=0 SLEEP=1, 10 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
@@ -87,8 +92,8 @@ At every configured corner of a swept process and supply whose temperature is a 
 
 | corner | states | worst difference | verdict |
 | --- | ---: | --- | --- |
-| tt_025C_1v80 | 8 | inputiso1p_1 A=0 SLEEP=1 -0.0087%, 0.0017 of the bound | agrees |
-| ss_n40C_1v44 | 8 | isobufsrc_4 A=1 SLEEP=1 +0.01%, 0.0021 of the bound | agrees |
+| tt_025C_1v80 | 8 | inputiso1p_1 A=0 SLEEP=1 +0.00027%, 5.4e-05 of the bound | agrees |
+| ss_n40C_1v44 | 8 | isobufsrc_4 A=1 SLEEP=1 +0.013%, 0.0026 of the bound | agrees |
 | ff_100C_1v95 | 8 | isobufsrc_4 A=0 SLEEP=1 -1e-05%, 2e-06 of the bound | agrees |
 
 ### tt_025C_1v80
@@ -96,26 +101,26 @@ At every configured corner of a swept process and supply whose temperature is a 
 | cell | state | states stage (W) | sweep (W) | difference (%) | bound (W) | verdict |
 | --- | --- | ---: | ---: | ---: | ---: | --- |
 | inputiso1p_1 | A=0 SLEEP=0 | 7.042e-13 | 7.042e-13 | +6.9e-09 | 3.521e-14 | agrees |
-| inputiso1p_1 | A=0 SLEEP=1 | 2.972e-13 | 2.972e-13 | -0.0087 | 1.486e-14 | agrees |
+| inputiso1p_1 | A=0 SLEEP=1 | 2.972e-13 | 2.972e-13 | +0.00027 | 1.486e-14 | agrees |
 | inputiso1p_1 | A=1 SLEEP=0 | 3.445e-12 | 3.445e-12 | -3.7e-09 | 1.723e-13 | agrees |
 | inputiso1p_1 | A=1 SLEEP=1 | 3.445e-12 | 3.445e-12 | +1.2e-06 | 1.722e-13 | agrees |
 | isobufsrc_4 | A=0 SLEEP=0 | 2.579e-12 | 2.579e-12 | -1e-08 | 1.29e-13 | agrees |
 | isobufsrc_4 | A=0 SLEEP=1 | 2.576e-12 | 2.576e-12 | -1.2e-06 | 1.288e-13 | agrees |
 | isobufsrc_4 | A=1 SLEEP=0 | 2.229e-12 | 2.229e-12 | +2.2e-08 | 1.114e-13 | agrees |
-| isobufsrc_4 | A=1 SLEEP=1 | 6.96e-13 | 6.96e-13 | -0.0048 | 3.48e-14 | agrees |
+| isobufsrc_4 | A=1 SLEEP=1 | 6.96e-13 | 6.96e-13 | +5.9e-05 | 3.48e-14 | agrees |
 
 ### ss_n40C_1v44
 
 | cell | state | states stage (W) | sweep (W) | difference (%) | bound (W) | verdict |
 | --- | --- | ---: | ---: | ---: | ---: | --- |
 | inputiso1p_1 | A=0 SLEEP=0 | 1.016e-14 | 1.016e-14 | -2.8e-08 | 5.081e-16 | agrees |
-| inputiso1p_1 | A=0 SLEEP=1 | 2.109e-16 | 2.109e-16 | -0.00037 | 1.054e-17 | agrees |
+| inputiso1p_1 | A=0 SLEEP=1 | 2.109e-16 | 2.109e-16 | +0.004 | 1.054e-17 | agrees |
 | inputiso1p_1 | A=1 SLEEP=0 | 1.555e-13 | 1.555e-13 | +2e-08 | 7.773e-15 | agrees |
 | inputiso1p_1 | A=1 SLEEP=1 | 1.555e-13 | 1.555e-13 | +1.1e-06 | 7.773e-15 | agrees |
 | isobufsrc_4 | A=0 SLEEP=0 | 4.07e-14 | 4.07e-14 | -1.1e-08 | 2.035e-15 | agrees |
-| isobufsrc_4 | A=0 SLEEP=1 | 4.07e-14 | 4.07e-14 | -1.9e-08 | 2.035e-15 | agrees |
+| isobufsrc_4 | A=0 SLEEP=1 | 4.07e-14 | 4.07e-14 | -4.8e-09 | 2.035e-15 | agrees |
 | isobufsrc_4 | A=1 SLEEP=0 | 1.068e-14 | 1.068e-14 | +3.2e-08 | 5.341e-16 | agrees |
-| isobufsrc_4 | A=1 SLEEP=1 | 1.026e-14 | 1.026e-14 | +0.01 | 5.132e-16 | agrees |
+| isobufsrc_4 | A=1 SLEEP=1 | 1.027e-14 | 1.027e-14 | +0.013 | 5.133e-16 | agrees |
 
 ### ff_100C_1v95
 
@@ -128,7 +133,7 @@ At every configured corner of a swept process and supply whose temperature is a 
 | isobufsrc_4 | A=0 SLEEP=0 | 1.274e-10 | 1.274e-10 | -2.5e-09 | 6.371e-12 | agrees |
 | isobufsrc_4 | A=0 SLEEP=1 | 1.054e-10 | 1.054e-10 | -1e-05 | 5.269e-12 | agrees |
 | isobufsrc_4 | A=1 SLEEP=0 | 6.25e-10 | 6.25e-10 | +4.3e-09 | 3.125e-11 | agrees |
-| isobufsrc_4 | A=1 SLEEP=1 | 5.973e-11 | 5.973e-11 | -7.9e-07 | 2.986e-12 | agrees |
+| isobufsrc_4 | A=1 SLEEP=1 | 5.973e-11 | 5.973e-11 | -9.6e-07 | 2.986e-12 | agrees |
 
 ## Kit tables at 100 C
 

@@ -13,13 +13,13 @@ Converged observations out of all observations of each state, and the total leak
 | cell | state | 1e-15 S | 1e-16 S | 1e-17 S | 1e-18 S |
 | --- | --- | --- | --- | --- | --- |
 | inputiso1p_1 | A=0 SLEEP=0 | 5/5, 0.7139 | 5/5, 0.7052 | 5/5, 0.7043 | 5/5, 0.7042 |
-| inputiso1p_1 | A=0 SLEEP=1 | 5/5, 0.3076 | 5/5, 0.2983 | 4/5, 0.2973 | 4/5, 0.2972 |
+| inputiso1p_1 | A=0 SLEEP=1 | 5/5, 0.3076 | 4/5, 0.2982 | 4/5, 0.2973 | 4/5, 0.2972 |
 | inputiso1p_1 | A=1 SLEEP=0 | 5/5, 3.452 | 5/5, 3.446 | 5/5, 3.445 | 5/5, 3.445 |
 | inputiso1p_1 | A=1 SLEEP=1 | 5/5, 3.451 | 5/5, 3.445 | 5/5, 3.445 | 5/5, 3.445 |
 | isobufsrc_4 | A=0 SLEEP=0 | 5/5, 2.596 | 5/5, 2.581 | 5/5, 2.58 | 5/5, 2.579 |
-| isobufsrc_4 | A=0 SLEEP=1 | 5/5, 2.593 | 4/5, 2.578 | 5/5, 2.576 | 5/5, 2.576 |
+| isobufsrc_4 | A=0 SLEEP=1 | 5/5, 2.593 | 5/5, 2.578 | 4/5, 2.576 | 5/5, 2.576 |
 | isobufsrc_4 | A=1 SLEEP=0 | 5/5, 2.258 | 5/5, 2.231 | 5/5, 2.229 | 5/5, 2.229 |
-| isobufsrc_4 | A=1 SLEEP=1 | 5/5, 0.7287 | 5/5, 0.6993 | 4/5, 0.6963 | 4/5, 0.696 |
+| isobufsrc_4 | A=1 SLEEP=1 | 5/5, 0.7287 | 5/5, 0.6993 | 5/5, 0.6963 | 5/5, 0.696 |
 
 - Every observation converged at: 1e-15 S.
 - Every state passed its screen at: 1e-15 S, 1e-16 S, 1e-17 S, 1e-18 S.
@@ -28,33 +28,37 @@ Converged observations out of all observations of each state, and the total leak
 
 Observations that did not converge:
 
-- 1e-16 S: isobufsrc_4 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: Dynamic gmin)
+- 1e-16 S: inputiso1p_1 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-17 S: inputiso1p_1 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
-- 1e-17 S: isobufsrc_4 A=1 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-17 S: isobufsrc_4 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-18 S: inputiso1p_1 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
-- 1e-18 S: isobufsrc_4 A=1 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: Dynamic gmin)
 
 ### ss_n40C_1v44
 
 | cell | state | 1e-15 S | 1e-16 S | 1e-17 S | 1e-18 S |
 | --- | --- | --- | --- | --- | --- |
-| inputiso1p_1 | A=0 SLEEP=0 | 5/5, 0.01638 | 5/5, 0.01078 | 4/5, 0.01022 | 4/5, 0.01016 |
-| inputiso1p_1 | A=0 SLEEP=1 | 5/5, 0.006827 | 4/5, 0.000825 | 4/5, 0.0002659 | 3/5, 0.0002109 |
-| inputiso1p_1 | A=1 SLEEP=0 | 5/5, 0.1596 | 5/5, 0.1559 | 4/5, 0.1555 | 4/5, 0.1555 |
+| inputiso1p_1 | A=0 SLEEP=0 | 5/5, 0.01638 | 4/5, 0.01078 | 4/5, 0.01022 | 4/5, 0.01016 |
+| inputiso1p_1 | A=0 SLEEP=1 | 4/5, 0.006794 | 3/5, 0.0008402 | 4/5, 0.0002659 | 3/5, 0.0002109 |
+| inputiso1p_1 | A=1 SLEEP=0 | 5/5, 0.1596 | 4/5, 0.1559 | 4/5, 0.1555 | 4/5, 0.1555 |
 | inputiso1p_1 | A=1 SLEEP=1 | 5/5, 0.1596 | 5/5, 0.1559 | 4/5, 0.1555 | 4/5, 0.1555 |
-| isobufsrc_4 | A=0 SLEEP=0 | 5/5, 0.05105 | 4/5, 0.04172 | 4/5, 0.04079 | 4/5, 0.0407 |
-| isobufsrc_4 | A=0 SLEEP=1 | 5/5, 0.05105 | 3/5, 0.04172 | 3/5, 0.04079 | 3/5, 0.0407 |
+| isobufsrc_4 | A=0 SLEEP=0 | 4/5, 0.05105 | 4/5, 0.04172 | 4/5, 0.04079 | 4/5, 0.0407 |
+| isobufsrc_4 | A=0 SLEEP=1 | 4/5, 0.05105 | 3/5, 0.04172 | 3/5, 0.04079 | 3/5, 0.0407 |
 | isobufsrc_4 | A=1 SLEEP=0 | 5/5, 0.02933 | 4/5, 0.01253 | 4/5, 0.01085 | 4/5, 0.01068 |
-| isobufsrc_4 | A=1 SLEEP=1 | 5/5, 0.03094 | 3/5, 0.01232 | 4/5, 0.01043 | 4/5, 0.01026 |
+| isobufsrc_4 | A=1 SLEEP=1 | 5/5, 0.03076 | 3/5, 0.01232 | 3/5, 0.01044 | 3/5, 0.01027 |
 
-- Every observation converged at: 1e-15 S.
+- Every observation converged at: none.
 - Every state passed its screen at: 1e-15 S, 1e-17 S, 1e-18 S.
 - Chosen by the screen rule: 1e-18 S; utdrip.toml holds 1e-18 S.
-- The convergence rule would take 1e-15 S, where inputiso1p_1 A=0 SLEEP=1 reads 32.37 times its value at 1e-18 S.
 
 Observations that did not converge:
 
+- 1e-15 S: inputiso1p_1 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-15 S: isobufsrc_4 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-15 S: isobufsrc_4 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-16 S: inputiso1p_1 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-16 S: inputiso1p_1 A=0 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-16 S: inputiso1p_1 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-16 S: inputiso1p_1 A=1 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-16 S: isobufsrc_4 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-16 S: isobufsrc_4 A=0 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-16 S: isobufsrc_4 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
@@ -69,6 +73,7 @@ Observations that did not converge:
 - 1e-17 S: isobufsrc_4 A=0 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-17 S: isobufsrc_4 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-17 S: isobufsrc_4 A=1 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-17 S: isobufsrc_4 A=1 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-17 S: isobufsrc_4 A=1 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-18 S: inputiso1p_1 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-18 S: inputiso1p_1 A=0 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
@@ -80,6 +85,7 @@ Observations that did not converge:
 - 1e-18 S: isobufsrc_4 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-18 S: isobufsrc_4 A=1 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-18 S: isobufsrc_4 A=1 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-18 S: isobufsrc_4 A=1 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: Dynamic gmin)
 
 ### ff_100C_1v95
 
@@ -104,22 +110,23 @@ At ss_n40C_1v44, with the other two settings at their utdrip.toml values.
 
 Each observation's booked figures (power per supply pin and total) are compared with the same observation in the run tightened tenfold. The raw pin currents are shown beside them: a pin that carries a few 1e-18 A while the well carries 1e-12 A can move by percent while no booked figure moves.
 
+reltol is offered only at 0.0001 or tighter, ten times under the tightest agreement bound on these runs (well split 0.1%, observation range 2%), so 0.001 is not run.
+
 | setting | value | worst move of a booked figure (%) | worst move of a raw pin current (%) | observations not converged in both |
 | --- | --- | --- | --- | --- |
-| reltol | 0.001 | 0.02419 | 0.02419 | 11 |
-| reltol | 0.0001 | 0.01879 | 0.02735 | 15 |
-| reltol | 1e-05 | 0 | 0 | 20 |
-| vntol | 1e-06 | 0.05341 | 0.07756 | 10 |
-| vntol | 1e-07 | 0 | 0 | 10 |
-| vntol | 1e-08 | 0 | 0 | 10 |
-| vntol | 1e-09 | 0 | 0 | 10 |
-| abstol | 1e-18 | 0.5693 | 0.8289 | 10 |
-| abstol | 1e-19 | 0.025 | 0.03629 | 10 |
-| abstol | 1e-20 | 0.0455 | 0.06608 | 10 |
-| abstol | 1e-21 | 0.01747 | 0.02537 | 10 |
-| abstol | 1e-22 | 0 | 0 | 10 |
+| reltol | 0.0001 | 0.02422 | 0.02735 | 13 |
+| reltol | 1e-05 | 0.03202 | 0.04649 | 17 |
+| vntol | 1e-06 | 0.01108 | 0.01108 | 11 |
+| vntol | 1e-07 | 0 | 0 | 11 |
+| vntol | 1e-08 | 0 | 0 | 11 |
+| vntol | 1e-09 | 0 | 0 | 11 |
+| abstol | 1e-18 | 0.5693 | 0.8289 | 12 |
+| abstol | 1e-19 | 0.01879 | 0.02735 | 11 |
+| abstol | 1e-20 | 0.009467 | 0.01378 | 11 |
+| abstol | 1e-21 | 0.03582 | 0.04608 | 11 |
+| abstol | 1e-22 | 0 | 0 | 11 |
 
-- reltol: chosen 0.001, utdrip.toml holds 0.001.
+- reltol: chosen 0.0001, utdrip.toml holds 0.0001.
 - vntol: chosen 1e-06, utdrip.toml holds 1e-06.
 - abstol: chosen 1e-19, utdrip.toml holds 1e-19.
 - smallest resolved rail share: 7.057e-15 A, inputiso1p_1 A=0 SLEEP=0 VPWR at ss_n40C_1v44.
