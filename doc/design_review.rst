@@ -535,7 +535,7 @@ Rows R1 to R3 are the three weaknesses the review of the next release named. R4 
    * - R2
      - The well split's 0.1% bound equalled the states' reltol of 1e-3, and the reference's 0.5% KCL checks stood only five times above its reltol of 1e-3, so either could judge the solver's own tolerance. A temperature test run saw a fresh start miss the split by 0.15%.
      - medium-high
-     - The configuration loader refuses a bound under ten times the reltol of the runs it judges (the well split and the observation range against [solver], the KCL checks against [reference]) and names both figures. reltol is 1e-4 in both, and the study offers only reltol steps that keep the rule. At reltol 1e-4 the release sweeps and one hdll operating point needed more Newton iterations, so the states and study decks set itl1 = 500 and itl2 = 2000, the temperature study itl1 = 500 and itl2 = 10000, and the reference itl1 = 500 and itl2 = 2000. Against the figures at reltol 1e-3 the written figures moved by at most 0.0048% (VPWR of inputiso1p_1 with A=0 and SLEEP=1 at ss) and, for the hdll twins, 0.023% (isobufsrc_4 with A=1 and SLEEP=1 at ss_n40C_1v44), under the study's 0.5%. The states stage costs more, because a settle that fails now fails with a higher limit at every step (reports/ci_time.md).
+     - The configuration loader refuses a bound under ten times the reltol of the runs it judges (the well split and the observation range against [solver], the KCL checks against [reference]) and names both figures. reltol is 1e-4 in both, and the study offers only reltol steps that keep the rule. At reltol 1e-4 the release sweeps and one hdll operating point needed more Newton iterations, so the states and study decks set itl1 = 500 and, where they release a stored level, itl2 = 2000; the temperature study sets itl1 = 500, itl2 = 500 and 10000 for the latch; the reference sets itl1 = 500 and itl2 = 2000. Against the figures at reltol 1e-3 the written figures moved by at most 0.0048% (VPWR of inputiso1p_1 with A=0 and SLEEP=1 at ss) and, for the hdll twins, 0.0032% (VPWR of isobufsrc_4 with A=1 and SLEEP=1 at ss_n40C_1v44), under the study's 0.5%. A settle that fails costs more under a higher limit, so only the decks that need it take one; reports/ci_time.md gives the states stage before and after.
      - tests/test_config.py (just past ten times on both sides, the two figures swapped, each bound against its own runs); tests/test_study.py::test_study_offers_only_reltol_under_the_bounds; ``make study`` (reltol 1e-4 chosen); reports/ci_time.md, section Solver tolerance
    * - R3
      - ``option noopiter`` was thought to have no effect in ngspice 45, so op_gmin might not step gmin.

@@ -5,7 +5,7 @@ import pandas as pd
 import pytest
 
 from conftest import ISOBUF, NETLISTS
-from utdrip import netlist
+from utdrip import netlist, states
 from utdrip.liberty import writer
 from utdrip.records import STATE_COLUMNS
 from utdrip.spice import Block
@@ -137,3 +137,15 @@ def test_latch_group_read_by_opensta(config, tmp_path):
     assert done.returncode == 0
     assert "warning" not in (done.stdout + done.stderr).lower()
     assert "error" not in (done.stdout + done.stderr).lower()
+
+
+# NEWTON LIMITS
+@pytest.mark.parametrize("cells, limit", [([LATCH], 2000), ([ISOBUF], 100), ([ISOBUF, LATCH], 2000)])
+def test_release_of_a_stored_level_takes_the_held_limit(simulator, cells, limit):
+    entries = []
+    for name in cells:
+        corner, cell, found, path = netlist.prepare(simulator, SS, name, NETLISTS)
+        entries.append((cell, found, path))
+    deck = states.build_deck(simulator, corner, entries, corner.gmin,
+                             states.tolerances_of(simulator), resolve_only=len(cells) > 1)
+    assert f"option itl1=500 itl2={limit}\n" in deck

@@ -411,7 +411,7 @@ def test_deck_keeps_the_states_conventions(simulator):
     state = states.enumerate_states(subckt, cell, process.vdd)[0]
     deck = build_deck(simulator, process, cell, subckt, path, [(state, grid())])
     assert f'.lib "{simulator.deck_models(process)}" ss' in deck
-    assert "set num_threads=1" in deck and "option itl1=500 itl2=10000" in deck
+    assert "set num_threads=1" in deck and "option itl1=500 itl2=500" in deck
     assert ".option gmin=1e-18 reltol=0.0001 vntol=1e-06 abstol=1e-19" in deck
     assert "VVPWR VPWR 0 0\n" in deck and "VVGND VGND 0 -1.6\n" in deck
     assert "dc temp 175 -40 -5\nwrdata s0_t175_-40.txt v(hold) v(temperature)" in deck
@@ -440,10 +440,10 @@ def test_step_lost_in_the_sweep_is_measured_again_from_a_settle_start(simulator,
     text = simulator.path.read_text()
     loose = text.replace("reltol = 1e-4\nvntol", "reltol = 1e-3\nvntol", 1)
     loose = loose.replace("split_pct = 0.1\n", "split_pct = 1.0\n", 1)
-    loose = loose.replace("itl1 = 500            # Newton limits", "itl1 = 100  # Newton limits")
-    loose = loose.replace("itl2 = 10000 ", "itl2 = 500 ")
+    loose = loose.replace("itl1 = 500\nitl2 = 500\nitl2_held = 10000 ",
+                          "itl1 = 100\nitl2 = 500\nitl2_held = 500 ")
     assert loose.count("reltol = 1e-3") == 1 and "split_pct = 1.0" in loose
-    assert "itl1 = 100  # Newton limits" in loose and "itl2 = 500 " in loose
+    assert "itl1 = 100\nitl2 = 500\nitl2_held = 500 " in loose
     path = tmp_path / "loose.toml"
     path.write_text(loose)
     found = simulate_cell(path, SS, latch, tmp_path / "sweep", NETLISTS)

@@ -232,7 +232,8 @@ def build_deck(config, corner, entries, gmin, tolerances, resolve_only=False, wh
         "states.sp.j2", title=" ".join(cell.name for cell, _, _ in entries), corner=corner,
         gmin=f"{gmin:g}", models=config.deck_models(corner, whole), instances=instances,
         free_nodes=holds, named=named,
-        hold_ohms=f"{HOLD_OHMS:g}", probes=probes, **iteration_limits(config.solver),
+        hold_ohms=f"{HOLD_OHMS:g}", probes=probes,
+        **iteration_limits(config.solver, named),
         phases=observation_plan(vdd, resolve_only, named), states=states, **tolerances)
 
 
@@ -516,9 +517,11 @@ def settings_of(config):
     return settings
 
 
-def iteration_limits(settings):
-    """Newton limits of an operating point (itl1) and of each sweep step (itl2)."""
-    return {name: int(settings[name]) for name in ("itl1", "itl2")}
+def iteration_limits(settings, held=False):
+    """Newton limits of an operating point (itl1) and of each sweep step (itl2); a deck that
+    releases a stored level takes itl2_held."""
+    return {"itl1": int(settings["itl1"]),
+            "itl2": int(settings["itl2_held" if held else "itl2"])}
 
 
 def tolerances_of(config, overrides=None):

@@ -134,7 +134,8 @@ def method_section(run_line, config, process_list, runs, wall):
                      f"| {config.solver['vntol']:g} | {config.solver['abstol']:g} |")
     sessions = sum(run.sessions for run in runs)
     lines += ["", f"Every session runs one ngspice thread with itl1 = {config.temperature['itl1']} "
-              f"and itl2 = {config.temperature['itl2']}. The "
+              f"and itl2 = {config.temperature['itl2']}, or itl2 = "
+              f"{config.temperature['itl2_held']} in a cell with a stored level. The "
               f"{sessions} sessions of {len(runs)} cell sweeps took {wall:.1f} s wall.", ""]
     return lines
 

@@ -116,7 +116,7 @@ reports/tolerance.md holds the study and the command that made it. gmin is the l
 
 A bound on two readings of one solution judges the solver's own tolerance when it stands near reltol. The well split (0.1%) compares I(VPB) with the sum of the bulk currents of the same operating point, and the reference's KCL checks (0.5%) compare rails of one reference solution, so each must stand at least ten times above the reltol of the runs it judges. The screen's 2% range across observations is held to the same rule. The configuration loader refuses any configuration that breaks it and names both figures, and the study offers only reltol steps that keep it, so 1e-3 is no longer run. At reltol 1e-3 the split had rejected a step of the temperature study that was 0.15% off on a fresh start (section Temperature study).
 
-At reltol 1e-4 the release sweeps need more Newton iterations than ngspice's defaults allow. With the default itl2 the session at ten times gmin failed the latch at ss (D=0 SLEEP_B=0 Q=0, and Q=1 at itl2 1000), and with the default itl1 the plain operating point of the hdll inputiso1p_1 with A=0 and SLEEP=1 failed at ss_n40C_1v44. The states and study decks therefore set itl1 = 500 and itl2 = 2000 ([solver] in utdrip.toml), and the temperature study, whose cold latch steps need more, itl2 = 10000 (section Temperature study). A sweep step that still fails falls back to stepping with the same limit for every step, so a settle that does not converge costs far more iterations than before. On two cores the states stage took 157.5 s against 44.5 s at reltol 1e-3 and the former limits, median of three runs each (reports/ci_time.md, section Solver tolerance).
+At reltol 1e-4 some releases need more Newton iterations than ngspice's defaults allow. With the default itl2 the session at ten times gmin failed the latch at ss (D=0 SLEEP_B=0 Q=0, and Q=1 at itl2 1000), and with the default itl1 the plain operating point of the hdll inputiso1p_1 with A=0 and SLEEP=1 failed at ss_n40C_1v44. The states and study decks therefore set itl1 = 500, and a deck that releases a stored level (the latch's own, and the session at ten times gmin) sets itl2 = 2000 ([solver] itl2_held in utdrip.toml). Every other deck keeps itl2 = 100, which is what ngspice applies for its default of 50. A sweep step that still fails falls back to stepping with the same limit at every step, so a settle that fails costs about itl2 / 100 times as much as before. We first set itl2 = 2000 in every deck. That took the states stage on two cores from 44.5 s to 157.5 s, and the settles it made slow failed at either limit: with itl2 = 100 in the decks without a stored level only one state keeps an observation fewer (clkinvkapwr_2 A=1 at ss, 4 of 5), and every state passes. reports/ci_time.md, section Solver tolerance, gives the states stage's time on two cores before and after.
 
 A share is resolved when it moves by less than 5% or 1e-20 W in a separate session at ten times gmin. That session holds every cell of the corner, each with its own sources, and takes only the plain operating point. A state whose block is missing from that session, or whose point there did not converge, fails the states stage. An unresolved share is written as measured and marked as a gmin upper bound in the findings. The one such share in this release is KAPWR of clkinvkapwr_2 with A=0 at ss (5.7e-18 W at 1e-18 S, 5.2e-17 W at 1e-17 S).
 
@@ -266,7 +266,7 @@ The combinational states take the plain operating point, which is the states sta
 
 We sweep from hot to cold because a start from scratch is least reliable where the off currents are smallest. In our runs every convergence message came from a step at or below -25 C. At reltol 1e-3 a held start of the ss hold state D=0 SLEEP_B=0 Q=1 at -40 C released to Q = 0 V, and the states stage's op observation of that state fails at -40 C at either reltol. At reltol 1e-4 the sweep keeps that state's level at every step.
 
-itl1 is 500 and itl2 10000 ([temperature] in utdrip.toml), rather than ngspice's 100 and 50. With abstol 1e-19 A several steps needed more than 50 iterations, and a step past the limit falls back to gmin and source stepping inside the sweep, where its messages can't be tied to that step. At reltol 1e-4 the latch at ss left steps unconverged with the states stage's itl2 of 2000 (-40 C of D=0 SLEEP_B=0 Q=1, which neither settle start recovered, and -25 C of Q=0), and at itl2 500 (-25 C and -30 C).
+itl1 is 500 and itl2 500, and itl2 is 10000 in the latch's sessions ([temperature] in utdrip.toml), rather than ngspice's 100 and 50. With abstol 1e-19 A several steps needed more than 50 iterations, and a step past the limit falls back to gmin and source stepping inside the sweep, where its messages can't be tied to that step. At reltol 1e-4 the latch at ss left steps unconverged with the states stage's itl2 of 2000 (-40 C of D=0 SLEEP_B=0 Q=1, which neither settle start recovered, and -25 C of Q=0), and at itl2 500 (-25 C and -30 C).
 
 Every step is checked as follows:
 

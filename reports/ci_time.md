@@ -64,7 +64,7 @@ The states stage of the six cells at the six corners (`utdrip states -j 2`), run
 | after, reltol 1e-4 | 157.5 | 296.4 |
 | after / before, median over the run pairs | 3.58 | 4.18 |
 
-The cost is in settles that fail. A release step that does not converge falls back to gmin and source stepping, each step of which may now take 2000 iterations instead of 100. At tt the session of inputisolatch_1, whose three held-low settles fail, took 81.6 s in a run on seven workers against 5.5 s before. Every state passes as before, and the written figures moved by at most 0.0048% (0.023% for the hdll twins).
+The cost is in settles that fail. A release step that does not converge falls back to gmin and source stepping, each step of which may now take 2000 iterations instead of 100. At tt the session of inputisolatch_1, whose three held-low settles fail, took 81.6 s in a run on seven workers against 5.5 s before. Every state passes as before, and the written figures moved by at most 0.0048% (0.0032% for the hdll twins).
 
 The other stages that run the states decks grew the same way. Wall times of `make all` on seven workers, against the same stages of the run before the change on six:
 

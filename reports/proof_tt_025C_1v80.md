@@ -1,6 +1,6 @@
 # Proof at tt_025C_1v80
 
-Run: `utdrip proof, 2026-12-20 11:21 UTC`
+Run: `utdrip proof, 2026-12-20 12:53 UTC`
 
 OpenSTA reads the characterisation library and one rail view per supply pin, applies each vector of proof/vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/lpflow_cells.v. The reference is a separate ngspice session for each cell of each vector, built by the proof from the same netlist and build/extracted, with node 0 at ground and one source per pin. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views must meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
 
@@ -48,7 +48,7 @@ The largest difference between the device bulk currents and I(VPB) was -6.38e-15
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | 8.993 | 8.993 | -7.539e-07 | 1 | pass |
 | v2 | clkinvkapwr_2 | A=0 | 0.1094 | 0.1094 | 3.226e-08 | 1 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | 4.341 | 4.341 | 5.387e-08 | 1 | pass |
-| v2 | inputiso1p_1 | A=0 SLEEP=1 | 0.3534 | 0.3534 | 4.716e-08 | 1 | pass |
+| v2 | inputiso1p_1 | A=0 SLEEP=1 | 0.3534 | 0.3534 | -7.388e-07 | 1 | pass |
 | v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 54.56 | 54.56 | 0.003456 | 2.728 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 8.156 | 8.156 | -8.644e-07 | 1 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | 6.341 | 6.341 | 9.086e-08 | 1 | pass |
@@ -60,7 +60,7 @@ The largest difference between the device bulk currents and I(VPB) was -6.38e-15
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | 8.993 | 8.993 | -7.539e-07 | 1 | pass |
 | v4 | clkinvkapwr_2 | A=0 | 0.1094 | 0.1094 | 3.226e-08 | 1 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | 11.01 | 11.01 | 6.906e-06 | 1 | pass |
-| v4 | inputiso1p_1 | A=0 SLEEP=1 | 0.3534 | 0.3534 | 4.716e-08 | 1 | pass |
+| v4 | inputiso1p_1 | A=0 SLEEP=1 | 0.3534 | 0.3534 | -7.388e-07 | 1 | pass |
 | v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 46.74 | 46.73 | 0.003457 | 2.337 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 8.075 | 8.075 | -4.248e-06 | 1 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | 6.341 | 6.341 | 9.086e-08 | 1 | pass |
@@ -117,7 +117,7 @@ The largest difference between the device bulk currents and I(VPB) was -6.38e-15
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 4.341 | 4.341 | -2.645e-05 | 0.217 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 0.3534 | 0.3534 | -1.186e-05 | 0.01767 | pass |
+| v2 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 0.3534 | 0.3534 | -1.265e-05 | 0.01767 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWR | 11.03 | 11.03 | 3.549e-05 | 0.5516 | pass |
@@ -153,7 +153,7 @@ The largest difference between the device bulk currents and I(VPB) was -6.38e-15
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 11.01 | 11.01 | 2.428e-06 | 0.5503 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 0.3534 | 0.3534 | -1.186e-05 | 0.01767 | pass |
+| v4 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 0.3534 | 0.3534 | -1.265e-05 | 0.01767 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 3.208 | 3.208 | 2.018e-05 | 0.1604 | pass |
@@ -194,7 +194,7 @@ The largest difference between the device bulk currents and I(VPB) was -6.38e-15
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | VPWR | 11.03 | 11.03 | -8.7e-07 | 0.5516 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v0 | inputiso1p_1 | A=1 SLEEP=1 | VPWR | 4.254 | 4.254 | -2.11e-07 | 0.2127 | pass |
+| v0 | inputiso1p_1 | A=1 SLEEP=1 | VPWR | 4.254 | 4.254 | -1.68e-07 | 0.2127 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | VPWR | 11.01 | 11.01 | -6e-08 | 0.5503 | pass |
@@ -230,7 +230,7 @@ The largest difference between the device bulk currents and I(VPB) was -6.38e-15
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 4.341 | 4.341 | 5.4e-08 | 0.217 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v2 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 0.3534 | 0.3534 | 8.5e-09 | 0.01767 | pass |
+| v2 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 0.3534 | 0.3534 | 1.24e-08 | 0.01767 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWR | 11.03 | 11.03 | -8.7e-07 | 0.5516 | pass |
@@ -266,7 +266,7 @@ The largest difference between the device bulk currents and I(VPB) was -6.38e-15
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 11.01 | 11.01 | -9e-08 | 0.5503 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v4 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 0.3534 | 0.3534 | 8.5e-09 | 0.01767 | pass |
+| v4 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 0.3534 | 0.3534 | 1.24e-08 | 0.01767 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 3.208 | 3.208 | -7.8e-08 | 0.1604 | pass |
@@ -330,7 +330,7 @@ report_power on the library itself, unsplit, against the reference total. OpenST
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | 8.993 | 8.993 | 1.184e-06 | 0 |
 | v2 | clkinvkapwr_2 | A=0 | 4.115 | 0.1094 | -4.006 | 0.1094 |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | 4.341 | 4.341 | -5.387e-08 | 0 |
-| v2 | inputiso1p_1 | A=0 SLEEP=1 | 0.3534 | 0.3534 | -4.716e-08 | 0 |
+| v2 | inputiso1p_1 | A=0 SLEEP=1 | 0.3534 | 0.3534 | 7.388e-07 | 0 |
 | v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 11.03 | 54.56 | 43.52 | 43.53 |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 8.156 | 8.156 | 8.644e-07 | 0 |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | 6.341 | 6.341 | 4.674e-08 | 0 |
@@ -342,7 +342,7 @@ report_power on the library itself, unsplit, against the reference total. OpenST
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | 8.993 | 8.993 | 1.184e-06 | 0 |
 | v4 | clkinvkapwr_2 | A=0 | 4.115 | 0.1094 | -4.006 | 0.1094 |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | 11.01 | 11.01 | -6.906e-06 | 0 |
-| v4 | inputiso1p_1 | A=0 SLEEP=1 | 0.3534 | 0.3534 | -4.716e-08 | 0 |
+| v4 | inputiso1p_1 | A=0 SLEEP=1 | 0.3534 | 0.3534 | 7.388e-07 | 0 |
 | v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 3.208 | 46.73 | 43.52 | 43.53 |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 8.075 | 8.075 | 4.248e-06 | 0 |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | 6.341 | 6.341 | 4.674e-08 | 0 |

@@ -1,6 +1,6 @@
 # Temperature study
 
-Run: `utdrip temperature -j 7, 2026-12-20 11:33 UTC`
+Run: `utdrip temperature -j 8, 2026-12-20 12:50 UTC`
 
 Every figure above 125 C is a model extrapolation, because the models are used there past the highest temperature they are trusted at.
 
@@ -12,7 +12,7 @@ Each process is swept at its own supply from 175 C down to -40 C in 5 C steps, i
 | ss 1.60 V | ss_n40C_1v60.spice | 1.6 | 1e-18 | 0.0001 | 1e-06 | 1e-19 |
 | ff 1.95 V | ff_100C_1v95.spice | 1.95 | 1e-18 | 0.0001 | 1e-06 | 1e-19 |
 
-Every session runs one ngspice thread with itl1 = 500 and itl2 = 10000. The 37 sessions of 18 cell sweeps took 173.4 s wall.
+Every session runs one ngspice thread with itl1 = 500 and itl2 = 500, or itl2 = 10000 in a cell with a stored level. The 41 sessions of 18 cell sweeps took 123.3 s wall.
 
 ## Activation energy and the 150 C ratio
 
@@ -33,7 +33,7 @@ The energy comes from a least-squares line of ln P against 1/T over the accepted
 | lpflow_inputiso1p_1 | A=1 SLEEP=0 | no single energy | 0.6363 | 3.475e-10 | 1.258 | 1 |
 | lpflow_inputiso1p_1 | A=1 SLEEP=1 | no single energy | 0.6353 | 3.158e-10 | 1.285 | 6 |
 | lpflow_isobufsrckapwr_16 | A=0 SLEEP=0 | no single energy | 0.5437 | 6.652e-09 | 1.155 | 1 |
-| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | no single energy | 0.5369 | 5.913e-09 | 1.178 | 1 |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | no single energy | 0.5369 | 5.913e-09 | 1.178 | 3 |
 | lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | no single energy | 0.7382 | 3.983e-09 | 1.146 | 1 |
 | lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | no single energy | 0.5466 | 7.015e-09 | 1.132 | 1 |
 | lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | no single energy | 0.5750 | 1.408e-09 | 1.148 | 7 |
@@ -87,7 +87,7 @@ The energy comes from a least-squares line of ln P against 1/T over the accepted
 | lpflow_inputiso1p_1 | A=1 SLEEP=0 | no single energy | 0.7352 | 1.884e-09 | 1.083 | 1 |
 | lpflow_inputiso1p_1 | A=1 SLEEP=1 | no single energy | 0.7315 | 9.603e-10 | 1.155 | 1 |
 | lpflow_isobufsrckapwr_16 | A=0 SLEEP=0 | no single energy | 0.7101 | 1.795e-07 | 0.988 | 1 |
-| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | no single energy | 0.6984 | 1.461e-07 | 0.993 | 1 |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | no single energy | 0.6984 | 1.461e-07 | 0.993 | 3 |
 | lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | no single energy | 0.8052 | 5.458e-08 | 1.041 | 1 |
 | lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | no single energy | 0.7159 | 1.748e-07 | 0.986 | 1 |
 | lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | no single energy | 0.7604 | 2.244e-08 | 1.021 | 1 |
@@ -120,6 +120,8 @@ The energy comes from a least-squares line of ln P against 1/T over the accepted
 - tt 1.80 V, lpflow_inputiso1p_1 A=1 SLEEP=1, 10 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
 - tt 1.80 V, lpflow_inputiso1p_1 A=1 SLEEP=1, -20 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
 - tt 1.80 V, lpflow_inputiso1p_1 A=1 SLEEP=1, -35 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
+- tt 1.80 V, lpflow_isobufsrckapwr_16 A=0 SLEEP=1, 175 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
+- tt 1.80 V, lpflow_isobufsrckapwr_16 A=0 SLEEP=1, 65 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
 - tt 1.80 V, lpflow_inputisolatch_1 D=0 SLEEP_B=0 Q=0, 175 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
 - tt 1.80 V, lpflow_inputisolatch_1 D=0 SLEEP_B=0 Q=0, 65 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
 - tt 1.80 V, lpflow_inputisolatch_1 D=0 SLEEP_B=0 Q=0, 10 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
@@ -131,6 +133,8 @@ The energy comes from a least-squares line of ln P against 1/T over the accepted
 - tt 1.80 V, lpflow_inputisolatch_1 D=1 SLEEP_B=0 Q=1, 10 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
 - tt 1.80 V, lpflow_inputisolatch_1 D=1 SLEEP_B=0 Q=1, -20 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
 - tt 1.80 V, lpflow_inputisolatch_1 D=1 SLEEP_B=0 Q=1, -35 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
+- ff 1.95 V, lpflow_isobufsrckapwr_16 A=0 SLEEP=1, 175 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
+- ff 1.95 V, lpflow_isobufsrckapwr_16 A=0 SLEEP=1, 65 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
 
 ## Leakage that falls as temperature rises
 
@@ -162,13 +166,13 @@ At every configured corner of a swept process and supply whose temperature is a 
 | lpflow_isobufsrc_4 | A=1 SLEEP=0 | 4.341e-12 | 4.341e-12 | +2.9e-09 | 2.17e-13 | agrees |
 | lpflow_isobufsrc_4 | A=1 SLEEP=1 | 3.208e-12 | 3.207e-12 | -0.0058 | 1.604e-13 | agrees |
 | lpflow_inputiso1p_1 | A=0 SLEEP=0 | 2.817e-12 | 2.817e-12 | -1.1e-08 | 1.409e-13 | agrees |
-| lpflow_inputiso1p_1 | A=0 SLEEP=1 | 3.534e-13 | 3.534e-13 | -8.2e-06 | 1.767e-14 | agrees |
+| lpflow_inputiso1p_1 | A=0 SLEEP=1 | 3.534e-13 | 3.534e-13 | +0.00022 | 1.767e-14 | agrees |
 | lpflow_inputiso1p_1 | A=1 SLEEP=0 | 4.257e-12 | 4.257e-12 | -2.1e-09 | 2.129e-13 | agrees |
-| lpflow_inputiso1p_1 | A=1 SLEEP=1 | 4.254e-12 | 4.254e-12 | +2.3e-08 | 2.127e-13 | agrees |
+| lpflow_inputiso1p_1 | A=1 SLEEP=1 | 4.254e-12 | 4.254e-12 | +1e-06 | 2.127e-13 | agrees |
 | lpflow_isobufsrckapwr_16 | A=0 SLEEP=0 | 5.456e-11 | 5.456e-11 | +7.3e-09 | 2.728e-12 | agrees |
 | lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 5.453e-11 | 5.453e-11 | +8e-08 | 2.727e-12 | agrees |
 | lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 1.604e-11 | 1.604e-11 | -5.6e-09 | 8.022e-13 | agrees |
-| lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 4.674e-11 | 4.673e-11 | -0.00039 | 2.337e-12 | agrees |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 4.674e-11 | 4.673e-11 | -0.0004 | 2.337e-12 | agrees |
 | lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 8.087e-12 | 8.087e-12 | +2.2e-05 | 4.044e-13 | agrees |
 | lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 7.22e-12 | 7.22e-12 | -2.9e-06 | 3.61e-13 | agrees |
 | lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 8.075e-12 | 8.075e-12 | +2.6e-06 | 4.037e-13 | agrees |

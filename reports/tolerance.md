@@ -15,11 +15,11 @@ Converged observations out of all observations of each state, and the total leak
 | lpflow_clkinvkapwr_2 | A=0 | 5/5, 0.1159 | 5/5, 0.1101 | 5/5, 0.1095 | 5/5, 0.1094 |
 | lpflow_clkinvkapwr_2 | A=1 | 5/5, 8.131 | 5/5, 8.122 | 5/5, 8.121 | 5/5, 8.121 |
 | lpflow_isobufsrc_4 | A=0 SLEEP=0 | 5/5, 11.05 | 5/5, 11.03 | 5/5, 11.03 | 5/5, 11.03 |
-| lpflow_isobufsrc_4 | A=0 SLEEP=1 | 4/5, 11.02 | 4/5, 11.01 | 4/5, 11.01 | 4/5, 11.01 |
+| lpflow_isobufsrc_4 | A=0 SLEEP=1 | 4/5, 11.02 | 4/5, 11.01 | 5/5, 11.01 | 4/5, 11.01 |
 | lpflow_isobufsrc_4 | A=1 SLEEP=0 | 5/5, 4.37 | 5/5, 4.344 | 5/5, 4.341 | 5/5, 4.341 |
 | lpflow_isobufsrc_4 | A=1 SLEEP=1 | 5/5, 3.236 | 5/5, 3.21 | 4/5, 3.208 | 4/5, 3.208 |
 | lpflow_inputiso1p_1 | A=0 SLEEP=0 | 5/5, 2.827 | 5/5, 2.818 | 5/5, 2.817 | 5/5, 2.817 |
-| lpflow_inputiso1p_1 | A=0 SLEEP=1 | 4/5, 0.363 | 4/5, 0.3543 | 5/5, 0.3535 | 4/5, 0.3534 |
+| lpflow_inputiso1p_1 | A=0 SLEEP=1 | 4/5, 0.363 | 4/5, 0.3544 | 5/5, 0.3535 | 4/5, 0.3534 |
 | lpflow_inputiso1p_1 | A=1 SLEEP=0 | 5/5, 4.264 | 5/5, 4.258 | 5/5, 4.257 | 5/5, 4.257 |
 | lpflow_inputiso1p_1 | A=1 SLEEP=1 | 5/5, 4.261 | 5/5, 4.255 | 5/5, 4.254 | 5/5, 4.254 |
 | lpflow_isobufsrckapwr_16 | A=0 SLEEP=0 | 5/5, 54.64 | 5/5, 54.57 | 5/5, 54.56 | 5/5, 54.56 |
@@ -45,16 +45,15 @@ Observations that did not converge:
 - 1e-15 S: lpflow_inputisolatch_1 D=0 SLEEP_B=0 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-15 S: lpflow_isobufsrc_4 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-15 S: lpflow_isobufsrckapwr_16 A=1 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
-- 1e-16 S: lpflow_inputiso1p_1 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-16 S: lpflow_inputiso1p_1 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: Dynamic gmin)
 - 1e-16 S: lpflow_isobufsrc_4 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-16 S: lpflow_isobufsrckapwr_16 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-17 S: lpflow_inputisolatch_1 D=0 SLEEP_B=0 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-17 S: lpflow_inputisolatch_1 D=1 SLEEP_B=0 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
-- 1e-17 S: lpflow_isobufsrc_4 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-17 S: lpflow_isobufsrc_4 A=1 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-17 S: lpflow_isobufsrckapwr_16 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed)
 - 1e-17 S: lpflow_isobufsrckapwr_16 A=1 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: Dynamic gmin)
-- 1e-18 S: lpflow_inputiso1p_1 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: Dynamic gmin)
+- 1e-18 S: lpflow_inputiso1p_1 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-18 S: lpflow_inputisolatch_1 D=0 SLEEP_B=0 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-18 S: lpflow_inputisolatch_1 D=1 SLEEP_B=0 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-18 S: lpflow_inputisolatch_1 D=1 SLEEP_B=1 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
@@ -67,9 +66,9 @@ Observations that did not converge:
 | cell | state | 1e-15 S | 1e-16 S | 1e-17 S | 1e-18 S |
 | --- | --- | --- | --- | --- | --- |
 | lpflow_clkinvkapwr_2 | A=0 | 5/5, 0.005121 | 5/5, 0.0005126 | 5/5, 5.18e-05 | 4/5, 5.722e-06 |
-| lpflow_clkinvkapwr_2 | A=1 | 5/5, 1.239 | 5/5, 1.232 | 5/5, 1.231 | 5/5, 1.231 |
+| lpflow_clkinvkapwr_2 | A=1 | 5/5, 1.239 | 5/5, 1.232 | 5/5, 1.231 | 4/5, 1.231 |
 | lpflow_isobufsrc_4 | A=0 SLEEP=0 | 4/5, 1.654 | 4/5, 1.643 | 4/5, 1.642 | 4/5, 1.642 |
-| lpflow_isobufsrc_4 | A=0 SLEEP=1 | 4/5, 1.654 | 3/5, 1.643 | 3/5, 1.642 | 3/5, 1.642 |
+| lpflow_isobufsrc_4 | A=0 SLEEP=1 | 4/5, 1.654 | 3/5, 1.643 | 4/5, 1.642 | 3/5, 1.642 |
 | lpflow_isobufsrc_4 | A=1 SLEEP=0 | 5/5, 0.4341 | 5/5, 0.4134 | 4/5, 0.4113 | 4/5, 0.4111 |
 | lpflow_isobufsrc_4 | A=1 SLEEP=1 | 5/5, 0.439 | 3/5, 0.4166 | 3/5, 0.4145 | 4/5, 0.4143 |
 | lpflow_inputiso1p_1 | A=0 SLEEP=0 | 5/5, 0.4181 | 4/5, 0.4111 | 4/5, 0.4105 | 4/5, 0.4104 |
@@ -127,7 +126,6 @@ Observations that did not converge:
 - 1e-17 S: lpflow_inputisolatch_1 D=1 SLEEP_B=0 Q=0 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-17 S: lpflow_isobufsrc_4 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-17 S: lpflow_isobufsrc_4 A=0 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-17 S: lpflow_isobufsrc_4 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: Dynamic gmin)
 - 1e-17 S: lpflow_isobufsrc_4 A=1 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-17 S: lpflow_isobufsrc_4 A=1 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-17 S: lpflow_isobufsrc_4 A=1 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
@@ -135,6 +133,7 @@ Observations that did not converge:
 - 1e-17 S: lpflow_isobufsrckapwr_16 A=0 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-17 S: lpflow_isobufsrckapwr_16 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-17 S: lpflow_isobufsrckapwr_16 A=1 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-17 S: lpflow_isobufsrckapwr_16 A=1 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
 - and 20 more
 
 ### ff_100C_1v95
@@ -319,16 +318,16 @@ reltol is offered only at 0.0001 or tighter, ten times under the tightest agreem
 | setting | value | worst move of a booked figure (%) | worst move of a raw pin current (%) | observations not converged in both |
 | --- | --- | --- | --- | --- |
 | reltol | 0.0001 | 0.005045 | 2.083 | 20 |
-| reltol | 1e-05 | 0.008354 | 2.537 | 38 |
-| vntol | 1e-06 | 4.544e-06 | 0.5677 | 17 |
-| vntol | 1e-07 | 0 | 0 | 17 |
-| vntol | 1e-08 | 0 | 0 | 17 |
-| vntol | 1e-09 | 2.642e-06 | 2.642e-06 | 17 |
-| abstol | 1e-18 | 0.01273 | 0.8285 | 17 |
-| abstol | 1e-19 | 0.005045 | 2.845 | 17 |
-| abstol | 1e-20 | 0.001763 | 2.212 | 18 |
-| abstol | 1e-21 | 1.161e-05 | 1.475 | 17 |
-| abstol | 1e-22 | 0 | 0 | 20 |
+| reltol | 1e-05 | 0.008354 | 2.537 | 41 |
+| vntol | 1e-06 | 4.544e-06 | 0.5677 | 18 |
+| vntol | 1e-07 | 0 | 0 | 18 |
+| vntol | 1e-08 | 0 | 0 | 18 |
+| vntol | 1e-09 | 2.642e-06 | 2.642e-06 | 18 |
+| abstol | 1e-18 | 0.01273 | 0.8285 | 18 |
+| abstol | 1e-19 | 0.005045 | 2.845 | 18 |
+| abstol | 1e-20 | 0.001763 | 2.212 | 19 |
+| abstol | 1e-21 | 1.161e-05 | 1.475 | 18 |
+| abstol | 1e-22 | 0 | 0 | 21 |
 
 - reltol: chosen 0.0001, utdrip.toml holds 0.0001.
 - vntol: chosen 1e-06, utdrip.toml holds 1e-06.

@@ -1,6 +1,6 @@
 # Leakage findings at ss_n40C_1v44
 
-Run: `python -m utdrip.compare --corner ss_n40C_1v44, 2026-12-20 11:28 UTC`
+Run: `python -m utdrip.compare --corner ss_n40C_1v44, 2026-12-20 12:55 UTC`
 
 We grade the state leakage measured in ngspice (build/hdll/states/ss_n40C_1v44.csv) against the shipped Liberty $PDK_ROOT/sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__ss_n40C_1v44.lib.gz. The error is e = (utdrip − shipped) / shipped, and the digit is the wafer-map code of CMOS Testing for the Student Run Factory (Test 04, NMOS VT wafer map), with 5 within 10%, 4 and 6 within 30%, 3 and 7 within 50%, 2 and 8 within 70% and 1 and 9 beyond. Powers are in pW. A state is graded when it passed the screen and exactly one shipped `when` holds for it. A share marked unresolved in the last column moved by 5% or more between gmin and ten times gmin, so it is a gmin upper bound. Beside it stands the zero-gmin figure I0 = I(g) − (I(10g) − I(g)) / 9, given only where every free node moved by less than 1 mV between the two runs.
 
@@ -13,7 +13,7 @@ We grade the state leakage measured in ngspice (build/hdll/states/ss_n40C_1v44.c
 | isobufsrc_4 | A=0 SLEEP=0 | 0.04070 | 0.04070 |  |  |  |  |  | X1 sky130_fd_pr__pfet_01v8_hvt 1/0.18; Ioff 7e-21 A/um, SS 59.2 mV/dec, DIBL 51.1 mV/V | ungraded: the kit ships no leakage_power group for the cell |
 | isobufsrc_4 | A=0 SLEEP=1 | 0.04070 | 0.04070 |  |  |  |  |  | X1 sky130_fd_pr__pfet_01v8_hvt 1/0.18; Ioff 7e-21 A/um, SS 59.2 mV/dec, DIBL 51.1 mV/V | ungraded: the kit ships no leakage_power group for the cell |
 | isobufsrc_4 | A=1 SLEEP=0 | 0.01068 | 0.01068 |  |  |  |  |  | X5 sky130_fd_pr__pfet_01v8_hvt 1/0.18; Ioff 7e-21 A/um, SS 59.2 mV/dec, DIBL 51.1 mV/V | ungraded: the kit ships no leakage_power group for the cell |
-| isobufsrc_4 | A=1 SLEEP=1 | 0.01027 | 0.01027 |  |  |  |  |  | X5 sky130_fd_pr__pfet_01v8_hvt 1/0.18; Ioff 7e-21 A/um, SS 59.2 mV/dec, DIBL 51.1 mV/V | ungraded: the kit ships no leakage_power group for the cell |
+| isobufsrc_4 | A=1 SLEEP=1 | 0.01026 | 0.01026 |  |  |  |  |  | X5 sky130_fd_pr__pfet_01v8_hvt 1/0.18; Ioff 7e-21 A/um, SS 59.2 mV/dec, DIBL 51.1 mV/V | ungraded: the kit ships no leakage_power group for the cell |
 
 No cell-state can be graded at this corner, so it has no kit median and can't be released on one.
 
@@ -40,7 +40,7 @@ The measured mean is left blank for a cell with a state that did not pass.
 | cell | shipped cell_leakage_power | mean of shipped states | mean of utdrip states |
 | --- | ---: | ---: | ---: |
 | inputiso1p_1 | 0 |  | 0.08033 |
-| isobufsrc_4 | 0 |  | 0.02559 |
+| isobufsrc_4 | 0 |  | 0.02558 |
 
 ## Supply booking
 

@@ -1,6 +1,6 @@
 # Proof at ss_n40C_1v44
 
-Run: `utdrip proof, 2026-12-20 11:29 UTC`
+Run: `utdrip proof, 2026-12-20 12:55 UTC`
 
 OpenSTA reads the characterisation library and one rail view per supply pin, applies each vector of proof/vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/lpflow_cells.v. The reference is a separate ngspice session for each cell of each vector, built by the proof from the same netlist and build/extracted, with node 0 at ground and one source per pin. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views must meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
 
@@ -33,7 +33,7 @@ The largest difference between the device bulk currents and I(VPB) was 1.25e-16 
 | vector | instance | state | STA, sum of views | reference | error | allowed | verdict |
 | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
 | v0 | inputiso1p_1 | A=0 SLEEP=0 | 0.01016 | 0.01016 | -4.067e-09 | 1 | pass |
-| v0 | isobufsrc_4 | A=1 SLEEP=1 | 0.01027 | 0.01027 | -4.624e-07 | 1 | pass |
+| v0 | isobufsrc_4 | A=1 SLEEP=1 | 0.01026 | 0.01027 | -2.422e-06 | 1 | pass |
 | v1 | inputiso1p_1 | A=0 SLEEP=1 | 0.0002109 | 0.0002111 | -2.444e-07 | 1 | pass |
 | v1 | isobufsrc_4 | A=1 SLEEP=0 | 0.01068 | 0.01068 | 1.857e-09 | 1 | pass |
 | v2 | inputiso1p_1 | A=1 SLEEP=0 | 0.1555 | 0.1555 | -8.313e-10 | 1 | pass |
@@ -46,7 +46,7 @@ The largest difference between the device bulk currents and I(VPB) was 1.25e-16 
 | vector | instance | state | view | STA | reference | error | allowed | verdict |
 | --- | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
 | v0 | inputiso1p_1 | A=0 SLEEP=0 | VPWR | 0.01016 | 0.01016 | -3.929e-07 | 0.001 | pass |
-| v0 | isobufsrc_4 | A=1 SLEEP=1 | VPWR | 0.01027 | 0.01026 | 1.011e-06 | 0.001 | pass |
+| v0 | isobufsrc_4 | A=1 SLEEP=1 | VPWR | 0.01026 | 0.01026 | -9.478e-07 | 0.001 | pass |
 | v1 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 0.0002109 | 0.0002115 | -5.892e-07 | 0.001 | pass |
 | v1 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 0.01068 | 0.0107 | -1.583e-05 | 0.001 | pass |
 | v2 | inputiso1p_1 | A=1 SLEEP=0 | VPWR | 0.1555 | 0.1555 | 9.447e-06 | 0.007773 | pass |
@@ -59,7 +59,7 @@ The largest difference between the device bulk currents and I(VPB) was 1.25e-16 
 | vector | instance | state | view | STA | states booked | error | allowed | verdict |
 | --- | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
 | v0 | inputiso1p_1 | A=0 SLEEP=0 | VPWR | 0.01016 | 0.01016 | -4.07e-09 | 0.0005081 | pass |
-| v0 | isobufsrc_4 | A=1 SLEEP=1 | VPWR | 0.01027 | 0.01027 | -1.47e-09 | 0.0005133 | pass |
+| v0 | isobufsrc_4 | A=1 SLEEP=1 | VPWR | 0.01026 | 0.01026 | 1.4e-09 | 0.0005132 | pass |
 | v1 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 0.0002109 | 0.0002109 | -2.5e-11 | 0.001 | pass |
 | v1 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 0.01068 | 0.01068 | 1.86e-09 | 0.0005341 | pass |
 | v2 | inputiso1p_1 | A=1 SLEEP=0 | VPWR | 0.1555 | 0.1555 | -8e-10 | 0.007773 | pass |
@@ -93,7 +93,7 @@ report_power on the library itself, unsplit, against the reference total. OpenST
 | vector | instance | state | report_power | reference | reference − report_power | dropped share |
 | --- | --- | --- | ---: | ---: | ---: | ---: |
 | v0 | inputiso1p_1 | A=0 SLEEP=0 | 0.01016 | 0.01016 | 4.067e-09 | 0 |
-| v0 | isobufsrc_4 | A=1 SLEEP=1 | 0.01027 | 0.01027 | 4.624e-07 | 0 |
+| v0 | isobufsrc_4 | A=1 SLEEP=1 | 0.01026 | 0.01027 | 2.422e-06 | 0 |
 | v1 | inputiso1p_1 | A=0 SLEEP=1 | 0.0002109 | 0.0002111 | 2.444e-07 | 0 |
 | v1 | isobufsrc_4 | A=1 SLEEP=0 | 0.01068 | 0.01068 | -1.857e-09 | 0 |
 | v2 | inputiso1p_1 | A=1 SLEEP=0 | 0.1555 | 0.1555 | 8.313e-10 | 0 |

@@ -1,6 +1,6 @@
 # Temperature study
 
-Run: `utdrip temperature -j 7, 2026-12-20 11:25 UTC`
+Run: `utdrip temperature -j 8, 2026-12-20 12:54 UTC`
 
 Every figure above 125 C is a model extrapolation, because the models are used there past the highest temperature they are trusted at.
 
@@ -12,7 +12,7 @@ Each process is swept at its own supply from 175 C down to -40 C in 5 C steps, i
 | ss 1.44 V | ss_n40C_1v44.spice | 1.44 | 1e-18 | 0.0001 | 1e-06 | 1e-19 |
 | ff 1.95 V | ff_100C_1v95.spice | 1.95 | 1e-18 | 0.0001 | 1e-06 | 1e-19 |
 
-Every session runs one ngspice thread with itl1 = 500 and itl2 = 10000. The 19 sessions of 6 cell sweeps took 184.1 s wall.
+Every session runs one ngspice thread with itl1 = 500 and itl2 = 500, or itl2 = 10000 in a cell with a stored level. The 19 sessions of 6 cell sweeps took 15.8 s wall.
 
 ## Activation energy and the 150 C ratio
 
@@ -93,7 +93,7 @@ At every configured corner of a swept process and supply whose temperature is a 
 | corner | states | worst difference | verdict |
 | --- | ---: | --- | --- |
 | tt_025C_1v80 | 8 | inputiso1p_1 A=0 SLEEP=1 +0.00027%, 5.4e-05 of the bound | agrees |
-| ss_n40C_1v44 | 8 | isobufsrc_4 A=1 SLEEP=1 +0.013%, 0.0026 of the bound | agrees |
+| ss_n40C_1v44 | 8 | isobufsrc_4 A=1 SLEEP=1 +0.033%, 0.0065 of the bound | agrees |
 | ff_100C_1v95 | 8 | isobufsrc_4 A=0 SLEEP=1 -1e-05%, 2e-06 of the bound | agrees |
 
 ### tt_025C_1v80
@@ -120,7 +120,7 @@ At every configured corner of a swept process and supply whose temperature is a 
 | isobufsrc_4 | A=0 SLEEP=0 | 4.07e-14 | 4.07e-14 | -1.1e-08 | 2.035e-15 | agrees |
 | isobufsrc_4 | A=0 SLEEP=1 | 4.07e-14 | 4.07e-14 | -4.8e-09 | 2.035e-15 | agrees |
 | isobufsrc_4 | A=1 SLEEP=0 | 1.068e-14 | 1.068e-14 | +3.2e-08 | 5.341e-16 | agrees |
-| isobufsrc_4 | A=1 SLEEP=1 | 1.027e-14 | 1.027e-14 | +0.013 | 5.133e-16 | agrees |
+| isobufsrc_4 | A=1 SLEEP=1 | 1.026e-14 | 1.027e-14 | +0.033 | 5.132e-16 | agrees |
 
 ### ff_100C_1v95
 

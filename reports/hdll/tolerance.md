@@ -17,7 +17,7 @@ Converged observations out of all observations of each state, and the total leak
 | inputiso1p_1 | A=1 SLEEP=0 | 5/5, 3.452 | 5/5, 3.446 | 5/5, 3.445 | 5/5, 3.445 |
 | inputiso1p_1 | A=1 SLEEP=1 | 5/5, 3.451 | 5/5, 3.445 | 5/5, 3.445 | 5/5, 3.445 |
 | isobufsrc_4 | A=0 SLEEP=0 | 5/5, 2.596 | 5/5, 2.581 | 5/5, 2.58 | 5/5, 2.579 |
-| isobufsrc_4 | A=0 SLEEP=1 | 5/5, 2.593 | 5/5, 2.578 | 4/5, 2.576 | 5/5, 2.576 |
+| isobufsrc_4 | A=0 SLEEP=1 | 5/5, 2.593 | 4/5, 2.578 | 4/5, 2.576 | 5/5, 2.576 |
 | isobufsrc_4 | A=1 SLEEP=0 | 5/5, 2.258 | 5/5, 2.231 | 5/5, 2.229 | 5/5, 2.229 |
 | isobufsrc_4 | A=1 SLEEP=1 | 5/5, 0.7287 | 5/5, 0.6993 | 5/5, 0.6963 | 5/5, 0.696 |
 
@@ -29,6 +29,7 @@ Converged observations out of all observations of each state, and the total leak
 Observations that did not converge:
 
 - 1e-16 S: inputiso1p_1 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-16 S: isobufsrc_4 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-17 S: inputiso1p_1 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-17 S: isobufsrc_4 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-18 S: inputiso1p_1 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
@@ -44,7 +45,7 @@ Observations that did not converge:
 | isobufsrc_4 | A=0 SLEEP=0 | 4/5, 0.05105 | 4/5, 0.04172 | 4/5, 0.04079 | 4/5, 0.0407 |
 | isobufsrc_4 | A=0 SLEEP=1 | 4/5, 0.05105 | 3/5, 0.04172 | 3/5, 0.04079 | 3/5, 0.0407 |
 | isobufsrc_4 | A=1 SLEEP=0 | 5/5, 0.02933 | 4/5, 0.01253 | 4/5, 0.01085 | 4/5, 0.01068 |
-| isobufsrc_4 | A=1 SLEEP=1 | 5/5, 0.03076 | 3/5, 0.01232 | 3/5, 0.01044 | 3/5, 0.01027 |
+| isobufsrc_4 | A=1 SLEEP=1 | 4/5, 0.03085 | 3/5, 0.01232 | 3/5, 0.01044 | 3/5, 0.01026 |
 
 - Every observation converged at: none.
 - Every state passed its screen at: 1e-15 S, 1e-17 S, 1e-18 S.
@@ -54,7 +55,8 @@ Observations that did not converge:
 
 - 1e-15 S: inputiso1p_1 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-15 S: isobufsrc_4 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-15 S: isobufsrc_4 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-15 S: isobufsrc_4 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: Dynamic gmin)
+- 1e-15 S: isobufsrc_4 A=1 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-16 S: inputiso1p_1 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-16 S: inputiso1p_1 A=0 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-16 S: inputiso1p_1 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
@@ -85,7 +87,7 @@ Observations that did not converge:
 - 1e-18 S: isobufsrc_4 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-18 S: isobufsrc_4 A=1 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-18 S: isobufsrc_4 A=1 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-18 S: isobufsrc_4 A=1 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: Dynamic gmin)
+- 1e-18 S: isobufsrc_4 A=1 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 
 ### ff_100C_1v95
 
@@ -114,16 +116,16 @@ reltol is offered only at 0.0001 or tighter, ten times under the tightest agreem
 
 | setting | value | worst move of a booked figure (%) | worst move of a raw pin current (%) | observations not converged in both |
 | --- | --- | --- | --- | --- |
-| reltol | 0.0001 | 0.02422 | 0.02735 | 13 |
-| reltol | 1e-05 | 0.03202 | 0.04649 | 17 |
-| vntol | 1e-06 | 0.01108 | 0.01108 | 11 |
+| reltol | 0.0001 | 0.03287 | 0.03256 | 12 |
+| reltol | 1e-05 | 0.03202 | 0.04649 | 16 |
+| vntol | 1e-06 | 0 | 0 | 11 |
 | vntol | 1e-07 | 0 | 0 | 11 |
 | vntol | 1e-08 | 0 | 0 | 11 |
 | vntol | 1e-09 | 0 | 0 | 11 |
 | abstol | 1e-18 | 0.5693 | 0.8289 | 12 |
-| abstol | 1e-19 | 0.01879 | 0.02735 | 11 |
+| abstol | 1e-19 | 0.05421 | 0.05397 | 11 |
 | abstol | 1e-20 | 0.009467 | 0.01378 | 11 |
-| abstol | 1e-21 | 0.03582 | 0.04608 | 11 |
+| abstol | 1e-21 | 0.03173 | 0.04608 | 11 |
 | abstol | 1e-22 | 0 | 0 | 11 |
 
 - reltol: chosen 0.0001, utdrip.toml holds 0.0001.
