@@ -94,8 +94,8 @@ def build_deck(config, process, cell, subckt, netlist_path, sweeps):
         instances=[placed.instance], free_nodes=placed.nodes, named=placed.named,
         hold_ohms=f"{states.HOLD_OHMS:g}",
         probes=[name for name in placed.names if name.startswith("@")],
-        columns=columns(placed.names), sweeps=entries, **states.iteration_limits(config.temperature, placed.named),
-        **placed.tolerances)
+        columns=columns(placed.names), sweeps=entries,
+        **states.iteration_limits(config.temperature, placed.named), **placed.tolerances)
 
 
 # SWEEP DATA
