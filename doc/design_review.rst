@@ -552,3 +552,48 @@ Rows R1 to R3 are the three weaknesses the review of the next release named. R4 
      - medium
      - A corner may name the signoff configuration that judges it (``signoff`` in its [[corner]] entry), and the gates read that configuration's locked list and its row names. Every unbuilt cell has a row at ss_n40C_1v60 naming the family that builds it, and each of the seven new hdll twins a row under lpflow-hdll.
      - tests/test_gates.py::test_corner_judged_by_its_own_signoff; ``make gates``; ``signoff run signoff/lpflow.toml`` (SIGNOFF OPEN with the 28 rows)
+
+Findings of the fifth round: two libraries per corner
+-----------------------------------------------------
+
+The specification states its kit-median gate over its own six cells, and the other 28 cells of the section are our addition. Each corner now writes two libraries, named and section, each graded and released on its own kit median. Rows 30, 31, 32 and 34 are the findings of the fifth round of the plan's review that this change answers. Finding 33 belongs to the CI cost repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 34 30
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - 30
+     - ABC can't map a set of cells without both an inverter and a buffer: the nine hdll twins, the hdll section library, and the hd named library without clkinvkapwr_2 all crashed in ``&nf`` (status B). mapcheck took the ABC route for any library of three cells or more.
+     - high
+     - mapcheck maps the wrapper once per corner with every library written there read together (``abc -liberty`` once per file), or the combined characterisation library where none is released. ``abc -liberty`` is used only when the cells read hold an inverter and a buffer by their functions. Otherwise each two-input cell is matched to the Yosys gate its function is, and an inverter cell to ABC's own NOT gate, ``abc -g`` maps onto those gates and ``techmap`` puts the cells in.
+     - tests/test_mapping.py::test_set_without_a_buffer_takes_the_gate_route, ::test_two_libraries_of_a_corner_mapped_together, ::test_abc_only_with_an_inverter_and_a_buffer, ::test_gate_list_short_of_the_wrapper_fails; ``make mapcheck`` and ``make hdll-mapcheck``
+   * - 31
+     - With one library of a corner left out, the proof's unmodified reading (what report_power keeps) read the written library, which holds only the released cells. OpenSTA made every other proof instance a black box at 0 W, and the proof failed on its message.
+     - high
+     - The unmodified reading comes from the combined characterisation library at every corner, released or not. It holds every cell characterised there, with the same groups as the written libraries. The pending row utdrip:proof:rules, whose two rules (the written library itself held to the instance bound, and a proof of the released cells alone) the plan no longer asks for, is removed. The unmodified instance bound of the VPWRIN shifters comes with that family.
+     - tests/test_proof.py::test_unmodified_reading_holds_every_instance_where_one_library_is_left_out; ``make proof``
+   * - 32
+     - A kit figure of 0 divides by zero: every hdll twin at ss_n40C_1v44 ships cell_leakage_power 0, and ``grade.digit`` raises on a shipped value that is not positive.
+     - medium
+     - Only a positive kit figure is graded. A state whose shipped groups add up to 0 is listed ungraded with the figure as a kit finding. A library with no positive figure at a corner has no kit median and is left out on that reason, and a library whose own states fail still stops the comparator.
+     - tests/test_compare.py::test_zero_kit_figure_is_a_finding_not_graded, ::test_library_with_only_zero_kit_figures_has_no_median, ::test_library_whose_states_all_fail_is_an_error
+   * - 34
+     - The hot corners can't hold an empty section library or the proof netlist of the whole section: mapcheck and libcheck refuse an empty library, and combining a 34-cell proof list at a hot corner stops on the first cell not characterised there.
+     - medium-low
+     - A corner's ``release`` table names the libraries characterised there. A library is written only where it is characterised and released with a cell built, and the loader refuses a release of a library with no cell built. The hot corners characterise the named library alone and have a proof netlist and vectors of their own (proof/hot_cells.v and proof/hot_vectors.csv). The proof checks its netlist against the cells characterised at the corner.
+     - tests/test_writer.py::test_hot_corner_writes_no_section_library; tests/test_config.py::test_library_with_no_cell_built_is_never_released, ::test_hot_corners_characterise_the_named_library_alone; tests/test_proof.py::test_hot_netlist_holds_the_cells_characterised_there
+   * - L1
+     - A cell listed in two libraries, or configured and in none, would be graded in the wrong population or in none, and a library could be left out or released on the wrong states.
+     - medium
+     - Membership is by name in [libraries] of each configuration, before a cell is measured. The loader refuses a cell in both libraries, a configured cell in neither and a library with no cell listed.
+     - tests/test_config.py::test_cell_in_both_libraries_is_refused, ::test_cell_in_neither_library_is_refused, ::test_library_with_no_cell_is_refused
+   * - L2
+     - A signoff configuration that names a written library by glob, a file that was not written, or a library that is left out would either stop signoff's whole liberty check or sign off a library that utdrip.toml leaves out.
+     - medium
+     - ``make gates`` holds each [[corner]] lib list of the signoff configuration that judges the corner to the files of the libraries released there, by name, and fails on a glob, a missing file, a file of a library not released and a released library not listed.
+     - tests/test_gates.py::test_signoff_names_a_missing_library, ::test_signoff_lib_list_against_the_release, ::test_signoff_lists_a_left_out_corner

@@ -1,4 +1,4 @@
-// One instance of each characterised lpflow cell, every input on its own port.
+// One instance of each lpflow cell characterised at tt, ss and ff, every input on its own port.
 module lpflow_cells (
   clkinvkapwr_2_A,
   clkinvkapwr_2_Y,

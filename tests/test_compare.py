@@ -6,7 +6,7 @@ import pytest
 from utdrip import compare
 from utdrip.compare.grade import grade_corner, kit_median
 from utdrip.compare.report import plain_section, write_findings
-from utdrip.config import Cell, Config, Corner
+from utdrip.config import Cell, Config, Corner, Library, Release
 from utdrip.liberty.kit import read_kit
 from utdrip.records import STATE_COLUMNS
 
@@ -19,9 +19,11 @@ def config():
     return Config(
         path=Path("utdrip.toml"), kit="sky130A", library="sky130_fd_sc_hd", models="", liberty="", lef="", spice="",
         solver={}, screen={}, grade={"kit_median_max_pct": 50.0},
-        corners=[Corner(name=CORNER, models="tt", vdd=1.8, temp=25.0, gmin=1e-18, released=False, reason="test")],
+        corners=[Corner(name=CORNER, models="tt", vdd=1.8, temp=25.0, gmin=1e-18,
+                        release={"named": Release(False, "test")})],
         cells=[Cell(name=CELL, functions={"X": "A&!SLEEP"}, signal_power="VPWR",
-                    pg_types={"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"})])
+                    pg_types={"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"})],
+        libraries={"named": Library("named", "utdrip_case", [CELL])})
 
 
 def states(rows):
@@ -86,7 +88,10 @@ def test_findings(tmp_path):
     assert "--corner tt_025C_1v80, 2000-01-01" in text
     assert "| cell_iso | A=0 SLEEP=1 | 1.500 | 1.500 |  |  | 1.000 | +50.0 | 7 | XM3 nfet_01v8 0.65/0.15 |  |" in text
     assert "| cell_iso | 0 7 0 5 |" in text
-    assert "Kit median: 30.0% over 2 graded states" in text
+    assert "over the 2 graded states of every library together: 30.0%" in text
+    lines = compare.library_table(config(), config().corners[0], grade)
+    assert "| named | 1 of 1 | 2 | 30.0% | no, test |" in lines
+    assert "| named | cell_iso | 2 | 30.0% |" in lines
 
 
 def test_findings_zero_gmin(tmp_path):
@@ -159,7 +164,7 @@ def test_cell_without_shipped_state_is_listed_ungraded(tmp_path):
                           run="test")
     text = path.read_text()
     assert text.count("ungraded: the kit ships no leakage_power group for the cell") == 4
-    assert "no kit median" in text and "Kit median:" not in text
+    assert "no kit median" in text and "together" not in text
 
 
 # TWINS
@@ -185,3 +190,92 @@ def test_twins_beside_each_other(tmp_path):
     assert largest[0] == pytest.approx(0.1, rel=1e-12) and largest[2] == "A=1 SLEEP=0"
     assert "lpflow_clkinvkapwr_2" in text and "no such macro" in text
     assert twins.section(hdll, hdll.corner("ss_n40C_1v44"), rows) == (None, None)
+
+
+# TWO LIBRARIES
+OTHER = "cell_other"
+
+
+def two_library_config():
+    found = config()
+    found.cells.append(Cell(name=OTHER, functions={"X": "A&!SLEEP"}, signal_power="VPWR",
+                            pg_types=dict(found.cells[0].pg_types)))
+    found.libraries["section"] = Library("section", "utdrip_case_section", [OTHER, "cell_unbuilt"])
+    found.corners[0].release["section"] = Release(False, "test")
+    return found
+
+
+def kit_of(tmp_path, cells):
+    from utdrip.liberty.kit import Kit, KitCell, LeakageGroup
+    return Kit(path=tmp_path / "kit.lib", unit="1nW", unit_W=1e-9,
+               cells={name: KitCell(name, [LeakageGroup(when, value, "VPWR")
+                                           for when, value in groups.items()], 1e-12)
+                      for name, groups in cells.items()})
+
+
+def both(table, other):
+    other = states(other)
+    other["cell"] = OTHER
+    return pd.concat([states(table), other], ignore_index=True)
+
+
+SHIPPED = {"!A&!SLEEP": 4e-12, "!A&SLEEP": 1e-12, "A&!SLEEP": 2e-12, "A&SLEEP": 2e-12}
+
+
+def test_kit_median_per_library(tmp_path):
+    # named: +25%, +50%, +50%, +10%; section: -50% in every state
+    halves = [(state, when, status, SHIPPED[when] / 2) for state, when, status, _ in TABLE]
+    grade = grade_corner(two_library_config(), CORNER, both(TABLE, halves),
+                         kit_of(tmp_path, {CELL: SHIPPED, OTHER: SHIPPED}))
+    named, section = grade.libraries["named"], grade.libraries["section"]
+    assert named.median_pct == pytest.approx(37.5, rel=1e-9, abs=0)
+    assert section.median_pct == pytest.approx(50.0, rel=1e-9, abs=0)
+    assert named.graded == section.graded == 4
+    assert (named.built, named.members) == ([CELL], 1)
+    assert (section.built, section.members) == ([OTHER], 2)
+    assert section.cells[OTHER][1] == pytest.approx(50.0, rel=1e-9, abs=0)
+    assert grade.median_pct == pytest.approx(50.0, rel=1e-9, abs=0)
+    assert {row["library"] for row in grade.rows if row["cell"] == OTHER} == {"section"}
+
+
+def test_library_with_no_cell_built(tmp_path):
+    found = two_library_config()
+    found.cells.pop()
+    grade = grade_corner(found, CORNER, states(TABLE), kit_of(tmp_path, {CELL: SHIPPED}))
+    assert grade.libraries["section"].median_pct is None
+    assert grade.libraries["section"].reason == "no cell built"
+    lines = compare.library_table(found, found.corners[0], grade)
+    assert "| section | 0 of 2 | 0 | none, no cell built | no, test |" in lines
+    assert "| named | 1 of 1 | 4 | 37.5% | no, test |" in lines
+
+
+def test_zero_kit_figure_is_a_finding_not_graded(tmp_path):
+    zero = dict(SHIPPED, **{"A&SLEEP": 0.0})
+    grade = grade_corner(config(), CORNER, states(TABLE), kit_of(tmp_path, {CELL: zero}))
+    row = next(row for row in grade.rows if row["state"] == "A=1 SLEEP=1")
+    assert row["digit"] is None and row["error_pct"] is None and row["shipped_W"] == 0.0
+    assert row["ungraded"] == "the kit ships 0 W for the state"
+    assert grade.libraries["named"].graded == 3
+    assert grade.libraries["named"].median_pct == pytest.approx(50.0, rel=1e-9, abs=0)
+
+
+def test_library_with_only_zero_kit_figures_has_no_median(tmp_path):
+    zero = dict.fromkeys(SHIPPED, 0.0)
+    grade = grade_corner(config(), CORNER, states(TABLE), kit_of(tmp_path, {CELL: zero}))
+    assert grade.median_pct is None
+    assert grade.libraries["named"].median_pct is None
+    assert "no positive leakage figure" in grade.libraries["named"].reason
+
+
+def test_library_whose_states_all_fail_is_an_error(tmp_path):
+    failed = [(state, when, "fail", float("nan")) for state, when, _, _ in TABLE]
+    with pytest.raises(ValueError, match="library named: no graded state"):
+        grade_corner(config(), CORNER, states(failed), kit_of(tmp_path, {CELL: SHIPPED}))
+
+
+def test_table_of_a_library_not_characterised_here_is_refused(tmp_path):
+    found = two_library_config()
+    del found.corners[0].release["section"]
+    halves = [(state, when, status, total) for state, when, status, total in TABLE]
+    with pytest.raises(ValueError, match="not characterised there"):
+        grade_corner(found, CORNER, both(TABLE, halves), kit_of(tmp_path, {CELL: SHIPPED}))

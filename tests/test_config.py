@@ -80,3 +80,81 @@ def test_loader_refuses_reltol_at_the_bound(tmp_path, name):
 def test_project_configurations_keep_the_rule():
     assert load(CONFIG).reference["reltol"] == 1e-4
     assert load(ROOT / "utdrip-hdll.toml").reference["reltol"] == 1e-4
+
+
+# LIBRARIES
+CLKINV = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
+ISOBUF = "sky130_fd_sc_hd__lpflow_isobufsrc_4"
+
+
+def rewritten(tmp_path, old, new, name="utdrip.toml"):
+    text = (ROOT / name).read_text()
+    assert old in text
+    path = tmp_path / name
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def test_project_libraries_partition_the_lock():
+    config = load(CONFIG)
+    named, section = config.libraries["named"].cells, config.libraries["section"].cells
+    assert len(named) == 6 and len(section) == 28
+    assert [cell.name for cell in config.built("named")] == [cell.name for cell in config.cells]
+    assert config.built("section") == []
+    assert config.written_name("section", "ss_n40C_1v60") == "utdrip_lpflow_section_ss_n40C_1v60"
+    hdll = load(ROOT / "utdrip-hdll.toml")
+    assert len(hdll.libraries["named"].cells) == 2 and len(hdll.libraries["section"].cells) == 7
+
+
+def test_cell_in_both_libraries_is_refused(tmp_path):
+    path = rewritten(tmp_path, 'written = "utdrip_lpflow_section"\ncells = [\n',
+                     f'written = "utdrip_lpflow_section"\ncells = [\n  "{ISOBUF}",\n')
+    with pytest.raises(ConfigError, match=f"{ISOBUF} is listed in library named and in section"):
+        load(path)
+
+
+def test_cell_in_neither_library_is_refused(tmp_path):
+    path = rewritten(tmp_path, f'  "{CLKINV}",\n', "")
+    with pytest.raises(ConfigError, match=f"{CLKINV} is listed in no library"):
+        load(path)
+
+
+def test_library_with_no_cell_is_refused(tmp_path):
+    text = (ROOT / "utdrip.toml").read_text()
+    start = text.index('written = "utdrip_lpflow_section"\ncells = [')
+    end = text.index("]", start)
+    path = tmp_path / "utdrip.toml"
+    path.write_text(text[:start] + 'written = "utdrip_lpflow_section"\ncells = [' + text[end:])
+    with pytest.raises(ConfigError, match="library section lists no cell"):
+        load(path)
+
+
+def test_library_with_no_cell_built_is_never_released(tmp_path):
+    path = rewritten(tmp_path, 'release.named = {released = true}\nrelease.section = {released = false, reason = "no cell built yet"}',
+                     'release.named = {released = true}\nrelease.section = {released = true}')
+    with pytest.raises(ConfigError, match="section is released at ss_n40C_1v60, but none"):
+        load(path)
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ('release.section = {released = false, reason = "no cell built yet"}\nleft_out',
+     'release.section = {released = false}\nleft_out', "needs a reason"),
+    ('release.named = {released = true}\nrelease.section', 'release.other = {released = true}\nrelease.section',
+     "releases other, which is no library"),
+    ('release.named = {released = true}\nrelease.section = {released = false, reason = "no cell built yet"}\n',
+     'released = true\n', "decided per library"),
+])
+def test_release_entries_refused(tmp_path, old, new, words):
+    with pytest.raises(ConfigError, match=words):
+        load(rewritten(tmp_path, old, new))
+
+
+def test_hot_corners_characterise_the_named_library_alone():
+    config = load(CONFIG)
+    for corner in config.corners:
+        if corner.extrapolated:
+            assert list(corner.release) == ["named"]
+            assert config.design_of(corner)["netlist"] == "proof/hot_cells.v"
+        else:
+            assert list(corner.release) == ["named", "section"]
+            assert config.design_of(corner)["netlist"] == "proof/lpflow_cells.v"

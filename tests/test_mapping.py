@@ -22,64 +22,122 @@ def made_up_states(corner, cell, whens, watts):
     return pd.DataFrame(rows, columns=STATE_COLUMNS)
 
 
-def four_cells(config, folder):
-    """A library of isobufsrc_4, inputiso1p_1, clkinvkapwr_2 and the buffer of
-    lsbuf_lh_isowell_tap_1 with made-up leakage. ABC's mapper stops on a library of three
-    gate classes (it crashed on inverter, AND-NOT and OR alone), so the buffer goes in."""
+LOAD = {"rise": 0.002, "fall": 0.002}
+ISOLATION = ["!A&!SLEEP", "!A&SLEEP", "A&!SLEEP", "A&SLEEP"]
+
+
+def made_up_cells(config, cells):
+    """Written cells of isobufsrc_4, inputiso1p_1, clkinvkapwr_2 and the buffer of
+    lsbuf_lh_isowell_tap_1 with made-up leakage, those named."""
     corner = config.corner("ss_n40C_1v60")
-    isolation = ["!A&!SLEEP", "!A&SLEEP", "A&!SLEEP", "A&SLEEP"]
-    load = {"rise": 0.002, "fall": 0.002}
-    cells = [writer.write_cell(config, corner, ISOBUF, made_up_states(corner, ISOBUF, isolation,
-                                                                      [1e-12, 2e-12, 3e-12, 4e-12]),
-                               {"A": load, "SLEEP": load}),
-             writer.write_cell(config, corner, ISO1P, made_up_states(corner, ISO1P, isolation,
-                                                                     [5e-13, 6e-13, 7e-13, 8e-13]),
-                               {"A": load, "SLEEP": load})]
-    inverter = made_up_states(corner, CLKINV, ["!A", "A"], [1e-13, 2e-12])
-    inverter["power_KAPWR_W"], inverter["power_VPWR_W"] = inverter["power_VPWR_W"], 0.0
-    cells.append(writer.write_cell(config, corner, CLKINV, inverter, {"A": load}))
-    buffer = made_up_states(corner, SHIFTER, ["!A", "A"], [1e-12, 1.5e-12])
-    buffer["power_LOWLVPWR_W"] = 0.0
-    cells.append(writer.write_cell(config, corner, SHIFTER, buffer, {"A": load}))
-    path = folder / "four.lib"
-    path.write_text(writer.library(writer.write_header(config, corner, "four"), cells))
+    written = {}
+    if ISOBUF in cells:
+        written[ISOBUF] = writer.write_cell(
+            config, corner, ISOBUF, made_up_states(corner, ISOBUF, ISOLATION, [1e-12, 2e-12, 3e-12, 4e-12]),
+            {"A": LOAD, "SLEEP": LOAD})
+    if ISO1P in cells:
+        written[ISO1P] = writer.write_cell(
+            config, corner, ISO1P, made_up_states(corner, ISO1P, ISOLATION, [5e-13, 6e-13, 7e-13, 8e-13]),
+            {"A": LOAD, "SLEEP": LOAD})
+    if CLKINV in cells:
+        inverter = made_up_states(corner, CLKINV, ["!A", "A"], [1e-13, 2e-12])
+        inverter["power_KAPWR_W"], inverter["power_VPWR_W"] = inverter["power_VPWR_W"], 0.0
+        written[CLKINV] = writer.write_cell(config, corner, CLKINV, inverter, {"A": LOAD})
+    if SHIFTER in cells:
+        buffer = made_up_states(corner, SHIFTER, ["!A", "A"], [1e-12, 1.5e-12])
+        buffer["power_LOWLVPWR_W"] = 0.0
+        written[SHIFTER] = writer.write_cell(config, corner, SHIFTER, buffer, {"A": LOAD})
+    return [written[cell] for cell in cells]
+
+
+def library_of(config, folder, name, cells):
+    corner = config.corner("ss_n40C_1v60")
+    path = folder / f"{name}.lib"
+    path.write_text(writer.library(writer.write_header(config, corner, name),
+                                   made_up_cells(config, cells)))
     return path
+
+
+def four_cells(config, folder):
+    return library_of(config, folder, "four", [ISOBUF, ISO1P, CLKINV, SHIFTER])
 
 
 def test_wrapper_maps_onto_a_written_library(config, tmp_path):
-    used = mapping.map_library(four_cells(config, tmp_path), tmp_path / "map", WRAPPER)
+    library = four_cells(config, tmp_path)
+    assert mapping.abc_route([library])
+    used = mapping.map_libraries([library], tmp_path / "map", WRAPPER)
     assert sorted(used) == sorted([ISOBUF, ISO1P, CLKINV])
 
 
+def test_two_libraries_of_a_corner_mapped_together(config, tmp_path):
+    # the inverter in one library and the buffer in the other: ABC reads both
+    named = library_of(config, tmp_path, "named", [ISOBUF, ISO1P, CLKINV])
+    section = library_of(config, tmp_path, "section", [SHIFTER])
+    assert not mapping.abc_route([named]) and not mapping.abc_route([section])
+    assert mapping.abc_route([named, section]) and mapping.abc_route([section, named])
+    script = mapping.yosys_script([named, section], tmp_path / "mapped.v", WRAPPER, tmp_path)
+    assert f"abc -liberty {named} -liberty {section}" in script
+    used = mapping.map_libraries([named, section], tmp_path / "map", WRAPPER)
+    assert sorted(set(used)) == sorted([ISOBUF, ISO1P, CLKINV])
+    assert "read_liberty" in (tmp_path / "map" / "read.tcl").read_text().split("\n")[1]
+
+
+@pytest.mark.parametrize("cells, kinds", [
+    ([ISOBUF, ISO1P, CLKINV], {"inverter"}),
+    ([ISOBUF, ISO1P, SHIFTER], {"buffer"}),
+    ([ISOBUF, ISO1P], set()),
+])
+def test_abc_only_with_an_inverter_and_a_buffer(config, tmp_path, cells, kinds):
+    library = library_of(config, tmp_path, "set", cells)
+    assert mapping.single_input([library]) == kinds
+    assert not mapping.abc_route([library])
+
+
+def test_set_without_a_buffer_takes_the_gate_route(config, tmp_path):
+    # the named cells without the level shifter: ABC's Liberty reader crashed on such a set
+    library = library_of(config, tmp_path, "three", [ISOBUF, ISO1P, CLKINV])
+    assert mapping.gate_map([library]) == {"ANDNOT": (ISOBUF, "A", "SLEEP", "X"),
+                                           "OR": (ISO1P, "A", "SLEEP", "X"),
+                                           "NOT": (CLKINV, "A", None, "Y")}
+    script = mapping.yosys_script([library], tmp_path / "mapped.v", WRAPPER, tmp_path)
+    assert "abc -g OR,ANDNOT" in script and "-liberty" not in script
+    used = mapping.map_libraries([library], tmp_path / "map", WRAPPER)
+    assert sorted(used) == sorted([ISOBUF, ISO1P, CLKINV])
+    assert (tmp_path / "map" / "sta.out").read_text().strip() == ""
+
+
 def two_cells(config, folder):
-    """isobufsrc_4 and inputiso1p_1 alone, as the hdll twins are: too few classes for ABC."""
-    corner = config.corner("ss_n40C_1v60")
-    isolation = ["!A&!SLEEP", "!A&SLEEP", "A&!SLEEP", "A&SLEEP"]
-    load = {"rise": 0.002, "fall": 0.002}
-    cells = [writer.write_cell(config, corner, cell, made_up_states(corner, cell, isolation, watts),
-                               {"A": load, "SLEEP": load})
-             for cell, watts in ((ISOBUF, [1e-12, 2e-12, 3e-12, 4e-12]),
-                                 (ISO1P, [5e-13, 6e-13, 7e-13, 8e-13]))]
-    path = folder / "two.lib"
-    path.write_text(writer.library(writer.write_header(config, corner, "two"), cells))
-    return path
+    """isobufsrc_4 and inputiso1p_1 alone, as the hdll twins are: no inverter or buffer."""
+    return library_of(config, folder, "two", [ISOBUF, ISO1P])
 
 
 def test_two_cells_are_mapped_as_the_gates_they_are(config, tmp_path):
     library = two_cells(config, tmp_path)
-    assert mapping.gate_map(library) == {"ANDNOT": (ISOBUF, "A", "SLEEP", "X"),
-                                         "OR": (ISO1P, "A", "SLEEP", "X")}
-    used = mapping.map_library(library, tmp_path / "map", HDLL_WRAPPER)
+    assert mapping.gate_map([library]) == {"ANDNOT": (ISOBUF, "A", "SLEEP", "X"),
+                                           "OR": (ISO1P, "A", "SLEEP", "X")}
+    used = mapping.map_libraries([library], tmp_path / "map", HDLL_WRAPPER)
     assert sorted(used) == sorted([ISOBUF, ISO1P])
 
 
-def test_gate_list_short_of_the_wrapper_fails(tmp_path):
-    # clkinvkapwr_2 is no two-input gate, so only AND-NOT is offered, and the wrapper's OR and
-    # inverter have no cell
-    library, _ = char_library(configuration.load(CASES / "writer.toml"), tmp_path)
-    assert list(mapping.gate_map(library)) == ["ANDNOT"]
+def test_gate_list_short_of_the_wrapper_fails(config, tmp_path):
+    # OR alone can't make the wrapper's AND-NOT, and ABC's own NOT gate has no cell
+    library = library_of(config, tmp_path, "or", [ISO1P])
+    assert mapping.gate_map([library]) == {"OR": (ISO1P, "A", "SLEEP", "X")}
     with pytest.raises(mapping.MappingError):
-        mapping.map_library(library, tmp_path / "map", WRAPPER)
+        mapping.map_libraries([library], tmp_path / "map", HDLL_WRAPPER)
+
+
+def test_inverter_and_and_not_make_the_wrapper(tmp_path):
+    # clkinvkapwr_2 and isobufsrc_4 of the case states: ABC builds OR from AND-NOT and NOT
+    library, _ = char_library(configuration.load(CASES / "writer.toml"), tmp_path)
+    assert sorted(mapping.gate_map([library])) == ["ANDNOT", "NOT"]
+    used = mapping.map_libraries([library], tmp_path / "map", WRAPPER)
+    assert set(used) == {CLKINV, ISOBUF}
+
+
+def test_no_library_fails(tmp_path):
+    with pytest.raises(mapping.MappingError, match="no library"):
+        mapping.map_libraries([], tmp_path / "map", WRAPPER)
 
 
 @pytest.mark.parametrize("log, complaints", [

@@ -102,3 +102,38 @@ def test_replaces_an_old_plot(tmp_path):
     paths = write_plots(grade(rows()), tmp_path)
     assert Path(paths[1]).read_bytes().startswith(b"\x89PNG")
     assert sorted(path.name for path in tmp_path.iterdir()) == [f"hist_{CORNER}.png", f"pp_{CORNER}.png"]
+
+
+# TWO LIBRARIES
+def with_libraries(table, section_cells):
+    return [row | {"library": "section" if row["cell"] in section_cells else "named"}
+            for row in table]
+
+
+def test_libraries_marked_apart_in_the_histogram():
+    from utdrip.plots import library_styles
+    table = with_libraries(rows(), {ISO})
+    figure = histogram_figure(CORNER, table, ["named", "section"])
+    bars = [container for container in figure.axes[0].containers]
+    assert [bool(container.patches[0].get_hatch()) for container in bars] == [False, True, True]
+    labels = [text.get_text() for text in figure.axes[0].get_legend().get_texts()]
+    assert "lpflow_clkinvkapwr_2: A=0" in labels
+    assert labels[:2] == ["named library", "section library"]
+    # the section keeps its marking with no named row graded, and in either row order
+    alone = [row for row in table if row["library"] == "section"]
+    assert library_styles(alone, ["named", "section"]) == {"section": 1}
+    assert library_styles(alone[::-1], ["named", "section"]) == {"section": 1}
+    assert library_styles(table[::-1], ["named", "section"]) == {"section": 1, "named": 0}
+
+
+def test_libraries_marked_apart_in_the_pp_plot():
+    from utdrip.plots import pp_figure
+    figure = pp_figure(CORNER, with_libraries(rows(), {ISO}), ["named", "section"])
+    markers = {line.get_marker() for line in figure.axes[0].lines if line.get_marker() != "None"}
+    assert markers == {"o", "s", "D", "v"}
+
+
+def test_row_of_an_unknown_library_fails():
+    from utdrip.plots import library_styles
+    with pytest.raises(ValueError, match="not configured"):
+        library_styles(with_libraries(rows(), {ISO}), ["named"])

@@ -245,3 +245,35 @@ def test_shared_input_is_refused(config, tmp_path):
     path.write_text(text)
     with pytest.raises(design.DesignError):
         design.check_netlist(design.read_netlist(path), config)
+
+
+# TWO LIBRARIES
+def test_unmodified_reading_holds_every_instance_where_one_library_is_left_out(tmp_path):
+    # ss with the section (isobufsrc_4) left out: the written library holds clkinvkapwr_2 alone,
+    # and the reading of what report_power keeps comes from the characterisation library
+    config = configuration.load(CASES / "writer.toml")
+    corner = config.corner(CORNER)
+    corner.release["section"].released, corner.release["section"].reason = False, "over 50%"
+    writer.write_char(config, CORNER, tmp_path / "char", root=CASES)
+    written = writer.merge(config, CORNER, "named", tmp_path / "char", tmp_path / "named.lib")
+    assert ISOBUF not in written.read_text()
+    char = writer.combine_char(config, corner, tmp_path / "char.lib", tmp_path / "char",
+                               library_name=f"utdrip_proof_{CORNER}")
+    figures = report_power(char, tmp_path, "unsplit")
+    assert sorted({instance for _, instance in figures}) == INSTANCES
+    assert all(value > 0 for value in figures.values())
+    with pytest.raises(sta.StaError):
+        report_power(written, tmp_path, "written")
+
+
+def test_hot_netlist_holds_the_cells_characterised_there(config):
+    for corner in config.corners:
+        chosen = config.design_of(corner)
+        netlist = design.read_netlist(configuration.ROOT / chosen["netlist"])
+        design.check_netlist(netlist, config, config.cells_at(corner))
+        design.read_vectors(netlist, config, configuration.ROOT / chosen["vectors"])
+
+
+def test_netlist_with_a_cell_not_characterised_is_refused(config):
+    with pytest.raises(design.DesignError, match="not characterised here"):
+        design.check_netlist(design.read_netlist(), config, config.cells[:-1])

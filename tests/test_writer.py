@@ -71,10 +71,11 @@ def test_cell_with_failed_state_is_refused(config, tmp_path, capsys):
     assert "A=1 SLEEP=1: fail" in capsys.readouterr().out
 
 
-def test_merge_refuses_corner_not_released(config, tmp_path):
+@pytest.mark.parametrize("library", ["named", "section"])
+def test_merge_refuses_library_not_released(config, tmp_path, library):
     writer.write_char(config, "tt_025C_1v80", tmp_path, root=CASES)
-    with pytest.raises(writer.WriterError, match="not released"):
-        writer.merge(config, "tt_025C_1v80", tmp_path, tmp_path / "out.lib")
+    with pytest.raises(writer.WriterError, match=f"library {library} is not released"):
+        writer.merge(config, "tt_025C_1v80", library, tmp_path, tmp_path / "out.lib")
     assert not (tmp_path / "out.lib").exists()
 
 
@@ -83,10 +84,53 @@ def test_merge_leaves_out_cell(config, tmp_path):
     writer.write_char(config, "ff_100C_1v95", char_dir, root=CASES)
     assert (char_dir / f"{ISOBUF}.lib").is_file()
 
-    text = writer.merge(config, "ff_100C_1v95", char_dir, tmp_path / "ff.lib").read_text()
+    text = writer.merge(config, "ff_100C_1v95", "named", char_dir, tmp_path / "ff.lib").read_text()
     assert f'cell ("{CLKINV}")' in text
     assert ISOBUF not in text
     assert text.count("library (") == 1
+    assert 'library ("utdrip_lpflow_ff_100C_1v95")' in text
+
+
+def test_released_library_with_every_cell_left_out_is_refused(tmp_path):
+    config = configuration.load(CASES / "writer.toml")
+    corner = config.corner("ff_100C_1v95")
+    corner.release["section"].released = True
+    writer.write_char(config, corner.name, tmp_path, root=CASES)
+    with pytest.raises(writer.WriterError, match="holds no cell"):
+        writer.merge(config, corner.name, "section", tmp_path, tmp_path / "out.lib")
+
+
+def test_each_library_holds_its_own_cells(config, tmp_path):
+    writer.write_char(config, SS, tmp_path / "char", root=CASES)
+    named = writer.merge(config, SS, "named", tmp_path / "char", tmp_path / "named.lib").read_text()
+    section = writer.merge(config, SS, "section", tmp_path / "char", tmp_path / "section.lib").read_text()
+    assert f'cell ("{CLKINV}")' in named and ISOBUF not in named
+    assert f'cell ("{ISOBUF}")' in section and CLKINV not in section
+    assert 'library ("utdrip_lpflow_section_ss_n40C_1v60")' in section
+    assert writer.written_path(config, "section", SS, tmp_path).name == \
+        "utdrip_lpflow_section_ss_n40C_1v60.lib"
+
+
+def hot_root(tmp_path):
+    """The tt case states and capacitance renamed to tt_150C_1v80."""
+    root = tmp_path / "root"
+    shutil.copytree(CASES, root)
+    for kind in ("states", "capacitance"):
+        source = root / kind / "tt_025C_1v80.csv"
+        target = root / kind / "tt_150C_1v80.csv"
+        target.write_text(source.read_text().replace("tt_025C_1v80", "tt_150C_1v80"))
+    return root
+
+
+def test_hot_corner_writes_no_section_library(config, tmp_path):
+    written = writer.write_char(config, "tt_150C_1v80", tmp_path / "char", root=hot_root(tmp_path))
+    assert [path.name for path in written] == [f"{CLKINV}.lib"]
+    assert config.corner("tt_150C_1v80").released_libraries == ["named"]
+    with pytest.raises(writer.WriterError, match="section is not characterised at tt_150C_1v80"):
+        writer.merge(config, "tt_150C_1v80", "section", tmp_path / "char", tmp_path / "out.lib")
+    char = writer.combine_char(config, config.corner("tt_150C_1v80"), tmp_path / "char.lib",
+                               tmp_path / "char")
+    assert ISOBUF not in char.read_text()
 
 
 # VALUES
@@ -137,7 +181,7 @@ def test_opensta_reads_library_without_warning(config, tmp_path):
     assert sta, "OpenSTA (sta) is not on PATH"
 
     writer.write_char(config, SS, tmp_path / "char", root=CASES)
-    library = writer.merge(config, SS, tmp_path / "char", tmp_path / "ss.lib")
+    library = writer.merge(config, SS, "named", tmp_path / "char", tmp_path / "ss.lib")
     script = tmp_path / "read.tcl"
     script.write_text(f"read_liberty {library}\n")
 
@@ -207,3 +251,21 @@ def test_extrapolated_corner_says_so_at_library_level(config, tmp_path):
     lines = (result.stdout + result.stderr).splitlines()
     assert result.returncode == 0
     assert [line for line in lines if "Warning" in line or "Error" in line] == []
+
+
+def test_opensta_reads_the_two_libraries_of_a_corner(config, tmp_path):
+    # both libraries of ss, then the proof netlist of their cells, with no message at all
+    sta = shutil.which("sta")
+    assert sta, "OpenSTA (sta) is not on PATH"
+    writer.write_char(config, SS, tmp_path / "char", root=CASES)
+    libraries = [writer.merge(config, SS, name, tmp_path / "char", tmp_path / f"{name}.lib")
+                 for name in ("named", "section")]
+    netlist = CASES.parent / "proof" / "lpflow_two.v"
+    script = tmp_path / "read.tcl"
+    script.write_text("".join(f"read_liberty {library}\n" for library in libraries)
+                      + f"read_verilog {netlist}\nlink_design lpflow_two\n"
+                      + "puts [llength [get_cells *]]\n")
+    result = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)],
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0
+    assert (result.stdout + result.stderr).split() == ["2"]

@@ -29,13 +29,19 @@ def lib(argv):
     args = parser.parse_args(argv)
     config = load(args.config)
     extra = ["--config", args.config] if args.config else []
+
+    # Old written libraries go first, so a library left out now is not signed off from an
+    # earlier run.
+    for old in (BUILD / "lib").glob("*/*.lib"):
+        old.unlink()
+
     for corner in config.corners:
         status = writer.main(["char", "--corner", corner.name, *extra])
         if status:
             return status
     for corner in config.corners:
-        if corner.released:
-            status = writer.main(["merge", "--corner", corner.name, *extra])
+        for library in corner.released_libraries:
+            status = writer.main(["merge", "--corner", corner.name, "--library", library, *extra])
             if status:
                 return status
     return 0

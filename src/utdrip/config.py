@@ -31,23 +31,45 @@ class ConfigError(Exception):
 
 
 @dataclass
+class Library:
+    name: str
+    written: str       # library name of the written file, before the corner
+    cells: list        # every member by full name, built or not
+
+
+@dataclass
+class Release:
+    released: bool
+    reason: str = ""
+    median_pct: float | None = None
+    run: str = ""
+
+
+@dataclass
 class Corner:
     name: str
     models: str
     vdd: float
     temp: float
     gmin: float
-    released: bool
-    reason: str = ""
-    median_pct: float | None = None
-    run: str = ""
+    release: dict = field(default_factory=dict)   # {library: Release} of the libraries
+                                                  # characterised here
     left_out: dict = field(default_factory=dict)
     shipped: bool = True       # the kit ships a Liberty at this corner
     signoff: str = ""          # the signoff configuration judging it, when not the library's
+    design: dict = field(default_factory=dict)    # proof netlist and vectors of its own
 
     @property
     def extrapolated(self):
         return self.temp > TRUSTED_MAX_C
+
+    def released(self, library):
+        entry = self.release.get(library)
+        return bool(entry and entry.released)
+
+    @property
+    def released_libraries(self):
+        return [name for name, entry in self.release.items() if entry.released]
 
 
 @dataclass
@@ -99,13 +121,38 @@ class Config:
     proof: dict = field(default_factory=dict)
     reference: dict = field(default_factory=dict)
     signoff: str = "signoff/lpflow.toml"     # the signoff configuration of this library
-    library_name: str = "utdrip_lpflow"      # of the written libraries, before the corner
     design: dict = field(default_factory=dict)   # proof netlist, vectors, Yosys wrapper
     temperature: dict = field(default_factory=dict)   # swept processes, kit tables at 100 C
     twin_config: str = ""        # the configuration and build folder of the library whose
     twin_build: str = ""         # cells the twins of this one are
     generated: str = ""
     lowsupply: dict = field(default_factory=dict)
+    libraries: dict = field(default_factory=dict)    # {name: Library}, in file order
+
+    def library_of(self, cell):
+        name = cell if isinstance(cell, str) else cell.name
+        for library in self.libraries.values():
+            if name in library.cells:
+                return library
+        raise ConfigError(f"{name} belongs to no library of {self.path.name}")
+
+    def built(self, library):
+        """The configured cells of a library, in configuration order."""
+        members = self.libraries[library].cells
+        return [cell for cell in self.cells if cell.name in members]
+
+    def cells_at(self, corner):
+        """The configured cells of the libraries characterised at a corner."""
+        corner = self.corner(corner) if isinstance(corner, str) else corner
+        return [cell for cell in self.cells if self.library_of(cell).name in corner.release]
+
+    def written_name(self, library, corner):
+        name = corner if isinstance(corner, str) else corner.name
+        return f"{self.libraries[library].written}_{name}"
+
+    def design_of(self, corner):
+        """The proof netlist and vectors of a corner's group."""
+        return self.design | corner.design
 
     def model_file(self, corner):
         """The FET-only model file generated for a corner (utdrip models)."""
@@ -185,6 +232,77 @@ def agreement_faults(data):
     return faults
 
 
+# LIBRARIES AND RELEASES
+def read_libraries(data):
+    """{name: Library}; every cell belongs to one library by name, before it is measured."""
+    tables = data.get("libraries")
+    if not tables:
+        raise ConfigError("[libraries] names no written library")
+    libraries, owner = {}, {}
+    for name, table in tables.items():
+        cells = list(table.get("cells", []))
+        if not cells:
+            raise ConfigError(f"library {name} lists no cell")
+        if not table.get("written"):
+            raise ConfigError(f"library {name} gives no written name")
+        for cell in cells:
+            if cell in owner:
+                raise ConfigError(f"{cell} is listed in library {owner[cell]} and in {name}")
+            owner[cell] = name
+        libraries[name] = Library(name=name, written=table["written"], cells=cells)
+    written = [library.written for library in libraries.values()]
+    if len(set(written)) != len(written):
+        raise ConfigError(f"two libraries share a written name: {written}")
+    return libraries
+
+
+def read_corner(entry, libraries):
+    name = entry["name"]
+    if "released" in entry:
+        raise ConfigError(f"corner {name}: a release is decided per library, in release.LIBRARY")
+    release = {}
+    for library, table in entry.get("release", {}).items():
+        if library not in libraries:
+            raise ConfigError(f"corner {name} releases {library}, which is no library")
+        release[library] = Release(released=bool(table["released"]),
+                                   reason=table.get("reason", ""),
+                                   median_pct=table.get("median_pct"), run=table.get("run", ""))
+        if not release[library].released and not release[library].reason:
+            raise ConfigError(f"library {library} left out at {name} needs a reason")
+    if not release:
+        raise ConfigError(f"corner {name} characterises no library")
+    design = dict(entry.get("design", {}))
+    if sorted(design) not in ([], ["netlist", "vectors"]):
+        raise ConfigError(f"corner {name}: a design of its own names netlist and vectors")
+    return Corner(name=name, models=entry["models"], vdd=float(entry["vdd"]),
+                  temp=float(entry["temp"]), gmin=float(entry["gmin"]), release=release,
+                  left_out=dict(entry.get("left_out", {})),
+                  shipped=bool(entry.get("shipped", True)), signoff=entry.get("signoff", ""),
+                  design=design)
+
+
+def check_membership(libraries, corners, cells):
+    owner = {cell: library.name for library in libraries.values() for cell in library.cells}
+    for cell in cells:
+        if cell.name not in owner:
+            raise ConfigError(f"{cell.name} is listed in no library")
+    built = {name: [cell for cell in cells if owner[cell.name] == name] for name in libraries}
+    for corner in corners:
+        for library, entry in corner.release.items():
+            if entry.released and not built[library]:
+                raise ConfigError(f"library {library} is released at {corner.name}, but none of "
+                                  f"its cells is built")
+            if not corner.shipped and built[library] and not entry.released:
+                raise ConfigError(f"corner {corner.name} has no shipped table to be graded "
+                                  f"against, so library {library} can't be left out on a kit "
+                                  f"median")
+        for name in corner.left_out:
+            match = [cell for cell in cells if name in (cell.name, cell.short)]
+            if not match or owner[match[0].name] not in corner.release:
+                raise ConfigError(f"corner {corner.name} leaves out {name}, which is not "
+                                  f"characterised there")
+
+
 def load(path=None, kit=None):
     path = Path(path) if path else CONFIG
     try:
@@ -207,20 +325,8 @@ def load(path=None, kit=None):
             f"kit {kit} with library {library} is not installed under {pdk_root()}; "
             f"utdrip characterises only kits present on this machine")
 
-    corners = []
-    for entry in data["corner"]:
-        corners.append(Corner(
-            name=entry["name"], models=entry["models"], vdd=float(entry["vdd"]),
-            temp=float(entry["temp"]), gmin=float(entry["gmin"]),
-            released=bool(entry["released"]), reason=entry.get("reason", ""),
-            median_pct=entry.get("median_pct"), run=entry.get("run", ""),
-            left_out=dict(entry.get("left_out", {})), shipped=bool(entry.get("shipped", True)),
-            signoff=entry.get("signoff", "")))
-        if not corners[-1].released and not corners[-1].reason:
-            raise ConfigError(f"left-out corner {entry['name']} needs a reason")
-        if not corners[-1].shipped and not corners[-1].released:
-            raise ConfigError(f"corner {entry['name']} has no shipped table to be graded "
-                              f"against, so it can't be left out on a kit median")
+    libraries = read_libraries(data)
+    corners = [read_corner(entry, libraries) for entry in data["corner"]]
 
     cells = []
     for entry in data["cell"]:
@@ -248,6 +354,7 @@ def load(path=None, kit=None):
         stray = [pin for pin in cells[-1].pin_power.values() if pin not in cells[-1].pg_types]
         if stray:
             raise ConfigError(f"{entry['name']}: pin_power names {stray}, which are not pg pins")
+    check_membership(libraries, corners, cells)
 
     return Config(
         path=path, kit=kit, library=library,
@@ -258,7 +365,7 @@ def load(path=None, kit=None):
         solver=dict(data["solver"]), screen=dict(data["screen"]),
         grade=dict(data["grade"]), corners=corners, cells=cells, proof=dict(data["proof"]),
         reference=dict(data.get("reference", {})),
-        signoff=kit_table["signoff"], library_name=kit_table["library_name"],
+        signoff=kit_table["signoff"], libraries=libraries,
         design=dict(data["design"]), temperature=dict(data.get("temperature", {})),
         twin_config=kit_table.get("twin_config", ""), twin_build=kit_table.get("twin_build", ""),
         generated=kit_table["generated_models"], lowsupply=dict(data.get("lowsupply", {})))

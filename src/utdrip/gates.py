@@ -2,9 +2,11 @@ import argparse
 import json
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 from .config import ROOT, load
+from .liberty.writer import written_path
 from .records import BUILD
 
 PENDING = ROOT / "signoff" / "pending"
@@ -40,13 +42,29 @@ def read_summary(corner, build=BUILD):
         summary = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise GateError(f"{path} is not readable: {error}")
-    for key in ("shipped", "median_pct", "limit_pct", "graded"):
+    for key in ("shipped", "limit_pct", "libraries"):
         if key not in summary:
             raise GateError(f"{path} has no {key}")
-    if summary["shipped"] and (summary["graded"] < 1) != (summary["median_pct"] is None):
-        raise GateError(f"{path}: {summary['graded']} graded states and a median of "
-                        f"{summary['median_pct']}")
+    for library, found in summary["libraries"].items():
+        for key in ("median_pct", "graded", "cells"):
+            if key not in found:
+                raise GateError(f"{path}: library {library} has no {key}")
+        if (found["graded"] < 1) != (found["median_pct"] is None):
+            raise GateError(f"{path}: library {library} has {found['graded']} graded states and "
+                            f"a median of {found['median_pct']}")
     return summary
+
+
+def signoff_libs(path):
+    """{corner: the lib list of its [[corner]] entry} of a signoff configuration."""
+    path = Path(path)
+    if not path.is_file():
+        raise GateError(f"{path} is missing")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise GateError(f"{path}: {error}")
+    return {entry["name"]: list(entry.get("lib", [])) for entry in data.get("corner", [])}
 
 
 def limits_file(signoff_config):
@@ -83,49 +101,113 @@ def check(config, pending, summaries, specified):
     for corner in config.corners:
         name = Path(config.signoff_of(corner)).stem
         summary = summaries[corner.name]
-        median, limit = summary["median_pct"], summary["limit_pct"]
         row = f"{name}:liberty:{corner.name}/present"
         if summary["shipped"] != corner.shipped:
             failures.append(f"{corner.name} is {'' if corner.shipped else 'not '}set as shipped "
                             f"in the configuration, but its findings were made otherwise")
-        elif not corner.shipped:
-            if config.kit_liberty(corner.name).is_file():
-                failures.append(f"{corner.name} is set as shipping no table, but the kit has "
-                                f"{config.kit_liberty(corner.name)}")
-            if row in pending:
-                failures.append(f"{corner.name} is released and still stands as {row}")
-        elif median is None:
-            # the kit ships the corner, but no state of it can be graded
-            if corner.released:
-                failures.append(f"{corner.name} is released, but no cell-state can be graded "
-                                f"there, so it has no kit median")
-            elif row not in pending:
-                failures.append(f"{corner.name} is left out and has no row {row}")
-        elif corner.released:
-            if median > limit:
-                failures.append(f"{corner.name} is released but its kit median is {median:.1f}% "
-                                f"(limit {limit:g}%)")
-            if row in pending:
-                failures.append(f"{corner.name} is released and still stands as {row}")
-        else:
-            if median <= limit:
-                failures.append(f"{corner.name} is left out but its kit median is {median:.1f}%, "
-                                f"within {limit:g}%: release it and remove {row}")
+            continue
+        if corner.shipped:
+            failures += release_faults(config, corner, summary)
+        elif config.kit_liberty(corner.name).is_file():
+            failures.append(f"{corner.name} is set as shipping no table, but the kit has "
+                            f"{config.kit_liberty(corner.name)}")
+
+        if not corner.released_libraries:
             if row not in pending:
                 failures.append(f"{corner.name} is left out and has no row {row}")
-            elif not states_median(pending[row], median):
-                failures.append(f"{row} does not give the measured median {median:.1f}%")
+            else:
+                for library, found in summary["libraries"].items():
+                    median = found["median_pct"]
+                    if median is not None and not states_median(pending[row], median):
+                        failures.append(f"{row} does not give the measured median {median:.1f}% "
+                                        f"of library {library}")
             for cell in built:
                 if f"{name}:liberty:{cell}/{corner.name}/present" in pending:
                     failures.append(f"{cell} at left-out {corner.name} needs no row of its own")
+            continue
 
+        if row in pending:
+            failures.append(f"{corner.name} is released and still stands as {row}")
         for cell in specified[config.signoff_of(corner)]:
             key = f"{name}:liberty:{cell}/{corner.name}/present"
-            leave = cell not in built or left_out(corner, cell)
-            if corner.released and leave and key not in pending:
-                failures.append(f"{cell} is not in the {corner.name} library and has no row {key}")
-            if corner.released and not leave and key in pending:
-                failures.append(f"{cell} is in the {corner.name} library but stands as {key}")
+            written = cell in built and written_at(config, corner, cell)
+            if not written and key not in pending:
+                failures.append(f"{cell} is not in the {corner.name} libraries and has no row "
+                                f"{key}")
+            elif written and key in pending:
+                failures.append(f"{cell} is in the {corner.name} libraries but stands as {key}")
+            elif not written and cell in built and not left_out(corner, cell):
+                failures += cell_row_faults(config, corner, summary, cell, key, pending[key])
+    return failures
+
+
+def written_at(config, corner, cell):
+    library = config.library_of(cell).name
+    return corner.released(library) and not left_out(corner, cell)
+
+
+def release_faults(config, corner, summary):
+    """The release decision of each library at a shipped corner against its kit median."""
+    failures = []
+    limit = summary["limit_pct"]
+    for library, entry in corner.release.items():
+        found = summary["libraries"].get(library)
+        if found is None:
+            failures.append(f"the {corner.name} findings give no kit median for library "
+                            f"{library}")
+            continue
+        median = found["median_pct"]
+        if not config.built(library):
+            continue
+        if median is None:
+            if entry.released:
+                failures.append(f"library {library} is released at {corner.name}, but no "
+                                f"cell-state of it can be graded there, so it has no kit median")
+        elif entry.released and median > limit:
+            failures.append(f"library {library} is released at {corner.name} but its kit median "
+                            f"is {median:.1f}% (limit {limit:g}%)")
+        elif not entry.released and median <= limit:
+            failures.append(f"library {library} is left out at {corner.name} but its kit median "
+                            f"is {median:.1f}%, within {limit:g}%: release it and remove its rows")
+    return failures
+
+
+def cell_row_faults(config, corner, summary, cell, key, reason):
+    """A built cell of a left-out library: its row gives the library's median and its own."""
+    library = config.library_of(cell).name
+    found = summary["libraries"].get(library, {})
+    failures = []
+    median = found.get("median_pct")
+    if median is not None and not states_median(reason, median):
+        failures.append(f"{key} does not give the measured median {median:.1f}% of library "
+                        f"{library}")
+    own = found.get("cells", {}).get(cell, {}).get("median_pct")
+    if own is not None and not states_median(reason, own):
+        failures.append(f"{key} does not give the cell's own median {own:.1f}%")
+    return failures
+
+
+def signoff_faults(config, listed, build=BUILD, root=ROOT):
+    """Each signoff [[corner]] lib list against the libraries released there, by file name."""
+    failures = []
+    for corner in config.corners:
+        path = config.signoff_of(corner)
+        names = listed[path].get(corner.name, [])
+        wanted = [written_path(config, library, corner, build)
+                  for library in corner.released_libraries]
+        wanted_names = [str(Path(file).relative_to(root)) for file in wanted]
+        for entry in names:
+            if any(mark in entry for mark in "*?["):
+                failures.append(f"{path} names {entry} at {corner.name} by a glob, which stops "
+                                f"the whole liberty check when it matches nothing")
+            elif entry not in wanted_names:
+                failures.append(f"{path} names {entry} at {corner.name}, which is no library "
+                                f"released there")
+        for entry, file in zip(wanted_names, wanted):
+            if entry not in names:
+                failures.append(f"{path} does not name {entry}, released at {corner.name}")
+            elif not Path(file).is_file():
+                failures.append(f"{entry}, named by {path}, is missing; run 'make lib'")
     return failures
 
 
@@ -139,21 +221,28 @@ def main(argv=None):
     try:
         pending = read_pending(args.pending)
         summaries = {corner.name: read_summary(corner.name, args.build) for corner in config.corners}
-        specified = {path: specified_cells(limits_file(path))
-                     for path in {config.signoff_of(corner) for corner in config.corners}}
+        paths = sorted({config.signoff_of(corner) for corner in config.corners})
+        specified = {path: specified_cells(limits_file(path)) for path in paths}
+        listed = {path: signoff_libs(ROOT / path) for path in paths}
         failures = check(config, pending, summaries, specified)
+        failures += signoff_faults(config, listed, Path(args.build).resolve())
     except GateError as error:
         print(f"gates: {error}", file=sys.stderr)
         return 1
     for corner in config.corners:
         summary = summaries[corner.name]
-        state = "released" if corner.released else "left out"
-        if not summary["shipped"]:
-            print(f"gates: {corner.name} no shipped table, no kit median ({state})")
-        elif summary["median_pct"] is None:
-            print(f"gates: {corner.name} no cell-state graded, no kit median ({state})")
-        else:
-            print(f"gates: {corner.name} kit median {summary['median_pct']:.1f}% ({state})")
+        for library in corner.release:
+            state = "released" if corner.released(library) else "left out"
+            found = summary["libraries"].get(library, {})
+            if not summary["shipped"]:
+                figure = "no shipped table, no kit median"
+            elif not config.built(library):
+                figure = "no cell built"
+            elif found.get("median_pct") is None:
+                figure = "no cell-state graded, no kit median"
+            else:
+                figure = f"kit median {found['median_pct']:.1f}%"
+            print(f"gates: {corner.name} {library}: {figure} ({state})")
     for failure in failures:
         print(f"gates: FAIL {failure}")
     print(f"gates: {'FAIL' if failures else 'PASS'}")

@@ -35,13 +35,14 @@ GATES = {"AND": lambda a, b: a & b, "NAND": lambda a, b: 1 - (a & b),
          "OR": lambda a, b: a | b, "NOR": lambda a, b: 1 - (a | b),
          "XOR": lambda a, b: a ^ b, "XNOR": lambda a, b: 1 - (a ^ b),
          "ANDNOT": lambda a, b: a & (1 - b), "ORNOT": lambda a, b: a | (1 - b)}
-MIN_ABC_CLASSES = 3      # ABC refuses a library of fewer cell classes
 
 
-def cell_functions(library):
+def cell_functions(libraries):
     """{cell: (input pins, output pin, function)} of the cells with one output."""
     found = {}
-    for cell in parse_liberty(Path(library).read_text()).get_groups("cell"):
+    cells = [cell for library in libraries
+             for cell in parse_liberty(Path(library).read_text()).get_groups("cell")]
+    for cell in cells:
         inputs, outputs = [], []
         for pin in cell.get_groups("pin"):
             direction = text(pin["direction"])
@@ -54,11 +55,25 @@ def cell_functions(library):
     return found
 
 
-def gate_map(library):
+def single_input(libraries):
+    """The functions of the one-input cells that are an inverter or a buffer."""
+    found = set()
+    for inputs, _, function in cell_functions(libraries).values():
+        if len(inputs) != 1:
+            continue
+        table = tuple(evaluate(function, {inputs[0]: level}) for level in (0, 1))
+        found |= {"inverter"} if table == (1, 0) else {"buffer"} if table == (0, 1) else set()
+    return found
+
+
+def gate_map(libraries):
     """{gate: (cell, first input, second input, output)} for each two-input cell that is one of
     Yosys's gates, pins in either order."""
     found = {}
-    for cell, (inputs, output, function) in sorted(cell_functions(library).items()):
+    for cell, (inputs, output, function) in sorted(cell_functions(libraries).items()):
+        if len(inputs) == 1 and "NOT" not in found and all(
+                evaluate(function, {inputs[0]: level}) == 1 - level for level in (0, 1)):
+            found["NOT"] = (cell, inputs[0], None, output)
         if len(inputs) != 2:
             continue
         for first, second in (inputs, inputs[::-1]):
@@ -73,25 +88,41 @@ def gate_map(library):
 def techmap_text(gates):
     lines = []
     for gate, (cell, first, second, output) in gates.items():
+        if second is None:
+            lines += [f"module \\$_{gate}_ (input A, output Y);",
+                      f"  {cell} _TECHMAP_REPLACE_ (.{first}(A), .{output}(Y));", "endmodule"]
+            continue
         lines += [f"module \\$_{gate}_ (input A, input B, output Y);",
                   f"  {cell} _TECHMAP_REPLACE_ (.{first}(A), .{second}(B), .{output}(Y));",
                   "endmodule"]
     return "\n".join(lines) + "\n"
 
 
-def yosys_script(library, mapped, wrapper, folder=None):
-    """ABC onto the library, or, for a library too small for ABC, ABC onto the Yosys gates
-    that the library's cells are, each then replaced by its cell."""
+def abc_route(libraries):
+    """ABC's Liberty reader needs an inverter and a buffer among the cells; without both it
+    crashes in &nf."""
+    return single_input(libraries) == {"inverter", "buffer"}
+
+
+def yosys_script(libraries, mapped, wrapper, folder=None):
+    """ABC onto the libraries read together, or, for a set without an inverter and a buffer,
+    ABC onto the Yosys gates that the cells are, each then replaced by its cell."""
     lines = [f"read_verilog {wrapper}"]
-    if len(library_cells(library)) >= MIN_ABC_CLASSES:
-        lines += [f"synth -top {top_of(wrapper)}", f"abc -liberty {library}"]
+    if abc_route(libraries):
+        lines += [f"synth -top {top_of(wrapper)}",
+                  "abc " + " ".join(f"-liberty {library}" for library in libraries)]
     else:
-        gates = gate_map(library)
-        if not gates:
-            raise MappingError(f"no cell of {Path(library).name} is a two-input gate")
+        gates = gate_map(libraries)
+        pairs = [gate for gate, (_, _, second, _) in gates.items() if second is not None]
+        if not pairs:
+            raise MappingError(f"no cell of {', '.join(Path(library).name for library in libraries)} "
+                               f"is a two-input gate")
         (Path(folder) / "cells.v").write_text(techmap_text(gates))
-        lines += [f"synth -top {top_of(wrapper)} -noabc", f"abc -g {','.join(gates)}",
-                  f"read_liberty -lib {library}", "techmap -map cells.v"]
+        # ABC adds the NOT gate to any list by itself, so an inverter cell maps it where the
+        # libraries have one.
+        lines += [f"synth -top {top_of(wrapper)} -noabc", f"abc -g {','.join(pairs)}"]
+        lines += [f"read_liberty -lib {library}" for library in libraries]
+        lines += ["techmap -map cells.v"]
     return "\n".join(lines + ["opt_clean", f"write_verilog -noattr {mapped}", ""])
 
 
@@ -101,8 +132,9 @@ def check_yosys(log):
             if re.search(r"\b(warning|error)\b", line, re.I) and line.strip() != ABC_NOTE]
 
 
-def library_cells(library):
-    return set(re.findall(r'^\s*cell \("([^"]+)"\)', Path(library).read_text(), re.M))
+def library_cells(libraries):
+    return {cell for library in libraries
+            for cell in re.findall(r'^\s*cell \("([^"]+)"\)', Path(library).read_text(), re.M)}
 
 
 def mapped_cells(netlist):
@@ -123,34 +155,50 @@ def run(command, cwd):
     return done.returncode, done.stdout + done.stderr
 
 
-def map_library(library, folder, wrapper):
-    """Map the wrapper onto one library and read it back in OpenSTA; returns the cells used."""
+def map_libraries(libraries, folder, wrapper):
+    """Map the wrapper onto the libraries of a corner read together, and read it back in
+    OpenSTA; returns the cells used."""
     for tool in ("yosys", "sta"):
         if shutil.which(tool) is None:
             raise MappingError(f"{tool} is not on PATH")
+    if not libraries:
+        raise MappingError("no library to map onto")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    library, mapped = Path(library).resolve(), folder / "mapped.v"
-    (folder / "map.ys").write_text(yosys_script(library, mapped, wrapper, folder))
+    libraries = [Path(library).resolve() for library in libraries]
+    names = ", ".join(library.name for library in libraries)
+    mapped = folder / "mapped.v"
+    (folder / "map.ys").write_text(yosys_script(libraries, mapped, wrapper, folder))
     status, log = run(["yosys", "-s", "map.ys"], folder)
     (folder / "yosys.out").write_text(log)
     if status != 0:
-        raise MappingError(f"yosys exited {status} on {library.name}:\n{log[-2000:]}")
+        raise MappingError(f"yosys exited {status} on {names}:\n{log[-2000:]}")
     complaints = check_yosys(log)
     if complaints:
-        raise MappingError(f"yosys on {library.name}: {'; '.join(complaints)}")
+        raise MappingError(f"yosys on {names}: {'; '.join(complaints)}")
     used = mapped_cells(mapped)
-    stray = sorted(set(used) - library_cells(library))
+    stray = sorted(set(used) - library_cells(libraries))
     if stray:
-        raise MappingError(f"{mapped} uses cells that {library.name} lacks: {', '.join(stray)}")
-    (folder / "read.tcl").write_text(f"read_liberty {library}\nread_verilog {mapped}\n"
+        raise MappingError(f"{mapped} uses cells that {names} lack: {', '.join(stray)}")
+    reads = "".join(f"read_liberty {library}\n" for library in libraries)
+    (folder / "read.tcl").write_text(f"{reads}read_verilog {mapped}\n"
                                      f"link_design {top_of(wrapper)}\n")
     status, output = run(["sta", "-no_init", "-no_splash", "-exit", "read.tcl"], folder)
     (folder / "sta.out").write_text(output)
     if status != 0 or check_sta(output):
-        raise MappingError(f"OpenSTA on the mapped netlist of {library.name}: "
+        raise MappingError(f"OpenSTA on the mapped netlist of {names}: "
                            f"{'; '.join(check_sta(output)) or f'exit {status}'}")
     return used
+
+
+def corner_libraries(config, corner):
+    """Every library written at a corner, or its characterisation files combined where none is
+    released."""
+    released = corner.released_libraries
+    if released:
+        return [writer.written_path(config, library, corner) for library in released]
+    name = writer.char_name(config, corner)
+    return [writer.combine_char(config, corner, BUILD / "map" / corner.name / "char" / f"{name}.lib")]
 
 
 def main(argv=None):
@@ -159,33 +207,26 @@ def main(argv=None):
     args = parser.parse_args(argv)
     config = load(args.config)
     wrapper = ROOT / config.design["wrapper"]
-    libraries = []
-    # a corner that is left out is mapped on its characterisation files, combined
-    try:
-        for corner in config.corners:
-            name = writer.written_name(config, corner.name)
-            if corner.released:
-                libraries.append((corner, BUILD / "lib" / corner.name / f"{name}.lib"))
-            else:
-                libraries.append((corner, writer.combine(
-                    config, corner, BUILD / "char" / corner.name,
-                    BUILD / "map" / corner.name / "char" / f"{name}.lib",
-                    [cell.name for cell in config.cells], name)))
-    except writer.WriterError as error:
-        print(f"mapcheck: FAIL {error}", file=sys.stderr)
-        return 1
-    for corner, library in libraries:
-        if not library.is_file():
-            print(f"mapcheck: FAIL {library} is missing; run 'make lib' first", file=sys.stderr)
-            return 1
+    for corner in config.corners:
         try:
-            used = map_library(library, BUILD / "map" / corner.name, wrapper)
-        except (MappingError, OSError, subprocess.TimeoutExpired) as error:
-            print(f"mapcheck: FAIL {error}", file=sys.stderr)
+            libraries = corner_libraries(config, corner)
+            missing = [library for library in libraries if not library.is_file()]
+            if missing:
+                raise MappingError(f"{missing[0]} is missing; run 'make lib' first")
+            used = map_libraries(libraries, BUILD / "map" / corner.name, wrapper)
+        except (MappingError, writer.WriterError, OSError, subprocess.TimeoutExpired) as error:
+            print(f"mapcheck: FAIL {corner.name}: {error}", file=sys.stderr)
             return 1
-        print(f"mapcheck: {library.relative_to(ROOT)}: {top_of(wrapper)} mapped onto "
-              f"{', '.join(sorted(set(used)))}, read back by OpenSTA without a message")
+        route = "ABC on the libraries" if abc_route(libraries) else "the gate route"
+        print(f"mapcheck: {corner.name}: {', '.join(where(library) for library in libraries)}: "
+              f"{top_of(wrapper)} mapped onto {', '.join(sorted(set(used)))} by {route}, read "
+              f"back by OpenSTA without a message")
     return 0
+
+
+def where(path):
+    path = Path(path)
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
 if __name__ == "__main__":

@@ -31,8 +31,26 @@ def graded(rows):
     return kept
 
 
+# Libraries after the first are drawn hatched, and with their own markers in a P-P plot.
+HATCHES = ("", "////", "xx", "..")
+MARKERS = (("o", "s"), ("D", "v"), ("P", "^"), ("X", "<"))
+
+
 def label(row):
     return f"{row['cell'].split('__', 1)[-1]}: {row['state']}"
+
+
+def library_styles(rows, libraries=None):
+    """{library: index} of the libraries of the rows, indexed in configuration order (or order
+    of appearance); a row without a library counts as the first."""
+    found = list(dict.fromkeys(row.get("library") for row in rows))
+    order = list(libraries) if libraries else found
+    stray = [library for library in found if library not in order and library is not None]
+    if stray:
+        raise ValueError(f"rows of libraries {stray} that are not configured")
+    if len(order) > len(HATCHES):
+        raise ValueError(f"{len(order)} libraries, more than the plots can mark apart")
+    return {library: order.index(library) if library in order else 0 for library in found}
 
 
 def colours(count):
@@ -62,7 +80,7 @@ def pp_points(rows):
 
 
 # HISTOGRAM
-def histogram_figure(corner, rows):
+def histogram_figure(corner, rows, libraries=None):
     kept = graded(rows)
     ratios = log_ratios(kept)
     palette = colours(len(kept))
@@ -74,21 +92,31 @@ def histogram_figure(corner, rows):
     figure = Figure(figsize=FIGSIZE, dpi=DPI)
     FigureCanvasAgg(figure)
     axes = figure.add_subplot()
-    axes.hist([[ratio] for ratio in ratios], bins=edges, stacked=True, color=palette,
-              label=[label(row) for row in kept], edgecolor="white", linewidth=0.5)
+    styles = library_styles(kept, libraries)
+    _, _, bars = axes.hist([[ratio] for ratio in ratios], bins=edges, stacked=True,
+                           color=palette, label=[label(row) for row in kept], edgecolor="white",
+                           linewidth=0.5)
+    for row, patches in zip(kept, bars):
+        for patch in patches:
+            patch.set_hatch(HATCHES[styles[row.get("library")]])
     axes.axvline(0.0, color="black", linestyle="--", linewidth=0.8, label="utdrip = shipped")
 
     axes.set_xlabel("log10(utdrip / shipped) (decades)")
     axes.set_ylabel("graded states (count)")
     axes.yaxis.set_major_locator(MaxNLocator(integer=True))
     axes.set_title(f"State leakage, utdrip against shipped Liberty, {corner}")
-    axes.legend(loc="upper left", bbox_to_anchor=(1.02, 1.0), fontsize="small", frameon=False)
+    handles = [Patch(facecolor="white", edgecolor="black", hatch=HATCHES[index],
+                     label=f"{library} library") for library, index in styles.items()
+               if library is not None]
+    handles += axes.get_legend_handles_labels()[0]
+    axes.legend(handles=handles, loc="upper left", bbox_to_anchor=(1.02, 1.0), fontsize="small",
+                frameon=False)
     figure.subplots_adjust(left=0.08, right=0.64, bottom=0.12, top=0.91)
     return figure
 
 
 # P-P PLOT
-def pp_figure(corner, rows):
+def pp_figure(corner, rows, libraries=None):
     kept = graded(rows)
     points = pp_points(kept)
     at = {value: (shipped, utdrip) for value, shipped, utdrip in points}
@@ -100,9 +128,11 @@ def pp_figure(corner, rows):
     axes.plot([0, 1], [0, 1], color="black", linestyle="--", linewidth=0.8)
     axes.plot([shipped for _, shipped, _ in points], [utdrip for _, _, utdrip in points],
               color="grey", linewidth=0.8, zorder=1)
+    styles = library_styles(kept, libraries)
     for row, colour in zip(kept, palette):
-        axes.plot(*at[row["total_W"]], marker="o", color=colour, linestyle="none", zorder=2)
-        axes.plot(*at[row["shipped_W"]], marker="s", markerfacecolor="none", color=colour,
+        measured, shipped = MARKERS[styles[row.get("library")]]
+        axes.plot(*at[row["total_W"]], marker=measured, color=colour, linestyle="none", zorder=2)
+        axes.plot(*at[row["shipped_W"]], marker=shipped, markerfacecolor="none", color=colour,
                   linestyle="none", zorder=2)
 
     axes.set_xlim(-0.02, 1.02)
@@ -112,12 +142,19 @@ def pp_figure(corner, rows):
     axes.set_ylabel("utdrip cumulative probability\n(rank / (M + 1))")
     axes.set_title(f"P-P plot of state leakage, {corner}, M = {len(kept)}")
 
-    handles = [Patch(color=colour, label=label(row)) for row, colour in zip(kept, palette)]
+    # markers first, so that a long list of states can't push them out of the figure
+    handles = []
+    for library, index in styles.items():
+        measured, shipped = MARKERS[index]
+        named = f", {library}" if library else ""
+        handles += [
+            Line2D([], [], marker=measured, color="black", linestyle="none",
+                   label=f"at a utdrip total{named}"),
+            Line2D([], [], marker=shipped, markerfacecolor="none", color="black",
+                   linestyle="none", label=f"at a shipped value{named}")]
     handles += [
-        Line2D([], [], marker="o", color="black", linestyle="none", label="at a utdrip total"),
-        Line2D([], [], marker="s", markerfacecolor="none", color="black", linestyle="none",
-               label="at a shipped value"),
         Line2D([], [], color="black", linestyle="--", linewidth=0.8, label="equal distributions")]
+    handles += [Patch(color=colour, label=label(row)) for row, colour in zip(kept, palette)]
     axes.legend(handles=handles, loc="upper left", bbox_to_anchor=(1.02, 1.0), fontsize="small", frameon=False)
     figure.subplots_adjust(left=0.02, right=0.64, bottom=0.12, top=0.91)
     return figure
@@ -143,11 +180,12 @@ def replace(path, data):
         raise
 
 
-def write_plots(grade, out_dir):
+def write_plots(grade, out_dir, libraries=None):
     out_dir = Path(out_dir)
     images = {
-        out_dir / f"hist_{grade.corner}.png": png(histogram_figure(grade.corner, grade.rows)),
-        out_dir / f"pp_{grade.corner}.png": png(pp_figure(grade.corner, grade.rows))}
+        out_dir / f"hist_{grade.corner}.png": png(histogram_figure(grade.corner, grade.rows,
+                                                                   libraries)),
+        out_dir / f"pp_{grade.corner}.png": png(pp_figure(grade.corner, grade.rows, libraries))}
 
     out_dir.mkdir(parents=True, exist_ok=True)
     for path, data in images.items():

@@ -82,13 +82,13 @@ def main(argv=None):
         return 2
 
     try:
-        names = [cell.name for cell in config.cells]
+        names = [cell.name for cell in config.cells_at(corner)]
         kit = read_kit(config.kit_liberty(options.corner), names) if corner.shipped else None
         grade = grade_corner(config, options.corner, table, kit)
         attach_monitor(grade.rows, monitor.read_figures(options.corner, options.build))
         sections, plain, study, largest = [], None, None, None
         if kit is not None:
-            findings = [finding for cell in config.cells
+            findings = [finding for cell in config.cells_at(corner)
                         for finding in pg_findings(cell, grade.rows, kit[cell.name])]
             sections = [write_section(findings)]
             if plain_table is not None:
@@ -116,24 +116,65 @@ def main(argv=None):
         limit_pct=grade.limit_pct, uncovered=grade.uncovered, overlap=grade.overlap,
         means=grade.means, kit_path=grade.kit_path,
         states_path=records.states_path(options.corner, options.build), run=run,
-        sections=sections, extrapolated=corner.extrapolated)
-    plots = write_plots(grade, options.out / "plots") if grade.median_pct is not None else []
+        sections=sections, extrapolated=corner.extrapolated,
+        libraries=library_table(config, corner, grade))
+    plots = (write_plots(grade, options.out / "plots", list(config.libraries))
+             if grade.median_pct is not None else [])
     summary = options.build / "compare" / f"{grade.corner}.json"
     summary.parent.mkdir(parents=True, exist_ok=True)
     summary.write_text(json.dumps({
         "corner": grade.corner, "shipped": corner.shipped, "median_pct": grade.median_pct,
         "limit_pct": grade.limit_pct, "within": grade.within,
         "graded": sum(row["digit"] is not None for row in grade.rows),
+        "libraries": {name: library_summary(corner, found)
+                      for name, found in (grade.libraries or {}).items()},
         "plain_median_pct": plain.median_pct if plain_table is not None else None,
         "study": study, "largest_twin_difference": largest, "run": run}, indent=1))
     if kit is None:
         print(f"{grade.corner}: the kit ships no table, so no kit median applies, {path}")
         return 0
-    if grade.median_pct is None:
-        print(f"{grade.corner}: no cell-state can be graded, so there is no kit median, {path}")
-        return 0
-    verdict = "within" if grade.within else "over"
-    print(f"{grade.corner}: kit median {grade.median_pct:.1f}% ({verdict} {grade.limit_pct:g}%), "
-          f"{path}, {', '.join(plot.name for plot in plots)}")
+    for name, found in grade.libraries.items():
+        if found.median_pct is None:
+            print(f"{grade.corner}: library {name}: no kit median, {found.reason}")
+        else:
+            verdict = "within" if found.median_pct <= grade.limit_pct else "over"
+            print(f"{grade.corner}: library {name}: kit median {found.median_pct:.1f}% "
+                  f"({verdict} {grade.limit_pct:g}%)")
+    print(f"{grade.corner}: {path}, {', '.join(plot.name for plot in plots) or 'no plot'}")
     return 0
+
+
+def library_summary(corner, found):
+    return {"median_pct": found.median_pct, "graded": found.graded, "built": found.built,
+            "members": found.members, "reason": found.reason,
+            "released": corner.released(found.library),
+            "cells": {cell: {"graded": graded, "median_pct": median}
+                      for cell, (graded, median) in found.cells.items()}}
+
+
+def library_table(config, corner, grade):
+    """The findings' table of kit medians, a library a row, then each cell's own."""
+    if not grade.libraries:
+        return []
+    limit = grade.limit_pct
+    lines = ["## Kit median per library", "",
+             "Each written library is graded and released on its own kit median, the median of "
+             f"abs(e) over every graded cell-state in it, held to {limit:g}%. A library with no "
+             "cell built is not written. The cell medians are beside it, for reading only: a "
+             "cell never moves between libraries, and none is left out to keep a median under "
+             "the limit.", "",
+             "| library | cells built | graded states | kit median | released here |",
+             "| --- | ---: | ---: | --- | --- |"]
+    for name, found in grade.libraries.items():
+        median = (f"{found.median_pct:.1f}%" if found.median_pct is not None
+                  else f"none, {found.reason}")
+        state = "yes" if corner.released(name) else f"no, {corner.release[name].reason}"
+        lines.append(f"| {name} | {len(found.built)} of {found.members} | {found.graded} "
+                     f"| {median} | {state} |")
+    lines += ["", "| library | cell | graded states | cell median |", "| --- | --- | ---: | ---: |"]
+    for name, found in grade.libraries.items():
+        for cell, (graded, median) in found.cells.items():
+            text = "" if median is None else f"{median:.1f}%"
+            lines.append(f"| {name} | {cell.split('__', 1)[-1]} | {graded} | {text} |")
+    return lines
 

@@ -21,6 +21,18 @@ class Grade:
     uncovered: dict
     overlap: dict
     means: dict
+    libraries: dict = None     # {library: LibraryMedian} of the libraries characterised here
+
+
+@dataclass
+class LibraryMedian:
+    library: str
+    built: list            # cells built, in configuration order
+    members: int           # cells of the library, built or not
+    graded: int
+    median_pct: float | None
+    cells: dict            # {cell: (graded states, cell median or None)}
+    reason: str = ""       # why there is no median
 
 
 # DIGIT CODE
@@ -89,13 +101,18 @@ def grade_corner(config, corner_name, states_table, kit):
     strays = sorted(set(table["corner"]) - {corner.name})
     if strays:
         raise ValueError(f"state table for {corner.name} holds rows of {', '.join(map(str, strays))}")
+    characterised = config.cells_at(corner)
     cells = [config.cell(name) for name in dict.fromkeys(table["cell"])]
-    missing = [cell.name for cell in config.cells if cell not in cells]
+    missing = [cell.name for cell in characterised if cell not in cells]
     if missing:
         raise ValueError(f"state table for {corner.name} has no rows for {', '.join(missing)}")
+    foreign = [cell.name for cell in cells if cell not in characterised]
+    if foreign:
+        raise ValueError(f"state table for {corner.name} holds {', '.join(foreign)}, whose "
+                         f"library is not characterised there")
 
     rows, uncovered, overlap, means = [], {}, {}, {}
-    for cell in config.cells:
+    for cell in characterised:
         shipped_cell = kit[cell.name] if kit is not None else None
         for group in shipped_cell.groups if shipped_cell else []:
             parse(group.when)
@@ -113,7 +130,8 @@ def grade_corner(config, corner_name, states_table, kit):
                 overlap[cell.name].append(record["state"])
 
             row = {
-                "cell": cell.name, "state": record["state"], "when": record["when"],
+                "cell": cell.name, "library": config.library_of(cell).name,
+                "state": record["state"], "when": record["when"],
                 "status": record["status"], "reason": record["reason"], "total_W": None, "shipped_W": None,
                 "shipped_when": " ; ".join(group.when for group in hits),
                 "error_pct": None, "digit": None,
@@ -145,8 +163,11 @@ def grade_corner(config, corner_name, states_table, kit):
                 if hits and not twice:
                     shipped = sum(group.power_W for group in hits)
                     row["shipped_W"] = shipped
-                    row["error_pct"] = 100.0 * (total - shipped) / shipped
-                    row["digit"] = digit(total, shipped)
+                    if shipped > 0:
+                        row["error_pct"] = 100.0 * (total - shipped) / shipped
+                        row["digit"] = digit(total, shipped)
+                    else:
+                        row["ungraded"] = f"the kit ships {shipped:g} W for the state"
             rows.append(row)
 
         by_when = {}
@@ -161,11 +182,32 @@ def grade_corner(config, corner_name, states_table, kit):
     if kit is None:
         return Grade(corner=corner.name, kit_path=None, rows=rows, median_pct=None,
                      limit_pct=limit, within=None, uncovered=uncovered, overlap=overlap,
-                     means=means)
+                     means=means, libraries={})
+    libraries = {name: library_median(config, name, rows) for name in corner.release}
     errors = [row["error_pct"] for row in rows if row["digit"] is not None]
-    # No kit median where the kit ships no state at all; a corner whose own states fail is an error.
-    shipless = rows and all(row["ungraded"] and row["status"] == "pass" for row in rows)
-    median = None if shipless and not errors else kit_median(errors)
+    median = kit_median(errors) if errors else None
     return Grade(corner=corner.name, kit_path=kit.path, rows=rows, median_pct=median,
                  limit_pct=limit, within=None if median is None else median <= limit,
-                 uncovered=uncovered, overlap=overlap, means=means)
+                 uncovered=uncovered, overlap=overlap, means=means, libraries=libraries)
+
+
+def library_median(config, library, rows):
+    """The kit median of one library over every graded cell-state in it, and each cell's own."""
+    built = [cell.name for cell in config.built(library)]
+    members = len(config.libraries[library].cells)
+    if not built:
+        return LibraryMedian(library, [], members, 0, None, {}, "no cell built")
+    kept = [row for row in rows if row["cell"] in built]
+    cells = {}
+    for cell in built:
+        errors = [row["error_pct"] for row in kept if row["cell"] == cell and row["digit"] is not None]
+        cells[cell] = (len(errors), kit_median(errors) if errors else None)
+    errors = [row["error_pct"] for row in kept if row["digit"] is not None]
+    if errors:
+        return LibraryMedian(library, built, members, len(errors), kit_median(errors), cells)
+    # No kit median where the kit ships no positive figure; a library whose own states fail
+    # or miss every shipped when is an error.
+    if all(row["ungraded"] and row["status"] == "pass" for row in kept):
+        return LibraryMedian(library, built, members, 0, None, cells,
+                             "the kit ships no positive leakage figure for any of its states")
+    raise ValueError(f"library {library}: no graded state, so there is no kit median")

@@ -102,11 +102,11 @@ def write_lines(path, lines, sections):
     return path
 
 
-def write_findings(path, corner, rows, median, *, limit_pct, uncovered, overlap, means, kit_path, states_path, run, sections=(), extrapolated=False):
+def write_findings(path, corner, rows, median, *, limit_pct, uncovered, overlap, means, kit_path,
+                   states_path, run, sections=(), extrapolated=False, libraries=()):
     if kit_path is None:
         return write_unshipped(path, corner, rows, states_path, run, sections, extrapolated)
     graded = [row for row in rows if row["digit"] is not None]
-    verdict = "" if median is None else ("within" if median <= limit_pct else "over")
     lines = [
         f"# Leakage findings at {corner}" + (", model extrapolation" if extrapolated else ""),
         "", f"Run: `{run}`", "",
@@ -140,11 +140,14 @@ def write_findings(path, corner, rows, median, *, limit_pct, uncovered, overlap,
             f"| {device(row)} | {', '.join(note)} |")
 
     if median is None:
-        lines += ["", "No cell-state can be graded at this corner, so it has no kit median and "
-                  "can't be released on one.", ""]
+        lines += ["", "No cell-state can be graded at this corner, so there is no kit median "
+                  "for any library, and none can be released on one.", ""]
     else:
-        lines += ["", f"Kit median: {median:.1f}% over {len(graded)} graded states, "
-                  f"{verdict} the {limit_pct:g}% limit.", ""]
+        lines += ["", f"Median of abs(e) over the {len(graded)} graded states of every library "
+                  f"together: {median:.1f}%. The release is decided per library, on the medians "
+                  f"below.", ""]
+    if libraries:
+        lines += list(libraries) + [""]
 
     lines += ["## Digit map", "", "One row per cell, states in table order; 0 marks a state that was not graded.", "",
               "| cell | digits |", "| --- | --- |"]

@@ -290,7 +290,7 @@ def write_char(config, corner_name, out_dir, root=BUILD, netlist_dir=None, capac
                           f"{', '.join(unknown)}")
 
     written = []
-    for cell in config.cells:
+    for cell in config.cells_at(corner):
         states = table[table["cell"] == cell.name]
         if len(states) == 0:
             print(f"{cell.name} at {corner.name}: skipped, no states")
@@ -341,20 +341,26 @@ def cell_group(text, cell):
     raise WriterError(f"cell group {cell} is not closed")
 
 
-def written_name(config, corner_name):
-    return f"{config.library_name}_{corner_name}"
+def written_path(config, library, corner, root=BUILD):
+    name = corner if isinstance(corner, str) else corner.name
+    return Path(root) / "lib" / name / f"{config.written_name(library, name)}.lib"
 
 
-def merge(config, corner_name, char_dir, out_path):
+def merge(config, corner_name, library, char_dir, out_path):
+    """The released cells of one library under its own header."""
     corner = config.corner(corner_name)
-    if not corner.released:
-        raise WriterError(f"{corner.name} is not released ({corner.reason}); no library is written")
+    if library not in corner.release:
+        raise WriterError(f"library {library} is not characterised at {corner.name}")
+    if not corner.released(library):
+        raise WriterError(f"library {library} is not released at {corner.name} "
+                          f"({corner.release[library].reason}); it is not written")
 
-    left_out = set()
-    for name in corner.left_out:
-        left_out.add(config.cell(name).name)
-    cells = [cell.name for cell in config.cells if cell.name not in left_out]
-    return combine(config, corner, char_dir, out_path, cells, written_name(config, corner.name))
+    left_out = {config.cell(name).name for name in corner.left_out}
+    cells = [cell.name for cell in config.built(library) if cell.name not in left_out]
+    if not cells:
+        raise WriterError(f"library {library} at {corner.name} holds no cell")
+    return combine(config, corner, char_dir, out_path, cells,
+                   config.written_name(library, corner.name))
 
 
 def combine(config, corner, char_dir, out_path, cells, library_name):
@@ -380,13 +386,30 @@ def combine(config, corner, char_dir, out_path, cells, library_name):
     return out_path
 
 
+def char_name(config, corner):
+    first = next(iter(config.libraries.values()))
+    return f"{first.written}_char_{corner.name}"
+
+
+def combine_char(config, corner, out_path, char_dir=None, library_name=None):
+    """The combined characterisation library: every cell characterised at the corner,
+    released or not."""
+    char_dir = Path(char_dir) if char_dir else BUILD / "char" / corner.name
+    return combine(config, corner, char_dir, out_path,
+                   [cell.name for cell in config.cells_at(corner)],
+                   library_name or char_name(config, corner))
+
+
 # COMMAND LINE
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m utdrip.liberty.writer")
     parser.add_argument("action", choices=("char", "merge"))
     parser.add_argument("--corner", required=True)
+    parser.add_argument("--library", help="with merge: the library to write")
     parser.add_argument("--config", default=None)
     arguments = parser.parse_args(argv)
+    if arguments.action == "merge" and not arguments.library:
+        parser.error("merge needs --library")
 
     try:
         config = configuration.load(arguments.config)
@@ -396,8 +419,8 @@ def main(argv=None):
             for path in write_char(config, corner, char_dir):
                 print(f"wrote {path}")
         else:
-            path = BUILD / "lib" / corner / f"{written_name(config, corner)}.lib"
-            print(f"wrote {merge(config, corner, char_dir, path)}")
+            path = written_path(config, arguments.library, corner)
+            print(f"wrote {merge(config, corner, arguments.library, char_dir, path)}")
     except (configuration.ConfigError, WriterError, LefError, FileNotFoundError,
             ValueError) as error:
         print(f"error: {error}", file=sys.stderr)

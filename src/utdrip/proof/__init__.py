@@ -20,19 +20,17 @@ class ProofError(Exception):
     pass
 
 
-def written_library(config, corner):
-    return BUILD / "lib" / corner.name / f"{writer.written_name(config, corner.name)}.lib"
-
-
-def view_pins(config):
-    return [pin for pin in SUPPLY_PINS if any(pin in cell.pg_types for cell in config.cells)]
+def view_pins(config, corner):
+    return [pin for pin in SUPPLY_PINS
+            if any(pin in cell.pg_types for cell in config.cells_at(corner))]
 
 
 def prove(config, corner, folder, workers=2):
     """(totals, views, unsplit findings, states under the floor, sources, readings) of a corner."""
-    netlist_path, vectors_path = ROOT / config.design["netlist"], ROOT / config.design["vectors"]
+    chosen = config.design_of(corner)
+    netlist_path, vectors_path = ROOT / chosen["netlist"], ROOT / chosen["vectors"]
     proof_design = design.read_netlist(netlist_path)
-    design.check_netlist(proof_design, config)
+    design.check_netlist(proof_design, config, config.cells_at(corner))
     vectors = design.read_vectors(proof_design, config, vectors_path)
     walked = design.cases(proof_design, vectors, config)
     group = reference.members(config, proof_design)
@@ -44,10 +42,13 @@ def prove(config, corner, folder, workers=2):
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    char = writer.combine(config, corner, BUILD / "char" / corner.name, folder / "char.lib",
-                          [cell.name for cell in config.cells], f"utdrip_proof_{corner.name}")
-    libraries = {"unsplit": written_library(config, corner) if corner.released else char}
-    for pin in view_pins(config):
+    # What report_power keeps is read on the characterisation library, never a written one: a
+    # written library holds only its released cells, and OpenSTA makes every other proof
+    # instance a black box at 0 W.
+    char = writer.combine_char(config, corner, folder / "char.lib",
+                               library_name=f"utdrip_proof_{corner.name}")
+    libraries = {"unsplit": char}
+    for pin in view_pins(config, corner):
         path = folder / f"view_{pin}.lib"
         path.write_text(views.build_view(char.read_text(), pin, whens))
         libraries[pin] = path
@@ -73,7 +74,7 @@ def prove(config, corner, folder, workers=2):
         reading = readings[key]
         cell = config.cell(case.instance.cell)
         reason = "" if reading.passed else f"SPICE reference failed: {reading.reason}"
-        shares = {pin: figures[pin][key] for pin in view_pins(config)}
+        shares = {pin: figures[pin][key] for pin in view_pins(config, corner)}
         totals.append(Check(corner.name, case.vector, case.instance.name, case.label, "total",
                             sum(shares.values()), reading.total,
                             allowed(reading.total if reading.passed else 0.0,
@@ -171,7 +172,8 @@ def main(argv=None):
             settings = reference.settings_of(config) | {"gmin": corner.gmin}
             path = report.write(args.out / f"proof_{corner.name}.md", corner.name, run, sources,
                                 config.proof, settings, totals, checks, unsplit, below, readings,
-                                corner.extrapolated)
+                                corner.extrapolated, config.design_of(corner)["netlist"],
+                                config.design_of(corner)["vectors"])
             misses = [check for check in totals + checks if not check.passed]
             summary = BUILD / "proof" / f"{corner.name}.json"
             summary.write_text(json.dumps({

@@ -72,15 +72,18 @@ def read_netlist(path=NETLIST):
                   [port for port in ports if directions[port] == "output"], instances)
 
 
-def check_netlist(design, config):
-    """One instance of each configured cell, and every input on a port of its own."""
+def check_netlist(design, config, characterised=None):
+    """One instance of each cell characterised at the corner, and every input on a port of its
+    own."""
+    characterised = config.cells if characterised is None else characterised
     cells = [instance.cell for instance in design.instances]
-    for cell in config.cells:
+    for cell in characterised:
         if cells.count(cell.name) != 1:
             raise DesignError(f"{cell.name} has {cells.count(cell.name)} instances, not one")
-    unknown = sorted(set(cells) - {cell.name for cell in config.cells})
+    unknown = sorted(set(cells) - {cell.name for cell in characterised})
     if unknown:
-        raise DesignError(f"instances of cells that are not configured: {', '.join(unknown)}")
+        raise DesignError(f"instances of cells that are not characterised here: "
+                          f"{', '.join(unknown)}")
     seen = {}
     for instance in design.instances:
         cell = config.cell(instance.cell)

@@ -41,14 +41,14 @@ def table(checks, figures, with_view):
 
 
 def write(path, corner, run, sources, limits, settings, totals, views, unsplit, below, readings,
-          extrapolated=False):
+          extrapolated=False, netlist="proof/lpflow_cells.v", vectors="proof/vectors.csv"):
     found = kinds(totals, views)
     passed = [reading for reading in readings.values() if reading.passed]
     lines = [f"# Proof at {corner}" + (", model extrapolation" if extrapolated else ""), "",
              f"Run: `{run}`", "",
              "OpenSTA reads the characterisation library and one rail view per supply pin, "
-             "applies each vector of proof/vectors.csv with set_case_analysis, and reports the "
-             "leakage of every instance of proof/lpflow_cells.v. The reference is a separate "
+             f"applies each vector of {vectors} with set_case_analysis, and reports the "
+             f"leakage of every instance of {netlist}. The reference is a separate "
              "ngspice session for each cell of each vector, built by the proof from the same "
              "netlist and build/extracted, with node 0 at ground and one source per pin. It "
              "takes the instance total from the ground side (VGND and VNB), reads each supply "
@@ -96,7 +96,9 @@ def write(path, corner, run, sources, limits, settings, totals, views, unsplit, 
     lines += [f"- {cell} {state}: {pw(total)} pW" for cell, state, total in below] or ["- none"]
 
     lines += ["", "## What report_power leaves out", "",
-              "report_power on the library itself, unsplit, against the reference total. "
+              "report_power on the combined characterisation library, unmodified, against the "
+              "reference total. It holds the same cell groups as the written libraries, and "
+              "every proof instance, released or not. "
               "OpenSTA counts only leakage groups on primary_power pins, so the share booked to "
               "a backup_power pin (KAPWR) is dropped, and a cell with no counted group is given "
               "its cell_leakage_power.", "",

@@ -7,7 +7,6 @@ lef = "$PDK_ROOT/{kit}/libs.ref/{library}/lef/{library}.lef"
 spice = "$PDK_ROOT/{kit}/libs.ref/{library}/spice/{library}.spice"
 generated_models = "build/models/{corner}.spice"
 signoff = "signoff/lpflow.toml"
-library_name = "utdrip_lpflow"
 
 [design]
 netlist = "proof/lpflow_cells.v"
@@ -36,6 +35,16 @@ view_pct = 5.0
 view_floor_W = 1e-15
 resolved_floor_W = 1e-17
 
+# LIBRARIES
+[libraries.named]
+written = "utdrip_lpflow"
+cells = ["sky130_fd_sc_hd__lpflow_clkinvkapwr_2", "sky130_fd_sc_hd__lpflow_isobufsrc_4",
+         "sky130_fd_sc_hd__lpflow_inputiso1p_1"]
+
+[libraries.section]
+written = "utdrip_lpflow_section"
+cells = ["sky130_fd_sc_hd__lpflow_isobufsrc_1", "sky130_fd_sc_hd__lpflow_clkinvkapwr_1"]
+
 # CORNERS
 [[corner]]
 name = "ss_n40C_1v60"
@@ -43,8 +52,8 @@ models = "ss"
 vdd = 1.6
 temp = -40.0
 gmin = 1e-18
-released = true
-reason = "kit median 27.2% within the 50% limit"
+release.named = {released = true}
+release.section = {released = false, median_pct = 61.3, reason = "kit median 61.3% over the 50% limit"}
 left_out = {}
 
 [[corner]]
@@ -53,9 +62,8 @@ models = "tt"
 vdd = 1.8
 temp = 25.0
 gmin = 1e-18
-released = false
-median_pct = 77.6
-reason = "kit median 77.6% over the 50% limit"
+release.named = {released = false, median_pct = 77.6, reason = "kit median 77.6% over the 50% limit"}
+release.section = {released = false, median_pct = 58.0, reason = "kit median 58.0% over the 50% limit"}
 
 [[corner]]
 name = "tt_150C_1v80"
@@ -63,8 +71,9 @@ models = "tt"
 vdd = 1.8
 temp = 150.0
 gmin = 1e-18
-released = true
+release.named = {released = true}
 shipped = false
+signoff = "signoff/lpflow-hot.toml"
 
 # CELLS
 [[cell]]
@@ -77,6 +86,15 @@ power_down = {Y = "!KAPWR+VGND"}
 
 [[cell]]
 name = "sky130_fd_sc_hd__lpflow_isobufsrc_4"
+functions = {X = "A&!SLEEP"}
+is_isolation_cell = true
+isolation_enable = ["SLEEP"]
+isolation_data = ["A"]
+pg_types = {VPWR = "primary_power", VGND = "primary_ground", VPB = "nwell", VNB = "pwell"}
+signal_power = "VPWR"
+
+[[cell]]
+name = "sky130_fd_sc_hd__lpflow_isobufsrc_1"
 functions = {X = "A&!SLEEP"}
 is_isolation_cell = true
 isolation_enable = ["SLEEP"]

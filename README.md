@@ -53,16 +53,16 @@ signoff/lpflow.limits.toml, signoff/lpflow-hot.limits.toml and signoff/lpflow-hd
 | study | build/netlists | reports/tolerance.md |
 | temperature | build/netlists, build/models, build/states, kit Liberty at 100 C | reports/temperature.md, reports/plots/temperature_CELL.png, build/temperature/steps.csv (a study, never written to Liberty); fails when the sweep misses the states stage at a compared corner |
 | compare | build/states, build/plain/states, build/monitor, kit Liberty | reports/findings_CORNER.md, reports/plots/*.png, build/compare/CORNER.json |
-| lib | build/states, build/capacitance, utdrip.toml | build/char/CORNER/CELL.lib, build/lib/CORNER/utdrip_lpflow_CORNER.lib (released corners) |
+| lib | build/states, build/capacitance, utdrip.toml | build/char/CORNER/CELL.lib, build/lib/CORNER/utdrip_lpflow_CORNER.lib and utdrip_lpflow_section_CORNER.lib (each where released) |
 | libcheck | build/char, build/lib | nothing; fails when a cell's least or greatest state or cell_leakage_power disagrees with its groups |
-| mapcheck | build/lib, yosys/iso_wrap.v | build/map/CORNER; fails unless Yosys maps the wrapper onto the library and OpenSTA reads it back silently |
-| proof | build/char, build/lib, build/extracted, proof/, sta/proof.tcl | reports/proof_CORNER.md, build/proof/CORNER; fails on a missed bound |
-| gates | build/compare, signoff/pending, utdrip.toml | nothing; fails on a missed gate |
+| mapcheck | build/lib, yosys/iso_wrap.v | build/map/CORNER; fails unless Yosys maps the wrapper onto the libraries of the corner, read together, and OpenSTA reads it back silently |
+| proof | build/char, build/extracted, proof/, sta/proof.tcl | reports/proof_CORNER.md, build/proof/CORNER; fails on a missed bound |
+| gates | build/compare, build/lib, signoff/pending, signoff/*.toml, utdrip.toml | nothing; fails on a missed gate |
 | hdll | the same stages with utdrip-hdll.toml | build/hdll, reports/hdll |
 | signoff | build/lib, build/extracted, build/hdll | build/signoff/NAME/report.json for lpflow, lpflow-hot and lpflow-hdll |
 
-Which corners and cells are released is a committed decision in utdrip.toml, never computed on the fly. `make gates` fails when a released corner's kit median is over 50%, when a corner set as having no shipped table has one in the kit or was graded, when a left-out corner now passes, when a left-out corner or cell has no pending row, and when an accuracy gate stands on the pending list. `make study` fails when utdrip.toml holds solver settings other than the ones the study chooses.
+Which library is released at which corner is a committed decision in utdrip.toml, never computed on the fly. `make gates` fails when a released library's kit median is over 50%, when a left-out library's is within it, when a signoff configuration's `lib` list differs from the libraries released at its corner, when a corner set as having no shipped table has one in the kit or was graded, when a left-out corner or cell has no pending row or its row does not give the measured medians, and when an accuracy gate stands on the pending list. `make study` fails when utdrip.toml holds solver settings other than the ones the study chooses.
 
-clkinvkapwr_2 books all its leakage to KAPWR, a backup_power pin. OpenSTA 3.1.0 drops leakage groups on such pins, so report_power on the written library gives that cell its cell_leakage_power in every state. At ss that is 0.6156 pW against 5.7e-06 pW and 1.231 pW measured, and isobufsrckapwr_16 keeps only its VPWR share, 6% to 20% of each state (`make proof`, section What report_power leaves out of reports/proof_ss_n40C_1v60.md). The proof holds the written figures through one rail view per supply pin, which OpenSTA reads as primary_power, against a separate ngspice reference that shares no code with the states decks (doc/method.md, section Proof).
+clkinvkapwr_2 books all its leakage to KAPWR, a backup_power pin. OpenSTA 3.1.0 drops leakage groups on such pins, so report_power on the written libraries gives that cell its cell_leakage_power in every state. At ss that is 0.6156 pW against 5.7e-06 pW and 1.231 pW measured, and isobufsrckapwr_16 keeps only its VPWR share, 6% to 20% of each state (`make proof`, section What report_power leaves out of reports/proof_ss_n40C_1v60.md). The proof holds the written figures through one rail view per supply pin, which OpenSTA reads as primary_power, against a separate ngspice reference that shares no code with the states decks (doc/method.md, section Proof).
 
 The method is described in doc/method.md and the review of the plan in doc/design_review.rst.

@@ -23,6 +23,31 @@ Every corner goes through the same stages: monitor, states with the resolution r
 
 A corner whose kit ships no table is set `shipped = false` in utdrip.toml. It has no kit median, its findings say so in one line, and the plain netlist study, which exists to be graded, is not run there. Such a corner is released on its own measurements, because no kit median can hold it back. `make gates` fails when the kit has a table at a corner set as having none, when the findings of such a corner were graded, and when one stands as left out. Its gmin comes from the same study as at every corner (1e-18 S at all three, reports/tolerance.md).
 
+## Written libraries
+
+Each corner writes two libraries. The named library holds the six cells of the specification, whose kit median the specification gates. The section library holds the other 28 cells of the lpflow section, which are our addition. A cell belongs to one library by name in [libraries] of utdrip.toml, fixed before the cell is measured, and never moves because of its error.
+
+| library | hd cells | hdll twins | written file |
+| --- | --- | --- | --- |
+| named | the six cells | inputiso1p_1 and isobufsrc_4 | build/lib/CORNER/utdrip_lpflow_CORNER.lib (hdll: utdrip_lpflow_hdll_CORNER.lib) |
+| section | the other 28 | the other seven twins | build/lib/CORNER/utdrip_lpflow_section_CORNER.lib (hdll: utdrip_lpflow_hdll_section_CORNER.lib) |
+
+The loader refuses a cell listed in both libraries, a configured cell in neither, and a library with no cell listed. Each corner carries a `release` table with one entry per library characterised there, and each entry says whether that library is released. A library left out needs a reason. The 150 C corners characterise the named library alone and have a proof netlist and vectors of their own (proof/hot_cells.v and proof/hot_vectors.csv). A library with no cell built yet is not written, and the loader refuses to release it.
+
+The comparator grades every characterised cell as before and then takes the kit median of each library over every graded cell-state in it, with each cell's own median beside it (section Kit median per library of the findings). Only a positive kit figure is graded. A state whose shipped groups add up to 0 is listed as ungraded with that figure, and a library with no positive figure at a corner has no kit median. The histograms and P-P plots stay one per corner and mark the libraries apart (hatched bars and other markers for the section).
+
+`make lib` deletes the written libraries of the last run, writes a characterisation file for every cell characterised at each corner, and merges each released library's cells under its own header and library name. OpenSTA reads the two libraries of a corner together without a message, because their names differ and their headers are the same.
+
+`make gates` holds each decision to the medians, per library and corner:
+
+| at a shipped corner | gate | row in signoff/pending |
+| --- | --- | --- |
+| a library released | its kit median at most 50% | none for its cells |
+| a library left out | its kit median over 50%, or no kit median | each built cell, as NAME:liberty:CELL/CORNER/present with the library's median and the cell's own, where the other library is released |
+| neither library released | as above, each on its own | NAME:liberty:CORNER/present, giving the median of each library that has one |
+
+A cell not built yet keeps its own row, naming the family that builds it. The gates also hold the `lib` list of each [[corner]] of the signoff configuration that judges the corner to the files of the libraries released there, by name. A glob, a missing file, a file of a library not released and a released library not listed all fail.
+
 ## hdll twins
 
 Of the six cells, only inputiso1p_1 and isobufsrc_4 have a twin in sky130_fd_sc_hdll (sky130_fd_sc_hdll__inputiso1p_1 and sky130_fd_sc_hdll__isobufsrc_4). The other four have no macro in the hdll LEF, which the findings check. The twins run every stage of the flow but the load check and the low-supply and plain studies, with a configuration, build folder and reports of their own:
@@ -34,7 +59,7 @@ Of the six cells, only inputiso1p_1 and isobufsrc_4 have a twin in sky130_fd_sc_
 | extraction | `signoff extract` with signoff/lpflow.toml (kit sky130hd) | the same with signoff/lpflow-hdll.toml (kit sky130hdll) |
 | corners | the six above | tt_025C_1v80, ss_n40C_1v44 (1.44 V, -40 C) and ff_100C_1v95 |
 | shipped tables | libs.ref/sky130_fd_sc_hd/lib/*.lib | sky130_fd_sc_hdll/nldm/*.lib.gz, read through gzip |
-| written library | utdrip_lpflow_CORNER.lib | utdrip_lpflow_hdll_CORNER.lib |
+| written libraries | utdrip_lpflow_CORNER.lib, utdrip_lpflow_section_CORNER.lib | utdrip_lpflow_hdll_CORNER.lib, utdrip_lpflow_hdll_section_CORNER.lib |
 | proof | proof/lpflow_cells.v, proof/vectors.csv | proof/hdll_cells.v, proof/hdll_vectors.csv |
 | Yosys wrapper | yosys/iso_wrap.v | yosys/iso_wrap_hdll.v |
 
@@ -44,7 +69,7 @@ A shipped corner where the kit has no leakage_power group for a cell lists the c
 
 The findings at tt_025C_1v80 and ff_100C_1v95, the corners both kits ship, set each twin beside its hd cell state by state, both from our own extractions, so a difference is a layout difference. The leaking device of each state is named in both.
 
-ABC maps with no library of fewer than three cell classes, and the hdll library holds two. `make mapcheck` therefore maps such a library through Yosys's own gates: it finds the two-input gate that each cell's `function` is (A&!SLEEP is AND-NOT, A|SLEEP is OR), runs `abc -g` on those gates alone and replaces each by its cell with `techmap`. A left-out corner is mapped on its characterisation files, combined under the library header, for hd and hdll alike.
+None of the hdll twins is an inverter or a buffer, so ABC can't map onto them (section Mapping with Yosys), and they are mapped through Yosys's own gates.
 
 ## Observations
 
@@ -197,11 +222,13 @@ The kit's plain SPICE (libs.ref/sky130_fd_sc_hd/spice) is run through the same s
 
 ## Proof
 
-proof/lpflow_cells.v holds one instance of each characterised cell with every input on a port of its own, and proof/vectors.csv is a fixed list of vectors that walks every legal state of every cell at least once. A vector also sets the latch's Q, which OpenSTA takes through set_case_analysis on the cell's Q pin (a case on the output port does not reach its `when` conditions) and the reference holds as the stored level. `make proof` fails when a state is not walked, when an input shares a port, or when a configured cell has no instance. The proof runs at every characterised corner, released or not.
+proof/lpflow_cells.v holds one instance of each cell characterised at tt, ss and ff with every input on a port of its own, and proof/vectors.csv is a fixed list of vectors that walks every legal state of every cell at least once. A vector also sets the latch's Q, which OpenSTA takes through set_case_analysis on the cell's Q pin (a case on the output port does not reach its `when` conditions) and the reference holds as the stored level. `make proof` fails when a state is not walked, when an input shares a port, when a cell characterised at the corner has no instance, or when an instance is of a cell not characterised there. The 150 C corners, which characterise the named cells alone, read proof/hot_cells.v and proof/hot_vectors.csv. The proof runs at every characterised corner, released or not.
+
+The unsplit reading, what report_power keeps, comes from the combined characterisation library and never from a written one. A written library holds only the cells released at its corner, and OpenSTA makes every other proof instance a black box at 0 W.
 
 | library | built from | what OpenSTA reads |
 | --- | --- | --- |
-| unsplit | build/lib for a released corner, else the characterisation files combined | the library as written |
+| unsplit | the characterisation files combined, at every corner | the library as written, every cell characterised at the corner |
 | VPWR view | the characterisation files combined | VPWR groups only, VPWR primary_power |
 | KAPWR view | the characterisation files combined | KAPWR groups only, KAPWR made primary_power |
 
@@ -250,7 +277,9 @@ A failed reference reading fails its checks. reports/proof_CORNER.md gives every
 
 ## Mapping with Yosys
 
-`make mapcheck` maps yosys/iso_wrap.v, a small isolation wrapper (an AND with an inverted sleep input, an OR with sleep and an inverter), onto every written library with `synth` and `abc -liberty`, and reads the mapped netlist back in OpenSTA. It fails when Yosys exits with an error or prints a warning, when the mapped netlist uses a cell the library lacks or none at all, or when OpenSTA prints anything while reading the library and linking the netlist. ABC's note that a network is combinational is the one message let through. At ss the wrapper maps onto isobufsrc_4, inputiso1p_1 and clkinvkapwr_2.
+`make mapcheck` maps yosys/iso_wrap.v, a small isolation wrapper (an AND with an inverted sleep input, an OR with sleep and an inverter), once per corner onto every library written there, read together, and reads the mapped netlist back in OpenSTA with the same libraries. A corner where no library is released is mapped on its characterisation files, combined under the library header, for hd and hdll alike. It fails when Yosys exits with an error or prints a warning, when the mapped netlist uses a cell the libraries lack or none at all, or when OpenSTA prints anything while reading the libraries and linking the netlist. ABC's note that a network is combinational is the one message let through. At ss the wrapper maps onto isobufsrc_4, inputiso1p_1 and clkinvkapwr_2.
+
+ABC's Liberty reader needs an inverter and a buffer among the cells it reads. Without both it printed "genlib library reader cannot detect the buffer gate" and crashed in `&nf`, for the hdll twins and for the hd named cells without clkinvkapwr_2 alike. `abc -liberty` (once per library) is therefore used only when the functions of the cells read include an inverter and a buffer. Otherwise mapcheck takes the gate route: it finds the two-input gate that each cell's `function` is (A&!SLEEP is AND-NOT, A|SLEEP is OR) and an inverter cell for ABC's own NOT gate, runs `abc -g` on those gates and replaces each by its cell with `techmap`.
 
 
 ## Temperature study

@@ -1,6 +1,6 @@
 # Leakage findings at ff_100C_1v95
 
-Run: `python -m utdrip.compare --corner ff_100C_1v95, 2026-12-20 12:53 UTC`
+Run: `python -m utdrip.compare --corner ff_100C_1v95, 2026-12-20 16:49 UTC`
 
 We grade the state leakage measured in ngspice (build/states/ff_100C_1v95.csv) against the shipped Liberty $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_100C_1v95.lib. The error is e = (utdrip − shipped) / shipped, and the digit is the wafer-map code of CMOS Testing for the Student Run Factory (Test 04, NMOS VT wafer map), with 5 within 10%, 4 and 6 within 30%, 3 and 7 within 50%, 2 and 8 within 70% and 1 and 9 beyond. Powers are in pW. A state is graded when it passed the screen and exactly one shipped `when` holds for it. A share marked unresolved in the last column moved by 5% or more between gmin and ten times gmin, so it is a gmin upper bound. Beside it stands the zero-gmin figure I0 = I(g) − (I(10g) − I(g)) / 9, given only where every free node moved by less than 1 mV between the two runs.
 
@@ -29,7 +29,25 @@ We grade the state leakage measured in ngspice (build/states/ff_100C_1v95.csv) a
 | lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 1087 | 1035 |  | 51.87 | 21690 | -95.0 | 1 | X11 sky130_fd_pr__pfet_01v8_hvt 0.79/0.15; Ioff 2.05e-10 A/um, SS 98.6 mV/dec, DIBL 74.7 mV/V |  |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 1514 | 1036 |  | 478.9 | 34540 | -95.6 | 1 | X10 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
 
-Kit median: 94.4% over 22 graded states, over the 50% limit.
+Median of abs(e) over the 22 graded states of every library together: 94.4%. The release is decided per library, on the medians below.
+
+## Kit median per library
+
+Each written library is graded and released on its own kit median, the median of abs(e) over every graded cell-state in it, held to 50%. A library with no cell built is not written. The cell medians are beside it, for reading only: a cell never moves between libraries, and none is left out to keep a median under the limit.
+
+| library | cells built | graded states | kit median | released here |
+| --- | ---: | ---: | --- | --- |
+| named | 6 of 6 | 22 | 94.4% | no, kit median 94.4% over the 50% limit |
+| section | 0 of 28 | 0 | none, no cell built | no, no cell built yet |
+
+| library | cell | graded states | cell median |
+| --- | --- | ---: | ---: |
+| named | lpflow_clkinvkapwr_2 | 2 | 92.9% |
+| named | lpflow_isobufsrc_4 | 4 | 88.9% |
+| named | lpflow_inputiso1p_1 | 4 | 95.4% |
+| named | lpflow_isobufsrckapwr_16 | 4 | 81.7% |
+| named | lpflow_inputisolatch_1 | 6 | 95.9% |
+| named | lpflow_lsbuf_lh_isowell_tap_1 | 2 | 95.3% |
 
 ## Digit map
 

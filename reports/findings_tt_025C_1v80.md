@@ -1,6 +1,6 @@
 # Leakage findings at tt_025C_1v80
 
-Run: `python -m utdrip.compare --corner tt_025C_1v80, 2026-12-20 12:52 UTC`
+Run: `python -m utdrip.compare --corner tt_025C_1v80, 2026-12-20 16:49 UTC`
 
 We grade the state leakage measured in ngspice (build/states/tt_025C_1v80.csv) against the shipped Liberty $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib. The error is e = (utdrip − shipped) / shipped, and the digit is the wafer-map code of CMOS Testing for the Student Run Factory (Test 04, NMOS VT wafer map), with 5 within 10%, 4 and 6 within 30%, 3 and 7 within 50%, 2 and 8 within 70% and 1 and 9 beyond. Powers are in pW. A state is graded when it passed the screen and exactly one shipped `when` holds for it. A share marked unresolved in the last column moved by 5% or more between gmin and ten times gmin, so it is a gmin upper bound. Beside it stands the zero-gmin figure I0 = I(g) − (I(10g) − I(g)) / 9, given only where every free node moved by less than 1 mV between the two runs.
 
@@ -29,7 +29,25 @@ We grade the state leakage measured in ngspice (build/states/tt_025C_1v80.csv) a
 | lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 6.341 | 6.286 |  | 0.05523 | 4.011 | +58.1 | 8 | X11 sky130_fd_pr__pfet_01v8_hvt 0.79/0.15; Ioff 6.91e-15 A/um, SS 77.5 mV/dec, DIBL 47.6 mV/V |  |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 8.993 | 6.286 |  | 2.708 | 12.89 | -30.2 | 3 | X10 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
 
-Kit median: 74.1% over 22 graded states, over the 50% limit.
+Median of abs(e) over the 22 graded states of every library together: 74.1%. The release is decided per library, on the medians below.
+
+## Kit median per library
+
+Each written library is graded and released on its own kit median, the median of abs(e) over every graded cell-state in it, held to 50%. A library with no cell built is not written. The cell medians are beside it, for reading only: a cell never moves between libraries, and none is left out to keep a median under the limit.
+
+| library | cells built | graded states | kit median | released here |
+| --- | ---: | ---: | --- | --- |
+| named | 6 of 6 | 22 | 74.1% | no, kit median 74.1% over the 50% limit |
+| section | 0 of 28 | 0 | none, no cell built | no, no cell built yet |
+
+| library | cell | graded states | cell median |
+| --- | --- | ---: | ---: |
+| named | lpflow_clkinvkapwr_2 | 2 | 48.0% |
+| named | lpflow_isobufsrc_4 | 4 | 120.5% |
+| named | lpflow_inputiso1p_1 | 4 | 159.0% |
+| named | lpflow_isobufsrckapwr_16 | 4 | 193.2% |
+| named | lpflow_inputisolatch_1 | 6 | 49.3% |
+| named | lpflow_lsbuf_lh_isowell_tap_1 | 2 | 44.2% |
 
 ## Digit map
 
@@ -175,7 +193,7 @@ Whether a shipped cell-state equals one rail's share (VPWR, KAPWR, LOWLVPWR or V
 
 ## Low-supply study
 
-Run: `utdrip lowsupply -j 8, 2026-12-20 12:47 UTC`
+Run: `utdrip lowsupply -j 6, 2026-12-20 16:40 UTC`
 
 The level shifters with LOWLVPWR below VPWR and every other supply at VDD, A high driven at the LOWLVPWR level. The row at VDD is the state as graded above. A study only, never written to the library. Powers in pW, currents in A.
 
