@@ -2,6 +2,10 @@ VENV ?= .venv
 PYTHON ?= $(VENV)/bin/python
 UTDRIP = PYTHONPATH=$(CURDIR)/src $(PYTHON) -m utdrip.cli
 JOBS ?= $(shell nproc)
+# A fault copy reruns the states of one cell and corner, and proves one corner.
+CORNERS ?=
+CELLS ?=
+ONLY = $(foreach corner,$(CORNERS),--corner $(corner)) $(foreach cell,$(CELLS),--cell $(cell))
 # The hdll twins run the same stages with a configuration, build and reports of their own.
 HDLL = UTDRIP_CONFIG=utdrip-hdll.toml UTDRIP_BUILD=build/hdll UTDRIP_REPORTS=reports/hdll
 HDLL_STAGES = netlists models monitor states capacitance study temperature compare lib libcheck mapcheck proof gates
@@ -34,7 +38,7 @@ monitor: venv
 	$(UTDRIP) monitor -j $(JOBS)
 
 states: venv
-	$(UTDRIP) states -j $(JOBS)
+	$(UTDRIP) states -j $(JOBS) $(ONLY)
 
 loadcheck: venv
 	$(UTDRIP) models --check ss_n40C_1v60 -j $(JOBS)
@@ -67,7 +71,7 @@ mapcheck: venv
 	$(UTDRIP) mapcheck
 
 proof: venv
-	$(UTDRIP) proof -j $(JOBS)
+	$(UTDRIP) proof -j $(JOBS) $(foreach corner,$(CORNERS),--corner $(corner))
 
 gates: venv
 	$(UTDRIP) gates

@@ -239,3 +239,42 @@ def test_resolution_deck_saves_every_probe_in_short_lines(simulator):
     assert len(probes) == len(set(probes)) > 1000
     assert all(f"{probe}[isub]" in probes
                for probe in {name.rsplit("[", 1)[0] for name in probes})
+
+
+# ONE CELL MEASURED AGAIN
+def merged_rows(path):
+    import csv
+    with open(path, newline="") as handle:
+        return [(row["cell"], row["state"], row["total_W"]) for row in csv.DictReader(handle)]
+
+
+def test_one_cell_rerun_keeps_the_other_cells(tmp_path):
+    from utdrip.records import STATE_COLUMNS
+    from utdrip.states import write_merged, write_table
+    order = ["cell_a", "cell_b", "cell_c"]
+    path = tmp_path / "ss.csv"
+
+    def row(cell, state, total):
+        return dict.fromkeys(STATE_COLUMNS, "") | {"cell": cell, "state": state, "total_W": total}
+    write_table(path, [row("cell_a", "A=0", 1e-12), row("cell_b", "A=0", 2e-12),
+                       row("cell_b", "A=1", 3e-12), row("cell_c", "A=0", 4e-12)], STATE_COLUMNS)
+    write_merged(path, [row("cell_b", "A=0", 5e-12), row("cell_b", "A=1", 6e-12)],
+                 STATE_COLUMNS, ["cell_b"], order)
+    assert merged_rows(path) == [("cell_a", "A=0", "1e-12"), ("cell_b", "A=0", "5e-12"),
+                                 ("cell_b", "A=1", "6e-12"), ("cell_c", "A=0", "4e-12")]
+    # a whole run writes only what it measured
+    write_merged(path, [row("cell_c", "A=0", 7e-12)], STATE_COLUMNS, order, order)
+    assert merged_rows(path) == [("cell_c", "A=0", "7e-12")]
+
+
+def test_one_cell_rerun_over_a_garbled_table_fails(tmp_path):
+    from utdrip.records import STATE_COLUMNS
+    from utdrip.states import write_merged, write_table
+    path = tmp_path / "ss.csv"
+    path.write_text("cell,state\ncell_a,A=0\n")
+    with pytest.raises(ValueError, match="has columns"):
+        write_merged(path, [], STATE_COLUMNS, ["cell_b"], ["cell_a", "cell_b"])
+    write_table(path, [dict.fromkeys(STATE_COLUMNS, "") | {"cell": "cell_gone", "state": "A=0"}],
+                STATE_COLUMNS)
+    with pytest.raises(ValueError, match="not configured"):
+        write_merged(path, [], STATE_COLUMNS, ["cell_b"], ["cell_a", "cell_b"])

@@ -577,6 +577,24 @@ def _format(value):
     return value
 
 
+def write_merged(path, rows, columns, cells, order):
+    """Write the rows of the cells just measured over their old rows, keeping every other
+    cell's rows of an earlier run, in configuration order."""
+    kept = []
+    if path.is_file():
+        with open(path, newline="") as handle:
+            reader = csv.DictReader(handle)
+            if reader.fieldnames != list(columns):
+                raise ValueError(f"{path} has columns {reader.fieldnames}, not {list(columns)}")
+            kept = [row for row in reader if row["cell"] not in cells]
+    stray = sorted({row["cell"] for row in kept} - set(order))
+    if stray:
+        raise ValueError(f"{path} holds rows of cells that are not configured: {stray}")
+    rank = {cell: index for index, cell in enumerate(order)}
+    merged = sorted(kept + list(rows), key=lambda row: rank[row["cell"]])
+    write_table(path, merged, columns)
+
+
 OBSERVATION_COLUMNS = (["corner", "cell", "state", "observation", "accepted", "reason"]
                        + [f"current_{pin}_A" for pin in POWER_PINS])
 
@@ -615,12 +633,13 @@ def run_corners(config_path, corners, cells, workers, build=BUILD, netlists=None
             print(f"states: {corner} resolution run at ten times gmin, {coarse_seconds:.1f} s",
                   flush=True)
 
+    order = [cell.name for cell in config.cells]
     for corner in corners:
         rows = [row for cell in cells for row in results[(corner, cell)][0]]
         observation_rows = [row for cell in cells for row in results[(corner, cell)][1]]
-        write_table(states_path(corner, Path(build)), rows, STATE_COLUMNS)
-        write_table(Path(build) / "states" / f"{corner}_observations.csv", observation_rows,
-                    OBSERVATION_COLUMNS)
+        write_merged(states_path(corner, Path(build)), rows, STATE_COLUMNS, cells, order)
+        write_merged(Path(build) / "states" / f"{corner}_observations.csv", observation_rows,
+                     OBSERVATION_COLUMNS, cells, order)
     return results
 
 
