@@ -19,6 +19,10 @@ OBSERVATIONS = ("op", "op_gmin", "op_src", "settle_low", "settle_high")
 HOLD_OHMS = 1e3
 RELEASE_STEP = 0.0625
 LEVEL_LOST = "stored level lost:"
+# A release point that fails Newton iteration is solved again from scratch by plain
+# iteration, gmin and source stepping, and last by a transient op whose result is always
+# rejected. The transient op is switched off so that the sweep stops at that point.
+RELEASE_LIMITS = ["optran 1 1 1 0 0 0"]
 PRINT_GROUP = 12
 
 
@@ -233,7 +237,7 @@ def build_deck(config, corner, entries, gmin, tolerances, resolve_only=False, wh
         gmin=f"{gmin:g}", models=config.deck_models(corner, whole), instances=instances,
         free_nodes=holds, named=named,
         hold_ohms=f"{HOLD_OHMS:g}", probes=probes,
-        **iteration_limits(config.solver, named),
+        **iteration_limits(config.solver, named), limits=RELEASE_LIMITS if named else [],
         phases=observation_plan(vdd, resolve_only, named), states=states, **tolerances)
 
 
@@ -547,7 +551,9 @@ def simulate(config_path, corner_name, cell_names, run_root, gmin, tolerances=No
     who = "all" if len(entries) > 1 else entries[0][0].short
     folder = Path(run_root) / f"{corner.name}__{who}__{kind}__{gmin:g}"
     started = time.monotonic()
-    log = spice.run(deck, folder, kind, reuse)
+    # A held deck stops a sweep at a failed release point, and ngspice exits 1 when that
+    # is its last analysis; every block's messages are read.
+    log = spice.run(deck, folder, kind, reuse, exit_codes=(0, 1))
     return spice.parse_blocks(log), time.monotonic() - started
 
 

@@ -4,6 +4,9 @@
 set num_threads=1
 set numdgt=12
 option itl1={{ itl1 }} itl2={{ itl2 }}
+{% for line in limits -%}
+{{ line }}
+{% endfor -%}
 * ngspice refuses a save line of more than about a thousand names
 save all
 {% for group in probes | batch(100) -%}
