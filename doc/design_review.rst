@@ -516,7 +516,7 @@ Findings while building the hdll twins
 Findings of the review of the next release
 ------------------------------------------
 
-Rows R1 to R3 are the three weaknesses the review of the next release named. R4 and R5 were found while mending them.
+Rows R1 to R3 are the three weaknesses the review of the next release named. R4 to R6 were found while mending them.
 
 .. list-table::
    :header-rows: 1
@@ -545,10 +545,15 @@ Rows R1 to R3 are the three weaknesses the review of the next release named. R4 
    * - R4
      - In a release sweep, which every observation of inputisolatch_1 is, noopiter and ``gminsteps=0`` have no effect, because ngspice steps only at a sweep point whose Newton iteration fails. The latch's op_gmin and op_src print exactly the values of its op, so a latch state can meet the screen's three observations with three copies of one solution. At reltol 1e-3 D=0 SLEEP_B=1 Q=0 at ss passed so, its two settles 2.4% to 2.7% below the copies; at reltol 1e-4 the settles lie 0.6% and 1.8% below and all five are kept.
      - medium
-     - None yet. An op ahead of the sweep is stepped, but the sweep solves its first point afresh; stepped shunts moved the other observations by up to 2.6%. The row utdrip:states:lpflow_inputisolatch_1/stepped in signoff/pending keeps it open.
-     - tests/test_gmin_stepping.py::test_latch_release_is_not_gmin_stepped
+     - None yet. An op ahead of the sweep is stepped, but the sweep solves its first point afresh; stepped shunts moved the other observations by up to 2.6%. The plan's held start was measured at all six corners: a stepped op of the held circuit, every free node held at its result and released. Gmin stepping completed in every state, but at ss D=0 SLEEP_B=0 Q=1 lost Q in the release, and Gillespie source stepping (with Vhold raised to 1000 V, because it scales the hold too) failed in all six states at ss. Fixed-count stepping failed more often. That state would keep only its two settles, so the row utdrip:states:lpflow_inputisolatch_1/stepped in signoff/pending keeps it open.
+     - tests/test_gmin_stepping.py::test_latch_release_is_not_gmin_stepped; listed misses test_unstepped_latch_observation_is_rejected and test_three_copies_do_not_meet_the_screen
    * - R5
      - The lock now names all 34 lpflow cells, but the hot corners are judged by signoff/lpflow-hot.toml, whose locked list keeps six. ``make gates`` read every corner against the lpflow list and asked for 28 rows at each hot corner that signoff never reads.
      - medium
      - A corner may name the signoff configuration that judges it (``signoff`` in its [[corner]] entry), and the gates read that configuration's locked list and its row names. Every unbuilt cell has a row at ss_n40C_1v60 naming the family that builds it, and each of the seven new hdll twins a row under lpflow-hdll.
      - tests/test_gates.py::test_corner_judged_by_its_own_signoff; ``make gates``; ``signoff run signoff/lpflow.toml`` (SIGNOFF OPEN with the 28 rows)
+   * - R6
+     - A held-low settle of inputisolatch_1 that fails its release ran ngspice's fallbacks (gmin and source stepping, then a transient op) at every later sweep point, because the transient op reports success. At tt the three such settles took most of the latch's 61.8 s session, and all of them were rejected.
+     - medium
+     - Decks that release a stored level switch the transient op off, so the sweep stops at its first failed point. Gmin and source stepping stay, because three accepted observations come from them; a failed settle is bounded to one point's fallbacks, not to a configured count of steps. Every observation kept its status and every written figure was unchanged (largest move 0%, hd and hdll). The latch's states session at tt took 9.1 s against 61.8 s.
+     - tests/test_gmin_stepping.py::test_failed_settle_stops_at_its_point (a real deck at tt); ``make states`` and ``make hdll-states`` against the tables before

@@ -79,6 +79,20 @@ A release sweep is not forced. ngspice solves each point of a dc sweep by Newton
 
 - An `op` of the held circuit ahead of the sweep steps gmin, but the sweep solves its first point afresh from the junction guesses, in as many iterations as without the `op` (33 to 60 in five of the six states), so the read point does not come from the stepped solution.
 - Shunt conductances stepped down by the sweep itself (behavioural current sources on every free node, zero in every other observation) moved VPWR in the latch's other observations at ss by up to 2.6%, because any added element moves its floating inner nodes.
+- The plan's way was tried on ngspice 45 at all six corners: an `op` of the held circuit under noopiter, every free node then held at that solution through its start switch (`let` and `alter Vstart dc=$&...` in the control block), and all of them released by the sweep. The held op of op_gmin stepped gmin (dynamic, or true gmin stepping where dynamic failed) in every state at every corner, and the release from it failed in four blocks at tt, tt_150C_1v80 and ss_150C_1v60. At ss the hold state D=0 SLEEP_B=0 Q=1 failed: its dynamic stepping failed before true gmin stepping completed, and two points of the release from that solution failed and lost Q. op_src needs Vhold raised, because source stepping scales Vhold and opens the hold switches at low source factors. With Vhold at 1000 V Gillespie's stepping completed at ff and at the 150 C corners, but it failed in all six states at ss and in two at tt. Fixed-count stepping (`gminsteps=15`, `srcsteps=16`) failed more often, at ss in op_gmin of D=0 SLEEP_B=0 Q=1 and in every op_src. At ss that state would then keep only its two settles and fail, so the change was not kept.
+
+A release point that fails Newton iteration at itl2 goes through ngspice's fallbacks: plain iteration from the junction guesses at itl1, dynamic and then true gmin stepping, Gillespie source stepping and last a transient op, each restarting from scratch with the hold switches open. ngspice 45 runs the transient op by default and reports it as finished, so the sweep went on and failed again at every later point. A block with a transient op is always rejected, so a deck that releases a stored level now switches it off (`optran 1 1 1 0 0 0`) and the sweep stops at its first failed point. The other fallbacks stay on, because three accepted observations come from them (the op of D=0 SLEEP_B=0 Q=0 at ss, the held-low settles of D=1 SLEEP_B=0 Q=1 at ff_100C_1v95 and of D=1 SLEEP_B=1 Q=1 at ff_150C_1v95). This bounds a failed settle to one point's fallbacks but not to a configured count of steps. Without any fallback (gminsteps=0, srcsteps=0) four settles at ss failed that converge today, because the session's earlier analyses change where a release converges. In the `make states` run with the transient op off, every observation of every cell kept its accepted or rejected status at all six corners and every written figure was unchanged to all printed digits, hd and hdll alike. tests/test_gmin_stepping.py::test_failed_settle_stops_at_its_point checks the failed settle at tt in a real deck.
+
+| corner | latch session before (s) | after (s) |
+| --- | ---: | ---: |
+| tt_025C_1v80 | 61.8 | 9.1 |
+| ss_n40C_1v60 | 3.6 | 2.7 |
+| ff_100C_1v95 | 8.5 | 6.3 |
+| tt_150C_1v80 | 20.5 | 3.9 |
+| ss_150C_1v60 | 4.1 | 3.3 |
+| ff_150C_1v95 | 5.6 | 5.3 |
+
+The times are the states stage's own figures for the session, before from a `make all` with six workers and after from `make states` with three, on a shared machine, so they are not a benchmark.
 
 Note that at ss the latch's VPWR current is about 1e-17 A and moves by percent from one release path to another. At reltol 1e-3 the state D=0 SLEEP_B=1 Q=0 passed its screen on op, op_gmin and op_src, which printed the same 7.395e-18 A, while both settles lay 2.4% to 2.7% lower. At reltol 1e-4 the three print 7.352e-18 A and the settles lie 0.6% and 1.8% lower, so all five are kept, but the three copies still count as three observations. The row utdrip:states:lpflow_inputisolatch_1/stepped in signoff/pending keeps this open.
 
@@ -92,9 +106,9 @@ The storage nodes are found from the netlist. Nets joined through channels form 
 | --- | --- |
 | op | storage nodes and Q held at the named level, every other node free, released in 16 steps |
 | settle_low, settle_high | storage nodes and Q held at the named level, every other node held at the low or high rail, released together |
-| op_gmin, op_src | as op; the sweep steps neither gmin nor sources (section Gmin stepping), so both repeat op |
+| op_gmin, op_src | as op; the sweep steps neither gmin nor sources (section Gmin stepping), so both repeat op, and a stepped held start fails D=0 SLEEP_B=0 Q=1 at ss |
 
-An observation whose storage node or Q is more than 10% of VDD from the named level is rejected as a lost level. A node between two off devices can settle anywhere in a hold state, so the latch's other inner nodes are screened with the currents, each within 2% of its median or 10 mV. The findings give, for every latch state, how many converged observations kept the level. The session at ten times gmin holds the same nodes and releases them.
+An observation whose storage node or Q is more than 10% of VDD from the named level is rejected as a lost level. A node between two off devices can settle anywhere in a hold state, so the latch's other inner nodes are screened with the currents, each within 2% of its median or 10 mV. The findings give, for every latch state, how many converged observations kept the level. The session at ten times gmin holds the same nodes and releases them. Both sessions switch off the transient op, so a release that fails stops at its first failed point (section Gmin stepping).
 
 ## Level shifter
 
@@ -116,7 +130,7 @@ reports/tolerance.md holds the study and the command that made it. gmin is the l
 
 A bound on two readings of one solution judges the solver's own tolerance when it stands near reltol. The well split (0.1%) compares I(VPB) with the sum of the bulk currents of the same operating point, and the reference's KCL checks (0.5%) compare rails of one reference solution, so each must stand at least ten times above the reltol of the runs it judges. The screen's 2% range across observations is held to the same rule. The configuration loader refuses any configuration that breaks it and names both figures, and the study offers only reltol steps that keep it, so 1e-3 is no longer run. At reltol 1e-3 the split had rejected a step of the temperature study that was 0.15% off on a fresh start (section Temperature study).
 
-At reltol 1e-4 some releases need more Newton iterations than ngspice's defaults allow. With the default itl2 the session at ten times gmin failed the latch at ss (D=0 SLEEP_B=0 Q=0, and Q=1 at itl2 1000), and with the default itl1 the plain operating point of the hdll inputiso1p_1 with A=0 and SLEEP=1 failed at ss_n40C_1v44. The states and study decks therefore set itl1 = 500, and a deck that releases a stored level (the latch's own, and the session at ten times gmin) sets itl2 = 2000 ([solver] itl2_held in utdrip.toml). Every other deck keeps itl2 = 100, which is what ngspice applies for its default of 50. A sweep step that still fails falls back to stepping with the same limit at every step, so a settle that fails costs about itl2 / 100 times as much as before. We first set itl2 = 2000 in every deck. That took the states stage on two cores from 44.5 s to 157.5 s, and the settles it made slow failed at either limit: with itl2 = 100 in the decks without a stored level only one state keeps an observation fewer (clkinvkapwr_2 A=1 at ss, 4 of 5), and every state passes. reports/ci_time.md, section Solver tolerance, gives the states stage's time on two cores before and after.
+At reltol 1e-4 some releases need more Newton iterations than ngspice's defaults allow. With the default itl2 the session at ten times gmin failed the latch at ss (D=0 SLEEP_B=0 Q=0, and Q=1 at itl2 1000), and with the default itl1 the plain operating point of the hdll inputiso1p_1 with A=0 and SLEEP=1 failed at ss_n40C_1v44. The states and study decks therefore set itl1 = 500, and a deck that releases a stored level (the latch's own, and the session at ten times gmin) sets itl2 = 2000 ([solver] itl2_held in utdrip.toml). Every other deck keeps itl2 = 100, which is what ngspice applies for its default of 50. A sweep step that still fails falls back to stepping with the same limit at every step, so a settle that fails costs about itl2 / 100 times as much as before. In a deck that releases a stored level the sweep stops at that step (section Gmin stepping). We first set itl2 = 2000 in every deck. That took the states stage on two cores from 44.5 s to 157.5 s, and the settles it made slow failed at either limit: with itl2 = 100 in the decks without a stored level only one state keeps an observation fewer (clkinvkapwr_2 A=1 at ss, 4 of 5), and every state passes. reports/ci_time.md, section Solver tolerance, gives the states stage's time on two cores before and after.
 
 A share is resolved when it moves by less than 5% or 1e-20 W in a separate session at ten times gmin. That session holds every cell of the corner, each with its own sources, and takes only the plain operating point. A state whose block is missing from that session, or whose point there did not converge, fails the states stage. An unresolved share is written as measured and marked as a gmin upper bound in the findings. The one such share in this release is KAPWR of clkinvkapwr_2 with A=0 at ss (5.7e-18 W at 1e-18 S, 5.2e-17 W at 1e-17 S).
 
