@@ -555,5 +555,5 @@ Rows R1 to R3 are the three weaknesses the review of the next release named. R4 
    * - R6
      - A held-low settle of inputisolatch_1 that fails its release ran ngspice's fallbacks (gmin and source stepping, then a transient op) at every later sweep point, because the transient op reports success. At tt the three such settles took most of the latch's 61.8 s session, and all of them were rejected.
      - medium
-     - Decks that release a stored level switch the transient op off, so the sweep stops at its first failed point. Gmin and source stepping stay, because three accepted observations come from them; a failed settle is bounded to one point's fallbacks, not to a configured count of steps. Every observation kept its status and every written figure was unchanged (largest move 0%, hd and hdll). The latch's states session at tt took 9.1 s against 61.8 s.
+     - Decks that release a stored level switch the transient op off, so the sweep stops at its first failed point. Gmin and source stepping stay, because three accepted observations come from them; a failed settle is bounded to one point's fallbacks, not to a configured count of steps. Every observation kept its status and every written figure was unchanged (largest move 0%, hd and hdll). The latch's states session at tt took 9.1 s against 61.8 s. ``make study`` rewrote reports/tolerance.md unchanged, and the latch's 39 study sessions took 222 s against 559 s.
      - tests/test_gmin_stepping.py::test_failed_settle_stops_at_its_point (a real deck at tt); ``make states`` and ``make hdll-states`` against the tables before
