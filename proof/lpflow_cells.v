@@ -15,7 +15,19 @@ module lpflow_cells (
   inputisolatch_1_SLEEP_B,
   inputisolatch_1_Q,
   lsbuf_lh_isowell_tap_1_A,
-  lsbuf_lh_isowell_tap_1_X
+  lsbuf_lh_isowell_tap_1_X,
+  lsbuf_lh_hl_isowell_tap_1_A,
+  lsbuf_lh_hl_isowell_tap_1_X,
+  lsbuf_lh_hl_isowell_tap_2_A,
+  lsbuf_lh_hl_isowell_tap_2_X,
+  lsbuf_lh_hl_isowell_tap_4_A,
+  lsbuf_lh_hl_isowell_tap_4_X,
+  lsbuf_lh_isowell_tap_2_A,
+  lsbuf_lh_isowell_tap_2_X,
+  lsbuf_lh_isowell_tap_4_A,
+  lsbuf_lh_isowell_tap_4_X,
+  lsbuf_lh_isowell_4_A,
+  lsbuf_lh_isowell_4_X
 );
   input clkinvkapwr_2_A;
   output clkinvkapwr_2_Y;
@@ -33,6 +45,18 @@ module lpflow_cells (
   output inputisolatch_1_Q;
   input lsbuf_lh_isowell_tap_1_A;
   output lsbuf_lh_isowell_tap_1_X;
+  input lsbuf_lh_hl_isowell_tap_1_A;
+  output lsbuf_lh_hl_isowell_tap_1_X;
+  input lsbuf_lh_hl_isowell_tap_2_A;
+  output lsbuf_lh_hl_isowell_tap_2_X;
+  input lsbuf_lh_hl_isowell_tap_4_A;
+  output lsbuf_lh_hl_isowell_tap_4_X;
+  input lsbuf_lh_isowell_tap_2_A;
+  output lsbuf_lh_isowell_tap_2_X;
+  input lsbuf_lh_isowell_tap_4_A;
+  output lsbuf_lh_isowell_tap_4_X;
+  input lsbuf_lh_isowell_4_A;
+  output lsbuf_lh_isowell_4_X;
 
   sky130_fd_sc_hd__lpflow_clkinvkapwr_2 clkinvkapwr_2 (
     .A(clkinvkapwr_2_A),
@@ -66,5 +90,35 @@ module lpflow_cells (
   sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 lsbuf_lh_isowell_tap_1 (
     .A(lsbuf_lh_isowell_tap_1_A),
     .X(lsbuf_lh_isowell_tap_1_X)
+  );
+
+  sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 lsbuf_lh_hl_isowell_tap_1 (
+    .A(lsbuf_lh_hl_isowell_tap_1_A),
+    .X(lsbuf_lh_hl_isowell_tap_1_X)
+  );
+
+  sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 lsbuf_lh_hl_isowell_tap_2 (
+    .A(lsbuf_lh_hl_isowell_tap_2_A),
+    .X(lsbuf_lh_hl_isowell_tap_2_X)
+  );
+
+  sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_4 lsbuf_lh_hl_isowell_tap_4 (
+    .A(lsbuf_lh_hl_isowell_tap_4_A),
+    .X(lsbuf_lh_hl_isowell_tap_4_X)
+  );
+
+  sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_2 lsbuf_lh_isowell_tap_2 (
+    .A(lsbuf_lh_isowell_tap_2_A),
+    .X(lsbuf_lh_isowell_tap_2_X)
+  );
+
+  sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_4 lsbuf_lh_isowell_tap_4 (
+    .A(lsbuf_lh_isowell_tap_4_A),
+    .X(lsbuf_lh_isowell_tap_4_X)
+  );
+
+  sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 lsbuf_lh_isowell_4 (
+    .A(lsbuf_lh_isowell_4_A),
+    .X(lsbuf_lh_isowell_4_X)
   );
 endmodule

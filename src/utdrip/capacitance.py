@@ -127,10 +127,10 @@ def main(argv=None):
     with ProcessPoolExecutor(max_workers=args.jobs) as pool:
         jobs = {(corner.name, cell.name): pool.submit(measure, args.config, corner.name,
                                                       cell.name, run_root)
-                for corner in config.corners for cell in config.cells}
+                for corner in config.corners for cell in config.cells_at(corner)}
         for corner in config.corners:
             rows = []
-            for cell in config.cells:
+            for cell in config.cells_at(corner):
                 try:
                     table, seconds = jobs[(corner.name, cell.name)].result()
                 except (spice.SpiceError, ValueError) as error:

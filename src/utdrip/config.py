@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parents[2]
 # report folder of its own, named by these.
 CONFIG = ROOT / os.environ.get("UTDRIP_CONFIG", "utdrip.toml")
 REPORTS = ROOT / os.environ.get("UTDRIP_REPORTS", "reports")
-SUPPLY_PINS = ("VPWR", "KAPWR", "LOWLVPWR")
+SUPPLY_PINS = ("VPWR", "KAPWR", "LOWLVPWR", "VPWRIN")
 WELL_PINS = ("VPB", "VNB")
 GROUND_PINS = ("VGND",)
 PG_PINS = SUPPLY_PINS + WELL_PINS + GROUND_PINS
@@ -128,6 +128,12 @@ class Config:
     generated: str = ""
     lowsupply: dict = field(default_factory=dict)
     libraries: dict = field(default_factory=dict)    # {name: Library}, in file order
+    sample: list = field(default_factory=list)       # cells the studies run on in CI
+
+    def studied(self, every=False):
+        """The configured cells that a study runs on: the sample, or every cell."""
+        return list(self.cells) if every else [cell for cell in self.cells
+                                               if cell.name in self.sample]
 
     def library_of(self, cell):
         name = cell if isinstance(cell, str) else cell.name
@@ -344,9 +350,10 @@ def load(path=None, kit=None):
             level_shifter=dict(entry.get("level_shifter", {})),
             twin=entry.get("twin", "")))
         shifter = cells[-1].level_shifter
-        if shifter and (sorted(shifter) != ["data", "type"] or shifter["type"] not in ("LH", "HL")):
-            raise ConfigError(f"{entry['name']}: a level shifter names its type (LH or HL) and "
-                              f"its data pins")
+        if shifter and (sorted(shifter) != ["data", "type"]
+                        or shifter["type"] not in ("LH", "HL", "HL_LH")):
+            raise ConfigError(f"{entry['name']}: a level shifter names its type (LH, HL or "
+                              f"HL_LH) and its data pins")
         latch = cells[-1].latch
         if latch and (sorted(latch) != ["data_in", "enable", "state"] or not cells[-1].stored()):
             raise ConfigError(f"{entry['name']}: a latch names enable, data_in and state, and an "
@@ -355,6 +362,12 @@ def load(path=None, kit=None):
         if stray:
             raise ConfigError(f"{entry['name']}: pin_power names {stray}, which are not pg pins")
     check_membership(libraries, corners, cells)
+    sample = list(data.get("sample", {}).get("cells", []))
+    if not sample:
+        raise ConfigError("[sample] names no cell for the studies")
+    stray = [name for name in sample if name not in {cell.name for cell in cells}]
+    if stray:
+        raise ConfigError(f"[sample] names cells that are not configured: {stray}")
 
     return Config(
         path=path, kit=kit, library=library,
@@ -365,7 +378,7 @@ def load(path=None, kit=None):
         solver=dict(data["solver"]), screen=dict(data["screen"]),
         grade=dict(data["grade"]), corners=corners, cells=cells, proof=dict(data["proof"]),
         reference=dict(data.get("reference", {})),
-        signoff=kit_table["signoff"], libraries=libraries,
+        signoff=kit_table["signoff"], libraries=libraries, sample=sample,
         design=dict(data["design"]), temperature=dict(data.get("temperature", {})),
         twin_config=kit_table.get("twin_config", ""), twin_build=kit_table.get("twin_build", ""),
         generated=kit_table["generated_models"], lowsupply=dict(data.get("lowsupply", {})))

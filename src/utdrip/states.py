@@ -588,7 +588,7 @@ def write_merged(path, rows, columns, cells, order):
     """Write the rows of the cells just measured over their old rows, keeping every other
     cell's rows of an earlier run, in configuration order."""
     kept = []
-    if path.is_file():
+    if path.is_file() and set(order) - set(cells):
         with open(path, newline="") as handle:
             reader = csv.DictReader(handle)
             if reader.fieldnames != list(columns):
@@ -613,23 +613,31 @@ def run_corners(config_path, corners, cells, workers, build=BUILD, netlists=None
     run_root = Path(build) / "run" / "states"
     netlists = Path(netlists) if netlists else Path(build) / "netlists"
     jobs = {}
+    # each corner measures the cells of the libraries characterised there
+    here = {corner: [cell for cell in cells
+                     if cell in {item.name for item in config.cells_at(corner)}]
+            for corner in corners}
     with ProcessPoolExecutor(max_workers=workers) as pool:
         for corner in corners:
             gmin = config.corner(corner).gmin
-            for cell in cells:
+            if not here[corner]:
+                continue
+            for cell in here[corner]:
                 jobs[(corner, cell)] = pool.submit(
                     simulate, config_path, corner, cell, run_root, gmin, None, netlists, False,
                     False, whole)
             jobs[(corner, "resolve")] = pool.submit(
-                simulate, config_path, corner, cells, run_root, 10 * gmin, None, netlists, True,
-                False, whole)
+                simulate, config_path, corner, here[corner], run_root, 10 * gmin, None,
+                netlists, True, False, whole)
 
         results = {}
         for corner in corners:
+            if not here[corner]:
+                continue
             coarse, coarse_seconds = jobs[(corner, "resolve")].result()
-            for number, cell in enumerate(cells, 1):
+            for number, cell in enumerate(here[corner], 1):
                 blocks, seconds = jobs[(corner, cell)].result()
-                place = SINGLE if len(cells) == 1 else Placement(number, f"_{number}")
+                place = SINGLE if len(here[corner]) == 1 else Placement(number, f"_{number}")
                 rows, observation_rows = measure(config_path, corner, cell, blocks, coarse,
                                                  netlists, place)
                 failed = [row["state"] for row in rows if row["status"] != "pass"]
@@ -642,8 +650,10 @@ def run_corners(config_path, corners, cells, workers, build=BUILD, netlists=None
 
     order = [cell.name for cell in config.cells]
     for corner in corners:
-        rows = [row for cell in cells for row in results[(corner, cell)][0]]
-        observation_rows = [row for cell in cells for row in results[(corner, cell)][1]]
+        if not here[corner]:
+            continue
+        rows = [row for cell in here[corner] for row in results[(corner, cell)][0]]
+        observation_rows = [row for cell in here[corner] for row in results[(corner, cell)][1]]
         write_merged(states_path(corner, Path(build)), rows, STATE_COLUMNS, cells, order)
         write_merged(Path(build) / "states" / f"{corner}_observations.csv", observation_rows,
                      OBSERVATION_COLUMNS, cells, order)

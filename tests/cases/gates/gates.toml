@@ -45,6 +45,9 @@ cells = ["sky130_fd_sc_hd__lpflow_clkinvkapwr_2", "sky130_fd_sc_hd__lpflow_isobu
 written = "utdrip_lpflow_section"
 cells = ["sky130_fd_sc_hd__lpflow_isobufsrc_1", "sky130_fd_sc_hd__lpflow_clkinvkapwr_1"]
 
+[sample]
+cells = ["sky130_fd_sc_hd__lpflow_clkinvkapwr_2"]
+
 # CORNERS
 [[corner]]
 name = "ss_n40C_1v60"

@@ -35,6 +35,9 @@ cells = ["sky130_fd_sc_hd__lpflow_clkinvkapwr_2", "sky130_fd_sc_hd__lpflow_input
 written = "utdrip_lpflow_section"
 cells = ["sky130_fd_sc_hd__lpflow_isobufsrc_4", "sky130_fd_sc_hd__lpflow_isobufsrc_1"]
 
+[sample]
+cells = ["sky130_fd_sc_hd__lpflow_clkinvkapwr_2"]
+
 # CORNERS
 [[corner]]
 name = "ss_n40C_1v60"
