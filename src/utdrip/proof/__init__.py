@@ -80,6 +80,12 @@ def prove(config, corner, folder, workers=2):
                             allowed(reading.total if reading.passed else 0.0,
                                     limits["instance_pct"], limits["instance_floor_W"]), reason,
                             "reference"))
+        if unmodified_holds(cell):
+            totals.append(Check(corner.name, case.vector, case.instance.name, case.label,
+                                bounds.UNMODIFIED, figures["unsplit"][key], reading.total,
+                                allowed(reading.total if reading.passed else 0.0,
+                                        limits["instance_pct"], limits["instance_floor_W"]),
+                                reason, "reference"))
         row = booked.get((cell.name, key_of(case.values)))
         for pin, value in shares.items():
             spice_value = reading.power.get(pin, 0.0) if reading.passed else float("nan")
@@ -111,6 +117,13 @@ def prove(config, corner, folder, workers=2):
     below = sorted(set(below))
     sources = {name: where(path) for name, path in libraries.items()}
     return totals, checks, unsplit, below, sources, readings
+
+
+def unmodified_holds(cell):
+    """report_power on the library unmodified keeps every share of a cell whose supplies are
+    all primary_power; OpenSTA drops the groups of a backup_power pin (KAPWR)."""
+    return all(kind == "primary_power" for pin, kind in cell.pg_types.items()
+               if pin in SUPPLY_PINS)
 
 
 def shown(cell, state):
@@ -180,7 +193,8 @@ def main(argv=None):
                 "corner": corner.name, "checks": len(totals) + len(checks),
                 "misses": len(misses), "run": run,
                 "worst": {name: report.describe(bounds.worst(found))
-                          for name, found in report.kinds(totals, checks).items()}}, indent=1))
+                          for name, found in report.kinds(totals, checks).items()
+                          if found}}, indent=1))
             for check in misses:
                 print(f"proof: FAIL {corner.name} {report.describe(check)}")
             print(f"proof: {corner.name}: {len(totals)} instance checks, {len(checks)} view "

@@ -1,5 +1,7 @@
 from dataclasses import dataclass
 
+UNMODIFIED = "unmodified"     # report_power on the library as written, held to the instance bound
+
 
 @dataclass
 class Check:

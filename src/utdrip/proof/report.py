@@ -1,6 +1,6 @@
 from pathlib import Path
 
-from .bounds import worst
+from .bounds import UNMODIFIED, worst
 
 BASES = {"reference": "the reference", "states": "the states' booking"}
 
@@ -21,9 +21,14 @@ def describe(check):
             f"error {pw(check.error)} pW against {pw(check.allowed)} pW")
 
 
+def listed(names):
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
 def kinds(totals, views):
-    """The three kinds of check, each ranked on its own."""
-    return {"instance": totals,
+    """The four kinds of check, each ranked on its own."""
+    return {"instance": [check for check in totals if check.view != UNMODIFIED],
+            "unmodified library": [check for check in totals if check.view == UNMODIFIED],
             "view against the reference": [check for check in views if check.basis == "reference"],
             "view against the states' booking": [check for check in views
                                                  if check.basis == "states"]}
@@ -43,6 +48,8 @@ def table(checks, figures, with_view):
 def write(path, corner, run, sources, limits, settings, totals, views, unsplit, below, readings,
           extrapolated=False, netlist="proof/lpflow_cells.v", vectors="proof/vectors.csv"):
     found = kinds(totals, views)
+    covered = sorted({check.instance for check in found["unmodified library"]})
+    uncovered = sorted({check.instance for check in found["instance"]} - set(covered))
     passed = [reading for reading in readings.values() if reading.passed]
     lines = [f"# Proof at {corner}" + (", model extrapolation" if extrapolated else ""), "",
              f"Run: `{run}`", "",
@@ -79,7 +86,16 @@ def write(path, corner, run, sources, limits, settings, totals, views, unsplit, 
                   f"(ground side {pw(sides.total)} pW)."]
 
     lines += ["", "## Instances", ""]
-    lines += table(totals, ["STA, sum of views", "reference"], with_view=False)
+    lines += table(found["instance"], ["STA, sum of views", "reference"], with_view=False)
+    lines += ["", "## Unmodified library against the reference", "",
+              "report_power on the combined characterisation library as written, held to the "
+              "same instance bound. It covers every cell whose supply pins are all "
+              "primary_power, because OpenSTA keeps all their groups"
+              + (f" ({listed(covered)})" if covered else "") + ". "
+              + (f"It can't cover {listed(uncovered)}, whose backup_power groups OpenSTA "
+                 "drops, so those are held through the rail views alone."
+                 if uncovered else "Every cell here is covered."), ""]
+    lines += table(found["unmodified library"], ["report_power", "reference"], with_view=False)
     lines += ["", "## Rail views against the reference", ""]
     lines += table(found["view against the reference"], ["STA", "reference"], with_view=True)
     lines += ["", "## Rail views against the states' booking", ""]
@@ -88,7 +104,7 @@ def write(path, corner, run, sources, limits, settings, totals, views, unsplit, 
 
     lines += ["", "## Worst cases", ""]
     lines += [f"- {name.capitalize()}: {describe(worst(checks))}."
-              for name, checks in found.items()]
+              for name, checks in found.items() if checks]
 
     lines += ["", "## Below the instance floor", "",
               f"States whose reference total is under {limits['instance_floor_W'] * 1e12:g} pW, "
