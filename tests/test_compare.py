@@ -86,7 +86,7 @@ def test_findings(tmp_path):
         states_path=tmp_path / "states" / f"{CORNER}.csv", run="python -m utdrip.compare --corner tt_025C_1v80, 2000-01-01 00:00 UTC")
     text = path.read_text()
     assert "--corner tt_025C_1v80, 2000-01-01" in text
-    assert "| cell_iso | A=0 SLEEP=1 | 1.500 | 1.500 |  |  | 1.000 | +50.0 | 7 | XM3 nfet_01v8 0.65/0.15 |  |" in text
+    assert "| cell_iso | A=0 SLEEP=1 | 1.500 | 1.500 |  |  |  | 1.000 | +50.0 | 7 | XM3 nfet_01v8 0.65/0.15 |  |" in text
     assert "| cell_iso | 0 7 0 5 |" in text
     assert "over the 2 graded states of every library together: 30.0%" in text
     lines = compare.library_table(config(), config().corners[0], grade)

@@ -99,8 +99,9 @@ def test_project_libraries_partition_the_lock():
     config = load(CONFIG)
     named, section = config.libraries["named"].cells, config.libraries["section"].cells
     assert len(named) == 6 and len(section) == 28
-    assert [cell.name for cell in config.built("named")] == [cell.name for cell in config.cells]
-    assert config.built("section") == []
+    assert sorted(cell.name for cell in config.built("named")) == sorted(named)
+    assert [cell.name for cell in config.built("section")] == [
+        cell.name for cell in config.cells if cell.name not in named]
     assert config.written_name("section", "ss_n40C_1v60") == "utdrip_lpflow_section_ss_n40C_1v60"
     hdll = load(ROOT / "utdrip-hdll.toml")
     assert len(hdll.libraries["named"].cells) == 2 and len(hdll.libraries["section"].cells) == 7
@@ -130,9 +131,10 @@ def test_library_with_no_cell_is_refused(tmp_path):
 
 
 def test_library_with_no_cell_built_is_never_released(tmp_path):
-    path = rewritten(tmp_path, 'release.named = {released = true}\nrelease.section = {released = false, reason = "no cell built yet"}',
-                     'release.named = {released = true}\nrelease.section = {released = true}')
-    with pytest.raises(ConfigError, match="section is released at ss_n40C_1v60, but none"):
+    # no twin of the hdll section is built yet
+    path = rewritten(tmp_path, 'release.section = {released = false, reason = "no cell built yet"}',
+                     'release.section = {released = true}', "utdrip-hdll.toml")
+    with pytest.raises(ConfigError, match="section is released at tt_025C_1v80, but none"):
         load(path)
 
 

@@ -165,3 +165,10 @@ def test_mapped_netlist_with_a_foreign_cell(tmp_path):
     empty.write_text("module iso_wrap(a, y);\n  assign y = a;\nendmodule\n")
     with pytest.raises(mapping.MappingError, match="no cell"):
         mapping.mapped_cells(empty)
+
+
+def test_level_shifters_alone_hold_no_two_input_gate(config, tmp_path):
+    # a corner whose written library holds only buffers is mapped on its characterisation library
+    assert mapping.two_input_gates([library_of(config, tmp_path, "shifter", [SHIFTER])]) == []
+    assert mapping.two_input_gates([library_of(config, tmp_path, "both", [SHIFTER, ISOBUF])]) == \
+        ["ANDNOT"]

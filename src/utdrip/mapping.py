@@ -191,14 +191,29 @@ def map_libraries(libraries, folder, wrapper):
     return used
 
 
+def two_input_gates(libraries):
+    return [gate for gate, (_, _, second, _) in gate_map(libraries).items() if second is not None]
+
+
 def corner_libraries(config, corner):
-    """Every library written at a corner, or its characterisation files combined where none is
-    released."""
+    """(libraries, why): every library written at a corner, or its characterisation files
+    combined where none is released or the written ones hold no two-input gate for the
+    wrapper (a library of level shifters alone)."""
     released = corner.released_libraries
     if released:
-        return [writer.written_path(config, library, corner) for library in released]
+        written = [writer.written_path(config, library, corner) for library in released]
+        missing = [library for library in written if not library.is_file()]
+        if missing:
+            raise MappingError(f"{missing[0]} is missing; run 'make lib' first")
+        if two_input_gates(written):
+            return written, "the libraries written here"
+        why = (f"the characterisation library, because the libraries written here "
+               f"({', '.join(library.name for library in written)}) hold no two-input gate")
+    else:
+        why = "the characterisation library, because no library is written here"
     name = writer.char_name(config, corner)
-    return [writer.combine_char(config, corner, BUILD / "map" / corner.name / "char" / f"{name}.lib")]
+    return [writer.combine_char(config, corner,
+                                BUILD / "map" / corner.name / "char" / f"{name}.lib")], why
 
 
 def main(argv=None):
@@ -209,18 +224,15 @@ def main(argv=None):
     wrapper = ROOT / config.design["wrapper"]
     for corner in config.corners:
         try:
-            libraries = corner_libraries(config, corner)
-            missing = [library for library in libraries if not library.is_file()]
-            if missing:
-                raise MappingError(f"{missing[0]} is missing; run 'make lib' first")
+            libraries, why = corner_libraries(config, corner)
             used = map_libraries(libraries, BUILD / "map" / corner.name, wrapper)
         except (MappingError, writer.WriterError, OSError, subprocess.TimeoutExpired) as error:
             print(f"mapcheck: FAIL {corner.name}: {error}", file=sys.stderr)
             return 1
         route = "ABC on the libraries" if abc_route(libraries) else "the gate route"
-        print(f"mapcheck: {corner.name}: {', '.join(where(library) for library in libraries)}: "
-              f"{top_of(wrapper)} mapped onto {', '.join(sorted(set(used)))} by {route}, read "
-              f"back by OpenSTA without a message")
+        print(f"mapcheck: {corner.name}: {', '.join(where(library) for library in libraries)} "
+              f"({why}): {top_of(wrapper)} mapped onto {', '.join(sorted(set(used)))} by "
+              f"{route}, read back by OpenSTA without a message")
     return 0
 
 

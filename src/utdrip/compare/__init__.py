@@ -8,7 +8,7 @@ from .. import lowsupply, monitor, records
 from ..config import REPORTS, ROOT, ConfigError, load
 from ..liberty.kit import KitError, read_kit
 from ..plots import write_plots
-from . import disagreement, labels, twins
+from . import disagreement, labels, shifters, twins
 from .grade import blank, grade_corner
 from .pgbooking import pg_findings, write_section
 from .report import lowsupply_section, plain_section, write_findings
@@ -101,6 +101,11 @@ def main(argv=None):
                 lines, study = disagreement.section(config, corner, grade, kit, steps,
                                                     sorted({key[0] for key in steps}), spread)
                 sections.append(lines)
+        same = shifters.section(config, corner, grade.rows)
+        if same:
+            sections.append(same)
+        if kit is not None and config.spice:
+            sections.append(shifters.kit_netlist_section(config, options.build))
         paired, largest = twins.section(config, corner, grade.rows)
         if paired:
             sections.append(paired)

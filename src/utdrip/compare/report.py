@@ -1,7 +1,7 @@
 import math
 from pathlib import Path
 
-from ..config import ROOT, TRUSTED_MAX_C, pdk_root
+from ..config import ROOT, SUPPLY_PINS, TRUSTED_MAX_C, pdk_root
 from .grade import POWER_COLUMNS, blank
 
 
@@ -81,9 +81,9 @@ def write_unshipped(path, corner, rows, states_path, run, sections, extrapolated
               "share marked unresolved in the last column moved by 5% or more between gmin and "
               "ten times gmin, so it is a gmin upper bound, with the zero-gmin figure beside it "
               "where every free node moved by less than 1 mV.", "",
-              "| cell | state | utdrip | VPWR | KAPWR | LOWLVPWR "
+              f"| cell | state | utdrip | {' | '.join(SUPPLY_PINS)} "
               "| leaking device (W/L um); its monitor figures at VDD | note |",
-              "| --- | --- | ---: | ---: | ---: | ---: | --- | --- |"]
+              "| --- | --- | ---: |" + " ---: |" * len(SUPPLY_PINS) + " --- | --- |"]
     for row in rows:
         note = row_notes(row) + state_notes(row)
         lines.append(
@@ -120,9 +120,9 @@ def write_findings(path, corner, rows, median, *, limit_pct, uncovered, overlap,
         f"ten times gmin, so it is a gmin upper bound. Beside it stands the zero-gmin figure "
         f"I0 = I(g) − (I(10g) − I(g)) / 9, given only where every free node moved by less "
         f"than 1 mV between the two runs.", "",
-        "| cell | state | utdrip | VPWR | KAPWR | LOWLVPWR | shipped | error (%) | digit "
+        f"| cell | state | utdrip | {' | '.join(SUPPLY_PINS)} | shipped | error (%) | digit "
         "| leaking device (W/L um); its monitor figures at VDD | note |",
-        "| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | :---: | --- | --- |"]
+        "| --- | --- | ---: |" + " ---: |" * len(SUPPLY_PINS) + " ---: | ---: | :---: | --- | --- |"]
     for row in rows:
         note = row_notes(row)
         if row.get("ungraded"):
