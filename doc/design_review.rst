@@ -545,7 +545,7 @@ Rows R1 to R3 are the three weaknesses the review of the next release named. R4 
    * - R4
      - In a release sweep, which every observation of inputisolatch_1 is, noopiter and ``gminsteps=0`` have no effect, because ngspice steps only at a sweep point whose Newton iteration fails. The latch's op_gmin and op_src print exactly the values of its op, so a latch state can meet the screen's three observations with three copies of one solution. At reltol 1e-3 D=0 SLEEP_B=1 Q=0 at ss passed so, its two settles 2.4% to 2.7% below the copies; at reltol 1e-4 the settles lie 0.6% and 1.8% below and all five are kept.
      - medium
-     - None yet. An op ahead of the sweep is stepped, but the sweep solves its first point afresh; stepped shunts moved the other observations by up to 2.6%. The plan's held start was measured at all six corners: a stepped op of the held circuit, every free node held at its result and released. Gmin stepping completed in every state, but at ss D=0 SLEEP_B=0 Q=1 lost Q in the release, and Gillespie source stepping (with Vhold raised to 1000 V, because it scales the hold too) failed in all six states at ss. Fixed-count stepping failed more often. That state would keep only its two settles, so the row utdrip:states:lpflow_inputisolatch_1/stepped in signoff/pending keeps it open.
+     - None yet. An op ahead of the sweep is stepped, but the sweep solves its first point afresh, and stepped shunts moved the other observations by up to 2.6%. The plan's held start, every free node held at the stepped result and released, lost Q at ss in D=0 SLEEP_B=0 Q=1, and fixed-count stepping failed more often. A seeded release (the held op stepped, the other free nodes set to its result through 1 Mohm seed switches and released ahead of the stored levels) logged completed stepping in every accepted op_gmin and op_src, kept every state at the five other corners and moved no figure by more than 2e-5 %. At ss_n40C_1v60 source stepping stalled at 0.9% to 1.3% of the supply in all six states, and two states failed their screen (D=0 SLEEP_B=0 Q=0 with VPWR at 1.045e-17 A in op, 1.054e-17 A in op_gmin and 9.27e-18 A in the settles, and D=0 SLEEP_B=0 Q=1 with only its two settles). Shunts during the held op let source stepping complete at ss but pulled the floating nodes to VPWR. The row utdrip:states:lpflow_inputisolatch_1/stepped in signoff/pending keeps it open.
      - tests/test_gmin_stepping.py::test_latch_release_is_not_gmin_stepped; listed misses test_unstepped_latch_observation_is_rejected and test_three_copies_do_not_meet_the_screen
    * - R5
      - The lock now names all 34 lpflow cells, but the hot corners are judged by signoff/lpflow-hot.toml, whose locked list keeps six. ``make gates`` read every corner against the lpflow list and asked for 28 rows at each hot corner that signoff never reads.

@@ -100,11 +100,27 @@ The accepted observations are screened around their median on every power pin (V
 
 With the option every op_gmin block logs "Note: Starting dynamic gmin stepping" and "Note: Dynamic gmin stepping completed", and without it no block does. A two-transistor deck gave the same with `.option noopiter` in the netlist and with `option noopiter` in the control block (8 iterations plain, 43 with either). In the `make states` run of 2026-12-20 every op_gmin block of the five cells without a stored level logged completed gmin stepping at all six corners. The states stage rejects an op_gmin operating point whose block shows no completed gmin stepping, and tests/test_gmin_stepping.py runs the isobufsrc_4 deck and fails on such a block.
 
-A release sweep is not forced. ngspice solves each point of a dc sweep by Newton iteration and steps gmin or sources only at a point where that fails, so noopiter and `gminsteps=0` do not reach it. The six op_gmin blocks of the inputisolatch_1 deck at ss took 109, 90, 135, 101, 72 and 79 iterations with and without the option and logged no stepping, and at all six corners op_gmin printed exactly the values of op_src. We tried two ways to step gmin in the release and kept neither:
+A release sweep is not forced. ngspice solves each point of a dc sweep by Newton iteration and steps gmin or sources only at a point where that fails, so noopiter and `gminsteps=0` do not reach it. The six op_gmin blocks of the inputisolatch_1 deck at ss took 109, 90, 135, 101, 72 and 79 iterations with and without the option and logged no stepping, and at all six corners op_gmin printed exactly the values of op_src. We tried these ways to step the release and kept none:
 
 - An `op` of the held circuit ahead of the sweep steps gmin, but the sweep solves its first point afresh from the junction guesses, in as many iterations as without the `op` (33 to 60 in five of the six states), so the read point does not come from the stepped solution.
 - Shunt conductances stepped down by the sweep itself (behavioural current sources on every free node, zero in every other observation) moved VPWR in the latch's other observations at ss by up to 2.6%, because any added element moves its floating inner nodes.
 - The plan's way was tried on ngspice 45 at all six corners: an `op` of the held circuit under noopiter, every free node then held at that solution through its start switch (`let` and `alter Vstart dc=$&...` in the control block), and all of them released by the sweep. The held op of op_gmin stepped gmin (dynamic, or true gmin stepping where dynamic failed) in every state at every corner, and the release from it failed in four blocks at tt, tt_150C_1v80 and ss_150C_1v60. At ss the hold state D=0 SLEEP_B=0 Q=1 failed: its dynamic stepping failed before true gmin stepping completed, and two points of the release from that solution failed and lost Q. op_src needs Vhold raised, because source stepping scales Vhold and opens the hold switches at low source factors. With Vhold at 1000 V Gillespie's stepping completed at ff and at the 150 C corners, but it failed in all six states at ss and in two at tt. Fixed-count stepping (`gminsteps=15`, `srcsteps=16`) failed more often, at ss in op_gmin of D=0 SLEEP_B=0 Q=1 and in every op_src. At ss that state would then keep only its two settles and fail, so the change was not kept.
+- A seeded release. The held circuit (storage nodes and Q held, every other node free) is solved by an `op` under noopiter, or under `gminsteps=0` with Vhold at 1000 V for op_src. Every other free node is then set to that result through its start switch, and the sweep releases those nodes at Vhold 0.5625 and the stored levels at 0.375, as op does. The seed switches had a model of their own at 1 Mohm, so that no element was added. At 1 kohm the branch current of a start source holding a node between the rails never met abstol (1e-19 A), and the first point failed in every fallback. Behavioural seed sources, zero in every other observation, moved op of D=0 SLEEP_B=0 Q=0 at ss by 4.1% and lost the held-low settle of D=1 SLEEP_B=0 Q=0 there.
+
+We ran the seeded release on the latch deck of the current build at all six corners. Every accepted op_gmin and op_src block logged completed gmin or source stepping, and the figures of every state that passed moved by at most 2e-5 %.
+
+| corner | op_gmin accepted | op_src accepted | states that fail the screen |
+| --- | ---: | ---: | --- |
+| tt_025C_1v80 | 6 of 6 | 4 of 6 | none |
+| ss_n40C_1v60 | 5 of 6 | 0 of 6 | D=0 SLEEP_B=0 Q=0, D=0 SLEEP_B=0 Q=1 |
+| ff_100C_1v95 | 6 of 6 | 6 of 6 | none |
+| tt_150C_1v80 | 6 of 6 | 6 of 6 | none |
+| ss_150C_1v60 | 6 of 6 | 6 of 6 | none |
+| ff_150C_1v95 | 6 of 6 | 6 of 6 | none |
+
+At ss Gillespie's stepping stalls at 0.9% to 1.3% of the supply. In D=0 SLEEP_B=1 Q=0 the floating node a_381_47 then moves by about 3 uV from one iteration to the next and never meets its tolerance. Raising the device gmin to 1e-15 S for the held op of op_src (and gshunt to 1e-12 S for that of op_gmin) let source stepping complete in all six states at ss. The shunts pull the floating nodes to the VPWR level and the release leaves them there, so op_gmin of D=0 SLEEP_B=0 Q=0 at ss read 5.03e-18 A on VPWR against 1.045e-17 A for op, and D=0 SLEEP_B=0 Q=1 failed its screen at tt as well.
+
+The two ss states fail because their observations reach different solutions, which the copies hide today. In D=0 SLEEP_B=0 Q=0 VPWR reads 1.045e-17 A in op, 1.054e-17 A in the seeded op_gmin and 9.27e-18 A in both settles, so none of the four lies within 2% of their median. In D=0 SLEEP_B=0 Q=1 op is rejected as before. The held op of op_gmin reached its solution by true gmin stepping after dynamic stepping failed, and two points of its release fell back to stepping from scratch and lost Q. That leaves the two settles, which place a_381_47 at 0.39 V and 0.56 V. The seeded release was therefore not kept.
 
 A release point that fails Newton iteration at itl2 goes through ngspice's fallbacks: plain iteration from the junction guesses at itl1, dynamic and then true gmin stepping, Gillespie source stepping and last a transient op, each restarting from scratch with the hold switches open. ngspice 45 runs the transient op by default and reports it as finished, so the sweep went on and failed again at every later point. A block with a transient op is always rejected, so a deck that releases a stored level now switches it off (`optran 1 1 1 0 0 0`) and the sweep stops at its first failed point. The other fallbacks stay on, because three accepted observations come from them (the op of D=0 SLEEP_B=0 Q=0 at ss, the held-low settles of D=1 SLEEP_B=0 Q=1 at ff_100C_1v95 and of D=1 SLEEP_B=1 Q=1 at ff_150C_1v95). This bounds a failed settle to one point's fallbacks but not to a configured count of steps. Without any fallback (gminsteps=0, srcsteps=0) four settles at ss failed that converge today, because the session's earlier analyses change where a release converges. In the `make states` run with the transient op off, every observation of every cell kept its accepted or rejected status at all six corners and every written figure was unchanged to all printed digits, hd and hdll alike. tests/test_gmin_stepping.py::test_failed_settle_stops_at_its_point checks the failed settle at tt in a real deck.
 
