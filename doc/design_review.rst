@@ -602,3 +602,23 @@ The specification states its kit-median gate over its own six cells, and the oth
      - medium
      - ``make gates`` holds each [[corner]] lib list of the signoff configuration that judges the corner to the files of the libraries released there, by name, and fails on a glob, a missing file, a file of a library not released and a released library not listed.
      - tests/test_gates.py::test_signoff_names_a_missing_library, ::test_signoff_lib_list_against_the_release, ::test_signoff_lists_a_left_out_corner
+
+Findings of the fifth round: the latch's cost
+---------------------------------------------
+
+Finding 33 of the fifth round of the plan's review, with the fix it received here. Rows R4 and R6 above carry the latch's own repairs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 34 30
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - 33
+     - Fault copies proved every corner and two of them reran the whole states stage. With the whole section each proof is about 720 reference sessions, and signoff runs one per fault.
+     - medium
+     - ``make states`` and ``make proof`` take CELLS and CORNERS. The states of the named cells are written over their rows of the last run, every other cell's rows kept in configuration order, and a table whose columns differ from the stage's fails. Each [[fault]] of signoff/lpflow.toml and lpflow-hdll.toml proves only the corner its item names, and length_doubled and sleep_mislabelled rerun the states of the one cell and corner they damage.
+     - tests/test_states.py::test_one_cell_rerun_keeps_the_other_cells, ::test_one_cell_rerun_over_a_garbled_table_fails; ``signoff run signoff/lpflow.toml`` (faults 6 of 6, 60 s with the clean copy on 2 cores, reports/ci_time.md)

@@ -301,6 +301,8 @@ A failed reference reading fails its checks. reports/proof_CORNER.md gives every
 | least and greatest state swapped | patch to the writer | `make libcheck` |
 | SLEEP of inputiso1p_1 driven low in A=0 SLEEP=1, the output checked against the driven levels | patch to the states deck builder | proof at ss, VPWR view of inputiso1p_1 against the reference (0.4104 pW written against 0.001361 pW) |
 
+A fault copy rebuilds and proves only what its item needs. `make states CELLS=... CORNERS=...` measures the named cells at the named corners and writes their rows over the rows of the last run, keeping every other cell's, and `make proof CORNERS=...` proves the named corners alone. length_doubled reruns the states of clkinvkapwr_2 at tt and sleep_mislabelled those of inputiso1p_1 at ss, and every proof fault proves the corner of its item. In the 2-core CI run of 7240660 signoff's six fault copies and its clean copy took 60 s in all, against 269 s when each copy reran the whole states stage and proved six corners (reports/ci_time.md).
+
 ## Library consistency
 
 `make libcheck` reads every characterisation file and written library back with a Liberty parser and holds each cell to its own groups: leakage_state_least and leakage_state_greatest must name the states with the smallest and largest sum of groups, and cell_leakage_power must be their mean within 1e-6. The writer takes both from the groups it writes, so the library agrees with itself as OpenSTA adds it up.

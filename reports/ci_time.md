@@ -1,36 +1,51 @@
 # CI time
 
-Measured with `bash .ci/run` on fresh clones of commit 8a3a52f and of commit 55217b8 (six cells at six corners, the two hdll twins at three), HOME empty, the shared folder beside the clone, pinned to two cores (`taskset -c 0,1`, so `nproc` gave 2), on 2026-12-20. The second run shared the machine with a CI clone on cores 2 to 7 for its first 6 minutes. The limit is 60 minutes on two cores.
+Measured with `bash .ci/run` on fresh clones, HOME empty, the shared folder beside the clone, pinned to two cores (`taskset -c 0,1`, so `nproc` gave 2), on 2026-12-20: commits 8a3a52f and 55217b8 (six cells at six corners, the two hdll twins at three) and commit 7240660, which adds the two libraries per corner, the latch's fail-fast release and fault copies that prove one corner. The run of 7240660 shared the machine with single-core timing runs on cores 5 to 7 and solver experiments on cores 2 to 4. The limit is 60 minutes on two cores.
 
-| stage | 8a3a52f | 55217b8 |
-| --- | ---: | ---: |
-| venv (pip install into .venv) | 47 | 56 |
-| test (pytest, 497 and 525 tests) | 92 | 114 |
-| netlists (`signoff extract`, kit SPICE) | 4 | 4 |
-| models (FET-only model files) | 1 | 1 |
-| monitor (whole library, six corners) | 27 | 28 |
-| states (extracted, six corners) | 43 | 93 |
-| loadcheck (whole section at ss) | 26 | 27 |
-| lowsupply | 2 | 1 |
-| plain (plain netlist study, three shipped corners) | 20 | 34 |
-| capacitance | 21 | 21 |
-| study (gmin at six corners, tolerances) | 181 | 526 |
-| temperature (three processes, -40 to 175 C) | 39 | 205 |
-| compare (with the kit disagreement study) | 37 | 40 |
-| lib | 1 | 2 |
-| libcheck | 2 | 1 |
-| mapcheck | 3 | 3 |
-| proof (six corners, a reference session for each cell of each vector) | 43 | 43 |
-| gates | 1 | 1 |
-| hdll (every stage of the twins at three corners) | 131 | 174 |
-| signoff run signoff/lpflow.toml, six fault copies included | 162 | 269 |
-| signoff run signoff/lpflow-hot.toml | 18 | 19 |
-| signoff run signoff/lpflow-hdll.toml, one fault copy | 21 | 27 |
-| total | 922 | 1689 |
+| stage | 8a3a52f | 55217b8 | 7240660 |
+| --- | ---: | ---: | ---: |
+| venv (pip install into .venv) | 47 | 56 | 36 |
+| test (pytest, 497, 525 and 589 tests, 3 of them listed misses) | 92 | 114 | 117 |
+| netlists (`signoff extract`, kit SPICE) | 4 | 4 | 3 |
+| models (FET-only model files) | 1 | 1 | 2 |
+| monitor (whole library, six corners) | 27 | 28 | 28 |
+| states (extracted, six corners) | 43 | 93 | 69 |
+| loadcheck (whole section at ss) | 26 | 27 | 26 |
+| lowsupply | 2 | 1 | 1 |
+| plain (plain netlist study, three shipped corners) | 20 | 34 | 26 |
+| capacitance | 21 | 21 | 19 |
+| study (gmin at six corners, tolerances) | 181 | 526 | 246 |
+| temperature (three processes, -40 to 175 C) | 39 | 205 | 165 |
+| compare (with the kit disagreement study) | 37 | 40 | 43 |
+| lib | 1 | 2 | 2 |
+| libcheck | 2 | 1 | 2 |
+| mapcheck | 3 | 3 | 3 |
+| proof (six corners, a reference session for each cell of each vector) | 43 | 43 | 45 |
+| gates | 1 | 1 | 1 |
+| hdll (every stage of the twins at three corners) | 131 | 174 | 143 |
+| signoff run signoff/lpflow.toml, six fault copies included | 162 | 269 | 60 |
+| signoff run signoff/lpflow-hot.toml | 18 | 19 | 16 |
+| signoff run signoff/lpflow-hdll.toml, one fault copy | 21 | 27 | 18 |
+| total | 922 | 1689 | 1071 |
 
-The run of 55217b8 took 767 s longer than that of 8a3a52f, most of it in the study (345 s), the temperature study (166 s) and the signoff fault copies that rerun the states stage (107 s). Section Solver tolerance gives the cause.
+The run of 55217b8 took 767 s longer than that of 8a3a52f, most of it in the study (345 s), the temperature study (166 s) and the signoff fault copies that rerun the states stage (107 s). Section Solver tolerance gives the cause. The run of 7240660 took 618 s less than that of 55217b8: the study 280 s less and the states 24 s less, because a failed release of the latch now stops at its point (section Latch sessions), and signoff on lpflow.toml 209 s less, because each fault copy reruns the states of only the cell and corner it damages and proves only the corner its item names.
 
 The six-cell flow at three corners took 759 s in the run of commit 7b1148d. The 150 C corners, the temperature study and the hdll twins add 163 s to that, most of it the hdll stage (131 s) and the temperature study (39 s).
+
+## Latch sessions
+
+Every ngspice session of inputisolatch_1 in the states, study and temperature stages, run one after another from the decks each tree wrote (the states and study decks of the `make all` runs of eeb1ef5 and of 7240660, the temperature decks of eeb1ef5 for both, since that stage's deck did not change), one ngspice thread, pinned to one core each, on 2026-12-20. The two trees alternate, and the ratio is taken run pair by run pair. Figures are whole-process medians. The states stage ran three counted pairs after one warm-up pair, the study and the temperature stage one pair each.
+
+| stage | sessions | before (s) | after (s) | after / before |
+| --- | ---: | ---: | ---: | ---: |
+| states | 6 | 102.3 | 31.5 | 0.31 |
+| study | 38 | 597.4 | 218.5 | 0.37 |
+| temperature (same decks) | 10 | 173.7 | 137.8 | 0.79 |
+| total | 54 | 873.4 | 387.8 | 0.44 |
+
+The goal was the latch's time cut by three times, and the cut is 2.3 times. The states and study sessions are cut by 3.3 and 2.7 times. The temperature decks are the same in both trees, so their pair measures only the machine's noise (cores 0 and 1 ran a CI clone meanwhile). Their sweeps still run ngspice's fallbacks, a transient op among them, at the first failing step of a held-low start, and switching the transient op off there would change which steps the study keeps, which we have not measured.
+
+The command for each stage and tree was a loop over that stage's latch decks (`for deck in $(find TREE/STAGE -name '*.sp' | sort); do (cd $(dirname $deck) && ngspice -b -o run.log $(basename $deck)); done`), timed as a whole process.
 
 ## Model load
 
