@@ -151,11 +151,23 @@ The storage nodes are found from the netlist. Nets joined through channels form 
 
 An observation whose storage node or Q is more than 10% of VDD from the named level is rejected as a lost level. A node between two off devices can settle anywhere in a hold state, so the latch's other inner nodes are screened with the currents, each within 2% of its median or 10 mV. The findings give, for every latch state, how many converged observations kept the level. The session at ten times gmin holds the same nodes and releases them. Both sessions switch off the transient op, so a release that fails stops at its first failed point (section Gmin stepping).
 
-## Level shifter
+## Level shifters
 
-lsbuf_lh_isowell_tap_1 has no VNB pin, because its n-channel bodies tie to VGND, and its input pfet X10 sits in a well of its own on LOWLVPWR while the output stages sit in VPB on VPWR. Both are read from the netlist: a cell may go without a well pin when every body of that polarity sits on a rail, and only the devices whose body is VPB share the VPB current, so X10's well current is drawn from LOWLVPWR and booked there.
+Seven level shifters are built. Each is a buffer from an input stage on its own supply to an output stage on VPWR.
 
-A 1 on an input is driven at the level of that input's own supply (`pin_power`, LOWLVPWR for A), which on the kit's voltage map equals VPWR at every corner. The states are measured at those levels and written with is_level_shifter, level_shifter_type, level_shifter_data_pin and input_signal_level from the configuration.
+| cell | input supply | level_shifter_type | note |
+| --- | --- | --- | --- |
+| lsbuf_lh_isowell_tap_1, _2, _4 | LOWLVPWR | LH | |
+| lsbuf_lh_isowell_4 | LOWLVPWR | LH | has a VNB pin; double height, with two VGND rails |
+| lsbuf_lh_hl_isowell_tap_1, _2, _4 | VPWRIN | HL_LH | the netlist of lsbuf_lh_isowell_tap_N with the input supply named VPWRIN |
+
+The n-channel bodies of the tap cells tie to VGND, so they have no VNB pin, and the input pfet sits in a well of its own on the input supply while the output stages sit in VPB on VPWR. Both are read from the netlist: a cell may go without a well pin when every body of that polarity sits on a rail, and only the devices whose body is VPB share the VPB current, so the input pfet's well current is drawn from the input supply and booked there. VPWRIN is a supply pin like LOWLVPWR, and its share is written with related_pg_pin VPWRIN. VPWRIN is primary_power, so OpenSTA keeps its groups, and the proof holds report_power on the unmodified characterisation library to the instance bound for these cells too (section Proof).
+
+A 1 on an input is driven at the level of that input's own supply (`pin_power`, LOWLVPWR or VPWRIN for A), which on the kit's voltage map equals VPWR at every corner. The states are measured at those levels and written with is_level_shifter, level_shifter_type, level_shifter_data_pin and input_signal_level from the configuration.
+
+lsbuf_lh_isowell_4 is a double-height cell whose two VGND rails are joined only by the block's grid. `signoff extract` stops on it with the VGND port open, and the kit's SPICE names the lower rail a_424_82#, a net that reaches no port. We extract it with `joined = ["VGND"]` in its [[cell]] entry of signoff/lpflow.toml, matched against a schematic of our own in which that net is VGND (schematics/sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4.spice, written by schematics/join_vgnd.py from the kit's SPICE). Its figures equal those of lsbuf_lh_isowell_tap_4, whose devices it has. The findings list, for every cell, the nets of the kit's SPICE that the extracted layout does not have (section Kit netlists against the layout), and only a_424_82# of this cell is there.
+
+The kit ships the same leakage for lsbuf_lh_hl_isowell_tap_N as for lsbuf_lh_isowell_tap_N. The findings set each HL_LH cell beside its LH cell, with the extracted netlists compared after VPWRIN is renamed LOWLVPWR (devices, sizes, areas and wiring capacitance) and the figures compared state by state, the VPWRIN share against the LOWLVPWR share. They count as equal when they differ by no more than the solver's reltol.
 
 The low-supply study (`make lowsupply`) measures both states at tt with LOWLVPWR at 1.2, 1.4 and 1.6 V and every other supply at 1.8 V, A high driven at the LOWLVPWR level. Power is taken at each pin's own level. The tt findings give the points beside the graded states, and a point that fails its screen is listed with its reason. The study is never written to the library.
 

@@ -1,6 +1,6 @@
 # Proof at ff_100C_1v95
 
-Run: `utdrip proof, 2026-12-20 16:49 UTC`
+Run: `utdrip proof, 2026-12-20 17:33 UTC`
 
 OpenSTA reads the characterisation library and one rail view per supply pin, applies each vector of proof/vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/lpflow_cells.v. The reference is a separate ngspice session for each cell of each vector, built by the proof from the same netlist and build/extracted, with node 0 at ground and one source per pin. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views must meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
 
@@ -10,6 +10,7 @@ OpenSTA reads the characterisation library and one rail view per supply pin, app
 | VPWR | build/proof/ff_100C_1v95/view_VPWR.lib |
 | KAPWR | build/proof/ff_100C_1v95/view_KAPWR.lib |
 | LOWLVPWR | build/proof/ff_100C_1v95/view_LOWLVPWR.lib |
+| VPWRIN | build/proof/ff_100C_1v95/view_VPWRIN.lib |
 
 ## Reference
 
@@ -27,7 +28,7 @@ OpenSTA reads the characterisation library and one rail view per supply pin, app
 | kcl_floor_A | 5e-16 |
 | gmin | 1e-18 |
 
-36 of 36 sessions converged and held every output at its level.
+72 of 72 sessions converged and held every output at its level.
 The largest difference between the device bulk currents and I(VPB) was 1.22e-15 A (I(VPB) 1.076e-10 A), and between the supply side and the ground side 0.556 pW (ground side 8005 pW).
 
 ## Instances
@@ -40,36 +41,139 @@ The largest difference between the device bulk currents and I(VPB) was 1.22e-15 
 | v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 8005 | 8005 | 0.5555 | 400.2 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 1391 | 1391 | -0.0001863 | 69.55 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | 1087 | 1087 | -0.0004409 | 54.36 | pass |
+| v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 1087 | 1087 | -0.0004409 | 54.36 | pass |
+| v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 1713 | 1713 | 0.0001382 | 85.66 | pass |
+| v0 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 2665 | 2665 | 0.0002239 | 133.3 | pass |
+| v0 | lsbuf_lh_isowell_tap_2 | A=0 | 1713 | 1713 | 0.0001382 | 85.66 | pass |
+| v0 | lsbuf_lh_isowell_tap_4 | A=0 | 2665 | 2665 | 0.0002239 | 133.3 | pass |
+| v0 | lsbuf_lh_isowell_4 | A=0 | 2665 | 2665 | 0.0002239 | 133.3 | pass |
 | v1 | clkinvkapwr_2 | A=1 | 1431 | 1431 | -0.0003679 | 71.56 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | 184.2 | 184.2 | 0.01223 | 9.209 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | 170.7 | 170.7 | -1.687e-05 | 8.533 | pass |
 | v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 9410 | 9409 | 0.5555 | 470.4 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 543.8 | 543.8 | 4.453e-05 | 27.19 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | 1514 | 1514 | -0.0003287 | 75.72 | pass |
+| v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 1514 | 1514 | -0.0003287 | 75.72 | pass |
+| v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 1589 | 1589 | 0.0004932 | 79.46 | pass |
+| v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 1741 | 1741 | 0.0002578 | 87.06 | pass |
+| v1 | lsbuf_lh_isowell_tap_2 | A=1 | 1589 | 1589 | 0.0004932 | 79.46 | pass |
+| v1 | lsbuf_lh_isowell_tap_4 | A=1 | 1741 | 1741 | 0.0002578 | 87.06 | pass |
+| v1 | lsbuf_lh_isowell_4 | A=1 | 1741 | 1741 | 0.0002578 | 87.06 | pass |
 | v2 | clkinvkapwr_2 | A=0 | 101.4 | 101.4 | 1.457e-05 | 5.07 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | 1087 | 1087 | 0.000377 | 54.34 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | 148.6 | 148.6 | -4.044e-05 | 7.429 | pass |
 | v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 9803 | 9803 | 0.5549 | 490.1 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1636 | 1636 | -0.0005555 | 81.79 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | 1087 | 1087 | -0.0004409 | 54.36 | pass |
+| v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 1087 | 1087 | -0.0004409 | 54.36 | pass |
+| v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 1713 | 1713 | 0.0001382 | 85.66 | pass |
+| v2 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 2665 | 2665 | 0.0002239 | 133.3 | pass |
+| v2 | lsbuf_lh_isowell_tap_2 | A=0 | 1713 | 1713 | 0.0001382 | 85.66 | pass |
+| v2 | lsbuf_lh_isowell_tap_4 | A=0 | 2665 | 2665 | 0.0002239 | 133.3 | pass |
+| v2 | lsbuf_lh_isowell_4 | A=0 | 2665 | 2665 | 0.0002239 | 133.3 | pass |
 | v3 | clkinvkapwr_2 | A=1 | 1431 | 1431 | -0.0003679 | 71.56 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | 1588 | 1588 | -0.0001225 | 79.42 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | 580.5 | 580.5 | 5.68e-05 | 29.03 | pass |
 | v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | 3803 | 3803 | 0.000425 | 190.1 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 480.9 | 480.9 | 3.365e-05 | 24.04 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | 1514 | 1514 | -0.0003287 | 75.72 | pass |
+| v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 1514 | 1514 | -0.0003287 | 75.72 | pass |
+| v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 1589 | 1589 | 0.0004932 | 79.46 | pass |
+| v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 1741 | 1741 | 0.0002578 | 87.06 | pass |
+| v3 | lsbuf_lh_isowell_tap_2 | A=1 | 1589 | 1589 | 0.0004932 | 79.46 | pass |
+| v3 | lsbuf_lh_isowell_tap_4 | A=1 | 1741 | 1741 | 0.0002578 | 87.06 | pass |
+| v3 | lsbuf_lh_isowell_4 | A=1 | 1741 | 1741 | 0.0002578 | 87.06 | pass |
 | v4 | clkinvkapwr_2 | A=0 | 101.4 | 101.4 | 1.457e-05 | 5.07 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | 184.2 | 184.2 | 0.01223 | 9.209 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | 148.6 | 148.6 | -4.044e-05 | 7.429 | pass |
 | v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 9410 | 9409 | 0.5555 | 470.4 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1247 | 1247 | 0.000429 | 62.36 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | 1087 | 1087 | -0.0004409 | 54.36 | pass |
+| v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 1087 | 1087 | -0.0004409 | 54.36 | pass |
+| v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 1713 | 1713 | 0.0001382 | 85.66 | pass |
+| v4 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 2665 | 2665 | 0.0002239 | 133.3 | pass |
+| v4 | lsbuf_lh_isowell_tap_2 | A=0 | 1713 | 1713 | 0.0001382 | 85.66 | pass |
+| v4 | lsbuf_lh_isowell_tap_4 | A=0 | 2665 | 2665 | 0.0002239 | 133.3 | pass |
+| v4 | lsbuf_lh_isowell_4 | A=0 | 2665 | 2665 | 0.0002239 | 133.3 | pass |
 | v5 | clkinvkapwr_2 | A=1 | 1431 | 1431 | -0.0003679 | 71.56 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | 1087 | 1087 | 0.000377 | 54.34 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | 170.7 | 170.7 | -1.687e-05 | 8.533 | pass |
 | v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 9803 | 9803 | 0.5549 | 490.1 | pass |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 572.8 | 572.8 | -7.716e-06 | 28.64 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | 1514 | 1514 | -0.0003287 | 75.72 | pass |
+| v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 1514 | 1514 | -0.0003287 | 75.72 | pass |
+| v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 1589 | 1589 | 0.0004932 | 79.46 | pass |
+| v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 1741 | 1741 | 0.0002578 | 87.06 | pass |
+| v5 | lsbuf_lh_isowell_tap_2 | A=1 | 1589 | 1589 | 0.0004932 | 79.46 | pass |
+| v5 | lsbuf_lh_isowell_tap_4 | A=1 | 1741 | 1741 | 0.0002578 | 87.06 | pass |
+| v5 | lsbuf_lh_isowell_4 | A=1 | 1741 | 1741 | 0.0002578 | 87.06 | pass |
+
+## Unmodified library against the reference
+
+report_power on the combined characterisation library as written, held to the same instance bound. It covers every cell whose supply pins are all primary_power, because OpenSTA keeps all their groups (inputiso1p_1, inputisolatch_1, isobufsrc_4, lsbuf_lh_hl_isowell_tap_1, lsbuf_lh_hl_isowell_tap_2, lsbuf_lh_hl_isowell_tap_4, lsbuf_lh_isowell_4, lsbuf_lh_isowell_tap_1, lsbuf_lh_isowell_tap_2 and lsbuf_lh_isowell_tap_4). It can't cover clkinvkapwr_2 and isobufsrckapwr_16, whose backup_power groups OpenSTA drops, so those are held through the rail views alone.
+
+| vector | instance | state | report_power | reference | error | allowed | verdict |
+| --- | --- | --- | ---: | ---: | ---: | ---: | --- |
+| v0 | isobufsrc_4 | A=0 SLEEP=0 | 1982 | 1982 | -0.0001467 | 99.11 | pass |
+| v0 | inputiso1p_1 | A=1 SLEEP=1 | 105.1 | 105.1 | -1.399e-05 | 5.254 | pass |
+| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 1391 | 1391 | -0.0001863 | 69.55 | pass |
+| v0 | lsbuf_lh_isowell_tap_1 | A=0 | 1087 | 1087 | -0.0004071 | 54.36 | pass |
+| v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 1087 | 1087 | -0.0004071 | 54.36 | pass |
+| v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 1713 | 1713 | 0.000172 | 85.66 | pass |
+| v0 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 2665 | 2665 | 0.0002677 | 133.3 | pass |
+| v0 | lsbuf_lh_isowell_tap_2 | A=0 | 1713 | 1713 | 0.000172 | 85.66 | pass |
+| v0 | lsbuf_lh_isowell_tap_4 | A=0 | 2665 | 2665 | 0.0002677 | 133.3 | pass |
+| v0 | lsbuf_lh_isowell_4 | A=0 | 2665 | 2665 | 0.0002677 | 133.3 | pass |
+| v1 | isobufsrc_4 | A=0 SLEEP=1 | 184.2 | 184.2 | 0.01223 | 9.209 | pass |
+| v1 | inputiso1p_1 | A=1 SLEEP=0 | 170.7 | 170.7 | -1.687e-05 | 8.533 | pass |
+| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 543.8 | 543.8 | 4.453e-05 | 27.19 | pass |
+| v1 | lsbuf_lh_isowell_tap_1 | A=1 | 1514 | 1514 | -0.0002727 | 75.72 | pass |
+| v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 1514 | 1514 | -0.0002727 | 75.72 | pass |
+| v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 1589 | 1589 | 0.0004392 | 79.46 | pass |
+| v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 1741 | 1741 | 0.0002038 | 87.06 | pass |
+| v1 | lsbuf_lh_isowell_tap_2 | A=1 | 1589 | 1589 | 0.0004392 | 79.46 | pass |
+| v1 | lsbuf_lh_isowell_tap_4 | A=1 | 1741 | 1741 | 0.0002038 | 87.06 | pass |
+| v1 | lsbuf_lh_isowell_4 | A=1 | 1741 | 1741 | 0.0002038 | 87.06 | pass |
+| v2 | isobufsrc_4 | A=1 SLEEP=0 | 1087 | 1087 | 0.000377 | 54.34 | pass |
+| v2 | inputiso1p_1 | A=0 SLEEP=1 | 148.6 | 148.6 | -4.044e-05 | 7.429 | pass |
+| v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1636 | 1636 | -0.0005555 | 81.79 | pass |
+| v2 | lsbuf_lh_isowell_tap_1 | A=0 | 1087 | 1087 | -0.0004071 | 54.36 | pass |
+| v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 1087 | 1087 | -0.0004071 | 54.36 | pass |
+| v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 1713 | 1713 | 0.000172 | 85.66 | pass |
+| v2 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 2665 | 2665 | 0.0002677 | 133.3 | pass |
+| v2 | lsbuf_lh_isowell_tap_2 | A=0 | 1713 | 1713 | 0.000172 | 85.66 | pass |
+| v2 | lsbuf_lh_isowell_tap_4 | A=0 | 2665 | 2665 | 0.0002677 | 133.3 | pass |
+| v2 | lsbuf_lh_isowell_4 | A=0 | 2665 | 2665 | 0.0002677 | 133.3 | pass |
+| v3 | isobufsrc_4 | A=1 SLEEP=1 | 1588 | 1588 | -0.0001225 | 79.42 | pass |
+| v3 | inputiso1p_1 | A=0 SLEEP=0 | 580.5 | 580.5 | 5.68e-05 | 29.03 | pass |
+| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 480.9 | 480.9 | 3.365e-05 | 24.04 | pass |
+| v3 | lsbuf_lh_isowell_tap_1 | A=1 | 1514 | 1514 | -0.0002727 | 75.72 | pass |
+| v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 1514 | 1514 | -0.0002727 | 75.72 | pass |
+| v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 1589 | 1589 | 0.0004392 | 79.46 | pass |
+| v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 1741 | 1741 | 0.0002038 | 87.06 | pass |
+| v3 | lsbuf_lh_isowell_tap_2 | A=1 | 1589 | 1589 | 0.0004392 | 79.46 | pass |
+| v3 | lsbuf_lh_isowell_tap_4 | A=1 | 1741 | 1741 | 0.0002038 | 87.06 | pass |
+| v3 | lsbuf_lh_isowell_4 | A=1 | 1741 | 1741 | 0.0002038 | 87.06 | pass |
+| v4 | isobufsrc_4 | A=0 SLEEP=1 | 184.2 | 184.2 | 0.01223 | 9.209 | pass |
+| v4 | inputiso1p_1 | A=0 SLEEP=1 | 148.6 | 148.6 | -4.044e-05 | 7.429 | pass |
+| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1247 | 1247 | 0.000429 | 62.36 | pass |
+| v4 | lsbuf_lh_isowell_tap_1 | A=0 | 1087 | 1087 | -0.0004071 | 54.36 | pass |
+| v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 1087 | 1087 | -0.0004071 | 54.36 | pass |
+| v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 1713 | 1713 | 0.000172 | 85.66 | pass |
+| v4 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 2665 | 2665 | 0.0002677 | 133.3 | pass |
+| v4 | lsbuf_lh_isowell_tap_2 | A=0 | 1713 | 1713 | 0.000172 | 85.66 | pass |
+| v4 | lsbuf_lh_isowell_tap_4 | A=0 | 2665 | 2665 | 0.0002677 | 133.3 | pass |
+| v4 | lsbuf_lh_isowell_4 | A=0 | 2665 | 2665 | 0.0002677 | 133.3 | pass |
+| v5 | isobufsrc_4 | A=1 SLEEP=0 | 1087 | 1087 | 0.000377 | 54.34 | pass |
+| v5 | inputiso1p_1 | A=1 SLEEP=0 | 170.7 | 170.7 | -1.687e-05 | 8.533 | pass |
+| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 572.8 | 572.8 | -7.716e-06 | 28.64 | pass |
+| v5 | lsbuf_lh_isowell_tap_1 | A=1 | 1514 | 1514 | -0.0002727 | 75.72 | pass |
+| v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 1514 | 1514 | -0.0002727 | 75.72 | pass |
+| v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 1589 | 1589 | 0.0004392 | 79.46 | pass |
+| v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 1741 | 1741 | 0.0002038 | 87.06 | pass |
+| v5 | lsbuf_lh_isowell_tap_2 | A=1 | 1589 | 1589 | 0.0004392 | 79.46 | pass |
+| v5 | lsbuf_lh_isowell_tap_4 | A=1 | 1741 | 1741 | 0.0002038 | 87.06 | pass |
+| v5 | lsbuf_lh_isowell_4 | A=1 | 1741 | 1741 | 0.0002038 | 87.06 | pass |
 
 ## Rail views against the reference
 
@@ -78,111 +182,291 @@ The largest difference between the device bulk currents and I(VPB) was 1.22e-15 
 | v0 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | clkinvkapwr_2 | A=0 | KAPWR | 101.4 | 101.4 | 2.25e-05 | 5.07 | pass |
 | v0 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkinvkapwr_2 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | VPWR | 1982 | 1982 | -0.0001135 | 99.11 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | isobufsrc_4 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | VPWR | 105.1 | 105.1 | -2.172e-05 | 5.254 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | inputiso1p_1 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | VPWR | 184.2 | 184.2 | -1.127e-06 | 9.21 | pass |
 | v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | KAPWR | 7821 | 7821 | -6.928e-05 | 391.1 | pass |
 | v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | VPWR | 1391 | 1391 | -0.0001858 | 69.55 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 1035 | 1035 | -0.0004435 | 51.77 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 51.87 | 51.87 | -5.865e-05 | 2.593 | pass |
+| v0 | lsbuf_lh_isowell_tap_1 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWR | 1035 | 1035 | -0.0004435 | 51.77 | pass |
+| v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWRIN | 51.87 | 51.87 | -5.865e-05 | 2.593 | pass |
+| v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWR | 1661 | 1661 | 0.0001391 | 83.06 | pass |
+| v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWRIN | 51.87 | 51.87 | -5.865e-05 | 2.593 | pass |
+| v0 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWR | 2614 | 2614 | 0.0002357 | 130.7 | pass |
+| v0 | lsbuf_lh_hl_isowell_tap_4 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | lsbuf_lh_hl_isowell_tap_4 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWRIN | 51.87 | 51.87 | -5.526e-05 | 2.593 | pass |
+| v0 | lsbuf_lh_isowell_tap_2 | A=0 | VPWR | 1661 | 1661 | 0.0001391 | 83.06 | pass |
+| v0 | lsbuf_lh_isowell_tap_2 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | lsbuf_lh_isowell_tap_2 | A=0 | LOWLVPWR | 51.87 | 51.87 | -5.865e-05 | 2.593 | pass |
+| v0 | lsbuf_lh_isowell_tap_2 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | lsbuf_lh_isowell_tap_4 | A=0 | VPWR | 2614 | 2614 | 0.0002357 | 130.7 | pass |
+| v0 | lsbuf_lh_isowell_tap_4 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | lsbuf_lh_isowell_tap_4 | A=0 | LOWLVPWR | 51.87 | 51.87 | -5.526e-05 | 2.593 | pass |
+| v0 | lsbuf_lh_isowell_tap_4 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | lsbuf_lh_isowell_4 | A=0 | VPWR | 2614 | 2614 | 0.0002408 | 130.7 | pass |
+| v0 | lsbuf_lh_isowell_4 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | lsbuf_lh_isowell_4 | A=0 | LOWLVPWR | 51.87 | 51.87 | -5.865e-05 | 2.593 | pass |
+| v0 | lsbuf_lh_isowell_4 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v1 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | clkinvkapwr_2 | A=1 | KAPWR | 1431 | 1431 | -0.0003803 | 71.56 | pass |
 | v1 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkinvkapwr_2 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 184.2 | 184.2 | -9.539e-06 | 9.21 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | isobufsrc_4 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | VPWR | 170.7 | 170.7 | -2.331e-05 | 8.533 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | inputiso1p_1 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 1588 | 1588 | -0.0001307 | 79.42 | pass |
 | v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 7821 | 7821 | 5.792e-05 | 391.1 | pass |
 | v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | VPWR | 543.8 | 543.8 | 2.649e-05 | 27.19 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 1036 | 1036 | -0.0003346 | 51.78 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 478.9 | 478.9 | -7.649e-05 | 23.94 | pass |
+| v1 | lsbuf_lh_isowell_tap_1 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWR | 1036 | 1036 | -0.0003346 | 51.78 | pass |
+| v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWRIN | 478.9 | 478.9 | -7.649e-05 | 23.94 | pass |
+| v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWR | 1110 | 1110 | 0.0005032 | 55.52 | pass |
+| v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWRIN | 478.9 | 478.9 | -7.649e-05 | 23.94 | pass |
+| v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWR | 1262 | 1262 | 0.0002994 | 63.12 | pass |
+| v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWRIN | 478.9 | 478.9 | -7.649e-05 | 23.94 | pass |
+| v1 | lsbuf_lh_isowell_tap_2 | A=1 | VPWR | 1110 | 1110 | 0.0005032 | 55.52 | pass |
+| v1 | lsbuf_lh_isowell_tap_2 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | lsbuf_lh_isowell_tap_2 | A=1 | LOWLVPWR | 478.9 | 478.9 | -7.649e-05 | 23.94 | pass |
+| v1 | lsbuf_lh_isowell_tap_2 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | lsbuf_lh_isowell_tap_4 | A=1 | VPWR | 1262 | 1262 | 0.0002994 | 63.12 | pass |
+| v1 | lsbuf_lh_isowell_tap_4 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | lsbuf_lh_isowell_tap_4 | A=1 | LOWLVPWR | 478.9 | 478.9 | -7.649e-05 | 23.94 | pass |
+| v1 | lsbuf_lh_isowell_tap_4 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | lsbuf_lh_isowell_4 | A=1 | VPWR | 1262 | 1262 | 0.0003028 | 63.12 | pass |
+| v1 | lsbuf_lh_isowell_4 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | lsbuf_lh_isowell_4 | A=1 | LOWLVPWR | 478.9 | 478.9 | -7.649e-05 | 23.94 | pass |
+| v1 | lsbuf_lh_isowell_4 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v2 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | clkinvkapwr_2 | A=0 | KAPWR | 101.4 | 101.4 | 2.25e-05 | 5.07 | pass |
 | v2 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkinvkapwr_2 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 1087 | 1087 | 0.0003975 | 54.34 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | isobufsrc_4 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 148.6 | 148.6 | -4.452e-05 | 7.429 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | inputiso1p_1 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWR | 1982 | 1982 | -0.0001439 | 99.11 | pass |
 | v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | KAPWR | 7821 | 7821 | -0.0004833 | 391.1 | pass |
 | v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | VPWR | 1636 | 1636 | -0.0005456 | 81.79 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 1035 | 1035 | -0.0004435 | 51.77 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 51.87 | 51.87 | -5.865e-05 | 2.593 | pass |
+| v2 | lsbuf_lh_isowell_tap_1 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWR | 1035 | 1035 | -0.0004435 | 51.77 | pass |
+| v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWRIN | 51.87 | 51.87 | -5.865e-05 | 2.593 | pass |
+| v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWR | 1661 | 1661 | 0.0001391 | 83.06 | pass |
+| v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWRIN | 51.87 | 51.87 | -5.865e-05 | 2.593 | pass |
+| v2 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWR | 2614 | 2614 | 0.0002357 | 130.7 | pass |
+| v2 | lsbuf_lh_hl_isowell_tap_4 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | lsbuf_lh_hl_isowell_tap_4 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWRIN | 51.87 | 51.87 | -5.526e-05 | 2.593 | pass |
+| v2 | lsbuf_lh_isowell_tap_2 | A=0 | VPWR | 1661 | 1661 | 0.0001391 | 83.06 | pass |
+| v2 | lsbuf_lh_isowell_tap_2 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | lsbuf_lh_isowell_tap_2 | A=0 | LOWLVPWR | 51.87 | 51.87 | -5.865e-05 | 2.593 | pass |
+| v2 | lsbuf_lh_isowell_tap_2 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | lsbuf_lh_isowell_tap_4 | A=0 | VPWR | 2614 | 2614 | 0.0002357 | 130.7 | pass |
+| v2 | lsbuf_lh_isowell_tap_4 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | lsbuf_lh_isowell_tap_4 | A=0 | LOWLVPWR | 51.87 | 51.87 | -5.526e-05 | 2.593 | pass |
+| v2 | lsbuf_lh_isowell_tap_4 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | lsbuf_lh_isowell_4 | A=0 | VPWR | 2614 | 2614 | 0.0002408 | 130.7 | pass |
+| v2 | lsbuf_lh_isowell_4 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | lsbuf_lh_isowell_4 | A=0 | LOWLVPWR | 51.87 | 51.87 | -5.865e-05 | 2.593 | pass |
+| v2 | lsbuf_lh_isowell_4 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v3 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | clkinvkapwr_2 | A=1 | KAPWR | 1431 | 1431 | -0.0003803 | 71.56 | pass |
 | v3 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkinvkapwr_2 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | VPWR | 1588 | 1588 | -0.0001273 | 79.42 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | isobufsrc_4 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | VPWR | 580.5 | 580.5 | 4.823e-05 | 29.03 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | inputiso1p_1 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | VPWR | 1087 | 1087 | 0.0003687 | 54.34 | pass |
 | v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | KAPWR | 2716 | 2716 | 0.1407 | 135.8 | pass |
 | v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | VPWR | 480.9 | 480.9 | 1.268e-05 | 24.04 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 1036 | 1036 | -0.0003346 | 51.78 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 478.9 | 478.9 | -7.649e-05 | 23.94 | pass |
+| v3 | lsbuf_lh_isowell_tap_1 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWR | 1036 | 1036 | -0.0003346 | 51.78 | pass |
+| v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWRIN | 478.9 | 478.9 | -7.649e-05 | 23.94 | pass |
+| v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWR | 1110 | 1110 | 0.0005032 | 55.52 | pass |
+| v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWRIN | 478.9 | 478.9 | -7.649e-05 | 23.94 | pass |
+| v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWR | 1262 | 1262 | 0.0002994 | 63.12 | pass |
+| v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWRIN | 478.9 | 478.9 | -7.649e-05 | 23.94 | pass |
+| v3 | lsbuf_lh_isowell_tap_2 | A=1 | VPWR | 1110 | 1110 | 0.0005032 | 55.52 | pass |
+| v3 | lsbuf_lh_isowell_tap_2 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | lsbuf_lh_isowell_tap_2 | A=1 | LOWLVPWR | 478.9 | 478.9 | -7.649e-05 | 23.94 | pass |
+| v3 | lsbuf_lh_isowell_tap_2 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | lsbuf_lh_isowell_tap_4 | A=1 | VPWR | 1262 | 1262 | 0.0002994 | 63.12 | pass |
+| v3 | lsbuf_lh_isowell_tap_4 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | lsbuf_lh_isowell_tap_4 | A=1 | LOWLVPWR | 478.9 | 478.9 | -7.649e-05 | 23.94 | pass |
+| v3 | lsbuf_lh_isowell_tap_4 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | lsbuf_lh_isowell_4 | A=1 | VPWR | 1262 | 1262 | 0.0003028 | 63.12 | pass |
+| v3 | lsbuf_lh_isowell_4 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | lsbuf_lh_isowell_4 | A=1 | LOWLVPWR | 478.9 | 478.9 | -7.649e-05 | 23.94 | pass |
+| v3 | lsbuf_lh_isowell_4 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v4 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | clkinvkapwr_2 | A=0 | KAPWR | 101.4 | 101.4 | 2.25e-05 | 5.07 | pass |
 | v4 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkinvkapwr_2 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 184.2 | 184.2 | -9.539e-06 | 9.21 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | isobufsrc_4 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 148.6 | 148.6 | -4.452e-05 | 7.429 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | inputiso1p_1 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 1588 | 1588 | -0.0001307 | 79.42 | pass |
 | v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 7821 | 7821 | 5.792e-05 | 391.1 | pass |
 | v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | VPWR | 1247 | 1247 | 0.0004352 | 62.36 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 1035 | 1035 | -0.0004435 | 51.77 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 51.87 | 51.87 | -5.865e-05 | 2.593 | pass |
+| v4 | lsbuf_lh_isowell_tap_1 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWR | 1035 | 1035 | -0.0004435 | 51.77 | pass |
+| v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWRIN | 51.87 | 51.87 | -5.865e-05 | 2.593 | pass |
+| v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWR | 1661 | 1661 | 0.0001391 | 83.06 | pass |
+| v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWRIN | 51.87 | 51.87 | -5.865e-05 | 2.593 | pass |
+| v4 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWR | 2614 | 2614 | 0.0002357 | 130.7 | pass |
+| v4 | lsbuf_lh_hl_isowell_tap_4 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | lsbuf_lh_hl_isowell_tap_4 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWRIN | 51.87 | 51.87 | -5.526e-05 | 2.593 | pass |
+| v4 | lsbuf_lh_isowell_tap_2 | A=0 | VPWR | 1661 | 1661 | 0.0001391 | 83.06 | pass |
+| v4 | lsbuf_lh_isowell_tap_2 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | lsbuf_lh_isowell_tap_2 | A=0 | LOWLVPWR | 51.87 | 51.87 | -5.865e-05 | 2.593 | pass |
+| v4 | lsbuf_lh_isowell_tap_2 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | lsbuf_lh_isowell_tap_4 | A=0 | VPWR | 2614 | 2614 | 0.0002357 | 130.7 | pass |
+| v4 | lsbuf_lh_isowell_tap_4 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | lsbuf_lh_isowell_tap_4 | A=0 | LOWLVPWR | 51.87 | 51.87 | -5.526e-05 | 2.593 | pass |
+| v4 | lsbuf_lh_isowell_tap_4 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | lsbuf_lh_isowell_4 | A=0 | VPWR | 2614 | 2614 | 0.0002408 | 130.7 | pass |
+| v4 | lsbuf_lh_isowell_4 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | lsbuf_lh_isowell_4 | A=0 | LOWLVPWR | 51.87 | 51.87 | -5.865e-05 | 2.593 | pass |
+| v4 | lsbuf_lh_isowell_4 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v5 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | clkinvkapwr_2 | A=1 | KAPWR | 1431 | 1431 | -0.0003803 | 71.56 | pass |
 | v5 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkinvkapwr_2 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 1087 | 1087 | 0.0003975 | 54.34 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | isobufsrc_4 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | VPWR | 170.7 | 170.7 | -2.331e-05 | 8.533 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | inputiso1p_1 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWR | 1982 | 1982 | -0.0001439 | 99.11 | pass |
 | v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | KAPWR | 7821 | 7821 | -0.0004833 | 391.1 | pass |
 | v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | VPWR | 572.8 | 572.8 | -2.518e-05 | 28.64 | pass |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 1036 | 1036 | -0.0003346 | 51.78 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 478.9 | 478.9 | -7.649e-05 | 23.94 | pass |
+| v5 | lsbuf_lh_isowell_tap_1 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWR | 1036 | 1036 | -0.0003346 | 51.78 | pass |
+| v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWRIN | 478.9 | 478.9 | -7.649e-05 | 23.94 | pass |
+| v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWR | 1110 | 1110 | 0.0005032 | 55.52 | pass |
+| v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWRIN | 478.9 | 478.9 | -7.649e-05 | 23.94 | pass |
+| v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWR | 1262 | 1262 | 0.0002994 | 63.12 | pass |
+| v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWRIN | 478.9 | 478.9 | -7.649e-05 | 23.94 | pass |
+| v5 | lsbuf_lh_isowell_tap_2 | A=1 | VPWR | 1110 | 1110 | 0.0005032 | 55.52 | pass |
+| v5 | lsbuf_lh_isowell_tap_2 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | lsbuf_lh_isowell_tap_2 | A=1 | LOWLVPWR | 478.9 | 478.9 | -7.649e-05 | 23.94 | pass |
+| v5 | lsbuf_lh_isowell_tap_2 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | lsbuf_lh_isowell_tap_4 | A=1 | VPWR | 1262 | 1262 | 0.0002994 | 63.12 | pass |
+| v5 | lsbuf_lh_isowell_tap_4 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | lsbuf_lh_isowell_tap_4 | A=1 | LOWLVPWR | 478.9 | 478.9 | -7.649e-05 | 23.94 | pass |
+| v5 | lsbuf_lh_isowell_tap_4 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | lsbuf_lh_isowell_4 | A=1 | VPWR | 1262 | 1262 | 0.0003028 | 63.12 | pass |
+| v5 | lsbuf_lh_isowell_4 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | lsbuf_lh_isowell_4 | A=1 | LOWLVPWR | 478.9 | 478.9 | -7.649e-05 | 23.94 | pass |
+| v5 | lsbuf_lh_isowell_4 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 
 ## Rail views against the states' booking
 
@@ -191,117 +475,298 @@ The largest difference between the device bulk currents and I(VPB) was 1.22e-15 
 | v0 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v0 | clkinvkapwr_2 | A=0 | KAPWR | 101.4 | 101.4 | 1.46e-05 | 5.07 | pass |
 | v0 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkinvkapwr_2 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | VPWR | 1982 | 1982 | -0.000147 | 99.11 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | isobufsrc_4 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | VPWR | 105.1 | 105.1 | -1.33e-05 | 5.254 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | inputiso1p_1 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | VPWR | 184.2 | 184.2 | -7e-06 | 9.21 | pass |
 | v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | KAPWR | 7821 | 7821 | 1.1e-05 | 391.1 | pass |
 | v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | VPWR | 1391 | 1391 | -0.000184 | 69.55 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 1035 | 1035 | -0.000432 | 51.77 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 51.87 | 51.87 | -8.43e-06 | 2.593 | pass |
+| v0 | lsbuf_lh_isowell_tap_1 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWR | 1035 | 1035 | -0.000432 | 51.77 | pass |
+| v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWRIN | 51.87 | 51.87 | -8.43e-06 | 2.593 | pass |
+| v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWR | 1661 | 1661 | 0.000147 | 83.06 | pass |
+| v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWRIN | 51.87 | 51.87 | -8.43e-06 | 2.593 | pass |
+| v0 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWR | 2614 | 2614 | 0.000232 | 130.7 | pass |
+| v0 | lsbuf_lh_hl_isowell_tap_4 | A=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | lsbuf_lh_hl_isowell_tap_4 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWRIN | 51.87 | 51.87 | -8.43e-06 | 2.593 | pass |
+| v0 | lsbuf_lh_isowell_tap_2 | A=0 | VPWR | 1661 | 1661 | 0.000147 | 83.06 | pass |
+| v0 | lsbuf_lh_isowell_tap_2 | A=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | lsbuf_lh_isowell_tap_2 | A=0 | LOWLVPWR | 51.87 | 51.87 | -8.43e-06 | 2.593 | pass |
+| v0 | lsbuf_lh_isowell_tap_2 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | lsbuf_lh_isowell_tap_4 | A=0 | VPWR | 2614 | 2614 | 0.000232 | 130.7 | pass |
+| v0 | lsbuf_lh_isowell_tap_4 | A=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | lsbuf_lh_isowell_tap_4 | A=0 | LOWLVPWR | 51.87 | 51.87 | -8.43e-06 | 2.593 | pass |
+| v0 | lsbuf_lh_isowell_tap_4 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | lsbuf_lh_isowell_4 | A=0 | VPWR | 2614 | 2614 | 0.000232 | 130.7 | pass |
+| v0 | lsbuf_lh_isowell_4 | A=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | lsbuf_lh_isowell_4 | A=0 | LOWLVPWR | 51.87 | 51.87 | -8.43e-06 | 2.593 | pass |
+| v0 | lsbuf_lh_isowell_4 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | clkinvkapwr_2 | A=1 | KAPWR | 1431 | 1431 | -0.000368 | 71.56 | pass |
 | v1 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkinvkapwr_2 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 184.2 | 184.2 | -6.9e-06 | 9.21 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | isobufsrc_4 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | VPWR | 170.7 | 170.7 | -1.69e-05 | 8.533 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | inputiso1p_1 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 1588 | 1588 | -0.000119 | 79.42 | pass |
 | v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 7821 | 7821 | 0.000141 | 391.1 | pass |
 | v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | VPWR | 543.8 | 543.8 | 4.48e-05 | 27.19 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 1036 | 1036 | -0.000326 | 51.78 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 478.9 | 478.9 | -2.7e-06 | 23.94 | pass |
+| v1 | lsbuf_lh_isowell_tap_1 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWR | 1036 | 1036 | -0.000326 | 51.78 | pass |
+| v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWRIN | 478.9 | 478.9 | -2.7e-06 | 23.94 | pass |
+| v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWR | 1110 | 1110 | 0.000496 | 55.52 | pass |
+| v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWRIN | 478.9 | 478.9 | -2.7e-06 | 23.94 | pass |
+| v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWR | 1262 | 1262 | 0.000261 | 63.12 | pass |
+| v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWRIN | 478.9 | 478.9 | -2.7e-06 | 23.94 | pass |
+| v1 | lsbuf_lh_isowell_tap_2 | A=1 | VPWR | 1110 | 1110 | 0.000496 | 55.52 | pass |
+| v1 | lsbuf_lh_isowell_tap_2 | A=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | lsbuf_lh_isowell_tap_2 | A=1 | LOWLVPWR | 478.9 | 478.9 | -2.7e-06 | 23.94 | pass |
+| v1 | lsbuf_lh_isowell_tap_2 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | lsbuf_lh_isowell_tap_4 | A=1 | VPWR | 1262 | 1262 | 0.000261 | 63.12 | pass |
+| v1 | lsbuf_lh_isowell_tap_4 | A=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | lsbuf_lh_isowell_tap_4 | A=1 | LOWLVPWR | 478.9 | 478.9 | -2.7e-06 | 23.94 | pass |
+| v1 | lsbuf_lh_isowell_tap_4 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | lsbuf_lh_isowell_4 | A=1 | VPWR | 1262 | 1262 | 0.000261 | 63.12 | pass |
+| v1 | lsbuf_lh_isowell_4 | A=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | lsbuf_lh_isowell_4 | A=1 | LOWLVPWR | 478.9 | 478.9 | -2.7e-06 | 23.94 | pass |
+| v1 | lsbuf_lh_isowell_4 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | clkinvkapwr_2 | A=0 | KAPWR | 101.4 | 101.4 | 1.46e-05 | 5.07 | pass |
 | v2 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkinvkapwr_2 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 1087 | 1087 | 0.000377 | 54.34 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | isobufsrc_4 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 148.6 | 148.6 | -4.05e-05 | 7.429 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | inputiso1p_1 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWR | 1982 | 1982 | -0.000147 | 99.11 | pass |
 | v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | KAPWR | 7821 | 7821 | -0.00043 | 391.1 | pass |
 | v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | VPWR | 1636 | 1636 | -0.000555 | 81.79 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 1035 | 1035 | -0.000432 | 51.77 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 51.87 | 51.87 | -8.43e-06 | 2.593 | pass |
+| v2 | lsbuf_lh_isowell_tap_1 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWR | 1035 | 1035 | -0.000432 | 51.77 | pass |
+| v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWRIN | 51.87 | 51.87 | -8.43e-06 | 2.593 | pass |
+| v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWR | 1661 | 1661 | 0.000147 | 83.06 | pass |
+| v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWRIN | 51.87 | 51.87 | -8.43e-06 | 2.593 | pass |
+| v2 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWR | 2614 | 2614 | 0.000232 | 130.7 | pass |
+| v2 | lsbuf_lh_hl_isowell_tap_4 | A=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | lsbuf_lh_hl_isowell_tap_4 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWRIN | 51.87 | 51.87 | -8.43e-06 | 2.593 | pass |
+| v2 | lsbuf_lh_isowell_tap_2 | A=0 | VPWR | 1661 | 1661 | 0.000147 | 83.06 | pass |
+| v2 | lsbuf_lh_isowell_tap_2 | A=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | lsbuf_lh_isowell_tap_2 | A=0 | LOWLVPWR | 51.87 | 51.87 | -8.43e-06 | 2.593 | pass |
+| v2 | lsbuf_lh_isowell_tap_2 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | lsbuf_lh_isowell_tap_4 | A=0 | VPWR | 2614 | 2614 | 0.000232 | 130.7 | pass |
+| v2 | lsbuf_lh_isowell_tap_4 | A=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | lsbuf_lh_isowell_tap_4 | A=0 | LOWLVPWR | 51.87 | 51.87 | -8.43e-06 | 2.593 | pass |
+| v2 | lsbuf_lh_isowell_tap_4 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | lsbuf_lh_isowell_4 | A=0 | VPWR | 2614 | 2614 | 0.000232 | 130.7 | pass |
+| v2 | lsbuf_lh_isowell_4 | A=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | lsbuf_lh_isowell_4 | A=0 | LOWLVPWR | 51.87 | 51.87 | -8.43e-06 | 2.593 | pass |
+| v2 | lsbuf_lh_isowell_4 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | clkinvkapwr_2 | A=1 | KAPWR | 1431 | 1431 | -0.000368 | 71.56 | pass |
 | v3 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkinvkapwr_2 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | VPWR | 1588 | 1588 | -0.000119 | 79.42 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | isobufsrc_4 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | VPWR | 580.5 | 580.5 | 5.68e-05 | 29.03 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | inputiso1p_1 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | VPWR | 1087 | 1087 | 0.000377 | 54.34 | pass |
 | v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | KAPWR | 2716 | 2716 | 4.8e-05 | 135.8 | pass |
 | v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | VPWR | 480.9 | 480.9 | 3.22e-05 | 24.04 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 1036 | 1036 | -0.000326 | 51.78 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 478.9 | 478.9 | -2.7e-06 | 23.94 | pass |
+| v3 | lsbuf_lh_isowell_tap_1 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWR | 1036 | 1036 | -0.000326 | 51.78 | pass |
+| v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWRIN | 478.9 | 478.9 | -2.7e-06 | 23.94 | pass |
+| v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWR | 1110 | 1110 | 0.000496 | 55.52 | pass |
+| v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWRIN | 478.9 | 478.9 | -2.7e-06 | 23.94 | pass |
+| v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWR | 1262 | 1262 | 0.000261 | 63.12 | pass |
+| v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWRIN | 478.9 | 478.9 | -2.7e-06 | 23.94 | pass |
+| v3 | lsbuf_lh_isowell_tap_2 | A=1 | VPWR | 1110 | 1110 | 0.000496 | 55.52 | pass |
+| v3 | lsbuf_lh_isowell_tap_2 | A=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | lsbuf_lh_isowell_tap_2 | A=1 | LOWLVPWR | 478.9 | 478.9 | -2.7e-06 | 23.94 | pass |
+| v3 | lsbuf_lh_isowell_tap_2 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | lsbuf_lh_isowell_tap_4 | A=1 | VPWR | 1262 | 1262 | 0.000261 | 63.12 | pass |
+| v3 | lsbuf_lh_isowell_tap_4 | A=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | lsbuf_lh_isowell_tap_4 | A=1 | LOWLVPWR | 478.9 | 478.9 | -2.7e-06 | 23.94 | pass |
+| v3 | lsbuf_lh_isowell_tap_4 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | lsbuf_lh_isowell_4 | A=1 | VPWR | 1262 | 1262 | 0.000261 | 63.12 | pass |
+| v3 | lsbuf_lh_isowell_4 | A=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | lsbuf_lh_isowell_4 | A=1 | LOWLVPWR | 478.9 | 478.9 | -2.7e-06 | 23.94 | pass |
+| v3 | lsbuf_lh_isowell_4 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | clkinvkapwr_2 | A=0 | KAPWR | 101.4 | 101.4 | 1.46e-05 | 5.07 | pass |
 | v4 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkinvkapwr_2 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 184.2 | 184.2 | -6.9e-06 | 9.21 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | isobufsrc_4 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 148.6 | 148.6 | -4.05e-05 | 7.429 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | inputiso1p_1 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 1588 | 1588 | -0.000119 | 79.42 | pass |
 | v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 7821 | 7821 | 0.000141 | 391.1 | pass |
 | v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | VPWR | 1247 | 1247 | 0.000432 | 62.36 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 1035 | 1035 | -0.000432 | 51.77 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 51.87 | 51.87 | -8.43e-06 | 2.593 | pass |
+| v4 | lsbuf_lh_isowell_tap_1 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWR | 1035 | 1035 | -0.000432 | 51.77 | pass |
+| v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWRIN | 51.87 | 51.87 | -8.43e-06 | 2.593 | pass |
+| v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWR | 1661 | 1661 | 0.000147 | 83.06 | pass |
+| v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWRIN | 51.87 | 51.87 | -8.43e-06 | 2.593 | pass |
+| v4 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWR | 2614 | 2614 | 0.000232 | 130.7 | pass |
+| v4 | lsbuf_lh_hl_isowell_tap_4 | A=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | lsbuf_lh_hl_isowell_tap_4 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWRIN | 51.87 | 51.87 | -8.43e-06 | 2.593 | pass |
+| v4 | lsbuf_lh_isowell_tap_2 | A=0 | VPWR | 1661 | 1661 | 0.000147 | 83.06 | pass |
+| v4 | lsbuf_lh_isowell_tap_2 | A=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | lsbuf_lh_isowell_tap_2 | A=0 | LOWLVPWR | 51.87 | 51.87 | -8.43e-06 | 2.593 | pass |
+| v4 | lsbuf_lh_isowell_tap_2 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | lsbuf_lh_isowell_tap_4 | A=0 | VPWR | 2614 | 2614 | 0.000232 | 130.7 | pass |
+| v4 | lsbuf_lh_isowell_tap_4 | A=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | lsbuf_lh_isowell_tap_4 | A=0 | LOWLVPWR | 51.87 | 51.87 | -8.43e-06 | 2.593 | pass |
+| v4 | lsbuf_lh_isowell_tap_4 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | lsbuf_lh_isowell_4 | A=0 | VPWR | 2614 | 2614 | 0.000232 | 130.7 | pass |
+| v4 | lsbuf_lh_isowell_4 | A=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | lsbuf_lh_isowell_4 | A=0 | LOWLVPWR | 51.87 | 51.87 | -8.43e-06 | 2.593 | pass |
+| v4 | lsbuf_lh_isowell_4 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | clkinvkapwr_2 | A=1 | KAPWR | 1431 | 1431 | -0.000368 | 71.56 | pass |
 | v5 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkinvkapwr_2 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 1087 | 1087 | 0.000377 | 54.34 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | isobufsrc_4 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | VPWR | 170.7 | 170.7 | -1.69e-05 | 8.533 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | inputiso1p_1 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWR | 1982 | 1982 | -0.000147 | 99.11 | pass |
 | v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | KAPWR | 7821 | 7821 | -0.00043 | 391.1 | pass |
 | v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | VPWR | 572.8 | 572.8 | -7.6e-06 | 28.64 | pass |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 1036 | 1036 | -0.000326 | 51.78 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 478.9 | 478.9 | -2.7e-06 | 23.94 | pass |
+| v5 | lsbuf_lh_isowell_tap_1 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWR | 1036 | 1036 | -0.000326 | 51.78 | pass |
+| v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWRIN | 478.9 | 478.9 | -2.7e-06 | 23.94 | pass |
+| v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWR | 1110 | 1110 | 0.000496 | 55.52 | pass |
+| v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWRIN | 478.9 | 478.9 | -2.7e-06 | 23.94 | pass |
+| v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWR | 1262 | 1262 | 0.000261 | 63.12 | pass |
+| v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWRIN | 478.9 | 478.9 | -2.7e-06 | 23.94 | pass |
+| v5 | lsbuf_lh_isowell_tap_2 | A=1 | VPWR | 1110 | 1110 | 0.000496 | 55.52 | pass |
+| v5 | lsbuf_lh_isowell_tap_2 | A=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | lsbuf_lh_isowell_tap_2 | A=1 | LOWLVPWR | 478.9 | 478.9 | -2.7e-06 | 23.94 | pass |
+| v5 | lsbuf_lh_isowell_tap_2 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | lsbuf_lh_isowell_tap_4 | A=1 | VPWR | 1262 | 1262 | 0.000261 | 63.12 | pass |
+| v5 | lsbuf_lh_isowell_tap_4 | A=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | lsbuf_lh_isowell_tap_4 | A=1 | LOWLVPWR | 478.9 | 478.9 | -2.7e-06 | 23.94 | pass |
+| v5 | lsbuf_lh_isowell_tap_4 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | lsbuf_lh_isowell_4 | A=1 | VPWR | 1262 | 1262 | 0.000261 | 63.12 | pass |
+| v5 | lsbuf_lh_isowell_4 | A=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | lsbuf_lh_isowell_4 | A=1 | LOWLVPWR | 478.9 | 478.9 | -2.7e-06 | 23.94 | pass |
+| v5 | lsbuf_lh_isowell_4 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 
 ## Worst cases
 
 - Instance: v0 isobufsrckapwr_16 (A=0 SLEEP=1) total against the reference: STA 8005 pW, SPICE 8005 pW, error 0.5555 pW against 400.2 pW.
+- Unmodified library: v1 isobufsrc_4 (A=0 SLEEP=1) unmodified against the reference: STA 184.2 pW, SPICE 184.2 pW, error 0.01223 pW against 9.209 pW.
 - View against the reference: v3 isobufsrckapwr_16 (A=1 SLEEP=0) KAPWR against the reference: STA 2716 pW, SPICE 2716 pW, error 0.1407 pW against 135.8 pW.
-- View against the states' booking: v0 lsbuf_lh_isowell_tap_1 (A=0) VPWR against the states' booking: STA 1035 pW, SPICE 1035 pW, error -0.000432 pW against 51.77 pW.
+- View against the states' booking: v1 lsbuf_lh_hl_isowell_tap_2 (A=1) VPWR against the states' booking: STA 1110 pW, SPICE 1110 pW, error 0.000496 pW against 55.52 pW.
 
 ## Below the instance floor
 
@@ -321,33 +786,69 @@ report_power on the combined characterisation library, unmodified, against the r
 | v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 184.2 | 8005 | 7821 | 7821 |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 1391 | 1391 | 0.0001863 | 0 |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | 1087 | 1087 | 0.0004071 | 0 |
+| v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 1087 | 1087 | 0.0004071 | 0 |
+| v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 1713 | 1713 | -0.000172 | 0 |
+| v0 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 2665 | 2665 | -0.0002677 | 0 |
+| v0 | lsbuf_lh_isowell_tap_2 | A=0 | 1713 | 1713 | -0.000172 | 0 |
+| v0 | lsbuf_lh_isowell_tap_4 | A=0 | 2665 | 2665 | -0.0002677 | 0 |
+| v0 | lsbuf_lh_isowell_4 | A=0 | 2665 | 2665 | -0.0002677 | 0 |
 | v1 | clkinvkapwr_2 | A=1 | 766.3 | 1431 | 664.9 | 1431 |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | 184.2 | 184.2 | -0.01223 | 0 |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | 170.7 | 170.7 | 1.687e-05 | 0 |
 | v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 1588 | 9409 | 7821 | 7821 |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 543.8 | 543.8 | -4.453e-05 | 0 |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | 1514 | 1514 | 0.0002727 | 0 |
+| v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 1514 | 1514 | 0.0002727 | 0 |
+| v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 1589 | 1589 | -0.0004392 | 0 |
+| v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 1741 | 1741 | -0.0002038 | 0 |
+| v1 | lsbuf_lh_isowell_tap_2 | A=1 | 1589 | 1589 | -0.0004392 | 0 |
+| v1 | lsbuf_lh_isowell_tap_4 | A=1 | 1741 | 1741 | -0.0002038 | 0 |
+| v1 | lsbuf_lh_isowell_4 | A=1 | 1741 | 1741 | -0.0002038 | 0 |
 | v2 | clkinvkapwr_2 | A=0 | 766.3 | 101.4 | -664.9 | 101.4 |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | 1087 | 1087 | -0.000377 | 0 |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | 148.6 | 148.6 | 4.044e-05 | 0 |
 | v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 1982 | 9803 | 7821 | 7821 |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1636 | 1636 | 0.0005555 | 0 |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | 1087 | 1087 | 0.0004071 | 0 |
+| v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 1087 | 1087 | 0.0004071 | 0 |
+| v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 1713 | 1713 | -0.000172 | 0 |
+| v2 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 2665 | 2665 | -0.0002677 | 0 |
+| v2 | lsbuf_lh_isowell_tap_2 | A=0 | 1713 | 1713 | -0.000172 | 0 |
+| v2 | lsbuf_lh_isowell_tap_4 | A=0 | 2665 | 2665 | -0.0002677 | 0 |
+| v2 | lsbuf_lh_isowell_4 | A=0 | 2665 | 2665 | -0.0002677 | 0 |
 | v3 | clkinvkapwr_2 | A=1 | 766.3 | 1431 | 664.9 | 1431 |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | 1588 | 1588 | 0.0001225 | 0 |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | 580.5 | 580.5 | -5.68e-05 | 0 |
 | v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | 1087 | 3803 | 2716 | 2716 |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 480.9 | 480.9 | -3.365e-05 | 0 |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | 1514 | 1514 | 0.0002727 | 0 |
+| v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 1514 | 1514 | 0.0002727 | 0 |
+| v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 1589 | 1589 | -0.0004392 | 0 |
+| v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 1741 | 1741 | -0.0002038 | 0 |
+| v3 | lsbuf_lh_isowell_tap_2 | A=1 | 1589 | 1589 | -0.0004392 | 0 |
+| v3 | lsbuf_lh_isowell_tap_4 | A=1 | 1741 | 1741 | -0.0002038 | 0 |
+| v3 | lsbuf_lh_isowell_4 | A=1 | 1741 | 1741 | -0.0002038 | 0 |
 | v4 | clkinvkapwr_2 | A=0 | 766.3 | 101.4 | -664.9 | 101.4 |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | 184.2 | 184.2 | -0.01223 | 0 |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | 148.6 | 148.6 | 4.044e-05 | 0 |
 | v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 1588 | 9409 | 7821 | 7821 |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1247 | 1247 | -0.000429 | 0 |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | 1087 | 1087 | 0.0004071 | 0 |
+| v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 1087 | 1087 | 0.0004071 | 0 |
+| v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 1713 | 1713 | -0.000172 | 0 |
+| v4 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 2665 | 2665 | -0.0002677 | 0 |
+| v4 | lsbuf_lh_isowell_tap_2 | A=0 | 1713 | 1713 | -0.000172 | 0 |
+| v4 | lsbuf_lh_isowell_tap_4 | A=0 | 2665 | 2665 | -0.0002677 | 0 |
+| v4 | lsbuf_lh_isowell_4 | A=0 | 2665 | 2665 | -0.0002677 | 0 |
 | v5 | clkinvkapwr_2 | A=1 | 766.3 | 1431 | 664.9 | 1431 |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | 1087 | 1087 | -0.000377 | 0 |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | 170.7 | 170.7 | 1.687e-05 | 0 |
 | v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 1982 | 9803 | 7821 | 7821 |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 572.8 | 572.8 | 7.716e-06 | 0 |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | 1514 | 1514 | 0.0002727 | 0 |
+| v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 1514 | 1514 | 0.0002727 | 0 |
+| v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 1589 | 1589 | -0.0004392 | 0 |
+| v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 1741 | 1741 | -0.0002038 | 0 |
+| v5 | lsbuf_lh_isowell_tap_2 | A=1 | 1589 | 1589 | -0.0004392 | 0 |
+| v5 | lsbuf_lh_isowell_tap_4 | A=1 | 1741 | 1741 | -0.0002038 | 0 |
+| v5 | lsbuf_lh_isowell_4 | A=1 | 1741 | 1741 | -0.0002038 | 0 |

@@ -1,6 +1,6 @@
 # Proof at ff_150C_1v95, model extrapolation
 
-Run: `utdrip proof, 2026-12-20 16:49 UTC`
+Run: `utdrip proof, 2026-12-20 17:33 UTC`
 
 OpenSTA reads the characterisation library and one rail view per supply pin, applies each vector of proof/hot_vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/hot_cells.v. The reference is a separate ngspice session for each cell of each vector, built by the proof from the same netlist and build/extracted, with node 0 at ground and one source per pin. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views must meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
 
@@ -70,6 +70,37 @@ The largest difference between the device bulk currents and I(VPB) was -6.25e-15
 | v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 1.795e+05 | 1.795e+05 | 12.57 | 8973 | pass |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 7481 | 7481 | -0.0005297 | 374.1 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | 2.32e+04 | 2.32e+04 | 0.002303 | 1160 | pass |
+
+## Unmodified library against the reference
+
+report_power on the combined characterisation library as written, held to the same instance bound. It covers every cell whose supply pins are all primary_power, because OpenSTA keeps all their groups (inputiso1p_1, inputisolatch_1, isobufsrc_4 and lsbuf_lh_isowell_tap_1). It can't cover clkinvkapwr_2 and isobufsrckapwr_16, whose backup_power groups OpenSTA drops, so those are held through the rail views alone.
+
+| vector | instance | state | report_power | reference | error | allowed | verdict |
+| --- | --- | --- | ---: | ---: | ---: | ---: | --- |
+| v0 | isobufsrc_4 | A=0 SLEEP=0 | 3.604e+04 | 3.604e+04 | -0.0006371 | 1802 | pass |
+| v0 | inputiso1p_1 | A=1 SLEEP=1 | 960.3 | 960.3 | -5.088e-05 | 48.01 | pass |
+| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 2.244e+04 | 2.244e+04 | -0.005625 | 1122 | pass |
+| v0 | lsbuf_lh_isowell_tap_1 | A=0 | 1.463e+04 | 1.463e+04 | 0.004373 | 731.3 | pass |
+| v1 | isobufsrc_4 | A=0 SLEEP=1 | 2635 | 2635 | -1.486e-06 | 131.7 | pass |
+| v1 | inputiso1p_1 | A=1 SLEEP=0 | 1884 | 1884 | -0.0001207 | 94.19 | pass |
+| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 6628 | 6628 | -0.0009019 | 331.4 | pass |
+| v1 | lsbuf_lh_isowell_tap_1 | A=1 | 2.32e+04 | 2.32e+04 | 0.001443 | 1160 | pass |
+| v2 | isobufsrc_4 | A=1 SLEEP=0 | 1.306e+04 | 1.306e+04 | 0.002129 | 652.9 | pass |
+| v2 | inputiso1p_1 | A=0 SLEEP=1 | 1715 | 1715 | 0.0001229 | 85.74 | pass |
+| v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 2.379e+04 | 2.379e+04 | 0.003511 | 1189 | pass |
+| v2 | lsbuf_lh_isowell_tap_1 | A=0 | 1.463e+04 | 1.463e+04 | 0.004373 | 731.3 | pass |
+| v3 | isobufsrc_4 | A=1 SLEEP=1 | 3.137e+04 | 3.137e+04 | 0.003289 | 1569 | pass |
+| v3 | inputiso1p_1 | A=0 SLEEP=0 | 9753 | 9753 | -8.371e-05 | 487.7 | pass |
+| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 5806 | 5806 | 0.0004605 | 290.3 | pass |
+| v3 | lsbuf_lh_isowell_tap_1 | A=1 | 2.32e+04 | 2.32e+04 | 0.001443 | 1160 | pass |
+| v4 | isobufsrc_4 | A=0 SLEEP=1 | 2635 | 2635 | -1.486e-06 | 131.7 | pass |
+| v4 | inputiso1p_1 | A=0 SLEEP=1 | 1715 | 1715 | 0.0001229 | 85.74 | pass |
+| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 2.167e+04 | 2.167e+04 | 0.003242 | 1083 | pass |
+| v4 | lsbuf_lh_isowell_tap_1 | A=0 | 1.463e+04 | 1.463e+04 | 0.004373 | 731.3 | pass |
+| v5 | isobufsrc_4 | A=1 SLEEP=0 | 1.306e+04 | 1.306e+04 | 0.002129 | 652.9 | pass |
+| v5 | inputiso1p_1 | A=1 SLEEP=0 | 1884 | 1884 | -0.0001207 | 94.19 | pass |
+| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 7481 | 7481 | -0.0005297 | 374.1 | pass |
+| v5 | lsbuf_lh_isowell_tap_1 | A=1 | 2.32e+04 | 2.32e+04 | 0.001443 | 1160 | pass |
 
 ## Rail views against the reference
 
@@ -300,6 +331,7 @@ The largest difference between the device bulk currents and I(VPB) was -6.25e-15
 ## Worst cases
 
 - Instance: v0 isobufsrckapwr_16 (A=0 SLEEP=1) total against the reference: STA 1.461e+05 pW, SPICE 1.461e+05 pW, error 12.55 pW against 7303 pW.
+- Unmodified library: v0 lsbuf_lh_isowell_tap_1 (A=0) unmodified against the reference: STA 1.463e+04 pW, SPICE 1.463e+04 pW, error 0.004373 pW against 731.3 pW.
 - View against the reference: v3 isobufsrckapwr_16 (A=1 SLEEP=0) KAPWR against the reference: STA 4.152e+04 pW, SPICE 4.152e+04 pW, error 1.031 pW against 2076 pW.
 - View against the states' booking: v0 lsbuf_lh_isowell_tap_1 (A=0) VPWR against the states' booking: STA 1.42e+04 pW, SPICE 1.42e+04 pW, error 0.00422 pW against 710.2 pW.
 

@@ -1,6 +1,6 @@
 # Proof at ss_150C_1v60, model extrapolation
 
-Run: `utdrip proof, 2026-12-20 16:49 UTC`
+Run: `utdrip proof, 2026-12-20 17:33 UTC`
 
 OpenSTA reads the characterisation library and one rail view per supply pin, applies each vector of proof/hot_vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/hot_cells.v. The reference is a separate ngspice session for each cell of each vector, built by the proof from the same netlist and build/extracted, with node 0 at ground and one source per pin. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views must meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
 
@@ -70,6 +70,37 @@ The largest difference between the device bulk currents and I(VPB) was 2.28e-15 
 | v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 1123 | 1123 | -0.0001274 | 56.15 | pass |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 516 | 516 | -5.086e-05 | 25.8 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | 776.1 | 776.1 | -3.444e-05 | 38.81 | pass |
+
+## Unmodified library against the reference
+
+report_power on the combined characterisation library as written, held to the same instance bound. It covers every cell whose supply pins are all primary_power, because OpenSTA keeps all their groups (inputiso1p_1, inputisolatch_1, isobufsrc_4 and lsbuf_lh_isowell_tap_1). It can't cover clkinvkapwr_2 and isobufsrckapwr_16, whose backup_power groups OpenSTA drops, so those are held through the rail views alone.
+
+| vector | instance | state | report_power | reference | error | allowed | verdict |
+| --- | --- | --- | ---: | ---: | ---: | ---: | --- |
+| v0 | isobufsrc_4 | A=0 SLEEP=0 | 299.2 | 299.2 | -4.094e-05 | 14.96 | pass |
+| v0 | inputiso1p_1 | A=1 SLEEP=1 | 191.2 | 191.2 | 1.115e-05 | 9.562 | pass |
+| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 540.7 | 540.7 | 1.772e-05 | 27.03 | pass |
+| v0 | lsbuf_lh_isowell_tap_1 | A=0 | 692.2 | 692.2 | 3.448e-05 | 34.61 | pass |
+| v1 | isobufsrc_4 | A=0 SLEEP=1 | 278 | 278 | -6.565e-05 | 13.9 | pass |
+| v1 | inputiso1p_1 | A=1 SLEEP=0 | 191.5 | 191.5 | 3.66e-06 | 9.576 | pass |
+| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 488.7 | 488.7 | -3.31e-06 | 24.44 | pass |
+| v1 | lsbuf_lh_isowell_tap_1 | A=1 | 776.1 | 776.1 | -6.144e-05 | 38.81 | pass |
+| v2 | isobufsrc_4 | A=1 SLEEP=0 | 662.8 | 662.8 | -4.542e-05 | 33.14 | pass |
+| v2 | inputiso1p_1 | A=0 SLEEP=1 | 222 | 222 | -1.153e-05 | 11.1 | pass |
+| v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 541.2 | 541.2 | -1.743e-05 | 27.06 | pass |
+| v2 | lsbuf_lh_isowell_tap_1 | A=0 | 692.2 | 692.2 | 3.448e-05 | 34.61 | pass |
+| v3 | isobufsrc_4 | A=1 SLEEP=1 | 662.1 | 662.1 | -4.949e-06 | 33.1 | pass |
+| v3 | inputiso1p_1 | A=0 SLEEP=0 | 198.3 | 198.3 | 4.425e-06 | 9.913 | pass |
+| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 488.6 | 488.6 | -6.811e-05 | 24.43 | pass |
+| v3 | lsbuf_lh_isowell_tap_1 | A=1 | 776.1 | 776.1 | -6.144e-05 | 38.81 | pass |
+| v4 | isobufsrc_4 | A=0 SLEEP=1 | 278 | 278 | -6.565e-05 | 13.9 | pass |
+| v4 | inputiso1p_1 | A=0 SLEEP=1 | 222 | 222 | -1.153e-05 | 11.1 | pass |
+| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 549.6 | 549.6 | 5.326e-06 | 27.48 | pass |
+| v4 | lsbuf_lh_isowell_tap_1 | A=0 | 692.2 | 692.2 | 3.448e-05 | 34.61 | pass |
+| v5 | isobufsrc_4 | A=1 SLEEP=0 | 662.8 | 662.8 | -4.542e-05 | 33.14 | pass |
+| v5 | inputiso1p_1 | A=1 SLEEP=0 | 191.5 | 191.5 | 3.66e-06 | 9.576 | pass |
+| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 516 | 516 | -5.086e-05 | 25.8 | pass |
+| v5 | lsbuf_lh_isowell_tap_1 | A=1 | 776.1 | 776.1 | -6.144e-05 | 38.81 | pass |
 
 ## Rail views against the reference
 
@@ -300,6 +331,7 @@ The largest difference between the device bulk currents and I(VPB) was 2.28e-15 
 ## Worst cases
 
 - Instance: v1 isobufsrc_4 (A=0 SLEEP=1) total against the reference: STA 278 pW, SPICE 278 pW, error -6.565e-05 pW against 13.9 pW.
+- Unmodified library: v1 isobufsrc_4 (A=0 SLEEP=1) unmodified against the reference: STA 278 pW, SPICE 278 pW, error -6.565e-05 pW against 13.9 pW.
 - View against the reference: v0 lsbuf_lh_isowell_tap_1 (A=0) LOWLVPWR against the reference: STA 60.85 pW, SPICE 60.85 pW, error -4.445e-05 pW against 3.043 pW.
 - View against the states' booking: v1 lsbuf_lh_isowell_tap_1 (A=1) LOWLVPWR against the states' booking: STA 141.6 pW, SPICE 141.6 pW, error -4.47e-05 pW against 7.078 pW.
 

@@ -1,6 +1,6 @@
 # Proof at tt_025C_1v80
 
-Run: `utdrip proof --corner tt_025C_1v80, 2026-12-20 17:23 UTC`
+Run: `utdrip proof, 2026-12-20 17:33 UTC`
 
 OpenSTA reads the characterisation library and one rail view per supply pin, applies each vector of proof/vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/lpflow_cells.v. The reference is a separate ngspice session for each cell of each vector, built by the proof from the same netlist and build/extracted, with node 0 at ground and one source per pin. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views must meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
 
@@ -41,9 +41,9 @@ The largest difference between the device bulk currents and I(VPB) was -6.38e-15
 | v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 54.53 | 54.53 | 0.003434 | 2.726 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 8.087 | 8.087 | -2.467e-06 | 1 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | 6.341 | 6.341 | 9.086e-08 | 1 | pass |
-| v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 6.341 | 6.341 | -4.767e-07 | 1 | pass |
-| v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 9.122 | 9.122 | -3.504e-07 | 1 | pass |
-| v0 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 14.54 | 14.54 | -3.585e-06 | 1 | pass |
+| v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 6.341 | 6.341 | 9.086e-08 | 1 | pass |
+| v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 9.122 | 9.122 | 6.472e-07 | 1 | pass |
+| v0 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 14.54 | 14.54 | -8.576e-07 | 1 | pass |
 | v0 | lsbuf_lh_isowell_tap_2 | A=0 | 9.122 | 9.122 | 6.472e-07 | 1 | pass |
 | v0 | lsbuf_lh_isowell_tap_4 | A=0 | 14.54 | 14.54 | -8.576e-07 | 1 | pass |
 | v0 | lsbuf_lh_isowell_4 | A=0 | 14.54 | 14.54 | -8.576e-07 | 1 | pass |
@@ -53,9 +53,9 @@ The largest difference between the device bulk currents and I(VPB) was -6.38e-15
 | v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 46.74 | 46.73 | 0.003457 | 2.337 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 7.22 | 7.22 | -1.921e-06 | 1 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | 8.993 | 8.993 | -7.539e-07 | 1 | pass |
-| v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 8.993 | 8.993 | -3.239e-07 | 1 | pass |
-| v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 9.197 | 9.197 | -2.728e-07 | 1 | pass |
-| v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 9.605 | 9.605 | -5.598e-07 | 1 | pass |
+| v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 8.993 | 8.993 | -7.539e-07 | 1 | pass |
+| v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 9.197 | 9.197 | -1.573e-06 | 1 | pass |
+| v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 9.605 | 9.605 | -5.498e-07 | 1 | pass |
 | v1 | lsbuf_lh_isowell_tap_2 | A=1 | 9.197 | 9.197 | -1.573e-06 | 1 | pass |
 | v1 | lsbuf_lh_isowell_tap_4 | A=1 | 9.605 | 9.605 | -5.498e-07 | 1 | pass |
 | v1 | lsbuf_lh_isowell_4 | A=1 | 9.605 | 9.605 | -5.498e-07 | 1 | pass |
@@ -65,9 +65,9 @@ The largest difference between the device bulk currents and I(VPB) was -6.38e-15
 | v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 54.56 | 54.56 | 0.003456 | 2.728 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 8.156 | 8.156 | -8.644e-07 | 1 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | 6.341 | 6.341 | 9.086e-08 | 1 | pass |
-| v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 6.341 | 6.341 | -4.767e-07 | 1 | pass |
-| v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 9.122 | 9.122 | -3.504e-07 | 1 | pass |
-| v2 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 14.54 | 14.54 | -3.585e-06 | 1 | pass |
+| v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 6.341 | 6.341 | 9.086e-08 | 1 | pass |
+| v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 9.122 | 9.122 | 6.472e-07 | 1 | pass |
+| v2 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 14.54 | 14.54 | -8.576e-07 | 1 | pass |
 | v2 | lsbuf_lh_isowell_tap_2 | A=0 | 9.122 | 9.122 | 6.472e-07 | 1 | pass |
 | v2 | lsbuf_lh_isowell_tap_4 | A=0 | 14.54 | 14.54 | -8.576e-07 | 1 | pass |
 | v2 | lsbuf_lh_isowell_4 | A=0 | 14.54 | 14.54 | -8.576e-07 | 1 | pass |
@@ -77,9 +77,9 @@ The largest difference between the device bulk currents and I(VPB) was -6.38e-15
 | v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | 16.04 | 16.04 | -1.799e-06 | 1 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 7.217 | 7.217 | -2.97e-06 | 1 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | 8.993 | 8.993 | -7.539e-07 | 1 | pass |
-| v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 8.993 | 8.993 | -3.239e-07 | 1 | pass |
-| v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 9.197 | 9.197 | -2.728e-07 | 1 | pass |
-| v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 9.605 | 9.605 | -5.598e-07 | 1 | pass |
+| v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 8.993 | 8.993 | -7.539e-07 | 1 | pass |
+| v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 9.197 | 9.197 | -1.573e-06 | 1 | pass |
+| v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 9.605 | 9.605 | -5.498e-07 | 1 | pass |
 | v3 | lsbuf_lh_isowell_tap_2 | A=1 | 9.197 | 9.197 | -1.573e-06 | 1 | pass |
 | v3 | lsbuf_lh_isowell_tap_4 | A=1 | 9.605 | 9.605 | -5.498e-07 | 1 | pass |
 | v3 | lsbuf_lh_isowell_4 | A=1 | 9.605 | 9.605 | -5.498e-07 | 1 | pass |
@@ -89,9 +89,9 @@ The largest difference between the device bulk currents and I(VPB) was -6.38e-15
 | v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 46.74 | 46.73 | 0.003457 | 2.337 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 8.075 | 8.075 | -4.248e-06 | 1 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | 6.341 | 6.341 | 9.086e-08 | 1 | pass |
-| v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 6.341 | 6.341 | -4.767e-07 | 1 | pass |
-| v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 9.122 | 9.122 | -3.504e-07 | 1 | pass |
-| v4 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 14.54 | 14.54 | -3.585e-06 | 1 | pass |
+| v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 6.341 | 6.341 | 9.086e-08 | 1 | pass |
+| v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 9.122 | 9.122 | 6.472e-07 | 1 | pass |
+| v4 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 14.54 | 14.54 | -8.576e-07 | 1 | pass |
 | v4 | lsbuf_lh_isowell_tap_2 | A=0 | 9.122 | 9.122 | 6.472e-07 | 1 | pass |
 | v4 | lsbuf_lh_isowell_tap_4 | A=0 | 14.54 | 14.54 | -8.576e-07 | 1 | pass |
 | v4 | lsbuf_lh_isowell_4 | A=0 | 14.54 | 14.54 | -8.576e-07 | 1 | pass |
@@ -101,9 +101,9 @@ The largest difference between the device bulk currents and I(VPB) was -6.38e-15
 | v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 54.56 | 54.56 | 0.003456 | 2.728 | pass |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 7.177 | 7.177 | -5.537e-07 | 1 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | 8.993 | 8.993 | -7.539e-07 | 1 | pass |
-| v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 8.993 | 8.993 | -3.239e-07 | 1 | pass |
-| v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 9.197 | 9.197 | -2.728e-07 | 1 | pass |
-| v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 9.605 | 9.605 | -5.598e-07 | 1 | pass |
+| v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 8.993 | 8.993 | -7.539e-07 | 1 | pass |
+| v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 9.197 | 9.197 | -1.573e-06 | 1 | pass |
+| v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 9.605 | 9.605 | -5.498e-07 | 1 | pass |
 | v5 | lsbuf_lh_isowell_tap_2 | A=1 | 9.197 | 9.197 | -1.573e-06 | 1 | pass |
 | v5 | lsbuf_lh_isowell_tap_4 | A=1 | 9.605 | 9.605 | -5.498e-07 | 1 | pass |
 | v5 | lsbuf_lh_isowell_4 | A=1 | 9.605 | 9.605 | -5.498e-07 | 1 | pass |
@@ -118,9 +118,9 @@ report_power on the combined characterisation library as written, held to the sa
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | 4.254 | 4.254 | 8.277e-08 | 1 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 8.087 | 8.087 | -2.467e-06 | 1 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | 6.341 | 6.341 | -4.674e-08 | 1 | pass |
-| v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 6.341 | 6.341 | -4.767e-07 | 1 | pass |
-| v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 9.122 | 9.122 | -3.504e-07 | 1 | pass |
-| v0 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 14.54 | 14.54 | -3.585e-06 | 1 | pass |
+| v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 6.341 | 6.341 | -4.674e-08 | 1 | pass |
+| v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 9.122 | 9.122 | 5.196e-07 | 1 | pass |
+| v0 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 14.54 | 14.54 | -9.852e-07 | 1 | pass |
 | v0 | lsbuf_lh_isowell_tap_2 | A=0 | 9.122 | 9.122 | 5.196e-07 | 1 | pass |
 | v0 | lsbuf_lh_isowell_tap_4 | A=0 | 14.54 | 14.54 | -9.852e-07 | 1 | pass |
 | v0 | lsbuf_lh_isowell_4 | A=0 | 14.54 | 14.54 | -9.852e-07 | 1 | pass |
@@ -128,8 +128,8 @@ report_power on the combined characterisation library as written, held to the sa
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | 4.257 | 4.257 | -2.991e-08 | 1 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 7.22 | 7.22 | -1.921e-06 | 1 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | 8.993 | 8.993 | -1.184e-06 | 1 | pass |
-| v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 8.993 | 8.993 | -3.239e-07 | 1 | pass |
-| v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 9.197 | 9.197 | -2.728e-07 | 1 | pass |
+| v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 8.993 | 8.993 | -1.184e-06 | 1 | pass |
+| v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 9.197 | 9.197 | -1.133e-06 | 1 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 9.605 | 9.605 | -5.598e-07 | 1 | pass |
 | v1 | lsbuf_lh_isowell_tap_2 | A=1 | 9.197 | 9.197 | -1.133e-06 | 1 | pass |
 | v1 | lsbuf_lh_isowell_tap_4 | A=1 | 9.605 | 9.605 | -5.598e-07 | 1 | pass |
@@ -138,9 +138,9 @@ report_power on the combined characterisation library as written, held to the sa
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | 0.3534 | 0.3534 | -7.388e-07 | 1 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 8.156 | 8.156 | -8.644e-07 | 1 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | 6.341 | 6.341 | -4.674e-08 | 1 | pass |
-| v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 6.341 | 6.341 | -4.767e-07 | 1 | pass |
-| v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 9.122 | 9.122 | -3.504e-07 | 1 | pass |
-| v2 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 14.54 | 14.54 | -3.585e-06 | 1 | pass |
+| v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 6.341 | 6.341 | -4.674e-08 | 1 | pass |
+| v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 9.122 | 9.122 | 5.196e-07 | 1 | pass |
+| v2 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 14.54 | 14.54 | -9.852e-07 | 1 | pass |
 | v2 | lsbuf_lh_isowell_tap_2 | A=0 | 9.122 | 9.122 | 5.196e-07 | 1 | pass |
 | v2 | lsbuf_lh_isowell_tap_4 | A=0 | 14.54 | 14.54 | -9.852e-07 | 1 | pass |
 | v2 | lsbuf_lh_isowell_4 | A=0 | 14.54 | 14.54 | -9.852e-07 | 1 | pass |
@@ -148,8 +148,8 @@ report_power on the combined characterisation library as written, held to the sa
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | 2.817 | 2.817 | -2.357e-07 | 1 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 7.217 | 7.217 | -2.97e-06 | 1 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | 8.993 | 8.993 | -1.184e-06 | 1 | pass |
-| v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 8.993 | 8.993 | -3.239e-07 | 1 | pass |
-| v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 9.197 | 9.197 | -2.728e-07 | 1 | pass |
+| v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 8.993 | 8.993 | -1.184e-06 | 1 | pass |
+| v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 9.197 | 9.197 | -1.133e-06 | 1 | pass |
 | v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 9.605 | 9.605 | -5.598e-07 | 1 | pass |
 | v3 | lsbuf_lh_isowell_tap_2 | A=1 | 9.197 | 9.197 | -1.133e-06 | 1 | pass |
 | v3 | lsbuf_lh_isowell_tap_4 | A=1 | 9.605 | 9.605 | -5.598e-07 | 1 | pass |
@@ -158,9 +158,9 @@ report_power on the combined characterisation library as written, held to the sa
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | 0.3534 | 0.3534 | -7.388e-07 | 1 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 8.075 | 8.075 | -4.248e-06 | 1 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | 6.341 | 6.341 | -4.674e-08 | 1 | pass |
-| v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 6.341 | 6.341 | -4.767e-07 | 1 | pass |
-| v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 9.122 | 9.122 | -3.504e-07 | 1 | pass |
-| v4 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 14.54 | 14.54 | -3.585e-06 | 1 | pass |
+| v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 6.341 | 6.341 | -4.674e-08 | 1 | pass |
+| v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 9.122 | 9.122 | 5.196e-07 | 1 | pass |
+| v4 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 14.54 | 14.54 | -9.852e-07 | 1 | pass |
 | v4 | lsbuf_lh_isowell_tap_2 | A=0 | 9.122 | 9.122 | 5.196e-07 | 1 | pass |
 | v4 | lsbuf_lh_isowell_tap_4 | A=0 | 14.54 | 14.54 | -9.852e-07 | 1 | pass |
 | v4 | lsbuf_lh_isowell_4 | A=0 | 14.54 | 14.54 | -9.852e-07 | 1 | pass |
@@ -168,8 +168,8 @@ report_power on the combined characterisation library as written, held to the sa
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | 4.257 | 4.257 | -2.991e-08 | 1 | pass |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 7.177 | 7.177 | -5.537e-07 | 1 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | 8.993 | 8.993 | -1.184e-06 | 1 | pass |
-| v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 8.993 | 8.993 | -3.239e-07 | 1 | pass |
-| v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 9.197 | 9.197 | -2.728e-07 | 1 | pass |
+| v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 8.993 | 8.993 | -1.184e-06 | 1 | pass |
+| v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 9.197 | 9.197 | -1.133e-06 | 1 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 9.605 | 9.605 | -5.598e-07 | 1 | pass |
 | v5 | lsbuf_lh_isowell_tap_2 | A=1 | 9.197 | 9.197 | -1.133e-06 | 1 | pass |
 | v5 | lsbuf_lh_isowell_tap_4 | A=1 | 9.605 | 9.605 | -5.598e-07 | 1 | pass |
@@ -203,18 +203,18 @@ report_power on the combined characterisation library as written, held to the sa
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 0.05523 | 0.05528 | -4.549e-05 | 0.002764 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWR | 6.341 | 6.286 | 0.05521 | 0.3143 | pass |
+| v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWR | 6.286 | 6.286 | -2.226e-05 | 0.3143 | pass |
 | v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWRIN | 0 | 0.05528 | -0.05528 | 0.002764 | FAIL |
-| v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWR | 9.122 | 9.067 | 0.05522 | 0.4534 | pass |
+| v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWRIN | 0.05523 | 0.05528 | -4.549e-05 | 0.002764 | pass |
+| v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWR | 9.067 | 9.067 | -1.041e-05 | 0.4534 | pass |
 | v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWRIN | 0 | 0.05528 | -0.05528 | 0.002764 | FAIL |
-| v0 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWR | 14.54 | 14.48 | 0.05521 | 0.724 | pass |
+| v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWRIN | 0.05523 | 0.05528 | -4.549e-05 | 0.002764 | pass |
+| v0 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWR | 14.48 | 14.48 | -2.342e-05 | 0.724 | pass |
 | v0 | lsbuf_lh_hl_isowell_tap_4 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | lsbuf_lh_hl_isowell_tap_4 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWRIN | 0 | 0.05528 | -0.05528 | 0.002764 | FAIL |
+| v0 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWRIN | 0.05523 | 0.05528 | -4.393e-05 | 0.002764 | pass |
 | v0 | lsbuf_lh_isowell_tap_2 | A=0 | VPWR | 9.067 | 9.067 | -1.041e-05 | 0.4534 | pass |
 | v0 | lsbuf_lh_isowell_tap_2 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | lsbuf_lh_isowell_tap_2 | A=0 | LOWLVPWR | 0.05523 | 0.05528 | -4.549e-05 | 0.002764 | pass |
@@ -251,18 +251,18 @@ report_power on the combined characterisation library as written, held to the sa
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 2.708 | 2.708 | -3.409e-05 | 0.1354 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWR | 8.993 | 6.286 | 2.708 | 0.3143 | FAIL |
+| v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWR | 6.286 | 6.286 | -2.537e-05 | 0.3143 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWRIN | 0 | 2.708 | -2.708 | 0.1354 | FAIL |
-| v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWR | 9.197 | 6.489 | 2.708 | 0.3245 | FAIL |
+| v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWRIN | 2.708 | 2.708 | -3.409e-05 | 0.1354 | pass |
+| v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWR | 6.489 | 6.489 | -2.867e-05 | 0.3245 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWRIN | 0 | 2.708 | -2.708 | 0.1354 | FAIL |
-| v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWR | 9.605 | 6.897 | 2.708 | 0.3449 | FAIL |
+| v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWRIN | 2.708 | 2.708 | -3.409e-05 | 0.1354 | pass |
+| v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWR | 6.897 | 6.897 | -1.695e-05 | 0.3449 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWRIN | 0 | 2.708 | -2.708 | 0.1354 | FAIL |
+| v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWRIN | 2.708 | 2.708 | -2.16e-05 | 0.1354 | pass |
 | v1 | lsbuf_lh_isowell_tap_2 | A=1 | VPWR | 6.489 | 6.489 | -2.867e-05 | 0.3245 | pass |
 | v1 | lsbuf_lh_isowell_tap_2 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | lsbuf_lh_isowell_tap_2 | A=1 | LOWLVPWR | 2.708 | 2.708 | -3.409e-05 | 0.1354 | pass |
@@ -299,18 +299,18 @@ report_power on the combined characterisation library as written, held to the sa
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 0.05523 | 0.05528 | -4.549e-05 | 0.002764 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWR | 6.341 | 6.286 | 0.05521 | 0.3143 | pass |
+| v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWR | 6.286 | 6.286 | -2.226e-05 | 0.3143 | pass |
 | v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWRIN | 0 | 0.05528 | -0.05528 | 0.002764 | FAIL |
-| v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWR | 9.122 | 9.067 | 0.05522 | 0.4534 | pass |
+| v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWRIN | 0.05523 | 0.05528 | -4.549e-05 | 0.002764 | pass |
+| v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWR | 9.067 | 9.067 | -1.041e-05 | 0.4534 | pass |
 | v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWRIN | 0 | 0.05528 | -0.05528 | 0.002764 | FAIL |
-| v2 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWR | 14.54 | 14.48 | 0.05521 | 0.724 | pass |
+| v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWRIN | 0.05523 | 0.05528 | -4.549e-05 | 0.002764 | pass |
+| v2 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWR | 14.48 | 14.48 | -2.342e-05 | 0.724 | pass |
 | v2 | lsbuf_lh_hl_isowell_tap_4 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | lsbuf_lh_hl_isowell_tap_4 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWRIN | 0 | 0.05528 | -0.05528 | 0.002764 | FAIL |
+| v2 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWRIN | 0.05523 | 0.05528 | -4.393e-05 | 0.002764 | pass |
 | v2 | lsbuf_lh_isowell_tap_2 | A=0 | VPWR | 9.067 | 9.067 | -1.041e-05 | 0.4534 | pass |
 | v2 | lsbuf_lh_isowell_tap_2 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | lsbuf_lh_isowell_tap_2 | A=0 | LOWLVPWR | 0.05523 | 0.05528 | -4.549e-05 | 0.002764 | pass |
@@ -347,18 +347,18 @@ report_power on the combined characterisation library as written, held to the sa
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 2.708 | 2.708 | -3.409e-05 | 0.1354 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWR | 8.993 | 6.286 | 2.708 | 0.3143 | FAIL |
+| v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWR | 6.286 | 6.286 | -2.537e-05 | 0.3143 | pass |
 | v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWRIN | 0 | 2.708 | -2.708 | 0.1354 | FAIL |
-| v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWR | 9.197 | 6.489 | 2.708 | 0.3245 | FAIL |
+| v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWRIN | 2.708 | 2.708 | -3.409e-05 | 0.1354 | pass |
+| v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWR | 6.489 | 6.489 | -2.867e-05 | 0.3245 | pass |
 | v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWRIN | 0 | 2.708 | -2.708 | 0.1354 | FAIL |
-| v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWR | 9.605 | 6.897 | 2.708 | 0.3449 | FAIL |
+| v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWRIN | 2.708 | 2.708 | -3.409e-05 | 0.1354 | pass |
+| v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWR | 6.897 | 6.897 | -1.695e-05 | 0.3449 | pass |
 | v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWRIN | 0 | 2.708 | -2.708 | 0.1354 | FAIL |
+| v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWRIN | 2.708 | 2.708 | -2.16e-05 | 0.1354 | pass |
 | v3 | lsbuf_lh_isowell_tap_2 | A=1 | VPWR | 6.489 | 6.489 | -2.867e-05 | 0.3245 | pass |
 | v3 | lsbuf_lh_isowell_tap_2 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | lsbuf_lh_isowell_tap_2 | A=1 | LOWLVPWR | 2.708 | 2.708 | -3.409e-05 | 0.1354 | pass |
@@ -395,18 +395,18 @@ report_power on the combined characterisation library as written, held to the sa
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 0.05523 | 0.05528 | -4.549e-05 | 0.002764 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWR | 6.341 | 6.286 | 0.05521 | 0.3143 | pass |
+| v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWR | 6.286 | 6.286 | -2.226e-05 | 0.3143 | pass |
 | v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWRIN | 0 | 0.05528 | -0.05528 | 0.002764 | FAIL |
-| v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWR | 9.122 | 9.067 | 0.05522 | 0.4534 | pass |
+| v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWRIN | 0.05523 | 0.05528 | -4.549e-05 | 0.002764 | pass |
+| v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWR | 9.067 | 9.067 | -1.041e-05 | 0.4534 | pass |
 | v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWRIN | 0 | 0.05528 | -0.05528 | 0.002764 | FAIL |
-| v4 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWR | 14.54 | 14.48 | 0.05521 | 0.724 | pass |
+| v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWRIN | 0.05523 | 0.05528 | -4.549e-05 | 0.002764 | pass |
+| v4 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWR | 14.48 | 14.48 | -2.342e-05 | 0.724 | pass |
 | v4 | lsbuf_lh_hl_isowell_tap_4 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | lsbuf_lh_hl_isowell_tap_4 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWRIN | 0 | 0.05528 | -0.05528 | 0.002764 | FAIL |
+| v4 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWRIN | 0.05523 | 0.05528 | -4.393e-05 | 0.002764 | pass |
 | v4 | lsbuf_lh_isowell_tap_2 | A=0 | VPWR | 9.067 | 9.067 | -1.041e-05 | 0.4534 | pass |
 | v4 | lsbuf_lh_isowell_tap_2 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | lsbuf_lh_isowell_tap_2 | A=0 | LOWLVPWR | 0.05523 | 0.05528 | -4.549e-05 | 0.002764 | pass |
@@ -443,18 +443,18 @@ report_power on the combined characterisation library as written, held to the sa
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 2.708 | 2.708 | -3.409e-05 | 0.1354 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWR | 8.993 | 6.286 | 2.708 | 0.3143 | FAIL |
+| v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWR | 6.286 | 6.286 | -2.537e-05 | 0.3143 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWRIN | 0 | 2.708 | -2.708 | 0.1354 | FAIL |
-| v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWR | 9.197 | 6.489 | 2.708 | 0.3245 | FAIL |
+| v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWRIN | 2.708 | 2.708 | -3.409e-05 | 0.1354 | pass |
+| v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWR | 6.489 | 6.489 | -2.867e-05 | 0.3245 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWRIN | 0 | 2.708 | -2.708 | 0.1354 | FAIL |
-| v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWR | 9.605 | 6.897 | 2.708 | 0.3449 | FAIL |
+| v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWRIN | 2.708 | 2.708 | -3.409e-05 | 0.1354 | pass |
+| v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWR | 6.897 | 6.897 | -1.695e-05 | 0.3449 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWRIN | 0 | 2.708 | -2.708 | 0.1354 | FAIL |
+| v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWRIN | 2.708 | 2.708 | -2.16e-05 | 0.1354 | pass |
 | v5 | lsbuf_lh_isowell_tap_2 | A=1 | VPWR | 6.489 | 6.489 | -2.867e-05 | 0.3245 | pass |
 | v5 | lsbuf_lh_isowell_tap_2 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | lsbuf_lh_isowell_tap_2 | A=1 | LOWLVPWR | 2.708 | 2.708 | -3.409e-05 | 0.1354 | pass |
@@ -496,18 +496,18 @@ report_power on the combined characterisation library as written, held to the sa
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 0.05523 | 0.05523 | -3.99e-09 | 0.002762 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
-| v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWR | 6.341 | 6.286 | 0.05523 | 0.3143 | pass |
+| v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWR | 6.286 | 6.286 | 9.5e-08 | 0.3143 | pass |
 | v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWRIN | 0 | 0.05523 | -0.05523 | 0.002762 | FAIL |
-| v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWR | 9.122 | 9.067 | 0.05523 | 0.4534 | pass |
+| v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWRIN | 0.05523 | 0.05523 | -3.99e-09 | 0.002762 | pass |
+| v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWR | 9.067 | 9.067 | 6.51e-07 | 0.4534 | pass |
 | v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWRIN | 0 | 0.05523 | -0.05523 | 0.002762 | FAIL |
-| v0 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWR | 14.54 | 14.48 | 0.05523 | 0.724 | pass |
+| v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWRIN | 0.05523 | 0.05523 | -3.99e-09 | 0.002762 | pass |
+| v0 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWR | 14.48 | 14.48 | -8.5e-07 | 0.724 | pass |
 | v0 | lsbuf_lh_hl_isowell_tap_4 | A=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v0 | lsbuf_lh_hl_isowell_tap_4 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v0 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWRIN | 0 | 0.05523 | -0.05523 | 0.002762 | FAIL |
+| v0 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWRIN | 0.05523 | 0.05523 | -3.99e-09 | 0.002762 | pass |
 | v0 | lsbuf_lh_isowell_tap_2 | A=0 | VPWR | 9.067 | 9.067 | 6.51e-07 | 0.4534 | pass |
 | v0 | lsbuf_lh_isowell_tap_2 | A=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v0 | lsbuf_lh_isowell_tap_2 | A=0 | LOWLVPWR | 0.05523 | 0.05523 | -3.99e-09 | 0.002762 | pass |
@@ -544,18 +544,18 @@ report_power on the combined characterisation library as written, held to the sa
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 2.708 | 2.708 | -6.49e-07 | 0.1354 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
-| v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWR | 8.993 | 6.286 | 2.708 | 0.3143 | FAIL |
+| v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWR | 6.286 | 6.286 | -1.05e-07 | 0.3143 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWRIN | 0 | 2.708 | -2.708 | 0.1354 | FAIL |
-| v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWR | 9.197 | 6.489 | 2.708 | 0.3245 | FAIL |
+| v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWRIN | 2.708 | 2.708 | -6.49e-07 | 0.1354 | pass |
+| v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWR | 6.489 | 6.489 | -9.23e-07 | 0.3245 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWRIN | 0 | 2.708 | -2.708 | 0.1354 | FAIL |
-| v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWR | 9.605 | 6.897 | 2.708 | 0.3449 | FAIL |
+| v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWRIN | 2.708 | 2.708 | -6.49e-07 | 0.1354 | pass |
+| v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWR | 6.897 | 6.897 | 1e-07 | 0.3449 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWRIN | 0 | 2.708 | -2.708 | 0.1354 | FAIL |
+| v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWRIN | 2.708 | 2.708 | -6.49e-07 | 0.1354 | pass |
 | v1 | lsbuf_lh_isowell_tap_2 | A=1 | VPWR | 6.489 | 6.489 | -9.23e-07 | 0.3245 | pass |
 | v1 | lsbuf_lh_isowell_tap_2 | A=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | lsbuf_lh_isowell_tap_2 | A=1 | LOWLVPWR | 2.708 | 2.708 | -6.49e-07 | 0.1354 | pass |
@@ -592,18 +592,18 @@ report_power on the combined characterisation library as written, held to the sa
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 0.05523 | 0.05523 | -3.99e-09 | 0.002762 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
-| v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWR | 6.341 | 6.286 | 0.05523 | 0.3143 | pass |
+| v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWR | 6.286 | 6.286 | 9.5e-08 | 0.3143 | pass |
 | v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWRIN | 0 | 0.05523 | -0.05523 | 0.002762 | FAIL |
-| v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWR | 9.122 | 9.067 | 0.05523 | 0.4534 | pass |
+| v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWRIN | 0.05523 | 0.05523 | -3.99e-09 | 0.002762 | pass |
+| v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWR | 9.067 | 9.067 | 6.51e-07 | 0.4534 | pass |
 | v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWRIN | 0 | 0.05523 | -0.05523 | 0.002762 | FAIL |
-| v2 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWR | 14.54 | 14.48 | 0.05523 | 0.724 | pass |
+| v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWRIN | 0.05523 | 0.05523 | -3.99e-09 | 0.002762 | pass |
+| v2 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWR | 14.48 | 14.48 | -8.5e-07 | 0.724 | pass |
 | v2 | lsbuf_lh_hl_isowell_tap_4 | A=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | lsbuf_lh_hl_isowell_tap_4 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v2 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWRIN | 0 | 0.05523 | -0.05523 | 0.002762 | FAIL |
+| v2 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWRIN | 0.05523 | 0.05523 | -3.99e-09 | 0.002762 | pass |
 | v2 | lsbuf_lh_isowell_tap_2 | A=0 | VPWR | 9.067 | 9.067 | 6.51e-07 | 0.4534 | pass |
 | v2 | lsbuf_lh_isowell_tap_2 | A=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | lsbuf_lh_isowell_tap_2 | A=0 | LOWLVPWR | 0.05523 | 0.05523 | -3.99e-09 | 0.002762 | pass |
@@ -640,18 +640,18 @@ report_power on the combined characterisation library as written, held to the sa
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 2.708 | 2.708 | -6.49e-07 | 0.1354 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
-| v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWR | 8.993 | 6.286 | 2.708 | 0.3143 | FAIL |
+| v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWR | 6.286 | 6.286 | -1.05e-07 | 0.3143 | pass |
 | v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWRIN | 0 | 2.708 | -2.708 | 0.1354 | FAIL |
-| v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWR | 9.197 | 6.489 | 2.708 | 0.3245 | FAIL |
+| v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWRIN | 2.708 | 2.708 | -6.49e-07 | 0.1354 | pass |
+| v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWR | 6.489 | 6.489 | -9.23e-07 | 0.3245 | pass |
 | v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWRIN | 0 | 2.708 | -2.708 | 0.1354 | FAIL |
-| v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWR | 9.605 | 6.897 | 2.708 | 0.3449 | FAIL |
+| v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWRIN | 2.708 | 2.708 | -6.49e-07 | 0.1354 | pass |
+| v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWR | 6.897 | 6.897 | 1e-07 | 0.3449 | pass |
 | v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWRIN | 0 | 2.708 | -2.708 | 0.1354 | FAIL |
+| v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWRIN | 2.708 | 2.708 | -6.49e-07 | 0.1354 | pass |
 | v3 | lsbuf_lh_isowell_tap_2 | A=1 | VPWR | 6.489 | 6.489 | -9.23e-07 | 0.3245 | pass |
 | v3 | lsbuf_lh_isowell_tap_2 | A=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | lsbuf_lh_isowell_tap_2 | A=1 | LOWLVPWR | 2.708 | 2.708 | -6.49e-07 | 0.1354 | pass |
@@ -688,18 +688,18 @@ report_power on the combined characterisation library as written, held to the sa
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 0.05523 | 0.05523 | -3.99e-09 | 0.002762 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
-| v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWR | 6.341 | 6.286 | 0.05523 | 0.3143 | pass |
+| v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWR | 6.286 | 6.286 | 9.5e-08 | 0.3143 | pass |
 | v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWRIN | 0 | 0.05523 | -0.05523 | 0.002762 | FAIL |
-| v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWR | 9.122 | 9.067 | 0.05523 | 0.4534 | pass |
+| v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWRIN | 0.05523 | 0.05523 | -3.99e-09 | 0.002762 | pass |
+| v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWR | 9.067 | 9.067 | 6.51e-07 | 0.4534 | pass |
 | v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWRIN | 0 | 0.05523 | -0.05523 | 0.002762 | FAIL |
-| v4 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWR | 14.54 | 14.48 | 0.05523 | 0.724 | pass |
+| v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWRIN | 0.05523 | 0.05523 | -3.99e-09 | 0.002762 | pass |
+| v4 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWR | 14.48 | 14.48 | -8.5e-07 | 0.724 | pass |
 | v4 | lsbuf_lh_hl_isowell_tap_4 | A=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | lsbuf_lh_hl_isowell_tap_4 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v4 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWRIN | 0 | 0.05523 | -0.05523 | 0.002762 | FAIL |
+| v4 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWRIN | 0.05523 | 0.05523 | -3.99e-09 | 0.002762 | pass |
 | v4 | lsbuf_lh_isowell_tap_2 | A=0 | VPWR | 9.067 | 9.067 | 6.51e-07 | 0.4534 | pass |
 | v4 | lsbuf_lh_isowell_tap_2 | A=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | lsbuf_lh_isowell_tap_2 | A=0 | LOWLVPWR | 0.05523 | 0.05523 | -3.99e-09 | 0.002762 | pass |
@@ -736,18 +736,18 @@ report_power on the combined characterisation library as written, held to the sa
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 2.708 | 2.708 | -6.49e-07 | 0.1354 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
-| v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWR | 8.993 | 6.286 | 2.708 | 0.3143 | FAIL |
+| v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWR | 6.286 | 6.286 | -1.05e-07 | 0.3143 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWRIN | 0 | 2.708 | -2.708 | 0.1354 | FAIL |
-| v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWR | 9.197 | 6.489 | 2.708 | 0.3245 | FAIL |
+| v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWRIN | 2.708 | 2.708 | -6.49e-07 | 0.1354 | pass |
+| v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWR | 6.489 | 6.489 | -9.23e-07 | 0.3245 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWRIN | 0 | 2.708 | -2.708 | 0.1354 | FAIL |
-| v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWR | 9.605 | 6.897 | 2.708 | 0.3449 | FAIL |
+| v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWRIN | 2.708 | 2.708 | -6.49e-07 | 0.1354 | pass |
+| v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWR | 6.897 | 6.897 | 1e-07 | 0.3449 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
-| v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWRIN | 0 | 2.708 | -2.708 | 0.1354 | FAIL |
+| v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWRIN | 2.708 | 2.708 | -6.49e-07 | 0.1354 | pass |
 | v5 | lsbuf_lh_isowell_tap_2 | A=1 | VPWR | 6.489 | 6.489 | -9.23e-07 | 0.3245 | pass |
 | v5 | lsbuf_lh_isowell_tap_2 | A=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | lsbuf_lh_isowell_tap_2 | A=1 | LOWLVPWR | 2.708 | 2.708 | -6.49e-07 | 0.1354 | pass |
@@ -765,8 +765,8 @@ report_power on the combined characterisation library as written, held to the sa
 
 - Instance: v1 isobufsrckapwr_16 (A=1 SLEEP=1) total against the reference: STA 46.74 pW, SPICE 46.73 pW, error 0.003457 pW against 2.337 pW.
 - Unmodified library: v3 isobufsrc_4 (A=1 SLEEP=1) unmodified against the reference: STA 3.208 pW, SPICE 3.207 pW, error 0.0002323 pW against 1 pW.
-- View against the reference: v0 lsbuf_lh_hl_isowell_tap_1 (A=0) VPWRIN against the reference: STA 0 pW, SPICE 0.05528 pW, error -0.05528 pW against 0.002764 pW.
-- View against the states' booking: v1 lsbuf_lh_hl_isowell_tap_1 (A=1) VPWRIN against the states' booking: STA 0 pW, SPICE 2.708 pW, error -2.708 pW against 0.1354 pW.
+- View against the reference: v0 lsbuf_lh_isowell_tap_1 (A=0) LOWLVPWR against the reference: STA 0.05523 pW, SPICE 0.05528 pW, error -4.549e-05 pW against 0.002764 pW.
+- View against the states' booking: v0 clkinvkapwr_2 (A=0) KAPWR against the states' booking: STA 0.1094 pW, SPICE 0.1094 pW, error 3.23e-08 pW against 0.00547 pW.
 
 ## Below the instance floor
 
@@ -787,9 +787,9 @@ report_power on the combined characterisation library, unmodified, against the r
 | v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 11.01 | 54.53 | 43.52 | 43.53 |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 8.087 | 8.087 | 2.467e-06 | 0 |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | 6.341 | 6.341 | 4.674e-08 | 0 |
-| v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 6.341 | 6.341 | 4.767e-07 | 0 |
-| v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 9.122 | 9.122 | 3.504e-07 | 0 |
-| v0 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 14.54 | 14.54 | 3.585e-06 | 0 |
+| v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 6.341 | 6.341 | 4.674e-08 | 0 |
+| v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 9.122 | 9.122 | -5.196e-07 | 0 |
+| v0 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 14.54 | 14.54 | 9.852e-07 | 0 |
 | v0 | lsbuf_lh_isowell_tap_2 | A=0 | 9.122 | 9.122 | -5.196e-07 | 0 |
 | v0 | lsbuf_lh_isowell_tap_4 | A=0 | 14.54 | 14.54 | 9.852e-07 | 0 |
 | v0 | lsbuf_lh_isowell_4 | A=0 | 14.54 | 14.54 | 9.852e-07 | 0 |
@@ -799,8 +799,8 @@ report_power on the combined characterisation library, unmodified, against the r
 | v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 3.208 | 46.73 | 43.52 | 43.53 |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 7.22 | 7.22 | 1.921e-06 | 0 |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | 8.993 | 8.993 | 1.184e-06 | 0 |
-| v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 8.993 | 8.993 | 3.239e-07 | 0 |
-| v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 9.197 | 9.197 | 2.728e-07 | 0 |
+| v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 8.993 | 8.993 | 1.184e-06 | 0 |
+| v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 9.197 | 9.197 | 1.133e-06 | 0 |
 | v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 9.605 | 9.605 | 5.598e-07 | 0 |
 | v1 | lsbuf_lh_isowell_tap_2 | A=1 | 9.197 | 9.197 | 1.133e-06 | 0 |
 | v1 | lsbuf_lh_isowell_tap_4 | A=1 | 9.605 | 9.605 | 5.598e-07 | 0 |
@@ -811,9 +811,9 @@ report_power on the combined characterisation library, unmodified, against the r
 | v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 11.03 | 54.56 | 43.52 | 43.53 |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 8.156 | 8.156 | 8.644e-07 | 0 |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | 6.341 | 6.341 | 4.674e-08 | 0 |
-| v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 6.341 | 6.341 | 4.767e-07 | 0 |
-| v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 9.122 | 9.122 | 3.504e-07 | 0 |
-| v2 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 14.54 | 14.54 | 3.585e-06 | 0 |
+| v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 6.341 | 6.341 | 4.674e-08 | 0 |
+| v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 9.122 | 9.122 | -5.196e-07 | 0 |
+| v2 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 14.54 | 14.54 | 9.852e-07 | 0 |
 | v2 | lsbuf_lh_isowell_tap_2 | A=0 | 9.122 | 9.122 | -5.196e-07 | 0 |
 | v2 | lsbuf_lh_isowell_tap_4 | A=0 | 14.54 | 14.54 | 9.852e-07 | 0 |
 | v2 | lsbuf_lh_isowell_4 | A=0 | 14.54 | 14.54 | 9.852e-07 | 0 |
@@ -823,8 +823,8 @@ report_power on the combined characterisation library, unmodified, against the r
 | v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | 4.341 | 16.04 | 11.7 | 11.7 |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 7.217 | 7.217 | 2.97e-06 | 0 |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | 8.993 | 8.993 | 1.184e-06 | 0 |
-| v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 8.993 | 8.993 | 3.239e-07 | 0 |
-| v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 9.197 | 9.197 | 2.728e-07 | 0 |
+| v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 8.993 | 8.993 | 1.184e-06 | 0 |
+| v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 9.197 | 9.197 | 1.133e-06 | 0 |
 | v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 9.605 | 9.605 | 5.598e-07 | 0 |
 | v3 | lsbuf_lh_isowell_tap_2 | A=1 | 9.197 | 9.197 | 1.133e-06 | 0 |
 | v3 | lsbuf_lh_isowell_tap_4 | A=1 | 9.605 | 9.605 | 5.598e-07 | 0 |
@@ -835,9 +835,9 @@ report_power on the combined characterisation library, unmodified, against the r
 | v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 3.208 | 46.73 | 43.52 | 43.53 |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 8.075 | 8.075 | 4.248e-06 | 0 |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | 6.341 | 6.341 | 4.674e-08 | 0 |
-| v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 6.341 | 6.341 | 4.767e-07 | 0 |
-| v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 9.122 | 9.122 | 3.504e-07 | 0 |
-| v4 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 14.54 | 14.54 | 3.585e-06 | 0 |
+| v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 6.341 | 6.341 | 4.674e-08 | 0 |
+| v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 9.122 | 9.122 | -5.196e-07 | 0 |
+| v4 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 14.54 | 14.54 | 9.852e-07 | 0 |
 | v4 | lsbuf_lh_isowell_tap_2 | A=0 | 9.122 | 9.122 | -5.196e-07 | 0 |
 | v4 | lsbuf_lh_isowell_tap_4 | A=0 | 14.54 | 14.54 | 9.852e-07 | 0 |
 | v4 | lsbuf_lh_isowell_4 | A=0 | 14.54 | 14.54 | 9.852e-07 | 0 |
@@ -847,8 +847,8 @@ report_power on the combined characterisation library, unmodified, against the r
 | v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 11.03 | 54.56 | 43.52 | 43.53 |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 7.177 | 7.177 | 5.537e-07 | 0 |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | 8.993 | 8.993 | 1.184e-06 | 0 |
-| v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 8.993 | 8.993 | 3.239e-07 | 0 |
-| v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 9.197 | 9.197 | 2.728e-07 | 0 |
+| v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 8.993 | 8.993 | 1.184e-06 | 0 |
+| v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 9.197 | 9.197 | 1.133e-06 | 0 |
 | v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 9.605 | 9.605 | 5.598e-07 | 0 |
 | v5 | lsbuf_lh_isowell_tap_2 | A=1 | 9.197 | 9.197 | 1.133e-06 | 0 |
 | v5 | lsbuf_lh_isowell_tap_4 | A=1 | 9.605 | 9.605 | 5.598e-07 | 0 |

@@ -1,6 +1,6 @@
 # Proof at tt_150C_1v80, model extrapolation
 
-Run: `utdrip proof, 2026-12-20 16:49 UTC`
+Run: `utdrip proof, 2026-12-20 17:33 UTC`
 
 OpenSTA reads the characterisation library and one rail view per supply pin, applies each vector of proof/hot_vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/hot_cells.v. The reference is a separate ngspice session for each cell of each vector, built by the proof from the same netlist and build/extracted, with node 0 at ground and one source per pin. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views must meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
 
@@ -70,6 +70,37 @@ The largest difference between the device bulk currents and I(VPB) was -6e-15 A 
 | v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 6652 | 6652 | -0.0001478 | 332.6 | pass |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 1148 | 1148 | 0.0001739 | 57.41 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | 1976 | 1976 | -0.0002119 | 98.79 | pass |
+
+## Unmodified library against the reference
+
+report_power on the combined characterisation library as written, held to the same instance bound. It covers every cell whose supply pins are all primary_power, because OpenSTA keeps all their groups (inputiso1p_1, inputisolatch_1, isobufsrc_4 and lsbuf_lh_isowell_tap_1). It can't cover clkinvkapwr_2 and isobufsrckapwr_16, whose backup_power groups OpenSTA drops, so those are held through the rail views alone.
+
+| vector | instance | state | report_power | reference | error | allowed | verdict |
+| --- | --- | --- | ---: | ---: | ---: | ---: | --- |
+| v0 | isobufsrc_4 | A=0 SLEEP=0 | 1435 | 1435 | -0.0001163 | 71.77 | pass |
+| v0 | inputiso1p_1 | A=1 SLEEP=1 | 315.8 | 315.8 | -4.186e-05 | 15.79 | pass |
+| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 1408 | 1408 | -0.0001859 | 70.42 | pass |
+| v0 | lsbuf_lh_isowell_tap_1 | A=0 | 1671 | 1671 | -0.0004198 | 83.54 | pass |
+| v1 | isobufsrc_4 | A=0 SLEEP=1 | 696 | 696 | 9.45e-06 | 34.8 | pass |
+| v1 | inputiso1p_1 | A=1 SLEEP=0 | 347.5 | 347.5 | -4.892e-05 | 17.38 | pass |
+| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 1026 | 1026 | -0.000528 | 51.32 | pass |
+| v1 | lsbuf_lh_isowell_tap_1 | A=1 | 1976 | 1976 | -0.0001559 | 98.79 | pass |
+| v2 | isobufsrc_4 | A=1 SLEEP=0 | 1580 | 1580 | 0.0003493 | 79.01 | pass |
+| v2 | inputiso1p_1 | A=0 SLEEP=1 | 370.7 | 370.7 | -1.826e-05 | 18.53 | pass |
+| v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1442 | 1442 | -0.0002021 | 72.08 | pass |
+| v2 | lsbuf_lh_isowell_tap_1 | A=0 | 1671 | 1671 | -0.0004198 | 83.54 | pass |
+| v3 | isobufsrc_4 | A=1 SLEEP=1 | 1798 | 1798 | -1.222e-05 | 89.92 | pass |
+| v3 | inputiso1p_1 | A=0 SLEEP=0 | 571.8 | 571.8 | -6.394e-05 | 28.59 | pass |
+| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 1007 | 1007 | -0.0002873 | 50.33 | pass |
+| v3 | lsbuf_lh_isowell_tap_1 | A=1 | 1976 | 1976 | -0.0001559 | 98.79 | pass |
+| v4 | isobufsrc_4 | A=0 SLEEP=1 | 696 | 696 | 9.45e-06 | 34.8 | pass |
+| v4 | inputiso1p_1 | A=0 SLEEP=1 | 370.7 | 370.7 | -1.826e-05 | 18.53 | pass |
+| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1408 | 1408 | -0.0001402 | 70.41 | pass |
+| v4 | lsbuf_lh_isowell_tap_1 | A=0 | 1671 | 1671 | -0.0004198 | 83.54 | pass |
+| v5 | isobufsrc_4 | A=1 SLEEP=0 | 1580 | 1580 | 0.0003493 | 79.01 | pass |
+| v5 | inputiso1p_1 | A=1 SLEEP=0 | 347.5 | 347.5 | -4.892e-05 | 17.38 | pass |
+| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 1148 | 1148 | 0.0001739 | 57.41 | pass |
+| v5 | lsbuf_lh_isowell_tap_1 | A=1 | 1976 | 1976 | -0.0001559 | 98.79 | pass |
 
 ## Rail views against the reference
 
@@ -300,6 +331,7 @@ The largest difference between the device bulk currents and I(VPB) was -6e-15 A 
 ## Worst cases
 
 - Instance: v1 isobufsrckapwr_16 (A=1 SLEEP=1) total against the reference: STA 7015 pW, SPICE 7015 pW, error 0.6873 pW against 350.7 pW.
+- Unmodified library: v1 inputisolatch_1 (D=0 SLEEP_B=0 Q=1) unmodified against the reference: STA 1026 pW, SPICE 1026 pW, error -0.000528 pW against 51.32 pW.
 - View against the reference: v1 clkinvkapwr_2 (A=1) KAPWR against the reference: STA 1030 pW, SPICE 1030 pW, error -0.0005378 pW against 51.48 pW.
 - View against the states' booking: v1 clkinvkapwr_2 (A=1) KAPWR against the states' booking: STA 1030 pW, SPICE 1030 pW, error -0.000536 pW against 51.48 pW.
 
