@@ -135,6 +135,21 @@ class Config:
         return list(self.cells) if every else [cell for cell in self.cells
                                                if cell.name in self.sample]
 
+    def in_sample(self, cell):
+        return (cell if isinstance(cell, str) else cell.name) in self.sample
+
+    def sample_sentence(self):
+        """The sentence of a report that names the study sample."""
+        names = ", ".join(cell.short for cell in self.studied())
+        return (f"CI runs the studies on the sample of {self.path.name} ({len(self.sample)} of "
+                f"{len(self.cells)} cells): {names}. `make all` runs them on every cell.")
+
+    def scope_sentence(self, every):
+        """The sentence of a study's report that says which cells the run took."""
+        if every:
+            return f"This run took every configured cell ({len(self.cells)}), as `make all` does."
+        return "This run took the study sample alone. " + self.sample_sentence()
+
     def library_of(self, cell):
         name = cell if isinstance(cell, str) else cell.name
         for library in self.libraries.values():
@@ -287,6 +302,10 @@ def read_corner(entry, libraries):
                   design=design)
 
 
+def owner_of(libraries, name):
+    return next(library.name for library in libraries.values() if name in library.cells)
+
+
 def check_membership(libraries, corners, cells):
     owner = {cell: library.name for library in libraries.values() for cell in library.cells}
     for cell in cells:
@@ -368,6 +387,11 @@ def load(path=None, kit=None):
     stray = [name for name in sample if name not in {cell.name for cell in cells}]
     if stray:
         raise ConfigError(f"[sample] names cells that are not configured: {stray}")
+    for corner in corners:
+        if not any(cell.name in sample and owner_of(libraries, cell.name) in corner.release
+                   for cell in cells):
+            raise ConfigError(f"[sample] holds no cell of a library characterised at "
+                              f"{corner.name}, so no study could run there")
 
     return Config(
         path=path, kit=kit, library=library,
