@@ -159,9 +159,19 @@ def offered_steps(config):
 
 
 # RUNS
-def run_study(config_path, workers, out, reuse=False):
+def studied_at(config, every=False):
+    """{corner: cells} of the study: the sample, or every cell, at each corner that
+    characterises their library."""
+    cells = config.studied(every)
+    return {corner.name: [cell for cell in cells if cell in config.cells_at(corner)]
+            for corner in config.corners}
+
+
+def run_study(config_path, workers, out, reuse=False, every=False):
     config = load(config_path)
     settings = states.settings_of(config)
+    studied = studied_at(config, every)
+    study_corner = config.solver["study_corner"]
     run_root = BUILD / "run" / "study"
     candidates = [float(value) for value in config.solver["gmin_candidates"]]
     base = {name: config.solver[name] for name in ("reltol", "vntol", "abstol")}
@@ -169,7 +179,7 @@ def run_study(config_path, workers, out, reuse=False):
     with ProcessPoolExecutor(max_workers=workers) as pool:
         for corner in config.corners:
             for gmin in candidates:
-                for cell in config.cells:
+                for cell in studied[corner.name]:
                     jobs[("gmin", corner.name, cell.name, gmin)] = pool.submit(
                         states.simulate, config_path, corner.name, cell.name,
                         run_root / f"gmin_{gmin:g}", gmin, None, BUILD / "netlists",
@@ -178,7 +188,7 @@ def run_study(config_path, workers, out, reuse=False):
         offered, withheld, limit = offered_steps(config)
         for name, steps in offered.items():
             for value in tolerance_runs(steps):
-                for cell in config.cells:
+                for cell in studied[study_corner]:
                     jobs[("tol", name, cell.name, value)] = pool.submit(
                         states.simulate, config_path, config.solver["study_corner"], cell.name,
                         run_root / f"{name}_{value:g}", study_gmin, dict(base, **{name: value}),
@@ -189,7 +199,7 @@ def run_study(config_path, workers, out, reuse=False):
             gmin_results[corner.name] = {}
             for gmin in candidates:
                 tables = {}
-                for cell in config.cells:
+                for cell in studied[corner.name]:
                     blocks, _ = jobs[("gmin", corner.name, cell.name, gmin)].result()
                     tables[cell.short] = observation_table(config_path, corner.name, cell.name, blocks)
                 gmin_results[corner.name][gmin] = tables
@@ -211,7 +221,7 @@ def run_study(config_path, workers, out, reuse=False):
         verdicts[name] = {}
         for value in steps:
             worst, raw, skipped = 0.0, 0.0, []
-            for cell in config.cells:
+            for cell in studied[study_corner]:
                 loose = tolerance_tables[(name, cell.short, printed(value))]
                 tight = tolerance_tables[(name, cell.short, printed(value / 10))]
                 move, missing, current = tolerance_verdict(loose, tight, floor, power_floor)
@@ -219,7 +229,7 @@ def run_study(config_path, workers, out, reuse=False):
                 skipped += [(cell.short,) + key for key in missing]
             verdicts[name][value] = (worst, skipped, raw)
     return write_report(out, config, settings, candidates, gmin_results, verdicts,
-                        (offered, withheld, limit))
+                        (offered, withheld, limit), every)
 
 
 def fmt(value):
@@ -282,7 +292,7 @@ def gmin_lines(corner, results, candidates, settings):
     return lines, chosen
 
 
-def write_report(out, config, settings, candidates, gmin_results, verdicts, steps):
+def write_report(out, config, settings, candidates, gmin_results, verdicts, steps, every=False):
     offered, withheld, limit = steps
     lines = ["# Solver settings", ""]
     lines += [
@@ -295,6 +305,10 @@ def write_report(out, config, settings, candidates, gmin_results, verdicts, step
         "three decades below the smallest resolved pin current. A current that moves by no "
         f"more than the screening floor ({config.screen['floor_A']:g} A) counts as unmoved. "
         "`make study` fails when utdrip.toml holds any setting other than the chosen one.",
+        "",
+        "The chosen settings apply to every cell in every stage. "
+        + config.scope_sentence(every) + " A corner takes the cells of the libraries "
+        "characterised there.",
         "",
         f"Made by `make study` (`utdrip study`) on {datetime.date.today().isoformat()}; "
         "the decks and logs are under build/run/study.",
@@ -359,9 +373,15 @@ def main(argv=None):
     parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
     parser.add_argument("--out", default=str(REPORTS / "tolerance.md"))
     parser.add_argument("--reuse", action="store_true", help="read logs of unchanged decks again")
+    parser.add_argument("--every-cell", action="store_true",
+                        help="study every cell, not the study sample")
     args = parser.parse_args(argv)
     started = time.monotonic()
-    disagreements = run_study(args.config, args.jobs, args.out, args.reuse)
+    config = load(args.config)
+    cells = config.studied(args.every_cell)
+    print(f"study: {len(cells)} of {len(config.cells)} cells"
+          f"{'' if args.every_cell else ', the study sample'}", flush=True)
+    disagreements = run_study(args.config, args.jobs, args.out, args.reuse, args.every_cell)
     print(f"study: {time.monotonic() - started:.1f} s wall, report in {args.out}")
     for line in disagreements:
         print(f"study: FAIL {line}")
