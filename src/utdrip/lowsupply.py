@@ -16,8 +16,9 @@ COLUMNS = (["corner", "cell", "state", "lowlvpwr_V", "status", "reason", "accept
            + [f"power_{pin}_W" for pin in SUPPLY_PINS] + ["current_LOWLVPWR_A"])
 
 
-def shifters(config):
-    return [cell for cell in config.cells if "LOWLVPWR" in cell.pg_types]
+def shifters(config, every=True):
+    """The cells with a LOWLVPWR pin: every one, or those of the study sample."""
+    return [cell for cell in config.studied(every) if "LOWLVPWR" in cell.pg_types]
 
 
 def plan(config):
@@ -76,12 +77,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="utdrip lowsupply")
     parser.add_argument("--config", default=None)
     parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
+    parser.add_argument("--every-cell", action="store_true",
+                        help="measure every cell with a LOWLVPWR pin, not the study sample's")
     args = parser.parse_args(argv)
     config = load(args.config)
-    cells = shifters(config)
+    cells = shifters(config, args.every_cell)
     if not cells:
-        print("lowsupply: no cell has a LOWLVPWR pin", file=sys.stderr)
+        where = "no cell" if args.every_cell else "no cell of the study sample"
+        print(f"lowsupply: {where} has a LOWLVPWR pin", file=sys.stderr)
         return 1
+    print(f"lowsupply: {len(cells)} of the {len(shifters(config))} cells with a LOWLVPWR pin"
+          f"{'' if args.every_cell else ', those of the study sample'}", flush=True)
     corner, levels = plan(config)
     started = time.monotonic()
     run_root = BUILD / "run" / "lowsupply"

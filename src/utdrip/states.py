@@ -607,8 +607,9 @@ OBSERVATION_COLUMNS = (["corner", "cell", "state", "observation", "accepted", "r
 
 
 def run_corners(config_path, corners, cells, workers, build=BUILD, netlists=None,
-                whole=False):
-    """One states session per cell and corner, and one resolution session per corner."""
+                whole=False, merge=True):
+    """One states session per cell and corner, and one resolution session per corner. Without
+    merge the tables hold the cells of this run alone."""
     config = load(config_path)
     run_root = Path(build) / "run" / "states"
     netlists = Path(netlists) if netlists else Path(build) / "netlists"
@@ -652,6 +653,8 @@ def run_corners(config_path, corners, cells, workers, build=BUILD, netlists=None
     for corner in corners:
         if not here[corner]:
             continue
+        if not merge:
+            order = here[corner]
         rows = [row for cell in here[corner] for row in results[(corner, cell)][0]]
         observation_rows = [row for cell in here[corner] for row in results[(corner, cell)][1]]
         write_merged(states_path(corner, Path(build)), rows, STATE_COLUMNS, cells, order)
@@ -668,6 +671,8 @@ def main(argv=None):
     parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
     parser.add_argument("--plain", action="store_true",
                         help="the kit's plain netlists, in build/plain, as a study")
+    parser.add_argument("--every-cell", action="store_true",
+                        help="run the plain netlist study on every cell, not the study sample")
     parser.add_argument("--whole-models", action="store_true",
                         help="load the kit's whole model section, to time it against the "
                              "generated file; writes under build/whole")
@@ -679,18 +684,32 @@ def main(argv=None):
     if args.plain and not config.spice:
         print("states: the library has no plain SPICE, so there is no plain netlist study")
         return 0
+    if args.every_cell and not args.plain:
+        print("states: --every-cell applies to the plain netlist study, and the states stage "
+              "runs every cell anyway", file=sys.stderr)
+        return 2
     cells = args.cell or [cell.name for cell in config.cells]
     build, netlists = BUILD, None
     if args.plain:
         build = BUILD / "plain"
+        cells = args.cell or [cell.name for cell in config.studied(args.every_cell)]
+        print(f"states: plain netlist study on {len(cells)} of {len(config.cells)} cells"
+              f"{'' if args.every_cell else ', the study sample'}", flush=True)
     if args.whole_models:
         build, netlists = BUILD / "whole", BUILD / "netlists"
     started = time.monotonic()
+    # The plain tables hold exactly the cells of the last plain run, so that compare never
+    # grades an older run's rows of a cell left out since.
     results = run_corners(args.config, corners, cells, args.jobs, build, netlists,
-                          args.whole_models)
-    failed = sum(row["status"] != "pass" for rows, _ in results.values() for row in rows)
+                          args.whole_models, merge=not args.plain)
+    failed = [f"{corner} {config.cell(cell).short} {row['state']}"
+              for (corner, cell), (rows, _) in results.items()
+              for row in rows if row["status"] != "pass"]
     print(f"states: {len(results)} cell-corners in {time.monotonic() - started:.1f} s wall, "
-          f"{failed} failed states")
+          f"{len(failed)} failed states")
+    if args.plain and failed:
+        print("states: the plain states that failed are reported in compare's plain netlist "
+              "section: " + "; ".join(failed), flush=True)
     return 0
 
 

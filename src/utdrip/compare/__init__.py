@@ -11,7 +11,7 @@ from ..plots import write_plots
 from . import disagreement, labels, twins
 from .grade import blank, grade_corner
 from .pgbooking import pg_findings, write_section
-from .report import lowsupply_section, plain_section, write_findings
+from .report import lowsupply_section, not_run, plain_section, sample_lines, write_findings
 
 
 def attach_monitor(rows, figures):
@@ -92,8 +92,10 @@ def main(argv=None):
                         for finding in pg_findings(cell, grade.rows, kit[cell.name])]
             sections = [write_section(findings)]
             if plain_table is not None:
-                plain = grade_corner(config, options.corner, plain_table, kit)
-                sections.append(plain_section(grade, plain))
+                ran = set(plain_table["cell"])
+                missing = not_run(config, config.cells_at(corner), ran, "plain netlist study")
+                plain = grade_corner(config, options.corner, plain_table, kit, cells=ran)
+                sections.append(plain_section(grade, plain, sample_lines(config, missing)))
             if grade.median_pct is not None and config.grade.get("spread_corner"):
                 steps = disagreement.read_steps(options.build / "temperature" / "steps.csv")
                 spread = labels.spread_of(graded_pairs(reference_grade(config, grade, names,
@@ -106,7 +108,9 @@ def main(argv=None):
             sections.append(paired)
         if config.lowsupply.get("corner") == options.corner and lowsupply.shifters(config):
             rows, made = lowsupply.read_table(options.corner, options.build)
-            sections.append(lowsupply_section(grade, rows, made))
+            missing = not_run(config, lowsupply.shifters(config), {row["cell"] for row in rows},
+                              "low-supply study")
+            sections.append(lowsupply_section(grade, rows, made, sample_lines(config, missing)))
     except (ConfigError, KitError, ValueError, FileNotFoundError) as error:
         print(f"compare: {options.corner}: {error}", file=sys.stderr)
         return 1

@@ -91,8 +91,9 @@ def unresolved_mark(value):
 
 
 # GRADING
-def grade_corner(config, corner_name, states_table, kit):
-    """kit is None at a corner where the kit ships no table: rows stay ungraded."""
+def grade_corner(config, corner_name, states_table, kit, cells=None):
+    """kit is None at a corner where the kit ships no table: rows stay ungraded. cells names
+    the cells of a study that ran on some of them, graded without library medians."""
     corner = config.corner(corner_name)
     limit = float(config.grade["kit_median_max_pct"])
     table = states_table
@@ -102,14 +103,22 @@ def grade_corner(config, corner_name, states_table, kit):
     if strays:
         raise ValueError(f"state table for {corner.name} holds rows of {', '.join(map(str, strays))}")
     characterised = config.cells_at(corner)
-    cells = [config.cell(name) for name in dict.fromkeys(table["cell"])]
-    missing = [cell.name for cell in characterised if cell not in cells]
-    if missing:
-        raise ValueError(f"state table for {corner.name} has no rows for {', '.join(missing)}")
-    foreign = [cell.name for cell in cells if cell not in characterised]
+    found = [config.cell(name) for name in dict.fromkeys(table["cell"])]
+    foreign = [cell.name for cell in found if cell not in characterised]
     if foreign:
         raise ValueError(f"state table for {corner.name} holds {', '.join(foreign)}, whose "
                          f"library is not characterised there")
+    study = cells is not None
+    if study:
+        names = {cell if isinstance(cell, str) else cell.name for cell in cells}
+        characterised = [cell for cell in characterised if cell.name in names]
+    missing = [cell.name for cell in characterised if cell not in found]
+    if missing:
+        raise ValueError(f"state table for {corner.name} has no rows for {', '.join(missing)}")
+    strays = [cell.name for cell in found if cell not in characterised]
+    if strays:
+        raise ValueError(f"state table for {corner.name} holds {', '.join(strays)}, which the "
+                         f"study did not name")
 
     rows, uncovered, overlap, means = [], {}, {}, {}
     for cell in characterised:
@@ -183,7 +192,8 @@ def grade_corner(config, corner_name, states_table, kit):
         return Grade(corner=corner.name, kit_path=None, rows=rows, median_pct=None,
                      limit_pct=limit, within=None, uncovered=uncovered, overlap=overlap,
                      means=means, libraries={})
-    libraries = {name: library_median(config, name, rows) for name in corner.release}
+    libraries = ({} if study else
+                 {name: library_median(config, name, rows) for name in corner.release})
     errors = [row["error_pct"] for row in rows if row["digit"] is not None]
     median = kit_median(errors) if errors else None
     return Grade(corner=corner.name, kit_path=kit.path, rows=rows, median_pct=median,

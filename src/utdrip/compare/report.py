@@ -171,15 +171,38 @@ def write_findings(path, corner, rows, median, *, limit_pct, uncovered, overlap,
     return write_lines(path, lines, sections)
 
 
+# STUDIES ON THE SAMPLE
+def not_run(config, expected, ran, study):
+    """The expected cells that a study has no rows of. Each must lie outside the study sample,
+    and a cell of the sample without rows fails."""
+    missing = [cell for cell in expected if cell.name not in ran]
+    sampled = [cell.short for cell in missing if config.in_sample(cell)]
+    if sampled:
+        raise ValueError(f"the {study} has no rows of {', '.join(sampled)}, which the study "
+                         f"sample holds; run the study again")
+    return missing
+
+
+def sample_lines(config, missing):
+    """The sentence naming the sample, and the cells that the study did not run on."""
+    lines = [config.sample_sentence()]
+    if missing:
+        lines.append("Not in the study sample, so not run here: "
+                     + ", ".join(cell.short for cell in missing) + ".")
+    return [" ".join(lines), ""]
+
+
 # PLAIN NETLIST STUDY
-def plain_section(grade, plain):
-    """The kit's plain netlist graded beside the extracted one."""
+def plain_section(grade, plain, scope=()):
+    """The kit's plain netlist graded beside the extracted one. A plain state that fails is
+    listed with its reason, because a fault of the kit's netlist shows there."""
     extracted = {(row["cell"], row["state"]): row for row in grade.rows}
     lines = ["## Plain netlist study", "",
              "The same states measured on the kit's plain SPICE, which gives no drain and source "
              "areas, graded against the same shipped values. The written library never uses it.", "",
-             "| cell | state | extracted | plain | plain / extracted | plain error (%) | digit |",
-             "| --- | --- | ---: | ---: | ---: | ---: | :---: |"]
+             *scope,
+             "| cell | state | extracted | plain | plain / extracted | plain error (%) | digit | note |",
+             "| --- | --- | ---: | ---: | ---: | ---: | :---: | --- |"]
     for row in plain.rows:
         other = extracted.get((row["cell"], row["state"]))
         if other is None:
@@ -188,14 +211,23 @@ def plain_section(grade, plain):
                  else f"{row['total_W'] / other['total_W']:.3g}")
         error = "" if row["error_pct"] is None else f"{row['error_pct']:+.1f}"
         lines.append(f"| {short(row['cell'])} | {row['state']} | {picowatts(other['total_W'])} "
-                     f"| {picowatts(row['total_W'])} | {ratio} | {error} | {row['digit'] or ''} |")
-    lines += ["", f"Kit median of the plain netlist: {plain.median_pct:.1f}% "
-              f"(extracted: {grade.median_pct:.1f}%)."]
+                     f"| {picowatts(row['total_W'])} | {ratio} | {error} | {row['digit'] or ''} "
+                     f"| {', '.join(row_notes(row))} |")
+    failed = [row for row in plain.rows if row["status"] != "pass"]
+    lines.append("")
+    if failed:
+        lines.append(f"{len(failed)} plain states failed and are not graded: "
+                     + ", ".join(f"{short(row['cell'])} {row['state']}" for row in failed) + ".")
+    if plain.median_pct is None:
+        lines.append("No plain state is graded, so the plain netlist has no kit median.")
+    else:
+        lines.append(f"Kit median of the plain netlist: {plain.median_pct:.1f}% "
+                     f"(extracted: {grade.median_pct:.1f}%).")
     return lines
 
 
 # LOW-SUPPLY STUDY
-def lowsupply_section(grade, rows, run):
+def lowsupply_section(grade, rows, run, scope=()):
     """The level shifters with LOWLVPWR below VPWR, beside their figures at the kit's levels."""
     kit = {(row["cell"], row["state"]): row for row in grade.rows}
     lines = ["## Low-supply study", "",
@@ -203,6 +235,7 @@ def lowsupply_section(grade, rows, run):
              "The level shifters with LOWLVPWR below VPWR and every other supply at VDD, A high "
              "driven at the LOWLVPWR level. The row at VDD is the state as graded above. A study "
              "only, never written to the library. Powers in pW, currents in A.", "",
+             *scope,
              "| cell | state | LOWLVPWR (V) | total | VPWR | LOWLVPWR | I(LOWLVPWR) | note |",
              "| --- | --- | ---: | ---: | ---: | ---: | ---: | --- |"]
     cells = dict.fromkeys(row["cell"] for row in rows)
