@@ -152,20 +152,33 @@ def process_of(config, corner, processes):
 
 def temperature_part(config, corner, grade, steps, processes):
     process = process_of(config, corner, processes)
-    graded = [row for row in grade.rows if row["digit"] is not None]
+    graded, unswept = [], []
+    for row in grade.rows:
+        if row["digit"] is None:
+            continue
+        if (process.name, row["cell"], row["state"]) in steps:
+            graded.append(row)
+        elif config.in_sample(row["cell"]):
+            raise StudyError(f"the temperature study has no sweep of {row['cell']} {row['state']} "
+                             f"at {process.models} {process.vdd:g} V")
+        else:
+            unswept.append(row)
     lines = ["### Temperature", "",
              f"The temperature at which each state's figure, swept at {process.models} and "
              f"{process.vdd:g} V ({where(REPORTS / 'temperature.md')}), meets the shipped value. "
              "Between two steps the sweep is read as an Arrhenius line, straight in ln P "
-             "against 1/T.", "",
+             "against 1/T. A graded state of a cell that the study did not sweep is listed as "
+             "not swept, and such a cell must lie outside the study sample. "
+             + config.sample_sentence(), "",
              "| cell | state | shipped | utdrip at the corner | meets at (C) | note |",
              "| --- | --- | ---: | ---: | ---: | --- |"]
     found, results = [], {}
+    for row in unswept:
+        lines.append(f"| {row['cell'].split('__', 1)[-1]} | {row['state']} "
+                     f"| {picowatts(row['shipped_W'])} | {picowatts(row['total_W'])} | "
+                     f"| not swept, not in the study sample |")
     for row in graded:
         key = (process.name, row["cell"], row["state"])
-        if key not in steps:
-            raise StudyError(f"the temperature study has no sweep of {row['cell']} {row['state']} "
-                             f"at {process.models} {process.vdd:g} V")
         result = crossing(steps[key], row["shipped_W"], corner.temp)
         results[(row["cell"], row["state"])] = result
         if result.celsius is not None:
@@ -174,8 +187,11 @@ def temperature_part(config, corner, grade, steps, processes):
         lines.append(f"| {row['cell'].split('__', 1)[-1]} | {row['state']} "
                      f"| {picowatts(row['shipped_W'])} | {picowatts(row['total_W'])} | {meets} "
                      f"| {result.reason} |")
-    summary = {"states": len(graded), "met": len(found)}
+    summary = {"states": len(graded), "met": len(found), "not_swept": len(unswept)}
     lines.append("")
+    if unswept:
+        lines.append(f"{len(unswept)} graded states of cells outside the study sample were not "
+                     f"swept and are left out of the figures below.")
     if not found:
         lines.append("No state meets its shipped value between -40 and 175 C, so no "
                      "characterisation temperature explains the disagreement.")

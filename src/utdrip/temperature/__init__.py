@@ -15,10 +15,16 @@ from .report import plot_cells, short, stage_failures, worst_text, write_report,
 from .sweep import TemperatureError, process_label, processes, simulate_cell
 
 
+def names_at(config, corner):
+    return {cell.name for cell in config.cells_at(corner)}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="utdrip temperature")
     parser.add_argument("--config", default=None)
     parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
+    parser.add_argument("--every-cell", action="store_true",
+                        help="sweep every cell, not the study sample")
     args = parser.parse_args(argv if argv is not None else sys.argv[1:])
     run_line = (" ".join(["utdrip temperature"] + list(argv if argv is not None else sys.argv[1:]))
                 + datetime.now(timezone.utc).strftime(", %Y-%m-%d %H:%M UTC"))
@@ -27,7 +33,9 @@ def main(argv=None):
         process_list = processes(config)
         compared = {process.name: compared_corners(config, process) for process in process_list}
         run_root = BUILD / "run" / "temperature"
-        cells = [cell.name for cell in config.cells]
+        cells = [cell.name for cell in config.studied(args.every_cell)]
+        print(f"temperature: {len(cells)} of {len(config.cells)} cells"
+              f"{'' if args.every_cell else ', the study sample'}", flush=True)
         started = time.monotonic()
         with ProcessPoolExecutor(max_workers=args.jobs) as pool:
             # Each kit file takes seconds to parse, so they are read beside the sessions.
@@ -52,13 +60,16 @@ def main(argv=None):
     write_steps(BUILD / "temperature" / "steps.csv", runs)
     trends = {(run.process, run.cell, state.label): trend(state.steps)
               for run in runs for state in run.states}
-    agreements = [compare_corner(corner, [run for run in runs if run.process == process.name])
+    # A corner compares the sweeps of the cells of the libraries characterised there.
+    agreements = [compare_corner(corner, [run for run in runs if run.process == process.name
+                                          and run.cell in names_at(config, corner)])
                   for process in process_list for corner in compared[process.name]]
+    unswept = [cell for cell in config.cells if cell.name not in cells]
     kits = [grade_kit(process, [run for run in runs if run.process == process.name],
-                      *kits_read[process.name])
+                      *kits_read[process.name], unswept=[cell.name for cell in unswept])
             for process in process_list if graded_at_100(config, process)]
     write_report(REPORTS / "temperature.md", run_line, config, process_list, runs,
-                 trends, agreements, kits, wall)
+                 trends, agreements, kits, wall, args.every_cell)
     plot_cells(config, process_list, runs, REPORTS / "plots")
 
     failures = stage_failures(agreements, kits)

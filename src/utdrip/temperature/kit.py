@@ -1,4 +1,4 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..compare import grade
@@ -27,6 +27,7 @@ class KitGrade:
     rows: list
     median_pct: float | None
     failure: str = ""
+    unswept: list = field(default_factory=list)    # cells outside the study sample
 
 
 def load_kit(path, cells):
@@ -37,11 +38,13 @@ def load_kit(path, cells):
         return None, str(error)
 
 
-def grade_kit(process, runs, kit, reason=""):
-    """The kit's own 100 C table of a process against the sweep's 100 C step."""
+def grade_kit(process, runs, kit, reason="", unswept=()):
+    """The kit's own 100 C table of a process against the sweep's 100 C step. The cells
+    outside the study sample that were not swept are named, never graded."""
     name = kit_corner(process)
+    unswept = list(unswept)
     if kit is None:
-        return KitGrade(process.name, name, None, [], None, reason)
+        return KitGrade(process.name, name, None, [], None, reason, unswept)
     rows = []
     for run in runs:
         groups = kit[run.cell].groups
@@ -65,5 +68,5 @@ def grade_kit(process, runs, kit, reason=""):
     try:
         median = grade.kit_median([row["error_pct"] for row in rows if row["digit"] is not None])
     except ValueError as error:
-        return KitGrade(process.name, name, kit.path, rows, None, str(error))
-    return KitGrade(process.name, name, kit.path, rows, median)
+        return KitGrade(process.name, name, kit.path, rows, None, str(error), unswept)
+    return KitGrade(process.name, name, kit.path, rows, median, unswept=unswept)

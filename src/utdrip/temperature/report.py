@@ -91,8 +91,9 @@ def stage_failures(agreements, kits):
 
 
 # REPORT
-def write_report(path, run_line, config, process_list, runs, trends, agreements, kits, wall):
-    lines = (method_section(run_line, config, process_list, runs, wall)
+def write_report(path, run_line, config, process_list, runs, trends, agreements, kits, wall,
+                 every=False):
+    lines = (method_section(run_line, config, process_list, runs, wall, every)
              + energy_section(process_list, runs, trends)
              + rejected_section(config, runs)
              + settled_section(config, runs)
@@ -104,9 +105,10 @@ def write_report(path, run_line, config, process_list, runs, trends, agreements,
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def method_section(run_line, config, process_list, runs, wall):
+def method_section(run_line, config, process_list, runs, wall, every=False):
     first, last = grid()[0], grid()[-1]
-    named_cells = [cell.short for cell in config.cells if cell.stored()]
+    swept = {run.cell for run in runs}
+    named_cells = [cell.short for cell in config.cells if cell.stored() and cell.name in swept]
     lines = [
         "# Temperature study", "", f"Run: `{run_line}`", "",
         f"Every figure above {TRUSTED_MAX_C:g} C is a model extrapolation, because the models "
@@ -126,6 +128,8 @@ def method_section(run_line, config, process_list, runs, wall):
         "the stored levels are held, and released), and the first start that converges and "
         "keeps every level stands. A step rejected from both is named and never interpolated "
         "over. Nothing of this study is written to Liberty.", "",
+        config.scope_sentence(every) + " A corner is compared with the sweeps of the cells of "
+        "the libraries characterised there.", "",
         "| process | model file | VDD (V) | gmin (S) | reltol | vntol (V) | abstol (A) |",
         "| --- | --- | ---: | ---: | ---: | ---: | ---: |"]
     for process in process_list:
@@ -242,6 +246,10 @@ def kit_section(config, process_list, kits):
         median = f"{found.median_pct:.1f}" if found.median_pct is not None else found.failure
         lines.append(f"| {process_label(config.corner(found.process))} | {found.corner} "
                      f"| {graded} | {median} |")
+    unswept = sorted({cell for found in kits for cell in found.unswept})
+    if unswept:
+        lines += ["", "Not in the study sample, so not swept and not graded here: "
+                  + ", ".join(short(cell) for cell in unswept) + "."]
     unshipped = [process for process in process_list if not graded_at_100(config, process)]
     if unshipped:
         lines += ["", "The kit ships no 100 C table of "
@@ -264,7 +272,10 @@ def kit_section(config, process_list, kits):
 # PLOTS
 def plot_cells(config, process_list, runs, out_dir):
     paths = []
+    swept = {run.cell for run in runs}
     for cell in config.cells:
+        if cell.name not in swept:
+            continue
         series = []
         for process in process_list:
             for run in runs:
