@@ -169,11 +169,14 @@ def compare_blocks(generated, whole):
     return count, worst, where
 
 
-def check_load(config_path, corner_name, workers, build=BUILD):
-    """Every value of every built cell's states session, generated file against whole section."""
+def check_load(config_path, corner_name, workers, build=BUILD, every=False):
+    """Every value of the states session of each cell of the sample, or of every cell,
+    generated file against whole section."""
     config = load(config_path)
     corner = config.corner(corner_name)
-    cells = [cell.name for cell in config.cells]
+    cells = [cell.name for cell in config.studied(every) if cell in config.cells_at(corner)]
+    if not cells:
+        raise ModelError(f"no cell of the study sample is characterised at {corner.name}")
     netlists = Path(build) / "netlists"
     with ProcessPoolExecutor(max_workers=workers) as pool:
         jobs = {(cell, whole): pool.submit(
@@ -188,12 +191,13 @@ def check_load(config_path, corner_name, workers, build=BUILD):
     return results
 
 
-def write_check(path, corner, results, run):
+def write_check(path, corner, results, run, scope=""):
     lines = ["# Model load", "",
              f"Run: `{run}`", "",
-             "Every value printed by the states session of each built cell at "
+             "Every value printed by the states session of each cell at "
              f"{corner}, from the generated FET-only model file against the kit's whole "
              f"section. A relative difference above {LOAD_RELATIVE:g} fails.", "",
+             *([scope, ""] if scope else []),
              "| cell | values | largest relative difference | where | whole-section session (s) |",
              "| --- | ---: | ---: | --- | ---: |"]
     for cell, (count, worst, where, seconds) in results.items():
@@ -208,15 +212,20 @@ def main(argv=None):
     parser.add_argument("--check", metavar="CORNER",
                         help="hold the states of every built cell against the whole section")
     parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
+    parser.add_argument("--every-cell", action="store_true",
+                        help="check every cell, not the study sample")
     args = parser.parse_args(argv)
     try:
         config = load(args.config)
+        if args.every_cell and not args.check:
+            raise ConfigError("--every-cell applies to the model-load check (--check)")
         if args.check:
             started = time.monotonic()
-            results = check_load(config.path, args.check, args.jobs)
-            run = (f"utdrip models --check {args.check}"
+            results = check_load(config.path, args.check, args.jobs, every=args.every_cell)
+            run = (f"utdrip models --check {args.check}{' --every-cell' * args.every_cell}"
                    + datetime.now(timezone.utc).strftime(", %Y-%m-%d %H:%M UTC"))
-            write_check(REPORTS / "model_load.md", args.check, results, run)
+            write_check(REPORTS / "model_load.md", args.check, results, run,
+                        config.scope_sentence(args.every_cell))
             failed = [cell for cell, (_, worst, _, _) in results.items() if worst > LOAD_RELATIVE]
             for cell, (count, worst, where, _) in results.items():
                 verdict = "FAIL" if cell in failed else "pass"
