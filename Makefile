@@ -6,13 +6,19 @@ JOBS ?= $(shell nproc)
 CORNERS ?=
 CELLS ?=
 ONLY = $(foreach corner,$(CORNERS),--corner $(corner)) $(foreach cell,$(CELLS),--cell $(cell))
+# The studies run on the sample of the configuration unless EVERY_CELL=1, as in `make all`.
+EVERY_CELL ?=
+EVERY = $(if $(filter 1,$(EVERY_CELL)),--every-cell)
 # The hdll twins run the same stages with a configuration, build and reports of their own.
 HDLL = UTDRIP_CONFIG=utdrip-hdll.toml UTDRIP_BUILD=build/hdll UTDRIP_REPORTS=reports/hdll
 HDLL_STAGES = netlists models monitor states capacitance study temperature compare lib libcheck mapcheck proof gates
 
 .PHONY: all hdll venv netlists models monitor states loadcheck lowsupply plain capacitance study temperature compare lib libcheck mapcheck proof gates signoff test clean
 
-all: netlists models monitor states loadcheck lowsupply plain capacitance study temperature compare lib libcheck mapcheck proof gates hdll signoff
+STAGES = netlists models monitor states loadcheck lowsupply plain capacitance study temperature compare lib libcheck mapcheck proof gates hdll signoff
+
+all:
+	$(MAKE) $(STAGES) EVERY_CELL=1
 
 hdll: venv
 	$(HDLL) $(MAKE) $(HDLL_STAGES)
@@ -41,22 +47,22 @@ states: venv
 	$(UTDRIP) states -j $(JOBS) $(ONLY)
 
 loadcheck: venv
-	$(UTDRIP) models --check ss_n40C_1v60 -j $(JOBS)
+	$(UTDRIP) models --check ss_n40C_1v60 -j $(JOBS) $(EVERY)
 
 lowsupply: venv
-	$(UTDRIP) lowsupply -j $(JOBS)
+	$(UTDRIP) lowsupply -j $(JOBS) $(EVERY)
 
 plain: venv
-	$(UTDRIP) states --plain -j $(JOBS)
+	$(UTDRIP) states --plain -j $(JOBS) $(EVERY)
 
 capacitance: venv
 	$(UTDRIP) capacitance -j $(JOBS)
 
 study: venv
-	$(UTDRIP) study -j $(JOBS)
+	$(UTDRIP) study -j $(JOBS) $(EVERY)
 
 temperature: venv
-	$(UTDRIP) temperature -j $(JOBS)
+	$(UTDRIP) temperature -j $(JOBS) $(EVERY)
 
 compare: venv
 	$(UTDRIP) compare
