@@ -119,14 +119,23 @@ def test_plain_section_ratio_and_missing_twin():
     from types import SimpleNamespace
 
     def grade(total, median, state="A=1"):
-        row = {"cell": CELL, "state": state, "total_W": total, "error_pct": 10.0, "digit": 5}
+        row = {"cell": CELL, "state": state, "total_W": total, "error_pct": 10.0, "digit": 5,
+               "status": "pass", "reason": ""}
         return SimpleNamespace(rows=[row], median_pct=median)
 
     lines = plain_section(grade(2e-12, 27.2), grade(3e-12, 16.1))
-    assert any("| 2.000 | 3.000 | 1.5 | +10.0 | 5 |" in line for line in lines)
+    assert any("| 2.000 | 3.000 | 1.5 | +10.0 | 5 |  |" in line for line in lines)
     assert lines[-1] == "Kit median of the plain netlist: 16.1% (extracted: 27.2%)."
     with pytest.raises(ValueError, match="no extracted twin"):
         plain_section(grade(2e-12, 27.2), grade(3e-12, 16.1, state="A=0"))
+
+
+def test_study_graded_on_the_cells_it_ran_on():
+    kit = read_kit(CASES / "kit_cover.lib", [CELL])
+    plain = grade_corner(config(), CORNER, states(TABLE), kit, cells={CELL})
+    assert plain.median_pct == pytest.approx(30.0, rel=1e-6, abs=0) and plain.libraries == {}
+    with pytest.raises(ValueError, match="holds cell_iso, which the study did not name"):
+        grade_corner(config(), CORNER, states(TABLE), kit, cells=set())
 
 
 # CORNER WITHOUT A SHIPPED TABLE
