@@ -61,6 +61,8 @@ signoff/lpflow.limits.toml, signoff/lpflow-hot.limits.toml and signoff/lpflow-hd
 | hdll | the same stages with utdrip-hdll.toml | build/hdll, reports/hdll |
 | signoff | build/lib, build/extracted, build/hdll | build/signoff/NAME/report.json for lpflow, lpflow-hot and lpflow-hdll |
 
+The studies (loadcheck, lowsupply, plain, study, temperature and their hdll runs) take only the cells listed under `[sample]` in the configuration, which is what CI runs. `make all` runs them on every cell, and so does any of their targets given `EVERY_CELL=1` (for example `make study EVERY_CELL=1`). The settings that the solver study chooses apply to every cell. Where compare reads a study that did not run on a cell, the findings name the cell as not in the study sample, and a cell of the sample without rows fails.
+
 Which library is released at which corner is a committed decision in utdrip.toml, never computed on the fly. `make gates` fails when a released library's kit median is over 50%, when a left-out library's is within it, when a signoff configuration's `lib` list differs from the libraries released at its corner, when a corner set as having no shipped table has one in the kit or was graded, when a left-out corner or cell has no pending row or its row does not give the measured medians, and when an accuracy gate stands on the pending list. `make study` fails when utdrip.toml holds solver settings other than the ones the study chooses.
 
 clkinvkapwr_2 books all its leakage to KAPWR, a backup_power pin. OpenSTA 3.1.0 drops leakage groups on such pins, so report_power on the written libraries gives that cell its cell_leakage_power in every state. At ss that is 0.6156 pW against 5.7e-06 pW and 1.231 pW measured, and isobufsrckapwr_16 keeps only its VPWR share, 6% to 20% of each state (`make proof`, section What report_power leaves out of reports/proof_ss_n40C_1v60.md). The proof holds the written figures through one rail view per supply pin, which OpenSTA reads as primary_power, against a separate ngspice reference that shares no code with the states decks (doc/method.md, section Proof).

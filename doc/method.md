@@ -149,6 +149,12 @@ The power of a state is the sum of V × I over the supply pins and VPB, each pin
 
 A device is off when max(vgs, vgs - vds) < vth, all in ngspice's n-channel sense. The leaking device of a state is the off device with the largest sum of abs(id), abs(ibd), abs(ibs), abs(igidl) and abs(igisl). A stack is a group of same-polarity devices joined through inner nets, keyed by the rails, outputs and nets it touches, and its dominant device is its off device with the largest abs(id).
 
+## Study sample
+
+The per-cell stages (monitor, states, capacitance, compare, lib, libcheck, mapcheck and proof) run on every configured cell. The studies that only inform a decision (the solver study, the plain netlist study, the low-supply study, the temperature study, the model-load check and the same studies of the hdll twins) run in CI on the sample named under `[sample]` in each configuration: the six named cells and one cell of each family built, and for hdll both twins. The loader refuses a sample that is empty, names a cell that is not configured, or holds no cell of a library characterised at some corner. `make all` runs every study on every cell. Each study's report says which of the two it ran on. A corner takes the cells of the libraries characterised there, so at the hot corners a study takes the sample's named cells alone.
+
+In the findings the plain netlist and low-supply sections grade the cells that their last run measured and list the others as not in the study sample. The temperature part of the disagreement study lists a graded state of a cell that was not swept in the same way, and fails when a cell of the sample has no sweep.
+
 ## Solver settings
 
 reports/tolerance.md holds the study and the command that made it. gmin is the lowest candidate at which every state of every cell passes its screen, and that is 1e-18 S at every corner. The plan's rule takes the lowest candidate at which every observation converges. In the study of 2026-12-20 over the six cells at reltol 1e-3 no candidate met it at tt and ff, because a held-low settle of inputisolatch_1 (D=0 SLEEP_B=0 Q=1) fails at every candidate there, and at ss it took 1e-15 S, because op_src fails at -40 C below it. At ss that rule would have written a state at 895 times its figure at 1e-18 S, almost all of it gmin current. At reltol 1e-4 no candidate meets it at any corner (at ss a settle or op_src fails at every candidate), so we keep the screen rule, which still asks for three accepted observations in every state. reltol 1e-4 and vntol 1e-6 are the loosest values offered whose booked figures (power per supply pin and the total) move by less than 0.5% when tightened tenfold at ss, each observation compared with itself. The raw pin currents are reported beside them and are not the criterion, because in the latch at ss VPWR itself carries 7e-18 A beside 9e-13 A in the well and moves by 11% while its booked share moves by less than 0.01%. abstol is 1e-19, the largest step at least three decades below the smallest resolved rail share (8.55e-16 A, VPWR of inputiso1p_1 with A=0 and SLEEP=1 at ss). `make study` fails when utdrip.toml holds any other value, tighter or looser.
@@ -233,6 +239,8 @@ reports/plots holds, per corner, a histogram of log10(utdrip/shipped) with one c
 ## Plain netlist study
 
 The kit's plain SPICE (libs.ref/sky130_fd_sc_hd/spice) is run through the same states into build/plain and graded beside the extracted netlist in the findings. It gives no drain and source areas, so BSIM4 falls back to its fixed junction saturation current. The written library never uses it.
+
+A plain state that fails its screen is listed in the section with its reason and left ungraded, and the stage goes on. The plain netlist of lsbuf_lh_isowell_4 leaves the lower VGND rail as a floating net (a_424_82#), so its state with A low fails at every shipped corner with X off level (0.49 V at tt against 0 V). That cell is outside the sample, so only `make all` shows this.
 
 ## Proof
 
