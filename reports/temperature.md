@@ -1,10 +1,12 @@
 # Temperature study
 
-Run: `utdrip temperature -j 8, 2026-12-20 12:50 UTC`
+Run: `utdrip temperature -j 2, 2026-12-20 17:32 UTC`
 
 Every figure above 125 C is a model extrapolation, because the models are used there past the highest temperature they are trusted at.
 
 Each process is swept at its own supply from 175 C down to -40 C in 5 C steps, in one ngspice session per cell. The states of a combinational cell are swept with `dc temp 175 -40 -5` from the plain operating point at 175 C. The states of lpflow_inputisolatch_1 are swept with `dc Vhold 1 0 -0.0625 temp 175 -40 -5`, so at every step the storage nodes and Q are held at the named level through 1000 ohm and released in 16 steps, starting from the previous step's solution. Every step is checked as an observation of the states stage is and booked as the states are. A sweep whose log block reports any convergence message is split in halves that are run again, down to single steps, so no step is taken from a block with a message. A step still rejected then is measured again alone from the settle starts of the states stage (the free nodes that hold no stored level started low, then high, while the stored levels are held, and released), and the first start that converges and keeps every level stands. A step rejected from both is named and never interpolated over. Nothing of this study is written to Liberty.
+
+This run took the study sample alone. CI runs the studies on the sample of utdrip.toml (7 of 12 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1. `make all` runs them on every cell. A corner is compared with the sweeps of the cells of the libraries characterised there.
 
 | process | model file | VDD (V) | gmin (S) | reltol | vntol (V) | abstol (A) |
 | --- | --- | ---: | ---: | ---: | ---: | ---: |
@@ -12,7 +14,7 @@ Each process is swept at its own supply from 175 C down to -40 C in 5 C steps, i
 | ss 1.60 V | ss_n40C_1v60.spice | 1.6 | 1e-18 | 0.0001 | 1e-06 | 1e-19 |
 | ff 1.95 V | ff_100C_1v95.spice | 1.95 | 1e-18 | 0.0001 | 1e-06 | 1e-19 |
 
-Every session runs one ngspice thread with itl1 = 500 and itl2 = 500, or itl2 = 10000 in a cell with a stored level. The 41 sessions of 18 cell sweeps took 123.3 s wall.
+Every session runs one ngspice thread with itl1 = 500 and itl2 = 500, or itl2 = 10000 in a cell with a stored level. The 44 sessions of 21 cell sweeps took 139.8 s wall.
 
 ## Activation energy and the 150 C ratio
 
@@ -44,6 +46,8 @@ The energy comes from a least-squares line of ln P against 1/T over the accepted
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | no single energy | 0.6629 | 1.148e-09 | 1.193 | 1 |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=0 | no single energy | 0.7437 | 1.671e-09 | 1.161 | 1 |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=1 | no single energy | 0.7059 | 1.976e-09 | 1.174 | 1 |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | A=0 | no single energy | 0.7437 | 1.671e-09 | 1.161 | 1 |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | A=1 | no single energy | 0.7059 | 1.976e-09 | 1.174 | 1 |
 
 ### ss 1.60 V
 
@@ -71,6 +75,8 @@ The energy comes from a least-squares line of ln P against 1/T over the accepted
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | no single energy | 0.6447 | 5.16e-10 | 1.191 | 1 |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=0 | no single energy | 0.7517 | 6.922e-10 | 1.182 | 1 |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=1 | no single energy | 0.7249 | 7.761e-10 | 1.188 | 1 |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | A=0 | no single energy | 0.7517 | 6.922e-10 | 1.182 | 1 |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | A=1 | no single energy | 0.7249 | 7.761e-10 | 1.188 | 1 |
 
 ### ff 1.95 V
 
@@ -98,6 +104,8 @@ The energy comes from a least-squares line of ln P against 1/T over the accepted
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | no single energy | 0.7719 | 7.481e-09 | 1.052 | 1 |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=0 | no single energy | 0.8047 | 1.463e-08 | 1.050 | 1 |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=1 | no single energy | 0.7710 | 2.32e-08 | 1.030 | 1 |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | A=0 | no single energy | 0.8047 | 1.463e-08 | 1.050 | 1 |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | A=1 | no single energy | 0.7710 | 2.32e-08 | 1.030 | 1 |
 
 ## Rejected steps
 
@@ -148,11 +156,11 @@ At every configured corner of a swept process and supply whose temperature is a 
 
 | corner | states | worst difference | verdict |
 | --- | ---: | --- | --- |
-| tt_025C_1v80 | 22 | lpflow_isobufsrc_4 A=1 SLEEP=1 -0.0058%, 0.0012 of the bound | agrees |
+| tt_025C_1v80 | 24 | lpflow_isobufsrc_4 A=1 SLEEP=1 -0.0058%, 0.0012 of the bound | agrees |
 | tt_150C_1v80 | 22 | lpflow_isobufsrckapwr_16 A=1 SLEEP=1 -0.00021%, 4.3e-05 of the bound | agrees |
-| ss_n40C_1v60 | 22 | lpflow_inputiso1p_1 A=0 SLEEP=1 -0.0033%, 0.00065 of the bound | agrees |
+| ss_n40C_1v60 | 24 | lpflow_inputiso1p_1 A=0 SLEEP=1 -0.0033%, 0.00065 of the bound | agrees |
 | ss_150C_1v60 | 22 | lpflow_isobufsrckapwr_16 A=1 SLEEP=1 -0.00014%, 2.8e-05 of the bound | agrees |
-| ff_100C_1v95 | 22 | lpflow_isobufsrckapwr_16 A=1 SLEEP=1 -0.00027%, 5.5e-05 of the bound | agrees |
+| ff_100C_1v95 | 24 | lpflow_isobufsrckapwr_16 A=1 SLEEP=1 -0.00027%, 5.5e-05 of the bound | agrees |
 | ff_150C_1v95 | 22 | lpflow_isobufsrckapwr_16 A=1 SLEEP=1 -0.00029%, 5.9e-05 of the bound | agrees |
 
 ### tt_025C_1v80
@@ -181,6 +189,8 @@ At every configured corner of a swept process and supply whose temperature is a 
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 7.177e-12 | 7.177e-12 | -1.3e-06 | 3.589e-13 | agrees |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 6.341e-12 | 6.341e-12 | -4e-09 | 3.17e-13 | agrees |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 8.993e-12 | 8.993e-12 | -1.1e-09 | 4.497e-13 | agrees |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | A=0 | 6.341e-12 | 6.341e-12 | -4e-09 | 3.17e-13 | agrees |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | A=1 | 8.993e-12 | 8.993e-12 | -1.1e-09 | 4.497e-13 | agrees |
 
 ### tt_150C_1v80
 
@@ -235,6 +245,8 @@ At every configured corner of a swept process and supply whose temperature is a 
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 1.608e-12 | 1.608e-12 | +8.6e-05 | 8.039e-14 | agrees |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 9.706e-13 | 9.706e-13 | +2.3e-09 | 4.853e-14 | agrees |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 1.381e-12 | 1.381e-12 | +6.7e-09 | 6.905e-14 | agrees |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | A=0 | 9.706e-13 | 9.706e-13 | +2.3e-09 | 4.853e-14 | agrees |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | A=1 | 1.381e-12 | 1.381e-12 | +6.7e-09 | 6.905e-14 | agrees |
 
 ### ss_150C_1v60
 
@@ -289,6 +301,8 @@ At every configured corner of a swept process and supply whose temperature is a 
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 5.728e-10 | 5.728e-10 | +6.4e-08 | 2.864e-11 | agrees |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 1.087e-09 | 1.087e-09 | +6.6e-09 | 5.436e-11 | agrees |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 1.514e-09 | 1.514e-09 | -2.2e-08 | 7.572e-11 | agrees |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | A=0 | 1.087e-09 | 1.087e-09 | +6.6e-09 | 5.436e-11 | agrees |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | A=1 | 1.514e-09 | 1.514e-09 | -2.2e-08 | 7.572e-11 | agrees |
 
 ### ff_150C_1v95
 
@@ -323,9 +337,11 @@ The kit's own 100 C table of each process is graded against the sweep's 100 C st
 
 | process | kit corner | graded states | median abs error (%) |
 | --- | --- | ---: | ---: |
-| tt 1.80 V | tt_100C_1v80 | 22 | 94.8 |
-| ss 1.60 V | ss_100C_1v60 | 22 | 99.8 |
-| ff 1.95 V | ff_100C_1v95 | 22 | 94.4 |
+| tt 1.80 V | tt_100C_1v80 | 24 | 94.8 |
+| ss 1.60 V | ss_100C_1v60 | 24 | 99.8 |
+| ff 1.95 V | ff_100C_1v95 | 24 | 94.6 |
+
+Not in the study sample, so not swept and not graded here: lpflow_lsbuf_lh_hl_isowell_tap_2, lpflow_lsbuf_lh_hl_isowell_tap_4, lpflow_lsbuf_lh_isowell_4, lpflow_lsbuf_lh_isowell_tap_2, lpflow_lsbuf_lh_isowell_tap_4.
 
 ### tt_100C_1v80
 
@@ -353,6 +369,8 @@ The kit's own 100 C table of each process is graded against the sweep's 100 C st
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 7.113e-11 | 1.282e-09 | -94.5 | 1 |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 1.203e-10 | 3.914e-10 | -69.3 | 2 |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 1.291e-10 | 2.483e-09 | -94.8 | 1 |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | A=0 | 1.203e-10 | 3.914e-10 | -69.3 | 2 |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | A=1 | 1.291e-10 | 2.483e-09 | -94.8 | 1 |
 
 ### ss_100C_1v60
 
@@ -380,6 +398,8 @@ The kit's own 100 C table of each process is graded against the sweep's 100 C st
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 2.186e-11 | 8.902e-09 | -99.8 | 1 |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 3.633e-11 | 1.154e-08 | -99.7 | 1 |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 3.86e-11 | 1.822e-08 | -99.8 | 1 |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | A=0 | 3.633e-11 | 1.154e-08 | -99.7 | 1 |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | A=1 | 3.86e-11 | 1.822e-08 | -99.8 | 1 |
 
 ### ff_100C_1v95
 
@@ -407,3 +427,5 @@ The kit's own 100 C table of each process is graded against the sweep's 100 C st
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 5.728e-10 | 1.699e-08 | -96.6 | 1 |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 1.087e-09 | 2.169e-08 | -95.0 | 1 |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 1.514e-09 | 3.454e-08 | -95.6 | 1 |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | A=0 | 1.087e-09 | 2.169e-08 | -95.0 | 1 |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | A=1 | 1.514e-09 | 3.454e-08 | -95.6 | 1 |

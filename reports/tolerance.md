@@ -2,6 +2,8 @@
 
 We choose gmin per corner as the lowest candidate at which every state of every cell passes its screen (the screen rule). Each corner below also lists the candidates at which every observation converged, which is the plan's rule, and what that rule would take. reltol, vntol and abstol are the loosest values whose booked state figures move by less than 0.5% when each is tightened tenfold at ss_n40C_1v60, each observation compared on its own, and abstol is held three decades below the smallest resolved pin current. A current that moves by no more than the screening floor (1e-21 A) counts as unmoved. `make study` fails when utdrip.toml holds any setting other than the chosen one.
 
+The chosen settings apply to every cell in every stage. This run took the study sample alone. CI runs the studies on the sample of utdrip.toml (7 of 12 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1. `make all` runs them on every cell. A corner takes the cells of the libraries characterised there.
+
 Made by `make study` (`utdrip study`) on 2026-12-20; the decks and logs are under build/run/study.
 
 ## gmin
@@ -34,6 +36,8 @@ Converged observations out of all observations of each state, and the total leak
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 5/5, 7.201 | 5/5, 7.18 | 5/5, 7.177 | 4/5, 7.177 |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 5/5, 6.367 | 5/5, 6.343 | 5/5, 6.341 | 5/5, 6.341 |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 5/5, 9.019 | 5/5, 8.996 | 5/5, 8.994 | 5/5, 8.993 |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | A=0 | 5/5, 6.367 | 5/5, 6.343 | 5/5, 6.341 | 5/5, 6.341 |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | A=1 | 5/5, 9.019 | 5/5, 8.996 | 5/5, 8.994 | 5/5, 8.993 |
 
 - Every observation converged at: none.
 - Every state passed its screen at: 1e-15 S, 1e-16 S, 1e-17 S, 1e-18 S.
@@ -87,6 +91,8 @@ Observations that did not converge:
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 5/5, 1.626 | 4/5, 1.609 | 5/5, 1.608 | 5/5, 1.608 |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 4/5, 0.991 | 4/5, 0.9726 | 4/5, 0.9707 | 4/5, 0.9706 |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 5/5, 1.401 | 4/5, 1.383 | 4/5, 1.381 | 4/5, 1.381 |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | A=0 | 4/5, 0.991 | 4/5, 0.9726 | 4/5, 0.9707 | 4/5, 0.9706 |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | A=1 | 5/5, 1.401 | 4/5, 1.383 | 4/5, 1.381 | 4/5, 1.381 |
 
 - Every observation converged at: none.
 - Every state passed its screen at: 1e-15 S, 1e-17 S, 1e-18 S.
@@ -100,6 +106,7 @@ Observations that did not converge:
 - 1e-15 S: lpflow_isobufsrckapwr_16 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-15 S: lpflow_isobufsrckapwr_16 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-15 S: lpflow_isobufsrckapwr_16 A=1 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-15 S: lpflow_lsbuf_lh_hl_isowell_tap_1 A=0 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-15 S: lpflow_lsbuf_lh_isowell_tap_1 A=0 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-16 S: lpflow_inputiso1p_1 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-16 S: lpflow_inputiso1p_1 A=0 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
@@ -116,6 +123,8 @@ Observations that did not converge:
 - 1e-16 S: lpflow_isobufsrckapwr_16 A=0 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-16 S: lpflow_isobufsrckapwr_16 A=1 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-16 S: lpflow_isobufsrckapwr_16 A=1 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-16 S: lpflow_lsbuf_lh_hl_isowell_tap_1 A=0 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-16 S: lpflow_lsbuf_lh_hl_isowell_tap_1 A=1 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-16 S: lpflow_lsbuf_lh_isowell_tap_1 A=0 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-16 S: lpflow_lsbuf_lh_isowell_tap_1 A=1 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-17 S: lpflow_inputiso1p_1 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
@@ -131,10 +140,7 @@ Observations that did not converge:
 - 1e-17 S: lpflow_isobufsrc_4 A=1 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-17 S: lpflow_isobufsrckapwr_16 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-17 S: lpflow_isobufsrckapwr_16 A=0 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-17 S: lpflow_isobufsrckapwr_16 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
-- 1e-17 S: lpflow_isobufsrckapwr_16 A=1 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-17 S: lpflow_isobufsrckapwr_16 A=1 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
-- and 20 more
+- and 27 more
 
 ### ff_100C_1v95
 
@@ -162,6 +168,8 @@ Observations that did not converge:
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 5/5, 572.8 | 5/5, 572.8 | 4/5, 572.8 | 4/5, 572.8 |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 5/5, 1087 | 5/5, 1087 | 5/5, 1087 | 5/5, 1087 |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 5/5, 1514 | 5/5, 1514 | 5/5, 1514 | 5/5, 1514 |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | A=0 | 5/5, 1087 | 5/5, 1087 | 5/5, 1087 | 5/5, 1087 |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | A=1 | 5/5, 1514 | 5/5, 1514 | 5/5, 1514 | 5/5, 1514 |
 
 - Every observation converged at: none.
 - Every state passed its screen at: 1e-15 S, 1e-16 S, 1e-17 S, 1e-18 S.
@@ -317,17 +325,17 @@ reltol is offered only at 0.0001 or tighter, ten times under the tightest agreem
 
 | setting | value | worst move of a booked figure (%) | worst move of a raw pin current (%) | observations not converged in both |
 | --- | --- | --- | --- | --- |
-| reltol | 0.0001 | 0.005045 | 2.083 | 20 |
-| reltol | 1e-05 | 0.008354 | 2.537 | 41 |
-| vntol | 1e-06 | 4.544e-06 | 0.5677 | 18 |
-| vntol | 1e-07 | 0 | 0 | 18 |
-| vntol | 1e-08 | 0 | 0 | 18 |
-| vntol | 1e-09 | 2.642e-06 | 2.642e-06 | 18 |
-| abstol | 1e-18 | 0.01273 | 0.8285 | 18 |
-| abstol | 1e-19 | 0.005045 | 2.845 | 18 |
-| abstol | 1e-20 | 0.001763 | 2.212 | 19 |
-| abstol | 1e-21 | 1.161e-05 | 1.475 | 18 |
-| abstol | 1e-22 | 0 | 0 | 21 |
+| reltol | 0.0001 | 0.005045 | 2.083 | 22 |
+| reltol | 1e-05 | 0.008354 | 2.537 | 43 |
+| vntol | 1e-06 | 4.544e-06 | 0.5677 | 20 |
+| vntol | 1e-07 | 0 | 0 | 20 |
+| vntol | 1e-08 | 0 | 0 | 20 |
+| vntol | 1e-09 | 2.642e-06 | 2.642e-06 | 20 |
+| abstol | 1e-18 | 0.01273 | 0.8285 | 20 |
+| abstol | 1e-19 | 0.005045 | 2.845 | 20 |
+| abstol | 1e-20 | 0.001763 | 2.212 | 21 |
+| abstol | 1e-21 | 1.161e-05 | 1.475 | 20 |
+| abstol | 1e-22 | 0 | 0 | 23 |
 
 - reltol: chosen 0.0001, utdrip.toml holds 0.0001.
 - vntol: chosen 1e-06, utdrip.toml holds 1e-06.
