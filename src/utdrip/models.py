@@ -210,7 +210,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="utdrip models")
     parser.add_argument("--config", default=None)
     parser.add_argument("--check", metavar="CORNER",
-                        help="hold the states of every built cell against the whole section")
+                        help="hold the states of the study sample's cells against the whole section")
     parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
     parser.add_argument("--every-cell", action="store_true",
                         help="check every cell, not the study sample")

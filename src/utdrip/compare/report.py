@@ -179,7 +179,7 @@ def not_run(config, expected, ran, study):
     sampled = [cell.short for cell in missing if config.in_sample(cell)]
     if sampled:
         raise ValueError(f"the {study} has no rows of {', '.join(sampled)}, which the study "
-                         f"sample holds; run the study again")
+                         f"sample holds, so the study must be run again")
     return missing
 
 
