@@ -240,7 +240,7 @@ reports/plots holds, per corner, a histogram of log10(utdrip/shipped) with one c
 
 The kit's plain SPICE (libs.ref/sky130_fd_sc_hd/spice) is run through the same states into build/plain and graded beside the extracted netlist in the findings. It gives no drain and source areas, so BSIM4 falls back to its fixed junction saturation current. The written library never uses it.
 
-A plain state that fails its screen is listed in the section with its reason and left ungraded, and the stage goes on. The plain netlist of lsbuf_lh_isowell_4 leaves the lower VGND rail as a floating net (a_424_82#), so its state with A low fails at every shipped corner with X off level (0.49 V at tt against 0 V). That cell is outside the sample, so only `make all` shows this.
+A plain state that fails its screen is listed in the section with its reason and left ungraded, and the stage goes on. The plain netlist of lsbuf_lh_isowell_4 leaves the lower VGND rail as a floating net (a_424_82#), so its states fail with X off level (at tt 0.49 V with A low and 1.55 V with A high), all but A high at ff. That cell is outside the sample, so only `make all` shows this.
 
 ## Proof
 
