@@ -139,12 +139,12 @@ def test_library_with_no_cell_built_is_never_released(tmp_path):
 
 
 @pytest.mark.parametrize("old, new, words", [
-    ('release.section = {released = false, reason = "no cell built yet"}\nleft_out',
+    ('release.section = {released = false, median_pct = 102.5, run = "make compare, 2026-12-20", reason = "kit median 102.5% over the 50% limit"}\nleft_out',
      'release.section = {released = false}\nleft_out', "needs a reason"),
     ('release.named = {released = true}\nrelease.section', 'release.other = {released = true}\nrelease.section',
      "releases other, which is no library"),
-    ('release.named = {released = true}\nrelease.section = {released = false, reason = "no cell built yet"}\n',
-     'released = true\n', "decided per library"),
+    ('release.named = {released = true}\nrelease.section = {released = false, median_pct = 102.5',
+     'released = true\nrelease.section = {released = false, median_pct = 102.5', "decided per library"),
 ])
 def test_release_entries_refused(tmp_path, old, new, words):
     with pytest.raises(ConfigError, match=words):
