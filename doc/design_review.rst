@@ -622,3 +622,53 @@ Finding 33 of the fifth round of the plan's review, with the fix it received her
      - medium
      - ``make states`` and ``make proof`` take CELLS and CORNERS. The states of the named cells are written over their rows of the last run, every other cell's rows kept in configuration order, and a table whose columns differ from the stage's fails. Each [[fault]] of signoff/lpflow.toml and lpflow-hdll.toml proves only the corner its item names, and length_doubled and sleep_mislabelled rerun the states of the one cell and corner they damage.
      - tests/test_states.py::test_one_cell_rerun_keeps_the_other_cells, ::test_one_cell_rerun_over_a_garbled_table_fails; ``signoff run signoff/lpflow.toml`` (faults 6 of 6, 60 s with the clean copy on 2 cores, reports/ci_time.md)
+
+Findings while building the level shifters
+------------------------------------------
+
+Rows 25, 26 and 28 are the findings of the fourth round of the plan's review that the level-shifter family answers. Rows V1 to V4 were found while building it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 34 30
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - 25
+     - lsbuf_lh_isowell_4 can't be extracted (``signoff extract`` stops with the VGND port open), and the kit's SPICE leaves its lower VGND rail as the floating net a_424_82#, so its output does not reach its levels.
+     - high
+     - The cell's [[cell]] entry in signoff/lpflow.toml sets ``joined = ["VGND"]`` and a schematic of our own, schematics/sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4.spice, written by schematics/join_vgnd.py from the kit's SPICE with a_424_82# (nine terminals) named VGND. The extraction matches it, and the cell's figures equal those of lsbuf_lh_isowell_tap_4. The findings list the nets of each kit netlist that the layout does not have, and a_424_82# of this cell is the only one. Its plain netlist fails its states in the plain study, with X at 0.49 V and 1.55 V at tt.
+     - ``make netlists``; tests/test_shifters.py::test_kit_open_rail_found; reports/findings_tt_025C_1v80.md, section Kit netlists against the layout
+   * - 26
+     - The hot configuration's locked list keeps six cells while its libraries would hold every cell built.
+     - high
+     - Each corner's ``release`` table names the libraries characterised there, and the states, capacitance, writer, comparator and proof take the cells of those libraries alone. The 150 C corners characterise the named library, so they hold the six cells and their locked list stays as it is.
+     - tests/test_config.py::test_hot_corners_characterise_the_named_library_alone; ``make states`` (six cells at each 150 C corner, twelve at tt, ss and ff); ``signoff run signoff/lpflow-hot.toml`` (SIGNOFF PASS)
+   * - 28
+     - The CI estimate left out stages that grow with cells: two fault copies reran the whole states stage, and the studies, loadcheck and the hdll studies ran on every cell.
+     - medium-high
+     - The studies run on the sample of [sample] in each configuration (the six named cells and lsbuf_lh_hl_isowell_tap_1), and ``make all`` runs them on every cell. A fault copy reruns the states of the one cell and corner it damages and proves the corner its item names. reports/ci_time.md gives the stage times on 2 cores with the total projected to the whole section.
+     - tests/test_sample.py; reports/ci_time.md, section Projection to the whole section
+   * - V1
+     - With VPWR below VPWRIN, node 0 stayed at the corner's VDD, so the VPB source sat 0.6 V from it and its branch current carried roundoff: the well split missed I(VPB) by 0.17% in every such state, and the points failed.
+     - medium
+     - A states session may put VPWR, and node 0 with it, at another level than the corner's VDD. The VPWRIN study uses it for VPWRIN over VPWR, and every point now closes its split. An output's 1 is checked against the level of its own supply.
+     - ``make lowsupply`` (every VPWRIN point of the three cells passes); reports/findings_tt_025C_1v80.md, section VPWRIN in both directions
+   * - V2
+     - At tt only the section library is written, and it holds level shifters alone: no two-input gate, so neither ABC nor the gate route can map the isolation wrapper onto it.
+     - low
+     - mapcheck maps the wrapper onto the combined characterisation library of such a corner and says so in its line. A library of buffers is read by OpenSTA and Yosys in signoff's liberty check.
+     - tests/test_mapping.py::test_level_shifters_alone_hold_no_two_input_gate; ``make mapcheck``
+   * - V3
+     - A latch in a written library made the gate matcher raise, because its function names its state (IQ), once mapcheck asked every written set for two-input gates.
+     - low
+     - A cell with a latch or ff group is no gate.
+     - tests/test_mapping.py::test_latch_is_no_gate
+   * - V4
+     - report_power on the written library was held to no bound, so a group that OpenSTA counts wrongly on a primary_power pin would show only in the rail views.
+     - medium
+     - The proof holds report_power on the unmodified characterisation library to the instance bound for every cell whose supplies are all primary_power, the VPWRIN and LOWLVPWR shifters among them. The KAPWR cells are named in each proof report as not covered, because OpenSTA drops their backup_power groups.
+     - ``make proof`` (every corner, section Unmodified library against the reference of each report)

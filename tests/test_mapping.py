@@ -172,3 +172,29 @@ def test_level_shifters_alone_hold_no_two_input_gate(config, tmp_path):
     assert mapping.two_input_gates([library_of(config, tmp_path, "shifter", [SHIFTER])]) == []
     assert mapping.two_input_gates([library_of(config, tmp_path, "both", [SHIFTER, ISOBUF])]) == \
         ["ANDNOT"]
+
+
+def test_latch_is_no_gate(tmp_path):
+    # a latch's function names its state, which no gate table can evaluate
+    path = tmp_path / "latch.lib"
+    path.write_text("""library (latch) {
+  cell ("latch_1") {
+    latch ("IQ", "IQN") {
+      enable : "SLEEP_B" ;
+      data_in : "D" ;
+    }
+    pin ("D") {
+      direction : input ;
+    }
+    pin ("SLEEP_B") {
+      direction : input ;
+    }
+    pin ("Q") {
+      direction : output ;
+      function : "IQ" ;
+    }
+  }
+}
+""")
+    assert mapping.cell_functions([path]) == {}
+    assert mapping.two_input_gates([path]) == []

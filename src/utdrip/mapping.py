@@ -38,11 +38,14 @@ GATES = {"AND": lambda a, b: a & b, "NAND": lambda a, b: 1 - (a & b),
 
 
 def cell_functions(libraries):
-    """{cell: (input pins, output pin, function)} of the cells with one output."""
+    """{cell: (input pins, output pin, function)} of the combinational cells with one output;
+    a latch, whose function names its state, is no gate."""
     found = {}
     cells = [cell for library in libraries
              for cell in parse_liberty(Path(library).read_text()).get_groups("cell")]
     for cell in cells:
+        if cell.get_groups("latch") or cell.get_groups("ff"):
+            continue
         inputs, outputs = [], []
         for pin in cell.get_groups("pin"):
             direction = text(pin["direction"])
@@ -207,8 +210,8 @@ def corner_libraries(config, corner):
             raise MappingError(f"{missing[0]} is missing; run 'make lib' first")
         if two_input_gates(written):
             return written, "the libraries written here"
-        why = (f"the characterisation library, because the libraries written here "
-               f"({', '.join(library.name for library in written)}) hold no two-input gate")
+        why = (f"the characterisation library, because the libraries written here, "
+               f"{', '.join(library.name for library in written)}, hold no two-input gate")
     else:
         why = "the characterisation library, because no library is written here"
     name = writer.char_name(config, corner)

@@ -1,3 +1,4 @@
+import dataclasses
 import argparse
 import csv
 import itertools
@@ -272,8 +273,9 @@ def place_alone(config, cell, subckt, netlist_path, vdd):
 
 
 # MEASUREMENT
-def read_observation(block, subckt, nodes, state, vdd, output_pct, place=SINGLE):
-    """nodes: the free nodes of the placed cell."""
+def read_observation(block, subckt, nodes, state, vdd, output_pct, place=SINGLE, highs=None):
+    """nodes: the free nodes of the placed cell; highs: the level of a 1 on an output whose
+    supply is not at VDD."""
     if not block.converged:
         return None, "; ".join(block.failures) or "not converged"
     # a release steps gmin only where Newton iteration fails, so only an op must show it
@@ -300,8 +302,9 @@ def read_observation(block, subckt, nodes, state, vdd, output_pct, place=SINGLE)
             return None, f"{LEVEL_LOST} {name} at {above_ground:.4g} V, expected {level * vdd:g} V"
     for pin, level in state.levels.items():
         above_ground = levels[pin] + vdd
-        if abs(above_ground - level * vdd) > output_pct / 100.0 * vdd:
-            return None, f"{pin} at {above_ground:.4g} V, expected {level * vdd:g} V"
+        expected = level * (highs or {}).get(pin, vdd)
+        if abs(above_ground - expected) > output_pct / 100.0 * vdd:
+            return None, f"{pin} at {above_ground:.4g} V, expected {expected:g} V"
     devices = {}
     for device in subckt.devices:
         record = {}
@@ -346,9 +349,11 @@ class Cellview:
 
     def observe(self, block, state):
         """(observation, booking, reason) of one log block."""
+        highs = {pin: self.levels[self.cell.power_of(pin)] for pin in self.cell.functions
+                 if self.cell.power_of(pin) in (self.levels or {})}
         observation, reason = read_observation(
             block, self.subckt, self.nodes, state, self.corner.vdd, self.settings["output_pct"],
-            self.place)
+            self.place, highs)
         if observation is None:
             return None, None, reason
         pfets = [(booking.bulk_current(observation["devices"][device.name], "p"),
@@ -536,8 +541,9 @@ def tolerances_of(config, overrides=None):
 
 def simulate(config_path, corner_name, cell_names, run_root, gmin, tolerances=None,
              netlists=BUILD / "netlists", resolve_only=False, reuse=False, whole=False,
-             levels=None):
-    """One ngspice session; returns its parsed blocks and seconds taken."""
+             levels=None, vpwr=None):
+    """One ngspice session; returns its parsed blocks and seconds taken. vpwr puts VPWR, and
+    node 0 with it, at another level than the corner's VDD."""
     config = load(config_path)
     if isinstance(cell_names, str):
         cell_names = [cell_names]
@@ -545,6 +551,8 @@ def simulate(config_path, corner_name, cell_names, run_root, gmin, tolerances=No
     for name in cell_names:
         corner, cell, subckt, netlist_path = netlist.prepare(config, corner_name, name, netlists)
         entries.append((cell, subckt, netlist_path))
+    if vpwr is not None:
+        corner = dataclasses.replace(corner, vdd=vpwr)
     deck = build_deck(config, corner, entries, gmin, tolerances_of(config, tolerances),
                       resolve_only, whole, levels)
     kind = ("resolve" if resolve_only else "states") + ("_whole" if whole else "")

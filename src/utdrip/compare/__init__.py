@@ -11,7 +11,7 @@ from ..plots import write_plots
 from . import disagreement, labels, shifters, twins
 from .grade import blank, grade_corner
 from .pgbooking import pg_findings, write_section
-from .report import lowsupply_section, not_run, plain_section, sample_lines, write_findings
+from .report import directions_section, lowsupply_section, not_run, plain_section, sample_lines, write_findings
 
 
 def attach_monitor(rows, figures):
@@ -116,6 +116,12 @@ def main(argv=None):
             missing = not_run(config, lowsupply.shifters(config), {row["cell"] for row in rows},
                               "low-supply study")
             sections.append(lowsupply_section(grade, rows, made, sample_lines(config, missing)))
+        if (config.lowsupply.get("corner") == options.corner
+                and lowsupply.directions(config, corner) and lowsupply.vpwrin_shifters(config)):
+            rows, made = lowsupply.read_directions(options.corner, options.build)
+            missing = not_run(config, lowsupply.vpwrin_shifters(config),
+                              {row["cell"] for row in rows}, "VPWRIN study")
+            sections.append(directions_section(grade, rows, made, sample_lines(config, missing)))
     except (ConfigError, KitError, ValueError, FileNotFoundError) as error:
         print(f"compare: {options.corner}: {error}", file=sys.stderr)
         return 1

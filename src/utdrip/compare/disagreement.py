@@ -279,7 +279,7 @@ def label_part(config, grade, kit, spread):
 
 def booking_part(config, corner, grade):
     lines = ["### Booking", "",
-             f"Whether a shipped cell-state equals one rail's share (VPWR, KAPWR, LOWLVPWR or "
+             f"Whether a shipped cell-state equals one rail's share ({', '.join(SUPPLY_PINS)} or "
              f"VPB at VDD) within ±{BOOKING_PCT:g}% where the total does not.", ""]
     matches, pairs = [], []
     for row in grade.rows:

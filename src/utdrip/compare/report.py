@@ -192,6 +192,39 @@ def sample_lines(config, missing):
     return [" ".join(lines), ""]
 
 
+# VPWRIN IN BOTH DIRECTIONS
+def directions_section(grade, rows, run, scope=()):
+    """The VPWRIN shifters with VPWRIN under VPWR and over it, every rail by state."""
+    kit = {(row["cell"], row["state"]): row for row in grade.rows}
+    lines = ["## VPWRIN in both directions", "",
+             f"Run: `{run}`", "",
+             "The VPWRIN shifters with VPWRIN under VPWR (level up) and over it (level down), A "
+             "high driven at the VPWRIN level and VPB with VPWR. Each supply's power is taken at "
+             "its own level, and a state whose output does not reach its level, or fails its "
+             "screen, is named with its reason. The row at VDD is the state as graded above. A "
+             "study only, never written to the library. Powers in pW, currents in A.", "",
+             *scope,
+             "| cell | state | VPWRIN (V) | VPWR (V) | total | VPWR | VPWRIN | I(VPWRIN) | note |",
+             "| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | --- |"]
+    for row in rows:
+        graded = kit.get((row["cell"], row["state"]))
+        if graded is None:
+            raise ValueError(f"VPWRIN point {row['cell']} {row['state']} has no graded state")
+        passed = row["status"] == "pass"
+        value = (lambda key: float(row[key]) if passed else None)
+        current = f"{float(row['current_VPWRIN_A']):.4g}" if passed else ""
+        lines.append(f"| {short(row['cell'])} | {row['state']} | {float(row['vpwrin_V']):g} "
+                     f"| {float(row['vpwr_V']):g} | {picowatts(value('total_W'))} "
+                     f"| {picowatts(value('power_VPWR_W'))} | {picowatts(value('power_VPWRIN_W'))} "
+                     f"| {current} | {'' if passed else 'fail: ' + row['reason']} |")
+    for key in dict.fromkeys((row["cell"], row["state"]) for row in rows):
+        graded = kit[key]
+        lines.append(f"| {short(key[0])} | {key[1]} | VDD | VDD | {picowatts(graded['total_W'])} "
+                     f"| {picowatts(graded['power_VPWR_W'])} | {picowatts(graded['power_VPWRIN_W'])} "
+                     "| | as graded |")
+    return lines
+
+
 # PLAIN NETLIST STUDY
 def plain_section(grade, plain, scope=()):
     """The kit's plain netlist graded beside the extracted one. A plain state that fails is

@@ -1,21 +1,25 @@
 # utdrip
 
-utdrip measures the state-dependent leakage of six lpflow cells of sky130_fd_sc_hd from their extracted transistor netlists in ngspice, grades the kit's shipped Liberty against those figures, and writes a leakage Liberty of its own that OpenSTA and Yosys read. Every figure in a written file comes from the project's own ngspice runs.
+utdrip measures the state-dependent leakage of the lpflow cells of sky130_fd_sc_hd from their extracted transistor netlists in ngspice, grades the kit's shipped Liberty against those figures, and writes a leakage Liberty of its own that OpenSTA and Yosys read. Every figure in a written file comes from the project's own ngspice runs.
 
-This release characterises the six lpflow cells of sky130_fd_sc_hd (clkinvkapwr_2, isobufsrc_4, inputiso1p_1, isobufsrckapwr_16, the isolation latch inputisolatch_1 and the level shifter lsbuf_lh_isowell_tap_1) at six corners. The kit's own tables miss our figures by a median of 74.1% at tt and 94.4% at ff (`make compare` of 2026-12-20, reports/findings_CORNER.md), so those corners are left out. What is not built yet stands in signoff/pending.
+This release characterises twelve cells. The six cells of the specification (clkinvkapwr_2, isobufsrc_4, inputiso1p_1, isobufsrckapwr_16, the isolation latch inputisolatch_1 and the level shifter lsbuf_lh_isowell_tap_1) are characterised at six corners, and the level-shifter family of the rest of the lpflow section (lsbuf_lh_hl_isowell_tap_1, _2 and _4 on VPWRIN, lsbuf_lh_isowell_tap_2, _4 and lsbuf_lh_isowell_4 on LOWLVPWR) at tt, ss and ff. What is not built yet stands in signoff/pending.
 
-| corner | models | VDD (V) | temperature (C) | kit median | written library |
-| --- | --- | ---: | ---: | --- | --- |
-| tt_025C_1v80 | tt | 1.80 | 25 | 74.1% | none, left out |
-| ss_n40C_1v60 | ss | 1.60 | -40 | 36.6% | utdrip_lpflow_ss_n40C_1v60.lib |
-| ff_100C_1v95 | ff | 1.95 | 100 | 94.4% | none, left out |
-| tt_150C_1v80 | tt | 1.80 | 150 | none, the kit ships no table | utdrip_lpflow_tt_150C_1v80.lib, model extrapolation |
-| ss_150C_1v60 | ss | 1.60 | 150 | none, the kit ships no table | utdrip_lpflow_ss_150C_1v60.lib, model extrapolation |
-| ff_150C_1v95 | ff | 1.95 | 150 | none, the kit ships no table | utdrip_lpflow_ff_150C_1v95.lib, model extrapolation |
+Each corner writes two libraries, each graded against the kit and released on its own kit median (the median of abs(e) over its graded cell-states, at most 50%): the named library of the six cells (utdrip_lpflow_CORNER.lib) and the section library of the rest of the lpflow section (utdrip_lpflow_section_CORNER.lib). A cell belongs to one of them by name in utdrip.toml. The kit medians come from `make compare` of 2026-12-20 (reports/findings_CORNER.md).
+
+| corner | models | VDD (V) | temperature (C) | named: kit median | section: kit median | written libraries |
+| --- | --- | ---: | ---: | --- | --- | --- |
+| tt_025C_1v80 | tt | 1.80 | 25 | 74.1%, left out | 33.7% | utdrip_lpflow_section_tt_025C_1v80.lib |
+| ss_n40C_1v60 | ss | 1.60 | -40 | 36.6% | 102.5%, left out | utdrip_lpflow_ss_n40C_1v60.lib |
+| ff_100C_1v95 | ff | 1.95 | 100 | 94.4%, left out | 95.3%, left out | none |
+| tt_150C_1v80 | tt | 1.80 | 150 | none, the kit ships no table | not characterised | utdrip_lpflow_tt_150C_1v80.lib, model extrapolation |
+| ss_150C_1v60 | ss | 1.60 | 150 | none, the kit ships no table | not characterised | utdrip_lpflow_ss_150C_1v60.lib, model extrapolation |
+| ff_150C_1v95 | ff | 1.95 | 150 | none, the kit ships no table | not characterised | utdrip_lpflow_ff_150C_1v95.lib, model extrapolation |
+
+The level shifters book the current of their input stage and its well to their input supply (VPWRIN or LOWLVPWR). VPWRIN is a primary_power pin, so OpenSTA keeps its groups, and the proof holds report_power on the unmodified library to the instance bound for every cell whose supplies are all primary_power. Each lsbuf_lh_hl_isowell_tap cell has the devices and wiring of the lsbuf_lh_isowell_tap cell of its size and the same figures, as the kit's equal tables say. lsbuf_lh_isowell_4 is extracted with its two VGND rails joined, because the kit's SPICE leaves its lower rail floating (doc/method.md, section Level shifters).
 
 Past 125 C the models are used beyond the range they are trusted at, so every figure at the 150 C corners is a model extrapolation. Their libraries say so in a library-level comment, and their findings, monitor and proof reports say so in the heading. They are signed off by signoff/lpflow-hot.toml, and CI runs it beside signoff/lpflow.toml.
 
-The findings also test why the tt and ff tables miss (doc/method.md, section Kit disagreement study). At ff 21 of the 22 states meet their shipped value only at a median of 152.9 C rather than 100 C, and every state taken there would give a kit median of 51.1%, so the ff tables read as made hotter than their name. At tt only 10 states meet theirs at any temperature (median 54.3 C), and one relabelling passes the search's rule: isobufsrc_4 with A inverted (0.046 against 0.493 decade, kit median 52.2% with it). At ss inputiso1p_1 with SLEEP inverted passes it too (kit median 45.0% with it, against 36.6% as shipped). One shipped state equals a single rail's share: isobufsrckapwr_16 A=0 SLEEP=1 at tt matches its VPWR share within 0.4%, the KAPWR share left out. The hdll ff tables read the same way: 5 of 8 twin states meet theirs at a median of 163.5 C, and there the hdll kit median would be 35.6%. These are findings only, and the kit medians and left-out corners stand as measured.
+The findings also test why the tt and ff tables miss (doc/method.md, section Kit disagreement study), over the states of the cells the temperature study sweeps. At ff 23 of those 24 states meet their shipped value only at a median of 153.6 C rather than 100 C, and every state taken there would give a kit median of 48.0%, so the ff tables read as made hotter than their name. At tt only 10 of 24 states meet theirs at any temperature (median 51.0 C), and one relabelling passes the search's rule: isobufsrc_4 with A inverted (0.046 against 0.493 decade). At ss inputiso1p_1 with SLEEP inverted passes it too (0.249 against 0.997). The medians with a relabelling or a crossing temperature are taken over the graded states of both libraries together. One shipped state equals a single rail's share: isobufsrckapwr_16 A=0 SLEEP=1 at tt matches its VPWR share within 0.4%, the KAPWR share left out. The hdll ff tables read the same way: 5 of 8 twin states meet theirs at a median of 163.5 C, and there the hdll kit median would be 35.6%. These are findings only, and the kit medians and left-out corners stand as measured.
 
 A temperature study sweeps every state of the three processes from -40 C to 175 C at its own supply (`make temperature`, reports/temperature.md). Only 2 of the 66 states fit a single activation energy over -40 to 125 C with R² of 0.99 or more, because GIDL and subthreshold current share most states. The 150 C figure is 0.98 to 1.35 times the extrapolation of a fit over 100 to 125 C, and no state's leakage falls as temperature rises. The kit's own 100 C tables miss the sweep by a median of 94.8% (tt), 99.8% (ss) and 94.4% (ff).
 

@@ -1,35 +1,47 @@
 # Leakage findings at ff_100C_1v95
 
-Run: `python -m utdrip.compare --corner ff_100C_1v95, 2026-12-20 16:49 UTC`
+Run: `python -m utdrip.compare --corner ff_100C_1v95, 2026-12-20 17:49 UTC`
 
 We grade the state leakage measured in ngspice (build/states/ff_100C_1v95.csv) against the shipped Liberty $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_100C_1v95.lib. The error is e = (utdrip − shipped) / shipped, and the digit is the wafer-map code of CMOS Testing for the Student Run Factory (Test 04, NMOS VT wafer map), with 5 within 10%, 4 and 6 within 30%, 3 and 7 within 50%, 2 and 8 within 70% and 1 and 9 beyond. Powers are in pW. A state is graded when it passed the screen and exactly one shipped `when` holds for it. A share marked unresolved in the last column moved by 5% or more between gmin and ten times gmin, so it is a gmin upper bound. Beside it stands the zero-gmin figure I0 = I(g) − (I(10g) − I(g)) / 9, given only where every free node moved by less than 1 mV between the two runs.
 
-| cell | state | utdrip | VPWR | KAPWR | LOWLVPWR | shipped | error (%) | digit | leaking device (W/L um); its monitor figures at VDD | note |
-| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | :---: | --- | --- |
-| lpflow_clkinvkapwr_2 | A=0 | 101.4 | 0 | 101.4 |  | 1771 | -94.3 | 1 | X0 sky130_fd_pr__nfet_01v8 0.42/0.15; Ioff 6.1e-11 A/um, SS 113.3 mV/dec, DIBL 65.7 mV/V |  |
-| lpflow_clkinvkapwr_2 | A=1 | 1431 | 0 | 1431 |  | 16890 | -91.5 | 1 | X2 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
-| lpflow_isobufsrc_4 | A=0 SLEEP=0 | 1982 | 1982 |  |  | 12760 | -84.5 | 1 | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
-| lpflow_isobufsrc_4 | A=0 SLEEP=1 | 184.2 | 184.2 |  |  | 1269 | -85.5 | 1 | X12 sky130_fd_pr__nfet_01v8 0.65/0.15; Ioff 5.93e-11 A/um, SS 116.5 mV/dec, DIBL 68.1 mV/V |  |
-| lpflow_isobufsrc_4 | A=1 SLEEP=0 | 1087 | 1087 |  |  | 25210 | -95.7 | 1 | X14 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
-| lpflow_isobufsrc_4 | A=1 SLEEP=1 | 1588 | 1588 |  |  | 20660 | -92.3 | 1 | X14 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
-| lpflow_inputiso1p_1 | A=0 SLEEP=0 | 580.5 | 580.5 |  |  | 10620 | -94.5 | 1 | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
-| lpflow_inputiso1p_1 | A=0 SLEEP=1 | 148.6 | 148.6 |  |  | 3893 | -96.2 | 1 | X2 sky130_fd_pr__nfet_01v8 0.65/0.15; Ioff 5.93e-11 A/um, SS 116.5 mV/dec, DIBL 68.1 mV/V |  |
-| lpflow_inputiso1p_1 | A=1 SLEEP=0 | 170.7 | 170.7 |  |  | 6883 | -97.5 | 1 | X5 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 9.98e-11 A/um, SS 98.0 mV/dec, DIBL 40.4 mV/V |  |
-| lpflow_inputiso1p_1 | A=1 SLEEP=1 | 105.1 | 105.1 |  |  | 1301 | -91.9 | 1 | X2 sky130_fd_pr__nfet_01v8 0.65/0.15; Ioff 5.93e-11 A/um, SS 116.5 mV/dec, DIBL 68.1 mV/V |  |
-| lpflow_isobufsrckapwr_16 | A=0 SLEEP=0 | 9803 | 1982 | 7821 |  | 48980 | -80.0 | 1 | X53 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
-| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 8005 | 184.2 | 7821 |  | 37490 | -78.6 | 1 | X53 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
-| lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 3803 | 1087 | 2716 |  | 61050 | -93.8 | 1 | X26 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
-| lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 9410 | 1588 | 7821 |  | 56870 | -83.5 | 1 | X26 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
-| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 1391 | 1391 |  |  | 25920 | -94.6 | 1 | X10 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V | level kept in 5 of 5 converged |
-| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 543.8 | 543.8 |  |  | 18480 | -97.1 | 1 | X6 sky130_fd_pr__pfet_01v8_hvt 0.55/0.15; Ioff 1.57e-10 A/um, SS 98.3 mV/dec, DIBL 44.0 mV/V | level kept in 4 of 4 converged |
-| lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1247 | 1247 |  |  | 25940 | -95.2 | 1 | X10 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V | level kept in 5 of 5 converged |
-| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1636 | 1636 |  |  | 27030 | -93.9 | 1 | X10 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V | level kept in 5 of 5 converged |
-| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 480.9 | 480.9 |  |  | 15490 | -96.9 | 1 | X6 sky130_fd_pr__pfet_01v8_hvt 0.55/0.15; Ioff 1.57e-10 A/um, SS 98.3 mV/dec, DIBL 44.0 mV/V | level kept in 5 of 5 converged |
-| lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 572.8 | 572.8 |  |  | 16990 | -96.6 | 1 | X13 sky130_fd_pr__pfet_01v8_hvt 0.55/0.15; Ioff 1.57e-10 A/um, SS 98.3 mV/dec, DIBL 44.0 mV/V | level kept in 4 of 4 converged |
-| lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 1087 | 1035 |  | 51.87 | 21690 | -95.0 | 1 | X11 sky130_fd_pr__pfet_01v8_hvt 0.79/0.15; Ioff 2.05e-10 A/um, SS 98.6 mV/dec, DIBL 74.7 mV/V |  |
-| lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 1514 | 1036 |  | 478.9 | 34540 | -95.6 | 1 | X10 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
+| cell | state | utdrip | VPWR | KAPWR | LOWLVPWR | VPWRIN | shipped | error (%) | digit | leaking device (W/L um); its monitor figures at VDD | note |
+| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | :---: | --- | --- |
+| lpflow_clkinvkapwr_2 | A=0 | 101.4 | 0 | 101.4 |  |  | 1771 | -94.3 | 1 | X0 sky130_fd_pr__nfet_01v8 0.42/0.15; Ioff 6.1e-11 A/um, SS 113.3 mV/dec, DIBL 65.7 mV/V |  |
+| lpflow_clkinvkapwr_2 | A=1 | 1431 | 0 | 1431 |  |  | 16890 | -91.5 | 1 | X2 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
+| lpflow_isobufsrc_4 | A=0 SLEEP=0 | 1982 | 1982 |  |  |  | 12760 | -84.5 | 1 | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
+| lpflow_isobufsrc_4 | A=0 SLEEP=1 | 184.2 | 184.2 |  |  |  | 1269 | -85.5 | 1 | X12 sky130_fd_pr__nfet_01v8 0.65/0.15; Ioff 5.93e-11 A/um, SS 116.5 mV/dec, DIBL 68.1 mV/V |  |
+| lpflow_isobufsrc_4 | A=1 SLEEP=0 | 1087 | 1087 |  |  |  | 25210 | -95.7 | 1 | X14 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
+| lpflow_isobufsrc_4 | A=1 SLEEP=1 | 1588 | 1588 |  |  |  | 20660 | -92.3 | 1 | X14 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
+| lpflow_inputiso1p_1 | A=0 SLEEP=0 | 580.5 | 580.5 |  |  |  | 10620 | -94.5 | 1 | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
+| lpflow_inputiso1p_1 | A=0 SLEEP=1 | 148.6 | 148.6 |  |  |  | 3893 | -96.2 | 1 | X2 sky130_fd_pr__nfet_01v8 0.65/0.15; Ioff 5.93e-11 A/um, SS 116.5 mV/dec, DIBL 68.1 mV/V |  |
+| lpflow_inputiso1p_1 | A=1 SLEEP=0 | 170.7 | 170.7 |  |  |  | 6883 | -97.5 | 1 | X5 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 9.98e-11 A/um, SS 98.0 mV/dec, DIBL 40.4 mV/V |  |
+| lpflow_inputiso1p_1 | A=1 SLEEP=1 | 105.1 | 105.1 |  |  |  | 1301 | -91.9 | 1 | X2 sky130_fd_pr__nfet_01v8 0.65/0.15; Ioff 5.93e-11 A/um, SS 116.5 mV/dec, DIBL 68.1 mV/V |  |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=0 | 9803 | 1982 | 7821 |  |  | 48980 | -80.0 | 1 | X53 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 8005 | 184.2 | 7821 |  |  | 37490 | -78.6 | 1 | X53 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 3803 | 1087 | 2716 |  |  | 61050 | -93.8 | 1 | X26 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 9410 | 1588 | 7821 |  |  | 56870 | -83.5 | 1 | X26 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 1391 | 1391 |  |  |  | 25920 | -94.6 | 1 | X10 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V | level kept in 5 of 5 converged |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 543.8 | 543.8 |  |  |  | 18480 | -97.1 | 1 | X6 sky130_fd_pr__pfet_01v8_hvt 0.55/0.15; Ioff 1.57e-10 A/um, SS 98.3 mV/dec, DIBL 44.0 mV/V | level kept in 4 of 4 converged |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1247 | 1247 |  |  |  | 25940 | -95.2 | 1 | X10 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V | level kept in 5 of 5 converged |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1636 | 1636 |  |  |  | 27030 | -93.9 | 1 | X10 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V | level kept in 5 of 5 converged |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 480.9 | 480.9 |  |  |  | 15490 | -96.9 | 1 | X6 sky130_fd_pr__pfet_01v8_hvt 0.55/0.15; Ioff 1.57e-10 A/um, SS 98.3 mV/dec, DIBL 44.0 mV/V | level kept in 5 of 5 converged |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 572.8 | 572.8 |  |  |  | 16990 | -96.6 | 1 | X13 sky130_fd_pr__pfet_01v8_hvt 0.55/0.15; Ioff 1.57e-10 A/um, SS 98.3 mV/dec, DIBL 44.0 mV/V | level kept in 4 of 4 converged |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 1087 | 1035 |  | 51.87 |  | 21690 | -95.0 | 1 | X11 sky130_fd_pr__pfet_01v8_hvt 0.79/0.15; Ioff 2.05e-10 A/um, SS 98.6 mV/dec, DIBL 74.7 mV/V |  |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 1514 | 1036 |  | 478.9 |  | 34540 | -95.6 | 1 | X10 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | A=0 | 1087 | 1035 |  |  | 51.87 | 21690 | -95.0 | 1 | X11 sky130_fd_pr__pfet_01v8_hvt 0.79/0.15; Ioff 2.05e-10 A/um, SS 98.6 mV/dec, DIBL 74.7 mV/V |  |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | A=1 | 1514 | 1036 |  |  | 478.9 | 34540 | -95.6 | 1 | X10 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | A=0 | 1713 | 1661 |  |  | 51.87 | 23940 | -92.8 | 1 | X9 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | A=1 | 1589 | 1110 |  |  | 478.9 | 36090 | -95.6 | 1 | X13 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | A=0 | 2665 | 2614 |  |  | 51.87 | 27530 | -90.3 | 1 | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | A=1 | 1741 | 1262 |  |  | 478.9 | 39440 | -95.6 | 1 | X15 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
+| lpflow_lsbuf_lh_isowell_tap_2 | A=0 | 1713 | 1661 |  | 51.87 |  | 23940 | -92.8 | 1 | X9 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
+| lpflow_lsbuf_lh_isowell_tap_2 | A=1 | 1589 | 1110 |  | 478.9 |  | 36090 | -95.6 | 1 | X13 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
+| lpflow_lsbuf_lh_isowell_tap_4 | A=0 | 2665 | 2614 |  | 51.87 |  | 27530 | -90.3 | 1 | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
+| lpflow_lsbuf_lh_isowell_tap_4 | A=1 | 1741 | 1262 |  | 478.9 |  | 39440 | -95.6 | 1 | X15 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
+| lpflow_lsbuf_lh_isowell_4 | A=0 | 2665 | 2614 |  | 51.87 |  | 27530 | -90.3 | 1 | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
+| lpflow_lsbuf_lh_isowell_4 | A=1 | 1741 | 1262 |  | 478.9 |  | 39440 | -95.6 | 1 | X15 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
 
-Median of abs(e) over the 22 graded states of every library together: 94.4%. The release is decided per library, on the medians below.
+Median of abs(e) over the 34 graded states of every library together: 94.6%. The release is decided per library, on the medians below.
 
 ## Kit median per library
 
@@ -38,7 +50,7 @@ Each written library is graded and released on its own kit median, the median of
 | library | cells built | graded states | kit median | released here |
 | --- | ---: | ---: | --- | --- |
 | named | 6 of 6 | 22 | 94.4% | no, kit median 94.4% over the 50% limit |
-| section | 0 of 28 | 0 | none, no cell built | no, no cell built yet |
+| section | 6 of 28 | 12 | 95.3% | no, kit median 95.3% over the 50% limit |
 
 | library | cell | graded states | cell median |
 | --- | --- | ---: | ---: |
@@ -48,6 +60,12 @@ Each written library is graded and released on its own kit median, the median of
 | named | lpflow_isobufsrckapwr_16 | 4 | 81.7% |
 | named | lpflow_inputisolatch_1 | 6 | 95.9% |
 | named | lpflow_lsbuf_lh_isowell_tap_1 | 2 | 95.3% |
+| section | lpflow_lsbuf_lh_hl_isowell_tap_1 | 2 | 95.3% |
+| section | lpflow_lsbuf_lh_hl_isowell_tap_2 | 2 | 94.2% |
+| section | lpflow_lsbuf_lh_hl_isowell_tap_4 | 2 | 93.0% |
+| section | lpflow_lsbuf_lh_isowell_tap_2 | 2 | 94.2% |
+| section | lpflow_lsbuf_lh_isowell_tap_4 | 2 | 93.0% |
+| section | lpflow_lsbuf_lh_isowell_4 | 2 | 93.0% |
 
 ## Digit map
 
@@ -61,6 +79,12 @@ One row per cell, states in table order; 0 marks a state that was not graded.
 | lpflow_isobufsrckapwr_16 | 1 1 1 1 |
 | lpflow_inputisolatch_1 | 1 1 1 1 1 1 |
 | lpflow_lsbuf_lh_isowell_tap_1 | 1 1 |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | 1 1 |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | 1 1 |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | 1 1 |
+| lpflow_lsbuf_lh_isowell_tap_2 | 1 1 |
+| lpflow_lsbuf_lh_isowell_tap_4 | 1 1 |
+| lpflow_lsbuf_lh_isowell_4 | 1 1 |
 
 ## Coverage of the shipped when
 
@@ -72,6 +96,12 @@ One row per cell, states in table order; 0 marks a state that was not graded.
 | lpflow_isobufsrckapwr_16 | none | none |
 | lpflow_inputisolatch_1 | none | none |
 | lpflow_lsbuf_lh_isowell_tap_1 | none | none |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | none | none |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | none | none |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | none | none |
+| lpflow_lsbuf_lh_isowell_tap_2 | none | none |
+| lpflow_lsbuf_lh_isowell_tap_4 | none | none |
+| lpflow_lsbuf_lh_isowell_4 | none | none |
 
 ## Cell leakage
 
@@ -85,6 +115,12 @@ The measured mean is left blank for a cell with a state that did not pass.
 | lpflow_isobufsrckapwr_16 | 51100 | 51100 | 7755 |
 | lpflow_inputisolatch_1 | 21640 | 21640 | 978.6 |
 | lpflow_lsbuf_lh_isowell_tap_1 | 28110 | 28110 | 1301 |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | 28110 | 28110 | 1301 |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | 30010 | 30010 | 1651 |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | 33490 | 33490 | 2203 |
+| lpflow_lsbuf_lh_isowell_tap_2 | 30010 | 30010 | 1651 |
+| lpflow_lsbuf_lh_isowell_tap_4 | 33490 | 33490 | 2203 |
+| lpflow_lsbuf_lh_isowell_4 | 33490 | 33490 | 2203 |
 
 ## Supply booking
 
@@ -103,32 +139,47 @@ A state is listed when a supply other than the primary one draws a share that no
 
 The same states measured on the kit's plain SPICE, which gives no drain and source areas, graded against the same shipped values. The written library never uses it.
 
-| cell | state | extracted | plain | plain / extracted | plain error (%) | digit |
-| --- | --- | ---: | ---: | ---: | ---: | :---: |
-| lpflow_clkinvkapwr_2 | A=0 | 101.4 | 100.0 | 0.986 | -94.4 | 1 |
-| lpflow_clkinvkapwr_2 | A=1 | 1431 | 1427 | 0.997 | -91.6 | 1 |
-| lpflow_isobufsrc_4 | A=0 SLEEP=0 | 1982 | 1977 | 0.998 | -84.5 | 1 |
-| lpflow_isobufsrc_4 | A=0 SLEEP=1 | 184.2 | 170.8 | 0.927 | -86.5 | 1 |
-| lpflow_isobufsrc_4 | A=1 SLEEP=0 | 1087 | 1077 | 0.991 | -95.7 | 1 |
-| lpflow_isobufsrc_4 | A=1 SLEEP=1 | 1588 | 1573 | 0.99 | -92.4 | 1 |
-| lpflow_inputiso1p_1 | A=0 SLEEP=0 | 580.5 | 575.6 | 0.991 | -94.6 | 1 |
-| lpflow_inputiso1p_1 | A=0 SLEEP=1 | 148.6 | 143.3 | 0.964 | -96.3 | 1 |
-| lpflow_inputiso1p_1 | A=1 SLEEP=0 | 170.7 | 166.2 | 0.974 | -97.6 | 1 |
-| lpflow_inputiso1p_1 | A=1 SLEEP=1 | 105.1 | 100.1 | 0.952 | -92.3 | 1 |
-| lpflow_isobufsrckapwr_16 | A=0 SLEEP=0 | 9803 | 9786 | 0.998 | -80.0 | 1 |
-| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 8005 | 7980 | 0.997 | -78.7 | 1 |
-| lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 3803 | 3779 | 0.994 | -93.8 | 1 |
-| lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 9410 | 9382 | 0.997 | -83.5 | 1 |
-| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 1391 | 1376 | 0.99 | -94.7 | 1 |
-| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 543.8 | 532.2 | 0.979 | -97.1 | 1 |
-| lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1247 | 1233 | 0.988 | -95.2 | 1 |
-| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1636 | 1623 | 0.992 | -94.0 | 1 |
-| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 480.9 | 468.2 | 0.974 | -97.0 | 1 |
-| lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 572.8 | 559.9 | 0.978 | -96.7 | 1 |
-| lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 1087 | 1074 | 0.987 | -95.0 | 1 |
-| lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 1514 | 1499 | 0.99 | -95.7 | 1 |
+CI runs the studies on the sample of utdrip.toml (7 of 12 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1. `make all` runs them on every cell.
 
-Kit median of the plain netlist: 94.5% (extracted: 94.4%).
+| cell | state | extracted | plain | plain / extracted | plain error (%) | digit | note |
+| --- | --- | ---: | ---: | ---: | ---: | :---: | --- |
+| lpflow_clkinvkapwr_2 | A=0 | 101.4 | 100.0 | 0.986 | -94.4 | 1 |  |
+| lpflow_clkinvkapwr_2 | A=1 | 1431 | 1427 | 0.997 | -91.6 | 1 |  |
+| lpflow_isobufsrc_4 | A=0 SLEEP=0 | 1982 | 1977 | 0.998 | -84.5 | 1 |  |
+| lpflow_isobufsrc_4 | A=0 SLEEP=1 | 184.2 | 170.8 | 0.927 | -86.5 | 1 |  |
+| lpflow_isobufsrc_4 | A=1 SLEEP=0 | 1087 | 1077 | 0.991 | -95.7 | 1 |  |
+| lpflow_isobufsrc_4 | A=1 SLEEP=1 | 1588 | 1573 | 0.99 | -92.4 | 1 |  |
+| lpflow_inputiso1p_1 | A=0 SLEEP=0 | 580.5 | 575.6 | 0.991 | -94.6 | 1 |  |
+| lpflow_inputiso1p_1 | A=0 SLEEP=1 | 148.6 | 143.3 | 0.964 | -96.3 | 1 |  |
+| lpflow_inputiso1p_1 | A=1 SLEEP=0 | 170.7 | 166.2 | 0.974 | -97.6 | 1 |  |
+| lpflow_inputiso1p_1 | A=1 SLEEP=1 | 105.1 | 100.1 | 0.952 | -92.3 | 1 |  |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=0 | 9803 | 9786 | 0.998 | -80.0 | 1 |  |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 8005 | 7980 | 0.997 | -78.7 | 1 |  |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 3803 | 3779 | 0.994 | -93.8 | 1 |  |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 9410 | 9382 | 0.997 | -83.5 | 1 |  |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 1391 | 1376 | 0.99 | -94.7 | 1 |  |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 543.8 | 532.2 | 0.979 | -97.1 | 1 |  |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1247 | 1233 | 0.988 | -95.2 | 1 |  |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1636 | 1623 | 0.992 | -94.0 | 1 |  |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 480.9 | 468.2 | 0.974 | -97.0 | 1 |  |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 572.8 | 559.9 | 0.978 | -96.7 | 1 |  |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 1087 | 1074 | 0.987 | -95.0 | 1 |  |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 1514 | 1499 | 0.99 | -95.7 | 1 |  |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | A=0 | 1087 | 1074 | 0.987 | -95.0 | 1 |  |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | A=1 | 1514 | 1499 | 0.99 | -95.7 | 1 |  |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | A=0 | 1713 | 1701 | 0.993 | -92.9 | 1 |  |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | A=1 | 1589 | 1574 | 0.991 | -95.6 | 1 |  |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | A=0 | 2665 | 2652 | 0.995 | -90.4 | 1 |  |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | A=1 | 1741 | 1725 | 0.99 | -95.6 | 1 |  |
+| lpflow_lsbuf_lh_isowell_tap_2 | A=0 | 1713 | 1701 | 0.993 | -92.9 | 1 |  |
+| lpflow_lsbuf_lh_isowell_tap_2 | A=1 | 1589 | 1574 | 0.991 | -95.6 | 1 |  |
+| lpflow_lsbuf_lh_isowell_tap_4 | A=0 | 2665 | 2652 | 0.995 | -90.4 | 1 |  |
+| lpflow_lsbuf_lh_isowell_tap_4 | A=1 | 1741 | 1725 | 0.99 | -95.6 | 1 |  |
+| lpflow_lsbuf_lh_isowell_4 | A=0 | 2665 |  |  |  |  | fail no accepted observation; op: X at 1.95 V, expected 0 V; op_gmin: X at 1.95 V, expected 0 V; op_src: X at 1.95 V, expected 0 V; settle_low: X at 1.95 V, expected 0 V; settle_high: X at 1.95 V, expected 0 V |
+| lpflow_lsbuf_lh_isowell_4 | A=1 | 1741 | 399.4 | 0.229 | -99.0 | 1 |  |
+
+1 plain states failed and are not graded: lpflow_lsbuf_lh_isowell_4 A=0.
+Kit median of the plain netlist: 94.7% (extracted: 94.6%).
 
 ## Why the shipped values differ
 
@@ -136,10 +187,20 @@ Three explanations are tested from our own runs. None changes what is graded or 
 
 ### Temperature
 
-The temperature at which each state's figure, swept at ff and 1.95 V (reports/temperature.md), meets the shipped value. Between two steps the sweep is read as an Arrhenius line, straight in ln P against 1/T.
+The temperature at which each state's figure, swept at ff and 1.95 V (reports/temperature.md), meets the shipped value. Between two steps the sweep is read as an Arrhenius line, straight in ln P against 1/T. A graded state of a cell that the study did not sweep is listed as not swept, and such a cell must lie outside the study sample. CI runs the studies on the sample of utdrip.toml (7 of 12 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1. `make all` runs them on every cell.
 
 | cell | state | shipped | utdrip at the corner | meets at (C) | note |
 | --- | --- | ---: | ---: | ---: | --- |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | A=0 | 2.394e+04 | 1713 | | not swept, not in the study sample |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | A=1 | 3.609e+04 | 1589 | | not swept, not in the study sample |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | A=0 | 2.753e+04 | 2665 | | not swept, not in the study sample |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | A=1 | 3.944e+04 | 1741 | | not swept, not in the study sample |
+| lpflow_lsbuf_lh_isowell_tap_2 | A=0 | 2.394e+04 | 1713 | | not swept, not in the study sample |
+| lpflow_lsbuf_lh_isowell_tap_2 | A=1 | 3.609e+04 | 1589 | | not swept, not in the study sample |
+| lpflow_lsbuf_lh_isowell_tap_4 | A=0 | 2.753e+04 | 2665 | | not swept, not in the study sample |
+| lpflow_lsbuf_lh_isowell_tap_4 | A=1 | 3.944e+04 | 1741 | | not swept, not in the study sample |
+| lpflow_lsbuf_lh_isowell_4 | A=0 | 2.753e+04 | 2665 | | not swept, not in the study sample |
+| lpflow_lsbuf_lh_isowell_4 | A=1 | 3.944e+04 | 1741 | | not swept, not in the study sample |
 | lpflow_clkinvkapwr_2 | A=0 | 1771 | 101.4 | 174.1 |  |
 | lpflow_clkinvkapwr_2 | A=1 | 1.689e+04 | 1431 | 141.2 |  |
 | lpflow_isobufsrc_4 | A=0 SLEEP=0 | 1.276e+04 | 1982 | 130.5 |  |
@@ -162,22 +223,31 @@ The temperature at which each state's figure, swept at ff and 1.95 V (reports/te
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 1.699e+04 | 572.8 | 168.2 |  |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 2.169e+04 | 1087 | 158.5 |  |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 3.454e+04 | 1514 | 158.3 |  |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | A=0 | 2.169e+04 | 1087 | 158.5 |  |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | A=1 | 3.454e+04 | 1514 | 158.3 |  |
 
-21 of 22 states meet their shipped value, at a median of 152.9 C against the corner's 100 C, spread from 124.9 to 174.1 C (quartiles 138.9 and 166.5 C).
-Every state taken at 152.9 C would give a kit median of 51.1% over 22 states, against 94.4% as measured.
+10 graded states of cells outside the study sample were not swept and are left out of the figures below.
+23 of 24 states meet their shipped value, at a median of 153.6 C against the corner's 100 C, spread from 124.9 to 174.1 C (quartiles 141.2 and 164.8 C).
+Every state taken at 153.6 C would give a kit median of 48.0% over 24 states, against 94.6% as measured.
 
 ### State labels
 
-Each cell's shipped groups relabelled by inverting one input, or by another order of its inputs, scored by the median of abs(log10(utdrip / shipped)) over the cell's states after the cell's common ratio is divided out. A relabelling is reported only when it beats the labels as shipped by more than the largest gain that the same search finds in 200 draws of correctly labelled data (the measured figures as shipped ones, at the cell's common ratio, with seeded log-normal noise of 0.331 decade, the spread at ss_n40C_1v60). Scores and gains are in decades.
+Each cell's shipped groups relabelled by inverting one input, or by another order of its inputs, scored by the median of abs(log10(utdrip / shipped)) over the cell's states after the cell's common ratio is divided out. A relabelling is reported only when it beats the labels as shipped by more than the largest gain that the same search finds in 200 draws of correctly labelled data (the measured figures as shipped ones, at the cell's common ratio, with seeded log-normal noise of 0.269 decade, the spread at ss_n40C_1v60). Scores and gains are in decades.
 
 | cell | as shipped | best relabelling | its score | gain | largest gain on right labels | reported | kit median with it (%) |
 | --- | ---: | --- | ---: | ---: | ---: | --- | ---: |
 | lpflow_clkinvkapwr_2 | 0.085 | A inverted | 1.065 | -0.979 | 0.000 | no |  |
-| lpflow_isobufsrc_4 | 0.153 | SLEEP inverted | 0.320 | -0.167 | 0.350 | no |  |
-| lpflow_inputiso1p_1 | 0.163 | A from SLEEP, SLEEP from A | 0.133 | 0.030 | 0.364 | no |  |
-| lpflow_isobufsrckapwr_16 | 0.055 | A from SLEEP, SLEEP from A | 0.092 | -0.036 | 0.256 | no |  |
-| lpflow_inputisolatch_1 | 0.119 | D from Q, Q from D | 0.119 | 0.000 | 0.251 | no |  |
+| lpflow_isobufsrc_4 | 0.153 | SLEEP inverted | 0.320 | -0.167 | 0.223 | no |  |
+| lpflow_inputiso1p_1 | 0.163 | A from SLEEP, SLEEP from A | 0.133 | 0.030 | 0.282 | no |  |
+| lpflow_isobufsrckapwr_16 | 0.055 | A from SLEEP, SLEEP from A | 0.092 | -0.036 | 0.228 | no |  |
+| lpflow_inputisolatch_1 | 0.119 | D from Q, Q from D | 0.119 | 0.000 | 0.226 | no |  |
 | lpflow_lsbuf_lh_isowell_tap_1 | 0.029 | A inverted | 0.173 | -0.144 | 0.144 | no |  |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | 0.029 | A inverted | 0.173 | -0.144 | 0.144 | no |  |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | 0.105 | A inverted | 0.073 | 0.033 | 0.033 | no |  |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | 0.170 | A inverted | 0.014 | 0.156 | 0.185 | no |  |
+| lpflow_lsbuf_lh_isowell_tap_2 | 0.105 | A inverted | 0.073 | 0.033 | 0.033 | no |  |
+| lpflow_lsbuf_lh_isowell_tap_4 | 0.170 | A inverted | 0.014 | 0.156 | 0.185 | no |  |
+| lpflow_lsbuf_lh_isowell_4 | 0.170 | A inverted | 0.014 | 0.156 | 0.185 | no |  |
 
 No relabelling beats the labels as shipped by more than the search gains on correctly labelled data.
 
@@ -186,3 +256,26 @@ No relabelling beats the labels as shipped by more than the search gains on corr
 Whether a shipped cell-state equals one rail's share (VPWR, KAPWR, LOWLVPWR or VPB at VDD) within ±10% where the total does not.
 
 No shipped state equals a single rail's share within the band while its total misses it.
+
+## Same netlist, same figures?
+
+The kit ships identical leakage for each lsbuf_lh_hl_isowell_tap cell and the lsbuf_lh_isowell_tap cell of the same size. We compare their extracted netlists with VPWRIN renamed LOWLVPWR, and their measured figures state by state, the input supply's share against LOWLVPWR's. Figures are equal when they differ by no more than the solver's reltol (0.0001). Powers in pW.
+
+| HL_LH cell | LH cell | devices | netlists | state | total | LH total | VPWRIN | LH LOWLVPWR | largest difference | equal |
+| --- | --- | ---: | --- | --- | ---: | ---: | ---: | ---: | ---: | --- |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | lpflow_lsbuf_lh_isowell_tap_1 | 16 | same devices and wiring | A=0 | 1087 | 1087 | 51.87 | 51.87 | 0 | yes |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | lpflow_lsbuf_lh_isowell_tap_1 | 16 | same devices and wiring | A=1 | 1514 | 1514 | 478.9 | 478.9 | 0 | yes |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | lpflow_lsbuf_lh_isowell_tap_2 | 18 | same devices and wiring | A=0 | 1713 | 1713 | 51.87 | 51.87 | 0 | yes |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | lpflow_lsbuf_lh_isowell_tap_2 | 18 | same devices and wiring | A=1 | 1589 | 1589 | 478.9 | 478.9 | 0 | yes |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | lpflow_lsbuf_lh_isowell_tap_4 | 22 | same devices and wiring | A=0 | 2665 | 2665 | 51.87 | 51.87 | 0 | yes |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | lpflow_lsbuf_lh_isowell_tap_4 | 22 | same devices and wiring | A=1 | 1741 | 1741 | 478.9 | 478.9 | 0 | yes |
+
+## Kit netlists against the layout
+
+Nets of the kit's plain SPICE that the extracted layout does not have, cell by cell. The extraction takes its net names from the schematic it is matched against, so a net listed here is one the layout joins to another.
+
+| cell | kit nets not in the layout |
+| --- | --- |
+| lpflow_lsbuf_lh_isowell_4 | a_424_82 |
+
+lsbuf_lh_isowell_4 is a double-height cell whose two VGND rails are joined only by the block's grid. The kit's SPICE names the lower rail a_424_82#, a net that reaches no port, so the output stage's n-channel sources float and, simulated as shipped, X does not reach its levels. We extract the layout with the rails joined (`joined = ["VGND"]`) against a schematic in which that net is VGND, generated by schematics/join_vgnd.py.

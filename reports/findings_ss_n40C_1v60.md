@@ -1,35 +1,47 @@
 # Leakage findings at ss_n40C_1v60
 
-Run: `python -m utdrip.compare --corner ss_n40C_1v60, 2026-12-20 16:49 UTC`
+Run: `python -m utdrip.compare --corner ss_n40C_1v60, 2026-12-20 17:49 UTC`
 
 We grade the state leakage measured in ngspice (build/states/ss_n40C_1v60.csv) against the shipped Liberty $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v60.lib. The error is e = (utdrip − shipped) / shipped, and the digit is the wafer-map code of CMOS Testing for the Student Run Factory (Test 04, NMOS VT wafer map), with 5 within 10%, 4 and 6 within 30%, 3 and 7 within 50%, 2 and 8 within 70% and 1 and 9 beyond. Powers are in pW. A state is graded when it passed the screen and exactly one shipped `when` holds for it. A share marked unresolved in the last column moved by 5% or more between gmin and ten times gmin, so it is a gmin upper bound. Beside it stands the zero-gmin figure I0 = I(g) − (I(10g) − I(g)) / 9, given only where every free node moved by less than 1 mV between the two runs.
 
-| cell | state | utdrip | VPWR | KAPWR | LOWLVPWR | shipped | error (%) | digit | leaking device (W/L um); its monitor figures at VDD | note |
-| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | :---: | --- | --- |
-| lpflow_clkinvkapwr_2 | A=0 | 0.000005722 | 0 | 0.000005722 |  | 0.08864 | -100.0 | 1 | X0 sky130_fd_pr__nfet_01v8 0.42/0.15; Ioff 4.35e-19 A/um, SS 58.1 mV/dec, DIBL 37.2 mV/V | unresolved KAPWR, zero-gmin KAPWR 0.0000006025 |
-| lpflow_clkinvkapwr_2 | A=1 | 1.231 | 0 | 1.231 |  | 1.531 | -19.6 | 4 | X2 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
-| lpflow_isobufsrc_4 | A=0 SLEEP=0 | 1.642 | 1.642 |  |  | 2.041 | -19.6 | 4 | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
-| lpflow_isobufsrc_4 | A=0 SLEEP=1 | 1.642 | 1.642 |  |  | 2.038 | -19.4 | 4 | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
-| lpflow_isobufsrc_4 | A=1 SLEEP=0 | 0.4111 | 0.4111 |  |  | 0.6662 | -38.3 | 3 | X14 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
-| lpflow_isobufsrc_4 | A=1 SLEEP=1 | 0.4143 | 0.4143 |  |  | 0.6355 | -34.8 | 3 | X14 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
-| lpflow_inputiso1p_1 | A=0 SLEEP=0 | 0.4104 | 0.4104 |  |  | 0.6278 | -34.6 | 3 | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
-| lpflow_inputiso1p_1 | A=0 SLEEP=1 | 0.001368 | 0.001368 |  |  | 0.02003 | -93.2 | 1 | X5 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 9.57e-21 A/um, SS 60.6 mV/dec, DIBL 28.3 mV/V |  |
-| lpflow_inputiso1p_1 | A=1 SLEEP=0 | 0.9497 | 0.9497 |  |  | 0.01934 | +4809.5 | 9 | X5 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 9.57e-21 A/um, SS 60.6 mV/dec, DIBL 28.3 mV/V |  |
-| lpflow_inputiso1p_1 | A=1 SLEEP=1 | 0.9497 | 0.9497 |  |  | 0.01471 | +6354.6 | 9 | X5 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 9.57e-21 A/um, SS 60.6 mV/dec, DIBL 28.3 mV/V |  |
-| lpflow_isobufsrckapwr_16 | A=0 SLEEP=0 | 8.208 | 1.642 | 6.566 |  | 10.49 | -21.7 | 4 | X15 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
-| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 8.208 | 1.642 | 6.566 |  | 10.48 | -21.7 | 4 | X49 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
-| lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 2.053 | 0.4111 | 1.642 |  | 4.258 | -51.8 | 2 | X26 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
-| lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 6.980 | 0.4143 | 6.566 |  | 9.081 | -23.1 | 4 | X26 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
-| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 1.478 | 1.478 |  |  | 1.698 | -13.0 | 4 | X6 sky130_fd_pr__pfet_01v8_hvt 0.55/0.15; Ioff 1.49e-20 A/um, SS 60.6 mV/dec, DIBL 38.9 mV/V | level kept in 5 of 5 converged |
-| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 1.608 | 1.608 |  |  | 0.6617 | +143.0 | 9 | X2 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 9.57e-21 A/um, SS 60.6 mV/dec, DIBL 28.3 mV/V | level kept in 4 of 4 converged |
-| lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1.478 | 1.478 |  |  | 1.697 | -12.9 | 4 | X13 sky130_fd_pr__pfet_01v8_hvt 0.55/0.15; Ioff 1.49e-20 A/um, SS 60.6 mV/dec, DIBL 38.9 mV/V | level kept in 5 of 5 converged |
-| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1.478 | 1.478 |  |  | 1.762 | -16.1 | 4 | X6 sky130_fd_pr__pfet_01v8_hvt 0.55/0.15; Ioff 1.49e-20 A/um, SS 60.6 mV/dec, DIBL 38.9 mV/V | level kept in 5 of 5 converged |
-| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 1.608 | 1.608 |  |  | 0.6603 | +143.5 | 9 | X2 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 9.57e-21 A/um, SS 60.6 mV/dec, DIBL 28.3 mV/V | level kept in 5 of 5 converged |
-| lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 1.608 | 1.608 |  |  | 0.6859 | +134.4 | 9 | X14 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 9.57e-21 A/um, SS 60.6 mV/dec, DIBL 28.3 mV/V | level kept in 5 of 5 converged |
-| lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 0.9706 | 0.9706 |  | 0.000002876 | 0.1262 | +669.1 | 9 | X11 sky130_fd_pr__pfet_01v8_hvt 0.79/0.15; Ioff 1.07e-20 A/um, SS 60.3 mV/dec, DIBL 42.1 mV/V | unresolved LOWLVPWR, zero-gmin LOWLVPWR 0.0000003162 |
-| lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 1.381 | 0.9706 |  | 0.4104 | 0.6235 | +121.5 | 9 | X13 sky130_fd_pr__pfet_01v8_hvt 0.79/0.15; Ioff 1.07e-20 A/um, SS 60.3 mV/dec, DIBL 42.1 mV/V |  |
+| cell | state | utdrip | VPWR | KAPWR | LOWLVPWR | VPWRIN | shipped | error (%) | digit | leaking device (W/L um); its monitor figures at VDD | note |
+| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | :---: | --- | --- |
+| lpflow_clkinvkapwr_2 | A=0 | 0.000005722 | 0 | 0.000005722 |  |  | 0.08864 | -100.0 | 1 | X0 sky130_fd_pr__nfet_01v8 0.42/0.15; Ioff 4.35e-19 A/um, SS 58.1 mV/dec, DIBL 37.2 mV/V | unresolved KAPWR, zero-gmin KAPWR 0.0000006025 |
+| lpflow_clkinvkapwr_2 | A=1 | 1.231 | 0 | 1.231 |  |  | 1.531 | -19.6 | 4 | X2 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
+| lpflow_isobufsrc_4 | A=0 SLEEP=0 | 1.642 | 1.642 |  |  |  | 2.041 | -19.6 | 4 | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
+| lpflow_isobufsrc_4 | A=0 SLEEP=1 | 1.642 | 1.642 |  |  |  | 2.038 | -19.4 | 4 | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
+| lpflow_isobufsrc_4 | A=1 SLEEP=0 | 0.4111 | 0.4111 |  |  |  | 0.6662 | -38.3 | 3 | X14 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
+| lpflow_isobufsrc_4 | A=1 SLEEP=1 | 0.4143 | 0.4143 |  |  |  | 0.6355 | -34.8 | 3 | X14 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
+| lpflow_inputiso1p_1 | A=0 SLEEP=0 | 0.4104 | 0.4104 |  |  |  | 0.6278 | -34.6 | 3 | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
+| lpflow_inputiso1p_1 | A=0 SLEEP=1 | 0.001368 | 0.001368 |  |  |  | 0.02003 | -93.2 | 1 | X5 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 9.57e-21 A/um, SS 60.6 mV/dec, DIBL 28.3 mV/V |  |
+| lpflow_inputiso1p_1 | A=1 SLEEP=0 | 0.9497 | 0.9497 |  |  |  | 0.01934 | +4809.5 | 9 | X5 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 9.57e-21 A/um, SS 60.6 mV/dec, DIBL 28.3 mV/V |  |
+| lpflow_inputiso1p_1 | A=1 SLEEP=1 | 0.9497 | 0.9497 |  |  |  | 0.01471 | +6354.6 | 9 | X5 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 9.57e-21 A/um, SS 60.6 mV/dec, DIBL 28.3 mV/V |  |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=0 | 8.208 | 1.642 | 6.566 |  |  | 10.49 | -21.7 | 4 | X15 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 8.208 | 1.642 | 6.566 |  |  | 10.48 | -21.7 | 4 | X49 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 2.053 | 0.4111 | 1.642 |  |  | 4.258 | -51.8 | 2 | X26 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 6.980 | 0.4143 | 6.566 |  |  | 9.081 | -23.1 | 4 | X26 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 1.478 | 1.478 |  |  |  | 1.698 | -13.0 | 4 | X6 sky130_fd_pr__pfet_01v8_hvt 0.55/0.15; Ioff 1.49e-20 A/um, SS 60.6 mV/dec, DIBL 38.9 mV/V | level kept in 5 of 5 converged |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 1.608 | 1.608 |  |  |  | 0.6617 | +143.0 | 9 | X2 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 9.57e-21 A/um, SS 60.6 mV/dec, DIBL 28.3 mV/V | level kept in 4 of 4 converged |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1.478 | 1.478 |  |  |  | 1.697 | -12.9 | 4 | X13 sky130_fd_pr__pfet_01v8_hvt 0.55/0.15; Ioff 1.49e-20 A/um, SS 60.6 mV/dec, DIBL 38.9 mV/V | level kept in 5 of 5 converged |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1.478 | 1.478 |  |  |  | 1.762 | -16.1 | 4 | X6 sky130_fd_pr__pfet_01v8_hvt 0.55/0.15; Ioff 1.49e-20 A/um, SS 60.6 mV/dec, DIBL 38.9 mV/V | level kept in 5 of 5 converged |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 1.608 | 1.608 |  |  |  | 0.6603 | +143.5 | 9 | X2 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 9.57e-21 A/um, SS 60.6 mV/dec, DIBL 28.3 mV/V | level kept in 5 of 5 converged |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 1.608 | 1.608 |  |  |  | 0.6859 | +134.4 | 9 | X14 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 9.57e-21 A/um, SS 60.6 mV/dec, DIBL 28.3 mV/V | level kept in 5 of 5 converged |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 0.9706 | 0.9706 |  | 0.000002876 |  | 0.1262 | +669.1 | 9 | X11 sky130_fd_pr__pfet_01v8_hvt 0.79/0.15; Ioff 1.07e-20 A/um, SS 60.3 mV/dec, DIBL 42.1 mV/V | unresolved LOWLVPWR, zero-gmin LOWLVPWR 0.0000003162 |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 1.381 | 0.9706 |  | 0.4104 |  | 0.6235 | +121.5 | 9 | X13 sky130_fd_pr__pfet_01v8_hvt 0.79/0.15; Ioff 1.07e-20 A/um, SS 60.3 mV/dec, DIBL 42.1 mV/V |  |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | A=0 | 0.9706 | 0.9706 |  |  | 0.000002876 | 0.1262 | +669.1 | 9 | X11 sky130_fd_pr__pfet_01v8_hvt 0.79/0.15; Ioff 1.07e-20 A/um, SS 60.3 mV/dec, DIBL 42.1 mV/V | unresolved VPWRIN, zero-gmin VPWRIN 0.0000003162 |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | A=1 | 1.381 | 0.9706 |  |  | 0.4104 | 0.6235 | +121.5 | 9 | X13 sky130_fd_pr__pfet_01v8_hvt 0.79/0.15; Ioff 1.07e-20 A/um, SS 60.3 mV/dec, DIBL 42.1 mV/V |  |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | A=0 | 1.306 | 1.306 |  |  | 0.000002876 | 1.141 | +14.5 | 6 | X14 sky130_fd_pr__pfet_01v8_hvt 0.79/0.15; Ioff 1.07e-20 A/um, SS 60.3 mV/dec, DIBL 42.1 mV/V | unresolved VPWRIN, zero-gmin VPWRIN 0.0000003162 |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | A=1 | 1.381 | 0.9706 |  |  | 0.4104 | 0.6416 | +115.2 | 9 | X15 sky130_fd_pr__pfet_01v8_hvt 0.79/0.15; Ioff 1.07e-20 A/um, SS 60.3 mV/dec, DIBL 42.1 mV/V |  |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | A=0 | 2.127 | 2.127 |  |  | 0.000002876 | 2.157 | -1.4 | 5 | X16 sky130_fd_pr__pfet_01v8_hvt 0.79/0.15; Ioff 1.07e-20 A/um, SS 60.3 mV/dec, DIBL 42.1 mV/V | unresolved VPWRIN, zero-gmin VPWRIN 0.0000003162 |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | A=1 | 1.381 | 0.9708 |  |  | 0.4104 | 0.6820 | +102.5 | 9 | X18 sky130_fd_pr__pfet_01v8_hvt 0.79/0.15; Ioff 1.07e-20 A/um, SS 60.3 mV/dec, DIBL 42.1 mV/V |  |
+| lpflow_lsbuf_lh_isowell_tap_2 | A=0 | 1.306 | 1.306 |  | 0.000002876 |  | 1.141 | +14.5 | 6 | X14 sky130_fd_pr__pfet_01v8_hvt 0.79/0.15; Ioff 1.07e-20 A/um, SS 60.3 mV/dec, DIBL 42.1 mV/V | unresolved LOWLVPWR, zero-gmin LOWLVPWR 0.0000003162 |
+| lpflow_lsbuf_lh_isowell_tap_2 | A=1 | 1.381 | 0.9706 |  | 0.4104 |  | 0.6416 | +115.2 | 9 | X15 sky130_fd_pr__pfet_01v8_hvt 0.79/0.15; Ioff 1.07e-20 A/um, SS 60.3 mV/dec, DIBL 42.1 mV/V |  |
+| lpflow_lsbuf_lh_isowell_tap_4 | A=0 | 2.127 | 2.127 |  | 0.000002876 |  | 2.157 | -1.4 | 5 | X16 sky130_fd_pr__pfet_01v8_hvt 0.79/0.15; Ioff 1.07e-20 A/um, SS 60.3 mV/dec, DIBL 42.1 mV/V | unresolved LOWLVPWR, zero-gmin LOWLVPWR 0.0000003162 |
+| lpflow_lsbuf_lh_isowell_tap_4 | A=1 | 1.381 | 0.9708 |  | 0.4104 |  | 0.6820 | +102.5 | 9 | X18 sky130_fd_pr__pfet_01v8_hvt 0.79/0.15; Ioff 1.07e-20 A/um, SS 60.3 mV/dec, DIBL 42.1 mV/V |  |
+| lpflow_lsbuf_lh_isowell_4 | A=0 | 2.127 | 2.127 |  | 0.000002876 |  | 2.154 | -1.3 | 5 | X16 sky130_fd_pr__pfet_01v8_hvt 0.79/0.15; Ioff 1.07e-20 A/um, SS 60.3 mV/dec, DIBL 42.1 mV/V | unresolved LOWLVPWR, zero-gmin LOWLVPWR 0.0000003162 |
+| lpflow_lsbuf_lh_isowell_4 | A=1 | 1.381 | 0.9708 |  | 0.4104 |  | 0.6794 | +103.3 | 9 | X18 sky130_fd_pr__pfet_01v8_hvt 0.79/0.15; Ioff 1.07e-20 A/um, SS 60.3 mV/dec, DIBL 42.1 mV/V |  |
 
-Median of abs(e) over the 22 graded states of every library together: 36.6%. The release is decided per library, on the medians below.
+Median of abs(e) over the 34 graded states of every library together: 45.0%. The release is decided per library, on the medians below.
 
 ## Kit median per library
 
@@ -38,7 +50,7 @@ Each written library is graded and released on its own kit median, the median of
 | library | cells built | graded states | kit median | released here |
 | --- | ---: | ---: | --- | --- |
 | named | 6 of 6 | 22 | 36.6% | yes |
-| section | 0 of 28 | 0 | none, no cell built | no, no cell built yet |
+| section | 6 of 28 | 12 | 102.5% | no, kit median 102.5% over the 50% limit |
 
 | library | cell | graded states | cell median |
 | --- | --- | ---: | ---: |
@@ -48,6 +60,12 @@ Each written library is graded and released on its own kit median, the median of
 | named | lpflow_isobufsrckapwr_16 | 4 | 22.4% |
 | named | lpflow_inputisolatch_1 | 6 | 75.3% |
 | named | lpflow_lsbuf_lh_isowell_tap_1 | 2 | 395.3% |
+| section | lpflow_lsbuf_lh_hl_isowell_tap_1 | 2 | 395.3% |
+| section | lpflow_lsbuf_lh_hl_isowell_tap_2 | 2 | 64.9% |
+| section | lpflow_lsbuf_lh_hl_isowell_tap_4 | 2 | 51.9% |
+| section | lpflow_lsbuf_lh_isowell_tap_2 | 2 | 64.9% |
+| section | lpflow_lsbuf_lh_isowell_tap_4 | 2 | 51.9% |
+| section | lpflow_lsbuf_lh_isowell_4 | 2 | 52.3% |
 
 ## Digit map
 
@@ -61,6 +79,12 @@ One row per cell, states in table order; 0 marks a state that was not graded.
 | lpflow_isobufsrckapwr_16 | 4 4 2 4 |
 | lpflow_inputisolatch_1 | 4 9 4 4 9 9 |
 | lpflow_lsbuf_lh_isowell_tap_1 | 9 9 |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | 9 9 |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | 6 9 |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | 5 9 |
+| lpflow_lsbuf_lh_isowell_tap_2 | 6 9 |
+| lpflow_lsbuf_lh_isowell_tap_4 | 5 9 |
+| lpflow_lsbuf_lh_isowell_4 | 5 9 |
 
 ## Coverage of the shipped when
 
@@ -72,6 +96,12 @@ One row per cell, states in table order; 0 marks a state that was not graded.
 | lpflow_isobufsrckapwr_16 | none | none |
 | lpflow_inputisolatch_1 | none | none |
 | lpflow_lsbuf_lh_isowell_tap_1 | none | none |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | none | none |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | none | none |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | none | none |
+| lpflow_lsbuf_lh_isowell_tap_2 | none | none |
+| lpflow_lsbuf_lh_isowell_tap_4 | none | none |
+| lpflow_lsbuf_lh_isowell_4 | none | none |
 
 ## Cell leakage
 
@@ -85,6 +115,12 @@ The measured mean is left blank for a cell with a state that did not pass.
 | lpflow_isobufsrckapwr_16 | 8.578 | 8.578 | 6.362 |
 | lpflow_inputisolatch_1 | 1.194 | 1.194 | 1.543 |
 | lpflow_lsbuf_lh_isowell_tap_1 | 0.3749 | 0.3749 | 1.176 |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | 0.3749 | 0.3749 | 1.176 |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | 0.8911 | 0.8911 | 1.344 |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | 1.419 | 1.419 | 1.754 |
+| lpflow_lsbuf_lh_isowell_tap_2 | 0.8911 | 0.8911 | 1.344 |
+| lpflow_lsbuf_lh_isowell_tap_4 | 1.419 | 1.419 | 1.754 |
+| lpflow_lsbuf_lh_isowell_4 | 1.417 | 1.417 | 1.754 |
 
 ## Supply booking
 
@@ -103,32 +139,47 @@ A state is listed when a supply other than the primary one draws a share that no
 
 The same states measured on the kit's plain SPICE, which gives no drain and source areas, graded against the same shipped values. The written library never uses it.
 
-| cell | state | extracted | plain | plain / extracted | plain error (%) | digit |
-| --- | --- | ---: | ---: | ---: | ---: | :---: |
-| lpflow_clkinvkapwr_2 | A=0 | 0.000005722 | 0.03201 | 5.59e+03 | -63.9 | 2 |
-| lpflow_clkinvkapwr_2 | A=1 | 1.231 | 1.279 | 1.04 | -16.5 | 4 |
-| lpflow_isobufsrc_4 | A=0 SLEEP=0 | 1.642 | 1.722 | 1.05 | -15.6 | 4 |
-| lpflow_isobufsrc_4 | A=0 SLEEP=1 | 1.642 | 1.722 | 1.05 | -15.5 | 4 |
-| lpflow_isobufsrc_4 | A=1 SLEEP=0 | 0.4111 | 0.5551 | 1.35 | -16.7 | 4 |
-| lpflow_isobufsrc_4 | A=1 SLEEP=1 | 0.4143 | 0.6194 | 1.5 | -2.5 | 5 |
-| lpflow_inputiso1p_1 | A=0 SLEEP=0 | 0.4104 | 0.4584 | 1.12 | -27.0 | 4 |
-| lpflow_inputiso1p_1 | A=0 SLEEP=1 | 0.001368 | 0.06444 | 47.1 | +221.7 | 9 |
-| lpflow_inputiso1p_1 | A=1 SLEEP=0 | 0.9497 | 0.9817 | 1.03 | +4974.9 | 9 |
-| lpflow_inputiso1p_1 | A=1 SLEEP=1 | 0.9497 | 0.9817 | 1.03 | +6572.0 | 9 |
-| lpflow_isobufsrckapwr_16 | A=0 SLEEP=0 | 8.208 | 8.608 | 1.05 | -17.9 | 4 |
-| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 8.208 | 8.608 | 1.05 | -17.9 | 4 |
-| lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 2.053 | 2.517 | 1.23 | -40.9 | 3 |
-| lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 6.980 | 7.506 | 1.08 | -17.4 | 4 |
-| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 1.478 | 1.606 | 1.09 | -5.4 | 5 |
-| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 1.608 | 1.735 | 1.08 | +162.2 | 9 |
-| lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1.478 | 1.606 | 1.09 | -5.4 | 5 |
-| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1.478 | 1.606 | 1.09 | -8.9 | 5 |
-| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 1.608 | 1.735 | 1.08 | +162.8 | 9 |
-| lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 1.608 | 1.735 | 1.08 | +153.0 | 9 |
-| lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 0.9706 | 1.099 | 1.13 | +770.5 | 9 |
-| lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 1.381 | 1.509 | 1.09 | +142.0 | 9 |
+CI runs the studies on the sample of utdrip.toml (7 of 12 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1. `make all` runs them on every cell.
 
-Kit median of the plain netlist: 22.5% (extracted: 36.6%).
+| cell | state | extracted | plain | plain / extracted | plain error (%) | digit | note |
+| --- | --- | ---: | ---: | ---: | ---: | :---: | --- |
+| lpflow_clkinvkapwr_2 | A=0 | 0.000005722 | 0.03201 | 5.59e+03 | -63.9 | 2 |  |
+| lpflow_clkinvkapwr_2 | A=1 | 1.231 | 1.279 | 1.04 | -16.5 | 4 |  |
+| lpflow_isobufsrc_4 | A=0 SLEEP=0 | 1.642 | 1.722 | 1.05 | -15.6 | 4 |  |
+| lpflow_isobufsrc_4 | A=0 SLEEP=1 | 1.642 | 1.722 | 1.05 | -15.5 | 4 |  |
+| lpflow_isobufsrc_4 | A=1 SLEEP=0 | 0.4111 | 0.5551 | 1.35 | -16.7 | 4 |  |
+| lpflow_isobufsrc_4 | A=1 SLEEP=1 | 0.4143 | 0.6194 | 1.5 | -2.5 | 5 |  |
+| lpflow_inputiso1p_1 | A=0 SLEEP=0 | 0.4104 | 0.4584 | 1.12 | -27.0 | 4 |  |
+| lpflow_inputiso1p_1 | A=0 SLEEP=1 | 0.001368 | 0.06444 | 47.1 | +221.7 | 9 |  |
+| lpflow_inputiso1p_1 | A=1 SLEEP=0 | 0.9497 | 0.9817 | 1.03 | +4974.9 | 9 |  |
+| lpflow_inputiso1p_1 | A=1 SLEEP=1 | 0.9497 | 0.9817 | 1.03 | +6572.0 | 9 |  |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=0 | 8.208 | 8.608 | 1.05 | -17.9 | 4 |  |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 8.208 | 8.608 | 1.05 | -17.9 | 4 |  |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 2.053 | 2.517 | 1.23 | -40.9 | 3 |  |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 6.980 | 7.506 | 1.08 | -17.4 | 4 |  |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 1.478 | 1.606 | 1.09 | -5.4 | 5 |  |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 1.608 | 1.735 | 1.08 | +162.2 | 9 |  |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1.478 | 1.606 | 1.09 | -5.4 | 5 |  |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1.478 | 1.606 | 1.09 | -8.9 | 5 |  |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 1.608 | 1.735 | 1.08 | +162.8 | 9 |  |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 1.608 | 1.735 | 1.08 | +153.0 | 9 |  |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 0.9706 | 1.099 | 1.13 | +770.5 | 9 |  |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 1.381 | 1.509 | 1.09 | +142.0 | 9 |  |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | A=0 | 0.9706 | 1.099 | 1.13 | +770.5 | 9 |  |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | A=1 | 1.381 | 1.509 | 1.09 | +142.0 | 9 |  |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | A=0 | 1.306 | 1.450 | 1.11 | +27.2 | 6 |  |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | A=1 | 1.381 | 1.525 | 1.1 | +137.7 | 9 |  |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | A=0 | 2.127 | 2.303 | 1.08 | +6.8 | 5 |  |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | A=1 | 1.381 | 1.557 | 1.13 | +128.3 | 9 |  |
+| lpflow_lsbuf_lh_isowell_tap_2 | A=0 | 1.306 | 1.450 | 1.11 | +27.2 | 6 |  |
+| lpflow_lsbuf_lh_isowell_tap_2 | A=1 | 1.381 | 1.525 | 1.1 | +137.7 | 9 |  |
+| lpflow_lsbuf_lh_isowell_tap_4 | A=0 | 2.127 | 2.303 | 1.08 | +6.8 | 5 |  |
+| lpflow_lsbuf_lh_isowell_tap_4 | A=1 | 1.381 | 1.557 | 1.13 | +128.3 | 9 |  |
+| lpflow_lsbuf_lh_isowell_4 | A=0 | 2.127 |  |  |  |  | fail no accepted observation; op: X at 0.2549 V, expected 0 V; op_gmin: X at 0.2549 V, expected 0 V; op_src: X at 0.2549 V, expected 0 V; settle_low: X at 0.2549 V, expected 0 V; settle_high: X at 0.2549 V, expected 0 V |
+| lpflow_lsbuf_lh_isowell_4 | A=1 | 1.381 |  |  |  |  | fail 2 observations in range, 3 needed; op: X at 1.178 V, expected 1.6 V; op_gmin: X at 1.178 V, expected 1.6 V; settle_high: X at 1.178 V, expected 1.6 V |
+
+2 plain states failed and are not graded: lpflow_lsbuf_lh_isowell_4 A=0, lpflow_lsbuf_lh_isowell_4 A=1.
+Kit median of the plain netlist: 34.0% (extracted: 45.0%).
 
 ## Why the shipped values differ
 
@@ -136,10 +187,20 @@ Three explanations are tested from our own runs. None changes what is graded or 
 
 ### Temperature
 
-The temperature at which each state's figure, swept at ss and 1.6 V (reports/temperature.md), meets the shipped value. Between two steps the sweep is read as an Arrhenius line, straight in ln P against 1/T.
+The temperature at which each state's figure, swept at ss and 1.6 V (reports/temperature.md), meets the shipped value. Between two steps the sweep is read as an Arrhenius line, straight in ln P against 1/T. A graded state of a cell that the study did not sweep is listed as not swept, and such a cell must lie outside the study sample. CI runs the studies on the sample of utdrip.toml (7 of 12 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1. `make all` runs them on every cell.
 
 | cell | state | shipped | utdrip at the corner | meets at (C) | note |
 | --- | --- | ---: | ---: | ---: | --- |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | A=0 | 1.141 | 1.306 | | not swept, not in the study sample |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | A=1 | 0.6416 | 1.381 | | not swept, not in the study sample |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | A=0 | 2.157 | 2.127 | | not swept, not in the study sample |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | A=1 | 0.682 | 1.381 | | not swept, not in the study sample |
+| lpflow_lsbuf_lh_isowell_tap_2 | A=0 | 1.141 | 1.306 | | not swept, not in the study sample |
+| lpflow_lsbuf_lh_isowell_tap_2 | A=1 | 0.6416 | 1.381 | | not swept, not in the study sample |
+| lpflow_lsbuf_lh_isowell_tap_4 | A=0 | 2.157 | 2.127 | | not swept, not in the study sample |
+| lpflow_lsbuf_lh_isowell_tap_4 | A=1 | 0.682 | 1.381 | | not swept, not in the study sample |
+| lpflow_lsbuf_lh_isowell_4 | A=0 | 2.154 | 2.127 | | not swept, not in the study sample |
+| lpflow_lsbuf_lh_isowell_4 | A=1 | 0.6794 | 1.381 | | not swept, not in the study sample |
 | lpflow_clkinvkapwr_2 | A=0 | 0.08864 | 5.722e-06 | 66.1 |  |
 | lpflow_clkinvkapwr_2 | A=1 | 1.531 | 1.231 | 66.9 |  |
 | lpflow_isobufsrc_4 | A=0 SLEEP=0 | 2.041 | 1.642 | 52.1 |  |
@@ -162,27 +223,59 @@ The temperature at which each state's figure, swept at ss and 1.6 V (reports/tem
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 0.6859 | 1.608 |  | meets nowhere from -40 to 175 C (the model stays above the shipped value) |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 0.1262 | 0.9706 |  | meets nowhere from -40 to 175 C (the model stays above the shipped value) |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 0.6235 | 1.381 |  | meets nowhere from -40 to 175 C (the model stays above the shipped value) |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | A=0 | 0.1262 | 0.9706 |  | meets nowhere from -40 to 175 C (the model stays above the shipped value) |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | A=1 | 0.6235 | 1.381 |  | meets nowhere from -40 to 175 C (the model stays above the shipped value) |
 
-15 of 22 states meet their shipped value, at a median of 54.7 C against the corner's -40 C, spread from 9.0 to 67.0 C (quartiles 52.0 and 66.5 C).
-Every state taken at 54.7 C would give a kit median of 25.0% over 22 states, against 36.6% as measured.
+10 graded states of cells outside the study sample were not swept and are left out of the figures below.
+15 of 24 states meet their shipped value, at a median of 54.7 C against the corner's -40 C, spread from 9.0 to 67.0 C (quartiles 52.0 and 66.5 C).
+Every state taken at 54.7 C would give a kit median of 46.3% over 24 states, against 45.0% as measured.
 
 ### State labels
 
-Each cell's shipped groups relabelled by inverting one input, or by another order of its inputs, scored by the median of abs(log10(utdrip / shipped)) over the cell's states after the cell's common ratio is divided out. A relabelling is reported only when it beats the labels as shipped by more than the largest gain that the same search finds in 200 draws of correctly labelled data (the measured figures as shipped ones, at the cell's common ratio, with seeded log-normal noise of 0.331 decade, the spread at ss_n40C_1v60). Scores and gains are in decades.
+Each cell's shipped groups relabelled by inverting one input, or by another order of its inputs, scored by the median of abs(log10(utdrip / shipped)) over the cell's states after the cell's common ratio is divided out. A relabelling is reported only when it beats the labels as shipped by more than the largest gain that the same search finds in 200 draws of correctly labelled data (the measured figures as shipped ones, at the cell's common ratio, with seeded log-normal noise of 0.269 decade, the spread at ss_n40C_1v60). Scores and gains are in decades.
 
 | cell | as shipped | best relabelling | its score | gain | largest gain on right labels | reported | kit median with it (%) |
 | --- | ---: | --- | ---: | ---: | ---: | --- | ---: |
 | lpflow_clkinvkapwr_2 | 2.048 | A inverted | 3.285 | -1.237 | 0.000 | no |  |
-| lpflow_isobufsrc_4 | 0.046 | SLEEP inverted | 0.048 | -0.002 | 0.274 | no |  |
-| lpflow_inputiso1p_1 | 0.997 | SLEEP inverted | 0.249 | 0.748 | 0.000 | yes | 45.0 |
+| lpflow_isobufsrc_4 | 0.046 | SLEEP inverted | 0.048 | -0.002 | 0.273 | no |  |
+| lpflow_inputiso1p_1 | 0.997 | SLEEP inverted | 0.249 | 0.748 | 0.000 | yes | 75.8 |
 | lpflow_isobufsrckapwr_16 | 0.004 | SLEEP inverted | 0.161 | -0.157 | 0.274 | no |  |
 | lpflow_inputisolatch_1 | 0.223 | D from Q, Q from D | 0.215 | 0.008 | 0.037 | no |  |
 | lpflow_lsbuf_lh_isowell_tap_1 | 0.270 | A inverted | 0.423 | -0.153 | 0.153 | no |  |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | 0.270 | A inverted | 0.423 | -0.153 | 0.153 | no |  |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | 0.137 | A inverted | 0.113 | 0.024 | 0.024 | no |  |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | 0.156 | A inverted | 0.344 | -0.188 | 0.188 | no |  |
+| lpflow_lsbuf_lh_isowell_tap_2 | 0.137 | A inverted | 0.113 | 0.024 | 0.024 | no |  |
+| lpflow_lsbuf_lh_isowell_tap_4 | 0.156 | A inverted | 0.344 | -0.188 | 0.188 | no |  |
+| lpflow_lsbuf_lh_isowell_4 | 0.157 | A inverted | 0.344 | -0.188 | 0.188 | no |  |
 
-- lpflow_inputiso1p_1: SLEEP inverted scores 0.249 against 0.997 as shipped; the kit median with it is 45.0%.
+- lpflow_inputiso1p_1: SLEEP inverted scores 0.249 against 0.997 as shipped; the kit median with it is 75.8%.
 
 ### Booking
 
 Whether a shipped cell-state equals one rail's share (VPWR, KAPWR, LOWLVPWR or VPB at VDD) within ±10% where the total does not.
 
 No shipped state equals a single rail's share within the band while its total misses it.
+
+## Same netlist, same figures?
+
+The kit ships identical leakage for each lsbuf_lh_hl_isowell_tap cell and the lsbuf_lh_isowell_tap cell of the same size. We compare their extracted netlists with VPWRIN renamed LOWLVPWR, and their measured figures state by state, the input supply's share against LOWLVPWR's. Figures are equal when they differ by no more than the solver's reltol (0.0001). Powers in pW.
+
+| HL_LH cell | LH cell | devices | netlists | state | total | LH total | VPWRIN | LH LOWLVPWR | largest difference | equal |
+| --- | --- | ---: | --- | --- | ---: | ---: | ---: | ---: | ---: | --- |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | lpflow_lsbuf_lh_isowell_tap_1 | 16 | same devices and wiring | A=0 | 0.9706 | 0.9706 | 0.000002876 | 0.000002876 | 0 | yes |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | lpflow_lsbuf_lh_isowell_tap_1 | 16 | same devices and wiring | A=1 | 1.381 | 1.381 | 0.4104 | 0.4104 | 0 | yes |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | lpflow_lsbuf_lh_isowell_tap_2 | 18 | same devices and wiring | A=0 | 1.306 | 1.306 | 0.000002876 | 0.000002876 | 0 | yes |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | lpflow_lsbuf_lh_isowell_tap_2 | 18 | same devices and wiring | A=1 | 1.381 | 1.381 | 0.4104 | 0.4104 | 0 | yes |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | lpflow_lsbuf_lh_isowell_tap_4 | 22 | same devices and wiring | A=0 | 2.127 | 2.127 | 0.000002876 | 0.000002876 | 0 | yes |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | lpflow_lsbuf_lh_isowell_tap_4 | 22 | same devices and wiring | A=1 | 1.381 | 1.381 | 0.4104 | 0.4104 | 0 | yes |
+
+## Kit netlists against the layout
+
+Nets of the kit's plain SPICE that the extracted layout does not have, cell by cell. The extraction takes its net names from the schematic it is matched against, so a net listed here is one the layout joins to another.
+
+| cell | kit nets not in the layout |
+| --- | --- |
+| lpflow_lsbuf_lh_isowell_4 | a_424_82 |
+
+lsbuf_lh_isowell_4 is a double-height cell whose two VGND rails are joined only by the block's grid. The kit's SPICE names the lower rail a_424_82#, a net that reaches no port, so the output stage's n-channel sources float and, simulated as shipped, X does not reach its levels. We extract the layout with the rails joined (`joined = ["VGND"]`) against a schematic in which that net is VGND, generated by schematics/join_vgnd.py.

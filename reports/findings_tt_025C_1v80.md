@@ -1,35 +1,47 @@
 # Leakage findings at tt_025C_1v80
 
-Run: `python -m utdrip.compare --corner tt_025C_1v80, 2026-12-20 16:49 UTC`
+Run: `python -m utdrip.compare --corner tt_025C_1v80, 2026-12-20 17:48 UTC`
 
 We grade the state leakage measured in ngspice (build/states/tt_025C_1v80.csv) against the shipped Liberty $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib. The error is e = (utdrip − shipped) / shipped, and the digit is the wafer-map code of CMOS Testing for the Student Run Factory (Test 04, NMOS VT wafer map), with 5 within 10%, 4 and 6 within 30%, 3 and 7 within 50%, 2 and 8 within 70% and 1 and 9 beyond. Powers are in pW. A state is graded when it passed the screen and exactly one shipped `when` holds for it. A share marked unresolved in the last column moved by 5% or more between gmin and ten times gmin, so it is a gmin upper bound. Beside it stands the zero-gmin figure I0 = I(g) − (I(10g) − I(g)) / 9, given only where every free node moved by less than 1 mV between the two runs.
 
-| cell | state | utdrip | VPWR | KAPWR | LOWLVPWR | shipped | error (%) | digit | leaking device (W/L um); its monitor figures at VDD | note |
-| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | :---: | --- | --- |
-| lpflow_clkinvkapwr_2 | A=0 | 0.1094 | 0 | 0.1094 |  | 0.6400 | -82.9 | 1 | X0 sky130_fd_pr__nfet_01v8 0.42/0.15; Ioff 7.19e-14 A/um, SS 85.0 mV/dec, DIBL 47.3 mV/V |  |
-| lpflow_clkinvkapwr_2 | A=1 | 8.121 | 0 | 8.121 |  | 7.180 | +13.1 | 6 | X2 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
-| lpflow_isobufsrc_4 | A=0 SLEEP=0 | 11.03 | 11.03 |  |  | 4.105 | +168.8 | 9 | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
-| lpflow_isobufsrc_4 | A=0 SLEEP=1 | 11.01 | 11.01 |  |  | 0.4812 | +2187.0 | 9 | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
-| lpflow_isobufsrc_4 | A=1 SLEEP=0 | 4.341 | 4.341 |  |  | 12.88 | -66.3 | 2 | X14 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
-| lpflow_isobufsrc_4 | A=1 SLEEP=1 | 3.208 | 3.208 |  |  | 11.56 | -72.2 | 1 | X14 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
-| lpflow_inputiso1p_1 | A=0 SLEEP=0 | 2.817 | 2.817 |  |  | 5.249 | -46.3 | 3 | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
-| lpflow_inputiso1p_1 | A=0 SLEEP=1 | 0.3534 | 0.3534 |  |  | 0.6548 | -46.0 | 3 | X2 sky130_fd_pr__nfet_01v8 0.65/0.15; Ioff 1.74e-13 A/um, SS 88.6 mV/dec, DIBL 49.3 mV/V |  |
-| lpflow_inputiso1p_1 | A=1 SLEEP=0 | 4.257 | 4.257 |  |  | 1.145 | +271.8 | 9 | X5 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 5.62e-15 A/um, SS 77.5 mV/dec, DIBL 33.2 mV/V |  |
-| lpflow_inputiso1p_1 | A=1 SLEEP=1 | 4.254 | 4.254 |  |  | 0.3472 | +1125.3 | 9 | X5 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 5.62e-15 A/um, SS 77.5 mV/dec, DIBL 33.2 mV/V |  |
-| lpflow_isobufsrckapwr_16 | A=0 SLEEP=0 | 54.56 | 11.03 | 43.53 |  | 14.58 | +274.2 | 9 | X53 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
-| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 54.53 | 11.01 | 43.53 |  | 10.96 | +397.7 | 9 | X53 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
-| lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 16.04 | 4.341 | 11.70 |  | 27.04 | -40.7 | 3 | X26 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
-| lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 46.74 | 3.208 | 43.53 |  | 22.03 | +112.1 | 9 | X26 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
-| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 8.087 | 8.087 |  |  | 10.17 | -20.5 | 4 | X10 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V | level kept in 5 of 5 converged |
-| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 7.220 | 7.220 |  |  | 3.479 | +107.5 | 9 | X2 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 5.62e-15 A/um, SS 77.5 mV/dec, DIBL 33.2 mV/V | level kept in 4 of 4 converged |
-| lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 8.075 | 8.075 |  |  | 10.21 | -20.9 | 4 | X10 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V | level kept in 5 of 5 converged |
-| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 8.156 | 8.156 |  |  | 10.52 | -22.5 | 4 | X10 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V | level kept in 5 of 5 converged |
-| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 7.217 | 7.217 |  |  | 3.234 | +123.2 | 9 | X2 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 5.62e-15 A/um, SS 77.5 mV/dec, DIBL 33.2 mV/V | level kept in 4 of 4 converged |
-| lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 7.177 | 7.177 |  |  | 4.077 | +76.0 | 9 | X14 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 5.62e-15 A/um, SS 77.5 mV/dec, DIBL 33.2 mV/V | level kept in 4 of 4 converged |
-| lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 6.341 | 6.286 |  | 0.05523 | 4.011 | +58.1 | 8 | X11 sky130_fd_pr__pfet_01v8_hvt 0.79/0.15; Ioff 6.91e-15 A/um, SS 77.5 mV/dec, DIBL 47.6 mV/V |  |
-| lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 8.993 | 6.286 |  | 2.708 | 12.89 | -30.2 | 3 | X10 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
+| cell | state | utdrip | VPWR | KAPWR | LOWLVPWR | VPWRIN | shipped | error (%) | digit | leaking device (W/L um); its monitor figures at VDD | note |
+| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | :---: | --- | --- |
+| lpflow_clkinvkapwr_2 | A=0 | 0.1094 | 0 | 0.1094 |  |  | 0.6400 | -82.9 | 1 | X0 sky130_fd_pr__nfet_01v8 0.42/0.15; Ioff 7.19e-14 A/um, SS 85.0 mV/dec, DIBL 47.3 mV/V |  |
+| lpflow_clkinvkapwr_2 | A=1 | 8.121 | 0 | 8.121 |  |  | 7.180 | +13.1 | 6 | X2 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
+| lpflow_isobufsrc_4 | A=0 SLEEP=0 | 11.03 | 11.03 |  |  |  | 4.105 | +168.8 | 9 | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
+| lpflow_isobufsrc_4 | A=0 SLEEP=1 | 11.01 | 11.01 |  |  |  | 0.4812 | +2187.0 | 9 | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
+| lpflow_isobufsrc_4 | A=1 SLEEP=0 | 4.341 | 4.341 |  |  |  | 12.88 | -66.3 | 2 | X14 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
+| lpflow_isobufsrc_4 | A=1 SLEEP=1 | 3.208 | 3.208 |  |  |  | 11.56 | -72.2 | 1 | X14 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
+| lpflow_inputiso1p_1 | A=0 SLEEP=0 | 2.817 | 2.817 |  |  |  | 5.249 | -46.3 | 3 | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
+| lpflow_inputiso1p_1 | A=0 SLEEP=1 | 0.3534 | 0.3534 |  |  |  | 0.6548 | -46.0 | 3 | X2 sky130_fd_pr__nfet_01v8 0.65/0.15; Ioff 1.74e-13 A/um, SS 88.6 mV/dec, DIBL 49.3 mV/V |  |
+| lpflow_inputiso1p_1 | A=1 SLEEP=0 | 4.257 | 4.257 |  |  |  | 1.145 | +271.8 | 9 | X5 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 5.62e-15 A/um, SS 77.5 mV/dec, DIBL 33.2 mV/V |  |
+| lpflow_inputiso1p_1 | A=1 SLEEP=1 | 4.254 | 4.254 |  |  |  | 0.3472 | +1125.3 | 9 | X5 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 5.62e-15 A/um, SS 77.5 mV/dec, DIBL 33.2 mV/V |  |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=0 | 54.56 | 11.03 | 43.53 |  |  | 14.58 | +274.2 | 9 | X53 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 54.53 | 11.01 | 43.53 |  |  | 10.96 | +397.7 | 9 | X53 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 16.04 | 4.341 | 11.70 |  |  | 27.04 | -40.7 | 3 | X26 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 46.74 | 3.208 | 43.53 |  |  | 22.03 | +112.1 | 9 | X26 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 8.087 | 8.087 |  |  |  | 10.17 | -20.5 | 4 | X10 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V | level kept in 5 of 5 converged |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 7.220 | 7.220 |  |  |  | 3.479 | +107.5 | 9 | X2 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 5.62e-15 A/um, SS 77.5 mV/dec, DIBL 33.2 mV/V | level kept in 4 of 4 converged |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 8.075 | 8.075 |  |  |  | 10.21 | -20.9 | 4 | X10 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V | level kept in 5 of 5 converged |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 8.156 | 8.156 |  |  |  | 10.52 | -22.5 | 4 | X10 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V | level kept in 5 of 5 converged |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 7.217 | 7.217 |  |  |  | 3.234 | +123.2 | 9 | X2 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 5.62e-15 A/um, SS 77.5 mV/dec, DIBL 33.2 mV/V | level kept in 4 of 4 converged |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 7.177 | 7.177 |  |  |  | 4.077 | +76.0 | 9 | X14 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 5.62e-15 A/um, SS 77.5 mV/dec, DIBL 33.2 mV/V | level kept in 4 of 4 converged |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 6.341 | 6.286 |  | 0.05523 |  | 4.011 | +58.1 | 8 | X11 sky130_fd_pr__pfet_01v8_hvt 0.79/0.15; Ioff 6.91e-15 A/um, SS 77.5 mV/dec, DIBL 47.6 mV/V |  |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 8.993 | 6.286 |  | 2.708 |  | 12.89 | -30.2 | 3 | X10 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | A=0 | 6.341 | 6.286 |  |  | 0.05523 | 4.011 | +58.1 | 8 | X11 sky130_fd_pr__pfet_01v8_hvt 0.79/0.15; Ioff 6.91e-15 A/um, SS 77.5 mV/dec, DIBL 47.6 mV/V |  |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | A=1 | 8.993 | 6.286 |  |  | 2.708 | 12.89 | -30.2 | 3 | X10 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | A=0 | 9.122 | 9.067 |  |  | 0.05523 | 7.254 | +25.8 | 6 | X9 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | A=1 | 9.197 | 6.489 |  |  | 2.708 | 13.39 | -31.3 | 3 | X13 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | A=0 | 14.54 | 14.48 |  |  | 0.05523 | 7.984 | +82.1 | 9 | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | A=1 | 9.605 | 6.897 |  |  | 2.708 | 14.49 | -33.7 | 3 | X15 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
+| lpflow_lsbuf_lh_isowell_tap_2 | A=0 | 9.122 | 9.067 |  | 0.05523 |  | 7.254 | +25.8 | 6 | X9 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
+| lpflow_lsbuf_lh_isowell_tap_2 | A=1 | 9.197 | 6.489 |  | 2.708 |  | 13.39 | -31.3 | 3 | X13 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
+| lpflow_lsbuf_lh_isowell_tap_4 | A=0 | 14.54 | 14.48 |  | 0.05523 |  | 7.984 | +82.1 | 9 | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
+| lpflow_lsbuf_lh_isowell_tap_4 | A=1 | 9.605 | 6.897 |  | 2.708 |  | 14.49 | -33.7 | 3 | X15 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
+| lpflow_lsbuf_lh_isowell_4 | A=0 | 14.54 | 14.48 |  | 0.05523 |  | 7.981 | +82.1 | 9 | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
+| lpflow_lsbuf_lh_isowell_4 | A=1 | 9.605 | 6.897 |  | 2.708 |  | 14.49 | -33.7 | 3 | X15 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
 
-Median of abs(e) over the 22 graded states of every library together: 74.1%. The release is decided per library, on the medians below.
+Median of abs(e) over the 34 graded states of every library together: 58.1%. The release is decided per library, on the medians below.
 
 ## Kit median per library
 
@@ -38,7 +50,7 @@ Each written library is graded and released on its own kit median, the median of
 | library | cells built | graded states | kit median | released here |
 | --- | ---: | ---: | --- | --- |
 | named | 6 of 6 | 22 | 74.1% | no, kit median 74.1% over the 50% limit |
-| section | 0 of 28 | 0 | none, no cell built | no, no cell built yet |
+| section | 6 of 28 | 12 | 33.7% | yes |
 
 | library | cell | graded states | cell median |
 | --- | --- | ---: | ---: |
@@ -48,6 +60,12 @@ Each written library is graded and released on its own kit median, the median of
 | named | lpflow_isobufsrckapwr_16 | 4 | 193.2% |
 | named | lpflow_inputisolatch_1 | 6 | 49.3% |
 | named | lpflow_lsbuf_lh_isowell_tap_1 | 2 | 44.2% |
+| section | lpflow_lsbuf_lh_hl_isowell_tap_1 | 2 | 44.2% |
+| section | lpflow_lsbuf_lh_hl_isowell_tap_2 | 2 | 28.5% |
+| section | lpflow_lsbuf_lh_hl_isowell_tap_4 | 2 | 57.9% |
+| section | lpflow_lsbuf_lh_isowell_tap_2 | 2 | 28.5% |
+| section | lpflow_lsbuf_lh_isowell_tap_4 | 2 | 57.9% |
+| section | lpflow_lsbuf_lh_isowell_4 | 2 | 57.9% |
 
 ## Digit map
 
@@ -61,6 +79,12 @@ One row per cell, states in table order; 0 marks a state that was not graded.
 | lpflow_isobufsrckapwr_16 | 9 9 3 9 |
 | lpflow_inputisolatch_1 | 4 9 4 4 9 9 |
 | lpflow_lsbuf_lh_isowell_tap_1 | 8 3 |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | 8 3 |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | 6 3 |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | 9 3 |
+| lpflow_lsbuf_lh_isowell_tap_2 | 6 3 |
+| lpflow_lsbuf_lh_isowell_tap_4 | 9 3 |
+| lpflow_lsbuf_lh_isowell_4 | 9 3 |
 
 ## Coverage of the shipped when
 
@@ -72,6 +96,12 @@ One row per cell, states in table order; 0 marks a state that was not graded.
 | lpflow_isobufsrckapwr_16 | none | none |
 | lpflow_inputisolatch_1 | none | none |
 | lpflow_lsbuf_lh_isowell_tap_1 | none | none |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | none | none |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | none | none |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | none | none |
+| lpflow_lsbuf_lh_isowell_tap_2 | none | none |
+| lpflow_lsbuf_lh_isowell_tap_4 | none | none |
+| lpflow_lsbuf_lh_isowell_4 | none | none |
 
 ## Cell leakage
 
@@ -85,6 +115,12 @@ The measured mean is left blank for a cell with a state that did not pass.
 | lpflow_isobufsrckapwr_16 | 18.65 | 18.65 | 42.97 |
 | lpflow_inputisolatch_1 | 6.948 | 6.948 | 7.655 |
 | lpflow_lsbuf_lh_isowell_tap_1 | 8.450 | 8.450 | 7.667 |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | 8.450 | 8.450 | 7.667 |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | 10.32 | 10.32 | 9.160 |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | 11.24 | 11.24 | 12.07 |
+| lpflow_lsbuf_lh_isowell_tap_2 | 10.32 | 10.32 | 9.160 |
+| lpflow_lsbuf_lh_isowell_tap_4 | 11.24 | 11.24 | 12.07 |
+| lpflow_lsbuf_lh_isowell_4 | 11.24 | 11.24 | 12.07 |
 
 ## Supply booking
 
@@ -103,32 +139,47 @@ A state is listed when a supply other than the primary one draws a share that no
 
 The same states measured on the kit's plain SPICE, which gives no drain and source areas, graded against the same shipped values. The written library never uses it.
 
-| cell | state | extracted | plain | plain / extracted | plain error (%) | digit |
-| --- | --- | ---: | ---: | ---: | ---: | :---: |
-| lpflow_clkinvkapwr_2 | A=0 | 0.1094 | 0.1448 | 1.32 | -77.4 | 1 |
-| lpflow_clkinvkapwr_2 | A=1 | 8.121 | 8.174 | 1.01 | +13.8 | 6 |
-| lpflow_isobufsrc_4 | A=0 SLEEP=0 | 11.03 | 11.12 | 1.01 | +170.9 | 9 |
-| lpflow_isobufsrc_4 | A=0 SLEEP=1 | 11.01 | 11.11 | 1.01 | +2209.4 | 9 |
-| lpflow_isobufsrc_4 | A=1 SLEEP=0 | 4.341 | 4.499 | 1.04 | -65.1 | 2 |
-| lpflow_isobufsrc_4 | A=1 SLEEP=1 | 3.208 | 3.410 | 1.06 | -70.5 | 1 |
-| lpflow_inputiso1p_1 | A=0 SLEEP=0 | 2.817 | 2.869 | 1.02 | -45.3 | 3 |
-| lpflow_inputiso1p_1 | A=0 SLEEP=1 | 0.3534 | 0.4162 | 1.18 | -36.4 | 3 |
-| lpflow_inputiso1p_1 | A=1 SLEEP=0 | 4.257 | 4.292 | 1.01 | +274.7 | 9 |
-| lpflow_inputiso1p_1 | A=1 SLEEP=1 | 4.254 | 4.291 | 1.01 | +1135.9 | 9 |
-| lpflow_isobufsrckapwr_16 | A=0 SLEEP=0 | 54.56 | 55.00 | 1.01 | +277.2 | 9 |
-| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 54.53 | 55.00 | 1.01 | +401.9 | 9 |
-| lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 16.04 | 16.55 | 1.03 | -38.8 | 3 |
-| lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 46.74 | 47.29 | 1.01 | +114.6 | 9 |
-| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 8.087 | 8.245 | 1.02 | -18.9 | 4 |
-| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 7.220 | 7.352 | 1.02 | +111.3 | 9 |
-| lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 8.075 | 8.231 | 1.02 | -19.3 | 4 |
-| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 8.156 | 8.294 | 1.02 | -21.2 | 4 |
-| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 7.217 | 7.352 | 1.02 | +127.3 | 9 |
-| lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 7.177 | 7.312 | 1.02 | +79.3 | 9 |
-| lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 6.341 | 6.479 | 1.02 | +61.5 | 8 |
-| lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 8.993 | 9.131 | 1.02 | -29.2 | 4 |
+CI runs the studies on the sample of utdrip.toml (7 of 12 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1. `make all` runs them on every cell.
 
-Kit median of the plain netlist: 73.9% (extracted: 74.1%).
+| cell | state | extracted | plain | plain / extracted | plain error (%) | digit | note |
+| --- | --- | ---: | ---: | ---: | ---: | :---: | --- |
+| lpflow_clkinvkapwr_2 | A=0 | 0.1094 | 0.1448 | 1.32 | -77.4 | 1 |  |
+| lpflow_clkinvkapwr_2 | A=1 | 8.121 | 8.174 | 1.01 | +13.8 | 6 |  |
+| lpflow_isobufsrc_4 | A=0 SLEEP=0 | 11.03 | 11.12 | 1.01 | +170.9 | 9 |  |
+| lpflow_isobufsrc_4 | A=0 SLEEP=1 | 11.01 | 11.11 | 1.01 | +2209.4 | 9 |  |
+| lpflow_isobufsrc_4 | A=1 SLEEP=0 | 4.341 | 4.499 | 1.04 | -65.1 | 2 |  |
+| lpflow_isobufsrc_4 | A=1 SLEEP=1 | 3.208 | 3.410 | 1.06 | -70.5 | 1 |  |
+| lpflow_inputiso1p_1 | A=0 SLEEP=0 | 2.817 | 2.869 | 1.02 | -45.3 | 3 |  |
+| lpflow_inputiso1p_1 | A=0 SLEEP=1 | 0.3534 | 0.4162 | 1.18 | -36.4 | 3 |  |
+| lpflow_inputiso1p_1 | A=1 SLEEP=0 | 4.257 | 4.292 | 1.01 | +274.7 | 9 |  |
+| lpflow_inputiso1p_1 | A=1 SLEEP=1 | 4.254 | 4.291 | 1.01 | +1135.9 | 9 |  |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=0 | 54.56 | 55.00 | 1.01 | +277.2 | 9 |  |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 54.53 | 55.00 | 1.01 | +401.9 | 9 |  |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 16.04 | 16.55 | 1.03 | -38.8 | 3 |  |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 46.74 | 47.29 | 1.01 | +114.6 | 9 |  |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 8.087 | 8.245 | 1.02 | -18.9 | 4 |  |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 7.220 | 7.352 | 1.02 | +111.3 | 9 |  |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 8.075 | 8.231 | 1.02 | -19.3 | 4 |  |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 8.156 | 8.294 | 1.02 | -21.2 | 4 |  |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 7.217 | 7.352 | 1.02 | +127.3 | 9 |  |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 7.177 | 7.312 | 1.02 | +79.3 | 9 |  |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 6.341 | 6.479 | 1.02 | +61.5 | 8 |  |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 8.993 | 9.131 | 1.02 | -29.2 | 4 |  |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | A=0 | 6.341 | 6.479 | 1.02 | +61.5 | 8 |  |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | A=1 | 8.993 | 9.131 | 1.02 | -29.2 | 4 |  |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | A=0 | 9.122 | 9.279 | 1.02 | +27.9 | 6 |  |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | A=1 | 9.197 | 9.353 | 1.02 | -30.1 | 3 |  |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | A=0 | 14.54 | 14.73 | 1.01 | +84.5 | 9 |  |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | A=1 | 9.605 | 9.796 | 1.02 | -32.4 | 3 |  |
+| lpflow_lsbuf_lh_isowell_tap_2 | A=0 | 9.122 | 9.279 | 1.02 | +27.9 | 6 |  |
+| lpflow_lsbuf_lh_isowell_tap_2 | A=1 | 9.197 | 9.353 | 1.02 | -30.1 | 3 |  |
+| lpflow_lsbuf_lh_isowell_tap_4 | A=0 | 14.54 | 14.73 | 1.01 | +84.5 | 9 |  |
+| lpflow_lsbuf_lh_isowell_tap_4 | A=1 | 9.605 | 9.796 | 1.02 | -32.4 | 3 |  |
+| lpflow_lsbuf_lh_isowell_4 | A=0 | 14.54 |  |  |  |  | fail no accepted observation; op: X at 0.4928 V, expected 0 V; op_gmin: X at 0.4928 V, expected 0 V; op_src: X at 0.4928 V, expected 0 V; settle_low: X at 0.4928 V, expected 0 V; settle_high: X at 0.4928 V, expected 0 V |
+| lpflow_lsbuf_lh_isowell_4 | A=1 | 9.605 |  |  |  |  | fail 1 observations in range, 3 needed; op: X at 1.549 V, expected 1.8 V; op_gmin: X at 1.549 V, expected 1.8 V; op_src: X at 1.549 V, expected 1.8 V; settle_high: X at 1.549 V, expected 1.8 V |
+
+2 plain states failed and are not graded: lpflow_lsbuf_lh_isowell_4 A=0, lpflow_lsbuf_lh_isowell_4 A=1.
+Kit median of the plain netlist: 61.5% (extracted: 58.1%).
 
 ## Why the shipped values differ
 
@@ -136,10 +187,20 @@ Three explanations are tested from our own runs. None changes what is graded or 
 
 ### Temperature
 
-The temperature at which each state's figure, swept at tt and 1.8 V (reports/temperature.md), meets the shipped value. Between two steps the sweep is read as an Arrhenius line, straight in ln P against 1/T.
+The temperature at which each state's figure, swept at tt and 1.8 V (reports/temperature.md), meets the shipped value. Between two steps the sweep is read as an Arrhenius line, straight in ln P against 1/T. A graded state of a cell that the study did not sweep is listed as not swept, and such a cell must lie outside the study sample. CI runs the studies on the sample of utdrip.toml (7 of 12 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1. `make all` runs them on every cell.
 
 | cell | state | shipped | utdrip at the corner | meets at (C) | note |
 | --- | --- | ---: | ---: | ---: | --- |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | A=0 | 7.254 | 9.122 | | not swept, not in the study sample |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | A=1 | 13.39 | 9.197 | | not swept, not in the study sample |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | A=0 | 7.984 | 14.54 | | not swept, not in the study sample |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | A=1 | 14.49 | 9.605 | | not swept, not in the study sample |
+| lpflow_lsbuf_lh_isowell_tap_2 | A=0 | 7.254 | 9.122 | | not swept, not in the study sample |
+| lpflow_lsbuf_lh_isowell_tap_2 | A=1 | 13.39 | 9.197 | | not swept, not in the study sample |
+| lpflow_lsbuf_lh_isowell_tap_4 | A=0 | 7.984 | 14.54 | | not swept, not in the study sample |
+| lpflow_lsbuf_lh_isowell_tap_4 | A=1 | 14.49 | 9.605 | | not swept, not in the study sample |
+| lpflow_lsbuf_lh_isowell_4 | A=0 | 7.981 | 14.54 | | not swept, not in the study sample |
+| lpflow_lsbuf_lh_isowell_4 | A=1 | 14.49 | 9.605 | | not swept, not in the study sample |
 | lpflow_clkinvkapwr_2 | A=0 | 0.64 | 0.1094 | 49.6 |  |
 | lpflow_clkinvkapwr_2 | A=1 | 7.18 | 8.121 |  | meets nowhere from -40 to 175 C (the model stays above the shipped value) |
 | lpflow_isobufsrc_4 | A=0 SLEEP=0 | 4.105 | 11.03 |  | meets nowhere from -40 to 175 C (the model stays above the shipped value) |
@@ -162,24 +223,33 @@ The temperature at which each state's figure, swept at tt and 1.8 V (reports/tem
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 4.077 | 7.177 |  | meets nowhere from -40 to 175 C (the model stays above the shipped value) |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 4.011 | 6.341 |  | meets nowhere from -40 to 175 C (the model stays above the shipped value) |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 12.89 | 8.993 | 47.2 |  |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | A=0 | 4.011 | 6.341 |  | meets nowhere from -40 to 175 C (the model stays above the shipped value) |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | A=1 | 12.89 | 8.993 | 47.2 |  |
 
-9 of 22 states meet their shipped value, at a median of 52.3 C against the corner's 25 C, spread from 36.5 to 76.4 C (quartiles 48.0 and 62.2 C).
-Every state taken at 52.3 C would give a kit median of 138.2% over 22 states, against 74.1% as measured.
+10 graded states of cells outside the study sample were not swept and are left out of the figures below.
+10 of 24 states meet their shipped value, at a median of 51.0 C against the corner's 25 C, spread from 36.5 to 76.4 C (quartiles 47.2 and 60.4 C).
+Every state taken at 51.0 C would give a kit median of 127.9% over 24 states, against 58.1% as measured.
 
 ### State labels
 
-Each cell's shipped groups relabelled by inverting one input, or by another order of its inputs, scored by the median of abs(log10(utdrip / shipped)) over the cell's states after the cell's common ratio is divided out. A relabelling is reported only when it beats the labels as shipped by more than the largest gain that the same search finds in 200 draws of correctly labelled data (the measured figures as shipped ones, at the cell's common ratio, with seeded log-normal noise of 0.331 decade, the spread at ss_n40C_1v60). Scores and gains are in decades.
+Each cell's shipped groups relabelled by inverting one input, or by another order of its inputs, scored by the median of abs(log10(utdrip / shipped)) over the cell's states after the cell's common ratio is divided out. A relabelling is reported only when it beats the labels as shipped by more than the largest gain that the same search finds in 200 draws of correctly labelled data (the measured figures as shipped ones, at the cell's common ratio, with seeded log-normal noise of 0.269 decade, the spread at ss_n40C_1v60). Scores and gains are in decades.
 
 | cell | as shipped | best relabelling | its score | gain | largest gain on right labels | reported | kit median with it (%) |
 | --- | ---: | --- | ---: | ---: | ---: | --- | ---: |
 | lpflow_clkinvkapwr_2 | 0.410 | A inverted | 1.460 | -1.050 | 0.000 | no |  |
-| lpflow_isobufsrc_4 | 0.493 | A inverted | 0.046 | 0.447 | 0.221 | yes | 52.2 |
-| lpflow_inputiso1p_1 | 0.420 | A inverted | 0.241 | 0.179 | 0.274 | no |  |
-| lpflow_isobufsrckapwr_16 | 0.185 | A from SLEEP, SLEEP from A | 0.080 | 0.105 | 0.282 | no |  |
+| lpflow_isobufsrc_4 | 0.493 | A inverted | 0.046 | 0.447 | 0.199 | yes | 43.4 |
+| lpflow_inputiso1p_1 | 0.420 | A inverted | 0.241 | 0.179 | 0.223 | no |  |
+| lpflow_isobufsrckapwr_16 | 0.185 | A from SLEEP, SLEEP from A | 0.080 | 0.105 | 0.238 | no |  |
 | lpflow_inputisolatch_1 | 0.179 | D from Q, Q from D | 0.206 | -0.026 | 0.053 | no |  |
 | lpflow_lsbuf_lh_isowell_tap_1 | 0.178 | A inverted | 0.329 | -0.152 | 0.152 | no |  |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | 0.178 | A inverted | 0.329 | -0.152 | 0.152 | no |  |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | 0.131 | A inverted | 0.135 | -0.004 | 0.004 | no |  |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | 0.219 | A inverted | 0.040 | 0.180 | 0.180 | no |  |
+| lpflow_lsbuf_lh_isowell_tap_2 | 0.131 | A inverted | 0.135 | -0.004 | 0.004 | no |  |
+| lpflow_lsbuf_lh_isowell_tap_4 | 0.219 | A inverted | 0.040 | 0.180 | 0.180 | no |  |
+| lpflow_lsbuf_lh_isowell_4 | 0.219 | A inverted | 0.040 | 0.180 | 0.180 | no |  |
 
-- lpflow_isobufsrc_4: A inverted scores 0.046 against 0.493 as shipped; the kit median with it is 52.2%.
+- lpflow_isobufsrc_4: A inverted scores 0.046 against 0.493 as shipped; the kit median with it is 43.4%.
 
 ### Booking
 
@@ -189,13 +259,38 @@ Whether a shipped cell-state equals one rail's share (VPWR, KAPWR, LOWLVPWR or V
 | --- | --- | ---: | ---: | --- | ---: | ---: |
 | lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 10.96 | 54.53 | VPWR | 11.01 | +0.4 |
 
-1 of 22 graded states match one rail. Graded against that rail where one matches, the kit median would be 69.3%, against 74.1% as measured.
+1 of 34 graded states match one rail. Graded against that rail where one matches, the kit median would be 52.2%, against 58.1% as measured.
+
+## Same netlist, same figures?
+
+The kit ships identical leakage for each lsbuf_lh_hl_isowell_tap cell and the lsbuf_lh_isowell_tap cell of the same size. We compare their extracted netlists with VPWRIN renamed LOWLVPWR, and their measured figures state by state, the input supply's share against LOWLVPWR's. Figures are equal when they differ by no more than the solver's reltol (0.0001). Powers in pW.
+
+| HL_LH cell | LH cell | devices | netlists | state | total | LH total | VPWRIN | LH LOWLVPWR | largest difference | equal |
+| --- | --- | ---: | --- | --- | ---: | ---: | ---: | ---: | ---: | --- |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | lpflow_lsbuf_lh_isowell_tap_1 | 16 | same devices and wiring | A=0 | 6.341 | 6.341 | 0.05523 | 0.05523 | 0 | yes |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | lpflow_lsbuf_lh_isowell_tap_1 | 16 | same devices and wiring | A=1 | 8.993 | 8.993 | 2.708 | 2.708 | 0 | yes |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | lpflow_lsbuf_lh_isowell_tap_2 | 18 | same devices and wiring | A=0 | 9.122 | 9.122 | 0.05523 | 0.05523 | 0 | yes |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | lpflow_lsbuf_lh_isowell_tap_2 | 18 | same devices and wiring | A=1 | 9.197 | 9.197 | 2.708 | 2.708 | 0 | yes |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | lpflow_lsbuf_lh_isowell_tap_4 | 22 | same devices and wiring | A=0 | 14.54 | 14.54 | 0.05523 | 0.05523 | 0 | yes |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | lpflow_lsbuf_lh_isowell_tap_4 | 22 | same devices and wiring | A=1 | 9.605 | 9.605 | 2.708 | 2.708 | 0 | yes |
+
+## Kit netlists against the layout
+
+Nets of the kit's plain SPICE that the extracted layout does not have, cell by cell. The extraction takes its net names from the schematic it is matched against, so a net listed here is one the layout joins to another.
+
+| cell | kit nets not in the layout |
+| --- | --- |
+| lpflow_lsbuf_lh_isowell_4 | a_424_82 |
+
+lsbuf_lh_isowell_4 is a double-height cell whose two VGND rails are joined only by the block's grid. The kit's SPICE names the lower rail a_424_82#, a net that reaches no port, so the output stage's n-channel sources float and, simulated as shipped, X does not reach its levels. We extract the layout with the rails joined (`joined = ["VGND"]`) against a schematic in which that net is VGND, generated by schematics/join_vgnd.py.
 
 ## Low-supply study
 
-Run: `utdrip lowsupply -j 6, 2026-12-20 16:40 UTC`
+Run: `utdrip lowsupply -j 3, 2026-12-20 17:46 UTC`
 
 The level shifters with LOWLVPWR below VPWR and every other supply at VDD, A high driven at the LOWLVPWR level. The row at VDD is the state as graded above. A study only, never written to the library. Powers in pW, currents in A.
+
+CI runs the studies on the sample of utdrip.toml (7 of 12 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1. `make all` runs them on every cell. Not in the study sample, so not run here: lpflow_lsbuf_lh_isowell_tap_2, lpflow_lsbuf_lh_isowell_tap_4, lpflow_lsbuf_lh_isowell_4.
 
 | cell | state | LOWLVPWR (V) | total | VPWR | LOWLVPWR | I(LOWLVPWR) | note |
 | --- | --- | ---: | ---: | ---: | ---: | ---: | --- |
@@ -207,3 +302,20 @@ The level shifters with LOWLVPWR below VPWR and every other supply at VDD, A hig
 | lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 1.4 | 6.368 | 6.286 | 0.08212 | 5.87e-14 |  |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 1.6 | 6.845 | 6.286 | 0.5597 | 3.5e-13 |  |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=1 | VDD | 8.993 | 6.286 | 2.708 | | as graded |
+
+## VPWRIN in both directions
+
+Run: `utdrip lowsupply -j 3, 2026-12-20 17:46 UTC`
+
+The VPWRIN shifters with VPWRIN under VPWR (level up) and over it (level down), A high driven at the VPWRIN level and VPB with VPWR. Each supply's power is taken at its own level, and a state whose output does not reach its level, or fails its screen, is named with its reason. The row at VDD is the state as graded above. A study only, never written to the library. Powers in pW, currents in A.
+
+CI runs the studies on the sample of utdrip.toml (7 of 12 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1. `make all` runs them on every cell. Not in the study sample, so not run here: lpflow_lsbuf_lh_hl_isowell_tap_2, lpflow_lsbuf_lh_hl_isowell_tap_4.
+
+| cell | state | VPWRIN (V) | VPWR (V) | total | VPWR | VPWRIN | I(VPWRIN) | note |
+| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | --- |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | A=0 | 1.2 | 1.8 | 6.306 | 6.286 | 0.02019 | 1.683e-14 |  |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | A=1 | 1.2 | 1.8 | 6.295 | 6.286 | 0.009915 | 8.262e-15 |  |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | A=0 | 1.8 | 1.2 | 0.4539 | 0.3986 | 0.05525 | 3.07e-14 |  |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | A=1 | 1.8 | 1.2 | 3.106 | 0.3987 | 2.708 | 1.504e-12 |  |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | A=0 | VDD | VDD | 6.341 | 6.286 | 0.05523 | | as graded |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | A=1 | VDD | VDD | 8.993 | 6.286 | 2.708 | | as graded |

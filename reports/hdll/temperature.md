@@ -1,10 +1,12 @@
 # Temperature study
 
-Run: `utdrip temperature -j 8, 2026-12-20 12:54 UTC`
+Run: `utdrip temperature -j 3, 2026-12-20 17:50 UTC`
 
 Every figure above 125 C is a model extrapolation, because the models are used there past the highest temperature they are trusted at.
 
 Each process is swept at its own supply from 175 C down to -40 C in 5 C steps, in one ngspice session per cell. The states of a combinational cell are swept with `dc temp 175 -40 -5` from the plain operating point at 175 C. The states of a latch are swept with `dc Vhold 1 0 -0.0625 temp 175 -40 -5`, so at every step the storage nodes and Q are held at the named level through 1000 ohm and released in 16 steps, starting from the previous step's solution. Every step is checked as an observation of the states stage is and booked as the states are. A sweep whose log block reports any convergence message is split in halves that are run again, down to single steps, so no step is taken from a block with a message. A step still rejected then is measured again alone from the settle starts of the states stage (the free nodes that hold no stored level started low, then high, while the stored levels are held, and released), and the first start that converges and keeps every level stands. A step rejected from both is named and never interpolated over. Nothing of this study is written to Liberty.
+
+This run took the study sample alone. CI runs the studies on the sample of utdrip-hdll.toml (2 of 2 cells): inputiso1p_1, isobufsrc_4. `make all` runs them on every cell. A corner is compared with the sweeps of the cells of the libraries characterised there.
 
 | process | model file | VDD (V) | gmin (S) | reltol | vntol (V) | abstol (A) |
 | --- | --- | ---: | ---: | ---: | ---: | ---: |
@@ -12,7 +14,7 @@ Each process is swept at its own supply from 175 C down to -40 C in 5 C steps, i
 | ss 1.44 V | ss_n40C_1v44.spice | 1.44 | 1e-18 | 0.0001 | 1e-06 | 1e-19 |
 | ff 1.95 V | ff_100C_1v95.spice | 1.95 | 1e-18 | 0.0001 | 1e-06 | 1e-19 |
 
-Every session runs one ngspice thread with itl1 = 500 and itl2 = 500, or itl2 = 10000 in a cell with a stored level. The 19 sessions of 6 cell sweeps took 15.8 s wall.
+Every session runs one ngspice thread with itl1 = 500 and itl2 = 500, or itl2 = 10000 in a cell with a stored level. The 19 sessions of 6 cell sweeps took 15.6 s wall.
 
 ## Activation energy and the 150 C ratio
 
