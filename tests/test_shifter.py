@@ -5,7 +5,7 @@ import pytest
 from conftest import NETLISTS
 from utdrip import lowsupply, netlist
 from utdrip.config import ConfigError
-from utdrip.spice import Block
+from utdrip.spice import Block, index_blocks
 from utdrip.states import DEVICE_FIELDS, OBSERVATIONS, Cellview, analyse, enumerate_states, settings_of
 
 SHIFTER = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1"
@@ -88,3 +88,50 @@ def test_study_levels_below_vpwr(config, levels):
 def test_study_table_missing_fails(tmp_path):
     with pytest.raises(FileNotFoundError, match="make lowsupply"):
         lowsupply.read_table(TT, tmp_path)
+
+
+# VPWRIN IN BOTH DIRECTIONS
+HL = "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1"
+
+
+@pytest.mark.parametrize("pairs, refused", [
+    ([[1.2, 1.8], [1.8, 1.2]], False),
+    ([[1.8, 1.8]], True),          # neither under VDD
+    ([[2.0, 1.8]], True),          # over VDD
+    ([[1.2, 1.2]], True),          # neither at VDD
+    ([[1.2]], True),
+])
+def test_directions_hold_one_supply_at_vdd(config, pairs, refused):
+    found = dataclasses.replace(config, lowsupply={"corner": TT, "levels_V": [1.2],
+                                                   "directions_V": pairs})
+    corner = found.corner(TT)
+    if refused:
+        with pytest.raises(ConfigError, match="directions_V"):
+            lowsupply.directions(found, corner)
+    else:
+        assert lowsupply.directions(found, corner) == [(1.2, 1.8), (1.8, 1.2)]
+
+
+def test_directions_table_missing_fails(tmp_path):
+    with pytest.raises(FileNotFoundError, match="make lowsupply"):
+        lowsupply.read_directions(TT, tmp_path)
+
+
+def test_vpwrin_over_vpwr_against_the_states_at_vdd(simulator, tmp_path):
+    # With A high the input pfet is off and its well sits on VPWRIN, so the VPWRIN share does
+    # not depend on VPWR: VPWRIN at 1.8 V over VPWR at 1.2 V must read the share that the
+    # states run reads with every supply at 1.8 V (2.708 pW at tt).
+    from utdrip import states
+    rows = lowsupply.measure_direction(simulator.path, TT, HL, 1.8, 1.2, tmp_path / "turned",
+                                       NETLISTS)
+    high = next(row for row in rows if row["state"] == "A=1")
+    blocks, _ = states.simulate(simulator.path, TT, HL, tmp_path / "states",
+                                simulator.corner(TT).gmin, netlists=NETLISTS)
+    corner, cell, subckt, _ = netlist.prepare(simulator, TT, HL, NETLISTS)
+    view = Cellview(subckt, cell, corner, settings_of(simulator))
+    index = index_blocks(blocks)
+    state = next(item for item in enumerate_states(subckt, cell, corner.vdd) if item.label == "A=1")
+    at_vdd = states.measure_state(index, view, state)
+    assert high["status"] == "pass" and at_vdd.passed
+    assert high["power_VPWRIN_W"] == pytest.approx(at_vdd.power["VPWRIN"], rel=1e-3, abs=0)
+    assert high["power_VPWR_W"] < 0.2 * at_vdd.power["VPWR"]

@@ -61,18 +61,25 @@ def measure(config_path, corner_name, cell_name, level, run_root, netlists=BUILD
     blocks, _ = states.simulate(config_path, corner.name, cell.name,
                                 Path(run_root) / f"lowlvpwr_{level:g}", corner.gmin,
                                 netlists=netlists, levels=levels)
+    return measured_rows(config, corner, cell, subckt, blocks, levels, {"lowlvpwr_V": level},
+                         "LOWLVPWR")
+
+
+def measured_rows(config, corner, cell, subckt, blocks, levels, point, supply):
+    """A row per state of one session: the point's levels, the screen's verdict, every rail
+    and the current of the supply studied."""
     view = states.Cellview(subckt, cell, corner, states.settings_of(config), levels=levels)
     index = spice.index_blocks(blocks)
     rows = []
     for state in states.enumerate_states(subckt, cell, corner.vdd, levels=levels):
         measured = states.measure_state(index, view, state)
-        row = {"corner": corner.name, "cell": cell.name, "state": state.label,
-               "lowlvpwr_V": level, "status": "pass" if measured.passed else "fail",
-               "reason": measured.reason, "accepted": measured.accepted}
+        row = {"corner": corner.name, "cell": cell.name, "state": state.label, **point,
+               "status": "pass" if measured.passed else "fail", "reason": measured.reason,
+               "accepted": measured.accepted}
         if measured.passed:
             row["total_W"] = measured.total
             row.update({f"power_{pin}_W": value for pin, value in measured.power.items()})
-            row["current_LOWLVPWR_A"] = measured.screened["LOWLVPWR"]
+            row[f"current_{supply}_A"] = measured.screened[supply]
         rows.append(row)
     return rows
 
@@ -88,20 +95,8 @@ def measure_direction(config_path, corner_name, cell_name, vpwrin, vpwr, run_roo
     blocks, _ = states.simulate(config_path, named.name, cell.name,
                                 Path(run_root) / f"vpwrin_{vpwrin:g}_vpwr_{vpwr:g}", named.gmin,
                                 netlists=netlists, levels=levels, vpwr=vpwr)
-    view = states.Cellview(subckt, cell, corner, states.settings_of(config), levels=levels)
-    index = spice.index_blocks(blocks)
-    rows = []
-    for state in states.enumerate_states(subckt, cell, corner.vdd, levels=levels):
-        measured = states.measure_state(index, view, state)
-        row = {"corner": corner.name, "cell": cell.name, "state": state.label,
-               "vpwrin_V": vpwrin, "vpwr_V": vpwr, "status": "pass" if measured.passed else "fail",
-               "reason": measured.reason, "accepted": measured.accepted}
-        if measured.passed:
-            row["total_W"] = measured.total
-            row.update({f"power_{pin}_W": value for pin, value in measured.power.items()})
-            row["current_VPWRIN_A"] = measured.screened["VPWRIN"]
-        rows.append(row)
-    return rows
+    return measured_rows(config, corner, cell, subckt, blocks, levels,
+                         {"vpwrin_V": vpwrin, "vpwr_V": vpwr}, "VPWRIN")
 
 
 def table_path(corner, build=BUILD, kind=""):
