@@ -277,3 +277,24 @@ def test_hot_netlist_holds_the_cells_characterised_there(config):
 def test_netlist_with_a_cell_not_characterised_is_refused(config):
     with pytest.raises(design.DesignError, match="not characterised here"):
         design.check_netlist(design.read_netlist(), config, config.cells[:-1])
+
+
+# UNMODIFIED LIBRARY
+def test_unmodified_bound_covers_cells_on_primary_power_alone(config):
+    from utdrip.proof import unmodified_holds
+    covered = {cell.short: unmodified_holds(cell) for cell in config.cells}
+    assert covered["lpflow_clkinvkapwr_2"] is False
+    assert covered["lpflow_isobufsrckapwr_16"] is False
+    assert covered["lpflow_lsbuf_lh_hl_isowell_tap_1"] is True
+    assert covered["lpflow_lsbuf_lh_isowell_4"] is True
+    assert covered["lpflow_inputisolatch_1"] is True
+
+
+def test_unmodified_checks_ranked_apart():
+    from utdrip.proof import report
+    from utdrip.proof.bounds import UNMODIFIED
+    total = Check(CORNER, "v0", "isobufsrc_4", "A=0", "total", 1e-12, 1e-12, 1e-12)
+    unmodified = Check(CORNER, "v0", "isobufsrc_4", "A=0", UNMODIFIED, 3e-12, 1e-12, 1e-12)
+    found = report.kinds([total, unmodified], [])
+    assert found["instance"] == [total] and found["unmodified library"] == [unmodified]
+    assert not unmodified.passed and total.passed
