@@ -1,34 +1,53 @@
 # CI time
 
-Measured with `bash .ci/run` on fresh clones, HOME empty, the shared folder beside the clone, pinned to two cores (`taskset -c 0,1`, so `nproc` gave 2), on 2026-12-20: commits 8a3a52f and 55217b8 (six cells at six corners, the two hdll twins at three) and commit 7240660, which adds the two libraries per corner, the latch's fail-fast release and fault copies that prove one corner. The run of 7240660 shared the machine with single-core timing runs on cores 5 to 7 and solver experiments on cores 2 to 4. The limit is 60 minutes on two cores.
+Measured with `bash .ci/run` on fresh clones, HOME empty, the shared folder beside the clone, pinned to two cores (`taskset -c 0,1`, so `nproc` gave 2), on 2026-12-20: commits 8a3a52f and 55217b8 (six cells at six corners, the two hdll twins at three) commit 7240660, which adds the two libraries per corner, the latch's fail-fast release and fault copies that prove one corner, and commit 0c26aa6, which adds the six level shifters at tt, ss and ff and runs the studies on a sample of seven cells. The runs of 7240660 and 0c26aa6 shared the machine with single-core timing runs on cores 5 to 7 and solver experiments on cores 2 to 4, and 0c26aa6 with other flow runs. The limit is 60 minutes on two cores.
 
-| stage | 8a3a52f | 55217b8 | 7240660 |
-| --- | ---: | ---: | ---: |
-| venv (pip install into .venv) | 47 | 56 | 36 |
-| test (pytest, 497, 525 and 589 tests, 3 of them listed misses) | 92 | 114 | 117 |
-| netlists (`signoff extract`, kit SPICE) | 4 | 4 | 3 |
-| models (FET-only model files) | 1 | 1 | 2 |
-| monitor (whole library, six corners) | 27 | 28 | 28 |
-| states (extracted, six corners) | 43 | 93 | 69 |
-| loadcheck (whole section at ss) | 26 | 27 | 26 |
-| lowsupply | 2 | 1 | 1 |
-| plain (plain netlist study, three shipped corners) | 20 | 34 | 26 |
-| capacitance | 21 | 21 | 19 |
-| study (gmin at six corners, tolerances) | 181 | 526 | 246 |
-| temperature (three processes, -40 to 175 C) | 39 | 205 | 165 |
-| compare (with the kit disagreement study) | 37 | 40 | 43 |
-| lib | 1 | 2 | 2 |
-| libcheck | 2 | 1 | 2 |
-| mapcheck | 3 | 3 | 3 |
-| proof (six corners, a reference session for each cell of each vector) | 43 | 43 | 45 |
-| gates | 1 | 1 | 1 |
-| hdll (every stage of the twins at three corners) | 131 | 174 | 143 |
-| signoff run signoff/lpflow.toml, six fault copies included | 162 | 269 | 60 |
-| signoff run signoff/lpflow-hot.toml | 18 | 19 | 16 |
-| signoff run signoff/lpflow-hdll.toml, one fault copy | 21 | 27 | 18 |
-| total | 922 | 1689 | 1071 |
+| stage | 8a3a52f | 55217b8 | 7240660 | 0c26aa6 |
+| --- | ---: | ---: | ---: | ---: |
+| venv (pip install into .venv) | 47 | 56 | 36 | 44 |
+| test (pytest: 497, 525, 589 and 627 tests, the last two counts with 3 listed misses) | 92 | 114 | 117 | 111 |
+| netlists (`signoff extract`, kit SPICE) | 4 | 4 | 3 | 5 |
+| models (FET-only model files) | 1 | 1 | 2 | 1 |
+| monitor (whole library, six corners) | 27 | 28 | 28 | 24 |
+| states (extracted, six corners) | 43 | 93 | 69 | 75 |
+| loadcheck (whole section at ss) | 26 | 27 | 26 | 25 |
+| lowsupply | 2 | 1 | 1 | 2 |
+| plain (plain netlist study, three shipped corners) | 20 | 34 | 26 | 22 |
+| capacitance | 21 | 21 | 19 | 18 |
+| study (gmin at six corners, tolerances) | 181 | 526 | 246 | 251 |
+| temperature (three processes, -40 to 175 C) | 39 | 205 | 165 | 151 |
+| compare (with the kit disagreement study) | 37 | 40 | 43 | 31 |
+| lib | 1 | 2 | 2 | 1 |
+| libcheck | 2 | 1 | 2 | 1 |
+| mapcheck | 3 | 3 | 3 | 3 |
+| proof (six corners, a reference session for each cell of each vector) | 43 | 43 | 45 | 59 |
+| gates | 1 | 1 | 1 | 1 |
+| hdll (every stage of the twins at three corners) | 131 | 174 | 143 | 136 |
+| signoff run signoff/lpflow.toml, six or seven fault copies included | 162 | 269 | 60 | 85 |
+| signoff run signoff/lpflow-hot.toml | 18 | 19 | 16 | 18 |
+| signoff run signoff/lpflow-hdll.toml, one fault copy | 21 | 27 | 18 | 22 |
+| total | 922 | 1689 | 1071 | 1086 |
 
 The run of 55217b8 took 767 s longer than that of 8a3a52f, most of it in the study (345 s), the temperature study (166 s) and the signoff fault copies that rerun the states stage (107 s). Section Solver tolerance gives the cause. The run of 7240660 took 618 s less than that of 55217b8: the study 280 s less and the states 24 s less, because a failed release of the latch now stops at its point (section Latch sessions), and signoff on lpflow.toml 209 s less, because each fault copy reruns the states of only the cell and corner it damages and proves only the corner its item names.
+
+The run of 0c26aa6 took 15 s more than that of 7240660 with twice the cells at tt, ss and ff. The per-cell stages grew (states +6 s, proof +14 s, signoff on lpflow.toml +25 s with a seventh fault and the section library at tt), and the studies, which now take the sample alone, stayed where they were.
+
+## Projection to the whole section
+
+With all 34 hd cells and the nine hdll twins, scaled stage by stage from the run of 0c26aa6 (an estimate, not a timed run). The per-cell stages grow with the cell-corners they simulate, from 54 (twelve cells at three corners and six at three) to 120 (34 at three and six at three), a factor of 2.22. The studies grow with the sample, from 7 to 10 cells (one cell of each family), a factor of 1.43, though the latch carries most of their time. The hdll stage is taken as half per-cell work, which grows from two twins to nine, and half studies and monitor on a sample of three. signoff on lpflow.toml is scaled by 2.5, for its liberty, logic and arcs checks of every cell and its fault copies' proofs of one corner.
+
+| stage | 0c26aa6 (s) | factor | whole section (s) |
+| --- | ---: | ---: | ---: |
+| venv, test | 155 | about 1.1 | 174 |
+| netlists, models, monitor | 30 | cells, about 1.5 | 45 |
+| states, capacitance, compare, lib, libcheck, mapcheck, proof, gates | 189 | 2.22 | 420 |
+| loadcheck, lowsupply, plain, study, temperature | 451 | 1.43 | 645 |
+| hdll | 136 | 68 × 4.5 + 68 × 1.5 | 408 |
+| signoff on lpflow.toml | 85 | 2.5 | 213 |
+| signoff on lpflow-hot.toml and lpflow-hdll.toml | 40 | 1 and 3 | 84 |
+| total | 1086 | | 1989 |
+
+The projection is 33 minutes on two cores, under the 40-minute line, so the next family need not cut cost first. Without the sample the five studies would grow by 34/7 and take about 2,190 s on their own.
 
 The six-cell flow at three corners took 759 s in the run of commit 7b1148d. The 150 C corners, the temperature study and the hdll twins add 163 s to that, most of it the hdll stage (131 s) and the temperature study (39 s).
 
@@ -76,7 +95,7 @@ The target is a ratio of at most 1.5.
 The states stage of the six cells at the six corners (`utdrip states -j 2`), each tree run as a whole process three times after one warm-up, the two trees alternating, pinned to cores 0 and 1, on 2026-12-20. Before is commit 01e81b6 with the lock of 85dd53f (reltol 1e-3, ngspice's default itl1 and itl2). The first change, commit 965fa93, set reltol 1e-4 with itl1 500 and itl2 2000 in every deck; after is commit 55217b8, where only a deck that releases a stored level takes itl2 2000 and every other keeps 100. Each change was timed against before in a pair of its own, so before appears twice. Figures are medians. The second pair ran while cores 2 to 7 ran a CI clone.
 
 | run | wall (s) | user CPU (s) | wall, after / before over the run pairs |
-| --- | ---: | ---: | ---: |
+| --- | ---: | ---: | ---: | ---: |
 | before (first pair) | 44.5 | 71.0 | |
 | reltol 1e-4, itl2 2000 in every deck | 157.5 | 296.4 | 3.58 |
 | before (second pair) | 41.5 | 68.2 | |
