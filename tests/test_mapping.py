@@ -169,8 +169,8 @@ def test_mapped_netlist_with_a_foreign_cell(tmp_path):
 
 def test_level_shifters_alone_hold_no_two_input_gate(config, tmp_path):
     # a corner whose written library holds only buffers is mapped on its characterisation library
-    assert mapping.two_input_gates([library_of(config, tmp_path, "shifter", [SHIFTER])]) == []
-    assert mapping.two_input_gates([library_of(config, tmp_path, "both", [SHIFTER, ISOBUF])]) == \
+    assert mapping.two_input(mapping.gate_map([library_of(config, tmp_path, "shifter", [SHIFTER])])) == []
+    assert mapping.two_input(mapping.gate_map([library_of(config, tmp_path, "both", [SHIFTER, ISOBUF])])) == \
         ["ANDNOT"]
 
 
@@ -197,4 +197,4 @@ def test_latch_is_no_gate(tmp_path):
 }
 """)
     assert mapping.cell_functions([path]) == {}
-    assert mapping.two_input_gates([path]) == []
+    assert mapping.two_input(mapping.gate_map([path])) == []

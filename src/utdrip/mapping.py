@@ -58,15 +58,19 @@ def cell_functions(libraries):
     return found
 
 
+def one_input_kind(inputs, function):
+    """"inverter" or "buffer" for a one-input cell that is one, else None."""
+    if len(inputs) != 1:
+        return None
+    table = tuple(evaluate(function, {inputs[0]: level}) for level in (0, 1))
+    return {(1, 0): "inverter", (0, 1): "buffer"}.get(table)
+
+
 def single_input(libraries):
     """The functions of the one-input cells that are an inverter or a buffer."""
-    found = set()
-    for inputs, _, function in cell_functions(libraries).values():
-        if len(inputs) != 1:
-            continue
-        table = tuple(evaluate(function, {inputs[0]: level}) for level in (0, 1))
-        found |= {"inverter"} if table == (1, 0) else {"buffer"} if table == (0, 1) else set()
-    return found
+    kinds = {one_input_kind(inputs, function)
+             for inputs, _, function in cell_functions(libraries).values()}
+    return kinds - {None}
 
 
 def gate_map(libraries):
@@ -74,8 +78,7 @@ def gate_map(libraries):
     Yosys's gates, pins in either order."""
     found = {}
     for cell, (inputs, output, function) in sorted(cell_functions(libraries).items()):
-        if len(inputs) == 1 and "NOT" not in found and all(
-                evaluate(function, {inputs[0]: level}) == 1 - level for level in (0, 1)):
+        if "NOT" not in found and one_input_kind(inputs, function) == "inverter":
             found["NOT"] = (cell, inputs[0], None, output)
         if len(inputs) != 2:
             continue
@@ -116,7 +119,7 @@ def yosys_script(libraries, mapped, wrapper, folder=None):
                   "abc " + " ".join(f"-liberty {library}" for library in libraries)]
     else:
         gates = gate_map(libraries)
-        pairs = [gate for gate, (_, _, second, _) in gates.items() if second is not None]
+        pairs = two_input(gates)
         if not pairs:
             raise MappingError(f"no cell of {', '.join(Path(library).name for library in libraries)} "
                                f"is a two-input gate")
@@ -194,8 +197,9 @@ def map_libraries(libraries, folder, wrapper):
     return used
 
 
-def two_input_gates(libraries):
-    return [gate for gate, (_, _, second, _) in gate_map(libraries).items() if second is not None]
+def two_input(gates):
+    """The two-input gates of a gate map, ABC's NOT left out."""
+    return [gate for gate, (_, _, second, _) in gates.items() if second is not None]
 
 
 def corner_libraries(config, corner):
@@ -208,7 +212,7 @@ def corner_libraries(config, corner):
         missing = [library for library in written if not library.is_file()]
         if missing:
             raise MappingError(f"{missing[0]} is missing; run 'make lib' first")
-        if two_input_gates(written):
+        if two_input(gate_map(written)):
             return written, "the libraries written here"
         why = (f"the characterisation library, because the libraries written here, "
                f"{', '.join(library.name for library in written)}, hold no two-input gate")
