@@ -672,3 +672,53 @@ Rows 25, 26 and 28 are the findings of the fourth round of the plan's review tha
      - medium
      - The proof holds report_power on the unmodified characterisation library to the instance bound for every cell whose supplies are all primary_power, the VPWRIN and LOWLVPWR shifters among them. The KAPWR cells are named in each proof report as not covered, because OpenSTA drops their backup_power groups.
      - ``make proof`` (every corner, section Unmodified library against the reference of each report)
+
+Findings while building the isolation cells
+-------------------------------------------
+
+The fourth round of the plan's review has no finding of its own for the isolation family. Its rules on the lock (finding 26) and on CI time (finding 28) apply: the locked signoff/lpflow-hdll.limits.toml lists the seven twins and equals the shared lock, and reports/ci_time.md gives the family's stage times on 2 cores with the total projected to the whole section. Rows I1 to I7 were found while building the family.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 34 30
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - I1
+     - At ss an inner stack node behind an off device takes its level from a few 1e-18 A, and the observations of inputiso0n_1 A=0 SLEEP_B=0 and inputiso0p_1 A=0 SLEEP=0 and A=0 SLEEP=1 (hdll at ss_n40C_1v44: isobufsrc_2, inputiso0n_1, inputiso0p_1) stop at different levels of it or do not converge, so the states fail their screen on the VPWR pin while the booked share moves by 1e-3 of itself or less.
+     - medium
+     - None to the screen: it holds every pin as before, and no Newton limit was picked to pass these states (they passed at itl1 20000 and failed at 2000, 10000 and 50000). The cells are named in the corner's ``left_out`` with the failing state, which keeps them out of the combined characterisation library and the proof there, and they stand in signoff/pending by name with their observations. Both libraries holding them are left out at those corners on their kit medians or for want of one.
+     - ``make states`` and ``make hdll-states`` (the failed states listed); tests/test_proof.py::test_cells_left_out_leave_the_proof_netlist; ``make gates``
+   * - I2
+     - One resolution session at ten times gmin held every cell of a corner, so each point solved all of them: at ss it took 190 s of a 200 s states stage on 8 cores with nineteen cells, a cost that grows with the square of the cells.
+     - medium-high
+     - Each cell has a resolution session of its own at each corner. The stage took 27 s on 8 cores, and no figure of the twelve earlier cells moved by a printed digit.
+     - tests/test_states.py::test_each_cell_has_its_own_resolution_session; ``make states`` (75 cell-corners in 27.2 s wall on 8 cores)
+   * - I3
+     - The plain operating point and op_gmin of isobufsrc_16 with A=0 and SLEEP=0 at ss failed at itl1 500, and the reference of isobufsrc_1 to _16 with A=0 and SLEEP=1 at ss failed at itl1 500 to 5000.
+     - medium
+     - [solver] itl1 is 2000 and [reference] itl1 20000 in both configurations. isobufsrc_16's four converged observations agree within 1e-7, and the figures of the earlier cells are unchanged.
+     - ``make states``; ``make proof`` (0 missed at every corner); tests/test_latch.py::test_release_of_a_stored_level_takes_the_held_limit
+   * - I4
+     - The reference read I(VPB) with node 0 at ground, where the branch carries the roundoff of the 50 ohm body resistors: isobufsrc_8 with A=0 and SLEEP=0 at ss read 4.0037e-15 A against 4.8629e-15 A in the bulk currents at every abstol down to 1e-21 A, and the well split failed.
+     - high
+     - The reference session runs its release twice, first with node 0 at ground, then with every source moved down by VDD. The total comes from the ground side of the first, and the supplies, the well and its split from the second.
+     - tests/test_reference.py::test_well_and_supplies_come_from_the_release_at_the_supply and ::test_reference_against_the_states_run; ``make proof``
+   * - I5
+     - The log reader rejected a point that true gmin stepping reached after dynamic gmin stepping failed, so the hdll isobufsrc_1 with A=0 and SLEEP=1 at ss_n40C_1v44 failed the states stage at ten times gmin, although the point is converged at the configured gmin.
+     - medium
+     - A failed link of ngspice's fallback chain is forgiven only when a later link of the same chain completes; a failed source stepping ends the chain. Over the hd states one latch observation at ff_150C_1v95 is newly accepted and no figure moved.
+     - tests/test_spice_log.py::test_failed_link_forgiven_only_by_its_chain_completing
+   * - I6
+     - The tt section library holds isolation cells but no inverter, so ABC left the wrapper's ``assign enable_n = ~enable`` in the mapped netlist and OpenSTA refused it with a syntax error.
+     - low
+     - A mapped netlist that keeps an assignment through a logic operator fails as a missing gate, and only that failure sends mapcheck to the corner's characterisation library, which it names in its line with the assignment left.
+     - tests/test_mapping.py::test_gates_without_an_inverter_leave_the_wrappers_not and ::test_unmapped_assignments; ``make mapcheck``
+   * - I7
+     - The comparator raised on the hdll section at ss_n40C_1v44, where the kit ships nothing and three of our states fail, instead of reporting no kit median.
+     - low
+     - A library has no kit median when the kit ships no positive figure for any of its cells, whatever our states did; a library whose states fail where the kit ships figures is still an error.
+     - tests/test_compare.py::test_failed_state_where_the_kit_ships_nothing_leaves_no_median

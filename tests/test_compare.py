@@ -174,6 +174,18 @@ def test_cell_without_shipped_state_is_listed_ungraded(tmp_path):
     text = path.read_text()
     assert text.count("ungraded: the kit ships no leakage_power group for the cell") == 4
     assert "no kit median" in text and "together" not in text
+    assert f"| {CELL} | none | 0 |  | 2.925 |" in text
+
+
+def test_shipped_groups_counted(tmp_path):
+    kit = kit_of(tmp_path, {CELL: dict(SHIPPED, **{"A&SLEEP": 0.0})})
+    grade = grade_corner(config(), CORNER, states(TABLE), kit)
+    assert (grade.means[CELL]["groups"], grade.means[CELL]["positive"]) == (4, 3)
+    path = write_findings(tmp_path / "findings.md", CORNER, grade.rows, grade.median_pct,
+                          limit_pct=50.0, uncovered=grade.uncovered, overlap=grade.overlap,
+                          means=grade.means, kit_path=kit.path, states_path=tmp_path / "s.csv",
+                          run="test")
+    assert f"| {CELL} | 4, 3 positive | 1.000 | 1.750 | 2.925 |" in path.read_text()
 
 
 # TWINS
@@ -197,8 +209,45 @@ def test_twins_beside_each_other(tmp_path):
     text = "\n".join(lines)
     assert "| isobufsrc_4 | lpflow_isobufsrc_4 | A=1 SLEEP=0 | 0.3000 | 3.000 | 0.1 |" in text
     assert largest[0] == pytest.approx(0.1, rel=1e-12) and largest[2] == "A=1 SLEEP=0"
+    assert ("| X5 pfet_01v8_hvt 1/0.18 | XM3 nfet_01v8 0.65/0.15 "
+            "| pfet_01v8_hvt against nfet_01v8, W 1 against 0.65 um, L 0.18 against 0.15 um |") in text
     assert "lpflow_clkinvkapwr_2" in text and "no such macro" in text
     assert twins.section(hdll, hdll.corner("ss_n40C_1v44"), rows) == (None, None)
+
+
+def twin_row(total, model="sky130_fd_pr__pfet_01v8_hvt", width=1.0, length=0.18):
+    return {"cell": "sky130_fd_sc_hdll__isobufsrc_4", "state": "A=0 SLEEP=0", "total_W": total,
+            "status": "pass", "leaking_device": "X5", "leaking_model": model,
+            "leaking_w_um": width, "leaking_l_um": length}
+
+
+def test_what_sets_twin_devices_apart():
+    from utdrip.compare.twins import difference
+    here = twin_row(1e-12)
+    assert difference(here, twin_row(1e-12)) == "the same model and size"
+    assert difference(here, twin_row(1e-12, length=0.15)) == "L 0.18 against 0.15 um"
+    assert difference(twin_row(1e-12, width=0.42), here) == "W 0.42 against 1 um"
+    assert difference(here, dict(here, leaking_device="")) == "no leaking device named"
+
+
+@pytest.mark.parametrize("ratio, named", [(2.0, False), (2.01, True), (0.5, False), (0.499, True)])
+def test_device_named_only_past_a_factor_of_two(tmp_path, ratio, named):
+    from utdrip.compare import twins
+    from utdrip.config import ROOT, load
+    hdll = load(ROOT / "utdrip-hdll.toml")
+    hdll.twin_build = str(tmp_path)
+    (tmp_path / "states").mkdir()
+    theirs = states(TABLE)
+    theirs["cell"] = "sky130_fd_sc_hd__lpflow_isobufsrc_4"
+    theirs.to_csv(tmp_path / "states" / "tt_025C_1v80.csv", index=False)
+    rows = [twin_row(TABLE[0][3] * ratio)]
+    rows[0]["state"] = TABLE[0][0]
+    hdll.cells = [cell for cell in hdll.cells if cell.name.endswith("isobufsrc_4")]
+    lines, _ = twins.section(hdll, hdll.corner("tt_025C_1v80"), rows)
+    row, = [line for line in lines if line.startswith("| isobufsrc_4 |")]
+    assert row.endswith("| pfet_01v8_hvt against nfet_01v8, W 1 against 0.65 um, "
+                        "L 0.18 against 0.15 um |") == named
+    assert row.endswith("|  |") == (not named)
 
 
 # TWO LIBRARIES
@@ -280,6 +329,21 @@ def test_library_whose_states_all_fail_is_an_error(tmp_path):
     failed = [(state, when, "fail", float("nan")) for state, when, _, _ in TABLE]
     with pytest.raises(ValueError, match="library named: no graded state"):
         grade_corner(config(), CORNER, states(failed), kit_of(tmp_path, {CELL: SHIPPED}))
+
+
+def test_failed_state_where_the_kit_ships_nothing_leaves_no_median(tmp_path):
+    # hdll section twins at ss_n40C_1v44: no group shipped, and some of our states fail
+    from utdrip.liberty.kit import Kit, KitCell
+    kit = Kit(path=tmp_path / "kit.lib", unit="1nW", unit_W=1e-9,
+              cells={CELL: KitCell(CELL, [], 0.0)})
+    table = [TABLE[0], (TABLE[1][0], TABLE[1][1], "fail", float("nan"))] + TABLE[2:]
+    grade = grade_corner(config(), CORNER, states(table), kit)
+    found = grade.libraries["named"]
+    assert found.median_pct is None and "no positive" in found.reason
+    with pytest.raises(ValueError, match="library named: no graded state"):
+        grade_corner(config(), CORNER, states([(state, when, "fail", float("nan"))
+                                                for state, when, _, _ in TABLE]),
+                     kit_of(tmp_path, {CELL: {"!A": 1e-12}}))
 
 
 def test_table_of_a_library_not_characterised_here_is_refused(tmp_path):

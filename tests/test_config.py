@@ -131,20 +131,28 @@ def test_library_with_no_cell_is_refused(tmp_path):
 
 
 def test_library_with_no_cell_built_is_never_released(tmp_path):
-    # no twin of the hdll section is built yet
-    path = rewritten(tmp_path, 'release.section = {released = false, reason = "no cell built yet"}',
-                     'release.section = {released = true}', "utdrip-hdll.toml")
+    # the hdll configuration without the [[cell]] entries of its section twins
+    text = (ROOT / "utdrip-hdll.toml").read_text()
+    first = text.index('[[cell]]\nname = "sky130_fd_sc_hdll__isobufsrc_1"')
+    text = text[:first].replace('  "sky130_fd_sc_hdll__isobufsrc_1",\n]\n\n# CORNERS', ']\n\n# CORNERS')
+    text = "\n".join(line for line in text.splitlines() if not line.startswith("left_out")) + "\n"
+    release = text[text.index("release.section", text.index('name = "tt_025C_1v80"')):]
+    release = release[:release.index("\n")]
+    path = tmp_path / "utdrip-hdll.toml"
+    path.write_text(text.replace(release, "release.section = {released = false, reason = \"none built\"}"))
+    load(path)
+    path.write_text(text.replace(release, "release.section = {released = true}", 1))
     with pytest.raises(ConfigError, match="section is released at tt_025C_1v80, but none"):
         load(path)
 
 
 @pytest.mark.parametrize("old, new, words", [
-    ('release.section = {released = false, median_pct = 102.5, run = "make compare, 2026-12-20", reason = "kit median 102.5% over the 50% limit"}\nleft_out',
-     'release.section = {released = false}\nleft_out', "needs a reason"),
+    ('release.section = {released = false, median_pct = 96.6, run = "make compare, 2026-12-20", reason = "kit median 96.6% over the 50% limit"}\n#',
+     'release.section = {released = false}\n#', "needs a reason"),
     ('release.named = {released = true}\nrelease.section', 'release.other = {released = true}\nrelease.section',
      "releases other, which is no library"),
-    ('release.named = {released = true}\nrelease.section = {released = false, median_pct = 102.5',
-     'released = true\nrelease.section = {released = false, median_pct = 102.5', "decided per library"),
+    ('release.named = {released = true}\nrelease.section = {released = false, median_pct = 96.6',
+     'released = true\nrelease.section = {released = false, median_pct = 96.6', "decided per library"),
 ])
 def test_release_entries_refused(tmp_path, old, new, words):
     with pytest.raises(ConfigError, match=words):

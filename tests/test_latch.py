@@ -148,4 +148,4 @@ def test_release_of_a_stored_level_takes_the_held_limit(simulator, cells, limit)
         entries.append((cell, found, path))
     deck = states.build_deck(simulator, corner, entries, corner.gmin,
                              states.tolerances_of(simulator), resolve_only=len(cells) > 1)
-    assert f"option itl1=500 itl2={limit}\n" in deck
+    assert f"option itl1=2000 itl2={limit}\n" in deck

@@ -127,6 +127,20 @@ def test_gate_list_short_of_the_wrapper_fails(config, tmp_path):
         mapping.map_libraries([library], tmp_path / "map", HDLL_WRAPPER)
 
 
+def test_gates_without_an_inverter_leave_the_wrappers_not(config, tmp_path):
+    # AND-NOT and OR make the hdll wrapper, but the hd one inverts an input of its own
+    library = two_cells(config, tmp_path)
+    with pytest.raises(mapping.MissingGate, match=r"makes `assign enable_n = ~enable`"):
+        mapping.map_libraries([library], tmp_path / "map", WRAPPER)
+
+
+def test_unmapped_assignments(tmp_path):
+    netlist = tmp_path / "mapped.v"
+    netlist.write_text("module m(a, b, y, z, w);\n  assign y = a;\n  assign z = ~a;\n"
+                       "  assign w = a & b;\nendmodule\n")
+    assert mapping.unmapped(netlist) == ["`assign z = ~a`", "`assign w = a & b`"]
+
+
 def test_inverter_and_and_not_make_the_wrapper(tmp_path):
     # clkinvkapwr_2 and isobufsrc_4 of the case states: ABC builds OR from AND-NOT and NOT
     library, _ = char_library(configuration.load(CASES / "writer.toml"), tmp_path)

@@ -274,6 +274,29 @@ def test_hot_netlist_holds_the_cells_characterised_there(config):
         design.read_vectors(netlist, config, configuration.ROOT / chosen["vectors"])
 
 
+def test_cells_left_out_leave_the_proof_netlist(config, tmp_path):
+    corner = config.corner("ss_n40C_1v60")
+    left = [cell.name for cell in config.cells_at(corner) if cell not in config.proved_at(corner)]
+    assert sorted(left) == ["sky130_fd_sc_hd__lpflow_inputiso0n_1",
+                            "sky130_fd_sc_hd__lpflow_inputiso0p_1"]
+    netlist, vectors = design.leave_out(design.NETLIST, design.VECTORS, left, tmp_path)
+    kept = design.read_netlist(netlist)
+    design.check_netlist(kept, config, config.proved_at(corner))
+    walked = design.read_vectors(kept, config, vectors)
+    assert list(walked) == list(design.read_vectors(design.read_netlist(), config))
+    assert "inputiso0n_1_SLEEP_B" not in vectors.read_text()
+    assert len(kept.instances) == len(design.read_netlist().instances) - 2
+    with pytest.raises(design.DesignError, match="has 0 instances"):
+        design.check_netlist(kept, config, config.cells_at(corner))
+
+
+def test_leaving_out_with_empty_vectors_fails(tmp_path):
+    empty = tmp_path / "empty.csv"
+    empty.write_text("")
+    with pytest.raises(design.DesignError, match="no header"):
+        design.leave_out(design.NETLIST, empty, [ISOBUF], tmp_path / "out")
+
+
 def test_netlist_with_a_cell_not_characterised_is_refused(config):
     with pytest.raises(design.DesignError, match="not characterised here"):
         design.check_netlist(design.read_netlist(), config, config.cells[:-1])

@@ -13,7 +13,7 @@ KAPWR16 = "sky130_fd_sc_hd__lpflow_isobufsrckapwr_16"
 LATCH = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
 INPUTISO = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
 CELLS = sorted(path.stem for path in NETLISTS.glob("*.spice"))
-SETTINGS = {"reltol": 1e-4, "vntol": 1e-6, "abstol": 1e-17, "itl1": 500, "itl2": 2000,
+SETTINGS = {"reltol": 1e-4, "vntol": 1e-6, "abstol": 1e-17, "itl1": 20000, "itl2": 2000,
             "hold_ohms": 1e3, "release_steps": 16, "output_pct": 10.0, "kcl_pct": 0.5,
             "kcl_floor_A": 5e-16}
 
@@ -120,12 +120,16 @@ def block_of(config, cell, values, ground=1e-12, well=6e-13, bulk=None, output=N
     for pin, level in levels.items():
         printed[f"v({pin.lower()})"] = VDD * level if output is None else output
     printed.update(extra)
-    return found, spice.Block("v0", "reference", printed, [], True)
+    # the second release has node 0 at the supply level
+    shifted = dict(printed)
+    shifted.update({f"v({pin.lower()})": printed[f"v({pin.lower()})"] - VDD for pin in levels})
+    return found, (spice.Block("v0", "reference", printed, [], True),
+                   spice.Block("v0", "supply", shifted, [], True))
 
 
 def test_reading_by_hand(config):
-    found, block = block_of(config, ISOBUF, {"A": 1, "SLEEP": 0})
-    reading = reference.read(block, found, {"A": 1, "SLEEP": 0}, VDD, SETTINGS)
+    found, blocks = block_of(config, ISOBUF, {"A": 1, "SLEEP": 0})
+    reading = reference.read(*blocks, found, {"A": 1, "SLEEP": 0}, VDD, SETTINGS)
     assert reading.passed, reading.reason
     assert reading.total == pytest.approx(VDD * 1e-12, rel=1e-12, abs=0)
     assert reading.power == {"VPWR": pytest.approx(VDD * 1e-12, rel=1e-12, abs=0)}
@@ -136,9 +140,9 @@ def test_reading_by_hand(config):
     (1e-12, 1e-12 * 0.99501, True), (1e-12, 1e-12 * 0.99499, False),
     (1e-16, 1e-16 + 4.99e-16, True), (1e-16, 1e-16 + 5.01e-16, False)])
 def test_well_split_against_its_source(config, well, bulk, passed):
-    found, block = block_of(config, ISOBUF, {"A": 1, "SLEEP": 0}, ground=2e-12, well=well,
-                            bulk=bulk)
-    reading = reference.read(block, found, {"A": 1, "SLEEP": 0}, VDD, SETTINGS)
+    found, blocks = block_of(config, ISOBUF, {"A": 1, "SLEEP": 0}, ground=2e-12, well=well,
+                             bulk=bulk)
+    reading = reference.read(*blocks, found, {"A": 1, "SLEEP": 0}, VDD, SETTINGS)
     assert reading.passed is passed
     assert passed or "bulk currents" in reading.reason
 
@@ -147,42 +151,60 @@ def test_well_split_against_its_source(config, well, bulk, passed):
     (1e-12, 1e-12 * 1.00499, True), (1e-12, 1e-12 * 1.00501, False),
     (1e-18, 1e-18 + 4.99e-16, True), (1e-18, 1e-18 + 5.01e-16, False)])
 def test_supply_side_against_ground_side(config, ground, vpwr, passed):
-    found, block = block_of(config, ISOBUF, {"A": 1, "SLEEP": 0}, ground=ground, well=0.0,
-                            bulk=0.0)
-    block.values["i(vvpwr)"] = -vpwr
-    reading = reference.read(block, found, {"A": 1, "SLEEP": 0}, VDD, SETTINGS)
+    found, (block, supply) = block_of(config, ISOBUF, {"A": 1, "SLEEP": 0}, ground=ground,
+                                      well=0.0, bulk=0.0)
+    supply.values["i(vvpwr)"] = -vpwr
+    reading = reference.read(block, supply, found, {"A": 1, "SLEEP": 0}, VDD, SETTINGS)
     assert reading.passed is passed
     assert passed or "ground side" in reading.reason
 
 
 @pytest.mark.parametrize("output, passed", [(VDD * 0.901, True), (VDD * 0.899, False)])
 def test_output_level(config, output, passed):
-    found, block = block_of(config, ISOBUF, {"A": 1, "SLEEP": 0}, output=output)
-    reading = reference.read(block, found, {"A": 1, "SLEEP": 0}, VDD, SETTINGS)
+    found, blocks = block_of(config, ISOBUF, {"A": 1, "SLEEP": 0}, output=output)
+    reading = reference.read(*blocks, found, {"A": 1, "SLEEP": 0}, VDD, SETTINGS)
     assert reading.passed is passed
     assert passed or reading.reason.startswith("X at")
 
 
 def test_stored_level_lost_fails(config):
     values = {"D": 0, "SLEEP_B": 0, "Q": 1}
-    found, block = block_of(config, LATCH, values, output=0.0)
-    reading = reference.read(block, found, values, VDD, SETTINGS)
+    found, blocks = block_of(config, LATCH, values, output=0.0)
+    reading = reference.read(*blocks, found, values, VDD, SETTINGS)
     assert not reading.passed and reading.reason == "Q at 0 V, expected 1.6 V"
 
 
 @pytest.mark.parametrize("damage, message", [
     ("unconverged", "source stepping failed"), ("missing", "not printed: i(vvpwr)"),
     ("released", "not the end of the release")])
-def test_unreadable_block_fails(config, damage, message):
-    found, block = block_of(config, ISOBUF, {"A": 0, "SLEEP": 0})
+@pytest.mark.parametrize("which", [0, 1])
+def test_unreadable_block_fails(config, damage, message, which):
+    found, blocks = block_of(config, ISOBUF, {"A": 0, "SLEEP": 0})
+    block = blocks[which]
     if damage == "unconverged":
         block.failures.append("Warning: source stepping failed")
     elif damage == "missing":
         del block.values["i(vvpwr)"]
     else:
         block.values["v(release)"] = 0.0625
-    reading = reference.read(block, found, {"A": 0, "SLEEP": 0}, VDD, SETTINGS)
+    reading = reference.read(*blocks, found, {"A": 0, "SLEEP": 0}, VDD, SETTINGS)
     assert not reading.passed and message in reading.reason
+    assert reading.reason.startswith("with node 0 at the supply") == (which == 1)
+
+
+def test_well_and_supplies_come_from_the_release_at_the_supply(config):
+    # isobufsrc_8 A=0 SLEEP=0 at ss: I(VPB) read with node 0 at ground was 4.0037e-15 A
+    # against 4.8629e-15 A in the bulk currents, the roundoff of its body resistors
+    found, (block, supply) = block_of(config, ISOBUF, {"A": 1, "SLEEP": 0}, ground=8e-15,
+                                      well=4.8629e-15)
+    block.values["i(vvpb)"], block.values["i(vvpwr)"] = -4.0037e-15, -1e-15
+    reading = reference.read(block, supply, found, {"A": 1, "SLEEP": 0}, VDD, SETTINGS)
+    assert reading.passed, reading.reason
+    assert reading.well == pytest.approx(4.8629e-15, rel=1e-12, abs=0)
+    assert reading.power == {"VPWR": pytest.approx(VDD * 8e-15, rel=1e-12, abs=0)}
+    block.values["i(vvgnd)"] = 9e-15
+    assert reference.read(block, supply, found, {"A": 1, "SLEEP": 0}, VDD,
+                          SETTINGS).total == pytest.approx(VDD * 9e-15, rel=1e-12, abs=0)
 
 
 # SECOND SIMULATION: THE STATES RUN
@@ -231,8 +253,8 @@ def test_hold_keeps_the_stored_level(simulator, tmp_path):
         deck = reference.build_deck(simulator, corner, found, "v0", values, folder, settings)
         assert deck.count("Bhold") == 2
         deck = "\n".join(line for line in deck.splitlines() if not line.startswith("Bhold"))
-        block, = spice.parse_blocks(spice.run(deck + "\n", folder, "reference"))
-        readings.append(reference.read(block, found, values, corner.vdd, settings))
+        block, supply = spice.parse_blocks(spice.run(deck + "\n", folder, "reference"))
+        readings.append(reference.read(block, supply, found, values, corner.vdd, settings))
     assert sorted(reading.passed for reading in readings) == [False, True]
     assert any("Q at" in reading.reason for reading in readings)
 

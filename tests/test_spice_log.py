@@ -23,6 +23,33 @@ def test_failed_stepping_is_rejected():
     assert any("source stepping failed" in failure for failure in block.failures)
 
 
+DYNAMIC_FAILED = "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+TRUE_FAILED = "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
+
+
+@pytest.mark.parametrize("chain, converged", [
+    # hdll isobufsrc_1 A=0 SLEEP=1 at ss_n40C_1v44 and ten times gmin
+    (DYNAMIC_FAILED + "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n", True),
+    (DYNAMIC_FAILED + TRUE_FAILED + "Note: Starting source stepping\nNote: Source stepping completed\n", True),
+    (DYNAMIC_FAILED, False),
+    (DYNAMIC_FAILED + TRUE_FAILED, False),
+    (DYNAMIC_FAILED + TRUE_FAILED + "Warning: source stepping failed\n"
+     "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n", False),
+    (DYNAMIC_FAILED + "Note: Transient op started\nNote: Transient op finished successfully\n"
+     "Note: True gmin stepping completed\n", False),
+])
+def test_failed_link_forgiven_only_by_its_chain_completing(chain, converged):
+    block = only_block(CLEAN.replace(END, chain + END))
+    assert block.converged is converged
+    assert converged or "Warning: Dynamic gmin stepping failed" in block.failures
+
+
+def test_failed_link_of_a_block_left_open_stays():
+    cut = CLEAN.replace(END, DYNAMIC_FAILED)
+    block = only_block(cut)
+    assert "Warning: Dynamic gmin stepping failed" in block.failures and block.damage
+
+
 def test_clean_block_is_read():
     block = only_block(CLEAN)
     assert (block.state, block.observation) == ("s1", "op")

@@ -278,3 +278,27 @@ def test_one_cell_rerun_over_a_garbled_table_fails(tmp_path):
                 STATE_COLUMNS)
     with pytest.raises(ValueError, match="not configured"):
         write_merged(path, [], STATE_COLUMNS, ["cell_b"], ["cell_a", "cell_b"])
+
+
+# SESSIONS
+def test_each_cell_has_its_own_resolution_session(monkeypatch, tmp_path):
+    # one session of every cell solved them all at each point, a cost square in the cells
+    from test_sample import Inline
+    from utdrip import states
+    from utdrip.config import CONFIG, load
+    calls = []
+
+    def simulate(config_path, corner, cells, run_root, gmin, tolerances, netlists, resolve_only,
+                 *rest):
+        calls.append((corner, cells, resolve_only, gmin))
+        return [], 0.0
+
+    monkeypatch.setattr(states, "ProcessPoolExecutor", Inline)
+    monkeypatch.setattr(states, "simulate", simulate)
+    monkeypatch.setattr(states, "measure", lambda *args, **keywords: ([], []))
+    config = load(CONFIG)
+    cells = [cell.name for cell in config.cells[:3]]
+    states.run_corners(CONFIG, ["ss_n40C_1v60"], cells, 1, tmp_path, merge=False)
+    resolved = [(corner, name, gmin) for corner, name, resolve_only, gmin in calls if resolve_only]
+    assert resolved == [("ss_n40C_1v60", name, 1e-17) for name in cells]
+    assert [name for _, name, resolve_only, _ in calls if not resolve_only] == cells

@@ -167,6 +167,12 @@ class Config:
         corner = self.corner(corner) if isinstance(corner, str) else corner
         return [cell for cell in self.cells if self.library_of(cell).name in corner.release]
 
+    def proved_at(self, corner):
+        """The cells characterised at a corner, less the ones its left_out names."""
+        corner = self.corner(corner) if isinstance(corner, str) else corner
+        return [cell for cell in self.cells_at(corner)
+                if cell.name not in corner.left_out and cell.short not in corner.left_out]
+
     def written_name(self, library, corner):
         name = corner if isinstance(corner, str) else corner.name
         return f"{self.libraries[library].written}_{name}"

@@ -23,6 +23,10 @@ class MappingError(Exception):
     pass
 
 
+class MissingGate(MappingError):
+    """The libraries lack a gate that the wrapper needs."""
+
+
 def top_of(wrapper):
     found = MODULE.findall(Path(wrapper).read_text())
     if len(found) != 1:
@@ -121,8 +125,8 @@ def yosys_script(libraries, mapped, wrapper, folder=None):
         gates = gate_map(libraries)
         pairs = two_input(gates)
         if not pairs:
-            raise MappingError(f"no cell of {', '.join(Path(library).name for library in libraries)} "
-                               f"is a two-input gate")
+            raise MissingGate(f"no cell of {', '.join(Path(library).name for library in libraries)} "
+                              f"is a two-input gate")
         (Path(folder) / "cells.v").write_text(techmap_text(gates))
         # ABC adds the NOT gate to any list by itself, so an inverter cell maps it where the
         # libraries have one.
@@ -141,6 +145,13 @@ def check_yosys(log):
 def library_cells(libraries):
     return {cell for library in libraries
             for cell in re.findall(r'^\s*cell \("([^"]+)"\)', Path(library).read_text(), re.M)}
+
+
+def unmapped(netlist):
+    """The assignments through a logic operator that ABC left in the mapped netlist: a gate
+    with no cell, such as its own NOT in a set without an inverter."""
+    return [f"`{line.strip().rstrip(';')}`" for line in Path(netlist).read_text().splitlines()
+            if re.match(r"\s*assign\b.*[~&|^]", line)]
 
 
 def mapped_cells(netlist):
@@ -182,6 +193,9 @@ def map_libraries(libraries, folder, wrapper):
     complaints = check_yosys(log)
     if complaints:
         raise MappingError(f"yosys on {names}: {'; '.join(complaints)}")
+    left = unmapped(mapped)
+    if left:
+        raise MissingGate(f"no cell of {names} makes {' or '.join(left)}")
     used = mapped_cells(mapped)
     stray = sorted(set(used) - library_cells(libraries))
     if stray:
@@ -204,23 +218,40 @@ def two_input(gates):
 
 def corner_libraries(config, corner):
     """(libraries, why): every library written at a corner, or its characterisation files
-    combined where none is released or the written ones hold no two-input gate for the
-    wrapper (a library of level shifters alone)."""
+    combined where none is released."""
     released = corner.released_libraries
-    if released:
-        written = [writer.written_path(config, library, corner) for library in released]
-        missing = [library for library in written if not library.is_file()]
-        if missing:
-            raise MappingError(f"{missing[0]} is missing; run 'make lib' first")
-        if two_input(gate_map(written)):
-            return written, "the libraries written here"
-        why = (f"the characterisation library, because the libraries written here, "
-               f"{', '.join(library.name for library in written)}, hold no two-input gate")
-    else:
-        why = "the characterisation library, because no library is written here"
+    if not released:
+        return char_library(config, corner), ("the characterisation library, because no "
+                                              "library is written here")
+    written = [writer.written_path(config, library, corner) for library in released]
+    missing = [library for library in written if not library.is_file()]
+    if missing:
+        raise MappingError(f"{missing[0]} is missing; run 'make lib' first")
+    return written, "the libraries written here"
+
+
+def char_library(config, corner):
     name = writer.char_name(config, corner)
     return [writer.combine_char(config, corner,
-                                BUILD / "map" / corner.name / "char" / f"{name}.lib")], why
+                                BUILD / "map" / corner.name / "char" / f"{name}.lib")]
+
+
+def map_corner(config, corner, wrapper):
+    """(libraries, why, cells used): the wrapper mapped onto the libraries written at a corner,
+    or onto its characterisation library where those lack a gate the wrapper needs (a library
+    of level shifters alone, or one with no inverter)."""
+    libraries, why = corner_libraries(config, corner)
+    folder = BUILD / "map" / corner.name
+    try:
+        return libraries, why, map_libraries(libraries, folder, wrapper)
+    except MissingGate as lack:
+        if not corner.released_libraries:
+            raise
+        names = ", ".join(Path(library).name for library in libraries)
+        libraries = char_library(config, corner)
+        why = (f"the characterisation library, because the libraries written here, {names}, "
+               f"lack a gate the wrapper needs: {lack}")
+        return libraries, why, map_libraries(libraries, folder, wrapper)
 
 
 def main(argv=None):
@@ -231,8 +262,7 @@ def main(argv=None):
     wrapper = ROOT / config.design["wrapper"]
     for corner in config.corners:
         try:
-            libraries, why = corner_libraries(config, corner)
-            used = map_libraries(libraries, BUILD / "map" / corner.name, wrapper)
+            libraries, why, used = map_corner(config, corner, wrapper)
         except (MappingError, writer.WriterError, OSError, subprocess.TimeoutExpired) as error:
             print(f"mapcheck: FAIL {corner.name}: {error}", file=sys.stderr)
             return 1

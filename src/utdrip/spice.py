@@ -24,6 +24,10 @@ FAILURES = (
     re.compile(r"^\s*error", re.I),
 )
 GMIN_STEPPED = re.compile(r"gmin stepping completed", re.I)
+# ngspice falls back from dynamic to true gmin stepping and then to source stepping; a link
+# that fails is forgiven when a later link of the same chain completes.
+LINK_FAILED = re.compile(r"gmin stepping failed", re.I)
+CHAIN_COMPLETED = re.compile(r"(gmin|source) stepping completed", re.I)
 VALUE = re.compile(r"^(\S+?)(\[\d+\])?\s+=\s+(\S+)\s*$")
 BEGIN = re.compile(r"^UTDRIP BEGIN (\S+) (\S+)\s*$")
 END = re.compile(r"^UTDRIP END (\S+) (\S+)\s*$")
@@ -102,19 +106,24 @@ def number(text):
 def parse_blocks(text):
     blocks = []
     current = None
+    pending = []        # failed links of a fallback chain still running
     for line in text.splitlines():
         begin = BEGIN.match(line)
         if begin:
             if current is not None:
+                current.failures += pending
                 current.failures.append("block not closed")
                 current.damage = "block not closed"
                 blocks.append(current)
             current = Block(begin.group(1), begin.group(2))
+            pending = []
             continue
         if current is None:
             continue
         end = END.match(line)
         if end:
+            current.failures += pending
+            pending = []
             if (end.group(1), end.group(2)) != (current.state, current.observation):
                 current.failures.append(f"block closed as {end.group(1)} {end.group(2)}")
                 current.damage = current.failures[-1]
@@ -122,11 +131,17 @@ def parse_blocks(text):
             blocks.append(current)
             current = None
             continue
+        if LINK_FAILED.search(line):
+            pending.append(line.strip())
+            continue
         for pattern in FAILURES:
             if pattern.search(line):
-                current.failures.append(line.strip())
+                current.failures += pending + [line.strip()]
+                pending = []
                 break
         else:
+            if CHAIN_COMPLETED.search(line):
+                pending = []
             if GMIN_STEPPED.search(line):
                 current.gmin_stepped = True
                 continue
@@ -137,6 +152,7 @@ def parse_blocks(text):
                 except ValueError:
                     current.failures.append(f"unreadable value: {line.strip()}")
     if current is not None:
+        current.failures += pending
         current.failures.append("block not closed")
         current.damage = "block not closed"
         blocks.append(current)

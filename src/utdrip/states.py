@@ -616,8 +616,8 @@ OBSERVATION_COLUMNS = (["corner", "cell", "state", "observation", "accepted", "r
 
 def run_corners(config_path, corners, cells, workers, build=BUILD, netlists=None,
                 whole=False, merge=True):
-    """One states session per cell and corner, and one resolution session per corner. Without
-    merge the tables hold the cells of this run alone."""
+    """Two sessions per cell and corner, its states and its resolution run at ten times gmin.
+    Without merge the tables hold the cells of this run alone."""
     config = load(config_path)
     run_root = Path(build) / "run" / "states"
     netlists = Path(netlists) if netlists else Path(build) / "netlists"
@@ -631,31 +631,30 @@ def run_corners(config_path, corners, cells, workers, build=BUILD, netlists=None
             gmin = config.corner(corner).gmin
             if not here[corner]:
                 continue
+            # A session of every cell of a corner solves them all at each point, a cost that
+            # grows with the square of the cells, so each cell's resolution run is its own.
             for cell in here[corner]:
                 jobs[(corner, cell)] = pool.submit(
                     simulate, config_path, corner, cell, run_root, gmin, None, netlists, False,
                     False, whole)
-            jobs[(corner, "resolve")] = pool.submit(
-                simulate, config_path, corner, here[corner], run_root, 10 * gmin, None,
-                netlists, True, False, whole)
+                jobs[(corner, cell, "resolve")] = pool.submit(
+                    simulate, config_path, corner, cell, run_root, 10 * gmin, None, netlists,
+                    True, False, whole)
 
         results = {}
         for corner in corners:
             if not here[corner]:
                 continue
-            coarse, coarse_seconds = jobs[(corner, "resolve")].result()
-            for number, cell in enumerate(here[corner], 1):
+            for cell in here[corner]:
                 blocks, seconds = jobs[(corner, cell)].result()
-                place = SINGLE if len(here[corner]) == 1 else Placement(number, f"_{number}")
+                coarse, coarse_seconds = jobs[(corner, cell, "resolve")].result()
                 rows, observation_rows = measure(config_path, corner, cell, blocks, coarse,
-                                                 netlists, place)
+                                                 netlists)
                 failed = [row["state"] for row in rows if row["status"] != "pass"]
                 print(f"states: {corner} {config.cell(cell).short}: {len(rows)} states, "
                       f"{len(failed)} failed{' (' + ', '.join(failed) + ')' if failed else ''}, "
-                      f"{seconds:.1f} s", flush=True)
+                      f"{seconds:.1f} s, at ten times gmin {coarse_seconds:.1f} s", flush=True)
                 results[(corner, cell)] = (rows, observation_rows)
-            print(f"states: {corner} resolution run at ten times gmin, {coarse_seconds:.1f} s",
-                  flush=True)
 
     order = [cell.name for cell in config.cells]
     for corner in corners:

@@ -8,7 +8,7 @@ from .. import lowsupply, monitor, records
 from ..config import REPORTS, ROOT, ConfigError, load
 from ..liberty.kit import KitError, read_kit
 from ..plots import write_plots
-from . import disagreement, labels, shifters, twins
+from . import disagreement, drive, labels, shifters, twins
 from .grade import blank, grade_corner
 from .pgbooking import pg_findings, write_section
 from .report import directions_section, lowsupply_section, not_run, plain_section, sample_lines, write_findings
@@ -86,7 +86,7 @@ def main(argv=None):
         kit = read_kit(config.kit_liberty(options.corner), names) if corner.shipped else None
         grade = grade_corner(config, options.corner, table, kit)
         attach_monitor(grade.rows, monitor.read_figures(options.corner, options.build))
-        sections, plain, study, largest = [], None, None, None
+        sections, plain, study, largest, strongest = [], None, None, None, None
         if kit is not None:
             findings = [finding for cell in config.cells_at(corner)
                         for finding in pg_findings(cell, grade.rows, kit[cell.name])]
@@ -108,6 +108,9 @@ def main(argv=None):
             sections.append(same)
         if kit is not None and config.spice:
             sections.append(shifters.kit_netlist_section(config, options.build))
+        scaled, strongest = drive.section(config, corner, grade.rows)
+        if scaled:
+            sections.append(scaled)
         paired, largest = twins.section(config, corner, grade.rows)
         if paired:
             sections.append(paired)
@@ -144,7 +147,8 @@ def main(argv=None):
         "libraries": {name: library_summary(corner, found)
                       for name, found in (grade.libraries or {}).items()},
         "plain_median_pct": plain.median_pct if plain_table is not None else None,
-        "study": study, "largest_twin_difference": largest, "run": run}, indent=1))
+        "study": study, "largest_twin_difference": largest,
+        "drive_departure": strongest, "run": run}, indent=1))
     if kit is None:
         print(f"{grade.corner}: the kit ships no table, so no kit median applies, {path}")
         return 0

@@ -143,6 +143,8 @@ def grade_corner(config, corner_name, states_table, kit, cells=None):
                 "state": record["state"], "when": record["when"],
                 "status": record["status"], "reason": record["reason"], "total_W": None, "shipped_W": None,
                 "shipped_when": " ; ".join(group.when for group in hits),
+                "kit_positive": bool(shipped_cell) and any(group.power_W > 0
+                                                           for group in shipped_cell.groups),
                 "error_pct": None, "digit": None,
                 "leaking_device": record["leaking_device"], "leaking_model": record["leaking_model"],
                 "leaking_w_um": record["leaking_w_um"], "leaking_l_um": record["leaking_l_um"],
@@ -185,6 +187,9 @@ def grade_corner(config, corner_name, states_table, kit, cells=None):
         all_pass = len(measured) == int((table["cell"] == cell.name).sum())
         means[cell.name] = {
             "cell_leakage_W": shipped_cell.cell_leakage_W if shipped_cell else None,
+            "groups": len(shipped_cell.groups) if shipped_cell else None,
+            "positive": (sum(group.power_W > 0 for group in shipped_cell.groups)
+                         if shipped_cell else None),
             "shipped_mean_W": statistics.fmean(by_when.values()) if by_when else None,
             "measured_mean_W": statistics.fmean(measured) if all_pass else None}
 
@@ -215,9 +220,9 @@ def library_median(config, library, rows):
     errors = [row["error_pct"] for row in kept if row["digit"] is not None]
     if errors:
         return LibraryMedian(library, built, members, len(errors), kit_median(errors), cells)
-    # No kit median where the kit ships no positive figure; a library whose own states fail
-    # or miss every shipped when is an error.
-    if all(row["ungraded"] and row["status"] == "pass" for row in kept):
+    # No kit median where the kit ships no positive figure, whatever our own states did; a
+    # library whose own states fail or miss every shipped when is an error.
+    if not any(row["kit_positive"] for row in kept):
         return LibraryMedian(library, built, members, 0, None, cells,
                              "the kit ships no positive leakage figure for any of its states")
     raise ValueError(f"library {library}: no graded state, so there is no kit median")

@@ -162,13 +162,23 @@ def write_findings(path, corner, rows, median, *, limit_pct, uncovered, overlap,
                      f"| {', '.join(overlap[cell]) or 'none'} |")
 
     lines += ["", "## Cell leakage", "",
-              "The measured mean is left blank for a cell with a state that did not pass.", "",
-              "| cell | shipped cell_leakage_power | mean of shipped states | mean of utdrip states |",
-              "| --- | ---: | ---: | ---: |"]
+              "The measured mean is left blank for a cell with a state that did not pass. The "
+              "second column counts the cell's shipped leakage_power groups and, of them, the "
+              "ones with a positive value.", "",
+              "| cell | shipped leakage_power groups | shipped cell_leakage_power | mean of shipped states | mean of utdrip states |",
+              "| --- | --- | ---: | ---: | ---: |"]
     for cell, mean in means.items():
-        lines.append(f"| {short(cell)} | {picowatts(mean['cell_leakage_W'])} "
+        lines.append(f"| {short(cell)} | {shipped_groups(mean)} | {picowatts(mean['cell_leakage_W'])} "
                      f"| {picowatts(mean['shipped_mean_W'])} | {picowatts(mean['measured_mean_W'])} |")
     return write_lines(path, lines, sections)
+
+
+def shipped_groups(mean):
+    if mean.get("groups") is None:
+        return ""
+    if not mean["groups"]:
+        return "none"
+    return f"{mean['groups']}, {mean['positive']} positive"
 
 
 # STUDIES ON THE SAMPLE

@@ -4,8 +4,9 @@
 .temp {{ corner.temp }}
 .option gmin={{ gmin }} reltol={{ reltol }} vntol={{ vntol }} abstol={{ abstol }} itl1={{ itl1 }} itl2={{ itl2 }}
 
-* Node 0 is ground. Supply branches near VDD carry roundoff, so the total is read
-* on the ground side.
+* Node 0 is ground in the first release and the supply level in the second. A branch
+* far from node 0 carries the roundoff of the 50 ohm body resistors, so the total is read
+* on the ground side of the first, and the supplies and the well in the second.
 {% for name, net, level in sources -%}
 {{ name }} {{ net }} 0 {{ level }}
 {% endfor -%}
@@ -41,5 +42,25 @@ print v(release){{ last }}
 print {% for name in group %}{{ name }}{{ last }} {% endfor %}
 {% endfor -%}
 echo UTDRIP END {{ vector }} reference
+
+{% for name, net, level in shifted -%}
+alter {{ name }} dc={{ level }}
+{% endfor -%}
+{% for hold in holds -%}
+alter Vlevel{{ loop.index }} dc={{ hold.shifted }}
+{% endfor -%}
+echo UTDRIP BEGIN {{ vector }} supply
+{% if holds -%}
+dc Vrelease 1 0 -{{ release_step }}
+{% else -%}
+op
+{% endif -%}
+{% if holds -%}
+print v(release){{ last }}
+{% endif -%}
+{% for group in printed -%}
+print {% for name in group %}{{ name }}{{ last }} {% endfor %}
+{% endfor -%}
+echo UTDRIP END {{ vector }} supply
 .endc
 .end

@@ -393,10 +393,10 @@ def char_name(config, corner):
 
 def combine_char(config, corner, out_path, char_dir=None, library_name=None):
     """The combined characterisation library: every cell characterised at the corner,
-    released or not."""
+    released or not, less the ones the corner leaves out."""
     char_dir = Path(char_dir) if char_dir else BUILD / "char" / corner.name
     return combine(config, corner, char_dir, out_path,
-                   [cell.name for cell in config.cells_at(corner)],
+                   [cell.name for cell in config.proved_at(corner)],
                    library_name or char_name(config, corner))
 
 

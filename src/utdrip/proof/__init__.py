@@ -22,15 +22,19 @@ class ProofError(Exception):
 
 def view_pins(config, corner):
     return [pin for pin in SUPPLY_PINS
-            if any(pin in cell.pg_types for cell in config.cells_at(corner))]
+            if any(pin in cell.pg_types for cell in config.proved_at(corner))]
 
 
 def prove(config, corner, folder, workers=2):
     """(totals, views, unsplit findings, states under the floor, sources, readings) of a corner."""
     chosen = config.design_of(corner)
     netlist_path, vectors_path = ROOT / chosen["netlist"], ROOT / chosen["vectors"]
+    left = [cell.name for cell in config.cells_at(corner) if cell not in config.proved_at(corner)]
+    if left:
+        netlist_path, vectors_path = design.leave_out(netlist_path, vectors_path, left,
+                                                      Path(folder) / "design")
     proof_design = design.read_netlist(netlist_path)
-    design.check_netlist(proof_design, config, config.cells_at(corner))
+    design.check_netlist(proof_design, config, config.proved_at(corner))
     vectors = design.read_vectors(proof_design, config, vectors_path)
     walked = design.cases(proof_design, vectors, config)
     group = reference.members(config, proof_design)
@@ -186,7 +190,7 @@ def main(argv=None):
             path = report.write(args.out / f"proof_{corner.name}.md", corner.name, run, sources,
                                 config.proof, settings, totals, checks, unsplit, below, readings,
                                 corner.extrapolated, config.design_of(corner)["netlist"],
-                                config.design_of(corner)["vectors"])
+                                config.design_of(corner)["vectors"], corner.left_out)
             misses = [check for check in totals + checks if not check.passed]
             summary = BUILD / "proof" / f"{corner.name}.json"
             summary.write_text(json.dumps({

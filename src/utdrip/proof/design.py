@@ -100,6 +100,41 @@ def check_netlist(design, config, characterised=None):
         raise DesignError(f"ports on no pin: {', '.join(unused)}")
 
 
+def leave_out(netlist_path, vectors_path, cells, folder):
+    """(netlist, vectors) written to folder without the instances of the given cells and
+    without their ports."""
+    design = read_netlist(netlist_path)
+    gone = [instance for instance in design.instances if instance.cell in cells]
+    ports = {net for instance in gone for net in instance.nets.values()}
+    kept = Design(design.module, [port for port in design.inputs if port not in ports],
+                  [port for port in design.outputs if port not in ports],
+                  [instance for instance in design.instances if instance not in gone])
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / Path(netlist_path).name
+    names = kept.inputs + kept.outputs
+    lines = [f"// {Path(netlist_path).name} without {', '.join(sorted(cells))}, made by "
+             "the proof", f"module {kept.module} ("]
+    lines += [f"  {name}{',' if number < len(names) else ''}"
+              for number, name in enumerate(names, 1)]
+    lines += [");"] + [f"  input {name};" for name in kept.inputs]
+    lines += [f"  output {name};" for name in kept.outputs]
+    for instance in kept.instances:
+        pins = ",\n".join(f"    .{pin}({net})" for pin, net in instance.nets.items())
+        lines += ["", f"  {instance.cell} {instance.name} (", pins, "  );"]
+    netlist.write_text("\n".join(lines + ["endmodule", ""]))
+    with open(vectors_path, newline="") as handle:
+        rows = list(csv.reader(handle))
+    if not rows:
+        raise DesignError(f"{vectors_path}: no header")
+    keep = [index for index, name in enumerate(rows[0]) if name not in ports]
+    vectors = folder / Path(vectors_path).name
+    with open(vectors, "w", newline="") as handle:
+        csv.writer(handle, lineterminator="\n").writerows([[row[index] for index in keep]
+                                                           for row in rows])
+    return netlist, vectors
+
+
 # VECTORS
 def vector_ports(design, config):
     """Every input, and every output that holds a stored level, which a vector sets too."""

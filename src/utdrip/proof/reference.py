@@ -169,11 +169,14 @@ def build_deck(config, corner, member, vector, values, folder, settings):
     vdd = corner.vdd
     models = config.deck_models(corner)
     expected = expected_levels(member.cell, values)
-    holds = [{"node": pin, "level": f"{vdd * level:g}"} for pin, level in expected.items()]
+    holds = [{"node": pin, "level": vdd * level} for pin, level in expected.items()]
     holds += [{"node": f"x1.{driver_input(member.subckt, pin)}",
-               "level": f"{vdd * (1 - values[pin]):g}"} for pin in member.cell.stored()]
+               "level": vdd * (1 - values[pin])} for pin in member.cell.stored()]
+    holds = [dict(hold, level=f"{hold['level']:g}", shifted=f"{hold['level'] - vdd:g}")
+             for hold in holds]
     driven = levels(member, values, vdd)
     sources = [(f"V{port}", port, f"{level:g}") for port, level in driven.items()]
+    shifted = [(f"V{port}", port, f"{level - vdd:g}") for port, level in driven.items()]
     names = printed_names(member)
     probes = [name for name in names if name.startswith("@")]
     steps = int(settings["release_steps"])
@@ -183,32 +186,44 @@ def build_deck(config, corner, member, vector, values, folder, settings):
         netlist=os.path.relpath(member.path, folder), gmin=f"{corner.gmin:g}",
         reltol=f"{settings['reltol']:g}", vntol=f"{settings['vntol']:g}",
         abstol=f"{settings['abstol']:g}", itl1=int(settings["itl1"]), itl2=int(settings["itl2"]),
-        sources=sources, ports=member.subckt.ports,
+        sources=sources, shifted=shifted, ports=member.subckt.ports,
         holds=holds, hold_ohms=f"{settings['hold_ohms']:g}", release_step=f"{1 / steps:g}",
         last=f"[{steps}]" if holds else "", probes=probes,
         printed=[names[i:i + PRINT_GROUP] for i in range(0, len(names), PRINT_GROUP)])
 
 
 # READING
-def read(block, member, values, vdd, settings):
+def released(block, member, values, vdd, settings, offset):
+    """The printed values of a release whose node 0 sits offset below ground, or why not."""
     if not block.converged:
-        return Reading(False, "; ".join(block.failures) or "not converged")
+        return None, "; ".join(block.failures) or "not converged"
     found = block.values
     if found.get("v(release)") != 0.0:
-        return Reading(False, f"the printed point is not the end of the release "
-                              f"(v(release) {found.get('v(release)')})")
+        return None, (f"the printed point is not the end of the release "
+                      f"(v(release) {found.get('v(release)')})")
     missing = [name for name in printed_names(member) if name.lower() not in found]
     if missing:
-        return Reading(False, f"not printed: {', '.join(missing)}")
-
+        return None, f"not printed: {', '.join(missing)}"
     for pin, level in expected_levels(member.cell, values).items():
-        volts = found[f"v({pin.lower()})"]
+        volts = found[f"v({pin.lower()})"] + offset
         if abs(volts - level * vdd) > settings["output_pct"] / 100.0 * vdd:
-            return Reading(False, f"{pin} at {volts:.4g} V, expected {level * vdd:g} V")
+            return None, f"{pin} at {volts:.4g} V, expected {level * vdd:g} V"
+    return found, ""
+
+
+def read(block, supply_block, member, values, vdd, settings):
+    """The total from the ground side of the release with node 0 at ground, and the supplies,
+    the well and its split from the release with node 0 at the supply level."""
+    grounded, why = released(block, member, values, vdd, settings, 0.0)
+    if grounded is None:
+        return Reading(False, why)
+    found, why = released(supply_block, member, values, vdd, settings, vdd)
+    if found is None:
+        return Reading(False, f"with node 0 at the supply: {why}")
 
     driven = levels(member, values, vdd)
+    total = vdd * sum(grounded[f"i(v{port.lower()})"] for port in driven if port in GROUNDS)
     drawn = {port: -found[f"i(v{port.lower()})"] for port in driven}
-    total = vdd * -sum(drawn[port] for port in driven if port in GROUNDS)
     supply_side = sum(level * drawn[port] for port, level in driven.items())
 
     shares = {}
@@ -254,4 +269,5 @@ def measure_one(config, corner, member, vector, values, folder, settings):
     blocks = spice.index_blocks(spice.parse_blocks(spice.run(deck, folder, "reference",
                                                              reuse=True)))
     block = spice.expected_block(blocks, vector, "reference", f"{member.instance.name}")
-    return read(block, member, values, corner.vdd, settings)
+    supply = spice.expected_block(blocks, vector, "supply", f"{member.instance.name}")
+    return read(block, supply, member, values, corner.vdd, settings)

@@ -46,7 +46,8 @@ def table(checks, figures, with_view):
 
 
 def write(path, corner, run, sources, limits, settings, totals, views, unsplit, below, readings,
-          extrapolated=False, netlist="proof/lpflow_cells.v", vectors="proof/vectors.csv"):
+          extrapolated=False, netlist="proof/lpflow_cells.v", vectors="proof/vectors.csv",
+          left_out=None):
     found = kinds(totals, views)
     covered = sorted({check.instance for check in found["unmodified library"]})
     uncovered = sorted({check.instance for check in found["instance"]} - set(covered))
@@ -71,6 +72,11 @@ def write(path, corner, run, sources, limits, settings, totals, views, unsplit, 
              "share is a gmin upper bound. Powers are in pW.", "",
              "| library | file |", "| --- | --- |"]
     lines += [f"| {name} | {file} |" for name, file in sources.items()]
+    if left_out:
+        lines += ["", "The proof leaves out the instances of the cells that this corner leaves "
+                      "out, with their ports and vector columns:", "",
+                  "| cell | why |", "| --- | --- |"]
+        lines += [f"| {cell} | {why} |" for cell, why in left_out.items()]
 
     lines += ["", "## Reference", "",
               "| setting | value |", "| --- | ---: |"]

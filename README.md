@@ -2,28 +2,30 @@
 
 utdrip measures the state-dependent leakage of the lpflow cells of sky130_fd_sc_hd from their extracted transistor netlists in ngspice, grades the kit's shipped Liberty against those figures, and writes a leakage Liberty of its own that OpenSTA and Yosys read. Every figure in a written file comes from the project's own ngspice runs.
 
-This release characterises twelve cells. The six cells of the specification (clkinvkapwr_2, isobufsrc_4, inputiso1p_1, isobufsrckapwr_16, the isolation latch inputisolatch_1 and the level shifter lsbuf_lh_isowell_tap_1) are characterised at six corners, and the level-shifter family of the rest of the lpflow section (lsbuf_lh_hl_isowell_tap_1, _2 and _4 on VPWRIN, lsbuf_lh_isowell_tap_2, _4 and lsbuf_lh_isowell_4 on LOWLVPWR) at tt, ss and ff. What is not built yet stands in signoff/pending.
+This release characterises nineteen cells. The six cells of the specification (clkinvkapwr_2, isobufsrc_4, inputiso1p_1, isobufsrckapwr_16, the isolation latch inputisolatch_1 and the level shifter lsbuf_lh_isowell_tap_1) are characterised at six corners. Two families of the rest of the lpflow section are characterised at tt, ss and ff: the level shifters (lsbuf_lh_hl_isowell_tap_1, _2 and _4 on VPWRIN, lsbuf_lh_isowell_tap_2, _4 and lsbuf_lh_isowell_4 on LOWLVPWR) and the isolation cells (isobufsrc_1, _2, _8 and _16, inputiso0p_1, and inputiso0n_1 and inputiso1n_1, which isolate on SLEEP_B low). What is not built yet stands in signoff/pending.
 
 Each corner writes two libraries, each graded against the kit and released on its own kit median (the median of abs(e) over its graded cell-states, at most 50%): the named library of the six cells (utdrip_lpflow_CORNER.lib) and the section library of the rest of the lpflow section (utdrip_lpflow_section_CORNER.lib). A cell belongs to one of them by name in utdrip.toml. The kit medians come from `make compare` of 2026-12-20 (reports/findings_CORNER.md).
 
 | corner | models | VDD (V) | temperature (C) | named: kit median | section: kit median | written libraries |
 | --- | --- | ---: | ---: | --- | --- | --- |
-| tt_025C_1v80 | tt | 1.80 | 25 | 74.1%, left out | 33.7% | utdrip_lpflow_section_tt_025C_1v80.lib |
-| ss_n40C_1v60 | ss | 1.60 | -40 | 36.6% | 102.5%, left out | utdrip_lpflow_ss_n40C_1v60.lib |
-| ff_100C_1v95 | ff | 1.95 | 100 | 94.4%, left out | 95.3%, left out | none |
+| tt_025C_1v80 | tt | 1.80 | 25 | 74.1%, left out | 44.3% | utdrip_lpflow_section_tt_025C_1v80.lib |
+| ss_n40C_1v60 | ss | 1.60 | -40 | 36.6% | 96.6%, left out | utdrip_lpflow_ss_n40C_1v60.lib |
+| ff_100C_1v95 | ff | 1.95 | 100 | 94.4%, left out | 94.7%, left out | none |
 | tt_150C_1v80 | tt | 1.80 | 150 | none, the kit ships no table | not characterised | utdrip_lpflow_tt_150C_1v80.lib, model extrapolation |
 | ss_150C_1v60 | ss | 1.60 | 150 | none, the kit ships no table | not characterised | utdrip_lpflow_ss_150C_1v60.lib, model extrapolation |
 | ff_150C_1v95 | ff | 1.95 | 150 | none, the kit ships no table | not characterised | utdrip_lpflow_ff_150C_1v95.lib, model extrapolation |
 
 The level shifters book the current of their input stage and its well to their input supply (VPWRIN or LOWLVPWR). VPWRIN is a primary_power pin, so OpenSTA keeps its groups, and the proof holds report_power on the unmodified library to the instance bound for every cell whose supplies are all primary_power. Each lsbuf_lh_hl_isowell_tap cell has the devices and wiring of the lsbuf_lh_isowell_tap cell of its size and the same figures, as the kit's equal tables say. lsbuf_lh_isowell_4 is extracted with its two VGND rails joined, because the kit's SPICE leaves its lower rail floating (doc/method.md, section Level shifters).
 
+At ss_n40C_1v60 inputiso0n_1 and inputiso0p_1 are left out by name as well: in A=0 SLEEP_B=0 of one and A=0 of the other an inner node of the NAND stack sits behind an off device and takes its level from a few 1e-18 A at -40 C, and their observations of the VPWR pin disagree or do not converge, so those states fail their screen (doc/method.md, section Isolation cells). The findings give each state's leakage against drive strength for isobufsrc_1 to _16 and the shifters, ours beside the kit's.
+
 Past 125 C the models are used beyond the range they are trusted at, so every figure at the 150 C corners is a model extrapolation. Their libraries say so in a library-level comment, and their findings, monitor and proof reports say so in the heading. They are signed off by signoff/lpflow-hot.toml, and CI runs it beside signoff/lpflow.toml.
 
-The findings also test why the tt and ff tables miss (doc/method.md, section Kit disagreement study), over the states of the cells the temperature study sweeps. At ff 23 of those 24 states meet their shipped value only at a median of 153.6 C rather than 100 C, and every state taken there would give a kit median of 48.0%, so the ff tables read as made hotter than their name. At tt only 10 of 24 states meet theirs at any temperature (median 51.0 C), and one relabelling passes the search's rule: isobufsrc_4 with A inverted (0.046 against 0.493 decade). At ss inputiso1p_1 with SLEEP inverted passes it too (0.249 against 0.997). The medians with a relabelling or a crossing temperature are taken over the graded states of both libraries together. One shipped state equals a single rail's share: isobufsrckapwr_16 A=0 SLEEP=1 at tt matches its VPWR share within 0.4%, the KAPWR share left out. The hdll ff tables read the same way: 5 of 8 twin states meet theirs at a median of 163.5 C, and there the hdll kit median would be 35.6%. These are findings only, and the kit medians and left-out corners stand as measured.
+The findings also test why the tt and ff tables miss (doc/method.md, section Kit disagreement study), over the states of the cells the temperature study sweeps. At ff 26 of those 28 states meet their shipped value only at a median of 154.2 C rather than 100 C, and every state taken there would give a kit median of 42.0%, so the ff tables read as made hotter than their name. At tt only 11 of 28 states meet theirs at any temperature (median 52.3 C), and one relabelling passes the search's rule: isobufsrc_4 with A inverted (0.046 against 0.493 decade). At ss three pass it: inputiso1p_1 with SLEEP inverted (0.249 against 0.997), isobufsrc_1 with A inverted (0.356 against 0.720) and inputiso0p_1 with A inverted (0.047 against 0.607). The medians with a relabelling or a crossing temperature are taken over the graded states of both libraries together. Two shipped states equal a single rail's share at tt: isobufsrckapwr_16 A=0 SLEEP=1 matches its VPWR share within 0.4%, the KAPWR share left out, and isobufsrc_2 A=1 SLEEP=0 its well current within 3.8%. The hdll ff tables read the same way: 8 of 12 twin states meet theirs at a median of 167.3 C, and there the hdll kit median would be 30.6%. These are findings only, and the kit medians and left-out corners stand as measured.
 
 A temperature study sweeps every state of the three processes from -40 C to 175 C at its own supply (`make temperature`, reports/temperature.md). Only 2 of the 66 states fit a single activation energy over -40 to 125 C with R² of 0.99 or more, because GIDL and subthreshold current share most states. The 150 C figure is 0.98 to 1.35 times the extrapolation of a fit over 100 to 125 C, and no state's leakage falls as temperature rises. The kit's own 100 C tables miss the sweep by a median of 94.8% (tt), 99.8% (ss) and 94.4% (ff).
 
-The hdll twins of inputiso1p_1 and isobufsrc_4 (sky130_fd_sc_hdll__inputiso1p_1 and sky130_fd_sc_hdll__isobufsrc_4) run the same flow with utdrip-hdll.toml (`make hdll`, reports under reports/hdll). The other four cells have no hdll twin. No hdll corner is released: the kit's tables miss our figures by a median of 85.4% at tt_025C_1v80 and 95.7% at ff_100C_1v95, and at ss_n40C_1v44 the kit ships no leakage state for either twin (cell_leakage_power 0), so that corner has no kit median. The twins leak 0.038 to 0.88 times their hd cells, whose p-channel devices are drawn at L 0.15 um where the hdll ones are at 0.18 um (reports/hdll/findings_CORNER.md, section Twins in the other library).
+The hdll twins of the nine isolation cells run the same flow with utdrip-hdll.toml (`make hdll`, reports under reports/hdll): inputiso1p_1 and isobufsrc_4 in the hdll named library, and isobufsrc_1, _2, _8, _16, inputiso0n_1, inputiso0p_1 and inputiso1n_1 in the hdll section library. The other cells have no hdll twin. No hdll corner is released: the kit's tables miss our figures by a median of 85.4% (named) and 99.9% (section) at tt_025C_1v80 and 95.7% and 96.8% at ff_100C_1v95, and at ss_n40C_1v44 the kit ships no leakage state for any twin (cell_leakage_power 0), so that corner has no kit median. There isobufsrc_2, inputiso0n_1 and inputiso0p_1 are left out by name, each with a state that fails its screen. The twins leak 0.026 to 0.92 times their hd cells, whose p-channel devices are drawn at L 0.15 um where the hdll ones are at 0.18 um (reports/hdll/findings_CORNER.md, section Twins in the other library).
 
 ## Set-up
 
@@ -59,7 +61,7 @@ signoff/lpflow.limits.toml, signoff/lpflow-hot.limits.toml and signoff/lpflow-hd
 | compare | build/states, build/plain/states, build/monitor, kit Liberty | reports/findings_CORNER.md, reports/plots/*.png, build/compare/CORNER.json |
 | lib | build/states, build/capacitance, utdrip.toml | build/char/CORNER/CELL.lib, build/lib/CORNER/utdrip_lpflow_CORNER.lib and utdrip_lpflow_section_CORNER.lib (each where released) |
 | libcheck | build/char, build/lib | nothing; fails when a cell's least or greatest state or cell_leakage_power disagrees with its groups |
-| mapcheck | build/lib, yosys/iso_wrap.v | build/map/CORNER; fails unless Yosys maps the wrapper onto the libraries of the corner, read together, and OpenSTA reads it back silently |
+| mapcheck | build/lib, yosys/iso_wrap.v | build/map/CORNER; fails unless Yosys maps the wrapper onto the libraries of the corner, read together (onto its characterisation library where they lack a gate the wrapper needs, which the line names), and OpenSTA reads it back silently |
 | proof | build/char, build/extracted, proof/, sta/proof.tcl | reports/proof_CORNER.md, build/proof/CORNER; fails on a missed bound |
 | gates | build/compare, build/lib, signoff/pending, signoff/*.toml, utdrip.toml | nothing; fails on a missed gate |
 | hdll | the same stages with utdrip-hdll.toml | build/hdll, reports/hdll |

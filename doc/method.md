@@ -50,7 +50,7 @@ A cell not built yet keeps its own row, naming the family that builds it. The ga
 
 ## hdll twins
 
-Of the six cells, only inputiso1p_1 and isobufsrc_4 have a twin in sky130_fd_sc_hdll (sky130_fd_sc_hdll__inputiso1p_1 and sky130_fd_sc_hdll__isobufsrc_4). The other four have no macro in the hdll LEF, which the findings check. The twins run every stage of the flow but the load check and the low-supply and plain studies, with a configuration, build folder and reports of their own:
+Of the six cells, only inputiso1p_1 and isobufsrc_4 have a twin in sky130_fd_sc_hdll (sky130_fd_sc_hdll__inputiso1p_1 and sky130_fd_sc_hdll__isobufsrc_4). The other four have no macro in the hdll LEF, which the findings check. The isolation family adds the seven twins of the section (isobufsrc_1, _2, _8, _16, inputiso0n_1, inputiso0p_1 and inputiso1n_1), which make the hdll section library. The twins run every stage of the flow but the load check and the low-supply and plain studies, with a configuration, build folder and reports of their own:
 
 | | hd cells | hdll twins |
 | --- | --- | --- |
@@ -65,9 +65,9 @@ Of the six cells, only inputiso1p_1 and isobufsrc_4 have a twin in sky130_fd_sc_
 
 `make hdll` sets UTDRIP_CONFIG, UTDRIP_BUILD and UTDRIP_REPORTS and runs the stages, and `make hdll-STAGE` runs one. ss_n40C_1v44 takes its solver settings from a study of its own, which chose gmin 1e-18 S there and ran the tolerance study at that corner (reports/hdll/tolerance.md). The twins' p-channel devices are pfet_01v8_hvt at L 0.18 um, and the monitor covers them and pfet_01v8 at that length at every hdll corner.
 
-A shipped corner where the kit has no leakage_power group for a cell lists the cell's states as ungraded with that reason. At ss_n40C_1v44 the kit ships no group and a cell_leakage_power of 0 for both twins, so no cell-state can be graded, the corner has no kit median, and it stands left out on that reason. A damaged .lib.gz fails the comparator with the file named.
+A shipped corner where the kit has no leakage_power group for a cell lists the cell's states as ungraded with that reason. At ss_n40C_1v44 the kit ships no group and a cell_leakage_power of 0 for all nine twins, so no cell-state can be graded, neither library has a kit median, and the corner stands left out on that reason. A library has no kit median where the kit ships no positive figure for any of its cells, whatever our own states did there. The Cell leakage table of the findings counts each cell's shipped groups, so what the kit ships is read at every corner. A damaged .lib.gz fails the comparator with the file named.
 
-The findings at tt_025C_1v80 and ff_100C_1v95, the corners both kits ship, set each twin beside its hd cell state by state, both from our own extractions, so a difference is a layout difference. The leaking device of each state is named in both.
+The findings at tt_025C_1v80 and ff_100C_1v95, the corners both kits ship, set each twin beside its hd cell state by state, both from our own extractions, so a difference is a layout difference. The leaking device of each state is named in both, and where the two figures differ by more than a factor of 2 the last column says what sets the two leaking devices apart (model, W or L), or that they are the same model and size.
 
 None of the hdll twins is an inverter or a buffer, so ABC can't map onto them (section Mapping with Yosys), and they are mapped through Yosys's own gates.
 
@@ -83,9 +83,9 @@ None of the hdll twins is an inverter or a buffer, so ABC can't map onto them (s
 
 The settles start from a held level and reach the free operating point by continuation. A transient with the project's tolerances stopped with "timestep too small" at the release in our trial runs, and we found no way to start ngspice's `op` from a transient's end point within one session, so the continuation takes the place of the plan's transient. The stepped observations run last, after `noopiter` and then `gminsteps=0` are set for the rest of the session.
 
-An observation is rejected when its log block reports a convergence failure (gmin or source stepping failed, the transient-op fallback, timestep too small, iteration limit, singular matrix, an error), when a value is missing or unreadable, when an output sits more than 10% of VDD from its level, or when the well split below does not close. ngspice 45 falls back to a transient op after failed stepping and prints currents that can be far off (tests/fixtures/gmin_fail.log), so a block with any such message is never used. A block that is missing, cut short or repeated in the log is an error that stops the stage, not a rejected observation. Every session holds its run folder alone, and a second job given the same folder fails.
+An observation is rejected when its log block reports a convergence failure (gmin or source stepping failed, the transient-op fallback, timestep too small, iteration limit, singular matrix, an error), when a value is missing or unreadable, when an output sits more than 10% of VDD from its level, or when the well split below does not close. ngspice 45 falls back to a transient op after failed stepping and prints currents that can be far off (tests/fixtures/gmin_fail.log), so a block with any such message is never used. ngspice's fallbacks form a chain, dynamic gmin stepping, then true gmin stepping, then source stepping. A link that fails is forgiven only when a later link of the same chain prints that it completed, because that point is converged at the configured gmin. The hdll isobufsrc_1 with A=0 and SLEEP=1 at ss_n40C_1v44 reaches its point that way at ten times gmin. A failed source stepping ends the chain, and nothing after it forgives it. A block that is missing, cut short or repeated in the log is an error that stops the stage, not a rejected observation. Every session holds its run folder alone, and a second job given the same folder fails.
 
-The accepted observations are screened around their median on every power pin (VPWR, KAPWR, LOWLVPWR, VPB): each is kept when it lies within 2% of the median or 1e-21 A. The state's figures are the medians of what is kept, and a state with fewer than three fails. A cell with a failed state at a corner is not written there.
+The accepted observations are screened around their median on every power pin (VPWR, KAPWR, LOWLVPWR, VPB): each is kept when it lies within 2% of the median or 1e-21 A. The state's figures are the medians of what is kept, and a state with fewer than three fails. A cell with a failed state at a corner is not written there. It is named in the corner's `left_out` with its reason, which keeps it out of the combined characterisation library and the proof at that corner, and it stands in signoff/pending by name (section Isolation cells).
 
 ## Gmin stepping
 
@@ -171,6 +171,34 @@ The kit ships the same leakage for lsbuf_lh_hl_isowell_tap_N as for lsbuf_lh_iso
 
 The low-supply study (`make lowsupply`) measures both states at tt with LOWLVPWR at 1.2, 1.4 and 1.6 V and every other supply at 1.8 V, A high driven at the LOWLVPWR level. Power is taken at each pin's own level. The tt findings give the points beside the graded states, and a point that fails its screen is listed with its reason. The study is never written to the library.
 
+## Isolation cells
+
+Nine isolation cells are built in hd, the two of the named library and the seven of the section's isolation family, and nine hdll twins of them.
+
+| cell | function | isolates on | library |
+| --- | --- | --- | --- |
+| isobufsrc_4, inputiso1p_1 | X = A&!SLEEP, X = A\|SLEEP | SLEEP high | named |
+| isobufsrc_1, _2, _8, _16 | X = A&!SLEEP | SLEEP high | section |
+| inputiso0p_1 | X = A&!SLEEP | SLEEP high | section |
+| inputiso0n_1 | X = A&SLEEP_B | SLEEP_B low | section |
+| inputiso1n_1 | X = A\|!SLEEP_B | SLEEP_B low | section |
+
+Each is written with is_isolation_cell, isolation_cell_enable_pin on SLEEP or SLEEP_B and isolation_cell_data_pin on A, all from the configuration. The proof netlists hold one instance of each, and the vectors walk each state at least once.
+
+The findings give each state's leakage at every drive strength of a family, ours and shipped, as a ratio to the weakest drive built (section Drive strength). A family is every cell whose name ends in _N for two or more N, so the table also holds the level shifters. A figure that falls as the drive grows is named under the table, with its two drives, and the largest departure of our ratio from the kit's is given in decades.
+
+At ss_n40C_1v60 two cells of the family are left out by name, and at ss_n40C_1v44 three twins:
+
+| corner | cell | state that fails its screen |
+| --- | --- | --- |
+| ss_n40C_1v60 | inputiso0n_1 | A=0 SLEEP_B=0: only the two settles converge |
+| ss_n40C_1v60 | inputiso0p_1 | A=0 SLEEP=0: op and op_gmin stop 15% from the two settles; A=0 SLEEP=1: only the two settles converge |
+| ss_n40C_1v44 | isobufsrc_2 (hdll) | A=0 SLEEP=0: only the two settles converge |
+| ss_n40C_1v44 | inputiso0n_1 (hdll) | A=0 SLEEP_B=0: only the two settles converge |
+| ss_n40C_1v44 | inputiso0p_1 (hdll) | A=0 SLEEP=1: one settle converges |
+
+In each, an inner node of a stack sits behind an off device, and at -40 C the currents that set its level are a few 1e-18 A, the size of the gmin currents of its junctions. VPWR itself carries that much, beside 7 fA to 0.85 pA in the well, so the booked VPWR share moves by 1e-3 of itself or less between observations, while the VPWR pin current misses the screen's 2%. In inputiso0p_1 with A=0 and SLEEP=1 the node between the two off n-channel devices of the NAND stack stopped at -1.6357 and -1.6444 V from two starts at abstol 1e-19 (VPWR 2.81e-18 and 3.49e-18 A, node 0 at VPWR), and at one point, 3.473e-18 A, from every start at abstol 1e-21. Which observations converge also changes with the Newton limit: with itl1 at 2000, 5000 and 10000 these states failed, at 20000 all passed, and at 50000 one failed again. The screen is held on every pin as it stands, so the states fail and the cells stand in signoff/pending with their observations. The section library is left out at ss_n40C_1v60 on its kit median in any case, and no hdll state can be graded at ss_n40C_1v44.
+
 ## Booking
 
 The power of a state is the sum of V × I over the supply pins and VPB, each pin at its own level. The n-well current is split among the p-channel devices by their bulk current, -(ibd + ibs - igidl - igisl - isub) in ngspice's n-channel sense, and each share is booked to the supply that feeds its stack. The split must close on I(VPB) within 0.1% or 1e-21 A. Impact ionisation (isub) leaves through the bulk as GIDL does. It is negligible up to 100 C, but at ff and 150 C each on pfet_01v8_hvt of clkinvkapwr_2 carries 4.5e-14 A of it, and without it the split missed I(VPB) by 0.12% to 0.25% in six states. The stack of a device is found by walking the p-channel channel graph from it to a supply. A device reaching two supplies is refused.
@@ -189,9 +217,11 @@ reports/tolerance.md holds the study and the command that made it. gmin is the l
 
 A bound on two readings of one solution judges the solver's own tolerance when it stands near reltol. The well split (0.1%) compares I(VPB) with the sum of the bulk currents of the same operating point, and the reference's KCL checks (0.5%) compare rails of one reference solution, so each must stand at least ten times above the reltol of the runs it judges. The screen's 2% range across observations is held to the same rule. The configuration loader refuses any configuration that breaks it and names both figures, and the study offers only reltol steps that keep it, so 1e-3 is no longer run. At reltol 1e-3 the split had rejected a step of the temperature study that was 0.15% off on a fresh start (section Temperature study).
 
-At reltol 1e-4 some releases need more Newton iterations than ngspice's defaults allow. With the default itl2 the session at ten times gmin failed the latch at ss (D=0 SLEEP_B=0 Q=0, and Q=1 at itl2 1000), and with the default itl1 the plain operating point of the hdll inputiso1p_1 with A=0 and SLEEP=1 failed at ss_n40C_1v44. The states and study decks therefore set itl1 = 500, and a deck that releases a stored level (the latch's own, and the session at ten times gmin) sets itl2 = 2000 ([solver] itl2_held in utdrip.toml). Every other deck keeps itl2 = 100, which is what ngspice applies for its default of 50. A sweep step that still fails falls back to stepping with the same limit at every step, so a settle that fails costs about itl2 / 100 times as much as before. In a deck that releases a stored level the sweep stops at that step (section Gmin stepping). We first set itl2 = 2000 in every deck. That took the states stage on two cores from 44.5 s to 157.5 s, and the settles it made slow failed at either limit: with itl2 = 100 in the decks without a stored level only one state keeps an observation fewer (clkinvkapwr_2 A=1 at ss, 4 of 5), and every state passes. reports/ci_time.md, section Solver tolerance, gives the states stage's time on two cores before and after.
+At reltol 1e-4 some releases need more Newton iterations than ngspice's defaults allow. With the default itl2 the session at ten times gmin failed the latch at ss (D=0 SLEEP_B=0 Q=0, and Q=1 at itl2 1000), and with the default itl1 the plain operating point of the hdll inputiso1p_1 with A=0 and SLEEP=1 failed at ss_n40C_1v44. The states and study decks therefore set itl1 = 500, later 2000 (below), and a deck that releases a stored level (the latch's own, and the session at ten times gmin) sets itl2 = 2000 ([solver] itl2_held in utdrip.toml). Every other deck keeps itl2 = 100, which is what ngspice applies for its default of 50. A sweep step that still fails falls back to stepping with the same limit at every step, so a settle that fails costs about itl2 / 100 times as much as before. In a deck that releases a stored level the sweep stops at that step (section Gmin stepping). We first set itl2 = 2000 in every deck. That took the states stage on two cores from 44.5 s to 157.5 s, and the settles it made slow failed at either limit: with itl2 = 100 in the decks without a stored level only one state keeps an observation fewer (clkinvkapwr_2 A=1 at ss, 4 of 5), and every state passes. reports/ci_time.md, section Solver tolerance, gives the states stage's time on two cores before and after.
 
-A share is resolved when it moves by less than 5% or 1e-20 W in a separate session at ten times gmin. That session holds every cell of the corner, each with its own sources, and takes only the plain operating point. A state whose block is missing from that session, or whose point there did not converge, fails the states stage. An unresolved share is written as measured and marked as a gmin upper bound in the findings. The one such share in this release is KAPWR of clkinvkapwr_2 with A=0 at ss (5.7e-18 W at 1e-18 S, 5.2e-17 W at 1e-17 S).
+The isolation family needed more. At ss the plain operating point of isobufsrc_16 with A=0 and SLEEP=0, and then its op_gmin, failed at itl1 = 500 and converged at 2000, all four converged observations agreeing within 1e-7. At 20000 and 50000 the same cell gave the same figure, while the NAND-stack states of inputiso0n_1 and inputiso0p_1 passed or failed their screen from one limit to the next (section Isolation cells), so a limit was not picked to pass them. [solver] itl1 is 2000 in both configurations, and no figure of the twelve cells built before moved by a printed digit. The reference needed itl1 = 20000 at ss for isobufsrc_1 to _16 with A=0 and SLEEP=1 (5000 still failed for four of the eight readings).
+
+A share is resolved when it moves by less than 5% or 1e-20 W in a separate session at ten times gmin. Each cell has that session of its own at each corner, taking only the plain operating point. A session that held every cell of a corner solved all of them at every point, so its cost grew with the square of the cells: at ss it took 190 s of the states stage's 200 s on 8 cores with nineteen cells, and 27 s in all with a session per cell, every figure unchanged but a zero-gmin figure of isobufsrc_8 at ss (1e-4 of it). A state whose block is missing from that session, or whose point there did not converge, fails the states stage. An unresolved share is written as measured and marked as a gmin upper bound in the findings. The one such share in this release is KAPWR of clkinvkapwr_2 with A=0 at ss (5.7e-18 W at 1e-18 S, 5.2e-17 W at 1e-17 S).
 
 The gmin current of a junction is gmin times the voltage across it, so a share is linear in gmin while the operating point stays put. Beside each unresolved share the findings give the zero-gmin figure I0 = I(g) − (I(10g) − I(g)) / 9 from the two sessions, but only where every free node (outputs and inner nodes) moves by less than 1 mV between them. Otherwise they say "no zero-gmin figure", because an inner node that moves changes the device currents as well. For the share above I0 is 6.0e-19 W, against 5.8e-19 W from two subthreshold currents of 1.83e-19 A at 1.6 V in single-device decks (tests/test_hand.py). Liberty keeps the figure at the configured gmin, because that is what signoff and the proof simulate.
 
@@ -272,7 +302,7 @@ A plain state that fails its screen is listed in the section with its reason and
 
 ## Proof
 
-proof/lpflow_cells.v holds one instance of each cell characterised at tt, ss and ff with every input on a port of its own, and proof/vectors.csv is a fixed list of vectors that walks every legal state of every cell at least once. A vector also sets the latch's Q, which OpenSTA takes through set_case_analysis on the cell's Q pin (a case on the output port does not reach its `when` conditions) and the reference holds as the stored level. `make proof` fails when a state is not walked, when an input shares a port, when a cell characterised at the corner has no instance, or when an instance is of a cell not characterised there. The 150 C corners, which characterise the named cells alone, read proof/hot_cells.v and proof/hot_vectors.csv. The proof runs at every characterised corner, released or not.
+proof/lpflow_cells.v holds one instance of each cell characterised at tt, ss and ff with every input on a port of its own, and proof/vectors.csv is a fixed list of vectors that walks every legal state of every cell at least once. A vector also sets the latch's Q, which OpenSTA takes through set_case_analysis on the cell's Q pin (a case on the output port does not reach its `when` conditions) and the reference holds as the stored level. `make proof` fails when a state is not walked, when an input shares a port, when a cell characterised at the corner has no instance, or when an instance is of a cell not characterised there. The 150 C corners, which characterise the named cells alone, read proof/hot_cells.v and proof/hot_vectors.csv. The proof runs at every characterised corner, released or not. A cell that a corner's `left_out` names is left out of the proof there: its instance, its ports and its vector columns are dropped from a copy of the netlist and vectors under build/proof/CORNER/design, and the report lists it with its reason.
 
 The unsplit reading, what report_power keeps, comes from the combined characterisation library and never from a written one. A written library holds only the cells released at its corner, and OpenSTA makes every other proof instance a black box at 0 W.
 
@@ -286,7 +316,7 @@ OpenSTA 3.1.0 counts only leakage_power groups on primary_power pins and falls b
 
 sta/proof.tcl reads each library and the netlist, applies every vector with set_case_analysis and prints report_power of every instance as JSON. An output line that is not read, a missing instance or vector, a negative or unreadable figure or anything on stderr fails the proof.
 
-The reference is a separate ngspice run that shares no code with the states decks. src/utdrip/proof/reference.py builds it from proof/lpflow_cells.v with a deck template of its own (reference.sp.j2) and uses only the netlist parser, the ngspice runner and log reader, the configuration and the `when` evaluator. Each cell of each vector runs in a session of its own from build/extracted, with node 0 at ground and one source per pin at the corner's levels (supplies and VPB at VDD, VGND and VNB at 0 V, inputs at 0 V or VDD). One session for all six cells failed gmin and source stepping at ss, while each cell alone converges.
+The reference is a separate ngspice run that shares no code with the states decks. src/utdrip/proof/reference.py builds it from proof/lpflow_cells.v with a deck template of its own (reference.sp.j2) and uses only the netlist parser, the ngspice runner and log reader, the configuration and the `when` evaluator. Each cell of each vector runs in a session of its own from build/extracted, with one source per pin at the corner's levels (supplies and VPB at VDD, VGND and VNB at 0 V, inputs at 0 V or VDD). The session runs the release twice: first with node 0 at ground, then with every source moved down by VDD, so that node 0 sits at the supply level. One session for all six cells failed gmin and source stepping at ss, while each cell alone converges.
 
 The latch's stored level is held through the stepping. A conductance of 1 mS from Q and from the gate of Q's output inverter to their named levels is scaled by a control source, which a DC sweep takes from 1 to 0 in 16 steps. The last point has no hold at all and is reached by continuation from the held solution, so it is the plain operating point of the free latch at that level. A separate `op` after the sweep is not used, because ngspice starts it afresh and the latch fell to Q = 1 from a held Q = 0. Every output, Q included, must end within 10% of VDD of its level, or the vector fails. The combinational cells hold their outputs the same way, which gives Newton a start at the right levels.
 
@@ -294,13 +324,13 @@ The reference reads its figures on its own terms:
 
 | figure | read from |
 | --- | --- |
-| instance total | VDD × (I(VGND) + I(VNB)), the ground side |
-| supply rail (VPWR, KAPWR, LOWLVPWR) | VDD × (its own source current + its share of VPB) |
-| share of VPB | the saved bulk currents of the p-channel devices in VPB ([ibd], [ibs], [igidl], [igisl], [isub]), each booked to the one supply its channel reaches through p-channel devices |
+| instance total | VDD × (I(VGND) + I(VNB)), the ground side, in the release with node 0 at ground |
+| supply rail (VPWR, KAPWR, LOWLVPWR, VPWRIN) | VDD × (its own source current + its share of VPB), in the release with node 0 at the supply |
+| share of VPB | the saved bulk currents of the p-channel devices in VPB ([ibd], [ibs], [igidl], [igisl], [isub]) in that release, each booked to the one supply its channel reaches through p-channel devices |
 
-With node 0 at ground a branch near VDD carries roundoff, which is why the total comes from the ground side. Two checks close each reading. The device bulk currents must add up to I(VPB), and the supply side (every source at its level) must agree with the ground side, each within 0.5% or 5e-16 A. The largest roundoff seen on such a branch was 2.1e-16 A (VPB of clkinvkapwr_2 with A low at ff), and the largest relative difference 0.17% (`utdrip proof`, 2026-12-20). A session that does not converge, a reading that fails either check or an output off its level fails that vector, and no other figure stands in.
+A branch far from node 0 carries the roundoff of the 50 ohm body resistors (rbodymod = 1), so each figure is read in the release whose node 0 sits at its own level. With node 0 at ground alone, I(VPB) of isobufsrc_8 with A=0 and SLEEP=0 at ss read 4.0037e-15 A against 4.8629e-15 A in the bulk currents, at abstol 1e-17, 1e-19 and 1e-21 A alike, and isobufsrc_16 1.2004e-14 A against 9.7496e-15 A. Two checks close each reading. The device bulk currents must add up to I(VPB), and the supply side (every source at its level) must agree with the ground side, each within 0.5% or 5e-16 A. With one release at ground the largest roundoff seen on such a branch had been 2.1e-16 A (VPB of clkinvkapwr_2 with A low at ff). A session that does not converge, a reading that fails either check or an output off its level fails that vector, and no other figure stands in.
 
-The reference's solver settings are its own ([reference] in utdrip.toml) and stand in each proof report. gmin is the corner's, because the written figures carry that gmin. abstol is 1e-17 A, 60 times under the 1 fW view floor at 1.6 V. At 1e-18 and 1e-19 A the release sweep restarted gmin stepping at some points at ss and the latch lost its level. reltol is 1e-4, so that the 0.5% KCL checks stand 50 times above it (section Solver settings), and itl1 is 500 and itl2 2000 so that neither the first point nor a later step of a release is cut off by the iteration count. At reltol 1e-4 the reference did not converge for the latch at ss with D=0 SLEEP_B=0 Q=0 at itl2 500, nor for the hdll isobufsrc_4 with A=0 and SLEEP=1 at ss_n40C_1v44 at the default itl1. Each deck's title carries the digest of its netlist and model file, so a changed file is simulated anew.
+The reference's solver settings are its own ([reference] in utdrip.toml) and stand in each proof report. gmin is the corner's, because the written figures carry that gmin. abstol is 1e-17 A, 60 times under the 1 fW view floor at 1.6 V. At 1e-18 and 1e-19 A the release sweep restarted gmin stepping at some points at ss and the latch lost its level. reltol is 1e-4, so that the 0.5% KCL checks stand 50 times above it (section Solver settings), and itl1 is 20000 and itl2 2000 so that neither the first point nor a later step of a release is cut off by the iteration count. At reltol 1e-4 the reference did not converge for the latch at ss with D=0 SLEEP_B=0 Q=0 at itl2 500, nor for the hdll isobufsrc_4 with A=0 and SLEEP=1 at ss_n40C_1v44 at the default itl1, nor for isobufsrc_1 to _16 with A=0 and SLEEP=1 at ss at itl1 5000. Each deck's title carries the digest of its netlist and model file, so a changed file is simulated anew.
 
 | check | STA | SPICE | bound |
 | --- | --- | --- | --- |
@@ -332,6 +362,8 @@ A fault copy rebuilds and proves only what its item needs. `make states CELLS=..
 `make mapcheck` maps yosys/iso_wrap.v, a small isolation wrapper (an AND with an inverted sleep input, an OR with sleep and an inverter), once per corner onto every library written there, read together, and reads the mapped netlist back in OpenSTA with the same libraries. A corner where no library is released is mapped on its characterisation files, combined under the library header, for hd and hdll alike. It fails when Yosys exits with an error or prints a warning, when the mapped netlist uses a cell the libraries lack or none at all, or when OpenSTA prints anything while reading the libraries and linking the netlist. ABC's note that a network is combinational is the one message let through. At ss the wrapper maps onto isobufsrc_4, inputiso1p_1 and clkinvkapwr_2.
 
 ABC's Liberty reader needs an inverter and a buffer among the cells it reads. Without both it printed "genlib library reader cannot detect the buffer gate" and crashed in `&nf`, for the hdll twins and for the hd named cells without clkinvkapwr_2 alike. `abc -liberty` (once per library) is therefore used only when the functions of the cells read include an inverter and a buffer. Otherwise mapcheck takes the gate route: it finds the two-input gate that each cell's `function` is (A&!SLEEP is AND-NOT, A|SLEEP is OR) and an inverter cell for ABC's own NOT gate, runs `abc -g` on those gates and replaces each by its cell with `techmap`.
+
+Where the libraries written at a corner lack a gate the wrapper needs, mapcheck maps onto the corner's characterisation library and says why in its line. That is a set with no two-input gate (level shifters alone), or one with no inverter: the tt section library holds the isolation cells and the shifters, and ABC left the wrapper's `assign enable_n = ~enable` in the netlist, which OpenSTA refused as a syntax error. A mapped netlist that keeps an assignment through a logic operator fails as a missing gate, and only that failure leads to the characterisation library.
 
 
 ## Temperature study

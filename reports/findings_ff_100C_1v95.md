@@ -1,6 +1,6 @@
 # Leakage findings at ff_100C_1v95
 
-Run: `python -m utdrip.compare --corner ff_100C_1v95, 2026-12-20 17:49 UTC`
+Run: `python -m utdrip.compare --corner ff_100C_1v95, 2026-12-20 19:44 UTC`
 
 We grade the state leakage measured in ngspice (build/states/ff_100C_1v95.csv) against the shipped Liberty $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_100C_1v95.lib. The error is e = (utdrip − shipped) / shipped, and the digit is the wafer-map code of CMOS Testing for the Student Run Factory (Test 04, NMOS VT wafer map), with 5 within 10%, 4 and 6 within 30%, 3 and 7 within 50%, 2 and 8 within 70% and 1 and 9 beyond. Powers are in pW. A state is graded when it passed the screen and exactly one shipped `when` holds for it. A share marked unresolved in the last column moved by 5% or more between gmin and ten times gmin, so it is a gmin upper bound. Beside it stands the zero-gmin figure I0 = I(g) − (I(10g) − I(g)) / 9, given only where every free node moved by less than 1 mV between the two runs.
 
@@ -40,8 +40,36 @@ We grade the state leakage measured in ngspice (build/states/ff_100C_1v95.csv) a
 | lpflow_lsbuf_lh_isowell_tap_4 | A=1 | 1741 | 1262 |  | 478.9 |  | 39440 | -95.6 | 1 | X15 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
 | lpflow_lsbuf_lh_isowell_4 | A=0 | 2665 | 2614 |  | 51.87 |  | 27530 | -90.3 | 1 | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
 | lpflow_lsbuf_lh_isowell_4 | A=1 | 1741 | 1262 |  | 478.9 |  | 39440 | -95.6 | 1 | X15 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
+| lpflow_isobufsrc_1 | A=0 SLEEP=0 | 530.7 | 530.7 |  |  |  | 8431 | -93.7 | 1 | X0 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
+| lpflow_isobufsrc_1 | A=0 SLEEP=1 | 79.75 | 79.75 |  |  |  | 1268 | -93.7 | 1 | X4 sky130_fd_pr__nfet_01v8 0.42/0.15; Ioff 6.1e-11 A/um, SS 113.3 mV/dec, DIBL 65.7 mV/V |  |
+| lpflow_isobufsrc_1 | A=1 SLEEP=0 | 245.0 | 245.0 |  |  |  | 8170 | -97.0 | 1 | X1 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 9.98e-11 A/um, SS 98.0 mV/dec, DIBL 40.4 mV/V |  |
+| lpflow_isobufsrc_1 | A=1 SLEEP=1 | 371.6 | 371.6 |  |  |  | 9930 | -96.3 | 1 | X0 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
+| lpflow_isobufsrc_2 | A=0 SLEEP=0 | 1004 | 1004 |  |  |  | 10040 | -90.0 | 1 | X9 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
+| lpflow_isobufsrc_2 | A=0 SLEEP=1 | 107.3 | 107.3 |  |  |  | 1101 | -90.2 | 1 | X8 sky130_fd_pr__nfet_01v8 0.42/0.15; Ioff 6.1e-11 A/um, SS 113.3 mV/dec, DIBL 65.7 mV/V |  |
+| lpflow_isobufsrc_2 | A=1 SLEEP=0 | 397.0 | 397.0 |  |  |  | 16490 | -97.6 | 1 | X7 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 9.98e-11 A/um, SS 98.0 mV/dec, DIBL 40.4 mV/V |  |
+| lpflow_isobufsrc_2 | A=1 SLEEP=1 | 650.4 | 650.4 |  |  |  | 17160 | -96.2 | 1 | X9 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
+| lpflow_isobufsrc_8 | A=0 SLEEP=0 | 2366 | 2366 |  |  |  | 13540 | -82.5 | 1 | X23 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
+| lpflow_isobufsrc_8 | A=0 SLEEP=1 | 360.1 | 360.1 |  |  |  | 3506 | -89.7 | 1 | X6 sky130_fd_pr__nfet_01v8 0.65/0.15; Ioff 5.93e-11 A/um, SS 116.5 mV/dec, DIBL 68.1 mV/V |  |
+| lpflow_isobufsrc_8 | A=1 SLEEP=0 | 2168 | 2168 |  |  |  | 43430 | -95.0 | 1 | X33 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
+| lpflow_isobufsrc_8 | A=1 SLEEP=1 | 4761 | 4761 |  |  |  | 33300 | -85.7 | 1 | X33 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
+| lpflow_isobufsrc_16 | A=0 SLEEP=0 | 4726 | 4726 |  |  |  | 23630 | -80.0 | 1 | X37 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
+| lpflow_isobufsrc_16 | A=0 SLEEP=1 | 715.6 | 715.6 |  |  |  | 7508 | -90.5 | 1 | X10 sky130_fd_pr__nfet_01v8 0.65/0.15; Ioff 5.93e-11 A/um, SS 116.5 mV/dec, DIBL 68.1 mV/V |  |
+| lpflow_isobufsrc_16 | A=1 SLEEP=0 | 4336 | 4336 |  |  |  | 78230 | -94.5 | 1 | X19 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
+| lpflow_isobufsrc_16 | A=1 SLEEP=1 | 9522 | 9522 |  |  |  | 47540 | -80.0 | 1 | X19 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
+| lpflow_inputiso0n_1 | A=0 SLEEP_B=0 | 486.7 | 486.7 |  |  |  | 6389 | -92.4 | 1 | X1 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
+| lpflow_inputiso0n_1 | A=0 SLEEP_B=1 | 531.7 | 531.7 |  |  |  | 7309 | -92.7 | 1 | X1 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
+| lpflow_inputiso0n_1 | A=1 SLEEP_B=0 | 522.0 | 522.0 |  |  |  | 7223 | -92.8 | 1 | X1 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
+| lpflow_inputiso0n_1 | A=1 SLEEP_B=1 | 260.9 | 260.9 |  |  |  | 10000 | -97.4 | 1 | X3 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 9.98e-11 A/um, SS 98.0 mV/dec, DIBL 40.4 mV/V |  |
+| lpflow_inputiso0p_1 | A=0 SLEEP=0 | 572.7 | 572.7 |  |  |  | 11670 | -95.1 | 1 | X1 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
+| lpflow_inputiso0p_1 | A=0 SLEEP=1 | 578.5 | 578.5 |  |  |  | 15580 | -96.3 | 1 | X1 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
+| lpflow_inputiso0p_1 | A=1 SLEEP=0 | 312.7 | 312.7 |  |  |  | 7728 | -96.0 | 1 | X4 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 9.98e-11 A/um, SS 98.0 mV/dec, DIBL 40.4 mV/V |  |
+| lpflow_inputiso0p_1 | A=1 SLEEP=1 | 623.7 | 623.7 |  |  |  | 16470 | -96.2 | 1 | X1 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
+| lpflow_inputiso1n_1 | A=0 SLEEP_B=0 | 222.6 | 222.6 |  |  |  | 8027 | -97.2 | 1 | X4 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 9.98e-11 A/um, SS 98.0 mV/dec, DIBL 40.4 mV/V |  |
+| lpflow_inputiso1n_1 | A=0 SLEEP_B=1 | 673.3 | 673.3 |  |  |  | 23770 | -97.2 | 1 | X5 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
+| lpflow_inputiso1n_1 | A=1 SLEEP_B=0 | 157.0 | 157.0 |  |  |  | 2376 | -93.4 | 1 | X3 sky130_fd_pr__nfet_01v8 0.65/0.15; Ioff 5.93e-11 A/um, SS 116.5 mV/dec, DIBL 68.1 mV/V |  |
+| lpflow_inputiso1n_1 | A=1 SLEEP_B=1 | 241.8 | 241.8 |  |  |  | 15040 | -98.4 | 1 | X6 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 9.98e-11 A/um, SS 98.0 mV/dec, DIBL 40.4 mV/V |  |
 
-Median of abs(e) over the 34 graded states of every library together: 94.6%. The release is decided per library, on the medians below.
+Median of abs(e) over the 62 graded states of every library together: 94.5%. The release is decided per library, on the medians below.
 
 ## Kit median per library
 
@@ -50,7 +78,7 @@ Each written library is graded and released on its own kit median, the median of
 | library | cells built | graded states | kit median | released here |
 | --- | ---: | ---: | --- | --- |
 | named | 6 of 6 | 22 | 94.4% | no, kit median 94.4% over the 50% limit |
-| section | 6 of 28 | 12 | 95.3% | no, kit median 95.3% over the 50% limit |
+| section | 13 of 28 | 40 | 94.7% | no, kit median 94.7% over the 50% limit |
 
 | library | cell | graded states | cell median |
 | --- | --- | ---: | ---: |
@@ -66,6 +94,13 @@ Each written library is graded and released on its own kit median, the median of
 | section | lpflow_lsbuf_lh_isowell_tap_2 | 2 | 94.2% |
 | section | lpflow_lsbuf_lh_isowell_tap_4 | 2 | 93.0% |
 | section | lpflow_lsbuf_lh_isowell_4 | 2 | 93.0% |
+| section | lpflow_isobufsrc_1 | 4 | 95.0% |
+| section | lpflow_isobufsrc_2 | 4 | 93.2% |
+| section | lpflow_isobufsrc_8 | 4 | 87.7% |
+| section | lpflow_isobufsrc_16 | 4 | 85.2% |
+| section | lpflow_inputiso0n_1 | 4 | 92.7% |
+| section | lpflow_inputiso0p_1 | 4 | 96.1% |
+| section | lpflow_inputiso1n_1 | 4 | 97.2% |
 
 ## Digit map
 
@@ -85,6 +120,13 @@ One row per cell, states in table order; 0 marks a state that was not graded.
 | lpflow_lsbuf_lh_isowell_tap_2 | 1 1 |
 | lpflow_lsbuf_lh_isowell_tap_4 | 1 1 |
 | lpflow_lsbuf_lh_isowell_4 | 1 1 |
+| lpflow_isobufsrc_1 | 1 1 1 1 |
+| lpflow_isobufsrc_2 | 1 1 1 1 |
+| lpflow_isobufsrc_8 | 1 1 1 1 |
+| lpflow_isobufsrc_16 | 1 1 1 1 |
+| lpflow_inputiso0n_1 | 1 1 1 1 |
+| lpflow_inputiso0p_1 | 1 1 1 1 |
+| lpflow_inputiso1n_1 | 1 1 1 1 |
 
 ## Coverage of the shipped when
 
@@ -102,25 +144,39 @@ One row per cell, states in table order; 0 marks a state that was not graded.
 | lpflow_lsbuf_lh_isowell_tap_2 | none | none |
 | lpflow_lsbuf_lh_isowell_tap_4 | none | none |
 | lpflow_lsbuf_lh_isowell_4 | none | none |
+| lpflow_isobufsrc_1 | none | none |
+| lpflow_isobufsrc_2 | none | none |
+| lpflow_isobufsrc_8 | none | none |
+| lpflow_isobufsrc_16 | none | none |
+| lpflow_inputiso0n_1 | none | none |
+| lpflow_inputiso0p_1 | none | none |
+| lpflow_inputiso1n_1 | none | none |
 
 ## Cell leakage
 
-The measured mean is left blank for a cell with a state that did not pass.
+The measured mean is left blank for a cell with a state that did not pass. The second column counts the cell's shipped leakage_power groups and, of them, the ones with a positive value.
 
-| cell | shipped cell_leakage_power | mean of shipped states | mean of utdrip states |
-| --- | ---: | ---: | ---: |
-| lpflow_clkinvkapwr_2 | 9331 | 9331 | 766.3 |
-| lpflow_isobufsrc_4 | 14970 | 14970 | 1210 |
-| lpflow_inputiso1p_1 | 5674 | 5674 | 251.2 |
-| lpflow_isobufsrckapwr_16 | 51100 | 51100 | 7755 |
-| lpflow_inputisolatch_1 | 21640 | 21640 | 978.6 |
-| lpflow_lsbuf_lh_isowell_tap_1 | 28110 | 28110 | 1301 |
-| lpflow_lsbuf_lh_hl_isowell_tap_1 | 28110 | 28110 | 1301 |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | 30010 | 30010 | 1651 |
-| lpflow_lsbuf_lh_hl_isowell_tap_4 | 33490 | 33490 | 2203 |
-| lpflow_lsbuf_lh_isowell_tap_2 | 30010 | 30010 | 1651 |
-| lpflow_lsbuf_lh_isowell_tap_4 | 33490 | 33490 | 2203 |
-| lpflow_lsbuf_lh_isowell_4 | 33490 | 33490 | 2203 |
+| cell | shipped leakage_power groups | shipped cell_leakage_power | mean of shipped states | mean of utdrip states |
+| --- | --- | ---: | ---: | ---: |
+| lpflow_clkinvkapwr_2 | 2, 2 positive | 9331 | 9331 | 766.3 |
+| lpflow_isobufsrc_4 | 4, 4 positive | 14970 | 14970 | 1210 |
+| lpflow_inputiso1p_1 | 4, 4 positive | 5674 | 5674 | 251.2 |
+| lpflow_isobufsrckapwr_16 | 4, 4 positive | 51100 | 51100 | 7755 |
+| lpflow_inputisolatch_1 | 6, 6 positive | 21640 | 21640 | 978.6 |
+| lpflow_lsbuf_lh_isowell_tap_1 | 2, 2 positive | 28110 | 28110 | 1301 |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | 2, 2 positive | 28110 | 28110 | 1301 |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | 2, 2 positive | 30010 | 30010 | 1651 |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | 2, 2 positive | 33490 | 33490 | 2203 |
+| lpflow_lsbuf_lh_isowell_tap_2 | 2, 2 positive | 30010 | 30010 | 1651 |
+| lpflow_lsbuf_lh_isowell_tap_4 | 2, 2 positive | 33490 | 33490 | 2203 |
+| lpflow_lsbuf_lh_isowell_4 | 2, 2 positive | 33490 | 33490 | 2203 |
+| lpflow_isobufsrc_1 | 4, 4 positive | 6950 | 6950 | 306.7 |
+| lpflow_isobufsrc_2 | 4, 4 positive | 11200 | 11200 | 539.7 |
+| lpflow_isobufsrc_8 | 4, 4 positive | 23440 | 23440 | 2414 |
+| lpflow_isobufsrc_16 | 4, 4 positive | 39230 | 39230 | 4825 |
+| lpflow_inputiso0n_1 | 4, 4 positive | 7731 | 7731 | 450.3 |
+| lpflow_inputiso0p_1 | 4, 4 positive | 12860 | 12860 | 521.9 |
+| lpflow_inputiso1n_1 | 4, 4 positive | 12300 | 12300 | 323.7 |
 
 ## Supply booking
 
@@ -139,7 +195,7 @@ A state is listed when a supply other than the primary one draws a share that no
 
 The same states measured on the kit's plain SPICE, which gives no drain and source areas, graded against the same shipped values. The written library never uses it.
 
-CI runs the studies on the sample of utdrip.toml (7 of 12 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1. `make all` runs them on every cell.
+CI runs the studies on the sample of utdrip.toml (8 of 19 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_isobufsrc_1. `make all` runs them on every cell. Not in the study sample, so not run here: lpflow_lsbuf_lh_hl_isowell_tap_2, lpflow_lsbuf_lh_hl_isowell_tap_4, lpflow_lsbuf_lh_isowell_tap_2, lpflow_lsbuf_lh_isowell_tap_4, lpflow_lsbuf_lh_isowell_4, lpflow_isobufsrc_2, lpflow_isobufsrc_8, lpflow_isobufsrc_16, lpflow_inputiso0n_1, lpflow_inputiso0p_1, lpflow_inputiso1n_1.
 
 | cell | state | extracted | plain | plain / extracted | plain error (%) | digit | note |
 | --- | --- | ---: | ---: | ---: | ---: | :---: | --- |
@@ -167,19 +223,12 @@ CI runs the studies on the sample of utdrip.toml (7 of 12 cells): lpflow_clkinvk
 | lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 1514 | 1499 | 0.99 | -95.7 | 1 |  |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | A=0 | 1087 | 1074 | 0.987 | -95.0 | 1 |  |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | A=1 | 1514 | 1499 | 0.99 | -95.7 | 1 |  |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | A=0 | 1713 | 1701 | 0.993 | -92.9 | 1 |  |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | A=1 | 1589 | 1574 | 0.991 | -95.6 | 1 |  |
-| lpflow_lsbuf_lh_hl_isowell_tap_4 | A=0 | 2665 | 2652 | 0.995 | -90.4 | 1 |  |
-| lpflow_lsbuf_lh_hl_isowell_tap_4 | A=1 | 1741 | 1725 | 0.99 | -95.6 | 1 |  |
-| lpflow_lsbuf_lh_isowell_tap_2 | A=0 | 1713 | 1701 | 0.993 | -92.9 | 1 |  |
-| lpflow_lsbuf_lh_isowell_tap_2 | A=1 | 1589 | 1574 | 0.991 | -95.6 | 1 |  |
-| lpflow_lsbuf_lh_isowell_tap_4 | A=0 | 2665 | 2652 | 0.995 | -90.4 | 1 |  |
-| lpflow_lsbuf_lh_isowell_tap_4 | A=1 | 1741 | 1725 | 0.99 | -95.6 | 1 |  |
-| lpflow_lsbuf_lh_isowell_4 | A=0 | 2665 |  |  |  |  | fail no accepted observation; op: X at 1.95 V, expected 0 V; op_gmin: X at 1.95 V, expected 0 V; op_src: X at 1.95 V, expected 0 V; settle_low: X at 1.95 V, expected 0 V; settle_high: X at 1.95 V, expected 0 V |
-| lpflow_lsbuf_lh_isowell_4 | A=1 | 1741 | 399.4 | 0.229 | -99.0 | 1 |  |
+| lpflow_isobufsrc_1 | A=0 SLEEP=0 | 530.7 | 525.6 | 0.99 | -93.8 | 1 |  |
+| lpflow_isobufsrc_1 | A=0 SLEEP=1 | 79.75 | 73.91 | 0.927 | -94.2 | 1 |  |
+| lpflow_isobufsrc_1 | A=1 SLEEP=0 | 245.0 | 241.3 | 0.985 | -97.0 | 1 |  |
+| lpflow_isobufsrc_1 | A=1 SLEEP=1 | 371.6 | 365.4 | 0.984 | -96.3 | 1 |  |
 
-1 plain states failed and are not graded: lpflow_lsbuf_lh_isowell_4 A=0.
-Kit median of the plain netlist: 94.7% (extracted: 94.6%).
+Kit median of the plain netlist: 94.6% (extracted: 94.5%).
 
 ## Why the shipped values differ
 
@@ -187,7 +236,7 @@ Three explanations are tested from our own runs. None changes what is graded or 
 
 ### Temperature
 
-The temperature at which each state's figure, swept at ff and 1.95 V (reports/temperature.md), meets the shipped value. Between two steps the sweep is read as an Arrhenius line, straight in ln P against 1/T. A graded state of a cell that the study did not sweep is listed as not swept, and such a cell must lie outside the study sample. CI runs the studies on the sample of utdrip.toml (7 of 12 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1. `make all` runs them on every cell.
+The temperature at which each state's figure, swept at ff and 1.95 V (reports/temperature.md), meets the shipped value. Between two steps the sweep is read as an Arrhenius line, straight in ln P against 1/T. A graded state of a cell that the study did not sweep is listed as not swept, and such a cell must lie outside the study sample. CI runs the studies on the sample of utdrip.toml (8 of 19 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_isobufsrc_1. `make all` runs them on every cell.
 
 | cell | state | shipped | utdrip at the corner | meets at (C) | note |
 | --- | --- | ---: | ---: | ---: | --- |
@@ -201,6 +250,30 @@ The temperature at which each state's figure, swept at ff and 1.95 V (reports/te
 | lpflow_lsbuf_lh_isowell_tap_4 | A=1 | 3.944e+04 | 1741 | | not swept, not in the study sample |
 | lpflow_lsbuf_lh_isowell_4 | A=0 | 2.753e+04 | 2665 | | not swept, not in the study sample |
 | lpflow_lsbuf_lh_isowell_4 | A=1 | 3.944e+04 | 1741 | | not swept, not in the study sample |
+| lpflow_isobufsrc_2 | A=0 SLEEP=0 | 1.004e+04 | 1004 | | not swept, not in the study sample |
+| lpflow_isobufsrc_2 | A=0 SLEEP=1 | 1101 | 107.3 | | not swept, not in the study sample |
+| lpflow_isobufsrc_2 | A=1 SLEEP=0 | 1.649e+04 | 397 | | not swept, not in the study sample |
+| lpflow_isobufsrc_2 | A=1 SLEEP=1 | 1.716e+04 | 650.4 | | not swept, not in the study sample |
+| lpflow_isobufsrc_8 | A=0 SLEEP=0 | 1.354e+04 | 2366 | | not swept, not in the study sample |
+| lpflow_isobufsrc_8 | A=0 SLEEP=1 | 3506 | 360.1 | | not swept, not in the study sample |
+| lpflow_isobufsrc_8 | A=1 SLEEP=0 | 4.343e+04 | 2168 | | not swept, not in the study sample |
+| lpflow_isobufsrc_8 | A=1 SLEEP=1 | 3.33e+04 | 4761 | | not swept, not in the study sample |
+| lpflow_isobufsrc_16 | A=0 SLEEP=0 | 2.363e+04 | 4726 | | not swept, not in the study sample |
+| lpflow_isobufsrc_16 | A=0 SLEEP=1 | 7508 | 715.6 | | not swept, not in the study sample |
+| lpflow_isobufsrc_16 | A=1 SLEEP=0 | 7.823e+04 | 4336 | | not swept, not in the study sample |
+| lpflow_isobufsrc_16 | A=1 SLEEP=1 | 4.754e+04 | 9522 | | not swept, not in the study sample |
+| lpflow_inputiso0n_1 | A=0 SLEEP_B=0 | 6389 | 486.7 | | not swept, not in the study sample |
+| lpflow_inputiso0n_1 | A=0 SLEEP_B=1 | 7309 | 531.7 | | not swept, not in the study sample |
+| lpflow_inputiso0n_1 | A=1 SLEEP_B=0 | 7223 | 522 | | not swept, not in the study sample |
+| lpflow_inputiso0n_1 | A=1 SLEEP_B=1 | 1e+04 | 260.9 | | not swept, not in the study sample |
+| lpflow_inputiso0p_1 | A=0 SLEEP=0 | 1.167e+04 | 572.7 | | not swept, not in the study sample |
+| lpflow_inputiso0p_1 | A=0 SLEEP=1 | 1.558e+04 | 578.5 | | not swept, not in the study sample |
+| lpflow_inputiso0p_1 | A=1 SLEEP=0 | 7728 | 312.7 | | not swept, not in the study sample |
+| lpflow_inputiso0p_1 | A=1 SLEEP=1 | 1.647e+04 | 623.7 | | not swept, not in the study sample |
+| lpflow_inputiso1n_1 | A=0 SLEEP_B=0 | 8027 | 222.6 | | not swept, not in the study sample |
+| lpflow_inputiso1n_1 | A=0 SLEEP_B=1 | 2.377e+04 | 673.3 | | not swept, not in the study sample |
+| lpflow_inputiso1n_1 | A=1 SLEEP_B=0 | 2376 | 157 | | not swept, not in the study sample |
+| lpflow_inputiso1n_1 | A=1 SLEEP_B=1 | 1.504e+04 | 241.8 | | not swept, not in the study sample |
 | lpflow_clkinvkapwr_2 | A=0 | 1771 | 101.4 | 174.1 |  |
 | lpflow_clkinvkapwr_2 | A=1 | 1.689e+04 | 1431 | 141.2 |  |
 | lpflow_isobufsrc_4 | A=0 SLEEP=0 | 1.276e+04 | 1982 | 130.5 |  |
@@ -225,22 +298,26 @@ The temperature at which each state's figure, swept at ff and 1.95 V (reports/te
 | lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 3.454e+04 | 1514 | 158.3 |  |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | A=0 | 2.169e+04 | 1087 | 158.5 |  |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | A=1 | 3.454e+04 | 1514 | 158.3 |  |
+| lpflow_isobufsrc_1 | A=0 SLEEP=0 | 8431 | 530.7 | 147.8 |  |
+| lpflow_isobufsrc_1 | A=0 SLEEP=1 | 1268 | 79.75 | 154.8 |  |
+| lpflow_isobufsrc_1 | A=1 SLEEP=0 | 8170 | 245 |  | meets nowhere from -40 to 175 C (the model stays below the shipped value) |
+| lpflow_isobufsrc_1 | A=1 SLEEP=1 | 9930 | 371.6 | 157.1 |  |
 
-10 graded states of cells outside the study sample were not swept and are left out of the figures below.
-23 of 24 states meet their shipped value, at a median of 153.6 C against the corner's 100 C, spread from 124.9 to 174.1 C (quartiles 141.2 and 164.8 C).
-Every state taken at 153.6 C would give a kit median of 48.0% over 24 states, against 94.6% as measured.
+34 graded states of cells outside the study sample were not swept and are left out of the figures below.
+26 of 28 states meet their shipped value, at a median of 154.2 C against the corner's 100 C, spread from 124.9 to 174.1 C (quartiles 141.9 and 160.1 C).
+Every state taken at 154.2 C would give a kit median of 42.0% over 28 states, against 94.5% as measured.
 
 ### State labels
 
-Each cell's shipped groups relabelled by inverting one input, or by another order of its inputs, scored by the median of abs(log10(utdrip / shipped)) over the cell's states after the cell's common ratio is divided out. A relabelling is reported only when it beats the labels as shipped by more than the largest gain that the same search finds in 200 draws of correctly labelled data (the measured figures as shipped ones, at the cell's common ratio, with seeded log-normal noise of 0.269 decade, the spread at ss_n40C_1v60). Scores and gains are in decades.
+Each cell's shipped groups relabelled by inverting one input, or by another order of its inputs, scored by the median of abs(log10(utdrip / shipped)) over the cell's states after the cell's common ratio is divided out. A relabelling is reported only when it beats the labels as shipped by more than the largest gain that the same search finds in 200 draws of correctly labelled data (the measured figures as shipped ones, at the cell's common ratio, with seeded log-normal noise of 0.319 decade, the spread at ss_n40C_1v60). Scores and gains are in decades.
 
 | cell | as shipped | best relabelling | its score | gain | largest gain on right labels | reported | kit median with it (%) |
 | --- | ---: | --- | ---: | ---: | ---: | --- | ---: |
 | lpflow_clkinvkapwr_2 | 0.085 | A inverted | 1.065 | -0.979 | 0.000 | no |  |
-| lpflow_isobufsrc_4 | 0.153 | SLEEP inverted | 0.320 | -0.167 | 0.223 | no |  |
-| lpflow_inputiso1p_1 | 0.163 | A from SLEEP, SLEEP from A | 0.133 | 0.030 | 0.282 | no |  |
-| lpflow_isobufsrckapwr_16 | 0.055 | A from SLEEP, SLEEP from A | 0.092 | -0.036 | 0.228 | no |  |
-| lpflow_inputisolatch_1 | 0.119 | D from Q, Q from D | 0.119 | 0.000 | 0.226 | no |  |
+| lpflow_isobufsrc_4 | 0.153 | SLEEP inverted | 0.320 | -0.167 | 0.324 | no |  |
+| lpflow_inputiso1p_1 | 0.163 | A from SLEEP, SLEEP from A | 0.133 | 0.030 | 0.344 | no |  |
+| lpflow_isobufsrckapwr_16 | 0.055 | A from SLEEP, SLEEP from A | 0.092 | -0.036 | 0.245 | no |  |
+| lpflow_inputisolatch_1 | 0.119 | D from Q, Q from D | 0.119 | 0.000 | 0.224 | no |  |
 | lpflow_lsbuf_lh_isowell_tap_1 | 0.029 | A inverted | 0.173 | -0.144 | 0.144 | no |  |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | 0.029 | A inverted | 0.173 | -0.144 | 0.144 | no |  |
 | lpflow_lsbuf_lh_hl_isowell_tap_2 | 0.105 | A inverted | 0.073 | 0.033 | 0.033 | no |  |
@@ -248,12 +325,19 @@ Each cell's shipped groups relabelled by inverting one input, or by another orde
 | lpflow_lsbuf_lh_isowell_tap_2 | 0.105 | A inverted | 0.073 | 0.033 | 0.033 | no |  |
 | lpflow_lsbuf_lh_isowell_tap_4 | 0.170 | A inverted | 0.014 | 0.156 | 0.185 | no |  |
 | lpflow_lsbuf_lh_isowell_4 | 0.170 | A inverted | 0.014 | 0.156 | 0.185 | no |  |
+| lpflow_isobufsrc_1 | 0.113 | SLEEP inverted | 0.341 | -0.228 | 0.244 | no |  |
+| lpflow_isobufsrc_2 | 0.211 | SLEEP inverted | 0.283 | -0.073 | 0.291 | no |  |
+| lpflow_isobufsrc_8 | 0.115 | SLEEP inverted | 0.307 | -0.192 | 0.319 | no |  |
+| lpflow_isobufsrc_16 | 0.161 | A from SLEEP, SLEEP from A | 0.230 | -0.069 | 0.318 | no |  |
+| lpflow_inputiso0n_1 | 0.011 | A from SLEEP_B, SLEEP_B from A | 0.014 | -0.003 | 0.301 | no |  |
+| lpflow_inputiso0p_1 | 0.019 | A inverted | 0.087 | -0.068 | 0.238 | no |  |
+| lpflow_inputiso1n_1 | 0.123 | A from SLEEP_B, SLEEP_B from A | 0.312 | -0.189 | 0.314 | no |  |
 
 No relabelling beats the labels as shipped by more than the search gains on correctly labelled data.
 
 ### Booking
 
-Whether a shipped cell-state equals one rail's share (VPWR, KAPWR, LOWLVPWR or VPB at VDD) within ±10% where the total does not.
+Whether a shipped cell-state equals one rail's share (VPWR, KAPWR, LOWLVPWR, VPWRIN or VPB at VDD) within ±10% where the total does not.
 
 No shipped state equals a single rail's share within the band while its total misses it.
 
@@ -279,3 +363,48 @@ Nets of the kit's plain SPICE that the extracted layout does not have, cell by c
 | lpflow_lsbuf_lh_isowell_4 | a_424_82 |
 
 lsbuf_lh_isowell_4 is a double-height cell whose two VGND rails are joined only by the block's grid. The kit's SPICE names the lower rail a_424_82#, a net that reaches no port, so the output stage's n-channel sources float and, simulated as shipped, X does not reach its levels. We extract the layout with the rails joined (`joined = ["VGND"]`) against a schematic in which that net is VGND, generated by schematics/join_vgnd.py.
+
+## Drive strength
+
+Each state's leakage at every drive strength of a family, ours and shipped, with its ratio to the weakest drive built. Powers in pW. A figure that falls as the drive grows is named below the table.
+
+| family | state | drive | ours | ours / weakest | shipped | shipped / weakest |
+| --- | --- | ---: | ---: | ---: | ---: | ---: |
+| lpflow_isobufsrc | A=0 SLEEP=0 | 1 | 530.7 | 1 | 8431 | 1 |
+| lpflow_isobufsrc | A=0 SLEEP=0 | 2 | 1004 | 1.89 | 10040 | 1.19 |
+| lpflow_isobufsrc | A=0 SLEEP=0 | 4 | 1982 | 3.74 | 12760 | 1.51 |
+| lpflow_isobufsrc | A=0 SLEEP=0 | 8 | 2366 | 4.46 | 13540 | 1.61 |
+| lpflow_isobufsrc | A=0 SLEEP=0 | 16 | 4726 | 8.91 | 23630 | 2.8 |
+| lpflow_isobufsrc | A=0 SLEEP=1 | 1 | 79.75 | 1 | 1268 | 1 |
+| lpflow_isobufsrc | A=0 SLEEP=1 | 2 | 107.3 | 1.35 | 1101 | 0.868 |
+| lpflow_isobufsrc | A=0 SLEEP=1 | 4 | 184.2 | 2.31 | 1269 | 1 |
+| lpflow_isobufsrc | A=0 SLEEP=1 | 8 | 360.1 | 4.52 | 3506 | 2.77 |
+| lpflow_isobufsrc | A=0 SLEEP=1 | 16 | 715.6 | 8.97 | 7508 | 5.92 |
+| lpflow_isobufsrc | A=1 SLEEP=0 | 1 | 245.0 | 1 | 8170 | 1 |
+| lpflow_isobufsrc | A=1 SLEEP=0 | 2 | 397.0 | 1.62 | 16490 | 2.02 |
+| lpflow_isobufsrc | A=1 SLEEP=0 | 4 | 1087 | 4.44 | 25210 | 3.09 |
+| lpflow_isobufsrc | A=1 SLEEP=0 | 8 | 2168 | 8.85 | 43430 | 5.32 |
+| lpflow_isobufsrc | A=1 SLEEP=0 | 16 | 4336 | 17.7 | 78230 | 9.57 |
+| lpflow_isobufsrc | A=1 SLEEP=1 | 1 | 371.6 | 1 | 9930 | 1 |
+| lpflow_isobufsrc | A=1 SLEEP=1 | 2 | 650.4 | 1.75 | 17160 | 1.73 |
+| lpflow_isobufsrc | A=1 SLEEP=1 | 4 | 1588 | 4.28 | 20660 | 2.08 |
+| lpflow_isobufsrc | A=1 SLEEP=1 | 8 | 4761 | 12.8 | 33300 | 3.35 |
+| lpflow_isobufsrc | A=1 SLEEP=1 | 16 | 9522 | 25.6 | 47540 | 4.79 |
+| lpflow_lsbuf_lh_isowell_tap | A=0 | 1 | 1087 | 1 | 21690 | 1 |
+| lpflow_lsbuf_lh_isowell_tap | A=0 | 2 | 1713 | 1.58 | 23940 | 1.1 |
+| lpflow_lsbuf_lh_isowell_tap | A=0 | 4 | 2665 | 2.45 | 27530 | 1.27 |
+| lpflow_lsbuf_lh_isowell_tap | A=1 | 1 | 1514 | 1 | 34540 | 1 |
+| lpflow_lsbuf_lh_isowell_tap | A=1 | 2 | 1589 | 1.05 | 36090 | 1.04 |
+| lpflow_lsbuf_lh_isowell_tap | A=1 | 4 | 1741 | 1.15 | 39440 | 1.14 |
+| lpflow_lsbuf_lh_hl_isowell_tap | A=0 | 1 | 1087 | 1 | 21690 | 1 |
+| lpflow_lsbuf_lh_hl_isowell_tap | A=0 | 2 | 1713 | 1.58 | 23940 | 1.1 |
+| lpflow_lsbuf_lh_hl_isowell_tap | A=0 | 4 | 2665 | 2.45 | 27530 | 1.27 |
+| lpflow_lsbuf_lh_hl_isowell_tap | A=1 | 1 | 1514 | 1 | 34540 | 1 |
+| lpflow_lsbuf_lh_hl_isowell_tap | A=1 | 2 | 1589 | 1.05 | 36090 | 1.04 |
+| lpflow_lsbuf_lh_hl_isowell_tap | A=1 | 4 | 1741 | 1.15 | 39440 | 1.14 |
+
+Not monotonic in drive strength:
+
+- lpflow_isobufsrc A=0 SLEEP=1, shipped: _2 (1101 pW) under _1 (1268 pW).
+
+The largest departure from the kit's scaling is lpflow_isobufsrc A=1 SLEEP=1 at _16: 25.6 times the weakest drive here against 4.79 shipped (0.73 decade).

@@ -1,6 +1,6 @@
 # Leakage findings at ff_150C_1v95, model extrapolation
 
-Run: `python -m utdrip.compare --corner ff_150C_1v95, 2026-12-20 17:49 UTC`
+Run: `python -m utdrip.compare --corner ff_150C_1v95, 2026-12-20 19:44 UTC`
 
 The models are used here past 125 C, the highest temperature they are trusted at, so every figure of this corner is a model extrapolation.
 
@@ -25,7 +25,7 @@ The states are measured in ngspice (build/states/ff_150C_1v95.csv). Powers are i
 | lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 54580 | 13060 | 41520 |  |  | X26 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.53e-09 A/um, SS 112.5 mV/dec, DIBL 93.4 mV/V |  |
 | lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 174800 | 31370 | 143400 |  |  | X26 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.53e-09 A/um, SS 112.5 mV/dec, DIBL 93.4 mV/V |  |
 | lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 22440 | 22440 |  |  |  | X10 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.53e-09 A/um, SS 112.5 mV/dec, DIBL 93.4 mV/V | level kept in 5 of 5 converged |
-| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 6628 | 6628 |  |  |  | X6 sky130_fd_pr__pfet_01v8_hvt 0.55/0.15; Ioff 2.43e-09 A/um, SS 112.4 mV/dec, DIBL 46.1 mV/V | level kept in 4 of 4 converged |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 6628 | 6628 |  |  |  | X6 sky130_fd_pr__pfet_01v8_hvt 0.55/0.15; Ioff 2.43e-09 A/um, SS 112.4 mV/dec, DIBL 46.1 mV/V | level kept in 5 of 5 converged |
 | lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 21670 | 21670 |  |  |  | X10 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.53e-09 A/um, SS 112.5 mV/dec, DIBL 93.4 mV/V | level kept in 5 of 5 converged |
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 23790 | 23790 |  |  |  | X10 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.53e-09 A/um, SS 112.5 mV/dec, DIBL 93.4 mV/V | level kept in 5 of 5 converged |
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 5806 | 5806 |  |  |  | X6 sky130_fd_pr__pfet_01v8_hvt 0.55/0.15; Ioff 2.43e-09 A/um, SS 112.4 mV/dec, DIBL 46.1 mV/V | level kept in 4 of 4 converged |

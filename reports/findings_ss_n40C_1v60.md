@@ -1,6 +1,6 @@
 # Leakage findings at ss_n40C_1v60
 
-Run: `python -m utdrip.compare --corner ss_n40C_1v60, 2026-12-20 17:49 UTC`
+Run: `python -m utdrip.compare --corner ss_n40C_1v60, 2026-12-20 19:44 UTC`
 
 We grade the state leakage measured in ngspice (build/states/ss_n40C_1v60.csv) against the shipped Liberty $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v60.lib. The error is e = (utdrip − shipped) / shipped, and the digit is the wafer-map code of CMOS Testing for the Student Run Factory (Test 04, NMOS VT wafer map), with 5 within 10%, 4 and 6 within 30%, 3 and 7 within 50%, 2 and 8 within 70% and 1 and 9 beyond. Powers are in pW. A state is graded when it passed the screen and exactly one shipped `when` holds for it. A share marked unresolved in the last column moved by 5% or more between gmin and ten times gmin, so it is a gmin upper bound. Beside it stands the zero-gmin figure I0 = I(g) − (I(10g) − I(g)) / 9, given only where every free node moved by less than 1 mV between the two runs.
 
@@ -40,8 +40,36 @@ We grade the state leakage measured in ngspice (build/states/ss_n40C_1v60.csv) a
 | lpflow_lsbuf_lh_isowell_tap_4 | A=1 | 1.381 | 0.9708 |  | 0.4104 |  | 0.6820 | +102.5 | 9 | X18 sky130_fd_pr__pfet_01v8_hvt 0.79/0.15; Ioff 1.07e-20 A/um, SS 60.3 mV/dec, DIBL 42.1 mV/V |  |
 | lpflow_lsbuf_lh_isowell_4 | A=0 | 2.127 | 2.127 |  | 0.000002876 |  | 2.154 | -1.3 | 5 | X16 sky130_fd_pr__pfet_01v8_hvt 0.79/0.15; Ioff 1.07e-20 A/um, SS 60.3 mV/dec, DIBL 42.1 mV/V | unresolved LOWLVPWR, zero-gmin LOWLVPWR 0.0000003162 |
 | lpflow_lsbuf_lh_isowell_4 | A=1 | 1.381 | 0.9708 |  | 0.4104 |  | 0.6794 | +103.3 | 9 | X18 sky130_fd_pr__pfet_01v8_hvt 0.79/0.15; Ioff 1.07e-20 A/um, SS 60.3 mV/dec, DIBL 42.1 mV/V |  |
+| lpflow_isobufsrc_1 | A=0 SLEEP=0 | 0.4104 | 0.4104 |  |  |  | 0.5622 | -27.0 | 4 | X0 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
+| lpflow_isobufsrc_1 | A=0 SLEEP=1 | 0.4104 | 0.4104 |  |  |  | 0.5577 | -26.4 | 4 | X0 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
+| lpflow_isobufsrc_1 | A=1 SLEEP=0 | 0.9498 | 0.9498 |  |  |  | 0.03310 | +2769.9 | 9 | X1 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 9.57e-21 A/um, SS 60.6 mV/dec, DIBL 28.3 mV/V |  |
+| lpflow_isobufsrc_1 | A=1 SLEEP=1 | 0.9506 | 0.9506 |  |  |  | 0.04724 | +1912.1 | 9 | X1 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 9.57e-21 A/um, SS 60.6 mV/dec, DIBL 28.3 mV/V |  |
+| lpflow_isobufsrc_2 | A=0 SLEEP=0 | 0.8208 | 0.8208 |  |  |  | 1.049 | -21.8 | 4 | X0 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
+| lpflow_isobufsrc_2 | A=0 SLEEP=1 | 0.8208 | 0.8208 |  |  |  | 1.046 | -21.5 | 4 | X9 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
+| lpflow_isobufsrc_2 | A=1 SLEEP=0 | 0.9500 | 0.9500 |  |  |  | 0.07902 | +1102.3 | 9 | X7 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 9.57e-21 A/um, SS 60.6 mV/dec, DIBL 28.3 mV/V |  |
+| lpflow_isobufsrc_2 | A=1 SLEEP=1 | 0.9516 | 0.9516 |  |  |  | 0.08749 | +987.6 | 9 | X7 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 9.57e-21 A/um, SS 60.6 mV/dec, DIBL 28.3 mV/V |  |
+| lpflow_isobufsrc_8 | A=0 SLEEP=0 | 0.007969 | 0.007969 |  |  |  | 0.2330 | -96.6 | 1 | X23 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V | unresolved VPWR, zero-gmin VPWR 0.007923 |
+| lpflow_isobufsrc_8 | A=0 SLEEP=1 | 3.283 | 3.283 |  |  |  | 4.089 | -19.7 | 4 | X23 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
+| lpflow_isobufsrc_8 | A=1 SLEEP=0 | 0.8222 | 0.8222 |  |  |  | 1.374 | -40.1 | 3 | X15 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
+| lpflow_isobufsrc_8 | A=1 SLEEP=1 | 4.104 | 4.104 |  |  |  | 5.085 | -19.3 | 4 | X5 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
+| lpflow_isobufsrc_16 | A=0 SLEEP=0 | 0.01587 | 0.01587 |  |  |  | 1.334 | -98.8 | 1 | X37 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V | unresolved VPWR, zero-gmin VPWR 0.01577 |
+| lpflow_isobufsrc_16 | A=0 SLEEP=1 | 6.566 | 6.566 |  |  |  | 8.188 | -19.8 | 4 | X37 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
+| lpflow_isobufsrc_16 | A=1 SLEEP=0 | 1.644 | 1.644 |  |  |  | 2.791 | -41.1 | 3 | X19 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
+| lpflow_isobufsrc_16 | A=1 SLEEP=1 | 8.208 | 8.208 |  |  |  | 10.15 | -19.2 | 4 | X1 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
+| lpflow_inputiso0n_1 | A=0 SLEEP_B=0 |  |  |  |  |  |  |  |  |  | fail 2 observations in range, 3 needed; op: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed; Warning: source stepping failed; Note: Transient op started; Note: Transient op finished successfully; op_gmin: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed; Warning: source stepping failed; Note: Transient op started; Note: Transient op finished successfully; op_src: Warning: source stepping failed; Note: Transient op started; Note: Transient op finished successfully |
+| lpflow_inputiso0n_1 | A=0 SLEEP_B=1 | 0.4104 | 0.4104 |  |  |  | 0.5631 | -27.1 | 4 | X1 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
+| lpflow_inputiso0n_1 | A=1 SLEEP_B=0 | 0.4104 | 0.4104 |  |  |  | 0.5619 | -27.0 | 4 | X1 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
+| lpflow_inputiso0n_1 | A=1 SLEEP_B=1 | 1.899 | 1.899 |  |  |  | 0.02325 | +8068.6 | 9 | X0 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 9.57e-21 A/um, SS 60.6 mV/dec, DIBL 28.3 mV/V |  |
+| lpflow_inputiso0p_1 | A=0 SLEEP=0 |  |  |  |  |  |  |  |  |  | fail 0 observations in range, 3 needed; op_src: Warning: source stepping failed; Note: Transient op started; Note: Transient op finished successfully |
+| lpflow_inputiso0p_1 | A=0 SLEEP=1 |  |  |  |  |  |  |  |  |  | fail 2 observations in range, 3 needed; op: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed; Warning: source stepping failed; Note: Transient op started; Note: Transient op finished successfully; op_gmin: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed; Warning: source stepping failed; Note: Transient op started; Note: Transient op finished successfully; op_src: Warning: source stepping failed; Note: Transient op started; Note: Transient op finished successfully |
+| lpflow_inputiso0p_1 | A=1 SLEEP=0 | 1.899 | 1.899 |  |  |  | 0.04890 | +3784.4 | 9 | X0 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 9.57e-21 A/um, SS 60.6 mV/dec, DIBL 28.3 mV/V |  |
+| lpflow_inputiso0p_1 | A=1 SLEEP=1 | 1.360 | 1.360 |  |  |  | 0.5732 | +137.3 | 9 | X5 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 9.57e-21 A/um, SS 60.6 mV/dec, DIBL 28.3 mV/V |  |
+| lpflow_inputiso1n_1 | A=0 SLEEP_B=0 | 0.9497 | 0.9497 |  |  |  | 0.07203 | +1218.4 | 9 | X4 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 9.57e-21 A/um, SS 60.6 mV/dec, DIBL 28.3 mV/V |  |
+| lpflow_inputiso1n_1 | A=0 SLEEP_B=1 | 1.360 | 1.360 |  |  |  | 0.6945 | +95.8 | 9 | X6 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 9.57e-21 A/um, SS 60.6 mV/dec, DIBL 28.3 mV/V |  |
+| lpflow_inputiso1n_1 | A=1 SLEEP_B=0 | 0.9497 | 0.9497 |  |  |  | 0.06727 | +1311.7 | 9 | X4 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 9.57e-21 A/um, SS 60.6 mV/dec, DIBL 28.3 mV/V |  |
+| lpflow_inputiso1n_1 | A=1 SLEEP_B=1 | 0.9510 | 0.9510 |  |  |  | 0.04080 | +2230.9 | 9 | X6 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 9.57e-21 A/um, SS 60.6 mV/dec, DIBL 28.3 mV/V |  |
 
-Median of abs(e) over the 34 graded states of every library together: 45.0%. The release is decided per library, on the medians below.
+Median of abs(e) over the 59 graded states of every library together: 51.8%. The release is decided per library, on the medians below.
 
 ## Kit median per library
 
@@ -50,7 +78,7 @@ Each written library is graded and released on its own kit median, the median of
 | library | cells built | graded states | kit median | released here |
 | --- | ---: | ---: | --- | --- |
 | named | 6 of 6 | 22 | 36.6% | yes |
-| section | 6 of 28 | 12 | 102.5% | no, kit median 102.5% over the 50% limit |
+| section | 13 of 28 | 37 | 96.6% | no, kit median 96.6% over the 50% limit |
 
 | library | cell | graded states | cell median |
 | --- | --- | ---: | ---: |
@@ -66,6 +94,13 @@ Each written library is graded and released on its own kit median, the median of
 | section | lpflow_lsbuf_lh_isowell_tap_2 | 2 | 64.9% |
 | section | lpflow_lsbuf_lh_isowell_tap_4 | 2 | 51.9% |
 | section | lpflow_lsbuf_lh_isowell_4 | 2 | 52.3% |
+| section | lpflow_isobufsrc_1 | 4 | 969.6% |
+| section | lpflow_isobufsrc_2 | 4 | 504.7% |
+| section | lpflow_isobufsrc_8 | 4 | 29.9% |
+| section | lpflow_isobufsrc_16 | 4 | 30.4% |
+| section | lpflow_inputiso0n_1 | 3 | 27.1% |
+| section | lpflow_inputiso0p_1 | 2 | 1960.8% |
+| section | lpflow_inputiso1n_1 | 4 | 1265.1% |
 
 ## Digit map
 
@@ -85,6 +120,13 @@ One row per cell, states in table order; 0 marks a state that was not graded.
 | lpflow_lsbuf_lh_isowell_tap_2 | 6 9 |
 | lpflow_lsbuf_lh_isowell_tap_4 | 5 9 |
 | lpflow_lsbuf_lh_isowell_4 | 5 9 |
+| lpflow_isobufsrc_1 | 4 4 9 9 |
+| lpflow_isobufsrc_2 | 4 4 9 9 |
+| lpflow_isobufsrc_8 | 1 4 3 4 |
+| lpflow_isobufsrc_16 | 1 4 3 4 |
+| lpflow_inputiso0n_1 | 0 4 4 9 |
+| lpflow_inputiso0p_1 | 0 0 9 9 |
+| lpflow_inputiso1n_1 | 9 9 9 9 |
 
 ## Coverage of the shipped when
 
@@ -102,25 +144,39 @@ One row per cell, states in table order; 0 marks a state that was not graded.
 | lpflow_lsbuf_lh_isowell_tap_2 | none | none |
 | lpflow_lsbuf_lh_isowell_tap_4 | none | none |
 | lpflow_lsbuf_lh_isowell_4 | none | none |
+| lpflow_isobufsrc_1 | none | none |
+| lpflow_isobufsrc_2 | none | none |
+| lpflow_isobufsrc_8 | none | none |
+| lpflow_isobufsrc_16 | none | none |
+| lpflow_inputiso0n_1 | none | none |
+| lpflow_inputiso0p_1 | none | none |
+| lpflow_inputiso1n_1 | none | none |
 
 ## Cell leakage
 
-The measured mean is left blank for a cell with a state that did not pass.
+The measured mean is left blank for a cell with a state that did not pass. The second column counts the cell's shipped leakage_power groups and, of them, the ones with a positive value.
 
-| cell | shipped cell_leakage_power | mean of shipped states | mean of utdrip states |
-| --- | ---: | ---: | ---: |
-| lpflow_clkinvkapwr_2 | 0.8100 | 0.8100 | 0.6156 |
-| lpflow_isobufsrc_4 | 1.345 | 1.345 | 1.027 |
-| lpflow_inputiso1p_1 | 0.1705 | 0.1705 | 0.5778 |
-| lpflow_isobufsrckapwr_16 | 8.578 | 8.578 | 6.362 |
-| lpflow_inputisolatch_1 | 1.194 | 1.194 | 1.543 |
-| lpflow_lsbuf_lh_isowell_tap_1 | 0.3749 | 0.3749 | 1.176 |
-| lpflow_lsbuf_lh_hl_isowell_tap_1 | 0.3749 | 0.3749 | 1.176 |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | 0.8911 | 0.8911 | 1.344 |
-| lpflow_lsbuf_lh_hl_isowell_tap_4 | 1.419 | 1.419 | 1.754 |
-| lpflow_lsbuf_lh_isowell_tap_2 | 0.8911 | 0.8911 | 1.344 |
-| lpflow_lsbuf_lh_isowell_tap_4 | 1.419 | 1.419 | 1.754 |
-| lpflow_lsbuf_lh_isowell_4 | 1.417 | 1.417 | 1.754 |
+| cell | shipped leakage_power groups | shipped cell_leakage_power | mean of shipped states | mean of utdrip states |
+| --- | --- | ---: | ---: | ---: |
+| lpflow_clkinvkapwr_2 | 2, 2 positive | 0.8100 | 0.8100 | 0.6156 |
+| lpflow_isobufsrc_4 | 4, 4 positive | 1.345 | 1.345 | 1.027 |
+| lpflow_inputiso1p_1 | 4, 4 positive | 0.1705 | 0.1705 | 0.5778 |
+| lpflow_isobufsrckapwr_16 | 4, 4 positive | 8.578 | 8.578 | 6.362 |
+| lpflow_inputisolatch_1 | 6, 6 positive | 1.194 | 1.194 | 1.543 |
+| lpflow_lsbuf_lh_isowell_tap_1 | 2, 2 positive | 0.3749 | 0.3749 | 1.176 |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | 2, 2 positive | 0.3749 | 0.3749 | 1.176 |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | 2, 2 positive | 0.8911 | 0.8911 | 1.344 |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | 2, 2 positive | 1.419 | 1.419 | 1.754 |
+| lpflow_lsbuf_lh_isowell_tap_2 | 2, 2 positive | 0.8911 | 0.8911 | 1.344 |
+| lpflow_lsbuf_lh_isowell_tap_4 | 2, 2 positive | 1.419 | 1.419 | 1.754 |
+| lpflow_lsbuf_lh_isowell_4 | 2, 2 positive | 1.417 | 1.417 | 1.754 |
+| lpflow_isobufsrc_1 | 4, 4 positive | 0.3001 | 0.3001 | 0.6803 |
+| lpflow_isobufsrc_2 | 4, 4 positive | 0.5654 | 0.5654 | 0.8858 |
+| lpflow_isobufsrc_8 | 4, 4 positive | 2.695 | 2.695 | 2.054 |
+| lpflow_isobufsrc_16 | 4, 4 positive | 5.617 | 5.617 | 4.109 |
+| lpflow_inputiso0n_1 | 4, 4 positive | 0.4163 | 0.4163 |  |
+| lpflow_inputiso0p_1 | 4, 4 positive | 0.4368 | 0.4368 |  |
+| lpflow_inputiso1n_1 | 4, 4 positive | 0.2187 | 0.2187 | 1.053 |
 
 ## Supply booking
 
@@ -139,7 +195,7 @@ A state is listed when a supply other than the primary one draws a share that no
 
 The same states measured on the kit's plain SPICE, which gives no drain and source areas, graded against the same shipped values. The written library never uses it.
 
-CI runs the studies on the sample of utdrip.toml (7 of 12 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1. `make all` runs them on every cell.
+CI runs the studies on the sample of utdrip.toml (8 of 19 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_isobufsrc_1. `make all` runs them on every cell. Not in the study sample, so not run here: lpflow_lsbuf_lh_hl_isowell_tap_2, lpflow_lsbuf_lh_hl_isowell_tap_4, lpflow_lsbuf_lh_isowell_tap_2, lpflow_lsbuf_lh_isowell_tap_4, lpflow_lsbuf_lh_isowell_4, lpflow_isobufsrc_2, lpflow_isobufsrc_8, lpflow_isobufsrc_16, lpflow_inputiso0n_1, lpflow_inputiso0p_1, lpflow_inputiso1n_1.
 
 | cell | state | extracted | plain | plain / extracted | plain error (%) | digit | note |
 | --- | --- | ---: | ---: | ---: | ---: | :---: | --- |
@@ -167,19 +223,12 @@ CI runs the studies on the sample of utdrip.toml (7 of 12 cells): lpflow_clkinvk
 | lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 1.381 | 1.509 | 1.09 | +142.0 | 9 |  |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | A=0 | 0.9706 | 1.099 | 1.13 | +770.5 | 9 |  |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | A=1 | 1.381 | 1.509 | 1.09 | +142.0 | 9 |  |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | A=0 | 1.306 | 1.450 | 1.11 | +27.2 | 6 |  |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | A=1 | 1.381 | 1.525 | 1.1 | +137.7 | 9 |  |
-| lpflow_lsbuf_lh_hl_isowell_tap_4 | A=0 | 2.127 | 2.303 | 1.08 | +6.8 | 5 |  |
-| lpflow_lsbuf_lh_hl_isowell_tap_4 | A=1 | 1.381 | 1.557 | 1.13 | +128.3 | 9 |  |
-| lpflow_lsbuf_lh_isowell_tap_2 | A=0 | 1.306 | 1.450 | 1.11 | +27.2 | 6 |  |
-| lpflow_lsbuf_lh_isowell_tap_2 | A=1 | 1.381 | 1.525 | 1.1 | +137.7 | 9 |  |
-| lpflow_lsbuf_lh_isowell_tap_4 | A=0 | 2.127 | 2.303 | 1.08 | +6.8 | 5 |  |
-| lpflow_lsbuf_lh_isowell_tap_4 | A=1 | 1.381 | 1.557 | 1.13 | +128.3 | 9 |  |
-| lpflow_lsbuf_lh_isowell_4 | A=0 | 2.127 |  |  |  |  | fail no accepted observation; op: X at 0.2549 V, expected 0 V; op_gmin: X at 0.2549 V, expected 0 V; op_src: X at 0.2549 V, expected 0 V; settle_low: X at 0.2549 V, expected 0 V; settle_high: X at 0.2549 V, expected 0 V |
-| lpflow_lsbuf_lh_isowell_4 | A=1 | 1.381 |  |  |  |  | fail 2 observations in range, 3 needed; op: X at 1.178 V, expected 1.6 V; op_gmin: X at 1.178 V, expected 1.6 V; settle_high: X at 1.178 V, expected 1.6 V |
+| lpflow_isobufsrc_1 | A=0 SLEEP=0 | 0.4104 | 0.4424 | 1.08 | -21.3 | 4 |  |
+| lpflow_isobufsrc_1 | A=0 SLEEP=1 | 0.4104 | 0.4424 | 1.08 | -20.7 | 4 |  |
+| lpflow_isobufsrc_1 | A=1 SLEEP=0 | 0.9498 | 0.9978 | 1.05 | +2914.9 | 9 |  |
+| lpflow_isobufsrc_1 | A=1 SLEEP=1 | 0.9506 | 1.014 | 1.07 | +2046.1 | 9 |  |
 
-2 plain states failed and are not graded: lpflow_lsbuf_lh_isowell_4 A=0, lpflow_lsbuf_lh_isowell_4 A=1.
-Kit median of the plain netlist: 34.0% (extracted: 45.0%).
+Kit median of the plain netlist: 33.9% (extracted: 51.8%).
 
 ## Why the shipped values differ
 
@@ -187,7 +236,7 @@ Three explanations are tested from our own runs. None changes what is graded or 
 
 ### Temperature
 
-The temperature at which each state's figure, swept at ss and 1.6 V (reports/temperature.md), meets the shipped value. Between two steps the sweep is read as an Arrhenius line, straight in ln P against 1/T. A graded state of a cell that the study did not sweep is listed as not swept, and such a cell must lie outside the study sample. CI runs the studies on the sample of utdrip.toml (7 of 12 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1. `make all` runs them on every cell.
+The temperature at which each state's figure, swept at ss and 1.6 V (reports/temperature.md), meets the shipped value. Between two steps the sweep is read as an Arrhenius line, straight in ln P against 1/T. A graded state of a cell that the study did not sweep is listed as not swept, and such a cell must lie outside the study sample. CI runs the studies on the sample of utdrip.toml (8 of 19 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_isobufsrc_1. `make all` runs them on every cell.
 
 | cell | state | shipped | utdrip at the corner | meets at (C) | note |
 | --- | --- | ---: | ---: | ---: | --- |
@@ -201,6 +250,27 @@ The temperature at which each state's figure, swept at ss and 1.6 V (reports/tem
 | lpflow_lsbuf_lh_isowell_tap_4 | A=1 | 0.682 | 1.381 | | not swept, not in the study sample |
 | lpflow_lsbuf_lh_isowell_4 | A=0 | 2.154 | 2.127 | | not swept, not in the study sample |
 | lpflow_lsbuf_lh_isowell_4 | A=1 | 0.6794 | 1.381 | | not swept, not in the study sample |
+| lpflow_isobufsrc_2 | A=0 SLEEP=0 | 1.049 | 0.8208 | | not swept, not in the study sample |
+| lpflow_isobufsrc_2 | A=0 SLEEP=1 | 1.046 | 0.8208 | | not swept, not in the study sample |
+| lpflow_isobufsrc_2 | A=1 SLEEP=0 | 0.07902 | 0.95 | | not swept, not in the study sample |
+| lpflow_isobufsrc_2 | A=1 SLEEP=1 | 0.08749 | 0.9516 | | not swept, not in the study sample |
+| lpflow_isobufsrc_8 | A=0 SLEEP=0 | 0.233 | 0.007969 | | not swept, not in the study sample |
+| lpflow_isobufsrc_8 | A=0 SLEEP=1 | 4.089 | 3.283 | | not swept, not in the study sample |
+| lpflow_isobufsrc_8 | A=1 SLEEP=0 | 1.374 | 0.8222 | | not swept, not in the study sample |
+| lpflow_isobufsrc_8 | A=1 SLEEP=1 | 5.085 | 4.104 | | not swept, not in the study sample |
+| lpflow_isobufsrc_16 | A=0 SLEEP=0 | 1.334 | 0.01587 | | not swept, not in the study sample |
+| lpflow_isobufsrc_16 | A=0 SLEEP=1 | 8.188 | 6.566 | | not swept, not in the study sample |
+| lpflow_isobufsrc_16 | A=1 SLEEP=0 | 2.791 | 1.644 | | not swept, not in the study sample |
+| lpflow_isobufsrc_16 | A=1 SLEEP=1 | 10.15 | 8.208 | | not swept, not in the study sample |
+| lpflow_inputiso0n_1 | A=0 SLEEP_B=1 | 0.5631 | 0.4104 | | not swept, not in the study sample |
+| lpflow_inputiso0n_1 | A=1 SLEEP_B=0 | 0.5619 | 0.4104 | | not swept, not in the study sample |
+| lpflow_inputiso0n_1 | A=1 SLEEP_B=1 | 0.02325 | 1.899 | | not swept, not in the study sample |
+| lpflow_inputiso0p_1 | A=1 SLEEP=0 | 0.0489 | 1.899 | | not swept, not in the study sample |
+| lpflow_inputiso0p_1 | A=1 SLEEP=1 | 0.5732 | 1.36 | | not swept, not in the study sample |
+| lpflow_inputiso1n_1 | A=0 SLEEP_B=0 | 0.07203 | 0.9497 | | not swept, not in the study sample |
+| lpflow_inputiso1n_1 | A=0 SLEEP_B=1 | 0.6945 | 1.36 | | not swept, not in the study sample |
+| lpflow_inputiso1n_1 | A=1 SLEEP_B=0 | 0.06727 | 0.9497 | | not swept, not in the study sample |
+| lpflow_inputiso1n_1 | A=1 SLEEP_B=1 | 0.0408 | 0.951 | | not swept, not in the study sample |
 | lpflow_clkinvkapwr_2 | A=0 | 0.08864 | 5.722e-06 | 66.1 |  |
 | lpflow_clkinvkapwr_2 | A=1 | 1.531 | 1.231 | 66.9 |  |
 | lpflow_isobufsrc_4 | A=0 SLEEP=0 | 2.041 | 1.642 | 52.1 |  |
@@ -225,21 +295,25 @@ The temperature at which each state's figure, swept at ss and 1.6 V (reports/tem
 | lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 0.6235 | 1.381 |  | meets nowhere from -40 to 175 C (the model stays above the shipped value) |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | A=0 | 0.1262 | 0.9706 |  | meets nowhere from -40 to 175 C (the model stays above the shipped value) |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | A=1 | 0.6235 | 1.381 |  | meets nowhere from -40 to 175 C (the model stays above the shipped value) |
+| lpflow_isobufsrc_1 | A=0 SLEEP=0 | 0.5622 | 0.4104 | 61.2 |  |
+| lpflow_isobufsrc_1 | A=0 SLEEP=1 | 0.5577 | 0.4104 | 61.6 |  |
+| lpflow_isobufsrc_1 | A=1 SLEEP=0 | 0.0331 | 0.9498 |  | meets nowhere from -40 to 175 C (the model stays above the shipped value) |
+| lpflow_isobufsrc_1 | A=1 SLEEP=1 | 0.04724 | 0.9506 |  | meets nowhere from -40 to 175 C (the model stays above the shipped value) |
 
-10 graded states of cells outside the study sample were not swept and are left out of the figures below.
-15 of 24 states meet their shipped value, at a median of 54.7 C against the corner's -40 C, spread from 9.0 to 67.0 C (quartiles 52.0 and 66.5 C).
-Every state taken at 54.7 C would give a kit median of 46.3% over 24 states, against 45.0% as measured.
+31 graded states of cells outside the study sample were not swept and are left out of the figures below.
+17 of 28 states meet their shipped value, at a median of 55.6 C against the corner's -40 C, spread from 9.0 to 67.0 C (quartiles 52.1 and 66.3 C).
+Every state taken at 55.6 C would give a kit median of 47.4% over 28 states, against 51.8% as measured.
 
 ### State labels
 
-Each cell's shipped groups relabelled by inverting one input, or by another order of its inputs, scored by the median of abs(log10(utdrip / shipped)) over the cell's states after the cell's common ratio is divided out. A relabelling is reported only when it beats the labels as shipped by more than the largest gain that the same search finds in 200 draws of correctly labelled data (the measured figures as shipped ones, at the cell's common ratio, with seeded log-normal noise of 0.269 decade, the spread at ss_n40C_1v60). Scores and gains are in decades.
+Each cell's shipped groups relabelled by inverting one input, or by another order of its inputs, scored by the median of abs(log10(utdrip / shipped)) over the cell's states after the cell's common ratio is divided out. A relabelling is reported only when it beats the labels as shipped by more than the largest gain that the same search finds in 200 draws of correctly labelled data (the measured figures as shipped ones, at the cell's common ratio, with seeded log-normal noise of 0.319 decade, the spread at ss_n40C_1v60). Scores and gains are in decades.
 
 | cell | as shipped | best relabelling | its score | gain | largest gain on right labels | reported | kit median with it (%) |
 | --- | ---: | --- | ---: | ---: | ---: | --- | ---: |
 | lpflow_clkinvkapwr_2 | 2.048 | A inverted | 3.285 | -1.237 | 0.000 | no |  |
-| lpflow_isobufsrc_4 | 0.046 | SLEEP inverted | 0.048 | -0.002 | 0.273 | no |  |
-| lpflow_inputiso1p_1 | 0.997 | SLEEP inverted | 0.249 | 0.748 | 0.000 | yes | 75.8 |
-| lpflow_isobufsrckapwr_16 | 0.004 | SLEEP inverted | 0.161 | -0.157 | 0.274 | no |  |
+| lpflow_isobufsrc_4 | 0.046 | SLEEP inverted | 0.048 | -0.002 | 0.268 | no |  |
+| lpflow_inputiso1p_1 | 0.997 | SLEEP inverted | 0.249 | 0.748 | 0.000 | yes | 95.8 |
+| lpflow_isobufsrckapwr_16 | 0.004 | SLEEP inverted | 0.161 | -0.157 | 0.268 | no |  |
 | lpflow_inputisolatch_1 | 0.223 | D from Q, Q from D | 0.215 | 0.008 | 0.037 | no |  |
 | lpflow_lsbuf_lh_isowell_tap_1 | 0.270 | A inverted | 0.423 | -0.153 | 0.153 | no |  |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | 0.270 | A inverted | 0.423 | -0.153 | 0.153 | no |  |
@@ -248,12 +322,21 @@ Each cell's shipped groups relabelled by inverting one input, or by another orde
 | lpflow_lsbuf_lh_isowell_tap_2 | 0.137 | A inverted | 0.113 | 0.024 | 0.024 | no |  |
 | lpflow_lsbuf_lh_isowell_tap_4 | 0.156 | A inverted | 0.344 | -0.188 | 0.188 | no |  |
 | lpflow_lsbuf_lh_isowell_4 | 0.157 | A inverted | 0.344 | -0.188 | 0.188 | no |  |
+| lpflow_isobufsrc_1 | 0.720 | A inverted | 0.356 | 0.365 | 0.279 | yes | 70.4 |
+| lpflow_isobufsrc_2 | 0.572 | A inverted | 0.508 | 0.064 | 0.064 | no |  |
+| lpflow_isobufsrc_8 | 0.065 | A inverted | 0.369 | -0.304 | 0.268 | no |  |
+| lpflow_isobufsrc_16 | 0.069 | A inverted | 0.140 | -0.071 | 0.268 | no |  |
+| lpflow_inputiso0n_1 | 0.001 | A from SLEEP_B, SLEEP_B from A | 0.001 | 0.000 | 0.000 | no |  |
+| lpflow_inputiso0p_1 | 0.607 | A inverted | 0.047 | 0.560 | 0.145 | yes | 51.8 |
+| lpflow_inputiso1n_1 | 0.124 | SLEEP_B inverted | 0.108 | 0.015 | 0.156 | no |  |
 
-- lpflow_inputiso1p_1: SLEEP inverted scores 0.249 against 0.997 as shipped; the kit median with it is 75.8%.
+- lpflow_inputiso1p_1: SLEEP inverted scores 0.249 against 0.997 as shipped; the kit median with it is 95.8%.
+- lpflow_isobufsrc_1: A inverted scores 0.356 against 0.720 as shipped; the kit median with it is 70.4%.
+- lpflow_inputiso0p_1: A inverted scores 0.047 against 0.607 as shipped; the kit median with it is 51.8%.
 
 ### Booking
 
-Whether a shipped cell-state equals one rail's share (VPWR, KAPWR, LOWLVPWR or VPB at VDD) within ±10% where the total does not.
+Whether a shipped cell-state equals one rail's share (VPWR, KAPWR, LOWLVPWR, VPWRIN or VPB at VDD) within ±10% where the total does not.
 
 No shipped state equals a single rail's share within the band while its total misses it.
 
@@ -279,3 +362,51 @@ Nets of the kit's plain SPICE that the extracted layout does not have, cell by c
 | lpflow_lsbuf_lh_isowell_4 | a_424_82 |
 
 lsbuf_lh_isowell_4 is a double-height cell whose two VGND rails are joined only by the block's grid. The kit's SPICE names the lower rail a_424_82#, a net that reaches no port, so the output stage's n-channel sources float and, simulated as shipped, X does not reach its levels. We extract the layout with the rails joined (`joined = ["VGND"]`) against a schematic in which that net is VGND, generated by schematics/join_vgnd.py.
+
+## Drive strength
+
+Each state's leakage at every drive strength of a family, ours and shipped, with its ratio to the weakest drive built. Powers in pW. A figure that falls as the drive grows is named below the table.
+
+| family | state | drive | ours | ours / weakest | shipped | shipped / weakest |
+| --- | --- | ---: | ---: | ---: | ---: | ---: |
+| lpflow_isobufsrc | A=0 SLEEP=0 | 1 | 0.4104 | 1 | 0.5622 | 1 |
+| lpflow_isobufsrc | A=0 SLEEP=0 | 2 | 0.8208 | 2 | 1.049 | 1.87 |
+| lpflow_isobufsrc | A=0 SLEEP=0 | 4 | 1.642 | 4 | 2.041 | 3.63 |
+| lpflow_isobufsrc | A=0 SLEEP=0 | 8 | 0.007969 | 0.0194 | 0.2330 | 0.414 |
+| lpflow_isobufsrc | A=0 SLEEP=0 | 16 | 0.01587 | 0.0387 | 1.334 | 2.37 |
+| lpflow_isobufsrc | A=0 SLEEP=1 | 1 | 0.4104 | 1 | 0.5577 | 1 |
+| lpflow_isobufsrc | A=0 SLEEP=1 | 2 | 0.8208 | 2 | 1.046 | 1.88 |
+| lpflow_isobufsrc | A=0 SLEEP=1 | 4 | 1.642 | 4 | 2.038 | 3.65 |
+| lpflow_isobufsrc | A=0 SLEEP=1 | 8 | 3.283 | 8 | 4.089 | 7.33 |
+| lpflow_isobufsrc | A=0 SLEEP=1 | 16 | 6.566 | 16 | 8.188 | 14.7 |
+| lpflow_isobufsrc | A=1 SLEEP=0 | 1 | 0.9498 | 1 | 0.03310 | 1 |
+| lpflow_isobufsrc | A=1 SLEEP=0 | 2 | 0.9500 | 1 | 0.07902 | 2.39 |
+| lpflow_isobufsrc | A=1 SLEEP=0 | 4 | 0.4111 | 0.433 | 0.6662 | 20.1 |
+| lpflow_isobufsrc | A=1 SLEEP=0 | 8 | 0.8222 | 0.866 | 1.374 | 41.5 |
+| lpflow_isobufsrc | A=1 SLEEP=0 | 16 | 1.644 | 1.73 | 2.791 | 84.3 |
+| lpflow_isobufsrc | A=1 SLEEP=1 | 1 | 0.9506 | 1 | 0.04724 | 1 |
+| lpflow_isobufsrc | A=1 SLEEP=1 | 2 | 0.9516 | 1 | 0.08749 | 1.85 |
+| lpflow_isobufsrc | A=1 SLEEP=1 | 4 | 0.4143 | 0.436 | 0.6355 | 13.5 |
+| lpflow_isobufsrc | A=1 SLEEP=1 | 8 | 4.104 | 4.32 | 5.085 | 108 |
+| lpflow_isobufsrc | A=1 SLEEP=1 | 16 | 8.208 | 8.63 | 10.15 | 215 |
+| lpflow_lsbuf_lh_isowell_tap | A=0 | 1 | 0.9706 | 1 | 0.1262 | 1 |
+| lpflow_lsbuf_lh_isowell_tap | A=0 | 2 | 1.306 | 1.35 | 1.141 | 9.04 |
+| lpflow_lsbuf_lh_isowell_tap | A=0 | 4 | 2.127 | 2.19 | 2.157 | 17.1 |
+| lpflow_lsbuf_lh_isowell_tap | A=1 | 1 | 1.381 | 1 | 0.6235 | 1 |
+| lpflow_lsbuf_lh_isowell_tap | A=1 | 2 | 1.381 | 1 | 0.6416 | 1.03 |
+| lpflow_lsbuf_lh_isowell_tap | A=1 | 4 | 1.381 | 1 | 0.6820 | 1.09 |
+| lpflow_lsbuf_lh_hl_isowell_tap | A=0 | 1 | 0.9706 | 1 | 0.1262 | 1 |
+| lpflow_lsbuf_lh_hl_isowell_tap | A=0 | 2 | 1.306 | 1.35 | 1.141 | 9.04 |
+| lpflow_lsbuf_lh_hl_isowell_tap | A=0 | 4 | 2.127 | 2.19 | 2.157 | 17.1 |
+| lpflow_lsbuf_lh_hl_isowell_tap | A=1 | 1 | 1.381 | 1 | 0.6235 | 1 |
+| lpflow_lsbuf_lh_hl_isowell_tap | A=1 | 2 | 1.381 | 1 | 0.6416 | 1.03 |
+| lpflow_lsbuf_lh_hl_isowell_tap | A=1 | 4 | 1.381 | 1 | 0.6820 | 1.09 |
+
+Not monotonic in drive strength:
+
+- lpflow_isobufsrc A=0 SLEEP=0, ours: _8 (0.007969 pW) under _4 (1.642 pW).
+- lpflow_isobufsrc A=0 SLEEP=0, shipped: _8 (0.2330 pW) under _4 (2.041 pW).
+- lpflow_isobufsrc A=1 SLEEP=0, ours: _4 (0.4111 pW) under _2 (0.9500 pW).
+- lpflow_isobufsrc A=1 SLEEP=1, ours: _4 (0.4143 pW) under _2 (0.9516 pW).
+
+The largest departure from the kit's scaling is lpflow_isobufsrc A=0 SLEEP=0 at _16: 0.0387 times the weakest drive here against 2.37 shipped (1.79 decade).

@@ -1,6 +1,6 @@
 # Leakage findings at tt_025C_1v80
 
-Run: `python -m utdrip.compare --corner tt_025C_1v80, 2026-12-20 17:48 UTC`
+Run: `python -m utdrip.compare --corner tt_025C_1v80, 2026-12-20 19:44 UTC`
 
 We grade the state leakage measured in ngspice (build/states/tt_025C_1v80.csv) against the shipped Liberty $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib. The error is e = (utdrip − shipped) / shipped, and the digit is the wafer-map code of CMOS Testing for the Student Run Factory (Test 04, NMOS VT wafer map), with 5 within 10%, 4 and 6 within 30%, 3 and 7 within 50%, 2 and 8 within 70% and 1 and 9 beyond. Powers are in pW. A state is graded when it passed the screen and exactly one shipped `when` holds for it. A share marked unresolved in the last column moved by 5% or more between gmin and ten times gmin, so it is a gmin upper bound. Beside it stands the zero-gmin figure I0 = I(g) − (I(10g) − I(g)) / 9, given only where every free node moved by less than 1 mV between the two runs.
 
@@ -40,8 +40,36 @@ We grade the state leakage measured in ngspice (build/states/tt_025C_1v80.csv) a
 | lpflow_lsbuf_lh_isowell_tap_4 | A=1 | 9.605 | 6.897 |  | 2.708 |  | 14.49 | -33.7 | 3 | X15 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
 | lpflow_lsbuf_lh_isowell_4 | A=0 | 14.54 | 14.48 |  | 0.05523 |  | 7.981 | +82.1 | 9 | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
 | lpflow_lsbuf_lh_isowell_4 | A=1 | 9.605 | 6.897 |  | 2.708 |  | 14.49 | -33.7 | 3 | X15 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
+| lpflow_isobufsrc_1 | A=0 SLEEP=0 | 2.763 | 2.763 |  |  |  | 3.987 | -30.7 | 3 | X0 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
+| lpflow_isobufsrc_1 | A=0 SLEEP=1 | 2.756 | 2.756 |  |  |  | 0.5469 | +403.9 | 9 | X0 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
+| lpflow_isobufsrc_1 | A=1 SLEEP=0 | 4.461 | 4.461 |  |  |  | 1.539 | +189.9 | 9 | X1 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 5.62e-15 A/um, SS 77.5 mV/dec, DIBL 33.2 mV/V |  |
+| lpflow_isobufsrc_1 | A=1 SLEEP=1 | 4.178 | 4.178 |  |  |  | 2.647 | +57.9 | 8 | X1 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 5.62e-15 A/um, SS 77.5 mV/dec, DIBL 33.2 mV/V |  |
+| lpflow_isobufsrc_2 | A=0 SLEEP=0 | 5.469 | 5.469 |  |  |  | 3.908 | +40.0 | 7 | X9 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
+| lpflow_isobufsrc_2 | A=0 SLEEP=1 | 5.456 | 5.456 |  |  |  | 0.4672 | +1067.8 | 9 | X9 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
+| lpflow_isobufsrc_2 | A=1 SLEEP=0 | 4.869 | 4.869 |  |  |  | 3.900 | +24.9 | 6 | X7 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 5.62e-15 A/um, SS 77.5 mV/dec, DIBL 33.2 mV/V |  |
+| lpflow_isobufsrc_2 | A=1 SLEEP=1 | 4.303 | 4.303 |  |  |  | 4.592 | -6.3 | 5 | X7 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 5.62e-15 A/um, SS 77.5 mV/dec, DIBL 33.2 mV/V |  |
+| lpflow_isobufsrc_8 | A=0 SLEEP=0 | 1.406 | 1.406 |  |  |  | 4.185 | -66.4 | 2 | X6 sky130_fd_pr__nfet_01v8 0.65/0.15; Ioff 1.74e-13 A/um, SS 88.6 mV/dec, DIBL 49.3 mV/V |  |
+| lpflow_isobufsrc_8 | A=0 SLEEP=1 | 22.01 | 22.01 |  |  |  | 4.925 | +346.9 | 9 | X23 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
+| lpflow_isobufsrc_8 | A=1 SLEEP=0 | 8.680 | 8.680 |  |  |  | 16.90 | -48.6 | 3 | X33 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
+| lpflow_isobufsrc_8 | A=1 SLEEP=1 | 27.07 | 27.07 |  |  |  | 12.71 | +113.0 | 9 | X33 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
+| lpflow_isobufsrc_16 | A=0 SLEEP=0 | 2.811 | 2.811 |  |  |  | 6.960 | -59.6 | 2 | X10 sky130_fd_pr__nfet_01v8 0.65/0.15; Ioff 1.74e-13 A/um, SS 88.6 mV/dec, DIBL 49.3 mV/V |  |
+| lpflow_isobufsrc_16 | A=0 SLEEP=1 | 44.01 | 44.01 |  |  |  | 72.28 | -39.1 | 3 | X37 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
+| lpflow_isobufsrc_16 | A=1 SLEEP=0 | 17.36 | 17.36 |  |  |  | 27.36 | -36.5 | 3 | X19 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
+| lpflow_isobufsrc_16 | A=1 SLEEP=1 | 54.14 | 54.14 |  |  |  | 14.77 | +266.6 | 9 | X19 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
+| lpflow_inputiso0n_1 | A=0 SLEEP_B=0 | 2.713 | 2.713 |  |  |  | 2.844 | -4.6 | 5 | X1 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
+| lpflow_inputiso0n_1 | A=0 SLEEP_B=1 | 2.763 | 2.763 |  |  |  | 3.172 | -12.9 | 4 | X1 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
+| lpflow_inputiso0n_1 | A=1 SLEEP_B=0 | 2.750 | 2.750 |  |  |  | 3.170 | -13.2 | 4 | X1 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
+| lpflow_inputiso0n_1 | A=1 SLEEP_B=1 | 8.309 | 8.309 |  |  |  | 1.474 | +463.7 | 9 | X3 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 5.62e-15 A/um, SS 77.5 mV/dec, DIBL 33.2 mV/V |  |
+| lpflow_inputiso0p_1 | A=0 SLEEP=0 | 2.805 | 2.805 |  |  |  | 6.424 | -56.3 | 2 | X1 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
+| lpflow_inputiso0p_1 | A=0 SLEEP=1 | 6.765 | 6.765 |  |  |  | 6.645 | +1.8 | 5 | X5 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 5.62e-15 A/um, SS 77.5 mV/dec, DIBL 33.2 mV/V |  |
+| lpflow_inputiso0p_1 | A=1 SLEEP=0 | 8.364 | 8.364 |  |  |  | 1.173 | +613.4 | 9 | X0 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 5.62e-15 A/um, SS 77.5 mV/dec, DIBL 33.2 mV/V |  |
+| lpflow_inputiso0p_1 | A=1 SLEEP=1 | 6.815 | 6.815 |  |  |  | 6.957 | -2.0 | 5 | X5 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 5.62e-15 A/um, SS 77.5 mV/dec, DIBL 33.2 mV/V |  |
+| lpflow_inputiso1n_1 | A=0 SLEEP_B=0 | 4.313 | 4.313 |  |  |  | 1.560 | +176.5 | 9 | X4 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 5.62e-15 A/um, SS 77.5 mV/dec, DIBL 33.2 mV/V |  |
+| lpflow_inputiso1n_1 | A=0 SLEEP_B=1 | 6.870 | 6.870 |  |  |  | 9.111 | -24.6 | 4 | X6 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 5.62e-15 A/um, SS 77.5 mV/dec, DIBL 33.2 mV/V |  |
+| lpflow_inputiso1n_1 | A=1 SLEEP_B=0 | 4.309 | 4.309 |  |  |  | 0.7476 | +476.4 | 9 | X4 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 5.62e-15 A/um, SS 77.5 mV/dec, DIBL 33.2 mV/V |  |
+| lpflow_inputiso1n_1 | A=1 SLEEP_B=1 | 4.406 | 4.406 |  |  |  | 2.883 | +52.8 | 8 | X6 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 5.62e-15 A/um, SS 77.5 mV/dec, DIBL 33.2 mV/V |  |
 
-Median of abs(e) over the 34 graded states of every library together: 58.1%. The release is decided per library, on the medians below.
+Median of abs(e) over the 62 graded states of every library together: 57.1%. The release is decided per library, on the medians below.
 
 ## Kit median per library
 
@@ -50,7 +78,7 @@ Each written library is graded and released on its own kit median, the median of
 | library | cells built | graded states | kit median | released here |
 | --- | ---: | ---: | --- | --- |
 | named | 6 of 6 | 22 | 74.1% | no, kit median 74.1% over the 50% limit |
-| section | 6 of 28 | 12 | 33.7% | yes |
+| section | 13 of 28 | 40 | 44.3% | yes |
 
 | library | cell | graded states | cell median |
 | --- | --- | ---: | ---: |
@@ -66,6 +94,13 @@ Each written library is graded and released on its own kit median, the median of
 | section | lpflow_lsbuf_lh_isowell_tap_2 | 2 | 28.5% |
 | section | lpflow_lsbuf_lh_isowell_tap_4 | 2 | 57.9% |
 | section | lpflow_lsbuf_lh_isowell_4 | 2 | 57.9% |
+| section | lpflow_isobufsrc_1 | 4 | 123.9% |
+| section | lpflow_isobufsrc_2 | 4 | 32.4% |
+| section | lpflow_isobufsrc_8 | 4 | 89.7% |
+| section | lpflow_isobufsrc_16 | 4 | 49.4% |
+| section | lpflow_inputiso0n_1 | 4 | 13.1% |
+| section | lpflow_inputiso0p_1 | 4 | 29.2% |
+| section | lpflow_inputiso1n_1 | 4 | 114.6% |
 
 ## Digit map
 
@@ -85,6 +120,13 @@ One row per cell, states in table order; 0 marks a state that was not graded.
 | lpflow_lsbuf_lh_isowell_tap_2 | 6 3 |
 | lpflow_lsbuf_lh_isowell_tap_4 | 9 3 |
 | lpflow_lsbuf_lh_isowell_4 | 9 3 |
+| lpflow_isobufsrc_1 | 3 9 9 8 |
+| lpflow_isobufsrc_2 | 7 9 6 5 |
+| lpflow_isobufsrc_8 | 2 9 3 9 |
+| lpflow_isobufsrc_16 | 2 3 3 9 |
+| lpflow_inputiso0n_1 | 5 4 4 9 |
+| lpflow_inputiso0p_1 | 2 5 9 5 |
+| lpflow_inputiso1n_1 | 9 4 9 8 |
 
 ## Coverage of the shipped when
 
@@ -102,25 +144,39 @@ One row per cell, states in table order; 0 marks a state that was not graded.
 | lpflow_lsbuf_lh_isowell_tap_2 | none | none |
 | lpflow_lsbuf_lh_isowell_tap_4 | none | none |
 | lpflow_lsbuf_lh_isowell_4 | none | none |
+| lpflow_isobufsrc_1 | none | none |
+| lpflow_isobufsrc_2 | none | none |
+| lpflow_isobufsrc_8 | none | none |
+| lpflow_isobufsrc_16 | none | none |
+| lpflow_inputiso0n_1 | none | none |
+| lpflow_inputiso0p_1 | none | none |
+| lpflow_inputiso1n_1 | none | none |
 
 ## Cell leakage
 
-The measured mean is left blank for a cell with a state that did not pass.
+The measured mean is left blank for a cell with a state that did not pass. The second column counts the cell's shipped leakage_power groups and, of them, the ones with a positive value.
 
-| cell | shipped cell_leakage_power | mean of shipped states | mean of utdrip states |
-| --- | ---: | ---: | ---: |
-| lpflow_clkinvkapwr_2 | 3.910 | 3.910 | 4.115 |
-| lpflow_isobufsrc_4 | 7.257 | 7.257 | 7.396 |
-| lpflow_inputiso1p_1 | 1.849 | 1.849 | 2.921 |
-| lpflow_isobufsrckapwr_16 | 18.65 | 18.65 | 42.97 |
-| lpflow_inputisolatch_1 | 6.948 | 6.948 | 7.655 |
-| lpflow_lsbuf_lh_isowell_tap_1 | 8.450 | 8.450 | 7.667 |
-| lpflow_lsbuf_lh_hl_isowell_tap_1 | 8.450 | 8.450 | 7.667 |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | 10.32 | 10.32 | 9.160 |
-| lpflow_lsbuf_lh_hl_isowell_tap_4 | 11.24 | 11.24 | 12.07 |
-| lpflow_lsbuf_lh_isowell_tap_2 | 10.32 | 10.32 | 9.160 |
-| lpflow_lsbuf_lh_isowell_tap_4 | 11.24 | 11.24 | 12.07 |
-| lpflow_lsbuf_lh_isowell_4 | 11.24 | 11.24 | 12.07 |
+| cell | shipped leakage_power groups | shipped cell_leakage_power | mean of shipped states | mean of utdrip states |
+| --- | --- | ---: | ---: | ---: |
+| lpflow_clkinvkapwr_2 | 2, 2 positive | 3.910 | 3.910 | 4.115 |
+| lpflow_isobufsrc_4 | 4, 4 positive | 7.257 | 7.257 | 7.396 |
+| lpflow_inputiso1p_1 | 4, 4 positive | 1.849 | 1.849 | 2.921 |
+| lpflow_isobufsrckapwr_16 | 4, 4 positive | 18.65 | 18.65 | 42.97 |
+| lpflow_inputisolatch_1 | 6, 6 positive | 6.948 | 6.948 | 7.655 |
+| lpflow_lsbuf_lh_isowell_tap_1 | 2, 2 positive | 8.450 | 8.450 | 7.667 |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | 2, 2 positive | 8.450 | 8.450 | 7.667 |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | 2, 2 positive | 10.32 | 10.32 | 9.160 |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | 2, 2 positive | 11.24 | 11.24 | 12.07 |
+| lpflow_lsbuf_lh_isowell_tap_2 | 2, 2 positive | 10.32 | 10.32 | 9.160 |
+| lpflow_lsbuf_lh_isowell_tap_4 | 2, 2 positive | 11.24 | 11.24 | 12.07 |
+| lpflow_lsbuf_lh_isowell_4 | 2, 2 positive | 11.24 | 11.24 | 12.07 |
+| lpflow_isobufsrc_1 | 4, 4 positive | 2.180 | 2.180 | 3.539 |
+| lpflow_isobufsrc_2 | 4, 4 positive | 3.217 | 3.217 | 5.024 |
+| lpflow_isobufsrc_8 | 4, 4 positive | 9.678 | 9.678 | 14.79 |
+| lpflow_isobufsrc_16 | 4, 4 positive | 30.34 | 30.34 | 29.58 |
+| lpflow_inputiso0n_1 | 4, 4 positive | 2.665 | 2.665 | 4.134 |
+| lpflow_inputiso0p_1 | 4, 4 positive | 5.300 | 5.300 | 6.188 |
+| lpflow_inputiso1n_1 | 4, 4 positive | 3.575 | 3.575 | 4.974 |
 
 ## Supply booking
 
@@ -139,7 +195,7 @@ A state is listed when a supply other than the primary one draws a share that no
 
 The same states measured on the kit's plain SPICE, which gives no drain and source areas, graded against the same shipped values. The written library never uses it.
 
-CI runs the studies on the sample of utdrip.toml (7 of 12 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1. `make all` runs them on every cell.
+CI runs the studies on the sample of utdrip.toml (8 of 19 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_isobufsrc_1. `make all` runs them on every cell. Not in the study sample, so not run here: lpflow_lsbuf_lh_hl_isowell_tap_2, lpflow_lsbuf_lh_hl_isowell_tap_4, lpflow_lsbuf_lh_isowell_tap_2, lpflow_lsbuf_lh_isowell_tap_4, lpflow_lsbuf_lh_isowell_4, lpflow_isobufsrc_2, lpflow_isobufsrc_8, lpflow_isobufsrc_16, lpflow_inputiso0n_1, lpflow_inputiso0p_1, lpflow_inputiso1n_1.
 
 | cell | state | extracted | plain | plain / extracted | plain error (%) | digit | note |
 | --- | --- | ---: | ---: | ---: | ---: | :---: | --- |
@@ -167,19 +223,12 @@ CI runs the studies on the sample of utdrip.toml (7 of 12 cells): lpflow_clkinvk
 | lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 8.993 | 9.131 | 1.02 | -29.2 | 4 |  |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | A=0 | 6.341 | 6.479 | 1.02 | +61.5 | 8 |  |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | A=1 | 8.993 | 9.131 | 1.02 | -29.2 | 4 |  |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | A=0 | 9.122 | 9.279 | 1.02 | +27.9 | 6 |  |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | A=1 | 9.197 | 9.353 | 1.02 | -30.1 | 3 |  |
-| lpflow_lsbuf_lh_hl_isowell_tap_4 | A=0 | 14.54 | 14.73 | 1.01 | +84.5 | 9 |  |
-| lpflow_lsbuf_lh_hl_isowell_tap_4 | A=1 | 9.605 | 9.796 | 1.02 | -32.4 | 3 |  |
-| lpflow_lsbuf_lh_isowell_tap_2 | A=0 | 9.122 | 9.279 | 1.02 | +27.9 | 6 |  |
-| lpflow_lsbuf_lh_isowell_tap_2 | A=1 | 9.197 | 9.353 | 1.02 | -30.1 | 3 |  |
-| lpflow_lsbuf_lh_isowell_tap_4 | A=0 | 14.54 | 14.73 | 1.01 | +84.5 | 9 |  |
-| lpflow_lsbuf_lh_isowell_tap_4 | A=1 | 9.605 | 9.796 | 1.02 | -32.4 | 3 |  |
-| lpflow_lsbuf_lh_isowell_4 | A=0 | 14.54 |  |  |  |  | fail no accepted observation; op: X at 0.4928 V, expected 0 V; op_gmin: X at 0.4928 V, expected 0 V; op_src: X at 0.4928 V, expected 0 V; settle_low: X at 0.4928 V, expected 0 V; settle_high: X at 0.4928 V, expected 0 V |
-| lpflow_lsbuf_lh_isowell_4 | A=1 | 9.605 |  |  |  |  | fail 1 observations in range, 3 needed; op: X at 1.549 V, expected 1.8 V; op_gmin: X at 1.549 V, expected 1.8 V; op_src: X at 1.549 V, expected 1.8 V; settle_high: X at 1.549 V, expected 1.8 V |
+| lpflow_isobufsrc_1 | A=0 SLEEP=0 | 2.763 | 2.797 | 1.01 | -29.8 | 4 |  |
+| lpflow_isobufsrc_1 | A=0 SLEEP=1 | 2.756 | 2.795 | 1.01 | +411.1 | 9 |  |
+| lpflow_isobufsrc_1 | A=1 SLEEP=0 | 4.461 | 4.513 | 1.01 | +193.3 | 9 |  |
+| lpflow_isobufsrc_1 | A=1 SLEEP=1 | 4.178 | 4.241 | 1.02 | +60.3 | 8 |  |
 
-2 plain states failed and are not graded: lpflow_lsbuf_lh_isowell_4 A=0, lpflow_lsbuf_lh_isowell_4 A=1.
-Kit median of the plain netlist: 61.5% (extracted: 58.1%).
+Kit median of the plain netlist: 67.8% (extracted: 57.1%).
 
 ## Why the shipped values differ
 
@@ -187,7 +236,7 @@ Three explanations are tested from our own runs. None changes what is graded or 
 
 ### Temperature
 
-The temperature at which each state's figure, swept at tt and 1.8 V (reports/temperature.md), meets the shipped value. Between two steps the sweep is read as an Arrhenius line, straight in ln P against 1/T. A graded state of a cell that the study did not sweep is listed as not swept, and such a cell must lie outside the study sample. CI runs the studies on the sample of utdrip.toml (7 of 12 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1. `make all` runs them on every cell.
+The temperature at which each state's figure, swept at tt and 1.8 V (reports/temperature.md), meets the shipped value. Between two steps the sweep is read as an Arrhenius line, straight in ln P against 1/T. A graded state of a cell that the study did not sweep is listed as not swept, and such a cell must lie outside the study sample. CI runs the studies on the sample of utdrip.toml (8 of 19 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_isobufsrc_1. `make all` runs them on every cell.
 
 | cell | state | shipped | utdrip at the corner | meets at (C) | note |
 | --- | --- | ---: | ---: | ---: | --- |
@@ -201,6 +250,30 @@ The temperature at which each state's figure, swept at tt and 1.8 V (reports/tem
 | lpflow_lsbuf_lh_isowell_tap_4 | A=1 | 14.49 | 9.605 | | not swept, not in the study sample |
 | lpflow_lsbuf_lh_isowell_4 | A=0 | 7.981 | 14.54 | | not swept, not in the study sample |
 | lpflow_lsbuf_lh_isowell_4 | A=1 | 14.49 | 9.605 | | not swept, not in the study sample |
+| lpflow_isobufsrc_2 | A=0 SLEEP=0 | 3.908 | 5.469 | | not swept, not in the study sample |
+| lpflow_isobufsrc_2 | A=0 SLEEP=1 | 0.4672 | 5.456 | | not swept, not in the study sample |
+| lpflow_isobufsrc_2 | A=1 SLEEP=0 | 3.9 | 4.869 | | not swept, not in the study sample |
+| lpflow_isobufsrc_2 | A=1 SLEEP=1 | 4.592 | 4.303 | | not swept, not in the study sample |
+| lpflow_isobufsrc_8 | A=0 SLEEP=0 | 4.185 | 1.406 | | not swept, not in the study sample |
+| lpflow_isobufsrc_8 | A=0 SLEEP=1 | 4.925 | 22.01 | | not swept, not in the study sample |
+| lpflow_isobufsrc_8 | A=1 SLEEP=0 | 16.9 | 8.68 | | not swept, not in the study sample |
+| lpflow_isobufsrc_8 | A=1 SLEEP=1 | 12.71 | 27.07 | | not swept, not in the study sample |
+| lpflow_isobufsrc_16 | A=0 SLEEP=0 | 6.96 | 2.811 | | not swept, not in the study sample |
+| lpflow_isobufsrc_16 | A=0 SLEEP=1 | 72.28 | 44.01 | | not swept, not in the study sample |
+| lpflow_isobufsrc_16 | A=1 SLEEP=0 | 27.36 | 17.36 | | not swept, not in the study sample |
+| lpflow_isobufsrc_16 | A=1 SLEEP=1 | 14.77 | 54.14 | | not swept, not in the study sample |
+| lpflow_inputiso0n_1 | A=0 SLEEP_B=0 | 2.844 | 2.713 | | not swept, not in the study sample |
+| lpflow_inputiso0n_1 | A=0 SLEEP_B=1 | 3.172 | 2.763 | | not swept, not in the study sample |
+| lpflow_inputiso0n_1 | A=1 SLEEP_B=0 | 3.17 | 2.75 | | not swept, not in the study sample |
+| lpflow_inputiso0n_1 | A=1 SLEEP_B=1 | 1.474 | 8.309 | | not swept, not in the study sample |
+| lpflow_inputiso0p_1 | A=0 SLEEP=0 | 6.424 | 2.805 | | not swept, not in the study sample |
+| lpflow_inputiso0p_1 | A=0 SLEEP=1 | 6.645 | 6.765 | | not swept, not in the study sample |
+| lpflow_inputiso0p_1 | A=1 SLEEP=0 | 1.173 | 8.364 | | not swept, not in the study sample |
+| lpflow_inputiso0p_1 | A=1 SLEEP=1 | 6.957 | 6.815 | | not swept, not in the study sample |
+| lpflow_inputiso1n_1 | A=0 SLEEP_B=0 | 1.56 | 4.313 | | not swept, not in the study sample |
+| lpflow_inputiso1n_1 | A=0 SLEEP_B=1 | 9.111 | 6.87 | | not swept, not in the study sample |
+| lpflow_inputiso1n_1 | A=1 SLEEP_B=0 | 0.7476 | 4.309 | | not swept, not in the study sample |
+| lpflow_inputiso1n_1 | A=1 SLEEP_B=1 | 2.883 | 4.406 | | not swept, not in the study sample |
 | lpflow_clkinvkapwr_2 | A=0 | 0.64 | 0.1094 | 49.6 |  |
 | lpflow_clkinvkapwr_2 | A=1 | 7.18 | 8.121 |  | meets nowhere from -40 to 175 C (the model stays above the shipped value) |
 | lpflow_isobufsrc_4 | A=0 SLEEP=0 | 4.105 | 11.03 |  | meets nowhere from -40 to 175 C (the model stays above the shipped value) |
@@ -225,21 +298,25 @@ The temperature at which each state's figure, swept at tt and 1.8 V (reports/tem
 | lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 12.89 | 8.993 | 47.2 |  |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | A=0 | 4.011 | 6.341 |  | meets nowhere from -40 to 175 C (the model stays above the shipped value) |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | A=1 | 12.89 | 8.993 | 47.2 |  |
+| lpflow_isobufsrc_1 | A=0 SLEEP=0 | 3.987 | 2.763 | 62.3 |  |
+| lpflow_isobufsrc_1 | A=0 SLEEP=1 | 0.5469 | 2.756 |  | meets nowhere from -40 to 175 C (the model stays above the shipped value) |
+| lpflow_isobufsrc_1 | A=1 SLEEP=0 | 1.539 | 4.461 |  | meets nowhere from -40 to 175 C (the model stays above the shipped value) |
+| lpflow_isobufsrc_1 | A=1 SLEEP=1 | 2.647 | 4.178 |  | meets nowhere from -40 to 175 C (the model stays above the shipped value) |
 
-10 graded states of cells outside the study sample were not swept and are left out of the figures below.
-10 of 24 states meet their shipped value, at a median of 51.0 C against the corner's 25 C, spread from 36.5 to 76.4 C (quartiles 47.2 and 60.4 C).
-Every state taken at 51.0 C would give a kit median of 127.9% over 24 states, against 58.1% as measured.
+34 graded states of cells outside the study sample were not swept and are left out of the figures below.
+11 of 28 states meet their shipped value, at a median of 52.3 C against the corner's 25 C, spread from 36.5 to 76.4 C (quartiles 47.2 and 62.3 C).
+Every state taken at 52.3 C would give a kit median of 138.2% over 28 states, against 57.1% as measured.
 
 ### State labels
 
-Each cell's shipped groups relabelled by inverting one input, or by another order of its inputs, scored by the median of abs(log10(utdrip / shipped)) over the cell's states after the cell's common ratio is divided out. A relabelling is reported only when it beats the labels as shipped by more than the largest gain that the same search finds in 200 draws of correctly labelled data (the measured figures as shipped ones, at the cell's common ratio, with seeded log-normal noise of 0.269 decade, the spread at ss_n40C_1v60). Scores and gains are in decades.
+Each cell's shipped groups relabelled by inverting one input, or by another order of its inputs, scored by the median of abs(log10(utdrip / shipped)) over the cell's states after the cell's common ratio is divided out. A relabelling is reported only when it beats the labels as shipped by more than the largest gain that the same search finds in 200 draws of correctly labelled data (the measured figures as shipped ones, at the cell's common ratio, with seeded log-normal noise of 0.319 decade, the spread at ss_n40C_1v60). Scores and gains are in decades.
 
 | cell | as shipped | best relabelling | its score | gain | largest gain on right labels | reported | kit median with it (%) |
 | --- | ---: | --- | ---: | ---: | ---: | --- | ---: |
 | lpflow_clkinvkapwr_2 | 0.410 | A inverted | 1.460 | -1.050 | 0.000 | no |  |
-| lpflow_isobufsrc_4 | 0.493 | A inverted | 0.046 | 0.447 | 0.199 | yes | 43.4 |
-| lpflow_inputiso1p_1 | 0.420 | A inverted | 0.241 | 0.179 | 0.223 | no |  |
-| lpflow_isobufsrckapwr_16 | 0.185 | A from SLEEP, SLEEP from A | 0.080 | 0.105 | 0.238 | no |  |
+| lpflow_isobufsrc_4 | 0.493 | A inverted | 0.046 | 0.447 | 0.202 | yes | 47.5 |
+| lpflow_inputiso1p_1 | 0.420 | A inverted | 0.241 | 0.179 | 0.264 | no |  |
+| lpflow_isobufsrckapwr_16 | 0.185 | A from SLEEP, SLEEP from A | 0.080 | 0.105 | 0.263 | no |  |
 | lpflow_inputisolatch_1 | 0.179 | D from Q, Q from D | 0.206 | -0.026 | 0.053 | no |  |
 | lpflow_lsbuf_lh_isowell_tap_1 | 0.178 | A inverted | 0.329 | -0.152 | 0.152 | no |  |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | 0.178 | A inverted | 0.329 | -0.152 | 0.152 | no |  |
@@ -248,18 +325,26 @@ Each cell's shipped groups relabelled by inverting one input, or by another orde
 | lpflow_lsbuf_lh_isowell_tap_2 | 0.131 | A inverted | 0.135 | -0.004 | 0.004 | no |  |
 | lpflow_lsbuf_lh_isowell_tap_4 | 0.219 | A inverted | 0.040 | 0.180 | 0.180 | no |  |
 | lpflow_lsbuf_lh_isowell_4 | 0.219 | A inverted | 0.040 | 0.180 | 0.180 | no |  |
+| lpflow_isobufsrc_1 | 0.252 | A inverted | 0.118 | 0.134 | 0.209 | no |  |
+| lpflow_isobufsrc_2 | 0.087 | A inverted | 0.036 | 0.051 | 0.103 | no |  |
+| lpflow_isobufsrc_8 | 0.401 | A from SLEEP, SLEEP from A | 0.107 | 0.294 | 0.318 | no |  |
+| lpflow_isobufsrc_16 | 0.098 | A inverted | 0.300 | -0.202 | 0.318 | no |  |
+| lpflow_inputiso0n_1 | 0.021 | A from SLEEP_B, SLEEP_B from A | 0.021 | -0.000 | 0.242 | no |  |
+| lpflow_inputiso0p_1 | 0.184 | A inverted | 0.063 | 0.120 | 0.379 | no |  |
+| lpflow_inputiso1n_1 | 0.282 | A inverted | 0.192 | 0.090 | 0.202 | no |  |
 
-- lpflow_isobufsrc_4: A inverted scores 0.046 against 0.493 as shipped; the kit median with it is 43.4%.
+- lpflow_isobufsrc_4: A inverted scores 0.046 against 0.493 as shipped; the kit median with it is 47.5%.
 
 ### Booking
 
-Whether a shipped cell-state equals one rail's share (VPWR, KAPWR, LOWLVPWR or VPB at VDD) within ±10% where the total does not.
+Whether a shipped cell-state equals one rail's share (VPWR, KAPWR, LOWLVPWR, VPWRIN or VPB at VDD) within ±10% where the total does not.
 
 | cell | state | shipped | utdrip total | rail | its share | error against it (%) |
 | --- | --- | ---: | ---: | --- | ---: | ---: |
 | lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 10.96 | 54.53 | VPWR | 11.01 | +0.4 |
+| lpflow_isobufsrc_2 | A=1 SLEEP=0 | 3.9 | 4.869 | VPB | 4.048 | +3.8 |
 
-1 of 34 graded states match one rail. Graded against that rail where one matches, the kit median would be 52.2%, against 58.1% as measured.
+2 of 62 graded states match one rail. Graded against that rail where one matches, the kit median would be 54.6%, against 57.1% as measured.
 
 ## Same netlist, same figures?
 
@@ -284,13 +369,62 @@ Nets of the kit's plain SPICE that the extracted layout does not have, cell by c
 
 lsbuf_lh_isowell_4 is a double-height cell whose two VGND rails are joined only by the block's grid. The kit's SPICE names the lower rail a_424_82#, a net that reaches no port, so the output stage's n-channel sources float and, simulated as shipped, X does not reach its levels. We extract the layout with the rails joined (`joined = ["VGND"]`) against a schematic in which that net is VGND, generated by schematics/join_vgnd.py.
 
+## Drive strength
+
+Each state's leakage at every drive strength of a family, ours and shipped, with its ratio to the weakest drive built. Powers in pW. A figure that falls as the drive grows is named below the table.
+
+| family | state | drive | ours | ours / weakest | shipped | shipped / weakest |
+| --- | --- | ---: | ---: | ---: | ---: | ---: |
+| lpflow_isobufsrc | A=0 SLEEP=0 | 1 | 2.763 | 1 | 3.987 | 1 |
+| lpflow_isobufsrc | A=0 SLEEP=0 | 2 | 5.469 | 1.98 | 3.908 | 0.98 |
+| lpflow_isobufsrc | A=0 SLEEP=0 | 4 | 11.03 | 3.99 | 4.105 | 1.03 |
+| lpflow_isobufsrc | A=0 SLEEP=0 | 8 | 1.406 | 0.509 | 4.185 | 1.05 |
+| lpflow_isobufsrc | A=0 SLEEP=0 | 16 | 2.811 | 1.02 | 6.960 | 1.75 |
+| lpflow_isobufsrc | A=0 SLEEP=1 | 1 | 2.756 | 1 | 0.5469 | 1 |
+| lpflow_isobufsrc | A=0 SLEEP=1 | 2 | 5.456 | 1.98 | 0.4672 | 0.854 |
+| lpflow_isobufsrc | A=0 SLEEP=1 | 4 | 11.01 | 3.99 | 0.4812 | 0.88 |
+| lpflow_isobufsrc | A=0 SLEEP=1 | 8 | 22.01 | 7.99 | 4.925 | 9 |
+| lpflow_isobufsrc | A=0 SLEEP=1 | 16 | 44.01 | 16 | 72.28 | 132 |
+| lpflow_isobufsrc | A=1 SLEEP=0 | 1 | 4.461 | 1 | 1.539 | 1 |
+| lpflow_isobufsrc | A=1 SLEEP=0 | 2 | 4.869 | 1.09 | 3.900 | 2.53 |
+| lpflow_isobufsrc | A=1 SLEEP=0 | 4 | 4.341 | 0.973 | 12.88 | 8.37 |
+| lpflow_isobufsrc | A=1 SLEEP=0 | 8 | 8.680 | 1.95 | 16.90 | 11 |
+| lpflow_isobufsrc | A=1 SLEEP=0 | 16 | 17.36 | 3.89 | 27.36 | 17.8 |
+| lpflow_isobufsrc | A=1 SLEEP=1 | 1 | 4.178 | 1 | 2.647 | 1 |
+| lpflow_isobufsrc | A=1 SLEEP=1 | 2 | 4.303 | 1.03 | 4.592 | 1.74 |
+| lpflow_isobufsrc | A=1 SLEEP=1 | 4 | 3.208 | 0.768 | 11.56 | 4.37 |
+| lpflow_isobufsrc | A=1 SLEEP=1 | 8 | 27.07 | 6.48 | 12.71 | 4.8 |
+| lpflow_isobufsrc | A=1 SLEEP=1 | 16 | 54.14 | 13 | 14.77 | 5.58 |
+| lpflow_lsbuf_lh_isowell_tap | A=0 | 1 | 6.341 | 1 | 4.011 | 1 |
+| lpflow_lsbuf_lh_isowell_tap | A=0 | 2 | 9.122 | 1.44 | 7.254 | 1.81 |
+| lpflow_lsbuf_lh_isowell_tap | A=0 | 4 | 14.54 | 2.29 | 7.984 | 1.99 |
+| lpflow_lsbuf_lh_isowell_tap | A=1 | 1 | 8.993 | 1 | 12.89 | 1 |
+| lpflow_lsbuf_lh_isowell_tap | A=1 | 2 | 9.197 | 1.02 | 13.39 | 1.04 |
+| lpflow_lsbuf_lh_isowell_tap | A=1 | 4 | 9.605 | 1.07 | 14.49 | 1.12 |
+| lpflow_lsbuf_lh_hl_isowell_tap | A=0 | 1 | 6.341 | 1 | 4.011 | 1 |
+| lpflow_lsbuf_lh_hl_isowell_tap | A=0 | 2 | 9.122 | 1.44 | 7.254 | 1.81 |
+| lpflow_lsbuf_lh_hl_isowell_tap | A=0 | 4 | 14.54 | 2.29 | 7.984 | 1.99 |
+| lpflow_lsbuf_lh_hl_isowell_tap | A=1 | 1 | 8.993 | 1 | 12.89 | 1 |
+| lpflow_lsbuf_lh_hl_isowell_tap | A=1 | 2 | 9.197 | 1.02 | 13.39 | 1.04 |
+| lpflow_lsbuf_lh_hl_isowell_tap | A=1 | 4 | 9.605 | 1.07 | 14.49 | 1.12 |
+
+Not monotonic in drive strength:
+
+- lpflow_isobufsrc A=0 SLEEP=0, ours: _8 (1.406 pW) under _4 (11.03 pW).
+- lpflow_isobufsrc A=0 SLEEP=0, shipped: _2 (3.908 pW) under _1 (3.987 pW).
+- lpflow_isobufsrc A=0 SLEEP=1, shipped: _2 (0.4672 pW) under _1 (0.5469 pW).
+- lpflow_isobufsrc A=1 SLEEP=0, ours: _4 (4.341 pW) under _2 (4.869 pW).
+- lpflow_isobufsrc A=1 SLEEP=1, ours: _4 (3.208 pW) under _2 (4.303 pW).
+
+The largest departure from the kit's scaling is lpflow_isobufsrc A=1 SLEEP=0 at _4: 0.973 times the weakest drive here against 8.37 shipped (0.93 decade).
+
 ## Low-supply study
 
-Run: `utdrip lowsupply -j 3, 2026-12-20 17:46 UTC`
+Run: `utdrip lowsupply -j 8, 2026-12-20 19:38 UTC`
 
 The level shifters with LOWLVPWR below VPWR and every other supply at VDD, A high driven at the LOWLVPWR level. The row at VDD is the state as graded above. A study only, never written to the library. Powers in pW, currents in A.
 
-CI runs the studies on the sample of utdrip.toml (7 of 12 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1. `make all` runs them on every cell. Not in the study sample, so not run here: lpflow_lsbuf_lh_isowell_tap_2, lpflow_lsbuf_lh_isowell_tap_4, lpflow_lsbuf_lh_isowell_4.
+CI runs the studies on the sample of utdrip.toml (8 of 19 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_isobufsrc_1. `make all` runs them on every cell. Not in the study sample, so not run here: lpflow_lsbuf_lh_isowell_tap_2, lpflow_lsbuf_lh_isowell_tap_4, lpflow_lsbuf_lh_isowell_4.
 
 | cell | state | LOWLVPWR (V) | total | VPWR | LOWLVPWR | I(LOWLVPWR) | note |
 | --- | --- | ---: | ---: | ---: | ---: | ---: | --- |
@@ -305,11 +439,11 @@ CI runs the studies on the sample of utdrip.toml (7 of 12 cells): lpflow_clkinvk
 
 ## VPWRIN in both directions
 
-Run: `utdrip lowsupply -j 3, 2026-12-20 17:46 UTC`
+Run: `utdrip lowsupply -j 8, 2026-12-20 19:38 UTC`
 
 The VPWRIN shifters with VPWRIN under VPWR (level up) and over it (level down), A high driven at the VPWRIN level and VPB with VPWR. Each supply's power is taken at its own level, and a state whose output does not reach its level, or fails its screen, is named with its reason. The row at VDD is the state as graded above. A study only, never written to the library. Powers in pW, currents in A.
 
-CI runs the studies on the sample of utdrip.toml (7 of 12 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1. `make all` runs them on every cell. Not in the study sample, so not run here: lpflow_lsbuf_lh_hl_isowell_tap_2, lpflow_lsbuf_lh_hl_isowell_tap_4.
+CI runs the studies on the sample of utdrip.toml (8 of 19 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_isobufsrc_1. `make all` runs them on every cell. Not in the study sample, so not run here: lpflow_lsbuf_lh_hl_isowell_tap_2, lpflow_lsbuf_lh_hl_isowell_tap_4.
 
 | cell | state | VPWRIN (V) | VPWR (V) | total | VPWR | VPWRIN | I(VPWRIN) | note |
 | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | --- |

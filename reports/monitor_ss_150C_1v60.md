@@ -1,6 +1,6 @@
 # Device monitor at ss_150C_1v60, model extrapolation
 
-Run: `utdrip monitor, 2026-12-20 17:17 UTC`
+Run: `utdrip monitor, 2026-12-20 19:37 UTC`
 
 The models are used here past 125 C, the highest temperature they are trusted at, so every figure of this corner is a model extrapolation.
 

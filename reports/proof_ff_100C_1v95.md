@@ -1,6 +1,6 @@
 # Proof at ff_100C_1v95
 
-Run: `utdrip proof, 2026-12-20 17:33 UTC`
+Run: `utdrip proof, 2026-12-20 19:44 UTC`
 
 OpenSTA reads the characterisation library and one rail view per supply pin, applies each vector of proof/vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/lpflow_cells.v. The reference is a separate ngspice session for each cell of each vector, built by the proof from the same netlist and build/extracted, with node 0 at ground and one source per pin. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views must meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
 
@@ -19,7 +19,7 @@ OpenSTA reads the characterisation library and one rail view per supply pin, app
 | reltol | 0.0001 |
 | vntol | 1e-06 |
 | abstol | 1e-17 |
-| itl1 | 500 |
+| itl1 | 20000 |
 | itl2 | 2000 |
 | hold_ohms | 1000 |
 | release_steps | 16 |
@@ -28,8 +28,8 @@ OpenSTA reads the characterisation library and one rail view per supply pin, app
 | kcl_floor_A | 5e-16 |
 | gmin | 1e-18 |
 
-72 of 72 sessions converged and held every output at its level.
-The largest difference between the device bulk currents and I(VPB) was 1.22e-15 A (I(VPB) 1.076e-10 A), and between the supply side and the ground side 0.556 pW (ground side 8005 pW).
+114 of 114 sessions converged and held every output at its level.
+The largest difference between the device bulk currents and I(VPB) was 4.3e-22 A (I(VPB) 1.012e-10 A), and between the supply side and the ground side 0.556 pW (ground side 9803 pW).
 
 ## Instances
 
@@ -47,6 +47,13 @@ The largest difference between the device bulk currents and I(VPB) was 1.22e-15 
 | v0 | lsbuf_lh_isowell_tap_2 | A=0 | 1713 | 1713 | 0.0001382 | 85.66 | pass |
 | v0 | lsbuf_lh_isowell_tap_4 | A=0 | 2665 | 2665 | 0.0002239 | 133.3 | pass |
 | v0 | lsbuf_lh_isowell_4 | A=0 | 2665 | 2665 | 0.0002239 | 133.3 | pass |
+| v0 | isobufsrc_1 | A=0 SLEEP=0 | 530.7 | 530.7 | 5.435e-05 | 26.53 | pass |
+| v0 | isobufsrc_2 | A=0 SLEEP=0 | 1004 | 1004 | 8.039e-06 | 50.2 | pass |
+| v0 | isobufsrc_8 | A=0 SLEEP=0 | 2366 | 2366 | 6.89e-05 | 118.3 | pass |
+| v0 | isobufsrc_16 | A=0 SLEEP=0 | 4726 | 4726 | 0.1282 | 236.3 | pass |
+| v0 | inputiso0n_1 | A=0 SLEEP_B=0 | 486.7 | 486.7 | -1.463e-05 | 24.33 | pass |
+| v0 | inputiso0p_1 | A=0 SLEEP=0 | 572.7 | 572.7 | -3.891e-05 | 28.63 | pass |
+| v0 | inputiso1n_1 | A=0 SLEEP_B=0 | 222.6 | 222.6 | -4.074e-05 | 11.13 | pass |
 | v1 | clkinvkapwr_2 | A=1 | 1431 | 1431 | -0.0003679 | 71.56 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | 184.2 | 184.2 | 0.01223 | 9.209 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | 170.7 | 170.7 | -1.687e-05 | 8.533 | pass |
@@ -59,6 +66,13 @@ The largest difference between the device bulk currents and I(VPB) was 1.22e-15 
 | v1 | lsbuf_lh_isowell_tap_2 | A=1 | 1589 | 1589 | 0.0004932 | 79.46 | pass |
 | v1 | lsbuf_lh_isowell_tap_4 | A=1 | 1741 | 1741 | 0.0002578 | 87.06 | pass |
 | v1 | lsbuf_lh_isowell_4 | A=1 | 1741 | 1741 | 0.0002578 | 87.06 | pass |
+| v1 | isobufsrc_1 | A=0 SLEEP=1 | 79.75 | 79.75 | -4.309e-06 | 3.988 | pass |
+| v1 | isobufsrc_2 | A=0 SLEEP=1 | 107.3 | 107.3 | -4.41e-05 | 5.367 | pass |
+| v1 | isobufsrc_8 | A=0 SLEEP=1 | 360.1 | 360.1 | 0.006005 | 18.01 | pass |
+| v1 | isobufsrc_16 | A=0 SLEEP=1 | 715.6 | 715.6 | 0.003161 | 35.78 | pass |
+| v1 | inputiso0n_1 | A=0 SLEEP_B=1 | 531.7 | 531.7 | 4.067e-05 | 26.59 | pass |
+| v1 | inputiso0p_1 | A=0 SLEEP=1 | 578.5 | 578.5 | -1.104e-05 | 28.93 | pass |
+| v1 | inputiso1n_1 | A=0 SLEEP_B=1 | 673.3 | 673.3 | -2.777e-05 | 33.67 | pass |
 | v2 | clkinvkapwr_2 | A=0 | 101.4 | 101.4 | 1.457e-05 | 5.07 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | 1087 | 1087 | 0.000377 | 54.34 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | 148.6 | 148.6 | -4.044e-05 | 7.429 | pass |
@@ -71,6 +85,13 @@ The largest difference between the device bulk currents and I(VPB) was 1.22e-15 
 | v2 | lsbuf_lh_isowell_tap_2 | A=0 | 1713 | 1713 | 0.0001382 | 85.66 | pass |
 | v2 | lsbuf_lh_isowell_tap_4 | A=0 | 2665 | 2665 | 0.0002239 | 133.3 | pass |
 | v2 | lsbuf_lh_isowell_4 | A=0 | 2665 | 2665 | 0.0002239 | 133.3 | pass |
+| v2 | isobufsrc_1 | A=1 SLEEP=0 | 245 | 245 | -1.149e-05 | 12.25 | pass |
+| v2 | isobufsrc_2 | A=1 SLEEP=0 | 397 | 397 | -8.75e-06 | 19.85 | pass |
+| v2 | isobufsrc_8 | A=1 SLEEP=0 | 2168 | 2168 | -0.000507 | 108.4 | pass |
+| v2 | isobufsrc_16 | A=1 SLEEP=0 | 4336 | 4336 | -0.000124 | 216.8 | pass |
+| v2 | inputiso0n_1 | A=1 SLEEP_B=0 | 522 | 522 | -2.32e-05 | 26.1 | pass |
+| v2 | inputiso0p_1 | A=1 SLEEP=0 | 312.7 | 312.7 | -4.07e-05 | 15.64 | pass |
+| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 157 | 157 | -3.868e-05 | 7.849 | pass |
 | v3 | clkinvkapwr_2 | A=1 | 1431 | 1431 | -0.0003679 | 71.56 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | 1588 | 1588 | -0.0001225 | 79.42 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | 580.5 | 580.5 | 5.68e-05 | 29.03 | pass |
@@ -83,6 +104,13 @@ The largest difference between the device bulk currents and I(VPB) was 1.22e-15 
 | v3 | lsbuf_lh_isowell_tap_2 | A=1 | 1589 | 1589 | 0.0004932 | 79.46 | pass |
 | v3 | lsbuf_lh_isowell_tap_4 | A=1 | 1741 | 1741 | 0.0002578 | 87.06 | pass |
 | v3 | lsbuf_lh_isowell_4 | A=1 | 1741 | 1741 | 0.0002578 | 87.06 | pass |
+| v3 | isobufsrc_1 | A=1 SLEEP=1 | 371.6 | 371.6 | 4.07e-05 | 18.58 | pass |
+| v3 | isobufsrc_2 | A=1 SLEEP=1 | 650.4 | 650.4 | -5.806e-05 | 32.52 | pass |
+| v3 | isobufsrc_8 | A=1 SLEEP=1 | 4761 | 4761 | 0.4387 | 238 | pass |
+| v3 | isobufsrc_16 | A=1 SLEEP=1 | 9522 | 9522 | 0.2206 | 476.1 | pass |
+| v3 | inputiso0n_1 | A=1 SLEEP_B=1 | 260.9 | 260.9 | -2.639e-05 | 13.05 | pass |
+| v3 | inputiso0p_1 | A=1 SLEEP=1 | 623.7 | 623.7 | -4.222e-05 | 31.18 | pass |
+| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 241.8 | 241.8 | -4.006e-05 | 12.09 | pass |
 | v4 | clkinvkapwr_2 | A=0 | 101.4 | 101.4 | 1.457e-05 | 5.07 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | 184.2 | 184.2 | 0.01223 | 9.209 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | 148.6 | 148.6 | -4.044e-05 | 7.429 | pass |
@@ -95,6 +123,13 @@ The largest difference between the device bulk currents and I(VPB) was 1.22e-15 
 | v4 | lsbuf_lh_isowell_tap_2 | A=0 | 1713 | 1713 | 0.0001382 | 85.66 | pass |
 | v4 | lsbuf_lh_isowell_tap_4 | A=0 | 2665 | 2665 | 0.0002239 | 133.3 | pass |
 | v4 | lsbuf_lh_isowell_4 | A=0 | 2665 | 2665 | 0.0002239 | 133.3 | pass |
+| v4 | isobufsrc_1 | A=0 SLEEP=1 | 79.75 | 79.75 | -4.309e-06 | 3.988 | pass |
+| v4 | isobufsrc_2 | A=0 SLEEP=1 | 107.3 | 107.3 | -4.41e-05 | 5.367 | pass |
+| v4 | isobufsrc_8 | A=0 SLEEP=1 | 360.1 | 360.1 | 0.006005 | 18.01 | pass |
+| v4 | isobufsrc_16 | A=0 SLEEP=1 | 715.6 | 715.6 | 0.003161 | 35.78 | pass |
+| v4 | inputiso0n_1 | A=0 SLEEP_B=1 | 531.7 | 531.7 | 4.067e-05 | 26.59 | pass |
+| v4 | inputiso0p_1 | A=0 SLEEP=1 | 578.5 | 578.5 | -1.104e-05 | 28.93 | pass |
+| v4 | inputiso1n_1 | A=0 SLEEP_B=1 | 673.3 | 673.3 | -2.777e-05 | 33.67 | pass |
 | v5 | clkinvkapwr_2 | A=1 | 1431 | 1431 | -0.0003679 | 71.56 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | 1087 | 1087 | 0.000377 | 54.34 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | 170.7 | 170.7 | -1.687e-05 | 8.533 | pass |
@@ -107,10 +142,17 @@ The largest difference between the device bulk currents and I(VPB) was 1.22e-15 
 | v5 | lsbuf_lh_isowell_tap_2 | A=1 | 1589 | 1589 | 0.0004932 | 79.46 | pass |
 | v5 | lsbuf_lh_isowell_tap_4 | A=1 | 1741 | 1741 | 0.0002578 | 87.06 | pass |
 | v5 | lsbuf_lh_isowell_4 | A=1 | 1741 | 1741 | 0.0002578 | 87.06 | pass |
+| v5 | isobufsrc_1 | A=1 SLEEP=0 | 245 | 245 | -1.149e-05 | 12.25 | pass |
+| v5 | isobufsrc_2 | A=1 SLEEP=0 | 397 | 397 | -8.75e-06 | 19.85 | pass |
+| v5 | isobufsrc_8 | A=1 SLEEP=0 | 2168 | 2168 | -0.000507 | 108.4 | pass |
+| v5 | isobufsrc_16 | A=1 SLEEP=0 | 4336 | 4336 | -0.000124 | 216.8 | pass |
+| v5 | inputiso0n_1 | A=1 SLEEP_B=0 | 522 | 522 | -2.32e-05 | 26.1 | pass |
+| v5 | inputiso0p_1 | A=1 SLEEP=0 | 312.7 | 312.7 | -4.07e-05 | 15.64 | pass |
+| v5 | inputiso1n_1 | A=1 SLEEP_B=0 | 157 | 157 | -3.868e-05 | 7.849 | pass |
 
 ## Unmodified library against the reference
 
-report_power on the combined characterisation library as written, held to the same instance bound. It covers every cell whose supply pins are all primary_power, because OpenSTA keeps all their groups (inputiso1p_1, inputisolatch_1, isobufsrc_4, lsbuf_lh_hl_isowell_tap_1, lsbuf_lh_hl_isowell_tap_2, lsbuf_lh_hl_isowell_tap_4, lsbuf_lh_isowell_4, lsbuf_lh_isowell_tap_1, lsbuf_lh_isowell_tap_2 and lsbuf_lh_isowell_tap_4). It can't cover clkinvkapwr_2 and isobufsrckapwr_16, whose backup_power groups OpenSTA drops, so those are held through the rail views alone.
+report_power on the combined characterisation library as written, held to the same instance bound. It covers every cell whose supply pins are all primary_power, because OpenSTA keeps all their groups (inputiso0n_1, inputiso0p_1, inputiso1n_1, inputiso1p_1, inputisolatch_1, isobufsrc_1, isobufsrc_16, isobufsrc_2, isobufsrc_4, isobufsrc_8, lsbuf_lh_hl_isowell_tap_1, lsbuf_lh_hl_isowell_tap_2, lsbuf_lh_hl_isowell_tap_4, lsbuf_lh_isowell_4, lsbuf_lh_isowell_tap_1, lsbuf_lh_isowell_tap_2 and lsbuf_lh_isowell_tap_4). It can't cover clkinvkapwr_2 and isobufsrckapwr_16, whose backup_power groups OpenSTA drops, so those are held through the rail views alone.
 
 | vector | instance | state | report_power | reference | error | allowed | verdict |
 | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
@@ -124,6 +166,13 @@ report_power on the combined characterisation library as written, held to the sa
 | v0 | lsbuf_lh_isowell_tap_2 | A=0 | 1713 | 1713 | 0.000172 | 85.66 | pass |
 | v0 | lsbuf_lh_isowell_tap_4 | A=0 | 2665 | 2665 | 0.0002677 | 133.3 | pass |
 | v0 | lsbuf_lh_isowell_4 | A=0 | 2665 | 2665 | 0.0002677 | 133.3 | pass |
+| v0 | isobufsrc_1 | A=0 SLEEP=0 | 530.7 | 530.7 | 5.435e-05 | 26.53 | pass |
+| v0 | isobufsrc_2 | A=0 SLEEP=0 | 1004 | 1004 | 8.039e-06 | 50.2 | pass |
+| v0 | isobufsrc_8 | A=0 SLEEP=0 | 2366 | 2366 | 6.89e-05 | 118.3 | pass |
+| v0 | isobufsrc_16 | A=0 SLEEP=0 | 4726 | 4726 | 0.1282 | 236.3 | pass |
+| v0 | inputiso0n_1 | A=0 SLEEP_B=0 | 486.7 | 486.7 | -1.463e-05 | 24.33 | pass |
+| v0 | inputiso0p_1 | A=0 SLEEP=0 | 572.7 | 572.7 | -3.891e-05 | 28.63 | pass |
+| v0 | inputiso1n_1 | A=0 SLEEP_B=0 | 222.6 | 222.6 | -4.074e-05 | 11.13 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | 184.2 | 184.2 | 0.01223 | 9.209 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | 170.7 | 170.7 | -1.687e-05 | 8.533 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 543.8 | 543.8 | 4.453e-05 | 27.19 | pass |
@@ -134,6 +183,13 @@ report_power on the combined characterisation library as written, held to the sa
 | v1 | lsbuf_lh_isowell_tap_2 | A=1 | 1589 | 1589 | 0.0004392 | 79.46 | pass |
 | v1 | lsbuf_lh_isowell_tap_4 | A=1 | 1741 | 1741 | 0.0002038 | 87.06 | pass |
 | v1 | lsbuf_lh_isowell_4 | A=1 | 1741 | 1741 | 0.0002038 | 87.06 | pass |
+| v1 | isobufsrc_1 | A=0 SLEEP=1 | 79.75 | 79.75 | -4.309e-06 | 3.988 | pass |
+| v1 | isobufsrc_2 | A=0 SLEEP=1 | 107.3 | 107.3 | -4.41e-05 | 5.367 | pass |
+| v1 | isobufsrc_8 | A=0 SLEEP=1 | 360.1 | 360.1 | 0.006005 | 18.01 | pass |
+| v1 | isobufsrc_16 | A=0 SLEEP=1 | 715.6 | 715.6 | 0.003161 | 35.78 | pass |
+| v1 | inputiso0n_1 | A=0 SLEEP_B=1 | 531.7 | 531.7 | 4.067e-05 | 26.59 | pass |
+| v1 | inputiso0p_1 | A=0 SLEEP=1 | 578.5 | 578.5 | -1.104e-05 | 28.93 | pass |
+| v1 | inputiso1n_1 | A=0 SLEEP_B=1 | 673.3 | 673.3 | -2.777e-05 | 33.67 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | 1087 | 1087 | 0.000377 | 54.34 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | 148.6 | 148.6 | -4.044e-05 | 7.429 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1636 | 1636 | -0.0005555 | 81.79 | pass |
@@ -144,6 +200,13 @@ report_power on the combined characterisation library as written, held to the sa
 | v2 | lsbuf_lh_isowell_tap_2 | A=0 | 1713 | 1713 | 0.000172 | 85.66 | pass |
 | v2 | lsbuf_lh_isowell_tap_4 | A=0 | 2665 | 2665 | 0.0002677 | 133.3 | pass |
 | v2 | lsbuf_lh_isowell_4 | A=0 | 2665 | 2665 | 0.0002677 | 133.3 | pass |
+| v2 | isobufsrc_1 | A=1 SLEEP=0 | 245 | 245 | -1.149e-05 | 12.25 | pass |
+| v2 | isobufsrc_2 | A=1 SLEEP=0 | 397 | 397 | -8.75e-06 | 19.85 | pass |
+| v2 | isobufsrc_8 | A=1 SLEEP=0 | 2168 | 2168 | -0.000507 | 108.4 | pass |
+| v2 | isobufsrc_16 | A=1 SLEEP=0 | 4336 | 4336 | -0.000124 | 216.8 | pass |
+| v2 | inputiso0n_1 | A=1 SLEEP_B=0 | 522 | 522 | -2.32e-05 | 26.1 | pass |
+| v2 | inputiso0p_1 | A=1 SLEEP=0 | 312.7 | 312.7 | -4.07e-05 | 15.64 | pass |
+| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 157 | 157 | -3.868e-05 | 7.849 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | 1588 | 1588 | -0.0001225 | 79.42 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | 580.5 | 580.5 | 5.68e-05 | 29.03 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 480.9 | 480.9 | 3.365e-05 | 24.04 | pass |
@@ -154,6 +217,13 @@ report_power on the combined characterisation library as written, held to the sa
 | v3 | lsbuf_lh_isowell_tap_2 | A=1 | 1589 | 1589 | 0.0004392 | 79.46 | pass |
 | v3 | lsbuf_lh_isowell_tap_4 | A=1 | 1741 | 1741 | 0.0002038 | 87.06 | pass |
 | v3 | lsbuf_lh_isowell_4 | A=1 | 1741 | 1741 | 0.0002038 | 87.06 | pass |
+| v3 | isobufsrc_1 | A=1 SLEEP=1 | 371.6 | 371.6 | 4.07e-05 | 18.58 | pass |
+| v3 | isobufsrc_2 | A=1 SLEEP=1 | 650.4 | 650.4 | -5.806e-05 | 32.52 | pass |
+| v3 | isobufsrc_8 | A=1 SLEEP=1 | 4761 | 4761 | 0.4387 | 238 | pass |
+| v3 | isobufsrc_16 | A=1 SLEEP=1 | 9522 | 9522 | 0.2206 | 476.1 | pass |
+| v3 | inputiso0n_1 | A=1 SLEEP_B=1 | 260.9 | 260.9 | -2.639e-05 | 13.05 | pass |
+| v3 | inputiso0p_1 | A=1 SLEEP=1 | 623.7 | 623.7 | -4.222e-05 | 31.18 | pass |
+| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 241.8 | 241.8 | -4.006e-05 | 12.09 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | 184.2 | 184.2 | 0.01223 | 9.209 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | 148.6 | 148.6 | -4.044e-05 | 7.429 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1247 | 1247 | 0.000429 | 62.36 | pass |
@@ -164,6 +234,13 @@ report_power on the combined characterisation library as written, held to the sa
 | v4 | lsbuf_lh_isowell_tap_2 | A=0 | 1713 | 1713 | 0.000172 | 85.66 | pass |
 | v4 | lsbuf_lh_isowell_tap_4 | A=0 | 2665 | 2665 | 0.0002677 | 133.3 | pass |
 | v4 | lsbuf_lh_isowell_4 | A=0 | 2665 | 2665 | 0.0002677 | 133.3 | pass |
+| v4 | isobufsrc_1 | A=0 SLEEP=1 | 79.75 | 79.75 | -4.309e-06 | 3.988 | pass |
+| v4 | isobufsrc_2 | A=0 SLEEP=1 | 107.3 | 107.3 | -4.41e-05 | 5.367 | pass |
+| v4 | isobufsrc_8 | A=0 SLEEP=1 | 360.1 | 360.1 | 0.006005 | 18.01 | pass |
+| v4 | isobufsrc_16 | A=0 SLEEP=1 | 715.6 | 715.6 | 0.003161 | 35.78 | pass |
+| v4 | inputiso0n_1 | A=0 SLEEP_B=1 | 531.7 | 531.7 | 4.067e-05 | 26.59 | pass |
+| v4 | inputiso0p_1 | A=0 SLEEP=1 | 578.5 | 578.5 | -1.104e-05 | 28.93 | pass |
+| v4 | inputiso1n_1 | A=0 SLEEP_B=1 | 673.3 | 673.3 | -2.777e-05 | 33.67 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | 1087 | 1087 | 0.000377 | 54.34 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | 170.7 | 170.7 | -1.687e-05 | 8.533 | pass |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 572.8 | 572.8 | -7.716e-06 | 28.64 | pass |
@@ -174,299 +251,474 @@ report_power on the combined characterisation library as written, held to the sa
 | v5 | lsbuf_lh_isowell_tap_2 | A=1 | 1589 | 1589 | 0.0004392 | 79.46 | pass |
 | v5 | lsbuf_lh_isowell_tap_4 | A=1 | 1741 | 1741 | 0.0002038 | 87.06 | pass |
 | v5 | lsbuf_lh_isowell_4 | A=1 | 1741 | 1741 | 0.0002038 | 87.06 | pass |
+| v5 | isobufsrc_1 | A=1 SLEEP=0 | 245 | 245 | -1.149e-05 | 12.25 | pass |
+| v5 | isobufsrc_2 | A=1 SLEEP=0 | 397 | 397 | -8.75e-06 | 19.85 | pass |
+| v5 | isobufsrc_8 | A=1 SLEEP=0 | 2168 | 2168 | -0.000507 | 108.4 | pass |
+| v5 | isobufsrc_16 | A=1 SLEEP=0 | 4336 | 4336 | -0.000124 | 216.8 | pass |
+| v5 | inputiso0n_1 | A=1 SLEEP_B=0 | 522 | 522 | -2.32e-05 | 26.1 | pass |
+| v5 | inputiso0p_1 | A=1 SLEEP=0 | 312.7 | 312.7 | -4.07e-05 | 15.64 | pass |
+| v5 | inputiso1n_1 | A=1 SLEEP_B=0 | 157 | 157 | -3.868e-05 | 7.849 | pass |
 
 ## Rail views against the reference
 
 | vector | instance | state | view | STA | reference | error | allowed | verdict |
 | --- | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
 | v0 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | clkinvkapwr_2 | A=0 | KAPWR | 101.4 | 101.4 | 2.25e-05 | 5.07 | pass |
+| v0 | clkinvkapwr_2 | A=0 | KAPWR | 101.4 | 101.4 | 1.457e-05 | 5.07 | pass |
 | v0 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | clkinvkapwr_2 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v0 | isobufsrc_4 | A=0 SLEEP=0 | VPWR | 1982 | 1982 | -0.0001135 | 99.11 | pass |
+| v0 | isobufsrc_4 | A=0 SLEEP=0 | VPWR | 1982 | 1982 | -0.0001467 | 99.11 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v0 | inputiso1p_1 | A=1 SLEEP=1 | VPWR | 105.1 | 105.1 | -2.172e-05 | 5.254 | pass |
+| v0 | inputiso1p_1 | A=1 SLEEP=1 | VPWR | 105.1 | 105.1 | -1.334e-05 | 5.254 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | VPWR | 184.2 | 184.2 | -1.127e-06 | 9.21 | pass |
-| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | KAPWR | 7821 | 7821 | -6.928e-05 | 391.1 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | VPWR | 184.2 | 184.2 | -6.978e-06 | 9.21 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | KAPWR | 7821 | 7821 | 1.054e-05 | 391.1 | pass |
 | v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | VPWR | 1391 | 1391 | -0.0001858 | 69.55 | pass |
+| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | VPWR | 1391 | 1391 | -0.0001849 | 69.55 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v0 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 1035 | 1035 | -0.0004435 | 51.77 | pass |
+| v0 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 1035 | 1035 | -0.0004324 | 51.77 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 51.87 | 51.87 | -5.865e-05 | 2.593 | pass |
+| v0 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 51.87 | 51.87 | -8.425e-06 | 2.593 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWR | 1035 | 1035 | -0.0004435 | 51.77 | pass |
+| v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWR | 1035 | 1035 | -0.0004324 | 51.77 | pass |
 | v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWRIN | 51.87 | 51.87 | -5.865e-05 | 2.593 | pass |
-| v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWR | 1661 | 1661 | 0.0001391 | 83.06 | pass |
+| v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWRIN | 51.87 | 51.87 | -8.425e-06 | 2.593 | pass |
+| v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWR | 1661 | 1661 | 0.0001466 | 83.06 | pass |
 | v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWRIN | 51.87 | 51.87 | -5.865e-05 | 2.593 | pass |
-| v0 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWR | 2614 | 2614 | 0.0002357 | 130.7 | pass |
+| v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWRIN | 51.87 | 51.87 | -8.425e-06 | 2.593 | pass |
+| v0 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWR | 2614 | 2614 | 0.0002324 | 130.7 | pass |
 | v0 | lsbuf_lh_hl_isowell_tap_4 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | lsbuf_lh_hl_isowell_tap_4 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWRIN | 51.87 | 51.87 | -5.526e-05 | 2.593 | pass |
-| v0 | lsbuf_lh_isowell_tap_2 | A=0 | VPWR | 1661 | 1661 | 0.0001391 | 83.06 | pass |
+| v0 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWRIN | 51.87 | 51.87 | -8.425e-06 | 2.593 | pass |
+| v0 | lsbuf_lh_isowell_tap_2 | A=0 | VPWR | 1661 | 1661 | 0.0001466 | 83.06 | pass |
 | v0 | lsbuf_lh_isowell_tap_2 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | lsbuf_lh_isowell_tap_2 | A=0 | LOWLVPWR | 51.87 | 51.87 | -5.865e-05 | 2.593 | pass |
+| v0 | lsbuf_lh_isowell_tap_2 | A=0 | LOWLVPWR | 51.87 | 51.87 | -8.425e-06 | 2.593 | pass |
 | v0 | lsbuf_lh_isowell_tap_2 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v0 | lsbuf_lh_isowell_tap_4 | A=0 | VPWR | 2614 | 2614 | 0.0002357 | 130.7 | pass |
+| v0 | lsbuf_lh_isowell_tap_4 | A=0 | VPWR | 2614 | 2614 | 0.0002324 | 130.7 | pass |
 | v0 | lsbuf_lh_isowell_tap_4 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | lsbuf_lh_isowell_tap_4 | A=0 | LOWLVPWR | 51.87 | 51.87 | -5.526e-05 | 2.593 | pass |
+| v0 | lsbuf_lh_isowell_tap_4 | A=0 | LOWLVPWR | 51.87 | 51.87 | -8.425e-06 | 2.593 | pass |
 | v0 | lsbuf_lh_isowell_tap_4 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v0 | lsbuf_lh_isowell_4 | A=0 | VPWR | 2614 | 2614 | 0.0002408 | 130.7 | pass |
+| v0 | lsbuf_lh_isowell_4 | A=0 | VPWR | 2614 | 2614 | 0.0002324 | 130.7 | pass |
 | v0 | lsbuf_lh_isowell_4 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | lsbuf_lh_isowell_4 | A=0 | LOWLVPWR | 51.87 | 51.87 | -5.865e-05 | 2.593 | pass |
+| v0 | lsbuf_lh_isowell_4 | A=0 | LOWLVPWR | 51.87 | 51.87 | -8.425e-06 | 2.593 | pass |
 | v0 | lsbuf_lh_isowell_4 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | isobufsrc_1 | A=0 SLEEP=0 | VPWR | 530.7 | 530.7 | 5.435e-05 | 26.53 | pass |
+| v0 | isobufsrc_1 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | isobufsrc_1 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | isobufsrc_1 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | isobufsrc_2 | A=0 SLEEP=0 | VPWR | 1004 | 1004 | 8.039e-06 | 50.2 | pass |
+| v0 | isobufsrc_2 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | isobufsrc_2 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | isobufsrc_2 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | isobufsrc_8 | A=0 SLEEP=0 | VPWR | 2366 | 2366 | 7.32e-05 | 118.3 | pass |
+| v0 | isobufsrc_8 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | isobufsrc_8 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | isobufsrc_8 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | isobufsrc_16 | A=0 SLEEP=0 | VPWR | 4726 | 4726 | 0.0001166 | 236.3 | pass |
+| v0 | isobufsrc_16 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | isobufsrc_16 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | isobufsrc_16 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | inputiso0n_1 | A=0 SLEEP_B=0 | VPWR | 486.7 | 486.7 | -1.655e-05 | 24.33 | pass |
+| v0 | inputiso0n_1 | A=0 SLEEP_B=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | inputiso0n_1 | A=0 SLEEP_B=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | inputiso0n_1 | A=0 SLEEP_B=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | inputiso0p_1 | A=0 SLEEP=0 | VPWR | 572.7 | 572.7 | -3.893e-05 | 28.63 | pass |
+| v0 | inputiso0p_1 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | inputiso0p_1 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | inputiso0p_1 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | inputiso1n_1 | A=0 SLEEP_B=0 | VPWR | 222.6 | 222.6 | -4.074e-05 | 11.13 | pass |
+| v0 | inputiso1n_1 | A=0 SLEEP_B=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | inputiso1n_1 | A=0 SLEEP_B=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | inputiso1n_1 | A=0 SLEEP_B=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v1 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | clkinvkapwr_2 | A=1 | KAPWR | 1431 | 1431 | -0.0003803 | 71.56 | pass |
+| v1 | clkinvkapwr_2 | A=1 | KAPWR | 1431 | 1431 | -0.0003679 | 71.56 | pass |
 | v1 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | clkinvkapwr_2 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v1 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 184.2 | 184.2 | -9.539e-06 | 9.21 | pass |
+| v1 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 184.2 | 184.2 | -6.975e-06 | 9.21 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v1 | inputiso1p_1 | A=1 SLEEP=0 | VPWR | 170.7 | 170.7 | -2.331e-05 | 8.533 | pass |
+| v1 | inputiso1p_1 | A=1 SLEEP=0 | VPWR | 170.7 | 170.7 | -1.687e-05 | 8.533 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 1588 | 1588 | -0.0001307 | 79.42 | pass |
-| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 7821 | 7821 | 5.792e-05 | 391.1 | pass |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 1588 | 1588 | -0.0001193 | 79.42 | pass |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 7821 | 7821 | 0.0001408 | 391.1 | pass |
 | v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | VPWR | 543.8 | 543.8 | 2.649e-05 | 27.19 | pass |
+| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | VPWR | 543.8 | 543.8 | 4.454e-05 | 27.19 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v1 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 1036 | 1036 | -0.0003346 | 51.78 | pass |
+| v1 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 1036 | 1036 | -0.000326 | 51.78 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 478.9 | 478.9 | -7.649e-05 | 23.94 | pass |
+| v1 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 478.9 | 478.9 | -2.693e-06 | 23.94 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWR | 1036 | 1036 | -0.0003346 | 51.78 | pass |
+| v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWR | 1036 | 1036 | -0.000326 | 51.78 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWRIN | 478.9 | 478.9 | -7.649e-05 | 23.94 | pass |
-| v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWR | 1110 | 1110 | 0.0005032 | 55.52 | pass |
+| v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWRIN | 478.9 | 478.9 | -2.693e-06 | 23.94 | pass |
+| v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWR | 1110 | 1110 | 0.0004959 | 55.52 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWRIN | 478.9 | 478.9 | -7.649e-05 | 23.94 | pass |
-| v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWR | 1262 | 1262 | 0.0002994 | 63.12 | pass |
+| v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWRIN | 478.9 | 478.9 | -2.693e-06 | 23.94 | pass |
+| v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWR | 1262 | 1262 | 0.0002605 | 63.12 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWRIN | 478.9 | 478.9 | -7.649e-05 | 23.94 | pass |
-| v1 | lsbuf_lh_isowell_tap_2 | A=1 | VPWR | 1110 | 1110 | 0.0005032 | 55.52 | pass |
+| v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWRIN | 478.9 | 478.9 | -2.693e-06 | 23.94 | pass |
+| v1 | lsbuf_lh_isowell_tap_2 | A=1 | VPWR | 1110 | 1110 | 0.0004959 | 55.52 | pass |
 | v1 | lsbuf_lh_isowell_tap_2 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | lsbuf_lh_isowell_tap_2 | A=1 | LOWLVPWR | 478.9 | 478.9 | -7.649e-05 | 23.94 | pass |
+| v1 | lsbuf_lh_isowell_tap_2 | A=1 | LOWLVPWR | 478.9 | 478.9 | -2.693e-06 | 23.94 | pass |
 | v1 | lsbuf_lh_isowell_tap_2 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v1 | lsbuf_lh_isowell_tap_4 | A=1 | VPWR | 1262 | 1262 | 0.0002994 | 63.12 | pass |
+| v1 | lsbuf_lh_isowell_tap_4 | A=1 | VPWR | 1262 | 1262 | 0.0002605 | 63.12 | pass |
 | v1 | lsbuf_lh_isowell_tap_4 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | lsbuf_lh_isowell_tap_4 | A=1 | LOWLVPWR | 478.9 | 478.9 | -7.649e-05 | 23.94 | pass |
+| v1 | lsbuf_lh_isowell_tap_4 | A=1 | LOWLVPWR | 478.9 | 478.9 | -2.693e-06 | 23.94 | pass |
 | v1 | lsbuf_lh_isowell_tap_4 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v1 | lsbuf_lh_isowell_4 | A=1 | VPWR | 1262 | 1262 | 0.0003028 | 63.12 | pass |
+| v1 | lsbuf_lh_isowell_4 | A=1 | VPWR | 1262 | 1262 | 0.0002605 | 63.12 | pass |
 | v1 | lsbuf_lh_isowell_4 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | lsbuf_lh_isowell_4 | A=1 | LOWLVPWR | 478.9 | 478.9 | -7.649e-05 | 23.94 | pass |
+| v1 | lsbuf_lh_isowell_4 | A=1 | LOWLVPWR | 478.9 | 478.9 | -2.693e-06 | 23.94 | pass |
 | v1 | lsbuf_lh_isowell_4 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | isobufsrc_1 | A=0 SLEEP=1 | VPWR | 79.75 | 79.75 | -3.186e-06 | 3.988 | pass |
+| v1 | isobufsrc_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | isobufsrc_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | isobufsrc_1 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | isobufsrc_2 | A=0 SLEEP=1 | VPWR | 107.3 | 107.3 | -4.759e-05 | 5.367 | pass |
+| v1 | isobufsrc_2 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | isobufsrc_2 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | isobufsrc_2 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | isobufsrc_8 | A=0 SLEEP=1 | VPWR | 360.1 | 360.1 | 4.309e-06 | 18.01 | pass |
+| v1 | isobufsrc_8 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | isobufsrc_8 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | isobufsrc_8 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | isobufsrc_16 | A=0 SLEEP=1 | VPWR | 715.6 | 715.6 | 1.984e-05 | 35.78 | pass |
+| v1 | isobufsrc_16 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | isobufsrc_16 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | isobufsrc_16 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | inputiso0n_1 | A=0 SLEEP_B=1 | VPWR | 531.7 | 531.7 | 4.068e-05 | 26.59 | pass |
+| v1 | inputiso0n_1 | A=0 SLEEP_B=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | inputiso0n_1 | A=0 SLEEP_B=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | inputiso0n_1 | A=0 SLEEP_B=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | inputiso0p_1 | A=0 SLEEP=1 | VPWR | 578.5 | 578.5 | -8.83e-06 | 28.93 | pass |
+| v1 | inputiso0p_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | inputiso0p_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | inputiso0p_1 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | inputiso1n_1 | A=0 SLEEP_B=1 | VPWR | 673.3 | 673.3 | -2.777e-05 | 33.67 | pass |
+| v1 | inputiso1n_1 | A=0 SLEEP_B=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | inputiso1n_1 | A=0 SLEEP_B=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | inputiso1n_1 | A=0 SLEEP_B=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v2 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | clkinvkapwr_2 | A=0 | KAPWR | 101.4 | 101.4 | 2.25e-05 | 5.07 | pass |
+| v2 | clkinvkapwr_2 | A=0 | KAPWR | 101.4 | 101.4 | 1.457e-05 | 5.07 | pass |
 | v2 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | clkinvkapwr_2 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v2 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 1087 | 1087 | 0.0003975 | 54.34 | pass |
+| v2 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 1087 | 1087 | 0.000377 | 54.34 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v2 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 148.6 | 148.6 | -4.452e-05 | 7.429 | pass |
+| v2 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 148.6 | 148.6 | -4.052e-05 | 7.429 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWR | 1982 | 1982 | -0.0001439 | 99.11 | pass |
-| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | KAPWR | 7821 | 7821 | -0.0004833 | 391.1 | pass |
+| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWR | 1982 | 1982 | -0.0001467 | 99.11 | pass |
+| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | KAPWR | 7821 | 7821 | -0.0004308 | 391.1 | pass |
 | v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | VPWR | 1636 | 1636 | -0.0005456 | 81.79 | pass |
+| v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | VPWR | 1636 | 1636 | -0.0005555 | 81.79 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v2 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 1035 | 1035 | -0.0004435 | 51.77 | pass |
+| v2 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 1035 | 1035 | -0.0004324 | 51.77 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 51.87 | 51.87 | -5.865e-05 | 2.593 | pass |
+| v2 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 51.87 | 51.87 | -8.425e-06 | 2.593 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWR | 1035 | 1035 | -0.0004435 | 51.77 | pass |
+| v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWR | 1035 | 1035 | -0.0004324 | 51.77 | pass |
 | v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWRIN | 51.87 | 51.87 | -5.865e-05 | 2.593 | pass |
-| v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWR | 1661 | 1661 | 0.0001391 | 83.06 | pass |
+| v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWRIN | 51.87 | 51.87 | -8.425e-06 | 2.593 | pass |
+| v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWR | 1661 | 1661 | 0.0001466 | 83.06 | pass |
 | v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWRIN | 51.87 | 51.87 | -5.865e-05 | 2.593 | pass |
-| v2 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWR | 2614 | 2614 | 0.0002357 | 130.7 | pass |
+| v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWRIN | 51.87 | 51.87 | -8.425e-06 | 2.593 | pass |
+| v2 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWR | 2614 | 2614 | 0.0002324 | 130.7 | pass |
 | v2 | lsbuf_lh_hl_isowell_tap_4 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | lsbuf_lh_hl_isowell_tap_4 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWRIN | 51.87 | 51.87 | -5.526e-05 | 2.593 | pass |
-| v2 | lsbuf_lh_isowell_tap_2 | A=0 | VPWR | 1661 | 1661 | 0.0001391 | 83.06 | pass |
+| v2 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWRIN | 51.87 | 51.87 | -8.425e-06 | 2.593 | pass |
+| v2 | lsbuf_lh_isowell_tap_2 | A=0 | VPWR | 1661 | 1661 | 0.0001466 | 83.06 | pass |
 | v2 | lsbuf_lh_isowell_tap_2 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | lsbuf_lh_isowell_tap_2 | A=0 | LOWLVPWR | 51.87 | 51.87 | -5.865e-05 | 2.593 | pass |
+| v2 | lsbuf_lh_isowell_tap_2 | A=0 | LOWLVPWR | 51.87 | 51.87 | -8.425e-06 | 2.593 | pass |
 | v2 | lsbuf_lh_isowell_tap_2 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v2 | lsbuf_lh_isowell_tap_4 | A=0 | VPWR | 2614 | 2614 | 0.0002357 | 130.7 | pass |
+| v2 | lsbuf_lh_isowell_tap_4 | A=0 | VPWR | 2614 | 2614 | 0.0002324 | 130.7 | pass |
 | v2 | lsbuf_lh_isowell_tap_4 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | lsbuf_lh_isowell_tap_4 | A=0 | LOWLVPWR | 51.87 | 51.87 | -5.526e-05 | 2.593 | pass |
+| v2 | lsbuf_lh_isowell_tap_4 | A=0 | LOWLVPWR | 51.87 | 51.87 | -8.425e-06 | 2.593 | pass |
 | v2 | lsbuf_lh_isowell_tap_4 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v2 | lsbuf_lh_isowell_4 | A=0 | VPWR | 2614 | 2614 | 0.0002408 | 130.7 | pass |
+| v2 | lsbuf_lh_isowell_4 | A=0 | VPWR | 2614 | 2614 | 0.0002324 | 130.7 | pass |
 | v2 | lsbuf_lh_isowell_4 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | lsbuf_lh_isowell_4 | A=0 | LOWLVPWR | 51.87 | 51.87 | -5.865e-05 | 2.593 | pass |
+| v2 | lsbuf_lh_isowell_4 | A=0 | LOWLVPWR | 51.87 | 51.87 | -8.425e-06 | 2.593 | pass |
 | v2 | lsbuf_lh_isowell_4 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | isobufsrc_1 | A=1 SLEEP=0 | VPWR | 245 | 245 | -1.148e-05 | 12.25 | pass |
+| v2 | isobufsrc_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | isobufsrc_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | isobufsrc_1 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | isobufsrc_2 | A=1 SLEEP=0 | VPWR | 397 | 397 | -8.751e-06 | 19.85 | pass |
+| v2 | isobufsrc_2 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | isobufsrc_2 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | isobufsrc_2 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | isobufsrc_8 | A=1 SLEEP=0 | VPWR | 2168 | 2168 | -0.000507 | 108.4 | pass |
+| v2 | isobufsrc_8 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | isobufsrc_8 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | isobufsrc_8 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | isobufsrc_16 | A=1 SLEEP=0 | VPWR | 4336 | 4336 | -0.000124 | 216.8 | pass |
+| v2 | isobufsrc_16 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | isobufsrc_16 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | isobufsrc_16 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | inputiso0n_1 | A=1 SLEEP_B=0 | VPWR | 522 | 522 | -2.27e-05 | 26.1 | pass |
+| v2 | inputiso0n_1 | A=1 SLEEP_B=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | inputiso0n_1 | A=1 SLEEP_B=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | inputiso0n_1 | A=1 SLEEP_B=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | inputiso0p_1 | A=1 SLEEP=0 | VPWR | 312.7 | 312.7 | -4.07e-05 | 15.64 | pass |
+| v2 | inputiso0p_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | inputiso0p_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | inputiso0p_1 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | VPWR | 157 | 157 | -3.922e-05 | 7.849 | pass |
+| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v3 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | clkinvkapwr_2 | A=1 | KAPWR | 1431 | 1431 | -0.0003803 | 71.56 | pass |
+| v3 | clkinvkapwr_2 | A=1 | KAPWR | 1431 | 1431 | -0.0003679 | 71.56 | pass |
 | v3 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | clkinvkapwr_2 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v3 | isobufsrc_4 | A=1 SLEEP=1 | VPWR | 1588 | 1588 | -0.0001273 | 79.42 | pass |
+| v3 | isobufsrc_4 | A=1 SLEEP=1 | VPWR | 1588 | 1588 | -0.0001189 | 79.42 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v3 | inputiso1p_1 | A=0 SLEEP=0 | VPWR | 580.5 | 580.5 | 4.823e-05 | 29.03 | pass |
+| v3 | inputiso1p_1 | A=0 SLEEP=0 | VPWR | 580.5 | 580.5 | 5.68e-05 | 29.03 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | VPWR | 1087 | 1087 | 0.0003687 | 54.34 | pass |
+| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | VPWR | 1087 | 1087 | 0.000377 | 54.34 | pass |
 | v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | KAPWR | 2716 | 2716 | 0.1407 | 135.8 | pass |
 | v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | VPWR | 480.9 | 480.9 | 1.268e-05 | 24.04 | pass |
+| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | VPWR | 480.9 | 480.9 | 3.216e-05 | 24.04 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v3 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 1036 | 1036 | -0.0003346 | 51.78 | pass |
+| v3 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 1036 | 1036 | -0.000326 | 51.78 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 478.9 | 478.9 | -7.649e-05 | 23.94 | pass |
+| v3 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 478.9 | 478.9 | -2.693e-06 | 23.94 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWR | 1036 | 1036 | -0.0003346 | 51.78 | pass |
+| v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWR | 1036 | 1036 | -0.000326 | 51.78 | pass |
 | v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWRIN | 478.9 | 478.9 | -7.649e-05 | 23.94 | pass |
-| v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWR | 1110 | 1110 | 0.0005032 | 55.52 | pass |
+| v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWRIN | 478.9 | 478.9 | -2.693e-06 | 23.94 | pass |
+| v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWR | 1110 | 1110 | 0.0004959 | 55.52 | pass |
 | v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWRIN | 478.9 | 478.9 | -7.649e-05 | 23.94 | pass |
-| v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWR | 1262 | 1262 | 0.0002994 | 63.12 | pass |
+| v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWRIN | 478.9 | 478.9 | -2.693e-06 | 23.94 | pass |
+| v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWR | 1262 | 1262 | 0.0002605 | 63.12 | pass |
 | v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWRIN | 478.9 | 478.9 | -7.649e-05 | 23.94 | pass |
-| v3 | lsbuf_lh_isowell_tap_2 | A=1 | VPWR | 1110 | 1110 | 0.0005032 | 55.52 | pass |
+| v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWRIN | 478.9 | 478.9 | -2.693e-06 | 23.94 | pass |
+| v3 | lsbuf_lh_isowell_tap_2 | A=1 | VPWR | 1110 | 1110 | 0.0004959 | 55.52 | pass |
 | v3 | lsbuf_lh_isowell_tap_2 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | lsbuf_lh_isowell_tap_2 | A=1 | LOWLVPWR | 478.9 | 478.9 | -7.649e-05 | 23.94 | pass |
+| v3 | lsbuf_lh_isowell_tap_2 | A=1 | LOWLVPWR | 478.9 | 478.9 | -2.693e-06 | 23.94 | pass |
 | v3 | lsbuf_lh_isowell_tap_2 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v3 | lsbuf_lh_isowell_tap_4 | A=1 | VPWR | 1262 | 1262 | 0.0002994 | 63.12 | pass |
+| v3 | lsbuf_lh_isowell_tap_4 | A=1 | VPWR | 1262 | 1262 | 0.0002605 | 63.12 | pass |
 | v3 | lsbuf_lh_isowell_tap_4 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | lsbuf_lh_isowell_tap_4 | A=1 | LOWLVPWR | 478.9 | 478.9 | -7.649e-05 | 23.94 | pass |
+| v3 | lsbuf_lh_isowell_tap_4 | A=1 | LOWLVPWR | 478.9 | 478.9 | -2.693e-06 | 23.94 | pass |
 | v3 | lsbuf_lh_isowell_tap_4 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v3 | lsbuf_lh_isowell_4 | A=1 | VPWR | 1262 | 1262 | 0.0003028 | 63.12 | pass |
+| v3 | lsbuf_lh_isowell_4 | A=1 | VPWR | 1262 | 1262 | 0.0002605 | 63.12 | pass |
 | v3 | lsbuf_lh_isowell_4 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | lsbuf_lh_isowell_4 | A=1 | LOWLVPWR | 478.9 | 478.9 | -7.649e-05 | 23.94 | pass |
+| v3 | lsbuf_lh_isowell_4 | A=1 | LOWLVPWR | 478.9 | 478.9 | -2.693e-06 | 23.94 | pass |
 | v3 | lsbuf_lh_isowell_4 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | isobufsrc_1 | A=1 SLEEP=1 | VPWR | 371.6 | 371.6 | 4.061e-05 | 18.58 | pass |
+| v3 | isobufsrc_1 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | isobufsrc_1 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | isobufsrc_1 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | isobufsrc_2 | A=1 SLEEP=1 | VPWR | 650.4 | 650.4 | -5.687e-05 | 32.52 | pass |
+| v3 | isobufsrc_2 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | isobufsrc_2 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | isobufsrc_2 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | isobufsrc_8 | A=1 SLEEP=1 | VPWR | 4761 | 4761 | 1.995e-05 | 238.1 | pass |
+| v3 | isobufsrc_8 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | isobufsrc_8 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | isobufsrc_8 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | isobufsrc_16 | A=1 SLEEP=1 | VPWR | 9522 | 9522 | 4.028e-05 | 476.1 | pass |
+| v3 | isobufsrc_16 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | isobufsrc_16 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | isobufsrc_16 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | inputiso0n_1 | A=1 SLEEP_B=1 | VPWR | 260.9 | 260.9 | -2.639e-05 | 13.05 | pass |
+| v3 | inputiso0n_1 | A=1 SLEEP_B=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | inputiso0n_1 | A=1 SLEEP_B=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | inputiso0n_1 | A=1 SLEEP_B=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | inputiso0p_1 | A=1 SLEEP=1 | VPWR | 623.7 | 623.7 | -4.222e-05 | 31.18 | pass |
+| v3 | inputiso0p_1 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | inputiso0p_1 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | inputiso0p_1 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | VPWR | 241.8 | 241.8 | -4.02e-05 | 12.09 | pass |
+| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v4 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | clkinvkapwr_2 | A=0 | KAPWR | 101.4 | 101.4 | 2.25e-05 | 5.07 | pass |
+| v4 | clkinvkapwr_2 | A=0 | KAPWR | 101.4 | 101.4 | 1.457e-05 | 5.07 | pass |
 | v4 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | clkinvkapwr_2 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v4 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 184.2 | 184.2 | -9.539e-06 | 9.21 | pass |
+| v4 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 184.2 | 184.2 | -6.975e-06 | 9.21 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v4 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 148.6 | 148.6 | -4.452e-05 | 7.429 | pass |
+| v4 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 148.6 | 148.6 | -4.052e-05 | 7.429 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 1588 | 1588 | -0.0001307 | 79.42 | pass |
-| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 7821 | 7821 | 5.792e-05 | 391.1 | pass |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 1588 | 1588 | -0.0001193 | 79.42 | pass |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 7821 | 7821 | 0.0001408 | 391.1 | pass |
 | v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | VPWR | 1247 | 1247 | 0.0004352 | 62.36 | pass |
+| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | VPWR | 1247 | 1247 | 0.0004291 | 62.36 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v4 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 1035 | 1035 | -0.0004435 | 51.77 | pass |
+| v4 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 1035 | 1035 | -0.0004324 | 51.77 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 51.87 | 51.87 | -5.865e-05 | 2.593 | pass |
+| v4 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 51.87 | 51.87 | -8.425e-06 | 2.593 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWR | 1035 | 1035 | -0.0004435 | 51.77 | pass |
+| v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWR | 1035 | 1035 | -0.0004324 | 51.77 | pass |
 | v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWRIN | 51.87 | 51.87 | -5.865e-05 | 2.593 | pass |
-| v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWR | 1661 | 1661 | 0.0001391 | 83.06 | pass |
+| v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWRIN | 51.87 | 51.87 | -8.425e-06 | 2.593 | pass |
+| v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWR | 1661 | 1661 | 0.0001466 | 83.06 | pass |
 | v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWRIN | 51.87 | 51.87 | -5.865e-05 | 2.593 | pass |
-| v4 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWR | 2614 | 2614 | 0.0002357 | 130.7 | pass |
+| v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWRIN | 51.87 | 51.87 | -8.425e-06 | 2.593 | pass |
+| v4 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWR | 2614 | 2614 | 0.0002324 | 130.7 | pass |
 | v4 | lsbuf_lh_hl_isowell_tap_4 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | lsbuf_lh_hl_isowell_tap_4 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWRIN | 51.87 | 51.87 | -5.526e-05 | 2.593 | pass |
-| v4 | lsbuf_lh_isowell_tap_2 | A=0 | VPWR | 1661 | 1661 | 0.0001391 | 83.06 | pass |
+| v4 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWRIN | 51.87 | 51.87 | -8.425e-06 | 2.593 | pass |
+| v4 | lsbuf_lh_isowell_tap_2 | A=0 | VPWR | 1661 | 1661 | 0.0001466 | 83.06 | pass |
 | v4 | lsbuf_lh_isowell_tap_2 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | lsbuf_lh_isowell_tap_2 | A=0 | LOWLVPWR | 51.87 | 51.87 | -5.865e-05 | 2.593 | pass |
+| v4 | lsbuf_lh_isowell_tap_2 | A=0 | LOWLVPWR | 51.87 | 51.87 | -8.425e-06 | 2.593 | pass |
 | v4 | lsbuf_lh_isowell_tap_2 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v4 | lsbuf_lh_isowell_tap_4 | A=0 | VPWR | 2614 | 2614 | 0.0002357 | 130.7 | pass |
+| v4 | lsbuf_lh_isowell_tap_4 | A=0 | VPWR | 2614 | 2614 | 0.0002324 | 130.7 | pass |
 | v4 | lsbuf_lh_isowell_tap_4 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | lsbuf_lh_isowell_tap_4 | A=0 | LOWLVPWR | 51.87 | 51.87 | -5.526e-05 | 2.593 | pass |
+| v4 | lsbuf_lh_isowell_tap_4 | A=0 | LOWLVPWR | 51.87 | 51.87 | -8.425e-06 | 2.593 | pass |
 | v4 | lsbuf_lh_isowell_tap_4 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v4 | lsbuf_lh_isowell_4 | A=0 | VPWR | 2614 | 2614 | 0.0002408 | 130.7 | pass |
+| v4 | lsbuf_lh_isowell_4 | A=0 | VPWR | 2614 | 2614 | 0.0002324 | 130.7 | pass |
 | v4 | lsbuf_lh_isowell_4 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | lsbuf_lh_isowell_4 | A=0 | LOWLVPWR | 51.87 | 51.87 | -5.865e-05 | 2.593 | pass |
+| v4 | lsbuf_lh_isowell_4 | A=0 | LOWLVPWR | 51.87 | 51.87 | -8.425e-06 | 2.593 | pass |
 | v4 | lsbuf_lh_isowell_4 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | isobufsrc_1 | A=0 SLEEP=1 | VPWR | 79.75 | 79.75 | -3.186e-06 | 3.988 | pass |
+| v4 | isobufsrc_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | isobufsrc_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | isobufsrc_1 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | isobufsrc_2 | A=0 SLEEP=1 | VPWR | 107.3 | 107.3 | -4.759e-05 | 5.367 | pass |
+| v4 | isobufsrc_2 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | isobufsrc_2 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | isobufsrc_2 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | isobufsrc_8 | A=0 SLEEP=1 | VPWR | 360.1 | 360.1 | 4.309e-06 | 18.01 | pass |
+| v4 | isobufsrc_8 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | isobufsrc_8 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | isobufsrc_8 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | isobufsrc_16 | A=0 SLEEP=1 | VPWR | 715.6 | 715.6 | 1.984e-05 | 35.78 | pass |
+| v4 | isobufsrc_16 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | isobufsrc_16 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | isobufsrc_16 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | inputiso0n_1 | A=0 SLEEP_B=1 | VPWR | 531.7 | 531.7 | 4.068e-05 | 26.59 | pass |
+| v4 | inputiso0n_1 | A=0 SLEEP_B=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | inputiso0n_1 | A=0 SLEEP_B=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | inputiso0n_1 | A=0 SLEEP_B=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | inputiso0p_1 | A=0 SLEEP=1 | VPWR | 578.5 | 578.5 | -8.83e-06 | 28.93 | pass |
+| v4 | inputiso0p_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | inputiso0p_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | inputiso0p_1 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | inputiso1n_1 | A=0 SLEEP_B=1 | VPWR | 673.3 | 673.3 | -2.777e-05 | 33.67 | pass |
+| v4 | inputiso1n_1 | A=0 SLEEP_B=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | inputiso1n_1 | A=0 SLEEP_B=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | inputiso1n_1 | A=0 SLEEP_B=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v5 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | clkinvkapwr_2 | A=1 | KAPWR | 1431 | 1431 | -0.0003803 | 71.56 | pass |
+| v5 | clkinvkapwr_2 | A=1 | KAPWR | 1431 | 1431 | -0.0003679 | 71.56 | pass |
 | v5 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | clkinvkapwr_2 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v5 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 1087 | 1087 | 0.0003975 | 54.34 | pass |
+| v5 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 1087 | 1087 | 0.000377 | 54.34 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v5 | inputiso1p_1 | A=1 SLEEP=0 | VPWR | 170.7 | 170.7 | -2.331e-05 | 8.533 | pass |
+| v5 | inputiso1p_1 | A=1 SLEEP=0 | VPWR | 170.7 | 170.7 | -1.687e-05 | 8.533 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWR | 1982 | 1982 | -0.0001439 | 99.11 | pass |
-| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | KAPWR | 7821 | 7821 | -0.0004833 | 391.1 | pass |
+| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWR | 1982 | 1982 | -0.0001467 | 99.11 | pass |
+| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | KAPWR | 7821 | 7821 | -0.0004308 | 391.1 | pass |
 | v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | VPWR | 572.8 | 572.8 | -2.518e-05 | 28.64 | pass |
+| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | VPWR | 572.8 | 572.8 | -7.981e-06 | 28.64 | pass |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v5 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 1036 | 1036 | -0.0003346 | 51.78 | pass |
+| v5 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 1036 | 1036 | -0.000326 | 51.78 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 478.9 | 478.9 | -7.649e-05 | 23.94 | pass |
+| v5 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 478.9 | 478.9 | -2.693e-06 | 23.94 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWR | 1036 | 1036 | -0.0003346 | 51.78 | pass |
+| v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWR | 1036 | 1036 | -0.000326 | 51.78 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWRIN | 478.9 | 478.9 | -7.649e-05 | 23.94 | pass |
-| v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWR | 1110 | 1110 | 0.0005032 | 55.52 | pass |
+| v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWRIN | 478.9 | 478.9 | -2.693e-06 | 23.94 | pass |
+| v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWR | 1110 | 1110 | 0.0004959 | 55.52 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWRIN | 478.9 | 478.9 | -7.649e-05 | 23.94 | pass |
-| v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWR | 1262 | 1262 | 0.0002994 | 63.12 | pass |
+| v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWRIN | 478.9 | 478.9 | -2.693e-06 | 23.94 | pass |
+| v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWR | 1262 | 1262 | 0.0002605 | 63.12 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWRIN | 478.9 | 478.9 | -7.649e-05 | 23.94 | pass |
-| v5 | lsbuf_lh_isowell_tap_2 | A=1 | VPWR | 1110 | 1110 | 0.0005032 | 55.52 | pass |
+| v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWRIN | 478.9 | 478.9 | -2.693e-06 | 23.94 | pass |
+| v5 | lsbuf_lh_isowell_tap_2 | A=1 | VPWR | 1110 | 1110 | 0.0004959 | 55.52 | pass |
 | v5 | lsbuf_lh_isowell_tap_2 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | lsbuf_lh_isowell_tap_2 | A=1 | LOWLVPWR | 478.9 | 478.9 | -7.649e-05 | 23.94 | pass |
+| v5 | lsbuf_lh_isowell_tap_2 | A=1 | LOWLVPWR | 478.9 | 478.9 | -2.693e-06 | 23.94 | pass |
 | v5 | lsbuf_lh_isowell_tap_2 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v5 | lsbuf_lh_isowell_tap_4 | A=1 | VPWR | 1262 | 1262 | 0.0002994 | 63.12 | pass |
+| v5 | lsbuf_lh_isowell_tap_4 | A=1 | VPWR | 1262 | 1262 | 0.0002605 | 63.12 | pass |
 | v5 | lsbuf_lh_isowell_tap_4 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | lsbuf_lh_isowell_tap_4 | A=1 | LOWLVPWR | 478.9 | 478.9 | -7.649e-05 | 23.94 | pass |
+| v5 | lsbuf_lh_isowell_tap_4 | A=1 | LOWLVPWR | 478.9 | 478.9 | -2.693e-06 | 23.94 | pass |
 | v5 | lsbuf_lh_isowell_tap_4 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v5 | lsbuf_lh_isowell_4 | A=1 | VPWR | 1262 | 1262 | 0.0003028 | 63.12 | pass |
+| v5 | lsbuf_lh_isowell_4 | A=1 | VPWR | 1262 | 1262 | 0.0002605 | 63.12 | pass |
 | v5 | lsbuf_lh_isowell_4 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | lsbuf_lh_isowell_4 | A=1 | LOWLVPWR | 478.9 | 478.9 | -7.649e-05 | 23.94 | pass |
+| v5 | lsbuf_lh_isowell_4 | A=1 | LOWLVPWR | 478.9 | 478.9 | -2.693e-06 | 23.94 | pass |
 | v5 | lsbuf_lh_isowell_4 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | isobufsrc_1 | A=1 SLEEP=0 | VPWR | 245 | 245 | -1.148e-05 | 12.25 | pass |
+| v5 | isobufsrc_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | isobufsrc_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | isobufsrc_1 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | isobufsrc_2 | A=1 SLEEP=0 | VPWR | 397 | 397 | -8.751e-06 | 19.85 | pass |
+| v5 | isobufsrc_2 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | isobufsrc_2 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | isobufsrc_2 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | isobufsrc_8 | A=1 SLEEP=0 | VPWR | 2168 | 2168 | -0.000507 | 108.4 | pass |
+| v5 | isobufsrc_8 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | isobufsrc_8 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | isobufsrc_8 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | isobufsrc_16 | A=1 SLEEP=0 | VPWR | 4336 | 4336 | -0.000124 | 216.8 | pass |
+| v5 | isobufsrc_16 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | isobufsrc_16 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | isobufsrc_16 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | inputiso0n_1 | A=1 SLEEP_B=0 | VPWR | 522 | 522 | -2.27e-05 | 26.1 | pass |
+| v5 | inputiso0n_1 | A=1 SLEEP_B=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | inputiso0n_1 | A=1 SLEEP_B=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | inputiso0n_1 | A=1 SLEEP_B=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | inputiso0p_1 | A=1 SLEEP=0 | VPWR | 312.7 | 312.7 | -4.07e-05 | 15.64 | pass |
+| v5 | inputiso0p_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | inputiso0p_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | inputiso0p_1 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | inputiso1n_1 | A=1 SLEEP_B=0 | VPWR | 157 | 157 | -3.922e-05 | 7.849 | pass |
+| v5 | inputiso1n_1 | A=1 SLEEP_B=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | inputiso1n_1 | A=1 SLEEP_B=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | inputiso1n_1 | A=1 SLEEP_B=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 
 ## Rail views against the states' booking
 
@@ -520,6 +772,34 @@ report_power on the combined characterisation library as written, held to the sa
 | v0 | lsbuf_lh_isowell_4 | A=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v0 | lsbuf_lh_isowell_4 | A=0 | LOWLVPWR | 51.87 | 51.87 | -8.43e-06 | 2.593 | pass |
 | v0 | lsbuf_lh_isowell_4 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | isobufsrc_1 | A=0 SLEEP=0 | VPWR | 530.7 | 530.7 | 5.44e-05 | 26.53 | pass |
+| v0 | isobufsrc_1 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | isobufsrc_1 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | isobufsrc_1 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | isobufsrc_2 | A=0 SLEEP=0 | VPWR | 1004 | 1004 | 8e-06 | 50.2 | pass |
+| v0 | isobufsrc_2 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | isobufsrc_2 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | isobufsrc_2 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | isobufsrc_8 | A=0 SLEEP=0 | VPWR | 2366 | 2366 | 7.4e-05 | 118.3 | pass |
+| v0 | isobufsrc_8 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | isobufsrc_8 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | isobufsrc_8 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | isobufsrc_16 | A=0 SLEEP=0 | VPWR | 4726 | 4726 | 0.000118 | 236.3 | pass |
+| v0 | isobufsrc_16 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | isobufsrc_16 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | isobufsrc_16 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | inputiso0n_1 | A=0 SLEEP_B=0 | VPWR | 486.7 | 486.7 | -1.46e-05 | 24.33 | pass |
+| v0 | inputiso0n_1 | A=0 SLEEP_B=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | inputiso0n_1 | A=0 SLEEP_B=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | inputiso0n_1 | A=0 SLEEP_B=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | inputiso0p_1 | A=0 SLEEP=0 | VPWR | 572.7 | 572.7 | -3.88e-05 | 28.63 | pass |
+| v0 | inputiso0p_1 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | inputiso0p_1 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | inputiso0p_1 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | inputiso1n_1 | A=0 SLEEP_B=0 | VPWR | 222.6 | 222.6 | -4.07e-05 | 11.13 | pass |
+| v0 | inputiso1n_1 | A=0 SLEEP_B=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | inputiso1n_1 | A=0 SLEEP_B=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | inputiso1n_1 | A=0 SLEEP_B=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | clkinvkapwr_2 | A=1 | KAPWR | 1431 | 1431 | -0.000368 | 71.56 | pass |
 | v1 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
@@ -568,6 +848,34 @@ report_power on the combined characterisation library as written, held to the sa
 | v1 | lsbuf_lh_isowell_4 | A=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | lsbuf_lh_isowell_4 | A=1 | LOWLVPWR | 478.9 | 478.9 | -2.7e-06 | 23.94 | pass |
 | v1 | lsbuf_lh_isowell_4 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | isobufsrc_1 | A=0 SLEEP=1 | VPWR | 79.75 | 79.75 | -3.18e-06 | 3.988 | pass |
+| v1 | isobufsrc_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | isobufsrc_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | isobufsrc_1 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | isobufsrc_2 | A=0 SLEEP=1 | VPWR | 107.3 | 107.3 | -4.76e-05 | 5.367 | pass |
+| v1 | isobufsrc_2 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | isobufsrc_2 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | isobufsrc_2 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | isobufsrc_8 | A=0 SLEEP=1 | VPWR | 360.1 | 360.1 | 4.9e-06 | 18.01 | pass |
+| v1 | isobufsrc_8 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | isobufsrc_8 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | isobufsrc_8 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | isobufsrc_16 | A=0 SLEEP=1 | VPWR | 715.6 | 715.6 | 2.01e-05 | 35.78 | pass |
+| v1 | isobufsrc_16 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | isobufsrc_16 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | isobufsrc_16 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | inputiso0n_1 | A=0 SLEEP_B=1 | VPWR | 531.7 | 531.7 | 4.07e-05 | 26.59 | pass |
+| v1 | inputiso0n_1 | A=0 SLEEP_B=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | inputiso0n_1 | A=0 SLEEP_B=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | inputiso0n_1 | A=0 SLEEP_B=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | inputiso0p_1 | A=0 SLEEP=1 | VPWR | 578.5 | 578.5 | -9.7e-06 | 28.93 | pass |
+| v1 | inputiso0p_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | inputiso0p_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | inputiso0p_1 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | inputiso1n_1 | A=0 SLEEP_B=1 | VPWR | 673.3 | 673.3 | -2.78e-05 | 33.67 | pass |
+| v1 | inputiso1n_1 | A=0 SLEEP_B=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | inputiso1n_1 | A=0 SLEEP_B=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | inputiso1n_1 | A=0 SLEEP_B=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | clkinvkapwr_2 | A=0 | KAPWR | 101.4 | 101.4 | 1.46e-05 | 5.07 | pass |
 | v2 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
@@ -616,6 +924,34 @@ report_power on the combined characterisation library as written, held to the sa
 | v2 | lsbuf_lh_isowell_4 | A=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | lsbuf_lh_isowell_4 | A=0 | LOWLVPWR | 51.87 | 51.87 | -8.43e-06 | 2.593 | pass |
 | v2 | lsbuf_lh_isowell_4 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | isobufsrc_1 | A=1 SLEEP=0 | VPWR | 245 | 245 | -1.15e-05 | 12.25 | pass |
+| v2 | isobufsrc_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | isobufsrc_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | isobufsrc_1 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | isobufsrc_2 | A=1 SLEEP=0 | VPWR | 397 | 397 | -8.8e-06 | 19.85 | pass |
+| v2 | isobufsrc_2 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | isobufsrc_2 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | isobufsrc_2 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | isobufsrc_8 | A=1 SLEEP=0 | VPWR | 2168 | 2168 | -0.000507 | 108.4 | pass |
+| v2 | isobufsrc_8 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | isobufsrc_8 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | isobufsrc_8 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | isobufsrc_16 | A=1 SLEEP=0 | VPWR | 4336 | 4336 | -0.000124 | 216.8 | pass |
+| v2 | isobufsrc_16 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | isobufsrc_16 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | isobufsrc_16 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | inputiso0n_1 | A=1 SLEEP_B=0 | VPWR | 522 | 522 | -2.27e-05 | 26.1 | pass |
+| v2 | inputiso0n_1 | A=1 SLEEP_B=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | inputiso0n_1 | A=1 SLEEP_B=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | inputiso0n_1 | A=1 SLEEP_B=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | inputiso0p_1 | A=1 SLEEP=0 | VPWR | 312.7 | 312.7 | -4.07e-05 | 15.64 | pass |
+| v2 | inputiso0p_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | inputiso0p_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | inputiso0p_1 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | VPWR | 157 | 157 | -3.92e-05 | 7.849 | pass |
+| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | clkinvkapwr_2 | A=1 | KAPWR | 1431 | 1431 | -0.000368 | 71.56 | pass |
 | v3 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
@@ -664,6 +1000,34 @@ report_power on the combined characterisation library as written, held to the sa
 | v3 | lsbuf_lh_isowell_4 | A=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | lsbuf_lh_isowell_4 | A=1 | LOWLVPWR | 478.9 | 478.9 | -2.7e-06 | 23.94 | pass |
 | v3 | lsbuf_lh_isowell_4 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | isobufsrc_1 | A=1 SLEEP=1 | VPWR | 371.6 | 371.6 | 4.06e-05 | 18.58 | pass |
+| v3 | isobufsrc_1 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | isobufsrc_1 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | isobufsrc_1 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | isobufsrc_2 | A=1 SLEEP=1 | VPWR | 650.4 | 650.4 | -5.69e-05 | 32.52 | pass |
+| v3 | isobufsrc_2 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | isobufsrc_2 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | isobufsrc_2 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | isobufsrc_8 | A=1 SLEEP=1 | VPWR | 4761 | 4761 | 2e-05 | 238.1 | pass |
+| v3 | isobufsrc_8 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | isobufsrc_8 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | isobufsrc_8 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | isobufsrc_16 | A=1 SLEEP=1 | VPWR | 9522 | 9522 | 4e-05 | 476.1 | pass |
+| v3 | isobufsrc_16 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | isobufsrc_16 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | isobufsrc_16 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | inputiso0n_1 | A=1 SLEEP_B=1 | VPWR | 260.9 | 260.9 | -2.64e-05 | 13.05 | pass |
+| v3 | inputiso0n_1 | A=1 SLEEP_B=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | inputiso0n_1 | A=1 SLEEP_B=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | inputiso0n_1 | A=1 SLEEP_B=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | inputiso0p_1 | A=1 SLEEP=1 | VPWR | 623.7 | 623.7 | -4.22e-05 | 31.18 | pass |
+| v3 | inputiso0p_1 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | inputiso0p_1 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | inputiso0p_1 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | VPWR | 241.8 | 241.8 | -4.02e-05 | 12.09 | pass |
+| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | clkinvkapwr_2 | A=0 | KAPWR | 101.4 | 101.4 | 1.46e-05 | 5.07 | pass |
 | v4 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
@@ -712,6 +1076,34 @@ report_power on the combined characterisation library as written, held to the sa
 | v4 | lsbuf_lh_isowell_4 | A=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | lsbuf_lh_isowell_4 | A=0 | LOWLVPWR | 51.87 | 51.87 | -8.43e-06 | 2.593 | pass |
 | v4 | lsbuf_lh_isowell_4 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | isobufsrc_1 | A=0 SLEEP=1 | VPWR | 79.75 | 79.75 | -3.18e-06 | 3.988 | pass |
+| v4 | isobufsrc_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | isobufsrc_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | isobufsrc_1 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | isobufsrc_2 | A=0 SLEEP=1 | VPWR | 107.3 | 107.3 | -4.76e-05 | 5.367 | pass |
+| v4 | isobufsrc_2 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | isobufsrc_2 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | isobufsrc_2 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | isobufsrc_8 | A=0 SLEEP=1 | VPWR | 360.1 | 360.1 | 4.9e-06 | 18.01 | pass |
+| v4 | isobufsrc_8 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | isobufsrc_8 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | isobufsrc_8 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | isobufsrc_16 | A=0 SLEEP=1 | VPWR | 715.6 | 715.6 | 2.01e-05 | 35.78 | pass |
+| v4 | isobufsrc_16 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | isobufsrc_16 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | isobufsrc_16 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | inputiso0n_1 | A=0 SLEEP_B=1 | VPWR | 531.7 | 531.7 | 4.07e-05 | 26.59 | pass |
+| v4 | inputiso0n_1 | A=0 SLEEP_B=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | inputiso0n_1 | A=0 SLEEP_B=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | inputiso0n_1 | A=0 SLEEP_B=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | inputiso0p_1 | A=0 SLEEP=1 | VPWR | 578.5 | 578.5 | -9.7e-06 | 28.93 | pass |
+| v4 | inputiso0p_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | inputiso0p_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | inputiso0p_1 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | inputiso1n_1 | A=0 SLEEP_B=1 | VPWR | 673.3 | 673.3 | -2.78e-05 | 33.67 | pass |
+| v4 | inputiso1n_1 | A=0 SLEEP_B=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | inputiso1n_1 | A=0 SLEEP_B=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | inputiso1n_1 | A=0 SLEEP_B=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | clkinvkapwr_2 | A=1 | KAPWR | 1431 | 1431 | -0.000368 | 71.56 | pass |
 | v5 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
@@ -760,11 +1152,39 @@ report_power on the combined characterisation library as written, held to the sa
 | v5 | lsbuf_lh_isowell_4 | A=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | lsbuf_lh_isowell_4 | A=1 | LOWLVPWR | 478.9 | 478.9 | -2.7e-06 | 23.94 | pass |
 | v5 | lsbuf_lh_isowell_4 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | isobufsrc_1 | A=1 SLEEP=0 | VPWR | 245 | 245 | -1.15e-05 | 12.25 | pass |
+| v5 | isobufsrc_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | isobufsrc_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | isobufsrc_1 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | isobufsrc_2 | A=1 SLEEP=0 | VPWR | 397 | 397 | -8.8e-06 | 19.85 | pass |
+| v5 | isobufsrc_2 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | isobufsrc_2 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | isobufsrc_2 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | isobufsrc_8 | A=1 SLEEP=0 | VPWR | 2168 | 2168 | -0.000507 | 108.4 | pass |
+| v5 | isobufsrc_8 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | isobufsrc_8 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | isobufsrc_8 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | isobufsrc_16 | A=1 SLEEP=0 | VPWR | 4336 | 4336 | -0.000124 | 216.8 | pass |
+| v5 | isobufsrc_16 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | isobufsrc_16 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | isobufsrc_16 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | inputiso0n_1 | A=1 SLEEP_B=0 | VPWR | 522 | 522 | -2.27e-05 | 26.1 | pass |
+| v5 | inputiso0n_1 | A=1 SLEEP_B=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | inputiso0n_1 | A=1 SLEEP_B=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | inputiso0n_1 | A=1 SLEEP_B=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | inputiso0p_1 | A=1 SLEEP=0 | VPWR | 312.7 | 312.7 | -4.07e-05 | 15.64 | pass |
+| v5 | inputiso0p_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | inputiso0p_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | inputiso0p_1 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | inputiso1n_1 | A=1 SLEEP_B=0 | VPWR | 157 | 157 | -3.92e-05 | 7.849 | pass |
+| v5 | inputiso1n_1 | A=1 SLEEP_B=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | inputiso1n_1 | A=1 SLEEP_B=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | inputiso1n_1 | A=1 SLEEP_B=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 
 ## Worst cases
 
-- Instance: v0 isobufsrckapwr_16 (A=0 SLEEP=1) total against the reference: STA 8005 pW, SPICE 8005 pW, error 0.5555 pW against 400.2 pW.
-- Unmodified library: v1 isobufsrc_4 (A=0 SLEEP=1) unmodified against the reference: STA 184.2 pW, SPICE 184.2 pW, error 0.01223 pW against 9.209 pW.
+- Instance: v3 isobufsrc_8 (A=1 SLEEP=1) total against the reference: STA 4761 pW, SPICE 4761 pW, error 0.4387 pW against 238 pW.
+- Unmodified library: v3 isobufsrc_8 (A=1 SLEEP=1) unmodified against the reference: STA 4761 pW, SPICE 4761 pW, error 0.4387 pW against 238 pW.
 - View against the reference: v3 isobufsrckapwr_16 (A=1 SLEEP=0) KAPWR against the reference: STA 2716 pW, SPICE 2716 pW, error 0.1407 pW against 135.8 pW.
 - View against the states' booking: v1 lsbuf_lh_hl_isowell_tap_2 (A=1) VPWR against the states' booking: STA 1110 pW, SPICE 1110 pW, error 0.000496 pW against 55.52 pW.
 
@@ -792,6 +1212,13 @@ report_power on the combined characterisation library, unmodified, against the r
 | v0 | lsbuf_lh_isowell_tap_2 | A=0 | 1713 | 1713 | -0.000172 | 0 |
 | v0 | lsbuf_lh_isowell_tap_4 | A=0 | 2665 | 2665 | -0.0002677 | 0 |
 | v0 | lsbuf_lh_isowell_4 | A=0 | 2665 | 2665 | -0.0002677 | 0 |
+| v0 | isobufsrc_1 | A=0 SLEEP=0 | 530.7 | 530.7 | -5.435e-05 | 0 |
+| v0 | isobufsrc_2 | A=0 SLEEP=0 | 1004 | 1004 | -8.039e-06 | 0 |
+| v0 | isobufsrc_8 | A=0 SLEEP=0 | 2366 | 2366 | -6.89e-05 | 0 |
+| v0 | isobufsrc_16 | A=0 SLEEP=0 | 4726 | 4726 | -0.1282 | 0 |
+| v0 | inputiso0n_1 | A=0 SLEEP_B=0 | 486.7 | 486.7 | 1.463e-05 | 0 |
+| v0 | inputiso0p_1 | A=0 SLEEP=0 | 572.7 | 572.7 | 3.891e-05 | 0 |
+| v0 | inputiso1n_1 | A=0 SLEEP_B=0 | 222.6 | 222.6 | 4.074e-05 | 0 |
 | v1 | clkinvkapwr_2 | A=1 | 766.3 | 1431 | 664.9 | 1431 |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | 184.2 | 184.2 | -0.01223 | 0 |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | 170.7 | 170.7 | 1.687e-05 | 0 |
@@ -804,6 +1231,13 @@ report_power on the combined characterisation library, unmodified, against the r
 | v1 | lsbuf_lh_isowell_tap_2 | A=1 | 1589 | 1589 | -0.0004392 | 0 |
 | v1 | lsbuf_lh_isowell_tap_4 | A=1 | 1741 | 1741 | -0.0002038 | 0 |
 | v1 | lsbuf_lh_isowell_4 | A=1 | 1741 | 1741 | -0.0002038 | 0 |
+| v1 | isobufsrc_1 | A=0 SLEEP=1 | 79.75 | 79.75 | 4.309e-06 | 0 |
+| v1 | isobufsrc_2 | A=0 SLEEP=1 | 107.3 | 107.3 | 4.41e-05 | 0 |
+| v1 | isobufsrc_8 | A=0 SLEEP=1 | 360.1 | 360.1 | -0.006005 | 0 |
+| v1 | isobufsrc_16 | A=0 SLEEP=1 | 715.6 | 715.6 | -0.003161 | 0 |
+| v1 | inputiso0n_1 | A=0 SLEEP_B=1 | 531.7 | 531.7 | -4.067e-05 | 0 |
+| v1 | inputiso0p_1 | A=0 SLEEP=1 | 578.5 | 578.5 | 1.104e-05 | 0 |
+| v1 | inputiso1n_1 | A=0 SLEEP_B=1 | 673.3 | 673.3 | 2.777e-05 | 0 |
 | v2 | clkinvkapwr_2 | A=0 | 766.3 | 101.4 | -664.9 | 101.4 |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | 1087 | 1087 | -0.000377 | 0 |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | 148.6 | 148.6 | 4.044e-05 | 0 |
@@ -816,6 +1250,13 @@ report_power on the combined characterisation library, unmodified, against the r
 | v2 | lsbuf_lh_isowell_tap_2 | A=0 | 1713 | 1713 | -0.000172 | 0 |
 | v2 | lsbuf_lh_isowell_tap_4 | A=0 | 2665 | 2665 | -0.0002677 | 0 |
 | v2 | lsbuf_lh_isowell_4 | A=0 | 2665 | 2665 | -0.0002677 | 0 |
+| v2 | isobufsrc_1 | A=1 SLEEP=0 | 245 | 245 | 1.149e-05 | 0 |
+| v2 | isobufsrc_2 | A=1 SLEEP=0 | 397 | 397 | 8.75e-06 | 0 |
+| v2 | isobufsrc_8 | A=1 SLEEP=0 | 2168 | 2168 | 0.000507 | 0 |
+| v2 | isobufsrc_16 | A=1 SLEEP=0 | 4336 | 4336 | 0.000124 | 0 |
+| v2 | inputiso0n_1 | A=1 SLEEP_B=0 | 522 | 522 | 2.32e-05 | 0 |
+| v2 | inputiso0p_1 | A=1 SLEEP=0 | 312.7 | 312.7 | 4.07e-05 | 0 |
+| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 157 | 157 | 3.868e-05 | 0 |
 | v3 | clkinvkapwr_2 | A=1 | 766.3 | 1431 | 664.9 | 1431 |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | 1588 | 1588 | 0.0001225 | 0 |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | 580.5 | 580.5 | -5.68e-05 | 0 |
@@ -828,6 +1269,13 @@ report_power on the combined characterisation library, unmodified, against the r
 | v3 | lsbuf_lh_isowell_tap_2 | A=1 | 1589 | 1589 | -0.0004392 | 0 |
 | v3 | lsbuf_lh_isowell_tap_4 | A=1 | 1741 | 1741 | -0.0002038 | 0 |
 | v3 | lsbuf_lh_isowell_4 | A=1 | 1741 | 1741 | -0.0002038 | 0 |
+| v3 | isobufsrc_1 | A=1 SLEEP=1 | 371.6 | 371.6 | -4.07e-05 | 0 |
+| v3 | isobufsrc_2 | A=1 SLEEP=1 | 650.4 | 650.4 | 5.806e-05 | 0 |
+| v3 | isobufsrc_8 | A=1 SLEEP=1 | 4761 | 4761 | -0.4387 | 0 |
+| v3 | isobufsrc_16 | A=1 SLEEP=1 | 9522 | 9522 | -0.2206 | 0 |
+| v3 | inputiso0n_1 | A=1 SLEEP_B=1 | 260.9 | 260.9 | 2.639e-05 | 0 |
+| v3 | inputiso0p_1 | A=1 SLEEP=1 | 623.7 | 623.7 | 4.222e-05 | 0 |
+| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 241.8 | 241.8 | 4.006e-05 | 0 |
 | v4 | clkinvkapwr_2 | A=0 | 766.3 | 101.4 | -664.9 | 101.4 |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | 184.2 | 184.2 | -0.01223 | 0 |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | 148.6 | 148.6 | 4.044e-05 | 0 |
@@ -840,6 +1288,13 @@ report_power on the combined characterisation library, unmodified, against the r
 | v4 | lsbuf_lh_isowell_tap_2 | A=0 | 1713 | 1713 | -0.000172 | 0 |
 | v4 | lsbuf_lh_isowell_tap_4 | A=0 | 2665 | 2665 | -0.0002677 | 0 |
 | v4 | lsbuf_lh_isowell_4 | A=0 | 2665 | 2665 | -0.0002677 | 0 |
+| v4 | isobufsrc_1 | A=0 SLEEP=1 | 79.75 | 79.75 | 4.309e-06 | 0 |
+| v4 | isobufsrc_2 | A=0 SLEEP=1 | 107.3 | 107.3 | 4.41e-05 | 0 |
+| v4 | isobufsrc_8 | A=0 SLEEP=1 | 360.1 | 360.1 | -0.006005 | 0 |
+| v4 | isobufsrc_16 | A=0 SLEEP=1 | 715.6 | 715.6 | -0.003161 | 0 |
+| v4 | inputiso0n_1 | A=0 SLEEP_B=1 | 531.7 | 531.7 | -4.067e-05 | 0 |
+| v4 | inputiso0p_1 | A=0 SLEEP=1 | 578.5 | 578.5 | 1.104e-05 | 0 |
+| v4 | inputiso1n_1 | A=0 SLEEP_B=1 | 673.3 | 673.3 | 2.777e-05 | 0 |
 | v5 | clkinvkapwr_2 | A=1 | 766.3 | 1431 | 664.9 | 1431 |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | 1087 | 1087 | -0.000377 | 0 |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | 170.7 | 170.7 | 1.687e-05 | 0 |
@@ -852,3 +1307,10 @@ report_power on the combined characterisation library, unmodified, against the r
 | v5 | lsbuf_lh_isowell_tap_2 | A=1 | 1589 | 1589 | -0.0004392 | 0 |
 | v5 | lsbuf_lh_isowell_tap_4 | A=1 | 1741 | 1741 | -0.0002038 | 0 |
 | v5 | lsbuf_lh_isowell_4 | A=1 | 1741 | 1741 | -0.0002038 | 0 |
+| v5 | isobufsrc_1 | A=1 SLEEP=0 | 245 | 245 | 1.149e-05 | 0 |
+| v5 | isobufsrc_2 | A=1 SLEEP=0 | 397 | 397 | 8.75e-06 | 0 |
+| v5 | isobufsrc_8 | A=1 SLEEP=0 | 2168 | 2168 | 0.000507 | 0 |
+| v5 | isobufsrc_16 | A=1 SLEEP=0 | 4336 | 4336 | 0.000124 | 0 |
+| v5 | inputiso0n_1 | A=1 SLEEP_B=0 | 522 | 522 | 2.32e-05 | 0 |
+| v5 | inputiso0p_1 | A=1 SLEEP=0 | 312.7 | 312.7 | 4.07e-05 | 0 |
+| v5 | inputiso1n_1 | A=1 SLEEP_B=0 | 157 | 157 | 3.868e-05 | 0 |

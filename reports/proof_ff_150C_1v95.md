@@ -1,6 +1,6 @@
 # Proof at ff_150C_1v95, model extrapolation
 
-Run: `utdrip proof, 2026-12-20 17:33 UTC`
+Run: `utdrip proof, 2026-12-20 19:44 UTC`
 
 OpenSTA reads the characterisation library and one rail view per supply pin, applies each vector of proof/hot_vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/hot_cells.v. The reference is a separate ngspice session for each cell of each vector, built by the proof from the same netlist and build/extracted, with node 0 at ground and one source per pin. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views must meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
 
@@ -18,7 +18,7 @@ OpenSTA reads the characterisation library and one rail view per supply pin, app
 | reltol | 0.0001 |
 | vntol | 1e-06 |
 | abstol | 1e-17 |
-| itl1 | 500 |
+| itl1 | 20000 |
 | itl2 | 2000 |
 | hold_ohms | 1000 |
 | release_steps | 16 |
@@ -28,7 +28,7 @@ OpenSTA reads the characterisation library and one rail view per supply pin, app
 | gmin | 1e-18 |
 
 36 of 36 sessions converged and held every output at its level.
-The largest difference between the device bulk currents and I(VPB) was -6.25e-15 A (I(VPB) 6.526e-10 A), and between the supply side and the ground side 12.6 pW (ground side 1.748e+05 pW).
+The largest difference between the device bulk currents and I(VPB) was -3.22e-19 A (I(VPB) 2.074e-10 A), and between the supply side and the ground side 12.6 pW (ground side 1.795e+05 pW).
 
 ## Instances
 
@@ -107,113 +107,113 @@ report_power on the combined characterisation library as written, held to the sa
 | vector | instance | state | view | STA | reference | error | allowed | verdict |
 | --- | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
 | v0 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | clkinvkapwr_2 | A=0 | KAPWR | 754.6 | 754.6 | 3.47e-05 | 37.73 | pass |
+| v0 | clkinvkapwr_2 | A=0 | KAPWR | 754.6 | 754.6 | 2.342e-05 | 37.73 | pass |
 | v0 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | isobufsrc_4 | A=0 SLEEP=0 | VPWR | 3.604e+04 | 3.604e+04 | -0.0006393 | 1802 | pass |
+| v0 | isobufsrc_4 | A=0 SLEEP=0 | VPWR | 3.604e+04 | 3.604e+04 | -0.0006371 | 1802 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | inputiso1p_1 | A=1 SLEEP=1 | VPWR | 960.3 | 960.3 | -6.353e-05 | 48.01 | pass |
+| v0 | inputiso1p_1 | A=1 SLEEP=1 | VPWR | 960.3 | 960.3 | -5.165e-05 | 48.01 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | VPWR | 2635 | 2635 | 1.979e-05 | 131.7 | pass |
-| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | KAPWR | 1.434e+05 | 1.434e+05 | -0.03522 | 7172 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | VPWR | 2635 | 2635 | 1.666e-05 | 131.7 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | KAPWR | 1.434e+05 | 1.434e+05 | -0.03518 | 7172 | pass |
 | v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | VPWR | 2.244e+04 | 2.244e+04 | -0.005605 | 1122 | pass |
+| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | VPWR | 2.244e+04 | 2.244e+04 | -0.005629 | 1122 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 1.42e+04 | 1.42e+04 | 0.004219 | 710.2 | pass |
+| v0 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 1.42e+04 | 1.42e+04 | 0.004222 | 710.2 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 422 | 422 | -0.0001463 | 21.1 | pass |
+| v0 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 422 | 422 | -7.941e-05 | 21.1 | pass |
 | v1 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | clkinvkapwr_2 | A=1 | KAPWR | 2.673e+04 | 2.673e+04 | -0.002128 | 1336 | pass |
+| v1 | clkinvkapwr_2 | A=1 | KAPWR | 2.673e+04 | 2.673e+04 | -0.00213 | 1336 | pass |
 | v1 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 2635 | 2635 | 7.891e-06 | 131.7 | pass |
+| v1 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 2635 | 2635 | 1.666e-05 | 131.7 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | inputiso1p_1 | A=1 SLEEP=0 | VPWR | 1884 | 1884 | -0.0001245 | 94.19 | pass |
+| v1 | inputiso1p_1 | A=1 SLEEP=0 | VPWR | 1884 | 1884 | -0.0001207 | 94.19 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 3.137e+04 | 3.137e+04 | 0.003301 | 1569 | pass |
-| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 1.434e+05 | 1.434e+05 | -0.028 | 7172 | pass |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 3.137e+04 | 3.137e+04 | 0.003291 | 1569 | pass |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 1.434e+05 | 1.434e+05 | -0.02786 | 7172 | pass |
 | v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | VPWR | 6628 | 6628 | -0.0009176 | 331.4 | pass |
+| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | VPWR | 6628 | 6628 | -0.0009021 | 331.4 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 1.421e+04 | 1.421e+04 | 0.003127 | 710.4 | pass |
+| v1 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 1.421e+04 | 1.421e+04 | 0.003116 | 710.4 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 8987 | 8987 | -0.000877 | 449.4 | pass |
+| v1 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 8987 | 8987 | -0.0008126 | 449.4 | pass |
 | v2 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | clkinvkapwr_2 | A=0 | KAPWR | 754.6 | 754.6 | 3.47e-05 | 37.73 | pass |
+| v2 | clkinvkapwr_2 | A=0 | KAPWR | 754.6 | 754.6 | 2.342e-05 | 37.73 | pass |
 | v2 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 1.306e+04 | 1.306e+04 | 0.002111 | 652.9 | pass |
+| v2 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 1.306e+04 | 1.306e+04 | 0.002129 | 652.9 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 1715 | 1715 | 0.0001159 | 85.74 | pass |
+| v2 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 1715 | 1715 | 0.0001229 | 85.74 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWR | 3.604e+04 | 3.604e+04 | -0.0006461 | 1802 | pass |
-| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | KAPWR | 1.434e+05 | 1.434e+05 | -0.008297 | 7172 | pass |
+| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWR | 3.604e+04 | 3.604e+04 | -0.0006371 | 1802 | pass |
+| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | KAPWR | 1.434e+05 | 1.434e+05 | -0.008205 | 7172 | pass |
 | v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | VPWR | 2.379e+04 | 2.379e+04 | 0.003527 | 1189 | pass |
+| v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | VPWR | 2.379e+04 | 2.379e+04 | 0.003512 | 1189 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 1.42e+04 | 1.42e+04 | 0.004219 | 710.2 | pass |
+| v2 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 1.42e+04 | 1.42e+04 | 0.004222 | 710.2 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 422 | 422 | -0.0001463 | 21.1 | pass |
+| v2 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 422 | 422 | -7.941e-05 | 21.1 | pass |
 | v3 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | clkinvkapwr_2 | A=1 | KAPWR | 2.673e+04 | 2.673e+04 | -0.002128 | 1336 | pass |
+| v3 | clkinvkapwr_2 | A=1 | KAPWR | 2.673e+04 | 2.673e+04 | -0.00213 | 1336 | pass |
 | v3 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | isobufsrc_4 | A=1 SLEEP=1 | VPWR | 3.137e+04 | 3.137e+04 | 0.003293 | 1569 | pass |
+| v3 | isobufsrc_4 | A=1 SLEEP=1 | VPWR | 3.137e+04 | 3.137e+04 | 0.003291 | 1569 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | inputiso1p_1 | A=0 SLEEP=0 | VPWR | 9753 | 9753 | -9.035e-05 | 487.7 | pass |
+| v3 | inputiso1p_1 | A=0 SLEEP=0 | VPWR | 9753 | 9753 | -8.372e-05 | 487.7 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | VPWR | 1.306e+04 | 1.306e+04 | 0.002138 | 652.9 | pass |
-| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | KAPWR | 4.152e+04 | 4.152e+04 | 1.031 | 2076 | pass |
+| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | VPWR | 1.306e+04 | 1.306e+04 | 0.002129 | 652.9 | pass |
+| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | KAPWR | 4.152e+04 | 4.152e+04 | 1.032 | 2076 | pass |
 | v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | VPWR | 5806 | 5806 | 0.0004515 | 290.3 | pass |
+| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | VPWR | 5806 | 5806 | 0.000461 | 290.3 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 1.421e+04 | 1.421e+04 | 0.003127 | 710.4 | pass |
+| v3 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 1.421e+04 | 1.421e+04 | 0.003116 | 710.4 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 8987 | 8987 | -0.000877 | 449.4 | pass |
+| v3 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 8987 | 8987 | -0.0008126 | 449.4 | pass |
 | v4 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | clkinvkapwr_2 | A=0 | KAPWR | 754.6 | 754.6 | 3.47e-05 | 37.73 | pass |
+| v4 | clkinvkapwr_2 | A=0 | KAPWR | 754.6 | 754.6 | 2.342e-05 | 37.73 | pass |
 | v4 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 2635 | 2635 | 7.891e-06 | 131.7 | pass |
+| v4 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 2635 | 2635 | 1.666e-05 | 131.7 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 1715 | 1715 | 0.0001159 | 85.74 | pass |
+| v4 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 1715 | 1715 | 0.0001229 | 85.74 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 3.137e+04 | 3.137e+04 | 0.003301 | 1569 | pass |
-| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 1.434e+05 | 1.434e+05 | -0.028 | 7172 | pass |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 3.137e+04 | 3.137e+04 | 0.003291 | 1569 | pass |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 1.434e+05 | 1.434e+05 | -0.02786 | 7172 | pass |
 | v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | VPWR | 2.167e+04 | 2.167e+04 | 0.00325 | 1083 | pass |
+| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | VPWR | 2.167e+04 | 2.167e+04 | 0.003243 | 1083 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 1.42e+04 | 1.42e+04 | 0.004219 | 710.2 | pass |
+| v4 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 1.42e+04 | 1.42e+04 | 0.004222 | 710.2 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 422 | 422 | -0.0001463 | 21.1 | pass |
+| v4 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 422 | 422 | -7.941e-05 | 21.1 | pass |
 | v5 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | clkinvkapwr_2 | A=1 | KAPWR | 2.673e+04 | 2.673e+04 | -0.002128 | 1336 | pass |
+| v5 | clkinvkapwr_2 | A=1 | KAPWR | 2.673e+04 | 2.673e+04 | -0.00213 | 1336 | pass |
 | v5 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 1.306e+04 | 1.306e+04 | 0.002111 | 652.9 | pass |
+| v5 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 1.306e+04 | 1.306e+04 | 0.002129 | 652.9 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | inputiso1p_1 | A=1 SLEEP=0 | VPWR | 1884 | 1884 | -0.0001245 | 94.19 | pass |
+| v5 | inputiso1p_1 | A=1 SLEEP=0 | VPWR | 1884 | 1884 | -0.0001207 | 94.19 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWR | 3.604e+04 | 3.604e+04 | -0.0006461 | 1802 | pass |
-| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | KAPWR | 1.434e+05 | 1.434e+05 | -0.008297 | 7172 | pass |
+| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWR | 3.604e+04 | 3.604e+04 | -0.0006371 | 1802 | pass |
+| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | KAPWR | 1.434e+05 | 1.434e+05 | -0.008205 | 7172 | pass |
 | v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | VPWR | 7481 | 7481 | -0.0005262 | 374.1 | pass |
+| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | VPWR | 7481 | 7481 | -0.0005303 | 374.1 | pass |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 1.421e+04 | 1.421e+04 | 0.003127 | 710.4 | pass |
+| v5 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 1.421e+04 | 1.421e+04 | 0.003116 | 710.4 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 8987 | 8987 | -0.000877 | 449.4 | pass |
+| v5 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 8987 | 8987 | -0.0008126 | 449.4 | pass |
 
 ## Rail views against the states' booking
 
@@ -332,7 +332,7 @@ report_power on the combined characterisation library as written, held to the sa
 
 - Instance: v0 isobufsrckapwr_16 (A=0 SLEEP=1) total against the reference: STA 1.461e+05 pW, SPICE 1.461e+05 pW, error 12.55 pW against 7303 pW.
 - Unmodified library: v0 lsbuf_lh_isowell_tap_1 (A=0) unmodified against the reference: STA 1.463e+04 pW, SPICE 1.463e+04 pW, error 0.004373 pW against 731.3 pW.
-- View against the reference: v3 isobufsrckapwr_16 (A=1 SLEEP=0) KAPWR against the reference: STA 4.152e+04 pW, SPICE 4.152e+04 pW, error 1.031 pW against 2076 pW.
+- View against the reference: v3 isobufsrckapwr_16 (A=1 SLEEP=0) KAPWR against the reference: STA 4.152e+04 pW, SPICE 4.152e+04 pW, error 1.032 pW against 2076 pW.
 - View against the states' booking: v0 lsbuf_lh_isowell_tap_1 (A=0) VPWR against the states' booking: STA 1.42e+04 pW, SPICE 1.42e+04 pW, error 0.00422 pW against 710.2 pW.
 
 ## Below the instance floor

@@ -1,6 +1,6 @@
 # Proof at ss_150C_1v60, model extrapolation
 
-Run: `utdrip proof, 2026-12-20 17:33 UTC`
+Run: `utdrip proof, 2026-12-20 19:44 UTC`
 
 OpenSTA reads the characterisation library and one rail view per supply pin, applies each vector of proof/hot_vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/hot_cells.v. The reference is a separate ngspice session for each cell of each vector, built by the proof from the same netlist and build/extracted, with node 0 at ground and one source per pin. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views must meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
 
@@ -18,7 +18,7 @@ OpenSTA reads the characterisation library and one rail view per supply pin, app
 | reltol | 0.0001 |
 | vntol | 1e-06 |
 | abstol | 1e-17 |
-| itl1 | 500 |
+| itl1 | 20000 |
 | itl2 | 2000 |
 | hold_ohms | 1000 |
 | release_steps | 16 |
@@ -28,7 +28,7 @@ OpenSTA reads the characterisation library and one rail view per supply pin, app
 | gmin | 1e-18 |
 
 36 of 36 sessions converged and held every output at its level.
-The largest difference between the device bulk currents and I(VPB) was 2.28e-15 A (I(VPB) 1.278e-10 A), and between the supply side and the ground side -0.0036 pW (ground side 1231 pW).
+The largest difference between the device bulk currents and I(VPB) was -6.93e-21 A (I(VPB) 1.956e-10 A), and between the supply side and the ground side -4.45e-06 pW (ground side 662.1 pW).
 
 ## Instances
 
@@ -107,113 +107,113 @@ report_power on the combined characterisation library as written, held to the sa
 | vector | instance | state | view | STA | reference | error | allowed | verdict |
 | --- | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
 | v0 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | clkinvkapwr_2 | A=0 | KAPWR | 48.34 | 48.34 | 5.752e-06 | 2.417 | pass |
+| v0 | clkinvkapwr_2 | A=0 | KAPWR | 48.34 | 48.34 | 1.75e-06 | 2.417 | pass |
 | v0 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | isobufsrc_4 | A=0 SLEEP=0 | VPWR | 299.2 | 299.2 | -4.261e-05 | 14.96 | pass |
+| v0 | isobufsrc_4 | A=0 SLEEP=0 | VPWR | 299.2 | 299.2 | -4.094e-05 | 14.96 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | inputiso1p_1 | A=1 SLEEP=1 | VPWR | 191.2 | 191.2 | 3.759e-06 | 9.562 | pass |
+| v0 | inputiso1p_1 | A=1 SLEEP=1 | VPWR | 191.2 | 191.2 | 1.118e-05 | 9.562 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | VPWR | 278 | 278 | -6.41e-05 | 13.9 | pass |
-| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | KAPWR | 823.7 | 823.7 | -7.996e-05 | 41.18 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | VPWR | 278 | 278 | -6.404e-05 | 13.9 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | KAPWR | 823.7 | 823.7 | -7.936e-05 | 41.18 | pass |
 | v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | VPWR | 540.7 | 540.7 | 1.839e-05 | 27.03 | pass |
+| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | VPWR | 540.7 | 540.7 | 1.793e-05 | 27.03 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 631.3 | 631.3 | 3.511e-05 | 31.57 | pass |
+| v0 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 631.3 | 631.3 | 3.225e-05 | 31.57 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 60.85 | 60.85 | -4.445e-05 | 3.043 | pass |
+| v0 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 60.85 | 60.85 | 1.722e-06 | 3.043 | pass |
 | v1 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | clkinvkapwr_2 | A=1 | KAPWR | 230.9 | 230.9 | 1.657e-05 | 11.54 | pass |
+| v1 | clkinvkapwr_2 | A=1 | KAPWR | 230.9 | 230.9 | 1.347e-05 | 11.54 | pass |
 | v1 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 278 | 278 | -5.294e-05 | 13.9 | pass |
+| v1 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 278 | 278 | -6.404e-05 | 13.9 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | inputiso1p_1 | A=1 SLEEP=0 | VPWR | 191.5 | 191.5 | -3.211e-06 | 9.576 | pass |
+| v1 | inputiso1p_1 | A=1 SLEEP=0 | VPWR | 191.5 | 191.5 | 3.66e-06 | 9.576 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 662.1 | 662.1 | 5.797e-06 | 33.1 | pass |
-| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 823.7 | 823.7 | 1.855e-05 | 41.18 | pass |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 662.1 | 662.1 | -4.995e-07 | 33.1 | pass |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 823.7 | 823.7 | 8.469e-08 | 41.18 | pass |
 | v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | VPWR | 488.7 | 488.7 | -1.033e-05 | 24.44 | pass |
+| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | VPWR | 488.7 | 488.7 | -3.584e-06 | 24.44 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 634.6 | 634.6 | 1.852e-05 | 31.73 | pass |
+| v1 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 634.6 | 634.6 | 1.021e-05 | 31.73 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 141.6 | 141.6 | -6.687e-05 | 7.078 | pass |
+| v1 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 141.6 | 141.6 | -4.466e-05 | 7.078 | pass |
 | v2 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | clkinvkapwr_2 | A=0 | KAPWR | 48.34 | 48.34 | 5.752e-06 | 2.417 | pass |
+| v2 | clkinvkapwr_2 | A=0 | KAPWR | 48.34 | 48.34 | 1.75e-06 | 2.417 | pass |
 | v2 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 662.8 | 662.8 | -5.856e-05 | 33.14 | pass |
+| v2 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 662.8 | 662.8 | -4.542e-05 | 33.14 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 222 | 222 | -1.294e-05 | 11.1 | pass |
+| v2 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 222 | 222 | -1.172e-05 | 11.1 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWR | 299.2 | 299.2 | -3.012e-05 | 14.96 | pass |
-| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | KAPWR | 823.7 | 823.7 | -5.637e-05 | 41.18 | pass |
+| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWR | 299.2 | 299.2 | -4.094e-05 | 14.96 | pass |
+| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | KAPWR | 823.7 | 823.7 | -8.649e-05 | 41.18 | pass |
 | v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | VPWR | 541.2 | 541.2 | -1.506e-05 | 27.06 | pass |
+| v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | VPWR | 541.2 | 541.2 | -1.742e-05 | 27.06 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 631.3 | 631.3 | 3.511e-05 | 31.57 | pass |
+| v2 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 631.3 | 631.3 | 3.225e-05 | 31.57 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 60.85 | 60.85 | -4.445e-05 | 3.043 | pass |
+| v2 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 60.85 | 60.85 | 1.722e-06 | 3.043 | pass |
 | v3 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | clkinvkapwr_2 | A=1 | KAPWR | 230.9 | 230.9 | 1.657e-05 | 11.54 | pass |
+| v3 | clkinvkapwr_2 | A=1 | KAPWR | 230.9 | 230.9 | 1.347e-05 | 11.54 | pass |
 | v3 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | isobufsrc_4 | A=1 SLEEP=1 | VPWR | 662.1 | 662.1 | 1.135e-05 | 33.1 | pass |
+| v3 | isobufsrc_4 | A=1 SLEEP=1 | VPWR | 662.1 | 662.1 | -4.973e-07 | 33.1 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | inputiso1p_1 | A=0 SLEEP=0 | VPWR | 198.3 | 198.3 | 6.792e-06 | 9.913 | pass |
+| v3 | inputiso1p_1 | A=0 SLEEP=0 | VPWR | 198.3 | 198.3 | 4.424e-06 | 9.913 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | VPWR | 662.8 | 662.8 | -2.803e-05 | 33.14 | pass |
-| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | KAPWR | 568.5 | 568.5 | -2.669e-05 | 28.42 | pass |
+| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | VPWR | 662.8 | 662.8 | -4.542e-05 | 33.14 | pass |
+| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | KAPWR | 568.5 | 568.5 | 4.706e-05 | 28.42 | pass |
 | v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | VPWR | 488.6 | 488.6 | -6.872e-05 | 24.43 | pass |
+| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | VPWR | 488.6 | 488.6 | -6.83e-05 | 24.43 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 634.6 | 634.6 | 1.852e-05 | 31.73 | pass |
+| v3 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 634.6 | 634.6 | 1.021e-05 | 31.73 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 141.6 | 141.6 | -6.687e-05 | 7.078 | pass |
+| v3 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 141.6 | 141.6 | -4.466e-05 | 7.078 | pass |
 | v4 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | clkinvkapwr_2 | A=0 | KAPWR | 48.34 | 48.34 | 5.752e-06 | 2.417 | pass |
+| v4 | clkinvkapwr_2 | A=0 | KAPWR | 48.34 | 48.34 | 1.75e-06 | 2.417 | pass |
 | v4 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 278 | 278 | -5.294e-05 | 13.9 | pass |
+| v4 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 278 | 278 | -6.404e-05 | 13.9 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 222 | 222 | -1.294e-05 | 11.1 | pass |
+| v4 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 222 | 222 | -1.172e-05 | 11.1 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 662.1 | 662.1 | 5.797e-06 | 33.1 | pass |
-| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 823.7 | 823.7 | 1.855e-05 | 41.18 | pass |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 662.1 | 662.1 | -4.995e-07 | 33.1 | pass |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 823.7 | 823.7 | 8.469e-08 | 41.18 | pass |
 | v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | VPWR | 549.6 | 549.6 | 1.257e-05 | 27.48 | pass |
+| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | VPWR | 549.6 | 549.6 | 5.45e-06 | 27.48 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 631.3 | 631.3 | 3.511e-05 | 31.57 | pass |
+| v4 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 631.3 | 631.3 | 3.225e-05 | 31.57 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 60.85 | 60.85 | -4.445e-05 | 3.043 | pass |
+| v4 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 60.85 | 60.85 | 1.722e-06 | 3.043 | pass |
 | v5 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | clkinvkapwr_2 | A=1 | KAPWR | 230.9 | 230.9 | 1.657e-05 | 11.54 | pass |
+| v5 | clkinvkapwr_2 | A=1 | KAPWR | 230.9 | 230.9 | 1.347e-05 | 11.54 | pass |
 | v5 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 662.8 | 662.8 | -5.856e-05 | 33.14 | pass |
+| v5 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 662.8 | 662.8 | -4.542e-05 | 33.14 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | inputiso1p_1 | A=1 SLEEP=0 | VPWR | 191.5 | 191.5 | -3.211e-06 | 9.576 | pass |
+| v5 | inputiso1p_1 | A=1 SLEEP=0 | VPWR | 191.5 | 191.5 | 3.66e-06 | 9.576 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWR | 299.2 | 299.2 | -3.012e-05 | 14.96 | pass |
-| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | KAPWR | 823.7 | 823.7 | -5.637e-05 | 41.18 | pass |
+| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWR | 299.2 | 299.2 | -4.094e-05 | 14.96 | pass |
+| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | KAPWR | 823.7 | 823.7 | -8.649e-05 | 41.18 | pass |
 | v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | VPWR | 516 | 516 | -5.58e-05 | 25.8 | pass |
+| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | VPWR | 516 | 516 | -5.04e-05 | 25.8 | pass |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 634.6 | 634.6 | 1.852e-05 | 31.73 | pass |
+| v5 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 634.6 | 634.6 | 1.021e-05 | 31.73 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 141.6 | 141.6 | -6.687e-05 | 7.078 | pass |
+| v5 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 141.6 | 141.6 | -4.466e-05 | 7.078 | pass |
 
 ## Rail views against the states' booking
 
@@ -332,7 +332,7 @@ report_power on the combined characterisation library as written, held to the sa
 
 - Instance: v1 isobufsrc_4 (A=0 SLEEP=1) total against the reference: STA 278 pW, SPICE 278 pW, error -6.565e-05 pW against 13.9 pW.
 - Unmodified library: v1 isobufsrc_4 (A=0 SLEEP=1) unmodified against the reference: STA 278 pW, SPICE 278 pW, error -6.565e-05 pW against 13.9 pW.
-- View against the reference: v0 lsbuf_lh_isowell_tap_1 (A=0) LOWLVPWR against the reference: STA 60.85 pW, SPICE 60.85 pW, error -4.445e-05 pW against 3.043 pW.
+- View against the reference: v1 lsbuf_lh_isowell_tap_1 (A=1) LOWLVPWR against the reference: STA 141.6 pW, SPICE 141.6 pW, error -4.466e-05 pW against 7.078 pW.
 - View against the states' booking: v1 lsbuf_lh_isowell_tap_1 (A=1) LOWLVPWR against the states' booking: STA 141.6 pW, SPICE 141.6 pW, error -4.47e-05 pW against 7.078 pW.
 
 ## Below the instance floor

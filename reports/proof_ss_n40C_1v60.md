@@ -1,6 +1,6 @@
 # Proof at ss_n40C_1v60
 
-Run: `utdrip proof, 2026-12-20 17:33 UTC`
+Run: `utdrip proof, 2026-12-20 19:44 UTC`
 
 OpenSTA reads the characterisation library and one rail view per supply pin, applies each vector of proof/vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/lpflow_cells.v. The reference is a separate ngspice session for each cell of each vector, built by the proof from the same netlist and build/extracted, with node 0 at ground and one source per pin. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views must meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
 
@@ -12,6 +12,13 @@ OpenSTA reads the characterisation library and one rail view per supply pin, app
 | LOWLVPWR | build/proof/ss_n40C_1v60/view_LOWLVPWR.lib |
 | VPWRIN | build/proof/ss_n40C_1v60/view_VPWRIN.lib |
 
+The proof leaves out the instances of the cells that this corner leaves out, with their ports and vector columns:
+
+| cell | why |
+| --- | --- |
+| lpflow_inputiso0n_1 | A=0 SLEEP_B=0 fails its screen: only the two settles converge |
+| lpflow_inputiso0p_1 | A=0 SLEEP=0 and A=0 SLEEP=1 fail their screen: the observations stop 15% apart, or only the two settles converge |
+
 ## Reference
 
 | setting | value |
@@ -19,7 +26,7 @@ OpenSTA reads the characterisation library and one rail view per supply pin, app
 | reltol | 0.0001 |
 | vntol | 1e-06 |
 | abstol | 1e-17 |
-| itl1 | 500 |
+| itl1 | 20000 |
 | itl2 | 2000 |
 | hold_ohms | 1000 |
 | release_steps | 16 |
@@ -28,8 +35,8 @@ OpenSTA reads the characterisation library and one rail view per supply pin, app
 | kcl_floor_A | 5e-16 |
 | gmin | 1e-18 |
 
-72 of 72 sessions converged and held every output at its level.
-The largest difference between the device bulk currents and I(VPB) was -4.06e-15 A (I(VPB) 4.367e-12 A), and between the supply side and the ground side 0.00709 pW (ground side 6.98 pW).
+102 of 102 sessions converged and held every output at its level.
+The largest difference between the device bulk currents and I(VPB) was 2.99e-21 A (I(VPB) 9.71e-15 A), and between the supply side and the ground side 0.000681 pW (ground side 8.207 pW).
 
 ## Instances
 
@@ -47,6 +54,11 @@ The largest difference between the device bulk currents and I(VPB) was -4.06e-15
 | v0 | lsbuf_lh_isowell_tap_2 | A=0 | 1.306 | 1.306 | -4.266e-07 | 1 | pass |
 | v0 | lsbuf_lh_isowell_tap_4 | A=0 | 2.127 | 2.127 | -2.956e-07 | 1 | pass |
 | v0 | lsbuf_lh_isowell_4 | A=0 | 2.127 | 2.127 | -2.956e-07 | 1 | pass |
+| v0 | isobufsrc_1 | A=0 SLEEP=0 | 0.4104 | 0.4104 | -9.478e-09 | 1 | pass |
+| v0 | isobufsrc_2 | A=0 SLEEP=0 | 0.8208 | 0.8208 | 2.449e-08 | 1 | pass |
+| v0 | isobufsrc_8 | A=0 SLEEP=0 | 0.007969 | 0.007991 | -2.162e-05 | 1 | pass |
+| v0 | isobufsrc_16 | A=0 SLEEP=0 | 0.01587 | 0.01587 | -6.961e-06 | 1 | pass |
+| v0 | inputiso1n_1 | A=0 SLEEP_B=0 | 0.9497 | 0.9497 | 5.338e-09 | 1 | pass |
 | v1 | clkinvkapwr_2 | A=1 | 1.231 | 1.231 | -5.725e-07 | 1 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | 1.642 | 1.642 | -2.666e-06 | 1 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | 0.9497 | 0.9497 | -4.5e-08 | 1 | pass |
@@ -59,6 +71,11 @@ The largest difference between the device bulk currents and I(VPB) was -4.06e-15
 | v1 | lsbuf_lh_isowell_tap_2 | A=1 | 1.381 | 1.381 | -4.707e-08 | 1 | pass |
 | v1 | lsbuf_lh_isowell_tap_4 | A=1 | 1.381 | 1.381 | -9.335e-08 | 1 | pass |
 | v1 | lsbuf_lh_isowell_4 | A=1 | 1.381 | 1.381 | -9.335e-08 | 1 | pass |
+| v1 | isobufsrc_1 | A=0 SLEEP=1 | 0.4104 | 0.4104 | 3.756e-07 | 1 | pass |
+| v1 | isobufsrc_2 | A=0 SLEEP=1 | 0.8208 | 0.8208 | -3.452e-08 | 1 | pass |
+| v1 | isobufsrc_8 | A=0 SLEEP=1 | 3.283 | 3.283 | -2.876e-05 | 1 | pass |
+| v1 | isobufsrc_16 | A=0 SLEEP=1 | 6.566 | 6.566 | -1.246e-07 | 1 | pass |
+| v1 | inputiso1n_1 | A=0 SLEEP_B=1 | 1.36 | 1.36 | 1.762e-07 | 1 | pass |
 | v2 | clkinvkapwr_2 | A=0 | 5.722e-06 | 5.722e-06 | -1.286e-13 | 1 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | 0.4111 | 0.4111 | -2.577e-08 | 1 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | 0.001368 | 0.001368 | 5.374e-08 | 1 | pass |
@@ -71,6 +88,11 @@ The largest difference between the device bulk currents and I(VPB) was -4.06e-15
 | v2 | lsbuf_lh_isowell_tap_2 | A=0 | 1.306 | 1.306 | -4.266e-07 | 1 | pass |
 | v2 | lsbuf_lh_isowell_tap_4 | A=0 | 2.127 | 2.127 | -2.956e-07 | 1 | pass |
 | v2 | lsbuf_lh_isowell_4 | A=0 | 2.127 | 2.127 | -2.956e-07 | 1 | pass |
+| v2 | isobufsrc_1 | A=1 SLEEP=0 | 0.9498 | 0.9498 | 6.215e-08 | 1 | pass |
+| v2 | isobufsrc_2 | A=1 SLEEP=0 | 0.95 | 0.95 | -9.231e-08 | 1 | pass |
+| v2 | isobufsrc_8 | A=1 SLEEP=0 | 0.8222 | 0.8222 | -1.13e-08 | 1 | pass |
+| v2 | isobufsrc_16 | A=1 SLEEP=0 | 1.644 | 1.644 | 1.974e-07 | 1 | pass |
+| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 0.9497 | 0.9497 | 5.732e-09 | 1 | pass |
 | v3 | clkinvkapwr_2 | A=1 | 1.231 | 1.231 | -5.725e-07 | 1 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | 0.4143 | 0.4143 | -2.54e-06 | 1 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | 0.4104 | 0.4104 | -3.907e-08 | 1 | pass |
@@ -83,6 +105,11 @@ The largest difference between the device bulk currents and I(VPB) was -4.06e-15
 | v3 | lsbuf_lh_isowell_tap_2 | A=1 | 1.381 | 1.381 | -4.707e-08 | 1 | pass |
 | v3 | lsbuf_lh_isowell_tap_4 | A=1 | 1.381 | 1.381 | -9.335e-08 | 1 | pass |
 | v3 | lsbuf_lh_isowell_4 | A=1 | 1.381 | 1.381 | -9.335e-08 | 1 | pass |
+| v3 | isobufsrc_1 | A=1 SLEEP=1 | 0.9506 | 0.9506 | 7.014e-06 | 1 | pass |
+| v3 | isobufsrc_2 | A=1 SLEEP=1 | 0.9516 | 0.9516 | 4.048e-06 | 1 | pass |
+| v3 | isobufsrc_8 | A=1 SLEEP=1 | 4.104 | 4.104 | 2.668e-08 | 1 | pass |
+| v3 | isobufsrc_16 | A=1 SLEEP=1 | 8.208 | 8.208 | 5.337e-08 | 1 | pass |
+| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 0.951 | 0.951 | -1.602e-07 | 1 | pass |
 | v4 | clkinvkapwr_2 | A=0 | 5.722e-06 | 5.722e-06 | -1.286e-13 | 1 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | 1.642 | 1.642 | -2.666e-06 | 1 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | 0.001368 | 0.001368 | 5.374e-08 | 1 | pass |
@@ -95,6 +122,11 @@ The largest difference between the device bulk currents and I(VPB) was -4.06e-15
 | v4 | lsbuf_lh_isowell_tap_2 | A=0 | 1.306 | 1.306 | -4.266e-07 | 1 | pass |
 | v4 | lsbuf_lh_isowell_tap_4 | A=0 | 2.127 | 2.127 | -2.956e-07 | 1 | pass |
 | v4 | lsbuf_lh_isowell_4 | A=0 | 2.127 | 2.127 | -2.956e-07 | 1 | pass |
+| v4 | isobufsrc_1 | A=0 SLEEP=1 | 0.4104 | 0.4104 | 3.756e-07 | 1 | pass |
+| v4 | isobufsrc_2 | A=0 SLEEP=1 | 0.8208 | 0.8208 | -3.452e-08 | 1 | pass |
+| v4 | isobufsrc_8 | A=0 SLEEP=1 | 3.283 | 3.283 | -2.876e-05 | 1 | pass |
+| v4 | isobufsrc_16 | A=0 SLEEP=1 | 6.566 | 6.566 | -1.246e-07 | 1 | pass |
+| v4 | inputiso1n_1 | A=0 SLEEP_B=1 | 1.36 | 1.36 | 1.762e-07 | 1 | pass |
 | v5 | clkinvkapwr_2 | A=1 | 1.231 | 1.231 | -5.725e-07 | 1 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | 0.4111 | 0.4111 | -2.577e-08 | 1 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | 0.9497 | 0.9497 | -4.5e-08 | 1 | pass |
@@ -107,10 +139,15 @@ The largest difference between the device bulk currents and I(VPB) was -4.06e-15
 | v5 | lsbuf_lh_isowell_tap_2 | A=1 | 1.381 | 1.381 | -4.707e-08 | 1 | pass |
 | v5 | lsbuf_lh_isowell_tap_4 | A=1 | 1.381 | 1.381 | -9.335e-08 | 1 | pass |
 | v5 | lsbuf_lh_isowell_4 | A=1 | 1.381 | 1.381 | -9.335e-08 | 1 | pass |
+| v5 | isobufsrc_1 | A=1 SLEEP=0 | 0.9498 | 0.9498 | 6.215e-08 | 1 | pass |
+| v5 | isobufsrc_2 | A=1 SLEEP=0 | 0.95 | 0.95 | -9.231e-08 | 1 | pass |
+| v5 | isobufsrc_8 | A=1 SLEEP=0 | 0.8222 | 0.8222 | -1.13e-08 | 1 | pass |
+| v5 | isobufsrc_16 | A=1 SLEEP=0 | 1.644 | 1.644 | 1.974e-07 | 1 | pass |
+| v5 | inputiso1n_1 | A=1 SLEEP_B=0 | 0.9497 | 0.9497 | 5.732e-09 | 1 | pass |
 
 ## Unmodified library against the reference
 
-report_power on the combined characterisation library as written, held to the same instance bound. It covers every cell whose supply pins are all primary_power, because OpenSTA keeps all their groups (inputiso1p_1, inputisolatch_1, isobufsrc_4, lsbuf_lh_hl_isowell_tap_1, lsbuf_lh_hl_isowell_tap_2, lsbuf_lh_hl_isowell_tap_4, lsbuf_lh_isowell_4, lsbuf_lh_isowell_tap_1, lsbuf_lh_isowell_tap_2 and lsbuf_lh_isowell_tap_4). It can't cover clkinvkapwr_2 and isobufsrckapwr_16, whose backup_power groups OpenSTA drops, so those are held through the rail views alone.
+report_power on the combined characterisation library as written, held to the same instance bound. It covers every cell whose supply pins are all primary_power, because OpenSTA keeps all their groups (inputiso1n_1, inputiso1p_1, inputisolatch_1, isobufsrc_1, isobufsrc_16, isobufsrc_2, isobufsrc_4, isobufsrc_8, lsbuf_lh_hl_isowell_tap_1, lsbuf_lh_hl_isowell_tap_2, lsbuf_lh_hl_isowell_tap_4, lsbuf_lh_isowell_4, lsbuf_lh_isowell_tap_1, lsbuf_lh_isowell_tap_2 and lsbuf_lh_isowell_tap_4). It can't cover clkinvkapwr_2 and isobufsrckapwr_16, whose backup_power groups OpenSTA drops, so those are held through the rail views alone.
 
 | vector | instance | state | report_power | reference | error | allowed | verdict |
 | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
@@ -124,6 +161,11 @@ report_power on the combined characterisation library as written, held to the sa
 | v0 | lsbuf_lh_isowell_tap_2 | A=0 | 1.306 | 1.306 | -3.728e-07 | 1 | pass |
 | v0 | lsbuf_lh_isowell_tap_4 | A=0 | 2.127 | 2.127 | -3.518e-07 | 1 | pass |
 | v0 | lsbuf_lh_isowell_4 | A=0 | 2.127 | 2.127 | -3.518e-07 | 1 | pass |
+| v0 | isobufsrc_1 | A=0 SLEEP=0 | 0.4104 | 0.4104 | -9.478e-09 | 1 | pass |
+| v0 | isobufsrc_2 | A=0 SLEEP=0 | 0.8208 | 0.8208 | 2.449e-08 | 1 | pass |
+| v0 | isobufsrc_8 | A=0 SLEEP=0 | 0.007969 | 0.007991 | -2.162e-05 | 1 | pass |
+| v0 | isobufsrc_16 | A=0 SLEEP=0 | 0.01587 | 0.01587 | -6.961e-06 | 1 | pass |
+| v0 | inputiso1n_1 | A=0 SLEEP_B=0 | 0.9497 | 0.9497 | 5.338e-09 | 1 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | 1.642 | 1.642 | -2.666e-06 | 1 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | 0.9497 | 0.9497 | -4.5e-08 | 1 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 1.608 | 1.608 | -1.637e-06 | 1 | pass |
@@ -134,6 +176,11 @@ report_power on the combined characterisation library as written, held to the sa
 | v1 | lsbuf_lh_isowell_tap_2 | A=1 | 1.381 | 1.381 | -7.407e-08 | 1 | pass |
 | v1 | lsbuf_lh_isowell_tap_4 | A=1 | 1.381 | 1.381 | -1.183e-07 | 1 | pass |
 | v1 | lsbuf_lh_isowell_4 | A=1 | 1.381 | 1.381 | -1.183e-07 | 1 | pass |
+| v1 | isobufsrc_1 | A=0 SLEEP=1 | 0.4104 | 0.4104 | 3.756e-07 | 1 | pass |
+| v1 | isobufsrc_2 | A=0 SLEEP=1 | 0.8208 | 0.8208 | -3.452e-08 | 1 | pass |
+| v1 | isobufsrc_8 | A=0 SLEEP=1 | 3.283 | 3.283 | -2.876e-05 | 1 | pass |
+| v1 | isobufsrc_16 | A=0 SLEEP=1 | 6.566 | 6.566 | -1.246e-07 | 1 | pass |
+| v1 | inputiso1n_1 | A=0 SLEEP_B=1 | 1.36 | 1.36 | 1.762e-07 | 1 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | 0.4111 | 0.4111 | -2.577e-08 | 1 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | 0.001368 | 0.001368 | 5.374e-08 | 1 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1.478 | 1.478 | -5.236e-07 | 1 | pass |
@@ -144,6 +191,11 @@ report_power on the combined characterisation library as written, held to the sa
 | v2 | lsbuf_lh_isowell_tap_2 | A=0 | 1.306 | 1.306 | -3.728e-07 | 1 | pass |
 | v2 | lsbuf_lh_isowell_tap_4 | A=0 | 2.127 | 2.127 | -3.518e-07 | 1 | pass |
 | v2 | lsbuf_lh_isowell_4 | A=0 | 2.127 | 2.127 | -3.518e-07 | 1 | pass |
+| v2 | isobufsrc_1 | A=1 SLEEP=0 | 0.9498 | 0.9498 | 6.215e-08 | 1 | pass |
+| v2 | isobufsrc_2 | A=1 SLEEP=0 | 0.95 | 0.95 | -9.231e-08 | 1 | pass |
+| v2 | isobufsrc_8 | A=1 SLEEP=0 | 0.8222 | 0.8222 | -1.13e-08 | 1 | pass |
+| v2 | isobufsrc_16 | A=1 SLEEP=0 | 1.644 | 1.644 | 1.974e-07 | 1 | pass |
+| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 0.9497 | 0.9497 | 5.732e-09 | 1 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | 0.4143 | 0.4143 | -2.54e-06 | 1 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | 0.4104 | 0.4104 | -3.907e-08 | 1 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 1.608 | 1.608 | -1.971e-06 | 1 | pass |
@@ -154,6 +206,11 @@ report_power on the combined characterisation library as written, held to the sa
 | v3 | lsbuf_lh_isowell_tap_2 | A=1 | 1.381 | 1.381 | -7.407e-08 | 1 | pass |
 | v3 | lsbuf_lh_isowell_tap_4 | A=1 | 1.381 | 1.381 | -1.183e-07 | 1 | pass |
 | v3 | lsbuf_lh_isowell_4 | A=1 | 1.381 | 1.381 | -1.183e-07 | 1 | pass |
+| v3 | isobufsrc_1 | A=1 SLEEP=1 | 0.9506 | 0.9506 | 7.014e-06 | 1 | pass |
+| v3 | isobufsrc_2 | A=1 SLEEP=1 | 0.9516 | 0.9516 | 4.048e-06 | 1 | pass |
+| v3 | isobufsrc_8 | A=1 SLEEP=1 | 4.104 | 4.104 | 2.668e-08 | 1 | pass |
+| v3 | isobufsrc_16 | A=1 SLEEP=1 | 8.208 | 8.208 | 5.337e-08 | 1 | pass |
+| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 0.951 | 0.951 | -1.602e-07 | 1 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | 1.642 | 1.642 | -2.666e-06 | 1 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | 0.001368 | 0.001368 | 5.374e-08 | 1 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1.478 | 1.478 | -8.395e-07 | 1 | pass |
@@ -164,6 +221,11 @@ report_power on the combined characterisation library as written, held to the sa
 | v4 | lsbuf_lh_isowell_tap_2 | A=0 | 1.306 | 1.306 | -3.728e-07 | 1 | pass |
 | v4 | lsbuf_lh_isowell_tap_4 | A=0 | 2.127 | 2.127 | -3.518e-07 | 1 | pass |
 | v4 | lsbuf_lh_isowell_4 | A=0 | 2.127 | 2.127 | -3.518e-07 | 1 | pass |
+| v4 | isobufsrc_1 | A=0 SLEEP=1 | 0.4104 | 0.4104 | 3.756e-07 | 1 | pass |
+| v4 | isobufsrc_2 | A=0 SLEEP=1 | 0.8208 | 0.8208 | -3.452e-08 | 1 | pass |
+| v4 | isobufsrc_8 | A=0 SLEEP=1 | 3.283 | 3.283 | -2.876e-05 | 1 | pass |
+| v4 | isobufsrc_16 | A=0 SLEEP=1 | 6.566 | 6.566 | -1.246e-07 | 1 | pass |
+| v4 | inputiso1n_1 | A=0 SLEEP_B=1 | 1.36 | 1.36 | 1.762e-07 | 1 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | 0.4111 | 0.4111 | -2.577e-08 | 1 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | 0.9497 | 0.9497 | -4.5e-08 | 1 | pass |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 1.608 | 1.608 | -1.53e-06 | 1 | pass |
@@ -174,299 +236,424 @@ report_power on the combined characterisation library as written, held to the sa
 | v5 | lsbuf_lh_isowell_tap_2 | A=1 | 1.381 | 1.381 | -7.407e-08 | 1 | pass |
 | v5 | lsbuf_lh_isowell_tap_4 | A=1 | 1.381 | 1.381 | -1.183e-07 | 1 | pass |
 | v5 | lsbuf_lh_isowell_4 | A=1 | 1.381 | 1.381 | -1.183e-07 | 1 | pass |
+| v5 | isobufsrc_1 | A=1 SLEEP=0 | 0.9498 | 0.9498 | 6.215e-08 | 1 | pass |
+| v5 | isobufsrc_2 | A=1 SLEEP=0 | 0.95 | 0.95 | -9.231e-08 | 1 | pass |
+| v5 | isobufsrc_8 | A=1 SLEEP=0 | 0.8222 | 0.8222 | -1.13e-08 | 1 | pass |
+| v5 | isobufsrc_16 | A=1 SLEEP=0 | 1.644 | 1.644 | 1.974e-07 | 1 | pass |
+| v5 | inputiso1n_1 | A=1 SLEEP_B=0 | 0.9497 | 0.9497 | 5.732e-09 | 1 | pass |
 
 ## Rail views against the reference
 
 | vector | instance | state | view | STA | reference | error | allowed | verdict |
 | --- | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
 | v0 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | clkinvkapwr_2 | A=0 | KAPWR | 5.722e-06 | 5.551e-06 | 1.713e-07 | 0.001 | pass |
+| v0 | clkinvkapwr_2 | A=0 | KAPWR | 5.722e-06 | 5.652e-06 | 7.014e-08 | 0.001 | pass |
 | v0 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | clkinvkapwr_2 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v0 | isobufsrc_4 | A=0 SLEEP=0 | VPWR | 1.642 | 1.642 | 1.643e-05 | 0.08208 | pass |
+| v0 | isobufsrc_4 | A=0 SLEEP=0 | VPWR | 1.642 | 1.642 | -4.266e-07 | 0.08208 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v0 | inputiso1p_1 | A=1 SLEEP=1 | VPWR | 0.9497 | 0.9497 | 8.046e-06 | 0.04748 | pass |
+| v0 | inputiso1p_1 | A=1 SLEEP=1 | VPWR | 0.9497 | 0.9497 | 7.153e-06 | 0.04748 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | VPWR | 1.642 | 1.642 | 4.872e-06 | 0.08208 | pass |
-| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | KAPWR | 6.566 | 6.566 | 6.816e-05 | 0.3283 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | VPWR | 1.642 | 1.642 | -4.475e-07 | 0.08208 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | KAPWR | 6.566 | 6.566 | -3.715e-07 | 0.3283 | pass |
 | v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | VPWR | 1.478 | 1.478 | 1.18e-06 | 0.07389 | pass |
+| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | VPWR | 1.478 | 1.478 | -7.558e-07 | 0.07389 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v0 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 0.9706 | 0.9706 | 6.143e-06 | 0.04853 | pass |
+| v0 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 0.9706 | 0.9706 | -1.135e-07 | 0.04853 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 2.876e-06 | 3.886e-05 | -3.598e-05 | 0.001 | pass |
+| v0 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 2.876e-06 | 2.876e-06 | -2.626e-13 | 0.001 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWR | 0.9706 | 0.9706 | 6.143e-06 | 0.04853 | pass |
+| v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWR | 0.9706 | 0.9706 | -1.135e-07 | 0.04853 | pass |
 | v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWRIN | 2.876e-06 | 3.886e-05 | -3.598e-05 | 0.001 | pass |
-| v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWR | 1.306 | 1.306 | 1e-05 | 0.06531 | pass |
+| v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWRIN | 2.876e-06 | 2.876e-06 | -2.626e-13 | 0.001 | pass |
+| v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWR | 1.306 | 1.306 | -4.266e-07 | 0.06531 | pass |
 | v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWRIN | 2.876e-06 | 3.886e-05 | -3.598e-05 | 0.001 | pass |
-| v0 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWR | 2.127 | 2.127 | 1.571e-05 | 0.1064 | pass |
+| v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWRIN | 2.876e-06 | 2.876e-06 | -2.626e-13 | 0.001 | pass |
+| v0 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWR | 2.127 | 2.127 | -2.956e-07 | 0.1064 | pass |
 | v0 | lsbuf_lh_hl_isowell_tap_4 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | lsbuf_lh_hl_isowell_tap_4 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWRIN | 2.876e-06 | 3.886e-05 | -3.598e-05 | 0.001 | pass |
-| v0 | lsbuf_lh_isowell_tap_2 | A=0 | VPWR | 1.306 | 1.306 | 1e-05 | 0.06531 | pass |
+| v0 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWRIN | 2.876e-06 | 2.876e-06 | -2.626e-13 | 0.001 | pass |
+| v0 | lsbuf_lh_isowell_tap_2 | A=0 | VPWR | 1.306 | 1.306 | -4.266e-07 | 0.06531 | pass |
 | v0 | lsbuf_lh_isowell_tap_2 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | lsbuf_lh_isowell_tap_2 | A=0 | LOWLVPWR | 2.876e-06 | 3.886e-05 | -3.598e-05 | 0.001 | pass |
+| v0 | lsbuf_lh_isowell_tap_2 | A=0 | LOWLVPWR | 2.876e-06 | 2.876e-06 | -2.626e-13 | 0.001 | pass |
 | v0 | lsbuf_lh_isowell_tap_2 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v0 | lsbuf_lh_isowell_tap_4 | A=0 | VPWR | 2.127 | 2.127 | 1.571e-05 | 0.1064 | pass |
+| v0 | lsbuf_lh_isowell_tap_4 | A=0 | VPWR | 2.127 | 2.127 | -2.956e-07 | 0.1064 | pass |
 | v0 | lsbuf_lh_isowell_tap_4 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | lsbuf_lh_isowell_tap_4 | A=0 | LOWLVPWR | 2.876e-06 | 3.886e-05 | -3.598e-05 | 0.001 | pass |
+| v0 | lsbuf_lh_isowell_tap_4 | A=0 | LOWLVPWR | 2.876e-06 | 2.876e-06 | -2.626e-13 | 0.001 | pass |
 | v0 | lsbuf_lh_isowell_tap_4 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v0 | lsbuf_lh_isowell_4 | A=0 | VPWR | 2.127 | 2.127 | 1.571e-05 | 0.1064 | pass |
+| v0 | lsbuf_lh_isowell_4 | A=0 | VPWR | 2.127 | 2.127 | -2.956e-07 | 0.1064 | pass |
 | v0 | lsbuf_lh_isowell_4 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | lsbuf_lh_isowell_4 | A=0 | LOWLVPWR | 2.876e-06 | 3.886e-05 | -3.598e-05 | 0.001 | pass |
+| v0 | lsbuf_lh_isowell_4 | A=0 | LOWLVPWR | 2.876e-06 | 2.876e-06 | -2.626e-13 | 0.001 | pass |
 | v0 | lsbuf_lh_isowell_4 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | isobufsrc_1 | A=0 SLEEP=0 | VPWR | 0.4104 | 0.4104 | -9.478e-09 | 0.02052 | pass |
+| v0 | isobufsrc_1 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | isobufsrc_1 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | isobufsrc_1 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | isobufsrc_2 | A=0 SLEEP=0 | VPWR | 0.8208 | 0.8208 | 2.449e-08 | 0.04104 | pass |
+| v0 | isobufsrc_2 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | isobufsrc_2 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | isobufsrc_2 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | isobufsrc_8 | A=0 SLEEP=0 | VPWR | 0.007969 | 0.007976 | -6.602e-06 | 0.001 | pass |
+| v0 | isobufsrc_8 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | isobufsrc_8 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | isobufsrc_8 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | isobufsrc_16 | A=0 SLEEP=0 | VPWR | 0.01587 | 0.0159 | -3.215e-05 | 0.001 | pass |
+| v0 | isobufsrc_16 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | isobufsrc_16 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | isobufsrc_16 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | inputiso1n_1 | A=0 SLEEP_B=0 | VPWR | 0.9497 | 0.9497 | 7.209e-06 | 0.04748 | pass |
+| v0 | inputiso1n_1 | A=0 SLEEP_B=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | inputiso1n_1 | A=0 SLEEP_B=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | inputiso1n_1 | A=0 SLEEP_B=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v1 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | clkinvkapwr_2 | A=1 | KAPWR | 1.231 | 1.231 | -5.365e-07 | 0.06156 | pass |
+| v1 | clkinvkapwr_2 | A=1 | KAPWR | 1.231 | 1.231 | -5.725e-07 | 0.06156 | pass |
 | v1 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | clkinvkapwr_2 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v1 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 1.642 | 1.642 | 6.26e-06 | 0.08208 | pass |
+| v1 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 1.642 | 1.642 | -4.475e-07 | 0.08208 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v1 | inputiso1p_1 | A=1 SLEEP=0 | VPWR | 0.9497 | 0.9497 | 4.277e-06 | 0.04748 | pass |
+| v1 | inputiso1p_1 | A=1 SLEEP=0 | VPWR | 0.9497 | 0.9497 | 7.163e-06 | 0.04748 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 0.4143 | 0.4143 | 9.543e-06 | 0.02071 | pass |
-| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 6.566 | 6.566 | 6.816e-05 | 0.3283 | pass |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 0.4143 | 0.4143 | 1.608e-06 | 0.02071 | pass |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 6.566 | 6.566 | -3.715e-07 | 0.3283 | pass |
 | v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | VPWR | 1.608 | 1.608 | -9.665e-06 | 0.08041 | pass |
+| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | VPWR | 1.608 | 1.608 | -1.637e-06 | 0.08041 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v1 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 0.9706 | 0.9705 | 1.863e-05 | 0.04853 | pass |
+| v1 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 0.9706 | 0.9705 | 1.062e-05 | 0.04853 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 0.4104 | 0.4104 | -3.922e-05 | 0.02052 | pass |
+| v1 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 0.4104 | 0.4104 | -3.316e-08 | 0.02052 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWR | 0.9706 | 0.9705 | 1.863e-05 | 0.04853 | pass |
+| v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWR | 0.9706 | 0.9705 | 1.062e-05 | 0.04853 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWRIN | 0.4104 | 0.4104 | -3.922e-05 | 0.02052 | pass |
-| v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWR | 0.9706 | 0.9706 | 1.191e-05 | 0.04853 | pass |
+| v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWRIN | 0.4104 | 0.4104 | -3.316e-08 | 0.02052 | pass |
+| v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWR | 0.9706 | 0.9706 | 4.645e-06 | 0.04853 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWRIN | 0.4104 | 0.4104 | -3.922e-05 | 0.02052 | pass |
-| v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWR | 0.9708 | 0.9708 | 3.433e-05 | 0.04854 | pass |
+| v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWRIN | 0.4104 | 0.4104 | -3.316e-08 | 0.02052 | pass |
+| v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWR | 0.9708 | 0.9708 | 2.577e-06 | 0.04854 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWRIN | 0.4104 | 0.4104 | -3.922e-05 | 0.02052 | pass |
-| v1 | lsbuf_lh_isowell_tap_2 | A=1 | VPWR | 0.9706 | 0.9706 | 1.191e-05 | 0.04853 | pass |
+| v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWRIN | 0.4104 | 0.4104 | -3.316e-08 | 0.02052 | pass |
+| v1 | lsbuf_lh_isowell_tap_2 | A=1 | VPWR | 0.9706 | 0.9706 | 4.645e-06 | 0.04853 | pass |
 | v1 | lsbuf_lh_isowell_tap_2 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | lsbuf_lh_isowell_tap_2 | A=1 | LOWLVPWR | 0.4104 | 0.4104 | -3.922e-05 | 0.02052 | pass |
+| v1 | lsbuf_lh_isowell_tap_2 | A=1 | LOWLVPWR | 0.4104 | 0.4104 | -3.316e-08 | 0.02052 | pass |
 | v1 | lsbuf_lh_isowell_tap_2 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v1 | lsbuf_lh_isowell_tap_4 | A=1 | VPWR | 0.9708 | 0.9708 | 3.433e-05 | 0.04854 | pass |
+| v1 | lsbuf_lh_isowell_tap_4 | A=1 | VPWR | 0.9708 | 0.9708 | 2.577e-06 | 0.04854 | pass |
 | v1 | lsbuf_lh_isowell_tap_4 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | lsbuf_lh_isowell_tap_4 | A=1 | LOWLVPWR | 0.4104 | 0.4104 | -3.922e-05 | 0.02052 | pass |
+| v1 | lsbuf_lh_isowell_tap_4 | A=1 | LOWLVPWR | 0.4104 | 0.4104 | -3.316e-08 | 0.02052 | pass |
 | v1 | lsbuf_lh_isowell_tap_4 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v1 | lsbuf_lh_isowell_4 | A=1 | VPWR | 0.9708 | 0.9708 | 4.405e-05 | 0.04854 | pass |
+| v1 | lsbuf_lh_isowell_4 | A=1 | VPWR | 0.9708 | 0.9708 | 2.572e-06 | 0.04854 | pass |
 | v1 | lsbuf_lh_isowell_4 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | lsbuf_lh_isowell_4 | A=1 | LOWLVPWR | 0.4104 | 0.4104 | -3.922e-05 | 0.02052 | pass |
+| v1 | lsbuf_lh_isowell_4 | A=1 | LOWLVPWR | 0.4104 | 0.4104 | -3.316e-08 | 0.02052 | pass |
 | v1 | lsbuf_lh_isowell_4 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | isobufsrc_1 | A=0 SLEEP=1 | VPWR | 0.4104 | 0.4104 | -1.017e-08 | 0.02052 | pass |
+| v1 | isobufsrc_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | isobufsrc_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | isobufsrc_1 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | isobufsrc_2 | A=0 SLEEP=1 | VPWR | 0.8208 | 0.8208 | 2.836e-08 | 0.04104 | pass |
+| v1 | isobufsrc_2 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | isobufsrc_2 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | isobufsrc_2 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | isobufsrc_8 | A=0 SLEEP=1 | VPWR | 3.283 | 3.283 | 1.878e-07 | 0.1642 | pass |
+| v1 | isobufsrc_8 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | isobufsrc_8 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | isobufsrc_8 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | isobufsrc_16 | A=0 SLEEP=1 | VPWR | 6.566 | 6.566 | -1.576e-07 | 0.3283 | pass |
+| v1 | isobufsrc_16 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | isobufsrc_16 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | isobufsrc_16 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | inputiso1n_1 | A=0 SLEEP_B=1 | VPWR | 1.36 | 1.36 | 1.762e-07 | 0.068 | pass |
+| v1 | inputiso1n_1 | A=0 SLEEP_B=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | inputiso1n_1 | A=0 SLEEP_B=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | inputiso1n_1 | A=0 SLEEP_B=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v2 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | clkinvkapwr_2 | A=0 | KAPWR | 5.722e-06 | 5.551e-06 | 1.713e-07 | 0.001 | pass |
+| v2 | clkinvkapwr_2 | A=0 | KAPWR | 5.722e-06 | 5.652e-06 | 7.014e-08 | 0.001 | pass |
 | v2 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | clkinvkapwr_2 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v2 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 0.4111 | 0.411 | 7.736e-05 | 0.02055 | pass |
+| v2 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 0.4111 | 0.4111 | -2.577e-08 | 0.02056 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v2 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 0.001368 | 0.001362 | 5.588e-06 | 0.001 | pass |
+| v2 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 0.001368 | 0.001361 | 7.187e-06 | 0.001 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWR | 1.642 | 1.642 | 2.476e-05 | 0.08208 | pass |
-| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | KAPWR | 6.566 | 6.566 | 7.094e-05 | 0.3283 | pass |
+| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWR | 1.642 | 1.642 | -4.266e-07 | 0.08208 | pass |
+| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | KAPWR | 6.566 | 6.566 | -3.715e-07 | 0.3283 | pass |
 | v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | VPWR | 1.478 | 1.478 | 3.484e-06 | 0.07389 | pass |
+| v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | VPWR | 1.478 | 1.478 | -5.236e-07 | 0.07389 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v2 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 0.9706 | 0.9706 | 6.143e-06 | 0.04853 | pass |
+| v2 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 0.9706 | 0.9706 | -1.135e-07 | 0.04853 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 2.876e-06 | 3.886e-05 | -3.598e-05 | 0.001 | pass |
+| v2 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 2.876e-06 | 2.876e-06 | -2.626e-13 | 0.001 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWR | 0.9706 | 0.9706 | 6.143e-06 | 0.04853 | pass |
+| v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWR | 0.9706 | 0.9706 | -1.135e-07 | 0.04853 | pass |
 | v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWRIN | 2.876e-06 | 3.886e-05 | -3.598e-05 | 0.001 | pass |
-| v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWR | 1.306 | 1.306 | 1e-05 | 0.06531 | pass |
+| v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWRIN | 2.876e-06 | 2.876e-06 | -2.626e-13 | 0.001 | pass |
+| v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWR | 1.306 | 1.306 | -4.266e-07 | 0.06531 | pass |
 | v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWRIN | 2.876e-06 | 3.886e-05 | -3.598e-05 | 0.001 | pass |
-| v2 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWR | 2.127 | 2.127 | 1.571e-05 | 0.1064 | pass |
+| v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWRIN | 2.876e-06 | 2.876e-06 | -2.626e-13 | 0.001 | pass |
+| v2 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWR | 2.127 | 2.127 | -2.956e-07 | 0.1064 | pass |
 | v2 | lsbuf_lh_hl_isowell_tap_4 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | lsbuf_lh_hl_isowell_tap_4 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWRIN | 2.876e-06 | 3.886e-05 | -3.598e-05 | 0.001 | pass |
-| v2 | lsbuf_lh_isowell_tap_2 | A=0 | VPWR | 1.306 | 1.306 | 1e-05 | 0.06531 | pass |
+| v2 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWRIN | 2.876e-06 | 2.876e-06 | -2.626e-13 | 0.001 | pass |
+| v2 | lsbuf_lh_isowell_tap_2 | A=0 | VPWR | 1.306 | 1.306 | -4.266e-07 | 0.06531 | pass |
 | v2 | lsbuf_lh_isowell_tap_2 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | lsbuf_lh_isowell_tap_2 | A=0 | LOWLVPWR | 2.876e-06 | 3.886e-05 | -3.598e-05 | 0.001 | pass |
+| v2 | lsbuf_lh_isowell_tap_2 | A=0 | LOWLVPWR | 2.876e-06 | 2.876e-06 | -2.626e-13 | 0.001 | pass |
 | v2 | lsbuf_lh_isowell_tap_2 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v2 | lsbuf_lh_isowell_tap_4 | A=0 | VPWR | 2.127 | 2.127 | 1.571e-05 | 0.1064 | pass |
+| v2 | lsbuf_lh_isowell_tap_4 | A=0 | VPWR | 2.127 | 2.127 | -2.956e-07 | 0.1064 | pass |
 | v2 | lsbuf_lh_isowell_tap_4 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | lsbuf_lh_isowell_tap_4 | A=0 | LOWLVPWR | 2.876e-06 | 3.886e-05 | -3.598e-05 | 0.001 | pass |
+| v2 | lsbuf_lh_isowell_tap_4 | A=0 | LOWLVPWR | 2.876e-06 | 2.876e-06 | -2.626e-13 | 0.001 | pass |
 | v2 | lsbuf_lh_isowell_tap_4 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v2 | lsbuf_lh_isowell_4 | A=0 | VPWR | 2.127 | 2.127 | 1.571e-05 | 0.1064 | pass |
+| v2 | lsbuf_lh_isowell_4 | A=0 | VPWR | 2.127 | 2.127 | -2.956e-07 | 0.1064 | pass |
 | v2 | lsbuf_lh_isowell_4 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | lsbuf_lh_isowell_4 | A=0 | LOWLVPWR | 2.876e-06 | 3.886e-05 | -3.598e-05 | 0.001 | pass |
+| v2 | lsbuf_lh_isowell_4 | A=0 | LOWLVPWR | 2.876e-06 | 2.876e-06 | -2.626e-13 | 0.001 | pass |
 | v2 | lsbuf_lh_isowell_4 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | isobufsrc_1 | A=1 SLEEP=0 | VPWR | 0.9498 | 0.9498 | 6.215e-08 | 0.04749 | pass |
+| v2 | isobufsrc_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | isobufsrc_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | isobufsrc_1 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | isobufsrc_2 | A=1 SLEEP=0 | VPWR | 0.95 | 0.95 | -9.231e-08 | 0.0475 | pass |
+| v2 | isobufsrc_2 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | isobufsrc_2 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | isobufsrc_2 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | isobufsrc_8 | A=1 SLEEP=0 | VPWR | 0.8222 | 0.8222 | 1.054e-05 | 0.04111 | pass |
+| v2 | isobufsrc_8 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | isobufsrc_8 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | isobufsrc_8 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | isobufsrc_16 | A=1 SLEEP=0 | VPWR | 1.644 | 1.644 | 5.77e-06 | 0.08222 | pass |
+| v2 | isobufsrc_16 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | isobufsrc_16 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | isobufsrc_16 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | VPWR | 0.9497 | 0.9497 | 7.203e-06 | 0.04748 | pass |
+| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v3 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | clkinvkapwr_2 | A=1 | KAPWR | 1.231 | 1.231 | -5.365e-07 | 0.06156 | pass |
+| v3 | clkinvkapwr_2 | A=1 | KAPWR | 1.231 | 1.231 | -5.725e-07 | 0.06156 | pass |
 | v3 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | clkinvkapwr_2 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v3 | isobufsrc_4 | A=1 SLEEP=1 | VPWR | 0.4143 | 0.4143 | 6.49e-06 | 0.02071 | pass |
+| v3 | isobufsrc_4 | A=1 SLEEP=1 | VPWR | 0.4143 | 0.4143 | -2.323e-06 | 0.02071 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v3 | inputiso1p_1 | A=0 SLEEP=0 | VPWR | 0.4104 | 0.4104 | 1.531e-06 | 0.02052 | pass |
+| v3 | inputiso1p_1 | A=0 SLEEP=0 | VPWR | 0.4104 | 0.4104 | -3.907e-08 | 0.02052 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | VPWR | 0.4111 | 0.411 | 6.21e-05 | 0.02055 | pass |
-| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | KAPWR | 1.642 | 1.642 | -0.0002191 | 0.08209 | pass |
+| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | VPWR | 0.4111 | 0.4111 | -2.577e-08 | 0.02056 | pass |
+| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | KAPWR | 1.642 | 1.642 | 1.584e-07 | 0.08208 | pass |
 | v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | VPWR | 1.608 | 1.608 | -6.376e-06 | 0.08041 | pass |
+| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | VPWR | 1.608 | 1.608 | -1.679e-06 | 0.08041 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v3 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 0.9706 | 0.9705 | 1.863e-05 | 0.04853 | pass |
+| v3 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 0.9706 | 0.9705 | 1.062e-05 | 0.04853 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 0.4104 | 0.4104 | -3.922e-05 | 0.02052 | pass |
+| v3 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 0.4104 | 0.4104 | -3.316e-08 | 0.02052 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWR | 0.9706 | 0.9705 | 1.863e-05 | 0.04853 | pass |
+| v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWR | 0.9706 | 0.9705 | 1.062e-05 | 0.04853 | pass |
 | v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWRIN | 0.4104 | 0.4104 | -3.922e-05 | 0.02052 | pass |
-| v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWR | 0.9706 | 0.9706 | 1.191e-05 | 0.04853 | pass |
+| v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWRIN | 0.4104 | 0.4104 | -3.316e-08 | 0.02052 | pass |
+| v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWR | 0.9706 | 0.9706 | 4.645e-06 | 0.04853 | pass |
 | v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWRIN | 0.4104 | 0.4104 | -3.922e-05 | 0.02052 | pass |
-| v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWR | 0.9708 | 0.9708 | 3.433e-05 | 0.04854 | pass |
+| v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWRIN | 0.4104 | 0.4104 | -3.316e-08 | 0.02052 | pass |
+| v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWR | 0.9708 | 0.9708 | 2.577e-06 | 0.04854 | pass |
 | v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWRIN | 0.4104 | 0.4104 | -3.922e-05 | 0.02052 | pass |
-| v3 | lsbuf_lh_isowell_tap_2 | A=1 | VPWR | 0.9706 | 0.9706 | 1.191e-05 | 0.04853 | pass |
+| v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWRIN | 0.4104 | 0.4104 | -3.316e-08 | 0.02052 | pass |
+| v3 | lsbuf_lh_isowell_tap_2 | A=1 | VPWR | 0.9706 | 0.9706 | 4.645e-06 | 0.04853 | pass |
 | v3 | lsbuf_lh_isowell_tap_2 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | lsbuf_lh_isowell_tap_2 | A=1 | LOWLVPWR | 0.4104 | 0.4104 | -3.922e-05 | 0.02052 | pass |
+| v3 | lsbuf_lh_isowell_tap_2 | A=1 | LOWLVPWR | 0.4104 | 0.4104 | -3.316e-08 | 0.02052 | pass |
 | v3 | lsbuf_lh_isowell_tap_2 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v3 | lsbuf_lh_isowell_tap_4 | A=1 | VPWR | 0.9708 | 0.9708 | 3.433e-05 | 0.04854 | pass |
+| v3 | lsbuf_lh_isowell_tap_4 | A=1 | VPWR | 0.9708 | 0.9708 | 2.577e-06 | 0.04854 | pass |
 | v3 | lsbuf_lh_isowell_tap_4 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | lsbuf_lh_isowell_tap_4 | A=1 | LOWLVPWR | 0.4104 | 0.4104 | -3.922e-05 | 0.02052 | pass |
+| v3 | lsbuf_lh_isowell_tap_4 | A=1 | LOWLVPWR | 0.4104 | 0.4104 | -3.316e-08 | 0.02052 | pass |
 | v3 | lsbuf_lh_isowell_tap_4 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v3 | lsbuf_lh_isowell_4 | A=1 | VPWR | 0.9708 | 0.9708 | 4.405e-05 | 0.04854 | pass |
+| v3 | lsbuf_lh_isowell_4 | A=1 | VPWR | 0.9708 | 0.9708 | 2.572e-06 | 0.04854 | pass |
 | v3 | lsbuf_lh_isowell_4 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | lsbuf_lh_isowell_4 | A=1 | LOWLVPWR | 0.4104 | 0.4104 | -3.922e-05 | 0.02052 | pass |
+| v3 | lsbuf_lh_isowell_4 | A=1 | LOWLVPWR | 0.4104 | 0.4104 | -3.316e-08 | 0.02052 | pass |
 | v3 | lsbuf_lh_isowell_4 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | isobufsrc_1 | A=1 SLEEP=1 | VPWR | 0.9506 | 0.9506 | -8.884e-07 | 0.04753 | pass |
+| v3 | isobufsrc_1 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | isobufsrc_1 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | isobufsrc_1 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | isobufsrc_2 | A=1 SLEEP=1 | VPWR | 0.9516 | 0.9516 | 2.068e-07 | 0.04758 | pass |
+| v3 | isobufsrc_2 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | isobufsrc_2 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | isobufsrc_2 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | isobufsrc_8 | A=1 SLEEP=1 | VPWR | 4.104 | 4.104 | 2.668e-08 | 0.2052 | pass |
+| v3 | isobufsrc_8 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | isobufsrc_8 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | isobufsrc_8 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | isobufsrc_16 | A=1 SLEEP=1 | VPWR | 8.208 | 8.208 | 5.337e-08 | 0.4104 | pass |
+| v3 | isobufsrc_16 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | isobufsrc_16 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | isobufsrc_16 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | VPWR | 0.951 | 0.951 | 7.23e-06 | 0.04755 | pass |
+| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v4 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | clkinvkapwr_2 | A=0 | KAPWR | 5.722e-06 | 5.551e-06 | 1.713e-07 | 0.001 | pass |
+| v4 | clkinvkapwr_2 | A=0 | KAPWR | 5.722e-06 | 5.652e-06 | 7.014e-08 | 0.001 | pass |
 | v4 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | clkinvkapwr_2 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v4 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 1.642 | 1.642 | 6.26e-06 | 0.08208 | pass |
+| v4 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 1.642 | 1.642 | -4.475e-07 | 0.08208 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v4 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 0.001368 | 0.001362 | 5.588e-06 | 0.001 | pass |
+| v4 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 0.001368 | 0.001361 | 7.187e-06 | 0.001 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 0.4143 | 0.4143 | 9.543e-06 | 0.02071 | pass |
-| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 6.566 | 6.566 | 6.816e-05 | 0.3283 | pass |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 0.4143 | 0.4143 | 1.608e-06 | 0.02071 | pass |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 6.566 | 6.566 | -3.715e-07 | 0.3283 | pass |
 | v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | VPWR | 1.478 | 1.478 | 1.025e-06 | 0.07389 | pass |
+| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | VPWR | 1.478 | 1.478 | -1.077e-06 | 0.07389 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v4 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 0.9706 | 0.9706 | 6.143e-06 | 0.04853 | pass |
+| v4 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 0.9706 | 0.9706 | -1.135e-07 | 0.04853 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 2.876e-06 | 3.886e-05 | -3.598e-05 | 0.001 | pass |
+| v4 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 2.876e-06 | 2.876e-06 | -2.626e-13 | 0.001 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWR | 0.9706 | 0.9706 | 6.143e-06 | 0.04853 | pass |
+| v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWR | 0.9706 | 0.9706 | -1.135e-07 | 0.04853 | pass |
 | v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWRIN | 2.876e-06 | 3.886e-05 | -3.598e-05 | 0.001 | pass |
-| v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWR | 1.306 | 1.306 | 1e-05 | 0.06531 | pass |
+| v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWRIN | 2.876e-06 | 2.876e-06 | -2.626e-13 | 0.001 | pass |
+| v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWR | 1.306 | 1.306 | -4.266e-07 | 0.06531 | pass |
 | v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWRIN | 2.876e-06 | 3.886e-05 | -3.598e-05 | 0.001 | pass |
-| v4 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWR | 2.127 | 2.127 | 1.571e-05 | 0.1064 | pass |
+| v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWRIN | 2.876e-06 | 2.876e-06 | -2.626e-13 | 0.001 | pass |
+| v4 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWR | 2.127 | 2.127 | -2.956e-07 | 0.1064 | pass |
 | v4 | lsbuf_lh_hl_isowell_tap_4 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | lsbuf_lh_hl_isowell_tap_4 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWRIN | 2.876e-06 | 3.886e-05 | -3.598e-05 | 0.001 | pass |
-| v4 | lsbuf_lh_isowell_tap_2 | A=0 | VPWR | 1.306 | 1.306 | 1e-05 | 0.06531 | pass |
+| v4 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWRIN | 2.876e-06 | 2.876e-06 | -2.626e-13 | 0.001 | pass |
+| v4 | lsbuf_lh_isowell_tap_2 | A=0 | VPWR | 1.306 | 1.306 | -4.266e-07 | 0.06531 | pass |
 | v4 | lsbuf_lh_isowell_tap_2 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | lsbuf_lh_isowell_tap_2 | A=0 | LOWLVPWR | 2.876e-06 | 3.886e-05 | -3.598e-05 | 0.001 | pass |
+| v4 | lsbuf_lh_isowell_tap_2 | A=0 | LOWLVPWR | 2.876e-06 | 2.876e-06 | -2.626e-13 | 0.001 | pass |
 | v4 | lsbuf_lh_isowell_tap_2 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v4 | lsbuf_lh_isowell_tap_4 | A=0 | VPWR | 2.127 | 2.127 | 1.571e-05 | 0.1064 | pass |
+| v4 | lsbuf_lh_isowell_tap_4 | A=0 | VPWR | 2.127 | 2.127 | -2.956e-07 | 0.1064 | pass |
 | v4 | lsbuf_lh_isowell_tap_4 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | lsbuf_lh_isowell_tap_4 | A=0 | LOWLVPWR | 2.876e-06 | 3.886e-05 | -3.598e-05 | 0.001 | pass |
+| v4 | lsbuf_lh_isowell_tap_4 | A=0 | LOWLVPWR | 2.876e-06 | 2.876e-06 | -2.626e-13 | 0.001 | pass |
 | v4 | lsbuf_lh_isowell_tap_4 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v4 | lsbuf_lh_isowell_4 | A=0 | VPWR | 2.127 | 2.127 | 1.571e-05 | 0.1064 | pass |
+| v4 | lsbuf_lh_isowell_4 | A=0 | VPWR | 2.127 | 2.127 | -2.956e-07 | 0.1064 | pass |
 | v4 | lsbuf_lh_isowell_4 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | lsbuf_lh_isowell_4 | A=0 | LOWLVPWR | 2.876e-06 | 3.886e-05 | -3.598e-05 | 0.001 | pass |
+| v4 | lsbuf_lh_isowell_4 | A=0 | LOWLVPWR | 2.876e-06 | 2.876e-06 | -2.626e-13 | 0.001 | pass |
 | v4 | lsbuf_lh_isowell_4 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | isobufsrc_1 | A=0 SLEEP=1 | VPWR | 0.4104 | 0.4104 | -1.017e-08 | 0.02052 | pass |
+| v4 | isobufsrc_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | isobufsrc_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | isobufsrc_1 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | isobufsrc_2 | A=0 SLEEP=1 | VPWR | 0.8208 | 0.8208 | 2.836e-08 | 0.04104 | pass |
+| v4 | isobufsrc_2 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | isobufsrc_2 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | isobufsrc_2 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | isobufsrc_8 | A=0 SLEEP=1 | VPWR | 3.283 | 3.283 | 1.878e-07 | 0.1642 | pass |
+| v4 | isobufsrc_8 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | isobufsrc_8 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | isobufsrc_8 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | isobufsrc_16 | A=0 SLEEP=1 | VPWR | 6.566 | 6.566 | -1.576e-07 | 0.3283 | pass |
+| v4 | isobufsrc_16 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | isobufsrc_16 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | isobufsrc_16 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | inputiso1n_1 | A=0 SLEEP_B=1 | VPWR | 1.36 | 1.36 | 1.762e-07 | 0.068 | pass |
+| v4 | inputiso1n_1 | A=0 SLEEP_B=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | inputiso1n_1 | A=0 SLEEP_B=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | inputiso1n_1 | A=0 SLEEP_B=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v5 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | clkinvkapwr_2 | A=1 | KAPWR | 1.231 | 1.231 | -5.365e-07 | 0.06156 | pass |
+| v5 | clkinvkapwr_2 | A=1 | KAPWR | 1.231 | 1.231 | -5.725e-07 | 0.06156 | pass |
 | v5 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | clkinvkapwr_2 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v5 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 0.4111 | 0.411 | 7.736e-05 | 0.02055 | pass |
+| v5 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 0.4111 | 0.4111 | -2.577e-08 | 0.02056 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v5 | inputiso1p_1 | A=1 SLEEP=0 | VPWR | 0.9497 | 0.9497 | 4.277e-06 | 0.04748 | pass |
+| v5 | inputiso1p_1 | A=1 SLEEP=0 | VPWR | 0.9497 | 0.9497 | 7.163e-06 | 0.04748 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWR | 1.642 | 1.642 | 2.476e-05 | 0.08208 | pass |
-| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | KAPWR | 6.566 | 6.566 | 7.094e-05 | 0.3283 | pass |
+| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWR | 1.642 | 1.642 | -4.266e-07 | 0.08208 | pass |
+| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | KAPWR | 6.566 | 6.566 | -3.715e-07 | 0.3283 | pass |
 | v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | VPWR | 1.608 | 1.608 | 3.05e-06 | 0.08039 | pass |
+| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | VPWR | 1.608 | 1.608 | -1.514e-06 | 0.08039 | pass |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v5 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 0.9706 | 0.9705 | 1.863e-05 | 0.04853 | pass |
+| v5 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 0.9706 | 0.9705 | 1.062e-05 | 0.04853 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 0.4104 | 0.4104 | -3.922e-05 | 0.02052 | pass |
+| v5 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 0.4104 | 0.4104 | -3.316e-08 | 0.02052 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWR | 0.9706 | 0.9705 | 1.863e-05 | 0.04853 | pass |
+| v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWR | 0.9706 | 0.9705 | 1.062e-05 | 0.04853 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWRIN | 0.4104 | 0.4104 | -3.922e-05 | 0.02052 | pass |
-| v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWR | 0.9706 | 0.9706 | 1.191e-05 | 0.04853 | pass |
+| v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWRIN | 0.4104 | 0.4104 | -3.316e-08 | 0.02052 | pass |
+| v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWR | 0.9706 | 0.9706 | 4.645e-06 | 0.04853 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWRIN | 0.4104 | 0.4104 | -3.922e-05 | 0.02052 | pass |
-| v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWR | 0.9708 | 0.9708 | 3.433e-05 | 0.04854 | pass |
+| v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWRIN | 0.4104 | 0.4104 | -3.316e-08 | 0.02052 | pass |
+| v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWR | 0.9708 | 0.9708 | 2.577e-06 | 0.04854 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWRIN | 0.4104 | 0.4104 | -3.922e-05 | 0.02052 | pass |
-| v5 | lsbuf_lh_isowell_tap_2 | A=1 | VPWR | 0.9706 | 0.9706 | 1.191e-05 | 0.04853 | pass |
+| v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWRIN | 0.4104 | 0.4104 | -3.316e-08 | 0.02052 | pass |
+| v5 | lsbuf_lh_isowell_tap_2 | A=1 | VPWR | 0.9706 | 0.9706 | 4.645e-06 | 0.04853 | pass |
 | v5 | lsbuf_lh_isowell_tap_2 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | lsbuf_lh_isowell_tap_2 | A=1 | LOWLVPWR | 0.4104 | 0.4104 | -3.922e-05 | 0.02052 | pass |
+| v5 | lsbuf_lh_isowell_tap_2 | A=1 | LOWLVPWR | 0.4104 | 0.4104 | -3.316e-08 | 0.02052 | pass |
 | v5 | lsbuf_lh_isowell_tap_2 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v5 | lsbuf_lh_isowell_tap_4 | A=1 | VPWR | 0.9708 | 0.9708 | 3.433e-05 | 0.04854 | pass |
+| v5 | lsbuf_lh_isowell_tap_4 | A=1 | VPWR | 0.9708 | 0.9708 | 2.577e-06 | 0.04854 | pass |
 | v5 | lsbuf_lh_isowell_tap_4 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | lsbuf_lh_isowell_tap_4 | A=1 | LOWLVPWR | 0.4104 | 0.4104 | -3.922e-05 | 0.02052 | pass |
+| v5 | lsbuf_lh_isowell_tap_4 | A=1 | LOWLVPWR | 0.4104 | 0.4104 | -3.316e-08 | 0.02052 | pass |
 | v5 | lsbuf_lh_isowell_tap_4 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v5 | lsbuf_lh_isowell_4 | A=1 | VPWR | 0.9708 | 0.9708 | 4.405e-05 | 0.04854 | pass |
+| v5 | lsbuf_lh_isowell_4 | A=1 | VPWR | 0.9708 | 0.9708 | 2.572e-06 | 0.04854 | pass |
 | v5 | lsbuf_lh_isowell_4 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | lsbuf_lh_isowell_4 | A=1 | LOWLVPWR | 0.4104 | 0.4104 | -3.922e-05 | 0.02052 | pass |
+| v5 | lsbuf_lh_isowell_4 | A=1 | LOWLVPWR | 0.4104 | 0.4104 | -3.316e-08 | 0.02052 | pass |
 | v5 | lsbuf_lh_isowell_4 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | isobufsrc_1 | A=1 SLEEP=0 | VPWR | 0.9498 | 0.9498 | 6.215e-08 | 0.04749 | pass |
+| v5 | isobufsrc_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | isobufsrc_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | isobufsrc_1 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | isobufsrc_2 | A=1 SLEEP=0 | VPWR | 0.95 | 0.95 | -9.231e-08 | 0.0475 | pass |
+| v5 | isobufsrc_2 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | isobufsrc_2 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | isobufsrc_2 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | isobufsrc_8 | A=1 SLEEP=0 | VPWR | 0.8222 | 0.8222 | 1.054e-05 | 0.04111 | pass |
+| v5 | isobufsrc_8 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | isobufsrc_8 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | isobufsrc_8 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | isobufsrc_16 | A=1 SLEEP=0 | VPWR | 1.644 | 1.644 | 5.77e-06 | 0.08222 | pass |
+| v5 | isobufsrc_16 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | isobufsrc_16 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | isobufsrc_16 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | inputiso1n_1 | A=1 SLEEP_B=0 | VPWR | 0.9497 | 0.9497 | 7.203e-06 | 0.04748 | pass |
+| v5 | inputiso1n_1 | A=1 SLEEP_B=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | inputiso1n_1 | A=1 SLEEP_B=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | inputiso1n_1 | A=1 SLEEP_B=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 
 ## Rail views against the states' booking
 
@@ -520,6 +707,26 @@ report_power on the combined characterisation library as written, held to the sa
 | v0 | lsbuf_lh_isowell_4 | A=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v0 | lsbuf_lh_isowell_4 | A=0 | LOWLVPWR | 2.876e-06 | 2.876e-06 | -2.63e-13 | 0.001 | pass |
 | v0 | lsbuf_lh_isowell_4 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | isobufsrc_1 | A=0 SLEEP=0 | VPWR | 0.4104 | 0.4104 | -9.5e-09 | 0.02052 | pass |
+| v0 | isobufsrc_1 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | isobufsrc_1 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | isobufsrc_1 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | isobufsrc_2 | A=0 SLEEP=0 | VPWR | 0.8208 | 0.8208 | 2.45e-08 | 0.04104 | pass |
+| v0 | isobufsrc_2 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | isobufsrc_2 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | isobufsrc_2 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | isobufsrc_8 | A=0 SLEEP=0 | VPWR | 0.007969 | 0.007969 | -3.46e-10 | 0.001 | pass |
+| v0 | isobufsrc_8 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | isobufsrc_8 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | isobufsrc_8 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | isobufsrc_16 | A=0 SLEEP=0 | VPWR | 0.01587 | 0.01587 | -1.75e-09 | 0.001 | pass |
+| v0 | isobufsrc_16 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | isobufsrc_16 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | isobufsrc_16 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | inputiso1n_1 | A=0 SLEEP_B=0 | VPWR | 0.9497 | 0.9497 | 5.3e-09 | 0.04749 | pass |
+| v0 | inputiso1n_1 | A=0 SLEEP_B=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | inputiso1n_1 | A=0 SLEEP_B=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | inputiso1n_1 | A=0 SLEEP_B=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | clkinvkapwr_2 | A=1 | KAPWR | 1.231 | 1.231 | -5.73e-07 | 0.06156 | pass |
 | v1 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
@@ -568,6 +775,26 @@ report_power on the combined characterisation library as written, held to the sa
 | v1 | lsbuf_lh_isowell_4 | A=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | lsbuf_lh_isowell_4 | A=1 | LOWLVPWR | 0.4104 | 0.4104 | -3.32e-08 | 0.02052 | pass |
 | v1 | lsbuf_lh_isowell_4 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | isobufsrc_1 | A=0 SLEEP=1 | VPWR | 0.4104 | 0.4104 | -1.02e-08 | 0.02052 | pass |
+| v1 | isobufsrc_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | isobufsrc_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | isobufsrc_1 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | isobufsrc_2 | A=0 SLEEP=1 | VPWR | 0.8208 | 0.8208 | 2.84e-08 | 0.04104 | pass |
+| v1 | isobufsrc_2 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | isobufsrc_2 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | isobufsrc_2 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | isobufsrc_8 | A=0 SLEEP=1 | VPWR | 3.283 | 3.283 | 1.88e-07 | 0.1642 | pass |
+| v1 | isobufsrc_8 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | isobufsrc_8 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | isobufsrc_8 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | isobufsrc_16 | A=0 SLEEP=1 | VPWR | 6.566 | 6.566 | -1.58e-07 | 0.3283 | pass |
+| v1 | isobufsrc_16 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | isobufsrc_16 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | isobufsrc_16 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | inputiso1n_1 | A=0 SLEEP_B=1 | VPWR | 1.36 | 1.36 | 1.76e-07 | 0.068 | pass |
+| v1 | inputiso1n_1 | A=0 SLEEP_B=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | inputiso1n_1 | A=0 SLEEP_B=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | inputiso1n_1 | A=0 SLEEP_B=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | clkinvkapwr_2 | A=0 | KAPWR | 5.722e-06 | 5.722e-06 | -1.29e-13 | 0.001 | pass |
 | v2 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
@@ -616,6 +843,26 @@ report_power on the combined characterisation library as written, held to the sa
 | v2 | lsbuf_lh_isowell_4 | A=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | lsbuf_lh_isowell_4 | A=0 | LOWLVPWR | 2.876e-06 | 2.876e-06 | -2.63e-13 | 0.001 | pass |
 | v2 | lsbuf_lh_isowell_4 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | isobufsrc_1 | A=1 SLEEP=0 | VPWR | 0.9498 | 0.9498 | 6.22e-08 | 0.04749 | pass |
+| v2 | isobufsrc_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | isobufsrc_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | isobufsrc_1 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | isobufsrc_2 | A=1 SLEEP=0 | VPWR | 0.95 | 0.95 | -9.23e-08 | 0.0475 | pass |
+| v2 | isobufsrc_2 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | isobufsrc_2 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | isobufsrc_2 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | isobufsrc_8 | A=1 SLEEP=0 | VPWR | 0.8222 | 0.8222 | -1.13e-08 | 0.04111 | pass |
+| v2 | isobufsrc_8 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | isobufsrc_8 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | isobufsrc_8 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | isobufsrc_16 | A=1 SLEEP=0 | VPWR | 1.644 | 1.644 | 1.97e-07 | 0.08222 | pass |
+| v2 | isobufsrc_16 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | isobufsrc_16 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | isobufsrc_16 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | VPWR | 0.9497 | 0.9497 | -2e-10 | 0.04749 | pass |
+| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | clkinvkapwr_2 | A=1 | KAPWR | 1.231 | 1.231 | -5.73e-07 | 0.06156 | pass |
 | v3 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
@@ -664,6 +911,26 @@ report_power on the combined characterisation library as written, held to the sa
 | v3 | lsbuf_lh_isowell_4 | A=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | lsbuf_lh_isowell_4 | A=1 | LOWLVPWR | 0.4104 | 0.4104 | -3.32e-08 | 0.02052 | pass |
 | v3 | lsbuf_lh_isowell_4 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | isobufsrc_1 | A=1 SLEEP=1 | VPWR | 0.9506 | 0.9506 | -5.45e-08 | 0.04753 | pass |
+| v3 | isobufsrc_1 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | isobufsrc_1 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | isobufsrc_1 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | isobufsrc_2 | A=1 SLEEP=1 | VPWR | 0.9516 | 0.9516 | -3.86e-08 | 0.04758 | pass |
+| v3 | isobufsrc_2 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | isobufsrc_2 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | isobufsrc_2 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | isobufsrc_8 | A=1 SLEEP=1 | VPWR | 4.104 | 4.104 | 2.7e-08 | 0.2052 | pass |
+| v3 | isobufsrc_8 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | isobufsrc_8 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | isobufsrc_8 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | isobufsrc_16 | A=1 SLEEP=1 | VPWR | 8.208 | 8.208 | 5.3e-08 | 0.4104 | pass |
+| v3 | isobufsrc_16 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | isobufsrc_16 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | isobufsrc_16 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | VPWR | 0.951 | 0.951 | -3.67e-08 | 0.04755 | pass |
+| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | clkinvkapwr_2 | A=0 | KAPWR | 5.722e-06 | 5.722e-06 | -1.29e-13 | 0.001 | pass |
 | v4 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
@@ -712,6 +979,26 @@ report_power on the combined characterisation library as written, held to the sa
 | v4 | lsbuf_lh_isowell_4 | A=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | lsbuf_lh_isowell_4 | A=0 | LOWLVPWR | 2.876e-06 | 2.876e-06 | -2.63e-13 | 0.001 | pass |
 | v4 | lsbuf_lh_isowell_4 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | isobufsrc_1 | A=0 SLEEP=1 | VPWR | 0.4104 | 0.4104 | -1.02e-08 | 0.02052 | pass |
+| v4 | isobufsrc_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | isobufsrc_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | isobufsrc_1 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | isobufsrc_2 | A=0 SLEEP=1 | VPWR | 0.8208 | 0.8208 | 2.84e-08 | 0.04104 | pass |
+| v4 | isobufsrc_2 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | isobufsrc_2 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | isobufsrc_2 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | isobufsrc_8 | A=0 SLEEP=1 | VPWR | 3.283 | 3.283 | 1.88e-07 | 0.1642 | pass |
+| v4 | isobufsrc_8 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | isobufsrc_8 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | isobufsrc_8 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | isobufsrc_16 | A=0 SLEEP=1 | VPWR | 6.566 | 6.566 | -1.58e-07 | 0.3283 | pass |
+| v4 | isobufsrc_16 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | isobufsrc_16 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | isobufsrc_16 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | inputiso1n_1 | A=0 SLEEP_B=1 | VPWR | 1.36 | 1.36 | 1.76e-07 | 0.068 | pass |
+| v4 | inputiso1n_1 | A=0 SLEEP_B=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | inputiso1n_1 | A=0 SLEEP_B=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | inputiso1n_1 | A=0 SLEEP_B=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | clkinvkapwr_2 | A=1 | KAPWR | 1.231 | 1.231 | -5.73e-07 | 0.06156 | pass |
 | v5 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
@@ -760,12 +1047,32 @@ report_power on the combined characterisation library as written, held to the sa
 | v5 | lsbuf_lh_isowell_4 | A=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | lsbuf_lh_isowell_4 | A=1 | LOWLVPWR | 0.4104 | 0.4104 | -3.32e-08 | 0.02052 | pass |
 | v5 | lsbuf_lh_isowell_4 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | isobufsrc_1 | A=1 SLEEP=0 | VPWR | 0.9498 | 0.9498 | 6.22e-08 | 0.04749 | pass |
+| v5 | isobufsrc_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | isobufsrc_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | isobufsrc_1 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | isobufsrc_2 | A=1 SLEEP=0 | VPWR | 0.95 | 0.95 | -9.23e-08 | 0.0475 | pass |
+| v5 | isobufsrc_2 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | isobufsrc_2 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | isobufsrc_2 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | isobufsrc_8 | A=1 SLEEP=0 | VPWR | 0.8222 | 0.8222 | -1.13e-08 | 0.04111 | pass |
+| v5 | isobufsrc_8 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | isobufsrc_8 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | isobufsrc_8 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | isobufsrc_16 | A=1 SLEEP=0 | VPWR | 1.644 | 1.644 | 1.97e-07 | 0.08222 | pass |
+| v5 | isobufsrc_16 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | isobufsrc_16 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | isobufsrc_16 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | inputiso1n_1 | A=1 SLEEP_B=0 | VPWR | 0.9497 | 0.9497 | -2e-10 | 0.04749 | pass |
+| v5 | inputiso1n_1 | A=1 SLEEP_B=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | inputiso1n_1 | A=1 SLEEP_B=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | inputiso1n_1 | A=1 SLEEP_B=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 
 ## Worst cases
 
 - Instance: v2 isobufsrckapwr_16 (A=0 SLEEP=0) total against the reference: STA 8.208 pW, SPICE 8.207 pW, error 0.0006804 pW against 1 pW.
-- Unmodified library: v1 isobufsrc_4 (A=0 SLEEP=1) unmodified against the reference: STA 1.642 pW, SPICE 1.642 pW, error -2.666e-06 pW against 1 pW.
-- View against the reference: v0 lsbuf_lh_isowell_tap_1 (A=0) LOWLVPWR against the reference: STA 2.876e-06 pW, SPICE 3.886e-05 pW, error -3.598e-05 pW against 0.001 pW.
+- Unmodified library: v1 isobufsrc_8 (A=0 SLEEP=1) unmodified against the reference: STA 3.283 pW, SPICE 3.283 pW, error -2.876e-05 pW against 1 pW.
+- View against the reference: v0 isobufsrc_16 (A=0 SLEEP=0) VPWR against the reference: STA 0.01587 pW, SPICE 0.0159 pW, error -3.215e-05 pW against 0.001 pW.
 - View against the states' booking: v1 clkinvkapwr_2 (A=1) KAPWR against the states' booking: STA 1.231 pW, SPICE 1.231 pW, error -5.73e-07 pW against 0.06156 pW.
 
 ## Below the instance floor
@@ -773,12 +1080,26 @@ report_power on the combined characterisation library as written, held to the sa
 States whose reference total is under 1 pW, where the instance bound is the floor and the rail views carry the proof.
 
 - lpflow_clkinvkapwr_2 A=0: 5.722e-06 pW
+- lpflow_inputiso1n_1 A=0 SLEEP_B=0: 0.9497 pW
+- lpflow_inputiso1n_1 A=1 SLEEP_B=0: 0.9497 pW
+- lpflow_inputiso1n_1 A=1 SLEEP_B=1: 0.951 pW
 - lpflow_inputiso1p_1 A=0 SLEEP=0: 0.4104 pW
 - lpflow_inputiso1p_1 A=0 SLEEP=1: 0.001368 pW
 - lpflow_inputiso1p_1 A=1 SLEEP=0: 0.9497 pW
 - lpflow_inputiso1p_1 A=1 SLEEP=1: 0.9497 pW
+- lpflow_isobufsrc_1 A=0 SLEEP=0: 0.4104 pW
+- lpflow_isobufsrc_1 A=0 SLEEP=1: 0.4104 pW
+- lpflow_isobufsrc_1 A=1 SLEEP=0: 0.9498 pW
+- lpflow_isobufsrc_1 A=1 SLEEP=1: 0.9506 pW
+- lpflow_isobufsrc_16 A=0 SLEEP=0: 0.01587 pW
+- lpflow_isobufsrc_2 A=0 SLEEP=0: 0.8208 pW
+- lpflow_isobufsrc_2 A=0 SLEEP=1: 0.8208 pW
+- lpflow_isobufsrc_2 A=1 SLEEP=0: 0.95 pW
+- lpflow_isobufsrc_2 A=1 SLEEP=1: 0.9516 pW
 - lpflow_isobufsrc_4 A=1 SLEEP=0: 0.4111 pW
 - lpflow_isobufsrc_4 A=1 SLEEP=1: 0.4143 pW
+- lpflow_isobufsrc_8 A=0 SLEEP=0: 0.007991 pW
+- lpflow_isobufsrc_8 A=1 SLEEP=0: 0.8222 pW
 - lpflow_lsbuf_lh_hl_isowell_tap_1 A=0: 0.9706 pW
 - lpflow_lsbuf_lh_isowell_tap_1 A=0: 0.9706 pW
 
@@ -800,6 +1121,11 @@ report_power on the combined characterisation library, unmodified, against the r
 | v0 | lsbuf_lh_isowell_tap_2 | A=0 | 1.306 | 1.306 | 3.728e-07 | 0 |
 | v0 | lsbuf_lh_isowell_tap_4 | A=0 | 2.127 | 2.127 | 3.518e-07 | 0 |
 | v0 | lsbuf_lh_isowell_4 | A=0 | 2.127 | 2.127 | 3.518e-07 | 0 |
+| v0 | isobufsrc_1 | A=0 SLEEP=0 | 0.4104 | 0.4104 | 9.478e-09 | 0 |
+| v0 | isobufsrc_2 | A=0 SLEEP=0 | 0.8208 | 0.8208 | -2.449e-08 | 0 |
+| v0 | isobufsrc_8 | A=0 SLEEP=0 | 0.007969 | 0.007991 | 2.162e-05 | 0 |
+| v0 | isobufsrc_16 | A=0 SLEEP=0 | 0.01587 | 0.01587 | 6.961e-06 | 0 |
+| v0 | inputiso1n_1 | A=0 SLEEP_B=0 | 0.9497 | 0.9497 | -5.338e-09 | 0 |
 | v1 | clkinvkapwr_2 | A=1 | 0.6156 | 1.231 | 0.6156 | 1.231 |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | 1.642 | 1.642 | 2.666e-06 | 0 |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | 0.9497 | 0.9497 | 4.5e-08 | 0 |
@@ -812,6 +1138,11 @@ report_power on the combined characterisation library, unmodified, against the r
 | v1 | lsbuf_lh_isowell_tap_2 | A=1 | 1.381 | 1.381 | 7.407e-08 | 0 |
 | v1 | lsbuf_lh_isowell_tap_4 | A=1 | 1.381 | 1.381 | 1.183e-07 | 0 |
 | v1 | lsbuf_lh_isowell_4 | A=1 | 1.381 | 1.381 | 1.183e-07 | 0 |
+| v1 | isobufsrc_1 | A=0 SLEEP=1 | 0.4104 | 0.4104 | -3.756e-07 | 0 |
+| v1 | isobufsrc_2 | A=0 SLEEP=1 | 0.8208 | 0.8208 | 3.452e-08 | 0 |
+| v1 | isobufsrc_8 | A=0 SLEEP=1 | 3.283 | 3.283 | 2.876e-05 | 0 |
+| v1 | isobufsrc_16 | A=0 SLEEP=1 | 6.566 | 6.566 | 1.246e-07 | 0 |
+| v1 | inputiso1n_1 | A=0 SLEEP_B=1 | 1.36 | 1.36 | -1.762e-07 | 0 |
 | v2 | clkinvkapwr_2 | A=0 | 0.6156 | 5.722e-06 | -0.6156 | 5.722e-06 |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | 0.4111 | 0.4111 | 2.577e-08 | 0 |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | 0.001368 | 0.001368 | -5.374e-08 | 0 |
@@ -824,6 +1155,11 @@ report_power on the combined characterisation library, unmodified, against the r
 | v2 | lsbuf_lh_isowell_tap_2 | A=0 | 1.306 | 1.306 | 3.728e-07 | 0 |
 | v2 | lsbuf_lh_isowell_tap_4 | A=0 | 2.127 | 2.127 | 3.518e-07 | 0 |
 | v2 | lsbuf_lh_isowell_4 | A=0 | 2.127 | 2.127 | 3.518e-07 | 0 |
+| v2 | isobufsrc_1 | A=1 SLEEP=0 | 0.9498 | 0.9498 | -6.215e-08 | 0 |
+| v2 | isobufsrc_2 | A=1 SLEEP=0 | 0.95 | 0.95 | 9.231e-08 | 0 |
+| v2 | isobufsrc_8 | A=1 SLEEP=0 | 0.8222 | 0.8222 | 1.13e-08 | 0 |
+| v2 | isobufsrc_16 | A=1 SLEEP=0 | 1.644 | 1.644 | -1.974e-07 | 0 |
+| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 0.9497 | 0.9497 | -5.732e-09 | 0 |
 | v3 | clkinvkapwr_2 | A=1 | 0.6156 | 1.231 | 0.6156 | 1.231 |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | 0.4143 | 0.4143 | 2.54e-06 | 0 |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | 0.4104 | 0.4104 | 3.907e-08 | 0 |
@@ -836,6 +1172,11 @@ report_power on the combined characterisation library, unmodified, against the r
 | v3 | lsbuf_lh_isowell_tap_2 | A=1 | 1.381 | 1.381 | 7.407e-08 | 0 |
 | v3 | lsbuf_lh_isowell_tap_4 | A=1 | 1.381 | 1.381 | 1.183e-07 | 0 |
 | v3 | lsbuf_lh_isowell_4 | A=1 | 1.381 | 1.381 | 1.183e-07 | 0 |
+| v3 | isobufsrc_1 | A=1 SLEEP=1 | 0.9506 | 0.9506 | -7.014e-06 | 0 |
+| v3 | isobufsrc_2 | A=1 SLEEP=1 | 0.9516 | 0.9516 | -4.048e-06 | 0 |
+| v3 | isobufsrc_8 | A=1 SLEEP=1 | 4.104 | 4.104 | -2.668e-08 | 0 |
+| v3 | isobufsrc_16 | A=1 SLEEP=1 | 8.208 | 8.208 | -5.337e-08 | 0 |
+| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 0.951 | 0.951 | 1.602e-07 | 0 |
 | v4 | clkinvkapwr_2 | A=0 | 0.6156 | 5.722e-06 | -0.6156 | 5.722e-06 |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | 1.642 | 1.642 | 2.666e-06 | 0 |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | 0.001368 | 0.001368 | -5.374e-08 | 0 |
@@ -848,6 +1189,11 @@ report_power on the combined characterisation library, unmodified, against the r
 | v4 | lsbuf_lh_isowell_tap_2 | A=0 | 1.306 | 1.306 | 3.728e-07 | 0 |
 | v4 | lsbuf_lh_isowell_tap_4 | A=0 | 2.127 | 2.127 | 3.518e-07 | 0 |
 | v4 | lsbuf_lh_isowell_4 | A=0 | 2.127 | 2.127 | 3.518e-07 | 0 |
+| v4 | isobufsrc_1 | A=0 SLEEP=1 | 0.4104 | 0.4104 | -3.756e-07 | 0 |
+| v4 | isobufsrc_2 | A=0 SLEEP=1 | 0.8208 | 0.8208 | 3.452e-08 | 0 |
+| v4 | isobufsrc_8 | A=0 SLEEP=1 | 3.283 | 3.283 | 2.876e-05 | 0 |
+| v4 | isobufsrc_16 | A=0 SLEEP=1 | 6.566 | 6.566 | 1.246e-07 | 0 |
+| v4 | inputiso1n_1 | A=0 SLEEP_B=1 | 1.36 | 1.36 | -1.762e-07 | 0 |
 | v5 | clkinvkapwr_2 | A=1 | 0.6156 | 1.231 | 0.6156 | 1.231 |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | 0.4111 | 0.4111 | 2.577e-08 | 0 |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | 0.9497 | 0.9497 | 4.5e-08 | 0 |
@@ -860,3 +1206,8 @@ report_power on the combined characterisation library, unmodified, against the r
 | v5 | lsbuf_lh_isowell_tap_2 | A=1 | 1.381 | 1.381 | 7.407e-08 | 0 |
 | v5 | lsbuf_lh_isowell_tap_4 | A=1 | 1.381 | 1.381 | 1.183e-07 | 0 |
 | v5 | lsbuf_lh_isowell_4 | A=1 | 1.381 | 1.381 | 1.183e-07 | 0 |
+| v5 | isobufsrc_1 | A=1 SLEEP=0 | 0.9498 | 0.9498 | -6.215e-08 | 0 |
+| v5 | isobufsrc_2 | A=1 SLEEP=0 | 0.95 | 0.95 | 9.231e-08 | 0 |
+| v5 | isobufsrc_8 | A=1 SLEEP=0 | 0.8222 | 0.8222 | 1.13e-08 | 0 |
+| v5 | isobufsrc_16 | A=1 SLEEP=0 | 1.644 | 1.644 | -1.974e-07 | 0 |
+| v5 | inputiso1n_1 | A=1 SLEEP_B=0 | 0.9497 | 0.9497 | -5.732e-09 | 0 |

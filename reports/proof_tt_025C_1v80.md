@@ -1,6 +1,6 @@
 # Proof at tt_025C_1v80
 
-Run: `utdrip proof, 2026-12-20 17:33 UTC`
+Run: `utdrip proof, 2026-12-20 19:44 UTC`
 
 OpenSTA reads the characterisation library and one rail view per supply pin, applies each vector of proof/vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/lpflow_cells.v. The reference is a separate ngspice session for each cell of each vector, built by the proof from the same netlist and build/extracted, with node 0 at ground and one source per pin. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views must meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
 
@@ -19,7 +19,7 @@ OpenSTA reads the characterisation library and one rail view per supply pin, app
 | reltol | 0.0001 |
 | vntol | 1e-06 |
 | abstol | 1e-17 |
-| itl1 | 500 |
+| itl1 | 20000 |
 | itl2 | 2000 |
 | hold_ohms | 1000 |
 | release_steps | 16 |
@@ -28,8 +28,8 @@ OpenSTA reads the characterisation library and one rail view per supply pin, app
 | kcl_floor_A | 5e-16 |
 | gmin | 1e-18 |
 
-72 of 72 sessions converged and held every output at its level.
-The largest difference between the device bulk currents and I(VPB) was -6.38e-15 A (I(VPB) 2.999e-11 A), and between the supply side and the ground side 0.0149 pW (ground side 54.56 pW).
+114 of 114 sessions converged and held every output at its level.
+The largest difference between the device bulk currents and I(VPB) was 5.78e-23 A (I(VPB) 5.285e-13 A), and between the supply side and the ground side 0.00346 pW (ground side 46.73 pW).
 
 ## Instances
 
@@ -47,6 +47,13 @@ The largest difference between the device bulk currents and I(VPB) was -6.38e-15
 | v0 | lsbuf_lh_isowell_tap_2 | A=0 | 9.122 | 9.122 | 6.472e-07 | 1 | pass |
 | v0 | lsbuf_lh_isowell_tap_4 | A=0 | 14.54 | 14.54 | -8.576e-07 | 1 | pass |
 | v0 | lsbuf_lh_isowell_4 | A=0 | 14.54 | 14.54 | -8.576e-07 | 1 | pass |
+| v0 | isobufsrc_1 | A=0 SLEEP=0 | 2.763 | 2.763 | -1.597e-07 | 1 | pass |
+| v0 | isobufsrc_2 | A=0 SLEEP=0 | 5.469 | 5.469 | 4.232e-07 | 1 | pass |
+| v0 | isobufsrc_8 | A=0 SLEEP=0 | 1.406 | 1.406 | 0.000123 | 1 | pass |
+| v0 | isobufsrc_16 | A=0 SLEEP=0 | 2.811 | 2.811 | 5.331e-05 | 1 | pass |
+| v0 | inputiso0n_1 | A=0 SLEEP_B=0 | 2.713 | 2.713 | -2.321e-07 | 1 | pass |
+| v0 | inputiso0p_1 | A=0 SLEEP=0 | 2.805 | 2.805 | -4.895e-07 | 1 | pass |
+| v0 | inputiso1n_1 | A=0 SLEEP_B=0 | 4.313 | 4.313 | -3.527e-07 | 1 | pass |
 | v1 | clkinvkapwr_2 | A=1 | 8.121 | 8.121 | 3.484e-07 | 1 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | 11.01 | 11.01 | 6.906e-06 | 1 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | 4.257 | 4.257 | -2.991e-08 | 1 | pass |
@@ -59,6 +66,13 @@ The largest difference between the device bulk currents and I(VPB) was -6.38e-15
 | v1 | lsbuf_lh_isowell_tap_2 | A=1 | 9.197 | 9.197 | -1.573e-06 | 1 | pass |
 | v1 | lsbuf_lh_isowell_tap_4 | A=1 | 9.605 | 9.605 | -5.498e-07 | 1 | pass |
 | v1 | lsbuf_lh_isowell_4 | A=1 | 9.605 | 9.605 | -5.498e-07 | 1 | pass |
+| v1 | isobufsrc_1 | A=0 SLEEP=1 | 2.756 | 2.756 | 2.534e-06 | 1 | pass |
+| v1 | isobufsrc_2 | A=0 SLEEP=1 | 5.456 | 5.456 | -2.591e-06 | 1 | pass |
+| v1 | isobufsrc_8 | A=0 SLEEP=1 | 22.01 | 22.01 | 0.0005989 | 1.1 | pass |
+| v1 | isobufsrc_16 | A=0 SLEEP=1 | 44.01 | 44.01 | 0.0005577 | 2.201 | pass |
+| v1 | inputiso0n_1 | A=0 SLEEP_B=1 | 2.763 | 2.763 | 3.03e-07 | 1 | pass |
+| v1 | inputiso0p_1 | A=0 SLEEP=1 | 6.765 | 6.765 | -9.735e-07 | 1 | pass |
+| v1 | inputiso1n_1 | A=0 SLEEP_B=1 | 6.87 | 6.87 | 1.545e-07 | 1 | pass |
 | v2 | clkinvkapwr_2 | A=0 | 0.1094 | 0.1094 | 3.226e-08 | 1 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | 4.341 | 4.341 | 5.387e-08 | 1 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | 0.3534 | 0.3534 | -7.388e-07 | 1 | pass |
@@ -71,6 +85,13 @@ The largest difference between the device bulk currents and I(VPB) was -6.38e-15
 | v2 | lsbuf_lh_isowell_tap_2 | A=0 | 9.122 | 9.122 | 6.472e-07 | 1 | pass |
 | v2 | lsbuf_lh_isowell_tap_4 | A=0 | 14.54 | 14.54 | -8.576e-07 | 1 | pass |
 | v2 | lsbuf_lh_isowell_4 | A=0 | 14.54 | 14.54 | -8.576e-07 | 1 | pass |
+| v2 | isobufsrc_1 | A=1 SLEEP=0 | 4.461 | 4.461 | -5.767e-07 | 1 | pass |
+| v2 | isobufsrc_2 | A=1 SLEEP=0 | 4.869 | 4.869 | -1.121e-07 | 1 | pass |
+| v2 | isobufsrc_8 | A=1 SLEEP=0 | 8.68 | 8.68 | -9.262e-07 | 1 | pass |
+| v2 | isobufsrc_16 | A=1 SLEEP=0 | 17.36 | 17.36 | -3.532e-06 | 1 | pass |
+| v2 | inputiso0n_1 | A=1 SLEEP_B=0 | 2.75 | 2.75 | -2.674e-07 | 1 | pass |
+| v2 | inputiso0p_1 | A=1 SLEEP=0 | 8.364 | 8.364 | -3.363e-07 | 1 | pass |
+| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 4.309 | 4.309 | 1.251e-07 | 1 | pass |
 | v3 | clkinvkapwr_2 | A=1 | 8.121 | 8.121 | 3.484e-07 | 1 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | 3.208 | 3.207 | 0.0002323 | 1 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | 2.817 | 2.817 | -2.357e-07 | 1 | pass |
@@ -83,6 +104,13 @@ The largest difference between the device bulk currents and I(VPB) was -6.38e-15
 | v3 | lsbuf_lh_isowell_tap_2 | A=1 | 9.197 | 9.197 | -1.573e-06 | 1 | pass |
 | v3 | lsbuf_lh_isowell_tap_4 | A=1 | 9.605 | 9.605 | -5.498e-07 | 1 | pass |
 | v3 | lsbuf_lh_isowell_4 | A=1 | 9.605 | 9.605 | -5.498e-07 | 1 | pass |
+| v3 | isobufsrc_1 | A=1 SLEEP=1 | 4.178 | 4.178 | -7.931e-07 | 1 | pass |
+| v3 | isobufsrc_2 | A=1 SLEEP=1 | 4.303 | 4.303 | -2.442e-06 | 1 | pass |
+| v3 | isobufsrc_8 | A=1 SLEEP=1 | 27.07 | 27.07 | 0.002535 | 1.353 | pass |
+| v3 | isobufsrc_16 | A=1 SLEEP=1 | 54.14 | 54.13 | 0.001284 | 2.707 | pass |
+| v3 | inputiso0n_1 | A=1 SLEEP_B=1 | 8.309 | 8.309 | 3.265e-08 | 1 | pass |
+| v3 | inputiso0p_1 | A=1 SLEEP=1 | 6.815 | 6.815 | -5.585e-07 | 1 | pass |
+| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 4.406 | 4.406 | -1.488e-06 | 1 | pass |
 | v4 | clkinvkapwr_2 | A=0 | 0.1094 | 0.1094 | 3.226e-08 | 1 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | 11.01 | 11.01 | 6.906e-06 | 1 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | 0.3534 | 0.3534 | -7.388e-07 | 1 | pass |
@@ -95,6 +123,13 @@ The largest difference between the device bulk currents and I(VPB) was -6.38e-15
 | v4 | lsbuf_lh_isowell_tap_2 | A=0 | 9.122 | 9.122 | 6.472e-07 | 1 | pass |
 | v4 | lsbuf_lh_isowell_tap_4 | A=0 | 14.54 | 14.54 | -8.576e-07 | 1 | pass |
 | v4 | lsbuf_lh_isowell_4 | A=0 | 14.54 | 14.54 | -8.576e-07 | 1 | pass |
+| v4 | isobufsrc_1 | A=0 SLEEP=1 | 2.756 | 2.756 | 2.534e-06 | 1 | pass |
+| v4 | isobufsrc_2 | A=0 SLEEP=1 | 5.456 | 5.456 | -2.591e-06 | 1 | pass |
+| v4 | isobufsrc_8 | A=0 SLEEP=1 | 22.01 | 22.01 | 0.0005989 | 1.1 | pass |
+| v4 | isobufsrc_16 | A=0 SLEEP=1 | 44.01 | 44.01 | 0.0005577 | 2.201 | pass |
+| v4 | inputiso0n_1 | A=0 SLEEP_B=1 | 2.763 | 2.763 | 3.03e-07 | 1 | pass |
+| v4 | inputiso0p_1 | A=0 SLEEP=1 | 6.765 | 6.765 | -9.735e-07 | 1 | pass |
+| v4 | inputiso1n_1 | A=0 SLEEP_B=1 | 6.87 | 6.87 | 1.545e-07 | 1 | pass |
 | v5 | clkinvkapwr_2 | A=1 | 8.121 | 8.121 | 3.484e-07 | 1 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | 4.341 | 4.341 | 5.387e-08 | 1 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | 4.257 | 4.257 | -2.991e-08 | 1 | pass |
@@ -107,10 +142,17 @@ The largest difference between the device bulk currents and I(VPB) was -6.38e-15
 | v5 | lsbuf_lh_isowell_tap_2 | A=1 | 9.197 | 9.197 | -1.573e-06 | 1 | pass |
 | v5 | lsbuf_lh_isowell_tap_4 | A=1 | 9.605 | 9.605 | -5.498e-07 | 1 | pass |
 | v5 | lsbuf_lh_isowell_4 | A=1 | 9.605 | 9.605 | -5.498e-07 | 1 | pass |
+| v5 | isobufsrc_1 | A=1 SLEEP=0 | 4.461 | 4.461 | -5.767e-07 | 1 | pass |
+| v5 | isobufsrc_2 | A=1 SLEEP=0 | 4.869 | 4.869 | -1.121e-07 | 1 | pass |
+| v5 | isobufsrc_8 | A=1 SLEEP=0 | 8.68 | 8.68 | -9.262e-07 | 1 | pass |
+| v5 | isobufsrc_16 | A=1 SLEEP=0 | 17.36 | 17.36 | -3.532e-06 | 1 | pass |
+| v5 | inputiso0n_1 | A=1 SLEEP_B=0 | 2.75 | 2.75 | -2.674e-07 | 1 | pass |
+| v5 | inputiso0p_1 | A=1 SLEEP=0 | 8.364 | 8.364 | -3.363e-07 | 1 | pass |
+| v5 | inputiso1n_1 | A=1 SLEEP_B=0 | 4.309 | 4.309 | 1.251e-07 | 1 | pass |
 
 ## Unmodified library against the reference
 
-report_power on the combined characterisation library as written, held to the same instance bound. It covers every cell whose supply pins are all primary_power, because OpenSTA keeps all their groups (inputiso1p_1, inputisolatch_1, isobufsrc_4, lsbuf_lh_hl_isowell_tap_1, lsbuf_lh_hl_isowell_tap_2, lsbuf_lh_hl_isowell_tap_4, lsbuf_lh_isowell_4, lsbuf_lh_isowell_tap_1, lsbuf_lh_isowell_tap_2 and lsbuf_lh_isowell_tap_4). It can't cover clkinvkapwr_2 and isobufsrckapwr_16, whose backup_power groups OpenSTA drops, so those are held through the rail views alone.
+report_power on the combined characterisation library as written, held to the same instance bound. It covers every cell whose supply pins are all primary_power, because OpenSTA keeps all their groups (inputiso0n_1, inputiso0p_1, inputiso1n_1, inputiso1p_1, inputisolatch_1, isobufsrc_1, isobufsrc_16, isobufsrc_2, isobufsrc_4, isobufsrc_8, lsbuf_lh_hl_isowell_tap_1, lsbuf_lh_hl_isowell_tap_2, lsbuf_lh_hl_isowell_tap_4, lsbuf_lh_isowell_4, lsbuf_lh_isowell_tap_1, lsbuf_lh_isowell_tap_2 and lsbuf_lh_isowell_tap_4). It can't cover clkinvkapwr_2 and isobufsrckapwr_16, whose backup_power groups OpenSTA drops, so those are held through the rail views alone.
 
 | vector | instance | state | report_power | reference | error | allowed | verdict |
 | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
@@ -124,6 +166,13 @@ report_power on the combined characterisation library as written, held to the sa
 | v0 | lsbuf_lh_isowell_tap_2 | A=0 | 9.122 | 9.122 | 5.196e-07 | 1 | pass |
 | v0 | lsbuf_lh_isowell_tap_4 | A=0 | 14.54 | 14.54 | -9.852e-07 | 1 | pass |
 | v0 | lsbuf_lh_isowell_4 | A=0 | 14.54 | 14.54 | -9.852e-07 | 1 | pass |
+| v0 | isobufsrc_1 | A=0 SLEEP=0 | 2.763 | 2.763 | -1.597e-07 | 1 | pass |
+| v0 | isobufsrc_2 | A=0 SLEEP=0 | 5.469 | 5.469 | 4.232e-07 | 1 | pass |
+| v0 | isobufsrc_8 | A=0 SLEEP=0 | 1.406 | 1.406 | 0.000123 | 1 | pass |
+| v0 | isobufsrc_16 | A=0 SLEEP=0 | 2.811 | 2.811 | 5.331e-05 | 1 | pass |
+| v0 | inputiso0n_1 | A=0 SLEEP_B=0 | 2.713 | 2.713 | -2.321e-07 | 1 | pass |
+| v0 | inputiso0p_1 | A=0 SLEEP=0 | 2.805 | 2.805 | -4.895e-07 | 1 | pass |
+| v0 | inputiso1n_1 | A=0 SLEEP_B=0 | 4.313 | 4.313 | -3.527e-07 | 1 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | 11.01 | 11.01 | 6.906e-06 | 1 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | 4.257 | 4.257 | -2.991e-08 | 1 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 7.22 | 7.22 | -1.921e-06 | 1 | pass |
@@ -134,6 +183,13 @@ report_power on the combined characterisation library as written, held to the sa
 | v1 | lsbuf_lh_isowell_tap_2 | A=1 | 9.197 | 9.197 | -1.133e-06 | 1 | pass |
 | v1 | lsbuf_lh_isowell_tap_4 | A=1 | 9.605 | 9.605 | -5.598e-07 | 1 | pass |
 | v1 | lsbuf_lh_isowell_4 | A=1 | 9.605 | 9.605 | -5.598e-07 | 1 | pass |
+| v1 | isobufsrc_1 | A=0 SLEEP=1 | 2.756 | 2.756 | 2.534e-06 | 1 | pass |
+| v1 | isobufsrc_2 | A=0 SLEEP=1 | 5.456 | 5.456 | -2.591e-06 | 1 | pass |
+| v1 | isobufsrc_8 | A=0 SLEEP=1 | 22.01 | 22.01 | 0.0005989 | 1.1 | pass |
+| v1 | isobufsrc_16 | A=0 SLEEP=1 | 44.01 | 44.01 | 0.0005577 | 2.201 | pass |
+| v1 | inputiso0n_1 | A=0 SLEEP_B=1 | 2.763 | 2.763 | 3.03e-07 | 1 | pass |
+| v1 | inputiso0p_1 | A=0 SLEEP=1 | 6.765 | 6.765 | -9.735e-07 | 1 | pass |
+| v1 | inputiso1n_1 | A=0 SLEEP_B=1 | 6.87 | 6.87 | 1.545e-07 | 1 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | 4.341 | 4.341 | 5.387e-08 | 1 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | 0.3534 | 0.3534 | -7.388e-07 | 1 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 8.156 | 8.156 | -8.644e-07 | 1 | pass |
@@ -144,6 +200,13 @@ report_power on the combined characterisation library as written, held to the sa
 | v2 | lsbuf_lh_isowell_tap_2 | A=0 | 9.122 | 9.122 | 5.196e-07 | 1 | pass |
 | v2 | lsbuf_lh_isowell_tap_4 | A=0 | 14.54 | 14.54 | -9.852e-07 | 1 | pass |
 | v2 | lsbuf_lh_isowell_4 | A=0 | 14.54 | 14.54 | -9.852e-07 | 1 | pass |
+| v2 | isobufsrc_1 | A=1 SLEEP=0 | 4.461 | 4.461 | -5.767e-07 | 1 | pass |
+| v2 | isobufsrc_2 | A=1 SLEEP=0 | 4.869 | 4.869 | -1.121e-07 | 1 | pass |
+| v2 | isobufsrc_8 | A=1 SLEEP=0 | 8.68 | 8.68 | -9.262e-07 | 1 | pass |
+| v2 | isobufsrc_16 | A=1 SLEEP=0 | 17.36 | 17.36 | -3.532e-06 | 1 | pass |
+| v2 | inputiso0n_1 | A=1 SLEEP_B=0 | 2.75 | 2.75 | -2.674e-07 | 1 | pass |
+| v2 | inputiso0p_1 | A=1 SLEEP=0 | 8.364 | 8.364 | -3.363e-07 | 1 | pass |
+| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 4.309 | 4.309 | 1.251e-07 | 1 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | 3.208 | 3.207 | 0.0002323 | 1 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | 2.817 | 2.817 | -2.357e-07 | 1 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 7.217 | 7.217 | -2.97e-06 | 1 | pass |
@@ -154,6 +217,13 @@ report_power on the combined characterisation library as written, held to the sa
 | v3 | lsbuf_lh_isowell_tap_2 | A=1 | 9.197 | 9.197 | -1.133e-06 | 1 | pass |
 | v3 | lsbuf_lh_isowell_tap_4 | A=1 | 9.605 | 9.605 | -5.598e-07 | 1 | pass |
 | v3 | lsbuf_lh_isowell_4 | A=1 | 9.605 | 9.605 | -5.598e-07 | 1 | pass |
+| v3 | isobufsrc_1 | A=1 SLEEP=1 | 4.178 | 4.178 | -7.931e-07 | 1 | pass |
+| v3 | isobufsrc_2 | A=1 SLEEP=1 | 4.303 | 4.303 | -2.442e-06 | 1 | pass |
+| v3 | isobufsrc_8 | A=1 SLEEP=1 | 27.07 | 27.07 | 0.002535 | 1.353 | pass |
+| v3 | isobufsrc_16 | A=1 SLEEP=1 | 54.14 | 54.13 | 0.001284 | 2.707 | pass |
+| v3 | inputiso0n_1 | A=1 SLEEP_B=1 | 8.309 | 8.309 | 3.265e-08 | 1 | pass |
+| v3 | inputiso0p_1 | A=1 SLEEP=1 | 6.815 | 6.815 | -5.585e-07 | 1 | pass |
+| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 4.406 | 4.406 | -1.488e-06 | 1 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | 11.01 | 11.01 | 6.906e-06 | 1 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | 0.3534 | 0.3534 | -7.388e-07 | 1 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 8.075 | 8.075 | -4.248e-06 | 1 | pass |
@@ -164,6 +234,13 @@ report_power on the combined characterisation library as written, held to the sa
 | v4 | lsbuf_lh_isowell_tap_2 | A=0 | 9.122 | 9.122 | 5.196e-07 | 1 | pass |
 | v4 | lsbuf_lh_isowell_tap_4 | A=0 | 14.54 | 14.54 | -9.852e-07 | 1 | pass |
 | v4 | lsbuf_lh_isowell_4 | A=0 | 14.54 | 14.54 | -9.852e-07 | 1 | pass |
+| v4 | isobufsrc_1 | A=0 SLEEP=1 | 2.756 | 2.756 | 2.534e-06 | 1 | pass |
+| v4 | isobufsrc_2 | A=0 SLEEP=1 | 5.456 | 5.456 | -2.591e-06 | 1 | pass |
+| v4 | isobufsrc_8 | A=0 SLEEP=1 | 22.01 | 22.01 | 0.0005989 | 1.1 | pass |
+| v4 | isobufsrc_16 | A=0 SLEEP=1 | 44.01 | 44.01 | 0.0005577 | 2.201 | pass |
+| v4 | inputiso0n_1 | A=0 SLEEP_B=1 | 2.763 | 2.763 | 3.03e-07 | 1 | pass |
+| v4 | inputiso0p_1 | A=0 SLEEP=1 | 6.765 | 6.765 | -9.735e-07 | 1 | pass |
+| v4 | inputiso1n_1 | A=0 SLEEP_B=1 | 6.87 | 6.87 | 1.545e-07 | 1 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | 4.341 | 4.341 | 5.387e-08 | 1 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | 4.257 | 4.257 | -2.991e-08 | 1 | pass |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 7.177 | 7.177 | -5.537e-07 | 1 | pass |
@@ -174,299 +251,474 @@ report_power on the combined characterisation library as written, held to the sa
 | v5 | lsbuf_lh_isowell_tap_2 | A=1 | 9.197 | 9.197 | -1.133e-06 | 1 | pass |
 | v5 | lsbuf_lh_isowell_tap_4 | A=1 | 9.605 | 9.605 | -5.598e-07 | 1 | pass |
 | v5 | lsbuf_lh_isowell_4 | A=1 | 9.605 | 9.605 | -5.598e-07 | 1 | pass |
+| v5 | isobufsrc_1 | A=1 SLEEP=0 | 4.461 | 4.461 | -5.767e-07 | 1 | pass |
+| v5 | isobufsrc_2 | A=1 SLEEP=0 | 4.869 | 4.869 | -1.121e-07 | 1 | pass |
+| v5 | isobufsrc_8 | A=1 SLEEP=0 | 8.68 | 8.68 | -9.262e-07 | 1 | pass |
+| v5 | isobufsrc_16 | A=1 SLEEP=0 | 17.36 | 17.36 | -3.532e-06 | 1 | pass |
+| v5 | inputiso0n_1 | A=1 SLEEP_B=0 | 2.75 | 2.75 | -2.674e-07 | 1 | pass |
+| v5 | inputiso0p_1 | A=1 SLEEP=0 | 8.364 | 8.364 | -3.363e-07 | 1 | pass |
+| v5 | inputiso1n_1 | A=1 SLEEP_B=0 | 4.309 | 4.309 | 1.251e-07 | 1 | pass |
 
 ## Rail views against the reference
 
 | vector | instance | state | view | STA | reference | error | allowed | verdict |
 | --- | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
 | v0 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | clkinvkapwr_2 | A=0 | KAPWR | 0.1094 | 0.1094 | 1.183e-05 | 0.00547 | pass |
+| v0 | clkinvkapwr_2 | A=0 | KAPWR | 0.1094 | 0.1094 | 3.226e-08 | 0.00547 | pass |
 | v0 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | clkinvkapwr_2 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v0 | isobufsrc_4 | A=0 SLEEP=0 | VPWR | 11.03 | 11.03 | -5.098e-06 | 0.5516 | pass |
+| v0 | isobufsrc_4 | A=0 SLEEP=0 | VPWR | 11.03 | 11.03 | -8.653e-07 | 0.5516 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v0 | inputiso1p_1 | A=1 SLEEP=1 | VPWR | 4.254 | 4.254 | -1.265e-05 | 0.2127 | pass |
+| v0 | inputiso1p_1 | A=1 SLEEP=1 | VPWR | 4.254 | 4.254 | -2.085e-07 | 0.2127 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | VPWR | 11.01 | 11.01 | -3.118e-06 | 0.5503 | pass |
-| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | KAPWR | 43.53 | 43.53 | -2.962e-05 | 2.176 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | VPWR | 11.01 | 11.01 | -1.035e-07 | 0.5503 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | KAPWR | 43.53 | 43.53 | 2.907e-06 | 2.176 | pass |
 | v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | VPWR | 8.087 | 8.087 | 5.674e-06 | 0.4044 | pass |
+| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | VPWR | 8.087 | 8.087 | -1.889e-06 | 0.4044 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v0 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 6.286 | 6.286 | -2.226e-05 | 0.3143 | pass |
+| v0 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 6.286 | 6.286 | 9.484e-08 | 0.3143 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 0.05523 | 0.05528 | -4.549e-05 | 0.002764 | pass |
+| v0 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 0.05523 | 0.05523 | -3.989e-09 | 0.002762 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWR | 6.286 | 6.286 | -2.226e-05 | 0.3143 | pass |
+| v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWR | 6.286 | 6.286 | 9.484e-08 | 0.3143 | pass |
 | v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWRIN | 0.05523 | 0.05528 | -4.549e-05 | 0.002764 | pass |
-| v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWR | 9.067 | 9.067 | -1.041e-05 | 0.4534 | pass |
+| v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWRIN | 0.05523 | 0.05523 | -3.989e-09 | 0.002762 | pass |
+| v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWR | 9.067 | 9.067 | 6.512e-07 | 0.4534 | pass |
 | v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWRIN | 0.05523 | 0.05528 | -4.549e-05 | 0.002764 | pass |
-| v0 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWR | 14.48 | 14.48 | -2.342e-05 | 0.724 | pass |
+| v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWRIN | 0.05523 | 0.05523 | -3.989e-09 | 0.002762 | pass |
+| v0 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWR | 14.48 | 14.48 | -8.536e-07 | 0.724 | pass |
 | v0 | lsbuf_lh_hl_isowell_tap_4 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | lsbuf_lh_hl_isowell_tap_4 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWRIN | 0.05523 | 0.05528 | -4.393e-05 | 0.002764 | pass |
-| v0 | lsbuf_lh_isowell_tap_2 | A=0 | VPWR | 9.067 | 9.067 | -1.041e-05 | 0.4534 | pass |
+| v0 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWRIN | 0.05523 | 0.05523 | -3.989e-09 | 0.002762 | pass |
+| v0 | lsbuf_lh_isowell_tap_2 | A=0 | VPWR | 9.067 | 9.067 | 6.512e-07 | 0.4534 | pass |
 | v0 | lsbuf_lh_isowell_tap_2 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | lsbuf_lh_isowell_tap_2 | A=0 | LOWLVPWR | 0.05523 | 0.05528 | -4.549e-05 | 0.002764 | pass |
+| v0 | lsbuf_lh_isowell_tap_2 | A=0 | LOWLVPWR | 0.05523 | 0.05523 | -3.989e-09 | 0.002762 | pass |
 | v0 | lsbuf_lh_isowell_tap_2 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v0 | lsbuf_lh_isowell_tap_4 | A=0 | VPWR | 14.48 | 14.48 | -2.342e-05 | 0.724 | pass |
+| v0 | lsbuf_lh_isowell_tap_4 | A=0 | VPWR | 14.48 | 14.48 | -8.536e-07 | 0.724 | pass |
 | v0 | lsbuf_lh_isowell_tap_4 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | lsbuf_lh_isowell_tap_4 | A=0 | LOWLVPWR | 0.05523 | 0.05528 | -4.393e-05 | 0.002764 | pass |
+| v0 | lsbuf_lh_isowell_tap_4 | A=0 | LOWLVPWR | 0.05523 | 0.05523 | -3.989e-09 | 0.002762 | pass |
 | v0 | lsbuf_lh_isowell_tap_4 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v0 | lsbuf_lh_isowell_4 | A=0 | VPWR | 14.48 | 14.48 | -2.03e-05 | 0.724 | pass |
+| v0 | lsbuf_lh_isowell_4 | A=0 | VPWR | 14.48 | 14.48 | -8.536e-07 | 0.724 | pass |
 | v0 | lsbuf_lh_isowell_4 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | lsbuf_lh_isowell_4 | A=0 | LOWLVPWR | 0.05523 | 0.05528 | -4.549e-05 | 0.002764 | pass |
+| v0 | lsbuf_lh_isowell_4 | A=0 | LOWLVPWR | 0.05523 | 0.05523 | -3.989e-09 | 0.002762 | pass |
 | v0 | lsbuf_lh_isowell_4 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | isobufsrc_1 | A=0 SLEEP=0 | VPWR | 2.763 | 2.763 | -1.597e-07 | 0.1381 | pass |
+| v0 | isobufsrc_1 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | isobufsrc_1 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | isobufsrc_1 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | isobufsrc_2 | A=0 SLEEP=0 | VPWR | 5.469 | 5.469 | 4.232e-07 | 0.2734 | pass |
+| v0 | isobufsrc_2 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | isobufsrc_2 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | isobufsrc_2 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | isobufsrc_8 | A=0 SLEEP=0 | VPWR | 1.406 | 1.406 | -1.277e-06 | 0.07031 | pass |
+| v0 | isobufsrc_8 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | isobufsrc_8 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | isobufsrc_8 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | isobufsrc_16 | A=0 SLEEP=0 | VPWR | 2.811 | 2.811 | -1.585e-05 | 0.1405 | pass |
+| v0 | isobufsrc_16 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | isobufsrc_16 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | isobufsrc_16 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | inputiso0n_1 | A=0 SLEEP_B=0 | VPWR | 2.713 | 2.713 | -1.626e-06 | 0.1357 | pass |
+| v0 | inputiso0n_1 | A=0 SLEEP_B=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | inputiso0n_1 | A=0 SLEEP_B=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | inputiso0n_1 | A=0 SLEEP_B=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | inputiso0p_1 | A=0 SLEEP=0 | VPWR | 2.805 | 2.805 | -2.929e-07 | 0.1403 | pass |
+| v0 | inputiso0p_1 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | inputiso0p_1 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | inputiso0p_1 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | inputiso1n_1 | A=0 SLEEP_B=0 | VPWR | 4.313 | 4.313 | -3.527e-07 | 0.2156 | pass |
+| v0 | inputiso1n_1 | A=0 SLEEP_B=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | inputiso1n_1 | A=0 SLEEP_B=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | inputiso1n_1 | A=0 SLEEP_B=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v1 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | clkinvkapwr_2 | A=1 | KAPWR | 8.121 | 8.121 | -5.158e-07 | 0.4061 | pass |
+| v1 | clkinvkapwr_2 | A=1 | KAPWR | 8.121 | 8.121 | 3.484e-07 | 0.4061 | pass |
 | v1 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | clkinvkapwr_2 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v1 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 11.01 | 11.01 | 2.428e-06 | 0.5503 | pass |
+| v1 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 11.01 | 11.01 | -9.978e-08 | 0.5503 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v1 | inputiso1p_1 | A=1 SLEEP=0 | VPWR | 4.257 | 4.257 | -1.181e-05 | 0.2129 | pass |
+| v1 | inputiso1p_1 | A=1 SLEEP=0 | VPWR | 4.257 | 4.257 | -2.991e-08 | 0.2129 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 3.208 | 3.208 | 2.018e-05 | 0.1604 | pass |
-| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 43.53 | 43.53 | -1.557e-05 | 2.176 | pass |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 3.208 | 3.208 | -3.958e-06 | 0.1604 | pass |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 43.53 | 43.53 | 2.913e-06 | 2.176 | pass |
 | v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | VPWR | 7.22 | 7.22 | -1.443e-05 | 0.361 | pass |
+| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | VPWR | 7.22 | 7.22 | -2.053e-06 | 0.361 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v1 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 6.286 | 6.286 | -2.537e-05 | 0.3143 | pass |
+| v1 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 6.286 | 6.286 | -1.045e-07 | 0.3143 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 2.708 | 2.708 | -3.409e-05 | 0.1354 | pass |
+| v1 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 2.708 | 2.708 | -6.494e-07 | 0.1354 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWR | 6.286 | 6.286 | -2.537e-05 | 0.3143 | pass |
+| v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWR | 6.286 | 6.286 | -1.045e-07 | 0.3143 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWRIN | 2.708 | 2.708 | -3.409e-05 | 0.1354 | pass |
-| v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWR | 6.489 | 6.489 | -2.867e-05 | 0.3245 | pass |
+| v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWRIN | 2.708 | 2.708 | -6.494e-07 | 0.1354 | pass |
+| v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWR | 6.489 | 6.489 | -9.235e-07 | 0.3245 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWRIN | 2.708 | 2.708 | -3.409e-05 | 0.1354 | pass |
-| v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWR | 6.897 | 6.897 | -1.695e-05 | 0.3449 | pass |
+| v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWRIN | 2.708 | 2.708 | -6.494e-07 | 0.1354 | pass |
+| v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWR | 6.897 | 6.897 | 9.955e-08 | 0.3449 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWRIN | 2.708 | 2.708 | -2.16e-05 | 0.1354 | pass |
-| v1 | lsbuf_lh_isowell_tap_2 | A=1 | VPWR | 6.489 | 6.489 | -2.867e-05 | 0.3245 | pass |
+| v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWRIN | 2.708 | 2.708 | -6.494e-07 | 0.1354 | pass |
+| v1 | lsbuf_lh_isowell_tap_2 | A=1 | VPWR | 6.489 | 6.489 | -9.235e-07 | 0.3245 | pass |
 | v1 | lsbuf_lh_isowell_tap_2 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | lsbuf_lh_isowell_tap_2 | A=1 | LOWLVPWR | 2.708 | 2.708 | -3.409e-05 | 0.1354 | pass |
+| v1 | lsbuf_lh_isowell_tap_2 | A=1 | LOWLVPWR | 2.708 | 2.708 | -6.494e-07 | 0.1354 | pass |
 | v1 | lsbuf_lh_isowell_tap_2 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v1 | lsbuf_lh_isowell_tap_4 | A=1 | VPWR | 6.897 | 6.897 | -1.695e-05 | 0.3449 | pass |
+| v1 | lsbuf_lh_isowell_tap_4 | A=1 | VPWR | 6.897 | 6.897 | 9.955e-08 | 0.3449 | pass |
 | v1 | lsbuf_lh_isowell_tap_4 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | lsbuf_lh_isowell_tap_4 | A=1 | LOWLVPWR | 2.708 | 2.708 | -2.16e-05 | 0.1354 | pass |
+| v1 | lsbuf_lh_isowell_tap_4 | A=1 | LOWLVPWR | 2.708 | 2.708 | -6.494e-07 | 0.1354 | pass |
 | v1 | lsbuf_lh_isowell_tap_4 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v1 | lsbuf_lh_isowell_4 | A=1 | VPWR | 6.897 | 6.897 | -1.342e-06 | 0.3449 | pass |
+| v1 | lsbuf_lh_isowell_4 | A=1 | VPWR | 6.897 | 6.897 | 9.955e-08 | 0.3449 | pass |
 | v1 | lsbuf_lh_isowell_4 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | lsbuf_lh_isowell_4 | A=1 | LOWLVPWR | 2.708 | 2.708 | -3.409e-05 | 0.1354 | pass |
+| v1 | lsbuf_lh_isowell_4 | A=1 | LOWLVPWR | 2.708 | 2.708 | -6.494e-07 | 0.1354 | pass |
 | v1 | lsbuf_lh_isowell_4 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | isobufsrc_1 | A=0 SLEEP=1 | VPWR | 2.756 | 2.756 | 2.754e-07 | 0.1378 | pass |
+| v1 | isobufsrc_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | isobufsrc_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | isobufsrc_1 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | isobufsrc_2 | A=0 SLEEP=1 | VPWR | 5.456 | 5.456 | 1.938e-07 | 0.2728 | pass |
+| v1 | isobufsrc_2 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | isobufsrc_2 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | isobufsrc_2 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | isobufsrc_8 | A=0 SLEEP=1 | VPWR | 22.01 | 22.01 | 2.428e-06 | 1.1 | pass |
+| v1 | isobufsrc_8 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | isobufsrc_8 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | isobufsrc_8 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | isobufsrc_16 | A=0 SLEEP=1 | VPWR | 44.01 | 44.01 | -6.439e-06 | 2.201 | pass |
+| v1 | isobufsrc_16 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | isobufsrc_16 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | isobufsrc_16 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | inputiso0n_1 | A=0 SLEEP_B=1 | VPWR | 2.763 | 2.763 | 3.03e-07 | 0.1382 | pass |
+| v1 | inputiso0n_1 | A=0 SLEEP_B=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | inputiso0n_1 | A=0 SLEEP_B=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | inputiso0n_1 | A=0 SLEEP_B=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | inputiso0p_1 | A=0 SLEEP=1 | VPWR | 6.765 | 6.765 | -5.68e-06 | 0.3383 | pass |
+| v1 | inputiso0p_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | inputiso0p_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | inputiso0p_1 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | inputiso1n_1 | A=0 SLEEP_B=1 | VPWR | 6.87 | 6.87 | 1.545e-07 | 0.3435 | pass |
+| v1 | inputiso1n_1 | A=0 SLEEP_B=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | inputiso1n_1 | A=0 SLEEP_B=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | inputiso1n_1 | A=0 SLEEP_B=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v2 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | clkinvkapwr_2 | A=0 | KAPWR | 0.1094 | 0.1094 | 1.183e-05 | 0.00547 | pass |
+| v2 | clkinvkapwr_2 | A=0 | KAPWR | 0.1094 | 0.1094 | 3.226e-08 | 0.00547 | pass |
 | v2 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | clkinvkapwr_2 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v2 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 4.341 | 4.341 | -2.645e-05 | 0.217 | pass |
+| v2 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 4.341 | 4.341 | 5.387e-08 | 0.217 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v2 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 0.3534 | 0.3534 | -1.265e-05 | 0.01767 | pass |
+| v2 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 0.3534 | 0.3534 | -8.979e-07 | 0.01767 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWR | 11.03 | 11.03 | 3.549e-05 | 0.5516 | pass |
-| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | KAPWR | 43.53 | 43.53 | -1.088e-05 | 2.176 | pass |
+| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWR | 11.03 | 11.03 | -8.653e-07 | 0.5516 | pass |
+| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | KAPWR | 43.53 | 43.53 | 2.901e-06 | 2.176 | pass |
 | v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | VPWR | 8.156 | 8.156 | 9.176e-06 | 0.4078 | pass |
+| v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | VPWR | 8.156 | 8.156 | -8.643e-07 | 0.4078 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v2 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 6.286 | 6.286 | -2.226e-05 | 0.3143 | pass |
+| v2 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 6.286 | 6.286 | 9.484e-08 | 0.3143 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 0.05523 | 0.05528 | -4.549e-05 | 0.002764 | pass |
+| v2 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 0.05523 | 0.05523 | -3.989e-09 | 0.002762 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWR | 6.286 | 6.286 | -2.226e-05 | 0.3143 | pass |
+| v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWR | 6.286 | 6.286 | 9.484e-08 | 0.3143 | pass |
 | v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWRIN | 0.05523 | 0.05528 | -4.549e-05 | 0.002764 | pass |
-| v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWR | 9.067 | 9.067 | -1.041e-05 | 0.4534 | pass |
+| v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWRIN | 0.05523 | 0.05523 | -3.989e-09 | 0.002762 | pass |
+| v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWR | 9.067 | 9.067 | 6.512e-07 | 0.4534 | pass |
 | v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWRIN | 0.05523 | 0.05528 | -4.549e-05 | 0.002764 | pass |
-| v2 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWR | 14.48 | 14.48 | -2.342e-05 | 0.724 | pass |
+| v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWRIN | 0.05523 | 0.05523 | -3.989e-09 | 0.002762 | pass |
+| v2 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWR | 14.48 | 14.48 | -8.536e-07 | 0.724 | pass |
 | v2 | lsbuf_lh_hl_isowell_tap_4 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | lsbuf_lh_hl_isowell_tap_4 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWRIN | 0.05523 | 0.05528 | -4.393e-05 | 0.002764 | pass |
-| v2 | lsbuf_lh_isowell_tap_2 | A=0 | VPWR | 9.067 | 9.067 | -1.041e-05 | 0.4534 | pass |
+| v2 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWRIN | 0.05523 | 0.05523 | -3.989e-09 | 0.002762 | pass |
+| v2 | lsbuf_lh_isowell_tap_2 | A=0 | VPWR | 9.067 | 9.067 | 6.512e-07 | 0.4534 | pass |
 | v2 | lsbuf_lh_isowell_tap_2 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | lsbuf_lh_isowell_tap_2 | A=0 | LOWLVPWR | 0.05523 | 0.05528 | -4.549e-05 | 0.002764 | pass |
+| v2 | lsbuf_lh_isowell_tap_2 | A=0 | LOWLVPWR | 0.05523 | 0.05523 | -3.989e-09 | 0.002762 | pass |
 | v2 | lsbuf_lh_isowell_tap_2 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v2 | lsbuf_lh_isowell_tap_4 | A=0 | VPWR | 14.48 | 14.48 | -2.342e-05 | 0.724 | pass |
+| v2 | lsbuf_lh_isowell_tap_4 | A=0 | VPWR | 14.48 | 14.48 | -8.536e-07 | 0.724 | pass |
 | v2 | lsbuf_lh_isowell_tap_4 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | lsbuf_lh_isowell_tap_4 | A=0 | LOWLVPWR | 0.05523 | 0.05528 | -4.393e-05 | 0.002764 | pass |
+| v2 | lsbuf_lh_isowell_tap_4 | A=0 | LOWLVPWR | 0.05523 | 0.05523 | -3.989e-09 | 0.002762 | pass |
 | v2 | lsbuf_lh_isowell_tap_4 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v2 | lsbuf_lh_isowell_4 | A=0 | VPWR | 14.48 | 14.48 | -2.03e-05 | 0.724 | pass |
+| v2 | lsbuf_lh_isowell_4 | A=0 | VPWR | 14.48 | 14.48 | -8.536e-07 | 0.724 | pass |
 | v2 | lsbuf_lh_isowell_4 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | lsbuf_lh_isowell_4 | A=0 | LOWLVPWR | 0.05523 | 0.05528 | -4.549e-05 | 0.002764 | pass |
+| v2 | lsbuf_lh_isowell_4 | A=0 | LOWLVPWR | 0.05523 | 0.05523 | -3.989e-09 | 0.002762 | pass |
 | v2 | lsbuf_lh_isowell_4 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | isobufsrc_1 | A=1 SLEEP=0 | VPWR | 4.461 | 4.461 | -5.767e-07 | 0.223 | pass |
+| v2 | isobufsrc_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | isobufsrc_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | isobufsrc_1 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | isobufsrc_2 | A=1 SLEEP=0 | VPWR | 4.869 | 4.869 | -1.121e-07 | 0.2435 | pass |
+| v2 | isobufsrc_2 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | isobufsrc_2 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | isobufsrc_2 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | isobufsrc_8 | A=1 SLEEP=0 | VPWR | 8.68 | 8.68 | -9.262e-07 | 0.434 | pass |
+| v2 | isobufsrc_8 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | isobufsrc_8 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | isobufsrc_8 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | isobufsrc_16 | A=1 SLEEP=0 | VPWR | 17.36 | 17.36 | -3.532e-06 | 0.868 | pass |
+| v2 | isobufsrc_16 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | isobufsrc_16 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | isobufsrc_16 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | inputiso0n_1 | A=1 SLEEP_B=0 | VPWR | 2.75 | 2.75 | -2.973e-07 | 0.1375 | pass |
+| v2 | inputiso0n_1 | A=1 SLEEP_B=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | inputiso0n_1 | A=1 SLEEP_B=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | inputiso0n_1 | A=1 SLEEP_B=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | inputiso0p_1 | A=1 SLEEP=0 | VPWR | 8.364 | 8.364 | -3.363e-07 | 0.4182 | pass |
+| v2 | inputiso0p_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | inputiso0p_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | inputiso0p_1 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | VPWR | 4.309 | 4.309 | -9.609e-08 | 0.2155 | pass |
+| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v3 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | clkinvkapwr_2 | A=1 | KAPWR | 8.121 | 8.121 | -5.158e-07 | 0.4061 | pass |
+| v3 | clkinvkapwr_2 | A=1 | KAPWR | 8.121 | 8.121 | 3.484e-07 | 0.4061 | pass |
 | v3 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | clkinvkapwr_2 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v3 | isobufsrc_4 | A=1 SLEEP=1 | VPWR | 3.208 | 3.208 | 2.042e-05 | 0.1604 | pass |
+| v3 | isobufsrc_4 | A=1 SLEEP=1 | VPWR | 3.208 | 3.208 | -2.865e-06 | 0.1604 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v3 | inputiso1p_1 | A=0 SLEEP=0 | VPWR | 2.817 | 2.817 | 9.473e-07 | 0.1409 | pass |
+| v3 | inputiso1p_1 | A=0 SLEEP=0 | VPWR | 2.817 | 2.817 | -2.357e-07 | 0.1409 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | VPWR | 4.341 | 4.341 | -4.675e-05 | 0.217 | pass |
-| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | KAPWR | 11.7 | 11.7 | 0.0001789 | 0.5851 | pass |
+| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | VPWR | 4.341 | 4.341 | 5.388e-08 | 0.217 | pass |
+| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | KAPWR | 11.7 | 11.7 | -1.853e-06 | 0.5851 | pass |
 | v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | VPWR | 7.217 | 7.217 | -7.629e-06 | 0.3609 | pass |
+| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | VPWR | 7.217 | 7.217 | -2.104e-06 | 0.3609 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v3 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 6.286 | 6.286 | -2.537e-05 | 0.3143 | pass |
+| v3 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 6.286 | 6.286 | -1.045e-07 | 0.3143 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 2.708 | 2.708 | -3.409e-05 | 0.1354 | pass |
+| v3 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 2.708 | 2.708 | -6.494e-07 | 0.1354 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWR | 6.286 | 6.286 | -2.537e-05 | 0.3143 | pass |
+| v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWR | 6.286 | 6.286 | -1.045e-07 | 0.3143 | pass |
 | v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWRIN | 2.708 | 2.708 | -3.409e-05 | 0.1354 | pass |
-| v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWR | 6.489 | 6.489 | -2.867e-05 | 0.3245 | pass |
+| v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWRIN | 2.708 | 2.708 | -6.494e-07 | 0.1354 | pass |
+| v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWR | 6.489 | 6.489 | -9.235e-07 | 0.3245 | pass |
 | v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWRIN | 2.708 | 2.708 | -3.409e-05 | 0.1354 | pass |
-| v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWR | 6.897 | 6.897 | -1.695e-05 | 0.3449 | pass |
+| v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWRIN | 2.708 | 2.708 | -6.494e-07 | 0.1354 | pass |
+| v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWR | 6.897 | 6.897 | 9.955e-08 | 0.3449 | pass |
 | v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWRIN | 2.708 | 2.708 | -2.16e-05 | 0.1354 | pass |
-| v3 | lsbuf_lh_isowell_tap_2 | A=1 | VPWR | 6.489 | 6.489 | -2.867e-05 | 0.3245 | pass |
+| v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWRIN | 2.708 | 2.708 | -6.494e-07 | 0.1354 | pass |
+| v3 | lsbuf_lh_isowell_tap_2 | A=1 | VPWR | 6.489 | 6.489 | -9.235e-07 | 0.3245 | pass |
 | v3 | lsbuf_lh_isowell_tap_2 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | lsbuf_lh_isowell_tap_2 | A=1 | LOWLVPWR | 2.708 | 2.708 | -3.409e-05 | 0.1354 | pass |
+| v3 | lsbuf_lh_isowell_tap_2 | A=1 | LOWLVPWR | 2.708 | 2.708 | -6.494e-07 | 0.1354 | pass |
 | v3 | lsbuf_lh_isowell_tap_2 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v3 | lsbuf_lh_isowell_tap_4 | A=1 | VPWR | 6.897 | 6.897 | -1.695e-05 | 0.3449 | pass |
+| v3 | lsbuf_lh_isowell_tap_4 | A=1 | VPWR | 6.897 | 6.897 | 9.955e-08 | 0.3449 | pass |
 | v3 | lsbuf_lh_isowell_tap_4 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | lsbuf_lh_isowell_tap_4 | A=1 | LOWLVPWR | 2.708 | 2.708 | -2.16e-05 | 0.1354 | pass |
+| v3 | lsbuf_lh_isowell_tap_4 | A=1 | LOWLVPWR | 2.708 | 2.708 | -6.494e-07 | 0.1354 | pass |
 | v3 | lsbuf_lh_isowell_tap_4 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v3 | lsbuf_lh_isowell_4 | A=1 | VPWR | 6.897 | 6.897 | -1.342e-06 | 0.3449 | pass |
+| v3 | lsbuf_lh_isowell_4 | A=1 | VPWR | 6.897 | 6.897 | 9.955e-08 | 0.3449 | pass |
 | v3 | lsbuf_lh_isowell_4 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | lsbuf_lh_isowell_4 | A=1 | LOWLVPWR | 2.708 | 2.708 | -3.409e-05 | 0.1354 | pass |
+| v3 | lsbuf_lh_isowell_4 | A=1 | LOWLVPWR | 2.708 | 2.708 | -6.494e-07 | 0.1354 | pass |
 | v3 | lsbuf_lh_isowell_4 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | isobufsrc_1 | A=1 SLEEP=1 | VPWR | 4.178 | 4.178 | -9.973e-07 | 0.2089 | pass |
+| v3 | isobufsrc_1 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | isobufsrc_1 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | isobufsrc_1 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | isobufsrc_2 | A=1 SLEEP=1 | VPWR | 4.303 | 4.303 | -2.509e-06 | 0.2152 | pass |
+| v3 | isobufsrc_2 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | isobufsrc_2 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | isobufsrc_2 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | isobufsrc_8 | A=1 SLEEP=1 | VPWR | 27.07 | 27.07 | -3.064e-06 | 1.353 | pass |
+| v3 | isobufsrc_8 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | isobufsrc_8 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | isobufsrc_8 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | isobufsrc_16 | A=1 SLEEP=1 | VPWR | 54.14 | 54.14 | -6.228e-06 | 2.707 | pass |
+| v3 | isobufsrc_16 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | isobufsrc_16 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | isobufsrc_16 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | inputiso0n_1 | A=1 SLEEP_B=1 | VPWR | 8.309 | 8.309 | 3.265e-08 | 0.4154 | pass |
+| v3 | inputiso0n_1 | A=1 SLEEP_B=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | inputiso0n_1 | A=1 SLEEP_B=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | inputiso0n_1 | A=1 SLEEP_B=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | inputiso0p_1 | A=1 SLEEP=1 | VPWR | 6.815 | 6.815 | -5.585e-07 | 0.3408 | pass |
+| v3 | inputiso0p_1 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | inputiso0p_1 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | inputiso0p_1 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | VPWR | 4.406 | 4.406 | -1.449e-06 | 0.2203 | pass |
+| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v4 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | clkinvkapwr_2 | A=0 | KAPWR | 0.1094 | 0.1094 | 1.183e-05 | 0.00547 | pass |
+| v4 | clkinvkapwr_2 | A=0 | KAPWR | 0.1094 | 0.1094 | 3.226e-08 | 0.00547 | pass |
 | v4 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | clkinvkapwr_2 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v4 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 11.01 | 11.01 | 2.428e-06 | 0.5503 | pass |
+| v4 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 11.01 | 11.01 | -9.978e-08 | 0.5503 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v4 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 0.3534 | 0.3534 | -1.265e-05 | 0.01767 | pass |
+| v4 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 0.3534 | 0.3534 | -8.979e-07 | 0.01767 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 3.208 | 3.208 | 2.018e-05 | 0.1604 | pass |
-| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 43.53 | 43.53 | -1.557e-05 | 2.176 | pass |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 3.208 | 3.208 | -3.958e-06 | 0.1604 | pass |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 43.53 | 43.53 | 2.913e-06 | 2.176 | pass |
 | v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | VPWR | 8.075 | 8.075 | 2.826e-07 | 0.4037 | pass |
+| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | VPWR | 8.075 | 8.075 | -3.829e-06 | 0.4037 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v4 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 6.286 | 6.286 | -2.226e-05 | 0.3143 | pass |
+| v4 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 6.286 | 6.286 | 9.484e-08 | 0.3143 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 0.05523 | 0.05528 | -4.549e-05 | 0.002764 | pass |
+| v4 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 0.05523 | 0.05523 | -3.989e-09 | 0.002762 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWR | 6.286 | 6.286 | -2.226e-05 | 0.3143 | pass |
+| v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWR | 6.286 | 6.286 | 9.484e-08 | 0.3143 | pass |
 | v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWRIN | 0.05523 | 0.05528 | -4.549e-05 | 0.002764 | pass |
-| v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWR | 9.067 | 9.067 | -1.041e-05 | 0.4534 | pass |
+| v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWRIN | 0.05523 | 0.05523 | -3.989e-09 | 0.002762 | pass |
+| v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWR | 9.067 | 9.067 | 6.512e-07 | 0.4534 | pass |
 | v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWRIN | 0.05523 | 0.05528 | -4.549e-05 | 0.002764 | pass |
-| v4 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWR | 14.48 | 14.48 | -2.342e-05 | 0.724 | pass |
+| v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | VPWRIN | 0.05523 | 0.05523 | -3.989e-09 | 0.002762 | pass |
+| v4 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWR | 14.48 | 14.48 | -8.536e-07 | 0.724 | pass |
 | v4 | lsbuf_lh_hl_isowell_tap_4 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | lsbuf_lh_hl_isowell_tap_4 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWRIN | 0.05523 | 0.05528 | -4.393e-05 | 0.002764 | pass |
-| v4 | lsbuf_lh_isowell_tap_2 | A=0 | VPWR | 9.067 | 9.067 | -1.041e-05 | 0.4534 | pass |
+| v4 | lsbuf_lh_hl_isowell_tap_4 | A=0 | VPWRIN | 0.05523 | 0.05523 | -3.989e-09 | 0.002762 | pass |
+| v4 | lsbuf_lh_isowell_tap_2 | A=0 | VPWR | 9.067 | 9.067 | 6.512e-07 | 0.4534 | pass |
 | v4 | lsbuf_lh_isowell_tap_2 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | lsbuf_lh_isowell_tap_2 | A=0 | LOWLVPWR | 0.05523 | 0.05528 | -4.549e-05 | 0.002764 | pass |
+| v4 | lsbuf_lh_isowell_tap_2 | A=0 | LOWLVPWR | 0.05523 | 0.05523 | -3.989e-09 | 0.002762 | pass |
 | v4 | lsbuf_lh_isowell_tap_2 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v4 | lsbuf_lh_isowell_tap_4 | A=0 | VPWR | 14.48 | 14.48 | -2.342e-05 | 0.724 | pass |
+| v4 | lsbuf_lh_isowell_tap_4 | A=0 | VPWR | 14.48 | 14.48 | -8.536e-07 | 0.724 | pass |
 | v4 | lsbuf_lh_isowell_tap_4 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | lsbuf_lh_isowell_tap_4 | A=0 | LOWLVPWR | 0.05523 | 0.05528 | -4.393e-05 | 0.002764 | pass |
+| v4 | lsbuf_lh_isowell_tap_4 | A=0 | LOWLVPWR | 0.05523 | 0.05523 | -3.989e-09 | 0.002762 | pass |
 | v4 | lsbuf_lh_isowell_tap_4 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v4 | lsbuf_lh_isowell_4 | A=0 | VPWR | 14.48 | 14.48 | -2.03e-05 | 0.724 | pass |
+| v4 | lsbuf_lh_isowell_4 | A=0 | VPWR | 14.48 | 14.48 | -8.536e-07 | 0.724 | pass |
 | v4 | lsbuf_lh_isowell_4 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | lsbuf_lh_isowell_4 | A=0 | LOWLVPWR | 0.05523 | 0.05528 | -4.549e-05 | 0.002764 | pass |
+| v4 | lsbuf_lh_isowell_4 | A=0 | LOWLVPWR | 0.05523 | 0.05523 | -3.989e-09 | 0.002762 | pass |
 | v4 | lsbuf_lh_isowell_4 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | isobufsrc_1 | A=0 SLEEP=1 | VPWR | 2.756 | 2.756 | 2.754e-07 | 0.1378 | pass |
+| v4 | isobufsrc_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | isobufsrc_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | isobufsrc_1 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | isobufsrc_2 | A=0 SLEEP=1 | VPWR | 5.456 | 5.456 | 1.938e-07 | 0.2728 | pass |
+| v4 | isobufsrc_2 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | isobufsrc_2 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | isobufsrc_2 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | isobufsrc_8 | A=0 SLEEP=1 | VPWR | 22.01 | 22.01 | 2.428e-06 | 1.1 | pass |
+| v4 | isobufsrc_8 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | isobufsrc_8 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | isobufsrc_8 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | isobufsrc_16 | A=0 SLEEP=1 | VPWR | 44.01 | 44.01 | -6.439e-06 | 2.201 | pass |
+| v4 | isobufsrc_16 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | isobufsrc_16 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | isobufsrc_16 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | inputiso0n_1 | A=0 SLEEP_B=1 | VPWR | 2.763 | 2.763 | 3.03e-07 | 0.1382 | pass |
+| v4 | inputiso0n_1 | A=0 SLEEP_B=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | inputiso0n_1 | A=0 SLEEP_B=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | inputiso0n_1 | A=0 SLEEP_B=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | inputiso0p_1 | A=0 SLEEP=1 | VPWR | 6.765 | 6.765 | -5.68e-06 | 0.3383 | pass |
+| v4 | inputiso0p_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | inputiso0p_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | inputiso0p_1 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | inputiso1n_1 | A=0 SLEEP_B=1 | VPWR | 6.87 | 6.87 | 1.545e-07 | 0.3435 | pass |
+| v4 | inputiso1n_1 | A=0 SLEEP_B=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | inputiso1n_1 | A=0 SLEEP_B=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | inputiso1n_1 | A=0 SLEEP_B=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v5 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | clkinvkapwr_2 | A=1 | KAPWR | 8.121 | 8.121 | -5.158e-07 | 0.4061 | pass |
+| v5 | clkinvkapwr_2 | A=1 | KAPWR | 8.121 | 8.121 | 3.484e-07 | 0.4061 | pass |
 | v5 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | clkinvkapwr_2 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v5 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 4.341 | 4.341 | -2.645e-05 | 0.217 | pass |
+| v5 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 4.341 | 4.341 | 5.387e-08 | 0.217 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v5 | inputiso1p_1 | A=1 SLEEP=0 | VPWR | 4.257 | 4.257 | -1.181e-05 | 0.2129 | pass |
+| v5 | inputiso1p_1 | A=1 SLEEP=0 | VPWR | 4.257 | 4.257 | -2.991e-08 | 0.2129 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWR | 11.03 | 11.03 | 3.549e-05 | 0.5516 | pass |
-| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | KAPWR | 43.53 | 43.53 | -1.088e-05 | 2.176 | pass |
+| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWR | 11.03 | 11.03 | -8.653e-07 | 0.5516 | pass |
+| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | KAPWR | 43.53 | 43.53 | 2.901e-06 | 2.176 | pass |
 | v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | VPWR | 7.177 | 7.177 | -1.041e-05 | 0.3589 | pass |
+| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | VPWR | 7.177 | 7.177 | -1.009e-06 | 0.3589 | pass |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v5 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 6.286 | 6.286 | -2.537e-05 | 0.3143 | pass |
+| v5 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 6.286 | 6.286 | -1.045e-07 | 0.3143 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 2.708 | 2.708 | -3.409e-05 | 0.1354 | pass |
+| v5 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 2.708 | 2.708 | -6.494e-07 | 0.1354 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWR | 6.286 | 6.286 | -2.537e-05 | 0.3143 | pass |
+| v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWR | 6.286 | 6.286 | -1.045e-07 | 0.3143 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWRIN | 2.708 | 2.708 | -3.409e-05 | 0.1354 | pass |
-| v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWR | 6.489 | 6.489 | -2.867e-05 | 0.3245 | pass |
+| v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWRIN | 2.708 | 2.708 | -6.494e-07 | 0.1354 | pass |
+| v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWR | 6.489 | 6.489 | -9.235e-07 | 0.3245 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWRIN | 2.708 | 2.708 | -3.409e-05 | 0.1354 | pass |
-| v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWR | 6.897 | 6.897 | -1.695e-05 | 0.3449 | pass |
+| v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWRIN | 2.708 | 2.708 | -6.494e-07 | 0.1354 | pass |
+| v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWR | 6.897 | 6.897 | 9.955e-08 | 0.3449 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWRIN | 2.708 | 2.708 | -2.16e-05 | 0.1354 | pass |
-| v5 | lsbuf_lh_isowell_tap_2 | A=1 | VPWR | 6.489 | 6.489 | -2.867e-05 | 0.3245 | pass |
+| v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWRIN | 2.708 | 2.708 | -6.494e-07 | 0.1354 | pass |
+| v5 | lsbuf_lh_isowell_tap_2 | A=1 | VPWR | 6.489 | 6.489 | -9.235e-07 | 0.3245 | pass |
 | v5 | lsbuf_lh_isowell_tap_2 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | lsbuf_lh_isowell_tap_2 | A=1 | LOWLVPWR | 2.708 | 2.708 | -3.409e-05 | 0.1354 | pass |
+| v5 | lsbuf_lh_isowell_tap_2 | A=1 | LOWLVPWR | 2.708 | 2.708 | -6.494e-07 | 0.1354 | pass |
 | v5 | lsbuf_lh_isowell_tap_2 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v5 | lsbuf_lh_isowell_tap_4 | A=1 | VPWR | 6.897 | 6.897 | -1.695e-05 | 0.3449 | pass |
+| v5 | lsbuf_lh_isowell_tap_4 | A=1 | VPWR | 6.897 | 6.897 | 9.955e-08 | 0.3449 | pass |
 | v5 | lsbuf_lh_isowell_tap_4 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | lsbuf_lh_isowell_tap_4 | A=1 | LOWLVPWR | 2.708 | 2.708 | -2.16e-05 | 0.1354 | pass |
+| v5 | lsbuf_lh_isowell_tap_4 | A=1 | LOWLVPWR | 2.708 | 2.708 | -6.494e-07 | 0.1354 | pass |
 | v5 | lsbuf_lh_isowell_tap_4 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v5 | lsbuf_lh_isowell_4 | A=1 | VPWR | 6.897 | 6.897 | -1.342e-06 | 0.3449 | pass |
+| v5 | lsbuf_lh_isowell_4 | A=1 | VPWR | 6.897 | 6.897 | 9.955e-08 | 0.3449 | pass |
 | v5 | lsbuf_lh_isowell_4 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | lsbuf_lh_isowell_4 | A=1 | LOWLVPWR | 2.708 | 2.708 | -3.409e-05 | 0.1354 | pass |
+| v5 | lsbuf_lh_isowell_4 | A=1 | LOWLVPWR | 2.708 | 2.708 | -6.494e-07 | 0.1354 | pass |
 | v5 | lsbuf_lh_isowell_4 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | isobufsrc_1 | A=1 SLEEP=0 | VPWR | 4.461 | 4.461 | -5.767e-07 | 0.223 | pass |
+| v5 | isobufsrc_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | isobufsrc_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | isobufsrc_1 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | isobufsrc_2 | A=1 SLEEP=0 | VPWR | 4.869 | 4.869 | -1.121e-07 | 0.2435 | pass |
+| v5 | isobufsrc_2 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | isobufsrc_2 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | isobufsrc_2 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | isobufsrc_8 | A=1 SLEEP=0 | VPWR | 8.68 | 8.68 | -9.262e-07 | 0.434 | pass |
+| v5 | isobufsrc_8 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | isobufsrc_8 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | isobufsrc_8 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | isobufsrc_16 | A=1 SLEEP=0 | VPWR | 17.36 | 17.36 | -3.532e-06 | 0.868 | pass |
+| v5 | isobufsrc_16 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | isobufsrc_16 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | isobufsrc_16 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | inputiso0n_1 | A=1 SLEEP_B=0 | VPWR | 2.75 | 2.75 | -2.973e-07 | 0.1375 | pass |
+| v5 | inputiso0n_1 | A=1 SLEEP_B=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | inputiso0n_1 | A=1 SLEEP_B=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | inputiso0n_1 | A=1 SLEEP_B=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | inputiso0p_1 | A=1 SLEEP=0 | VPWR | 8.364 | 8.364 | -3.363e-07 | 0.4182 | pass |
+| v5 | inputiso0p_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | inputiso0p_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | inputiso0p_1 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | inputiso1n_1 | A=1 SLEEP_B=0 | VPWR | 4.309 | 4.309 | -9.609e-08 | 0.2155 | pass |
+| v5 | inputiso1n_1 | A=1 SLEEP_B=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | inputiso1n_1 | A=1 SLEEP_B=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | inputiso1n_1 | A=1 SLEEP_B=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 
 ## Rail views against the states' booking
 
@@ -520,6 +772,34 @@ report_power on the combined characterisation library as written, held to the sa
 | v0 | lsbuf_lh_isowell_4 | A=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v0 | lsbuf_lh_isowell_4 | A=0 | LOWLVPWR | 0.05523 | 0.05523 | -3.99e-09 | 0.002762 | pass |
 | v0 | lsbuf_lh_isowell_4 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | isobufsrc_1 | A=0 SLEEP=0 | VPWR | 2.763 | 2.763 | -1.6e-07 | 0.1381 | pass |
+| v0 | isobufsrc_1 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | isobufsrc_1 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | isobufsrc_1 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | isobufsrc_2 | A=0 SLEEP=0 | VPWR | 5.469 | 5.469 | 4.23e-07 | 0.2734 | pass |
+| v0 | isobufsrc_2 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | isobufsrc_2 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | isobufsrc_2 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | isobufsrc_8 | A=0 SLEEP=0 | VPWR | 1.406 | 1.406 | 3.75e-07 | 0.07031 | pass |
+| v0 | isobufsrc_8 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | isobufsrc_8 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | isobufsrc_8 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | isobufsrc_16 | A=0 SLEEP=0 | VPWR | 2.811 | 2.811 | 1.96e-07 | 0.1405 | pass |
+| v0 | isobufsrc_16 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | isobufsrc_16 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | isobufsrc_16 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | inputiso0n_1 | A=0 SLEEP_B=0 | VPWR | 2.713 | 2.713 | -2.27e-07 | 0.1357 | pass |
+| v0 | inputiso0n_1 | A=0 SLEEP_B=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | inputiso0n_1 | A=0 SLEEP_B=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | inputiso0n_1 | A=0 SLEEP_B=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | inputiso0p_1 | A=0 SLEEP=0 | VPWR | 2.805 | 2.805 | -3.56e-07 | 0.1403 | pass |
+| v0 | inputiso0p_1 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | inputiso0p_1 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | inputiso0p_1 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | inputiso1n_1 | A=0 SLEEP_B=0 | VPWR | 4.313 | 4.313 | -3.53e-07 | 0.2156 | pass |
+| v0 | inputiso1n_1 | A=0 SLEEP_B=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | inputiso1n_1 | A=0 SLEEP_B=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | inputiso1n_1 | A=0 SLEEP_B=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | clkinvkapwr_2 | A=1 | KAPWR | 8.121 | 8.121 | 3.48e-07 | 0.4061 | pass |
 | v1 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
@@ -568,6 +848,34 @@ report_power on the combined characterisation library as written, held to the sa
 | v1 | lsbuf_lh_isowell_4 | A=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | lsbuf_lh_isowell_4 | A=1 | LOWLVPWR | 2.708 | 2.708 | -6.49e-07 | 0.1354 | pass |
 | v1 | lsbuf_lh_isowell_4 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | isobufsrc_1 | A=0 SLEEP=1 | VPWR | 2.756 | 2.756 | 2.99e-07 | 0.1378 | pass |
+| v1 | isobufsrc_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | isobufsrc_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | isobufsrc_1 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | isobufsrc_2 | A=0 SLEEP=1 | VPWR | 5.456 | 5.456 | 2.71e-07 | 0.2728 | pass |
+| v1 | isobufsrc_2 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | isobufsrc_2 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | isobufsrc_2 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | isobufsrc_8 | A=0 SLEEP=1 | VPWR | 22.01 | 22.01 | 2.22e-06 | 1.1 | pass |
+| v1 | isobufsrc_8 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | isobufsrc_8 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | isobufsrc_8 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | isobufsrc_16 | A=0 SLEEP=1 | VPWR | 44.01 | 44.01 | -6.42e-06 | 2.201 | pass |
+| v1 | isobufsrc_16 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | isobufsrc_16 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | isobufsrc_16 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | inputiso0n_1 | A=0 SLEEP_B=1 | VPWR | 2.763 | 2.763 | 3.03e-07 | 0.1382 | pass |
+| v1 | inputiso0n_1 | A=0 SLEEP_B=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | inputiso0n_1 | A=0 SLEEP_B=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | inputiso0n_1 | A=0 SLEEP_B=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | inputiso0p_1 | A=0 SLEEP=1 | VPWR | 6.765 | 6.765 | -2.02e-07 | 0.3383 | pass |
+| v1 | inputiso0p_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | inputiso0p_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | inputiso0p_1 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | inputiso1n_1 | A=0 SLEEP_B=1 | VPWR | 6.87 | 6.87 | 1.55e-07 | 0.3435 | pass |
+| v1 | inputiso1n_1 | A=0 SLEEP_B=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | inputiso1n_1 | A=0 SLEEP_B=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | inputiso1n_1 | A=0 SLEEP_B=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | clkinvkapwr_2 | A=0 | KAPWR | 0.1094 | 0.1094 | 3.23e-08 | 0.00547 | pass |
 | v2 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
@@ -616,6 +924,34 @@ report_power on the combined characterisation library as written, held to the sa
 | v2 | lsbuf_lh_isowell_4 | A=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | lsbuf_lh_isowell_4 | A=0 | LOWLVPWR | 0.05523 | 0.05523 | -3.99e-09 | 0.002762 | pass |
 | v2 | lsbuf_lh_isowell_4 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | isobufsrc_1 | A=1 SLEEP=0 | VPWR | 4.461 | 4.461 | -5.77e-07 | 0.223 | pass |
+| v2 | isobufsrc_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | isobufsrc_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | isobufsrc_1 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | isobufsrc_2 | A=1 SLEEP=0 | VPWR | 4.869 | 4.869 | -1.12e-07 | 0.2435 | pass |
+| v2 | isobufsrc_2 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | isobufsrc_2 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | isobufsrc_2 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | isobufsrc_8 | A=1 SLEEP=0 | VPWR | 8.68 | 8.68 | -9.26e-07 | 0.434 | pass |
+| v2 | isobufsrc_8 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | isobufsrc_8 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | isobufsrc_8 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | isobufsrc_16 | A=1 SLEEP=0 | VPWR | 17.36 | 17.36 | -3.53e-06 | 0.868 | pass |
+| v2 | isobufsrc_16 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | isobufsrc_16 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | isobufsrc_16 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | inputiso0n_1 | A=1 SLEEP_B=0 | VPWR | 2.75 | 2.75 | -3.59e-07 | 0.1375 | pass |
+| v2 | inputiso0n_1 | A=1 SLEEP_B=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | inputiso0n_1 | A=1 SLEEP_B=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | inputiso0n_1 | A=1 SLEEP_B=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | inputiso0p_1 | A=1 SLEEP=0 | VPWR | 8.364 | 8.364 | -3.36e-07 | 0.4182 | pass |
+| v2 | inputiso0p_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | inputiso0p_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | inputiso0p_1 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | VPWR | 4.309 | 4.309 | -7.1e-08 | 0.2155 | pass |
+| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | clkinvkapwr_2 | A=1 | KAPWR | 8.121 | 8.121 | 3.48e-07 | 0.4061 | pass |
 | v3 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
@@ -664,6 +1000,34 @@ report_power on the combined characterisation library as written, held to the sa
 | v3 | lsbuf_lh_isowell_4 | A=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | lsbuf_lh_isowell_4 | A=1 | LOWLVPWR | 2.708 | 2.708 | -6.49e-07 | 0.1354 | pass |
 | v3 | lsbuf_lh_isowell_4 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | isobufsrc_1 | A=1 SLEEP=1 | VPWR | 4.178 | 4.178 | 1.15e-07 | 0.2089 | pass |
+| v3 | isobufsrc_1 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | isobufsrc_1 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | isobufsrc_1 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | isobufsrc_2 | A=1 SLEEP=1 | VPWR | 4.303 | 4.303 | -1.22e-07 | 0.2152 | pass |
+| v3 | isobufsrc_2 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | isobufsrc_2 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | isobufsrc_2 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | isobufsrc_8 | A=1 SLEEP=1 | VPWR | 27.07 | 27.07 | -3.06e-06 | 1.353 | pass |
+| v3 | isobufsrc_8 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | isobufsrc_8 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | isobufsrc_8 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | isobufsrc_16 | A=1 SLEEP=1 | VPWR | 54.14 | 54.14 | -6.23e-06 | 2.707 | pass |
+| v3 | isobufsrc_16 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | isobufsrc_16 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | isobufsrc_16 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | inputiso0n_1 | A=1 SLEEP_B=1 | VPWR | 8.309 | 8.309 | 3.3e-08 | 0.4154 | pass |
+| v3 | inputiso0n_1 | A=1 SLEEP_B=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | inputiso0n_1 | A=1 SLEEP_B=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | inputiso0n_1 | A=1 SLEEP_B=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | inputiso0p_1 | A=1 SLEEP=1 | VPWR | 6.815 | 6.815 | -5.59e-07 | 0.3408 | pass |
+| v3 | inputiso0p_1 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | inputiso0p_1 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | inputiso0p_1 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | VPWR | 4.406 | 4.406 | 2.07e-07 | 0.2203 | pass |
+| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | clkinvkapwr_2 | A=0 | KAPWR | 0.1094 | 0.1094 | 3.23e-08 | 0.00547 | pass |
 | v4 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
@@ -712,6 +1076,34 @@ report_power on the combined characterisation library as written, held to the sa
 | v4 | lsbuf_lh_isowell_4 | A=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | lsbuf_lh_isowell_4 | A=0 | LOWLVPWR | 0.05523 | 0.05523 | -3.99e-09 | 0.002762 | pass |
 | v4 | lsbuf_lh_isowell_4 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | isobufsrc_1 | A=0 SLEEP=1 | VPWR | 2.756 | 2.756 | 2.99e-07 | 0.1378 | pass |
+| v4 | isobufsrc_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | isobufsrc_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | isobufsrc_1 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | isobufsrc_2 | A=0 SLEEP=1 | VPWR | 5.456 | 5.456 | 2.71e-07 | 0.2728 | pass |
+| v4 | isobufsrc_2 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | isobufsrc_2 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | isobufsrc_2 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | isobufsrc_8 | A=0 SLEEP=1 | VPWR | 22.01 | 22.01 | 2.22e-06 | 1.1 | pass |
+| v4 | isobufsrc_8 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | isobufsrc_8 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | isobufsrc_8 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | isobufsrc_16 | A=0 SLEEP=1 | VPWR | 44.01 | 44.01 | -6.42e-06 | 2.201 | pass |
+| v4 | isobufsrc_16 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | isobufsrc_16 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | isobufsrc_16 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | inputiso0n_1 | A=0 SLEEP_B=1 | VPWR | 2.763 | 2.763 | 3.03e-07 | 0.1382 | pass |
+| v4 | inputiso0n_1 | A=0 SLEEP_B=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | inputiso0n_1 | A=0 SLEEP_B=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | inputiso0n_1 | A=0 SLEEP_B=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | inputiso0p_1 | A=0 SLEEP=1 | VPWR | 6.765 | 6.765 | -2.02e-07 | 0.3383 | pass |
+| v4 | inputiso0p_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | inputiso0p_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | inputiso0p_1 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | inputiso1n_1 | A=0 SLEEP_B=1 | VPWR | 6.87 | 6.87 | 1.55e-07 | 0.3435 | pass |
+| v4 | inputiso1n_1 | A=0 SLEEP_B=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | inputiso1n_1 | A=0 SLEEP_B=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | inputiso1n_1 | A=0 SLEEP_B=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | clkinvkapwr_2 | A=1 | KAPWR | 8.121 | 8.121 | 3.48e-07 | 0.4061 | pass |
 | v5 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
@@ -760,12 +1152,40 @@ report_power on the combined characterisation library as written, held to the sa
 | v5 | lsbuf_lh_isowell_4 | A=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | lsbuf_lh_isowell_4 | A=1 | LOWLVPWR | 2.708 | 2.708 | -6.49e-07 | 0.1354 | pass |
 | v5 | lsbuf_lh_isowell_4 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | isobufsrc_1 | A=1 SLEEP=0 | VPWR | 4.461 | 4.461 | -5.77e-07 | 0.223 | pass |
+| v5 | isobufsrc_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | isobufsrc_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | isobufsrc_1 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | isobufsrc_2 | A=1 SLEEP=0 | VPWR | 4.869 | 4.869 | -1.12e-07 | 0.2435 | pass |
+| v5 | isobufsrc_2 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | isobufsrc_2 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | isobufsrc_2 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | isobufsrc_8 | A=1 SLEEP=0 | VPWR | 8.68 | 8.68 | -9.26e-07 | 0.434 | pass |
+| v5 | isobufsrc_8 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | isobufsrc_8 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | isobufsrc_8 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | isobufsrc_16 | A=1 SLEEP=0 | VPWR | 17.36 | 17.36 | -3.53e-06 | 0.868 | pass |
+| v5 | isobufsrc_16 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | isobufsrc_16 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | isobufsrc_16 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | inputiso0n_1 | A=1 SLEEP_B=0 | VPWR | 2.75 | 2.75 | -3.59e-07 | 0.1375 | pass |
+| v5 | inputiso0n_1 | A=1 SLEEP_B=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | inputiso0n_1 | A=1 SLEEP_B=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | inputiso0n_1 | A=1 SLEEP_B=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | inputiso0p_1 | A=1 SLEEP=0 | VPWR | 8.364 | 8.364 | -3.36e-07 | 0.4182 | pass |
+| v5 | inputiso0p_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | inputiso0p_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | inputiso0p_1 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | inputiso1n_1 | A=1 SLEEP_B=0 | VPWR | 4.309 | 4.309 | -7.1e-08 | 0.2155 | pass |
+| v5 | inputiso1n_1 | A=1 SLEEP_B=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | inputiso1n_1 | A=1 SLEEP_B=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | inputiso1n_1 | A=1 SLEEP_B=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 
 ## Worst cases
 
-- Instance: v1 isobufsrckapwr_16 (A=1 SLEEP=1) total against the reference: STA 46.74 pW, SPICE 46.73 pW, error 0.003457 pW against 2.337 pW.
-- Unmodified library: v3 isobufsrc_4 (A=1 SLEEP=1) unmodified against the reference: STA 3.208 pW, SPICE 3.207 pW, error 0.0002323 pW against 1 pW.
-- View against the reference: v0 lsbuf_lh_isowell_tap_1 (A=0) LOWLVPWR against the reference: STA 0.05523 pW, SPICE 0.05528 pW, error -4.549e-05 pW against 0.002764 pW.
+- Instance: v3 isobufsrc_8 (A=1 SLEEP=1) total against the reference: STA 27.07 pW, SPICE 27.07 pW, error 0.002535 pW against 1.353 pW.
+- Unmodified library: v3 isobufsrc_8 (A=1 SLEEP=1) unmodified against the reference: STA 27.07 pW, SPICE 27.07 pW, error 0.002535 pW against 1.353 pW.
+- View against the reference: v0 isobufsrc_16 (A=0 SLEEP=0) VPWR against the reference: STA 2.811 pW, SPICE 2.811 pW, error -1.585e-05 pW against 0.1405 pW.
 - View against the states' booking: v0 clkinvkapwr_2 (A=0) KAPWR against the states' booking: STA 0.1094 pW, SPICE 0.1094 pW, error 3.23e-08 pW against 0.00547 pW.
 
 ## Below the instance floor
@@ -793,6 +1213,13 @@ report_power on the combined characterisation library, unmodified, against the r
 | v0 | lsbuf_lh_isowell_tap_2 | A=0 | 9.122 | 9.122 | -5.196e-07 | 0 |
 | v0 | lsbuf_lh_isowell_tap_4 | A=0 | 14.54 | 14.54 | 9.852e-07 | 0 |
 | v0 | lsbuf_lh_isowell_4 | A=0 | 14.54 | 14.54 | 9.852e-07 | 0 |
+| v0 | isobufsrc_1 | A=0 SLEEP=0 | 2.763 | 2.763 | 1.597e-07 | 0 |
+| v0 | isobufsrc_2 | A=0 SLEEP=0 | 5.469 | 5.469 | -4.232e-07 | 0 |
+| v0 | isobufsrc_8 | A=0 SLEEP=0 | 1.406 | 1.406 | -0.000123 | 0 |
+| v0 | isobufsrc_16 | A=0 SLEEP=0 | 2.811 | 2.811 | -5.331e-05 | 0 |
+| v0 | inputiso0n_1 | A=0 SLEEP_B=0 | 2.713 | 2.713 | 2.321e-07 | 0 |
+| v0 | inputiso0p_1 | A=0 SLEEP=0 | 2.805 | 2.805 | 4.895e-07 | 0 |
+| v0 | inputiso1n_1 | A=0 SLEEP_B=0 | 4.313 | 4.313 | 3.527e-07 | 0 |
 | v1 | clkinvkapwr_2 | A=1 | 4.115 | 8.121 | 4.006 | 8.121 |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | 11.01 | 11.01 | -6.906e-06 | 0 |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | 4.257 | 4.257 | 2.991e-08 | 0 |
@@ -805,6 +1232,13 @@ report_power on the combined characterisation library, unmodified, against the r
 | v1 | lsbuf_lh_isowell_tap_2 | A=1 | 9.197 | 9.197 | 1.133e-06 | 0 |
 | v1 | lsbuf_lh_isowell_tap_4 | A=1 | 9.605 | 9.605 | 5.598e-07 | 0 |
 | v1 | lsbuf_lh_isowell_4 | A=1 | 9.605 | 9.605 | 5.598e-07 | 0 |
+| v1 | isobufsrc_1 | A=0 SLEEP=1 | 2.756 | 2.756 | -2.534e-06 | 0 |
+| v1 | isobufsrc_2 | A=0 SLEEP=1 | 5.456 | 5.456 | 2.591e-06 | 0 |
+| v1 | isobufsrc_8 | A=0 SLEEP=1 | 22.01 | 22.01 | -0.0005989 | 0 |
+| v1 | isobufsrc_16 | A=0 SLEEP=1 | 44.01 | 44.01 | -0.0005577 | 0 |
+| v1 | inputiso0n_1 | A=0 SLEEP_B=1 | 2.763 | 2.763 | -3.03e-07 | 0 |
+| v1 | inputiso0p_1 | A=0 SLEEP=1 | 6.765 | 6.765 | 9.735e-07 | 0 |
+| v1 | inputiso1n_1 | A=0 SLEEP_B=1 | 6.87 | 6.87 | -1.545e-07 | 0 |
 | v2 | clkinvkapwr_2 | A=0 | 4.115 | 0.1094 | -4.006 | 0.1094 |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | 4.341 | 4.341 | -5.387e-08 | 0 |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | 0.3534 | 0.3534 | 7.388e-07 | 0 |
@@ -817,6 +1251,13 @@ report_power on the combined characterisation library, unmodified, against the r
 | v2 | lsbuf_lh_isowell_tap_2 | A=0 | 9.122 | 9.122 | -5.196e-07 | 0 |
 | v2 | lsbuf_lh_isowell_tap_4 | A=0 | 14.54 | 14.54 | 9.852e-07 | 0 |
 | v2 | lsbuf_lh_isowell_4 | A=0 | 14.54 | 14.54 | 9.852e-07 | 0 |
+| v2 | isobufsrc_1 | A=1 SLEEP=0 | 4.461 | 4.461 | 5.767e-07 | 0 |
+| v2 | isobufsrc_2 | A=1 SLEEP=0 | 4.869 | 4.869 | 1.121e-07 | 0 |
+| v2 | isobufsrc_8 | A=1 SLEEP=0 | 8.68 | 8.68 | 9.262e-07 | 0 |
+| v2 | isobufsrc_16 | A=1 SLEEP=0 | 17.36 | 17.36 | 3.532e-06 | 0 |
+| v2 | inputiso0n_1 | A=1 SLEEP_B=0 | 2.75 | 2.75 | 2.674e-07 | 0 |
+| v2 | inputiso0p_1 | A=1 SLEEP=0 | 8.364 | 8.364 | 3.363e-07 | 0 |
+| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 4.309 | 4.309 | -1.251e-07 | 0 |
 | v3 | clkinvkapwr_2 | A=1 | 4.115 | 8.121 | 4.006 | 8.121 |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | 3.208 | 3.207 | -0.0002323 | 0 |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | 2.817 | 2.817 | 2.357e-07 | 0 |
@@ -829,6 +1270,13 @@ report_power on the combined characterisation library, unmodified, against the r
 | v3 | lsbuf_lh_isowell_tap_2 | A=1 | 9.197 | 9.197 | 1.133e-06 | 0 |
 | v3 | lsbuf_lh_isowell_tap_4 | A=1 | 9.605 | 9.605 | 5.598e-07 | 0 |
 | v3 | lsbuf_lh_isowell_4 | A=1 | 9.605 | 9.605 | 5.598e-07 | 0 |
+| v3 | isobufsrc_1 | A=1 SLEEP=1 | 4.178 | 4.178 | 7.931e-07 | 0 |
+| v3 | isobufsrc_2 | A=1 SLEEP=1 | 4.303 | 4.303 | 2.442e-06 | 0 |
+| v3 | isobufsrc_8 | A=1 SLEEP=1 | 27.07 | 27.07 | -0.002535 | 0 |
+| v3 | isobufsrc_16 | A=1 SLEEP=1 | 54.14 | 54.13 | -0.001284 | 0 |
+| v3 | inputiso0n_1 | A=1 SLEEP_B=1 | 8.309 | 8.309 | -3.265e-08 | 0 |
+| v3 | inputiso0p_1 | A=1 SLEEP=1 | 6.815 | 6.815 | 5.585e-07 | 0 |
+| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 4.406 | 4.406 | 1.488e-06 | 0 |
 | v4 | clkinvkapwr_2 | A=0 | 4.115 | 0.1094 | -4.006 | 0.1094 |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | 11.01 | 11.01 | -6.906e-06 | 0 |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | 0.3534 | 0.3534 | 7.388e-07 | 0 |
@@ -841,6 +1289,13 @@ report_power on the combined characterisation library, unmodified, against the r
 | v4 | lsbuf_lh_isowell_tap_2 | A=0 | 9.122 | 9.122 | -5.196e-07 | 0 |
 | v4 | lsbuf_lh_isowell_tap_4 | A=0 | 14.54 | 14.54 | 9.852e-07 | 0 |
 | v4 | lsbuf_lh_isowell_4 | A=0 | 14.54 | 14.54 | 9.852e-07 | 0 |
+| v4 | isobufsrc_1 | A=0 SLEEP=1 | 2.756 | 2.756 | -2.534e-06 | 0 |
+| v4 | isobufsrc_2 | A=0 SLEEP=1 | 5.456 | 5.456 | 2.591e-06 | 0 |
+| v4 | isobufsrc_8 | A=0 SLEEP=1 | 22.01 | 22.01 | -0.0005989 | 0 |
+| v4 | isobufsrc_16 | A=0 SLEEP=1 | 44.01 | 44.01 | -0.0005577 | 0 |
+| v4 | inputiso0n_1 | A=0 SLEEP_B=1 | 2.763 | 2.763 | -3.03e-07 | 0 |
+| v4 | inputiso0p_1 | A=0 SLEEP=1 | 6.765 | 6.765 | 9.735e-07 | 0 |
+| v4 | inputiso1n_1 | A=0 SLEEP_B=1 | 6.87 | 6.87 | -1.545e-07 | 0 |
 | v5 | clkinvkapwr_2 | A=1 | 4.115 | 8.121 | 4.006 | 8.121 |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | 4.341 | 4.341 | -5.387e-08 | 0 |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | 4.257 | 4.257 | 2.991e-08 | 0 |
@@ -853,3 +1308,10 @@ report_power on the combined characterisation library, unmodified, against the r
 | v5 | lsbuf_lh_isowell_tap_2 | A=1 | 9.197 | 9.197 | 1.133e-06 | 0 |
 | v5 | lsbuf_lh_isowell_tap_4 | A=1 | 9.605 | 9.605 | 5.598e-07 | 0 |
 | v5 | lsbuf_lh_isowell_4 | A=1 | 9.605 | 9.605 | 5.598e-07 | 0 |
+| v5 | isobufsrc_1 | A=1 SLEEP=0 | 4.461 | 4.461 | 5.767e-07 | 0 |
+| v5 | isobufsrc_2 | A=1 SLEEP=0 | 4.869 | 4.869 | 1.121e-07 | 0 |
+| v5 | isobufsrc_8 | A=1 SLEEP=0 | 8.68 | 8.68 | 9.262e-07 | 0 |
+| v5 | isobufsrc_16 | A=1 SLEEP=0 | 17.36 | 17.36 | 3.532e-06 | 0 |
+| v5 | inputiso0n_1 | A=1 SLEEP_B=0 | 2.75 | 2.75 | 2.674e-07 | 0 |
+| v5 | inputiso0p_1 | A=1 SLEEP=0 | 8.364 | 8.364 | 3.363e-07 | 0 |
+| v5 | inputiso1n_1 | A=1 SLEEP_B=0 | 4.309 | 4.309 | -1.251e-07 | 0 |

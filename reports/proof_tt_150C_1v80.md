@@ -1,6 +1,6 @@
 # Proof at tt_150C_1v80, model extrapolation
 
-Run: `utdrip proof, 2026-12-20 17:33 UTC`
+Run: `utdrip proof, 2026-12-20 19:44 UTC`
 
 OpenSTA reads the characterisation library and one rail view per supply pin, applies each vector of proof/hot_vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/hot_cells.v. The reference is a separate ngspice session for each cell of each vector, built by the proof from the same netlist and build/extracted, with node 0 at ground and one source per pin. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views must meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
 
@@ -18,7 +18,7 @@ OpenSTA reads the characterisation library and one rail view per supply pin, app
 | reltol | 0.0001 |
 | vntol | 1e-06 |
 | abstol | 1e-17 |
-| itl1 | 500 |
+| itl1 | 20000 |
 | itl2 | 2000 |
 | hold_ohms | 1000 |
 | release_steps | 16 |
@@ -28,7 +28,7 @@ OpenSTA reads the characterisation library and one rail view per supply pin, app
 | gmin | 1e-18 |
 
 36 of 36 sessions converged and held every output at its level.
-The largest difference between the device bulk currents and I(VPB) was -6e-15 A (I(VPB) 4.273e-10 A), and between the supply side and the ground side 0.698 pW (ground side 7015 pW).
+The largest difference between the device bulk currents and I(VPB) was -5.8e-21 A (I(VPB) 1.991e-10 A), and between the supply side and the ground side 0.687 pW (ground side 7015 pW).
 
 ## Instances
 
@@ -107,113 +107,113 @@ report_power on the combined characterisation library as written, held to the sa
 | vector | instance | state | view | STA | reference | error | allowed | verdict |
 | --- | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
 | v0 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | clkinvkapwr_2 | A=0 | KAPWR | 146.5 | 146.5 | -1.145e-06 | 7.326 | pass |
+| v0 | clkinvkapwr_2 | A=0 | KAPWR | 146.5 | 146.5 | 1.753e-06 | 7.326 | pass |
 | v0 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | isobufsrc_4 | A=0 SLEEP=0 | VPWR | 1435 | 1435 | -9.793e-05 | 71.77 | pass |
+| v0 | isobufsrc_4 | A=0 SLEEP=0 | VPWR | 1435 | 1435 | -0.0001163 | 71.77 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | inputiso1p_1 | A=1 SLEEP=1 | VPWR | 315.8 | 315.8 | -4.964e-05 | 15.79 | pass |
+| v0 | inputiso1p_1 | A=1 SLEEP=1 | VPWR | 315.8 | 315.8 | -4.121e-05 | 15.79 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | VPWR | 696 | 696 | 1.312e-05 | 34.8 | pass |
-| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | KAPWR | 5217 | 5217 | -0.0009368 | 260.8 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | VPWR | 696 | 696 | 7.907e-06 | 34.8 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | KAPWR | 5217 | 5217 | -0.0008375 | 260.8 | pass |
 | v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | VPWR | 1408 | 1408 | -0.0001837 | 70.42 | pass |
+| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | VPWR | 1408 | 1408 | -0.0001846 | 70.42 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 1556 | 1556 | -0.0004126 | 77.81 | pass |
+| v0 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 1556 | 1556 | -0.0004182 | 77.81 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 114.5 | 114.5 | -4.55e-05 | 5.726 | pass |
+| v0 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 114.5 | 114.5 | 2.838e-05 | 5.726 | pass |
 | v1 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | clkinvkapwr_2 | A=1 | KAPWR | 1030 | 1030 | -0.0005378 | 51.48 | pass |
+| v1 | clkinvkapwr_2 | A=1 | KAPWR | 1030 | 1030 | -0.0005359 | 51.48 | pass |
 | v1 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 696 | 696 | 6.601e-06 | 34.8 | pass |
+| v1 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 696 | 696 | 7.859e-06 | 34.8 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | inputiso1p_1 | A=1 SLEEP=0 | VPWR | 347.5 | 347.5 | -4.634e-05 | 17.38 | pass |
+| v1 | inputiso1p_1 | A=1 SLEEP=0 | VPWR | 347.5 | 347.5 | -4.892e-05 | 17.38 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 1798 | 1798 | -6.41e-06 | 89.92 | pass |
-| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 5217 | 5217 | -0.0002856 | 260.8 | pass |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 1798 | 1798 | -8.514e-06 | 89.92 | pass |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 5217 | 5217 | -0.0001861 | 260.8 | pass |
 | v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | VPWR | 1026 | 1026 | -0.0005255 | 51.32 | pass |
+| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | VPWR | 1026 | 1026 | -0.0005281 | 51.32 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 1560 | 1560 | -0.0001984 | 78 | pass |
+| v1 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 1560 | 1560 | -0.0002045 | 78 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 415.9 | 415.9 | -1.366e-05 | 20.79 | pass |
+| v1 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 415.9 | 415.9 | -7.439e-06 | 20.79 | pass |
 | v2 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | clkinvkapwr_2 | A=0 | KAPWR | 146.5 | 146.5 | -1.145e-06 | 7.326 | pass |
+| v2 | clkinvkapwr_2 | A=0 | KAPWR | 146.5 | 146.5 | 1.753e-06 | 7.326 | pass |
 | v2 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 1580 | 1580 | 0.0003797 | 79.01 | pass |
+| v2 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 1580 | 1580 | 0.0003493 | 79.01 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 370.7 | 370.7 | -2.362e-05 | 18.53 | pass |
+| v2 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 370.7 | 370.7 | -1.818e-05 | 18.53 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWR | 1435 | 1435 | -0.0001011 | 71.77 | pass |
-| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | KAPWR | 5217 | 5217 | -2.177e-05 | 260.8 | pass |
+| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWR | 1435 | 1435 | -0.0001163 | 71.77 | pass |
+| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | KAPWR | 5217 | 5217 | -3.147e-05 | 260.8 | pass |
 | v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | VPWR | 1442 | 1442 | -0.0001955 | 72.08 | pass |
+| v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | VPWR | 1442 | 1442 | -0.0002021 | 72.08 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 1556 | 1556 | -0.0004126 | 77.81 | pass |
+| v2 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 1556 | 1556 | -0.0004182 | 77.81 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 114.5 | 114.5 | -4.55e-05 | 5.726 | pass |
+| v2 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 114.5 | 114.5 | 2.838e-05 | 5.726 | pass |
 | v3 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | clkinvkapwr_2 | A=1 | KAPWR | 1030 | 1030 | -0.0005378 | 51.48 | pass |
+| v3 | clkinvkapwr_2 | A=1 | KAPWR | 1030 | 1030 | -0.0005359 | 51.48 | pass |
 | v3 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | isobufsrc_4 | A=1 SLEEP=1 | VPWR | 1798 | 1798 | -1.635e-07 | 89.92 | pass |
+| v3 | isobufsrc_4 | A=1 SLEEP=1 | VPWR | 1798 | 1798 | -8.431e-06 | 89.92 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | inputiso1p_1 | A=0 SLEEP=0 | VPWR | 571.8 | 571.8 | -7.26e-05 | 28.59 | pass |
+| v3 | inputiso1p_1 | A=0 SLEEP=0 | VPWR | 571.8 | 571.8 | -6.394e-05 | 28.59 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | VPWR | 1580 | 1580 | 0.000336 | 79.01 | pass |
-| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | KAPWR | 2403 | 2403 | -0.0002304 | 120.2 | pass |
+| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | VPWR | 1580 | 1580 | 0.0003493 | 79.01 | pass |
+| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | KAPWR | 2403 | 2403 | -0.0001331 | 120.2 | pass |
 | v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | VPWR | 1007 | 1007 | -0.0002876 | 50.33 | pass |
+| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | VPWR | 1007 | 1007 | -0.0002873 | 50.33 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 1560 | 1560 | -0.0001984 | 78 | pass |
+| v3 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 1560 | 1560 | -0.0002045 | 78 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 415.9 | 415.9 | -1.366e-05 | 20.79 | pass |
+| v3 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 415.9 | 415.9 | -7.439e-06 | 20.79 | pass |
 | v4 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | clkinvkapwr_2 | A=0 | KAPWR | 146.5 | 146.5 | -1.145e-06 | 7.326 | pass |
+| v4 | clkinvkapwr_2 | A=0 | KAPWR | 146.5 | 146.5 | 1.753e-06 | 7.326 | pass |
 | v4 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 696 | 696 | 6.601e-06 | 34.8 | pass |
+| v4 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 696 | 696 | 7.859e-06 | 34.8 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 370.7 | 370.7 | -2.362e-05 | 18.53 | pass |
+| v4 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 370.7 | 370.7 | -1.818e-05 | 18.53 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 1798 | 1798 | -6.41e-06 | 89.92 | pass |
-| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 5217 | 5217 | -0.0002856 | 260.8 | pass |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 1798 | 1798 | -8.514e-06 | 89.92 | pass |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 5217 | 5217 | -0.0001861 | 260.8 | pass |
 | v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | VPWR | 1408 | 1408 | -0.0001432 | 70.41 | pass |
+| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | VPWR | 1408 | 1408 | -0.0001396 | 70.41 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 1556 | 1556 | -0.0004126 | 77.81 | pass |
+| v4 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 1556 | 1556 | -0.0004182 | 77.81 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 114.5 | 114.5 | -4.55e-05 | 5.726 | pass |
+| v4 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 114.5 | 114.5 | 2.838e-05 | 5.726 | pass |
 | v5 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | clkinvkapwr_2 | A=1 | KAPWR | 1030 | 1030 | -0.0005378 | 51.48 | pass |
+| v5 | clkinvkapwr_2 | A=1 | KAPWR | 1030 | 1030 | -0.0005359 | 51.48 | pass |
 | v5 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 1580 | 1580 | 0.0003797 | 79.01 | pass |
+| v5 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 1580 | 1580 | 0.0003493 | 79.01 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | inputiso1p_1 | A=1 SLEEP=0 | VPWR | 347.5 | 347.5 | -4.634e-05 | 17.38 | pass |
+| v5 | inputiso1p_1 | A=1 SLEEP=0 | VPWR | 347.5 | 347.5 | -4.892e-05 | 17.38 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWR | 1435 | 1435 | -0.0001011 | 71.77 | pass |
-| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | KAPWR | 5217 | 5217 | -2.177e-05 | 260.8 | pass |
+| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWR | 1435 | 1435 | -0.0001163 | 71.77 | pass |
+| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | KAPWR | 5217 | 5217 | -3.147e-05 | 260.8 | pass |
 | v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | VPWR | 1148 | 1148 | 0.0001627 | 57.41 | pass |
+| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | VPWR | 1148 | 1148 | 0.0001745 | 57.41 | pass |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 1560 | 1560 | -0.0001984 | 78 | pass |
+| v5 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 1560 | 1560 | -0.0002045 | 78 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
-| v5 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 415.9 | 415.9 | -1.366e-05 | 20.79 | pass |
+| v5 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 415.9 | 415.9 | -7.439e-06 | 20.79 | pass |
 
 ## Rail views against the states' booking
 
@@ -332,7 +332,7 @@ report_power on the combined characterisation library as written, held to the sa
 
 - Instance: v1 isobufsrckapwr_16 (A=1 SLEEP=1) total against the reference: STA 7015 pW, SPICE 7015 pW, error 0.6873 pW against 350.7 pW.
 - Unmodified library: v1 inputisolatch_1 (D=0 SLEEP_B=0 Q=1) unmodified against the reference: STA 1026 pW, SPICE 1026 pW, error -0.000528 pW against 51.32 pW.
-- View against the reference: v1 clkinvkapwr_2 (A=1) KAPWR against the reference: STA 1030 pW, SPICE 1030 pW, error -0.0005378 pW against 51.48 pW.
+- View against the reference: v1 clkinvkapwr_2 (A=1) KAPWR against the reference: STA 1030 pW, SPICE 1030 pW, error -0.0005359 pW against 51.48 pW.
 - View against the states' booking: v1 clkinvkapwr_2 (A=1) KAPWR against the states' booking: STA 1030 pW, SPICE 1030 pW, error -0.000536 pW against 51.48 pW.
 
 ## Below the instance floor

@@ -1,12 +1,12 @@
 # Temperature study
 
-Run: `utdrip temperature -j 4, 2026-12-20 17:46 UTC`
+Run: `utdrip temperature -j 8, 2026-12-20 19:40 UTC`
 
 Every figure above 125 C is a model extrapolation, because the models are used there past the highest temperature they are trusted at.
 
 Each process is swept at its own supply from 175 C down to -40 C in 5 C steps, in one ngspice session per cell. The states of a combinational cell are swept with `dc temp 175 -40 -5` from the plain operating point at 175 C. The states of lpflow_inputisolatch_1 are swept with `dc Vhold 1 0 -0.0625 temp 175 -40 -5`, so at every step the storage nodes and Q are held at the named level through 1000 ohm and released in 16 steps, starting from the previous step's solution. Every step is checked as an observation of the states stage is and booked as the states are. A sweep whose log block reports any convergence message is split in halves that are run again, down to single steps, so no step is taken from a block with a message. A step still rejected then is measured again alone from the settle starts of the states stage (the free nodes that hold no stored level started low, then high, while the stored levels are held, and released), and the first start that converges and keeps every level stands. A step rejected from both is named and never interpolated over. Nothing of this study is written to Liberty.
 
-This run took the study sample alone. CI runs the studies on the sample of utdrip.toml (7 of 12 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1. `make all` runs them on every cell. A corner is compared with the sweeps of the cells of the libraries characterised there.
+This run took the study sample alone. CI runs the studies on the sample of utdrip.toml (8 of 19 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_isobufsrc_1. `make all` runs them on every cell. A corner is compared with the sweeps of the cells of the libraries characterised there.
 
 | process | model file | VDD (V) | gmin (S) | reltol | vntol (V) | abstol (A) |
 | --- | --- | ---: | ---: | ---: | ---: | ---: |
@@ -14,7 +14,7 @@ This run took the study sample alone. CI runs the studies on the sample of utdri
 | ss 1.60 V | ss_n40C_1v60.spice | 1.6 | 1e-18 | 0.0001 | 1e-06 | 1e-19 |
 | ff 1.95 V | ff_100C_1v95.spice | 1.95 | 1e-18 | 0.0001 | 1e-06 | 1e-19 |
 
-Every session runs one ngspice thread with itl1 = 500 and itl2 = 500, or itl2 = 10000 in a cell with a stored level. The 44 sessions of 21 cell sweeps took 138.4 s wall.
+Every session runs one ngspice thread with itl1 = 500 and itl2 = 500, or itl2 = 10000 in a cell with a stored level. The 53 sessions of 24 cell sweeps took 177.6 s wall.
 
 ## Activation energy and the 150 C ratio
 
@@ -48,6 +48,10 @@ The energy comes from a least-squares line of ln P against 1/T over the accepted
 | lpflow_lsbuf_lh_isowell_tap_1 | A=1 | no single energy | 0.7059 | 1.976e-09 | 1.174 | 1 |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | A=0 | no single energy | 0.7437 | 1.671e-09 | 1.161 | 1 |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | A=1 | no single energy | 0.7059 | 1.976e-09 | 1.174 | 1 |
+| lpflow_isobufsrc_1 | A=0 SLEEP=0 | no single energy | 0.5862 | 5.269e-10 | 1.152 | 1 |
+| lpflow_isobufsrc_1 | A=0 SLEEP=1 | no single energy | 0.5654 | 3.134e-10 | 1.271 | 6 |
+| lpflow_isobufsrc_1 | A=1 SLEEP=0 | no single energy | 0.6974 | 4.355e-10 | 1.179 | 1 |
+| lpflow_isobufsrc_1 | A=1 SLEEP=1 | no single energy | 0.5207 | 5.326e-10 | 1.181 | 1 |
 
 ### ss 1.60 V
 
@@ -77,6 +81,10 @@ The energy comes from a least-squares line of ln P against 1/T over the accepted
 | lpflow_lsbuf_lh_isowell_tap_1 | A=1 | no single energy | 0.7249 | 7.761e-10 | 1.188 | 1 |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | A=0 | no single energy | 0.7517 | 6.922e-10 | 1.182 | 1 |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | A=1 | no single energy | 0.7249 | 7.761e-10 | 1.188 | 1 |
+| lpflow_isobufsrc_1 | A=0 SLEEP=0 | no single energy | 0.5639 | 1.993e-10 | 1.075 | 1 |
+| lpflow_isobufsrc_1 | A=0 SLEEP=1 | no single energy | 0.5589 | 1.898e-10 | 1.080 | 1 |
+| lpflow_isobufsrc_1 | A=1 SLEEP=0 | no single energy | 0.6909 | 2.055e-10 | 1.213 | 1 |
+| lpflow_isobufsrc_1 | A=1 SLEEP=1 | no single energy | 0.5185 | 2.422e-10 | 1.129 | 1 |
 
 ### ff 1.95 V
 
@@ -106,6 +114,10 @@ The energy comes from a least-squares line of ln P against 1/T over the accepted
 | lpflow_lsbuf_lh_isowell_tap_1 | A=1 | no single energy | 0.7710 | 2.32e-08 | 1.030 | 1 |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | A=0 | no single energy | 0.8047 | 1.463e-08 | 1.050 | 1 |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | A=1 | no single energy | 0.7710 | 2.32e-08 | 1.030 | 1 |
+| lpflow_isobufsrc_1 | A=0 SLEEP=0 | no single energy | 0.7285 | 9.403e-09 | 1.000 | 1 |
+| lpflow_isobufsrc_1 | A=0 SLEEP=1 | no single energy | 0.6695 | 9.929e-10 | 1.229 | 1 |
+| lpflow_isobufsrc_1 | A=1 SLEEP=0 | no single energy | 0.7843 | 2.33e-09 | 1.074 | 1 |
+| lpflow_isobufsrc_1 | A=1 SLEEP=1 | no single energy | 0.6974 | 6.957e-09 | 1.000 | 1 |
 
 ## Rejected steps
 
@@ -115,6 +127,7 @@ The energy comes from a least-squares line of ln P against 1/T over the accepted
 
 - tt 1.80 V, lpflow_isobufsrc_4 A=0 SLEEP=1, -40 C: settle_high, 1.079e-11 W
 - tt 1.80 V, lpflow_inputiso1p_1 A=1 SLEEP=1, -35 C: settle_high, 4.048e-12 W
+- tt 1.80 V, lpflow_isobufsrc_1 A=0 SLEEP=1, -35 C: settle_high, 2.699e-12 W
 
 ## Halved sweeps
 
@@ -141,6 +154,11 @@ The energy comes from a least-squares line of ln P against 1/T over the accepted
 - tt 1.80 V, lpflow_inputisolatch_1 D=1 SLEEP_B=0 Q=1, 10 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
 - tt 1.80 V, lpflow_inputisolatch_1 D=1 SLEEP_B=0 Q=1, -20 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
 - tt 1.80 V, lpflow_inputisolatch_1 D=1 SLEEP_B=0 Q=1, -35 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
+- tt 1.80 V, lpflow_isobufsrc_1 A=0 SLEEP=1, 175 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
+- tt 1.80 V, lpflow_isobufsrc_1 A=0 SLEEP=1, 65 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
+- tt 1.80 V, lpflow_isobufsrc_1 A=0 SLEEP=1, 10 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
+- tt 1.80 V, lpflow_isobufsrc_1 A=0 SLEEP=1, -20 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
+- tt 1.80 V, lpflow_isobufsrc_1 A=0 SLEEP=1, -35 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
 - ff 1.95 V, lpflow_isobufsrckapwr_16 A=0 SLEEP=1, 175 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
 - ff 1.95 V, lpflow_isobufsrckapwr_16 A=0 SLEEP=1, 65 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
 
@@ -156,11 +174,11 @@ At every configured corner of a swept process and supply whose temperature is a 
 
 | corner | states | worst difference | verdict |
 | --- | ---: | --- | --- |
-| tt_025C_1v80 | 24 | lpflow_isobufsrc_4 A=1 SLEEP=1 -0.0058%, 0.0012 of the bound | agrees |
+| tt_025C_1v80 | 28 | lpflow_isobufsrc_4 A=1 SLEEP=1 -0.0058%, 0.0012 of the bound | agrees |
 | tt_150C_1v80 | 22 | lpflow_isobufsrckapwr_16 A=1 SLEEP=1 -0.00021%, 4.3e-05 of the bound | agrees |
-| ss_n40C_1v60 | 24 | lpflow_inputiso1p_1 A=0 SLEEP=1 -0.0033%, 0.00065 of the bound | agrees |
+| ss_n40C_1v60 | 28 | lpflow_inputiso1p_1 A=0 SLEEP=1 -0.0033%, 0.00065 of the bound | agrees |
 | ss_150C_1v60 | 22 | lpflow_isobufsrckapwr_16 A=1 SLEEP=1 -0.00014%, 2.8e-05 of the bound | agrees |
-| ff_100C_1v95 | 24 | lpflow_isobufsrckapwr_16 A=1 SLEEP=1 -0.00027%, 5.5e-05 of the bound | agrees |
+| ff_100C_1v95 | 28 | lpflow_isobufsrckapwr_16 A=1 SLEEP=1 -0.00027%, 5.5e-05 of the bound | agrees |
 | ff_150C_1v95 | 22 | lpflow_isobufsrckapwr_16 A=1 SLEEP=1 -0.00029%, 5.9e-05 of the bound | agrees |
 
 ### tt_025C_1v80
@@ -191,6 +209,10 @@ At every configured corner of a swept process and supply whose temperature is a 
 | lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 8.993e-12 | 8.993e-12 | -1.1e-09 | 4.497e-13 | agrees |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | A=0 | 6.341e-12 | 6.341e-12 | -4e-09 | 3.17e-13 | agrees |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | A=1 | 8.993e-12 | 8.993e-12 | -1.1e-09 | 4.497e-13 | agrees |
+| lpflow_isobufsrc_1 | A=0 SLEEP=0 | 2.763e-12 | 2.763e-12 | -1.1e-08 | 1.381e-13 | agrees |
+| lpflow_isobufsrc_1 | A=0 SLEEP=1 | 2.756e-12 | 2.756e-12 | +1.2e-06 | 1.378e-13 | agrees |
+| lpflow_isobufsrc_1 | A=1 SLEEP=0 | 4.461e-12 | 4.461e-12 | -5.8e-09 | 2.23e-13 | agrees |
+| lpflow_isobufsrc_1 | A=1 SLEEP=1 | 4.178e-12 | 4.178e-12 | -0.0012 | 2.089e-13 | agrees |
 
 ### tt_150C_1v80
 
@@ -247,6 +269,10 @@ At every configured corner of a swept process and supply whose temperature is a 
 | lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 1.381e-12 | 1.381e-12 | +6.7e-09 | 6.905e-14 | agrees |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | A=0 | 9.706e-13 | 9.706e-13 | +2.3e-09 | 4.853e-14 | agrees |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | A=1 | 1.381e-12 | 1.381e-12 | +6.7e-09 | 6.905e-14 | agrees |
+| lpflow_isobufsrc_1 | A=0 SLEEP=0 | 4.104e-13 | 4.104e-13 | -5.4e-09 | 2.052e-14 | agrees |
+| lpflow_isobufsrc_1 | A=0 SLEEP=1 | 4.104e-13 | 4.104e-13 | -7.5e-09 | 2.052e-14 | agrees |
+| lpflow_isobufsrc_1 | A=1 SLEEP=0 | 9.498e-13 | 9.498e-13 | +5.2e-09 | 4.749e-14 | agrees |
+| lpflow_isobufsrc_1 | A=1 SLEEP=1 | 9.506e-13 | 9.506e-13 | -6.5e-05 | 4.753e-14 | agrees |
 
 ### ss_150C_1v60
 
@@ -303,6 +329,10 @@ At every configured corner of a swept process and supply whose temperature is a 
 | lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 1.514e-09 | 1.514e-09 | -2.2e-08 | 7.572e-11 | agrees |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | A=0 | 1.087e-09 | 1.087e-09 | +6.6e-09 | 5.436e-11 | agrees |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | A=1 | 1.514e-09 | 1.514e-09 | -2.2e-08 | 7.572e-11 | agrees |
+| lpflow_isobufsrc_1 | A=0 SLEEP=0 | 5.307e-10 | 5.307e-10 | +5.4e-09 | 2.653e-11 | agrees |
+| lpflow_isobufsrc_1 | A=0 SLEEP=1 | 7.975e-11 | 7.975e-11 | -9.5e-05 | 3.988e-12 | agrees |
+| lpflow_isobufsrc_1 | A=1 SLEEP=0 | 2.45e-10 | 2.45e-10 | -5.8e-09 | 1.225e-11 | agrees |
+| lpflow_isobufsrc_1 | A=1 SLEEP=1 | 3.716e-10 | 3.716e-10 | -3.2e-07 | 1.858e-11 | agrees |
 
 ### ff_150C_1v95
 
@@ -337,11 +367,11 @@ The kit's own 100 C table of each process is graded against the sweep's 100 C st
 
 | process | kit corner | graded states | median abs error (%) |
 | --- | --- | ---: | ---: |
-| tt 1.80 V | tt_100C_1v80 | 24 | 94.8 |
-| ss 1.60 V | ss_100C_1v60 | 24 | 99.8 |
-| ff 1.95 V | ff_100C_1v95 | 24 | 94.6 |
+| tt 1.80 V | tt_100C_1v80 | 28 | 94.8 |
+| ss 1.60 V | ss_100C_1v60 | 28 | 99.8 |
+| ff 1.95 V | ff_100C_1v95 | 28 | 94.6 |
 
-Not in the study sample, so not swept and not graded here: lpflow_lsbuf_lh_hl_isowell_tap_2, lpflow_lsbuf_lh_hl_isowell_tap_4, lpflow_lsbuf_lh_isowell_4, lpflow_lsbuf_lh_isowell_tap_2, lpflow_lsbuf_lh_isowell_tap_4.
+Not in the study sample, so not swept and not graded here: lpflow_inputiso0n_1, lpflow_inputiso0p_1, lpflow_inputiso1n_1, lpflow_isobufsrc_16, lpflow_isobufsrc_2, lpflow_isobufsrc_8, lpflow_lsbuf_lh_hl_isowell_tap_2, lpflow_lsbuf_lh_hl_isowell_tap_4, lpflow_lsbuf_lh_isowell_4, lpflow_lsbuf_lh_isowell_tap_2, lpflow_lsbuf_lh_isowell_tap_4.
 
 ### tt_100C_1v80
 
@@ -371,6 +401,10 @@ Not in the study sample, so not swept and not graded here: lpflow_lsbuf_lh_hl_is
 | lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 1.291e-10 | 2.483e-09 | -94.8 | 1 |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | A=0 | 1.203e-10 | 3.914e-10 | -69.3 | 2 |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | A=1 | 1.291e-10 | 2.483e-09 | -94.8 | 1 |
+| lpflow_isobufsrc_1 | A=0 SLEEP=0 | 2.314e-11 | 1.186e-09 | -98.0 | 1 |
+| lpflow_isobufsrc_1 | A=0 SLEEP=1 | 1.493e-11 | 1.624e-10 | -90.8 | 1 |
+| lpflow_isobufsrc_1 | A=1 SLEEP=0 | 4.079e-11 | 6.206e-10 | -93.4 | 1 |
+| lpflow_isobufsrc_1 | A=1 SLEEP=1 | 2.083e-11 | 1.284e-09 | -98.4 | 1 |
 
 ### ss_100C_1v60
 
@@ -400,6 +434,10 @@ Not in the study sample, so not swept and not graded here: lpflow_lsbuf_lh_hl_is
 | lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 3.86e-11 | 1.822e-08 | -99.8 | 1 |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | A=0 | 3.633e-11 | 1.154e-08 | -99.7 | 1 |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | A=1 | 3.86e-11 | 1.822e-08 | -99.8 | 1 |
+| lpflow_isobufsrc_1 | A=0 SLEEP=0 | 5.483e-12 | 4.358e-09 | -99.9 | 1 |
+| lpflow_isobufsrc_1 | A=0 SLEEP=1 | 5.162e-12 | 8.073e-10 | -99.4 | 1 |
+| lpflow_isobufsrc_1 | A=1 SLEEP=0 | 1.315e-11 | 4.682e-09 | -99.7 | 1 |
+| lpflow_isobufsrc_1 | A=1 SLEEP=1 | 6.786e-12 | 5.473e-09 | -99.9 | 1 |
 
 ### ff_100C_1v95
 
@@ -429,3 +467,7 @@ Not in the study sample, so not swept and not graded here: lpflow_lsbuf_lh_hl_is
 | lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 1.514e-09 | 3.454e-08 | -95.6 | 1 |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | A=0 | 1.087e-09 | 2.169e-08 | -95.0 | 1 |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | A=1 | 1.514e-09 | 3.454e-08 | -95.6 | 1 |
+| lpflow_isobufsrc_1 | A=0 SLEEP=0 | 5.307e-10 | 8.431e-09 | -93.7 | 1 |
+| lpflow_isobufsrc_1 | A=0 SLEEP=1 | 7.975e-11 | 1.268e-09 | -93.7 | 1 |
+| lpflow_isobufsrc_1 | A=1 SLEEP=0 | 2.45e-10 | 8.17e-09 | -97.0 | 1 |
+| lpflow_isobufsrc_1 | A=1 SLEEP=1 | 3.716e-10 | 9.93e-09 | -96.3 | 1 |

@@ -2,7 +2,7 @@
 
 We choose gmin per corner as the lowest candidate at which every state of every cell passes its screen (the screen rule). Each corner below also lists the candidates at which every observation converged, which is the plan's rule, and what that rule would take. reltol, vntol and abstol are the loosest values whose booked state figures move by less than 0.5% when each is tightened tenfold at ss_n40C_1v60, each observation compared on its own, and abstol is held three decades below the smallest resolved pin current. A current that moves by no more than the screening floor (1e-21 A) counts as unmoved. `make study` fails when utdrip.toml holds any setting other than the chosen one.
 
-The chosen settings apply to every cell in every stage. This run took the study sample alone. CI runs the studies on the sample of utdrip.toml (7 of 12 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1. `make all` runs them on every cell. A corner takes the cells of the libraries characterised there.
+The chosen settings apply to every cell in every stage. This run took the study sample alone. CI runs the studies on the sample of utdrip.toml (8 of 19 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_isobufsrc_1. `make all` runs them on every cell. A corner takes the cells of the libraries characterised there.
 
 Made by `make study` (`utdrip study`) on 2026-12-20; the decks and logs are under build/run/study.
 
@@ -21,13 +21,13 @@ Converged observations out of all observations of each state, and the total leak
 | lpflow_isobufsrc_4 | A=1 SLEEP=0 | 5/5, 4.37 | 5/5, 4.344 | 5/5, 4.341 | 5/5, 4.341 |
 | lpflow_isobufsrc_4 | A=1 SLEEP=1 | 5/5, 3.236 | 5/5, 3.21 | 4/5, 3.208 | 4/5, 3.208 |
 | lpflow_inputiso1p_1 | A=0 SLEEP=0 | 5/5, 2.827 | 5/5, 2.818 | 5/5, 2.817 | 5/5, 2.817 |
-| lpflow_inputiso1p_1 | A=0 SLEEP=1 | 4/5, 0.363 | 4/5, 0.3544 | 5/5, 0.3535 | 4/5, 0.3534 |
+| lpflow_inputiso1p_1 | A=0 SLEEP=1 | 5/5, 0.3623 | 5/5, 0.3544 | 5/5, 0.3535 | 4/5, 0.3534 |
 | lpflow_inputiso1p_1 | A=1 SLEEP=0 | 5/5, 4.264 | 5/5, 4.258 | 5/5, 4.257 | 5/5, 4.257 |
 | lpflow_inputiso1p_1 | A=1 SLEEP=1 | 5/5, 4.261 | 5/5, 4.255 | 5/5, 4.254 | 5/5, 4.254 |
 | lpflow_isobufsrckapwr_16 | A=0 SLEEP=0 | 5/5, 54.64 | 5/5, 54.57 | 5/5, 54.56 | 5/5, 54.56 |
-| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 5/5, 54.61 | 4/5, 54.54 | 4/5, 54.53 | 4/5, 54.53 |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 5/5, 54.61 | 4/5, 54.54 | 5/5, 54.53 | 4/5, 54.53 |
 | lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 5/5, 16.14 | 5/5, 16.05 | 5/5, 16.04 | 5/5, 16.04 |
-| lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 4/5, 46.83 | 5/5, 46.74 | 4/5, 46.74 | 5/5, 46.74 |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 4/5, 46.83 | 5/5, 46.74 | 5/5, 46.74 | 5/5, 46.74 |
 | lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 5/5, 8.112 | 5/5, 8.09 | 5/5, 8.088 | 5/5, 8.087 |
 | lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 4/5, 7.243 | 5/5, 7.222 | 4/5, 7.22 | 4/5, 7.22 |
 | lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 5/5, 8.1 | 5/5, 8.077 | 5/5, 8.075 | 5/5, 8.075 |
@@ -38,6 +38,10 @@ Converged observations out of all observations of each state, and the total leak
 | lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 5/5, 9.019 | 5/5, 8.996 | 5/5, 8.994 | 5/5, 8.993 |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | A=0 | 5/5, 6.367 | 5/5, 6.343 | 5/5, 6.341 | 5/5, 6.341 |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | A=1 | 5/5, 9.019 | 5/5, 8.996 | 5/5, 8.994 | 5/5, 8.993 |
+| lpflow_isobufsrc_1 | A=0 SLEEP=0 | 5/5, 2.769 | 5/5, 2.764 | 5/5, 2.763 | 5/5, 2.763 |
+| lpflow_isobufsrc_1 | A=0 SLEEP=1 | 4/5, 2.762 | 4/5, 2.757 | 4/5, 2.756 | 4/5, 2.756 |
+| lpflow_isobufsrc_1 | A=1 SLEEP=0 | 5/5, 4.47 | 5/5, 4.462 | 5/5, 4.461 | 5/5, 4.461 |
+| lpflow_isobufsrc_1 | A=1 SLEEP=1 | 5/5, 4.187 | 5/5, 4.179 | 4/5, 4.178 | 4/5, 4.178 |
 
 - Every observation converged at: none.
 - Every state passed its screen at: 1e-15 S, 1e-16 S, 1e-17 S, 1e-18 S.
@@ -45,22 +49,24 @@ Converged observations out of all observations of each state, and the total leak
 
 Observations that did not converge:
 
-- 1e-15 S: lpflow_inputiso1p_1 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-15 S: lpflow_inputisolatch_1 D=0 SLEEP_B=0 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-15 S: lpflow_isobufsrc_1 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-15 S: lpflow_isobufsrc_4 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-15 S: lpflow_isobufsrckapwr_16 A=1 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
-- 1e-16 S: lpflow_inputiso1p_1 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: Dynamic gmin)
+- 1e-16 S: lpflow_isobufsrc_1 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-16 S: lpflow_isobufsrc_4 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-16 S: lpflow_isobufsrckapwr_16 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-17 S: lpflow_inputisolatch_1 D=0 SLEEP_B=0 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-17 S: lpflow_inputisolatch_1 D=1 SLEEP_B=0 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-17 S: lpflow_isobufsrc_1 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-17 S: lpflow_isobufsrc_1 A=1 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-17 S: lpflow_isobufsrc_4 A=1 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
-- 1e-17 S: lpflow_isobufsrckapwr_16 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed)
-- 1e-17 S: lpflow_isobufsrckapwr_16 A=1 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: Dynamic gmin)
 - 1e-18 S: lpflow_inputiso1p_1 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-18 S: lpflow_inputisolatch_1 D=0 SLEEP_B=0 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-18 S: lpflow_inputisolatch_1 D=1 SLEEP_B=0 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-18 S: lpflow_inputisolatch_1 D=1 SLEEP_B=1 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-18 S: lpflow_isobufsrc_1 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-18 S: lpflow_isobufsrc_1 A=1 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-18 S: lpflow_isobufsrc_4 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-18 S: lpflow_isobufsrc_4 A=1 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-18 S: lpflow_isobufsrckapwr_16 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
@@ -86,13 +92,17 @@ Observations that did not converge:
 | lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 5/5, 1.497 | 5/5, 1.48 | 5/5, 1.478 | 5/5, 1.478 |
 | lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 5/5, 1.626 | 4/5, 1.61 | 5/5, 1.608 | 4/5, 1.608 |
 | lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 5/5, 1.497 | 5/5, 1.48 | 5/5, 1.478 | 5/5, 1.478 |
-| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 4/5, 1.497 | 5/5, 1.48 | 4/5, 1.478 | 5/5, 1.478 |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 5/5, 1.497 | 5/5, 1.48 | 4/5, 1.478 | 5/5, 1.478 |
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 5/5, 1.626 | 5/5, 1.61 | 5/5, 1.608 | 5/5, 1.608 |
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 5/5, 1.626 | 4/5, 1.609 | 5/5, 1.608 | 5/5, 1.608 |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 4/5, 0.991 | 4/5, 0.9726 | 4/5, 0.9707 | 4/5, 0.9706 |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 5/5, 1.401 | 4/5, 1.383 | 4/5, 1.381 | 4/5, 1.381 |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | A=0 | 4/5, 0.991 | 4/5, 0.9726 | 4/5, 0.9707 | 4/5, 0.9706 |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | A=1 | 5/5, 1.401 | 4/5, 1.383 | 4/5, 1.381 | 4/5, 1.381 |
+| lpflow_isobufsrc_1 | A=0 SLEEP=0 | 5/5, 0.4155 | 4/5, 0.4109 | 4/5, 0.4104 | 4/5, 0.4104 |
+| lpflow_isobufsrc_1 | A=0 SLEEP=1 | 4/5, 0.4155 | 4/5, 0.4109 | 3/5, 0.4104 | 3/5, 0.4104 |
+| lpflow_isobufsrc_1 | A=1 SLEEP=0 | 5/5, 0.9575 | 5/5, 0.9505 | 4/5, 0.9499 | 4/5, 0.9498 |
+| lpflow_isobufsrc_1 | A=1 SLEEP=1 | 5/5, 0.9585 | 4/5, 0.9514 | 4/5, 0.9507 | 4/5, 0.9506 |
 
 - Every observation converged at: none.
 - Every state passed its screen at: 1e-15 S, 1e-17 S, 1e-18 S.
@@ -100,7 +110,7 @@ Observations that did not converge:
 
 Observations that did not converge:
 
-- 1e-15 S: lpflow_inputisolatch_1 D=1 SLEEP_B=0 Q=0 settle_low (Warning: Dynamic gmin stepping failed; Warning: Dynamic gmin)
+- 1e-15 S: lpflow_isobufsrc_1 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-15 S: lpflow_isobufsrc_4 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-15 S: lpflow_isobufsrc_4 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-15 S: lpflow_isobufsrckapwr_16 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
@@ -114,6 +124,9 @@ Observations that did not converge:
 - 1e-16 S: lpflow_inputiso1p_1 A=1 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-16 S: lpflow_inputisolatch_1 D=0 SLEEP_B=0 Q=1 op (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-16 S: lpflow_inputisolatch_1 D=1 SLEEP_B=1 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-16 S: lpflow_isobufsrc_1 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-16 S: lpflow_isobufsrc_1 A=0 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-16 S: lpflow_isobufsrc_1 A=1 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-16 S: lpflow_isobufsrc_4 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-16 S: lpflow_isobufsrc_4 A=0 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-16 S: lpflow_isobufsrc_4 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
@@ -133,14 +146,11 @@ Observations that did not converge:
 - 1e-17 S: lpflow_inputiso1p_1 A=1 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-17 S: lpflow_inputiso1p_1 A=1 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-17 S: lpflow_inputisolatch_1 D=1 SLEEP_B=0 Q=0 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
-- 1e-17 S: lpflow_isobufsrc_4 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-17 S: lpflow_isobufsrc_4 A=0 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-17 S: lpflow_isobufsrc_4 A=1 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-17 S: lpflow_isobufsrc_4 A=1 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-17 S: lpflow_isobufsrc_4 A=1 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
-- 1e-17 S: lpflow_isobufsrckapwr_16 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-17 S: lpflow_isobufsrckapwr_16 A=0 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
-- and 27 more
+- 1e-17 S: lpflow_isobufsrc_1 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-17 S: lpflow_isobufsrc_1 A=0 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-17 S: lpflow_isobufsrc_1 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-17 S: lpflow_isobufsrc_1 A=1 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
+- and 40 more
 
 ### ff_100C_1v95
 
@@ -170,6 +180,10 @@ Observations that did not converge:
 | lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 5/5, 1514 | 5/5, 1514 | 5/5, 1514 | 5/5, 1514 |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | A=0 | 5/5, 1087 | 5/5, 1087 | 5/5, 1087 | 5/5, 1087 |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | A=1 | 5/5, 1514 | 5/5, 1514 | 5/5, 1514 | 5/5, 1514 |
+| lpflow_isobufsrc_1 | A=0 SLEEP=0 | 5/5, 530.7 | 5/5, 530.7 | 5/5, 530.7 | 5/5, 530.7 |
+| lpflow_isobufsrc_1 | A=0 SLEEP=1 | 5/5, 79.76 | 5/5, 79.75 | 5/5, 79.75 | 5/5, 79.75 |
+| lpflow_isobufsrc_1 | A=1 SLEEP=0 | 5/5, 245 | 5/5, 245 | 5/5, 245 | 5/5, 245 |
+| lpflow_isobufsrc_1 | A=1 SLEEP=1 | 5/5, 371.6 | 5/5, 371.6 | 5/5, 371.6 | 5/5, 371.6 |
 
 - Every observation converged at: none.
 - Every state passed its screen at: 1e-15 S, 1e-16 S, 1e-17 S, 1e-18 S.
@@ -257,7 +271,7 @@ Observations that did not converge:
 | lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 5/5, 488.7 | 5/5, 488.7 | 4/5, 488.7 | 5/5, 488.7 |
 | lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 5/5, 549.6 | 5/5, 549.6 | 5/5, 549.6 | 5/5, 549.6 |
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 5/5, 541.2 | 5/5, 541.2 | 5/5, 541.2 | 5/5, 541.2 |
-| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 4/5, 488.6 | 5/5, 488.6 | 5/5, 488.6 | 5/5, 488.6 |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 5/5, 488.6 | 5/5, 488.6 | 5/5, 488.6 | 5/5, 488.6 |
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 4/5, 516 | 4/5, 516 | 5/5, 516 | 4/5, 516 |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 5/5, 692.2 | 5/5, 692.2 | 5/5, 692.2 | 5/5, 692.2 |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 5/5, 776.2 | 5/5, 776.1 | 5/5, 776.1 | 5/5, 776.1 |
@@ -268,7 +282,6 @@ Observations that did not converge:
 
 Observations that did not converge:
 
-- 1e-15 S: lpflow_inputisolatch_1 D=1 SLEEP_B=0 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: Dynamic gmin)
 - 1e-15 S: lpflow_inputisolatch_1 D=1 SLEEP_B=1 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-16 S: lpflow_inputisolatch_1 D=1 SLEEP_B=1 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-17 S: lpflow_inputisolatch_1 D=0 SLEEP_B=0 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
@@ -293,7 +306,7 @@ Observations that did not converge:
 | lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 5/5, 5.458e+04 | 5/5, 5.458e+04 | 5/5, 5.458e+04 | 5/5, 5.458e+04 |
 | lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 5/5, 1.748e+05 | 5/5, 1.748e+05 | 5/5, 1.748e+05 | 5/5, 1.748e+05 |
 | lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 5/5, 2.244e+04 | 5/5, 2.244e+04 | 5/5, 2.244e+04 | 5/5, 2.244e+04 |
-| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 5/5, 6628 | 5/5, 6628 | 4/5, 6628 | 4/5, 6628 |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 5/5, 6628 | 5/5, 6628 | 4/5, 6628 | 5/5, 6628 |
 | lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 5/5, 2.167e+04 | 5/5, 2.167e+04 | 5/5, 2.167e+04 | 5/5, 2.167e+04 |
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 5/5, 2.379e+04 | 5/5, 2.379e+04 | 5/5, 2.379e+04 | 5/5, 2.379e+04 |
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 5/5, 5806 | 5/5, 5806 | 4/5, 5806 | 4/5, 5806 |
@@ -312,7 +325,6 @@ Observations that did not converge:
 - 1e-17 S: lpflow_inputisolatch_1 D=0 SLEEP_B=0 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-17 S: lpflow_inputisolatch_1 D=1 SLEEP_B=0 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-17 S: lpflow_inputisolatch_1 D=1 SLEEP_B=1 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
-- 1e-18 S: lpflow_inputisolatch_1 D=0 SLEEP_B=0 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: Dynamic gmin)
 - 1e-18 S: lpflow_inputisolatch_1 D=1 SLEEP_B=0 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 
 ## Tolerances
@@ -325,17 +337,17 @@ reltol is offered only at 0.0001 or tighter, ten times under the tightest agreem
 
 | setting | value | worst move of a booked figure (%) | worst move of a raw pin current (%) | observations not converged in both |
 | --- | --- | --- | --- | --- |
-| reltol | 0.0001 | 0.005045 | 2.083 | 22 |
-| reltol | 1e-05 | 0.008354 | 2.537 | 43 |
-| vntol | 1e-06 | 4.544e-06 | 0.5677 | 20 |
-| vntol | 1e-07 | 0 | 0 | 20 |
-| vntol | 1e-08 | 0 | 0 | 20 |
-| vntol | 1e-09 | 2.642e-06 | 2.642e-06 | 20 |
-| abstol | 1e-18 | 0.01273 | 0.8285 | 20 |
-| abstol | 1e-19 | 0.005045 | 2.845 | 20 |
-| abstol | 1e-20 | 0.001763 | 2.212 | 21 |
-| abstol | 1e-21 | 1.161e-05 | 1.475 | 20 |
-| abstol | 1e-22 | 0 | 0 | 23 |
+| reltol | 0.0001 | 0.005045 | 2.083 | 28 |
+| reltol | 1e-05 | 0.008354 | 10.64 | 38 |
+| vntol | 1e-06 | 4.544e-06 | 0.5677 | 25 |
+| vntol | 1e-07 | 0 | 0 | 25 |
+| vntol | 1e-08 | 0 | 0 | 25 |
+| vntol | 1e-09 | 2.642e-06 | 2.642e-06 | 25 |
+| abstol | 1e-18 | 0.01273 | 0.8285 | 25 |
+| abstol | 1e-19 | 0.005045 | 2.845 | 25 |
+| abstol | 1e-20 | 0.001763 | 2.212 | 26 |
+| abstol | 1e-21 | 1.161e-05 | 1.475 | 25 |
+| abstol | 1e-22 | 9.197e-05 | 9.969 | 29 |
 
 - reltol: chosen 0.0001, utdrip.toml holds 0.0001.
 - vntol: chosen 1e-06, utdrip.toml holds 1e-06.

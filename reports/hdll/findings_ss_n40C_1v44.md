@@ -1,19 +1,47 @@
 # Leakage findings at ss_n40C_1v44
 
-Run: `python -m utdrip.compare --corner ss_n40C_1v44, 2026-12-20 17:51 UTC`
+Run: `python -m utdrip.compare --corner ss_n40C_1v44, 2026-12-20 19:47 UTC`
 
 We grade the state leakage measured in ngspice (build/hdll/states/ss_n40C_1v44.csv) against the shipped Liberty $PDK_ROOT/sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__ss_n40C_1v44.lib.gz. The error is e = (utdrip − shipped) / shipped, and the digit is the wafer-map code of CMOS Testing for the Student Run Factory (Test 04, NMOS VT wafer map), with 5 within 10%, 4 and 6 within 30%, 3 and 7 within 50%, 2 and 8 within 70% and 1 and 9 beyond. Powers are in pW. A state is graded when it passed the screen and exactly one shipped `when` holds for it. A share marked unresolved in the last column moved by 5% or more between gmin and ten times gmin, so it is a gmin upper bound. Beside it stands the zero-gmin figure I0 = I(g) − (I(10g) − I(g)) / 9, given only where every free node moved by less than 1 mV between the two runs.
 
 | cell | state | utdrip | VPWR | KAPWR | LOWLVPWR | VPWRIN | shipped | error (%) | digit | leaking device (W/L um); its monitor figures at VDD | note |
 | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | :---: | --- | --- |
 | inputiso1p_1 | A=0 SLEEP=0 | 0.01016 | 0.01016 |  |  |  |  |  |  | X3 sky130_fd_pr__pfet_01v8_hvt 1/0.18; Ioff 7e-21 A/um, SS 59.2 mV/dec, DIBL 51.1 mV/V | ungraded: the kit ships no leakage_power group for the cell |
-| inputiso1p_1 | A=0 SLEEP=1 | 0.0002109 | 0.0002109 |  |  |  |  |  |  | X1 sky130_fd_pr__pfet_01v8_hvt 0.42/0.18; Ioff 1.07e-20 A/um, SS 60.6 mV/dec, DIBL 22.1 mV/V | ungraded: the kit ships no leakage_power group for the cell, unresolved VPWR, no zero-gmin figure (a free node moved 2.33 mV) |
+| inputiso1p_1 | A=0 SLEEP=1 | 0.0002109 | 0.0002109 |  |  |  |  |  |  | X1 sky130_fd_pr__pfet_01v8_hvt 0.42/0.18; Ioff 1.07e-20 A/um, SS 60.6 mV/dec, DIBL 22.1 mV/V | ungraded: the kit ships no leakage_power group for the cell, unresolved VPWR, no zero-gmin figure (a free node moved 2.36 mV) |
 | inputiso1p_1 | A=1 SLEEP=0 | 0.1555 | 0.1555 |  |  |  |  |  |  | X1 sky130_fd_pr__pfet_01v8_hvt 0.42/0.18; Ioff 1.07e-20 A/um, SS 60.6 mV/dec, DIBL 22.1 mV/V | ungraded: the kit ships no leakage_power group for the cell |
 | inputiso1p_1 | A=1 SLEEP=1 | 0.1555 | 0.1555 |  |  |  |  |  |  | X1 sky130_fd_pr__pfet_01v8_hvt 0.42/0.18; Ioff 1.07e-20 A/um, SS 60.6 mV/dec, DIBL 22.1 mV/V | ungraded: the kit ships no leakage_power group for the cell |
 | isobufsrc_4 | A=0 SLEEP=0 | 0.04070 | 0.04070 |  |  |  |  |  |  | X1 sky130_fd_pr__pfet_01v8_hvt 1/0.18; Ioff 7e-21 A/um, SS 59.2 mV/dec, DIBL 51.1 mV/V | ungraded: the kit ships no leakage_power group for the cell |
 | isobufsrc_4 | A=0 SLEEP=1 | 0.04070 | 0.04070 |  |  |  |  |  |  | X1 sky130_fd_pr__pfet_01v8_hvt 1/0.18; Ioff 7e-21 A/um, SS 59.2 mV/dec, DIBL 51.1 mV/V | ungraded: the kit ships no leakage_power group for the cell |
 | isobufsrc_4 | A=1 SLEEP=0 | 0.01068 | 0.01068 |  |  |  |  |  |  | X5 sky130_fd_pr__pfet_01v8_hvt 1/0.18; Ioff 7e-21 A/um, SS 59.2 mV/dec, DIBL 51.1 mV/V | ungraded: the kit ships no leakage_power group for the cell |
 | isobufsrc_4 | A=1 SLEEP=1 | 0.01026 | 0.01026 |  |  |  |  |  |  | X5 sky130_fd_pr__pfet_01v8_hvt 1/0.18; Ioff 7e-21 A/um, SS 59.2 mV/dec, DIBL 51.1 mV/V | ungraded: the kit ships no leakage_power group for the cell |
+| isobufsrc_1 | A=0 SLEEP=0 | 0.01016 | 0.01016 |  |  |  |  |  |  | X5 sky130_fd_pr__pfet_01v8_hvt 1/0.18; Ioff 7e-21 A/um, SS 59.2 mV/dec, DIBL 51.1 mV/V | ungraded: the kit ships no leakage_power group for the cell |
+| isobufsrc_1 | A=0 SLEEP=1 | 0.01016 | 0.01016 |  |  |  |  |  |  | X5 sky130_fd_pr__pfet_01v8_hvt 1/0.18; Ioff 7e-21 A/um, SS 59.2 mV/dec, DIBL 51.1 mV/V | ungraded: the kit ships no leakage_power group for the cell |
+| isobufsrc_1 | A=1 SLEEP=0 | 0.1555 | 0.1555 |  |  |  |  |  |  | X2 sky130_fd_pr__pfet_01v8_hvt 0.42/0.18; Ioff 1.07e-20 A/um, SS 60.6 mV/dec, DIBL 22.1 mV/V | ungraded: the kit ships no leakage_power group for the cell |
+| isobufsrc_1 | A=1 SLEEP=1 | 0.1554 | 0.1554 |  |  |  |  |  |  | X2 sky130_fd_pr__pfet_01v8_hvt 0.42/0.18; Ioff 1.07e-20 A/um, SS 60.6 mV/dec, DIBL 22.1 mV/V | ungraded: the kit ships no leakage_power group for the cell |
+| isobufsrc_2 | A=0 SLEEP=0 |  |  |  |  |  |  |  |  |  | fail 2 observations in range, 3 needed; op: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed; Warning: source stepping failed; Note: Transient op started; Note: Transient op finished successfully; op_gmin: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed; Warning: source stepping failed; Note: Transient op started; Note: Transient op finished successfully; op_src: Warning: source stepping failed; Note: Transient op started; Note: Transient op finished successfully, ungraded: the kit ships no leakage_power group for the cell |
+| isobufsrc_2 | A=0 SLEEP=1 | 0.02032 | 0.02032 |  |  |  |  |  |  | X6 sky130_fd_pr__pfet_01v8_hvt 1/0.18; Ioff 7e-21 A/um, SS 59.2 mV/dec, DIBL 51.1 mV/V | ungraded: the kit ships no leakage_power group for the cell |
+| isobufsrc_2 | A=1 SLEEP=0 | 0.1557 | 0.1557 |  |  |  |  |  |  | X1 sky130_fd_pr__pfet_01v8_hvt 0.42/0.18; Ioff 1.07e-20 A/um, SS 60.6 mV/dec, DIBL 22.1 mV/V | ungraded: the kit ships no leakage_power group for the cell |
+| isobufsrc_2 | A=1 SLEEP=1 | 0.1554 | 0.1554 |  |  |  |  |  |  | X1 sky130_fd_pr__pfet_01v8_hvt 0.42/0.18; Ioff 1.07e-20 A/um, SS 60.6 mV/dec, DIBL 22.1 mV/V | ungraded: the kit ships no leakage_power group for the cell |
+| isobufsrc_8 | A=0 SLEEP=0 | 0.0003418 | 0.0003418 |  |  |  |  |  |  | X32 sky130_fd_pr__nfet_01v8 0.65/0.15; Ioff 6.79e-17 A/um, SS 67.4 mV/dec, DIBL 46.4 mV/V | ungraded: the kit ships no leakage_power group for the cell, unresolved VPWR, no zero-gmin figure (a free node moved 13.4 mV) |
+| isobufsrc_8 | A=0 SLEEP=1 | 0.08139 | 0.08139 |  |  |  |  |  |  | X24 sky130_fd_pr__pfet_01v8_hvt 1/0.18; Ioff 7e-21 A/um, SS 59.2 mV/dec, DIBL 51.1 mV/V | ungraded: the kit ships no leakage_power group for the cell |
+| isobufsrc_8 | A=1 SLEEP=0 | 0.02137 | 0.02137 |  |  |  |  |  |  | X10 sky130_fd_pr__pfet_01v8_hvt 1/0.18; Ioff 7e-21 A/um, SS 59.2 mV/dec, DIBL 51.1 mV/V | ungraded: the kit ships no leakage_power group for the cell |
+| isobufsrc_8 | A=1 SLEEP=1 | 0.1016 | 0.1016 |  |  |  |  |  |  | X10 sky130_fd_pr__pfet_01v8_hvt 1/0.18; Ioff 7e-21 A/um, SS 59.2 mV/dec, DIBL 51.1 mV/V | ungraded: the kit ships no leakage_power group for the cell |
+| isobufsrc_16 | A=0 SLEEP=0 | 0.0006591 | 0.0006591 |  |  |  |  |  |  | X3 sky130_fd_pr__nfet_01v8 0.65/0.15; Ioff 6.79e-17 A/um, SS 67.4 mV/dec, DIBL 46.4 mV/V | ungraded: the kit ships no leakage_power group for the cell, unresolved VPWR, no zero-gmin figure (a free node moved 13.3 mV) |
+| isobufsrc_16 | A=0 SLEEP=1 | 0.1628 | 0.1628 |  |  |  |  |  |  | X63 sky130_fd_pr__pfet_01v8_hvt 1/0.18; Ioff 7e-21 A/um, SS 59.2 mV/dec, DIBL 51.1 mV/V | ungraded: the kit ships no leakage_power group for the cell |
+| isobufsrc_16 | A=1 SLEEP=0 | 0.04273 | 0.04273 |  |  |  |  |  |  | X6 sky130_fd_pr__pfet_01v8_hvt 1/0.18; Ioff 7e-21 A/um, SS 59.2 mV/dec, DIBL 51.1 mV/V | ungraded: the kit ships no leakage_power group for the cell |
+| isobufsrc_16 | A=1 SLEEP=1 | 0.2032 | 0.2032 |  |  |  |  |  |  | X6 sky130_fd_pr__pfet_01v8_hvt 1/0.18; Ioff 7e-21 A/um, SS 59.2 mV/dec, DIBL 51.1 mV/V | ungraded: the kit ships no leakage_power group for the cell |
+| inputiso0n_1 | A=0 SLEEP_B=0 |  |  |  |  |  |  |  |  |  | fail 2 observations in range, 3 needed; op: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed; Warning: source stepping failed; Note: Transient op started; Note: Transient op finished successfully; op_gmin: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed; Warning: source stepping failed; Note: Transient op started; Note: Transient op finished successfully; op_src: Warning: source stepping failed; Note: Transient op started; Note: Transient op finished successfully, ungraded: the kit ships no leakage_power group for the cell |
+| inputiso0n_1 | A=0 SLEEP_B=1 | 0.01016 | 0.01016 |  |  |  |  |  |  | X0 sky130_fd_pr__pfet_01v8_hvt 1/0.18; Ioff 7e-21 A/um, SS 59.2 mV/dec, DIBL 51.1 mV/V | ungraded: the kit ships no leakage_power group for the cell |
+| inputiso0n_1 | A=1 SLEEP_B=0 | 0.01016 | 0.01016 |  |  |  |  |  |  | X0 sky130_fd_pr__pfet_01v8_hvt 1/0.18; Ioff 7e-21 A/um, SS 59.2 mV/dec, DIBL 51.1 mV/V | ungraded: the kit ships no leakage_power group for the cell |
+| inputiso0n_1 | A=1 SLEEP_B=1 | 0.3109 | 0.3109 |  |  |  |  |  |  | X1 sky130_fd_pr__pfet_01v8_hvt 0.42/0.18; Ioff 1.07e-20 A/um, SS 60.6 mV/dec, DIBL 22.1 mV/V | ungraded: the kit ships no leakage_power group for the cell |
+| inputiso0p_1 | A=0 SLEEP=0 | 0.01017 | 0.01017 |  |  |  |  |  |  | X7 sky130_fd_pr__pfet_01v8_hvt 1/0.18; Ioff 7e-21 A/um, SS 59.2 mV/dec, DIBL 51.1 mV/V | ungraded: the kit ships no leakage_power group for the cell |
+| inputiso0p_1 | A=0 SLEEP=1 |  |  |  |  |  |  |  |  |  | fail 1 observations in range, 3 needed; op: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed; Warning: source stepping failed; Note: Transient op started; Note: Transient op finished successfully; op_gmin: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed; Warning: source stepping failed; Note: Transient op started; Note: Transient op finished successfully; op_src: Warning: source stepping failed; Note: Transient op started; Note: Transient op finished successfully; settle_low: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed; Warning: source stepping failed; Note: Transient op started; Note: Transient op finished successfully, ungraded: the kit ships no leakage_power group for the cell |
+| inputiso0p_1 | A=1 SLEEP=0 | 0.3109 | 0.3109 |  |  |  |  |  |  | X4 sky130_fd_pr__pfet_01v8_hvt 0.42/0.18; Ioff 1.07e-20 A/um, SS 60.6 mV/dec, DIBL 22.1 mV/V | ungraded: the kit ships no leakage_power group for the cell |
+| inputiso0p_1 | A=1 SLEEP=1 | 0.1656 | 0.1656 |  |  |  |  |  |  | X6 sky130_fd_pr__pfet_01v8_hvt 0.42/0.18; Ioff 1.07e-20 A/um, SS 60.6 mV/dec, DIBL 22.1 mV/V | ungraded: the kit ships no leakage_power group for the cell |
+| inputiso1n_1 | A=0 SLEEP_B=0 | 0.1555 | 0.1555 |  |  |  |  |  |  | X7 sky130_fd_pr__pfet_01v8_hvt 0.42/0.18; Ioff 1.07e-20 A/um, SS 60.6 mV/dec, DIBL 22.1 mV/V | ungraded: the kit ships no leakage_power group for the cell |
+| inputiso1n_1 | A=0 SLEEP_B=1 | 0.1656 | 0.1656 |  |  |  |  |  |  | X2 sky130_fd_pr__pfet_01v8_hvt 0.42/0.18; Ioff 1.07e-20 A/um, SS 60.6 mV/dec, DIBL 22.1 mV/V | ungraded: the kit ships no leakage_power group for the cell |
+| inputiso1n_1 | A=1 SLEEP_B=0 | 0.1555 | 0.1555 |  |  |  |  |  |  | X7 sky130_fd_pr__pfet_01v8_hvt 0.42/0.18; Ioff 1.07e-20 A/um, SS 60.6 mV/dec, DIBL 22.1 mV/V | ungraded: the kit ships no leakage_power group for the cell |
+| inputiso1n_1 | A=1 SLEEP_B=1 | 0.1556 | 0.1556 |  |  |  |  |  |  | X2 sky130_fd_pr__pfet_01v8_hvt 0.42/0.18; Ioff 1.07e-20 A/um, SS 60.6 mV/dec, DIBL 22.1 mV/V | ungraded: the kit ships no leakage_power group for the cell |
 
 No cell-state can be graded at this corner, so there is no kit median for any library, and none can be released on one.
 
@@ -24,12 +52,19 @@ Each written library is graded and released on its own kit median, the median of
 | library | cells built | graded states | kit median | released here |
 | --- | ---: | ---: | --- | --- |
 | named | 2 of 2 | 0 | none, the kit ships no positive leakage figure for any of its states | no, no cell-state can be graded: the kit ships no leakage_power group for either twin |
-| section | 0 of 7 | 0 | none, no cell built | no, no cell built yet |
+| section | 7 of 7 | 0 | none, the kit ships no positive leakage figure for any of its states | no, no cell-state can be graded: the kit ships no leakage_power group for any section twin |
 
 | library | cell | graded states | cell median |
 | --- | --- | ---: | ---: |
 | named | inputiso1p_1 | 0 |  |
 | named | isobufsrc_4 | 0 |  |
+| section | isobufsrc_1 | 0 |  |
+| section | isobufsrc_2 | 0 |  |
+| section | isobufsrc_8 | 0 |  |
+| section | isobufsrc_16 | 0 |  |
+| section | inputiso0n_1 | 0 |  |
+| section | inputiso0p_1 | 0 |  |
+| section | inputiso1n_1 | 0 |  |
 
 ## Digit map
 
@@ -39,6 +74,13 @@ One row per cell, states in table order; 0 marks a state that was not graded.
 | --- | --- |
 | inputiso1p_1 | 0 0 0 0 |
 | isobufsrc_4 | 0 0 0 0 |
+| isobufsrc_1 | 0 0 0 0 |
+| isobufsrc_2 | 0 0 0 0 |
+| isobufsrc_8 | 0 0 0 0 |
+| isobufsrc_16 | 0 0 0 0 |
+| inputiso0n_1 | 0 0 0 0 |
+| inputiso0p_1 | 0 0 0 0 |
+| inputiso1n_1 | 0 0 0 0 |
 
 ## Coverage of the shipped when
 
@@ -46,18 +88,65 @@ One row per cell, states in table order; 0 marks a state that was not graded.
 | --- | --- | --- |
 | inputiso1p_1 | none | none |
 | isobufsrc_4 | none | none |
+| isobufsrc_1 | none | none |
+| isobufsrc_2 | none | none |
+| isobufsrc_8 | none | none |
+| isobufsrc_16 | none | none |
+| inputiso0n_1 | none | none |
+| inputiso0p_1 | none | none |
+| inputiso1n_1 | none | none |
 
 ## Cell leakage
 
-The measured mean is left blank for a cell with a state that did not pass.
+The measured mean is left blank for a cell with a state that did not pass. The second column counts the cell's shipped leakage_power groups and, of them, the ones with a positive value.
 
-| cell | shipped cell_leakage_power | mean of shipped states | mean of utdrip states |
-| --- | ---: | ---: | ---: |
-| inputiso1p_1 | 0 |  | 0.08033 |
-| isobufsrc_4 | 0 |  | 0.02558 |
+| cell | shipped leakage_power groups | shipped cell_leakage_power | mean of shipped states | mean of utdrip states |
+| --- | --- | ---: | ---: | ---: |
+| inputiso1p_1 | none | 0 |  | 0.08033 |
+| isobufsrc_4 | none | 0 |  | 0.02558 |
+| isobufsrc_1 | none | 0 |  | 0.08282 |
+| isobufsrc_2 | none | 0 |  |  |
+| isobufsrc_8 | none | 0 |  | 0.05117 |
+| isobufsrc_16 | none | 0 |  | 0.1023 |
+| inputiso0n_1 | none | 0 |  |  |
+| inputiso0p_1 | none | 0 |  |  |
+| inputiso1n_1 | none | 0 |  | 0.1580 |
 
 ## Supply booking
 
 A state is listed when a supply other than the primary one draws a share that no matching shipped leakage group books to that pin, or when a matching shipped group books to a pin that draws nothing in our booking.
 
 None found.
+
+## Drive strength
+
+Each state's leakage at every drive strength of a family, ours and shipped, with its ratio to the weakest drive built. Powers in pW. A figure that falls as the drive grows is named below the table.
+
+| family | state | drive | ours | ours / weakest | shipped | shipped / weakest |
+| --- | --- | ---: | ---: | ---: | ---: | ---: |
+| isobufsrc | A=0 SLEEP=0 | 1 | 0.01016 | 1 |  |  |
+| isobufsrc | A=0 SLEEP=0 | 2 |  |  |  |  |
+| isobufsrc | A=0 SLEEP=0 | 4 | 0.04070 | 4.01 |  |  |
+| isobufsrc | A=0 SLEEP=0 | 8 | 0.0003418 | 0.0336 |  |  |
+| isobufsrc | A=0 SLEEP=0 | 16 | 0.0006591 | 0.0649 |  |  |
+| isobufsrc | A=0 SLEEP=1 | 1 | 0.01016 | 1 |  |  |
+| isobufsrc | A=0 SLEEP=1 | 2 | 0.02032 | 2 |  |  |
+| isobufsrc | A=0 SLEEP=1 | 4 | 0.04070 | 4.01 |  |  |
+| isobufsrc | A=0 SLEEP=1 | 8 | 0.08139 | 8.01 |  |  |
+| isobufsrc | A=0 SLEEP=1 | 16 | 0.1628 | 16 |  |  |
+| isobufsrc | A=1 SLEEP=0 | 1 | 0.1555 | 1 |  |  |
+| isobufsrc | A=1 SLEEP=0 | 2 | 0.1557 | 1 |  |  |
+| isobufsrc | A=1 SLEEP=0 | 4 | 0.01068 | 0.0687 |  |  |
+| isobufsrc | A=1 SLEEP=0 | 8 | 0.02137 | 0.137 |  |  |
+| isobufsrc | A=1 SLEEP=0 | 16 | 0.04273 | 0.275 |  |  |
+| isobufsrc | A=1 SLEEP=1 | 1 | 0.1554 | 1 |  |  |
+| isobufsrc | A=1 SLEEP=1 | 2 | 0.1554 | 1 |  |  |
+| isobufsrc | A=1 SLEEP=1 | 4 | 0.01026 | 0.066 |  |  |
+| isobufsrc | A=1 SLEEP=1 | 8 | 0.1016 | 0.654 |  |  |
+| isobufsrc | A=1 SLEEP=1 | 16 | 0.2032 | 1.31 |  |  |
+
+Not monotonic in drive strength:
+
+- isobufsrc A=0 SLEEP=0, ours: _8 (0.0003418 pW) under _4 (0.04070 pW).
+- isobufsrc A=1 SLEEP=0, ours: _4 (0.01068 pW) under _2 (0.1557 pW).
+- isobufsrc A=1 SLEEP=1, ours: _4 (0.01026 pW) under _2 (0.1554 pW).

@@ -1,12 +1,12 @@
 # Temperature study
 
-Run: `utdrip temperature -j 3, 2026-12-20 17:50 UTC`
+Run: `utdrip temperature -j 8, 2026-12-20 19:46 UTC`
 
 Every figure above 125 C is a model extrapolation, because the models are used there past the highest temperature they are trusted at.
 
 Each process is swept at its own supply from 175 C down to -40 C in 5 C steps, in one ngspice session per cell. The states of a combinational cell are swept with `dc temp 175 -40 -5` from the plain operating point at 175 C. The states of a latch are swept with `dc Vhold 1 0 -0.0625 temp 175 -40 -5`, so at every step the storage nodes and Q are held at the named level through 1000 ohm and released in 16 steps, starting from the previous step's solution. Every step is checked as an observation of the states stage is and booked as the states are. A sweep whose log block reports any convergence message is split in halves that are run again, down to single steps, so no step is taken from a block with a message. A step still rejected then is measured again alone from the settle starts of the states stage (the free nodes that hold no stored level started low, then high, while the stored levels are held, and released), and the first start that converges and keeps every level stands. A step rejected from both is named and never interpolated over. Nothing of this study is written to Liberty.
 
-This run took the study sample alone. CI runs the studies on the sample of utdrip-hdll.toml (2 of 2 cells): inputiso1p_1, isobufsrc_4. `make all` runs them on every cell. A corner is compared with the sweeps of the cells of the libraries characterised there.
+This run took the study sample alone. CI runs the studies on the sample of utdrip-hdll.toml (3 of 9 cells): inputiso1p_1, isobufsrc_4, isobufsrc_1. `make all` runs them on every cell. A corner is compared with the sweeps of the cells of the libraries characterised there.
 
 | process | model file | VDD (V) | gmin (S) | reltol | vntol (V) | abstol (A) |
 | --- | --- | ---: | ---: | ---: | ---: | ---: |
@@ -14,7 +14,7 @@ This run took the study sample alone. CI runs the studies on the sample of utdri
 | ss 1.44 V | ss_n40C_1v44.spice | 1.44 | 1e-18 | 0.0001 | 1e-06 | 1e-19 |
 | ff 1.95 V | ff_100C_1v95.spice | 1.95 | 1e-18 | 0.0001 | 1e-06 | 1e-19 |
 
-Every session runs one ngspice thread with itl1 = 500 and itl2 = 500, or itl2 = 10000 in a cell with a stored level. The 19 sessions of 6 cell sweeps took 15.6 s wall.
+Every session runs one ngspice thread with itl1 = 500 and itl2 = 500, or itl2 = 10000 in a cell with a stored level. The 34 sessions of 9 cell sweeps took 14.5 s wall.
 
 ## Activation energy and the 150 C ratio
 
@@ -32,6 +32,10 @@ The energy comes from a least-squares line of ln P against 1/T over the accepted
 | isobufsrc_4 | A=0 SLEEP=1 | no single energy | 0.6720 | 4.255e-10 | 1.227 | 1 |
 | isobufsrc_4 | A=1 SLEEP=0 | no single energy | 0.9057 | 1.407e-09 | 1.112 | 1 |
 | isobufsrc_4 | A=1 SLEEP=1 | no single energy | 0.6512 | 8.327e-10 | 1.045 | 1 |
+| isobufsrc_1 | A=0 SLEEP=0 | no single energy | 0.6801 | 2.863e-10 | 1.165 | 1 |
+| isobufsrc_1 | A=0 SLEEP=1 | no single energy | 0.6777 | 2.676e-10 | 1.181 | 1 |
+| isobufsrc_1 | A=1 SLEEP=0 | no single energy | 0.7146 | 4.1e-10 | 1.179 | 1 |
+| isobufsrc_1 | A=1 SLEEP=1 | no single energy | 0.4737 | 3.135e-10 | 1.276 | 1 |
 
 ### ss 1.44 V
 
@@ -45,6 +49,10 @@ The energy comes from a least-squares line of ln P against 1/T over the accepted
 | isobufsrc_4 | A=0 SLEEP=1 | no single energy | 0.8258 | 2.134e-10 | 1.129 | 1 |
 | isobufsrc_4 | A=1 SLEEP=0 | no single energy | 0.9699 | 6.037e-10 | 1.156 | 1 |
 | isobufsrc_4 | A=1 SLEEP=1 | no single energy | 0.8064 | 5.567e-10 | 1.016 | 1 |
+| isobufsrc_1 | A=0 SLEEP=0 | no single energy | 0.7617 | 1.672e-10 | 1.022 | 1 |
+| isobufsrc_1 | A=0 SLEEP=1 | no single energy | 0.7597 | 1.653e-10 | 1.021 | 6 |
+| isobufsrc_1 | A=1 SLEEP=0 | no single energy | 0.7956 | 1.852e-10 | 1.177 | 1 |
+| isobufsrc_1 | A=1 SLEEP=1 | no single energy | 0.6159 | 2.11e-10 | 1.038 | 1 |
 
 ### ff 1.95 V
 
@@ -58,6 +66,10 @@ The energy comes from a least-squares line of ln P against 1/T over the accepted
 | isobufsrc_4 | A=0 SLEEP=1 | no single energy | 0.7056 | 1.067e-09 | 1.227 | 6 |
 | isobufsrc_4 | A=1 SLEEP=0 | no single energy | 0.9296 | 4.493e-09 | 1.052 | 1 |
 | isobufsrc_4 | A=1 SLEEP=1 | no single energy | 0.6432 | 1.612e-09 | 1.073 | 1 |
+| isobufsrc_1 | A=0 SLEEP=0 | no single energy | 0.7643 | 7.684e-10 | 1.162 | 1 |
+| isobufsrc_1 | A=0 SLEEP=1 | no single energy | 0.7672 | 6.382e-10 | 1.173 | 6 |
+| isobufsrc_1 | A=1 SLEEP=0 | no single energy | 0.7999 | 1.357e-09 | 1.091 | 1 |
+| isobufsrc_1 | A=1 SLEEP=1 | no single energy | 0.5259 | 6.881e-10 | 1.212 | 1 |
 
 ## Rejected steps
 
@@ -66,7 +78,9 @@ The energy comes from a least-squares line of ln P against 1/T over the accepted
 ## Steps measured again from a settle start
 
 - tt 1.80 V, inputiso1p_1 A=1 SLEEP=1, -20 C: settle_high, 3.242e-12 W
+- ss 1.44 V, isobufsrc_1 A=0 SLEEP=1, -35 C: settle_high, 1.016e-14 W
 - ff 1.95 V, isobufsrc_4 A=0 SLEEP=1, -40 C: settle_high, 1.219e-11 W
+- ff 1.95 V, isobufsrc_1 A=0 SLEEP=1, -40 C: settle_high, 3.049e-12 W
 
 ## Halved sweeps
 
@@ -76,11 +90,21 @@ The energy comes from a least-squares line of ln P against 1/T over the accepted
 - tt 1.80 V, inputiso1p_1 A=1 SLEEP=1, -20 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
 - tt 1.80 V, inputiso1p_1 A=1 SLEEP=1, -20 to -30 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
 - tt 1.80 V, inputiso1p_1 A=1 SLEEP=1, -20 to -25 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
+- ss 1.44 V, isobufsrc_1 A=0 SLEEP=1, 175 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
+- ss 1.44 V, isobufsrc_1 A=0 SLEEP=1, 65 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
+- ss 1.44 V, isobufsrc_1 A=0 SLEEP=1, 10 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
+- ss 1.44 V, isobufsrc_1 A=0 SLEEP=1, -20 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
+- ss 1.44 V, isobufsrc_1 A=0 SLEEP=1, -35 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
 - ff 1.95 V, isobufsrc_4 A=0 SLEEP=1, 175 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
 - ff 1.95 V, isobufsrc_4 A=0 SLEEP=1, 65 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
 - ff 1.95 V, isobufsrc_4 A=0 SLEEP=1, 10 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
 - ff 1.95 V, isobufsrc_4 A=0 SLEEP=1, -20 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
 - ff 1.95 V, isobufsrc_4 A=0 SLEEP=1, -35 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
+- ff 1.95 V, isobufsrc_1 A=0 SLEEP=1, 175 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
+- ff 1.95 V, isobufsrc_1 A=0 SLEEP=1, 65 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
+- ff 1.95 V, isobufsrc_1 A=0 SLEEP=1, 10 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
+- ff 1.95 V, isobufsrc_1 A=0 SLEEP=1, -20 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
+- ff 1.95 V, isobufsrc_1 A=0 SLEEP=1, -35 to -40 C: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed and 3 more
 
 ## Leakage that falls as temperature rises
 
@@ -94,9 +118,9 @@ At every configured corner of a swept process and supply whose temperature is a 
 
 | corner | states | worst difference | verdict |
 | --- | ---: | --- | --- |
-| tt_025C_1v80 | 8 | inputiso1p_1 A=0 SLEEP=1 +0.00027%, 5.4e-05 of the bound | agrees |
-| ss_n40C_1v44 | 8 | isobufsrc_4 A=1 SLEEP=1 +0.033%, 0.0065 of the bound | agrees |
-| ff_100C_1v95 | 8 | isobufsrc_4 A=0 SLEEP=1 -1e-05%, 2e-06 of the bound | agrees |
+| tt_025C_1v80 | 12 | inputiso1p_1 A=0 SLEEP=1 +0.00027%, 5.4e-05 of the bound | agrees |
+| ss_n40C_1v44 | 12 | isobufsrc_4 A=1 SLEEP=1 +0.033%, 0.0065 of the bound | agrees |
+| ff_100C_1v95 | 12 | isobufsrc_1 A=1 SLEEP=1 -4.1e-05%, 8.2e-06 of the bound | agrees |
 
 ### tt_025C_1v80
 
@@ -110,6 +134,10 @@ At every configured corner of a swept process and supply whose temperature is a 
 | isobufsrc_4 | A=0 SLEEP=1 | 2.576e-12 | 2.576e-12 | -1.2e-06 | 1.288e-13 | agrees |
 | isobufsrc_4 | A=1 SLEEP=0 | 2.229e-12 | 2.229e-12 | +2.2e-08 | 1.114e-13 | agrees |
 | isobufsrc_4 | A=1 SLEEP=1 | 6.96e-13 | 6.96e-13 | +5.9e-05 | 3.48e-14 | agrees |
+| isobufsrc_1 | A=0 SLEEP=0 | 6.498e-13 | 6.498e-13 | +7.5e-09 | 3.249e-14 | agrees |
+| isobufsrc_1 | A=0 SLEEP=1 | 6.488e-13 | 6.488e-13 | +1.5e-06 | 3.244e-14 | agrees |
+| isobufsrc_1 | A=1 SLEEP=0 | 3.649e-12 | 3.649e-12 | +2.2e-09 | 1.824e-13 | agrees |
+| isobufsrc_1 | A=1 SLEEP=1 | 3.266e-12 | 3.266e-12 | -0.00024 | 1.633e-13 | agrees |
 
 ### ss_n40C_1v44
 
@@ -123,6 +151,10 @@ At every configured corner of a swept process and supply whose temperature is a 
 | isobufsrc_4 | A=0 SLEEP=1 | 4.07e-14 | 4.07e-14 | -4.8e-09 | 2.035e-15 | agrees |
 | isobufsrc_4 | A=1 SLEEP=0 | 1.068e-14 | 1.068e-14 | +3.2e-08 | 5.341e-16 | agrees |
 | isobufsrc_4 | A=1 SLEEP=1 | 1.026e-14 | 1.027e-14 | +0.033 | 5.132e-16 | agrees |
+| isobufsrc_1 | A=0 SLEEP=0 | 1.016e-14 | 1.016e-14 | -3.2e-08 | 5.08e-16 | agrees |
+| isobufsrc_1 | A=0 SLEEP=1 | 1.016e-14 | 1.016e-14 | -2.7e-05 | 5.08e-16 | agrees |
+| isobufsrc_1 | A=1 SLEEP=0 | 1.555e-13 | 1.555e-13 | +2.7e-08 | 7.776e-15 | agrees |
+| isobufsrc_1 | A=1 SLEEP=1 | 1.554e-13 | 1.554e-13 | -0.00058 | 7.771e-15 | agrees |
 
 ### ff_100C_1v95
 
@@ -136,6 +168,10 @@ At every configured corner of a swept process and supply whose temperature is a 
 | isobufsrc_4 | A=0 SLEEP=1 | 1.054e-10 | 1.054e-10 | -1e-05 | 5.269e-12 | agrees |
 | isobufsrc_4 | A=1 SLEEP=0 | 6.25e-10 | 6.25e-10 | +4.3e-09 | 3.125e-11 | agrees |
 | isobufsrc_4 | A=1 SLEEP=1 | 5.973e-11 | 5.973e-11 | -9.6e-07 | 2.986e-12 | agrees |
+| isobufsrc_1 | A=0 SLEEP=0 | 6.696e-11 | 6.696e-11 | +4.9e-09 | 3.348e-12 | agrees |
+| isobufsrc_1 | A=0 SLEEP=1 | 6.083e-11 | 6.083e-11 | +7.6e-09 | 3.041e-12 | agrees |
+| isobufsrc_1 | A=1 SLEEP=0 | 1.748e-10 | 1.748e-10 | +2.1e-08 | 8.74e-12 | agrees |
+| isobufsrc_1 | A=1 SLEEP=1 | 3.471e-11 | 3.471e-11 | -4.1e-05 | 1.735e-12 | agrees |
 
 ## Kit tables at 100 C
 
@@ -143,7 +179,9 @@ The kit's own 100 C table of each process is graded against the sweep's 100 C st
 
 | process | kit corner | graded states | median abs error (%) |
 | --- | --- | ---: | ---: |
-| ff 1.95 V | ff_100C_1v95 | 8 | 95.7 |
+| ff 1.95 V | ff_100C_1v95 | 12 | 95.7 |
+
+Not in the study sample, so not swept and not graded here: inputiso0n_1, inputiso0p_1, inputiso1n_1, isobufsrc_16, isobufsrc_2, isobufsrc_8.
 
 The kit ships no 100 C table of tt 1.80 V, ss 1.44 V.
 
@@ -159,3 +197,7 @@ The kit ships no 100 C table of tt 1.80 V, ss 1.44 V.
 | isobufsrc_4 | A=0 SLEEP=1 | 1.054e-10 | 1.457e-09 | -92.8 | 1 |
 | isobufsrc_4 | A=1 SLEEP=0 | 6.25e-10 | 1.609e-08 | -96.1 | 1 |
 | isobufsrc_4 | A=1 SLEEP=1 | 5.973e-11 | 6.862e-09 | -99.1 | 1 |
+| isobufsrc_1 | A=0 SLEEP=0 | 6.696e-11 | 3.084e-09 | -97.8 | 1 |
+| isobufsrc_1 | A=0 SLEEP=1 | 6.083e-11 | 1.316e-09 | -95.4 | 1 |
+| isobufsrc_1 | A=1 SLEEP=0 | 1.748e-10 | 3.439e-09 | -94.9 | 1 |
+| isobufsrc_1 | A=1 SLEEP=1 | 3.471e-11 | 2.621e-09 | -98.7 | 1 |

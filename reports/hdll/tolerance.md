@@ -2,7 +2,7 @@
 
 We choose gmin per corner as the lowest candidate at which every state of every cell passes its screen (the screen rule). Each corner below also lists the candidates at which every observation converged, which is the plan's rule, and what that rule would take. reltol, vntol and abstol are the loosest values whose booked state figures move by less than 0.5% when each is tightened tenfold at ss_n40C_1v44, each observation compared on its own, and abstol is held three decades below the smallest resolved pin current. A current that moves by no more than the screening floor (1e-21 A) counts as unmoved. `make study` fails when utdrip.toml holds any setting other than the chosen one.
 
-The chosen settings apply to every cell in every stage. This run took the study sample alone. CI runs the studies on the sample of utdrip-hdll.toml (2 of 2 cells): inputiso1p_1, isobufsrc_4. `make all` runs them on every cell. A corner takes the cells of the libraries characterised there.
+The chosen settings apply to every cell in every stage. This run took the study sample alone. CI runs the studies on the sample of utdrip-hdll.toml (3 of 9 cells): inputiso1p_1, isobufsrc_4, isobufsrc_1. `make all` runs them on every cell. A corner takes the cells of the libraries characterised there.
 
 Made by `make study` (`utdrip study`) on 2026-12-20; the decks and logs are under build/run/study.
 
@@ -22,6 +22,10 @@ Converged observations out of all observations of each state, and the total leak
 | isobufsrc_4 | A=0 SLEEP=1 | 5/5, 2.593 | 4/5, 2.578 | 4/5, 2.576 | 5/5, 2.576 |
 | isobufsrc_4 | A=1 SLEEP=0 | 5/5, 2.258 | 5/5, 2.231 | 5/5, 2.229 | 5/5, 2.229 |
 | isobufsrc_4 | A=1 SLEEP=1 | 5/5, 0.7287 | 5/5, 0.6993 | 5/5, 0.6963 | 5/5, 0.696 |
+| isobufsrc_1 | A=0 SLEEP=0 | 5/5, 0.6563 | 5/5, 0.6505 | 5/5, 0.6499 | 5/5, 0.6498 |
+| isobufsrc_1 | A=0 SLEEP=1 | 5/5, 0.6554 | 5/5, 0.6495 | 4/5, 0.6489 | 5/5, 0.6488 |
+| isobufsrc_1 | A=1 SLEEP=0 | 5/5, 3.658 | 5/5, 3.65 | 5/5, 3.649 | 5/5, 3.649 |
+| isobufsrc_1 | A=1 SLEEP=1 | 5/5, 3.277 | 5/5, 3.267 | 5/5, 3.266 | 4/5, 3.266 |
 
 - Every observation converged at: 1e-15 S.
 - Every state passed its screen at: 1e-15 S, 1e-16 S, 1e-17 S, 1e-18 S.
@@ -33,8 +37,10 @@ Observations that did not converge:
 - 1e-16 S: inputiso1p_1 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-16 S: isobufsrc_4 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-17 S: inputiso1p_1 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-17 S: isobufsrc_1 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-17 S: isobufsrc_4 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-18 S: inputiso1p_1 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-18 S: isobufsrc_1 A=1 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 
 ### ss_n40C_1v44
 
@@ -45,9 +51,13 @@ Observations that did not converge:
 | inputiso1p_1 | A=1 SLEEP=0 | 5/5, 0.1596 | 4/5, 0.1559 | 4/5, 0.1555 | 4/5, 0.1555 |
 | inputiso1p_1 | A=1 SLEEP=1 | 5/5, 0.1596 | 5/5, 0.1559 | 4/5, 0.1555 | 4/5, 0.1555 |
 | isobufsrc_4 | A=0 SLEEP=0 | 4/5, 0.05105 | 4/5, 0.04172 | 4/5, 0.04079 | 4/5, 0.0407 |
-| isobufsrc_4 | A=0 SLEEP=1 | 4/5, 0.05105 | 3/5, 0.04172 | 3/5, 0.04079 | 3/5, 0.0407 |
+| isobufsrc_4 | A=0 SLEEP=1 | 5/5, 0.05105 | 3/5, 0.04172 | 3/5, 0.04079 | 3/5, 0.0407 |
 | isobufsrc_4 | A=1 SLEEP=0 | 5/5, 0.02933 | 4/5, 0.01253 | 4/5, 0.01085 | 4/5, 0.01068 |
 | isobufsrc_4 | A=1 SLEEP=1 | 4/5, 0.03085 | 3/5, 0.01232 | 3/5, 0.01044 | 3/5, 0.01026 |
+| isobufsrc_1 | A=0 SLEEP=0 | 5/5, 0.0143 | 4/5, 0.01057 | 4/5, 0.0102 | 4/5, 0.01016 |
+| isobufsrc_1 | A=0 SLEEP=1 | 5/5, 0.0143 | 3/5, 0.01057 | 4/5, 0.0102 | 4/5, 0.01016 |
+| isobufsrc_1 | A=1 SLEEP=0 | 5/5, 0.1617 | 5/5, 0.1561 | 4/5, 0.1556 | 4/5, 0.1555 |
+| isobufsrc_1 | A=1 SLEEP=1 | 5/5, 0.1621 | 3/5, 0.1561 | 3/5, 0.1555 | 3/5, 0.1554 |
 
 - Every observation converged at: none.
 - Every state passed its screen at: 1e-15 S, 1e-17 S, 1e-18 S.
@@ -57,12 +67,16 @@ Observations that did not converge:
 
 - 1e-15 S: inputiso1p_1 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-15 S: isobufsrc_4 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-15 S: isobufsrc_4 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: Dynamic gmin)
 - 1e-15 S: isobufsrc_4 A=1 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-16 S: inputiso1p_1 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-16 S: inputiso1p_1 A=0 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-16 S: inputiso1p_1 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-16 S: inputiso1p_1 A=1 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-16 S: isobufsrc_1 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-16 S: isobufsrc_1 A=0 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-16 S: isobufsrc_1 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-16 S: isobufsrc_1 A=1 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-16 S: isobufsrc_1 A=1 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-16 S: isobufsrc_4 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-16 S: isobufsrc_4 A=0 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-16 S: isobufsrc_4 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
@@ -73,6 +87,11 @@ Observations that did not converge:
 - 1e-17 S: inputiso1p_1 A=0 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-17 S: inputiso1p_1 A=1 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-17 S: inputiso1p_1 A=1 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-17 S: isobufsrc_1 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-17 S: isobufsrc_1 A=0 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-17 S: isobufsrc_1 A=1 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-17 S: isobufsrc_1 A=1 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-17 S: isobufsrc_1 A=1 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-17 S: isobufsrc_4 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-17 S: isobufsrc_4 A=0 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-17 S: isobufsrc_4 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
@@ -84,12 +103,9 @@ Observations that did not converge:
 - 1e-18 S: inputiso1p_1 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-18 S: inputiso1p_1 A=1 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-18 S: inputiso1p_1 A=1 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-18 S: isobufsrc_4 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-18 S: isobufsrc_4 A=0 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-18 S: isobufsrc_4 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
-- 1e-18 S: isobufsrc_4 A=1 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-18 S: isobufsrc_4 A=1 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-18 S: isobufsrc_4 A=1 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-18 S: isobufsrc_1 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-18 S: isobufsrc_1 A=0 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
+- and 9 more
 
 ### ff_100C_1v95
 
@@ -103,6 +119,10 @@ Observations that did not converge:
 | isobufsrc_4 | A=0 SLEEP=1 | 5/5, 105.4 | 5/5, 105.4 | 5/5, 105.4 | 5/5, 105.4 |
 | isobufsrc_4 | A=1 SLEEP=0 | 5/5, 625.1 | 5/5, 625 | 5/5, 625 | 5/5, 625 |
 | isobufsrc_4 | A=1 SLEEP=1 | 5/5, 59.77 | 5/5, 59.73 | 5/5, 59.73 | 5/5, 59.73 |
+| isobufsrc_1 | A=0 SLEEP=0 | 5/5, 66.96 | 5/5, 66.96 | 5/5, 66.96 | 5/5, 66.96 |
+| isobufsrc_1 | A=0 SLEEP=1 | 5/5, 60.84 | 5/5, 60.83 | 5/5, 60.83 | 5/5, 60.83 |
+| isobufsrc_1 | A=1 SLEEP=0 | 5/5, 174.8 | 5/5, 174.8 | 5/5, 174.8 | 5/5, 174.8 |
+| isobufsrc_1 | A=1 SLEEP=1 | 5/5, 34.72 | 5/5, 34.71 | 5/5, 34.71 | 5/5, 34.71 |
 
 - Every observation converged at: 1e-15 S, 1e-16 S, 1e-17 S, 1e-18 S.
 - Every state passed its screen at: 1e-15 S, 1e-16 S, 1e-17 S, 1e-18 S.
@@ -118,19 +138,19 @@ reltol is offered only at 0.0001 or tighter, ten times under the tightest agreem
 
 | setting | value | worst move of a booked figure (%) | worst move of a raw pin current (%) | observations not converged in both |
 | --- | --- | --- | --- | --- |
-| reltol | 0.0001 | 0.03287 | 0.03256 | 12 |
-| reltol | 1e-05 | 0.03202 | 0.04649 | 16 |
-| vntol | 1e-06 | 0 | 0 | 11 |
-| vntol | 1e-07 | 0 | 0 | 11 |
-| vntol | 1e-08 | 0 | 0 | 11 |
-| vntol | 1e-09 | 0 | 0 | 11 |
-| abstol | 1e-18 | 0.5693 | 0.8289 | 12 |
-| abstol | 1e-19 | 0.05421 | 0.05397 | 11 |
-| abstol | 1e-20 | 0.009467 | 0.01378 | 11 |
-| abstol | 1e-21 | 0.03173 | 0.04608 | 11 |
-| abstol | 1e-22 | 0 | 0 | 11 |
+| reltol | 0.0001 | 0.04212 | 0.04212 | 18 |
+| reltol | 1e-05 | 0.03413 | 0.04649 | 19 |
+| vntol | 1e-06 | 0 | 0 | 16 |
+| vntol | 1e-07 | 0 | 0 | 16 |
+| vntol | 1e-08 | 0 | 0 | 16 |
+| vntol | 1e-09 | 0 | 0 | 16 |
+| abstol | 1e-18 | 0.5693 | 0.8289 | 16 |
+| abstol | 1e-19 | 0.05421 | 0.05397 | 16 |
+| abstol | 1e-20 | 0.009467 | 0.01378 | 15 |
+| abstol | 1e-21 | 0.03173 | 0.04608 | 15 |
+| abstol | 1e-22 | 0 | 0 | 15 |
 
 - reltol: chosen 0.0001, utdrip.toml holds 0.0001.
 - vntol: chosen 1e-06, utdrip.toml holds 1e-06.
 - abstol: chosen 1e-19, utdrip.toml holds 1e-19.
-- smallest resolved rail share: 7.057e-15 A, inputiso1p_1 A=0 SLEEP=0 VPWR at ss_n40C_1v44.
+- smallest resolved rail share: 7.056e-15 A, isobufsrc_1 A=0 SLEEP=1 VPWR at ss_n40C_1v44.
