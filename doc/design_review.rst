@@ -676,7 +676,7 @@ Rows 25, 26 and 28 are the findings of the fourth round of the plan's review tha
 Findings while building the isolation cells
 -------------------------------------------
 
-The fourth round of the plan's review has no finding of its own for the isolation family. Its rules on the lock (finding 26) and on CI time (finding 28) apply: the locked signoff/lpflow-hdll.limits.toml lists the seven twins and equals the shared lock, and reports/ci_time.md gives the family's stage times on 2 cores with the total projected to the whole section. Rows I1 to I7 were found while building the family.
+The fourth round of the plan's review has no finding of its own for the isolation family. Its rules on the lock (finding 26) and on CI time (finding 28) apply: the locked signoff/lpflow-hdll.limits.toml lists the seven twins and equals the shared lock, and reports/ci_time.md gives the family's stage times on 2 cores with the total projected to the whole section. Rows I1 to I8 were found while building the family.
 
 .. list-table::
    :header-rows: 1
@@ -722,3 +722,8 @@ The fourth round of the plan's review has no finding of its own for the isolatio
      - low
      - A library has no kit median when the kit ships no positive figure for any of its cells, whatever our states did; a library whose states fail where the kit ships figures is still an error.
      - tests/test_compare.py::test_failed_state_where_the_kit_ships_nothing_leaves_no_median
+   * - I8
+     - Run on every cell, as ``make all`` runs it, the solver study took the states that fail at ss into its screen rule: it chose gmin 1e-17 S there (1e-16 S failed while 1e-17 S passed, the same states passing and failing by chance) and from that pair abstol 1e-18 A, so ``make study EVERY_CELL=1`` failed against utdrip.toml.
+     - medium
+     - A corner's study takes the cells characterised there less the ones its ``left_out`` names, as the writer and the proof do. Run on every cell the study then chooses 1e-18 S at every corner, reltol 1e-4, vntol 1e-6 and abstol 1e-19 A, what utdrip.toml holds.
+     - tests/test_sample.py::test_study_leaves_out_what_a_corner_leaves_out; ``utdrip study --every-cell`` (2026-12-20, report not committed: CI's report is the sample's)

@@ -120,7 +120,7 @@ def test_solver_study_runs_the_sample_or_every_cell(monkeypatch, tmp_path, proje
 
     for corner in project.corners:
         assert {cell for name, cell in ran if name == corner.name} == \
-            cells_at(project, corner.name, every)
+            names(project.studied(every)) & names(project.proved_at(corner))
     text = out.read_text()
     if every:
         assert "every configured cell (19)" in text
@@ -285,3 +285,12 @@ def test_failed_plain_state_is_reported(project):
     assert f"| lpflow_lsbuf_lh_isowell_4 | A=0 | 2.000 |  |  |  |  | fail {reason} |" in lines
     assert "1 plain states failed and are not graded: lpflow_lsbuf_lh_isowell_4 A=0." in lines
     assert lines[-1] == "No plain state is graded, so the plain netlist has no kit median."
+
+
+def test_study_leaves_out_what_a_corner_leaves_out(project):
+    # at ss the NAND-stack states of two isolation cells fail their screen at every limit
+    found = study.studied_at(project, every=True)
+    left = {"sky130_fd_sc_hd__lpflow_inputiso0n_1", "sky130_fd_sc_hd__lpflow_inputiso0p_1"}
+    assert not left & names(found["ss_n40C_1v60"])
+    assert left <= names(found["tt_025C_1v80"])
+    assert len(found["ss_n40C_1v60"]) == len(found["tt_025C_1v80"]) - 2

@@ -161,9 +161,9 @@ def offered_steps(config):
 # RUNS
 def studied_at(config, every=False):
     """{corner: cells} of the study: the sample, or every cell, at each corner that
-    characterises their library."""
+    characterises their library and does not leave them out."""
     cells = config.studied(every)
-    return {corner.name: [cell for cell in cells if cell in config.cells_at(corner)]
+    return {corner.name: [cell for cell in cells if cell in config.proved_at(corner)]
             for corner in config.corners}
 
 
@@ -308,7 +308,7 @@ def write_report(out, config, settings, candidates, gmin_results, verdicts, step
         "",
         "The chosen settings apply to every cell in every stage. "
         + config.scope_sentence(every) + " A corner takes the cells of the libraries "
-        "characterised there.",
+        "characterised there, less the cells it leaves out.",
         "",
         f"Made by `make study` (`utdrip study`) on {datetime.date.today().isoformat()}; "
         "the decks and logs are under build/run/study.",

@@ -207,7 +207,7 @@ A device is off when max(vgs, vgs - vds) < vth, all in ngspice's n-channel sense
 
 ## Study sample
 
-The per-cell stages (monitor, states, capacitance, compare, lib, libcheck, mapcheck and proof) run on every configured cell. The studies that only inform a decision (the solver study, the plain netlist study, the low-supply study, the temperature study, the model-load check and the same studies of the hdll twins) run in CI on the sample named under `[sample]` in each configuration: the six named cells and one cell of each family built, and for hdll both twins. The loader refuses a sample that is empty, names a cell that is not configured, or holds no cell of a library characterised at some corner. `make all` runs every study on every cell. Each study's report says which of the two it ran on. A corner takes the cells of the libraries characterised there, so at the hot corners a study takes the sample's named cells alone.
+The per-cell stages (monitor, states, capacitance, compare, lib, libcheck, mapcheck and proof) run on every configured cell. The studies that only inform a decision (the solver study, the plain netlist study, the low-supply study, the temperature study, the model-load check and the same studies of the hdll twins) run in CI on the sample named under `[sample]` in each configuration: the six named cells and one cell of each family built, and for hdll both twins. The loader refuses a sample that is empty, names a cell that is not configured, or holds no cell of a library characterised at some corner. `make all` runs every study on every cell. Each study's report says which of the two it ran on. A corner takes the cells of the libraries characterised there, less the cells its `left_out` names, so at the hot corners a study takes the sample's named cells alone. Run on every cell without that, the study chose gmin 1e-17 S at ss, because the failing states of the two left-out cells passed the screen there by chance (review row I8).
 
 In the findings the plain netlist and low-supply sections grade the cells that their last run measured and list the others as not in the study sample. The temperature part of the disagreement study lists a graded state of a cell that was not swept in the same way, and fails when a cell of the sample has no sweep.
 

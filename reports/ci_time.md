@@ -1,53 +1,55 @@
 # CI time
 
-Measured with `bash .ci/run` on fresh clones, HOME empty, the shared folder beside the clone, pinned to two cores (`taskset -c 0,1`, so `nproc` gave 2), on 2026-12-20: commits 8a3a52f and 55217b8 (six cells at six corners, the two hdll twins at three) commit 7240660, which adds the two libraries per corner, the latch's fail-fast release and fault copies that prove one corner, and commit 0c26aa6, which adds the six level shifters at tt, ss and ff and runs the studies on a sample of seven cells. The runs of 7240660 and 0c26aa6 shared the machine with single-core timing runs on cores 5 to 7 and solver experiments on cores 2 to 4, and 0c26aa6 with other flow runs. The limit is 60 minutes on two cores.
+Measured with `bash .ci/run` on fresh clones, HOME empty, the shared folder beside the clone, pinned to two cores (`taskset -c 0,1`, so `nproc` gave 2), on 2026-12-20: commits 8a3a52f and 55217b8 (six cells at six corners, the two hdll twins at three) commit 7240660, which adds the two libraries per corner, the latch's fail-fast release and fault copies that prove one corner, and commit 0c26aa6, which adds the six level shifters at tt, ss and ff and runs the studies on a sample of seven cells. Commit befccc0 adds the seven isolation cells at tt, ss and ff, their seven hdll twins, and a resolution session per cell; its run shared the machine with solver studies pinned to cores 2 to 7. The runs of 7240660 and 0c26aa6 shared the machine with single-core timing runs on cores 5 to 7 and solver experiments on cores 2 to 4, and 0c26aa6 with other flow runs. The limit is 60 minutes on two cores.
 
-| stage | 8a3a52f | 55217b8 | 7240660 | 0c26aa6 |
-| --- | ---: | ---: | ---: | ---: |
-| venv (pip install into .venv) | 47 | 56 | 36 | 44 |
-| test (pytest: 497, 525, 589 and 627 tests, the last two counts with 3 listed misses) | 92 | 114 | 117 | 111 |
-| netlists (`signoff extract`, kit SPICE) | 4 | 4 | 3 | 5 |
-| models (FET-only model files) | 1 | 1 | 2 | 1 |
-| monitor (whole library, six corners) | 27 | 28 | 28 | 24 |
-| states (extracted, six corners) | 43 | 93 | 69 | 75 |
-| loadcheck (whole section at ss) | 26 | 27 | 26 | 25 |
-| lowsupply | 2 | 1 | 1 | 2 |
-| plain (plain netlist study, three shipped corners) | 20 | 34 | 26 | 22 |
-| capacitance | 21 | 21 | 19 | 18 |
-| study (gmin at six corners, tolerances) | 181 | 526 | 246 | 251 |
-| temperature (three processes, -40 to 175 C) | 39 | 205 | 165 | 151 |
-| compare (with the kit disagreement study) | 37 | 40 | 43 | 31 |
-| lib | 1 | 2 | 2 | 1 |
-| libcheck | 2 | 1 | 2 | 1 |
-| mapcheck | 3 | 3 | 3 | 3 |
-| proof (six corners, a reference session for each cell of each vector) | 43 | 43 | 45 | 59 |
-| gates | 1 | 1 | 1 | 1 |
-| hdll (every stage of the twins at three corners) | 131 | 174 | 143 | 136 |
-| signoff run signoff/lpflow.toml, six or seven fault copies included | 162 | 269 | 60 | 85 |
-| signoff run signoff/lpflow-hot.toml | 18 | 19 | 16 | 18 |
-| signoff run signoff/lpflow-hdll.toml, one fault copy | 21 | 27 | 18 | 22 |
-| total | 922 | 1689 | 1071 | 1086 |
+| stage | 8a3a52f | 55217b8 | 7240660 | 0c26aa6 | befccc0 |
+| --- | ---: | ---: | ---: | ---: | ---: |
+| venv (pip install into .venv) | 47 | 56 | 36 | 44 | 46 |
+| test (pytest: 497, 525, 589, 627 and 673 tests, the last three counts with 3 listed misses) | 92 | 114 | 117 | 111 | 138 |
+| netlists (`signoff extract`, kit SPICE) | 4 | 4 | 3 | 5 | 5 |
+| models (FET-only model files) | 1 | 1 | 2 | 1 | 1 |
+| monitor (whole library, six corners) | 27 | 28 | 28 | 24 | 19 |
+| states (extracted, six corners) | 43 | 93 | 69 | 75 | 60 |
+| loadcheck (whole section at ss) | 26 | 27 | 26 | 25 | 25 |
+| lowsupply | 2 | 1 | 1 | 2 | 2 |
+| plain (plain netlist study, three shipped corners) | 20 | 34 | 26 | 22 | 28 |
+| capacitance | 21 | 21 | 19 | 18 | 37 |
+| study (gmin at six corners, tolerances) | 181 | 526 | 246 | 251 | 281 |
+| temperature (three processes, -40 to 175 C) | 39 | 205 | 165 | 151 | 179 |
+| compare (with the kit disagreement study) | 37 | 40 | 43 | 31 | 46 |
+| lib | 1 | 2 | 2 | 1 | 2 |
+| libcheck | 2 | 1 | 2 | 1 | 1 |
+| mapcheck | 3 | 3 | 3 | 3 | 3 |
+| proof (six corners, a reference session for each cell of each vector) | 43 | 43 | 45 | 59 | 87 |
+| gates | 1 | 1 | 1 | 1 | 1 |
+| hdll (every stage of the twins at three corners) | 131 | 174 | 143 | 136 | 300 |
+| signoff run signoff/lpflow.toml, six or seven fault copies included | 162 | 269 | 60 | 85 | 94 |
+| signoff run signoff/lpflow-hot.toml | 18 | 19 | 16 | 18 | 19 |
+| signoff run signoff/lpflow-hdll.toml, one fault copy | 21 | 27 | 18 | 22 | 24 |
+| total | 922 | 1689 | 1071 | 1086 | 1398 |
 
 The run of 55217b8 took 767 s longer than that of 8a3a52f, most of it in the study (345 s), the temperature study (166 s) and the signoff fault copies that rerun the states stage (107 s). Section Solver tolerance gives the cause. The run of 7240660 took 618 s less than that of 55217b8: the study 280 s less and the states 24 s less, because a failed release of the latch now stops at its point (section Latch sessions), and signoff on lpflow.toml 209 s less, because each fault copy reruns the states of only the cell and corner it damages and proves only the corner its item names.
 
 The run of 0c26aa6 took 15 s more than that of 7240660 with twice the cells at tt, ss and ff. The per-cell stages grew (states +6 s, proof +14 s, signoff on lpflow.toml +25 s with a seventh fault and the section library at tt), and the studies, which now take the sample alone, stayed where they were.
 
+The run of befccc0 took 312 s more than that of 0c26aa6, with 19 cells at tt, ss and ff where there were 12, and nine hdll twins where there were two. The hdll stage grew most (+164 s), its per-cell stages taking 4.5 times the cells and its studies a third twin. The states stage fell by 15 s with more cells, because each cell's resolution run at ten times gmin is now a session of its own; a session of every cell of a corner had cost ss 190 s of the stage on 8 cores (review row I2). The proof grew by 28 s, its reference now running each release twice (review row I4), capacitance by 19 s and compare by 15 s. The studies grew by 58 s with isobufsrc_1 in the sample.
+
 ## Projection to the whole section
 
-With all 34 hd cells and the nine hdll twins, scaled stage by stage from the run of 0c26aa6 (an estimate, not a timed run). The per-cell stages grow with the cell-corners they simulate, from 54 (twelve cells at three corners and six at three) to 120 (34 at three and six at three), a factor of 2.22. The studies grow with the sample, from 7 to 10 cells (one cell of each family), a factor of 1.43, though the latch carries most of their time. The hdll stage is taken as half per-cell work, which grows from two twins to nine, and half studies and monitor on a sample of three. signoff on lpflow.toml is scaled by 2.5, for its liberty, logic and arcs checks of every cell and its fault copies' proofs of one corner.
+With all 34 hd cells and the nine hdll twins, scaled stage by stage from the run of befccc0 (an estimate, not a timed run). The per-cell stages grow with the cell-corners they simulate, from 75 (nineteen cells at three corners and six at three) to 120 (34 at three and six at three), a factor of 1.6. The studies grow with the sample, from 8 to 10 cells (one cell of each family), a factor of 1.25, though the latch carries most of their time. The hdll stage holds every twin already. signoff on lpflow.toml is scaled by 1.5, for its liberty, logic and arcs checks of every cell, its fault copies' proofs of one corner staying as they are.
 
-| stage | 0c26aa6 (s) | factor | whole section (s) |
+| stage | befccc0 (s) | factor | whole section (s) |
 | --- | ---: | ---: | ---: |
-| venv, test | 155 | about 1.1 | 174 |
-| netlists, models, monitor | 30 | cells, about 1.5 | 45 |
-| states, capacitance, compare, lib, libcheck, mapcheck, proof, gates | 189 | 2.22 | 420 |
-| loadcheck, lowsupply, plain, study, temperature | 451 | 1.43 | 645 |
-| hdll | 136 | 68 × 4.5 + 68 × 1.5 | 408 |
-| signoff on lpflow.toml | 85 | 2.5 | 213 |
-| signoff on lpflow-hot.toml and lpflow-hdll.toml | 40 | 1 and 3 | 84 |
-| total | 1086 | | 1989 |
+| venv, test | 184 | about 1.1 | 202 |
+| netlists, models, monitor | 25 | cells, about 1.3 | 33 |
+| states, capacitance, compare, lib, libcheck, mapcheck, proof, gates | 237 | 1.6 | 379 |
+| loadcheck, lowsupply, plain, study, temperature | 515 | 1.25 | 644 |
+| hdll | 300 | 1 | 300 |
+| signoff on lpflow.toml | 94 | 1.5 | 141 |
+| signoff on lpflow-hot.toml and lpflow-hdll.toml | 43 | 1 | 43 |
+| total | 1398 | | 1742 |
 
-The projection is 33 minutes on two cores, under the 40-minute line, so the next family need not cut cost first. Without the sample the five studies would grow by 34/7 and take about 2,190 s on their own.
+The projection is 29 minutes on two cores, under the 40-minute line, so the next family need not cut cost first. The projection from 0c26aa6 was 1,989 s; it is lower now because the hdll twins are all built and the resolution runs no longer grow with the square of the cells.
 
 The six-cell flow at three corners took 759 s in the run of commit 7b1148d. The 150 C corners, the temperature study and the hdll twins add 163 s to that, most of it the hdll stage (131 s) and the temperature study (39 s).
 
@@ -56,11 +58,11 @@ The six-cell flow at three corners took 759 s in the run of commit 7b1148d. The 
 Every ngspice session of inputisolatch_1 in the states, study and temperature stages, run one after another from the decks each tree wrote (the states and study decks of the `make all` runs of eeb1ef5 and of 7240660, the temperature decks of eeb1ef5 for both, since that stage's deck did not change), one ngspice thread, pinned to one core each, on 2026-12-20. The two trees alternate, and the ratio is taken run pair by run pair. Figures are whole-process medians. The states stage ran three counted pairs after one warm-up pair, the study and the temperature stage one pair each.
 
 | stage | sessions | before (s) | after (s) | after / before |
-| --- | ---: | ---: | ---: | ---: |
+| --- | ---: | ---: | ---: | ---: | ---: |
 | states | 6 | 102.3 | 31.5 | 0.31 |
 | study | 38 | 597.4 | 218.5 | 0.37 |
 | temperature (same decks) | 10 | 173.7 | 137.8 | 0.79 |
-| total | 54 | 873.4 | 387.8 | 0.44 |
+| total | 54 | 873.4 | 387.8 | 0.44 | 1398 |
 
 The goal was the latch's time cut by three times, and the cut is 2.3 times. The states and study sessions are cut by 3.3 and 2.7 times. The temperature decks are the same in both trees, so their pair measures only the machine's noise (cores 0 and 1 ran a CI clone meanwhile). Their sweeps still run ngspice's fallbacks, a transient op among them, at the first failing step of a held-low start, and switching the transient op off there would change which steps the study keeps, which we have not measured.
 
@@ -95,7 +97,7 @@ The target is a ratio of at most 1.5.
 The states stage of the six cells at the six corners (`utdrip states -j 2`), each tree run as a whole process three times after one warm-up, the two trees alternating, pinned to cores 0 and 1, on 2026-12-20. Before is commit 01e81b6 with the lock of 85dd53f (reltol 1e-3, ngspice's default itl1 and itl2). The first change, commit 965fa93, set reltol 1e-4 with itl1 500 and itl2 2000 in every deck; after is commit 55217b8, where only a deck that releases a stored level takes itl2 2000 and every other keeps 100. Each change was timed against before in a pair of its own, so before appears twice. Figures are medians. The second pair ran while cores 2 to 7 ran a CI clone.
 
 | run | wall (s) | user CPU (s) | wall, after / before over the run pairs |
-| --- | ---: | ---: | ---: | ---: |
+| --- | ---: | ---: | ---: | ---: | ---: |
 | before (first pair) | 44.5 | 71.0 | |
 | reltol 1e-4, itl2 2000 in every deck | 157.5 | 296.4 | 3.58 |
 | before (second pair) | 41.5 | 68.2 | |
