@@ -11,9 +11,9 @@ import jinja2
 
 DECKS = Path(__file__).parent / "decks"
 
-# ngspice prints these and still prints currents afterwards
+# ngspice prints these and still prints currents afterwards; a failed gmin stepping is a
+# link of a chain, read below
 FAILURES = (
-    re.compile(r"gmin stepping failed", re.I),
     re.compile(r"source stepping failed", re.I),
     re.compile(r"transient op", re.I),
     re.compile(r"timestep too small", re.I),
