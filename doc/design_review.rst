@@ -690,7 +690,7 @@ The fourth round of the plan's review has no finding of its own for the isolatio
    * - I1
      - At ss an inner stack node behind an off device takes its level from a few 1e-18 A, and the observations of inputiso0n_1 A=0 SLEEP_B=0 and inputiso0p_1 A=0 SLEEP=0 and A=0 SLEEP=1 (hdll at ss_n40C_1v44: isobufsrc_2, inputiso0n_1, inputiso0p_1) stop at different levels of it or do not converge, so the states fail their screen on the VPWR pin while the booked share moves by 1e-3 of itself or less.
      - medium
-     - None to the screen: it holds every pin as before, and no Newton limit was picked to pass these states (they passed at itl1 20000 and failed at 2000, 10000 and 50000). The cells are named in the corner's ``left_out`` with the failing state, which keeps them out of the combined characterisation library and the proof there, and they stand in signoff/pending by name with their observations. Both libraries holding them are left out at those corners on their kit medians or for want of one.
+     - None to the screen: it holds every pin as before, and no Newton limit was picked to pass these states (all passed at itl1 20000, and some failed at 2000, 5000, 10000 and 50000). The cells are named in the corner's ``left_out`` with the failing state, which keeps them out of the combined characterisation library and the proof there, and they stand in signoff/pending by name with their observations. Both libraries holding them are left out at those corners on their kit medians or for want of one.
      - ``make states`` and ``make hdll-states`` (the failed states listed); tests/test_proof.py::test_cells_left_out_leave_the_proof_netlist; ``make gates``
    * - I2
      - One resolution session at ten times gmin held every cell of a corner, so each point solved all of them: at ss it took 190 s of a 200 s states stage on 8 cores with nineteen cells, a cost that grows with the square of the cells.
@@ -700,7 +700,7 @@ The fourth round of the plan's review has no finding of its own for the isolatio
    * - I3
      - The plain operating point and op_gmin of isobufsrc_16 with A=0 and SLEEP=0 at ss failed at itl1 500, and the reference of isobufsrc_1 to _16 with A=0 and SLEEP=1 at ss failed at itl1 500 to 5000.
      - medium
-     - [solver] itl1 is 2000 and [reference] itl1 20000 in both configurations. isobufsrc_16's four converged observations agree within 1e-7, and the figures of the earlier cells are unchanged.
+     - [solver] itl1 is 2000 and [reference] itl1 20000 in both configurations. isobufsrc_16's four converged observations agree within 1e-7 on VPWR and 0.6% on VPB, and the figures of the earlier cells are unchanged.
      - ``make states``; ``make proof`` (0 missed at every corner); tests/test_latch.py::test_release_of_a_stored_level_takes_the_held_limit
    * - I4
      - The reference read I(VPB) with node 0 at ground, where the branch carries the roundoff of the 50 ohm body resistors: isobufsrc_8 with A=0 and SLEEP=0 at ss read 4.0037e-15 A against 4.8629e-15 A in the bulk currents at every abstol down to 1e-21 A, and the well split failed.

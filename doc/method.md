@@ -219,7 +219,7 @@ A bound on two readings of one solution judges the solver's own tolerance when i
 
 At reltol 1e-4 some releases need more Newton iterations than ngspice's defaults allow. With the default itl2 the session at ten times gmin failed the latch at ss (D=0 SLEEP_B=0 Q=0, and Q=1 at itl2 1000), and with the default itl1 the plain operating point of the hdll inputiso1p_1 with A=0 and SLEEP=1 failed at ss_n40C_1v44. The states and study decks therefore set itl1 = 500, later 2000 (below), and a deck that releases a stored level (the latch's own, and the session at ten times gmin) sets itl2 = 2000 ([solver] itl2_held in utdrip.toml). Every other deck keeps itl2 = 100, which is what ngspice applies for its default of 50. A sweep step that still fails falls back to stepping with the same limit at every step, so a settle that fails costs about itl2 / 100 times as much as before. In a deck that releases a stored level the sweep stops at that step (section Gmin stepping). We first set itl2 = 2000 in every deck. That took the states stage on two cores from 44.5 s to 157.5 s, and the settles it made slow failed at either limit: with itl2 = 100 in the decks without a stored level only one state keeps an observation fewer (clkinvkapwr_2 A=1 at ss, 4 of 5), and every state passes. reports/ci_time.md, section Solver tolerance, gives the states stage's time on two cores before and after.
 
-The isolation family needed more. At ss the plain operating point of isobufsrc_16 with A=0 and SLEEP=0, and then its op_gmin, failed at itl1 = 500 and converged at 2000, all four converged observations agreeing within 1e-7. At 20000 and 50000 the same cell gave the same figure, while the NAND-stack states of inputiso0n_1 and inputiso0p_1 passed or failed their screen from one limit to the next (section Isolation cells), so a limit was not picked to pass them. [solver] itl1 is 2000 in both configurations, and no figure of the twelve cells built before moved by a printed digit. The reference needed itl1 = 20000 at ss for isobufsrc_1 to _16 with A=0 and SLEEP=1 (5000 still failed for four of the eight readings).
+The isolation family needed more. At ss the plain operating point of isobufsrc_16 with A=0 and SLEEP=0, and then its op_gmin, failed at itl1 = 500 and converged at 2000, its four converged observations agreeing within 1e-7 on VPWR and 0.6% on VPB. At 20000 and 50000 the same cell gave the same figure, while the NAND-stack states of inputiso0n_1 and inputiso0p_1 passed or failed their screen from one limit to the next (section Isolation cells), so a limit was not picked to pass them. [solver] itl1 is 2000 in both configurations, and no figure of the twelve cells built before moved by a printed digit. The reference needed itl1 = 20000 at ss for isobufsrc_1 to _16 with A=0 and SLEEP=1 (5000 still failed for four of the eight readings).
 
 A share is resolved when it moves by less than 5% or 1e-20 W in a separate session at ten times gmin. Each cell has that session of its own at each corner, taking only the plain operating point. A session that held every cell of a corner solved all of them at every point, so its cost grew with the square of the cells: at ss it took 190 s of the states stage's 200 s on 8 cores with nineteen cells, and 27 s in all with a session per cell, every figure unchanged but a zero-gmin figure of isobufsrc_8 at ss (1e-4 of it). A state whose block is missing from that session, or whose point there did not converge, fails the states stage. An unresolved share is written as measured and marked as a gmin upper bound in the findings. The one such share in this release is KAPWR of clkinvkapwr_2 with A=0 at ss (5.7e-18 W at 1e-18 S, 5.2e-17 W at 1e-17 S).
 
