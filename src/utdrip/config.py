@@ -63,6 +63,11 @@ class Corner:
     def extrapolated(self):
         return self.temp > TRUSTED_MAX_C
 
+    def leaves_out(self, cell):
+        """Whether left_out names the cell, by full or short name."""
+        name = cell if isinstance(cell, str) else cell.name
+        return name in self.left_out or name.split("__", 1)[-1] in self.left_out
+
     def released(self, library):
         entry = self.release.get(library)
         return bool(entry and entry.released)
@@ -170,8 +175,7 @@ class Config:
     def proved_at(self, corner):
         """The cells characterised at a corner, less the ones its left_out names."""
         corner = self.corner(corner) if isinstance(corner, str) else corner
-        return [cell for cell in self.cells_at(corner)
-                if cell.name not in corner.left_out and cell.short not in corner.left_out]
+        return [cell for cell in self.cells_at(corner) if not corner.leaves_out(cell)]
 
     def written_name(self, library, corner):
         name = corner if isinstance(corner, str) else corner.name

@@ -79,9 +79,6 @@ def specified_cells(path):
     return cells
 
 
-def left_out(corner, cell):
-    short = cell.split("__", 1)[-1]
-    return cell in corner.left_out or short in corner.left_out
 
 
 def states_median(text, median):
@@ -136,14 +133,14 @@ def check(config, pending, summaries, specified):
                                 f"{key}")
             elif written and key in pending:
                 failures.append(f"{cell} is in the {corner.name} libraries but stands as {key}")
-            elif not written and cell in built and not left_out(corner, cell):
+            elif not written and cell in built and not corner.leaves_out(cell):
                 failures += cell_row_faults(config, corner, summary, cell, key, pending[key])
     return failures
 
 
 def written_at(config, corner, cell):
     library = config.library_of(cell).name
-    return corner.released(library) and not left_out(corner, cell)
+    return corner.released(library) and not corner.leaves_out(cell)
 
 
 def release_faults(config, corner, summary):

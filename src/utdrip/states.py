@@ -434,10 +434,9 @@ def measure_state(by_key, view, state):
                     accepted[representative], observation_rows, kept_level)
 
 
-def analyse(blocks, coarse_blocks, view, states, coarse_view=None):
+def analyse(blocks, coarse_blocks, view, states):
     by_key = spice.index_blocks(blocks)
     coarse = spice.index_blocks(coarse_blocks)
-    coarse_view = coarse_view or view
     cell, corner, settings = view.cell, view.corner, view.settings
     rows, observation_rows = [], []
     for state in states:
@@ -463,7 +462,7 @@ def analyse(blocks, coarse_blocks, view, states, coarse_view=None):
                 top = max(candidates, key=lambda device: abs(devices[device.name]["id"]))
                 dominant.append(f"{key}:{top.name}")
 
-        coarse_power, coarse_nodes = resolution(coarse_view, coarse, state)
+        coarse_power, coarse_nodes = resolution(view, coarse, state)
         unresolved = unresolved_pins(power, coarse_power, settings["resolve_floor_W"])
         move = node_move(measured.representative["nodes"], coarse_nodes)
         row.update(status="pass", total_W=total, dominant=";".join(dominant),
@@ -567,14 +566,12 @@ def simulate(config_path, corner_name, cell_names, run_root, gmin, tolerances=No
 
 
 def measure(config_path, corner_name, cell_name, blocks, coarse_blocks,
-            netlists=BUILD / "netlists", coarse_place=SINGLE):
+            netlists=BUILD / "netlists"):
     config = load(config_path)
     corner, cell, subckt, _ = netlist.prepare(config, corner_name, cell_name, netlists)
     settings = settings_of(config)
     view = Cellview(subckt, cell, corner, settings)
-    coarse_view = Cellview(subckt, cell, corner, settings, coarse_place)
-    return analyse(blocks, coarse_blocks, view, enumerate_states(subckt, cell, corner.vdd),
-                   coarse_view)
+    return analyse(blocks, coarse_blocks, view, enumerate_states(subckt, cell, corner.vdd))
 
 
 def write_table(path, rows, columns):

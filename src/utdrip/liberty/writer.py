@@ -355,8 +355,7 @@ def merge(config, corner_name, library, char_dir, out_path):
         raise WriterError(f"library {library} is not released at {corner.name} "
                           f"({corner.release[library].reason}); it is not written")
 
-    left_out = {config.cell(name).name for name in corner.left_out}
-    cells = [cell.name for cell in config.built(library) if cell.name not in left_out]
+    cells = [cell.name for cell in config.built(library) if not corner.leaves_out(cell)]
     if not cells:
         raise WriterError(f"library {library} at {corner.name} holds no cell")
     return combine(config, corner, char_dir, out_path, cells,
