@@ -727,3 +727,43 @@ The fourth round of the plan's review has no finding of its own for the isolatio
      - medium
      - A corner's study takes the cells characterised there less the ones its ``left_out`` names, as the writer and the proof do. Run on every cell the study then chooses 1e-18 S at every corner, reltol 1e-4, vntol 1e-6 and abstol 1e-19 A, what utdrip.toml holds.
      - tests/test_sample.py::test_study_leaves_out_what_a_corner_leaves_out; ``utdrip study --every-cell`` (2026-12-20, report not committed: CI's report is the sample's)
+
+Findings while building the KAPWR clock cells
+---------------------------------------------
+
+The fourth round of the plan's review has no finding of its own for the KAPWR family. Its rules on the lock (finding 26) and on CI time (finding 28) apply: the lock copy equals the shared one, and reports/ci_time.md gives the family's stage times on 2 cores with the total projected to the whole section. Rows K1 to K5 were found while building the family.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 34 30
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - K1
+     - The reference held every output of a combinational cell and released it over sixteen points. With clkbufkapwr_16 at A=1 at ss, points 11 and 15 failed Newton from the converged point before them, and the fallbacks ended in the transient op, so the vector failed. The body resistors of its 20 p-channel devices sit at 1.6 V above node 0, and the KAPWR branch current moved by about 1e-16 A from point to point against abstol 1e-17 A. At 1e-16 A the release converged, but abstol was not loosened.
+     - high
+     - A cell with no stored level has one DC solution, so the reference reads it at its plain ``op``, with no hold and no release, in both runs. The latch keeps its held release. The plain op of the failing deck converges without a message to the sweep's last point within every printed digit. Over the 2,082 instance and rail readings of the nineteen cells built before, at all six corners, the largest move was 1.2% (the gmin-bound KAPWR share of clkinvkapwr_2 with A=0 at ss, now equal to the states' figure), and every other reading moved by 0.03% or less. Of the 192 hdll readings one moved, by 4.1% toward the written figure (VPWR of inputiso1p_1 with A=0 and SLEEP=1 at ss_n40C_1v44, 0.0002109 pW).
+     - tests/test_reference.py::test_combinational_cell_is_read_at_its_plain_op and ::test_reference_against_the_states_run[...clkbufkapwr_16...]; ``make proof`` (every corner, 2026-12-20, no miss)
+   * - K2
+     - The findings did not say which devices draw from KAPWR and which from VPWR, so a reader could not tell a KAPWR cell whose VPWR share is 0 by design from one whose VPWR share was lost.
+     - medium
+     - The findings give, for every cell with both pins, the devices with a channel on each pin, the p-channel wells booked to it and the least and greatest share it drew, and name a pin that reaches no device. In all ten KAPWR clock cells VPWR reaches no device and draws 0 at every corner; isobufsrckapwr_16 draws from both.
+     - tests/test_rails.py; ``make compare`` (section KAPWR and VPWR of each findings report)
+   * - K3
+     - The proof report listed what report_power keeps one vector at a time, so a cell's fallback to cell_leakage_power showed only by reading each of its rows.
+     - low
+     - The section What report_power leaves out opens with a table of each cell with a backup_power pin: the groups report_power counts, or none and the cell_leakage_power it falls back to, and the spread of report_power, the reference and the dropped share over the walked states.
+     - tests/test_proof.py::test_kept_gives_least_and_greatest_in_both_orders and the three tests after it; ``make proof``
+   * - K4
+     - The drive-strength section gave one largest departure over every family, so a family's own departure from the kit's scaling was hidden behind another's.
+     - low
+     - The section gives the largest departure of each family in a table of its own, beside the overall one that the summary keeps.
+     - tests/test_drive.py::test_largest_departure_of_each_family_in_both_orders
+   * - K5
+     - The monitor's twin device of clkinvkapwr_1, pfet_01v8 W 0.84 um, does not fit at tt with the VDD drain bias: R2 0.99835 and a residual of 0.054 decade, its local slope rising from 90 to 122 mV/dec across the window, like the W 0.79 and 1 um twins.
+     - low
+     - None to the limits. The sweep stands in signoff/pending with its fit figures, as the other two do.
+     - ``make monitor`` (2026-12-20)

@@ -48,7 +48,25 @@ module lpflow_cells (
   inputiso0p_1_X,
   inputiso1n_1_A,
   inputiso1n_1_SLEEP_B,
-  inputiso1n_1_X
+  inputiso1n_1_X,
+  clkinvkapwr_1_A,
+  clkinvkapwr_1_Y,
+  clkinvkapwr_4_A,
+  clkinvkapwr_4_Y,
+  clkinvkapwr_8_A,
+  clkinvkapwr_8_Y,
+  clkinvkapwr_16_A,
+  clkinvkapwr_16_Y,
+  clkbufkapwr_1_A,
+  clkbufkapwr_1_X,
+  clkbufkapwr_2_A,
+  clkbufkapwr_2_X,
+  clkbufkapwr_4_A,
+  clkbufkapwr_4_X,
+  clkbufkapwr_8_A,
+  clkbufkapwr_8_X,
+  clkbufkapwr_16_A,
+  clkbufkapwr_16_X
 );
   input clkinvkapwr_2_A;
   output clkinvkapwr_2_Y;
@@ -99,6 +117,24 @@ module lpflow_cells (
   input inputiso1n_1_A;
   input inputiso1n_1_SLEEP_B;
   output inputiso1n_1_X;
+  input clkinvkapwr_1_A;
+  output clkinvkapwr_1_Y;
+  input clkinvkapwr_4_A;
+  output clkinvkapwr_4_Y;
+  input clkinvkapwr_8_A;
+  output clkinvkapwr_8_Y;
+  input clkinvkapwr_16_A;
+  output clkinvkapwr_16_Y;
+  input clkbufkapwr_1_A;
+  output clkbufkapwr_1_X;
+  input clkbufkapwr_2_A;
+  output clkbufkapwr_2_X;
+  input clkbufkapwr_4_A;
+  output clkbufkapwr_4_X;
+  input clkbufkapwr_8_A;
+  output clkbufkapwr_8_X;
+  input clkbufkapwr_16_A;
+  output clkbufkapwr_16_X;
 
   sky130_fd_sc_hd__lpflow_clkinvkapwr_2 clkinvkapwr_2 (
     .A(clkinvkapwr_2_A),
@@ -204,5 +240,50 @@ module lpflow_cells (
     .A(inputiso1n_1_A),
     .SLEEP_B(inputiso1n_1_SLEEP_B),
     .X(inputiso1n_1_X)
+  );
+
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_1 clkinvkapwr_1 (
+    .A(clkinvkapwr_1_A),
+    .Y(clkinvkapwr_1_Y)
+  );
+
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_4 clkinvkapwr_4 (
+    .A(clkinvkapwr_4_A),
+    .Y(clkinvkapwr_4_Y)
+  );
+
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_8 clkinvkapwr_8 (
+    .A(clkinvkapwr_8_A),
+    .Y(clkinvkapwr_8_Y)
+  );
+
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_16 clkinvkapwr_16 (
+    .A(clkinvkapwr_16_A),
+    .Y(clkinvkapwr_16_Y)
+  );
+
+  sky130_fd_sc_hd__lpflow_clkbufkapwr_1 clkbufkapwr_1 (
+    .A(clkbufkapwr_1_A),
+    .X(clkbufkapwr_1_X)
+  );
+
+  sky130_fd_sc_hd__lpflow_clkbufkapwr_2 clkbufkapwr_2 (
+    .A(clkbufkapwr_2_A),
+    .X(clkbufkapwr_2_X)
+  );
+
+  sky130_fd_sc_hd__lpflow_clkbufkapwr_4 clkbufkapwr_4 (
+    .A(clkbufkapwr_4_A),
+    .X(clkbufkapwr_4_X)
+  );
+
+  sky130_fd_sc_hd__lpflow_clkbufkapwr_8 clkbufkapwr_8 (
+    .A(clkbufkapwr_8_A),
+    .X(clkbufkapwr_8_X)
+  );
+
+  sky130_fd_sc_hd__lpflow_clkbufkapwr_16 clkbufkapwr_16 (
+    .A(clkbufkapwr_16_A),
+    .X(clkbufkapwr_16_X)
   );
 endmodule

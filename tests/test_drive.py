@@ -77,3 +77,18 @@ def test_failed_state_leaves_its_ratio_blank():
     lines, largest = drive.section(config([1, 2]), None, rows)
     assert "| lpflow_isobufsrc | A=0 | 2 | 5.000 |  | 30.00 | 3 |" in lines
     assert largest is None
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_departure_of_each_family_in_both_orders(order):
+    buf = "sky130_fd_sc_hd__lpflow_clkbufkapwr_{}"
+    rows = [row(1, "A=0", 2e-12, 2e-12), row(2, "A=0", 4e-12, 40e-12)]
+    rows += [{"cell": buf.format(size), "state": "A=0", "total_W": total, "shipped_W": shipped}
+             for size, total, shipped in ((1, 1e-12, 1e-12), (2, 2e-12, 4e-12))]
+    cells = [SimpleNamespace(name=name) for name in
+             (ISO.format(1), ISO.format(2), buf.format(1), buf.format(2))][::order]
+    lines, largest = drive.section(SimpleNamespace(cells_at=lambda corner: cells), None, rows)
+    # isobufsrc: 2 against 20, one decade; clkbufkapwr: 2 against 4, log10(2)
+    assert "| lpflow_isobufsrc | A=0 | 2 | 2 | 20 | 1.00 |" in lines
+    assert "| lpflow_clkbufkapwr | A=0 | 2 | 2 | 4 | 0.30 |" in lines
+    assert largest["family"] == "lpflow_isobufsrc"

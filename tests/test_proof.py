@@ -321,3 +321,40 @@ def test_unmodified_checks_ranked_apart():
     found = report.kinds([total, unmodified], [])
     assert found["instance"] == [total] and found["unmodified library"] == [unmodified]
     assert not unmodified.passed and total.passed
+
+
+# WHAT REPORT_POWER KEEPS
+def kept_item(cell, sta, spice, dropped, counted=(), backup=True):
+    return {"cell": cell, "sta": sta, "spice": spice, "dropped": dropped, "backup": backup,
+            "counted": list(counted), "fallback": 9.2e-13}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_kept_gives_least_and_greatest_in_both_orders(order):
+    from utdrip.proof.report import kept_lines
+    items = [kept_item("clkbufkapwr_16", 4.104e-12, 6.566e-12, 6.566e-12),
+             kept_item("clkbufkapwr_16", 4.104e-12, 1.642e-12, 1.642e-12)][::order]
+    lines = kept_lines(items + [kept_item("isobufsrc_4", 1e-12, 1e-12, 0.0, backup=False)])
+    assert lines[2] == ("| clkbufkapwr_16 | none, so cell_leakage_power (0.92) in every state "
+                        "| 4.104 | 1.642 to 6.566 | 1.642 to 6.566 |")
+    assert not any("isobufsrc_4" in line for line in lines)
+
+
+def test_kept_counts_the_primary_groups():
+    from utdrip.proof.report import kept_lines
+    lines = kept_lines([kept_item("isobufsrckapwr_16", 1.642e-12, 8.208e-12, 6.566e-12,
+                                  counted=["VPWR"] * 4)])
+    assert lines[2].startswith("| isobufsrckapwr_16 | 4 on VPWR | 1.642 | 8.208 | 6.566 |")
+
+
+def test_kept_without_a_backup_cell_is_empty():
+    from utdrip.proof.report import kept_lines
+    assert kept_lines([kept_item("isobufsrc_4", 1e-12, 1e-12, 0.0, backup=False)]) == []
+
+
+def test_kept_with_a_garbled_item_fails():
+    from utdrip.proof.report import kept_lines
+    item = kept_item("clkbufkapwr_16", 4.104e-12, 6.566e-12, 6.566e-12)
+    del item["fallback"]
+    with pytest.raises(KeyError):
+        kept_lines([item])

@@ -11,6 +11,7 @@ from utdrip.proof.bounds import Check, allowed
 
 KAPWR16 = "sky130_fd_sc_hd__lpflow_isobufsrckapwr_16"
 LATCH = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
+BUF16 = "sky130_fd_sc_hd__lpflow_clkbufkapwr_16"
 INPUTISO = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
 CELLS = sorted(path.stem for path in NETLISTS.glob("*.spice"))
 SETTINGS = {"reltol": 1e-4, "vntol": 1e-6, "abstol": 1e-17, "itl1": 20000, "itl2": 2000,
@@ -179,7 +180,10 @@ def test_stored_level_lost_fails(config):
     ("released", "not the end of the release")])
 @pytest.mark.parametrize("which", [0, 1])
 def test_unreadable_block_fails(config, damage, message, which):
-    found, blocks = block_of(config, ISOBUF, {"A": 0, "SLEEP": 0})
+    # only a stored level is released, so the release's end is checked on the latch
+    cell, values = ((LATCH, {"D": 0, "SLEEP_B": 0, "Q": 0}) if damage == "released"
+                    else (ISOBUF, {"A": 0, "SLEEP": 0}))
+    found, blocks = block_of(config, cell, values)
     block = blocks[which]
     if damage == "unconverged":
         block.failures.append("Warning: source stepping failed")
@@ -187,9 +191,17 @@ def test_unreadable_block_fails(config, damage, message, which):
         del block.values["i(vvpwr)"]
     else:
         block.values["v(release)"] = 0.0625
-    reading = reference.read(*blocks, found, {"A": 0, "SLEEP": 0}, VDD, SETTINGS)
+    reading = reference.read(*blocks, found, values, VDD, SETTINGS)
     assert not reading.passed and message in reading.reason
     assert reading.reason.startswith("with node 0 at the supply") == (which == 1)
+
+
+def test_combinational_cell_is_read_at_its_plain_op(config, tmp_path):
+    corner = config.corner("ss_n40C_1v60")
+    deck = reference.build_deck(config, corner, member(config, ISOBUF), "v0",
+                                {"A": 0, "SLEEP": 0}, tmp_path, reference.settings_of(config))
+    assert "Bhold" not in deck and "Vrelease" not in deck
+    assert deck.count("\nop\n") == 2 and "dc " not in deck
 
 
 def test_well_and_supplies_come_from_the_release_at_the_supply(config):
@@ -222,6 +234,8 @@ def states_rows(simulator, corner, cell, folder):
 
 @pytest.mark.parametrize("cell, values, label", [
     (KAPWR16, {"A": 1, "SLEEP": 1}, "A=1 SLEEP=1"),
+    # the held release of this state failed at two points, the plain op converges
+    (BUF16, {"A": 1}, "A=1"),
     (LATCH, {"D": 0, "SLEEP_B": 0, "Q": 0}, "D=0 SLEEP_B=0 Q=0"),
     (LATCH, {"D": 0, "SLEEP_B": 0, "Q": 1}, "D=0 SLEEP_B=0 Q=1")])
 def test_reference_against_the_states_run(simulator, tmp_path, cell, values, label):

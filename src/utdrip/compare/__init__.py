@@ -8,7 +8,7 @@ from .. import lowsupply, monitor, records
 from ..config import REPORTS, ROOT, ConfigError, load
 from ..liberty.kit import KitError, read_kit
 from ..plots import write_plots
-from . import disagreement, drive, labels, shifters, twins
+from . import disagreement, drive, labels, rails, shifters, twins
 from .grade import blank, grade_corner
 from .pgbooking import pg_findings, write_section
 from .report import directions_section, lowsupply_section, not_run, plain_section, sample_lines, write_findings
@@ -108,6 +108,9 @@ def main(argv=None):
             sections.append(same)
         if kit is not None and config.spice:
             sections.append(shifters.kit_netlist_section(config, options.build))
+        drawn = rails.section(config, corner, grade.rows, options.build / "netlists")
+        if drawn:
+            sections.append(drawn)
         scaled, strongest = drive.section(config, corner, grade.rows)
         if scaled:
             sections.append(scaled)

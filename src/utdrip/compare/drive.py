@@ -57,7 +57,7 @@ def section(config, corner, rows):
              "drive grows is named below the table.", "",
              "| family | state | drive | ours | ours / weakest | shipped | shipped / weakest |",
              "| --- | --- | ---: | ---: | ---: | ---: | ---: |"]
-    notes, largest = [], None
+    notes, largest, each = [], None, {}
     for base, sizes in groups.items():
         states = list(dict.fromkeys(row["state"] for row in rows if row["cell"] == sizes[0][1]))
         for state in states:
@@ -77,11 +77,13 @@ def section(config, corner, rows):
                                  f"({picowatts(values[high])} pW) under _{sizes[low][0]} "
                                  f"({picowatts(values[low])} pW).")
             worst = departure(mine, theirs)
-            if worst is not None and (largest is None or worst[0] > largest["decades"]):
-                drive = sizes[worst[1]][0]
-                largest = {"family": base, "state": state, "drive": drive,
-                           "decades": worst[0], "ours": mine[worst[1]],
-                           "shipped": theirs[worst[1]]}
+            if worst is not None and (base not in each or worst[0] > each[base]["decades"]):
+                each[base] = {"family": base, "state": state, "drive": sizes[worst[1]][0],
+                              "decades": worst[0], "ours": mine[worst[1]],
+                              "shipped": theirs[worst[1]]}
+    for found in each.values():
+        if largest is None or found["decades"] > largest["decades"]:
+            largest = found
     lines.append("")
     if notes:
         lines += ["Not monotonic in drive strength:", ""] + notes
@@ -91,5 +93,10 @@ def section(config, corner, rows):
         lines += ["", f"The largest departure from the kit's scaling is {largest['family']} "
                       f"{largest['state']} at _{largest['drive']}: {largest['ours']:.3g} times "
                       f"the weakest drive here against {largest['shipped']:.3g} shipped "
-                      f"({largest['decades']:.2f} decade)."]
+                      f"({largest['decades']:.2f} decade).", "",
+                  "| family | state | drive | ours / weakest | shipped / weakest | departure (decade) |",
+                  "| --- | --- | ---: | ---: | ---: | ---: |"]
+        lines += [f"| {found['family']} | {found['state']} | {found['drive']} "
+                  f"| {found['ours']:.3g} | {found['shipped']:.3g} | {found['decades']:.2f} |"
+                  for found in each.values()]
     return lines, largest

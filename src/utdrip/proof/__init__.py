@@ -11,6 +11,7 @@ from .. import netlist, records, spice, states
 from ..compare.grade import parse_state
 from ..config import REPORTS, ROOT, SUPPLY_PINS, ConfigError, load
 from ..liberty import writer
+from ..liberty.kit import read_kit
 from ..records import BUILD
 from . import bounds, design, reference, report, sta, views
 from .bounds import Check, allowed
@@ -72,6 +73,7 @@ def prove(config, corner, folder, workers=2):
 
     limits = config.proof
     booked = states_booking(corner)
+    written = read_kit(char, [member.cell.name for member in group])
     totals, checks, unsplit, below = [], [], [], []
     for case in walked:
         key = (case.vector, case.instance.name)
@@ -115,9 +117,13 @@ def prove(config, corner, folder, workers=2):
                 below.append((cell.short, case.label, reading.total))
             dropped = sum(value for pin, value in shares.items()
                           if cell.pg_types.get(pin) != "primary_power")
+            counted = [found.related_pg_pin for found in written[cell.name].groups
+                       if cell.pg_types.get(found.related_pg_pin) == "primary_power"]
             unsplit.append({"vector": case.vector, "instance": case.instance.name,
                             "state": case.label, "sta": figures["unsplit"][key],
-                            "spice": reading.total, "dropped": dropped})
+                            "spice": reading.total, "dropped": dropped, "cell": cell.short,
+                            "backup": not unmodified_holds(cell), "counted": counted,
+                            "fallback": written[cell.name].cell_leakage_W})
     below = sorted(set(below))
     sources = {name: where(path) for name, path in libraries.items()}
     return totals, checks, unsplit, below, sources, readings

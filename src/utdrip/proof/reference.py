@@ -169,9 +169,10 @@ def build_deck(config, corner, member, vector, values, folder, settings):
     vdd = corner.vdd
     models = config.deck_models(corner)
     expected = expected_levels(member.cell, values)
-    holds = [{"node": pin, "level": vdd * level} for pin, level in expected.items()]
+    stored = member.cell.stored()
+    holds = [{"node": pin, "level": vdd * level} for pin, level in expected.items() if pin in stored]
     holds += [{"node": f"x1.{driver_input(member.subckt, pin)}",
-               "level": vdd * (1 - values[pin])} for pin in member.cell.stored()]
+               "level": vdd * (1 - values[pin])} for pin in stored]
     holds = [dict(hold, level=f"{hold['level']:g}", shifted=f"{hold['level'] - vdd:g}")
              for hold in holds]
     driven = levels(member, values, vdd)
@@ -198,7 +199,7 @@ def released(block, member, values, vdd, settings, offset):
     if not block.converged:
         return None, "; ".join(block.failures) or "not converged"
     found = block.values
-    if found.get("v(release)") != 0.0:
+    if member.cell.stored() and found.get("v(release)") != 0.0:
         return None, (f"the printed point is not the end of the release "
                       f"(v(release) {found.get('v(release)')})")
     missing = [name for name in printed_names(member) if name.lower() not in found]

@@ -45,6 +45,32 @@ def table(checks, figures, with_view):
     return lines
 
 
+def spread(values):
+    low, high = pw(min(values)), pw(max(values))
+    return low if low == high else f"{low} to {high}"
+
+
+def kept_lines(unsplit):
+    """What report_power keeps of each cell with a backup_power pin, over its walked states."""
+    cells = {}
+    for item in unsplit:
+        if item["backup"]:
+            cells.setdefault(item["cell"], []).append(item)
+    if not cells:
+        return []
+    lines = ["| cell | groups report_power counts | report_power | reference | dropped share |",
+             "| --- | --- | ---: | ---: | ---: |"]
+    for cell, items in cells.items():
+        counted = items[0]["counted"]
+        kept = (f"none, so cell_leakage_power ({pw(items[0]['fallback'])}) in every state"
+                if not counted else
+                ", ".join(f"{counted.count(pin)} on {pin}" for pin in dict.fromkeys(counted)))
+        lines.append(f"| {cell} | {kept} | {spread([item['sta'] for item in items])} "
+                     f"| {spread([item['spice'] for item in items])} "
+                     f"| {spread([item['dropped'] for item in items])} |")
+    return lines + ["", "Each state walked, over every cell:", ""]
+
+
 def write(path, corner, run, sources, limits, settings, totals, views, unsplit, below, readings,
           extrapolated=False, netlist="proof/lpflow_cells.v", vectors="proof/vectors.csv",
           left_out=None):
@@ -58,7 +84,9 @@ def write(path, corner, run, sources, limits, settings, totals, views, unsplit, 
              f"applies each vector of {vectors} with set_case_analysis, and reports the "
              f"leakage of every instance of {netlist}. The reference is a separate "
              "ngspice session for each cell of each vector, built by the proof from the same "
-             "netlist and build/extracted, with node 0 at ground and one source per pin. It "
+             "netlist and build/extracted, with node 0 at ground and one source per pin. A "
+             "combinational cell is read at its plain operating point, a stored level after a "
+             "held release. It "
              "takes the instance total from the ground side (VGND and VNB), reads each supply "
              "from its own source and splits VPB among the supplies by the saved bulk currents "
              "of the p-channel devices in it. The sum of the views must meet "
@@ -123,8 +151,9 @@ def write(path, corner, run, sources, limits, settings, totals, views, unsplit, 
               "every proof instance, released or not. "
               "OpenSTA counts only leakage groups on primary_power pins, so the share booked to "
               "a backup_power pin (KAPWR) is dropped, and a cell with no counted group is given "
-              "its cell_leakage_power.", "",
-              "| vector | instance | state | report_power | reference | reference − report_power | dropped share |",
+              "its cell_leakage_power.", ""]
+    lines += kept_lines(unsplit)
+    lines += ["| vector | instance | state | report_power | reference | reference − report_power | dropped share |",
               "| --- | --- | --- | ---: | ---: | ---: | ---: |"]
     for item in unsplit:
         lines.append(f"| {item['vector']} | {item['instance']} | {item['state']} "

@@ -46,7 +46,7 @@ The comparator grades every characterised cell as before and then takes the kit 
 | a library left out | its kit median over 50%, or no kit median | each built cell, as NAME:liberty:CELL/CORNER/present with the library's median and the cell's own, where the other library is released |
 | neither library released | as above, each on its own | NAME:liberty:CORNER/present, giving the median of each library that has one |
 
-A cell not built yet keeps its own row, naming the family that builds it. The gates also hold the `lib` list of each [[corner]] of the signoff configuration that judges the corner to the files of the libraries released there, by name. A glob, a missing file, a file of a library not released and a released library not listed all fail.
+A cell not built yet keeps its own row, naming the family that builds it, at each corner where one of the libraries is released. Where neither is, the corner's row names the family, because the gates refuse a cell's row there. The gates also hold the `lib` list of each [[corner]] of the signoff configuration that judges the corner to the files of the libraries released there, by name. A glob, a missing file, a file of a library not released and a released library not listed all fail.
 
 ## hdll twins
 
@@ -199,6 +199,26 @@ At ss_n40C_1v60 two cells of the family are left out by name, and at ss_n40C_1v4
 
 In each, an inner node of a stack sits behind an off device, and at -40 C the currents that set its level are a few 1e-18 A, the size of the gmin currents of its junctions. VPWR itself carries that much, beside 7 fA to 0.85 pA in the well, so the booked VPWR share moves by 1e-3 of itself or less between observations, while the VPWR pin current misses the screen's 2%. In inputiso0p_1 with A=0 and SLEEP=1 the node between the two off n-channel devices of the NAND stack stopped at -1.6357 and -1.6444 V from two starts at abstol 1e-19 (VPWR 2.81e-18 and 3.49e-18 A, node 0 at VPWR), and at one point, 3.473e-18 A, from every start at abstol 1e-21. Which observations converge also changes with the Newton limit: with itl1 at 2000, 5000 and 10000 these states failed, at 20000 all passed, and at 50000 one failed again. The screen is held on every pin as it stands, so the states fail and the cells stand in signoff/pending with their observations. The section library is left out at ss_n40C_1v60 on its kit median in any case, and no hdll state can be graded at ss_n40C_1v44.
 
+## KAPWR clock cells
+
+The always-on clock cells keep a gated block's clock tree running from KAPWR. Ten are built, clkinvkapwr_2 of the named library and the nine of the section's KAPWR family.
+
+| cell | function | devices with a channel on KAPWR | on VPWR | library |
+| --- | --- | --- | --- | --- |
+| clkinvkapwr_1 | Y = !A | 2 × pfet_01v8_hvt 0.84/0.15 | none | section |
+| clkinvkapwr_2 | Y = !A | 3 × pfet_01v8_hvt 1/0.15 | none | named |
+| clkinvkapwr_4, _8, _16 | Y = !A | 6, 12, 24 × pfet_01v8_hvt 1/0.15 | none | section |
+| clkbufkapwr_1 | X = A, two stages | 2 × pfet_01v8_hvt 0.79/0.15 | none | section |
+| clkbufkapwr_2, _4, _8, _16 | X = A, two stages | 3, 5, 10, 20 × pfet_01v8_hvt 1/0.15 | none | section |
+
+Each is configured as clkinvkapwr_2: always_on, KAPWR a backup_power pin with VPB as its bias pin, VPWR the primary_power pin, the signal pins on KAPWR and power_down_function !KAPWR+VGND on the output. The table comes from the extracted netlists. Every p-channel device of the ten cells has its channel on KAPWR and its body in VPB, and VPWR meets only wiring capacitance. So every state books its leakage, its well current included, to KAPWR, and the VPWR share is 0 in every state at every corner. The findings give the same table at each corner with the least and greatest measured share of each pin (section KAPWR and VPWR), and name a pin that reaches no device yet carries a share. isobufsrckapwr_16 is the one KAPWR cell with devices on both pins.
+
+None of these cells has a leakage_power group on a primary_power pin, so OpenSTA gives each its cell_leakage_power, the mean of its two states, in both. At ss clkinvkapwr_16 reads 4.925 pW in both states against 4.6e-05 and 9.849 pW measured. The proof report gives this for every cell with a backup_power pin, in a table of its own (section What report_power leaves out). The KAPWR rail view, which OpenSTA reads as primary_power, holds the figures against the reference.
+
+clkbufkapwr_1 has the same figure in both states at every corner (2.750 pW at tt). Each of its two stages is one pfet_01v8_hvt 0.79/0.15 over one nfet_01v8 0.52/0.15, so either input level leaves one device of each kind off at full bias. The kit ships equal figures too (1.181 pW at tt). At ss the inverters with A=0 leak through their off n-channel devices alone, a few 1e-18 A, and their KAPWR share is a gmin upper bound with its zero-gmin figure beside it in the findings.
+
+The findings give the drive-strength table of both families (section Drive strength) and the largest departure of each family from the kit's scaling. Our figures grow with the number of output fingers: the inverters with A=0 read 1.98, 3.96, 7.92 and 15.9 times _1 at tt, where the kit's read 2.71 to 42.4.
+
 ## Booking
 
 The power of a state is the sum of V × I over the supply pins and VPB, each pin at its own level. The n-well current is split among the p-channel devices by their bulk current, -(ibd + ibs - igidl - igisl - isub) in ngspice's n-channel sense, and each share is booked to the supply that feeds its stack. The split must close on I(VPB) within 0.1% or 1e-21 A. Impact ionisation (isub) leaves through the bulk as GIDL does. It is negligible up to 100 C, but at ff and 150 C each on pfet_01v8_hvt of clkinvkapwr_2 carries 4.5e-14 A of it, and without it the split missed I(VPB) by 0.12% to 0.25% in six states. The stack of a device is found by walking the p-channel channel graph from it to a supply. A device reaching two supplies is refused.
@@ -316,19 +336,21 @@ OpenSTA 3.1.0 counts only leakage_power groups on primary_power pins and falls b
 
 sta/proof.tcl reads each library and the netlist, applies every vector with set_case_analysis and prints report_power of every instance as JSON. An output line that is not read, a missing instance or vector, a negative or unreadable figure or anything on stderr fails the proof.
 
-The reference is a separate ngspice run that shares no code with the states decks. src/utdrip/proof/reference.py builds it from proof/lpflow_cells.v with a deck template of its own (reference.sp.j2) and uses only the netlist parser, the ngspice runner and log reader, the configuration and the `when` evaluator. Each cell of each vector runs in a session of its own from build/extracted, with one source per pin at the corner's levels (supplies and VPB at VDD, VGND and VNB at 0 V, inputs at 0 V or VDD). The session runs the release twice: first with node 0 at ground, then with every source moved down by VDD, so that node 0 sits at the supply level. One session for all six cells failed gmin and source stepping at ss, while each cell alone converges.
+The reference is a separate ngspice run that shares no code with the states decks. src/utdrip/proof/reference.py builds it from proof/lpflow_cells.v with a deck template of its own (reference.sp.j2) and uses only the netlist parser, the ngspice runner and log reader, the configuration and the `when` evaluator. Each cell of each vector runs in a session of its own from build/extracted, with one source per pin at the corner's levels (supplies and VPB at VDD, VGND and VNB at 0 V, inputs at 0 V or VDD). The session solves the cell twice, first with node 0 at ground, then with every source moved down by VDD, so that node 0 sits at the supply level. The latch is solved by a held release and every other cell by its plain `op`, as below. One session for all six cells failed gmin and source stepping at ss, while each cell alone converges.
 
-The latch's stored level is held through the stepping. A conductance of 1 mS from Q and from the gate of Q's output inverter to their named levels is scaled by a control source, which a DC sweep takes from 1 to 0 in 16 steps. The last point has no hold at all and is reached by continuation from the held solution, so it is the plain operating point of the free latch at that level. A separate `op` after the sweep is not used, because ngspice starts it afresh and the latch fell to Q = 1 from a held Q = 0. Every output, Q included, must end within 10% of VDD of its level, or the vector fails. The combinational cells hold their outputs the same way, which gives Newton a start at the right levels.
+The latch's stored level is held through the stepping. A conductance of 1 mS from Q and from the gate of Q's output inverter to their named levels is scaled by a control source, which a DC sweep takes from 1 to 0 in 16 steps. The last point has no hold at all and is reached by continuation from the held solution, so it is the plain operating point of the free latch at that level. A separate `op` after the sweep is not used, because ngspice starts it afresh and the latch fell to Q = 1 from a held Q = 0. Every output, Q included, must end within 10% of VDD of its level, or the vector fails.
+
+A cell with no stored level has one DC solution, and the reference reads it at its plain operating point (`op`), with no hold and no release. The combinational cells used to hold their outputs through the same sweep. With clkbufkapwr_16 at A=1 at ss, two of its sixteen points (11 and 15) then failed Newton from the converged point before them, and the fallbacks ended in the transient op, which the log reader rejects. The plain op of the same deck converges without a message, to the sweep's last point within every printed digit (I(VGND) 1.025959143510e-12 A). With node 0 at ground the body resistors of the 20 p-channel devices sit at 1.6 V, and the KAPWR branch current moved by about 1e-16 A from point to point against abstol 1e-17 A. Each added Newton solve is one more chance for that roundoff to stop convergence. We did not loosen abstol. Over the 2,082 instance and rail readings of the nineteen cells built before (570 at tt, 510 at ss, 570 at ff and 144 at each 150 C corner), the largest move was 1.2%, in the gmin-bound KAPWR share of clkinvkapwr_2 with A=0 at ss (5.652e-06 to 5.722e-06 pW, now equal to the states' figure). Every other reading moved by 0.03% or less (`make proof`, 2026-12-20). Of the 192 hdll readings only one moved, by 4.1%: VPWR of inputiso1p_1 with A=0 and SLEEP=1 at ss_n40C_1v44, from 0.0002027 to 0.000211 pW against 0.0002109 pW written (`make hdll-proof`, 2026-12-20).
 
 The reference reads its figures on its own terms:
 
 | figure | read from |
 | --- | --- |
-| instance total | VDD × (I(VGND) + I(VNB)), the ground side, in the release with node 0 at ground |
-| supply rail (VPWR, KAPWR, LOWLVPWR, VPWRIN) | VDD × (its own source current + its share of VPB), in the release with node 0 at the supply |
+| instance total | VDD × (I(VGND) + I(VNB)), the ground side, in the run with node 0 at ground |
+| supply rail (VPWR, KAPWR, LOWLVPWR, VPWRIN) | VDD × (its own source current + its share of VPB), in the run with node 0 at the supply |
 | share of VPB | the saved bulk currents of the p-channel devices in VPB ([ibd], [ibs], [igidl], [igisl], [isub]) in that release, each booked to the one supply its channel reaches through p-channel devices |
 
-A branch far from node 0 carries the roundoff of the 50 ohm body resistors (rbodymod = 1), so each figure is read in the release whose node 0 sits at its own level. With node 0 at ground alone, I(VPB) of isobufsrc_8 with A=0 and SLEEP=0 at ss read 4.0037e-15 A against 4.8629e-15 A in the bulk currents, at abstol 1e-17, 1e-19 and 1e-21 A alike, and isobufsrc_16 1.2004e-14 A against 9.7496e-15 A. Two checks close each reading. The device bulk currents must add up to I(VPB), and the supply side (every source at its level) must agree with the ground side, each within 0.5% or 5e-16 A. With one release at ground the largest roundoff seen on such a branch had been 2.1e-16 A (VPB of clkinvkapwr_2 with A low at ff). A session that does not converge, a reading that fails either check or an output off its level fails that vector, and no other figure stands in.
+A branch far from node 0 carries the roundoff of the 50 ohm body resistors (rbodymod = 1), so each figure is read in the run whose node 0 sits at its own level. With node 0 at ground alone, I(VPB) of isobufsrc_8 with A=0 and SLEEP=0 at ss read 4.0037e-15 A against 4.8629e-15 A in the bulk currents, at abstol 1e-17, 1e-19 and 1e-21 A alike, and isobufsrc_16 1.2004e-14 A against 9.7496e-15 A. Two checks close each reading. The device bulk currents must add up to I(VPB), and the supply side (every source at its level) must agree with the ground side, each within 0.5% or 5e-16 A. With one release at ground the largest roundoff seen on such a branch had been 2.1e-16 A (VPB of clkinvkapwr_2 with A low at ff). A session that does not converge, a reading that fails either check or an output off its level fails that vector, and no other figure stands in.
 
 The reference's solver settings are its own ([reference] in utdrip.toml) and stand in each proof report. gmin is the corner's, because the written figures carry that gmin. abstol is 1e-17 A, 60 times under the 1 fW view floor at 1.6 V. At 1e-18 and 1e-19 A the release sweep restarted gmin stepping at some points at ss and the latch lost its level. reltol is 1e-4, so that the 0.5% KCL checks stand 50 times above it (section Solver settings), and itl1 is 20000 and itl2 2000 so that neither the first point nor a later step of a release is cut off by the iteration count. At reltol 1e-4 the reference did not converge for the latch at ss with D=0 SLEEP_B=0 Q=0 at itl2 500, nor for the hdll isobufsrc_4 with A=0 and SLEEP=1 at ss_n40C_1v44 at the default itl1, nor for isobufsrc_1 to _16 with A=0 and SLEEP=1 at ss at itl1 5000. Each deck's title carries the digest of its netlist and model file, so a changed file is simulated anew.
 
@@ -363,7 +385,7 @@ A fault copy rebuilds and proves only what its item needs. `make states CELLS=..
 
 ABC's Liberty reader needs an inverter and a buffer among the cells it reads. Without both it printed "genlib library reader cannot detect the buffer gate" and crashed in `&nf`, for the hdll twins and for the hd named cells without clkinvkapwr_2 alike. `abc -liberty` (once per library) is therefore used only when the functions of the cells read include an inverter and a buffer. Otherwise mapcheck takes the gate route: it finds the two-input gate that each cell's `function` is (A&!SLEEP is AND-NOT, A|SLEEP is OR) and an inverter cell for ABC's own NOT gate, runs `abc -g` on those gates and replaces each by its cell with `techmap`.
 
-Where the libraries written at a corner lack a gate the wrapper needs, mapcheck maps onto the corner's characterisation library and says why in its line. That is a set with no two-input gate (level shifters alone), or one with no inverter: the tt section library holds the isolation cells and the shifters, and ABC left the wrapper's `assign enable_n = ~enable` in the netlist, which OpenSTA refused as a syntax error. A mapped netlist that keeps an assignment through a logic operator fails as a missing gate, and only that failure leads to the characterisation library.
+Where the libraries written at a corner lack a gate the wrapper needs, mapcheck maps onto the corner's characterisation library and says why in its line. That is a set with no two-input gate (level shifters alone), or one with no inverter: when the tt section library was written with the isolation cells and the shifters alone, ABC left the wrapper's `assign enable_n = ~enable` in the netlist, which OpenSTA refused as a syntax error. A corner that writes no library (tt and ff today) maps onto its characterisation library too. A mapped netlist that keeps an assignment through a logic operator fails as a missing gate, and only that failure leads to the characterisation library.
 
 
 ## Temperature study

@@ -1,6 +1,6 @@
 # Leakage findings at ff_100C_1v95
 
-Run: `python -m utdrip.compare --corner ff_100C_1v95, 2026-12-20 19:44 UTC`
+Run: `python -m utdrip.compare --corner ff_100C_1v95, 2026-12-20 21:45 UTC`
 
 We grade the state leakage measured in ngspice (build/states/ff_100C_1v95.csv) against the shipped Liberty $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_100C_1v95.lib. The error is e = (utdrip − shipped) / shipped, and the digit is the wafer-map code of CMOS Testing for the Student Run Factory (Test 04, NMOS VT wafer map), with 5 within 10%, 4 and 6 within 30%, 3 and 7 within 50%, 2 and 8 within 70% and 1 and 9 beyond. Powers are in pW. A state is graded when it passed the screen and exactly one shipped `when` holds for it. A share marked unresolved in the last column moved by 5% or more between gmin and ten times gmin, so it is a gmin upper bound. Beside it stands the zero-gmin figure I0 = I(g) − (I(10g) − I(g)) / 9, given only where every free node moved by less than 1 mV between the two runs.
 
@@ -68,8 +68,26 @@ We grade the state leakage measured in ngspice (build/states/ff_100C_1v95.csv) a
 | lpflow_inputiso1n_1 | A=0 SLEEP_B=1 | 673.3 | 673.3 |  |  |  | 23770 | -97.2 | 1 | X5 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
 | lpflow_inputiso1n_1 | A=1 SLEEP_B=0 | 157.0 | 157.0 |  |  |  | 2376 | -93.4 | 1 | X3 sky130_fd_pr__nfet_01v8 0.65/0.15; Ioff 5.93e-11 A/um, SS 116.5 mV/dec, DIBL 68.1 mV/V |  |
 | lpflow_inputiso1n_1 | A=1 SLEEP_B=1 | 241.8 | 241.8 |  |  |  | 15040 | -98.4 | 1 | X6 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 9.98e-11 A/um, SS 98.0 mV/dec, DIBL 40.4 mV/V |  |
+| lpflow_clkinvkapwr_1 | A=0 | 51.84 | 0 | 51.84 |  |  | 697.4 | -92.6 | 1 | X1 sky130_fd_pr__nfet_01v8 0.42/0.15; Ioff 6.1e-11 A/um, SS 113.3 mV/dec, DIBL 65.7 mV/V |  |
+| lpflow_clkinvkapwr_1 | A=1 | 714.9 | 0 | 714.9 |  |  | 16970 | -95.8 | 1 | X2 sky130_fd_pr__pfet_01v8_hvt 0.84/0.15; Ioff 2.13e-10 A/um, SS 98.7 mV/dec, DIBL 78.7 mV/V |  |
+| lpflow_clkinvkapwr_4 | A=0 | 202.8 | 0 | 202.8 |  |  | 4779 | -95.8 | 1 | X1 sky130_fd_pr__nfet_01v8 0.42/0.15; Ioff 6.1e-11 A/um, SS 113.3 mV/dec, DIBL 65.7 mV/V |  |
+| lpflow_clkinvkapwr_4 | A=1 | 2857 | 0 | 2857 |  |  | 19340 | -85.2 | 1 | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
+| lpflow_clkinvkapwr_8 | A=0 | 405.6 | 0 | 405.6 |  |  | 10560 | -96.2 | 1 | X0 sky130_fd_pr__nfet_01v8 0.42/0.15; Ioff 6.1e-11 A/um, SS 113.3 mV/dec, DIBL 65.7 mV/V |  |
+| lpflow_clkinvkapwr_8 | A=1 | 5713 | 0 | 5713 |  |  | 30800 | -81.5 | 1 | X11 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
+| lpflow_clkinvkapwr_16 | A=0 | 812.0 | 0 | 812.0 |  |  | 23610 | -96.6 | 1 | X34 sky130_fd_pr__nfet_01v8 0.42/0.15; Ioff 6.1e-11 A/um, SS 113.3 mV/dec, DIBL 65.7 mV/V |  |
+| lpflow_clkinvkapwr_16 | A=1 | 11430 | 0 | 11430 |  |  | 47130 | -75.8 | 1 | X24 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
+| lpflow_clkbufkapwr_1 | A=0 | 363.5 | 0 | 363.5 |  |  | 8540 | -95.7 | 1 | X0 sky130_fd_pr__pfet_01v8_hvt 0.79/0.15; Ioff 2.05e-10 A/um, SS 98.6 mV/dec, DIBL 74.7 mV/V |  |
+| lpflow_clkbufkapwr_1 | A=1 | 363.5 | 0 | 363.5 |  |  | 8540 | -95.7 | 1 | X2 sky130_fd_pr__pfet_01v8_hvt 0.79/0.15; Ioff 2.05e-10 A/um, SS 98.6 mV/dec, DIBL 74.7 mV/V |  |
+| lpflow_clkbufkapwr_2 | A=0 | 1004 | 0 | 1004 |  |  | 11390 | -91.2 | 1 | X1 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
+| lpflow_clkbufkapwr_2 | A=1 | 580.2 | 0 | 580.2 |  |  | 8507 | -93.2 | 1 | X0 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
+| lpflow_clkbufkapwr_4 | A=0 | 1956 | 0 | 1956 |  |  | 14480 | -86.5 | 1 | X6 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
+| lpflow_clkbufkapwr_4 | A=1 | 681.6 | 0 | 681.6 |  |  | 10580 | -93.6 | 1 | X0 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
+| lpflow_clkbufkapwr_8 | A=0 | 3911 | 0 | 3911 |  |  | 22230 | -82.4 | 1 | X17 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
+| lpflow_clkbufkapwr_8 | A=1 | 1358 | 0 | 1358 |  |  | 19030 | -92.9 | 1 | X3 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
+| lpflow_clkbufkapwr_16 | A=0 | 7821 | 0 | 7821 |  |  | 36220 | -78.4 | 1 | X5 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
+| lpflow_clkbufkapwr_16 | A=1 | 2716 | 0 | 2716 |  |  | 35830 | -92.4 | 1 | X6 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
 
-Median of abs(e) over the 62 graded states of every library together: 94.5%. The release is decided per library, on the medians below.
+Median of abs(e) over the 80 graded states of every library together: 93.9%. The release is decided per library, on the medians below.
 
 ## Kit median per library
 
@@ -78,7 +96,7 @@ Each written library is graded and released on its own kit median, the median of
 | library | cells built | graded states | kit median | released here |
 | --- | ---: | ---: | --- | --- |
 | named | 6 of 6 | 22 | 94.4% | no, kit median 94.4% over the 50% limit |
-| section | 13 of 28 | 40 | 94.7% | no, kit median 94.7% over the 50% limit |
+| section | 22 of 28 | 58 | 93.6% | no, kit median 93.6% over the 50% limit |
 
 | library | cell | graded states | cell median |
 | --- | --- | ---: | ---: |
@@ -101,6 +119,15 @@ Each written library is graded and released on its own kit median, the median of
 | section | lpflow_inputiso0n_1 | 4 | 92.7% |
 | section | lpflow_inputiso0p_1 | 4 | 96.1% |
 | section | lpflow_inputiso1n_1 | 4 | 97.2% |
+| section | lpflow_clkinvkapwr_1 | 2 | 94.2% |
+| section | lpflow_clkinvkapwr_4 | 2 | 90.5% |
+| section | lpflow_clkinvkapwr_8 | 2 | 88.8% |
+| section | lpflow_clkinvkapwr_16 | 2 | 86.2% |
+| section | lpflow_clkbufkapwr_1 | 2 | 95.7% |
+| section | lpflow_clkbufkapwr_2 | 2 | 92.2% |
+| section | lpflow_clkbufkapwr_4 | 2 | 90.0% |
+| section | lpflow_clkbufkapwr_8 | 2 | 87.6% |
+| section | lpflow_clkbufkapwr_16 | 2 | 85.4% |
 
 ## Digit map
 
@@ -127,6 +154,15 @@ One row per cell, states in table order; 0 marks a state that was not graded.
 | lpflow_inputiso0n_1 | 1 1 1 1 |
 | lpflow_inputiso0p_1 | 1 1 1 1 |
 | lpflow_inputiso1n_1 | 1 1 1 1 |
+| lpflow_clkinvkapwr_1 | 1 1 |
+| lpflow_clkinvkapwr_4 | 1 1 |
+| lpflow_clkinvkapwr_8 | 1 1 |
+| lpflow_clkinvkapwr_16 | 1 1 |
+| lpflow_clkbufkapwr_1 | 1 1 |
+| lpflow_clkbufkapwr_2 | 1 1 |
+| lpflow_clkbufkapwr_4 | 1 1 |
+| lpflow_clkbufkapwr_8 | 1 1 |
+| lpflow_clkbufkapwr_16 | 1 1 |
 
 ## Coverage of the shipped when
 
@@ -151,6 +187,15 @@ One row per cell, states in table order; 0 marks a state that was not graded.
 | lpflow_inputiso0n_1 | none | none |
 | lpflow_inputiso0p_1 | none | none |
 | lpflow_inputiso1n_1 | none | none |
+| lpflow_clkinvkapwr_1 | none | none |
+| lpflow_clkinvkapwr_4 | none | none |
+| lpflow_clkinvkapwr_8 | none | none |
+| lpflow_clkinvkapwr_16 | none | none |
+| lpflow_clkbufkapwr_1 | none | none |
+| lpflow_clkbufkapwr_2 | none | none |
+| lpflow_clkbufkapwr_4 | none | none |
+| lpflow_clkbufkapwr_8 | none | none |
+| lpflow_clkbufkapwr_16 | none | none |
 
 ## Cell leakage
 
@@ -177,6 +222,15 @@ The measured mean is left blank for a cell with a state that did not pass. The s
 | lpflow_inputiso0n_1 | 4, 4 positive | 7731 | 7731 | 450.3 |
 | lpflow_inputiso0p_1 | 4, 4 positive | 12860 | 12860 | 521.9 |
 | lpflow_inputiso1n_1 | 4, 4 positive | 12300 | 12300 | 323.7 |
+| lpflow_clkinvkapwr_1 | 2, 2 positive | 8832 | 8832 | 383.4 |
+| lpflow_clkinvkapwr_4 | 2, 2 positive | 12060 | 12060 | 1530 |
+| lpflow_clkinvkapwr_8 | 2, 2 positive | 20680 | 20680 | 3060 |
+| lpflow_clkinvkapwr_16 | 2, 2 positive | 35370 | 35370 | 6120 |
+| lpflow_clkbufkapwr_1 | 2, 2 positive | 8540 | 8540 | 363.5 |
+| lpflow_clkbufkapwr_2 | 2, 2 positive | 9948 | 9948 | 792.1 |
+| lpflow_clkbufkapwr_4 | 2, 2 positive | 12530 | 12530 | 1319 |
+| lpflow_clkbufkapwr_8 | 2, 2 positive | 20630 | 20630 | 2634 |
+| lpflow_clkbufkapwr_16 | 2, 2 positive | 36030 | 36030 | 5268 |
 
 ## Supply booking
 
@@ -190,12 +244,30 @@ A state is listed when a supply other than the primary one draws a share that no
 | lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | KAPWR | 7821 | 97.7 | none |
 | lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | KAPWR | 2716 | 71.4 | none |
 | lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 7821 | 83.1 | none |
+| lpflow_clkinvkapwr_1 | A=0 | KAPWR | 51.84 | 100.0 | none |
+| lpflow_clkinvkapwr_1 | A=1 | KAPWR | 714.9 | 100.0 | none |
+| lpflow_clkinvkapwr_4 | A=0 | KAPWR | 202.8 | 100.0 | none |
+| lpflow_clkinvkapwr_4 | A=1 | KAPWR | 2857 | 100.0 | none |
+| lpflow_clkinvkapwr_8 | A=0 | KAPWR | 405.6 | 100.0 | none |
+| lpflow_clkinvkapwr_8 | A=1 | KAPWR | 5713 | 100.0 | none |
+| lpflow_clkinvkapwr_16 | A=0 | KAPWR | 812.0 | 100.0 | none |
+| lpflow_clkinvkapwr_16 | A=1 | KAPWR | 11430 | 100.0 | none |
+| lpflow_clkbufkapwr_1 | A=0 | KAPWR | 363.5 | 100.0 | none |
+| lpflow_clkbufkapwr_1 | A=1 | KAPWR | 363.5 | 100.0 | none |
+| lpflow_clkbufkapwr_2 | A=0 | KAPWR | 1004 | 100.0 | none |
+| lpflow_clkbufkapwr_2 | A=1 | KAPWR | 580.2 | 100.0 | none |
+| lpflow_clkbufkapwr_4 | A=0 | KAPWR | 1956 | 100.0 | none |
+| lpflow_clkbufkapwr_4 | A=1 | KAPWR | 681.6 | 100.0 | none |
+| lpflow_clkbufkapwr_8 | A=0 | KAPWR | 3911 | 100.0 | none |
+| lpflow_clkbufkapwr_8 | A=1 | KAPWR | 1358 | 100.0 | none |
+| lpflow_clkbufkapwr_16 | A=0 | KAPWR | 7821 | 100.0 | none |
+| lpflow_clkbufkapwr_16 | A=1 | KAPWR | 2716 | 100.0 | none |
 
 ## Plain netlist study
 
 The same states measured on the kit's plain SPICE, which gives no drain and source areas, graded against the same shipped values. The written library never uses it.
 
-CI runs the studies on the sample of utdrip.toml (8 of 19 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_isobufsrc_1. `make all` runs them on every cell. Not in the study sample, so not run here: lpflow_lsbuf_lh_hl_isowell_tap_2, lpflow_lsbuf_lh_hl_isowell_tap_4, lpflow_lsbuf_lh_isowell_tap_2, lpflow_lsbuf_lh_isowell_tap_4, lpflow_lsbuf_lh_isowell_4, lpflow_isobufsrc_2, lpflow_isobufsrc_8, lpflow_isobufsrc_16, lpflow_inputiso0n_1, lpflow_inputiso0p_1, lpflow_inputiso1n_1.
+CI runs the studies on the sample of utdrip.toml (9 of 28 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_isobufsrc_1, lpflow_clkbufkapwr_1. `make all` runs them on every cell. Not in the study sample, so not run here: lpflow_lsbuf_lh_hl_isowell_tap_2, lpflow_lsbuf_lh_hl_isowell_tap_4, lpflow_lsbuf_lh_isowell_tap_2, lpflow_lsbuf_lh_isowell_tap_4, lpflow_lsbuf_lh_isowell_4, lpflow_isobufsrc_2, lpflow_isobufsrc_8, lpflow_isobufsrc_16, lpflow_inputiso0n_1, lpflow_inputiso0p_1, lpflow_inputiso1n_1, lpflow_clkinvkapwr_1, lpflow_clkinvkapwr_4, lpflow_clkinvkapwr_8, lpflow_clkinvkapwr_16, lpflow_clkbufkapwr_2, lpflow_clkbufkapwr_4, lpflow_clkbufkapwr_8, lpflow_clkbufkapwr_16.
 
 | cell | state | extracted | plain | plain / extracted | plain error (%) | digit | note |
 | --- | --- | ---: | ---: | ---: | ---: | :---: | --- |
@@ -227,8 +299,10 @@ CI runs the studies on the sample of utdrip.toml (8 of 19 cells): lpflow_clkinvk
 | lpflow_isobufsrc_1 | A=0 SLEEP=1 | 79.75 | 73.91 | 0.927 | -94.2 | 1 |  |
 | lpflow_isobufsrc_1 | A=1 SLEEP=0 | 245.0 | 241.3 | 0.985 | -97.0 | 1 |  |
 | lpflow_isobufsrc_1 | A=1 SLEEP=1 | 371.6 | 365.4 | 0.984 | -96.3 | 1 |  |
+| lpflow_clkbufkapwr_1 | A=0 | 363.5 | 358.6 | 0.986 | -95.8 | 1 |  |
+| lpflow_clkbufkapwr_1 | A=1 | 363.5 | 358.6 | 0.986 | -95.8 | 1 |  |
 
-Kit median of the plain netlist: 94.6% (extracted: 94.5%).
+Kit median of the plain netlist: 94.9% (extracted: 93.9%).
 
 ## Why the shipped values differ
 
@@ -236,7 +310,7 @@ Three explanations are tested from our own runs. None changes what is graded or 
 
 ### Temperature
 
-The temperature at which each state's figure, swept at ff and 1.95 V (reports/temperature.md), meets the shipped value. Between two steps the sweep is read as an Arrhenius line, straight in ln P against 1/T. A graded state of a cell that the study did not sweep is listed as not swept, and such a cell must lie outside the study sample. CI runs the studies on the sample of utdrip.toml (8 of 19 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_isobufsrc_1. `make all` runs them on every cell.
+The temperature at which each state's figure, swept at ff and 1.95 V (reports/temperature.md), meets the shipped value. Between two steps the sweep is read as an Arrhenius line, straight in ln P against 1/T. A graded state of a cell that the study did not sweep is listed as not swept, and such a cell must lie outside the study sample. CI runs the studies on the sample of utdrip.toml (9 of 28 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_isobufsrc_1, lpflow_clkbufkapwr_1. `make all` runs them on every cell.
 
 | cell | state | shipped | utdrip at the corner | meets at (C) | note |
 | --- | --- | ---: | ---: | ---: | --- |
@@ -274,6 +348,22 @@ The temperature at which each state's figure, swept at ff and 1.95 V (reports/te
 | lpflow_inputiso1n_1 | A=0 SLEEP_B=1 | 2.377e+04 | 673.3 | | not swept, not in the study sample |
 | lpflow_inputiso1n_1 | A=1 SLEEP_B=0 | 2376 | 157 | | not swept, not in the study sample |
 | lpflow_inputiso1n_1 | A=1 SLEEP_B=1 | 1.504e+04 | 241.8 | | not swept, not in the study sample |
+| lpflow_clkinvkapwr_1 | A=0 | 697.4 | 51.84 | | not swept, not in the study sample |
+| lpflow_clkinvkapwr_1 | A=1 | 1.697e+04 | 714.9 | | not swept, not in the study sample |
+| lpflow_clkinvkapwr_4 | A=0 | 4779 | 202.8 | | not swept, not in the study sample |
+| lpflow_clkinvkapwr_4 | A=1 | 1.934e+04 | 2857 | | not swept, not in the study sample |
+| lpflow_clkinvkapwr_8 | A=0 | 1.056e+04 | 405.6 | | not swept, not in the study sample |
+| lpflow_clkinvkapwr_8 | A=1 | 3.08e+04 | 5713 | | not swept, not in the study sample |
+| lpflow_clkinvkapwr_16 | A=0 | 2.361e+04 | 812 | | not swept, not in the study sample |
+| lpflow_clkinvkapwr_16 | A=1 | 4.713e+04 | 1.143e+04 | | not swept, not in the study sample |
+| lpflow_clkbufkapwr_2 | A=0 | 1.139e+04 | 1004 | | not swept, not in the study sample |
+| lpflow_clkbufkapwr_2 | A=1 | 8507 | 580.2 | | not swept, not in the study sample |
+| lpflow_clkbufkapwr_4 | A=0 | 1.448e+04 | 1956 | | not swept, not in the study sample |
+| lpflow_clkbufkapwr_4 | A=1 | 1.058e+04 | 681.6 | | not swept, not in the study sample |
+| lpflow_clkbufkapwr_8 | A=0 | 2.223e+04 | 3911 | | not swept, not in the study sample |
+| lpflow_clkbufkapwr_8 | A=1 | 1.903e+04 | 1358 | | not swept, not in the study sample |
+| lpflow_clkbufkapwr_16 | A=0 | 3.622e+04 | 7821 | | not swept, not in the study sample |
+| lpflow_clkbufkapwr_16 | A=1 | 3.583e+04 | 2716 | | not swept, not in the study sample |
 | lpflow_clkinvkapwr_2 | A=0 | 1771 | 101.4 | 174.1 |  |
 | lpflow_clkinvkapwr_2 | A=1 | 1.689e+04 | 1431 | 141.2 |  |
 | lpflow_isobufsrc_4 | A=0 SLEEP=0 | 1.276e+04 | 1982 | 130.5 |  |
@@ -302,10 +392,12 @@ The temperature at which each state's figure, swept at ff and 1.95 V (reports/te
 | lpflow_isobufsrc_1 | A=0 SLEEP=1 | 1268 | 79.75 | 154.8 |  |
 | lpflow_isobufsrc_1 | A=1 SLEEP=0 | 8170 | 245 |  | meets nowhere from -40 to 175 C (the model stays below the shipped value) |
 | lpflow_isobufsrc_1 | A=1 SLEEP=1 | 9930 | 371.6 | 157.1 |  |
+| lpflow_clkbufkapwr_1 | A=0 | 8540 | 363.5 | 156.8 |  |
+| lpflow_clkbufkapwr_1 | A=1 | 8540 | 363.5 | 156.8 |  |
 
-34 graded states of cells outside the study sample were not swept and are left out of the figures below.
-26 of 28 states meet their shipped value, at a median of 154.2 C against the corner's 100 C, spread from 124.9 to 174.1 C (quartiles 141.9 and 160.1 C).
-Every state taken at 154.2 C would give a kit median of 42.0% over 28 states, against 94.5% as measured.
+50 graded states of cells outside the study sample were not swept and are left out of the figures below.
+28 of 30 states meet their shipped value, at a median of 155.8 C against the corner's 100 C, spread from 124.9 to 174.1 C (quartiles 143.5 and 158.5 C).
+Every state taken at 155.8 C would give a kit median of 37.5% over 30 states, against 93.9% as measured.
 
 ### State labels
 
@@ -332,6 +424,15 @@ Each cell's shipped groups relabelled by inverting one input, or by another orde
 | lpflow_inputiso0n_1 | 0.011 | A from SLEEP_B, SLEEP_B from A | 0.014 | -0.003 | 0.301 | no |  |
 | lpflow_inputiso0p_1 | 0.019 | A inverted | 0.087 | -0.068 | 0.238 | no |  |
 | lpflow_inputiso1n_1 | 0.123 | A from SLEEP_B, SLEEP_B from A | 0.312 | -0.189 | 0.314 | no |  |
+| lpflow_clkinvkapwr_1 | 0.123 | A inverted | 1.263 | -1.140 | 0.000 | no |  |
+| lpflow_clkinvkapwr_4 | 0.271 | A inverted | 0.878 | -0.607 | 0.000 | no |  |
+| lpflow_clkinvkapwr_8 | 0.342 | A inverted | 0.807 | -0.465 | 0.000 | no |  |
+| lpflow_clkinvkapwr_16 | 0.424 | A inverted | 0.724 | -0.300 | 0.000 | no |  |
+| lpflow_clkbufkapwr_1 | 0.000 | A inverted | 0.000 | -0.000 | 0.000 | no |  |
+| lpflow_clkbufkapwr_2 | 0.056 | A inverted | 0.182 | -0.127 | 0.238 | no |  |
+| lpflow_clkbufkapwr_4 | 0.161 | A inverted | 0.297 | -0.137 | 0.458 | no |  |
+| lpflow_clkbufkapwr_8 | 0.196 | A inverted | 0.263 | -0.067 | 0.459 | no |  |
+| lpflow_clkbufkapwr_16 | 0.227 | A inverted | 0.232 | -0.005 | 0.459 | no |  |
 
 No relabelling beats the labels as shipped by more than the search gains on correctly labelled data.
 
@@ -364,12 +465,53 @@ Nets of the kit's plain SPICE that the extracted layout does not have, cell by c
 
 lsbuf_lh_isowell_4 is a double-height cell whose two VGND rails are joined only by the block's grid. The kit's SPICE names the lower rail a_424_82#, a net that reaches no port, so the output stage's n-channel sources float and, simulated as shipped, X does not reach its levels. We extract the layout with the rails joined (`joined = ["VGND"]`) against a schematic in which that net is VGND, generated by schematics/join_vgnd.py.
 
+## KAPWR and VPWR
+
+The devices whose channel ends on each supply pin, from the extracted netlist, the p-channel devices whose well current is booked to it, and the share each pin drew over the cell's measured states. Powers in pW.
+
+| cell | pin | pg_type | devices with a channel on it | wells booked to it | least share | greatest share |
+| --- | --- | --- | --- | ---: | ---: | ---: |
+| lpflow_clkinvkapwr_2 | KAPWR | backup_power | 3 × pfet_01v8_hvt 1/0.15 | 3 | 101.4 | 1431 |
+| lpflow_clkinvkapwr_2 | VPWR | primary_power | none | 0 | 0 | 0 |
+| lpflow_isobufsrckapwr_16 | KAPWR | backup_power | 20 × pfet_01v8_hvt 1/0.15 | 20 | 2716 | 7821 |
+| lpflow_isobufsrckapwr_16 | VPWR | primary_power | 5 × pfet_01v8_hvt 1/0.15 | 9 | 184.2 | 1982 |
+| lpflow_clkinvkapwr_1 | KAPWR | backup_power | 2 × pfet_01v8_hvt 0.84/0.15 | 2 | 51.84 | 714.9 |
+| lpflow_clkinvkapwr_1 | VPWR | primary_power | none | 0 | 0 | 0 |
+| lpflow_clkinvkapwr_4 | KAPWR | backup_power | 6 × pfet_01v8_hvt 1/0.15 | 6 | 202.8 | 2857 |
+| lpflow_clkinvkapwr_4 | VPWR | primary_power | none | 0 | 0 | 0 |
+| lpflow_clkinvkapwr_8 | KAPWR | backup_power | 12 × pfet_01v8_hvt 1/0.15 | 12 | 405.6 | 5713 |
+| lpflow_clkinvkapwr_8 | VPWR | primary_power | none | 0 | 0 | 0 |
+| lpflow_clkinvkapwr_16 | KAPWR | backup_power | 24 × pfet_01v8_hvt 1/0.15 | 24 | 812.0 | 11430 |
+| lpflow_clkinvkapwr_16 | VPWR | primary_power | none | 0 | 0 | 0 |
+| lpflow_clkbufkapwr_1 | KAPWR | backup_power | 2 × pfet_01v8_hvt 0.79/0.15 | 2 | 363.5 | 363.5 |
+| lpflow_clkbufkapwr_1 | VPWR | primary_power | none | 0 | 0 | 0 |
+| lpflow_clkbufkapwr_2 | KAPWR | backup_power | 3 × pfet_01v8_hvt 1/0.15 | 3 | 580.2 | 1004 |
+| lpflow_clkbufkapwr_2 | VPWR | primary_power | none | 0 | 0 | 0 |
+| lpflow_clkbufkapwr_4 | KAPWR | backup_power | 5 × pfet_01v8_hvt 1/0.15 | 5 | 681.6 | 1956 |
+| lpflow_clkbufkapwr_4 | VPWR | primary_power | none | 0 | 0 | 0 |
+| lpflow_clkbufkapwr_8 | KAPWR | backup_power | 10 × pfet_01v8_hvt 1/0.15 | 10 | 1358 | 3911 |
+| lpflow_clkbufkapwr_8 | VPWR | primary_power | none | 0 | 0 | 0 |
+| lpflow_clkbufkapwr_16 | KAPWR | backup_power | 20 × pfet_01v8_hvt 1/0.15 | 20 | 2716 | 7821 |
+| lpflow_clkbufkapwr_16 | VPWR | primary_power | none | 0 | 0 | 0 |
+
+VPWR reaches no device of lpflow_clkinvkapwr_2, lpflow_clkinvkapwr_1, lpflow_clkinvkapwr_4, lpflow_clkinvkapwr_8, lpflow_clkinvkapwr_16, lpflow_clkbufkapwr_1, lpflow_clkbufkapwr_2, lpflow_clkbufkapwr_4, lpflow_clkbufkapwr_8, lpflow_clkbufkapwr_16: it carries wiring capacitance only, and its share is 0 in every state.
+
 ## Drive strength
 
 Each state's leakage at every drive strength of a family, ours and shipped, with its ratio to the weakest drive built. Powers in pW. A figure that falls as the drive grows is named below the table.
 
 | family | state | drive | ours | ours / weakest | shipped | shipped / weakest |
 | --- | --- | ---: | ---: | ---: | ---: | ---: |
+| lpflow_clkinvkapwr | A=0 | 1 | 51.84 | 1 | 697.4 | 1 |
+| lpflow_clkinvkapwr | A=0 | 2 | 101.4 | 1.96 | 1771 | 2.54 |
+| lpflow_clkinvkapwr | A=0 | 4 | 202.8 | 3.91 | 4779 | 6.85 |
+| lpflow_clkinvkapwr | A=0 | 8 | 405.6 | 7.82 | 10560 | 15.1 |
+| lpflow_clkinvkapwr | A=0 | 16 | 812.0 | 15.7 | 23610 | 33.8 |
+| lpflow_clkinvkapwr | A=1 | 1 | 714.9 | 1 | 16970 | 1 |
+| lpflow_clkinvkapwr | A=1 | 2 | 1431 | 2 | 16890 | 0.996 |
+| lpflow_clkinvkapwr | A=1 | 4 | 2857 | 4 | 19340 | 1.14 |
+| lpflow_clkinvkapwr | A=1 | 8 | 5713 | 7.99 | 30800 | 1.82 |
+| lpflow_clkinvkapwr | A=1 | 16 | 11430 | 16 | 47130 | 2.78 |
 | lpflow_isobufsrc | A=0 SLEEP=0 | 1 | 530.7 | 1 | 8431 | 1 |
 | lpflow_isobufsrc | A=0 SLEEP=0 | 2 | 1004 | 1.89 | 10040 | 1.19 |
 | lpflow_isobufsrc | A=0 SLEEP=0 | 4 | 1982 | 3.74 | 12760 | 1.51 |
@@ -402,9 +544,29 @@ Each state's leakage at every drive strength of a family, ours and shipped, with
 | lpflow_lsbuf_lh_hl_isowell_tap | A=1 | 1 | 1514 | 1 | 34540 | 1 |
 | lpflow_lsbuf_lh_hl_isowell_tap | A=1 | 2 | 1589 | 1.05 | 36090 | 1.04 |
 | lpflow_lsbuf_lh_hl_isowell_tap | A=1 | 4 | 1741 | 1.15 | 39440 | 1.14 |
+| lpflow_clkbufkapwr | A=0 | 1 | 363.5 | 1 | 8540 | 1 |
+| lpflow_clkbufkapwr | A=0 | 2 | 1004 | 2.76 | 11390 | 1.33 |
+| lpflow_clkbufkapwr | A=0 | 4 | 1956 | 5.38 | 14480 | 1.7 |
+| lpflow_clkbufkapwr | A=0 | 8 | 3911 | 10.8 | 22230 | 2.6 |
+| lpflow_clkbufkapwr | A=0 | 16 | 7821 | 21.5 | 36220 | 4.24 |
+| lpflow_clkbufkapwr | A=1 | 1 | 363.5 | 1 | 8540 | 1 |
+| lpflow_clkbufkapwr | A=1 | 2 | 580.2 | 1.6 | 8507 | 0.996 |
+| lpflow_clkbufkapwr | A=1 | 4 | 681.6 | 1.88 | 10580 | 1.24 |
+| lpflow_clkbufkapwr | A=1 | 8 | 1358 | 3.74 | 19030 | 2.23 |
+| lpflow_clkbufkapwr | A=1 | 16 | 2716 | 7.47 | 35830 | 4.2 |
 
 Not monotonic in drive strength:
 
+- lpflow_clkinvkapwr A=1, shipped: _2 (16890 pW) under _1 (16970 pW).
 - lpflow_isobufsrc A=0 SLEEP=1, shipped: _2 (1101 pW) under _1 (1268 pW).
+- lpflow_clkbufkapwr A=1, shipped: _2 (8507 pW) under _1 (8540 pW).
 
-The largest departure from the kit's scaling is lpflow_isobufsrc A=1 SLEEP=1 at _16: 25.6 times the weakest drive here against 4.79 shipped (0.73 decade).
+The largest departure from the kit's scaling is lpflow_clkinvkapwr A=1 at _16: 16 times the weakest drive here against 2.78 shipped (0.76 decade).
+
+| family | state | drive | ours / weakest | shipped / weakest | departure (decade) |
+| --- | --- | ---: | ---: | ---: | ---: |
+| lpflow_clkinvkapwr | A=1 | 16 | 16 | 2.78 | 0.76 |
+| lpflow_isobufsrc | A=1 SLEEP=1 | 16 | 25.6 | 4.79 | 0.73 |
+| lpflow_lsbuf_lh_isowell_tap | A=0 | 4 | 2.45 | 1.27 | 0.29 |
+| lpflow_lsbuf_lh_hl_isowell_tap | A=0 | 4 | 2.45 | 1.27 | 0.29 |
+| lpflow_clkbufkapwr | A=0 | 16 | 21.5 | 4.24 | 0.71 |

@@ -1,6 +1,6 @@
 # Leakage findings at ff_150C_1v95, model extrapolation
 
-Run: `python -m utdrip.compare --corner ff_150C_1v95, 2026-12-20 19:44 UTC`
+Run: `python -m utdrip.compare --corner ff_150C_1v95, 2026-12-20 21:41 UTC`
 
 The models are used here past 125 C, the highest temperature they are trusted at, so every figure of this corner is a model extrapolation.
 
@@ -32,3 +32,16 @@ The states are measured in ngspice (build/states/ff_150C_1v95.csv). Powers are i
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 7481 | 7481 |  |  |  | X2 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 1.49e-09 A/um, SS 112.4 mV/dec, DIBL 42.4 mV/V | level kept in 5 of 5 converged |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 14630 | 14200 |  | 422.0 |  | X11 sky130_fd_pr__pfet_01v8_hvt 0.79/0.15; Ioff 3.68e-09 A/um, SS 112.4 mV/dec, DIBL 77.6 mV/V |  |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 23200 | 14210 |  | 8987 |  | X10 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.53e-09 A/um, SS 112.5 mV/dec, DIBL 93.4 mV/V |  |
+
+## KAPWR and VPWR
+
+The devices whose channel ends on each supply pin, from the extracted netlist, the p-channel devices whose well current is booked to it, and the share each pin drew over the cell's measured states. Powers in pW.
+
+| cell | pin | pg_type | devices with a channel on it | wells booked to it | least share | greatest share |
+| --- | --- | --- | --- | ---: | ---: | ---: |
+| lpflow_clkinvkapwr_2 | KAPWR | backup_power | 3 × pfet_01v8_hvt 1/0.15 | 3 | 754.6 | 26730 |
+| lpflow_clkinvkapwr_2 | VPWR | primary_power | none | 0 | 0 | 0 |
+| lpflow_isobufsrckapwr_16 | KAPWR | backup_power | 20 × pfet_01v8_hvt 1/0.15 | 20 | 41520 | 143400 |
+| lpflow_isobufsrckapwr_16 | VPWR | primary_power | 5 × pfet_01v8_hvt 1/0.15 | 9 | 2635 | 36040 |
+
+VPWR reaches no device of lpflow_clkinvkapwr_2: it carries wiring capacitance only, and its share is 0 in every state.

@@ -1,6 +1,6 @@
 # Leakage findings at ss_150C_1v60, model extrapolation
 
-Run: `python -m utdrip.compare --corner ss_150C_1v60, 2026-12-20 19:44 UTC`
+Run: `python -m utdrip.compare --corner ss_150C_1v60, 2026-12-20 21:41 UTC`
 
 The models are used here past 125 C, the highest temperature they are trusted at, so every figure of this corner is a model extrapolation.
 
@@ -32,3 +32,16 @@ The states are measured in ngspice (build/states/ss_150C_1v60.csv). Powers are i
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 516.0 | 516.0 |  |  |  | X2 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 4.32e-12 A/um, SS 110.2 mV/dec, DIBL 29.9 mV/V | level kept in 4 of 4 converged |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 692.2 | 631.3 |  | 60.85 |  | X11 sky130_fd_pr__pfet_01v8_hvt 0.79/0.15; Ioff 1.77e-11 A/um, SS 109.8 mV/dec, DIBL 41.5 mV/V |  |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 776.1 | 634.6 |  | 141.6 |  | X10 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 1.48e-11 A/um, SS 109.5 mV/dec, DIBL 42.5 mV/V |  |
+
+## KAPWR and VPWR
+
+The devices whose channel ends on each supply pin, from the extracted netlist, the p-channel devices whose well current is booked to it, and the share each pin drew over the cell's measured states. Powers in pW.
+
+| cell | pin | pg_type | devices with a channel on it | wells booked to it | least share | greatest share |
+| --- | --- | --- | --- | ---: | ---: | ---: |
+| lpflow_clkinvkapwr_2 | KAPWR | backup_power | 3 × pfet_01v8_hvt 1/0.15 | 3 | 48.34 | 230.9 |
+| lpflow_clkinvkapwr_2 | VPWR | primary_power | none | 0 | 0 | 0 |
+| lpflow_isobufsrckapwr_16 | KAPWR | backup_power | 20 × pfet_01v8_hvt 1/0.15 | 20 | 568.5 | 823.7 |
+| lpflow_isobufsrckapwr_16 | VPWR | primary_power | 5 × pfet_01v8_hvt 1/0.15 | 9 | 278.0 | 662.8 |
+
+VPWR reaches no device of lpflow_clkinvkapwr_2: it carries wiring capacitance only, and its share is 0 in every state.

@@ -1,6 +1,6 @@
 # Leakage findings at ss_n40C_1v60
 
-Run: `python -m utdrip.compare --corner ss_n40C_1v60, 2026-12-20 19:44 UTC`
+Run: `python -m utdrip.compare --corner ss_n40C_1v60, 2026-12-20 21:44 UTC`
 
 We grade the state leakage measured in ngspice (build/states/ss_n40C_1v60.csv) against the shipped Liberty $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v60.lib. The error is e = (utdrip − shipped) / shipped, and the digit is the wafer-map code of CMOS Testing for the Student Run Factory (Test 04, NMOS VT wafer map), with 5 within 10%, 4 and 6 within 30%, 3 and 7 within 50%, 2 and 8 within 70% and 1 and 9 beyond. Powers are in pW. A state is graded when it passed the screen and exactly one shipped `when` holds for it. A share marked unresolved in the last column moved by 5% or more between gmin and ten times gmin, so it is a gmin upper bound. Beside it stands the zero-gmin figure I0 = I(g) − (I(10g) − I(g)) / 9, given only where every free node moved by less than 1 mV between the two runs.
 
@@ -68,8 +68,26 @@ We grade the state leakage measured in ngspice (build/states/ss_n40C_1v60.csv) a
 | lpflow_inputiso1n_1 | A=0 SLEEP_B=1 | 1.360 | 1.360 |  |  |  | 0.6945 | +95.8 | 9 | X6 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 9.57e-21 A/um, SS 60.6 mV/dec, DIBL 28.3 mV/V |  |
 | lpflow_inputiso1n_1 | A=1 SLEEP_B=0 | 0.9497 | 0.9497 |  |  |  | 0.06727 | +1311.7 | 9 | X4 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 9.57e-21 A/um, SS 60.6 mV/dec, DIBL 28.3 mV/V |  |
 | lpflow_inputiso1n_1 | A=1 SLEEP_B=1 | 0.9510 | 0.9510 |  |  |  | 0.04080 | +2230.9 | 9 | X6 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 9.57e-21 A/um, SS 60.6 mV/dec, DIBL 28.3 mV/V |  |
+| lpflow_clkinvkapwr_1 | A=0 | 0.000002876 | 0 | 0.000002876 |  |  | 0.03321 | -100.0 | 1 | X1 sky130_fd_pr__nfet_01v8 0.42/0.15; Ioff 4.35e-19 A/um, SS 58.1 mV/dec, DIBL 37.2 mV/V | unresolved KAPWR, zero-gmin KAPWR 0.0000003158 |
+| lpflow_clkinvkapwr_1 | A=1 | 0.9333 | 0 | 0.9333 |  |  | 0.3866 | +141.4 | 9 | X0 sky130_fd_pr__pfet_01v8_hvt 0.84/0.15; Ioff 9.81e-21 A/um, SS 60.3 mV/dec, DIBL 42.4 mV/V |  |
+| lpflow_clkinvkapwr_4 | A=0 | 0.00001144 | 0 | 0.00001144 |  |  | 0.2690 | -100.0 | 1 | X1 sky130_fd_pr__nfet_01v8 0.42/0.15; Ioff 4.35e-19 A/um, SS 58.1 mV/dec, DIBL 37.2 mV/V | unresolved KAPWR, zero-gmin KAPWR 0.000001205 |
+| lpflow_clkinvkapwr_4 | A=1 | 2.462 | 0 | 2.462 |  |  | 3.049 | -19.3 | 4 | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
+| lpflow_clkinvkapwr_8 | A=0 | 0.00002289 | 0 | 0.00002289 |  |  | 0.6223 | -100.0 | 1 | X0 sky130_fd_pr__nfet_01v8 0.42/0.15; Ioff 4.35e-19 A/um, SS 58.1 mV/dec, DIBL 37.2 mV/V | unresolved KAPWR, zero-gmin KAPWR 0.000002410 |
+| lpflow_clkinvkapwr_8 | A=1 | 4.925 | 0 | 4.925 |  |  | 6.093 | -19.2 | 4 | X1 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
+| lpflow_clkinvkapwr_16 | A=0 | 0.00004579 | 0 | 0.00004579 |  |  | 1.462 | -100.0 | 1 | X34 sky130_fd_pr__nfet_01v8 0.42/0.15; Ioff 4.35e-19 A/um, SS 58.1 mV/dec, DIBL 37.2 mV/V | unresolved KAPWR, zero-gmin KAPWR 0.000004830 |
+| lpflow_clkinvkapwr_16 | A=1 | 9.849 | 0 | 9.849 |  |  | 12.18 | -19.1 | 4 | X12 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
+| lpflow_clkbufkapwr_1 | A=0 | 0.4851 | 0 | 0.4851 |  |  | 0.04981 | +873.8 | 9 | X0 sky130_fd_pr__pfet_01v8_hvt 0.79/0.15; Ioff 1.07e-20 A/um, SS 60.3 mV/dec, DIBL 42.1 mV/V |  |
+| lpflow_clkbufkapwr_1 | A=1 | 0.4851 | 0 | 0.4851 |  |  | 0.04981 | +873.8 | 9 | X2 sky130_fd_pr__pfet_01v8_hvt 0.79/0.15; Ioff 1.07e-20 A/um, SS 60.3 mV/dec, DIBL 42.1 mV/V |  |
+| lpflow_clkbufkapwr_2 | A=0 | 0.8208 | 0 | 0.8208 |  |  | 1.069 | -23.2 | 4 | X1 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
+| lpflow_clkbufkapwr_2 | A=1 | 0.4104 | 0 | 0.4104 |  |  | 0.6247 | -34.3 | 3 | X0 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
+| lpflow_clkbufkapwr_4 | A=0 | 1.642 | 0 | 1.642 |  |  | 2.087 | -21.3 | 4 | X3 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
+| lpflow_clkbufkapwr_4 | A=1 | 0.4104 | 0 | 0.4104 |  |  | 0.7973 | -48.5 | 3 | X0 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
+| lpflow_clkbufkapwr_8 | A=0 | 3.283 | 0 | 3.283 |  |  | 4.198 | -21.8 | 4 | X1 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
+| lpflow_clkbufkapwr_8 | A=1 | 0.8208 | 0 | 0.8208 |  |  | 1.707 | -51.9 | 2 | X0 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
+| lpflow_clkbufkapwr_16 | A=0 | 6.566 | 0 | 6.566 |  |  | 8.448 | -22.3 | 4 | X1 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
+| lpflow_clkbufkapwr_16 | A=1 | 1.642 | 0 | 1.642 |  |  | 3.595 | -54.3 | 2 | X0 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
 
-Median of abs(e) over the 59 graded states of every library together: 51.8%. The release is decided per library, on the medians below.
+Median of abs(e) over the 77 graded states of every library together: 51.8%. The release is decided per library, on the medians below.
 
 ## Kit median per library
 
@@ -78,7 +96,7 @@ Each written library is graded and released on its own kit median, the median of
 | library | cells built | graded states | kit median | released here |
 | --- | ---: | ---: | --- | --- |
 | named | 6 of 6 | 22 | 36.6% | yes |
-| section | 13 of 28 | 37 | 96.6% | no, kit median 96.6% over the 50% limit |
+| section | 22 of 28 | 55 | 54.3% | no, kit median 54.3% over the 50% limit |
 
 | library | cell | graded states | cell median |
 | --- | --- | ---: | ---: |
@@ -101,6 +119,15 @@ Each written library is graded and released on its own kit median, the median of
 | section | lpflow_inputiso0n_1 | 3 | 27.1% |
 | section | lpflow_inputiso0p_1 | 2 | 1960.8% |
 | section | lpflow_inputiso1n_1 | 4 | 1265.1% |
+| section | lpflow_clkinvkapwr_1 | 2 | 120.7% |
+| section | lpflow_clkinvkapwr_4 | 2 | 59.6% |
+| section | lpflow_clkinvkapwr_8 | 2 | 59.6% |
+| section | lpflow_clkinvkapwr_16 | 2 | 59.6% |
+| section | lpflow_clkbufkapwr_1 | 2 | 873.8% |
+| section | lpflow_clkbufkapwr_2 | 2 | 28.8% |
+| section | lpflow_clkbufkapwr_4 | 2 | 34.9% |
+| section | lpflow_clkbufkapwr_8 | 2 | 36.9% |
+| section | lpflow_clkbufkapwr_16 | 2 | 38.3% |
 
 ## Digit map
 
@@ -127,6 +154,15 @@ One row per cell, states in table order; 0 marks a state that was not graded.
 | lpflow_inputiso0n_1 | 0 4 4 9 |
 | lpflow_inputiso0p_1 | 0 0 9 9 |
 | lpflow_inputiso1n_1 | 9 9 9 9 |
+| lpflow_clkinvkapwr_1 | 1 9 |
+| lpflow_clkinvkapwr_4 | 1 4 |
+| lpflow_clkinvkapwr_8 | 1 4 |
+| lpflow_clkinvkapwr_16 | 1 4 |
+| lpflow_clkbufkapwr_1 | 9 9 |
+| lpflow_clkbufkapwr_2 | 4 3 |
+| lpflow_clkbufkapwr_4 | 4 3 |
+| lpflow_clkbufkapwr_8 | 4 2 |
+| lpflow_clkbufkapwr_16 | 4 2 |
 
 ## Coverage of the shipped when
 
@@ -151,6 +187,15 @@ One row per cell, states in table order; 0 marks a state that was not graded.
 | lpflow_inputiso0n_1 | none | none |
 | lpflow_inputiso0p_1 | none | none |
 | lpflow_inputiso1n_1 | none | none |
+| lpflow_clkinvkapwr_1 | none | none |
+| lpflow_clkinvkapwr_4 | none | none |
+| lpflow_clkinvkapwr_8 | none | none |
+| lpflow_clkinvkapwr_16 | none | none |
+| lpflow_clkbufkapwr_1 | none | none |
+| lpflow_clkbufkapwr_2 | none | none |
+| lpflow_clkbufkapwr_4 | none | none |
+| lpflow_clkbufkapwr_8 | none | none |
+| lpflow_clkbufkapwr_16 | none | none |
 
 ## Cell leakage
 
@@ -177,6 +222,15 @@ The measured mean is left blank for a cell with a state that did not pass. The s
 | lpflow_inputiso0n_1 | 4, 4 positive | 0.4163 | 0.4163 |  |
 | lpflow_inputiso0p_1 | 4, 4 positive | 0.4368 | 0.4368 |  |
 | lpflow_inputiso1n_1 | 4, 4 positive | 0.2187 | 0.2187 | 1.053 |
+| lpflow_clkinvkapwr_1 | 2, 2 positive | 0.2099 | 0.2099 | 0.4666 |
+| lpflow_clkinvkapwr_4 | 2, 2 positive | 1.659 | 1.659 | 1.231 |
+| lpflow_clkinvkapwr_8 | 2, 2 positive | 3.358 | 3.358 | 2.462 |
+| lpflow_clkinvkapwr_16 | 2, 2 positive | 6.820 | 6.820 | 4.925 |
+| lpflow_clkbufkapwr_1 | 2, 2 positive | 0.04981 | 0.04981 | 0.4851 |
+| lpflow_clkbufkapwr_2 | 2, 2 positive | 0.8470 | 0.8470 | 0.6156 |
+| lpflow_clkbufkapwr_4 | 2, 2 positive | 1.442 | 1.442 | 1.026 |
+| lpflow_clkbufkapwr_8 | 2, 2 positive | 2.953 | 2.953 | 2.052 |
+| lpflow_clkbufkapwr_16 | 2, 2 positive | 6.022 | 6.022 | 4.104 |
 
 ## Supply booking
 
@@ -190,12 +244,30 @@ A state is listed when a supply other than the primary one draws a share that no
 | lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | KAPWR | 6.566 | 80.0 | none |
 | lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | KAPWR | 1.642 | 80.0 | none |
 | lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 6.566 | 94.1 | none |
+| lpflow_clkinvkapwr_1 | A=0 | KAPWR | 0.000002876 | 100.0 | none |
+| lpflow_clkinvkapwr_1 | A=1 | KAPWR | 0.9333 | 100.0 | none |
+| lpflow_clkinvkapwr_4 | A=0 | KAPWR | 0.00001144 | 100.0 | none |
+| lpflow_clkinvkapwr_4 | A=1 | KAPWR | 2.462 | 100.0 | none |
+| lpflow_clkinvkapwr_8 | A=0 | KAPWR | 0.00002289 | 100.0 | none |
+| lpflow_clkinvkapwr_8 | A=1 | KAPWR | 4.925 | 100.0 | none |
+| lpflow_clkinvkapwr_16 | A=0 | KAPWR | 0.00004579 | 100.0 | none |
+| lpflow_clkinvkapwr_16 | A=1 | KAPWR | 9.849 | 100.0 | none |
+| lpflow_clkbufkapwr_1 | A=0 | KAPWR | 0.4851 | 100.0 | none |
+| lpflow_clkbufkapwr_1 | A=1 | KAPWR | 0.4851 | 100.0 | none |
+| lpflow_clkbufkapwr_2 | A=0 | KAPWR | 0.8208 | 100.0 | none |
+| lpflow_clkbufkapwr_2 | A=1 | KAPWR | 0.4104 | 100.0 | none |
+| lpflow_clkbufkapwr_4 | A=0 | KAPWR | 1.642 | 100.0 | none |
+| lpflow_clkbufkapwr_4 | A=1 | KAPWR | 0.4104 | 100.0 | none |
+| lpflow_clkbufkapwr_8 | A=0 | KAPWR | 3.283 | 100.0 | none |
+| lpflow_clkbufkapwr_8 | A=1 | KAPWR | 0.8208 | 100.0 | none |
+| lpflow_clkbufkapwr_16 | A=0 | KAPWR | 6.566 | 100.0 | none |
+| lpflow_clkbufkapwr_16 | A=1 | KAPWR | 1.642 | 100.0 | none |
 
 ## Plain netlist study
 
 The same states measured on the kit's plain SPICE, which gives no drain and source areas, graded against the same shipped values. The written library never uses it.
 
-CI runs the studies on the sample of utdrip.toml (8 of 19 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_isobufsrc_1. `make all` runs them on every cell. Not in the study sample, so not run here: lpflow_lsbuf_lh_hl_isowell_tap_2, lpflow_lsbuf_lh_hl_isowell_tap_4, lpflow_lsbuf_lh_isowell_tap_2, lpflow_lsbuf_lh_isowell_tap_4, lpflow_lsbuf_lh_isowell_4, lpflow_isobufsrc_2, lpflow_isobufsrc_8, lpflow_isobufsrc_16, lpflow_inputiso0n_1, lpflow_inputiso0p_1, lpflow_inputiso1n_1.
+CI runs the studies on the sample of utdrip.toml (9 of 28 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_isobufsrc_1, lpflow_clkbufkapwr_1. `make all` runs them on every cell. Not in the study sample, so not run here: lpflow_lsbuf_lh_hl_isowell_tap_2, lpflow_lsbuf_lh_hl_isowell_tap_4, lpflow_lsbuf_lh_isowell_tap_2, lpflow_lsbuf_lh_isowell_tap_4, lpflow_lsbuf_lh_isowell_4, lpflow_isobufsrc_2, lpflow_isobufsrc_8, lpflow_isobufsrc_16, lpflow_inputiso0n_1, lpflow_inputiso0p_1, lpflow_inputiso1n_1, lpflow_clkinvkapwr_1, lpflow_clkinvkapwr_4, lpflow_clkinvkapwr_8, lpflow_clkinvkapwr_16, lpflow_clkbufkapwr_2, lpflow_clkbufkapwr_4, lpflow_clkbufkapwr_8, lpflow_clkbufkapwr_16.
 
 | cell | state | extracted | plain | plain / extracted | plain error (%) | digit | note |
 | --- | --- | ---: | ---: | ---: | ---: | :---: | --- |
@@ -227,8 +299,10 @@ CI runs the studies on the sample of utdrip.toml (8 of 19 cells): lpflow_clkinvk
 | lpflow_isobufsrc_1 | A=0 SLEEP=1 | 0.4104 | 0.4424 | 1.08 | -20.7 | 4 |  |
 | lpflow_isobufsrc_1 | A=1 SLEEP=0 | 0.9498 | 0.9978 | 1.05 | +2914.9 | 9 |  |
 | lpflow_isobufsrc_1 | A=1 SLEEP=1 | 0.9506 | 1.014 | 1.07 | +2046.1 | 9 |  |
+| lpflow_clkbufkapwr_1 | A=0 | 0.4851 | 0.5171 | 1.07 | +938.0 | 9 |  |
+| lpflow_clkbufkapwr_1 | A=1 | 0.4851 | 0.5171 | 1.07 | +938.0 | 9 |  |
 
-Kit median of the plain netlist: 33.9% (extracted: 51.8%).
+Kit median of the plain netlist: 52.4% (extracted: 51.8%).
 
 ## Why the shipped values differ
 
@@ -236,7 +310,7 @@ Three explanations are tested from our own runs. None changes what is graded or 
 
 ### Temperature
 
-The temperature at which each state's figure, swept at ss and 1.6 V (reports/temperature.md), meets the shipped value. Between two steps the sweep is read as an Arrhenius line, straight in ln P against 1/T. A graded state of a cell that the study did not sweep is listed as not swept, and such a cell must lie outside the study sample. CI runs the studies on the sample of utdrip.toml (8 of 19 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_isobufsrc_1. `make all` runs them on every cell.
+The temperature at which each state's figure, swept at ss and 1.6 V (reports/temperature.md), meets the shipped value. Between two steps the sweep is read as an Arrhenius line, straight in ln P against 1/T. A graded state of a cell that the study did not sweep is listed as not swept, and such a cell must lie outside the study sample. CI runs the studies on the sample of utdrip.toml (9 of 28 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_isobufsrc_1, lpflow_clkbufkapwr_1. `make all` runs them on every cell.
 
 | cell | state | shipped | utdrip at the corner | meets at (C) | note |
 | --- | --- | ---: | ---: | ---: | --- |
@@ -271,6 +345,22 @@ The temperature at which each state's figure, swept at ss and 1.6 V (reports/tem
 | lpflow_inputiso1n_1 | A=0 SLEEP_B=1 | 0.6945 | 1.36 | | not swept, not in the study sample |
 | lpflow_inputiso1n_1 | A=1 SLEEP_B=0 | 0.06727 | 0.9497 | | not swept, not in the study sample |
 | lpflow_inputiso1n_1 | A=1 SLEEP_B=1 | 0.0408 | 0.951 | | not swept, not in the study sample |
+| lpflow_clkinvkapwr_1 | A=0 | 0.03321 | 2.876e-06 | | not swept, not in the study sample |
+| lpflow_clkinvkapwr_1 | A=1 | 0.3866 | 0.9333 | | not swept, not in the study sample |
+| lpflow_clkinvkapwr_4 | A=0 | 0.269 | 1.144e-05 | | not swept, not in the study sample |
+| lpflow_clkinvkapwr_4 | A=1 | 3.049 | 2.462 | | not swept, not in the study sample |
+| lpflow_clkinvkapwr_8 | A=0 | 0.6223 | 2.289e-05 | | not swept, not in the study sample |
+| lpflow_clkinvkapwr_8 | A=1 | 6.093 | 4.925 | | not swept, not in the study sample |
+| lpflow_clkinvkapwr_16 | A=0 | 1.462 | 4.579e-05 | | not swept, not in the study sample |
+| lpflow_clkinvkapwr_16 | A=1 | 12.18 | 9.849 | | not swept, not in the study sample |
+| lpflow_clkbufkapwr_2 | A=0 | 1.069 | 0.8208 | | not swept, not in the study sample |
+| lpflow_clkbufkapwr_2 | A=1 | 0.6247 | 0.4104 | | not swept, not in the study sample |
+| lpflow_clkbufkapwr_4 | A=0 | 2.087 | 1.642 | | not swept, not in the study sample |
+| lpflow_clkbufkapwr_4 | A=1 | 0.7973 | 0.4104 | | not swept, not in the study sample |
+| lpflow_clkbufkapwr_8 | A=0 | 4.198 | 3.283 | | not swept, not in the study sample |
+| lpflow_clkbufkapwr_8 | A=1 | 1.707 | 0.8208 | | not swept, not in the study sample |
+| lpflow_clkbufkapwr_16 | A=0 | 8.448 | 6.566 | | not swept, not in the study sample |
+| lpflow_clkbufkapwr_16 | A=1 | 3.595 | 1.642 | | not swept, not in the study sample |
 | lpflow_clkinvkapwr_2 | A=0 | 0.08864 | 5.722e-06 | 66.1 |  |
 | lpflow_clkinvkapwr_2 | A=1 | 1.531 | 1.231 | 66.9 |  |
 | lpflow_isobufsrc_4 | A=0 SLEEP=0 | 2.041 | 1.642 | 52.1 |  |
@@ -299,10 +389,12 @@ The temperature at which each state's figure, swept at ss and 1.6 V (reports/tem
 | lpflow_isobufsrc_1 | A=0 SLEEP=1 | 0.5577 | 0.4104 | 61.6 |  |
 | lpflow_isobufsrc_1 | A=1 SLEEP=0 | 0.0331 | 0.9498 |  | meets nowhere from -40 to 175 C (the model stays above the shipped value) |
 | lpflow_isobufsrc_1 | A=1 SLEEP=1 | 0.04724 | 0.9506 |  | meets nowhere from -40 to 175 C (the model stays above the shipped value) |
+| lpflow_clkbufkapwr_1 | A=0 | 0.04981 | 0.4851 |  | meets nowhere from -40 to 175 C (the model stays above the shipped value) |
+| lpflow_clkbufkapwr_1 | A=1 | 0.04981 | 0.4851 |  | meets nowhere from -40 to 175 C (the model stays above the shipped value) |
 
-31 graded states of cells outside the study sample were not swept and are left out of the figures below.
-17 of 28 states meet their shipped value, at a median of 55.6 C against the corner's -40 C, spread from 9.0 to 67.0 C (quartiles 52.1 and 66.3 C).
-Every state taken at 55.6 C would give a kit median of 47.4% over 28 states, against 51.8% as measured.
+47 graded states of cells outside the study sample were not swept and are left out of the figures below.
+17 of 30 states meet their shipped value, at a median of 55.6 C against the corner's -40 C, spread from 9.0 to 67.0 C (quartiles 52.1 and 66.3 C).
+Every state taken at 55.6 C would give a kit median of 169.4% over 30 states, against 51.8% as measured.
 
 ### State labels
 
@@ -312,7 +404,7 @@ Each cell's shipped groups relabelled by inverting one input, or by another orde
 | --- | ---: | --- | ---: | ---: | ---: | --- | ---: |
 | lpflow_clkinvkapwr_2 | 2.048 | A inverted | 3.285 | -1.237 | 0.000 | no |  |
 | lpflow_isobufsrc_4 | 0.046 | SLEEP inverted | 0.048 | -0.002 | 0.268 | no |  |
-| lpflow_inputiso1p_1 | 0.997 | SLEEP inverted | 0.249 | 0.748 | 0.000 | yes | 95.8 |
+| lpflow_inputiso1p_1 | 0.997 | SLEEP inverted | 0.249 | 0.748 | 0.000 | yes | 51.9 |
 | lpflow_isobufsrckapwr_16 | 0.004 | SLEEP inverted | 0.161 | -0.157 | 0.268 | no |  |
 | lpflow_inputisolatch_1 | 0.223 | D from Q, Q from D | 0.215 | 0.008 | 0.037 | no |  |
 | lpflow_lsbuf_lh_isowell_tap_1 | 0.270 | A inverted | 0.423 | -0.153 | 0.153 | no |  |
@@ -322,16 +414,25 @@ Each cell's shipped groups relabelled by inverting one input, or by another orde
 | lpflow_lsbuf_lh_isowell_tap_2 | 0.137 | A inverted | 0.113 | 0.024 | 0.024 | no |  |
 | lpflow_lsbuf_lh_isowell_tap_4 | 0.156 | A inverted | 0.344 | -0.188 | 0.188 | no |  |
 | lpflow_lsbuf_lh_isowell_4 | 0.157 | A inverted | 0.344 | -0.188 | 0.188 | no |  |
-| lpflow_isobufsrc_1 | 0.720 | A inverted | 0.356 | 0.365 | 0.279 | yes | 70.4 |
+| lpflow_isobufsrc_1 | 0.720 | A inverted | 0.356 | 0.365 | 0.279 | yes | 54.3 |
 | lpflow_isobufsrc_2 | 0.572 | A inverted | 0.508 | 0.064 | 0.064 | no |  |
 | lpflow_isobufsrc_8 | 0.065 | A inverted | 0.369 | -0.304 | 0.268 | no |  |
 | lpflow_isobufsrc_16 | 0.069 | A inverted | 0.140 | -0.071 | 0.268 | no |  |
 | lpflow_inputiso0n_1 | 0.001 | A from SLEEP_B, SLEEP_B from A | 0.001 | 0.000 | 0.000 | no |  |
 | lpflow_inputiso0p_1 | 0.607 | A inverted | 0.047 | 0.560 | 0.145 | yes | 51.8 |
 | lpflow_inputiso1n_1 | 0.124 | SLEEP_B inverted | 0.108 | 0.015 | 0.156 | no |  |
+| lpflow_clkinvkapwr_1 | 2.223 | A inverted | 3.289 | -1.066 | 0.000 | no |  |
+| lpflow_clkinvkapwr_4 | 2.139 | A inverted | 3.194 | -1.054 | 0.000 | no |  |
+| lpflow_clkinvkapwr_8 | 2.171 | A inverted | 3.162 | -0.991 | 0.000 | no |  |
+| lpflow_clkinvkapwr_16 | 2.206 | A inverted | 3.127 | -0.921 | 0.000 | no |  |
+| lpflow_clkbufkapwr_1 | 0.000 | A inverted | 0.000 | 0.000 | 0.000 | no |  |
+| lpflow_clkbufkapwr_2 | 0.034 | A inverted | 0.267 | -0.233 | 0.301 | no |  |
+| lpflow_clkbufkapwr_4 | 0.092 | A inverted | 0.510 | -0.418 | 0.388 | no |  |
+| lpflow_clkbufkapwr_8 | 0.106 | A inverted | 0.496 | -0.391 | 0.388 | no |  |
+| lpflow_clkbufkapwr_16 | 0.115 | A inverted | 0.487 | -0.371 | 0.388 | no |  |
 
-- lpflow_inputiso1p_1: SLEEP inverted scores 0.249 against 0.997 as shipped; the kit median with it is 95.8%.
-- lpflow_isobufsrc_1: A inverted scores 0.356 against 0.720 as shipped; the kit median with it is 70.4%.
+- lpflow_inputiso1p_1: SLEEP inverted scores 0.249 against 0.997 as shipped; the kit median with it is 51.9%.
+- lpflow_isobufsrc_1: A inverted scores 0.356 against 0.720 as shipped; the kit median with it is 54.3%.
 - lpflow_inputiso0p_1: A inverted scores 0.047 against 0.607 as shipped; the kit median with it is 51.8%.
 
 ### Booking
@@ -363,12 +464,53 @@ Nets of the kit's plain SPICE that the extracted layout does not have, cell by c
 
 lsbuf_lh_isowell_4 is a double-height cell whose two VGND rails are joined only by the block's grid. The kit's SPICE names the lower rail a_424_82#, a net that reaches no port, so the output stage's n-channel sources float and, simulated as shipped, X does not reach its levels. We extract the layout with the rails joined (`joined = ["VGND"]`) against a schematic in which that net is VGND, generated by schematics/join_vgnd.py.
 
+## KAPWR and VPWR
+
+The devices whose channel ends on each supply pin, from the extracted netlist, the p-channel devices whose well current is booked to it, and the share each pin drew over the cell's measured states. Powers in pW.
+
+| cell | pin | pg_type | devices with a channel on it | wells booked to it | least share | greatest share |
+| --- | --- | --- | --- | ---: | ---: | ---: |
+| lpflow_clkinvkapwr_2 | KAPWR | backup_power | 3 × pfet_01v8_hvt 1/0.15 | 3 | 0.000005722 | 1.231 |
+| lpflow_clkinvkapwr_2 | VPWR | primary_power | none | 0 | 0 | 0 |
+| lpflow_isobufsrckapwr_16 | KAPWR | backup_power | 20 × pfet_01v8_hvt 1/0.15 | 20 | 1.642 | 6.566 |
+| lpflow_isobufsrckapwr_16 | VPWR | primary_power | 5 × pfet_01v8_hvt 1/0.15 | 9 | 0.4111 | 1.642 |
+| lpflow_clkinvkapwr_1 | KAPWR | backup_power | 2 × pfet_01v8_hvt 0.84/0.15 | 2 | 0.000002876 | 0.9333 |
+| lpflow_clkinvkapwr_1 | VPWR | primary_power | none | 0 | 0 | 0 |
+| lpflow_clkinvkapwr_4 | KAPWR | backup_power | 6 × pfet_01v8_hvt 1/0.15 | 6 | 0.00001144 | 2.462 |
+| lpflow_clkinvkapwr_4 | VPWR | primary_power | none | 0 | 0 | 0 |
+| lpflow_clkinvkapwr_8 | KAPWR | backup_power | 12 × pfet_01v8_hvt 1/0.15 | 12 | 0.00002289 | 4.925 |
+| lpflow_clkinvkapwr_8 | VPWR | primary_power | none | 0 | 0 | 0 |
+| lpflow_clkinvkapwr_16 | KAPWR | backup_power | 24 × pfet_01v8_hvt 1/0.15 | 24 | 0.00004579 | 9.849 |
+| lpflow_clkinvkapwr_16 | VPWR | primary_power | none | 0 | 0 | 0 |
+| lpflow_clkbufkapwr_1 | KAPWR | backup_power | 2 × pfet_01v8_hvt 0.79/0.15 | 2 | 0.4851 | 0.4851 |
+| lpflow_clkbufkapwr_1 | VPWR | primary_power | none | 0 | 0 | 0 |
+| lpflow_clkbufkapwr_2 | KAPWR | backup_power | 3 × pfet_01v8_hvt 1/0.15 | 3 | 0.4104 | 0.8208 |
+| lpflow_clkbufkapwr_2 | VPWR | primary_power | none | 0 | 0 | 0 |
+| lpflow_clkbufkapwr_4 | KAPWR | backup_power | 5 × pfet_01v8_hvt 1/0.15 | 5 | 0.4104 | 1.642 |
+| lpflow_clkbufkapwr_4 | VPWR | primary_power | none | 0 | 0 | 0 |
+| lpflow_clkbufkapwr_8 | KAPWR | backup_power | 10 × pfet_01v8_hvt 1/0.15 | 10 | 0.8208 | 3.283 |
+| lpflow_clkbufkapwr_8 | VPWR | primary_power | none | 0 | 0 | 0 |
+| lpflow_clkbufkapwr_16 | KAPWR | backup_power | 20 × pfet_01v8_hvt 1/0.15 | 20 | 1.642 | 6.566 |
+| lpflow_clkbufkapwr_16 | VPWR | primary_power | none | 0 | 0 | 0 |
+
+VPWR reaches no device of lpflow_clkinvkapwr_2, lpflow_clkinvkapwr_1, lpflow_clkinvkapwr_4, lpflow_clkinvkapwr_8, lpflow_clkinvkapwr_16, lpflow_clkbufkapwr_1, lpflow_clkbufkapwr_2, lpflow_clkbufkapwr_4, lpflow_clkbufkapwr_8, lpflow_clkbufkapwr_16: it carries wiring capacitance only, and its share is 0 in every state.
+
 ## Drive strength
 
 Each state's leakage at every drive strength of a family, ours and shipped, with its ratio to the weakest drive built. Powers in pW. A figure that falls as the drive grows is named below the table.
 
 | family | state | drive | ours | ours / weakest | shipped | shipped / weakest |
 | --- | --- | ---: | ---: | ---: | ---: | ---: |
+| lpflow_clkinvkapwr | A=0 | 1 | 0.000002876 | 1 | 0.03321 | 1 |
+| lpflow_clkinvkapwr | A=0 | 2 | 0.000005722 | 1.99 | 0.08864 | 2.67 |
+| lpflow_clkinvkapwr | A=0 | 4 | 0.00001144 | 3.98 | 0.2690 | 8.1 |
+| lpflow_clkinvkapwr | A=0 | 8 | 0.00002289 | 7.96 | 0.6223 | 18.7 |
+| lpflow_clkinvkapwr | A=0 | 16 | 0.00004579 | 15.9 | 1.462 | 44 |
+| lpflow_clkinvkapwr | A=1 | 1 | 0.9333 | 1 | 0.3866 | 1 |
+| lpflow_clkinvkapwr | A=1 | 2 | 1.231 | 1.32 | 1.531 | 3.96 |
+| lpflow_clkinvkapwr | A=1 | 4 | 2.462 | 2.64 | 3.049 | 7.89 |
+| lpflow_clkinvkapwr | A=1 | 8 | 4.925 | 5.28 | 6.093 | 15.8 |
+| lpflow_clkinvkapwr | A=1 | 16 | 9.849 | 10.6 | 12.18 | 31.5 |
 | lpflow_isobufsrc | A=0 SLEEP=0 | 1 | 0.4104 | 1 | 0.5622 | 1 |
 | lpflow_isobufsrc | A=0 SLEEP=0 | 2 | 0.8208 | 2 | 1.049 | 1.87 |
 | lpflow_isobufsrc | A=0 SLEEP=0 | 4 | 1.642 | 4 | 2.041 | 3.63 |
@@ -401,6 +543,16 @@ Each state's leakage at every drive strength of a family, ours and shipped, with
 | lpflow_lsbuf_lh_hl_isowell_tap | A=1 | 1 | 1.381 | 1 | 0.6235 | 1 |
 | lpflow_lsbuf_lh_hl_isowell_tap | A=1 | 2 | 1.381 | 1 | 0.6416 | 1.03 |
 | lpflow_lsbuf_lh_hl_isowell_tap | A=1 | 4 | 1.381 | 1 | 0.6820 | 1.09 |
+| lpflow_clkbufkapwr | A=0 | 1 | 0.4851 | 1 | 0.04981 | 1 |
+| lpflow_clkbufkapwr | A=0 | 2 | 0.8208 | 1.69 | 1.069 | 21.5 |
+| lpflow_clkbufkapwr | A=0 | 4 | 1.642 | 3.38 | 2.087 | 41.9 |
+| lpflow_clkbufkapwr | A=0 | 8 | 3.283 | 6.77 | 4.198 | 84.3 |
+| lpflow_clkbufkapwr | A=0 | 16 | 6.566 | 13.5 | 8.448 | 170 |
+| lpflow_clkbufkapwr | A=1 | 1 | 0.4851 | 1 | 0.04981 | 1 |
+| lpflow_clkbufkapwr | A=1 | 2 | 0.4104 | 0.846 | 0.6247 | 12.5 |
+| lpflow_clkbufkapwr | A=1 | 4 | 0.4104 | 0.846 | 0.7973 | 16 |
+| lpflow_clkbufkapwr | A=1 | 8 | 0.8208 | 1.69 | 1.707 | 34.3 |
+| lpflow_clkbufkapwr | A=1 | 16 | 1.642 | 3.38 | 3.595 | 72.2 |
 
 Not monotonic in drive strength:
 
@@ -408,5 +560,14 @@ Not monotonic in drive strength:
 - lpflow_isobufsrc A=0 SLEEP=0, shipped: _8 (0.2330 pW) under _4 (2.041 pW).
 - lpflow_isobufsrc A=1 SLEEP=0, ours: _4 (0.4111 pW) under _2 (0.9500 pW).
 - lpflow_isobufsrc A=1 SLEEP=1, ours: _4 (0.4143 pW) under _2 (0.9516 pW).
+- lpflow_clkbufkapwr A=1, ours: _2 (0.4104 pW) under _1 (0.4851 pW).
 
 The largest departure from the kit's scaling is lpflow_isobufsrc A=0 SLEEP=0 at _16: 0.0387 times the weakest drive here against 2.37 shipped (1.79 decade).
+
+| family | state | drive | ours / weakest | shipped / weakest | departure (decade) |
+| --- | --- | ---: | ---: | ---: | ---: |
+| lpflow_clkinvkapwr | A=1 | 2 | 1.32 | 3.96 | 0.48 |
+| lpflow_isobufsrc | A=0 SLEEP=0 | 16 | 0.0387 | 2.37 | 1.79 |
+| lpflow_lsbuf_lh_isowell_tap | A=0 | 4 | 2.19 | 17.1 | 0.89 |
+| lpflow_lsbuf_lh_hl_isowell_tap | A=0 | 4 | 2.19 | 17.1 | 0.89 |
+| lpflow_clkbufkapwr | A=1 | 16 | 3.38 | 72.2 | 1.33 |

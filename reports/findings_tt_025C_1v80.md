@@ -1,6 +1,6 @@
 # Leakage findings at tt_025C_1v80
 
-Run: `python -m utdrip.compare --corner tt_025C_1v80, 2026-12-20 19:44 UTC`
+Run: `python -m utdrip.compare --corner tt_025C_1v80, 2026-12-20 21:44 UTC`
 
 We grade the state leakage measured in ngspice (build/states/tt_025C_1v80.csv) against the shipped Liberty $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib. The error is e = (utdrip − shipped) / shipped, and the digit is the wafer-map code of CMOS Testing for the Student Run Factory (Test 04, NMOS VT wafer map), with 5 within 10%, 4 and 6 within 30%, 3 and 7 within 50%, 2 and 8 within 70% and 1 and 9 beyond. Powers are in pW. A state is graded when it passed the screen and exactly one shipped `when` holds for it. A share marked unresolved in the last column moved by 5% or more between gmin and ten times gmin, so it is a gmin upper bound. Beside it stands the zero-gmin figure I0 = I(g) − (I(10g) − I(g)) / 9, given only where every free node moved by less than 1 mV between the two runs.
 
@@ -68,8 +68,26 @@ We grade the state leakage measured in ngspice (build/states/tt_025C_1v80.csv) a
 | lpflow_inputiso1n_1 | A=0 SLEEP_B=1 | 6.870 | 6.870 |  |  |  | 9.111 | -24.6 | 4 | X6 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 5.62e-15 A/um, SS 77.5 mV/dec, DIBL 33.2 mV/V |  |
 | lpflow_inputiso1n_1 | A=1 SLEEP_B=0 | 4.309 | 4.309 |  |  |  | 0.7476 | +476.4 | 9 | X4 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 5.62e-15 A/um, SS 77.5 mV/dec, DIBL 33.2 mV/V |  |
 | lpflow_inputiso1n_1 | A=1 SLEEP_B=1 | 4.406 | 4.406 |  |  |  | 2.883 | +52.8 | 8 | X6 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 5.62e-15 A/um, SS 77.5 mV/dec, DIBL 33.2 mV/V |  |
+| lpflow_clkinvkapwr_1 | A=0 | 0.05522 | 0 | 0.05522 |  |  | 0.2364 | -76.6 | 1 | X1 sky130_fd_pr__nfet_01v8 0.42/0.15; Ioff 7.19e-14 A/um, SS 85.0 mV/dec, DIBL 47.3 mV/V |  |
+| lpflow_clkinvkapwr_1 | A=1 | 5.297 | 0 | 5.297 |  |  | 2.899 | +82.7 | 9 | X2 sky130_fd_pr__pfet_01v8_hvt 0.84/0.15; Ioff 6.23e-15 A/um, SS 77.5 mV/dec, DIBL 48.5 mV/V |  |
+| lpflow_clkinvkapwr_4 | A=0 | 0.2188 | 0 | 0.2188 |  |  | 1.895 | -88.5 | 1 | X1 sky130_fd_pr__nfet_01v8 0.42/0.15; Ioff 7.19e-14 A/um, SS 85.0 mV/dec, DIBL 47.3 mV/V |  |
+| lpflow_clkinvkapwr_4 | A=1 | 16.24 | 0 | 16.24 |  |  | 6.342 | +156.1 | 9 | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
+| lpflow_clkinvkapwr_8 | A=0 | 0.4376 | 0 | 0.4376 |  |  | 4.330 | -89.9 | 1 | X19 sky130_fd_pr__nfet_01v8 0.42/0.15; Ioff 7.19e-14 A/um, SS 85.0 mV/dec, DIBL 47.3 mV/V |  |
+| lpflow_clkinvkapwr_8 | A=1 | 32.48 | 0 | 32.48 |  |  | 9.454 | +243.6 | 9 | X11 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
+| lpflow_clkinvkapwr_16 | A=0 | 0.8756 | 0 | 0.8756 |  |  | 10.02 | -91.3 | 1 | X34 sky130_fd_pr__nfet_01v8 0.42/0.15; Ioff 7.19e-14 A/um, SS 85.0 mV/dec, DIBL 47.3 mV/V |  |
+| lpflow_clkinvkapwr_16 | A=1 | 64.96 | 0 | 64.96 |  |  | 12.80 | +407.5 | 9 | X24 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
+| lpflow_clkbufkapwr_1 | A=0 | 2.750 | 0 | 2.750 |  |  | 1.181 | +132.9 | 9 | X0 sky130_fd_pr__pfet_01v8_hvt 0.79/0.15; Ioff 6.91e-15 A/um, SS 77.5 mV/dec, DIBL 47.6 mV/V |  |
+| lpflow_clkbufkapwr_1 | A=1 | 2.750 | 0 | 2.750 |  |  | 1.181 | +132.9 | 9 | X2 sky130_fd_pr__pfet_01v8_hvt 0.79/0.15; Ioff 6.91e-15 A/um, SS 77.5 mV/dec, DIBL 47.6 mV/V |  |
+| lpflow_clkbufkapwr_2 | A=0 | 5.469 | 0 | 5.469 |  |  | 4.648 | +17.7 | 6 | X1 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
+| lpflow_clkbufkapwr_2 | A=1 | 2.817 | 0 | 2.817 |  |  | 3.659 | -23.0 | 4 | X0 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
+| lpflow_clkbufkapwr_4 | A=0 | 10.88 | 0 | 10.88 |  |  | 4.876 | +123.2 | 9 | X6 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
+| lpflow_clkbufkapwr_4 | A=1 | 2.927 | 0 | 2.927 |  |  | 4.325 | -32.3 | 3 | X0 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
+| lpflow_clkbufkapwr_8 | A=0 | 21.76 | 0 | 21.76 |  |  | 6.866 | +217.0 | 9 | X17 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
+| lpflow_clkbufkapwr_8 | A=1 | 5.851 | 0 | 5.851 |  |  | 7.514 | -22.1 | 4 | X3 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
+| lpflow_clkbufkapwr_16 | A=0 | 43.53 | 0 | 43.53 |  |  | 10.48 | +315.4 | 9 | X5 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
+| lpflow_clkbufkapwr_16 | A=1 | 11.70 | 0 | 11.70 |  |  | 14.17 | -17.4 | 4 | X6 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
 
-Median of abs(e) over the 62 graded states of every library together: 57.1%. The release is decided per library, on the medians below.
+Median of abs(e) over the 80 graded states of every library together: 63.0%. The release is decided per library, on the medians below.
 
 ## Kit median per library
 
@@ -78,7 +96,7 @@ Each written library is graded and released on its own kit median, the median of
 | library | cells built | graded states | kit median | released here |
 | --- | ---: | ---: | --- | --- |
 | named | 6 of 6 | 22 | 74.1% | no, kit median 74.1% over the 50% limit |
-| section | 13 of 28 | 40 | 44.3% | yes |
+| section | 22 of 28 | 58 | 58.0% | no, kit median 58.0% over the 50% limit |
 
 | library | cell | graded states | cell median |
 | --- | --- | ---: | ---: |
@@ -101,6 +119,15 @@ Each written library is graded and released on its own kit median, the median of
 | section | lpflow_inputiso0n_1 | 4 | 13.1% |
 | section | lpflow_inputiso0p_1 | 4 | 29.2% |
 | section | lpflow_inputiso1n_1 | 4 | 114.6% |
+| section | lpflow_clkinvkapwr_1 | 2 | 79.7% |
+| section | lpflow_clkinvkapwr_4 | 2 | 122.3% |
+| section | lpflow_clkinvkapwr_8 | 2 | 166.7% |
+| section | lpflow_clkinvkapwr_16 | 2 | 249.4% |
+| section | lpflow_clkbufkapwr_1 | 2 | 132.9% |
+| section | lpflow_clkbufkapwr_2 | 2 | 20.3% |
+| section | lpflow_clkbufkapwr_4 | 2 | 77.8% |
+| section | lpflow_clkbufkapwr_8 | 2 | 119.6% |
+| section | lpflow_clkbufkapwr_16 | 2 | 166.4% |
 
 ## Digit map
 
@@ -127,6 +154,15 @@ One row per cell, states in table order; 0 marks a state that was not graded.
 | lpflow_inputiso0n_1 | 5 4 4 9 |
 | lpflow_inputiso0p_1 | 2 5 9 5 |
 | lpflow_inputiso1n_1 | 9 4 9 8 |
+| lpflow_clkinvkapwr_1 | 1 9 |
+| lpflow_clkinvkapwr_4 | 1 9 |
+| lpflow_clkinvkapwr_8 | 1 9 |
+| lpflow_clkinvkapwr_16 | 1 9 |
+| lpflow_clkbufkapwr_1 | 9 9 |
+| lpflow_clkbufkapwr_2 | 6 4 |
+| lpflow_clkbufkapwr_4 | 9 3 |
+| lpflow_clkbufkapwr_8 | 9 4 |
+| lpflow_clkbufkapwr_16 | 9 4 |
 
 ## Coverage of the shipped when
 
@@ -151,6 +187,15 @@ One row per cell, states in table order; 0 marks a state that was not graded.
 | lpflow_inputiso0n_1 | none | none |
 | lpflow_inputiso0p_1 | none | none |
 | lpflow_inputiso1n_1 | none | none |
+| lpflow_clkinvkapwr_1 | none | none |
+| lpflow_clkinvkapwr_4 | none | none |
+| lpflow_clkinvkapwr_8 | none | none |
+| lpflow_clkinvkapwr_16 | none | none |
+| lpflow_clkbufkapwr_1 | none | none |
+| lpflow_clkbufkapwr_2 | none | none |
+| lpflow_clkbufkapwr_4 | none | none |
+| lpflow_clkbufkapwr_8 | none | none |
+| lpflow_clkbufkapwr_16 | none | none |
 
 ## Cell leakage
 
@@ -177,6 +222,15 @@ The measured mean is left blank for a cell with a state that did not pass. The s
 | lpflow_inputiso0n_1 | 4, 4 positive | 2.665 | 2.665 | 4.134 |
 | lpflow_inputiso0p_1 | 4, 4 positive | 5.300 | 5.300 | 6.188 |
 | lpflow_inputiso1n_1 | 4, 4 positive | 3.575 | 3.575 | 4.974 |
+| lpflow_clkinvkapwr_1 | 2, 2 positive | 1.568 | 1.568 | 2.676 |
+| lpflow_clkinvkapwr_4 | 2, 2 positive | 4.118 | 4.118 | 8.230 |
+| lpflow_clkinvkapwr_8 | 2, 2 positive | 6.892 | 6.892 | 16.46 |
+| lpflow_clkinvkapwr_16 | 2, 2 positive | 11.41 | 11.41 | 32.92 |
+| lpflow_clkbufkapwr_1 | 2, 2 positive | 1.181 | 1.181 | 2.750 |
+| lpflow_clkbufkapwr_2 | 2, 2 positive | 4.153 | 4.153 | 4.143 |
+| lpflow_clkbufkapwr_4 | 2, 2 positive | 4.601 | 4.601 | 6.904 |
+| lpflow_clkbufkapwr_8 | 2, 2 positive | 7.190 | 7.190 | 13.81 |
+| lpflow_clkbufkapwr_16 | 2, 2 positive | 12.32 | 12.32 | 27.61 |
 
 ## Supply booking
 
@@ -190,12 +244,30 @@ A state is listed when a supply other than the primary one draws a share that no
 | lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | KAPWR | 43.53 | 79.8 | none |
 | lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | KAPWR | 11.70 | 72.9 | none |
 | lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 43.53 | 93.1 | none |
+| lpflow_clkinvkapwr_1 | A=0 | KAPWR | 0.05522 | 100.0 | none |
+| lpflow_clkinvkapwr_1 | A=1 | KAPWR | 5.297 | 100.0 | none |
+| lpflow_clkinvkapwr_4 | A=0 | KAPWR | 0.2188 | 100.0 | none |
+| lpflow_clkinvkapwr_4 | A=1 | KAPWR | 16.24 | 100.0 | none |
+| lpflow_clkinvkapwr_8 | A=0 | KAPWR | 0.4376 | 100.0 | none |
+| lpflow_clkinvkapwr_8 | A=1 | KAPWR | 32.48 | 100.0 | none |
+| lpflow_clkinvkapwr_16 | A=0 | KAPWR | 0.8756 | 100.0 | none |
+| lpflow_clkinvkapwr_16 | A=1 | KAPWR | 64.96 | 100.0 | none |
+| lpflow_clkbufkapwr_1 | A=0 | KAPWR | 2.750 | 100.0 | none |
+| lpflow_clkbufkapwr_1 | A=1 | KAPWR | 2.750 | 100.0 | none |
+| lpflow_clkbufkapwr_2 | A=0 | KAPWR | 5.469 | 100.0 | none |
+| lpflow_clkbufkapwr_2 | A=1 | KAPWR | 2.817 | 100.0 | none |
+| lpflow_clkbufkapwr_4 | A=0 | KAPWR | 10.88 | 100.0 | none |
+| lpflow_clkbufkapwr_4 | A=1 | KAPWR | 2.927 | 100.0 | none |
+| lpflow_clkbufkapwr_8 | A=0 | KAPWR | 21.76 | 100.0 | none |
+| lpflow_clkbufkapwr_8 | A=1 | KAPWR | 5.851 | 100.0 | none |
+| lpflow_clkbufkapwr_16 | A=0 | KAPWR | 43.53 | 100.0 | none |
+| lpflow_clkbufkapwr_16 | A=1 | KAPWR | 11.70 | 100.0 | none |
 
 ## Plain netlist study
 
 The same states measured on the kit's plain SPICE, which gives no drain and source areas, graded against the same shipped values. The written library never uses it.
 
-CI runs the studies on the sample of utdrip.toml (8 of 19 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_isobufsrc_1. `make all` runs them on every cell. Not in the study sample, so not run here: lpflow_lsbuf_lh_hl_isowell_tap_2, lpflow_lsbuf_lh_hl_isowell_tap_4, lpflow_lsbuf_lh_isowell_tap_2, lpflow_lsbuf_lh_isowell_tap_4, lpflow_lsbuf_lh_isowell_4, lpflow_isobufsrc_2, lpflow_isobufsrc_8, lpflow_isobufsrc_16, lpflow_inputiso0n_1, lpflow_inputiso0p_1, lpflow_inputiso1n_1.
+CI runs the studies on the sample of utdrip.toml (9 of 28 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_isobufsrc_1, lpflow_clkbufkapwr_1. `make all` runs them on every cell. Not in the study sample, so not run here: lpflow_lsbuf_lh_hl_isowell_tap_2, lpflow_lsbuf_lh_hl_isowell_tap_4, lpflow_lsbuf_lh_isowell_tap_2, lpflow_lsbuf_lh_isowell_tap_4, lpflow_lsbuf_lh_isowell_4, lpflow_isobufsrc_2, lpflow_isobufsrc_8, lpflow_isobufsrc_16, lpflow_inputiso0n_1, lpflow_inputiso0p_1, lpflow_inputiso1n_1, lpflow_clkinvkapwr_1, lpflow_clkinvkapwr_4, lpflow_clkinvkapwr_8, lpflow_clkinvkapwr_16, lpflow_clkbufkapwr_2, lpflow_clkbufkapwr_4, lpflow_clkbufkapwr_8, lpflow_clkbufkapwr_16.
 
 | cell | state | extracted | plain | plain / extracted | plain error (%) | digit | note |
 | --- | --- | ---: | ---: | ---: | ---: | :---: | --- |
@@ -227,8 +299,10 @@ CI runs the studies on the sample of utdrip.toml (8 of 19 cells): lpflow_clkinvk
 | lpflow_isobufsrc_1 | A=0 SLEEP=1 | 2.756 | 2.795 | 1.01 | +411.1 | 9 |  |
 | lpflow_isobufsrc_1 | A=1 SLEEP=0 | 4.461 | 4.513 | 1.01 | +193.3 | 9 |  |
 | lpflow_isobufsrc_1 | A=1 SLEEP=1 | 4.178 | 4.241 | 1.02 | +60.3 | 8 |  |
+| lpflow_clkbufkapwr_1 | A=0 | 2.750 | 2.784 | 1.01 | +135.8 | 9 |  |
+| lpflow_clkbufkapwr_1 | A=1 | 2.750 | 2.784 | 1.01 | +135.8 | 9 |  |
 
-Kit median of the plain netlist: 67.8% (extracted: 57.1%).
+Kit median of the plain netlist: 73.9% (extracted: 63.0%).
 
 ## Why the shipped values differ
 
@@ -236,7 +310,7 @@ Three explanations are tested from our own runs. None changes what is graded or 
 
 ### Temperature
 
-The temperature at which each state's figure, swept at tt and 1.8 V (reports/temperature.md), meets the shipped value. Between two steps the sweep is read as an Arrhenius line, straight in ln P against 1/T. A graded state of a cell that the study did not sweep is listed as not swept, and such a cell must lie outside the study sample. CI runs the studies on the sample of utdrip.toml (8 of 19 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_isobufsrc_1. `make all` runs them on every cell.
+The temperature at which each state's figure, swept at tt and 1.8 V (reports/temperature.md), meets the shipped value. Between two steps the sweep is read as an Arrhenius line, straight in ln P against 1/T. A graded state of a cell that the study did not sweep is listed as not swept, and such a cell must lie outside the study sample. CI runs the studies on the sample of utdrip.toml (9 of 28 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_isobufsrc_1, lpflow_clkbufkapwr_1. `make all` runs them on every cell.
 
 | cell | state | shipped | utdrip at the corner | meets at (C) | note |
 | --- | --- | ---: | ---: | ---: | --- |
@@ -274,6 +348,22 @@ The temperature at which each state's figure, swept at tt and 1.8 V (reports/tem
 | lpflow_inputiso1n_1 | A=0 SLEEP_B=1 | 9.111 | 6.87 | | not swept, not in the study sample |
 | lpflow_inputiso1n_1 | A=1 SLEEP_B=0 | 0.7476 | 4.309 | | not swept, not in the study sample |
 | lpflow_inputiso1n_1 | A=1 SLEEP_B=1 | 2.883 | 4.406 | | not swept, not in the study sample |
+| lpflow_clkinvkapwr_1 | A=0 | 0.2364 | 0.05522 | | not swept, not in the study sample |
+| lpflow_clkinvkapwr_1 | A=1 | 2.899 | 5.297 | | not swept, not in the study sample |
+| lpflow_clkinvkapwr_4 | A=0 | 1.895 | 0.2188 | | not swept, not in the study sample |
+| lpflow_clkinvkapwr_4 | A=1 | 6.342 | 16.24 | | not swept, not in the study sample |
+| lpflow_clkinvkapwr_8 | A=0 | 4.33 | 0.4376 | | not swept, not in the study sample |
+| lpflow_clkinvkapwr_8 | A=1 | 9.454 | 32.48 | | not swept, not in the study sample |
+| lpflow_clkinvkapwr_16 | A=0 | 10.02 | 0.8756 | | not swept, not in the study sample |
+| lpflow_clkinvkapwr_16 | A=1 | 12.8 | 64.96 | | not swept, not in the study sample |
+| lpflow_clkbufkapwr_2 | A=0 | 4.648 | 5.469 | | not swept, not in the study sample |
+| lpflow_clkbufkapwr_2 | A=1 | 3.659 | 2.817 | | not swept, not in the study sample |
+| lpflow_clkbufkapwr_4 | A=0 | 4.876 | 10.88 | | not swept, not in the study sample |
+| lpflow_clkbufkapwr_4 | A=1 | 4.325 | 2.927 | | not swept, not in the study sample |
+| lpflow_clkbufkapwr_8 | A=0 | 6.866 | 21.76 | | not swept, not in the study sample |
+| lpflow_clkbufkapwr_8 | A=1 | 7.514 | 5.851 | | not swept, not in the study sample |
+| lpflow_clkbufkapwr_16 | A=0 | 10.48 | 43.53 | | not swept, not in the study sample |
+| lpflow_clkbufkapwr_16 | A=1 | 14.17 | 11.7 | | not swept, not in the study sample |
 | lpflow_clkinvkapwr_2 | A=0 | 0.64 | 0.1094 | 49.6 |  |
 | lpflow_clkinvkapwr_2 | A=1 | 7.18 | 8.121 |  | meets nowhere from -40 to 175 C (the model stays above the shipped value) |
 | lpflow_isobufsrc_4 | A=0 SLEEP=0 | 4.105 | 11.03 |  | meets nowhere from -40 to 175 C (the model stays above the shipped value) |
@@ -302,10 +392,12 @@ The temperature at which each state's figure, swept at tt and 1.8 V (reports/tem
 | lpflow_isobufsrc_1 | A=0 SLEEP=1 | 0.5469 | 2.756 |  | meets nowhere from -40 to 175 C (the model stays above the shipped value) |
 | lpflow_isobufsrc_1 | A=1 SLEEP=0 | 1.539 | 4.461 |  | meets nowhere from -40 to 175 C (the model stays above the shipped value) |
 | lpflow_isobufsrc_1 | A=1 SLEEP=1 | 2.647 | 4.178 |  | meets nowhere from -40 to 175 C (the model stays above the shipped value) |
+| lpflow_clkbufkapwr_1 | A=0 | 1.181 | 2.75 |  | meets nowhere from -40 to 175 C (the model stays above the shipped value) |
+| lpflow_clkbufkapwr_1 | A=1 | 1.181 | 2.75 |  | meets nowhere from -40 to 175 C (the model stays above the shipped value) |
 
-34 graded states of cells outside the study sample were not swept and are left out of the figures below.
-11 of 28 states meet their shipped value, at a median of 52.3 C against the corner's 25 C, spread from 36.5 to 76.4 C (quartiles 47.2 and 62.3 C).
-Every state taken at 52.3 C would give a kit median of 138.2% over 28 states, against 57.1% as measured.
+50 graded states of cells outside the study sample were not swept and are left out of the figures below.
+11 of 30 states meet their shipped value, at a median of 52.3 C against the corner's 25 C, spread from 36.5 to 76.4 C (quartiles 47.2 and 62.3 C).
+Every state taken at 52.3 C would give a kit median of 144.2% over 30 states, against 63.0% as measured.
 
 ### State labels
 
@@ -314,7 +406,7 @@ Each cell's shipped groups relabelled by inverting one input, or by another orde
 | cell | as shipped | best relabelling | its score | gain | largest gain on right labels | reported | kit median with it (%) |
 | --- | ---: | --- | ---: | ---: | ---: | --- | ---: |
 | lpflow_clkinvkapwr_2 | 0.410 | A inverted | 1.460 | -1.050 | 0.000 | no |  |
-| lpflow_isobufsrc_4 | 0.493 | A inverted | 0.046 | 0.447 | 0.202 | yes | 47.5 |
+| lpflow_isobufsrc_4 | 0.493 | A inverted | 0.046 | 0.447 | 0.202 | yes | 58.0 |
 | lpflow_inputiso1p_1 | 0.420 | A inverted | 0.241 | 0.179 | 0.264 | no |  |
 | lpflow_isobufsrckapwr_16 | 0.185 | A from SLEEP, SLEEP from A | 0.080 | 0.105 | 0.263 | no |  |
 | lpflow_inputisolatch_1 | 0.179 | D from Q, Q from D | 0.206 | -0.026 | 0.053 | no |  |
@@ -332,8 +424,17 @@ Each cell's shipped groups relabelled by inverting one input, or by another orde
 | lpflow_inputiso0n_1 | 0.021 | A from SLEEP_B, SLEEP_B from A | 0.021 | -0.000 | 0.242 | no |  |
 | lpflow_inputiso0p_1 | 0.184 | A inverted | 0.063 | 0.120 | 0.379 | no |  |
 | lpflow_inputiso1n_1 | 0.282 | A inverted | 0.192 | 0.090 | 0.202 | no |  |
+| lpflow_clkinvkapwr_1 | 0.447 | A inverted | 1.535 | -1.089 | 0.000 | no |  |
+| lpflow_clkinvkapwr_4 | 0.673 | A inverted | 1.198 | -0.525 | 0.000 | no |  |
+| lpflow_clkinvkapwr_8 | 0.766 | A inverted | 1.105 | -0.339 | 0.000 | no |  |
+| lpflow_clkinvkapwr_16 | 0.882 | A inverted | 0.988 | -0.106 | 0.000 | no |  |
+| lpflow_clkbufkapwr_1 | 0.000 | A inverted | 0.000 | 0.000 | 0.000 | no |  |
+| lpflow_clkbufkapwr_2 | 0.092 | A inverted | 0.196 | -0.104 | 0.288 | no |  |
+| lpflow_clkbufkapwr_4 | 0.259 | A inverted | 0.311 | -0.052 | 0.420 | no |  |
+| lpflow_clkbufkapwr_8 | 0.305 | A inverted | 0.266 | 0.039 | 0.420 | no |  |
+| lpflow_clkbufkapwr_16 | 0.351 | A inverted | 0.220 | 0.131 | 0.420 | no |  |
 
-- lpflow_isobufsrc_4: A inverted scores 0.046 against 0.493 as shipped; the kit median with it is 47.5%.
+- lpflow_isobufsrc_4: A inverted scores 0.046 against 0.493 as shipped; the kit median with it is 58.0%.
 
 ### Booking
 
@@ -344,7 +445,7 @@ Whether a shipped cell-state equals one rail's share (VPWR, KAPWR, LOWLVPWR, VPW
 | lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 10.96 | 54.53 | VPWR | 11.01 | +0.4 |
 | lpflow_isobufsrc_2 | A=1 SLEEP=0 | 3.9 | 4.869 | VPB | 4.048 | +3.8 |
 
-2 of 62 graded states match one rail. Graded against that rail where one matches, the kit median would be 54.6%, against 57.1% as measured.
+2 of 80 graded states match one rail. Graded against that rail where one matches, the kit median would be 58.9%, against 63.0% as measured.
 
 ## Same netlist, same figures?
 
@@ -369,12 +470,53 @@ Nets of the kit's plain SPICE that the extracted layout does not have, cell by c
 
 lsbuf_lh_isowell_4 is a double-height cell whose two VGND rails are joined only by the block's grid. The kit's SPICE names the lower rail a_424_82#, a net that reaches no port, so the output stage's n-channel sources float and, simulated as shipped, X does not reach its levels. We extract the layout with the rails joined (`joined = ["VGND"]`) against a schematic in which that net is VGND, generated by schematics/join_vgnd.py.
 
+## KAPWR and VPWR
+
+The devices whose channel ends on each supply pin, from the extracted netlist, the p-channel devices whose well current is booked to it, and the share each pin drew over the cell's measured states. Powers in pW.
+
+| cell | pin | pg_type | devices with a channel on it | wells booked to it | least share | greatest share |
+| --- | --- | --- | --- | ---: | ---: | ---: |
+| lpflow_clkinvkapwr_2 | KAPWR | backup_power | 3 × pfet_01v8_hvt 1/0.15 | 3 | 0.1094 | 8.121 |
+| lpflow_clkinvkapwr_2 | VPWR | primary_power | none | 0 | 0 | 0 |
+| lpflow_isobufsrckapwr_16 | KAPWR | backup_power | 20 × pfet_01v8_hvt 1/0.15 | 20 | 11.70 | 43.53 |
+| lpflow_isobufsrckapwr_16 | VPWR | primary_power | 5 × pfet_01v8_hvt 1/0.15 | 9 | 3.208 | 11.03 |
+| lpflow_clkinvkapwr_1 | KAPWR | backup_power | 2 × pfet_01v8_hvt 0.84/0.15 | 2 | 0.05522 | 5.297 |
+| lpflow_clkinvkapwr_1 | VPWR | primary_power | none | 0 | 0 | 0 |
+| lpflow_clkinvkapwr_4 | KAPWR | backup_power | 6 × pfet_01v8_hvt 1/0.15 | 6 | 0.2188 | 16.24 |
+| lpflow_clkinvkapwr_4 | VPWR | primary_power | none | 0 | 0 | 0 |
+| lpflow_clkinvkapwr_8 | KAPWR | backup_power | 12 × pfet_01v8_hvt 1/0.15 | 12 | 0.4376 | 32.48 |
+| lpflow_clkinvkapwr_8 | VPWR | primary_power | none | 0 | 0 | 0 |
+| lpflow_clkinvkapwr_16 | KAPWR | backup_power | 24 × pfet_01v8_hvt 1/0.15 | 24 | 0.8756 | 64.96 |
+| lpflow_clkinvkapwr_16 | VPWR | primary_power | none | 0 | 0 | 0 |
+| lpflow_clkbufkapwr_1 | KAPWR | backup_power | 2 × pfet_01v8_hvt 0.79/0.15 | 2 | 2.750 | 2.750 |
+| lpflow_clkbufkapwr_1 | VPWR | primary_power | none | 0 | 0 | 0 |
+| lpflow_clkbufkapwr_2 | KAPWR | backup_power | 3 × pfet_01v8_hvt 1/0.15 | 3 | 2.817 | 5.469 |
+| lpflow_clkbufkapwr_2 | VPWR | primary_power | none | 0 | 0 | 0 |
+| lpflow_clkbufkapwr_4 | KAPWR | backup_power | 5 × pfet_01v8_hvt 1/0.15 | 5 | 2.927 | 10.88 |
+| lpflow_clkbufkapwr_4 | VPWR | primary_power | none | 0 | 0 | 0 |
+| lpflow_clkbufkapwr_8 | KAPWR | backup_power | 10 × pfet_01v8_hvt 1/0.15 | 10 | 5.851 | 21.76 |
+| lpflow_clkbufkapwr_8 | VPWR | primary_power | none | 0 | 0 | 0 |
+| lpflow_clkbufkapwr_16 | KAPWR | backup_power | 20 × pfet_01v8_hvt 1/0.15 | 20 | 11.70 | 43.53 |
+| lpflow_clkbufkapwr_16 | VPWR | primary_power | none | 0 | 0 | 0 |
+
+VPWR reaches no device of lpflow_clkinvkapwr_2, lpflow_clkinvkapwr_1, lpflow_clkinvkapwr_4, lpflow_clkinvkapwr_8, lpflow_clkinvkapwr_16, lpflow_clkbufkapwr_1, lpflow_clkbufkapwr_2, lpflow_clkbufkapwr_4, lpflow_clkbufkapwr_8, lpflow_clkbufkapwr_16: it carries wiring capacitance only, and its share is 0 in every state.
+
 ## Drive strength
 
 Each state's leakage at every drive strength of a family, ours and shipped, with its ratio to the weakest drive built. Powers in pW. A figure that falls as the drive grows is named below the table.
 
 | family | state | drive | ours | ours / weakest | shipped | shipped / weakest |
 | --- | --- | ---: | ---: | ---: | ---: | ---: |
+| lpflow_clkinvkapwr | A=0 | 1 | 0.05522 | 1 | 0.2364 | 1 |
+| lpflow_clkinvkapwr | A=0 | 2 | 0.1094 | 1.98 | 0.6400 | 2.71 |
+| lpflow_clkinvkapwr | A=0 | 4 | 0.2188 | 3.96 | 1.895 | 8.01 |
+| lpflow_clkinvkapwr | A=0 | 8 | 0.4376 | 7.92 | 4.330 | 18.3 |
+| lpflow_clkinvkapwr | A=0 | 16 | 0.8756 | 15.9 | 10.02 | 42.4 |
+| lpflow_clkinvkapwr | A=1 | 1 | 5.297 | 1 | 2.899 | 1 |
+| lpflow_clkinvkapwr | A=1 | 2 | 8.121 | 1.53 | 7.180 | 2.48 |
+| lpflow_clkinvkapwr | A=1 | 4 | 16.24 | 3.07 | 6.342 | 2.19 |
+| lpflow_clkinvkapwr | A=1 | 8 | 32.48 | 6.13 | 9.454 | 3.26 |
+| lpflow_clkinvkapwr | A=1 | 16 | 64.96 | 12.3 | 12.80 | 4.42 |
 | lpflow_isobufsrc | A=0 SLEEP=0 | 1 | 2.763 | 1 | 3.987 | 1 |
 | lpflow_isobufsrc | A=0 SLEEP=0 | 2 | 5.469 | 1.98 | 3.908 | 0.98 |
 | lpflow_isobufsrc | A=0 SLEEP=0 | 4 | 11.03 | 3.99 | 4.105 | 1.03 |
@@ -407,9 +549,20 @@ Each state's leakage at every drive strength of a family, ours and shipped, with
 | lpflow_lsbuf_lh_hl_isowell_tap | A=1 | 1 | 8.993 | 1 | 12.89 | 1 |
 | lpflow_lsbuf_lh_hl_isowell_tap | A=1 | 2 | 9.197 | 1.02 | 13.39 | 1.04 |
 | lpflow_lsbuf_lh_hl_isowell_tap | A=1 | 4 | 9.605 | 1.07 | 14.49 | 1.12 |
+| lpflow_clkbufkapwr | A=0 | 1 | 2.750 | 1 | 1.181 | 1 |
+| lpflow_clkbufkapwr | A=0 | 2 | 5.469 | 1.99 | 4.648 | 3.94 |
+| lpflow_clkbufkapwr | A=0 | 4 | 10.88 | 3.96 | 4.876 | 4.13 |
+| lpflow_clkbufkapwr | A=0 | 8 | 21.76 | 7.91 | 6.866 | 5.81 |
+| lpflow_clkbufkapwr | A=0 | 16 | 43.53 | 15.8 | 10.48 | 8.87 |
+| lpflow_clkbufkapwr | A=1 | 1 | 2.750 | 1 | 1.181 | 1 |
+| lpflow_clkbufkapwr | A=1 | 2 | 2.817 | 1.02 | 3.659 | 3.1 |
+| lpflow_clkbufkapwr | A=1 | 4 | 2.927 | 1.06 | 4.325 | 3.66 |
+| lpflow_clkbufkapwr | A=1 | 8 | 5.851 | 2.13 | 7.514 | 6.36 |
+| lpflow_clkbufkapwr | A=1 | 16 | 11.70 | 4.25 | 14.17 | 12 |
 
 Not monotonic in drive strength:
 
+- lpflow_clkinvkapwr A=1, shipped: _4 (6.342 pW) under _2 (7.180 pW).
 - lpflow_isobufsrc A=0 SLEEP=0, ours: _8 (1.406 pW) under _4 (11.03 pW).
 - lpflow_isobufsrc A=0 SLEEP=0, shipped: _2 (3.908 pW) under _1 (3.987 pW).
 - lpflow_isobufsrc A=0 SLEEP=1, shipped: _2 (0.4672 pW) under _1 (0.5469 pW).
@@ -418,13 +571,21 @@ Not monotonic in drive strength:
 
 The largest departure from the kit's scaling is lpflow_isobufsrc A=1 SLEEP=0 at _4: 0.973 times the weakest drive here against 8.37 shipped (0.93 decade).
 
+| family | state | drive | ours / weakest | shipped / weakest | departure (decade) |
+| --- | --- | ---: | ---: | ---: | ---: |
+| lpflow_clkinvkapwr | A=1 | 16 | 12.3 | 4.42 | 0.44 |
+| lpflow_isobufsrc | A=1 SLEEP=0 | 4 | 0.973 | 8.37 | 0.93 |
+| lpflow_lsbuf_lh_isowell_tap | A=0 | 2 | 1.44 | 1.81 | 0.10 |
+| lpflow_lsbuf_lh_hl_isowell_tap | A=0 | 2 | 1.44 | 1.81 | 0.10 |
+| lpflow_clkbufkapwr | A=1 | 4 | 1.06 | 3.66 | 0.54 |
+
 ## Low-supply study
 
-Run: `utdrip lowsupply -j 8, 2026-12-20 19:38 UTC`
+Run: `utdrip lowsupply -j 6, 2026-12-20 21:34 UTC`
 
 The level shifters with LOWLVPWR below VPWR and every other supply at VDD, A high driven at the LOWLVPWR level. The row at VDD is the state as graded above. A study only, never written to the library. Powers in pW, currents in A.
 
-CI runs the studies on the sample of utdrip.toml (8 of 19 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_isobufsrc_1. `make all` runs them on every cell. Not in the study sample, so not run here: lpflow_lsbuf_lh_isowell_tap_2, lpflow_lsbuf_lh_isowell_tap_4, lpflow_lsbuf_lh_isowell_4.
+CI runs the studies on the sample of utdrip.toml (9 of 28 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_isobufsrc_1, lpflow_clkbufkapwr_1. `make all` runs them on every cell. Not in the study sample, so not run here: lpflow_lsbuf_lh_isowell_tap_2, lpflow_lsbuf_lh_isowell_tap_4, lpflow_lsbuf_lh_isowell_4.
 
 | cell | state | LOWLVPWR (V) | total | VPWR | LOWLVPWR | I(LOWLVPWR) | note |
 | --- | --- | ---: | ---: | ---: | ---: | ---: | --- |
@@ -439,11 +600,11 @@ CI runs the studies on the sample of utdrip.toml (8 of 19 cells): lpflow_clkinvk
 
 ## VPWRIN in both directions
 
-Run: `utdrip lowsupply -j 8, 2026-12-20 19:38 UTC`
+Run: `utdrip lowsupply -j 6, 2026-12-20 21:34 UTC`
 
 The VPWRIN shifters with VPWRIN under VPWR (level up) and over it (level down), A high driven at the VPWRIN level and VPB with VPWR. Each supply's power is taken at its own level, and a state whose output does not reach its level, or fails its screen, is named with its reason. The row at VDD is the state as graded above. A study only, never written to the library. Powers in pW, currents in A.
 
-CI runs the studies on the sample of utdrip.toml (8 of 19 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_isobufsrc_1. `make all` runs them on every cell. Not in the study sample, so not run here: lpflow_lsbuf_lh_hl_isowell_tap_2, lpflow_lsbuf_lh_hl_isowell_tap_4.
+CI runs the studies on the sample of utdrip.toml (9 of 28 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_isobufsrc_1, lpflow_clkbufkapwr_1. `make all` runs them on every cell. Not in the study sample, so not run here: lpflow_lsbuf_lh_hl_isowell_tap_2, lpflow_lsbuf_lh_hl_isowell_tap_4.
 
 | cell | state | VPWRIN (V) | VPWR (V) | total | VPWR | VPWRIN | I(VPWRIN) | note |
 | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | --- |

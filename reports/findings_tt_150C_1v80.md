@@ -1,6 +1,6 @@
 # Leakage findings at tt_150C_1v80, model extrapolation
 
-Run: `python -m utdrip.compare --corner tt_150C_1v80, 2026-12-20 19:44 UTC`
+Run: `python -m utdrip.compare --corner tt_150C_1v80, 2026-12-20 21:41 UTC`
 
 The models are used here past 125 C, the highest temperature they are trusted at, so every figure of this corner is a model extrapolation.
 
@@ -32,3 +32,16 @@ The states are measured in ngspice (build/states/tt_150C_1v80.csv). Powers are i
 | lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 1148 | 1148 |  |  |  | X2 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 7.95e-11 A/um, SS 110.7 mV/dec, DIBL 36.3 mV/V | level kept in 4 of 4 converged |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 1671 | 1556 |  | 114.5 |  | X11 sky130_fd_pr__pfet_01v8_hvt 0.79/0.15; Ioff 1.87e-10 A/um, SS 110.9 mV/dec, DIBL 51.7 mV/V |  |
 | lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 1976 | 1560 |  | 415.9 |  | X10 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 1.56e-10 A/um, SS 110.7 mV/dec, DIBL 55.1 mV/V |  |
+
+## KAPWR and VPWR
+
+The devices whose channel ends on each supply pin, from the extracted netlist, the p-channel devices whose well current is booked to it, and the share each pin drew over the cell's measured states. Powers in pW.
+
+| cell | pin | pg_type | devices with a channel on it | wells booked to it | least share | greatest share |
+| --- | --- | --- | --- | ---: | ---: | ---: |
+| lpflow_clkinvkapwr_2 | KAPWR | backup_power | 3 × pfet_01v8_hvt 1/0.15 | 3 | 146.5 | 1030 |
+| lpflow_clkinvkapwr_2 | VPWR | primary_power | none | 0 | 0 | 0 |
+| lpflow_isobufsrckapwr_16 | KAPWR | backup_power | 20 × pfet_01v8_hvt 1/0.15 | 20 | 2403 | 5217 |
+| lpflow_isobufsrckapwr_16 | VPWR | primary_power | 5 × pfet_01v8_hvt 1/0.15 | 9 | 696.0 | 1798 |
+
+VPWR reaches no device of lpflow_clkinvkapwr_2: it carries wiring capacitance only, and its share is 0 in every state.

@@ -1,22 +1,25 @@
 # Device monitor at ff_100C_1v95
 
-Run: `utdrip monitor, 2026-12-20 19:37 UTC`
+Run: `utdrip monitor, 2026-12-20 21:33 UTC`
 
 Every (model, W, L) of the six cells, and nfet_01v8 and pfet_01v8 at the sizes of their own polarity, swept in one session that loads the whole combined library. The gate runs from -1 V to VDD in 5 mV steps, mirrored for the p-channel devices, so a window given as a Vgs span is that of the n-channel gate. Currents are read at the source terminal, where no junction carries gmin current, and SS is fitted on that channel current. The subthreshold window holds the 2 decades of channel current that end at the lower of Ioff at the sweep's drain bias and 1 nA/um times W. A fit needs 12 points, R2 of 0.999, no residual above 0.05 decade and a window that does not meet the start of the sweep.
 
 | device | origin | Ioff 0.05 V (A/um) | Ioff VDD (A/um) | GIDL (A/um) | SS 0.05 V (mV/dec) | SS VDD (mV/dec) | DIBL (mV/V) | Ion/Ioff (dec) | fit 0.05 V | fit VDD |
 | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | --- | --- |
 | nfet_01v8_w0.42_l0.15 | cell | 3.61e-12 | 6.1e-11 | 2.44e-12 | 107.2 | 113.3 | 65.7 | 6.98 | 43 pts, R2 1.00000 | 46 pts, R2 1.00000 |
+| nfet_01v8_w0.52_l0.15 | cell | 1.67e-12 | 3.41e-11 | 2.26e-12 | 104.3 | 109.5 | 68.4 | 7.22 | 42 pts, R2 1.00000 | 44 pts, R2 1.00000 |
 | nfet_01v8_w0.65_l0.15 | cell | 3.49e-12 | 5.93e-11 | 2.12e-12 | 110.5 | 116.5 | 68.1 | 6.99 | 45 pts, R2 1.00000 | 47 pts, R2 1.00000 |
 | pfet_01v8_w0.42_l0.15 | twin | 1.94e-09 | 1.52e-08 | 6.23e-12 | 121.9 | 118.7 | 71.3 | 4.29 | 49 pts, R2 0.99942 | 48 pts, R2 0.99970 |
 | pfet_01v8_w0.55_l0.15 | twin | 1.83e-09 | 2.8e-08 | 9.05e-12 | 120.5 | 118.5 | 104.7 | 4.01 | 48 pts, R2 0.99918 | 48 pts, R2 0.99937 |
 | pfet_01v8_w0.64_l0.15 | twin | 1.83e-09 | 4.58e-08 | 8.29e-12 | 121.8 | 120.8 | 129.5 | 3.80 | 49 pts, R2 0.99916 | 49 pts, R2 0.99926 |
 | pfet_01v8_w0.79_l0.15 | twin | 1.62e-09 | 6.63e-08 | 8.73e-12 | 122.2 | 122.4 | 153.3 | 3.61 | 49 pts, R2 0.99913 | 49 pts, R2 0.99911 |
+| pfet_01v8_w0.84_l0.15 | twin | 1.55e-09 | 7.22e-08 | 8.91e-12 | 122.7 | 122.8 | 159.3 | 3.56 | 49 pts, R2 0.99908 | 49 pts, R2 0.99907 |
 | pfet_01v8_w1_l0.15 | twin | 1.36e-09 | 9.2e-08 | 9.65e-12 | 123.1 | 123.9 | 175.9 | 3.41 | 50 pts, R2 0.99901 | no fit: R2 0.99893 under 0.999 |
 | pfet_01v8_hvt_w0.42_l0.15 | cell | 1.82e-11 | 9.98e-11 | 1.4e-11 | 97.7 | 98.0 | 40.4 | 6.32 | 40 pts, R2 1.00000 | 40 pts, R2 0.99999 |
 | pfet_01v8_hvt_w0.55_l0.15 | cell | 2.49e-11 | 1.57e-10 | 6.77e-12 | 97.9 | 98.3 | 44.0 | 6.13 | 40 pts, R2 0.99999 | 40 pts, R2 0.99999 |
 | pfet_01v8_hvt_w0.64_l0.15 | cell | 1.4e-11 | 1.8e-10 | 8e-12 | 98.0 | 98.4 | 60.4 | 6.05 | 40 pts, R2 1.00000 | 40 pts, R2 0.99999 |
 | pfet_01v8_hvt_w0.79_l0.15 | cell | 8.58e-12 | 2.05e-10 | 7.38e-12 | 98.1 | 98.6 | 74.7 | 5.95 | 40 pts, R2 1.00000 | 40 pts, R2 0.99999 |
+| pfet_01v8_hvt_w0.84_l0.15 | cell | 7.46e-12 | 2.13e-10 | 7.22e-12 | 98.1 | 98.7 | 78.7 | 5.92 | 40 pts, R2 1.00000 | 40 pts, R2 0.99999 |
 | pfet_01v8_hvt_w1_l0.15 | cell | 5.09e-12 | 2.39e-10 | 6.82e-12 | 98.2 | 98.8 | 90.1 | 5.83 | 40 pts, R2 1.00000 | 40 pts, R2 0.99999 |
 | special_nfet_01v8_w0.36_l0.15 | cell | 1.73e-11 | 3.57e-10 | 3.03e-12 | 101.7 | 110.2 | 68.8 | 6.29 | 41 pts, R2 1.00000 | 45 pts, R2 1.00000 |
 
@@ -26,6 +29,8 @@ Every (model, W, L) of the six cells, and nfet_01v8 and pfet_01v8 at the sizes o
 | --- | --- | ---: | ---: | ---: | --- | --- |
 | nfet_01v8_w0.42_l0.15 | high | 46 | 1.00000 | 0.000156 | -0.225 to 0.000 | fits |
 | nfet_01v8_w0.42_l0.15 | low | 43 | 1.00000 | 0.000124 | -0.210 to 0.000 | fits |
+| nfet_01v8_w0.52_l0.15 | high | 44 | 1.00000 | 0.000121 | -0.215 to 0.000 | fits |
+| nfet_01v8_w0.52_l0.15 | low | 42 | 1.00000 | 0.0001 | -0.205 to 0.000 | fits |
 | nfet_01v8_w0.65_l0.15 | high | 47 | 1.00000 | 0.000154 | -0.230 to 0.000 | fits |
 | nfet_01v8_w0.65_l0.15 | low | 45 | 1.00000 | 0.000126 | -0.220 to 0.000 | fits |
 | pfet_01v8_hvt_w0.42_l0.15 | high | 40 | 0.99999 | 0.00448 | -0.195 to 0.000 | fits |
@@ -36,6 +41,8 @@ Every (model, W, L) of the six cells, and nfet_01v8 and pfet_01v8 at the sizes o
 | pfet_01v8_hvt_w0.64_l0.15 | low | 40 | 1.00000 | 0.00263 | -0.195 to 0.000 | fits |
 | pfet_01v8_hvt_w0.79_l0.15 | high | 40 | 0.99999 | 0.00427 | -0.195 to 0.000 | fits |
 | pfet_01v8_hvt_w0.79_l0.15 | low | 40 | 1.00000 | 0.00196 | -0.195 to 0.000 | fits |
+| pfet_01v8_hvt_w0.84_l0.15 | high | 40 | 0.99999 | 0.00419 | -0.195 to 0.000 | fits |
+| pfet_01v8_hvt_w0.84_l0.15 | low | 40 | 1.00000 | 0.0018 | -0.195 to 0.000 | fits |
 | pfet_01v8_hvt_w1_l0.15 | high | 40 | 0.99999 | 0.00406 | -0.195 to 0.000 | fits |
 | pfet_01v8_hvt_w1_l0.15 | low | 40 | 1.00000 | 0.00144 | -0.195 to 0.000 | fits |
 | pfet_01v8_w0.42_l0.15 | high | 48 | 0.99970 | 0.0248 | -0.415 to -0.180 | fits |
@@ -46,6 +53,8 @@ Every (model, W, L) of the six cells, and nfet_01v8 and pfet_01v8 at the sizes o
 | pfet_01v8_w0.64_l0.15 | low | 49 | 0.99916 | 0.0399 | -0.280 to -0.040 | fits |
 | pfet_01v8_w0.79_l0.15 | high | 49 | 0.99911 | 0.0407 | -0.565 to -0.325 | fits |
 | pfet_01v8_w0.79_l0.15 | low | 49 | 0.99913 | 0.0404 | -0.275 to -0.035 | fits |
+| pfet_01v8_w0.84_l0.15 | high | 49 | 0.99907 | 0.0412 | -0.575 to -0.335 | fits |
+| pfet_01v8_w0.84_l0.15 | low | 49 | 0.99908 | 0.0411 | -0.270 to -0.030 | fits |
 | pfet_01v8_w1_l0.15 | high | 50 | 0.99893 | 0.0447 | -0.600 to -0.355 | does not fit: R2 0.99893 under 0.999 |
 | pfet_01v8_w1_l0.15 | low | 50 | 0.99901 | 0.0434 | -0.265 to -0.020 | fits |
 | special_nfet_01v8_w0.36_l0.15 | high | 45 | 1.00000 | 0.000353 | -0.220 to 0.000 | fits |

@@ -1,6 +1,6 @@
 # Device monitor at ff_150C_1v95, model extrapolation
 
-Run: `utdrip monitor, 2026-12-20 19:37 UTC`
+Run: `utdrip monitor, 2026-12-20 21:33 UTC`
 
 The models are used here past 125 C, the highest temperature they are trusted at, so every figure of this corner is a model extrapolation.
 
@@ -9,16 +9,19 @@ Every (model, W, L) of the six cells, and nfet_01v8 and pfet_01v8 at the sizes o
 | device | origin | Ioff 0.05 V (A/um) | Ioff VDD (A/um) | GIDL (A/um) | SS 0.05 V (mV/dec) | SS VDD (mV/dec) | DIBL (mV/V) | Ion/Ioff (dec) | fit 0.05 V | fit VDD |
 | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | --- | --- |
 | nfet_01v8_w0.42_l0.15 | cell | 3.02e-11 | 4.28e-10 | 9.34e-11 | 121.6 | 128.6 | 72.7 | 6.11 | 49 pts, R2 1.00000 | 52 pts, R2 1.00000 |
+| nfet_01v8_w0.52_l0.15 | cell | 1.47e-11 | 2.54e-10 | 8.67e-11 | 118.3 | 124.2 | 75.7 | 6.32 | 48 pts, R2 1.00000 | 50 pts, R2 1.00000 |
 | nfet_01v8_w0.65_l0.15 | cell | 2.61e-11 | 3.75e-10 | 8.11e-11 | 125.3 | 132.2 | 75.3 | 6.16 | 51 pts, R2 1.00000 | 53 pts, R2 1.00000 |
 | pfet_01v8_w0.42_l0.15 | twin | 1.25e-08 | 7.64e-08 | 1.06e-10 | 133.7 | 131.4 | 72.3 | 3.60 | 54 pts, R2 0.99976 | 53 pts, R2 0.99988 |
 | pfet_01v8_w0.55_l0.15 | twin | 1.25e-08 | 1.36e-07 | 9.71e-11 | 130.8 | 129.4 | 105.7 | 3.33 | 53 pts, R2 0.99967 | 52 pts, R2 0.99977 |
 | pfet_01v8_w0.64_l0.15 | twin | 1.28e-08 | 2.17e-07 | 9.19e-11 | 132.4 | 131.5 | 130.5 | 3.13 | 54 pts, R2 0.99965 | 53 pts, R2 0.99972 |
 | pfet_01v8_w0.79_l0.15 | twin | 1.2e-08 | 3.2e-07 | 8.81e-11 | 132.9 | 132.9 | 154.5 | 2.94 | 53 pts, R2 0.99964 | 54 pts, R2 0.99963 |
+| pfet_01v8_w0.84_l0.15 | twin | 1.17e-08 | 3.51e-07 | 8.75e-11 | 133.1 | 133.2 | 160.5 | 2.89 | 54 pts, R2 0.99961 | 54 pts, R2 0.99960 |
 | pfet_01v8_w1_l0.15 | twin | 1.08e-08 | 4.45e-07 | 8.69e-11 | 133.5 | 133.8 | 177.1 | 2.75 | 54 pts, R2 0.99959 | 53 pts, R2 0.99958 |
 | pfet_01v8_hvt_w0.42_l0.15 | cell | 3.07e-10 | 1.49e-09 | 1.24e-10 | 112.2 | 112.4 | 42.4 | 5.15 | 45 pts, R2 0.99997 | 45 pts, R2 0.99996 |
 | pfet_01v8_hvt_w0.55_l0.15 | cell | 4.45e-10 | 2.43e-09 | 1.02e-10 | 112.8 | 112.4 | 46.1 | 4.93 | 46 pts, R2 0.99995 | 45 pts, R2 0.99996 |
 | pfet_01v8_hvt_w0.64_l0.15 | cell | 2.9e-10 | 3.01e-09 | 9.62e-11 | 112.5 | 112.4 | 63.0 | 4.81 | 46 pts, R2 0.99997 | 45 pts, R2 0.99998 |
 | pfet_01v8_hvt_w0.79_l0.15 | cell | 2.05e-10 | 3.68e-09 | 8.77e-11 | 112.4 | 112.4 | 77.6 | 4.68 | 46 pts, R2 0.99998 | 45 pts, R2 0.99998 |
+| pfet_01v8_hvt_w0.84_l0.15 | cell | 1.84e-10 | 3.88e-09 | 8.55e-11 | 112.4 | 112.5 | 81.8 | 4.64 | 46 pts, R2 0.99998 | 45 pts, R2 0.99998 |
 | pfet_01v8_hvt_w1_l0.15 | cell | 1.39e-10 | 4.53e-09 | 8e-11 | 112.4 | 112.5 | 93.4 | 4.52 | 45 pts, R2 0.99999 | 45 pts, R2 0.99998 |
 | special_nfet_01v8_w0.36_l0.15 | cell | 1.22e-10 | 2.04e-09 | 9.89e-11 | 115.5 | 125.0 | 76.3 | 5.50 | 47 pts, R2 1.00000 | 50 pts, R2 1.00000 |
 
@@ -28,6 +31,8 @@ Every (model, W, L) of the six cells, and nfet_01v8 and pfet_01v8 at the sizes o
 | --- | --- | ---: | ---: | ---: | --- | --- |
 | nfet_01v8_w0.42_l0.15 | high | 52 | 1.00000 | 0.000386 | -0.255 to 0.000 | fits |
 | nfet_01v8_w0.42_l0.15 | low | 49 | 1.00000 | 0.00032 | -0.240 to 0.000 | fits |
+| nfet_01v8_w0.52_l0.15 | high | 50 | 1.00000 | 0.000303 | -0.245 to 0.000 | fits |
+| nfet_01v8_w0.52_l0.15 | low | 48 | 1.00000 | 0.000261 | -0.235 to 0.000 | fits |
 | nfet_01v8_w0.65_l0.15 | high | 53 | 1.00000 | 0.000366 | -0.260 to 0.000 | fits |
 | nfet_01v8_w0.65_l0.15 | low | 51 | 1.00000 | 0.000311 | -0.250 to 0.000 | fits |
 | pfet_01v8_hvt_w0.42_l0.15 | high | 45 | 0.99996 | 0.00877 | -0.245 to -0.025 | fits |
@@ -38,6 +43,8 @@ Every (model, W, L) of the six cells, and nfet_01v8 and pfet_01v8 at the sizes o
 | pfet_01v8_hvt_w0.64_l0.15 | low | 46 | 0.99997 | 0.00814 | -0.225 to 0.000 | fits |
 | pfet_01v8_hvt_w0.79_l0.15 | high | 45 | 0.99998 | 0.00635 | -0.290 to -0.070 | fits |
 | pfet_01v8_hvt_w0.79_l0.15 | low | 46 | 0.99998 | 0.00661 | -0.225 to 0.000 | fits |
+| pfet_01v8_hvt_w0.84_l0.15 | high | 45 | 0.99998 | 0.00632 | -0.290 to -0.070 | fits |
+| pfet_01v8_hvt_w0.84_l0.15 | low | 46 | 0.99998 | 0.00622 | -0.225 to 0.000 | fits |
 | pfet_01v8_hvt_w1_l0.15 | high | 45 | 0.99998 | 0.00572 | -0.300 to -0.080 | fits |
 | pfet_01v8_hvt_w1_l0.15 | low | 45 | 0.99999 | 0.00511 | -0.220 to 0.000 | fits |
 | pfet_01v8_w0.42_l0.15 | high | 53 | 0.99988 | 0.0159 | -0.580 to -0.320 | fits |
@@ -48,6 +55,8 @@ Every (model, W, L) of the six cells, and nfet_01v8 and pfet_01v8 at the sizes o
 | pfet_01v8_w0.64_l0.15 | low | 54 | 0.99965 | 0.0272 | -0.450 to -0.185 | fits |
 | pfet_01v8_w0.79_l0.15 | high | 54 | 0.99963 | 0.0279 | -0.740 to -0.475 | fits |
 | pfet_01v8_w0.79_l0.15 | low | 53 | 0.99964 | 0.0269 | -0.445 to -0.185 | fits |
+| pfet_01v8_w0.84_l0.15 | high | 54 | 0.99960 | 0.0286 | -0.750 to -0.485 | fits |
+| pfet_01v8_w0.84_l0.15 | low | 54 | 0.99961 | 0.0285 | -0.445 to -0.180 | fits |
 | pfet_01v8_w1_l0.15 | high | 53 | 0.99958 | 0.0285 | -0.775 to -0.515 | fits |
 | pfet_01v8_w1_l0.15 | low | 54 | 0.99959 | 0.0291 | -0.440 to -0.175 | fits |
 | special_nfet_01v8_w0.36_l0.15 | high | 50 | 1.00000 | 0.000545 | -0.285 to -0.040 | fits |

@@ -1,6 +1,6 @@
 # Device monitor at ss_150C_1v60, model extrapolation
 
-Run: `utdrip monitor, 2026-12-20 19:37 UTC`
+Run: `utdrip monitor, 2026-12-20 21:33 UTC`
 
 The models are used here past 125 C, the highest temperature they are trusted at, so every figure of this corner is a model extrapolation.
 
@@ -9,16 +9,19 @@ Every (model, W, L) of the six cells, and nfet_01v8 and pfet_01v8 at the sizes o
 | device | origin | Ioff 0.05 V (A/um) | Ioff VDD (A/um) | GIDL (A/um) | SS 0.05 V (mV/dec) | SS VDD (mV/dec) | DIBL (mV/V) | Ion/Ioff (dec) | fit 0.05 V | fit VDD |
 | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | --- | --- |
 | nfet_01v8_w0.42_l0.15 | cell | 3.65e-13 | 3.03e-12 | 9.34e-11 | 101.9 | 105.4 | 55.4 | 7.87 | 41 pts, R2 1.00000 | 43 pts, R2 1.00000 |
+| nfet_01v8_w0.52_l0.15 | cell | 2.57e-12 | 1.81e-11 | 8.67e-11 | 113.8 | 118.1 | 58.1 | 7.12 | 46 pts, R2 1.00000 | 48 pts, R2 1.00000 |
 | nfet_01v8_w0.65_l0.15 | cell | 4.89e-12 | 3.67e-11 | 8.11e-11 | 118.4 | 122.8 | 63.2 | 6.84 | 48 pts, R2 1.00000 | 50 pts, R2 1.00000 |
 | pfet_01v8_w0.42_l0.15 | twin | 9.55e-10 | 3e-09 | 1.03e-10 | 129.4 | 127.0 | 45.5 | 4.61 | 52 pts, R2 0.99967 | 51 pts, R2 0.99983 |
 | pfet_01v8_w0.55_l0.15 | twin | 1.56e-09 | 8.24e-09 | 8.85e-11 | 131.7 | 129.7 | 72.3 | 4.20 | 53 pts, R2 0.99966 | 52 pts, R2 0.99979 |
 | pfet_01v8_w0.64_l0.15 | twin | 1.66e-09 | 1.07e-08 | 8.2e-11 | 131.4 | 129.8 | 83.0 | 4.09 | 53 pts, R2 0.99965 | 52 pts, R2 0.99976 |
 | pfet_01v8_w0.79_l0.15 | twin | 1.59e-09 | 1.24e-08 | 7.46e-11 | 129.9 | 128.5 | 92.8 | 4.04 | 53 pts, R2 0.99960 | 52 pts, R2 0.99971 |
+| pfet_01v8_w0.84_l0.15 | twin | 1.54e-09 | 1.27e-08 | 7.27e-11 | 129.5 | 128.1 | 95.1 | 4.03 | 52 pts, R2 0.99961 | 51 pts, R2 0.99972 |
 | pfet_01v8_w1_l0.15 | twin | 1.4e-09 | 1.3e-08 | 6.79e-11 | 128.5 | 127.4 | 100.7 | 4.01 | 51 pts, R2 0.99959 | 51 pts, R2 0.99967 |
 | pfet_01v8_hvt_w0.42_l0.15 | cell | 1.72e-12 | 4.32e-12 | 1.14e-10 | 110.2 | 110.2 | 29.9 | 7.25 | 45 pts, R2 1.00000 | 45 pts, R2 1.00000 |
 | pfet_01v8_hvt_w0.55_l0.15 | cell | 4.85e-12 | 1.62e-11 | 9.8e-11 | 110.3 | 110.3 | 39.4 | 6.72 | 45 pts, R2 1.00000 | 45 pts, R2 1.00000 |
 | pfet_01v8_hvt_w0.64_l0.15 | cell | 5.64e-12 | 1.99e-11 | 9.08e-11 | 110.2 | 110.2 | 41.2 | 6.64 | 45 pts, R2 1.00000 | 45 pts, R2 1.00000 |
 | pfet_01v8_hvt_w0.79_l0.15 | cell | 4.97e-12 | 1.77e-11 | 8.25e-11 | 109.8 | 109.8 | 41.5 | 6.71 | 44 pts, R2 1.00000 | 44 pts, R2 1.00000 |
+| pfet_01v8_hvt_w0.84_l0.15 | cell | 4.71e-12 | 1.69e-11 | 8.04e-11 | 109.7 | 109.7 | 41.7 | 6.74 | 44 pts, R2 1.00000 | 44 pts, R2 1.00000 |
 | pfet_01v8_hvt_w1_l0.15 | cell | 4.01e-12 | 1.48e-11 | 7.51e-11 | 109.5 | 109.5 | 42.5 | 6.80 | 44 pts, R2 1.00000 | 44 pts, R2 1.00000 |
 | special_nfet_01v8_w0.36_l0.15 | cell | 1.61e-12 | 8.88e-12 | 1.02e-10 | 120.8 | 124.0 | 54.1 | 7.39 | 49 pts, R2 1.00000 | 50 pts, R2 1.00000 |
 
@@ -28,6 +31,8 @@ Every (model, W, L) of the six cells, and nfet_01v8 and pfet_01v8 at the sizes o
 | --- | --- | ---: | ---: | ---: | --- | --- |
 | nfet_01v8_w0.42_l0.15 | high | 43 | 1.00000 | 7.46e-05 | -0.210 to 0.000 | fits |
 | nfet_01v8_w0.42_l0.15 | low | 41 | 1.00000 | 5.84e-05 | -0.200 to 0.000 | fits |
+| nfet_01v8_w0.52_l0.15 | high | 48 | 1.00000 | 0.000165 | -0.235 to 0.000 | fits |
+| nfet_01v8_w0.52_l0.15 | low | 46 | 1.00000 | 0.000135 | -0.225 to 0.000 | fits |
 | nfet_01v8_w0.65_l0.15 | high | 50 | 1.00000 | 0.000229 | -0.245 to 0.000 | fits |
 | nfet_01v8_w0.65_l0.15 | low | 48 | 1.00000 | 0.000175 | -0.235 to 0.000 | fits |
 | pfet_01v8_hvt_w0.42_l0.15 | high | 45 | 1.00000 | 0.000788 | -0.220 to 0.000 | fits |
@@ -38,6 +43,8 @@ Every (model, W, L) of the six cells, and nfet_01v8 and pfet_01v8 at the sizes o
 | pfet_01v8_hvt_w0.64_l0.15 | low | 45 | 1.00000 | 0.0012 | -0.220 to 0.000 | fits |
 | pfet_01v8_hvt_w0.79_l0.15 | high | 44 | 1.00000 | 0.00121 | -0.215 to 0.000 | fits |
 | pfet_01v8_hvt_w0.79_l0.15 | low | 44 | 1.00000 | 0.00109 | -0.215 to 0.000 | fits |
+| pfet_01v8_hvt_w0.84_l0.15 | high | 44 | 1.00000 | 0.00117 | -0.215 to 0.000 | fits |
+| pfet_01v8_hvt_w0.84_l0.15 | low | 44 | 1.00000 | 0.00107 | -0.215 to 0.000 | fits |
 | pfet_01v8_hvt_w1_l0.15 | high | 44 | 1.00000 | 0.00106 | -0.215 to 0.000 | fits |
 | pfet_01v8_hvt_w1_l0.15 | low | 44 | 1.00000 | 0.000983 | -0.215 to 0.000 | fits |
 | pfet_01v8_w0.42_l0.15 | high | 51 | 0.99983 | 0.0188 | -0.320 to -0.070 | fits |
@@ -48,6 +55,8 @@ Every (model, W, L) of the six cells, and nfet_01v8 and pfet_01v8 at the sizes o
 | pfet_01v8_w0.64_l0.15 | low | 53 | 0.99965 | 0.0269 | -0.295 to -0.035 | fits |
 | pfet_01v8_w0.79_l0.15 | high | 52 | 0.99971 | 0.0245 | -0.430 to -0.175 | fits |
 | pfet_01v8_w0.79_l0.15 | low | 53 | 0.99960 | 0.0289 | -0.290 to -0.030 | fits |
+| pfet_01v8_w0.84_l0.15 | high | 51 | 0.99972 | 0.0239 | -0.430 to -0.180 | fits |
+| pfet_01v8_w0.84_l0.15 | low | 52 | 0.99961 | 0.0282 | -0.285 to -0.030 | fits |
 | pfet_01v8_w1_l0.15 | high | 51 | 0.99967 | 0.0256 | -0.430 to -0.180 | fits |
 | pfet_01v8_w1_l0.15 | low | 51 | 0.99959 | 0.0282 | -0.275 to -0.025 | fits |
 | special_nfet_01v8_w0.36_l0.15 | high | 50 | 1.00000 | 0.00012 | -0.245 to 0.000 | fits |

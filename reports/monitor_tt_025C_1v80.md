@@ -1,22 +1,25 @@
 # Device monitor at tt_025C_1v80
 
-Run: `utdrip monitor, 2026-12-20 19:37 UTC`
+Run: `utdrip monitor, 2026-12-20 21:33 UTC`
 
 Every (model, W, L) of the six cells, and nfet_01v8 and pfet_01v8 at the sizes of their own polarity, swept in one session that loads the whole combined library. The gate runs from -1 V to VDD in 5 mV steps, mirrored for the p-channel devices, so a window given as a Vgs span is that of the n-channel gate. Currents are read at the source terminal, where no junction carries gmin current, and SS is fitted on that channel current. The subthreshold window holds the 2 decades of channel current that end at the lower of Ioff at the sweep's drain bias and 1 nA/um times W. A fit needs 12 points, R2 of 0.999, no residual above 0.05 decade and a window that does not meet the start of the sweep.
 
 | device | origin | Ioff 0.05 V (A/um) | Ioff VDD (A/um) | GIDL (A/um) | SS 0.05 V (mV/dec) | SS VDD (mV/dec) | DIBL (mV/V) | Ion/Ioff (dec) | fit 0.05 V | fit VDD |
 | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | --- | --- |
 | nfet_01v8_w0.42_l0.15 | cell | 4.47e-15 | 7.19e-14 | 1.25e-15 | 81.1 | 85.0 | 47.3 | 9.79 | 33 pts, R2 1.00000 | 34 pts, R2 1.00000 |
+| nfet_01v8_w0.52_l0.15 | cell | 8.06e-15 | 1.25e-13 | 1.21e-15 | 83.5 | 87.4 | 48.8 | 9.55 | 34 pts, R2 1.00000 | 35 pts, R2 1.00000 |
 | nfet_01v8_w0.65_l0.15 | cell | 1.15e-14 | 1.74e-13 | 1.17e-15 | 84.7 | 88.6 | 49.3 | 9.42 | 34 pts, R2 1.00000 | 36 pts, R2 1.00000 |
 | pfet_01v8_w0.42_l0.15 | twin | 3.34e-12 | 2.73e-11 | 2.74e-12 | 89.6 | 91.0 | 57.3 | 6.82 | 36 pts, R2 0.99998 | 37 pts, R2 0.99991 |
 | pfet_01v8_w0.55_l0.15 | twin | 3.79e-12 | 1.06e-10 | 2.22e-12 | 89.0 | 94.9 | 85.9 | 6.24 | 36 pts, R2 0.99996 | 39 pts, R2 0.99944 |
 | pfet_01v8_w0.64_l0.15 | twin | 3.33e-12 | 1.67e-10 | 1.94e-12 | 88.4 | 97.2 | 100.4 | 6.05 | 36 pts, R2 0.99997 | 40 pts, R2 0.99902 |
 | pfet_01v8_w0.79_l0.15 | twin | 2.49e-12 | 2.35e-10 | 1.63e-12 | 87.6 | 100.0 | 116.0 | 5.90 | 36 pts, R2 0.99997 | no fit: R2 0.99848 under 0.999; residual 0.052 decade over 0.05 |
+| pfet_01v8_w0.84_l0.15 | twin | 2.26e-12 | 2.5e-10 | 1.55e-12 | 87.4 | 100.7 | 119.7 | 5.87 | 35 pts, R2 0.99997 | no fit: R2 0.99835 under 0.999; residual 0.054 decade over 0.05 |
 | pfet_01v8_w1_l0.15 | twin | 1.7e-12 | 2.79e-10 | 1.35e-12 | 86.9 | 102.4 | 128.8 | 5.82 | 35 pts, R2 0.99998 | no fit: R2 0.99805 under 0.999; residual 0.057 decade over 0.05 |
 | pfet_01v8_hvt_w0.42_l0.15 | cell | 1.23e-15 | 5.62e-15 | 5.35e-12 | 77.5 | 77.5 | 33.2 | 10.37 | 32 pts, R2 1.00000 | 32 pts, R2 1.00000 |
 | pfet_01v8_hvt_w0.55_l0.15 | cell | 1.73e-15 | 1.01e-14 | 2.57e-12 | 77.5 | 77.5 | 39.1 | 10.11 | 32 pts, R2 1.00000 | 32 pts, R2 1.00000 |
 | pfet_01v8_hvt_w0.64_l0.15 | cell | 1.3e-15 | 9.26e-15 | 2.23e-12 | 77.5 | 77.5 | 43.5 | 10.16 | 32 pts, R2 1.00000 | 32 pts, R2 1.00000 |
 | pfet_01v8_hvt_w0.79_l0.15 | cell | 7.98e-16 | 6.91e-15 | 1.84e-12 | 77.5 | 77.5 | 47.6 | 10.29 | 32 pts, R2 1.00000 | 32 pts, R2 1.00000 |
+| pfet_01v8_hvt_w0.84_l0.15 | cell | 6.89e-16 | 6.23e-15 | 1.75e-12 | 77.5 | 77.5 | 48.5 | 10.33 | 32 pts, R2 1.00000 | 32 pts, R2 1.00000 |
 | pfet_01v8_hvt_w1_l0.15 | cell | 4.56e-16 | 4.57e-15 | 1.5e-12 | 77.5 | 77.5 | 50.6 | 10.47 | 32 pts, R2 1.00000 | 32 pts, R2 1.00000 |
 | special_nfet_01v8_w0.36_l0.15 | cell | 7.07e-15 | 1.13e-13 | 1.36e-15 | 79.0 | 82.9 | 46.1 | 9.66 | 32 pts, R2 1.00000 | 34 pts, R2 1.00000 |
 
@@ -26,6 +29,8 @@ Every (model, W, L) of the six cells, and nfet_01v8 and pfet_01v8 at the sizes o
 | --- | --- | ---: | ---: | ---: | --- | --- |
 | nfet_01v8_w0.42_l0.15 | high | 34 | 1.00000 | 1.13e-05 | -0.165 to 0.000 | fits |
 | nfet_01v8_w0.42_l0.15 | low | 33 | 1.00000 | 9.01e-06 | -0.160 to 0.000 | fits |
+| nfet_01v8_w0.52_l0.15 | high | 35 | 1.00000 | 1.43e-05 | -0.170 to 0.000 | fits |
+| nfet_01v8_w0.52_l0.15 | low | 34 | 1.00000 | 1.15e-05 | -0.165 to 0.000 | fits |
 | nfet_01v8_w0.65_l0.15 | high | 36 | 1.00000 | 1.63e-05 | -0.175 to 0.000 | fits |
 | nfet_01v8_w0.65_l0.15 | low | 34 | 1.00000 | 1.27e-05 | -0.165 to 0.000 | fits |
 | pfet_01v8_hvt_w0.42_l0.15 | high | 32 | 1.00000 | 8.42e-05 | -0.155 to 0.000 | fits |
@@ -36,6 +41,8 @@ Every (model, W, L) of the six cells, and nfet_01v8 and pfet_01v8 at the sizes o
 | pfet_01v8_hvt_w0.64_l0.15 | low | 32 | 1.00000 | 6.02e-05 | -0.155 to 0.000 | fits |
 | pfet_01v8_hvt_w0.79_l0.15 | high | 32 | 1.00000 | 6.51e-05 | -0.155 to 0.000 | fits |
 | pfet_01v8_hvt_w0.79_l0.15 | low | 32 | 1.00000 | 4.56e-05 | -0.155 to 0.000 | fits |
+| pfet_01v8_hvt_w0.84_l0.15 | high | 32 | 1.00000 | 5.99e-05 | -0.155 to 0.000 | fits |
+| pfet_01v8_hvt_w0.84_l0.15 | low | 32 | 1.00000 | 4.19e-05 | -0.155 to 0.000 | fits |
 | pfet_01v8_hvt_w1_l0.15 | high | 32 | 1.00000 | 4.76e-05 | -0.155 to 0.000 | fits |
 | pfet_01v8_hvt_w1_l0.15 | low | 32 | 1.00000 | 3.33e-05 | -0.155 to 0.000 | fits |
 | pfet_01v8_w0.42_l0.15 | high | 37 | 0.99991 | 0.0133 | -0.180 to 0.000 | fits |
@@ -46,6 +53,8 @@ Every (model, W, L) of the six cells, and nfet_01v8 and pfet_01v8 at the sizes o
 | pfet_01v8_w0.64_l0.15 | low | 36 | 0.99997 | 0.00858 | -0.175 to 0.000 | fits |
 | pfet_01v8_w0.79_l0.15 | high | 41 | 0.99848 | 0.0524 | -0.200 to 0.000 | does not fit: R2 0.99848 under 0.999; residual 0.052 decade over 0.05 |
 | pfet_01v8_w0.79_l0.15 | low | 36 | 0.99997 | 0.00783 | -0.175 to 0.000 | fits |
+| pfet_01v8_w0.84_l0.15 | high | 41 | 0.99835 | 0.0538 | -0.200 to 0.000 | does not fit: R2 0.99835 under 0.999; residual 0.054 decade over 0.05 |
+| pfet_01v8_w0.84_l0.15 | low | 35 | 0.99997 | 0.00727 | -0.170 to 0.000 | fits |
 | pfet_01v8_w1_l0.15 | high | 41 | 0.99805 | 0.0566 | -0.200 to 0.000 | does not fit: R2 0.99805 under 0.999; residual 0.057 decade over 0.05 |
 | pfet_01v8_w1_l0.15 | low | 35 | 0.99998 | 0.00653 | -0.170 to 0.000 | fits |
 | special_nfet_01v8_w0.36_l0.15 | high | 34 | 1.00000 | 1.43e-05 | -0.165 to 0.000 | fits |

@@ -1,8 +1,8 @@
 # Proof at ff_100C_1v95
 
-Run: `utdrip proof, 2026-12-20 19:44 UTC`
+Run: `utdrip proof, 2026-12-20 21:41 UTC`
 
-OpenSTA reads the characterisation library and one rail view per supply pin, applies each vector of proof/vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/lpflow_cells.v. The reference is a separate ngspice session for each cell of each vector, built by the proof from the same netlist and build/extracted, with node 0 at ground and one source per pin. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views must meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
+OpenSTA reads the characterisation library and one rail view per supply pin, applies each vector of proof/vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/lpflow_cells.v. The reference is a separate ngspice session for each cell of each vector, built by the proof from the same netlist and build/extracted, with node 0 at ground and one source per pin. A combinational cell is read at its plain operating point, a stored level after a held release. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views must meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
 
 | library | file |
 | --- | --- |
@@ -28,8 +28,8 @@ OpenSTA reads the characterisation library and one rail view per supply pin, app
 | kcl_floor_A | 5e-16 |
 | gmin | 1e-18 |
 
-114 of 114 sessions converged and held every output at its level.
-The largest difference between the device bulk currents and I(VPB) was 4.3e-22 A (I(VPB) 1.012e-10 A), and between the supply side and the ground side 0.556 pW (ground side 9803 pW).
+168 of 168 sessions converged and held every output at its level.
+The largest difference between the device bulk currents and I(VPB) was 2.17e-20 A (I(VPB) 1.16e-11 A), and between the supply side and the ground side 6.16e-05 pW (ground side 4726 pW).
 
 ## Instances
 
@@ -37,8 +37,8 @@ The largest difference between the device bulk currents and I(VPB) was 4.3e-22 A
 | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
 | v0 | clkinvkapwr_2 | A=0 | 101.4 | 101.4 | 1.457e-05 | 5.07 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | 1982 | 1982 | -0.0001467 | 99.11 | pass |
-| v0 | inputiso1p_1 | A=1 SLEEP=1 | 105.1 | 105.1 | -1.399e-05 | 5.254 | pass |
-| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 8005 | 8005 | 0.5555 | 400.2 | pass |
+| v0 | inputiso1p_1 | A=1 SLEEP=1 | 105.1 | 105.1 | -1.445e-05 | 5.254 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 8005 | 8005 | 1.309e-07 | 400.3 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 1391 | 1391 | -0.0001863 | 69.55 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | 1087 | 1087 | -0.0004409 | 54.36 | pass |
 | v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 1087 | 1087 | -0.0004409 | 54.36 | pass |
@@ -49,15 +49,24 @@ The largest difference between the device bulk currents and I(VPB) was 4.3e-22 A
 | v0 | lsbuf_lh_isowell_4 | A=0 | 2665 | 2665 | 0.0002239 | 133.3 | pass |
 | v0 | isobufsrc_1 | A=0 SLEEP=0 | 530.7 | 530.7 | 5.435e-05 | 26.53 | pass |
 | v0 | isobufsrc_2 | A=0 SLEEP=0 | 1004 | 1004 | 8.039e-06 | 50.2 | pass |
-| v0 | isobufsrc_8 | A=0 SLEEP=0 | 2366 | 2366 | 6.89e-05 | 118.3 | pass |
-| v0 | isobufsrc_16 | A=0 SLEEP=0 | 4726 | 4726 | 0.1282 | 236.3 | pass |
-| v0 | inputiso0n_1 | A=0 SLEEP_B=0 | 486.7 | 486.7 | -1.463e-05 | 24.33 | pass |
-| v0 | inputiso0p_1 | A=0 SLEEP=0 | 572.7 | 572.7 | -3.891e-05 | 28.63 | pass |
+| v0 | isobufsrc_8 | A=0 SLEEP=0 | 2366 | 2366 | 9.754e-05 | 118.3 | pass |
+| v0 | isobufsrc_16 | A=0 SLEEP=0 | 4726 | 4726 | 0.0001767 | 236.3 | pass |
+| v0 | inputiso0n_1 | A=0 SLEEP_B=0 | 486.7 | 486.7 | -1.464e-05 | 24.33 | pass |
+| v0 | inputiso0p_1 | A=0 SLEEP=0 | 572.7 | 572.7 | -3.639e-05 | 28.63 | pass |
 | v0 | inputiso1n_1 | A=0 SLEEP_B=0 | 222.6 | 222.6 | -4.074e-05 | 11.13 | pass |
+| v0 | clkinvkapwr_1 | A=0 | 51.84 | 51.84 | 2.727e-06 | 2.592 | pass |
+| v0 | clkinvkapwr_4 | A=0 | 202.8 | 202.8 | 2.914e-05 | 10.14 | pass |
+| v0 | clkinvkapwr_8 | A=0 | 405.6 | 405.6 | -5.372e-05 | 20.28 | pass |
+| v0 | clkinvkapwr_16 | A=0 | 812 | 812 | -8.702e-06 | 40.6 | pass |
+| v0 | clkbufkapwr_1 | A=0 | 363.5 | 363.5 | -6.727e-05 | 18.18 | pass |
+| v0 | clkbufkapwr_2 | A=0 | 1004 | 1004 | -0.0003662 | 50.21 | pass |
+| v0 | clkbufkapwr_4 | A=0 | 1956 | 1956 | 0.0002769 | 97.82 | pass |
+| v0 | clkbufkapwr_8 | A=0 | 3911 | 3911 | -0.0004154 | 195.5 | pass |
+| v0 | clkbufkapwr_16 | A=0 | 7821 | 7821 | 4.928e-05 | 391.1 | pass |
 | v1 | clkinvkapwr_2 | A=1 | 1431 | 1431 | -0.0003679 | 71.56 | pass |
-| v1 | isobufsrc_4 | A=0 SLEEP=1 | 184.2 | 184.2 | 0.01223 | 9.209 | pass |
+| v1 | isobufsrc_4 | A=0 SLEEP=1 | 184.2 | 184.2 | -1.728e-05 | 9.21 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | 170.7 | 170.7 | -1.687e-05 | 8.533 | pass |
-| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 9410 | 9409 | 0.5555 | 470.4 | pass |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 9410 | 9410 | 2.003e-05 | 470.5 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 543.8 | 543.8 | 4.453e-05 | 27.19 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | 1514 | 1514 | -0.0003287 | 75.72 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 1514 | 1514 | -0.0003287 | 75.72 | pass |
@@ -66,17 +75,26 @@ The largest difference between the device bulk currents and I(VPB) was 4.3e-22 A
 | v1 | lsbuf_lh_isowell_tap_2 | A=1 | 1589 | 1589 | 0.0004932 | 79.46 | pass |
 | v1 | lsbuf_lh_isowell_tap_4 | A=1 | 1741 | 1741 | 0.0002578 | 87.06 | pass |
 | v1 | lsbuf_lh_isowell_4 | A=1 | 1741 | 1741 | 0.0002578 | 87.06 | pass |
-| v1 | isobufsrc_1 | A=0 SLEEP=1 | 79.75 | 79.75 | -4.309e-06 | 3.988 | pass |
-| v1 | isobufsrc_2 | A=0 SLEEP=1 | 107.3 | 107.3 | -4.41e-05 | 5.367 | pass |
-| v1 | isobufsrc_8 | A=0 SLEEP=1 | 360.1 | 360.1 | 0.006005 | 18.01 | pass |
-| v1 | isobufsrc_16 | A=0 SLEEP=1 | 715.6 | 715.6 | 0.003161 | 35.78 | pass |
+| v1 | isobufsrc_1 | A=0 SLEEP=1 | 79.75 | 79.75 | -1.229e-06 | 3.988 | pass |
+| v1 | isobufsrc_2 | A=0 SLEEP=1 | 107.3 | 107.3 | -4.76e-05 | 5.367 | pass |
+| v1 | isobufsrc_8 | A=0 SLEEP=1 | 360.1 | 360.1 | -1.583e-05 | 18.01 | pass |
+| v1 | isobufsrc_16 | A=0 SLEEP=1 | 715.6 | 715.6 | 4.983e-05 | 35.78 | pass |
 | v1 | inputiso0n_1 | A=0 SLEEP_B=1 | 531.7 | 531.7 | 4.067e-05 | 26.59 | pass |
-| v1 | inputiso0p_1 | A=0 SLEEP=1 | 578.5 | 578.5 | -1.104e-05 | 28.93 | pass |
+| v1 | inputiso0p_1 | A=0 SLEEP=1 | 578.5 | 578.5 | -1.102e-05 | 28.93 | pass |
 | v1 | inputiso1n_1 | A=0 SLEEP_B=1 | 673.3 | 673.3 | -2.777e-05 | 33.67 | pass |
+| v1 | clkinvkapwr_1 | A=1 | 714.9 | 714.9 | -6.118e-05 | 35.75 | pass |
+| v1 | clkinvkapwr_4 | A=1 | 2857 | 2857 | -9.919e-05 | 142.8 | pass |
+| v1 | clkinvkapwr_8 | A=1 | 5713 | 5713 | -0.0006422 | 285.7 | pass |
+| v1 | clkinvkapwr_16 | A=1 | 1.143e+04 | 1.143e+04 | 0.004834 | 571.4 | pass |
+| v1 | clkbufkapwr_1 | A=1 | 363.5 | 363.5 | 1.15e-05 | 18.18 | pass |
+| v1 | clkbufkapwr_2 | A=1 | 580.2 | 580.2 | 7.725e-06 | 29.01 | pass |
+| v1 | clkbufkapwr_4 | A=1 | 681.6 | 681.6 | 2.843e-05 | 34.08 | pass |
+| v1 | clkbufkapwr_8 | A=1 | 1358 | 1358 | 0.0002824 | 67.89 | pass |
+| v1 | clkbufkapwr_16 | A=1 | 2716 | 2716 | -0.0003153 | 135.8 | pass |
 | v2 | clkinvkapwr_2 | A=0 | 101.4 | 101.4 | 1.457e-05 | 5.07 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | 1087 | 1087 | 0.000377 | 54.34 | pass |
-| v2 | inputiso1p_1 | A=0 SLEEP=1 | 148.6 | 148.6 | -4.044e-05 | 7.429 | pass |
-| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 9803 | 9803 | 0.5549 | 490.1 | pass |
+| v2 | inputiso1p_1 | A=0 SLEEP=1 | 148.6 | 148.6 | -4.057e-05 | 7.429 | pass |
+| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 9803 | 9803 | -0.000577 | 490.2 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1636 | 1636 | -0.0005555 | 81.79 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | 1087 | 1087 | -0.0004409 | 54.36 | pass |
 | v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 1087 | 1087 | -0.0004409 | 54.36 | pass |
@@ -89,11 +107,20 @@ The largest difference between the device bulk currents and I(VPB) was 4.3e-22 A
 | v2 | isobufsrc_2 | A=1 SLEEP=0 | 397 | 397 | -8.75e-06 | 19.85 | pass |
 | v2 | isobufsrc_8 | A=1 SLEEP=0 | 2168 | 2168 | -0.000507 | 108.4 | pass |
 | v2 | isobufsrc_16 | A=1 SLEEP=0 | 4336 | 4336 | -0.000124 | 216.8 | pass |
-| v2 | inputiso0n_1 | A=1 SLEEP_B=0 | 522 | 522 | -2.32e-05 | 26.1 | pass |
+| v2 | inputiso0n_1 | A=1 SLEEP_B=0 | 522 | 522 | -2.315e-05 | 26.1 | pass |
 | v2 | inputiso0p_1 | A=1 SLEEP=0 | 312.7 | 312.7 | -4.07e-05 | 15.64 | pass |
-| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 157 | 157 | -3.868e-05 | 7.849 | pass |
+| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 157 | 157 | -3.832e-05 | 7.849 | pass |
+| v2 | clkinvkapwr_1 | A=0 | 51.84 | 51.84 | 2.727e-06 | 2.592 | pass |
+| v2 | clkinvkapwr_4 | A=0 | 202.8 | 202.8 | 2.914e-05 | 10.14 | pass |
+| v2 | clkinvkapwr_8 | A=0 | 405.6 | 405.6 | -5.372e-05 | 20.28 | pass |
+| v2 | clkinvkapwr_16 | A=0 | 812 | 812 | -8.702e-06 | 40.6 | pass |
+| v2 | clkbufkapwr_1 | A=0 | 363.5 | 363.5 | -6.727e-05 | 18.18 | pass |
+| v2 | clkbufkapwr_2 | A=0 | 1004 | 1004 | -0.0003662 | 50.21 | pass |
+| v2 | clkbufkapwr_4 | A=0 | 1956 | 1956 | 0.0002769 | 97.82 | pass |
+| v2 | clkbufkapwr_8 | A=0 | 3911 | 3911 | -0.0004154 | 195.5 | pass |
+| v2 | clkbufkapwr_16 | A=0 | 7821 | 7821 | 4.928e-05 | 391.1 | pass |
 | v3 | clkinvkapwr_2 | A=1 | 1431 | 1431 | -0.0003679 | 71.56 | pass |
-| v3 | isobufsrc_4 | A=1 SLEEP=1 | 1588 | 1588 | -0.0001225 | 79.42 | pass |
+| v3 | isobufsrc_4 | A=1 SLEEP=1 | 1588 | 1588 | -0.0001203 | 79.42 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | 580.5 | 580.5 | 5.68e-05 | 29.03 | pass |
 | v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | 3803 | 3803 | 0.000425 | 190.1 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 480.9 | 480.9 | 3.365e-05 | 24.04 | pass |
@@ -104,17 +131,26 @@ The largest difference between the device bulk currents and I(VPB) was 4.3e-22 A
 | v3 | lsbuf_lh_isowell_tap_2 | A=1 | 1589 | 1589 | 0.0004932 | 79.46 | pass |
 | v3 | lsbuf_lh_isowell_tap_4 | A=1 | 1741 | 1741 | 0.0002578 | 87.06 | pass |
 | v3 | lsbuf_lh_isowell_4 | A=1 | 1741 | 1741 | 0.0002578 | 87.06 | pass |
-| v3 | isobufsrc_1 | A=1 SLEEP=1 | 371.6 | 371.6 | 4.07e-05 | 18.58 | pass |
-| v3 | isobufsrc_2 | A=1 SLEEP=1 | 650.4 | 650.4 | -5.806e-05 | 32.52 | pass |
-| v3 | isobufsrc_8 | A=1 SLEEP=1 | 4761 | 4761 | 0.4387 | 238 | pass |
-| v3 | isobufsrc_16 | A=1 SLEEP=1 | 9522 | 9522 | 0.2206 | 476.1 | pass |
+| v3 | isobufsrc_1 | A=1 SLEEP=1 | 371.6 | 371.6 | 4.032e-05 | 18.58 | pass |
+| v3 | isobufsrc_2 | A=1 SLEEP=1 | 650.4 | 650.4 | -5.707e-05 | 32.52 | pass |
+| v3 | isobufsrc_8 | A=1 SLEEP=1 | 4761 | 4761 | 2.019e-05 | 238.1 | pass |
+| v3 | isobufsrc_16 | A=1 SLEEP=1 | 9522 | 9522 | 4.04e-05 | 476.1 | pass |
 | v3 | inputiso0n_1 | A=1 SLEEP_B=1 | 260.9 | 260.9 | -2.639e-05 | 13.05 | pass |
 | v3 | inputiso0p_1 | A=1 SLEEP=1 | 623.7 | 623.7 | -4.222e-05 | 31.18 | pass |
-| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 241.8 | 241.8 | -4.006e-05 | 12.09 | pass |
+| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 241.8 | 241.8 | -4.017e-05 | 12.09 | pass |
+| v3 | clkinvkapwr_1 | A=1 | 714.9 | 714.9 | -6.118e-05 | 35.75 | pass |
+| v3 | clkinvkapwr_4 | A=1 | 2857 | 2857 | -9.919e-05 | 142.8 | pass |
+| v3 | clkinvkapwr_8 | A=1 | 5713 | 5713 | -0.0006422 | 285.7 | pass |
+| v3 | clkinvkapwr_16 | A=1 | 1.143e+04 | 1.143e+04 | 0.004834 | 571.4 | pass |
+| v3 | clkbufkapwr_1 | A=1 | 363.5 | 363.5 | 1.15e-05 | 18.18 | pass |
+| v3 | clkbufkapwr_2 | A=1 | 580.2 | 580.2 | 7.725e-06 | 29.01 | pass |
+| v3 | clkbufkapwr_4 | A=1 | 681.6 | 681.6 | 2.843e-05 | 34.08 | pass |
+| v3 | clkbufkapwr_8 | A=1 | 1358 | 1358 | 0.0002824 | 67.89 | pass |
+| v3 | clkbufkapwr_16 | A=1 | 2716 | 2716 | -0.0003153 | 135.8 | pass |
 | v4 | clkinvkapwr_2 | A=0 | 101.4 | 101.4 | 1.457e-05 | 5.07 | pass |
-| v4 | isobufsrc_4 | A=0 SLEEP=1 | 184.2 | 184.2 | 0.01223 | 9.209 | pass |
-| v4 | inputiso1p_1 | A=0 SLEEP=1 | 148.6 | 148.6 | -4.044e-05 | 7.429 | pass |
-| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 9410 | 9409 | 0.5555 | 470.4 | pass |
+| v4 | isobufsrc_4 | A=0 SLEEP=1 | 184.2 | 184.2 | -1.728e-05 | 9.21 | pass |
+| v4 | inputiso1p_1 | A=0 SLEEP=1 | 148.6 | 148.6 | -4.057e-05 | 7.429 | pass |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 9410 | 9410 | 2.003e-05 | 470.5 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1247 | 1247 | 0.000429 | 62.36 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | 1087 | 1087 | -0.0004409 | 54.36 | pass |
 | v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 1087 | 1087 | -0.0004409 | 54.36 | pass |
@@ -123,17 +159,26 @@ The largest difference between the device bulk currents and I(VPB) was 4.3e-22 A
 | v4 | lsbuf_lh_isowell_tap_2 | A=0 | 1713 | 1713 | 0.0001382 | 85.66 | pass |
 | v4 | lsbuf_lh_isowell_tap_4 | A=0 | 2665 | 2665 | 0.0002239 | 133.3 | pass |
 | v4 | lsbuf_lh_isowell_4 | A=0 | 2665 | 2665 | 0.0002239 | 133.3 | pass |
-| v4 | isobufsrc_1 | A=0 SLEEP=1 | 79.75 | 79.75 | -4.309e-06 | 3.988 | pass |
-| v4 | isobufsrc_2 | A=0 SLEEP=1 | 107.3 | 107.3 | -4.41e-05 | 5.367 | pass |
-| v4 | isobufsrc_8 | A=0 SLEEP=1 | 360.1 | 360.1 | 0.006005 | 18.01 | pass |
-| v4 | isobufsrc_16 | A=0 SLEEP=1 | 715.6 | 715.6 | 0.003161 | 35.78 | pass |
+| v4 | isobufsrc_1 | A=0 SLEEP=1 | 79.75 | 79.75 | -1.229e-06 | 3.988 | pass |
+| v4 | isobufsrc_2 | A=0 SLEEP=1 | 107.3 | 107.3 | -4.76e-05 | 5.367 | pass |
+| v4 | isobufsrc_8 | A=0 SLEEP=1 | 360.1 | 360.1 | -1.583e-05 | 18.01 | pass |
+| v4 | isobufsrc_16 | A=0 SLEEP=1 | 715.6 | 715.6 | 4.983e-05 | 35.78 | pass |
 | v4 | inputiso0n_1 | A=0 SLEEP_B=1 | 531.7 | 531.7 | 4.067e-05 | 26.59 | pass |
-| v4 | inputiso0p_1 | A=0 SLEEP=1 | 578.5 | 578.5 | -1.104e-05 | 28.93 | pass |
+| v4 | inputiso0p_1 | A=0 SLEEP=1 | 578.5 | 578.5 | -1.102e-05 | 28.93 | pass |
 | v4 | inputiso1n_1 | A=0 SLEEP_B=1 | 673.3 | 673.3 | -2.777e-05 | 33.67 | pass |
+| v4 | clkinvkapwr_1 | A=0 | 51.84 | 51.84 | 2.727e-06 | 2.592 | pass |
+| v4 | clkinvkapwr_4 | A=0 | 202.8 | 202.8 | 2.914e-05 | 10.14 | pass |
+| v4 | clkinvkapwr_8 | A=0 | 405.6 | 405.6 | -5.372e-05 | 20.28 | pass |
+| v4 | clkinvkapwr_16 | A=0 | 812 | 812 | -8.702e-06 | 40.6 | pass |
+| v4 | clkbufkapwr_1 | A=0 | 363.5 | 363.5 | -6.727e-05 | 18.18 | pass |
+| v4 | clkbufkapwr_2 | A=0 | 1004 | 1004 | -0.0003662 | 50.21 | pass |
+| v4 | clkbufkapwr_4 | A=0 | 1956 | 1956 | 0.0002769 | 97.82 | pass |
+| v4 | clkbufkapwr_8 | A=0 | 3911 | 3911 | -0.0004154 | 195.5 | pass |
+| v4 | clkbufkapwr_16 | A=0 | 7821 | 7821 | 4.928e-05 | 391.1 | pass |
 | v5 | clkinvkapwr_2 | A=1 | 1431 | 1431 | -0.0003679 | 71.56 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | 1087 | 1087 | 0.000377 | 54.34 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | 170.7 | 170.7 | -1.687e-05 | 8.533 | pass |
-| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 9803 | 9803 | 0.5549 | 490.1 | pass |
+| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 9803 | 9803 | -0.000577 | 490.2 | pass |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 572.8 | 572.8 | -7.716e-06 | 28.64 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | 1514 | 1514 | -0.0003287 | 75.72 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 1514 | 1514 | -0.0003287 | 75.72 | pass |
@@ -146,18 +191,27 @@ The largest difference between the device bulk currents and I(VPB) was 4.3e-22 A
 | v5 | isobufsrc_2 | A=1 SLEEP=0 | 397 | 397 | -8.75e-06 | 19.85 | pass |
 | v5 | isobufsrc_8 | A=1 SLEEP=0 | 2168 | 2168 | -0.000507 | 108.4 | pass |
 | v5 | isobufsrc_16 | A=1 SLEEP=0 | 4336 | 4336 | -0.000124 | 216.8 | pass |
-| v5 | inputiso0n_1 | A=1 SLEEP_B=0 | 522 | 522 | -2.32e-05 | 26.1 | pass |
+| v5 | inputiso0n_1 | A=1 SLEEP_B=0 | 522 | 522 | -2.315e-05 | 26.1 | pass |
 | v5 | inputiso0p_1 | A=1 SLEEP=0 | 312.7 | 312.7 | -4.07e-05 | 15.64 | pass |
-| v5 | inputiso1n_1 | A=1 SLEEP_B=0 | 157 | 157 | -3.868e-05 | 7.849 | pass |
+| v5 | inputiso1n_1 | A=1 SLEEP_B=0 | 157 | 157 | -3.832e-05 | 7.849 | pass |
+| v5 | clkinvkapwr_1 | A=1 | 714.9 | 714.9 | -6.118e-05 | 35.75 | pass |
+| v5 | clkinvkapwr_4 | A=1 | 2857 | 2857 | -9.919e-05 | 142.8 | pass |
+| v5 | clkinvkapwr_8 | A=1 | 5713 | 5713 | -0.0006422 | 285.7 | pass |
+| v5 | clkinvkapwr_16 | A=1 | 1.143e+04 | 1.143e+04 | 0.004834 | 571.4 | pass |
+| v5 | clkbufkapwr_1 | A=1 | 363.5 | 363.5 | 1.15e-05 | 18.18 | pass |
+| v5 | clkbufkapwr_2 | A=1 | 580.2 | 580.2 | 7.725e-06 | 29.01 | pass |
+| v5 | clkbufkapwr_4 | A=1 | 681.6 | 681.6 | 2.843e-05 | 34.08 | pass |
+| v5 | clkbufkapwr_8 | A=1 | 1358 | 1358 | 0.0002824 | 67.89 | pass |
+| v5 | clkbufkapwr_16 | A=1 | 2716 | 2716 | -0.0003153 | 135.8 | pass |
 
 ## Unmodified library against the reference
 
-report_power on the combined characterisation library as written, held to the same instance bound. It covers every cell whose supply pins are all primary_power, because OpenSTA keeps all their groups (inputiso0n_1, inputiso0p_1, inputiso1n_1, inputiso1p_1, inputisolatch_1, isobufsrc_1, isobufsrc_16, isobufsrc_2, isobufsrc_4, isobufsrc_8, lsbuf_lh_hl_isowell_tap_1, lsbuf_lh_hl_isowell_tap_2, lsbuf_lh_hl_isowell_tap_4, lsbuf_lh_isowell_4, lsbuf_lh_isowell_tap_1, lsbuf_lh_isowell_tap_2 and lsbuf_lh_isowell_tap_4). It can't cover clkinvkapwr_2 and isobufsrckapwr_16, whose backup_power groups OpenSTA drops, so those are held through the rail views alone.
+report_power on the combined characterisation library as written, held to the same instance bound. It covers every cell whose supply pins are all primary_power, because OpenSTA keeps all their groups (inputiso0n_1, inputiso0p_1, inputiso1n_1, inputiso1p_1, inputisolatch_1, isobufsrc_1, isobufsrc_16, isobufsrc_2, isobufsrc_4, isobufsrc_8, lsbuf_lh_hl_isowell_tap_1, lsbuf_lh_hl_isowell_tap_2, lsbuf_lh_hl_isowell_tap_4, lsbuf_lh_isowell_4, lsbuf_lh_isowell_tap_1, lsbuf_lh_isowell_tap_2 and lsbuf_lh_isowell_tap_4). It can't cover clkbufkapwr_1, clkbufkapwr_16, clkbufkapwr_2, clkbufkapwr_4, clkbufkapwr_8, clkinvkapwr_1, clkinvkapwr_16, clkinvkapwr_2, clkinvkapwr_4, clkinvkapwr_8 and isobufsrckapwr_16, whose backup_power groups OpenSTA drops, so those are held through the rail views alone.
 
 | vector | instance | state | report_power | reference | error | allowed | verdict |
 | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | 1982 | 1982 | -0.0001467 | 99.11 | pass |
-| v0 | inputiso1p_1 | A=1 SLEEP=1 | 105.1 | 105.1 | -1.399e-05 | 5.254 | pass |
+| v0 | inputiso1p_1 | A=1 SLEEP=1 | 105.1 | 105.1 | -1.445e-05 | 5.254 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 1391 | 1391 | -0.0001863 | 69.55 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | 1087 | 1087 | -0.0004071 | 54.36 | pass |
 | v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 1087 | 1087 | -0.0004071 | 54.36 | pass |
@@ -168,12 +222,12 @@ report_power on the combined characterisation library as written, held to the sa
 | v0 | lsbuf_lh_isowell_4 | A=0 | 2665 | 2665 | 0.0002677 | 133.3 | pass |
 | v0 | isobufsrc_1 | A=0 SLEEP=0 | 530.7 | 530.7 | 5.435e-05 | 26.53 | pass |
 | v0 | isobufsrc_2 | A=0 SLEEP=0 | 1004 | 1004 | 8.039e-06 | 50.2 | pass |
-| v0 | isobufsrc_8 | A=0 SLEEP=0 | 2366 | 2366 | 6.89e-05 | 118.3 | pass |
-| v0 | isobufsrc_16 | A=0 SLEEP=0 | 4726 | 4726 | 0.1282 | 236.3 | pass |
-| v0 | inputiso0n_1 | A=0 SLEEP_B=0 | 486.7 | 486.7 | -1.463e-05 | 24.33 | pass |
-| v0 | inputiso0p_1 | A=0 SLEEP=0 | 572.7 | 572.7 | -3.891e-05 | 28.63 | pass |
+| v0 | isobufsrc_8 | A=0 SLEEP=0 | 2366 | 2366 | 9.754e-05 | 118.3 | pass |
+| v0 | isobufsrc_16 | A=0 SLEEP=0 | 4726 | 4726 | 0.0001767 | 236.3 | pass |
+| v0 | inputiso0n_1 | A=0 SLEEP_B=0 | 486.7 | 486.7 | -1.464e-05 | 24.33 | pass |
+| v0 | inputiso0p_1 | A=0 SLEEP=0 | 572.7 | 572.7 | -3.639e-05 | 28.63 | pass |
 | v0 | inputiso1n_1 | A=0 SLEEP_B=0 | 222.6 | 222.6 | -4.074e-05 | 11.13 | pass |
-| v1 | isobufsrc_4 | A=0 SLEEP=1 | 184.2 | 184.2 | 0.01223 | 9.209 | pass |
+| v1 | isobufsrc_4 | A=0 SLEEP=1 | 184.2 | 184.2 | -1.728e-05 | 9.21 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | 170.7 | 170.7 | -1.687e-05 | 8.533 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 543.8 | 543.8 | 4.453e-05 | 27.19 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | 1514 | 1514 | -0.0002727 | 75.72 | pass |
@@ -183,15 +237,15 @@ report_power on the combined characterisation library as written, held to the sa
 | v1 | lsbuf_lh_isowell_tap_2 | A=1 | 1589 | 1589 | 0.0004392 | 79.46 | pass |
 | v1 | lsbuf_lh_isowell_tap_4 | A=1 | 1741 | 1741 | 0.0002038 | 87.06 | pass |
 | v1 | lsbuf_lh_isowell_4 | A=1 | 1741 | 1741 | 0.0002038 | 87.06 | pass |
-| v1 | isobufsrc_1 | A=0 SLEEP=1 | 79.75 | 79.75 | -4.309e-06 | 3.988 | pass |
-| v1 | isobufsrc_2 | A=0 SLEEP=1 | 107.3 | 107.3 | -4.41e-05 | 5.367 | pass |
-| v1 | isobufsrc_8 | A=0 SLEEP=1 | 360.1 | 360.1 | 0.006005 | 18.01 | pass |
-| v1 | isobufsrc_16 | A=0 SLEEP=1 | 715.6 | 715.6 | 0.003161 | 35.78 | pass |
+| v1 | isobufsrc_1 | A=0 SLEEP=1 | 79.75 | 79.75 | -1.229e-06 | 3.988 | pass |
+| v1 | isobufsrc_2 | A=0 SLEEP=1 | 107.3 | 107.3 | -4.76e-05 | 5.367 | pass |
+| v1 | isobufsrc_8 | A=0 SLEEP=1 | 360.1 | 360.1 | -1.583e-05 | 18.01 | pass |
+| v1 | isobufsrc_16 | A=0 SLEEP=1 | 715.6 | 715.6 | 4.983e-05 | 35.78 | pass |
 | v1 | inputiso0n_1 | A=0 SLEEP_B=1 | 531.7 | 531.7 | 4.067e-05 | 26.59 | pass |
-| v1 | inputiso0p_1 | A=0 SLEEP=1 | 578.5 | 578.5 | -1.104e-05 | 28.93 | pass |
+| v1 | inputiso0p_1 | A=0 SLEEP=1 | 578.5 | 578.5 | -1.102e-05 | 28.93 | pass |
 | v1 | inputiso1n_1 | A=0 SLEEP_B=1 | 673.3 | 673.3 | -2.777e-05 | 33.67 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | 1087 | 1087 | 0.000377 | 54.34 | pass |
-| v2 | inputiso1p_1 | A=0 SLEEP=1 | 148.6 | 148.6 | -4.044e-05 | 7.429 | pass |
+| v2 | inputiso1p_1 | A=0 SLEEP=1 | 148.6 | 148.6 | -4.057e-05 | 7.429 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1636 | 1636 | -0.0005555 | 81.79 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | 1087 | 1087 | -0.0004071 | 54.36 | pass |
 | v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 1087 | 1087 | -0.0004071 | 54.36 | pass |
@@ -204,10 +258,10 @@ report_power on the combined characterisation library as written, held to the sa
 | v2 | isobufsrc_2 | A=1 SLEEP=0 | 397 | 397 | -8.75e-06 | 19.85 | pass |
 | v2 | isobufsrc_8 | A=1 SLEEP=0 | 2168 | 2168 | -0.000507 | 108.4 | pass |
 | v2 | isobufsrc_16 | A=1 SLEEP=0 | 4336 | 4336 | -0.000124 | 216.8 | pass |
-| v2 | inputiso0n_1 | A=1 SLEEP_B=0 | 522 | 522 | -2.32e-05 | 26.1 | pass |
+| v2 | inputiso0n_1 | A=1 SLEEP_B=0 | 522 | 522 | -2.315e-05 | 26.1 | pass |
 | v2 | inputiso0p_1 | A=1 SLEEP=0 | 312.7 | 312.7 | -4.07e-05 | 15.64 | pass |
-| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 157 | 157 | -3.868e-05 | 7.849 | pass |
-| v3 | isobufsrc_4 | A=1 SLEEP=1 | 1588 | 1588 | -0.0001225 | 79.42 | pass |
+| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 157 | 157 | -3.832e-05 | 7.849 | pass |
+| v3 | isobufsrc_4 | A=1 SLEEP=1 | 1588 | 1588 | -0.0001203 | 79.42 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | 580.5 | 580.5 | 5.68e-05 | 29.03 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 480.9 | 480.9 | 3.365e-05 | 24.04 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | 1514 | 1514 | -0.0002727 | 75.72 | pass |
@@ -217,15 +271,15 @@ report_power on the combined characterisation library as written, held to the sa
 | v3 | lsbuf_lh_isowell_tap_2 | A=1 | 1589 | 1589 | 0.0004392 | 79.46 | pass |
 | v3 | lsbuf_lh_isowell_tap_4 | A=1 | 1741 | 1741 | 0.0002038 | 87.06 | pass |
 | v3 | lsbuf_lh_isowell_4 | A=1 | 1741 | 1741 | 0.0002038 | 87.06 | pass |
-| v3 | isobufsrc_1 | A=1 SLEEP=1 | 371.6 | 371.6 | 4.07e-05 | 18.58 | pass |
-| v3 | isobufsrc_2 | A=1 SLEEP=1 | 650.4 | 650.4 | -5.806e-05 | 32.52 | pass |
-| v3 | isobufsrc_8 | A=1 SLEEP=1 | 4761 | 4761 | 0.4387 | 238 | pass |
-| v3 | isobufsrc_16 | A=1 SLEEP=1 | 9522 | 9522 | 0.2206 | 476.1 | pass |
+| v3 | isobufsrc_1 | A=1 SLEEP=1 | 371.6 | 371.6 | 4.032e-05 | 18.58 | pass |
+| v3 | isobufsrc_2 | A=1 SLEEP=1 | 650.4 | 650.4 | -5.707e-05 | 32.52 | pass |
+| v3 | isobufsrc_8 | A=1 SLEEP=1 | 4761 | 4761 | 2.019e-05 | 238.1 | pass |
+| v3 | isobufsrc_16 | A=1 SLEEP=1 | 9522 | 9522 | 4.04e-05 | 476.1 | pass |
 | v3 | inputiso0n_1 | A=1 SLEEP_B=1 | 260.9 | 260.9 | -2.639e-05 | 13.05 | pass |
 | v3 | inputiso0p_1 | A=1 SLEEP=1 | 623.7 | 623.7 | -4.222e-05 | 31.18 | pass |
-| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 241.8 | 241.8 | -4.006e-05 | 12.09 | pass |
-| v4 | isobufsrc_4 | A=0 SLEEP=1 | 184.2 | 184.2 | 0.01223 | 9.209 | pass |
-| v4 | inputiso1p_1 | A=0 SLEEP=1 | 148.6 | 148.6 | -4.044e-05 | 7.429 | pass |
+| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 241.8 | 241.8 | -4.017e-05 | 12.09 | pass |
+| v4 | isobufsrc_4 | A=0 SLEEP=1 | 184.2 | 184.2 | -1.728e-05 | 9.21 | pass |
+| v4 | inputiso1p_1 | A=0 SLEEP=1 | 148.6 | 148.6 | -4.057e-05 | 7.429 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1247 | 1247 | 0.000429 | 62.36 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | 1087 | 1087 | -0.0004071 | 54.36 | pass |
 | v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 1087 | 1087 | -0.0004071 | 54.36 | pass |
@@ -234,12 +288,12 @@ report_power on the combined characterisation library as written, held to the sa
 | v4 | lsbuf_lh_isowell_tap_2 | A=0 | 1713 | 1713 | 0.000172 | 85.66 | pass |
 | v4 | lsbuf_lh_isowell_tap_4 | A=0 | 2665 | 2665 | 0.0002677 | 133.3 | pass |
 | v4 | lsbuf_lh_isowell_4 | A=0 | 2665 | 2665 | 0.0002677 | 133.3 | pass |
-| v4 | isobufsrc_1 | A=0 SLEEP=1 | 79.75 | 79.75 | -4.309e-06 | 3.988 | pass |
-| v4 | isobufsrc_2 | A=0 SLEEP=1 | 107.3 | 107.3 | -4.41e-05 | 5.367 | pass |
-| v4 | isobufsrc_8 | A=0 SLEEP=1 | 360.1 | 360.1 | 0.006005 | 18.01 | pass |
-| v4 | isobufsrc_16 | A=0 SLEEP=1 | 715.6 | 715.6 | 0.003161 | 35.78 | pass |
+| v4 | isobufsrc_1 | A=0 SLEEP=1 | 79.75 | 79.75 | -1.229e-06 | 3.988 | pass |
+| v4 | isobufsrc_2 | A=0 SLEEP=1 | 107.3 | 107.3 | -4.76e-05 | 5.367 | pass |
+| v4 | isobufsrc_8 | A=0 SLEEP=1 | 360.1 | 360.1 | -1.583e-05 | 18.01 | pass |
+| v4 | isobufsrc_16 | A=0 SLEEP=1 | 715.6 | 715.6 | 4.983e-05 | 35.78 | pass |
 | v4 | inputiso0n_1 | A=0 SLEEP_B=1 | 531.7 | 531.7 | 4.067e-05 | 26.59 | pass |
-| v4 | inputiso0p_1 | A=0 SLEEP=1 | 578.5 | 578.5 | -1.104e-05 | 28.93 | pass |
+| v4 | inputiso0p_1 | A=0 SLEEP=1 | 578.5 | 578.5 | -1.102e-05 | 28.93 | pass |
 | v4 | inputiso1n_1 | A=0 SLEEP_B=1 | 673.3 | 673.3 | -2.777e-05 | 33.67 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | 1087 | 1087 | 0.000377 | 54.34 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | 170.7 | 170.7 | -1.687e-05 | 8.533 | pass |
@@ -255,9 +309,9 @@ report_power on the combined characterisation library as written, held to the sa
 | v5 | isobufsrc_2 | A=1 SLEEP=0 | 397 | 397 | -8.75e-06 | 19.85 | pass |
 | v5 | isobufsrc_8 | A=1 SLEEP=0 | 2168 | 2168 | -0.000507 | 108.4 | pass |
 | v5 | isobufsrc_16 | A=1 SLEEP=0 | 4336 | 4336 | -0.000124 | 216.8 | pass |
-| v5 | inputiso0n_1 | A=1 SLEEP_B=0 | 522 | 522 | -2.32e-05 | 26.1 | pass |
+| v5 | inputiso0n_1 | A=1 SLEEP_B=0 | 522 | 522 | -2.315e-05 | 26.1 | pass |
 | v5 | inputiso0p_1 | A=1 SLEEP=0 | 312.7 | 312.7 | -4.07e-05 | 15.64 | pass |
-| v5 | inputiso1n_1 | A=1 SLEEP_B=0 | 157 | 157 | -3.868e-05 | 7.849 | pass |
+| v5 | inputiso1n_1 | A=1 SLEEP_B=0 | 157 | 157 | -3.832e-05 | 7.849 | pass |
 
 ## Rail views against the reference
 
@@ -271,23 +325,23 @@ report_power on the combined characterisation library as written, held to the sa
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v0 | inputiso1p_1 | A=1 SLEEP=1 | VPWR | 105.1 | 105.1 | -1.334e-05 | 5.254 | pass |
+| v0 | inputiso1p_1 | A=1 SLEEP=1 | VPWR | 105.1 | 105.1 | -1.333e-05 | 5.254 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | VPWR | 184.2 | 184.2 | -6.978e-06 | 9.21 | pass |
-| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | KAPWR | 7821 | 7821 | 1.054e-05 | 391.1 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | VPWR | 184.2 | 184.2 | -6.982e-06 | 9.21 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | KAPWR | 7821 | 7821 | 1.1e-05 | 391.1 | pass |
 | v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | VPWR | 1391 | 1391 | -0.0001849 | 69.55 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v0 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 1035 | 1035 | -0.0004324 | 51.77 | pass |
+| v0 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 1035 | 1035 | -0.0004323 | 51.77 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 51.87 | 51.87 | -8.425e-06 | 2.593 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWR | 1035 | 1035 | -0.0004324 | 51.77 | pass |
+| v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWR | 1035 | 1035 | -0.0004323 | 51.77 | pass |
 | v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWRIN | 51.87 | 51.87 | -8.425e-06 | 2.593 | pass |
@@ -319,19 +373,19 @@ report_power on the combined characterisation library as written, held to the sa
 | v0 | isobufsrc_2 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | isobufsrc_2 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | isobufsrc_2 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v0 | isobufsrc_8 | A=0 SLEEP=0 | VPWR | 2366 | 2366 | 7.32e-05 | 118.3 | pass |
+| v0 | isobufsrc_8 | A=0 SLEEP=0 | VPWR | 2366 | 2366 | 7.019e-05 | 118.3 | pass |
 | v0 | isobufsrc_8 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | isobufsrc_8 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | isobufsrc_8 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v0 | isobufsrc_16 | A=0 SLEEP=0 | VPWR | 4726 | 4726 | 0.0001166 | 236.3 | pass |
+| v0 | isobufsrc_16 | A=0 SLEEP=0 | VPWR | 4726 | 4726 | 0.0001152 | 236.3 | pass |
 | v0 | isobufsrc_16 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | isobufsrc_16 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | isobufsrc_16 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v0 | inputiso0n_1 | A=0 SLEEP_B=0 | VPWR | 486.7 | 486.7 | -1.655e-05 | 24.33 | pass |
+| v0 | inputiso0n_1 | A=0 SLEEP_B=0 | VPWR | 486.7 | 486.7 | -1.358e-05 | 24.33 | pass |
 | v0 | inputiso0n_1 | A=0 SLEEP_B=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | inputiso0n_1 | A=0 SLEEP_B=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | inputiso0n_1 | A=0 SLEEP_B=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v0 | inputiso0p_1 | A=0 SLEEP=0 | VPWR | 572.7 | 572.7 | -3.893e-05 | 28.63 | pass |
+| v0 | inputiso0p_1 | A=0 SLEEP=0 | VPWR | 572.7 | 572.7 | -3.89e-05 | 28.63 | pass |
 | v0 | inputiso0p_1 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | inputiso0p_1 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | inputiso0p_1 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
@@ -339,11 +393,47 @@ report_power on the combined characterisation library as written, held to the sa
 | v0 | inputiso1n_1 | A=0 SLEEP_B=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | inputiso1n_1 | A=0 SLEEP_B=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | inputiso1n_1 | A=0 SLEEP_B=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkinvkapwr_1 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkinvkapwr_1 | A=0 | KAPWR | 51.84 | 51.84 | 2.727e-06 | 2.592 | pass |
+| v0 | clkinvkapwr_1 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkinvkapwr_1 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkinvkapwr_4 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkinvkapwr_4 | A=0 | KAPWR | 202.8 | 202.8 | 2.914e-05 | 10.14 | pass |
+| v0 | clkinvkapwr_4 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkinvkapwr_4 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkinvkapwr_8 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkinvkapwr_8 | A=0 | KAPWR | 405.6 | 405.6 | -5.372e-05 | 20.28 | pass |
+| v0 | clkinvkapwr_8 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkinvkapwr_8 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkinvkapwr_16 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkinvkapwr_16 | A=0 | KAPWR | 812 | 812 | -8.702e-06 | 40.6 | pass |
+| v0 | clkinvkapwr_16 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkinvkapwr_16 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkbufkapwr_1 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkbufkapwr_1 | A=0 | KAPWR | 363.5 | 363.5 | -6.727e-05 | 18.18 | pass |
+| v0 | clkbufkapwr_1 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkbufkapwr_1 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkbufkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkbufkapwr_2 | A=0 | KAPWR | 1004 | 1004 | -0.0003662 | 50.21 | pass |
+| v0 | clkbufkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkbufkapwr_2 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkbufkapwr_4 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkbufkapwr_4 | A=0 | KAPWR | 1956 | 1956 | 0.0002769 | 97.82 | pass |
+| v0 | clkbufkapwr_4 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkbufkapwr_4 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkbufkapwr_8 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkbufkapwr_8 | A=0 | KAPWR | 3911 | 3911 | -0.0004154 | 195.5 | pass |
+| v0 | clkbufkapwr_8 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkbufkapwr_8 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkbufkapwr_16 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkbufkapwr_16 | A=0 | KAPWR | 7821 | 7821 | 4.928e-05 | 391.1 | pass |
+| v0 | clkbufkapwr_16 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkbufkapwr_16 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v1 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | clkinvkapwr_2 | A=1 | KAPWR | 1431 | 1431 | -0.0003679 | 71.56 | pass |
 | v1 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | clkinvkapwr_2 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v1 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 184.2 | 184.2 | -6.975e-06 | 9.21 | pass |
+| v1 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 184.2 | 184.2 | -6.915e-06 | 9.21 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
@@ -351,8 +441,8 @@ report_power on the combined characterisation library as written, held to the sa
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 1588 | 1588 | -0.0001193 | 79.42 | pass |
-| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 7821 | 7821 | 0.0001408 | 391.1 | pass |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 1588 | 1588 | -0.0001184 | 79.42 | pass |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 7821 | 7821 | 0.0001413 | 391.1 | pass |
 | v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | VPWR | 543.8 | 543.8 | 4.454e-05 | 27.19 | pass |
@@ -387,7 +477,7 @@ report_power on the combined characterisation library as written, held to the sa
 | v1 | lsbuf_lh_isowell_4 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | lsbuf_lh_isowell_4 | A=1 | LOWLVPWR | 478.9 | 478.9 | -2.693e-06 | 23.94 | pass |
 | v1 | lsbuf_lh_isowell_4 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v1 | isobufsrc_1 | A=0 SLEEP=1 | VPWR | 79.75 | 79.75 | -3.186e-06 | 3.988 | pass |
+| v1 | isobufsrc_1 | A=0 SLEEP=1 | VPWR | 79.75 | 79.75 | -3.171e-06 | 3.988 | pass |
 | v1 | isobufsrc_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | isobufsrc_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | isobufsrc_1 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
@@ -395,11 +485,11 @@ report_power on the combined characterisation library as written, held to the sa
 | v1 | isobufsrc_2 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | isobufsrc_2 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | isobufsrc_2 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v1 | isobufsrc_8 | A=0 SLEEP=1 | VPWR | 360.1 | 360.1 | 4.309e-06 | 18.01 | pass |
+| v1 | isobufsrc_8 | A=0 SLEEP=1 | VPWR | 360.1 | 360.1 | 4.958e-06 | 18.01 | pass |
 | v1 | isobufsrc_8 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | isobufsrc_8 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | isobufsrc_8 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v1 | isobufsrc_16 | A=0 SLEEP=1 | VPWR | 715.6 | 715.6 | 1.984e-05 | 35.78 | pass |
+| v1 | isobufsrc_16 | A=0 SLEEP=1 | VPWR | 715.6 | 715.6 | 1.934e-05 | 35.78 | pass |
 | v1 | isobufsrc_16 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | isobufsrc_16 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | isobufsrc_16 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
@@ -407,7 +497,7 @@ report_power on the combined characterisation library as written, held to the sa
 | v1 | inputiso0n_1 | A=0 SLEEP_B=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | inputiso0n_1 | A=0 SLEEP_B=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | inputiso0n_1 | A=0 SLEEP_B=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v1 | inputiso0p_1 | A=0 SLEEP=1 | VPWR | 578.5 | 578.5 | -8.83e-06 | 28.93 | pass |
+| v1 | inputiso0p_1 | A=0 SLEEP=1 | VPWR | 578.5 | 578.5 | -1.239e-05 | 28.93 | pass |
 | v1 | inputiso0p_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | inputiso0p_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | inputiso0p_1 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
@@ -415,6 +505,42 @@ report_power on the combined characterisation library as written, held to the sa
 | v1 | inputiso1n_1 | A=0 SLEEP_B=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | inputiso1n_1 | A=0 SLEEP_B=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | inputiso1n_1 | A=0 SLEEP_B=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkinvkapwr_1 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkinvkapwr_1 | A=1 | KAPWR | 714.9 | 714.9 | -6.118e-05 | 35.75 | pass |
+| v1 | clkinvkapwr_1 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkinvkapwr_1 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkinvkapwr_4 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkinvkapwr_4 | A=1 | KAPWR | 2857 | 2857 | -9.919e-05 | 142.8 | pass |
+| v1 | clkinvkapwr_4 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkinvkapwr_4 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkinvkapwr_8 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkinvkapwr_8 | A=1 | KAPWR | 5713 | 5713 | -0.0006422 | 285.7 | pass |
+| v1 | clkinvkapwr_8 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkinvkapwr_8 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkinvkapwr_16 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkinvkapwr_16 | A=1 | KAPWR | 1.143e+04 | 1.143e+04 | 0.004834 | 571.4 | pass |
+| v1 | clkinvkapwr_16 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkinvkapwr_16 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkbufkapwr_1 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkbufkapwr_1 | A=1 | KAPWR | 363.5 | 363.5 | 1.15e-05 | 18.18 | pass |
+| v1 | clkbufkapwr_1 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkbufkapwr_1 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkbufkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkbufkapwr_2 | A=1 | KAPWR | 580.2 | 580.2 | 7.726e-06 | 29.01 | pass |
+| v1 | clkbufkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkbufkapwr_2 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkbufkapwr_4 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkbufkapwr_4 | A=1 | KAPWR | 681.6 | 681.6 | 2.843e-05 | 34.08 | pass |
+| v1 | clkbufkapwr_4 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkbufkapwr_4 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkbufkapwr_8 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkbufkapwr_8 | A=1 | KAPWR | 1358 | 1358 | 0.0002824 | 67.89 | pass |
+| v1 | clkbufkapwr_8 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkbufkapwr_8 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkbufkapwr_16 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkbufkapwr_16 | A=1 | KAPWR | 2716 | 2716 | -0.0003153 | 135.8 | pass |
+| v1 | clkbufkapwr_16 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkbufkapwr_16 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v2 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | clkinvkapwr_2 | A=0 | KAPWR | 101.4 | 101.4 | 1.457e-05 | 5.07 | pass |
 | v2 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
@@ -423,23 +549,23 @@ report_power on the combined characterisation library as written, held to the sa
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v2 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 148.6 | 148.6 | -4.052e-05 | 7.429 | pass |
+| v2 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 148.6 | 148.6 | -4.054e-05 | 7.429 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWR | 1982 | 1982 | -0.0001467 | 99.11 | pass |
-| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | KAPWR | 7821 | 7821 | -0.0004308 | 391.1 | pass |
+| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | KAPWR | 7821 | 7821 | -0.0004303 | 391.1 | pass |
 | v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | VPWR | 1636 | 1636 | -0.0005555 | 81.79 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v2 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 1035 | 1035 | -0.0004324 | 51.77 | pass |
+| v2 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 1035 | 1035 | -0.0004323 | 51.77 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 51.87 | 51.87 | -8.425e-06 | 2.593 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWR | 1035 | 1035 | -0.0004324 | 51.77 | pass |
+| v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWR | 1035 | 1035 | -0.0004323 | 51.77 | pass |
 | v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWRIN | 51.87 | 51.87 | -8.425e-06 | 2.593 | pass |
@@ -479,7 +605,7 @@ report_power on the combined characterisation library as written, held to the sa
 | v2 | isobufsrc_16 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | isobufsrc_16 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | isobufsrc_16 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v2 | inputiso0n_1 | A=1 SLEEP_B=0 | VPWR | 522 | 522 | -2.27e-05 | 26.1 | pass |
+| v2 | inputiso0n_1 | A=1 SLEEP_B=0 | VPWR | 522 | 522 | -2.265e-05 | 26.1 | pass |
 | v2 | inputiso0n_1 | A=1 SLEEP_B=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | inputiso0n_1 | A=1 SLEEP_B=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | inputiso0n_1 | A=1 SLEEP_B=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
@@ -491,11 +617,47 @@ report_power on the combined characterisation library as written, held to the sa
 | v2 | inputiso1n_1 | A=1 SLEEP_B=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | inputiso1n_1 | A=1 SLEEP_B=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | inputiso1n_1 | A=1 SLEEP_B=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkinvkapwr_1 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkinvkapwr_1 | A=0 | KAPWR | 51.84 | 51.84 | 2.727e-06 | 2.592 | pass |
+| v2 | clkinvkapwr_1 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkinvkapwr_1 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkinvkapwr_4 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkinvkapwr_4 | A=0 | KAPWR | 202.8 | 202.8 | 2.914e-05 | 10.14 | pass |
+| v2 | clkinvkapwr_4 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkinvkapwr_4 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkinvkapwr_8 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkinvkapwr_8 | A=0 | KAPWR | 405.6 | 405.6 | -5.372e-05 | 20.28 | pass |
+| v2 | clkinvkapwr_8 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkinvkapwr_8 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkinvkapwr_16 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkinvkapwr_16 | A=0 | KAPWR | 812 | 812 | -8.702e-06 | 40.6 | pass |
+| v2 | clkinvkapwr_16 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkinvkapwr_16 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkbufkapwr_1 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkbufkapwr_1 | A=0 | KAPWR | 363.5 | 363.5 | -6.727e-05 | 18.18 | pass |
+| v2 | clkbufkapwr_1 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkbufkapwr_1 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkbufkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkbufkapwr_2 | A=0 | KAPWR | 1004 | 1004 | -0.0003662 | 50.21 | pass |
+| v2 | clkbufkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkbufkapwr_2 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkbufkapwr_4 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkbufkapwr_4 | A=0 | KAPWR | 1956 | 1956 | 0.0002769 | 97.82 | pass |
+| v2 | clkbufkapwr_4 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkbufkapwr_4 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkbufkapwr_8 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkbufkapwr_8 | A=0 | KAPWR | 3911 | 3911 | -0.0004154 | 195.5 | pass |
+| v2 | clkbufkapwr_8 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkbufkapwr_8 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkbufkapwr_16 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkbufkapwr_16 | A=0 | KAPWR | 7821 | 7821 | 4.928e-05 | 391.1 | pass |
+| v2 | clkbufkapwr_16 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkbufkapwr_16 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v3 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | clkinvkapwr_2 | A=1 | KAPWR | 1431 | 1431 | -0.0003679 | 71.56 | pass |
 | v3 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | clkinvkapwr_2 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v3 | isobufsrc_4 | A=1 SLEEP=1 | VPWR | 1588 | 1588 | -0.0001189 | 79.42 | pass |
+| v3 | isobufsrc_4 | A=1 SLEEP=1 | VPWR | 1588 | 1588 | -0.0001187 | 79.42 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
@@ -504,7 +666,7 @@ report_power on the combined characterisation library as written, held to the sa
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | VPWR | 1087 | 1087 | 0.000377 | 54.34 | pass |
-| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | KAPWR | 2716 | 2716 | 0.1407 | 135.8 | pass |
+| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | KAPWR | 2716 | 2716 | 4.799e-05 | 135.8 | pass |
 | v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | VPWR | 480.9 | 480.9 | 3.216e-05 | 24.04 | pass |
@@ -539,19 +701,19 @@ report_power on the combined characterisation library as written, held to the sa
 | v3 | lsbuf_lh_isowell_4 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | lsbuf_lh_isowell_4 | A=1 | LOWLVPWR | 478.9 | 478.9 | -2.693e-06 | 23.94 | pass |
 | v3 | lsbuf_lh_isowell_4 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v3 | isobufsrc_1 | A=1 SLEEP=1 | VPWR | 371.6 | 371.6 | 4.061e-05 | 18.58 | pass |
+| v3 | isobufsrc_1 | A=1 SLEEP=1 | VPWR | 371.6 | 371.6 | 4.067e-05 | 18.58 | pass |
 | v3 | isobufsrc_1 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | isobufsrc_1 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | isobufsrc_1 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v3 | isobufsrc_2 | A=1 SLEEP=1 | VPWR | 650.4 | 650.4 | -5.687e-05 | 32.52 | pass |
+| v3 | isobufsrc_2 | A=1 SLEEP=1 | VPWR | 650.4 | 650.4 | -5.681e-05 | 32.52 | pass |
 | v3 | isobufsrc_2 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | isobufsrc_2 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | isobufsrc_2 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v3 | isobufsrc_8 | A=1 SLEEP=1 | VPWR | 4761 | 4761 | 1.995e-05 | 238.1 | pass |
+| v3 | isobufsrc_8 | A=1 SLEEP=1 | VPWR | 4761 | 4761 | 2.019e-05 | 238.1 | pass |
 | v3 | isobufsrc_8 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | isobufsrc_8 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | isobufsrc_8 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v3 | isobufsrc_16 | A=1 SLEEP=1 | VPWR | 9522 | 9522 | 4.028e-05 | 476.1 | pass |
+| v3 | isobufsrc_16 | A=1 SLEEP=1 | VPWR | 9522 | 9522 | 4.038e-05 | 476.1 | pass |
 | v3 | isobufsrc_16 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | isobufsrc_16 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | isobufsrc_16 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
@@ -567,31 +729,67 @@ report_power on the combined characterisation library as written, held to the sa
 | v3 | inputiso1n_1 | A=1 SLEEP_B=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | inputiso1n_1 | A=1 SLEEP_B=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | inputiso1n_1 | A=1 SLEEP_B=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkinvkapwr_1 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkinvkapwr_1 | A=1 | KAPWR | 714.9 | 714.9 | -6.118e-05 | 35.75 | pass |
+| v3 | clkinvkapwr_1 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkinvkapwr_1 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkinvkapwr_4 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkinvkapwr_4 | A=1 | KAPWR | 2857 | 2857 | -9.919e-05 | 142.8 | pass |
+| v3 | clkinvkapwr_4 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkinvkapwr_4 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkinvkapwr_8 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkinvkapwr_8 | A=1 | KAPWR | 5713 | 5713 | -0.0006422 | 285.7 | pass |
+| v3 | clkinvkapwr_8 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkinvkapwr_8 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkinvkapwr_16 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkinvkapwr_16 | A=1 | KAPWR | 1.143e+04 | 1.143e+04 | 0.004834 | 571.4 | pass |
+| v3 | clkinvkapwr_16 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkinvkapwr_16 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkbufkapwr_1 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkbufkapwr_1 | A=1 | KAPWR | 363.5 | 363.5 | 1.15e-05 | 18.18 | pass |
+| v3 | clkbufkapwr_1 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkbufkapwr_1 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkbufkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkbufkapwr_2 | A=1 | KAPWR | 580.2 | 580.2 | 7.726e-06 | 29.01 | pass |
+| v3 | clkbufkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkbufkapwr_2 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkbufkapwr_4 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkbufkapwr_4 | A=1 | KAPWR | 681.6 | 681.6 | 2.843e-05 | 34.08 | pass |
+| v3 | clkbufkapwr_4 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkbufkapwr_4 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkbufkapwr_8 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkbufkapwr_8 | A=1 | KAPWR | 1358 | 1358 | 0.0002824 | 67.89 | pass |
+| v3 | clkbufkapwr_8 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkbufkapwr_8 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkbufkapwr_16 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkbufkapwr_16 | A=1 | KAPWR | 2716 | 2716 | -0.0003153 | 135.8 | pass |
+| v3 | clkbufkapwr_16 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkbufkapwr_16 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v4 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | clkinvkapwr_2 | A=0 | KAPWR | 101.4 | 101.4 | 1.457e-05 | 5.07 | pass |
 | v4 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | clkinvkapwr_2 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v4 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 184.2 | 184.2 | -6.975e-06 | 9.21 | pass |
+| v4 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 184.2 | 184.2 | -6.915e-06 | 9.21 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v4 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 148.6 | 148.6 | -4.052e-05 | 7.429 | pass |
+| v4 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 148.6 | 148.6 | -4.054e-05 | 7.429 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 1588 | 1588 | -0.0001193 | 79.42 | pass |
-| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 7821 | 7821 | 0.0001408 | 391.1 | pass |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 1588 | 1588 | -0.0001184 | 79.42 | pass |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 7821 | 7821 | 0.0001413 | 391.1 | pass |
 | v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | VPWR | 1247 | 1247 | 0.0004291 | 62.36 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v4 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 1035 | 1035 | -0.0004324 | 51.77 | pass |
+| v4 | lsbuf_lh_isowell_tap_1 | A=0 | VPWR | 1035 | 1035 | -0.0004323 | 51.77 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | LOWLVPWR | 51.87 | 51.87 | -8.425e-06 | 2.593 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWR | 1035 | 1035 | -0.0004324 | 51.77 | pass |
+| v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWR | 1035 | 1035 | -0.0004323 | 51.77 | pass |
 | v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | VPWRIN | 51.87 | 51.87 | -8.425e-06 | 2.593 | pass |
@@ -615,7 +813,7 @@ report_power on the combined characterisation library as written, held to the sa
 | v4 | lsbuf_lh_isowell_4 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | lsbuf_lh_isowell_4 | A=0 | LOWLVPWR | 51.87 | 51.87 | -8.425e-06 | 2.593 | pass |
 | v4 | lsbuf_lh_isowell_4 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v4 | isobufsrc_1 | A=0 SLEEP=1 | VPWR | 79.75 | 79.75 | -3.186e-06 | 3.988 | pass |
+| v4 | isobufsrc_1 | A=0 SLEEP=1 | VPWR | 79.75 | 79.75 | -3.171e-06 | 3.988 | pass |
 | v4 | isobufsrc_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | isobufsrc_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | isobufsrc_1 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
@@ -623,11 +821,11 @@ report_power on the combined characterisation library as written, held to the sa
 | v4 | isobufsrc_2 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | isobufsrc_2 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | isobufsrc_2 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v4 | isobufsrc_8 | A=0 SLEEP=1 | VPWR | 360.1 | 360.1 | 4.309e-06 | 18.01 | pass |
+| v4 | isobufsrc_8 | A=0 SLEEP=1 | VPWR | 360.1 | 360.1 | 4.958e-06 | 18.01 | pass |
 | v4 | isobufsrc_8 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | isobufsrc_8 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | isobufsrc_8 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v4 | isobufsrc_16 | A=0 SLEEP=1 | VPWR | 715.6 | 715.6 | 1.984e-05 | 35.78 | pass |
+| v4 | isobufsrc_16 | A=0 SLEEP=1 | VPWR | 715.6 | 715.6 | 1.934e-05 | 35.78 | pass |
 | v4 | isobufsrc_16 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | isobufsrc_16 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | isobufsrc_16 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
@@ -635,7 +833,7 @@ report_power on the combined characterisation library as written, held to the sa
 | v4 | inputiso0n_1 | A=0 SLEEP_B=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | inputiso0n_1 | A=0 SLEEP_B=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | inputiso0n_1 | A=0 SLEEP_B=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v4 | inputiso0p_1 | A=0 SLEEP=1 | VPWR | 578.5 | 578.5 | -8.83e-06 | 28.93 | pass |
+| v4 | inputiso0p_1 | A=0 SLEEP=1 | VPWR | 578.5 | 578.5 | -1.239e-05 | 28.93 | pass |
 | v4 | inputiso0p_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | inputiso0p_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | inputiso0p_1 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
@@ -643,6 +841,42 @@ report_power on the combined characterisation library as written, held to the sa
 | v4 | inputiso1n_1 | A=0 SLEEP_B=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | inputiso1n_1 | A=0 SLEEP_B=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | inputiso1n_1 | A=0 SLEEP_B=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkinvkapwr_1 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkinvkapwr_1 | A=0 | KAPWR | 51.84 | 51.84 | 2.727e-06 | 2.592 | pass |
+| v4 | clkinvkapwr_1 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkinvkapwr_1 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkinvkapwr_4 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkinvkapwr_4 | A=0 | KAPWR | 202.8 | 202.8 | 2.914e-05 | 10.14 | pass |
+| v4 | clkinvkapwr_4 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkinvkapwr_4 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkinvkapwr_8 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkinvkapwr_8 | A=0 | KAPWR | 405.6 | 405.6 | -5.372e-05 | 20.28 | pass |
+| v4 | clkinvkapwr_8 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkinvkapwr_8 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkinvkapwr_16 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkinvkapwr_16 | A=0 | KAPWR | 812 | 812 | -8.702e-06 | 40.6 | pass |
+| v4 | clkinvkapwr_16 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkinvkapwr_16 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkbufkapwr_1 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkbufkapwr_1 | A=0 | KAPWR | 363.5 | 363.5 | -6.727e-05 | 18.18 | pass |
+| v4 | clkbufkapwr_1 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkbufkapwr_1 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkbufkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkbufkapwr_2 | A=0 | KAPWR | 1004 | 1004 | -0.0003662 | 50.21 | pass |
+| v4 | clkbufkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkbufkapwr_2 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkbufkapwr_4 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkbufkapwr_4 | A=0 | KAPWR | 1956 | 1956 | 0.0002769 | 97.82 | pass |
+| v4 | clkbufkapwr_4 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkbufkapwr_4 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkbufkapwr_8 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkbufkapwr_8 | A=0 | KAPWR | 3911 | 3911 | -0.0004154 | 195.5 | pass |
+| v4 | clkbufkapwr_8 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkbufkapwr_8 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkbufkapwr_16 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkbufkapwr_16 | A=0 | KAPWR | 7821 | 7821 | 4.928e-05 | 391.1 | pass |
+| v4 | clkbufkapwr_16 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkbufkapwr_16 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v5 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | clkinvkapwr_2 | A=1 | KAPWR | 1431 | 1431 | -0.0003679 | 71.56 | pass |
 | v5 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
@@ -656,7 +890,7 @@ report_power on the combined characterisation library as written, held to the sa
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWR | 1982 | 1982 | -0.0001467 | 99.11 | pass |
-| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | KAPWR | 7821 | 7821 | -0.0004308 | 391.1 | pass |
+| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | KAPWR | 7821 | 7821 | -0.0004303 | 391.1 | pass |
 | v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | VPWR | 572.8 | 572.8 | -7.981e-06 | 28.64 | pass |
@@ -707,7 +941,7 @@ report_power on the combined characterisation library as written, held to the sa
 | v5 | isobufsrc_16 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | isobufsrc_16 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | isobufsrc_16 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v5 | inputiso0n_1 | A=1 SLEEP_B=0 | VPWR | 522 | 522 | -2.27e-05 | 26.1 | pass |
+| v5 | inputiso0n_1 | A=1 SLEEP_B=0 | VPWR | 522 | 522 | -2.265e-05 | 26.1 | pass |
 | v5 | inputiso0n_1 | A=1 SLEEP_B=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | inputiso0n_1 | A=1 SLEEP_B=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | inputiso0n_1 | A=1 SLEEP_B=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
@@ -719,6 +953,42 @@ report_power on the combined characterisation library as written, held to the sa
 | v5 | inputiso1n_1 | A=1 SLEEP_B=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | inputiso1n_1 | A=1 SLEEP_B=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | inputiso1n_1 | A=1 SLEEP_B=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkinvkapwr_1 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkinvkapwr_1 | A=1 | KAPWR | 714.9 | 714.9 | -6.118e-05 | 35.75 | pass |
+| v5 | clkinvkapwr_1 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkinvkapwr_1 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkinvkapwr_4 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkinvkapwr_4 | A=1 | KAPWR | 2857 | 2857 | -9.919e-05 | 142.8 | pass |
+| v5 | clkinvkapwr_4 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkinvkapwr_4 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkinvkapwr_8 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkinvkapwr_8 | A=1 | KAPWR | 5713 | 5713 | -0.0006422 | 285.7 | pass |
+| v5 | clkinvkapwr_8 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkinvkapwr_8 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkinvkapwr_16 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkinvkapwr_16 | A=1 | KAPWR | 1.143e+04 | 1.143e+04 | 0.004834 | 571.4 | pass |
+| v5 | clkinvkapwr_16 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkinvkapwr_16 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkbufkapwr_1 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkbufkapwr_1 | A=1 | KAPWR | 363.5 | 363.5 | 1.15e-05 | 18.18 | pass |
+| v5 | clkbufkapwr_1 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkbufkapwr_1 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkbufkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkbufkapwr_2 | A=1 | KAPWR | 580.2 | 580.2 | 7.726e-06 | 29.01 | pass |
+| v5 | clkbufkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkbufkapwr_2 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkbufkapwr_4 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkbufkapwr_4 | A=1 | KAPWR | 681.6 | 681.6 | 2.843e-05 | 34.08 | pass |
+| v5 | clkbufkapwr_4 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkbufkapwr_4 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkbufkapwr_8 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkbufkapwr_8 | A=1 | KAPWR | 1358 | 1358 | 0.0002824 | 67.89 | pass |
+| v5 | clkbufkapwr_8 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkbufkapwr_8 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkbufkapwr_16 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkbufkapwr_16 | A=1 | KAPWR | 2716 | 2716 | -0.0003153 | 135.8 | pass |
+| v5 | clkbufkapwr_16 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkbufkapwr_16 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 
 ## Rail views against the states' booking
 
@@ -800,6 +1070,42 @@ report_power on the combined characterisation library as written, held to the sa
 | v0 | inputiso1n_1 | A=0 SLEEP_B=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v0 | inputiso1n_1 | A=0 SLEEP_B=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v0 | inputiso1n_1 | A=0 SLEEP_B=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkinvkapwr_1 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkinvkapwr_1 | A=0 | KAPWR | 51.84 | 51.84 | 2.73e-06 | 2.592 | pass |
+| v0 | clkinvkapwr_1 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkinvkapwr_1 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkinvkapwr_4 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkinvkapwr_4 | A=0 | KAPWR | 202.8 | 202.8 | 2.91e-05 | 10.14 | pass |
+| v0 | clkinvkapwr_4 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkinvkapwr_4 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkinvkapwr_8 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkinvkapwr_8 | A=0 | KAPWR | 405.6 | 405.6 | -5.37e-05 | 20.28 | pass |
+| v0 | clkinvkapwr_8 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkinvkapwr_8 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkinvkapwr_16 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkinvkapwr_16 | A=0 | KAPWR | 812 | 812 | -8.7e-06 | 40.6 | pass |
+| v0 | clkinvkapwr_16 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkinvkapwr_16 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkbufkapwr_1 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkbufkapwr_1 | A=0 | KAPWR | 363.5 | 363.5 | -6.73e-05 | 18.18 | pass |
+| v0 | clkbufkapwr_1 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkbufkapwr_1 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkbufkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkbufkapwr_2 | A=0 | KAPWR | 1004 | 1004 | -0.000366 | 50.21 | pass |
+| v0 | clkbufkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkbufkapwr_2 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkbufkapwr_4 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkbufkapwr_4 | A=0 | KAPWR | 1956 | 1956 | 0.000277 | 97.82 | pass |
+| v0 | clkbufkapwr_4 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkbufkapwr_4 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkbufkapwr_8 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkbufkapwr_8 | A=0 | KAPWR | 3911 | 3911 | -0.000415 | 195.5 | pass |
+| v0 | clkbufkapwr_8 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkbufkapwr_8 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkbufkapwr_16 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkbufkapwr_16 | A=0 | KAPWR | 7821 | 7821 | 4.9e-05 | 391.1 | pass |
+| v0 | clkbufkapwr_16 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkbufkapwr_16 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | clkinvkapwr_2 | A=1 | KAPWR | 1431 | 1431 | -0.000368 | 71.56 | pass |
 | v1 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
@@ -876,6 +1182,42 @@ report_power on the combined characterisation library as written, held to the sa
 | v1 | inputiso1n_1 | A=0 SLEEP_B=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | inputiso1n_1 | A=0 SLEEP_B=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | inputiso1n_1 | A=0 SLEEP_B=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkinvkapwr_1 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkinvkapwr_1 | A=1 | KAPWR | 714.9 | 714.9 | -6.12e-05 | 35.75 | pass |
+| v1 | clkinvkapwr_1 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkinvkapwr_1 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkinvkapwr_4 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkinvkapwr_4 | A=1 | KAPWR | 2857 | 2857 | -9.9e-05 | 142.8 | pass |
+| v1 | clkinvkapwr_4 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkinvkapwr_4 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkinvkapwr_8 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkinvkapwr_8 | A=1 | KAPWR | 5713 | 5713 | -0.000642 | 285.7 | pass |
+| v1 | clkinvkapwr_8 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkinvkapwr_8 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkinvkapwr_16 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkinvkapwr_16 | A=1 | KAPWR | 1.143e+04 | 1.143e+04 | 0.00483 | 571.4 | pass |
+| v1 | clkinvkapwr_16 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkinvkapwr_16 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkbufkapwr_1 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkbufkapwr_1 | A=1 | KAPWR | 363.5 | 363.5 | 1.15e-05 | 18.18 | pass |
+| v1 | clkbufkapwr_1 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkbufkapwr_1 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkbufkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkbufkapwr_2 | A=1 | KAPWR | 580.2 | 580.2 | 7.7e-06 | 29.01 | pass |
+| v1 | clkbufkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkbufkapwr_2 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkbufkapwr_4 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkbufkapwr_4 | A=1 | KAPWR | 681.6 | 681.6 | 2.84e-05 | 34.08 | pass |
+| v1 | clkbufkapwr_4 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkbufkapwr_4 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkbufkapwr_8 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkbufkapwr_8 | A=1 | KAPWR | 1358 | 1358 | 0.000282 | 67.89 | pass |
+| v1 | clkbufkapwr_8 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkbufkapwr_8 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkbufkapwr_16 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkbufkapwr_16 | A=1 | KAPWR | 2716 | 2716 | -0.000315 | 135.8 | pass |
+| v1 | clkbufkapwr_16 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkbufkapwr_16 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | clkinvkapwr_2 | A=0 | KAPWR | 101.4 | 101.4 | 1.46e-05 | 5.07 | pass |
 | v2 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
@@ -952,6 +1294,42 @@ report_power on the combined characterisation library as written, held to the sa
 | v2 | inputiso1n_1 | A=1 SLEEP_B=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | inputiso1n_1 | A=1 SLEEP_B=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | inputiso1n_1 | A=1 SLEEP_B=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkinvkapwr_1 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkinvkapwr_1 | A=0 | KAPWR | 51.84 | 51.84 | 2.73e-06 | 2.592 | pass |
+| v2 | clkinvkapwr_1 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkinvkapwr_1 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkinvkapwr_4 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkinvkapwr_4 | A=0 | KAPWR | 202.8 | 202.8 | 2.91e-05 | 10.14 | pass |
+| v2 | clkinvkapwr_4 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkinvkapwr_4 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkinvkapwr_8 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkinvkapwr_8 | A=0 | KAPWR | 405.6 | 405.6 | -5.37e-05 | 20.28 | pass |
+| v2 | clkinvkapwr_8 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkinvkapwr_8 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkinvkapwr_16 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkinvkapwr_16 | A=0 | KAPWR | 812 | 812 | -8.7e-06 | 40.6 | pass |
+| v2 | clkinvkapwr_16 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkinvkapwr_16 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkbufkapwr_1 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkbufkapwr_1 | A=0 | KAPWR | 363.5 | 363.5 | -6.73e-05 | 18.18 | pass |
+| v2 | clkbufkapwr_1 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkbufkapwr_1 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkbufkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkbufkapwr_2 | A=0 | KAPWR | 1004 | 1004 | -0.000366 | 50.21 | pass |
+| v2 | clkbufkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkbufkapwr_2 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkbufkapwr_4 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkbufkapwr_4 | A=0 | KAPWR | 1956 | 1956 | 0.000277 | 97.82 | pass |
+| v2 | clkbufkapwr_4 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkbufkapwr_4 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkbufkapwr_8 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkbufkapwr_8 | A=0 | KAPWR | 3911 | 3911 | -0.000415 | 195.5 | pass |
+| v2 | clkbufkapwr_8 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkbufkapwr_8 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkbufkapwr_16 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkbufkapwr_16 | A=0 | KAPWR | 7821 | 7821 | 4.9e-05 | 391.1 | pass |
+| v2 | clkbufkapwr_16 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkbufkapwr_16 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | clkinvkapwr_2 | A=1 | KAPWR | 1431 | 1431 | -0.000368 | 71.56 | pass |
 | v3 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
@@ -1028,6 +1406,42 @@ report_power on the combined characterisation library as written, held to the sa
 | v3 | inputiso1n_1 | A=1 SLEEP_B=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | inputiso1n_1 | A=1 SLEEP_B=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | inputiso1n_1 | A=1 SLEEP_B=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkinvkapwr_1 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkinvkapwr_1 | A=1 | KAPWR | 714.9 | 714.9 | -6.12e-05 | 35.75 | pass |
+| v3 | clkinvkapwr_1 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkinvkapwr_1 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkinvkapwr_4 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkinvkapwr_4 | A=1 | KAPWR | 2857 | 2857 | -9.9e-05 | 142.8 | pass |
+| v3 | clkinvkapwr_4 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkinvkapwr_4 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkinvkapwr_8 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkinvkapwr_8 | A=1 | KAPWR | 5713 | 5713 | -0.000642 | 285.7 | pass |
+| v3 | clkinvkapwr_8 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkinvkapwr_8 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkinvkapwr_16 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkinvkapwr_16 | A=1 | KAPWR | 1.143e+04 | 1.143e+04 | 0.00483 | 571.4 | pass |
+| v3 | clkinvkapwr_16 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkinvkapwr_16 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkbufkapwr_1 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkbufkapwr_1 | A=1 | KAPWR | 363.5 | 363.5 | 1.15e-05 | 18.18 | pass |
+| v3 | clkbufkapwr_1 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkbufkapwr_1 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkbufkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkbufkapwr_2 | A=1 | KAPWR | 580.2 | 580.2 | 7.7e-06 | 29.01 | pass |
+| v3 | clkbufkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkbufkapwr_2 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkbufkapwr_4 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkbufkapwr_4 | A=1 | KAPWR | 681.6 | 681.6 | 2.84e-05 | 34.08 | pass |
+| v3 | clkbufkapwr_4 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkbufkapwr_4 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkbufkapwr_8 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkbufkapwr_8 | A=1 | KAPWR | 1358 | 1358 | 0.000282 | 67.89 | pass |
+| v3 | clkbufkapwr_8 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkbufkapwr_8 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkbufkapwr_16 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkbufkapwr_16 | A=1 | KAPWR | 2716 | 2716 | -0.000315 | 135.8 | pass |
+| v3 | clkbufkapwr_16 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkbufkapwr_16 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | clkinvkapwr_2 | A=0 | KAPWR | 101.4 | 101.4 | 1.46e-05 | 5.07 | pass |
 | v4 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
@@ -1104,6 +1518,42 @@ report_power on the combined characterisation library as written, held to the sa
 | v4 | inputiso1n_1 | A=0 SLEEP_B=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | inputiso1n_1 | A=0 SLEEP_B=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | inputiso1n_1 | A=0 SLEEP_B=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkinvkapwr_1 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkinvkapwr_1 | A=0 | KAPWR | 51.84 | 51.84 | 2.73e-06 | 2.592 | pass |
+| v4 | clkinvkapwr_1 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkinvkapwr_1 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkinvkapwr_4 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkinvkapwr_4 | A=0 | KAPWR | 202.8 | 202.8 | 2.91e-05 | 10.14 | pass |
+| v4 | clkinvkapwr_4 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkinvkapwr_4 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkinvkapwr_8 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkinvkapwr_8 | A=0 | KAPWR | 405.6 | 405.6 | -5.37e-05 | 20.28 | pass |
+| v4 | clkinvkapwr_8 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkinvkapwr_8 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkinvkapwr_16 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkinvkapwr_16 | A=0 | KAPWR | 812 | 812 | -8.7e-06 | 40.6 | pass |
+| v4 | clkinvkapwr_16 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkinvkapwr_16 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkbufkapwr_1 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkbufkapwr_1 | A=0 | KAPWR | 363.5 | 363.5 | -6.73e-05 | 18.18 | pass |
+| v4 | clkbufkapwr_1 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkbufkapwr_1 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkbufkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkbufkapwr_2 | A=0 | KAPWR | 1004 | 1004 | -0.000366 | 50.21 | pass |
+| v4 | clkbufkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkbufkapwr_2 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkbufkapwr_4 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkbufkapwr_4 | A=0 | KAPWR | 1956 | 1956 | 0.000277 | 97.82 | pass |
+| v4 | clkbufkapwr_4 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkbufkapwr_4 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkbufkapwr_8 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkbufkapwr_8 | A=0 | KAPWR | 3911 | 3911 | -0.000415 | 195.5 | pass |
+| v4 | clkbufkapwr_8 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkbufkapwr_8 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkbufkapwr_16 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkbufkapwr_16 | A=0 | KAPWR | 7821 | 7821 | 4.9e-05 | 391.1 | pass |
+| v4 | clkbufkapwr_16 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkbufkapwr_16 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | clkinvkapwr_2 | A=1 | KAPWR | 1431 | 1431 | -0.000368 | 71.56 | pass |
 | v5 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
@@ -1180,12 +1630,48 @@ report_power on the combined characterisation library as written, held to the sa
 | v5 | inputiso1n_1 | A=1 SLEEP_B=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | inputiso1n_1 | A=1 SLEEP_B=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | inputiso1n_1 | A=1 SLEEP_B=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkinvkapwr_1 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkinvkapwr_1 | A=1 | KAPWR | 714.9 | 714.9 | -6.12e-05 | 35.75 | pass |
+| v5 | clkinvkapwr_1 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkinvkapwr_1 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkinvkapwr_4 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkinvkapwr_4 | A=1 | KAPWR | 2857 | 2857 | -9.9e-05 | 142.8 | pass |
+| v5 | clkinvkapwr_4 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkinvkapwr_4 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkinvkapwr_8 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkinvkapwr_8 | A=1 | KAPWR | 5713 | 5713 | -0.000642 | 285.7 | pass |
+| v5 | clkinvkapwr_8 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkinvkapwr_8 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkinvkapwr_16 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkinvkapwr_16 | A=1 | KAPWR | 1.143e+04 | 1.143e+04 | 0.00483 | 571.4 | pass |
+| v5 | clkinvkapwr_16 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkinvkapwr_16 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkbufkapwr_1 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkbufkapwr_1 | A=1 | KAPWR | 363.5 | 363.5 | 1.15e-05 | 18.18 | pass |
+| v5 | clkbufkapwr_1 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkbufkapwr_1 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkbufkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkbufkapwr_2 | A=1 | KAPWR | 580.2 | 580.2 | 7.7e-06 | 29.01 | pass |
+| v5 | clkbufkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkbufkapwr_2 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkbufkapwr_4 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkbufkapwr_4 | A=1 | KAPWR | 681.6 | 681.6 | 2.84e-05 | 34.08 | pass |
+| v5 | clkbufkapwr_4 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkbufkapwr_4 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkbufkapwr_8 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkbufkapwr_8 | A=1 | KAPWR | 1358 | 1358 | 0.000282 | 67.89 | pass |
+| v5 | clkbufkapwr_8 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkbufkapwr_8 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkbufkapwr_16 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkbufkapwr_16 | A=1 | KAPWR | 2716 | 2716 | -0.000315 | 135.8 | pass |
+| v5 | clkbufkapwr_16 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkbufkapwr_16 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 
 ## Worst cases
 
-- Instance: v3 isobufsrc_8 (A=1 SLEEP=1) total against the reference: STA 4761 pW, SPICE 4761 pW, error 0.4387 pW against 238 pW.
-- Unmodified library: v3 isobufsrc_8 (A=1 SLEEP=1) unmodified against the reference: STA 4761 pW, SPICE 4761 pW, error 0.4387 pW against 238 pW.
-- View against the reference: v3 isobufsrckapwr_16 (A=1 SLEEP=0) KAPWR against the reference: STA 2716 pW, SPICE 2716 pW, error 0.1407 pW against 135.8 pW.
+- Instance: v1 isobufsrc_2 (A=0 SLEEP=1) total against the reference: STA 107.3 pW, SPICE 107.3 pW, error -4.76e-05 pW against 5.367 pW.
+- Unmodified library: v1 isobufsrc_2 (A=0 SLEEP=1) unmodified against the reference: STA 107.3 pW, SPICE 107.3 pW, error -4.76e-05 pW against 5.367 pW.
+- View against the reference: v1 lsbuf_lh_hl_isowell_tap_2 (A=1) VPWR against the reference: STA 1110 pW, SPICE 1110 pW, error 0.0004959 pW against 55.52 pW.
 - View against the states' booking: v1 lsbuf_lh_hl_isowell_tap_2 (A=1) VPWR against the states' booking: STA 1110 pW, SPICE 1110 pW, error 0.000496 pW against 55.52 pW.
 
 ## Below the instance floor
@@ -1198,11 +1684,27 @@ States whose reference total is under 1 pW, where the instance bound is the floo
 
 report_power on the combined characterisation library, unmodified, against the reference total. It holds the same cell groups as the written libraries, and every proof instance, released or not. OpenSTA counts only leakage groups on primary_power pins, so the share booked to a backup_power pin (KAPWR) is dropped, and a cell with no counted group is given its cell_leakage_power.
 
+| cell | groups report_power counts | report_power | reference | dropped share |
+| --- | --- | ---: | ---: | ---: |
+| lpflow_clkinvkapwr_2 | none, so cell_leakage_power (766.3) in every state | 766.3 | 101.4 to 1431 | 101.4 to 1431 |
+| lpflow_isobufsrckapwr_16 | 4 on VPWR | 184.2 to 1982 | 3803 to 9803 | 2716 to 7821 |
+| lpflow_clkinvkapwr_1 | none, so cell_leakage_power (383.4) in every state | 383.4 | 51.84 to 714.9 | 51.84 to 714.9 |
+| lpflow_clkinvkapwr_4 | none, so cell_leakage_power (1530) in every state | 1530 | 202.8 to 2857 | 202.8 to 2857 |
+| lpflow_clkinvkapwr_8 | none, so cell_leakage_power (3060) in every state | 3060 | 405.6 to 5713 | 405.6 to 5713 |
+| lpflow_clkinvkapwr_16 | none, so cell_leakage_power (6120) in every state | 6120 | 812 to 1.143e+04 | 812 to 1.143e+04 |
+| lpflow_clkbufkapwr_1 | none, so cell_leakage_power (363.5) in every state | 363.5 | 363.5 to 363.5 | 363.5 to 363.5 |
+| lpflow_clkbufkapwr_2 | none, so cell_leakage_power (792.1) in every state | 792.1 | 580.2 to 1004 | 580.2 to 1004 |
+| lpflow_clkbufkapwr_4 | none, so cell_leakage_power (1319) in every state | 1319 | 681.6 to 1956 | 681.6 to 1956 |
+| lpflow_clkbufkapwr_8 | none, so cell_leakage_power (2634) in every state | 2634 | 1358 to 3911 | 1358 to 3911 |
+| lpflow_clkbufkapwr_16 | none, so cell_leakage_power (5268) in every state | 5268 | 2716 to 7821 | 2716 to 7821 |
+
+Each state walked, over every cell:
+
 | vector | instance | state | report_power | reference | reference − report_power | dropped share |
 | --- | --- | --- | ---: | ---: | ---: | ---: |
 | v0 | clkinvkapwr_2 | A=0 | 766.3 | 101.4 | -664.9 | 101.4 |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | 1982 | 1982 | 0.0001467 | 0 |
-| v0 | inputiso1p_1 | A=1 SLEEP=1 | 105.1 | 105.1 | 1.399e-05 | 0 |
+| v0 | inputiso1p_1 | A=1 SLEEP=1 | 105.1 | 105.1 | 1.445e-05 | 0 |
 | v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 184.2 | 8005 | 7821 | 7821 |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 1391 | 1391 | 0.0001863 | 0 |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | 1087 | 1087 | 0.0004071 | 0 |
@@ -1214,15 +1716,24 @@ report_power on the combined characterisation library, unmodified, against the r
 | v0 | lsbuf_lh_isowell_4 | A=0 | 2665 | 2665 | -0.0002677 | 0 |
 | v0 | isobufsrc_1 | A=0 SLEEP=0 | 530.7 | 530.7 | -5.435e-05 | 0 |
 | v0 | isobufsrc_2 | A=0 SLEEP=0 | 1004 | 1004 | -8.039e-06 | 0 |
-| v0 | isobufsrc_8 | A=0 SLEEP=0 | 2366 | 2366 | -6.89e-05 | 0 |
-| v0 | isobufsrc_16 | A=0 SLEEP=0 | 4726 | 4726 | -0.1282 | 0 |
-| v0 | inputiso0n_1 | A=0 SLEEP_B=0 | 486.7 | 486.7 | 1.463e-05 | 0 |
-| v0 | inputiso0p_1 | A=0 SLEEP=0 | 572.7 | 572.7 | 3.891e-05 | 0 |
+| v0 | isobufsrc_8 | A=0 SLEEP=0 | 2366 | 2366 | -9.754e-05 | 0 |
+| v0 | isobufsrc_16 | A=0 SLEEP=0 | 4726 | 4726 | -0.0001767 | 0 |
+| v0 | inputiso0n_1 | A=0 SLEEP_B=0 | 486.7 | 486.7 | 1.464e-05 | 0 |
+| v0 | inputiso0p_1 | A=0 SLEEP=0 | 572.7 | 572.7 | 3.639e-05 | 0 |
 | v0 | inputiso1n_1 | A=0 SLEEP_B=0 | 222.6 | 222.6 | 4.074e-05 | 0 |
+| v0 | clkinvkapwr_1 | A=0 | 383.4 | 51.84 | -331.5 | 51.84 |
+| v0 | clkinvkapwr_4 | A=0 | 1530 | 202.8 | -1327 | 202.8 |
+| v0 | clkinvkapwr_8 | A=0 | 3060 | 405.6 | -2654 | 405.6 |
+| v0 | clkinvkapwr_16 | A=0 | 6120 | 812 | -5308 | 812 |
+| v0 | clkbufkapwr_1 | A=0 | 363.5 | 363.5 | 0.0002343 | 363.5 |
+| v0 | clkbufkapwr_2 | A=0 | 792.1 | 1004 | 212 | 1004 |
+| v0 | clkbufkapwr_4 | A=0 | 1319 | 1956 | 637.4 | 1956 |
+| v0 | clkbufkapwr_8 | A=0 | 2634 | 3911 | 1276 | 3911 |
+| v0 | clkbufkapwr_16 | A=0 | 5268 | 7821 | 2553 | 7821 |
 | v1 | clkinvkapwr_2 | A=1 | 766.3 | 1431 | 664.9 | 1431 |
-| v1 | isobufsrc_4 | A=0 SLEEP=1 | 184.2 | 184.2 | -0.01223 | 0 |
+| v1 | isobufsrc_4 | A=0 SLEEP=1 | 184.2 | 184.2 | 1.728e-05 | 0 |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | 170.7 | 170.7 | 1.687e-05 | 0 |
-| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 1588 | 9409 | 7821 | 7821 |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 1588 | 9410 | 7821 | 7821 |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 543.8 | 543.8 | -4.453e-05 | 0 |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | 1514 | 1514 | 0.0002727 | 0 |
 | v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 1514 | 1514 | 0.0002727 | 0 |
@@ -1231,16 +1742,25 @@ report_power on the combined characterisation library, unmodified, against the r
 | v1 | lsbuf_lh_isowell_tap_2 | A=1 | 1589 | 1589 | -0.0004392 | 0 |
 | v1 | lsbuf_lh_isowell_tap_4 | A=1 | 1741 | 1741 | -0.0002038 | 0 |
 | v1 | lsbuf_lh_isowell_4 | A=1 | 1741 | 1741 | -0.0002038 | 0 |
-| v1 | isobufsrc_1 | A=0 SLEEP=1 | 79.75 | 79.75 | 4.309e-06 | 0 |
-| v1 | isobufsrc_2 | A=0 SLEEP=1 | 107.3 | 107.3 | 4.41e-05 | 0 |
-| v1 | isobufsrc_8 | A=0 SLEEP=1 | 360.1 | 360.1 | -0.006005 | 0 |
-| v1 | isobufsrc_16 | A=0 SLEEP=1 | 715.6 | 715.6 | -0.003161 | 0 |
+| v1 | isobufsrc_1 | A=0 SLEEP=1 | 79.75 | 79.75 | 1.229e-06 | 0 |
+| v1 | isobufsrc_2 | A=0 SLEEP=1 | 107.3 | 107.3 | 4.76e-05 | 0 |
+| v1 | isobufsrc_8 | A=0 SLEEP=1 | 360.1 | 360.1 | 1.583e-05 | 0 |
+| v1 | isobufsrc_16 | A=0 SLEEP=1 | 715.6 | 715.6 | -4.983e-05 | 0 |
 | v1 | inputiso0n_1 | A=0 SLEEP_B=1 | 531.7 | 531.7 | -4.067e-05 | 0 |
-| v1 | inputiso0p_1 | A=0 SLEEP=1 | 578.5 | 578.5 | 1.104e-05 | 0 |
+| v1 | inputiso0p_1 | A=0 SLEEP=1 | 578.5 | 578.5 | 1.102e-05 | 0 |
 | v1 | inputiso1n_1 | A=0 SLEEP_B=1 | 673.3 | 673.3 | 2.777e-05 | 0 |
+| v1 | clkinvkapwr_1 | A=1 | 383.4 | 714.9 | 331.5 | 714.9 |
+| v1 | clkinvkapwr_4 | A=1 | 1530 | 2857 | 1327 | 2857 |
+| v1 | clkinvkapwr_8 | A=1 | 3060 | 5713 | 2654 | 5713 |
+| v1 | clkinvkapwr_16 | A=1 | 6120 | 1.143e+04 | 5308 | 1.143e+04 |
+| v1 | clkbufkapwr_1 | A=1 | 363.5 | 363.5 | -0.0001225 | 363.5 |
+| v1 | clkbufkapwr_2 | A=1 | 792.1 | 580.2 | -212 | 580.2 |
+| v1 | clkbufkapwr_4 | A=1 | 1319 | 681.6 | -637.4 | 681.6 |
+| v1 | clkbufkapwr_8 | A=1 | 2634 | 1358 | -1276 | 1358 |
+| v1 | clkbufkapwr_16 | A=1 | 5268 | 2716 | -2553 | 2716 |
 | v2 | clkinvkapwr_2 | A=0 | 766.3 | 101.4 | -664.9 | 101.4 |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | 1087 | 1087 | -0.000377 | 0 |
-| v2 | inputiso1p_1 | A=0 SLEEP=1 | 148.6 | 148.6 | 4.044e-05 | 0 |
+| v2 | inputiso1p_1 | A=0 SLEEP=1 | 148.6 | 148.6 | 4.057e-05 | 0 |
 | v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 1982 | 9803 | 7821 | 7821 |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1636 | 1636 | 0.0005555 | 0 |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | 1087 | 1087 | 0.0004071 | 0 |
@@ -1254,11 +1774,20 @@ report_power on the combined characterisation library, unmodified, against the r
 | v2 | isobufsrc_2 | A=1 SLEEP=0 | 397 | 397 | 8.75e-06 | 0 |
 | v2 | isobufsrc_8 | A=1 SLEEP=0 | 2168 | 2168 | 0.000507 | 0 |
 | v2 | isobufsrc_16 | A=1 SLEEP=0 | 4336 | 4336 | 0.000124 | 0 |
-| v2 | inputiso0n_1 | A=1 SLEEP_B=0 | 522 | 522 | 2.32e-05 | 0 |
+| v2 | inputiso0n_1 | A=1 SLEEP_B=0 | 522 | 522 | 2.315e-05 | 0 |
 | v2 | inputiso0p_1 | A=1 SLEEP=0 | 312.7 | 312.7 | 4.07e-05 | 0 |
-| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 157 | 157 | 3.868e-05 | 0 |
+| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 157 | 157 | 3.832e-05 | 0 |
+| v2 | clkinvkapwr_1 | A=0 | 383.4 | 51.84 | -331.5 | 51.84 |
+| v2 | clkinvkapwr_4 | A=0 | 1530 | 202.8 | -1327 | 202.8 |
+| v2 | clkinvkapwr_8 | A=0 | 3060 | 405.6 | -2654 | 405.6 |
+| v2 | clkinvkapwr_16 | A=0 | 6120 | 812 | -5308 | 812 |
+| v2 | clkbufkapwr_1 | A=0 | 363.5 | 363.5 | 0.0002343 | 363.5 |
+| v2 | clkbufkapwr_2 | A=0 | 792.1 | 1004 | 212 | 1004 |
+| v2 | clkbufkapwr_4 | A=0 | 1319 | 1956 | 637.4 | 1956 |
+| v2 | clkbufkapwr_8 | A=0 | 2634 | 3911 | 1276 | 3911 |
+| v2 | clkbufkapwr_16 | A=0 | 5268 | 7821 | 2553 | 7821 |
 | v3 | clkinvkapwr_2 | A=1 | 766.3 | 1431 | 664.9 | 1431 |
-| v3 | isobufsrc_4 | A=1 SLEEP=1 | 1588 | 1588 | 0.0001225 | 0 |
+| v3 | isobufsrc_4 | A=1 SLEEP=1 | 1588 | 1588 | 0.0001203 | 0 |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | 580.5 | 580.5 | -5.68e-05 | 0 |
 | v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | 1087 | 3803 | 2716 | 2716 |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 480.9 | 480.9 | -3.365e-05 | 0 |
@@ -1269,17 +1798,26 @@ report_power on the combined characterisation library, unmodified, against the r
 | v3 | lsbuf_lh_isowell_tap_2 | A=1 | 1589 | 1589 | -0.0004392 | 0 |
 | v3 | lsbuf_lh_isowell_tap_4 | A=1 | 1741 | 1741 | -0.0002038 | 0 |
 | v3 | lsbuf_lh_isowell_4 | A=1 | 1741 | 1741 | -0.0002038 | 0 |
-| v3 | isobufsrc_1 | A=1 SLEEP=1 | 371.6 | 371.6 | -4.07e-05 | 0 |
-| v3 | isobufsrc_2 | A=1 SLEEP=1 | 650.4 | 650.4 | 5.806e-05 | 0 |
-| v3 | isobufsrc_8 | A=1 SLEEP=1 | 4761 | 4761 | -0.4387 | 0 |
-| v3 | isobufsrc_16 | A=1 SLEEP=1 | 9522 | 9522 | -0.2206 | 0 |
+| v3 | isobufsrc_1 | A=1 SLEEP=1 | 371.6 | 371.6 | -4.032e-05 | 0 |
+| v3 | isobufsrc_2 | A=1 SLEEP=1 | 650.4 | 650.4 | 5.707e-05 | 0 |
+| v3 | isobufsrc_8 | A=1 SLEEP=1 | 4761 | 4761 | -2.019e-05 | 0 |
+| v3 | isobufsrc_16 | A=1 SLEEP=1 | 9522 | 9522 | -4.04e-05 | 0 |
 | v3 | inputiso0n_1 | A=1 SLEEP_B=1 | 260.9 | 260.9 | 2.639e-05 | 0 |
 | v3 | inputiso0p_1 | A=1 SLEEP=1 | 623.7 | 623.7 | 4.222e-05 | 0 |
-| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 241.8 | 241.8 | 4.006e-05 | 0 |
+| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 241.8 | 241.8 | 4.017e-05 | 0 |
+| v3 | clkinvkapwr_1 | A=1 | 383.4 | 714.9 | 331.5 | 714.9 |
+| v3 | clkinvkapwr_4 | A=1 | 1530 | 2857 | 1327 | 2857 |
+| v3 | clkinvkapwr_8 | A=1 | 3060 | 5713 | 2654 | 5713 |
+| v3 | clkinvkapwr_16 | A=1 | 6120 | 1.143e+04 | 5308 | 1.143e+04 |
+| v3 | clkbufkapwr_1 | A=1 | 363.5 | 363.5 | -0.0001225 | 363.5 |
+| v3 | clkbufkapwr_2 | A=1 | 792.1 | 580.2 | -212 | 580.2 |
+| v3 | clkbufkapwr_4 | A=1 | 1319 | 681.6 | -637.4 | 681.6 |
+| v3 | clkbufkapwr_8 | A=1 | 2634 | 1358 | -1276 | 1358 |
+| v3 | clkbufkapwr_16 | A=1 | 5268 | 2716 | -2553 | 2716 |
 | v4 | clkinvkapwr_2 | A=0 | 766.3 | 101.4 | -664.9 | 101.4 |
-| v4 | isobufsrc_4 | A=0 SLEEP=1 | 184.2 | 184.2 | -0.01223 | 0 |
-| v4 | inputiso1p_1 | A=0 SLEEP=1 | 148.6 | 148.6 | 4.044e-05 | 0 |
-| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 1588 | 9409 | 7821 | 7821 |
+| v4 | isobufsrc_4 | A=0 SLEEP=1 | 184.2 | 184.2 | 1.728e-05 | 0 |
+| v4 | inputiso1p_1 | A=0 SLEEP=1 | 148.6 | 148.6 | 4.057e-05 | 0 |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 1588 | 9410 | 7821 | 7821 |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1247 | 1247 | -0.000429 | 0 |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | 1087 | 1087 | 0.0004071 | 0 |
 | v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 1087 | 1087 | 0.0004071 | 0 |
@@ -1288,13 +1826,22 @@ report_power on the combined characterisation library, unmodified, against the r
 | v4 | lsbuf_lh_isowell_tap_2 | A=0 | 1713 | 1713 | -0.000172 | 0 |
 | v4 | lsbuf_lh_isowell_tap_4 | A=0 | 2665 | 2665 | -0.0002677 | 0 |
 | v4 | lsbuf_lh_isowell_4 | A=0 | 2665 | 2665 | -0.0002677 | 0 |
-| v4 | isobufsrc_1 | A=0 SLEEP=1 | 79.75 | 79.75 | 4.309e-06 | 0 |
-| v4 | isobufsrc_2 | A=0 SLEEP=1 | 107.3 | 107.3 | 4.41e-05 | 0 |
-| v4 | isobufsrc_8 | A=0 SLEEP=1 | 360.1 | 360.1 | -0.006005 | 0 |
-| v4 | isobufsrc_16 | A=0 SLEEP=1 | 715.6 | 715.6 | -0.003161 | 0 |
+| v4 | isobufsrc_1 | A=0 SLEEP=1 | 79.75 | 79.75 | 1.229e-06 | 0 |
+| v4 | isobufsrc_2 | A=0 SLEEP=1 | 107.3 | 107.3 | 4.76e-05 | 0 |
+| v4 | isobufsrc_8 | A=0 SLEEP=1 | 360.1 | 360.1 | 1.583e-05 | 0 |
+| v4 | isobufsrc_16 | A=0 SLEEP=1 | 715.6 | 715.6 | -4.983e-05 | 0 |
 | v4 | inputiso0n_1 | A=0 SLEEP_B=1 | 531.7 | 531.7 | -4.067e-05 | 0 |
-| v4 | inputiso0p_1 | A=0 SLEEP=1 | 578.5 | 578.5 | 1.104e-05 | 0 |
+| v4 | inputiso0p_1 | A=0 SLEEP=1 | 578.5 | 578.5 | 1.102e-05 | 0 |
 | v4 | inputiso1n_1 | A=0 SLEEP_B=1 | 673.3 | 673.3 | 2.777e-05 | 0 |
+| v4 | clkinvkapwr_1 | A=0 | 383.4 | 51.84 | -331.5 | 51.84 |
+| v4 | clkinvkapwr_4 | A=0 | 1530 | 202.8 | -1327 | 202.8 |
+| v4 | clkinvkapwr_8 | A=0 | 3060 | 405.6 | -2654 | 405.6 |
+| v4 | clkinvkapwr_16 | A=0 | 6120 | 812 | -5308 | 812 |
+| v4 | clkbufkapwr_1 | A=0 | 363.5 | 363.5 | 0.0002343 | 363.5 |
+| v4 | clkbufkapwr_2 | A=0 | 792.1 | 1004 | 212 | 1004 |
+| v4 | clkbufkapwr_4 | A=0 | 1319 | 1956 | 637.4 | 1956 |
+| v4 | clkbufkapwr_8 | A=0 | 2634 | 3911 | 1276 | 3911 |
+| v4 | clkbufkapwr_16 | A=0 | 5268 | 7821 | 2553 | 7821 |
 | v5 | clkinvkapwr_2 | A=1 | 766.3 | 1431 | 664.9 | 1431 |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | 1087 | 1087 | -0.000377 | 0 |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | 170.7 | 170.7 | 1.687e-05 | 0 |
@@ -1311,6 +1858,15 @@ report_power on the combined characterisation library, unmodified, against the r
 | v5 | isobufsrc_2 | A=1 SLEEP=0 | 397 | 397 | 8.75e-06 | 0 |
 | v5 | isobufsrc_8 | A=1 SLEEP=0 | 2168 | 2168 | 0.000507 | 0 |
 | v5 | isobufsrc_16 | A=1 SLEEP=0 | 4336 | 4336 | 0.000124 | 0 |
-| v5 | inputiso0n_1 | A=1 SLEEP_B=0 | 522 | 522 | 2.32e-05 | 0 |
+| v5 | inputiso0n_1 | A=1 SLEEP_B=0 | 522 | 522 | 2.315e-05 | 0 |
 | v5 | inputiso0p_1 | A=1 SLEEP=0 | 312.7 | 312.7 | 4.07e-05 | 0 |
-| v5 | inputiso1n_1 | A=1 SLEEP_B=0 | 157 | 157 | 3.868e-05 | 0 |
+| v5 | inputiso1n_1 | A=1 SLEEP_B=0 | 157 | 157 | 3.832e-05 | 0 |
+| v5 | clkinvkapwr_1 | A=1 | 383.4 | 714.9 | 331.5 | 714.9 |
+| v5 | clkinvkapwr_4 | A=1 | 1530 | 2857 | 1327 | 2857 |
+| v5 | clkinvkapwr_8 | A=1 | 3060 | 5713 | 2654 | 5713 |
+| v5 | clkinvkapwr_16 | A=1 | 6120 | 1.143e+04 | 5308 | 1.143e+04 |
+| v5 | clkbufkapwr_1 | A=1 | 363.5 | 363.5 | -0.0001225 | 363.5 |
+| v5 | clkbufkapwr_2 | A=1 | 792.1 | 580.2 | -212 | 580.2 |
+| v5 | clkbufkapwr_4 | A=1 | 1319 | 681.6 | -637.4 | 681.6 |
+| v5 | clkbufkapwr_8 | A=1 | 2634 | 1358 | -1276 | 1358 |
+| v5 | clkbufkapwr_16 | A=1 | 5268 | 2716 | -2553 | 2716 |

@@ -1,8 +1,8 @@
 # Proof at ss_150C_1v60, model extrapolation
 
-Run: `utdrip proof, 2026-12-20 19:44 UTC`
+Run: `utdrip proof, 2026-12-20 21:41 UTC`
 
-OpenSTA reads the characterisation library and one rail view per supply pin, applies each vector of proof/hot_vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/hot_cells.v. The reference is a separate ngspice session for each cell of each vector, built by the proof from the same netlist and build/extracted, with node 0 at ground and one source per pin. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views must meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
+OpenSTA reads the characterisation library and one rail view per supply pin, applies each vector of proof/hot_vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/hot_cells.v. The reference is a separate ngspice session for each cell of each vector, built by the proof from the same netlist and build/extracted, with node 0 at ground and one source per pin. A combinational cell is read at its plain operating point, a stored level after a held release. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views must meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
 
 | library | file |
 | --- | --- |
@@ -28,7 +28,7 @@ OpenSTA reads the characterisation library and one rail view per supply pin, app
 | gmin | 1e-18 |
 
 36 of 36 sessions converged and held every output at its level.
-The largest difference between the device bulk currents and I(VPB) was -6.93e-21 A (I(VPB) 1.956e-10 A), and between the supply side and the ground side -4.45e-06 pW (ground side 662.1 pW).
+The largest difference between the device bulk currents and I(VPB) was -6.93e-21 A (I(VPB) 1.956e-10 A), and between the supply side and the ground side -5.73e-06 pW (ground side 662.1 pW).
 
 ## Instances
 
@@ -36,32 +36,32 @@ The largest difference between the device bulk currents and I(VPB) was -6.93e-21
 | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
 | v0 | clkinvkapwr_2 | A=0 | 48.34 | 48.34 | 1.75e-06 | 2.417 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | 299.2 | 299.2 | -4.094e-05 | 14.96 | pass |
-| v0 | inputiso1p_1 | A=1 SLEEP=1 | 191.2 | 191.2 | 1.115e-05 | 9.562 | pass |
-| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 1102 | 1102 | -0.0001428 | 55.08 | pass |
+| v0 | inputiso1p_1 | A=1 SLEEP=1 | 191.2 | 191.2 | 1.112e-05 | 9.562 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 1102 | 1102 | -0.0001442 | 55.08 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 540.7 | 540.7 | 1.772e-05 | 27.03 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | 692.2 | 692.2 | 3.398e-05 | 34.61 | pass |
 | v1 | clkinvkapwr_2 | A=1 | 230.9 | 230.9 | 1.347e-05 | 11.54 | pass |
-| v1 | isobufsrc_4 | A=0 SLEEP=1 | 278 | 278 | -6.565e-05 | 13.9 | pass |
+| v1 | isobufsrc_4 | A=0 SLEEP=1 | 278 | 278 | -6.948e-05 | 13.9 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | 191.5 | 191.5 | 3.66e-06 | 9.576 | pass |
-| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 1486 | 1486 | -4.287e-06 | 74.29 | pass |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 1486 | 1486 | 1.321e-07 | 74.29 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 488.7 | 488.7 | -3.31e-06 | 24.44 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | 776.1 | 776.1 | -3.444e-05 | 38.81 | pass |
 | v2 | clkinvkapwr_2 | A=0 | 48.34 | 48.34 | 1.75e-06 | 2.417 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | 662.8 | 662.8 | -4.542e-05 | 33.14 | pass |
-| v2 | inputiso1p_1 | A=0 SLEEP=1 | 222 | 222 | -1.153e-05 | 11.1 | pass |
+| v2 | inputiso1p_1 | A=0 SLEEP=1 | 222 | 222 | -1.167e-05 | 11.1 | pass |
 | v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 1123 | 1123 | -0.0001274 | 56.15 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 541.2 | 541.2 | -1.743e-05 | 27.06 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | 692.2 | 692.2 | 3.398e-05 | 34.61 | pass |
 | v3 | clkinvkapwr_2 | A=1 | 230.9 | 230.9 | 1.347e-05 | 11.54 | pass |
-| v3 | isobufsrc_4 | A=1 SLEEP=1 | 662.1 | 662.1 | -4.949e-06 | 33.1 | pass |
+| v3 | isobufsrc_4 | A=1 SLEEP=1 | 662.1 | 662.1 | -5.359e-06 | 33.1 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | 198.3 | 198.3 | 4.425e-06 | 9.913 | pass |
 | v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | 1231 | 1231 | 1.641e-06 | 61.56 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 488.6 | 488.6 | -6.811e-05 | 24.43 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | 776.1 | 776.1 | -3.444e-05 | 38.81 | pass |
 | v4 | clkinvkapwr_2 | A=0 | 48.34 | 48.34 | 1.75e-06 | 2.417 | pass |
-| v4 | isobufsrc_4 | A=0 SLEEP=1 | 278 | 278 | -6.565e-05 | 13.9 | pass |
-| v4 | inputiso1p_1 | A=0 SLEEP=1 | 222 | 222 | -1.153e-05 | 11.1 | pass |
-| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 1486 | 1486 | -4.287e-06 | 74.29 | pass |
+| v4 | isobufsrc_4 | A=0 SLEEP=1 | 278 | 278 | -6.948e-05 | 13.9 | pass |
+| v4 | inputiso1p_1 | A=0 SLEEP=1 | 222 | 222 | -1.167e-05 | 11.1 | pass |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 1486 | 1486 | 1.321e-07 | 74.29 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 549.6 | 549.6 | 5.326e-06 | 27.48 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | 692.2 | 692.2 | 3.398e-05 | 34.61 | pass |
 | v5 | clkinvkapwr_2 | A=1 | 230.9 | 230.9 | 1.347e-05 | 11.54 | pass |
@@ -78,23 +78,23 @@ report_power on the combined characterisation library as written, held to the sa
 | vector | instance | state | report_power | reference | error | allowed | verdict |
 | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | 299.2 | 299.2 | -4.094e-05 | 14.96 | pass |
-| v0 | inputiso1p_1 | A=1 SLEEP=1 | 191.2 | 191.2 | 1.115e-05 | 9.562 | pass |
+| v0 | inputiso1p_1 | A=1 SLEEP=1 | 191.2 | 191.2 | 1.112e-05 | 9.562 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 540.7 | 540.7 | 1.772e-05 | 27.03 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | 692.2 | 692.2 | 3.448e-05 | 34.61 | pass |
-| v1 | isobufsrc_4 | A=0 SLEEP=1 | 278 | 278 | -6.565e-05 | 13.9 | pass |
+| v1 | isobufsrc_4 | A=0 SLEEP=1 | 278 | 278 | -6.948e-05 | 13.9 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | 191.5 | 191.5 | 3.66e-06 | 9.576 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 488.7 | 488.7 | -3.31e-06 | 24.44 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | 776.1 | 776.1 | -6.144e-05 | 38.81 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | 662.8 | 662.8 | -4.542e-05 | 33.14 | pass |
-| v2 | inputiso1p_1 | A=0 SLEEP=1 | 222 | 222 | -1.153e-05 | 11.1 | pass |
+| v2 | inputiso1p_1 | A=0 SLEEP=1 | 222 | 222 | -1.167e-05 | 11.1 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 541.2 | 541.2 | -1.743e-05 | 27.06 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | 692.2 | 692.2 | 3.448e-05 | 34.61 | pass |
-| v3 | isobufsrc_4 | A=1 SLEEP=1 | 662.1 | 662.1 | -4.949e-06 | 33.1 | pass |
+| v3 | isobufsrc_4 | A=1 SLEEP=1 | 662.1 | 662.1 | -5.359e-06 | 33.1 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | 198.3 | 198.3 | 4.425e-06 | 9.913 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 488.6 | 488.6 | -6.811e-05 | 24.43 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | 776.1 | 776.1 | -6.144e-05 | 38.81 | pass |
-| v4 | isobufsrc_4 | A=0 SLEEP=1 | 278 | 278 | -6.565e-05 | 13.9 | pass |
-| v4 | inputiso1p_1 | A=0 SLEEP=1 | 222 | 222 | -1.153e-05 | 11.1 | pass |
+| v4 | isobufsrc_4 | A=0 SLEEP=1 | 278 | 278 | -6.948e-05 | 13.9 | pass |
+| v4 | inputiso1p_1 | A=0 SLEEP=1 | 222 | 222 | -1.167e-05 | 11.1 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 549.6 | 549.6 | 5.326e-06 | 27.48 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | 692.2 | 692.2 | 3.448e-05 | 34.61 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | 662.8 | 662.8 | -4.542e-05 | 33.14 | pass |
@@ -115,7 +115,7 @@ report_power on the combined characterisation library as written, held to the sa
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | VPWR | 191.2 | 191.2 | 1.118e-05 | 9.562 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | VPWR | 278 | 278 | -6.404e-05 | 13.9 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | VPWR | 278 | 278 | -6.409e-05 | 13.9 | pass |
 | v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | KAPWR | 823.7 | 823.7 | -7.936e-05 | 41.18 | pass |
 | v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | VPWR | 540.7 | 540.7 | 1.793e-05 | 27.03 | pass |
@@ -127,13 +127,13 @@ report_power on the combined characterisation library as written, held to the sa
 | v1 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | clkinvkapwr_2 | A=1 | KAPWR | 230.9 | 230.9 | 1.347e-05 | 11.54 | pass |
 | v1 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 278 | 278 | -6.404e-05 | 13.9 | pass |
+| v1 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 278 | 278 | -6.398e-05 | 13.9 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | VPWR | 191.5 | 191.5 | 3.66e-06 | 9.576 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 662.1 | 662.1 | -4.995e-07 | 33.1 | pass |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 662.1 | 662.1 | -4.145e-07 | 33.1 | pass |
 | v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 823.7 | 823.7 | 8.469e-08 | 41.18 | pass |
 | v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | VPWR | 488.7 | 488.7 | -3.584e-06 | 24.44 | pass |
@@ -148,7 +148,7 @@ report_power on the combined characterisation library as written, held to the sa
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 662.8 | 662.8 | -4.542e-05 | 33.14 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 222 | 222 | -1.172e-05 | 11.1 | pass |
+| v2 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 222 | 222 | -1.165e-05 | 11.1 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | VPWR | 299.2 | 299.2 | -4.094e-05 | 14.96 | pass |
@@ -163,7 +163,7 @@ report_power on the combined characterisation library as written, held to the sa
 | v3 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | clkinvkapwr_2 | A=1 | KAPWR | 230.9 | 230.9 | 1.347e-05 | 11.54 | pass |
 | v3 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v3 | isobufsrc_4 | A=1 SLEEP=1 | VPWR | 662.1 | 662.1 | -4.973e-07 | 33.1 | pass |
+| v3 | isobufsrc_4 | A=1 SLEEP=1 | VPWR | 662.1 | 662.1 | 3.713e-07 | 33.1 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | VPWR | 198.3 | 198.3 | 4.424e-06 | 9.913 | pass |
@@ -181,13 +181,13 @@ report_power on the combined characterisation library as written, held to the sa
 | v4 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | clkinvkapwr_2 | A=0 | KAPWR | 48.34 | 48.34 | 1.75e-06 | 2.417 | pass |
 | v4 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 278 | 278 | -6.404e-05 | 13.9 | pass |
+| v4 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 278 | 278 | -6.398e-05 | 13.9 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 222 | 222 | -1.172e-05 | 11.1 | pass |
+| v4 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 222 | 222 | -1.165e-05 | 11.1 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 662.1 | 662.1 | -4.995e-07 | 33.1 | pass |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 662.1 | 662.1 | -4.145e-07 | 33.1 | pass |
 | v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 823.7 | 823.7 | 8.469e-08 | 41.18 | pass |
 | v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | VPWR | 549.6 | 549.6 | 5.45e-06 | 27.48 | pass |
@@ -330,8 +330,8 @@ report_power on the combined characterisation library as written, held to the sa
 
 ## Worst cases
 
-- Instance: v1 isobufsrc_4 (A=0 SLEEP=1) total against the reference: STA 278 pW, SPICE 278 pW, error -6.565e-05 pW against 13.9 pW.
-- Unmodified library: v1 isobufsrc_4 (A=0 SLEEP=1) unmodified against the reference: STA 278 pW, SPICE 278 pW, error -6.565e-05 pW against 13.9 pW.
+- Instance: v1 isobufsrc_4 (A=0 SLEEP=1) total against the reference: STA 278 pW, SPICE 278 pW, error -6.948e-05 pW against 13.9 pW.
+- Unmodified library: v1 isobufsrc_4 (A=0 SLEEP=1) unmodified against the reference: STA 278 pW, SPICE 278 pW, error -6.948e-05 pW against 13.9 pW.
 - View against the reference: v1 lsbuf_lh_isowell_tap_1 (A=1) LOWLVPWR against the reference: STA 141.6 pW, SPICE 141.6 pW, error -4.466e-05 pW against 7.078 pW.
 - View against the states' booking: v1 lsbuf_lh_isowell_tap_1 (A=1) LOWLVPWR against the states' booking: STA 141.6 pW, SPICE 141.6 pW, error -4.47e-05 pW against 7.078 pW.
 
@@ -345,35 +345,42 @@ States whose reference total is under 1 pW, where the instance bound is the floo
 
 report_power on the combined characterisation library, unmodified, against the reference total. It holds the same cell groups as the written libraries, and every proof instance, released or not. OpenSTA counts only leakage groups on primary_power pins, so the share booked to a backup_power pin (KAPWR) is dropped, and a cell with no counted group is given its cell_leakage_power.
 
+| cell | groups report_power counts | report_power | reference | dropped share |
+| --- | --- | ---: | ---: | ---: |
+| lpflow_clkinvkapwr_2 | none, so cell_leakage_power (139.6) in every state | 139.6 | 48.34 to 230.9 | 48.34 to 230.9 |
+| lpflow_isobufsrckapwr_16 | 4 on VPWR | 278 to 662.8 | 1102 to 1486 | 568.5 to 823.7 |
+
+Each state walked, over every cell:
+
 | vector | instance | state | report_power | reference | reference − report_power | dropped share |
 | --- | --- | --- | ---: | ---: | ---: | ---: |
 | v0 | clkinvkapwr_2 | A=0 | 139.6 | 48.34 | -91.28 | 48.34 |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | 299.2 | 299.2 | 4.094e-05 | 0 |
-| v0 | inputiso1p_1 | A=1 SLEEP=1 | 191.2 | 191.2 | -1.115e-05 | 0 |
+| v0 | inputiso1p_1 | A=1 SLEEP=1 | 191.2 | 191.2 | -1.112e-05 | 0 |
 | v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 278 | 1102 | 823.7 | 823.7 |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 540.7 | 540.7 | -1.772e-05 | 0 |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | 692.2 | 692.2 | -3.448e-05 | 0 |
 | v1 | clkinvkapwr_2 | A=1 | 139.6 | 230.9 | 91.28 | 230.9 |
-| v1 | isobufsrc_4 | A=0 SLEEP=1 | 278 | 278 | 6.565e-05 | 0 |
+| v1 | isobufsrc_4 | A=0 SLEEP=1 | 278 | 278 | 6.948e-05 | 0 |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | 191.5 | 191.5 | -3.66e-06 | 0 |
 | v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 662.1 | 1486 | 823.7 | 823.7 |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 488.7 | 488.7 | 3.31e-06 | 0 |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | 776.1 | 776.1 | 6.144e-05 | 0 |
 | v2 | clkinvkapwr_2 | A=0 | 139.6 | 48.34 | -91.28 | 48.34 |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | 662.8 | 662.8 | 4.542e-05 | 0 |
-| v2 | inputiso1p_1 | A=0 SLEEP=1 | 222 | 222 | 1.153e-05 | 0 |
+| v2 | inputiso1p_1 | A=0 SLEEP=1 | 222 | 222 | 1.167e-05 | 0 |
 | v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 299.2 | 1123 | 823.7 | 823.7 |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 541.2 | 541.2 | 1.743e-05 | 0 |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | 692.2 | 692.2 | -3.448e-05 | 0 |
 | v3 | clkinvkapwr_2 | A=1 | 139.6 | 230.9 | 91.28 | 230.9 |
-| v3 | isobufsrc_4 | A=1 SLEEP=1 | 662.1 | 662.1 | 4.949e-06 | 0 |
+| v3 | isobufsrc_4 | A=1 SLEEP=1 | 662.1 | 662.1 | 5.359e-06 | 0 |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | 198.3 | 198.3 | -4.425e-06 | 0 |
 | v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | 662.8 | 1231 | 568.5 | 568.5 |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 488.6 | 488.6 | 6.811e-05 | 0 |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | 776.1 | 776.1 | 6.144e-05 | 0 |
 | v4 | clkinvkapwr_2 | A=0 | 139.6 | 48.34 | -91.28 | 48.34 |
-| v4 | isobufsrc_4 | A=0 SLEEP=1 | 278 | 278 | 6.565e-05 | 0 |
-| v4 | inputiso1p_1 | A=0 SLEEP=1 | 222 | 222 | 1.153e-05 | 0 |
+| v4 | isobufsrc_4 | A=0 SLEEP=1 | 278 | 278 | 6.948e-05 | 0 |
+| v4 | inputiso1p_1 | A=0 SLEEP=1 | 222 | 222 | 1.167e-05 | 0 |
 | v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 662.1 | 1486 | 823.7 | 823.7 |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 549.6 | 549.6 | -5.326e-06 | 0 |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | 692.2 | 692.2 | -3.448e-05 | 0 |

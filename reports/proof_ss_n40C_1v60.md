@@ -1,8 +1,8 @@
 # Proof at ss_n40C_1v60
 
-Run: `utdrip proof, 2026-12-20 19:44 UTC`
+Run: `utdrip proof, 2026-12-20 21:41 UTC`
 
-OpenSTA reads the characterisation library and one rail view per supply pin, applies each vector of proof/vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/lpflow_cells.v. The reference is a separate ngspice session for each cell of each vector, built by the proof from the same netlist and build/extracted, with node 0 at ground and one source per pin. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views must meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
+OpenSTA reads the characterisation library and one rail view per supply pin, applies each vector of proof/vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/lpflow_cells.v. The reference is a separate ngspice session for each cell of each vector, built by the proof from the same netlist and build/extracted, with node 0 at ground and one source per pin. A combinational cell is read at its plain operating point, a stored level after a held release. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views must meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
 
 | library | file |
 | --- | --- |
@@ -35,17 +35,17 @@ The proof leaves out the instances of the cells that this corner leaves out, wit
 | kcl_floor_A | 5e-16 |
 | gmin | 1e-18 |
 
-102 of 102 sessions converged and held every output at its level.
-The largest difference between the device bulk currents and I(VPB) was 2.99e-21 A (I(VPB) 9.71e-15 A), and between the supply side and the ground side 0.000681 pW (ground side 8.207 pW).
+156 of 156 sessions converged and held every output at its level.
+The largest difference between the device bulk currents and I(VPB) was 3e-21 A (I(VPB) 9.728e-15 A), and between the supply side and the ground side 3.8e-05 pW (ground side 0.01589 pW).
 
 ## Instances
 
 | vector | instance | state | STA, sum of views | reference | error | allowed | verdict |
 | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
-| v0 | clkinvkapwr_2 | A=0 | 5.722e-06 | 5.722e-06 | -1.286e-13 | 1 | pass |
+| v0 | clkinvkapwr_2 | A=0 | 5.722e-06 | 5.722e-06 | -1.325e-13 | 1 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | 1.642 | 1.642 | -4.266e-07 | 1 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | 0.9497 | 0.9497 | -4.46e-08 | 1 | pass |
-| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 8.208 | 8.208 | -1.74e-06 | 1 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 8.208 | 8.208 | -8.026e-06 | 1 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 1.478 | 1.478 | -5.117e-07 | 1 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | 0.9706 | 0.9706 | -1.135e-07 | 1 | pass |
 | v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 0.9706 | 0.9706 | -1.135e-07 | 1 | pass |
@@ -56,13 +56,22 @@ The largest difference between the device bulk currents and I(VPB) was 2.99e-21 
 | v0 | lsbuf_lh_isowell_4 | A=0 | 2.127 | 2.127 | -2.956e-07 | 1 | pass |
 | v0 | isobufsrc_1 | A=0 SLEEP=0 | 0.4104 | 0.4104 | -9.478e-09 | 1 | pass |
 | v0 | isobufsrc_2 | A=0 SLEEP=0 | 0.8208 | 0.8208 | 2.449e-08 | 1 | pass |
-| v0 | isobufsrc_8 | A=0 SLEEP=0 | 0.007969 | 0.007991 | -2.162e-05 | 1 | pass |
-| v0 | isobufsrc_16 | A=0 SLEEP=0 | 0.01587 | 0.01587 | -6.961e-06 | 1 | pass |
+| v0 | isobufsrc_8 | A=0 SLEEP=0 | 0.007969 | 0.007976 | -6.425e-06 | 1 | pass |
+| v0 | isobufsrc_16 | A=0 SLEEP=0 | 0.01587 | 0.01589 | -2.203e-05 | 1 | pass |
 | v0 | inputiso1n_1 | A=0 SLEEP_B=0 | 0.9497 | 0.9497 | 5.338e-09 | 1 | pass |
+| v0 | clkinvkapwr_1 | A=0 | 2.876e-06 | 2.876e-06 | -2.882e-13 | 1 | pass |
+| v0 | clkinvkapwr_4 | A=0 | 1.144e-05 | 1.144e-05 | -4.355e-12 | 1 | pass |
+| v0 | clkinvkapwr_8 | A=0 | 2.289e-05 | 2.289e-05 | 1.089e-12 | 1 | pass |
+| v0 | clkinvkapwr_16 | A=0 | 4.579e-05 | 4.579e-05 | 7.919e-13 | 1 | pass |
+| v0 | clkbufkapwr_1 | A=0 | 0.4851 | 0.4851 | 4.214e-08 | 1 | pass |
+| v0 | clkbufkapwr_2 | A=0 | 0.8208 | 0.8208 | 2.608e-08 | 1 | pass |
+| v0 | clkbufkapwr_4 | A=0 | 1.642 | 1.642 | 1.097e-07 | 1 | pass |
+| v0 | clkbufkapwr_8 | A=0 | 3.283 | 3.283 | 2.492e-07 | 1 | pass |
+| v0 | clkbufkapwr_16 | A=0 | 6.566 | 6.566 | -3.715e-07 | 1 | pass |
 | v1 | clkinvkapwr_2 | A=1 | 1.231 | 1.231 | -5.725e-07 | 1 | pass |
-| v1 | isobufsrc_4 | A=0 SLEEP=1 | 1.642 | 1.642 | -2.666e-06 | 1 | pass |
+| v1 | isobufsrc_4 | A=0 SLEEP=1 | 1.642 | 1.642 | 9.798e-07 | 1 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | 0.9497 | 0.9497 | -4.5e-08 | 1 | pass |
-| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 6.98 | 6.98 | 0.000678 | 1 | pass |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 6.98 | 6.98 | 3.083e-08 | 1 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 1.608 | 1.608 | -1.637e-06 | 1 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | 1.381 | 1.381 | -1.481e-07 | 1 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 1.381 | 1.381 | -1.481e-07 | 1 | pass |
@@ -71,15 +80,24 @@ The largest difference between the device bulk currents and I(VPB) was 2.99e-21 
 | v1 | lsbuf_lh_isowell_tap_2 | A=1 | 1.381 | 1.381 | -4.707e-08 | 1 | pass |
 | v1 | lsbuf_lh_isowell_tap_4 | A=1 | 1.381 | 1.381 | -9.335e-08 | 1 | pass |
 | v1 | lsbuf_lh_isowell_4 | A=1 | 1.381 | 1.381 | -9.335e-08 | 1 | pass |
-| v1 | isobufsrc_1 | A=0 SLEEP=1 | 0.4104 | 0.4104 | 3.756e-07 | 1 | pass |
-| v1 | isobufsrc_2 | A=0 SLEEP=1 | 0.8208 | 0.8208 | -3.452e-08 | 1 | pass |
-| v1 | isobufsrc_8 | A=0 SLEEP=1 | 3.283 | 3.283 | -2.876e-05 | 1 | pass |
+| v1 | isobufsrc_1 | A=0 SLEEP=1 | 0.4104 | 0.4104 | -3.419e-07 | 1 | pass |
+| v1 | isobufsrc_2 | A=0 SLEEP=1 | 0.8208 | 0.8208 | -6.409e-07 | 1 | pass |
+| v1 | isobufsrc_8 | A=0 SLEEP=1 | 3.283 | 3.283 | -1.708e-05 | 1 | pass |
 | v1 | isobufsrc_16 | A=0 SLEEP=1 | 6.566 | 6.566 | -1.246e-07 | 1 | pass |
 | v1 | inputiso1n_1 | A=0 SLEEP_B=1 | 1.36 | 1.36 | 1.762e-07 | 1 | pass |
-| v2 | clkinvkapwr_2 | A=0 | 5.722e-06 | 5.722e-06 | -1.286e-13 | 1 | pass |
+| v1 | clkinvkapwr_1 | A=1 | 0.9333 | 0.9333 | -1.022e-07 | 1 | pass |
+| v1 | clkinvkapwr_4 | A=1 | 2.462 | 2.462 | -1.448e-08 | 1 | pass |
+| v1 | clkinvkapwr_8 | A=1 | 4.925 | 4.925 | -2.699e-08 | 1 | pass |
+| v1 | clkinvkapwr_16 | A=1 | 9.849 | 9.849 | -7.301e-08 | 1 | pass |
+| v1 | clkbufkapwr_1 | A=1 | 0.4851 | 0.4851 | 4.214e-08 | 1 | pass |
+| v1 | clkbufkapwr_2 | A=1 | 0.4104 | 0.4104 | -3.566e-08 | 1 | pass |
+| v1 | clkbufkapwr_4 | A=1 | 0.4104 | 0.4104 | 1.424e-08 | 1 | pass |
+| v1 | clkbufkapwr_8 | A=1 | 0.8208 | 0.8208 | 1.507e-08 | 1 | pass |
+| v1 | clkbufkapwr_16 | A=1 | 1.642 | 1.642 | 1.361e-07 | 1 | pass |
+| v2 | clkinvkapwr_2 | A=0 | 5.722e-06 | 5.722e-06 | -1.325e-13 | 1 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | 0.4111 | 0.4111 | -2.577e-08 | 1 | pass |
-| v2 | inputiso1p_1 | A=0 SLEEP=1 | 0.001368 | 0.001368 | 5.374e-08 | 1 | pass |
-| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 8.208 | 8.207 | 0.0006804 | 1 | pass |
+| v2 | inputiso1p_1 | A=0 SLEEP=1 | 0.001368 | 0.001368 | 6.262e-08 | 1 | pass |
+| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 8.208 | 8.208 | -7.981e-07 | 1 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1.478 | 1.478 | -5.236e-07 | 1 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | 0.9706 | 0.9706 | -1.135e-07 | 1 | pass |
 | v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 0.9706 | 0.9706 | -1.135e-07 | 1 | pass |
@@ -93,8 +111,17 @@ The largest difference between the device bulk currents and I(VPB) was 2.99e-21 
 | v2 | isobufsrc_8 | A=1 SLEEP=0 | 0.8222 | 0.8222 | -1.13e-08 | 1 | pass |
 | v2 | isobufsrc_16 | A=1 SLEEP=0 | 1.644 | 1.644 | 1.974e-07 | 1 | pass |
 | v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 0.9497 | 0.9497 | 5.732e-09 | 1 | pass |
+| v2 | clkinvkapwr_1 | A=0 | 2.876e-06 | 2.876e-06 | -2.882e-13 | 1 | pass |
+| v2 | clkinvkapwr_4 | A=0 | 1.144e-05 | 1.144e-05 | -4.355e-12 | 1 | pass |
+| v2 | clkinvkapwr_8 | A=0 | 2.289e-05 | 2.289e-05 | 1.089e-12 | 1 | pass |
+| v2 | clkinvkapwr_16 | A=0 | 4.579e-05 | 4.579e-05 | 7.919e-13 | 1 | pass |
+| v2 | clkbufkapwr_1 | A=0 | 0.4851 | 0.4851 | 4.214e-08 | 1 | pass |
+| v2 | clkbufkapwr_2 | A=0 | 0.8208 | 0.8208 | 2.608e-08 | 1 | pass |
+| v2 | clkbufkapwr_4 | A=0 | 1.642 | 1.642 | 1.097e-07 | 1 | pass |
+| v2 | clkbufkapwr_8 | A=0 | 3.283 | 3.283 | 2.492e-07 | 1 | pass |
+| v2 | clkbufkapwr_16 | A=0 | 6.566 | 6.566 | -3.715e-07 | 1 | pass |
 | v3 | clkinvkapwr_2 | A=1 | 1.231 | 1.231 | -5.725e-07 | 1 | pass |
-| v3 | isobufsrc_4 | A=1 SLEEP=1 | 0.4143 | 0.4143 | -2.54e-06 | 1 | pass |
+| v3 | isobufsrc_4 | A=1 SLEEP=1 | 0.4143 | 0.4143 | -3.004e-06 | 1 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | 0.4104 | 0.4104 | -3.907e-08 | 1 | pass |
 | v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | 2.053 | 2.053 | 1.104e-07 | 1 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 1.608 | 1.608 | -1.971e-06 | 1 | pass |
@@ -105,15 +132,24 @@ The largest difference between the device bulk currents and I(VPB) was 2.99e-21 
 | v3 | lsbuf_lh_isowell_tap_2 | A=1 | 1.381 | 1.381 | -4.707e-08 | 1 | pass |
 | v3 | lsbuf_lh_isowell_tap_4 | A=1 | 1.381 | 1.381 | -9.335e-08 | 1 | pass |
 | v3 | lsbuf_lh_isowell_4 | A=1 | 1.381 | 1.381 | -9.335e-08 | 1 | pass |
-| v3 | isobufsrc_1 | A=1 SLEEP=1 | 0.9506 | 0.9506 | 7.014e-06 | 1 | pass |
-| v3 | isobufsrc_2 | A=1 SLEEP=1 | 0.9516 | 0.9516 | 4.048e-06 | 1 | pass |
+| v3 | isobufsrc_1 | A=1 SLEEP=1 | 0.9506 | 0.9506 | -8.163e-07 | 1 | pass |
+| v3 | isobufsrc_2 | A=1 SLEEP=1 | 0.9516 | 0.9516 | -4.478e-07 | 1 | pass |
 | v3 | isobufsrc_8 | A=1 SLEEP=1 | 4.104 | 4.104 | 2.668e-08 | 1 | pass |
 | v3 | isobufsrc_16 | A=1 SLEEP=1 | 8.208 | 8.208 | 5.337e-08 | 1 | pass |
-| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 0.951 | 0.951 | -1.602e-07 | 1 | pass |
-| v4 | clkinvkapwr_2 | A=0 | 5.722e-06 | 5.722e-06 | -1.286e-13 | 1 | pass |
-| v4 | isobufsrc_4 | A=0 SLEEP=1 | 1.642 | 1.642 | -2.666e-06 | 1 | pass |
-| v4 | inputiso1p_1 | A=0 SLEEP=1 | 0.001368 | 0.001368 | 5.374e-08 | 1 | pass |
-| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 6.98 | 6.98 | 0.000678 | 1 | pass |
+| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 0.951 | 0.951 | -1.604e-07 | 1 | pass |
+| v3 | clkinvkapwr_1 | A=1 | 0.9333 | 0.9333 | -1.022e-07 | 1 | pass |
+| v3 | clkinvkapwr_4 | A=1 | 2.462 | 2.462 | -1.448e-08 | 1 | pass |
+| v3 | clkinvkapwr_8 | A=1 | 4.925 | 4.925 | -2.699e-08 | 1 | pass |
+| v3 | clkinvkapwr_16 | A=1 | 9.849 | 9.849 | -7.301e-08 | 1 | pass |
+| v3 | clkbufkapwr_1 | A=1 | 0.4851 | 0.4851 | 4.214e-08 | 1 | pass |
+| v3 | clkbufkapwr_2 | A=1 | 0.4104 | 0.4104 | -3.566e-08 | 1 | pass |
+| v3 | clkbufkapwr_4 | A=1 | 0.4104 | 0.4104 | 1.424e-08 | 1 | pass |
+| v3 | clkbufkapwr_8 | A=1 | 0.8208 | 0.8208 | 1.507e-08 | 1 | pass |
+| v3 | clkbufkapwr_16 | A=1 | 1.642 | 1.642 | 1.361e-07 | 1 | pass |
+| v4 | clkinvkapwr_2 | A=0 | 5.722e-06 | 5.722e-06 | -1.325e-13 | 1 | pass |
+| v4 | isobufsrc_4 | A=0 SLEEP=1 | 1.642 | 1.642 | 9.798e-07 | 1 | pass |
+| v4 | inputiso1p_1 | A=0 SLEEP=1 | 0.001368 | 0.001368 | 6.262e-08 | 1 | pass |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 6.98 | 6.98 | 3.083e-08 | 1 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1.478 | 1.478 | -8.395e-07 | 1 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | 0.9706 | 0.9706 | -1.135e-07 | 1 | pass |
 | v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 0.9706 | 0.9706 | -1.135e-07 | 1 | pass |
@@ -122,15 +158,24 @@ The largest difference between the device bulk currents and I(VPB) was 2.99e-21 
 | v4 | lsbuf_lh_isowell_tap_2 | A=0 | 1.306 | 1.306 | -4.266e-07 | 1 | pass |
 | v4 | lsbuf_lh_isowell_tap_4 | A=0 | 2.127 | 2.127 | -2.956e-07 | 1 | pass |
 | v4 | lsbuf_lh_isowell_4 | A=0 | 2.127 | 2.127 | -2.956e-07 | 1 | pass |
-| v4 | isobufsrc_1 | A=0 SLEEP=1 | 0.4104 | 0.4104 | 3.756e-07 | 1 | pass |
-| v4 | isobufsrc_2 | A=0 SLEEP=1 | 0.8208 | 0.8208 | -3.452e-08 | 1 | pass |
-| v4 | isobufsrc_8 | A=0 SLEEP=1 | 3.283 | 3.283 | -2.876e-05 | 1 | pass |
+| v4 | isobufsrc_1 | A=0 SLEEP=1 | 0.4104 | 0.4104 | -3.419e-07 | 1 | pass |
+| v4 | isobufsrc_2 | A=0 SLEEP=1 | 0.8208 | 0.8208 | -6.409e-07 | 1 | pass |
+| v4 | isobufsrc_8 | A=0 SLEEP=1 | 3.283 | 3.283 | -1.708e-05 | 1 | pass |
 | v4 | isobufsrc_16 | A=0 SLEEP=1 | 6.566 | 6.566 | -1.246e-07 | 1 | pass |
 | v4 | inputiso1n_1 | A=0 SLEEP_B=1 | 1.36 | 1.36 | 1.762e-07 | 1 | pass |
+| v4 | clkinvkapwr_1 | A=0 | 2.876e-06 | 2.876e-06 | -2.882e-13 | 1 | pass |
+| v4 | clkinvkapwr_4 | A=0 | 1.144e-05 | 1.144e-05 | -4.355e-12 | 1 | pass |
+| v4 | clkinvkapwr_8 | A=0 | 2.289e-05 | 2.289e-05 | 1.089e-12 | 1 | pass |
+| v4 | clkinvkapwr_16 | A=0 | 4.579e-05 | 4.579e-05 | 7.919e-13 | 1 | pass |
+| v4 | clkbufkapwr_1 | A=0 | 0.4851 | 0.4851 | 4.214e-08 | 1 | pass |
+| v4 | clkbufkapwr_2 | A=0 | 0.8208 | 0.8208 | 2.608e-08 | 1 | pass |
+| v4 | clkbufkapwr_4 | A=0 | 1.642 | 1.642 | 1.097e-07 | 1 | pass |
+| v4 | clkbufkapwr_8 | A=0 | 3.283 | 3.283 | 2.492e-07 | 1 | pass |
+| v4 | clkbufkapwr_16 | A=0 | 6.566 | 6.566 | -3.715e-07 | 1 | pass |
 | v5 | clkinvkapwr_2 | A=1 | 1.231 | 1.231 | -5.725e-07 | 1 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | 0.4111 | 0.4111 | -2.577e-08 | 1 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | 0.9497 | 0.9497 | -4.5e-08 | 1 | pass |
-| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 8.208 | 8.207 | 0.0006804 | 1 | pass |
+| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 8.208 | 8.208 | -7.981e-07 | 1 | pass |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 1.608 | 1.608 | -1.53e-06 | 1 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | 1.381 | 1.381 | -1.481e-07 | 1 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 1.381 | 1.381 | -1.481e-07 | 1 | pass |
@@ -144,10 +189,19 @@ The largest difference between the device bulk currents and I(VPB) was 2.99e-21 
 | v5 | isobufsrc_8 | A=1 SLEEP=0 | 0.8222 | 0.8222 | -1.13e-08 | 1 | pass |
 | v5 | isobufsrc_16 | A=1 SLEEP=0 | 1.644 | 1.644 | 1.974e-07 | 1 | pass |
 | v5 | inputiso1n_1 | A=1 SLEEP_B=0 | 0.9497 | 0.9497 | 5.732e-09 | 1 | pass |
+| v5 | clkinvkapwr_1 | A=1 | 0.9333 | 0.9333 | -1.022e-07 | 1 | pass |
+| v5 | clkinvkapwr_4 | A=1 | 2.462 | 2.462 | -1.448e-08 | 1 | pass |
+| v5 | clkinvkapwr_8 | A=1 | 4.925 | 4.925 | -2.699e-08 | 1 | pass |
+| v5 | clkinvkapwr_16 | A=1 | 9.849 | 9.849 | -7.301e-08 | 1 | pass |
+| v5 | clkbufkapwr_1 | A=1 | 0.4851 | 0.4851 | 4.214e-08 | 1 | pass |
+| v5 | clkbufkapwr_2 | A=1 | 0.4104 | 0.4104 | -3.566e-08 | 1 | pass |
+| v5 | clkbufkapwr_4 | A=1 | 0.4104 | 0.4104 | 1.424e-08 | 1 | pass |
+| v5 | clkbufkapwr_8 | A=1 | 0.8208 | 0.8208 | 1.507e-08 | 1 | pass |
+| v5 | clkbufkapwr_16 | A=1 | 1.642 | 1.642 | 1.361e-07 | 1 | pass |
 
 ## Unmodified library against the reference
 
-report_power on the combined characterisation library as written, held to the same instance bound. It covers every cell whose supply pins are all primary_power, because OpenSTA keeps all their groups (inputiso1n_1, inputiso1p_1, inputisolatch_1, isobufsrc_1, isobufsrc_16, isobufsrc_2, isobufsrc_4, isobufsrc_8, lsbuf_lh_hl_isowell_tap_1, lsbuf_lh_hl_isowell_tap_2, lsbuf_lh_hl_isowell_tap_4, lsbuf_lh_isowell_4, lsbuf_lh_isowell_tap_1, lsbuf_lh_isowell_tap_2 and lsbuf_lh_isowell_tap_4). It can't cover clkinvkapwr_2 and isobufsrckapwr_16, whose backup_power groups OpenSTA drops, so those are held through the rail views alone.
+report_power on the combined characterisation library as written, held to the same instance bound. It covers every cell whose supply pins are all primary_power, because OpenSTA keeps all their groups (inputiso1n_1, inputiso1p_1, inputisolatch_1, isobufsrc_1, isobufsrc_16, isobufsrc_2, isobufsrc_4, isobufsrc_8, lsbuf_lh_hl_isowell_tap_1, lsbuf_lh_hl_isowell_tap_2, lsbuf_lh_hl_isowell_tap_4, lsbuf_lh_isowell_4, lsbuf_lh_isowell_tap_1, lsbuf_lh_isowell_tap_2 and lsbuf_lh_isowell_tap_4). It can't cover clkbufkapwr_1, clkbufkapwr_16, clkbufkapwr_2, clkbufkapwr_4, clkbufkapwr_8, clkinvkapwr_1, clkinvkapwr_16, clkinvkapwr_2, clkinvkapwr_4, clkinvkapwr_8 and isobufsrckapwr_16, whose backup_power groups OpenSTA drops, so those are held through the rail views alone.
 
 | vector | instance | state | report_power | reference | error | allowed | verdict |
 | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
@@ -163,10 +217,10 @@ report_power on the combined characterisation library as written, held to the sa
 | v0 | lsbuf_lh_isowell_4 | A=0 | 2.127 | 2.127 | -3.518e-07 | 1 | pass |
 | v0 | isobufsrc_1 | A=0 SLEEP=0 | 0.4104 | 0.4104 | -9.478e-09 | 1 | pass |
 | v0 | isobufsrc_2 | A=0 SLEEP=0 | 0.8208 | 0.8208 | 2.449e-08 | 1 | pass |
-| v0 | isobufsrc_8 | A=0 SLEEP=0 | 0.007969 | 0.007991 | -2.162e-05 | 1 | pass |
-| v0 | isobufsrc_16 | A=0 SLEEP=0 | 0.01587 | 0.01587 | -6.961e-06 | 1 | pass |
+| v0 | isobufsrc_8 | A=0 SLEEP=0 | 0.007969 | 0.007976 | -6.425e-06 | 1 | pass |
+| v0 | isobufsrc_16 | A=0 SLEEP=0 | 0.01587 | 0.01589 | -2.203e-05 | 1 | pass |
 | v0 | inputiso1n_1 | A=0 SLEEP_B=0 | 0.9497 | 0.9497 | 5.338e-09 | 1 | pass |
-| v1 | isobufsrc_4 | A=0 SLEEP=1 | 1.642 | 1.642 | -2.666e-06 | 1 | pass |
+| v1 | isobufsrc_4 | A=0 SLEEP=1 | 1.642 | 1.642 | 9.798e-07 | 1 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | 0.9497 | 0.9497 | -4.5e-08 | 1 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 1.608 | 1.608 | -1.637e-06 | 1 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | 1.381 | 1.381 | -1.721e-07 | 1 | pass |
@@ -176,13 +230,13 @@ report_power on the combined characterisation library as written, held to the sa
 | v1 | lsbuf_lh_isowell_tap_2 | A=1 | 1.381 | 1.381 | -7.407e-08 | 1 | pass |
 | v1 | lsbuf_lh_isowell_tap_4 | A=1 | 1.381 | 1.381 | -1.183e-07 | 1 | pass |
 | v1 | lsbuf_lh_isowell_4 | A=1 | 1.381 | 1.381 | -1.183e-07 | 1 | pass |
-| v1 | isobufsrc_1 | A=0 SLEEP=1 | 0.4104 | 0.4104 | 3.756e-07 | 1 | pass |
-| v1 | isobufsrc_2 | A=0 SLEEP=1 | 0.8208 | 0.8208 | -3.452e-08 | 1 | pass |
-| v1 | isobufsrc_8 | A=0 SLEEP=1 | 3.283 | 3.283 | -2.876e-05 | 1 | pass |
+| v1 | isobufsrc_1 | A=0 SLEEP=1 | 0.4104 | 0.4104 | -3.419e-07 | 1 | pass |
+| v1 | isobufsrc_2 | A=0 SLEEP=1 | 0.8208 | 0.8208 | -6.409e-07 | 1 | pass |
+| v1 | isobufsrc_8 | A=0 SLEEP=1 | 3.283 | 3.283 | -1.708e-05 | 1 | pass |
 | v1 | isobufsrc_16 | A=0 SLEEP=1 | 6.566 | 6.566 | -1.246e-07 | 1 | pass |
 | v1 | inputiso1n_1 | A=0 SLEEP_B=1 | 1.36 | 1.36 | 1.762e-07 | 1 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | 0.4111 | 0.4111 | -2.577e-08 | 1 | pass |
-| v2 | inputiso1p_1 | A=0 SLEEP=1 | 0.001368 | 0.001368 | 5.374e-08 | 1 | pass |
+| v2 | inputiso1p_1 | A=0 SLEEP=1 | 0.001368 | 0.001368 | 6.262e-08 | 1 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1.478 | 1.478 | -5.236e-07 | 1 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | 0.9706 | 0.9706 | -6.262e-08 | 1 | pass |
 | v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 0.9706 | 0.9706 | -6.262e-08 | 1 | pass |
@@ -196,7 +250,7 @@ report_power on the combined characterisation library as written, held to the sa
 | v2 | isobufsrc_8 | A=1 SLEEP=0 | 0.8222 | 0.8222 | -1.13e-08 | 1 | pass |
 | v2 | isobufsrc_16 | A=1 SLEEP=0 | 1.644 | 1.644 | 1.974e-07 | 1 | pass |
 | v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 0.9497 | 0.9497 | 5.732e-09 | 1 | pass |
-| v3 | isobufsrc_4 | A=1 SLEEP=1 | 0.4143 | 0.4143 | -2.54e-06 | 1 | pass |
+| v3 | isobufsrc_4 | A=1 SLEEP=1 | 0.4143 | 0.4143 | -3.004e-06 | 1 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | 0.4104 | 0.4104 | -3.907e-08 | 1 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 1.608 | 1.608 | -1.971e-06 | 1 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | 1.381 | 1.381 | -1.721e-07 | 1 | pass |
@@ -206,13 +260,13 @@ report_power on the combined characterisation library as written, held to the sa
 | v3 | lsbuf_lh_isowell_tap_2 | A=1 | 1.381 | 1.381 | -7.407e-08 | 1 | pass |
 | v3 | lsbuf_lh_isowell_tap_4 | A=1 | 1.381 | 1.381 | -1.183e-07 | 1 | pass |
 | v3 | lsbuf_lh_isowell_4 | A=1 | 1.381 | 1.381 | -1.183e-07 | 1 | pass |
-| v3 | isobufsrc_1 | A=1 SLEEP=1 | 0.9506 | 0.9506 | 7.014e-06 | 1 | pass |
-| v3 | isobufsrc_2 | A=1 SLEEP=1 | 0.9516 | 0.9516 | 4.048e-06 | 1 | pass |
+| v3 | isobufsrc_1 | A=1 SLEEP=1 | 0.9506 | 0.9506 | -8.163e-07 | 1 | pass |
+| v3 | isobufsrc_2 | A=1 SLEEP=1 | 0.9516 | 0.9516 | -4.478e-07 | 1 | pass |
 | v3 | isobufsrc_8 | A=1 SLEEP=1 | 4.104 | 4.104 | 2.668e-08 | 1 | pass |
 | v3 | isobufsrc_16 | A=1 SLEEP=1 | 8.208 | 8.208 | 5.337e-08 | 1 | pass |
-| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 0.951 | 0.951 | -1.602e-07 | 1 | pass |
-| v4 | isobufsrc_4 | A=0 SLEEP=1 | 1.642 | 1.642 | -2.666e-06 | 1 | pass |
-| v4 | inputiso1p_1 | A=0 SLEEP=1 | 0.001368 | 0.001368 | 5.374e-08 | 1 | pass |
+| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 0.951 | 0.951 | -1.604e-07 | 1 | pass |
+| v4 | isobufsrc_4 | A=0 SLEEP=1 | 1.642 | 1.642 | 9.798e-07 | 1 | pass |
+| v4 | inputiso1p_1 | A=0 SLEEP=1 | 0.001368 | 0.001368 | 6.262e-08 | 1 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1.478 | 1.478 | -8.395e-07 | 1 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | 0.9706 | 0.9706 | -6.262e-08 | 1 | pass |
 | v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 0.9706 | 0.9706 | -6.262e-08 | 1 | pass |
@@ -221,9 +275,9 @@ report_power on the combined characterisation library as written, held to the sa
 | v4 | lsbuf_lh_isowell_tap_2 | A=0 | 1.306 | 1.306 | -3.728e-07 | 1 | pass |
 | v4 | lsbuf_lh_isowell_tap_4 | A=0 | 2.127 | 2.127 | -3.518e-07 | 1 | pass |
 | v4 | lsbuf_lh_isowell_4 | A=0 | 2.127 | 2.127 | -3.518e-07 | 1 | pass |
-| v4 | isobufsrc_1 | A=0 SLEEP=1 | 0.4104 | 0.4104 | 3.756e-07 | 1 | pass |
-| v4 | isobufsrc_2 | A=0 SLEEP=1 | 0.8208 | 0.8208 | -3.452e-08 | 1 | pass |
-| v4 | isobufsrc_8 | A=0 SLEEP=1 | 3.283 | 3.283 | -2.876e-05 | 1 | pass |
+| v4 | isobufsrc_1 | A=0 SLEEP=1 | 0.4104 | 0.4104 | -3.419e-07 | 1 | pass |
+| v4 | isobufsrc_2 | A=0 SLEEP=1 | 0.8208 | 0.8208 | -6.409e-07 | 1 | pass |
+| v4 | isobufsrc_8 | A=0 SLEEP=1 | 3.283 | 3.283 | -1.708e-05 | 1 | pass |
 | v4 | isobufsrc_16 | A=0 SLEEP=1 | 6.566 | 6.566 | -1.246e-07 | 1 | pass |
 | v4 | inputiso1n_1 | A=0 SLEEP_B=1 | 1.36 | 1.36 | 1.762e-07 | 1 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | 0.4111 | 0.4111 | -2.577e-08 | 1 | pass |
@@ -247,14 +301,14 @@ report_power on the combined characterisation library as written, held to the sa
 | vector | instance | state | view | STA | reference | error | allowed | verdict |
 | --- | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
 | v0 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
-| v0 | clkinvkapwr_2 | A=0 | KAPWR | 5.722e-06 | 5.652e-06 | 7.014e-08 | 0.001 | pass |
+| v0 | clkinvkapwr_2 | A=0 | KAPWR | 5.722e-06 | 5.722e-06 | -1.285e-13 | 0.001 | pass |
 | v0 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | clkinvkapwr_2 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | VPWR | 1.642 | 1.642 | -4.266e-07 | 0.08208 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v0 | inputiso1p_1 | A=1 SLEEP=1 | VPWR | 0.9497 | 0.9497 | 7.153e-06 | 0.04748 | pass |
+| v0 | inputiso1p_1 | A=1 SLEEP=1 | VPWR | 0.9497 | 0.9497 | -5.053e-08 | 0.04748 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
@@ -294,7 +348,7 @@ report_power on the combined characterisation library as written, held to the sa
 | v0 | lsbuf_lh_isowell_4 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | lsbuf_lh_isowell_4 | A=0 | LOWLVPWR | 2.876e-06 | 2.876e-06 | -2.626e-13 | 0.001 | pass |
 | v0 | lsbuf_lh_isowell_4 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v0 | isobufsrc_1 | A=0 SLEEP=0 | VPWR | 0.4104 | 0.4104 | -9.478e-09 | 0.02052 | pass |
+| v0 | isobufsrc_1 | A=0 SLEEP=0 | VPWR | 0.4104 | 0.4104 | -9.48e-09 | 0.02052 | pass |
 | v0 | isobufsrc_1 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | isobufsrc_1 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | isobufsrc_1 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
@@ -302,31 +356,67 @@ report_power on the combined characterisation library as written, held to the sa
 | v0 | isobufsrc_2 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | isobufsrc_2 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | isobufsrc_2 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v0 | isobufsrc_8 | A=0 SLEEP=0 | VPWR | 0.007969 | 0.007976 | -6.602e-06 | 0.001 | pass |
+| v0 | isobufsrc_8 | A=0 SLEEP=0 | VPWR | 0.007969 | 0.007967 | 1.835e-06 | 0.001 | pass |
 | v0 | isobufsrc_8 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | isobufsrc_8 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | isobufsrc_8 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v0 | isobufsrc_16 | A=0 SLEEP=0 | VPWR | 0.01587 | 0.0159 | -3.215e-05 | 0.001 | pass |
+| v0 | isobufsrc_16 | A=0 SLEEP=0 | VPWR | 0.01587 | 0.01593 | -6.008e-05 | 0.001 | pass |
 | v0 | isobufsrc_16 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | isobufsrc_16 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | isobufsrc_16 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v0 | inputiso1n_1 | A=0 SLEEP_B=0 | VPWR | 0.9497 | 0.9497 | 7.209e-06 | 0.04748 | pass |
+| v0 | inputiso1n_1 | A=0 SLEEP_B=0 | VPWR | 0.9497 | 0.9497 | 5.338e-09 | 0.04749 | pass |
 | v0 | inputiso1n_1 | A=0 SLEEP_B=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | inputiso1n_1 | A=0 SLEEP_B=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | inputiso1n_1 | A=0 SLEEP_B=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkinvkapwr_1 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkinvkapwr_1 | A=0 | KAPWR | 2.876e-06 | 2.876e-06 | -2.882e-13 | 0.001 | pass |
+| v0 | clkinvkapwr_1 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkinvkapwr_1 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkinvkapwr_4 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkinvkapwr_4 | A=0 | KAPWR | 1.144e-05 | 1.144e-05 | -4.355e-12 | 0.001 | pass |
+| v0 | clkinvkapwr_4 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkinvkapwr_4 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkinvkapwr_8 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkinvkapwr_8 | A=0 | KAPWR | 2.289e-05 | 2.289e-05 | 1.089e-12 | 0.001 | pass |
+| v0 | clkinvkapwr_8 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkinvkapwr_8 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkinvkapwr_16 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkinvkapwr_16 | A=0 | KAPWR | 4.579e-05 | 4.579e-05 | 7.99e-13 | 0.001 | pass |
+| v0 | clkinvkapwr_16 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkinvkapwr_16 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkbufkapwr_1 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkbufkapwr_1 | A=0 | KAPWR | 0.4851 | 0.4851 | 4.214e-08 | 0.02425 | pass |
+| v0 | clkbufkapwr_1 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkbufkapwr_1 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkbufkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkbufkapwr_2 | A=0 | KAPWR | 0.8208 | 0.8208 | 2.608e-08 | 0.04104 | pass |
+| v0 | clkbufkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkbufkapwr_2 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkbufkapwr_4 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkbufkapwr_4 | A=0 | KAPWR | 1.642 | 1.642 | 1.097e-07 | 0.08208 | pass |
+| v0 | clkbufkapwr_4 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkbufkapwr_4 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkbufkapwr_8 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkbufkapwr_8 | A=0 | KAPWR | 3.283 | 3.283 | 2.492e-07 | 0.1642 | pass |
+| v0 | clkbufkapwr_8 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkbufkapwr_8 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkbufkapwr_16 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkbufkapwr_16 | A=0 | KAPWR | 6.566 | 6.566 | -3.715e-07 | 0.3283 | pass |
+| v0 | clkbufkapwr_16 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkbufkapwr_16 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v1 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | clkinvkapwr_2 | A=1 | KAPWR | 1.231 | 1.231 | -5.725e-07 | 0.06156 | pass |
 | v1 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | clkinvkapwr_2 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v1 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 1.642 | 1.642 | -4.475e-07 | 0.08208 | pass |
+| v1 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 1.642 | 1.642 | -4.407e-07 | 0.08208 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v1 | inputiso1p_1 | A=1 SLEEP=0 | VPWR | 0.9497 | 0.9497 | 7.163e-06 | 0.04748 | pass |
+| v1 | inputiso1p_1 | A=1 SLEEP=0 | VPWR | 0.9497 | 0.9497 | -4.5e-08 | 0.04748 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 0.4143 | 0.4143 | 1.608e-06 | 0.02071 | pass |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 0.4143 | 0.4143 | 1.073e-06 | 0.02071 | pass |
 | v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 6.566 | 6.566 | -3.715e-07 | 0.3283 | pass |
 | v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
@@ -334,31 +424,31 @@ report_power on the combined characterisation library as written, held to the sa
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v1 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 0.9706 | 0.9705 | 1.062e-05 | 0.04853 | pass |
+| v1 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 0.9706 | 0.9706 | -1.149e-07 | 0.04853 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 0.4104 | 0.4104 | -3.316e-08 | 0.02052 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWR | 0.9706 | 0.9705 | 1.062e-05 | 0.04853 | pass |
+| v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWR | 0.9706 | 0.9706 | -1.149e-07 | 0.04853 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWRIN | 0.4104 | 0.4104 | -3.316e-08 | 0.02052 | pass |
-| v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWR | 0.9706 | 0.9706 | 4.645e-06 | 0.04853 | pass |
+| v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWR | 0.9706 | 0.9706 | -1.391e-08 | 0.04853 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWRIN | 0.4104 | 0.4104 | -3.316e-08 | 0.02052 | pass |
-| v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWR | 0.9708 | 0.9708 | 2.577e-06 | 0.04854 | pass |
+| v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWR | 0.9708 | 0.9708 | -6.018e-08 | 0.04854 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWRIN | 0.4104 | 0.4104 | -3.316e-08 | 0.02052 | pass |
-| v1 | lsbuf_lh_isowell_tap_2 | A=1 | VPWR | 0.9706 | 0.9706 | 4.645e-06 | 0.04853 | pass |
+| v1 | lsbuf_lh_isowell_tap_2 | A=1 | VPWR | 0.9706 | 0.9706 | -1.391e-08 | 0.04853 | pass |
 | v1 | lsbuf_lh_isowell_tap_2 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | lsbuf_lh_isowell_tap_2 | A=1 | LOWLVPWR | 0.4104 | 0.4104 | -3.316e-08 | 0.02052 | pass |
 | v1 | lsbuf_lh_isowell_tap_2 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v1 | lsbuf_lh_isowell_tap_4 | A=1 | VPWR | 0.9708 | 0.9708 | 2.577e-06 | 0.04854 | pass |
+| v1 | lsbuf_lh_isowell_tap_4 | A=1 | VPWR | 0.9708 | 0.9708 | -6.018e-08 | 0.04854 | pass |
 | v1 | lsbuf_lh_isowell_tap_4 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | lsbuf_lh_isowell_tap_4 | A=1 | LOWLVPWR | 0.4104 | 0.4104 | -3.316e-08 | 0.02052 | pass |
 | v1 | lsbuf_lh_isowell_tap_4 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v1 | lsbuf_lh_isowell_4 | A=1 | VPWR | 0.9708 | 0.9708 | 2.572e-06 | 0.04854 | pass |
+| v1 | lsbuf_lh_isowell_4 | A=1 | VPWR | 0.9708 | 0.9708 | -6.018e-08 | 0.04854 | pass |
 | v1 | lsbuf_lh_isowell_4 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | lsbuf_lh_isowell_4 | A=1 | LOWLVPWR | 0.4104 | 0.4104 | -3.316e-08 | 0.02052 | pass |
 | v1 | lsbuf_lh_isowell_4 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
@@ -382,15 +472,51 @@ report_power on the combined characterisation library as written, held to the sa
 | v1 | inputiso1n_1 | A=0 SLEEP_B=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | inputiso1n_1 | A=0 SLEEP_B=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | inputiso1n_1 | A=0 SLEEP_B=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkinvkapwr_1 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkinvkapwr_1 | A=1 | KAPWR | 0.9333 | 0.9333 | -1.022e-07 | 0.04666 | pass |
+| v1 | clkinvkapwr_1 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkinvkapwr_1 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkinvkapwr_4 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkinvkapwr_4 | A=1 | KAPWR | 2.462 | 2.462 | -1.448e-08 | 0.1231 | pass |
+| v1 | clkinvkapwr_4 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkinvkapwr_4 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkinvkapwr_8 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkinvkapwr_8 | A=1 | KAPWR | 4.925 | 4.925 | -2.699e-08 | 0.2462 | pass |
+| v1 | clkinvkapwr_8 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkinvkapwr_8 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkinvkapwr_16 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkinvkapwr_16 | A=1 | KAPWR | 9.849 | 9.849 | -7.302e-08 | 0.4925 | pass |
+| v1 | clkinvkapwr_16 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkinvkapwr_16 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkbufkapwr_1 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkbufkapwr_1 | A=1 | KAPWR | 0.4851 | 0.4851 | 4.214e-08 | 0.02425 | pass |
+| v1 | clkbufkapwr_1 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkbufkapwr_1 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkbufkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkbufkapwr_2 | A=1 | KAPWR | 0.4104 | 0.4104 | -3.566e-08 | 0.02052 | pass |
+| v1 | clkbufkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkbufkapwr_2 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkbufkapwr_4 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkbufkapwr_4 | A=1 | KAPWR | 0.4104 | 0.4104 | 1.424e-08 | 0.02052 | pass |
+| v1 | clkbufkapwr_4 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkbufkapwr_4 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkbufkapwr_8 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkbufkapwr_8 | A=1 | KAPWR | 0.8208 | 0.8208 | 1.507e-08 | 0.04104 | pass |
+| v1 | clkbufkapwr_8 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkbufkapwr_8 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkbufkapwr_16 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkbufkapwr_16 | A=1 | KAPWR | 1.642 | 1.642 | 1.362e-07 | 0.08208 | pass |
+| v1 | clkbufkapwr_16 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkbufkapwr_16 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v2 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
-| v2 | clkinvkapwr_2 | A=0 | KAPWR | 5.722e-06 | 5.652e-06 | 7.014e-08 | 0.001 | pass |
+| v2 | clkinvkapwr_2 | A=0 | KAPWR | 5.722e-06 | 5.722e-06 | -1.285e-13 | 0.001 | pass |
 | v2 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | clkinvkapwr_2 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 0.4111 | 0.4111 | -2.577e-08 | 0.02056 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v2 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 0.001368 | 0.001361 | 7.187e-06 | 0.001 | pass |
+| v2 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 0.001368 | 0.001368 | -3.687e-08 | 0.001 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
@@ -438,23 +564,59 @@ report_power on the combined characterisation library as written, held to the sa
 | v2 | isobufsrc_2 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | isobufsrc_2 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | isobufsrc_2 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v2 | isobufsrc_8 | A=1 SLEEP=0 | VPWR | 0.8222 | 0.8222 | 1.054e-05 | 0.04111 | pass |
+| v2 | isobufsrc_8 | A=1 SLEEP=0 | VPWR | 0.8222 | 0.8222 | -1.13e-08 | 0.04111 | pass |
 | v2 | isobufsrc_8 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | isobufsrc_8 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | isobufsrc_8 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v2 | isobufsrc_16 | A=1 SLEEP=0 | VPWR | 1.644 | 1.644 | 5.77e-06 | 0.08222 | pass |
+| v2 | isobufsrc_16 | A=1 SLEEP=0 | VPWR | 1.644 | 1.644 | 1.974e-07 | 0.08222 | pass |
 | v2 | isobufsrc_16 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | isobufsrc_16 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | isobufsrc_16 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | VPWR | 0.9497 | 0.9497 | 7.203e-06 | 0.04748 | pass |
+| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | VPWR | 0.9497 | 0.9497 | -1.916e-10 | 0.04749 | pass |
 | v2 | inputiso1n_1 | A=1 SLEEP_B=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | inputiso1n_1 | A=1 SLEEP_B=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | inputiso1n_1 | A=1 SLEEP_B=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkinvkapwr_1 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkinvkapwr_1 | A=0 | KAPWR | 2.876e-06 | 2.876e-06 | -2.882e-13 | 0.001 | pass |
+| v2 | clkinvkapwr_1 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkinvkapwr_1 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkinvkapwr_4 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkinvkapwr_4 | A=0 | KAPWR | 1.144e-05 | 1.144e-05 | -4.355e-12 | 0.001 | pass |
+| v2 | clkinvkapwr_4 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkinvkapwr_4 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkinvkapwr_8 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkinvkapwr_8 | A=0 | KAPWR | 2.289e-05 | 2.289e-05 | 1.089e-12 | 0.001 | pass |
+| v2 | clkinvkapwr_8 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkinvkapwr_8 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkinvkapwr_16 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkinvkapwr_16 | A=0 | KAPWR | 4.579e-05 | 4.579e-05 | 7.99e-13 | 0.001 | pass |
+| v2 | clkinvkapwr_16 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkinvkapwr_16 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkbufkapwr_1 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkbufkapwr_1 | A=0 | KAPWR | 0.4851 | 0.4851 | 4.214e-08 | 0.02425 | pass |
+| v2 | clkbufkapwr_1 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkbufkapwr_1 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkbufkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkbufkapwr_2 | A=0 | KAPWR | 0.8208 | 0.8208 | 2.608e-08 | 0.04104 | pass |
+| v2 | clkbufkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkbufkapwr_2 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkbufkapwr_4 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkbufkapwr_4 | A=0 | KAPWR | 1.642 | 1.642 | 1.097e-07 | 0.08208 | pass |
+| v2 | clkbufkapwr_4 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkbufkapwr_4 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkbufkapwr_8 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkbufkapwr_8 | A=0 | KAPWR | 3.283 | 3.283 | 2.492e-07 | 0.1642 | pass |
+| v2 | clkbufkapwr_8 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkbufkapwr_8 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkbufkapwr_16 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkbufkapwr_16 | A=0 | KAPWR | 6.566 | 6.566 | -3.715e-07 | 0.3283 | pass |
+| v2 | clkbufkapwr_16 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkbufkapwr_16 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v3 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | clkinvkapwr_2 | A=1 | KAPWR | 1.231 | 1.231 | -5.725e-07 | 0.06156 | pass |
 | v3 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | clkinvkapwr_2 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v3 | isobufsrc_4 | A=1 SLEEP=1 | VPWR | 0.4143 | 0.4143 | -2.323e-06 | 0.02071 | pass |
+| v3 | isobufsrc_4 | A=1 SLEEP=1 | VPWR | 0.4143 | 0.4143 | -7.025e-07 | 0.02071 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
@@ -463,50 +625,50 @@ report_power on the combined characterisation library as written, held to the sa
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | VPWR | 0.4111 | 0.4111 | -2.577e-08 | 0.02056 | pass |
-| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | KAPWR | 1.642 | 1.642 | 1.584e-07 | 0.08208 | pass |
+| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | KAPWR | 1.642 | 1.642 | 1.362e-07 | 0.08208 | pass |
 | v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | VPWR | 1.608 | 1.608 | -1.679e-06 | 0.08041 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v3 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 0.9706 | 0.9705 | 1.062e-05 | 0.04853 | pass |
+| v3 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 0.9706 | 0.9706 | -1.149e-07 | 0.04853 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 0.4104 | 0.4104 | -3.316e-08 | 0.02052 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWR | 0.9706 | 0.9705 | 1.062e-05 | 0.04853 | pass |
+| v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWR | 0.9706 | 0.9706 | -1.149e-07 | 0.04853 | pass |
 | v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWRIN | 0.4104 | 0.4104 | -3.316e-08 | 0.02052 | pass |
-| v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWR | 0.9706 | 0.9706 | 4.645e-06 | 0.04853 | pass |
+| v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWR | 0.9706 | 0.9706 | -1.391e-08 | 0.04853 | pass |
 | v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWRIN | 0.4104 | 0.4104 | -3.316e-08 | 0.02052 | pass |
-| v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWR | 0.9708 | 0.9708 | 2.577e-06 | 0.04854 | pass |
+| v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWR | 0.9708 | 0.9708 | -6.018e-08 | 0.04854 | pass |
 | v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWRIN | 0.4104 | 0.4104 | -3.316e-08 | 0.02052 | pass |
-| v3 | lsbuf_lh_isowell_tap_2 | A=1 | VPWR | 0.9706 | 0.9706 | 4.645e-06 | 0.04853 | pass |
+| v3 | lsbuf_lh_isowell_tap_2 | A=1 | VPWR | 0.9706 | 0.9706 | -1.391e-08 | 0.04853 | pass |
 | v3 | lsbuf_lh_isowell_tap_2 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | lsbuf_lh_isowell_tap_2 | A=1 | LOWLVPWR | 0.4104 | 0.4104 | -3.316e-08 | 0.02052 | pass |
 | v3 | lsbuf_lh_isowell_tap_2 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v3 | lsbuf_lh_isowell_tap_4 | A=1 | VPWR | 0.9708 | 0.9708 | 2.577e-06 | 0.04854 | pass |
+| v3 | lsbuf_lh_isowell_tap_4 | A=1 | VPWR | 0.9708 | 0.9708 | -6.018e-08 | 0.04854 | pass |
 | v3 | lsbuf_lh_isowell_tap_4 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | lsbuf_lh_isowell_tap_4 | A=1 | LOWLVPWR | 0.4104 | 0.4104 | -3.316e-08 | 0.02052 | pass |
 | v3 | lsbuf_lh_isowell_tap_4 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v3 | lsbuf_lh_isowell_4 | A=1 | VPWR | 0.9708 | 0.9708 | 2.572e-06 | 0.04854 | pass |
+| v3 | lsbuf_lh_isowell_4 | A=1 | VPWR | 0.9708 | 0.9708 | -6.018e-08 | 0.04854 | pass |
 | v3 | lsbuf_lh_isowell_4 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | lsbuf_lh_isowell_4 | A=1 | LOWLVPWR | 0.4104 | 0.4104 | -3.316e-08 | 0.02052 | pass |
 | v3 | lsbuf_lh_isowell_4 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v3 | isobufsrc_1 | A=1 SLEEP=1 | VPWR | 0.9506 | 0.9506 | -8.884e-07 | 0.04753 | pass |
+| v3 | isobufsrc_1 | A=1 SLEEP=1 | VPWR | 0.9506 | 0.9506 | -6.154e-07 | 0.04753 | pass |
 | v3 | isobufsrc_1 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | isobufsrc_1 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | isobufsrc_1 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v3 | isobufsrc_2 | A=1 SLEEP=1 | VPWR | 0.9516 | 0.9516 | 2.068e-07 | 0.04758 | pass |
+| v3 | isobufsrc_2 | A=1 SLEEP=1 | VPWR | 0.9516 | 0.9516 | -1.478e-06 | 0.04758 | pass |
 | v3 | isobufsrc_2 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | isobufsrc_2 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | isobufsrc_2 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v3 | isobufsrc_8 | A=1 SLEEP=1 | VPWR | 4.104 | 4.104 | 2.668e-08 | 0.2052 | pass |
+| v3 | isobufsrc_8 | A=1 SLEEP=1 | VPWR | 4.104 | 4.104 | 2.669e-08 | 0.2052 | pass |
 | v3 | isobufsrc_8 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | isobufsrc_8 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | isobufsrc_8 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
@@ -514,23 +676,59 @@ report_power on the combined characterisation library as written, held to the sa
 | v3 | isobufsrc_16 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | isobufsrc_16 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | isobufsrc_16 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | VPWR | 0.951 | 0.951 | 7.23e-06 | 0.04755 | pass |
+| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | VPWR | 0.951 | 0.951 | -5.649e-08 | 0.04755 | pass |
 | v3 | inputiso1n_1 | A=1 SLEEP_B=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | inputiso1n_1 | A=1 SLEEP_B=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | inputiso1n_1 | A=1 SLEEP_B=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkinvkapwr_1 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkinvkapwr_1 | A=1 | KAPWR | 0.9333 | 0.9333 | -1.022e-07 | 0.04666 | pass |
+| v3 | clkinvkapwr_1 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkinvkapwr_1 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkinvkapwr_4 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkinvkapwr_4 | A=1 | KAPWR | 2.462 | 2.462 | -1.448e-08 | 0.1231 | pass |
+| v3 | clkinvkapwr_4 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkinvkapwr_4 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkinvkapwr_8 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkinvkapwr_8 | A=1 | KAPWR | 4.925 | 4.925 | -2.699e-08 | 0.2462 | pass |
+| v3 | clkinvkapwr_8 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkinvkapwr_8 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkinvkapwr_16 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkinvkapwr_16 | A=1 | KAPWR | 9.849 | 9.849 | -7.302e-08 | 0.4925 | pass |
+| v3 | clkinvkapwr_16 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkinvkapwr_16 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkbufkapwr_1 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkbufkapwr_1 | A=1 | KAPWR | 0.4851 | 0.4851 | 4.214e-08 | 0.02425 | pass |
+| v3 | clkbufkapwr_1 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkbufkapwr_1 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkbufkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkbufkapwr_2 | A=1 | KAPWR | 0.4104 | 0.4104 | -3.566e-08 | 0.02052 | pass |
+| v3 | clkbufkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkbufkapwr_2 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkbufkapwr_4 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkbufkapwr_4 | A=1 | KAPWR | 0.4104 | 0.4104 | 1.424e-08 | 0.02052 | pass |
+| v3 | clkbufkapwr_4 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkbufkapwr_4 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkbufkapwr_8 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkbufkapwr_8 | A=1 | KAPWR | 0.8208 | 0.8208 | 1.507e-08 | 0.04104 | pass |
+| v3 | clkbufkapwr_8 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkbufkapwr_8 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkbufkapwr_16 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkbufkapwr_16 | A=1 | KAPWR | 1.642 | 1.642 | 1.362e-07 | 0.08208 | pass |
+| v3 | clkbufkapwr_16 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkbufkapwr_16 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v4 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
-| v4 | clkinvkapwr_2 | A=0 | KAPWR | 5.722e-06 | 5.652e-06 | 7.014e-08 | 0.001 | pass |
+| v4 | clkinvkapwr_2 | A=0 | KAPWR | 5.722e-06 | 5.722e-06 | -1.285e-13 | 0.001 | pass |
 | v4 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | clkinvkapwr_2 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v4 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 1.642 | 1.642 | -4.475e-07 | 0.08208 | pass |
+| v4 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 1.642 | 1.642 | -4.407e-07 | 0.08208 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v4 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 0.001368 | 0.001361 | 7.187e-06 | 0.001 | pass |
+| v4 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 0.001368 | 0.001368 | -3.687e-08 | 0.001 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 0.4143 | 0.4143 | 1.608e-06 | 0.02071 | pass |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 0.4143 | 0.4143 | 1.073e-06 | 0.02071 | pass |
 | v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 6.566 | 6.566 | -3.715e-07 | 0.3283 | pass |
 | v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
@@ -586,6 +784,42 @@ report_power on the combined characterisation library as written, held to the sa
 | v4 | inputiso1n_1 | A=0 SLEEP_B=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | inputiso1n_1 | A=0 SLEEP_B=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | inputiso1n_1 | A=0 SLEEP_B=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkinvkapwr_1 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkinvkapwr_1 | A=0 | KAPWR | 2.876e-06 | 2.876e-06 | -2.882e-13 | 0.001 | pass |
+| v4 | clkinvkapwr_1 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkinvkapwr_1 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkinvkapwr_4 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkinvkapwr_4 | A=0 | KAPWR | 1.144e-05 | 1.144e-05 | -4.355e-12 | 0.001 | pass |
+| v4 | clkinvkapwr_4 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkinvkapwr_4 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkinvkapwr_8 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkinvkapwr_8 | A=0 | KAPWR | 2.289e-05 | 2.289e-05 | 1.089e-12 | 0.001 | pass |
+| v4 | clkinvkapwr_8 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkinvkapwr_8 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkinvkapwr_16 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkinvkapwr_16 | A=0 | KAPWR | 4.579e-05 | 4.579e-05 | 7.99e-13 | 0.001 | pass |
+| v4 | clkinvkapwr_16 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkinvkapwr_16 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkbufkapwr_1 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkbufkapwr_1 | A=0 | KAPWR | 0.4851 | 0.4851 | 4.214e-08 | 0.02425 | pass |
+| v4 | clkbufkapwr_1 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkbufkapwr_1 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkbufkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkbufkapwr_2 | A=0 | KAPWR | 0.8208 | 0.8208 | 2.608e-08 | 0.04104 | pass |
+| v4 | clkbufkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkbufkapwr_2 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkbufkapwr_4 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkbufkapwr_4 | A=0 | KAPWR | 1.642 | 1.642 | 1.097e-07 | 0.08208 | pass |
+| v4 | clkbufkapwr_4 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkbufkapwr_4 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkbufkapwr_8 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkbufkapwr_8 | A=0 | KAPWR | 3.283 | 3.283 | 2.492e-07 | 0.1642 | pass |
+| v4 | clkbufkapwr_8 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkbufkapwr_8 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkbufkapwr_16 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkbufkapwr_16 | A=0 | KAPWR | 6.566 | 6.566 | -3.715e-07 | 0.3283 | pass |
+| v4 | clkbufkapwr_16 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkbufkapwr_16 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v5 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | clkinvkapwr_2 | A=1 | KAPWR | 1.231 | 1.231 | -5.725e-07 | 0.06156 | pass |
 | v5 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
@@ -594,7 +828,7 @@ report_power on the combined characterisation library as written, held to the sa
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v5 | inputiso1p_1 | A=1 SLEEP=0 | VPWR | 0.9497 | 0.9497 | 7.163e-06 | 0.04748 | pass |
+| v5 | inputiso1p_1 | A=1 SLEEP=0 | VPWR | 0.9497 | 0.9497 | -4.5e-08 | 0.04748 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
@@ -606,31 +840,31 @@ report_power on the combined characterisation library as written, held to the sa
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v5 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 0.9706 | 0.9705 | 1.062e-05 | 0.04853 | pass |
+| v5 | lsbuf_lh_isowell_tap_1 | A=1 | VPWR | 0.9706 | 0.9706 | -1.149e-07 | 0.04853 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | LOWLVPWR | 0.4104 | 0.4104 | -3.316e-08 | 0.02052 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWR | 0.9706 | 0.9705 | 1.062e-05 | 0.04853 | pass |
+| v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWR | 0.9706 | 0.9706 | -1.149e-07 | 0.04853 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | VPWRIN | 0.4104 | 0.4104 | -3.316e-08 | 0.02052 | pass |
-| v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWR | 0.9706 | 0.9706 | 4.645e-06 | 0.04853 | pass |
+| v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWR | 0.9706 | 0.9706 | -1.391e-08 | 0.04853 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | VPWRIN | 0.4104 | 0.4104 | -3.316e-08 | 0.02052 | pass |
-| v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWR | 0.9708 | 0.9708 | 2.577e-06 | 0.04854 | pass |
+| v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWR | 0.9708 | 0.9708 | -6.018e-08 | 0.04854 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | VPWRIN | 0.4104 | 0.4104 | -3.316e-08 | 0.02052 | pass |
-| v5 | lsbuf_lh_isowell_tap_2 | A=1 | VPWR | 0.9706 | 0.9706 | 4.645e-06 | 0.04853 | pass |
+| v5 | lsbuf_lh_isowell_tap_2 | A=1 | VPWR | 0.9706 | 0.9706 | -1.391e-08 | 0.04853 | pass |
 | v5 | lsbuf_lh_isowell_tap_2 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | lsbuf_lh_isowell_tap_2 | A=1 | LOWLVPWR | 0.4104 | 0.4104 | -3.316e-08 | 0.02052 | pass |
 | v5 | lsbuf_lh_isowell_tap_2 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v5 | lsbuf_lh_isowell_tap_4 | A=1 | VPWR | 0.9708 | 0.9708 | 2.577e-06 | 0.04854 | pass |
+| v5 | lsbuf_lh_isowell_tap_4 | A=1 | VPWR | 0.9708 | 0.9708 | -6.018e-08 | 0.04854 | pass |
 | v5 | lsbuf_lh_isowell_tap_4 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | lsbuf_lh_isowell_tap_4 | A=1 | LOWLVPWR | 0.4104 | 0.4104 | -3.316e-08 | 0.02052 | pass |
 | v5 | lsbuf_lh_isowell_tap_4 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v5 | lsbuf_lh_isowell_4 | A=1 | VPWR | 0.9708 | 0.9708 | 2.572e-06 | 0.04854 | pass |
+| v5 | lsbuf_lh_isowell_4 | A=1 | VPWR | 0.9708 | 0.9708 | -6.018e-08 | 0.04854 | pass |
 | v5 | lsbuf_lh_isowell_4 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | lsbuf_lh_isowell_4 | A=1 | LOWLVPWR | 0.4104 | 0.4104 | -3.316e-08 | 0.02052 | pass |
 | v5 | lsbuf_lh_isowell_4 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
@@ -642,18 +876,54 @@ report_power on the combined characterisation library as written, held to the sa
 | v5 | isobufsrc_2 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | isobufsrc_2 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | isobufsrc_2 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v5 | isobufsrc_8 | A=1 SLEEP=0 | VPWR | 0.8222 | 0.8222 | 1.054e-05 | 0.04111 | pass |
+| v5 | isobufsrc_8 | A=1 SLEEP=0 | VPWR | 0.8222 | 0.8222 | -1.13e-08 | 0.04111 | pass |
 | v5 | isobufsrc_8 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | isobufsrc_8 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | isobufsrc_8 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v5 | isobufsrc_16 | A=1 SLEEP=0 | VPWR | 1.644 | 1.644 | 5.77e-06 | 0.08222 | pass |
+| v5 | isobufsrc_16 | A=1 SLEEP=0 | VPWR | 1.644 | 1.644 | 1.974e-07 | 0.08222 | pass |
 | v5 | isobufsrc_16 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | isobufsrc_16 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | isobufsrc_16 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v5 | inputiso1n_1 | A=1 SLEEP_B=0 | VPWR | 0.9497 | 0.9497 | 7.203e-06 | 0.04748 | pass |
+| v5 | inputiso1n_1 | A=1 SLEEP_B=0 | VPWR | 0.9497 | 0.9497 | -1.916e-10 | 0.04749 | pass |
 | v5 | inputiso1n_1 | A=1 SLEEP_B=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | inputiso1n_1 | A=1 SLEEP_B=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | inputiso1n_1 | A=1 SLEEP_B=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkinvkapwr_1 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkinvkapwr_1 | A=1 | KAPWR | 0.9333 | 0.9333 | -1.022e-07 | 0.04666 | pass |
+| v5 | clkinvkapwr_1 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkinvkapwr_1 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkinvkapwr_4 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkinvkapwr_4 | A=1 | KAPWR | 2.462 | 2.462 | -1.448e-08 | 0.1231 | pass |
+| v5 | clkinvkapwr_4 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkinvkapwr_4 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkinvkapwr_8 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkinvkapwr_8 | A=1 | KAPWR | 4.925 | 4.925 | -2.699e-08 | 0.2462 | pass |
+| v5 | clkinvkapwr_8 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkinvkapwr_8 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkinvkapwr_16 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkinvkapwr_16 | A=1 | KAPWR | 9.849 | 9.849 | -7.302e-08 | 0.4925 | pass |
+| v5 | clkinvkapwr_16 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkinvkapwr_16 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkbufkapwr_1 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkbufkapwr_1 | A=1 | KAPWR | 0.4851 | 0.4851 | 4.214e-08 | 0.02425 | pass |
+| v5 | clkbufkapwr_1 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkbufkapwr_1 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkbufkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkbufkapwr_2 | A=1 | KAPWR | 0.4104 | 0.4104 | -3.566e-08 | 0.02052 | pass |
+| v5 | clkbufkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkbufkapwr_2 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkbufkapwr_4 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkbufkapwr_4 | A=1 | KAPWR | 0.4104 | 0.4104 | 1.424e-08 | 0.02052 | pass |
+| v5 | clkbufkapwr_4 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkbufkapwr_4 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkbufkapwr_8 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkbufkapwr_8 | A=1 | KAPWR | 0.8208 | 0.8208 | 1.507e-08 | 0.04104 | pass |
+| v5 | clkbufkapwr_8 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkbufkapwr_8 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkbufkapwr_16 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkbufkapwr_16 | A=1 | KAPWR | 1.642 | 1.642 | 1.362e-07 | 0.08208 | pass |
+| v5 | clkbufkapwr_16 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkbufkapwr_16 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 
 ## Rail views against the states' booking
 
@@ -727,6 +997,42 @@ report_power on the combined characterisation library as written, held to the sa
 | v0 | inputiso1n_1 | A=0 SLEEP_B=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v0 | inputiso1n_1 | A=0 SLEEP_B=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v0 | inputiso1n_1 | A=0 SLEEP_B=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkinvkapwr_1 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkinvkapwr_1 | A=0 | KAPWR | 2.876e-06 | 2.876e-06 | -2.88e-13 | 0.001 | pass |
+| v0 | clkinvkapwr_1 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkinvkapwr_1 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkinvkapwr_4 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkinvkapwr_4 | A=0 | KAPWR | 1.144e-05 | 1.144e-05 | -4.36e-12 | 0.001 | pass |
+| v0 | clkinvkapwr_4 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkinvkapwr_4 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkinvkapwr_8 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkinvkapwr_8 | A=0 | KAPWR | 2.289e-05 | 2.289e-05 | 1.09e-12 | 0.001 | pass |
+| v0 | clkinvkapwr_8 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkinvkapwr_8 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkinvkapwr_16 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkinvkapwr_16 | A=0 | KAPWR | 4.579e-05 | 4.579e-05 | 7.9e-13 | 0.001 | pass |
+| v0 | clkinvkapwr_16 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkinvkapwr_16 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkbufkapwr_1 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkbufkapwr_1 | A=0 | KAPWR | 0.4851 | 0.4851 | 4.21e-08 | 0.02425 | pass |
+| v0 | clkbufkapwr_1 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkbufkapwr_1 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkbufkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkbufkapwr_2 | A=0 | KAPWR | 0.8208 | 0.8208 | 2.61e-08 | 0.04104 | pass |
+| v0 | clkbufkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkbufkapwr_2 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkbufkapwr_4 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkbufkapwr_4 | A=0 | KAPWR | 1.642 | 1.642 | 1.1e-07 | 0.08208 | pass |
+| v0 | clkbufkapwr_4 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkbufkapwr_4 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkbufkapwr_8 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkbufkapwr_8 | A=0 | KAPWR | 3.283 | 3.283 | 2.49e-07 | 0.1642 | pass |
+| v0 | clkbufkapwr_8 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkbufkapwr_8 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkbufkapwr_16 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkbufkapwr_16 | A=0 | KAPWR | 6.566 | 6.566 | -3.72e-07 | 0.3283 | pass |
+| v0 | clkbufkapwr_16 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkbufkapwr_16 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | clkinvkapwr_2 | A=1 | KAPWR | 1.231 | 1.231 | -5.73e-07 | 0.06156 | pass |
 | v1 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
@@ -795,6 +1101,42 @@ report_power on the combined characterisation library as written, held to the sa
 | v1 | inputiso1n_1 | A=0 SLEEP_B=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | inputiso1n_1 | A=0 SLEEP_B=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | inputiso1n_1 | A=0 SLEEP_B=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkinvkapwr_1 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkinvkapwr_1 | A=1 | KAPWR | 0.9333 | 0.9333 | -1.022e-07 | 0.04666 | pass |
+| v1 | clkinvkapwr_1 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkinvkapwr_1 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkinvkapwr_4 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkinvkapwr_4 | A=1 | KAPWR | 2.462 | 2.462 | -1.4e-08 | 0.1231 | pass |
+| v1 | clkinvkapwr_4 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkinvkapwr_4 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkinvkapwr_8 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkinvkapwr_8 | A=1 | KAPWR | 4.925 | 4.925 | -2.7e-08 | 0.2462 | pass |
+| v1 | clkinvkapwr_8 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkinvkapwr_8 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkinvkapwr_16 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkinvkapwr_16 | A=1 | KAPWR | 9.849 | 9.849 | -7.3e-08 | 0.4925 | pass |
+| v1 | clkinvkapwr_16 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkinvkapwr_16 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkbufkapwr_1 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkbufkapwr_1 | A=1 | KAPWR | 0.4851 | 0.4851 | 4.21e-08 | 0.02425 | pass |
+| v1 | clkbufkapwr_1 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkbufkapwr_1 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkbufkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkbufkapwr_2 | A=1 | KAPWR | 0.4104 | 0.4104 | -3.57e-08 | 0.02052 | pass |
+| v1 | clkbufkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkbufkapwr_2 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkbufkapwr_4 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkbufkapwr_4 | A=1 | KAPWR | 0.4104 | 0.4104 | 1.42e-08 | 0.02052 | pass |
+| v1 | clkbufkapwr_4 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkbufkapwr_4 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkbufkapwr_8 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkbufkapwr_8 | A=1 | KAPWR | 0.8208 | 0.8208 | 1.51e-08 | 0.04104 | pass |
+| v1 | clkbufkapwr_8 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkbufkapwr_8 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkbufkapwr_16 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkbufkapwr_16 | A=1 | KAPWR | 1.642 | 1.642 | 1.36e-07 | 0.08208 | pass |
+| v1 | clkbufkapwr_16 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkbufkapwr_16 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | clkinvkapwr_2 | A=0 | KAPWR | 5.722e-06 | 5.722e-06 | -1.29e-13 | 0.001 | pass |
 | v2 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
@@ -863,6 +1205,42 @@ report_power on the combined characterisation library as written, held to the sa
 | v2 | inputiso1n_1 | A=1 SLEEP_B=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | inputiso1n_1 | A=1 SLEEP_B=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | inputiso1n_1 | A=1 SLEEP_B=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkinvkapwr_1 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkinvkapwr_1 | A=0 | KAPWR | 2.876e-06 | 2.876e-06 | -2.88e-13 | 0.001 | pass |
+| v2 | clkinvkapwr_1 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkinvkapwr_1 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkinvkapwr_4 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkinvkapwr_4 | A=0 | KAPWR | 1.144e-05 | 1.144e-05 | -4.36e-12 | 0.001 | pass |
+| v2 | clkinvkapwr_4 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkinvkapwr_4 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkinvkapwr_8 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkinvkapwr_8 | A=0 | KAPWR | 2.289e-05 | 2.289e-05 | 1.09e-12 | 0.001 | pass |
+| v2 | clkinvkapwr_8 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkinvkapwr_8 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkinvkapwr_16 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkinvkapwr_16 | A=0 | KAPWR | 4.579e-05 | 4.579e-05 | 7.9e-13 | 0.001 | pass |
+| v2 | clkinvkapwr_16 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkinvkapwr_16 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkbufkapwr_1 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkbufkapwr_1 | A=0 | KAPWR | 0.4851 | 0.4851 | 4.21e-08 | 0.02425 | pass |
+| v2 | clkbufkapwr_1 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkbufkapwr_1 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkbufkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkbufkapwr_2 | A=0 | KAPWR | 0.8208 | 0.8208 | 2.61e-08 | 0.04104 | pass |
+| v2 | clkbufkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkbufkapwr_2 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkbufkapwr_4 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkbufkapwr_4 | A=0 | KAPWR | 1.642 | 1.642 | 1.1e-07 | 0.08208 | pass |
+| v2 | clkbufkapwr_4 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkbufkapwr_4 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkbufkapwr_8 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkbufkapwr_8 | A=0 | KAPWR | 3.283 | 3.283 | 2.49e-07 | 0.1642 | pass |
+| v2 | clkbufkapwr_8 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkbufkapwr_8 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkbufkapwr_16 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkbufkapwr_16 | A=0 | KAPWR | 6.566 | 6.566 | -3.72e-07 | 0.3283 | pass |
+| v2 | clkbufkapwr_16 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkbufkapwr_16 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | clkinvkapwr_2 | A=1 | KAPWR | 1.231 | 1.231 | -5.73e-07 | 0.06156 | pass |
 | v3 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
@@ -931,6 +1309,42 @@ report_power on the combined characterisation library as written, held to the sa
 | v3 | inputiso1n_1 | A=1 SLEEP_B=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | inputiso1n_1 | A=1 SLEEP_B=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | inputiso1n_1 | A=1 SLEEP_B=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkinvkapwr_1 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkinvkapwr_1 | A=1 | KAPWR | 0.9333 | 0.9333 | -1.022e-07 | 0.04666 | pass |
+| v3 | clkinvkapwr_1 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkinvkapwr_1 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkinvkapwr_4 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkinvkapwr_4 | A=1 | KAPWR | 2.462 | 2.462 | -1.4e-08 | 0.1231 | pass |
+| v3 | clkinvkapwr_4 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkinvkapwr_4 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkinvkapwr_8 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkinvkapwr_8 | A=1 | KAPWR | 4.925 | 4.925 | -2.7e-08 | 0.2462 | pass |
+| v3 | clkinvkapwr_8 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkinvkapwr_8 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkinvkapwr_16 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkinvkapwr_16 | A=1 | KAPWR | 9.849 | 9.849 | -7.3e-08 | 0.4925 | pass |
+| v3 | clkinvkapwr_16 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkinvkapwr_16 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkbufkapwr_1 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkbufkapwr_1 | A=1 | KAPWR | 0.4851 | 0.4851 | 4.21e-08 | 0.02425 | pass |
+| v3 | clkbufkapwr_1 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkbufkapwr_1 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkbufkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkbufkapwr_2 | A=1 | KAPWR | 0.4104 | 0.4104 | -3.57e-08 | 0.02052 | pass |
+| v3 | clkbufkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkbufkapwr_2 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkbufkapwr_4 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkbufkapwr_4 | A=1 | KAPWR | 0.4104 | 0.4104 | 1.42e-08 | 0.02052 | pass |
+| v3 | clkbufkapwr_4 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkbufkapwr_4 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkbufkapwr_8 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkbufkapwr_8 | A=1 | KAPWR | 0.8208 | 0.8208 | 1.51e-08 | 0.04104 | pass |
+| v3 | clkbufkapwr_8 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkbufkapwr_8 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkbufkapwr_16 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkbufkapwr_16 | A=1 | KAPWR | 1.642 | 1.642 | 1.36e-07 | 0.08208 | pass |
+| v3 | clkbufkapwr_16 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkbufkapwr_16 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | clkinvkapwr_2 | A=0 | KAPWR | 5.722e-06 | 5.722e-06 | -1.29e-13 | 0.001 | pass |
 | v4 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
@@ -999,6 +1413,42 @@ report_power on the combined characterisation library as written, held to the sa
 | v4 | inputiso1n_1 | A=0 SLEEP_B=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | inputiso1n_1 | A=0 SLEEP_B=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | inputiso1n_1 | A=0 SLEEP_B=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkinvkapwr_1 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkinvkapwr_1 | A=0 | KAPWR | 2.876e-06 | 2.876e-06 | -2.88e-13 | 0.001 | pass |
+| v4 | clkinvkapwr_1 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkinvkapwr_1 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkinvkapwr_4 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkinvkapwr_4 | A=0 | KAPWR | 1.144e-05 | 1.144e-05 | -4.36e-12 | 0.001 | pass |
+| v4 | clkinvkapwr_4 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkinvkapwr_4 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkinvkapwr_8 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkinvkapwr_8 | A=0 | KAPWR | 2.289e-05 | 2.289e-05 | 1.09e-12 | 0.001 | pass |
+| v4 | clkinvkapwr_8 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkinvkapwr_8 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkinvkapwr_16 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkinvkapwr_16 | A=0 | KAPWR | 4.579e-05 | 4.579e-05 | 7.9e-13 | 0.001 | pass |
+| v4 | clkinvkapwr_16 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkinvkapwr_16 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkbufkapwr_1 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkbufkapwr_1 | A=0 | KAPWR | 0.4851 | 0.4851 | 4.21e-08 | 0.02425 | pass |
+| v4 | clkbufkapwr_1 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkbufkapwr_1 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkbufkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkbufkapwr_2 | A=0 | KAPWR | 0.8208 | 0.8208 | 2.61e-08 | 0.04104 | pass |
+| v4 | clkbufkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkbufkapwr_2 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkbufkapwr_4 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkbufkapwr_4 | A=0 | KAPWR | 1.642 | 1.642 | 1.1e-07 | 0.08208 | pass |
+| v4 | clkbufkapwr_4 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkbufkapwr_4 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkbufkapwr_8 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkbufkapwr_8 | A=0 | KAPWR | 3.283 | 3.283 | 2.49e-07 | 0.1642 | pass |
+| v4 | clkbufkapwr_8 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkbufkapwr_8 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkbufkapwr_16 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkbufkapwr_16 | A=0 | KAPWR | 6.566 | 6.566 | -3.72e-07 | 0.3283 | pass |
+| v4 | clkbufkapwr_16 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkbufkapwr_16 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | clkinvkapwr_2 | A=1 | KAPWR | 1.231 | 1.231 | -5.73e-07 | 0.06156 | pass |
 | v5 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
@@ -1067,19 +1517,66 @@ report_power on the combined characterisation library as written, held to the sa
 | v5 | inputiso1n_1 | A=1 SLEEP_B=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | inputiso1n_1 | A=1 SLEEP_B=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | inputiso1n_1 | A=1 SLEEP_B=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkinvkapwr_1 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkinvkapwr_1 | A=1 | KAPWR | 0.9333 | 0.9333 | -1.022e-07 | 0.04666 | pass |
+| v5 | clkinvkapwr_1 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkinvkapwr_1 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkinvkapwr_4 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkinvkapwr_4 | A=1 | KAPWR | 2.462 | 2.462 | -1.4e-08 | 0.1231 | pass |
+| v5 | clkinvkapwr_4 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkinvkapwr_4 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkinvkapwr_8 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkinvkapwr_8 | A=1 | KAPWR | 4.925 | 4.925 | -2.7e-08 | 0.2462 | pass |
+| v5 | clkinvkapwr_8 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkinvkapwr_8 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkinvkapwr_16 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkinvkapwr_16 | A=1 | KAPWR | 9.849 | 9.849 | -7.3e-08 | 0.4925 | pass |
+| v5 | clkinvkapwr_16 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkinvkapwr_16 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkbufkapwr_1 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkbufkapwr_1 | A=1 | KAPWR | 0.4851 | 0.4851 | 4.21e-08 | 0.02425 | pass |
+| v5 | clkbufkapwr_1 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkbufkapwr_1 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkbufkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkbufkapwr_2 | A=1 | KAPWR | 0.4104 | 0.4104 | -3.57e-08 | 0.02052 | pass |
+| v5 | clkbufkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkbufkapwr_2 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkbufkapwr_4 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkbufkapwr_4 | A=1 | KAPWR | 0.4104 | 0.4104 | 1.42e-08 | 0.02052 | pass |
+| v5 | clkbufkapwr_4 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkbufkapwr_4 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkbufkapwr_8 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkbufkapwr_8 | A=1 | KAPWR | 0.8208 | 0.8208 | 1.51e-08 | 0.04104 | pass |
+| v5 | clkbufkapwr_8 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkbufkapwr_8 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkbufkapwr_16 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkbufkapwr_16 | A=1 | KAPWR | 1.642 | 1.642 | 1.36e-07 | 0.08208 | pass |
+| v5 | clkbufkapwr_16 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkbufkapwr_16 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 
 ## Worst cases
 
-- Instance: v2 isobufsrckapwr_16 (A=0 SLEEP=0) total against the reference: STA 8.208 pW, SPICE 8.207 pW, error 0.0006804 pW against 1 pW.
-- Unmodified library: v1 isobufsrc_8 (A=0 SLEEP=1) unmodified against the reference: STA 3.283 pW, SPICE 3.283 pW, error -2.876e-05 pW against 1 pW.
-- View against the reference: v0 isobufsrc_16 (A=0 SLEEP=0) VPWR against the reference: STA 0.01587 pW, SPICE 0.0159 pW, error -3.215e-05 pW against 0.001 pW.
+- Instance: v0 isobufsrc_16 (A=0 SLEEP=0) total against the reference: STA 0.01587 pW, SPICE 0.01589 pW, error -2.203e-05 pW against 1 pW.
+- Unmodified library: v0 isobufsrc_16 (A=0 SLEEP=0) unmodified against the reference: STA 0.01587 pW, SPICE 0.01589 pW, error -2.203e-05 pW against 1 pW.
+- View against the reference: v0 isobufsrc_16 (A=0 SLEEP=0) VPWR against the reference: STA 0.01587 pW, SPICE 0.01593 pW, error -6.008e-05 pW against 0.001 pW.
 - View against the states' booking: v1 clkinvkapwr_2 (A=1) KAPWR against the states' booking: STA 1.231 pW, SPICE 1.231 pW, error -5.73e-07 pW against 0.06156 pW.
 
 ## Below the instance floor
 
 States whose reference total is under 1 pW, where the instance bound is the floor and the rail views carry the proof.
 
+- lpflow_clkbufkapwr_1 A=0: 0.4851 pW
+- lpflow_clkbufkapwr_1 A=1: 0.4851 pW
+- lpflow_clkbufkapwr_2 A=0: 0.8208 pW
+- lpflow_clkbufkapwr_2 A=1: 0.4104 pW
+- lpflow_clkbufkapwr_4 A=1: 0.4104 pW
+- lpflow_clkbufkapwr_8 A=1: 0.8208 pW
+- lpflow_clkinvkapwr_1 A=0: 2.876e-06 pW
+- lpflow_clkinvkapwr_1 A=1: 0.9333 pW
+- lpflow_clkinvkapwr_16 A=0: 4.579e-05 pW
 - lpflow_clkinvkapwr_2 A=0: 5.722e-06 pW
+- lpflow_clkinvkapwr_4 A=0: 1.144e-05 pW
+- lpflow_clkinvkapwr_8 A=0: 2.289e-05 pW
 - lpflow_inputiso1n_1 A=0 SLEEP_B=0: 0.9497 pW
 - lpflow_inputiso1n_1 A=1 SLEEP_B=0: 0.9497 pW
 - lpflow_inputiso1n_1 A=1 SLEEP_B=1: 0.951 pW
@@ -1091,14 +1588,14 @@ States whose reference total is under 1 pW, where the instance bound is the floo
 - lpflow_isobufsrc_1 A=0 SLEEP=1: 0.4104 pW
 - lpflow_isobufsrc_1 A=1 SLEEP=0: 0.9498 pW
 - lpflow_isobufsrc_1 A=1 SLEEP=1: 0.9506 pW
-- lpflow_isobufsrc_16 A=0 SLEEP=0: 0.01587 pW
+- lpflow_isobufsrc_16 A=0 SLEEP=0: 0.01589 pW
 - lpflow_isobufsrc_2 A=0 SLEEP=0: 0.8208 pW
 - lpflow_isobufsrc_2 A=0 SLEEP=1: 0.8208 pW
 - lpflow_isobufsrc_2 A=1 SLEEP=0: 0.95 pW
 - lpflow_isobufsrc_2 A=1 SLEEP=1: 0.9516 pW
 - lpflow_isobufsrc_4 A=1 SLEEP=0: 0.4111 pW
 - lpflow_isobufsrc_4 A=1 SLEEP=1: 0.4143 pW
-- lpflow_isobufsrc_8 A=0 SLEEP=0: 0.007991 pW
+- lpflow_isobufsrc_8 A=0 SLEEP=0: 0.007976 pW
 - lpflow_isobufsrc_8 A=1 SLEEP=0: 0.8222 pW
 - lpflow_lsbuf_lh_hl_isowell_tap_1 A=0: 0.9706 pW
 - lpflow_lsbuf_lh_isowell_tap_1 A=0: 0.9706 pW
@@ -1106,6 +1603,22 @@ States whose reference total is under 1 pW, where the instance bound is the floo
 ## What report_power leaves out
 
 report_power on the combined characterisation library, unmodified, against the reference total. It holds the same cell groups as the written libraries, and every proof instance, released or not. OpenSTA counts only leakage groups on primary_power pins, so the share booked to a backup_power pin (KAPWR) is dropped, and a cell with no counted group is given its cell_leakage_power.
+
+| cell | groups report_power counts | report_power | reference | dropped share |
+| --- | --- | ---: | ---: | ---: |
+| lpflow_clkinvkapwr_2 | none, so cell_leakage_power (0.6156) in every state | 0.6156 | 5.722e-06 to 1.231 | 5.722e-06 to 1.231 |
+| lpflow_isobufsrckapwr_16 | 4 on VPWR | 0.4111 to 1.642 | 2.053 to 8.208 | 1.642 to 6.566 |
+| lpflow_clkinvkapwr_1 | none, so cell_leakage_power (0.4666) in every state | 0.4666 | 2.876e-06 to 0.9333 | 2.876e-06 to 0.9333 |
+| lpflow_clkinvkapwr_4 | none, so cell_leakage_power (1.231) in every state | 1.231 | 1.144e-05 to 2.462 | 1.144e-05 to 2.462 |
+| lpflow_clkinvkapwr_8 | none, so cell_leakage_power (2.462) in every state | 2.462 | 2.289e-05 to 4.925 | 2.289e-05 to 4.925 |
+| lpflow_clkinvkapwr_16 | none, so cell_leakage_power (4.925) in every state | 4.925 | 4.579e-05 to 9.849 | 4.579e-05 to 9.849 |
+| lpflow_clkbufkapwr_1 | none, so cell_leakage_power (0.4851) in every state | 0.4851 | 0.4851 to 0.4851 | 0.4851 |
+| lpflow_clkbufkapwr_2 | none, so cell_leakage_power (0.6156) in every state | 0.6156 | 0.4104 to 0.8208 | 0.4104 to 0.8208 |
+| lpflow_clkbufkapwr_4 | none, so cell_leakage_power (1.026) in every state | 1.026 | 0.4104 to 1.642 | 0.4104 to 1.642 |
+| lpflow_clkbufkapwr_8 | none, so cell_leakage_power (2.052) in every state | 2.052 | 0.8208 to 3.283 | 0.8208 to 3.283 |
+| lpflow_clkbufkapwr_16 | none, so cell_leakage_power (4.104) in every state | 4.104 | 1.642 to 6.566 | 1.642 to 6.566 |
+
+Each state walked, over every cell:
 
 | vector | instance | state | report_power | reference | reference − report_power | dropped share |
 | --- | --- | --- | ---: | ---: | ---: | ---: |
@@ -1123,13 +1636,22 @@ report_power on the combined characterisation library, unmodified, against the r
 | v0 | lsbuf_lh_isowell_4 | A=0 | 2.127 | 2.127 | 3.518e-07 | 0 |
 | v0 | isobufsrc_1 | A=0 SLEEP=0 | 0.4104 | 0.4104 | 9.478e-09 | 0 |
 | v0 | isobufsrc_2 | A=0 SLEEP=0 | 0.8208 | 0.8208 | -2.449e-08 | 0 |
-| v0 | isobufsrc_8 | A=0 SLEEP=0 | 0.007969 | 0.007991 | 2.162e-05 | 0 |
-| v0 | isobufsrc_16 | A=0 SLEEP=0 | 0.01587 | 0.01587 | 6.961e-06 | 0 |
+| v0 | isobufsrc_8 | A=0 SLEEP=0 | 0.007969 | 0.007976 | 6.425e-06 | 0 |
+| v0 | isobufsrc_16 | A=0 SLEEP=0 | 0.01587 | 0.01589 | 2.203e-05 | 0 |
 | v0 | inputiso1n_1 | A=0 SLEEP_B=0 | 0.9497 | 0.9497 | -5.338e-09 | 0 |
+| v0 | clkinvkapwr_1 | A=0 | 0.4666 | 2.876e-06 | -0.4666 | 2.876e-06 |
+| v0 | clkinvkapwr_4 | A=0 | 1.231 | 1.144e-05 | -1.231 | 1.144e-05 |
+| v0 | clkinvkapwr_8 | A=0 | 2.462 | 2.289e-05 | -2.462 | 2.289e-05 |
+| v0 | clkinvkapwr_16 | A=0 | 4.925 | 4.579e-05 | -4.925 | 4.579e-05 |
+| v0 | clkbufkapwr_1 | A=0 | 0.4851 | 0.4851 | -4.214e-08 | 0.4851 |
+| v0 | clkbufkapwr_2 | A=0 | 0.6156 | 0.8208 | 0.2052 | 0.8208 |
+| v0 | clkbufkapwr_4 | A=0 | 1.026 | 1.642 | 0.6156 | 1.642 |
+| v0 | clkbufkapwr_8 | A=0 | 2.052 | 3.283 | 1.231 | 3.283 |
+| v0 | clkbufkapwr_16 | A=0 | 4.104 | 6.566 | 2.462 | 6.566 |
 | v1 | clkinvkapwr_2 | A=1 | 0.6156 | 1.231 | 0.6156 | 1.231 |
-| v1 | isobufsrc_4 | A=0 SLEEP=1 | 1.642 | 1.642 | 2.666e-06 | 0 |
+| v1 | isobufsrc_4 | A=0 SLEEP=1 | 1.642 | 1.642 | -9.798e-07 | 0 |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | 0.9497 | 0.9497 | 4.5e-08 | 0 |
-| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 0.4143 | 6.98 | 6.565 | 6.566 |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 0.4143 | 6.98 | 6.566 | 6.566 |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 1.608 | 1.608 | 1.637e-06 | 0 |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | 1.381 | 1.381 | 1.721e-07 | 0 |
 | v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 1.381 | 1.381 | 1.721e-07 | 0 |
@@ -1138,15 +1660,24 @@ report_power on the combined characterisation library, unmodified, against the r
 | v1 | lsbuf_lh_isowell_tap_2 | A=1 | 1.381 | 1.381 | 7.407e-08 | 0 |
 | v1 | lsbuf_lh_isowell_tap_4 | A=1 | 1.381 | 1.381 | 1.183e-07 | 0 |
 | v1 | lsbuf_lh_isowell_4 | A=1 | 1.381 | 1.381 | 1.183e-07 | 0 |
-| v1 | isobufsrc_1 | A=0 SLEEP=1 | 0.4104 | 0.4104 | -3.756e-07 | 0 |
-| v1 | isobufsrc_2 | A=0 SLEEP=1 | 0.8208 | 0.8208 | 3.452e-08 | 0 |
-| v1 | isobufsrc_8 | A=0 SLEEP=1 | 3.283 | 3.283 | 2.876e-05 | 0 |
+| v1 | isobufsrc_1 | A=0 SLEEP=1 | 0.4104 | 0.4104 | 3.419e-07 | 0 |
+| v1 | isobufsrc_2 | A=0 SLEEP=1 | 0.8208 | 0.8208 | 6.409e-07 | 0 |
+| v1 | isobufsrc_8 | A=0 SLEEP=1 | 3.283 | 3.283 | 1.708e-05 | 0 |
 | v1 | isobufsrc_16 | A=0 SLEEP=1 | 6.566 | 6.566 | 1.246e-07 | 0 |
 | v1 | inputiso1n_1 | A=0 SLEEP_B=1 | 1.36 | 1.36 | -1.762e-07 | 0 |
+| v1 | clkinvkapwr_1 | A=1 | 0.4666 | 0.9333 | 0.4666 | 0.9333 |
+| v1 | clkinvkapwr_4 | A=1 | 1.231 | 2.462 | 1.231 | 2.462 |
+| v1 | clkinvkapwr_8 | A=1 | 2.462 | 4.925 | 2.462 | 4.925 |
+| v1 | clkinvkapwr_16 | A=1 | 4.925 | 9.849 | 4.925 | 9.849 |
+| v1 | clkbufkapwr_1 | A=1 | 0.4851 | 0.4851 | -4.214e-08 | 0.4851 |
+| v1 | clkbufkapwr_2 | A=1 | 0.6156 | 0.4104 | -0.2052 | 0.4104 |
+| v1 | clkbufkapwr_4 | A=1 | 1.026 | 0.4104 | -0.6156 | 0.4104 |
+| v1 | clkbufkapwr_8 | A=1 | 2.052 | 0.8208 | -1.231 | 0.8208 |
+| v1 | clkbufkapwr_16 | A=1 | 4.104 | 1.642 | -2.462 | 1.642 |
 | v2 | clkinvkapwr_2 | A=0 | 0.6156 | 5.722e-06 | -0.6156 | 5.722e-06 |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | 0.4111 | 0.4111 | 2.577e-08 | 0 |
-| v2 | inputiso1p_1 | A=0 SLEEP=1 | 0.001368 | 0.001368 | -5.374e-08 | 0 |
-| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 1.642 | 8.207 | 6.565 | 6.566 |
+| v2 | inputiso1p_1 | A=0 SLEEP=1 | 0.001368 | 0.001368 | -6.262e-08 | 0 |
+| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 1.642 | 8.208 | 6.566 | 6.566 |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1.478 | 1.478 | 5.236e-07 | 0 |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | 0.9706 | 0.9706 | 6.262e-08 | 0 |
 | v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 0.9706 | 0.9706 | 6.262e-08 | 0 |
@@ -1160,8 +1691,17 @@ report_power on the combined characterisation library, unmodified, against the r
 | v2 | isobufsrc_8 | A=1 SLEEP=0 | 0.8222 | 0.8222 | 1.13e-08 | 0 |
 | v2 | isobufsrc_16 | A=1 SLEEP=0 | 1.644 | 1.644 | -1.974e-07 | 0 |
 | v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 0.9497 | 0.9497 | -5.732e-09 | 0 |
+| v2 | clkinvkapwr_1 | A=0 | 0.4666 | 2.876e-06 | -0.4666 | 2.876e-06 |
+| v2 | clkinvkapwr_4 | A=0 | 1.231 | 1.144e-05 | -1.231 | 1.144e-05 |
+| v2 | clkinvkapwr_8 | A=0 | 2.462 | 2.289e-05 | -2.462 | 2.289e-05 |
+| v2 | clkinvkapwr_16 | A=0 | 4.925 | 4.579e-05 | -4.925 | 4.579e-05 |
+| v2 | clkbufkapwr_1 | A=0 | 0.4851 | 0.4851 | -4.214e-08 | 0.4851 |
+| v2 | clkbufkapwr_2 | A=0 | 0.6156 | 0.8208 | 0.2052 | 0.8208 |
+| v2 | clkbufkapwr_4 | A=0 | 1.026 | 1.642 | 0.6156 | 1.642 |
+| v2 | clkbufkapwr_8 | A=0 | 2.052 | 3.283 | 1.231 | 3.283 |
+| v2 | clkbufkapwr_16 | A=0 | 4.104 | 6.566 | 2.462 | 6.566 |
 | v3 | clkinvkapwr_2 | A=1 | 0.6156 | 1.231 | 0.6156 | 1.231 |
-| v3 | isobufsrc_4 | A=1 SLEEP=1 | 0.4143 | 0.4143 | 2.54e-06 | 0 |
+| v3 | isobufsrc_4 | A=1 SLEEP=1 | 0.4143 | 0.4143 | 3.004e-06 | 0 |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | 0.4104 | 0.4104 | 3.907e-08 | 0 |
 | v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | 0.4111 | 2.053 | 1.642 | 1.642 |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 1.608 | 1.608 | 1.971e-06 | 0 |
@@ -1172,15 +1712,24 @@ report_power on the combined characterisation library, unmodified, against the r
 | v3 | lsbuf_lh_isowell_tap_2 | A=1 | 1.381 | 1.381 | 7.407e-08 | 0 |
 | v3 | lsbuf_lh_isowell_tap_4 | A=1 | 1.381 | 1.381 | 1.183e-07 | 0 |
 | v3 | lsbuf_lh_isowell_4 | A=1 | 1.381 | 1.381 | 1.183e-07 | 0 |
-| v3 | isobufsrc_1 | A=1 SLEEP=1 | 0.9506 | 0.9506 | -7.014e-06 | 0 |
-| v3 | isobufsrc_2 | A=1 SLEEP=1 | 0.9516 | 0.9516 | -4.048e-06 | 0 |
+| v3 | isobufsrc_1 | A=1 SLEEP=1 | 0.9506 | 0.9506 | 8.163e-07 | 0 |
+| v3 | isobufsrc_2 | A=1 SLEEP=1 | 0.9516 | 0.9516 | 4.478e-07 | 0 |
 | v3 | isobufsrc_8 | A=1 SLEEP=1 | 4.104 | 4.104 | -2.668e-08 | 0 |
 | v3 | isobufsrc_16 | A=1 SLEEP=1 | 8.208 | 8.208 | -5.337e-08 | 0 |
-| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 0.951 | 0.951 | 1.602e-07 | 0 |
+| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 0.951 | 0.951 | 1.604e-07 | 0 |
+| v3 | clkinvkapwr_1 | A=1 | 0.4666 | 0.9333 | 0.4666 | 0.9333 |
+| v3 | clkinvkapwr_4 | A=1 | 1.231 | 2.462 | 1.231 | 2.462 |
+| v3 | clkinvkapwr_8 | A=1 | 2.462 | 4.925 | 2.462 | 4.925 |
+| v3 | clkinvkapwr_16 | A=1 | 4.925 | 9.849 | 4.925 | 9.849 |
+| v3 | clkbufkapwr_1 | A=1 | 0.4851 | 0.4851 | -4.214e-08 | 0.4851 |
+| v3 | clkbufkapwr_2 | A=1 | 0.6156 | 0.4104 | -0.2052 | 0.4104 |
+| v3 | clkbufkapwr_4 | A=1 | 1.026 | 0.4104 | -0.6156 | 0.4104 |
+| v3 | clkbufkapwr_8 | A=1 | 2.052 | 0.8208 | -1.231 | 0.8208 |
+| v3 | clkbufkapwr_16 | A=1 | 4.104 | 1.642 | -2.462 | 1.642 |
 | v4 | clkinvkapwr_2 | A=0 | 0.6156 | 5.722e-06 | -0.6156 | 5.722e-06 |
-| v4 | isobufsrc_4 | A=0 SLEEP=1 | 1.642 | 1.642 | 2.666e-06 | 0 |
-| v4 | inputiso1p_1 | A=0 SLEEP=1 | 0.001368 | 0.001368 | -5.374e-08 | 0 |
-| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 0.4143 | 6.98 | 6.565 | 6.566 |
+| v4 | isobufsrc_4 | A=0 SLEEP=1 | 1.642 | 1.642 | -9.798e-07 | 0 |
+| v4 | inputiso1p_1 | A=0 SLEEP=1 | 0.001368 | 0.001368 | -6.262e-08 | 0 |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 0.4143 | 6.98 | 6.566 | 6.566 |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1.478 | 1.478 | 8.395e-07 | 0 |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | 0.9706 | 0.9706 | 6.262e-08 | 0 |
 | v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 0.9706 | 0.9706 | 6.262e-08 | 0 |
@@ -1189,15 +1738,24 @@ report_power on the combined characterisation library, unmodified, against the r
 | v4 | lsbuf_lh_isowell_tap_2 | A=0 | 1.306 | 1.306 | 3.728e-07 | 0 |
 | v4 | lsbuf_lh_isowell_tap_4 | A=0 | 2.127 | 2.127 | 3.518e-07 | 0 |
 | v4 | lsbuf_lh_isowell_4 | A=0 | 2.127 | 2.127 | 3.518e-07 | 0 |
-| v4 | isobufsrc_1 | A=0 SLEEP=1 | 0.4104 | 0.4104 | -3.756e-07 | 0 |
-| v4 | isobufsrc_2 | A=0 SLEEP=1 | 0.8208 | 0.8208 | 3.452e-08 | 0 |
-| v4 | isobufsrc_8 | A=0 SLEEP=1 | 3.283 | 3.283 | 2.876e-05 | 0 |
+| v4 | isobufsrc_1 | A=0 SLEEP=1 | 0.4104 | 0.4104 | 3.419e-07 | 0 |
+| v4 | isobufsrc_2 | A=0 SLEEP=1 | 0.8208 | 0.8208 | 6.409e-07 | 0 |
+| v4 | isobufsrc_8 | A=0 SLEEP=1 | 3.283 | 3.283 | 1.708e-05 | 0 |
 | v4 | isobufsrc_16 | A=0 SLEEP=1 | 6.566 | 6.566 | 1.246e-07 | 0 |
 | v4 | inputiso1n_1 | A=0 SLEEP_B=1 | 1.36 | 1.36 | -1.762e-07 | 0 |
+| v4 | clkinvkapwr_1 | A=0 | 0.4666 | 2.876e-06 | -0.4666 | 2.876e-06 |
+| v4 | clkinvkapwr_4 | A=0 | 1.231 | 1.144e-05 | -1.231 | 1.144e-05 |
+| v4 | clkinvkapwr_8 | A=0 | 2.462 | 2.289e-05 | -2.462 | 2.289e-05 |
+| v4 | clkinvkapwr_16 | A=0 | 4.925 | 4.579e-05 | -4.925 | 4.579e-05 |
+| v4 | clkbufkapwr_1 | A=0 | 0.4851 | 0.4851 | -4.214e-08 | 0.4851 |
+| v4 | clkbufkapwr_2 | A=0 | 0.6156 | 0.8208 | 0.2052 | 0.8208 |
+| v4 | clkbufkapwr_4 | A=0 | 1.026 | 1.642 | 0.6156 | 1.642 |
+| v4 | clkbufkapwr_8 | A=0 | 2.052 | 3.283 | 1.231 | 3.283 |
+| v4 | clkbufkapwr_16 | A=0 | 4.104 | 6.566 | 2.462 | 6.566 |
 | v5 | clkinvkapwr_2 | A=1 | 0.6156 | 1.231 | 0.6156 | 1.231 |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | 0.4111 | 0.4111 | 2.577e-08 | 0 |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | 0.9497 | 0.9497 | 4.5e-08 | 0 |
-| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 1.642 | 8.207 | 6.565 | 6.566 |
+| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 1.642 | 8.208 | 6.566 | 6.566 |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 1.608 | 1.608 | 1.53e-06 | 0 |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | 1.381 | 1.381 | 1.721e-07 | 0 |
 | v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 1.381 | 1.381 | 1.721e-07 | 0 |
@@ -1211,3 +1769,12 @@ report_power on the combined characterisation library, unmodified, against the r
 | v5 | isobufsrc_8 | A=1 SLEEP=0 | 0.8222 | 0.8222 | 1.13e-08 | 0 |
 | v5 | isobufsrc_16 | A=1 SLEEP=0 | 1.644 | 1.644 | -1.974e-07 | 0 |
 | v5 | inputiso1n_1 | A=1 SLEEP_B=0 | 0.9497 | 0.9497 | -5.732e-09 | 0 |
+| v5 | clkinvkapwr_1 | A=1 | 0.4666 | 0.9333 | 0.4666 | 0.9333 |
+| v5 | clkinvkapwr_4 | A=1 | 1.231 | 2.462 | 1.231 | 2.462 |
+| v5 | clkinvkapwr_8 | A=1 | 2.462 | 4.925 | 2.462 | 4.925 |
+| v5 | clkinvkapwr_16 | A=1 | 4.925 | 9.849 | 4.925 | 9.849 |
+| v5 | clkbufkapwr_1 | A=1 | 0.4851 | 0.4851 | -4.214e-08 | 0.4851 |
+| v5 | clkbufkapwr_2 | A=1 | 0.6156 | 0.4104 | -0.2052 | 0.4104 |
+| v5 | clkbufkapwr_4 | A=1 | 1.026 | 0.4104 | -0.6156 | 0.4104 |
+| v5 | clkbufkapwr_8 | A=1 | 2.052 | 0.8208 | -1.231 | 0.8208 |
+| v5 | clkbufkapwr_16 | A=1 | 4.104 | 1.642 | -2.462 | 1.642 |

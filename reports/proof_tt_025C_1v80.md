@@ -1,8 +1,8 @@
 # Proof at tt_025C_1v80
 
-Run: `utdrip proof, 2026-12-20 19:44 UTC`
+Run: `utdrip proof, 2026-12-20 21:41 UTC`
 
-OpenSTA reads the characterisation library and one rail view per supply pin, applies each vector of proof/vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/lpflow_cells.v. The reference is a separate ngspice session for each cell of each vector, built by the proof from the same netlist and build/extracted, with node 0 at ground and one source per pin. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views must meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
+OpenSTA reads the characterisation library and one rail view per supply pin, applies each vector of proof/vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/lpflow_cells.v. The reference is a separate ngspice session for each cell of each vector, built by the proof from the same netlist and build/extracted, with node 0 at ground and one source per pin. A combinational cell is read at its plain operating point, a stored level after a held release. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views must meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
 
 | library | file |
 | --- | --- |
@@ -28,8 +28,8 @@ OpenSTA reads the characterisation library and one rail view per supply pin, app
 | kcl_floor_A | 5e-16 |
 | gmin | 1e-18 |
 
-114 of 114 sessions converged and held every output at its level.
-The largest difference between the device bulk currents and I(VPB) was 5.78e-23 A (I(VPB) 5.285e-13 A), and between the supply side and the ground side 0.00346 pW (ground side 46.73 pW).
+168 of 168 sessions converged and held every output at its level.
+The largest difference between the device bulk currents and I(VPB) was 4.3e-20 A (I(VPB) 2.33e-12 A), and between the supply side and the ground side 9.71e-05 pW (ground side 2.811 pW).
 
 ## Instances
 
@@ -37,8 +37,8 @@ The largest difference between the device bulk currents and I(VPB) was 5.78e-23 
 | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
 | v0 | clkinvkapwr_2 | A=0 | 0.1094 | 0.1094 | 3.226e-08 | 1 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | 11.03 | 11.03 | -8.653e-07 | 1 | pass |
-| v0 | inputiso1p_1 | A=1 SLEEP=1 | 4.254 | 4.254 | 8.277e-08 | 1 | pass |
-| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 54.53 | 54.53 | 0.003434 | 2.726 | pass |
+| v0 | inputiso1p_1 | A=1 SLEEP=1 | 4.254 | 4.254 | -2.268e-07 | 1 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 54.53 | 54.53 | -1.737e-05 | 2.727 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 8.087 | 8.087 | -2.467e-06 | 1 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | 6.341 | 6.341 | 9.086e-08 | 1 | pass |
 | v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 6.341 | 6.341 | 9.086e-08 | 1 | pass |
@@ -49,15 +49,24 @@ The largest difference between the device bulk currents and I(VPB) was 5.78e-23 
 | v0 | lsbuf_lh_isowell_4 | A=0 | 14.54 | 14.54 | -8.576e-07 | 1 | pass |
 | v0 | isobufsrc_1 | A=0 SLEEP=0 | 2.763 | 2.763 | -1.597e-07 | 1 | pass |
 | v0 | isobufsrc_2 | A=0 SLEEP=0 | 5.469 | 5.469 | 4.232e-07 | 1 | pass |
-| v0 | isobufsrc_8 | A=0 SLEEP=0 | 1.406 | 1.406 | 0.000123 | 1 | pass |
-| v0 | isobufsrc_16 | A=0 SLEEP=0 | 2.811 | 2.811 | 5.331e-05 | 1 | pass |
-| v0 | inputiso0n_1 | A=0 SLEEP_B=0 | 2.713 | 2.713 | -2.321e-07 | 1 | pass |
-| v0 | inputiso0p_1 | A=0 SLEEP=0 | 2.805 | 2.805 | -4.895e-07 | 1 | pass |
+| v0 | isobufsrc_8 | A=0 SLEEP=0 | 1.406 | 1.406 | -4.69e-06 | 1 | pass |
+| v0 | isobufsrc_16 | A=0 SLEEP=0 | 2.811 | 2.811 | 3.883e-05 | 1 | pass |
+| v0 | inputiso0n_1 | A=0 SLEEP_B=0 | 2.713 | 2.713 | -2.43e-07 | 1 | pass |
+| v0 | inputiso0p_1 | A=0 SLEEP=0 | 2.805 | 2.805 | -4.564e-07 | 1 | pass |
 | v0 | inputiso1n_1 | A=0 SLEEP_B=0 | 4.313 | 4.313 | -3.527e-07 | 1 | pass |
+| v0 | clkinvkapwr_1 | A=0 | 0.05522 | 0.05522 | -2.649e-09 | 1 | pass |
+| v0 | clkinvkapwr_4 | A=0 | 0.2188 | 0.2188 | -4.449e-08 | 1 | pass |
+| v0 | clkinvkapwr_8 | A=0 | 0.4376 | 0.4376 | 2.002e-08 | 1 | pass |
+| v0 | clkinvkapwr_16 | A=0 | 0.8756 | 0.8756 | -3.036e-08 | 1 | pass |
+| v0 | clkbufkapwr_1 | A=0 | 2.75 | 2.75 | 1.548e-07 | 1 | pass |
+| v0 | clkbufkapwr_2 | A=0 | 5.469 | 5.469 | -9.295e-08 | 1 | pass |
+| v0 | clkbufkapwr_4 | A=0 | 10.88 | 10.88 | 3.93e-06 | 1 | pass |
+| v0 | clkbufkapwr_8 | A=0 | 21.76 | 21.76 | -3.743e-06 | 1.088 | pass |
+| v0 | clkbufkapwr_16 | A=0 | 43.53 | 43.53 | 2.914e-06 | 2.176 | pass |
 | v1 | clkinvkapwr_2 | A=1 | 8.121 | 8.121 | 3.484e-07 | 1 | pass |
-| v1 | isobufsrc_4 | A=0 SLEEP=1 | 11.01 | 11.01 | 6.906e-06 | 1 | pass |
+| v1 | isobufsrc_4 | A=0 SLEEP=1 | 11.01 | 11.01 | -2.222e-05 | 1 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | 4.257 | 4.257 | -2.991e-08 | 1 | pass |
-| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 46.74 | 46.73 | 0.003457 | 2.337 | pass |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 46.74 | 46.74 | 7.58e-07 | 2.337 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 7.22 | 7.22 | -1.921e-06 | 1 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | 8.993 | 8.993 | -7.539e-07 | 1 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 8.993 | 8.993 | -7.539e-07 | 1 | pass |
@@ -66,17 +75,26 @@ The largest difference between the device bulk currents and I(VPB) was 5.78e-23 
 | v1 | lsbuf_lh_isowell_tap_2 | A=1 | 9.197 | 9.197 | -1.573e-06 | 1 | pass |
 | v1 | lsbuf_lh_isowell_tap_4 | A=1 | 9.605 | 9.605 | -5.498e-07 | 1 | pass |
 | v1 | lsbuf_lh_isowell_4 | A=1 | 9.605 | 9.605 | -5.498e-07 | 1 | pass |
-| v1 | isobufsrc_1 | A=0 SLEEP=1 | 2.756 | 2.756 | 2.534e-06 | 1 | pass |
-| v1 | isobufsrc_2 | A=0 SLEEP=1 | 5.456 | 5.456 | -2.591e-06 | 1 | pass |
-| v1 | isobufsrc_8 | A=0 SLEEP=1 | 22.01 | 22.01 | 0.0005989 | 1.1 | pass |
-| v1 | isobufsrc_16 | A=0 SLEEP=1 | 44.01 | 44.01 | 0.0005577 | 2.201 | pass |
+| v1 | isobufsrc_1 | A=0 SLEEP=1 | 2.756 | 2.756 | 1.185e-08 | 1 | pass |
+| v1 | isobufsrc_2 | A=0 SLEEP=1 | 5.456 | 5.456 | 1.845e-06 | 1 | pass |
+| v1 | isobufsrc_8 | A=0 SLEEP=1 | 22.01 | 22.01 | 4.403e-05 | 1.1 | pass |
+| v1 | isobufsrc_16 | A=0 SLEEP=1 | 44.01 | 44.01 | 4.385e-05 | 2.201 | pass |
 | v1 | inputiso0n_1 | A=0 SLEEP_B=1 | 2.763 | 2.763 | 3.03e-07 | 1 | pass |
-| v1 | inputiso0p_1 | A=0 SLEEP=1 | 6.765 | 6.765 | -9.735e-07 | 1 | pass |
+| v1 | inputiso0p_1 | A=0 SLEEP=1 | 6.765 | 6.765 | -9.788e-07 | 1 | pass |
 | v1 | inputiso1n_1 | A=0 SLEEP_B=1 | 6.87 | 6.87 | 1.545e-07 | 1 | pass |
+| v1 | clkinvkapwr_1 | A=1 | 5.297 | 5.297 | -4.126e-07 | 1 | pass |
+| v1 | clkinvkapwr_4 | A=1 | 16.24 | 16.24 | 2.767e-06 | 1 | pass |
+| v1 | clkinvkapwr_8 | A=1 | 32.48 | 32.48 | -3.184e-07 | 1.624 | pass |
+| v1 | clkinvkapwr_16 | A=1 | 64.96 | 64.96 | 1.845e-06 | 3.248 | pass |
+| v1 | clkbufkapwr_1 | A=1 | 2.75 | 2.75 | 1.419e-07 | 1 | pass |
+| v1 | clkbufkapwr_2 | A=1 | 2.817 | 2.817 | 3.61e-07 | 1 | pass |
+| v1 | clkbufkapwr_4 | A=1 | 2.927 | 2.927 | -3.246e-09 | 1 | pass |
+| v1 | clkbufkapwr_8 | A=1 | 5.851 | 5.851 | -1.264e-07 | 1 | pass |
+| v1 | clkbufkapwr_16 | A=1 | 11.7 | 11.7 | -1.953e-06 | 1 | pass |
 | v2 | clkinvkapwr_2 | A=0 | 0.1094 | 0.1094 | 3.226e-08 | 1 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | 4.341 | 4.341 | 5.387e-08 | 1 | pass |
-| v2 | inputiso1p_1 | A=0 SLEEP=1 | 0.3534 | 0.3534 | -7.388e-07 | 1 | pass |
-| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 54.56 | 54.56 | 0.003456 | 2.728 | pass |
+| v2 | inputiso1p_1 | A=0 SLEEP=1 | 0.3534 | 0.3534 | -8.753e-07 | 1 | pass |
+| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 54.56 | 54.56 | 2.036e-06 | 2.728 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 8.156 | 8.156 | -8.644e-07 | 1 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | 6.341 | 6.341 | 9.086e-08 | 1 | pass |
 | v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 6.341 | 6.341 | 9.086e-08 | 1 | pass |
@@ -89,11 +107,20 @@ The largest difference between the device bulk currents and I(VPB) was 5.78e-23 
 | v2 | isobufsrc_2 | A=1 SLEEP=0 | 4.869 | 4.869 | -1.121e-07 | 1 | pass |
 | v2 | isobufsrc_8 | A=1 SLEEP=0 | 8.68 | 8.68 | -9.262e-07 | 1 | pass |
 | v2 | isobufsrc_16 | A=1 SLEEP=0 | 17.36 | 17.36 | -3.532e-06 | 1 | pass |
-| v2 | inputiso0n_1 | A=1 SLEEP_B=0 | 2.75 | 2.75 | -2.674e-07 | 1 | pass |
+| v2 | inputiso0n_1 | A=1 SLEEP_B=0 | 2.75 | 2.75 | -2.421e-07 | 1 | pass |
 | v2 | inputiso0p_1 | A=1 SLEEP=0 | 8.364 | 8.364 | -3.363e-07 | 1 | pass |
-| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 4.309 | 4.309 | 1.251e-07 | 1 | pass |
+| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 4.309 | 4.309 | -8.403e-08 | 1 | pass |
+| v2 | clkinvkapwr_1 | A=0 | 0.05522 | 0.05522 | -2.649e-09 | 1 | pass |
+| v2 | clkinvkapwr_4 | A=0 | 0.2188 | 0.2188 | -4.449e-08 | 1 | pass |
+| v2 | clkinvkapwr_8 | A=0 | 0.4376 | 0.4376 | 2.002e-08 | 1 | pass |
+| v2 | clkinvkapwr_16 | A=0 | 0.8756 | 0.8756 | -3.036e-08 | 1 | pass |
+| v2 | clkbufkapwr_1 | A=0 | 2.75 | 2.75 | 1.548e-07 | 1 | pass |
+| v2 | clkbufkapwr_2 | A=0 | 5.469 | 5.469 | -9.295e-08 | 1 | pass |
+| v2 | clkbufkapwr_4 | A=0 | 10.88 | 10.88 | 3.93e-06 | 1 | pass |
+| v2 | clkbufkapwr_8 | A=0 | 21.76 | 21.76 | -3.743e-06 | 1.088 | pass |
+| v2 | clkbufkapwr_16 | A=0 | 43.53 | 43.53 | 2.914e-06 | 2.176 | pass |
 | v3 | clkinvkapwr_2 | A=1 | 8.121 | 8.121 | 3.484e-07 | 1 | pass |
-| v3 | isobufsrc_4 | A=1 SLEEP=1 | 3.208 | 3.207 | 0.0002323 | 1 | pass |
+| v3 | isobufsrc_4 | A=1 SLEEP=1 | 3.208 | 3.208 | -6.763e-06 | 1 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | 2.817 | 2.817 | -2.357e-07 | 1 | pass |
 | v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | 16.04 | 16.04 | -1.799e-06 | 1 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 7.217 | 7.217 | -2.97e-06 | 1 | pass |
@@ -104,17 +131,26 @@ The largest difference between the device bulk currents and I(VPB) was 5.78e-23 
 | v3 | lsbuf_lh_isowell_tap_2 | A=1 | 9.197 | 9.197 | -1.573e-06 | 1 | pass |
 | v3 | lsbuf_lh_isowell_tap_4 | A=1 | 9.605 | 9.605 | -5.498e-07 | 1 | pass |
 | v3 | lsbuf_lh_isowell_4 | A=1 | 9.605 | 9.605 | -5.498e-07 | 1 | pass |
-| v3 | isobufsrc_1 | A=1 SLEEP=1 | 4.178 | 4.178 | -7.931e-07 | 1 | pass |
-| v3 | isobufsrc_2 | A=1 SLEEP=1 | 4.303 | 4.303 | -2.442e-06 | 1 | pass |
-| v3 | isobufsrc_8 | A=1 SLEEP=1 | 27.07 | 27.07 | 0.002535 | 1.353 | pass |
-| v3 | isobufsrc_16 | A=1 SLEEP=1 | 54.14 | 54.13 | 0.001284 | 2.707 | pass |
+| v3 | isobufsrc_1 | A=1 SLEEP=1 | 4.178 | 4.178 | -8.076e-07 | 1 | pass |
+| v3 | isobufsrc_2 | A=1 SLEEP=1 | 4.303 | 4.303 | -2.683e-06 | 1 | pass |
+| v3 | isobufsrc_8 | A=1 SLEEP=1 | 27.07 | 27.07 | -3.064e-06 | 1.353 | pass |
+| v3 | isobufsrc_16 | A=1 SLEEP=1 | 54.14 | 54.14 | -6.228e-06 | 2.707 | pass |
 | v3 | inputiso0n_1 | A=1 SLEEP_B=1 | 8.309 | 8.309 | 3.265e-08 | 1 | pass |
 | v3 | inputiso0p_1 | A=1 SLEEP=1 | 6.815 | 6.815 | -5.585e-07 | 1 | pass |
-| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 4.406 | 4.406 | -1.488e-06 | 1 | pass |
+| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 4.406 | 4.406 | -1.448e-06 | 1 | pass |
+| v3 | clkinvkapwr_1 | A=1 | 5.297 | 5.297 | -4.126e-07 | 1 | pass |
+| v3 | clkinvkapwr_4 | A=1 | 16.24 | 16.24 | 2.767e-06 | 1 | pass |
+| v3 | clkinvkapwr_8 | A=1 | 32.48 | 32.48 | -3.184e-07 | 1.624 | pass |
+| v3 | clkinvkapwr_16 | A=1 | 64.96 | 64.96 | 1.845e-06 | 3.248 | pass |
+| v3 | clkbufkapwr_1 | A=1 | 2.75 | 2.75 | 1.419e-07 | 1 | pass |
+| v3 | clkbufkapwr_2 | A=1 | 2.817 | 2.817 | 3.61e-07 | 1 | pass |
+| v3 | clkbufkapwr_4 | A=1 | 2.927 | 2.927 | -3.246e-09 | 1 | pass |
+| v3 | clkbufkapwr_8 | A=1 | 5.851 | 5.851 | -1.264e-07 | 1 | pass |
+| v3 | clkbufkapwr_16 | A=1 | 11.7 | 11.7 | -1.953e-06 | 1 | pass |
 | v4 | clkinvkapwr_2 | A=0 | 0.1094 | 0.1094 | 3.226e-08 | 1 | pass |
-| v4 | isobufsrc_4 | A=0 SLEEP=1 | 11.01 | 11.01 | 6.906e-06 | 1 | pass |
-| v4 | inputiso1p_1 | A=0 SLEEP=1 | 0.3534 | 0.3534 | -7.388e-07 | 1 | pass |
-| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 46.74 | 46.73 | 0.003457 | 2.337 | pass |
+| v4 | isobufsrc_4 | A=0 SLEEP=1 | 11.01 | 11.01 | -2.222e-05 | 1 | pass |
+| v4 | inputiso1p_1 | A=0 SLEEP=1 | 0.3534 | 0.3534 | -8.753e-07 | 1 | pass |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 46.74 | 46.74 | 7.58e-07 | 2.337 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 8.075 | 8.075 | -4.248e-06 | 1 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | 6.341 | 6.341 | 9.086e-08 | 1 | pass |
 | v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 6.341 | 6.341 | 9.086e-08 | 1 | pass |
@@ -123,17 +159,26 @@ The largest difference between the device bulk currents and I(VPB) was 5.78e-23 
 | v4 | lsbuf_lh_isowell_tap_2 | A=0 | 9.122 | 9.122 | 6.472e-07 | 1 | pass |
 | v4 | lsbuf_lh_isowell_tap_4 | A=0 | 14.54 | 14.54 | -8.576e-07 | 1 | pass |
 | v4 | lsbuf_lh_isowell_4 | A=0 | 14.54 | 14.54 | -8.576e-07 | 1 | pass |
-| v4 | isobufsrc_1 | A=0 SLEEP=1 | 2.756 | 2.756 | 2.534e-06 | 1 | pass |
-| v4 | isobufsrc_2 | A=0 SLEEP=1 | 5.456 | 5.456 | -2.591e-06 | 1 | pass |
-| v4 | isobufsrc_8 | A=0 SLEEP=1 | 22.01 | 22.01 | 0.0005989 | 1.1 | pass |
-| v4 | isobufsrc_16 | A=0 SLEEP=1 | 44.01 | 44.01 | 0.0005577 | 2.201 | pass |
+| v4 | isobufsrc_1 | A=0 SLEEP=1 | 2.756 | 2.756 | 1.185e-08 | 1 | pass |
+| v4 | isobufsrc_2 | A=0 SLEEP=1 | 5.456 | 5.456 | 1.845e-06 | 1 | pass |
+| v4 | isobufsrc_8 | A=0 SLEEP=1 | 22.01 | 22.01 | 4.403e-05 | 1.1 | pass |
+| v4 | isobufsrc_16 | A=0 SLEEP=1 | 44.01 | 44.01 | 4.385e-05 | 2.201 | pass |
 | v4 | inputiso0n_1 | A=0 SLEEP_B=1 | 2.763 | 2.763 | 3.03e-07 | 1 | pass |
-| v4 | inputiso0p_1 | A=0 SLEEP=1 | 6.765 | 6.765 | -9.735e-07 | 1 | pass |
+| v4 | inputiso0p_1 | A=0 SLEEP=1 | 6.765 | 6.765 | -9.788e-07 | 1 | pass |
 | v4 | inputiso1n_1 | A=0 SLEEP_B=1 | 6.87 | 6.87 | 1.545e-07 | 1 | pass |
+| v4 | clkinvkapwr_1 | A=0 | 0.05522 | 0.05522 | -2.649e-09 | 1 | pass |
+| v4 | clkinvkapwr_4 | A=0 | 0.2188 | 0.2188 | -4.449e-08 | 1 | pass |
+| v4 | clkinvkapwr_8 | A=0 | 0.4376 | 0.4376 | 2.002e-08 | 1 | pass |
+| v4 | clkinvkapwr_16 | A=0 | 0.8756 | 0.8756 | -3.036e-08 | 1 | pass |
+| v4 | clkbufkapwr_1 | A=0 | 2.75 | 2.75 | 1.548e-07 | 1 | pass |
+| v4 | clkbufkapwr_2 | A=0 | 5.469 | 5.469 | -9.295e-08 | 1 | pass |
+| v4 | clkbufkapwr_4 | A=0 | 10.88 | 10.88 | 3.93e-06 | 1 | pass |
+| v4 | clkbufkapwr_8 | A=0 | 21.76 | 21.76 | -3.743e-06 | 1.088 | pass |
+| v4 | clkbufkapwr_16 | A=0 | 43.53 | 43.53 | 2.914e-06 | 2.176 | pass |
 | v5 | clkinvkapwr_2 | A=1 | 8.121 | 8.121 | 3.484e-07 | 1 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | 4.341 | 4.341 | 5.387e-08 | 1 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | 4.257 | 4.257 | -2.991e-08 | 1 | pass |
-| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 54.56 | 54.56 | 0.003456 | 2.728 | pass |
+| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 54.56 | 54.56 | 2.036e-06 | 2.728 | pass |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 7.177 | 7.177 | -5.537e-07 | 1 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | 8.993 | 8.993 | -7.539e-07 | 1 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 8.993 | 8.993 | -7.539e-07 | 1 | pass |
@@ -146,18 +191,27 @@ The largest difference between the device bulk currents and I(VPB) was 5.78e-23 
 | v5 | isobufsrc_2 | A=1 SLEEP=0 | 4.869 | 4.869 | -1.121e-07 | 1 | pass |
 | v5 | isobufsrc_8 | A=1 SLEEP=0 | 8.68 | 8.68 | -9.262e-07 | 1 | pass |
 | v5 | isobufsrc_16 | A=1 SLEEP=0 | 17.36 | 17.36 | -3.532e-06 | 1 | pass |
-| v5 | inputiso0n_1 | A=1 SLEEP_B=0 | 2.75 | 2.75 | -2.674e-07 | 1 | pass |
+| v5 | inputiso0n_1 | A=1 SLEEP_B=0 | 2.75 | 2.75 | -2.421e-07 | 1 | pass |
 | v5 | inputiso0p_1 | A=1 SLEEP=0 | 8.364 | 8.364 | -3.363e-07 | 1 | pass |
-| v5 | inputiso1n_1 | A=1 SLEEP_B=0 | 4.309 | 4.309 | 1.251e-07 | 1 | pass |
+| v5 | inputiso1n_1 | A=1 SLEEP_B=0 | 4.309 | 4.309 | -8.403e-08 | 1 | pass |
+| v5 | clkinvkapwr_1 | A=1 | 5.297 | 5.297 | -4.126e-07 | 1 | pass |
+| v5 | clkinvkapwr_4 | A=1 | 16.24 | 16.24 | 2.767e-06 | 1 | pass |
+| v5 | clkinvkapwr_8 | A=1 | 32.48 | 32.48 | -3.184e-07 | 1.624 | pass |
+| v5 | clkinvkapwr_16 | A=1 | 64.96 | 64.96 | 1.845e-06 | 3.248 | pass |
+| v5 | clkbufkapwr_1 | A=1 | 2.75 | 2.75 | 1.419e-07 | 1 | pass |
+| v5 | clkbufkapwr_2 | A=1 | 2.817 | 2.817 | 3.61e-07 | 1 | pass |
+| v5 | clkbufkapwr_4 | A=1 | 2.927 | 2.927 | -3.246e-09 | 1 | pass |
+| v5 | clkbufkapwr_8 | A=1 | 5.851 | 5.851 | -1.264e-07 | 1 | pass |
+| v5 | clkbufkapwr_16 | A=1 | 11.7 | 11.7 | -1.953e-06 | 1 | pass |
 
 ## Unmodified library against the reference
 
-report_power on the combined characterisation library as written, held to the same instance bound. It covers every cell whose supply pins are all primary_power, because OpenSTA keeps all their groups (inputiso0n_1, inputiso0p_1, inputiso1n_1, inputiso1p_1, inputisolatch_1, isobufsrc_1, isobufsrc_16, isobufsrc_2, isobufsrc_4, isobufsrc_8, lsbuf_lh_hl_isowell_tap_1, lsbuf_lh_hl_isowell_tap_2, lsbuf_lh_hl_isowell_tap_4, lsbuf_lh_isowell_4, lsbuf_lh_isowell_tap_1, lsbuf_lh_isowell_tap_2 and lsbuf_lh_isowell_tap_4). It can't cover clkinvkapwr_2 and isobufsrckapwr_16, whose backup_power groups OpenSTA drops, so those are held through the rail views alone.
+report_power on the combined characterisation library as written, held to the same instance bound. It covers every cell whose supply pins are all primary_power, because OpenSTA keeps all their groups (inputiso0n_1, inputiso0p_1, inputiso1n_1, inputiso1p_1, inputisolatch_1, isobufsrc_1, isobufsrc_16, isobufsrc_2, isobufsrc_4, isobufsrc_8, lsbuf_lh_hl_isowell_tap_1, lsbuf_lh_hl_isowell_tap_2, lsbuf_lh_hl_isowell_tap_4, lsbuf_lh_isowell_4, lsbuf_lh_isowell_tap_1, lsbuf_lh_isowell_tap_2 and lsbuf_lh_isowell_tap_4). It can't cover clkbufkapwr_1, clkbufkapwr_16, clkbufkapwr_2, clkbufkapwr_4, clkbufkapwr_8, clkinvkapwr_1, clkinvkapwr_16, clkinvkapwr_2, clkinvkapwr_4, clkinvkapwr_8 and isobufsrckapwr_16, whose backup_power groups OpenSTA drops, so those are held through the rail views alone.
 
 | vector | instance | state | report_power | reference | error | allowed | verdict |
 | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | 11.03 | 11.03 | -8.653e-07 | 1 | pass |
-| v0 | inputiso1p_1 | A=1 SLEEP=1 | 4.254 | 4.254 | 8.277e-08 | 1 | pass |
+| v0 | inputiso1p_1 | A=1 SLEEP=1 | 4.254 | 4.254 | -2.268e-07 | 1 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 8.087 | 8.087 | -2.467e-06 | 1 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | 6.341 | 6.341 | -4.674e-08 | 1 | pass |
 | v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 6.341 | 6.341 | -4.674e-08 | 1 | pass |
@@ -168,12 +222,12 @@ report_power on the combined characterisation library as written, held to the sa
 | v0 | lsbuf_lh_isowell_4 | A=0 | 14.54 | 14.54 | -9.852e-07 | 1 | pass |
 | v0 | isobufsrc_1 | A=0 SLEEP=0 | 2.763 | 2.763 | -1.597e-07 | 1 | pass |
 | v0 | isobufsrc_2 | A=0 SLEEP=0 | 5.469 | 5.469 | 4.232e-07 | 1 | pass |
-| v0 | isobufsrc_8 | A=0 SLEEP=0 | 1.406 | 1.406 | 0.000123 | 1 | pass |
-| v0 | isobufsrc_16 | A=0 SLEEP=0 | 2.811 | 2.811 | 5.331e-05 | 1 | pass |
-| v0 | inputiso0n_1 | A=0 SLEEP_B=0 | 2.713 | 2.713 | -2.321e-07 | 1 | pass |
-| v0 | inputiso0p_1 | A=0 SLEEP=0 | 2.805 | 2.805 | -4.895e-07 | 1 | pass |
+| v0 | isobufsrc_8 | A=0 SLEEP=0 | 1.406 | 1.406 | -4.69e-06 | 1 | pass |
+| v0 | isobufsrc_16 | A=0 SLEEP=0 | 2.811 | 2.811 | 3.883e-05 | 1 | pass |
+| v0 | inputiso0n_1 | A=0 SLEEP_B=0 | 2.713 | 2.713 | -2.43e-07 | 1 | pass |
+| v0 | inputiso0p_1 | A=0 SLEEP=0 | 2.805 | 2.805 | -4.564e-07 | 1 | pass |
 | v0 | inputiso1n_1 | A=0 SLEEP_B=0 | 4.313 | 4.313 | -3.527e-07 | 1 | pass |
-| v1 | isobufsrc_4 | A=0 SLEEP=1 | 11.01 | 11.01 | 6.906e-06 | 1 | pass |
+| v1 | isobufsrc_4 | A=0 SLEEP=1 | 11.01 | 11.01 | -2.222e-05 | 1 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | 4.257 | 4.257 | -2.991e-08 | 1 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 7.22 | 7.22 | -1.921e-06 | 1 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | 8.993 | 8.993 | -1.184e-06 | 1 | pass |
@@ -183,15 +237,15 @@ report_power on the combined characterisation library as written, held to the sa
 | v1 | lsbuf_lh_isowell_tap_2 | A=1 | 9.197 | 9.197 | -1.133e-06 | 1 | pass |
 | v1 | lsbuf_lh_isowell_tap_4 | A=1 | 9.605 | 9.605 | -5.598e-07 | 1 | pass |
 | v1 | lsbuf_lh_isowell_4 | A=1 | 9.605 | 9.605 | -5.598e-07 | 1 | pass |
-| v1 | isobufsrc_1 | A=0 SLEEP=1 | 2.756 | 2.756 | 2.534e-06 | 1 | pass |
-| v1 | isobufsrc_2 | A=0 SLEEP=1 | 5.456 | 5.456 | -2.591e-06 | 1 | pass |
-| v1 | isobufsrc_8 | A=0 SLEEP=1 | 22.01 | 22.01 | 0.0005989 | 1.1 | pass |
-| v1 | isobufsrc_16 | A=0 SLEEP=1 | 44.01 | 44.01 | 0.0005577 | 2.201 | pass |
+| v1 | isobufsrc_1 | A=0 SLEEP=1 | 2.756 | 2.756 | 1.185e-08 | 1 | pass |
+| v1 | isobufsrc_2 | A=0 SLEEP=1 | 5.456 | 5.456 | 1.845e-06 | 1 | pass |
+| v1 | isobufsrc_8 | A=0 SLEEP=1 | 22.01 | 22.01 | 4.403e-05 | 1.1 | pass |
+| v1 | isobufsrc_16 | A=0 SLEEP=1 | 44.01 | 44.01 | 4.385e-05 | 2.201 | pass |
 | v1 | inputiso0n_1 | A=0 SLEEP_B=1 | 2.763 | 2.763 | 3.03e-07 | 1 | pass |
-| v1 | inputiso0p_1 | A=0 SLEEP=1 | 6.765 | 6.765 | -9.735e-07 | 1 | pass |
+| v1 | inputiso0p_1 | A=0 SLEEP=1 | 6.765 | 6.765 | -9.788e-07 | 1 | pass |
 | v1 | inputiso1n_1 | A=0 SLEEP_B=1 | 6.87 | 6.87 | 1.545e-07 | 1 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | 4.341 | 4.341 | 5.387e-08 | 1 | pass |
-| v2 | inputiso1p_1 | A=0 SLEEP=1 | 0.3534 | 0.3534 | -7.388e-07 | 1 | pass |
+| v2 | inputiso1p_1 | A=0 SLEEP=1 | 0.3534 | 0.3534 | -8.753e-07 | 1 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 8.156 | 8.156 | -8.644e-07 | 1 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | 6.341 | 6.341 | -4.674e-08 | 1 | pass |
 | v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 6.341 | 6.341 | -4.674e-08 | 1 | pass |
@@ -204,10 +258,10 @@ report_power on the combined characterisation library as written, held to the sa
 | v2 | isobufsrc_2 | A=1 SLEEP=0 | 4.869 | 4.869 | -1.121e-07 | 1 | pass |
 | v2 | isobufsrc_8 | A=1 SLEEP=0 | 8.68 | 8.68 | -9.262e-07 | 1 | pass |
 | v2 | isobufsrc_16 | A=1 SLEEP=0 | 17.36 | 17.36 | -3.532e-06 | 1 | pass |
-| v2 | inputiso0n_1 | A=1 SLEEP_B=0 | 2.75 | 2.75 | -2.674e-07 | 1 | pass |
+| v2 | inputiso0n_1 | A=1 SLEEP_B=0 | 2.75 | 2.75 | -2.421e-07 | 1 | pass |
 | v2 | inputiso0p_1 | A=1 SLEEP=0 | 8.364 | 8.364 | -3.363e-07 | 1 | pass |
-| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 4.309 | 4.309 | 1.251e-07 | 1 | pass |
-| v3 | isobufsrc_4 | A=1 SLEEP=1 | 3.208 | 3.207 | 0.0002323 | 1 | pass |
+| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 4.309 | 4.309 | -8.403e-08 | 1 | pass |
+| v3 | isobufsrc_4 | A=1 SLEEP=1 | 3.208 | 3.208 | -6.763e-06 | 1 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | 2.817 | 2.817 | -2.357e-07 | 1 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 7.217 | 7.217 | -2.97e-06 | 1 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | 8.993 | 8.993 | -1.184e-06 | 1 | pass |
@@ -217,15 +271,15 @@ report_power on the combined characterisation library as written, held to the sa
 | v3 | lsbuf_lh_isowell_tap_2 | A=1 | 9.197 | 9.197 | -1.133e-06 | 1 | pass |
 | v3 | lsbuf_lh_isowell_tap_4 | A=1 | 9.605 | 9.605 | -5.598e-07 | 1 | pass |
 | v3 | lsbuf_lh_isowell_4 | A=1 | 9.605 | 9.605 | -5.598e-07 | 1 | pass |
-| v3 | isobufsrc_1 | A=1 SLEEP=1 | 4.178 | 4.178 | -7.931e-07 | 1 | pass |
-| v3 | isobufsrc_2 | A=1 SLEEP=1 | 4.303 | 4.303 | -2.442e-06 | 1 | pass |
-| v3 | isobufsrc_8 | A=1 SLEEP=1 | 27.07 | 27.07 | 0.002535 | 1.353 | pass |
-| v3 | isobufsrc_16 | A=1 SLEEP=1 | 54.14 | 54.13 | 0.001284 | 2.707 | pass |
+| v3 | isobufsrc_1 | A=1 SLEEP=1 | 4.178 | 4.178 | -8.076e-07 | 1 | pass |
+| v3 | isobufsrc_2 | A=1 SLEEP=1 | 4.303 | 4.303 | -2.683e-06 | 1 | pass |
+| v3 | isobufsrc_8 | A=1 SLEEP=1 | 27.07 | 27.07 | -3.064e-06 | 1.353 | pass |
+| v3 | isobufsrc_16 | A=1 SLEEP=1 | 54.14 | 54.14 | -6.228e-06 | 2.707 | pass |
 | v3 | inputiso0n_1 | A=1 SLEEP_B=1 | 8.309 | 8.309 | 3.265e-08 | 1 | pass |
 | v3 | inputiso0p_1 | A=1 SLEEP=1 | 6.815 | 6.815 | -5.585e-07 | 1 | pass |
-| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 4.406 | 4.406 | -1.488e-06 | 1 | pass |
-| v4 | isobufsrc_4 | A=0 SLEEP=1 | 11.01 | 11.01 | 6.906e-06 | 1 | pass |
-| v4 | inputiso1p_1 | A=0 SLEEP=1 | 0.3534 | 0.3534 | -7.388e-07 | 1 | pass |
+| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 4.406 | 4.406 | -1.448e-06 | 1 | pass |
+| v4 | isobufsrc_4 | A=0 SLEEP=1 | 11.01 | 11.01 | -2.222e-05 | 1 | pass |
+| v4 | inputiso1p_1 | A=0 SLEEP=1 | 0.3534 | 0.3534 | -8.753e-07 | 1 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 8.075 | 8.075 | -4.248e-06 | 1 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | 6.341 | 6.341 | -4.674e-08 | 1 | pass |
 | v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 6.341 | 6.341 | -4.674e-08 | 1 | pass |
@@ -234,12 +288,12 @@ report_power on the combined characterisation library as written, held to the sa
 | v4 | lsbuf_lh_isowell_tap_2 | A=0 | 9.122 | 9.122 | 5.196e-07 | 1 | pass |
 | v4 | lsbuf_lh_isowell_tap_4 | A=0 | 14.54 | 14.54 | -9.852e-07 | 1 | pass |
 | v4 | lsbuf_lh_isowell_4 | A=0 | 14.54 | 14.54 | -9.852e-07 | 1 | pass |
-| v4 | isobufsrc_1 | A=0 SLEEP=1 | 2.756 | 2.756 | 2.534e-06 | 1 | pass |
-| v4 | isobufsrc_2 | A=0 SLEEP=1 | 5.456 | 5.456 | -2.591e-06 | 1 | pass |
-| v4 | isobufsrc_8 | A=0 SLEEP=1 | 22.01 | 22.01 | 0.0005989 | 1.1 | pass |
-| v4 | isobufsrc_16 | A=0 SLEEP=1 | 44.01 | 44.01 | 0.0005577 | 2.201 | pass |
+| v4 | isobufsrc_1 | A=0 SLEEP=1 | 2.756 | 2.756 | 1.185e-08 | 1 | pass |
+| v4 | isobufsrc_2 | A=0 SLEEP=1 | 5.456 | 5.456 | 1.845e-06 | 1 | pass |
+| v4 | isobufsrc_8 | A=0 SLEEP=1 | 22.01 | 22.01 | 4.403e-05 | 1.1 | pass |
+| v4 | isobufsrc_16 | A=0 SLEEP=1 | 44.01 | 44.01 | 4.385e-05 | 2.201 | pass |
 | v4 | inputiso0n_1 | A=0 SLEEP_B=1 | 2.763 | 2.763 | 3.03e-07 | 1 | pass |
-| v4 | inputiso0p_1 | A=0 SLEEP=1 | 6.765 | 6.765 | -9.735e-07 | 1 | pass |
+| v4 | inputiso0p_1 | A=0 SLEEP=1 | 6.765 | 6.765 | -9.788e-07 | 1 | pass |
 | v4 | inputiso1n_1 | A=0 SLEEP_B=1 | 6.87 | 6.87 | 1.545e-07 | 1 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | 4.341 | 4.341 | 5.387e-08 | 1 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | 4.257 | 4.257 | -2.991e-08 | 1 | pass |
@@ -255,9 +309,9 @@ report_power on the combined characterisation library as written, held to the sa
 | v5 | isobufsrc_2 | A=1 SLEEP=0 | 4.869 | 4.869 | -1.121e-07 | 1 | pass |
 | v5 | isobufsrc_8 | A=1 SLEEP=0 | 8.68 | 8.68 | -9.262e-07 | 1 | pass |
 | v5 | isobufsrc_16 | A=1 SLEEP=0 | 17.36 | 17.36 | -3.532e-06 | 1 | pass |
-| v5 | inputiso0n_1 | A=1 SLEEP_B=0 | 2.75 | 2.75 | -2.674e-07 | 1 | pass |
+| v5 | inputiso0n_1 | A=1 SLEEP_B=0 | 2.75 | 2.75 | -2.421e-07 | 1 | pass |
 | v5 | inputiso0p_1 | A=1 SLEEP=0 | 8.364 | 8.364 | -3.363e-07 | 1 | pass |
-| v5 | inputiso1n_1 | A=1 SLEEP_B=0 | 4.309 | 4.309 | 1.251e-07 | 1 | pass |
+| v5 | inputiso1n_1 | A=1 SLEEP_B=0 | 4.309 | 4.309 | -8.403e-08 | 1 | pass |
 
 ## Rail views against the reference
 
@@ -271,12 +325,12 @@ report_power on the combined characterisation library as written, held to the sa
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v0 | inputiso1p_1 | A=1 SLEEP=1 | VPWR | 4.254 | 4.254 | -2.085e-07 | 0.2127 | pass |
+| v0 | inputiso1p_1 | A=1 SLEEP=1 | VPWR | 4.254 | 4.254 | -2.121e-07 | 0.2127 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | VPWR | 11.01 | 11.01 | -1.035e-07 | 0.5503 | pass |
-| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | KAPWR | 43.53 | 43.53 | 2.907e-06 | 2.176 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | VPWR | 11.01 | 11.01 | -1.376e-07 | 0.5503 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | KAPWR | 43.53 | 43.53 | 2.908e-06 | 2.176 | pass |
 | v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | VPWR | 8.087 | 8.087 | -1.889e-06 | 0.4044 | pass |
@@ -319,19 +373,19 @@ report_power on the combined characterisation library as written, held to the sa
 | v0 | isobufsrc_2 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | isobufsrc_2 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | isobufsrc_2 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v0 | isobufsrc_8 | A=0 SLEEP=0 | VPWR | 1.406 | 1.406 | -1.277e-06 | 0.07031 | pass |
+| v0 | isobufsrc_8 | A=0 SLEEP=0 | VPWR | 1.406 | 1.406 | -1.993e-06 | 0.07031 | pass |
 | v0 | isobufsrc_8 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | isobufsrc_8 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | isobufsrc_8 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v0 | isobufsrc_16 | A=0 SLEEP=0 | VPWR | 2.811 | 2.811 | -1.585e-05 | 0.1405 | pass |
+| v0 | isobufsrc_16 | A=0 SLEEP=0 | VPWR | 2.811 | 2.811 | -5.829e-05 | 0.1405 | pass |
 | v0 | isobufsrc_16 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | isobufsrc_16 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | isobufsrc_16 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v0 | inputiso0n_1 | A=0 SLEEP_B=0 | VPWR | 2.713 | 2.713 | -1.626e-06 | 0.1357 | pass |
+| v0 | inputiso0n_1 | A=0 SLEEP_B=0 | VPWR | 2.713 | 2.713 | 1.436e-06 | 0.1357 | pass |
 | v0 | inputiso0n_1 | A=0 SLEEP_B=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | inputiso0n_1 | A=0 SLEEP_B=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | inputiso0n_1 | A=0 SLEEP_B=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v0 | inputiso0p_1 | A=0 SLEEP=0 | VPWR | 2.805 | 2.805 | -2.929e-07 | 0.1403 | pass |
+| v0 | inputiso0p_1 | A=0 SLEEP=0 | VPWR | 2.805 | 2.805 | -3.522e-07 | 0.1403 | pass |
 | v0 | inputiso0p_1 | A=0 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | inputiso0p_1 | A=0 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | inputiso0p_1 | A=0 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
@@ -339,11 +393,47 @@ report_power on the combined characterisation library as written, held to the sa
 | v0 | inputiso1n_1 | A=0 SLEEP_B=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | inputiso1n_1 | A=0 SLEEP_B=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | inputiso1n_1 | A=0 SLEEP_B=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkinvkapwr_1 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkinvkapwr_1 | A=0 | KAPWR | 0.05522 | 0.05522 | -2.649e-09 | 0.002761 | pass |
+| v0 | clkinvkapwr_1 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkinvkapwr_1 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkinvkapwr_4 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkinvkapwr_4 | A=0 | KAPWR | 0.2188 | 0.2188 | -4.449e-08 | 0.01094 | pass |
+| v0 | clkinvkapwr_4 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkinvkapwr_4 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkinvkapwr_8 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkinvkapwr_8 | A=0 | KAPWR | 0.4376 | 0.4376 | 2.002e-08 | 0.02188 | pass |
+| v0 | clkinvkapwr_8 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkinvkapwr_8 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkinvkapwr_16 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkinvkapwr_16 | A=0 | KAPWR | 0.8756 | 0.8756 | -3.036e-08 | 0.04378 | pass |
+| v0 | clkinvkapwr_16 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkinvkapwr_16 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkbufkapwr_1 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkbufkapwr_1 | A=0 | KAPWR | 2.75 | 2.75 | 1.548e-07 | 0.1375 | pass |
+| v0 | clkbufkapwr_1 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkbufkapwr_1 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkbufkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkbufkapwr_2 | A=0 | KAPWR | 5.469 | 5.469 | -9.295e-08 | 0.2734 | pass |
+| v0 | clkbufkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkbufkapwr_2 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkbufkapwr_4 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkbufkapwr_4 | A=0 | KAPWR | 10.88 | 10.88 | 3.93e-06 | 0.5441 | pass |
+| v0 | clkbufkapwr_4 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkbufkapwr_4 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkbufkapwr_8 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkbufkapwr_8 | A=0 | KAPWR | 21.76 | 21.76 | -3.743e-06 | 1.088 | pass |
+| v0 | clkbufkapwr_8 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkbufkapwr_8 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkbufkapwr_16 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkbufkapwr_16 | A=0 | KAPWR | 43.53 | 43.53 | 2.914e-06 | 2.176 | pass |
+| v0 | clkbufkapwr_16 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | clkbufkapwr_16 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v1 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | clkinvkapwr_2 | A=1 | KAPWR | 8.121 | 8.121 | 3.484e-07 | 0.4061 | pass |
 | v1 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | clkinvkapwr_2 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v1 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 11.01 | 11.01 | -9.978e-08 | 0.5503 | pass |
+| v1 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 11.01 | 11.01 | -1.147e-07 | 0.5503 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
@@ -351,7 +441,7 @@ report_power on the combined characterisation library as written, held to the sa
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 3.208 | 3.208 | -3.958e-06 | 0.1604 | pass |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 3.208 | 3.208 | -2.638e-06 | 0.1604 | pass |
 | v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 43.53 | 43.53 | 2.913e-06 | 2.176 | pass |
 | v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
@@ -387,19 +477,19 @@ report_power on the combined characterisation library as written, held to the sa
 | v1 | lsbuf_lh_isowell_4 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | lsbuf_lh_isowell_4 | A=1 | LOWLVPWR | 2.708 | 2.708 | -6.494e-07 | 0.1354 | pass |
 | v1 | lsbuf_lh_isowell_4 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v1 | isobufsrc_1 | A=0 SLEEP=1 | VPWR | 2.756 | 2.756 | 2.754e-07 | 0.1378 | pass |
+| v1 | isobufsrc_1 | A=0 SLEEP=1 | VPWR | 2.756 | 2.756 | 2.714e-07 | 0.1378 | pass |
 | v1 | isobufsrc_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | isobufsrc_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | isobufsrc_1 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v1 | isobufsrc_2 | A=0 SLEEP=1 | VPWR | 5.456 | 5.456 | 1.938e-07 | 0.2728 | pass |
+| v1 | isobufsrc_2 | A=0 SLEEP=1 | VPWR | 5.456 | 5.456 | 2.003e-07 | 0.2728 | pass |
 | v1 | isobufsrc_2 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | isobufsrc_2 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | isobufsrc_2 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v1 | isobufsrc_8 | A=0 SLEEP=1 | VPWR | 22.01 | 22.01 | 2.428e-06 | 1.1 | pass |
+| v1 | isobufsrc_8 | A=0 SLEEP=1 | VPWR | 22.01 | 22.01 | 2.328e-06 | 1.1 | pass |
 | v1 | isobufsrc_8 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | isobufsrc_8 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | isobufsrc_8 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v1 | isobufsrc_16 | A=0 SLEEP=1 | VPWR | 44.01 | 44.01 | -6.439e-06 | 2.201 | pass |
+| v1 | isobufsrc_16 | A=0 SLEEP=1 | VPWR | 44.01 | 44.01 | -6.684e-06 | 2.201 | pass |
 | v1 | isobufsrc_16 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | isobufsrc_16 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | isobufsrc_16 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
@@ -407,23 +497,59 @@ report_power on the combined characterisation library as written, held to the sa
 | v1 | inputiso0n_1 | A=0 SLEEP_B=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | inputiso0n_1 | A=0 SLEEP_B=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | inputiso0n_1 | A=0 SLEEP_B=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v1 | inputiso0p_1 | A=0 SLEEP=1 | VPWR | 6.765 | 6.765 | -5.68e-06 | 0.3383 | pass |
+| v1 | inputiso0p_1 | A=0 SLEEP=1 | VPWR | 6.765 | 6.765 | -1.044e-06 | 0.3383 | pass |
 | v1 | inputiso0p_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | inputiso0p_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | inputiso0p_1 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v1 | inputiso1n_1 | A=0 SLEEP_B=1 | VPWR | 6.87 | 6.87 | 1.545e-07 | 0.3435 | pass |
+| v1 | inputiso1n_1 | A=0 SLEEP_B=1 | VPWR | 6.87 | 6.87 | 1.546e-07 | 0.3435 | pass |
 | v1 | inputiso1n_1 | A=0 SLEEP_B=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | inputiso1n_1 | A=0 SLEEP_B=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | inputiso1n_1 | A=0 SLEEP_B=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkinvkapwr_1 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkinvkapwr_1 | A=1 | KAPWR | 5.297 | 5.297 | -4.126e-07 | 0.2649 | pass |
+| v1 | clkinvkapwr_1 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkinvkapwr_1 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkinvkapwr_4 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkinvkapwr_4 | A=1 | KAPWR | 16.24 | 16.24 | 2.767e-06 | 0.812 | pass |
+| v1 | clkinvkapwr_4 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkinvkapwr_4 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkinvkapwr_8 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkinvkapwr_8 | A=1 | KAPWR | 32.48 | 32.48 | -3.184e-07 | 1.624 | pass |
+| v1 | clkinvkapwr_8 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkinvkapwr_8 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkinvkapwr_16 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkinvkapwr_16 | A=1 | KAPWR | 64.96 | 64.96 | 1.845e-06 | 3.248 | pass |
+| v1 | clkinvkapwr_16 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkinvkapwr_16 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkbufkapwr_1 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkbufkapwr_1 | A=1 | KAPWR | 2.75 | 2.75 | 1.419e-07 | 0.1375 | pass |
+| v1 | clkbufkapwr_1 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkbufkapwr_1 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkbufkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkbufkapwr_2 | A=1 | KAPWR | 2.817 | 2.817 | 3.61e-07 | 0.1409 | pass |
+| v1 | clkbufkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkbufkapwr_2 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkbufkapwr_4 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkbufkapwr_4 | A=1 | KAPWR | 2.927 | 2.927 | -3.246e-09 | 0.1463 | pass |
+| v1 | clkbufkapwr_4 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkbufkapwr_4 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkbufkapwr_8 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkbufkapwr_8 | A=1 | KAPWR | 5.851 | 5.851 | -1.264e-07 | 0.2926 | pass |
+| v1 | clkbufkapwr_8 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkbufkapwr_8 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkbufkapwr_16 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkbufkapwr_16 | A=1 | KAPWR | 11.7 | 11.7 | -1.953e-06 | 0.5851 | pass |
+| v1 | clkbufkapwr_16 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | clkbufkapwr_16 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v2 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | clkinvkapwr_2 | A=0 | KAPWR | 0.1094 | 0.1094 | 3.226e-08 | 0.00547 | pass |
 | v2 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | clkinvkapwr_2 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v2 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 4.341 | 4.341 | 5.387e-08 | 0.217 | pass |
+| v2 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 4.341 | 4.341 | 5.388e-08 | 0.217 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v2 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 0.3534 | 0.3534 | -8.979e-07 | 0.01767 | pass |
+| v2 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 0.3534 | 0.3534 | -7.429e-07 | 0.01767 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
@@ -479,7 +605,7 @@ report_power on the combined characterisation library as written, held to the sa
 | v2 | isobufsrc_16 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | isobufsrc_16 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | isobufsrc_16 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v2 | inputiso0n_1 | A=1 SLEEP_B=0 | VPWR | 2.75 | 2.75 | -2.973e-07 | 0.1375 | pass |
+| v2 | inputiso0n_1 | A=1 SLEEP_B=0 | VPWR | 2.75 | 2.75 | -1.706e-08 | 0.1375 | pass |
 | v2 | inputiso0n_1 | A=1 SLEEP_B=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | inputiso0n_1 | A=1 SLEEP_B=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | inputiso0n_1 | A=1 SLEEP_B=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
@@ -487,15 +613,51 @@ report_power on the combined characterisation library as written, held to the sa
 | v2 | inputiso0p_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | inputiso0p_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | inputiso0p_1 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | VPWR | 4.309 | 4.309 | -9.609e-08 | 0.2155 | pass |
+| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | VPWR | 4.309 | 4.309 | -9.822e-08 | 0.2155 | pass |
 | v2 | inputiso1n_1 | A=1 SLEEP_B=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | inputiso1n_1 | A=1 SLEEP_B=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | inputiso1n_1 | A=1 SLEEP_B=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkinvkapwr_1 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkinvkapwr_1 | A=0 | KAPWR | 0.05522 | 0.05522 | -2.649e-09 | 0.002761 | pass |
+| v2 | clkinvkapwr_1 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkinvkapwr_1 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkinvkapwr_4 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkinvkapwr_4 | A=0 | KAPWR | 0.2188 | 0.2188 | -4.449e-08 | 0.01094 | pass |
+| v2 | clkinvkapwr_4 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkinvkapwr_4 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkinvkapwr_8 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkinvkapwr_8 | A=0 | KAPWR | 0.4376 | 0.4376 | 2.002e-08 | 0.02188 | pass |
+| v2 | clkinvkapwr_8 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkinvkapwr_8 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkinvkapwr_16 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkinvkapwr_16 | A=0 | KAPWR | 0.8756 | 0.8756 | -3.036e-08 | 0.04378 | pass |
+| v2 | clkinvkapwr_16 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkinvkapwr_16 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkbufkapwr_1 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkbufkapwr_1 | A=0 | KAPWR | 2.75 | 2.75 | 1.548e-07 | 0.1375 | pass |
+| v2 | clkbufkapwr_1 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkbufkapwr_1 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkbufkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkbufkapwr_2 | A=0 | KAPWR | 5.469 | 5.469 | -9.295e-08 | 0.2734 | pass |
+| v2 | clkbufkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkbufkapwr_2 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkbufkapwr_4 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkbufkapwr_4 | A=0 | KAPWR | 10.88 | 10.88 | 3.93e-06 | 0.5441 | pass |
+| v2 | clkbufkapwr_4 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkbufkapwr_4 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkbufkapwr_8 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkbufkapwr_8 | A=0 | KAPWR | 21.76 | 21.76 | -3.743e-06 | 1.088 | pass |
+| v2 | clkbufkapwr_8 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkbufkapwr_8 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkbufkapwr_16 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkbufkapwr_16 | A=0 | KAPWR | 43.53 | 43.53 | 2.914e-06 | 2.176 | pass |
+| v2 | clkbufkapwr_16 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | clkbufkapwr_16 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v3 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | clkinvkapwr_2 | A=1 | KAPWR | 8.121 | 8.121 | 3.484e-07 | 0.4061 | pass |
 | v3 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | clkinvkapwr_2 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v3 | isobufsrc_4 | A=1 SLEEP=1 | VPWR | 3.208 | 3.208 | -2.865e-06 | 0.1604 | pass |
+| v3 | isobufsrc_4 | A=1 SLEEP=1 | VPWR | 3.208 | 3.208 | -1.827e-06 | 0.1604 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
@@ -539,11 +701,11 @@ report_power on the combined characterisation library as written, held to the sa
 | v3 | lsbuf_lh_isowell_4 | A=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | lsbuf_lh_isowell_4 | A=1 | LOWLVPWR | 2.708 | 2.708 | -6.494e-07 | 0.1354 | pass |
 | v3 | lsbuf_lh_isowell_4 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v3 | isobufsrc_1 | A=1 SLEEP=1 | VPWR | 4.178 | 4.178 | -9.973e-07 | 0.2089 | pass |
+| v3 | isobufsrc_1 | A=1 SLEEP=1 | VPWR | 4.178 | 4.178 | -4.764e-07 | 0.2089 | pass |
 | v3 | isobufsrc_1 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | isobufsrc_1 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | isobufsrc_1 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v3 | isobufsrc_2 | A=1 SLEEP=1 | VPWR | 4.303 | 4.303 | -2.509e-06 | 0.2152 | pass |
+| v3 | isobufsrc_2 | A=1 SLEEP=1 | VPWR | 4.303 | 4.303 | -3.158e-06 | 0.2152 | pass |
 | v3 | isobufsrc_2 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | isobufsrc_2 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | isobufsrc_2 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
@@ -563,23 +725,59 @@ report_power on the combined characterisation library as written, held to the sa
 | v3 | inputiso0p_1 | A=1 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | inputiso0p_1 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | inputiso0p_1 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | VPWR | 4.406 | 4.406 | -1.449e-06 | 0.2203 | pass |
+| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | VPWR | 4.406 | 4.406 | -1.233e-06 | 0.2203 | pass |
 | v3 | inputiso1n_1 | A=1 SLEEP_B=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | inputiso1n_1 | A=1 SLEEP_B=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | inputiso1n_1 | A=1 SLEEP_B=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkinvkapwr_1 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkinvkapwr_1 | A=1 | KAPWR | 5.297 | 5.297 | -4.126e-07 | 0.2649 | pass |
+| v3 | clkinvkapwr_1 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkinvkapwr_1 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkinvkapwr_4 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkinvkapwr_4 | A=1 | KAPWR | 16.24 | 16.24 | 2.767e-06 | 0.812 | pass |
+| v3 | clkinvkapwr_4 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkinvkapwr_4 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkinvkapwr_8 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkinvkapwr_8 | A=1 | KAPWR | 32.48 | 32.48 | -3.184e-07 | 1.624 | pass |
+| v3 | clkinvkapwr_8 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkinvkapwr_8 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkinvkapwr_16 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkinvkapwr_16 | A=1 | KAPWR | 64.96 | 64.96 | 1.845e-06 | 3.248 | pass |
+| v3 | clkinvkapwr_16 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkinvkapwr_16 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkbufkapwr_1 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkbufkapwr_1 | A=1 | KAPWR | 2.75 | 2.75 | 1.419e-07 | 0.1375 | pass |
+| v3 | clkbufkapwr_1 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkbufkapwr_1 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkbufkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkbufkapwr_2 | A=1 | KAPWR | 2.817 | 2.817 | 3.61e-07 | 0.1409 | pass |
+| v3 | clkbufkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkbufkapwr_2 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkbufkapwr_4 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkbufkapwr_4 | A=1 | KAPWR | 2.927 | 2.927 | -3.246e-09 | 0.1463 | pass |
+| v3 | clkbufkapwr_4 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkbufkapwr_4 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkbufkapwr_8 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkbufkapwr_8 | A=1 | KAPWR | 5.851 | 5.851 | -1.264e-07 | 0.2926 | pass |
+| v3 | clkbufkapwr_8 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkbufkapwr_8 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkbufkapwr_16 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkbufkapwr_16 | A=1 | KAPWR | 11.7 | 11.7 | -1.953e-06 | 0.5851 | pass |
+| v3 | clkbufkapwr_16 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | clkbufkapwr_16 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v4 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | clkinvkapwr_2 | A=0 | KAPWR | 0.1094 | 0.1094 | 3.226e-08 | 0.00547 | pass |
 | v4 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | clkinvkapwr_2 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v4 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 11.01 | 11.01 | -9.978e-08 | 0.5503 | pass |
+| v4 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 11.01 | 11.01 | -1.147e-07 | 0.5503 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v4 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 0.3534 | 0.3534 | -8.979e-07 | 0.01767 | pass |
+| v4 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 0.3534 | 0.3534 | -7.429e-07 | 0.01767 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 3.208 | 3.208 | -3.958e-06 | 0.1604 | pass |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWR | 3.208 | 3.208 | -2.638e-06 | 0.1604 | pass |
 | v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | KAPWR | 43.53 | 43.53 | 2.913e-06 | 2.176 | pass |
 | v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
@@ -615,19 +813,19 @@ report_power on the combined characterisation library as written, held to the sa
 | v4 | lsbuf_lh_isowell_4 | A=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | lsbuf_lh_isowell_4 | A=0 | LOWLVPWR | 0.05523 | 0.05523 | -3.989e-09 | 0.002762 | pass |
 | v4 | lsbuf_lh_isowell_4 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v4 | isobufsrc_1 | A=0 SLEEP=1 | VPWR | 2.756 | 2.756 | 2.754e-07 | 0.1378 | pass |
+| v4 | isobufsrc_1 | A=0 SLEEP=1 | VPWR | 2.756 | 2.756 | 2.714e-07 | 0.1378 | pass |
 | v4 | isobufsrc_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | isobufsrc_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | isobufsrc_1 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v4 | isobufsrc_2 | A=0 SLEEP=1 | VPWR | 5.456 | 5.456 | 1.938e-07 | 0.2728 | pass |
+| v4 | isobufsrc_2 | A=0 SLEEP=1 | VPWR | 5.456 | 5.456 | 2.003e-07 | 0.2728 | pass |
 | v4 | isobufsrc_2 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | isobufsrc_2 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | isobufsrc_2 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v4 | isobufsrc_8 | A=0 SLEEP=1 | VPWR | 22.01 | 22.01 | 2.428e-06 | 1.1 | pass |
+| v4 | isobufsrc_8 | A=0 SLEEP=1 | VPWR | 22.01 | 22.01 | 2.328e-06 | 1.1 | pass |
 | v4 | isobufsrc_8 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | isobufsrc_8 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | isobufsrc_8 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v4 | isobufsrc_16 | A=0 SLEEP=1 | VPWR | 44.01 | 44.01 | -6.439e-06 | 2.201 | pass |
+| v4 | isobufsrc_16 | A=0 SLEEP=1 | VPWR | 44.01 | 44.01 | -6.684e-06 | 2.201 | pass |
 | v4 | isobufsrc_16 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | isobufsrc_16 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | isobufsrc_16 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
@@ -635,19 +833,55 @@ report_power on the combined characterisation library as written, held to the sa
 | v4 | inputiso0n_1 | A=0 SLEEP_B=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | inputiso0n_1 | A=0 SLEEP_B=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | inputiso0n_1 | A=0 SLEEP_B=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v4 | inputiso0p_1 | A=0 SLEEP=1 | VPWR | 6.765 | 6.765 | -5.68e-06 | 0.3383 | pass |
+| v4 | inputiso0p_1 | A=0 SLEEP=1 | VPWR | 6.765 | 6.765 | -1.044e-06 | 0.3383 | pass |
 | v4 | inputiso0p_1 | A=0 SLEEP=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | inputiso0p_1 | A=0 SLEEP=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | inputiso0p_1 | A=0 SLEEP=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v4 | inputiso1n_1 | A=0 SLEEP_B=1 | VPWR | 6.87 | 6.87 | 1.545e-07 | 0.3435 | pass |
+| v4 | inputiso1n_1 | A=0 SLEEP_B=1 | VPWR | 6.87 | 6.87 | 1.546e-07 | 0.3435 | pass |
 | v4 | inputiso1n_1 | A=0 SLEEP_B=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | inputiso1n_1 | A=0 SLEEP_B=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | inputiso1n_1 | A=0 SLEEP_B=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkinvkapwr_1 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkinvkapwr_1 | A=0 | KAPWR | 0.05522 | 0.05522 | -2.649e-09 | 0.002761 | pass |
+| v4 | clkinvkapwr_1 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkinvkapwr_1 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkinvkapwr_4 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkinvkapwr_4 | A=0 | KAPWR | 0.2188 | 0.2188 | -4.449e-08 | 0.01094 | pass |
+| v4 | clkinvkapwr_4 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkinvkapwr_4 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkinvkapwr_8 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkinvkapwr_8 | A=0 | KAPWR | 0.4376 | 0.4376 | 2.002e-08 | 0.02188 | pass |
+| v4 | clkinvkapwr_8 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkinvkapwr_8 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkinvkapwr_16 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkinvkapwr_16 | A=0 | KAPWR | 0.8756 | 0.8756 | -3.036e-08 | 0.04378 | pass |
+| v4 | clkinvkapwr_16 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkinvkapwr_16 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkbufkapwr_1 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkbufkapwr_1 | A=0 | KAPWR | 2.75 | 2.75 | 1.548e-07 | 0.1375 | pass |
+| v4 | clkbufkapwr_1 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkbufkapwr_1 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkbufkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkbufkapwr_2 | A=0 | KAPWR | 5.469 | 5.469 | -9.295e-08 | 0.2734 | pass |
+| v4 | clkbufkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkbufkapwr_2 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkbufkapwr_4 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkbufkapwr_4 | A=0 | KAPWR | 10.88 | 10.88 | 3.93e-06 | 0.5441 | pass |
+| v4 | clkbufkapwr_4 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkbufkapwr_4 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkbufkapwr_8 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkbufkapwr_8 | A=0 | KAPWR | 21.76 | 21.76 | -3.743e-06 | 1.088 | pass |
+| v4 | clkbufkapwr_8 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkbufkapwr_8 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkbufkapwr_16 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkbufkapwr_16 | A=0 | KAPWR | 43.53 | 43.53 | 2.914e-06 | 2.176 | pass |
+| v4 | clkbufkapwr_16 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | clkbufkapwr_16 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v5 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | clkinvkapwr_2 | A=1 | KAPWR | 8.121 | 8.121 | 3.484e-07 | 0.4061 | pass |
 | v5 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | clkinvkapwr_2 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v5 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 4.341 | 4.341 | 5.387e-08 | 0.217 | pass |
+| v5 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 4.341 | 4.341 | 5.388e-08 | 0.217 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
@@ -707,7 +941,7 @@ report_power on the combined characterisation library as written, held to the sa
 | v5 | isobufsrc_16 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | isobufsrc_16 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | isobufsrc_16 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v5 | inputiso0n_1 | A=1 SLEEP_B=0 | VPWR | 2.75 | 2.75 | -2.973e-07 | 0.1375 | pass |
+| v5 | inputiso0n_1 | A=1 SLEEP_B=0 | VPWR | 2.75 | 2.75 | -1.706e-08 | 0.1375 | pass |
 | v5 | inputiso0n_1 | A=1 SLEEP_B=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | inputiso0n_1 | A=1 SLEEP_B=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | inputiso0n_1 | A=1 SLEEP_B=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
@@ -715,10 +949,46 @@ report_power on the combined characterisation library as written, held to the sa
 | v5 | inputiso0p_1 | A=1 SLEEP=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | inputiso0p_1 | A=1 SLEEP=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | inputiso0p_1 | A=1 SLEEP=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
-| v5 | inputiso1n_1 | A=1 SLEEP_B=0 | VPWR | 4.309 | 4.309 | -9.609e-08 | 0.2155 | pass |
+| v5 | inputiso1n_1 | A=1 SLEEP_B=0 | VPWR | 4.309 | 4.309 | -9.822e-08 | 0.2155 | pass |
 | v5 | inputiso1n_1 | A=1 SLEEP_B=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | inputiso1n_1 | A=1 SLEEP_B=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | inputiso1n_1 | A=1 SLEEP_B=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkinvkapwr_1 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkinvkapwr_1 | A=1 | KAPWR | 5.297 | 5.297 | -4.126e-07 | 0.2649 | pass |
+| v5 | clkinvkapwr_1 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkinvkapwr_1 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkinvkapwr_4 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkinvkapwr_4 | A=1 | KAPWR | 16.24 | 16.24 | 2.767e-06 | 0.812 | pass |
+| v5 | clkinvkapwr_4 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkinvkapwr_4 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkinvkapwr_8 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkinvkapwr_8 | A=1 | KAPWR | 32.48 | 32.48 | -3.184e-07 | 1.624 | pass |
+| v5 | clkinvkapwr_8 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkinvkapwr_8 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkinvkapwr_16 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkinvkapwr_16 | A=1 | KAPWR | 64.96 | 64.96 | 1.845e-06 | 3.248 | pass |
+| v5 | clkinvkapwr_16 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkinvkapwr_16 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkbufkapwr_1 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkbufkapwr_1 | A=1 | KAPWR | 2.75 | 2.75 | 1.419e-07 | 0.1375 | pass |
+| v5 | clkbufkapwr_1 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkbufkapwr_1 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkbufkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkbufkapwr_2 | A=1 | KAPWR | 2.817 | 2.817 | 3.61e-07 | 0.1409 | pass |
+| v5 | clkbufkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkbufkapwr_2 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkbufkapwr_4 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkbufkapwr_4 | A=1 | KAPWR | 2.927 | 2.927 | -3.246e-09 | 0.1463 | pass |
+| v5 | clkbufkapwr_4 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkbufkapwr_4 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkbufkapwr_8 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkbufkapwr_8 | A=1 | KAPWR | 5.851 | 5.851 | -1.264e-07 | 0.2926 | pass |
+| v5 | clkbufkapwr_8 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkbufkapwr_8 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkbufkapwr_16 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkbufkapwr_16 | A=1 | KAPWR | 11.7 | 11.7 | -1.953e-06 | 0.5851 | pass |
+| v5 | clkbufkapwr_16 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | clkbufkapwr_16 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 
 ## Rail views against the states' booking
 
@@ -800,6 +1070,42 @@ report_power on the combined characterisation library as written, held to the sa
 | v0 | inputiso1n_1 | A=0 SLEEP_B=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v0 | inputiso1n_1 | A=0 SLEEP_B=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v0 | inputiso1n_1 | A=0 SLEEP_B=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkinvkapwr_1 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkinvkapwr_1 | A=0 | KAPWR | 0.05522 | 0.05522 | -2.65e-09 | 0.002761 | pass |
+| v0 | clkinvkapwr_1 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkinvkapwr_1 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkinvkapwr_4 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkinvkapwr_4 | A=0 | KAPWR | 0.2188 | 0.2188 | -4.45e-08 | 0.01094 | pass |
+| v0 | clkinvkapwr_4 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkinvkapwr_4 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkinvkapwr_8 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkinvkapwr_8 | A=0 | KAPWR | 0.4376 | 0.4376 | 2e-08 | 0.02188 | pass |
+| v0 | clkinvkapwr_8 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkinvkapwr_8 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkinvkapwr_16 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkinvkapwr_16 | A=0 | KAPWR | 0.8756 | 0.8756 | -3.04e-08 | 0.04378 | pass |
+| v0 | clkinvkapwr_16 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkinvkapwr_16 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkbufkapwr_1 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkbufkapwr_1 | A=0 | KAPWR | 2.75 | 2.75 | 1.55e-07 | 0.1375 | pass |
+| v0 | clkbufkapwr_1 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkbufkapwr_1 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkbufkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkbufkapwr_2 | A=0 | KAPWR | 5.469 | 5.469 | -9.3e-08 | 0.2734 | pass |
+| v0 | clkbufkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkbufkapwr_2 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkbufkapwr_4 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkbufkapwr_4 | A=0 | KAPWR | 10.88 | 10.88 | 3.93e-06 | 0.5441 | pass |
+| v0 | clkbufkapwr_4 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkbufkapwr_4 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkbufkapwr_8 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkbufkapwr_8 | A=0 | KAPWR | 21.76 | 21.76 | -3.74e-06 | 1.088 | pass |
+| v0 | clkbufkapwr_8 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkbufkapwr_8 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkbufkapwr_16 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkbufkapwr_16 | A=0 | KAPWR | 43.53 | 43.53 | 2.91e-06 | 2.176 | pass |
+| v0 | clkbufkapwr_16 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | clkbufkapwr_16 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | clkinvkapwr_2 | A=1 | KAPWR | 8.121 | 8.121 | 3.48e-07 | 0.4061 | pass |
 | v1 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
@@ -876,6 +1182,42 @@ report_power on the combined characterisation library as written, held to the sa
 | v1 | inputiso1n_1 | A=0 SLEEP_B=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | inputiso1n_1 | A=0 SLEEP_B=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | inputiso1n_1 | A=0 SLEEP_B=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkinvkapwr_1 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkinvkapwr_1 | A=1 | KAPWR | 5.297 | 5.297 | -4.13e-07 | 0.2649 | pass |
+| v1 | clkinvkapwr_1 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkinvkapwr_1 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkinvkapwr_4 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkinvkapwr_4 | A=1 | KAPWR | 16.24 | 16.24 | 2.77e-06 | 0.812 | pass |
+| v1 | clkinvkapwr_4 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkinvkapwr_4 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkinvkapwr_8 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkinvkapwr_8 | A=1 | KAPWR | 32.48 | 32.48 | -3.2e-07 | 1.624 | pass |
+| v1 | clkinvkapwr_8 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkinvkapwr_8 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkinvkapwr_16 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkinvkapwr_16 | A=1 | KAPWR | 64.96 | 64.96 | 1.84e-06 | 3.248 | pass |
+| v1 | clkinvkapwr_16 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkinvkapwr_16 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkbufkapwr_1 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkbufkapwr_1 | A=1 | KAPWR | 2.75 | 2.75 | 1.42e-07 | 0.1375 | pass |
+| v1 | clkbufkapwr_1 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkbufkapwr_1 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkbufkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkbufkapwr_2 | A=1 | KAPWR | 2.817 | 2.817 | 3.61e-07 | 0.1409 | pass |
+| v1 | clkbufkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkbufkapwr_2 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkbufkapwr_4 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkbufkapwr_4 | A=1 | KAPWR | 2.927 | 2.927 | -3e-09 | 0.1463 | pass |
+| v1 | clkbufkapwr_4 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkbufkapwr_4 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkbufkapwr_8 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkbufkapwr_8 | A=1 | KAPWR | 5.851 | 5.851 | -1.26e-07 | 0.2926 | pass |
+| v1 | clkbufkapwr_8 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkbufkapwr_8 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkbufkapwr_16 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkbufkapwr_16 | A=1 | KAPWR | 11.7 | 11.7 | -1.95e-06 | 0.5851 | pass |
+| v1 | clkbufkapwr_16 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | clkbufkapwr_16 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | clkinvkapwr_2 | A=0 | KAPWR | 0.1094 | 0.1094 | 3.23e-08 | 0.00547 | pass |
 | v2 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
@@ -952,6 +1294,42 @@ report_power on the combined characterisation library as written, held to the sa
 | v2 | inputiso1n_1 | A=1 SLEEP_B=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | inputiso1n_1 | A=1 SLEEP_B=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | inputiso1n_1 | A=1 SLEEP_B=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkinvkapwr_1 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkinvkapwr_1 | A=0 | KAPWR | 0.05522 | 0.05522 | -2.65e-09 | 0.002761 | pass |
+| v2 | clkinvkapwr_1 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkinvkapwr_1 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkinvkapwr_4 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkinvkapwr_4 | A=0 | KAPWR | 0.2188 | 0.2188 | -4.45e-08 | 0.01094 | pass |
+| v2 | clkinvkapwr_4 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkinvkapwr_4 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkinvkapwr_8 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkinvkapwr_8 | A=0 | KAPWR | 0.4376 | 0.4376 | 2e-08 | 0.02188 | pass |
+| v2 | clkinvkapwr_8 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkinvkapwr_8 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkinvkapwr_16 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkinvkapwr_16 | A=0 | KAPWR | 0.8756 | 0.8756 | -3.04e-08 | 0.04378 | pass |
+| v2 | clkinvkapwr_16 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkinvkapwr_16 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkbufkapwr_1 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkbufkapwr_1 | A=0 | KAPWR | 2.75 | 2.75 | 1.55e-07 | 0.1375 | pass |
+| v2 | clkbufkapwr_1 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkbufkapwr_1 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkbufkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkbufkapwr_2 | A=0 | KAPWR | 5.469 | 5.469 | -9.3e-08 | 0.2734 | pass |
+| v2 | clkbufkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkbufkapwr_2 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkbufkapwr_4 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkbufkapwr_4 | A=0 | KAPWR | 10.88 | 10.88 | 3.93e-06 | 0.5441 | pass |
+| v2 | clkbufkapwr_4 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkbufkapwr_4 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkbufkapwr_8 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkbufkapwr_8 | A=0 | KAPWR | 21.76 | 21.76 | -3.74e-06 | 1.088 | pass |
+| v2 | clkbufkapwr_8 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkbufkapwr_8 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkbufkapwr_16 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkbufkapwr_16 | A=0 | KAPWR | 43.53 | 43.53 | 2.91e-06 | 2.176 | pass |
+| v2 | clkbufkapwr_16 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | clkbufkapwr_16 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | clkinvkapwr_2 | A=1 | KAPWR | 8.121 | 8.121 | 3.48e-07 | 0.4061 | pass |
 | v3 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
@@ -1028,6 +1406,42 @@ report_power on the combined characterisation library as written, held to the sa
 | v3 | inputiso1n_1 | A=1 SLEEP_B=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | inputiso1n_1 | A=1 SLEEP_B=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | inputiso1n_1 | A=1 SLEEP_B=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkinvkapwr_1 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkinvkapwr_1 | A=1 | KAPWR | 5.297 | 5.297 | -4.13e-07 | 0.2649 | pass |
+| v3 | clkinvkapwr_1 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkinvkapwr_1 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkinvkapwr_4 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkinvkapwr_4 | A=1 | KAPWR | 16.24 | 16.24 | 2.77e-06 | 0.812 | pass |
+| v3 | clkinvkapwr_4 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkinvkapwr_4 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkinvkapwr_8 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkinvkapwr_8 | A=1 | KAPWR | 32.48 | 32.48 | -3.2e-07 | 1.624 | pass |
+| v3 | clkinvkapwr_8 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkinvkapwr_8 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkinvkapwr_16 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkinvkapwr_16 | A=1 | KAPWR | 64.96 | 64.96 | 1.84e-06 | 3.248 | pass |
+| v3 | clkinvkapwr_16 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkinvkapwr_16 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkbufkapwr_1 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkbufkapwr_1 | A=1 | KAPWR | 2.75 | 2.75 | 1.42e-07 | 0.1375 | pass |
+| v3 | clkbufkapwr_1 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkbufkapwr_1 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkbufkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkbufkapwr_2 | A=1 | KAPWR | 2.817 | 2.817 | 3.61e-07 | 0.1409 | pass |
+| v3 | clkbufkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkbufkapwr_2 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkbufkapwr_4 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkbufkapwr_4 | A=1 | KAPWR | 2.927 | 2.927 | -3e-09 | 0.1463 | pass |
+| v3 | clkbufkapwr_4 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkbufkapwr_4 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkbufkapwr_8 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkbufkapwr_8 | A=1 | KAPWR | 5.851 | 5.851 | -1.26e-07 | 0.2926 | pass |
+| v3 | clkbufkapwr_8 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkbufkapwr_8 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkbufkapwr_16 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkbufkapwr_16 | A=1 | KAPWR | 11.7 | 11.7 | -1.95e-06 | 0.5851 | pass |
+| v3 | clkbufkapwr_16 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | clkbufkapwr_16 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | clkinvkapwr_2 | A=0 | KAPWR | 0.1094 | 0.1094 | 3.23e-08 | 0.00547 | pass |
 | v4 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
@@ -1104,6 +1518,42 @@ report_power on the combined characterisation library as written, held to the sa
 | v4 | inputiso1n_1 | A=0 SLEEP_B=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | inputiso1n_1 | A=0 SLEEP_B=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | inputiso1n_1 | A=0 SLEEP_B=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkinvkapwr_1 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkinvkapwr_1 | A=0 | KAPWR | 0.05522 | 0.05522 | -2.65e-09 | 0.002761 | pass |
+| v4 | clkinvkapwr_1 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkinvkapwr_1 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkinvkapwr_4 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkinvkapwr_4 | A=0 | KAPWR | 0.2188 | 0.2188 | -4.45e-08 | 0.01094 | pass |
+| v4 | clkinvkapwr_4 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkinvkapwr_4 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkinvkapwr_8 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkinvkapwr_8 | A=0 | KAPWR | 0.4376 | 0.4376 | 2e-08 | 0.02188 | pass |
+| v4 | clkinvkapwr_8 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkinvkapwr_8 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkinvkapwr_16 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkinvkapwr_16 | A=0 | KAPWR | 0.8756 | 0.8756 | -3.04e-08 | 0.04378 | pass |
+| v4 | clkinvkapwr_16 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkinvkapwr_16 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkbufkapwr_1 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkbufkapwr_1 | A=0 | KAPWR | 2.75 | 2.75 | 1.55e-07 | 0.1375 | pass |
+| v4 | clkbufkapwr_1 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkbufkapwr_1 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkbufkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkbufkapwr_2 | A=0 | KAPWR | 5.469 | 5.469 | -9.3e-08 | 0.2734 | pass |
+| v4 | clkbufkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkbufkapwr_2 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkbufkapwr_4 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkbufkapwr_4 | A=0 | KAPWR | 10.88 | 10.88 | 3.93e-06 | 0.5441 | pass |
+| v4 | clkbufkapwr_4 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkbufkapwr_4 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkbufkapwr_8 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkbufkapwr_8 | A=0 | KAPWR | 21.76 | 21.76 | -3.74e-06 | 1.088 | pass |
+| v4 | clkbufkapwr_8 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkbufkapwr_8 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkbufkapwr_16 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkbufkapwr_16 | A=0 | KAPWR | 43.53 | 43.53 | 2.91e-06 | 2.176 | pass |
+| v4 | clkbufkapwr_16 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | clkbufkapwr_16 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | clkinvkapwr_2 | A=1 | KAPWR | 8.121 | 8.121 | 3.48e-07 | 0.4061 | pass |
 | v5 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
@@ -1180,31 +1630,87 @@ report_power on the combined characterisation library as written, held to the sa
 | v5 | inputiso1n_1 | A=1 SLEEP_B=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | inputiso1n_1 | A=1 SLEEP_B=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | inputiso1n_1 | A=1 SLEEP_B=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkinvkapwr_1 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkinvkapwr_1 | A=1 | KAPWR | 5.297 | 5.297 | -4.13e-07 | 0.2649 | pass |
+| v5 | clkinvkapwr_1 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkinvkapwr_1 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkinvkapwr_4 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkinvkapwr_4 | A=1 | KAPWR | 16.24 | 16.24 | 2.77e-06 | 0.812 | pass |
+| v5 | clkinvkapwr_4 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkinvkapwr_4 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkinvkapwr_8 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkinvkapwr_8 | A=1 | KAPWR | 32.48 | 32.48 | -3.2e-07 | 1.624 | pass |
+| v5 | clkinvkapwr_8 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkinvkapwr_8 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkinvkapwr_16 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkinvkapwr_16 | A=1 | KAPWR | 64.96 | 64.96 | 1.84e-06 | 3.248 | pass |
+| v5 | clkinvkapwr_16 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkinvkapwr_16 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkbufkapwr_1 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkbufkapwr_1 | A=1 | KAPWR | 2.75 | 2.75 | 1.42e-07 | 0.1375 | pass |
+| v5 | clkbufkapwr_1 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkbufkapwr_1 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkbufkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkbufkapwr_2 | A=1 | KAPWR | 2.817 | 2.817 | 3.61e-07 | 0.1409 | pass |
+| v5 | clkbufkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkbufkapwr_2 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkbufkapwr_4 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkbufkapwr_4 | A=1 | KAPWR | 2.927 | 2.927 | -3e-09 | 0.1463 | pass |
+| v5 | clkbufkapwr_4 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkbufkapwr_4 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkbufkapwr_8 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkbufkapwr_8 | A=1 | KAPWR | 5.851 | 5.851 | -1.26e-07 | 0.2926 | pass |
+| v5 | clkbufkapwr_8 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkbufkapwr_8 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkbufkapwr_16 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkbufkapwr_16 | A=1 | KAPWR | 11.7 | 11.7 | -1.95e-06 | 0.5851 | pass |
+| v5 | clkbufkapwr_16 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | clkbufkapwr_16 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 
 ## Worst cases
 
-- Instance: v3 isobufsrc_8 (A=1 SLEEP=1) total against the reference: STA 27.07 pW, SPICE 27.07 pW, error 0.002535 pW against 1.353 pW.
-- Unmodified library: v3 isobufsrc_8 (A=1 SLEEP=1) unmodified against the reference: STA 27.07 pW, SPICE 27.07 pW, error 0.002535 pW against 1.353 pW.
-- View against the reference: v0 isobufsrc_16 (A=0 SLEEP=0) VPWR against the reference: STA 2.811 pW, SPICE 2.811 pW, error -1.585e-05 pW against 0.1405 pW.
-- View against the states' booking: v0 clkinvkapwr_2 (A=0) KAPWR against the states' booking: STA 0.1094 pW, SPICE 0.1094 pW, error 3.23e-08 pW against 0.00547 pW.
+- Instance: v1 isobufsrc_8 (A=0 SLEEP=1) total against the reference: STA 22.01 pW, SPICE 22.01 pW, error 4.403e-05 pW against 1.1 pW.
+- Unmodified library: v1 isobufsrc_8 (A=0 SLEEP=1) unmodified against the reference: STA 22.01 pW, SPICE 22.01 pW, error 4.403e-05 pW against 1.1 pW.
+- View against the reference: v0 isobufsrc_16 (A=0 SLEEP=0) VPWR against the reference: STA 2.811 pW, SPICE 2.811 pW, error -5.829e-05 pW against 0.1405 pW.
+- View against the states' booking: v0 clkbufkapwr_4 (A=0) KAPWR against the states' booking: STA 10.88 pW, SPICE 10.88 pW, error 3.93e-06 pW against 0.5441 pW.
 
 ## Below the instance floor
 
 States whose reference total is under 1 pW, where the instance bound is the floor and the rail views carry the proof.
 
+- lpflow_clkinvkapwr_1 A=0: 0.05522 pW
+- lpflow_clkinvkapwr_16 A=0: 0.8756 pW
 - lpflow_clkinvkapwr_2 A=0: 0.1094 pW
+- lpflow_clkinvkapwr_4 A=0: 0.2188 pW
+- lpflow_clkinvkapwr_8 A=0: 0.4376 pW
 - lpflow_inputiso1p_1 A=0 SLEEP=1: 0.3534 pW
 
 ## What report_power leaves out
 
 report_power on the combined characterisation library, unmodified, against the reference total. It holds the same cell groups as the written libraries, and every proof instance, released or not. OpenSTA counts only leakage groups on primary_power pins, so the share booked to a backup_power pin (KAPWR) is dropped, and a cell with no counted group is given its cell_leakage_power.
 
+| cell | groups report_power counts | report_power | reference | dropped share |
+| --- | --- | ---: | ---: | ---: |
+| lpflow_clkinvkapwr_2 | none, so cell_leakage_power (4.115) in every state | 4.115 | 0.1094 to 8.121 | 0.1094 to 8.121 |
+| lpflow_isobufsrckapwr_16 | 4 on VPWR | 3.208 to 11.03 | 16.04 to 54.56 | 11.7 to 43.53 |
+| lpflow_clkinvkapwr_1 | none, so cell_leakage_power (2.676) in every state | 2.676 | 0.05522 to 5.297 | 0.05522 to 5.297 |
+| lpflow_clkinvkapwr_4 | none, so cell_leakage_power (8.23) in every state | 8.23 | 0.2188 to 16.24 | 0.2188 to 16.24 |
+| lpflow_clkinvkapwr_8 | none, so cell_leakage_power (16.46) in every state | 16.46 | 0.4376 to 32.48 | 0.4376 to 32.48 |
+| lpflow_clkinvkapwr_16 | none, so cell_leakage_power (32.92) in every state | 32.92 | 0.8756 to 64.96 | 0.8756 to 64.96 |
+| lpflow_clkbufkapwr_1 | none, so cell_leakage_power (2.75) in every state | 2.75 | 2.75 to 2.75 | 2.75 |
+| lpflow_clkbufkapwr_2 | none, so cell_leakage_power (4.143) in every state | 4.143 | 2.817 to 5.469 | 2.817 to 5.469 |
+| lpflow_clkbufkapwr_4 | none, so cell_leakage_power (6.904) in every state | 6.904 | 2.927 to 10.88 | 2.927 to 10.88 |
+| lpflow_clkbufkapwr_8 | none, so cell_leakage_power (13.81) in every state | 13.81 | 5.851 to 21.76 | 5.851 to 21.76 |
+| lpflow_clkbufkapwr_16 | none, so cell_leakage_power (27.61) in every state | 27.61 | 11.7 to 43.53 | 11.7 to 43.53 |
+
+Each state walked, over every cell:
+
 | vector | instance | state | report_power | reference | reference − report_power | dropped share |
 | --- | --- | --- | ---: | ---: | ---: | ---: |
 | v0 | clkinvkapwr_2 | A=0 | 4.115 | 0.1094 | -4.006 | 0.1094 |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | 11.03 | 11.03 | 8.653e-07 | 0 |
-| v0 | inputiso1p_1 | A=1 SLEEP=1 | 4.254 | 4.254 | -8.277e-08 | 0 |
-| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 11.01 | 54.53 | 43.52 | 43.53 |
+| v0 | inputiso1p_1 | A=1 SLEEP=1 | 4.254 | 4.254 | 2.268e-07 | 0 |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 11.01 | 54.53 | 43.53 | 43.53 |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 8.087 | 8.087 | 2.467e-06 | 0 |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | 6.341 | 6.341 | 4.674e-08 | 0 |
 | v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 6.341 | 6.341 | 4.674e-08 | 0 |
@@ -1215,15 +1721,24 @@ report_power on the combined characterisation library, unmodified, against the r
 | v0 | lsbuf_lh_isowell_4 | A=0 | 14.54 | 14.54 | 9.852e-07 | 0 |
 | v0 | isobufsrc_1 | A=0 SLEEP=0 | 2.763 | 2.763 | 1.597e-07 | 0 |
 | v0 | isobufsrc_2 | A=0 SLEEP=0 | 5.469 | 5.469 | -4.232e-07 | 0 |
-| v0 | isobufsrc_8 | A=0 SLEEP=0 | 1.406 | 1.406 | -0.000123 | 0 |
-| v0 | isobufsrc_16 | A=0 SLEEP=0 | 2.811 | 2.811 | -5.331e-05 | 0 |
-| v0 | inputiso0n_1 | A=0 SLEEP_B=0 | 2.713 | 2.713 | 2.321e-07 | 0 |
-| v0 | inputiso0p_1 | A=0 SLEEP=0 | 2.805 | 2.805 | 4.895e-07 | 0 |
+| v0 | isobufsrc_8 | A=0 SLEEP=0 | 1.406 | 1.406 | 4.69e-06 | 0 |
+| v0 | isobufsrc_16 | A=0 SLEEP=0 | 2.811 | 2.811 | -3.883e-05 | 0 |
+| v0 | inputiso0n_1 | A=0 SLEEP_B=0 | 2.713 | 2.713 | 2.43e-07 | 0 |
+| v0 | inputiso0p_1 | A=0 SLEEP=0 | 2.805 | 2.805 | 4.564e-07 | 0 |
 | v0 | inputiso1n_1 | A=0 SLEEP_B=0 | 4.313 | 4.313 | 3.527e-07 | 0 |
+| v0 | clkinvkapwr_1 | A=0 | 2.676 | 0.05522 | -2.621 | 0.05522 |
+| v0 | clkinvkapwr_4 | A=0 | 8.23 | 0.2188 | -8.011 | 0.2188 |
+| v0 | clkinvkapwr_8 | A=0 | 16.46 | 0.4376 | -16.02 | 0.4376 |
+| v0 | clkinvkapwr_16 | A=0 | 32.92 | 0.8756 | -32.04 | 0.8756 |
+| v0 | clkbufkapwr_1 | A=0 | 2.75 | 2.75 | -1.548e-07 | 2.75 |
+| v0 | clkbufkapwr_2 | A=0 | 4.143 | 5.469 | 1.326 | 5.469 |
+| v0 | clkbufkapwr_4 | A=0 | 6.904 | 10.88 | 3.978 | 10.88 |
+| v0 | clkbufkapwr_8 | A=0 | 13.81 | 21.76 | 7.956 | 21.76 |
+| v0 | clkbufkapwr_16 | A=0 | 27.61 | 43.53 | 15.91 | 43.53 |
 | v1 | clkinvkapwr_2 | A=1 | 4.115 | 8.121 | 4.006 | 8.121 |
-| v1 | isobufsrc_4 | A=0 SLEEP=1 | 11.01 | 11.01 | -6.906e-06 | 0 |
+| v1 | isobufsrc_4 | A=0 SLEEP=1 | 11.01 | 11.01 | 2.222e-05 | 0 |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | 4.257 | 4.257 | 2.991e-08 | 0 |
-| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 3.208 | 46.73 | 43.52 | 43.53 |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 3.208 | 46.74 | 43.53 | 43.53 |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 7.22 | 7.22 | 1.921e-06 | 0 |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | 8.993 | 8.993 | 1.184e-06 | 0 |
 | v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 8.993 | 8.993 | 1.184e-06 | 0 |
@@ -1232,17 +1747,26 @@ report_power on the combined characterisation library, unmodified, against the r
 | v1 | lsbuf_lh_isowell_tap_2 | A=1 | 9.197 | 9.197 | 1.133e-06 | 0 |
 | v1 | lsbuf_lh_isowell_tap_4 | A=1 | 9.605 | 9.605 | 5.598e-07 | 0 |
 | v1 | lsbuf_lh_isowell_4 | A=1 | 9.605 | 9.605 | 5.598e-07 | 0 |
-| v1 | isobufsrc_1 | A=0 SLEEP=1 | 2.756 | 2.756 | -2.534e-06 | 0 |
-| v1 | isobufsrc_2 | A=0 SLEEP=1 | 5.456 | 5.456 | 2.591e-06 | 0 |
-| v1 | isobufsrc_8 | A=0 SLEEP=1 | 22.01 | 22.01 | -0.0005989 | 0 |
-| v1 | isobufsrc_16 | A=0 SLEEP=1 | 44.01 | 44.01 | -0.0005577 | 0 |
+| v1 | isobufsrc_1 | A=0 SLEEP=1 | 2.756 | 2.756 | -1.185e-08 | 0 |
+| v1 | isobufsrc_2 | A=0 SLEEP=1 | 5.456 | 5.456 | -1.845e-06 | 0 |
+| v1 | isobufsrc_8 | A=0 SLEEP=1 | 22.01 | 22.01 | -4.403e-05 | 0 |
+| v1 | isobufsrc_16 | A=0 SLEEP=1 | 44.01 | 44.01 | -4.385e-05 | 0 |
 | v1 | inputiso0n_1 | A=0 SLEEP_B=1 | 2.763 | 2.763 | -3.03e-07 | 0 |
-| v1 | inputiso0p_1 | A=0 SLEEP=1 | 6.765 | 6.765 | 9.735e-07 | 0 |
+| v1 | inputiso0p_1 | A=0 SLEEP=1 | 6.765 | 6.765 | 9.788e-07 | 0 |
 | v1 | inputiso1n_1 | A=0 SLEEP_B=1 | 6.87 | 6.87 | -1.545e-07 | 0 |
+| v1 | clkinvkapwr_1 | A=1 | 2.676 | 5.297 | 2.621 | 5.297 |
+| v1 | clkinvkapwr_4 | A=1 | 8.23 | 16.24 | 8.011 | 16.24 |
+| v1 | clkinvkapwr_8 | A=1 | 16.46 | 32.48 | 16.02 | 32.48 |
+| v1 | clkinvkapwr_16 | A=1 | 32.92 | 64.96 | 32.04 | 64.96 |
+| v1 | clkbufkapwr_1 | A=1 | 2.75 | 2.75 | -1.419e-07 | 2.75 |
+| v1 | clkbufkapwr_2 | A=1 | 4.143 | 2.817 | -1.326 | 2.817 |
+| v1 | clkbufkapwr_4 | A=1 | 6.904 | 2.927 | -3.978 | 2.927 |
+| v1 | clkbufkapwr_8 | A=1 | 13.81 | 5.851 | -7.956 | 5.851 |
+| v1 | clkbufkapwr_16 | A=1 | 27.61 | 11.7 | -15.91 | 11.7 |
 | v2 | clkinvkapwr_2 | A=0 | 4.115 | 0.1094 | -4.006 | 0.1094 |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | 4.341 | 4.341 | -5.387e-08 | 0 |
-| v2 | inputiso1p_1 | A=0 SLEEP=1 | 0.3534 | 0.3534 | 7.388e-07 | 0 |
-| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 11.03 | 54.56 | 43.52 | 43.53 |
+| v2 | inputiso1p_1 | A=0 SLEEP=1 | 0.3534 | 0.3534 | 8.753e-07 | 0 |
+| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 11.03 | 54.56 | 43.53 | 43.53 |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 8.156 | 8.156 | 8.644e-07 | 0 |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | 6.341 | 6.341 | 4.674e-08 | 0 |
 | v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 6.341 | 6.341 | 4.674e-08 | 0 |
@@ -1255,11 +1779,20 @@ report_power on the combined characterisation library, unmodified, against the r
 | v2 | isobufsrc_2 | A=1 SLEEP=0 | 4.869 | 4.869 | 1.121e-07 | 0 |
 | v2 | isobufsrc_8 | A=1 SLEEP=0 | 8.68 | 8.68 | 9.262e-07 | 0 |
 | v2 | isobufsrc_16 | A=1 SLEEP=0 | 17.36 | 17.36 | 3.532e-06 | 0 |
-| v2 | inputiso0n_1 | A=1 SLEEP_B=0 | 2.75 | 2.75 | 2.674e-07 | 0 |
+| v2 | inputiso0n_1 | A=1 SLEEP_B=0 | 2.75 | 2.75 | 2.421e-07 | 0 |
 | v2 | inputiso0p_1 | A=1 SLEEP=0 | 8.364 | 8.364 | 3.363e-07 | 0 |
-| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 4.309 | 4.309 | -1.251e-07 | 0 |
+| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 4.309 | 4.309 | 8.403e-08 | 0 |
+| v2 | clkinvkapwr_1 | A=0 | 2.676 | 0.05522 | -2.621 | 0.05522 |
+| v2 | clkinvkapwr_4 | A=0 | 8.23 | 0.2188 | -8.011 | 0.2188 |
+| v2 | clkinvkapwr_8 | A=0 | 16.46 | 0.4376 | -16.02 | 0.4376 |
+| v2 | clkinvkapwr_16 | A=0 | 32.92 | 0.8756 | -32.04 | 0.8756 |
+| v2 | clkbufkapwr_1 | A=0 | 2.75 | 2.75 | -1.548e-07 | 2.75 |
+| v2 | clkbufkapwr_2 | A=0 | 4.143 | 5.469 | 1.326 | 5.469 |
+| v2 | clkbufkapwr_4 | A=0 | 6.904 | 10.88 | 3.978 | 10.88 |
+| v2 | clkbufkapwr_8 | A=0 | 13.81 | 21.76 | 7.956 | 21.76 |
+| v2 | clkbufkapwr_16 | A=0 | 27.61 | 43.53 | 15.91 | 43.53 |
 | v3 | clkinvkapwr_2 | A=1 | 4.115 | 8.121 | 4.006 | 8.121 |
-| v3 | isobufsrc_4 | A=1 SLEEP=1 | 3.208 | 3.207 | -0.0002323 | 0 |
+| v3 | isobufsrc_4 | A=1 SLEEP=1 | 3.208 | 3.208 | 6.763e-06 | 0 |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | 2.817 | 2.817 | 2.357e-07 | 0 |
 | v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | 4.341 | 16.04 | 11.7 | 11.7 |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 7.217 | 7.217 | 2.97e-06 | 0 |
@@ -1270,17 +1803,26 @@ report_power on the combined characterisation library, unmodified, against the r
 | v3 | lsbuf_lh_isowell_tap_2 | A=1 | 9.197 | 9.197 | 1.133e-06 | 0 |
 | v3 | lsbuf_lh_isowell_tap_4 | A=1 | 9.605 | 9.605 | 5.598e-07 | 0 |
 | v3 | lsbuf_lh_isowell_4 | A=1 | 9.605 | 9.605 | 5.598e-07 | 0 |
-| v3 | isobufsrc_1 | A=1 SLEEP=1 | 4.178 | 4.178 | 7.931e-07 | 0 |
-| v3 | isobufsrc_2 | A=1 SLEEP=1 | 4.303 | 4.303 | 2.442e-06 | 0 |
-| v3 | isobufsrc_8 | A=1 SLEEP=1 | 27.07 | 27.07 | -0.002535 | 0 |
-| v3 | isobufsrc_16 | A=1 SLEEP=1 | 54.14 | 54.13 | -0.001284 | 0 |
+| v3 | isobufsrc_1 | A=1 SLEEP=1 | 4.178 | 4.178 | 8.076e-07 | 0 |
+| v3 | isobufsrc_2 | A=1 SLEEP=1 | 4.303 | 4.303 | 2.683e-06 | 0 |
+| v3 | isobufsrc_8 | A=1 SLEEP=1 | 27.07 | 27.07 | 3.064e-06 | 0 |
+| v3 | isobufsrc_16 | A=1 SLEEP=1 | 54.14 | 54.14 | 6.228e-06 | 0 |
 | v3 | inputiso0n_1 | A=1 SLEEP_B=1 | 8.309 | 8.309 | -3.265e-08 | 0 |
 | v3 | inputiso0p_1 | A=1 SLEEP=1 | 6.815 | 6.815 | 5.585e-07 | 0 |
-| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 4.406 | 4.406 | 1.488e-06 | 0 |
+| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 4.406 | 4.406 | 1.448e-06 | 0 |
+| v3 | clkinvkapwr_1 | A=1 | 2.676 | 5.297 | 2.621 | 5.297 |
+| v3 | clkinvkapwr_4 | A=1 | 8.23 | 16.24 | 8.011 | 16.24 |
+| v3 | clkinvkapwr_8 | A=1 | 16.46 | 32.48 | 16.02 | 32.48 |
+| v3 | clkinvkapwr_16 | A=1 | 32.92 | 64.96 | 32.04 | 64.96 |
+| v3 | clkbufkapwr_1 | A=1 | 2.75 | 2.75 | -1.419e-07 | 2.75 |
+| v3 | clkbufkapwr_2 | A=1 | 4.143 | 2.817 | -1.326 | 2.817 |
+| v3 | clkbufkapwr_4 | A=1 | 6.904 | 2.927 | -3.978 | 2.927 |
+| v3 | clkbufkapwr_8 | A=1 | 13.81 | 5.851 | -7.956 | 5.851 |
+| v3 | clkbufkapwr_16 | A=1 | 27.61 | 11.7 | -15.91 | 11.7 |
 | v4 | clkinvkapwr_2 | A=0 | 4.115 | 0.1094 | -4.006 | 0.1094 |
-| v4 | isobufsrc_4 | A=0 SLEEP=1 | 11.01 | 11.01 | -6.906e-06 | 0 |
-| v4 | inputiso1p_1 | A=0 SLEEP=1 | 0.3534 | 0.3534 | 7.388e-07 | 0 |
-| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 3.208 | 46.73 | 43.52 | 43.53 |
+| v4 | isobufsrc_4 | A=0 SLEEP=1 | 11.01 | 11.01 | 2.222e-05 | 0 |
+| v4 | inputiso1p_1 | A=0 SLEEP=1 | 0.3534 | 0.3534 | 8.753e-07 | 0 |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 3.208 | 46.74 | 43.53 | 43.53 |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 8.075 | 8.075 | 4.248e-06 | 0 |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | 6.341 | 6.341 | 4.674e-08 | 0 |
 | v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 6.341 | 6.341 | 4.674e-08 | 0 |
@@ -1289,17 +1831,26 @@ report_power on the combined characterisation library, unmodified, against the r
 | v4 | lsbuf_lh_isowell_tap_2 | A=0 | 9.122 | 9.122 | -5.196e-07 | 0 |
 | v4 | lsbuf_lh_isowell_tap_4 | A=0 | 14.54 | 14.54 | 9.852e-07 | 0 |
 | v4 | lsbuf_lh_isowell_4 | A=0 | 14.54 | 14.54 | 9.852e-07 | 0 |
-| v4 | isobufsrc_1 | A=0 SLEEP=1 | 2.756 | 2.756 | -2.534e-06 | 0 |
-| v4 | isobufsrc_2 | A=0 SLEEP=1 | 5.456 | 5.456 | 2.591e-06 | 0 |
-| v4 | isobufsrc_8 | A=0 SLEEP=1 | 22.01 | 22.01 | -0.0005989 | 0 |
-| v4 | isobufsrc_16 | A=0 SLEEP=1 | 44.01 | 44.01 | -0.0005577 | 0 |
+| v4 | isobufsrc_1 | A=0 SLEEP=1 | 2.756 | 2.756 | -1.185e-08 | 0 |
+| v4 | isobufsrc_2 | A=0 SLEEP=1 | 5.456 | 5.456 | -1.845e-06 | 0 |
+| v4 | isobufsrc_8 | A=0 SLEEP=1 | 22.01 | 22.01 | -4.403e-05 | 0 |
+| v4 | isobufsrc_16 | A=0 SLEEP=1 | 44.01 | 44.01 | -4.385e-05 | 0 |
 | v4 | inputiso0n_1 | A=0 SLEEP_B=1 | 2.763 | 2.763 | -3.03e-07 | 0 |
-| v4 | inputiso0p_1 | A=0 SLEEP=1 | 6.765 | 6.765 | 9.735e-07 | 0 |
+| v4 | inputiso0p_1 | A=0 SLEEP=1 | 6.765 | 6.765 | 9.788e-07 | 0 |
 | v4 | inputiso1n_1 | A=0 SLEEP_B=1 | 6.87 | 6.87 | -1.545e-07 | 0 |
+| v4 | clkinvkapwr_1 | A=0 | 2.676 | 0.05522 | -2.621 | 0.05522 |
+| v4 | clkinvkapwr_4 | A=0 | 8.23 | 0.2188 | -8.011 | 0.2188 |
+| v4 | clkinvkapwr_8 | A=0 | 16.46 | 0.4376 | -16.02 | 0.4376 |
+| v4 | clkinvkapwr_16 | A=0 | 32.92 | 0.8756 | -32.04 | 0.8756 |
+| v4 | clkbufkapwr_1 | A=0 | 2.75 | 2.75 | -1.548e-07 | 2.75 |
+| v4 | clkbufkapwr_2 | A=0 | 4.143 | 5.469 | 1.326 | 5.469 |
+| v4 | clkbufkapwr_4 | A=0 | 6.904 | 10.88 | 3.978 | 10.88 |
+| v4 | clkbufkapwr_8 | A=0 | 13.81 | 21.76 | 7.956 | 21.76 |
+| v4 | clkbufkapwr_16 | A=0 | 27.61 | 43.53 | 15.91 | 43.53 |
 | v5 | clkinvkapwr_2 | A=1 | 4.115 | 8.121 | 4.006 | 8.121 |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | 4.341 | 4.341 | -5.387e-08 | 0 |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | 4.257 | 4.257 | 2.991e-08 | 0 |
-| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 11.03 | 54.56 | 43.52 | 43.53 |
+| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 11.03 | 54.56 | 43.53 | 43.53 |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 7.177 | 7.177 | 5.537e-07 | 0 |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | 8.993 | 8.993 | 1.184e-06 | 0 |
 | v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 8.993 | 8.993 | 1.184e-06 | 0 |
@@ -1312,6 +1863,15 @@ report_power on the combined characterisation library, unmodified, against the r
 | v5 | isobufsrc_2 | A=1 SLEEP=0 | 4.869 | 4.869 | 1.121e-07 | 0 |
 | v5 | isobufsrc_8 | A=1 SLEEP=0 | 8.68 | 8.68 | 9.262e-07 | 0 |
 | v5 | isobufsrc_16 | A=1 SLEEP=0 | 17.36 | 17.36 | 3.532e-06 | 0 |
-| v5 | inputiso0n_1 | A=1 SLEEP_B=0 | 2.75 | 2.75 | 2.674e-07 | 0 |
+| v5 | inputiso0n_1 | A=1 SLEEP_B=0 | 2.75 | 2.75 | 2.421e-07 | 0 |
 | v5 | inputiso0p_1 | A=1 SLEEP=0 | 8.364 | 8.364 | 3.363e-07 | 0 |
-| v5 | inputiso1n_1 | A=1 SLEEP_B=0 | 4.309 | 4.309 | -1.251e-07 | 0 |
+| v5 | inputiso1n_1 | A=1 SLEEP_B=0 | 4.309 | 4.309 | 8.403e-08 | 0 |
+| v5 | clkinvkapwr_1 | A=1 | 2.676 | 5.297 | 2.621 | 5.297 |
+| v5 | clkinvkapwr_4 | A=1 | 8.23 | 16.24 | 8.011 | 16.24 |
+| v5 | clkinvkapwr_8 | A=1 | 16.46 | 32.48 | 16.02 | 32.48 |
+| v5 | clkinvkapwr_16 | A=1 | 32.92 | 64.96 | 32.04 | 64.96 |
+| v5 | clkbufkapwr_1 | A=1 | 2.75 | 2.75 | -1.419e-07 | 2.75 |
+| v5 | clkbufkapwr_2 | A=1 | 4.143 | 2.817 | -1.326 | 2.817 |
+| v5 | clkbufkapwr_4 | A=1 | 6.904 | 2.927 | -3.978 | 2.927 |
+| v5 | clkbufkapwr_8 | A=1 | 13.81 | 5.851 | -7.956 | 5.851 |
+| v5 | clkbufkapwr_16 | A=1 | 27.61 | 11.7 | -15.91 | 11.7 |

@@ -1,12 +1,12 @@
 # Temperature study
 
-Run: `utdrip temperature -j 8, 2026-12-20 19:40 UTC`
+Run: `utdrip temperature -j 6, 2026-12-20 21:37 UTC`
 
 Every figure above 125 C is a model extrapolation, because the models are used there past the highest temperature they are trusted at.
 
 Each process is swept at its own supply from 175 C down to -40 C in 5 C steps, in one ngspice session per cell. The states of a combinational cell are swept with `dc temp 175 -40 -5` from the plain operating point at 175 C. The states of lpflow_inputisolatch_1 are swept with `dc Vhold 1 0 -0.0625 temp 175 -40 -5`, so at every step the storage nodes and Q are held at the named level through 1000 ohm and released in 16 steps, starting from the previous step's solution. Every step is checked as an observation of the states stage is and booked as the states are. A sweep whose log block reports any convergence message is split in halves that are run again, down to single steps, so no step is taken from a block with a message. A step still rejected then is measured again alone from the settle starts of the states stage (the free nodes that hold no stored level started low, then high, while the stored levels are held, and released), and the first start that converges and keeps every level stands. A step rejected from both is named and never interpolated over. Nothing of this study is written to Liberty.
 
-This run took the study sample alone. CI runs the studies on the sample of utdrip.toml (8 of 19 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_isobufsrc_1. `make all` runs them on every cell. A corner is compared with the sweeps of the cells of the libraries characterised there.
+This run took the study sample alone. CI runs the studies on the sample of utdrip.toml (9 of 28 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_isobufsrc_1, lpflow_clkbufkapwr_1. `make all` runs them on every cell. A corner is compared with the sweeps of the cells of the libraries characterised there.
 
 | process | model file | VDD (V) | gmin (S) | reltol | vntol (V) | abstol (A) |
 | --- | --- | ---: | ---: | ---: | ---: | ---: |
@@ -14,7 +14,7 @@ This run took the study sample alone. CI runs the studies on the sample of utdri
 | ss 1.60 V | ss_n40C_1v60.spice | 1.6 | 1e-18 | 0.0001 | 1e-06 | 1e-19 |
 | ff 1.95 V | ff_100C_1v95.spice | 1.95 | 1e-18 | 0.0001 | 1e-06 | 1e-19 |
 
-Every session runs one ngspice thread with itl1 = 500 and itl2 = 500, or itl2 = 10000 in a cell with a stored level. The 53 sessions of 24 cell sweeps took 177.6 s wall.
+Every session runs one ngspice thread with itl1 = 500 and itl2 = 500, or itl2 = 10000 in a cell with a stored level. The 56 sessions of 27 cell sweeps took 147.9 s wall.
 
 ## Activation energy and the 150 C ratio
 
@@ -52,6 +52,8 @@ The energy comes from a least-squares line of ln P against 1/T over the accepted
 | lpflow_isobufsrc_1 | A=0 SLEEP=1 | no single energy | 0.5654 | 3.134e-10 | 1.271 | 6 |
 | lpflow_isobufsrc_1 | A=1 SLEEP=0 | no single energy | 0.6974 | 4.355e-10 | 1.179 | 1 |
 | lpflow_isobufsrc_1 | A=1 SLEEP=1 | no single energy | 0.5207 | 5.326e-10 | 1.181 | 1 |
+| lpflow_clkbufkapwr_1 | A=0 | no single energy | 0.6301 | 5.352e-10 | 1.163 | 1 |
+| lpflow_clkbufkapwr_1 | A=1 | no single energy | 0.6301 | 5.352e-10 | 1.163 | 1 |
 
 ### ss 1.60 V
 
@@ -85,6 +87,8 @@ The energy comes from a least-squares line of ln P against 1/T over the accepted
 | lpflow_isobufsrc_1 | A=0 SLEEP=1 | no single energy | 0.5589 | 1.898e-10 | 1.080 | 1 |
 | lpflow_isobufsrc_1 | A=1 SLEEP=0 | no single energy | 0.6909 | 2.055e-10 | 1.213 | 1 |
 | lpflow_isobufsrc_1 | A=1 SLEEP=1 | no single energy | 0.5185 | 2.422e-10 | 1.129 | 1 |
+| lpflow_clkbufkapwr_1 | A=0 | no single energy | 0.6052 | 2.041e-10 | 1.130 | 1 |
+| lpflow_clkbufkapwr_1 | A=1 | no single energy | 0.6052 | 2.041e-10 | 1.130 | 1 |
 
 ### ff 1.95 V
 
@@ -118,6 +122,8 @@ The energy comes from a least-squares line of ln P against 1/T over the accepted
 | lpflow_isobufsrc_1 | A=0 SLEEP=1 | no single energy | 0.6695 | 9.929e-10 | 1.229 | 1 |
 | lpflow_isobufsrc_1 | A=1 SLEEP=0 | no single energy | 0.7843 | 2.33e-09 | 1.074 | 1 |
 | lpflow_isobufsrc_1 | A=1 SLEEP=1 | no single energy | 0.6974 | 6.957e-09 | 1.000 | 1 |
+| lpflow_clkbufkapwr_1 | A=0 | no single energy | 0.7180 | 6.132e-09 | 1.004 | 1 |
+| lpflow_clkbufkapwr_1 | A=1 | no single energy | 0.7180 | 6.132e-09 | 1.004 | 1 |
 
 ## Rejected steps
 
@@ -174,11 +180,11 @@ At every configured corner of a swept process and supply whose temperature is a 
 
 | corner | states | worst difference | verdict |
 | --- | ---: | --- | --- |
-| tt_025C_1v80 | 28 | lpflow_isobufsrc_4 A=1 SLEEP=1 -0.0058%, 0.0012 of the bound | agrees |
+| tt_025C_1v80 | 30 | lpflow_isobufsrc_4 A=1 SLEEP=1 -0.0058%, 0.0012 of the bound | agrees |
 | tt_150C_1v80 | 22 | lpflow_isobufsrckapwr_16 A=1 SLEEP=1 -0.00021%, 4.3e-05 of the bound | agrees |
-| ss_n40C_1v60 | 28 | lpflow_inputiso1p_1 A=0 SLEEP=1 -0.0033%, 0.00065 of the bound | agrees |
+| ss_n40C_1v60 | 30 | lpflow_inputiso1p_1 A=0 SLEEP=1 -0.0033%, 0.00065 of the bound | agrees |
 | ss_150C_1v60 | 22 | lpflow_isobufsrckapwr_16 A=1 SLEEP=1 -0.00014%, 2.8e-05 of the bound | agrees |
-| ff_100C_1v95 | 28 | lpflow_isobufsrckapwr_16 A=1 SLEEP=1 -0.00027%, 5.5e-05 of the bound | agrees |
+| ff_100C_1v95 | 30 | lpflow_isobufsrckapwr_16 A=1 SLEEP=1 -0.00027%, 5.5e-05 of the bound | agrees |
 | ff_150C_1v95 | 22 | lpflow_isobufsrckapwr_16 A=1 SLEEP=1 -0.00029%, 5.9e-05 of the bound | agrees |
 
 ### tt_025C_1v80
@@ -213,6 +219,8 @@ At every configured corner of a swept process and supply whose temperature is a 
 | lpflow_isobufsrc_1 | A=0 SLEEP=1 | 2.756e-12 | 2.756e-12 | +1.2e-06 | 1.378e-13 | agrees |
 | lpflow_isobufsrc_1 | A=1 SLEEP=0 | 4.461e-12 | 4.461e-12 | -5.8e-09 | 2.23e-13 | agrees |
 | lpflow_isobufsrc_1 | A=1 SLEEP=1 | 4.178e-12 | 4.178e-12 | -0.0012 | 2.089e-13 | agrees |
+| lpflow_clkbufkapwr_1 | A=0 | 2.75e-12 | 2.75e-12 | +6.9e-09 | 1.375e-13 | agrees |
+| lpflow_clkbufkapwr_1 | A=1 | 2.75e-12 | 2.75e-12 | +3.6e-09 | 1.375e-13 | agrees |
 
 ### tt_150C_1v80
 
@@ -273,6 +281,8 @@ At every configured corner of a swept process and supply whose temperature is a 
 | lpflow_isobufsrc_1 | A=0 SLEEP=1 | 4.104e-13 | 4.104e-13 | -7.5e-09 | 2.052e-14 | agrees |
 | lpflow_isobufsrc_1 | A=1 SLEEP=0 | 9.498e-13 | 9.498e-13 | +5.2e-09 | 4.749e-14 | agrees |
 | lpflow_isobufsrc_1 | A=1 SLEEP=1 | 9.506e-13 | 9.506e-13 | -6.5e-05 | 4.753e-14 | agrees |
+| lpflow_clkbufkapwr_1 | A=0 | 4.851e-13 | 4.851e-13 | -7.7e-09 | 2.425e-14 | agrees |
+| lpflow_clkbufkapwr_1 | A=1 | 4.851e-13 | 4.851e-13 | -7.6e-09 | 2.425e-14 | agrees |
 
 ### ss_150C_1v60
 
@@ -333,6 +343,8 @@ At every configured corner of a swept process and supply whose temperature is a 
 | lpflow_isobufsrc_1 | A=0 SLEEP=1 | 7.975e-11 | 7.975e-11 | -9.5e-05 | 3.988e-12 | agrees |
 | lpflow_isobufsrc_1 | A=1 SLEEP=0 | 2.45e-10 | 2.45e-10 | -5.8e-09 | 1.225e-11 | agrees |
 | lpflow_isobufsrc_1 | A=1 SLEEP=1 | 3.716e-10 | 3.716e-10 | -3.2e-07 | 1.858e-11 | agrees |
+| lpflow_clkbufkapwr_1 | A=0 | 3.635e-10 | 3.635e-10 | -7.1e-09 | 1.818e-11 | agrees |
+| lpflow_clkbufkapwr_1 | A=1 | 3.635e-10 | 3.635e-10 | -3.3e-10 | 1.818e-11 | agrees |
 
 ### ff_150C_1v95
 
@@ -367,11 +379,11 @@ The kit's own 100 C table of each process is graded against the sweep's 100 C st
 
 | process | kit corner | graded states | median abs error (%) |
 | --- | --- | ---: | ---: |
-| tt 1.80 V | tt_100C_1v80 | 28 | 94.8 |
-| ss 1.60 V | ss_100C_1v60 | 28 | 99.8 |
-| ff 1.95 V | ff_100C_1v95 | 28 | 94.6 |
+| tt 1.80 V | tt_100C_1v80 | 30 | 94.7 |
+| ss 1.60 V | ss_100C_1v60 | 30 | 99.8 |
+| ff 1.95 V | ff_100C_1v95 | 30 | 94.8 |
 
-Not in the study sample, so not swept and not graded here: lpflow_inputiso0n_1, lpflow_inputiso0p_1, lpflow_inputiso1n_1, lpflow_isobufsrc_16, lpflow_isobufsrc_2, lpflow_isobufsrc_8, lpflow_lsbuf_lh_hl_isowell_tap_2, lpflow_lsbuf_lh_hl_isowell_tap_4, lpflow_lsbuf_lh_isowell_4, lpflow_lsbuf_lh_isowell_tap_2, lpflow_lsbuf_lh_isowell_tap_4.
+Not in the study sample, so not swept and not graded here: lpflow_clkbufkapwr_16, lpflow_clkbufkapwr_2, lpflow_clkbufkapwr_4, lpflow_clkbufkapwr_8, lpflow_clkinvkapwr_1, lpflow_clkinvkapwr_16, lpflow_clkinvkapwr_4, lpflow_clkinvkapwr_8, lpflow_inputiso0n_1, lpflow_inputiso0p_1, lpflow_inputiso1n_1, lpflow_isobufsrc_16, lpflow_isobufsrc_2, lpflow_isobufsrc_8, lpflow_lsbuf_lh_hl_isowell_tap_2, lpflow_lsbuf_lh_hl_isowell_tap_4, lpflow_lsbuf_lh_isowell_4, lpflow_lsbuf_lh_isowell_tap_2, lpflow_lsbuf_lh_isowell_tap_4.
 
 ### tt_100C_1v80
 
@@ -405,6 +417,8 @@ Not in the study sample, so not swept and not graded here: lpflow_inputiso0n_1, 
 | lpflow_isobufsrc_1 | A=0 SLEEP=1 | 1.493e-11 | 1.624e-10 | -90.8 | 1 |
 | lpflow_isobufsrc_1 | A=1 SLEEP=0 | 4.079e-11 | 6.206e-10 | -93.4 | 1 |
 | lpflow_isobufsrc_1 | A=1 SLEEP=1 | 2.083e-11 | 1.284e-09 | -98.4 | 1 |
+| lpflow_clkbufkapwr_1 | A=0 | 2.753e-11 | 1.506e-10 | -81.7 | 1 |
+| lpflow_clkbufkapwr_1 | A=1 | 2.753e-11 | 1.506e-10 | -81.7 | 1 |
 
 ### ss_100C_1v60
 
@@ -438,6 +452,8 @@ Not in the study sample, so not swept and not graded here: lpflow_inputiso0n_1, 
 | lpflow_isobufsrc_1 | A=0 SLEEP=1 | 5.162e-12 | 8.073e-10 | -99.4 | 1 |
 | lpflow_isobufsrc_1 | A=1 SLEEP=0 | 1.315e-11 | 4.682e-09 | -99.7 | 1 |
 | lpflow_isobufsrc_1 | A=1 SLEEP=1 | 6.786e-12 | 5.473e-09 | -99.9 | 1 |
+| lpflow_clkbufkapwr_1 | A=0 | 6.807e-12 | 4.394e-09 | -99.8 | 1 |
+| lpflow_clkbufkapwr_1 | A=1 | 6.807e-12 | 4.394e-09 | -99.8 | 1 |
 
 ### ff_100C_1v95
 
@@ -471,3 +487,5 @@ Not in the study sample, so not swept and not graded here: lpflow_inputiso0n_1, 
 | lpflow_isobufsrc_1 | A=0 SLEEP=1 | 7.975e-11 | 1.268e-09 | -93.7 | 1 |
 | lpflow_isobufsrc_1 | A=1 SLEEP=0 | 2.45e-10 | 8.17e-09 | -97.0 | 1 |
 | lpflow_isobufsrc_1 | A=1 SLEEP=1 | 3.716e-10 | 9.93e-09 | -96.3 | 1 |
+| lpflow_clkbufkapwr_1 | A=0 | 3.635e-10 | 8.54e-09 | -95.7 | 1 |
+| lpflow_clkbufkapwr_1 | A=1 | 3.635e-10 | 8.54e-09 | -95.7 | 1 |

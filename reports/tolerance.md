@@ -2,7 +2,7 @@
 
 We choose gmin per corner as the lowest candidate at which every state of every cell passes its screen (the screen rule). Each corner below also lists the candidates at which every observation converged, which is the plan's rule, and what that rule would take. reltol, vntol and abstol are the loosest values whose booked state figures move by less than 0.5% when each is tightened tenfold at ss_n40C_1v60, each observation compared on its own, and abstol is held three decades below the smallest resolved pin current. A current that moves by no more than the screening floor (1e-21 A) counts as unmoved. `make study` fails when utdrip.toml holds any setting other than the chosen one.
 
-The chosen settings apply to every cell in every stage. This run took the study sample alone. CI runs the studies on the sample of utdrip.toml (8 of 19 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_isobufsrc_1. `make all` runs them on every cell. A corner takes the cells of the libraries characterised there, less the cells it leaves out.
+The chosen settings apply to every cell in every stage. This run took the study sample alone. CI runs the studies on the sample of utdrip.toml (9 of 28 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_isobufsrc_1, lpflow_clkbufkapwr_1. `make all` runs them on every cell. A corner takes the cells of the libraries characterised there, less the cells it leaves out.
 
 Made by `make study` (`utdrip study`) on 2026-12-20; the decks and logs are under build/run/study.
 
@@ -42,6 +42,8 @@ Converged observations out of all observations of each state, and the total leak
 | lpflow_isobufsrc_1 | A=0 SLEEP=1 | 4/5, 2.762 | 4/5, 2.757 | 4/5, 2.756 | 4/5, 2.756 |
 | lpflow_isobufsrc_1 | A=1 SLEEP=0 | 5/5, 4.47 | 5/5, 4.462 | 5/5, 4.461 | 5/5, 4.461 |
 | lpflow_isobufsrc_1 | A=1 SLEEP=1 | 5/5, 4.187 | 5/5, 4.179 | 4/5, 4.178 | 4/5, 4.178 |
+| lpflow_clkbufkapwr_1 | A=0 | 5/5, 2.757 | 5/5, 2.751 | 5/5, 2.75 | 5/5, 2.75 |
+| lpflow_clkbufkapwr_1 | A=1 | 5/5, 2.757 | 5/5, 2.751 | 5/5, 2.75 | 5/5, 2.75 |
 
 - Every observation converged at: none.
 - Every state passed its screen at: 1e-15 S, 1e-16 S, 1e-17 S, 1e-18 S.
@@ -103,6 +105,8 @@ Observations that did not converge:
 | lpflow_isobufsrc_1 | A=0 SLEEP=1 | 4/5, 0.4155 | 4/5, 0.4109 | 3/5, 0.4104 | 3/5, 0.4104 |
 | lpflow_isobufsrc_1 | A=1 SLEEP=0 | 5/5, 0.9575 | 5/5, 0.9505 | 4/5, 0.9499 | 4/5, 0.9498 |
 | lpflow_isobufsrc_1 | A=1 SLEEP=1 | 5/5, 0.9585 | 4/5, 0.9514 | 4/5, 0.9507 | 4/5, 0.9506 |
+| lpflow_clkbufkapwr_1 | A=0 | 5/5, 0.4902 | 4/5, 0.4856 | 4/5, 0.4851 | 4/5, 0.4851 |
+| lpflow_clkbufkapwr_1 | A=1 | 5/5, 0.4902 | 5/5, 0.4856 | 4/5, 0.4851 | 4/5, 0.4851 |
 
 - Every observation converged at: none.
 - Every state passed its screen at: 1e-15 S, 1e-17 S, 1e-18 S.
@@ -118,6 +122,7 @@ Observations that did not converge:
 - 1e-15 S: lpflow_isobufsrckapwr_16 A=1 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-15 S: lpflow_lsbuf_lh_hl_isowell_tap_1 A=0 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-15 S: lpflow_lsbuf_lh_isowell_tap_1 A=0 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-16 S: lpflow_clkbufkapwr_1 A=0 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-16 S: lpflow_inputiso1p_1 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-16 S: lpflow_inputiso1p_1 A=0 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-16 S: lpflow_inputiso1p_1 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
@@ -140,6 +145,8 @@ Observations that did not converge:
 - 1e-16 S: lpflow_lsbuf_lh_hl_isowell_tap_1 A=1 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-16 S: lpflow_lsbuf_lh_isowell_tap_1 A=0 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-16 S: lpflow_lsbuf_lh_isowell_tap_1 A=1 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-17 S: lpflow_clkbufkapwr_1 A=0 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-17 S: lpflow_clkbufkapwr_1 A=1 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-17 S: lpflow_inputiso1p_1 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-17 S: lpflow_inputiso1p_1 A=0 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-17 S: lpflow_inputiso1p_1 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
@@ -147,10 +154,7 @@ Observations that did not converge:
 - 1e-17 S: lpflow_inputiso1p_1 A=1 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
 - 1e-17 S: lpflow_inputisolatch_1 D=1 SLEEP_B=0 Q=0 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-17 S: lpflow_isobufsrc_1 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-17 S: lpflow_isobufsrc_1 A=0 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-17 S: lpflow_isobufsrc_1 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
-- 1e-17 S: lpflow_isobufsrc_1 A=1 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
-- and 40 more
+- and 45 more
 
 ### ff_100C_1v95
 
@@ -184,6 +188,8 @@ Observations that did not converge:
 | lpflow_isobufsrc_1 | A=0 SLEEP=1 | 5/5, 79.76 | 5/5, 79.75 | 5/5, 79.75 | 5/5, 79.75 |
 | lpflow_isobufsrc_1 | A=1 SLEEP=0 | 5/5, 245 | 5/5, 245 | 5/5, 245 | 5/5, 245 |
 | lpflow_isobufsrc_1 | A=1 SLEEP=1 | 5/5, 371.6 | 5/5, 371.6 | 5/5, 371.6 | 5/5, 371.6 |
+| lpflow_clkbufkapwr_1 | A=0 | 5/5, 363.5 | 5/5, 363.5 | 5/5, 363.5 | 5/5, 363.5 |
+| lpflow_clkbufkapwr_1 | A=1 | 5/5, 363.5 | 5/5, 363.5 | 5/5, 363.5 | 5/5, 363.5 |
 
 - Every observation converged at: none.
 - Every state passed its screen at: 1e-15 S, 1e-16 S, 1e-17 S, 1e-18 S.
@@ -337,17 +343,17 @@ reltol is offered only at 0.0001 or tighter, ten times under the tightest agreem
 
 | setting | value | worst move of a booked figure (%) | worst move of a raw pin current (%) | observations not converged in both |
 | --- | --- | --- | --- | --- |
-| reltol | 0.0001 | 0.005045 | 2.083 | 28 |
-| reltol | 1e-05 | 0.008354 | 10.64 | 38 |
-| vntol | 1e-06 | 4.544e-06 | 0.5677 | 25 |
-| vntol | 1e-07 | 0 | 0 | 25 |
-| vntol | 1e-08 | 0 | 0 | 25 |
-| vntol | 1e-09 | 2.642e-06 | 2.642e-06 | 25 |
-| abstol | 1e-18 | 0.01273 | 0.8285 | 25 |
-| abstol | 1e-19 | 0.005045 | 2.845 | 25 |
-| abstol | 1e-20 | 0.001763 | 2.212 | 26 |
-| abstol | 1e-21 | 1.161e-05 | 1.475 | 25 |
-| abstol | 1e-22 | 9.197e-05 | 9.969 | 29 |
+| reltol | 0.0001 | 0.005045 | 2.083 | 30 |
+| reltol | 1e-05 | 0.008354 | 10.64 | 40 |
+| vntol | 1e-06 | 4.544e-06 | 0.5677 | 27 |
+| vntol | 1e-07 | 0 | 0 | 27 |
+| vntol | 1e-08 | 0 | 0 | 27 |
+| vntol | 1e-09 | 2.642e-06 | 2.642e-06 | 27 |
+| abstol | 1e-18 | 0.01273 | 0.8285 | 27 |
+| abstol | 1e-19 | 0.005045 | 2.845 | 27 |
+| abstol | 1e-20 | 0.001763 | 2.212 | 28 |
+| abstol | 1e-21 | 1.161e-05 | 1.475 | 27 |
+| abstol | 1e-22 | 9.197e-05 | 9.969 | 31 |
 
 - reltol: chosen 0.0001, utdrip.toml holds 0.0001.
 - vntol: chosen 1e-06, utdrip.toml holds 1e-06.

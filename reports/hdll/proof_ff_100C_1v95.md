@@ -1,8 +1,8 @@
 # Proof at ff_100C_1v95
 
-Run: `utdrip proof, 2026-12-20 19:47 UTC`
+Run: `utdrip proof, 2026-12-20 21:49 UTC`
 
-OpenSTA reads the characterisation library and one rail view per supply pin, applies each vector of proof/hdll_vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/hdll_cells.v. The reference is a separate ngspice session for each cell of each vector, built by the proof from the same netlist and build/extracted, with node 0 at ground and one source per pin. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views must meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
+OpenSTA reads the characterisation library and one rail view per supply pin, applies each vector of proof/hdll_vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/hdll_cells.v. The reference is a separate ngspice session for each cell of each vector, built by the proof from the same netlist and build/extracted, with node 0 at ground and one source per pin. A combinational cell is read at its plain operating point, a stored level after a held release. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views must meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
 
 | library | file |
 | --- | --- |
@@ -26,48 +26,48 @@ OpenSTA reads the characterisation library and one rail view per supply pin, app
 | gmin | 1e-18 |
 
 36 of 36 sessions converged and held every output at its level.
-The largest difference between the device bulk currents and I(VPB) was -5.08e-23 A (I(VPB) 1.898e-11 A), and between the supply side and the ground side 0.0114 pW (ground side 124.4 pW).
+The largest difference between the device bulk currents and I(VPB) was 1.71e-19 A (I(VPB) 1.19e-11 A), and between the supply side and the ground side 0.00031 pW (ground side 410.1 pW).
 
 ## Instances
 
 | vector | instance | state | STA, sum of views | reference | error | allowed | verdict |
 | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
 | v0 | inputiso1p_1 | A=0 SLEEP=0 | 117.1 | 117.1 | -4.839e-05 | 5.854 | pass |
-| v0 | isobufsrc_4 | A=1 SLEEP=1 | 59.73 | 59.73 | -5.956e-06 | 2.986 | pass |
+| v0 | isobufsrc_4 | A=1 SLEEP=1 | 59.73 | 59.73 | -3.144e-06 | 2.986 | pass |
 | v0 | isobufsrc_1 | A=0 SLEEP=0 | 66.96 | 66.96 | -8.683e-06 | 3.348 | pass |
 | v0 | isobufsrc_2 | A=0 SLEEP=0 | 76.67 | 76.67 | -2.704e-06 | 3.834 | pass |
-| v0 | isobufsrc_8 | A=0 SLEEP=0 | 235.9 | 235.9 | 0.009576 | 11.8 | pass |
-| v0 | isobufsrc_16 | A=0 SLEEP=0 | 467.4 | 467.4 | 0.004742 | 23.37 | pass |
-| v0 | inputiso0n_1 | A=0 SLEEP_B=0 | 22.7 | 22.7 | 5.492e-07 | 1.135 | pass |
-| v0 | inputiso0p_1 | A=0 SLEEP=0 | 108.8 | 108.8 | -1.642e-05 | 5.44 | pass |
+| v0 | isobufsrc_8 | A=0 SLEEP=0 | 235.9 | 235.9 | -5.715e-05 | 11.8 | pass |
+| v0 | isobufsrc_16 | A=0 SLEEP=0 | 467.4 | 467.4 | 6.501e-05 | 23.37 | pass |
+| v0 | inputiso0n_1 | A=0 SLEEP_B=0 | 22.7 | 22.7 | 5.006e-07 | 1.135 | pass |
+| v0 | inputiso0p_1 | A=0 SLEEP=0 | 108.8 | 108.8 | -8.734e-06 | 5.44 | pass |
 | v0 | inputiso1n_1 | A=0 SLEEP_B=0 | 152.3 | 152.3 | -2.967e-05 | 7.617 | pass |
-| v1 | inputiso1p_1 | A=0 SLEEP=1 | 93.36 | 93.36 | -7.275e-06 | 4.668 | pass |
+| v1 | inputiso1p_1 | A=0 SLEEP=1 | 93.36 | 93.36 | -7.194e-06 | 4.668 | pass |
 | v1 | isobufsrc_4 | A=1 SLEEP=0 | 625 | 625 | 2.737e-05 | 31.25 | pass |
-| v1 | isobufsrc_1 | A=0 SLEEP=1 | 60.83 | 60.83 | -1.564e-06 | 3.041 | pass |
-| v1 | isobufsrc_2 | A=0 SLEEP=1 | 66.48 | 66.48 | -3.211e-06 | 3.324 | pass |
-| v1 | isobufsrc_8 | A=0 SLEEP=1 | 205.6 | 205.6 | 0.001484 | 10.28 | pass |
-| v1 | isobufsrc_16 | A=0 SLEEP=1 | 410.1 | 410.1 | 0.0007399 | 20.5 | pass |
+| v1 | isobufsrc_1 | A=0 SLEEP=1 | 60.83 | 60.83 | -4.131e-06 | 3.041 | pass |
+| v1 | isobufsrc_2 | A=0 SLEEP=1 | 66.48 | 66.48 | 8.942e-07 | 3.324 | pass |
+| v1 | isobufsrc_8 | A=0 SLEEP=1 | 205.6 | 205.6 | -5.45e-05 | 10.28 | pass |
+| v1 | isobufsrc_16 | A=0 SLEEP=1 | 410.1 | 410.1 | 0.0003025 | 20.5 | pass |
 | v1 | inputiso0n_1 | A=0 SLEEP_B=1 | 67.75 | 67.75 | -1.014e-05 | 3.387 | pass |
-| v1 | inputiso0p_1 | A=0 SLEEP=1 | 44.18 | 44.18 | 3.8e-07 | 2.209 | pass |
+| v1 | inputiso0p_1 | A=0 SLEEP=1 | 44.18 | 44.18 | 3.818e-07 | 2.209 | pass |
 | v1 | inputiso1n_1 | A=0 SLEEP_B=1 | 139.4 | 139.4 | -3.181e-06 | 6.969 | pass |
 | v2 | inputiso1p_1 | A=1 SLEEP=0 | 100.8 | 100.8 | -2.644e-05 | 5.041 | pass |
-| v2 | isobufsrc_4 | A=0 SLEEP=1 | 105.4 | 105.4 | 0.003129 | 5.269 | pass |
+| v2 | isobufsrc_4 | A=0 SLEEP=1 | 105.4 | 105.4 | -5.561e-05 | 5.269 | pass |
 | v2 | isobufsrc_1 | A=1 SLEEP=0 | 174.8 | 174.8 | 3.976e-05 | 8.74 | pass |
 | v2 | isobufsrc_2 | A=1 SLEEP=0 | 327.7 | 327.7 | -3.678e-05 | 16.39 | pass |
 | v2 | isobufsrc_8 | A=1 SLEEP=0 | 1244 | 1244 | 7.987e-05 | 62.21 | pass |
 | v2 | isobufsrc_16 | A=1 SLEEP=0 | 2488 | 2488 | 0.0002923 | 124.4 | pass |
-| v2 | inputiso0n_1 | A=1 SLEEP_B=0 | 58.04 | 58.04 | -6.286e-06 | 2.902 | pass |
+| v2 | inputiso0n_1 | A=1 SLEEP_B=0 | 58.04 | 58.04 | -6.255e-06 | 2.902 | pass |
 | v2 | inputiso0p_1 | A=1 SLEEP=0 | 171.6 | 171.6 | 1.445e-05 | 8.582 | pass |
-| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 143.7 | 143.7 | -2.407e-05 | 7.184 | pass |
-| v3 | inputiso1p_1 | A=1 SLEEP=1 | 92.15 | 92.15 | 3.112e-06 | 4.608 | pass |
+| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 143.7 | 143.7 | -2.433e-05 | 7.184 | pass |
+| v3 | inputiso1p_1 | A=1 SLEEP=1 | 92.15 | 92.15 | 2.911e-06 | 4.608 | pass |
 | v3 | isobufsrc_4 | A=0 SLEEP=0 | 127.4 | 127.4 | 4.43e-05 | 6.371 | pass |
-| v3 | isobufsrc_1 | A=1 SLEEP=1 | 34.71 | 34.71 | 3.545e-06 | 1.735 | pass |
-| v3 | isobufsrc_2 | A=1 SLEEP=1 | 47.43 | 47.43 | 1.625e-06 | 2.371 | pass |
-| v3 | isobufsrc_8 | A=1 SLEEP=1 | 124.4 | 124.4 | 0.01145 | 6.218 | pass |
-| v3 | isobufsrc_16 | A=1 SLEEP=1 | 248.8 | 248.8 | 0.005778 | 12.44 | pass |
+| v3 | isobufsrc_1 | A=1 SLEEP=1 | 34.71 | 34.71 | 3.817e-06 | 1.735 | pass |
+| v3 | isobufsrc_2 | A=1 SLEEP=1 | 47.43 | 47.43 | 1.05e-06 | 2.371 | pass |
+| v3 | isobufsrc_8 | A=1 SLEEP=1 | 124.4 | 124.4 | 1.286e-05 | 6.219 | pass |
+| v3 | isobufsrc_16 | A=1 SLEEP=1 | 248.8 | 248.8 | 2.573e-05 | 12.44 | pass |
 | v3 | inputiso0n_1 | A=1 SLEEP_B=1 | 119.7 | 119.7 | -3.136e-05 | 5.986 | pass |
 | v3 | inputiso0p_1 | A=1 SLEEP=1 | 89.45 | 89.45 | 2.546e-06 | 4.472 | pass |
-| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 115.4 | 115.4 | -1.201e-05 | 5.768 | pass |
+| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 115.4 | 115.4 | -1.188e-05 | 5.768 | pass |
 
 ## Unmodified library against the reference
 
@@ -76,82 +76,82 @@ report_power on the combined characterisation library as written, held to the sa
 | vector | instance | state | report_power | reference | error | allowed | verdict |
 | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
 | v0 | inputiso1p_1 | A=0 SLEEP=0 | 117.1 | 117.1 | -4.839e-05 | 5.854 | pass |
-| v0 | isobufsrc_4 | A=1 SLEEP=1 | 59.73 | 59.73 | -5.956e-06 | 2.986 | pass |
+| v0 | isobufsrc_4 | A=1 SLEEP=1 | 59.73 | 59.73 | -3.144e-06 | 2.986 | pass |
 | v0 | isobufsrc_1 | A=0 SLEEP=0 | 66.96 | 66.96 | -8.683e-06 | 3.348 | pass |
 | v0 | isobufsrc_2 | A=0 SLEEP=0 | 76.67 | 76.67 | -2.704e-06 | 3.834 | pass |
-| v0 | isobufsrc_8 | A=0 SLEEP=0 | 235.9 | 235.9 | 0.009576 | 11.8 | pass |
-| v0 | isobufsrc_16 | A=0 SLEEP=0 | 467.4 | 467.4 | 0.004742 | 23.37 | pass |
-| v0 | inputiso0n_1 | A=0 SLEEP_B=0 | 22.7 | 22.7 | 5.492e-07 | 1.135 | pass |
-| v0 | inputiso0p_1 | A=0 SLEEP=0 | 108.8 | 108.8 | -1.642e-05 | 5.44 | pass |
+| v0 | isobufsrc_8 | A=0 SLEEP=0 | 235.9 | 235.9 | -5.715e-05 | 11.8 | pass |
+| v0 | isobufsrc_16 | A=0 SLEEP=0 | 467.4 | 467.4 | 6.501e-05 | 23.37 | pass |
+| v0 | inputiso0n_1 | A=0 SLEEP_B=0 | 22.7 | 22.7 | 5.006e-07 | 1.135 | pass |
+| v0 | inputiso0p_1 | A=0 SLEEP=0 | 108.8 | 108.8 | -8.734e-06 | 5.44 | pass |
 | v0 | inputiso1n_1 | A=0 SLEEP_B=0 | 152.3 | 152.3 | -2.967e-05 | 7.617 | pass |
-| v1 | inputiso1p_1 | A=0 SLEEP=1 | 93.36 | 93.36 | -7.275e-06 | 4.668 | pass |
+| v1 | inputiso1p_1 | A=0 SLEEP=1 | 93.36 | 93.36 | -7.194e-06 | 4.668 | pass |
 | v1 | isobufsrc_4 | A=1 SLEEP=0 | 625 | 625 | 2.737e-05 | 31.25 | pass |
-| v1 | isobufsrc_1 | A=0 SLEEP=1 | 60.83 | 60.83 | -1.564e-06 | 3.041 | pass |
-| v1 | isobufsrc_2 | A=0 SLEEP=1 | 66.48 | 66.48 | -3.211e-06 | 3.324 | pass |
-| v1 | isobufsrc_8 | A=0 SLEEP=1 | 205.6 | 205.6 | 0.001484 | 10.28 | pass |
-| v1 | isobufsrc_16 | A=0 SLEEP=1 | 410.1 | 410.1 | 0.0007399 | 20.5 | pass |
+| v1 | isobufsrc_1 | A=0 SLEEP=1 | 60.83 | 60.83 | -4.131e-06 | 3.041 | pass |
+| v1 | isobufsrc_2 | A=0 SLEEP=1 | 66.48 | 66.48 | 8.942e-07 | 3.324 | pass |
+| v1 | isobufsrc_8 | A=0 SLEEP=1 | 205.6 | 205.6 | -5.45e-05 | 10.28 | pass |
+| v1 | isobufsrc_16 | A=0 SLEEP=1 | 410.1 | 410.1 | 0.0003025 | 20.5 | pass |
 | v1 | inputiso0n_1 | A=0 SLEEP_B=1 | 67.75 | 67.75 | -1.014e-05 | 3.387 | pass |
-| v1 | inputiso0p_1 | A=0 SLEEP=1 | 44.18 | 44.18 | 3.8e-07 | 2.209 | pass |
+| v1 | inputiso0p_1 | A=0 SLEEP=1 | 44.18 | 44.18 | 3.818e-07 | 2.209 | pass |
 | v1 | inputiso1n_1 | A=0 SLEEP_B=1 | 139.4 | 139.4 | -3.181e-06 | 6.969 | pass |
 | v2 | inputiso1p_1 | A=1 SLEEP=0 | 100.8 | 100.8 | -2.644e-05 | 5.041 | pass |
-| v2 | isobufsrc_4 | A=0 SLEEP=1 | 105.4 | 105.4 | 0.003129 | 5.269 | pass |
+| v2 | isobufsrc_4 | A=0 SLEEP=1 | 105.4 | 105.4 | -5.561e-05 | 5.269 | pass |
 | v2 | isobufsrc_1 | A=1 SLEEP=0 | 174.8 | 174.8 | 3.976e-05 | 8.74 | pass |
 | v2 | isobufsrc_2 | A=1 SLEEP=0 | 327.7 | 327.7 | -3.678e-05 | 16.39 | pass |
 | v2 | isobufsrc_8 | A=1 SLEEP=0 | 1244 | 1244 | 7.987e-05 | 62.21 | pass |
 | v2 | isobufsrc_16 | A=1 SLEEP=0 | 2488 | 2488 | 0.0002923 | 124.4 | pass |
-| v2 | inputiso0n_1 | A=1 SLEEP_B=0 | 58.04 | 58.04 | -6.286e-06 | 2.902 | pass |
+| v2 | inputiso0n_1 | A=1 SLEEP_B=0 | 58.04 | 58.04 | -6.255e-06 | 2.902 | pass |
 | v2 | inputiso0p_1 | A=1 SLEEP=0 | 171.6 | 171.6 | 1.445e-05 | 8.582 | pass |
-| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 143.7 | 143.7 | -2.407e-05 | 7.184 | pass |
-| v3 | inputiso1p_1 | A=1 SLEEP=1 | 92.15 | 92.15 | 3.112e-06 | 4.608 | pass |
+| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 143.7 | 143.7 | -2.433e-05 | 7.184 | pass |
+| v3 | inputiso1p_1 | A=1 SLEEP=1 | 92.15 | 92.15 | 2.911e-06 | 4.608 | pass |
 | v3 | isobufsrc_4 | A=0 SLEEP=0 | 127.4 | 127.4 | 4.43e-05 | 6.371 | pass |
-| v3 | isobufsrc_1 | A=1 SLEEP=1 | 34.71 | 34.71 | 3.545e-06 | 1.735 | pass |
-| v3 | isobufsrc_2 | A=1 SLEEP=1 | 47.43 | 47.43 | 1.625e-06 | 2.371 | pass |
-| v3 | isobufsrc_8 | A=1 SLEEP=1 | 124.4 | 124.4 | 0.01145 | 6.218 | pass |
-| v3 | isobufsrc_16 | A=1 SLEEP=1 | 248.8 | 248.8 | 0.005778 | 12.44 | pass |
+| v3 | isobufsrc_1 | A=1 SLEEP=1 | 34.71 | 34.71 | 3.817e-06 | 1.735 | pass |
+| v3 | isobufsrc_2 | A=1 SLEEP=1 | 47.43 | 47.43 | 1.05e-06 | 2.371 | pass |
+| v3 | isobufsrc_8 | A=1 SLEEP=1 | 124.4 | 124.4 | 1.286e-05 | 6.219 | pass |
+| v3 | isobufsrc_16 | A=1 SLEEP=1 | 248.8 | 248.8 | 2.573e-05 | 12.44 | pass |
 | v3 | inputiso0n_1 | A=1 SLEEP_B=1 | 119.7 | 119.7 | -3.136e-05 | 5.986 | pass |
 | v3 | inputiso0p_1 | A=1 SLEEP=1 | 89.45 | 89.45 | 2.546e-06 | 4.472 | pass |
-| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 115.4 | 115.4 | -1.201e-05 | 5.768 | pass |
+| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 115.4 | 115.4 | -1.188e-05 | 5.768 | pass |
 
 ## Rail views against the reference
 
 | vector | instance | state | view | STA | reference | error | allowed | verdict |
 | --- | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
 | v0 | inputiso1p_1 | A=0 SLEEP=0 | VPWR | 117.1 | 117.1 | -4.839e-05 | 5.854 | pass |
-| v0 | isobufsrc_4 | A=1 SLEEP=1 | VPWR | 59.73 | 59.73 | -4.298e-07 | 2.986 | pass |
+| v0 | isobufsrc_4 | A=1 SLEEP=1 | VPWR | 59.73 | 59.73 | 2.257e-06 | 2.986 | pass |
 | v0 | isobufsrc_1 | A=0 SLEEP=0 | VPWR | 66.96 | 66.96 | -8.683e-06 | 3.348 | pass |
 | v0 | isobufsrc_2 | A=0 SLEEP=0 | VPWR | 76.67 | 76.67 | -2.704e-06 | 3.834 | pass |
-| v0 | isobufsrc_8 | A=0 SLEEP=0 | VPWR | 235.9 | 235.9 | -6.097e-05 | 11.8 | pass |
-| v0 | isobufsrc_16 | A=0 SLEEP=0 | VPWR | 467.4 | 467.4 | -5.75e-06 | 23.37 | pass |
-| v0 | inputiso0n_1 | A=0 SLEEP_B=0 | VPWR | 22.7 | 22.7 | 4.102e-06 | 1.135 | pass |
-| v0 | inputiso0p_1 | A=0 SLEEP=0 | VPWR | 108.8 | 108.8 | -1.641e-05 | 5.44 | pass |
+| v0 | isobufsrc_8 | A=0 SLEEP=0 | VPWR | 235.9 | 235.9 | -5.796e-05 | 11.8 | pass |
+| v0 | isobufsrc_16 | A=0 SLEEP=0 | VPWR | 467.4 | 467.4 | -1.171e-05 | 23.37 | pass |
+| v0 | inputiso0n_1 | A=0 SLEEP_B=0 | VPWR | 22.7 | 22.7 | 1.887e-06 | 1.135 | pass |
+| v0 | inputiso0p_1 | A=0 SLEEP=0 | VPWR | 108.8 | 108.8 | -1.635e-05 | 5.44 | pass |
 | v0 | inputiso1n_1 | A=0 SLEEP_B=0 | VPWR | 152.3 | 152.3 | -2.967e-05 | 7.617 | pass |
-| v1 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 93.36 | 93.36 | -7.323e-06 | 4.668 | pass |
+| v1 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 93.36 | 93.36 | -7.322e-06 | 4.668 | pass |
 | v1 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 625 | 625 | 2.737e-05 | 31.25 | pass |
-| v1 | isobufsrc_1 | A=0 SLEEP=1 | VPWR | 60.83 | 60.83 | -3.195e-06 | 3.041 | pass |
-| v1 | isobufsrc_2 | A=0 SLEEP=1 | VPWR | 66.48 | 66.48 | -2.292e-06 | 3.324 | pass |
-| v1 | isobufsrc_8 | A=0 SLEEP=1 | VPWR | 205.6 | 205.6 | -2.487e-05 | 10.28 | pass |
-| v1 | isobufsrc_16 | A=0 SLEEP=1 | VPWR | 410.1 | 410.1 | -9.528e-06 | 20.51 | pass |
+| v1 | isobufsrc_1 | A=0 SLEEP=1 | VPWR | 60.83 | 60.83 | -3.224e-06 | 3.041 | pass |
+| v1 | isobufsrc_2 | A=0 SLEEP=1 | VPWR | 66.48 | 66.48 | -2.312e-06 | 3.324 | pass |
+| v1 | isobufsrc_8 | A=0 SLEEP=1 | VPWR | 205.6 | 205.6 | -2.452e-05 | 10.28 | pass |
+| v1 | isobufsrc_16 | A=0 SLEEP=1 | VPWR | 410.1 | 410.1 | -7.319e-06 | 20.51 | pass |
 | v1 | inputiso0n_1 | A=0 SLEEP_B=1 | VPWR | 67.75 | 67.75 | -1.014e-05 | 3.387 | pass |
-| v1 | inputiso0p_1 | A=0 SLEEP=1 | VPWR | 44.18 | 44.18 | -3.05e-07 | 2.209 | pass |
+| v1 | inputiso0p_1 | A=0 SLEEP=1 | VPWR | 44.18 | 44.18 | -2.175e-06 | 2.209 | pass |
 | v1 | inputiso1n_1 | A=0 SLEEP_B=1 | VPWR | 139.4 | 139.4 | -3.181e-06 | 6.969 | pass |
 | v2 | inputiso1p_1 | A=1 SLEEP=0 | VPWR | 100.8 | 100.8 | -2.644e-05 | 5.041 | pass |
-| v2 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 105.4 | 105.4 | -4.378e-05 | 5.269 | pass |
+| v2 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 105.4 | 105.4 | -4.358e-05 | 5.269 | pass |
 | v2 | isobufsrc_1 | A=1 SLEEP=0 | VPWR | 174.8 | 174.8 | 3.976e-05 | 8.74 | pass |
 | v2 | isobufsrc_2 | A=1 SLEEP=0 | VPWR | 327.7 | 327.7 | -3.678e-05 | 16.39 | pass |
 | v2 | isobufsrc_8 | A=1 SLEEP=0 | VPWR | 1244 | 1244 | 7.987e-05 | 62.21 | pass |
 | v2 | isobufsrc_16 | A=1 SLEEP=0 | VPWR | 2488 | 2488 | 0.0002923 | 124.4 | pass |
-| v2 | inputiso0n_1 | A=1 SLEEP_B=0 | VPWR | 58.04 | 58.04 | -6.917e-06 | 2.902 | pass |
+| v2 | inputiso0n_1 | A=1 SLEEP_B=0 | VPWR | 58.04 | 58.04 | -6.151e-06 | 2.902 | pass |
 | v2 | inputiso0p_1 | A=1 SLEEP=0 | VPWR | 171.6 | 171.6 | 1.445e-05 | 8.582 | pass |
 | v2 | inputiso1n_1 | A=1 SLEEP_B=0 | VPWR | 143.7 | 143.7 | -2.439e-05 | 7.184 | pass |
-| v3 | inputiso1p_1 | A=1 SLEEP=1 | VPWR | 92.15 | 92.15 | 3.223e-06 | 4.608 | pass |
+| v3 | inputiso1p_1 | A=1 SLEEP=1 | VPWR | 92.15 | 92.15 | 3.232e-06 | 4.608 | pass |
 | v3 | isobufsrc_4 | A=0 SLEEP=0 | VPWR | 127.4 | 127.4 | 4.43e-05 | 6.371 | pass |
-| v3 | isobufsrc_1 | A=1 SLEEP=1 | VPWR | 34.71 | 34.71 | 3.607e-06 | 1.735 | pass |
-| v3 | isobufsrc_2 | A=1 SLEEP=1 | VPWR | 47.43 | 47.43 | 1.599e-06 | 2.371 | pass |
+| v3 | isobufsrc_1 | A=1 SLEEP=1 | VPWR | 34.71 | 34.71 | 4.961e-06 | 1.735 | pass |
+| v3 | isobufsrc_2 | A=1 SLEEP=1 | VPWR | 47.43 | 47.43 | 1.663e-06 | 2.371 | pass |
 | v3 | isobufsrc_8 | A=1 SLEEP=1 | VPWR | 124.4 | 124.4 | 1.286e-05 | 6.219 | pass |
 | v3 | isobufsrc_16 | A=1 SLEEP=1 | VPWR | 248.8 | 248.8 | 2.573e-05 | 12.44 | pass |
 | v3 | inputiso0n_1 | A=1 SLEEP_B=1 | VPWR | 119.7 | 119.7 | -3.136e-05 | 5.986 | pass |
 | v3 | inputiso0p_1 | A=1 SLEEP=1 | VPWR | 89.45 | 89.45 | 2.546e-06 | 4.472 | pass |
-| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | VPWR | 115.4 | 115.4 | -1.195e-05 | 5.768 | pass |
+| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | VPWR | 115.4 | 115.4 | -1.19e-05 | 5.768 | pass |
 
 ## Rail views against the states' booking
 
@@ -196,9 +196,9 @@ report_power on the combined characterisation library as written, held to the sa
 
 ## Worst cases
 
-- Instance: v3 isobufsrc_8 (A=1 SLEEP=1) total against the reference: STA 124.4 pW, SPICE 124.4 pW, error 0.01145 pW against 6.218 pW.
-- Unmodified library: v3 isobufsrc_8 (A=1 SLEEP=1) unmodified against the reference: STA 124.4 pW, SPICE 124.4 pW, error 0.01145 pW against 6.218 pW.
-- View against the reference: v2 isobufsrc_4 (A=0 SLEEP=1) VPWR against the reference: STA 105.4 pW, SPICE 105.4 pW, error -4.378e-05 pW against 5.269 pW.
+- Instance: v1 isobufsrc_16 (A=0 SLEEP=1) total against the reference: STA 410.1 pW, SPICE 410.1 pW, error 0.0003025 pW against 20.5 pW.
+- Unmodified library: v1 isobufsrc_16 (A=0 SLEEP=1) unmodified against the reference: STA 410.1 pW, SPICE 410.1 pW, error 0.0003025 pW against 20.5 pW.
+- View against the reference: v2 isobufsrc_4 (A=0 SLEEP=1) VPWR against the reference: STA 105.4 pW, SPICE 105.4 pW, error -4.358e-05 pW against 5.269 pW.
 - View against the states' booking: v2 isobufsrc_4 (A=0 SLEEP=1) VPWR against the states' booking: STA 105.4 pW, SPICE 105.4 pW, error -4.37e-05 pW against 5.269 pW.
 
 ## Below the instance floor
@@ -214,38 +214,38 @@ report_power on the combined characterisation library, unmodified, against the r
 | vector | instance | state | report_power | reference | reference − report_power | dropped share |
 | --- | --- | --- | ---: | ---: | ---: | ---: |
 | v0 | inputiso1p_1 | A=0 SLEEP=0 | 117.1 | 117.1 | 4.839e-05 | 0 |
-| v0 | isobufsrc_4 | A=1 SLEEP=1 | 59.73 | 59.73 | 5.956e-06 | 0 |
+| v0 | isobufsrc_4 | A=1 SLEEP=1 | 59.73 | 59.73 | 3.144e-06 | 0 |
 | v0 | isobufsrc_1 | A=0 SLEEP=0 | 66.96 | 66.96 | 8.683e-06 | 0 |
 | v0 | isobufsrc_2 | A=0 SLEEP=0 | 76.67 | 76.67 | 2.704e-06 | 0 |
-| v0 | isobufsrc_8 | A=0 SLEEP=0 | 235.9 | 235.9 | -0.009576 | 0 |
-| v0 | isobufsrc_16 | A=0 SLEEP=0 | 467.4 | 467.4 | -0.004742 | 0 |
-| v0 | inputiso0n_1 | A=0 SLEEP_B=0 | 22.7 | 22.7 | -5.492e-07 | 0 |
-| v0 | inputiso0p_1 | A=0 SLEEP=0 | 108.8 | 108.8 | 1.642e-05 | 0 |
+| v0 | isobufsrc_8 | A=0 SLEEP=0 | 235.9 | 235.9 | 5.715e-05 | 0 |
+| v0 | isobufsrc_16 | A=0 SLEEP=0 | 467.4 | 467.4 | -6.501e-05 | 0 |
+| v0 | inputiso0n_1 | A=0 SLEEP_B=0 | 22.7 | 22.7 | -5.006e-07 | 0 |
+| v0 | inputiso0p_1 | A=0 SLEEP=0 | 108.8 | 108.8 | 8.734e-06 | 0 |
 | v0 | inputiso1n_1 | A=0 SLEEP_B=0 | 152.3 | 152.3 | 2.967e-05 | 0 |
-| v1 | inputiso1p_1 | A=0 SLEEP=1 | 93.36 | 93.36 | 7.275e-06 | 0 |
+| v1 | inputiso1p_1 | A=0 SLEEP=1 | 93.36 | 93.36 | 7.194e-06 | 0 |
 | v1 | isobufsrc_4 | A=1 SLEEP=0 | 625 | 625 | -2.737e-05 | 0 |
-| v1 | isobufsrc_1 | A=0 SLEEP=1 | 60.83 | 60.83 | 1.564e-06 | 0 |
-| v1 | isobufsrc_2 | A=0 SLEEP=1 | 66.48 | 66.48 | 3.211e-06 | 0 |
-| v1 | isobufsrc_8 | A=0 SLEEP=1 | 205.6 | 205.6 | -0.001484 | 0 |
-| v1 | isobufsrc_16 | A=0 SLEEP=1 | 410.1 | 410.1 | -0.0007399 | 0 |
+| v1 | isobufsrc_1 | A=0 SLEEP=1 | 60.83 | 60.83 | 4.131e-06 | 0 |
+| v1 | isobufsrc_2 | A=0 SLEEP=1 | 66.48 | 66.48 | -8.942e-07 | 0 |
+| v1 | isobufsrc_8 | A=0 SLEEP=1 | 205.6 | 205.6 | 5.45e-05 | 0 |
+| v1 | isobufsrc_16 | A=0 SLEEP=1 | 410.1 | 410.1 | -0.0003025 | 0 |
 | v1 | inputiso0n_1 | A=0 SLEEP_B=1 | 67.75 | 67.75 | 1.014e-05 | 0 |
-| v1 | inputiso0p_1 | A=0 SLEEP=1 | 44.18 | 44.18 | -3.8e-07 | 0 |
+| v1 | inputiso0p_1 | A=0 SLEEP=1 | 44.18 | 44.18 | -3.818e-07 | 0 |
 | v1 | inputiso1n_1 | A=0 SLEEP_B=1 | 139.4 | 139.4 | 3.181e-06 | 0 |
 | v2 | inputiso1p_1 | A=1 SLEEP=0 | 100.8 | 100.8 | 2.644e-05 | 0 |
-| v2 | isobufsrc_4 | A=0 SLEEP=1 | 105.4 | 105.4 | -0.003129 | 0 |
+| v2 | isobufsrc_4 | A=0 SLEEP=1 | 105.4 | 105.4 | 5.561e-05 | 0 |
 | v2 | isobufsrc_1 | A=1 SLEEP=0 | 174.8 | 174.8 | -3.976e-05 | 0 |
 | v2 | isobufsrc_2 | A=1 SLEEP=0 | 327.7 | 327.7 | 3.678e-05 | 0 |
 | v2 | isobufsrc_8 | A=1 SLEEP=0 | 1244 | 1244 | -7.987e-05 | 0 |
 | v2 | isobufsrc_16 | A=1 SLEEP=0 | 2488 | 2488 | -0.0002923 | 0 |
-| v2 | inputiso0n_1 | A=1 SLEEP_B=0 | 58.04 | 58.04 | 6.286e-06 | 0 |
+| v2 | inputiso0n_1 | A=1 SLEEP_B=0 | 58.04 | 58.04 | 6.255e-06 | 0 |
 | v2 | inputiso0p_1 | A=1 SLEEP=0 | 171.6 | 171.6 | -1.445e-05 | 0 |
-| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 143.7 | 143.7 | 2.407e-05 | 0 |
-| v3 | inputiso1p_1 | A=1 SLEEP=1 | 92.15 | 92.15 | -3.112e-06 | 0 |
+| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 143.7 | 143.7 | 2.433e-05 | 0 |
+| v3 | inputiso1p_1 | A=1 SLEEP=1 | 92.15 | 92.15 | -2.911e-06 | 0 |
 | v3 | isobufsrc_4 | A=0 SLEEP=0 | 127.4 | 127.4 | -4.43e-05 | 0 |
-| v3 | isobufsrc_1 | A=1 SLEEP=1 | 34.71 | 34.71 | -3.545e-06 | 0 |
-| v3 | isobufsrc_2 | A=1 SLEEP=1 | 47.43 | 47.43 | -1.625e-06 | 0 |
-| v3 | isobufsrc_8 | A=1 SLEEP=1 | 124.4 | 124.4 | -0.01145 | 0 |
-| v3 | isobufsrc_16 | A=1 SLEEP=1 | 248.8 | 248.8 | -0.005778 | 0 |
+| v3 | isobufsrc_1 | A=1 SLEEP=1 | 34.71 | 34.71 | -3.817e-06 | 0 |
+| v3 | isobufsrc_2 | A=1 SLEEP=1 | 47.43 | 47.43 | -1.05e-06 | 0 |
+| v3 | isobufsrc_8 | A=1 SLEEP=1 | 124.4 | 124.4 | -1.286e-05 | 0 |
+| v3 | isobufsrc_16 | A=1 SLEEP=1 | 248.8 | 248.8 | -2.573e-05 | 0 |
 | v3 | inputiso0n_1 | A=1 SLEEP_B=1 | 119.7 | 119.7 | 3.136e-05 | 0 |
 | v3 | inputiso0p_1 | A=1 SLEEP=1 | 89.45 | 89.45 | -2.546e-06 | 0 |
-| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 115.4 | 115.4 | 1.201e-05 | 0 |
+| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 115.4 | 115.4 | 1.188e-05 | 0 |

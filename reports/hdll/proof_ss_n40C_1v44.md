@@ -1,8 +1,8 @@
 # Proof at ss_n40C_1v44
 
-Run: `utdrip proof, 2026-12-20 19:47 UTC`
+Run: `utdrip proof, 2026-12-20 21:49 UTC`
 
-OpenSTA reads the characterisation library and one rail view per supply pin, applies each vector of proof/hdll_vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/hdll_cells.v. The reference is a separate ngspice session for each cell of each vector, built by the proof from the same netlist and build/extracted, with node 0 at ground and one source per pin. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views must meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
+OpenSTA reads the characterisation library and one rail view per supply pin, applies each vector of proof/hdll_vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/hdll_cells.v. The reference is a separate ngspice session for each cell of each vector, built by the proof from the same netlist and build/extracted, with node 0 at ground and one source per pin. A combinational cell is read at its plain operating point, a stored level after a held release. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views must meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
 
 | library | file |
 | --- | --- |
@@ -34,36 +34,36 @@ The proof leaves out the instances of the cells that this corner leaves out, wit
 | gmin | 1e-18 |
 
 24 of 24 sessions converged and held every output at its level.
-The largest difference between the device bulk currents and I(VPB) was 9.26e-21 A (I(VPB) 2.644e-16 A), and between the supply side and the ground side -2.84e-05 pW (ground side 0.08142 pW).
+The largest difference between the device bulk currents and I(VPB) was 1.42e-19 A (I(VPB) 1.446e-16 A), and between the supply side and the ground side 3.43e-05 pW (ground side 0.0006318 pW).
 
 ## Instances
 
 | vector | instance | state | STA, sum of views | reference | error | allowed | verdict |
 | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
 | v0 | inputiso1p_1 | A=0 SLEEP=0 | 0.01016 | 0.01016 | -4.067e-09 | 1 | pass |
-| v0 | isobufsrc_4 | A=1 SLEEP=1 | 0.01026 | 0.01027 | -2.422e-06 | 1 | pass |
+| v0 | isobufsrc_4 | A=1 SLEEP=1 | 0.01026 | 0.01026 | -1.083e-06 | 1 | pass |
 | v0 | isobufsrc_1 | A=0 SLEEP=0 | 0.01016 | 0.01016 | -4.327e-09 | 1 | pass |
-| v0 | isobufsrc_8 | A=0 SLEEP=0 | 0.0003418 | 0.0003535 | -1.169e-05 | 1 | pass |
-| v0 | isobufsrc_16 | A=0 SLEEP=0 | 0.0006591 | 0.0006527 | 6.457e-06 | 1 | pass |
-| v0 | inputiso1n_1 | A=0 SLEEP_B=0 | 0.1555 | 0.1555 | -5.108e-09 | 1 | pass |
-| v1 | inputiso1p_1 | A=0 SLEEP=1 | 0.0002109 | 0.0002111 | -2.444e-07 | 1 | pass |
-| v1 | isobufsrc_4 | A=1 SLEEP=0 | 0.01068 | 0.01068 | 1.857e-09 | 1 | pass |
-| v1 | isobufsrc_1 | A=0 SLEEP=1 | 0.01016 | 0.01016 | -1.275e-07 | 1 | pass |
-| v1 | isobufsrc_8 | A=0 SLEEP=1 | 0.08139 | 0.08142 | -2.845e-05 | 1 | pass |
+| v0 | isobufsrc_8 | A=0 SLEEP=0 | 0.0003418 | 0.0003542 | -1.242e-05 | 1 | pass |
+| v0 | isobufsrc_16 | A=0 SLEEP=0 | 0.0006591 | 0.0006318 | 2.731e-05 | 1 | pass |
+| v0 | inputiso1n_1 | A=0 SLEEP_B=0 | 0.1555 | 0.1555 | -5.109e-09 | 1 | pass |
+| v1 | inputiso1p_1 | A=0 SLEEP=1 | 0.0002109 | 0.0002109 | -3.377e-08 | 1 | pass |
+| v1 | isobufsrc_4 | A=1 SLEEP=0 | 0.01068 | 0.01068 | 1.849e-09 | 1 | pass |
+| v1 | isobufsrc_1 | A=0 SLEEP=1 | 0.01016 | 0.01016 | 2.124e-07 | 1 | pass |
+| v1 | isobufsrc_8 | A=0 SLEEP=1 | 0.08139 | 0.0814 | -1.155e-05 | 1 | pass |
 | v1 | isobufsrc_16 | A=0 SLEEP=1 | 0.1628 | 0.1628 | -1.179e-08 | 1 | pass |
 | v1 | inputiso1n_1 | A=0 SLEEP_B=1 | 0.1656 | 0.1656 | 1.394e-08 | 1 | pass |
 | v2 | inputiso1p_1 | A=1 SLEEP=0 | 0.1555 | 0.1555 | -8.313e-10 | 1 | pass |
-| v2 | isobufsrc_4 | A=0 SLEEP=1 | 0.0407 | 0.0407 | -4.159e-07 | 1 | pass |
+| v2 | isobufsrc_4 | A=0 SLEEP=1 | 0.0407 | 0.04069 | 1.843e-06 | 1 | pass |
 | v2 | isobufsrc_1 | A=1 SLEEP=0 | 0.1555 | 0.1555 | -1.841e-09 | 1 | pass |
 | v2 | isobufsrc_8 | A=1 SLEEP=0 | 0.02137 | 0.02137 | -4.184e-09 | 1 | pass |
 | v2 | isobufsrc_16 | A=1 SLEEP=0 | 0.04273 | 0.04273 | -1.017e-09 | 1 | pass |
-| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 0.1555 | 0.1555 | 1.087e-09 | 1 | pass |
+| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 0.1555 | 0.1555 | 1.086e-09 | 1 | pass |
 | v3 | inputiso1p_1 | A=1 SLEEP=1 | 0.1555 | 0.1555 | 5.363e-09 | 1 | pass |
 | v3 | isobufsrc_4 | A=0 SLEEP=0 | 0.0407 | 0.0407 | -4.616e-09 | 1 | pass |
-| v3 | isobufsrc_1 | A=1 SLEEP=1 | 0.1554 | 0.1554 | 8.56e-08 | 1 | pass |
+| v3 | isobufsrc_1 | A=1 SLEEP=1 | 0.1554 | 0.1554 | -1.817e-07 | 1 | pass |
 | v3 | isobufsrc_8 | A=1 SLEEP=1 | 0.1016 | 0.1016 | -4.51e-08 | 1 | pass |
 | v3 | isobufsrc_16 | A=1 SLEEP=1 | 0.2032 | 0.2032 | 1.679e-08 | 1 | pass |
-| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 0.1556 | 0.1556 | 9.649e-09 | 1 | pass |
+| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 0.1556 | 0.1556 | 2.122e-08 | 1 | pass |
 
 ## Unmodified library against the reference
 
@@ -72,58 +72,58 @@ report_power on the combined characterisation library as written, held to the sa
 | vector | instance | state | report_power | reference | error | allowed | verdict |
 | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
 | v0 | inputiso1p_1 | A=0 SLEEP=0 | 0.01016 | 0.01016 | -4.067e-09 | 1 | pass |
-| v0 | isobufsrc_4 | A=1 SLEEP=1 | 0.01026 | 0.01027 | -2.422e-06 | 1 | pass |
+| v0 | isobufsrc_4 | A=1 SLEEP=1 | 0.01026 | 0.01026 | -1.083e-06 | 1 | pass |
 | v0 | isobufsrc_1 | A=0 SLEEP=0 | 0.01016 | 0.01016 | -4.327e-09 | 1 | pass |
-| v0 | isobufsrc_8 | A=0 SLEEP=0 | 0.0003418 | 0.0003535 | -1.169e-05 | 1 | pass |
-| v0 | isobufsrc_16 | A=0 SLEEP=0 | 0.0006591 | 0.0006527 | 6.457e-06 | 1 | pass |
-| v0 | inputiso1n_1 | A=0 SLEEP_B=0 | 0.1555 | 0.1555 | -5.108e-09 | 1 | pass |
-| v1 | inputiso1p_1 | A=0 SLEEP=1 | 0.0002109 | 0.0002111 | -2.444e-07 | 1 | pass |
-| v1 | isobufsrc_4 | A=1 SLEEP=0 | 0.01068 | 0.01068 | 1.857e-09 | 1 | pass |
-| v1 | isobufsrc_1 | A=0 SLEEP=1 | 0.01016 | 0.01016 | -1.275e-07 | 1 | pass |
-| v1 | isobufsrc_8 | A=0 SLEEP=1 | 0.08139 | 0.08142 | -2.845e-05 | 1 | pass |
+| v0 | isobufsrc_8 | A=0 SLEEP=0 | 0.0003418 | 0.0003542 | -1.242e-05 | 1 | pass |
+| v0 | isobufsrc_16 | A=0 SLEEP=0 | 0.0006591 | 0.0006318 | 2.731e-05 | 1 | pass |
+| v0 | inputiso1n_1 | A=0 SLEEP_B=0 | 0.1555 | 0.1555 | -5.109e-09 | 1 | pass |
+| v1 | inputiso1p_1 | A=0 SLEEP=1 | 0.0002109 | 0.0002109 | -3.377e-08 | 1 | pass |
+| v1 | isobufsrc_4 | A=1 SLEEP=0 | 0.01068 | 0.01068 | 1.849e-09 | 1 | pass |
+| v1 | isobufsrc_1 | A=0 SLEEP=1 | 0.01016 | 0.01016 | 2.124e-07 | 1 | pass |
+| v1 | isobufsrc_8 | A=0 SLEEP=1 | 0.08139 | 0.0814 | -1.155e-05 | 1 | pass |
 | v1 | isobufsrc_16 | A=0 SLEEP=1 | 0.1628 | 0.1628 | -1.179e-08 | 1 | pass |
 | v1 | inputiso1n_1 | A=0 SLEEP_B=1 | 0.1656 | 0.1656 | 1.394e-08 | 1 | pass |
 | v2 | inputiso1p_1 | A=1 SLEEP=0 | 0.1555 | 0.1555 | -8.313e-10 | 1 | pass |
-| v2 | isobufsrc_4 | A=0 SLEEP=1 | 0.0407 | 0.0407 | -4.159e-07 | 1 | pass |
+| v2 | isobufsrc_4 | A=0 SLEEP=1 | 0.0407 | 0.04069 | 1.843e-06 | 1 | pass |
 | v2 | isobufsrc_1 | A=1 SLEEP=0 | 0.1555 | 0.1555 | -1.841e-09 | 1 | pass |
 | v2 | isobufsrc_8 | A=1 SLEEP=0 | 0.02137 | 0.02137 | -4.184e-09 | 1 | pass |
 | v2 | isobufsrc_16 | A=1 SLEEP=0 | 0.04273 | 0.04273 | -1.017e-09 | 1 | pass |
-| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 0.1555 | 0.1555 | 1.087e-09 | 1 | pass |
+| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 0.1555 | 0.1555 | 1.086e-09 | 1 | pass |
 | v3 | inputiso1p_1 | A=1 SLEEP=1 | 0.1555 | 0.1555 | 5.363e-09 | 1 | pass |
 | v3 | isobufsrc_4 | A=0 SLEEP=0 | 0.0407 | 0.0407 | -4.616e-09 | 1 | pass |
-| v3 | isobufsrc_1 | A=1 SLEEP=1 | 0.1554 | 0.1554 | 8.56e-08 | 1 | pass |
+| v3 | isobufsrc_1 | A=1 SLEEP=1 | 0.1554 | 0.1554 | -1.817e-07 | 1 | pass |
 | v3 | isobufsrc_8 | A=1 SLEEP=1 | 0.1016 | 0.1016 | -4.51e-08 | 1 | pass |
 | v3 | isobufsrc_16 | A=1 SLEEP=1 | 0.2032 | 0.2032 | 1.679e-08 | 1 | pass |
-| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 0.1556 | 0.1556 | 9.649e-09 | 1 | pass |
+| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 0.1556 | 0.1556 | 2.122e-08 | 1 | pass |
 
 ## Rail views against the reference
 
 | vector | instance | state | view | STA | reference | error | allowed | verdict |
 | --- | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
 | v0 | inputiso1p_1 | A=0 SLEEP=0 | VPWR | 0.01016 | 0.01016 | -4.067e-09 | 0.001 | pass |
-| v0 | isobufsrc_4 | A=1 SLEEP=1 | VPWR | 0.01026 | 0.01026 | -5.513e-07 | 0.001 | pass |
+| v0 | isobufsrc_4 | A=1 SLEEP=1 | VPWR | 0.01026 | 0.01027 | -2.156e-06 | 0.001 | pass |
 | v0 | isobufsrc_1 | A=0 SLEEP=0 | VPWR | 0.01016 | 0.01016 | -4.327e-09 | 0.001 | pass |
-| v0 | isobufsrc_8 | A=0 SLEEP=0 | VPWR | 0.0003418 | 0.0003386 | 3.246e-06 | 0.001 | pass |
-| v0 | isobufsrc_16 | A=0 SLEEP=0 | VPWR | 0.0006591 | 0.0006434 | 1.575e-05 | 0.001 | pass |
-| v0 | inputiso1n_1 | A=0 SLEEP_B=0 | VPWR | 0.1555 | 0.1555 | 8.134e-06 | 0.007773 | pass |
-| v1 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 0.0002109 | 0.0002027 | 8.157e-06 | 0.001 | pass |
+| v0 | isobufsrc_8 | A=0 SLEEP=0 | VPWR | 0.0003418 | 0.0003397 | 2.11e-06 | 0.001 | pass |
+| v0 | isobufsrc_16 | A=0 SLEEP=0 | VPWR | 0.0006591 | 0.0006663 | -7.205e-06 | 0.001 | pass |
+| v0 | inputiso1n_1 | A=0 SLEEP_B=0 | VPWR | 0.1555 | 0.1555 | -5.108e-09 | 0.007773 | pass |
+| v1 | inputiso1p_1 | A=0 SLEEP=1 | VPWR | 0.0002109 | 0.000211 | -7.88e-08 | 0.001 | pass |
 | v1 | isobufsrc_4 | A=1 SLEEP=0 | VPWR | 0.01068 | 0.01068 | 1.857e-09 | 0.001 | pass |
 | v1 | isobufsrc_1 | A=0 SLEEP=1 | VPWR | 0.01016 | 0.01016 | -7.037e-10 | 0.001 | pass |
 | v1 | isobufsrc_8 | A=0 SLEEP=1 | VPWR | 0.08139 | 0.08139 | -2.188e-08 | 0.00407 | pass |
 | v1 | isobufsrc_16 | A=0 SLEEP=1 | VPWR | 0.1628 | 0.1628 | -3.977e-08 | 0.008139 | pass |
 | v1 | inputiso1n_1 | A=0 SLEEP_B=1 | VPWR | 0.1656 | 0.1656 | 1.394e-08 | 0.008278 | pass |
-| v2 | inputiso1p_1 | A=1 SLEEP=0 | VPWR | 0.1555 | 0.1555 | 8.139e-06 | 0.007773 | pass |
+| v2 | inputiso1p_1 | A=1 SLEEP=0 | VPWR | 0.1555 | 0.1555 | -8.313e-10 | 0.007773 | pass |
 | v2 | isobufsrc_4 | A=0 SLEEP=1 | VPWR | 0.0407 | 0.0407 | -1.78e-10 | 0.002035 | pass |
 | v2 | isobufsrc_1 | A=1 SLEEP=0 | VPWR | 0.1555 | 0.1555 | -1.841e-09 | 0.007776 | pass |
-| v2 | isobufsrc_8 | A=1 SLEEP=0 | VPWR | 0.02137 | 0.02135 | 1.365e-05 | 0.001068 | pass |
-| v2 | isobufsrc_16 | A=1 SLEEP=0 | VPWR | 0.04273 | 0.04272 | 7.395e-06 | 0.002136 | pass |
-| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | VPWR | 0.1555 | 0.1555 | 8.136e-06 | 0.007773 | pass |
-| v3 | inputiso1p_1 | A=1 SLEEP=1 | VPWR | 0.1555 | 0.1555 | 8.144e-06 | 0.007773 | pass |
+| v2 | isobufsrc_8 | A=1 SLEEP=0 | VPWR | 0.02137 | 0.02137 | -4.184e-09 | 0.001068 | pass |
+| v2 | isobufsrc_16 | A=1 SLEEP=0 | VPWR | 0.04273 | 0.04273 | -1.016e-09 | 0.002137 | pass |
+| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | VPWR | 0.1555 | 0.1555 | -5.123e-09 | 0.007773 | pass |
+| v3 | inputiso1p_1 | A=1 SLEEP=1 | VPWR | 0.1555 | 0.1555 | -8.463e-10 | 0.007773 | pass |
 | v3 | isobufsrc_4 | A=0 SLEEP=0 | VPWR | 0.0407 | 0.0407 | -4.616e-09 | 0.002035 | pass |
-| v3 | isobufsrc_1 | A=1 SLEEP=1 | VPWR | 0.1554 | 0.1554 | -7.06e-08 | 0.007771 | pass |
+| v3 | isobufsrc_1 | A=1 SLEEP=1 | VPWR | 0.1554 | 0.1554 | -1.889e-08 | 0.007771 | pass |
 | v3 | isobufsrc_8 | A=1 SLEEP=1 | VPWR | 0.1016 | 0.1016 | -4.51e-08 | 0.005079 | pass |
 | v3 | isobufsrc_16 | A=1 SLEEP=1 | VPWR | 0.2032 | 0.2032 | 1.679e-08 | 0.01016 | pass |
-| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | VPWR | 0.1556 | 0.1556 | 8.129e-06 | 0.00778 | pass |
+| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | VPWR | 0.1556 | 0.1556 | -1.966e-08 | 0.00778 | pass |
 
 ## Rail views against the states' booking
 
@@ -156,9 +156,9 @@ report_power on the combined characterisation library as written, held to the sa
 
 ## Worst cases
 
-- Instance: v1 isobufsrc_8 (A=0 SLEEP=1) total against the reference: STA 0.08139 pW, SPICE 0.08142 pW, error -2.845e-05 pW against 1 pW.
-- Unmodified library: v1 isobufsrc_8 (A=0 SLEEP=1) unmodified against the reference: STA 0.08139 pW, SPICE 0.08142 pW, error -2.845e-05 pW against 1 pW.
-- View against the reference: v0 isobufsrc_16 (A=0 SLEEP=0) VPWR against the reference: STA 0.0006591 pW, SPICE 0.0006434 pW, error 1.575e-05 pW against 0.001 pW.
+- Instance: v0 isobufsrc_16 (A=0 SLEEP=0) total against the reference: STA 0.0006591 pW, SPICE 0.0006318 pW, error 2.731e-05 pW against 1 pW.
+- Unmodified library: v0 isobufsrc_16 (A=0 SLEEP=0) unmodified against the reference: STA 0.0006591 pW, SPICE 0.0006318 pW, error 2.731e-05 pW against 1 pW.
+- View against the reference: v0 isobufsrc_16 (A=0 SLEEP=0) VPWR against the reference: STA 0.0006591 pW, SPICE 0.0006663 pW, error -7.205e-06 pW against 0.001 pW.
 - View against the states' booking: v3 isobufsrc_8 (A=1 SLEEP=1) VPWR against the states' booking: STA 0.1016 pW, SPICE 0.1016 pW, error -4.51e-08 pW against 0.005079 pW.
 
 ## Below the instance floor
@@ -170,23 +170,23 @@ States whose reference total is under 1 pW, where the instance bound is the floo
 - inputiso1n_1 A=1 SLEEP_B=0: 0.1555 pW
 - inputiso1n_1 A=1 SLEEP_B=1: 0.1556 pW
 - inputiso1p_1 A=0 SLEEP=0: 0.01016 pW
-- inputiso1p_1 A=0 SLEEP=1: 0.0002111 pW
+- inputiso1p_1 A=0 SLEEP=1: 0.0002109 pW
 - inputiso1p_1 A=1 SLEEP=0: 0.1555 pW
 - inputiso1p_1 A=1 SLEEP=1: 0.1555 pW
 - isobufsrc_1 A=0 SLEEP=0: 0.01016 pW
 - isobufsrc_1 A=0 SLEEP=1: 0.01016 pW
 - isobufsrc_1 A=1 SLEEP=0: 0.1555 pW
 - isobufsrc_1 A=1 SLEEP=1: 0.1554 pW
-- isobufsrc_16 A=0 SLEEP=0: 0.0006527 pW
+- isobufsrc_16 A=0 SLEEP=0: 0.0006318 pW
 - isobufsrc_16 A=0 SLEEP=1: 0.1628 pW
 - isobufsrc_16 A=1 SLEEP=0: 0.04273 pW
 - isobufsrc_16 A=1 SLEEP=1: 0.2032 pW
 - isobufsrc_4 A=0 SLEEP=0: 0.0407 pW
-- isobufsrc_4 A=0 SLEEP=1: 0.0407 pW
+- isobufsrc_4 A=0 SLEEP=1: 0.04069 pW
 - isobufsrc_4 A=1 SLEEP=0: 0.01068 pW
-- isobufsrc_4 A=1 SLEEP=1: 0.01027 pW
-- isobufsrc_8 A=0 SLEEP=0: 0.0003535 pW
-- isobufsrc_8 A=0 SLEEP=1: 0.08142 pW
+- isobufsrc_4 A=1 SLEEP=1: 0.01026 pW
+- isobufsrc_8 A=0 SLEEP=0: 0.0003542 pW
+- isobufsrc_8 A=0 SLEEP=1: 0.0814 pW
 - isobufsrc_8 A=1 SLEEP=0: 0.02137 pW
 - isobufsrc_8 A=1 SLEEP=1: 0.1016 pW
 
@@ -197,26 +197,26 @@ report_power on the combined characterisation library, unmodified, against the r
 | vector | instance | state | report_power | reference | reference − report_power | dropped share |
 | --- | --- | --- | ---: | ---: | ---: | ---: |
 | v0 | inputiso1p_1 | A=0 SLEEP=0 | 0.01016 | 0.01016 | 4.067e-09 | 0 |
-| v0 | isobufsrc_4 | A=1 SLEEP=1 | 0.01026 | 0.01027 | 2.422e-06 | 0 |
+| v0 | isobufsrc_4 | A=1 SLEEP=1 | 0.01026 | 0.01026 | 1.083e-06 | 0 |
 | v0 | isobufsrc_1 | A=0 SLEEP=0 | 0.01016 | 0.01016 | 4.327e-09 | 0 |
-| v0 | isobufsrc_8 | A=0 SLEEP=0 | 0.0003418 | 0.0003535 | 1.169e-05 | 0 |
-| v0 | isobufsrc_16 | A=0 SLEEP=0 | 0.0006591 | 0.0006527 | -6.457e-06 | 0 |
-| v0 | inputiso1n_1 | A=0 SLEEP_B=0 | 0.1555 | 0.1555 | 5.108e-09 | 0 |
-| v1 | inputiso1p_1 | A=0 SLEEP=1 | 0.0002109 | 0.0002111 | 2.444e-07 | 0 |
-| v1 | isobufsrc_4 | A=1 SLEEP=0 | 0.01068 | 0.01068 | -1.857e-09 | 0 |
-| v1 | isobufsrc_1 | A=0 SLEEP=1 | 0.01016 | 0.01016 | 1.275e-07 | 0 |
-| v1 | isobufsrc_8 | A=0 SLEEP=1 | 0.08139 | 0.08142 | 2.845e-05 | 0 |
+| v0 | isobufsrc_8 | A=0 SLEEP=0 | 0.0003418 | 0.0003542 | 1.242e-05 | 0 |
+| v0 | isobufsrc_16 | A=0 SLEEP=0 | 0.0006591 | 0.0006318 | -2.731e-05 | 0 |
+| v0 | inputiso1n_1 | A=0 SLEEP_B=0 | 0.1555 | 0.1555 | 5.109e-09 | 0 |
+| v1 | inputiso1p_1 | A=0 SLEEP=1 | 0.0002109 | 0.0002109 | 3.377e-08 | 0 |
+| v1 | isobufsrc_4 | A=1 SLEEP=0 | 0.01068 | 0.01068 | -1.849e-09 | 0 |
+| v1 | isobufsrc_1 | A=0 SLEEP=1 | 0.01016 | 0.01016 | -2.124e-07 | 0 |
+| v1 | isobufsrc_8 | A=0 SLEEP=1 | 0.08139 | 0.0814 | 1.155e-05 | 0 |
 | v1 | isobufsrc_16 | A=0 SLEEP=1 | 0.1628 | 0.1628 | 1.179e-08 | 0 |
 | v1 | inputiso1n_1 | A=0 SLEEP_B=1 | 0.1656 | 0.1656 | -1.394e-08 | 0 |
 | v2 | inputiso1p_1 | A=1 SLEEP=0 | 0.1555 | 0.1555 | 8.313e-10 | 0 |
-| v2 | isobufsrc_4 | A=0 SLEEP=1 | 0.0407 | 0.0407 | 4.159e-07 | 0 |
+| v2 | isobufsrc_4 | A=0 SLEEP=1 | 0.0407 | 0.04069 | -1.843e-06 | 0 |
 | v2 | isobufsrc_1 | A=1 SLEEP=0 | 0.1555 | 0.1555 | 1.841e-09 | 0 |
 | v2 | isobufsrc_8 | A=1 SLEEP=0 | 0.02137 | 0.02137 | 4.184e-09 | 0 |
 | v2 | isobufsrc_16 | A=1 SLEEP=0 | 0.04273 | 0.04273 | 1.017e-09 | 0 |
-| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 0.1555 | 0.1555 | -1.087e-09 | 0 |
+| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 0.1555 | 0.1555 | -1.086e-09 | 0 |
 | v3 | inputiso1p_1 | A=1 SLEEP=1 | 0.1555 | 0.1555 | -5.363e-09 | 0 |
 | v3 | isobufsrc_4 | A=0 SLEEP=0 | 0.0407 | 0.0407 | 4.616e-09 | 0 |
-| v3 | isobufsrc_1 | A=1 SLEEP=1 | 0.1554 | 0.1554 | -8.56e-08 | 0 |
+| v3 | isobufsrc_1 | A=1 SLEEP=1 | 0.1554 | 0.1554 | 1.817e-07 | 0 |
 | v3 | isobufsrc_8 | A=1 SLEEP=1 | 0.1016 | 0.1016 | 4.51e-08 | 0 |
 | v3 | isobufsrc_16 | A=1 SLEEP=1 | 0.2032 | 0.2032 | -1.679e-08 | 0 |
-| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 0.1556 | 0.1556 | -9.649e-09 | 0 |
+| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 0.1556 | 0.1556 | -2.122e-08 | 0 |
