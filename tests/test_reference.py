@@ -196,10 +196,10 @@ def test_unreadable_block_fails(config, damage, message, which):
     assert reading.reason.startswith("with node 0 at the supply") == (which == 1)
 
 
-def test_combinational_cell_is_read_at_its_plain_op(config, tmp_path):
-    corner = config.corner("ss_n40C_1v60")
-    deck = reference.build_deck(config, corner, member(config, ISOBUF), "v0",
-                                {"A": 0, "SLEEP": 0}, tmp_path, reference.settings_of(config))
+def test_combinational_cell_is_read_at_its_plain_op(simulator, tmp_path):
+    corner = simulator.corner("ss_n40C_1v60")
+    deck = reference.build_deck(simulator, corner, member(simulator, ISOBUF), "v0",
+                                {"A": 0, "SLEEP": 0}, tmp_path, reference.settings_of(simulator))
     assert "Bhold" not in deck and "Vrelease" not in deck
     assert deck.count("\nop\n") == 2 and "dc " not in deck
 
