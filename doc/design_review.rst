@@ -767,3 +767,68 @@ The fourth round of the plan's review has no finding of its own for the KAPWR fa
      - low
      - None to the limits. The sweep stands in signoff/pending with its fit figures, as the other two do.
      - ``make monitor`` (2026-12-20)
+
+Findings while building the cells with no logic
+-----------------------------------------------
+
+Rows 27 and 29 are the findings of the fourth round of the plan's review that the family of cells with no logic answers. Its rules on the lock (finding 26) and on CI time (finding 28) apply as for the other families. Rows N1 to N6 were found while building it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 34 30
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - 27
+     - The decaps draw no current in these models, so a gmin upper bound was the wrong reading, the written value had a random sign and grading crashed. ``state_when`` raised for a cell with no input and ``node_move`` took max() of nothing for a cell with no free node.
+     - medium-high
+     - A share whose magnitude stays under the resolve floor at both gmin values is written as exactly 0 and named in the table's ``no_dc_path``. A cell with no input has one state, ``always``, with the constant when 1, written with one group per supply pin and no ``when``. A cell with no free node has no node-move check. A total of 0 stays out of the log-ratio histogram, the label search and its spread, and is graded at -100%. The one state of a cell with no input is graded on a kit that ships only cell_leakage_power. At tt, ss and ff every decap reads 0 W against 3.24, 2.56 and 4.38 to 5.26 pW shipped.
+     - tests/test_nodc.py (a MOS capacitor cell of the tests through states, lib, compare and proof, OpenSTA included); tests/test_states.py::test_no_dc_path_below_the_floor_at_both_gmin, ::test_cell_with_no_free_node_has_no_node_move, ::test_cell_with_no_input_has_one_state; tests/test_writer.py::test_cell_with_no_input_has_one_group_per_rail_and_no_when; tests/test_compare.py::test_no_input_graded_on_cell_leakage_power; tests/test_plots.py::test_a_total_of_zero_stays_out_of_the_log_ratios
+   * - 29
+     - With SHORT high the bleeder has no off device, so its finding could name no leaking device.
+     - low-medium
+     - A state with no off device names the device with the largest Vds and its stack (``conducting_stack``), with that device's monitor figures, and the findings mark it as a designed current, not leakage. The decaps' devices are named the same way. Every limit of the states, the resolution and the proof scales with the figure at the bleeder's 94.6 uW.
+     - tests/test_states.py::test_conducting_device_has_the_largest_vds_in_both_orders; tests/test_compare.py::test_notes_of_a_state_with_no_off_device; tests/test_bleeder.py
+   * - N1
+     - The writer took a pg pin's related_bias_pin from every body of a device on that pin, so the bleeder's VPWR, reached only by n-channel devices, was biased by the p-well VNB.
+     - low
+     - A supply takes its bias from its p-channel devices' bodies and a ground from its n-channel devices'. Only the bleeder's library changed: VPWR has no related_bias_pin.
+     - tests/test_writer.py::test_a_supply_takes_its_bias_from_p_channel_devices_only
+   * - N2
+     - The kit reader refused a leakage_power group with no when, so the proof could not read the project's own characterisation library once it held a decap.
+     - medium
+     - A group with no when holds in every state; more than one when in a group still fails.
+     - tests/test_kit.py::test_group_without_when_holds_in_every_state
+   * - N3
+     - The capacitance stage wrote a deck with no analysis for a cell with no input, and ngspice stopped with "no simulations run".
+     - low
+     - A cell with no input has no pin to measure, and no deck is run for it.
+     - tests/test_capacitance.py::test_cell_with_no_input_has_no_pin_to_measure
+   * - N4
+     - The proof netlist refused an instance with no connection, which is how a decap is placed.
+     - low
+     - An instance with an empty connection list is read with no net; one with a body but no named connection still fails.
+     - tests/test_proof.py::test_instance_with_no_connection
+   * - N5
+     - Swept over temperature, decapkapwr_3 gave steps of 0 W that no fit can take, failed to converge at 90 C at ss, and made the disagreement study refuse the sweep file.
+     - low
+     - The bleeder is the family's sample cell. A step of 0 W is read as a state with no DC path, with no crossing temperature, and a step of 0 W beside a positive one has no interpolated value.
+     - tests/test_disagreement.py::test_steps_of_zero_are_read and ::test_zero_beside_a_positive_step_has_no_value
+   * - N6
+     - A states table holding only cells with no input would be read with its when column as numbers.
+     - low
+     - The state and when columns are read as text.
+     - tests/test_states.py::test_a_table_of_cells_with_no_input_reads_its_when_as_text
+   * - N7
+     - signoff simulates no leakage state of a cell without an output: run on a library holding the six cells, its logic check printed "note: no output, so no logic to simulate" and its arcs check "note: no Liberty arc to simulate" for all of them, while its liberty check passed their pins and tables.
+     - medium
+     - None in signoff, which is not ours to change. The notes are no failing items, so no pending row can name them, and the section library is left out at every corner in any case. ``make libcheck`` and ``make proof`` stand in: the proof holds both bleeder states and each decap's state in every rail view against the reference.
+     - ``signoff run`` on a configuration of our own naming build/proof/ss_n40C_1v60/char.lib, ``--only liberty,logic,arcs`` (2026-12-20, not committed); ``make proof``
+   * - N8
+     - No check refused a negative leakage figure: a share with no DC path written with its roundoff would pass libcheck and the proof, whose floor is far above it, and OpenSTA reads it without a warning.
+     - medium
+     - ``make libcheck`` fails on a negative leakage_power value. The fault decap_roundoff_written, a patch that keeps the roundoff, makes it fail on KAPWR of decapkapwr_3 at tt (-1.693e-173 nW).
+     - tests/test_libcheck.py::test_negative_leakage_fails; [[fault]] decap_roundoff_written of signoff/lpflow.toml

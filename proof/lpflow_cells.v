@@ -66,7 +66,8 @@ module lpflow_cells (
   clkbufkapwr_8_A,
   clkbufkapwr_8_X,
   clkbufkapwr_16_A,
-  clkbufkapwr_16_X
+  clkbufkapwr_16_X,
+  bleeder_1_SHORT
 );
   input clkinvkapwr_2_A;
   output clkinvkapwr_2_Y;
@@ -135,6 +136,7 @@ module lpflow_cells (
   output clkbufkapwr_8_X;
   input clkbufkapwr_16_A;
   output clkbufkapwr_16_X;
+  input bleeder_1_SHORT;
 
   sky130_fd_sc_hd__lpflow_clkinvkapwr_2 clkinvkapwr_2 (
     .A(clkinvkapwr_2_A),
@@ -285,5 +287,19 @@ module lpflow_cells (
   sky130_fd_sc_hd__lpflow_clkbufkapwr_16 clkbufkapwr_16 (
     .A(clkbufkapwr_16_A),
     .X(clkbufkapwr_16_X)
+  );
+
+  sky130_fd_sc_hd__lpflow_decapkapwr_3 decapkapwr_3 ();
+
+  sky130_fd_sc_hd__lpflow_decapkapwr_4 decapkapwr_4 ();
+
+  sky130_fd_sc_hd__lpflow_decapkapwr_6 decapkapwr_6 ();
+
+  sky130_fd_sc_hd__lpflow_decapkapwr_8 decapkapwr_8 ();
+
+  sky130_fd_sc_hd__lpflow_decapkapwr_12 decapkapwr_12 ();
+
+  sky130_fd_sc_hd__lpflow_bleeder_1 bleeder_1 (
+    .SHORT(bleeder_1_SHORT)
   );
 endmodule

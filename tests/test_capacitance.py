@@ -152,3 +152,10 @@ def test_pulldown_sets_rise_apart_from_fall(measured):
               f"{measured['pulldown'][edge]:.4f} fF, pull-down alone {alone[edge]:.4f} fF")
         assert added == pytest.approx(alone[edge], abs=PULLDOWN_FF)
     assert alone["rise"] - alone["fall"] > 20 * PULLDOWN_FF
+
+
+def test_cell_with_no_input_has_no_pin_to_measure(config, tmp_path):
+    found = capacitance.measure(config.path, "tt_025C_1v80", "sky130_fd_sc_hd__lpflow_decapkapwr_3",
+                                tmp_path, netlists=NETLISTS)
+    assert found == ({}, 0.0)
+    assert not any(tmp_path.iterdir())

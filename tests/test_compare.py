@@ -352,3 +352,76 @@ def test_table_of_a_library_not_characterised_here_is_refused(tmp_path):
     halves = [(state, when, status, total) for state, when, status, total in TABLE]
     with pytest.raises(ValueError, match="not characterised there"):
         grade_corner(found, CORNER, both(TABLE, halves), kit_of(tmp_path, {CELL: SHIPPED}))
+
+
+# A CELL WITH NO INPUT
+DECAP = "made_up_decap"
+
+
+def decap_config():
+    found = config()
+    found.cells.append(Cell(name=DECAP, functions={}, signal_power="KAPWR", pg_types={
+        "KAPWR": "backup_power", "VPWR": "primary_power", "VGND": "primary_ground",
+        "VPB": "nwell", "VNB": "pwell"}))
+    found.libraries["named"].cells.append(DECAP)
+    return found
+
+
+def decap_states(total, closed="KAPWR VPWR"):
+    table = states(TABLE)
+    record = dict.fromkeys(STATE_COLUMNS)
+    record.update(corner=CORNER, cell=DECAP, state="always", when="1", status="pass",
+                  total_W=total, power_VPWR_W=0.0, power_KAPWR_W=total, leaking_device="X0",
+                  leaking_model="pfet_01v8_hvt", leaking_w_um=0.87, leaking_l_um=0.59,
+                  unresolved=False, no_dc_path=closed)
+    return pd.concat([table, pd.DataFrame([record], columns=STATE_COLUMNS)], ignore_index=True)
+
+
+def decap_kit(tmp_path, leakage):
+    from utdrip.liberty.kit import KitCell
+    kit = kit_of(tmp_path, {CELL: SHIPPED})
+    kit.cells[DECAP] = KitCell(DECAP, [], leakage)
+    return kit
+
+
+def test_no_input_graded_on_cell_leakage_power(tmp_path):
+    # the kit ships 3.24 pW for every decap and our models give no DC path: -100%
+    grade = grade_corner(decap_config(), CORNER, decap_states(0.0), decap_kit(tmp_path, 3.24e-12))
+    row, = [row for row in grade.rows if row["cell"] == DECAP]
+    assert (row["shipped_W"], row["digit"]) == (3.24e-12, 1)
+    assert row["error_pct"] == pytest.approx(-100.0, rel=1e-12, abs=0)
+    assert row["shipped_as"] == "cell_leakage_power" and row["no_dc_path"] == "KAPWR VPWR"
+    assert row["kit_positive"] and not row["ungraded"]
+
+
+def test_no_input_graded_by_hand(tmp_path):
+    grade = grade_corner(decap_config(), CORNER, decap_states(4.86e-12, ""),
+                         decap_kit(tmp_path, 3.24e-12))
+    row, = [row for row in grade.rows if row["cell"] == DECAP]
+    assert row["error_pct"] == pytest.approx(50.0, rel=1e-9, abs=0)
+
+
+def test_no_input_with_a_zero_kit_figure_is_not_graded(tmp_path):
+    grade = grade_corner(decap_config(), CORNER, decap_states(0.0), decap_kit(tmp_path, 0.0))
+    row, = [row for row in grade.rows if row["cell"] == DECAP]
+    assert row["digit"] is None and row["ungraded"] and not row["kit_positive"]
+
+
+def test_a_total_of_zero_stays_out_of_the_label_pairs(tmp_path):
+    grade = grade_corner(decap_config(), CORNER, decap_states(0.0), decap_kit(tmp_path, 3.24e-12))
+    assert DECAP not in compare.graded_pairs(grade)
+    assert CELL in compare.graded_pairs(grade)
+
+
+def test_notes_of_a_state_with_no_off_device():
+    from utdrip.compare.report import state_notes
+    base = {"unresolved": "", "shipped_as": "", "no_dc_path": "", "conducting_stack": ""}
+    bleeder = dict(base, total_W=9.46e-5, conducting_stack="N:VGND>VPWR>a_147_105")
+    assert state_notes(bleeder) == [
+        "no device off: a designed current through N:VGND>VPWR>a_147_105, not leakage; "
+        "the device named has the largest Vds"]
+    decap = dict(base, total_W=0.0, conducting_stack="P:KAPWR", no_dc_path="VPWR KAPWR",
+                 shipped_as="cell_leakage_power")
+    assert state_notes(decap) == ["shipped as cell_leakage_power only",
+                                  "no DC path in the models: VPWR KAPWR written as 0",
+                                  "no device off; the device named has the largest Vds"]

@@ -155,3 +155,23 @@ def test_section_on_a_made_up_corner(config):
     assert summary["temperature"]["met"] == 4
     assert summary["booking"]["matches"] == 1
     assert "| lpflow_isobufsrc_4 | A=1 SLEEP=1 |" in text.split("### Booking")[1]
+
+
+# A STATE WITH NO DC PATH
+def test_steps_of_zero_are_read(tmp_path):
+    path = tmp_path / "steps.csv"
+    path.write_text(HEADER + "tt,decap,always,25,pass,,44,sweep,0\n"
+                             "tt,decap,always,30,pass,,44,sweep,0\n")
+    steps = read_steps(path)[("tt", "decap", "always")]
+    assert steps == [(25.0, 0.0, ""), (30.0, 0.0, "")]
+    assert crossing(steps, 3.24e-12, near=25.0).reason == "a step of 0 W: no DC path in the models"
+    assert value_at(steps, 27.0) == 0.0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_zero_beside_a_positive_step_has_no_value(order):
+    steps = [(25.0, 0.0, ""), (30.0, 2e-12, "")]
+    figures = [w for _, w, _ in steps][::order]
+    steps = [(25.0, figures[0], ""), (30.0, figures[1], "")]
+    with pytest.raises(StudyError, match="0 W beside a positive one"):
+        value_at(steps, 27.0)

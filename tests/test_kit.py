@@ -97,3 +97,20 @@ def test_shipped_hdll_ss_has_no_state():
     tt = read_kit(config.kit_liberty("tt_025C_1v80"), [cell.name for cell in config.cells])
     assert all(group.related_pg_pin is None for cell in config.cells
                for group in tt[cell.name].groups)
+
+
+def test_group_without_when_holds_in_every_state(tmp_path):
+    path = tmp_path / "decap.lib"
+    path.write_text('library ("made_up") {\n  leakage_power_unit : "1nW" ;\n'
+                    '  cell ("made_up_decap") {\n    cell_leakage_power : 0.5 ;\n'
+                    '    leakage_power () {\n      related_pg_pin : "KAPWR" ;\n'
+                    '      value : 0.5 ;\n    }\n  }\n}\n')
+    group, = read_kit(path, ["made_up_decap"])["made_up_decap"].groups
+    assert (group.when, group.related_pg_pin) == ("1", "KAPWR")
+    assert group.power_W == pytest.approx(0.5e-9, rel=1e-12, abs=0)
+    twice = tmp_path / "twice.lib"     # the reader keeps what it parsed of each path
+    twice.write_text(path.read_text().replace('      value : 0.5 ;\n    }',
+                                              '      value : 0.5 ;\n      when : "A" ;\n'
+                                              '      when : "!A" ;\n    }'))
+    with pytest.raises(KitError, match="at most one when"):
+        read_kit(twice, ["made_up_decap"])

@@ -53,3 +53,75 @@ def test_state_named_that_the_cell_lacks(library):
     text = library.read_text().replace('leakage_state_least : "!A" ;', 'leakage_state_least : "B" ;')
     library.write_text(text)
     assert "is no state of the cell" in check.check_library(library)[0]
+
+
+# A CELL WITH NO INPUT
+DECAP = '''
+  cell ("made_up_decap") {
+    area : 3.75 ;
+    cell_leakage_power : %s ;
+    pg_pin ("VPWR") {
+      pg_type : primary_power ;
+    }
+    pg_pin ("KAPWR") {
+      pg_type : backup_power ;
+    }
+    leakage_power () {
+      related_pg_pin : "VPWR" ;
+      value : 0 ;
+    }
+    leakage_power () {
+%s      related_pg_pin : "KAPWR" ;
+      value : 0.25 ;
+    }
+  }
+'''
+
+
+def with_decap(library, mean="0.25", when="", extra=""):
+    text = library.read_text()
+    end = text.rindex("}")
+    cell = DECAP % (mean, when)
+    if extra:
+        cell = cell.replace("    area : 3.75 ;\n", f"    area : 3.75 ;\n{extra}")
+    library.write_text(text[:end] + cell + text[end:])
+    return check.check_library(library)
+
+
+def test_cell_with_no_input_sums_its_groups(library):
+    assert with_decap(library) == []
+
+
+@pytest.mark.parametrize("mean", ["0.125", "0"])
+def test_cell_with_no_input_against_its_sum(library, mean):
+    assert "is not the mean of its states" in with_decap(library, mean=mean)[0]
+
+
+def test_cell_with_no_input_names_no_state(library):
+    found = with_decap(library, extra='    leakage_state_least : "1" ;\n')
+    assert "leakage_state_least names a state of a cell with no input" in found[0]
+
+
+def test_groups_with_and_without_when(library):
+    found = with_decap(library, when='      when : "A" ;\n')
+    assert "some leakage_power groups have a when and some have none" in found[0]
+
+
+def test_group_without_when_in_a_cell_with_an_input(library):
+    text = library.read_text()
+    start = text.index('when : "', text.index(CLKINV))
+    library.write_text(text[:start] + text[text.index("\n", start) + 1:])
+    assert "a leakage_power group has no when" in check.check_library(library)[0]
+
+
+@pytest.mark.parametrize("value, passes", [("0", True), ("-1e-173", False)])
+def test_negative_leakage_fails(library, value, passes):
+    # a decap's roundoff written with its sign
+    text = library.read_text()
+    end = text.rindex("}")
+    cell = (DECAP % (value, "")).replace("value : 0.25 ;", f"value : {value} ;")
+    library.write_text(text[:end] + cell + text[end:])
+    problems = check.check_library(library)
+    assert (problems == []) is passes
+    if not passes:
+        assert problems[0].endswith("made_up_decap: leakage_power on KAPWR is negative (-1e-173)")

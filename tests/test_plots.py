@@ -137,3 +137,18 @@ def test_row_of_an_unknown_library_fails():
     from utdrip.plots import library_styles
     with pytest.raises(ValueError, match="not configured"):
         library_styles(with_libraries(rows(), {ISO}), ["named"])
+
+
+def test_a_total_of_zero_stays_out_of_the_log_ratios():
+    zero = rows() + [{"cell": "made_up_decap", "state": "always", "total_W": 0.0,
+                      "shipped_W": 3.24e-12, "digit": 1}]
+    assert log_ratios(zero) == log_ratios(rows())
+    assert len(pp_points(zero)) == len(pp_points(rows())) + 2
+    histogram_figure(CORNER, zero)
+
+
+def test_a_negative_total_is_refused():
+    negative = rows() + [{"cell": "made_up_decap", "state": "always", "total_W": -1e-33,
+                          "shipped_W": 3.24e-12, "digit": 1}]
+    with pytest.raises(ValueError, match="not a positive power"):
+        log_ratios(negative)

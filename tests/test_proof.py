@@ -358,3 +358,51 @@ def test_kept_with_a_garbled_item_fails():
     del item["fallback"]
     with pytest.raises(KeyError):
         kept_lines([item])
+
+
+# A CELL WITH NO INPUT
+DECAP_LIBRARY = '''library ("made_up") {
+  leakage_power_unit : "1nW" ;
+  default_cell_leakage_power : 0 ;
+  cell ("made_up_decap") {
+    area : 3.75 ;
+    cell_leakage_power : 0.5 ;
+    pg_pin ("VPWR") {
+      pg_type : primary_power ;
+    }
+    pg_pin ("KAPWR") {
+      pg_type : backup_power ;
+    }
+    leakage_power () {
+%s      related_pg_pin : "KAPWR" ;
+      value : 0.5 ;
+    }
+  }
+}
+'''
+
+
+def test_view_of_a_cell_with_no_input():
+    text = DECAP_LIBRARY % ""
+    kapwr = views.build_view(text, "KAPWR", {"made_up_decap": ["1"]})
+    vpwr = views.build_view(text, "VPWR", {"made_up_decap": ["1"]})
+    assert "when" not in kapwr and "when" not in vpwr
+    assert "value : 0.5" in kapwr and "value : 0.5" not in vpwr
+
+
+def test_view_of_a_cell_with_no_input_refuses_a_when():
+    with pytest.raises(views.ViewError, match="not legal"):
+        views.build_view(DECAP_LIBRARY % '      when : "A" ;\n', "KAPWR", {"made_up_decap": ["1"]})
+
+
+def test_instance_with_no_connection(tmp_path):
+    path = tmp_path / "cells.v"
+    path.write_text("module cells (a);\n  input a;\n"
+                    "  sky130_fd_sc_hd__lpflow_decapkapwr_3 decap ();\n"
+                    "  sky130_fd_sc_hd__lpflow_bleeder_1 bleeder (.SHORT(a));\nendmodule\n")
+    found = design.read_netlist(path)
+    assert [(item.name, item.nets) for item in found.instances] == [
+        ("decap", {}), ("bleeder", {"SHORT": "a"})]
+    path.write_text(path.read_text().replace("decap ()", "decap (a)"))
+    with pytest.raises(design.DesignError, match="no named connection"):
+        design.read_netlist(path)

@@ -111,7 +111,7 @@ def block_of(config, cell, values, ground=1e-12, well=6e-13, bulk=None, output=N
                if port not in found.cell.functions}
     printed.update({"i(vvgnd)": ground, "i(vvpb)": -well, "i(vvpwr)": -(ground - well),
                     "v(release)": 0.0})
-    share = bulk / len(feeders)
+    share = bulk / len(feeders) if feeders else 0.0
     for name in feeders:
         device = {device.name: device for device in found.subckt.devices}[name]
         for field in reference.BULK_FIELDS:

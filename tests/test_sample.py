@@ -62,9 +62,10 @@ def sample_rewritten(tmp_path, cells):
 
 
 def test_project_sample(project):
-    assert len(project.sample) == 9
+    assert len(project.sample) == 10
     assert "sky130_fd_sc_hd__lpflow_isobufsrc_1" in project.sample
     assert "sky130_fd_sc_hd__lpflow_clkbufkapwr_1" in project.sample
+    assert "sky130_fd_sc_hd__lpflow_bleeder_1" in project.sample
     assert names(project.studied()) == set(project.sample)
     assert names(project.studied(every=True)) == names(project.cells)
     assert FLOATING not in project.sample
@@ -76,8 +77,8 @@ def test_project_sample(project):
 
 
 def test_sample_of_an_unconfigured_cell_is_refused(tmp_path, project):
-    path = sample_rewritten(tmp_path, project.sample + ["sky130_fd_sc_hd__lpflow_bleeder_1"])
-    with pytest.raises(ConfigError, match="not configured.*lpflow_bleeder_1"):
+    path = sample_rewritten(tmp_path, project.sample + ["sky130_fd_sc_hd__lpflow_made_up_1"])
+    with pytest.raises(ConfigError, match="not configured.*lpflow_made_up_1"):
         load(path)
 
 
@@ -94,9 +95,9 @@ def test_sample_without_a_cell_at_a_corner_is_refused(tmp_path):
 
 def test_sentence_names_the_sample(project):
     text = project.scope_sentence(False)
-    assert "sample of utdrip.toml (9 of 28 cells)" in text
+    assert "sample of utdrip.toml (10 of 34 cells)" in text
     assert "lpflow_lsbuf_lh_hl_isowell_tap_1" in text and "lpflow_lsbuf_lh_isowell_4" not in text
-    assert "every configured cell (28)" in project.scope_sentence(True)
+    assert "every configured cell (34)" in project.scope_sentence(True)
 
 
 # SOLVER STUDY
@@ -124,7 +125,7 @@ def test_solver_study_runs_the_sample_or_every_cell(monkeypatch, tmp_path, proje
             names(project.studied(every)) & names(project.proved_at(corner))
     text = out.read_text()
     if every:
-        assert "every configured cell (28)" in text
+        assert "every configured cell (34)" in text
     else:
         assert "lpflow_lsbuf_lh_isowell_tap_1" in text and "lsbuf_lh_isowell_tap_2" not in text
         assert "This run took the study sample alone." in text
@@ -246,7 +247,7 @@ def test_state_outside_the_sample_is_listed_as_not_swept(project):
     text = "\n".join(lines)
     assert "| lpflow_lsbuf_lh_isowell_tap_2 | A=1 | 6 | 3 | | not swept, not in the study sample |" \
         in text
-    assert "sample of utdrip.toml (9 of 28 cells)" in text
+    assert "sample of utdrip.toml (10 of 34 cells)" in text
     assert (summary["states"], summary["not_swept"], summary["met"]) == (1, 1, 1)
 
 

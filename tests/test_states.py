@@ -3,7 +3,8 @@ import pytest
 from conftest import CLKINV, ISOBUF, NETLISTS
 from utdrip import netlist
 from utdrip.spice import Block, SpiceError
-from utdrip.states import (DEVICE_FIELDS, OBSERVATIONS, Cellview, analyse, enumerate_states,
+from utdrip.states import (DEVICE_FIELDS, OBSERVATIONS, Cellview, analyse, conducting,
+                           enumerate_states, no_dc_path,
                            is_off, node_move, settings_of, unresolved_pins, zero_gmin)
 
 
@@ -302,3 +303,61 @@ def test_each_cell_has_its_own_resolution_session(monkeypatch, tmp_path):
     resolved = [(corner, name, gmin) for corner, name, resolve_only, gmin in calls if resolve_only]
     assert resolved == [("ss_n40C_1v60", name, 1e-17) for name in cells]
     assert [name for _, name, resolve_only, _ in calls if not resolve_only] == cells
+
+
+# NO DC PATH
+@pytest.mark.parametrize("fine, coarse, closed", [
+    (0.99e-20, -0.99e-20, True), (-0.99e-20, 0.99e-20, True), (1.01e-20, 0.0, False),
+    (0.0, -1.01e-20, False), (0.0, 0.0, True)])
+def test_no_dc_path_below_the_floor_at_both_gmin(config, fine, coarse, closed):
+    floor = settings_of(config)["resolve_floor_W"]
+    found = no_dc_path({"KAPWR": fine, "VPWR": 2e-12}, {"KAPWR": coarse, "VPWR": 2e-12}, floor)
+    assert found == (["KAPWR"] if closed else [])
+
+
+def test_cell_with_no_free_node_has_no_node_move():
+    assert node_move({}, {}) is None
+    # no node can move, so a zero-gmin figure stands
+    assert zero_gmin({"KAPWR": 2e-18}, {"KAPWR": 1.1e-17}, None, ["KAPWR"]) == {
+        "KAPWR": pytest.approx(1e-18, rel=1e-12, abs=0)}
+
+
+def decap_subckt():
+    return netlist.Subcircuit("made_up_decap", ["KAPWR", "VGND", "VNB", "VPB", "VPWR"], [
+        netlist.Device("X0", "KAPWR", "VGND", "KAPWR", "VPB", "sky130_fd_pr__pfet_01v8_hvt",
+                       0.87, 0.59),
+        netlist.Device("X1", "VGND", "KAPWR", "VGND", "VNB", "sky130_fd_pr__nfet_01v8",
+                       0.55, 0.59)])
+
+
+def test_cell_with_no_input_has_one_state(config):
+    cell = config.cell("sky130_fd_sc_hd__lpflow_decapkapwr_3")
+    state, = enumerate_states(decap_subckt(), cell, 1.8)
+    assert (state.label, state.when, state.values, state.alters) == ("always", "1", {}, [])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_conducting_device_has_the_largest_vds_in_both_orders(order):
+    # the bleeder's chain with SHORT high: no device off, the inner nodes at 0.07 to 0.38 V
+    chain = netlist.Subcircuit("made_up_chain", ["SHORT", "VGND", "VNB", "VPWR"], [
+        netlist.Device(f"X{index}", drain, "SHORT", source, "VNB",
+                       "sky130_fd_pr__special_nfet_01v8", 0.36, 0.15)
+        for index, (drain, source) in enumerate([("VPWR", "n3"), ("n3", "n2"), ("n2", "n1"),
+                                                  ("n1", "VGND")])][::order])
+    vds = {"X0": 1.42, "X1": 0.2, "X2": 0.1, "X3": 0.07}
+    devices = {name: {"vds": value, "id": 5e-5, "ibd": 0.0, "ibs": 0.0, "igidl": 0.0,
+                      "igisl": 0.0} for name, value in vds.items()}
+    view = type("View", (), {"subckt": chain, "stacks": netlist.stacks(chain, [])})()
+    device, stack = conducting(view, devices)
+    assert device.name == "X0"
+    assert stack == "N:VGND>VPWR>n1>n2>n3"
+
+
+def test_a_table_of_cells_with_no_input_reads_its_when_as_text(tmp_path):
+    from utdrip.records import STATE_COLUMNS, read_states, states_path
+    from utdrip.states import write_table
+    row = {"corner": "tt_025C_1v80", "cell": "made_up_decap", "state": "always", "when": "1",
+           "status": "pass"}
+    write_table(states_path("tt_025C_1v80", tmp_path), [row], STATE_COLUMNS)
+    table = read_states("tt_025C_1v80", tmp_path)
+    assert list(table["when"]) == ["1"] and list(table["state"]) == ["always"]

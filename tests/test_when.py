@@ -56,3 +56,10 @@ def test_names_and_state_when():
     assert state_when({"SLEEP": 0, "A": 1}, ["A", "SLEEP"]) == "A&!SLEEP"
     with pytest.raises(WhenError):
         state_when({"A": 1, "B": 0}, ["A"])
+
+
+def test_cell_with_no_input_has_a_constant_when():
+    assert state_when({}, []) == "1"
+    assert evaluate("1", {}) == 1
+    with pytest.raises(WhenError, match="at least one pin"):
+        state_when({}, ["A"])

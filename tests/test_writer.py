@@ -269,3 +269,40 @@ def test_opensta_reads_the_two_libraries_of_a_corner(config, tmp_path):
                             capture_output=True, text=True, timeout=60)
     assert result.returncode == 0
     assert (result.stdout + result.stderr).split() == ["2"]
+
+
+# A CELL WITH NO INPUT
+DECAP = "sky130_fd_sc_hd__lpflow_decapkapwr_3"
+
+
+def decap_table(kapwr=0.0):
+    record = dict.fromkeys(STATE_COLUMNS)
+    record.update(corner=SS, cell=DECAP, state="always", when="1", status="pass", vdd=1.6,
+                  total_W=kapwr, power_VPWR_W=0.0, power_KAPWR_W=kapwr, no_dc_path="VPWR KAPWR")
+    return pd.DataFrame([record], columns=STATE_COLUMNS)
+
+
+def test_cell_with_no_input_has_one_group_per_rail_and_no_when():
+    from utdrip.liberty import check
+    from liberty.parser import parse_liberty
+    project = configuration.load()
+    text = writer.write_cell(project, SS, DECAP, decap_table())
+    assert "when" not in text and "leakage_state" not in text
+    assert re.findall(r'related_pg_pin : "(\w+)" ;\s*value : ([^ ;]+) ;', text) == [
+        ("VPWR", "0"), ("KAPWR", "0")]
+    assert attribute(text, "cell_leakage_power") == "0"
+    cell, = parse_liberty('library ("made_up") {\n' + text + "}\n").get_groups("cell")
+    assert check.check_cell(cell) == []
+
+
+def test_cell_with_no_input_sums_its_rails():
+    text = writer.write_cell(configuration.load(), SS, DECAP, decap_table(2e-12))
+    assert attribute(text, "cell_leakage_power") == "0.002"
+
+
+def test_a_supply_takes_its_bias_from_p_channel_devices_only():
+    from conftest import NETLISTS
+    bleeder = "sky130_fd_sc_hd__lpflow_bleeder_1"
+    # five n-channel devices in the p-well, from VPWR to VGND
+    assert writer.bias_pins(NETLISTS / f"{bleeder}.spice", bleeder) == {"VGND": "VNB"}
+    assert writer.bias_pins(NETLISTS / f"{DECAP}.spice", DECAP) == {"KAPWR": "VPB", "VGND": "VNB"}

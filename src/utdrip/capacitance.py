@@ -90,6 +90,8 @@ def measure(config_path, corner_name, cell_name, run_root, netlists=BUILD / "net
     config = load(config_path)
     corner, cell, subckt, netlist_path = netlist.prepare(config, corner_name, cell_name, netlists)
     runs = plan(subckt, cell, corner.vdd)
+    if not runs:
+        return {}, 0.0
     deck = build_deck(config, corner, cell, subckt, netlist_path, runs)
     started = time.monotonic()
     log = spice.run(deck, Path(run_root) / f"{corner.name}__{cell.short}", "capacitance")

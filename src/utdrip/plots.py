@@ -19,13 +19,16 @@ METADATA = {"Software": None}  # keeps the PNG bytes identical from run to run
 
 
 # GRADED ROWS
-def graded(rows):
+def graded(rows, zero=False):
+    """The graded rows; zero lets in a total of exactly 0, a state with no DC path."""
     kept = [row for row in rows if row["digit"] is not None]
     if not kept:
         raise ValueError("no graded state, so there is nothing to plot")
     for row in kept:
         for column in ("total_W", "shipped_W"):
             value = row[column]
+            if zero and column == "total_W" and value == 0:
+                continue
             if value is None or not math.isfinite(value) or value <= 0:
                 raise ValueError(f"{row['cell']} {row['state']}: {column} is {value}, not a positive power")
     return kept
@@ -60,11 +63,12 @@ def colours(count):
 
 
 def log_ratios(rows):
-    return [math.log10(row["total_W"] / row["shipped_W"]) for row in graded(rows)]
+    return [math.log10(row["total_W"] / row["shipped_W"]) for row in graded(rows, zero=True)
+            if row["total_W"] != 0]
 
 
 def pp_points(rows):
-    kept = graded(rows)
+    kept = graded(rows, zero=True)
     utdrip = sorted(row["total_W"] for row in kept)
     shipped = sorted(row["shipped_W"] for row in kept)
 
@@ -81,7 +85,8 @@ def pp_points(rows):
 
 # HISTOGRAM
 def histogram_figure(corner, rows, libraries=None):
-    kept = graded(rows)
+    # a total of 0 has no log ratio
+    kept = [row for row in graded(rows, zero=True) if row["total_W"] != 0]
     ratios = log_ratios(kept)
     palette = colours(len(kept))
 
@@ -117,7 +122,7 @@ def histogram_figure(corner, rows, libraries=None):
 
 # P-P PLOT
 def pp_figure(corner, rows, libraries=None):
-    kept = graded(rows)
+    kept = graded(rows, zero=True)
     points = pp_points(kept)
     at = {value: (shipped, utdrip) for value, shipped, utdrip in points}
     palette = colours(len(kept))

@@ -12,7 +12,7 @@ from pathlib import Path
 
 from . import booking, netlist, screen, spice
 from .config import CONFIG, SUPPLY_PINS, load
-from .liberty.when import evaluate, state_when
+from .liberty.when import ALWAYS, evaluate, state_when
 from .records import BUILD, POWER_PINS, SOURCE_PINS, STATE_COLUMNS, states_path
 
 DEVICE_FIELDS = ("id", "ibd", "ibs", "igidl", "igisl", "isub", "vgs", "vth", "vds")
@@ -129,7 +129,7 @@ def enumerate_states(subckt, cell, vdd, place=SINGLE, levels=None):
                   for net, (output, same) in nets.items()}
         states.append(State(
             index=f"{place.prefix}s{number}", values=values,
-            label=" ".join(f"{pin}={bit}" for pin, bit in shown.items()),
+            label=" ".join(f"{pin}={bit}" for pin, bit in shown.items()) or ALWAYS,
             when=state_when(shown, inputs + stored), levels=levels,
             alters=[f"alter {place.source(pin)} dc={input_level(bit, vdd, highs[pin]):g}"
                     for pin, bit in values.items()],
@@ -451,7 +451,7 @@ def analyse(blocks, coarse_blocks, view, states):
             rows.append(row)
             continue
 
-        power, total = measured.power, measured.total
+        power, total = dict(measured.power), measured.total
         devices = measured.representative["devices"]
         off = [device for device in view.subckt.devices if is_off(devices[device.name])]
         leaking = max(off, key=lambda device: device_total(devices[device.name]), default=None)
@@ -461,12 +461,21 @@ def analyse(blocks, coarse_blocks, view, states):
             if candidates:
                 top = max(candidates, key=lambda device: abs(devices[device.name]["id"]))
                 dominant.append(f"{key}:{top.name}")
+        stack = ""
+        if leaking is None and view.subckt.devices:
+            leaking, stack = conducting(view, devices)
 
         coarse_power, coarse_nodes = resolution(view, coarse, state)
+        closed = no_dc_path(power, coarse_power, settings["resolve_floor_W"])
+        for pin in closed:
+            power[pin] = 0.0
+        if closed and len(closed) == len(power):
+            total = 0.0
         unresolved = unresolved_pins(power, coarse_power, settings["resolve_floor_W"])
         move = node_move(measured.representative["nodes"], coarse_nodes)
         row.update(status="pass", total_W=total, dominant=";".join(dominant),
-                   unresolved=" ".join(unresolved), node_move_V=move)
+                   unresolved=" ".join(unresolved), node_move_V="" if move is None else move,
+                   no_dc_path=" ".join(closed), conducting_stack=stack)
         for pin, value in zero_gmin(power, coarse_power, move, unresolved).items():
             row[f"zero_gmin_{pin}_W"] = value
         for pin, value in power.items():
@@ -503,17 +512,36 @@ def unresolved_pins(power, coarse_power, floor):
             if abs(coarse_power[pin] - value) >= max(0.05 * abs(value), floor)]
 
 
+def no_dc_path(power, coarse_power, floor):
+    """Pins whose share stays under the floor at both gmin values: the models give them no DC
+    path, and what they read is roundoff of either sign."""
+    return [pin for pin, value in power.items()
+            if abs(value) < floor and abs(coarse_power[pin]) < floor]
+
+
+def conducting(view, devices):
+    """(device, stack key) of a state with no off device: the device with the largest Vds and
+    the stack that holds it."""
+    device = max(view.subckt.devices, key=lambda item: (abs(devices[item.name]["vds"]),
+                                                        device_total(devices[item.name])))
+    key, = [key for key, members in view.stacks.items() if device in members]
+    return device, key
+
+
 def node_move(nodes, coarse_nodes):
-    """Largest move (V) of any free node between gmin and ten times gmin."""
+    """Largest move (V) of any free node between gmin and ten times gmin; None for a cell
+    with no free node."""
     if sorted(nodes) != sorted(coarse_nodes):
         raise ValueError(f"free nodes differ between the runs: {sorted(nodes)} against "
                          f"{sorted(coarse_nodes)}")
+    if not nodes:
+        return None
     return max(abs(coarse_nodes[name] - value) for name, value in nodes.items())
 
 
 def zero_gmin(power, coarse_power, move, pins):
     """I0 = I(g) - (I(10g) - I(g)) / 9, in W, for the given pins; none when a node moved."""
-    if move >= MOVE_LIMIT_V:
+    if move is not None and move >= MOVE_LIMIT_V:
         return {}
     return {pin: power[pin] - (coarse_power[pin] - power[pin]) / 9.0 for pin in pins}
 

@@ -8,7 +8,7 @@ from .. import lowsupply, monitor, records
 from ..config import REPORTS, ROOT, ConfigError, load
 from ..liberty.kit import KitError, read_kit
 from ..plots import write_plots
-from . import disagreement, drive, labels, rails, shifters, twins
+from . import disagreement, drive, labels, nologic, rails, shifters, twins
 from .grade import blank, grade_corner
 from .pgbooking import pg_findings, write_section
 from .report import directions_section, lowsupply_section, not_run, plain_section, sample_lines, write_findings
@@ -46,7 +46,8 @@ def reference_grade(config, grade, names, build):
 def graded_pairs(grade):
     found = {}
     for row in grade.rows:
-        if row["digit"] is not None:
+        # a total of 0 has no log ratio
+        if row["digit"] is not None and row["total_W"] > 0:
             found.setdefault(row["cell"], []).append((row["total_W"], row["shipped_W"]))
     return found
 
@@ -108,6 +109,9 @@ def main(argv=None):
             sections.append(same)
         if kit is not None and config.spice:
             sections.append(shifters.kit_netlist_section(config, options.build))
+        bare = nologic.section(config, corner, grade.rows, kit, options.build / "netlists")
+        if bare:
+            sections.append(bare)
         drawn = rails.section(config, corner, grade.rows, options.build / "netlists")
         if drawn:
             sections.append(drawn)

@@ -36,7 +36,8 @@ def read_steps(path):
                 celsius = float(row["temperature_C"])
                 if row["status"] == "pass":
                     watts = float(row["total_W"])
-                    if not (watts > 0 and math.isfinite(watts)):
+                    # 0 W is a state with no DC path in the models
+                    if not (watts >= 0 and math.isfinite(watts)):
                         raise ValueError(watts)
                 elif row["status"] == "reject":
                     watts = None
@@ -69,6 +70,11 @@ def value_at(steps, celsius):
                 raise StudyError(f"no accepted step at {c1 if w1 is None else c2:g} C")
             if celsius in (c1, c2):
                 return w1 if celsius == c1 else w2
+            if w1 == 0 and w2 == 0:
+                return 0.0
+            if w1 == 0 or w2 == 0:
+                raise StudyError(f"a step of 0 W beside a positive one between {c1:g} and "
+                                 f"{c2:g} C")
             x = 1 / (celsius + KELVIN)
             x1, x2 = 1 / (c1 + KELVIN), 1 / (c2 + KELVIN)
             return math.exp(math.log(w1) + (x - x1) * (math.log(w2) - math.log(w1)) / (x2 - x1))
@@ -90,6 +96,8 @@ def crossing(steps, shipped, near):
     if not shipped > 0:
         raise StudyError(f"shipped value {shipped} is not positive")
     points = [(c, w) for c, w, _ in steps]
+    if any(w == 0 for _, w in points):
+        return Crossing(None, "a step of 0 W: no DC path in the models")
     found = []
     for low, high in zip(points, points[1:]):
         if low[1] == shipped:
@@ -236,7 +244,9 @@ def label_part(config, grade, kit, spread):
              "| --- | ---: | --- | ---: | ---: | ---: | --- | ---: |"]
     reported = []
     for cell in dict.fromkeys(row["cell"] for row in grade.rows):
-        rows = [row for row in grade.rows if row["cell"] == cell and row["digit"] is not None]
+        # a total of 0 has no log ratio
+        rows = [row for row in grade.rows if row["cell"] == cell and row["digit"] is not None
+                and row["total_W"] > 0]
         states = label_states(rows, cell)
         if len(states) < 2:
             lines.append(f"| {cell.split('__', 1)[-1]} | | | | | | fewer than two graded states | |")

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..config import SUPPLY_PINS
-from ..liberty.when import evaluate, parse
+from ..liberty.when import ALWAYS, evaluate, parse
 
 BANDS = (0.10, 0.30, 0.50, 0.70)  # wafer-map digit code
 POWER_COLUMNS = [f"power_{pin}_W" for pin in SUPPLY_PINS]
@@ -62,6 +62,8 @@ def kit_median(errors_pct):
 
 # STATE MATCHING
 def parse_state(text):
+    if text == ALWAYS:
+        return {}
     assign = {}
     for term in str(text).split():
         name, _, level = term.partition("=")
@@ -133,6 +135,10 @@ def grade_corner(config, corner_name, states_table, kit, cells=None):
             if not evaluate(record["when"], assign):
                 raise ValueError(f"{cell.name}: when '{record['when']}' does not hold for state {record['state']}")
             hits, twice = match(shipped_cell.groups, assign) if shipped_cell else ([], False)
+            # the one state of a cell with no input is graded on the cell_leakage_power of a
+            # kit that ships no group for it
+            alone = (shipped_cell is not None and not shipped_cell.groups and not assign
+                     and shipped_cell.cell_leakage_W > 0)
             if shipped_cell and shipped_cell.groups and not hits:
                 uncovered[cell.name].append(record["state"])
             if twice:
@@ -143,8 +149,8 @@ def grade_corner(config, corner_name, states_table, kit, cells=None):
                 "state": record["state"], "when": record["when"],
                 "status": record["status"], "reason": record["reason"], "total_W": None, "shipped_W": None,
                 "shipped_when": " ; ".join(group.when for group in hits),
-                "kit_positive": bool(shipped_cell) and any(group.power_W > 0
-                                                           for group in shipped_cell.groups),
+                "kit_positive": alone or (bool(shipped_cell) and any(
+                    group.power_W > 0 for group in shipped_cell.groups)),
                 "error_pct": None, "digit": None,
                 "leaking_device": record["leaking_device"], "leaking_model": record["leaking_model"],
                 "leaking_w_um": record["leaking_w_um"], "leaking_l_um": record["leaking_l_um"],
@@ -153,7 +159,12 @@ def grade_corner(config, corner_name, states_table, kit, cells=None):
                 "kept_level": None if blank(record["kept_level"]) else str(record["kept_level"]),
                 "current_VPB_A": None if blank(record["current_VPB_A"]) else float(record["current_VPB_A"]),
                 "ungraded": ("the kit ships no leakage_power group for the cell"
-                             if shipped_cell is not None and not shipped_cell.groups else ""),
+                             if shipped_cell is not None and not shipped_cell.groups
+                             and not alone else ""),
+                "shipped_as": "cell_leakage_power" if alone else "",
+                "no_dc_path": "" if blank(record["no_dc_path"]) else str(record["no_dc_path"]),
+                "conducting_stack": ("" if blank(record["conducting_stack"])
+                                     else str(record["conducting_stack"])),
                 "zero_gmin": {pin: float(record[f"zero_gmin_{pin}_W"]) for pin in SUPPLY_PINS
                               if not blank(record[f"zero_gmin_{pin}_W"])}}
             row.update(dict.fromkeys(POWER_COLUMNS))
@@ -171,7 +182,11 @@ def grade_corner(config, corner_name, states_table, kit, cells=None):
                         row[column] = float(record[column])
                     elif not blank(record[column]) and float(record[column]) != 0:
                         raise ValueError(f"{cell.name} {record['state']}: {column} is booked but the cell has no {pin}")
-                if hits and not twice:
+                if alone:
+                    row["shipped_W"] = shipped_cell.cell_leakage_W
+                    row["error_pct"] = 100.0 * (total - row["shipped_W"]) / row["shipped_W"]
+                    row["digit"] = digit(total, row["shipped_W"])
+                elif hits and not twice:
                     shipped = sum(group.power_W for group in hits)
                     row["shipped_W"] = shipped
                     if shipped > 0:

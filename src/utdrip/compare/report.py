@@ -59,6 +59,15 @@ def row_notes(row):
 
 def state_notes(row):
     notes = []
+    if row.get("shipped_as"):
+        notes.append(f"shipped as {row['shipped_as']} only")
+    if row.get("no_dc_path"):
+        notes.append(f"no DC path in the models: {row['no_dc_path']} written as 0")
+    if row.get("conducting_stack") and row["total_W"]:
+        notes.append(f"no device off: a designed current through {row['conducting_stack']}, "
+                     f"not leakage; the device named has the largest Vds")
+    elif row.get("conducting_stack"):
+        notes.append("no device off; the device named has the largest Vds")
     if row["unresolved"]:
         notes.append(f"unresolved {row['unresolved']}, {zero_gmin_note(row)}")
     if row.get("kept_level") is not None:

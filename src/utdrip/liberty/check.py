@@ -22,16 +22,33 @@ def text_of(value):
 def check_cell(cell):
     """What in one cell group disagrees with its own leakage groups."""
     name = text_of(cell.args[0])
-    totals = {}
+    inputs = [pin for pin in cell.get_groups("pin")
+              if text_of(pin.get_attribute("direction")) == "input"]
+    totals, bare = {}, 0
     for group in cell.get_groups("leakage_power"):
         when = group.get_attribute("when")
-        if when is None:
+        if when is None and inputs:
             return [f"{name}: a leakage_power group has no when"]
-        totals[text_of(when)] = totals.get(text_of(when), 0.0) + float(group["value"])
+        bare += when is None
+        key = "" if when is None else text_of(when)
+        totals[key] = totals.get(key, 0.0) + float(group["value"])
     if not totals:
         return [f"{name}: no leakage_power group"]
+    # OpenSTA reads a negative leakage without a warning
+    negative = [f"{name}: leakage_power on {text_of(group.get_attribute('related_pg_pin'))} "
+                f"is negative ({float(group['value']):.4g})"
+                for group in cell.get_groups("leakage_power") if float(group["value"]) < 0]
+    if negative:
+        return negative
+    if bare and len(totals) > 1:
+        return [f"{name}: some leakage_power groups have a when and some have none"]
     problems = []
-    for attribute, pick in (("leakage_state_least", min), ("leakage_state_greatest", max)):
+    # a cell with no input has one state, and no state to name as least or greatest
+    picks = [] if bare else [("leakage_state_least", min), ("leakage_state_greatest", max)]
+    for attribute in ("leakage_state_least", "leakage_state_greatest"):
+        if bare and cell.get_attribute(attribute) is not None:
+            problems.append(f"{name}: {attribute} names a state of a cell with no input")
+    for attribute, pick in picks:
         named = cell.get_attribute(attribute)
         if named is None:
             problems.append(f"{name}: no {attribute}")

@@ -8,6 +8,8 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString, WithUnit
 
+from .when import TRUE
+
 PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 UNIT = re.compile(r"\s*([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)\s*([fpnum]?)W\s*")
 
@@ -110,8 +112,10 @@ def read_kit(path, wanted):
         for index, group in enumerate(groups):
             where = f"{path}: {name} leakage_power #{index + 1}"
             whens, values = group.get_attributes("when"), group.get_attributes("value")
+            # a group with no when holds in every state
+            whens = whens or [TRUE]
             if len(whens) != 1 or len(values) != 1:
-                raise KitError(f"{where} needs one when and one value")
+                raise KitError(f"{where} needs at most one when and one value")
             pins = group.get_attributes("related_pg_pin")
             read.append(LeakageGroup(
                 when=text(whens[0]), power_W=number(values[0], f"{where} value") * scale,

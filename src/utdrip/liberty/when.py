@@ -3,6 +3,10 @@ import re
 # Precedence, tightest first: ! and ', then & * and space, then ^, then | and +.
 TOKEN = re.compile(r"([A-Za-z_][A-Za-z0-9_]*(?:\[[0-9]+\])?)|([0-9]+)|(.)", re.DOTALL)
 AND = ("&", "*")
+# The one state of a cell with no input: its when is constant true, and Liberty writes its
+# groups with no when at all.
+ALWAYS = "always"
+TRUE = "1"
 OR = ("|", "+")
 
 
@@ -162,6 +166,8 @@ def names(text):
 
 
 def state_when(assign, order):
+    if not assign and not order:
+        return TRUE
     if not assign:
         raise WhenError("a state needs at least one pin")
     stray = [name for name in assign if name not in order]

@@ -10,6 +10,7 @@ import jinja2
 from .. import config as configuration
 from .. import netlist
 from ..config import GROUND_PINS, PG_PINS, SUPPLY_PINS, TRUSTED_MAX_C, WELL_PINS
+from .when import TRUE
 from ..lef import LefError, cell_area, pin_directions, pin_uses
 from ..capacitance import read_table as read_capacitance
 from ..records import BUILD, read_states
@@ -67,12 +68,15 @@ def bias_pins(netlist_path, cell):
     except netlist.NetlistError as error:
         raise WriterError(str(error))
 
+    # a supply's bias is the n-well of its p-channel devices, a ground's the p-well of its
+    # n-channel ones; the bleeder's n-channel chain ends on VPWR and biases nothing there
     bias = {}
     for device in subckt.devices:
         if device.bulk not in WELL_PINS:
             continue
+        rails = SUPPLY_PINS if device.polarity == "p" else GROUND_PINS
         for terminal in (device.drain, device.source):
-            if terminal in SUPPLY_PINS + GROUND_PINS:
+            if terminal in rails:
                 bias.setdefault(terminal, set()).add(device.bulk)
     return {pin: " ".join(sorted(wells)) for pin, wells in bias.items()}
 
@@ -182,6 +186,10 @@ def write_cell(config, corner, cell, states, capacitance=None, bias=None):
         pg_pins.append({"name": pin, "type": cell.pg_types[pin], "bias": wells})
 
     shares = shared_pins(corner, cell, states)
+    # a cell with no input has one state, written on every supply pin even where it is 0
+    alone = list(states["when"]) == [TRUE]
+    if alone:
+        shares = [pin for pin in SUPPLY_PINS if pin in cell.pg_types]
     leakage = []
     for row in states.itertuples(index=False):
         for pin in shares:
@@ -229,7 +237,7 @@ def write_cell(config, corner, cell, states, capacitance=None, bias=None):
     totals = state_totals(leakage)
     if sorted(totals) != sorted(states["when"]):
         raise WriterError(f"{cell.name} at {corner.name} has a state with no share on any pin")
-    least, greatest = extremes(totals)
+    least, greatest = ("", "") if alone else extremes(totals)
     return TEMPLATES.get_template("cell.lib.j2").render(
         name=cell.name,
         area=liberty_number(cell_area(config.lef, cell.name)),

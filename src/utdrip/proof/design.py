@@ -4,6 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..config import ROOT
+from ..liberty.when import ALWAYS
 
 NETLIST = ROOT / "proof" / "lpflow_cells.v"
 VECTORS = ROOT / "proof" / "vectors.csv"
@@ -42,7 +43,7 @@ class Case:
 
     @property
     def label(self):
-        return " ".join(f"{pin}={bit}" for pin, bit in self.values.items())
+        return " ".join(f"{pin}={bit}" for pin, bit in self.values.items()) or ALWAYS
 
 
 def key(values):
@@ -63,7 +64,8 @@ def read_netlist(path=NETLIST):
     instances = []
     for cell, name, body in INSTANCE.findall(text):
         nets = dict(CONNECTION.findall(body))
-        if not nets:
+        # a cell with no signal pin is instantiated with no connection at all
+        if not nets and body.strip():
             raise DesignError(f"{path}: instance {name} has no named connection")
         instances.append(Instance(name, cell, nets))
     if not instances:

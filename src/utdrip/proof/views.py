@@ -2,6 +2,7 @@ from liberty.parser import parse_liberty
 from liberty.types import Attribute, EscapedString, Group
 
 from ..config import SUPPLY_PINS
+from ..liberty.when import TRUE
 
 
 class ViewError(Exception):
@@ -13,10 +14,9 @@ def text_of(value):
 
 
 def when_of(group):
+    """A group with no when holds in the one state of a cell with no input."""
     when = group.get_attribute("when")
-    if when is None:
-        raise ViewError("a leakage_power group has no when")
-    return text_of(when)
+    return TRUE if when is None else text_of(when)
 
 
 def pin_of(group):
@@ -25,9 +25,9 @@ def pin_of(group):
 
 
 def zero_group(when, pin):
-    return Group("leakage_power", [], [Attribute("when", EscapedString(when)),
-                                       Attribute("related_pg_pin", EscapedString(pin)),
-                                       Attribute("value", 0.0)])
+    condition = [] if when == TRUE else [Attribute("when", EscapedString(when))]
+    return Group("leakage_power", [], condition + [Attribute("related_pg_pin", EscapedString(pin)),
+                                                   Attribute("value", 0.0)])
 
 
 def pg_pins(cell):

@@ -11,8 +11,10 @@
     level_shifter_type : {{ level_shifter.type }} ;
 {% endif %}
     cell_leakage_power : {{ mean }} ;
+{% if least %}
     leakage_state_least : "{{ least }}" ;
     leakage_state_greatest : "{{ greatest }}" ;
+{% endif %}
 
 {% for pg in pg_pins %}
     pg_pin ("{{ pg.name }}") {
@@ -33,7 +35,9 @@
 {% endif %}
 {% for group in leakage %}
     leakage_power () {
+{% if group.when != "1" %}
       when : "{{ group.when }}" ;
+{% endif %}
       related_pg_pin : "{{ group.pin }}" ;
       value : {{ group.value }} ;
     }

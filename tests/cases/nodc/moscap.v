@@ -1,0 +1,3 @@
+module moscap_top ();
+  utdrip_moscap moscap ();
+endmodule

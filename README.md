@@ -2,15 +2,15 @@
 
 utdrip measures the state-dependent leakage of the lpflow cells of sky130_fd_sc_hd from their extracted transistor netlists in ngspice, grades the kit's shipped Liberty against those figures, and writes a leakage Liberty of its own that OpenSTA and Yosys read. Every figure in a written file comes from the project's own ngspice runs.
 
-This release characterises twenty-eight cells. The six cells of the specification (clkinvkapwr_2, isobufsrc_4, inputiso1p_1, isobufsrckapwr_16, the isolation latch inputisolatch_1 and the level shifter lsbuf_lh_isowell_tap_1) are characterised at six corners. Three families of the rest of the lpflow section are characterised at tt, ss and ff: the level shifters (lsbuf_lh_hl_isowell_tap_1, _2 and _4 on VPWRIN, lsbuf_lh_isowell_tap_2, _4 and lsbuf_lh_isowell_4 on LOWLVPWR), the isolation cells (isobufsrc_1, _2, _8 and _16, inputiso0p_1, and inputiso0n_1 and inputiso1n_1, which isolate on SLEEP_B low) and the KAPWR clock cells (clkinvkapwr_1, _4, _8 and _16 and clkbufkapwr_1, _2, _4, _8 and _16). What is not built yet, the decaps and the bleeder, stands in signoff/pending.
+This release characterises all thirty-four cells of the lpflow section. The six cells of the specification (clkinvkapwr_2, isobufsrc_4, inputiso1p_1, isobufsrckapwr_16, the isolation latch inputisolatch_1 and the level shifter lsbuf_lh_isowell_tap_1) are characterised at six corners. Four families, the rest of the lpflow section, are characterised at tt, ss and ff: the level shifters (lsbuf_lh_hl_isowell_tap_1, _2 and _4 on VPWRIN, lsbuf_lh_isowell_tap_2, _4 and lsbuf_lh_isowell_4 on LOWLVPWR), the isolation cells (isobufsrc_1, _2, _8 and _16, inputiso0p_1, and inputiso0n_1 and inputiso1n_1, which isolate on SLEEP_B low) the KAPWR clock cells (clkinvkapwr_1, _4, _8 and _16 and clkbufkapwr_1, _2, _4, _8 and _16) and the cells with no logic (decapkapwr_3, _4, _6, _8 and _12 and bleeder_1). What is left out stands in signoff/pending with its measured reason.
 
 Each corner writes two libraries, each graded against the kit and released on its own kit median (the median of abs(e) over its graded cell-states, at most 50%): the named library of the six cells (utdrip_lpflow_CORNER.lib) and the section library of the rest of the lpflow section (utdrip_lpflow_section_CORNER.lib). A cell belongs to one of them by name in utdrip.toml. The kit medians come from `make compare` of 2026-12-20 (reports/findings_CORNER.md).
 
 | corner | models | VDD (V) | temperature (C) | named: kit median | section: kit median | written libraries |
 | --- | --- | ---: | ---: | --- | --- | --- |
-| tt_025C_1v80 | tt | 1.80 | 25 | 74.1%, left out | 58.0%, left out | none |
-| ss_n40C_1v60 | ss | 1.60 | -40 | 36.6% | 54.3%, left out | utdrip_lpflow_ss_n40C_1v60.lib |
-| ff_100C_1v95 | ff | 1.95 | 100 | 94.4%, left out | 93.6%, left out | none |
+| tt_025C_1v80 | tt | 1.80 | 25 | 74.1%, left out | 66.4%, left out | none |
+| ss_n40C_1v60 | ss | 1.60 | -40 | 36.6% | 97.7%, left out | utdrip_lpflow_ss_n40C_1v60.lib |
+| ff_100C_1v95 | ff | 1.95 | 100 | 94.4%, left out | 93.7%, left out | none |
 | tt_150C_1v80 | tt | 1.80 | 150 | none, the kit ships no table | not characterised | utdrip_lpflow_tt_150C_1v80.lib, model extrapolation |
 | ss_150C_1v60 | ss | 1.60 | 150 | none, the kit ships no table | not characterised | utdrip_lpflow_ss_150C_1v60.lib, model extrapolation |
 | ff_150C_1v95 | ff | 1.95 | 150 | none, the kit ships no table | not characterised | utdrip_lpflow_ff_150C_1v95.lib, model extrapolation |
@@ -60,7 +60,7 @@ signoff/lpflow.limits.toml, signoff/lpflow-hot.limits.toml and signoff/lpflow-hd
 | temperature | build/netlists, build/models, build/states, kit Liberty at 100 C | reports/temperature.md, reports/plots/temperature_CELL.png, build/temperature/steps.csv (a study, never written to Liberty); fails when the sweep misses the states stage at a compared corner |
 | compare | build/states, build/plain/states, build/monitor, kit Liberty | reports/findings_CORNER.md, reports/plots/*.png, build/compare/CORNER.json |
 | lib | build/states, build/capacitance, utdrip.toml | build/char/CORNER/CELL.lib, build/lib/CORNER/utdrip_lpflow_CORNER.lib and utdrip_lpflow_section_CORNER.lib (each where released) |
-| libcheck | build/char, build/lib | nothing; fails when a cell's least or greatest state or cell_leakage_power disagrees with its groups |
+| libcheck | build/char, build/lib | nothing; fails when a cell's least or greatest state or cell_leakage_power disagrees with its groups, or a group is negative |
 | mapcheck | build/lib, yosys/iso_wrap.v | build/map/CORNER; fails unless Yosys maps the wrapper onto the libraries of the corner, read together (onto its characterisation library where they lack a gate the wrapper needs, which the line names), and OpenSTA reads it back silently |
 | proof | build/char, build/extracted, proof/, sta/proof.tcl | reports/proof_CORNER.md, build/proof/CORNER; fails on a missed bound |
 | gates | build/compare, build/lib, signoff/pending, signoff/*.toml, utdrip.toml | nothing; fails on a missed gate |
@@ -71,7 +71,9 @@ The studies (loadcheck, lowsupply, plain, study, temperature and their hdll runs
 
 Which library is released at which corner is a committed decision in utdrip.toml, never computed on the fly. `make gates` fails when a released library's kit median is over 50%, when a left-out library's is within it, when a signoff configuration's `lib` list differs from the libraries released at its corner, when a corner set as having no shipped table has one in the kit or was graded, when a left-out corner or cell has no pending row or its row does not give the measured medians, and when an accuracy gate stands on the pending list. `make study` fails when utdrip.toml holds solver settings other than the ones the study chooses.
 
-The section library was released at tt at 44.3% until the KAPWR clock cells joined it; their 18 states miss the kit by a median of 90.6% there, and the library's kit median is now 58.0%, so no library is written at tt_025C_1v80. No cell is left out to keep a median under the limit.
+The section library was released at tt at 44.3% until the KAPWR clock cells joined it; their 18 states miss the kit by a median of 90.6% there, which took the library's kit median to 58.0%, and with the cells with no logic it is 66.4%, so no library is written at tt_025C_1v80. No cell is left out to keep a median under the limit.
+
+The decaps have no DC path in the models: every terminal sits on a rail, and gate tunnelling is off in the kit's FET models. Their one state is written as 0 W on each supply pin with no `when`, and graded at -100% against the cell_leakage_power the kit ships for them (3.24 pW at tt, 1.08 nW per 1000 sites of decapkapwr_3). With SHORT high the bleeder's five n-channel devices conduct from VPWR to VGND by design: 94.6 uW at tt, 37.8 uW at ss and 157 uW at ff against the kit's 101.9, 120.3 and 178.7 uW, marked in the findings as a designed current, not leakage. The kit's cell_leakage_power for the bleeder is the mean of its two states at every corner (reports/findings_CORNER.md, section Cells with no logic).
 
 clkinvkapwr_2 and the nine KAPWR clock cells book all their leakage to KAPWR, a backup_power pin: every p-channel device of theirs sits on KAPWR, and VPWR reaches no device (the findings' section KAPWR and VPWR gives the devices on each pin and the measured shares). OpenSTA 3.1.0 drops leakage groups on such pins, so report_power on the written libraries gives each of them its cell_leakage_power in every state. At ss that is 0.6156 pW against 5.7e-06 pW and 1.231 pW measured, and isobufsrckapwr_16 keeps only its VPWR share, 6% to 20% of each state (`make proof`, section What report_power leaves out of reports/proof_ss_n40C_1v60.md). The proof holds the written figures through one rail view per supply pin, which OpenSTA reads as primary_power, against a separate ngspice reference that shares no code with the states decks (doc/method.md, section Proof).
 

@@ -219,6 +219,27 @@ clkbufkapwr_1 has the same figure in both states at every corner (2.750 pW at tt
 
 The findings give the drive-strength table of both families (section Drive strength) and the largest departure of each family from the kit's scaling. Our figures grow with the number of output fingers: the inverters with A=0 read 1.98, 3.96, 7.92 and 15.9 times _1 at tt, where the kit's read 2.71 to 42.4.
 
+## Cells with no logic
+
+The last family of the section has no output. The decaps have no signal pin at all, and the bleeder has one input, SHORT.
+
+| cell | pins | states | devices |
+| --- | --- | --- | --- |
+| decapkapwr_3, _4, _6, _8, _12 | KAPWR, VPWR, VPB, VGND, VNB | one, `always` | one pfet_01v8_hvt W 0.87 um with drain, source and body on KAPWR and VPB and its gate on VGND, one nfet_01v8 W 0.55 um the other way round; L 0.59, 1.05, 1.97, 2.89 and 4.73 um |
+| bleeder_1 | SHORT, VPWR, VPB, VGND, VNB | SHORT=0 and SHORT=1 | five special_nfet_01v8 W 0.36/0.15 um in series from VPWR to VGND, every gate on SHORT |
+
+A cell with no input has one state. Its label is `always`, its when is the constant 1, and Liberty writes it with one leakage_power group per supply pin and no `when`, and no leakage_state_least or greatest. `make libcheck` holds such a cell to the sum of its groups, refuses a group with no when in a cell that has an input, and refuses a cell that mixes groups with and without one. The proof reads the state as walked in every vector, and its views write the zero groups of such a cell with no when. A cell with no free node has no node-move check. Its zero-gmin figure needs none, because no node can move. A cell with no input has no pin capacitance to measure, so the capacitance stage runs no deck for it.
+
+Every terminal of a decap sits on a rail, so each junction is at zero bias. Gate tunnelling is off in every FET model card of the kit's model library (igcmod = igbmod = 0), so the models give a decap no DC path. Its KAPWR pin reads roundoff of either sign, between 7e-289 and 9e-183 A in magnitude at tt (`make states`, 2026-12-20). A share whose magnitude stays under the resolve floor (1e-20 W) at gmin and at ten times gmin is written as exactly 0, and the states table names its pins in `no_dc_path`. A signed roundoff is never written, because OpenSTA reads a negative leakage without a warning (design review, finding 27). A state whose every share is written as 0 has a total of 0. It stays out of the log-ratio histogram, the label search and its spread, and it is graded at -100% against a nonzero kit figure. The P-P plot keeps it, because it ranks values and takes no logarithm.
+
+The kit ships no leakage_power group for the decaps, only cell_leakage_power. The one state of a cell with no input is graded on that figure, as any state is, where the kit ships no group and the figure is positive. A cell with inputs and no group stays ungraded, because its cell_leakage_power is no state's figure. The findings give, for each decap, its devices and gate area, our figure, the kit's, and what the kit's figure adds to a block's standby power for every 1000 sites (section Cells with no logic).
+
+With SHORT high no device of the bleeder is off: the plan's review found its inner nodes at 0.069 to 0.383 V at ss, every gate 1.22 V or more above its source (finding 29). The state carries a designed current, not leakage. A state with no off device names the device with the largest Vds as its device, with that device's monitor figures, and its stack in `conducting_stack`, and the findings mark it as a designed current (design review, finding 29). The decaps' devices are named the same way, with a total of 0. The bleeder's figures stand 1e8 times above the rest of the section, and every limit of the states, the resolution and the proof scales with the figure there (tests/test_bleeder.py).
+
+signoff can't check the leakage of these cells. We ran it once on a configuration of our own that named the combined characterisation library of ss_n40C_1v60, with `--only liberty,logic,arcs` (2026-12-20, not committed). Its liberty check passed the pins and tables of all six. Its logic check printed "note: no output, so no logic to simulate" for them, and its arcs check "note: no Liberty arc to simulate", so it simulates no leakage state of a cell without an output. Both are notes, not failing items, so no pending row can name them. The section library is left out at every corner, so signoff reads none of the six today. `make libcheck` and `make proof` stand in: the proof holds every state of the six, in every rail view, against the reference.
+
+The study sample takes bleeder_1 for the family. A decap has no DC path at any temperature, so its sweep has nothing to fit. In a `make temperature` run of 2026-12-20 whose sample held decapkapwr_3, its fits found no positive power and its ss sweep failed to converge at 90 C. `make all` still sweeps every decap, and the disagreement study reads a step of 0 W as a state with no DC path, with no crossing temperature.
+
 ## Booking
 
 The power of a state is the sum of V × I over the supply pins and VPB, each pin at its own level. The n-well current is split among the p-channel devices by their bulk current, -(ibd + ibs - igidl - igisl - isub) in ngspice's n-channel sense, and each share is booked to the supply that feeds its stack. The split must close on I(VPB) within 0.1% or 1e-21 A. Impact ionisation (isub) leaves through the bulk as GIDL does. It is negligible up to 100 C, but at ff and 150 C each on pfet_01v8_hvt of clkinvkapwr_2 carries 4.5e-14 A of it, and without it the split missed I(VPB) by 0.12% to 0.25% in six states. The stack of a device is found by walking the p-channel channel graph from it to a supply. A device reaching two supplies is refused.
@@ -372,12 +393,13 @@ A failed reference reading fails its checks. reports/proof_CORNER.md gives every
 | dominant off nfet_01v8 with L doubled (X0 of clkinvkapwr_2) | build step that edits build/netlists | proof at tt, KAPWR view of clkinvkapwr_2 with A low (0.410 pW written against 0.109 pW) |
 | least and greatest state swapped | patch to the writer | `make libcheck` |
 | SLEEP of inputiso1p_1 driven low in A=0 SLEEP=1, the output checked against the driven levels | patch to the states deck builder | proof at ss, VPWR view of inputiso1p_1 against the reference (0.4104 pW written against 0.001361 pW) |
+| a decap's share with no DC path written with its roundoff | patch to the states stage | `make libcheck`: KAPWR of decapkapwr_3 at tt written as -1.693e-173 nW |
 
 A fault copy rebuilds and proves only what its item needs. `make states CELLS=... CORNERS=...` measures the named cells at the named corners and writes their rows over the rows of the last run, keeping every other cell's, and `make proof CORNERS=...` proves the named corners alone. length_doubled reruns the states of clkinvkapwr_2 at tt and sleep_mislabelled those of inputiso1p_1 at ss, and every proof fault proves the corner of its item. In the 2-core CI run of 7240660 signoff's six fault copies and its clean copy took 60 s in all, against 269 s when each copy reran the whole states stage and proved six corners (reports/ci_time.md).
 
 ## Library consistency
 
-`make libcheck` reads every characterisation file and written library back with a Liberty parser and holds each cell to its own groups: leakage_state_least and leakage_state_greatest must name the states with the smallest and largest sum of groups, and cell_leakage_power must be their mean within 1e-6. The writer takes both from the groups it writes, so the library agrees with itself as OpenSTA adds it up.
+`make libcheck` reads every characterisation file and written library back with a Liberty parser, refuses a negative leakage_power value, which OpenSTA reads without a warning, and holds each cell to its own groups: leakage_state_least and leakage_state_greatest must name the states with the smallest and largest sum of groups, and cell_leakage_power must be their mean within 1e-6. The writer takes both from the groups it writes, so the library agrees with itself as OpenSTA adds it up.
 
 ## Mapping with Yosys
 

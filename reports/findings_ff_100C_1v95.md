@@ -1,13 +1,13 @@
 # Leakage findings at ff_100C_1v95
 
-Run: `python -m utdrip.compare --corner ff_100C_1v95, 2026-12-20 21:45 UTC`
+Run: `python -m utdrip.compare --corner ff_100C_1v95, 2026-12-20 22:12 UTC`
 
 We grade the state leakage measured in ngspice (build/states/ff_100C_1v95.csv) against the shipped Liberty $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_100C_1v95.lib. The error is e = (utdrip − shipped) / shipped, and the digit is the wafer-map code of CMOS Testing for the Student Run Factory (Test 04, NMOS VT wafer map), with 5 within 10%, 4 and 6 within 30%, 3 and 7 within 50%, 2 and 8 within 70% and 1 and 9 beyond. Powers are in pW. A state is graded when it passed the screen and exactly one shipped `when` holds for it. A share marked unresolved in the last column moved by 5% or more between gmin and ten times gmin, so it is a gmin upper bound. Beside it stands the zero-gmin figure I0 = I(g) − (I(10g) − I(g)) / 9, given only where every free node moved by less than 1 mV between the two runs.
 
 | cell | state | utdrip | VPWR | KAPWR | LOWLVPWR | VPWRIN | shipped | error (%) | digit | leaking device (W/L um); its monitor figures at VDD | note |
 | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | :---: | --- | --- |
-| lpflow_clkinvkapwr_2 | A=0 | 101.4 | 0 | 101.4 |  |  | 1771 | -94.3 | 1 | X0 sky130_fd_pr__nfet_01v8 0.42/0.15; Ioff 6.1e-11 A/um, SS 113.3 mV/dec, DIBL 65.7 mV/V |  |
-| lpflow_clkinvkapwr_2 | A=1 | 1431 | 0 | 1431 |  |  | 16890 | -91.5 | 1 | X2 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
+| lpflow_clkinvkapwr_2 | A=0 | 101.4 | 0 | 101.4 |  |  | 1771 | -94.3 | 1 | X0 sky130_fd_pr__nfet_01v8 0.42/0.15; Ioff 6.1e-11 A/um, SS 113.3 mV/dec, DIBL 65.7 mV/V | no DC path in the models: VPWR written as 0 |
+| lpflow_clkinvkapwr_2 | A=1 | 1431 | 0 | 1431 |  |  | 16890 | -91.5 | 1 | X2 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V | no DC path in the models: VPWR written as 0 |
 | lpflow_isobufsrc_4 | A=0 SLEEP=0 | 1982 | 1982 |  |  |  | 12760 | -84.5 | 1 | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
 | lpflow_isobufsrc_4 | A=0 SLEEP=1 | 184.2 | 184.2 |  |  |  | 1269 | -85.5 | 1 | X12 sky130_fd_pr__nfet_01v8 0.65/0.15; Ioff 5.93e-11 A/um, SS 116.5 mV/dec, DIBL 68.1 mV/V |  |
 | lpflow_isobufsrc_4 | A=1 SLEEP=0 | 1087 | 1087 |  |  |  | 25210 | -95.7 | 1 | X14 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
@@ -68,26 +68,33 @@ We grade the state leakage measured in ngspice (build/states/ff_100C_1v95.csv) a
 | lpflow_inputiso1n_1 | A=0 SLEEP_B=1 | 673.3 | 673.3 |  |  |  | 23770 | -97.2 | 1 | X5 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
 | lpflow_inputiso1n_1 | A=1 SLEEP_B=0 | 157.0 | 157.0 |  |  |  | 2376 | -93.4 | 1 | X3 sky130_fd_pr__nfet_01v8 0.65/0.15; Ioff 5.93e-11 A/um, SS 116.5 mV/dec, DIBL 68.1 mV/V |  |
 | lpflow_inputiso1n_1 | A=1 SLEEP_B=1 | 241.8 | 241.8 |  |  |  | 15040 | -98.4 | 1 | X6 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 9.98e-11 A/um, SS 98.0 mV/dec, DIBL 40.4 mV/V |  |
-| lpflow_clkinvkapwr_1 | A=0 | 51.84 | 0 | 51.84 |  |  | 697.4 | -92.6 | 1 | X1 sky130_fd_pr__nfet_01v8 0.42/0.15; Ioff 6.1e-11 A/um, SS 113.3 mV/dec, DIBL 65.7 mV/V |  |
-| lpflow_clkinvkapwr_1 | A=1 | 714.9 | 0 | 714.9 |  |  | 16970 | -95.8 | 1 | X2 sky130_fd_pr__pfet_01v8_hvt 0.84/0.15; Ioff 2.13e-10 A/um, SS 98.7 mV/dec, DIBL 78.7 mV/V |  |
-| lpflow_clkinvkapwr_4 | A=0 | 202.8 | 0 | 202.8 |  |  | 4779 | -95.8 | 1 | X1 sky130_fd_pr__nfet_01v8 0.42/0.15; Ioff 6.1e-11 A/um, SS 113.3 mV/dec, DIBL 65.7 mV/V |  |
-| lpflow_clkinvkapwr_4 | A=1 | 2857 | 0 | 2857 |  |  | 19340 | -85.2 | 1 | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
-| lpflow_clkinvkapwr_8 | A=0 | 405.6 | 0 | 405.6 |  |  | 10560 | -96.2 | 1 | X0 sky130_fd_pr__nfet_01v8 0.42/0.15; Ioff 6.1e-11 A/um, SS 113.3 mV/dec, DIBL 65.7 mV/V |  |
-| lpflow_clkinvkapwr_8 | A=1 | 5713 | 0 | 5713 |  |  | 30800 | -81.5 | 1 | X11 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
-| lpflow_clkinvkapwr_16 | A=0 | 812.0 | 0 | 812.0 |  |  | 23610 | -96.6 | 1 | X34 sky130_fd_pr__nfet_01v8 0.42/0.15; Ioff 6.1e-11 A/um, SS 113.3 mV/dec, DIBL 65.7 mV/V |  |
-| lpflow_clkinvkapwr_16 | A=1 | 11430 | 0 | 11430 |  |  | 47130 | -75.8 | 1 | X24 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
-| lpflow_clkbufkapwr_1 | A=0 | 363.5 | 0 | 363.5 |  |  | 8540 | -95.7 | 1 | X0 sky130_fd_pr__pfet_01v8_hvt 0.79/0.15; Ioff 2.05e-10 A/um, SS 98.6 mV/dec, DIBL 74.7 mV/V |  |
-| lpflow_clkbufkapwr_1 | A=1 | 363.5 | 0 | 363.5 |  |  | 8540 | -95.7 | 1 | X2 sky130_fd_pr__pfet_01v8_hvt 0.79/0.15; Ioff 2.05e-10 A/um, SS 98.6 mV/dec, DIBL 74.7 mV/V |  |
-| lpflow_clkbufkapwr_2 | A=0 | 1004 | 0 | 1004 |  |  | 11390 | -91.2 | 1 | X1 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
-| lpflow_clkbufkapwr_2 | A=1 | 580.2 | 0 | 580.2 |  |  | 8507 | -93.2 | 1 | X0 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
-| lpflow_clkbufkapwr_4 | A=0 | 1956 | 0 | 1956 |  |  | 14480 | -86.5 | 1 | X6 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
-| lpflow_clkbufkapwr_4 | A=1 | 681.6 | 0 | 681.6 |  |  | 10580 | -93.6 | 1 | X0 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
-| lpflow_clkbufkapwr_8 | A=0 | 3911 | 0 | 3911 |  |  | 22230 | -82.4 | 1 | X17 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
-| lpflow_clkbufkapwr_8 | A=1 | 1358 | 0 | 1358 |  |  | 19030 | -92.9 | 1 | X3 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
-| lpflow_clkbufkapwr_16 | A=0 | 7821 | 0 | 7821 |  |  | 36220 | -78.4 | 1 | X5 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
-| lpflow_clkbufkapwr_16 | A=1 | 2716 | 0 | 2716 |  |  | 35830 | -92.4 | 1 | X6 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V |  |
+| lpflow_clkinvkapwr_1 | A=0 | 51.84 | 0 | 51.84 |  |  | 697.4 | -92.6 | 1 | X1 sky130_fd_pr__nfet_01v8 0.42/0.15; Ioff 6.1e-11 A/um, SS 113.3 mV/dec, DIBL 65.7 mV/V | no DC path in the models: VPWR written as 0 |
+| lpflow_clkinvkapwr_1 | A=1 | 714.9 | 0 | 714.9 |  |  | 16970 | -95.8 | 1 | X2 sky130_fd_pr__pfet_01v8_hvt 0.84/0.15; Ioff 2.13e-10 A/um, SS 98.7 mV/dec, DIBL 78.7 mV/V | no DC path in the models: VPWR written as 0 |
+| lpflow_clkinvkapwr_4 | A=0 | 202.8 | 0 | 202.8 |  |  | 4779 | -95.8 | 1 | X1 sky130_fd_pr__nfet_01v8 0.42/0.15; Ioff 6.1e-11 A/um, SS 113.3 mV/dec, DIBL 65.7 mV/V | no DC path in the models: VPWR written as 0 |
+| lpflow_clkinvkapwr_4 | A=1 | 2857 | 0 | 2857 |  |  | 19340 | -85.2 | 1 | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V | no DC path in the models: VPWR written as 0 |
+| lpflow_clkinvkapwr_8 | A=0 | 405.6 | 0 | 405.6 |  |  | 10560 | -96.2 | 1 | X0 sky130_fd_pr__nfet_01v8 0.42/0.15; Ioff 6.1e-11 A/um, SS 113.3 mV/dec, DIBL 65.7 mV/V | no DC path in the models: VPWR written as 0 |
+| lpflow_clkinvkapwr_8 | A=1 | 5713 | 0 | 5713 |  |  | 30800 | -81.5 | 1 | X11 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V | no DC path in the models: VPWR written as 0 |
+| lpflow_clkinvkapwr_16 | A=0 | 812.0 | 0 | 812.0 |  |  | 23610 | -96.6 | 1 | X34 sky130_fd_pr__nfet_01v8 0.42/0.15; Ioff 6.1e-11 A/um, SS 113.3 mV/dec, DIBL 65.7 mV/V | no DC path in the models: VPWR written as 0 |
+| lpflow_clkinvkapwr_16 | A=1 | 11430 | 0 | 11430 |  |  | 47130 | -75.8 | 1 | X24 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V | no DC path in the models: VPWR written as 0 |
+| lpflow_clkbufkapwr_1 | A=0 | 363.5 | 0 | 363.5 |  |  | 8540 | -95.7 | 1 | X0 sky130_fd_pr__pfet_01v8_hvt 0.79/0.15; Ioff 2.05e-10 A/um, SS 98.6 mV/dec, DIBL 74.7 mV/V | no DC path in the models: VPWR written as 0 |
+| lpflow_clkbufkapwr_1 | A=1 | 363.5 | 0 | 363.5 |  |  | 8540 | -95.7 | 1 | X2 sky130_fd_pr__pfet_01v8_hvt 0.79/0.15; Ioff 2.05e-10 A/um, SS 98.6 mV/dec, DIBL 74.7 mV/V | no DC path in the models: VPWR written as 0 |
+| lpflow_clkbufkapwr_2 | A=0 | 1004 | 0 | 1004 |  |  | 11390 | -91.2 | 1 | X1 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V | no DC path in the models: VPWR written as 0 |
+| lpflow_clkbufkapwr_2 | A=1 | 580.2 | 0 | 580.2 |  |  | 8507 | -93.2 | 1 | X0 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V | no DC path in the models: VPWR written as 0 |
+| lpflow_clkbufkapwr_4 | A=0 | 1956 | 0 | 1956 |  |  | 14480 | -86.5 | 1 | X6 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V | no DC path in the models: VPWR written as 0 |
+| lpflow_clkbufkapwr_4 | A=1 | 681.6 | 0 | 681.6 |  |  | 10580 | -93.6 | 1 | X0 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V | no DC path in the models: VPWR written as 0 |
+| lpflow_clkbufkapwr_8 | A=0 | 3911 | 0 | 3911 |  |  | 22230 | -82.4 | 1 | X17 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V | no DC path in the models: VPWR written as 0 |
+| lpflow_clkbufkapwr_8 | A=1 | 1358 | 0 | 1358 |  |  | 19030 | -92.9 | 1 | X3 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V | no DC path in the models: VPWR written as 0 |
+| lpflow_clkbufkapwr_16 | A=0 | 7821 | 0 | 7821 |  |  | 36220 | -78.4 | 1 | X5 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V | no DC path in the models: VPWR written as 0 |
+| lpflow_clkbufkapwr_16 | A=1 | 2716 | 0 | 2716 |  |  | 35830 | -92.4 | 1 | X6 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 2.39e-10 A/um, SS 98.8 mV/dec, DIBL 90.1 mV/V | no DC path in the models: VPWR written as 0 |
+| lpflow_decapkapwr_3 | always | 0 | 0 | 0 |  |  | 4.379 | -100.0 | 1 | X1 sky130_fd_pr__nfet_01v8 0.55/0.59; Ioff 1.01e-11 A/um, SS 107.3 mV/dec, DIBL 10.0 mV/V | shipped as cell_leakage_power only, no DC path in the models: VPWR KAPWR written as 0, no device off; the device named has the largest Vds |
+| lpflow_decapkapwr_4 | always | 0 | 0 | 0 |  |  | 4.477 | -100.0 | 1 | X1 sky130_fd_pr__nfet_01v8 0.55/1.05; Ioff 9.63e-12 A/um, SS 107.1 mV/dec, DIBL 12.0 mV/V | shipped as cell_leakage_power only, no DC path in the models: VPWR KAPWR written as 0, no device off; the device named has the largest Vds |
+| lpflow_decapkapwr_6 | always | 0 | 0 | 0 |  |  | 4.672 | -100.0 | 1 | X1 sky130_fd_pr__nfet_01v8 0.55/1.97; Ioff 1.1e-11 A/um, SS 112.0 mV/dec, DIBL 12.2 mV/V | shipped as cell_leakage_power only, no DC path in the models: VPWR KAPWR written as 0, no device off; the device named has the largest Vds |
+| lpflow_decapkapwr_8 | always | 0 | 0 | 0 |  |  | 4.868 | -100.0 | 1 | X1 sky130_fd_pr__nfet_01v8 0.55/2.89; Ioff 7.04e-12 A/um, SS 109.4 mV/dec, DIBL 11.2 mV/V | shipped as cell_leakage_power only, no DC path in the models: VPWR KAPWR written as 0, no device off; the device named has the largest Vds |
+| lpflow_decapkapwr_12 | always | 0 | 0 | 0 |  |  | 5.259 | -100.0 | 1 | X1 sky130_fd_pr__nfet_01v8 0.55/4.73; Ioff 3.96e-12 A/um, SS 107.4 mV/dec, DIBL 8.8 mV/V | shipped as cell_leakage_power only, no DC path in the models: VPWR KAPWR written as 0, no device off; the device named has the largest Vds |
+| lpflow_bleeder_1 | SHORT=0 | 6.902 | 6.902 |  |  |  | 15.65 | -55.9 | 2 | X1 sky130_fd_pr__special_nfet_01v8 0.36/0.15; Ioff 3.57e-10 A/um, SS 110.2 mV/dec, DIBL 68.8 mV/V |  |
+| lpflow_bleeder_1 | SHORT=1 | 157100000 | 157100000 |  |  |  | 178700000 | -12.1 | 4 | X1 sky130_fd_pr__special_nfet_01v8 0.36/0.15; Ioff 3.57e-10 A/um, SS 110.2 mV/dec, DIBL 68.8 mV/V | no device off: a designed current through N:VGND>VPWR>a_147_105>a_219_105>a_291_105>a_363_105, not leakage; the device named has the largest Vds |
 
-Median of abs(e) over the 80 graded states of every library together: 93.9%. The release is decided per library, on the medians below.
+Median of abs(e) over the 87 graded states of every library together: 94.3%. The release is decided per library, on the medians below.
 
 ## Kit median per library
 
@@ -96,7 +103,7 @@ Each written library is graded and released on its own kit median, the median of
 | library | cells built | graded states | kit median | released here |
 | --- | ---: | ---: | --- | --- |
 | named | 6 of 6 | 22 | 94.4% | no, kit median 94.4% over the 50% limit |
-| section | 22 of 28 | 58 | 93.6% | no, kit median 93.6% over the 50% limit |
+| section | 28 of 28 | 65 | 93.7% | no, kit median 93.6% over the 50% limit |
 
 | library | cell | graded states | cell median |
 | --- | --- | ---: | ---: |
@@ -128,6 +135,12 @@ Each written library is graded and released on its own kit median, the median of
 | section | lpflow_clkbufkapwr_4 | 2 | 90.0% |
 | section | lpflow_clkbufkapwr_8 | 2 | 87.6% |
 | section | lpflow_clkbufkapwr_16 | 2 | 85.4% |
+| section | lpflow_decapkapwr_3 | 1 | 100.0% |
+| section | lpflow_decapkapwr_4 | 1 | 100.0% |
+| section | lpflow_decapkapwr_6 | 1 | 100.0% |
+| section | lpflow_decapkapwr_8 | 1 | 100.0% |
+| section | lpflow_decapkapwr_12 | 1 | 100.0% |
+| section | lpflow_bleeder_1 | 2 | 34.0% |
 
 ## Digit map
 
@@ -163,6 +176,12 @@ One row per cell, states in table order; 0 marks a state that was not graded.
 | lpflow_clkbufkapwr_4 | 1 1 |
 | lpflow_clkbufkapwr_8 | 1 1 |
 | lpflow_clkbufkapwr_16 | 1 1 |
+| lpflow_decapkapwr_3 | 1 |
+| lpflow_decapkapwr_4 | 1 |
+| lpflow_decapkapwr_6 | 1 |
+| lpflow_decapkapwr_8 | 1 |
+| lpflow_decapkapwr_12 | 1 |
+| lpflow_bleeder_1 | 2 4 |
 
 ## Coverage of the shipped when
 
@@ -196,6 +215,12 @@ One row per cell, states in table order; 0 marks a state that was not graded.
 | lpflow_clkbufkapwr_4 | none | none |
 | lpflow_clkbufkapwr_8 | none | none |
 | lpflow_clkbufkapwr_16 | none | none |
+| lpflow_decapkapwr_3 | none | none |
+| lpflow_decapkapwr_4 | none | none |
+| lpflow_decapkapwr_6 | none | none |
+| lpflow_decapkapwr_8 | none | none |
+| lpflow_decapkapwr_12 | none | none |
+| lpflow_bleeder_1 | none | none |
 
 ## Cell leakage
 
@@ -231,6 +256,12 @@ The measured mean is left blank for a cell with a state that did not pass. The s
 | lpflow_clkbufkapwr_4 | 2, 2 positive | 12530 | 12530 | 1319 |
 | lpflow_clkbufkapwr_8 | 2, 2 positive | 20630 | 20630 | 2634 |
 | lpflow_clkbufkapwr_16 | 2, 2 positive | 36030 | 36030 | 5268 |
+| lpflow_decapkapwr_3 | none | 4.379 |  | 0 |
+| lpflow_decapkapwr_4 | none | 4.477 |  | 0 |
+| lpflow_decapkapwr_6 | none | 4.672 |  | 0 |
+| lpflow_decapkapwr_8 | none | 4.868 |  | 0 |
+| lpflow_decapkapwr_12 | none | 5.259 |  | 0 |
+| lpflow_bleeder_1 | 2, 2 positive | 89360000 | 89360000 | 78540000 |
 
 ## Supply booking
 
@@ -267,7 +298,7 @@ A state is listed when a supply other than the primary one draws a share that no
 
 The same states measured on the kit's plain SPICE, which gives no drain and source areas, graded against the same shipped values. The written library never uses it.
 
-CI runs the studies on the sample of utdrip.toml (9 of 28 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_isobufsrc_1, lpflow_clkbufkapwr_1. `make all` runs them on every cell. Not in the study sample, so not run here: lpflow_lsbuf_lh_hl_isowell_tap_2, lpflow_lsbuf_lh_hl_isowell_tap_4, lpflow_lsbuf_lh_isowell_tap_2, lpflow_lsbuf_lh_isowell_tap_4, lpflow_lsbuf_lh_isowell_4, lpflow_isobufsrc_2, lpflow_isobufsrc_8, lpflow_isobufsrc_16, lpflow_inputiso0n_1, lpflow_inputiso0p_1, lpflow_inputiso1n_1, lpflow_clkinvkapwr_1, lpflow_clkinvkapwr_4, lpflow_clkinvkapwr_8, lpflow_clkinvkapwr_16, lpflow_clkbufkapwr_2, lpflow_clkbufkapwr_4, lpflow_clkbufkapwr_8, lpflow_clkbufkapwr_16.
+CI runs the studies on the sample of utdrip.toml (10 of 34 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_isobufsrc_1, lpflow_clkbufkapwr_1, lpflow_bleeder_1. `make all` runs them on every cell. Not in the study sample, so not run here: lpflow_lsbuf_lh_hl_isowell_tap_2, lpflow_lsbuf_lh_hl_isowell_tap_4, lpflow_lsbuf_lh_isowell_tap_2, lpflow_lsbuf_lh_isowell_tap_4, lpflow_lsbuf_lh_isowell_4, lpflow_isobufsrc_2, lpflow_isobufsrc_8, lpflow_isobufsrc_16, lpflow_inputiso0n_1, lpflow_inputiso0p_1, lpflow_inputiso1n_1, lpflow_clkinvkapwr_1, lpflow_clkinvkapwr_4, lpflow_clkinvkapwr_8, lpflow_clkinvkapwr_16, lpflow_clkbufkapwr_2, lpflow_clkbufkapwr_4, lpflow_clkbufkapwr_8, lpflow_clkbufkapwr_16, lpflow_decapkapwr_3, lpflow_decapkapwr_4, lpflow_decapkapwr_6, lpflow_decapkapwr_8, lpflow_decapkapwr_12.
 
 | cell | state | extracted | plain | plain / extracted | plain error (%) | digit | note |
 | --- | --- | ---: | ---: | ---: | ---: | :---: | --- |
@@ -301,8 +332,10 @@ CI runs the studies on the sample of utdrip.toml (9 of 28 cells): lpflow_clkinvk
 | lpflow_isobufsrc_1 | A=1 SLEEP=1 | 371.6 | 365.4 | 0.984 | -96.3 | 1 |  |
 | lpflow_clkbufkapwr_1 | A=0 | 363.5 | 358.6 | 0.986 | -95.8 | 1 |  |
 | lpflow_clkbufkapwr_1 | A=1 | 363.5 | 358.6 | 0.986 | -95.8 | 1 |  |
+| lpflow_bleeder_1 | SHORT=0 | 6.902 | 3.888 | 0.563 | -75.2 | 1 |  |
+| lpflow_bleeder_1 | SHORT=1 | 157100000 | 157100000 | 1 | -12.1 | 4 |  |
 
-Kit median of the plain netlist: 94.9% (extracted: 93.9%).
+Kit median of the plain netlist: 94.6% (extracted: 94.3%).
 
 ## Why the shipped values differ
 
@@ -310,7 +343,7 @@ Three explanations are tested from our own runs. None changes what is graded or 
 
 ### Temperature
 
-The temperature at which each state's figure, swept at ff and 1.95 V (reports/temperature.md), meets the shipped value. Between two steps the sweep is read as an Arrhenius line, straight in ln P against 1/T. A graded state of a cell that the study did not sweep is listed as not swept, and such a cell must lie outside the study sample. CI runs the studies on the sample of utdrip.toml (9 of 28 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_isobufsrc_1, lpflow_clkbufkapwr_1. `make all` runs them on every cell.
+The temperature at which each state's figure, swept at ff and 1.95 V (reports/temperature.md), meets the shipped value. Between two steps the sweep is read as an Arrhenius line, straight in ln P against 1/T. A graded state of a cell that the study did not sweep is listed as not swept, and such a cell must lie outside the study sample. CI runs the studies on the sample of utdrip.toml (10 of 34 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_isobufsrc_1, lpflow_clkbufkapwr_1, lpflow_bleeder_1. `make all` runs them on every cell.
 
 | cell | state | shipped | utdrip at the corner | meets at (C) | note |
 | --- | --- | ---: | ---: | ---: | --- |
@@ -364,6 +397,11 @@ The temperature at which each state's figure, swept at ff and 1.95 V (reports/te
 | lpflow_clkbufkapwr_8 | A=1 | 1.903e+04 | 1358 | | not swept, not in the study sample |
 | lpflow_clkbufkapwr_16 | A=0 | 3.622e+04 | 7821 | | not swept, not in the study sample |
 | lpflow_clkbufkapwr_16 | A=1 | 3.583e+04 | 2716 | | not swept, not in the study sample |
+| lpflow_decapkapwr_3 | always | 4.379 | 0 | | not swept, not in the study sample |
+| lpflow_decapkapwr_4 | always | 4.477 | 0 | | not swept, not in the study sample |
+| lpflow_decapkapwr_6 | always | 4.672 | 0 | | not swept, not in the study sample |
+| lpflow_decapkapwr_8 | always | 4.868 | 0 | | not swept, not in the study sample |
+| lpflow_decapkapwr_12 | always | 5.259 | 0 | | not swept, not in the study sample |
 | lpflow_clkinvkapwr_2 | A=0 | 1771 | 101.4 | 174.1 |  |
 | lpflow_clkinvkapwr_2 | A=1 | 1.689e+04 | 1431 | 141.2 |  |
 | lpflow_isobufsrc_4 | A=0 SLEEP=0 | 1.276e+04 | 1982 | 130.5 |  |
@@ -394,10 +432,12 @@ The temperature at which each state's figure, swept at ff and 1.95 V (reports/te
 | lpflow_isobufsrc_1 | A=1 SLEEP=1 | 9930 | 371.6 | 157.1 |  |
 | lpflow_clkbufkapwr_1 | A=0 | 8540 | 363.5 | 156.8 |  |
 | lpflow_clkbufkapwr_1 | A=1 | 8540 | 363.5 | 156.8 |  |
+| lpflow_bleeder_1 | SHORT=0 | 15.65 | 6.902 | 113.3 |  |
+| lpflow_bleeder_1 | SHORT=1 | 1.787e+08 | 1.571e+08 | 37.2 |  |
 
-50 graded states of cells outside the study sample were not swept and are left out of the figures below.
-28 of 30 states meet their shipped value, at a median of 155.8 C against the corner's 100 C, spread from 124.9 to 174.1 C (quartiles 143.5 and 158.5 C).
-Every state taken at 155.8 C would give a kit median of 37.5% over 30 states, against 93.9% as measured.
+55 graded states of cells outside the study sample were not swept and are left out of the figures below.
+30 of 32 states meet their shipped value, at a median of 154.2 C against the corner's 100 C, spread from 37.2 to 174.1 C (quartiles 140.1 and 158.5 C).
+Every state taken at 154.2 C would give a kit median of 37.4% over 32 states, against 94.3% as measured.
 
 ### State labels
 
@@ -433,6 +473,12 @@ Each cell's shipped groups relabelled by inverting one input, or by another orde
 | lpflow_clkbufkapwr_4 | 0.161 | A inverted | 0.297 | -0.137 | 0.458 | no |  |
 | lpflow_clkbufkapwr_8 | 0.196 | A inverted | 0.263 | -0.067 | 0.459 | no |  |
 | lpflow_clkbufkapwr_16 | 0.227 | A inverted | 0.232 | -0.005 | 0.459 | no |  |
+| lpflow_decapkapwr_3 | | | | | | fewer than two graded states | |
+| lpflow_decapkapwr_4 | | | | | | fewer than two graded states | |
+| lpflow_decapkapwr_6 | | | | | | fewer than two graded states | |
+| lpflow_decapkapwr_8 | | | | | | fewer than two graded states | |
+| lpflow_decapkapwr_12 | | | | | | fewer than two graded states | |
+| lpflow_bleeder_1 | 0.150 | SHORT inverted | 7.207 | -7.058 | 0.000 | no |  |
 
 No relabelling beats the labels as shipped by more than the search gains on correctly labelled data.
 
@@ -465,6 +511,27 @@ Nets of the kit's plain SPICE that the extracted layout does not have, cell by c
 
 lsbuf_lh_isowell_4 is a double-height cell whose two VGND rails are joined only by the block's grid. The kit's SPICE names the lower rail a_424_82#, a net that reaches no port, so the output stage's n-channel sources float and, simulated as shipped, X does not reach its levels. We extract the layout with the rails joined (`joined = ["VGND"]`) against a schematic in which that net is VGND, generated by schematics/join_vgnd.py.
 
+## Cells with no logic
+
+A cell with no input has one state. Its devices are MOS capacitors with every terminal on a rail, so each junction sits at zero bias and, with gate tunnelling off in these models (igcmod = igbmod = 0), nothing gives them a DC path: a share that stays under the resolve floor at both gmin values is written as 0. Our models can't produce the gate leakage of a real MOS capacitor, so a figure shipped for it is graded at -100%. The last column is what the shipped figure adds to a block's standby power for every 1000 sites of that decap. Powers in pW.
+
+| cell | sites | devices (W/L um) | gate area (um²) | utdrip | no DC path on | shipped cell_leakage_power | error (%) | shipped per 1000 sites (nW) |
+| --- | ---: | --- | ---: | ---: | --- | ---: | ---: | ---: |
+| lpflow_decapkapwr_3 | 3 | X0 pfet_01v8_hvt 0.87/0.59; X1 nfet_01v8 0.55/0.59 | 0.838 | 0 | VPWR KAPWR | 4.379 | -100.0 | 1.46 |
+| lpflow_decapkapwr_4 | 4 | X0 pfet_01v8_hvt 0.87/1.05; X1 nfet_01v8 0.55/1.05 | 1.49 | 0 | VPWR KAPWR | 4.477 | -100.0 | 1.12 |
+| lpflow_decapkapwr_6 | 6 | X0 pfet_01v8_hvt 0.87/1.97; X1 nfet_01v8 0.55/1.97 | 2.8 | 0 | VPWR KAPWR | 4.672 | -100.0 | 0.779 |
+| lpflow_decapkapwr_8 | 8 | X0 pfet_01v8_hvt 0.87/2.89; X1 nfet_01v8 0.55/2.89 | 4.1 | 0 | VPWR KAPWR | 4.868 | -100.0 | 0.608 |
+| lpflow_decapkapwr_12 | 12 | X0 pfet_01v8_hvt 0.87/4.73; X1 nfet_01v8 0.55/4.73 | 6.72 | 0 | VPWR KAPWR | 5.259 | -100.0 | 0.438 |
+
+A state in which no device is off carries a designed current, not leakage: the findings name its conducting stack and, as its device, the one with the largest Vds. Powers in pW.
+
+| cell | state | utdrip | shipped | error (%) | kind | conducting stack |
+| --- | --- | ---: | ---: | ---: | --- | --- |
+| lpflow_bleeder_1 | SHORT=0 | 6.902 | 15.65 | -55.9 | leakage |  |
+| lpflow_bleeder_1 | SHORT=1 | 157100000 | 178700000 | -12.1 | designed current | N:VGND>VPWR>a_147_105>a_219_105>a_291_105>a_363_105 |
+
+- lpflow_bleeder_1: the kit's cell_leakage_power, 89360000 pW, is the mean of the states.
+
 ## KAPWR and VPWR
 
 The devices whose channel ends on each supply pin, from the extracted netlist, the p-channel devices whose well current is booked to it, and the share each pin drew over the cell's measured states. Powers in pW.
@@ -493,8 +560,18 @@ The devices whose channel ends on each supply pin, from the extracted netlist, t
 | lpflow_clkbufkapwr_8 | VPWR | primary_power | none | 0 | 0 | 0 |
 | lpflow_clkbufkapwr_16 | KAPWR | backup_power | 20 × pfet_01v8_hvt 1/0.15 | 20 | 2716 | 7821 |
 | lpflow_clkbufkapwr_16 | VPWR | primary_power | none | 0 | 0 | 0 |
+| lpflow_decapkapwr_3 | KAPWR | backup_power | 1 × pfet_01v8_hvt 0.87/0.59 | 1 | 0 | 0 |
+| lpflow_decapkapwr_3 | VPWR | primary_power | none | 0 | 0 | 0 |
+| lpflow_decapkapwr_4 | KAPWR | backup_power | 1 × pfet_01v8_hvt 0.87/1.05 | 1 | 0 | 0 |
+| lpflow_decapkapwr_4 | VPWR | primary_power | none | 0 | 0 | 0 |
+| lpflow_decapkapwr_6 | KAPWR | backup_power | 1 × pfet_01v8_hvt 0.87/1.97 | 1 | 0 | 0 |
+| lpflow_decapkapwr_6 | VPWR | primary_power | none | 0 | 0 | 0 |
+| lpflow_decapkapwr_8 | KAPWR | backup_power | 1 × pfet_01v8_hvt 0.87/2.89 | 1 | 0 | 0 |
+| lpflow_decapkapwr_8 | VPWR | primary_power | none | 0 | 0 | 0 |
+| lpflow_decapkapwr_12 | KAPWR | backup_power | 1 × pfet_01v8_hvt 0.87/4.73 | 1 | 0 | 0 |
+| lpflow_decapkapwr_12 | VPWR | primary_power | none | 0 | 0 | 0 |
 
-VPWR reaches no device of lpflow_clkinvkapwr_2, lpflow_clkinvkapwr_1, lpflow_clkinvkapwr_4, lpflow_clkinvkapwr_8, lpflow_clkinvkapwr_16, lpflow_clkbufkapwr_1, lpflow_clkbufkapwr_2, lpflow_clkbufkapwr_4, lpflow_clkbufkapwr_8, lpflow_clkbufkapwr_16: it carries wiring capacitance only, and its share is 0 in every state.
+VPWR reaches no device of lpflow_clkinvkapwr_2, lpflow_clkinvkapwr_1, lpflow_clkinvkapwr_4, lpflow_clkinvkapwr_8, lpflow_clkinvkapwr_16, lpflow_clkbufkapwr_1, lpflow_clkbufkapwr_2, lpflow_clkbufkapwr_4, lpflow_clkbufkapwr_8, lpflow_clkbufkapwr_16, lpflow_decapkapwr_3, lpflow_decapkapwr_4, lpflow_decapkapwr_6, lpflow_decapkapwr_8, lpflow_decapkapwr_12: it carries wiring capacitance only, and its share is 0 in every state.
 
 ## Drive strength
 
@@ -554,6 +631,11 @@ Each state's leakage at every drive strength of a family, ours and shipped, with
 | lpflow_clkbufkapwr | A=1 | 4 | 681.6 | 1.88 | 10580 | 1.24 |
 | lpflow_clkbufkapwr | A=1 | 8 | 1358 | 3.74 | 19030 | 2.23 |
 | lpflow_clkbufkapwr | A=1 | 16 | 2716 | 7.47 | 35830 | 4.2 |
+| lpflow_decapkapwr | always | 3 | 0 |  | 4.379 | 1 |
+| lpflow_decapkapwr | always | 4 | 0 |  | 4.477 | 1.02 |
+| lpflow_decapkapwr | always | 6 | 0 |  | 4.672 | 1.07 |
+| lpflow_decapkapwr | always | 8 | 0 |  | 4.868 | 1.11 |
+| lpflow_decapkapwr | always | 12 | 0 |  | 5.259 | 1.2 |
 
 Not monotonic in drive strength:
 

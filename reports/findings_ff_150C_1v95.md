@@ -1,6 +1,6 @@
 # Leakage findings at ff_150C_1v95, model extrapolation
 
-Run: `python -m utdrip.compare --corner ff_150C_1v95, 2026-12-20 21:41 UTC`
+Run: `python -m utdrip.compare --corner ff_150C_1v95, 2026-12-20 22:13 UTC`
 
 The models are used here past 125 C, the highest temperature they are trusted at, so every figure of this corner is a model extrapolation.
 
@@ -10,8 +10,8 @@ The states are measured in ngspice (build/states/ff_150C_1v95.csv). Powers are i
 
 | cell | state | utdrip | VPWR | KAPWR | LOWLVPWR | VPWRIN | leaking device (W/L um); its monitor figures at VDD | note |
 | --- | --- | ---: | ---: | ---: | ---: | ---: | --- | --- |
-| lpflow_clkinvkapwr_2 | A=0 | 754.6 | 0 | 754.6 |  |  | X0 sky130_fd_pr__nfet_01v8 0.42/0.15; Ioff 4.28e-10 A/um, SS 128.6 mV/dec, DIBL 72.7 mV/V |  |
-| lpflow_clkinvkapwr_2 | A=1 | 26730 | 0 | 26730 |  |  | X2 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.53e-09 A/um, SS 112.5 mV/dec, DIBL 93.4 mV/V |  |
+| lpflow_clkinvkapwr_2 | A=0 | 754.6 | 0 | 754.6 |  |  | X0 sky130_fd_pr__nfet_01v8 0.42/0.15; Ioff 4.28e-10 A/um, SS 128.6 mV/dec, DIBL 72.7 mV/V | no DC path in the models: VPWR written as 0 |
+| lpflow_clkinvkapwr_2 | A=1 | 26730 | 0 | 26730 |  |  | X2 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.53e-09 A/um, SS 112.5 mV/dec, DIBL 93.4 mV/V | no DC path in the models: VPWR written as 0 |
 | lpflow_isobufsrc_4 | A=0 SLEEP=0 | 36040 | 36040 |  |  |  | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.53e-09 A/um, SS 112.5 mV/dec, DIBL 93.4 mV/V |  |
 | lpflow_isobufsrc_4 | A=0 SLEEP=1 | 2635 | 2635 |  |  |  | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.53e-09 A/um, SS 112.5 mV/dec, DIBL 93.4 mV/V |  |
 | lpflow_isobufsrc_4 | A=1 SLEEP=0 | 13060 | 13060 |  |  |  | X14 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.53e-09 A/um, SS 112.5 mV/dec, DIBL 93.4 mV/V |  |

@@ -1,6 +1,6 @@
 # Leakage findings at ss_150C_1v60, model extrapolation
 
-Run: `python -m utdrip.compare --corner ss_150C_1v60, 2026-12-20 21:41 UTC`
+Run: `python -m utdrip.compare --corner ss_150C_1v60, 2026-12-20 22:13 UTC`
 
 The models are used here past 125 C, the highest temperature they are trusted at, so every figure of this corner is a model extrapolation.
 
@@ -10,8 +10,8 @@ The states are measured in ngspice (build/states/ss_150C_1v60.csv). Powers are i
 
 | cell | state | utdrip | VPWR | KAPWR | LOWLVPWR | VPWRIN | leaking device (W/L um); its monitor figures at VDD | note |
 | --- | --- | ---: | ---: | ---: | ---: | ---: | --- | --- |
-| lpflow_clkinvkapwr_2 | A=0 | 48.34 | 0 | 48.34 |  |  | X0 sky130_fd_pr__nfet_01v8 0.42/0.15; Ioff 3.03e-12 A/um, SS 105.4 mV/dec, DIBL 55.4 mV/V |  |
-| lpflow_clkinvkapwr_2 | A=1 | 230.9 | 0 | 230.9 |  |  | X2 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 1.48e-11 A/um, SS 109.5 mV/dec, DIBL 42.5 mV/V |  |
+| lpflow_clkinvkapwr_2 | A=0 | 48.34 | 0 | 48.34 |  |  | X0 sky130_fd_pr__nfet_01v8 0.42/0.15; Ioff 3.03e-12 A/um, SS 105.4 mV/dec, DIBL 55.4 mV/V | no DC path in the models: VPWR written as 0 |
+| lpflow_clkinvkapwr_2 | A=1 | 230.9 | 0 | 230.9 |  |  | X2 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 1.48e-11 A/um, SS 109.5 mV/dec, DIBL 42.5 mV/V | no DC path in the models: VPWR written as 0 |
 | lpflow_isobufsrc_4 | A=0 SLEEP=0 | 299.2 | 299.2 |  |  |  | X12 sky130_fd_pr__nfet_01v8 0.65/0.15; Ioff 3.67e-11 A/um, SS 122.8 mV/dec, DIBL 63.2 mV/V |  |
 | lpflow_isobufsrc_4 | A=0 SLEEP=1 | 278.0 | 278.0 |  |  |  | X12 sky130_fd_pr__nfet_01v8 0.65/0.15; Ioff 3.67e-11 A/um, SS 122.8 mV/dec, DIBL 63.2 mV/V |  |
 | lpflow_isobufsrc_4 | A=1 SLEEP=0 | 662.8 | 662.8 |  |  |  | X14 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 1.48e-11 A/um, SS 109.5 mV/dec, DIBL 42.5 mV/V |  |

@@ -1,13 +1,13 @@
 # Leakage findings at ss_n40C_1v60
 
-Run: `python -m utdrip.compare --corner ss_n40C_1v60, 2026-12-20 21:44 UTC`
+Run: `python -m utdrip.compare --corner ss_n40C_1v60, 2026-12-20 22:12 UTC`
 
 We grade the state leakage measured in ngspice (build/states/ss_n40C_1v60.csv) against the shipped Liberty $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v60.lib. The error is e = (utdrip − shipped) / shipped, and the digit is the wafer-map code of CMOS Testing for the Student Run Factory (Test 04, NMOS VT wafer map), with 5 within 10%, 4 and 6 within 30%, 3 and 7 within 50%, 2 and 8 within 70% and 1 and 9 beyond. Powers are in pW. A state is graded when it passed the screen and exactly one shipped `when` holds for it. A share marked unresolved in the last column moved by 5% or more between gmin and ten times gmin, so it is a gmin upper bound. Beside it stands the zero-gmin figure I0 = I(g) − (I(10g) − I(g)) / 9, given only where every free node moved by less than 1 mV between the two runs.
 
 | cell | state | utdrip | VPWR | KAPWR | LOWLVPWR | VPWRIN | shipped | error (%) | digit | leaking device (W/L um); its monitor figures at VDD | note |
 | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | :---: | --- | --- |
-| lpflow_clkinvkapwr_2 | A=0 | 0.000005722 | 0 | 0.000005722 |  |  | 0.08864 | -100.0 | 1 | X0 sky130_fd_pr__nfet_01v8 0.42/0.15; Ioff 4.35e-19 A/um, SS 58.1 mV/dec, DIBL 37.2 mV/V | unresolved KAPWR, zero-gmin KAPWR 0.0000006025 |
-| lpflow_clkinvkapwr_2 | A=1 | 1.231 | 0 | 1.231 |  |  | 1.531 | -19.6 | 4 | X2 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
+| lpflow_clkinvkapwr_2 | A=0 | 0.000005722 | 0 | 0.000005722 |  |  | 0.08864 | -100.0 | 1 | X0 sky130_fd_pr__nfet_01v8 0.42/0.15; Ioff 4.35e-19 A/um, SS 58.1 mV/dec, DIBL 37.2 mV/V | no DC path in the models: VPWR written as 0, unresolved KAPWR, zero-gmin KAPWR 0.0000006025 |
+| lpflow_clkinvkapwr_2 | A=1 | 1.231 | 0 | 1.231 |  |  | 1.531 | -19.6 | 4 | X2 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V | no DC path in the models: VPWR written as 0 |
 | lpflow_isobufsrc_4 | A=0 SLEEP=0 | 1.642 | 1.642 |  |  |  | 2.041 | -19.6 | 4 | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
 | lpflow_isobufsrc_4 | A=0 SLEEP=1 | 1.642 | 1.642 |  |  |  | 2.038 | -19.4 | 4 | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
 | lpflow_isobufsrc_4 | A=1 SLEEP=0 | 0.4111 | 0.4111 |  |  |  | 0.6662 | -38.3 | 3 | X14 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
@@ -68,26 +68,33 @@ We grade the state leakage measured in ngspice (build/states/ss_n40C_1v60.csv) a
 | lpflow_inputiso1n_1 | A=0 SLEEP_B=1 | 1.360 | 1.360 |  |  |  | 0.6945 | +95.8 | 9 | X6 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 9.57e-21 A/um, SS 60.6 mV/dec, DIBL 28.3 mV/V |  |
 | lpflow_inputiso1n_1 | A=1 SLEEP_B=0 | 0.9497 | 0.9497 |  |  |  | 0.06727 | +1311.7 | 9 | X4 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 9.57e-21 A/um, SS 60.6 mV/dec, DIBL 28.3 mV/V |  |
 | lpflow_inputiso1n_1 | A=1 SLEEP_B=1 | 0.9510 | 0.9510 |  |  |  | 0.04080 | +2230.9 | 9 | X6 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 9.57e-21 A/um, SS 60.6 mV/dec, DIBL 28.3 mV/V |  |
-| lpflow_clkinvkapwr_1 | A=0 | 0.000002876 | 0 | 0.000002876 |  |  | 0.03321 | -100.0 | 1 | X1 sky130_fd_pr__nfet_01v8 0.42/0.15; Ioff 4.35e-19 A/um, SS 58.1 mV/dec, DIBL 37.2 mV/V | unresolved KAPWR, zero-gmin KAPWR 0.0000003158 |
-| lpflow_clkinvkapwr_1 | A=1 | 0.9333 | 0 | 0.9333 |  |  | 0.3866 | +141.4 | 9 | X0 sky130_fd_pr__pfet_01v8_hvt 0.84/0.15; Ioff 9.81e-21 A/um, SS 60.3 mV/dec, DIBL 42.4 mV/V |  |
-| lpflow_clkinvkapwr_4 | A=0 | 0.00001144 | 0 | 0.00001144 |  |  | 0.2690 | -100.0 | 1 | X1 sky130_fd_pr__nfet_01v8 0.42/0.15; Ioff 4.35e-19 A/um, SS 58.1 mV/dec, DIBL 37.2 mV/V | unresolved KAPWR, zero-gmin KAPWR 0.000001205 |
-| lpflow_clkinvkapwr_4 | A=1 | 2.462 | 0 | 2.462 |  |  | 3.049 | -19.3 | 4 | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
-| lpflow_clkinvkapwr_8 | A=0 | 0.00002289 | 0 | 0.00002289 |  |  | 0.6223 | -100.0 | 1 | X0 sky130_fd_pr__nfet_01v8 0.42/0.15; Ioff 4.35e-19 A/um, SS 58.1 mV/dec, DIBL 37.2 mV/V | unresolved KAPWR, zero-gmin KAPWR 0.000002410 |
-| lpflow_clkinvkapwr_8 | A=1 | 4.925 | 0 | 4.925 |  |  | 6.093 | -19.2 | 4 | X1 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
-| lpflow_clkinvkapwr_16 | A=0 | 0.00004579 | 0 | 0.00004579 |  |  | 1.462 | -100.0 | 1 | X34 sky130_fd_pr__nfet_01v8 0.42/0.15; Ioff 4.35e-19 A/um, SS 58.1 mV/dec, DIBL 37.2 mV/V | unresolved KAPWR, zero-gmin KAPWR 0.000004830 |
-| lpflow_clkinvkapwr_16 | A=1 | 9.849 | 0 | 9.849 |  |  | 12.18 | -19.1 | 4 | X12 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
-| lpflow_clkbufkapwr_1 | A=0 | 0.4851 | 0 | 0.4851 |  |  | 0.04981 | +873.8 | 9 | X0 sky130_fd_pr__pfet_01v8_hvt 0.79/0.15; Ioff 1.07e-20 A/um, SS 60.3 mV/dec, DIBL 42.1 mV/V |  |
-| lpflow_clkbufkapwr_1 | A=1 | 0.4851 | 0 | 0.4851 |  |  | 0.04981 | +873.8 | 9 | X2 sky130_fd_pr__pfet_01v8_hvt 0.79/0.15; Ioff 1.07e-20 A/um, SS 60.3 mV/dec, DIBL 42.1 mV/V |  |
-| lpflow_clkbufkapwr_2 | A=0 | 0.8208 | 0 | 0.8208 |  |  | 1.069 | -23.2 | 4 | X1 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
-| lpflow_clkbufkapwr_2 | A=1 | 0.4104 | 0 | 0.4104 |  |  | 0.6247 | -34.3 | 3 | X0 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
-| lpflow_clkbufkapwr_4 | A=0 | 1.642 | 0 | 1.642 |  |  | 2.087 | -21.3 | 4 | X3 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
-| lpflow_clkbufkapwr_4 | A=1 | 0.4104 | 0 | 0.4104 |  |  | 0.7973 | -48.5 | 3 | X0 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
-| lpflow_clkbufkapwr_8 | A=0 | 3.283 | 0 | 3.283 |  |  | 4.198 | -21.8 | 4 | X1 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
-| lpflow_clkbufkapwr_8 | A=1 | 0.8208 | 0 | 0.8208 |  |  | 1.707 | -51.9 | 2 | X0 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
-| lpflow_clkbufkapwr_16 | A=0 | 6.566 | 0 | 6.566 |  |  | 8.448 | -22.3 | 4 | X1 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
-| lpflow_clkbufkapwr_16 | A=1 | 1.642 | 0 | 1.642 |  |  | 3.595 | -54.3 | 2 | X0 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
+| lpflow_clkinvkapwr_1 | A=0 | 0.000002876 | 0 | 0.000002876 |  |  | 0.03321 | -100.0 | 1 | X1 sky130_fd_pr__nfet_01v8 0.42/0.15; Ioff 4.35e-19 A/um, SS 58.1 mV/dec, DIBL 37.2 mV/V | no DC path in the models: VPWR written as 0, unresolved KAPWR, zero-gmin KAPWR 0.0000003158 |
+| lpflow_clkinvkapwr_1 | A=1 | 0.9333 | 0 | 0.9333 |  |  | 0.3866 | +141.4 | 9 | X0 sky130_fd_pr__pfet_01v8_hvt 0.84/0.15; Ioff 9.81e-21 A/um, SS 60.3 mV/dec, DIBL 42.4 mV/V | no DC path in the models: VPWR written as 0 |
+| lpflow_clkinvkapwr_4 | A=0 | 0.00001144 | 0 | 0.00001144 |  |  | 0.2690 | -100.0 | 1 | X1 sky130_fd_pr__nfet_01v8 0.42/0.15; Ioff 4.35e-19 A/um, SS 58.1 mV/dec, DIBL 37.2 mV/V | no DC path in the models: VPWR written as 0, unresolved KAPWR, zero-gmin KAPWR 0.000001205 |
+| lpflow_clkinvkapwr_4 | A=1 | 2.462 | 0 | 2.462 |  |  | 3.049 | -19.3 | 4 | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V | no DC path in the models: VPWR written as 0 |
+| lpflow_clkinvkapwr_8 | A=0 | 0.00002289 | 0 | 0.00002289 |  |  | 0.6223 | -100.0 | 1 | X0 sky130_fd_pr__nfet_01v8 0.42/0.15; Ioff 4.35e-19 A/um, SS 58.1 mV/dec, DIBL 37.2 mV/V | no DC path in the models: VPWR written as 0, unresolved KAPWR, zero-gmin KAPWR 0.000002410 |
+| lpflow_clkinvkapwr_8 | A=1 | 4.925 | 0 | 4.925 |  |  | 6.093 | -19.2 | 4 | X1 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V | no DC path in the models: VPWR written as 0 |
+| lpflow_clkinvkapwr_16 | A=0 | 0.00004579 | 0 | 0.00004579 |  |  | 1.462 | -100.0 | 1 | X34 sky130_fd_pr__nfet_01v8 0.42/0.15; Ioff 4.35e-19 A/um, SS 58.1 mV/dec, DIBL 37.2 mV/V | no DC path in the models: VPWR written as 0, unresolved KAPWR, zero-gmin KAPWR 0.000004830 |
+| lpflow_clkinvkapwr_16 | A=1 | 9.849 | 0 | 9.849 |  |  | 12.18 | -19.1 | 4 | X12 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V | no DC path in the models: VPWR written as 0 |
+| lpflow_clkbufkapwr_1 | A=0 | 0.4851 | 0 | 0.4851 |  |  | 0.04981 | +873.8 | 9 | X0 sky130_fd_pr__pfet_01v8_hvt 0.79/0.15; Ioff 1.07e-20 A/um, SS 60.3 mV/dec, DIBL 42.1 mV/V | no DC path in the models: VPWR written as 0 |
+| lpflow_clkbufkapwr_1 | A=1 | 0.4851 | 0 | 0.4851 |  |  | 0.04981 | +873.8 | 9 | X2 sky130_fd_pr__pfet_01v8_hvt 0.79/0.15; Ioff 1.07e-20 A/um, SS 60.3 mV/dec, DIBL 42.1 mV/V | no DC path in the models: VPWR written as 0 |
+| lpflow_clkbufkapwr_2 | A=0 | 0.8208 | 0 | 0.8208 |  |  | 1.069 | -23.2 | 4 | X1 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V | no DC path in the models: VPWR written as 0 |
+| lpflow_clkbufkapwr_2 | A=1 | 0.4104 | 0 | 0.4104 |  |  | 0.6247 | -34.3 | 3 | X0 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V | no DC path in the models: VPWR written as 0 |
+| lpflow_clkbufkapwr_4 | A=0 | 1.642 | 0 | 1.642 |  |  | 2.087 | -21.3 | 4 | X3 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V | no DC path in the models: VPWR written as 0 |
+| lpflow_clkbufkapwr_4 | A=1 | 0.4104 | 0 | 0.4104 |  |  | 0.7973 | -48.5 | 3 | X0 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V | no DC path in the models: VPWR written as 0 |
+| lpflow_clkbufkapwr_8 | A=0 | 3.283 | 0 | 3.283 |  |  | 4.198 | -21.8 | 4 | X1 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V | no DC path in the models: VPWR written as 0 |
+| lpflow_clkbufkapwr_8 | A=1 | 0.8208 | 0 | 0.8208 |  |  | 1.707 | -51.9 | 2 | X0 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V | no DC path in the models: VPWR written as 0 |
+| lpflow_clkbufkapwr_16 | A=0 | 6.566 | 0 | 6.566 |  |  | 8.448 | -22.3 | 4 | X1 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V | no DC path in the models: VPWR written as 0 |
+| lpflow_clkbufkapwr_16 | A=1 | 1.642 | 0 | 1.642 |  |  | 3.595 | -54.3 | 2 | X0 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V | no DC path in the models: VPWR written as 0 |
+| lpflow_decapkapwr_3 | always | 0 | 0 | 0 |  |  | 2.560 | -100.0 | 1 | X1 sky130_fd_pr__nfet_01v8 0.55/0.59; Ioff 1.57e-16 A/um, SS 68.8 mV/dec, DIBL 8.6 mV/V | shipped as cell_leakage_power only, no DC path in the models: VPWR KAPWR written as 0, no device off; the device named has the largest Vds |
+| lpflow_decapkapwr_4 | always | 0 | 0 | 0 |  |  | 2.560 | -100.0 | 1 | X1 sky130_fd_pr__nfet_01v8 0.55/1.05; Ioff 1.98e-16 A/um, SS 68.3 mV/dec, DIBL 10.7 mV/V | shipped as cell_leakage_power only, no DC path in the models: VPWR KAPWR written as 0, no device off; the device named has the largest Vds |
+| lpflow_decapkapwr_6 | always | 0 | 0 | 0 |  |  | 2.560 | -100.0 | 1 | X1 sky130_fd_pr__nfet_01v8 0.55/1.97; Ioff 2.26e-16 A/um, SS 69.9 mV/dec, DIBL 13.3 mV/V | shipped as cell_leakage_power only, no DC path in the models: VPWR KAPWR written as 0, no device off; the device named has the largest Vds |
+| lpflow_decapkapwr_8 | always | 0 | 0 | 0 |  |  | 2.560 | -100.0 | 1 | X1 sky130_fd_pr__nfet_01v8 0.55/2.89; Ioff 1.51e-16 A/um, SS 68.5 mV/dec, DIBL 10.6 mV/V | shipped as cell_leakage_power only, no DC path in the models: VPWR KAPWR written as 0, no device off; the device named has the largest Vds |
+| lpflow_decapkapwr_12 | always | 0 | 0 | 0 |  |  | 2.560 | -100.0 | 1 | X1 sky130_fd_pr__nfet_01v8 0.55/4.73; Ioff 9.79e-17 A/um, SS 67.6 mV/dec, DIBL 7.6 mV/V | shipped as cell_leakage_power only, no DC path in the models: VPWR KAPWR written as 0, no device off; the device named has the largest Vds |
+| lpflow_bleeder_1 | SHORT=0 | 0.000002924 | 0.000002924 |  |  |  | 0.005787 | -99.9 | 1 | X1 sky130_fd_pr__special_nfet_01v8 0.36/0.15; Ioff 7.57e-18 A/um, SS 68.3 mV/dec, DIBL 36.1 mV/V | unresolved VPWR, no zero-gmin figure (a free node moved 25.6 mV) |
+| lpflow_bleeder_1 | SHORT=1 | 37770000 | 37770000 |  |  |  | 120300000 | -68.6 | 2 | X1 sky130_fd_pr__special_nfet_01v8 0.36/0.15; Ioff 7.57e-18 A/um, SS 68.3 mV/dec, DIBL 36.1 mV/V | no device off: a designed current through N:VGND>VPWR>a_147_105>a_219_105>a_291_105>a_363_105, not leakage; the device named has the largest Vds |
 
-Median of abs(e) over the 77 graded states of every library together: 51.8%. The release is decided per library, on the medians below.
+Median of abs(e) over the 84 graded states of every library together: 80.9%. The release is decided per library, on the medians below.
 
 ## Kit median per library
 
@@ -96,7 +103,7 @@ Each written library is graded and released on its own kit median, the median of
 | library | cells built | graded states | kit median | released here |
 | --- | ---: | ---: | --- | --- |
 | named | 6 of 6 | 22 | 36.6% | yes |
-| section | 22 of 28 | 55 | 54.3% | no, kit median 54.3% over the 50% limit |
+| section | 28 of 28 | 62 | 97.7% | no, kit median 54.3% over the 50% limit |
 
 | library | cell | graded states | cell median |
 | --- | --- | ---: | ---: |
@@ -128,6 +135,12 @@ Each written library is graded and released on its own kit median, the median of
 | section | lpflow_clkbufkapwr_4 | 2 | 34.9% |
 | section | lpflow_clkbufkapwr_8 | 2 | 36.9% |
 | section | lpflow_clkbufkapwr_16 | 2 | 38.3% |
+| section | lpflow_decapkapwr_3 | 1 | 100.0% |
+| section | lpflow_decapkapwr_4 | 1 | 100.0% |
+| section | lpflow_decapkapwr_6 | 1 | 100.0% |
+| section | lpflow_decapkapwr_8 | 1 | 100.0% |
+| section | lpflow_decapkapwr_12 | 1 | 100.0% |
+| section | lpflow_bleeder_1 | 2 | 84.3% |
 
 ## Digit map
 
@@ -163,6 +176,12 @@ One row per cell, states in table order; 0 marks a state that was not graded.
 | lpflow_clkbufkapwr_4 | 4 3 |
 | lpflow_clkbufkapwr_8 | 4 2 |
 | lpflow_clkbufkapwr_16 | 4 2 |
+| lpflow_decapkapwr_3 | 1 |
+| lpflow_decapkapwr_4 | 1 |
+| lpflow_decapkapwr_6 | 1 |
+| lpflow_decapkapwr_8 | 1 |
+| lpflow_decapkapwr_12 | 1 |
+| lpflow_bleeder_1 | 1 2 |
 
 ## Coverage of the shipped when
 
@@ -196,6 +215,12 @@ One row per cell, states in table order; 0 marks a state that was not graded.
 | lpflow_clkbufkapwr_4 | none | none |
 | lpflow_clkbufkapwr_8 | none | none |
 | lpflow_clkbufkapwr_16 | none | none |
+| lpflow_decapkapwr_3 | none | none |
+| lpflow_decapkapwr_4 | none | none |
+| lpflow_decapkapwr_6 | none | none |
+| lpflow_decapkapwr_8 | none | none |
+| lpflow_decapkapwr_12 | none | none |
+| lpflow_bleeder_1 | none | none |
 
 ## Cell leakage
 
@@ -231,6 +256,12 @@ The measured mean is left blank for a cell with a state that did not pass. The s
 | lpflow_clkbufkapwr_4 | 2, 2 positive | 1.442 | 1.442 | 1.026 |
 | lpflow_clkbufkapwr_8 | 2, 2 positive | 2.953 | 2.953 | 2.052 |
 | lpflow_clkbufkapwr_16 | 2, 2 positive | 6.022 | 6.022 | 4.104 |
+| lpflow_decapkapwr_3 | none | 2.560 |  | 0 |
+| lpflow_decapkapwr_4 | none | 2.560 |  | 0 |
+| lpflow_decapkapwr_6 | none | 2.560 |  | 0 |
+| lpflow_decapkapwr_8 | none | 2.560 |  | 0 |
+| lpflow_decapkapwr_12 | none | 2.560 |  | 0 |
+| lpflow_bleeder_1 | 2, 2 positive | 60140000 | 60140000 | 18880000 |
 
 ## Supply booking
 
@@ -267,7 +298,7 @@ A state is listed when a supply other than the primary one draws a share that no
 
 The same states measured on the kit's plain SPICE, which gives no drain and source areas, graded against the same shipped values. The written library never uses it.
 
-CI runs the studies on the sample of utdrip.toml (9 of 28 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_isobufsrc_1, lpflow_clkbufkapwr_1. `make all` runs them on every cell. Not in the study sample, so not run here: lpflow_lsbuf_lh_hl_isowell_tap_2, lpflow_lsbuf_lh_hl_isowell_tap_4, lpflow_lsbuf_lh_isowell_tap_2, lpflow_lsbuf_lh_isowell_tap_4, lpflow_lsbuf_lh_isowell_4, lpflow_isobufsrc_2, lpflow_isobufsrc_8, lpflow_isobufsrc_16, lpflow_inputiso0n_1, lpflow_inputiso0p_1, lpflow_inputiso1n_1, lpflow_clkinvkapwr_1, lpflow_clkinvkapwr_4, lpflow_clkinvkapwr_8, lpflow_clkinvkapwr_16, lpflow_clkbufkapwr_2, lpflow_clkbufkapwr_4, lpflow_clkbufkapwr_8, lpflow_clkbufkapwr_16.
+CI runs the studies on the sample of utdrip.toml (10 of 34 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_isobufsrc_1, lpflow_clkbufkapwr_1, lpflow_bleeder_1. `make all` runs them on every cell. Not in the study sample, so not run here: lpflow_lsbuf_lh_hl_isowell_tap_2, lpflow_lsbuf_lh_hl_isowell_tap_4, lpflow_lsbuf_lh_isowell_tap_2, lpflow_lsbuf_lh_isowell_tap_4, lpflow_lsbuf_lh_isowell_4, lpflow_isobufsrc_2, lpflow_isobufsrc_8, lpflow_isobufsrc_16, lpflow_inputiso0n_1, lpflow_inputiso0p_1, lpflow_inputiso1n_1, lpflow_clkinvkapwr_1, lpflow_clkinvkapwr_4, lpflow_clkinvkapwr_8, lpflow_clkinvkapwr_16, lpflow_clkbufkapwr_2, lpflow_clkbufkapwr_4, lpflow_clkbufkapwr_8, lpflow_clkbufkapwr_16, lpflow_decapkapwr_3, lpflow_decapkapwr_4, lpflow_decapkapwr_6, lpflow_decapkapwr_8, lpflow_decapkapwr_12.
 
 | cell | state | extracted | plain | plain / extracted | plain error (%) | digit | note |
 | --- | --- | ---: | ---: | ---: | ---: | :---: | --- |
@@ -301,8 +332,10 @@ CI runs the studies on the sample of utdrip.toml (9 of 28 cells): lpflow_clkinvk
 | lpflow_isobufsrc_1 | A=1 SLEEP=1 | 0.9506 | 1.014 | 1.07 | +2046.1 | 9 |  |
 | lpflow_clkbufkapwr_1 | A=0 | 0.4851 | 0.5171 | 1.07 | +938.0 | 9 |  |
 | lpflow_clkbufkapwr_1 | A=1 | 0.4851 | 0.5171 | 1.07 | +938.0 | 9 |  |
+| lpflow_bleeder_1 | SHORT=0 | 0.000002924 | 0.01601 | 5.47e+03 | +176.6 | 9 |  |
+| lpflow_bleeder_1 | SHORT=1 | 37770000 | 37770000 | 1 | -68.6 | 2 |  |
 
-Kit median of the plain netlist: 52.4% (extracted: 51.8%).
+Kit median of the plain netlist: 66.2% (extracted: 80.9%).
 
 ## Why the shipped values differ
 
@@ -310,7 +343,7 @@ Three explanations are tested from our own runs. None changes what is graded or 
 
 ### Temperature
 
-The temperature at which each state's figure, swept at ss and 1.6 V (reports/temperature.md), meets the shipped value. Between two steps the sweep is read as an Arrhenius line, straight in ln P against 1/T. A graded state of a cell that the study did not sweep is listed as not swept, and such a cell must lie outside the study sample. CI runs the studies on the sample of utdrip.toml (9 of 28 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_isobufsrc_1, lpflow_clkbufkapwr_1. `make all` runs them on every cell.
+The temperature at which each state's figure, swept at ss and 1.6 V (reports/temperature.md), meets the shipped value. Between two steps the sweep is read as an Arrhenius line, straight in ln P against 1/T. A graded state of a cell that the study did not sweep is listed as not swept, and such a cell must lie outside the study sample. CI runs the studies on the sample of utdrip.toml (10 of 34 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_isobufsrc_1, lpflow_clkbufkapwr_1, lpflow_bleeder_1. `make all` runs them on every cell.
 
 | cell | state | shipped | utdrip at the corner | meets at (C) | note |
 | --- | --- | ---: | ---: | ---: | --- |
@@ -361,6 +394,11 @@ The temperature at which each state's figure, swept at ss and 1.6 V (reports/tem
 | lpflow_clkbufkapwr_8 | A=1 | 1.707 | 0.8208 | | not swept, not in the study sample |
 | lpflow_clkbufkapwr_16 | A=0 | 8.448 | 6.566 | | not swept, not in the study sample |
 | lpflow_clkbufkapwr_16 | A=1 | 3.595 | 1.642 | | not swept, not in the study sample |
+| lpflow_decapkapwr_3 | always | 2.56 | 0 | | not swept, not in the study sample |
+| lpflow_decapkapwr_4 | always | 2.56 | 0 | | not swept, not in the study sample |
+| lpflow_decapkapwr_6 | always | 2.56 | 0 | | not swept, not in the study sample |
+| lpflow_decapkapwr_8 | always | 2.56 | 0 | | not swept, not in the study sample |
+| lpflow_decapkapwr_12 | always | 2.56 | 0 | | not swept, not in the study sample |
 | lpflow_clkinvkapwr_2 | A=0 | 0.08864 | 5.722e-06 | 66.1 |  |
 | lpflow_clkinvkapwr_2 | A=1 | 1.531 | 1.231 | 66.9 |  |
 | lpflow_isobufsrc_4 | A=0 SLEEP=0 | 2.041 | 1.642 | 52.1 |  |
@@ -391,10 +429,12 @@ The temperature at which each state's figure, swept at ss and 1.6 V (reports/tem
 | lpflow_isobufsrc_1 | A=1 SLEEP=1 | 0.04724 | 0.9506 |  | meets nowhere from -40 to 175 C (the model stays above the shipped value) |
 | lpflow_clkbufkapwr_1 | A=0 | 0.04981 | 0.4851 |  | meets nowhere from -40 to 175 C (the model stays above the shipped value) |
 | lpflow_clkbufkapwr_1 | A=1 | 0.04981 | 0.4851 |  | meets nowhere from -40 to 175 C (the model stays above the shipped value) |
+| lpflow_bleeder_1 | SHORT=0 | 0.005787 | 2.924e-06 | 38.1 |  |
+| lpflow_bleeder_1 | SHORT=1 | 1.203e+08 | 3.777e+07 |  | meets nowhere from -40 to 175 C (the model stays below the shipped value) |
 
-47 graded states of cells outside the study sample were not swept and are left out of the figures below.
-17 of 30 states meet their shipped value, at a median of 55.6 C against the corner's -40 C, spread from 9.0 to 67.0 C (quartiles 52.1 and 66.3 C).
-Every state taken at 55.6 C would give a kit median of 169.4% over 30 states, against 51.8% as measured.
+52 graded states of cells outside the study sample were not swept and are left out of the figures below.
+18 of 32 states meet their shipped value, at a median of 55.1 C against the corner's -40 C, spread from 9.0 to 67.0 C (quartiles 51.1 and 66.2 C).
+Every state taken at 55.1 C would give a kit median of 173.8% over 32 states, against 80.9% as measured.
 
 ### State labels
 
@@ -404,7 +444,7 @@ Each cell's shipped groups relabelled by inverting one input, or by another orde
 | --- | ---: | --- | ---: | ---: | ---: | --- | ---: |
 | lpflow_clkinvkapwr_2 | 2.048 | A inverted | 3.285 | -1.237 | 0.000 | no |  |
 | lpflow_isobufsrc_4 | 0.046 | SLEEP inverted | 0.048 | -0.002 | 0.268 | no |  |
-| lpflow_inputiso1p_1 | 0.997 | SLEEP inverted | 0.249 | 0.748 | 0.000 | yes | 51.9 |
+| lpflow_inputiso1p_1 | 0.997 | SLEEP inverted | 0.249 | 0.748 | 0.000 | yes | 96.2 |
 | lpflow_isobufsrckapwr_16 | 0.004 | SLEEP inverted | 0.161 | -0.157 | 0.268 | no |  |
 | lpflow_inputisolatch_1 | 0.223 | D from Q, Q from D | 0.215 | 0.008 | 0.037 | no |  |
 | lpflow_lsbuf_lh_isowell_tap_1 | 0.270 | A inverted | 0.423 | -0.153 | 0.153 | no |  |
@@ -414,12 +454,12 @@ Each cell's shipped groups relabelled by inverting one input, or by another orde
 | lpflow_lsbuf_lh_isowell_tap_2 | 0.137 | A inverted | 0.113 | 0.024 | 0.024 | no |  |
 | lpflow_lsbuf_lh_isowell_tap_4 | 0.156 | A inverted | 0.344 | -0.188 | 0.188 | no |  |
 | lpflow_lsbuf_lh_isowell_4 | 0.157 | A inverted | 0.344 | -0.188 | 0.188 | no |  |
-| lpflow_isobufsrc_1 | 0.720 | A inverted | 0.356 | 0.365 | 0.279 | yes | 54.3 |
+| lpflow_isobufsrc_1 | 0.720 | A inverted | 0.356 | 0.365 | 0.279 | yes | 81.8 |
 | lpflow_isobufsrc_2 | 0.572 | A inverted | 0.508 | 0.064 | 0.064 | no |  |
 | lpflow_isobufsrc_8 | 0.065 | A inverted | 0.369 | -0.304 | 0.268 | no |  |
 | lpflow_isobufsrc_16 | 0.069 | A inverted | 0.140 | -0.071 | 0.268 | no |  |
 | lpflow_inputiso0n_1 | 0.001 | A from SLEEP_B, SLEEP_B from A | 0.001 | 0.000 | 0.000 | no |  |
-| lpflow_inputiso0p_1 | 0.607 | A inverted | 0.047 | 0.560 | 0.145 | yes | 51.8 |
+| lpflow_inputiso0p_1 | 0.607 | A inverted | 0.047 | 0.560 | 0.145 | yes | 80.9 |
 | lpflow_inputiso1n_1 | 0.124 | SLEEP_B inverted | 0.108 | 0.015 | 0.156 | no |  |
 | lpflow_clkinvkapwr_1 | 2.223 | A inverted | 3.289 | -1.066 | 0.000 | no |  |
 | lpflow_clkinvkapwr_4 | 2.139 | A inverted | 3.194 | -1.054 | 0.000 | no |  |
@@ -430,10 +470,16 @@ Each cell's shipped groups relabelled by inverting one input, or by another orde
 | lpflow_clkbufkapwr_4 | 0.092 | A inverted | 0.510 | -0.418 | 0.388 | no |  |
 | lpflow_clkbufkapwr_8 | 0.106 | A inverted | 0.496 | -0.391 | 0.388 | no |  |
 | lpflow_clkbufkapwr_16 | 0.115 | A inverted | 0.487 | -0.371 | 0.388 | no |  |
+| lpflow_decapkapwr_3 | | | | | | fewer than two graded states | |
+| lpflow_decapkapwr_4 | | | | | | fewer than two graded states | |
+| lpflow_decapkapwr_6 | | | | | | fewer than two graded states | |
+| lpflow_decapkapwr_8 | | | | | | fewer than two graded states | |
+| lpflow_decapkapwr_12 | | | | | | fewer than two graded states | |
+| lpflow_bleeder_1 | 1.397 | SHORT inverted | 11.714 | -10.318 | 0.000 | no |  |
 
-- lpflow_inputiso1p_1: SLEEP inverted scores 0.249 against 0.997 as shipped; the kit median with it is 51.9%.
-- lpflow_isobufsrc_1: A inverted scores 0.356 against 0.720 as shipped; the kit median with it is 54.3%.
-- lpflow_inputiso0p_1: A inverted scores 0.047 against 0.607 as shipped; the kit median with it is 51.8%.
+- lpflow_inputiso1p_1: SLEEP inverted scores 0.249 against 0.997 as shipped; the kit median with it is 96.2%.
+- lpflow_isobufsrc_1: A inverted scores 0.356 against 0.720 as shipped; the kit median with it is 81.8%.
+- lpflow_inputiso0p_1: A inverted scores 0.047 against 0.607 as shipped; the kit median with it is 80.9%.
 
 ### Booking
 
@@ -464,6 +510,27 @@ Nets of the kit's plain SPICE that the extracted layout does not have, cell by c
 
 lsbuf_lh_isowell_4 is a double-height cell whose two VGND rails are joined only by the block's grid. The kit's SPICE names the lower rail a_424_82#, a net that reaches no port, so the output stage's n-channel sources float and, simulated as shipped, X does not reach its levels. We extract the layout with the rails joined (`joined = ["VGND"]`) against a schematic in which that net is VGND, generated by schematics/join_vgnd.py.
 
+## Cells with no logic
+
+A cell with no input has one state. Its devices are MOS capacitors with every terminal on a rail, so each junction sits at zero bias and, with gate tunnelling off in these models (igcmod = igbmod = 0), nothing gives them a DC path: a share that stays under the resolve floor at both gmin values is written as 0. Our models can't produce the gate leakage of a real MOS capacitor, so a figure shipped for it is graded at -100%. The last column is what the shipped figure adds to a block's standby power for every 1000 sites of that decap. Powers in pW.
+
+| cell | sites | devices (W/L um) | gate area (um²) | utdrip | no DC path on | shipped cell_leakage_power | error (%) | shipped per 1000 sites (nW) |
+| --- | ---: | --- | ---: | ---: | --- | ---: | ---: | ---: |
+| lpflow_decapkapwr_3 | 3 | X0 pfet_01v8_hvt 0.87/0.59; X1 nfet_01v8 0.55/0.59 | 0.838 | 0 | VPWR KAPWR | 2.560 | -100.0 | 0.853 |
+| lpflow_decapkapwr_4 | 4 | X0 pfet_01v8_hvt 0.87/1.05; X1 nfet_01v8 0.55/1.05 | 1.49 | 0 | VPWR KAPWR | 2.560 | -100.0 | 0.64 |
+| lpflow_decapkapwr_6 | 6 | X0 pfet_01v8_hvt 0.87/1.97; X1 nfet_01v8 0.55/1.97 | 2.8 | 0 | VPWR KAPWR | 2.560 | -100.0 | 0.427 |
+| lpflow_decapkapwr_8 | 8 | X0 pfet_01v8_hvt 0.87/2.89; X1 nfet_01v8 0.55/2.89 | 4.1 | 0 | VPWR KAPWR | 2.560 | -100.0 | 0.32 |
+| lpflow_decapkapwr_12 | 12 | X0 pfet_01v8_hvt 0.87/4.73; X1 nfet_01v8 0.55/4.73 | 6.72 | 0 | VPWR KAPWR | 2.560 | -100.0 | 0.213 |
+
+A state in which no device is off carries a designed current, not leakage: the findings name its conducting stack and, as its device, the one with the largest Vds. Powers in pW.
+
+| cell | state | utdrip | shipped | error (%) | kind | conducting stack |
+| --- | --- | ---: | ---: | ---: | --- | --- |
+| lpflow_bleeder_1 | SHORT=0 | 0.000002924 | 0.005787 | -99.9 | leakage |  |
+| lpflow_bleeder_1 | SHORT=1 | 37770000 | 120300000 | -68.6 | designed current | N:VGND>VPWR>a_147_105>a_219_105>a_291_105>a_363_105 |
+
+- lpflow_bleeder_1: the kit's cell_leakage_power, 60140000 pW, is the mean of the states.
+
 ## KAPWR and VPWR
 
 The devices whose channel ends on each supply pin, from the extracted netlist, the p-channel devices whose well current is booked to it, and the share each pin drew over the cell's measured states. Powers in pW.
@@ -492,8 +559,18 @@ The devices whose channel ends on each supply pin, from the extracted netlist, t
 | lpflow_clkbufkapwr_8 | VPWR | primary_power | none | 0 | 0 | 0 |
 | lpflow_clkbufkapwr_16 | KAPWR | backup_power | 20 × pfet_01v8_hvt 1/0.15 | 20 | 1.642 | 6.566 |
 | lpflow_clkbufkapwr_16 | VPWR | primary_power | none | 0 | 0 | 0 |
+| lpflow_decapkapwr_3 | KAPWR | backup_power | 1 × pfet_01v8_hvt 0.87/0.59 | 1 | 0 | 0 |
+| lpflow_decapkapwr_3 | VPWR | primary_power | none | 0 | 0 | 0 |
+| lpflow_decapkapwr_4 | KAPWR | backup_power | 1 × pfet_01v8_hvt 0.87/1.05 | 1 | 0 | 0 |
+| lpflow_decapkapwr_4 | VPWR | primary_power | none | 0 | 0 | 0 |
+| lpflow_decapkapwr_6 | KAPWR | backup_power | 1 × pfet_01v8_hvt 0.87/1.97 | 1 | 0 | 0 |
+| lpflow_decapkapwr_6 | VPWR | primary_power | none | 0 | 0 | 0 |
+| lpflow_decapkapwr_8 | KAPWR | backup_power | 1 × pfet_01v8_hvt 0.87/2.89 | 1 | 0 | 0 |
+| lpflow_decapkapwr_8 | VPWR | primary_power | none | 0 | 0 | 0 |
+| lpflow_decapkapwr_12 | KAPWR | backup_power | 1 × pfet_01v8_hvt 0.87/4.73 | 1 | 0 | 0 |
+| lpflow_decapkapwr_12 | VPWR | primary_power | none | 0 | 0 | 0 |
 
-VPWR reaches no device of lpflow_clkinvkapwr_2, lpflow_clkinvkapwr_1, lpflow_clkinvkapwr_4, lpflow_clkinvkapwr_8, lpflow_clkinvkapwr_16, lpflow_clkbufkapwr_1, lpflow_clkbufkapwr_2, lpflow_clkbufkapwr_4, lpflow_clkbufkapwr_8, lpflow_clkbufkapwr_16: it carries wiring capacitance only, and its share is 0 in every state.
+VPWR reaches no device of lpflow_clkinvkapwr_2, lpflow_clkinvkapwr_1, lpflow_clkinvkapwr_4, lpflow_clkinvkapwr_8, lpflow_clkinvkapwr_16, lpflow_clkbufkapwr_1, lpflow_clkbufkapwr_2, lpflow_clkbufkapwr_4, lpflow_clkbufkapwr_8, lpflow_clkbufkapwr_16, lpflow_decapkapwr_3, lpflow_decapkapwr_4, lpflow_decapkapwr_6, lpflow_decapkapwr_8, lpflow_decapkapwr_12: it carries wiring capacitance only, and its share is 0 in every state.
 
 ## Drive strength
 
@@ -553,6 +630,11 @@ Each state's leakage at every drive strength of a family, ours and shipped, with
 | lpflow_clkbufkapwr | A=1 | 4 | 0.4104 | 0.846 | 0.7973 | 16 |
 | lpflow_clkbufkapwr | A=1 | 8 | 0.8208 | 1.69 | 1.707 | 34.3 |
 | lpflow_clkbufkapwr | A=1 | 16 | 1.642 | 3.38 | 3.595 | 72.2 |
+| lpflow_decapkapwr | always | 3 | 0 |  | 2.560 | 1 |
+| lpflow_decapkapwr | always | 4 | 0 |  | 2.560 | 1 |
+| lpflow_decapkapwr | always | 6 | 0 |  | 2.560 | 1 |
+| lpflow_decapkapwr | always | 8 | 0 |  | 2.560 | 1 |
+| lpflow_decapkapwr | always | 12 | 0 |  | 2.560 | 1 |
 
 Not monotonic in drive strength:
 

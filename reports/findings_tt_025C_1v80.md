@@ -1,13 +1,13 @@
 # Leakage findings at tt_025C_1v80
 
-Run: `python -m utdrip.compare --corner tt_025C_1v80, 2026-12-20 21:44 UTC`
+Run: `python -m utdrip.compare --corner tt_025C_1v80, 2026-12-20 22:11 UTC`
 
 We grade the state leakage measured in ngspice (build/states/tt_025C_1v80.csv) against the shipped Liberty $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib. The error is e = (utdrip − shipped) / shipped, and the digit is the wafer-map code of CMOS Testing for the Student Run Factory (Test 04, NMOS VT wafer map), with 5 within 10%, 4 and 6 within 30%, 3 and 7 within 50%, 2 and 8 within 70% and 1 and 9 beyond. Powers are in pW. A state is graded when it passed the screen and exactly one shipped `when` holds for it. A share marked unresolved in the last column moved by 5% or more between gmin and ten times gmin, so it is a gmin upper bound. Beside it stands the zero-gmin figure I0 = I(g) − (I(10g) − I(g)) / 9, given only where every free node moved by less than 1 mV between the two runs.
 
 | cell | state | utdrip | VPWR | KAPWR | LOWLVPWR | VPWRIN | shipped | error (%) | digit | leaking device (W/L um); its monitor figures at VDD | note |
 | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | :---: | --- | --- |
-| lpflow_clkinvkapwr_2 | A=0 | 0.1094 | 0 | 0.1094 |  |  | 0.6400 | -82.9 | 1 | X0 sky130_fd_pr__nfet_01v8 0.42/0.15; Ioff 7.19e-14 A/um, SS 85.0 mV/dec, DIBL 47.3 mV/V |  |
-| lpflow_clkinvkapwr_2 | A=1 | 8.121 | 0 | 8.121 |  |  | 7.180 | +13.1 | 6 | X2 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
+| lpflow_clkinvkapwr_2 | A=0 | 0.1094 | 0 | 0.1094 |  |  | 0.6400 | -82.9 | 1 | X0 sky130_fd_pr__nfet_01v8 0.42/0.15; Ioff 7.19e-14 A/um, SS 85.0 mV/dec, DIBL 47.3 mV/V | no DC path in the models: VPWR written as 0 |
+| lpflow_clkinvkapwr_2 | A=1 | 8.121 | 0 | 8.121 |  |  | 7.180 | +13.1 | 6 | X2 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V | no DC path in the models: VPWR written as 0 |
 | lpflow_isobufsrc_4 | A=0 SLEEP=0 | 11.03 | 11.03 |  |  |  | 4.105 | +168.8 | 9 | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
 | lpflow_isobufsrc_4 | A=0 SLEEP=1 | 11.01 | 11.01 |  |  |  | 0.4812 | +2187.0 | 9 | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
 | lpflow_isobufsrc_4 | A=1 SLEEP=0 | 4.341 | 4.341 |  |  |  | 12.88 | -66.3 | 2 | X14 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
@@ -68,26 +68,33 @@ We grade the state leakage measured in ngspice (build/states/tt_025C_1v80.csv) a
 | lpflow_inputiso1n_1 | A=0 SLEEP_B=1 | 6.870 | 6.870 |  |  |  | 9.111 | -24.6 | 4 | X6 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 5.62e-15 A/um, SS 77.5 mV/dec, DIBL 33.2 mV/V |  |
 | lpflow_inputiso1n_1 | A=1 SLEEP_B=0 | 4.309 | 4.309 |  |  |  | 0.7476 | +476.4 | 9 | X4 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 5.62e-15 A/um, SS 77.5 mV/dec, DIBL 33.2 mV/V |  |
 | lpflow_inputiso1n_1 | A=1 SLEEP_B=1 | 4.406 | 4.406 |  |  |  | 2.883 | +52.8 | 8 | X6 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 5.62e-15 A/um, SS 77.5 mV/dec, DIBL 33.2 mV/V |  |
-| lpflow_clkinvkapwr_1 | A=0 | 0.05522 | 0 | 0.05522 |  |  | 0.2364 | -76.6 | 1 | X1 sky130_fd_pr__nfet_01v8 0.42/0.15; Ioff 7.19e-14 A/um, SS 85.0 mV/dec, DIBL 47.3 mV/V |  |
-| lpflow_clkinvkapwr_1 | A=1 | 5.297 | 0 | 5.297 |  |  | 2.899 | +82.7 | 9 | X2 sky130_fd_pr__pfet_01v8_hvt 0.84/0.15; Ioff 6.23e-15 A/um, SS 77.5 mV/dec, DIBL 48.5 mV/V |  |
-| lpflow_clkinvkapwr_4 | A=0 | 0.2188 | 0 | 0.2188 |  |  | 1.895 | -88.5 | 1 | X1 sky130_fd_pr__nfet_01v8 0.42/0.15; Ioff 7.19e-14 A/um, SS 85.0 mV/dec, DIBL 47.3 mV/V |  |
-| lpflow_clkinvkapwr_4 | A=1 | 16.24 | 0 | 16.24 |  |  | 6.342 | +156.1 | 9 | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
-| lpflow_clkinvkapwr_8 | A=0 | 0.4376 | 0 | 0.4376 |  |  | 4.330 | -89.9 | 1 | X19 sky130_fd_pr__nfet_01v8 0.42/0.15; Ioff 7.19e-14 A/um, SS 85.0 mV/dec, DIBL 47.3 mV/V |  |
-| lpflow_clkinvkapwr_8 | A=1 | 32.48 | 0 | 32.48 |  |  | 9.454 | +243.6 | 9 | X11 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
-| lpflow_clkinvkapwr_16 | A=0 | 0.8756 | 0 | 0.8756 |  |  | 10.02 | -91.3 | 1 | X34 sky130_fd_pr__nfet_01v8 0.42/0.15; Ioff 7.19e-14 A/um, SS 85.0 mV/dec, DIBL 47.3 mV/V |  |
-| lpflow_clkinvkapwr_16 | A=1 | 64.96 | 0 | 64.96 |  |  | 12.80 | +407.5 | 9 | X24 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
-| lpflow_clkbufkapwr_1 | A=0 | 2.750 | 0 | 2.750 |  |  | 1.181 | +132.9 | 9 | X0 sky130_fd_pr__pfet_01v8_hvt 0.79/0.15; Ioff 6.91e-15 A/um, SS 77.5 mV/dec, DIBL 47.6 mV/V |  |
-| lpflow_clkbufkapwr_1 | A=1 | 2.750 | 0 | 2.750 |  |  | 1.181 | +132.9 | 9 | X2 sky130_fd_pr__pfet_01v8_hvt 0.79/0.15; Ioff 6.91e-15 A/um, SS 77.5 mV/dec, DIBL 47.6 mV/V |  |
-| lpflow_clkbufkapwr_2 | A=0 | 5.469 | 0 | 5.469 |  |  | 4.648 | +17.7 | 6 | X1 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
-| lpflow_clkbufkapwr_2 | A=1 | 2.817 | 0 | 2.817 |  |  | 3.659 | -23.0 | 4 | X0 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
-| lpflow_clkbufkapwr_4 | A=0 | 10.88 | 0 | 10.88 |  |  | 4.876 | +123.2 | 9 | X6 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
-| lpflow_clkbufkapwr_4 | A=1 | 2.927 | 0 | 2.927 |  |  | 4.325 | -32.3 | 3 | X0 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
-| lpflow_clkbufkapwr_8 | A=0 | 21.76 | 0 | 21.76 |  |  | 6.866 | +217.0 | 9 | X17 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
-| lpflow_clkbufkapwr_8 | A=1 | 5.851 | 0 | 5.851 |  |  | 7.514 | -22.1 | 4 | X3 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
-| lpflow_clkbufkapwr_16 | A=0 | 43.53 | 0 | 43.53 |  |  | 10.48 | +315.4 | 9 | X5 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
-| lpflow_clkbufkapwr_16 | A=1 | 11.70 | 0 | 11.70 |  |  | 14.17 | -17.4 | 4 | X6 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V |  |
+| lpflow_clkinvkapwr_1 | A=0 | 0.05522 | 0 | 0.05522 |  |  | 0.2364 | -76.6 | 1 | X1 sky130_fd_pr__nfet_01v8 0.42/0.15; Ioff 7.19e-14 A/um, SS 85.0 mV/dec, DIBL 47.3 mV/V | no DC path in the models: VPWR written as 0 |
+| lpflow_clkinvkapwr_1 | A=1 | 5.297 | 0 | 5.297 |  |  | 2.899 | +82.7 | 9 | X2 sky130_fd_pr__pfet_01v8_hvt 0.84/0.15; Ioff 6.23e-15 A/um, SS 77.5 mV/dec, DIBL 48.5 mV/V | no DC path in the models: VPWR written as 0 |
+| lpflow_clkinvkapwr_4 | A=0 | 0.2188 | 0 | 0.2188 |  |  | 1.895 | -88.5 | 1 | X1 sky130_fd_pr__nfet_01v8 0.42/0.15; Ioff 7.19e-14 A/um, SS 85.0 mV/dec, DIBL 47.3 mV/V | no DC path in the models: VPWR written as 0 |
+| lpflow_clkinvkapwr_4 | A=1 | 16.24 | 0 | 16.24 |  |  | 6.342 | +156.1 | 9 | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V | no DC path in the models: VPWR written as 0 |
+| lpflow_clkinvkapwr_8 | A=0 | 0.4376 | 0 | 0.4376 |  |  | 4.330 | -89.9 | 1 | X19 sky130_fd_pr__nfet_01v8 0.42/0.15; Ioff 7.19e-14 A/um, SS 85.0 mV/dec, DIBL 47.3 mV/V | no DC path in the models: VPWR written as 0 |
+| lpflow_clkinvkapwr_8 | A=1 | 32.48 | 0 | 32.48 |  |  | 9.454 | +243.6 | 9 | X11 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V | no DC path in the models: VPWR written as 0 |
+| lpflow_clkinvkapwr_16 | A=0 | 0.8756 | 0 | 0.8756 |  |  | 10.02 | -91.3 | 1 | X34 sky130_fd_pr__nfet_01v8 0.42/0.15; Ioff 7.19e-14 A/um, SS 85.0 mV/dec, DIBL 47.3 mV/V | no DC path in the models: VPWR written as 0 |
+| lpflow_clkinvkapwr_16 | A=1 | 64.96 | 0 | 64.96 |  |  | 12.80 | +407.5 | 9 | X24 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V | no DC path in the models: VPWR written as 0 |
+| lpflow_clkbufkapwr_1 | A=0 | 2.750 | 0 | 2.750 |  |  | 1.181 | +132.9 | 9 | X0 sky130_fd_pr__pfet_01v8_hvt 0.79/0.15; Ioff 6.91e-15 A/um, SS 77.5 mV/dec, DIBL 47.6 mV/V | no DC path in the models: VPWR written as 0 |
+| lpflow_clkbufkapwr_1 | A=1 | 2.750 | 0 | 2.750 |  |  | 1.181 | +132.9 | 9 | X2 sky130_fd_pr__pfet_01v8_hvt 0.79/0.15; Ioff 6.91e-15 A/um, SS 77.5 mV/dec, DIBL 47.6 mV/V | no DC path in the models: VPWR written as 0 |
+| lpflow_clkbufkapwr_2 | A=0 | 5.469 | 0 | 5.469 |  |  | 4.648 | +17.7 | 6 | X1 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V | no DC path in the models: VPWR written as 0 |
+| lpflow_clkbufkapwr_2 | A=1 | 2.817 | 0 | 2.817 |  |  | 3.659 | -23.0 | 4 | X0 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V | no DC path in the models: VPWR written as 0 |
+| lpflow_clkbufkapwr_4 | A=0 | 10.88 | 0 | 10.88 |  |  | 4.876 | +123.2 | 9 | X6 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V | no DC path in the models: VPWR written as 0 |
+| lpflow_clkbufkapwr_4 | A=1 | 2.927 | 0 | 2.927 |  |  | 4.325 | -32.3 | 3 | X0 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V | no DC path in the models: VPWR written as 0 |
+| lpflow_clkbufkapwr_8 | A=0 | 21.76 | 0 | 21.76 |  |  | 6.866 | +217.0 | 9 | X17 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V | no DC path in the models: VPWR written as 0 |
+| lpflow_clkbufkapwr_8 | A=1 | 5.851 | 0 | 5.851 |  |  | 7.514 | -22.1 | 4 | X3 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V | no DC path in the models: VPWR written as 0 |
+| lpflow_clkbufkapwr_16 | A=0 | 43.53 | 0 | 43.53 |  |  | 10.48 | +315.4 | 9 | X5 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V | no DC path in the models: VPWR written as 0 |
+| lpflow_clkbufkapwr_16 | A=1 | 11.70 | 0 | 11.70 |  |  | 14.17 | -17.4 | 4 | X6 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 4.57e-15 A/um, SS 77.5 mV/dec, DIBL 50.6 mV/V | no DC path in the models: VPWR written as 0 |
+| lpflow_decapkapwr_3 | always | 0 | 0 | 0 |  |  | 3.240 | -100.0 | 1 | X0 sky130_fd_pr__pfet_01v8_hvt 0.87/0.59; Ioff 7.36e-19 A/um, SS 79.0 mV/dec, DIBL 4.3 mV/V | shipped as cell_leakage_power only, no DC path in the models: VPWR KAPWR written as 0, no device off; the device named has the largest Vds |
+| lpflow_decapkapwr_4 | always | 0 | 0 | 0 |  |  | 3.240 | -100.0 | 1 | X1 sky130_fd_pr__nfet_01v8 0.55/1.05; Ioff 1.06e-13 A/um, SS 86.4 mV/dec, DIBL 11.0 mV/V | shipped as cell_leakage_power only, no DC path in the models: VPWR KAPWR written as 0, no device off; the device named has the largest Vds |
+| lpflow_decapkapwr_6 | always | 0 | 0 | 0 |  |  | 3.240 | -100.0 | 1 | X1 sky130_fd_pr__nfet_01v8 0.55/1.97; Ioff 1.22e-13 A/um, SS 89.4 mV/dec, DIBL 12.4 mV/V | shipped as cell_leakage_power only, no DC path in the models: VPWR KAPWR written as 0, no device off; the device named has the largest Vds |
+| lpflow_decapkapwr_8 | always | 0 | 0 | 0 |  |  | 3.240 | -100.0 | 1 | X1 sky130_fd_pr__nfet_01v8 0.55/2.89; Ioff 8.01e-14 A/um, SS 87.4 mV/dec, DIBL 10.5 mV/V | shipped as cell_leakage_power only, no DC path in the models: VPWR KAPWR written as 0, no device off; the device named has the largest Vds |
+| lpflow_decapkapwr_12 | always | 0 | 0 | 0 |  |  | 3.240 | -100.0 | 1 | X1 sky130_fd_pr__nfet_01v8 0.55/4.73; Ioff 4.78e-14 A/um, SS 86.1 mV/dec, DIBL 7.9 mV/V | shipped as cell_leakage_power only, no DC path in the models: VPWR KAPWR written as 0, no device off; the device named has the largest Vds |
+| lpflow_bleeder_1 | SHORT=0 | 0.002708 | 0.002708 |  |  |  | 0.01581 | -82.9 | 1 | X1 sky130_fd_pr__special_nfet_01v8 0.36/0.15; Ioff 1.13e-13 A/um, SS 82.9 mV/dec, DIBL 46.1 mV/V |  |
+| lpflow_bleeder_1 | SHORT=1 | 94630000 | 94630000 |  |  |  | 101900000 | -7.1 | 5 | X1 sky130_fd_pr__special_nfet_01v8 0.36/0.15; Ioff 1.13e-13 A/um, SS 82.9 mV/dec, DIBL 46.1 mV/V | no device off: a designed current through N:VGND>VPWR>a_147_105>a_219_105>a_291_105>a_363_105, not leakage; the device named has the largest Vds |
 
-Median of abs(e) over the 80 graded states of every library together: 63.0%. The release is decided per library, on the medians below.
+Median of abs(e) over the 87 graded states of every library together: 72.2%. The release is decided per library, on the medians below.
 
 ## Kit median per library
 
@@ -96,7 +103,7 @@ Each written library is graded and released on its own kit median, the median of
 | library | cells built | graded states | kit median | released here |
 | --- | ---: | ---: | --- | --- |
 | named | 6 of 6 | 22 | 74.1% | no, kit median 74.1% over the 50% limit |
-| section | 22 of 28 | 58 | 58.0% | no, kit median 58.0% over the 50% limit |
+| section | 28 of 28 | 65 | 66.4% | no, kit median 58.0% over the 50% limit |
 
 | library | cell | graded states | cell median |
 | --- | --- | ---: | ---: |
@@ -128,6 +135,12 @@ Each written library is graded and released on its own kit median, the median of
 | section | lpflow_clkbufkapwr_4 | 2 | 77.8% |
 | section | lpflow_clkbufkapwr_8 | 2 | 119.6% |
 | section | lpflow_clkbufkapwr_16 | 2 | 166.4% |
+| section | lpflow_decapkapwr_3 | 1 | 100.0% |
+| section | lpflow_decapkapwr_4 | 1 | 100.0% |
+| section | lpflow_decapkapwr_6 | 1 | 100.0% |
+| section | lpflow_decapkapwr_8 | 1 | 100.0% |
+| section | lpflow_decapkapwr_12 | 1 | 100.0% |
+| section | lpflow_bleeder_1 | 2 | 45.0% |
 
 ## Digit map
 
@@ -163,6 +176,12 @@ One row per cell, states in table order; 0 marks a state that was not graded.
 | lpflow_clkbufkapwr_4 | 9 3 |
 | lpflow_clkbufkapwr_8 | 9 4 |
 | lpflow_clkbufkapwr_16 | 9 4 |
+| lpflow_decapkapwr_3 | 1 |
+| lpflow_decapkapwr_4 | 1 |
+| lpflow_decapkapwr_6 | 1 |
+| lpflow_decapkapwr_8 | 1 |
+| lpflow_decapkapwr_12 | 1 |
+| lpflow_bleeder_1 | 1 5 |
 
 ## Coverage of the shipped when
 
@@ -196,6 +215,12 @@ One row per cell, states in table order; 0 marks a state that was not graded.
 | lpflow_clkbufkapwr_4 | none | none |
 | lpflow_clkbufkapwr_8 | none | none |
 | lpflow_clkbufkapwr_16 | none | none |
+| lpflow_decapkapwr_3 | none | none |
+| lpflow_decapkapwr_4 | none | none |
+| lpflow_decapkapwr_6 | none | none |
+| lpflow_decapkapwr_8 | none | none |
+| lpflow_decapkapwr_12 | none | none |
+| lpflow_bleeder_1 | none | none |
 
 ## Cell leakage
 
@@ -231,6 +256,12 @@ The measured mean is left blank for a cell with a state that did not pass. The s
 | lpflow_clkbufkapwr_4 | 2, 2 positive | 4.601 | 4.601 | 6.904 |
 | lpflow_clkbufkapwr_8 | 2, 2 positive | 7.190 | 7.190 | 13.81 |
 | lpflow_clkbufkapwr_16 | 2, 2 positive | 12.32 | 12.32 | 27.61 |
+| lpflow_decapkapwr_3 | none | 3.240 |  | 0 |
+| lpflow_decapkapwr_4 | none | 3.240 |  | 0 |
+| lpflow_decapkapwr_6 | none | 3.240 |  | 0 |
+| lpflow_decapkapwr_8 | none | 3.240 |  | 0 |
+| lpflow_decapkapwr_12 | none | 3.240 |  | 0 |
+| lpflow_bleeder_1 | 2, 2 positive | 50930000 | 50930000 | 47310000 |
 
 ## Supply booking
 
@@ -267,7 +298,7 @@ A state is listed when a supply other than the primary one draws a share that no
 
 The same states measured on the kit's plain SPICE, which gives no drain and source areas, graded against the same shipped values. The written library never uses it.
 
-CI runs the studies on the sample of utdrip.toml (9 of 28 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_isobufsrc_1, lpflow_clkbufkapwr_1. `make all` runs them on every cell. Not in the study sample, so not run here: lpflow_lsbuf_lh_hl_isowell_tap_2, lpflow_lsbuf_lh_hl_isowell_tap_4, lpflow_lsbuf_lh_isowell_tap_2, lpflow_lsbuf_lh_isowell_tap_4, lpflow_lsbuf_lh_isowell_4, lpflow_isobufsrc_2, lpflow_isobufsrc_8, lpflow_isobufsrc_16, lpflow_inputiso0n_1, lpflow_inputiso0p_1, lpflow_inputiso1n_1, lpflow_clkinvkapwr_1, lpflow_clkinvkapwr_4, lpflow_clkinvkapwr_8, lpflow_clkinvkapwr_16, lpflow_clkbufkapwr_2, lpflow_clkbufkapwr_4, lpflow_clkbufkapwr_8, lpflow_clkbufkapwr_16.
+CI runs the studies on the sample of utdrip.toml (10 of 34 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_isobufsrc_1, lpflow_clkbufkapwr_1, lpflow_bleeder_1. `make all` runs them on every cell. Not in the study sample, so not run here: lpflow_lsbuf_lh_hl_isowell_tap_2, lpflow_lsbuf_lh_hl_isowell_tap_4, lpflow_lsbuf_lh_isowell_tap_2, lpflow_lsbuf_lh_isowell_tap_4, lpflow_lsbuf_lh_isowell_4, lpflow_isobufsrc_2, lpflow_isobufsrc_8, lpflow_isobufsrc_16, lpflow_inputiso0n_1, lpflow_inputiso0p_1, lpflow_inputiso1n_1, lpflow_clkinvkapwr_1, lpflow_clkinvkapwr_4, lpflow_clkinvkapwr_8, lpflow_clkinvkapwr_16, lpflow_clkbufkapwr_2, lpflow_clkbufkapwr_4, lpflow_clkbufkapwr_8, lpflow_clkbufkapwr_16, lpflow_decapkapwr_3, lpflow_decapkapwr_4, lpflow_decapkapwr_6, lpflow_decapkapwr_8, lpflow_decapkapwr_12.
 
 | cell | state | extracted | plain | plain / extracted | plain error (%) | digit | note |
 | --- | --- | ---: | ---: | ---: | ---: | :---: | --- |
@@ -301,8 +332,10 @@ CI runs the studies on the sample of utdrip.toml (9 of 28 cells): lpflow_clkinvk
 | lpflow_isobufsrc_1 | A=1 SLEEP=1 | 4.178 | 4.241 | 1.02 | +60.3 | 8 |  |
 | lpflow_clkbufkapwr_1 | A=0 | 2.750 | 2.784 | 1.01 | +135.8 | 9 |  |
 | lpflow_clkbufkapwr_1 | A=1 | 2.750 | 2.784 | 1.01 | +135.8 | 9 |  |
+| lpflow_bleeder_1 | SHORT=0 | 0.002708 | 0.04242 | 15.7 | +168.3 | 9 |  |
+| lpflow_bleeder_1 | SHORT=1 | 94630000 | 94630000 | 1 | -7.1 | 5 |  |
 
-Kit median of the plain netlist: 73.9% (extracted: 63.0%).
+Kit median of the plain netlist: 73.9% (extracted: 72.2%).
 
 ## Why the shipped values differ
 
@@ -310,7 +343,7 @@ Three explanations are tested from our own runs. None changes what is graded or 
 
 ### Temperature
 
-The temperature at which each state's figure, swept at tt and 1.8 V (reports/temperature.md), meets the shipped value. Between two steps the sweep is read as an Arrhenius line, straight in ln P against 1/T. A graded state of a cell that the study did not sweep is listed as not swept, and such a cell must lie outside the study sample. CI runs the studies on the sample of utdrip.toml (9 of 28 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_isobufsrc_1, lpflow_clkbufkapwr_1. `make all` runs them on every cell.
+The temperature at which each state's figure, swept at tt and 1.8 V (reports/temperature.md), meets the shipped value. Between two steps the sweep is read as an Arrhenius line, straight in ln P against 1/T. A graded state of a cell that the study did not sweep is listed as not swept, and such a cell must lie outside the study sample. CI runs the studies on the sample of utdrip.toml (10 of 34 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_isobufsrc_1, lpflow_clkbufkapwr_1, lpflow_bleeder_1. `make all` runs them on every cell.
 
 | cell | state | shipped | utdrip at the corner | meets at (C) | note |
 | --- | --- | ---: | ---: | ---: | --- |
@@ -364,6 +397,11 @@ The temperature at which each state's figure, swept at tt and 1.8 V (reports/tem
 | lpflow_clkbufkapwr_8 | A=1 | 7.514 | 5.851 | | not swept, not in the study sample |
 | lpflow_clkbufkapwr_16 | A=0 | 10.48 | 43.53 | | not swept, not in the study sample |
 | lpflow_clkbufkapwr_16 | A=1 | 14.17 | 11.7 | | not swept, not in the study sample |
+| lpflow_decapkapwr_3 | always | 3.24 | 0 | | not swept, not in the study sample |
+| lpflow_decapkapwr_4 | always | 3.24 | 0 | | not swept, not in the study sample |
+| lpflow_decapkapwr_6 | always | 3.24 | 0 | | not swept, not in the study sample |
+| lpflow_decapkapwr_8 | always | 3.24 | 0 | | not swept, not in the study sample |
+| lpflow_decapkapwr_12 | always | 3.24 | 0 | | not swept, not in the study sample |
 | lpflow_clkinvkapwr_2 | A=0 | 0.64 | 0.1094 | 49.6 |  |
 | lpflow_clkinvkapwr_2 | A=1 | 7.18 | 8.121 |  | meets nowhere from -40 to 175 C (the model stays above the shipped value) |
 | lpflow_isobufsrc_4 | A=0 SLEEP=0 | 4.105 | 11.03 |  | meets nowhere from -40 to 175 C (the model stays above the shipped value) |
@@ -394,10 +432,12 @@ The temperature at which each state's figure, swept at tt and 1.8 V (reports/tem
 | lpflow_isobufsrc_1 | A=1 SLEEP=1 | 2.647 | 4.178 |  | meets nowhere from -40 to 175 C (the model stays above the shipped value) |
 | lpflow_clkbufkapwr_1 | A=0 | 1.181 | 2.75 |  | meets nowhere from -40 to 175 C (the model stays above the shipped value) |
 | lpflow_clkbufkapwr_1 | A=1 | 1.181 | 2.75 |  | meets nowhere from -40 to 175 C (the model stays above the shipped value) |
+| lpflow_bleeder_1 | SHORT=0 | 0.01581 | 0.002708 | 42.1 |  |
+| lpflow_bleeder_1 | SHORT=1 | 1.019e+08 | 9.463e+07 | -8.5 |  |
 
-50 graded states of cells outside the study sample were not swept and are left out of the figures below.
-11 of 30 states meet their shipped value, at a median of 52.3 C against the corner's 25 C, spread from 36.5 to 76.4 C (quartiles 47.2 and 62.3 C).
-Every state taken at 52.3 C would give a kit median of 144.2% over 30 states, against 63.0% as measured.
+55 graded states of cells outside the study sample were not swept and are left out of the figures below.
+13 of 32 states meet their shipped value, at a median of 49.6 C against the corner's 25 C, spread from -8.5 to 76.4 C (quartiles 44.6 and 60.4 C).
+Every state taken at 49.6 C would give a kit median of 120.3% over 32 states, against 72.2% as measured.
 
 ### State labels
 
@@ -406,7 +446,7 @@ Each cell's shipped groups relabelled by inverting one input, or by another orde
 | cell | as shipped | best relabelling | its score | gain | largest gain on right labels | reported | kit median with it (%) |
 | --- | ---: | --- | ---: | ---: | ---: | --- | ---: |
 | lpflow_clkinvkapwr_2 | 0.410 | A inverted | 1.460 | -1.050 | 0.000 | no |  |
-| lpflow_isobufsrc_4 | 0.493 | A inverted | 0.046 | 0.447 | 0.202 | yes | 58.0 |
+| lpflow_isobufsrc_4 | 0.493 | A inverted | 0.046 | 0.447 | 0.202 | yes | 59.6 |
 | lpflow_inputiso1p_1 | 0.420 | A inverted | 0.241 | 0.179 | 0.264 | no |  |
 | lpflow_isobufsrckapwr_16 | 0.185 | A from SLEEP, SLEEP from A | 0.080 | 0.105 | 0.263 | no |  |
 | lpflow_inputisolatch_1 | 0.179 | D from Q, Q from D | 0.206 | -0.026 | 0.053 | no |  |
@@ -433,8 +473,14 @@ Each cell's shipped groups relabelled by inverting one input, or by another orde
 | lpflow_clkbufkapwr_4 | 0.259 | A inverted | 0.311 | -0.052 | 0.420 | no |  |
 | lpflow_clkbufkapwr_8 | 0.305 | A inverted | 0.266 | 0.039 | 0.420 | no |  |
 | lpflow_clkbufkapwr_16 | 0.351 | A inverted | 0.220 | 0.131 | 0.420 | no |  |
+| lpflow_decapkapwr_3 | | | | | | fewer than two graded states | |
+| lpflow_decapkapwr_4 | | | | | | fewer than two graded states | |
+| lpflow_decapkapwr_6 | | | | | | fewer than two graded states | |
+| lpflow_decapkapwr_8 | | | | | | fewer than two graded states | |
+| lpflow_decapkapwr_12 | | | | | | fewer than two graded states | |
+| lpflow_bleeder_1 | 0.367 | SHORT inverted | 10.176 | -9.809 | 0.000 | no |  |
 
-- lpflow_isobufsrc_4: A inverted scores 0.046 against 0.493 as shipped; the kit median with it is 58.0%.
+- lpflow_isobufsrc_4: A inverted scores 0.046 against 0.493 as shipped; the kit median with it is 59.6%.
 
 ### Booking
 
@@ -445,7 +491,7 @@ Whether a shipped cell-state equals one rail's share (VPWR, KAPWR, LOWLVPWR, VPW
 | lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 10.96 | 54.53 | VPWR | 11.01 | +0.4 |
 | lpflow_isobufsrc_2 | A=1 SLEEP=0 | 3.9 | 4.869 | VPB | 4.048 | +3.8 |
 
-2 of 80 graded states match one rail. Graded against that rail where one matches, the kit median would be 58.9%, against 63.0% as measured.
+2 of 87 graded states match one rail. Graded against that rail where one matches, the kit median would be 66.4%, against 72.2% as measured.
 
 ## Same netlist, same figures?
 
@@ -469,6 +515,27 @@ Nets of the kit's plain SPICE that the extracted layout does not have, cell by c
 | lpflow_lsbuf_lh_isowell_4 | a_424_82 |
 
 lsbuf_lh_isowell_4 is a double-height cell whose two VGND rails are joined only by the block's grid. The kit's SPICE names the lower rail a_424_82#, a net that reaches no port, so the output stage's n-channel sources float and, simulated as shipped, X does not reach its levels. We extract the layout with the rails joined (`joined = ["VGND"]`) against a schematic in which that net is VGND, generated by schematics/join_vgnd.py.
+
+## Cells with no logic
+
+A cell with no input has one state. Its devices are MOS capacitors with every terminal on a rail, so each junction sits at zero bias and, with gate tunnelling off in these models (igcmod = igbmod = 0), nothing gives them a DC path: a share that stays under the resolve floor at both gmin values is written as 0. Our models can't produce the gate leakage of a real MOS capacitor, so a figure shipped for it is graded at -100%. The last column is what the shipped figure adds to a block's standby power for every 1000 sites of that decap. Powers in pW.
+
+| cell | sites | devices (W/L um) | gate area (um²) | utdrip | no DC path on | shipped cell_leakage_power | error (%) | shipped per 1000 sites (nW) |
+| --- | ---: | --- | ---: | ---: | --- | ---: | ---: | ---: |
+| lpflow_decapkapwr_3 | 3 | X0 pfet_01v8_hvt 0.87/0.59; X1 nfet_01v8 0.55/0.59 | 0.838 | 0 | VPWR KAPWR | 3.240 | -100.0 | 1.08 |
+| lpflow_decapkapwr_4 | 4 | X0 pfet_01v8_hvt 0.87/1.05; X1 nfet_01v8 0.55/1.05 | 1.49 | 0 | VPWR KAPWR | 3.240 | -100.0 | 0.81 |
+| lpflow_decapkapwr_6 | 6 | X0 pfet_01v8_hvt 0.87/1.97; X1 nfet_01v8 0.55/1.97 | 2.8 | 0 | VPWR KAPWR | 3.240 | -100.0 | 0.54 |
+| lpflow_decapkapwr_8 | 8 | X0 pfet_01v8_hvt 0.87/2.89; X1 nfet_01v8 0.55/2.89 | 4.1 | 0 | VPWR KAPWR | 3.240 | -100.0 | 0.405 |
+| lpflow_decapkapwr_12 | 12 | X0 pfet_01v8_hvt 0.87/4.73; X1 nfet_01v8 0.55/4.73 | 6.72 | 0 | VPWR KAPWR | 3.240 | -100.0 | 0.27 |
+
+A state in which no device is off carries a designed current, not leakage: the findings name its conducting stack and, as its device, the one with the largest Vds. Powers in pW.
+
+| cell | state | utdrip | shipped | error (%) | kind | conducting stack |
+| --- | --- | ---: | ---: | ---: | --- | --- |
+| lpflow_bleeder_1 | SHORT=0 | 0.002708 | 0.01581 | -82.9 | leakage |  |
+| lpflow_bleeder_1 | SHORT=1 | 94630000 | 101900000 | -7.1 | designed current | N:VGND>VPWR>a_147_105>a_219_105>a_291_105>a_363_105 |
+
+- lpflow_bleeder_1: the kit's cell_leakage_power, 50930000 pW, is the mean of the states.
 
 ## KAPWR and VPWR
 
@@ -498,8 +565,18 @@ The devices whose channel ends on each supply pin, from the extracted netlist, t
 | lpflow_clkbufkapwr_8 | VPWR | primary_power | none | 0 | 0 | 0 |
 | lpflow_clkbufkapwr_16 | KAPWR | backup_power | 20 × pfet_01v8_hvt 1/0.15 | 20 | 11.70 | 43.53 |
 | lpflow_clkbufkapwr_16 | VPWR | primary_power | none | 0 | 0 | 0 |
+| lpflow_decapkapwr_3 | KAPWR | backup_power | 1 × pfet_01v8_hvt 0.87/0.59 | 1 | 0 | 0 |
+| lpflow_decapkapwr_3 | VPWR | primary_power | none | 0 | 0 | 0 |
+| lpflow_decapkapwr_4 | KAPWR | backup_power | 1 × pfet_01v8_hvt 0.87/1.05 | 1 | 0 | 0 |
+| lpflow_decapkapwr_4 | VPWR | primary_power | none | 0 | 0 | 0 |
+| lpflow_decapkapwr_6 | KAPWR | backup_power | 1 × pfet_01v8_hvt 0.87/1.97 | 1 | 0 | 0 |
+| lpflow_decapkapwr_6 | VPWR | primary_power | none | 0 | 0 | 0 |
+| lpflow_decapkapwr_8 | KAPWR | backup_power | 1 × pfet_01v8_hvt 0.87/2.89 | 1 | 0 | 0 |
+| lpflow_decapkapwr_8 | VPWR | primary_power | none | 0 | 0 | 0 |
+| lpflow_decapkapwr_12 | KAPWR | backup_power | 1 × pfet_01v8_hvt 0.87/4.73 | 1 | 0 | 0 |
+| lpflow_decapkapwr_12 | VPWR | primary_power | none | 0 | 0 | 0 |
 
-VPWR reaches no device of lpflow_clkinvkapwr_2, lpflow_clkinvkapwr_1, lpflow_clkinvkapwr_4, lpflow_clkinvkapwr_8, lpflow_clkinvkapwr_16, lpflow_clkbufkapwr_1, lpflow_clkbufkapwr_2, lpflow_clkbufkapwr_4, lpflow_clkbufkapwr_8, lpflow_clkbufkapwr_16: it carries wiring capacitance only, and its share is 0 in every state.
+VPWR reaches no device of lpflow_clkinvkapwr_2, lpflow_clkinvkapwr_1, lpflow_clkinvkapwr_4, lpflow_clkinvkapwr_8, lpflow_clkinvkapwr_16, lpflow_clkbufkapwr_1, lpflow_clkbufkapwr_2, lpflow_clkbufkapwr_4, lpflow_clkbufkapwr_8, lpflow_clkbufkapwr_16, lpflow_decapkapwr_3, lpflow_decapkapwr_4, lpflow_decapkapwr_6, lpflow_decapkapwr_8, lpflow_decapkapwr_12: it carries wiring capacitance only, and its share is 0 in every state.
 
 ## Drive strength
 
@@ -559,6 +636,11 @@ Each state's leakage at every drive strength of a family, ours and shipped, with
 | lpflow_clkbufkapwr | A=1 | 4 | 2.927 | 1.06 | 4.325 | 3.66 |
 | lpflow_clkbufkapwr | A=1 | 8 | 5.851 | 2.13 | 7.514 | 6.36 |
 | lpflow_clkbufkapwr | A=1 | 16 | 11.70 | 4.25 | 14.17 | 12 |
+| lpflow_decapkapwr | always | 3 | 0 |  | 3.240 | 1 |
+| lpflow_decapkapwr | always | 4 | 0 |  | 3.240 | 1 |
+| lpflow_decapkapwr | always | 6 | 0 |  | 3.240 | 1 |
+| lpflow_decapkapwr | always | 8 | 0 |  | 3.240 | 1 |
+| lpflow_decapkapwr | always | 12 | 0 |  | 3.240 | 1 |
 
 Not monotonic in drive strength:
 
@@ -585,7 +667,7 @@ Run: `utdrip lowsupply -j 6, 2026-12-20 21:34 UTC`
 
 The level shifters with LOWLVPWR below VPWR and every other supply at VDD, A high driven at the LOWLVPWR level. The row at VDD is the state as graded above. A study only, never written to the library. Powers in pW, currents in A.
 
-CI runs the studies on the sample of utdrip.toml (9 of 28 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_isobufsrc_1, lpflow_clkbufkapwr_1. `make all` runs them on every cell. Not in the study sample, so not run here: lpflow_lsbuf_lh_isowell_tap_2, lpflow_lsbuf_lh_isowell_tap_4, lpflow_lsbuf_lh_isowell_4.
+CI runs the studies on the sample of utdrip.toml (10 of 34 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_isobufsrc_1, lpflow_clkbufkapwr_1, lpflow_bleeder_1. `make all` runs them on every cell. Not in the study sample, so not run here: lpflow_lsbuf_lh_isowell_tap_2, lpflow_lsbuf_lh_isowell_tap_4, lpflow_lsbuf_lh_isowell_4.
 
 | cell | state | LOWLVPWR (V) | total | VPWR | LOWLVPWR | I(LOWLVPWR) | note |
 | --- | --- | ---: | ---: | ---: | ---: | ---: | --- |
@@ -604,7 +686,7 @@ Run: `utdrip lowsupply -j 6, 2026-12-20 21:34 UTC`
 
 The VPWRIN shifters with VPWRIN under VPWR (level up) and over it (level down), A high driven at the VPWRIN level and VPB with VPWR. Each supply's power is taken at its own level, and a state whose output does not reach its level, or fails its screen, is named with its reason. The row at VDD is the state as graded above. A study only, never written to the library. Powers in pW, currents in A.
 
-CI runs the studies on the sample of utdrip.toml (9 of 28 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_isobufsrc_1, lpflow_clkbufkapwr_1. `make all` runs them on every cell. Not in the study sample, so not run here: lpflow_lsbuf_lh_hl_isowell_tap_2, lpflow_lsbuf_lh_hl_isowell_tap_4.
+CI runs the studies on the sample of utdrip.toml (10 of 34 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_isobufsrc_1, lpflow_clkbufkapwr_1, lpflow_bleeder_1. `make all` runs them on every cell. Not in the study sample, so not run here: lpflow_lsbuf_lh_hl_isowell_tap_2, lpflow_lsbuf_lh_hl_isowell_tap_4.
 
 | cell | state | VPWRIN (V) | VPWR (V) | total | VPWR | VPWRIN | I(VPWRIN) | note |
 | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | --- |

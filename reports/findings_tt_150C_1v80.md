@@ -1,6 +1,6 @@
 # Leakage findings at tt_150C_1v80, model extrapolation
 
-Run: `python -m utdrip.compare --corner tt_150C_1v80, 2026-12-20 21:41 UTC`
+Run: `python -m utdrip.compare --corner tt_150C_1v80, 2026-12-20 22:13 UTC`
 
 The models are used here past 125 C, the highest temperature they are trusted at, so every figure of this corner is a model extrapolation.
 
@@ -10,8 +10,8 @@ The states are measured in ngspice (build/states/tt_150C_1v80.csv). Powers are i
 
 | cell | state | utdrip | VPWR | KAPWR | LOWLVPWR | VPWRIN | leaking device (W/L um); its monitor figures at VDD | note |
 | --- | --- | ---: | ---: | ---: | ---: | ---: | --- | --- |
-| lpflow_clkinvkapwr_2 | A=0 | 146.5 | 0 | 146.5 |  |  | X0 sky130_fd_pr__nfet_01v8 0.42/0.15; Ioff 6.39e-11 A/um, SS 120.7 mV/dec, DIBL 61.6 mV/V |  |
-| lpflow_clkinvkapwr_2 | A=1 | 1030 | 0 | 1030 |  |  | X2 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 1.56e-10 A/um, SS 110.7 mV/dec, DIBL 55.1 mV/V |  |
+| lpflow_clkinvkapwr_2 | A=0 | 146.5 | 0 | 146.5 |  |  | X0 sky130_fd_pr__nfet_01v8 0.42/0.15; Ioff 6.39e-11 A/um, SS 120.7 mV/dec, DIBL 61.6 mV/V | no DC path in the models: VPWR written as 0 |
+| lpflow_clkinvkapwr_2 | A=1 | 1030 | 0 | 1030 |  |  | X2 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 1.56e-10 A/um, SS 110.7 mV/dec, DIBL 55.1 mV/V | no DC path in the models: VPWR written as 0 |
 | lpflow_isobufsrc_4 | A=0 SLEEP=0 | 1435 | 1435 |  |  |  | X4 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 1.56e-10 A/um, SS 110.7 mV/dec, DIBL 55.1 mV/V |  |
 | lpflow_isobufsrc_4 | A=0 SLEEP=1 | 696.0 | 696.0 |  |  |  | X12 sky130_fd_pr__nfet_01v8 0.65/0.15; Ioff 9.84e-11 A/um, SS 125.8 mV/dec, DIBL 64.1 mV/V |  |
 | lpflow_isobufsrc_4 | A=1 SLEEP=0 | 1580 | 1580 |  |  |  | X14 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 1.56e-10 A/um, SS 110.7 mV/dec, DIBL 55.1 mV/V |  |

@@ -1,6 +1,6 @@
 # Proof at ff_100C_1v95
 
-Run: `utdrip proof, 2026-12-20 21:41 UTC`
+Run: `utdrip proof, 2026-12-20 22:13 UTC`
 
 OpenSTA reads the characterisation library and one rail view per supply pin, applies each vector of proof/vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/lpflow_cells.v. The reference is a separate ngspice session for each cell of each vector, built by the proof from the same netlist and build/extracted, with node 0 at ground and one source per pin. A combinational cell is read at its plain operating point, a stored level after a held release. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views must meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
 
@@ -28,8 +28,8 @@ OpenSTA reads the characterisation library and one rail view per supply pin, app
 | kcl_floor_A | 5e-16 |
 | gmin | 1e-18 |
 
-168 of 168 sessions converged and held every output at its level.
-The largest difference between the device bulk currents and I(VPB) was 2.17e-20 A (I(VPB) 1.16e-11 A), and between the supply side and the ground side 6.16e-05 pW (ground side 4726 pW).
+204 of 204 sessions converged and held every output at its level.
+The largest difference between the device bulk currents and I(VPB) was 2.17e-20 A (I(VPB) 1.16e-11 A), and between the supply side and the ground side 7.9e-05 pW (ground side 1.571e+08 pW).
 
 ## Instances
 
@@ -63,6 +63,12 @@ The largest difference between the device bulk currents and I(VPB) was 2.17e-20 
 | v0 | clkbufkapwr_4 | A=0 | 1956 | 1956 | 0.0002769 | 97.82 | pass |
 | v0 | clkbufkapwr_8 | A=0 | 3911 | 3911 | -0.0004154 | 195.5 | pass |
 | v0 | clkbufkapwr_16 | A=0 | 7821 | 7821 | 4.928e-05 | 391.1 | pass |
+| v0 | decapkapwr_3 | always | 0 | 6.922e-24 | -6.922e-24 | 1 | pass |
+| v0 | decapkapwr_4 | always | 0 | 0 | 0 | 1 | pass |
+| v0 | decapkapwr_6 | always | 0 | -3.9e-29 | 3.9e-29 | 1 | pass |
+| v0 | decapkapwr_8 | always | 0 | 0 | 0 | 1 | pass |
+| v0 | decapkapwr_12 | always | 0 | 9.75e-30 | -9.75e-30 | 1 | pass |
+| v0 | bleeder_1 | SHORT=0 | 6.902 | 6.902 | -8.162e-07 | 1 | pass |
 | v1 | clkinvkapwr_2 | A=1 | 1431 | 1431 | -0.0003679 | 71.56 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | 184.2 | 184.2 | -1.728e-05 | 9.21 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | 170.7 | 170.7 | -1.687e-05 | 8.533 | pass |
@@ -91,6 +97,12 @@ The largest difference between the device bulk currents and I(VPB) was 2.17e-20 
 | v1 | clkbufkapwr_4 | A=1 | 681.6 | 681.6 | 2.843e-05 | 34.08 | pass |
 | v1 | clkbufkapwr_8 | A=1 | 1358 | 1358 | 0.0002824 | 67.89 | pass |
 | v1 | clkbufkapwr_16 | A=1 | 2716 | 2716 | -0.0003153 | 135.8 | pass |
+| v1 | decapkapwr_3 | always | 0 | 6.922e-24 | -6.922e-24 | 1 | pass |
+| v1 | decapkapwr_4 | always | 0 | 0 | 0 | 1 | pass |
+| v1 | decapkapwr_6 | always | 0 | -3.9e-29 | 3.9e-29 | 1 | pass |
+| v1 | decapkapwr_8 | always | 0 | 0 | 0 | 1 | pass |
+| v1 | decapkapwr_12 | always | 0 | 9.75e-30 | -9.75e-30 | 1 | pass |
+| v1 | bleeder_1 | SHORT=1 | 1.571e+08 | 1.571e+08 | 3.677 | 7.854e+06 | pass |
 | v2 | clkinvkapwr_2 | A=0 | 101.4 | 101.4 | 1.457e-05 | 5.07 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | 1087 | 1087 | 0.000377 | 54.34 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | 148.6 | 148.6 | -4.057e-05 | 7.429 | pass |
@@ -119,6 +131,12 @@ The largest difference between the device bulk currents and I(VPB) was 2.17e-20 
 | v2 | clkbufkapwr_4 | A=0 | 1956 | 1956 | 0.0002769 | 97.82 | pass |
 | v2 | clkbufkapwr_8 | A=0 | 3911 | 3911 | -0.0004154 | 195.5 | pass |
 | v2 | clkbufkapwr_16 | A=0 | 7821 | 7821 | 4.928e-05 | 391.1 | pass |
+| v2 | decapkapwr_3 | always | 0 | 6.922e-24 | -6.922e-24 | 1 | pass |
+| v2 | decapkapwr_4 | always | 0 | 0 | 0 | 1 | pass |
+| v2 | decapkapwr_6 | always | 0 | -3.9e-29 | 3.9e-29 | 1 | pass |
+| v2 | decapkapwr_8 | always | 0 | 0 | 0 | 1 | pass |
+| v2 | decapkapwr_12 | always | 0 | 9.75e-30 | -9.75e-30 | 1 | pass |
+| v2 | bleeder_1 | SHORT=0 | 6.902 | 6.902 | -8.162e-07 | 1 | pass |
 | v3 | clkinvkapwr_2 | A=1 | 1431 | 1431 | -0.0003679 | 71.56 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | 1588 | 1588 | -0.0001203 | 79.42 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | 580.5 | 580.5 | 5.68e-05 | 29.03 | pass |
@@ -147,6 +165,12 @@ The largest difference between the device bulk currents and I(VPB) was 2.17e-20 
 | v3 | clkbufkapwr_4 | A=1 | 681.6 | 681.6 | 2.843e-05 | 34.08 | pass |
 | v3 | clkbufkapwr_8 | A=1 | 1358 | 1358 | 0.0002824 | 67.89 | pass |
 | v3 | clkbufkapwr_16 | A=1 | 2716 | 2716 | -0.0003153 | 135.8 | pass |
+| v3 | decapkapwr_3 | always | 0 | 6.922e-24 | -6.922e-24 | 1 | pass |
+| v3 | decapkapwr_4 | always | 0 | 0 | 0 | 1 | pass |
+| v3 | decapkapwr_6 | always | 0 | -3.9e-29 | 3.9e-29 | 1 | pass |
+| v3 | decapkapwr_8 | always | 0 | 0 | 0 | 1 | pass |
+| v3 | decapkapwr_12 | always | 0 | 9.75e-30 | -9.75e-30 | 1 | pass |
+| v3 | bleeder_1 | SHORT=1 | 1.571e+08 | 1.571e+08 | 3.677 | 7.854e+06 | pass |
 | v4 | clkinvkapwr_2 | A=0 | 101.4 | 101.4 | 1.457e-05 | 5.07 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | 184.2 | 184.2 | -1.728e-05 | 9.21 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | 148.6 | 148.6 | -4.057e-05 | 7.429 | pass |
@@ -175,6 +199,12 @@ The largest difference between the device bulk currents and I(VPB) was 2.17e-20 
 | v4 | clkbufkapwr_4 | A=0 | 1956 | 1956 | 0.0002769 | 97.82 | pass |
 | v4 | clkbufkapwr_8 | A=0 | 3911 | 3911 | -0.0004154 | 195.5 | pass |
 | v4 | clkbufkapwr_16 | A=0 | 7821 | 7821 | 4.928e-05 | 391.1 | pass |
+| v4 | decapkapwr_3 | always | 0 | 6.922e-24 | -6.922e-24 | 1 | pass |
+| v4 | decapkapwr_4 | always | 0 | 0 | 0 | 1 | pass |
+| v4 | decapkapwr_6 | always | 0 | -3.9e-29 | 3.9e-29 | 1 | pass |
+| v4 | decapkapwr_8 | always | 0 | 0 | 0 | 1 | pass |
+| v4 | decapkapwr_12 | always | 0 | 9.75e-30 | -9.75e-30 | 1 | pass |
+| v4 | bleeder_1 | SHORT=0 | 6.902 | 6.902 | -8.162e-07 | 1 | pass |
 | v5 | clkinvkapwr_2 | A=1 | 1431 | 1431 | -0.0003679 | 71.56 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | 1087 | 1087 | 0.000377 | 54.34 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | 170.7 | 170.7 | -1.687e-05 | 8.533 | pass |
@@ -203,10 +233,16 @@ The largest difference between the device bulk currents and I(VPB) was 2.17e-20 
 | v5 | clkbufkapwr_4 | A=1 | 681.6 | 681.6 | 2.843e-05 | 34.08 | pass |
 | v5 | clkbufkapwr_8 | A=1 | 1358 | 1358 | 0.0002824 | 67.89 | pass |
 | v5 | clkbufkapwr_16 | A=1 | 2716 | 2716 | -0.0003153 | 135.8 | pass |
+| v5 | decapkapwr_3 | always | 0 | 6.922e-24 | -6.922e-24 | 1 | pass |
+| v5 | decapkapwr_4 | always | 0 | 0 | 0 | 1 | pass |
+| v5 | decapkapwr_6 | always | 0 | -3.9e-29 | 3.9e-29 | 1 | pass |
+| v5 | decapkapwr_8 | always | 0 | 0 | 0 | 1 | pass |
+| v5 | decapkapwr_12 | always | 0 | 9.75e-30 | -9.75e-30 | 1 | pass |
+| v5 | bleeder_1 | SHORT=1 | 1.571e+08 | 1.571e+08 | 3.677 | 7.854e+06 | pass |
 
 ## Unmodified library against the reference
 
-report_power on the combined characterisation library as written, held to the same instance bound. It covers every cell whose supply pins are all primary_power, because OpenSTA keeps all their groups (inputiso0n_1, inputiso0p_1, inputiso1n_1, inputiso1p_1, inputisolatch_1, isobufsrc_1, isobufsrc_16, isobufsrc_2, isobufsrc_4, isobufsrc_8, lsbuf_lh_hl_isowell_tap_1, lsbuf_lh_hl_isowell_tap_2, lsbuf_lh_hl_isowell_tap_4, lsbuf_lh_isowell_4, lsbuf_lh_isowell_tap_1, lsbuf_lh_isowell_tap_2 and lsbuf_lh_isowell_tap_4). It can't cover clkbufkapwr_1, clkbufkapwr_16, clkbufkapwr_2, clkbufkapwr_4, clkbufkapwr_8, clkinvkapwr_1, clkinvkapwr_16, clkinvkapwr_2, clkinvkapwr_4, clkinvkapwr_8 and isobufsrckapwr_16, whose backup_power groups OpenSTA drops, so those are held through the rail views alone.
+report_power on the combined characterisation library as written, held to the same instance bound. It covers every cell whose supply pins are all primary_power, because OpenSTA keeps all their groups (bleeder_1, inputiso0n_1, inputiso0p_1, inputiso1n_1, inputiso1p_1, inputisolatch_1, isobufsrc_1, isobufsrc_16, isobufsrc_2, isobufsrc_4, isobufsrc_8, lsbuf_lh_hl_isowell_tap_1, lsbuf_lh_hl_isowell_tap_2, lsbuf_lh_hl_isowell_tap_4, lsbuf_lh_isowell_4, lsbuf_lh_isowell_tap_1, lsbuf_lh_isowell_tap_2 and lsbuf_lh_isowell_tap_4). It can't cover clkbufkapwr_1, clkbufkapwr_16, clkbufkapwr_2, clkbufkapwr_4, clkbufkapwr_8, clkinvkapwr_1, clkinvkapwr_16, clkinvkapwr_2, clkinvkapwr_4, clkinvkapwr_8, decapkapwr_12, decapkapwr_3, decapkapwr_4, decapkapwr_6, decapkapwr_8 and isobufsrckapwr_16, whose backup_power groups OpenSTA drops, so those are held through the rail views alone.
 
 | vector | instance | state | report_power | reference | error | allowed | verdict |
 | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
@@ -227,6 +263,7 @@ report_power on the combined characterisation library as written, held to the sa
 | v0 | inputiso0n_1 | A=0 SLEEP_B=0 | 486.7 | 486.7 | -1.464e-05 | 24.33 | pass |
 | v0 | inputiso0p_1 | A=0 SLEEP=0 | 572.7 | 572.7 | -3.639e-05 | 28.63 | pass |
 | v0 | inputiso1n_1 | A=0 SLEEP_B=0 | 222.6 | 222.6 | -4.074e-05 | 11.13 | pass |
+| v0 | bleeder_1 | SHORT=0 | 6.902 | 6.902 | -8.162e-07 | 1 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | 184.2 | 184.2 | -1.728e-05 | 9.21 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | 170.7 | 170.7 | -1.687e-05 | 8.533 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 543.8 | 543.8 | 4.453e-05 | 27.19 | pass |
@@ -244,6 +281,7 @@ report_power on the combined characterisation library as written, held to the sa
 | v1 | inputiso0n_1 | A=0 SLEEP_B=1 | 531.7 | 531.7 | 4.067e-05 | 26.59 | pass |
 | v1 | inputiso0p_1 | A=0 SLEEP=1 | 578.5 | 578.5 | -1.102e-05 | 28.93 | pass |
 | v1 | inputiso1n_1 | A=0 SLEEP_B=1 | 673.3 | 673.3 | -2.777e-05 | 33.67 | pass |
+| v1 | bleeder_1 | SHORT=1 | 1.571e+08 | 1.571e+08 | 3.677 | 7.854e+06 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | 1087 | 1087 | 0.000377 | 54.34 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | 148.6 | 148.6 | -4.057e-05 | 7.429 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1636 | 1636 | -0.0005555 | 81.79 | pass |
@@ -261,6 +299,7 @@ report_power on the combined characterisation library as written, held to the sa
 | v2 | inputiso0n_1 | A=1 SLEEP_B=0 | 522 | 522 | -2.315e-05 | 26.1 | pass |
 | v2 | inputiso0p_1 | A=1 SLEEP=0 | 312.7 | 312.7 | -4.07e-05 | 15.64 | pass |
 | v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 157 | 157 | -3.832e-05 | 7.849 | pass |
+| v2 | bleeder_1 | SHORT=0 | 6.902 | 6.902 | -8.162e-07 | 1 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | 1588 | 1588 | -0.0001203 | 79.42 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | 580.5 | 580.5 | 5.68e-05 | 29.03 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 480.9 | 480.9 | 3.365e-05 | 24.04 | pass |
@@ -278,6 +317,7 @@ report_power on the combined characterisation library as written, held to the sa
 | v3 | inputiso0n_1 | A=1 SLEEP_B=1 | 260.9 | 260.9 | -2.639e-05 | 13.05 | pass |
 | v3 | inputiso0p_1 | A=1 SLEEP=1 | 623.7 | 623.7 | -4.222e-05 | 31.18 | pass |
 | v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 241.8 | 241.8 | -4.017e-05 | 12.09 | pass |
+| v3 | bleeder_1 | SHORT=1 | 1.571e+08 | 1.571e+08 | 3.677 | 7.854e+06 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | 184.2 | 184.2 | -1.728e-05 | 9.21 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | 148.6 | 148.6 | -4.057e-05 | 7.429 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1247 | 1247 | 0.000429 | 62.36 | pass |
@@ -295,6 +335,7 @@ report_power on the combined characterisation library as written, held to the sa
 | v4 | inputiso0n_1 | A=0 SLEEP_B=1 | 531.7 | 531.7 | 4.067e-05 | 26.59 | pass |
 | v4 | inputiso0p_1 | A=0 SLEEP=1 | 578.5 | 578.5 | -1.102e-05 | 28.93 | pass |
 | v4 | inputiso1n_1 | A=0 SLEEP_B=1 | 673.3 | 673.3 | -2.777e-05 | 33.67 | pass |
+| v4 | bleeder_1 | SHORT=0 | 6.902 | 6.902 | -8.162e-07 | 1 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | 1087 | 1087 | 0.000377 | 54.34 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | 170.7 | 170.7 | -1.687e-05 | 8.533 | pass |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 572.8 | 572.8 | -7.716e-06 | 28.64 | pass |
@@ -312,6 +353,7 @@ report_power on the combined characterisation library as written, held to the sa
 | v5 | inputiso0n_1 | A=1 SLEEP_B=0 | 522 | 522 | -2.315e-05 | 26.1 | pass |
 | v5 | inputiso0p_1 | A=1 SLEEP=0 | 312.7 | 312.7 | -4.07e-05 | 15.64 | pass |
 | v5 | inputiso1n_1 | A=1 SLEEP_B=0 | 157 | 157 | -3.832e-05 | 7.849 | pass |
+| v5 | bleeder_1 | SHORT=1 | 1.571e+08 | 1.571e+08 | 3.677 | 7.854e+06 | pass |
 
 ## Rail views against the reference
 
@@ -429,6 +471,30 @@ report_power on the combined characterisation library as written, held to the sa
 | v0 | clkbufkapwr_16 | A=0 | KAPWR | 7821 | 7821 | 4.928e-05 | 391.1 | pass |
 | v0 | clkbufkapwr_16 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | clkbufkapwr_16 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | decapkapwr_3 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | decapkapwr_3 | always | KAPWR | 0 | -2.384e-16 | 2.384e-16 | 0.001 | pass |
+| v0 | decapkapwr_3 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | decapkapwr_3 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | decapkapwr_4 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | decapkapwr_4 | always | KAPWR | 0 | 2.454e-16 | -2.454e-16 | 0.001 | pass |
+| v0 | decapkapwr_4 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | decapkapwr_4 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | decapkapwr_6 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | decapkapwr_6 | always | KAPWR | 0 | 1.016e-16 | -1.016e-16 | 0.001 | pass |
+| v0 | decapkapwr_6 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | decapkapwr_6 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | decapkapwr_8 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | decapkapwr_8 | always | KAPWR | 0 | -1.454e-16 | 1.454e-16 | 0.001 | pass |
+| v0 | decapkapwr_8 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | decapkapwr_8 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | decapkapwr_12 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | decapkapwr_12 | always | KAPWR | 0 | 1.429e-17 | -1.429e-17 | 0.001 | pass |
+| v0 | decapkapwr_12 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | decapkapwr_12 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | bleeder_1 | SHORT=0 | VPWR | 6.902 | 6.902 | -8.162e-07 | 0.3451 | pass |
+| v0 | bleeder_1 | SHORT=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | bleeder_1 | SHORT=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | bleeder_1 | SHORT=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v1 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | clkinvkapwr_2 | A=1 | KAPWR | 1431 | 1431 | -0.0003679 | 71.56 | pass |
 | v1 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
@@ -541,6 +607,30 @@ report_power on the combined characterisation library as written, held to the sa
 | v1 | clkbufkapwr_16 | A=1 | KAPWR | 2716 | 2716 | -0.0003153 | 135.8 | pass |
 | v1 | clkbufkapwr_16 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | clkbufkapwr_16 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | decapkapwr_3 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | decapkapwr_3 | always | KAPWR | 0 | -2.384e-16 | 2.384e-16 | 0.001 | pass |
+| v1 | decapkapwr_3 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | decapkapwr_3 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | decapkapwr_4 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | decapkapwr_4 | always | KAPWR | 0 | 2.454e-16 | -2.454e-16 | 0.001 | pass |
+| v1 | decapkapwr_4 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | decapkapwr_4 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | decapkapwr_6 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | decapkapwr_6 | always | KAPWR | 0 | 1.016e-16 | -1.016e-16 | 0.001 | pass |
+| v1 | decapkapwr_6 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | decapkapwr_6 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | decapkapwr_8 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | decapkapwr_8 | always | KAPWR | 0 | -1.454e-16 | 1.454e-16 | 0.001 | pass |
+| v1 | decapkapwr_8 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | decapkapwr_8 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | decapkapwr_12 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | decapkapwr_12 | always | KAPWR | 0 | 1.429e-17 | -1.429e-17 | 0.001 | pass |
+| v1 | decapkapwr_12 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | decapkapwr_12 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | bleeder_1 | SHORT=1 | VPWR | 1.571e+08 | 1.571e+08 | 3.677 | 7.854e+06 | pass |
+| v1 | bleeder_1 | SHORT=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | bleeder_1 | SHORT=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | bleeder_1 | SHORT=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v2 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | clkinvkapwr_2 | A=0 | KAPWR | 101.4 | 101.4 | 1.457e-05 | 5.07 | pass |
 | v2 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
@@ -653,6 +743,30 @@ report_power on the combined characterisation library as written, held to the sa
 | v2 | clkbufkapwr_16 | A=0 | KAPWR | 7821 | 7821 | 4.928e-05 | 391.1 | pass |
 | v2 | clkbufkapwr_16 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | clkbufkapwr_16 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | decapkapwr_3 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | decapkapwr_3 | always | KAPWR | 0 | -2.384e-16 | 2.384e-16 | 0.001 | pass |
+| v2 | decapkapwr_3 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | decapkapwr_3 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | decapkapwr_4 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | decapkapwr_4 | always | KAPWR | 0 | 2.454e-16 | -2.454e-16 | 0.001 | pass |
+| v2 | decapkapwr_4 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | decapkapwr_4 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | decapkapwr_6 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | decapkapwr_6 | always | KAPWR | 0 | 1.016e-16 | -1.016e-16 | 0.001 | pass |
+| v2 | decapkapwr_6 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | decapkapwr_6 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | decapkapwr_8 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | decapkapwr_8 | always | KAPWR | 0 | -1.454e-16 | 1.454e-16 | 0.001 | pass |
+| v2 | decapkapwr_8 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | decapkapwr_8 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | decapkapwr_12 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | decapkapwr_12 | always | KAPWR | 0 | 1.429e-17 | -1.429e-17 | 0.001 | pass |
+| v2 | decapkapwr_12 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | decapkapwr_12 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | bleeder_1 | SHORT=0 | VPWR | 6.902 | 6.902 | -8.162e-07 | 0.3451 | pass |
+| v2 | bleeder_1 | SHORT=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | bleeder_1 | SHORT=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | bleeder_1 | SHORT=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v3 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | clkinvkapwr_2 | A=1 | KAPWR | 1431 | 1431 | -0.0003679 | 71.56 | pass |
 | v3 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
@@ -765,6 +879,30 @@ report_power on the combined characterisation library as written, held to the sa
 | v3 | clkbufkapwr_16 | A=1 | KAPWR | 2716 | 2716 | -0.0003153 | 135.8 | pass |
 | v3 | clkbufkapwr_16 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | clkbufkapwr_16 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | decapkapwr_3 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | decapkapwr_3 | always | KAPWR | 0 | -2.384e-16 | 2.384e-16 | 0.001 | pass |
+| v3 | decapkapwr_3 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | decapkapwr_3 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | decapkapwr_4 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | decapkapwr_4 | always | KAPWR | 0 | 2.454e-16 | -2.454e-16 | 0.001 | pass |
+| v3 | decapkapwr_4 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | decapkapwr_4 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | decapkapwr_6 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | decapkapwr_6 | always | KAPWR | 0 | 1.016e-16 | -1.016e-16 | 0.001 | pass |
+| v3 | decapkapwr_6 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | decapkapwr_6 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | decapkapwr_8 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | decapkapwr_8 | always | KAPWR | 0 | -1.454e-16 | 1.454e-16 | 0.001 | pass |
+| v3 | decapkapwr_8 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | decapkapwr_8 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | decapkapwr_12 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | decapkapwr_12 | always | KAPWR | 0 | 1.429e-17 | -1.429e-17 | 0.001 | pass |
+| v3 | decapkapwr_12 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | decapkapwr_12 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | bleeder_1 | SHORT=1 | VPWR | 1.571e+08 | 1.571e+08 | 3.677 | 7.854e+06 | pass |
+| v3 | bleeder_1 | SHORT=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | bleeder_1 | SHORT=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | bleeder_1 | SHORT=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v4 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | clkinvkapwr_2 | A=0 | KAPWR | 101.4 | 101.4 | 1.457e-05 | 5.07 | pass |
 | v4 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
@@ -877,6 +1015,30 @@ report_power on the combined characterisation library as written, held to the sa
 | v4 | clkbufkapwr_16 | A=0 | KAPWR | 7821 | 7821 | 4.928e-05 | 391.1 | pass |
 | v4 | clkbufkapwr_16 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | clkbufkapwr_16 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | decapkapwr_3 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | decapkapwr_3 | always | KAPWR | 0 | -2.384e-16 | 2.384e-16 | 0.001 | pass |
+| v4 | decapkapwr_3 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | decapkapwr_3 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | decapkapwr_4 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | decapkapwr_4 | always | KAPWR | 0 | 2.454e-16 | -2.454e-16 | 0.001 | pass |
+| v4 | decapkapwr_4 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | decapkapwr_4 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | decapkapwr_6 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | decapkapwr_6 | always | KAPWR | 0 | 1.016e-16 | -1.016e-16 | 0.001 | pass |
+| v4 | decapkapwr_6 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | decapkapwr_6 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | decapkapwr_8 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | decapkapwr_8 | always | KAPWR | 0 | -1.454e-16 | 1.454e-16 | 0.001 | pass |
+| v4 | decapkapwr_8 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | decapkapwr_8 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | decapkapwr_12 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | decapkapwr_12 | always | KAPWR | 0 | 1.429e-17 | -1.429e-17 | 0.001 | pass |
+| v4 | decapkapwr_12 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | decapkapwr_12 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | bleeder_1 | SHORT=0 | VPWR | 6.902 | 6.902 | -8.162e-07 | 0.3451 | pass |
+| v4 | bleeder_1 | SHORT=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | bleeder_1 | SHORT=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | bleeder_1 | SHORT=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v5 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | clkinvkapwr_2 | A=1 | KAPWR | 1431 | 1431 | -0.0003679 | 71.56 | pass |
 | v5 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
@@ -989,6 +1151,30 @@ report_power on the combined characterisation library as written, held to the sa
 | v5 | clkbufkapwr_16 | A=1 | KAPWR | 2716 | 2716 | -0.0003153 | 135.8 | pass |
 | v5 | clkbufkapwr_16 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | clkbufkapwr_16 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | decapkapwr_3 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | decapkapwr_3 | always | KAPWR | 0 | -2.384e-16 | 2.384e-16 | 0.001 | pass |
+| v5 | decapkapwr_3 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | decapkapwr_3 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | decapkapwr_4 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | decapkapwr_4 | always | KAPWR | 0 | 2.454e-16 | -2.454e-16 | 0.001 | pass |
+| v5 | decapkapwr_4 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | decapkapwr_4 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | decapkapwr_6 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | decapkapwr_6 | always | KAPWR | 0 | 1.016e-16 | -1.016e-16 | 0.001 | pass |
+| v5 | decapkapwr_6 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | decapkapwr_6 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | decapkapwr_8 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | decapkapwr_8 | always | KAPWR | 0 | -1.454e-16 | 1.454e-16 | 0.001 | pass |
+| v5 | decapkapwr_8 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | decapkapwr_8 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | decapkapwr_12 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | decapkapwr_12 | always | KAPWR | 0 | 1.429e-17 | -1.429e-17 | 0.001 | pass |
+| v5 | decapkapwr_12 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | decapkapwr_12 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | bleeder_1 | SHORT=1 | VPWR | 1.571e+08 | 1.571e+08 | 3.677 | 7.854e+06 | pass |
+| v5 | bleeder_1 | SHORT=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | bleeder_1 | SHORT=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | bleeder_1 | SHORT=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 
 ## Rail views against the states' booking
 
@@ -1106,6 +1292,30 @@ report_power on the combined characterisation library as written, held to the sa
 | v0 | clkbufkapwr_16 | A=0 | KAPWR | 7821 | 7821 | 4.9e-05 | 391.1 | pass |
 | v0 | clkbufkapwr_16 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v0 | clkbufkapwr_16 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | decapkapwr_3 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | decapkapwr_3 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | decapkapwr_3 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | decapkapwr_3 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | decapkapwr_4 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | decapkapwr_4 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | decapkapwr_4 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | decapkapwr_4 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | decapkapwr_6 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | decapkapwr_6 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | decapkapwr_6 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | decapkapwr_6 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | decapkapwr_8 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | decapkapwr_8 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | decapkapwr_8 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | decapkapwr_8 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | decapkapwr_12 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | decapkapwr_12 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | decapkapwr_12 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | decapkapwr_12 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | bleeder_1 | SHORT=0 | VPWR | 6.902 | 6.902 | -8.17e-07 | 0.3451 | pass |
+| v0 | bleeder_1 | SHORT=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | bleeder_1 | SHORT=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | bleeder_1 | SHORT=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | clkinvkapwr_2 | A=1 | KAPWR | 1431 | 1431 | -0.000368 | 71.56 | pass |
 | v1 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
@@ -1218,6 +1428,30 @@ report_power on the combined characterisation library as written, held to the sa
 | v1 | clkbufkapwr_16 | A=1 | KAPWR | 2716 | 2716 | -0.000315 | 135.8 | pass |
 | v1 | clkbufkapwr_16 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | clkbufkapwr_16 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | decapkapwr_3 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | decapkapwr_3 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | decapkapwr_3 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | decapkapwr_3 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | decapkapwr_4 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | decapkapwr_4 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | decapkapwr_4 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | decapkapwr_4 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | decapkapwr_6 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | decapkapwr_6 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | decapkapwr_6 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | decapkapwr_6 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | decapkapwr_8 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | decapkapwr_8 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | decapkapwr_8 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | decapkapwr_8 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | decapkapwr_12 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | decapkapwr_12 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | decapkapwr_12 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | decapkapwr_12 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | bleeder_1 | SHORT=1 | VPWR | 1.571e+08 | 1.571e+08 | 3.7 | 7.854e+06 | pass |
+| v1 | bleeder_1 | SHORT=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | bleeder_1 | SHORT=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | bleeder_1 | SHORT=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | clkinvkapwr_2 | A=0 | KAPWR | 101.4 | 101.4 | 1.46e-05 | 5.07 | pass |
 | v2 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
@@ -1330,6 +1564,30 @@ report_power on the combined characterisation library as written, held to the sa
 | v2 | clkbufkapwr_16 | A=0 | KAPWR | 7821 | 7821 | 4.9e-05 | 391.1 | pass |
 | v2 | clkbufkapwr_16 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | clkbufkapwr_16 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | decapkapwr_3 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | decapkapwr_3 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | decapkapwr_3 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | decapkapwr_3 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | decapkapwr_4 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | decapkapwr_4 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | decapkapwr_4 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | decapkapwr_4 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | decapkapwr_6 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | decapkapwr_6 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | decapkapwr_6 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | decapkapwr_6 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | decapkapwr_8 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | decapkapwr_8 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | decapkapwr_8 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | decapkapwr_8 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | decapkapwr_12 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | decapkapwr_12 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | decapkapwr_12 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | decapkapwr_12 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | bleeder_1 | SHORT=0 | VPWR | 6.902 | 6.902 | -8.17e-07 | 0.3451 | pass |
+| v2 | bleeder_1 | SHORT=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | bleeder_1 | SHORT=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | bleeder_1 | SHORT=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | clkinvkapwr_2 | A=1 | KAPWR | 1431 | 1431 | -0.000368 | 71.56 | pass |
 | v3 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
@@ -1442,6 +1700,30 @@ report_power on the combined characterisation library as written, held to the sa
 | v3 | clkbufkapwr_16 | A=1 | KAPWR | 2716 | 2716 | -0.000315 | 135.8 | pass |
 | v3 | clkbufkapwr_16 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | clkbufkapwr_16 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | decapkapwr_3 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | decapkapwr_3 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | decapkapwr_3 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | decapkapwr_3 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | decapkapwr_4 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | decapkapwr_4 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | decapkapwr_4 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | decapkapwr_4 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | decapkapwr_6 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | decapkapwr_6 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | decapkapwr_6 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | decapkapwr_6 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | decapkapwr_8 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | decapkapwr_8 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | decapkapwr_8 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | decapkapwr_8 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | decapkapwr_12 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | decapkapwr_12 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | decapkapwr_12 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | decapkapwr_12 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | bleeder_1 | SHORT=1 | VPWR | 1.571e+08 | 1.571e+08 | 3.7 | 7.854e+06 | pass |
+| v3 | bleeder_1 | SHORT=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | bleeder_1 | SHORT=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | bleeder_1 | SHORT=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | clkinvkapwr_2 | A=0 | KAPWR | 101.4 | 101.4 | 1.46e-05 | 5.07 | pass |
 | v4 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
@@ -1554,6 +1836,30 @@ report_power on the combined characterisation library as written, held to the sa
 | v4 | clkbufkapwr_16 | A=0 | KAPWR | 7821 | 7821 | 4.9e-05 | 391.1 | pass |
 | v4 | clkbufkapwr_16 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | clkbufkapwr_16 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | decapkapwr_3 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | decapkapwr_3 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | decapkapwr_3 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | decapkapwr_3 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | decapkapwr_4 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | decapkapwr_4 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | decapkapwr_4 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | decapkapwr_4 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | decapkapwr_6 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | decapkapwr_6 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | decapkapwr_6 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | decapkapwr_6 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | decapkapwr_8 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | decapkapwr_8 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | decapkapwr_8 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | decapkapwr_8 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | decapkapwr_12 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | decapkapwr_12 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | decapkapwr_12 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | decapkapwr_12 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | bleeder_1 | SHORT=0 | VPWR | 6.902 | 6.902 | -8.17e-07 | 0.3451 | pass |
+| v4 | bleeder_1 | SHORT=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | bleeder_1 | SHORT=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | bleeder_1 | SHORT=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | clkinvkapwr_2 | A=1 | KAPWR | 1431 | 1431 | -0.000368 | 71.56 | pass |
 | v5 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
@@ -1666,6 +1972,30 @@ report_power on the combined characterisation library as written, held to the sa
 | v5 | clkbufkapwr_16 | A=1 | KAPWR | 2716 | 2716 | -0.000315 | 135.8 | pass |
 | v5 | clkbufkapwr_16 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | clkbufkapwr_16 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | decapkapwr_3 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | decapkapwr_3 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | decapkapwr_3 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | decapkapwr_3 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | decapkapwr_4 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | decapkapwr_4 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | decapkapwr_4 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | decapkapwr_4 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | decapkapwr_6 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | decapkapwr_6 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | decapkapwr_6 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | decapkapwr_6 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | decapkapwr_8 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | decapkapwr_8 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | decapkapwr_8 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | decapkapwr_8 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | decapkapwr_12 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | decapkapwr_12 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | decapkapwr_12 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | decapkapwr_12 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | bleeder_1 | SHORT=1 | VPWR | 1.571e+08 | 1.571e+08 | 3.7 | 7.854e+06 | pass |
+| v5 | bleeder_1 | SHORT=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | bleeder_1 | SHORT=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | bleeder_1 | SHORT=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 
 ## Worst cases
 
@@ -1678,7 +2008,11 @@ report_power on the combined characterisation library as written, held to the sa
 
 States whose reference total is under 1 pW, where the instance bound is the floor and the rail views carry the proof.
 
-- none
+- lpflow_decapkapwr_12 always: 9.75e-30 pW
+- lpflow_decapkapwr_3 always: 6.922e-24 pW
+- lpflow_decapkapwr_4 always: 0 pW
+- lpflow_decapkapwr_6 always: -3.9e-29 pW
+- lpflow_decapkapwr_8 always: 0 pW
 
 ## What report_power leaves out
 
@@ -1692,11 +2026,16 @@ report_power on the combined characterisation library, unmodified, against the r
 | lpflow_clkinvkapwr_4 | none, so cell_leakage_power (1530) in every state | 1530 | 202.8 to 2857 | 202.8 to 2857 |
 | lpflow_clkinvkapwr_8 | none, so cell_leakage_power (3060) in every state | 3060 | 405.6 to 5713 | 405.6 to 5713 |
 | lpflow_clkinvkapwr_16 | none, so cell_leakage_power (6120) in every state | 6120 | 812 to 1.143e+04 | 812 to 1.143e+04 |
-| lpflow_clkbufkapwr_1 | none, so cell_leakage_power (363.5) in every state | 363.5 | 363.5 to 363.5 | 363.5 to 363.5 |
+| lpflow_clkbufkapwr_1 | none, so cell_leakage_power (363.5) in every state | 363.5 | 363.5 | 363.5 |
 | lpflow_clkbufkapwr_2 | none, so cell_leakage_power (792.1) in every state | 792.1 | 580.2 to 1004 | 580.2 to 1004 |
 | lpflow_clkbufkapwr_4 | none, so cell_leakage_power (1319) in every state | 1319 | 681.6 to 1956 | 681.6 to 1956 |
 | lpflow_clkbufkapwr_8 | none, so cell_leakage_power (2634) in every state | 2634 | 1358 to 3911 | 1358 to 3911 |
 | lpflow_clkbufkapwr_16 | none, so cell_leakage_power (5268) in every state | 5268 | 2716 to 7821 | 2716 to 7821 |
+| lpflow_decapkapwr_3 | 1 on VPWR | 0 | 6.922e-24 | 0 |
+| lpflow_decapkapwr_4 | 1 on VPWR | 0 | 0 | 0 |
+| lpflow_decapkapwr_6 | 1 on VPWR | 0 | -3.9e-29 | 0 |
+| lpflow_decapkapwr_8 | 1 on VPWR | 0 | 0 | 0 |
+| lpflow_decapkapwr_12 | 1 on VPWR | 0 | 9.75e-30 | 0 |
 
 Each state walked, over every cell:
 
@@ -1730,6 +2069,12 @@ Each state walked, over every cell:
 | v0 | clkbufkapwr_4 | A=0 | 1319 | 1956 | 637.4 | 1956 |
 | v0 | clkbufkapwr_8 | A=0 | 2634 | 3911 | 1276 | 3911 |
 | v0 | clkbufkapwr_16 | A=0 | 5268 | 7821 | 2553 | 7821 |
+| v0 | decapkapwr_3 | always | 0 | 6.922e-24 | 6.922e-24 | 0 |
+| v0 | decapkapwr_4 | always | 0 | 0 | 0 | 0 |
+| v0 | decapkapwr_6 | always | 0 | -3.9e-29 | -3.9e-29 | 0 |
+| v0 | decapkapwr_8 | always | 0 | 0 | 0 | 0 |
+| v0 | decapkapwr_12 | always | 0 | 9.75e-30 | 9.75e-30 | 0 |
+| v0 | bleeder_1 | SHORT=0 | 6.902 | 6.902 | 8.162e-07 | 0 |
 | v1 | clkinvkapwr_2 | A=1 | 766.3 | 1431 | 664.9 | 1431 |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | 184.2 | 184.2 | 1.728e-05 | 0 |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | 170.7 | 170.7 | 1.687e-05 | 0 |
@@ -1758,6 +2103,12 @@ Each state walked, over every cell:
 | v1 | clkbufkapwr_4 | A=1 | 1319 | 681.6 | -637.4 | 681.6 |
 | v1 | clkbufkapwr_8 | A=1 | 2634 | 1358 | -1276 | 1358 |
 | v1 | clkbufkapwr_16 | A=1 | 5268 | 2716 | -2553 | 2716 |
+| v1 | decapkapwr_3 | always | 0 | 6.922e-24 | 6.922e-24 | 0 |
+| v1 | decapkapwr_4 | always | 0 | 0 | 0 | 0 |
+| v1 | decapkapwr_6 | always | 0 | -3.9e-29 | -3.9e-29 | 0 |
+| v1 | decapkapwr_8 | always | 0 | 0 | 0 | 0 |
+| v1 | decapkapwr_12 | always | 0 | 9.75e-30 | 9.75e-30 | 0 |
+| v1 | bleeder_1 | SHORT=1 | 1.571e+08 | 1.571e+08 | -3.677 | 0 |
 | v2 | clkinvkapwr_2 | A=0 | 766.3 | 101.4 | -664.9 | 101.4 |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | 1087 | 1087 | -0.000377 | 0 |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | 148.6 | 148.6 | 4.057e-05 | 0 |
@@ -1786,6 +2137,12 @@ Each state walked, over every cell:
 | v2 | clkbufkapwr_4 | A=0 | 1319 | 1956 | 637.4 | 1956 |
 | v2 | clkbufkapwr_8 | A=0 | 2634 | 3911 | 1276 | 3911 |
 | v2 | clkbufkapwr_16 | A=0 | 5268 | 7821 | 2553 | 7821 |
+| v2 | decapkapwr_3 | always | 0 | 6.922e-24 | 6.922e-24 | 0 |
+| v2 | decapkapwr_4 | always | 0 | 0 | 0 | 0 |
+| v2 | decapkapwr_6 | always | 0 | -3.9e-29 | -3.9e-29 | 0 |
+| v2 | decapkapwr_8 | always | 0 | 0 | 0 | 0 |
+| v2 | decapkapwr_12 | always | 0 | 9.75e-30 | 9.75e-30 | 0 |
+| v2 | bleeder_1 | SHORT=0 | 6.902 | 6.902 | 8.162e-07 | 0 |
 | v3 | clkinvkapwr_2 | A=1 | 766.3 | 1431 | 664.9 | 1431 |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | 1588 | 1588 | 0.0001203 | 0 |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | 580.5 | 580.5 | -5.68e-05 | 0 |
@@ -1814,6 +2171,12 @@ Each state walked, over every cell:
 | v3 | clkbufkapwr_4 | A=1 | 1319 | 681.6 | -637.4 | 681.6 |
 | v3 | clkbufkapwr_8 | A=1 | 2634 | 1358 | -1276 | 1358 |
 | v3 | clkbufkapwr_16 | A=1 | 5268 | 2716 | -2553 | 2716 |
+| v3 | decapkapwr_3 | always | 0 | 6.922e-24 | 6.922e-24 | 0 |
+| v3 | decapkapwr_4 | always | 0 | 0 | 0 | 0 |
+| v3 | decapkapwr_6 | always | 0 | -3.9e-29 | -3.9e-29 | 0 |
+| v3 | decapkapwr_8 | always | 0 | 0 | 0 | 0 |
+| v3 | decapkapwr_12 | always | 0 | 9.75e-30 | 9.75e-30 | 0 |
+| v3 | bleeder_1 | SHORT=1 | 1.571e+08 | 1.571e+08 | -3.677 | 0 |
 | v4 | clkinvkapwr_2 | A=0 | 766.3 | 101.4 | -664.9 | 101.4 |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | 184.2 | 184.2 | 1.728e-05 | 0 |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | 148.6 | 148.6 | 4.057e-05 | 0 |
@@ -1842,6 +2205,12 @@ Each state walked, over every cell:
 | v4 | clkbufkapwr_4 | A=0 | 1319 | 1956 | 637.4 | 1956 |
 | v4 | clkbufkapwr_8 | A=0 | 2634 | 3911 | 1276 | 3911 |
 | v4 | clkbufkapwr_16 | A=0 | 5268 | 7821 | 2553 | 7821 |
+| v4 | decapkapwr_3 | always | 0 | 6.922e-24 | 6.922e-24 | 0 |
+| v4 | decapkapwr_4 | always | 0 | 0 | 0 | 0 |
+| v4 | decapkapwr_6 | always | 0 | -3.9e-29 | -3.9e-29 | 0 |
+| v4 | decapkapwr_8 | always | 0 | 0 | 0 | 0 |
+| v4 | decapkapwr_12 | always | 0 | 9.75e-30 | 9.75e-30 | 0 |
+| v4 | bleeder_1 | SHORT=0 | 6.902 | 6.902 | 8.162e-07 | 0 |
 | v5 | clkinvkapwr_2 | A=1 | 766.3 | 1431 | 664.9 | 1431 |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | 1087 | 1087 | -0.000377 | 0 |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | 170.7 | 170.7 | 1.687e-05 | 0 |
@@ -1870,3 +2239,9 @@ Each state walked, over every cell:
 | v5 | clkbufkapwr_4 | A=1 | 1319 | 681.6 | -637.4 | 681.6 |
 | v5 | clkbufkapwr_8 | A=1 | 2634 | 1358 | -1276 | 1358 |
 | v5 | clkbufkapwr_16 | A=1 | 5268 | 2716 | -2553 | 2716 |
+| v5 | decapkapwr_3 | always | 0 | 6.922e-24 | 6.922e-24 | 0 |
+| v5 | decapkapwr_4 | always | 0 | 0 | 0 | 0 |
+| v5 | decapkapwr_6 | always | 0 | -3.9e-29 | -3.9e-29 | 0 |
+| v5 | decapkapwr_8 | always | 0 | 0 | 0 | 0 |
+| v5 | decapkapwr_12 | always | 0 | 9.75e-30 | 9.75e-30 | 0 |
+| v5 | bleeder_1 | SHORT=1 | 1.571e+08 | 1.571e+08 | -3.677 | 0 |

@@ -1,6 +1,6 @@
 # Proof at ss_n40C_1v60
 
-Run: `utdrip proof, 2026-12-20 21:41 UTC`
+Run: `utdrip proof, 2026-12-20 22:13 UTC`
 
 OpenSTA reads the characterisation library and one rail view per supply pin, applies each vector of proof/vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/lpflow_cells.v. The reference is a separate ngspice session for each cell of each vector, built by the proof from the same netlist and build/extracted, with node 0 at ground and one source per pin. A combinational cell is read at its plain operating point, a stored level after a held release. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views must meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
 
@@ -35,8 +35,8 @@ The proof leaves out the instances of the cells that this corner leaves out, wit
 | kcl_floor_A | 5e-16 |
 | gmin | 1e-18 |
 
-156 of 156 sessions converged and held every output at its level.
-The largest difference between the device bulk currents and I(VPB) was 3e-21 A (I(VPB) 9.728e-15 A), and between the supply side and the ground side 3.8e-05 pW (ground side 0.01589 pW).
+192 of 192 sessions converged and held every output at its level.
+The largest difference between the device bulk currents and I(VPB) was 3e-21 A (I(VPB) 9.728e-15 A), and between the supply side and the ground side -5.4e-05 pW (ground side 3.777e+07 pW).
 
 ## Instances
 
@@ -68,6 +68,12 @@ The largest difference between the device bulk currents and I(VPB) was 3e-21 A (
 | v0 | clkbufkapwr_4 | A=0 | 1.642 | 1.642 | 1.097e-07 | 1 | pass |
 | v0 | clkbufkapwr_8 | A=0 | 3.283 | 3.283 | 2.492e-07 | 1 | pass |
 | v0 | clkbufkapwr_16 | A=0 | 6.566 | 6.566 | -3.715e-07 | 1 | pass |
+| v0 | decapkapwr_3 | always | 0 | 1.915e-17 | -1.915e-17 | 1 | pass |
+| v0 | decapkapwr_4 | always | 0 | 2.895e-19 | -2.895e-19 | 1 | pass |
+| v0 | decapkapwr_6 | always | 0 | 4.714e-21 | -4.714e-21 | 1 | pass |
+| v0 | decapkapwr_8 | always | 0 | -5.004e-24 | 5.004e-24 | 1 | pass |
+| v0 | decapkapwr_12 | always | 0 | -2.994e-24 | 2.994e-24 | 1 | pass |
+| v0 | bleeder_1 | SHORT=0 | 2.924e-06 | 2.924e-06 | 2.528e-13 | 1 | pass |
 | v1 | clkinvkapwr_2 | A=1 | 1.231 | 1.231 | -5.725e-07 | 1 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | 1.642 | 1.642 | 9.798e-07 | 1 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | 0.9497 | 0.9497 | -4.5e-08 | 1 | pass |
@@ -94,6 +100,12 @@ The largest difference between the device bulk currents and I(VPB) was 3e-21 A (
 | v1 | clkbufkapwr_4 | A=1 | 0.4104 | 0.4104 | 1.424e-08 | 1 | pass |
 | v1 | clkbufkapwr_8 | A=1 | 0.8208 | 0.8208 | 1.507e-08 | 1 | pass |
 | v1 | clkbufkapwr_16 | A=1 | 1.642 | 1.642 | 1.361e-07 | 1 | pass |
+| v1 | decapkapwr_3 | always | 0 | 1.915e-17 | -1.915e-17 | 1 | pass |
+| v1 | decapkapwr_4 | always | 0 | 2.895e-19 | -2.895e-19 | 1 | pass |
+| v1 | decapkapwr_6 | always | 0 | 4.714e-21 | -4.714e-21 | 1 | pass |
+| v1 | decapkapwr_8 | always | 0 | -5.004e-24 | 5.004e-24 | 1 | pass |
+| v1 | decapkapwr_12 | always | 0 | -2.994e-24 | 2.994e-24 | 1 | pass |
+| v1 | bleeder_1 | SHORT=1 | 3.777e+07 | 3.777e+07 | 2.143 | 1.888e+06 | pass |
 | v2 | clkinvkapwr_2 | A=0 | 5.722e-06 | 5.722e-06 | -1.325e-13 | 1 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | 0.4111 | 0.4111 | -2.577e-08 | 1 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | 0.001368 | 0.001368 | 6.262e-08 | 1 | pass |
@@ -120,6 +132,12 @@ The largest difference between the device bulk currents and I(VPB) was 3e-21 A (
 | v2 | clkbufkapwr_4 | A=0 | 1.642 | 1.642 | 1.097e-07 | 1 | pass |
 | v2 | clkbufkapwr_8 | A=0 | 3.283 | 3.283 | 2.492e-07 | 1 | pass |
 | v2 | clkbufkapwr_16 | A=0 | 6.566 | 6.566 | -3.715e-07 | 1 | pass |
+| v2 | decapkapwr_3 | always | 0 | 1.915e-17 | -1.915e-17 | 1 | pass |
+| v2 | decapkapwr_4 | always | 0 | 2.895e-19 | -2.895e-19 | 1 | pass |
+| v2 | decapkapwr_6 | always | 0 | 4.714e-21 | -4.714e-21 | 1 | pass |
+| v2 | decapkapwr_8 | always | 0 | -5.004e-24 | 5.004e-24 | 1 | pass |
+| v2 | decapkapwr_12 | always | 0 | -2.994e-24 | 2.994e-24 | 1 | pass |
+| v2 | bleeder_1 | SHORT=0 | 2.924e-06 | 2.924e-06 | 2.528e-13 | 1 | pass |
 | v3 | clkinvkapwr_2 | A=1 | 1.231 | 1.231 | -5.725e-07 | 1 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | 0.4143 | 0.4143 | -3.004e-06 | 1 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | 0.4104 | 0.4104 | -3.907e-08 | 1 | pass |
@@ -146,6 +164,12 @@ The largest difference between the device bulk currents and I(VPB) was 3e-21 A (
 | v3 | clkbufkapwr_4 | A=1 | 0.4104 | 0.4104 | 1.424e-08 | 1 | pass |
 | v3 | clkbufkapwr_8 | A=1 | 0.8208 | 0.8208 | 1.507e-08 | 1 | pass |
 | v3 | clkbufkapwr_16 | A=1 | 1.642 | 1.642 | 1.361e-07 | 1 | pass |
+| v3 | decapkapwr_3 | always | 0 | 1.915e-17 | -1.915e-17 | 1 | pass |
+| v3 | decapkapwr_4 | always | 0 | 2.895e-19 | -2.895e-19 | 1 | pass |
+| v3 | decapkapwr_6 | always | 0 | 4.714e-21 | -4.714e-21 | 1 | pass |
+| v3 | decapkapwr_8 | always | 0 | -5.004e-24 | 5.004e-24 | 1 | pass |
+| v3 | decapkapwr_12 | always | 0 | -2.994e-24 | 2.994e-24 | 1 | pass |
+| v3 | bleeder_1 | SHORT=1 | 3.777e+07 | 3.777e+07 | 2.143 | 1.888e+06 | pass |
 | v4 | clkinvkapwr_2 | A=0 | 5.722e-06 | 5.722e-06 | -1.325e-13 | 1 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | 1.642 | 1.642 | 9.798e-07 | 1 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | 0.001368 | 0.001368 | 6.262e-08 | 1 | pass |
@@ -172,6 +196,12 @@ The largest difference between the device bulk currents and I(VPB) was 3e-21 A (
 | v4 | clkbufkapwr_4 | A=0 | 1.642 | 1.642 | 1.097e-07 | 1 | pass |
 | v4 | clkbufkapwr_8 | A=0 | 3.283 | 3.283 | 2.492e-07 | 1 | pass |
 | v4 | clkbufkapwr_16 | A=0 | 6.566 | 6.566 | -3.715e-07 | 1 | pass |
+| v4 | decapkapwr_3 | always | 0 | 1.915e-17 | -1.915e-17 | 1 | pass |
+| v4 | decapkapwr_4 | always | 0 | 2.895e-19 | -2.895e-19 | 1 | pass |
+| v4 | decapkapwr_6 | always | 0 | 4.714e-21 | -4.714e-21 | 1 | pass |
+| v4 | decapkapwr_8 | always | 0 | -5.004e-24 | 5.004e-24 | 1 | pass |
+| v4 | decapkapwr_12 | always | 0 | -2.994e-24 | 2.994e-24 | 1 | pass |
+| v4 | bleeder_1 | SHORT=0 | 2.924e-06 | 2.924e-06 | 2.528e-13 | 1 | pass |
 | v5 | clkinvkapwr_2 | A=1 | 1.231 | 1.231 | -5.725e-07 | 1 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | 0.4111 | 0.4111 | -2.577e-08 | 1 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | 0.9497 | 0.9497 | -4.5e-08 | 1 | pass |
@@ -198,10 +228,16 @@ The largest difference between the device bulk currents and I(VPB) was 3e-21 A (
 | v5 | clkbufkapwr_4 | A=1 | 0.4104 | 0.4104 | 1.424e-08 | 1 | pass |
 | v5 | clkbufkapwr_8 | A=1 | 0.8208 | 0.8208 | 1.507e-08 | 1 | pass |
 | v5 | clkbufkapwr_16 | A=1 | 1.642 | 1.642 | 1.361e-07 | 1 | pass |
+| v5 | decapkapwr_3 | always | 0 | 1.915e-17 | -1.915e-17 | 1 | pass |
+| v5 | decapkapwr_4 | always | 0 | 2.895e-19 | -2.895e-19 | 1 | pass |
+| v5 | decapkapwr_6 | always | 0 | 4.714e-21 | -4.714e-21 | 1 | pass |
+| v5 | decapkapwr_8 | always | 0 | -5.004e-24 | 5.004e-24 | 1 | pass |
+| v5 | decapkapwr_12 | always | 0 | -2.994e-24 | 2.994e-24 | 1 | pass |
+| v5 | bleeder_1 | SHORT=1 | 3.777e+07 | 3.777e+07 | 2.143 | 1.888e+06 | pass |
 
 ## Unmodified library against the reference
 
-report_power on the combined characterisation library as written, held to the same instance bound. It covers every cell whose supply pins are all primary_power, because OpenSTA keeps all their groups (inputiso1n_1, inputiso1p_1, inputisolatch_1, isobufsrc_1, isobufsrc_16, isobufsrc_2, isobufsrc_4, isobufsrc_8, lsbuf_lh_hl_isowell_tap_1, lsbuf_lh_hl_isowell_tap_2, lsbuf_lh_hl_isowell_tap_4, lsbuf_lh_isowell_4, lsbuf_lh_isowell_tap_1, lsbuf_lh_isowell_tap_2 and lsbuf_lh_isowell_tap_4). It can't cover clkbufkapwr_1, clkbufkapwr_16, clkbufkapwr_2, clkbufkapwr_4, clkbufkapwr_8, clkinvkapwr_1, clkinvkapwr_16, clkinvkapwr_2, clkinvkapwr_4, clkinvkapwr_8 and isobufsrckapwr_16, whose backup_power groups OpenSTA drops, so those are held through the rail views alone.
+report_power on the combined characterisation library as written, held to the same instance bound. It covers every cell whose supply pins are all primary_power, because OpenSTA keeps all their groups (bleeder_1, inputiso1n_1, inputiso1p_1, inputisolatch_1, isobufsrc_1, isobufsrc_16, isobufsrc_2, isobufsrc_4, isobufsrc_8, lsbuf_lh_hl_isowell_tap_1, lsbuf_lh_hl_isowell_tap_2, lsbuf_lh_hl_isowell_tap_4, lsbuf_lh_isowell_4, lsbuf_lh_isowell_tap_1, lsbuf_lh_isowell_tap_2 and lsbuf_lh_isowell_tap_4). It can't cover clkbufkapwr_1, clkbufkapwr_16, clkbufkapwr_2, clkbufkapwr_4, clkbufkapwr_8, clkinvkapwr_1, clkinvkapwr_16, clkinvkapwr_2, clkinvkapwr_4, clkinvkapwr_8, decapkapwr_12, decapkapwr_3, decapkapwr_4, decapkapwr_6, decapkapwr_8 and isobufsrckapwr_16, whose backup_power groups OpenSTA drops, so those are held through the rail views alone.
 
 | vector | instance | state | report_power | reference | error | allowed | verdict |
 | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
@@ -220,6 +256,7 @@ report_power on the combined characterisation library as written, held to the sa
 | v0 | isobufsrc_8 | A=0 SLEEP=0 | 0.007969 | 0.007976 | -6.425e-06 | 1 | pass |
 | v0 | isobufsrc_16 | A=0 SLEEP=0 | 0.01587 | 0.01589 | -2.203e-05 | 1 | pass |
 | v0 | inputiso1n_1 | A=0 SLEEP_B=0 | 0.9497 | 0.9497 | 5.338e-09 | 1 | pass |
+| v0 | bleeder_1 | SHORT=0 | 2.924e-06 | 2.924e-06 | 2.528e-13 | 1 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | 1.642 | 1.642 | 9.798e-07 | 1 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | 0.9497 | 0.9497 | -4.5e-08 | 1 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 1.608 | 1.608 | -1.637e-06 | 1 | pass |
@@ -235,6 +272,7 @@ report_power on the combined characterisation library as written, held to the sa
 | v1 | isobufsrc_8 | A=0 SLEEP=1 | 3.283 | 3.283 | -1.708e-05 | 1 | pass |
 | v1 | isobufsrc_16 | A=0 SLEEP=1 | 6.566 | 6.566 | -1.246e-07 | 1 | pass |
 | v1 | inputiso1n_1 | A=0 SLEEP_B=1 | 1.36 | 1.36 | 1.762e-07 | 1 | pass |
+| v1 | bleeder_1 | SHORT=1 | 3.777e+07 | 3.777e+07 | 2.143 | 1.888e+06 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | 0.4111 | 0.4111 | -2.577e-08 | 1 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | 0.001368 | 0.001368 | 6.262e-08 | 1 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1.478 | 1.478 | -5.236e-07 | 1 | pass |
@@ -250,6 +288,7 @@ report_power on the combined characterisation library as written, held to the sa
 | v2 | isobufsrc_8 | A=1 SLEEP=0 | 0.8222 | 0.8222 | -1.13e-08 | 1 | pass |
 | v2 | isobufsrc_16 | A=1 SLEEP=0 | 1.644 | 1.644 | 1.974e-07 | 1 | pass |
 | v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 0.9497 | 0.9497 | 5.732e-09 | 1 | pass |
+| v2 | bleeder_1 | SHORT=0 | 2.924e-06 | 2.924e-06 | 2.528e-13 | 1 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | 0.4143 | 0.4143 | -3.004e-06 | 1 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | 0.4104 | 0.4104 | -3.907e-08 | 1 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 1.608 | 1.608 | -1.971e-06 | 1 | pass |
@@ -265,6 +304,7 @@ report_power on the combined characterisation library as written, held to the sa
 | v3 | isobufsrc_8 | A=1 SLEEP=1 | 4.104 | 4.104 | 2.668e-08 | 1 | pass |
 | v3 | isobufsrc_16 | A=1 SLEEP=1 | 8.208 | 8.208 | 5.337e-08 | 1 | pass |
 | v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 0.951 | 0.951 | -1.604e-07 | 1 | pass |
+| v3 | bleeder_1 | SHORT=1 | 3.777e+07 | 3.777e+07 | 2.143 | 1.888e+06 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | 1.642 | 1.642 | 9.798e-07 | 1 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | 0.001368 | 0.001368 | 6.262e-08 | 1 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1.478 | 1.478 | -8.395e-07 | 1 | pass |
@@ -280,6 +320,7 @@ report_power on the combined characterisation library as written, held to the sa
 | v4 | isobufsrc_8 | A=0 SLEEP=1 | 3.283 | 3.283 | -1.708e-05 | 1 | pass |
 | v4 | isobufsrc_16 | A=0 SLEEP=1 | 6.566 | 6.566 | -1.246e-07 | 1 | pass |
 | v4 | inputiso1n_1 | A=0 SLEEP_B=1 | 1.36 | 1.36 | 1.762e-07 | 1 | pass |
+| v4 | bleeder_1 | SHORT=0 | 2.924e-06 | 2.924e-06 | 2.528e-13 | 1 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | 0.4111 | 0.4111 | -2.577e-08 | 1 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | 0.9497 | 0.9497 | -4.5e-08 | 1 | pass |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 1.608 | 1.608 | -1.53e-06 | 1 | pass |
@@ -295,6 +336,7 @@ report_power on the combined characterisation library as written, held to the sa
 | v5 | isobufsrc_8 | A=1 SLEEP=0 | 0.8222 | 0.8222 | -1.13e-08 | 1 | pass |
 | v5 | isobufsrc_16 | A=1 SLEEP=0 | 1.644 | 1.644 | 1.974e-07 | 1 | pass |
 | v5 | inputiso1n_1 | A=1 SLEEP_B=0 | 0.9497 | 0.9497 | 5.732e-09 | 1 | pass |
+| v5 | bleeder_1 | SHORT=1 | 3.777e+07 | 3.777e+07 | 2.143 | 1.888e+06 | pass |
 
 ## Rail views against the reference
 
@@ -404,6 +446,30 @@ report_power on the combined characterisation library as written, held to the sa
 | v0 | clkbufkapwr_16 | A=0 | KAPWR | 6.566 | 6.566 | -3.715e-07 | 0.3283 | pass |
 | v0 | clkbufkapwr_16 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | clkbufkapwr_16 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | decapkapwr_3 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | decapkapwr_3 | always | KAPWR | 0 | -1.23e-24 | 1.23e-24 | 0.001 | pass |
+| v0 | decapkapwr_3 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | decapkapwr_3 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | decapkapwr_4 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | decapkapwr_4 | always | KAPWR | 0 | -5.044e-25 | 5.044e-25 | 0.001 | pass |
+| v0 | decapkapwr_4 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | decapkapwr_4 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | decapkapwr_6 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | decapkapwr_6 | always | KAPWR | 0 | -1.036e-24 | 1.036e-24 | 0.001 | pass |
+| v0 | decapkapwr_6 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | decapkapwr_6 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | decapkapwr_8 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | decapkapwr_8 | always | KAPWR | 0 | -3.657e-26 | 3.657e-26 | 0.001 | pass |
+| v0 | decapkapwr_8 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | decapkapwr_8 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | decapkapwr_12 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | decapkapwr_12 | always | KAPWR | 0 | -6.114e-28 | 6.114e-28 | 0.001 | pass |
+| v0 | decapkapwr_12 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | decapkapwr_12 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | bleeder_1 | SHORT=0 | VPWR | 2.924e-06 | 2.924e-06 | 2.528e-13 | 0.001 | pass |
+| v0 | bleeder_1 | SHORT=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | bleeder_1 | SHORT=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | bleeder_1 | SHORT=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v1 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | clkinvkapwr_2 | A=1 | KAPWR | 1.231 | 1.231 | -5.725e-07 | 0.06156 | pass |
 | v1 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
@@ -508,6 +574,30 @@ report_power on the combined characterisation library as written, held to the sa
 | v1 | clkbufkapwr_16 | A=1 | KAPWR | 1.642 | 1.642 | 1.362e-07 | 0.08208 | pass |
 | v1 | clkbufkapwr_16 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | clkbufkapwr_16 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | decapkapwr_3 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | decapkapwr_3 | always | KAPWR | 0 | -1.23e-24 | 1.23e-24 | 0.001 | pass |
+| v1 | decapkapwr_3 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | decapkapwr_3 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | decapkapwr_4 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | decapkapwr_4 | always | KAPWR | 0 | -5.044e-25 | 5.044e-25 | 0.001 | pass |
+| v1 | decapkapwr_4 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | decapkapwr_4 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | decapkapwr_6 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | decapkapwr_6 | always | KAPWR | 0 | -1.036e-24 | 1.036e-24 | 0.001 | pass |
+| v1 | decapkapwr_6 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | decapkapwr_6 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | decapkapwr_8 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | decapkapwr_8 | always | KAPWR | 0 | -3.657e-26 | 3.657e-26 | 0.001 | pass |
+| v1 | decapkapwr_8 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | decapkapwr_8 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | decapkapwr_12 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | decapkapwr_12 | always | KAPWR | 0 | -6.114e-28 | 6.114e-28 | 0.001 | pass |
+| v1 | decapkapwr_12 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | decapkapwr_12 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | bleeder_1 | SHORT=1 | VPWR | 3.777e+07 | 3.777e+07 | 2.143 | 1.888e+06 | pass |
+| v1 | bleeder_1 | SHORT=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | bleeder_1 | SHORT=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | bleeder_1 | SHORT=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v2 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | clkinvkapwr_2 | A=0 | KAPWR | 5.722e-06 | 5.722e-06 | -1.285e-13 | 0.001 | pass |
 | v2 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
@@ -612,6 +702,30 @@ report_power on the combined characterisation library as written, held to the sa
 | v2 | clkbufkapwr_16 | A=0 | KAPWR | 6.566 | 6.566 | -3.715e-07 | 0.3283 | pass |
 | v2 | clkbufkapwr_16 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | clkbufkapwr_16 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | decapkapwr_3 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | decapkapwr_3 | always | KAPWR | 0 | -1.23e-24 | 1.23e-24 | 0.001 | pass |
+| v2 | decapkapwr_3 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | decapkapwr_3 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | decapkapwr_4 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | decapkapwr_4 | always | KAPWR | 0 | -5.044e-25 | 5.044e-25 | 0.001 | pass |
+| v2 | decapkapwr_4 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | decapkapwr_4 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | decapkapwr_6 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | decapkapwr_6 | always | KAPWR | 0 | -1.036e-24 | 1.036e-24 | 0.001 | pass |
+| v2 | decapkapwr_6 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | decapkapwr_6 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | decapkapwr_8 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | decapkapwr_8 | always | KAPWR | 0 | -3.657e-26 | 3.657e-26 | 0.001 | pass |
+| v2 | decapkapwr_8 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | decapkapwr_8 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | decapkapwr_12 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | decapkapwr_12 | always | KAPWR | 0 | -6.114e-28 | 6.114e-28 | 0.001 | pass |
+| v2 | decapkapwr_12 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | decapkapwr_12 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | bleeder_1 | SHORT=0 | VPWR | 2.924e-06 | 2.924e-06 | 2.528e-13 | 0.001 | pass |
+| v2 | bleeder_1 | SHORT=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | bleeder_1 | SHORT=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | bleeder_1 | SHORT=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v3 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | clkinvkapwr_2 | A=1 | KAPWR | 1.231 | 1.231 | -5.725e-07 | 0.06156 | pass |
 | v3 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
@@ -716,6 +830,30 @@ report_power on the combined characterisation library as written, held to the sa
 | v3 | clkbufkapwr_16 | A=1 | KAPWR | 1.642 | 1.642 | 1.362e-07 | 0.08208 | pass |
 | v3 | clkbufkapwr_16 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | clkbufkapwr_16 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | decapkapwr_3 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | decapkapwr_3 | always | KAPWR | 0 | -1.23e-24 | 1.23e-24 | 0.001 | pass |
+| v3 | decapkapwr_3 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | decapkapwr_3 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | decapkapwr_4 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | decapkapwr_4 | always | KAPWR | 0 | -5.044e-25 | 5.044e-25 | 0.001 | pass |
+| v3 | decapkapwr_4 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | decapkapwr_4 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | decapkapwr_6 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | decapkapwr_6 | always | KAPWR | 0 | -1.036e-24 | 1.036e-24 | 0.001 | pass |
+| v3 | decapkapwr_6 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | decapkapwr_6 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | decapkapwr_8 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | decapkapwr_8 | always | KAPWR | 0 | -3.657e-26 | 3.657e-26 | 0.001 | pass |
+| v3 | decapkapwr_8 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | decapkapwr_8 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | decapkapwr_12 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | decapkapwr_12 | always | KAPWR | 0 | -6.114e-28 | 6.114e-28 | 0.001 | pass |
+| v3 | decapkapwr_12 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | decapkapwr_12 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | bleeder_1 | SHORT=1 | VPWR | 3.777e+07 | 3.777e+07 | 2.143 | 1.888e+06 | pass |
+| v3 | bleeder_1 | SHORT=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | bleeder_1 | SHORT=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | bleeder_1 | SHORT=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v4 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | clkinvkapwr_2 | A=0 | KAPWR | 5.722e-06 | 5.722e-06 | -1.285e-13 | 0.001 | pass |
 | v4 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
@@ -820,6 +958,30 @@ report_power on the combined characterisation library as written, held to the sa
 | v4 | clkbufkapwr_16 | A=0 | KAPWR | 6.566 | 6.566 | -3.715e-07 | 0.3283 | pass |
 | v4 | clkbufkapwr_16 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | clkbufkapwr_16 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | decapkapwr_3 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | decapkapwr_3 | always | KAPWR | 0 | -1.23e-24 | 1.23e-24 | 0.001 | pass |
+| v4 | decapkapwr_3 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | decapkapwr_3 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | decapkapwr_4 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | decapkapwr_4 | always | KAPWR | 0 | -5.044e-25 | 5.044e-25 | 0.001 | pass |
+| v4 | decapkapwr_4 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | decapkapwr_4 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | decapkapwr_6 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | decapkapwr_6 | always | KAPWR | 0 | -1.036e-24 | 1.036e-24 | 0.001 | pass |
+| v4 | decapkapwr_6 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | decapkapwr_6 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | decapkapwr_8 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | decapkapwr_8 | always | KAPWR | 0 | -3.657e-26 | 3.657e-26 | 0.001 | pass |
+| v4 | decapkapwr_8 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | decapkapwr_8 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | decapkapwr_12 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | decapkapwr_12 | always | KAPWR | 0 | -6.114e-28 | 6.114e-28 | 0.001 | pass |
+| v4 | decapkapwr_12 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | decapkapwr_12 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | bleeder_1 | SHORT=0 | VPWR | 2.924e-06 | 2.924e-06 | 2.528e-13 | 0.001 | pass |
+| v4 | bleeder_1 | SHORT=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | bleeder_1 | SHORT=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | bleeder_1 | SHORT=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v5 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | clkinvkapwr_2 | A=1 | KAPWR | 1.231 | 1.231 | -5.725e-07 | 0.06156 | pass |
 | v5 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
@@ -924,6 +1086,30 @@ report_power on the combined characterisation library as written, held to the sa
 | v5 | clkbufkapwr_16 | A=1 | KAPWR | 1.642 | 1.642 | 1.362e-07 | 0.08208 | pass |
 | v5 | clkbufkapwr_16 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | clkbufkapwr_16 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | decapkapwr_3 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | decapkapwr_3 | always | KAPWR | 0 | -1.23e-24 | 1.23e-24 | 0.001 | pass |
+| v5 | decapkapwr_3 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | decapkapwr_3 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | decapkapwr_4 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | decapkapwr_4 | always | KAPWR | 0 | -5.044e-25 | 5.044e-25 | 0.001 | pass |
+| v5 | decapkapwr_4 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | decapkapwr_4 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | decapkapwr_6 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | decapkapwr_6 | always | KAPWR | 0 | -1.036e-24 | 1.036e-24 | 0.001 | pass |
+| v5 | decapkapwr_6 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | decapkapwr_6 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | decapkapwr_8 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | decapkapwr_8 | always | KAPWR | 0 | -3.657e-26 | 3.657e-26 | 0.001 | pass |
+| v5 | decapkapwr_8 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | decapkapwr_8 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | decapkapwr_12 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | decapkapwr_12 | always | KAPWR | 0 | -6.114e-28 | 6.114e-28 | 0.001 | pass |
+| v5 | decapkapwr_12 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | decapkapwr_12 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | bleeder_1 | SHORT=1 | VPWR | 3.777e+07 | 3.777e+07 | 2.143 | 1.888e+06 | pass |
+| v5 | bleeder_1 | SHORT=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | bleeder_1 | SHORT=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | bleeder_1 | SHORT=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 
 ## Rail views against the states' booking
 
@@ -1033,6 +1219,30 @@ report_power on the combined characterisation library as written, held to the sa
 | v0 | clkbufkapwr_16 | A=0 | KAPWR | 6.566 | 6.566 | -3.72e-07 | 0.3283 | pass |
 | v0 | clkbufkapwr_16 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v0 | clkbufkapwr_16 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | decapkapwr_3 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | decapkapwr_3 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | decapkapwr_3 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | decapkapwr_3 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | decapkapwr_4 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | decapkapwr_4 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | decapkapwr_4 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | decapkapwr_4 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | decapkapwr_6 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | decapkapwr_6 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | decapkapwr_6 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | decapkapwr_6 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | decapkapwr_8 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | decapkapwr_8 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | decapkapwr_8 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | decapkapwr_8 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | decapkapwr_12 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | decapkapwr_12 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | decapkapwr_12 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | decapkapwr_12 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | bleeder_1 | SHORT=0 | VPWR | 2.924e-06 | 2.924e-06 | 2.52e-13 | 0.001 | pass |
+| v0 | bleeder_1 | SHORT=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | bleeder_1 | SHORT=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | bleeder_1 | SHORT=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | clkinvkapwr_2 | A=1 | KAPWR | 1.231 | 1.231 | -5.73e-07 | 0.06156 | pass |
 | v1 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
@@ -1137,6 +1347,30 @@ report_power on the combined characterisation library as written, held to the sa
 | v1 | clkbufkapwr_16 | A=1 | KAPWR | 1.642 | 1.642 | 1.36e-07 | 0.08208 | pass |
 | v1 | clkbufkapwr_16 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | clkbufkapwr_16 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | decapkapwr_3 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | decapkapwr_3 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | decapkapwr_3 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | decapkapwr_3 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | decapkapwr_4 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | decapkapwr_4 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | decapkapwr_4 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | decapkapwr_4 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | decapkapwr_6 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | decapkapwr_6 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | decapkapwr_6 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | decapkapwr_6 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | decapkapwr_8 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | decapkapwr_8 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | decapkapwr_8 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | decapkapwr_8 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | decapkapwr_12 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | decapkapwr_12 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | decapkapwr_12 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | decapkapwr_12 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | bleeder_1 | SHORT=1 | VPWR | 3.777e+07 | 3.777e+07 | 2.14 | 1.888e+06 | pass |
+| v1 | bleeder_1 | SHORT=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | bleeder_1 | SHORT=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | bleeder_1 | SHORT=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | clkinvkapwr_2 | A=0 | KAPWR | 5.722e-06 | 5.722e-06 | -1.29e-13 | 0.001 | pass |
 | v2 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
@@ -1241,6 +1475,30 @@ report_power on the combined characterisation library as written, held to the sa
 | v2 | clkbufkapwr_16 | A=0 | KAPWR | 6.566 | 6.566 | -3.72e-07 | 0.3283 | pass |
 | v2 | clkbufkapwr_16 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | clkbufkapwr_16 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | decapkapwr_3 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | decapkapwr_3 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | decapkapwr_3 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | decapkapwr_3 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | decapkapwr_4 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | decapkapwr_4 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | decapkapwr_4 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | decapkapwr_4 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | decapkapwr_6 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | decapkapwr_6 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | decapkapwr_6 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | decapkapwr_6 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | decapkapwr_8 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | decapkapwr_8 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | decapkapwr_8 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | decapkapwr_8 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | decapkapwr_12 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | decapkapwr_12 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | decapkapwr_12 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | decapkapwr_12 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | bleeder_1 | SHORT=0 | VPWR | 2.924e-06 | 2.924e-06 | 2.52e-13 | 0.001 | pass |
+| v2 | bleeder_1 | SHORT=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | bleeder_1 | SHORT=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | bleeder_1 | SHORT=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | clkinvkapwr_2 | A=1 | KAPWR | 1.231 | 1.231 | -5.73e-07 | 0.06156 | pass |
 | v3 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
@@ -1345,6 +1603,30 @@ report_power on the combined characterisation library as written, held to the sa
 | v3 | clkbufkapwr_16 | A=1 | KAPWR | 1.642 | 1.642 | 1.36e-07 | 0.08208 | pass |
 | v3 | clkbufkapwr_16 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | clkbufkapwr_16 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | decapkapwr_3 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | decapkapwr_3 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | decapkapwr_3 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | decapkapwr_3 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | decapkapwr_4 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | decapkapwr_4 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | decapkapwr_4 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | decapkapwr_4 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | decapkapwr_6 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | decapkapwr_6 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | decapkapwr_6 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | decapkapwr_6 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | decapkapwr_8 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | decapkapwr_8 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | decapkapwr_8 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | decapkapwr_8 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | decapkapwr_12 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | decapkapwr_12 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | decapkapwr_12 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | decapkapwr_12 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | bleeder_1 | SHORT=1 | VPWR | 3.777e+07 | 3.777e+07 | 2.14 | 1.888e+06 | pass |
+| v3 | bleeder_1 | SHORT=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | bleeder_1 | SHORT=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | bleeder_1 | SHORT=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | clkinvkapwr_2 | A=0 | KAPWR | 5.722e-06 | 5.722e-06 | -1.29e-13 | 0.001 | pass |
 | v4 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
@@ -1449,6 +1731,30 @@ report_power on the combined characterisation library as written, held to the sa
 | v4 | clkbufkapwr_16 | A=0 | KAPWR | 6.566 | 6.566 | -3.72e-07 | 0.3283 | pass |
 | v4 | clkbufkapwr_16 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | clkbufkapwr_16 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | decapkapwr_3 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | decapkapwr_3 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | decapkapwr_3 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | decapkapwr_3 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | decapkapwr_4 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | decapkapwr_4 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | decapkapwr_4 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | decapkapwr_4 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | decapkapwr_6 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | decapkapwr_6 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | decapkapwr_6 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | decapkapwr_6 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | decapkapwr_8 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | decapkapwr_8 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | decapkapwr_8 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | decapkapwr_8 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | decapkapwr_12 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | decapkapwr_12 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | decapkapwr_12 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | decapkapwr_12 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | bleeder_1 | SHORT=0 | VPWR | 2.924e-06 | 2.924e-06 | 2.52e-13 | 0.001 | pass |
+| v4 | bleeder_1 | SHORT=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | bleeder_1 | SHORT=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | bleeder_1 | SHORT=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | clkinvkapwr_2 | A=1 | KAPWR | 1.231 | 1.231 | -5.73e-07 | 0.06156 | pass |
 | v5 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
@@ -1553,6 +1859,30 @@ report_power on the combined characterisation library as written, held to the sa
 | v5 | clkbufkapwr_16 | A=1 | KAPWR | 1.642 | 1.642 | 1.36e-07 | 0.08208 | pass |
 | v5 | clkbufkapwr_16 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | clkbufkapwr_16 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | decapkapwr_3 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | decapkapwr_3 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | decapkapwr_3 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | decapkapwr_3 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | decapkapwr_4 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | decapkapwr_4 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | decapkapwr_4 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | decapkapwr_4 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | decapkapwr_6 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | decapkapwr_6 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | decapkapwr_6 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | decapkapwr_6 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | decapkapwr_8 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | decapkapwr_8 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | decapkapwr_8 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | decapkapwr_8 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | decapkapwr_12 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | decapkapwr_12 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | decapkapwr_12 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | decapkapwr_12 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | bleeder_1 | SHORT=1 | VPWR | 3.777e+07 | 3.777e+07 | 2.14 | 1.888e+06 | pass |
+| v5 | bleeder_1 | SHORT=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | bleeder_1 | SHORT=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | bleeder_1 | SHORT=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 
 ## Worst cases
 
@@ -1565,6 +1895,7 @@ report_power on the combined characterisation library as written, held to the sa
 
 States whose reference total is under 1 pW, where the instance bound is the floor and the rail views carry the proof.
 
+- lpflow_bleeder_1 SHORT=0: 2.924e-06 pW
 - lpflow_clkbufkapwr_1 A=0: 0.4851 pW
 - lpflow_clkbufkapwr_1 A=1: 0.4851 pW
 - lpflow_clkbufkapwr_2 A=0: 0.8208 pW
@@ -1577,6 +1908,11 @@ States whose reference total is under 1 pW, where the instance bound is the floo
 - lpflow_clkinvkapwr_2 A=0: 5.722e-06 pW
 - lpflow_clkinvkapwr_4 A=0: 1.144e-05 pW
 - lpflow_clkinvkapwr_8 A=0: 2.289e-05 pW
+- lpflow_decapkapwr_12 always: -2.994e-24 pW
+- lpflow_decapkapwr_3 always: 1.915e-17 pW
+- lpflow_decapkapwr_4 always: 2.895e-19 pW
+- lpflow_decapkapwr_6 always: 4.714e-21 pW
+- lpflow_decapkapwr_8 always: -5.004e-24 pW
 - lpflow_inputiso1n_1 A=0 SLEEP_B=0: 0.9497 pW
 - lpflow_inputiso1n_1 A=1 SLEEP_B=0: 0.9497 pW
 - lpflow_inputiso1n_1 A=1 SLEEP_B=1: 0.951 pW
@@ -1612,11 +1948,16 @@ report_power on the combined characterisation library, unmodified, against the r
 | lpflow_clkinvkapwr_4 | none, so cell_leakage_power (1.231) in every state | 1.231 | 1.144e-05 to 2.462 | 1.144e-05 to 2.462 |
 | lpflow_clkinvkapwr_8 | none, so cell_leakage_power (2.462) in every state | 2.462 | 2.289e-05 to 4.925 | 2.289e-05 to 4.925 |
 | lpflow_clkinvkapwr_16 | none, so cell_leakage_power (4.925) in every state | 4.925 | 4.579e-05 to 9.849 | 4.579e-05 to 9.849 |
-| lpflow_clkbufkapwr_1 | none, so cell_leakage_power (0.4851) in every state | 0.4851 | 0.4851 to 0.4851 | 0.4851 |
+| lpflow_clkbufkapwr_1 | none, so cell_leakage_power (0.4851) in every state | 0.4851 | 0.4851 | 0.4851 |
 | lpflow_clkbufkapwr_2 | none, so cell_leakage_power (0.6156) in every state | 0.6156 | 0.4104 to 0.8208 | 0.4104 to 0.8208 |
 | lpflow_clkbufkapwr_4 | none, so cell_leakage_power (1.026) in every state | 1.026 | 0.4104 to 1.642 | 0.4104 to 1.642 |
 | lpflow_clkbufkapwr_8 | none, so cell_leakage_power (2.052) in every state | 2.052 | 0.8208 to 3.283 | 0.8208 to 3.283 |
 | lpflow_clkbufkapwr_16 | none, so cell_leakage_power (4.104) in every state | 4.104 | 1.642 to 6.566 | 1.642 to 6.566 |
+| lpflow_decapkapwr_3 | 1 on VPWR | 0 | 1.915e-17 | 0 |
+| lpflow_decapkapwr_4 | 1 on VPWR | 0 | 2.895e-19 | 0 |
+| lpflow_decapkapwr_6 | 1 on VPWR | 0 | 4.714e-21 | 0 |
+| lpflow_decapkapwr_8 | 1 on VPWR | 0 | -5.004e-24 | 0 |
+| lpflow_decapkapwr_12 | 1 on VPWR | 0 | -2.994e-24 | 0 |
 
 Each state walked, over every cell:
 
@@ -1648,6 +1989,12 @@ Each state walked, over every cell:
 | v0 | clkbufkapwr_4 | A=0 | 1.026 | 1.642 | 0.6156 | 1.642 |
 | v0 | clkbufkapwr_8 | A=0 | 2.052 | 3.283 | 1.231 | 3.283 |
 | v0 | clkbufkapwr_16 | A=0 | 4.104 | 6.566 | 2.462 | 6.566 |
+| v0 | decapkapwr_3 | always | 0 | 1.915e-17 | 1.915e-17 | 0 |
+| v0 | decapkapwr_4 | always | 0 | 2.895e-19 | 2.895e-19 | 0 |
+| v0 | decapkapwr_6 | always | 0 | 4.714e-21 | 4.714e-21 | 0 |
+| v0 | decapkapwr_8 | always | 0 | -5.004e-24 | -5.004e-24 | 0 |
+| v0 | decapkapwr_12 | always | 0 | -2.994e-24 | -2.994e-24 | 0 |
+| v0 | bleeder_1 | SHORT=0 | 2.924e-06 | 2.924e-06 | -2.528e-13 | 0 |
 | v1 | clkinvkapwr_2 | A=1 | 0.6156 | 1.231 | 0.6156 | 1.231 |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | 1.642 | 1.642 | -9.798e-07 | 0 |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | 0.9497 | 0.9497 | 4.5e-08 | 0 |
@@ -1674,6 +2021,12 @@ Each state walked, over every cell:
 | v1 | clkbufkapwr_4 | A=1 | 1.026 | 0.4104 | -0.6156 | 0.4104 |
 | v1 | clkbufkapwr_8 | A=1 | 2.052 | 0.8208 | -1.231 | 0.8208 |
 | v1 | clkbufkapwr_16 | A=1 | 4.104 | 1.642 | -2.462 | 1.642 |
+| v1 | decapkapwr_3 | always | 0 | 1.915e-17 | 1.915e-17 | 0 |
+| v1 | decapkapwr_4 | always | 0 | 2.895e-19 | 2.895e-19 | 0 |
+| v1 | decapkapwr_6 | always | 0 | 4.714e-21 | 4.714e-21 | 0 |
+| v1 | decapkapwr_8 | always | 0 | -5.004e-24 | -5.004e-24 | 0 |
+| v1 | decapkapwr_12 | always | 0 | -2.994e-24 | -2.994e-24 | 0 |
+| v1 | bleeder_1 | SHORT=1 | 3.777e+07 | 3.777e+07 | -2.143 | 0 |
 | v2 | clkinvkapwr_2 | A=0 | 0.6156 | 5.722e-06 | -0.6156 | 5.722e-06 |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | 0.4111 | 0.4111 | 2.577e-08 | 0 |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | 0.001368 | 0.001368 | -6.262e-08 | 0 |
@@ -1700,6 +2053,12 @@ Each state walked, over every cell:
 | v2 | clkbufkapwr_4 | A=0 | 1.026 | 1.642 | 0.6156 | 1.642 |
 | v2 | clkbufkapwr_8 | A=0 | 2.052 | 3.283 | 1.231 | 3.283 |
 | v2 | clkbufkapwr_16 | A=0 | 4.104 | 6.566 | 2.462 | 6.566 |
+| v2 | decapkapwr_3 | always | 0 | 1.915e-17 | 1.915e-17 | 0 |
+| v2 | decapkapwr_4 | always | 0 | 2.895e-19 | 2.895e-19 | 0 |
+| v2 | decapkapwr_6 | always | 0 | 4.714e-21 | 4.714e-21 | 0 |
+| v2 | decapkapwr_8 | always | 0 | -5.004e-24 | -5.004e-24 | 0 |
+| v2 | decapkapwr_12 | always | 0 | -2.994e-24 | -2.994e-24 | 0 |
+| v2 | bleeder_1 | SHORT=0 | 2.924e-06 | 2.924e-06 | -2.528e-13 | 0 |
 | v3 | clkinvkapwr_2 | A=1 | 0.6156 | 1.231 | 0.6156 | 1.231 |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | 0.4143 | 0.4143 | 3.004e-06 | 0 |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | 0.4104 | 0.4104 | 3.907e-08 | 0 |
@@ -1726,6 +2085,12 @@ Each state walked, over every cell:
 | v3 | clkbufkapwr_4 | A=1 | 1.026 | 0.4104 | -0.6156 | 0.4104 |
 | v3 | clkbufkapwr_8 | A=1 | 2.052 | 0.8208 | -1.231 | 0.8208 |
 | v3 | clkbufkapwr_16 | A=1 | 4.104 | 1.642 | -2.462 | 1.642 |
+| v3 | decapkapwr_3 | always | 0 | 1.915e-17 | 1.915e-17 | 0 |
+| v3 | decapkapwr_4 | always | 0 | 2.895e-19 | 2.895e-19 | 0 |
+| v3 | decapkapwr_6 | always | 0 | 4.714e-21 | 4.714e-21 | 0 |
+| v3 | decapkapwr_8 | always | 0 | -5.004e-24 | -5.004e-24 | 0 |
+| v3 | decapkapwr_12 | always | 0 | -2.994e-24 | -2.994e-24 | 0 |
+| v3 | bleeder_1 | SHORT=1 | 3.777e+07 | 3.777e+07 | -2.143 | 0 |
 | v4 | clkinvkapwr_2 | A=0 | 0.6156 | 5.722e-06 | -0.6156 | 5.722e-06 |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | 1.642 | 1.642 | -9.798e-07 | 0 |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | 0.001368 | 0.001368 | -6.262e-08 | 0 |
@@ -1752,6 +2117,12 @@ Each state walked, over every cell:
 | v4 | clkbufkapwr_4 | A=0 | 1.026 | 1.642 | 0.6156 | 1.642 |
 | v4 | clkbufkapwr_8 | A=0 | 2.052 | 3.283 | 1.231 | 3.283 |
 | v4 | clkbufkapwr_16 | A=0 | 4.104 | 6.566 | 2.462 | 6.566 |
+| v4 | decapkapwr_3 | always | 0 | 1.915e-17 | 1.915e-17 | 0 |
+| v4 | decapkapwr_4 | always | 0 | 2.895e-19 | 2.895e-19 | 0 |
+| v4 | decapkapwr_6 | always | 0 | 4.714e-21 | 4.714e-21 | 0 |
+| v4 | decapkapwr_8 | always | 0 | -5.004e-24 | -5.004e-24 | 0 |
+| v4 | decapkapwr_12 | always | 0 | -2.994e-24 | -2.994e-24 | 0 |
+| v4 | bleeder_1 | SHORT=0 | 2.924e-06 | 2.924e-06 | -2.528e-13 | 0 |
 | v5 | clkinvkapwr_2 | A=1 | 0.6156 | 1.231 | 0.6156 | 1.231 |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | 0.4111 | 0.4111 | 2.577e-08 | 0 |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | 0.9497 | 0.9497 | 4.5e-08 | 0 |
@@ -1778,3 +2149,9 @@ Each state walked, over every cell:
 | v5 | clkbufkapwr_4 | A=1 | 1.026 | 0.4104 | -0.6156 | 0.4104 |
 | v5 | clkbufkapwr_8 | A=1 | 2.052 | 0.8208 | -1.231 | 0.8208 |
 | v5 | clkbufkapwr_16 | A=1 | 4.104 | 1.642 | -2.462 | 1.642 |
+| v5 | decapkapwr_3 | always | 0 | 1.915e-17 | 1.915e-17 | 0 |
+| v5 | decapkapwr_4 | always | 0 | 2.895e-19 | 2.895e-19 | 0 |
+| v5 | decapkapwr_6 | always | 0 | 4.714e-21 | 4.714e-21 | 0 |
+| v5 | decapkapwr_8 | always | 0 | -5.004e-24 | -5.004e-24 | 0 |
+| v5 | decapkapwr_12 | always | 0 | -2.994e-24 | -2.994e-24 | 0 |
+| v5 | bleeder_1 | SHORT=1 | 3.777e+07 | 3.777e+07 | -2.143 | 0 |

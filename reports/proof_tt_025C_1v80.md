@@ -1,6 +1,6 @@
 # Proof at tt_025C_1v80
 
-Run: `utdrip proof, 2026-12-20 21:41 UTC`
+Run: `utdrip proof, 2026-12-20 22:13 UTC`
 
 OpenSTA reads the characterisation library and one rail view per supply pin, applies each vector of proof/vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/lpflow_cells.v. The reference is a separate ngspice session for each cell of each vector, built by the proof from the same netlist and build/extracted, with node 0 at ground and one source per pin. A combinational cell is read at its plain operating point, a stored level after a held release. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views must meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
 
@@ -28,7 +28,7 @@ OpenSTA reads the characterisation library and one rail view per supply pin, app
 | kcl_floor_A | 5e-16 |
 | gmin | 1e-18 |
 
-168 of 168 sessions converged and held every output at its level.
+204 of 204 sessions converged and held every output at its level.
 The largest difference between the device bulk currents and I(VPB) was 4.3e-20 A (I(VPB) 2.33e-12 A), and between the supply side and the ground side 9.71e-05 pW (ground side 2.811 pW).
 
 ## Instances
@@ -63,6 +63,12 @@ The largest difference between the device bulk currents and I(VPB) was 4.3e-20 A
 | v0 | clkbufkapwr_4 | A=0 | 10.88 | 10.88 | 3.93e-06 | 1 | pass |
 | v0 | clkbufkapwr_8 | A=0 | 21.76 | 21.76 | -3.743e-06 | 1.088 | pass |
 | v0 | clkbufkapwr_16 | A=0 | 43.53 | 43.53 | 2.914e-06 | 2.176 | pass |
+| v0 | decapkapwr_3 | always | 0 | -1.262e-25 | 1.262e-25 | 1 | pass |
+| v0 | decapkapwr_4 | always | 0 | 2.462e-16 | -2.462e-16 | 1 | pass |
+| v0 | decapkapwr_6 | always | 0 | -3.6e-32 | 3.6e-32 | 1 | pass |
+| v0 | decapkapwr_8 | always | 0 | 7.2e-33 | -7.2e-33 | 1 | pass |
+| v0 | decapkapwr_12 | always | 0 | 7.2e-32 | -7.2e-32 | 1 | pass |
+| v0 | bleeder_1 | SHORT=0 | 0.002708 | 0.002708 | -1.46e-10 | 1 | pass |
 | v1 | clkinvkapwr_2 | A=1 | 8.121 | 8.121 | 3.484e-07 | 1 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | 11.01 | 11.01 | -2.222e-05 | 1 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | 4.257 | 4.257 | -2.991e-08 | 1 | pass |
@@ -91,6 +97,12 @@ The largest difference between the device bulk currents and I(VPB) was 4.3e-20 A
 | v1 | clkbufkapwr_4 | A=1 | 2.927 | 2.927 | -3.246e-09 | 1 | pass |
 | v1 | clkbufkapwr_8 | A=1 | 5.851 | 5.851 | -1.264e-07 | 1 | pass |
 | v1 | clkbufkapwr_16 | A=1 | 11.7 | 11.7 | -1.953e-06 | 1 | pass |
+| v1 | decapkapwr_3 | always | 0 | -1.262e-25 | 1.262e-25 | 1 | pass |
+| v1 | decapkapwr_4 | always | 0 | 2.462e-16 | -2.462e-16 | 1 | pass |
+| v1 | decapkapwr_6 | always | 0 | -3.6e-32 | 3.6e-32 | 1 | pass |
+| v1 | decapkapwr_8 | always | 0 | 7.2e-33 | -7.2e-33 | 1 | pass |
+| v1 | decapkapwr_12 | always | 0 | 7.2e-32 | -7.2e-32 | 1 | pass |
+| v1 | bleeder_1 | SHORT=1 | 9.463e+07 | 9.463e+07 | -2.108 | 4.731e+06 | pass |
 | v2 | clkinvkapwr_2 | A=0 | 0.1094 | 0.1094 | 3.226e-08 | 1 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | 4.341 | 4.341 | 5.387e-08 | 1 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | 0.3534 | 0.3534 | -8.753e-07 | 1 | pass |
@@ -119,6 +131,12 @@ The largest difference between the device bulk currents and I(VPB) was 4.3e-20 A
 | v2 | clkbufkapwr_4 | A=0 | 10.88 | 10.88 | 3.93e-06 | 1 | pass |
 | v2 | clkbufkapwr_8 | A=0 | 21.76 | 21.76 | -3.743e-06 | 1.088 | pass |
 | v2 | clkbufkapwr_16 | A=0 | 43.53 | 43.53 | 2.914e-06 | 2.176 | pass |
+| v2 | decapkapwr_3 | always | 0 | -1.262e-25 | 1.262e-25 | 1 | pass |
+| v2 | decapkapwr_4 | always | 0 | 2.462e-16 | -2.462e-16 | 1 | pass |
+| v2 | decapkapwr_6 | always | 0 | -3.6e-32 | 3.6e-32 | 1 | pass |
+| v2 | decapkapwr_8 | always | 0 | 7.2e-33 | -7.2e-33 | 1 | pass |
+| v2 | decapkapwr_12 | always | 0 | 7.2e-32 | -7.2e-32 | 1 | pass |
+| v2 | bleeder_1 | SHORT=0 | 0.002708 | 0.002708 | -1.46e-10 | 1 | pass |
 | v3 | clkinvkapwr_2 | A=1 | 8.121 | 8.121 | 3.484e-07 | 1 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | 3.208 | 3.208 | -6.763e-06 | 1 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | 2.817 | 2.817 | -2.357e-07 | 1 | pass |
@@ -147,6 +165,12 @@ The largest difference between the device bulk currents and I(VPB) was 4.3e-20 A
 | v3 | clkbufkapwr_4 | A=1 | 2.927 | 2.927 | -3.246e-09 | 1 | pass |
 | v3 | clkbufkapwr_8 | A=1 | 5.851 | 5.851 | -1.264e-07 | 1 | pass |
 | v3 | clkbufkapwr_16 | A=1 | 11.7 | 11.7 | -1.953e-06 | 1 | pass |
+| v3 | decapkapwr_3 | always | 0 | -1.262e-25 | 1.262e-25 | 1 | pass |
+| v3 | decapkapwr_4 | always | 0 | 2.462e-16 | -2.462e-16 | 1 | pass |
+| v3 | decapkapwr_6 | always | 0 | -3.6e-32 | 3.6e-32 | 1 | pass |
+| v3 | decapkapwr_8 | always | 0 | 7.2e-33 | -7.2e-33 | 1 | pass |
+| v3 | decapkapwr_12 | always | 0 | 7.2e-32 | -7.2e-32 | 1 | pass |
+| v3 | bleeder_1 | SHORT=1 | 9.463e+07 | 9.463e+07 | -2.108 | 4.731e+06 | pass |
 | v4 | clkinvkapwr_2 | A=0 | 0.1094 | 0.1094 | 3.226e-08 | 1 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | 11.01 | 11.01 | -2.222e-05 | 1 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | 0.3534 | 0.3534 | -8.753e-07 | 1 | pass |
@@ -175,6 +199,12 @@ The largest difference between the device bulk currents and I(VPB) was 4.3e-20 A
 | v4 | clkbufkapwr_4 | A=0 | 10.88 | 10.88 | 3.93e-06 | 1 | pass |
 | v4 | clkbufkapwr_8 | A=0 | 21.76 | 21.76 | -3.743e-06 | 1.088 | pass |
 | v4 | clkbufkapwr_16 | A=0 | 43.53 | 43.53 | 2.914e-06 | 2.176 | pass |
+| v4 | decapkapwr_3 | always | 0 | -1.262e-25 | 1.262e-25 | 1 | pass |
+| v4 | decapkapwr_4 | always | 0 | 2.462e-16 | -2.462e-16 | 1 | pass |
+| v4 | decapkapwr_6 | always | 0 | -3.6e-32 | 3.6e-32 | 1 | pass |
+| v4 | decapkapwr_8 | always | 0 | 7.2e-33 | -7.2e-33 | 1 | pass |
+| v4 | decapkapwr_12 | always | 0 | 7.2e-32 | -7.2e-32 | 1 | pass |
+| v4 | bleeder_1 | SHORT=0 | 0.002708 | 0.002708 | -1.46e-10 | 1 | pass |
 | v5 | clkinvkapwr_2 | A=1 | 8.121 | 8.121 | 3.484e-07 | 1 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | 4.341 | 4.341 | 5.387e-08 | 1 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | 4.257 | 4.257 | -2.991e-08 | 1 | pass |
@@ -203,10 +233,16 @@ The largest difference between the device bulk currents and I(VPB) was 4.3e-20 A
 | v5 | clkbufkapwr_4 | A=1 | 2.927 | 2.927 | -3.246e-09 | 1 | pass |
 | v5 | clkbufkapwr_8 | A=1 | 5.851 | 5.851 | -1.264e-07 | 1 | pass |
 | v5 | clkbufkapwr_16 | A=1 | 11.7 | 11.7 | -1.953e-06 | 1 | pass |
+| v5 | decapkapwr_3 | always | 0 | -1.262e-25 | 1.262e-25 | 1 | pass |
+| v5 | decapkapwr_4 | always | 0 | 2.462e-16 | -2.462e-16 | 1 | pass |
+| v5 | decapkapwr_6 | always | 0 | -3.6e-32 | 3.6e-32 | 1 | pass |
+| v5 | decapkapwr_8 | always | 0 | 7.2e-33 | -7.2e-33 | 1 | pass |
+| v5 | decapkapwr_12 | always | 0 | 7.2e-32 | -7.2e-32 | 1 | pass |
+| v5 | bleeder_1 | SHORT=1 | 9.463e+07 | 9.463e+07 | -2.108 | 4.731e+06 | pass |
 
 ## Unmodified library against the reference
 
-report_power on the combined characterisation library as written, held to the same instance bound. It covers every cell whose supply pins are all primary_power, because OpenSTA keeps all their groups (inputiso0n_1, inputiso0p_1, inputiso1n_1, inputiso1p_1, inputisolatch_1, isobufsrc_1, isobufsrc_16, isobufsrc_2, isobufsrc_4, isobufsrc_8, lsbuf_lh_hl_isowell_tap_1, lsbuf_lh_hl_isowell_tap_2, lsbuf_lh_hl_isowell_tap_4, lsbuf_lh_isowell_4, lsbuf_lh_isowell_tap_1, lsbuf_lh_isowell_tap_2 and lsbuf_lh_isowell_tap_4). It can't cover clkbufkapwr_1, clkbufkapwr_16, clkbufkapwr_2, clkbufkapwr_4, clkbufkapwr_8, clkinvkapwr_1, clkinvkapwr_16, clkinvkapwr_2, clkinvkapwr_4, clkinvkapwr_8 and isobufsrckapwr_16, whose backup_power groups OpenSTA drops, so those are held through the rail views alone.
+report_power on the combined characterisation library as written, held to the same instance bound. It covers every cell whose supply pins are all primary_power, because OpenSTA keeps all their groups (bleeder_1, inputiso0n_1, inputiso0p_1, inputiso1n_1, inputiso1p_1, inputisolatch_1, isobufsrc_1, isobufsrc_16, isobufsrc_2, isobufsrc_4, isobufsrc_8, lsbuf_lh_hl_isowell_tap_1, lsbuf_lh_hl_isowell_tap_2, lsbuf_lh_hl_isowell_tap_4, lsbuf_lh_isowell_4, lsbuf_lh_isowell_tap_1, lsbuf_lh_isowell_tap_2 and lsbuf_lh_isowell_tap_4). It can't cover clkbufkapwr_1, clkbufkapwr_16, clkbufkapwr_2, clkbufkapwr_4, clkbufkapwr_8, clkinvkapwr_1, clkinvkapwr_16, clkinvkapwr_2, clkinvkapwr_4, clkinvkapwr_8, decapkapwr_12, decapkapwr_3, decapkapwr_4, decapkapwr_6, decapkapwr_8 and isobufsrckapwr_16, whose backup_power groups OpenSTA drops, so those are held through the rail views alone.
 
 | vector | instance | state | report_power | reference | error | allowed | verdict |
 | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
@@ -227,6 +263,7 @@ report_power on the combined characterisation library as written, held to the sa
 | v0 | inputiso0n_1 | A=0 SLEEP_B=0 | 2.713 | 2.713 | -2.43e-07 | 1 | pass |
 | v0 | inputiso0p_1 | A=0 SLEEP=0 | 2.805 | 2.805 | -4.564e-07 | 1 | pass |
 | v0 | inputiso1n_1 | A=0 SLEEP_B=0 | 4.313 | 4.313 | -3.527e-07 | 1 | pass |
+| v0 | bleeder_1 | SHORT=0 | 0.002708 | 0.002708 | -1.46e-10 | 1 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | 11.01 | 11.01 | -2.222e-05 | 1 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | 4.257 | 4.257 | -2.991e-08 | 1 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 7.22 | 7.22 | -1.921e-06 | 1 | pass |
@@ -244,6 +281,7 @@ report_power on the combined characterisation library as written, held to the sa
 | v1 | inputiso0n_1 | A=0 SLEEP_B=1 | 2.763 | 2.763 | 3.03e-07 | 1 | pass |
 | v1 | inputiso0p_1 | A=0 SLEEP=1 | 6.765 | 6.765 | -9.788e-07 | 1 | pass |
 | v1 | inputiso1n_1 | A=0 SLEEP_B=1 | 6.87 | 6.87 | 1.545e-07 | 1 | pass |
+| v1 | bleeder_1 | SHORT=1 | 9.463e+07 | 9.463e+07 | -2.108 | 4.731e+06 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | 4.341 | 4.341 | 5.387e-08 | 1 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | 0.3534 | 0.3534 | -8.753e-07 | 1 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 8.156 | 8.156 | -8.644e-07 | 1 | pass |
@@ -261,6 +299,7 @@ report_power on the combined characterisation library as written, held to the sa
 | v2 | inputiso0n_1 | A=1 SLEEP_B=0 | 2.75 | 2.75 | -2.421e-07 | 1 | pass |
 | v2 | inputiso0p_1 | A=1 SLEEP=0 | 8.364 | 8.364 | -3.363e-07 | 1 | pass |
 | v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 4.309 | 4.309 | -8.403e-08 | 1 | pass |
+| v2 | bleeder_1 | SHORT=0 | 0.002708 | 0.002708 | -1.46e-10 | 1 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | 3.208 | 3.208 | -6.763e-06 | 1 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | 2.817 | 2.817 | -2.357e-07 | 1 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 7.217 | 7.217 | -2.97e-06 | 1 | pass |
@@ -278,6 +317,7 @@ report_power on the combined characterisation library as written, held to the sa
 | v3 | inputiso0n_1 | A=1 SLEEP_B=1 | 8.309 | 8.309 | 3.265e-08 | 1 | pass |
 | v3 | inputiso0p_1 | A=1 SLEEP=1 | 6.815 | 6.815 | -5.585e-07 | 1 | pass |
 | v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 4.406 | 4.406 | -1.448e-06 | 1 | pass |
+| v3 | bleeder_1 | SHORT=1 | 9.463e+07 | 9.463e+07 | -2.108 | 4.731e+06 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | 11.01 | 11.01 | -2.222e-05 | 1 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | 0.3534 | 0.3534 | -8.753e-07 | 1 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 8.075 | 8.075 | -4.248e-06 | 1 | pass |
@@ -295,6 +335,7 @@ report_power on the combined characterisation library as written, held to the sa
 | v4 | inputiso0n_1 | A=0 SLEEP_B=1 | 2.763 | 2.763 | 3.03e-07 | 1 | pass |
 | v4 | inputiso0p_1 | A=0 SLEEP=1 | 6.765 | 6.765 | -9.788e-07 | 1 | pass |
 | v4 | inputiso1n_1 | A=0 SLEEP_B=1 | 6.87 | 6.87 | 1.545e-07 | 1 | pass |
+| v4 | bleeder_1 | SHORT=0 | 0.002708 | 0.002708 | -1.46e-10 | 1 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | 4.341 | 4.341 | 5.387e-08 | 1 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | 4.257 | 4.257 | -2.991e-08 | 1 | pass |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 7.177 | 7.177 | -5.537e-07 | 1 | pass |
@@ -312,6 +353,7 @@ report_power on the combined characterisation library as written, held to the sa
 | v5 | inputiso0n_1 | A=1 SLEEP_B=0 | 2.75 | 2.75 | -2.421e-07 | 1 | pass |
 | v5 | inputiso0p_1 | A=1 SLEEP=0 | 8.364 | 8.364 | -3.363e-07 | 1 | pass |
 | v5 | inputiso1n_1 | A=1 SLEEP_B=0 | 4.309 | 4.309 | -8.403e-08 | 1 | pass |
+| v5 | bleeder_1 | SHORT=1 | 9.463e+07 | 9.463e+07 | -2.108 | 4.731e+06 | pass |
 
 ## Rail views against the reference
 
@@ -429,6 +471,30 @@ report_power on the combined characterisation library as written, held to the sa
 | v0 | clkbufkapwr_16 | A=0 | KAPWR | 43.53 | 43.53 | 2.914e-06 | 2.176 | pass |
 | v0 | clkbufkapwr_16 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v0 | clkbufkapwr_16 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | decapkapwr_3 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | decapkapwr_3 | always | KAPWR | 0 | -1.15e-20 | 1.15e-20 | 0.001 | pass |
+| v0 | decapkapwr_3 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | decapkapwr_3 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | decapkapwr_4 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | decapkapwr_4 | always | KAPWR | 0 | 5.633e-20 | -5.633e-20 | 0.001 | pass |
+| v0 | decapkapwr_4 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | decapkapwr_4 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | decapkapwr_6 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | decapkapwr_6 | always | KAPWR | 0 | -3.654e-21 | 3.654e-21 | 0.001 | pass |
+| v0 | decapkapwr_6 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | decapkapwr_6 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | decapkapwr_8 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | decapkapwr_8 | always | KAPWR | 0 | 1.416e-20 | -1.416e-20 | 0.001 | pass |
+| v0 | decapkapwr_8 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | decapkapwr_8 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | decapkapwr_12 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | decapkapwr_12 | always | KAPWR | 0 | -7.902e-22 | 7.902e-22 | 0.001 | pass |
+| v0 | decapkapwr_12 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | decapkapwr_12 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v0 | bleeder_1 | SHORT=0 | VPWR | 0.002708 | 0.002708 | -1.46e-10 | 0.001 | pass |
+| v0 | bleeder_1 | SHORT=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | bleeder_1 | SHORT=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v0 | bleeder_1 | SHORT=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v1 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | clkinvkapwr_2 | A=1 | KAPWR | 8.121 | 8.121 | 3.484e-07 | 0.4061 | pass |
 | v1 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
@@ -541,6 +607,30 @@ report_power on the combined characterisation library as written, held to the sa
 | v1 | clkbufkapwr_16 | A=1 | KAPWR | 11.7 | 11.7 | -1.953e-06 | 0.5851 | pass |
 | v1 | clkbufkapwr_16 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v1 | clkbufkapwr_16 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | decapkapwr_3 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | decapkapwr_3 | always | KAPWR | 0 | -1.15e-20 | 1.15e-20 | 0.001 | pass |
+| v1 | decapkapwr_3 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | decapkapwr_3 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | decapkapwr_4 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | decapkapwr_4 | always | KAPWR | 0 | 5.633e-20 | -5.633e-20 | 0.001 | pass |
+| v1 | decapkapwr_4 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | decapkapwr_4 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | decapkapwr_6 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | decapkapwr_6 | always | KAPWR | 0 | -3.654e-21 | 3.654e-21 | 0.001 | pass |
+| v1 | decapkapwr_6 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | decapkapwr_6 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | decapkapwr_8 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | decapkapwr_8 | always | KAPWR | 0 | 1.416e-20 | -1.416e-20 | 0.001 | pass |
+| v1 | decapkapwr_8 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | decapkapwr_8 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | decapkapwr_12 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | decapkapwr_12 | always | KAPWR | 0 | -7.902e-22 | 7.902e-22 | 0.001 | pass |
+| v1 | decapkapwr_12 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | decapkapwr_12 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v1 | bleeder_1 | SHORT=1 | VPWR | 9.463e+07 | 9.463e+07 | -2.108 | 4.731e+06 | pass |
+| v1 | bleeder_1 | SHORT=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | bleeder_1 | SHORT=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v1 | bleeder_1 | SHORT=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v2 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | clkinvkapwr_2 | A=0 | KAPWR | 0.1094 | 0.1094 | 3.226e-08 | 0.00547 | pass |
 | v2 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
@@ -653,6 +743,30 @@ report_power on the combined characterisation library as written, held to the sa
 | v2 | clkbufkapwr_16 | A=0 | KAPWR | 43.53 | 43.53 | 2.914e-06 | 2.176 | pass |
 | v2 | clkbufkapwr_16 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v2 | clkbufkapwr_16 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | decapkapwr_3 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | decapkapwr_3 | always | KAPWR | 0 | -1.15e-20 | 1.15e-20 | 0.001 | pass |
+| v2 | decapkapwr_3 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | decapkapwr_3 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | decapkapwr_4 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | decapkapwr_4 | always | KAPWR | 0 | 5.633e-20 | -5.633e-20 | 0.001 | pass |
+| v2 | decapkapwr_4 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | decapkapwr_4 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | decapkapwr_6 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | decapkapwr_6 | always | KAPWR | 0 | -3.654e-21 | 3.654e-21 | 0.001 | pass |
+| v2 | decapkapwr_6 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | decapkapwr_6 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | decapkapwr_8 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | decapkapwr_8 | always | KAPWR | 0 | 1.416e-20 | -1.416e-20 | 0.001 | pass |
+| v2 | decapkapwr_8 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | decapkapwr_8 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | decapkapwr_12 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | decapkapwr_12 | always | KAPWR | 0 | -7.902e-22 | 7.902e-22 | 0.001 | pass |
+| v2 | decapkapwr_12 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | decapkapwr_12 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v2 | bleeder_1 | SHORT=0 | VPWR | 0.002708 | 0.002708 | -1.46e-10 | 0.001 | pass |
+| v2 | bleeder_1 | SHORT=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | bleeder_1 | SHORT=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v2 | bleeder_1 | SHORT=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v3 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | clkinvkapwr_2 | A=1 | KAPWR | 8.121 | 8.121 | 3.484e-07 | 0.4061 | pass |
 | v3 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
@@ -765,6 +879,30 @@ report_power on the combined characterisation library as written, held to the sa
 | v3 | clkbufkapwr_16 | A=1 | KAPWR | 11.7 | 11.7 | -1.953e-06 | 0.5851 | pass |
 | v3 | clkbufkapwr_16 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v3 | clkbufkapwr_16 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | decapkapwr_3 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | decapkapwr_3 | always | KAPWR | 0 | -1.15e-20 | 1.15e-20 | 0.001 | pass |
+| v3 | decapkapwr_3 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | decapkapwr_3 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | decapkapwr_4 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | decapkapwr_4 | always | KAPWR | 0 | 5.633e-20 | -5.633e-20 | 0.001 | pass |
+| v3 | decapkapwr_4 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | decapkapwr_4 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | decapkapwr_6 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | decapkapwr_6 | always | KAPWR | 0 | -3.654e-21 | 3.654e-21 | 0.001 | pass |
+| v3 | decapkapwr_6 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | decapkapwr_6 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | decapkapwr_8 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | decapkapwr_8 | always | KAPWR | 0 | 1.416e-20 | -1.416e-20 | 0.001 | pass |
+| v3 | decapkapwr_8 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | decapkapwr_8 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | decapkapwr_12 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | decapkapwr_12 | always | KAPWR | 0 | -7.902e-22 | 7.902e-22 | 0.001 | pass |
+| v3 | decapkapwr_12 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | decapkapwr_12 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v3 | bleeder_1 | SHORT=1 | VPWR | 9.463e+07 | 9.463e+07 | -2.108 | 4.731e+06 | pass |
+| v3 | bleeder_1 | SHORT=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | bleeder_1 | SHORT=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v3 | bleeder_1 | SHORT=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v4 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | clkinvkapwr_2 | A=0 | KAPWR | 0.1094 | 0.1094 | 3.226e-08 | 0.00547 | pass |
 | v4 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
@@ -877,6 +1015,30 @@ report_power on the combined characterisation library as written, held to the sa
 | v4 | clkbufkapwr_16 | A=0 | KAPWR | 43.53 | 43.53 | 2.914e-06 | 2.176 | pass |
 | v4 | clkbufkapwr_16 | A=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v4 | clkbufkapwr_16 | A=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | decapkapwr_3 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | decapkapwr_3 | always | KAPWR | 0 | -1.15e-20 | 1.15e-20 | 0.001 | pass |
+| v4 | decapkapwr_3 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | decapkapwr_3 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | decapkapwr_4 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | decapkapwr_4 | always | KAPWR | 0 | 5.633e-20 | -5.633e-20 | 0.001 | pass |
+| v4 | decapkapwr_4 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | decapkapwr_4 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | decapkapwr_6 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | decapkapwr_6 | always | KAPWR | 0 | -3.654e-21 | 3.654e-21 | 0.001 | pass |
+| v4 | decapkapwr_6 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | decapkapwr_6 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | decapkapwr_8 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | decapkapwr_8 | always | KAPWR | 0 | 1.416e-20 | -1.416e-20 | 0.001 | pass |
+| v4 | decapkapwr_8 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | decapkapwr_8 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | decapkapwr_12 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | decapkapwr_12 | always | KAPWR | 0 | -7.902e-22 | 7.902e-22 | 0.001 | pass |
+| v4 | decapkapwr_12 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | decapkapwr_12 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v4 | bleeder_1 | SHORT=0 | VPWR | 0.002708 | 0.002708 | -1.46e-10 | 0.001 | pass |
+| v4 | bleeder_1 | SHORT=0 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | bleeder_1 | SHORT=0 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v4 | bleeder_1 | SHORT=0 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 | v5 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | clkinvkapwr_2 | A=1 | KAPWR | 8.121 | 8.121 | 3.484e-07 | 0.4061 | pass |
 | v5 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
@@ -989,6 +1151,30 @@ report_power on the combined characterisation library as written, held to the sa
 | v5 | clkbufkapwr_16 | A=1 | KAPWR | 11.7 | 11.7 | -1.953e-06 | 0.5851 | pass |
 | v5 | clkbufkapwr_16 | A=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
 | v5 | clkbufkapwr_16 | A=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | decapkapwr_3 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | decapkapwr_3 | always | KAPWR | 0 | -1.15e-20 | 1.15e-20 | 0.001 | pass |
+| v5 | decapkapwr_3 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | decapkapwr_3 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | decapkapwr_4 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | decapkapwr_4 | always | KAPWR | 0 | 5.633e-20 | -5.633e-20 | 0.001 | pass |
+| v5 | decapkapwr_4 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | decapkapwr_4 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | decapkapwr_6 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | decapkapwr_6 | always | KAPWR | 0 | -3.654e-21 | 3.654e-21 | 0.001 | pass |
+| v5 | decapkapwr_6 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | decapkapwr_6 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | decapkapwr_8 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | decapkapwr_8 | always | KAPWR | 0 | 1.416e-20 | -1.416e-20 | 0.001 | pass |
+| v5 | decapkapwr_8 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | decapkapwr_8 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | decapkapwr_12 | always | VPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | decapkapwr_12 | always | KAPWR | 0 | -7.902e-22 | 7.902e-22 | 0.001 | pass |
+| v5 | decapkapwr_12 | always | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | decapkapwr_12 | always | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
+| v5 | bleeder_1 | SHORT=1 | VPWR | 9.463e+07 | 9.463e+07 | -2.108 | 4.731e+06 | pass |
+| v5 | bleeder_1 | SHORT=1 | KAPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | bleeder_1 | SHORT=1 | LOWLVPWR | 0 | 0 | 0 | 0.001 | pass |
+| v5 | bleeder_1 | SHORT=1 | VPWRIN | 0 | 0 | 0 | 0.001 | pass |
 
 ## Rail views against the states' booking
 
@@ -1106,6 +1292,30 @@ report_power on the combined characterisation library as written, held to the sa
 | v0 | clkbufkapwr_16 | A=0 | KAPWR | 43.53 | 43.53 | 2.91e-06 | 2.176 | pass |
 | v0 | clkbufkapwr_16 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v0 | clkbufkapwr_16 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | decapkapwr_3 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | decapkapwr_3 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | decapkapwr_3 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | decapkapwr_3 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | decapkapwr_4 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | decapkapwr_4 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | decapkapwr_4 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | decapkapwr_4 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | decapkapwr_6 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | decapkapwr_6 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | decapkapwr_6 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | decapkapwr_6 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | decapkapwr_8 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | decapkapwr_8 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | decapkapwr_8 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | decapkapwr_8 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | decapkapwr_12 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | decapkapwr_12 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | decapkapwr_12 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | decapkapwr_12 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | bleeder_1 | SHORT=0 | VPWR | 0.002708 | 0.002708 | -1.46e-10 | 0.0001354 | pass |
+| v0 | bleeder_1 | SHORT=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | bleeder_1 | SHORT=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v0 | bleeder_1 | SHORT=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | clkinvkapwr_2 | A=1 | KAPWR | 8.121 | 8.121 | 3.48e-07 | 0.4061 | pass |
 | v1 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
@@ -1218,6 +1428,30 @@ report_power on the combined characterisation library as written, held to the sa
 | v1 | clkbufkapwr_16 | A=1 | KAPWR | 11.7 | 11.7 | -1.95e-06 | 0.5851 | pass |
 | v1 | clkbufkapwr_16 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v1 | clkbufkapwr_16 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | decapkapwr_3 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | decapkapwr_3 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | decapkapwr_3 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | decapkapwr_3 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | decapkapwr_4 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | decapkapwr_4 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | decapkapwr_4 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | decapkapwr_4 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | decapkapwr_6 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | decapkapwr_6 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | decapkapwr_6 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | decapkapwr_6 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | decapkapwr_8 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | decapkapwr_8 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | decapkapwr_8 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | decapkapwr_8 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | decapkapwr_12 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | decapkapwr_12 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | decapkapwr_12 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | decapkapwr_12 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | bleeder_1 | SHORT=1 | VPWR | 9.463e+07 | 9.463e+07 | -2.11 | 4.731e+06 | pass |
+| v1 | bleeder_1 | SHORT=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | bleeder_1 | SHORT=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v1 | bleeder_1 | SHORT=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | clkinvkapwr_2 | A=0 | KAPWR | 0.1094 | 0.1094 | 3.23e-08 | 0.00547 | pass |
 | v2 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
@@ -1330,6 +1564,30 @@ report_power on the combined characterisation library as written, held to the sa
 | v2 | clkbufkapwr_16 | A=0 | KAPWR | 43.53 | 43.53 | 2.91e-06 | 2.176 | pass |
 | v2 | clkbufkapwr_16 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v2 | clkbufkapwr_16 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | decapkapwr_3 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | decapkapwr_3 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | decapkapwr_3 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | decapkapwr_3 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | decapkapwr_4 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | decapkapwr_4 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | decapkapwr_4 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | decapkapwr_4 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | decapkapwr_6 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | decapkapwr_6 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | decapkapwr_6 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | decapkapwr_6 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | decapkapwr_8 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | decapkapwr_8 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | decapkapwr_8 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | decapkapwr_8 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | decapkapwr_12 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | decapkapwr_12 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | decapkapwr_12 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | decapkapwr_12 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | bleeder_1 | SHORT=0 | VPWR | 0.002708 | 0.002708 | -1.46e-10 | 0.0001354 | pass |
+| v2 | bleeder_1 | SHORT=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | bleeder_1 | SHORT=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v2 | bleeder_1 | SHORT=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | clkinvkapwr_2 | A=1 | KAPWR | 8.121 | 8.121 | 3.48e-07 | 0.4061 | pass |
 | v3 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
@@ -1442,6 +1700,30 @@ report_power on the combined characterisation library as written, held to the sa
 | v3 | clkbufkapwr_16 | A=1 | KAPWR | 11.7 | 11.7 | -1.95e-06 | 0.5851 | pass |
 | v3 | clkbufkapwr_16 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v3 | clkbufkapwr_16 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | decapkapwr_3 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | decapkapwr_3 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | decapkapwr_3 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | decapkapwr_3 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | decapkapwr_4 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | decapkapwr_4 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | decapkapwr_4 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | decapkapwr_4 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | decapkapwr_6 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | decapkapwr_6 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | decapkapwr_6 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | decapkapwr_6 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | decapkapwr_8 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | decapkapwr_8 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | decapkapwr_8 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | decapkapwr_8 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | decapkapwr_12 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | decapkapwr_12 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | decapkapwr_12 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | decapkapwr_12 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | bleeder_1 | SHORT=1 | VPWR | 9.463e+07 | 9.463e+07 | -2.11 | 4.731e+06 | pass |
+| v3 | bleeder_1 | SHORT=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | bleeder_1 | SHORT=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v3 | bleeder_1 | SHORT=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | clkinvkapwr_2 | A=0 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | clkinvkapwr_2 | A=0 | KAPWR | 0.1094 | 0.1094 | 3.23e-08 | 0.00547 | pass |
 | v4 | clkinvkapwr_2 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
@@ -1554,6 +1836,30 @@ report_power on the combined characterisation library as written, held to the sa
 | v4 | clkbufkapwr_16 | A=0 | KAPWR | 43.53 | 43.53 | 2.91e-06 | 2.176 | pass |
 | v4 | clkbufkapwr_16 | A=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v4 | clkbufkapwr_16 | A=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | decapkapwr_3 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | decapkapwr_3 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | decapkapwr_3 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | decapkapwr_3 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | decapkapwr_4 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | decapkapwr_4 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | decapkapwr_4 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | decapkapwr_4 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | decapkapwr_6 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | decapkapwr_6 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | decapkapwr_6 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | decapkapwr_6 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | decapkapwr_8 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | decapkapwr_8 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | decapkapwr_8 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | decapkapwr_8 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | decapkapwr_12 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | decapkapwr_12 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | decapkapwr_12 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | decapkapwr_12 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | bleeder_1 | SHORT=0 | VPWR | 0.002708 | 0.002708 | -1.46e-10 | 0.0001354 | pass |
+| v4 | bleeder_1 | SHORT=0 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | bleeder_1 | SHORT=0 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v4 | bleeder_1 | SHORT=0 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | clkinvkapwr_2 | A=1 | VPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | clkinvkapwr_2 | A=1 | KAPWR | 8.121 | 8.121 | 3.48e-07 | 0.4061 | pass |
 | v5 | clkinvkapwr_2 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
@@ -1666,6 +1972,30 @@ report_power on the combined characterisation library as written, held to the sa
 | v5 | clkbufkapwr_16 | A=1 | KAPWR | 11.7 | 11.7 | -1.95e-06 | 0.5851 | pass |
 | v5 | clkbufkapwr_16 | A=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
 | v5 | clkbufkapwr_16 | A=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | decapkapwr_3 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | decapkapwr_3 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | decapkapwr_3 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | decapkapwr_3 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | decapkapwr_4 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | decapkapwr_4 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | decapkapwr_4 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | decapkapwr_4 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | decapkapwr_6 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | decapkapwr_6 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | decapkapwr_6 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | decapkapwr_6 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | decapkapwr_8 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | decapkapwr_8 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | decapkapwr_8 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | decapkapwr_8 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | decapkapwr_12 | always | VPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | decapkapwr_12 | always | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | decapkapwr_12 | always | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | decapkapwr_12 | always | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | bleeder_1 | SHORT=1 | VPWR | 9.463e+07 | 9.463e+07 | -2.11 | 4.731e+06 | pass |
+| v5 | bleeder_1 | SHORT=1 | KAPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | bleeder_1 | SHORT=1 | LOWLVPWR | 0 | 0 | 0 | 1e-05 | pass |
+| v5 | bleeder_1 | SHORT=1 | VPWRIN | 0 | 0 | 0 | 1e-05 | pass |
 
 ## Worst cases
 
@@ -1678,11 +2008,17 @@ report_power on the combined characterisation library as written, held to the sa
 
 States whose reference total is under 1 pW, where the instance bound is the floor and the rail views carry the proof.
 
+- lpflow_bleeder_1 SHORT=0: 0.002708 pW
 - lpflow_clkinvkapwr_1 A=0: 0.05522 pW
 - lpflow_clkinvkapwr_16 A=0: 0.8756 pW
 - lpflow_clkinvkapwr_2 A=0: 0.1094 pW
 - lpflow_clkinvkapwr_4 A=0: 0.2188 pW
 - lpflow_clkinvkapwr_8 A=0: 0.4376 pW
+- lpflow_decapkapwr_12 always: 7.2e-32 pW
+- lpflow_decapkapwr_3 always: -1.262e-25 pW
+- lpflow_decapkapwr_4 always: 2.462e-16 pW
+- lpflow_decapkapwr_6 always: -3.6e-32 pW
+- lpflow_decapkapwr_8 always: 7.2e-33 pW
 - lpflow_inputiso1p_1 A=0 SLEEP=1: 0.3534 pW
 
 ## What report_power leaves out
@@ -1697,11 +2033,16 @@ report_power on the combined characterisation library, unmodified, against the r
 | lpflow_clkinvkapwr_4 | none, so cell_leakage_power (8.23) in every state | 8.23 | 0.2188 to 16.24 | 0.2188 to 16.24 |
 | lpflow_clkinvkapwr_8 | none, so cell_leakage_power (16.46) in every state | 16.46 | 0.4376 to 32.48 | 0.4376 to 32.48 |
 | lpflow_clkinvkapwr_16 | none, so cell_leakage_power (32.92) in every state | 32.92 | 0.8756 to 64.96 | 0.8756 to 64.96 |
-| lpflow_clkbufkapwr_1 | none, so cell_leakage_power (2.75) in every state | 2.75 | 2.75 to 2.75 | 2.75 |
+| lpflow_clkbufkapwr_1 | none, so cell_leakage_power (2.75) in every state | 2.75 | 2.75 | 2.75 |
 | lpflow_clkbufkapwr_2 | none, so cell_leakage_power (4.143) in every state | 4.143 | 2.817 to 5.469 | 2.817 to 5.469 |
 | lpflow_clkbufkapwr_4 | none, so cell_leakage_power (6.904) in every state | 6.904 | 2.927 to 10.88 | 2.927 to 10.88 |
 | lpflow_clkbufkapwr_8 | none, so cell_leakage_power (13.81) in every state | 13.81 | 5.851 to 21.76 | 5.851 to 21.76 |
 | lpflow_clkbufkapwr_16 | none, so cell_leakage_power (27.61) in every state | 27.61 | 11.7 to 43.53 | 11.7 to 43.53 |
+| lpflow_decapkapwr_3 | 1 on VPWR | 0 | -1.262e-25 | 0 |
+| lpflow_decapkapwr_4 | 1 on VPWR | 0 | 2.462e-16 | 0 |
+| lpflow_decapkapwr_6 | 1 on VPWR | 0 | -3.6e-32 | 0 |
+| lpflow_decapkapwr_8 | 1 on VPWR | 0 | 7.2e-33 | 0 |
+| lpflow_decapkapwr_12 | 1 on VPWR | 0 | 7.2e-32 | 0 |
 
 Each state walked, over every cell:
 
@@ -1735,6 +2076,12 @@ Each state walked, over every cell:
 | v0 | clkbufkapwr_4 | A=0 | 6.904 | 10.88 | 3.978 | 10.88 |
 | v0 | clkbufkapwr_8 | A=0 | 13.81 | 21.76 | 7.956 | 21.76 |
 | v0 | clkbufkapwr_16 | A=0 | 27.61 | 43.53 | 15.91 | 43.53 |
+| v0 | decapkapwr_3 | always | 0 | -1.262e-25 | -1.262e-25 | 0 |
+| v0 | decapkapwr_4 | always | 0 | 2.462e-16 | 2.462e-16 | 0 |
+| v0 | decapkapwr_6 | always | 0 | -3.6e-32 | -3.6e-32 | 0 |
+| v0 | decapkapwr_8 | always | 0 | 7.2e-33 | 7.2e-33 | 0 |
+| v0 | decapkapwr_12 | always | 0 | 7.2e-32 | 7.2e-32 | 0 |
+| v0 | bleeder_1 | SHORT=0 | 0.002708 | 0.002708 | 1.46e-10 | 0 |
 | v1 | clkinvkapwr_2 | A=1 | 4.115 | 8.121 | 4.006 | 8.121 |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | 11.01 | 11.01 | 2.222e-05 | 0 |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | 4.257 | 4.257 | 2.991e-08 | 0 |
@@ -1763,6 +2110,12 @@ Each state walked, over every cell:
 | v1 | clkbufkapwr_4 | A=1 | 6.904 | 2.927 | -3.978 | 2.927 |
 | v1 | clkbufkapwr_8 | A=1 | 13.81 | 5.851 | -7.956 | 5.851 |
 | v1 | clkbufkapwr_16 | A=1 | 27.61 | 11.7 | -15.91 | 11.7 |
+| v1 | decapkapwr_3 | always | 0 | -1.262e-25 | -1.262e-25 | 0 |
+| v1 | decapkapwr_4 | always | 0 | 2.462e-16 | 2.462e-16 | 0 |
+| v1 | decapkapwr_6 | always | 0 | -3.6e-32 | -3.6e-32 | 0 |
+| v1 | decapkapwr_8 | always | 0 | 7.2e-33 | 7.2e-33 | 0 |
+| v1 | decapkapwr_12 | always | 0 | 7.2e-32 | 7.2e-32 | 0 |
+| v1 | bleeder_1 | SHORT=1 | 9.463e+07 | 9.463e+07 | 2.108 | 0 |
 | v2 | clkinvkapwr_2 | A=0 | 4.115 | 0.1094 | -4.006 | 0.1094 |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | 4.341 | 4.341 | -5.387e-08 | 0 |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | 0.3534 | 0.3534 | 8.753e-07 | 0 |
@@ -1791,6 +2144,12 @@ Each state walked, over every cell:
 | v2 | clkbufkapwr_4 | A=0 | 6.904 | 10.88 | 3.978 | 10.88 |
 | v2 | clkbufkapwr_8 | A=0 | 13.81 | 21.76 | 7.956 | 21.76 |
 | v2 | clkbufkapwr_16 | A=0 | 27.61 | 43.53 | 15.91 | 43.53 |
+| v2 | decapkapwr_3 | always | 0 | -1.262e-25 | -1.262e-25 | 0 |
+| v2 | decapkapwr_4 | always | 0 | 2.462e-16 | 2.462e-16 | 0 |
+| v2 | decapkapwr_6 | always | 0 | -3.6e-32 | -3.6e-32 | 0 |
+| v2 | decapkapwr_8 | always | 0 | 7.2e-33 | 7.2e-33 | 0 |
+| v2 | decapkapwr_12 | always | 0 | 7.2e-32 | 7.2e-32 | 0 |
+| v2 | bleeder_1 | SHORT=0 | 0.002708 | 0.002708 | 1.46e-10 | 0 |
 | v3 | clkinvkapwr_2 | A=1 | 4.115 | 8.121 | 4.006 | 8.121 |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | 3.208 | 3.208 | 6.763e-06 | 0 |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | 2.817 | 2.817 | 2.357e-07 | 0 |
@@ -1819,6 +2178,12 @@ Each state walked, over every cell:
 | v3 | clkbufkapwr_4 | A=1 | 6.904 | 2.927 | -3.978 | 2.927 |
 | v3 | clkbufkapwr_8 | A=1 | 13.81 | 5.851 | -7.956 | 5.851 |
 | v3 | clkbufkapwr_16 | A=1 | 27.61 | 11.7 | -15.91 | 11.7 |
+| v3 | decapkapwr_3 | always | 0 | -1.262e-25 | -1.262e-25 | 0 |
+| v3 | decapkapwr_4 | always | 0 | 2.462e-16 | 2.462e-16 | 0 |
+| v3 | decapkapwr_6 | always | 0 | -3.6e-32 | -3.6e-32 | 0 |
+| v3 | decapkapwr_8 | always | 0 | 7.2e-33 | 7.2e-33 | 0 |
+| v3 | decapkapwr_12 | always | 0 | 7.2e-32 | 7.2e-32 | 0 |
+| v3 | bleeder_1 | SHORT=1 | 9.463e+07 | 9.463e+07 | 2.108 | 0 |
 | v4 | clkinvkapwr_2 | A=0 | 4.115 | 0.1094 | -4.006 | 0.1094 |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | 11.01 | 11.01 | 2.222e-05 | 0 |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | 0.3534 | 0.3534 | 8.753e-07 | 0 |
@@ -1847,6 +2212,12 @@ Each state walked, over every cell:
 | v4 | clkbufkapwr_4 | A=0 | 6.904 | 10.88 | 3.978 | 10.88 |
 | v4 | clkbufkapwr_8 | A=0 | 13.81 | 21.76 | 7.956 | 21.76 |
 | v4 | clkbufkapwr_16 | A=0 | 27.61 | 43.53 | 15.91 | 43.53 |
+| v4 | decapkapwr_3 | always | 0 | -1.262e-25 | -1.262e-25 | 0 |
+| v4 | decapkapwr_4 | always | 0 | 2.462e-16 | 2.462e-16 | 0 |
+| v4 | decapkapwr_6 | always | 0 | -3.6e-32 | -3.6e-32 | 0 |
+| v4 | decapkapwr_8 | always | 0 | 7.2e-33 | 7.2e-33 | 0 |
+| v4 | decapkapwr_12 | always | 0 | 7.2e-32 | 7.2e-32 | 0 |
+| v4 | bleeder_1 | SHORT=0 | 0.002708 | 0.002708 | 1.46e-10 | 0 |
 | v5 | clkinvkapwr_2 | A=1 | 4.115 | 8.121 | 4.006 | 8.121 |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | 4.341 | 4.341 | -5.387e-08 | 0 |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | 4.257 | 4.257 | 2.991e-08 | 0 |
@@ -1875,3 +2246,9 @@ Each state walked, over every cell:
 | v5 | clkbufkapwr_4 | A=1 | 6.904 | 2.927 | -3.978 | 2.927 |
 | v5 | clkbufkapwr_8 | A=1 | 13.81 | 5.851 | -7.956 | 5.851 |
 | v5 | clkbufkapwr_16 | A=1 | 27.61 | 11.7 | -15.91 | 11.7 |
+| v5 | decapkapwr_3 | always | 0 | -1.262e-25 | -1.262e-25 | 0 |
+| v5 | decapkapwr_4 | always | 0 | 2.462e-16 | 2.462e-16 | 0 |
+| v5 | decapkapwr_6 | always | 0 | -3.6e-32 | -3.6e-32 | 0 |
+| v5 | decapkapwr_8 | always | 0 | 7.2e-33 | 7.2e-33 | 0 |
+| v5 | decapkapwr_12 | always | 0 | 7.2e-32 | 7.2e-32 | 0 |
+| v5 | bleeder_1 | SHORT=1 | 9.463e+07 | 9.463e+07 | 2.108 | 0 |

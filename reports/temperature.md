@@ -1,12 +1,12 @@
 # Temperature study
 
-Run: `utdrip temperature -j 6, 2026-12-20 21:37 UTC`
+Run: `utdrip temperature -j 5, 2026-12-20 22:08 UTC`
 
 Every figure above 125 C is a model extrapolation, because the models are used there past the highest temperature they are trusted at.
 
 Each process is swept at its own supply from 175 C down to -40 C in 5 C steps, in one ngspice session per cell. The states of a combinational cell are swept with `dc temp 175 -40 -5` from the plain operating point at 175 C. The states of lpflow_inputisolatch_1 are swept with `dc Vhold 1 0 -0.0625 temp 175 -40 -5`, so at every step the storage nodes and Q are held at the named level through 1000 ohm and released in 16 steps, starting from the previous step's solution. Every step is checked as an observation of the states stage is and booked as the states are. A sweep whose log block reports any convergence message is split in halves that are run again, down to single steps, so no step is taken from a block with a message. A step still rejected then is measured again alone from the settle starts of the states stage (the free nodes that hold no stored level started low, then high, while the stored levels are held, and released), and the first start that converges and keeps every level stands. A step rejected from both is named and never interpolated over. Nothing of this study is written to Liberty.
 
-This run took the study sample alone. CI runs the studies on the sample of utdrip.toml (9 of 28 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_isobufsrc_1, lpflow_clkbufkapwr_1. `make all` runs them on every cell. A corner is compared with the sweeps of the cells of the libraries characterised there.
+This run took the study sample alone. CI runs the studies on the sample of utdrip.toml (10 of 34 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_isobufsrc_1, lpflow_clkbufkapwr_1, lpflow_bleeder_1. `make all` runs them on every cell. A corner is compared with the sweeps of the cells of the libraries characterised there.
 
 | process | model file | VDD (V) | gmin (S) | reltol | vntol (V) | abstol (A) |
 | --- | --- | ---: | ---: | ---: | ---: | ---: |
@@ -14,7 +14,7 @@ This run took the study sample alone. CI runs the studies on the sample of utdri
 | ss 1.60 V | ss_n40C_1v60.spice | 1.6 | 1e-18 | 0.0001 | 1e-06 | 1e-19 |
 | ff 1.95 V | ff_100C_1v95.spice | 1.95 | 1e-18 | 0.0001 | 1e-06 | 1e-19 |
 
-Every session runs one ngspice thread with itl1 = 500 and itl2 = 500, or itl2 = 10000 in a cell with a stored level. The 56 sessions of 27 cell sweeps took 147.9 s wall.
+Every session runs one ngspice thread with itl1 = 500 and itl2 = 500, or itl2 = 10000 in a cell with a stored level. The 59 sessions of 30 cell sweeps took 134.6 s wall.
 
 ## Activation energy and the 150 C ratio
 
@@ -54,6 +54,8 @@ The energy comes from a least-squares line of ln P against 1/T over the accepted
 | lpflow_isobufsrc_1 | A=1 SLEEP=1 | no single energy | 0.5207 | 5.326e-10 | 1.181 | 1 |
 | lpflow_clkbufkapwr_1 | A=0 | no single energy | 0.6301 | 5.352e-10 | 1.163 | 1 |
 | lpflow_clkbufkapwr_1 | A=1 | no single energy | 0.6301 | 5.352e-10 | 1.163 | 1 |
+| lpflow_bleeder_1 | SHORT=0 | no single energy | 0.9891 | 8.31e-11 | 1.017 | 1 |
+| lpflow_bleeder_1 | SHORT=1 | -0.016 | 0.9970 | 7.722e-05 | 0.999 | 1 |
 
 ### ss 1.60 V
 
@@ -89,6 +91,8 @@ The energy comes from a least-squares line of ln P against 1/T over the accepted
 | lpflow_isobufsrc_1 | A=1 SLEEP=1 | no single energy | 0.5185 | 2.422e-10 | 1.129 | 1 |
 | lpflow_clkbufkapwr_1 | A=0 | no single energy | 0.6052 | 2.041e-10 | 1.130 | 1 |
 | lpflow_clkbufkapwr_1 | A=1 | no single energy | 0.6052 | 2.041e-10 | 1.130 | 1 |
+| lpflow_bleeder_1 | SHORT=0 | no single energy | 0.9839 | 5.892e-11 | 1.033 | 1 |
+| lpflow_bleeder_1 | SHORT=1 | -0.017 | 0.9975 | 2.593e-05 | 0.998 | 1 |
 
 ### ff 1.95 V
 
@@ -124,6 +128,8 @@ The energy comes from a least-squares line of ln P against 1/T over the accepted
 | lpflow_isobufsrc_1 | A=1 SLEEP=1 | no single energy | 0.6974 | 6.957e-09 | 1.000 | 1 |
 | lpflow_clkbufkapwr_1 | A=0 | no single energy | 0.7180 | 6.132e-09 | 1.004 | 1 |
 | lpflow_clkbufkapwr_1 | A=1 | no single energy | 0.7180 | 6.132e-09 | 1.004 | 1 |
+| lpflow_bleeder_1 | SHORT=0 | 0.584 | 0.9970 | 1.395e-10 | 1.146 | 1 |
+| lpflow_bleeder_1 | SHORT=1 | -0.018 | 0.9934 | 0.0001438 | 0.997 | 1 |
 
 ## Rejected steps
 
@@ -172,7 +178,9 @@ The energy comes from a least-squares line of ln P against 1/T over the accepted
 
 A state is listed where its figure drops by more than 1% between neighbouring accepted steps. Neighbouring drops are joined into one span.
 
-- none
+- tt 1.80 V, lpflow_bleeder_1 SHORT=1: -40 to 30 C, 0.0001103 to 9.367e-05 W (-15.1%)
+- ss 1.60 V, lpflow_bleeder_1 SHORT=1: -40 to 40 C, 3.777e-05 to 3.109e-05 W (-17.7%)
+- ff 1.95 V, lpflow_bleeder_1 SHORT=1: -40 to 75 C, 0.0002168 to 0.0001649 W (-23.9%)
 
 ## Agreement with the states stage
 
@@ -180,11 +188,11 @@ At every configured corner of a swept process and supply whose temperature is a 
 
 | corner | states | worst difference | verdict |
 | --- | ---: | --- | --- |
-| tt_025C_1v80 | 30 | lpflow_isobufsrc_4 A=1 SLEEP=1 -0.0058%, 0.0012 of the bound | agrees |
+| tt_025C_1v80 | 32 | lpflow_isobufsrc_4 A=1 SLEEP=1 -0.0058%, 0.0012 of the bound | agrees |
 | tt_150C_1v80 | 22 | lpflow_isobufsrckapwr_16 A=1 SLEEP=1 -0.00021%, 4.3e-05 of the bound | agrees |
-| ss_n40C_1v60 | 30 | lpflow_inputiso1p_1 A=0 SLEEP=1 -0.0033%, 0.00065 of the bound | agrees |
+| ss_n40C_1v60 | 32 | lpflow_inputiso1p_1 A=0 SLEEP=1 -0.0033%, 0.00065 of the bound | agrees |
 | ss_150C_1v60 | 22 | lpflow_isobufsrckapwr_16 A=1 SLEEP=1 -0.00014%, 2.8e-05 of the bound | agrees |
-| ff_100C_1v95 | 30 | lpflow_isobufsrckapwr_16 A=1 SLEEP=1 -0.00027%, 5.5e-05 of the bound | agrees |
+| ff_100C_1v95 | 32 | lpflow_bleeder_1 SHORT=0 -0.00063%, 0.00013 of the bound | agrees |
 | ff_150C_1v95 | 22 | lpflow_isobufsrckapwr_16 A=1 SLEEP=1 -0.00029%, 5.9e-05 of the bound | agrees |
 
 ### tt_025C_1v80
@@ -221,6 +229,8 @@ At every configured corner of a swept process and supply whose temperature is a 
 | lpflow_isobufsrc_1 | A=1 SLEEP=1 | 4.178e-12 | 4.178e-12 | -0.0012 | 2.089e-13 | agrees |
 | lpflow_clkbufkapwr_1 | A=0 | 2.75e-12 | 2.75e-12 | +6.9e-09 | 1.375e-13 | agrees |
 | lpflow_clkbufkapwr_1 | A=1 | 2.75e-12 | 2.75e-12 | +3.6e-09 | 1.375e-13 | agrees |
+| lpflow_bleeder_1 | SHORT=0 | 2.708e-15 | 2.708e-15 | -9.1e-07 | 1.354e-16 | agrees |
+| lpflow_bleeder_1 | SHORT=1 | 9.463e-05 | 9.463e-05 | -8.5e-12 | 4.731e-06 | agrees |
 
 ### tt_150C_1v80
 
@@ -283,6 +293,8 @@ At every configured corner of a swept process and supply whose temperature is a 
 | lpflow_isobufsrc_1 | A=1 SLEEP=1 | 9.506e-13 | 9.506e-13 | -6.5e-05 | 4.753e-14 | agrees |
 | lpflow_clkbufkapwr_1 | A=0 | 4.851e-13 | 4.851e-13 | -7.7e-09 | 2.425e-14 | agrees |
 | lpflow_clkbufkapwr_1 | A=1 | 4.851e-13 | 4.851e-13 | -7.6e-09 | 2.425e-14 | agrees |
+| lpflow_bleeder_1 | SHORT=0 | 2.924e-18 | 2.924e-18 | -0.0018 | 1e-17 | agrees |
+| lpflow_bleeder_1 | SHORT=1 | 3.777e-05 | 3.777e-05 | +2.5e-10 | 1.888e-06 | agrees |
 
 ### ss_150C_1v60
 
@@ -345,6 +357,8 @@ At every configured corner of a swept process and supply whose temperature is a 
 | lpflow_isobufsrc_1 | A=1 SLEEP=1 | 3.716e-10 | 3.716e-10 | -3.2e-07 | 1.858e-11 | agrees |
 | lpflow_clkbufkapwr_1 | A=0 | 3.635e-10 | 3.635e-10 | -7.1e-09 | 1.818e-11 | agrees |
 | lpflow_clkbufkapwr_1 | A=1 | 3.635e-10 | 3.635e-10 | -3.3e-10 | 1.818e-11 | agrees |
+| lpflow_bleeder_1 | SHORT=0 | 6.902e-12 | 6.902e-12 | -0.00063 | 3.451e-13 | agrees |
+| lpflow_bleeder_1 | SHORT=1 | 0.0001571 | 0.0001571 | +1.5e-08 | 7.854e-06 | agrees |
 
 ### ff_150C_1v95
 
@@ -379,11 +393,11 @@ The kit's own 100 C table of each process is graded against the sweep's 100 C st
 
 | process | kit corner | graded states | median abs error (%) |
 | --- | --- | ---: | ---: |
-| tt 1.80 V | tt_100C_1v80 | 30 | 94.7 |
-| ss 1.60 V | ss_100C_1v60 | 30 | 99.8 |
-| ff 1.95 V | ff_100C_1v95 | 30 | 94.8 |
+| tt 1.80 V | tt_100C_1v80 | 32 | 94.5 |
+| ss 1.60 V | ss_100C_1v60 | 32 | 99.8 |
+| ff 1.95 V | ff_100C_1v95 | 32 | 94.6 |
 
-Not in the study sample, so not swept and not graded here: lpflow_clkbufkapwr_16, lpflow_clkbufkapwr_2, lpflow_clkbufkapwr_4, lpflow_clkbufkapwr_8, lpflow_clkinvkapwr_1, lpflow_clkinvkapwr_16, lpflow_clkinvkapwr_4, lpflow_clkinvkapwr_8, lpflow_inputiso0n_1, lpflow_inputiso0p_1, lpflow_inputiso1n_1, lpflow_isobufsrc_16, lpflow_isobufsrc_2, lpflow_isobufsrc_8, lpflow_lsbuf_lh_hl_isowell_tap_2, lpflow_lsbuf_lh_hl_isowell_tap_4, lpflow_lsbuf_lh_isowell_4, lpflow_lsbuf_lh_isowell_tap_2, lpflow_lsbuf_lh_isowell_tap_4.
+Not in the study sample, so not swept and not graded here: lpflow_clkbufkapwr_16, lpflow_clkbufkapwr_2, lpflow_clkbufkapwr_4, lpflow_clkbufkapwr_8, lpflow_clkinvkapwr_1, lpflow_clkinvkapwr_16, lpflow_clkinvkapwr_4, lpflow_clkinvkapwr_8, lpflow_decapkapwr_12, lpflow_decapkapwr_3, lpflow_decapkapwr_4, lpflow_decapkapwr_6, lpflow_decapkapwr_8, lpflow_inputiso0n_1, lpflow_inputiso0p_1, lpflow_inputiso1n_1, lpflow_isobufsrc_16, lpflow_isobufsrc_2, lpflow_isobufsrc_8, lpflow_lsbuf_lh_hl_isowell_tap_2, lpflow_lsbuf_lh_hl_isowell_tap_4, lpflow_lsbuf_lh_isowell_4, lpflow_lsbuf_lh_isowell_tap_2, lpflow_lsbuf_lh_isowell_tap_4.
 
 ### tt_100C_1v80
 
@@ -419,6 +433,8 @@ Not in the study sample, so not swept and not graded here: lpflow_clkbufkapwr_16
 | lpflow_isobufsrc_1 | A=1 SLEEP=1 | 2.083e-11 | 1.284e-09 | -98.4 | 1 |
 | lpflow_clkbufkapwr_1 | A=0 | 2.753e-11 | 1.506e-10 | -81.7 | 1 |
 | lpflow_clkbufkapwr_1 | A=1 | 2.753e-11 | 1.506e-10 | -81.7 | 1 |
+| lpflow_bleeder_1 | SHORT=0 | 2.679e-12 | 4.329e-12 | -38.1 | 3 |
+| lpflow_bleeder_1 | SHORT=1 | 8.283e-05 | 8.996e-05 | -7.9 | 5 |
 
 ### ss_100C_1v60
 
@@ -454,6 +470,8 @@ Not in the study sample, so not swept and not graded here: lpflow_clkbufkapwr_16
 | lpflow_isobufsrc_1 | A=1 SLEEP=1 | 6.786e-12 | 5.473e-09 | -99.9 | 1 |
 | lpflow_clkbufkapwr_1 | A=0 | 6.807e-12 | 4.394e-09 | -99.8 | 1 |
 | lpflow_clkbufkapwr_1 | A=1 | 6.807e-12 | 4.394e-09 | -99.8 | 1 |
+| lpflow_bleeder_1 | SHORT=0 | 1.745e-12 | 1.264e-11 | -86.2 | 1 |
+| lpflow_bleeder_1 | SHORT=1 | 2.791e-05 | 9.91e-05 | -71.8 | 1 |
 
 ### ff_100C_1v95
 
@@ -489,3 +507,5 @@ Not in the study sample, so not swept and not graded here: lpflow_clkbufkapwr_16
 | lpflow_isobufsrc_1 | A=1 SLEEP=1 | 3.716e-10 | 9.93e-09 | -96.3 | 1 |
 | lpflow_clkbufkapwr_1 | A=0 | 3.635e-10 | 8.54e-09 | -95.7 | 1 |
 | lpflow_clkbufkapwr_1 | A=1 | 3.635e-10 | 8.54e-09 | -95.7 | 1 |
+| lpflow_bleeder_1 | SHORT=0 | 6.902e-12 | 1.565e-11 | -55.9 | 2 |
+| lpflow_bleeder_1 | SHORT=1 | 0.0001571 | 0.0001787 | -12.1 | 4 |

@@ -2,7 +2,7 @@
 
 We choose gmin per corner as the lowest candidate at which every state of every cell passes its screen (the screen rule). Each corner below also lists the candidates at which every observation converged, which is the plan's rule, and what that rule would take. reltol, vntol and abstol are the loosest values whose booked state figures move by less than 0.5% when each is tightened tenfold at ss_n40C_1v60, each observation compared on its own, and abstol is held three decades below the smallest resolved pin current. A current that moves by no more than the screening floor (1e-21 A) counts as unmoved. `make study` fails when utdrip.toml holds any setting other than the chosen one.
 
-The chosen settings apply to every cell in every stage. This run took the study sample alone. CI runs the studies on the sample of utdrip.toml (9 of 28 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_isobufsrc_1, lpflow_clkbufkapwr_1. `make all` runs them on every cell. A corner takes the cells of the libraries characterised there, less the cells it leaves out.
+The chosen settings apply to every cell in every stage. This run took the study sample alone. CI runs the studies on the sample of utdrip.toml (10 of 34 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_isobufsrc_1, lpflow_clkbufkapwr_1, lpflow_bleeder_1. `make all` runs them on every cell. A corner takes the cells of the libraries characterised there, less the cells it leaves out.
 
 Made by `make study` (`utdrip study`) on 2026-12-20; the decks and logs are under build/run/study.
 
@@ -44,6 +44,8 @@ Converged observations out of all observations of each state, and the total leak
 | lpflow_isobufsrc_1 | A=1 SLEEP=1 | 5/5, 4.187 | 5/5, 4.179 | 4/5, 4.178 | 4/5, 4.178 |
 | lpflow_clkbufkapwr_1 | A=0 | 5/5, 2.757 | 5/5, 2.751 | 5/5, 2.75 | 5/5, 2.75 |
 | lpflow_clkbufkapwr_1 | A=1 | 5/5, 2.757 | 5/5, 2.751 | 5/5, 2.75 | 5/5, 2.75 |
+| lpflow_bleeder_1 | SHORT=0 | 5/5, 0.006368 | 5/5, 0.003073 | 5/5, 0.002741 | 5/5, 0.002708 |
+| lpflow_bleeder_1 | SHORT=1 | 5/5, 9.463e+07 | 5/5, 9.463e+07 | 5/5, 9.463e+07 | 5/5, 9.463e+07 |
 
 - Every observation converged at: none.
 - Every state passed its screen at: 1e-15 S, 1e-16 S, 1e-17 S, 1e-18 S.
@@ -107,6 +109,8 @@ Observations that did not converge:
 | lpflow_isobufsrc_1 | A=1 SLEEP=1 | 5/5, 0.9585 | 4/5, 0.9514 | 4/5, 0.9507 | 4/5, 0.9506 |
 | lpflow_clkbufkapwr_1 | A=0 | 5/5, 0.4902 | 4/5, 0.4856 | 4/5, 0.4851 | 4/5, 0.4851 |
 | lpflow_clkbufkapwr_1 | A=1 | 5/5, 0.4902 | 5/5, 0.4856 | 4/5, 0.4851 | 4/5, 0.4851 |
+| lpflow_bleeder_1 | SHORT=0 | 5/5, 0.002564 | 5/5, 0.0002589 | 5/5, 2.676e-05 | 5/5, 2.924e-06 |
+| lpflow_bleeder_1 | SHORT=1 | 5/5, 3.777e+07 | 5/5, 3.777e+07 | 5/5, 3.777e+07 | 5/5, 3.777e+07 |
 
 - Every observation converged at: none.
 - Every state passed its screen at: 1e-15 S, 1e-17 S, 1e-18 S.
@@ -190,6 +194,8 @@ Observations that did not converge:
 | lpflow_isobufsrc_1 | A=1 SLEEP=1 | 5/5, 371.6 | 5/5, 371.6 | 5/5, 371.6 | 5/5, 371.6 |
 | lpflow_clkbufkapwr_1 | A=0 | 5/5, 363.5 | 5/5, 363.5 | 5/5, 363.5 | 5/5, 363.5 |
 | lpflow_clkbufkapwr_1 | A=1 | 5/5, 363.5 | 5/5, 363.5 | 5/5, 363.5 | 5/5, 363.5 |
+| lpflow_bleeder_1 | SHORT=0 | 5/5, 6.906 | 5/5, 6.902 | 5/5, 6.902 | 5/5, 6.902 |
+| lpflow_bleeder_1 | SHORT=1 | 5/5, 1.571e+08 | 5/5, 1.571e+08 | 5/5, 1.571e+08 | 5/5, 1.571e+08 |
 
 - Every observation converged at: none.
 - Every state passed its screen at: 1e-15 S, 1e-16 S, 1e-17 S, 1e-18 S.

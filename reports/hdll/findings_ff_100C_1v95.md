@@ -1,6 +1,6 @@
 # Leakage findings at ff_100C_1v95
 
-Run: `python -m utdrip.compare --corner ff_100C_1v95, 2026-12-20 21:48 UTC`
+Run: `python -m utdrip.compare --corner ff_100C_1v95, 2026-12-20 22:20 UTC`
 
 We grade the state leakage measured in ngspice (build/hdll/states/ff_100C_1v95.csv) against the shipped Liberty $PDK_ROOT/sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__ff_100C_1v95.lib.gz. The error is e = (utdrip − shipped) / shipped, and the digit is the wafer-map code of CMOS Testing for the Student Run Factory (Test 04, NMOS VT wafer map), with 5 within 10%, 4 and 6 within 30%, 3 and 7 within 50%, 2 and 8 within 70% and 1 and 9 beyond. Powers are in pW. A state is graded when it passed the screen and exactly one shipped `when` holds for it. A share marked unresolved in the last column moved by 5% or more between gmin and ten times gmin, so it is a gmin upper bound. Beside it stands the zero-gmin figure I0 = I(g) − (I(10g) − I(g)) / 9, given only where every free node moved by less than 1 mV between the two runs.
 
@@ -273,6 +273,6 @@ Each cell beside its twin of sky130_fd_sc_hd, state by state, both measured here
 | inputiso1n_1 | lpflow_inputiso1n_1 | A=1 SLEEP_B=0 | 143.7 | 157.0 | 0.915 | X1 nfet_01v8 0.65/0.15 | X3 nfet_01v8 0.65/0.15 |  |
 | inputiso1n_1 | lpflow_inputiso1n_1 | A=1 SLEEP_B=1 | 115.4 | 241.8 | 0.477 | X1 nfet_01v8 0.65/0.15 | X6 pfet_01v8_hvt 0.42/0.15 | nfet_01v8 against pfet_01v8_hvt, W 0.65 against 0.42 um |
 
-The other cells of sky130_fd_sc_hd have no twin here: lpflow_clkinvkapwr_2, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_2, lpflow_lsbuf_lh_hl_isowell_tap_4, lpflow_lsbuf_lh_isowell_tap_2, lpflow_lsbuf_lh_isowell_tap_4, lpflow_lsbuf_lh_isowell_4, lpflow_clkinvkapwr_1, lpflow_clkinvkapwr_4, lpflow_clkinvkapwr_8, lpflow_clkinvkapwr_16, lpflow_clkbufkapwr_1, lpflow_clkbufkapwr_2, lpflow_clkbufkapwr_4, lpflow_clkbufkapwr_8, lpflow_clkbufkapwr_16 (no such macro in sky130_fd_sc_hdll_merged.lef).
+The other cells of sky130_fd_sc_hd have no twin here: lpflow_clkinvkapwr_2, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_2, lpflow_lsbuf_lh_hl_isowell_tap_4, lpflow_lsbuf_lh_isowell_tap_2, lpflow_lsbuf_lh_isowell_tap_4, lpflow_lsbuf_lh_isowell_4, lpflow_clkinvkapwr_1, lpflow_clkinvkapwr_4, lpflow_clkinvkapwr_8, lpflow_clkinvkapwr_16, lpflow_clkbufkapwr_1, lpflow_clkbufkapwr_2, lpflow_clkbufkapwr_4, lpflow_clkbufkapwr_8, lpflow_clkbufkapwr_16, lpflow_decapkapwr_3, lpflow_decapkapwr_4, lpflow_decapkapwr_6, lpflow_decapkapwr_8, lpflow_decapkapwr_12, lpflow_bleeder_1 (no such macro in sky130_fd_sc_hdll_merged.lef).
 
 The largest difference is isobufsrc_8 A=1 SLEEP=1, 0.0261 times its twin (leaking device X11 pfet_01v8_hvt 1/0.18 here, X33 pfet_01v8_hvt 1/0.15 in the twin).
