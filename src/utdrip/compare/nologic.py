@@ -1,8 +1,9 @@
 from pathlib import Path
 
 from .. import netlist
-from .report import picowatts, short
+from ..liberty.when import ALWAYS
 from .drive import SIZE
+from .report import picowatts, short
 
 SITES_PER_ROW = 1000
 MATCH_PCT = 1.0          # a shipped cell_leakage_power read as one state's figure, or the mean
@@ -86,7 +87,7 @@ def section(config, corner, rows, kit, netlists):
     for row in rows:
         by_cell.setdefault(row["cell"], []).append(row)
     no_input = [cell for cell in cells if len(by_cell.get(cell.name, [])) == 1
-                and by_cell[cell.name][0]["state"] == "always"]
+                and by_cell[cell.name][0]["state"] == ALWAYS]
     others = [cell for cell in cells if cell not in no_input]
     lines = ["## Cells with no logic", ""]
     if no_input:

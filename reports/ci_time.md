@@ -1,32 +1,32 @@
 # CI time
 
-Measured with `bash .ci/run` on fresh clones, HOME empty, the shared folder beside the clone, pinned to two cores (`taskset -c 0,1`, so `nproc` gave 2), on 2026-12-20: commits 8a3a52f and 55217b8 (six cells at six corners, the two hdll twins at three) commit 7240660, which adds the two libraries per corner, the latch's fail-fast release and fault copies that prove one corner, and commit 0c26aa6, which adds the six level shifters at tt, ss and ff and runs the studies on a sample of seven cells. Commit befccc0 adds the seven isolation cells at tt, ss and ff, their seven hdll twins, and a resolution session per cell; its run shared the machine with solver studies pinned to cores 2 to 7. Commit 1874111 adds the nine KAPWR clock cells at tt, ss and ff with clkbufkapwr_1 in the sample; its run shared the machine with flow runs of the next family that were not pinned and took cores 0 and 1 at times, so its figures are upper bounds. The runs of 7240660 and 0c26aa6 shared the machine with single-core timing runs on cores 5 to 7 and solver experiments on cores 2 to 4, and 0c26aa6 with other flow runs. The limit is 60 minutes on two cores.
+Measured with `bash .ci/run` on fresh clones, HOME empty, the shared folder beside the clone, pinned to two cores (`taskset -c 0,1`, so `nproc` gave 2), on 2026-12-20: commits 8a3a52f and 55217b8 (six cells at six corners, the two hdll twins at three) commit 7240660, which adds the two libraries per corner, the latch's fail-fast release and fault copies that prove one corner, and commit 0c26aa6, which adds the six level shifters at tt, ss and ff and runs the studies on a sample of seven cells. Commit befccc0 adds the seven isolation cells at tt, ss and ff, their seven hdll twins, and a resolution session per cell; its run shared the machine with solver studies pinned to cores 2 to 7. Commit 1874111 adds the nine KAPWR clock cells at tt, ss and ff with clkbufkapwr_1 in the sample; its run shared the machine with flow runs of the next family that were not pinned and took cores 0 and 1 at times, so its figures are upper bounds. Commit f009ef0 adds the six cells with no logic, which completes the section, and an eighth fault copy; beside it ran only the tool library's duplicate finder and a test file of one second. The runs of 7240660 and 0c26aa6 shared the machine with single-core timing runs on cores 5 to 7 and solver experiments on cores 2 to 4, and 0c26aa6 with other flow runs. The limit is 60 minutes on two cores.
 
-| stage | 8a3a52f | 55217b8 | 7240660 | 0c26aa6 | befccc0 | 1874111 |
-| --- | ---: | ---: | ---: | ---: | ---: | ---: |
-| venv (pip install into .venv) | 47 | 56 | 36 | 44 | 46 | 43 |
-| test (pytest: 497, 525, 589, 627, 673 and 702 tests, the last four counts with 3 listed misses) | 92 | 114 | 117 | 111 | 138 | 143 |
-| netlists (`signoff extract`, kit SPICE) | 4 | 4 | 3 | 5 | 5 | 10 |
-| models (FET-only model files) | 1 | 1 | 2 | 1 | 1 | 1 |
-| monitor (whole library, six corners) | 27 | 28 | 28 | 24 | 19 | 22 |
-| states (extracted, six corners) | 43 | 93 | 69 | 75 | 60 | 82 |
-| loadcheck (whole section at ss) | 26 | 27 | 26 | 25 | 25 | 34 |
-| lowsupply | 2 | 1 | 1 | 2 | 2 | 2 |
-| plain (plain netlist study, three shipped corners) | 20 | 34 | 26 | 22 | 28 | 34 |
-| capacitance | 21 | 21 | 19 | 18 | 37 | 47 |
-| study (gmin at six corners, tolerances) | 181 | 526 | 246 | 251 | 281 | 353 |
-| temperature (three processes, -40 to 175 C) | 39 | 205 | 165 | 151 | 179 | 144 |
-| compare (with the kit disagreement study) | 37 | 40 | 43 | 31 | 46 | 58 |
-| lib | 1 | 2 | 2 | 1 | 2 | 3 |
-| libcheck | 2 | 1 | 2 | 1 | 1 | 2 |
-| mapcheck | 3 | 3 | 3 | 3 | 3 | 3 |
-| proof (six corners, a reference session for each cell of each vector) | 43 | 43 | 45 | 59 | 87 | 145 |
-| gates | 1 | 1 | 1 | 1 | 1 | 0 |
-| hdll (every stage of the twins at three corners) | 131 | 174 | 143 | 136 | 300 | 325 |
-| signoff run signoff/lpflow.toml, six or seven fault copies included | 162 | 269 | 60 | 85 | 94 | 111 |
-| signoff run signoff/lpflow-hot.toml | 18 | 19 | 16 | 18 | 19 | 19 |
-| signoff run signoff/lpflow-hdll.toml, one fault copy | 21 | 27 | 18 | 22 | 24 | 26 |
-| total | 922 | 1689 | 1071 | 1086 | 1398 | 1607 |
+| stage | 8a3a52f | 55217b8 | 7240660 | 0c26aa6 | befccc0 | 1874111 | f009ef0 |
+| --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
+| venv (pip install into .venv) | 47 | 56 | 36 | 44 | 46 | 43 | 46 |
+| test (pytest: 497, 525, 589, 627, 673, 702 and 766 tests, the last five counts with 3 listed misses) | 92 | 114 | 117 | 111 | 138 | 143 | 155 |
+| netlists (`signoff extract`, kit SPICE) | 4 | 4 | 3 | 5 | 5 | 10 | 12 |
+| models (FET-only model files) | 1 | 1 | 2 | 1 | 1 | 1 | 1 |
+| monitor (whole library, six corners) | 27 | 28 | 28 | 24 | 19 | 22 | 30 |
+| states (extracted, six corners) | 43 | 93 | 69 | 75 | 60 | 82 | 97 |
+| loadcheck (whole section at ss) | 26 | 27 | 26 | 25 | 25 | 34 | 35 |
+| lowsupply | 2 | 1 | 1 | 2 | 2 | 2 | 1 |
+| plain (plain netlist study, three shipped corners) | 20 | 34 | 26 | 22 | 28 | 34 | 27 |
+| capacitance | 21 | 21 | 19 | 18 | 37 | 47 | 35 |
+| study (gmin at six corners, tolerances) | 181 | 526 | 246 | 251 | 281 | 353 | 305 |
+| temperature (three processes, -40 to 175 C) | 39 | 205 | 165 | 151 | 179 | 144 | 176 |
+| compare (with the kit disagreement study) | 37 | 40 | 43 | 31 | 46 | 58 | 47 |
+| lib | 1 | 2 | 2 | 1 | 2 | 3 | 2 |
+| libcheck | 2 | 1 | 2 | 1 | 1 | 2 | 2 |
+| mapcheck | 3 | 3 | 3 | 3 | 3 | 3 | 3 |
+| proof (six corners, a reference session for each cell of each vector) | 43 | 43 | 45 | 59 | 87 | 145 | 146 |
+| gates | 1 | 1 | 1 | 1 | 1 | 0 | 1 |
+| hdll (every stage of the twins at three corners) | 131 | 174 | 143 | 136 | 300 | 325 | 335 |
+| signoff run signoff/lpflow.toml, six to eight fault copies included | 162 | 269 | 60 | 85 | 94 | 111 | 102 |
+| signoff run signoff/lpflow-hot.toml | 18 | 19 | 16 | 18 | 19 | 19 | 16 |
+| signoff run signoff/lpflow-hdll.toml, one fault copy | 21 | 27 | 18 | 22 | 24 | 26 | 21 |
+| total | 922 | 1689 | 1071 | 1086 | 1398 | 1607 | 1595 |
 
 The run of 55217b8 took 767 s longer than that of 8a3a52f, most of it in the study (345 s), the temperature study (166 s) and the signoff fault copies that rerun the states stage (107 s). Section Solver tolerance gives the cause. The run of 7240660 took 618 s less than that of 55217b8: the study 280 s less and the states 24 s less, because a failed release of the latch now stops at its point (section Latch sessions), and signoff on lpflow.toml 209 s less, because each fault copy reruns the states of only the cell and corner it damages and proves only the corner its item names.
 
@@ -35,6 +35,8 @@ The run of 0c26aa6 took 15 s more than that of 7240660 with twice the cells at t
 The run of befccc0 took 312 s more than that of 0c26aa6, with 19 cells at tt, ss and ff where there were 12, and nine hdll twins where there were two. The hdll stage grew most (+164 s), its per-cell stages taking 4.5 times the cells and its studies a third twin. The states stage fell by 15 s with more cells, because each cell's resolution run at ten times gmin is now a session of its own; a session of every cell of a corner had cost ss 190 s of the stage on 8 cores (review row I2). The proof grew by 28 s, its reference now running each release twice (review row I4), capacitance by 19 s and compare by 15 s. The studies grew by 58 s with isobufsrc_1 in the sample.
 
 The run of 1874111 took 209 s more than that of befccc0, with 28 cells at tt, ss and ff where there were 19. The proof grew most (+58 s), its nine new cells walked in six vectors at three corners, then the study (+72 s) with clkbufkapwr_1 in the sample, states (+22 s), compare (+12 s) and capacitance (+10 s). The temperature study fell by 35 s. Some of each difference is the load of the unpinned runs beside it.
+
+The run of f009ef0 is the whole section: 34 hd cells at tt, ss and ff, the six named cells at the three 150 C corners and the nine hdll twins at three corners. It took 1,595 s, 27 minutes on two cores, 12 s less than the run of 1874111 beside other work. The states stage grew by 15 s with the six cells. The study fell by 48 s though the bleeder joined the sample, so most of the study's figure in the run of 1874111 was the load beside it. The projection below had put the whole section at 1,742 s.
 
 ## Projection to the whole section
 
