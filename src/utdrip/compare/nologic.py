@@ -3,7 +3,7 @@ from pathlib import Path
 from .. import netlist
 from ..liberty.when import ALWAYS
 from .drive import SIZE
-from .report import picowatts, short
+from .report import designed, picowatts, short
 
 SITES_PER_ROW = 1000
 MATCH_PCT = 1.0          # a shipped cell_leakage_power read as one state's figure, or the mean
@@ -63,8 +63,7 @@ def bleeder_lines(cells, by_cell, kit):
     for cell in cells:
         for row in by_cell[cell.name]:
             error = "" if row["error_pct"] is None else f"{row['error_pct']:+.1f}"
-            kind = ("designed current" if row["conducting_stack"] and row["total_W"]
-                    else "leakage")
+            kind = "designed current" if designed(row) else "leakage"
             lines.append(f"| {short(cell.name)} | {row['state']} | {picowatts(row['total_W'])} "
                          f"| {picowatts(row['shipped_W'])} | {error} | {kind} "
                          f"| {row['conducting_stack']} |")

@@ -57,13 +57,18 @@ def row_notes(row):
     return [" ".join(str(part) for part in (row["status"], row["reason"]) if not blank(part))]
 
 
+def designed(row):
+    """A state with no off device whose current is nonzero: a designed current, not leakage."""
+    return bool(row.get("conducting_stack") and row["total_W"])
+
+
 def state_notes(row):
     notes = []
     if row.get("shipped_as"):
         notes.append(f"shipped as {row['shipped_as']} only")
     if row.get("no_dc_path"):
         notes.append(f"no DC path in the models: {row['no_dc_path']} written as 0")
-    if row.get("conducting_stack") and row["total_W"]:
+    if designed(row):
         notes.append(f"no device off: a designed current through {row['conducting_stack']}, "
                      f"not leakage; the device named has the largest Vds")
     elif row.get("conducting_stack"):
