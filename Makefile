@@ -84,6 +84,7 @@ gates: venv
 
 signoff:
 	signoff run signoff/lpflow.toml -j $(JOBS)
+	signoff run signoff/lpflow-section.toml -j $(JOBS)
 	signoff run signoff/lpflow-hot.toml -j $(JOBS)
 	signoff run signoff/lpflow-hdll.toml -j $(JOBS)
 

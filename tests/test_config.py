@@ -108,8 +108,8 @@ def test_project_libraries_partition_the_lock():
 
 
 def test_cell_in_both_libraries_is_refused(tmp_path):
-    path = rewritten(tmp_path, 'written = "utdrip_lpflow_section"\ncells = [\n',
-                     f'written = "utdrip_lpflow_section"\ncells = [\n  "{ISOBUF}",\n')
+    path = rewritten(tmp_path, 'signoff = "signoff/lpflow-section.toml"\ncells = [\n',
+                     f'signoff = "signoff/lpflow-section.toml"\ncells = [\n  "{ISOBUF}",\n')
     with pytest.raises(ConfigError, match=f"{ISOBUF} is listed in library named and in section"):
         load(path)
 
@@ -122,10 +122,11 @@ def test_cell_in_neither_library_is_refused(tmp_path):
 
 def test_library_with_no_cell_is_refused(tmp_path):
     text = (ROOT / "utdrip.toml").read_text()
-    start = text.index('written = "utdrip_lpflow_section"\ncells = [')
+    head = 'signoff = "signoff/lpflow-section.toml"\ncells = ['
+    start = text.index(head)
     end = text.index("]", start)
     path = tmp_path / "utdrip.toml"
-    path.write_text(text[:start] + 'written = "utdrip_lpflow_section"\ncells = [' + text[end:])
+    path.write_text(text[:start] + head + text[end:])
     with pytest.raises(ConfigError, match="library section lists no cell"):
         load(path)
 

@@ -167,11 +167,28 @@ def test_resolution_block_missing_fails(view):
         analysed(view, blocks(view, 0.0, GIDL), [])
 
 
-def test_resolution_not_converged_fails(view):
+def test_resolution_not_converged_leaves_every_share_unresolved(view):
     coarse = blocks(view, 0.0, GIDL, names=["op"])
     coarse[0].failures.append("Warning: gmin stepping failed")
-    with pytest.raises(SpiceError, match="ten times gmin: Warning: gmin stepping failed"):
-        analysed(view, blocks(view, 0.0, GIDL), coarse)
+    row = analysed(view, blocks(view, 0.0, GIDL), coarse)
+    assert row["status"] == "pass"
+    assert row["total_W"] == pytest.approx(1.8 * (1.4e-14 + 4.5e-12), rel=1e-9, abs=0)
+    assert row["unresolved"] == "VPWR KAPWR"
+    assert row["resolution_failed"].endswith("ten times gmin: Warning: gmin stepping failed")
+    assert not any(value != "" for key, value in row.items() if key.startswith("zero_gmin"))
+    assert row["node_move_V"] == ""
+
+
+def test_resolution_failure_stays_with_its_state(view):
+    states = enumerate_states(view.subckt, view.cell, view.corner.vdd)
+    fine = blocks(view, 0.0, GIDL) + blocks(view, 1.8, GIDL, state="s0")
+    coarse = blocks(view, 0.0, GIDL, names=["op"]) + blocks(view, 1.8, GIDL, state="s0",
+                                                             names=["op"])
+    coarse[0].failures.append("Warning: source stepping failed")
+    rows = {row["state"]: row for row in analyse(fine, coarse, view, states)[0]}
+    assert rows["A=1"]["resolution_failed"] and rows["A=1"]["unresolved"] == "VPWR KAPWR"
+    assert rows["A=0"]["resolution_failed"] == ""
+    assert rows["A=0"]["status"] == "pass"
 
 
 def test_resolution_read_from_its_run(view):

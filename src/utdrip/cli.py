@@ -15,7 +15,12 @@ def netlists(argv):
     args = parser.parse_args(argv)
     config = load(args.config)
     cells = [cell.name for cell in config.cells]
-    netlist.extract(cells, config.signoff)
+    # each library's cells are extracted with the signoff configuration that judges them,
+    # which holds their joined rails
+    for library in config.libraries.values():
+        members = [name for name in cells if name in library.cells]
+        if members:
+            netlist.extract(members, library.signoff or config.signoff)
     if config.spice:
         netlist.extract_plain(cells, config.spice, PLAIN / "netlists")
     return 0

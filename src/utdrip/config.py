@@ -1,4 +1,5 @@
 import os
+import re
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -30,11 +31,50 @@ class ConfigError(Exception):
     pass
 
 
+# CORNER NAMES
+CORNER_NAME = re.compile(r"(?P<process>tt|ss|ff|sf|fs)_(?P<sign>n?)(?P<temp>\d{2,3})C_"
+                         r"(?P<volts>\d)v(?P<hundredths>\d{2})")
+
+
+def parse_corner(name):
+    """(process, temperature in C, VDD in V) of a kit corner name: ss_n40C_1v28 gives
+    ('ss', -40.0, 1.28)."""
+    match = CORNER_NAME.fullmatch(name)
+    if match is None:
+        raise ConfigError(f"{name!r} is no corner name of the form PROCESS_TEMPC_VvHH "
+                          f"(tt_025C_1v80, ss_n40C_1v28)")
+    temp = float(match["temp"]) * (-1 if match["sign"] else 1)
+    vdd = int(match["volts"]) + int(match["hundredths"]) / 100.0
+    return match["process"], temp, round(vdd, 2)
+
+
+def shipped_corners(liberty, kit, library):
+    """{corner: Liberty file} of every corner the kit ships for a library; the ccsnoise
+    files repeat two corners with the same leakage groups and are left out."""
+    pattern = Path(expand(liberty, kit, library))
+    if not pattern.parent.is_dir():
+        raise ConfigError(f"kit {kit} ships no Liberty folder {pattern.parent}")
+    head, tail = pattern.name.split("{corner}")
+    found = {}
+    for path in sorted(pattern.parent.iterdir()):
+        if not (path.name.startswith(head) and path.name.endswith(tail)):
+            continue
+        name = path.name[len(head):len(path.name) - len(tail)]
+        if name.endswith("_ccsnoise"):
+            continue
+        parse_corner(name)
+        found[name] = path
+    if not found:
+        raise ConfigError(f"kit {kit} ships no Liberty of {library} in {pattern.parent}")
+    return found
+
+
 @dataclass
 class Library:
     name: str
     written: str       # library name of the written file, before the corner
     cells: list        # every member by full name, built or not
+    signoff: str = ""  # the signoff configuration judging it
 
 
 @dataclass
@@ -202,9 +242,18 @@ class Config:
             raise ConfigError(f"{path} is missing; run 'make models' first")
         return str(path)
 
-    def signoff_of(self, corner):
-        """The signoff configuration that judges a corner's library."""
-        return corner.signoff or self.signoff
+    def signoff_of(self, corner, library=None):
+        """The signoff configuration that judges a library at a corner: the corner's own,
+        else the library's, else the configuration's."""
+        if corner.signoff:
+            return corner.signoff
+        if library is not None and self.libraries[library].signoff:
+            return self.libraries[library].signoff
+        return self.signoff
+
+    def signoff_configs(self, corner):
+        """{library: signoff configuration} of the libraries characterised at a corner."""
+        return {library: self.signoff_of(corner, library) for library in corner.release}
 
     def corner(self, name):
         for corner in self.corners:
@@ -280,7 +329,8 @@ def read_libraries(data):
             if cell in owner:
                 raise ConfigError(f"{cell} is listed in library {owner[cell]} and in {name}")
             owner[cell] = name
-        libraries[name] = Library(name=name, written=table["written"], cells=cells)
+        libraries[name] = Library(name=name, written=table["written"], cells=cells,
+                                  signoff=table.get("signoff", ""))
     written = [library.written for library in libraries.values()]
     if len(set(written)) != len(written):
         raise ConfigError(f"two libraries share a written name: {written}")
@@ -289,6 +339,13 @@ def read_libraries(data):
 
 def read_corner(entry, libraries):
     name = entry["name"]
+    process, temp, vdd = parse_corner(name)
+    given = {"models": entry.get("models", process), "temp": float(entry.get("temp", temp)),
+             "vdd": float(entry.get("vdd", vdd))}
+    for key, value in (("models", process), ("temp", temp), ("vdd", vdd)):
+        if given[key] != value:
+            raise ConfigError(f"corner {name} sets {key} = {given[key]}, but its name gives "
+                              f"{value}")
     if "released" in entry:
         raise ConfigError(f"corner {name}: a release is decided per library, in release.LIBRARY")
     release = {}
@@ -305,8 +362,8 @@ def read_corner(entry, libraries):
     design = dict(entry.get("design", {}))
     if sorted(design) not in ([], ["netlist", "vectors"]):
         raise ConfigError(f"corner {name}: a design of its own names netlist and vectors")
-    return Corner(name=name, models=entry["models"], vdd=float(entry["vdd"]),
-                  temp=float(entry["temp"]), gmin=float(entry["gmin"]), release=release,
+    return Corner(name=name, models=process, vdd=vdd, temp=temp,
+                  gmin=float(entry["gmin"]), release=release,
                   left_out=dict(entry.get("left_out", {})),
                   shipped=bool(entry.get("shipped", True)), signoff=entry.get("signoff", ""),
                   design=design)
@@ -391,6 +448,12 @@ def load(path=None, kit=None):
         if stray:
             raise ConfigError(f"{entry['name']}: pin_power names {stray}, which are not pg pins")
     check_membership(libraries, corners, cells)
+    for corner in corners:
+        shipped = Path(expand(kit_table["liberty"], kit, library).replace("{corner}",
+                                                                          corner.name))
+        if corner.shipped and not shipped.is_file():
+            raise ConfigError(f"corner {corner.name} is set as shipped, but the kit has no "
+                              f"{shipped}")
     sample = list(data.get("sample", {}).get("cells", []))
     if not sample:
         raise ConfigError("[sample] names no cell for the studies")

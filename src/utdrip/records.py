@@ -18,7 +18,7 @@ STATE_COLUMNS = (
     + ["unresolved", "node_move_V"] + [f"zero_gmin_{pin}_W" for pin in SUPPLY_PINS]
     + ["leaking_device", "leaking_model", "leaking_w_um",
        "leaking_l_um", "leaking_current_A", "dominant", "kept_level", "no_dc_path",
-       "conducting_stack"]
+       "conducting_stack", "resolution_failed"]
 )
 
 

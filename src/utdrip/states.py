@@ -465,19 +465,32 @@ def analyse(blocks, coarse_blocks, view, states):
         if leaking is None and view.subckt.devices:
             leaking, stack = conducting(view, devices)
 
-        coarse_power, coarse_nodes = resolution(view, coarse, state)
-        closed = no_dc_path(power, coarse_power, settings["resolve_floor_W"])
-        for pin in closed:
-            power[pin] = 0.0
-        if closed and len(closed) == len(power):
-            total = 0.0
-        unresolved = unresolved_pins(power, coarse_power, settings["resolve_floor_W"])
-        move = node_move(measured.representative["nodes"], coarse_nodes)
+        # A state whose run at ten times gmin does not converge keeps its screened figure,
+        # with every share unresolved and no zero-gmin figure.
+        try:
+            coarse_power, coarse_nodes = resolution(view, coarse, state)
+        except Unresolved as error:
+            coarse_power, coarse_nodes, failure = None, None, str(error)
+        else:
+            failure = ""
+        closed, move = [], None
+        if failure:
+            unresolved = list(power)
+        else:
+            closed = no_dc_path(power, coarse_power, settings["resolve_floor_W"])
+            for pin in closed:
+                power[pin] = 0.0
+            if closed and len(closed) == len(power):
+                total = 0.0
+            unresolved = unresolved_pins(power, coarse_power, settings["resolve_floor_W"])
+            move = node_move(measured.representative["nodes"], coarse_nodes)
         row.update(status="pass", total_W=total, dominant=";".join(dominant),
                    unresolved=" ".join(unresolved), node_move_V="" if move is None else move,
-                   no_dc_path=" ".join(closed), conducting_stack=stack)
-        for pin, value in zero_gmin(power, coarse_power, move, unresolved).items():
-            row[f"zero_gmin_{pin}_W"] = value
+                   no_dc_path=" ".join(closed), conducting_stack=stack,
+                   resolution_failed=failure)
+        if not failure:
+            for pin, value in zero_gmin(power, coarse_power, move, unresolved).items():
+                row[f"zero_gmin_{pin}_W"] = value
         for pin, value in power.items():
             row[f"power_{pin}_W"] = value
         for pin, value in measured.screened.items():
@@ -494,15 +507,20 @@ def analyse(blocks, coarse_blocks, view, states):
 MOVE_LIMIT_V = 1e-3
 
 
+class Unresolved(Exception):
+    """The run at ten times gmin printed the state but did not converge or was refused."""
+
+
 def resolution(view, blocks, state):
-    """Booked power (W) and free-node levels of a state in the run at ten times gmin."""
+    """Booked power (W) and free-node levels of a state in the run at ten times gmin. A block
+    missing from the log or cut is an error; one that did not converge raises Unresolved."""
     coarse_state, = [item for item in enumerate_states(view.subckt, view.cell, view.corner.vdd,
                                                         view.place) if item.label == state.label]
     label = f"{view.cell.name} {state.label} at ten times gmin"
     block = spice.expected_block(blocks, coarse_state.index, "op", label)
     observation, booked, reason = view.observe(block, coarse_state)
     if observation is None:
-        raise spice.SpiceError(f"{label}: {reason}")
+        raise Unresolved(f"{label}: {reason}")
     return booked.power, observation["nodes"]
 
 

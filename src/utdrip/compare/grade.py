@@ -165,6 +165,8 @@ def grade_corner(config, corner_name, states_table, kit, cells=None):
                 "no_dc_path": "" if blank(record["no_dc_path"]) else str(record["no_dc_path"]),
                 "conducting_stack": ("" if blank(record["conducting_stack"])
                                      else str(record["conducting_stack"])),
+                "resolution_failed": ("" if blank(record["resolution_failed"])
+                                      else str(record["resolution_failed"])),
                 "zero_gmin": {pin: float(record[f"zero_gmin_{pin}_W"]) for pin in SUPPLY_PINS
                               if not blank(record[f"zero_gmin_{pin}_W"])}}
             row.update(dict.fromkeys(POWER_COLUMNS))

@@ -35,6 +35,8 @@ def device(row):
 
 
 def zero_gmin_note(row):
+    if row.get("resolution_failed"):
+        return "no zero-gmin figure: the run at ten times gmin did not converge"
     pins = row["unresolved"].split()
     if all(pin in row["zero_gmin"] for pin in pins):
         return ", ".join(f"zero-gmin {pin} {picowatts(row['zero_gmin'][pin])}" for pin in pins)
