@@ -212,7 +212,12 @@ def test_twins_beside_each_other(tmp_path):
     assert ("| X5 pfet_01v8_hvt 1/0.18 | XM3 nfet_01v8 0.65/0.15 "
             "| pfet_01v8_hvt against nfet_01v8, W 1 against 0.65 um, L 0.18 against 0.15 um |") in text
     assert "lpflow_clkinvkapwr_2" in text and "no such macro" in text
-    assert twins.section(hdll, hdll.corner("ss_n40C_1v44"), rows) == (None, None)
+    # the hd cells are characterised at every shipped corner, ss_n40C_1v44 among them
+    with pytest.raises(FileNotFoundError, match="ss_n40C_1v44.csv is missing"):
+        twins.section(hdll, hdll.corner("ss_n40C_1v44"), rows)
+    hot = hdll.corner("ss_n40C_1v44")
+    hot.name = "ss_150C_1v60"
+    assert twins.section(hdll, hot, rows) == (None, None)
 
 
 def twin_row(total, model="sky130_fd_pr__pfet_01v8_hvt", width=1.0, length=0.18):

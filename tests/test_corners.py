@@ -87,3 +87,23 @@ def test_hdll_corners_parsed():
     config = load(ROOT / "utdrip-hdll.toml")
     assert [(corner.models, corner.temp, corner.vdd) for corner in config.corners] == [
         parse_corner(corner.name) for corner in config.corners]
+
+
+def test_plain_study_keeps_its_three_corners():
+    config = load(CONFIG)
+    assert config.plain_corners() == ["tt_025C_1v80", "ss_n40C_1v60", "ff_100C_1v95"]
+    assert load(ROOT / "utdrip-hdll.toml").plain_corners() == []
+
+
+def test_plain_study_refuses_a_corner_with_no_shipped_table(tmp_path):
+    path = rewritten(tmp_path, 'corners = ["tt_025C_1v80", "ss_n40C_1v60", "ff_100C_1v95"]',
+                     'corners = ["tt_025C_1v80", "tt_150C_1v80"]')
+    with pytest.raises(ConfigError, match="tt_150C_1v80, which has no shipped table"):
+        load(path).plain_corners()
+
+
+def test_plain_study_without_corners_fails(tmp_path):
+    path = rewritten(tmp_path, 'corners = ["tt_025C_1v80", "ss_n40C_1v60", "ff_100C_1v95"]'
+                               '     # the plain-netlist study', '')
+    with pytest.raises(ConfigError, match="names no \\[plain\\] corners"):
+        load(path).plain_corners()

@@ -117,8 +117,22 @@ def test_process_of_a_corner(config):
     corner = config.corner("ff_150C_1v95")
     assert disagreement.process_of(config, corner, ["ff_100C_1v95", "tt_025C_1v80"]).name == \
         "ff_100C_1v95"
-    with pytest.raises(StudyError, match="no swept process"):
-        disagreement.process_of(config, corner, ["tt_025C_1v80"])
+    assert disagreement.process_of(config, corner, ["tt_025C_1v80"]) is None
+
+
+@pytest.mark.parametrize("name, swept", [
+    ("tt_100C_1v80", True), ("ss_100C_1v60", True), ("ff_n40C_1v95", True),
+    ("ss_n40C_1v28", False), ("ss_100C_1v40", False), ("ff_n40C_1v56", False),
+    ("ff_100C_1v65", False),
+])
+def test_crossing_read_where_a_sweep_shares_process_and_supply(config, name, swept):
+    processes = ["ff_100C_1v95", "ss_n40C_1v60", "tt_025C_1v80"]
+    corner = config.corner(name)
+    assert (disagreement.process_of(config, corner, processes) is not None) == swept
+    if not swept:
+        lines, summary = disagreement.temperature_part(config, corner, None, {}, processes)
+        assert summary["no_sweep"] and summary["states"] == 0
+        assert f"No temperature sweep runs at {corner.models} and {corner.vdd:g} V" in lines[2]
 
 
 # THE SECTION

@@ -383,3 +383,135 @@ def test_main_without_summary(tmp_path, capsys, summaries):
     assert gates.main(argv) != 0
     error = capsys.readouterr().err
     assert f"{LEFT_OUT}.json is missing" in error and "make compare" in error
+
+
+# A SIGNOFF CONFIGURATION PER LIBRARY
+NEW = "ss_n40C_1v28"
+SECTION_SIGNOFF = "signoff/lpflow-section.toml"
+SPLIT = {SIGNOFF: [INPUTISO, ISOBUF, CLKINV], SECTION_SIGNOFF: [ISOBUF_1, CLKINV_1],
+         HOT_SIGNOFF: [INPUTISO, ISOBUF, CLKINV]}
+NEW_CORNER = f'''[[corner]]
+name = "{NEW}"
+gmin = 1e-18
+release.named = {{released = true}}
+release.section = {{released = false, median_pct = 70.2, reason = "kit median 70.2% over the 50% limit"}}
+
+'''
+
+
+@pytest.fixture
+def split(tmp_path):
+    """The case with each library judged by a signoff configuration of its own, and a new
+    corner, ss_n40C_1v28, whose name gives its process, temperature and supply."""
+    text = (CASES / "gates.toml").read_text()
+    text = text.replace('written = "utdrip_lpflow"\n',
+                        f'written = "utdrip_lpflow"\nsignoff = "{SIGNOFF}"\n')
+    text = text.replace('written = "utdrip_lpflow_section"\n',
+                        f'written = "utdrip_lpflow_section"\nsignoff = "{SECTION_SIGNOFF}"\n')
+    text = text.replace("# CORNERS\n", "# CORNERS\n" + NEW_CORNER)
+    path = tmp_path / "gates.toml"
+    path.write_text(text)
+    return load(path)
+
+
+@pytest.fixture
+def split_pending():
+    return read_pending(CASES / "pending-split")
+
+
+@pytest.fixture
+def split_summaries(summaries):
+    found = json.loads(json.dumps(summaries))
+    found[NEW] = {"shipped": True, "limit_pct": 50.0, "libraries": {
+        "named": library(31.5, 6, {CLKINV: (2, 25.0), ISOBUF: (4, 33.0)}),
+        "section": library(70.2, 4, {ISOBUF_1: (4, 70.2)})}}
+    return found
+
+
+def split_failures(config, pending, summaries):
+    return check(config, pending, summaries, SPLIT)
+
+
+def test_split_case_passes(split, split_pending, split_summaries):
+    assert split.corner(NEW).vdd == 1.28 and split.corner(NEW).temp == -40.0
+    assert split.signoff_configs(split.corner(NEW)) == {"named": SIGNOFF,
+                                                        "section": SECTION_SIGNOFF}
+    assert split_failures(split, split_pending, split_summaries) == []
+
+
+@pytest.mark.parametrize("library", ["named", "section"])
+@pytest.mark.parametrize("median, fails", [(50.01, True), (50.0, False), (49.99, False)])
+def test_release_at_a_new_corner_against_limit(split, split_pending, split_summaries, library,
+                                               median, fails):
+    corner = split.corner(NEW)
+    if library == "section":
+        corner.release["section"].released = True
+        del split_pending[f"lpflow-section:liberty:{NEW}/present"]
+    split_summaries[NEW]["libraries"][library]["median_pct"] = median
+    failures = split_failures(split, split_pending, split_summaries)
+    assert any(f"library {library} is released at {NEW}" in failure for failure in failures) == fails
+    assert all(NEW in failure for failure in failures)
+
+
+@pytest.mark.parametrize("library, row", [
+    ("named", f"lpflow:liberty:{NEW}/present"),
+    ("section", f"lpflow-section:liberty:{NEW}/present"),
+])
+@pytest.mark.parametrize("median, fails", [(50.01, False), (50.0, True), (49.99, True)])
+def test_left_out_at_a_new_corner_against_limit(split, split_pending, split_summaries, library,
+                                                row, median, fails):
+    corner = split.corner(NEW)
+    if library == "named":
+        corner.release["named"].released, corner.release["named"].reason = False, "over"
+        del split_pending[f"lpflow:liberty:{INPUTISO}/{NEW}/present"]
+    split_pending[row] = f"left out: kit median {median:.1f}% over the 50% limit"
+    split_summaries[NEW]["libraries"][library]["median_pct"] = median
+    failures = split_failures(split, split_pending, split_summaries)
+    assert any(f"library {library} is left out at {NEW}" in failure and "release it" in failure
+               for failure in failures) == fails
+
+
+def test_left_out_library_stands_as_its_own_corner_row(split, split_pending, split_summaries):
+    row = f"lpflow-section:liberty:{NEW}/present"
+    del split_pending[row]
+    assert split_failures(split, split_pending, split_summaries) == [
+        f"{NEW} is left out and has no row {row}"]
+    split_pending[row] = "left out: kit median 70.3% over the 50% limit"
+    assert split_failures(split, split_pending, split_summaries) == [
+        f"{row} does not give the measured median 70.2% of library section"]
+
+
+def test_left_out_library_needs_no_cell_rows(split, split_pending, split_summaries):
+    split_pending[f"lpflow-section:liberty:{ISOBUF_1}/{NEW}/present"] = "left out"
+    assert split_failures(split, split_pending, split_summaries) == [
+        f"{ISOBUF_1} at left-out {NEW} needs no row of its own"]
+
+
+def test_released_library_keeps_no_corner_row(split, split_pending, split_summaries):
+    split_pending[f"lpflow:liberty:{NEW}/present"] = "left out: kit median 31.5%"
+    assert split_failures(split, split_pending, split_summaries) == [
+        f"{NEW} is released and still stands as lpflow:liberty:{NEW}/present"]
+
+
+def test_cell_left_out_by_name_at_a_new_corner(split, split_pending, split_summaries):
+    split.corner(NEW).left_out = {"lpflow_isobufsrc_4": "A=0 SLEEP=1 fails its screen"}
+    key = f"lpflow:liberty:{ISOBUF}/{NEW}/present"
+    assert split_failures(split, split_pending, split_summaries) == [
+        f"{ISOBUF} is not in the {NEW} libraries and has no row {key}"]
+    split_pending[key] = "left out at ss_n40C_1v28: A=0 SLEEP=1 fails its screen"
+    assert split_failures(split, split_pending, split_summaries) == []
+
+
+def test_each_configuration_names_its_own_library(split, tmp_path):
+    named = f"build/lib/{NEW}/utdrip_lpflow_{NEW}.lib"
+    section = f"build/lib/{NEW}/utdrip_lpflow_section_{NEW}.lib"
+    written(tmp_path, SS_NAMED, HOT_NAMED, named, section)
+    split.corner(NEW).release["section"].released = True
+    lists = {SIGNOFF: {RELEASED: [SS_NAMED], NEW: [named]},
+             SECTION_SIGNOFF: {NEW: [section]}, HOT_SIGNOFF: {HOT: [HOT_NAMED]}}
+    assert signoff_faults(split, lists, tmp_path / "build", tmp_path) == []
+    lists[SIGNOFF][NEW] = [named, section]
+    lists[SECTION_SIGNOFF][NEW] = []
+    assert signoff_faults(split, lists, tmp_path / "build", tmp_path) == [
+        f"{SIGNOFF} names {section} at {NEW}, which is no library released there",
+        f"{SECTION_SIGNOFF} does not name {section}, released at {NEW}"]

@@ -120,9 +120,12 @@ def test_solver_study_runs_the_sample_or_every_cell(monkeypatch, tmp_path, proje
     out = tmp_path / "tolerance.md"
     study.run_study(CONFIG, 1, out, every=every)
 
+    gmin_corners, tolerance_corners = study.study_corners(project)
+    assert "ss_n40C_1v28" in gmin_corners and "ss_n40C_1v28" in tolerance_corners
     for corner in project.corners:
-        assert {cell for name, cell in ran if name == corner.name} == \
-            names(project.studied(every)) & names(project.proved_at(corner))
+        wanted = (names(project.studied(every)) & names(project.proved_at(corner))
+                  if corner.name in gmin_corners else set())
+        assert {cell for name, cell in ran if name == corner.name} == wanted
     text = out.read_text()
     if every:
         assert "every configured cell (34)" in text
@@ -145,7 +148,7 @@ def test_plain_study_runs_the_sample_or_every_cell(monkeypatch, project, flags, 
     assert set(found["cells"]) == names(project.studied(every))
     assert (FLOATING in found["cells"]) is every
     assert found["build"].name == "plain" and found["merge"] is False
-    assert found["corners"] == [corner.name for corner in project.corners if corner.shipped]
+    assert found["corners"] == ["tt_025C_1v80", "ss_n40C_1v60", "ff_100C_1v95"]
 
 
 def test_every_cell_without_plain_is_refused(monkeypatch, capsys):

@@ -3,7 +3,8 @@ import math
 
 import pytest
 
-from utdrip import states
+from utdrip import states, study
+from utdrip.config import CONFIG, ConfigError, load
 from utdrip.states import OBSERVATIONS
 from utdrip.study import (MOVE_PCT, TOLERANCE_STEPS, all_converged, choose_gmin, choose_tolerance,
                           held_differs, median_total, moved, offered_steps, printed,
@@ -221,3 +222,28 @@ def test_median_of_even_count():
     for name, total in zip(OBSERVATIONS[:4], (4e-12, 1e-12, 3e-12, 2e-12)):
         found[("A=0", name)] = (True, "", {"VPWR": 1e-12}, total, {"VPWR": total})
     assert median_total({1e-18: {"clkinv": found}}, 1e-18, "clkinv", "A=0") == pytest.approx(2.5e-12, rel=1e-6, abs=0)
+
+
+# STUDY CORNERS
+@pytest.mark.parametrize("solver, words", [
+    ({"corners": ["tt_025C_1v80", "ss_n40C_1v33"], "tolerance_corners": ["tt_025C_1v80"]},
+     "not configured: \\['ss_n40C_1v33'\\]"),
+    ({"corners": ["tt_025C_1v80"], "tolerance_corners": ["ss_n40C_1v28"]},
+     "tolerances at \\['ss_n40C_1v28'\\] but not gmin there"),
+    ({"corners": ["tt_025C_1v80"], "tolerance_corners": []}, "names no tolerance_corners"),
+    ({"corners": ["tt_025C_1v80"]}, "names no tolerance_corners"),
+])
+def test_study_corners_refused(solver, words):
+    config = load(CONFIG)
+    config.solver = {key: value for key, value in config.solver.items()
+                     if key not in ("corners", "tolerance_corners")} | solver
+    with pytest.raises(ConfigError, match=words):
+        study.study_corners(config)
+
+
+def test_study_corners_in_configuration_order():
+    config = load(CONFIG)
+    config.solver = dict(config.solver, corners=["ss_n40C_1v28", "tt_025C_1v80"],
+                         tolerance_corners=["ss_n40C_1v28"])
+    assert study.study_corners(config) == (["tt_025C_1v80", "ss_n40C_1v28"], ["ss_n40C_1v28"])
+    assert list(study.studied_at(config)) == ["tt_025C_1v80", "ss_n40C_1v28"]

@@ -223,13 +223,13 @@ def test_missing_state_table_fails_the_stage(config, tmp_path):
 def test_compared_corners_follow_the_configuration(config):
     tt = config.corner("tt_025C_1v80")
     assert [corner.name for corner in compared_corners(config, tt)] == [
-        "tt_025C_1v80", "tt_150C_1v80"]
+        "tt_025C_1v80", "tt_100C_1v80", "tt_150C_1v80"]
     off_grid = dataclasses.replace(config.corner("tt_150C_1v80"), name="tt_027C_1v80",
                                    temp=27.0)
     other_supply = dataclasses.replace(tt, name="tt_025C_1v60", vdd=1.6)
     widened = dataclasses.replace(config, corners=config.corners + [off_grid, other_supply])
     assert [corner.name for corner in compared_corners(widened, tt)] == [
-        "tt_025C_1v80", "tt_150C_1v80"]
+        "tt_025C_1v80", "tt_100C_1v80", "tt_150C_1v80"]
     coarse = dataclasses.replace(config.corner("tt_150C_1v80"), gmin=1e-17)
     changed = dataclasses.replace(config, corners=[tt, coarse])
     with pytest.raises(ConfigError, match="tt_150C_1v80 runs at gmin 1e-17 S"):

@@ -172,6 +172,7 @@ class Config:
     twin_build: str = ""         # cells the twins of this one are
     generated: str = ""
     lowsupply: dict = field(default_factory=dict)
+    plain: dict = field(default_factory=dict)        # corners of the plain netlist study
     libraries: dict = field(default_factory=dict)    # {name: Library}, in file order
     sample: list = field(default_factory=list)       # cells the studies run on in CI
 
@@ -216,6 +217,20 @@ class Config:
         """The cells characterised at a corner, less the ones its left_out names."""
         corner = self.corner(corner) if isinstance(corner, str) else corner
         return [cell for cell in self.cells_at(corner) if not corner.leaves_out(cell)]
+
+    def plain_corners(self):
+        """The shipped corners of the plain netlist study; none for a library with no plain
+        SPICE."""
+        if not self.spice:
+            return []
+        names = self.plain.get("corners")
+        if names is None:
+            raise ConfigError(f"{self.path.name} names no [plain] corners")
+        for name in names:
+            if not self.corner(name).shipped:
+                raise ConfigError(f"the plain netlist study is graded, so {name}, which has "
+                                  f"no shipped table, can't be one of its corners")
+        return list(names)
 
     def written_name(self, library, corner):
         name = corner if isinstance(corner, str) else corner.name
@@ -478,4 +493,5 @@ def load(path=None, kit=None):
         signoff=kit_table["signoff"], libraries=libraries, sample=sample,
         design=dict(data["design"]), temperature=dict(data.get("temperature", {})),
         twin_config=kit_table.get("twin_config", ""), twin_build=kit_table.get("twin_build", ""),
-        generated=kit_table["generated_models"], lowsupply=dict(data.get("lowsupply", {})))
+        generated=kit_table["generated_models"], lowsupply=dict(data.get("lowsupply", {})),
+        plain=dict(data.get("plain", {})))

@@ -85,6 +85,14 @@ def states_median(text, median):
     return re.search(rf"(?<![\d.]){re.escape(f'{median:.1f}')}%", text) is not None
 
 
+def judged(config, corner):
+    """{signoff configuration: the libraries it judges at a corner}, in configuration order."""
+    found = {}
+    for library, path in config.signoff_configs(corner).items():
+        found.setdefault(path, []).append(library)
+    return found
+
+
 def check(config, pending, summaries, specified):
     """Messages of every gate that fails; an empty list passes. specified: {signoff
     configuration: the cells its locked limits name}."""
@@ -96,9 +104,7 @@ def check(config, pending, summaries, specified):
             failures.append(f"accuracy gate {key} stands on the pending list")
 
     for corner in config.corners:
-        name = Path(config.signoff_of(corner)).stem
         summary = summaries[corner.name]
-        row = f"{name}:liberty:{corner.name}/present"
         if summary["shipped"] != corner.shipped:
             failures.append(f"{corner.name} is {'' if corner.shipped else 'not '}set as shipped "
                             f"in the configuration, but its findings were made otherwise")
@@ -108,33 +114,44 @@ def check(config, pending, summaries, specified):
         elif config.kit_liberty(corner.name).is_file():
             failures.append(f"{corner.name} is set as shipping no table, but the kit has "
                             f"{config.kit_liberty(corner.name)}")
+        for path, libraries in judged(config, corner).items():
+            failures += judged_faults(config, corner, summary, pending, path, libraries,
+                                      specified[path], built)
+    return failures
 
-        if not corner.released_libraries:
-            if row not in pending:
-                failures.append(f"{corner.name} is left out and has no row {row}")
-            else:
-                for library, found in summary["libraries"].items():
-                    median = found["median_pct"]
-                    if median is not None and not states_median(pending[row], median):
-                        failures.append(f"{row} does not give the measured median {median:.1f}% "
-                                        f"of library {library}")
-            for cell in built:
-                if f"{name}:liberty:{cell}/{corner.name}/present" in pending:
-                    failures.append(f"{cell} at left-out {corner.name} needs no row of its own")
-            continue
 
-        if row in pending:
-            failures.append(f"{corner.name} is released and still stands as {row}")
-        for cell in specified[config.signoff_of(corner)]:
-            key = f"{name}:liberty:{cell}/{corner.name}/present"
-            written = cell in built and written_at(config, corner, cell)
-            if not written and key not in pending:
-                failures.append(f"{cell} is not in the {corner.name} libraries and has no row "
-                                f"{key}")
-            elif written and key in pending:
-                failures.append(f"{cell} is in the {corner.name} libraries but stands as {key}")
-            elif not written and cell in built and not corner.leaves_out(cell):
-                failures += cell_row_faults(config, corner, summary, cell, key, pending[key])
+def judged_faults(config, corner, summary, pending, path, libraries, specified, built):
+    """The rows of one signoff configuration at a corner: the corner's own where none of its
+    libraries is released there, else one for each cell of its locked list not written."""
+    failures = []
+    name = Path(path).stem
+    row = f"{name}:liberty:{corner.name}/present"
+    if not any(corner.released(library) for library in libraries):
+        if row not in pending:
+            failures.append(f"{corner.name} is left out and has no row {row}")
+        else:
+            for library in libraries:
+                median = summary["libraries"].get(library, {}).get("median_pct")
+                if median is not None and not states_median(pending[row], median):
+                    failures.append(f"{row} does not give the measured median {median:.1f}% "
+                                    f"of library {library}")
+        for cell in built:
+            if f"{name}:liberty:{cell}/{corner.name}/present" in pending:
+                failures.append(f"{cell} at left-out {corner.name} needs no row of its own")
+        return failures
+
+    if row in pending:
+        failures.append(f"{corner.name} is released and still stands as {row}")
+    for cell in specified:
+        key = f"{name}:liberty:{cell}/{corner.name}/present"
+        written = cell in built and written_at(config, corner, cell)
+        if not written and key not in pending:
+            failures.append(f"{cell} is not in the {corner.name} libraries and has no row "
+                            f"{key}")
+        elif written and key in pending:
+            failures.append(f"{cell} is in the {corner.name} libraries but stands as {key}")
+        elif not written and cell in built and not corner.leaves_out(cell):
+            failures += cell_row_faults(config, corner, summary, cell, key, pending[key])
     return failures
 
 
@@ -185,26 +202,27 @@ def cell_row_faults(config, corner, summary, cell, key, reason):
 
 
 def signoff_faults(config, listed, build=BUILD, root=ROOT):
-    """Each signoff [[corner]] lib list against the libraries released there, by file name."""
+    """Each signoff [[corner]] lib list against the libraries it judges released there, by
+    file name."""
     failures = []
     for corner in config.corners:
-        path = config.signoff_of(corner)
-        names = listed[path].get(corner.name, [])
-        wanted = [written_path(config, library, corner, build)
-                  for library in corner.released_libraries]
-        wanted_names = [str(Path(file).relative_to(root)) for file in wanted]
-        for entry in names:
-            if any(mark in entry for mark in "*?["):
-                failures.append(f"{path} names {entry} at {corner.name} by a glob, which stops "
-                                f"the whole liberty check when it matches nothing")
-            elif entry not in wanted_names:
-                failures.append(f"{path} names {entry} at {corner.name}, which is no library "
-                                f"released there")
-        for entry, file in zip(wanted_names, wanted):
-            if entry not in names:
-                failures.append(f"{path} does not name {entry}, released at {corner.name}")
-            elif not Path(file).is_file():
-                failures.append(f"{entry}, named by {path}, is missing; run 'make lib'")
+        for path, libraries in judged(config, corner).items():
+            names = listed[path].get(corner.name, [])
+            wanted = [written_path(config, library, corner, build) for library in libraries
+                      if corner.released(library)]
+            wanted_names = [str(Path(file).relative_to(root)) for file in wanted]
+            for entry in names:
+                if any(mark in entry for mark in "*?["):
+                    failures.append(f"{path} names {entry} at {corner.name} by a glob, which "
+                                    f"stops the whole liberty check when it matches nothing")
+                elif entry not in wanted_names:
+                    failures.append(f"{path} names {entry} at {corner.name}, which is no "
+                                    f"library released there")
+            for entry, file in zip(wanted_names, wanted):
+                if entry not in names:
+                    failures.append(f"{path} does not name {entry}, released at {corner.name}")
+                elif not Path(file).is_file():
+                    failures.append(f"{entry}, named by {path}, is missing; run 'make lib'")
     return failures
 
 
@@ -218,7 +236,8 @@ def main(argv=None):
     try:
         pending = read_pending(args.pending)
         summaries = {corner.name: read_summary(corner.name, args.build) for corner in config.corners}
-        paths = sorted({config.signoff_of(corner) for corner in config.corners})
+        paths = sorted({path for corner in config.corners
+                        for path in config.signoff_configs(corner).values()})
         specified = {path: specified_cells(limits_file(path)) for path in paths}
         listed = {path: signoff_libs(ROOT / path) for path in paths}
         failures = check(config, pending, summaries, specified)

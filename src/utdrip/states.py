@@ -729,8 +729,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     config = load(args.config)
     # the plain netlist study is graded against the kit, so only where it ships a table
-    corners = args.corner or [corner.name for corner in config.corners
-                              if corner.shipped or not args.plain]
+    corners = args.corner or (config.plain_corners() if args.plain
+                              else [corner.name for corner in config.corners])
     if args.plain and not config.spice:
         print("states: the library has no plain SPICE, so there is no plain netlist study")
         return 0

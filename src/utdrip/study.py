@@ -8,7 +8,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from . import netlist, screen, spice, states
-from .config import CONFIG, REPORTS, load, loosest_reltol
+from .config import CONFIG, REPORTS, ConfigError, load, loosest_reltol
 from .records import BUILD
 
 TOLERANCE_STEPS = {
@@ -159,74 +159,97 @@ def offered_steps(config):
 
 
 # RUNS
+def study_corners(config):
+    """(corners of the gmin study, corners of the tolerance study), each a list of names in
+    configuration order."""
+    names = [corner.name for corner in config.corners]
+    gmin = list(config.solver.get("corners", names))
+    tolerance = list(config.solver.get("tolerance_corners", []))
+    if not tolerance:
+        raise ConfigError(f"[solver] in {config.path.name} names no tolerance_corners")
+    stray = [name for name in gmin + tolerance if name not in names]
+    if stray:
+        raise ConfigError(f"[solver] names corners that are not configured: {stray}")
+    missing = [name for name in tolerance if name not in gmin]
+    if missing:
+        raise ConfigError(f"[solver] studies tolerances at {missing} but not gmin there")
+    return [name for name in names if name in gmin], [name for name in names
+                                                      if name in tolerance]
+
+
 def studied_at(config, every=False):
-    """{corner: cells} of the study: the sample, or every cell, at each corner that
-    characterises their library and does not leave them out."""
+    """{corner: cells} of the study: the sample, or every cell, at each corner of the study
+    that characterises their library and does not leave them out."""
     cells = config.studied(every)
+    gmin_corners, _ = study_corners(config)
     return {corner.name: [cell for cell in cells if cell in config.proved_at(corner)]
-            for corner in config.corners}
+            for corner in config.corners if corner.name in gmin_corners}
 
 
 def run_study(config_path, workers, out, reuse=False, every=False):
     config = load(config_path)
     settings = states.settings_of(config)
     studied = studied_at(config, every)
-    study_corner = config.solver["study_corner"]
+    _, tolerance_corners = study_corners(config)
     run_root = BUILD / "run" / "study"
     candidates = [float(value) for value in config.solver["gmin_candidates"]]
     base = {name: config.solver[name] for name in ("reltol", "vntol", "abstol")}
     jobs = {}
     with ProcessPoolExecutor(max_workers=workers) as pool:
-        for corner in config.corners:
+        for corner_name, cells in studied.items():
             for gmin in candidates:
-                for cell in studied[corner.name]:
-                    jobs[("gmin", corner.name, cell.name, gmin)] = pool.submit(
-                        states.simulate, config_path, corner.name, cell.name,
+                for cell in cells:
+                    jobs[("gmin", corner_name, cell.name, gmin)] = pool.submit(
+                        states.simulate, config_path, corner_name, cell.name,
                         run_root / f"gmin_{gmin:g}", gmin, None, BUILD / "netlists",
                         False, reuse)
-        study_gmin = config.corner(config.solver["study_corner"]).gmin
         offered, withheld, limit = offered_steps(config)
-        for name, steps in offered.items():
-            for value in tolerance_runs(steps):
-                for cell in studied[study_corner]:
-                    jobs[("tol", name, cell.name, value)] = pool.submit(
-                        states.simulate, config_path, config.solver["study_corner"], cell.name,
-                        run_root / f"{name}_{value:g}", study_gmin, dict(base, **{name: value}),
-                        BUILD / "netlists", False, reuse)
+        for corner_name in tolerance_corners:
+            study_gmin = config.corner(corner_name).gmin
+            for name, steps in offered.items():
+                for value in tolerance_runs(steps):
+                    for cell in studied[corner_name]:
+                        jobs[("tol", corner_name, name, cell.name, value)] = pool.submit(
+                            states.simulate, config_path, corner_name, cell.name,
+                            run_root / f"{name}_{value:g}", study_gmin,
+                            dict(base, **{name: value}), BUILD / "netlists", False, reuse)
 
         gmin_results = {}
-        for corner in config.corners:
-            gmin_results[corner.name] = {}
+        for corner_name, cells in studied.items():
+            gmin_results[corner_name] = {}
             for gmin in candidates:
                 tables = {}
-                for cell in studied[corner.name]:
-                    blocks, _ = jobs[("gmin", corner.name, cell.name, gmin)].result()
-                    tables[cell.short] = observation_table(config_path, corner.name, cell.name, blocks)
-                gmin_results[corner.name][gmin] = tables
-            print(f"study: gmin at {corner.name} done", flush=True)
+                for cell in cells:
+                    blocks, _ = jobs[("gmin", corner_name, cell.name, gmin)].result()
+                    tables[cell.short] = observation_table(config_path, corner_name, cell.name,
+                                                           blocks)
+                gmin_results[corner_name][gmin] = tables
+            print(f"study: gmin at {corner_name} done", flush=True)
 
         tolerance_tables = {}
-        for (kind, name, cell, value), future in jobs.items():
-            if kind != "tol":
+        for key, future in jobs.items():
+            if key[0] != "tol":
                 continue
+            _, corner_name, name, cell, value = key
             blocks, _ = future.result()
-            tolerance_tables[(name, config.cell(cell).short, value)] = observation_table(
-                config_path, config.solver["study_corner"], cell, blocks)
+            tolerance_tables[(corner_name, name, config.cell(cell).short, value)] = (
+                observation_table(config_path, corner_name, cell, blocks))
         print("study: tolerances done", flush=True)
 
     floor = config.screen["floor_A"]
-    power_floor = floor * config.corner(config.solver["study_corner"]).vdd
     verdicts = {}
     for name, steps in offered.items():
         verdicts[name] = {}
         for value in steps:
             worst, raw, skipped = 0.0, 0.0, []
-            for cell in studied[study_corner]:
-                loose = tolerance_tables[(name, cell.short, printed(value))]
-                tight = tolerance_tables[(name, cell.short, printed(value / 10))]
-                move, missing, current = tolerance_verdict(loose, tight, floor, power_floor)
-                worst, raw = max(worst, move), max(raw, current)
-                skipped += [(cell.short,) + key for key in missing]
+            for corner_name in tolerance_corners:
+                power_floor = floor * config.corner(corner_name).vdd
+                for cell in studied[corner_name]:
+                    loose = tolerance_tables[(corner_name, name, cell.short, printed(value))]
+                    tight = tolerance_tables[(corner_name, name, cell.short, printed(value / 10))]
+                    move, missing, current = tolerance_verdict(loose, tight, floor, power_floor)
+                    worst, raw = max(worst, move), max(raw, current)
+                    skipped += [(corner_name, cell.short) + key for key in missing]
             verdicts[name][value] = (worst, skipped, raw)
     return write_report(out, config, settings, candidates, gmin_results, verdicts,
                         (offered, withheld, limit), every)
@@ -292,6 +315,18 @@ def gmin_lines(corner, results, candidates, settings):
     return lines, chosen
 
 
+def unstudied_sentence(config):
+    gmin_corners, _ = study_corners(config)
+    others = [corner for corner in config.corners if corner.name not in gmin_corners]
+    if not others:
+        return "gmin is studied at every configured corner."
+    held = sorted({corner.gmin for corner in others})
+    return (f"gmin is studied at {', '.join(gmin_corners)}. The other {len(others)} corners "
+            f"hold {', '.join(f'{value:g} S' for value in held)} without a study of their own; "
+            "the states stage's screen judges convergence there, and its run at ten times gmin "
+            "marks every share that gmin moves.")
+
+
 def write_report(out, config, settings, candidates, gmin_results, verdicts, steps, every=False):
     offered, withheld, limit = steps
     lines = ["# Solver settings", ""]
@@ -301,7 +336,8 @@ def write_report(out, config, settings, candidates, gmin_results, verdicts, step
         "which every observation converged, which is the plan's rule, and what that rule would "
         "take. reltol, vntol and abstol are the loosest "
         f"values whose booked state figures move by less than {MOVE_PCT}% when each is tightened "
-        f"tenfold at {config.solver['study_corner']}, each observation compared on its own, and abstol is held "
+        f"tenfold at {' and '.join(study_corners(config)[1])}, each observation compared on "
+        "its own, and abstol is held "
         "three decades below the smallest resolved pin current. A current that moves by no "
         f"more than the screening floor ({config.screen['floor_A']:g} A) counts as unmoved. "
         "`make study` fails when utdrip.toml holds any setting other than the chosen one.",
@@ -309,6 +345,8 @@ def write_report(out, config, settings, candidates, gmin_results, verdicts, step
         "The chosen settings apply to every cell in every stage. "
         + config.scope_sentence(every) + " A corner takes the cells of the libraries "
         "characterised there, less the cells it leaves out.",
+        "",
+        unstudied_sentence(config),
         "",
         f"Made by `make study` (`utdrip study`) on {datetime.date.today().isoformat()}; "
         "the decks and logs are under build/run/study.",
@@ -320,6 +358,8 @@ def write_report(out, config, settings, candidates, gmin_results, verdicts, step
     ]
     smallest, disagreements = [], []
     for corner in config.corners:
+        if corner.name not in gmin_results:
+            continue
         results = gmin_results[corner.name]
         corner_lines, chosen = gmin_lines(corner, results, candidates, settings)
         lines += corner_lines
@@ -331,7 +371,8 @@ def write_report(out, config, settings, candidates, gmin_results, verdicts, step
             disagreements.append(f"gmin at {corner.name}: study {chosen}, utdrip.toml {corner.gmin:g}")
 
     lines += ["## Tolerances", "",
-              f"At {config.solver['study_corner']}, with the other two settings at their utdrip.toml values.", "",
+              f"At {' and '.join(study_corners(config)[1])}, with the other two settings at "
+              "their utdrip.toml values; each figure is the worst over those corners.", "",
               "Each observation's booked figures (power per supply pin and total) are compared "
               "with the same observation in the run tightened tenfold. The raw pin currents are "
               "shown beside them: a pin that carries a few 1e-18 A while the well carries 1e-12 A "

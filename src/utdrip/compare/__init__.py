@@ -77,7 +77,7 @@ def main(argv=None):
     try:
         table = records.read_states(options.corner, options.build)
         plain_table = (records.read_states(options.corner, options.plain)
-                       if corner.shipped and config.spice else None)
+                       if options.corner in config.plain_corners() else None)
     except (FileNotFoundError, ValueError) as error:
         print(f"compare: {error}", file=sys.stderr)
         return 2
@@ -97,6 +97,11 @@ def main(argv=None):
                 missing = not_run(config, config.cells_at(corner), ran, "plain netlist study")
                 plain = grade_corner(config, options.corner, plain_table, kit, cells=ran)
                 sections.append(plain_section(grade, plain, sample_lines(config, missing)))
+            elif config.plain_corners():
+                sections.append(["## Plain netlist study", "",
+                                 f"The plain netlist study runs at "
+                                 f"{', '.join(config.plain_corners())} only, so it was not "
+                                 f"run at this corner."])
             if grade.median_pct is not None and config.grade.get("spread_corner"):
                 steps = disagreement.read_steps(options.build / "temperature" / "steps.csv")
                 spread = labels.spread_of(graded_pairs(reference_grade(config, grade, names,

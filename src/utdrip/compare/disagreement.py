@@ -150,16 +150,24 @@ def picowatts(value):
 
 
 def process_of(config, corner, processes):
-    """The swept process with the corner's models and supply."""
+    """The swept process with the corner's models and supply, or None."""
     for name in processes:
         process = config.corner(name)
         if process.models == corner.models and math.isclose(process.vdd, corner.vdd):
             return process
-    raise StudyError(f"no swept process has the models and supply of {corner.name}")
+    return None
 
 
 def temperature_part(config, corner, grade, steps, processes):
     process = process_of(config, corner, processes)
+    if process is None:
+        swept = ", ".join(f"{config.corner(name).models} at {config.corner(name).vdd:g} V"
+                          for name in processes)
+        return (["### Temperature", "",
+                 f"No temperature sweep runs at {corner.models} and {corner.vdd:g} V, so no "
+                 f"crossing temperature is read at this corner. The study sweeps {swept} "
+                 f"({where(REPORTS / 'temperature.md')})."],
+                {"states": 0, "met": 0, "not_swept": 0, "no_sweep": True})
     graded, unswept = [], []
     for row in grade.rows:
         if row["digit"] is None:
