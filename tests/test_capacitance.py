@@ -29,7 +29,7 @@ def pulldown_alone(config, folder):
     """Rise and fall capacitance (fF) of the pull-down on its own, from the charge drawn per edge."""
     corner = config.corner(TT)
     deck = DECK.substitute(
-        models=config.deck_models(corner), section=corner.models, temp=corner.temp, gmin=f"{corner.gmin:g}",
+        models=config.deck_models(corner), section=corner.models, temp=corner.temp, gmin=f"{capacitance.GMIN:g}",
         vdd=f"{corner.vdd:g}", geometry=PULLDOWN, delay=f"{capacitance.DELAY:g}",
         edge=f"{capacitance.EDGE:g}", width=f"{capacitance.WIDTH:g}",
         period=f"{capacitance.PERIOD:g}", start=f"{capacitance.START:g}",

@@ -179,6 +179,24 @@ def test_resolution_not_converged_leaves_every_share_unresolved(view):
     assert row["node_move_V"] == ""
 
 
+@pytest.mark.parametrize("kapwr, status", [(-1e-30, "fail"), (1e-30, "pass"), (0.0, "pass")])
+def test_signed_roundoff_with_no_resolution_run_fails(view, kapwr, status):
+    quiet = {"X1": 0.0, "X2": 0.0, "X4": 0.0}
+    fine = blocks(view, 0.0, quiet)
+    for block in fine:
+        block.values["i(vkapwr)"] = -kapwr
+    coarse = blocks(view, 0.0, quiet, names=["op"])
+    coarse[0].failures.append("Warning: source stepping failed")
+    row = analysed(view, fine, coarse)
+    assert row["status"] == status
+    assert row["resolution_failed"].endswith("source stepping failed")
+    if status == "fail":
+        assert "no share under the resolve floor can be shown to have no DC path" in row["reason"]
+        assert "KAPWR reads -1.8e-30 W" in row["reason"]
+    else:
+        assert row["no_dc_path"] == "" and row["unresolved"] == "VPWR KAPWR"
+
+
 def test_resolution_failure_stays_with_its_state(view):
     states = enumerate_states(view.subckt, view.cell, view.corner.vdd)
     fine = blocks(view, 0.0, GIDL) + blocks(view, 1.8, GIDL, state="s0")

@@ -21,6 +21,10 @@ START = 0.5e-9
 STOP = 6e-9
 STEP = 10e-12
 TOLERANCES = {"reltol": 1e-4, "vntol": 1e-6, "abstol": 1e-15}
+# The charge of an edge is about 1e-15 C, and gmin current adds at most 1e-20 C over the window
+# at 1e-12 S. At the leakage gmin (1e-18 S) the first operating point of isobufsrc_4 and its
+# sizes with SLEEP high failed gmin and source stepping at the ff and ss corners at -40 C.
+GMIN = 1e-12
 COLUMNS = ["corner", "cell", "pin", "rise_pF", "fall_pF", "runs", "status", "reason"]
 
 
@@ -48,7 +52,7 @@ def build_deck(config, corner, cell, subckt, netlist_path, runs):
     vdd = corner.vdd
     return spice.render(
         "capacitance.sp.j2", cell=cell.name, corner=corner, models=config.deck_models(corner),
-        netlist=str(netlist_path), gmin=f"{corner.gmin:g}",
+        netlist=str(netlist_path), gmin=f"{GMIN:g}",
         sources=[(f"V{pin}", pin, f"{states.source_level(pin, vdd):g}")
                  for pin in states.source_pins(subckt)],
         inputs=[(f"V{pin}", pin) for pin in subckt.inputs(cell.functions)],

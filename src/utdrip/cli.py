@@ -54,6 +54,7 @@ def lib(argv):
 
 def compare(argv):
     from . import compare as comparator
+    from .compare import corners
 
     parser = argparse.ArgumentParser(prog="utdrip compare")
     parser.add_argument("--config", default=None)
@@ -63,6 +64,11 @@ def compare(argv):
         status = comparator.main(["--corner", corner.name, *rest])
         if status:
             return status
+    try:
+        corners.main(config, BUILD)
+    except corners.CornersError as error:
+        print(f"compare: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

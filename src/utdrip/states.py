@@ -20,10 +20,11 @@ OBSERVATIONS = ("op", "op_gmin", "op_src", "settle_low", "settle_high")
 HOLD_OHMS = 1e3
 RELEASE_STEP = 0.0625
 LEVEL_LOST = "stored level lost:"
-# A release point that fails Newton iteration is solved again from scratch by plain
-# iteration, gmin and source stepping, and last by a transient op whose result is always
-# rejected. The transient op is switched off so that the sweep stops at that point.
-RELEASE_LIMITS = ["optran 1 1 1 0 0 0"]
+# An operating point or release point that fails Newton iteration is solved again from
+# scratch by plain iteration, gmin and source stepping, and last by a transient op whose result
+# is always rejected and which has no step count of its own. The transient op is switched off
+# in every deck, so a failed point stops at its stepping.
+TRANSIENT_OP_OFF = ["optran 1 1 1 0 0 0"]
 PRINT_GROUP = 12
 
 
@@ -238,7 +239,7 @@ def build_deck(config, corner, entries, gmin, tolerances, resolve_only=False, wh
         gmin=f"{gmin:g}", models=config.deck_models(corner, whole), instances=instances,
         free_nodes=holds, named=named,
         hold_ohms=f"{HOLD_OHMS:g}", probes=probes,
-        **iteration_limits(config.solver, named), limits=RELEASE_LIMITS if named else [],
+        **iteration_limits(config.solver, named), limits=TRANSIENT_OP_OFF,
         phases=observation_plan(vdd, resolve_only, named), states=states, **tolerances)
 
 
@@ -476,6 +477,18 @@ def analyse(blocks, coarse_blocks, view, states):
         closed, move = [], None
         if failure:
             unresolved = list(power)
+            # Below the floor only the two runs together show that a share has no DC path,
+            # so a signed roundoff can be neither zeroed nor written.
+            signed = {pin: value for pin, value in power.items() if value < 0}
+            if total < 0:
+                signed["the total"] = total
+            if signed:
+                row.update(status="fail", resolution_failed=failure, reason=(
+                    f"{failure}; so no share under the resolve floor can be shown to have no "
+                    f"DC path, and " + ", ".join(f"{pin} reads {value:.4g} W"
+                                                 for pin, value in signed.items())))
+                rows.append(row)
+                continue
         else:
             closed = no_dc_path(power, coarse_power, settings["resolve_floor_W"])
             for pin in closed:
@@ -604,10 +617,9 @@ def simulate(config_path, corner_name, cell_names, run_root, gmin, tolerances=No
     who = "all" if len(entries) > 1 else entries[0][0].short
     folder = Path(run_root) / f"{corner.name}__{who}__{kind}__{gmin:g}"
     started = time.monotonic()
-    # A held deck stops a sweep at a failed release point, and ngspice exits 1 when that
-    # is its last analysis; every block's messages are read.
-    held = any(cell.stored() for cell, _, _ in entries)
-    log = spice.run(deck, folder, kind, reuse, exit_codes=(0, 1) if held else (0,))
+    # With the transient op off a failed point stops its analysis, and ngspice exits 1 when
+    # that is the session's last; every block's messages are read.
+    log = spice.run(deck, folder, kind, reuse, exit_codes=(0, 1))
     return spice.parse_blocks(log), time.monotonic() - started
 
 

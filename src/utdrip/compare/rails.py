@@ -37,7 +37,8 @@ def shares(rows, cell, pin):
 def section(config, corner, rows, netlists):
     """Which devices draw from KAPWR and which from VPWR in every cell with both pins, from its
     netlist, beside the shares its states measured; None with no such cell."""
-    cells = [cell for cell in config.cells_at(corner)
+    # a cell the corner leaves out has no measured share to give
+    cells = [cell for cell in config.proved_at(corner)
              if all(pin in cell.pg_types for pin in PINS)]
     if not cells:
         return None

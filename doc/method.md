@@ -10,18 +10,24 @@ We do this because sky130's FET models use the BSIM4 body network (rbodymod = 1,
 
 ## Corners
 
-| corner | models | VDD (V) | temperature (C) | kit table |
-| --- | --- | ---: | ---: | --- |
-| tt_025C_1v80 | tt | 1.80 | 25 | shipped |
-| ss_n40C_1v60 | ss | 1.60 | -40 | shipped |
-| ff_100C_1v95 | ff | 1.95 | 100 | shipped |
-| tt_150C_1v80 | tt | 1.80 | 150 | none |
-| ss_150C_1v60 | ss | 1.60 | 150 | none |
-| ff_150C_1v95 | ff | 1.95 | 150 | none |
+The kit ships sky130_fd_sc_hd Liberty at 16 corners, and both libraries are characterised at each of them. A corner is named as the kit names it, and its process, temperature and supply are read from the name (ss_n40C_1v28 is the ss models at -40 C and 1.28 V). The loader refuses a name of another form, a `models`, `temp` or `vdd` key that disagrees with the name, and a corner set as shipped whose Liberty the kit does not have. The two ccsnoise files repeat ss_n40C_1v60 and ff_n40C_1v95 with the same leakage groups and are not graded twice.
 
-Every corner goes through the same stages: monitor, states with the resolution run, capacitance, booking, writer, library check, Yosys mapping and proof. The 150 C corners take the three processes of the named corners past 125 C, the highest temperature the models are trusted at, so every figure there is a model extrapolation. The configuration derives that from the temperature, and the library header (a `comment` attribute), the findings, the monitor and the proof reports say so.
+| process | temperature (C) | VDD (V) | kit table |
+| --- | ---: | --- | --- |
+| tt | 25, 100 | 1.80 | shipped |
+| ss | -40 | 1.28, 1.35, 1.40, 1.44, 1.60, 1.76 | shipped |
+| ss | 100 | 1.40, 1.60 | shipped |
+| ff | -40 | 1.56, 1.65, 1.76, 1.95 | shipped |
+| ff | 100 | 1.65, 1.95 | shipped |
+| tt, ss, ff | 150 | 1.80, 1.60, 1.95 | none |
 
-A corner whose kit ships no table is set `shipped = false` in utdrip.toml. It has no kit median, its findings say so in one line, and the plain netlist study, which exists to be graded, is not run there. Such a corner is released on its own measurements, because no kit median can hold it back. `make gates` fails when the kit has a table at a corner set as having none, when the findings of such a corner were graded, and when one stands as left out. Its gmin comes from the same study as at every corner (1e-18 S at all three, reports/tolerance.md).
+Every corner goes through the same stages: monitor, states with the resolution run, capacitance, booking, writer, library check, Yosys mapping and proof. Every supply and well pin is held at the corner's VDD, as its voltage_map does. The 150 C corners take the three processes of the first three corners past 125 C, the highest temperature the models are trusted at, so every figure there is a model extrapolation. The configuration derives that from the temperature, and the library header (a `comment` attribute), the findings, the monitor and the proof reports say so. The 150 C corners characterise the six named cells alone.
+
+The studies keep corners of their own. gmin is studied at the six corners built first and at ss_n40C_1v28, the corner of least current, and the tolerances at ss_n40C_1v60 and ss_n40C_1v28 ([solver] in utdrip.toml). The other corners hold the gmin that the study chooses everywhere it runs (1e-18 S). Convergence is judged at every corner by the states' screen, and the run at ten times gmin marks every share that gmin moves. The plain netlist study stays at tt_025C_1v80, ss_n40C_1v60 and ff_100C_1v95, the low-supply study at tt_025C_1v80, and the temperature study sweeps the processes of those three at their supplies. A crossing temperature is therefore read only at the six corners that share a process and supply with a sweep (tt_025C_1v80, tt_100C_1v80, ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95 and ff_100C_1v95), and the findings of the others say that no sweep runs at their supply.
+
+A corner whose kit ships no table is set `shipped = false` in utdrip.toml. It has no kit median, its findings say so in one line, and the plain netlist study, which exists to be graded, is not run there. Such a corner is released on its own measurements, because no kit median can hold it back. `make gates` fails when the kit has a table at a corner set as having none, when the findings of such a corner were graded, and when one stands as left out.
+
+reports/corners.md gives the kit median of each library at each corner with its decision and the run that made it, and a plot of each library's median against temperature and supply (reports/plots/corners.png). `make compare` writes both after the last corner.
 
 ## Written libraries
 
@@ -239,6 +245,57 @@ With SHORT high no device of the bleeder is off: the plan's review found its inn
 signoff can't check the leakage of these cells. We ran it once on a configuration of our own that named the combined characterisation library of ss_n40C_1v60, with `--only liberty,logic,arcs` (2026-12-20, not committed). Its liberty check passed the pins and tables of all six. Its logic check printed "note: no output, so no logic to simulate" for them, and its arcs check "note: no Liberty arc to simulate", so it simulates no leakage state of a cell without an output. Both are notes, not failing items, so no pending row can name them. The section library is left out at every corner, so signoff reads none of the six today. `make libcheck` and `make proof` stand in: the proof holds every state of the six, in every rail view, against the reference.
 
 The study sample takes bleeder_1 for the family. A decap has no DC path at any temperature, so its sweep has nothing to fit. In a `make temperature` run of 2026-12-20 whose sample held decapkapwr_3, its fits found no positive power and its ss sweep failed to converge at 90 C. `make all` still sweeps every decap, and the disagreement study reads a step of 0 W as a state with no DC path, with no crossing temperature.
+
+## States that fail at the new corners
+
+Thirteen corners were added to the three the project started with. The screen judges convergence at every one of them, as it does at the first three, and a cell with a state that fails is left out at that corner by name (left_out in utdrip.toml), with the failing observations in its row of signoff/pending or in its library's corner row. Its library is judged on the cells that remain. No tolerance was changed for any of them. `make states` of 2026-12-21 failed these:
+
+| corner | cell | states that fail | observations |
+| --- | --- | --- | --- |
+| ss_n40C_1v28 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0, D=0 SLEEP_B=0 Q=1 | the five of the first read 7.19e-18 to 8.74e-18 A on VPWR; of the second only op_src keeps Q |
+| ss_n40C_1v28 | isobufsrc_1 | A=0 SLEEP=1 | only settle_high converges |
+| ss_n40C_1v28 | isobufsrc_16 | A=0 SLEEP=0 | none converges |
+| ss_n40C_1v28 | inputiso0n_1, inputiso0p_1 | as at ss_n40C_1v60 | only the two settles converge, or the observations stop up to 20% apart |
+| ss_n40C_1v35 | inputiso0n_1, inputiso0p_1 | A=0 SLEEP_B=0 and A=1 SLEEP_B=0; A=0 SLEEP=0 and A=0 SLEEP=1 | the same |
+| ss_n40C_1v40 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0, D=0 SLEEP_B=0 Q=1, D=0 SLEEP_B=1 Q=0 | op and both settles of the hold state with Q=1 lose Q (0.619 V); the other two spread by 17% and 12% on VPWR |
+| ss_n40C_1v40 | isobufsrc_16 | A=0 SLEEP=0 | none converges |
+| ss_n40C_1v40, 1v44, 1v76 | inputiso0n_1, inputiso0p_1 | as at ss_n40C_1v60 | the same |
+| ss_n40C_1v44 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | op does not converge; the other four read 9.278e-17 A on VPWR but place a_381_47 at 0.354 and 0.507 V |
+| ss_n40C_1v76 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0, D=0 SLEEP_B=0 Q=1 | the five of the first read 1.04e-17 to 1.20e-17 A; op and settle_low of the second lose Q |
+| ff_n40C_1v76 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1, D=1 SLEEP_B=0 Q=1 | only op and op_gmin keep Q; settle_high loses it (0.687 V) |
+| ff_n40C_1v76 | isobufsrc_8 | A=0 SLEEP=1 | only op and settle_high converge |
+| ff_n40C_1v95 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | only op and op_gmin keep Q; settle_high loses it (0.743 V) |
+| ff_n40C_1v95 | decapkapwr_3 | always | its run at ten times gmin does not converge, and its total reads -2.9e-247 W (below) |
+
+The isolation cells fail as inputiso0n_1 and inputiso0p_1 do at ss_n40C_1v60 (section Isolation cells): an inner node of a stack behind an off device takes its level from a few 1e-18 A at -40 C.
+
+**The latch at the low ss supplies.** The review of the plan failed latch states at four of the five new -40 C ss corners and none at ss_n40C_1v35, and asked why the latch loses its level at 1.40 V and not at 1.35 V. We reran the latch's states session in copies of its deck (not committed), at every ss -40 C supply and in 5 mV steps from 1.35 to 1.40 V, with the stage's own screen:
+
+| VDD (V) | states that fail |
+| --- | --- |
+| 1.350, 1.360, 1.380 to 1.395 | none |
+| 1.355, 1.365, 1.370 | D=0 SLEEP_B=0 Q=0, D=0 SLEEP_B=0 Q=1 |
+| 1.375 | D=0 SLEEP_B=0 Q=1 |
+| 1.400 | D=0 SLEEP_B=0 Q=0, D=0 SLEEP_B=0 Q=1, D=0 SLEEP_B=1 Q=0 |
+
+No supply sets a limit, so the pass at 1.35 V is not a property of that supply. The failures come from the solver, not from the latch:
+
+- Two inner nodes sit between off n-channel devices: a_381_47 (X12, gate D, to VGND and X3, special_nfet_01v8, to a_476_47) and a_575_47 (X4 to VGND and X1 to a_476_47). At -40 C the currents that set their levels are 1e-18 A or less, most of it the gmin current of their junctions. With node 0 at VPWR, a current on the VGND side is resolved to about 1e-18 A (a lone nfet_01v8 whose terminals sit 1.4 V below node 0 reads its drain current in steps of 8.7e-19 A), so each observation stops these nodes wherever its own path leaves them.
+- In D=0 SLEEP_B=0 Q=0 X3 carries the leakage of a_476_47 into a_381_47, and VPWR follows that node: forced from VGND to 50 mV at 1.40 V, VPWR falls from 1.048e-17 to 8.45e-18 A. The observations placed it at 15 to 34 mV (op and the settles) and at 558 mV (op_gmin and op_src), hence their spread.
+- A hold state loses Q only where a release point fails Newton iteration. ngspice then solves that point again from the junction guesses, and a start switch inside its hysteresis band (0.5 V, 0.1 V) begins off, so the stored levels are released at that point with nothing held. In op of D=0 SLEEP_B=0 Q=1 at 1.40 V the first seven points stepped gmin, Newton failed again at Vhold 0.5625, and the restart from scratch converged silently on the third DC solution of the loop (a_476_47 at 0.587 V, Q at 0.619 V, 16.5 nA from VPWR). At 1.35 V both settles of the same state released by Newton alone and kept Q.
+- With a_381_47 tied to VGND through 1 kohm in a study copy, op and both settles kept Q at 1.35 and 1.40 V, and VPWR read 8.2038e-17 and 8.7874e-17 A, the figures of the observations that kept it. That node's level does not enter VPWR in this state.
+- Which observation converges also depends on the session's history: the op_gmin block of that state at 1.40 V keeps Q when it runs after the settles and loses it when run alone.
+- Moving node 0 to VGND is no remedy. At 1.40 V it kept Q in op of that state, but the nodes on the VPWR side then failed, and at nine supplies from 1.28 to 1.76 V no more than two of the six states passed.
+
+So a pass at 1.35 V or 1.60 V rests on the same unresolved nodes as a failure at 1.40 V. We keep the screen as it stands, leave the latch out where it fails, and carry two weaknesses that this study found: the hold switches' hysteresis lets a fallback release the stored level early, and op_gmin and op_src of the latch still count as two observations (row utdrip:states:lpflow_inputisolatch_1/stepped of signoff/pending). At ss_n40C_1v28 op_gmin and op_src of D=0 SLEEP_B=0 Q=0 differ (8.048e-18 against 7.185e-18 A), because one point of op_gmin was completed by gmin stepping.
+
+**A run at ten times gmin that does not converge.** At ss_n40C_1v28 the run at ten times gmin of isobufsrckapwr_16 with A and SLEEP high fails dynamic gmin, true gmin and source stepping, and at ss_n40C_1v35 that of isobufsrc_16 with A and SLEEP low. It no longer stops the stage. The state keeps its screened figure, every share is marked unresolved, the states table gives the failure in `resolution_failed`, and the findings say "no zero-gmin figure: the run at ten times gmin did not converge" (tests/test_states.py::test_resolution_not_converged_leaves_every_share_unresolved). A block missing from that run's log still fails the stage, because the log is then cut.
+
+Where such a state has a share under the resolve floor, only the two runs together show that the share has no DC path, so a signed roundoff can be neither zeroed nor written. The state fails with that reason. This left decapkapwr_3 out at ff_n40C_1v95, whose total reads -2.9e-247 W. Its run at ten times gmin also fails at ff_n40C_1v56 and ss_n40C_1v35, where every share reads exactly 0 or a positive roundoff and is kept, unresolved. A decap carries no current, so Newton's test on its VGND branch is set by abstol alone (1e-19 A), and that branch flips between 0 and 1.7e-18 A of roundoff from one iteration to the next.
+
+**The transient op.** ngspice ends a failed operating point with a transient op, which has no step count of its own and whose result the log reader always rejects. At ss_n40C_1v35 the transient op of decapkapwr_3's run at ten times gmin ran for more than nine minutes. Every states deck now switches it off (`optran 1 1 1 0 0 0`), as the latch's deck already did, and accepts ngspice's exit status 1 when its last analysis fails. At the six corners built before, every state of every cell kept its status and its count of accepted observations, and every written figure was unchanged to all printed digits.
+
+**Pin capacitance.** The capacitance deck's first operating point failed gmin and source stepping at ten cell-corners of isobufsrc_2 to _16 and isobufsrckapwr_16 with SLEEP high at the ff -40 C corners, and at eleven of inputiso0n_1, inputiso0p_1 and the latch at the ss -40 C corners, where the states of several of them pass. The deck now runs at a gmin of its own, 1e-12 S. Its figure is the charge of an edge, about 1e-15 C, and gmin current adds at most 1e-20 C over the integration window. For isobufsrc_4 the charges moved by at most 0.03% against the runs at 1e-18 S at tt, ss and ff_n40C_1v65.
 
 ## Booking
 
