@@ -89,7 +89,7 @@ def test_proof(moscap):
     path = NODC / f"{MOSCAP}.spice"
     member = reference.Member(design.Instance("moscap", MOSCAP, {}), config.cell(MOSCAP),
                               netlist.parse(path, MOSCAP), path.resolve())
-    reading = reference.measure_one(config, corner, member, "v0", {}, folder / "reference",
+    reading = reference.measure_one(config, corner, member, {}, folder / "reference",
                                     reference.settings_of(config))
     assert reading.passed, reading.reason
     assert abs(reading.total) < FLOOR_W

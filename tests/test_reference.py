@@ -47,11 +47,12 @@ def test_settings_are_the_reference_own(config):
     assert SETTINGS["abstol"] != config.solver["abstol"]
 
 
-@pytest.mark.parametrize("change", [{"gmin": 1e-18}, {"abstol": None}])
-def test_settings_garbled(config, change):
+@pytest.mark.parametrize("change, message", [({"gmin": 1e-18}, "exactly"),
+                                             ({"abstol": None}, "exactly")])
+def test_settings_garbled(config, change, message):
     broken = type(config)(**{**config.__dict__, "reference": {
         name: value for name, value in {**SETTINGS, **change}.items() if value is not None}})
-    with pytest.raises(reference.ReferenceError, match="exactly"):
+    with pytest.raises(reference.ReferenceError, match=message):
         reference.settings_of(broken)
 
 
@@ -120,10 +121,13 @@ def block_of(config, cell, values, ground=1e-12, well=6e-13, bulk=None, output=N
     levels = reference.expected_levels(found.cell, values)
     for pin, level in levels.items():
         printed[f"v({pin.lower()})"] = VDD * level if output is None else output
+    nodes = {f"v({node.lower()})": volts for _, node, volts in reference.source_levels(found, values, VDD)}
+    printed.update(nodes)
     printed.update(extra)
     # the second release has node 0 at the supply level
     shifted = dict(printed)
-    shifted.update({f"v({pin.lower()})": printed[f"v({pin.lower()})"] - VDD for pin in levels})
+    shifted.update({name: printed[name] - VDD
+                    for name in [f"v({pin.lower()})" for pin in levels] + list(nodes)})
     return found, (spice.Block("v0", "reference", printed, [], True),
                    spice.Block("v0", "supply", shifted, [], True))
 
@@ -177,7 +181,7 @@ def test_stored_level_lost_fails(config):
 
 @pytest.mark.parametrize("damage, message", [
     ("unconverged", "source stepping failed"), ("missing", "not printed: i(vvpwr)"),
-    ("released", "not the end of the release")])
+    ("released", "not the end of the release"), ("stale", "of another solve: A at")])
 @pytest.mark.parametrize("which", [0, 1])
 def test_unreadable_block_fails(config, damage, message, which):
     # only a stored level is released, so the release's end is checked on the latch
@@ -189,6 +193,8 @@ def test_unreadable_block_fails(config, damage, message, which):
         block.failures.append("Warning: source stepping failed")
     elif damage == "missing":
         del block.values["i(vvpwr)"]
+    elif damage == "stale":
+        block.values = dict(blocks[1 - which].values)
     else:
         block.values["v(release)"] = 0.0625
     reading = reference.read(*blocks, found, values, VDD, SETTINGS)
@@ -196,10 +202,125 @@ def test_unreadable_block_fails(config, damage, message, which):
     assert reading.reason.startswith("with node 0 at the supply") == (which == 1)
 
 
+# ONE SESSION PER CELL
+WALKED = [{"A": 0, "SLEEP": 0}, {"A": 0, "SLEEP": 1}, {"A": 1, "SLEEP": 0}]
+
+
+def session_log(config, walked, damage=None):
+    """The log of a session of isobufsrc_4 that solves every walked state, the second
+    damaged as named."""
+    text = []
+    for index, values in enumerate(walked):
+        _, blocks = block_of(config, ISOBUF, values)
+        for side, block in enumerate(blocks):
+            lines = [f"{name} = {value:.12e}" for name, value in block.values.items()]
+            if index == 1 and damage == "unconverged":
+                # what ngspice-45 prints after an op that failed: nothing from an empty plot
+                lines = ["Warning: source stepping failed", "op simulation(s) aborted",
+                         "Warning from checkvalid: vector vvgnd#branch is not available or "
+                         "has zero length."]
+            elif index == 1 and damage == "stale":
+                # the plot of the state before, as if this state's op never ran
+                _, before = block_of(config, ISOBUF, walked[0])
+                lines = [f"{name} = {value:.12e}" for name, value in before[side].values.items()]
+            begin = [f"UTDRIP BEGIN {reference.tag(values)} {block.observation}"]
+            end = [f"UTDRIP END {reference.tag(values)} {block.observation}"]
+            if index == 1 and side == 1 and damage == "missing":
+                begin, lines, end = [], [], []
+            elif index == 1 and side == 1 and damage == "cut":
+                end = []
+            elif index == 1 and side == 1 and damage == "garbled":
+                end = [f"UTDRIP END {reference.tag(walked[0])} {block.observation}"]
+            text += begin + lines + end
+    return "\n".join(text) + "\n"
+
+
+def test_session_reads_every_state(config):
+    found = member(config, ISOBUF)
+    readings, rest = reference.read_session(session_log(config, WALKED), found, WALKED, VDD,
+                                            SETTINGS)
+    assert rest == []
+    assert [reading.state for reading in readings.values()] == ["A=0 SLEEP=0", "A=0 SLEEP=1",
+                                                               "A=1 SLEEP=0"]
+    assert all(reading.passed for reading in readings.values())
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("unconverged", "source stepping failed"),
+    ("stale", "of another solve: SLEEP at 0 V, set to 1.6 V")])
+def test_failed_state_fails_alone_in_the_log(config, damage, message):
+    found = member(config, ISOBUF)
+    readings, rest = reference.read_session(session_log(config, WALKED, damage), found, WALKED,
+                                            VDD, SETTINGS)
+    failed = readings.pop(reference.key(WALKED[1]))
+    assert not failed.passed and failed.state == "A=0 SLEEP=1" and message in failed.reason
+    assert all(reading.passed for reading in readings.values())
+    # a solve that did not converge can change the solves after it, so the rest is solved anew
+    assert rest == (WALKED[2:] if damage == "unconverged" else [])
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("missing", "A=0 SLEEP=1 supply: not in the log"), ("cut", "block not closed"),
+    ("garbled", "block closed as A=0\\+SLEEP=0 supply")])
+def test_missing_or_garbled_block_fails_the_session(config, damage, message):
+    with pytest.raises(spice.SpiceError, match=message):
+        reference.read_session(session_log(config, WALKED, damage), member(config, ISOBUF),
+                               WALKED, VDD, SETTINGS)
+
+
+def test_state_that_does_not_converge_fails_by_name(simulator, tmp_path, monkeypatch):
+    # A=0 SLEEP=1 is made to fail: a current with no DC solution is switched on for its solves
+    corner = simulator.corner("ss_n40C_1v60")
+    found = member(simulator, ISOBUF)
+    settings = reference.settings_of(simulator)
+    walked = WALKED + [{"A": 1, "SLEEP": 1}]
+    doomed = reference.tag(walked[1])
+    build = reference.build_deck
+
+    def failing(*args):
+        deck = build(*args)
+        if f" {doomed} " not in deck:
+            return deck
+        deck = deck.replace("\n.control\n", "\nVdoom doom 0 0\n"
+                            "Bdoom trap 0 I = 1e-30 * ln(1.5 - 2 * v(doom) - v(trap) * v(trap))\n"
+                            "Rdoom trap 0 1e12\n.control\n")
+        deck = deck.replace(f"echo UTDRIP BEGIN {doomed} reference\n",
+                            f"alter Vdoom dc=1\necho UTDRIP BEGIN {doomed} reference\n")
+        return deck.replace(f"echo UTDRIP END {doomed} supply\n",
+                            f"echo UTDRIP END {doomed} supply\nalter Vdoom dc=0\n")
+
+    monkeypatch.setattr(reference, "build_deck", failing)
+    readings = reference.measure_states(simulator, corner, found, walked, tmp_path / "failing",
+                                        settings)
+    monkeypatch.undo()
+    clean = reference.measure_states(simulator, corner, found, walked, tmp_path / "clean",
+                                     settings)
+
+    failed = readings[reference.key(walked[1])]
+    assert not failed.passed and failed.state == "A=0 SLEEP=1", failed.reason
+    assert "stepping failed" in failed.reason
+    assert (tmp_path / "failing" / f"from_{reference.tag(walked[2])}" / "reference.log").is_file()
+    for values in walked[:1] + walked[2:]:
+        reading, wanted = readings[reference.key(values)], clean[reference.key(values)]
+        assert reading.passed, reading.reason
+        assert reading.total == pytest.approx(wanted.total, rel=1e-6, abs=0)
+        assert reading.power == {pin: pytest.approx(value, rel=1e-6, abs=0)
+                                 for pin, value in wanted.power.items()}
+
+
+def test_session_deck_solves_each_state_twice(simulator, tmp_path):
+    corner = simulator.corner("ss_n40C_1v60")
+    deck = reference.build_deck(simulator, corner, member(simulator, ISOBUF), WALKED, tmp_path,
+                                reference.settings_of(simulator))
+    assert deck.count("\nop\n") == 6 and deck.count("alter VVPWR dc=") == 6
+    assert "alter VVPWR dc=0\necho UTDRIP BEGIN A=1+SLEEP=0 supply" in deck
+    assert "alter VSLEEP dc=-1.6\nalter VVGND dc=-1.6" in deck
+
+
 def test_combinational_cell_is_read_at_its_plain_op(simulator, tmp_path):
     corner = simulator.corner("ss_n40C_1v60")
-    deck = reference.build_deck(simulator, corner, member(simulator, ISOBUF), "v0",
-                                {"A": 0, "SLEEP": 0}, tmp_path, reference.settings_of(simulator))
+    deck = reference.build_deck(simulator, corner, member(simulator, ISOBUF),
+                                [{"A": 0, "SLEEP": 0}], tmp_path, reference.settings_of(simulator))
     assert "Bhold" not in deck and "Vrelease" not in deck
     assert deck.count("\nop\n") == 2 and "dc " not in deck
 
@@ -241,7 +362,7 @@ def states_rows(simulator, corner, cell, folder):
 def test_reference_against_the_states_run(simulator, tmp_path, cell, values, label):
     corner = simulator.corner("ss_n40C_1v60")
     found = member(simulator, cell)
-    reading = reference.measure_one(simulator, corner, found, "v0", values, tmp_path / "reference",
+    reading = reference.measure_one(simulator, corner, found, values, tmp_path / "reference",
                                     reference.settings_of(simulator))
     row = states_rows(simulator, corner, cell, tmp_path)[label]
     assert reading.passed, reading.reason
@@ -264,7 +385,7 @@ def test_hold_keeps_the_stored_level(simulator, tmp_path):
         values = {"D": 0, "SLEEP_B": 0, "Q": level}
         folder = tmp_path / f"q{level}"
         folder.mkdir()
-        deck = reference.build_deck(simulator, corner, found, "v0", values, folder, settings)
+        deck = reference.build_deck(simulator, corner, found, [values], folder, settings)
         assert deck.count("Bhold") == 2
         deck = "\n".join(line for line in deck.splitlines() if not line.startswith("Bhold"))
         block, supply = spice.parse_blocks(spice.run(deck + "\n", folder, "reference"))

@@ -1,14 +1,15 @@
-* utdrip proof reference {{ cell }} {{ vector }} {{ corner.name }} {{ digest }}
+* utdrip proof reference {{ cell }} {{ corner.name }} {{ digest }}
 .lib "{{ models }}" {{ corner.models }}
 .include "{{ netlist }}"
 .temp {{ corner.temp }}
 .option gmin={{ gmin }} reltol={{ reltol }} vntol={{ vntol }} abstol={{ abstol }} itl1={{ itl1 }} itl2={{ itl2 }}
 
-* Node 0 is ground in the first release and the supply level in the second. A branch
-* far from node 0 carries the roundoff of the 50 ohm body resistors, so the total is read
-* on the ground side of the first, and the supplies and the well in the second.
-{% for name, net, level in sources -%}
-{{ name }} {{ net }} 0 {{ level }}
+* Every solve sets each source to its level. Node 0 is ground in the first solve of a state
+* and the supply level in the second. A branch far from node 0 carries the roundoff of the
+* 50 ohm body resistors, so the total is read on the ground side of the first, and the
+* supplies and the well in the second.
+{% for name, net in sources -%}
+{{ name }} {{ net }} 0 0
 {% endfor -%}
 X1 {{ ports | join(" ") }} {{ cell }}
 {% if holds %}
@@ -16,9 +17,9 @@ X1 {{ ports | join(" ") }} {{ cell }}
 * Each hold is a conductance scaled by v(release), so it is exactly zero at the last point
 * of the release sweep, which ngspice reaches by continuation from the held solution.
 Vrelease release 0 1
-{% for hold in holds -%}
-Vlevel{{ loop.index }} level{{ loop.index }} 0 {{ hold.level }}
-Bhold{{ loop.index }} {{ hold.node }} 0 I = v(release) * (v({{ hold.node }}) - v(level{{ loop.index }})) / {{ hold_ohms }}
+{% for node in holds -%}
+Vlevel{{ loop.index }} level{{ loop.index }} 0 0
+Bhold{{ loop.index }} {{ node }} 0 I = v(release) * (v({{ node }}) - v(level{{ loop.index }})) / {{ hold_ohms }}
 {% endfor -%}
 {% endif %}
 .control
@@ -29,38 +30,24 @@ save all
 {% for group in probes | batch(100) -%}
 save {{ group | join(" ") }}
 {% endfor -%}
-echo UTDRIP BEGIN {{ vector }} reference
-{% if holds -%}
-dc Vrelease 1 0 -{{ release_step }}
-{% else -%}
-op
-{% endif -%}
-{% if holds -%}
-print v(release){{ last }}
-{% endif -%}
-{% for group in printed -%}
-print {% for name in group %}{{ name }}{{ last }} {% endfor %}
-{% endfor -%}
-echo UTDRIP END {{ vector }} reference
-
-{% for name, net, level in shifted -%}
+{% for state in states %}
+* {{ state.label }}
+{% for solve in state.solves -%}
+{% for name, level in solve.levels -%}
 alter {{ name }} dc={{ level }}
 {% endfor -%}
-{% for hold in holds -%}
-alter Vlevel{{ loop.index }} dc={{ hold.shifted }}
-{% endfor -%}
-echo UTDRIP BEGIN {{ vector }} supply
+echo UTDRIP BEGIN {{ state.tag }} {{ solve.name }}
 {% if holds -%}
 dc Vrelease 1 0 -{{ release_step }}
+print v(release){{ last }}
 {% else -%}
 op
-{% endif -%}
-{% if holds -%}
-print v(release){{ last }}
 {% endif -%}
 {% for group in printed -%}
 print {% for name in group %}{{ name }}{{ last }} {% endfor %}
 {% endfor -%}
-echo UTDRIP END {{ vector }} supply
+echo UTDRIP END {{ state.tag }} {{ solve.name }}
+{% endfor -%}
+{% endfor %}
 .endc
 .end

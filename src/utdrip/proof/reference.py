@@ -7,7 +7,7 @@ from pathlib import Path
 
 from .. import netlist, spice
 from ..config import GROUND_PINS, SUPPLY_PINS
-from ..liberty.when import evaluate
+from ..liberty.when import ALWAYS, evaluate
 from ..records import BUILD
 
 EXTRACTED = BUILD / "extracted"
@@ -17,6 +17,7 @@ GROUNDS = GROUND_PINS + ("VNB",)
 PRINT_GROUP = 8
 SETTINGS = ("reltol", "vntol", "abstol", "itl1", "itl2", "hold_ohms", "release_steps", "output_pct",
             "kcl_pct", "kcl_floor_A")
+SOLVES = ("reference", "supply")     # a state's solves, node 0 at ground and at the supply level
 
 
 class ReferenceError(Exception):
@@ -40,6 +41,7 @@ class Reading:
     supply_side: float = math.nan               # W, every driven source at its level
     well: float = math.nan                      # A, I(VPB)
     well_error: float = math.nan                # A, device bulk currents less I(VPB)
+    state: str = ""
 
 
 def settings_of(config):
@@ -134,6 +136,28 @@ def bulk_drawn(record):
     return -(record["ibd"] + record["ibs"]) + record["igidl"] + record["igisl"] + record["isub"]
 
 
+# STATES
+def key(values):
+    return tuple(sorted(values.items()))
+
+
+def tag(values):
+    """The state's name in the log and its run folder; ngspice echoes a comma as a space."""
+    return "+".join(f"{pin}={bit}" for pin, bit in values.items()) or ALWAYS
+
+
+def label(values):
+    return " ".join(f"{pin}={bit}" for pin, bit in values.items()) or ALWAYS
+
+
+def distinct(walked):
+    """The states among the walked values, each once, in the order first walked."""
+    found = {}
+    for values in walked:
+        found.setdefault(key(values), values)
+    return list(found.values())
+
+
 # DECK
 def levels(member, values, vdd):
     """{port: V} of every driven port; node 0 is ground."""
@@ -148,6 +172,26 @@ def levels(member, values, vdd):
     return found
 
 
+def hold_nodes(member):
+    """Each stored output, then the gate of the inverter that drives it."""
+    stored = member.cell.stored()
+    return list(stored) + [f"x1.{driver_input(member.subckt, pin)}" for pin in stored]
+
+
+def hold_levels(member, values, vdd):
+    """The level of each hold node, in the order of hold_nodes."""
+    stored = member.cell.stored()
+    return [vdd * values[pin] for pin in stored] + [vdd * (1 - values[pin]) for pin in stored]
+
+
+def source_levels(member, values, vdd):
+    """[(source, node, V)] of every source of a state, node 0 at ground."""
+    found = [(f"V{port}", port, level) for port, level in levels(member, values, vdd).items()]
+    found += [(f"Vlevel{number}", f"level{number}", level)
+              for number, level in enumerate(hold_levels(member, values, vdd), 1)]
+    return found
+
+
 def digest(*paths):
     found = hashlib.sha256()
     for path in paths:
@@ -159,43 +203,47 @@ def printed_names(member):
     names = [f"i(v{port.lower()})" for port in member.subckt.ports
              if port not in member.cell.functions]
     names += [f"v({pin.lower()})" for pin in member.cell.functions]
+    names += [f"v({port.lower()})" for port in member.subckt.ports
+              if port not in member.cell.functions]
+    names += [f"v(level{number})" for number in range(1, len(hold_nodes(member)) + 1)]
     by_name = devices(member.subckt)
     names += [f"{probe(by_name[name])}[{field}]"
               for name in feeders(member.subckt) for field in BULK_FIELDS]
     return names
 
 
-def build_deck(config, corner, member, vector, values, folder, settings):
+def build_deck(config, corner, member, walked, folder, settings):
+    """One session that solves each given state of the cell twice, node 0 at ground and at
+    the supply level."""
     vdd = corner.vdd
     models = config.deck_models(corner)
-    expected = expected_levels(member.cell, values)
-    stored = member.cell.stored()
-    holds = [{"node": pin, "level": vdd * level} for pin, level in expected.items() if pin in stored]
-    holds += [{"node": f"x1.{driver_input(member.subckt, pin)}",
-               "level": vdd * (1 - values[pin])} for pin in stored]
-    holds = [dict(hold, level=f"{hold['level']:g}", shifted=f"{hold['level'] - vdd:g}")
-             for hold in holds]
-    driven = levels(member, values, vdd)
-    sources = [(f"V{port}", port, f"{level:g}") for port, level in driven.items()]
-    shifted = [(f"V{port}", port, f"{level - vdd:g}") for port, level in driven.items()]
+    sources = [(f"V{port}", port) for port in member.subckt.ports
+               if port not in member.cell.functions]
+    states = []
+    for values in walked:
+        solves = [{"name": name, "levels": [(source, f"{level - side * vdd:g}")
+                                            for source, _, level in source_levels(member, values, vdd)]}
+                  for side, name in enumerate(SOLVES)]
+        states.append({"label": label(values), "tag": tag(values), "solves": solves})
     names = printed_names(member)
     probes = [name for name in names if name.startswith("@")]
+    holds = hold_nodes(member)
     steps = int(settings["release_steps"])
     return spice.render(
-        "reference.sp.j2", cell=member.cell.name, vector=vector, corner=corner,
+        "reference.sp.j2", cell=member.cell.name, corner=corner,
         digest=digest(member.path, models), models=os.path.relpath(models, folder),
         netlist=os.path.relpath(member.path, folder), gmin=f"{corner.gmin:g}",
         reltol=f"{settings['reltol']:g}", vntol=f"{settings['vntol']:g}",
         abstol=f"{settings['abstol']:g}", itl1=int(settings["itl1"]), itl2=int(settings["itl2"]),
-        sources=sources, shifted=shifted, ports=member.subckt.ports,
-        holds=holds, hold_ohms=f"{settings['hold_ohms']:g}", release_step=f"{1 / steps:g}",
-        last=f"[{steps}]" if holds else "", probes=probes,
+        sources=sources, ports=member.subckt.ports, holds=holds,
+        hold_ohms=f"{settings['hold_ohms']:g}", release_step=f"{1 / steps:g}",
+        last=f"[{steps}]" if holds else "", probes=probes, states=states,
         printed=[names[i:i + PRINT_GROUP] for i in range(0, len(names), PRINT_GROUP)])
 
 
 # READING
 def released(block, member, values, vdd, settings, offset):
-    """The printed values of a release whose node 0 sits offset below ground, or why not."""
+    """The printed values of a solve whose node 0 sits offset below ground, or why not."""
     if not block.converged:
         return None, "; ".join(block.failures) or "not converged"
     found = block.values
@@ -205,6 +253,14 @@ def released(block, member, values, vdd, settings, offset):
     missing = [name for name in printed_names(member) if name.lower() not in found]
     if missing:
         return None, f"not printed: {', '.join(missing)}"
+    # A block must print its own solve, and an analysis that never ran would leave the plot
+    # of the solve before. No two solves of a session set every source alike, so each
+    # source's node is checked against the level this solve set.
+    for _, node, level in source_levels(member, values, vdd):
+        volts = found[f"v({node.lower()})"]
+        if abs(volts + offset - level) > settings["vntol"]:
+            return None, (f"the printed values are of another solve: {node} at "
+                          f"{volts + offset:.4g} V, set to {level:g} V")
     for pin, level in expected_levels(member.cell, values).items():
         volts = found[f"v({pin.lower()})"] + offset
         if abs(volts - level * vdd) > settings["output_pct"] / 100.0 * vdd:
@@ -213,14 +269,14 @@ def released(block, member, values, vdd, settings, offset):
 
 
 def read(block, supply_block, member, values, vdd, settings):
-    """The total from the ground side of the release with node 0 at ground, and the supplies,
-    the well and its split from the release with node 0 at the supply level."""
+    """The total from the ground side of the solve with node 0 at ground, and the supplies,
+    the well and its split from the solve with node 0 at the supply level."""
     grounded, why = released(block, member, values, vdd, settings, 0.0)
     if grounded is None:
-        return Reading(False, why)
+        return Reading(False, why, state=label(values))
     found, why = released(supply_block, member, values, vdd, settings, vdd)
     if found is None:
-        return Reading(False, f"with node 0 at the supply: {why}")
+        return Reading(False, f"with node 0 at the supply: {why}", state=label(values))
 
     driven = levels(member, values, vdd)
     total = vdd * sum(grounded[f"i(v{port.lower()})"] for port in driven if port in GROUNDS)
@@ -236,7 +292,7 @@ def read(block, supply_block, member, values, vdd, settings):
     well_error = sum(shares.values()) - well
     power = {pin: vdd * (drawn[pin] + shares.get(pin, 0.0))
              for pin in member.subckt.ports if pin in SUPPLY_PINS}
-    reading = Reading(True, "", total, power, supply_side, well, well_error)
+    reading = Reading(True, "", total, power, supply_side, well, well_error, label(values))
 
     bound = max(abs(well) * settings["kcl_pct"] / 100.0, settings["kcl_floor_A"])
     if abs(well_error) > bound:
@@ -251,24 +307,56 @@ def read(block, supply_block, member, values, vdd, settings):
     return reading
 
 
+def read_session(text, member, walked, vdd, settings):
+    """({state key: Reading}, the states after the first that did not converge) of a session's
+    log. A missing or cut block is an error of the run, never a state that failed."""
+    blocks = spice.index_blocks(spice.parse_blocks(text))
+    found = {}
+    for index, values in enumerate(walked):
+        who = f"{member.instance.name} {label(values)}"
+        solved = [spice.expected_block(blocks, tag(values), name, who) for name in SOLVES]
+        found[key(values)] = read(*solved, member, values, vdd, settings)
+        if not all(block.converged for block in solved):
+            return found, walked[index + 1:]
+    return found, []
+
+
 # RUNS
 def measure(config, corner, group, vector_values, folder, workers=2):
-    """{(vector, instance name): Reading}; one ngspice session for each cell of each vector."""
+    """{(vector, instance name): Reading}; one ngspice session for each cell, which solves
+    every state the vectors walk it in."""
     settings = settings_of(config)
+    walked = {member.instance.name: distinct(by_instance[member.instance.name]
+                                             for by_instance in vector_values.values())
+              for member in group}
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        jobs = {(vector, member.instance.name): pool.submit(
-                    measure_one, config, corner, member, vector,
-                    by_instance[member.instance.name], Path(folder) / vector / member.instance.name,
-                    settings)
-                for vector, by_instance in vector_values.items() for member in group}
-        return {key: job.result() for key, job in jobs.items()}
+        jobs = {member.instance.name: pool.submit(
+                    measure_states, config, corner, member, walked[member.instance.name],
+                    Path(folder) / "session" / member.instance.name, settings)
+                for member in group}
+        by_state = {name: job.result() for name, job in jobs.items()}
+    return {(vector, name): by_state[name][key(values)]
+            for vector, by_instance in vector_values.items()
+            for name, values in by_instance.items()}
 
 
-def measure_one(config, corner, member, vector, values, folder, settings):
+def measure_states(config, corner, member, walked, folder, settings):
+    """{state key: Reading} of the given states of one cell, solved in one session."""
+    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    deck = build_deck(config, corner, member, vector, values, folder, settings)
-    blocks = spice.index_blocks(spice.parse_blocks(spice.run(deck, folder, "reference",
-                                                             reuse=True)))
-    block = spice.expected_block(blocks, vector, "reference", f"{member.instance.name}")
-    supply = spice.expected_block(blocks, vector, "supply", f"{member.instance.name}")
-    return read(block, supply, member, values, corner.vdd, settings)
+    deck = build_deck(config, corner, member, walked, folder, settings)
+    # ngspice exits 1 when the last analysis of the session stopped, which its block reads
+    text = spice.run(deck, folder, "reference", reuse=True, exit_codes=(0, 1))
+    found, rest = read_session(text, member, walked, corner.vdd, settings)
+    # A solve that failed can change the circuit for every solve after it in the session, so
+    # the states after it are solved again in a session of their own.
+    if rest:
+        found |= measure_states(config, corner, member, rest, folder / f"from_{tag(rest[0])}",
+                                settings)
+    return found
+
+
+def measure_one(config, corner, member, values, folder, settings):
+    """The reading of one state alone in a session."""
+    return measure_states(config, corner, member, [values], folder, settings)[key(values)]
+

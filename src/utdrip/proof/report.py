@@ -77,14 +77,17 @@ def write(path, corner, run, sources, limits, settings, totals, views, unsplit, 
     found = kinds(totals, views)
     covered = sorted({check.instance for check in found["unmodified library"]})
     uncovered = sorted({check.instance for check in found["instance"]} - set(covered))
-    passed = [reading for reading in readings.values() if reading.passed]
+    walked = {(instance, reading.state): reading for (_, instance), reading in readings.items()}
+    cells = {instance for instance, _ in walked}
+    passed = [reading for reading in walked.values() if reading.passed]
     lines = [f"# Proof at {corner}" + (", model extrapolation" if extrapolated else ""), "",
              f"Run: `{run}`", "",
              "OpenSTA reads the characterisation library and one rail view per supply pin, "
              f"applies each vector of {vectors} with set_case_analysis, and reports the "
              f"leakage of every instance of {netlist}. The reference is a separate "
-             "ngspice session for each cell of each vector, built by the proof from the same "
-             "netlist and build/extracted, with node 0 at ground and one source per pin. A "
+             "ngspice session for each cell, built by the proof from the same netlist and "
+             "build/extracted with one source per pin, which solves every state the vectors "
+             "walk the cell in, once with node 0 at ground and once at the supply level. A "
              "combinational cell is read at its plain operating point, a stored level after a "
              "held release. It "
              "takes the instance total from the ground side (VGND and VNB), reads each supply "
@@ -109,8 +112,8 @@ def write(path, corner, run, sources, limits, settings, totals, views, unsplit, 
     lines += ["", "## Reference", "",
               "| setting | value |", "| --- | ---: |"]
     lines += [f"| {name} | {value:g} |" for name, value in settings.items()]
-    lines += ["", f"{len(passed)} of {len(readings)} sessions converged and held every output "
-                  "at its level."]
+    lines += ["", f"{len(passed)} of the {len(walked)} states walked converged and held every "
+                  f"output at its level, in one session for each of the {len(cells)} cells."]
     if passed:
         well = max(passed, key=lambda reading: abs(reading.well_error))
         sides = max(passed, key=lambda reading: abs(reading.supply_side - reading.total))
