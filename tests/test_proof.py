@@ -323,6 +323,26 @@ def test_unmodified_checks_ranked_apart():
     assert not unmodified.passed and total.passed
 
 
+# ONE STATE PER SESSION
+def test_alone_section_names_the_largest_and_every_reading_apart():
+    from utdrip.proof import reference, report
+    settings = {"kcl_pct": 0.5, "kcl_floor_A": 5e-16}
+    close = reference.Agreement("isobufsrc_4", "A=0 SLEEP=1", "VPWR", 2e-12, 2.002e-12, 1.001e-14)
+    apart = reference.Agreement("inputiso1p_1", "A=1 SLEEP=0", "total", 4e-14, 3e-14, 8e-16)
+    same = reference.Agreement("clkinvkapwr_2", "A=0", "KAPWR", 1e-18, 1e-18, 8e-16)
+    lines = report.alone_lines([close, apart, same], settings)
+    assert "3 readings compared, 1 apart." in lines
+    text = "\n".join(lines)
+    assert "The largest relative difference was 0.25 (inputiso1p_1 (A=1 SLEEP=0) total" in text
+    assert "largest absolute difference 1e-14 W (inputiso1p_1" in text
+    assert "| inputiso1p_1 | A=1 SLEEP=0 | total | 4e-14 | 3e-14 | 1e-14 | 8e-16 | FAIL |" in text
+    summary = report.alone_summary([close, apart, same])
+    assert summary["apart"] == 1 and summary["relative"]["instance"] == "inputiso1p_1"
+    assert summary["absolute"]["error_W"] == pytest.approx(1e-14, rel=1e-9, abs=0)
+    assert "Every reading of the two agreed to the last printed digit." in \
+        report.alone_lines([same], settings)
+
+
 # WHAT REPORT_POWER KEEPS
 def kept_item(cell, sta, spice, dropped, counted=(), backup=True):
     return {"cell": cell, "sta": sta, "spice": spice, "dropped": dropped, "backup": backup,

@@ -16,7 +16,7 @@ INPUTISO = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
 CELLS = sorted(path.stem for path in NETLISTS.glob("*.spice"))
 SETTINGS = {"reltol": 1e-4, "vntol": 1e-6, "abstol": 1e-17, "itl1": 20000, "itl2": 2000,
             "hold_ohms": 1e3, "release_steps": 16, "output_pct": 10.0, "kcl_pct": 0.5,
-            "kcl_floor_A": 5e-16}
+            "kcl_floor_A": 5e-16, "alone_corner": "ss_n40C_1v60"}
 
 
 def subckt(cell):
@@ -47,8 +47,9 @@ def test_settings_are_the_reference_own(config):
     assert SETTINGS["abstol"] != config.solver["abstol"]
 
 
-@pytest.mark.parametrize("change, message", [({"gmin": 1e-18}, "exactly"),
-                                             ({"abstol": None}, "exactly")])
+@pytest.mark.parametrize("change, message", [
+    ({"gmin": 1e-18}, "exactly"), ({"abstol": None}, "exactly"), ({"alone_corner": None}, "exactly"),
+    ({"alone_corner": "ss_n40C_1v61"}, "not a corner")])
 def test_settings_garbled(config, change, message):
     broken = type(config)(**{**config.__dict__, "reference": {
         name: value for name, value in {**SETTINGS, **change}.items() if value is not None}})
@@ -315,6 +316,40 @@ def test_session_deck_solves_each_state_twice(simulator, tmp_path):
     assert deck.count("\nop\n") == 6 and deck.count("alter VVPWR dc=") == 6
     assert "alter VVPWR dc=0\necho UTDRIP BEGIN A=1+SLEEP=0 supply" in deck
     assert "alter VSLEEP dc=-1.6\nalter VVGND dc=-1.6" in deck
+
+
+# ONE STATE PER SESSION
+def reading_of(total, vpwr):
+    return reference.Reading(True, "", total, {"VPWR": vpwr}, state="A=1 SLEEP=0")
+
+
+@pytest.mark.parametrize("larger", ["session", "alone"])
+@pytest.mark.parametrize("figure", ["total", "VPWR"])
+@pytest.mark.parametrize("low, high, passed", [
+    (1e-12 * 0.99501, 1e-12, True), (1e-12 * 0.99499, 1e-12, False),
+    # the floor, 5e-16 A at 1.6 V
+    (1e-18, 1e-18 + 7.99e-16, True), (1e-18, 1e-18 + 8.01e-16, False)])
+def test_alone_against_the_session(larger, figure, low, high, passed):
+    ours, theirs = (high, low) if larger == "session" else (low, high)
+    session = reading_of(ours if figure == "total" else high, ours if figure == "VPWR" else high)
+    single = reading_of(theirs if figure == "total" else high,
+                        theirs if figure == "VPWR" else high)
+    found = {agreement.figure: agreement
+             for agreement in reference.agree(session, single, "isobufsrc_4", VDD, SETTINGS)}
+    assert sorted(found) == ["VPWR", "total"]
+    assert found[figure].passed is passed
+    other, = set(found) - {figure}
+    assert found[other].passed and found[other].error == 0.0
+
+
+@pytest.mark.parametrize("which", ["session", "alone"])
+def test_alone_fails_with_a_failed_reading(which):
+    failed = reference.Reading(False, "Warning: source stepping failed", state="A=1 SLEEP=0")
+    readings = {"session": reading_of(1e-12, 1e-12), "alone": reading_of(1e-12, 1e-12)}
+    readings[which] = failed
+    found, = reference.agree(readings["session"], readings["alone"], "isobufsrc_4", VDD,
+                             SETTINGS)
+    assert not found.passed and "source stepping failed" in found.reason
 
 
 def test_combinational_cell_is_read_at_its_plain_op(simulator, tmp_path):

@@ -27,7 +27,8 @@ def view_pins(config, corner):
 
 
 def prove(config, corner, folder, workers=2):
-    """(totals, views, unsplit findings, states under the floor, sources, readings) of a corner."""
+    """(totals, views, unsplit findings, states under the floor, sources, readings, agreements)
+    of a corner; agreements is None but at the reference's alone_corner."""
     chosen = config.design_of(corner)
     netlist_path, vectors_path = ROOT / chosen["netlist"], ROOT / chosen["vectors"]
     left = [cell.name for cell in config.cells_at(corner) if cell not in config.proved_at(corner)]
@@ -62,12 +63,12 @@ def prove(config, corner, folder, workers=2):
     vector_values = {vector: {case.instance.name: case.values for case in walked
                               if case.vector == vector} for vector in vectors}
     with ThreadPoolExecutor(max_workers=2) as pool:
-        spice_job = pool.submit(reference.measure, config, corner, group, vector_values,
+        spice_job = pool.submit(reference_figures, config, corner, group, vector_values,
                                 BUILD / "run" / "proof" / corner.name, workers)
         sta_jobs = {name: pool.submit(sta.run, path, netlist_path, proof_design.module,
                                       vectors_path, folder / "sta" / name, name)
                     for name, path in libraries.items()}
-        readings = spice_job.result()
+        readings, agreements = spice_job.result()
         figures = {name: sta.parse(job.result(), list(vectors), names)
                    for name, job in sta_jobs.items()}
 
@@ -126,7 +127,17 @@ def prove(config, corner, folder, workers=2):
                             "fallback": written[cell.name].cell_leakage_W})
     below = sorted(set(below))
     sources = {name: where(path) for name, path in libraries.items()}
-    return totals, checks, unsplit, below, sources, readings
+    return totals, checks, unsplit, below, sources, readings, agreements
+
+
+def reference_figures(config, corner, group, vector_values, folder, workers):
+    """(readings, agreements): the reference of every cell in one session, and at the
+    alone_corner every state again in a session of its own."""
+    readings = reference.measure(config, corner, group, vector_values, folder, workers)
+    if corner.name != reference.settings_of(config)["alone_corner"]:
+        return readings, None
+    return readings, reference.alone(config, corner, group, vector_values, folder, readings,
+                                     workers)
 
 
 def unmodified_holds(cell):
@@ -185,7 +196,8 @@ def main(argv=None):
                 for corner in corners}
         for corner in corners:
             try:
-                totals, checks, unsplit, below, sources, readings = jobs[corner.name].result()
+                (totals, checks, unsplit, below, sources, readings,
+                 agreements) = jobs[corner.name].result()
             except (ConfigError, design.DesignError, views.ViewError, sta.StaError,
                     spice.SpiceError, netlist.NetlistError, writer.WriterError,
                     reference.ReferenceError, ValueError) as error:
@@ -196,18 +208,26 @@ def main(argv=None):
             path = report.write(args.out / f"proof_{corner.name}.md", corner.name, run, sources,
                                 config.proof, settings, totals, checks, unsplit, below, readings,
                                 corner.extrapolated, config.design_of(corner)["netlist"],
-                                config.design_of(corner)["vectors"], corner.left_out)
+                                config.design_of(corner)["vectors"], corner.left_out,
+                                agreements)
             misses = [check for check in totals + checks if not check.passed]
+            apart = [found for found in agreements or [] if not found.passed]
+            figures = {"corner": corner.name, "checks": len(totals) + len(checks),
+                       "misses": len(misses), "run": run,
+                       "worst": {name: report.describe(bounds.worst(found))
+                                 for name, found in report.kinds(totals, checks).items()
+                                 if found}}
+            if agreements is not None:
+                figures["alone"] = report.alone_summary(agreements)
             summary = BUILD / "proof" / f"{corner.name}.json"
-            summary.write_text(json.dumps({
-                "corner": corner.name, "checks": len(totals) + len(checks),
-                "misses": len(misses), "run": run,
-                "worst": {name: report.describe(bounds.worst(found))
-                          for name, found in report.kinds(totals, checks).items()
-                          if found}}, indent=1))
+            summary.write_text(json.dumps(figures, indent=1))
             for check in misses:
                 print(f"proof: FAIL {corner.name} {report.describe(check)}")
+            for found in apart:
+                print(f"proof: FAIL {corner.name} {report.describe_agreement(found)}")
             print(f"proof: {corner.name}: {len(totals)} instance checks, {len(checks)} view "
-                  f"checks, {len(misses)} missed, {where(path)}")
-            failed += bool(misses)
+                  f"checks, {len(misses)} missed"
+                  + (f", {len(agreements)} readings against the states alone, {len(apart)} "
+                     "apart" if agreements is not None else "") + f", {where(path)}")
+            failed += bool(misses or apart)
     return 1 if failed else 0

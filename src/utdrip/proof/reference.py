@@ -16,7 +16,7 @@ WELL = "VPB"
 GROUNDS = GROUND_PINS + ("VNB",)
 PRINT_GROUP = 8
 SETTINGS = ("reltol", "vntol", "abstol", "itl1", "itl2", "hold_ohms", "release_steps", "output_pct",
-            "kcl_pct", "kcl_floor_A")
+            "kcl_pct", "kcl_floor_A", "alone_corner")
 SOLVES = ("reference", "supply")     # a state's solves, node 0 at ground and at the supply level
 
 
@@ -44,6 +44,31 @@ class Reading:
     state: str = ""
 
 
+@dataclass
+class Agreement:
+    """One figure of one state, read in the cell's session and in a session of its own."""
+    instance: str
+    state: str
+    figure: str          # "total" or a supply pin
+    session: float       # W
+    alone: float         # W
+    allowed: float       # W
+    reason: str = ""     # a reading that failed
+
+    @property
+    def error(self):
+        return self.session - self.alone
+
+    @property
+    def relative(self):
+        larger = max(abs(self.session), abs(self.alone))
+        return abs(self.error) / larger if larger else 0.0
+
+    @property
+    def passed(self):
+        return not self.reason and abs(self.error) <= self.allowed
+
+
 def settings_of(config):
     found = dict(config.reference)
     missing = [name for name in SETTINGS if name not in found]
@@ -53,6 +78,9 @@ def settings_of(config):
                              f"{', '.join(SETTINGS)}")
     if found["release_steps"] < 1 or found["hold_ohms"] <= 0:
         raise ReferenceError("[reference] needs at least one release step and a positive hold")
+    if found["alone_corner"] not in [corner.name for corner in config.corners]:
+        raise ReferenceError(f"[reference] alone_corner {found['alone_corner']!r} is not a corner "
+                             f"of {config.path.name}")
     return found
 
 
@@ -360,3 +388,42 @@ def measure_one(config, corner, member, values, folder, settings):
     """The reading of one state alone in a session."""
     return measure_states(config, corner, member, [values], folder, settings)[key(values)]
 
+
+# ONE STATE PER SESSION
+def alone(config, corner, group, vector_values, folder, readings, workers=2):
+    """[Agreement] of every figure of every walked state, read in its cell's session and in a
+    session of its own, each held to the reference's KCL bound."""
+    settings = settings_of(config)
+    jobs = {}
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        for member in group:
+            name = member.instance.name
+            first = {}
+            for vector, by_instance in vector_values.items():
+                first.setdefault(key(by_instance[name]), (vector, by_instance[name]))
+            for vector, values in first.values():
+                jobs[(vector, name)] = pool.submit(
+                    measure_one, config, corner, member, values,
+                    Path(folder) / "alone" / name / tag(values), settings)
+        found = {where: job.result() for where, job in jobs.items()}
+    agreements = []
+    for (vector, name), single in found.items():
+        agreements += agree(readings[(vector, name)], single, name, corner.vdd, settings)
+    return agreements
+
+
+def agree(session, single, instance, vdd, settings):
+    """Each figure of one state from the two sessions; the bound is kcl_pct of the larger
+    reading or the KCL floor at VDD."""
+    failed = [f"{where}: {reading.reason}" for where, reading in
+              (("in the cell's session", session), ("alone", single)) if not reading.passed]
+    if failed:
+        return [Agreement(instance, session.state, "total", session.total, single.total,
+                          math.nan, "; ".join(failed))]
+    figures = [("total", session.total, single.total)]
+    figures += [(pin, session.power.get(pin, math.nan), single.power.get(pin, math.nan))
+                for pin in sorted(set(session.power) | set(single.power))]
+    return [Agreement(instance, session.state, figure, ours, theirs,
+                      max(max(abs(ours), abs(theirs)) * settings["kcl_pct"] / 100.0,
+                          vdd * settings["kcl_floor_A"]))
+            for figure, ours, theirs in figures]

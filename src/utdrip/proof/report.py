@@ -21,6 +21,60 @@ def describe(check):
             f"error {pw(check.error)} pW against {pw(check.allowed)} pW")
 
 
+def describe_agreement(found):
+    return (f"{found.instance} ({found.state}) {found.figure} against the state alone: "
+            f"{found.session:.7g} W in the cell's session, {found.alone:.7g} W alone, "
+            f"{found.error:.3g} W ({found.relative:.3%}) against {found.allowed:.3g} W"
+            + (f", {found.reason}" if found.reason else ""))
+
+
+def largest(agreements):
+    """(relative, absolute): the agreements of passing readings that differ most each way."""
+    compared = [found for found in agreements if not found.reason]
+    if not compared:
+        return None, None
+    return (max(compared, key=lambda found: found.relative),
+            max(compared, key=lambda found: abs(found.error)))
+
+
+def alone_summary(agreements):
+    relative, absolute = largest(agreements)
+
+    def figures(found):
+        return None if found is None else {
+            "instance": found.instance, "state": found.state, "figure": found.figure,
+            "session_W": found.session, "alone_W": found.alone, "error_W": found.error,
+            "relative": found.relative, "allowed_W": found.allowed}
+    return {"readings": len(agreements),
+            "apart": sum(not found.passed for found in agreements),
+            "relative": figures(relative), "absolute": figures(absolute)}
+
+
+def alone_lines(agreements, settings):
+    apart = [found for found in agreements if not found.passed]
+    relative, absolute = largest(agreements)
+    lines = ["", "## One state per session", "",
+             "At this corner every walked state is also solved in a session of its own, the "
+             "reference's form before it took one session per cell. Each reading of the two, "
+             "the instance total and each rail, must agree within the reference's KCL bound, "
+             f"max({settings['kcl_pct']:g}% of the larger, {settings['kcl_floor_A']:g} A × VDD).",
+             "", f"{len(agreements)} readings compared, {len(apart)} apart."]
+    if relative is not None and absolute.error == 0.0:
+        lines += ["Every reading of the two agreed to the last printed digit."]
+    elif relative is not None:
+        lines += [f"The largest relative difference was {relative.relative:.3g} "
+                  f"({describe_agreement(relative)}), and the largest absolute difference "
+                  f"{abs(absolute.error):.3g} W ({describe_agreement(absolute)})."]
+    if apart:
+        lines += ["", "| instance | state | reading | cell's session (W) | alone (W) | "
+                      "difference (W) | allowed (W) | verdict |",
+                  "| --- | --- | --- | ---: | ---: | ---: | ---: | --- |"]
+        lines += [f"| {found.instance} | {found.state} | {found.figure} | {found.session:.7g} "
+                  f"| {found.alone:.7g} | {found.error:.3g} | {found.allowed:.3g} "
+                  f"| FAIL{f' ({found.reason})' if found.reason else ''} |" for found in apart]
+    return lines
+
+
 def listed(names):
     return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
 
@@ -73,7 +127,7 @@ def kept_lines(unsplit):
 
 def write(path, corner, run, sources, limits, settings, totals, views, unsplit, below, readings,
           extrapolated=False, netlist="proof/lpflow_cells.v", vectors="proof/vectors.csv",
-          left_out=None):
+          left_out=None, agreements=None):
     found = kinds(totals, views)
     covered = sorted({check.instance for check in found["unmodified library"]})
     uncovered = sorted({check.instance for check in found["instance"]} - set(covered))
@@ -111,7 +165,8 @@ def write(path, corner, run, sources, limits, settings, totals, views, unsplit, 
 
     lines += ["", "## Reference", "",
               "| setting | value |", "| --- | ---: |"]
-    lines += [f"| {name} | {value:g} |" for name, value in settings.items()]
+    lines += [f"| {name} | {value if isinstance(value, str) else format(value, 'g')} |"
+              for name, value in settings.items()]
     lines += ["", f"{len(passed)} of the {len(walked)} states walked converged and held every "
                   f"output at its level, in one session for each of the {len(cells)} cells."]
     if passed:
@@ -121,6 +176,9 @@ def write(path, corner, run, sources, limits, settings, totals, views, unsplit, 
                   f"{well.well_error:.3g} A (I(VPB) {well.well:.4g} A), and between the supply "
                   f"side and the ground side {(sides.supply_side - sides.total) * 1e12:.3g} pW "
                   f"(ground side {pw(sides.total)} pW)."]
+
+    if agreements is not None:
+        lines += alone_lines(agreements, settings)
 
     lines += ["", "## Instances", ""]
     lines += table(found["instance"], ["STA, sum of views", "reference"], with_view=False)
