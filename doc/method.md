@@ -357,7 +357,11 @@ OpenSTA 3.1.0 counts only leakage_power groups on primary_power pins and falls b
 
 sta/proof.tcl reads each library and the netlist, applies every vector with set_case_analysis and prints report_power of every instance as JSON. An output line that is not read, a missing instance or vector, a negative or unreadable figure or anything on stderr fails the proof.
 
-The reference is a separate ngspice run that shares no code with the states decks. src/utdrip/proof/reference.py builds it from proof/lpflow_cells.v with a deck template of its own (reference.sp.j2) and uses only the netlist parser, the ngspice runner and log reader, the configuration and the `when` evaluator. Each cell of each vector runs in a session of its own from build/extracted, with one source per pin at the corner's levels (supplies and VPB at VDD, VGND and VNB at 0 V, inputs at 0 V or VDD). The session solves the cell twice, first with node 0 at ground, then with every source moved down by VDD, so that node 0 sits at the supply level. The latch is solved by a held release and every other cell by its plain `op`, as below. One session for all six cells failed gmin and source stepping at ss, while each cell alone converges.
+The reference is a separate ngspice run that shares no code with the states decks. src/utdrip/proof/reference.py builds it from proof/lpflow_cells.v with a deck template of its own (reference.sp.j2) and uses only the netlist parser, the ngspice runner and log reader, the configuration and the `when` evaluator. Each cell runs in one session of its own from build/extracted, with one source per pin (supplies and VPB at VDD, VGND and VNB at 0 V, inputs at 0 V or VDD). The session solves each state that the vectors walk the cell in once, and every vector that walks the cell in that state takes its reading. Before each solve `alter` sets every source, the hold levels included, to the state's level. Each state is solved twice, first with node 0 at ground, then with every source moved down by VDD, so that node 0 sits at the supply level. The latch is solved by a held release and every other cell by its plain `op`, as below. A session never holds two cells, because one session for all six cells failed gmin and source stepping at ss while each cell alone converges. At tt this makes 34 sessions where one per cell and vector made 204. On two pinned cores (JOBS=2) the proof of the six built corners took 78 s wall and 124 s CPU, the comparison below included, against 214 s and 360 s before (medians of three runs, 2026-12-21).
+
+A state that does not converge fails alone. Its own blocks of the log carry the failure, and the reader refuses a block whose sources are not printed at the levels of its own solve. No two solves of a session set every source alike, so the plot of an earlier solve can't pass for an analysis that never ran. After a failed `op` ngspice-45 prints from an empty plot, and after a failed sweep it prints the last point reached under the index asked for, which the check of v(release) catches. A failed solve can also change the solves after it in the same session. In a session of isobufsrc_4 at ss with A=0 SLEEP=1 made to fail, A=1 SLEEP=1 then read 4.142765e-13 W against 4.142812e-13 W in the session of every state, so the states after a failed one are solved again in a fresh session.
+
+At the corner named by alone_corner in [reference] (ss_n40C_1v60) the proof also solves every walked state in a session of its own, the earlier form, with the same deck builder. The proof fails when any reading of the two (instance total or rail) differs by more than the KCL bound below, and the proof report gives the largest difference. All 201 readings of the 79 states at ss agreed to the last printed digit. Against the readings of one session per cell and vector, every reading at tt, ss and the 150 C corners of tt and ss was unchanged. At ff_100C_1v95 the largest move was 2.8e-7 of the reading (isobufsrc_16 with A=0 and SLEEP=1, 715.58304 to 715.58284 pW), and at ff_150C_1v95 it was 1.4e-9 (`make proof`, 2026-12-21). With the levels of that state written into the netlist instead of set by `alter`, its deck gave the old reading again, so we take the move to come from how ngspice reads 1.95 V on the two paths.
 
 The latch's stored level is held through the stepping. A conductance of 1 mS from Q and from the gate of Q's output inverter to their named levels is scaled by a control source, which a DC sweep takes from 1 to 0 in 16 steps. The last point has no hold at all and is reached by continuation from the held solution, so it is the plain operating point of the free latch at that level. A separate `op` after the sweep is not used, because ngspice starts it afresh and the latch fell to Q = 1 from a held Q = 0. Every output, Q included, must end within 10% of VDD of its level, or the vector fails.
 
@@ -371,7 +375,7 @@ The reference reads its figures on its own terms:
 | supply rail (VPWR, KAPWR, LOWLVPWR, VPWRIN) | VDD × (its own source current + its share of VPB), in the run with node 0 at the supply |
 | share of VPB | the saved bulk currents of the p-channel devices in VPB ([ibd], [ibs], [igidl], [igisl], [isub]) in that release, each booked to the one supply its channel reaches through p-channel devices |
 
-A branch far from node 0 carries the roundoff of the 50 ohm body resistors (rbodymod = 1), so each figure is read in the run whose node 0 sits at its own level. With node 0 at ground alone, I(VPB) of isobufsrc_8 with A=0 and SLEEP=0 at ss read 4.0037e-15 A against 4.8629e-15 A in the bulk currents, at abstol 1e-17, 1e-19 and 1e-21 A alike, and isobufsrc_16 1.2004e-14 A against 9.7496e-15 A. Two checks close each reading. The device bulk currents must add up to I(VPB), and the supply side (every source at its level) must agree with the ground side, each within 0.5% or 5e-16 A. With one release at ground the largest roundoff seen on such a branch had been 2.1e-16 A (VPB of clkinvkapwr_2 with A low at ff). A session that does not converge, a reading that fails either check or an output off its level fails that vector, and no other figure stands in.
+A branch far from node 0 carries the roundoff of the 50 ohm body resistors (rbodymod = 1), so each figure is read in the run whose node 0 sits at its own level. With node 0 at ground alone, I(VPB) of isobufsrc_8 with A=0 and SLEEP=0 at ss read 4.0037e-15 A against 4.8629e-15 A in the bulk currents, at abstol 1e-17, 1e-19 and 1e-21 A alike, and isobufsrc_16 1.2004e-14 A against 9.7496e-15 A. Two checks close each reading. The device bulk currents must add up to I(VPB), and the supply side (every source at its level) must agree with the ground side, each within 0.5% or 5e-16 A. With one release at ground the largest roundoff seen on such a branch had been 2.1e-16 A (VPB of clkinvkapwr_2 with A low at ff). A state that does not converge, a reading that fails either check or an output off its level fails every vector that walks the cell in that state, and no other figure stands in.
 
 The reference's solver settings are its own ([reference] in utdrip.toml) and stand in each proof report. gmin is the corner's, because the written figures carry that gmin. abstol is 1e-17 A, 60 times under the 1 fW view floor at 1.6 V. At 1e-18 and 1e-19 A the release sweep restarted gmin stepping at some points at ss and the latch lost its level. reltol is 1e-4, so that the 0.5% KCL checks stand 50 times above it (section Solver settings), and itl1 is 20000 and itl2 2000 so that neither the first point nor a later step of a release is cut off by the iteration count. At reltol 1e-4 the reference did not converge for the latch at ss with D=0 SLEEP_B=0 Q=0 at itl2 500, nor for the hdll isobufsrc_4 with A=0 and SLEEP=1 at ss_n40C_1v44 at the default itl1, nor for isobufsrc_1 to _16 with A=0 and SLEEP=1 at ss at itl1 5000. Each deck's title carries the digest of its netlist and model file, so a changed file is simulated anew.
 
