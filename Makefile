@@ -65,7 +65,7 @@ temperature: venv
 	$(UTDRIP) temperature -j $(JOBS) $(EVERY)
 
 compare: venv
-	$(UTDRIP) compare
+	$(UTDRIP) compare -j $(JOBS)
 
 lib: venv
 	$(UTDRIP) lib

@@ -832,3 +832,88 @@ Rows 27 and 29 are the findings of the fourth round of the plan's review that th
      - medium
      - ``make libcheck`` fails on a negative leakage_power value. The fault decap_roundoff_written, a patch that keeps the roundoff, makes it fail on KAPWR of decapkapwr_3 at tt (-1.693e-173 nW).
      - tests/test_libcheck.py::test_negative_leakage_fails; [[fault]] decap_roundoff_written of signoff/lpflow.toml
+
+Findings of the sixth round: every shipped corner
+-------------------------------------------------
+
+Both libraries are characterised at the 16 corners the kit ships. Rows 36 and 39 are the findings of the sixth round of the plan's review that this change answers; findings 35, 37 and 38 belong to the power states, which are not built yet. Rows C1 to C9 were found while building the corners, and rows P1 to P3 while moving the proof's reference to one session per cell and corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 34 30
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - 36
+     - The states stage stopped at ss_n40C_1v28: the run at ten times gmin of isobufsrckapwr_16 with A and SLEEP high failed dynamic gmin, true gmin and source stepping, so no cell of the corner was written. The review also failed latch states at four of the five new -40 C ss corners and isobufsrc_1 with A low and SLEEP high at ss_n40C_1v28.
+     - high
+     - A run at ten times gmin that does not converge never stops the stage. The state keeps its screened figure, every share is marked unresolved, the states table gives the failure in ``resolution_failed``, and the findings say that there is no zero-gmin figure for that reason. A block missing from that run's log still fails, because the log is cut. Convergence is judged at every corner by the screen: each cell with a failing state is left out there by name with its observations (left_out in utdrip.toml, doc/method.md, section States that fail at the new corners), and its library is judged on the cells that remain. The solver study adds ss_n40C_1v28 to its gmin corners and to its tolerance corners; it chose the same gmin, reltol, vntol and abstol.
+     - tests/test_states.py::test_resolution_not_converged_leaves_every_share_unresolved and ::test_resolution_failure_stays_with_its_state; ``make states`` of 2026-12-21 (isobufsrckapwr_16 A=1 SLEEP=1 at ss_n40C_1v28 and isobufsrc_16 A=0 SLEEP=0 at ss_n40C_1v35 kept, unresolved); ``make study`` of 2026-12-21 (reports/tolerance.md)
+   * - 39
+     - With the 13 corners the monitor printed 18 new FAIL lines, all pfet_01v8 at the VDD drain bias: 4 each at ff_n40C_1v56, 1v65 and 1v76, 5 at ff_n40C_1v95 (R2 0.99558, residual 0.082 decade) and 1 at ff_100C_1v65.
+     - medium
+     - The monitor gate judges a sweep. Each of the 18 stands in signoff/pending by device, corner and bias with its points, window, R2, worst residual and the local slope across the window; the limits stand. The same 18 sweeps failed in our run as in the review's.
+     - ``make monitor`` of 2026-12-21; rows ``utdrip:monitor:*`` of signoff/pending; tests/test_monitor.py (the gate against listed misses)
+   * - C1
+     - The run at ten times gmin of decapkapwr_3 at ss_n40C_1v35 failed its stepping and went into ngspice's transient op, which ran for more than nine minutes. The transient op has no step count of its own, and the log reader rejects its result in every case.
+     - medium
+     - Every states deck switches the transient op off (``optran 1 1 1 0 0 0``), as the latch's deck already did, and ngspice's exit status 1 after a failed last analysis is accepted, every block being read. At the six corners built before, every state kept its status and accepted count, and every written figure its printed digits.
+     - ``make states`` of 2026-12-21 at 19 corners, its tables compared with those of the run before the change at the six corners
+   * - C2
+     - decapkapwr_3 at ff_n40C_1v95: its run at ten times gmin fails, so the no-DC-path rule can't hold, and its total of -2.9e-247 W stopped compare. A decap carries no current, so Newton's test on its VGND branch is abstol alone, and the branch flips between 0 and 1.7e-18 A of roundoff.
+     - medium
+     - A state whose run at ten times gmin fails and that has a signed share or total fails with that reason, because only the two runs together show that a share under the floor has no DC path. decapkapwr_3 is left out at ff_n40C_1v95 by name. Where its shares read 0 or a positive roundoff (ff_n40C_1v56, ss_n40C_1v35) they are kept, unresolved.
+     - tests/test_states.py::test_signed_roundoff_with_no_resolution_run_fails (just below, at and above 0)
+   * - C3
+     - The capacitance deck's first operating point failed gmin and source stepping for 21 cell-corners at the -40 C corners (isobufsrc_2 to _16 and isobufsrckapwr_16 with SLEEP high at ff, inputiso0n_1, inputiso0p_1 and the latch at ss), so isobufsrc_4 had no pin capacitance at ff_n40C_1v65, where the named library is released.
+     - medium
+     - The capacitance deck runs at a gmin of its own, 1e-12 S: its figure is a charge of about 1e-15 C, and gmin current adds at most 1e-20 C over the window. Against 1e-18 S the charges of isobufsrc_4 moved by at most 0.03% at tt, ss and ff_n40C_1v65.
+     - ``make capacitance`` of 2026-12-21, every pin measured at 19 corners; tests/test_capacitance.py (the cell's pin against its pull-down simulated alone at the same gmin)
+   * - C4
+     - The findings' section KAPWR and VPWR stopped on a cell that the corner leaves out, which has no measured share.
+     - low
+     - The section takes the cells proved at the corner; a left-out cell is listed with its reason in the library table.
+     - ``make compare`` at ff_n40C_1v95 (decapkapwr_3 left out)
+   * - C5
+     - The plain netlist study ran at every corner with a shipped table, so it would have grown to 16 corners, and compare refused a shipped corner without its plain table.
+     - low
+     - The study keeps its three corners in [plain] of utdrip.toml, and the findings of every other corner say that it was not run there. A corner with no shipped table can't be one of its corners.
+     - tests/test_corners.py::test_plain_study_keeps_its_three_corners, ::test_plain_study_refuses_a_corner_with_no_shipped_table, ::test_plain_study_without_corners_fails; tests/test_sample.py
+   * - C6
+     - The kit disagreement study raised at a corner whose process and supply no temperature sweep shares.
+     - low
+     - The crossing temperature is read at the six corners that share a process and supply with a sweep, and the findings of the others say that no sweep runs at their supply.
+     - tests/test_disagreement.py::test_crossing_read_where_a_sweep_shares_process_and_supply
+   * - C7
+     - The gates took one signoff configuration per corner, so a corner where the named library is released and the section is not would have wanted a cell row for each of the 28 section cells under lpflow, which no longer lists them.
+     - medium
+     - Each library names the signoff configuration that judges it. At each corner the gates group the libraries by configuration: one whose libraries are all left out needs its corner row with each median, and one with a released library needs a row for each cell of its locked list that is not written.
+     - tests/test_gates.py, section A signoff configuration per library (the release gate at ss_n40C_1v28 just past 50% both ways in both libraries)
+   * - C8
+     - A corner name was free text beside its models, temperature and supply, and a corner set as shipped whose kit Liberty is missing failed only when compare opened it.
+     - low
+     - The process, temperature and supply are read from the name; the loader refuses a garbled name, a key that disagrees with the name and a shipped corner whose kit file is missing, naming the file.
+     - tests/test_corners.py
+   * - C9
+     - The latch loses its level at ss_n40C_1v40 and not at 1v35 (review finding 36).
+     - medium
+     - None by tolerance. In 5 mV steps from 1.35 to 1.40 V the latch fails at 1.355, 1.365 to 1.375 and 1.400 V and passes between, so no supply sets a limit. Two inner nodes between off n-channel devices take their level from 1e-18 A or less, which the solver does not resolve with node 0 at VPWR, and a release point that fails Newton restarts from the junction guesses with the hold switches open. The latch is left out by name where it fails; doc/method.md, section States that fail at the new corners.
+     - ``make states`` of 2026-12-21; study decks of the latch session at 17 supplies (not committed)
+   * - P1
+     - With several states in one session, a state whose solve fails could let the print that follows show the last good state's values as its own.
+     - high
+     - Each block of the reference must print every source node at the level its own solve set, and no two solves of a session set all sources alike, so a stale print is refused.
+     - tests/test_reference.py (a fixture log with a stale block)
+   * - P2
+     - A failed solve changes the solves after it in the same session: with isobufsrc_4 at ss and A=0 SLEEP=1 made to fail, A=1 SLEEP=1 read 4.142765e-13 W against 4.142812e-13 W.
+     - medium
+     - The states after a failed one are solved again in a fresh session; only the failed state fails.
+     - tests/test_reference.py (a real ngspice run with one state made to fail)
+   * - P3
+     - Moving to one session per cell could change the readings it proves against.
+     - medium
+     - At alone_corner of [reference] (ss_n40C_1v60) every state is also solved in a session of its own, and the proof fails where a reading of the two differs by more than the reference's KCL bound. All 201 readings agreed to the last printed digit. Against one session per cell and vector, every reading at tt, ss and the 150 C tt and ss corners was identical, and at ff_100C_1v95 the largest change was 2.8e-7 of the total of isobufsrc_16 with A=0 SLEEP=1.
+     - ``make proof`` of 2026-12-21; tests/test_reference.py (the comparison just inside and past its bound, both orders)

@@ -301,6 +301,30 @@ def test_kit_median_per_library(tmp_path):
     assert {row["library"] for row in grade.rows if row["cell"] == OTHER} == {"section"}
 
 
+def test_cell_left_out_by_name_stays_out_of_its_library_median(tmp_path):
+    # section: one cell at -50% in every state, another at +10%; the first left out
+    halves = [(state, when, status, SHIPPED[when] / 2) for state, when, status, _ in TABLE]
+    found = two_library_config()
+    found.cells.append(Cell(name="cell_third", functions={"X": "A&!SLEEP"}, signal_power="VPWR",
+                            pg_types=dict(found.cells[0].pg_types)))
+    found.libraries["section"].cells.append("cell_third")
+    third = states([(state, when, status, SHIPPED[when] * 1.1)
+                    for state, when, status, _ in TABLE])
+    third["cell"] = "cell_third"
+    table = pd.concat([both(TABLE, halves), third], ignore_index=True)
+    kit = kit_of(tmp_path, {CELL: SHIPPED, OTHER: SHIPPED, "cell_third": SHIPPED})
+    whole = grade_corner(found, CORNER, table, kit).libraries["section"]
+    assert whole.graded == 8 and whole.left_out == []
+    assert whole.median_pct == pytest.approx(30.0, rel=1e-9, abs=0)
+    found.corners[0].left_out = {OTHER: "A=0 SLEEP=1 fails its screen"}
+    section = grade_corner(found, CORNER, table, kit).libraries["section"]
+    assert section.left_out == [OTHER] and section.graded == 4
+    assert section.median_pct == pytest.approx(10.0, rel=1e-9, abs=0)
+    assert section.cells[OTHER][1] == pytest.approx(50.0, rel=1e-9, abs=0)
+    lines = compare.library_table(found, found.corners[0], grade_corner(found, CORNER, table, kit))
+    assert f"| section | {OTHER.split('__', 1)[-1]} | 4 | 50.0% | left out here: A=0 SLEEP=1 fails its screen |" in lines
+
+
 def test_library_with_no_cell_built(tmp_path):
     found = two_library_config()
     found.cells.pop()
@@ -308,8 +332,8 @@ def test_library_with_no_cell_built(tmp_path):
     assert grade.libraries["section"].median_pct is None
     assert grade.libraries["section"].reason == "no cell built"
     lines = compare.library_table(found, found.corners[0], grade)
-    assert "| section | 0 of 2 | 0 | none, no cell built | no, test |" in lines
-    assert "| named | 1 of 1 | 4 | 37.5% | no, test |" in lines
+    assert "| section | 0 of 2 | 0 | 0 | none, no cell built | no, test |" in lines
+    assert "| named | 1 of 1 | 0 | 4 | 37.5% | no, test |" in lines
 
 
 def test_zero_kit_figure_is_a_finding_not_graded(tmp_path):

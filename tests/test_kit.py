@@ -114,3 +114,56 @@ def test_group_without_when_holds_in_every_state(tmp_path):
                                               '      when : "!A" ;\n    }'))
     with pytest.raises(KitError, match="at most one when"):
         read_kit(twice, ["made_up_decap"])
+
+
+# CELL GROUPS CUT BEFORE PARSING
+def whole(path, names):
+    """The cells as the parser reads the whole file, for a second reading."""
+    unit, cells = kit.library.__wrapped__(Path(path).resolve())
+    scale = kit.unit_watts(unit)
+    found = {}
+    for name in names:
+        groups, totals = cells[name]
+        found[name] = ([(kit.text(group.get_attributes("when")[0])
+                         if group.get_attributes("when") else kit.TRUE,
+                         float(group.get_attributes("value")[0]) * scale,
+                         kit.text(group.get_attributes("related_pg_pin")[0])
+                         if group.get_attributes("related_pg_pin") else None)
+                        for group in groups], float(totals[0]) * scale)
+    return found
+
+
+def cut_reading(shipped, names):
+    return {name: ([(group.when, group.power_W, group.related_pg_pin)
+                    for group in shipped[name].groups], shipped[name].cell_leakage_W)
+            for name in names}
+
+
+@pytest.mark.parametrize("names", [["cell_second"], ["cell_third", "cell_first"],
+                                   ["cell_first", "cell_second", "cell_third"]])
+def test_cut_file_reads_as_the_whole(names):
+    path = CASES / "kit_cut.lib"
+    assert cut_reading(read_kit(path, names), names) == whole(path, names)
+
+
+def test_cut_keeps_only_the_wanted_cells():
+    text = (CASES / "kit_cut.lib").read_text()
+    cut = kit.cut_to(text, {"cell_second"})
+    assert 'cell ("cell_second")' in cut and "cell_first" not in cut and "cell_third" not in cut
+    assert cut.startswith(text[:text.index('cell ("cell_first")')])
+
+
+def test_cut_of_an_unclosed_cell_fails():
+    text = (CASES / "kit_cut.lib").read_text()
+    with pytest.raises(KitError, match="not closed"):
+        kit.cut_to(text[:text.index("cell_leakage_power : 3.0;")], {"cell_second"})
+
+
+@pytest.mark.kit
+def test_shipped_file_cut_reads_as_the_whole():
+    config = load()
+    names = [cell.name for cell in config.cells]
+    path = config.kit_liberty("ss_n40C_1v28")
+    found = cut_reading(read_kit(path, names), names)
+    reference = whole(path, names)
+    assert found == reference and len(found) == 34

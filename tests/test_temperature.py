@@ -213,6 +213,25 @@ def test_failed_state_and_unswept_state_fail(config, tmp_path):
         ("A=0", "failed in the states stage: 2 accepted observations")]
 
 
+@pytest.mark.parametrize("left_out", [True, False])
+def test_failed_state_of_a_cell_left_out_is_not_compared(config, tmp_path, left_out):
+    corner = dataclasses.replace(config.corner(SS),
+                                 left_out={"lpflow_clkinvkapwr_2": "A=0 fails its screen"}
+                                 if left_out else {})
+    state_table(tmp_path / "states", SS, [(CLKINV, "A=0", "fail", ""),
+                                          (CLKINV, "A=1", "pass", 2e-12)])
+    run = cell_run({"A=0": steps_of({-40.0: 1e-13}), "A=1": steps_of({-40.0: 2.02e-12})})
+    found = compare_corner(corner, [run], tmp_path)
+    row = next(row for row in found.rows if row["state"] == "A=0")
+    assert row["left_out"] is left_out and not row["within"]
+    if left_out:
+        assert row["reason"] == "not compared, the corner leaves the cell out: A=0 fails its screen"
+        assert not found.failed and stage_failures([found], []) == []
+    else:
+        assert found.failed and stage_failures([found], []) == [
+            f"{SS} lpflow_clkinvkapwr_2 A=0: failed in the states stage: 2 accepted observations"]
+
+
 def test_missing_state_table_fails_the_stage(config, tmp_path):
     found = compare_corner(config.corner("ss_150C_1v60"),
                            [cell_run({"A=0": steps_of({150.0: 1e-10})})], tmp_path)

@@ -1,5 +1,6 @@
 import argparse
 import sys
+from concurrent.futures import ProcessPoolExecutor
 
 from .config import ConfigError, load
 from .records import BUILD
@@ -58,12 +59,18 @@ def compare(argv):
 
     parser = argparse.ArgumentParser(prog="utdrip compare")
     parser.add_argument("--config", default=None)
+    parser.add_argument("-j", "--jobs", type=int, default=1)
     args, rest = parser.parse_known_args(argv)
     config = load(args.config)
-    for corner in config.corners:
-        status = comparator.main(["--corner", corner.name, *rest])
-        if status:
-            return status
+    # each corner reads its own kit file and writes its own findings
+    with ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        jobs = [pool.submit(comparator.main, ["--corner", corner.name, *rest])
+                for corner in config.corners]
+        statuses = [job.result() for job in jobs]
+    failed = [corner.name for corner, status in zip(config.corners, statuses) if status]
+    if failed:
+        print(f"compare: failed at {', '.join(failed)}", file=sys.stderr)
+        return max(statuses)
     try:
         corners.main(config, BUILD)
     except corners.CornersError as error:

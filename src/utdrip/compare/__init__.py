@@ -177,7 +177,7 @@ def main(argv=None):
 
 def library_summary(corner, found):
     return {"median_pct": found.median_pct, "graded": found.graded, "built": found.built,
-            "members": found.members, "reason": found.reason,
+            "members": found.members, "reason": found.reason, "left_out": found.left_out,
             "released": corner.released(found.library),
             "cells": {cell: {"graded": graded, "median_pct": median}
                       for cell, (graded, median) in found.cells.items()}}
@@ -190,22 +190,28 @@ def library_table(config, corner, grade):
     limit = grade.limit_pct
     lines = ["## Kit median per library", "",
              "Each written library is graded and released on its own kit median, the median of "
-             f"abs(e) over every graded cell-state in it, held to {limit:g}%. A library with no "
-             "cell built is not written. The cell medians are beside it, for reading only: a "
-             "cell never moves between libraries, and none is left out to keep a median under "
-             "the limit.", "",
-             "| library | cells built | graded states | kit median | released here |",
-             "| --- | ---: | ---: | --- | --- |"]
+             f"abs(e) over every graded cell-state of the cells it keeps here, held to {limit:g}%. "
+             "A cell that the corner leaves out by name (a state that fails its screen, or a "
+             "reference the proof can't solve) is graded but stays out of its library's median "
+             "and file. A library with no cell built is not written. The cell medians are beside "
+             "it, for reading only: a cell never moves between libraries, and none is left out "
+             "to keep a median under the limit.", "",
+             "| library | cells built | left out here | graded states | kit median | released here |",
+             "| --- | ---: | ---: | ---: | --- | --- |"]
     for name, found in grade.libraries.items():
         median = (f"{found.median_pct:.1f}%" if found.median_pct is not None
                   else f"none, {found.reason}")
         state = "yes" if corner.released(name) else f"no, {corner.release[name].reason}"
-        lines.append(f"| {name} | {len(found.built)} of {found.members} | {found.graded} "
-                     f"| {median} | {state} |")
-    lines += ["", "| library | cell | graded states | cell median |", "| --- | --- | ---: | ---: |"]
+        lines.append(f"| {name} | {len(found.built)} of {found.members} | {len(found.left_out)} "
+                     f"| {found.graded} | {median} | {state} |")
+    lines += ["", "| library | cell | graded states | cell median | note |",
+              "| --- | --- | ---: | ---: | --- |"]
     for name, found in grade.libraries.items():
         for cell, (graded, median) in found.cells.items():
             text = "" if median is None else f"{median:.1f}%"
-            lines.append(f"| {name} | {cell.split('__', 1)[-1]} | {graded} | {text} |")
+            short = cell.split("__", 1)[-1]
+            note = (f"left out here: {corner.left_out.get(cell, corner.left_out.get(short, ''))}"
+                    if cell in found.left_out else "")
+            lines.append(f"| {name} | {short} | {graded} | {text} | {note} |")
     return lines
 

@@ -1,6 +1,6 @@
 import math
 import statistics
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..config import SUPPLY_PINS
@@ -33,6 +33,7 @@ class LibraryMedian:
     median_pct: float | None
     cells: dict            # {cell: (graded states, cell median or None)}
     reason: str = ""       # why there is no median
+    left_out: list = field(default_factory=list)   # built cells the corner leaves out by name
 
 
 # DIGIT CODE
@@ -215,7 +216,7 @@ def grade_corner(config, corner_name, states_table, kit, cells=None):
                      limit_pct=limit, within=None, uncovered=uncovered, overlap=overlap,
                      means=means, libraries={})
     libraries = ({} if study else
-                 {name: library_median(config, name, rows) for name in corner.release})
+                 {name: library_median(config, name, rows, corner) for name in corner.release})
     errors = [row["error_pct"] for row in rows if row["digit"] is not None]
     median = kit_median(errors) if errors else None
     return Grade(corner=corner.name, kit_path=kit.path, rows=rows, median_pct=median,
@@ -223,23 +224,29 @@ def grade_corner(config, corner_name, states_table, kit, cells=None):
                  uncovered=uncovered, overlap=overlap, means=means, libraries=libraries)
 
 
-def library_median(config, library, rows):
-    """The kit median of one library over every graded cell-state in it, and each cell's own."""
+def library_median(config, library, rows, corner=None):
+    """The kit median of one library over every graded cell-state of the cells it keeps at
+    the corner, and each built cell's own; a cell the corner leaves out by name is graded but
+    left out of the library's median."""
     built = [cell.name for cell in config.built(library)]
     members = len(config.libraries[library].cells)
     if not built:
         return LibraryMedian(library, [], members, 0, None, {}, "no cell built")
-    kept = [row for row in rows if row["cell"] in built]
+    left = [cell for cell in built if corner is not None and corner.leaves_out(cell)]
     cells = {}
     for cell in built:
-        errors = [row["error_pct"] for row in kept if row["cell"] == cell and row["digit"] is not None]
+        errors = [row["error_pct"] for row in rows if row["cell"] == cell
+                  and row["digit"] is not None]
         cells[cell] = (len(errors), kit_median(errors) if errors else None)
+    kept = [row for row in rows if row["cell"] in built and row["cell"] not in left]
     errors = [row["error_pct"] for row in kept if row["digit"] is not None]
     if errors:
-        return LibraryMedian(library, built, members, len(errors), kit_median(errors), cells)
+        return LibraryMedian(library, built, members, len(errors), kit_median(errors), cells,
+                             left_out=left)
     # No kit median where the kit ships no positive figure, whatever our own states did; a
     # library whose own states fail or miss every shipped when is an error.
     if not any(row["kit_positive"] for row in kept):
         return LibraryMedian(library, built, members, 0, None, cells,
-                             "the kit ships no positive leakage figure for any of its states")
+                             "the kit ships no positive leakage figure for any of its states",
+                             left_out=left)
     raise ValueError(f"library {library}: no graded state, so there is no kit median")

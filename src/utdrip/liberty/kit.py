@@ -64,9 +64,64 @@ def number(value, where):
     return float(value)
 
 
+# CELL GROUPS
+CELL_GROUP = re.compile(r'\bcell\s*\(\s*"?([^"\s)]+)"?\s*\)\s*\{')
+
+
+def group_end(source, start):
+    """Index just past the brace that closes the group opened at source[start]; quoted
+    strings and comments are skipped."""
+    depth, index, size = 0, start, len(source)
+    while index < size:
+        char = source[index]
+        if char == '"':
+            close = source.find('"', index + 1)
+            while close != -1 and source[close - 1] == "\\":
+                close = source.find('"', close + 1)
+            if close == -1:
+                break
+            index = close + 1
+            continue
+        if source.startswith("/*", index):
+            close = source.find("*/", index + 2)
+            if close == -1:
+                break
+            index = close + 2
+            continue
+        if char == "{":
+            depth += 1
+        elif char == "}":
+            depth -= 1
+            if depth == 0:
+                return index + 1
+        index += 1
+    raise KitError("a cell group is not closed")
+
+
+def cut_to(source, wanted):
+    """The library header and the groups of the wanted cells alone, so that the parser reads a
+    few cells of the several hundred a kit file holds."""
+    first = CELL_GROUP.search(source)
+    if first is None:
+        return source
+    kept, index = [source[:first.start()]], first.start()
+    while True:
+        match = CELL_GROUP.search(source, index)
+        if match is None:
+            break
+        end = group_end(source, match.end() - 1)
+        if match.group(1) in wanted:
+            kept.append(source[match.start():end] + "\n")
+        index = end
+    kept.append("}\n")
+    return "".join(kept)
+
+
 # PARSE ONCE PER PROCESS
 @functools.cache
-def library(path):
+def library(path, wanted=None):
+    """(leakage_power_unit, {cell: (leakage_power groups, cell_leakage_power)}) of a kit file;
+    wanted, a frozenset of cell names, keeps only those cells."""
     path = Path(path)
     if not path.is_file():
         raise KitError(f"kit Liberty {path} not found")
@@ -75,6 +130,8 @@ def library(path):
             source = handle.read()
     except (OSError, EOFError, zlib.error, UnicodeDecodeError) as error:
         raise KitError(f"{path} can't be read: {error}") from None
+    if wanted is not None:
+        source = cut_to(source, wanted)
     top = parse_liberty(source)
 
     units = top.get_attributes("leakage_power_unit")
@@ -93,7 +150,7 @@ def library(path):
 def read_kit(path, wanted):
     path = Path(path).resolve()
     try:
-        unit, cells = library(path)
+        unit, cells = library(path, frozenset(wanted))
     except KitError:
         raise
     except Exception as error:

@@ -41,7 +41,12 @@ class Agreement:
 
     @property
     def failed(self):
-        return bool(self.failure) or any(not row["within"] for row in self.rows)
+        return bool(self.failure) or any(not row["within"] and not row.get("left_out")
+                                         for row in self.rows)
+
+
+def left_out_reason(corner, cell):
+    return corner.left_out.get(cell, corner.left_out.get(cell.split("__", 1)[-1], ""))
 
 
 def compare_corner(corner, runs, build=BUILD):
@@ -60,7 +65,7 @@ def compare_corner(corner, runs, build=BUILD):
                          "reason": "in the states table and not swept"})
         for state in run.states:
             row = {"cell": run.cell, "state": state.label, "states_W": None, "sweep_W": None,
-                   "bound_W": None, "within": False, "reason": ""}
+                   "bound_W": None, "within": False, "reason": "", "left_out": False}
             rows.append(row)
             record = records.get(state.label)
             step = state.at(corner.temp)
@@ -68,7 +73,12 @@ def compare_corner(corner, runs, build=BUILD):
                 row["reason"] = f"not in build/states/{corner.name}.csv"
                 continue
             if record["status"] != "pass":
-                row["reason"] = f"failed in the states stage: {record['reason']}"
+                # a cell that the corner leaves out by name carries its failed states in its
+                # reason; any other cell's failed state still fails the stage
+                row["left_out"] = corner.leaves_out(run.cell)
+                row["reason"] = (f"not compared, the corner leaves the cell out: "
+                                 f"{left_out_reason(corner, run.cell)}" if row["left_out"]
+                                 else f"failed in the states stage: {record['reason']}")
                 continue
             row["states_W"] = float(record["total_W"])
             if not math.isfinite(row["states_W"]):

@@ -85,7 +85,7 @@ def stage_failures(agreements, kits):
         if found.failure:
             failures.append(f"{found.corner}: {found.failure}")
         failures += [f"{found.corner} {short(row['cell'])} {row['state']}: {row['reason']}"
-                     for row in found.rows if not row["within"]]
+                     for row in found.rows if not row["within"] and not row.get("left_out")]
     failures += [f"kit {found.corner}: {found.failure}" for found in kits if found.failure]
     return failures
 
@@ -226,7 +226,8 @@ def agreement_section(agreements):
         for row in found.rows:
             difference = ("" if row["sweep_W"] is None or row["states_W"] is None
                           else f"{difference_pct(row):+.2g}")
-            verdict = "agrees" if row["within"] else f"fails: {row['reason']}"
+            verdict = ("agrees" if row["within"] else row["reason"] if row.get("left_out")
+                       else f"fails: {row['reason']}")
             lines.append(f"| {short(row['cell'])} | {row['state']} | {watts(row['states_W'])} "
                          f"| {watts(row['sweep_W'])} | {difference} | {watts(row['bound_W'])} "
                          f"| {verdict} |")
