@@ -148,12 +148,12 @@ def test_library_with_no_cell_built_is_never_released(tmp_path):
 
 
 @pytest.mark.parametrize("old, new, words", [
-    ('release.section = {released = false, median_pct = 97.7, run = "make compare, 2026-12-20", reason = "kit median 97.7% over the 50% limit"}\n#',
+    ('release.section = {released = false, median_pct = 96.6, run = "make compare, 2026-12-21", reason = "kit median 96.6% over the 50% limit"}\n#',
      'release.section = {released = false}\n#', "needs a reason"),
     ('release.named = {released = true}\nrelease.section', 'release.other = {released = true}\nrelease.section',
      "releases other, which is no library"),
-    ('release.named = {released = true}\nrelease.section = {released = false, median_pct = 97.7',
-     'released = true\nrelease.section = {released = false, median_pct = 97.7', "decided per library"),
+    ('release.named = {released = true}\nrelease.section = {released = false, median_pct = 96.6',
+     'released = true\nrelease.section = {released = false, median_pct = 96.6', "decided per library"),
 ])
 def test_release_entries_refused(tmp_path, old, new, words):
     with pytest.raises(ConfigError, match=words):

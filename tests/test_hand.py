@@ -98,11 +98,12 @@ def test_gidl_of_clkinvkapwr(simulator, tmp_path):
 
 
 # KAPWR SHARE OF CLKINVKAPWR_2 AT SS
-def test_kapwr_share_at_ss(simulator, tmp_path):
+@pytest.mark.parametrize("name, vdd", [("ss_n40C_1v60", 1.6), ("ss_n40C_1v76", 1.76)])
+def test_kapwr_share_at_ss(simulator, tmp_path, name, vdd):
     # With A low the pfets tie Y to KAPWR, and KAPWR feeds the two off nfets: the gmin
     # current across each drain junction at VDD plus each channel's subthreshold current.
-    corner = simulator.corner("ss_n40C_1v60")
-    assert (corner.vdd, corner.temp, corner.gmin) == (1.6, -40.0, 1e-18)
+    corner = simulator.corner(name)
+    assert (corner.vdd, corner.temp, corner.gmin) == (vdd, -40.0, 1e-18)
     nfets = devices(CLKINV, "nfet", "A", ("Y", "VGND"))
     assert len(nfets) == 2
 

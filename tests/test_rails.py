@@ -24,7 +24,7 @@ def row(cell, state, kapwr, vpwr, passed=True):
 
 def corner_of(config, names):
     cells = [config.cell(name) for name in names]
-    return SimpleNamespace(name="ss_n40C_1v60"), SimpleNamespace(cells_at=lambda corner: cells)
+    return SimpleNamespace(name="ss_n40C_1v60"), SimpleNamespace(proved_at=lambda corner: cells)
 
 
 # NETLIST
@@ -93,3 +93,12 @@ def test_cell_without_a_measured_state_fails(config, tmp_path):
     corner, cells = corner_of(config, [BUF16])
     with pytest.raises(ValueError, match="no measured state"):
         rails.section(cells, corner, [row(BUF16, "A=0", 1e-12, 0.0, passed=False)], tmp_path)
+
+
+def test_cell_left_out_at_the_corner_is_not_read(config):
+    # the real configuration: clkinvkapwr_16 is left out at ss_n40C_1v76, so no state of it
+    # is needed there
+    corner = config.corner("ss_n40C_1v76")
+    assert corner.leaves_out("sky130_fd_sc_hd__lpflow_clkinvkapwr_16")
+    assert "sky130_fd_sc_hd__lpflow_clkinvkapwr_16" not in [
+        cell.name for cell in config.proved_at(corner)]

@@ -109,7 +109,8 @@ def figure_of(config, found, limit):
     if not libraries:
         raise CornersError("no library has a kit median at any corner, so there is nothing "
                            "to plot")
-    figure = Figure(figsize=(8.0, 3.2 * len(libraries)))
+    height = 3.2 * len(libraries) + 0.7
+    figure = Figure(figsize=(8.0, height))
     for number, library in enumerate(libraries):
         measured = [row for row in found if row["library"] == library
                     and row["median_pct"] is not None]
@@ -131,8 +132,8 @@ def figure_of(config, found, limit):
                        markeredgecolor="black", label="left out (filled: released)"),
                 Line2D([], [], color="black", linestyle="--", label=f"{limit:g}% limit")]
     figure.legend(handles=handles, loc="lower center", ncol=len(handles), fontsize="small",
-                  frameon=False)
-    figure.subplots_adjust(left=0.09, right=0.98, top=0.93, bottom=0.16 / len(libraries),
+                  frameon=False, bbox_to_anchor=(0.5, 0.0))
+    figure.subplots_adjust(left=0.09, right=0.98, top=1 - 0.35 / height, bottom=1.05 / height,
                            hspace=0.55, wspace=0.3)
     return figure
 

@@ -1,6 +1,6 @@
 # Leakage findings at ff_100C_1v95
 
-Run: `python -m utdrip.compare --corner ff_100C_1v95, 2026-12-20 23:21 UTC`
+Run: `python -m utdrip.compare --corner ff_100C_1v95, 2026-12-21 03:31 UTC`
 
 We grade the state leakage measured in ngspice (build/states/ff_100C_1v95.csv) against the shipped Liberty $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_100C_1v95.lib. The error is e = (utdrip − shipped) / shipped, and the digit is the wafer-map code of CMOS Testing for the Student Run Factory (Test 04, NMOS VT wafer map), with 5 within 10%, 4 and 6 within 30%, 3 and 7 within 50%, 2 and 8 within 70% and 1 and 9 beyond. Powers are in pW. A state is graded when it passed the screen and exactly one shipped `when` holds for it. A share marked unresolved in the last column moved by 5% or more between gmin and ten times gmin, so it is a gmin upper bound. Beside it stands the zero-gmin figure I0 = I(g) − (I(10g) − I(g)) / 9, given only where every free node moved by less than 1 mV between the two runs.
 
@@ -98,49 +98,49 @@ Median of abs(e) over the 87 graded states of every library together: 94.3%. The
 
 ## Kit median per library
 
-Each written library is graded and released on its own kit median, the median of abs(e) over every graded cell-state in it, held to 50%. A library with no cell built is not written. The cell medians are beside it, for reading only: a cell never moves between libraries, and none is left out to keep a median under the limit.
+Each written library is graded and released on its own kit median, the median of abs(e) over every graded cell-state of the cells it keeps here, held to 50%. A cell that the corner leaves out by name (a state that fails its screen, or a reference the proof can't solve) is graded but stays out of its library's median and file. A library with no cell built is not written. The cell medians are beside it, for reading only: a cell never moves between libraries, and none is left out to keep a median under the limit.
 
-| library | cells built | graded states | kit median | released here |
-| --- | ---: | ---: | --- | --- |
-| named | 6 of 6 | 22 | 94.4% | no, kit median 94.4% over the 50% limit |
-| section | 28 of 28 | 65 | 93.7% | no, kit median 93.7% over the 50% limit |
+| library | cells built | left out here | graded states | kit median | released here |
+| --- | ---: | ---: | ---: | --- | --- |
+| named | 6 of 6 | 0 | 22 | 94.4% | no, kit median 94.4% over the 50% limit |
+| section | 28 of 28 | 0 | 65 | 93.7% | no, kit median 93.7% over the 50% limit |
 
-| library | cell | graded states | cell median |
-| --- | --- | ---: | ---: |
-| named | lpflow_clkinvkapwr_2 | 2 | 92.9% |
-| named | lpflow_isobufsrc_4 | 4 | 88.9% |
-| named | lpflow_inputiso1p_1 | 4 | 95.4% |
-| named | lpflow_isobufsrckapwr_16 | 4 | 81.7% |
-| named | lpflow_inputisolatch_1 | 6 | 95.9% |
-| named | lpflow_lsbuf_lh_isowell_tap_1 | 2 | 95.3% |
-| section | lpflow_lsbuf_lh_hl_isowell_tap_1 | 2 | 95.3% |
-| section | lpflow_lsbuf_lh_hl_isowell_tap_2 | 2 | 94.2% |
-| section | lpflow_lsbuf_lh_hl_isowell_tap_4 | 2 | 93.0% |
-| section | lpflow_lsbuf_lh_isowell_tap_2 | 2 | 94.2% |
-| section | lpflow_lsbuf_lh_isowell_tap_4 | 2 | 93.0% |
-| section | lpflow_lsbuf_lh_isowell_4 | 2 | 93.0% |
-| section | lpflow_isobufsrc_1 | 4 | 95.0% |
-| section | lpflow_isobufsrc_2 | 4 | 93.2% |
-| section | lpflow_isobufsrc_8 | 4 | 87.7% |
-| section | lpflow_isobufsrc_16 | 4 | 85.2% |
-| section | lpflow_inputiso0n_1 | 4 | 92.7% |
-| section | lpflow_inputiso0p_1 | 4 | 96.1% |
-| section | lpflow_inputiso1n_1 | 4 | 97.2% |
-| section | lpflow_clkinvkapwr_1 | 2 | 94.2% |
-| section | lpflow_clkinvkapwr_4 | 2 | 90.5% |
-| section | lpflow_clkinvkapwr_8 | 2 | 88.8% |
-| section | lpflow_clkinvkapwr_16 | 2 | 86.2% |
-| section | lpflow_clkbufkapwr_1 | 2 | 95.7% |
-| section | lpflow_clkbufkapwr_2 | 2 | 92.2% |
-| section | lpflow_clkbufkapwr_4 | 2 | 90.0% |
-| section | lpflow_clkbufkapwr_8 | 2 | 87.6% |
-| section | lpflow_clkbufkapwr_16 | 2 | 85.4% |
-| section | lpflow_decapkapwr_3 | 1 | 100.0% |
-| section | lpflow_decapkapwr_4 | 1 | 100.0% |
-| section | lpflow_decapkapwr_6 | 1 | 100.0% |
-| section | lpflow_decapkapwr_8 | 1 | 100.0% |
-| section | lpflow_decapkapwr_12 | 1 | 100.0% |
-| section | lpflow_bleeder_1 | 2 | 34.0% |
+| library | cell | graded states | cell median | note |
+| --- | --- | ---: | ---: | --- |
+| named | lpflow_clkinvkapwr_2 | 2 | 92.9% |  |
+| named | lpflow_isobufsrc_4 | 4 | 88.9% |  |
+| named | lpflow_inputiso1p_1 | 4 | 95.4% |  |
+| named | lpflow_isobufsrckapwr_16 | 4 | 81.7% |  |
+| named | lpflow_inputisolatch_1 | 6 | 95.9% |  |
+| named | lpflow_lsbuf_lh_isowell_tap_1 | 2 | 95.3% |  |
+| section | lpflow_lsbuf_lh_hl_isowell_tap_1 | 2 | 95.3% |  |
+| section | lpflow_lsbuf_lh_hl_isowell_tap_2 | 2 | 94.2% |  |
+| section | lpflow_lsbuf_lh_hl_isowell_tap_4 | 2 | 93.0% |  |
+| section | lpflow_lsbuf_lh_isowell_tap_2 | 2 | 94.2% |  |
+| section | lpflow_lsbuf_lh_isowell_tap_4 | 2 | 93.0% |  |
+| section | lpflow_lsbuf_lh_isowell_4 | 2 | 93.0% |  |
+| section | lpflow_isobufsrc_1 | 4 | 95.0% |  |
+| section | lpflow_isobufsrc_2 | 4 | 93.2% |  |
+| section | lpflow_isobufsrc_8 | 4 | 87.7% |  |
+| section | lpflow_isobufsrc_16 | 4 | 85.2% |  |
+| section | lpflow_inputiso0n_1 | 4 | 92.7% |  |
+| section | lpflow_inputiso0p_1 | 4 | 96.1% |  |
+| section | lpflow_inputiso1n_1 | 4 | 97.2% |  |
+| section | lpflow_clkinvkapwr_1 | 2 | 94.2% |  |
+| section | lpflow_clkinvkapwr_4 | 2 | 90.5% |  |
+| section | lpflow_clkinvkapwr_8 | 2 | 88.8% |  |
+| section | lpflow_clkinvkapwr_16 | 2 | 86.2% |  |
+| section | lpflow_clkbufkapwr_1 | 2 | 95.7% |  |
+| section | lpflow_clkbufkapwr_2 | 2 | 92.2% |  |
+| section | lpflow_clkbufkapwr_4 | 2 | 90.0% |  |
+| section | lpflow_clkbufkapwr_8 | 2 | 87.6% |  |
+| section | lpflow_clkbufkapwr_16 | 2 | 85.4% |  |
+| section | lpflow_decapkapwr_3 | 1 | 100.0% |  |
+| section | lpflow_decapkapwr_4 | 1 | 100.0% |  |
+| section | lpflow_decapkapwr_6 | 1 | 100.0% |  |
+| section | lpflow_decapkapwr_8 | 1 | 100.0% |  |
+| section | lpflow_decapkapwr_12 | 1 | 100.0% |  |
+| section | lpflow_bleeder_1 | 2 | 34.0% |  |
 
 ## Digit map
 

@@ -1,6 +1,6 @@
 # Leakage findings at ss_n40C_1v60
 
-Run: `python -m utdrip.compare --corner ss_n40C_1v60, 2026-12-20 23:20 UTC`
+Run: `python -m utdrip.compare --corner ss_n40C_1v60, 2026-12-21 03:31 UTC`
 
 We grade the state leakage measured in ngspice (build/states/ss_n40C_1v60.csv) against the shipped Liberty $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v60.lib. The error is e = (utdrip − shipped) / shipped, and the digit is the wafer-map code of CMOS Testing for the Student Run Factory (Test 04, NMOS VT wafer map), with 5 within 10%, 4 and 6 within 30%, 3 and 7 within 50%, 2 and 8 within 70% and 1 and 9 beyond. Powers are in pW. A state is graded when it passed the screen and exactly one shipped `when` holds for it. A share marked unresolved in the last column moved by 5% or more between gmin and ten times gmin, so it is a gmin upper bound. Beside it stands the zero-gmin figure I0 = I(g) − (I(10g) − I(g)) / 9, given only where every free node moved by less than 1 mV between the two runs.
 
@@ -56,12 +56,12 @@ We grade the state leakage measured in ngspice (build/states/ss_n40C_1v60.csv) a
 | lpflow_isobufsrc_16 | A=0 SLEEP=1 | 6.566 | 6.566 |  |  |  | 8.188 | -19.8 | 4 | X37 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
 | lpflow_isobufsrc_16 | A=1 SLEEP=0 | 1.644 | 1.644 |  |  |  | 2.791 | -41.1 | 3 | X19 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
 | lpflow_isobufsrc_16 | A=1 SLEEP=1 | 8.208 | 8.208 |  |  |  | 10.15 | -19.2 | 4 | X1 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
-| lpflow_inputiso0n_1 | A=0 SLEEP_B=0 |  |  |  |  |  |  |  |  |  | fail 2 observations in range, 3 needed; op: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed; Warning: source stepping failed; Note: Transient op started; Note: Transient op finished successfully; op_gmin: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed; Warning: source stepping failed; Note: Transient op started; Note: Transient op finished successfully; op_src: Warning: source stepping failed; Note: Transient op started; Note: Transient op finished successfully |
+| lpflow_inputiso0n_1 | A=0 SLEEP_B=0 |  |  |  |  |  |  |  |  |  | fail 2 observations in range, 3 needed; op: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed; Warning: source stepping failed; Error: The operating point could not be simulated successfully.; op simulation(s) aborted; op_gmin: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed; Warning: source stepping failed; Error: The operating point could not be simulated successfully.; op simulation(s) aborted; op_src: Warning: source stepping failed; Error: The operating point could not be simulated successfully.; op simulation(s) aborted |
 | lpflow_inputiso0n_1 | A=0 SLEEP_B=1 | 0.4104 | 0.4104 |  |  |  | 0.5631 | -27.1 | 4 | X1 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
 | lpflow_inputiso0n_1 | A=1 SLEEP_B=0 | 0.4104 | 0.4104 |  |  |  | 0.5619 | -27.0 | 4 | X1 sky130_fd_pr__pfet_01v8_hvt 1/0.15; Ioff 7.5e-21 A/um, SS 60.2 mV/dec, DIBL 43.4 mV/V |  |
 | lpflow_inputiso0n_1 | A=1 SLEEP_B=1 | 1.899 | 1.899 |  |  |  | 0.02325 | +8068.6 | 9 | X0 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 9.57e-21 A/um, SS 60.6 mV/dec, DIBL 28.3 mV/V |  |
-| lpflow_inputiso0p_1 | A=0 SLEEP=0 |  |  |  |  |  |  |  |  |  | fail 0 observations in range, 3 needed; op_src: Warning: source stepping failed; Note: Transient op started; Note: Transient op finished successfully |
-| lpflow_inputiso0p_1 | A=0 SLEEP=1 |  |  |  |  |  |  |  |  |  | fail 2 observations in range, 3 needed; op: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed; Warning: source stepping failed; Note: Transient op started; Note: Transient op finished successfully; op_gmin: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed; Warning: source stepping failed; Note: Transient op started; Note: Transient op finished successfully; op_src: Warning: source stepping failed; Note: Transient op started; Note: Transient op finished successfully |
+| lpflow_inputiso0p_1 | A=0 SLEEP=0 |  |  |  |  |  |  |  |  |  | fail 0 observations in range, 3 needed; op_src: Warning: source stepping failed; Error: The operating point could not be simulated successfully.; op simulation(s) aborted |
+| lpflow_inputiso0p_1 | A=0 SLEEP=1 |  |  |  |  |  |  |  |  |  | fail 2 observations in range, 3 needed; op: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed; Warning: source stepping failed; Error: The operating point could not be simulated successfully.; op simulation(s) aborted; op_gmin: Warning: Dynamic gmin stepping failed; Warning: True gmin stepping failed; Warning: source stepping failed; Error: The operating point could not be simulated successfully.; op simulation(s) aborted; op_src: Warning: source stepping failed; Error: The operating point could not be simulated successfully.; op simulation(s) aborted |
 | lpflow_inputiso0p_1 | A=1 SLEEP=0 | 1.899 | 1.899 |  |  |  | 0.04890 | +3784.4 | 9 | X0 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 9.57e-21 A/um, SS 60.6 mV/dec, DIBL 28.3 mV/V |  |
 | lpflow_inputiso0p_1 | A=1 SLEEP=1 | 1.360 | 1.360 |  |  |  | 0.5732 | +137.3 | 9 | X5 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 9.57e-21 A/um, SS 60.6 mV/dec, DIBL 28.3 mV/V |  |
 | lpflow_inputiso1n_1 | A=0 SLEEP_B=0 | 0.9497 | 0.9497 |  |  |  | 0.07203 | +1218.4 | 9 | X4 sky130_fd_pr__pfet_01v8_hvt 0.42/0.15; Ioff 9.57e-21 A/um, SS 60.6 mV/dec, DIBL 28.3 mV/V |  |
@@ -98,49 +98,49 @@ Median of abs(e) over the 84 graded states of every library together: 80.9%. The
 
 ## Kit median per library
 
-Each written library is graded and released on its own kit median, the median of abs(e) over every graded cell-state in it, held to 50%. A library with no cell built is not written. The cell medians are beside it, for reading only: a cell never moves between libraries, and none is left out to keep a median under the limit.
+Each written library is graded and released on its own kit median, the median of abs(e) over every graded cell-state of the cells it keeps here, held to 50%. A cell that the corner leaves out by name (a state that fails its screen, or a reference the proof can't solve) is graded but stays out of its library's median and file. A library with no cell built is not written. The cell medians are beside it, for reading only: a cell never moves between libraries, and none is left out to keep a median under the limit.
 
-| library | cells built | graded states | kit median | released here |
-| --- | ---: | ---: | --- | --- |
-| named | 6 of 6 | 22 | 36.6% | yes |
-| section | 28 of 28 | 62 | 97.7% | no, kit median 97.7% over the 50% limit |
+| library | cells built | left out here | graded states | kit median | released here |
+| --- | ---: | ---: | ---: | --- | --- |
+| named | 6 of 6 | 0 | 22 | 36.6% | yes |
+| section | 28 of 28 | 2 | 57 | 96.6% | no, kit median 96.6% over the 50% limit |
 
-| library | cell | graded states | cell median |
-| --- | --- | ---: | ---: |
-| named | lpflow_clkinvkapwr_2 | 2 | 59.8% |
-| named | lpflow_isobufsrc_4 | 4 | 27.2% |
-| named | lpflow_inputiso1p_1 | 4 | 2451.3% |
-| named | lpflow_isobufsrckapwr_16 | 4 | 22.4% |
-| named | lpflow_inputisolatch_1 | 6 | 75.3% |
-| named | lpflow_lsbuf_lh_isowell_tap_1 | 2 | 395.3% |
-| section | lpflow_lsbuf_lh_hl_isowell_tap_1 | 2 | 395.3% |
-| section | lpflow_lsbuf_lh_hl_isowell_tap_2 | 2 | 64.9% |
-| section | lpflow_lsbuf_lh_hl_isowell_tap_4 | 2 | 51.9% |
-| section | lpflow_lsbuf_lh_isowell_tap_2 | 2 | 64.9% |
-| section | lpflow_lsbuf_lh_isowell_tap_4 | 2 | 51.9% |
-| section | lpflow_lsbuf_lh_isowell_4 | 2 | 52.3% |
-| section | lpflow_isobufsrc_1 | 4 | 969.6% |
-| section | lpflow_isobufsrc_2 | 4 | 504.7% |
-| section | lpflow_isobufsrc_8 | 4 | 29.9% |
-| section | lpflow_isobufsrc_16 | 4 | 30.4% |
-| section | lpflow_inputiso0n_1 | 3 | 27.1% |
-| section | lpflow_inputiso0p_1 | 2 | 1960.8% |
-| section | lpflow_inputiso1n_1 | 4 | 1265.1% |
-| section | lpflow_clkinvkapwr_1 | 2 | 120.7% |
-| section | lpflow_clkinvkapwr_4 | 2 | 59.6% |
-| section | lpflow_clkinvkapwr_8 | 2 | 59.6% |
-| section | lpflow_clkinvkapwr_16 | 2 | 59.6% |
-| section | lpflow_clkbufkapwr_1 | 2 | 873.8% |
-| section | lpflow_clkbufkapwr_2 | 2 | 28.8% |
-| section | lpflow_clkbufkapwr_4 | 2 | 34.9% |
-| section | lpflow_clkbufkapwr_8 | 2 | 36.9% |
-| section | lpflow_clkbufkapwr_16 | 2 | 38.3% |
-| section | lpflow_decapkapwr_3 | 1 | 100.0% |
-| section | lpflow_decapkapwr_4 | 1 | 100.0% |
-| section | lpflow_decapkapwr_6 | 1 | 100.0% |
-| section | lpflow_decapkapwr_8 | 1 | 100.0% |
-| section | lpflow_decapkapwr_12 | 1 | 100.0% |
-| section | lpflow_bleeder_1 | 2 | 84.3% |
+| library | cell | graded states | cell median | note |
+| --- | --- | ---: | ---: | --- |
+| named | lpflow_clkinvkapwr_2 | 2 | 59.8% |  |
+| named | lpflow_isobufsrc_4 | 4 | 27.2% |  |
+| named | lpflow_inputiso1p_1 | 4 | 2451.3% |  |
+| named | lpflow_isobufsrckapwr_16 | 4 | 22.4% |  |
+| named | lpflow_inputisolatch_1 | 6 | 75.3% |  |
+| named | lpflow_lsbuf_lh_isowell_tap_1 | 2 | 395.3% |  |
+| section | lpflow_lsbuf_lh_hl_isowell_tap_1 | 2 | 395.3% |  |
+| section | lpflow_lsbuf_lh_hl_isowell_tap_2 | 2 | 64.9% |  |
+| section | lpflow_lsbuf_lh_hl_isowell_tap_4 | 2 | 51.9% |  |
+| section | lpflow_lsbuf_lh_isowell_tap_2 | 2 | 64.9% |  |
+| section | lpflow_lsbuf_lh_isowell_tap_4 | 2 | 51.9% |  |
+| section | lpflow_lsbuf_lh_isowell_4 | 2 | 52.3% |  |
+| section | lpflow_isobufsrc_1 | 4 | 969.6% |  |
+| section | lpflow_isobufsrc_2 | 4 | 504.7% |  |
+| section | lpflow_isobufsrc_8 | 4 | 29.9% |  |
+| section | lpflow_isobufsrc_16 | 4 | 30.4% |  |
+| section | lpflow_inputiso0n_1 | 3 | 27.1% | left out here: A=0 SLEEP_B=0 fails its screen: only the two settles converge |
+| section | lpflow_inputiso0p_1 | 2 | 1960.8% | left out here: A=0 SLEEP=0 and A=0 SLEEP=1 fail their screen: the observations stop 15% apart, or only the two settles converge |
+| section | lpflow_inputiso1n_1 | 4 | 1265.1% |  |
+| section | lpflow_clkinvkapwr_1 | 2 | 120.7% |  |
+| section | lpflow_clkinvkapwr_4 | 2 | 59.6% |  |
+| section | lpflow_clkinvkapwr_8 | 2 | 59.6% |  |
+| section | lpflow_clkinvkapwr_16 | 2 | 59.6% |  |
+| section | lpflow_clkbufkapwr_1 | 2 | 873.8% |  |
+| section | lpflow_clkbufkapwr_2 | 2 | 28.8% |  |
+| section | lpflow_clkbufkapwr_4 | 2 | 34.9% |  |
+| section | lpflow_clkbufkapwr_8 | 2 | 36.9% |  |
+| section | lpflow_clkbufkapwr_16 | 2 | 38.3% |  |
+| section | lpflow_decapkapwr_3 | 1 | 100.0% |  |
+| section | lpflow_decapkapwr_4 | 1 | 100.0% |  |
+| section | lpflow_decapkapwr_6 | 1 | 100.0% |  |
+| section | lpflow_decapkapwr_8 | 1 | 100.0% |  |
+| section | lpflow_decapkapwr_12 | 1 | 100.0% |  |
+| section | lpflow_bleeder_1 | 2 | 84.3% |  |
 
 ## Digit map
 

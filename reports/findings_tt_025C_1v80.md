@@ -1,6 +1,6 @@
 # Leakage findings at tt_025C_1v80
 
-Run: `python -m utdrip.compare --corner tt_025C_1v80, 2026-12-20 23:20 UTC`
+Run: `python -m utdrip.compare --corner tt_025C_1v80, 2026-12-21 03:31 UTC`
 
 We grade the state leakage measured in ngspice (build/states/tt_025C_1v80.csv) against the shipped Liberty $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib. The error is e = (utdrip − shipped) / shipped, and the digit is the wafer-map code of CMOS Testing for the Student Run Factory (Test 04, NMOS VT wafer map), with 5 within 10%, 4 and 6 within 30%, 3 and 7 within 50%, 2 and 8 within 70% and 1 and 9 beyond. Powers are in pW. A state is graded when it passed the screen and exactly one shipped `when` holds for it. A share marked unresolved in the last column moved by 5% or more between gmin and ten times gmin, so it is a gmin upper bound. Beside it stands the zero-gmin figure I0 = I(g) − (I(10g) − I(g)) / 9, given only where every free node moved by less than 1 mV between the two runs.
 
@@ -98,49 +98,49 @@ Median of abs(e) over the 87 graded states of every library together: 72.2%. The
 
 ## Kit median per library
 
-Each written library is graded and released on its own kit median, the median of abs(e) over every graded cell-state in it, held to 50%. A library with no cell built is not written. The cell medians are beside it, for reading only: a cell never moves between libraries, and none is left out to keep a median under the limit.
+Each written library is graded and released on its own kit median, the median of abs(e) over every graded cell-state of the cells it keeps here, held to 50%. A cell that the corner leaves out by name (a state that fails its screen, or a reference the proof can't solve) is graded but stays out of its library's median and file. A library with no cell built is not written. The cell medians are beside it, for reading only: a cell never moves between libraries, and none is left out to keep a median under the limit.
 
-| library | cells built | graded states | kit median | released here |
-| --- | ---: | ---: | --- | --- |
-| named | 6 of 6 | 22 | 74.1% | no, kit median 74.1% over the 50% limit |
-| section | 28 of 28 | 65 | 66.4% | no, kit median 66.4% over the 50% limit |
+| library | cells built | left out here | graded states | kit median | released here |
+| --- | ---: | ---: | ---: | --- | --- |
+| named | 6 of 6 | 0 | 22 | 74.1% | no, kit median 74.1% over the 50% limit |
+| section | 28 of 28 | 0 | 65 | 66.4% | no, kit median 66.4% over the 50% limit |
 
-| library | cell | graded states | cell median |
-| --- | --- | ---: | ---: |
-| named | lpflow_clkinvkapwr_2 | 2 | 48.0% |
-| named | lpflow_isobufsrc_4 | 4 | 120.5% |
-| named | lpflow_inputiso1p_1 | 4 | 159.0% |
-| named | lpflow_isobufsrckapwr_16 | 4 | 193.2% |
-| named | lpflow_inputisolatch_1 | 6 | 49.3% |
-| named | lpflow_lsbuf_lh_isowell_tap_1 | 2 | 44.2% |
-| section | lpflow_lsbuf_lh_hl_isowell_tap_1 | 2 | 44.2% |
-| section | lpflow_lsbuf_lh_hl_isowell_tap_2 | 2 | 28.5% |
-| section | lpflow_lsbuf_lh_hl_isowell_tap_4 | 2 | 57.9% |
-| section | lpflow_lsbuf_lh_isowell_tap_2 | 2 | 28.5% |
-| section | lpflow_lsbuf_lh_isowell_tap_4 | 2 | 57.9% |
-| section | lpflow_lsbuf_lh_isowell_4 | 2 | 57.9% |
-| section | lpflow_isobufsrc_1 | 4 | 123.9% |
-| section | lpflow_isobufsrc_2 | 4 | 32.4% |
-| section | lpflow_isobufsrc_8 | 4 | 89.7% |
-| section | lpflow_isobufsrc_16 | 4 | 49.4% |
-| section | lpflow_inputiso0n_1 | 4 | 13.1% |
-| section | lpflow_inputiso0p_1 | 4 | 29.2% |
-| section | lpflow_inputiso1n_1 | 4 | 114.6% |
-| section | lpflow_clkinvkapwr_1 | 2 | 79.7% |
-| section | lpflow_clkinvkapwr_4 | 2 | 122.3% |
-| section | lpflow_clkinvkapwr_8 | 2 | 166.7% |
-| section | lpflow_clkinvkapwr_16 | 2 | 249.4% |
-| section | lpflow_clkbufkapwr_1 | 2 | 132.9% |
-| section | lpflow_clkbufkapwr_2 | 2 | 20.3% |
-| section | lpflow_clkbufkapwr_4 | 2 | 77.8% |
-| section | lpflow_clkbufkapwr_8 | 2 | 119.6% |
-| section | lpflow_clkbufkapwr_16 | 2 | 166.4% |
-| section | lpflow_decapkapwr_3 | 1 | 100.0% |
-| section | lpflow_decapkapwr_4 | 1 | 100.0% |
-| section | lpflow_decapkapwr_6 | 1 | 100.0% |
-| section | lpflow_decapkapwr_8 | 1 | 100.0% |
-| section | lpflow_decapkapwr_12 | 1 | 100.0% |
-| section | lpflow_bleeder_1 | 2 | 45.0% |
+| library | cell | graded states | cell median | note |
+| --- | --- | ---: | ---: | --- |
+| named | lpflow_clkinvkapwr_2 | 2 | 48.0% |  |
+| named | lpflow_isobufsrc_4 | 4 | 120.5% |  |
+| named | lpflow_inputiso1p_1 | 4 | 159.0% |  |
+| named | lpflow_isobufsrckapwr_16 | 4 | 193.2% |  |
+| named | lpflow_inputisolatch_1 | 6 | 49.3% |  |
+| named | lpflow_lsbuf_lh_isowell_tap_1 | 2 | 44.2% |  |
+| section | lpflow_lsbuf_lh_hl_isowell_tap_1 | 2 | 44.2% |  |
+| section | lpflow_lsbuf_lh_hl_isowell_tap_2 | 2 | 28.5% |  |
+| section | lpflow_lsbuf_lh_hl_isowell_tap_4 | 2 | 57.9% |  |
+| section | lpflow_lsbuf_lh_isowell_tap_2 | 2 | 28.5% |  |
+| section | lpflow_lsbuf_lh_isowell_tap_4 | 2 | 57.9% |  |
+| section | lpflow_lsbuf_lh_isowell_4 | 2 | 57.9% |  |
+| section | lpflow_isobufsrc_1 | 4 | 123.9% |  |
+| section | lpflow_isobufsrc_2 | 4 | 32.4% |  |
+| section | lpflow_isobufsrc_8 | 4 | 89.7% |  |
+| section | lpflow_isobufsrc_16 | 4 | 49.4% |  |
+| section | lpflow_inputiso0n_1 | 4 | 13.1% |  |
+| section | lpflow_inputiso0p_1 | 4 | 29.2% |  |
+| section | lpflow_inputiso1n_1 | 4 | 114.6% |  |
+| section | lpflow_clkinvkapwr_1 | 2 | 79.7% |  |
+| section | lpflow_clkinvkapwr_4 | 2 | 122.3% |  |
+| section | lpflow_clkinvkapwr_8 | 2 | 166.7% |  |
+| section | lpflow_clkinvkapwr_16 | 2 | 249.4% |  |
+| section | lpflow_clkbufkapwr_1 | 2 | 132.9% |  |
+| section | lpflow_clkbufkapwr_2 | 2 | 20.3% |  |
+| section | lpflow_clkbufkapwr_4 | 2 | 77.8% |  |
+| section | lpflow_clkbufkapwr_8 | 2 | 119.6% |  |
+| section | lpflow_clkbufkapwr_16 | 2 | 166.4% |  |
+| section | lpflow_decapkapwr_3 | 1 | 100.0% |  |
+| section | lpflow_decapkapwr_4 | 1 | 100.0% |  |
+| section | lpflow_decapkapwr_6 | 1 | 100.0% |  |
+| section | lpflow_decapkapwr_8 | 1 | 100.0% |  |
+| section | lpflow_decapkapwr_12 | 1 | 100.0% |  |
+| section | lpflow_bleeder_1 | 2 | 45.0% |  |
 
 ## Digit map
 
@@ -663,7 +663,7 @@ The largest departure from the kit's scaling is lpflow_isobufsrc A=1 SLEEP=0 at 
 
 ## Low-supply study
 
-Run: `utdrip lowsupply -j 6, 2026-12-20 21:34 UTC`
+Run: `utdrip lowsupply -j 6, 2026-12-21 02:04 UTC`
 
 The level shifters with LOWLVPWR below VPWR and every other supply at VDD, A high driven at the LOWLVPWR level. The row at VDD is the state as graded above. A study only, never written to the library. Powers in pW, currents in A.
 
@@ -682,7 +682,7 @@ CI runs the studies on the sample of utdrip.toml (10 of 34 cells): lpflow_clkinv
 
 ## VPWRIN in both directions
 
-Run: `utdrip lowsupply -j 6, 2026-12-20 21:34 UTC`
+Run: `utdrip lowsupply -j 6, 2026-12-21 02:04 UTC`
 
 The VPWRIN shifters with VPWRIN under VPWR (level up) and over it (level down), A high driven at the VPWRIN level and VPB with VPWR. Each supply's power is taken at its own level, and a state whose output does not reach its level, or fails its screen, is named with its reason. The row at VDD is the state as graded above. A study only, never written to the library. Powers in pW, currents in A.
 

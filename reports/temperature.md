@@ -1,6 +1,6 @@
 # Temperature study
 
-Run: `utdrip temperature -j 5, 2026-12-20 22:08 UTC`
+Run: `utdrip temperature -j 6, 2026-12-21 03:22 UTC`
 
 Every figure above 125 C is a model extrapolation, because the models are used there past the highest temperature they are trusted at.
 
@@ -14,7 +14,7 @@ This run took the study sample alone. CI runs the studies on the sample of utdri
 | ss 1.60 V | ss_n40C_1v60.spice | 1.6 | 1e-18 | 0.0001 | 1e-06 | 1e-19 |
 | ff 1.95 V | ff_100C_1v95.spice | 1.95 | 1e-18 | 0.0001 | 1e-06 | 1e-19 |
 
-Every session runs one ngspice thread with itl1 = 500 and itl2 = 500, or itl2 = 10000 in a cell with a stored level. The 59 sessions of 30 cell sweeps took 134.6 s wall.
+Every session runs one ngspice thread with itl1 = 500 and itl2 = 500, or itl2 = 10000 in a cell with a stored level. The 59 sessions of 30 cell sweeps took 204.3 s wall.
 
 ## Activation energy and the 150 C ratio
 
@@ -189,10 +189,13 @@ At every configured corner of a swept process and supply whose temperature is a 
 | corner | states | worst difference | verdict |
 | --- | ---: | --- | --- |
 | tt_025C_1v80 | 32 | lpflow_isobufsrc_4 A=1 SLEEP=1 -0.0058%, 0.0012 of the bound | agrees |
+| tt_100C_1v80 | 32 | lpflow_bleeder_1 SHORT=0 -0.0043%, 0.00087 of the bound | agrees |
 | tt_150C_1v80 | 22 | lpflow_isobufsrckapwr_16 A=1 SLEEP=1 -0.00021%, 4.3e-05 of the bound | agrees |
 | ss_n40C_1v60 | 32 | lpflow_inputiso1p_1 A=0 SLEEP=1 -0.0033%, 0.00065 of the bound | agrees |
+| ss_100C_1v60 | 32 | lpflow_bleeder_1 SHORT=0 -0.0019%, 0.00037 of the bound | agrees |
 | ss_150C_1v60 | 22 | lpflow_isobufsrckapwr_16 A=1 SLEEP=1 -0.00014%, 2.8e-05 of the bound | agrees |
 | ff_100C_1v95 | 32 | lpflow_bleeder_1 SHORT=0 -0.00063%, 0.00013 of the bound | agrees |
+| ff_n40C_1v95 | 32 | lpflow_isobufsrc_1 A=1 SLEEP=1 -0.0039%, 0.00079 of the bound; 1 not compared (lpflow_inputisolatch_1 D=1 SLEEP_B=0 Q=1) | agrees |
 | ff_150C_1v95 | 22 | lpflow_isobufsrckapwr_16 A=1 SLEEP=1 -0.00029%, 5.9e-05 of the bound | agrees |
 
 ### tt_025C_1v80
@@ -231,6 +234,43 @@ At every configured corner of a swept process and supply whose temperature is a 
 | lpflow_clkbufkapwr_1 | A=1 | 2.75e-12 | 2.75e-12 | +3.6e-09 | 1.375e-13 | agrees |
 | lpflow_bleeder_1 | SHORT=0 | 2.708e-15 | 2.708e-15 | -9.1e-07 | 1.354e-16 | agrees |
 | lpflow_bleeder_1 | SHORT=1 | 9.463e-05 | 9.463e-05 | -8.5e-12 | 4.731e-06 | agrees |
+
+### tt_100C_1v80
+
+| cell | state | states stage (W) | sweep (W) | difference (%) | bound (W) | verdict |
+| --- | --- | ---: | ---: | ---: | ---: | --- |
+| lpflow_clkinvkapwr_2 | A=0 | 1.233e-11 | 1.233e-11 | -2.6e-08 | 6.164e-13 | agrees |
+| lpflow_clkinvkapwr_2 | A=1 | 4.284e-11 | 4.284e-11 | +4.1e-09 | 2.142e-12 | agrees |
+| lpflow_isobufsrc_4 | A=0 SLEEP=0 | 7.134e-11 | 7.134e-11 | +3.7e-09 | 3.567e-12 | agrees |
+| lpflow_isobufsrc_4 | A=0 SLEEP=1 | 4.169e-11 | 4.169e-11 | -4.6e-08 | 2.084e-12 | agrees |
+| lpflow_isobufsrc_4 | A=1 SLEEP=0 | 1.44e-10 | 1.44e-10 | +3.4e-08 | 7.202e-12 | agrees |
+| lpflow_isobufsrc_4 | A=1 SLEEP=1 | 6.018e-11 | 6.018e-11 | -4.5e-07 | 3.009e-12 | agrees |
+| lpflow_inputiso1p_1 | A=0 SLEEP=0 | 2.852e-11 | 2.852e-11 | -1.2e-08 | 1.426e-12 | agrees |
+| lpflow_inputiso1p_1 | A=0 SLEEP=1 | 2.295e-11 | 2.295e-11 | -3.2e-07 | 1.148e-12 | agrees |
+| lpflow_inputiso1p_1 | A=1 SLEEP=0 | 2.628e-11 | 2.628e-11 | +1.7e-08 | 1.314e-12 | agrees |
+| lpflow_inputiso1p_1 | A=1 SLEEP=1 | 2.45e-11 | 2.45e-11 | -5.2e-06 | 1.225e-12 | agrees |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=0 | 3.112e-10 | 3.112e-10 | -1.4e-09 | 1.556e-11 | agrees |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 2.815e-10 | 2.815e-10 | -1.2e-06 | 1.408e-11 | agrees |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 2.965e-10 | 2.965e-10 | -6.3e-09 | 1.482e-11 | agrees |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 3e-10 | 3e-10 | -0.00013 | 1.5e-11 | agrees |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 6.206e-11 | 6.206e-11 | -1.6e-06 | 3.103e-12 | agrees |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 6.732e-11 | 6.732e-11 | -4.7e-07 | 3.366e-12 | agrees |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 6.098e-11 | 6.098e-11 | -6e-06 | 3.049e-12 | agrees |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 6.777e-11 | 6.777e-11 | -7.6e-07 | 3.388e-12 | agrees |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 6.607e-11 | 6.607e-11 | -4.8e-07 | 3.303e-12 | agrees |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 7.113e-11 | 7.113e-11 | -3e-07 | 3.557e-12 | agrees |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 1.203e-10 | 1.203e-10 | +1.9e-08 | 6.014e-12 | agrees |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 1.291e-10 | 1.291e-10 | -2.7e-08 | 6.456e-12 | agrees |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | A=0 | 1.203e-10 | 1.203e-10 | +1.9e-08 | 6.014e-12 | agrees |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | A=1 | 1.291e-10 | 1.291e-10 | -2.7e-08 | 6.456e-12 | agrees |
+| lpflow_isobufsrc_1 | A=0 SLEEP=0 | 2.314e-11 | 2.314e-11 | -1.3e-08 | 1.157e-12 | agrees |
+| lpflow_isobufsrc_1 | A=0 SLEEP=1 | 1.493e-11 | 1.493e-11 | -3.2e-08 | 7.466e-13 | agrees |
+| lpflow_isobufsrc_1 | A=1 SLEEP=0 | 4.079e-11 | 4.079e-11 | -4.2e-09 | 2.04e-12 | agrees |
+| lpflow_isobufsrc_1 | A=1 SLEEP=1 | 2.083e-11 | 2.083e-11 | -7.8e-07 | 1.041e-12 | agrees |
+| lpflow_clkbufkapwr_1 | A=0 | 2.753e-11 | 2.753e-11 | -7.7e-09 | 1.377e-12 | agrees |
+| lpflow_clkbufkapwr_1 | A=1 | 2.753e-11 | 2.753e-11 | -9.2e-09 | 1.377e-12 | agrees |
+| lpflow_bleeder_1 | SHORT=0 | 2.679e-12 | 2.679e-12 | -0.0043 | 1.34e-13 | agrees |
+| lpflow_bleeder_1 | SHORT=1 | 8.283e-05 | 8.283e-05 | +1.7e-09 | 4.142e-06 | agrees |
 
 ### tt_150C_1v80
 
@@ -296,6 +336,43 @@ At every configured corner of a swept process and supply whose temperature is a 
 | lpflow_bleeder_1 | SHORT=0 | 2.924e-18 | 2.924e-18 | -0.0018 | 1e-17 | agrees |
 | lpflow_bleeder_1 | SHORT=1 | 3.777e-05 | 3.777e-05 | +2.5e-10 | 1.888e-06 | agrees |
 
+### ss_100C_1v60
+
+| cell | state | states stage (W) | sweep (W) | difference (%) | bound (W) | verdict |
+| --- | --- | ---: | ---: | ---: | ---: | --- |
+| lpflow_clkinvkapwr_2 | A=0 | 1.46e-12 | 1.46e-12 | +3e-08 | 7.298e-14 | agrees |
+| lpflow_clkinvkapwr_2 | A=1 | 7.071e-12 | 7.071e-12 | +6.6e-09 | 3.535e-13 | agrees |
+| lpflow_isobufsrc_4 | A=0 SLEEP=0 | 1.306e-11 | 1.306e-11 | +7.4e-09 | 6.529e-13 | agrees |
+| lpflow_isobufsrc_4 | A=0 SLEEP=1 | 1.23e-11 | 1.23e-11 | -4.3e-06 | 6.15e-13 | agrees |
+| lpflow_isobufsrc_4 | A=1 SLEEP=0 | 4.556e-11 | 4.556e-11 | +1e-08 | 2.278e-12 | agrees |
+| lpflow_isobufsrc_4 | A=1 SLEEP=1 | 1.662e-11 | 1.662e-11 | -0.00048 | 8.308e-13 | agrees |
+| lpflow_inputiso1p_1 | A=0 SLEEP=0 | 5.521e-12 | 5.521e-12 | -5.8e-10 | 2.761e-13 | agrees |
+| lpflow_inputiso1p_1 | A=0 SLEEP=1 | 9.08e-12 | 9.08e-12 | -0.00034 | 4.54e-13 | agrees |
+| lpflow_inputiso1p_1 | A=1 SLEEP=0 | 9.277e-12 | 9.277e-12 | -1.3e-09 | 4.639e-13 | agrees |
+| lpflow_inputiso1p_1 | A=1 SLEEP=1 | 9.261e-12 | 9.261e-12 | -2e-06 | 4.631e-13 | agrees |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=0 | 4.187e-11 | 4.187e-11 | -3.7e-09 | 2.093e-12 | agrees |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 4.111e-11 | 4.111e-11 | -1.3e-06 | 2.056e-12 | agrees |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 6.371e-11 | 6.371e-11 | -3.1e-10 | 3.186e-12 | agrees |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 4.543e-11 | 4.543e-11 | -0.00017 | 2.271e-12 | agrees |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 1.563e-11 | 1.563e-11 | -1.4e-06 | 7.814e-13 | agrees |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 2.115e-11 | 2.115e-11 | -1.1e-08 | 1.057e-12 | agrees |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1.563e-11 | 1.563e-11 | -9.1e-07 | 7.813e-13 | agrees |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1.578e-11 | 1.578e-11 | -2.9e-08 | 7.889e-13 | agrees |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 2.114e-11 | 2.114e-11 | +2.3e-07 | 1.057e-12 | agrees |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 2.186e-11 | 2.186e-11 | +2.3e-07 | 1.093e-12 | agrees |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 3.633e-11 | 3.633e-11 | +1.1e-08 | 1.816e-12 | agrees |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 3.86e-11 | 3.86e-11 | -1.1e-08 | 1.93e-12 | agrees |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | A=0 | 3.633e-11 | 3.633e-11 | +1.1e-08 | 1.816e-12 | agrees |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | A=1 | 3.86e-11 | 3.86e-11 | -1.1e-08 | 1.93e-12 | agrees |
+| lpflow_isobufsrc_1 | A=0 SLEEP=0 | 5.483e-12 | 5.483e-12 | +2.5e-09 | 2.741e-13 | agrees |
+| lpflow_isobufsrc_1 | A=0 SLEEP=1 | 5.162e-12 | 5.162e-12 | -2.7e-07 | 2.581e-13 | agrees |
+| lpflow_isobufsrc_1 | A=1 SLEEP=0 | 1.315e-11 | 1.315e-11 | +2.2e-08 | 6.577e-13 | agrees |
+| lpflow_isobufsrc_1 | A=1 SLEEP=1 | 6.786e-12 | 6.786e-12 | -0.00012 | 3.393e-13 | agrees |
+| lpflow_clkbufkapwr_1 | A=0 | 6.807e-12 | 6.807e-12 | -1.7e-09 | 3.404e-13 | agrees |
+| lpflow_clkbufkapwr_1 | A=1 | 6.807e-12 | 6.807e-12 | +4.9e-09 | 3.404e-13 | agrees |
+| lpflow_bleeder_1 | SHORT=0 | 1.745e-12 | 1.745e-12 | -0.0019 | 8.726e-14 | agrees |
+| lpflow_bleeder_1 | SHORT=1 | 2.791e-05 | 2.791e-05 | +8.4e-09 | 1.395e-06 | agrees |
+
 ### ss_150C_1v60
 
 | cell | state | states stage (W) | sweep (W) | difference (%) | bound (W) | verdict |
@@ -359,6 +436,43 @@ At every configured corner of a swept process and supply whose temperature is a 
 | lpflow_clkbufkapwr_1 | A=1 | 3.635e-10 | 3.635e-10 | -3.3e-10 | 1.818e-11 | agrees |
 | lpflow_bleeder_1 | SHORT=0 | 6.902e-12 | 6.902e-12 | -0.00063 | 3.451e-13 | agrees |
 | lpflow_bleeder_1 | SHORT=1 | 0.0001571 | 0.0001571 | +1.5e-08 | 7.854e-06 | agrees |
+
+### ff_n40C_1v95
+
+| cell | state | states stage (W) | sweep (W) | difference (%) | bound (W) | verdict |
+| --- | --- | ---: | ---: | ---: | ---: | --- |
+| lpflow_clkinvkapwr_2 | A=0 | 5.004e-15 | 5.004e-15 | +8.9e-09 | 2.502e-16 | agrees |
+| lpflow_clkinvkapwr_2 | A=1 | 2.963e-11 | 2.963e-11 | -9.1e-09 | 1.481e-12 | agrees |
+| lpflow_isobufsrc_4 | A=0 SLEEP=0 | 3.951e-11 | 3.951e-11 | +1.1e-08 | 1.976e-12 | agrees |
+| lpflow_isobufsrc_4 | A=0 SLEEP=1 | 3.951e-11 | 3.951e-11 | +9.8e-09 | 1.976e-12 | agrees |
+| lpflow_isobufsrc_4 | A=1 SLEEP=0 | 9.925e-12 | 9.925e-12 | -3.2e-09 | 4.963e-13 | agrees |
+| lpflow_isobufsrc_4 | A=1 SLEEP=1 | 1.083e-11 | 1.083e-11 | +7.5e-06 | 5.414e-13 | agrees |
+| lpflow_inputiso1p_1 | A=0 SLEEP=0 | 9.881e-12 | 9.881e-12 | +3e-09 | 4.941e-13 | agrees |
+| lpflow_inputiso1p_1 | A=0 SLEEP=1 | 2.795e-13 | 2.795e-13 | -0.00014 | 1.397e-14 | agrees |
+| lpflow_inputiso1p_1 | A=1 SLEEP=0 | 9.289e-12 | 9.289e-12 | +3.2e-09 | 4.645e-13 | agrees |
+| lpflow_inputiso1p_1 | A=1 SLEEP=1 | 9.289e-12 | 9.289e-12 | +1.5e-07 | 4.645e-13 | agrees |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=0 | 1.975e-10 | 1.975e-10 | +2.5e-08 | 9.877e-12 | agrees |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 1.975e-10 | 1.975e-10 | +1.9e-08 | 9.877e-12 | agrees |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 4.947e-11 | 4.947e-11 | -5.3e-09 | 2.474e-12 | agrees |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 1.689e-10 | 1.689e-10 | -0.00089 | 8.443e-12 | agrees |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 2.459e-11 | 2.459e-11 | +4.6e-06 | 1.23e-12 | agrees |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 1.439e-11 | 1.439e-11 | +3.9e-07 | 7.193e-13 | agrees |
+| lpflow_inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 2.457e-11 | 2.457e-11 | +6.2e-07 | 1.229e-12 | agrees |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 2.463e-11 | 2.463e-11 | -6.3e-09 | 1.231e-12 | agrees |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=0 Q=1 |  |  |  |  | not compared, the corner leaves the cell out: D=1 SLEEP_B=0 Q=1 fails its screen: only op and op_gmin keep Q, op_src and settle_low do not converge and settle_high loses Q (0.743 V) |
+| lpflow_inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 1.434e-11 | 1.434e-11 | +9.6e-06 | 7.169e-13 | agrees |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 1.684e-11 | 1.684e-11 | +6.1e-09 | 8.421e-13 | agrees |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 2.672e-11 | 2.672e-11 | -1.8e-08 | 1.336e-12 | agrees |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | A=0 | 1.684e-11 | 1.684e-11 | +6.1e-09 | 8.421e-13 | agrees |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | A=1 | 2.672e-11 | 2.672e-11 | -1.8e-08 | 1.336e-12 | agrees |
+| lpflow_isobufsrc_1 | A=0 SLEEP=0 | 9.879e-12 | 9.879e-12 | +2.5e-10 | 4.939e-13 | agrees |
+| lpflow_isobufsrc_1 | A=0 SLEEP=1 | 9.879e-12 | 9.879e-12 | +2e-08 | 4.939e-13 | agrees |
+| lpflow_isobufsrc_1 | A=1 SLEEP=0 | 9.296e-12 | 9.296e-12 | -2.5e-10 | 4.648e-13 | agrees |
+| lpflow_isobufsrc_1 | A=1 SLEEP=1 | 9.521e-12 | 9.521e-12 | -0.0039 | 4.761e-13 | agrees |
+| lpflow_clkbufkapwr_1 | A=0 | 8.405e-12 | 8.405e-12 | -4.1e-09 | 4.203e-13 | agrees |
+| lpflow_clkbufkapwr_1 | A=1 | 8.405e-12 | 8.405e-12 | -1.4e-10 | 4.203e-13 | agrees |
+| lpflow_bleeder_1 | SHORT=0 | 1.533e-16 | 1.533e-16 | -0.0022 | 1e-17 | agrees |
+| lpflow_bleeder_1 | SHORT=1 | 0.0002168 | 0.0002168 | -8.2e-09 | 1.084e-05 | agrees |
 
 ### ff_150C_1v95
 

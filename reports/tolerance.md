@@ -1,10 +1,12 @@
 # Solver settings
 
-We choose gmin per corner as the lowest candidate at which every state of every cell passes its screen (the screen rule). Each corner below also lists the candidates at which every observation converged, which is the plan's rule, and what that rule would take. reltol, vntol and abstol are the loosest values whose booked state figures move by less than 0.5% when each is tightened tenfold at ss_n40C_1v60, each observation compared on its own, and abstol is held three decades below the smallest resolved pin current. A current that moves by no more than the screening floor (1e-21 A) counts as unmoved. `make study` fails when utdrip.toml holds any setting other than the chosen one.
+We choose gmin per corner as the lowest candidate at which every state of every cell passes its screen (the screen rule). Each corner below also lists the candidates at which every observation converged, which is the plan's rule, and what that rule would take. reltol, vntol and abstol are the loosest values whose booked state figures move by less than 0.5% when each is tightened tenfold at ss_n40C_1v60 and ss_n40C_1v28, each observation compared on its own, and abstol is held three decades below the smallest resolved pin current. A current that moves by no more than the screening floor (1e-21 A) counts as unmoved. `make study` fails when utdrip.toml holds any setting other than the chosen one.
 
 The chosen settings apply to every cell in every stage. This run took the study sample alone. CI runs the studies on the sample of utdrip.toml (10 of 34 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_isobufsrc_1, lpflow_clkbufkapwr_1, lpflow_bleeder_1. `make all` runs them on every cell. A corner takes the cells of the libraries characterised there, less the cells it leaves out.
 
-Made by `make study` (`utdrip study`) on 2026-12-20; the decks and logs are under build/run/study.
+gmin is studied at tt_025C_1v80, ss_n40C_1v60, ff_100C_1v95, ss_n40C_1v28, tt_150C_1v80, ss_150C_1v60, ff_150C_1v95. The other 12 corners hold 1e-18 S without a study of their own; the states stage's screen judges convergence there, and its run at ten times gmin marks every share that gmin moves.
+
+Made by `make study` (`utdrip study`) on 2026-12-21; the decks and logs are under build/run/study.
 
 ## gmin
 
@@ -119,45 +121,45 @@ Observations that did not converge:
 Observations that did not converge:
 
 - 1e-15 S: lpflow_isobufsrc_1 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
-- 1e-15 S: lpflow_isobufsrc_4 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-15 S: lpflow_isobufsrc_4 A=0 SLEEP=0 op_src (Warning: source stepping failed; Error: The operating point )
 - 1e-15 S: lpflow_isobufsrc_4 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
-- 1e-15 S: lpflow_isobufsrckapwr_16 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-15 S: lpflow_isobufsrckapwr_16 A=0 SLEEP=0 op_src (Warning: source stepping failed; Error: The operating point )
 - 1e-15 S: lpflow_isobufsrckapwr_16 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
-- 1e-15 S: lpflow_isobufsrckapwr_16 A=1 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-15 S: lpflow_lsbuf_lh_hl_isowell_tap_1 A=0 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-15 S: lpflow_lsbuf_lh_isowell_tap_1 A=0 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-16 S: lpflow_clkbufkapwr_1 A=0 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-16 S: lpflow_inputiso1p_1 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-16 S: lpflow_inputiso1p_1 A=0 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-15 S: lpflow_isobufsrckapwr_16 A=1 SLEEP=1 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-15 S: lpflow_lsbuf_lh_hl_isowell_tap_1 A=0 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-15 S: lpflow_lsbuf_lh_isowell_tap_1 A=0 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-16 S: lpflow_clkbufkapwr_1 A=0 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-16 S: lpflow_inputiso1p_1 A=0 SLEEP=0 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-16 S: lpflow_inputiso1p_1 A=0 SLEEP=1 op_src (Warning: source stepping failed; Error: The operating point )
 - 1e-16 S: lpflow_inputiso1p_1 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
-- 1e-16 S: lpflow_inputiso1p_1 A=1 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-16 S: lpflow_inputiso1p_1 A=1 SLEEP=0 op_src (Warning: source stepping failed; Error: The operating point )
 - 1e-16 S: lpflow_inputisolatch_1 D=0 SLEEP_B=0 Q=1 op (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-16 S: lpflow_inputisolatch_1 D=1 SLEEP_B=1 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
-- 1e-16 S: lpflow_isobufsrc_1 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-16 S: lpflow_isobufsrc_1 A=0 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-16 S: lpflow_isobufsrc_1 A=1 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-16 S: lpflow_isobufsrc_4 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-16 S: lpflow_isobufsrc_4 A=0 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-16 S: lpflow_isobufsrc_1 A=0 SLEEP=0 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-16 S: lpflow_isobufsrc_1 A=0 SLEEP=1 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-16 S: lpflow_isobufsrc_1 A=1 SLEEP=1 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-16 S: lpflow_isobufsrc_4 A=0 SLEEP=0 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-16 S: lpflow_isobufsrc_4 A=0 SLEEP=1 op_src (Warning: source stepping failed; Error: The operating point )
 - 1e-16 S: lpflow_isobufsrc_4 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
-- 1e-16 S: lpflow_isobufsrc_4 A=1 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-16 S: lpflow_isobufsrc_4 A=1 SLEEP=1 op_src (Warning: source stepping failed; Error: The operating point )
 - 1e-16 S: lpflow_isobufsrc_4 A=1 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
-- 1e-16 S: lpflow_isobufsrckapwr_16 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-16 S: lpflow_isobufsrckapwr_16 A=0 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-16 S: lpflow_isobufsrckapwr_16 A=1 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-16 S: lpflow_isobufsrckapwr_16 A=1 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-16 S: lpflow_lsbuf_lh_hl_isowell_tap_1 A=0 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-16 S: lpflow_lsbuf_lh_hl_isowell_tap_1 A=1 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-16 S: lpflow_lsbuf_lh_isowell_tap_1 A=0 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-16 S: lpflow_lsbuf_lh_isowell_tap_1 A=1 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-17 S: lpflow_clkbufkapwr_1 A=0 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-17 S: lpflow_clkbufkapwr_1 A=1 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-17 S: lpflow_inputiso1p_1 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-17 S: lpflow_inputiso1p_1 A=0 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-16 S: lpflow_isobufsrckapwr_16 A=0 SLEEP=0 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-16 S: lpflow_isobufsrckapwr_16 A=0 SLEEP=1 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-16 S: lpflow_isobufsrckapwr_16 A=1 SLEEP=0 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-16 S: lpflow_isobufsrckapwr_16 A=1 SLEEP=1 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-16 S: lpflow_lsbuf_lh_hl_isowell_tap_1 A=0 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-16 S: lpflow_lsbuf_lh_hl_isowell_tap_1 A=1 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-16 S: lpflow_lsbuf_lh_isowell_tap_1 A=0 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-16 S: lpflow_lsbuf_lh_isowell_tap_1 A=1 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-17 S: lpflow_clkbufkapwr_1 A=0 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-17 S: lpflow_clkbufkapwr_1 A=1 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-17 S: lpflow_inputiso1p_1 A=0 SLEEP=0 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-17 S: lpflow_inputiso1p_1 A=0 SLEEP=1 op_src (Warning: source stepping failed; Error: The operating point )
 - 1e-17 S: lpflow_inputiso1p_1 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
-- 1e-17 S: lpflow_inputiso1p_1 A=1 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-17 S: lpflow_inputiso1p_1 A=1 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-17 S: lpflow_inputiso1p_1 A=1 SLEEP=0 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-17 S: lpflow_inputiso1p_1 A=1 SLEEP=1 op_src (Warning: source stepping failed; Error: The operating point )
 - 1e-17 S: lpflow_inputisolatch_1 D=1 SLEEP_B=0 Q=0 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
-- 1e-17 S: lpflow_isobufsrc_1 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-17 S: lpflow_isobufsrc_1 A=0 SLEEP=0 op_src (Warning: source stepping failed; Error: The operating point )
 - and 45 more
 
 ### ff_100C_1v95
@@ -210,6 +212,81 @@ Observations that did not converge:
 - 1e-17 S: lpflow_inputisolatch_1 D=1 SLEEP_B=1 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-18 S: lpflow_inputisolatch_1 D=0 SLEEP_B=0 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
 - 1e-18 S: lpflow_inputisolatch_1 D=1 SLEEP_B=1 Q=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+
+### ss_n40C_1v28
+
+| cell | state | 1e-15 S | 1e-16 S | 1e-17 S | 1e-18 S |
+| --- | --- | --- | --- | --- | --- |
+| lpflow_clkinvkapwr_2 | A=0 | 5/5, 0.003277 | 5/5, 0.000328 | 5/5, 3.31e-05 | 4/5, 3.607e-06 |
+| lpflow_clkinvkapwr_2 | A=1 | 5/5, 0.04518 | 5/5, 0.04076 | 4/5, 0.04032 | 4/5, 0.04027 |
+| lpflow_isobufsrc_4 | A=0 SLEEP=0 | 5/5, 0.06193 | 4/5, 0.05455 | 4/5, 0.05382 | 4/5, 0.05374 |
+| lpflow_isobufsrc_4 | A=0 SLEEP=1 | 4/5, 0.06193 | 3/5, 0.05455 | 4/5, 0.05382 | 3/5, 0.05374 |
+| lpflow_isobufsrc_4 | A=1 SLEEP=0 | 5/5, 0.02853 | 4/5, 0.01526 | 4/5, 0.01393 | 4/5, 0.0138 |
+| lpflow_isobufsrc_4 | A=1 SLEEP=1 | 5/5, 0.02945 | 3/5, 0.0151 | 4/5, 0.01363 | 4/5, 0.01349 |
+| lpflow_inputiso1p_1 | A=0 SLEEP=0 | 5/5, 0.01834 | 4/5, 0.01391 | 4/5, 0.01347 | 4/5, 0.01343 |
+| lpflow_inputiso1p_1 | A=0 SLEEP=1 | 5/5, 0.005263 | 4/5, 0.0005819 | 3/5, 0.0001095 | 4/5, 6.501e-05 |
+| lpflow_inputiso1p_1 | A=1 SLEEP=0 | 5/5, 0.03438 | 4/5, 0.03143 | 4/5, 0.03114 | 4/5, 0.03111 |
+| lpflow_inputiso1p_1 | A=1 SLEEP=1 | 5/5, 0.03438 | 4/5, 0.03143 | 4/5, 0.03114 | 4/5, 0.03111 |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=0 | 5/5, 0.3095 | 4/5, 0.2726 | 4/5, 0.2689 | 4/5, 0.2685 |
+| lpflow_isobufsrckapwr_16 | A=0 SLEEP=1 | 5/5, 0.3095 | 3/5, 0.2726 | 4/5, 0.2689 | 3/5, 0.2685 |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=0 | 5/5, 0.115 | 4/5, 0.07223 | 3/5, 0.06795 | 4/5, 0.06752 |
+| lpflow_isobufsrckapwr_16 | A=1 SLEEP=1 | 4/5, 0.2771 | 4/5, 0.2331 | 4/5, 0.2287 | 4/5, 0.2283 |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=0 | 4/5, 0.04506 | 4/5, 0.03327 | 4/5, 0.03209 | 4/5, 0.03197 |
+| lpflow_lsbuf_lh_isowell_tap_1 | A=1 | 4/5, 0.05848 | 4/5, 0.04669 | 4/5, 0.04551 | 4/5, 0.04539 |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | A=0 | 4/5, 0.04506 | 4/5, 0.03327 | 4/5, 0.03209 | 4/5, 0.03197 |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | A=1 | 4/5, 0.05848 | 4/5, 0.04669 | 4/5, 0.04551 | 4/5, 0.04539 |
+| lpflow_clkbufkapwr_1 | A=0 | 5/5, 0.01915 | 4/5, 0.0162 | 4/5, 0.01591 | 4/5, 0.01588 |
+| lpflow_clkbufkapwr_1 | A=1 | 5/5, 0.01915 | 4/5, 0.0162 | 4/5, 0.01591 | 4/5, 0.01588 |
+| lpflow_bleeder_1 | SHORT=0 | 5/5, 0.001641 | 5/5, 0.0001657 | 5/5, 1.72e-05 | 5/5, 1.91e-06 |
+| lpflow_bleeder_1 | SHORT=1 | 5/5, 9.935e+06 | 5/5, 9.935e+06 | 5/5, 9.935e+06 | 5/5, 9.935e+06 |
+
+- Every observation converged at: none.
+- Every state passed its screen at: 1e-15 S, 1e-16 S, 1e-18 S.
+- Chosen by the screen rule: 1e-18 S; utdrip.toml holds 1e-18 S.
+
+Observations that did not converge:
+
+- 1e-15 S: lpflow_isobufsrc_4 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-15 S: lpflow_isobufsrckapwr_16 A=1 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-15 S: lpflow_lsbuf_lh_hl_isowell_tap_1 A=0 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-15 S: lpflow_lsbuf_lh_hl_isowell_tap_1 A=1 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-15 S: lpflow_lsbuf_lh_isowell_tap_1 A=0 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-15 S: lpflow_lsbuf_lh_isowell_tap_1 A=1 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-16 S: lpflow_clkbufkapwr_1 A=0 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-16 S: lpflow_clkbufkapwr_1 A=1 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-16 S: lpflow_inputiso1p_1 A=0 SLEEP=0 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-16 S: lpflow_inputiso1p_1 A=0 SLEEP=1 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-16 S: lpflow_inputiso1p_1 A=1 SLEEP=0 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-16 S: lpflow_inputiso1p_1 A=1 SLEEP=1 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-16 S: lpflow_isobufsrc_4 A=0 SLEEP=0 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-16 S: lpflow_isobufsrc_4 A=0 SLEEP=1 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-16 S: lpflow_isobufsrc_4 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-16 S: lpflow_isobufsrc_4 A=1 SLEEP=0 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-16 S: lpflow_isobufsrc_4 A=1 SLEEP=1 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-16 S: lpflow_isobufsrc_4 A=1 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-16 S: lpflow_isobufsrckapwr_16 A=0 SLEEP=0 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-16 S: lpflow_isobufsrckapwr_16 A=0 SLEEP=1 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-16 S: lpflow_isobufsrckapwr_16 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-16 S: lpflow_isobufsrckapwr_16 A=1 SLEEP=0 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-16 S: lpflow_isobufsrckapwr_16 A=1 SLEEP=1 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-16 S: lpflow_lsbuf_lh_hl_isowell_tap_1 A=0 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-16 S: lpflow_lsbuf_lh_hl_isowell_tap_1 A=1 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-16 S: lpflow_lsbuf_lh_isowell_tap_1 A=0 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-16 S: lpflow_lsbuf_lh_isowell_tap_1 A=1 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-17 S: lpflow_clkbufkapwr_1 A=0 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-17 S: lpflow_clkbufkapwr_1 A=1 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-17 S: lpflow_clkinvkapwr_2 A=1 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-17 S: lpflow_inputiso1p_1 A=0 SLEEP=0 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-17 S: lpflow_inputiso1p_1 A=0 SLEEP=1 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-17 S: lpflow_inputiso1p_1 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
+- 1e-17 S: lpflow_inputiso1p_1 A=1 SLEEP=0 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-17 S: lpflow_inputiso1p_1 A=1 SLEEP=1 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-17 S: lpflow_isobufsrc_4 A=0 SLEEP=0 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-17 S: lpflow_isobufsrc_4 A=0 SLEEP=1 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-17 S: lpflow_isobufsrc_4 A=1 SLEEP=0 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-17 S: lpflow_isobufsrc_4 A=1 SLEEP=1 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-17 S: lpflow_isobufsrckapwr_16 A=0 SLEEP=0 op_src (Warning: source stepping failed; Error: The operating point )
+- and 30 more
 
 ### tt_150C_1v80
 
@@ -341,7 +418,7 @@ Observations that did not converge:
 
 ## Tolerances
 
-At ss_n40C_1v60, with the other two settings at their utdrip.toml values.
+At ss_n40C_1v60 and ss_n40C_1v28, with the other two settings at their utdrip.toml values; each figure is the worst over those corners.
 
 Each observation's booked figures (power per supply pin and total) are compared with the same observation in the run tightened tenfold. The raw pin currents are shown beside them: a pin that carries a few 1e-18 A while the well carries 1e-12 A can move by percent while no booked figure moves.
 
@@ -349,17 +426,17 @@ reltol is offered only at 0.0001 or tighter, ten times under the tightest agreem
 
 | setting | value | worst move of a booked figure (%) | worst move of a raw pin current (%) | observations not converged in both |
 | --- | --- | --- | --- | --- |
-| reltol | 0.0001 | 0.005045 | 2.083 | 30 |
-| reltol | 1e-05 | 0.008354 | 10.64 | 40 |
-| vntol | 1e-06 | 4.544e-06 | 0.5677 | 27 |
-| vntol | 1e-07 | 0 | 0 | 27 |
-| vntol | 1e-08 | 0 | 0 | 27 |
-| vntol | 1e-09 | 2.642e-06 | 2.642e-06 | 27 |
-| abstol | 1e-18 | 0.01273 | 0.8285 | 27 |
-| abstol | 1e-19 | 0.005045 | 2.845 | 27 |
-| abstol | 1e-20 | 0.001763 | 2.212 | 28 |
-| abstol | 1e-21 | 1.161e-05 | 1.475 | 27 |
-| abstol | 1e-22 | 9.197e-05 | 9.969 | 31 |
+| reltol | 0.0001 | 0.1244 | 2.083 | 61 |
+| reltol | 1e-05 | 0.05345 | 10.64 | 74 |
+| vntol | 1e-06 | 0.01647 | 0.5677 | 49 |
+| vntol | 1e-07 | 0 | 0 | 49 |
+| vntol | 1e-08 | 0 | 0 | 49 |
+| vntol | 1e-09 | 2.642e-06 | 2.642e-06 | 49 |
+| abstol | 1e-18 | 0.01273 | 0.8285 | 49 |
+| abstol | 1e-19 | 0.0166 | 2.845 | 50 |
+| abstol | 1e-20 | 0.1244 | 2.212 | 51 |
+| abstol | 1e-21 | 0.1086 | 1.475 | 50 |
+| abstol | 1e-22 | 9.197e-05 | 9.969 | 54 |
 
 - reltol: chosen 0.0001, utdrip.toml holds 0.0001.
 - vntol: chosen 1e-06, utdrip.toml holds 1e-06.

@@ -1,6 +1,6 @@
 # Leakage findings at ff_100C_1v95
 
-Run: `python -m utdrip.compare --corner ff_100C_1v95, 2026-12-20 22:20 UTC`
+Run: `python -m utdrip.compare --corner ff_100C_1v95, 2026-12-21 03:28 UTC`
 
 We grade the state leakage measured in ngspice (build/hdll/states/ff_100C_1v95.csv) against the shipped Liberty $PDK_ROOT/sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__ff_100C_1v95.lib.gz. The error is e = (utdrip − shipped) / shipped, and the digit is the wafer-map code of CMOS Testing for the Student Run Factory (Test 04, NMOS VT wafer map), with 5 within 10%, 4 and 6 within 30%, 3 and 7 within 50%, 2 and 8 within 70% and 1 and 9 beyond. Powers are in pW. A state is graded when it passed the screen and exactly one shipped `when` holds for it. A share marked unresolved in the last column moved by 5% or more between gmin and ten times gmin, so it is a gmin upper bound. Beside it stands the zero-gmin figure I0 = I(g) − (I(10g) − I(g)) / 9, given only where every free node moved by less than 1 mV between the two runs.
 
@@ -47,24 +47,24 @@ Median of abs(e) over the 36 graded states of every library together: 96.7%. The
 
 ## Kit median per library
 
-Each written library is graded and released on its own kit median, the median of abs(e) over every graded cell-state in it, held to 50%. A library with no cell built is not written. The cell medians are beside it, for reading only: a cell never moves between libraries, and none is left out to keep a median under the limit.
+Each written library is graded and released on its own kit median, the median of abs(e) over every graded cell-state of the cells it keeps here, held to 50%. A cell that the corner leaves out by name (a state that fails its screen, or a reference the proof can't solve) is graded but stays out of its library's median and file. A library with no cell built is not written. The cell medians are beside it, for reading only: a cell never moves between libraries, and none is left out to keep a median under the limit.
 
-| library | cells built | graded states | kit median | released here |
-| --- | ---: | ---: | --- | --- |
-| named | 2 of 2 | 8 | 95.7% | no, kit median 95.7% over the 50% limit |
-| section | 7 of 7 | 28 | 96.8% | no, kit median 96.8% over the 50% limit |
+| library | cells built | left out here | graded states | kit median | released here |
+| --- | ---: | ---: | ---: | --- | --- |
+| named | 2 of 2 | 0 | 8 | 95.7% | no, kit median 95.7% over the 50% limit |
+| section | 7 of 7 | 0 | 28 | 96.8% | no, kit median 96.8% over the 50% limit |
 
-| library | cell | graded states | cell median |
-| --- | --- | ---: | ---: |
-| named | inputiso1p_1 | 4 | 95.0% |
-| named | isobufsrc_4 | 4 | 96.5% |
-| section | isobufsrc_1 | 4 | 96.6% |
-| section | isobufsrc_2 | 4 | 96.5% |
-| section | isobufsrc_8 | 4 | 96.5% |
-| section | isobufsrc_16 | 4 | 96.4% |
-| section | inputiso0n_1 | 4 | 98.0% |
-| section | inputiso0p_1 | 4 | 97.9% |
-| section | inputiso1n_1 | 4 | 96.0% |
+| library | cell | graded states | cell median | note |
+| --- | --- | ---: | ---: | --- |
+| named | inputiso1p_1 | 4 | 95.0% |  |
+| named | isobufsrc_4 | 4 | 96.5% |  |
+| section | isobufsrc_1 | 4 | 96.6% |  |
+| section | isobufsrc_2 | 4 | 96.5% |  |
+| section | isobufsrc_8 | 4 | 96.5% |  |
+| section | isobufsrc_16 | 4 | 96.4% |  |
+| section | inputiso0n_1 | 4 | 98.0% |  |
+| section | inputiso0p_1 | 4 | 97.9% |  |
+| section | inputiso1n_1 | 4 | 96.0% |  |
 
 ## Digit map
 

@@ -1,8 +1,8 @@
 # Proof at tt_025C_1v80
 
-Run: `utdrip proof, 2026-12-20 22:21 UTC`
+Run: `utdrip proof, 2026-12-21 03:28 UTC`
 
-OpenSTA reads the characterisation library and one rail view per supply pin, applies each vector of proof/hdll_vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/hdll_cells.v. The reference is a separate ngspice session for each cell of each vector, built by the proof from the same netlist and build/extracted, with node 0 at ground and one source per pin. A combinational cell is read at its plain operating point, a stored level after a held release. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views must meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
+OpenSTA reads the characterisation library and one rail view per supply pin, applies each vector of proof/hdll_vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/hdll_cells.v. The reference is a separate ngspice session for each cell, built by the proof from the same netlist and build/extracted with one source per pin, which solves every state the vectors walk the cell in, once with node 0 at ground and once at the supply level. A combinational cell is read at its plain operating point, a stored level after a held release. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views must meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
 
 | library | file |
 | --- | --- |
@@ -23,9 +23,10 @@ OpenSTA reads the characterisation library and one rail view per supply pin, app
 | output_pct | 10 |
 | kcl_pct | 0.5 |
 | kcl_floor_A | 5e-16 |
+| alone_corner | ss_n40C_1v44 |
 | gmin | 1e-18 |
 
-36 of 36 sessions converged and held every output at its level.
+36 of the 36 states walked converged and held every output at its level, in one session for each of the 9 cells.
 The largest difference between the device bulk currents and I(VPB) was 1.86e-21 A (I(VPB) 3.831e-13 A), and between the supply side and the ground side 0.000231 pW (ground side 10.3 pW).
 
 ## Instances

@@ -4,7 +4,9 @@ We choose gmin per corner as the lowest candidate at which every state of every 
 
 The chosen settings apply to every cell in every stage. This run took the study sample alone. CI runs the studies on the sample of utdrip-hdll.toml (3 of 9 cells): inputiso1p_1, isobufsrc_4, isobufsrc_1. `make all` runs them on every cell. A corner takes the cells of the libraries characterised there, less the cells it leaves out.
 
-Made by `make study` (`utdrip study`) on 2026-12-20; the decks and logs are under build/run/study.
+gmin is studied at every configured corner.
+
+Made by `make study` (`utdrip study`) on 2026-12-21; the decks and logs are under build/run/study.
 
 ## gmin
 
@@ -66,45 +68,45 @@ Observations that did not converge:
 Observations that did not converge:
 
 - 1e-15 S: inputiso1p_1 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
-- 1e-15 S: isobufsrc_4 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-15 S: isobufsrc_4 A=0 SLEEP=0 op_src (Warning: source stepping failed; Error: The operating point )
 - 1e-15 S: isobufsrc_4 A=1 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
-- 1e-16 S: inputiso1p_1 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-16 S: inputiso1p_1 A=0 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-16 S: inputiso1p_1 A=0 SLEEP=0 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-16 S: inputiso1p_1 A=0 SLEEP=1 op_src (Warning: source stepping failed; Error: The operating point )
 - 1e-16 S: inputiso1p_1 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
-- 1e-16 S: inputiso1p_1 A=1 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-16 S: isobufsrc_1 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-16 S: isobufsrc_1 A=0 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-16 S: inputiso1p_1 A=1 SLEEP=0 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-16 S: isobufsrc_1 A=0 SLEEP=0 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-16 S: isobufsrc_1 A=0 SLEEP=1 op_src (Warning: source stepping failed; Error: The operating point )
 - 1e-16 S: isobufsrc_1 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
-- 1e-16 S: isobufsrc_1 A=1 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-16 S: isobufsrc_1 A=1 SLEEP=1 op_src (Warning: source stepping failed; Error: The operating point )
 - 1e-16 S: isobufsrc_1 A=1 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
-- 1e-16 S: isobufsrc_4 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-16 S: isobufsrc_4 A=0 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-16 S: isobufsrc_4 A=0 SLEEP=0 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-16 S: isobufsrc_4 A=0 SLEEP=1 op_src (Warning: source stepping failed; Error: The operating point )
 - 1e-16 S: isobufsrc_4 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
-- 1e-16 S: isobufsrc_4 A=1 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-16 S: isobufsrc_4 A=1 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-16 S: isobufsrc_4 A=1 SLEEP=0 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-16 S: isobufsrc_4 A=1 SLEEP=1 op_src (Warning: source stepping failed; Error: The operating point )
 - 1e-16 S: isobufsrc_4 A=1 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
-- 1e-17 S: inputiso1p_1 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-17 S: inputiso1p_1 A=0 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-17 S: inputiso1p_1 A=1 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-17 S: inputiso1p_1 A=1 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-17 S: isobufsrc_1 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-17 S: isobufsrc_1 A=0 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-17 S: isobufsrc_1 A=1 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-17 S: isobufsrc_1 A=1 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-17 S: inputiso1p_1 A=0 SLEEP=0 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-17 S: inputiso1p_1 A=0 SLEEP=1 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-17 S: inputiso1p_1 A=1 SLEEP=0 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-17 S: inputiso1p_1 A=1 SLEEP=1 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-17 S: isobufsrc_1 A=0 SLEEP=0 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-17 S: isobufsrc_1 A=0 SLEEP=1 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-17 S: isobufsrc_1 A=1 SLEEP=0 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-17 S: isobufsrc_1 A=1 SLEEP=1 op_src (Warning: source stepping failed; Error: The operating point )
 - 1e-17 S: isobufsrc_1 A=1 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
-- 1e-17 S: isobufsrc_4 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-17 S: isobufsrc_4 A=0 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-17 S: isobufsrc_4 A=0 SLEEP=0 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-17 S: isobufsrc_4 A=0 SLEEP=1 op_src (Warning: source stepping failed; Error: The operating point )
 - 1e-17 S: isobufsrc_4 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
-- 1e-17 S: isobufsrc_4 A=1 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-17 S: isobufsrc_4 A=1 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-17 S: isobufsrc_4 A=1 SLEEP=0 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-17 S: isobufsrc_4 A=1 SLEEP=1 op_src (Warning: source stepping failed; Error: The operating point )
 - 1e-17 S: isobufsrc_4 A=1 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
-- 1e-18 S: inputiso1p_1 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-18 S: inputiso1p_1 A=0 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-18 S: inputiso1p_1 A=0 SLEEP=0 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-18 S: inputiso1p_1 A=0 SLEEP=1 op_src (Warning: source stepping failed; Error: The operating point )
 - 1e-18 S: inputiso1p_1 A=0 SLEEP=1 settle_low (Warning: Dynamic gmin stepping failed; Warning: True gmin st)
-- 1e-18 S: inputiso1p_1 A=1 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-18 S: inputiso1p_1 A=1 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-18 S: isobufsrc_1 A=0 SLEEP=0 op_src (Warning: source stepping failed; Note: Transient op started;)
-- 1e-18 S: isobufsrc_1 A=0 SLEEP=1 op_src (Warning: source stepping failed; Note: Transient op started;)
+- 1e-18 S: inputiso1p_1 A=1 SLEEP=0 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-18 S: inputiso1p_1 A=1 SLEEP=1 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-18 S: isobufsrc_1 A=0 SLEEP=0 op_src (Warning: source stepping failed; Error: The operating point )
+- 1e-18 S: isobufsrc_1 A=0 SLEEP=1 op_src (Warning: source stepping failed; Error: The operating point )
 - and 9 more
 
 ### ff_100C_1v95
@@ -130,7 +132,7 @@ Observations that did not converge:
 
 ## Tolerances
 
-At ss_n40C_1v44, with the other two settings at their utdrip.toml values.
+At ss_n40C_1v44, with the other two settings at their utdrip.toml values; each figure is the worst over those corners.
 
 Each observation's booked figures (power per supply pin and total) are compared with the same observation in the run tightened tenfold. The raw pin currents are shown beside them: a pin that carries a few 1e-18 A while the well carries 1e-12 A can move by percent while no booked figure moves.
 
