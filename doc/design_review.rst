@@ -382,6 +382,21 @@ Rows M1 and P1 are the two faults found in the landed code. Rows 18 to 22 are th
      - high
      - SS is fitted on the source current over the two decades of channel current that end at the lower of Ioff and 1 nA/um × W, found downward from Vgs = 0. The sweep starts at -1.0 V and a window that meets the start fails. 75 of the 78 sweeps fit. The three that do not are pfet_01v8 at VDD drain bias (W 0.79 and 1 um at tt, W 1 um at ff), whose slope moves from about 90 to 125 mV/dec within two decades under Ioff, and they stand in signoff/pending with their fits.
      - tests/test_monitor.py (bend.csv fails, floor.csv fits on the source current, start.csv fails, flat.csv fails; window edges and the lower of the two tops in both orders); ``make monitor``, 2026-12-20
+   * - C10
+     - The proof's reference did not converge for three cell-states at the new corners: the release of inputisolatch_1 with D=0 SLEEP_B=0 Q=1 with node 0 at the supply at ss_n40C_1v35 (in its cell's session and alone), and the operating points with node 0 at ground of clkinvkapwr_16 with A=0 and clkbufkapwr_16 with A=1 at ss_n40C_1v76. With abstol 1e-16 the second converges; the reference's abstol was not changed.
+     - medium
+     - Each of the three cells is left out at its corner by name, with the reason, so the proof and the written library drop it there; the latch's row stands in signoff/pending under lpflow, and the two KAPWR cells are named in the section's corner row. Leaving the latch out took the named library at ss_n40C_1v35 from 43.4% to 65.1%, so it is left out there.
+     - ``make proof`` of 2026-12-21 (every check passed at 19 corners after the three were left out)
+   * - C11
+     - A cell left out at a corner by name still counted its passing states in its library's kit median, so a library was judged on states it would not hold.
+     - medium
+     - The library median takes the cells the corner keeps; a left-out cell is graded and listed with its reason beside its own median. This moved the section at ss_n40C_1v60 from 97.7% to 96.6%.
+     - tests/test_compare.py::test_cell_left_out_by_name_stays_out_of_its_library_median
+   * - C12
+     - compare read each kit file whole, 428 cells in about 130 MB, for the 34 it grades, and ran its corners one after another: 25 s of CPU a corner, about 240 s on two cores for 19 corners.
+     - low
+     - The kit reader cuts the file to the library header and the wanted cells' groups, skipping quoted strings and comments, before liberty-parser reads it (2.6 s against 13.7 s for the tt file), and compare runs its corners in a process pool.
+     - tests/test_kit.py::test_cut_file_reads_as_the_whole, ::test_shipped_file_cut_reads_as_the_whole (every group of the 34 cells at ss_n40C_1v28 equal to the whole file's), ::test_cut_of_an_unclosed_cell_fails
    * - P1
      - The proof's reference was built by the states' own deck builder and read by its measurement, so STA and SPICE agreed to Liberty's rounding and a fault in the deck builder reached both.
      - high
@@ -836,7 +851,7 @@ Rows 27 and 29 are the findings of the fourth round of the plan's review that th
 Findings of the sixth round: every shipped corner
 -------------------------------------------------
 
-Both libraries are characterised at the 16 corners the kit ships. Rows 36 and 39 are the findings of the sixth round of the plan's review that this change answers; findings 35, 37 and 38 belong to the power states, which are not built yet. Rows C1 to C9 were found while building the corners, and rows P1 to P3 while moving the proof's reference to one session per cell and corner.
+Both libraries are characterised at the 16 corners the kit ships. Rows 36 and 39 are the findings of the sixth round of the plan's review that this change answers; findings 35, 37 and 38 belong to the power states, which are not built yet. Rows C1 to C12 were found while building the corners, and rows P1 to P3 while moving the proof's reference to one session per cell and corner.
 
 .. list-table::
    :header-rows: 1

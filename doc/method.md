@@ -40,19 +40,19 @@ Each corner writes two libraries. The named library holds the six cells of the s
 
 The loader refuses a cell listed in both libraries, a configured cell in neither, and a library with no cell listed. Each corner carries a `release` table with one entry per library characterised there, and each entry says whether that library is released. A library left out needs a reason. The 150 C corners characterise the named library alone and have a proof netlist and vectors of their own (proof/hot_cells.v and proof/hot_vectors.csv). A library with no cell built yet is not written, and the loader refuses to release it.
 
-The comparator grades every characterised cell as before and then takes the kit median of each library over every graded cell-state in it, with each cell's own median beside it (section Kit median per library of the findings). Only a positive kit figure is graded. A state whose shipped groups add up to 0 is listed as ungraded with that figure, and a library with no positive figure at a corner has no kit median. The histograms and P-P plots stay one per corner and mark the libraries apart (hatched bars and other markers for the section).
+The comparator grades every characterised cell as before and then takes the kit median of each library over every graded cell-state of the cells it keeps at the corner, with each cell's own median beside it (section Kit median per library of the findings). A cell that the corner leaves out by name is graded and listed, but stays out of its library's median, so the library is judged on the cells it would hold. Only a positive kit figure is graded. A state whose shipped groups add up to 0 is listed as ungraded with that figure, and a library with no positive figure at a corner has no kit median. The histograms and P-P plots stay one per corner and mark the libraries apart (hatched bars and other markers for the section).
 
 `make lib` deletes the written libraries of the last run, writes a characterisation file for every cell characterised at each corner, and merges each released library's cells under its own header and library name. OpenSTA reads the two libraries of a corner together without a message, because their names differ and their headers are the same.
 
-`make gates` holds each decision to the medians, per library and corner:
+Each library names the signoff configuration that judges it in [libraries] of utdrip.toml: lpflow.toml the named library and lpflow-section.toml the section, each with its own locked list of cells, while the 150 C corners keep lpflow-hot.toml and both hdll libraries share lpflow-hdll.toml. `make gates` holds each decision to the medians, per library and corner, and groups the libraries of a corner by the configuration that judges them:
 
 | at a shipped corner | gate | row in signoff/pending |
 | --- | --- | --- |
-| a library released | its kit median at most 50% | none for its cells |
-| a library left out | its kit median over 50%, or no kit median | each built cell, as NAME:liberty:CELL/CORNER/present with the library's median and the cell's own, where the other library is released |
-| neither library released | as above, each on its own | NAME:liberty:CORNER/present, giving the median of each library that has one |
+| a library released | its kit median at most 50% | each cell of its configuration's locked list that is not written there (left out by name), as NAME:liberty:CELL/CORNER/present |
+| every library of a configuration left out | each kit median over 50%, or none | NAME:liberty:CORNER/present, giving the median of each library that has one, and no cell row |
+| a library left out beside a released one of the same configuration (hdll) | as above | each built cell of the left-out library, as NAME:liberty:CELL/CORNER/present with the library's median and the cell's own |
 
-A cell not built yet keeps its own row, naming the family that builds it, at each corner where one of the libraries is released. Where neither is, the corner's row names the family, because the gates refuse a cell's row there. The gates also hold the `lib` list of each [[corner]] of the signoff configuration that judges the corner to the files of the libraries released there, by name. A glob, a missing file, a file of a library not released and a released library not listed all fail.
+A configuration whose library is released at no corner makes signoff stop its per-corner checks with 'no [[corner]] has a lib'. Its logic, liberty, arcs and reference rows start with 'tool:', and `make libcheck`, `make mapcheck` and `make proof` stand in on the characterisation library of every corner (lpflow-section and lpflow-hdll today). The gates also hold the `lib` list of each [[corner]] of each configuration to the files of its libraries released there, by name. A glob, a missing file, a file of a library not released and a released library not listed all fail.
 
 ## hdll twins
 
