@@ -91,7 +91,7 @@ def test_findings(tmp_path):
     assert "over the 2 graded states of every library together: 30.0%" in text
     lines = compare.library_table(config(), config().corners[0], grade)
     assert "| named | 1 of 1 | 0 | 2 | 30.0% | no, test |" in lines
-    assert "| named | cell_iso | 2 | 30.0% |" in lines
+    assert "| named | cell_iso | 2 | 30.0% |  |" in lines
 
 
 def test_findings_zero_gmin(tmp_path):

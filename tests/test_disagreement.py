@@ -91,6 +91,7 @@ HEADER = "process,cell,state,temperature_C,status,reason,reached,start,total_W\n
     (HEADER, "holds no step"),
     (HEADER + "tt,c,A=0,25,pass,,44,sweep,abc\n", "not a sweep step"),
     (HEADER + "tt,c,A=0,25,pass,,44,sweep,-1e-12\n", "not a sweep step"),
+    (HEADER + "tt,c,A=0,110,pass,,44,sweep,-2.744e-31\n", "not a sweep step"),
     (HEADER + "tt,c,A=0,25,maybe,,44,sweep,\n", "not a sweep step"),
 ])
 def test_garbled_sweep_file_fails(tmp_path, text, message):

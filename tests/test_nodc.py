@@ -105,3 +105,18 @@ def test_proof(moscap):
         out = sta.run(liberty, NODC / "moscap.v", "moscap_top", NODC / "vectors.csv",
                       folder / "sta" / pin, pin)
         assert sta.parse(out, ["v0"], ["moscap"]) == {("v0", "moscap"): 0.0}
+
+
+def test_temperature_sweep(moscap):
+    # every step of a cell with no DC path reads exactly 0, and no fall is listed
+    from utdrip.temperature.fits import trend
+    from utdrip.temperature.sweep import simulate_cell
+    config, _, folder = moscap
+    run = simulate_cell(config.path, CORNER, MOSCAP, folder / "temperature", netlists=NODC)
+    state, = run.states
+    accepted = [step for step in state.steps if step.accepted]
+    assert len(accepted) >= len(state.steps) - 2
+    assert {step.total_W for step in accepted} == {0.0}
+    assert all(set(step.power.values()) == {0.0} for step in accepted)
+    found = trend(state.steps)
+    assert found.falls == [] and found.wide is None

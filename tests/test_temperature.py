@@ -150,6 +150,27 @@ def test_falls_join_neighbours_and_step_over_a_rejected_step():
     assert found[0].last_W == pytest.approx(2e-12, rel=1e-12, abs=0)
 
 
+def test_state_with_no_dc_path_has_no_fall():
+    points = {0.0: 0.0, 5.0: 0.0, 10.0: 0.0}
+    assert falls(steps_of(points)) == []
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_no_fall_starts_at_a_step_of_zero(order):
+    # 0 W then a positive step is a rise; a positive step then 0 W is a fall of 100%
+    rising = {0.0: 0.0, 5.0: 2e-12} if order == 1 else {0.0: 2e-12, 5.0: 0.0}
+    found = falls(steps_of(rising))
+    if order == 1:
+        assert found == []
+    else:
+        assert found[0].change_pct == pytest.approx(-100.0, rel=1e-12, abs=0)
+
+
+def test_negative_step_fails():
+    with pytest.raises(FitError, match="negative total"):
+        falls(steps_of({0.0: 1e-12, 5.0: -2.7e-31}))
+
+
 # AGREEMENT WITH THE STATES STAGE
 @pytest.mark.parametrize("states_W, sweep_W, within", [
     (1e-12, 1.0499e-12, True), (1e-12, 1.0501e-12, False),

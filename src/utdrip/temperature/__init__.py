@@ -9,7 +9,7 @@ from .. import netlist, spice
 from ..config import REPORTS, ROOT, ConfigError, load
 from ..records import BUILD
 from .agreement import compare_corner, compared_corners
-from .fits import trend
+from .fits import FitError, trend
 from .kit import grade_kit, graded_at_100, kit_corner, load_kit
 from .report import plot_cells, short, stage_failures, worst_text, write_report, write_steps
 from .sweep import TemperatureError, process_label, processes, simulate_cell
@@ -58,8 +58,12 @@ def main(argv=None):
               f"{len(run.states)} states, {rejected} rejected steps, {splits} sweeps halved, "
               f"{run.sessions} sessions, {run.seconds:.1f} s", flush=True)
     write_steps(BUILD / "temperature" / "steps.csv", runs)
-    trends = {(run.process, run.cell, state.label): trend(state.steps)
-              for run in runs for state in run.states}
+    try:
+        trends = {(run.process, run.cell, state.label): trend(state.steps)
+                  for run in runs for state in run.states}
+    except FitError as error:
+        print(f"temperature: FAIL {error}", file=sys.stderr)
+        return 1
     # A corner compares the sweeps of the cells of the libraries characterised there.
     agreements = [compare_corner(corner, [run for run in runs if run.process == process.name
                                           and run.cell in names_at(config, corner)])

@@ -102,11 +102,14 @@ class Fall:
 
 def falls(steps, pct=FALL_PCT):
     """Spans over which the figure drops by more than pct between neighbouring accepted steps,
-    taken from cold to hot."""
+    taken from cold to hot. A step of 0 W has no DC path, so no fall starts there, and a state
+    with no DC path at any step has none."""
     kept = sorted((step.temperature, step.total_W) for step in steps if step.accepted)
+    if any(watts < 0 for _, watts in kept):
+        raise FitError("a step reads a negative total, which no sweep may keep")
     found = []
     for (cool, before), (warm, after) in zip(kept, kept[1:]):
-        if after < before * (1.0 - pct / 100.0):
+        if before > 0 and after < before * (1.0 - pct / 100.0):
             if found and found[-1].last_C == cool:
                 found[-1].last_C, found[-1].last_W = warm, after
             else:

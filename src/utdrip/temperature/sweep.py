@@ -178,15 +178,23 @@ class CellRun:
 
 
 def judge(view, state, steps, reached, start="sweep"):
-    """Every step checked and booked as an observation of the states stage is."""
+    """Every step checked and booked as an observation of the states stage is. A share under
+    the resolve floor has no DC path and reads exactly 0, as in the states stage; a sweep
+    has one gmin, so the floor alone decides here."""
+    floor = view.settings["resolve_floor_W"]
     found = []
     for temperature, values in steps:
         booked, reason = view.judge(state, values)
         if booked is None:
             found.append(Step(temperature, False, reason, reached, start=start))
-        else:
-            found.append(Step(temperature, True, "", reached, booked.total, dict(booked.power),
-                              start))
+            continue
+        power, total = dict(booked.power), booked.total
+        closed = [pin for pin, value in power.items() if abs(value) < floor]
+        for pin in closed:
+            power[pin] = 0.0
+        if closed and len(closed) == len(power):
+            total = 0.0
+        found.append(Step(temperature, True, "", reached, total, power, start))
     return found
 
 
