@@ -7,7 +7,7 @@ from utdrip import states, study
 from utdrip.config import CONFIG, ConfigError, load
 from utdrip.states import OBSERVATIONS
 from utdrip.study import (MOVE_PCT, TOLERANCE_STEPS, all_converged, choose_gmin, choose_tolerance,
-                          held_differs, median_total, moved, offered_steps, printed,
+                          held_looser, median_total, moved, offered_steps, printed,
                           resolved_shares, tolerance_runs, tolerance_verdict, write_report)
 
 CANDIDATES = [1e-15, 1e-16, 1e-17, 1e-18]
@@ -148,15 +148,19 @@ def test_tolerance_runs_once_by_printed_value():
 
 
 # SETTINGS HELD IN UTDRIP.TOML
-@pytest.mark.parametrize("held, chosen, differs", [
-    (1e-4, 1e-3, True),     # tighter than chosen
-    (1e-2, 1e-3, True),     # looser than chosen
+@pytest.mark.parametrize("held, chosen, looser", [
+    (1e-4, 1e-3, False),    # tighter than chosen stands
+    (1e-2, 1e-3, True),     # looser than chosen fails
     (1e-3, 1e-3, False),
     (1e-19, 1e-18 / 10, False),
+    (1.0001e-20, 1e-20, True),      # just looser
+    (0.9999e-20, 1e-20, False),     # just tighter
+    (1e-18, 1e-15, False),          # gmin held under the study's choice
+    (1e-15, 1e-18, True),
     (1e-3, None, True),
 ])
-def test_held_setting(held, chosen, differs):
-    assert held_differs(held, chosen) is differs
+def test_held_setting(held, chosen, looser):
+    assert held_looser(held, chosen) is looser
 
 
 def report_of(config, tmp_path, **solver):
@@ -190,10 +194,10 @@ def test_report_states_the_run(config, tmp_path):
     assert disagreements == []
 
 
-@pytest.mark.parametrize("reltol", [1e-5, 1e-3])
-def test_report_fails_other_setting(config, tmp_path, reltol):
+@pytest.mark.parametrize("reltol, fails", [(1e-5, False), (1e-3, True)])
+def test_report_fails_a_looser_setting(config, tmp_path, reltol, fails):
     _, disagreements = report_of(config, tmp_path, reltol=reltol)
-    assert disagreements == [f"reltol: study 0.0001, utdrip.toml {reltol:g}"]
+    assert disagreements == ([f"reltol: study 0.0001, utdrip.toml {reltol:g}"] if fails else [])
 
 
 # AGREEMENT BOUNDS

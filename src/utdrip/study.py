@@ -141,8 +141,10 @@ def tolerance_runs(steps):
     return sorted({printed(value) for step in steps for value in (step, step / 10)}, reverse=True)
 
 
-def held_differs(held, chosen):
-    return chosen is None or printed(held) != printed(chosen)
+def held_looser(held, chosen):
+    """A held setting must be at least as tight as the study's choice: no larger, for gmin and
+    for each tolerance."""
+    return chosen is None or printed(held) > printed(chosen)
 
 
 def offered_steps(config):
@@ -340,7 +342,8 @@ def write_report(out, config, settings, candidates, gmin_results, verdicts, step
         "its own, and abstol is held "
         "three decades below the smallest resolved pin current. A current that moves by no "
         f"more than the screening floor ({config.screen['floor_A']:g} A) counts as unmoved. "
-        "`make study` fails when utdrip.toml holds any setting other than the chosen one.",
+        "`make study` fails when utdrip.toml holds any setting looser (larger) than the chosen "
+        "one, on whatever cells the run took; a tighter one stands.",
         "",
         "The chosen settings apply to every cell in every stage. "
         + config.scope_sentence(every) + " A corner takes the cells of the libraries "
@@ -367,7 +370,7 @@ def write_report(out, config, settings, candidates, gmin_results, verdicts, step
             found = resolved_shares(results[chosen], results[chosen * 10], settings)
             smallest += [(value / corner.vdd, corner.name, cell, label, pin)
                          for value, cell, label, pin in found]
-        if held_differs(corner.gmin, chosen):
+        if held_looser(corner.gmin, chosen):
             disagreements.append(f"gmin at {corner.name}: study {chosen}, utdrip.toml {corner.gmin:g}")
 
     lines += ["## Tolerances", "",
@@ -396,7 +399,7 @@ def write_report(out, config, settings, candidates, gmin_results, verdicts, step
         held = config.solver[name]
         lines.append(f"- {name}: chosen {f'{chosen:g}' if chosen else 'none'}, "
                      f"utdrip.toml holds {held:g}.")
-        if held_differs(held, chosen):
+        if held_looser(held, chosen):
             disagreements.append(f"{name}: study {chosen}, utdrip.toml {held:g}")
     if least is not None:
         value, corner, cell, label, pin = least

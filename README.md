@@ -81,6 +81,6 @@ signoff/lpflow.limits.toml, signoff/lpflow-section.limits.toml, signoff/lpflow-h
 
 The studies (loadcheck, lowsupply, plain, study, temperature and their hdll runs) take only the cells listed under `[sample]` in the configuration, which is what CI runs. `make all` runs them on every cell, and so does any of their targets given `EVERY_CELL=1` (for example `make study EVERY_CELL=1`). The settings that the solver study chooses apply to every cell. Where compare reads a study that did not run on a cell, the findings name the cell as not in the study sample, and a cell of the sample without rows fails.
 
-Which library is released at which corner is a committed decision in utdrip.toml, never computed on the fly. `make gates` fails when a released library's kit median is over 50%, when a left-out library's is within it, when a signoff configuration's `lib` list differs from the libraries released at its corner, when a corner set as having no shipped table has one in the kit or was graded, when a left-out corner or cell has no pending row or its row does not give the measured medians, and when an accuracy gate stands on the pending list. `make study` fails when utdrip.toml holds solver settings other than the ones the study chooses.
+Which library is released at which corner is a committed decision in utdrip.toml, never computed on the fly. `make gates` fails when a released library's kit median is over 50%, when a left-out library's is within it, when a signoff configuration's `lib` list differs from the libraries released at its corner, when a corner set as having no shipped table has one in the kit or was graded, when a left-out corner or cell has no pending row or its row does not give the measured medians, and when an accuracy gate stands on the pending list. `make study` fails when utdrip.toml holds a solver setting looser than the one the study chooses on the cells it ran.
 
 The method is described in doc/method.md and the review of the plan in doc/design_review.rst.
