@@ -1,4 +1,5 @@
 from concurrent.futures import Future
+from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
@@ -299,3 +300,30 @@ def test_study_leaves_out_what_a_corner_leaves_out(project):
     assert not left & names(found["ss_n40C_1v60"])
     assert left <= names(found["tt_025C_1v80"])
     assert len(found["ss_n40C_1v60"]) == len(found["tt_025C_1v80"]) - 2
+
+
+def test_solver_study_reads_the_states_stage_at_the_configured_settings(monkeypatch, tmp_path,
+                                                                        project):
+    # the run at the corner's own gmin and the utdrip.toml tolerances is the states stage's
+    # session, read again from its folder once per cell and corner; every other run is the
+    # study's own
+    calls = []
+
+    def simulate(config_path, corner, cell, run_root, gmin, tolerances, netlists, resolve,
+                 reuse):
+        calls.append((corner, cell, Path(run_root).name, gmin, tolerances, reuse))
+        return [], 0.0
+
+    monkeypatch.setattr(study, "ProcessPoolExecutor", Inline)
+    monkeypatch.setattr(states, "simulate", simulate)
+    monkeypatch.setattr(study, "observation_table", lambda *args: table())
+    study.run_study(CONFIG, 1, tmp_path / "tolerance.md")
+    held = [call for call in calls if call[2] == "states"]
+    own = [call for call in calls if call[2] != "states"]
+    assert all(call[5] is True and call[4] is None and call[3] == 1e-18 for call in held)
+    assert len(held) == len({(call[0], call[1]) for call in held})
+    assert all(call[5] is False for call in own)
+    assert not any(call[3] == 1e-18 and (call[4] is None or call[4] == {
+        "reltol": 1e-4, "vntol": 1e-6, "abstol": 1e-19}) for call in own)
+    assert ("ss_n40C_1v28", "sky130_fd_sc_hd__lpflow_inputiso1p_1", "abstol_1e-20", 1e-18,
+            {"reltol": 1e-4, "vntol": 1e-6, "abstol": 1e-20}, False) in own

@@ -196,25 +196,38 @@ def run_study(config_path, workers, out, reuse=False, every=False):
     run_root = BUILD / "run" / "study"
     candidates = [float(value) for value in config.solver["gmin_candidates"]]
     base = {name: config.solver[name] for name in ("reltol", "vntol", "abstol")}
-    jobs = {}
+    jobs, held = {}, {}
     with ProcessPoolExecutor(max_workers=workers) as pool:
+
+        def submit(corner_name, cell, folder, gmin, overrides):
+            # A run at the configuration's own gmin and tolerances is the states stage's
+            # session of the cell, deck for deck, so its log is read again where it stands.
+            if (printed(gmin) == printed(config.corner(corner_name).gmin)
+                    and all(printed(value) == printed(base[name])
+                            for name, value in (overrides or {}).items())):
+                key = (corner_name, cell.name)
+                if key not in held:
+                    held[key] = pool.submit(
+                        states.simulate, config_path, corner_name, cell.name,
+                        BUILD / "run" / "states", gmin, None, BUILD / "netlists", False, True)
+                return held[key]
+            return pool.submit(states.simulate, config_path, corner_name, cell.name, folder,
+                               gmin, overrides, BUILD / "netlists", False, reuse)
+
         for corner_name, cells in studied.items():
             for gmin in candidates:
                 for cell in cells:
-                    jobs[("gmin", corner_name, cell.name, gmin)] = pool.submit(
-                        states.simulate, config_path, corner_name, cell.name,
-                        run_root / f"gmin_{gmin:g}", gmin, None, BUILD / "netlists",
-                        False, reuse)
+                    jobs[("gmin", corner_name, cell.name, gmin)] = submit(
+                        corner_name, cell, run_root / f"gmin_{gmin:g}", gmin, None)
         offered, withheld, limit = offered_steps(config)
         for corner_name in tolerance_corners:
             study_gmin = config.corner(corner_name).gmin
             for name, steps in offered.items():
                 for value in tolerance_runs(steps):
                     for cell in studied[corner_name]:
-                        jobs[("tol", corner_name, name, cell.name, value)] = pool.submit(
-                            states.simulate, config_path, corner_name, cell.name,
-                            run_root / f"{name}_{value:g}", study_gmin,
-                            dict(base, **{name: value}), BUILD / "netlists", False, reuse)
+                        jobs[("tol", corner_name, name, cell.name, value)] = submit(
+                            corner_name, cell, run_root / f"{name}_{value:g}", study_gmin,
+                            dict(base, **{name: value}))
 
         gmin_results = {}
         for corner_name, cells in studied.items():

@@ -311,7 +311,9 @@ In the findings the plain netlist and low-supply sections grade the cells that t
 
 ## Solver settings
 
-reports/tolerance.md holds the study and the command that made it. gmin is the lowest candidate at which every state of every cell passes its screen, and that is 1e-18 S at every corner. The plan's rule takes the lowest candidate at which every observation converges. In the study of 2026-12-20 over the six cells at reltol 1e-3 no candidate met it at tt and ff, because a held-low settle of inputisolatch_1 (D=0 SLEEP_B=0 Q=1) fails at every candidate there, and at ss it took 1e-15 S, because op_src fails at -40 C below it. At ss that rule would have written a state at 895 times its figure at 1e-18 S, almost all of it gmin current. At reltol 1e-4 no candidate meets it at any corner (at ss a settle or op_src fails at every candidate), so we keep the screen rule, which still asks for three accepted observations in every state. reltol 1e-4 and vntol 1e-6 are the loosest values offered whose booked figures (power per supply pin and the total) move by less than 0.5% when tightened tenfold at ss, each observation compared with itself. The raw pin currents are reported beside them and are not the criterion, because in the latch at ss VPWR itself carries 7e-18 A beside 9e-13 A in the well and moves by 11% while its booked share moves by less than 0.01%. abstol is 1e-19, the largest step at least three decades below the smallest resolved rail share (8.55e-16 A, VPWR of inputiso1p_1 with A=0 and SLEEP=1 at ss). `make study` fails when utdrip.toml holds any other value, tighter or looser.
+reports/tolerance.md holds the study and the command that made it. gmin is the lowest candidate at which every state of every cell passes its screen, and that is 1e-18 S at every corner. The plan's rule takes the lowest candidate at which every observation converges. In the study of 2026-12-20 over the six cells at reltol 1e-3 no candidate met it at tt and ff, because a held-low settle of inputisolatch_1 (D=0 SLEEP_B=0 Q=1) fails at every candidate there, and at ss it took 1e-15 S, because op_src fails at -40 C below it. At ss that rule would have written a state at 895 times its figure at 1e-18 S, almost all of it gmin current. At reltol 1e-4 no candidate meets it at any corner (at ss a settle or op_src fails at every candidate), so we keep the screen rule, which still asks for three accepted observations in every state. reltol 1e-4 and vntol 1e-6 are the loosest values offered whose booked figures (power per supply pin and the total) move by less than 0.5% when tightened tenfold at ss, each observation compared with itself. The raw pin currents are reported beside them and are not the criterion, because in the latch at ss VPWR itself carries 7e-18 A beside 9e-13 A in the well and moves by 11% while its booked share moves by less than 0.01%. abstol is 1e-19, the largest step at least three decades below the smallest resolved rail share (8.55e-16 A, VPWR of inputiso1p_1 with A=0 and SLEEP=1 at ss). `make study` fails when utdrip.toml holds a value looser (larger) than the study's choice on the cells that run took, and lets a tighter one stand, because a tighter tolerance or a lower gmin brings a figure nearer its solution, and a state that no longer converges at it fails its screen and is left out by name. The study's runs at the configuration's own gmin and tolerances are the states stage's sessions deck for deck, so they are read again from the states stage's run folders rather than run twice.
+
+CI runs the study on the sample and `make all` on every cell, and the two choose differently. In the `make all` run of 2026-12-21 over every cell, the hd study chose reltol 1e-5: at 1e-4 op and settle_high of isobufsrc_8 with A=0 and SLEEP=0 at ss_n40C_1v28 move by 2.8% when reltol is tightened tenfold, and by 0.09% at 1e-5. Over every hdll twin it chose abstol 1e-20. utdrip.toml still holds the sample's choice, so `make all` stops at both studies. We ran the states stage at tt_025C_1v80, ss_n40C_1v28 and ff_n40C_1v76 at reltol 1e-5 beside a run at 1e-4, each on two cores of its own: it took 165 s against 128 s, and 15 states failed their screen against 10. Eight that pass at 1e-4 failed, among them isobufsrckapwr_16 with A=1 SLEEP=1 at ss_n40C_1v28 and with A=0 SLEEP=1 at ff_n40C_1v76, clkbufkapwr_1 with A=1 at ss_n40C_1v28 and three more latch states there, and three that fail at 1e-4 passed. Taking the tighter settings, and what they do to the figures, the left-out cells and the CI time, is the repair of `make all`, which is not done yet.
 
 A bound on two readings of one solution judges the solver's own tolerance when it stands near reltol. The well split (0.1%) compares I(VPB) with the sum of the bulk currents of the same operating point, and the reference's KCL checks (0.5%) compare rails of one reference solution, so each must stand at least ten times above the reltol of the runs it judges. The screen's 2% range across observations is held to the same rule. The configuration loader refuses any configuration that breaks it and names both figures, and the study offers only reltol steps that keep it, so 1e-3 is no longer run. At reltol 1e-3 the split had rejected a step of the temperature study that was 0.15% off on a fresh start (section Temperature study).
 
