@@ -89,7 +89,7 @@ signoff:
 	signoff run signoff/lpflow-hdll.toml -j $(JOBS)
 
 test: venv
-	PYTHONPATH=$(CURDIR)/src $(PYTHON) -m pytest -q
+	PYTHONPATH=$(CURDIR)/src $(PYTHON) -m pytest -q -n $(JOBS)
 
 clean:
 	rm -rf build

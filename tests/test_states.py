@@ -336,8 +336,8 @@ def test_each_cell_has_its_own_resolution_session(monkeypatch, tmp_path):
     cells = [cell.name for cell in config.cells[:3]]
     states.run_corners(CONFIG, ["ss_n40C_1v60"], cells, 1, tmp_path, merge=False)
     resolved = [(corner, name, gmin) for corner, name, resolve_only, gmin in calls if resolve_only]
-    assert resolved == [("ss_n40C_1v60", name, 1e-17) for name in cells]
-    assert [name for _, name, resolve_only, _ in calls if not resolve_only] == cells
+    assert sorted(resolved) == sorted(("ss_n40C_1v60", name, 1e-17) for name in cells)
+    assert sorted(name for _, name, resolve_only, _ in calls if not resolve_only) == sorted(cells)
 
 
 # NO DC PATH
@@ -396,3 +396,12 @@ def test_a_table_of_cells_with_no_input_reads_its_when_as_text(tmp_path):
     write_table(states_path("tt_025C_1v80", tmp_path), [row], STATE_COLUMNS)
     table = read_states("tt_025C_1v80", tmp_path)
     assert list(table["when"]) == ["1"] and list(table["state"]) == ["always"]
+
+
+def test_heaviest_cells_first(config):
+    from utdrip.states import heaviest_first
+    found = [cell.short for cell in heaviest_first(config.cells)]
+    assert found[0] == "lpflow_inputisolatch_1"
+    assert found.index("lpflow_isobufsrc_16") < found.index("lpflow_isobufsrc_8") \
+        < found.index("lpflow_isobufsrc_1")
+    assert sorted(found) == sorted(cell.short for cell in config.cells)

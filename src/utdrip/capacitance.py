@@ -133,7 +133,8 @@ def main(argv=None):
     with ProcessPoolExecutor(max_workers=args.jobs) as pool:
         jobs = {(corner.name, cell.name): pool.submit(measure, args.config, corner.name,
                                                       cell.name, run_root)
-                for corner in config.corners for cell in config.cells_at(corner)}
+                for cell in states.heaviest_first(config.cells) for corner in config.corners
+                if cell in config.cells_at(corner)}
         for corner in config.corners:
             rows = []
             for cell in config.cells_at(corner):

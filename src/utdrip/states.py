@@ -578,6 +578,16 @@ def zero_gmin(power, coarse_power, move, pins):
 
 
 # RUNS
+def heaviest_first(cells):
+    """Cells in the order a pool should take them: a cell that holds a level first, its
+    releases being the slowest sessions, then by drive strength, so that the longest session
+    does not start last and leave a core idle."""
+    def drive(cell):
+        tail = cell.short.rsplit("_", 1)[-1]
+        return int(tail) if tail.isdigit() else 1
+    return sorted(cells, key=lambda cell: (not cell.stored(), -drive(cell)))
+
+
 def settings_of(config):
     settings = dict(config.screen)
     settings["resolve_floor_W"] = config.solver["resolve_floor_W"]
@@ -681,20 +691,19 @@ def run_corners(config_path, corners, cells, workers, build=BUILD, netlists=None
     here = {corner: [cell for cell in cells
                      if cell in {item.name for item in config.cells_at(corner)}]
             for corner in corners}
+    order = [(corner, cell.name) for cell in heaviest_first(config.cells)
+             for corner in corners if cell.name in here[corner]]
     with ProcessPoolExecutor(max_workers=workers) as pool:
-        for corner in corners:
+        # A session of every cell of a corner solves them all at each point, a cost that
+        # grows with the square of the cells, so each cell's resolution run is its own.
+        for corner, cell in order:
             gmin = config.corner(corner).gmin
-            if not here[corner]:
-                continue
-            # A session of every cell of a corner solves them all at each point, a cost that
-            # grows with the square of the cells, so each cell's resolution run is its own.
-            for cell in here[corner]:
-                jobs[(corner, cell)] = pool.submit(
-                    simulate, config_path, corner, cell, run_root, gmin, None, netlists, False,
-                    False, whole)
-                jobs[(corner, cell, "resolve")] = pool.submit(
-                    simulate, config_path, corner, cell, run_root, 10 * gmin, None, netlists,
-                    True, False, whole)
+            jobs[(corner, cell)] = pool.submit(
+                simulate, config_path, corner, cell, run_root, gmin, None, netlists, False,
+                False, whole)
+            jobs[(corner, cell, "resolve")] = pool.submit(
+                simulate, config_path, corner, cell, run_root, 10 * gmin, None, netlists,
+                True, False, whole)
 
         results = {}
         for corner in corners:

@@ -214,20 +214,21 @@ def run_study(config_path, workers, out, reuse=False, every=False):
             return pool.submit(states.simulate, config_path, corner_name, cell.name, folder,
                                gmin, overrides, BUILD / "netlists", False, reuse)
 
-        for corner_name, cells in studied.items():
-            for gmin in candidates:
-                for cell in cells:
+        offered, withheld, limit = offered_steps(config)
+        for cell in states.heaviest_first(config.studied(every)):
+            for corner_name, cells in studied.items():
+                if cell not in cells:
+                    continue
+                for gmin in candidates:
                     jobs[("gmin", corner_name, cell.name, gmin)] = submit(
                         corner_name, cell, run_root / f"gmin_{gmin:g}", gmin, None)
-        offered, withheld, limit = offered_steps(config)
-        for corner_name in tolerance_corners:
-            study_gmin = config.corner(corner_name).gmin
-            for name, steps in offered.items():
-                for value in tolerance_runs(steps):
-                    for cell in studied[corner_name]:
+                if corner_name not in tolerance_corners:
+                    continue
+                for name, steps in offered.items():
+                    for value in tolerance_runs(steps):
                         jobs[("tol", corner_name, name, cell.name, value)] = submit(
-                            corner_name, cell, run_root / f"{name}_{value:g}", study_gmin,
-                            dict(base, **{name: value}))
+                            corner_name, cell, run_root / f"{name}_{value:g}",
+                            config.corner(corner_name).gmin, dict(base, **{name: value}))
 
         gmin_results = {}
         for corner_name, cells in studied.items():

@@ -68,33 +68,38 @@ def number(value, where):
 CELL_GROUP = re.compile(r'\bcell\s*\(\s*"?([^"\s)]+)"?\s*\)\s*\{')
 
 
+GROUP_TOKEN = re.compile(r'[{}"]|/\*')
+
+
 def group_end(source, start):
     """Index just past the brace that closes the group opened at source[start]; quoted
     strings and comments are skipped."""
-    depth, index, size = 0, start, len(source)
-    while index < size:
-        char = source[index]
-        if char == '"':
-            close = source.find('"', index + 1)
+    depth, index = 0, start
+    while True:
+        token = GROUP_TOKEN.search(source, index)
+        if token is None:
+            break
+        found = token.group()
+        if found == '"':
+            close = source.find('"', token.end())
             while close != -1 and source[close - 1] == "\\":
                 close = source.find('"', close + 1)
             if close == -1:
                 break
             index = close + 1
-            continue
-        if source.startswith("/*", index):
-            close = source.find("*/", index + 2)
+        elif found == "/*":
+            close = source.find("*/", token.end())
             if close == -1:
                 break
             index = close + 2
-            continue
-        if char == "{":
+        elif found == "{":
             depth += 1
-        elif char == "}":
+            index = token.end()
+        else:
             depth -= 1
+            index = token.end()
             if depth == 0:
-                return index + 1
-        index += 1
+                return index
     raise KitError("a cell group is not closed")
 
 

@@ -1,3 +1,4 @@
+import functools
 import re
 
 # Precedence, tightest first: ! and ', then & * and space, then ^, then | and +.
@@ -124,7 +125,9 @@ class Parser:
         raise WhenError(f"'{self.text}': operator '{value}' has no left operand")
 
 
+@functools.lru_cache(maxsize=None)
 def parse(text):
+    """The expression's tree, of tuples, so that one tree serves every caller."""
     return Parser(text).parse()
 
 

@@ -5,7 +5,7 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from datetime import datetime, timezone
 
-from .. import netlist, spice
+from .. import netlist, spice, states
 from ..config import REPORTS, ROOT, ConfigError, load
 from ..records import BUILD
 from .agreement import compare_corner, compared_corners
@@ -42,9 +42,12 @@ def main(argv=None):
             kit_jobs = {process.name: pool.submit(load_kit,
                                                   config.kit_liberty(kit_corner(process)), cells)
                         for process in process_list if graded_at_100(config, process)}
-            jobs = [pool.submit(simulate_cell, config.path, process.name, cell, run_root)
-                    for process in process_list for cell in cells]
-            runs = [job.result() for job in jobs]
+            order = [cell.name for cell in states.heaviest_first(config.studied(args.every_cell))]
+            jobs = {(process.name, cell): pool.submit(simulate_cell, config.path, process.name,
+                                                      cell, run_root)
+                    for cell in order for process in process_list}
+            runs = [jobs[(process.name, cell)].result() for process in process_list
+                    for cell in cells]
             kits_read = {name: job.result() for name, job in kit_jobs.items()}
         wall = time.monotonic() - started
     except (TemperatureError, ConfigError, spice.SpiceError, netlist.NetlistError) as error:
