@@ -932,3 +932,38 @@ Both libraries are characterised at the 16 corners the kit ships. Rows 36 and 39
      - medium
      - At alone_corner of [reference] (ss_n40C_1v60) every state is also solved in a session of its own, and the proof fails where a reading of the two differs by more than the reference's KCL bound. All 201 readings agreed to the last printed digit. Against one session per cell and vector, every reading at tt, ss and the 150 C tt and ss corners was identical, and at ff_100C_1v95 the largest change was 2.8e-7 of the total of isobufsrc_16 with A=0 SLEEP=1.
      - ``make proof`` of 2026-12-21; tests/test_reference.py (the comparison just inside and past its bound, both orders)
+
+Findings while running ``make all`` with every corner
+-----------------------------------------------------
+
+``make all`` runs every study on every cell, which CI does not. A clean clone of f91eeb4 ran ``make -k all`` on six cores on 2026-12-21 (50 min 42 s), so that every stage past a failing one still ran. Rows A1 to A3 were repaired; A4 stands open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 34 30
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - A1
+     - Swept over temperature, the decaps read signed roundoff at some steps (decapkapwr_12 at tt: -2.744e-31 W at 110 C), the falling rule took a step of 0 W as the start of a fall and divided by it, and steps.csv took a negative total.
+     - medium
+     - A share under the resolve floor reads exactly 0 in the sweep, as in the states stage; a sweep has one gmin, so the floor alone decides there. No fall starts at a step of 0 W, and a negative step fails the stage. The steps reader still refuses a negative total.
+     - tests/test_nodc.py::test_temperature_sweep (every step of the test's MOS capacitor 0, no fall); tests/test_temperature.py::test_state_with_no_dc_path_has_no_fall, ::test_no_fall_starts_at_a_step_of_zero, ::test_negative_step_fails; tests/test_disagreement.py::test_garbled_sweep_file_fails
+   * - A2
+     - The temperature study failed on the failed states of cells that a compared corner leaves out by name (the latch at ff_n40C_1v95).
+     - medium
+     - Such a state is listed as not compared, with the corner's reason; a failed state of a cell not left out still fails the stage.
+     - tests/test_temperature.py::test_failed_state_of_a_cell_left_out_is_not_compared (both ways)
+   * - A3
+     - ``make study`` failed whenever utdrip.toml held a value other than the study's choice, tighter or looser, while the study over every cell and over the sample choose differently.
+     - medium
+     - A held setting must be at least as tight as the study's choice on the cells its run took; a tighter one stands.
+     - tests/test_study.py::test_held_setting (just past the choice both ways), ::test_report_fails_a_looser_setting
+   * - A4
+     - Over every cell the hd study chooses reltol 1e-5 (isobufsrc_8 with A=0 SLEEP=0 at ss_n40C_1v28 moves 2.8% at 1e-4) and the hdll study abstol 1e-20, both tighter than utdrip.toml holds, so ``make all`` stops at both studies.
+     - medium
+     - Open. At reltol 1e-5 the states of tt_025C_1v80, ss_n40C_1v28 and ff_n40C_1v76 took 165 s against 128 s on two cores, and 15 states failed their screen against 10 (doc/method.md, section Solver settings). Taking the tighter settings belongs to the repair of ``make all``.
+     - ``make -k all`` of 2026-12-21 (reports of that run not committed)

@@ -1,5 +1,61 @@
 # CI time
 
+## Every shipped corner
+
+The whole section at the 16 corners the kit ships, the six named cells at the three 150 C corners and the nine hdll twins at their three corners, measured with `bash .ci/run` on fresh clones of main, HOME empty, the shared folder beside the clone, pinned to two cores (`taskset -c 0,1`, so `nproc` gave 2), on 2026-12-21. The run of 2a94172 shared the machine with `make -k all` on cores 2 to 7, so its figures are upper bounds. The runs of b83553e and CI3HASH had the machine to themselves. f009ef0, the whole section at three corners, is the last run of before (section Before every corner). The limit is 45 minutes on two cores.
+
+| stage | f009ef0 | 2a94172 | b83553e | CI3HASH |
+| --- | ---: | ---: | ---: | ---: |
+| venv | 46 | 69 | 55 | CI3_venv |
+| test | 155 | 197 | 146 | CI3_test |
+| netlists | 12 | 19 | 16 | CI3_netlists |
+| models | 1 | 3 | 3 | CI3_models |
+| monitor | 30 | 166 | 123 | CI3_monitor |
+| states | 97 | 788 | 629 | CI3_states |
+| loadcheck | 35 | 62 | 65 | CI3_loadcheck |
+| lowsupply | 1 | 3 | 3 | CI3_lowsupply |
+| plain | 27 | 35 | 32 | CI3_plain |
+| capacitance | 35 | 275 | 221 | CI3_capacitance |
+| study | 305 | 558 | 386 | CI3_study |
+| temperature | 176 | 183 | 214 | CI3_temperature |
+| compare | 47 | 147 | 136 | CI3_compare |
+| lib | 2 | 8 | 8 | CI3_lib |
+| libcheck | 2 | 4 | 4 | CI3_libcheck |
+| mapcheck | 3 | 11 | 11 | CI3_mapcheck |
+| proof | 146 | 171 | 194 | CI3_proof |
+| gates | 1 | 1 | 2 | CI3_gates |
+| hdll | 335 | 245 | 232 | CI3_hdll |
+| signoff run signoff/lpflow.toml, six fault copies | 102 | 186 | 169 | CI3_signoff-lpflow |
+| signoff run signoff/lpflow-section.toml, two fault copies |  | 60 | 50 | CI3_signoff-lpflow-section |
+| signoff run signoff/lpflow-hot.toml | 16 | 18 | 17 | CI3_signoff-lpflow-hot |
+| signoff run signoff/lpflow-hdll.toml, one fault copy | 21 | 32 | 26 | CI3_signoff-lpflow-hdll |
+| total | 1595 | 3241 | 2742 | CI3_total |
+
+The run of b83553e, 2,742 s, passed 45 minutes by 42 s. CI3HASH cuts cost in the stages, and drops no check, cell or corner:
+
+- The study's runs at the configuration's own gmin and tolerances are the states stage's sessions, deck for deck, and the study reads their logs again instead of running them (b83553e).
+- Every pool takes the cells that hold a level first and then the larger drives, so that the longest session, a latch or isobufsrc_16 release at a cold corner, does not start last and leave a core idle: states, capacitance, the solver study and the temperature study. The tt latch sweep alone takes 190 s of the temperature stage's 214 s.
+- The tests run on both cores (pytest-xdist).
+- The kit reader cuts a kit file to its library header and the cells it grades before liberty-parser reads it (0.8 s against 13.7 s for the tt file), compare runs its corners in a process pool, and a `when` is parsed once.
+
+Against f009ef0 most of the growth is in the per-corner stages, which now run at 19 corners where they ran at 6: states (97 s to CI3STATES s), capacitance (35 s to CI3CAP s), the monitor (30 s to CI3MON s) and the proof (146 s to CI3PROOF s, its reference now one session per cell and corner). The solver study adds ss_n40C_1v28 to its gmin and tolerance corners.
+
+## Proof reference
+
+The proof stage of the six corners built before the new ones, at JOBS=2 pinned to cores 0 and 1, before (one ngspice session per cell and vector, a22583c) and after (one session per cell and corner, with every state of ss_n40C_1v60 also solved alone), three counted runs of each after a warm-up, the two trees alternating and build/run/proof cleared before each run, timed as whole processes on 2026-12-21. Other flow runs of ours ran unpinned on the machine meanwhile, so the figures are upper bounds.
+
+| proof stage | wall, median (s) | CPU, median (s) |
+| --- | ---: | ---: |
+| before, 204 sessions at tt and ff, 192 at ss, 36 at each 150 C corner | 213.9 | 360.2 |
+| after, 34, 32 and 6 sessions, and 79 sessions of states alone at ss | 78.4 | 124.2 |
+| after / before | 0.386 | 0.348 |
+
+## make all
+
+`make -k all JOBS=6` on a clean clone of f91eeb4, HOME empty, pinned to cores 2 to 7 beside the CI run of 2a94172, on 2026-12-21: 50 min 42 s. Its last line was `make: *** [Makefile:21: all] Error 2`: the hd solver study over every cell chose reltol 1e-5 and the hdll study abstol 1e-20, both tighter than utdrip.toml holds, and every other stage passed, signoff included (doc/method.md, section Solver settings; design review row A4).
+
+## Before every corner
+
 Measured with `bash .ci/run` on fresh clones, HOME empty, the shared folder beside the clone, pinned to two cores (`taskset -c 0,1`, so `nproc` gave 2), on 2026-12-20: commits 8a3a52f and 55217b8 (six cells at six corners, the two hdll twins at three) commit 7240660, which adds the two libraries per corner, the latch's fail-fast release and fault copies that prove one corner, and commit 0c26aa6, which adds the six level shifters at tt, ss and ff and runs the studies on a sample of seven cells. Commit befccc0 adds the seven isolation cells at tt, ss and ff, their seven hdll twins, and a resolution session per cell; its run shared the machine with solver studies pinned to cores 2 to 7. Commit 1874111 adds the nine KAPWR clock cells at tt, ss and ff with clkbufkapwr_1 in the sample; its run shared the machine with flow runs of the next family that were not pinned and took cores 0 and 1 at times, so its figures are upper bounds. Commit f009ef0 adds the six cells with no logic, which completes the section, and an eighth fault copy; beside it ran only the tool library's duplicate finder and a test file of one second. The runs of 7240660 and 0c26aa6 shared the machine with single-core timing runs on cores 5 to 7 and solver experiments on cores 2 to 4, and 0c26aa6 with other flow runs. The limit is 60 minutes on two cores.
 
 | stage | 8a3a52f | 55217b8 | 7240660 | 0c26aa6 | befccc0 | 1874111 | f009ef0 |
