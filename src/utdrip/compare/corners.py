@@ -1,10 +1,10 @@
-import json
 from pathlib import Path
 
 from matplotlib.figure import Figure
 from matplotlib.lines import Line2D
 
 from ..config import REPORTS
+from ..gates import GateError, read_summary
 from ..plots import png, replace
 from .report import where
 
@@ -19,16 +19,13 @@ def read_summaries(config, build):
     """{corner: its compare summary} of every configured corner; a missing or garbled one fails."""
     found = {}
     for corner in config.corners:
-        path = Path(build) / "compare" / f"{corner.name}.json"
-        if not path.is_file():
-            raise CornersError(f"{path} is missing; run 'make compare' first")
         try:
-            summary = json.loads(path.read_text())
-        except json.JSONDecodeError as error:
-            raise CornersError(f"{path} is not readable: {error}") from None
-        for key in ("shipped", "libraries", "run", "limit_pct"):
-            if key not in summary:
-                raise CornersError(f"{path} has no {key}")
+            summary = read_summary(corner.name, build)
+        except GateError as error:
+            raise CornersError(str(error)) from None
+        path = Path(build) / "compare" / f"{corner.name}.json"
+        if "run" not in summary:
+            raise CornersError(f"{path} has no run")
         if summary["shipped"] and sorted(summary["libraries"]) != sorted(corner.release):
             raise CornersError(f"{path} grades libraries {sorted(summary['libraries'])}, the "
                                f"corner characterises {sorted(corner.release)}")
