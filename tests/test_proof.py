@@ -266,6 +266,67 @@ def test_unmodified_reading_holds_every_instance_where_one_library_is_left_out(t
         report_power(written, tmp_path, "written")
 
 
+def written_root(config, folder, libraries):
+    """A build root holding the case libraries of ss written and merged."""
+    writer.write_char(config, CORNER, folder / "char", root=CASES)
+    for library in libraries:
+        writer.merge(config, CORNER, library, folder / "char",
+                     writer.written_path(config, library, CORNER, folder))
+    return folder
+
+
+def test_written_reading_takes_the_instances_of_its_own_cells(tmp_path):
+    from utdrip.proof import written_designs
+    config = configuration.load(CASES / "writer.toml")
+    corner = config.corner(CORNER)
+    root = written_root(config, tmp_path, ["named", "section"])
+    found = written_designs(config, corner, TWO, TWO_VECTORS, design.read_netlist(TWO),
+                            tmp_path / "proof", root)
+    assert sorted(found) == ["named", "section"]
+    assert found["named"].instances == ["clkinvkapwr_2"]
+    assert found["section"].instances == ["isobufsrc_4"]
+    assert found["named"].path.name == f"utdrip_lpflow_{CORNER}.lib"
+    kept = design.read_netlist(found["named"].netlist)
+    assert [instance.name for instance in kept.instances] == ["clkinvkapwr_2"]
+    assert "isobufsrc_4_SLEEP" not in found["named"].vectors.read_text()
+    figures = sta.parse(sta.run(found["named"].path, found["named"].netlist, "lpflow_two",
+                                found["named"].vectors, tmp_path / "sta", "named"),
+                        VECTORS, found["named"].instances)
+    assert sorted(figures) == [(vector, "clkinvkapwr_2") for vector in VECTORS]
+
+
+def test_written_reading_skips_a_library_left_out(tmp_path):
+    from utdrip.proof import written_designs
+    config = configuration.load(CASES / "writer.toml")
+    corner = config.corner(CORNER)
+    corner.release["section"].released, corner.release["section"].reason = False, "over 50%"
+    root = written_root(config, tmp_path, ["named"])
+    found = written_designs(config, corner, TWO, TWO_VECTORS, design.read_netlist(TWO),
+                            tmp_path / "proof", root)
+    assert list(found) == ["named"]
+
+
+def test_written_reading_without_the_file_fails(tmp_path):
+    from utdrip.proof import ProofError, written_designs
+    config = configuration.load(CASES / "writer.toml")
+    root = written_root(config, tmp_path, ["named"])
+    with pytest.raises(ProofError, match=f"utdrip_lpflow_section_{CORNER}.lib is missing"):
+        written_designs(config, config.corner(CORNER), TWO, TWO_VECTORS,
+                        design.read_netlist(TWO), tmp_path / "proof", root)
+
+
+def test_written_reading_with_none_of_its_cells_fails(tmp_path):
+    from utdrip.proof import ProofError, written_designs
+    config = configuration.load(CASES / "writer.toml")
+    corner = config.corner(CORNER)
+    corner.release["section"].released, corner.release["section"].reason = False, "over 50%"
+    root = written_root(config, tmp_path, ["named"])
+    netlist, vectors = design.leave_out(TWO, TWO_VECTORS, [CLKINV], tmp_path / "one")
+    with pytest.raises(ProofError, match="holds none of its cells"):
+        written_designs(config, corner, netlist, vectors, design.read_netlist(netlist),
+                        tmp_path / "proof", root)
+
+
 def test_hot_netlist_holds_the_cells_characterised_there(config):
     for corner in config.corners:
         chosen = config.design_of(corner)
@@ -321,6 +382,17 @@ def test_unmodified_checks_ranked_apart():
     found = report.kinds([total, unmodified], [])
     assert found["instance"] == [total] and found["unmodified library"] == [unmodified]
     assert not unmodified.passed and total.passed
+
+
+def test_written_checks_ranked_apart():
+    from utdrip.proof import report
+    from utdrip.proof.bounds import UNMODIFIED, WRITTEN
+    total = Check(CORNER, "v0", "clkinvkapwr_2", "A=1", "total", 1e-12, 1e-12, 1e-12)
+    char = Check(CORNER, "v0", "clkinvkapwr_2", "A=1", UNMODIFIED, 1e-12, 1e-12, 1e-12)
+    written = Check(CORNER, "v0", "clkinvkapwr_2", "A=1", WRITTEN, 3e-12, 1e-12, 1e-12)
+    found = report.kinds([total, char, written], [])
+    assert found["instance"] == [total] and found["unmodified library"] == [char]
+    assert found["written library"] == [written] and not written.passed
 
 
 # ONE STATE PER SESSION

@@ -2,6 +2,7 @@ import argparse
 import json
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from datetime import datetime, timezone
 from pathlib import Path
 
@@ -60,6 +61,8 @@ def prove(config, corner, folder, workers=2):
         libraries[pin] = path
 
     names = [instance.name for instance in proof_design.instances]
+    released = written_designs(config, corner, netlist_path, vectors_path, proof_design,
+                               folder)
     vector_values = {vector: {case.instance.name: case.values for case in walked
                               if case.vector == vector} for vector in vectors}
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -68,9 +71,17 @@ def prove(config, corner, folder, workers=2):
         sta_jobs = {name: pool.submit(sta.run, path, netlist_path, proof_design.module,
                                       vectors_path, folder / "sta" / name, name)
                     for name, path in libraries.items()}
+        written_jobs = {library: pool.submit(sta.run, found.path, found.netlist,
+                                             proof_design.module, found.vectors,
+                                             folder / "sta" / f"written_{library}",
+                                             f"written_{library}")
+                        for library, found in released.items()}
         readings, agreements = spice_job.result()
         figures = {name: sta.parse(job.result(), list(vectors), names)
                    for name, job in sta_jobs.items()}
+        for library, job in written_jobs.items():
+            figures[f"written_{library}"] = sta.parse(job.result(), list(vectors),
+                                                      released[library].instances)
 
     limits = config.proof
     booked = states_booking(corner)
@@ -93,6 +104,14 @@ def prove(config, corner, folder, workers=2):
                                 allowed(reading.total if reading.passed else 0.0,
                                         limits["instance_pct"], limits["instance_floor_W"]),
                                 reason, "reference"))
+        for library, found in released.items():
+            if case.instance.name in found.instances:
+                totals.append(Check(corner.name, case.vector, case.instance.name, case.label,
+                                    bounds.WRITTEN, figures[f"written_{library}"][key],
+                                    reading.total,
+                                    allowed(reading.total if reading.passed else 0.0,
+                                            limits["instance_pct"], limits["instance_floor_W"]),
+                                    reason, "reference"))
         row = booked.get((cell.name, key_of(case.values)))
         for pin, value in shares.items():
             spice_value = reading.power.get(pin, 0.0) if reading.passed else float("nan")
@@ -127,7 +146,40 @@ def prove(config, corner, folder, workers=2):
                             "fallback": written[cell.name].cell_leakage_W})
     below = sorted(set(below))
     sources = {name: where(path) for name, path in libraries.items()}
+    sources |= {f"written {library}": where(found.path) for library, found in released.items()}
     return totals, checks, unsplit, below, sources, readings, agreements
+
+
+@dataclass
+class Written:
+    path: Path           # the released library as written
+    netlist: Path        # the proof netlist less the instances of cells it does not hold
+    vectors: Path
+    instances: list
+
+
+def written_designs(config, corner, netlist_path, vectors_path, proof_design, folder,
+                    root=BUILD):
+    """{library: Written} of each library released at the corner. OpenSTA makes an instance
+    of a cell the library does not hold a black box at 0 W, so those instances go."""
+    found = {}
+    for library in corner.released_libraries:
+        path = writer.written_path(config, library, corner, root)
+        if not path.is_file():
+            raise ProofError(f"{where(path)} is missing; run 'make lib' first")
+        cells = {cell.name for cell in config.built(library) if not corner.leaves_out(cell)}
+        others = sorted({instance.cell for instance in proof_design.instances} - cells)
+        netlist, vectors = netlist_path, vectors_path
+        if others:
+            netlist, vectors = design.leave_out(netlist_path, vectors_path, others,
+                                                Path(folder) / f"written_{library}")
+        instances = [instance.name for instance in proof_design.instances
+                     if instance.cell in cells]
+        if not instances:
+            raise ProofError(f"library {library} is released at {corner.name}, but the proof "
+                             f"netlist holds none of its cells")
+        found[library] = Written(path, netlist, vectors, instances)
+    return found
 
 
 def reference_figures(config, corner, group, vector_values, folder, workers):
@@ -198,8 +250,8 @@ def main(argv=None):
             try:
                 (totals, checks, unsplit, below, sources, readings,
                  agreements) = jobs[corner.name].result()
-            except (ConfigError, design.DesignError, views.ViewError, sta.StaError,
-                    spice.SpiceError, netlist.NetlistError, writer.WriterError,
+            except (ProofError, ConfigError, design.DesignError, views.ViewError,
+                    sta.StaError, spice.SpiceError, netlist.NetlistError, writer.WriterError,
                     reference.ReferenceError, ValueError) as error:
                 print(f"proof: {corner.name}: FAIL, {error}", file=sys.stderr)
                 failed += 1

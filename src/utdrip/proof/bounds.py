@@ -1,6 +1,7 @@
 from dataclasses import dataclass
 
-UNMODIFIED = "unmodified"     # report_power on the library as written, held to the instance bound
+UNMODIFIED = "unmodified"     # report_power on the characterisation library as written
+WRITTEN = "written"           # report_power on a released library as written
 
 
 @dataclass

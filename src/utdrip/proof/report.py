@@ -1,6 +1,6 @@
 from pathlib import Path
 
-from .bounds import UNMODIFIED, worst
+from .bounds import UNMODIFIED, WRITTEN, worst
 
 BASES = {"reference": "the reference", "states": "the states' booking"}
 
@@ -80,9 +80,10 @@ def listed(names):
 
 
 def kinds(totals, views):
-    """The four kinds of check, each ranked on its own."""
-    return {"instance": [check for check in totals if check.view != UNMODIFIED],
+    """The five kinds of check, each ranked on its own."""
+    return {"instance": [check for check in totals if check.view not in (UNMODIFIED, WRITTEN)],
             "unmodified library": [check for check in totals if check.view == UNMODIFIED],
+            "written library": [check for check in totals if check.view == WRITTEN],
             "view against the reference": [check for check in views if check.basis == "reference"],
             "view against the states' booking": [check for check in views
                                                  if check.basis == "states"]}
@@ -191,6 +192,17 @@ def write(path, corner, run, sources, limits, settings, totals, views, unsplit, 
                  "drops, so those are held through the rail views alone."
                  if uncovered else "Every cell here is covered."), ""]
     lines += table(found["unmodified library"], ["report_power", "reference"], with_view=False)
+    lines += ["", "## Written libraries against the reference", ""]
+    released = sorted({name for name in sources if name.startswith("written ")})
+    if released:
+        lines += ["report_power on each library released at this corner, read as written with "
+                  "the same case analysis, on the proof netlist less the instances of cells the "
+                  "library does not hold, held to the same instance bound "
+                  f"({listed([sources[name] for name in released])}).", ""]
+        lines += table(found["written library"], ["report_power", "reference"],
+                       with_view=False)
+    else:
+        lines += ["No library is released at this corner, so none is read."]
     lines += ["", "## Rail views against the reference", ""]
     lines += table(found["view against the reference"], ["STA", "reference"], with_view=True)
     lines += ["", "## Rail views against the states' booking", ""]
