@@ -967,3 +967,21 @@ Findings while running ``make all`` with every corner
      - medium
      - Open. At reltol 1e-5 the states of tt_025C_1v80, ss_n40C_1v28 and ff_n40C_1v76 took 165 s against 128 s on two cores, and 15 states failed their screen against 10 (doc/method.md, section Solver settings). Taking the tighter settings belongs to the repair of ``make all``.
      - ``make -k all`` of 2026-12-21 (reports of that run not committed)
+
+Findings of the report_power repair
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 34 30
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - B1
+     - report_power on released libraries dropped backup_power KAPWR groups: isobufsrckapwr_16 46–98% low.
+     - high
+     - KAPWR written primary_power; proof holds each released library as written.
+     - tests/test_proof.py::test_written_library_gives_each_state_its_total; ``make proof``

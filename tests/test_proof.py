@@ -98,19 +98,43 @@ def test_view_missing_a_state_is_refused(case_config, tmp_path):
 
 
 # HAND SUM OF THE VIEWS
-def test_views_add_up_to_report_power_and_the_dropped_share(case_config, tmp_path):
-    # clkinvkapwr_2 with A high draws 2 pW from VPWR and the rest from KAPWR. OpenSTA counts
-    # the VPWR group of the unsplit library and drops the KAPWR one.
+def test_views_add_up_to_report_power(case_config, tmp_path):
+    # clkinvkapwr_2 with A high draws 2 pW from VPWR and the rest from KAPWR, and OpenSTA
+    # counts the groups of both pins
     library, table = char_library(case_config, tmp_path, vpwr_share=2e-12)
     row = table[(table["cell"] == CLKINV) & (table["state"] == "A=1")].iloc[0]
     unsplit = report_power(library, tmp_path, "unsplit")[("v1", "clkinvkapwr_2")]
     vpwr = report_power(view_file(library, tmp_path, "VPWR"), tmp_path, "vpwr")[("v1", "clkinvkapwr_2")]
     kapwr = report_power(view_file(library, tmp_path, "KAPWR"), tmp_path, "kapwr")[("v1", "clkinvkapwr_2")]
-    print(f"\nviews {vpwr:.6e} + {kapwr:.6e} W; report_power {unsplit:.6e} W "
-          f"+ KAPWR share {row['power_KAPWR_W']:.6e} W")
-    assert unsplit == pytest.approx(2e-12, rel=1e-6, abs=0)
+    print(f"\nviews {vpwr:.6e} + {kapwr:.6e} W; report_power {unsplit:.6e} W; "
+          f"2 pW + KAPWR share {row['power_KAPWR_W']:.6e} W")
+    assert vpwr == pytest.approx(2e-12, rel=1e-6, abs=0)
     assert kapwr == pytest.approx(row["power_KAPWR_W"], rel=1e-6, abs=0)
-    assert vpwr + kapwr == pytest.approx(unsplit + row["power_KAPWR_W"], rel=1e-6, abs=0)
+    assert unsplit == pytest.approx(2e-12 + row["power_KAPWR_W"], rel=1e-6, abs=0)
+
+
+def test_written_library_gives_each_state_its_total(case_config, tmp_path):
+    # the fault of a backup_power KAPWR: OpenSTA dropped its groups and gave clkinvkapwr_2 its
+    # cell_leakage_power, the mean of its states, in both
+    root = written_root(case_config, tmp_path, ["named", "section"])
+    table = pd.read_csv(CASES / "states" / f"{CORNER}.csv")
+    from utdrip.proof import written_designs
+    figures = {}
+    netlist = design.read_netlist(TWO)
+    for library, found in written_designs(case_config, case_config.corner(CORNER), TWO,
+                                          TWO_VECTORS, netlist, tmp_path / "proof",
+                                          root).items():
+        figures |= sta.parse(sta.run(found.path, found.netlist, "lpflow_two", found.vectors,
+                                     tmp_path / "sta", library), VECTORS, found.instances)
+    vectors = design.read_vectors(netlist, case_config, TWO_VECTORS)
+    for case in design.cases(netlist, vectors, case_config):
+        label = " ".join(f"{pin}={bit}" for pin, bit in case.values.items())
+        row = table[(table["cell"] == case.instance.cell) & (table["state"] == label)].iloc[0]
+        shares = sum(row[f"power_{pin}_W"] for pin in ("VPWR", "KAPWR")
+                     if not pd.isna(row[f"power_{pin}_W"]))
+        assert figures[(case.vector, case.instance.name)] == pytest.approx(shares, rel=1e-6,
+                                                                          abs=0)
+    assert len(figures) == len(VECTORS) * len(INSTANCES)
 
 
 # BOUNDS
@@ -364,16 +388,6 @@ def test_netlist_with_a_cell_not_characterised_is_refused(config):
 
 
 # UNMODIFIED LIBRARY
-def test_unmodified_bound_covers_cells_on_primary_power_alone(config):
-    from utdrip.proof import unmodified_holds
-    covered = {cell.short: unmodified_holds(cell) for cell in config.cells}
-    assert covered["lpflow_clkinvkapwr_2"] is False
-    assert covered["lpflow_isobufsrckapwr_16"] is False
-    assert covered["lpflow_lsbuf_lh_hl_isowell_tap_1"] is True
-    assert covered["lpflow_lsbuf_lh_isowell_4"] is True
-    assert covered["lpflow_inputisolatch_1"] is True
-
-
 def test_unmodified_checks_ranked_apart():
     from utdrip.proof import report
     from utdrip.proof.bounds import UNMODIFIED
@@ -413,43 +427,6 @@ def test_alone_section_names_the_largest_and_every_reading_apart():
     assert summary["absolute"]["error_W"] == pytest.approx(1e-14, rel=1e-9, abs=0)
     assert "Every reading of the two agreed to the last printed digit." in \
         report.alone_lines([same], settings)
-
-
-# WHAT REPORT_POWER KEEPS
-def kept_item(cell, sta, spice, dropped, counted=(), backup=True):
-    return {"cell": cell, "sta": sta, "spice": spice, "dropped": dropped, "backup": backup,
-            "counted": list(counted), "fallback": 9.2e-13}
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_kept_gives_least_and_greatest_in_both_orders(order):
-    from utdrip.proof.report import kept_lines
-    items = [kept_item("clkbufkapwr_16", 4.104e-12, 6.566e-12, 6.566e-12),
-             kept_item("clkbufkapwr_16", 4.104e-12, 1.642e-12, 1.642e-12)][::order]
-    lines = kept_lines(items + [kept_item("isobufsrc_4", 1e-12, 1e-12, 0.0, backup=False)])
-    assert lines[2] == ("| clkbufkapwr_16 | none, so cell_leakage_power (0.92) in every state "
-                        "| 4.104 | 1.642 to 6.566 | 1.642 to 6.566 |")
-    assert not any("isobufsrc_4" in line for line in lines)
-
-
-def test_kept_counts_the_primary_groups():
-    from utdrip.proof.report import kept_lines
-    lines = kept_lines([kept_item("isobufsrckapwr_16", 1.642e-12, 8.208e-12, 6.566e-12,
-                                  counted=["VPWR"] * 4)])
-    assert lines[2].startswith("| isobufsrckapwr_16 | 4 on VPWR | 1.642 | 8.208 | 6.566 |")
-
-
-def test_kept_without_a_backup_cell_is_empty():
-    from utdrip.proof.report import kept_lines
-    assert kept_lines([kept_item("isobufsrc_4", 1e-12, 1e-12, 0.0, backup=False)]) == []
-
-
-def test_kept_with_a_garbled_item_fails():
-    from utdrip.proof.report import kept_lines
-    item = kept_item("clkbufkapwr_16", 4.104e-12, 6.566e-12, 6.566e-12)
-    del item["fallback"]
-    with pytest.raises(KeyError):
-        kept_lines([item])
 
 
 # A CELL WITH NO INPUT

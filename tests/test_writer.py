@@ -167,6 +167,17 @@ def test_related_bias_pin_follows_netlist(config, tmp_path):
     assert 'related_bias_pin : "VPB"' in kapwr
 
 
+def test_backup_supply_is_written_primary_power(config, tmp_path):
+    assert config.cell(CLKINV).pg_types["KAPWR"] == "backup_power"
+    writer.write_char(config, SS, tmp_path, root=CASES)
+    text = (tmp_path / f"{CLKINV}.lib").read_text()
+    types = dict(re.findall(r'pg_pin \("(\w+)"\) \{\s*pg_type : (\w+) ;', text))
+    assert types == {"VPWR": "primary_power", "KAPWR": "primary_power",
+                     "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
+    assert "    always_on : true ;" in text
+    assert 'power_down_function : "!KAPWR+VGND" ;' in text
+
+
 # LEF
 def test_area_from_lef(config):
     assert cell_area(config.lef, CLKINV) == pytest.approx(1.84 * 2.72, rel=1e-6, abs=0)

@@ -19,6 +19,8 @@ LEAKAGE_UNIT_W = 1e-9
 DIGITS = 7
 NOM_PROCESS = 1.0
 USER_ATTRIBUTES = ("leakage_state_least", "leakage_state_greatest")
+# OpenSTA 3.1.0 counts only the leakage groups of primary_power pins
+WRITTEN_PG_TYPES = {"backup_power": "primary_power"}
 SIGNAL_USES = ("signal", "clock", "analog")
 
 TEMPLATES = jinja2.Environment(
@@ -183,7 +185,8 @@ def write_cell(config, corner, cell, states, capacitance=None, bias=None):
     pg_pins = []
     for pin in sorted(cell.pg_types, key=pg_order):
         wells = bias.get(pin, "") if pin not in WELL_PINS else ""
-        pg_pins.append({"name": pin, "type": cell.pg_types[pin], "bias": wells})
+        kind = WRITTEN_PG_TYPES.get(cell.pg_types[pin], cell.pg_types[pin])
+        pg_pins.append({"name": pin, "type": kind, "bias": wells})
 
     shares = shared_pins(corner, cell, states)
     # a cell with no input has one state, written on every supply pin even where it is 0

@@ -12,7 +12,6 @@ from .. import netlist, records, spice, states
 from ..compare.grade import parse_state
 from ..config import REPORTS, ROOT, SUPPLY_PINS, ConfigError, load
 from ..liberty import writer
-from ..liberty.kit import read_kit
 from ..records import BUILD
 from . import bounds, design, reference, report, sta, views
 from .bounds import Check, allowed
@@ -28,8 +27,8 @@ def view_pins(config, corner):
 
 
 def prove(config, corner, folder, workers=2):
-    """(totals, views, unsplit findings, states under the floor, sources, readings, agreements)
-    of a corner; agreements is None but at the reference's alone_corner."""
+    """(totals, views, states under the floor, sources, readings, agreements) of a corner;
+    agreements is None but at the reference's alone_corner."""
     chosen = config.design_of(corner)
     netlist_path, vectors_path = ROOT / chosen["netlist"], ROOT / chosen["vectors"]
     left = [cell.name for cell in config.cells_at(corner) if cell not in config.proved_at(corner)]
@@ -49,9 +48,7 @@ def prove(config, corner, folder, workers=2):
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    # What report_power keeps is read on the characterisation library, never a written one: a
-    # written library holds only its released cells, and OpenSTA makes every other proof
-    # instance a black box at 0 W.
+    # every cell characterised here, released or not
     char = writer.combine_char(config, corner, folder / "char.lib",
                                library_name=f"utdrip_proof_{corner.name}")
     libraries = {"unsplit": char}
@@ -85,8 +82,7 @@ def prove(config, corner, folder, workers=2):
 
     limits = config.proof
     booked = states_booking(corner)
-    written = read_kit(char, [member.cell.name for member in group])
-    totals, checks, unsplit, below = [], [], [], []
+    totals, checks, below = [], [], []
     for case in walked:
         key = (case.vector, case.instance.name)
         reading = readings[key]
@@ -98,12 +94,11 @@ def prove(config, corner, folder, workers=2):
                             allowed(reading.total if reading.passed else 0.0,
                                     limits["instance_pct"], limits["instance_floor_W"]), reason,
                             "reference"))
-        if unmodified_holds(cell):
-            totals.append(Check(corner.name, case.vector, case.instance.name, case.label,
-                                bounds.UNMODIFIED, figures["unsplit"][key], reading.total,
-                                allowed(reading.total if reading.passed else 0.0,
-                                        limits["instance_pct"], limits["instance_floor_W"]),
-                                reason, "reference"))
+        totals.append(Check(corner.name, case.vector, case.instance.name, case.label,
+                            bounds.UNMODIFIED, figures["unsplit"][key], reading.total,
+                            allowed(reading.total if reading.passed else 0.0,
+                                    limits["instance_pct"], limits["instance_floor_W"]),
+                            reason, "reference"))
         for library, found in released.items():
             if case.instance.name in found.instances:
                 totals.append(Check(corner.name, case.vector, case.instance.name, case.label,
@@ -132,22 +127,12 @@ def prove(config, corner, folder, workers=2):
             checks.append(Check(corner.name, case.vector, case.instance.name, case.label, pin,
                                 value, share, allowed(share, limits["view_pct"], floor), "",
                                 "states"))
-        if reading.passed:
-            if reading.total < limits["instance_floor_W"]:
-                below.append((cell.short, case.label, reading.total))
-            dropped = sum(value for pin, value in shares.items()
-                          if cell.pg_types.get(pin) != "primary_power")
-            counted = [found.related_pg_pin for found in written[cell.name].groups
-                       if cell.pg_types.get(found.related_pg_pin) == "primary_power"]
-            unsplit.append({"vector": case.vector, "instance": case.instance.name,
-                            "state": case.label, "sta": figures["unsplit"][key],
-                            "spice": reading.total, "dropped": dropped, "cell": cell.short,
-                            "backup": not unmodified_holds(cell), "counted": counted,
-                            "fallback": written[cell.name].cell_leakage_W})
+        if reading.passed and reading.total < limits["instance_floor_W"]:
+            below.append((cell.short, case.label, reading.total))
     below = sorted(set(below))
     sources = {name: where(path) for name, path in libraries.items()}
     sources |= {f"written {library}": where(found.path) for library, found in released.items()}
-    return totals, checks, unsplit, below, sources, readings, agreements
+    return totals, checks, below, sources, readings, agreements
 
 
 @dataclass
@@ -190,13 +175,6 @@ def reference_figures(config, corner, group, vector_values, folder, workers):
         return readings, None
     return readings, reference.alone(config, corner, group, vector_values, folder, readings,
                                      workers)
-
-
-def unmodified_holds(cell):
-    """report_power on the library unmodified keeps every share of a cell whose supplies are
-    all primary_power; OpenSTA drops the groups of a backup_power pin (KAPWR)."""
-    return all(kind == "primary_power" for pin, kind in cell.pg_types.items()
-               if pin in SUPPLY_PINS)
 
 
 def shown(cell, state):
@@ -248,8 +226,8 @@ def main(argv=None):
                 for corner in corners}
         for corner in corners:
             try:
-                (totals, checks, unsplit, below, sources, readings,
-                 agreements) = jobs[corner.name].result()
+                totals, checks, below, sources, readings, agreements = \
+                    jobs[corner.name].result()
             except (ProofError, ConfigError, design.DesignError, views.ViewError,
                     sta.StaError, spice.SpiceError, netlist.NetlistError, writer.WriterError,
                     reference.ReferenceError, ValueError) as error:
@@ -258,7 +236,7 @@ def main(argv=None):
                 continue
             settings = reference.settings_of(config) | {"gmin": corner.gmin}
             path = report.write(args.out / f"proof_{corner.name}.md", corner.name, run, sources,
-                                config.proof, settings, totals, checks, unsplit, below, readings,
+                                config.proof, settings, totals, checks, below, readings,
                                 corner.extrapolated, config.design_of(corner)["netlist"],
                                 config.design_of(corner)["vectors"], corner.left_out,
                                 agreements)

@@ -100,44 +100,17 @@ def table(checks, figures, with_view):
     return lines
 
 
-def spread(values):
-    low, high = pw(min(values)), pw(max(values))
-    return low if low == high else f"{low} to {high}"
-
-
-def kept_lines(unsplit):
-    """What report_power keeps of each cell with a backup_power pin, over its walked states."""
-    cells = {}
-    for item in unsplit:
-        if item["backup"]:
-            cells.setdefault(item["cell"], []).append(item)
-    if not cells:
-        return []
-    lines = ["| cell | groups report_power counts | report_power | reference | dropped share |",
-             "| --- | --- | ---: | ---: | ---: |"]
-    for cell, items in cells.items():
-        counted = items[0]["counted"]
-        kept = (f"none, so cell_leakage_power ({pw(items[0]['fallback'])}) in every state"
-                if not counted else
-                ", ".join(f"{counted.count(pin)} on {pin}" for pin in dict.fromkeys(counted)))
-        lines.append(f"| {cell} | {kept} | {spread([item['sta'] for item in items])} "
-                     f"| {spread([item['spice'] for item in items])} "
-                     f"| {spread([item['dropped'] for item in items])} |")
-    return lines + ["", "Each state walked, over every cell:", ""]
-
-
-def write(path, corner, run, sources, limits, settings, totals, views, unsplit, below, readings,
+def write(path, corner, run, sources, limits, settings, totals, views, below, readings,
           extrapolated=False, netlist="proof/lpflow_cells.v", vectors="proof/vectors.csv",
           left_out=None, agreements=None):
     found = kinds(totals, views)
-    covered = sorted({check.instance for check in found["unmodified library"]})
-    uncovered = sorted({check.instance for check in found["instance"]} - set(covered))
     walked = {(instance, reading.state): reading for (_, instance), reading in readings.items()}
     cells = {instance for instance, _ in walked}
     passed = [reading for reading in walked.values() if reading.passed]
     lines = [f"# Proof at {corner}" + (", model extrapolation" if extrapolated else ""), "",
              f"Run: `{run}`", "",
-             "OpenSTA reads the characterisation library and one rail view per supply pin, "
+             "OpenSTA reads the characterisation library, each library released here and "
+             "one rail view per supply pin, "
              f"applies each vector of {vectors} with set_case_analysis, and reports the "
              f"leakage of every instance of {netlist}. The reference is a separate "
              "ngspice session for each cell, built by the proof from the same netlist and "
@@ -147,7 +120,8 @@ def write(path, corner, run, sources, limits, settings, totals, views, unsplit, 
              "held release. It "
              "takes the instance total from the ground side (VGND and VNB), reads each supply "
              "from its own source and splits VPB among the supplies by the saved bulk currents "
-             "of the p-channel devices in it. The sum of the views must meet "
+             "of the p-channel devices in it. The sum of the views, and report_power on the "
+             "characterisation library and on each released library, must each meet "
              f"max({limits['instance_pct']:g}% of SPICE, {limits['instance_floor_W'] * 1e12:g} pW) "
              "against the reference total. Each view must meet "
              f"max({limits['view_pct']:g}%, {limits['view_floor_W'] * 1e15:g} fW) against the "
@@ -184,13 +158,9 @@ def write(path, corner, run, sources, limits, settings, totals, views, unsplit, 
     lines += ["", "## Instances", ""]
     lines += table(found["instance"], ["STA, sum of views", "reference"], with_view=False)
     lines += ["", "## Unmodified library against the reference", "",
-              "report_power on the combined characterisation library as written, held to the "
-              "same instance bound. It covers every cell whose supply pins are all "
-              "primary_power, because OpenSTA keeps all their groups"
-              + (f" ({listed(covered)})" if covered else "") + ". "
-              + (f"It can't cover {listed(uncovered)}, whose backup_power groups OpenSTA "
-                 "drops, so those are held through the rail views alone."
-                 if uncovered else "Every cell here is covered."), ""]
+              "report_power on the combined characterisation library as written, which holds "
+              "every cell characterised here, released or not, held to the same instance "
+              "bound.", ""]
     lines += table(found["unmodified library"], ["report_power", "reference"], with_view=False)
     lines += ["", "## Written libraries against the reference", ""]
     released = sorted({name for name in sources if name.startswith("written ")})
@@ -218,20 +188,6 @@ def write(path, corner, run, sources, limits, settings, totals, views, unsplit, 
               "where the instance bound is the floor and the rail views carry the proof.", ""]
     lines += [f"- {cell} {state}: {pw(total)} pW" for cell, state, total in below] or ["- none"]
 
-    lines += ["", "## What report_power leaves out", "",
-              "report_power on the combined characterisation library, unmodified, against the "
-              "reference total. It holds the same cell groups as the written libraries, and "
-              "every proof instance, released or not. "
-              "OpenSTA counts only leakage groups on primary_power pins, so the share booked to "
-              "a backup_power pin (KAPWR) is dropped, and a cell with no counted group is given "
-              "its cell_leakage_power.", ""]
-    lines += kept_lines(unsplit)
-    lines += ["| vector | instance | state | report_power | reference | reference − report_power | dropped share |",
-              "| --- | --- | --- | ---: | ---: | ---: | ---: |"]
-    for item in unsplit:
-        lines.append(f"| {item['vector']} | {item['instance']} | {item['state']} "
-                     f"| {pw(item['sta'])} | {pw(item['spice'])} "
-                     f"| {pw(item['spice'] - item['sta'])} | {pw(item['dropped'])} |")
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")

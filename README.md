@@ -44,7 +44,7 @@ A cell with a state that fails its screen at a corner, or whose proof reference 
 ## What a designer should know
 
 - **The kit's tables.** At the four 100 C corners both libraries miss the models by 93.7% to 99.8%, and at tt_025C_1v80 by 74.1% and 66.4%. The named library comes within 50% only at four -40 C corners (ss at 1.60 and 1.76 V, ff at 1.56 and 1.65 V), and the section library at none, its least miss 55.3% at ss_n40C_1v28. At ff_100C_1v95 30 of 32 swept states meet their shipped value only at a median of 154.2 C, so the ff tables read as made hotter than their name (reports/findings_ff_100C_1v95.md, section Why the shipped values differ). Our own figures are in every corner's findings, released or not.
-- **report_power averages and drops.** OpenSTA 3.1.0 drops leakage groups on a backup_power pin, so report_power gives clkinvkapwr_2, the nine KAPWR clock cells and the KAPWR share of isobufsrckapwr_16 their cell_leakage_power, a mean over states, in every state (reports/proof_CORNER.md, section What report_power leaves out). The proof reads one rail view per supply pin instead, and that is what a designer should read for KAPWR. VPWRIN and LOWLVPWR are primary_power and are kept.
+- **KAPWR is primary_power in our libraries.** The kit declares KAPWR a backup_power pin, and OpenSTA 3.1.0 counts only leakage groups related to a primary_power pin, so on the kit's pin type report_power would drop every KAPWR share and give clkinvkapwr_2 the mean of its states in both. Our libraries keep each share on its own pin through related_pg_pin and write KAPWR as primary_power. always_on, the always_on pins and the power_down_function on KAPWR stay as the kit has them. A flow that needs KAPWR as a backup supply, such as a UPF-aware implementation tool, takes the pin types from the kit's library. With this, report_power gives every instance of a written library its state's total, every share counted: the proof holds each released library, read as written with set_case_analysis, to max(5%, 1 pW) of the reference in every state it walks (reports/proof_CORNER.md, section Written libraries against the reference).
 - **Level shifters** book their input stage and its well to VPWRIN or LOWLVPWR. lsbuf_lh_isowell_4 is extracted with its two VGND rails joined, because the kit's SPICE leaves its lower rail floating (doc/method.md, section Level shifters).
 - **The 150 C corners** use the models past 125 C, so every figure there is a model extrapolation; their libraries say so in a library-level comment (reports/temperature.md).
 - **Cells with no logic.** The decaps have no DC path in the models and are written as 0 W, against the 3.24 pW the kit ships at tt; the bleeder with SHORT high draws a designed current (94.6 uW at tt), not leakage (reports/findings_CORNER.md, section Cells with no logic).

@@ -42,6 +42,8 @@ The loader refuses a cell listed in both libraries, a configured cell in neither
 
 The comparator grades every characterised cell as before and then takes the kit median of each library over every graded cell-state of the cells it keeps at the corner, with each cell's own median beside it (section Kit median per library of the findings). A cell that the corner leaves out by name is graded and listed, but stays out of its library's median, so the library is judged on the cells it would hold. Only a positive kit figure is graded. A state whose shipped groups add up to 0 is listed as ungraded with that figure, and a library with no positive figure at a corner has no kit median. The histograms and P-P plots stay one per corner and mark the libraries apart (hatched bars and other markers for the section).
 
+Every supply pin is written primary_power. The kit declares KAPWR backup_power, but OpenSTA 3.1.0 counts only the leakage_power groups related to a primary_power pin, and falls back to cell_leakage_power where none holds, so on the kit's pin type report_power drops every KAPWR share and gives each KAPWR clock cell the mean of its states in every state. The configuration keeps the kit's pin types, from which the supply booking finding tells a cell's primary supply from the others (section Supply booking finding), and the writer alone maps backup_power to primary_power. Each share stays on its own pin through related_pg_pin, and always_on, the always_on pins and the power_down_function on KAPWR are written as the kit has them. A tool that needs KAPWR as a backup supply for power intent takes the pin types from the kit's library.
+
 `make lib` deletes the written libraries of the last run, writes a characterisation file for every cell characterised at each corner, and merges each released library's cells under its own header and library name. OpenSTA reads the two libraries of a corner together without a message, because their names differ and their headers are the same.
 
 Each library names the signoff configuration that judges it in [libraries] of utdrip.toml: lpflow.toml the named library and lpflow-section.toml the section, each with its own locked list of cells, while the 150 C corners keep lpflow-hot.toml and both hdll libraries share lpflow-hdll.toml. `make gates` holds each decision to the medians, per library and corner, and groups the libraries of a corner by the configuration that judges them:
@@ -167,7 +169,7 @@ Seven level shifters are built. Each is a buffer from an input stage on its own 
 | lsbuf_lh_isowell_4 | LOWLVPWR | LH | has a VNB pin; double height, with two VGND rails |
 | lsbuf_lh_hl_isowell_tap_1, _2, _4 | VPWRIN | HL_LH | the netlist of lsbuf_lh_isowell_tap_N with the input supply named VPWRIN |
 
-The n-channel bodies of the tap cells tie to VGND, so they have no VNB pin, and the input pfet sits in a well of its own on the input supply while the output stages sit in VPB on VPWR. Both are read from the netlist: a cell may go without a well pin when every body of that polarity sits on a rail, and only the devices whose body is VPB share the VPB current, so the input pfet's well current is drawn from the input supply and booked there. VPWRIN is a supply pin like LOWLVPWR, and its share is written with related_pg_pin VPWRIN. VPWRIN is primary_power, so OpenSTA keeps its groups, and the proof holds report_power on the unmodified characterisation library to the instance bound for these cells too (section Proof).
+The n-channel bodies of the tap cells tie to VGND, so they have no VNB pin, and the input pfet sits in a well of its own on the input supply while the output stages sit in VPB on VPWR. Both are read from the netlist: a cell may go without a well pin when every body of that polarity sits on a rail, and only the devices whose body is VPB share the VPB current, so the input pfet's well current is drawn from the input supply and booked there. VPWRIN is a supply pin like LOWLVPWR, and its share is written with related_pg_pin VPWRIN. VPWRIN is primary_power in the kit and in our libraries, so OpenSTA counts its groups (section Proof).
 
 A 1 on an input is driven at the level of that input's own supply (`pin_power`, LOWLVPWR or VPWRIN for A), which on the kit's voltage map equals VPWR at every corner. The states are measured at those levels and written with is_level_shifter, level_shifter_type, level_shifter_data_pin and input_signal_level from the configuration.
 
@@ -217,9 +219,9 @@ The always-on clock cells keep a gated block's clock tree running from KAPWR. Te
 | clkbufkapwr_1 | X = A, two stages | 2 × pfet_01v8_hvt 0.79/0.15 | none | section |
 | clkbufkapwr_2, _4, _8, _16 | X = A, two stages | 3, 5, 10, 20 × pfet_01v8_hvt 1/0.15 | none | section |
 
-Each is configured as clkinvkapwr_2: always_on, KAPWR a backup_power pin with VPB as its bias pin, VPWR the primary_power pin, the signal pins on KAPWR and power_down_function !KAPWR+VGND on the output. The table comes from the extracted netlists. Every p-channel device of the ten cells has its channel on KAPWR and its body in VPB, and VPWR meets only wiring capacitance. So every state books its leakage, its well current included, to KAPWR, and the VPWR share is 0 in every state at every corner. The findings give the same table at each corner with the least and greatest measured share of each pin (section KAPWR and VPWR), and name a pin that reaches no device yet carries a share. isobufsrckapwr_16 is the one KAPWR cell with devices on both pins.
+Each is configured as clkinvkapwr_2, as the kit declares it: always_on, KAPWR a backup_power pin (written primary_power, section Written libraries) with VPB as its bias pin, VPWR the primary_power pin, the signal pins on KAPWR and power_down_function !KAPWR+VGND on the output. The table comes from the extracted netlists. Every p-channel device of the ten cells has its channel on KAPWR and its body in VPB, and VPWR meets only wiring capacitance. So every state books its leakage, its well current included, to KAPWR, and the VPWR share is 0 in every state at every corner. The findings give the same table at each corner with the least and greatest measured share of each pin (section KAPWR and VPWR), and name a pin that reaches no device yet carries a share. isobufsrckapwr_16 is the one KAPWR cell with devices on both pins.
 
-None of these cells has a leakage_power group on a primary_power pin, so OpenSTA gives each its cell_leakage_power, the mean of its two states, in both. At ss clkinvkapwr_16 reads 4.925 pW in both states against 4.6e-05 and 9.849 pW measured. The proof report gives this for every cell with a backup_power pin, in a table of its own (section What report_power leaves out). The KAPWR rail view, which OpenSTA reads as primary_power, holds the figures against the reference.
+Their groups are related to KAPWR, which the written libraries declare primary_power, so report_power counts them and gives each state its own figure. Were KAPWR backup_power, OpenSTA would count no group of these cells and give each its cell_leakage_power, the mean of its two states, in both.
 
 clkbufkapwr_1 has the same figure in both states at every corner (2.750 pW at tt). Each of its two stages is one pfet_01v8_hvt 0.79/0.15 over one nfet_01v8 0.52/0.15, so either input level leaves one device of each kind off at full bias. The kit ships equal figures too (1.181 pW at tt). At ss the inverters with A=0 leak through their off n-channel devices alone, a few 1e-18 A, and their KAPWR share is a gmin upper bound with its zero-gmin figure beside it in the findings.
 
@@ -404,15 +406,16 @@ A plain state that fails its screen is listed in the section with its reason and
 
 proof/lpflow_cells.v holds one instance of each cell characterised at tt, ss and ff with every input on a port of its own, and proof/vectors.csv is a fixed list of vectors that walks every legal state of every cell at least once. A vector also sets the latch's Q, which OpenSTA takes through set_case_analysis on the cell's Q pin (a case on the output port does not reach its `when` conditions) and the reference holds as the stored level. `make proof` fails when a state is not walked, when an input shares a port, when a cell characterised at the corner has no instance, or when an instance is of a cell not characterised there. The 150 C corners, which characterise the named cells alone, read proof/hot_cells.v and proof/hot_vectors.csv. The proof runs at every characterised corner, released or not. A cell that a corner's `left_out` names is left out of the proof there: its instance, its ports and its vector columns are dropped from a copy of the netlist and vectors under build/proof/CORNER/design, and the report lists it with its reason.
 
-The unsplit reading, what report_power keeps, comes from the combined characterisation library and never from a written one. A written library holds only the cells released at its corner, and OpenSTA makes every other proof instance a black box at 0 W.
+OpenSTA reads the written libraries themselves, the combined characterisation library and one rail view per supply pin. A written library holds only the cells released at its corner, and OpenSTA makes an instance of any other cell a black box at 0 W, so each written library is read on a copy of the proof netlist and vectors that keeps only the instances of its own cells (build/proof/CORNER/written_LIBRARY). A library released at the corner whose file is missing fails the proof.
 
 | library | built from | what OpenSTA reads |
 | --- | --- | --- |
+| written | `make lib`, at each corner where the library is released | the file as shipped, on the instances of its own cells |
 | unsplit | the characterisation files combined, at every corner | the library as written, every cell characterised at the corner |
 | VPWR view | the characterisation files combined | VPWR groups only, VPWR primary_power |
-| KAPWR view | the characterisation files combined | KAPWR groups only, KAPWR made primary_power |
+| KAPWR view | the characterisation files combined | KAPWR groups only, KAPWR primary_power |
 
-OpenSTA 3.1.0 counts only leakage_power groups on primary_power pins and falls back to cell_leakage_power where no group holds. A view therefore drops cell_leakage_power and default_cell_leakage_power and writes a zero-valued group for every legal state without a share on its pin. A cell without the pin gets zero groups on its primary_power pin. The builder refuses a view that keeps either fallback, misses a state or counts a group of another pin. The views live under build/proof and are never shipped.
+OpenSTA 3.1.0 counts only leakage_power groups on primary_power pins and falls back to cell_leakage_power where no group holds, which is why every supply pin is written primary_power (section Written libraries). A view drops cell_leakage_power and default_cell_leakage_power and writes a zero-valued group for every legal state without a share on its pin. A cell without the pin gets zero groups on its primary_power pin. The builder refuses a view that keeps either fallback, misses a state or counts a group of another pin. The views live under build/proof and are never shipped.
 
 sta/proof.tcl reads each library and the netlist, applies every vector with set_case_analysis and prints report_power of every instance as JSON. An output line that is not read, a missing instance or vector, a negative or unreadable figure or anything on stderr fails the proof.
 
@@ -441,12 +444,14 @@ The reference's solver settings are its own ([reference] in utdrip.toml) and sta
 | check | STA | SPICE | bound |
 | --- | --- | --- | --- |
 | instance | sum of the views | reference total | max(5% of SPICE, 1 pW) |
+| written library | report_power on each released library as written | reference total | max(5% of SPICE, 1 pW) |
+| unmodified library | report_power on the characterisation library | reference total | max(5% of SPICE, 1 pW) |
 | view against the reference | that view | the reference's reading of its rail | max(5%, 1 fW) |
 | view against the states' booking | that view | power booked to its pin in build/states | max(5%, 0.01 fW), or max(5%, 1 fW) where the share is a gmin upper bound |
 
 The view held to the reference is what catches a wrong state under the instance floor. At ss 8 of the 22 states are under 1 pW, and a state written at 300 times its figure there passes the instance bound, while its view agrees with the states' booking, which carries the same error.
 
-A failed reference reading fails its checks. reports/proof_CORNER.md gives every check with both figures, names the worst of each kind, lists the states below the 1 pW floor, and gives what report_power on the unsplit library leaves out. The faults of the specification are [[fault]] entries of signoff/lpflow.toml, planted in a copy of the project by signoff:
+A failed reference reading fails its checks. reports/proof_CORNER.md gives every check with both figures, names the worst of each kind, and lists the states below the 1 pW floor. The faults of the specification are [[fault]] entries of signoff/lpflow.toml, planted in a copy of the project by signoff:
 
 | fault | planted as | caught by |
 | --- | --- | --- |
