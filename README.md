@@ -13,6 +13,8 @@ make test    # the pytest suite
 
 `bash .ci/run` does both from a clean tree, with the studies on their sample, and prints the stage times and signoff/pending.
 
+ngspice runs with no compatibility mode, so keep a .spiceinit out of HOME: the PDK's ngbehavior=hsa takes another model bin for a device exactly on a width boundary, and the written figures hold for no mode (doc/method.md, section Leakage measurement).
+
 ## Corners
 
 Every corner the kit ships for sky130_fd_sc_hd is characterised, and the six named cells also at 150 C. Each corner writes two libraries where they are released: the named library of the six cells of the specification (utdrip_lpflow_CORNER.lib: clkinvkapwr_2, isobufsrc_4, inputiso1p_1, isobufsrckapwr_16, inputisolatch_1 and lsbuf_lh_isowell_tap_1) and the section library of the other 28 (utdrip_lpflow_section_CORNER.lib). Each is graded against the corner's own shipped table and released where its kit median, the median of abs(e) over the graded cell-states of the cells it keeps there, is at most 50%. The medians come from `make compare` of 2026-12-21; reports/corners.md gives each with its graded states and a plot against temperature and supply.

@@ -1,6 +1,6 @@
 # Leakage measurement
 
-We measure each input state of a cell in one ngspice session per cell and corner. The session loads the corner's models once (the FET-only file of section Model load below), instantiates the netlist that `signoff extract` wrote from the kit layout, and drives every pg pin and input from its own DC source. Every transistor's [id], [ibd], [ibs], [igidl], [igisl], [isub], [vgs], [vth] and [vds] are saved with the pin currents and node voltages. ngspice refuses a `save` line of more than about a thousand names (the six-cell resolution deck has 1,071), so the names are saved a hundred to a line. Each run has its own folder under build/run and one ngspice thread.
+We measure each input state of a cell in one ngspice session per cell and corner. The session loads the corner's models once (the FET-only file of section Model load below), instantiates the netlist that `signoff extract` wrote from the kit layout, and drives every pg pin and input from its own DC source. Every transistor's [id], [ibd], [ibs], [igidl], [igisl], [isub], [vgs], [vth] and [vds] are saved with the pin currents and node voltages. ngspice refuses a `save` line of more than about a thousand names (the six-cell resolution deck has 1,071), so the names are saved a hundred to a line. Each run has its own folder under build/run and one ngspice thread. ngspice runs with no compatibility mode: ngbehavior is unset and no .spiceinit is read (ngspice looks in the run folder and in HOME), so every run log prints "No compatibility mode selected". The PDK's start-up file (libs.tech/ngspice/spinit) sets ngbehavior=hsa, and in that mode a device exactly on a width bin boundary, such as pfet_01v8_hvt at W 1.00 um (the pull-up of clkinvkapwr_2), takes the other bin. The written figures hold for the first mode.
 
 ## Sources and reference node
 
