@@ -2,43 +2,48 @@
 
 ## Every shipped corner
 
-The whole section at the 16 corners the kit ships, the six named cells at the three 150 C corners and the nine hdll twins at their three corners, measured with `bash .ci/run` on fresh clones of main, HOME empty, the shared folder beside the clone, pinned to two cores (`taskset -c 0,1`, so `nproc` gave 2), on 2026-12-21. The run of 2a94172 shared the machine with `make -k all` on cores 2 to 7, so its figures are upper bounds. The runs of b83553e and CI3HASH had the machine to themselves. f009ef0, the whole section at three corners, is the last run of before (section Before every corner). The limit is 45 minutes on two cores.
+The whole section at the 16 corners the kit ships, the six named cells at the three 150 C corners and the nine hdll twins at their three corners, measured with `bash .ci/run` on fresh clones of main, HOME empty, the shared folder beside the clone, pinned to two cores (`taskset -c 0,1`, so `nproc` gave 2), on 2026-12-21. The run of 2a94172 shared the machine with `make -k all` on cores 2 to 7, so its figures are upper bounds. The runs of b83553e and f818558 had the machine to themselves; beside the run of f818558 ran only a few seconds of reading files. f009ef0, the whole section at three corners, is the last run of before (section Before every corner). The limit is 45 minutes on two cores.
 
-| stage | f009ef0 | 2a94172 | b83553e | CI3HASH |
+| stage | f009ef0 | 2a94172 | b83553e | f818558 |
 | --- | ---: | ---: | ---: | ---: |
-| venv | 46 | 69 | 55 | CI3_venv |
-| test | 155 | 197 | 146 | CI3_test |
-| netlists | 12 | 19 | 16 | CI3_netlists |
-| models | 1 | 3 | 3 | CI3_models |
-| monitor | 30 | 166 | 123 | CI3_monitor |
-| states | 97 | 788 | 629 | CI3_states |
-| loadcheck | 35 | 62 | 65 | CI3_loadcheck |
-| lowsupply | 1 | 3 | 3 | CI3_lowsupply |
-| plain | 27 | 35 | 32 | CI3_plain |
-| capacitance | 35 | 275 | 221 | CI3_capacitance |
-| study | 305 | 558 | 386 | CI3_study |
-| temperature | 176 | 183 | 214 | CI3_temperature |
-| compare | 47 | 147 | 136 | CI3_compare |
-| lib | 2 | 8 | 8 | CI3_lib |
-| libcheck | 2 | 4 | 4 | CI3_libcheck |
-| mapcheck | 3 | 11 | 11 | CI3_mapcheck |
-| proof | 146 | 171 | 194 | CI3_proof |
-| gates | 1 | 1 | 2 | CI3_gates |
-| hdll | 335 | 245 | 232 | CI3_hdll |
-| signoff run signoff/lpflow.toml, six fault copies | 102 | 186 | 169 | CI3_signoff-lpflow |
-| signoff run signoff/lpflow-section.toml, two fault copies |  | 60 | 50 | CI3_signoff-lpflow-section |
-| signoff run signoff/lpflow-hot.toml | 16 | 18 | 17 | CI3_signoff-lpflow-hot |
-| signoff run signoff/lpflow-hdll.toml, one fault copy | 21 | 32 | 26 | CI3_signoff-lpflow-hdll |
-| total | 1595 | 3241 | 2742 | CI3_total |
+| venv | 46 | 69 | 55 | 78 |
+| test | 155 | 197 | 146 | 131 |
+| netlists | 12 | 19 | 16 | 20 |
+| models | 1 | 3 | 3 | 3 |
+| monitor | 30 | 166 | 123 | 136 |
+| states | 97 | 788 | 629 | 615 |
+| loadcheck | 35 | 62 | 65 | 32 |
+| lowsupply | 1 | 3 | 3 | 2 |
+| plain | 27 | 35 | 32 | 23 |
+| capacitance | 35 | 275 | 221 | 172 |
+| study | 305 | 558 | 386 |  |
+| temperature | 176 | 183 | 214 |  |
+| compare | 47 | 147 | 136 |  |
+| lib | 2 | 8 | 8 | 13 |
+| libcheck | 2 | 4 | 4 | 6 |
+| mapcheck | 3 | 11 | 11 | 14 |
+| proof | 146 | 171 | 194 |  |
+| study and temperature together (`make -j2`) |  |  |  | 671 |
+| compare and proof together (`make -j2`) |  |  |  | 342 |
+| gates | 1 | 1 | 2 | 1 |
+| hdll | 335 | 245 | 232 | 225 |
+| signoff run signoff/lpflow.toml, six fault copies | 102 | 186 | 169 | 201 |
+| signoff run signoff/lpflow-section.toml, two fault copies |  | 60 | 50 | 64 |
+| signoff run signoff/lpflow-hot.toml | 16 | 18 | 17 | 27 |
+| signoff run signoff/lpflow-hdll.toml, one fault copy | 21 | 32 | 26 | 40 |
+| total | 1595 | 3241 | 2742 | 2816 |
 
-The run of b83553e, 2,742 s, passed 45 minutes by 42 s. CI3HASH cuts cost in the stages, and drops no check, cell or corner:
+The run of b83553e, 2,742 s, passed 45 minutes by 42 s. It and the commits after it cut cost in the stages, and drop no check, cell or corner:
 
 - The study's runs at the configuration's own gmin and tolerances are the states stage's sessions, deck for deck, and the study reads their logs again instead of running them (b83553e).
-- Every pool takes the cells that hold a level first and then the larger drives, so that the longest session, a latch or isobufsrc_16 release at a cold corner, does not start last and leave a core idle: states, capacitance, the solver study and the temperature study. The tt latch sweep alone takes 190 s of the temperature stage's 214 s.
-- The tests run on both cores (pytest-xdist).
-- The kit reader cuts a kit file to its library header and the cells it grades before liberty-parser reads it (0.8 s against 13.7 s for the tt file), compare runs its corners in a process pool, and a `when` is parsed once.
+- Every pool takes the cells that hold a level first and then the larger drives, so that the longest session, a latch or isobufsrc_16 release at a cold corner, does not start last and leave a core idle: states, capacitance, the solver study and the temperature study. The tt latch sweep alone takes 190 s of the temperature stage's 214 s (3dd853c).
+- The tests run on both cores (pytest-xdist, 3dd853c).
+- The kit reader cuts a kit file to its library header and the cells it grades before liberty-parser reads it (0.8 s against 13.7 s for the tt file), compare runs its corners in a process pool, and a `when` is parsed once (3dd853c).
+- The study and the temperature study run side by side, and so do compare and the proof (`make -j2` in .ci/run, 9ed4fdd).
 
-Against f009ef0 most of the growth is in the per-corner stages, which now run at 19 corners where they ran at 6: states (97 s to CI3STATES s), capacitance (35 s to CI3CAP s), the monitor (30 s to CI3MON s) and the proof (146 s to CI3PROOF s, its reference now one session per cell and corner). The solver study adds ss_n40C_1v28 to its gmin and tolerance corners.
+The run of f818558, 2,816 s, passes 45 minutes by 116 s. The pairs did not pay on two cores: study and temperature together took 671 s against 386 s and 214 s apart in the run of b83553e, and compare and proof together 342 s against 136 s and 194 s. f818558 also reads each released library in the proof, seven more OpenSTA runs, which were not timed apart. The budget of 45 minutes on two cores is not met.
+
+Against f009ef0 most of the growth is in the per-corner stages, which now run at 19 corners where they ran at 6: states (97 s to 615 s), capacitance (35 s to 172 s), the monitor (30 s to 136 s) and the proof (146 s alone to 342 s beside compare, its reference now one session per cell and corner). The solver study adds ss_n40C_1v28 to its gmin and tolerance corners.
 
 ## Proof reference
 

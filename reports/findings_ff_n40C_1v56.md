@@ -1,6 +1,6 @@
 # Leakage findings at ff_n40C_1v56
 
-Run: `python -m utdrip.compare --corner ff_n40C_1v56, 2026-12-21 03:32 UTC`
+Run: `python -m utdrip.compare --corner ff_n40C_1v56, 2026-12-21 13:25 UTC`
 
 We grade the state leakage measured in ngspice (build/states/ff_n40C_1v56.csv) against the shipped Liberty $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v56.lib. The error is e = (utdrip − shipped) / shipped, and the digit is the wafer-map code of CMOS Testing for the Student Run Factory (Test 04, NMOS VT wafer map), with 5 within 10%, 4 and 6 within 30%, 3 and 7 within 50%, 2 and 8 within 70% and 1 and 9 beyond. Powers are in pW. A state is graded when it passed the screen and exactly one shipped `when` holds for it. A share marked unresolved in the last column moved by 5% or more between gmin and ten times gmin, so it is a gmin upper bound. Beside it stands the zero-gmin figure I0 = I(g) − (I(10g) − I(g)) / 9, given only where every free node moved by less than 1 mV between the two runs.
 

@@ -1,6 +1,6 @@
 # Leakage findings at ss_150C_1v60, model extrapolation
 
-Run: `python -m utdrip.compare --corner ss_150C_1v60, 2026-12-21 03:33 UTC`
+Run: `python -m utdrip.compare --corner ss_150C_1v60, 2026-12-21 13:26 UTC`
 
 The models are used here past 125 C, the highest temperature they are trusted at, so every figure of this corner is a model extrapolation.
 

@@ -1,6 +1,6 @@
 # Leakage findings at tt_025C_1v80
 
-Run: `python -m utdrip.compare --corner tt_025C_1v80, 2026-12-21 03:31 UTC`
+Run: `python -m utdrip.compare --corner tt_025C_1v80, 2026-12-21 13:22 UTC`
 
 We grade the state leakage measured in ngspice (build/states/tt_025C_1v80.csv) against the shipped Liberty $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib. The error is e = (utdrip − shipped) / shipped, and the digit is the wafer-map code of CMOS Testing for the Student Run Factory (Test 04, NMOS VT wafer map), with 5 within 10%, 4 and 6 within 30%, 3 and 7 within 50%, 2 and 8 within 70% and 1 and 9 beyond. Powers are in pW. A state is graded when it passed the screen and exactly one shipped `when` holds for it. A share marked unresolved in the last column moved by 5% or more between gmin and ten times gmin, so it is a gmin upper bound. Beside it stands the zero-gmin figure I0 = I(g) − (I(10g) − I(g)) / 9, given only where every free node moved by less than 1 mV between the two runs.
 
@@ -663,7 +663,7 @@ The largest departure from the kit's scaling is lpflow_isobufsrc A=1 SLEEP=0 at 
 
 ## Low-supply study
 
-Run: `utdrip lowsupply -j 6, 2026-12-21 02:04 UTC`
+Run: `utdrip lowsupply -j 2, 2026-12-21 13:07 UTC`
 
 The level shifters with LOWLVPWR below VPWR and every other supply at VDD, A high driven at the LOWLVPWR level. The row at VDD is the state as graded above. A study only, never written to the library. Powers in pW, currents in A.
 
@@ -682,7 +682,7 @@ CI runs the studies on the sample of utdrip.toml (10 of 34 cells): lpflow_clkinv
 
 ## VPWRIN in both directions
 
-Run: `utdrip lowsupply -j 6, 2026-12-21 02:04 UTC`
+Run: `utdrip lowsupply -j 2, 2026-12-21 13:07 UTC`
 
 The VPWRIN shifters with VPWRIN under VPWR (level up) and over it (level down), A high driven at the VPWRIN level and VPB with VPWR. Each supply's power is taken at its own level, and a state whose output does not reach its level, or fails its screen, is named with its reason. The row at VDD is the state as graded above. A study only, never written to the library. Powers in pW, currents in A.
 

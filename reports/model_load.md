@@ -1,6 +1,6 @@
 # Model load
 
-Run: `utdrip models --check ss_n40C_1v60, 2026-12-20 22:05 UTC`
+Run: `utdrip models --check ss_n40C_1v60, 2026-12-21 13:07 UTC`
 
 Every value printed by the states session of each cell at ss_n40C_1v60, from the generated FET-only model file against the kit's whole section. A relative difference above 1e-09 fails.
 
@@ -8,13 +8,13 @@ This run took the study sample alone. CI runs the studies on the sample of utdri
 
 | cell | values | largest relative difference | where | whole-section session (s) |
 | --- | ---: | ---: | --- | ---: |
-| lpflow_clkinvkapwr_2 | 514 | 0 | - | 7.7 |
-| lpflow_isobufsrc_4 | 3388 | 0 | - | 13.1 |
-| lpflow_inputiso1p_1 | 1228 | 0 | - | 8.6 |
-| lpflow_isobufsrckapwr_16 | 10648 | 0 | - | 11.4 |
-| lpflow_inputisolatch_1 | 4582 | 0 | - | 11.3 |
-| lpflow_lsbuf_lh_isowell_tap_1 | 1534 | 0 | - | 6.8 |
-| lpflow_lsbuf_lh_hl_isowell_tap_1 | 1534 | 0 | - | 8.6 |
-| lpflow_isobufsrc_1 | 1228 | 0 | - | 9.3 |
-| lpflow_clkbufkapwr_1 | 434 | 0 | - | 7.8 |
-| lpflow_bleeder_1 | 534 | 0 | - | 6.4 |
+| lpflow_clkinvkapwr_2 | 412 | 0 | - | 5.2 |
+| lpflow_isobufsrc_4 | 2542 | 0 | - | 6.2 |
+| lpflow_inputiso1p_1 | 984 | 0 | - | 5.1 |
+| lpflow_isobufsrckapwr_16 | 8520 | 0 | - | 8.4 |
+| lpflow_inputisolatch_1 | 4582 | 0 | - | 8.2 |
+| lpflow_lsbuf_lh_isowell_tap_1 | 1228 | 0 | - | 5.1 |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | 1228 | 0 | - | 5.2 |
+| lpflow_isobufsrc_1 | 922 | 0 | - | 5.3 |
+| lpflow_clkbufkapwr_1 | 348 | 0 | - | 4.9 |
+| lpflow_bleeder_1 | 534 | 0 | - | 5.0 |

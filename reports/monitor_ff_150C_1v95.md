@@ -1,6 +1,6 @@
 # Device monitor at ff_150C_1v95, model extrapolation
 
-Run: `utdrip monitor, 2026-12-21 02:13 UTC`
+Run: `utdrip monitor, 2026-12-21 12:54 UTC`
 
 The models are used here past 125 C, the highest temperature they are trusted at, so every figure of this corner is a model extrapolation.
 

@@ -1,8 +1,8 @@
 # Proof at ff_100C_1v65
 
-Run: `utdrip proof, 2026-12-21 03:21 UTC`
+Run: `utdrip proof, 2026-12-21 13:22 UTC`
 
-OpenSTA reads the characterisation library and one rail view per supply pin, applies each vector of proof/vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/lpflow_cells.v. The reference is a separate ngspice session for each cell, built by the proof from the same netlist and build/extracted with one source per pin, which solves every state the vectors walk the cell in, once with node 0 at ground and once at the supply level. A combinational cell is read at its plain operating point, a stored level after a held release. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views must meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
+OpenSTA reads the characterisation library, each library released here and one rail view per supply pin, applies each vector of proof/vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/lpflow_cells.v. The reference is a separate ngspice session for each cell, built by the proof from the same netlist and build/extracted with one source per pin, which solves every state the vectors walk the cell in, once with node 0 at ground and once at the supply level. A combinational cell is read at its plain operating point, a stored level after a held release. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views, and report_power on the characterisation library and on each released library, must each meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
 
 | library | file |
 | --- | --- |
@@ -243,12 +243,14 @@ The largest difference between the device bulk currents and I(VPB) was 4.73e-21 
 
 ## Unmodified library against the reference
 
-report_power on the combined characterisation library as written, held to the same instance bound. It covers every cell whose supply pins are all primary_power, because OpenSTA keeps all their groups (bleeder_1, inputiso0n_1, inputiso0p_1, inputiso1n_1, inputiso1p_1, inputisolatch_1, isobufsrc_1, isobufsrc_16, isobufsrc_2, isobufsrc_4, isobufsrc_8, lsbuf_lh_hl_isowell_tap_1, lsbuf_lh_hl_isowell_tap_2, lsbuf_lh_hl_isowell_tap_4, lsbuf_lh_isowell_4, lsbuf_lh_isowell_tap_1, lsbuf_lh_isowell_tap_2 and lsbuf_lh_isowell_tap_4). It can't cover clkbufkapwr_1, clkbufkapwr_16, clkbufkapwr_2, clkbufkapwr_4, clkbufkapwr_8, clkinvkapwr_1, clkinvkapwr_16, clkinvkapwr_2, clkinvkapwr_4, clkinvkapwr_8, decapkapwr_12, decapkapwr_3, decapkapwr_4, decapkapwr_6, decapkapwr_8 and isobufsrckapwr_16, whose backup_power groups OpenSTA drops, so those are held through the rail views alone.
+report_power on the combined characterisation library as written, which holds every cell characterised here, released or not, held to the same instance bound.
 
 | vector | instance | state | report_power | reference | error | allowed | verdict |
 | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
+| v0 | clkinvkapwr_2 | A=0 | 67.6 | 67.6 | 4.936e-06 | 3.38 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | 1061 | 1061 | 0.000382 | 53.03 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | 68.09 | 68.09 | -1.696e-05 | 3.405 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 4280 | 4280 | -0.0006311 | 214 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 796 | 796 | 2.885e-05 | 39.8 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | 666.4 | 666.4 | -6.186e-05 | 33.32 | pass |
 | v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 666.4 | 666.4 | -6.186e-05 | 33.32 | pass |
@@ -264,9 +266,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v0 | inputiso0n_1 | A=0 SLEEP_B=0 | 260.8 | 260.8 | -4.06e-05 | 13.04 | pass |
 | v0 | inputiso0p_1 | A=0 SLEEP=0 | 317.5 | 317.5 | 2.813e-05 | 15.87 | pass |
 | v0 | inputiso1n_1 | A=0 SLEEP_B=0 | 146.5 | 146.5 | 3.736e-05 | 7.326 | pass |
+| v0 | clkinvkapwr_1 | A=0 | 34.76 | 34.76 | -6.846e-07 | 1.738 | pass |
+| v0 | clkinvkapwr_4 | A=0 | 135.2 | 135.2 | 5.107e-05 | 6.76 | pass |
+| v0 | clkinvkapwr_8 | A=0 | 270.4 | 270.4 | -7.857e-06 | 13.52 | pass |
+| v0 | clkinvkapwr_16 | A=0 | 541.4 | 541.4 | 7.21e-06 | 27.07 | pass |
+| v0 | clkbufkapwr_1 | A=0 | 212.8 | 212.8 | 2.918e-05 | 10.64 | pass |
+| v0 | clkbufkapwr_2 | A=0 | 539 | 539 | -2.127e-05 | 26.95 | pass |
+| v0 | clkbufkapwr_4 | A=0 | 1043 | 1043 | 0.0005302 | 52.16 | pass |
+| v0 | clkbufkapwr_8 | A=0 | 2084 | 2084 | -0.0002075 | 104.2 | pass |
+| v0 | clkbufkapwr_16 | A=0 | 4169 | 4169 | -0.0004251 | 208.4 | pass |
+| v0 | decapkapwr_3 | always | 0 | 0 | 0 | 1 | pass |
+| v0 | decapkapwr_4 | always | 0 | 3.3e-28 | -3.3e-28 | 1 | pass |
+| v0 | decapkapwr_6 | always | 0 | 3.3e-30 | -3.3e-30 | 1 | pass |
+| v0 | decapkapwr_8 | always | 0 | 6.6e-30 | -6.6e-30 | 1 | pass |
+| v0 | decapkapwr_12 | always | 0 | -1.65e-31 | 1.65e-31 | 1 | pass |
 | v0 | bleeder_1 | SHORT=0 | 5.774 | 5.774 | 1.944e-08 | 1 | pass |
+| v1 | clkinvkapwr_2 | A=1 | 758.6 | 758.6 | -1.147e-05 | 37.93 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | 110.9 | 110.9 | 1.354e-05 | 5.544 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | 111.7 | 111.7 | 2.976e-05 | 5.585 | pass |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 5049 | 5049 | 0.0005173 | 252.4 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 363.7 | 363.7 | -1.289e-05 | 18.18 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | 886.2 | 886.2 | -6.942e-05 | 44.31 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 886.2 | 886.2 | -6.942e-05 | 44.31 | pass |
@@ -282,9 +300,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v1 | inputiso0n_1 | A=0 SLEEP_B=1 | 290 | 290 | -7.018e-06 | 14.5 | pass |
 | v1 | inputiso0p_1 | A=0 SLEEP=1 | 319.4 | 319.4 | 2.599e-05 | 15.97 | pass |
 | v1 | inputiso1n_1 | A=0 SLEEP_B=1 | 381.5 | 381.5 | -4.931e-05 | 19.08 | pass |
+| v1 | clkinvkapwr_1 | A=1 | 401.6 | 401.6 | 1.016e-05 | 20.08 | pass |
+| v1 | clkinvkapwr_4 | A=1 | 1513 | 1513 | 0.0003012 | 75.63 | pass |
+| v1 | clkinvkapwr_8 | A=1 | 3025 | 3025 | 0.00026 | 151.3 | pass |
+| v1 | clkinvkapwr_16 | A=1 | 6051 | 6051 | 3.602e-05 | 302.6 | pass |
+| v1 | clkbufkapwr_1 | A=1 | 212.8 | 212.8 | 4.193e-05 | 10.64 | pass |
+| v1 | clkbufkapwr_2 | A=1 | 321.9 | 321.9 | 2.251e-05 | 16.1 | pass |
+| v1 | clkbufkapwr_4 | A=1 | 389.6 | 389.6 | -9.467e-06 | 19.48 | pass |
+| v1 | clkbufkapwr_8 | A=1 | 774.6 | 774.6 | -5.953e-06 | 38.73 | pass |
+| v1 | clkbufkapwr_16 | A=1 | 1549 | 1549 | -0.0005639 | 77.46 | pass |
+| v1 | decapkapwr_3 | always | 0 | 0 | 0 | 1 | pass |
+| v1 | decapkapwr_4 | always | 0 | 3.3e-28 | -3.3e-28 | 1 | pass |
+| v1 | decapkapwr_6 | always | 0 | 3.3e-30 | -3.3e-30 | 1 | pass |
+| v1 | decapkapwr_8 | always | 0 | 6.6e-30 | -6.6e-30 | 1 | pass |
+| v1 | decapkapwr_12 | always | 0 | -1.65e-31 | 1.65e-31 | 1 | pass |
 | v1 | bleeder_1 | SHORT=1 | 9.04e+07 | 9.04e+07 | -1.906 | 4.52e+06 | pass |
+| v2 | clkinvkapwr_2 | A=0 | 67.6 | 67.6 | 4.936e-06 | 3.38 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | 660.9 | 660.9 | -6.555e-05 | 33.05 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | 101.9 | 101.9 | 3.409e-05 | 5.097 | pass |
+| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 5230 | 5230 | 0.0006294 | 261.5 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 954.3 | 954.3 | -6.213e-05 | 47.71 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | 666.4 | 666.4 | -6.186e-05 | 33.32 | pass |
 | v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 666.4 | 666.4 | -6.186e-05 | 33.32 | pass |
@@ -300,9 +334,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v2 | inputiso0n_1 | A=1 SLEEP_B=0 | 283.7 | 283.7 | -2.647e-05 | 14.18 | pass |
 | v2 | inputiso0p_1 | A=1 SLEEP=0 | 203.6 | 203.6 | -1.077e-05 | 10.18 | pass |
 | v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 102.9 | 102.9 | -5.416e-06 | 5.146 | pass |
+| v2 | clkinvkapwr_1 | A=0 | 34.76 | 34.76 | -6.846e-07 | 1.738 | pass |
+| v2 | clkinvkapwr_4 | A=0 | 135.2 | 135.2 | 5.107e-05 | 6.76 | pass |
+| v2 | clkinvkapwr_8 | A=0 | 270.4 | 270.4 | -7.857e-06 | 13.52 | pass |
+| v2 | clkinvkapwr_16 | A=0 | 541.4 | 541.4 | 7.21e-06 | 27.07 | pass |
+| v2 | clkbufkapwr_1 | A=0 | 212.8 | 212.8 | 2.918e-05 | 10.64 | pass |
+| v2 | clkbufkapwr_2 | A=0 | 539 | 539 | -2.127e-05 | 26.95 | pass |
+| v2 | clkbufkapwr_4 | A=0 | 1043 | 1043 | 0.0005302 | 52.16 | pass |
+| v2 | clkbufkapwr_8 | A=0 | 2084 | 2084 | -0.0002075 | 104.2 | pass |
+| v2 | clkbufkapwr_16 | A=0 | 4169 | 4169 | -0.0004251 | 208.4 | pass |
+| v2 | decapkapwr_3 | always | 0 | 0 | 0 | 1 | pass |
+| v2 | decapkapwr_4 | always | 0 | 3.3e-28 | -3.3e-28 | 1 | pass |
+| v2 | decapkapwr_6 | always | 0 | 3.3e-30 | -3.3e-30 | 1 | pass |
+| v2 | decapkapwr_8 | always | 0 | 6.6e-30 | -6.6e-30 | 1 | pass |
+| v2 | decapkapwr_12 | always | 0 | -1.65e-31 | 1.65e-31 | 1 | pass |
 | v2 | bleeder_1 | SHORT=0 | 5.774 | 5.774 | 1.944e-08 | 1 | pass |
+| v3 | clkinvkapwr_2 | A=1 | 758.6 | 758.6 | -1.147e-05 | 37.93 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | 880 | 880 | 1.437e-05 | 44 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | 322.2 | 322.2 | -4.11e-05 | 16.11 | pass |
+| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | 2210 | 2210 | 0.0001349 | 110.5 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 322.1 | 322.1 | 5.284e-05 | 16.1 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | 886.2 | 886.2 | -6.942e-05 | 44.31 | pass |
 | v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 886.2 | 886.2 | -6.942e-05 | 44.31 | pass |
@@ -318,9 +368,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v3 | inputiso0n_1 | A=1 SLEEP_B=1 | 168.9 | 168.9 | -5.239e-05 | 8.443 | pass |
 | v3 | inputiso0p_1 | A=1 SLEEP=1 | 348.6 | 348.6 | -6.362e-06 | 17.43 | pass |
 | v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 161.6 | 161.6 | 4.84e-05 | 8.078 | pass |
+| v3 | clkinvkapwr_1 | A=1 | 401.6 | 401.6 | 1.016e-05 | 20.08 | pass |
+| v3 | clkinvkapwr_4 | A=1 | 1513 | 1513 | 0.0003012 | 75.63 | pass |
+| v3 | clkinvkapwr_8 | A=1 | 3025 | 3025 | 0.00026 | 151.3 | pass |
+| v3 | clkinvkapwr_16 | A=1 | 6051 | 6051 | 3.602e-05 | 302.6 | pass |
+| v3 | clkbufkapwr_1 | A=1 | 212.8 | 212.8 | 4.193e-05 | 10.64 | pass |
+| v3 | clkbufkapwr_2 | A=1 | 321.9 | 321.9 | 2.251e-05 | 16.1 | pass |
+| v3 | clkbufkapwr_4 | A=1 | 389.6 | 389.6 | -9.467e-06 | 19.48 | pass |
+| v3 | clkbufkapwr_8 | A=1 | 774.6 | 774.6 | -5.953e-06 | 38.73 | pass |
+| v3 | clkbufkapwr_16 | A=1 | 1549 | 1549 | -0.0005639 | 77.46 | pass |
+| v3 | decapkapwr_3 | always | 0 | 0 | 0 | 1 | pass |
+| v3 | decapkapwr_4 | always | 0 | 3.3e-28 | -3.3e-28 | 1 | pass |
+| v3 | decapkapwr_6 | always | 0 | 3.3e-30 | -3.3e-30 | 1 | pass |
+| v3 | decapkapwr_8 | always | 0 | 6.6e-30 | -6.6e-30 | 1 | pass |
+| v3 | decapkapwr_12 | always | 0 | -1.65e-31 | 1.65e-31 | 1 | pass |
 | v3 | bleeder_1 | SHORT=1 | 9.04e+07 | 9.04e+07 | -1.906 | 4.52e+06 | pass |
+| v4 | clkinvkapwr_2 | A=0 | 67.6 | 67.6 | 4.936e-06 | 3.38 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | 110.9 | 110.9 | 1.354e-05 | 5.544 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | 101.9 | 101.9 | 3.409e-05 | 5.097 | pass |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 5049 | 5049 | 0.0005173 | 252.4 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 705.5 | 705.5 | -8.358e-06 | 35.27 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | 666.4 | 666.4 | -6.186e-05 | 33.32 | pass |
 | v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 666.4 | 666.4 | -6.186e-05 | 33.32 | pass |
@@ -336,9 +402,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v4 | inputiso0n_1 | A=0 SLEEP_B=1 | 290 | 290 | -7.018e-06 | 14.5 | pass |
 | v4 | inputiso0p_1 | A=0 SLEEP=1 | 319.4 | 319.4 | 2.599e-05 | 15.97 | pass |
 | v4 | inputiso1n_1 | A=0 SLEEP_B=1 | 381.5 | 381.5 | -4.931e-05 | 19.08 | pass |
+| v4 | clkinvkapwr_1 | A=0 | 34.76 | 34.76 | -6.846e-07 | 1.738 | pass |
+| v4 | clkinvkapwr_4 | A=0 | 135.2 | 135.2 | 5.107e-05 | 6.76 | pass |
+| v4 | clkinvkapwr_8 | A=0 | 270.4 | 270.4 | -7.857e-06 | 13.52 | pass |
+| v4 | clkinvkapwr_16 | A=0 | 541.4 | 541.4 | 7.21e-06 | 27.07 | pass |
+| v4 | clkbufkapwr_1 | A=0 | 212.8 | 212.8 | 2.918e-05 | 10.64 | pass |
+| v4 | clkbufkapwr_2 | A=0 | 539 | 539 | -2.127e-05 | 26.95 | pass |
+| v4 | clkbufkapwr_4 | A=0 | 1043 | 1043 | 0.0005302 | 52.16 | pass |
+| v4 | clkbufkapwr_8 | A=0 | 2084 | 2084 | -0.0002075 | 104.2 | pass |
+| v4 | clkbufkapwr_16 | A=0 | 4169 | 4169 | -0.0004251 | 208.4 | pass |
+| v4 | decapkapwr_3 | always | 0 | 0 | 0 | 1 | pass |
+| v4 | decapkapwr_4 | always | 0 | 3.3e-28 | -3.3e-28 | 1 | pass |
+| v4 | decapkapwr_6 | always | 0 | 3.3e-30 | -3.3e-30 | 1 | pass |
+| v4 | decapkapwr_8 | always | 0 | 6.6e-30 | -6.6e-30 | 1 | pass |
+| v4 | decapkapwr_12 | always | 0 | -1.65e-31 | 1.65e-31 | 1 | pass |
 | v4 | bleeder_1 | SHORT=0 | 5.774 | 5.774 | 1.944e-08 | 1 | pass |
+| v5 | clkinvkapwr_2 | A=1 | 758.6 | 758.6 | -1.147e-05 | 37.93 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | 660.9 | 660.9 | -6.555e-05 | 33.05 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | 111.7 | 111.7 | 2.976e-05 | 5.585 | pass |
+| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 5230 | 5230 | 0.0006294 | 261.5 | pass |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 377.3 | 377.3 | 1.985e-05 | 18.86 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | 886.2 | 886.2 | -6.942e-05 | 44.31 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 886.2 | 886.2 | -6.942e-05 | 44.31 | pass |
@@ -354,7 +436,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v5 | inputiso0n_1 | A=1 SLEEP_B=0 | 283.7 | 283.7 | -2.647e-05 | 14.18 | pass |
 | v5 | inputiso0p_1 | A=1 SLEEP=0 | 203.6 | 203.6 | -1.077e-05 | 10.18 | pass |
 | v5 | inputiso1n_1 | A=1 SLEEP_B=0 | 102.9 | 102.9 | -5.416e-06 | 5.146 | pass |
+| v5 | clkinvkapwr_1 | A=1 | 401.6 | 401.6 | 1.016e-05 | 20.08 | pass |
+| v5 | clkinvkapwr_4 | A=1 | 1513 | 1513 | 0.0003012 | 75.63 | pass |
+| v5 | clkinvkapwr_8 | A=1 | 3025 | 3025 | 0.00026 | 151.3 | pass |
+| v5 | clkinvkapwr_16 | A=1 | 6051 | 6051 | 3.602e-05 | 302.6 | pass |
+| v5 | clkbufkapwr_1 | A=1 | 212.8 | 212.8 | 4.193e-05 | 10.64 | pass |
+| v5 | clkbufkapwr_2 | A=1 | 321.9 | 321.9 | 2.251e-05 | 16.1 | pass |
+| v5 | clkbufkapwr_4 | A=1 | 389.6 | 389.6 | -9.467e-06 | 19.48 | pass |
+| v5 | clkbufkapwr_8 | A=1 | 774.6 | 774.6 | -5.953e-06 | 38.73 | pass |
+| v5 | clkbufkapwr_16 | A=1 | 1549 | 1549 | -0.0005639 | 77.46 | pass |
+| v5 | decapkapwr_3 | always | 0 | 0 | 0 | 1 | pass |
+| v5 | decapkapwr_4 | always | 0 | 3.3e-28 | -3.3e-28 | 1 | pass |
+| v5 | decapkapwr_6 | always | 0 | 3.3e-30 | -3.3e-30 | 1 | pass |
+| v5 | decapkapwr_8 | always | 0 | 6.6e-30 | -6.6e-30 | 1 | pass |
+| v5 | decapkapwr_12 | always | 0 | -1.65e-31 | 1.65e-31 | 1 | pass |
 | v5 | bleeder_1 | SHORT=1 | 9.04e+07 | 9.04e+07 | -1.906 | 4.52e+06 | pass |
+
+## Written libraries against the reference
+
+No library is released at this corner, so none is read.
 
 ## Rail views against the reference
 
@@ -2001,7 +2101,7 @@ report_power on the combined characterisation library as written, held to the sa
 ## Worst cases
 
 - Instance: v0 clkbufkapwr_4 (A=0) total against the reference: STA 1043 pW, SPICE 1043 pW, error 0.0005302 pW against 52.16 pW.
-- Unmodified library: v0 isobufsrc_4 (A=0 SLEEP=0) unmodified against the reference: STA 1061 pW, SPICE 1061 pW, error 0.000382 pW against 53.03 pW.
+- Unmodified library: v0 clkbufkapwr_4 (A=0) unmodified against the reference: STA 1043 pW, SPICE 1043 pW, error 0.0005302 pW against 52.16 pW.
 - View against the reference: v0 clkbufkapwr_4 (A=0) KAPWR against the reference: STA 1043 pW, SPICE 1043 pW, error 0.0005302 pW against 52.16 pW.
 - View against the states' booking: v0 clkbufkapwr_4 (A=0) KAPWR against the states' booking: STA 1043 pW, SPICE 1043 pW, error 0.00053 pW against 52.16 pW.
 
@@ -2014,235 +2114,3 @@ States whose reference total is under 1 pW, where the instance bound is the floo
 - lpflow_decapkapwr_4 always: 3.3e-28 pW
 - lpflow_decapkapwr_6 always: 3.3e-30 pW
 - lpflow_decapkapwr_8 always: 6.6e-30 pW
-
-## What report_power leaves out
-
-report_power on the combined characterisation library, unmodified, against the reference total. It holds the same cell groups as the written libraries, and every proof instance, released or not. OpenSTA counts only leakage groups on primary_power pins, so the share booked to a backup_power pin (KAPWR) is dropped, and a cell with no counted group is given its cell_leakage_power.
-
-| cell | groups report_power counts | report_power | reference | dropped share |
-| --- | --- | ---: | ---: | ---: |
-| lpflow_clkinvkapwr_2 | none, so cell_leakage_power (413.1) in every state | 413.1 | 67.6 to 758.6 | 67.6 to 758.6 |
-| lpflow_isobufsrckapwr_16 | 4 on VPWR | 110.9 to 1061 | 2210 to 5230 | 1549 to 4169 |
-| lpflow_clkinvkapwr_1 | none, so cell_leakage_power (218.2) in every state | 218.2 | 34.76 to 401.6 | 34.76 to 401.6 |
-| lpflow_clkinvkapwr_4 | none, so cell_leakage_power (823.9) in every state | 823.9 | 135.2 to 1513 | 135.2 to 1513 |
-| lpflow_clkinvkapwr_8 | none, so cell_leakage_power (1648) in every state | 1648 | 270.4 to 3025 | 270.4 to 3025 |
-| lpflow_clkinvkapwr_16 | none, so cell_leakage_power (3296) in every state | 3296 | 541.4 to 6051 | 541.4 to 6051 |
-| lpflow_clkbufkapwr_1 | none, so cell_leakage_power (212.8) in every state | 212.8 | 212.8 | 212.8 |
-| lpflow_clkbufkapwr_2 | none, so cell_leakage_power (430.5) in every state | 430.5 | 321.9 to 539 | 321.9 to 539 |
-| lpflow_clkbufkapwr_4 | none, so cell_leakage_power (716.4) in every state | 716.4 | 389.6 to 1043 | 389.6 to 1043 |
-| lpflow_clkbufkapwr_8 | none, so cell_leakage_power (1430) in every state | 1430 | 774.6 to 2084 | 774.6 to 2084 |
-| lpflow_clkbufkapwr_16 | none, so cell_leakage_power (2859) in every state | 2859 | 1549 to 4169 | 1549 to 4169 |
-| lpflow_decapkapwr_3 | 1 on VPWR | 0 | 0 | 0 |
-| lpflow_decapkapwr_4 | 1 on VPWR | 0 | 3.3e-28 | 0 |
-| lpflow_decapkapwr_6 | 1 on VPWR | 0 | 3.3e-30 | 0 |
-| lpflow_decapkapwr_8 | 1 on VPWR | 0 | 6.6e-30 | 0 |
-| lpflow_decapkapwr_12 | 1 on VPWR | 0 | -1.65e-31 | 0 |
-
-Each state walked, over every cell:
-
-| vector | instance | state | report_power | reference | reference − report_power | dropped share |
-| --- | --- | --- | ---: | ---: | ---: | ---: |
-| v0 | clkinvkapwr_2 | A=0 | 413.1 | 67.6 | -345.5 | 67.6 |
-| v0 | isobufsrc_4 | A=0 SLEEP=0 | 1061 | 1061 | -0.000382 | 0 |
-| v0 | inputiso1p_1 | A=1 SLEEP=1 | 68.09 | 68.09 | 1.696e-05 | 0 |
-| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 110.9 | 4280 | 4169 | 4169 |
-| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 796 | 796 | -2.885e-05 | 0 |
-| v0 | lsbuf_lh_isowell_tap_1 | A=0 | 666.4 | 666.4 | 6.186e-05 | 0 |
-| v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 666.4 | 666.4 | 6.186e-05 | 0 |
-| v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 983 | 983 | -3.352e-05 | 0 |
-| v0 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 1487 | 1487 | -0.00013 | 0 |
-| v0 | lsbuf_lh_isowell_tap_2 | A=0 | 983 | 983 | -3.352e-05 | 0 |
-| v0 | lsbuf_lh_isowell_tap_4 | A=0 | 1487 | 1487 | -0.00013 | 0 |
-| v0 | lsbuf_lh_isowell_4 | A=0 | 1487 | 1487 | -0.00013 | 0 |
-| v0 | isobufsrc_1 | A=0 SLEEP=0 | 289.1 | 289.1 | -3.545e-05 | 0 |
-| v0 | isobufsrc_2 | A=0 SLEEP=0 | 538.9 | 538.9 | -2.116e-05 | 0 |
-| v0 | isobufsrc_8 | A=0 SLEEP=0 | 1348 | 1348 | -0.0001233 | 0 |
-| v0 | isobufsrc_16 | A=0 SLEEP=0 | 2692 | 2692 | 0.0004452 | 0 |
-| v0 | inputiso0n_1 | A=0 SLEEP_B=0 | 260.8 | 260.8 | 4.06e-05 | 0 |
-| v0 | inputiso0p_1 | A=0 SLEEP=0 | 317.5 | 317.5 | -2.813e-05 | 0 |
-| v0 | inputiso1n_1 | A=0 SLEEP_B=0 | 146.5 | 146.5 | -3.736e-05 | 0 |
-| v0 | clkinvkapwr_1 | A=0 | 218.2 | 34.76 | -183.4 | 34.76 |
-| v0 | clkinvkapwr_4 | A=0 | 823.9 | 135.2 | -688.7 | 135.2 |
-| v0 | clkinvkapwr_8 | A=0 | 1648 | 270.4 | -1377 | 270.4 |
-| v0 | clkinvkapwr_16 | A=0 | 3296 | 541.4 | -2755 | 541.4 |
-| v0 | clkbufkapwr_1 | A=0 | 212.8 | 212.8 | 8.182e-05 | 212.8 |
-| v0 | clkbufkapwr_2 | A=0 | 430.5 | 539 | 108.5 | 539 |
-| v0 | clkbufkapwr_4 | A=0 | 716.4 | 1043 | 326.8 | 1043 |
-| v0 | clkbufkapwr_8 | A=0 | 1430 | 2084 | 654.9 | 2084 |
-| v0 | clkbufkapwr_16 | A=0 | 2859 | 4169 | 1310 | 4169 |
-| v0 | decapkapwr_3 | always | 0 | 0 | 0 | 0 |
-| v0 | decapkapwr_4 | always | 0 | 3.3e-28 | 3.3e-28 | 0 |
-| v0 | decapkapwr_6 | always | 0 | 3.3e-30 | 3.3e-30 | 0 |
-| v0 | decapkapwr_8 | always | 0 | 6.6e-30 | 6.6e-30 | 0 |
-| v0 | decapkapwr_12 | always | 0 | -1.65e-31 | -1.65e-31 | 0 |
-| v0 | bleeder_1 | SHORT=0 | 5.774 | 5.774 | -1.944e-08 | 0 |
-| v1 | clkinvkapwr_2 | A=1 | 413.1 | 758.6 | 345.5 | 758.6 |
-| v1 | isobufsrc_4 | A=0 SLEEP=1 | 110.9 | 110.9 | -1.354e-05 | 0 |
-| v1 | inputiso1p_1 | A=1 SLEEP=0 | 111.7 | 111.7 | -2.976e-05 | 0 |
-| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 880 | 5049 | 4169 | 4169 |
-| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 363.7 | 363.7 | 1.289e-05 | 0 |
-| v1 | lsbuf_lh_isowell_tap_1 | A=1 | 886.2 | 886.2 | 6.942e-05 | 0 |
-| v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 886.2 | 886.2 | 6.942e-05 | 0 |
-| v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 936 | 936 | 2.604e-05 | 0 |
-| v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 1038 | 1038 | 3.797e-05 | 0 |
-| v1 | lsbuf_lh_isowell_tap_2 | A=1 | 936 | 936 | 2.604e-05 | 0 |
-| v1 | lsbuf_lh_isowell_tap_4 | A=1 | 1038 | 1038 | 3.797e-05 | 0 |
-| v1 | lsbuf_lh_isowell_4 | A=1 | 1038 | 1038 | 3.797e-05 | 0 |
-| v1 | isobufsrc_1 | A=0 SLEEP=1 | 50.55 | 50.55 | 3.008e-07 | 0 |
-| v1 | isobufsrc_2 | A=0 SLEEP=1 | 65.9 | 65.9 | -2.273e-06 | 0 |
-| v1 | isobufsrc_8 | A=0 SLEEP=1 | 214.9 | 214.9 | 2.442e-05 | 0 |
-| v1 | isobufsrc_16 | A=0 SLEEP=1 | 426 | 426 | -0.0001487 | 0 |
-| v1 | inputiso0n_1 | A=0 SLEEP_B=1 | 290 | 290 | 7.018e-06 | 0 |
-| v1 | inputiso0p_1 | A=0 SLEEP=1 | 319.4 | 319.4 | -2.599e-05 | 0 |
-| v1 | inputiso1n_1 | A=0 SLEEP_B=1 | 381.5 | 381.5 | 4.931e-05 | 0 |
-| v1 | clkinvkapwr_1 | A=1 | 218.2 | 401.6 | 183.4 | 401.6 |
-| v1 | clkinvkapwr_4 | A=1 | 823.9 | 1513 | 688.7 | 1513 |
-| v1 | clkinvkapwr_8 | A=1 | 1648 | 3025 | 1377 | 3025 |
-| v1 | clkinvkapwr_16 | A=1 | 3296 | 6051 | 2755 | 6051 |
-| v1 | clkbufkapwr_1 | A=1 | 212.8 | 212.8 | -0.0001249 | 212.8 |
-| v1 | clkbufkapwr_2 | A=1 | 430.5 | 321.9 | -108.5 | 321.9 |
-| v1 | clkbufkapwr_4 | A=1 | 716.4 | 389.6 | -326.8 | 389.6 |
-| v1 | clkbufkapwr_8 | A=1 | 1430 | 774.6 | -654.9 | 774.6 |
-| v1 | clkbufkapwr_16 | A=1 | 2859 | 1549 | -1310 | 1549 |
-| v1 | decapkapwr_3 | always | 0 | 0 | 0 | 0 |
-| v1 | decapkapwr_4 | always | 0 | 3.3e-28 | 3.3e-28 | 0 |
-| v1 | decapkapwr_6 | always | 0 | 3.3e-30 | 3.3e-30 | 0 |
-| v1 | decapkapwr_8 | always | 0 | 6.6e-30 | 6.6e-30 | 0 |
-| v1 | decapkapwr_12 | always | 0 | -1.65e-31 | -1.65e-31 | 0 |
-| v1 | bleeder_1 | SHORT=1 | 9.04e+07 | 9.04e+07 | 1.906 | 0 |
-| v2 | clkinvkapwr_2 | A=0 | 413.1 | 67.6 | -345.5 | 67.6 |
-| v2 | isobufsrc_4 | A=1 SLEEP=0 | 660.9 | 660.9 | 6.555e-05 | 0 |
-| v2 | inputiso1p_1 | A=0 SLEEP=1 | 101.9 | 101.9 | -3.409e-05 | 0 |
-| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 1061 | 5230 | 4169 | 4169 |
-| v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 954.3 | 954.3 | 6.213e-05 | 0 |
-| v2 | lsbuf_lh_isowell_tap_1 | A=0 | 666.4 | 666.4 | 6.186e-05 | 0 |
-| v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 666.4 | 666.4 | 6.186e-05 | 0 |
-| v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 983 | 983 | -3.352e-05 | 0 |
-| v2 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 1487 | 1487 | -0.00013 | 0 |
-| v2 | lsbuf_lh_isowell_tap_2 | A=0 | 983 | 983 | -3.352e-05 | 0 |
-| v2 | lsbuf_lh_isowell_tap_4 | A=0 | 1487 | 1487 | -0.00013 | 0 |
-| v2 | lsbuf_lh_isowell_4 | A=0 | 1487 | 1487 | -0.00013 | 0 |
-| v2 | isobufsrc_1 | A=1 SLEEP=0 | 161.1 | 161.1 | 1.322e-05 | 0 |
-| v2 | isobufsrc_2 | A=1 SLEEP=0 | 262.8 | 262.8 | -1.636e-05 | 0 |
-| v2 | isobufsrc_8 | A=1 SLEEP=0 | 1317 | 1317 | 0.0001616 | 0 |
-| v2 | isobufsrc_16 | A=1 SLEEP=0 | 2635 | 2635 | 0.0003233 | 0 |
-| v2 | inputiso0n_1 | A=1 SLEEP_B=0 | 283.7 | 283.7 | 2.647e-05 | 0 |
-| v2 | inputiso0p_1 | A=1 SLEEP=0 | 203.6 | 203.6 | 1.077e-05 | 0 |
-| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 102.9 | 102.9 | 5.416e-06 | 0 |
-| v2 | clkinvkapwr_1 | A=0 | 218.2 | 34.76 | -183.4 | 34.76 |
-| v2 | clkinvkapwr_4 | A=0 | 823.9 | 135.2 | -688.7 | 135.2 |
-| v2 | clkinvkapwr_8 | A=0 | 1648 | 270.4 | -1377 | 270.4 |
-| v2 | clkinvkapwr_16 | A=0 | 3296 | 541.4 | -2755 | 541.4 |
-| v2 | clkbufkapwr_1 | A=0 | 212.8 | 212.8 | 8.182e-05 | 212.8 |
-| v2 | clkbufkapwr_2 | A=0 | 430.5 | 539 | 108.5 | 539 |
-| v2 | clkbufkapwr_4 | A=0 | 716.4 | 1043 | 326.8 | 1043 |
-| v2 | clkbufkapwr_8 | A=0 | 1430 | 2084 | 654.9 | 2084 |
-| v2 | clkbufkapwr_16 | A=0 | 2859 | 4169 | 1310 | 4169 |
-| v2 | decapkapwr_3 | always | 0 | 0 | 0 | 0 |
-| v2 | decapkapwr_4 | always | 0 | 3.3e-28 | 3.3e-28 | 0 |
-| v2 | decapkapwr_6 | always | 0 | 3.3e-30 | 3.3e-30 | 0 |
-| v2 | decapkapwr_8 | always | 0 | 6.6e-30 | 6.6e-30 | 0 |
-| v2 | decapkapwr_12 | always | 0 | -1.65e-31 | -1.65e-31 | 0 |
-| v2 | bleeder_1 | SHORT=0 | 5.774 | 5.774 | -1.944e-08 | 0 |
-| v3 | clkinvkapwr_2 | A=1 | 413.1 | 758.6 | 345.5 | 758.6 |
-| v3 | isobufsrc_4 | A=1 SLEEP=1 | 880 | 880 | -1.437e-05 | 0 |
-| v3 | inputiso1p_1 | A=0 SLEEP=0 | 322.2 | 322.2 | 4.11e-05 | 0 |
-| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | 660.9 | 2210 | 1549 | 1549 |
-| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 322.1 | 322.1 | -5.284e-05 | 0 |
-| v3 | lsbuf_lh_isowell_tap_1 | A=1 | 886.2 | 886.2 | 6.942e-05 | 0 |
-| v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 886.2 | 886.2 | 6.942e-05 | 0 |
-| v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 936 | 936 | 2.604e-05 | 0 |
-| v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 1038 | 1038 | 3.797e-05 | 0 |
-| v3 | lsbuf_lh_isowell_tap_2 | A=1 | 936 | 936 | 2.604e-05 | 0 |
-| v3 | lsbuf_lh_isowell_tap_4 | A=1 | 1038 | 1038 | 3.797e-05 | 0 |
-| v3 | lsbuf_lh_isowell_4 | A=1 | 1038 | 1038 | 3.797e-05 | 0 |
-| v3 | isobufsrc_1 | A=1 SLEEP=1 | 216.9 | 216.9 | 3.645e-05 | 0 |
-| v3 | isobufsrc_2 | A=1 SLEEP=1 | 374.5 | 374.5 | -1.395e-05 | 0 |
-| v3 | isobufsrc_8 | A=1 SLEEP=1 | 2521 | 2521 | 0.000552 | 0 |
-| v3 | isobufsrc_16 | A=1 SLEEP=1 | 5042 | 5042 | 0.000224 | 0 |
-| v3 | inputiso0n_1 | A=1 SLEEP_B=1 | 168.9 | 168.9 | 5.239e-05 | 0 |
-| v3 | inputiso0p_1 | A=1 SLEEP=1 | 348.6 | 348.6 | 6.362e-06 | 0 |
-| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 161.6 | 161.6 | -4.84e-05 | 0 |
-| v3 | clkinvkapwr_1 | A=1 | 218.2 | 401.6 | 183.4 | 401.6 |
-| v3 | clkinvkapwr_4 | A=1 | 823.9 | 1513 | 688.7 | 1513 |
-| v3 | clkinvkapwr_8 | A=1 | 1648 | 3025 | 1377 | 3025 |
-| v3 | clkinvkapwr_16 | A=1 | 3296 | 6051 | 2755 | 6051 |
-| v3 | clkbufkapwr_1 | A=1 | 212.8 | 212.8 | -0.0001249 | 212.8 |
-| v3 | clkbufkapwr_2 | A=1 | 430.5 | 321.9 | -108.5 | 321.9 |
-| v3 | clkbufkapwr_4 | A=1 | 716.4 | 389.6 | -326.8 | 389.6 |
-| v3 | clkbufkapwr_8 | A=1 | 1430 | 774.6 | -654.9 | 774.6 |
-| v3 | clkbufkapwr_16 | A=1 | 2859 | 1549 | -1310 | 1549 |
-| v3 | decapkapwr_3 | always | 0 | 0 | 0 | 0 |
-| v3 | decapkapwr_4 | always | 0 | 3.3e-28 | 3.3e-28 | 0 |
-| v3 | decapkapwr_6 | always | 0 | 3.3e-30 | 3.3e-30 | 0 |
-| v3 | decapkapwr_8 | always | 0 | 6.6e-30 | 6.6e-30 | 0 |
-| v3 | decapkapwr_12 | always | 0 | -1.65e-31 | -1.65e-31 | 0 |
-| v3 | bleeder_1 | SHORT=1 | 9.04e+07 | 9.04e+07 | 1.906 | 0 |
-| v4 | clkinvkapwr_2 | A=0 | 413.1 | 67.6 | -345.5 | 67.6 |
-| v4 | isobufsrc_4 | A=0 SLEEP=1 | 110.9 | 110.9 | -1.354e-05 | 0 |
-| v4 | inputiso1p_1 | A=0 SLEEP=1 | 101.9 | 101.9 | -3.409e-05 | 0 |
-| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 880 | 5049 | 4169 | 4169 |
-| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 705.5 | 705.5 | 8.358e-06 | 0 |
-| v4 | lsbuf_lh_isowell_tap_1 | A=0 | 666.4 | 666.4 | 6.186e-05 | 0 |
-| v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 666.4 | 666.4 | 6.186e-05 | 0 |
-| v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 983 | 983 | -3.352e-05 | 0 |
-| v4 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 1487 | 1487 | -0.00013 | 0 |
-| v4 | lsbuf_lh_isowell_tap_2 | A=0 | 983 | 983 | -3.352e-05 | 0 |
-| v4 | lsbuf_lh_isowell_tap_4 | A=0 | 1487 | 1487 | -0.00013 | 0 |
-| v4 | lsbuf_lh_isowell_4 | A=0 | 1487 | 1487 | -0.00013 | 0 |
-| v4 | isobufsrc_1 | A=0 SLEEP=1 | 50.55 | 50.55 | 3.008e-07 | 0 |
-| v4 | isobufsrc_2 | A=0 SLEEP=1 | 65.9 | 65.9 | -2.273e-06 | 0 |
-| v4 | isobufsrc_8 | A=0 SLEEP=1 | 214.9 | 214.9 | 2.442e-05 | 0 |
-| v4 | isobufsrc_16 | A=0 SLEEP=1 | 426 | 426 | -0.0001487 | 0 |
-| v4 | inputiso0n_1 | A=0 SLEEP_B=1 | 290 | 290 | 7.018e-06 | 0 |
-| v4 | inputiso0p_1 | A=0 SLEEP=1 | 319.4 | 319.4 | -2.599e-05 | 0 |
-| v4 | inputiso1n_1 | A=0 SLEEP_B=1 | 381.5 | 381.5 | 4.931e-05 | 0 |
-| v4 | clkinvkapwr_1 | A=0 | 218.2 | 34.76 | -183.4 | 34.76 |
-| v4 | clkinvkapwr_4 | A=0 | 823.9 | 135.2 | -688.7 | 135.2 |
-| v4 | clkinvkapwr_8 | A=0 | 1648 | 270.4 | -1377 | 270.4 |
-| v4 | clkinvkapwr_16 | A=0 | 3296 | 541.4 | -2755 | 541.4 |
-| v4 | clkbufkapwr_1 | A=0 | 212.8 | 212.8 | 8.182e-05 | 212.8 |
-| v4 | clkbufkapwr_2 | A=0 | 430.5 | 539 | 108.5 | 539 |
-| v4 | clkbufkapwr_4 | A=0 | 716.4 | 1043 | 326.8 | 1043 |
-| v4 | clkbufkapwr_8 | A=0 | 1430 | 2084 | 654.9 | 2084 |
-| v4 | clkbufkapwr_16 | A=0 | 2859 | 4169 | 1310 | 4169 |
-| v4 | decapkapwr_3 | always | 0 | 0 | 0 | 0 |
-| v4 | decapkapwr_4 | always | 0 | 3.3e-28 | 3.3e-28 | 0 |
-| v4 | decapkapwr_6 | always | 0 | 3.3e-30 | 3.3e-30 | 0 |
-| v4 | decapkapwr_8 | always | 0 | 6.6e-30 | 6.6e-30 | 0 |
-| v4 | decapkapwr_12 | always | 0 | -1.65e-31 | -1.65e-31 | 0 |
-| v4 | bleeder_1 | SHORT=0 | 5.774 | 5.774 | -1.944e-08 | 0 |
-| v5 | clkinvkapwr_2 | A=1 | 413.1 | 758.6 | 345.5 | 758.6 |
-| v5 | isobufsrc_4 | A=1 SLEEP=0 | 660.9 | 660.9 | 6.555e-05 | 0 |
-| v5 | inputiso1p_1 | A=1 SLEEP=0 | 111.7 | 111.7 | -2.976e-05 | 0 |
-| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 1061 | 5230 | 4169 | 4169 |
-| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 377.3 | 377.3 | -1.985e-05 | 0 |
-| v5 | lsbuf_lh_isowell_tap_1 | A=1 | 886.2 | 886.2 | 6.942e-05 | 0 |
-| v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 886.2 | 886.2 | 6.942e-05 | 0 |
-| v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 936 | 936 | 2.604e-05 | 0 |
-| v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 1038 | 1038 | 3.797e-05 | 0 |
-| v5 | lsbuf_lh_isowell_tap_2 | A=1 | 936 | 936 | 2.604e-05 | 0 |
-| v5 | lsbuf_lh_isowell_tap_4 | A=1 | 1038 | 1038 | 3.797e-05 | 0 |
-| v5 | lsbuf_lh_isowell_4 | A=1 | 1038 | 1038 | 3.797e-05 | 0 |
-| v5 | isobufsrc_1 | A=1 SLEEP=0 | 161.1 | 161.1 | 1.322e-05 | 0 |
-| v5 | isobufsrc_2 | A=1 SLEEP=0 | 262.8 | 262.8 | -1.636e-05 | 0 |
-| v5 | isobufsrc_8 | A=1 SLEEP=0 | 1317 | 1317 | 0.0001616 | 0 |
-| v5 | isobufsrc_16 | A=1 SLEEP=0 | 2635 | 2635 | 0.0003233 | 0 |
-| v5 | inputiso0n_1 | A=1 SLEEP_B=0 | 283.7 | 283.7 | 2.647e-05 | 0 |
-| v5 | inputiso0p_1 | A=1 SLEEP=0 | 203.6 | 203.6 | 1.077e-05 | 0 |
-| v5 | inputiso1n_1 | A=1 SLEEP_B=0 | 102.9 | 102.9 | 5.416e-06 | 0 |
-| v5 | clkinvkapwr_1 | A=1 | 218.2 | 401.6 | 183.4 | 401.6 |
-| v5 | clkinvkapwr_4 | A=1 | 823.9 | 1513 | 688.7 | 1513 |
-| v5 | clkinvkapwr_8 | A=1 | 1648 | 3025 | 1377 | 3025 |
-| v5 | clkinvkapwr_16 | A=1 | 3296 | 6051 | 2755 | 6051 |
-| v5 | clkbufkapwr_1 | A=1 | 212.8 | 212.8 | -0.0001249 | 212.8 |
-| v5 | clkbufkapwr_2 | A=1 | 430.5 | 321.9 | -108.5 | 321.9 |
-| v5 | clkbufkapwr_4 | A=1 | 716.4 | 389.6 | -326.8 | 389.6 |
-| v5 | clkbufkapwr_8 | A=1 | 1430 | 774.6 | -654.9 | 774.6 |
-| v5 | clkbufkapwr_16 | A=1 | 2859 | 1549 | -1310 | 1549 |
-| v5 | decapkapwr_3 | always | 0 | 0 | 0 | 0 |
-| v5 | decapkapwr_4 | always | 0 | 3.3e-28 | 3.3e-28 | 0 |
-| v5 | decapkapwr_6 | always | 0 | 3.3e-30 | 3.3e-30 | 0 |
-| v5 | decapkapwr_8 | always | 0 | 6.6e-30 | 6.6e-30 | 0 |
-| v5 | decapkapwr_12 | always | 0 | -1.65e-31 | -1.65e-31 | 0 |
-| v5 | bleeder_1 | SHORT=1 | 9.04e+07 | 9.04e+07 | 1.906 | 0 |

@@ -1,8 +1,8 @@
 # Proof at ff_100C_1v95
 
-Run: `utdrip proof, 2026-12-21 03:21 UTC`
+Run: `utdrip proof, 2026-12-21 13:22 UTC`
 
-OpenSTA reads the characterisation library and one rail view per supply pin, applies each vector of proof/vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/lpflow_cells.v. The reference is a separate ngspice session for each cell, built by the proof from the same netlist and build/extracted with one source per pin, which solves every state the vectors walk the cell in, once with node 0 at ground and once at the supply level. A combinational cell is read at its plain operating point, a stored level after a held release. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views must meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
+OpenSTA reads the characterisation library, each library released here and one rail view per supply pin, applies each vector of proof/vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/lpflow_cells.v. The reference is a separate ngspice session for each cell, built by the proof from the same netlist and build/extracted with one source per pin, which solves every state the vectors walk the cell in, once with node 0 at ground and once at the supply level. A combinational cell is read at its plain operating point, a stored level after a held release. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views, and report_power on the characterisation library and on each released library, must each meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
 
 | library | file |
 | --- | --- |
@@ -243,12 +243,14 @@ The largest difference between the device bulk currents and I(VPB) was 2.17e-20 
 
 ## Unmodified library against the reference
 
-report_power on the combined characterisation library as written, held to the same instance bound. It covers every cell whose supply pins are all primary_power, because OpenSTA keeps all their groups (bleeder_1, inputiso0n_1, inputiso0p_1, inputiso1n_1, inputiso1p_1, inputisolatch_1, isobufsrc_1, isobufsrc_16, isobufsrc_2, isobufsrc_4, isobufsrc_8, lsbuf_lh_hl_isowell_tap_1, lsbuf_lh_hl_isowell_tap_2, lsbuf_lh_hl_isowell_tap_4, lsbuf_lh_isowell_4, lsbuf_lh_isowell_tap_1, lsbuf_lh_isowell_tap_2 and lsbuf_lh_isowell_tap_4). It can't cover clkbufkapwr_1, clkbufkapwr_16, clkbufkapwr_2, clkbufkapwr_4, clkbufkapwr_8, clkinvkapwr_1, clkinvkapwr_16, clkinvkapwr_2, clkinvkapwr_4, clkinvkapwr_8, decapkapwr_12, decapkapwr_3, decapkapwr_4, decapkapwr_6, decapkapwr_8 and isobufsrckapwr_16, whose backup_power groups OpenSTA drops, so those are held through the rail views alone.
+report_power on the combined characterisation library as written, which holds every cell characterised here, released or not, held to the same instance bound.
 
 | vector | instance | state | report_power | reference | error | allowed | verdict |
 | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
+| v0 | clkinvkapwr_2 | A=0 | 101.4 | 101.4 | 1.457e-05 | 5.07 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | 1982 | 1982 | -0.0001467 | 99.11 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | 105.1 | 105.1 | -1.419e-05 | 5.254 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 8005 | 8005 | 7.931e-05 | 400.3 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 1391 | 1391 | -0.0001863 | 69.55 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | 1087 | 1087 | -0.0004071 | 54.36 | pass |
 | v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 1087 | 1087 | -0.0004071 | 54.36 | pass |
@@ -264,9 +266,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v0 | inputiso0n_1 | A=0 SLEEP_B=0 | 486.7 | 486.7 | -1.464e-05 | 24.33 | pass |
 | v0 | inputiso0p_1 | A=0 SLEEP=0 | 572.7 | 572.7 | -3.645e-05 | 28.63 | pass |
 | v0 | inputiso1n_1 | A=0 SLEEP_B=0 | 222.6 | 222.6 | -4.074e-05 | 11.13 | pass |
+| v0 | clkinvkapwr_1 | A=0 | 51.84 | 51.84 | 2.727e-06 | 2.592 | pass |
+| v0 | clkinvkapwr_4 | A=0 | 202.8 | 202.8 | 2.914e-05 | 10.14 | pass |
+| v0 | clkinvkapwr_8 | A=0 | 405.6 | 405.6 | -5.372e-05 | 20.28 | pass |
+| v0 | clkinvkapwr_16 | A=0 | 812 | 812 | -8.702e-06 | 40.6 | pass |
+| v0 | clkbufkapwr_1 | A=0 | 363.5 | 363.5 | -6.727e-05 | 18.18 | pass |
+| v0 | clkbufkapwr_2 | A=0 | 1004 | 1004 | -0.0003662 | 50.21 | pass |
+| v0 | clkbufkapwr_4 | A=0 | 1956 | 1956 | 0.0002769 | 97.82 | pass |
+| v0 | clkbufkapwr_8 | A=0 | 3911 | 3911 | -0.0004154 | 195.5 | pass |
+| v0 | clkbufkapwr_16 | A=0 | 7821 | 7821 | 4.928e-05 | 391.1 | pass |
+| v0 | decapkapwr_3 | always | 0 | -5.85e-29 | 5.85e-29 | 1 | pass |
+| v0 | decapkapwr_4 | always | 0 | 0 | 0 | 1 | pass |
+| v0 | decapkapwr_6 | always | 0 | -3.9e-29 | 3.9e-29 | 1 | pass |
+| v0 | decapkapwr_8 | always | 0 | 9.75e-29 | -9.75e-29 | 1 | pass |
+| v0 | decapkapwr_12 | always | 0 | 9.75e-30 | -9.75e-30 | 1 | pass |
 | v0 | bleeder_1 | SHORT=0 | 6.902 | 6.902 | -8.162e-07 | 1 | pass |
+| v1 | clkinvkapwr_2 | A=1 | 1431 | 1431 | -0.0003679 | 71.56 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | 184.2 | 184.2 | -1.568e-05 | 9.21 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | 170.7 | 170.7 | -1.687e-05 | 8.533 | pass |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 9410 | 9410 | -9.103e-05 | 470.5 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 543.8 | 543.8 | 4.456e-05 | 27.19 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | 1514 | 1514 | -0.0002727 | 75.72 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 1514 | 1514 | -0.0002727 | 75.72 | pass |
@@ -282,9 +300,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v1 | inputiso0n_1 | A=0 SLEEP_B=1 | 531.7 | 531.7 | 4.067e-05 | 26.59 | pass |
 | v1 | inputiso0p_1 | A=0 SLEEP=1 | 578.5 | 578.5 | -1.102e-05 | 28.93 | pass |
 | v1 | inputiso1n_1 | A=0 SLEEP_B=1 | 673.3 | 673.3 | -2.777e-05 | 33.67 | pass |
+| v1 | clkinvkapwr_1 | A=1 | 714.9 | 714.9 | -6.118e-05 | 35.75 | pass |
+| v1 | clkinvkapwr_4 | A=1 | 2857 | 2857 | -9.919e-05 | 142.8 | pass |
+| v1 | clkinvkapwr_8 | A=1 | 5713 | 5713 | -0.0006422 | 285.7 | pass |
+| v1 | clkinvkapwr_16 | A=1 | 1.143e+04 | 1.143e+04 | 0.004834 | 571.4 | pass |
+| v1 | clkbufkapwr_1 | A=1 | 363.5 | 363.5 | 1.15e-05 | 18.18 | pass |
+| v1 | clkbufkapwr_2 | A=1 | 580.2 | 580.2 | 7.725e-06 | 29.01 | pass |
+| v1 | clkbufkapwr_4 | A=1 | 681.6 | 681.6 | 2.843e-05 | 34.08 | pass |
+| v1 | clkbufkapwr_8 | A=1 | 1358 | 1358 | 0.0002824 | 67.89 | pass |
+| v1 | clkbufkapwr_16 | A=1 | 2716 | 2716 | -0.0003153 | 135.8 | pass |
+| v1 | decapkapwr_3 | always | 0 | -5.85e-29 | 5.85e-29 | 1 | pass |
+| v1 | decapkapwr_4 | always | 0 | 0 | 0 | 1 | pass |
+| v1 | decapkapwr_6 | always | 0 | -3.9e-29 | 3.9e-29 | 1 | pass |
+| v1 | decapkapwr_8 | always | 0 | 9.75e-29 | -9.75e-29 | 1 | pass |
+| v1 | decapkapwr_12 | always | 0 | 9.75e-30 | -9.75e-30 | 1 | pass |
 | v1 | bleeder_1 | SHORT=1 | 1.571e+08 | 1.571e+08 | 3.677 | 7.854e+06 | pass |
+| v2 | clkinvkapwr_2 | A=0 | 101.4 | 101.4 | 1.457e-05 | 5.07 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | 1087 | 1087 | 0.000377 | 54.34 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | 148.6 | 148.6 | -4.063e-05 | 7.429 | pass |
+| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 9803 | 9803 | -0.001027 | 490.2 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1636 | 1636 | -0.0005555 | 81.79 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | 1087 | 1087 | -0.0004071 | 54.36 | pass |
 | v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 1087 | 1087 | -0.0004071 | 54.36 | pass |
@@ -300,9 +334,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v2 | inputiso0n_1 | A=1 SLEEP_B=0 | 522 | 522 | -2.316e-05 | 26.1 | pass |
 | v2 | inputiso0p_1 | A=1 SLEEP=0 | 312.7 | 312.7 | -4.07e-05 | 15.64 | pass |
 | v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 157 | 157 | -3.94e-05 | 7.849 | pass |
+| v2 | clkinvkapwr_1 | A=0 | 51.84 | 51.84 | 2.727e-06 | 2.592 | pass |
+| v2 | clkinvkapwr_4 | A=0 | 202.8 | 202.8 | 2.914e-05 | 10.14 | pass |
+| v2 | clkinvkapwr_8 | A=0 | 405.6 | 405.6 | -5.372e-05 | 20.28 | pass |
+| v2 | clkinvkapwr_16 | A=0 | 812 | 812 | -8.702e-06 | 40.6 | pass |
+| v2 | clkbufkapwr_1 | A=0 | 363.5 | 363.5 | -6.727e-05 | 18.18 | pass |
+| v2 | clkbufkapwr_2 | A=0 | 1004 | 1004 | -0.0003662 | 50.21 | pass |
+| v2 | clkbufkapwr_4 | A=0 | 1956 | 1956 | 0.0002769 | 97.82 | pass |
+| v2 | clkbufkapwr_8 | A=0 | 3911 | 3911 | -0.0004154 | 195.5 | pass |
+| v2 | clkbufkapwr_16 | A=0 | 7821 | 7821 | 4.928e-05 | 391.1 | pass |
+| v2 | decapkapwr_3 | always | 0 | -5.85e-29 | 5.85e-29 | 1 | pass |
+| v2 | decapkapwr_4 | always | 0 | 0 | 0 | 1 | pass |
+| v2 | decapkapwr_6 | always | 0 | -3.9e-29 | 3.9e-29 | 1 | pass |
+| v2 | decapkapwr_8 | always | 0 | 9.75e-29 | -9.75e-29 | 1 | pass |
+| v2 | decapkapwr_12 | always | 0 | 9.75e-30 | -9.75e-30 | 1 | pass |
 | v2 | bleeder_1 | SHORT=0 | 6.902 | 6.902 | -8.162e-07 | 1 | pass |
+| v3 | clkinvkapwr_2 | A=1 | 1431 | 1431 | -0.0003679 | 71.56 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | 1588 | 1588 | -0.0001198 | 79.42 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | 580.5 | 580.5 | 5.68e-05 | 29.03 | pass |
+| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | 3803 | 3803 | 0.000535 | 190.1 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 480.9 | 480.9 | 3.333e-05 | 24.04 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | 1514 | 1514 | -0.0002727 | 75.72 | pass |
 | v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 1514 | 1514 | -0.0002727 | 75.72 | pass |
@@ -318,9 +368,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v3 | inputiso0n_1 | A=1 SLEEP_B=1 | 260.9 | 260.9 | -2.639e-05 | 13.05 | pass |
 | v3 | inputiso0p_1 | A=1 SLEEP=1 | 623.7 | 623.7 | -4.222e-05 | 31.18 | pass |
 | v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 241.8 | 241.8 | -4.024e-05 | 12.09 | pass |
+| v3 | clkinvkapwr_1 | A=1 | 714.9 | 714.9 | -6.118e-05 | 35.75 | pass |
+| v3 | clkinvkapwr_4 | A=1 | 2857 | 2857 | -9.919e-05 | 142.8 | pass |
+| v3 | clkinvkapwr_8 | A=1 | 5713 | 5713 | -0.0006422 | 285.7 | pass |
+| v3 | clkinvkapwr_16 | A=1 | 1.143e+04 | 1.143e+04 | 0.004834 | 571.4 | pass |
+| v3 | clkbufkapwr_1 | A=1 | 363.5 | 363.5 | 1.15e-05 | 18.18 | pass |
+| v3 | clkbufkapwr_2 | A=1 | 580.2 | 580.2 | 7.725e-06 | 29.01 | pass |
+| v3 | clkbufkapwr_4 | A=1 | 681.6 | 681.6 | 2.843e-05 | 34.08 | pass |
+| v3 | clkbufkapwr_8 | A=1 | 1358 | 1358 | 0.0002824 | 67.89 | pass |
+| v3 | clkbufkapwr_16 | A=1 | 2716 | 2716 | -0.0003153 | 135.8 | pass |
+| v3 | decapkapwr_3 | always | 0 | -5.85e-29 | 5.85e-29 | 1 | pass |
+| v3 | decapkapwr_4 | always | 0 | 0 | 0 | 1 | pass |
+| v3 | decapkapwr_6 | always | 0 | -3.9e-29 | 3.9e-29 | 1 | pass |
+| v3 | decapkapwr_8 | always | 0 | 9.75e-29 | -9.75e-29 | 1 | pass |
+| v3 | decapkapwr_12 | always | 0 | 9.75e-30 | -9.75e-30 | 1 | pass |
 | v3 | bleeder_1 | SHORT=1 | 1.571e+08 | 1.571e+08 | 3.677 | 7.854e+06 | pass |
+| v4 | clkinvkapwr_2 | A=0 | 101.4 | 101.4 | 1.457e-05 | 5.07 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | 184.2 | 184.2 | -1.568e-05 | 9.21 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | 148.6 | 148.6 | -4.063e-05 | 7.429 | pass |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 9410 | 9410 | -9.103e-05 | 470.5 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1247 | 1247 | 0.000429 | 62.36 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | 1087 | 1087 | -0.0004071 | 54.36 | pass |
 | v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 1087 | 1087 | -0.0004071 | 54.36 | pass |
@@ -336,9 +402,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v4 | inputiso0n_1 | A=0 SLEEP_B=1 | 531.7 | 531.7 | 4.067e-05 | 26.59 | pass |
 | v4 | inputiso0p_1 | A=0 SLEEP=1 | 578.5 | 578.5 | -1.102e-05 | 28.93 | pass |
 | v4 | inputiso1n_1 | A=0 SLEEP_B=1 | 673.3 | 673.3 | -2.777e-05 | 33.67 | pass |
+| v4 | clkinvkapwr_1 | A=0 | 51.84 | 51.84 | 2.727e-06 | 2.592 | pass |
+| v4 | clkinvkapwr_4 | A=0 | 202.8 | 202.8 | 2.914e-05 | 10.14 | pass |
+| v4 | clkinvkapwr_8 | A=0 | 405.6 | 405.6 | -5.372e-05 | 20.28 | pass |
+| v4 | clkinvkapwr_16 | A=0 | 812 | 812 | -8.702e-06 | 40.6 | pass |
+| v4 | clkbufkapwr_1 | A=0 | 363.5 | 363.5 | -6.727e-05 | 18.18 | pass |
+| v4 | clkbufkapwr_2 | A=0 | 1004 | 1004 | -0.0003662 | 50.21 | pass |
+| v4 | clkbufkapwr_4 | A=0 | 1956 | 1956 | 0.0002769 | 97.82 | pass |
+| v4 | clkbufkapwr_8 | A=0 | 3911 | 3911 | -0.0004154 | 195.5 | pass |
+| v4 | clkbufkapwr_16 | A=0 | 7821 | 7821 | 4.928e-05 | 391.1 | pass |
+| v4 | decapkapwr_3 | always | 0 | -5.85e-29 | 5.85e-29 | 1 | pass |
+| v4 | decapkapwr_4 | always | 0 | 0 | 0 | 1 | pass |
+| v4 | decapkapwr_6 | always | 0 | -3.9e-29 | 3.9e-29 | 1 | pass |
+| v4 | decapkapwr_8 | always | 0 | 9.75e-29 | -9.75e-29 | 1 | pass |
+| v4 | decapkapwr_12 | always | 0 | 9.75e-30 | -9.75e-30 | 1 | pass |
 | v4 | bleeder_1 | SHORT=0 | 6.902 | 6.902 | -8.162e-07 | 1 | pass |
+| v5 | clkinvkapwr_2 | A=1 | 1431 | 1431 | -0.0003679 | 71.56 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | 1087 | 1087 | 0.000377 | 54.34 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | 170.7 | 170.7 | -1.687e-05 | 8.533 | pass |
+| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 9803 | 9803 | -0.001027 | 490.2 | pass |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 572.8 | 572.8 | -8.851e-06 | 28.64 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | 1514 | 1514 | -0.0002727 | 75.72 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 1514 | 1514 | -0.0002727 | 75.72 | pass |
@@ -354,7 +436,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v5 | inputiso0n_1 | A=1 SLEEP_B=0 | 522 | 522 | -2.316e-05 | 26.1 | pass |
 | v5 | inputiso0p_1 | A=1 SLEEP=0 | 312.7 | 312.7 | -4.07e-05 | 15.64 | pass |
 | v5 | inputiso1n_1 | A=1 SLEEP_B=0 | 157 | 157 | -3.94e-05 | 7.849 | pass |
+| v5 | clkinvkapwr_1 | A=1 | 714.9 | 714.9 | -6.118e-05 | 35.75 | pass |
+| v5 | clkinvkapwr_4 | A=1 | 2857 | 2857 | -9.919e-05 | 142.8 | pass |
+| v5 | clkinvkapwr_8 | A=1 | 5713 | 5713 | -0.0006422 | 285.7 | pass |
+| v5 | clkinvkapwr_16 | A=1 | 1.143e+04 | 1.143e+04 | 0.004834 | 571.4 | pass |
+| v5 | clkbufkapwr_1 | A=1 | 363.5 | 363.5 | 1.15e-05 | 18.18 | pass |
+| v5 | clkbufkapwr_2 | A=1 | 580.2 | 580.2 | 7.725e-06 | 29.01 | pass |
+| v5 | clkbufkapwr_4 | A=1 | 681.6 | 681.6 | 2.843e-05 | 34.08 | pass |
+| v5 | clkbufkapwr_8 | A=1 | 1358 | 1358 | 0.0002824 | 67.89 | pass |
+| v5 | clkbufkapwr_16 | A=1 | 2716 | 2716 | -0.0003153 | 135.8 | pass |
+| v5 | decapkapwr_3 | always | 0 | -5.85e-29 | 5.85e-29 | 1 | pass |
+| v5 | decapkapwr_4 | always | 0 | 0 | 0 | 1 | pass |
+| v5 | decapkapwr_6 | always | 0 | -3.9e-29 | 3.9e-29 | 1 | pass |
+| v5 | decapkapwr_8 | always | 0 | 9.75e-29 | -9.75e-29 | 1 | pass |
+| v5 | decapkapwr_12 | always | 0 | 9.75e-30 | -9.75e-30 | 1 | pass |
 | v5 | bleeder_1 | SHORT=1 | 1.571e+08 | 1.571e+08 | 3.677 | 7.854e+06 | pass |
+
+## Written libraries against the reference
+
+No library is released at this corner, so none is read.
 
 ## Rail views against the reference
 
@@ -2014,235 +2114,3 @@ States whose reference total is under 1 pW, where the instance bound is the floo
 - lpflow_decapkapwr_4 always: 0 pW
 - lpflow_decapkapwr_6 always: -3.9e-29 pW
 - lpflow_decapkapwr_8 always: 9.75e-29 pW
-
-## What report_power leaves out
-
-report_power on the combined characterisation library, unmodified, against the reference total. It holds the same cell groups as the written libraries, and every proof instance, released or not. OpenSTA counts only leakage groups on primary_power pins, so the share booked to a backup_power pin (KAPWR) is dropped, and a cell with no counted group is given its cell_leakage_power.
-
-| cell | groups report_power counts | report_power | reference | dropped share |
-| --- | --- | ---: | ---: | ---: |
-| lpflow_clkinvkapwr_2 | none, so cell_leakage_power (766.3) in every state | 766.3 | 101.4 to 1431 | 101.4 to 1431 |
-| lpflow_isobufsrckapwr_16 | 4 on VPWR | 184.2 to 1982 | 3803 to 9803 | 2716 to 7821 |
-| lpflow_clkinvkapwr_1 | none, so cell_leakage_power (383.4) in every state | 383.4 | 51.84 to 714.9 | 51.84 to 714.9 |
-| lpflow_clkinvkapwr_4 | none, so cell_leakage_power (1530) in every state | 1530 | 202.8 to 2857 | 202.8 to 2857 |
-| lpflow_clkinvkapwr_8 | none, so cell_leakage_power (3060) in every state | 3060 | 405.6 to 5713 | 405.6 to 5713 |
-| lpflow_clkinvkapwr_16 | none, so cell_leakage_power (6120) in every state | 6120 | 812 to 1.143e+04 | 812 to 1.143e+04 |
-| lpflow_clkbufkapwr_1 | none, so cell_leakage_power (363.5) in every state | 363.5 | 363.5 | 363.5 |
-| lpflow_clkbufkapwr_2 | none, so cell_leakage_power (792.1) in every state | 792.1 | 580.2 to 1004 | 580.2 to 1004 |
-| lpflow_clkbufkapwr_4 | none, so cell_leakage_power (1319) in every state | 1319 | 681.6 to 1956 | 681.6 to 1956 |
-| lpflow_clkbufkapwr_8 | none, so cell_leakage_power (2634) in every state | 2634 | 1358 to 3911 | 1358 to 3911 |
-| lpflow_clkbufkapwr_16 | none, so cell_leakage_power (5268) in every state | 5268 | 2716 to 7821 | 2716 to 7821 |
-| lpflow_decapkapwr_3 | 1 on VPWR | 0 | -5.85e-29 | 0 |
-| lpflow_decapkapwr_4 | 1 on VPWR | 0 | 0 | 0 |
-| lpflow_decapkapwr_6 | 1 on VPWR | 0 | -3.9e-29 | 0 |
-| lpflow_decapkapwr_8 | 1 on VPWR | 0 | 9.75e-29 | 0 |
-| lpflow_decapkapwr_12 | 1 on VPWR | 0 | 9.75e-30 | 0 |
-
-Each state walked, over every cell:
-
-| vector | instance | state | report_power | reference | reference − report_power | dropped share |
-| --- | --- | --- | ---: | ---: | ---: | ---: |
-| v0 | clkinvkapwr_2 | A=0 | 766.3 | 101.4 | -664.9 | 101.4 |
-| v0 | isobufsrc_4 | A=0 SLEEP=0 | 1982 | 1982 | 0.0001467 | 0 |
-| v0 | inputiso1p_1 | A=1 SLEEP=1 | 105.1 | 105.1 | 1.419e-05 | 0 |
-| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 184.2 | 8005 | 7821 | 7821 |
-| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 1391 | 1391 | 0.0001863 | 0 |
-| v0 | lsbuf_lh_isowell_tap_1 | A=0 | 1087 | 1087 | 0.0004071 | 0 |
-| v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 1087 | 1087 | 0.0004071 | 0 |
-| v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 1713 | 1713 | -0.000172 | 0 |
-| v0 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 2665 | 2665 | -0.0002677 | 0 |
-| v0 | lsbuf_lh_isowell_tap_2 | A=0 | 1713 | 1713 | -0.000172 | 0 |
-| v0 | lsbuf_lh_isowell_tap_4 | A=0 | 2665 | 2665 | -0.0002677 | 0 |
-| v0 | lsbuf_lh_isowell_4 | A=0 | 2665 | 2665 | -0.0002677 | 0 |
-| v0 | isobufsrc_1 | A=0 SLEEP=0 | 530.7 | 530.7 | -5.435e-05 | 0 |
-| v0 | isobufsrc_2 | A=0 SLEEP=0 | 1004 | 1004 | -8.039e-06 | 0 |
-| v0 | isobufsrc_8 | A=0 SLEEP=0 | 2366 | 2366 | -0.0001048 | 0 |
-| v0 | isobufsrc_16 | A=0 SLEEP=0 | 4726 | 4726 | -0.0001877 | 0 |
-| v0 | inputiso0n_1 | A=0 SLEEP_B=0 | 486.7 | 486.7 | 1.464e-05 | 0 |
-| v0 | inputiso0p_1 | A=0 SLEEP=0 | 572.7 | 572.7 | 3.645e-05 | 0 |
-| v0 | inputiso1n_1 | A=0 SLEEP_B=0 | 222.6 | 222.6 | 4.074e-05 | 0 |
-| v0 | clkinvkapwr_1 | A=0 | 383.4 | 51.84 | -331.5 | 51.84 |
-| v0 | clkinvkapwr_4 | A=0 | 1530 | 202.8 | -1327 | 202.8 |
-| v0 | clkinvkapwr_8 | A=0 | 3060 | 405.6 | -2654 | 405.6 |
-| v0 | clkinvkapwr_16 | A=0 | 6120 | 812 | -5308 | 812 |
-| v0 | clkbufkapwr_1 | A=0 | 363.5 | 363.5 | 0.0002343 | 363.5 |
-| v0 | clkbufkapwr_2 | A=0 | 792.1 | 1004 | 212 | 1004 |
-| v0 | clkbufkapwr_4 | A=0 | 1319 | 1956 | 637.4 | 1956 |
-| v0 | clkbufkapwr_8 | A=0 | 2634 | 3911 | 1276 | 3911 |
-| v0 | clkbufkapwr_16 | A=0 | 5268 | 7821 | 2553 | 7821 |
-| v0 | decapkapwr_3 | always | 0 | -5.85e-29 | -5.85e-29 | 0 |
-| v0 | decapkapwr_4 | always | 0 | 0 | 0 | 0 |
-| v0 | decapkapwr_6 | always | 0 | -3.9e-29 | -3.9e-29 | 0 |
-| v0 | decapkapwr_8 | always | 0 | 9.75e-29 | 9.75e-29 | 0 |
-| v0 | decapkapwr_12 | always | 0 | 9.75e-30 | 9.75e-30 | 0 |
-| v0 | bleeder_1 | SHORT=0 | 6.902 | 6.902 | 8.162e-07 | 0 |
-| v1 | clkinvkapwr_2 | A=1 | 766.3 | 1431 | 664.9 | 1431 |
-| v1 | isobufsrc_4 | A=0 SLEEP=1 | 184.2 | 184.2 | 1.568e-05 | 0 |
-| v1 | inputiso1p_1 | A=1 SLEEP=0 | 170.7 | 170.7 | 1.687e-05 | 0 |
-| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 1588 | 9410 | 7821 | 7821 |
-| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 543.8 | 543.8 | -4.456e-05 | 0 |
-| v1 | lsbuf_lh_isowell_tap_1 | A=1 | 1514 | 1514 | 0.0002727 | 0 |
-| v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 1514 | 1514 | 0.0002727 | 0 |
-| v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 1589 | 1589 | -0.0004392 | 0 |
-| v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 1741 | 1741 | -0.0002038 | 0 |
-| v1 | lsbuf_lh_isowell_tap_2 | A=1 | 1589 | 1589 | -0.0004392 | 0 |
-| v1 | lsbuf_lh_isowell_tap_4 | A=1 | 1741 | 1741 | -0.0002038 | 0 |
-| v1 | lsbuf_lh_isowell_4 | A=1 | 1741 | 1741 | -0.0002038 | 0 |
-| v1 | isobufsrc_1 | A=0 SLEEP=1 | 79.75 | 79.75 | 1.754e-06 | 0 |
-| v1 | isobufsrc_2 | A=0 SLEEP=1 | 107.3 | 107.3 | 4.809e-05 | 0 |
-| v1 | isobufsrc_8 | A=0 SLEEP=1 | 360.1 | 360.1 | 5.693e-05 | 0 |
-| v1 | isobufsrc_16 | A=0 SLEEP=1 | 715.6 | 715.6 | -0.000253 | 0 |
-| v1 | inputiso0n_1 | A=0 SLEEP_B=1 | 531.7 | 531.7 | -4.067e-05 | 0 |
-| v1 | inputiso0p_1 | A=0 SLEEP=1 | 578.5 | 578.5 | 1.102e-05 | 0 |
-| v1 | inputiso1n_1 | A=0 SLEEP_B=1 | 673.3 | 673.3 | 2.777e-05 | 0 |
-| v1 | clkinvkapwr_1 | A=1 | 383.4 | 714.9 | 331.5 | 714.9 |
-| v1 | clkinvkapwr_4 | A=1 | 1530 | 2857 | 1327 | 2857 |
-| v1 | clkinvkapwr_8 | A=1 | 3060 | 5713 | 2654 | 5713 |
-| v1 | clkinvkapwr_16 | A=1 | 6120 | 1.143e+04 | 5308 | 1.143e+04 |
-| v1 | clkbufkapwr_1 | A=1 | 363.5 | 363.5 | -0.0001225 | 363.5 |
-| v1 | clkbufkapwr_2 | A=1 | 792.1 | 580.2 | -212 | 580.2 |
-| v1 | clkbufkapwr_4 | A=1 | 1319 | 681.6 | -637.4 | 681.6 |
-| v1 | clkbufkapwr_8 | A=1 | 2634 | 1358 | -1276 | 1358 |
-| v1 | clkbufkapwr_16 | A=1 | 5268 | 2716 | -2553 | 2716 |
-| v1 | decapkapwr_3 | always | 0 | -5.85e-29 | -5.85e-29 | 0 |
-| v1 | decapkapwr_4 | always | 0 | 0 | 0 | 0 |
-| v1 | decapkapwr_6 | always | 0 | -3.9e-29 | -3.9e-29 | 0 |
-| v1 | decapkapwr_8 | always | 0 | 9.75e-29 | 9.75e-29 | 0 |
-| v1 | decapkapwr_12 | always | 0 | 9.75e-30 | 9.75e-30 | 0 |
-| v1 | bleeder_1 | SHORT=1 | 1.571e+08 | 1.571e+08 | -3.677 | 0 |
-| v2 | clkinvkapwr_2 | A=0 | 766.3 | 101.4 | -664.9 | 101.4 |
-| v2 | isobufsrc_4 | A=1 SLEEP=0 | 1087 | 1087 | -0.000377 | 0 |
-| v2 | inputiso1p_1 | A=0 SLEEP=1 | 148.6 | 148.6 | 4.063e-05 | 0 |
-| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 1982 | 9803 | 7821 | 7821 |
-| v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1636 | 1636 | 0.0005555 | 0 |
-| v2 | lsbuf_lh_isowell_tap_1 | A=0 | 1087 | 1087 | 0.0004071 | 0 |
-| v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 1087 | 1087 | 0.0004071 | 0 |
-| v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 1713 | 1713 | -0.000172 | 0 |
-| v2 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 2665 | 2665 | -0.0002677 | 0 |
-| v2 | lsbuf_lh_isowell_tap_2 | A=0 | 1713 | 1713 | -0.000172 | 0 |
-| v2 | lsbuf_lh_isowell_tap_4 | A=0 | 2665 | 2665 | -0.0002677 | 0 |
-| v2 | lsbuf_lh_isowell_4 | A=0 | 2665 | 2665 | -0.0002677 | 0 |
-| v2 | isobufsrc_1 | A=1 SLEEP=0 | 245 | 245 | 1.149e-05 | 0 |
-| v2 | isobufsrc_2 | A=1 SLEEP=0 | 397 | 397 | 8.75e-06 | 0 |
-| v2 | isobufsrc_8 | A=1 SLEEP=0 | 2168 | 2168 | 0.000507 | 0 |
-| v2 | isobufsrc_16 | A=1 SLEEP=0 | 4336 | 4336 | 0.000124 | 0 |
-| v2 | inputiso0n_1 | A=1 SLEEP_B=0 | 522 | 522 | 2.316e-05 | 0 |
-| v2 | inputiso0p_1 | A=1 SLEEP=0 | 312.7 | 312.7 | 4.07e-05 | 0 |
-| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 157 | 157 | 3.94e-05 | 0 |
-| v2 | clkinvkapwr_1 | A=0 | 383.4 | 51.84 | -331.5 | 51.84 |
-| v2 | clkinvkapwr_4 | A=0 | 1530 | 202.8 | -1327 | 202.8 |
-| v2 | clkinvkapwr_8 | A=0 | 3060 | 405.6 | -2654 | 405.6 |
-| v2 | clkinvkapwr_16 | A=0 | 6120 | 812 | -5308 | 812 |
-| v2 | clkbufkapwr_1 | A=0 | 363.5 | 363.5 | 0.0002343 | 363.5 |
-| v2 | clkbufkapwr_2 | A=0 | 792.1 | 1004 | 212 | 1004 |
-| v2 | clkbufkapwr_4 | A=0 | 1319 | 1956 | 637.4 | 1956 |
-| v2 | clkbufkapwr_8 | A=0 | 2634 | 3911 | 1276 | 3911 |
-| v2 | clkbufkapwr_16 | A=0 | 5268 | 7821 | 2553 | 7821 |
-| v2 | decapkapwr_3 | always | 0 | -5.85e-29 | -5.85e-29 | 0 |
-| v2 | decapkapwr_4 | always | 0 | 0 | 0 | 0 |
-| v2 | decapkapwr_6 | always | 0 | -3.9e-29 | -3.9e-29 | 0 |
-| v2 | decapkapwr_8 | always | 0 | 9.75e-29 | 9.75e-29 | 0 |
-| v2 | decapkapwr_12 | always | 0 | 9.75e-30 | 9.75e-30 | 0 |
-| v2 | bleeder_1 | SHORT=0 | 6.902 | 6.902 | 8.162e-07 | 0 |
-| v3 | clkinvkapwr_2 | A=1 | 766.3 | 1431 | 664.9 | 1431 |
-| v3 | isobufsrc_4 | A=1 SLEEP=1 | 1588 | 1588 | 0.0001198 | 0 |
-| v3 | inputiso1p_1 | A=0 SLEEP=0 | 580.5 | 580.5 | -5.68e-05 | 0 |
-| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | 1087 | 3803 | 2716 | 2716 |
-| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 480.9 | 480.9 | -3.333e-05 | 0 |
-| v3 | lsbuf_lh_isowell_tap_1 | A=1 | 1514 | 1514 | 0.0002727 | 0 |
-| v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 1514 | 1514 | 0.0002727 | 0 |
-| v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 1589 | 1589 | -0.0004392 | 0 |
-| v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 1741 | 1741 | -0.0002038 | 0 |
-| v3 | lsbuf_lh_isowell_tap_2 | A=1 | 1589 | 1589 | -0.0004392 | 0 |
-| v3 | lsbuf_lh_isowell_tap_4 | A=1 | 1741 | 1741 | -0.0002038 | 0 |
-| v3 | lsbuf_lh_isowell_4 | A=1 | 1741 | 1741 | -0.0002038 | 0 |
-| v3 | isobufsrc_1 | A=1 SLEEP=1 | 371.6 | 371.6 | -4.032e-05 | 0 |
-| v3 | isobufsrc_2 | A=1 SLEEP=1 | 650.4 | 650.4 | 5.656e-05 | 0 |
-| v3 | isobufsrc_8 | A=1 SLEEP=1 | 4761 | 4761 | -2.019e-05 | 0 |
-| v3 | isobufsrc_16 | A=1 SLEEP=1 | 9522 | 9522 | -4.04e-05 | 0 |
-| v3 | inputiso0n_1 | A=1 SLEEP_B=1 | 260.9 | 260.9 | 2.639e-05 | 0 |
-| v3 | inputiso0p_1 | A=1 SLEEP=1 | 623.7 | 623.7 | 4.222e-05 | 0 |
-| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 241.8 | 241.8 | 4.024e-05 | 0 |
-| v3 | clkinvkapwr_1 | A=1 | 383.4 | 714.9 | 331.5 | 714.9 |
-| v3 | clkinvkapwr_4 | A=1 | 1530 | 2857 | 1327 | 2857 |
-| v3 | clkinvkapwr_8 | A=1 | 3060 | 5713 | 2654 | 5713 |
-| v3 | clkinvkapwr_16 | A=1 | 6120 | 1.143e+04 | 5308 | 1.143e+04 |
-| v3 | clkbufkapwr_1 | A=1 | 363.5 | 363.5 | -0.0001225 | 363.5 |
-| v3 | clkbufkapwr_2 | A=1 | 792.1 | 580.2 | -212 | 580.2 |
-| v3 | clkbufkapwr_4 | A=1 | 1319 | 681.6 | -637.4 | 681.6 |
-| v3 | clkbufkapwr_8 | A=1 | 2634 | 1358 | -1276 | 1358 |
-| v3 | clkbufkapwr_16 | A=1 | 5268 | 2716 | -2553 | 2716 |
-| v3 | decapkapwr_3 | always | 0 | -5.85e-29 | -5.85e-29 | 0 |
-| v3 | decapkapwr_4 | always | 0 | 0 | 0 | 0 |
-| v3 | decapkapwr_6 | always | 0 | -3.9e-29 | -3.9e-29 | 0 |
-| v3 | decapkapwr_8 | always | 0 | 9.75e-29 | 9.75e-29 | 0 |
-| v3 | decapkapwr_12 | always | 0 | 9.75e-30 | 9.75e-30 | 0 |
-| v3 | bleeder_1 | SHORT=1 | 1.571e+08 | 1.571e+08 | -3.677 | 0 |
-| v4 | clkinvkapwr_2 | A=0 | 766.3 | 101.4 | -664.9 | 101.4 |
-| v4 | isobufsrc_4 | A=0 SLEEP=1 | 184.2 | 184.2 | 1.568e-05 | 0 |
-| v4 | inputiso1p_1 | A=0 SLEEP=1 | 148.6 | 148.6 | 4.063e-05 | 0 |
-| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 1588 | 9410 | 7821 | 7821 |
-| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1247 | 1247 | -0.000429 | 0 |
-| v4 | lsbuf_lh_isowell_tap_1 | A=0 | 1087 | 1087 | 0.0004071 | 0 |
-| v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 1087 | 1087 | 0.0004071 | 0 |
-| v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 1713 | 1713 | -0.000172 | 0 |
-| v4 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 2665 | 2665 | -0.0002677 | 0 |
-| v4 | lsbuf_lh_isowell_tap_2 | A=0 | 1713 | 1713 | -0.000172 | 0 |
-| v4 | lsbuf_lh_isowell_tap_4 | A=0 | 2665 | 2665 | -0.0002677 | 0 |
-| v4 | lsbuf_lh_isowell_4 | A=0 | 2665 | 2665 | -0.0002677 | 0 |
-| v4 | isobufsrc_1 | A=0 SLEEP=1 | 79.75 | 79.75 | 1.754e-06 | 0 |
-| v4 | isobufsrc_2 | A=0 SLEEP=1 | 107.3 | 107.3 | 4.809e-05 | 0 |
-| v4 | isobufsrc_8 | A=0 SLEEP=1 | 360.1 | 360.1 | 5.693e-05 | 0 |
-| v4 | isobufsrc_16 | A=0 SLEEP=1 | 715.6 | 715.6 | -0.000253 | 0 |
-| v4 | inputiso0n_1 | A=0 SLEEP_B=1 | 531.7 | 531.7 | -4.067e-05 | 0 |
-| v4 | inputiso0p_1 | A=0 SLEEP=1 | 578.5 | 578.5 | 1.102e-05 | 0 |
-| v4 | inputiso1n_1 | A=0 SLEEP_B=1 | 673.3 | 673.3 | 2.777e-05 | 0 |
-| v4 | clkinvkapwr_1 | A=0 | 383.4 | 51.84 | -331.5 | 51.84 |
-| v4 | clkinvkapwr_4 | A=0 | 1530 | 202.8 | -1327 | 202.8 |
-| v4 | clkinvkapwr_8 | A=0 | 3060 | 405.6 | -2654 | 405.6 |
-| v4 | clkinvkapwr_16 | A=0 | 6120 | 812 | -5308 | 812 |
-| v4 | clkbufkapwr_1 | A=0 | 363.5 | 363.5 | 0.0002343 | 363.5 |
-| v4 | clkbufkapwr_2 | A=0 | 792.1 | 1004 | 212 | 1004 |
-| v4 | clkbufkapwr_4 | A=0 | 1319 | 1956 | 637.4 | 1956 |
-| v4 | clkbufkapwr_8 | A=0 | 2634 | 3911 | 1276 | 3911 |
-| v4 | clkbufkapwr_16 | A=0 | 5268 | 7821 | 2553 | 7821 |
-| v4 | decapkapwr_3 | always | 0 | -5.85e-29 | -5.85e-29 | 0 |
-| v4 | decapkapwr_4 | always | 0 | 0 | 0 | 0 |
-| v4 | decapkapwr_6 | always | 0 | -3.9e-29 | -3.9e-29 | 0 |
-| v4 | decapkapwr_8 | always | 0 | 9.75e-29 | 9.75e-29 | 0 |
-| v4 | decapkapwr_12 | always | 0 | 9.75e-30 | 9.75e-30 | 0 |
-| v4 | bleeder_1 | SHORT=0 | 6.902 | 6.902 | 8.162e-07 | 0 |
-| v5 | clkinvkapwr_2 | A=1 | 766.3 | 1431 | 664.9 | 1431 |
-| v5 | isobufsrc_4 | A=1 SLEEP=0 | 1087 | 1087 | -0.000377 | 0 |
-| v5 | inputiso1p_1 | A=1 SLEEP=0 | 170.7 | 170.7 | 1.687e-05 | 0 |
-| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 1982 | 9803 | 7821 | 7821 |
-| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 572.8 | 572.8 | 8.851e-06 | 0 |
-| v5 | lsbuf_lh_isowell_tap_1 | A=1 | 1514 | 1514 | 0.0002727 | 0 |
-| v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 1514 | 1514 | 0.0002727 | 0 |
-| v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 1589 | 1589 | -0.0004392 | 0 |
-| v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 1741 | 1741 | -0.0002038 | 0 |
-| v5 | lsbuf_lh_isowell_tap_2 | A=1 | 1589 | 1589 | -0.0004392 | 0 |
-| v5 | lsbuf_lh_isowell_tap_4 | A=1 | 1741 | 1741 | -0.0002038 | 0 |
-| v5 | lsbuf_lh_isowell_4 | A=1 | 1741 | 1741 | -0.0002038 | 0 |
-| v5 | isobufsrc_1 | A=1 SLEEP=0 | 245 | 245 | 1.149e-05 | 0 |
-| v5 | isobufsrc_2 | A=1 SLEEP=0 | 397 | 397 | 8.75e-06 | 0 |
-| v5 | isobufsrc_8 | A=1 SLEEP=0 | 2168 | 2168 | 0.000507 | 0 |
-| v5 | isobufsrc_16 | A=1 SLEEP=0 | 4336 | 4336 | 0.000124 | 0 |
-| v5 | inputiso0n_1 | A=1 SLEEP_B=0 | 522 | 522 | 2.316e-05 | 0 |
-| v5 | inputiso0p_1 | A=1 SLEEP=0 | 312.7 | 312.7 | 4.07e-05 | 0 |
-| v5 | inputiso1n_1 | A=1 SLEEP_B=0 | 157 | 157 | 3.94e-05 | 0 |
-| v5 | clkinvkapwr_1 | A=1 | 383.4 | 714.9 | 331.5 | 714.9 |
-| v5 | clkinvkapwr_4 | A=1 | 1530 | 2857 | 1327 | 2857 |
-| v5 | clkinvkapwr_8 | A=1 | 3060 | 5713 | 2654 | 5713 |
-| v5 | clkinvkapwr_16 | A=1 | 6120 | 1.143e+04 | 5308 | 1.143e+04 |
-| v5 | clkbufkapwr_1 | A=1 | 363.5 | 363.5 | -0.0001225 | 363.5 |
-| v5 | clkbufkapwr_2 | A=1 | 792.1 | 580.2 | -212 | 580.2 |
-| v5 | clkbufkapwr_4 | A=1 | 1319 | 681.6 | -637.4 | 681.6 |
-| v5 | clkbufkapwr_8 | A=1 | 2634 | 1358 | -1276 | 1358 |
-| v5 | clkbufkapwr_16 | A=1 | 5268 | 2716 | -2553 | 2716 |
-| v5 | decapkapwr_3 | always | 0 | -5.85e-29 | -5.85e-29 | 0 |
-| v5 | decapkapwr_4 | always | 0 | 0 | 0 | 0 |
-| v5 | decapkapwr_6 | always | 0 | -3.9e-29 | -3.9e-29 | 0 |
-| v5 | decapkapwr_8 | always | 0 | 9.75e-29 | 9.75e-29 | 0 |
-| v5 | decapkapwr_12 | always | 0 | 9.75e-30 | 9.75e-30 | 0 |
-| v5 | bleeder_1 | SHORT=1 | 1.571e+08 | 1.571e+08 | -3.677 | 0 |

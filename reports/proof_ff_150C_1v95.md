@@ -1,8 +1,8 @@
 # Proof at ff_150C_1v95, model extrapolation
 
-Run: `utdrip proof, 2026-12-21 03:21 UTC`
+Run: `utdrip proof, 2026-12-21 13:22 UTC`
 
-OpenSTA reads the characterisation library and one rail view per supply pin, applies each vector of proof/hot_vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/hot_cells.v. The reference is a separate ngspice session for each cell, built by the proof from the same netlist and build/extracted with one source per pin, which solves every state the vectors walk the cell in, once with node 0 at ground and once at the supply level. A combinational cell is read at its plain operating point, a stored level after a held release. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views must meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
+OpenSTA reads the characterisation library, each library released here and one rail view per supply pin, applies each vector of proof/hot_vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/hot_cells.v. The reference is a separate ngspice session for each cell, built by the proof from the same netlist and build/extracted with one source per pin, which solves every state the vectors walk the cell in, once with node 0 at ground and once at the supply level. A combinational cell is read at its plain operating point, a stored level after a held release. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views, and report_power on the characterisation library and on each released library, must each meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
 
 | library | file |
 | --- | --- |
@@ -10,6 +10,7 @@ OpenSTA reads the characterisation library and one rail view per supply pin, app
 | VPWR | build/proof/ff_150C_1v95/view_VPWR.lib |
 | KAPWR | build/proof/ff_150C_1v95/view_KAPWR.lib |
 | LOWLVPWR | build/proof/ff_150C_1v95/view_LOWLVPWR.lib |
+| written named | build/lib/ff_150C_1v95/utdrip_lpflow_ff_150C_1v95.lib |
 
 ## Reference
 
@@ -74,32 +75,87 @@ The largest difference between the device bulk currents and I(VPB) was -3.22e-19
 
 ## Unmodified library against the reference
 
-report_power on the combined characterisation library as written, held to the same instance bound. It covers every cell whose supply pins are all primary_power, because OpenSTA keeps all their groups (inputiso1p_1, inputisolatch_1, isobufsrc_4 and lsbuf_lh_isowell_tap_1). It can't cover clkinvkapwr_2 and isobufsrckapwr_16, whose backup_power groups OpenSTA drops, so those are held through the rail views alone.
+report_power on the combined characterisation library as written, which holds every cell characterised here, released or not, held to the same instance bound.
 
 | vector | instance | state | report_power | reference | error | allowed | verdict |
 | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
+| v0 | clkinvkapwr_2 | A=0 | 754.6 | 754.6 | 2.342e-05 | 37.73 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | 3.604e+04 | 3.604e+04 | -0.0006371 | 1802 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | 960.3 | 960.3 | -5.224e-05 | 48.01 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 1.461e+05 | 1.461e+05 | -0.03787 | 7303 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 2.244e+04 | 2.244e+04 | -0.005625 | 1122 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | 1.463e+04 | 1.463e+04 | 0.004373 | 731.3 | pass |
+| v1 | clkinvkapwr_2 | A=1 | 2.673e+04 | 2.673e+04 | -0.00213 | 1336 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | 2635 | 2635 | 0.0001128 | 131.7 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | 1884 | 1884 | -0.0001207 | 94.19 | pass |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 1.748e+05 | 1.748e+05 | -0.01728 | 8740 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 6628 | 6628 | -0.0009019 | 331.4 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | 2.32e+04 | 2.32e+04 | 0.001443 | 1160 | pass |
+| v2 | clkinvkapwr_2 | A=0 | 754.6 | 754.6 | 2.342e-05 | 37.73 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | 1.306e+04 | 1.306e+04 | 0.002129 | 652.9 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | 1715 | 1715 | 0.000123 | 85.74 | pass |
+| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 1.795e+05 | 1.795e+05 | -0.01176 | 8974 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 2.379e+04 | 2.379e+04 | 0.003511 | 1189 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | 1.463e+04 | 1.463e+04 | 0.004373 | 731.3 | pass |
+| v3 | clkinvkapwr_2 | A=1 | 2.673e+04 | 2.673e+04 | -0.00213 | 1336 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | 3.137e+04 | 3.137e+04 | 0.003288 | 1569 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | 9753 | 9753 | -8.372e-05 | 487.7 | pass |
+| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | 5.458e+04 | 5.458e+04 | 0.001392 | 2729 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 5806 | 5806 | 0.0004606 | 290.3 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | 2.32e+04 | 2.32e+04 | 0.001443 | 1160 | pass |
+| v4 | clkinvkapwr_2 | A=0 | 754.6 | 754.6 | 2.342e-05 | 37.73 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | 2635 | 2635 | 0.0001128 | 131.7 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | 1715 | 1715 | 0.000123 | 85.74 | pass |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 1.748e+05 | 1.748e+05 | -0.01728 | 8740 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 2.167e+04 | 2.167e+04 | 0.003242 | 1083 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | 1.463e+04 | 1.463e+04 | 0.004373 | 731.3 | pass |
+| v5 | clkinvkapwr_2 | A=1 | 2.673e+04 | 2.673e+04 | -0.00213 | 1336 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | 1.306e+04 | 1.306e+04 | 0.002129 | 652.9 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | 1884 | 1884 | -0.0001207 | 94.19 | pass |
+| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 1.795e+05 | 1.795e+05 | -0.01176 | 8974 | pass |
+| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 7481 | 7481 | -0.0005302 | 374.1 | pass |
+| v5 | lsbuf_lh_isowell_tap_1 | A=1 | 2.32e+04 | 2.32e+04 | 0.001443 | 1160 | pass |
+
+## Written libraries against the reference
+
+report_power on each library released at this corner, read as written with the same case analysis, on the proof netlist less the instances of cells the library does not hold, held to the same instance bound (build/lib/ff_150C_1v95/utdrip_lpflow_ff_150C_1v95.lib).
+
+| vector | instance | state | report_power | reference | error | allowed | verdict |
+| --- | --- | --- | ---: | ---: | ---: | ---: | --- |
+| v0 | clkinvkapwr_2 | A=0 | 754.6 | 754.6 | 2.342e-05 | 37.73 | pass |
+| v0 | isobufsrc_4 | A=0 SLEEP=0 | 3.604e+04 | 3.604e+04 | -0.0006371 | 1802 | pass |
+| v0 | inputiso1p_1 | A=1 SLEEP=1 | 960.3 | 960.3 | -5.224e-05 | 48.01 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 1.461e+05 | 1.461e+05 | -0.03787 | 7303 | pass |
+| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 2.244e+04 | 2.244e+04 | -0.005625 | 1122 | pass |
+| v0 | lsbuf_lh_isowell_tap_1 | A=0 | 1.463e+04 | 1.463e+04 | 0.004373 | 731.3 | pass |
+| v1 | clkinvkapwr_2 | A=1 | 2.673e+04 | 2.673e+04 | -0.00213 | 1336 | pass |
+| v1 | isobufsrc_4 | A=0 SLEEP=1 | 2635 | 2635 | 0.0001128 | 131.7 | pass |
+| v1 | inputiso1p_1 | A=1 SLEEP=0 | 1884 | 1884 | -0.0001207 | 94.19 | pass |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 1.748e+05 | 1.748e+05 | -0.01728 | 8740 | pass |
+| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 6628 | 6628 | -0.0009019 | 331.4 | pass |
+| v1 | lsbuf_lh_isowell_tap_1 | A=1 | 2.32e+04 | 2.32e+04 | 0.001443 | 1160 | pass |
+| v2 | clkinvkapwr_2 | A=0 | 754.6 | 754.6 | 2.342e-05 | 37.73 | pass |
+| v2 | isobufsrc_4 | A=1 SLEEP=0 | 1.306e+04 | 1.306e+04 | 0.002129 | 652.9 | pass |
+| v2 | inputiso1p_1 | A=0 SLEEP=1 | 1715 | 1715 | 0.000123 | 85.74 | pass |
+| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 1.795e+05 | 1.795e+05 | -0.01176 | 8974 | pass |
+| v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 2.379e+04 | 2.379e+04 | 0.003511 | 1189 | pass |
+| v2 | lsbuf_lh_isowell_tap_1 | A=0 | 1.463e+04 | 1.463e+04 | 0.004373 | 731.3 | pass |
+| v3 | clkinvkapwr_2 | A=1 | 2.673e+04 | 2.673e+04 | -0.00213 | 1336 | pass |
+| v3 | isobufsrc_4 | A=1 SLEEP=1 | 3.137e+04 | 3.137e+04 | 0.003288 | 1569 | pass |
+| v3 | inputiso1p_1 | A=0 SLEEP=0 | 9753 | 9753 | -8.372e-05 | 487.7 | pass |
+| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | 5.458e+04 | 5.458e+04 | 0.001392 | 2729 | pass |
+| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 5806 | 5806 | 0.0004606 | 290.3 | pass |
+| v3 | lsbuf_lh_isowell_tap_1 | A=1 | 2.32e+04 | 2.32e+04 | 0.001443 | 1160 | pass |
+| v4 | clkinvkapwr_2 | A=0 | 754.6 | 754.6 | 2.342e-05 | 37.73 | pass |
+| v4 | isobufsrc_4 | A=0 SLEEP=1 | 2635 | 2635 | 0.0001128 | 131.7 | pass |
+| v4 | inputiso1p_1 | A=0 SLEEP=1 | 1715 | 1715 | 0.000123 | 85.74 | pass |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 1.748e+05 | 1.748e+05 | -0.01728 | 8740 | pass |
+| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 2.167e+04 | 2.167e+04 | 0.003242 | 1083 | pass |
+| v4 | lsbuf_lh_isowell_tap_1 | A=0 | 1.463e+04 | 1.463e+04 | 0.004373 | 731.3 | pass |
+| v5 | clkinvkapwr_2 | A=1 | 2.673e+04 | 2.673e+04 | -0.00213 | 1336 | pass |
+| v5 | isobufsrc_4 | A=1 SLEEP=0 | 1.306e+04 | 1.306e+04 | 0.002129 | 652.9 | pass |
+| v5 | inputiso1p_1 | A=1 SLEEP=0 | 1884 | 1884 | -0.0001207 | 94.19 | pass |
+| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 1.795e+05 | 1.795e+05 | -0.01176 | 8974 | pass |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 7481 | 7481 | -0.0005302 | 374.1 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | 2.32e+04 | 2.32e+04 | 0.001443 | 1160 | pass |
 
@@ -333,6 +389,7 @@ report_power on the combined characterisation library as written, held to the sa
 
 - Instance: v0 lsbuf_lh_isowell_tap_1 (A=0) total against the reference: STA 1.463e+04 pW, SPICE 1.463e+04 pW, error 0.004142 pW against 731.3 pW.
 - Unmodified library: v0 lsbuf_lh_isowell_tap_1 (A=0) unmodified against the reference: STA 1.463e+04 pW, SPICE 1.463e+04 pW, error 0.004373 pW against 731.3 pW.
+- Written library: v0 lsbuf_lh_isowell_tap_1 (A=0) written against the reference: STA 1.463e+04 pW, SPICE 1.463e+04 pW, error 0.004373 pW against 731.3 pW.
 - View against the reference: v0 lsbuf_lh_isowell_tap_1 (A=0) VPWR against the reference: STA 1.42e+04 pW, SPICE 1.42e+04 pW, error 0.004222 pW against 710.2 pW.
 - View against the states' booking: v0 lsbuf_lh_isowell_tap_1 (A=0) VPWR against the states' booking: STA 1.42e+04 pW, SPICE 1.42e+04 pW, error 0.00422 pW against 710.2 pW.
 
@@ -341,53 +398,3 @@ report_power on the combined characterisation library as written, held to the sa
 States whose reference total is under 1 pW, where the instance bound is the floor and the rail views carry the proof.
 
 - none
-
-## What report_power leaves out
-
-report_power on the combined characterisation library, unmodified, against the reference total. It holds the same cell groups as the written libraries, and every proof instance, released or not. OpenSTA counts only leakage groups on primary_power pins, so the share booked to a backup_power pin (KAPWR) is dropped, and a cell with no counted group is given its cell_leakage_power.
-
-| cell | groups report_power counts | report_power | reference | dropped share |
-| --- | --- | ---: | ---: | ---: |
-| lpflow_clkinvkapwr_2 | none, so cell_leakage_power (1.374e+04) in every state | 1.374e+04 | 754.6 to 2.673e+04 | 754.6 to 2.673e+04 |
-| lpflow_isobufsrckapwr_16 | 4 on VPWR | 2635 to 3.604e+04 | 5.458e+04 to 1.795e+05 | 4.152e+04 to 1.434e+05 |
-
-Each state walked, over every cell:
-
-| vector | instance | state | report_power | reference | reference − report_power | dropped share |
-| --- | --- | --- | ---: | ---: | ---: | ---: |
-| v0 | clkinvkapwr_2 | A=0 | 1.374e+04 | 754.6 | -1.299e+04 | 754.6 |
-| v0 | isobufsrc_4 | A=0 SLEEP=0 | 3.604e+04 | 3.604e+04 | 0.0006371 | 0 |
-| v0 | inputiso1p_1 | A=1 SLEEP=1 | 960.3 | 960.3 | 5.224e-05 | 0 |
-| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 2635 | 1.461e+05 | 1.434e+05 | 1.434e+05 |
-| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 2.244e+04 | 2.244e+04 | 0.005625 | 0 |
-| v0 | lsbuf_lh_isowell_tap_1 | A=0 | 1.463e+04 | 1.463e+04 | -0.004373 | 0 |
-| v1 | clkinvkapwr_2 | A=1 | 1.374e+04 | 2.673e+04 | 1.299e+04 | 2.673e+04 |
-| v1 | isobufsrc_4 | A=0 SLEEP=1 | 2635 | 2635 | -0.0001128 | 0 |
-| v1 | inputiso1p_1 | A=1 SLEEP=0 | 1884 | 1884 | 0.0001207 | 0 |
-| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 3.137e+04 | 1.748e+05 | 1.434e+05 | 1.434e+05 |
-| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 6628 | 6628 | 0.0009019 | 0 |
-| v1 | lsbuf_lh_isowell_tap_1 | A=1 | 2.32e+04 | 2.32e+04 | -0.001443 | 0 |
-| v2 | clkinvkapwr_2 | A=0 | 1.374e+04 | 754.6 | -1.299e+04 | 754.6 |
-| v2 | isobufsrc_4 | A=1 SLEEP=0 | 1.306e+04 | 1.306e+04 | -0.002129 | 0 |
-| v2 | inputiso1p_1 | A=0 SLEEP=1 | 1715 | 1715 | -0.000123 | 0 |
-| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 3.604e+04 | 1.795e+05 | 1.434e+05 | 1.434e+05 |
-| v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 2.379e+04 | 2.379e+04 | -0.003511 | 0 |
-| v2 | lsbuf_lh_isowell_tap_1 | A=0 | 1.463e+04 | 1.463e+04 | -0.004373 | 0 |
-| v3 | clkinvkapwr_2 | A=1 | 1.374e+04 | 2.673e+04 | 1.299e+04 | 2.673e+04 |
-| v3 | isobufsrc_4 | A=1 SLEEP=1 | 3.137e+04 | 3.137e+04 | -0.003288 | 0 |
-| v3 | inputiso1p_1 | A=0 SLEEP=0 | 9753 | 9753 | 8.372e-05 | 0 |
-| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | 1.306e+04 | 5.458e+04 | 4.152e+04 | 4.152e+04 |
-| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 5806 | 5806 | -0.0004606 | 0 |
-| v3 | lsbuf_lh_isowell_tap_1 | A=1 | 2.32e+04 | 2.32e+04 | -0.001443 | 0 |
-| v4 | clkinvkapwr_2 | A=0 | 1.374e+04 | 754.6 | -1.299e+04 | 754.6 |
-| v4 | isobufsrc_4 | A=0 SLEEP=1 | 2635 | 2635 | -0.0001128 | 0 |
-| v4 | inputiso1p_1 | A=0 SLEEP=1 | 1715 | 1715 | -0.000123 | 0 |
-| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 3.137e+04 | 1.748e+05 | 1.434e+05 | 1.434e+05 |
-| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 2.167e+04 | 2.167e+04 | -0.003242 | 0 |
-| v4 | lsbuf_lh_isowell_tap_1 | A=0 | 1.463e+04 | 1.463e+04 | -0.004373 | 0 |
-| v5 | clkinvkapwr_2 | A=1 | 1.374e+04 | 2.673e+04 | 1.299e+04 | 2.673e+04 |
-| v5 | isobufsrc_4 | A=1 SLEEP=0 | 1.306e+04 | 1.306e+04 | -0.002129 | 0 |
-| v5 | inputiso1p_1 | A=1 SLEEP=0 | 1884 | 1884 | 0.0001207 | 0 |
-| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 3.604e+04 | 1.795e+05 | 1.434e+05 | 1.434e+05 |
-| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 7481 | 7481 | 0.0005302 | 0 |
-| v5 | lsbuf_lh_isowell_tap_1 | A=1 | 2.32e+04 | 2.32e+04 | -0.001443 | 0 |

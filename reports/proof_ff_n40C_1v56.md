@@ -1,8 +1,8 @@
 # Proof at ff_n40C_1v56
 
-Run: `utdrip proof, 2026-12-21 03:21 UTC`
+Run: `utdrip proof, 2026-12-21 13:22 UTC`
 
-OpenSTA reads the characterisation library and one rail view per supply pin, applies each vector of proof/vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/lpflow_cells.v. The reference is a separate ngspice session for each cell, built by the proof from the same netlist and build/extracted with one source per pin, which solves every state the vectors walk the cell in, once with node 0 at ground and once at the supply level. A combinational cell is read at its plain operating point, a stored level after a held release. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views must meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
+OpenSTA reads the characterisation library, each library released here and one rail view per supply pin, applies each vector of proof/vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/lpflow_cells.v. The reference is a separate ngspice session for each cell, built by the proof from the same netlist and build/extracted with one source per pin, which solves every state the vectors walk the cell in, once with node 0 at ground and once at the supply level. A combinational cell is read at its plain operating point, a stored level after a held release. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views, and report_power on the characterisation library and on each released library, must each meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
 
 | library | file |
 | --- | --- |
@@ -11,6 +11,7 @@ OpenSTA reads the characterisation library and one rail view per supply pin, app
 | KAPWR | build/proof/ff_n40C_1v56/view_KAPWR.lib |
 | LOWLVPWR | build/proof/ff_n40C_1v56/view_LOWLVPWR.lib |
 | VPWRIN | build/proof/ff_n40C_1v56/view_VPWRIN.lib |
+| written named | build/lib/ff_n40C_1v56/utdrip_lpflow_ff_n40C_1v56.lib |
 
 ## Reference
 
@@ -243,12 +244,14 @@ The largest difference between the device bulk currents and I(VPB) was 8.65e-21 
 
 ## Unmodified library against the reference
 
-report_power on the combined characterisation library as written, held to the same instance bound. It covers every cell whose supply pins are all primary_power, because OpenSTA keeps all their groups (bleeder_1, inputiso0n_1, inputiso0p_1, inputiso1n_1, inputiso1p_1, inputisolatch_1, isobufsrc_1, isobufsrc_16, isobufsrc_2, isobufsrc_4, isobufsrc_8, lsbuf_lh_hl_isowell_tap_1, lsbuf_lh_hl_isowell_tap_2, lsbuf_lh_hl_isowell_tap_4, lsbuf_lh_isowell_4, lsbuf_lh_isowell_tap_1, lsbuf_lh_isowell_tap_2 and lsbuf_lh_isowell_tap_4). It can't cover clkbufkapwr_1, clkbufkapwr_16, clkbufkapwr_2, clkbufkapwr_4, clkbufkapwr_8, clkinvkapwr_1, clkinvkapwr_16, clkinvkapwr_2, clkinvkapwr_4, clkinvkapwr_8, decapkapwr_12, decapkapwr_3, decapkapwr_4, decapkapwr_6, decapkapwr_8 and isobufsrckapwr_16, whose backup_power groups OpenSTA drops, so those are held through the rail views alone.
+report_power on the combined characterisation library as written, which holds every cell characterised here, released or not, held to the same instance bound.
 
 | vector | instance | state | report_power | reference | error | allowed | verdict |
 | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
+| v0 | clkinvkapwr_2 | A=0 | 0.002574 | 0.002574 | -2.413e-10 | 1 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | 2.071 | 2.071 | -6.2e-08 | 1 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | 0.4892 | 0.4892 | 1.198e-07 | 1 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 10.35 | 10.35 | -1.23e-05 | 1 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 1.299 | 1.299 | -2.107e-07 | 1 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | 0.8972 | 0.8972 | -3.376e-08 | 1 | pass |
 | v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 0.8972 | 0.8972 | -3.376e-08 | 1 | pass |
@@ -264,9 +267,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v0 | inputiso0n_1 | A=0 SLEEP_B=0 | 0.5171 | 0.5171 | 3.552e-07 | 1 | pass |
 | v0 | inputiso0p_1 | A=0 SLEEP=0 | 0.5193 | 0.5193 | 1.049e-07 | 1 | pass |
 | v0 | inputiso1n_1 | A=0 SLEEP_B=0 | 0.4905 | 0.4905 | -4.798e-08 | 1 | pass |
+| v0 | clkinvkapwr_1 | A=0 | 0.001287 | 0.001287 | -4.024e-10 | 1 | pass |
+| v0 | clkinvkapwr_4 | A=0 | 0.005147 | 0.005147 | 3.573e-10 | 1 | pass |
+| v0 | clkinvkapwr_8 | A=0 | 0.01029 | 0.01029 | 2.395e-09 | 1 | pass |
+| v0 | clkinvkapwr_16 | A=0 | 0.02059 | 0.02059 | -4.942e-09 | 1 | pass |
+| v0 | clkbufkapwr_1 | A=0 | 0.4406 | 0.4406 | 2.334e-08 | 1 | pass |
+| v0 | clkbufkapwr_2 | A=0 | 1.035 | 1.035 | -3.372e-07 | 1 | pass |
+| v0 | clkbufkapwr_4 | A=0 | 2.07 | 2.07 | 1.166e-07 | 1 | pass |
+| v0 | clkbufkapwr_8 | A=0 | 4.139 | 4.139 | 2.724e-07 | 1 | pass |
+| v0 | clkbufkapwr_16 | A=0 | 8.278 | 8.278 | -3.252e-07 | 1 | pass |
+| v0 | decapkapwr_3 | always | 0 | -7.232e-24 | 7.232e-24 | 1 | pass |
+| v0 | decapkapwr_4 | always | 0 | 5.29e-18 | -5.29e-18 | 1 | pass |
+| v0 | decapkapwr_6 | always | 0 | 1.869e-20 | -1.869e-20 | 1 | pass |
+| v0 | decapkapwr_8 | always | 0 | 8.807e-24 | -8.807e-24 | 1 | pass |
+| v0 | decapkapwr_12 | always | 0 | -6.183e-24 | 6.183e-24 | 1 | pass |
 | v0 | bleeder_1 | SHORT=0 | 0.0001197 | 0.0001197 | 1.42e-11 | 1 | pass |
+| v1 | clkinvkapwr_2 | A=1 | 1.551 | 1.551 | -1.995e-07 | 1 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | 2.071 | 2.071 | -6.271e-06 | 1 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | 0.4892 | 0.4892 | 3.819e-08 | 1 | pass |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 8.82 | 8.82 | -2.045e-06 | 1 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 0.754 | 0.754 | 2.446e-07 | 1 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | 1.413 | 1.413 | -1.167e-07 | 1 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 1.413 | 1.413 | -1.167e-07 | 1 | pass |
@@ -282,9 +301,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v1 | inputiso0n_1 | A=0 SLEEP_B=1 | 0.5183 | 0.5183 | -4.911e-08 | 1 | pass |
 | v1 | inputiso0p_1 | A=0 SLEEP=1 | 1.003 | 1.003 | 9.477e-07 | 1 | pass |
 | v1 | inputiso1n_1 | A=0 SLEEP_B=1 | 1.006 | 1.006 | 4.744e-07 | 1 | pass |
+| v1 | clkinvkapwr_1 | A=1 | 0.9168 | 0.9168 | -5.498e-08 | 1 | pass |
+| v1 | clkinvkapwr_4 | A=1 | 3.102 | 3.102 | -3.594e-07 | 1 | pass |
+| v1 | clkinvkapwr_8 | A=1 | 6.205 | 6.205 | 1.531e-07 | 1 | pass |
+| v1 | clkinvkapwr_16 | A=1 | 12.41 | 12.41 | 2.573e-07 | 1 | pass |
+| v1 | clkbufkapwr_1 | A=1 | 0.4406 | 0.4406 | 2.333e-08 | 1 | pass |
+| v1 | clkbufkapwr_2 | A=1 | 0.5196 | 0.5196 | 1.156e-08 | 1 | pass |
+| v1 | clkbufkapwr_4 | A=1 | 0.5222 | 0.5222 | -2.442e-08 | 1 | pass |
+| v1 | clkbufkapwr_8 | A=1 | 1.044 | 1.044 | -3.333e-07 | 1 | pass |
+| v1 | clkbufkapwr_16 | A=1 | 2.089 | 2.089 | 1.935e-07 | 1 | pass |
+| v1 | decapkapwr_3 | always | 0 | -7.232e-24 | 7.232e-24 | 1 | pass |
+| v1 | decapkapwr_4 | always | 0 | 5.29e-18 | -5.29e-18 | 1 | pass |
+| v1 | decapkapwr_6 | always | 0 | 1.869e-20 | -1.869e-20 | 1 | pass |
+| v1 | decapkapwr_8 | always | 0 | 8.807e-24 | -8.807e-24 | 1 | pass |
+| v1 | decapkapwr_12 | always | 0 | -6.183e-24 | 6.183e-24 | 1 | pass |
 | v1 | bleeder_1 | SHORT=1 | 9.843e+07 | 9.843e+07 | 0.7899 | 4.922e+06 | pass |
+| v2 | clkinvkapwr_2 | A=0 | 0.002574 | 0.002574 | -2.413e-10 | 1 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | 0.5426 | 0.5426 | 2.436e-08 | 1 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | 0.01141 | 0.01141 | -1.742e-08 | 1 | pass |
+| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 10.35 | 10.35 | -6.072e-07 | 1 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1.316 | 1.316 | -1.484e-07 | 1 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | 0.8972 | 0.8972 | -3.376e-08 | 1 | pass |
 | v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 0.8972 | 0.8972 | -3.376e-08 | 1 | pass |
@@ -300,9 +335,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v2 | inputiso0n_1 | A=1 SLEEP_B=0 | 0.518 | 0.518 | 1.994e-07 | 1 | pass |
 | v2 | inputiso0p_1 | A=1 SLEEP=0 | 0.9765 | 0.9765 | -3.29e-08 | 1 | pass |
 | v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 0.4905 | 0.4905 | 1.338e-07 | 1 | pass |
+| v2 | clkinvkapwr_1 | A=0 | 0.001287 | 0.001287 | -4.024e-10 | 1 | pass |
+| v2 | clkinvkapwr_4 | A=0 | 0.005147 | 0.005147 | 3.573e-10 | 1 | pass |
+| v2 | clkinvkapwr_8 | A=0 | 0.01029 | 0.01029 | 2.395e-09 | 1 | pass |
+| v2 | clkinvkapwr_16 | A=0 | 0.02059 | 0.02059 | -4.942e-09 | 1 | pass |
+| v2 | clkbufkapwr_1 | A=0 | 0.4406 | 0.4406 | 2.334e-08 | 1 | pass |
+| v2 | clkbufkapwr_2 | A=0 | 1.035 | 1.035 | -3.372e-07 | 1 | pass |
+| v2 | clkbufkapwr_4 | A=0 | 2.07 | 2.07 | 1.166e-07 | 1 | pass |
+| v2 | clkbufkapwr_8 | A=0 | 4.139 | 4.139 | 2.724e-07 | 1 | pass |
+| v2 | clkbufkapwr_16 | A=0 | 8.278 | 8.278 | -3.252e-07 | 1 | pass |
+| v2 | decapkapwr_3 | always | 0 | -7.232e-24 | 7.232e-24 | 1 | pass |
+| v2 | decapkapwr_4 | always | 0 | 5.29e-18 | -5.29e-18 | 1 | pass |
+| v2 | decapkapwr_6 | always | 0 | 1.869e-20 | -1.869e-20 | 1 | pass |
+| v2 | decapkapwr_8 | always | 0 | 8.807e-24 | -8.807e-24 | 1 | pass |
+| v2 | decapkapwr_12 | always | 0 | -6.183e-24 | 6.183e-24 | 1 | pass |
 | v2 | bleeder_1 | SHORT=0 | 0.0001197 | 0.0001197 | 1.42e-11 | 1 | pass |
+| v3 | clkinvkapwr_2 | A=1 | 1.551 | 1.551 | -1.995e-07 | 1 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | 0.5417 | 0.5417 | 1.73e-07 | 1 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | 0.5196 | 0.5196 | 8.286e-09 | 1 | pass |
+| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | 2.631 | 2.631 | 2.754e-07 | 1 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 0.7539 | 0.7539 | -1.007e-06 | 1 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | 1.413 | 1.413 | -1.167e-07 | 1 | pass |
 | v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 1.413 | 1.413 | -1.167e-07 | 1 | pass |
@@ -318,9 +369,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v3 | inputiso0n_1 | A=1 SLEEP_B=1 | 0.9752 | 0.9752 | -1.488e-09 | 1 | pass |
 | v3 | inputiso0p_1 | A=1 SLEEP=1 | 1.004 | 1.004 | 3.776e-07 | 1 | pass |
 | v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 0.4974 | 0.4974 | -5.819e-08 | 1 | pass |
+| v3 | clkinvkapwr_1 | A=1 | 0.9168 | 0.9168 | -5.498e-08 | 1 | pass |
+| v3 | clkinvkapwr_4 | A=1 | 3.102 | 3.102 | -3.594e-07 | 1 | pass |
+| v3 | clkinvkapwr_8 | A=1 | 6.205 | 6.205 | 1.531e-07 | 1 | pass |
+| v3 | clkinvkapwr_16 | A=1 | 12.41 | 12.41 | 2.573e-07 | 1 | pass |
+| v3 | clkbufkapwr_1 | A=1 | 0.4406 | 0.4406 | 2.333e-08 | 1 | pass |
+| v3 | clkbufkapwr_2 | A=1 | 0.5196 | 0.5196 | 1.156e-08 | 1 | pass |
+| v3 | clkbufkapwr_4 | A=1 | 0.5222 | 0.5222 | -2.442e-08 | 1 | pass |
+| v3 | clkbufkapwr_8 | A=1 | 1.044 | 1.044 | -3.333e-07 | 1 | pass |
+| v3 | clkbufkapwr_16 | A=1 | 2.089 | 2.089 | 1.935e-07 | 1 | pass |
+| v3 | decapkapwr_3 | always | 0 | -7.232e-24 | 7.232e-24 | 1 | pass |
+| v3 | decapkapwr_4 | always | 0 | 5.29e-18 | -5.29e-18 | 1 | pass |
+| v3 | decapkapwr_6 | always | 0 | 1.869e-20 | -1.869e-20 | 1 | pass |
+| v3 | decapkapwr_8 | always | 0 | 8.807e-24 | -8.807e-24 | 1 | pass |
+| v3 | decapkapwr_12 | always | 0 | -6.183e-24 | 6.183e-24 | 1 | pass |
 | v3 | bleeder_1 | SHORT=1 | 9.843e+07 | 9.843e+07 | 0.7899 | 4.922e+06 | pass |
+| v4 | clkinvkapwr_2 | A=0 | 0.002574 | 0.002574 | -2.413e-10 | 1 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | 2.071 | 2.071 | -6.271e-06 | 1 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | 0.01141 | 0.01141 | -1.742e-08 | 1 | pass |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 8.82 | 8.82 | -2.045e-06 | 1 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1.289 | 1.289 | 4.017e-07 | 1 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | 0.8972 | 0.8972 | -3.376e-08 | 1 | pass |
 | v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 0.8972 | 0.8972 | -3.376e-08 | 1 | pass |
@@ -336,9 +403,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v4 | inputiso0n_1 | A=0 SLEEP_B=1 | 0.5183 | 0.5183 | -4.911e-08 | 1 | pass |
 | v4 | inputiso0p_1 | A=0 SLEEP=1 | 1.003 | 1.003 | 9.477e-07 | 1 | pass |
 | v4 | inputiso1n_1 | A=0 SLEEP_B=1 | 1.006 | 1.006 | 4.744e-07 | 1 | pass |
+| v4 | clkinvkapwr_1 | A=0 | 0.001287 | 0.001287 | -4.024e-10 | 1 | pass |
+| v4 | clkinvkapwr_4 | A=0 | 0.005147 | 0.005147 | 3.573e-10 | 1 | pass |
+| v4 | clkinvkapwr_8 | A=0 | 0.01029 | 0.01029 | 2.395e-09 | 1 | pass |
+| v4 | clkinvkapwr_16 | A=0 | 0.02059 | 0.02059 | -4.942e-09 | 1 | pass |
+| v4 | clkbufkapwr_1 | A=0 | 0.4406 | 0.4406 | 2.334e-08 | 1 | pass |
+| v4 | clkbufkapwr_2 | A=0 | 1.035 | 1.035 | -3.372e-07 | 1 | pass |
+| v4 | clkbufkapwr_4 | A=0 | 2.07 | 2.07 | 1.166e-07 | 1 | pass |
+| v4 | clkbufkapwr_8 | A=0 | 4.139 | 4.139 | 2.724e-07 | 1 | pass |
+| v4 | clkbufkapwr_16 | A=0 | 8.278 | 8.278 | -3.252e-07 | 1 | pass |
+| v4 | decapkapwr_3 | always | 0 | -7.232e-24 | 7.232e-24 | 1 | pass |
+| v4 | decapkapwr_4 | always | 0 | 5.29e-18 | -5.29e-18 | 1 | pass |
+| v4 | decapkapwr_6 | always | 0 | 1.869e-20 | -1.869e-20 | 1 | pass |
+| v4 | decapkapwr_8 | always | 0 | 8.807e-24 | -8.807e-24 | 1 | pass |
+| v4 | decapkapwr_12 | always | 0 | -6.183e-24 | 6.183e-24 | 1 | pass |
 | v4 | bleeder_1 | SHORT=0 | 0.0001197 | 0.0001197 | 1.42e-11 | 1 | pass |
+| v5 | clkinvkapwr_2 | A=1 | 1.551 | 1.551 | -1.995e-07 | 1 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | 0.5426 | 0.5426 | 2.436e-08 | 1 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | 0.4892 | 0.4892 | 3.819e-08 | 1 | pass |
+| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 10.35 | 10.35 | -6.072e-07 | 1 | pass |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 0.7526 | 0.7526 | 1.928e-07 | 1 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | 1.413 | 1.413 | -1.167e-07 | 1 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 1.413 | 1.413 | -1.167e-07 | 1 | pass |
@@ -354,7 +437,64 @@ report_power on the combined characterisation library as written, held to the sa
 | v5 | inputiso0n_1 | A=1 SLEEP_B=0 | 0.518 | 0.518 | 1.994e-07 | 1 | pass |
 | v5 | inputiso0p_1 | A=1 SLEEP=0 | 0.9765 | 0.9765 | -3.29e-08 | 1 | pass |
 | v5 | inputiso1n_1 | A=1 SLEEP_B=0 | 0.4905 | 0.4905 | 1.338e-07 | 1 | pass |
+| v5 | clkinvkapwr_1 | A=1 | 0.9168 | 0.9168 | -5.498e-08 | 1 | pass |
+| v5 | clkinvkapwr_4 | A=1 | 3.102 | 3.102 | -3.594e-07 | 1 | pass |
+| v5 | clkinvkapwr_8 | A=1 | 6.205 | 6.205 | 1.531e-07 | 1 | pass |
+| v5 | clkinvkapwr_16 | A=1 | 12.41 | 12.41 | 2.573e-07 | 1 | pass |
+| v5 | clkbufkapwr_1 | A=1 | 0.4406 | 0.4406 | 2.333e-08 | 1 | pass |
+| v5 | clkbufkapwr_2 | A=1 | 0.5196 | 0.5196 | 1.156e-08 | 1 | pass |
+| v5 | clkbufkapwr_4 | A=1 | 0.5222 | 0.5222 | -2.442e-08 | 1 | pass |
+| v5 | clkbufkapwr_8 | A=1 | 1.044 | 1.044 | -3.333e-07 | 1 | pass |
+| v5 | clkbufkapwr_16 | A=1 | 2.089 | 2.089 | 1.935e-07 | 1 | pass |
+| v5 | decapkapwr_3 | always | 0 | -7.232e-24 | 7.232e-24 | 1 | pass |
+| v5 | decapkapwr_4 | always | 0 | 5.29e-18 | -5.29e-18 | 1 | pass |
+| v5 | decapkapwr_6 | always | 0 | 1.869e-20 | -1.869e-20 | 1 | pass |
+| v5 | decapkapwr_8 | always | 0 | 8.807e-24 | -8.807e-24 | 1 | pass |
+| v5 | decapkapwr_12 | always | 0 | -6.183e-24 | 6.183e-24 | 1 | pass |
 | v5 | bleeder_1 | SHORT=1 | 9.843e+07 | 9.843e+07 | 0.7899 | 4.922e+06 | pass |
+
+## Written libraries against the reference
+
+report_power on each library released at this corner, read as written with the same case analysis, on the proof netlist less the instances of cells the library does not hold, held to the same instance bound (build/lib/ff_n40C_1v56/utdrip_lpflow_ff_n40C_1v56.lib).
+
+| vector | instance | state | report_power | reference | error | allowed | verdict |
+| --- | --- | --- | ---: | ---: | ---: | ---: | --- |
+| v0 | clkinvkapwr_2 | A=0 | 0.002574 | 0.002574 | -2.413e-10 | 1 | pass |
+| v0 | isobufsrc_4 | A=0 SLEEP=0 | 2.071 | 2.071 | -6.2e-08 | 1 | pass |
+| v0 | inputiso1p_1 | A=1 SLEEP=1 | 0.4892 | 0.4892 | 1.198e-07 | 1 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 10.35 | 10.35 | -1.23e-05 | 1 | pass |
+| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 1.299 | 1.299 | -2.107e-07 | 1 | pass |
+| v0 | lsbuf_lh_isowell_tap_1 | A=0 | 0.8972 | 0.8972 | -3.376e-08 | 1 | pass |
+| v1 | clkinvkapwr_2 | A=1 | 1.551 | 1.551 | -1.995e-07 | 1 | pass |
+| v1 | isobufsrc_4 | A=0 SLEEP=1 | 2.071 | 2.071 | -6.271e-06 | 1 | pass |
+| v1 | inputiso1p_1 | A=1 SLEEP=0 | 0.4892 | 0.4892 | 3.819e-08 | 1 | pass |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 8.82 | 8.82 | -2.045e-06 | 1 | pass |
+| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 0.754 | 0.754 | 2.446e-07 | 1 | pass |
+| v1 | lsbuf_lh_isowell_tap_1 | A=1 | 1.413 | 1.413 | -1.167e-07 | 1 | pass |
+| v2 | clkinvkapwr_2 | A=0 | 0.002574 | 0.002574 | -2.413e-10 | 1 | pass |
+| v2 | isobufsrc_4 | A=1 SLEEP=0 | 0.5426 | 0.5426 | 2.436e-08 | 1 | pass |
+| v2 | inputiso1p_1 | A=0 SLEEP=1 | 0.01141 | 0.01141 | -1.742e-08 | 1 | pass |
+| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 10.35 | 10.35 | -6.072e-07 | 1 | pass |
+| v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1.316 | 1.316 | -1.484e-07 | 1 | pass |
+| v2 | lsbuf_lh_isowell_tap_1 | A=0 | 0.8972 | 0.8972 | -3.376e-08 | 1 | pass |
+| v3 | clkinvkapwr_2 | A=1 | 1.551 | 1.551 | -1.995e-07 | 1 | pass |
+| v3 | isobufsrc_4 | A=1 SLEEP=1 | 0.5417 | 0.5417 | 1.73e-07 | 1 | pass |
+| v3 | inputiso1p_1 | A=0 SLEEP=0 | 0.5196 | 0.5196 | 8.286e-09 | 1 | pass |
+| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | 2.631 | 2.631 | 2.754e-07 | 1 | pass |
+| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 0.7539 | 0.7539 | -1.007e-06 | 1 | pass |
+| v3 | lsbuf_lh_isowell_tap_1 | A=1 | 1.413 | 1.413 | -1.167e-07 | 1 | pass |
+| v4 | clkinvkapwr_2 | A=0 | 0.002574 | 0.002574 | -2.413e-10 | 1 | pass |
+| v4 | isobufsrc_4 | A=0 SLEEP=1 | 2.071 | 2.071 | -6.271e-06 | 1 | pass |
+| v4 | inputiso1p_1 | A=0 SLEEP=1 | 0.01141 | 0.01141 | -1.742e-08 | 1 | pass |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 8.82 | 8.82 | -2.045e-06 | 1 | pass |
+| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1.289 | 1.289 | 4.017e-07 | 1 | pass |
+| v4 | lsbuf_lh_isowell_tap_1 | A=0 | 0.8972 | 0.8972 | -3.376e-08 | 1 | pass |
+| v5 | clkinvkapwr_2 | A=1 | 1.551 | 1.551 | -1.995e-07 | 1 | pass |
+| v5 | isobufsrc_4 | A=1 SLEEP=0 | 0.5426 | 0.5426 | 2.436e-08 | 1 | pass |
+| v5 | inputiso1p_1 | A=1 SLEEP=0 | 0.4892 | 0.4892 | 3.819e-08 | 1 | pass |
+| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 10.35 | 10.35 | -6.072e-07 | 1 | pass |
+| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 0.7526 | 0.7526 | 1.928e-07 | 1 | pass |
+| v5 | lsbuf_lh_isowell_tap_1 | A=1 | 1.413 | 1.413 | -1.167e-07 | 1 | pass |
 
 ## Rail views against the reference
 
@@ -2002,6 +2142,7 @@ report_power on the combined characterisation library as written, held to the sa
 
 - Instance: v1 isobufsrc_8 (A=0 SLEEP=1) total against the reference: STA 4.143 pW, SPICE 4.143 pW, error -5.432e-05 pW against 1 pW.
 - Unmodified library: v1 isobufsrc_8 (A=0 SLEEP=1) unmodified against the reference: STA 4.143 pW, SPICE 4.143 pW, error -5.432e-05 pW against 1 pW.
+- Written library: v0 isobufsrckapwr_16 (A=0 SLEEP=1) written against the reference: STA 10.35 pW, SPICE 10.35 pW, error -1.23e-05 pW against 1 pW.
 - View against the reference: v0 isobufsrc_16 (A=0 SLEEP=0) VPWR against the reference: STA 0.1115 pW, SPICE 0.1114 pW, error 2.084e-05 pW against 0.005572 pW.
 - View against the states' booking: v3 isobufsrc_16 (A=1 SLEEP=1) VPWR against the states' booking: STA 10.34 pW, SPICE 10.34 pW, error -5.48e-06 pW against 0.5171 pW.
 
@@ -2053,235 +2194,3 @@ States whose reference total is under 1 pW, where the instance bound is the floo
 - lpflow_isobufsrc_8 A=0 SLEEP=0: 0.05574 pW
 - lpflow_lsbuf_lh_hl_isowell_tap_1 A=0: 0.8972 pW
 - lpflow_lsbuf_lh_isowell_tap_1 A=0: 0.8972 pW
-
-## What report_power leaves out
-
-report_power on the combined characterisation library, unmodified, against the reference total. It holds the same cell groups as the written libraries, and every proof instance, released or not. OpenSTA counts only leakage groups on primary_power pins, so the share booked to a backup_power pin (KAPWR) is dropped, and a cell with no counted group is given its cell_leakage_power.
-
-| cell | groups report_power counts | report_power | reference | dropped share |
-| --- | --- | ---: | ---: | ---: |
-| lpflow_clkinvkapwr_2 | none, so cell_leakage_power (0.7769) in every state | 0.7769 | 0.002574 to 1.551 | 0.002574 to 1.551 |
-| lpflow_isobufsrckapwr_16 | 4 on VPWR | 0.5417 to 2.071 | 2.631 to 10.35 | 2.089 to 8.278 |
-| lpflow_clkinvkapwr_1 | none, so cell_leakage_power (0.459) in every state | 0.459 | 0.001287 to 0.9168 | 0.001287 to 0.9168 |
-| lpflow_clkinvkapwr_4 | none, so cell_leakage_power (1.554) in every state | 1.554 | 0.005147 to 3.102 | 0.005147 to 3.102 |
-| lpflow_clkinvkapwr_8 | none, so cell_leakage_power (3.107) in every state | 3.107 | 0.01029 to 6.205 | 0.01029 to 6.205 |
-| lpflow_clkinvkapwr_16 | none, so cell_leakage_power (6.215) in every state | 6.215 | 0.02059 to 12.41 | 0.02059 to 12.41 |
-| lpflow_clkbufkapwr_1 | none, so cell_leakage_power (0.4406) in every state | 0.4406 | 0.4406 | 0.4406 |
-| lpflow_clkbufkapwr_2 | none, so cell_leakage_power (0.7775) in every state | 0.7775 | 0.5196 to 1.035 | 0.5196 to 1.035 |
-| lpflow_clkbufkapwr_4 | none, so cell_leakage_power (1.296) in every state | 1.296 | 0.5222 to 2.07 | 0.5222 to 2.07 |
-| lpflow_clkbufkapwr_8 | none, so cell_leakage_power (2.592) in every state | 2.592 | 1.044 to 4.139 | 1.044 to 4.139 |
-| lpflow_clkbufkapwr_16 | none, so cell_leakage_power (5.183) in every state | 5.183 | 2.089 to 8.278 | 2.089 to 8.278 |
-| lpflow_decapkapwr_3 | 1 on VPWR | 0 | -7.232e-24 | 0 |
-| lpflow_decapkapwr_4 | 1 on VPWR | 0 | 5.29e-18 | 0 |
-| lpflow_decapkapwr_6 | 1 on VPWR | 0 | 1.869e-20 | 0 |
-| lpflow_decapkapwr_8 | 1 on VPWR | 0 | 8.807e-24 | 0 |
-| lpflow_decapkapwr_12 | 1 on VPWR | 0 | -6.183e-24 | 0 |
-
-Each state walked, over every cell:
-
-| vector | instance | state | report_power | reference | reference − report_power | dropped share |
-| --- | --- | --- | ---: | ---: | ---: | ---: |
-| v0 | clkinvkapwr_2 | A=0 | 0.7769 | 0.002574 | -0.7743 | 0.002574 |
-| v0 | isobufsrc_4 | A=0 SLEEP=0 | 2.071 | 2.071 | 6.2e-08 | 0 |
-| v0 | inputiso1p_1 | A=1 SLEEP=1 | 0.4892 | 0.4892 | -1.198e-07 | 0 |
-| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 2.071 | 10.35 | 8.278 | 8.278 |
-| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 1.299 | 1.299 | 2.107e-07 | 0 |
-| v0 | lsbuf_lh_isowell_tap_1 | A=0 | 0.8972 | 0.8972 | 3.376e-08 | 0 |
-| v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 0.8972 | 0.8972 | 3.376e-08 | 0 |
-| v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 1.491 | 1.491 | 2.349e-07 | 0 |
-| v0 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 2.525 | 2.525 | -5.472e-07 | 0 |
-| v0 | lsbuf_lh_isowell_tap_2 | A=0 | 1.491 | 1.491 | 2.349e-07 | 0 |
-| v0 | lsbuf_lh_isowell_tap_4 | A=0 | 2.525 | 2.525 | -5.472e-07 | 0 |
-| v0 | lsbuf_lh_isowell_4 | A=0 | 2.525 | 2.525 | -5.472e-07 | 0 |
-| v0 | isobufsrc_1 | A=0 SLEEP=0 | 0.5183 | 0.5183 | 4.097e-08 | 0 |
-| v0 | isobufsrc_2 | A=0 SLEEP=0 | 1.035 | 1.035 | 3.39e-07 | 0 |
-| v0 | isobufsrc_8 | A=0 SLEEP=0 | 0.05574 | 0.05574 | 4.546e-06 | 0 |
-| v0 | isobufsrc_16 | A=0 SLEEP=0 | 0.1115 | 0.1114 | -1.93e-05 | 0 |
-| v0 | inputiso0n_1 | A=0 SLEEP_B=0 | 0.5171 | 0.5171 | -3.552e-07 | 0 |
-| v0 | inputiso0p_1 | A=0 SLEEP=0 | 0.5193 | 0.5193 | -1.049e-07 | 0 |
-| v0 | inputiso1n_1 | A=0 SLEEP_B=0 | 0.4905 | 0.4905 | 4.798e-08 | 0 |
-| v0 | clkinvkapwr_1 | A=0 | 0.459 | 0.001287 | -0.4577 | 0.001287 |
-| v0 | clkinvkapwr_4 | A=0 | 1.554 | 0.005147 | -1.549 | 0.005147 |
-| v0 | clkinvkapwr_8 | A=0 | 3.107 | 0.01029 | -3.097 | 0.01029 |
-| v0 | clkinvkapwr_16 | A=0 | 6.215 | 0.02059 | -6.194 | 0.02059 |
-| v0 | clkbufkapwr_1 | A=0 | 0.4406 | 0.4406 | -2.334e-08 | 0.4406 |
-| v0 | clkbufkapwr_2 | A=0 | 0.7775 | 1.035 | 0.2579 | 1.035 |
-| v0 | clkbufkapwr_4 | A=0 | 1.296 | 2.07 | 0.7736 | 2.07 |
-| v0 | clkbufkapwr_8 | A=0 | 2.592 | 4.139 | 1.547 | 4.139 |
-| v0 | clkbufkapwr_16 | A=0 | 5.183 | 8.278 | 3.095 | 8.278 |
-| v0 | decapkapwr_3 | always | 0 | -7.232e-24 | -7.232e-24 | 0 |
-| v0 | decapkapwr_4 | always | 0 | 5.29e-18 | 5.29e-18 | 0 |
-| v0 | decapkapwr_6 | always | 0 | 1.869e-20 | 1.869e-20 | 0 |
-| v0 | decapkapwr_8 | always | 0 | 8.807e-24 | 8.807e-24 | 0 |
-| v0 | decapkapwr_12 | always | 0 | -6.183e-24 | -6.183e-24 | 0 |
-| v0 | bleeder_1 | SHORT=0 | 0.0001197 | 0.0001197 | -1.42e-11 | 0 |
-| v1 | clkinvkapwr_2 | A=1 | 0.7769 | 1.551 | 0.7743 | 1.551 |
-| v1 | isobufsrc_4 | A=0 SLEEP=1 | 2.071 | 2.071 | 6.271e-06 | 0 |
-| v1 | inputiso1p_1 | A=1 SLEEP=0 | 0.4892 | 0.4892 | -3.819e-08 | 0 |
-| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 0.5417 | 8.82 | 8.278 | 8.278 |
-| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 0.754 | 0.754 | -2.446e-07 | 0 |
-| v1 | lsbuf_lh_isowell_tap_1 | A=1 | 1.413 | 1.413 | 1.167e-07 | 0 |
-| v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 1.413 | 1.413 | 1.167e-07 | 0 |
-| v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 1.416 | 1.416 | 7.729e-08 | 0 |
-| v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 1.423 | 1.423 | 1.38e-07 | 0 |
-| v1 | lsbuf_lh_isowell_tap_2 | A=1 | 1.416 | 1.416 | 7.729e-08 | 0 |
-| v1 | lsbuf_lh_isowell_tap_4 | A=1 | 1.423 | 1.423 | 1.38e-07 | 0 |
-| v1 | lsbuf_lh_isowell_4 | A=1 | 1.423 | 1.423 | 1.38e-07 | 0 |
-| v1 | isobufsrc_1 | A=0 SLEEP=1 | 0.5183 | 0.5183 | -7.436e-07 | 0 |
-| v1 | isobufsrc_2 | A=0 SLEEP=1 | 1.035 | 1.035 | -2.227e-07 | 0 |
-| v1 | isobufsrc_8 | A=0 SLEEP=1 | 4.143 | 4.143 | 5.432e-05 | 0 |
-| v1 | isobufsrc_16 | A=0 SLEEP=1 | 8.285 | 8.285 | -8.854e-06 | 0 |
-| v1 | inputiso0n_1 | A=0 SLEEP_B=1 | 0.5183 | 0.5183 | 4.911e-08 | 0 |
-| v1 | inputiso0p_1 | A=0 SLEEP=1 | 1.003 | 1.003 | -9.477e-07 | 0 |
-| v1 | inputiso1n_1 | A=0 SLEEP_B=1 | 1.006 | 1.006 | -4.744e-07 | 0 |
-| v1 | clkinvkapwr_1 | A=1 | 0.459 | 0.9168 | 0.4577 | 0.9168 |
-| v1 | clkinvkapwr_4 | A=1 | 1.554 | 3.102 | 1.549 | 3.102 |
-| v1 | clkinvkapwr_8 | A=1 | 3.107 | 6.205 | 3.097 | 6.205 |
-| v1 | clkinvkapwr_16 | A=1 | 6.215 | 12.41 | 6.194 | 12.41 |
-| v1 | clkbufkapwr_1 | A=1 | 0.4406 | 0.4406 | -2.333e-08 | 0.4406 |
-| v1 | clkbufkapwr_2 | A=1 | 0.7775 | 0.5196 | -0.2579 | 0.5196 |
-| v1 | clkbufkapwr_4 | A=1 | 1.296 | 0.5222 | -0.7737 | 0.5222 |
-| v1 | clkbufkapwr_8 | A=1 | 2.592 | 1.044 | -1.547 | 1.044 |
-| v1 | clkbufkapwr_16 | A=1 | 5.183 | 2.089 | -3.095 | 2.089 |
-| v1 | decapkapwr_3 | always | 0 | -7.232e-24 | -7.232e-24 | 0 |
-| v1 | decapkapwr_4 | always | 0 | 5.29e-18 | 5.29e-18 | 0 |
-| v1 | decapkapwr_6 | always | 0 | 1.869e-20 | 1.869e-20 | 0 |
-| v1 | decapkapwr_8 | always | 0 | 8.807e-24 | 8.807e-24 | 0 |
-| v1 | decapkapwr_12 | always | 0 | -6.183e-24 | -6.183e-24 | 0 |
-| v1 | bleeder_1 | SHORT=1 | 9.843e+07 | 9.843e+07 | -0.7899 | 0 |
-| v2 | clkinvkapwr_2 | A=0 | 0.7769 | 0.002574 | -0.7743 | 0.002574 |
-| v2 | isobufsrc_4 | A=1 SLEEP=0 | 0.5426 | 0.5426 | -2.436e-08 | 0 |
-| v2 | inputiso1p_1 | A=0 SLEEP=1 | 0.01141 | 0.01141 | 1.742e-08 | 0 |
-| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 2.071 | 10.35 | 8.278 | 8.278 |
-| v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1.316 | 1.316 | 1.484e-07 | 0 |
-| v2 | lsbuf_lh_isowell_tap_1 | A=0 | 0.8972 | 0.8972 | 3.376e-08 | 0 |
-| v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 0.8972 | 0.8972 | 3.376e-08 | 0 |
-| v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 1.491 | 1.491 | 2.349e-07 | 0 |
-| v2 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 2.525 | 2.525 | -5.472e-07 | 0 |
-| v2 | lsbuf_lh_isowell_tap_2 | A=0 | 1.491 | 1.491 | 2.349e-07 | 0 |
-| v2 | lsbuf_lh_isowell_tap_4 | A=0 | 2.525 | 2.525 | -5.472e-07 | 0 |
-| v2 | lsbuf_lh_isowell_4 | A=0 | 2.525 | 2.525 | -5.472e-07 | 0 |
-| v2 | isobufsrc_1 | A=1 SLEEP=0 | 0.4924 | 0.4924 | -2.96e-08 | 0 |
-| v2 | isobufsrc_2 | A=1 SLEEP=0 | 0.4988 | 0.4988 | 2.935e-08 | 0 |
-| v2 | isobufsrc_8 | A=1 SLEEP=0 | 1.085 | 1.085 | -9.295e-08 | 0 |
-| v2 | isobufsrc_16 | A=1 SLEEP=0 | 2.17 | 2.17 | -1.759e-07 | 0 |
-| v2 | inputiso0n_1 | A=1 SLEEP_B=0 | 0.518 | 0.518 | -1.994e-07 | 0 |
-| v2 | inputiso0p_1 | A=1 SLEEP=0 | 0.9765 | 0.9765 | 3.29e-08 | 0 |
-| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 0.4905 | 0.4905 | -1.338e-07 | 0 |
-| v2 | clkinvkapwr_1 | A=0 | 0.459 | 0.001287 | -0.4577 | 0.001287 |
-| v2 | clkinvkapwr_4 | A=0 | 1.554 | 0.005147 | -1.549 | 0.005147 |
-| v2 | clkinvkapwr_8 | A=0 | 3.107 | 0.01029 | -3.097 | 0.01029 |
-| v2 | clkinvkapwr_16 | A=0 | 6.215 | 0.02059 | -6.194 | 0.02059 |
-| v2 | clkbufkapwr_1 | A=0 | 0.4406 | 0.4406 | -2.334e-08 | 0.4406 |
-| v2 | clkbufkapwr_2 | A=0 | 0.7775 | 1.035 | 0.2579 | 1.035 |
-| v2 | clkbufkapwr_4 | A=0 | 1.296 | 2.07 | 0.7736 | 2.07 |
-| v2 | clkbufkapwr_8 | A=0 | 2.592 | 4.139 | 1.547 | 4.139 |
-| v2 | clkbufkapwr_16 | A=0 | 5.183 | 8.278 | 3.095 | 8.278 |
-| v2 | decapkapwr_3 | always | 0 | -7.232e-24 | -7.232e-24 | 0 |
-| v2 | decapkapwr_4 | always | 0 | 5.29e-18 | 5.29e-18 | 0 |
-| v2 | decapkapwr_6 | always | 0 | 1.869e-20 | 1.869e-20 | 0 |
-| v2 | decapkapwr_8 | always | 0 | 8.807e-24 | 8.807e-24 | 0 |
-| v2 | decapkapwr_12 | always | 0 | -6.183e-24 | -6.183e-24 | 0 |
-| v2 | bleeder_1 | SHORT=0 | 0.0001197 | 0.0001197 | -1.42e-11 | 0 |
-| v3 | clkinvkapwr_2 | A=1 | 0.7769 | 1.551 | 0.7743 | 1.551 |
-| v3 | isobufsrc_4 | A=1 SLEEP=1 | 0.5417 | 0.5417 | -1.73e-07 | 0 |
-| v3 | inputiso1p_1 | A=0 SLEEP=0 | 0.5196 | 0.5196 | -8.286e-09 | 0 |
-| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | 0.5426 | 2.631 | 2.089 | 2.089 |
-| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 0.7539 | 0.7539 | 1.007e-06 | 0 |
-| v3 | lsbuf_lh_isowell_tap_1 | A=1 | 1.413 | 1.413 | 1.167e-07 | 0 |
-| v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 1.413 | 1.413 | 1.167e-07 | 0 |
-| v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 1.416 | 1.416 | 7.729e-08 | 0 |
-| v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 1.423 | 1.423 | 1.38e-07 | 0 |
-| v3 | lsbuf_lh_isowell_tap_2 | A=1 | 1.416 | 1.416 | 7.729e-08 | 0 |
-| v3 | lsbuf_lh_isowell_tap_4 | A=1 | 1.423 | 1.423 | 1.38e-07 | 0 |
-| v3 | lsbuf_lh_isowell_4 | A=1 | 1.423 | 1.423 | 1.38e-07 | 0 |
-| v3 | isobufsrc_1 | A=1 SLEEP=1 | 0.4922 | 0.4922 | 1.276e-07 | 0 |
-| v3 | isobufsrc_2 | A=1 SLEEP=1 | 0.4984 | 0.4984 | -2.363e-07 | 0 |
-| v3 | isobufsrc_8 | A=1 SLEEP=1 | 5.171 | 5.171 | 1.081e-07 | 0 |
-| v3 | isobufsrc_16 | A=1 SLEEP=1 | 10.34 | 10.34 | 5.476e-06 | 0 |
-| v3 | inputiso0n_1 | A=1 SLEEP_B=1 | 0.9752 | 0.9752 | 1.488e-09 | 0 |
-| v3 | inputiso0p_1 | A=1 SLEEP=1 | 1.004 | 1.004 | -3.776e-07 | 0 |
-| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 0.4974 | 0.4974 | 5.819e-08 | 0 |
-| v3 | clkinvkapwr_1 | A=1 | 0.459 | 0.9168 | 0.4577 | 0.9168 |
-| v3 | clkinvkapwr_4 | A=1 | 1.554 | 3.102 | 1.549 | 3.102 |
-| v3 | clkinvkapwr_8 | A=1 | 3.107 | 6.205 | 3.097 | 6.205 |
-| v3 | clkinvkapwr_16 | A=1 | 6.215 | 12.41 | 6.194 | 12.41 |
-| v3 | clkbufkapwr_1 | A=1 | 0.4406 | 0.4406 | -2.333e-08 | 0.4406 |
-| v3 | clkbufkapwr_2 | A=1 | 0.7775 | 0.5196 | -0.2579 | 0.5196 |
-| v3 | clkbufkapwr_4 | A=1 | 1.296 | 0.5222 | -0.7737 | 0.5222 |
-| v3 | clkbufkapwr_8 | A=1 | 2.592 | 1.044 | -1.547 | 1.044 |
-| v3 | clkbufkapwr_16 | A=1 | 5.183 | 2.089 | -3.095 | 2.089 |
-| v3 | decapkapwr_3 | always | 0 | -7.232e-24 | -7.232e-24 | 0 |
-| v3 | decapkapwr_4 | always | 0 | 5.29e-18 | 5.29e-18 | 0 |
-| v3 | decapkapwr_6 | always | 0 | 1.869e-20 | 1.869e-20 | 0 |
-| v3 | decapkapwr_8 | always | 0 | 8.807e-24 | 8.807e-24 | 0 |
-| v3 | decapkapwr_12 | always | 0 | -6.183e-24 | -6.183e-24 | 0 |
-| v3 | bleeder_1 | SHORT=1 | 9.843e+07 | 9.843e+07 | -0.7899 | 0 |
-| v4 | clkinvkapwr_2 | A=0 | 0.7769 | 0.002574 | -0.7743 | 0.002574 |
-| v4 | isobufsrc_4 | A=0 SLEEP=1 | 2.071 | 2.071 | 6.271e-06 | 0 |
-| v4 | inputiso1p_1 | A=0 SLEEP=1 | 0.01141 | 0.01141 | 1.742e-08 | 0 |
-| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 0.5417 | 8.82 | 8.278 | 8.278 |
-| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1.289 | 1.289 | -4.017e-07 | 0 |
-| v4 | lsbuf_lh_isowell_tap_1 | A=0 | 0.8972 | 0.8972 | 3.376e-08 | 0 |
-| v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 0.8972 | 0.8972 | 3.376e-08 | 0 |
-| v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 1.491 | 1.491 | 2.349e-07 | 0 |
-| v4 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 2.525 | 2.525 | -5.472e-07 | 0 |
-| v4 | lsbuf_lh_isowell_tap_2 | A=0 | 1.491 | 1.491 | 2.349e-07 | 0 |
-| v4 | lsbuf_lh_isowell_tap_4 | A=0 | 2.525 | 2.525 | -5.472e-07 | 0 |
-| v4 | lsbuf_lh_isowell_4 | A=0 | 2.525 | 2.525 | -5.472e-07 | 0 |
-| v4 | isobufsrc_1 | A=0 SLEEP=1 | 0.5183 | 0.5183 | -7.436e-07 | 0 |
-| v4 | isobufsrc_2 | A=0 SLEEP=1 | 1.035 | 1.035 | -2.227e-07 | 0 |
-| v4 | isobufsrc_8 | A=0 SLEEP=1 | 4.143 | 4.143 | 5.432e-05 | 0 |
-| v4 | isobufsrc_16 | A=0 SLEEP=1 | 8.285 | 8.285 | -8.854e-06 | 0 |
-| v4 | inputiso0n_1 | A=0 SLEEP_B=1 | 0.5183 | 0.5183 | 4.911e-08 | 0 |
-| v4 | inputiso0p_1 | A=0 SLEEP=1 | 1.003 | 1.003 | -9.477e-07 | 0 |
-| v4 | inputiso1n_1 | A=0 SLEEP_B=1 | 1.006 | 1.006 | -4.744e-07 | 0 |
-| v4 | clkinvkapwr_1 | A=0 | 0.459 | 0.001287 | -0.4577 | 0.001287 |
-| v4 | clkinvkapwr_4 | A=0 | 1.554 | 0.005147 | -1.549 | 0.005147 |
-| v4 | clkinvkapwr_8 | A=0 | 3.107 | 0.01029 | -3.097 | 0.01029 |
-| v4 | clkinvkapwr_16 | A=0 | 6.215 | 0.02059 | -6.194 | 0.02059 |
-| v4 | clkbufkapwr_1 | A=0 | 0.4406 | 0.4406 | -2.334e-08 | 0.4406 |
-| v4 | clkbufkapwr_2 | A=0 | 0.7775 | 1.035 | 0.2579 | 1.035 |
-| v4 | clkbufkapwr_4 | A=0 | 1.296 | 2.07 | 0.7736 | 2.07 |
-| v4 | clkbufkapwr_8 | A=0 | 2.592 | 4.139 | 1.547 | 4.139 |
-| v4 | clkbufkapwr_16 | A=0 | 5.183 | 8.278 | 3.095 | 8.278 |
-| v4 | decapkapwr_3 | always | 0 | -7.232e-24 | -7.232e-24 | 0 |
-| v4 | decapkapwr_4 | always | 0 | 5.29e-18 | 5.29e-18 | 0 |
-| v4 | decapkapwr_6 | always | 0 | 1.869e-20 | 1.869e-20 | 0 |
-| v4 | decapkapwr_8 | always | 0 | 8.807e-24 | 8.807e-24 | 0 |
-| v4 | decapkapwr_12 | always | 0 | -6.183e-24 | -6.183e-24 | 0 |
-| v4 | bleeder_1 | SHORT=0 | 0.0001197 | 0.0001197 | -1.42e-11 | 0 |
-| v5 | clkinvkapwr_2 | A=1 | 0.7769 | 1.551 | 0.7743 | 1.551 |
-| v5 | isobufsrc_4 | A=1 SLEEP=0 | 0.5426 | 0.5426 | -2.436e-08 | 0 |
-| v5 | inputiso1p_1 | A=1 SLEEP=0 | 0.4892 | 0.4892 | -3.819e-08 | 0 |
-| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 2.071 | 10.35 | 8.278 | 8.278 |
-| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 0.7526 | 0.7526 | -1.928e-07 | 0 |
-| v5 | lsbuf_lh_isowell_tap_1 | A=1 | 1.413 | 1.413 | 1.167e-07 | 0 |
-| v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 1.413 | 1.413 | 1.167e-07 | 0 |
-| v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 1.416 | 1.416 | 7.729e-08 | 0 |
-| v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 1.423 | 1.423 | 1.38e-07 | 0 |
-| v5 | lsbuf_lh_isowell_tap_2 | A=1 | 1.416 | 1.416 | 7.729e-08 | 0 |
-| v5 | lsbuf_lh_isowell_tap_4 | A=1 | 1.423 | 1.423 | 1.38e-07 | 0 |
-| v5 | lsbuf_lh_isowell_4 | A=1 | 1.423 | 1.423 | 1.38e-07 | 0 |
-| v5 | isobufsrc_1 | A=1 SLEEP=0 | 0.4924 | 0.4924 | -2.96e-08 | 0 |
-| v5 | isobufsrc_2 | A=1 SLEEP=0 | 0.4988 | 0.4988 | 2.935e-08 | 0 |
-| v5 | isobufsrc_8 | A=1 SLEEP=0 | 1.085 | 1.085 | -9.295e-08 | 0 |
-| v5 | isobufsrc_16 | A=1 SLEEP=0 | 2.17 | 2.17 | -1.759e-07 | 0 |
-| v5 | inputiso0n_1 | A=1 SLEEP_B=0 | 0.518 | 0.518 | -1.994e-07 | 0 |
-| v5 | inputiso0p_1 | A=1 SLEEP=0 | 0.9765 | 0.9765 | 3.29e-08 | 0 |
-| v5 | inputiso1n_1 | A=1 SLEEP_B=0 | 0.4905 | 0.4905 | -1.338e-07 | 0 |
-| v5 | clkinvkapwr_1 | A=1 | 0.459 | 0.9168 | 0.4577 | 0.9168 |
-| v5 | clkinvkapwr_4 | A=1 | 1.554 | 3.102 | 1.549 | 3.102 |
-| v5 | clkinvkapwr_8 | A=1 | 3.107 | 6.205 | 3.097 | 6.205 |
-| v5 | clkinvkapwr_16 | A=1 | 6.215 | 12.41 | 6.194 | 12.41 |
-| v5 | clkbufkapwr_1 | A=1 | 0.4406 | 0.4406 | -2.333e-08 | 0.4406 |
-| v5 | clkbufkapwr_2 | A=1 | 0.7775 | 0.5196 | -0.2579 | 0.5196 |
-| v5 | clkbufkapwr_4 | A=1 | 1.296 | 0.5222 | -0.7737 | 0.5222 |
-| v5 | clkbufkapwr_8 | A=1 | 2.592 | 1.044 | -1.547 | 1.044 |
-| v5 | clkbufkapwr_16 | A=1 | 5.183 | 2.089 | -3.095 | 2.089 |
-| v5 | decapkapwr_3 | always | 0 | -7.232e-24 | -7.232e-24 | 0 |
-| v5 | decapkapwr_4 | always | 0 | 5.29e-18 | 5.29e-18 | 0 |
-| v5 | decapkapwr_6 | always | 0 | 1.869e-20 | 1.869e-20 | 0 |
-| v5 | decapkapwr_8 | always | 0 | 8.807e-24 | 8.807e-24 | 0 |
-| v5 | decapkapwr_12 | always | 0 | -6.183e-24 | -6.183e-24 | 0 |
-| v5 | bleeder_1 | SHORT=1 | 9.843e+07 | 9.843e+07 | -0.7899 | 0 |

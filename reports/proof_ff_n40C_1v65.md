@@ -1,8 +1,8 @@
 # Proof at ff_n40C_1v65
 
-Run: `utdrip proof, 2026-12-21 03:21 UTC`
+Run: `utdrip proof, 2026-12-21 13:22 UTC`
 
-OpenSTA reads the characterisation library and one rail view per supply pin, applies each vector of proof/vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/lpflow_cells.v. The reference is a separate ngspice session for each cell, built by the proof from the same netlist and build/extracted with one source per pin, which solves every state the vectors walk the cell in, once with node 0 at ground and once at the supply level. A combinational cell is read at its plain operating point, a stored level after a held release. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views must meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
+OpenSTA reads the characterisation library, each library released here and one rail view per supply pin, applies each vector of proof/vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/lpflow_cells.v. The reference is a separate ngspice session for each cell, built by the proof from the same netlist and build/extracted with one source per pin, which solves every state the vectors walk the cell in, once with node 0 at ground and once at the supply level. A combinational cell is read at its plain operating point, a stored level after a held release. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views, and report_power on the characterisation library and on each released library, must each meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
 
 | library | file |
 | --- | --- |
@@ -11,6 +11,7 @@ OpenSTA reads the characterisation library and one rail view per supply pin, app
 | KAPWR | build/proof/ff_n40C_1v65/view_KAPWR.lib |
 | LOWLVPWR | build/proof/ff_n40C_1v65/view_LOWLVPWR.lib |
 | VPWRIN | build/proof/ff_n40C_1v65/view_VPWRIN.lib |
+| written named | build/lib/ff_n40C_1v65/utdrip_lpflow_ff_n40C_1v65.lib |
 
 ## Reference
 
@@ -243,12 +244,14 @@ The largest difference between the device bulk currents and I(VPB) was 3.11e-20 
 
 ## Unmodified library against the reference
 
-report_power on the combined characterisation library as written, held to the same instance bound. It covers every cell whose supply pins are all primary_power, because OpenSTA keeps all their groups (bleeder_1, inputiso0n_1, inputiso0p_1, inputiso1n_1, inputiso1p_1, inputisolatch_1, isobufsrc_1, isobufsrc_16, isobufsrc_2, isobufsrc_4, isobufsrc_8, lsbuf_lh_hl_isowell_tap_1, lsbuf_lh_hl_isowell_tap_2, lsbuf_lh_hl_isowell_tap_4, lsbuf_lh_isowell_4, lsbuf_lh_isowell_tap_1, lsbuf_lh_isowell_tap_2 and lsbuf_lh_isowell_tap_4). It can't cover clkbufkapwr_1, clkbufkapwr_16, clkbufkapwr_2, clkbufkapwr_4, clkbufkapwr_8, clkinvkapwr_1, clkinvkapwr_16, clkinvkapwr_2, clkinvkapwr_4, clkinvkapwr_8, decapkapwr_12, decapkapwr_3, decapkapwr_4, decapkapwr_6, decapkapwr_8 and isobufsrckapwr_16, whose backup_power groups OpenSTA drops, so those are held through the rail views alone.
+report_power on the combined characterisation library as written, which holds every cell characterised here, released or not, held to the same instance bound.
 
 | vector | instance | state | report_power | reference | error | allowed | verdict |
 | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
+| v0 | clkinvkapwr_2 | A=0 | 0.003028 | 0.003028 | -1.499e-10 | 1 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | 4.545 | 4.545 | -6.876e-07 | 1 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | 1.071 | 1.071 | 6.629e-07 | 1 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 22.72 | 22.72 | -4.575e-06 | 1.136 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 2.84 | 2.84 | 6.752e-07 | 1 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | 1.952 | 1.952 | 3.553e-07 | 1 | pass |
 | v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 1.952 | 1.952 | 3.553e-07 | 1 | pass |
@@ -264,9 +267,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v0 | inputiso0n_1 | A=0 SLEEP_B=0 | 1.135 | 1.135 | 3.523e-07 | 1 | pass |
 | v0 | inputiso0p_1 | A=0 SLEEP=0 | 1.138 | 1.138 | 4.859e-07 | 1 | pass |
 | v0 | inputiso1n_1 | A=0 SLEEP_B=0 | 1.072 | 1.072 | 1.597e-07 | 1 | pass |
+| v0 | clkinvkapwr_1 | A=0 | 0.001514 | 0.001514 | 3.11e-10 | 1 | pass |
+| v0 | clkinvkapwr_4 | A=0 | 0.006056 | 0.006056 | -2.902e-10 | 1 | pass |
+| v0 | clkinvkapwr_8 | A=0 | 0.01211 | 0.01211 | -4.82e-09 | 1 | pass |
+| v0 | clkinvkapwr_16 | A=0 | 0.02422 | 0.02422 | 3.667e-10 | 1 | pass |
+| v0 | clkbufkapwr_1 | A=0 | 0.9669 | 0.9669 | 1.392e-08 | 1 | pass |
+| v0 | clkbufkapwr_2 | A=0 | 2.272 | 2.272 | -5.951e-07 | 1 | pass |
+| v0 | clkbufkapwr_4 | A=0 | 4.543 | 4.543 | 7e-08 | 1 | pass |
+| v0 | clkbufkapwr_8 | A=0 | 9.086 | 9.086 | 1.708e-07 | 1 | pass |
+| v0 | clkbufkapwr_16 | A=0 | 18.17 | 18.17 | 3.762e-06 | 1 | pass |
+| v0 | decapkapwr_3 | always | 0 | 5.794e-24 | -5.794e-24 | 1 | pass |
+| v0 | decapkapwr_4 | always | 0 | 2.889e-17 | -2.889e-17 | 1 | pass |
+| v0 | decapkapwr_6 | always | 0 | 8.935e-20 | -8.935e-20 | 1 | pass |
+| v0 | decapkapwr_8 | always | 0 | -2.204e-24 | 2.204e-24 | 1 | pass |
+| v0 | decapkapwr_12 | always | 0 | 7.356e-24 | -7.356e-24 | 1 | pass |
 | v0 | bleeder_1 | SHORT=0 | 0.0001274 | 0.0001274 | 2.322e-11 | 1 | pass |
+| v1 | clkinvkapwr_2 | A=1 | 3.406 | 3.406 | -4.219e-07 | 1 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | 4.545 | 4.545 | 7.178e-06 | 1 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | 1.071 | 1.071 | 1.211e-07 | 1 | pass |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 19.37 | 19.37 | 5.848e-06 | 1 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 1.65 | 1.65 | 4.13e-08 | 1 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | 3.086 | 3.086 | 5.207e-07 | 1 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 3.086 | 3.086 | 5.207e-07 | 1 | pass |
@@ -282,9 +301,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v1 | inputiso0n_1 | A=0 SLEEP_B=1 | 1.137 | 1.137 | 2.336e-07 | 1 | pass |
 | v1 | inputiso0p_1 | A=0 SLEEP=1 | 2.203 | 2.203 | 7.48e-07 | 1 | pass |
 | v1 | inputiso1n_1 | A=0 SLEEP_B=1 | 2.206 | 2.206 | -1.761e-07 | 1 | pass |
+| v1 | clkinvkapwr_1 | A=1 | 2.013 | 2.013 | -5.571e-07 | 1 | pass |
+| v1 | clkinvkapwr_4 | A=1 | 6.812 | 6.812 | -7.92e-07 | 1 | pass |
+| v1 | clkinvkapwr_8 | A=1 | 13.62 | 13.62 | -5.062e-06 | 1 | pass |
+| v1 | clkinvkapwr_16 | A=1 | 27.25 | 27.25 | -1.433e-06 | 1.362 | pass |
+| v1 | clkbufkapwr_1 | A=1 | 0.9669 | 0.9669 | 1.388e-08 | 1 | pass |
+| v1 | clkbufkapwr_2 | A=1 | 1.138 | 1.138 | 3.162e-07 | 1 | pass |
+| v1 | clkbufkapwr_4 | A=1 | 1.141 | 1.141 | -4.457e-07 | 1 | pass |
+| v1 | clkbufkapwr_8 | A=1 | 2.283 | 2.283 | 1.043e-08 | 1 | pass |
+| v1 | clkbufkapwr_16 | A=1 | 4.566 | 4.566 | 3.087e-08 | 1 | pass |
+| v1 | decapkapwr_3 | always | 0 | 5.794e-24 | -5.794e-24 | 1 | pass |
+| v1 | decapkapwr_4 | always | 0 | 2.889e-17 | -2.889e-17 | 1 | pass |
+| v1 | decapkapwr_6 | always | 0 | 8.935e-20 | -8.935e-20 | 1 | pass |
+| v1 | decapkapwr_8 | always | 0 | -2.204e-24 | 2.204e-24 | 1 | pass |
+| v1 | decapkapwr_12 | always | 0 | 7.356e-24 | -7.356e-24 | 1 | pass |
 | v1 | bleeder_1 | SHORT=1 | 1.216e+08 | 1.216e+08 | -55.62 | 6.08e+06 | pass |
+| v2 | clkinvkapwr_2 | A=0 | 0.003028 | 0.003028 | -1.499e-10 | 1 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | 1.165 | 1.165 | 1.949e-07 | 1 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | 0.02408 | 0.02408 | -1.239e-07 | 1 | pass |
+| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 22.72 | 22.72 | 2.634e-06 | 1.136 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 2.86 | 2.86 | -3.715e-07 | 1 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | 1.952 | 1.952 | 3.553e-07 | 1 | pass |
 | v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 1.952 | 1.952 | 3.553e-07 | 1 | pass |
@@ -300,9 +335,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v2 | inputiso0n_1 | A=1 SLEEP_B=0 | 1.136 | 1.136 | 3.11e-07 | 1 | pass |
 | v2 | inputiso0p_1 | A=1 SLEEP=0 | 2.14 | 2.14 | -2.397e-07 | 1 | pass |
 | v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 1.072 | 1.072 | -2.858e-07 | 1 | pass |
+| v2 | clkinvkapwr_1 | A=0 | 0.001514 | 0.001514 | 3.11e-10 | 1 | pass |
+| v2 | clkinvkapwr_4 | A=0 | 0.006056 | 0.006056 | -2.902e-10 | 1 | pass |
+| v2 | clkinvkapwr_8 | A=0 | 0.01211 | 0.01211 | -4.82e-09 | 1 | pass |
+| v2 | clkinvkapwr_16 | A=0 | 0.02422 | 0.02422 | 3.667e-10 | 1 | pass |
+| v2 | clkbufkapwr_1 | A=0 | 0.9669 | 0.9669 | 1.392e-08 | 1 | pass |
+| v2 | clkbufkapwr_2 | A=0 | 2.272 | 2.272 | -5.951e-07 | 1 | pass |
+| v2 | clkbufkapwr_4 | A=0 | 4.543 | 4.543 | 7e-08 | 1 | pass |
+| v2 | clkbufkapwr_8 | A=0 | 9.086 | 9.086 | 1.708e-07 | 1 | pass |
+| v2 | clkbufkapwr_16 | A=0 | 18.17 | 18.17 | 3.762e-06 | 1 | pass |
+| v2 | decapkapwr_3 | always | 0 | 5.794e-24 | -5.794e-24 | 1 | pass |
+| v2 | decapkapwr_4 | always | 0 | 2.889e-17 | -2.889e-17 | 1 | pass |
+| v2 | decapkapwr_6 | always | 0 | 8.935e-20 | -8.935e-20 | 1 | pass |
+| v2 | decapkapwr_8 | always | 0 | -2.204e-24 | 2.204e-24 | 1 | pass |
+| v2 | decapkapwr_12 | always | 0 | 7.356e-24 | -7.356e-24 | 1 | pass |
 | v2 | bleeder_1 | SHORT=0 | 0.0001274 | 0.0001274 | 2.322e-11 | 1 | pass |
+| v3 | clkinvkapwr_2 | A=1 | 3.406 | 3.406 | -4.219e-07 | 1 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | 1.199 | 1.199 | -5.178e-07 | 1 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | 1.138 | 1.138 | 3.099e-07 | 1 | pass |
+| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | 5.731 | 5.731 | 2.268e-07 | 1 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 1.65 | 1.65 | -2.505e-07 | 1 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | 3.086 | 3.086 | 5.207e-07 | 1 | pass |
 | v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 3.086 | 3.086 | 5.207e-07 | 1 | pass |
@@ -318,9 +369,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v3 | inputiso0n_1 | A=1 SLEEP_B=1 | 2.138 | 2.138 | -5.001e-07 | 1 | pass |
 | v3 | inputiso0p_1 | A=1 SLEEP=1 | 2.204 | 2.204 | -4.554e-07 | 1 | pass |
 | v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 1.091 | 1.091 | 2.441e-07 | 1 | pass |
+| v3 | clkinvkapwr_1 | A=1 | 2.013 | 2.013 | -5.571e-07 | 1 | pass |
+| v3 | clkinvkapwr_4 | A=1 | 6.812 | 6.812 | -7.92e-07 | 1 | pass |
+| v3 | clkinvkapwr_8 | A=1 | 13.62 | 13.62 | -5.062e-06 | 1 | pass |
+| v3 | clkinvkapwr_16 | A=1 | 27.25 | 27.25 | -1.433e-06 | 1.362 | pass |
+| v3 | clkbufkapwr_1 | A=1 | 0.9669 | 0.9669 | 1.388e-08 | 1 | pass |
+| v3 | clkbufkapwr_2 | A=1 | 1.138 | 1.138 | 3.162e-07 | 1 | pass |
+| v3 | clkbufkapwr_4 | A=1 | 1.141 | 1.141 | -4.457e-07 | 1 | pass |
+| v3 | clkbufkapwr_8 | A=1 | 2.283 | 2.283 | 1.043e-08 | 1 | pass |
+| v3 | clkbufkapwr_16 | A=1 | 4.566 | 4.566 | 3.087e-08 | 1 | pass |
+| v3 | decapkapwr_3 | always | 0 | 5.794e-24 | -5.794e-24 | 1 | pass |
+| v3 | decapkapwr_4 | always | 0 | 2.889e-17 | -2.889e-17 | 1 | pass |
+| v3 | decapkapwr_6 | always | 0 | 8.935e-20 | -8.935e-20 | 1 | pass |
+| v3 | decapkapwr_8 | always | 0 | -2.204e-24 | 2.204e-24 | 1 | pass |
+| v3 | decapkapwr_12 | always | 0 | 7.356e-24 | -7.356e-24 | 1 | pass |
 | v3 | bleeder_1 | SHORT=1 | 1.216e+08 | 1.216e+08 | -55.62 | 6.08e+06 | pass |
+| v4 | clkinvkapwr_2 | A=0 | 0.003028 | 0.003028 | -1.499e-10 | 1 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | 4.545 | 4.545 | 7.178e-06 | 1 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | 0.02408 | 0.02408 | -1.239e-07 | 1 | pass |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 19.37 | 19.37 | 5.848e-06 | 1 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 2.828 | 2.828 | 1.207e-07 | 1 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | 1.952 | 1.952 | 3.553e-07 | 1 | pass |
 | v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 1.952 | 1.952 | 3.553e-07 | 1 | pass |
@@ -336,9 +403,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v4 | inputiso0n_1 | A=0 SLEEP_B=1 | 1.137 | 1.137 | 2.336e-07 | 1 | pass |
 | v4 | inputiso0p_1 | A=0 SLEEP=1 | 2.203 | 2.203 | 7.48e-07 | 1 | pass |
 | v4 | inputiso1n_1 | A=0 SLEEP_B=1 | 2.206 | 2.206 | -1.761e-07 | 1 | pass |
+| v4 | clkinvkapwr_1 | A=0 | 0.001514 | 0.001514 | 3.11e-10 | 1 | pass |
+| v4 | clkinvkapwr_4 | A=0 | 0.006056 | 0.006056 | -2.902e-10 | 1 | pass |
+| v4 | clkinvkapwr_8 | A=0 | 0.01211 | 0.01211 | -4.82e-09 | 1 | pass |
+| v4 | clkinvkapwr_16 | A=0 | 0.02422 | 0.02422 | 3.667e-10 | 1 | pass |
+| v4 | clkbufkapwr_1 | A=0 | 0.9669 | 0.9669 | 1.392e-08 | 1 | pass |
+| v4 | clkbufkapwr_2 | A=0 | 2.272 | 2.272 | -5.951e-07 | 1 | pass |
+| v4 | clkbufkapwr_4 | A=0 | 4.543 | 4.543 | 7e-08 | 1 | pass |
+| v4 | clkbufkapwr_8 | A=0 | 9.086 | 9.086 | 1.708e-07 | 1 | pass |
+| v4 | clkbufkapwr_16 | A=0 | 18.17 | 18.17 | 3.762e-06 | 1 | pass |
+| v4 | decapkapwr_3 | always | 0 | 5.794e-24 | -5.794e-24 | 1 | pass |
+| v4 | decapkapwr_4 | always | 0 | 2.889e-17 | -2.889e-17 | 1 | pass |
+| v4 | decapkapwr_6 | always | 0 | 8.935e-20 | -8.935e-20 | 1 | pass |
+| v4 | decapkapwr_8 | always | 0 | -2.204e-24 | 2.204e-24 | 1 | pass |
+| v4 | decapkapwr_12 | always | 0 | 7.356e-24 | -7.356e-24 | 1 | pass |
 | v4 | bleeder_1 | SHORT=0 | 0.0001274 | 0.0001274 | 2.322e-11 | 1 | pass |
+| v5 | clkinvkapwr_2 | A=1 | 3.406 | 3.406 | -4.219e-07 | 1 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | 1.165 | 1.165 | 1.949e-07 | 1 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | 1.071 | 1.071 | 1.211e-07 | 1 | pass |
+| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 22.72 | 22.72 | 2.634e-06 | 1.136 | pass |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 1.647 | 1.647 | -1.026e-07 | 1 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | 3.086 | 3.086 | 5.207e-07 | 1 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 3.086 | 3.086 | 5.207e-07 | 1 | pass |
@@ -354,7 +437,64 @@ report_power on the combined characterisation library as written, held to the sa
 | v5 | inputiso0n_1 | A=1 SLEEP_B=0 | 1.136 | 1.136 | 3.11e-07 | 1 | pass |
 | v5 | inputiso0p_1 | A=1 SLEEP=0 | 2.14 | 2.14 | -2.397e-07 | 1 | pass |
 | v5 | inputiso1n_1 | A=1 SLEEP_B=0 | 1.072 | 1.072 | -2.858e-07 | 1 | pass |
+| v5 | clkinvkapwr_1 | A=1 | 2.013 | 2.013 | -5.571e-07 | 1 | pass |
+| v5 | clkinvkapwr_4 | A=1 | 6.812 | 6.812 | -7.92e-07 | 1 | pass |
+| v5 | clkinvkapwr_8 | A=1 | 13.62 | 13.62 | -5.062e-06 | 1 | pass |
+| v5 | clkinvkapwr_16 | A=1 | 27.25 | 27.25 | -1.433e-06 | 1.362 | pass |
+| v5 | clkbufkapwr_1 | A=1 | 0.9669 | 0.9669 | 1.388e-08 | 1 | pass |
+| v5 | clkbufkapwr_2 | A=1 | 1.138 | 1.138 | 3.162e-07 | 1 | pass |
+| v5 | clkbufkapwr_4 | A=1 | 1.141 | 1.141 | -4.457e-07 | 1 | pass |
+| v5 | clkbufkapwr_8 | A=1 | 2.283 | 2.283 | 1.043e-08 | 1 | pass |
+| v5 | clkbufkapwr_16 | A=1 | 4.566 | 4.566 | 3.087e-08 | 1 | pass |
+| v5 | decapkapwr_3 | always | 0 | 5.794e-24 | -5.794e-24 | 1 | pass |
+| v5 | decapkapwr_4 | always | 0 | 2.889e-17 | -2.889e-17 | 1 | pass |
+| v5 | decapkapwr_6 | always | 0 | 8.935e-20 | -8.935e-20 | 1 | pass |
+| v5 | decapkapwr_8 | always | 0 | -2.204e-24 | 2.204e-24 | 1 | pass |
+| v5 | decapkapwr_12 | always | 0 | 7.356e-24 | -7.356e-24 | 1 | pass |
 | v5 | bleeder_1 | SHORT=1 | 1.216e+08 | 1.216e+08 | -55.62 | 6.08e+06 | pass |
+
+## Written libraries against the reference
+
+report_power on each library released at this corner, read as written with the same case analysis, on the proof netlist less the instances of cells the library does not hold, held to the same instance bound (build/lib/ff_n40C_1v65/utdrip_lpflow_ff_n40C_1v65.lib).
+
+| vector | instance | state | report_power | reference | error | allowed | verdict |
+| --- | --- | --- | ---: | ---: | ---: | ---: | --- |
+| v0 | clkinvkapwr_2 | A=0 | 0.003028 | 0.003028 | -1.499e-10 | 1 | pass |
+| v0 | isobufsrc_4 | A=0 SLEEP=0 | 4.545 | 4.545 | -6.876e-07 | 1 | pass |
+| v0 | inputiso1p_1 | A=1 SLEEP=1 | 1.071 | 1.071 | 6.629e-07 | 1 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 22.72 | 22.72 | -4.575e-06 | 1.136 | pass |
+| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 2.84 | 2.84 | 6.752e-07 | 1 | pass |
+| v0 | lsbuf_lh_isowell_tap_1 | A=0 | 1.952 | 1.952 | 3.553e-07 | 1 | pass |
+| v1 | clkinvkapwr_2 | A=1 | 3.406 | 3.406 | -4.219e-07 | 1 | pass |
+| v1 | isobufsrc_4 | A=0 SLEEP=1 | 4.545 | 4.545 | 7.178e-06 | 1 | pass |
+| v1 | inputiso1p_1 | A=1 SLEEP=0 | 1.071 | 1.071 | 1.211e-07 | 1 | pass |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 19.37 | 19.37 | 5.848e-06 | 1 | pass |
+| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 1.65 | 1.65 | 4.13e-08 | 1 | pass |
+| v1 | lsbuf_lh_isowell_tap_1 | A=1 | 3.086 | 3.086 | 5.207e-07 | 1 | pass |
+| v2 | clkinvkapwr_2 | A=0 | 0.003028 | 0.003028 | -1.499e-10 | 1 | pass |
+| v2 | isobufsrc_4 | A=1 SLEEP=0 | 1.165 | 1.165 | 1.949e-07 | 1 | pass |
+| v2 | inputiso1p_1 | A=0 SLEEP=1 | 0.02408 | 0.02408 | -1.239e-07 | 1 | pass |
+| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 22.72 | 22.72 | 2.634e-06 | 1.136 | pass |
+| v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 2.86 | 2.86 | -3.715e-07 | 1 | pass |
+| v2 | lsbuf_lh_isowell_tap_1 | A=0 | 1.952 | 1.952 | 3.553e-07 | 1 | pass |
+| v3 | clkinvkapwr_2 | A=1 | 3.406 | 3.406 | -4.219e-07 | 1 | pass |
+| v3 | isobufsrc_4 | A=1 SLEEP=1 | 1.199 | 1.199 | -5.178e-07 | 1 | pass |
+| v3 | inputiso1p_1 | A=0 SLEEP=0 | 1.138 | 1.138 | 3.099e-07 | 1 | pass |
+| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | 5.731 | 5.731 | 2.268e-07 | 1 | pass |
+| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 1.65 | 1.65 | -2.505e-07 | 1 | pass |
+| v3 | lsbuf_lh_isowell_tap_1 | A=1 | 3.086 | 3.086 | 5.207e-07 | 1 | pass |
+| v4 | clkinvkapwr_2 | A=0 | 0.003028 | 0.003028 | -1.499e-10 | 1 | pass |
+| v4 | isobufsrc_4 | A=0 SLEEP=1 | 4.545 | 4.545 | 7.178e-06 | 1 | pass |
+| v4 | inputiso1p_1 | A=0 SLEEP=1 | 0.02408 | 0.02408 | -1.239e-07 | 1 | pass |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 19.37 | 19.37 | 5.848e-06 | 1 | pass |
+| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 2.828 | 2.828 | 1.207e-07 | 1 | pass |
+| v4 | lsbuf_lh_isowell_tap_1 | A=0 | 1.952 | 1.952 | 3.553e-07 | 1 | pass |
+| v5 | clkinvkapwr_2 | A=1 | 3.406 | 3.406 | -4.219e-07 | 1 | pass |
+| v5 | isobufsrc_4 | A=1 SLEEP=0 | 1.165 | 1.165 | 1.949e-07 | 1 | pass |
+| v5 | inputiso1p_1 | A=1 SLEEP=0 | 1.071 | 1.071 | 1.211e-07 | 1 | pass |
+| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 22.72 | 22.72 | 2.634e-06 | 1.136 | pass |
+| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 1.647 | 1.647 | -1.026e-07 | 1 | pass |
+| v5 | lsbuf_lh_isowell_tap_1 | A=1 | 3.086 | 3.086 | 5.207e-07 | 1 | pass |
 
 ## Rail views against the reference
 
@@ -2002,6 +2142,7 @@ report_power on the combined characterisation library as written, held to the sa
 
 - Instance: v1 isobufsrc_8 (A=0 SLEEP=1) total against the reference: STA 9.09 pW, SPICE 9.09 pW, error -3.494e-05 pW against 1 pW.
 - Unmodified library: v1 isobufsrc_8 (A=0 SLEEP=1) unmodified against the reference: STA 9.09 pW, SPICE 9.09 pW, error -3.494e-05 pW against 1 pW.
+- Written library: v1 isobufsrc_4 (A=0 SLEEP=1) written against the reference: STA 4.545 pW, SPICE 4.545 pW, error 7.178e-06 pW against 1 pW.
 - View against the reference: v0 isobufsrc_16 (A=0 SLEEP=0) VPWR against the reference: STA 0.2698 pW, SPICE 0.2699 pW, error -1.059e-05 pW against 0.01349 pW.
 - View against the states' booking: v1 isobufsrc_1 (A=0 SLEEP=1) VPWR against the states' booking: STA 1.137 pW, SPICE 1.137 pW, error 5.63e-07 pW against 0.05684 pW.
 
@@ -2025,235 +2166,3 @@ States whose reference total is under 1 pW, where the instance bound is the floo
 - lpflow_inputiso1p_1 A=0 SLEEP=1: 0.02408 pW
 - lpflow_isobufsrc_16 A=0 SLEEP=0: 0.2698 pW
 - lpflow_isobufsrc_8 A=0 SLEEP=0: 0.1349 pW
-
-## What report_power leaves out
-
-report_power on the combined characterisation library, unmodified, against the reference total. It holds the same cell groups as the written libraries, and every proof instance, released or not. OpenSTA counts only leakage groups on primary_power pins, so the share booked to a backup_power pin (KAPWR) is dropped, and a cell with no counted group is given its cell_leakage_power.
-
-| cell | groups report_power counts | report_power | reference | dropped share |
-| --- | --- | ---: | ---: | ---: |
-| lpflow_clkinvkapwr_2 | none, so cell_leakage_power (1.705) in every state | 1.705 | 0.003028 to 3.406 | 0.003028 to 3.406 |
-| lpflow_isobufsrckapwr_16 | 4 on VPWR | 1.165 to 4.545 | 5.731 to 22.72 | 4.566 to 18.17 |
-| lpflow_clkinvkapwr_1 | none, so cell_leakage_power (1.007) in every state | 1.007 | 0.001514 to 2.013 | 0.001514 to 2.013 |
-| lpflow_clkinvkapwr_4 | none, so cell_leakage_power (3.409) in every state | 3.409 | 0.006056 to 6.812 | 0.006056 to 6.812 |
-| lpflow_clkinvkapwr_8 | none, so cell_leakage_power (6.818) in every state | 6.818 | 0.01211 to 13.62 | 0.01211 to 13.62 |
-| lpflow_clkinvkapwr_16 | none, so cell_leakage_power (13.64) in every state | 13.64 | 0.02422 to 27.25 | 0.02422 to 27.25 |
-| lpflow_clkbufkapwr_1 | none, so cell_leakage_power (0.9669) in every state | 0.9669 | 0.9669 | 0.9669 |
-| lpflow_clkbufkapwr_2 | none, so cell_leakage_power (1.705) in every state | 1.705 | 1.138 to 2.272 | 1.138 to 2.272 |
-| lpflow_clkbufkapwr_4 | none, so cell_leakage_power (2.842) in every state | 2.842 | 1.141 to 4.543 | 1.141 to 4.543 |
-| lpflow_clkbufkapwr_8 | none, so cell_leakage_power (5.684) in every state | 5.684 | 2.283 to 9.086 | 2.283 to 9.086 |
-| lpflow_clkbufkapwr_16 | none, so cell_leakage_power (11.37) in every state | 11.37 | 4.566 to 18.17 | 4.566 to 18.17 |
-| lpflow_decapkapwr_3 | 1 on VPWR | 0 | 5.794e-24 | 0 |
-| lpflow_decapkapwr_4 | 1 on VPWR | 0 | 2.889e-17 | 0 |
-| lpflow_decapkapwr_6 | 1 on VPWR | 0 | 8.935e-20 | 0 |
-| lpflow_decapkapwr_8 | 1 on VPWR | 0 | -2.204e-24 | 0 |
-| lpflow_decapkapwr_12 | 1 on VPWR | 0 | 7.356e-24 | 0 |
-
-Each state walked, over every cell:
-
-| vector | instance | state | report_power | reference | reference − report_power | dropped share |
-| --- | --- | --- | ---: | ---: | ---: | ---: |
-| v0 | clkinvkapwr_2 | A=0 | 1.705 | 0.003028 | -1.702 | 0.003028 |
-| v0 | isobufsrc_4 | A=0 SLEEP=0 | 4.545 | 4.545 | 6.876e-07 | 0 |
-| v0 | inputiso1p_1 | A=1 SLEEP=1 | 1.071 | 1.071 | -6.629e-07 | 0 |
-| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 4.545 | 22.72 | 18.17 | 18.17 |
-| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 2.84 | 2.84 | -6.752e-07 | 0 |
-| v0 | lsbuf_lh_isowell_tap_1 | A=0 | 1.952 | 1.952 | -3.553e-07 | 0 |
-| v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 1.952 | 1.952 | -3.553e-07 | 0 |
-| v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 3.257 | 3.257 | 2.011e-07 | 0 |
-| v0 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 5.528 | 5.528 | -2.362e-07 | 0 |
-| v0 | lsbuf_lh_isowell_tap_2 | A=0 | 3.257 | 3.257 | 2.011e-07 | 0 |
-| v0 | lsbuf_lh_isowell_tap_4 | A=0 | 5.528 | 5.528 | -2.362e-07 | 0 |
-| v0 | lsbuf_lh_isowell_4 | A=0 | 5.528 | 5.528 | -2.362e-07 | 0 |
-| v0 | isobufsrc_1 | A=0 SLEEP=0 | 1.137 | 1.137 | -2.422e-07 | 0 |
-| v0 | isobufsrc_2 | A=0 SLEEP=0 | 2.272 | 2.272 | 6.03e-07 | 0 |
-| v0 | isobufsrc_8 | A=0 SLEEP=0 | 0.1349 | 0.1349 | 5.987e-06 | 0 |
-| v0 | isobufsrc_16 | A=0 SLEEP=0 | 0.2698 | 0.2698 | 6.489e-06 | 0 |
-| v0 | inputiso0n_1 | A=0 SLEEP_B=0 | 1.135 | 1.135 | -3.523e-07 | 0 |
-| v0 | inputiso0p_1 | A=0 SLEEP=0 | 1.138 | 1.138 | -4.859e-07 | 0 |
-| v0 | inputiso1n_1 | A=0 SLEEP_B=0 | 1.072 | 1.072 | -1.597e-07 | 0 |
-| v0 | clkinvkapwr_1 | A=0 | 1.007 | 0.001514 | -1.006 | 0.001514 |
-| v0 | clkinvkapwr_4 | A=0 | 3.409 | 0.006056 | -3.403 | 0.006056 |
-| v0 | clkinvkapwr_8 | A=0 | 6.818 | 0.01211 | -6.806 | 0.01211 |
-| v0 | clkinvkapwr_16 | A=0 | 13.64 | 0.02422 | -13.61 | 0.02422 |
-| v0 | clkbufkapwr_1 | A=0 | 0.9669 | 0.9669 | -1.392e-08 | 0.9669 |
-| v0 | clkbufkapwr_2 | A=0 | 1.705 | 2.272 | 0.5669 | 2.272 |
-| v0 | clkbufkapwr_4 | A=0 | 2.842 | 4.543 | 1.701 | 4.543 |
-| v0 | clkbufkapwr_8 | A=0 | 5.684 | 9.086 | 3.402 | 9.086 |
-| v0 | clkbufkapwr_16 | A=0 | 11.37 | 18.17 | 6.803 | 18.17 |
-| v0 | decapkapwr_3 | always | 0 | 5.794e-24 | 5.794e-24 | 0 |
-| v0 | decapkapwr_4 | always | 0 | 2.889e-17 | 2.889e-17 | 0 |
-| v0 | decapkapwr_6 | always | 0 | 8.935e-20 | 8.935e-20 | 0 |
-| v0 | decapkapwr_8 | always | 0 | -2.204e-24 | -2.204e-24 | 0 |
-| v0 | decapkapwr_12 | always | 0 | 7.356e-24 | 7.356e-24 | 0 |
-| v0 | bleeder_1 | SHORT=0 | 0.0001274 | 0.0001274 | -2.322e-11 | 0 |
-| v1 | clkinvkapwr_2 | A=1 | 1.705 | 3.406 | 1.702 | 3.406 |
-| v1 | isobufsrc_4 | A=0 SLEEP=1 | 4.545 | 4.545 | -7.178e-06 | 0 |
-| v1 | inputiso1p_1 | A=1 SLEEP=0 | 1.071 | 1.071 | -1.211e-07 | 0 |
-| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 1.199 | 19.37 | 18.17 | 18.17 |
-| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 1.65 | 1.65 | -4.13e-08 | 0 |
-| v1 | lsbuf_lh_isowell_tap_1 | A=1 | 3.086 | 3.086 | -5.207e-07 | 0 |
-| v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 3.086 | 3.086 | -5.207e-07 | 0 |
-| v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 3.09 | 3.09 | -7.621e-08 | 0 |
-| v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 3.098 | 3.098 | -6.659e-07 | 0 |
-| v1 | lsbuf_lh_isowell_tap_2 | A=1 | 3.09 | 3.09 | -7.621e-08 | 0 |
-| v1 | lsbuf_lh_isowell_tap_4 | A=1 | 3.098 | 3.098 | -6.659e-07 | 0 |
-| v1 | lsbuf_lh_isowell_4 | A=1 | 3.098 | 3.098 | -6.659e-07 | 0 |
-| v1 | isobufsrc_1 | A=0 SLEEP=1 | 1.137 | 1.137 | -7.544e-07 | 0 |
-| v1 | isobufsrc_2 | A=0 SLEEP=1 | 2.272 | 2.272 | -2.057e-06 | 0 |
-| v1 | isobufsrc_8 | A=0 SLEEP=1 | 9.09 | 9.09 | 3.494e-05 | 0 |
-| v1 | isobufsrc_16 | A=0 SLEEP=1 | 18.18 | 18.18 | -1.478e-05 | 0 |
-| v1 | inputiso0n_1 | A=0 SLEEP_B=1 | 1.137 | 1.137 | -2.336e-07 | 0 |
-| v1 | inputiso0p_1 | A=0 SLEEP=1 | 2.203 | 2.203 | -7.48e-07 | 0 |
-| v1 | inputiso1n_1 | A=0 SLEEP_B=1 | 2.206 | 2.206 | 1.761e-07 | 0 |
-| v1 | clkinvkapwr_1 | A=1 | 1.007 | 2.013 | 1.006 | 2.013 |
-| v1 | clkinvkapwr_4 | A=1 | 3.409 | 6.812 | 3.403 | 6.812 |
-| v1 | clkinvkapwr_8 | A=1 | 6.818 | 13.62 | 6.806 | 13.62 |
-| v1 | clkinvkapwr_16 | A=1 | 13.64 | 27.25 | 13.61 | 27.25 |
-| v1 | clkbufkapwr_1 | A=1 | 0.9669 | 0.9669 | -1.388e-08 | 0.9669 |
-| v1 | clkbufkapwr_2 | A=1 | 1.705 | 1.138 | -0.5669 | 1.138 |
-| v1 | clkbufkapwr_4 | A=1 | 2.842 | 1.141 | -1.701 | 1.141 |
-| v1 | clkbufkapwr_8 | A=1 | 5.684 | 2.283 | -3.402 | 2.283 |
-| v1 | clkbufkapwr_16 | A=1 | 11.37 | 4.566 | -6.803 | 4.566 |
-| v1 | decapkapwr_3 | always | 0 | 5.794e-24 | 5.794e-24 | 0 |
-| v1 | decapkapwr_4 | always | 0 | 2.889e-17 | 2.889e-17 | 0 |
-| v1 | decapkapwr_6 | always | 0 | 8.935e-20 | 8.935e-20 | 0 |
-| v1 | decapkapwr_8 | always | 0 | -2.204e-24 | -2.204e-24 | 0 |
-| v1 | decapkapwr_12 | always | 0 | 7.356e-24 | 7.356e-24 | 0 |
-| v1 | bleeder_1 | SHORT=1 | 1.216e+08 | 1.216e+08 | 55.62 | 0 |
-| v2 | clkinvkapwr_2 | A=0 | 1.705 | 0.003028 | -1.702 | 0.003028 |
-| v2 | isobufsrc_4 | A=1 SLEEP=0 | 1.165 | 1.165 | -1.949e-07 | 0 |
-| v2 | inputiso1p_1 | A=0 SLEEP=1 | 0.02408 | 0.02408 | 1.239e-07 | 0 |
-| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 4.545 | 22.72 | 18.17 | 18.17 |
-| v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 2.86 | 2.86 | 3.715e-07 | 0 |
-| v2 | lsbuf_lh_isowell_tap_1 | A=0 | 1.952 | 1.952 | -3.553e-07 | 0 |
-| v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 1.952 | 1.952 | -3.553e-07 | 0 |
-| v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 3.257 | 3.257 | 2.011e-07 | 0 |
-| v2 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 5.528 | 5.528 | -2.362e-07 | 0 |
-| v2 | lsbuf_lh_isowell_tap_2 | A=0 | 3.257 | 3.257 | 2.011e-07 | 0 |
-| v2 | lsbuf_lh_isowell_tap_4 | A=0 | 5.528 | 5.528 | -2.362e-07 | 0 |
-| v2 | lsbuf_lh_isowell_4 | A=0 | 5.528 | 5.528 | -2.362e-07 | 0 |
-| v2 | isobufsrc_1 | A=1 SLEEP=0 | 1.075 | 1.075 | 2.07e-07 | 0 |
-| v2 | isobufsrc_2 | A=1 SLEEP=0 | 1.082 | 1.082 | 4.648e-08 | 0 |
-| v2 | isobufsrc_8 | A=1 SLEEP=0 | 2.331 | 2.331 | -4.323e-07 | 0 |
-| v2 | isobufsrc_16 | A=1 SLEEP=0 | 4.661 | 4.661 | 4.355e-07 | 0 |
-| v2 | inputiso0n_1 | A=1 SLEEP_B=0 | 1.136 | 1.136 | -3.11e-07 | 0 |
-| v2 | inputiso0p_1 | A=1 SLEEP=0 | 2.14 | 2.14 | 2.397e-07 | 0 |
-| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 1.072 | 1.072 | 2.858e-07 | 0 |
-| v2 | clkinvkapwr_1 | A=0 | 1.007 | 0.001514 | -1.006 | 0.001514 |
-| v2 | clkinvkapwr_4 | A=0 | 3.409 | 0.006056 | -3.403 | 0.006056 |
-| v2 | clkinvkapwr_8 | A=0 | 6.818 | 0.01211 | -6.806 | 0.01211 |
-| v2 | clkinvkapwr_16 | A=0 | 13.64 | 0.02422 | -13.61 | 0.02422 |
-| v2 | clkbufkapwr_1 | A=0 | 0.9669 | 0.9669 | -1.392e-08 | 0.9669 |
-| v2 | clkbufkapwr_2 | A=0 | 1.705 | 2.272 | 0.5669 | 2.272 |
-| v2 | clkbufkapwr_4 | A=0 | 2.842 | 4.543 | 1.701 | 4.543 |
-| v2 | clkbufkapwr_8 | A=0 | 5.684 | 9.086 | 3.402 | 9.086 |
-| v2 | clkbufkapwr_16 | A=0 | 11.37 | 18.17 | 6.803 | 18.17 |
-| v2 | decapkapwr_3 | always | 0 | 5.794e-24 | 5.794e-24 | 0 |
-| v2 | decapkapwr_4 | always | 0 | 2.889e-17 | 2.889e-17 | 0 |
-| v2 | decapkapwr_6 | always | 0 | 8.935e-20 | 8.935e-20 | 0 |
-| v2 | decapkapwr_8 | always | 0 | -2.204e-24 | -2.204e-24 | 0 |
-| v2 | decapkapwr_12 | always | 0 | 7.356e-24 | 7.356e-24 | 0 |
-| v2 | bleeder_1 | SHORT=0 | 0.0001274 | 0.0001274 | -2.322e-11 | 0 |
-| v3 | clkinvkapwr_2 | A=1 | 1.705 | 3.406 | 1.702 | 3.406 |
-| v3 | isobufsrc_4 | A=1 SLEEP=1 | 1.199 | 1.199 | 5.178e-07 | 0 |
-| v3 | inputiso1p_1 | A=0 SLEEP=0 | 1.138 | 1.138 | -3.099e-07 | 0 |
-| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | 1.165 | 5.731 | 4.566 | 4.566 |
-| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 1.65 | 1.65 | 2.505e-07 | 0 |
-| v3 | lsbuf_lh_isowell_tap_1 | A=1 | 3.086 | 3.086 | -5.207e-07 | 0 |
-| v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 3.086 | 3.086 | -5.207e-07 | 0 |
-| v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 3.09 | 3.09 | -7.621e-08 | 0 |
-| v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 3.098 | 3.098 | -6.659e-07 | 0 |
-| v3 | lsbuf_lh_isowell_tap_2 | A=1 | 3.09 | 3.09 | -7.621e-08 | 0 |
-| v3 | lsbuf_lh_isowell_tap_4 | A=1 | 3.098 | 3.098 | -6.659e-07 | 0 |
-| v3 | lsbuf_lh_isowell_4 | A=1 | 3.098 | 3.098 | -6.659e-07 | 0 |
-| v3 | isobufsrc_1 | A=1 SLEEP=1 | 1.083 | 1.083 | 3.181e-07 | 0 |
-| v3 | isobufsrc_2 | A=1 SLEEP=1 | 1.099 | 1.099 | 8.158e-07 | 0 |
-| v3 | isobufsrc_8 | A=1 SLEEP=1 | 11.35 | 11.35 | -1.737e-06 | 0 |
-| v3 | isobufsrc_16 | A=1 SLEEP=1 | 22.71 | 22.71 | -3.575e-06 | 0 |
-| v3 | inputiso0n_1 | A=1 SLEEP_B=1 | 2.138 | 2.138 | 5.001e-07 | 0 |
-| v3 | inputiso0p_1 | A=1 SLEEP=1 | 2.204 | 2.204 | 4.554e-07 | 0 |
-| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 1.091 | 1.091 | -2.441e-07 | 0 |
-| v3 | clkinvkapwr_1 | A=1 | 1.007 | 2.013 | 1.006 | 2.013 |
-| v3 | clkinvkapwr_4 | A=1 | 3.409 | 6.812 | 3.403 | 6.812 |
-| v3 | clkinvkapwr_8 | A=1 | 6.818 | 13.62 | 6.806 | 13.62 |
-| v3 | clkinvkapwr_16 | A=1 | 13.64 | 27.25 | 13.61 | 27.25 |
-| v3 | clkbufkapwr_1 | A=1 | 0.9669 | 0.9669 | -1.388e-08 | 0.9669 |
-| v3 | clkbufkapwr_2 | A=1 | 1.705 | 1.138 | -0.5669 | 1.138 |
-| v3 | clkbufkapwr_4 | A=1 | 2.842 | 1.141 | -1.701 | 1.141 |
-| v3 | clkbufkapwr_8 | A=1 | 5.684 | 2.283 | -3.402 | 2.283 |
-| v3 | clkbufkapwr_16 | A=1 | 11.37 | 4.566 | -6.803 | 4.566 |
-| v3 | decapkapwr_3 | always | 0 | 5.794e-24 | 5.794e-24 | 0 |
-| v3 | decapkapwr_4 | always | 0 | 2.889e-17 | 2.889e-17 | 0 |
-| v3 | decapkapwr_6 | always | 0 | 8.935e-20 | 8.935e-20 | 0 |
-| v3 | decapkapwr_8 | always | 0 | -2.204e-24 | -2.204e-24 | 0 |
-| v3 | decapkapwr_12 | always | 0 | 7.356e-24 | 7.356e-24 | 0 |
-| v3 | bleeder_1 | SHORT=1 | 1.216e+08 | 1.216e+08 | 55.62 | 0 |
-| v4 | clkinvkapwr_2 | A=0 | 1.705 | 0.003028 | -1.702 | 0.003028 |
-| v4 | isobufsrc_4 | A=0 SLEEP=1 | 4.545 | 4.545 | -7.178e-06 | 0 |
-| v4 | inputiso1p_1 | A=0 SLEEP=1 | 0.02408 | 0.02408 | 1.239e-07 | 0 |
-| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 1.199 | 19.37 | 18.17 | 18.17 |
-| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 2.828 | 2.828 | -1.207e-07 | 0 |
-| v4 | lsbuf_lh_isowell_tap_1 | A=0 | 1.952 | 1.952 | -3.553e-07 | 0 |
-| v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 1.952 | 1.952 | -3.553e-07 | 0 |
-| v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 3.257 | 3.257 | 2.011e-07 | 0 |
-| v4 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 5.528 | 5.528 | -2.362e-07 | 0 |
-| v4 | lsbuf_lh_isowell_tap_2 | A=0 | 3.257 | 3.257 | 2.011e-07 | 0 |
-| v4 | lsbuf_lh_isowell_tap_4 | A=0 | 5.528 | 5.528 | -2.362e-07 | 0 |
-| v4 | lsbuf_lh_isowell_4 | A=0 | 5.528 | 5.528 | -2.362e-07 | 0 |
-| v4 | isobufsrc_1 | A=0 SLEEP=1 | 1.137 | 1.137 | -7.544e-07 | 0 |
-| v4 | isobufsrc_2 | A=0 SLEEP=1 | 2.272 | 2.272 | -2.057e-06 | 0 |
-| v4 | isobufsrc_8 | A=0 SLEEP=1 | 9.09 | 9.09 | 3.494e-05 | 0 |
-| v4 | isobufsrc_16 | A=0 SLEEP=1 | 18.18 | 18.18 | -1.478e-05 | 0 |
-| v4 | inputiso0n_1 | A=0 SLEEP_B=1 | 1.137 | 1.137 | -2.336e-07 | 0 |
-| v4 | inputiso0p_1 | A=0 SLEEP=1 | 2.203 | 2.203 | -7.48e-07 | 0 |
-| v4 | inputiso1n_1 | A=0 SLEEP_B=1 | 2.206 | 2.206 | 1.761e-07 | 0 |
-| v4 | clkinvkapwr_1 | A=0 | 1.007 | 0.001514 | -1.006 | 0.001514 |
-| v4 | clkinvkapwr_4 | A=0 | 3.409 | 0.006056 | -3.403 | 0.006056 |
-| v4 | clkinvkapwr_8 | A=0 | 6.818 | 0.01211 | -6.806 | 0.01211 |
-| v4 | clkinvkapwr_16 | A=0 | 13.64 | 0.02422 | -13.61 | 0.02422 |
-| v4 | clkbufkapwr_1 | A=0 | 0.9669 | 0.9669 | -1.392e-08 | 0.9669 |
-| v4 | clkbufkapwr_2 | A=0 | 1.705 | 2.272 | 0.5669 | 2.272 |
-| v4 | clkbufkapwr_4 | A=0 | 2.842 | 4.543 | 1.701 | 4.543 |
-| v4 | clkbufkapwr_8 | A=0 | 5.684 | 9.086 | 3.402 | 9.086 |
-| v4 | clkbufkapwr_16 | A=0 | 11.37 | 18.17 | 6.803 | 18.17 |
-| v4 | decapkapwr_3 | always | 0 | 5.794e-24 | 5.794e-24 | 0 |
-| v4 | decapkapwr_4 | always | 0 | 2.889e-17 | 2.889e-17 | 0 |
-| v4 | decapkapwr_6 | always | 0 | 8.935e-20 | 8.935e-20 | 0 |
-| v4 | decapkapwr_8 | always | 0 | -2.204e-24 | -2.204e-24 | 0 |
-| v4 | decapkapwr_12 | always | 0 | 7.356e-24 | 7.356e-24 | 0 |
-| v4 | bleeder_1 | SHORT=0 | 0.0001274 | 0.0001274 | -2.322e-11 | 0 |
-| v5 | clkinvkapwr_2 | A=1 | 1.705 | 3.406 | 1.702 | 3.406 |
-| v5 | isobufsrc_4 | A=1 SLEEP=0 | 1.165 | 1.165 | -1.949e-07 | 0 |
-| v5 | inputiso1p_1 | A=1 SLEEP=0 | 1.071 | 1.071 | -1.211e-07 | 0 |
-| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 4.545 | 22.72 | 18.17 | 18.17 |
-| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 1.647 | 1.647 | 1.026e-07 | 0 |
-| v5 | lsbuf_lh_isowell_tap_1 | A=1 | 3.086 | 3.086 | -5.207e-07 | 0 |
-| v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 3.086 | 3.086 | -5.207e-07 | 0 |
-| v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 3.09 | 3.09 | -7.621e-08 | 0 |
-| v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 3.098 | 3.098 | -6.659e-07 | 0 |
-| v5 | lsbuf_lh_isowell_tap_2 | A=1 | 3.09 | 3.09 | -7.621e-08 | 0 |
-| v5 | lsbuf_lh_isowell_tap_4 | A=1 | 3.098 | 3.098 | -6.659e-07 | 0 |
-| v5 | lsbuf_lh_isowell_4 | A=1 | 3.098 | 3.098 | -6.659e-07 | 0 |
-| v5 | isobufsrc_1 | A=1 SLEEP=0 | 1.075 | 1.075 | 2.07e-07 | 0 |
-| v5 | isobufsrc_2 | A=1 SLEEP=0 | 1.082 | 1.082 | 4.648e-08 | 0 |
-| v5 | isobufsrc_8 | A=1 SLEEP=0 | 2.331 | 2.331 | -4.323e-07 | 0 |
-| v5 | isobufsrc_16 | A=1 SLEEP=0 | 4.661 | 4.661 | 4.355e-07 | 0 |
-| v5 | inputiso0n_1 | A=1 SLEEP_B=0 | 1.136 | 1.136 | -3.11e-07 | 0 |
-| v5 | inputiso0p_1 | A=1 SLEEP=0 | 2.14 | 2.14 | 2.397e-07 | 0 |
-| v5 | inputiso1n_1 | A=1 SLEEP_B=0 | 1.072 | 1.072 | 2.858e-07 | 0 |
-| v5 | clkinvkapwr_1 | A=1 | 1.007 | 2.013 | 1.006 | 2.013 |
-| v5 | clkinvkapwr_4 | A=1 | 3.409 | 6.812 | 3.403 | 6.812 |
-| v5 | clkinvkapwr_8 | A=1 | 6.818 | 13.62 | 6.806 | 13.62 |
-| v5 | clkinvkapwr_16 | A=1 | 13.64 | 27.25 | 13.61 | 27.25 |
-| v5 | clkbufkapwr_1 | A=1 | 0.9669 | 0.9669 | -1.388e-08 | 0.9669 |
-| v5 | clkbufkapwr_2 | A=1 | 1.705 | 1.138 | -0.5669 | 1.138 |
-| v5 | clkbufkapwr_4 | A=1 | 2.842 | 1.141 | -1.701 | 1.141 |
-| v5 | clkbufkapwr_8 | A=1 | 5.684 | 2.283 | -3.402 | 2.283 |
-| v5 | clkbufkapwr_16 | A=1 | 11.37 | 4.566 | -6.803 | 4.566 |
-| v5 | decapkapwr_3 | always | 0 | 5.794e-24 | 5.794e-24 | 0 |
-| v5 | decapkapwr_4 | always | 0 | 2.889e-17 | 2.889e-17 | 0 |
-| v5 | decapkapwr_6 | always | 0 | 8.935e-20 | 8.935e-20 | 0 |
-| v5 | decapkapwr_8 | always | 0 | -2.204e-24 | -2.204e-24 | 0 |
-| v5 | decapkapwr_12 | always | 0 | 7.356e-24 | 7.356e-24 | 0 |
-| v5 | bleeder_1 | SHORT=1 | 1.216e+08 | 1.216e+08 | 55.62 | 0 |

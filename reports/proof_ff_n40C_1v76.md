@@ -1,8 +1,8 @@
 # Proof at ff_n40C_1v76
 
-Run: `utdrip proof, 2026-12-21 03:21 UTC`
+Run: `utdrip proof, 2026-12-21 13:22 UTC`
 
-OpenSTA reads the characterisation library and one rail view per supply pin, applies each vector of proof/vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/lpflow_cells.v. The reference is a separate ngspice session for each cell, built by the proof from the same netlist and build/extracted with one source per pin, which solves every state the vectors walk the cell in, once with node 0 at ground and once at the supply level. A combinational cell is read at its plain operating point, a stored level after a held release. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views must meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
+OpenSTA reads the characterisation library, each library released here and one rail view per supply pin, applies each vector of proof/vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/lpflow_cells.v. The reference is a separate ngspice session for each cell, built by the proof from the same netlist and build/extracted with one source per pin, which solves every state the vectors walk the cell in, once with node 0 at ground and once at the supply level. A combinational cell is read at its plain operating point, a stored level after a held release. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views, and report_power on the characterisation library and on each released library, must each meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
 
 | library | file |
 | --- | --- |
@@ -238,12 +238,14 @@ The largest difference between the device bulk currents and I(VPB) was 9.45e-21 
 
 ## Unmodified library against the reference
 
-report_power on the combined characterisation library as written, held to the same instance bound. It covers every cell whose supply pins are all primary_power, because OpenSTA keeps all their groups (bleeder_1, inputiso0n_1, inputiso0p_1, inputiso1n_1, inputiso1p_1, isobufsrc_1, isobufsrc_16, isobufsrc_2, isobufsrc_4, lsbuf_lh_hl_isowell_tap_1, lsbuf_lh_hl_isowell_tap_2, lsbuf_lh_hl_isowell_tap_4, lsbuf_lh_isowell_4, lsbuf_lh_isowell_tap_1, lsbuf_lh_isowell_tap_2 and lsbuf_lh_isowell_tap_4). It can't cover clkbufkapwr_1, clkbufkapwr_16, clkbufkapwr_2, clkbufkapwr_4, clkbufkapwr_8, clkinvkapwr_1, clkinvkapwr_16, clkinvkapwr_2, clkinvkapwr_4, clkinvkapwr_8, decapkapwr_12, decapkapwr_3, decapkapwr_4, decapkapwr_6, decapkapwr_8 and isobufsrckapwr_16, whose backup_power groups OpenSTA drops, so those are held through the rail views alone.
+report_power on the combined characterisation library as written, which holds every cell characterised here, released or not, held to the same instance bound.
 
 | vector | instance | state | report_power | reference | error | allowed | verdict |
 | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
+| v0 | clkinvkapwr_2 | A=0 | 0.003664 | 0.003664 | 2.169e-10 | 1 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | 10.8 | 10.8 | 6.555e-07 | 1 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | 2.542 | 2.542 | 2.989e-07 | 1 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 54 | 54 | -2.385e-05 | 2.7 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | 4.618 | 4.618 | -6.482e-07 | 1 | pass |
 | v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 4.618 | 4.618 | -6.482e-07 | 1 | pass |
 | v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 7.72 | 7.72 | -3.103e-07 | 1 | pass |
@@ -257,9 +259,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v0 | inputiso0n_1 | A=0 SLEEP_B=0 | 2.699 | 2.699 | 8.522e-07 | 1 | pass |
 | v0 | inputiso0p_1 | A=0 SLEEP=0 | 2.703 | 2.703 | 4.145e-07 | 1 | pass |
 | v0 | inputiso1n_1 | A=0 SLEEP_B=0 | 2.544 | 2.544 | -4.113e-07 | 1 | pass |
+| v0 | clkinvkapwr_1 | A=0 | 0.001832 | 0.001832 | -5.101e-10 | 1 | pass |
+| v0 | clkinvkapwr_4 | A=0 | 0.007328 | 0.007328 | -4.252e-10 | 1 | pass |
+| v0 | clkinvkapwr_8 | A=0 | 0.01466 | 0.01466 | -8.703e-10 | 1 | pass |
+| v0 | clkinvkapwr_16 | A=0 | 0.02931 | 0.02931 | -2.519e-09 | 1 | pass |
+| v0 | clkbufkapwr_1 | A=0 | 2.298 | 2.298 | 1.641e-07 | 1 | pass |
+| v0 | clkbufkapwr_2 | A=0 | 5.401 | 5.401 | -3.862e-07 | 1 | pass |
+| v0 | clkbufkapwr_4 | A=0 | 10.8 | 10.8 | 2.06e-06 | 1 | pass |
+| v0 | clkbufkapwr_8 | A=0 | 21.6 | 21.6 | 4.152e-06 | 1.08 | pass |
+| v0 | clkbufkapwr_16 | A=0 | 43.2 | 43.2 | -5.495e-06 | 2.16 | pass |
+| v0 | decapkapwr_3 | always | 0 | 2.205e-24 | -2.205e-24 | 1 | pass |
+| v0 | decapkapwr_4 | always | 0 | 4.517e-24 | -4.517e-24 | 1 | pass |
+| v0 | decapkapwr_6 | always | 0 | 3.451e-19 | -3.451e-19 | 1 | pass |
+| v0 | decapkapwr_8 | always | 0 | 4.985e-25 | -4.985e-25 | 1 | pass |
+| v0 | decapkapwr_12 | always | 0 | -5.658e-24 | 5.658e-24 | 1 | pass |
 | v0 | bleeder_1 | SHORT=0 | 0.0001368 | 0.0001368 | -7.415e-12 | 1 | pass |
+| v1 | clkinvkapwr_2 | A=1 | 8.098 | 8.098 | -1.027e-06 | 1 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | 10.8 | 10.8 | 1.587e-06 | 1 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | 2.542 | 2.542 | -1.581e-07 | 1 | pass |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 46.08 | 46.08 | -4.94e-06 | 2.304 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | 7.316 | 7.316 | -1.363e-06 | 1 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 7.316 | 7.316 | -1.363e-06 | 1 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 7.32 | 7.32 | -3.448e-07 | 1 | pass |
@@ -273,9 +291,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v1 | inputiso0n_1 | A=0 SLEEP_B=1 | 2.701 | 2.701 | 2.856e-07 | 1 | pass |
 | v1 | inputiso0p_1 | A=0 SLEEP=1 | 5.237 | 5.237 | 3.865e-07 | 1 | pass |
 | v1 | inputiso1n_1 | A=0 SLEEP_B=1 | 5.24 | 5.24 | -1.823e-07 | 1 | pass |
+| v1 | clkinvkapwr_1 | A=1 | 4.786 | 4.786 | -3.998e-07 | 1 | pass |
+| v1 | clkinvkapwr_4 | A=1 | 16.2 | 16.2 | -2.495e-07 | 1 | pass |
+| v1 | clkinvkapwr_8 | A=1 | 32.39 | 32.39 | -4.969e-07 | 1.62 | pass |
+| v1 | clkinvkapwr_16 | A=1 | 64.78 | 64.78 | -8.004e-06 | 3.239 | pass |
+| v1 | clkbufkapwr_1 | A=1 | 2.298 | 2.298 | 1.64e-07 | 1 | pass |
+| v1 | clkbufkapwr_2 | A=1 | 2.703 | 2.703 | 3.234e-07 | 1 | pass |
+| v1 | clkbufkapwr_4 | A=1 | 2.707 | 2.707 | 7.965e-08 | 1 | pass |
+| v1 | clkbufkapwr_8 | A=1 | 5.413 | 5.413 | 2.04e-07 | 1 | pass |
+| v1 | clkbufkapwr_16 | A=1 | 10.83 | 10.83 | 4.279e-07 | 1 | pass |
+| v1 | decapkapwr_3 | always | 0 | 2.205e-24 | -2.205e-24 | 1 | pass |
+| v1 | decapkapwr_4 | always | 0 | 4.517e-24 | -4.517e-24 | 1 | pass |
+| v1 | decapkapwr_6 | always | 0 | 3.451e-19 | -3.451e-19 | 1 | pass |
+| v1 | decapkapwr_8 | always | 0 | 4.985e-25 | -4.985e-25 | 1 | pass |
+| v1 | decapkapwr_12 | always | 0 | -5.658e-24 | 5.658e-24 | 1 | pass |
 | v1 | bleeder_1 | SHORT=1 | 1.533e+08 | 1.533e+08 | -12.38 | 7.667e+06 | pass |
+| v2 | clkinvkapwr_2 | A=0 | 0.003664 | 0.003664 | 2.169e-10 | 1 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | 2.735 | 2.735 | -3.491e-07 | 1 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | 0.06111 | 0.06111 | 1.153e-07 | 1 | pass |
+| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 54 | 54 | -5.74e-06 | 2.7 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | 4.618 | 4.618 | -6.482e-07 | 1 | pass |
 | v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 4.618 | 4.618 | -6.482e-07 | 1 | pass |
 | v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 7.72 | 7.72 | -3.103e-07 | 1 | pass |
@@ -289,9 +323,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v2 | inputiso0n_1 | A=1 SLEEP_B=0 | 2.701 | 2.701 | -6.235e-07 | 1 | pass |
 | v2 | inputiso0p_1 | A=1 SLEEP=0 | 5.081 | 5.081 | -8.34e-07 | 1 | pass |
 | v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 2.544 | 2.544 | -9.028e-09 | 1 | pass |
+| v2 | clkinvkapwr_1 | A=0 | 0.001832 | 0.001832 | -5.101e-10 | 1 | pass |
+| v2 | clkinvkapwr_4 | A=0 | 0.007328 | 0.007328 | -4.252e-10 | 1 | pass |
+| v2 | clkinvkapwr_8 | A=0 | 0.01466 | 0.01466 | -8.703e-10 | 1 | pass |
+| v2 | clkinvkapwr_16 | A=0 | 0.02931 | 0.02931 | -2.519e-09 | 1 | pass |
+| v2 | clkbufkapwr_1 | A=0 | 2.298 | 2.298 | 1.641e-07 | 1 | pass |
+| v2 | clkbufkapwr_2 | A=0 | 5.401 | 5.401 | -3.862e-07 | 1 | pass |
+| v2 | clkbufkapwr_4 | A=0 | 10.8 | 10.8 | 2.06e-06 | 1 | pass |
+| v2 | clkbufkapwr_8 | A=0 | 21.6 | 21.6 | 4.152e-06 | 1.08 | pass |
+| v2 | clkbufkapwr_16 | A=0 | 43.2 | 43.2 | -5.495e-06 | 2.16 | pass |
+| v2 | decapkapwr_3 | always | 0 | 2.205e-24 | -2.205e-24 | 1 | pass |
+| v2 | decapkapwr_4 | always | 0 | 4.517e-24 | -4.517e-24 | 1 | pass |
+| v2 | decapkapwr_6 | always | 0 | 3.451e-19 | -3.451e-19 | 1 | pass |
+| v2 | decapkapwr_8 | always | 0 | 4.985e-25 | -4.985e-25 | 1 | pass |
+| v2 | decapkapwr_12 | always | 0 | -5.658e-24 | 5.658e-24 | 1 | pass |
 | v2 | bleeder_1 | SHORT=0 | 0.0001368 | 0.0001368 | -7.415e-12 | 1 | pass |
+| v3 | clkinvkapwr_2 | A=1 | 8.098 | 8.098 | -1.027e-06 | 1 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | 2.885 | 2.885 | 3.315e-06 | 1 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | 2.703 | 2.703 | 3.027e-07 | 1 | pass |
+| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | 13.56 | 13.56 | 5.111e-07 | 1 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | 7.316 | 7.316 | -1.363e-06 | 1 | pass |
 | v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 7.316 | 7.316 | -1.363e-06 | 1 | pass |
 | v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 7.32 | 7.32 | -3.448e-07 | 1 | pass |
@@ -305,9 +355,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v3 | inputiso0n_1 | A=1 SLEEP_B=1 | 5.079 | 5.079 | -5.927e-07 | 1 | pass |
 | v3 | inputiso0p_1 | A=1 SLEEP=1 | 5.238 | 5.238 | -4.12e-07 | 1 | pass |
 | v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 2.598 | 2.598 | 2.342e-07 | 1 | pass |
+| v3 | clkinvkapwr_1 | A=1 | 4.786 | 4.786 | -3.998e-07 | 1 | pass |
+| v3 | clkinvkapwr_4 | A=1 | 16.2 | 16.2 | -2.495e-07 | 1 | pass |
+| v3 | clkinvkapwr_8 | A=1 | 32.39 | 32.39 | -4.969e-07 | 1.62 | pass |
+| v3 | clkinvkapwr_16 | A=1 | 64.78 | 64.78 | -8.004e-06 | 3.239 | pass |
+| v3 | clkbufkapwr_1 | A=1 | 2.298 | 2.298 | 1.64e-07 | 1 | pass |
+| v3 | clkbufkapwr_2 | A=1 | 2.703 | 2.703 | 3.234e-07 | 1 | pass |
+| v3 | clkbufkapwr_4 | A=1 | 2.707 | 2.707 | 7.965e-08 | 1 | pass |
+| v3 | clkbufkapwr_8 | A=1 | 5.413 | 5.413 | 2.04e-07 | 1 | pass |
+| v3 | clkbufkapwr_16 | A=1 | 10.83 | 10.83 | 4.279e-07 | 1 | pass |
+| v3 | decapkapwr_3 | always | 0 | 2.205e-24 | -2.205e-24 | 1 | pass |
+| v3 | decapkapwr_4 | always | 0 | 4.517e-24 | -4.517e-24 | 1 | pass |
+| v3 | decapkapwr_6 | always | 0 | 3.451e-19 | -3.451e-19 | 1 | pass |
+| v3 | decapkapwr_8 | always | 0 | 4.985e-25 | -4.985e-25 | 1 | pass |
+| v3 | decapkapwr_12 | always | 0 | -5.658e-24 | 5.658e-24 | 1 | pass |
 | v3 | bleeder_1 | SHORT=1 | 1.533e+08 | 1.533e+08 | -12.38 | 7.667e+06 | pass |
+| v4 | clkinvkapwr_2 | A=0 | 0.003664 | 0.003664 | 2.169e-10 | 1 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | 10.8 | 10.8 | 1.587e-06 | 1 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | 0.06111 | 0.06111 | 1.153e-07 | 1 | pass |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 46.08 | 46.08 | -4.94e-06 | 2.304 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | 4.618 | 4.618 | -6.482e-07 | 1 | pass |
 | v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 4.618 | 4.618 | -6.482e-07 | 1 | pass |
 | v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 7.72 | 7.72 | -3.103e-07 | 1 | pass |
@@ -321,9 +387,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v4 | inputiso0n_1 | A=0 SLEEP_B=1 | 2.701 | 2.701 | 2.856e-07 | 1 | pass |
 | v4 | inputiso0p_1 | A=0 SLEEP=1 | 5.237 | 5.237 | 3.865e-07 | 1 | pass |
 | v4 | inputiso1n_1 | A=0 SLEEP_B=1 | 5.24 | 5.24 | -1.823e-07 | 1 | pass |
+| v4 | clkinvkapwr_1 | A=0 | 0.001832 | 0.001832 | -5.101e-10 | 1 | pass |
+| v4 | clkinvkapwr_4 | A=0 | 0.007328 | 0.007328 | -4.252e-10 | 1 | pass |
+| v4 | clkinvkapwr_8 | A=0 | 0.01466 | 0.01466 | -8.703e-10 | 1 | pass |
+| v4 | clkinvkapwr_16 | A=0 | 0.02931 | 0.02931 | -2.519e-09 | 1 | pass |
+| v4 | clkbufkapwr_1 | A=0 | 2.298 | 2.298 | 1.641e-07 | 1 | pass |
+| v4 | clkbufkapwr_2 | A=0 | 5.401 | 5.401 | -3.862e-07 | 1 | pass |
+| v4 | clkbufkapwr_4 | A=0 | 10.8 | 10.8 | 2.06e-06 | 1 | pass |
+| v4 | clkbufkapwr_8 | A=0 | 21.6 | 21.6 | 4.152e-06 | 1.08 | pass |
+| v4 | clkbufkapwr_16 | A=0 | 43.2 | 43.2 | -5.495e-06 | 2.16 | pass |
+| v4 | decapkapwr_3 | always | 0 | 2.205e-24 | -2.205e-24 | 1 | pass |
+| v4 | decapkapwr_4 | always | 0 | 4.517e-24 | -4.517e-24 | 1 | pass |
+| v4 | decapkapwr_6 | always | 0 | 3.451e-19 | -3.451e-19 | 1 | pass |
+| v4 | decapkapwr_8 | always | 0 | 4.985e-25 | -4.985e-25 | 1 | pass |
+| v4 | decapkapwr_12 | always | 0 | -5.658e-24 | 5.658e-24 | 1 | pass |
 | v4 | bleeder_1 | SHORT=0 | 0.0001368 | 0.0001368 | -7.415e-12 | 1 | pass |
+| v5 | clkinvkapwr_2 | A=1 | 8.098 | 8.098 | -1.027e-06 | 1 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | 2.735 | 2.735 | -3.491e-07 | 1 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | 2.542 | 2.542 | -1.581e-07 | 1 | pass |
+| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 54 | 54 | -5.74e-06 | 2.7 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | 7.316 | 7.316 | -1.363e-06 | 1 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 7.316 | 7.316 | -1.363e-06 | 1 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 7.32 | 7.32 | -3.448e-07 | 1 | pass |
@@ -337,7 +419,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v5 | inputiso0n_1 | A=1 SLEEP_B=0 | 2.701 | 2.701 | -6.235e-07 | 1 | pass |
 | v5 | inputiso0p_1 | A=1 SLEEP=0 | 5.081 | 5.081 | -8.34e-07 | 1 | pass |
 | v5 | inputiso1n_1 | A=1 SLEEP_B=0 | 2.544 | 2.544 | -9.028e-09 | 1 | pass |
+| v5 | clkinvkapwr_1 | A=1 | 4.786 | 4.786 | -3.998e-07 | 1 | pass |
+| v5 | clkinvkapwr_4 | A=1 | 16.2 | 16.2 | -2.495e-07 | 1 | pass |
+| v5 | clkinvkapwr_8 | A=1 | 32.39 | 32.39 | -4.969e-07 | 1.62 | pass |
+| v5 | clkinvkapwr_16 | A=1 | 64.78 | 64.78 | -8.004e-06 | 3.239 | pass |
+| v5 | clkbufkapwr_1 | A=1 | 2.298 | 2.298 | 1.64e-07 | 1 | pass |
+| v5 | clkbufkapwr_2 | A=1 | 2.703 | 2.703 | 3.234e-07 | 1 | pass |
+| v5 | clkbufkapwr_4 | A=1 | 2.707 | 2.707 | 7.965e-08 | 1 | pass |
+| v5 | clkbufkapwr_8 | A=1 | 5.413 | 5.413 | 2.04e-07 | 1 | pass |
+| v5 | clkbufkapwr_16 | A=1 | 10.83 | 10.83 | 4.279e-07 | 1 | pass |
+| v5 | decapkapwr_3 | always | 0 | 2.205e-24 | -2.205e-24 | 1 | pass |
+| v5 | decapkapwr_4 | always | 0 | 4.517e-24 | -4.517e-24 | 1 | pass |
+| v5 | decapkapwr_6 | always | 0 | 3.451e-19 | -3.451e-19 | 1 | pass |
+| v5 | decapkapwr_8 | always | 0 | 4.985e-25 | -4.985e-25 | 1 | pass |
+| v5 | decapkapwr_12 | always | 0 | -5.658e-24 | 5.658e-24 | 1 | pass |
 | v5 | bleeder_1 | SHORT=1 | 1.533e+08 | 1.533e+08 | -12.38 | 7.667e+06 | pass |
+
+## Written libraries against the reference
+
+No library is released at this corner, so none is read.
 
 ## Rail views against the reference
 
@@ -1909,223 +2009,3 @@ States whose reference total is under 1 pW, where the instance bound is the floo
 - lpflow_decapkapwr_8 always: 4.985e-25 pW
 - lpflow_inputiso1p_1 A=0 SLEEP=1: 0.06111 pW
 - lpflow_isobufsrc_16 A=0 SLEEP=0: 0.7594 pW
-
-## What report_power leaves out
-
-report_power on the combined characterisation library, unmodified, against the reference total. It holds the same cell groups as the written libraries, and every proof instance, released or not. OpenSTA counts only leakage groups on primary_power pins, so the share booked to a backup_power pin (KAPWR) is dropped, and a cell with no counted group is given its cell_leakage_power.
-
-| cell | groups report_power counts | report_power | reference | dropped share |
-| --- | --- | ---: | ---: | ---: |
-| lpflow_clkinvkapwr_2 | none, so cell_leakage_power (4.051) in every state | 4.051 | 0.003664 to 8.098 | 0.003664 to 8.098 |
-| lpflow_isobufsrckapwr_16 | 4 on VPWR | 2.735 to 10.8 | 13.56 to 54 | 10.83 to 43.2 |
-| lpflow_clkinvkapwr_1 | none, so cell_leakage_power (2.394) in every state | 2.394 | 0.001832 to 4.786 | 0.001832 to 4.786 |
-| lpflow_clkinvkapwr_4 | none, so cell_leakage_power (8.102) in every state | 8.102 | 0.007328 to 16.2 | 0.007328 to 16.2 |
-| lpflow_clkinvkapwr_8 | none, so cell_leakage_power (16.2) in every state | 16.2 | 0.01466 to 32.39 | 0.01466 to 32.39 |
-| lpflow_clkinvkapwr_16 | none, so cell_leakage_power (32.41) in every state | 32.41 | 0.02931 to 64.78 | 0.02931 to 64.78 |
-| lpflow_clkbufkapwr_1 | none, so cell_leakage_power (2.298) in every state | 2.298 | 2.298 | 2.298 |
-| lpflow_clkbufkapwr_2 | none, so cell_leakage_power (4.052) in every state | 4.052 | 2.703 to 5.401 | 2.703 to 5.401 |
-| lpflow_clkbufkapwr_4 | none, so cell_leakage_power (6.753) in every state | 6.753 | 2.707 to 10.8 | 2.707 to 10.8 |
-| lpflow_clkbufkapwr_8 | none, so cell_leakage_power (13.51) in every state | 13.51 | 5.413 to 21.6 | 5.413 to 21.6 |
-| lpflow_clkbufkapwr_16 | none, so cell_leakage_power (27.01) in every state | 27.01 | 10.83 to 43.2 | 10.83 to 43.2 |
-| lpflow_decapkapwr_3 | 1 on VPWR | 0 | 2.205e-24 | 0 |
-| lpflow_decapkapwr_4 | 1 on VPWR | 0 | 4.517e-24 | 0 |
-| lpflow_decapkapwr_6 | 1 on VPWR | 0 | 3.451e-19 | 0 |
-| lpflow_decapkapwr_8 | 1 on VPWR | 0 | 4.985e-25 | 0 |
-| lpflow_decapkapwr_12 | 1 on VPWR | 0 | -5.658e-24 | 0 |
-
-Each state walked, over every cell:
-
-| vector | instance | state | report_power | reference | reference − report_power | dropped share |
-| --- | --- | --- | ---: | ---: | ---: | ---: |
-| v0 | clkinvkapwr_2 | A=0 | 4.051 | 0.003664 | -4.047 | 0.003664 |
-| v0 | isobufsrc_4 | A=0 SLEEP=0 | 10.8 | 10.8 | -6.555e-07 | 0 |
-| v0 | inputiso1p_1 | A=1 SLEEP=1 | 2.542 | 2.542 | -2.989e-07 | 0 |
-| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 10.8 | 54 | 43.2 | 43.2 |
-| v0 | lsbuf_lh_isowell_tap_1 | A=0 | 4.618 | 4.618 | 6.482e-07 | 0 |
-| v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 4.618 | 4.618 | 6.482e-07 | 0 |
-| v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 7.72 | 7.72 | 3.103e-07 | 0 |
-| v0 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 13.12 | 13.12 | 5.214e-07 | 0 |
-| v0 | lsbuf_lh_isowell_tap_2 | A=0 | 7.72 | 7.72 | 3.103e-07 | 0 |
-| v0 | lsbuf_lh_isowell_tap_4 | A=0 | 13.12 | 13.12 | 5.214e-07 | 0 |
-| v0 | lsbuf_lh_isowell_4 | A=0 | 13.12 | 13.12 | 5.214e-07 | 0 |
-| v0 | isobufsrc_1 | A=0 SLEEP=0 | 2.701 | 2.701 | -2.948e-07 | 0 |
-| v0 | isobufsrc_2 | A=0 SLEEP=0 | 5.401 | 5.401 | 4.233e-07 | 0 |
-| v0 | isobufsrc_16 | A=0 SLEEP=0 | 0.7595 | 0.7594 | -7.319e-05 | 0 |
-| v0 | inputiso0n_1 | A=0 SLEEP_B=0 | 2.699 | 2.699 | -8.522e-07 | 0 |
-| v0 | inputiso0p_1 | A=0 SLEEP=0 | 2.703 | 2.703 | -4.145e-07 | 0 |
-| v0 | inputiso1n_1 | A=0 SLEEP_B=0 | 2.544 | 2.544 | 4.113e-07 | 0 |
-| v0 | clkinvkapwr_1 | A=0 | 2.394 | 0.001832 | -2.392 | 0.001832 |
-| v0 | clkinvkapwr_4 | A=0 | 8.102 | 0.007328 | -8.094 | 0.007328 |
-| v0 | clkinvkapwr_8 | A=0 | 16.2 | 0.01466 | -16.19 | 0.01466 |
-| v0 | clkinvkapwr_16 | A=0 | 32.41 | 0.02931 | -32.38 | 0.02931 |
-| v0 | clkbufkapwr_1 | A=0 | 2.298 | 2.298 | -1.641e-07 | 2.298 |
-| v0 | clkbufkapwr_2 | A=0 | 4.052 | 5.401 | 1.349 | 5.401 |
-| v0 | clkbufkapwr_4 | A=0 | 6.753 | 10.8 | 4.046 | 10.8 |
-| v0 | clkbufkapwr_8 | A=0 | 13.51 | 21.6 | 8.093 | 21.6 |
-| v0 | clkbufkapwr_16 | A=0 | 27.01 | 43.2 | 16.19 | 43.2 |
-| v0 | decapkapwr_3 | always | 0 | 2.205e-24 | 2.205e-24 | 0 |
-| v0 | decapkapwr_4 | always | 0 | 4.517e-24 | 4.517e-24 | 0 |
-| v0 | decapkapwr_6 | always | 0 | 3.451e-19 | 3.451e-19 | 0 |
-| v0 | decapkapwr_8 | always | 0 | 4.985e-25 | 4.985e-25 | 0 |
-| v0 | decapkapwr_12 | always | 0 | -5.658e-24 | -5.658e-24 | 0 |
-| v0 | bleeder_1 | SHORT=0 | 0.0001368 | 0.0001368 | 7.415e-12 | 0 |
-| v1 | clkinvkapwr_2 | A=1 | 4.051 | 8.098 | 4.047 | 8.098 |
-| v1 | isobufsrc_4 | A=0 SLEEP=1 | 10.8 | 10.8 | -1.587e-06 | 0 |
-| v1 | inputiso1p_1 | A=1 SLEEP=0 | 2.542 | 2.542 | 1.581e-07 | 0 |
-| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 2.885 | 46.08 | 43.2 | 43.2 |
-| v1 | lsbuf_lh_isowell_tap_1 | A=1 | 7.316 | 7.316 | 1.363e-06 | 0 |
-| v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 7.316 | 7.316 | 1.363e-06 | 0 |
-| v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 7.32 | 7.32 | 3.448e-07 | 0 |
-| v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 7.329 | 7.329 | 9.523e-07 | 0 |
-| v1 | lsbuf_lh_isowell_tap_2 | A=1 | 7.32 | 7.32 | 3.448e-07 | 0 |
-| v1 | lsbuf_lh_isowell_tap_4 | A=1 | 7.329 | 7.329 | 9.523e-07 | 0 |
-| v1 | lsbuf_lh_isowell_4 | A=1 | 7.329 | 7.329 | 9.523e-07 | 0 |
-| v1 | isobufsrc_1 | A=0 SLEEP=1 | 2.701 | 2.701 | -6.975e-07 | 0 |
-| v1 | isobufsrc_2 | A=0 SLEEP=1 | 5.4 | 5.4 | 2.611e-06 | 0 |
-| v1 | isobufsrc_16 | A=0 SLEEP=1 | 43.21 | 43.21 | -9.502e-06 | 0 |
-| v1 | inputiso0n_1 | A=0 SLEEP_B=1 | 2.701 | 2.701 | -2.856e-07 | 0 |
-| v1 | inputiso0p_1 | A=0 SLEEP=1 | 5.237 | 5.237 | -3.865e-07 | 0 |
-| v1 | inputiso1n_1 | A=0 SLEEP_B=1 | 5.24 | 5.24 | 1.823e-07 | 0 |
-| v1 | clkinvkapwr_1 | A=1 | 2.394 | 4.786 | 2.392 | 4.786 |
-| v1 | clkinvkapwr_4 | A=1 | 8.102 | 16.2 | 8.094 | 16.2 |
-| v1 | clkinvkapwr_8 | A=1 | 16.2 | 32.39 | 16.19 | 32.39 |
-| v1 | clkinvkapwr_16 | A=1 | 32.41 | 64.78 | 32.38 | 64.78 |
-| v1 | clkbufkapwr_1 | A=1 | 2.298 | 2.298 | -1.64e-07 | 2.298 |
-| v1 | clkbufkapwr_2 | A=1 | 4.052 | 2.703 | -1.349 | 2.703 |
-| v1 | clkbufkapwr_4 | A=1 | 6.753 | 2.707 | -4.046 | 2.707 |
-| v1 | clkbufkapwr_8 | A=1 | 13.51 | 5.413 | -8.093 | 5.413 |
-| v1 | clkbufkapwr_16 | A=1 | 27.01 | 10.83 | -16.19 | 10.83 |
-| v1 | decapkapwr_3 | always | 0 | 2.205e-24 | 2.205e-24 | 0 |
-| v1 | decapkapwr_4 | always | 0 | 4.517e-24 | 4.517e-24 | 0 |
-| v1 | decapkapwr_6 | always | 0 | 3.451e-19 | 3.451e-19 | 0 |
-| v1 | decapkapwr_8 | always | 0 | 4.985e-25 | 4.985e-25 | 0 |
-| v1 | decapkapwr_12 | always | 0 | -5.658e-24 | -5.658e-24 | 0 |
-| v1 | bleeder_1 | SHORT=1 | 1.533e+08 | 1.533e+08 | 12.38 | 0 |
-| v2 | clkinvkapwr_2 | A=0 | 4.051 | 0.003664 | -4.047 | 0.003664 |
-| v2 | isobufsrc_4 | A=1 SLEEP=0 | 2.735 | 2.735 | 3.491e-07 | 0 |
-| v2 | inputiso1p_1 | A=0 SLEEP=1 | 0.06111 | 0.06111 | -1.153e-07 | 0 |
-| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 10.8 | 54 | 43.2 | 43.2 |
-| v2 | lsbuf_lh_isowell_tap_1 | A=0 | 4.618 | 4.618 | 6.482e-07 | 0 |
-| v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 4.618 | 4.618 | 6.482e-07 | 0 |
-| v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 7.72 | 7.72 | 3.103e-07 | 0 |
-| v2 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 13.12 | 13.12 | 5.214e-07 | 0 |
-| v2 | lsbuf_lh_isowell_tap_2 | A=0 | 7.72 | 7.72 | 3.103e-07 | 0 |
-| v2 | lsbuf_lh_isowell_tap_4 | A=0 | 13.12 | 13.12 | 5.214e-07 | 0 |
-| v2 | lsbuf_lh_isowell_4 | A=0 | 13.12 | 13.12 | 5.214e-07 | 0 |
-| v2 | isobufsrc_1 | A=1 SLEEP=0 | 2.546 | 2.546 | -4.267e-07 | 0 |
-| v2 | isobufsrc_2 | A=1 SLEEP=0 | 2.555 | 2.555 | -4.013e-08 | 0 |
-| v2 | isobufsrc_16 | A=1 SLEEP=0 | 10.94 | 10.94 | 1.286e-06 | 0 |
-| v2 | inputiso0n_1 | A=1 SLEEP_B=0 | 2.701 | 2.701 | 6.235e-07 | 0 |
-| v2 | inputiso0p_1 | A=1 SLEEP=0 | 5.081 | 5.081 | 8.34e-07 | 0 |
-| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 2.544 | 2.544 | 9.028e-09 | 0 |
-| v2 | clkinvkapwr_1 | A=0 | 2.394 | 0.001832 | -2.392 | 0.001832 |
-| v2 | clkinvkapwr_4 | A=0 | 8.102 | 0.007328 | -8.094 | 0.007328 |
-| v2 | clkinvkapwr_8 | A=0 | 16.2 | 0.01466 | -16.19 | 0.01466 |
-| v2 | clkinvkapwr_16 | A=0 | 32.41 | 0.02931 | -32.38 | 0.02931 |
-| v2 | clkbufkapwr_1 | A=0 | 2.298 | 2.298 | -1.641e-07 | 2.298 |
-| v2 | clkbufkapwr_2 | A=0 | 4.052 | 5.401 | 1.349 | 5.401 |
-| v2 | clkbufkapwr_4 | A=0 | 6.753 | 10.8 | 4.046 | 10.8 |
-| v2 | clkbufkapwr_8 | A=0 | 13.51 | 21.6 | 8.093 | 21.6 |
-| v2 | clkbufkapwr_16 | A=0 | 27.01 | 43.2 | 16.19 | 43.2 |
-| v2 | decapkapwr_3 | always | 0 | 2.205e-24 | 2.205e-24 | 0 |
-| v2 | decapkapwr_4 | always | 0 | 4.517e-24 | 4.517e-24 | 0 |
-| v2 | decapkapwr_6 | always | 0 | 3.451e-19 | 3.451e-19 | 0 |
-| v2 | decapkapwr_8 | always | 0 | 4.985e-25 | 4.985e-25 | 0 |
-| v2 | decapkapwr_12 | always | 0 | -5.658e-24 | -5.658e-24 | 0 |
-| v2 | bleeder_1 | SHORT=0 | 0.0001368 | 0.0001368 | 7.415e-12 | 0 |
-| v3 | clkinvkapwr_2 | A=1 | 4.051 | 8.098 | 4.047 | 8.098 |
-| v3 | isobufsrc_4 | A=1 SLEEP=1 | 2.885 | 2.885 | -3.315e-06 | 0 |
-| v3 | inputiso1p_1 | A=0 SLEEP=0 | 2.703 | 2.703 | -3.027e-07 | 0 |
-| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | 2.735 | 13.56 | 10.83 | 10.83 |
-| v3 | lsbuf_lh_isowell_tap_1 | A=1 | 7.316 | 7.316 | 1.363e-06 | 0 |
-| v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 7.316 | 7.316 | 1.363e-06 | 0 |
-| v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 7.32 | 7.32 | 3.448e-07 | 0 |
-| v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 7.329 | 7.329 | 9.523e-07 | 0 |
-| v3 | lsbuf_lh_isowell_tap_2 | A=1 | 7.32 | 7.32 | 3.448e-07 | 0 |
-| v3 | lsbuf_lh_isowell_tap_4 | A=1 | 7.329 | 7.329 | 9.523e-07 | 0 |
-| v3 | lsbuf_lh_isowell_4 | A=1 | 7.329 | 7.329 | 9.523e-07 | 0 |
-| v3 | isobufsrc_1 | A=1 SLEEP=1 | 2.584 | 2.584 | 1.244e-07 | 0 |
-| v3 | isobufsrc_2 | A=1 SLEEP=1 | 2.63 | 2.63 | -1.439e-06 | 0 |
-| v3 | isobufsrc_16 | A=1 SLEEP=1 | 53.99 | 53.99 | 1.711e-06 | 0 |
-| v3 | inputiso0n_1 | A=1 SLEEP_B=1 | 5.079 | 5.079 | 5.927e-07 | 0 |
-| v3 | inputiso0p_1 | A=1 SLEEP=1 | 5.238 | 5.238 | 4.12e-07 | 0 |
-| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 2.598 | 2.598 | -2.342e-07 | 0 |
-| v3 | clkinvkapwr_1 | A=1 | 2.394 | 4.786 | 2.392 | 4.786 |
-| v3 | clkinvkapwr_4 | A=1 | 8.102 | 16.2 | 8.094 | 16.2 |
-| v3 | clkinvkapwr_8 | A=1 | 16.2 | 32.39 | 16.19 | 32.39 |
-| v3 | clkinvkapwr_16 | A=1 | 32.41 | 64.78 | 32.38 | 64.78 |
-| v3 | clkbufkapwr_1 | A=1 | 2.298 | 2.298 | -1.64e-07 | 2.298 |
-| v3 | clkbufkapwr_2 | A=1 | 4.052 | 2.703 | -1.349 | 2.703 |
-| v3 | clkbufkapwr_4 | A=1 | 6.753 | 2.707 | -4.046 | 2.707 |
-| v3 | clkbufkapwr_8 | A=1 | 13.51 | 5.413 | -8.093 | 5.413 |
-| v3 | clkbufkapwr_16 | A=1 | 27.01 | 10.83 | -16.19 | 10.83 |
-| v3 | decapkapwr_3 | always | 0 | 2.205e-24 | 2.205e-24 | 0 |
-| v3 | decapkapwr_4 | always | 0 | 4.517e-24 | 4.517e-24 | 0 |
-| v3 | decapkapwr_6 | always | 0 | 3.451e-19 | 3.451e-19 | 0 |
-| v3 | decapkapwr_8 | always | 0 | 4.985e-25 | 4.985e-25 | 0 |
-| v3 | decapkapwr_12 | always | 0 | -5.658e-24 | -5.658e-24 | 0 |
-| v3 | bleeder_1 | SHORT=1 | 1.533e+08 | 1.533e+08 | 12.38 | 0 |
-| v4 | clkinvkapwr_2 | A=0 | 4.051 | 0.003664 | -4.047 | 0.003664 |
-| v4 | isobufsrc_4 | A=0 SLEEP=1 | 10.8 | 10.8 | -1.587e-06 | 0 |
-| v4 | inputiso1p_1 | A=0 SLEEP=1 | 0.06111 | 0.06111 | -1.153e-07 | 0 |
-| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 2.885 | 46.08 | 43.2 | 43.2 |
-| v4 | lsbuf_lh_isowell_tap_1 | A=0 | 4.618 | 4.618 | 6.482e-07 | 0 |
-| v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 4.618 | 4.618 | 6.482e-07 | 0 |
-| v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 7.72 | 7.72 | 3.103e-07 | 0 |
-| v4 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 13.12 | 13.12 | 5.214e-07 | 0 |
-| v4 | lsbuf_lh_isowell_tap_2 | A=0 | 7.72 | 7.72 | 3.103e-07 | 0 |
-| v4 | lsbuf_lh_isowell_tap_4 | A=0 | 13.12 | 13.12 | 5.214e-07 | 0 |
-| v4 | lsbuf_lh_isowell_4 | A=0 | 13.12 | 13.12 | 5.214e-07 | 0 |
-| v4 | isobufsrc_1 | A=0 SLEEP=1 | 2.701 | 2.701 | -6.975e-07 | 0 |
-| v4 | isobufsrc_2 | A=0 SLEEP=1 | 5.4 | 5.4 | 2.611e-06 | 0 |
-| v4 | isobufsrc_16 | A=0 SLEEP=1 | 43.21 | 43.21 | -9.502e-06 | 0 |
-| v4 | inputiso0n_1 | A=0 SLEEP_B=1 | 2.701 | 2.701 | -2.856e-07 | 0 |
-| v4 | inputiso0p_1 | A=0 SLEEP=1 | 5.237 | 5.237 | -3.865e-07 | 0 |
-| v4 | inputiso1n_1 | A=0 SLEEP_B=1 | 5.24 | 5.24 | 1.823e-07 | 0 |
-| v4 | clkinvkapwr_1 | A=0 | 2.394 | 0.001832 | -2.392 | 0.001832 |
-| v4 | clkinvkapwr_4 | A=0 | 8.102 | 0.007328 | -8.094 | 0.007328 |
-| v4 | clkinvkapwr_8 | A=0 | 16.2 | 0.01466 | -16.19 | 0.01466 |
-| v4 | clkinvkapwr_16 | A=0 | 32.41 | 0.02931 | -32.38 | 0.02931 |
-| v4 | clkbufkapwr_1 | A=0 | 2.298 | 2.298 | -1.641e-07 | 2.298 |
-| v4 | clkbufkapwr_2 | A=0 | 4.052 | 5.401 | 1.349 | 5.401 |
-| v4 | clkbufkapwr_4 | A=0 | 6.753 | 10.8 | 4.046 | 10.8 |
-| v4 | clkbufkapwr_8 | A=0 | 13.51 | 21.6 | 8.093 | 21.6 |
-| v4 | clkbufkapwr_16 | A=0 | 27.01 | 43.2 | 16.19 | 43.2 |
-| v4 | decapkapwr_3 | always | 0 | 2.205e-24 | 2.205e-24 | 0 |
-| v4 | decapkapwr_4 | always | 0 | 4.517e-24 | 4.517e-24 | 0 |
-| v4 | decapkapwr_6 | always | 0 | 3.451e-19 | 3.451e-19 | 0 |
-| v4 | decapkapwr_8 | always | 0 | 4.985e-25 | 4.985e-25 | 0 |
-| v4 | decapkapwr_12 | always | 0 | -5.658e-24 | -5.658e-24 | 0 |
-| v4 | bleeder_1 | SHORT=0 | 0.0001368 | 0.0001368 | 7.415e-12 | 0 |
-| v5 | clkinvkapwr_2 | A=1 | 4.051 | 8.098 | 4.047 | 8.098 |
-| v5 | isobufsrc_4 | A=1 SLEEP=0 | 2.735 | 2.735 | 3.491e-07 | 0 |
-| v5 | inputiso1p_1 | A=1 SLEEP=0 | 2.542 | 2.542 | 1.581e-07 | 0 |
-| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 10.8 | 54 | 43.2 | 43.2 |
-| v5 | lsbuf_lh_isowell_tap_1 | A=1 | 7.316 | 7.316 | 1.363e-06 | 0 |
-| v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 7.316 | 7.316 | 1.363e-06 | 0 |
-| v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 7.32 | 7.32 | 3.448e-07 | 0 |
-| v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 7.329 | 7.329 | 9.523e-07 | 0 |
-| v5 | lsbuf_lh_isowell_tap_2 | A=1 | 7.32 | 7.32 | 3.448e-07 | 0 |
-| v5 | lsbuf_lh_isowell_tap_4 | A=1 | 7.329 | 7.329 | 9.523e-07 | 0 |
-| v5 | lsbuf_lh_isowell_4 | A=1 | 7.329 | 7.329 | 9.523e-07 | 0 |
-| v5 | isobufsrc_1 | A=1 SLEEP=0 | 2.546 | 2.546 | -4.267e-07 | 0 |
-| v5 | isobufsrc_2 | A=1 SLEEP=0 | 2.555 | 2.555 | -4.013e-08 | 0 |
-| v5 | isobufsrc_16 | A=1 SLEEP=0 | 10.94 | 10.94 | 1.286e-06 | 0 |
-| v5 | inputiso0n_1 | A=1 SLEEP_B=0 | 2.701 | 2.701 | 6.235e-07 | 0 |
-| v5 | inputiso0p_1 | A=1 SLEEP=0 | 5.081 | 5.081 | 8.34e-07 | 0 |
-| v5 | inputiso1n_1 | A=1 SLEEP_B=0 | 2.544 | 2.544 | 9.028e-09 | 0 |
-| v5 | clkinvkapwr_1 | A=1 | 2.394 | 4.786 | 2.392 | 4.786 |
-| v5 | clkinvkapwr_4 | A=1 | 8.102 | 16.2 | 8.094 | 16.2 |
-| v5 | clkinvkapwr_8 | A=1 | 16.2 | 32.39 | 16.19 | 32.39 |
-| v5 | clkinvkapwr_16 | A=1 | 32.41 | 64.78 | 32.38 | 64.78 |
-| v5 | clkbufkapwr_1 | A=1 | 2.298 | 2.298 | -1.64e-07 | 2.298 |
-| v5 | clkbufkapwr_2 | A=1 | 4.052 | 2.703 | -1.349 | 2.703 |
-| v5 | clkbufkapwr_4 | A=1 | 6.753 | 2.707 | -4.046 | 2.707 |
-| v5 | clkbufkapwr_8 | A=1 | 13.51 | 5.413 | -8.093 | 5.413 |
-| v5 | clkbufkapwr_16 | A=1 | 27.01 | 10.83 | -16.19 | 10.83 |
-| v5 | decapkapwr_3 | always | 0 | 2.205e-24 | 2.205e-24 | 0 |
-| v5 | decapkapwr_4 | always | 0 | 4.517e-24 | 4.517e-24 | 0 |
-| v5 | decapkapwr_6 | always | 0 | 3.451e-19 | 3.451e-19 | 0 |
-| v5 | decapkapwr_8 | always | 0 | 4.985e-25 | 4.985e-25 | 0 |
-| v5 | decapkapwr_12 | always | 0 | -5.658e-24 | -5.658e-24 | 0 |
-| v5 | bleeder_1 | SHORT=1 | 1.533e+08 | 1.533e+08 | 12.38 | 0 |

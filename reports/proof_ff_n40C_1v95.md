@@ -1,8 +1,8 @@
 # Proof at ff_n40C_1v95
 
-Run: `utdrip proof, 2026-12-21 03:21 UTC`
+Run: `utdrip proof, 2026-12-21 13:22 UTC`
 
-OpenSTA reads the characterisation library and one rail view per supply pin, applies each vector of proof/vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/lpflow_cells.v. The reference is a separate ngspice session for each cell, built by the proof from the same netlist and build/extracted with one source per pin, which solves every state the vectors walk the cell in, once with node 0 at ground and once at the supply level. A combinational cell is read at its plain operating point, a stored level after a held release. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views must meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
+OpenSTA reads the characterisation library, each library released here and one rail view per supply pin, applies each vector of proof/vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/lpflow_cells.v. The reference is a separate ngspice session for each cell, built by the proof from the same netlist and build/extracted with one source per pin, which solves every state the vectors walk the cell in, once with node 0 at ground and once at the supply level. A combinational cell is read at its plain operating point, a stored level after a held release. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views, and report_power on the characterisation library and on each released library, must each meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
 
 | library | file |
 | --- | --- |
@@ -238,12 +238,14 @@ The largest difference between the device bulk currents and I(VPB) was 4.79e-20 
 
 ## Unmodified library against the reference
 
-report_power on the combined characterisation library as written, held to the same instance bound. It covers every cell whose supply pins are all primary_power, because OpenSTA keeps all their groups (bleeder_1, inputiso0n_1, inputiso0p_1, inputiso1n_1, inputiso1p_1, isobufsrc_1, isobufsrc_16, isobufsrc_2, isobufsrc_4, isobufsrc_8, lsbuf_lh_hl_isowell_tap_1, lsbuf_lh_hl_isowell_tap_2, lsbuf_lh_hl_isowell_tap_4, lsbuf_lh_isowell_4, lsbuf_lh_isowell_tap_1, lsbuf_lh_isowell_tap_2 and lsbuf_lh_isowell_tap_4). It can't cover clkbufkapwr_1, clkbufkapwr_16, clkbufkapwr_2, clkbufkapwr_4, clkbufkapwr_8, clkinvkapwr_1, clkinvkapwr_16, clkinvkapwr_2, clkinvkapwr_4, clkinvkapwr_8, decapkapwr_12, decapkapwr_4, decapkapwr_6, decapkapwr_8 and isobufsrckapwr_16, whose backup_power groups OpenSTA drops, so those are held through the rail views alone.
+report_power on the combined characterisation library as written, which holds every cell characterised here, released or not, held to the same instance bound.
 
 | vector | instance | state | report_power | reference | error | allowed | verdict |
 | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
+| v0 | clkinvkapwr_2 | A=0 | 0.005004 | 0.005004 | -1.043e-10 | 1 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | 39.51 | 39.51 | -2.904e-06 | 1.976 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | 9.289 | 9.289 | 1.503e-06 | 1 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 197.5 | 197.5 | -1.718e-05 | 9.877 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | 16.84 | 16.84 | 1.609e-06 | 1 | pass |
 | v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 16.84 | 16.84 | 1.609e-06 | 1 | pass |
 | v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 28.19 | 28.19 | 3.76e-06 | 1.409 | pass |
@@ -258,9 +260,24 @@ report_power on the combined characterisation library as written, held to the sa
 | v0 | inputiso0n_1 | A=0 SLEEP_B=0 | 9.876 | 9.876 | 2.076e-06 | 1 | pass |
 | v0 | inputiso0p_1 | A=0 SLEEP=0 | 9.881 | 9.881 | 2.683e-07 | 1 | pass |
 | v0 | inputiso1n_1 | A=0 SLEEP_B=0 | 9.292 | 9.292 | 4.773e-07 | 1 | pass |
+| v0 | clkinvkapwr_1 | A=0 | 0.002502 | 0.002502 | 1.281e-10 | 1 | pass |
+| v0 | clkinvkapwr_4 | A=0 | 0.01001 | 0.01001 | 2.291e-09 | 1 | pass |
+| v0 | clkinvkapwr_8 | A=0 | 0.02002 | 0.02002 | 4.682e-09 | 1 | pass |
+| v0 | clkinvkapwr_16 | A=0 | 0.04004 | 0.04004 | -2.899e-09 | 1 | pass |
+| v0 | clkbufkapwr_1 | A=0 | 8.405 | 8.405 | -9.966e-08 | 1 | pass |
+| v0 | clkbufkapwr_2 | A=0 | 19.76 | 19.76 | 3.409e-07 | 1 | pass |
+| v0 | clkbufkapwr_4 | A=0 | 39.51 | 39.51 | 1.546e-06 | 1.975 | pass |
+| v0 | clkbufkapwr_8 | A=0 | 79.02 | 79.02 | -3.871e-06 | 3.951 | pass |
+| v0 | clkbufkapwr_16 | A=0 | 158 | 158 | 5.858e-06 | 7.902 | pass |
+| v0 | decapkapwr_4 | always | 0 | 4.185e-25 | -4.185e-25 | 1 | pass |
+| v0 | decapkapwr_6 | always | 0 | 2.051e-18 | -2.051e-18 | 1 | pass |
+| v0 | decapkapwr_8 | always | 0 | 1.482e-23 | -1.482e-23 | 1 | pass |
+| v0 | decapkapwr_12 | always | 0 | -9.132e-24 | 9.132e-24 | 1 | pass |
 | v0 | bleeder_1 | SHORT=0 | 0.0001533 | 0.0001533 | -1.548e-12 | 1 | pass |
+| v1 | clkinvkapwr_2 | A=1 | 29.63 | 29.63 | -1.097e-06 | 1.481 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | 39.51 | 39.51 | -1.913e-05 | 1.976 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | 9.289 | 9.289 | -4.673e-07 | 1 | pass |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 168.9 | 168.9 | 2.792e-06 | 8.443 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | 26.72 | 26.72 | 2.995e-06 | 1.336 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 26.72 | 26.72 | 2.995e-06 | 1.336 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 26.72 | 26.72 | 5.445e-06 | 1.336 | pass |
@@ -275,9 +292,24 @@ report_power on the combined characterisation library as written, held to the sa
 | v1 | inputiso0n_1 | A=0 SLEEP_B=1 | 9.879 | 9.879 | -4.272e-07 | 1 | pass |
 | v1 | inputiso0p_1 | A=0 SLEEP=1 | 19.16 | 19.16 | 2.719e-06 | 1 | pass |
 | v1 | inputiso1n_1 | A=0 SLEEP_B=1 | 19.16 | 19.16 | 1.111e-06 | 1 | pass |
+| v1 | clkinvkapwr_1 | A=1 | 17.51 | 17.51 | -2.815e-06 | 1 | pass |
+| v1 | clkinvkapwr_4 | A=1 | 59.26 | 59.26 | -2.145e-06 | 2.963 | pass |
+| v1 | clkinvkapwr_8 | A=1 | 118.5 | 118.5 | 9.312e-06 | 5.926 | pass |
+| v1 | clkinvkapwr_16 | A=1 | 237 | 237 | 1.961e-05 | 11.85 | pass |
+| v1 | clkbufkapwr_1 | A=1 | 8.405 | 8.405 | -9.999e-08 | 1 | pass |
+| v1 | clkbufkapwr_2 | A=1 | 9.881 | 9.881 | -1.365e-07 | 1 | pass |
+| v1 | clkbufkapwr_4 | A=1 | 9.886 | 9.886 | -8.226e-07 | 1 | pass |
+| v1 | clkbufkapwr_8 | A=1 | 19.77 | 19.77 | -5.076e-06 | 1 | pass |
+| v1 | clkbufkapwr_16 | A=1 | 39.55 | 39.55 | -3.151e-06 | 1.977 | pass |
+| v1 | decapkapwr_4 | always | 0 | 4.185e-25 | -4.185e-25 | 1 | pass |
+| v1 | decapkapwr_6 | always | 0 | 2.051e-18 | -2.051e-18 | 1 | pass |
+| v1 | decapkapwr_8 | always | 0 | 1.482e-23 | -1.482e-23 | 1 | pass |
+| v1 | decapkapwr_12 | always | 0 | -9.132e-24 | 9.132e-24 | 1 | pass |
 | v1 | bleeder_1 | SHORT=1 | 2.168e+08 | 2.168e+08 | 18.63 | 1.084e+07 | pass |
+| v2 | clkinvkapwr_2 | A=0 | 0.005004 | 0.005004 | -1.043e-10 | 1 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | 9.925 | 9.925 | -8.368e-08 | 1 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | 0.2795 | 0.2795 | -9.936e-08 | 1 | pass |
+| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 197.5 | 197.5 | -3.348e-06 | 9.877 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | 16.84 | 16.84 | 1.609e-06 | 1 | pass |
 | v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 16.84 | 16.84 | 1.609e-06 | 1 | pass |
 | v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 28.19 | 28.19 | 3.76e-06 | 1.409 | pass |
@@ -292,9 +324,24 @@ report_power on the combined characterisation library as written, held to the sa
 | v2 | inputiso0n_1 | A=1 SLEEP_B=0 | 9.878 | 9.878 | -6.566e-07 | 1 | pass |
 | v2 | inputiso0p_1 | A=1 SLEEP=0 | 18.58 | 18.58 | 1.742e-06 | 1 | pass |
 | v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 9.292 | 9.292 | 1.351e-07 | 1 | pass |
+| v2 | clkinvkapwr_1 | A=0 | 0.002502 | 0.002502 | 1.281e-10 | 1 | pass |
+| v2 | clkinvkapwr_4 | A=0 | 0.01001 | 0.01001 | 2.291e-09 | 1 | pass |
+| v2 | clkinvkapwr_8 | A=0 | 0.02002 | 0.02002 | 4.682e-09 | 1 | pass |
+| v2 | clkinvkapwr_16 | A=0 | 0.04004 | 0.04004 | -2.899e-09 | 1 | pass |
+| v2 | clkbufkapwr_1 | A=0 | 8.405 | 8.405 | -9.966e-08 | 1 | pass |
+| v2 | clkbufkapwr_2 | A=0 | 19.76 | 19.76 | 3.409e-07 | 1 | pass |
+| v2 | clkbufkapwr_4 | A=0 | 39.51 | 39.51 | 1.546e-06 | 1.975 | pass |
+| v2 | clkbufkapwr_8 | A=0 | 79.02 | 79.02 | -3.871e-06 | 3.951 | pass |
+| v2 | clkbufkapwr_16 | A=0 | 158 | 158 | 5.858e-06 | 7.902 | pass |
+| v2 | decapkapwr_4 | always | 0 | 4.185e-25 | -4.185e-25 | 1 | pass |
+| v2 | decapkapwr_6 | always | 0 | 2.051e-18 | -2.051e-18 | 1 | pass |
+| v2 | decapkapwr_8 | always | 0 | 1.482e-23 | -1.482e-23 | 1 | pass |
+| v2 | decapkapwr_12 | always | 0 | -9.132e-24 | 9.132e-24 | 1 | pass |
 | v2 | bleeder_1 | SHORT=0 | 0.0001533 | 0.0001533 | -1.548e-12 | 1 | pass |
+| v3 | clkinvkapwr_2 | A=1 | 29.63 | 29.63 | -1.097e-06 | 1.481 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | 10.83 | 10.83 | -7.257e-06 | 1 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | 9.881 | 9.881 | -3.172e-07 | 1 | pass |
+| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | 49.47 | 49.47 | -4.137e-06 | 2.474 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | 26.72 | 26.72 | 2.995e-06 | 1.336 | pass |
 | v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 26.72 | 26.72 | 2.995e-06 | 1.336 | pass |
 | v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 26.72 | 26.72 | 5.445e-06 | 1.336 | pass |
@@ -309,9 +356,24 @@ report_power on the combined characterisation library as written, held to the sa
 | v3 | inputiso0n_1 | A=1 SLEEP_B=1 | 18.57 | 18.57 | 4.206e-06 | 1 | pass |
 | v3 | inputiso0p_1 | A=1 SLEEP=1 | 19.16 | 19.16 | 3.639e-06 | 1 | pass |
 | v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 9.563 | 9.563 | -1.719e-07 | 1 | pass |
+| v3 | clkinvkapwr_1 | A=1 | 17.51 | 17.51 | -2.815e-06 | 1 | pass |
+| v3 | clkinvkapwr_4 | A=1 | 59.26 | 59.26 | -2.145e-06 | 2.963 | pass |
+| v3 | clkinvkapwr_8 | A=1 | 118.5 | 118.5 | 9.312e-06 | 5.926 | pass |
+| v3 | clkinvkapwr_16 | A=1 | 237 | 237 | 1.961e-05 | 11.85 | pass |
+| v3 | clkbufkapwr_1 | A=1 | 8.405 | 8.405 | -9.999e-08 | 1 | pass |
+| v3 | clkbufkapwr_2 | A=1 | 9.881 | 9.881 | -1.365e-07 | 1 | pass |
+| v3 | clkbufkapwr_4 | A=1 | 9.886 | 9.886 | -8.226e-07 | 1 | pass |
+| v3 | clkbufkapwr_8 | A=1 | 19.77 | 19.77 | -5.076e-06 | 1 | pass |
+| v3 | clkbufkapwr_16 | A=1 | 39.55 | 39.55 | -3.151e-06 | 1.977 | pass |
+| v3 | decapkapwr_4 | always | 0 | 4.185e-25 | -4.185e-25 | 1 | pass |
+| v3 | decapkapwr_6 | always | 0 | 2.051e-18 | -2.051e-18 | 1 | pass |
+| v3 | decapkapwr_8 | always | 0 | 1.482e-23 | -1.482e-23 | 1 | pass |
+| v3 | decapkapwr_12 | always | 0 | -9.132e-24 | 9.132e-24 | 1 | pass |
 | v3 | bleeder_1 | SHORT=1 | 2.168e+08 | 2.168e+08 | 18.63 | 1.084e+07 | pass |
+| v4 | clkinvkapwr_2 | A=0 | 0.005004 | 0.005004 | -1.043e-10 | 1 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | 39.51 | 39.51 | -1.913e-05 | 1.976 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | 0.2795 | 0.2795 | -9.936e-08 | 1 | pass |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 168.9 | 168.9 | 2.792e-06 | 8.443 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | 16.84 | 16.84 | 1.609e-06 | 1 | pass |
 | v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 16.84 | 16.84 | 1.609e-06 | 1 | pass |
 | v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 28.19 | 28.19 | 3.76e-06 | 1.409 | pass |
@@ -326,9 +388,24 @@ report_power on the combined characterisation library as written, held to the sa
 | v4 | inputiso0n_1 | A=0 SLEEP_B=1 | 9.879 | 9.879 | -4.272e-07 | 1 | pass |
 | v4 | inputiso0p_1 | A=0 SLEEP=1 | 19.16 | 19.16 | 2.719e-06 | 1 | pass |
 | v4 | inputiso1n_1 | A=0 SLEEP_B=1 | 19.16 | 19.16 | 1.111e-06 | 1 | pass |
+| v4 | clkinvkapwr_1 | A=0 | 0.002502 | 0.002502 | 1.281e-10 | 1 | pass |
+| v4 | clkinvkapwr_4 | A=0 | 0.01001 | 0.01001 | 2.291e-09 | 1 | pass |
+| v4 | clkinvkapwr_8 | A=0 | 0.02002 | 0.02002 | 4.682e-09 | 1 | pass |
+| v4 | clkinvkapwr_16 | A=0 | 0.04004 | 0.04004 | -2.899e-09 | 1 | pass |
+| v4 | clkbufkapwr_1 | A=0 | 8.405 | 8.405 | -9.966e-08 | 1 | pass |
+| v4 | clkbufkapwr_2 | A=0 | 19.76 | 19.76 | 3.409e-07 | 1 | pass |
+| v4 | clkbufkapwr_4 | A=0 | 39.51 | 39.51 | 1.546e-06 | 1.975 | pass |
+| v4 | clkbufkapwr_8 | A=0 | 79.02 | 79.02 | -3.871e-06 | 3.951 | pass |
+| v4 | clkbufkapwr_16 | A=0 | 158 | 158 | 5.858e-06 | 7.902 | pass |
+| v4 | decapkapwr_4 | always | 0 | 4.185e-25 | -4.185e-25 | 1 | pass |
+| v4 | decapkapwr_6 | always | 0 | 2.051e-18 | -2.051e-18 | 1 | pass |
+| v4 | decapkapwr_8 | always | 0 | 1.482e-23 | -1.482e-23 | 1 | pass |
+| v4 | decapkapwr_12 | always | 0 | -9.132e-24 | 9.132e-24 | 1 | pass |
 | v4 | bleeder_1 | SHORT=0 | 0.0001533 | 0.0001533 | -1.548e-12 | 1 | pass |
+| v5 | clkinvkapwr_2 | A=1 | 29.63 | 29.63 | -1.097e-06 | 1.481 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | 9.925 | 9.925 | -8.368e-08 | 1 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | 9.289 | 9.289 | -4.673e-07 | 1 | pass |
+| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 197.5 | 197.5 | -3.348e-06 | 9.877 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | 26.72 | 26.72 | 2.995e-06 | 1.336 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 26.72 | 26.72 | 2.995e-06 | 1.336 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 26.72 | 26.72 | 5.445e-06 | 1.336 | pass |
@@ -343,7 +420,24 @@ report_power on the combined characterisation library as written, held to the sa
 | v5 | inputiso0n_1 | A=1 SLEEP_B=0 | 9.878 | 9.878 | -6.566e-07 | 1 | pass |
 | v5 | inputiso0p_1 | A=1 SLEEP=0 | 18.58 | 18.58 | 1.742e-06 | 1 | pass |
 | v5 | inputiso1n_1 | A=1 SLEEP_B=0 | 9.292 | 9.292 | 1.351e-07 | 1 | pass |
+| v5 | clkinvkapwr_1 | A=1 | 17.51 | 17.51 | -2.815e-06 | 1 | pass |
+| v5 | clkinvkapwr_4 | A=1 | 59.26 | 59.26 | -2.145e-06 | 2.963 | pass |
+| v5 | clkinvkapwr_8 | A=1 | 118.5 | 118.5 | 9.312e-06 | 5.926 | pass |
+| v5 | clkinvkapwr_16 | A=1 | 237 | 237 | 1.961e-05 | 11.85 | pass |
+| v5 | clkbufkapwr_1 | A=1 | 8.405 | 8.405 | -9.999e-08 | 1 | pass |
+| v5 | clkbufkapwr_2 | A=1 | 9.881 | 9.881 | -1.365e-07 | 1 | pass |
+| v5 | clkbufkapwr_4 | A=1 | 9.886 | 9.886 | -8.226e-07 | 1 | pass |
+| v5 | clkbufkapwr_8 | A=1 | 19.77 | 19.77 | -5.076e-06 | 1 | pass |
+| v5 | clkbufkapwr_16 | A=1 | 39.55 | 39.55 | -3.151e-06 | 1.977 | pass |
+| v5 | decapkapwr_4 | always | 0 | 4.185e-25 | -4.185e-25 | 1 | pass |
+| v5 | decapkapwr_6 | always | 0 | 2.051e-18 | -2.051e-18 | 1 | pass |
+| v5 | decapkapwr_8 | always | 0 | 1.482e-23 | -1.482e-23 | 1 | pass |
+| v5 | decapkapwr_12 | always | 0 | -9.132e-24 | 9.132e-24 | 1 | pass |
 | v5 | bleeder_1 | SHORT=1 | 2.168e+08 | 2.168e+08 | 18.63 | 1.084e+07 | pass |
+
+## Written libraries against the reference
+
+No library is released at this corner, so none is read.
 
 ## Rail views against the reference
 
@@ -1913,222 +2007,3 @@ States whose reference total is under 1 pW, where the instance bound is the floo
 - lpflow_decapkapwr_6 always: 2.051e-18 pW
 - lpflow_decapkapwr_8 always: 1.482e-23 pW
 - lpflow_inputiso1p_1 A=0 SLEEP=1: 0.2795 pW
-
-## What report_power leaves out
-
-report_power on the combined characterisation library, unmodified, against the reference total. It holds the same cell groups as the written libraries, and every proof instance, released or not. OpenSTA counts only leakage groups on primary_power pins, so the share booked to a backup_power pin (KAPWR) is dropped, and a cell with no counted group is given its cell_leakage_power.
-
-| cell | groups report_power counts | report_power | reference | dropped share |
-| --- | --- | ---: | ---: | ---: |
-| lpflow_clkinvkapwr_2 | none, so cell_leakage_power (14.82) in every state | 14.82 | 0.005004 to 29.63 | 0.005004 to 29.63 |
-| lpflow_isobufsrckapwr_16 | 4 on VPWR | 9.925 to 39.51 | 49.47 to 197.5 | 39.55 to 158 |
-| lpflow_clkinvkapwr_1 | none, so cell_leakage_power (8.757) in every state | 8.757 | 0.002502 to 17.51 | 0.002502 to 17.51 |
-| lpflow_clkinvkapwr_4 | none, so cell_leakage_power (29.63) in every state | 29.63 | 0.01001 to 59.26 | 0.01001 to 59.26 |
-| lpflow_clkinvkapwr_8 | none, so cell_leakage_power (59.27) in every state | 59.27 | 0.02002 to 118.5 | 0.02002 to 118.5 |
-| lpflow_clkinvkapwr_16 | none, so cell_leakage_power (118.5) in every state | 118.5 | 0.04004 to 237 | 0.04004 to 237 |
-| lpflow_clkbufkapwr_1 | none, so cell_leakage_power (8.405) in every state | 8.405 | 8.405 | 8.405 |
-| lpflow_clkbufkapwr_2 | none, so cell_leakage_power (14.82) in every state | 14.82 | 9.881 to 19.76 | 9.881 to 19.76 |
-| lpflow_clkbufkapwr_4 | none, so cell_leakage_power (24.7) in every state | 24.7 | 9.886 to 39.51 | 9.886 to 39.51 |
-| lpflow_clkbufkapwr_8 | none, so cell_leakage_power (49.39) in every state | 49.39 | 19.77 to 79.02 | 19.77 to 79.02 |
-| lpflow_clkbufkapwr_16 | none, so cell_leakage_power (98.79) in every state | 98.79 | 39.55 to 158 | 39.55 to 158 |
-| lpflow_decapkapwr_4 | 1 on VPWR | 0 | 4.185e-25 | 0 |
-| lpflow_decapkapwr_6 | 1 on VPWR | 0 | 2.051e-18 | 0 |
-| lpflow_decapkapwr_8 | 1 on VPWR | 0 | 1.482e-23 | 0 |
-| lpflow_decapkapwr_12 | 1 on VPWR | 0 | -9.132e-24 | 0 |
-
-Each state walked, over every cell:
-
-| vector | instance | state | report_power | reference | reference − report_power | dropped share |
-| --- | --- | --- | ---: | ---: | ---: | ---: |
-| v0 | clkinvkapwr_2 | A=0 | 14.82 | 0.005004 | -14.81 | 0.005004 |
-| v0 | isobufsrc_4 | A=0 SLEEP=0 | 39.51 | 39.51 | 2.904e-06 | 0 |
-| v0 | inputiso1p_1 | A=1 SLEEP=1 | 9.289 | 9.289 | -1.503e-06 | 0 |
-| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 39.51 | 197.5 | 158 | 158 |
-| v0 | lsbuf_lh_isowell_tap_1 | A=0 | 16.84 | 16.84 | -1.609e-06 | 0 |
-| v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 16.84 | 16.84 | -1.609e-06 | 0 |
-| v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 28.19 | 28.19 | -3.76e-06 | 0 |
-| v0 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 47.94 | 47.94 | 2.395e-06 | 0 |
-| v0 | lsbuf_lh_isowell_tap_2 | A=0 | 28.19 | 28.19 | -3.76e-06 | 0 |
-| v0 | lsbuf_lh_isowell_tap_4 | A=0 | 47.94 | 47.94 | 2.395e-06 | 0 |
-| v0 | lsbuf_lh_isowell_4 | A=0 | 47.94 | 47.94 | 2.395e-06 | 0 |
-| v0 | isobufsrc_1 | A=0 SLEEP=0 | 9.879 | 9.879 | 4.17e-07 | 0 |
-| v0 | isobufsrc_2 | A=0 SLEEP=0 | 19.76 | 19.76 | 1.978e-08 | 0 |
-| v0 | isobufsrc_8 | A=0 SLEEP=0 | 1.915 | 1.915 | 9.539e-06 | 0 |
-| v0 | isobufsrc_16 | A=0 SLEEP=0 | 3.831 | 3.831 | -9.98e-05 | 0 |
-| v0 | inputiso0n_1 | A=0 SLEEP_B=0 | 9.876 | 9.876 | -2.076e-06 | 0 |
-| v0 | inputiso0p_1 | A=0 SLEEP=0 | 9.881 | 9.881 | -2.683e-07 | 0 |
-| v0 | inputiso1n_1 | A=0 SLEEP_B=0 | 9.292 | 9.292 | -4.773e-07 | 0 |
-| v0 | clkinvkapwr_1 | A=0 | 8.757 | 0.002502 | -8.754 | 0.002502 |
-| v0 | clkinvkapwr_4 | A=0 | 29.63 | 0.01001 | -29.62 | 0.01001 |
-| v0 | clkinvkapwr_8 | A=0 | 59.27 | 0.02002 | -59.25 | 0.02002 |
-| v0 | clkinvkapwr_16 | A=0 | 118.5 | 0.04004 | -118.5 | 0.04004 |
-| v0 | clkbufkapwr_1 | A=0 | 8.405 | 8.405 | 9.966e-08 | 8.405 |
-| v0 | clkbufkapwr_2 | A=0 | 14.82 | 19.76 | 4.937 | 19.76 |
-| v0 | clkbufkapwr_4 | A=0 | 24.7 | 39.51 | 14.81 | 39.51 |
-| v0 | clkbufkapwr_8 | A=0 | 49.39 | 79.02 | 29.62 | 79.02 |
-| v0 | clkbufkapwr_16 | A=0 | 98.79 | 158 | 59.24 | 158 |
-| v0 | decapkapwr_4 | always | 0 | 4.185e-25 | 4.185e-25 | 0 |
-| v0 | decapkapwr_6 | always | 0 | 2.051e-18 | 2.051e-18 | 0 |
-| v0 | decapkapwr_8 | always | 0 | 1.482e-23 | 1.482e-23 | 0 |
-| v0 | decapkapwr_12 | always | 0 | -9.132e-24 | -9.132e-24 | 0 |
-| v0 | bleeder_1 | SHORT=0 | 0.0001533 | 0.0001533 | 1.548e-12 | 0 |
-| v1 | clkinvkapwr_2 | A=1 | 14.82 | 29.63 | 14.81 | 29.63 |
-| v1 | isobufsrc_4 | A=0 SLEEP=1 | 39.51 | 39.51 | 1.913e-05 | 0 |
-| v1 | inputiso1p_1 | A=1 SLEEP=0 | 9.289 | 9.289 | 4.673e-07 | 0 |
-| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 10.83 | 168.9 | 158 | 158 |
-| v1 | lsbuf_lh_isowell_tap_1 | A=1 | 26.72 | 26.72 | -2.995e-06 | 0 |
-| v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 26.72 | 26.72 | -2.995e-06 | 0 |
-| v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 26.72 | 26.72 | -5.445e-06 | 0 |
-| v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 26.73 | 26.73 | 3.592e-06 | 0 |
-| v1 | lsbuf_lh_isowell_tap_2 | A=1 | 26.72 | 26.72 | -5.445e-06 | 0 |
-| v1 | lsbuf_lh_isowell_tap_4 | A=1 | 26.73 | 26.73 | 3.592e-06 | 0 |
-| v1 | lsbuf_lh_isowell_4 | A=1 | 26.73 | 26.73 | 3.592e-06 | 0 |
-| v1 | isobufsrc_1 | A=0 SLEEP=1 | 9.879 | 9.879 | -7.617e-07 | 0 |
-| v1 | isobufsrc_2 | A=0 SLEEP=1 | 19.76 | 19.76 | -1.46e-06 | 0 |
-| v1 | isobufsrc_8 | A=0 SLEEP=1 | 79.02 | 79.02 | -5.437e-05 | 0 |
-| v1 | isobufsrc_16 | A=0 SLEEP=1 | 158 | 158 | -1.16e-05 | 0 |
-| v1 | inputiso0n_1 | A=0 SLEEP_B=1 | 9.879 | 9.879 | 4.272e-07 | 0 |
-| v1 | inputiso0p_1 | A=0 SLEEP=1 | 19.16 | 19.16 | -2.719e-06 | 0 |
-| v1 | inputiso1n_1 | A=0 SLEEP_B=1 | 19.16 | 19.16 | -1.111e-06 | 0 |
-| v1 | clkinvkapwr_1 | A=1 | 8.757 | 17.51 | 8.754 | 17.51 |
-| v1 | clkinvkapwr_4 | A=1 | 29.63 | 59.26 | 29.62 | 59.26 |
-| v1 | clkinvkapwr_8 | A=1 | 59.27 | 118.5 | 59.25 | 118.5 |
-| v1 | clkinvkapwr_16 | A=1 | 118.5 | 237 | 118.5 | 237 |
-| v1 | clkbufkapwr_1 | A=1 | 8.405 | 8.405 | 9.999e-08 | 8.405 |
-| v1 | clkbufkapwr_2 | A=1 | 14.82 | 9.881 | -4.937 | 9.881 |
-| v1 | clkbufkapwr_4 | A=1 | 24.7 | 9.886 | -14.81 | 9.886 |
-| v1 | clkbufkapwr_8 | A=1 | 49.39 | 19.77 | -29.62 | 19.77 |
-| v1 | clkbufkapwr_16 | A=1 | 98.79 | 39.55 | -59.24 | 39.55 |
-| v1 | decapkapwr_4 | always | 0 | 4.185e-25 | 4.185e-25 | 0 |
-| v1 | decapkapwr_6 | always | 0 | 2.051e-18 | 2.051e-18 | 0 |
-| v1 | decapkapwr_8 | always | 0 | 1.482e-23 | 1.482e-23 | 0 |
-| v1 | decapkapwr_12 | always | 0 | -9.132e-24 | -9.132e-24 | 0 |
-| v1 | bleeder_1 | SHORT=1 | 2.168e+08 | 2.168e+08 | -18.63 | 0 |
-| v2 | clkinvkapwr_2 | A=0 | 14.82 | 0.005004 | -14.81 | 0.005004 |
-| v2 | isobufsrc_4 | A=1 SLEEP=0 | 9.925 | 9.925 | 8.368e-08 | 0 |
-| v2 | inputiso1p_1 | A=0 SLEEP=1 | 0.2795 | 0.2795 | 9.936e-08 | 0 |
-| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 39.51 | 197.5 | 158 | 158 |
-| v2 | lsbuf_lh_isowell_tap_1 | A=0 | 16.84 | 16.84 | -1.609e-06 | 0 |
-| v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 16.84 | 16.84 | -1.609e-06 | 0 |
-| v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 28.19 | 28.19 | -3.76e-06 | 0 |
-| v2 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 47.94 | 47.94 | 2.395e-06 | 0 |
-| v2 | lsbuf_lh_isowell_tap_2 | A=0 | 28.19 | 28.19 | -3.76e-06 | 0 |
-| v2 | lsbuf_lh_isowell_tap_4 | A=0 | 47.94 | 47.94 | 2.395e-06 | 0 |
-| v2 | lsbuf_lh_isowell_4 | A=0 | 47.94 | 47.94 | 2.395e-06 | 0 |
-| v2 | isobufsrc_1 | A=1 SLEEP=0 | 9.296 | 9.296 | 5.989e-07 | 0 |
-| v2 | isobufsrc_2 | A=1 SLEEP=0 | 9.308 | 9.308 | 6.472e-08 | 0 |
-| v2 | isobufsrc_8 | A=1 SLEEP=0 | 19.85 | 19.85 | 1.371e-07 | 0 |
-| v2 | isobufsrc_16 | A=1 SLEEP=0 | 39.7 | 39.7 | 2.742e-07 | 0 |
-| v2 | inputiso0n_1 | A=1 SLEEP_B=0 | 9.878 | 9.878 | 6.566e-07 | 0 |
-| v2 | inputiso0p_1 | A=1 SLEEP=0 | 18.58 | 18.58 | -1.742e-06 | 0 |
-| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 9.292 | 9.292 | -1.351e-07 | 0 |
-| v2 | clkinvkapwr_1 | A=0 | 8.757 | 0.002502 | -8.754 | 0.002502 |
-| v2 | clkinvkapwr_4 | A=0 | 29.63 | 0.01001 | -29.62 | 0.01001 |
-| v2 | clkinvkapwr_8 | A=0 | 59.27 | 0.02002 | -59.25 | 0.02002 |
-| v2 | clkinvkapwr_16 | A=0 | 118.5 | 0.04004 | -118.5 | 0.04004 |
-| v2 | clkbufkapwr_1 | A=0 | 8.405 | 8.405 | 9.966e-08 | 8.405 |
-| v2 | clkbufkapwr_2 | A=0 | 14.82 | 19.76 | 4.937 | 19.76 |
-| v2 | clkbufkapwr_4 | A=0 | 24.7 | 39.51 | 14.81 | 39.51 |
-| v2 | clkbufkapwr_8 | A=0 | 49.39 | 79.02 | 29.62 | 79.02 |
-| v2 | clkbufkapwr_16 | A=0 | 98.79 | 158 | 59.24 | 158 |
-| v2 | decapkapwr_4 | always | 0 | 4.185e-25 | 4.185e-25 | 0 |
-| v2 | decapkapwr_6 | always | 0 | 2.051e-18 | 2.051e-18 | 0 |
-| v2 | decapkapwr_8 | always | 0 | 1.482e-23 | 1.482e-23 | 0 |
-| v2 | decapkapwr_12 | always | 0 | -9.132e-24 | -9.132e-24 | 0 |
-| v2 | bleeder_1 | SHORT=0 | 0.0001533 | 0.0001533 | 1.548e-12 | 0 |
-| v3 | clkinvkapwr_2 | A=1 | 14.82 | 29.63 | 14.81 | 29.63 |
-| v3 | isobufsrc_4 | A=1 SLEEP=1 | 10.83 | 10.83 | 7.257e-06 | 0 |
-| v3 | inputiso1p_1 | A=0 SLEEP=0 | 9.881 | 9.881 | 3.172e-07 | 0 |
-| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | 9.925 | 49.47 | 39.55 | 39.55 |
-| v3 | lsbuf_lh_isowell_tap_1 | A=1 | 26.72 | 26.72 | -2.995e-06 | 0 |
-| v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 26.72 | 26.72 | -2.995e-06 | 0 |
-| v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 26.72 | 26.72 | -5.445e-06 | 0 |
-| v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 26.73 | 26.73 | 3.592e-06 | 0 |
-| v3 | lsbuf_lh_isowell_tap_2 | A=1 | 26.72 | 26.72 | -5.445e-06 | 0 |
-| v3 | lsbuf_lh_isowell_tap_4 | A=1 | 26.73 | 26.73 | 3.592e-06 | 0 |
-| v3 | lsbuf_lh_isowell_4 | A=1 | 26.73 | 26.73 | 3.592e-06 | 0 |
-| v3 | isobufsrc_1 | A=1 SLEEP=1 | 9.521 | 9.521 | 1.929e-06 | 0 |
-| v3 | isobufsrc_2 | A=1 SLEEP=1 | 9.759 | 9.759 | 5.953e-07 | 0 |
-| v3 | isobufsrc_8 | A=1 SLEEP=1 | 98.76 | 98.76 | -3.921e-06 | 0 |
-| v3 | isobufsrc_16 | A=1 SLEEP=1 | 197.5 | 197.5 | -2.144e-05 | 0 |
-| v3 | inputiso0n_1 | A=1 SLEEP_B=1 | 18.57 | 18.57 | -4.206e-06 | 0 |
-| v3 | inputiso0p_1 | A=1 SLEEP=1 | 19.16 | 19.16 | -3.639e-06 | 0 |
-| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 9.563 | 9.563 | 1.719e-07 | 0 |
-| v3 | clkinvkapwr_1 | A=1 | 8.757 | 17.51 | 8.754 | 17.51 |
-| v3 | clkinvkapwr_4 | A=1 | 29.63 | 59.26 | 29.62 | 59.26 |
-| v3 | clkinvkapwr_8 | A=1 | 59.27 | 118.5 | 59.25 | 118.5 |
-| v3 | clkinvkapwr_16 | A=1 | 118.5 | 237 | 118.5 | 237 |
-| v3 | clkbufkapwr_1 | A=1 | 8.405 | 8.405 | 9.999e-08 | 8.405 |
-| v3 | clkbufkapwr_2 | A=1 | 14.82 | 9.881 | -4.937 | 9.881 |
-| v3 | clkbufkapwr_4 | A=1 | 24.7 | 9.886 | -14.81 | 9.886 |
-| v3 | clkbufkapwr_8 | A=1 | 49.39 | 19.77 | -29.62 | 19.77 |
-| v3 | clkbufkapwr_16 | A=1 | 98.79 | 39.55 | -59.24 | 39.55 |
-| v3 | decapkapwr_4 | always | 0 | 4.185e-25 | 4.185e-25 | 0 |
-| v3 | decapkapwr_6 | always | 0 | 2.051e-18 | 2.051e-18 | 0 |
-| v3 | decapkapwr_8 | always | 0 | 1.482e-23 | 1.482e-23 | 0 |
-| v3 | decapkapwr_12 | always | 0 | -9.132e-24 | -9.132e-24 | 0 |
-| v3 | bleeder_1 | SHORT=1 | 2.168e+08 | 2.168e+08 | -18.63 | 0 |
-| v4 | clkinvkapwr_2 | A=0 | 14.82 | 0.005004 | -14.81 | 0.005004 |
-| v4 | isobufsrc_4 | A=0 SLEEP=1 | 39.51 | 39.51 | 1.913e-05 | 0 |
-| v4 | inputiso1p_1 | A=0 SLEEP=1 | 0.2795 | 0.2795 | 9.936e-08 | 0 |
-| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 10.83 | 168.9 | 158 | 158 |
-| v4 | lsbuf_lh_isowell_tap_1 | A=0 | 16.84 | 16.84 | -1.609e-06 | 0 |
-| v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 16.84 | 16.84 | -1.609e-06 | 0 |
-| v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 28.19 | 28.19 | -3.76e-06 | 0 |
-| v4 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 47.94 | 47.94 | 2.395e-06 | 0 |
-| v4 | lsbuf_lh_isowell_tap_2 | A=0 | 28.19 | 28.19 | -3.76e-06 | 0 |
-| v4 | lsbuf_lh_isowell_tap_4 | A=0 | 47.94 | 47.94 | 2.395e-06 | 0 |
-| v4 | lsbuf_lh_isowell_4 | A=0 | 47.94 | 47.94 | 2.395e-06 | 0 |
-| v4 | isobufsrc_1 | A=0 SLEEP=1 | 9.879 | 9.879 | -7.617e-07 | 0 |
-| v4 | isobufsrc_2 | A=0 SLEEP=1 | 19.76 | 19.76 | -1.46e-06 | 0 |
-| v4 | isobufsrc_8 | A=0 SLEEP=1 | 79.02 | 79.02 | -5.437e-05 | 0 |
-| v4 | isobufsrc_16 | A=0 SLEEP=1 | 158 | 158 | -1.16e-05 | 0 |
-| v4 | inputiso0n_1 | A=0 SLEEP_B=1 | 9.879 | 9.879 | 4.272e-07 | 0 |
-| v4 | inputiso0p_1 | A=0 SLEEP=1 | 19.16 | 19.16 | -2.719e-06 | 0 |
-| v4 | inputiso1n_1 | A=0 SLEEP_B=1 | 19.16 | 19.16 | -1.111e-06 | 0 |
-| v4 | clkinvkapwr_1 | A=0 | 8.757 | 0.002502 | -8.754 | 0.002502 |
-| v4 | clkinvkapwr_4 | A=0 | 29.63 | 0.01001 | -29.62 | 0.01001 |
-| v4 | clkinvkapwr_8 | A=0 | 59.27 | 0.02002 | -59.25 | 0.02002 |
-| v4 | clkinvkapwr_16 | A=0 | 118.5 | 0.04004 | -118.5 | 0.04004 |
-| v4 | clkbufkapwr_1 | A=0 | 8.405 | 8.405 | 9.966e-08 | 8.405 |
-| v4 | clkbufkapwr_2 | A=0 | 14.82 | 19.76 | 4.937 | 19.76 |
-| v4 | clkbufkapwr_4 | A=0 | 24.7 | 39.51 | 14.81 | 39.51 |
-| v4 | clkbufkapwr_8 | A=0 | 49.39 | 79.02 | 29.62 | 79.02 |
-| v4 | clkbufkapwr_16 | A=0 | 98.79 | 158 | 59.24 | 158 |
-| v4 | decapkapwr_4 | always | 0 | 4.185e-25 | 4.185e-25 | 0 |
-| v4 | decapkapwr_6 | always | 0 | 2.051e-18 | 2.051e-18 | 0 |
-| v4 | decapkapwr_8 | always | 0 | 1.482e-23 | 1.482e-23 | 0 |
-| v4 | decapkapwr_12 | always | 0 | -9.132e-24 | -9.132e-24 | 0 |
-| v4 | bleeder_1 | SHORT=0 | 0.0001533 | 0.0001533 | 1.548e-12 | 0 |
-| v5 | clkinvkapwr_2 | A=1 | 14.82 | 29.63 | 14.81 | 29.63 |
-| v5 | isobufsrc_4 | A=1 SLEEP=0 | 9.925 | 9.925 | 8.368e-08 | 0 |
-| v5 | inputiso1p_1 | A=1 SLEEP=0 | 9.289 | 9.289 | 4.673e-07 | 0 |
-| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 39.51 | 197.5 | 158 | 158 |
-| v5 | lsbuf_lh_isowell_tap_1 | A=1 | 26.72 | 26.72 | -2.995e-06 | 0 |
-| v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 26.72 | 26.72 | -2.995e-06 | 0 |
-| v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 26.72 | 26.72 | -5.445e-06 | 0 |
-| v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 26.73 | 26.73 | 3.592e-06 | 0 |
-| v5 | lsbuf_lh_isowell_tap_2 | A=1 | 26.72 | 26.72 | -5.445e-06 | 0 |
-| v5 | lsbuf_lh_isowell_tap_4 | A=1 | 26.73 | 26.73 | 3.592e-06 | 0 |
-| v5 | lsbuf_lh_isowell_4 | A=1 | 26.73 | 26.73 | 3.592e-06 | 0 |
-| v5 | isobufsrc_1 | A=1 SLEEP=0 | 9.296 | 9.296 | 5.989e-07 | 0 |
-| v5 | isobufsrc_2 | A=1 SLEEP=0 | 9.308 | 9.308 | 6.472e-08 | 0 |
-| v5 | isobufsrc_8 | A=1 SLEEP=0 | 19.85 | 19.85 | 1.371e-07 | 0 |
-| v5 | isobufsrc_16 | A=1 SLEEP=0 | 39.7 | 39.7 | 2.742e-07 | 0 |
-| v5 | inputiso0n_1 | A=1 SLEEP_B=0 | 9.878 | 9.878 | 6.566e-07 | 0 |
-| v5 | inputiso0p_1 | A=1 SLEEP=0 | 18.58 | 18.58 | -1.742e-06 | 0 |
-| v5 | inputiso1n_1 | A=1 SLEEP_B=0 | 9.292 | 9.292 | -1.351e-07 | 0 |
-| v5 | clkinvkapwr_1 | A=1 | 8.757 | 17.51 | 8.754 | 17.51 |
-| v5 | clkinvkapwr_4 | A=1 | 29.63 | 59.26 | 29.62 | 59.26 |
-| v5 | clkinvkapwr_8 | A=1 | 59.27 | 118.5 | 59.25 | 118.5 |
-| v5 | clkinvkapwr_16 | A=1 | 118.5 | 237 | 118.5 | 237 |
-| v5 | clkbufkapwr_1 | A=1 | 8.405 | 8.405 | 9.999e-08 | 8.405 |
-| v5 | clkbufkapwr_2 | A=1 | 14.82 | 9.881 | -4.937 | 9.881 |
-| v5 | clkbufkapwr_4 | A=1 | 24.7 | 9.886 | -14.81 | 9.886 |
-| v5 | clkbufkapwr_8 | A=1 | 49.39 | 19.77 | -29.62 | 19.77 |
-| v5 | clkbufkapwr_16 | A=1 | 98.79 | 39.55 | -59.24 | 39.55 |
-| v5 | decapkapwr_4 | always | 0 | 4.185e-25 | 4.185e-25 | 0 |
-| v5 | decapkapwr_6 | always | 0 | 2.051e-18 | 2.051e-18 | 0 |
-| v5 | decapkapwr_8 | always | 0 | 1.482e-23 | 1.482e-23 | 0 |
-| v5 | decapkapwr_12 | always | 0 | -9.132e-24 | -9.132e-24 | 0 |
-| v5 | bleeder_1 | SHORT=1 | 2.168e+08 | 2.168e+08 | -18.63 | 0 |

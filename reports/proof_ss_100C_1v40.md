@@ -1,8 +1,8 @@
 # Proof at ss_100C_1v40
 
-Run: `utdrip proof, 2026-12-21 03:21 UTC`
+Run: `utdrip proof, 2026-12-21 13:22 UTC`
 
-OpenSTA reads the characterisation library and one rail view per supply pin, applies each vector of proof/vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/lpflow_cells.v. The reference is a separate ngspice session for each cell, built by the proof from the same netlist and build/extracted with one source per pin, which solves every state the vectors walk the cell in, once with node 0 at ground and once at the supply level. A combinational cell is read at its plain operating point, a stored level after a held release. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views must meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
+OpenSTA reads the characterisation library, each library released here and one rail view per supply pin, applies each vector of proof/vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/lpflow_cells.v. The reference is a separate ngspice session for each cell, built by the proof from the same netlist and build/extracted with one source per pin, which solves every state the vectors walk the cell in, once with node 0 at ground and once at the supply level. A combinational cell is read at its plain operating point, a stored level after a held release. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views, and report_power on the characterisation library and on each released library, must each meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
 
 | library | file |
 | --- | --- |
@@ -243,12 +243,14 @@ The largest difference between the device bulk currents and I(VPB) was 3.04e-22 
 
 ## Unmodified library against the reference
 
-report_power on the combined characterisation library as written, held to the same instance bound. It covers every cell whose supply pins are all primary_power, because OpenSTA keeps all their groups (bleeder_1, inputiso0n_1, inputiso0p_1, inputiso1n_1, inputiso1p_1, inputisolatch_1, isobufsrc_1, isobufsrc_16, isobufsrc_2, isobufsrc_4, isobufsrc_8, lsbuf_lh_hl_isowell_tap_1, lsbuf_lh_hl_isowell_tap_2, lsbuf_lh_hl_isowell_tap_4, lsbuf_lh_isowell_4, lsbuf_lh_isowell_tap_1, lsbuf_lh_isowell_tap_2 and lsbuf_lh_isowell_tap_4). It can't cover clkbufkapwr_1, clkbufkapwr_16, clkbufkapwr_2, clkbufkapwr_4, clkbufkapwr_8, clkinvkapwr_1, clkinvkapwr_16, clkinvkapwr_2, clkinvkapwr_4, clkinvkapwr_8, decapkapwr_12, decapkapwr_3, decapkapwr_4, decapkapwr_6, decapkapwr_8 and isobufsrckapwr_16, whose backup_power groups OpenSTA drops, so those are held through the rail views alone.
+report_power on the combined characterisation library as written, which holds every cell characterised here, released or not, held to the same instance bound.
 
 | vector | instance | state | report_power | reference | error | allowed | verdict |
 | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
+| v0 | clkinvkapwr_2 | A=0 | 1.235 | 1.235 | -1.807e-07 | 1 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | 9.28 | 9.28 | -9.231e-07 | 1 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | 6.72 | 6.72 | -1.025e-07 | 1 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 27.99 | 27.99 | 2.164e-06 | 1.399 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 12.31 | 12.31 | 5.003e-06 | 1 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | 27.53 | 27.53 | -6.741e-07 | 1.377 | pass |
 | v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 27.53 | 27.53 | -6.741e-07 | 1.377 | pass |
@@ -264,9 +266,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v0 | inputiso0n_1 | A=0 SLEEP_B=0 | 5.141 | 5.141 | -3.796e-07 | 1 | pass |
 | v0 | inputiso0p_1 | A=0 SLEEP=0 | 6.683 | 6.683 | 7.309e-08 | 1 | pass |
 | v0 | inputiso1n_1 | A=0 SLEEP_B=0 | 8.215 | 8.215 | -1.437e-08 | 1 | pass |
+| v0 | clkinvkapwr_1 | A=0 | 1.437 | 1.437 | -4.487e-07 | 1 | pass |
+| v0 | clkinvkapwr_4 | A=0 | 2.469 | 2.469 | -3.613e-07 | 1 | pass |
+| v0 | clkinvkapwr_8 | A=0 | 4.938 | 4.938 | 1.373e-07 | 1 | pass |
+| v0 | clkinvkapwr_16 | A=0 | 10.44 | 10.44 | -8.441e-07 | 1 | pass |
+| v0 | clkbufkapwr_1 | A=0 | 5.318 | 5.318 | -1.667e-07 | 1 | pass |
+| v0 | clkbufkapwr_2 | A=0 | 3.522 | 3.522 | -4.607e-07 | 1 | pass |
+| v0 | clkbufkapwr_4 | A=0 | 5.652 | 5.652 | -9.034e-07 | 1 | pass |
+| v0 | clkbufkapwr_8 | A=0 | 9.629 | 9.629 | 4.632e-08 | 1 | pass |
+| v0 | clkbufkapwr_16 | A=0 | 19.26 | 19.26 | 1.833e-06 | 1 | pass |
+| v0 | decapkapwr_3 | always | 0 | 2.8e-30 | -2.8e-30 | 1 | pass |
+| v0 | decapkapwr_4 | always | 0 | -2.8e-30 | 2.8e-30 | 1 | pass |
+| v0 | decapkapwr_6 | always | 0 | -4.2e-30 | 4.2e-30 | 1 | pass |
+| v0 | decapkapwr_8 | always | 0 | 2.8e-29 | -2.8e-29 | 1 | pass |
+| v0 | decapkapwr_12 | always | 0 | -2.8e-30 | 2.8e-30 | 1 | pass |
 | v0 | bleeder_1 | SHORT=0 | 1.501 | 1.501 | -3.145e-07 | 1 | pass |
+| v1 | clkinvkapwr_2 | A=1 | 5.087 | 5.087 | 1.527e-08 | 1 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | 8.732 | 8.732 | 4.197e-07 | 1 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | 6.732 | 6.732 | -1.601e-07 | 1 | pass |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 33.18 | 33.18 | -4.503e-06 | 1.659 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 15.87 | 15.87 | 8.267e-07 | 1 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | 29.17 | 29.17 | -1.435e-06 | 1.459 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 29.17 | 29.17 | -1.435e-06 | 1.459 | pass |
@@ -282,9 +300,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v1 | inputiso0n_1 | A=0 SLEEP_B=1 | 5.156 | 5.156 | -3.118e-07 | 1 | pass |
 | v1 | inputiso0p_1 | A=0 SLEEP=1 | 6.071 | 6.071 | 1.809e-07 | 1 | pass |
 | v1 | inputiso1n_1 | A=0 SLEEP_B=1 | 5.943 | 5.943 | -4.336e-07 | 1 | pass |
+| v1 | clkinvkapwr_1 | A=1 | 2.061 | 2.061 | 3.437e-07 | 1 | pass |
+| v1 | clkinvkapwr_4 | A=1 | 6.296 | 6.296 | 7.441e-08 | 1 | pass |
+| v1 | clkinvkapwr_8 | A=1 | 12.4 | 12.4 | 3.472e-06 | 1 | pass |
+| v1 | clkinvkapwr_16 | A=1 | 25.67 | 25.67 | -2.254e-06 | 1.283 | pass |
+| v1 | clkbufkapwr_1 | A=1 | 5.318 | 5.318 | -1.229e-07 | 1 | pass |
+| v1 | clkbufkapwr_2 | A=1 | 4.187 | 4.187 | -3.449e-07 | 1 | pass |
+| v1 | clkbufkapwr_4 | A=1 | 5.457 | 5.457 | 2.105e-08 | 1 | pass |
+| v1 | clkbufkapwr_8 | A=1 | 7.037 | 7.037 | -6.346e-07 | 1 | pass |
+| v1 | clkbufkapwr_16 | A=1 | 14.07 | 14.07 | -1.289e-06 | 1 | pass |
+| v1 | decapkapwr_3 | always | 0 | 2.8e-30 | -2.8e-30 | 1 | pass |
+| v1 | decapkapwr_4 | always | 0 | -2.8e-30 | 2.8e-30 | 1 | pass |
+| v1 | decapkapwr_6 | always | 0 | -4.2e-30 | 4.2e-30 | 1 | pass |
+| v1 | decapkapwr_8 | always | 0 | 2.8e-29 | -2.8e-29 | 1 | pass |
+| v1 | decapkapwr_12 | always | 0 | -2.8e-30 | 2.8e-30 | 1 | pass |
 | v1 | bleeder_1 | SHORT=1 | 1.453e+07 | 1.453e+07 | -0.6926 | 7.267e+05 | pass |
+| v2 | clkinvkapwr_2 | A=0 | 1.235 | 1.235 | -1.807e-07 | 1 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | 34.07 | 34.07 | 4.02e-07 | 1.704 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | 7.242 | 7.242 | -3.189e-07 | 1 | pass |
+| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 28.54 | 28.54 | 1.737e-06 | 1.427 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 12.42 | 12.42 | 9.452e-07 | 1 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | 27.53 | 27.53 | -6.741e-07 | 1.377 | pass |
 | v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 27.53 | 27.53 | -6.741e-07 | 1.377 | pass |
@@ -300,9 +334,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v2 | inputiso0n_1 | A=1 SLEEP_B=0 | 6.1 | 6.1 | -7.606e-08 | 1 | pass |
 | v2 | inputiso0p_1 | A=1 SLEEP=0 | 7.832 | 7.832 | -1.749e-07 | 1 | pass |
 | v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 8.203 | 8.203 | -8.632e-07 | 1 | pass |
+| v2 | clkinvkapwr_1 | A=0 | 1.437 | 1.437 | -4.487e-07 | 1 | pass |
+| v2 | clkinvkapwr_4 | A=0 | 2.469 | 2.469 | -3.613e-07 | 1 | pass |
+| v2 | clkinvkapwr_8 | A=0 | 4.938 | 4.938 | 1.373e-07 | 1 | pass |
+| v2 | clkinvkapwr_16 | A=0 | 10.44 | 10.44 | -8.441e-07 | 1 | pass |
+| v2 | clkbufkapwr_1 | A=0 | 5.318 | 5.318 | -1.667e-07 | 1 | pass |
+| v2 | clkbufkapwr_2 | A=0 | 3.522 | 3.522 | -4.607e-07 | 1 | pass |
+| v2 | clkbufkapwr_4 | A=0 | 5.652 | 5.652 | -9.034e-07 | 1 | pass |
+| v2 | clkbufkapwr_8 | A=0 | 9.629 | 9.629 | 4.632e-08 | 1 | pass |
+| v2 | clkbufkapwr_16 | A=0 | 19.26 | 19.26 | 1.833e-06 | 1 | pass |
+| v2 | decapkapwr_3 | always | 0 | 2.8e-30 | -2.8e-30 | 1 | pass |
+| v2 | decapkapwr_4 | always | 0 | -2.8e-30 | 2.8e-30 | 1 | pass |
+| v2 | decapkapwr_6 | always | 0 | -4.2e-30 | 4.2e-30 | 1 | pass |
+| v2 | decapkapwr_8 | always | 0 | 2.8e-29 | -2.8e-29 | 1 | pass |
+| v2 | decapkapwr_12 | always | 0 | -2.8e-30 | 2.8e-30 | 1 | pass |
 | v2 | bleeder_1 | SHORT=0 | 1.501 | 1.501 | -3.145e-07 | 1 | pass |
+| v3 | clkinvkapwr_2 | A=1 | 5.087 | 5.087 | 1.527e-08 | 1 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | 13.92 | 13.92 | -7.652e-06 | 1 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | 4.422 | 4.422 | 5.114e-08 | 1 | pass |
+| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | 48.14 | 48.14 | -6.652e-06 | 2.407 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 15.86 | 15.86 | -4.977e-06 | 1 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | 29.17 | 29.17 | -1.435e-06 | 1.459 | pass |
 | v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 29.17 | 29.17 | -1.435e-06 | 1.459 | pass |
@@ -318,9 +368,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v3 | inputiso0n_1 | A=1 SLEEP_B=1 | 6.424 | 6.424 | -1.482e-07 | 1 | pass |
 | v3 | inputiso0p_1 | A=1 SLEEP=1 | 6.088 | 6.088 | -1.249e-07 | 1 | pass |
 | v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 9.029 | 9.029 | -2.987e-08 | 1 | pass |
+| v3 | clkinvkapwr_1 | A=1 | 2.061 | 2.061 | 3.437e-07 | 1 | pass |
+| v3 | clkinvkapwr_4 | A=1 | 6.296 | 6.296 | 7.441e-08 | 1 | pass |
+| v3 | clkinvkapwr_8 | A=1 | 12.4 | 12.4 | 3.472e-06 | 1 | pass |
+| v3 | clkinvkapwr_16 | A=1 | 25.67 | 25.67 | -2.254e-06 | 1.283 | pass |
+| v3 | clkbufkapwr_1 | A=1 | 5.318 | 5.318 | -1.229e-07 | 1 | pass |
+| v3 | clkbufkapwr_2 | A=1 | 4.187 | 4.187 | -3.449e-07 | 1 | pass |
+| v3 | clkbufkapwr_4 | A=1 | 5.457 | 5.457 | 2.105e-08 | 1 | pass |
+| v3 | clkbufkapwr_8 | A=1 | 7.037 | 7.037 | -6.346e-07 | 1 | pass |
+| v3 | clkbufkapwr_16 | A=1 | 14.07 | 14.07 | -1.289e-06 | 1 | pass |
+| v3 | decapkapwr_3 | always | 0 | 2.8e-30 | -2.8e-30 | 1 | pass |
+| v3 | decapkapwr_4 | always | 0 | -2.8e-30 | 2.8e-30 | 1 | pass |
+| v3 | decapkapwr_6 | always | 0 | -4.2e-30 | 4.2e-30 | 1 | pass |
+| v3 | decapkapwr_8 | always | 0 | 2.8e-29 | -2.8e-29 | 1 | pass |
+| v3 | decapkapwr_12 | always | 0 | -2.8e-30 | 2.8e-30 | 1 | pass |
 | v3 | bleeder_1 | SHORT=1 | 1.453e+07 | 1.453e+07 | -0.6926 | 7.267e+05 | pass |
+| v4 | clkinvkapwr_2 | A=0 | 1.235 | 1.235 | -1.807e-07 | 1 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | 8.732 | 8.732 | 4.197e-07 | 1 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | 7.242 | 7.242 | -3.189e-07 | 1 | pass |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 33.18 | 33.18 | -4.503e-06 | 1.659 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 12.35 | 12.35 | 1.623e-06 | 1 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | 27.53 | 27.53 | -6.741e-07 | 1.377 | pass |
 | v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 27.53 | 27.53 | -6.741e-07 | 1.377 | pass |
@@ -336,9 +402,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v4 | inputiso0n_1 | A=0 SLEEP_B=1 | 5.156 | 5.156 | -3.118e-07 | 1 | pass |
 | v4 | inputiso0p_1 | A=0 SLEEP=1 | 6.071 | 6.071 | 1.809e-07 | 1 | pass |
 | v4 | inputiso1n_1 | A=0 SLEEP_B=1 | 5.943 | 5.943 | -4.336e-07 | 1 | pass |
+| v4 | clkinvkapwr_1 | A=0 | 1.437 | 1.437 | -4.487e-07 | 1 | pass |
+| v4 | clkinvkapwr_4 | A=0 | 2.469 | 2.469 | -3.613e-07 | 1 | pass |
+| v4 | clkinvkapwr_8 | A=0 | 4.938 | 4.938 | 1.373e-07 | 1 | pass |
+| v4 | clkinvkapwr_16 | A=0 | 10.44 | 10.44 | -8.441e-07 | 1 | pass |
+| v4 | clkbufkapwr_1 | A=0 | 5.318 | 5.318 | -1.667e-07 | 1 | pass |
+| v4 | clkbufkapwr_2 | A=0 | 3.522 | 3.522 | -4.607e-07 | 1 | pass |
+| v4 | clkbufkapwr_4 | A=0 | 5.652 | 5.652 | -9.034e-07 | 1 | pass |
+| v4 | clkbufkapwr_8 | A=0 | 9.629 | 9.629 | 4.632e-08 | 1 | pass |
+| v4 | clkbufkapwr_16 | A=0 | 19.26 | 19.26 | 1.833e-06 | 1 | pass |
+| v4 | decapkapwr_3 | always | 0 | 2.8e-30 | -2.8e-30 | 1 | pass |
+| v4 | decapkapwr_4 | always | 0 | -2.8e-30 | 2.8e-30 | 1 | pass |
+| v4 | decapkapwr_6 | always | 0 | -4.2e-30 | 4.2e-30 | 1 | pass |
+| v4 | decapkapwr_8 | always | 0 | 2.8e-29 | -2.8e-29 | 1 | pass |
+| v4 | decapkapwr_12 | always | 0 | -2.8e-30 | 2.8e-30 | 1 | pass |
 | v4 | bleeder_1 | SHORT=0 | 1.501 | 1.501 | -3.145e-07 | 1 | pass |
+| v5 | clkinvkapwr_2 | A=1 | 5.087 | 5.087 | 1.527e-08 | 1 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | 34.07 | 34.07 | 4.02e-07 | 1.704 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | 6.732 | 6.732 | -1.601e-07 | 1 | pass |
+| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 28.54 | 28.54 | 1.737e-06 | 1.427 | pass |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 16.46 | 16.46 | 8.866e-07 | 1 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | 29.17 | 29.17 | -1.435e-06 | 1.459 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 29.17 | 29.17 | -1.435e-06 | 1.459 | pass |
@@ -354,7 +436,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v5 | inputiso0n_1 | A=1 SLEEP_B=0 | 6.1 | 6.1 | -7.606e-08 | 1 | pass |
 | v5 | inputiso0p_1 | A=1 SLEEP=0 | 7.832 | 7.832 | -1.749e-07 | 1 | pass |
 | v5 | inputiso1n_1 | A=1 SLEEP_B=0 | 8.203 | 8.203 | -8.632e-07 | 1 | pass |
+| v5 | clkinvkapwr_1 | A=1 | 2.061 | 2.061 | 3.437e-07 | 1 | pass |
+| v5 | clkinvkapwr_4 | A=1 | 6.296 | 6.296 | 7.441e-08 | 1 | pass |
+| v5 | clkinvkapwr_8 | A=1 | 12.4 | 12.4 | 3.472e-06 | 1 | pass |
+| v5 | clkinvkapwr_16 | A=1 | 25.67 | 25.67 | -2.254e-06 | 1.283 | pass |
+| v5 | clkbufkapwr_1 | A=1 | 5.318 | 5.318 | -1.229e-07 | 1 | pass |
+| v5 | clkbufkapwr_2 | A=1 | 4.187 | 4.187 | -3.449e-07 | 1 | pass |
+| v5 | clkbufkapwr_4 | A=1 | 5.457 | 5.457 | 2.105e-08 | 1 | pass |
+| v5 | clkbufkapwr_8 | A=1 | 7.037 | 7.037 | -6.346e-07 | 1 | pass |
+| v5 | clkbufkapwr_16 | A=1 | 14.07 | 14.07 | -1.289e-06 | 1 | pass |
+| v5 | decapkapwr_3 | always | 0 | 2.8e-30 | -2.8e-30 | 1 | pass |
+| v5 | decapkapwr_4 | always | 0 | -2.8e-30 | 2.8e-30 | 1 | pass |
+| v5 | decapkapwr_6 | always | 0 | -4.2e-30 | 4.2e-30 | 1 | pass |
+| v5 | decapkapwr_8 | always | 0 | 2.8e-29 | -2.8e-29 | 1 | pass |
+| v5 | decapkapwr_12 | always | 0 | -2.8e-30 | 2.8e-30 | 1 | pass |
 | v5 | bleeder_1 | SHORT=1 | 1.453e+07 | 1.453e+07 | -0.6926 | 7.267e+05 | pass |
+
+## Written libraries against the reference
+
+No library is released at this corner, so none is read.
 
 ## Rail views against the reference
 
@@ -2014,235 +2114,3 @@ States whose reference total is under 1 pW, where the instance bound is the floo
 - lpflow_decapkapwr_4 always: -2.8e-30 pW
 - lpflow_decapkapwr_6 always: -4.2e-30 pW
 - lpflow_decapkapwr_8 always: 2.8e-29 pW
-
-## What report_power leaves out
-
-report_power on the combined characterisation library, unmodified, against the reference total. It holds the same cell groups as the written libraries, and every proof instance, released or not. OpenSTA counts only leakage groups on primary_power pins, so the share booked to a backup_power pin (KAPWR) is dropped, and a cell with no counted group is given its cell_leakage_power.
-
-| cell | groups report_power counts | report_power | reference | dropped share |
-| --- | --- | ---: | ---: | ---: |
-| lpflow_clkinvkapwr_2 | none, so cell_leakage_power (3.161) in every state | 3.161 | 1.235 to 5.087 | 1.235 to 5.087 |
-| lpflow_isobufsrckapwr_16 | 4 on VPWR | 8.732 to 34.07 | 27.99 to 48.14 | 14.07 to 19.26 |
-| lpflow_clkinvkapwr_1 | none, so cell_leakage_power (1.749) in every state | 1.749 | 1.437 to 2.061 | 1.437 to 2.061 |
-| lpflow_clkinvkapwr_4 | none, so cell_leakage_power (4.383) in every state | 4.383 | 2.469 to 6.296 | 2.469 to 6.296 |
-| lpflow_clkinvkapwr_8 | none, so cell_leakage_power (8.671) in every state | 8.671 | 4.938 to 12.4 | 4.938 to 12.4 |
-| lpflow_clkinvkapwr_16 | none, so cell_leakage_power (18.05) in every state | 18.05 | 10.44 to 25.67 | 10.44 to 25.67 |
-| lpflow_clkbufkapwr_1 | none, so cell_leakage_power (5.318) in every state | 5.318 | 5.318 | 5.318 |
-| lpflow_clkbufkapwr_2 | none, so cell_leakage_power (3.855) in every state | 3.855 | 3.522 to 4.187 | 3.522 to 4.187 |
-| lpflow_clkbufkapwr_4 | none, so cell_leakage_power (5.555) in every state | 5.555 | 5.457 to 5.652 | 5.457 to 5.652 |
-| lpflow_clkbufkapwr_8 | none, so cell_leakage_power (8.333) in every state | 8.333 | 7.037 to 9.629 | 7.037 to 9.629 |
-| lpflow_clkbufkapwr_16 | none, so cell_leakage_power (16.67) in every state | 16.67 | 14.07 to 19.26 | 14.07 to 19.26 |
-| lpflow_decapkapwr_3 | 1 on VPWR | 0 | 2.8e-30 | 0 |
-| lpflow_decapkapwr_4 | 1 on VPWR | 0 | -2.8e-30 | 0 |
-| lpflow_decapkapwr_6 | 1 on VPWR | 0 | -4.2e-30 | 0 |
-| lpflow_decapkapwr_8 | 1 on VPWR | 0 | 2.8e-29 | 0 |
-| lpflow_decapkapwr_12 | 1 on VPWR | 0 | -2.8e-30 | 0 |
-
-Each state walked, over every cell:
-
-| vector | instance | state | report_power | reference | reference − report_power | dropped share |
-| --- | --- | --- | ---: | ---: | ---: | ---: |
-| v0 | clkinvkapwr_2 | A=0 | 3.161 | 1.235 | -1.926 | 1.235 |
-| v0 | isobufsrc_4 | A=0 SLEEP=0 | 9.28 | 9.28 | 9.231e-07 | 0 |
-| v0 | inputiso1p_1 | A=1 SLEEP=1 | 6.72 | 6.72 | 1.025e-07 | 0 |
-| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 8.732 | 27.99 | 19.26 | 19.26 |
-| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 12.31 | 12.31 | -5.003e-06 | 0 |
-| v0 | lsbuf_lh_isowell_tap_1 | A=0 | 27.53 | 27.53 | 6.741e-07 | 0 |
-| v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 27.53 | 27.53 | 6.741e-07 | 0 |
-| v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 27.22 | 27.22 | 2.731e-06 | 0 |
-| v0 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 29.32 | 29.32 | 3.853e-06 | 0 |
-| v0 | lsbuf_lh_isowell_tap_2 | A=0 | 27.22 | 27.22 | 2.731e-06 | 0 |
-| v0 | lsbuf_lh_isowell_tap_4 | A=0 | 29.32 | 29.32 | 3.853e-06 | 0 |
-| v0 | lsbuf_lh_isowell_4 | A=0 | 29.32 | 29.32 | 3.853e-06 | 0 |
-| v0 | isobufsrc_1 | A=0 SLEEP=0 | 4.41 | 4.41 | 6.709e-08 | 0 |
-| v0 | isobufsrc_2 | A=0 SLEEP=0 | 3.504 | 3.504 | 4.026e-07 | 0 |
-| v0 | isobufsrc_8 | A=0 SLEEP=0 | 25.58 | 25.58 | 6.492e-06 | 0 |
-| v0 | isobufsrc_16 | A=0 SLEEP=0 | 47.22 | 47.22 | -7.337e-05 | 0 |
-| v0 | inputiso0n_1 | A=0 SLEEP_B=0 | 5.141 | 5.141 | 3.796e-07 | 0 |
-| v0 | inputiso0p_1 | A=0 SLEEP=0 | 6.683 | 6.683 | -7.309e-08 | 0 |
-| v0 | inputiso1n_1 | A=0 SLEEP_B=0 | 8.215 | 8.215 | 1.437e-08 | 0 |
-| v0 | clkinvkapwr_1 | A=0 | 1.749 | 1.437 | -0.3121 | 1.437 |
-| v0 | clkinvkapwr_4 | A=0 | 4.383 | 2.469 | -1.913 | 2.469 |
-| v0 | clkinvkapwr_8 | A=0 | 8.671 | 4.938 | -3.733 | 4.938 |
-| v0 | clkinvkapwr_16 | A=0 | 18.05 | 10.44 | -7.617 | 10.44 |
-| v0 | clkbufkapwr_1 | A=0 | 5.318 | 5.318 | 1.667e-07 | 5.318 |
-| v0 | clkbufkapwr_2 | A=0 | 3.855 | 3.522 | -0.3322 | 3.522 |
-| v0 | clkbufkapwr_4 | A=0 | 5.555 | 5.652 | 0.09747 | 5.652 |
-| v0 | clkbufkapwr_8 | A=0 | 8.333 | 9.629 | 1.296 | 9.629 |
-| v0 | clkbufkapwr_16 | A=0 | 16.67 | 19.26 | 2.592 | 19.26 |
-| v0 | decapkapwr_3 | always | 0 | 2.8e-30 | 2.8e-30 | 0 |
-| v0 | decapkapwr_4 | always | 0 | -2.8e-30 | -2.8e-30 | 0 |
-| v0 | decapkapwr_6 | always | 0 | -4.2e-30 | -4.2e-30 | 0 |
-| v0 | decapkapwr_8 | always | 0 | 2.8e-29 | 2.8e-29 | 0 |
-| v0 | decapkapwr_12 | always | 0 | -2.8e-30 | -2.8e-30 | 0 |
-| v0 | bleeder_1 | SHORT=0 | 1.501 | 1.501 | 3.145e-07 | 0 |
-| v1 | clkinvkapwr_2 | A=1 | 3.161 | 5.087 | 1.926 | 5.087 |
-| v1 | isobufsrc_4 | A=0 SLEEP=1 | 8.732 | 8.732 | -4.197e-07 | 0 |
-| v1 | inputiso1p_1 | A=1 SLEEP=0 | 6.732 | 6.732 | 1.601e-07 | 0 |
-| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 13.92 | 33.18 | 19.26 | 19.26 |
-| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 15.87 | 15.87 | -8.267e-07 | 0 |
-| v1 | lsbuf_lh_isowell_tap_1 | A=1 | 29.17 | 29.17 | 1.435e-06 | 0 |
-| v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 29.17 | 29.17 | 1.435e-06 | 0 |
-| v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 32.23 | 32.23 | 8.637e-07 | 0 |
-| v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 40.04 | 40.04 | 8.215e-07 | 0 |
-| v1 | lsbuf_lh_isowell_tap_2 | A=1 | 32.23 | 32.23 | 8.637e-07 | 0 |
-| v1 | lsbuf_lh_isowell_tap_4 | A=1 | 40.04 | 40.04 | 8.215e-07 | 0 |
-| v1 | lsbuf_lh_isowell_4 | A=1 | 40.04 | 40.04 | 8.215e-07 | 0 |
-| v1 | isobufsrc_1 | A=0 SLEEP=1 | 4.173 | 4.173 | 1.728e-07 | 0 |
-| v1 | isobufsrc_2 | A=0 SLEEP=1 | 3.3 | 3.3 | -1.038e-07 | 0 |
-| v1 | isobufsrc_8 | A=0 SLEEP=1 | 14.7 | 14.7 | 9.294e-06 | 0 |
-| v1 | isobufsrc_16 | A=0 SLEEP=1 | 29.08 | 29.08 | -1.311e-06 | 0 |
-| v1 | inputiso0n_1 | A=0 SLEEP_B=1 | 5.156 | 5.156 | 3.118e-07 | 0 |
-| v1 | inputiso0p_1 | A=0 SLEEP=1 | 6.071 | 6.071 | -1.809e-07 | 0 |
-| v1 | inputiso1n_1 | A=0 SLEEP_B=1 | 5.943 | 5.943 | 4.336e-07 | 0 |
-| v1 | clkinvkapwr_1 | A=1 | 1.749 | 2.061 | 0.3121 | 2.061 |
-| v1 | clkinvkapwr_4 | A=1 | 4.383 | 6.296 | 1.913 | 6.296 |
-| v1 | clkinvkapwr_8 | A=1 | 8.671 | 12.4 | 3.733 | 12.4 |
-| v1 | clkinvkapwr_16 | A=1 | 18.05 | 25.67 | 7.617 | 25.67 |
-| v1 | clkbufkapwr_1 | A=1 | 5.318 | 5.318 | 1.229e-07 | 5.318 |
-| v1 | clkbufkapwr_2 | A=1 | 3.855 | 4.187 | 0.3322 | 4.187 |
-| v1 | clkbufkapwr_4 | A=1 | 5.555 | 5.457 | -0.09747 | 5.457 |
-| v1 | clkbufkapwr_8 | A=1 | 8.333 | 7.037 | -1.296 | 7.037 |
-| v1 | clkbufkapwr_16 | A=1 | 16.67 | 14.07 | -2.592 | 14.07 |
-| v1 | decapkapwr_3 | always | 0 | 2.8e-30 | 2.8e-30 | 0 |
-| v1 | decapkapwr_4 | always | 0 | -2.8e-30 | -2.8e-30 | 0 |
-| v1 | decapkapwr_6 | always | 0 | -4.2e-30 | -4.2e-30 | 0 |
-| v1 | decapkapwr_8 | always | 0 | 2.8e-29 | 2.8e-29 | 0 |
-| v1 | decapkapwr_12 | always | 0 | -2.8e-30 | -2.8e-30 | 0 |
-| v1 | bleeder_1 | SHORT=1 | 1.453e+07 | 1.453e+07 | 0.6926 | 0 |
-| v2 | clkinvkapwr_2 | A=0 | 3.161 | 1.235 | -1.926 | 1.235 |
-| v2 | isobufsrc_4 | A=1 SLEEP=0 | 34.07 | 34.07 | -4.02e-07 | 0 |
-| v2 | inputiso1p_1 | A=0 SLEEP=1 | 7.242 | 7.242 | 3.189e-07 | 0 |
-| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 9.28 | 28.54 | 19.26 | 19.26 |
-| v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 12.42 | 12.42 | -9.452e-07 | 0 |
-| v2 | lsbuf_lh_isowell_tap_1 | A=0 | 27.53 | 27.53 | 6.741e-07 | 0 |
-| v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 27.53 | 27.53 | 6.741e-07 | 0 |
-| v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 27.22 | 27.22 | 2.731e-06 | 0 |
-| v2 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 29.32 | 29.32 | 3.853e-06 | 0 |
-| v2 | lsbuf_lh_isowell_tap_2 | A=0 | 27.22 | 27.22 | 2.731e-06 | 0 |
-| v2 | lsbuf_lh_isowell_tap_4 | A=0 | 29.32 | 29.32 | 3.853e-06 | 0 |
-| v2 | lsbuf_lh_isowell_4 | A=0 | 29.32 | 29.32 | 3.853e-06 | 0 |
-| v2 | isobufsrc_1 | A=1 SLEEP=0 | 9.445 | 9.445 | -2.322e-07 | 0 |
-| v2 | isobufsrc_2 | A=1 SLEEP=0 | 17.21 | 17.21 | 8.315e-07 | 0 |
-| v2 | isobufsrc_8 | A=1 SLEEP=0 | 64.2 | 64.2 | -4.8e-06 | 0 |
-| v2 | isobufsrc_16 | A=1 SLEEP=0 | 128.4 | 128.4 | -2.32e-05 | 0 |
-| v2 | inputiso0n_1 | A=1 SLEEP_B=0 | 6.1 | 6.1 | 7.606e-08 | 0 |
-| v2 | inputiso0p_1 | A=1 SLEEP=0 | 7.832 | 7.832 | 1.749e-07 | 0 |
-| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 8.203 | 8.203 | 8.632e-07 | 0 |
-| v2 | clkinvkapwr_1 | A=0 | 1.749 | 1.437 | -0.3121 | 1.437 |
-| v2 | clkinvkapwr_4 | A=0 | 4.383 | 2.469 | -1.913 | 2.469 |
-| v2 | clkinvkapwr_8 | A=0 | 8.671 | 4.938 | -3.733 | 4.938 |
-| v2 | clkinvkapwr_16 | A=0 | 18.05 | 10.44 | -7.617 | 10.44 |
-| v2 | clkbufkapwr_1 | A=0 | 5.318 | 5.318 | 1.667e-07 | 5.318 |
-| v2 | clkbufkapwr_2 | A=0 | 3.855 | 3.522 | -0.3322 | 3.522 |
-| v2 | clkbufkapwr_4 | A=0 | 5.555 | 5.652 | 0.09747 | 5.652 |
-| v2 | clkbufkapwr_8 | A=0 | 8.333 | 9.629 | 1.296 | 9.629 |
-| v2 | clkbufkapwr_16 | A=0 | 16.67 | 19.26 | 2.592 | 19.26 |
-| v2 | decapkapwr_3 | always | 0 | 2.8e-30 | 2.8e-30 | 0 |
-| v2 | decapkapwr_4 | always | 0 | -2.8e-30 | -2.8e-30 | 0 |
-| v2 | decapkapwr_6 | always | 0 | -4.2e-30 | -4.2e-30 | 0 |
-| v2 | decapkapwr_8 | always | 0 | 2.8e-29 | 2.8e-29 | 0 |
-| v2 | decapkapwr_12 | always | 0 | -2.8e-30 | -2.8e-30 | 0 |
-| v2 | bleeder_1 | SHORT=0 | 1.501 | 1.501 | 3.145e-07 | 0 |
-| v3 | clkinvkapwr_2 | A=1 | 3.161 | 5.087 | 1.926 | 5.087 |
-| v3 | isobufsrc_4 | A=1 SLEEP=1 | 13.92 | 13.92 | 7.652e-06 | 0 |
-| v3 | inputiso1p_1 | A=0 SLEEP=0 | 4.422 | 4.422 | -5.114e-08 | 0 |
-| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | 34.07 | 48.14 | 14.07 | 14.07 |
-| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 15.86 | 15.86 | 4.977e-06 | 0 |
-| v3 | lsbuf_lh_isowell_tap_1 | A=1 | 29.17 | 29.17 | 1.435e-06 | 0 |
-| v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 29.17 | 29.17 | 1.435e-06 | 0 |
-| v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 32.23 | 32.23 | 8.637e-07 | 0 |
-| v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 40.04 | 40.04 | 8.215e-07 | 0 |
-| v3 | lsbuf_lh_isowell_tap_2 | A=1 | 32.23 | 32.23 | 8.637e-07 | 0 |
-| v3 | lsbuf_lh_isowell_tap_4 | A=1 | 40.04 | 40.04 | 8.215e-07 | 0 |
-| v3 | lsbuf_lh_isowell_4 | A=1 | 40.04 | 40.04 | 8.215e-07 | 0 |
-| v3 | isobufsrc_1 | A=1 SLEEP=1 | 5.164 | 5.164 | 9.384e-08 | 0 |
-| v3 | isobufsrc_2 | A=1 SLEEP=1 | 9.068 | 9.068 | 1.051e-06 | 0 |
-| v3 | isobufsrc_8 | A=1 SLEEP=1 | 10.34 | 10.34 | -3.695e-06 | 0 |
-| v3 | isobufsrc_16 | A=1 SLEEP=1 | 20.67 | 20.67 | 2.911e-06 | 0 |
-| v3 | inputiso0n_1 | A=1 SLEEP_B=1 | 6.424 | 6.424 | 1.482e-07 | 0 |
-| v3 | inputiso0p_1 | A=1 SLEEP=1 | 6.088 | 6.088 | 1.249e-07 | 0 |
-| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 9.029 | 9.029 | 2.987e-08 | 0 |
-| v3 | clkinvkapwr_1 | A=1 | 1.749 | 2.061 | 0.3121 | 2.061 |
-| v3 | clkinvkapwr_4 | A=1 | 4.383 | 6.296 | 1.913 | 6.296 |
-| v3 | clkinvkapwr_8 | A=1 | 8.671 | 12.4 | 3.733 | 12.4 |
-| v3 | clkinvkapwr_16 | A=1 | 18.05 | 25.67 | 7.617 | 25.67 |
-| v3 | clkbufkapwr_1 | A=1 | 5.318 | 5.318 | 1.229e-07 | 5.318 |
-| v3 | clkbufkapwr_2 | A=1 | 3.855 | 4.187 | 0.3322 | 4.187 |
-| v3 | clkbufkapwr_4 | A=1 | 5.555 | 5.457 | -0.09747 | 5.457 |
-| v3 | clkbufkapwr_8 | A=1 | 8.333 | 7.037 | -1.296 | 7.037 |
-| v3 | clkbufkapwr_16 | A=1 | 16.67 | 14.07 | -2.592 | 14.07 |
-| v3 | decapkapwr_3 | always | 0 | 2.8e-30 | 2.8e-30 | 0 |
-| v3 | decapkapwr_4 | always | 0 | -2.8e-30 | -2.8e-30 | 0 |
-| v3 | decapkapwr_6 | always | 0 | -4.2e-30 | -4.2e-30 | 0 |
-| v3 | decapkapwr_8 | always | 0 | 2.8e-29 | 2.8e-29 | 0 |
-| v3 | decapkapwr_12 | always | 0 | -2.8e-30 | -2.8e-30 | 0 |
-| v3 | bleeder_1 | SHORT=1 | 1.453e+07 | 1.453e+07 | 0.6926 | 0 |
-| v4 | clkinvkapwr_2 | A=0 | 3.161 | 1.235 | -1.926 | 1.235 |
-| v4 | isobufsrc_4 | A=0 SLEEP=1 | 8.732 | 8.732 | -4.197e-07 | 0 |
-| v4 | inputiso1p_1 | A=0 SLEEP=1 | 7.242 | 7.242 | 3.189e-07 | 0 |
-| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 13.92 | 33.18 | 19.26 | 19.26 |
-| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 12.35 | 12.35 | -1.623e-06 | 0 |
-| v4 | lsbuf_lh_isowell_tap_1 | A=0 | 27.53 | 27.53 | 6.741e-07 | 0 |
-| v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 27.53 | 27.53 | 6.741e-07 | 0 |
-| v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 27.22 | 27.22 | 2.731e-06 | 0 |
-| v4 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 29.32 | 29.32 | 3.853e-06 | 0 |
-| v4 | lsbuf_lh_isowell_tap_2 | A=0 | 27.22 | 27.22 | 2.731e-06 | 0 |
-| v4 | lsbuf_lh_isowell_tap_4 | A=0 | 29.32 | 29.32 | 3.853e-06 | 0 |
-| v4 | lsbuf_lh_isowell_4 | A=0 | 29.32 | 29.32 | 3.853e-06 | 0 |
-| v4 | isobufsrc_1 | A=0 SLEEP=1 | 4.173 | 4.173 | 1.728e-07 | 0 |
-| v4 | isobufsrc_2 | A=0 SLEEP=1 | 3.3 | 3.3 | -1.038e-07 | 0 |
-| v4 | isobufsrc_8 | A=0 SLEEP=1 | 14.7 | 14.7 | 9.294e-06 | 0 |
-| v4 | isobufsrc_16 | A=0 SLEEP=1 | 29.08 | 29.08 | -1.311e-06 | 0 |
-| v4 | inputiso0n_1 | A=0 SLEEP_B=1 | 5.156 | 5.156 | 3.118e-07 | 0 |
-| v4 | inputiso0p_1 | A=0 SLEEP=1 | 6.071 | 6.071 | -1.809e-07 | 0 |
-| v4 | inputiso1n_1 | A=0 SLEEP_B=1 | 5.943 | 5.943 | 4.336e-07 | 0 |
-| v4 | clkinvkapwr_1 | A=0 | 1.749 | 1.437 | -0.3121 | 1.437 |
-| v4 | clkinvkapwr_4 | A=0 | 4.383 | 2.469 | -1.913 | 2.469 |
-| v4 | clkinvkapwr_8 | A=0 | 8.671 | 4.938 | -3.733 | 4.938 |
-| v4 | clkinvkapwr_16 | A=0 | 18.05 | 10.44 | -7.617 | 10.44 |
-| v4 | clkbufkapwr_1 | A=0 | 5.318 | 5.318 | 1.667e-07 | 5.318 |
-| v4 | clkbufkapwr_2 | A=0 | 3.855 | 3.522 | -0.3322 | 3.522 |
-| v4 | clkbufkapwr_4 | A=0 | 5.555 | 5.652 | 0.09747 | 5.652 |
-| v4 | clkbufkapwr_8 | A=0 | 8.333 | 9.629 | 1.296 | 9.629 |
-| v4 | clkbufkapwr_16 | A=0 | 16.67 | 19.26 | 2.592 | 19.26 |
-| v4 | decapkapwr_3 | always | 0 | 2.8e-30 | 2.8e-30 | 0 |
-| v4 | decapkapwr_4 | always | 0 | -2.8e-30 | -2.8e-30 | 0 |
-| v4 | decapkapwr_6 | always | 0 | -4.2e-30 | -4.2e-30 | 0 |
-| v4 | decapkapwr_8 | always | 0 | 2.8e-29 | 2.8e-29 | 0 |
-| v4 | decapkapwr_12 | always | 0 | -2.8e-30 | -2.8e-30 | 0 |
-| v4 | bleeder_1 | SHORT=0 | 1.501 | 1.501 | 3.145e-07 | 0 |
-| v5 | clkinvkapwr_2 | A=1 | 3.161 | 5.087 | 1.926 | 5.087 |
-| v5 | isobufsrc_4 | A=1 SLEEP=0 | 34.07 | 34.07 | -4.02e-07 | 0 |
-| v5 | inputiso1p_1 | A=1 SLEEP=0 | 6.732 | 6.732 | 1.601e-07 | 0 |
-| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 9.28 | 28.54 | 19.26 | 19.26 |
-| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 16.46 | 16.46 | -8.866e-07 | 0 |
-| v5 | lsbuf_lh_isowell_tap_1 | A=1 | 29.17 | 29.17 | 1.435e-06 | 0 |
-| v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 29.17 | 29.17 | 1.435e-06 | 0 |
-| v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 32.23 | 32.23 | 8.637e-07 | 0 |
-| v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 40.04 | 40.04 | 8.215e-07 | 0 |
-| v5 | lsbuf_lh_isowell_tap_2 | A=1 | 32.23 | 32.23 | 8.637e-07 | 0 |
-| v5 | lsbuf_lh_isowell_tap_4 | A=1 | 40.04 | 40.04 | 8.215e-07 | 0 |
-| v5 | lsbuf_lh_isowell_4 | A=1 | 40.04 | 40.04 | 8.215e-07 | 0 |
-| v5 | isobufsrc_1 | A=1 SLEEP=0 | 9.445 | 9.445 | -2.322e-07 | 0 |
-| v5 | isobufsrc_2 | A=1 SLEEP=0 | 17.21 | 17.21 | 8.315e-07 | 0 |
-| v5 | isobufsrc_8 | A=1 SLEEP=0 | 64.2 | 64.2 | -4.8e-06 | 0 |
-| v5 | isobufsrc_16 | A=1 SLEEP=0 | 128.4 | 128.4 | -2.32e-05 | 0 |
-| v5 | inputiso0n_1 | A=1 SLEEP_B=0 | 6.1 | 6.1 | 7.606e-08 | 0 |
-| v5 | inputiso0p_1 | A=1 SLEEP=0 | 7.832 | 7.832 | 1.749e-07 | 0 |
-| v5 | inputiso1n_1 | A=1 SLEEP_B=0 | 8.203 | 8.203 | 8.632e-07 | 0 |
-| v5 | clkinvkapwr_1 | A=1 | 1.749 | 2.061 | 0.3121 | 2.061 |
-| v5 | clkinvkapwr_4 | A=1 | 4.383 | 6.296 | 1.913 | 6.296 |
-| v5 | clkinvkapwr_8 | A=1 | 8.671 | 12.4 | 3.733 | 12.4 |
-| v5 | clkinvkapwr_16 | A=1 | 18.05 | 25.67 | 7.617 | 25.67 |
-| v5 | clkbufkapwr_1 | A=1 | 5.318 | 5.318 | 1.229e-07 | 5.318 |
-| v5 | clkbufkapwr_2 | A=1 | 3.855 | 4.187 | 0.3322 | 4.187 |
-| v5 | clkbufkapwr_4 | A=1 | 5.555 | 5.457 | -0.09747 | 5.457 |
-| v5 | clkbufkapwr_8 | A=1 | 8.333 | 7.037 | -1.296 | 7.037 |
-| v5 | clkbufkapwr_16 | A=1 | 16.67 | 14.07 | -2.592 | 14.07 |
-| v5 | decapkapwr_3 | always | 0 | 2.8e-30 | 2.8e-30 | 0 |
-| v5 | decapkapwr_4 | always | 0 | -2.8e-30 | -2.8e-30 | 0 |
-| v5 | decapkapwr_6 | always | 0 | -4.2e-30 | -4.2e-30 | 0 |
-| v5 | decapkapwr_8 | always | 0 | 2.8e-29 | 2.8e-29 | 0 |
-| v5 | decapkapwr_12 | always | 0 | -2.8e-30 | -2.8e-30 | 0 |
-| v5 | bleeder_1 | SHORT=1 | 1.453e+07 | 1.453e+07 | 0.6926 | 0 |

@@ -1,8 +1,8 @@
 # Proof at ss_100C_1v60
 
-Run: `utdrip proof, 2026-12-21 03:21 UTC`
+Run: `utdrip proof, 2026-12-21 13:22 UTC`
 
-OpenSTA reads the characterisation library and one rail view per supply pin, applies each vector of proof/vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/lpflow_cells.v. The reference is a separate ngspice session for each cell, built by the proof from the same netlist and build/extracted with one source per pin, which solves every state the vectors walk the cell in, once with node 0 at ground and once at the supply level. A combinational cell is read at its plain operating point, a stored level after a held release. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views must meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
+OpenSTA reads the characterisation library, each library released here and one rail view per supply pin, applies each vector of proof/vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/lpflow_cells.v. The reference is a separate ngspice session for each cell, built by the proof from the same netlist and build/extracted with one source per pin, which solves every state the vectors walk the cell in, once with node 0 at ground and once at the supply level. A combinational cell is read at its plain operating point, a stored level after a held release. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views, and report_power on the characterisation library and on each released library, must each meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
 
 | library | file |
 | --- | --- |
@@ -243,12 +243,14 @@ The largest difference between the device bulk currents and I(VPB) was -8.6e-21 
 
 ## Unmodified library against the reference
 
-report_power on the combined characterisation library as written, held to the same instance bound. It covers every cell whose supply pins are all primary_power, because OpenSTA keeps all their groups (bleeder_1, inputiso0n_1, inputiso0p_1, inputiso1n_1, inputiso1p_1, inputisolatch_1, isobufsrc_1, isobufsrc_16, isobufsrc_2, isobufsrc_4, isobufsrc_8, lsbuf_lh_hl_isowell_tap_1, lsbuf_lh_hl_isowell_tap_2, lsbuf_lh_hl_isowell_tap_4, lsbuf_lh_isowell_4, lsbuf_lh_isowell_tap_1, lsbuf_lh_isowell_tap_2 and lsbuf_lh_isowell_tap_4). It can't cover clkbufkapwr_1, clkbufkapwr_16, clkbufkapwr_2, clkbufkapwr_4, clkbufkapwr_8, clkinvkapwr_1, clkinvkapwr_16, clkinvkapwr_2, clkinvkapwr_4, clkinvkapwr_8, decapkapwr_12, decapkapwr_3, decapkapwr_4, decapkapwr_6, decapkapwr_8 and isobufsrckapwr_16, whose backup_power groups OpenSTA drops, so those are held through the rail views alone.
+report_power on the combined characterisation library as written, which holds every cell characterised here, released or not, held to the same instance bound.
 
 | vector | instance | state | report_power | reference | error | allowed | verdict |
 | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
+| v0 | clkinvkapwr_2 | A=0 | 1.46 | 1.46 | -1.004e-07 | 1 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | 13.06 | 13.06 | -1.71e-07 | 1 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | 9.261 | 9.261 | -3.08e-07 | 1 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 41.11 | 41.11 | 6.693e-07 | 2.056 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 15.63 | 15.63 | -2.293e-06 | 1 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | 36.33 | 36.33 | 3.346e-06 | 1.816 | pass |
 | v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 36.33 | 36.33 | 3.346e-06 | 1.816 | pass |
@@ -264,9 +266,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v0 | inputiso0n_1 | A=0 SLEEP_B=0 | 6.313 | 6.313 | -5.145e-07 | 1 | pass |
 | v0 | inputiso0p_1 | A=0 SLEEP=0 | 8.099 | 8.099 | -3.932e-08 | 1 | pass |
 | v0 | inputiso1n_1 | A=0 SLEEP_B=0 | 11 | 11 | 1.813e-06 | 1 | pass |
+| v0 | clkinvkapwr_1 | A=0 | 1.667 | 1.667 | -1.405e-07 | 1 | pass |
+| v0 | clkinvkapwr_4 | A=0 | 2.919 | 2.919 | -2.109e-07 | 1 | pass |
+| v0 | clkinvkapwr_8 | A=0 | 5.839 | 5.839 | -4.217e-07 | 1 | pass |
+| v0 | clkinvkapwr_16 | A=0 | 12.32 | 12.32 | 8.836e-07 | 1 | pass |
+| v0 | clkbufkapwr_1 | A=0 | 6.807 | 6.807 | -4.388e-08 | 1 | pass |
+| v0 | clkbufkapwr_2 | A=0 | 4.888 | 4.888 | -6.798e-08 | 1 | pass |
+| v0 | clkbufkapwr_4 | A=0 | 8.16 | 8.16 | 1.574e-08 | 1 | pass |
+| v0 | clkbufkapwr_8 | A=0 | 14.41 | 14.41 | -5.026e-06 | 1 | pass |
+| v0 | clkbufkapwr_16 | A=0 | 28.81 | 28.81 | 2.147e-06 | 1.441 | pass |
+| v0 | decapkapwr_3 | always | 0 | 0 | 0 | 1 | pass |
+| v0 | decapkapwr_4 | always | 0 | -3.2e-29 | 3.2e-29 | 1 | pass |
+| v0 | decapkapwr_6 | always | 0 | 0 | 0 | 1 | pass |
+| v0 | decapkapwr_8 | always | 0 | -3.199e-30 | 3.199e-30 | 1 | pass |
+| v0 | decapkapwr_12 | always | 0 | -3.2e-29 | 3.2e-29 | 1 | pass |
 | v0 | bleeder_1 | SHORT=0 | 1.745 | 1.745 | 2.694e-07 | 1 | pass |
+| v1 | clkinvkapwr_2 | A=1 | 7.071 | 7.071 | 1.915e-07 | 1 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | 12.3 | 12.3 | -6.894e-06 | 1 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | 9.277 | 9.277 | -7.288e-08 | 1 | pass |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 45.43 | 45.43 | 5.127e-06 | 2.271 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 21.15 | 21.15 | 4.131e-06 | 1.057 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | 38.6 | 38.6 | -3.516e-06 | 1.93 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 38.6 | 38.6 | -3.516e-06 | 1.93 | pass |
@@ -282,9 +300,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v1 | inputiso0n_1 | A=0 SLEEP_B=1 | 6.336 | 6.336 | -5.748e-07 | 1 | pass |
 | v1 | inputiso0p_1 | A=0 SLEEP=1 | 8.183 | 8.183 | -1.341e-06 | 1 | pass |
 | v1 | inputiso1n_1 | A=0 SLEEP_B=1 | 8.067 | 8.067 | 1.87e-07 | 1 | pass |
+| v1 | clkinvkapwr_1 | A=1 | 3.286 | 3.286 | 5.076e-07 | 1 | pass |
+| v1 | clkinvkapwr_4 | A=1 | 9.709 | 9.709 | -6.031e-07 | 1 | pass |
+| v1 | clkinvkapwr_8 | A=1 | 19.2 | 19.2 | -5.616e-07 | 1 | pass |
+| v1 | clkinvkapwr_16 | A=1 | 39.39 | 39.39 | -1.869e-06 | 1.97 | pass |
+| v1 | clkbufkapwr_1 | A=1 | 6.807 | 6.807 | -7.133e-08 | 1 | pass |
+| v1 | clkbufkapwr_2 | A=1 | 5.253 | 5.253 | -1.386e-07 | 1 | pass |
+| v1 | clkbufkapwr_4 | A=1 | 6.754 | 6.754 | 3.144e-07 | 1 | pass |
+| v1 | clkbufkapwr_8 | A=1 | 9.075 | 9.075 | -1.045e-06 | 1 | pass |
+| v1 | clkbufkapwr_16 | A=1 | 18.15 | 18.15 | -5.53e-06 | 1 | pass |
+| v1 | decapkapwr_3 | always | 0 | 0 | 0 | 1 | pass |
+| v1 | decapkapwr_4 | always | 0 | -3.2e-29 | 3.2e-29 | 1 | pass |
+| v1 | decapkapwr_6 | always | 0 | 0 | 0 | 1 | pass |
+| v1 | decapkapwr_8 | always | 0 | -3.199e-30 | 3.199e-30 | 1 | pass |
+| v1 | decapkapwr_12 | always | 0 | -3.2e-29 | 3.2e-29 | 1 | pass |
 | v1 | bleeder_1 | SHORT=1 | 2.791e+07 | 2.791e+07 | 1.548 | 1.395e+06 | pass |
+| v2 | clkinvkapwr_2 | A=0 | 1.46 | 1.46 | -1.004e-07 | 1 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | 45.56 | 45.56 | -1.085e-06 | 2.278 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | 9.08 | 9.08 | -1.177e-07 | 1 | pass |
+| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 41.87 | 41.87 | 2.742e-06 | 2.093 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 15.78 | 15.78 | 4.585e-06 | 1 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | 36.33 | 36.33 | 3.346e-06 | 1.816 | pass |
 | v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 36.33 | 36.33 | 3.346e-06 | 1.816 | pass |
@@ -300,9 +334,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v2 | inputiso0n_1 | A=1 SLEEP_B=0 | 7.409 | 7.409 | -7.393e-07 | 1 | pass |
 | v2 | inputiso0p_1 | A=1 SLEEP=0 | 11.37 | 11.37 | 4.85e-06 | 1 | pass |
 | v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 10.98 | 10.98 | -2.615e-07 | 1 | pass |
+| v2 | clkinvkapwr_1 | A=0 | 1.667 | 1.667 | -1.405e-07 | 1 | pass |
+| v2 | clkinvkapwr_4 | A=0 | 2.919 | 2.919 | -2.109e-07 | 1 | pass |
+| v2 | clkinvkapwr_8 | A=0 | 5.839 | 5.839 | -4.217e-07 | 1 | pass |
+| v2 | clkinvkapwr_16 | A=0 | 12.32 | 12.32 | 8.836e-07 | 1 | pass |
+| v2 | clkbufkapwr_1 | A=0 | 6.807 | 6.807 | -4.388e-08 | 1 | pass |
+| v2 | clkbufkapwr_2 | A=0 | 4.888 | 4.888 | -6.798e-08 | 1 | pass |
+| v2 | clkbufkapwr_4 | A=0 | 8.16 | 8.16 | 1.574e-08 | 1 | pass |
+| v2 | clkbufkapwr_8 | A=0 | 14.41 | 14.41 | -5.026e-06 | 1 | pass |
+| v2 | clkbufkapwr_16 | A=0 | 28.81 | 28.81 | 2.147e-06 | 1.441 | pass |
+| v2 | decapkapwr_3 | always | 0 | 0 | 0 | 1 | pass |
+| v2 | decapkapwr_4 | always | 0 | -3.2e-29 | 3.2e-29 | 1 | pass |
+| v2 | decapkapwr_6 | always | 0 | 0 | 0 | 1 | pass |
+| v2 | decapkapwr_8 | always | 0 | -3.199e-30 | 3.199e-30 | 1 | pass |
+| v2 | decapkapwr_12 | always | 0 | -3.2e-29 | 3.2e-29 | 1 | pass |
 | v2 | bleeder_1 | SHORT=0 | 1.745 | 1.745 | 2.694e-07 | 1 | pass |
+| v3 | clkinvkapwr_2 | A=1 | 7.071 | 7.071 | 1.915e-07 | 1 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | 16.62 | 16.62 | -2.845e-08 | 1 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | 5.521 | 5.521 | 4.603e-08 | 1 | pass |
+| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | 63.71 | 63.71 | -3.91e-06 | 3.186 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 21.14 | 21.14 | -1.331e-06 | 1.057 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | 38.6 | 38.6 | -3.516e-06 | 1.93 | pass |
 | v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 38.6 | 38.6 | -3.516e-06 | 1.93 | pass |
@@ -318,9 +368,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v3 | inputiso0n_1 | A=1 SLEEP_B=1 | 9.733 | 9.733 | 1.867e-07 | 1 | pass |
 | v3 | inputiso0p_1 | A=1 SLEEP=1 | 8.209 | 8.209 | 2.682e-07 | 1 | pass |
 | v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 11.93 | 11.93 | 3.73e-06 | 1 | pass |
+| v3 | clkinvkapwr_1 | A=1 | 3.286 | 3.286 | 5.076e-07 | 1 | pass |
+| v3 | clkinvkapwr_4 | A=1 | 9.709 | 9.709 | -6.031e-07 | 1 | pass |
+| v3 | clkinvkapwr_8 | A=1 | 19.2 | 19.2 | -5.616e-07 | 1 | pass |
+| v3 | clkinvkapwr_16 | A=1 | 39.39 | 39.39 | -1.869e-06 | 1.97 | pass |
+| v3 | clkbufkapwr_1 | A=1 | 6.807 | 6.807 | -7.133e-08 | 1 | pass |
+| v3 | clkbufkapwr_2 | A=1 | 5.253 | 5.253 | -1.386e-07 | 1 | pass |
+| v3 | clkbufkapwr_4 | A=1 | 6.754 | 6.754 | 3.144e-07 | 1 | pass |
+| v3 | clkbufkapwr_8 | A=1 | 9.075 | 9.075 | -1.045e-06 | 1 | pass |
+| v3 | clkbufkapwr_16 | A=1 | 18.15 | 18.15 | -5.53e-06 | 1 | pass |
+| v3 | decapkapwr_3 | always | 0 | 0 | 0 | 1 | pass |
+| v3 | decapkapwr_4 | always | 0 | -3.2e-29 | 3.2e-29 | 1 | pass |
+| v3 | decapkapwr_6 | always | 0 | 0 | 0 | 1 | pass |
+| v3 | decapkapwr_8 | always | 0 | -3.199e-30 | 3.199e-30 | 1 | pass |
+| v3 | decapkapwr_12 | always | 0 | -3.2e-29 | 3.2e-29 | 1 | pass |
 | v3 | bleeder_1 | SHORT=1 | 2.791e+07 | 2.791e+07 | 1.548 | 1.395e+06 | pass |
+| v4 | clkinvkapwr_2 | A=0 | 1.46 | 1.46 | -1.004e-07 | 1 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | 12.3 | 12.3 | -6.894e-06 | 1 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | 9.08 | 9.08 | -1.177e-07 | 1 | pass |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 45.43 | 45.43 | 5.127e-06 | 2.271 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 15.63 | 15.63 | 8.121e-07 | 1 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | 36.33 | 36.33 | 3.346e-06 | 1.816 | pass |
 | v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 36.33 | 36.33 | 3.346e-06 | 1.816 | pass |
@@ -336,9 +402,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v4 | inputiso0n_1 | A=0 SLEEP_B=1 | 6.336 | 6.336 | -5.748e-07 | 1 | pass |
 | v4 | inputiso0p_1 | A=0 SLEEP=1 | 8.183 | 8.183 | -1.341e-06 | 1 | pass |
 | v4 | inputiso1n_1 | A=0 SLEEP_B=1 | 8.067 | 8.067 | 1.87e-07 | 1 | pass |
+| v4 | clkinvkapwr_1 | A=0 | 1.667 | 1.667 | -1.405e-07 | 1 | pass |
+| v4 | clkinvkapwr_4 | A=0 | 2.919 | 2.919 | -2.109e-07 | 1 | pass |
+| v4 | clkinvkapwr_8 | A=0 | 5.839 | 5.839 | -4.217e-07 | 1 | pass |
+| v4 | clkinvkapwr_16 | A=0 | 12.32 | 12.32 | 8.836e-07 | 1 | pass |
+| v4 | clkbufkapwr_1 | A=0 | 6.807 | 6.807 | -4.388e-08 | 1 | pass |
+| v4 | clkbufkapwr_2 | A=0 | 4.888 | 4.888 | -6.798e-08 | 1 | pass |
+| v4 | clkbufkapwr_4 | A=0 | 8.16 | 8.16 | 1.574e-08 | 1 | pass |
+| v4 | clkbufkapwr_8 | A=0 | 14.41 | 14.41 | -5.026e-06 | 1 | pass |
+| v4 | clkbufkapwr_16 | A=0 | 28.81 | 28.81 | 2.147e-06 | 1.441 | pass |
+| v4 | decapkapwr_3 | always | 0 | 0 | 0 | 1 | pass |
+| v4 | decapkapwr_4 | always | 0 | -3.2e-29 | 3.2e-29 | 1 | pass |
+| v4 | decapkapwr_6 | always | 0 | 0 | 0 | 1 | pass |
+| v4 | decapkapwr_8 | always | 0 | -3.199e-30 | 3.199e-30 | 1 | pass |
+| v4 | decapkapwr_12 | always | 0 | -3.2e-29 | 3.2e-29 | 1 | pass |
 | v4 | bleeder_1 | SHORT=0 | 1.745 | 1.745 | 2.694e-07 | 1 | pass |
+| v5 | clkinvkapwr_2 | A=1 | 7.071 | 7.071 | 1.915e-07 | 1 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | 45.56 | 45.56 | -1.085e-06 | 2.278 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | 9.277 | 9.277 | -7.288e-08 | 1 | pass |
+| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 41.87 | 41.87 | 2.742e-06 | 2.093 | pass |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 21.86 | 21.86 | -5.51e-06 | 1.093 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | 38.6 | 38.6 | -3.516e-06 | 1.93 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 38.6 | 38.6 | -3.516e-06 | 1.93 | pass |
@@ -354,7 +436,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v5 | inputiso0n_1 | A=1 SLEEP_B=0 | 7.409 | 7.409 | -7.393e-07 | 1 | pass |
 | v5 | inputiso0p_1 | A=1 SLEEP=0 | 11.37 | 11.37 | 4.85e-06 | 1 | pass |
 | v5 | inputiso1n_1 | A=1 SLEEP_B=0 | 10.98 | 10.98 | -2.615e-07 | 1 | pass |
+| v5 | clkinvkapwr_1 | A=1 | 3.286 | 3.286 | 5.076e-07 | 1 | pass |
+| v5 | clkinvkapwr_4 | A=1 | 9.709 | 9.709 | -6.031e-07 | 1 | pass |
+| v5 | clkinvkapwr_8 | A=1 | 19.2 | 19.2 | -5.616e-07 | 1 | pass |
+| v5 | clkinvkapwr_16 | A=1 | 39.39 | 39.39 | -1.869e-06 | 1.97 | pass |
+| v5 | clkbufkapwr_1 | A=1 | 6.807 | 6.807 | -7.133e-08 | 1 | pass |
+| v5 | clkbufkapwr_2 | A=1 | 5.253 | 5.253 | -1.386e-07 | 1 | pass |
+| v5 | clkbufkapwr_4 | A=1 | 6.754 | 6.754 | 3.144e-07 | 1 | pass |
+| v5 | clkbufkapwr_8 | A=1 | 9.075 | 9.075 | -1.045e-06 | 1 | pass |
+| v5 | clkbufkapwr_16 | A=1 | 18.15 | 18.15 | -5.53e-06 | 1 | pass |
+| v5 | decapkapwr_3 | always | 0 | 0 | 0 | 1 | pass |
+| v5 | decapkapwr_4 | always | 0 | -3.2e-29 | 3.2e-29 | 1 | pass |
+| v5 | decapkapwr_6 | always | 0 | 0 | 0 | 1 | pass |
+| v5 | decapkapwr_8 | always | 0 | -3.199e-30 | 3.199e-30 | 1 | pass |
+| v5 | decapkapwr_12 | always | 0 | -3.2e-29 | 3.2e-29 | 1 | pass |
 | v5 | bleeder_1 | SHORT=1 | 2.791e+07 | 2.791e+07 | 1.548 | 1.395e+06 | pass |
+
+## Written libraries against the reference
+
+No library is released at this corner, so none is read.
 
 ## Rail views against the reference
 
@@ -2014,235 +2114,3 @@ States whose reference total is under 1 pW, where the instance bound is the floo
 - lpflow_decapkapwr_4 always: -3.2e-29 pW
 - lpflow_decapkapwr_6 always: 0 pW
 - lpflow_decapkapwr_8 always: -3.199e-30 pW
-
-## What report_power leaves out
-
-report_power on the combined characterisation library, unmodified, against the reference total. It holds the same cell groups as the written libraries, and every proof instance, released or not. OpenSTA counts only leakage groups on primary_power pins, so the share booked to a backup_power pin (KAPWR) is dropped, and a cell with no counted group is given its cell_leakage_power.
-
-| cell | groups report_power counts | report_power | reference | dropped share |
-| --- | --- | ---: | ---: | ---: |
-| lpflow_clkinvkapwr_2 | none, so cell_leakage_power (4.265) in every state | 4.265 | 1.46 to 7.071 | 1.46 to 7.071 |
-| lpflow_isobufsrckapwr_16 | 4 on VPWR | 12.3 to 45.56 | 41.11 to 63.71 | 18.15 to 28.81 |
-| lpflow_clkinvkapwr_1 | none, so cell_leakage_power (2.477) in every state | 2.477 | 1.667 to 3.286 | 1.667 to 3.286 |
-| lpflow_clkinvkapwr_4 | none, so cell_leakage_power (6.314) in every state | 6.314 | 2.919 to 9.709 | 2.919 to 9.709 |
-| lpflow_clkinvkapwr_8 | none, so cell_leakage_power (12.52) in every state | 12.52 | 5.839 to 19.2 | 5.839 to 19.2 |
-| lpflow_clkinvkapwr_16 | none, so cell_leakage_power (25.86) in every state | 25.86 | 12.32 to 39.39 | 12.32 to 39.39 |
-| lpflow_clkbufkapwr_1 | none, so cell_leakage_power (6.807) in every state | 6.807 | 6.807 | 6.807 |
-| lpflow_clkbufkapwr_2 | none, so cell_leakage_power (5.07) in every state | 5.07 | 4.888 to 5.253 | 4.888 to 5.253 |
-| lpflow_clkbufkapwr_4 | none, so cell_leakage_power (7.457) in every state | 7.457 | 6.754 to 8.16 | 6.754 to 8.16 |
-| lpflow_clkbufkapwr_8 | none, so cell_leakage_power (11.74) in every state | 11.74 | 9.075 to 14.41 | 9.075 to 14.41 |
-| lpflow_clkbufkapwr_16 | none, so cell_leakage_power (23.48) in every state | 23.48 | 18.15 to 28.81 | 18.15 to 28.81 |
-| lpflow_decapkapwr_3 | 1 on VPWR | 0 | 0 | 0 |
-| lpflow_decapkapwr_4 | 1 on VPWR | 0 | -3.2e-29 | 0 |
-| lpflow_decapkapwr_6 | 1 on VPWR | 0 | 0 | 0 |
-| lpflow_decapkapwr_8 | 1 on VPWR | 0 | -3.199e-30 | 0 |
-| lpflow_decapkapwr_12 | 1 on VPWR | 0 | -3.2e-29 | 0 |
-
-Each state walked, over every cell:
-
-| vector | instance | state | report_power | reference | reference − report_power | dropped share |
-| --- | --- | --- | ---: | ---: | ---: | ---: |
-| v0 | clkinvkapwr_2 | A=0 | 4.265 | 1.46 | -2.806 | 1.46 |
-| v0 | isobufsrc_4 | A=0 SLEEP=0 | 13.06 | 13.06 | 1.71e-07 | 0 |
-| v0 | inputiso1p_1 | A=1 SLEEP=1 | 9.261 | 9.261 | 3.08e-07 | 0 |
-| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 12.3 | 41.11 | 28.81 | 28.81 |
-| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 15.63 | 15.63 | 2.293e-06 | 0 |
-| v0 | lsbuf_lh_isowell_tap_1 | A=0 | 36.33 | 36.33 | -3.346e-06 | 0 |
-| v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 36.33 | 36.33 | -3.346e-06 | 0 |
-| v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 36.34 | 36.34 | 3.15e-06 | 0 |
-| v0 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 39.57 | 39.57 | -4.11e-06 | 0 |
-| v0 | lsbuf_lh_isowell_tap_2 | A=0 | 36.34 | 36.34 | 3.15e-06 | 0 |
-| v0 | lsbuf_lh_isowell_tap_4 | A=0 | 39.57 | 39.57 | -4.11e-06 | 0 |
-| v0 | lsbuf_lh_isowell_4 | A=0 | 39.57 | 39.57 | -4.11e-06 | 0 |
-| v0 | isobufsrc_1 | A=0 SLEEP=0 | 5.483 | 5.483 | -6.087e-08 | 0 |
-| v0 | isobufsrc_2 | A=0 SLEEP=0 | 4.867 | 4.867 | -7.1e-08 | 0 |
-| v0 | isobufsrc_8 | A=0 SLEEP=0 | 31.38 | 31.38 | 8.671e-06 | 0 |
-| v0 | isobufsrc_16 | A=0 SLEEP=0 | 58.25 | 58.25 | -6.625e-05 | 0 |
-| v0 | inputiso0n_1 | A=0 SLEEP_B=0 | 6.313 | 6.313 | 5.145e-07 | 0 |
-| v0 | inputiso0p_1 | A=0 SLEEP=0 | 8.099 | 8.099 | 3.932e-08 | 0 |
-| v0 | inputiso1n_1 | A=0 SLEEP_B=0 | 11 | 11 | -1.813e-06 | 0 |
-| v0 | clkinvkapwr_1 | A=0 | 2.477 | 1.667 | -0.8098 | 1.667 |
-| v0 | clkinvkapwr_4 | A=0 | 6.314 | 2.919 | -3.395 | 2.919 |
-| v0 | clkinvkapwr_8 | A=0 | 12.52 | 5.839 | -6.683 | 5.839 |
-| v0 | clkinvkapwr_16 | A=0 | 25.86 | 12.32 | -13.54 | 12.32 |
-| v0 | clkbufkapwr_1 | A=0 | 6.807 | 6.807 | 4.388e-08 | 6.807 |
-| v0 | clkbufkapwr_2 | A=0 | 5.07 | 4.888 | -0.1823 | 4.888 |
-| v0 | clkbufkapwr_4 | A=0 | 7.457 | 8.16 | 0.7034 | 8.16 |
-| v0 | clkbufkapwr_8 | A=0 | 11.74 | 14.41 | 2.665 | 14.41 |
-| v0 | clkbufkapwr_16 | A=0 | 23.48 | 28.81 | 5.33 | 28.81 |
-| v0 | decapkapwr_3 | always | 0 | 0 | 0 | 0 |
-| v0 | decapkapwr_4 | always | 0 | -3.2e-29 | -3.2e-29 | 0 |
-| v0 | decapkapwr_6 | always | 0 | 0 | 0 | 0 |
-| v0 | decapkapwr_8 | always | 0 | -3.199e-30 | -3.199e-30 | 0 |
-| v0 | decapkapwr_12 | always | 0 | -3.2e-29 | -3.2e-29 | 0 |
-| v0 | bleeder_1 | SHORT=0 | 1.745 | 1.745 | -2.694e-07 | 0 |
-| v1 | clkinvkapwr_2 | A=1 | 4.265 | 7.071 | 2.806 | 7.071 |
-| v1 | isobufsrc_4 | A=0 SLEEP=1 | 12.3 | 12.3 | 6.894e-06 | 0 |
-| v1 | inputiso1p_1 | A=1 SLEEP=0 | 9.277 | 9.277 | 7.288e-08 | 0 |
-| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 16.62 | 45.43 | 28.81 | 28.81 |
-| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 21.15 | 21.15 | -4.131e-06 | 0 |
-| v1 | lsbuf_lh_isowell_tap_1 | A=1 | 38.6 | 38.6 | 3.516e-06 | 0 |
-| v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 38.6 | 38.6 | 3.516e-06 | 0 |
-| v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 42.87 | 42.87 | 1.476e-06 | 0 |
-| v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 53.35 | 53.35 | 3.168e-06 | 0 |
-| v1 | lsbuf_lh_isowell_tap_2 | A=1 | 42.87 | 42.87 | 1.476e-06 | 0 |
-| v1 | lsbuf_lh_isowell_tap_4 | A=1 | 53.35 | 53.35 | 3.168e-06 | 0 |
-| v1 | lsbuf_lh_isowell_4 | A=1 | 53.35 | 53.35 | 3.168e-06 | 0 |
-| v1 | isobufsrc_1 | A=0 SLEEP=1 | 5.162 | 5.162 | -3.322e-07 | 0 |
-| v1 | isobufsrc_2 | A=0 SLEEP=1 | 4.583 | 4.583 | -8.184e-07 | 0 |
-| v1 | isobufsrc_8 | A=0 SLEEP=1 | 21.4 | 21.4 | 1.536e-05 | 0 |
-| v1 | isobufsrc_16 | A=0 SLEEP=1 | 42.37 | 42.37 | -9.201e-05 | 0 |
-| v1 | inputiso0n_1 | A=0 SLEEP_B=1 | 6.336 | 6.336 | 5.748e-07 | 0 |
-| v1 | inputiso0p_1 | A=0 SLEEP=1 | 8.183 | 8.183 | 1.341e-06 | 0 |
-| v1 | inputiso1n_1 | A=0 SLEEP_B=1 | 8.067 | 8.067 | -1.87e-07 | 0 |
-| v1 | clkinvkapwr_1 | A=1 | 2.477 | 3.286 | 0.8098 | 3.286 |
-| v1 | clkinvkapwr_4 | A=1 | 6.314 | 9.709 | 3.395 | 9.709 |
-| v1 | clkinvkapwr_8 | A=1 | 12.52 | 19.2 | 6.683 | 19.2 |
-| v1 | clkinvkapwr_16 | A=1 | 25.86 | 39.39 | 13.54 | 39.39 |
-| v1 | clkbufkapwr_1 | A=1 | 6.807 | 6.807 | 7.133e-08 | 6.807 |
-| v1 | clkbufkapwr_2 | A=1 | 5.07 | 5.253 | 0.1823 | 5.253 |
-| v1 | clkbufkapwr_4 | A=1 | 7.457 | 6.754 | -0.7034 | 6.754 |
-| v1 | clkbufkapwr_8 | A=1 | 11.74 | 9.075 | -2.665 | 9.075 |
-| v1 | clkbufkapwr_16 | A=1 | 23.48 | 18.15 | -5.33 | 18.15 |
-| v1 | decapkapwr_3 | always | 0 | 0 | 0 | 0 |
-| v1 | decapkapwr_4 | always | 0 | -3.2e-29 | -3.2e-29 | 0 |
-| v1 | decapkapwr_6 | always | 0 | 0 | 0 | 0 |
-| v1 | decapkapwr_8 | always | 0 | -3.199e-30 | -3.199e-30 | 0 |
-| v1 | decapkapwr_12 | always | 0 | -3.2e-29 | -3.2e-29 | 0 |
-| v1 | bleeder_1 | SHORT=1 | 2.791e+07 | 2.791e+07 | -1.548 | 0 |
-| v2 | clkinvkapwr_2 | A=0 | 4.265 | 1.46 | -2.806 | 1.46 |
-| v2 | isobufsrc_4 | A=1 SLEEP=0 | 45.56 | 45.56 | 1.085e-06 | 0 |
-| v2 | inputiso1p_1 | A=0 SLEEP=1 | 9.08 | 9.08 | 1.177e-07 | 0 |
-| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 13.06 | 41.87 | 28.81 | 28.81 |
-| v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 15.78 | 15.78 | -4.585e-06 | 0 |
-| v2 | lsbuf_lh_isowell_tap_1 | A=0 | 36.33 | 36.33 | -3.346e-06 | 0 |
-| v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 36.33 | 36.33 | -3.346e-06 | 0 |
-| v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 36.34 | 36.34 | 3.15e-06 | 0 |
-| v2 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 39.57 | 39.57 | -4.11e-06 | 0 |
-| v2 | lsbuf_lh_isowell_tap_2 | A=0 | 36.34 | 36.34 | 3.15e-06 | 0 |
-| v2 | lsbuf_lh_isowell_tap_4 | A=0 | 39.57 | 39.57 | -4.11e-06 | 0 |
-| v2 | lsbuf_lh_isowell_4 | A=0 | 39.57 | 39.57 | -4.11e-06 | 0 |
-| v2 | isobufsrc_1 | A=1 SLEEP=0 | 13.15 | 13.15 | 2.829e-07 | 0 |
-| v2 | isobufsrc_2 | A=1 SLEEP=0 | 23.58 | 23.58 | -3.988e-06 | 0 |
-| v2 | isobufsrc_8 | A=1 SLEEP=0 | 86.62 | 86.62 | 5.746e-06 | 0 |
-| v2 | isobufsrc_16 | A=1 SLEEP=0 | 173.2 | 173.2 | -3.071e-05 | 0 |
-| v2 | inputiso0n_1 | A=1 SLEEP_B=0 | 7.409 | 7.409 | 7.393e-07 | 0 |
-| v2 | inputiso0p_1 | A=1 SLEEP=0 | 11.37 | 11.37 | -4.85e-06 | 0 |
-| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 10.98 | 10.98 | 2.615e-07 | 0 |
-| v2 | clkinvkapwr_1 | A=0 | 2.477 | 1.667 | -0.8098 | 1.667 |
-| v2 | clkinvkapwr_4 | A=0 | 6.314 | 2.919 | -3.395 | 2.919 |
-| v2 | clkinvkapwr_8 | A=0 | 12.52 | 5.839 | -6.683 | 5.839 |
-| v2 | clkinvkapwr_16 | A=0 | 25.86 | 12.32 | -13.54 | 12.32 |
-| v2 | clkbufkapwr_1 | A=0 | 6.807 | 6.807 | 4.388e-08 | 6.807 |
-| v2 | clkbufkapwr_2 | A=0 | 5.07 | 4.888 | -0.1823 | 4.888 |
-| v2 | clkbufkapwr_4 | A=0 | 7.457 | 8.16 | 0.7034 | 8.16 |
-| v2 | clkbufkapwr_8 | A=0 | 11.74 | 14.41 | 2.665 | 14.41 |
-| v2 | clkbufkapwr_16 | A=0 | 23.48 | 28.81 | 5.33 | 28.81 |
-| v2 | decapkapwr_3 | always | 0 | 0 | 0 | 0 |
-| v2 | decapkapwr_4 | always | 0 | -3.2e-29 | -3.2e-29 | 0 |
-| v2 | decapkapwr_6 | always | 0 | 0 | 0 | 0 |
-| v2 | decapkapwr_8 | always | 0 | -3.199e-30 | -3.199e-30 | 0 |
-| v2 | decapkapwr_12 | always | 0 | -3.2e-29 | -3.2e-29 | 0 |
-| v2 | bleeder_1 | SHORT=0 | 1.745 | 1.745 | -2.694e-07 | 0 |
-| v3 | clkinvkapwr_2 | A=1 | 4.265 | 7.071 | 2.806 | 7.071 |
-| v3 | isobufsrc_4 | A=1 SLEEP=1 | 16.62 | 16.62 | 2.845e-08 | 0 |
-| v3 | inputiso1p_1 | A=0 SLEEP=0 | 5.521 | 5.521 | -4.603e-08 | 0 |
-| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | 45.56 | 63.71 | 18.15 | 18.15 |
-| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 21.14 | 21.14 | 1.331e-06 | 0 |
-| v3 | lsbuf_lh_isowell_tap_1 | A=1 | 38.6 | 38.6 | 3.516e-06 | 0 |
-| v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 38.6 | 38.6 | 3.516e-06 | 0 |
-| v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 42.87 | 42.87 | 1.476e-06 | 0 |
-| v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 53.35 | 53.35 | 3.168e-06 | 0 |
-| v3 | lsbuf_lh_isowell_tap_2 | A=1 | 42.87 | 42.87 | 1.476e-06 | 0 |
-| v3 | lsbuf_lh_isowell_tap_4 | A=1 | 53.35 | 53.35 | 3.168e-06 | 0 |
-| v3 | lsbuf_lh_isowell_4 | A=1 | 53.35 | 53.35 | 3.168e-06 | 0 |
-| v3 | isobufsrc_1 | A=1 SLEEP=1 | 6.786 | 6.786 | 2.408e-07 | 0 |
-| v3 | isobufsrc_2 | A=1 SLEEP=1 | 11.31 | 11.31 | 8.467e-07 | 0 |
-| v3 | isobufsrc_8 | A=1 SLEEP=1 | 16 | 16 | -4.459e-06 | 0 |
-| v3 | isobufsrc_16 | A=1 SLEEP=1 | 32.01 | 32.01 | 4.982e-06 | 0 |
-| v3 | inputiso0n_1 | A=1 SLEEP_B=1 | 9.733 | 9.733 | -1.867e-07 | 0 |
-| v3 | inputiso0p_1 | A=1 SLEEP=1 | 8.209 | 8.209 | -2.682e-07 | 0 |
-| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 11.93 | 11.93 | -3.73e-06 | 0 |
-| v3 | clkinvkapwr_1 | A=1 | 2.477 | 3.286 | 0.8098 | 3.286 |
-| v3 | clkinvkapwr_4 | A=1 | 6.314 | 9.709 | 3.395 | 9.709 |
-| v3 | clkinvkapwr_8 | A=1 | 12.52 | 19.2 | 6.683 | 19.2 |
-| v3 | clkinvkapwr_16 | A=1 | 25.86 | 39.39 | 13.54 | 39.39 |
-| v3 | clkbufkapwr_1 | A=1 | 6.807 | 6.807 | 7.133e-08 | 6.807 |
-| v3 | clkbufkapwr_2 | A=1 | 5.07 | 5.253 | 0.1823 | 5.253 |
-| v3 | clkbufkapwr_4 | A=1 | 7.457 | 6.754 | -0.7034 | 6.754 |
-| v3 | clkbufkapwr_8 | A=1 | 11.74 | 9.075 | -2.665 | 9.075 |
-| v3 | clkbufkapwr_16 | A=1 | 23.48 | 18.15 | -5.33 | 18.15 |
-| v3 | decapkapwr_3 | always | 0 | 0 | 0 | 0 |
-| v3 | decapkapwr_4 | always | 0 | -3.2e-29 | -3.2e-29 | 0 |
-| v3 | decapkapwr_6 | always | 0 | 0 | 0 | 0 |
-| v3 | decapkapwr_8 | always | 0 | -3.199e-30 | -3.199e-30 | 0 |
-| v3 | decapkapwr_12 | always | 0 | -3.2e-29 | -3.2e-29 | 0 |
-| v3 | bleeder_1 | SHORT=1 | 2.791e+07 | 2.791e+07 | -1.548 | 0 |
-| v4 | clkinvkapwr_2 | A=0 | 4.265 | 1.46 | -2.806 | 1.46 |
-| v4 | isobufsrc_4 | A=0 SLEEP=1 | 12.3 | 12.3 | 6.894e-06 | 0 |
-| v4 | inputiso1p_1 | A=0 SLEEP=1 | 9.08 | 9.08 | 1.177e-07 | 0 |
-| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 16.62 | 45.43 | 28.81 | 28.81 |
-| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 15.63 | 15.63 | -8.121e-07 | 0 |
-| v4 | lsbuf_lh_isowell_tap_1 | A=0 | 36.33 | 36.33 | -3.346e-06 | 0 |
-| v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 36.33 | 36.33 | -3.346e-06 | 0 |
-| v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 36.34 | 36.34 | 3.15e-06 | 0 |
-| v4 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 39.57 | 39.57 | -4.11e-06 | 0 |
-| v4 | lsbuf_lh_isowell_tap_2 | A=0 | 36.34 | 36.34 | 3.15e-06 | 0 |
-| v4 | lsbuf_lh_isowell_tap_4 | A=0 | 39.57 | 39.57 | -4.11e-06 | 0 |
-| v4 | lsbuf_lh_isowell_4 | A=0 | 39.57 | 39.57 | -4.11e-06 | 0 |
-| v4 | isobufsrc_1 | A=0 SLEEP=1 | 5.162 | 5.162 | -3.322e-07 | 0 |
-| v4 | isobufsrc_2 | A=0 SLEEP=1 | 4.583 | 4.583 | -8.184e-07 | 0 |
-| v4 | isobufsrc_8 | A=0 SLEEP=1 | 21.4 | 21.4 | 1.536e-05 | 0 |
-| v4 | isobufsrc_16 | A=0 SLEEP=1 | 42.37 | 42.37 | -9.201e-05 | 0 |
-| v4 | inputiso0n_1 | A=0 SLEEP_B=1 | 6.336 | 6.336 | 5.748e-07 | 0 |
-| v4 | inputiso0p_1 | A=0 SLEEP=1 | 8.183 | 8.183 | 1.341e-06 | 0 |
-| v4 | inputiso1n_1 | A=0 SLEEP_B=1 | 8.067 | 8.067 | -1.87e-07 | 0 |
-| v4 | clkinvkapwr_1 | A=0 | 2.477 | 1.667 | -0.8098 | 1.667 |
-| v4 | clkinvkapwr_4 | A=0 | 6.314 | 2.919 | -3.395 | 2.919 |
-| v4 | clkinvkapwr_8 | A=0 | 12.52 | 5.839 | -6.683 | 5.839 |
-| v4 | clkinvkapwr_16 | A=0 | 25.86 | 12.32 | -13.54 | 12.32 |
-| v4 | clkbufkapwr_1 | A=0 | 6.807 | 6.807 | 4.388e-08 | 6.807 |
-| v4 | clkbufkapwr_2 | A=0 | 5.07 | 4.888 | -0.1823 | 4.888 |
-| v4 | clkbufkapwr_4 | A=0 | 7.457 | 8.16 | 0.7034 | 8.16 |
-| v4 | clkbufkapwr_8 | A=0 | 11.74 | 14.41 | 2.665 | 14.41 |
-| v4 | clkbufkapwr_16 | A=0 | 23.48 | 28.81 | 5.33 | 28.81 |
-| v4 | decapkapwr_3 | always | 0 | 0 | 0 | 0 |
-| v4 | decapkapwr_4 | always | 0 | -3.2e-29 | -3.2e-29 | 0 |
-| v4 | decapkapwr_6 | always | 0 | 0 | 0 | 0 |
-| v4 | decapkapwr_8 | always | 0 | -3.199e-30 | -3.199e-30 | 0 |
-| v4 | decapkapwr_12 | always | 0 | -3.2e-29 | -3.2e-29 | 0 |
-| v4 | bleeder_1 | SHORT=0 | 1.745 | 1.745 | -2.694e-07 | 0 |
-| v5 | clkinvkapwr_2 | A=1 | 4.265 | 7.071 | 2.806 | 7.071 |
-| v5 | isobufsrc_4 | A=1 SLEEP=0 | 45.56 | 45.56 | 1.085e-06 | 0 |
-| v5 | inputiso1p_1 | A=1 SLEEP=0 | 9.277 | 9.277 | 7.288e-08 | 0 |
-| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 13.06 | 41.87 | 28.81 | 28.81 |
-| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 21.86 | 21.86 | 5.51e-06 | 0 |
-| v5 | lsbuf_lh_isowell_tap_1 | A=1 | 38.6 | 38.6 | 3.516e-06 | 0 |
-| v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 38.6 | 38.6 | 3.516e-06 | 0 |
-| v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 42.87 | 42.87 | 1.476e-06 | 0 |
-| v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 53.35 | 53.35 | 3.168e-06 | 0 |
-| v5 | lsbuf_lh_isowell_tap_2 | A=1 | 42.87 | 42.87 | 1.476e-06 | 0 |
-| v5 | lsbuf_lh_isowell_tap_4 | A=1 | 53.35 | 53.35 | 3.168e-06 | 0 |
-| v5 | lsbuf_lh_isowell_4 | A=1 | 53.35 | 53.35 | 3.168e-06 | 0 |
-| v5 | isobufsrc_1 | A=1 SLEEP=0 | 13.15 | 13.15 | 2.829e-07 | 0 |
-| v5 | isobufsrc_2 | A=1 SLEEP=0 | 23.58 | 23.58 | -3.988e-06 | 0 |
-| v5 | isobufsrc_8 | A=1 SLEEP=0 | 86.62 | 86.62 | 5.746e-06 | 0 |
-| v5 | isobufsrc_16 | A=1 SLEEP=0 | 173.2 | 173.2 | -3.071e-05 | 0 |
-| v5 | inputiso0n_1 | A=1 SLEEP_B=0 | 7.409 | 7.409 | 7.393e-07 | 0 |
-| v5 | inputiso0p_1 | A=1 SLEEP=0 | 11.37 | 11.37 | -4.85e-06 | 0 |
-| v5 | inputiso1n_1 | A=1 SLEEP_B=0 | 10.98 | 10.98 | 2.615e-07 | 0 |
-| v5 | clkinvkapwr_1 | A=1 | 2.477 | 3.286 | 0.8098 | 3.286 |
-| v5 | clkinvkapwr_4 | A=1 | 6.314 | 9.709 | 3.395 | 9.709 |
-| v5 | clkinvkapwr_8 | A=1 | 12.52 | 19.2 | 6.683 | 19.2 |
-| v5 | clkinvkapwr_16 | A=1 | 25.86 | 39.39 | 13.54 | 39.39 |
-| v5 | clkbufkapwr_1 | A=1 | 6.807 | 6.807 | 7.133e-08 | 6.807 |
-| v5 | clkbufkapwr_2 | A=1 | 5.07 | 5.253 | 0.1823 | 5.253 |
-| v5 | clkbufkapwr_4 | A=1 | 7.457 | 6.754 | -0.7034 | 6.754 |
-| v5 | clkbufkapwr_8 | A=1 | 11.74 | 9.075 | -2.665 | 9.075 |
-| v5 | clkbufkapwr_16 | A=1 | 23.48 | 18.15 | -5.33 | 18.15 |
-| v5 | decapkapwr_3 | always | 0 | 0 | 0 | 0 |
-| v5 | decapkapwr_4 | always | 0 | -3.2e-29 | -3.2e-29 | 0 |
-| v5 | decapkapwr_6 | always | 0 | 0 | 0 | 0 |
-| v5 | decapkapwr_8 | always | 0 | -3.199e-30 | -3.199e-30 | 0 |
-| v5 | decapkapwr_12 | always | 0 | -3.2e-29 | -3.2e-29 | 0 |
-| v5 | bleeder_1 | SHORT=1 | 2.791e+07 | 2.791e+07 | -1.548 | 0 |

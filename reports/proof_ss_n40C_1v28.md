@@ -1,8 +1,8 @@
 # Proof at ss_n40C_1v28
 
-Run: `utdrip proof, 2026-12-21 03:21 UTC`
+Run: `utdrip proof, 2026-12-21 13:22 UTC`
 
-OpenSTA reads the characterisation library and one rail view per supply pin, applies each vector of proof/vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/lpflow_cells.v. The reference is a separate ngspice session for each cell, built by the proof from the same netlist and build/extracted with one source per pin, which solves every state the vectors walk the cell in, once with node 0 at ground and once at the supply level. A combinational cell is read at its plain operating point, a stored level after a held release. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views must meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
+OpenSTA reads the characterisation library, each library released here and one rail view per supply pin, applies each vector of proof/vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/lpflow_cells.v. The reference is a separate ngspice session for each cell, built by the proof from the same netlist and build/extracted with one source per pin, which solves every state the vectors walk the cell in, once with node 0 at ground and once at the supply level. A combinational cell is read at its plain operating point, a stored level after a held release. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views, and report_power on the characterisation library and on each released library, must each meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
 
 | library | file |
 | --- | --- |
@@ -223,12 +223,14 @@ The largest difference between the device bulk currents and I(VPB) was 2.52e-19 
 
 ## Unmodified library against the reference
 
-report_power on the combined characterisation library as written, held to the same instance bound. It covers every cell whose supply pins are all primary_power, because OpenSTA keeps all their groups (bleeder_1, inputiso1n_1, inputiso1p_1, isobufsrc_2, isobufsrc_4, isobufsrc_8, lsbuf_lh_hl_isowell_tap_1, lsbuf_lh_hl_isowell_tap_2, lsbuf_lh_hl_isowell_tap_4, lsbuf_lh_isowell_4, lsbuf_lh_isowell_tap_1, lsbuf_lh_isowell_tap_2 and lsbuf_lh_isowell_tap_4). It can't cover clkbufkapwr_1, clkbufkapwr_16, clkbufkapwr_2, clkbufkapwr_4, clkbufkapwr_8, clkinvkapwr_1, clkinvkapwr_16, clkinvkapwr_2, clkinvkapwr_4, clkinvkapwr_8, decapkapwr_12, decapkapwr_3, decapkapwr_4, decapkapwr_6, decapkapwr_8 and isobufsrckapwr_16, whose backup_power groups OpenSTA drops, so those are held through the rail views alone.
+report_power on the combined characterisation library as written, which holds every cell characterised here, released or not, held to the same instance bound.
 
 | vector | instance | state | report_power | reference | error | allowed | verdict |
 | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
+| v0 | clkinvkapwr_2 | A=0 | 3.607e-06 | 3.607e-06 | -2.326e-14 | 1 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | 0.05374 | 0.05374 | -1.062e-09 | 1 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | 0.03111 | 0.03111 | 5.922e-09 | 1 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 0.2685 | 0.2685 | -1.261e-06 | 1 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | 0.03197 | 0.03197 | 2.385e-09 | 1 | pass |
 | v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 0.03197 | 0.03197 | 2.385e-09 | 1 | pass |
 | v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 0.04295 | 0.04295 | -2.889e-09 | 1 | pass |
@@ -239,9 +241,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v0 | isobufsrc_2 | A=0 SLEEP=0 | 0.02685 | 0.02685 | -4.23e-09 | 1 | pass |
 | v0 | isobufsrc_8 | A=0 SLEEP=0 | 0.0002203 | 0.0002276 | -7.317e-06 | 1 | pass |
 | v0 | inputiso1n_1 | A=0 SLEEP_B=0 | 0.03111 | 0.03111 | 2.073e-09 | 1 | pass |
+| v0 | clkinvkapwr_1 | A=0 | 1.815e-06 | 1.815e-06 | -2.749e-13 | 1 | pass |
+| v0 | clkinvkapwr_4 | A=0 | 7.213e-06 | 7.213e-06 | -5.848e-14 | 1 | pass |
+| v0 | clkinvkapwr_8 | A=0 | 1.443e-05 | 1.443e-05 | 4.828e-12 | 1 | pass |
+| v0 | clkinvkapwr_16 | A=0 | 2.886e-05 | 2.886e-05 | 2.593e-12 | 1 | pass |
+| v0 | clkbufkapwr_1 | A=0 | 0.01588 | 0.01588 | 2.778e-09 | 1 | pass |
+| v0 | clkbufkapwr_2 | A=0 | 0.02685 | 0.02685 | -4.482e-09 | 1 | pass |
+| v0 | clkbufkapwr_4 | A=0 | 0.0537 | 0.0537 | -3.478e-09 | 1 | pass |
+| v0 | clkbufkapwr_8 | A=0 | 0.1074 | 0.1074 | -4.365e-08 | 1 | pass |
+| v0 | clkbufkapwr_16 | A=0 | 0.2148 | 0.2148 | 6.695e-09 | 1 | pass |
+| v0 | decapkapwr_3 | always | 0 | 1.207e-23 | -1.207e-23 | 1 | pass |
+| v0 | decapkapwr_4 | always | 0 | -1.061e-24 | 1.061e-24 | 1 | pass |
+| v0 | decapkapwr_6 | always | 0 | -1.31e-24 | 1.31e-24 | 1 | pass |
+| v0 | decapkapwr_8 | always | 0 | 1.226e-24 | -1.226e-24 | 1 | pass |
+| v0 | decapkapwr_12 | always | 0 | -5.629e-24 | 5.629e-24 | 1 | pass |
 | v0 | bleeder_1 | SHORT=0 | 1.91e-06 | 1.91e-06 | 3.207e-13 | 1 | pass |
+| v1 | clkinvkapwr_2 | A=1 | 0.04027 | 0.04027 | -4.979e-09 | 1 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | 0.05374 | 0.05374 | -1.486e-06 | 1 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | 0.03111 | 0.03111 | 1.779e-09 | 1 | pass |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 0.2283 | 0.2283 | 6.415e-07 | 1 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | 0.04539 | 0.04539 | 5.802e-09 | 1 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 0.04539 | 0.04539 | 5.802e-09 | 1 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 0.04544 | 0.04544 | 8.977e-10 | 1 | pass |
@@ -252,9 +270,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v1 | isobufsrc_2 | A=0 SLEEP=1 | 0.02685 | 0.02685 | 7.95e-07 | 1 | pass |
 | v1 | isobufsrc_8 | A=0 SLEEP=1 | 0.1075 | 0.1075 | -2.456e-05 | 1 | pass |
 | v1 | inputiso1n_1 | A=0 SLEEP_B=1 | 0.04449 | 0.04449 | -1.833e-09 | 1 | pass |
+| v1 | clkinvkapwr_1 | A=1 | 0.03053 | 0.03053 | 1.382e-09 | 1 | pass |
+| v1 | clkinvkapwr_4 | A=1 | 0.08054 | 0.08054 | -4.58e-09 | 1 | pass |
+| v1 | clkinvkapwr_8 | A=1 | 0.1611 | 0.1611 | -6.178e-08 | 1 | pass |
+| v1 | clkinvkapwr_16 | A=1 | 0.3222 | 0.3222 | 5.211e-09 | 1 | pass |
+| v1 | clkbufkapwr_1 | A=1 | 0.01588 | 0.01588 | 2.778e-09 | 1 | pass |
+| v1 | clkbufkapwr_2 | A=1 | 0.01343 | 0.01343 | -2.459e-09 | 1 | pass |
+| v1 | clkbufkapwr_4 | A=1 | 0.01343 | 0.01343 | 1.207e-09 | 1 | pass |
+| v1 | clkbufkapwr_8 | A=1 | 0.02686 | 0.02686 | 4.491e-09 | 1 | pass |
+| v1 | clkbufkapwr_16 | A=1 | 0.05372 | 0.05372 | -4.618e-09 | 1 | pass |
+| v1 | decapkapwr_3 | always | 0 | 1.207e-23 | -1.207e-23 | 1 | pass |
+| v1 | decapkapwr_4 | always | 0 | -1.061e-24 | 1.061e-24 | 1 | pass |
+| v1 | decapkapwr_6 | always | 0 | -1.31e-24 | 1.31e-24 | 1 | pass |
+| v1 | decapkapwr_8 | always | 0 | 1.226e-24 | -1.226e-24 | 1 | pass |
+| v1 | decapkapwr_12 | always | 0 | -5.629e-24 | 5.629e-24 | 1 | pass |
 | v1 | bleeder_1 | SHORT=1 | 9.935e+06 | 9.935e+06 | -0.573 | 4.968e+05 | pass |
+| v2 | clkinvkapwr_2 | A=0 | 3.607e-06 | 3.607e-06 | -2.326e-14 | 1 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | 0.0138 | 0.0138 | -4.307e-09 | 1 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | 6.501e-05 | 6.506e-05 | -5.416e-08 | 1 | pass |
+| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 0.2685 | 0.2685 | 1.293e-08 | 1 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | 0.03197 | 0.03197 | 2.385e-09 | 1 | pass |
 | v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 0.03197 | 0.03197 | 2.385e-09 | 1 | pass |
 | v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 0.04295 | 0.04295 | -2.889e-09 | 1 | pass |
@@ -265,9 +299,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v2 | isobufsrc_2 | A=1 SLEEP=0 | 0.03125 | 0.03125 | 2.372e-09 | 1 | pass |
 | v2 | isobufsrc_8 | A=1 SLEEP=0 | 0.02759 | 0.02759 | -6.01e-09 | 1 | pass |
 | v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 0.03111 | 0.03111 | -3.885e-09 | 1 | pass |
+| v2 | clkinvkapwr_1 | A=0 | 1.815e-06 | 1.815e-06 | -2.749e-13 | 1 | pass |
+| v2 | clkinvkapwr_4 | A=0 | 7.213e-06 | 7.213e-06 | -5.848e-14 | 1 | pass |
+| v2 | clkinvkapwr_8 | A=0 | 1.443e-05 | 1.443e-05 | 4.828e-12 | 1 | pass |
+| v2 | clkinvkapwr_16 | A=0 | 2.886e-05 | 2.886e-05 | 2.593e-12 | 1 | pass |
+| v2 | clkbufkapwr_1 | A=0 | 0.01588 | 0.01588 | 2.778e-09 | 1 | pass |
+| v2 | clkbufkapwr_2 | A=0 | 0.02685 | 0.02685 | -4.482e-09 | 1 | pass |
+| v2 | clkbufkapwr_4 | A=0 | 0.0537 | 0.0537 | -3.478e-09 | 1 | pass |
+| v2 | clkbufkapwr_8 | A=0 | 0.1074 | 0.1074 | -4.365e-08 | 1 | pass |
+| v2 | clkbufkapwr_16 | A=0 | 0.2148 | 0.2148 | 6.695e-09 | 1 | pass |
+| v2 | decapkapwr_3 | always | 0 | 1.207e-23 | -1.207e-23 | 1 | pass |
+| v2 | decapkapwr_4 | always | 0 | -1.061e-24 | 1.061e-24 | 1 | pass |
+| v2 | decapkapwr_6 | always | 0 | -1.31e-24 | 1.31e-24 | 1 | pass |
+| v2 | decapkapwr_8 | always | 0 | 1.226e-24 | -1.226e-24 | 1 | pass |
+| v2 | decapkapwr_12 | always | 0 | -5.629e-24 | 5.629e-24 | 1 | pass |
 | v2 | bleeder_1 | SHORT=0 | 1.91e-06 | 1.91e-06 | 3.207e-13 | 1 | pass |
+| v3 | clkinvkapwr_2 | A=1 | 0.04027 | 0.04027 | -4.979e-09 | 1 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | 0.01349 | 0.01349 | -4.246e-07 | 1 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | 0.01343 | 0.01343 | -4.431e-09 | 1 | pass |
+| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | 0.06752 | 0.06752 | -1.052e-08 | 1 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | 0.04539 | 0.04539 | 5.802e-09 | 1 | pass |
 | v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 0.04539 | 0.04539 | 5.802e-09 | 1 | pass |
 | v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 0.04544 | 0.04544 | 8.977e-10 | 1 | pass |
@@ -278,9 +328,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v3 | isobufsrc_2 | A=1 SLEEP=1 | 0.03109 | 0.03109 | -4.655e-07 | 1 | pass |
 | v3 | isobufsrc_8 | A=1 SLEEP=1 | 0.1342 | 0.1342 | -3.884e-09 | 1 | pass |
 | v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 0.03113 | 0.03113 | 2.752e-08 | 1 | pass |
+| v3 | clkinvkapwr_1 | A=1 | 0.03053 | 0.03053 | 1.382e-09 | 1 | pass |
+| v3 | clkinvkapwr_4 | A=1 | 0.08054 | 0.08054 | -4.58e-09 | 1 | pass |
+| v3 | clkinvkapwr_8 | A=1 | 0.1611 | 0.1611 | -6.178e-08 | 1 | pass |
+| v3 | clkinvkapwr_16 | A=1 | 0.3222 | 0.3222 | 5.211e-09 | 1 | pass |
+| v3 | clkbufkapwr_1 | A=1 | 0.01588 | 0.01588 | 2.778e-09 | 1 | pass |
+| v3 | clkbufkapwr_2 | A=1 | 0.01343 | 0.01343 | -2.459e-09 | 1 | pass |
+| v3 | clkbufkapwr_4 | A=1 | 0.01343 | 0.01343 | 1.207e-09 | 1 | pass |
+| v3 | clkbufkapwr_8 | A=1 | 0.02686 | 0.02686 | 4.491e-09 | 1 | pass |
+| v3 | clkbufkapwr_16 | A=1 | 0.05372 | 0.05372 | -4.618e-09 | 1 | pass |
+| v3 | decapkapwr_3 | always | 0 | 1.207e-23 | -1.207e-23 | 1 | pass |
+| v3 | decapkapwr_4 | always | 0 | -1.061e-24 | 1.061e-24 | 1 | pass |
+| v3 | decapkapwr_6 | always | 0 | -1.31e-24 | 1.31e-24 | 1 | pass |
+| v3 | decapkapwr_8 | always | 0 | 1.226e-24 | -1.226e-24 | 1 | pass |
+| v3 | decapkapwr_12 | always | 0 | -5.629e-24 | 5.629e-24 | 1 | pass |
 | v3 | bleeder_1 | SHORT=1 | 9.935e+06 | 9.935e+06 | -0.573 | 4.968e+05 | pass |
+| v4 | clkinvkapwr_2 | A=0 | 3.607e-06 | 3.607e-06 | -2.326e-14 | 1 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | 0.05374 | 0.05374 | -1.486e-06 | 1 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | 6.501e-05 | 6.506e-05 | -5.416e-08 | 1 | pass |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 0.2283 | 0.2283 | 6.415e-07 | 1 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | 0.03197 | 0.03197 | 2.385e-09 | 1 | pass |
 | v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 0.03197 | 0.03197 | 2.385e-09 | 1 | pass |
 | v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 0.04295 | 0.04295 | -2.889e-09 | 1 | pass |
@@ -291,9 +357,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v4 | isobufsrc_2 | A=0 SLEEP=1 | 0.02685 | 0.02685 | 7.95e-07 | 1 | pass |
 | v4 | isobufsrc_8 | A=0 SLEEP=1 | 0.1075 | 0.1075 | -2.456e-05 | 1 | pass |
 | v4 | inputiso1n_1 | A=0 SLEEP_B=1 | 0.04449 | 0.04449 | -1.833e-09 | 1 | pass |
+| v4 | clkinvkapwr_1 | A=0 | 1.815e-06 | 1.815e-06 | -2.749e-13 | 1 | pass |
+| v4 | clkinvkapwr_4 | A=0 | 7.213e-06 | 7.213e-06 | -5.848e-14 | 1 | pass |
+| v4 | clkinvkapwr_8 | A=0 | 1.443e-05 | 1.443e-05 | 4.828e-12 | 1 | pass |
+| v4 | clkinvkapwr_16 | A=0 | 2.886e-05 | 2.886e-05 | 2.593e-12 | 1 | pass |
+| v4 | clkbufkapwr_1 | A=0 | 0.01588 | 0.01588 | 2.778e-09 | 1 | pass |
+| v4 | clkbufkapwr_2 | A=0 | 0.02685 | 0.02685 | -4.482e-09 | 1 | pass |
+| v4 | clkbufkapwr_4 | A=0 | 0.0537 | 0.0537 | -3.478e-09 | 1 | pass |
+| v4 | clkbufkapwr_8 | A=0 | 0.1074 | 0.1074 | -4.365e-08 | 1 | pass |
+| v4 | clkbufkapwr_16 | A=0 | 0.2148 | 0.2148 | 6.695e-09 | 1 | pass |
+| v4 | decapkapwr_3 | always | 0 | 1.207e-23 | -1.207e-23 | 1 | pass |
+| v4 | decapkapwr_4 | always | 0 | -1.061e-24 | 1.061e-24 | 1 | pass |
+| v4 | decapkapwr_6 | always | 0 | -1.31e-24 | 1.31e-24 | 1 | pass |
+| v4 | decapkapwr_8 | always | 0 | 1.226e-24 | -1.226e-24 | 1 | pass |
+| v4 | decapkapwr_12 | always | 0 | -5.629e-24 | 5.629e-24 | 1 | pass |
 | v4 | bleeder_1 | SHORT=0 | 1.91e-06 | 1.91e-06 | 3.207e-13 | 1 | pass |
+| v5 | clkinvkapwr_2 | A=1 | 0.04027 | 0.04027 | -4.979e-09 | 1 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | 0.0138 | 0.0138 | -4.307e-09 | 1 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | 0.03111 | 0.03111 | 1.779e-09 | 1 | pass |
+| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 0.2685 | 0.2685 | 1.293e-08 | 1 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | 0.04539 | 0.04539 | 5.802e-09 | 1 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 0.04539 | 0.04539 | 5.802e-09 | 1 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 0.04544 | 0.04544 | 8.977e-10 | 1 | pass |
@@ -304,7 +386,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v5 | isobufsrc_2 | A=1 SLEEP=0 | 0.03125 | 0.03125 | 2.372e-09 | 1 | pass |
 | v5 | isobufsrc_8 | A=1 SLEEP=0 | 0.02759 | 0.02759 | -6.01e-09 | 1 | pass |
 | v5 | inputiso1n_1 | A=1 SLEEP_B=0 | 0.03111 | 0.03111 | -3.885e-09 | 1 | pass |
+| v5 | clkinvkapwr_1 | A=1 | 0.03053 | 0.03053 | 1.382e-09 | 1 | pass |
+| v5 | clkinvkapwr_4 | A=1 | 0.08054 | 0.08054 | -4.58e-09 | 1 | pass |
+| v5 | clkinvkapwr_8 | A=1 | 0.1611 | 0.1611 | -6.178e-08 | 1 | pass |
+| v5 | clkinvkapwr_16 | A=1 | 0.3222 | 0.3222 | 5.211e-09 | 1 | pass |
+| v5 | clkbufkapwr_1 | A=1 | 0.01588 | 0.01588 | 2.778e-09 | 1 | pass |
+| v5 | clkbufkapwr_2 | A=1 | 0.01343 | 0.01343 | -2.459e-09 | 1 | pass |
+| v5 | clkbufkapwr_4 | A=1 | 0.01343 | 0.01343 | 1.207e-09 | 1 | pass |
+| v5 | clkbufkapwr_8 | A=1 | 0.02686 | 0.02686 | 4.491e-09 | 1 | pass |
+| v5 | clkbufkapwr_16 | A=1 | 0.05372 | 0.05372 | -4.618e-09 | 1 | pass |
+| v5 | decapkapwr_3 | always | 0 | 1.207e-23 | -1.207e-23 | 1 | pass |
+| v5 | decapkapwr_4 | always | 0 | -1.061e-24 | 1.061e-24 | 1 | pass |
+| v5 | decapkapwr_6 | always | 0 | -1.31e-24 | 1.31e-24 | 1 | pass |
+| v5 | decapkapwr_8 | always | 0 | 1.226e-24 | -1.226e-24 | 1 | pass |
+| v5 | decapkapwr_12 | always | 0 | -5.629e-24 | 5.629e-24 | 1 | pass |
 | v5 | bleeder_1 | SHORT=1 | 9.935e+06 | 9.935e+06 | -0.573 | 4.968e+05 | pass |
+
+## Written libraries against the reference
+
+No library is released at this corner, so none is read.
 
 ## Rail views against the reference
 
@@ -1783,205 +1883,3 @@ States whose reference total is under 1 pW, where the instance bound is the floo
 - lpflow_lsbuf_lh_isowell_tap_2 A=1: 0.04544 pW
 - lpflow_lsbuf_lh_isowell_tap_4 A=0: 0.0698 pW
 - lpflow_lsbuf_lh_isowell_tap_4 A=1: 0.04553 pW
-
-## What report_power leaves out
-
-report_power on the combined characterisation library, unmodified, against the reference total. It holds the same cell groups as the written libraries, and every proof instance, released or not. OpenSTA counts only leakage groups on primary_power pins, so the share booked to a backup_power pin (KAPWR) is dropped, and a cell with no counted group is given its cell_leakage_power.
-
-| cell | groups report_power counts | report_power | reference | dropped share |
-| --- | --- | ---: | ---: | ---: |
-| lpflow_clkinvkapwr_2 | none, so cell_leakage_power (0.02014) in every state | 0.02014 | 3.607e-06 to 0.04027 | 3.607e-06 to 0.04027 |
-| lpflow_isobufsrckapwr_16 | 4 on VPWR | 0.01349 to 0.05374 | 0.06752 to 0.2685 | 0.05372 to 0.2148 |
-| lpflow_clkinvkapwr_1 | none, so cell_leakage_power (0.01526) in every state | 0.01526 | 1.815e-06 to 0.03053 | 1.815e-06 to 0.03053 |
-| lpflow_clkinvkapwr_4 | none, so cell_leakage_power (0.04028) in every state | 0.04028 | 7.213e-06 to 0.08054 | 7.213e-06 to 0.08054 |
-| lpflow_clkinvkapwr_8 | none, so cell_leakage_power (0.08055) in every state | 0.08055 | 1.443e-05 to 0.1611 | 1.443e-05 to 0.1611 |
-| lpflow_clkinvkapwr_16 | none, so cell_leakage_power (0.1611) in every state | 0.1611 | 2.886e-05 to 0.3222 | 2.886e-05 to 0.3222 |
-| lpflow_clkbufkapwr_1 | none, so cell_leakage_power (0.01588) in every state | 0.01588 | 0.01588 | 0.01588 |
-| lpflow_clkbufkapwr_2 | none, so cell_leakage_power (0.02014) in every state | 0.02014 | 0.01343 to 0.02685 | 0.01343 to 0.02685 |
-| lpflow_clkbufkapwr_4 | none, so cell_leakage_power (0.03356) in every state | 0.03356 | 0.01343 to 0.0537 | 0.01343 to 0.0537 |
-| lpflow_clkbufkapwr_8 | none, so cell_leakage_power (0.06713) in every state | 0.06713 | 0.02686 to 0.1074 | 0.02686 to 0.1074 |
-| lpflow_clkbufkapwr_16 | none, so cell_leakage_power (0.1343) in every state | 0.1343 | 0.05372 to 0.2148 | 0.05372 to 0.2148 |
-| lpflow_decapkapwr_3 | 1 on VPWR | 0 | 1.207e-23 | 0 |
-| lpflow_decapkapwr_4 | 1 on VPWR | 0 | -1.061e-24 | 0 |
-| lpflow_decapkapwr_6 | 1 on VPWR | 0 | -1.31e-24 | 0 |
-| lpflow_decapkapwr_8 | 1 on VPWR | 0 | 1.226e-24 | 0 |
-| lpflow_decapkapwr_12 | 1 on VPWR | 0 | -5.629e-24 | 0 |
-
-Each state walked, over every cell:
-
-| vector | instance | state | report_power | reference | reference − report_power | dropped share |
-| --- | --- | --- | ---: | ---: | ---: | ---: |
-| v0 | clkinvkapwr_2 | A=0 | 0.02014 | 3.607e-06 | -0.02013 | 3.607e-06 |
-| v0 | isobufsrc_4 | A=0 SLEEP=0 | 0.05374 | 0.05374 | 1.062e-09 | 0 |
-| v0 | inputiso1p_1 | A=1 SLEEP=1 | 0.03111 | 0.03111 | -5.922e-09 | 0 |
-| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 0.05374 | 0.2685 | 0.2148 | 0.2148 |
-| v0 | lsbuf_lh_isowell_tap_1 | A=0 | 0.03197 | 0.03197 | -2.385e-09 | 0 |
-| v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 0.03197 | 0.03197 | -2.385e-09 | 0 |
-| v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 0.04295 | 0.04295 | 2.889e-09 | 0 |
-| v0 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 0.0698 | 0.0698 | -7.217e-11 | 0 |
-| v0 | lsbuf_lh_isowell_tap_2 | A=0 | 0.04295 | 0.04295 | 2.889e-09 | 0 |
-| v0 | lsbuf_lh_isowell_tap_4 | A=0 | 0.0698 | 0.0698 | -7.217e-11 | 0 |
-| v0 | lsbuf_lh_isowell_4 | A=0 | 0.0698 | 0.0698 | -7.216e-11 | 0 |
-| v0 | isobufsrc_2 | A=0 SLEEP=0 | 0.02685 | 0.02685 | 4.23e-09 | 0 |
-| v0 | isobufsrc_8 | A=0 SLEEP=0 | 0.0002203 | 0.0002276 | 7.317e-06 | 0 |
-| v0 | inputiso1n_1 | A=0 SLEEP_B=0 | 0.03111 | 0.03111 | -2.073e-09 | 0 |
-| v0 | clkinvkapwr_1 | A=0 | 0.01526 | 1.815e-06 | -0.01526 | 1.815e-06 |
-| v0 | clkinvkapwr_4 | A=0 | 0.04028 | 7.213e-06 | -0.04027 | 7.213e-06 |
-| v0 | clkinvkapwr_8 | A=0 | 0.08055 | 1.443e-05 | -0.08054 | 1.443e-05 |
-| v0 | clkinvkapwr_16 | A=0 | 0.1611 | 2.886e-05 | -0.1611 | 2.886e-05 |
-| v0 | clkbufkapwr_1 | A=0 | 0.01588 | 0.01588 | -2.778e-09 | 0.01588 |
-| v0 | clkbufkapwr_2 | A=0 | 0.02014 | 0.02685 | 0.006711 | 0.02685 |
-| v0 | clkbufkapwr_4 | A=0 | 0.03356 | 0.0537 | 0.02013 | 0.0537 |
-| v0 | clkbufkapwr_8 | A=0 | 0.06713 | 0.1074 | 0.04027 | 0.1074 |
-| v0 | clkbufkapwr_16 | A=0 | 0.1343 | 0.2148 | 0.08053 | 0.2148 |
-| v0 | decapkapwr_3 | always | 0 | 1.207e-23 | 1.207e-23 | 0 |
-| v0 | decapkapwr_4 | always | 0 | -1.061e-24 | -1.061e-24 | 0 |
-| v0 | decapkapwr_6 | always | 0 | -1.31e-24 | -1.31e-24 | 0 |
-| v0 | decapkapwr_8 | always | 0 | 1.226e-24 | 1.226e-24 | 0 |
-| v0 | decapkapwr_12 | always | 0 | -5.629e-24 | -5.629e-24 | 0 |
-| v0 | bleeder_1 | SHORT=0 | 1.91e-06 | 1.91e-06 | -3.207e-13 | 0 |
-| v1 | clkinvkapwr_2 | A=1 | 0.02014 | 0.04027 | 0.02013 | 0.04027 |
-| v1 | isobufsrc_4 | A=0 SLEEP=1 | 0.05374 | 0.05374 | 1.486e-06 | 0 |
-| v1 | inputiso1p_1 | A=1 SLEEP=0 | 0.03111 | 0.03111 | -1.779e-09 | 0 |
-| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 0.01349 | 0.2283 | 0.2148 | 0.2148 |
-| v1 | lsbuf_lh_isowell_tap_1 | A=1 | 0.04539 | 0.04539 | -5.802e-09 | 0 |
-| v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 0.04539 | 0.04539 | -5.802e-09 | 0 |
-| v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 0.04544 | 0.04544 | -8.977e-10 | 0 |
-| v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 0.04553 | 0.04553 | -8.398e-10 | 0 |
-| v1 | lsbuf_lh_isowell_tap_2 | A=1 | 0.04544 | 0.04544 | -8.977e-10 | 0 |
-| v1 | lsbuf_lh_isowell_tap_4 | A=1 | 0.04553 | 0.04553 | -8.398e-10 | 0 |
-| v1 | lsbuf_lh_isowell_4 | A=1 | 0.04553 | 0.04553 | -8.398e-10 | 0 |
-| v1 | isobufsrc_2 | A=0 SLEEP=1 | 0.02685 | 0.02685 | -7.95e-07 | 0 |
-| v1 | isobufsrc_8 | A=0 SLEEP=1 | 0.1075 | 0.1075 | 2.456e-05 | 0 |
-| v1 | inputiso1n_1 | A=0 SLEEP_B=1 | 0.04449 | 0.04449 | 1.833e-09 | 0 |
-| v1 | clkinvkapwr_1 | A=1 | 0.01526 | 0.03053 | 0.01526 | 0.03053 |
-| v1 | clkinvkapwr_4 | A=1 | 0.04028 | 0.08054 | 0.04027 | 0.08054 |
-| v1 | clkinvkapwr_8 | A=1 | 0.08055 | 0.1611 | 0.08054 | 0.1611 |
-| v1 | clkinvkapwr_16 | A=1 | 0.1611 | 0.3222 | 0.1611 | 0.3222 |
-| v1 | clkbufkapwr_1 | A=1 | 0.01588 | 0.01588 | -2.778e-09 | 0.01588 |
-| v1 | clkbufkapwr_2 | A=1 | 0.02014 | 0.01343 | -0.006711 | 0.01343 |
-| v1 | clkbufkapwr_4 | A=1 | 0.03356 | 0.01343 | -0.02013 | 0.01343 |
-| v1 | clkbufkapwr_8 | A=1 | 0.06713 | 0.02686 | -0.04027 | 0.02686 |
-| v1 | clkbufkapwr_16 | A=1 | 0.1343 | 0.05372 | -0.08053 | 0.05372 |
-| v1 | decapkapwr_3 | always | 0 | 1.207e-23 | 1.207e-23 | 0 |
-| v1 | decapkapwr_4 | always | 0 | -1.061e-24 | -1.061e-24 | 0 |
-| v1 | decapkapwr_6 | always | 0 | -1.31e-24 | -1.31e-24 | 0 |
-| v1 | decapkapwr_8 | always | 0 | 1.226e-24 | 1.226e-24 | 0 |
-| v1 | decapkapwr_12 | always | 0 | -5.629e-24 | -5.629e-24 | 0 |
-| v1 | bleeder_1 | SHORT=1 | 9.935e+06 | 9.935e+06 | 0.573 | 0 |
-| v2 | clkinvkapwr_2 | A=0 | 0.02014 | 3.607e-06 | -0.02013 | 3.607e-06 |
-| v2 | isobufsrc_4 | A=1 SLEEP=0 | 0.0138 | 0.0138 | 4.307e-09 | 0 |
-| v2 | inputiso1p_1 | A=0 SLEEP=1 | 6.501e-05 | 6.506e-05 | 5.416e-08 | 0 |
-| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 0.05374 | 0.2685 | 0.2148 | 0.2148 |
-| v2 | lsbuf_lh_isowell_tap_1 | A=0 | 0.03197 | 0.03197 | -2.385e-09 | 0 |
-| v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 0.03197 | 0.03197 | -2.385e-09 | 0 |
-| v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 0.04295 | 0.04295 | 2.889e-09 | 0 |
-| v2 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 0.0698 | 0.0698 | -7.217e-11 | 0 |
-| v2 | lsbuf_lh_isowell_tap_2 | A=0 | 0.04295 | 0.04295 | 2.889e-09 | 0 |
-| v2 | lsbuf_lh_isowell_tap_4 | A=0 | 0.0698 | 0.0698 | -7.217e-11 | 0 |
-| v2 | lsbuf_lh_isowell_4 | A=0 | 0.0698 | 0.0698 | -7.216e-11 | 0 |
-| v2 | isobufsrc_2 | A=1 SLEEP=0 | 0.03125 | 0.03125 | -2.372e-09 | 0 |
-| v2 | isobufsrc_8 | A=1 SLEEP=0 | 0.02759 | 0.02759 | 6.01e-09 | 0 |
-| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 0.03111 | 0.03111 | 3.885e-09 | 0 |
-| v2 | clkinvkapwr_1 | A=0 | 0.01526 | 1.815e-06 | -0.01526 | 1.815e-06 |
-| v2 | clkinvkapwr_4 | A=0 | 0.04028 | 7.213e-06 | -0.04027 | 7.213e-06 |
-| v2 | clkinvkapwr_8 | A=0 | 0.08055 | 1.443e-05 | -0.08054 | 1.443e-05 |
-| v2 | clkinvkapwr_16 | A=0 | 0.1611 | 2.886e-05 | -0.1611 | 2.886e-05 |
-| v2 | clkbufkapwr_1 | A=0 | 0.01588 | 0.01588 | -2.778e-09 | 0.01588 |
-| v2 | clkbufkapwr_2 | A=0 | 0.02014 | 0.02685 | 0.006711 | 0.02685 |
-| v2 | clkbufkapwr_4 | A=0 | 0.03356 | 0.0537 | 0.02013 | 0.0537 |
-| v2 | clkbufkapwr_8 | A=0 | 0.06713 | 0.1074 | 0.04027 | 0.1074 |
-| v2 | clkbufkapwr_16 | A=0 | 0.1343 | 0.2148 | 0.08053 | 0.2148 |
-| v2 | decapkapwr_3 | always | 0 | 1.207e-23 | 1.207e-23 | 0 |
-| v2 | decapkapwr_4 | always | 0 | -1.061e-24 | -1.061e-24 | 0 |
-| v2 | decapkapwr_6 | always | 0 | -1.31e-24 | -1.31e-24 | 0 |
-| v2 | decapkapwr_8 | always | 0 | 1.226e-24 | 1.226e-24 | 0 |
-| v2 | decapkapwr_12 | always | 0 | -5.629e-24 | -5.629e-24 | 0 |
-| v2 | bleeder_1 | SHORT=0 | 1.91e-06 | 1.91e-06 | -3.207e-13 | 0 |
-| v3 | clkinvkapwr_2 | A=1 | 0.02014 | 0.04027 | 0.02013 | 0.04027 |
-| v3 | isobufsrc_4 | A=1 SLEEP=1 | 0.01349 | 0.01349 | 4.246e-07 | 0 |
-| v3 | inputiso1p_1 | A=0 SLEEP=0 | 0.01343 | 0.01343 | 4.431e-09 | 0 |
-| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | 0.0138 | 0.06752 | 0.05372 | 0.05372 |
-| v3 | lsbuf_lh_isowell_tap_1 | A=1 | 0.04539 | 0.04539 | -5.802e-09 | 0 |
-| v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 0.04539 | 0.04539 | -5.802e-09 | 0 |
-| v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 0.04544 | 0.04544 | -8.977e-10 | 0 |
-| v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 0.04553 | 0.04553 | -8.398e-10 | 0 |
-| v3 | lsbuf_lh_isowell_tap_2 | A=1 | 0.04544 | 0.04544 | -8.977e-10 | 0 |
-| v3 | lsbuf_lh_isowell_tap_4 | A=1 | 0.04553 | 0.04553 | -8.398e-10 | 0 |
-| v3 | lsbuf_lh_isowell_4 | A=1 | 0.04553 | 0.04553 | -8.398e-10 | 0 |
-| v3 | isobufsrc_2 | A=1 SLEEP=1 | 0.03109 | 0.03109 | 4.655e-07 | 0 |
-| v3 | isobufsrc_8 | A=1 SLEEP=1 | 0.1342 | 0.1342 | 3.884e-09 | 0 |
-| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 0.03113 | 0.03113 | -2.752e-08 | 0 |
-| v3 | clkinvkapwr_1 | A=1 | 0.01526 | 0.03053 | 0.01526 | 0.03053 |
-| v3 | clkinvkapwr_4 | A=1 | 0.04028 | 0.08054 | 0.04027 | 0.08054 |
-| v3 | clkinvkapwr_8 | A=1 | 0.08055 | 0.1611 | 0.08054 | 0.1611 |
-| v3 | clkinvkapwr_16 | A=1 | 0.1611 | 0.3222 | 0.1611 | 0.3222 |
-| v3 | clkbufkapwr_1 | A=1 | 0.01588 | 0.01588 | -2.778e-09 | 0.01588 |
-| v3 | clkbufkapwr_2 | A=1 | 0.02014 | 0.01343 | -0.006711 | 0.01343 |
-| v3 | clkbufkapwr_4 | A=1 | 0.03356 | 0.01343 | -0.02013 | 0.01343 |
-| v3 | clkbufkapwr_8 | A=1 | 0.06713 | 0.02686 | -0.04027 | 0.02686 |
-| v3 | clkbufkapwr_16 | A=1 | 0.1343 | 0.05372 | -0.08053 | 0.05372 |
-| v3 | decapkapwr_3 | always | 0 | 1.207e-23 | 1.207e-23 | 0 |
-| v3 | decapkapwr_4 | always | 0 | -1.061e-24 | -1.061e-24 | 0 |
-| v3 | decapkapwr_6 | always | 0 | -1.31e-24 | -1.31e-24 | 0 |
-| v3 | decapkapwr_8 | always | 0 | 1.226e-24 | 1.226e-24 | 0 |
-| v3 | decapkapwr_12 | always | 0 | -5.629e-24 | -5.629e-24 | 0 |
-| v3 | bleeder_1 | SHORT=1 | 9.935e+06 | 9.935e+06 | 0.573 | 0 |
-| v4 | clkinvkapwr_2 | A=0 | 0.02014 | 3.607e-06 | -0.02013 | 3.607e-06 |
-| v4 | isobufsrc_4 | A=0 SLEEP=1 | 0.05374 | 0.05374 | 1.486e-06 | 0 |
-| v4 | inputiso1p_1 | A=0 SLEEP=1 | 6.501e-05 | 6.506e-05 | 5.416e-08 | 0 |
-| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 0.01349 | 0.2283 | 0.2148 | 0.2148 |
-| v4 | lsbuf_lh_isowell_tap_1 | A=0 | 0.03197 | 0.03197 | -2.385e-09 | 0 |
-| v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 0.03197 | 0.03197 | -2.385e-09 | 0 |
-| v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 0.04295 | 0.04295 | 2.889e-09 | 0 |
-| v4 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 0.0698 | 0.0698 | -7.217e-11 | 0 |
-| v4 | lsbuf_lh_isowell_tap_2 | A=0 | 0.04295 | 0.04295 | 2.889e-09 | 0 |
-| v4 | lsbuf_lh_isowell_tap_4 | A=0 | 0.0698 | 0.0698 | -7.217e-11 | 0 |
-| v4 | lsbuf_lh_isowell_4 | A=0 | 0.0698 | 0.0698 | -7.216e-11 | 0 |
-| v4 | isobufsrc_2 | A=0 SLEEP=1 | 0.02685 | 0.02685 | -7.95e-07 | 0 |
-| v4 | isobufsrc_8 | A=0 SLEEP=1 | 0.1075 | 0.1075 | 2.456e-05 | 0 |
-| v4 | inputiso1n_1 | A=0 SLEEP_B=1 | 0.04449 | 0.04449 | 1.833e-09 | 0 |
-| v4 | clkinvkapwr_1 | A=0 | 0.01526 | 1.815e-06 | -0.01526 | 1.815e-06 |
-| v4 | clkinvkapwr_4 | A=0 | 0.04028 | 7.213e-06 | -0.04027 | 7.213e-06 |
-| v4 | clkinvkapwr_8 | A=0 | 0.08055 | 1.443e-05 | -0.08054 | 1.443e-05 |
-| v4 | clkinvkapwr_16 | A=0 | 0.1611 | 2.886e-05 | -0.1611 | 2.886e-05 |
-| v4 | clkbufkapwr_1 | A=0 | 0.01588 | 0.01588 | -2.778e-09 | 0.01588 |
-| v4 | clkbufkapwr_2 | A=0 | 0.02014 | 0.02685 | 0.006711 | 0.02685 |
-| v4 | clkbufkapwr_4 | A=0 | 0.03356 | 0.0537 | 0.02013 | 0.0537 |
-| v4 | clkbufkapwr_8 | A=0 | 0.06713 | 0.1074 | 0.04027 | 0.1074 |
-| v4 | clkbufkapwr_16 | A=0 | 0.1343 | 0.2148 | 0.08053 | 0.2148 |
-| v4 | decapkapwr_3 | always | 0 | 1.207e-23 | 1.207e-23 | 0 |
-| v4 | decapkapwr_4 | always | 0 | -1.061e-24 | -1.061e-24 | 0 |
-| v4 | decapkapwr_6 | always | 0 | -1.31e-24 | -1.31e-24 | 0 |
-| v4 | decapkapwr_8 | always | 0 | 1.226e-24 | 1.226e-24 | 0 |
-| v4 | decapkapwr_12 | always | 0 | -5.629e-24 | -5.629e-24 | 0 |
-| v4 | bleeder_1 | SHORT=0 | 1.91e-06 | 1.91e-06 | -3.207e-13 | 0 |
-| v5 | clkinvkapwr_2 | A=1 | 0.02014 | 0.04027 | 0.02013 | 0.04027 |
-| v5 | isobufsrc_4 | A=1 SLEEP=0 | 0.0138 | 0.0138 | 4.307e-09 | 0 |
-| v5 | inputiso1p_1 | A=1 SLEEP=0 | 0.03111 | 0.03111 | -1.779e-09 | 0 |
-| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 0.05374 | 0.2685 | 0.2148 | 0.2148 |
-| v5 | lsbuf_lh_isowell_tap_1 | A=1 | 0.04539 | 0.04539 | -5.802e-09 | 0 |
-| v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 0.04539 | 0.04539 | -5.802e-09 | 0 |
-| v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 0.04544 | 0.04544 | -8.977e-10 | 0 |
-| v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 0.04553 | 0.04553 | -8.398e-10 | 0 |
-| v5 | lsbuf_lh_isowell_tap_2 | A=1 | 0.04544 | 0.04544 | -8.977e-10 | 0 |
-| v5 | lsbuf_lh_isowell_tap_4 | A=1 | 0.04553 | 0.04553 | -8.398e-10 | 0 |
-| v5 | lsbuf_lh_isowell_4 | A=1 | 0.04553 | 0.04553 | -8.398e-10 | 0 |
-| v5 | isobufsrc_2 | A=1 SLEEP=0 | 0.03125 | 0.03125 | -2.372e-09 | 0 |
-| v5 | isobufsrc_8 | A=1 SLEEP=0 | 0.02759 | 0.02759 | 6.01e-09 | 0 |
-| v5 | inputiso1n_1 | A=1 SLEEP_B=0 | 0.03111 | 0.03111 | 3.885e-09 | 0 |
-| v5 | clkinvkapwr_1 | A=1 | 0.01526 | 0.03053 | 0.01526 | 0.03053 |
-| v5 | clkinvkapwr_4 | A=1 | 0.04028 | 0.08054 | 0.04027 | 0.08054 |
-| v5 | clkinvkapwr_8 | A=1 | 0.08055 | 0.1611 | 0.08054 | 0.1611 |
-| v5 | clkinvkapwr_16 | A=1 | 0.1611 | 0.3222 | 0.1611 | 0.3222 |
-| v5 | clkbufkapwr_1 | A=1 | 0.01588 | 0.01588 | -2.778e-09 | 0.01588 |
-| v5 | clkbufkapwr_2 | A=1 | 0.02014 | 0.01343 | -0.006711 | 0.01343 |
-| v5 | clkbufkapwr_4 | A=1 | 0.03356 | 0.01343 | -0.02013 | 0.01343 |
-| v5 | clkbufkapwr_8 | A=1 | 0.06713 | 0.02686 | -0.04027 | 0.02686 |
-| v5 | clkbufkapwr_16 | A=1 | 0.1343 | 0.05372 | -0.08053 | 0.05372 |
-| v5 | decapkapwr_3 | always | 0 | 1.207e-23 | 1.207e-23 | 0 |
-| v5 | decapkapwr_4 | always | 0 | -1.061e-24 | -1.061e-24 | 0 |
-| v5 | decapkapwr_6 | always | 0 | -1.31e-24 | -1.31e-24 | 0 |
-| v5 | decapkapwr_8 | always | 0 | 1.226e-24 | 1.226e-24 | 0 |
-| v5 | decapkapwr_12 | always | 0 | -5.629e-24 | -5.629e-24 | 0 |
-| v5 | bleeder_1 | SHORT=1 | 9.935e+06 | 9.935e+06 | 0.573 | 0 |

@@ -1,8 +1,8 @@
 # Proof at ss_n40C_1v35
 
-Run: `utdrip proof, 2026-12-21 03:21 UTC`
+Run: `utdrip proof, 2026-12-21 13:22 UTC`
 
-OpenSTA reads the characterisation library and one rail view per supply pin, applies each vector of proof/vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/lpflow_cells.v. The reference is a separate ngspice session for each cell, built by the proof from the same netlist and build/extracted with one source per pin, which solves every state the vectors walk the cell in, once with node 0 at ground and once at the supply level. A combinational cell is read at its plain operating point, a stored level after a held release. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views must meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
+OpenSTA reads the characterisation library, each library released here and one rail view per supply pin, applies each vector of proof/vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/lpflow_cells.v. The reference is a separate ngspice session for each cell, built by the proof from the same netlist and build/extracted with one source per pin, which solves every state the vectors walk the cell in, once with node 0 at ground and once at the supply level. A combinational cell is read at its plain operating point, a stored level after a held release. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views, and report_power on the characterisation library and on each released library, must each meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
 
 | library | file |
 | --- | --- |
@@ -233,12 +233,14 @@ The largest difference between the device bulk currents and I(VPB) was 9.7e-21 A
 
 ## Unmodified library against the reference
 
-report_power on the combined characterisation library as written, held to the same instance bound. It covers every cell whose supply pins are all primary_power, because OpenSTA keeps all their groups (bleeder_1, inputiso1n_1, inputiso1p_1, isobufsrc_1, isobufsrc_16, isobufsrc_2, isobufsrc_4, isobufsrc_8, lsbuf_lh_hl_isowell_tap_1, lsbuf_lh_hl_isowell_tap_2, lsbuf_lh_hl_isowell_tap_4, lsbuf_lh_isowell_4, lsbuf_lh_isowell_tap_1, lsbuf_lh_isowell_tap_2 and lsbuf_lh_isowell_tap_4). It can't cover clkbufkapwr_1, clkbufkapwr_16, clkbufkapwr_2, clkbufkapwr_4, clkbufkapwr_8, clkinvkapwr_1, clkinvkapwr_16, clkinvkapwr_2, clkinvkapwr_4, clkinvkapwr_8, decapkapwr_12, decapkapwr_3, decapkapwr_4, decapkapwr_6, decapkapwr_8 and isobufsrckapwr_16, whose backup_power groups OpenSTA drops, so those are held through the rail views alone.
+report_power on the combined characterisation library as written, which holds every cell characterised here, released or not, held to the same instance bound.
 
 | vector | instance | state | report_power | reference | error | allowed | verdict |
 | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
+| v0 | clkinvkapwr_2 | A=0 | 4.024e-06 | 4.024e-06 | -3.827e-14 | 1 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | 0.1284 | 0.1284 | -3.516e-08 | 1 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | 0.07431 | 0.07431 | 2.889e-09 | 1 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 0.6419 | 0.6419 | -2.421e-06 | 1 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | 0.07614 | 0.07614 | -5.432e-09 | 1 | pass |
 | v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 0.07614 | 0.07614 | -5.432e-09 | 1 | pass |
 | v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 0.1024 | 0.1024 | 2.413e-08 | 1 | pass |
@@ -251,9 +253,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v0 | isobufsrc_8 | A=0 SLEEP=0 | 0.0004341 | 0.0004285 | 5.617e-06 | 1 | pass |
 | v0 | isobufsrc_16 | A=0 SLEEP=0 | 0.0008357 | 0.0008626 | -2.686e-05 | 1 | pass |
 | v0 | inputiso1n_1 | A=0 SLEEP_B=0 | 0.07431 | 0.07431 | -7.432e-09 | 1 | pass |
+| v0 | clkinvkapwr_1 | A=0 | 2.024e-06 | 2.024e-06 | -3.706e-13 | 1 | pass |
+| v0 | clkinvkapwr_4 | A=0 | 8.048e-06 | 8.048e-06 | -6.318e-14 | 1 | pass |
+| v0 | clkinvkapwr_8 | A=0 | 1.61e-05 | 1.61e-05 | 1.554e-12 | 1 | pass |
+| v0 | clkinvkapwr_16 | A=0 | 3.22e-05 | 3.22e-05 | -7.063e-13 | 1 | pass |
+| v0 | clkbufkapwr_1 | A=0 | 0.03794 | 0.03794 | -7.099e-10 | 1 | pass |
+| v0 | clkbufkapwr_2 | A=0 | 0.06419 | 0.06419 | 3.04e-09 | 1 | pass |
+| v0 | clkbufkapwr_4 | A=0 | 0.1284 | 0.1284 | -2.792e-09 | 1 | pass |
+| v0 | clkbufkapwr_8 | A=0 | 0.2567 | 0.2567 | 1.963e-08 | 1 | pass |
+| v0 | clkbufkapwr_16 | A=0 | 0.5135 | 0.5135 | 4.025e-08 | 1 | pass |
+| v0 | decapkapwr_3 | always | 0 | 2.872e-21 | -2.872e-21 | 1 | pass |
+| v0 | decapkapwr_4 | always | 0 | 9.453e-23 | -9.453e-23 | 1 | pass |
+| v0 | decapkapwr_6 | always | 0 | 3.47e-24 | -3.47e-24 | 1 | pass |
+| v0 | decapkapwr_8 | always | 0 | 5.251e-24 | -5.251e-24 | 1 | pass |
+| v0 | decapkapwr_12 | always | 0 | 3.291e-24 | -3.291e-24 | 1 | pass |
 | v0 | bleeder_1 | SHORT=0 | 2.114e-06 | 2.114e-06 | -3.839e-13 | 1 | pass |
+| v1 | clkinvkapwr_2 | A=1 | 0.09628 | 0.09628 | -8.266e-09 | 1 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | 0.1284 | 0.1284 | 1.564e-06 | 1 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | 0.07431 | 0.07431 | -1.634e-09 | 1 | pass |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 0.5457 | 0.5457 | -3.515e-07 | 1 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | 0.1082 | 0.1082 | -1.122e-08 | 1 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 0.1082 | 0.1082 | -1.122e-08 | 1 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 0.1083 | 0.1083 | -4.349e-09 | 1 | pass |
@@ -266,9 +284,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v1 | isobufsrc_8 | A=0 SLEEP=1 | 0.2568 | 0.2569 | -9.891e-06 | 1 | pass |
 | v1 | isobufsrc_16 | A=0 SLEEP=1 | 0.5137 | 0.5137 | 7.311e-08 | 1 | pass |
 | v1 | inputiso1n_1 | A=0 SLEEP_B=1 | 0.1064 | 0.1064 | -7.72e-09 | 1 | pass |
+| v1 | clkinvkapwr_1 | A=1 | 0.07298 | 0.07298 | -7.158e-09 | 1 | pass |
+| v1 | clkinvkapwr_4 | A=1 | 0.1926 | 0.1926 | 1.792e-08 | 1 | pass |
+| v1 | clkinvkapwr_8 | A=1 | 0.3851 | 0.3851 | -4.449e-08 | 1 | pass |
+| v1 | clkinvkapwr_16 | A=1 | 0.7702 | 0.7702 | 1.239e-08 | 1 | pass |
+| v1 | clkbufkapwr_1 | A=1 | 0.03794 | 0.03794 | -7.101e-10 | 1 | pass |
+| v1 | clkbufkapwr_2 | A=1 | 0.0321 | 0.0321 | 5.336e-09 | 1 | pass |
+| v1 | clkbufkapwr_4 | A=1 | 0.0321 | 0.0321 | -9.591e-10 | 1 | pass |
+| v1 | clkbufkapwr_8 | A=1 | 0.0642 | 0.0642 | 5.135e-09 | 1 | pass |
+| v1 | clkbufkapwr_16 | A=1 | 0.1284 | 0.1284 | 2.367e-08 | 1 | pass |
+| v1 | decapkapwr_3 | always | 0 | 2.872e-21 | -2.872e-21 | 1 | pass |
+| v1 | decapkapwr_4 | always | 0 | 9.453e-23 | -9.453e-23 | 1 | pass |
+| v1 | decapkapwr_6 | always | 0 | 3.47e-24 | -3.47e-24 | 1 | pass |
+| v1 | decapkapwr_8 | always | 0 | 5.251e-24 | -5.251e-24 | 1 | pass |
+| v1 | decapkapwr_12 | always | 0 | 3.291e-24 | -3.291e-24 | 1 | pass |
 | v1 | bleeder_1 | SHORT=1 | 1.427e+07 | 1.427e+07 | 3.944 | 7.136e+05 | pass |
+| v2 | clkinvkapwr_2 | A=0 | 4.024e-06 | 4.024e-06 | -3.827e-14 | 1 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | 0.03253 | 0.03253 | -6.231e-09 | 1 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | 0.0001022 | 0.0001022 | -1.738e-08 | 1 | pass |
+| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 0.6419 | 0.6419 | -2.191e-08 | 1 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | 0.07614 | 0.07614 | -5.432e-09 | 1 | pass |
 | v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 0.07614 | 0.07614 | -5.432e-09 | 1 | pass |
 | v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 0.1024 | 0.1024 | 2.413e-08 | 1 | pass |
@@ -281,9 +315,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v2 | isobufsrc_8 | A=1 SLEEP=0 | 0.06505 | 0.06505 | -4.854e-09 | 1 | pass |
 | v2 | isobufsrc_16 | A=1 SLEEP=0 | 0.1301 | 0.1301 | 1.729e-08 | 1 | pass |
 | v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 0.07431 | 0.07431 | -2.909e-09 | 1 | pass |
+| v2 | clkinvkapwr_1 | A=0 | 2.024e-06 | 2.024e-06 | -3.706e-13 | 1 | pass |
+| v2 | clkinvkapwr_4 | A=0 | 8.048e-06 | 8.048e-06 | -6.318e-14 | 1 | pass |
+| v2 | clkinvkapwr_8 | A=0 | 1.61e-05 | 1.61e-05 | 1.554e-12 | 1 | pass |
+| v2 | clkinvkapwr_16 | A=0 | 3.22e-05 | 3.22e-05 | -7.063e-13 | 1 | pass |
+| v2 | clkbufkapwr_1 | A=0 | 0.03794 | 0.03794 | -7.099e-10 | 1 | pass |
+| v2 | clkbufkapwr_2 | A=0 | 0.06419 | 0.06419 | 3.04e-09 | 1 | pass |
+| v2 | clkbufkapwr_4 | A=0 | 0.1284 | 0.1284 | -2.792e-09 | 1 | pass |
+| v2 | clkbufkapwr_8 | A=0 | 0.2567 | 0.2567 | 1.963e-08 | 1 | pass |
+| v2 | clkbufkapwr_16 | A=0 | 0.5135 | 0.5135 | 4.025e-08 | 1 | pass |
+| v2 | decapkapwr_3 | always | 0 | 2.872e-21 | -2.872e-21 | 1 | pass |
+| v2 | decapkapwr_4 | always | 0 | 9.453e-23 | -9.453e-23 | 1 | pass |
+| v2 | decapkapwr_6 | always | 0 | 3.47e-24 | -3.47e-24 | 1 | pass |
+| v2 | decapkapwr_8 | always | 0 | 5.251e-24 | -5.251e-24 | 1 | pass |
+| v2 | decapkapwr_12 | always | 0 | 3.291e-24 | -3.291e-24 | 1 | pass |
 | v2 | bleeder_1 | SHORT=0 | 2.114e-06 | 2.114e-06 | -3.839e-13 | 1 | pass |
+| v3 | clkinvkapwr_2 | A=1 | 0.09628 | 0.09628 | -8.266e-09 | 1 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | 0.03225 | 0.03226 | -3.852e-06 | 1 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | 0.0321 | 0.0321 | 3.247e-09 | 1 | pass |
+| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | 0.1609 | 0.1609 | 1.134e-08 | 1 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | 0.1082 | 0.1082 | -1.122e-08 | 1 | pass |
 | v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 0.1082 | 0.1082 | -1.122e-08 | 1 | pass |
 | v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 0.1083 | 0.1083 | -4.349e-09 | 1 | pass |
@@ -296,9 +346,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v3 | isobufsrc_8 | A=1 SLEEP=1 | 0.3209 | 0.3209 | 2.198e-08 | 1 | pass |
 | v3 | isobufsrc_16 | A=1 SLEEP=1 | 0.6418 | 0.6418 | -1.104e-08 | 1 | pass |
 | v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 0.07436 | 0.07436 | 1.01e-08 | 1 | pass |
+| v3 | clkinvkapwr_1 | A=1 | 0.07298 | 0.07298 | -7.158e-09 | 1 | pass |
+| v3 | clkinvkapwr_4 | A=1 | 0.1926 | 0.1926 | 1.792e-08 | 1 | pass |
+| v3 | clkinvkapwr_8 | A=1 | 0.3851 | 0.3851 | -4.449e-08 | 1 | pass |
+| v3 | clkinvkapwr_16 | A=1 | 0.7702 | 0.7702 | 1.239e-08 | 1 | pass |
+| v3 | clkbufkapwr_1 | A=1 | 0.03794 | 0.03794 | -7.101e-10 | 1 | pass |
+| v3 | clkbufkapwr_2 | A=1 | 0.0321 | 0.0321 | 5.336e-09 | 1 | pass |
+| v3 | clkbufkapwr_4 | A=1 | 0.0321 | 0.0321 | -9.591e-10 | 1 | pass |
+| v3 | clkbufkapwr_8 | A=1 | 0.0642 | 0.0642 | 5.135e-09 | 1 | pass |
+| v3 | clkbufkapwr_16 | A=1 | 0.1284 | 0.1284 | 2.367e-08 | 1 | pass |
+| v3 | decapkapwr_3 | always | 0 | 2.872e-21 | -2.872e-21 | 1 | pass |
+| v3 | decapkapwr_4 | always | 0 | 9.453e-23 | -9.453e-23 | 1 | pass |
+| v3 | decapkapwr_6 | always | 0 | 3.47e-24 | -3.47e-24 | 1 | pass |
+| v3 | decapkapwr_8 | always | 0 | 5.251e-24 | -5.251e-24 | 1 | pass |
+| v3 | decapkapwr_12 | always | 0 | 3.291e-24 | -3.291e-24 | 1 | pass |
 | v3 | bleeder_1 | SHORT=1 | 1.427e+07 | 1.427e+07 | 3.944 | 7.136e+05 | pass |
+| v4 | clkinvkapwr_2 | A=0 | 4.024e-06 | 4.024e-06 | -3.827e-14 | 1 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | 0.1284 | 0.1284 | 1.564e-06 | 1 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | 0.0001022 | 0.0001022 | -1.738e-08 | 1 | pass |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 0.5457 | 0.5457 | -3.515e-07 | 1 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | 0.07614 | 0.07614 | -5.432e-09 | 1 | pass |
 | v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 0.07614 | 0.07614 | -5.432e-09 | 1 | pass |
 | v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 0.1024 | 0.1024 | 2.413e-08 | 1 | pass |
@@ -311,9 +377,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v4 | isobufsrc_8 | A=0 SLEEP=1 | 0.2568 | 0.2569 | -9.891e-06 | 1 | pass |
 | v4 | isobufsrc_16 | A=0 SLEEP=1 | 0.5137 | 0.5137 | 7.311e-08 | 1 | pass |
 | v4 | inputiso1n_1 | A=0 SLEEP_B=1 | 0.1064 | 0.1064 | -7.72e-09 | 1 | pass |
+| v4 | clkinvkapwr_1 | A=0 | 2.024e-06 | 2.024e-06 | -3.706e-13 | 1 | pass |
+| v4 | clkinvkapwr_4 | A=0 | 8.048e-06 | 8.048e-06 | -6.318e-14 | 1 | pass |
+| v4 | clkinvkapwr_8 | A=0 | 1.61e-05 | 1.61e-05 | 1.554e-12 | 1 | pass |
+| v4 | clkinvkapwr_16 | A=0 | 3.22e-05 | 3.22e-05 | -7.063e-13 | 1 | pass |
+| v4 | clkbufkapwr_1 | A=0 | 0.03794 | 0.03794 | -7.099e-10 | 1 | pass |
+| v4 | clkbufkapwr_2 | A=0 | 0.06419 | 0.06419 | 3.04e-09 | 1 | pass |
+| v4 | clkbufkapwr_4 | A=0 | 0.1284 | 0.1284 | -2.792e-09 | 1 | pass |
+| v4 | clkbufkapwr_8 | A=0 | 0.2567 | 0.2567 | 1.963e-08 | 1 | pass |
+| v4 | clkbufkapwr_16 | A=0 | 0.5135 | 0.5135 | 4.025e-08 | 1 | pass |
+| v4 | decapkapwr_3 | always | 0 | 2.872e-21 | -2.872e-21 | 1 | pass |
+| v4 | decapkapwr_4 | always | 0 | 9.453e-23 | -9.453e-23 | 1 | pass |
+| v4 | decapkapwr_6 | always | 0 | 3.47e-24 | -3.47e-24 | 1 | pass |
+| v4 | decapkapwr_8 | always | 0 | 5.251e-24 | -5.251e-24 | 1 | pass |
+| v4 | decapkapwr_12 | always | 0 | 3.291e-24 | -3.291e-24 | 1 | pass |
 | v4 | bleeder_1 | SHORT=0 | 2.114e-06 | 2.114e-06 | -3.839e-13 | 1 | pass |
+| v5 | clkinvkapwr_2 | A=1 | 0.09628 | 0.09628 | -8.266e-09 | 1 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | 0.03253 | 0.03253 | -6.231e-09 | 1 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | 0.07431 | 0.07431 | -1.634e-09 | 1 | pass |
+| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 0.6419 | 0.6419 | -2.191e-08 | 1 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | 0.1082 | 0.1082 | -1.122e-08 | 1 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 0.1082 | 0.1082 | -1.122e-08 | 1 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 0.1083 | 0.1083 | -4.349e-09 | 1 | pass |
@@ -326,7 +408,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v5 | isobufsrc_8 | A=1 SLEEP=0 | 0.06505 | 0.06505 | -4.854e-09 | 1 | pass |
 | v5 | isobufsrc_16 | A=1 SLEEP=0 | 0.1301 | 0.1301 | 1.729e-08 | 1 | pass |
 | v5 | inputiso1n_1 | A=1 SLEEP_B=0 | 0.07431 | 0.07431 | -2.909e-09 | 1 | pass |
+| v5 | clkinvkapwr_1 | A=1 | 0.07298 | 0.07298 | -7.158e-09 | 1 | pass |
+| v5 | clkinvkapwr_4 | A=1 | 0.1926 | 0.1926 | 1.792e-08 | 1 | pass |
+| v5 | clkinvkapwr_8 | A=1 | 0.3851 | 0.3851 | -4.449e-08 | 1 | pass |
+| v5 | clkinvkapwr_16 | A=1 | 0.7702 | 0.7702 | 1.239e-08 | 1 | pass |
+| v5 | clkbufkapwr_1 | A=1 | 0.03794 | 0.03794 | -7.101e-10 | 1 | pass |
+| v5 | clkbufkapwr_2 | A=1 | 0.0321 | 0.0321 | 5.336e-09 | 1 | pass |
+| v5 | clkbufkapwr_4 | A=1 | 0.0321 | 0.0321 | -9.591e-10 | 1 | pass |
+| v5 | clkbufkapwr_8 | A=1 | 0.0642 | 0.0642 | 5.135e-09 | 1 | pass |
+| v5 | clkbufkapwr_16 | A=1 | 0.1284 | 0.1284 | 2.367e-08 | 1 | pass |
+| v5 | decapkapwr_3 | always | 0 | 2.872e-21 | -2.872e-21 | 1 | pass |
+| v5 | decapkapwr_4 | always | 0 | 9.453e-23 | -9.453e-23 | 1 | pass |
+| v5 | decapkapwr_6 | always | 0 | 3.47e-24 | -3.47e-24 | 1 | pass |
+| v5 | decapkapwr_8 | always | 0 | 5.251e-24 | -5.251e-24 | 1 | pass |
+| v5 | decapkapwr_12 | always | 0 | 3.291e-24 | -3.291e-24 | 1 | pass |
 | v5 | bleeder_1 | SHORT=1 | 1.427e+07 | 1.427e+07 | 3.944 | 7.136e+05 | pass |
+
+## Written libraries against the reference
+
+No library is released at this corner, so none is read.
 
 ## Rail views against the reference
 
@@ -1909,217 +2009,3 @@ States whose reference total is under 1 pW, where the instance bound is the floo
 - lpflow_lsbuf_lh_isowell_tap_2 A=1: 0.1083 pW
 - lpflow_lsbuf_lh_isowell_tap_4 A=0: 0.1666 pW
 - lpflow_lsbuf_lh_isowell_tap_4 A=1: 0.1084 pW
-
-## What report_power leaves out
-
-report_power on the combined characterisation library, unmodified, against the reference total. It holds the same cell groups as the written libraries, and every proof instance, released or not. OpenSTA counts only leakage groups on primary_power pins, so the share booked to a backup_power pin (KAPWR) is dropped, and a cell with no counted group is given its cell_leakage_power.
-
-| cell | groups report_power counts | report_power | reference | dropped share |
-| --- | --- | ---: | ---: | ---: |
-| lpflow_clkinvkapwr_2 | none, so cell_leakage_power (0.04814) in every state | 0.04814 | 4.024e-06 to 0.09628 | 4.024e-06 to 0.09628 |
-| lpflow_isobufsrckapwr_16 | 4 on VPWR | 0.03226 to 0.1284 | 0.1609 to 0.6419 | 0.1284 to 0.5135 |
-| lpflow_clkinvkapwr_1 | none, so cell_leakage_power (0.03649) in every state | 0.03649 | 2.024e-06 to 0.07298 | 2.024e-06 to 0.07298 |
-| lpflow_clkinvkapwr_4 | none, so cell_leakage_power (0.09628) in every state | 0.09628 | 8.048e-06 to 0.1926 | 8.048e-06 to 0.1926 |
-| lpflow_clkinvkapwr_8 | none, so cell_leakage_power (0.1926) in every state | 0.1926 | 1.61e-05 to 0.3851 | 1.61e-05 to 0.3851 |
-| lpflow_clkinvkapwr_16 | none, so cell_leakage_power (0.3851) in every state | 0.3851 | 3.22e-05 to 0.7702 | 3.22e-05 to 0.7702 |
-| lpflow_clkbufkapwr_1 | none, so cell_leakage_power (0.03794) in every state | 0.03794 | 0.03794 | 0.03794 |
-| lpflow_clkbufkapwr_2 | none, so cell_leakage_power (0.04814) in every state | 0.04814 | 0.0321 to 0.06419 | 0.0321 to 0.06419 |
-| lpflow_clkbufkapwr_4 | none, so cell_leakage_power (0.08024) in every state | 0.08024 | 0.0321 to 0.1284 | 0.0321 to 0.1284 |
-| lpflow_clkbufkapwr_8 | none, so cell_leakage_power (0.1605) in every state | 0.1605 | 0.0642 to 0.2567 | 0.0642 to 0.2567 |
-| lpflow_clkbufkapwr_16 | none, so cell_leakage_power (0.3209) in every state | 0.3209 | 0.1284 to 0.5135 | 0.1284 to 0.5135 |
-| lpflow_decapkapwr_3 | 1 on VPWR | 0 | 2.872e-21 | 0 |
-| lpflow_decapkapwr_4 | 1 on VPWR | 0 | 9.453e-23 | 0 |
-| lpflow_decapkapwr_6 | 1 on VPWR | 0 | 3.47e-24 | 0 |
-| lpflow_decapkapwr_8 | 1 on VPWR | 0 | 5.251e-24 | 0 |
-| lpflow_decapkapwr_12 | 1 on VPWR | 0 | 3.291e-24 | 0 |
-
-Each state walked, over every cell:
-
-| vector | instance | state | report_power | reference | reference − report_power | dropped share |
-| --- | --- | --- | ---: | ---: | ---: | ---: |
-| v0 | clkinvkapwr_2 | A=0 | 0.04814 | 4.024e-06 | -0.04814 | 4.024e-06 |
-| v0 | isobufsrc_4 | A=0 SLEEP=0 | 0.1284 | 0.1284 | 3.516e-08 | 0 |
-| v0 | inputiso1p_1 | A=1 SLEEP=1 | 0.07431 | 0.07431 | -2.889e-09 | 0 |
-| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 0.1284 | 0.6419 | 0.5135 | 0.5135 |
-| v0 | lsbuf_lh_isowell_tap_1 | A=0 | 0.07614 | 0.07614 | 5.432e-09 | 0 |
-| v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 0.07614 | 0.07614 | 5.432e-09 | 0 |
-| v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 0.1024 | 0.1024 | -2.413e-08 | 0 |
-| v0 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 0.1666 | 0.1666 | -2.605e-08 | 0 |
-| v0 | lsbuf_lh_isowell_tap_2 | A=0 | 0.1024 | 0.1024 | -2.413e-08 | 0 |
-| v0 | lsbuf_lh_isowell_tap_4 | A=0 | 0.1666 | 0.1666 | -2.605e-08 | 0 |
-| v0 | lsbuf_lh_isowell_4 | A=0 | 0.1666 | 0.1666 | -2.605e-08 | 0 |
-| v0 | isobufsrc_1 | A=0 SLEEP=0 | 0.03209 | 0.03209 | -2.362e-09 | 0 |
-| v0 | isobufsrc_2 | A=0 SLEEP=0 | 0.06419 | 0.06419 | -3.286e-09 | 0 |
-| v0 | isobufsrc_8 | A=0 SLEEP=0 | 0.0004341 | 0.0004285 | -5.617e-06 | 0 |
-| v0 | isobufsrc_16 | A=0 SLEEP=0 | 0.0008357 | 0.0008626 | 2.686e-05 | 0 |
-| v0 | inputiso1n_1 | A=0 SLEEP_B=0 | 0.07431 | 0.07431 | 7.432e-09 | 0 |
-| v0 | clkinvkapwr_1 | A=0 | 0.03649 | 2.024e-06 | -0.03649 | 2.024e-06 |
-| v0 | clkinvkapwr_4 | A=0 | 0.09628 | 8.048e-06 | -0.09627 | 8.048e-06 |
-| v0 | clkinvkapwr_8 | A=0 | 0.1926 | 1.61e-05 | -0.1925 | 1.61e-05 |
-| v0 | clkinvkapwr_16 | A=0 | 0.3851 | 3.22e-05 | -0.3851 | 3.22e-05 |
-| v0 | clkbufkapwr_1 | A=0 | 0.03794 | 0.03794 | 7.099e-10 | 0.03794 |
-| v0 | clkbufkapwr_2 | A=0 | 0.04814 | 0.06419 | 0.01605 | 0.06419 |
-| v0 | clkbufkapwr_4 | A=0 | 0.08024 | 0.1284 | 0.04814 | 0.1284 |
-| v0 | clkbufkapwr_8 | A=0 | 0.1605 | 0.2567 | 0.09627 | 0.2567 |
-| v0 | clkbufkapwr_16 | A=0 | 0.3209 | 0.5135 | 0.1925 | 0.5135 |
-| v0 | decapkapwr_3 | always | 0 | 2.872e-21 | 2.872e-21 | 0 |
-| v0 | decapkapwr_4 | always | 0 | 9.453e-23 | 9.453e-23 | 0 |
-| v0 | decapkapwr_6 | always | 0 | 3.47e-24 | 3.47e-24 | 0 |
-| v0 | decapkapwr_8 | always | 0 | 5.251e-24 | 5.251e-24 | 0 |
-| v0 | decapkapwr_12 | always | 0 | 3.291e-24 | 3.291e-24 | 0 |
-| v0 | bleeder_1 | SHORT=0 | 2.114e-06 | 2.114e-06 | 3.839e-13 | 0 |
-| v1 | clkinvkapwr_2 | A=1 | 0.04814 | 0.09628 | 0.04814 | 0.09628 |
-| v1 | isobufsrc_4 | A=0 SLEEP=1 | 0.1284 | 0.1284 | -1.564e-06 | 0 |
-| v1 | inputiso1p_1 | A=1 SLEEP=0 | 0.07431 | 0.07431 | 1.634e-09 | 0 |
-| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 0.03226 | 0.5457 | 0.5135 | 0.5135 |
-| v1 | lsbuf_lh_isowell_tap_1 | A=1 | 0.1082 | 0.1082 | 1.122e-08 | 0 |
-| v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 0.1082 | 0.1082 | 1.122e-08 | 0 |
-| v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 0.1083 | 0.1083 | 4.349e-09 | 0 |
-| v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 0.1084 | 0.1084 | 9.166e-09 | 0 |
-| v1 | lsbuf_lh_isowell_tap_2 | A=1 | 0.1083 | 0.1083 | 4.349e-09 | 0 |
-| v1 | lsbuf_lh_isowell_tap_4 | A=1 | 0.1084 | 0.1084 | 9.166e-09 | 0 |
-| v1 | lsbuf_lh_isowell_4 | A=1 | 0.1084 | 0.1084 | 9.166e-09 | 0 |
-| v1 | isobufsrc_1 | A=0 SLEEP=1 | 0.03209 | 0.03209 | -2.089e-07 | 0 |
-| v1 | isobufsrc_2 | A=0 SLEEP=1 | 0.06419 | 0.06419 | -6.35e-08 | 0 |
-| v1 | isobufsrc_8 | A=0 SLEEP=1 | 0.2568 | 0.2569 | 9.891e-06 | 0 |
-| v1 | isobufsrc_16 | A=0 SLEEP=1 | 0.5137 | 0.5137 | -7.311e-08 | 0 |
-| v1 | inputiso1n_1 | A=0 SLEEP_B=1 | 0.1064 | 0.1064 | 7.72e-09 | 0 |
-| v1 | clkinvkapwr_1 | A=1 | 0.03649 | 0.07298 | 0.03649 | 0.07298 |
-| v1 | clkinvkapwr_4 | A=1 | 0.09628 | 0.1926 | 0.09627 | 0.1926 |
-| v1 | clkinvkapwr_8 | A=1 | 0.1926 | 0.3851 | 0.1925 | 0.3851 |
-| v1 | clkinvkapwr_16 | A=1 | 0.3851 | 0.7702 | 0.3851 | 0.7702 |
-| v1 | clkbufkapwr_1 | A=1 | 0.03794 | 0.03794 | 7.101e-10 | 0.03794 |
-| v1 | clkbufkapwr_2 | A=1 | 0.04814 | 0.0321 | -0.01605 | 0.0321 |
-| v1 | clkbufkapwr_4 | A=1 | 0.08024 | 0.0321 | -0.04814 | 0.0321 |
-| v1 | clkbufkapwr_8 | A=1 | 0.1605 | 0.0642 | -0.09627 | 0.0642 |
-| v1 | clkbufkapwr_16 | A=1 | 0.3209 | 0.1284 | -0.1925 | 0.1284 |
-| v1 | decapkapwr_3 | always | 0 | 2.872e-21 | 2.872e-21 | 0 |
-| v1 | decapkapwr_4 | always | 0 | 9.453e-23 | 9.453e-23 | 0 |
-| v1 | decapkapwr_6 | always | 0 | 3.47e-24 | 3.47e-24 | 0 |
-| v1 | decapkapwr_8 | always | 0 | 5.251e-24 | 5.251e-24 | 0 |
-| v1 | decapkapwr_12 | always | 0 | 3.291e-24 | 3.291e-24 | 0 |
-| v1 | bleeder_1 | SHORT=1 | 1.427e+07 | 1.427e+07 | -3.944 | 0 |
-| v2 | clkinvkapwr_2 | A=0 | 0.04814 | 4.024e-06 | -0.04814 | 4.024e-06 |
-| v2 | isobufsrc_4 | A=1 SLEEP=0 | 0.03253 | 0.03253 | 6.231e-09 | 0 |
-| v2 | inputiso1p_1 | A=0 SLEEP=1 | 0.0001022 | 0.0001022 | 1.738e-08 | 0 |
-| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 0.1284 | 0.6419 | 0.5135 | 0.5135 |
-| v2 | lsbuf_lh_isowell_tap_1 | A=0 | 0.07614 | 0.07614 | 5.432e-09 | 0 |
-| v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 0.07614 | 0.07614 | 5.432e-09 | 0 |
-| v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 0.1024 | 0.1024 | -2.413e-08 | 0 |
-| v2 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 0.1666 | 0.1666 | -2.605e-08 | 0 |
-| v2 | lsbuf_lh_isowell_tap_2 | A=0 | 0.1024 | 0.1024 | -2.413e-08 | 0 |
-| v2 | lsbuf_lh_isowell_tap_4 | A=0 | 0.1666 | 0.1666 | -2.605e-08 | 0 |
-| v2 | lsbuf_lh_isowell_4 | A=0 | 0.1666 | 0.1666 | -2.605e-08 | 0 |
-| v2 | isobufsrc_1 | A=1 SLEEP=0 | 0.07437 | 0.07437 | -3.713e-09 | 0 |
-| v2 | isobufsrc_2 | A=1 SLEEP=0 | 0.07448 | 0.07448 | 7.218e-09 | 0 |
-| v2 | isobufsrc_8 | A=1 SLEEP=0 | 0.06505 | 0.06505 | 4.854e-09 | 0 |
-| v2 | isobufsrc_16 | A=1 SLEEP=0 | 0.1301 | 0.1301 | -1.729e-08 | 0 |
-| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 0.07431 | 0.07431 | 2.909e-09 | 0 |
-| v2 | clkinvkapwr_1 | A=0 | 0.03649 | 2.024e-06 | -0.03649 | 2.024e-06 |
-| v2 | clkinvkapwr_4 | A=0 | 0.09628 | 8.048e-06 | -0.09627 | 8.048e-06 |
-| v2 | clkinvkapwr_8 | A=0 | 0.1926 | 1.61e-05 | -0.1925 | 1.61e-05 |
-| v2 | clkinvkapwr_16 | A=0 | 0.3851 | 3.22e-05 | -0.3851 | 3.22e-05 |
-| v2 | clkbufkapwr_1 | A=0 | 0.03794 | 0.03794 | 7.099e-10 | 0.03794 |
-| v2 | clkbufkapwr_2 | A=0 | 0.04814 | 0.06419 | 0.01605 | 0.06419 |
-| v2 | clkbufkapwr_4 | A=0 | 0.08024 | 0.1284 | 0.04814 | 0.1284 |
-| v2 | clkbufkapwr_8 | A=0 | 0.1605 | 0.2567 | 0.09627 | 0.2567 |
-| v2 | clkbufkapwr_16 | A=0 | 0.3209 | 0.5135 | 0.1925 | 0.5135 |
-| v2 | decapkapwr_3 | always | 0 | 2.872e-21 | 2.872e-21 | 0 |
-| v2 | decapkapwr_4 | always | 0 | 9.453e-23 | 9.453e-23 | 0 |
-| v2 | decapkapwr_6 | always | 0 | 3.47e-24 | 3.47e-24 | 0 |
-| v2 | decapkapwr_8 | always | 0 | 5.251e-24 | 5.251e-24 | 0 |
-| v2 | decapkapwr_12 | always | 0 | 3.291e-24 | 3.291e-24 | 0 |
-| v2 | bleeder_1 | SHORT=0 | 2.114e-06 | 2.114e-06 | 3.839e-13 | 0 |
-| v3 | clkinvkapwr_2 | A=1 | 0.04814 | 0.09628 | 0.04814 | 0.09628 |
-| v3 | isobufsrc_4 | A=1 SLEEP=1 | 0.03225 | 0.03226 | 3.852e-06 | 0 |
-| v3 | inputiso1p_1 | A=0 SLEEP=0 | 0.0321 | 0.0321 | -3.247e-09 | 0 |
-| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | 0.03253 | 0.1609 | 0.1284 | 0.1284 |
-| v3 | lsbuf_lh_isowell_tap_1 | A=1 | 0.1082 | 0.1082 | 1.122e-08 | 0 |
-| v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 0.1082 | 0.1082 | 1.122e-08 | 0 |
-| v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 0.1083 | 0.1083 | 4.349e-09 | 0 |
-| v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 0.1084 | 0.1084 | 9.166e-09 | 0 |
-| v3 | lsbuf_lh_isowell_tap_2 | A=1 | 0.1083 | 0.1083 | 4.349e-09 | 0 |
-| v3 | lsbuf_lh_isowell_tap_4 | A=1 | 0.1084 | 0.1084 | 9.166e-09 | 0 |
-| v3 | lsbuf_lh_isowell_4 | A=1 | 0.1084 | 0.1084 | 9.166e-09 | 0 |
-| v3 | isobufsrc_1 | A=1 SLEEP=1 | 0.0743 | 0.0743 | 6.041e-08 | 0 |
-| v3 | isobufsrc_2 | A=1 SLEEP=1 | 0.07434 | 0.07434 | 8.674e-07 | 0 |
-| v3 | isobufsrc_8 | A=1 SLEEP=1 | 0.3209 | 0.3209 | -2.198e-08 | 0 |
-| v3 | isobufsrc_16 | A=1 SLEEP=1 | 0.6418 | 0.6418 | 1.104e-08 | 0 |
-| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 0.07436 | 0.07436 | -1.01e-08 | 0 |
-| v3 | clkinvkapwr_1 | A=1 | 0.03649 | 0.07298 | 0.03649 | 0.07298 |
-| v3 | clkinvkapwr_4 | A=1 | 0.09628 | 0.1926 | 0.09627 | 0.1926 |
-| v3 | clkinvkapwr_8 | A=1 | 0.1926 | 0.3851 | 0.1925 | 0.3851 |
-| v3 | clkinvkapwr_16 | A=1 | 0.3851 | 0.7702 | 0.3851 | 0.7702 |
-| v3 | clkbufkapwr_1 | A=1 | 0.03794 | 0.03794 | 7.101e-10 | 0.03794 |
-| v3 | clkbufkapwr_2 | A=1 | 0.04814 | 0.0321 | -0.01605 | 0.0321 |
-| v3 | clkbufkapwr_4 | A=1 | 0.08024 | 0.0321 | -0.04814 | 0.0321 |
-| v3 | clkbufkapwr_8 | A=1 | 0.1605 | 0.0642 | -0.09627 | 0.0642 |
-| v3 | clkbufkapwr_16 | A=1 | 0.3209 | 0.1284 | -0.1925 | 0.1284 |
-| v3 | decapkapwr_3 | always | 0 | 2.872e-21 | 2.872e-21 | 0 |
-| v3 | decapkapwr_4 | always | 0 | 9.453e-23 | 9.453e-23 | 0 |
-| v3 | decapkapwr_6 | always | 0 | 3.47e-24 | 3.47e-24 | 0 |
-| v3 | decapkapwr_8 | always | 0 | 5.251e-24 | 5.251e-24 | 0 |
-| v3 | decapkapwr_12 | always | 0 | 3.291e-24 | 3.291e-24 | 0 |
-| v3 | bleeder_1 | SHORT=1 | 1.427e+07 | 1.427e+07 | -3.944 | 0 |
-| v4 | clkinvkapwr_2 | A=0 | 0.04814 | 4.024e-06 | -0.04814 | 4.024e-06 |
-| v4 | isobufsrc_4 | A=0 SLEEP=1 | 0.1284 | 0.1284 | -1.564e-06 | 0 |
-| v4 | inputiso1p_1 | A=0 SLEEP=1 | 0.0001022 | 0.0001022 | 1.738e-08 | 0 |
-| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 0.03226 | 0.5457 | 0.5135 | 0.5135 |
-| v4 | lsbuf_lh_isowell_tap_1 | A=0 | 0.07614 | 0.07614 | 5.432e-09 | 0 |
-| v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 0.07614 | 0.07614 | 5.432e-09 | 0 |
-| v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 0.1024 | 0.1024 | -2.413e-08 | 0 |
-| v4 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 0.1666 | 0.1666 | -2.605e-08 | 0 |
-| v4 | lsbuf_lh_isowell_tap_2 | A=0 | 0.1024 | 0.1024 | -2.413e-08 | 0 |
-| v4 | lsbuf_lh_isowell_tap_4 | A=0 | 0.1666 | 0.1666 | -2.605e-08 | 0 |
-| v4 | lsbuf_lh_isowell_4 | A=0 | 0.1666 | 0.1666 | -2.605e-08 | 0 |
-| v4 | isobufsrc_1 | A=0 SLEEP=1 | 0.03209 | 0.03209 | -2.089e-07 | 0 |
-| v4 | isobufsrc_2 | A=0 SLEEP=1 | 0.06419 | 0.06419 | -6.35e-08 | 0 |
-| v4 | isobufsrc_8 | A=0 SLEEP=1 | 0.2568 | 0.2569 | 9.891e-06 | 0 |
-| v4 | isobufsrc_16 | A=0 SLEEP=1 | 0.5137 | 0.5137 | -7.311e-08 | 0 |
-| v4 | inputiso1n_1 | A=0 SLEEP_B=1 | 0.1064 | 0.1064 | 7.72e-09 | 0 |
-| v4 | clkinvkapwr_1 | A=0 | 0.03649 | 2.024e-06 | -0.03649 | 2.024e-06 |
-| v4 | clkinvkapwr_4 | A=0 | 0.09628 | 8.048e-06 | -0.09627 | 8.048e-06 |
-| v4 | clkinvkapwr_8 | A=0 | 0.1926 | 1.61e-05 | -0.1925 | 1.61e-05 |
-| v4 | clkinvkapwr_16 | A=0 | 0.3851 | 3.22e-05 | -0.3851 | 3.22e-05 |
-| v4 | clkbufkapwr_1 | A=0 | 0.03794 | 0.03794 | 7.099e-10 | 0.03794 |
-| v4 | clkbufkapwr_2 | A=0 | 0.04814 | 0.06419 | 0.01605 | 0.06419 |
-| v4 | clkbufkapwr_4 | A=0 | 0.08024 | 0.1284 | 0.04814 | 0.1284 |
-| v4 | clkbufkapwr_8 | A=0 | 0.1605 | 0.2567 | 0.09627 | 0.2567 |
-| v4 | clkbufkapwr_16 | A=0 | 0.3209 | 0.5135 | 0.1925 | 0.5135 |
-| v4 | decapkapwr_3 | always | 0 | 2.872e-21 | 2.872e-21 | 0 |
-| v4 | decapkapwr_4 | always | 0 | 9.453e-23 | 9.453e-23 | 0 |
-| v4 | decapkapwr_6 | always | 0 | 3.47e-24 | 3.47e-24 | 0 |
-| v4 | decapkapwr_8 | always | 0 | 5.251e-24 | 5.251e-24 | 0 |
-| v4 | decapkapwr_12 | always | 0 | 3.291e-24 | 3.291e-24 | 0 |
-| v4 | bleeder_1 | SHORT=0 | 2.114e-06 | 2.114e-06 | 3.839e-13 | 0 |
-| v5 | clkinvkapwr_2 | A=1 | 0.04814 | 0.09628 | 0.04814 | 0.09628 |
-| v5 | isobufsrc_4 | A=1 SLEEP=0 | 0.03253 | 0.03253 | 6.231e-09 | 0 |
-| v5 | inputiso1p_1 | A=1 SLEEP=0 | 0.07431 | 0.07431 | 1.634e-09 | 0 |
-| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 0.1284 | 0.6419 | 0.5135 | 0.5135 |
-| v5 | lsbuf_lh_isowell_tap_1 | A=1 | 0.1082 | 0.1082 | 1.122e-08 | 0 |
-| v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 0.1082 | 0.1082 | 1.122e-08 | 0 |
-| v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 0.1083 | 0.1083 | 4.349e-09 | 0 |
-| v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 0.1084 | 0.1084 | 9.166e-09 | 0 |
-| v5 | lsbuf_lh_isowell_tap_2 | A=1 | 0.1083 | 0.1083 | 4.349e-09 | 0 |
-| v5 | lsbuf_lh_isowell_tap_4 | A=1 | 0.1084 | 0.1084 | 9.166e-09 | 0 |
-| v5 | lsbuf_lh_isowell_4 | A=1 | 0.1084 | 0.1084 | 9.166e-09 | 0 |
-| v5 | isobufsrc_1 | A=1 SLEEP=0 | 0.07437 | 0.07437 | -3.713e-09 | 0 |
-| v5 | isobufsrc_2 | A=1 SLEEP=0 | 0.07448 | 0.07448 | 7.218e-09 | 0 |
-| v5 | isobufsrc_8 | A=1 SLEEP=0 | 0.06505 | 0.06505 | 4.854e-09 | 0 |
-| v5 | isobufsrc_16 | A=1 SLEEP=0 | 0.1301 | 0.1301 | -1.729e-08 | 0 |
-| v5 | inputiso1n_1 | A=1 SLEEP_B=0 | 0.07431 | 0.07431 | 2.909e-09 | 0 |
-| v5 | clkinvkapwr_1 | A=1 | 0.03649 | 0.07298 | 0.03649 | 0.07298 |
-| v5 | clkinvkapwr_4 | A=1 | 0.09628 | 0.1926 | 0.09627 | 0.1926 |
-| v5 | clkinvkapwr_8 | A=1 | 0.1926 | 0.3851 | 0.1925 | 0.3851 |
-| v5 | clkinvkapwr_16 | A=1 | 0.3851 | 0.7702 | 0.3851 | 0.7702 |
-| v5 | clkbufkapwr_1 | A=1 | 0.03794 | 0.03794 | 7.101e-10 | 0.03794 |
-| v5 | clkbufkapwr_2 | A=1 | 0.04814 | 0.0321 | -0.01605 | 0.0321 |
-| v5 | clkbufkapwr_4 | A=1 | 0.08024 | 0.0321 | -0.04814 | 0.0321 |
-| v5 | clkbufkapwr_8 | A=1 | 0.1605 | 0.0642 | -0.09627 | 0.0642 |
-| v5 | clkbufkapwr_16 | A=1 | 0.3209 | 0.1284 | -0.1925 | 0.1284 |
-| v5 | decapkapwr_3 | always | 0 | 2.872e-21 | 2.872e-21 | 0 |
-| v5 | decapkapwr_4 | always | 0 | 9.453e-23 | 9.453e-23 | 0 |
-| v5 | decapkapwr_6 | always | 0 | 3.47e-24 | 3.47e-24 | 0 |
-| v5 | decapkapwr_8 | always | 0 | 5.251e-24 | 5.251e-24 | 0 |
-| v5 | decapkapwr_12 | always | 0 | 3.291e-24 | 3.291e-24 | 0 |
-| v5 | bleeder_1 | SHORT=1 | 1.427e+07 | 1.427e+07 | -3.944 | 0 |

@@ -1,8 +1,8 @@
 # Proof at ss_n40C_1v40
 
-Run: `utdrip proof, 2026-12-21 03:21 UTC`
+Run: `utdrip proof, 2026-12-21 13:22 UTC`
 
-OpenSTA reads the characterisation library and one rail view per supply pin, applies each vector of proof/vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/lpflow_cells.v. The reference is a separate ngspice session for each cell, built by the proof from the same netlist and build/extracted with one source per pin, which solves every state the vectors walk the cell in, once with node 0 at ground and once at the supply level. A combinational cell is read at its plain operating point, a stored level after a held release. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views must meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
+OpenSTA reads the characterisation library, each library released here and one rail view per supply pin, applies each vector of proof/vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/lpflow_cells.v. The reference is a separate ngspice session for each cell, built by the proof from the same netlist and build/extracted with one source per pin, which solves every state the vectors walk the cell in, once with node 0 at ground and once at the supply level. A combinational cell is read at its plain operating point, a stored level after a held release. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views, and report_power on the characterisation library and on each released library, must each meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
 
 | library | file |
 | --- | --- |
@@ -228,12 +228,14 @@ The largest difference between the device bulk currents and I(VPB) was 3.72e-20 
 
 ## Unmodified library against the reference
 
-report_power on the combined characterisation library as written, held to the same instance bound. It covers every cell whose supply pins are all primary_power, because OpenSTA keeps all their groups (bleeder_1, inputiso1n_1, inputiso1p_1, isobufsrc_1, isobufsrc_2, isobufsrc_4, isobufsrc_8, lsbuf_lh_hl_isowell_tap_1, lsbuf_lh_hl_isowell_tap_2, lsbuf_lh_hl_isowell_tap_4, lsbuf_lh_isowell_4, lsbuf_lh_isowell_tap_1, lsbuf_lh_isowell_tap_2 and lsbuf_lh_isowell_tap_4). It can't cover clkbufkapwr_1, clkbufkapwr_16, clkbufkapwr_2, clkbufkapwr_4, clkbufkapwr_8, clkinvkapwr_1, clkinvkapwr_16, clkinvkapwr_2, clkinvkapwr_4, clkinvkapwr_8, decapkapwr_12, decapkapwr_3, decapkapwr_4, decapkapwr_6, decapkapwr_8 and isobufsrckapwr_16, whose backup_power groups OpenSTA drops, so those are held through the rail views alone.
+report_power on the combined characterisation library as written, which holds every cell characterised here, released or not, held to the same instance bound.
 
 | vector | instance | state | report_power | reference | error | allowed | verdict |
 | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
+| v0 | clkinvkapwr_2 | A=0 | 4.338e-06 | 4.338e-06 | -3.854e-13 | 1 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | 0.228 | 0.228 | 1.903e-08 | 1 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | 0.1319 | 0.1319 | -7.374e-09 | 1 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 1.14 | 1.14 | -2.59e-06 | 1 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | 0.135 | 0.135 | 9.283e-09 | 1 | pass |
 | v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 0.135 | 0.135 | 9.283e-09 | 1 | pass |
 | v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 0.1816 | 0.1816 | -8.514e-09 | 1 | pass |
@@ -245,9 +247,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v0 | isobufsrc_2 | A=0 SLEEP=0 | 0.114 | 0.114 | 3.544e-08 | 1 | pass |
 | v0 | isobufsrc_8 | A=0 SLEEP=0 | 0.0007537 | 0.0007608 | -7.151e-06 | 1 | pass |
 | v0 | inputiso1n_1 | A=0 SLEEP_B=0 | 0.1319 | 0.1319 | 5.907e-10 | 1 | pass |
+| v0 | clkinvkapwr_1 | A=0 | 2.182e-06 | 2.182e-06 | -1.092e-13 | 1 | pass |
+| v0 | clkinvkapwr_4 | A=0 | 8.675e-06 | 8.675e-06 | 6.626e-14 | 1 | pass |
+| v0 | clkinvkapwr_8 | A=0 | 1.735e-05 | 1.735e-05 | 1.525e-13 | 1 | pass |
+| v0 | clkinvkapwr_16 | A=0 | 3.471e-05 | 3.471e-05 | -4.302e-12 | 1 | pass |
+| v0 | clkbufkapwr_1 | A=0 | 0.06737 | 0.06737 | 4.535e-10 | 1 | pass |
+| v0 | clkbufkapwr_2 | A=0 | 0.114 | 0.114 | 3.522e-08 | 1 | pass |
+| v0 | clkbufkapwr_4 | A=0 | 0.2279 | 0.2279 | -5.325e-08 | 1 | pass |
+| v0 | clkbufkapwr_8 | A=0 | 0.4559 | 0.4559 | 2.865e-08 | 1 | pass |
+| v0 | clkbufkapwr_16 | A=0 | 0.9118 | 0.9118 | -5.17e-08 | 1 | pass |
+| v0 | decapkapwr_3 | always | 0 | 3.758e-20 | -3.758e-20 | 1 | pass |
+| v0 | decapkapwr_4 | always | 0 | 9.211e-22 | -9.211e-22 | 1 | pass |
+| v0 | decapkapwr_6 | always | 0 | 1.519e-23 | -1.519e-23 | 1 | pass |
+| v0 | decapkapwr_8 | always | 0 | -2.033e-24 | 2.033e-24 | 1 | pass |
+| v0 | decapkapwr_12 | always | 0 | 3.811e-25 | -3.811e-25 | 1 | pass |
 | v0 | bleeder_1 | SHORT=0 | 2.266e-06 | 2.266e-06 | -1.807e-13 | 1 | pass |
+| v1 | clkinvkapwr_2 | A=1 | 0.171 | 0.171 | 7.079e-09 | 1 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | 0.228 | 0.228 | -6.156e-06 | 1 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | 0.1319 | 0.1319 | -1.21e-08 | 1 | pass |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 0.9691 | 0.9691 | 3.618e-07 | 1 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | 0.192 | 0.192 | 6.733e-09 | 1 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 0.192 | 0.192 | 6.733e-09 | 1 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 0.1921 | 0.1921 | 4.33e-08 | 1 | pass |
@@ -259,9 +277,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v1 | isobufsrc_2 | A=0 SLEEP=1 | 0.114 | 0.114 | 8.19e-07 | 1 | pass |
 | v1 | isobufsrc_8 | A=0 SLEEP=1 | 0.456 | 0.456 | -3.553e-05 | 1 | pass |
 | v1 | inputiso1n_1 | A=0 SLEEP_B=1 | 0.1889 | 0.1889 | -4.714e-08 | 1 | pass |
+| v1 | clkinvkapwr_1 | A=1 | 0.1296 | 0.1296 | 1.916e-08 | 1 | pass |
+| v1 | clkinvkapwr_4 | A=1 | 0.3419 | 0.3419 | -5.932e-08 | 1 | pass |
+| v1 | clkinvkapwr_8 | A=1 | 0.6838 | 0.6838 | -7.915e-09 | 1 | pass |
+| v1 | clkinvkapwr_16 | A=1 | 1.368 | 1.368 | 3.003e-07 | 1 | pass |
+| v1 | clkbufkapwr_1 | A=1 | 0.06737 | 0.06737 | 4.534e-10 | 1 | pass |
+| v1 | clkbufkapwr_2 | A=1 | 0.05699 | 0.05699 | -8.024e-10 | 1 | pass |
+| v1 | clkbufkapwr_4 | A=1 | 0.05699 | 0.05699 | -8.978e-09 | 1 | pass |
+| v1 | clkbufkapwr_8 | A=1 | 0.114 | 0.114 | -3.663e-08 | 1 | pass |
+| v1 | clkbufkapwr_16 | A=1 | 0.228 | 0.228 | 3.573e-08 | 1 | pass |
+| v1 | decapkapwr_3 | always | 0 | 3.758e-20 | -3.758e-20 | 1 | pass |
+| v1 | decapkapwr_4 | always | 0 | 9.211e-22 | -9.211e-22 | 1 | pass |
+| v1 | decapkapwr_6 | always | 0 | 1.519e-23 | -1.519e-23 | 1 | pass |
+| v1 | decapkapwr_8 | always | 0 | -2.033e-24 | 2.033e-24 | 1 | pass |
+| v1 | decapkapwr_12 | always | 0 | 3.811e-25 | -3.811e-25 | 1 | pass |
 | v1 | bleeder_1 | SHORT=1 | 1.795e+07 | 1.795e+07 | 3.766 | 8.974e+05 | pass |
+| v2 | clkinvkapwr_2 | A=0 | 4.338e-06 | 4.338e-06 | -3.854e-13 | 1 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | 0.05747 | 0.05747 | 1.338e-10 | 1 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | 0.000156 | 0.000156 | 3.396e-08 | 1 | pass |
+| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 1.14 | 1.14 | -9.668e-09 | 1 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | 0.135 | 0.135 | 9.283e-09 | 1 | pass |
 | v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 0.135 | 0.135 | 9.283e-09 | 1 | pass |
 | v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 0.1816 | 0.1816 | -8.514e-09 | 1 | pass |
@@ -273,9 +307,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v2 | isobufsrc_2 | A=1 SLEEP=0 | 0.1321 | 0.1321 | 2.314e-08 | 1 | pass |
 | v2 | isobufsrc_8 | A=1 SLEEP=0 | 0.1149 | 0.1149 | 2.256e-08 | 1 | pass |
 | v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 0.1319 | 0.1319 | 5.315e-09 | 1 | pass |
+| v2 | clkinvkapwr_1 | A=0 | 2.182e-06 | 2.182e-06 | -1.092e-13 | 1 | pass |
+| v2 | clkinvkapwr_4 | A=0 | 8.675e-06 | 8.675e-06 | 6.626e-14 | 1 | pass |
+| v2 | clkinvkapwr_8 | A=0 | 1.735e-05 | 1.735e-05 | 1.525e-13 | 1 | pass |
+| v2 | clkinvkapwr_16 | A=0 | 3.471e-05 | 3.471e-05 | -4.302e-12 | 1 | pass |
+| v2 | clkbufkapwr_1 | A=0 | 0.06737 | 0.06737 | 4.535e-10 | 1 | pass |
+| v2 | clkbufkapwr_2 | A=0 | 0.114 | 0.114 | 3.522e-08 | 1 | pass |
+| v2 | clkbufkapwr_4 | A=0 | 0.2279 | 0.2279 | -5.325e-08 | 1 | pass |
+| v2 | clkbufkapwr_8 | A=0 | 0.4559 | 0.4559 | 2.865e-08 | 1 | pass |
+| v2 | clkbufkapwr_16 | A=0 | 0.9118 | 0.9118 | -5.17e-08 | 1 | pass |
+| v2 | decapkapwr_3 | always | 0 | 3.758e-20 | -3.758e-20 | 1 | pass |
+| v2 | decapkapwr_4 | always | 0 | 9.211e-22 | -9.211e-22 | 1 | pass |
+| v2 | decapkapwr_6 | always | 0 | 1.519e-23 | -1.519e-23 | 1 | pass |
+| v2 | decapkapwr_8 | always | 0 | -2.033e-24 | 2.033e-24 | 1 | pass |
+| v2 | decapkapwr_12 | always | 0 | 3.811e-25 | -3.811e-25 | 1 | pass |
 | v2 | bleeder_1 | SHORT=0 | 2.266e-06 | 2.266e-06 | -1.807e-13 | 1 | pass |
+| v3 | clkinvkapwr_2 | A=1 | 0.171 | 0.171 | 7.079e-09 | 1 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | 0.0573 | 0.0573 | -1.213e-06 | 1 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | 0.05699 | 0.05699 | -2.99e-09 | 1 | pass |
+| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | 0.2854 | 0.2854 | 3.497e-08 | 1 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | 0.192 | 0.192 | 6.733e-09 | 1 | pass |
 | v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 0.192 | 0.192 | 6.733e-09 | 1 | pass |
 | v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 0.1921 | 0.1921 | 4.33e-08 | 1 | pass |
@@ -287,9 +337,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v3 | isobufsrc_2 | A=1 SLEEP=1 | 0.132 | 0.132 | -1.13e-06 | 1 | pass |
 | v3 | isobufsrc_8 | A=1 SLEEP=1 | 0.5699 | 0.5699 | -4.382e-08 | 1 | pass |
 | v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 0.132 | 0.132 | 6.652e-08 | 1 | pass |
+| v3 | clkinvkapwr_1 | A=1 | 0.1296 | 0.1296 | 1.916e-08 | 1 | pass |
+| v3 | clkinvkapwr_4 | A=1 | 0.3419 | 0.3419 | -5.932e-08 | 1 | pass |
+| v3 | clkinvkapwr_8 | A=1 | 0.6838 | 0.6838 | -7.915e-09 | 1 | pass |
+| v3 | clkinvkapwr_16 | A=1 | 1.368 | 1.368 | 3.003e-07 | 1 | pass |
+| v3 | clkbufkapwr_1 | A=1 | 0.06737 | 0.06737 | 4.534e-10 | 1 | pass |
+| v3 | clkbufkapwr_2 | A=1 | 0.05699 | 0.05699 | -8.024e-10 | 1 | pass |
+| v3 | clkbufkapwr_4 | A=1 | 0.05699 | 0.05699 | -8.978e-09 | 1 | pass |
+| v3 | clkbufkapwr_8 | A=1 | 0.114 | 0.114 | -3.663e-08 | 1 | pass |
+| v3 | clkbufkapwr_16 | A=1 | 0.228 | 0.228 | 3.573e-08 | 1 | pass |
+| v3 | decapkapwr_3 | always | 0 | 3.758e-20 | -3.758e-20 | 1 | pass |
+| v3 | decapkapwr_4 | always | 0 | 9.211e-22 | -9.211e-22 | 1 | pass |
+| v3 | decapkapwr_6 | always | 0 | 1.519e-23 | -1.519e-23 | 1 | pass |
+| v3 | decapkapwr_8 | always | 0 | -2.033e-24 | 2.033e-24 | 1 | pass |
+| v3 | decapkapwr_12 | always | 0 | 3.811e-25 | -3.811e-25 | 1 | pass |
 | v3 | bleeder_1 | SHORT=1 | 1.795e+07 | 1.795e+07 | 3.766 | 8.974e+05 | pass |
+| v4 | clkinvkapwr_2 | A=0 | 4.338e-06 | 4.338e-06 | -3.854e-13 | 1 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | 0.228 | 0.228 | -6.156e-06 | 1 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | 0.000156 | 0.000156 | 3.396e-08 | 1 | pass |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 0.9691 | 0.9691 | 3.618e-07 | 1 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | 0.135 | 0.135 | 9.283e-09 | 1 | pass |
 | v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 0.135 | 0.135 | 9.283e-09 | 1 | pass |
 | v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 0.1816 | 0.1816 | -8.514e-09 | 1 | pass |
@@ -301,9 +367,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v4 | isobufsrc_2 | A=0 SLEEP=1 | 0.114 | 0.114 | 8.19e-07 | 1 | pass |
 | v4 | isobufsrc_8 | A=0 SLEEP=1 | 0.456 | 0.456 | -3.553e-05 | 1 | pass |
 | v4 | inputiso1n_1 | A=0 SLEEP_B=1 | 0.1889 | 0.1889 | -4.714e-08 | 1 | pass |
+| v4 | clkinvkapwr_1 | A=0 | 2.182e-06 | 2.182e-06 | -1.092e-13 | 1 | pass |
+| v4 | clkinvkapwr_4 | A=0 | 8.675e-06 | 8.675e-06 | 6.626e-14 | 1 | pass |
+| v4 | clkinvkapwr_8 | A=0 | 1.735e-05 | 1.735e-05 | 1.525e-13 | 1 | pass |
+| v4 | clkinvkapwr_16 | A=0 | 3.471e-05 | 3.471e-05 | -4.302e-12 | 1 | pass |
+| v4 | clkbufkapwr_1 | A=0 | 0.06737 | 0.06737 | 4.535e-10 | 1 | pass |
+| v4 | clkbufkapwr_2 | A=0 | 0.114 | 0.114 | 3.522e-08 | 1 | pass |
+| v4 | clkbufkapwr_4 | A=0 | 0.2279 | 0.2279 | -5.325e-08 | 1 | pass |
+| v4 | clkbufkapwr_8 | A=0 | 0.4559 | 0.4559 | 2.865e-08 | 1 | pass |
+| v4 | clkbufkapwr_16 | A=0 | 0.9118 | 0.9118 | -5.17e-08 | 1 | pass |
+| v4 | decapkapwr_3 | always | 0 | 3.758e-20 | -3.758e-20 | 1 | pass |
+| v4 | decapkapwr_4 | always | 0 | 9.211e-22 | -9.211e-22 | 1 | pass |
+| v4 | decapkapwr_6 | always | 0 | 1.519e-23 | -1.519e-23 | 1 | pass |
+| v4 | decapkapwr_8 | always | 0 | -2.033e-24 | 2.033e-24 | 1 | pass |
+| v4 | decapkapwr_12 | always | 0 | 3.811e-25 | -3.811e-25 | 1 | pass |
 | v4 | bleeder_1 | SHORT=0 | 2.266e-06 | 2.266e-06 | -1.807e-13 | 1 | pass |
+| v5 | clkinvkapwr_2 | A=1 | 0.171 | 0.171 | 7.079e-09 | 1 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | 0.05747 | 0.05747 | 1.338e-10 | 1 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | 0.1319 | 0.1319 | -1.21e-08 | 1 | pass |
+| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 1.14 | 1.14 | -9.668e-09 | 1 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | 0.192 | 0.192 | 6.733e-09 | 1 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 0.192 | 0.192 | 6.733e-09 | 1 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 0.1921 | 0.1921 | 4.33e-08 | 1 | pass |
@@ -315,7 +397,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v5 | isobufsrc_2 | A=1 SLEEP=0 | 0.1321 | 0.1321 | 2.314e-08 | 1 | pass |
 | v5 | isobufsrc_8 | A=1 SLEEP=0 | 0.1149 | 0.1149 | 2.256e-08 | 1 | pass |
 | v5 | inputiso1n_1 | A=1 SLEEP_B=0 | 0.1319 | 0.1319 | 5.315e-09 | 1 | pass |
+| v5 | clkinvkapwr_1 | A=1 | 0.1296 | 0.1296 | 1.916e-08 | 1 | pass |
+| v5 | clkinvkapwr_4 | A=1 | 0.3419 | 0.3419 | -5.932e-08 | 1 | pass |
+| v5 | clkinvkapwr_8 | A=1 | 0.6838 | 0.6838 | -7.915e-09 | 1 | pass |
+| v5 | clkinvkapwr_16 | A=1 | 1.368 | 1.368 | 3.003e-07 | 1 | pass |
+| v5 | clkbufkapwr_1 | A=1 | 0.06737 | 0.06737 | 4.534e-10 | 1 | pass |
+| v5 | clkbufkapwr_2 | A=1 | 0.05699 | 0.05699 | -8.024e-10 | 1 | pass |
+| v5 | clkbufkapwr_4 | A=1 | 0.05699 | 0.05699 | -8.978e-09 | 1 | pass |
+| v5 | clkbufkapwr_8 | A=1 | 0.114 | 0.114 | -3.663e-08 | 1 | pass |
+| v5 | clkbufkapwr_16 | A=1 | 0.228 | 0.228 | 3.573e-08 | 1 | pass |
+| v5 | decapkapwr_3 | always | 0 | 3.758e-20 | -3.758e-20 | 1 | pass |
+| v5 | decapkapwr_4 | always | 0 | 9.211e-22 | -9.211e-22 | 1 | pass |
+| v5 | decapkapwr_6 | always | 0 | 1.519e-23 | -1.519e-23 | 1 | pass |
+| v5 | decapkapwr_8 | always | 0 | -2.033e-24 | 2.033e-24 | 1 | pass |
+| v5 | decapkapwr_12 | always | 0 | 3.811e-25 | -3.811e-25 | 1 | pass |
 | v5 | bleeder_1 | SHORT=1 | 1.795e+07 | 1.795e+07 | 3.766 | 8.974e+05 | pass |
+
+## Written libraries against the reference
+
+No library is released at this corner, so none is read.
 
 ## Rail views against the reference
 
@@ -1843,211 +1943,3 @@ States whose reference total is under 1 pW, where the instance bound is the floo
 - lpflow_lsbuf_lh_isowell_tap_2 A=1: 0.1921 pW
 - lpflow_lsbuf_lh_isowell_tap_4 A=0: 0.2956 pW
 - lpflow_lsbuf_lh_isowell_tap_4 A=1: 0.1922 pW
-
-## What report_power leaves out
-
-report_power on the combined characterisation library, unmodified, against the reference total. It holds the same cell groups as the written libraries, and every proof instance, released or not. OpenSTA counts only leakage groups on primary_power pins, so the share booked to a backup_power pin (KAPWR) is dropped, and a cell with no counted group is given its cell_leakage_power.
-
-| cell | groups report_power counts | report_power | reference | dropped share |
-| --- | --- | ---: | ---: | ---: |
-| lpflow_clkinvkapwr_2 | none, so cell_leakage_power (0.08548) in every state | 0.08548 | 4.338e-06 to 0.171 | 4.338e-06 to 0.171 |
-| lpflow_isobufsrckapwr_16 | 4 on VPWR | 0.0573 to 0.228 | 0.2854 to 1.14 | 0.228 to 0.9118 |
-| lpflow_clkinvkapwr_1 | none, so cell_leakage_power (0.0648) in every state | 0.0648 | 2.182e-06 to 0.1296 | 2.182e-06 to 0.1296 |
-| lpflow_clkinvkapwr_4 | none, so cell_leakage_power (0.171) in every state | 0.171 | 8.675e-06 to 0.3419 | 8.675e-06 to 0.3419 |
-| lpflow_clkinvkapwr_8 | none, so cell_leakage_power (0.3419) in every state | 0.3419 | 1.735e-05 to 0.6838 | 1.735e-05 to 0.6838 |
-| lpflow_clkinvkapwr_16 | none, so cell_leakage_power (0.6839) in every state | 0.6839 | 3.471e-05 to 1.368 | 3.471e-05 to 1.368 |
-| lpflow_clkbufkapwr_1 | none, so cell_leakage_power (0.06737) in every state | 0.06737 | 0.06737 | 0.06737 |
-| lpflow_clkbufkapwr_2 | none, so cell_leakage_power (0.08548) in every state | 0.08548 | 0.05699 to 0.114 | 0.05699 to 0.114 |
-| lpflow_clkbufkapwr_4 | none, so cell_leakage_power (0.1425) in every state | 0.1425 | 0.05699 to 0.2279 | 0.05699 to 0.2279 |
-| lpflow_clkbufkapwr_8 | none, so cell_leakage_power (0.2849) in every state | 0.2849 | 0.114 to 0.4559 | 0.114 to 0.4559 |
-| lpflow_clkbufkapwr_16 | none, so cell_leakage_power (0.5699) in every state | 0.5699 | 0.228 to 0.9118 | 0.228 to 0.9118 |
-| lpflow_decapkapwr_3 | 1 on VPWR | 0 | 3.758e-20 | 0 |
-| lpflow_decapkapwr_4 | 1 on VPWR | 0 | 9.211e-22 | 0 |
-| lpflow_decapkapwr_6 | 1 on VPWR | 0 | 1.519e-23 | 0 |
-| lpflow_decapkapwr_8 | 1 on VPWR | 0 | -2.033e-24 | 0 |
-| lpflow_decapkapwr_12 | 1 on VPWR | 0 | 3.811e-25 | 0 |
-
-Each state walked, over every cell:
-
-| vector | instance | state | report_power | reference | reference − report_power | dropped share |
-| --- | --- | --- | ---: | ---: | ---: | ---: |
-| v0 | clkinvkapwr_2 | A=0 | 0.08548 | 4.338e-06 | -0.08548 | 4.338e-06 |
-| v0 | isobufsrc_4 | A=0 SLEEP=0 | 0.228 | 0.228 | -1.903e-08 | 0 |
-| v0 | inputiso1p_1 | A=1 SLEEP=1 | 0.1319 | 0.1319 | 7.374e-09 | 0 |
-| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 0.228 | 1.14 | 0.9118 | 0.9118 |
-| v0 | lsbuf_lh_isowell_tap_1 | A=0 | 0.135 | 0.135 | -9.283e-09 | 0 |
-| v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 0.135 | 0.135 | -9.283e-09 | 0 |
-| v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 0.1816 | 0.1816 | 8.514e-09 | 0 |
-| v0 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 0.2956 | 0.2956 | 1.477e-08 | 0 |
-| v0 | lsbuf_lh_isowell_tap_2 | A=0 | 0.1816 | 0.1816 | 8.514e-09 | 0 |
-| v0 | lsbuf_lh_isowell_tap_4 | A=0 | 0.2956 | 0.2956 | 1.477e-08 | 0 |
-| v0 | lsbuf_lh_isowell_4 | A=0 | 0.2956 | 0.2956 | 1.477e-08 | 0 |
-| v0 | isobufsrc_1 | A=0 SLEEP=0 | 0.05699 | 0.05699 | 1.397e-10 | 0 |
-| v0 | isobufsrc_2 | A=0 SLEEP=0 | 0.114 | 0.114 | -3.544e-08 | 0 |
-| v0 | isobufsrc_8 | A=0 SLEEP=0 | 0.0007537 | 0.0007608 | 7.151e-06 | 0 |
-| v0 | inputiso1n_1 | A=0 SLEEP_B=0 | 0.1319 | 0.1319 | -5.907e-10 | 0 |
-| v0 | clkinvkapwr_1 | A=0 | 0.0648 | 2.182e-06 | -0.0648 | 2.182e-06 |
-| v0 | clkinvkapwr_4 | A=0 | 0.171 | 8.675e-06 | -0.171 | 8.675e-06 |
-| v0 | clkinvkapwr_8 | A=0 | 0.3419 | 1.735e-05 | -0.3419 | 1.735e-05 |
-| v0 | clkinvkapwr_16 | A=0 | 0.6839 | 3.471e-05 | -0.6838 | 3.471e-05 |
-| v0 | clkbufkapwr_1 | A=0 | 0.06737 | 0.06737 | -4.535e-10 | 0.06737 |
-| v0 | clkbufkapwr_2 | A=0 | 0.08548 | 0.114 | 0.02849 | 0.114 |
-| v0 | clkbufkapwr_4 | A=0 | 0.1425 | 0.2279 | 0.08548 | 0.2279 |
-| v0 | clkbufkapwr_8 | A=0 | 0.2849 | 0.4559 | 0.171 | 0.4559 |
-| v0 | clkbufkapwr_16 | A=0 | 0.5699 | 0.9118 | 0.3419 | 0.9118 |
-| v0 | decapkapwr_3 | always | 0 | 3.758e-20 | 3.758e-20 | 0 |
-| v0 | decapkapwr_4 | always | 0 | 9.211e-22 | 9.211e-22 | 0 |
-| v0 | decapkapwr_6 | always | 0 | 1.519e-23 | 1.519e-23 | 0 |
-| v0 | decapkapwr_8 | always | 0 | -2.033e-24 | -2.033e-24 | 0 |
-| v0 | decapkapwr_12 | always | 0 | 3.811e-25 | 3.811e-25 | 0 |
-| v0 | bleeder_1 | SHORT=0 | 2.266e-06 | 2.266e-06 | 1.807e-13 | 0 |
-| v1 | clkinvkapwr_2 | A=1 | 0.08548 | 0.171 | 0.08548 | 0.171 |
-| v1 | isobufsrc_4 | A=0 SLEEP=1 | 0.228 | 0.228 | 6.156e-06 | 0 |
-| v1 | inputiso1p_1 | A=1 SLEEP=0 | 0.1319 | 0.1319 | 1.21e-08 | 0 |
-| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 0.0573 | 0.9691 | 0.9118 | 0.9118 |
-| v1 | lsbuf_lh_isowell_tap_1 | A=1 | 0.192 | 0.192 | -6.733e-09 | 0 |
-| v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 0.192 | 0.192 | -6.733e-09 | 0 |
-| v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 0.1921 | 0.1921 | -4.33e-08 | 0 |
-| v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 0.1922 | 0.1922 | 5.81e-08 | 0 |
-| v1 | lsbuf_lh_isowell_tap_2 | A=1 | 0.1921 | 0.1921 | -4.33e-08 | 0 |
-| v1 | lsbuf_lh_isowell_tap_4 | A=1 | 0.1922 | 0.1922 | 5.81e-08 | 0 |
-| v1 | lsbuf_lh_isowell_4 | A=1 | 0.1922 | 0.1922 | 5.81e-08 | 0 |
-| v1 | isobufsrc_1 | A=0 SLEEP=1 | 0.05699 | 0.05699 | -2.36e-07 | 0 |
-| v1 | isobufsrc_2 | A=0 SLEEP=1 | 0.114 | 0.114 | -8.19e-07 | 0 |
-| v1 | isobufsrc_8 | A=0 SLEEP=1 | 0.456 | 0.456 | 3.553e-05 | 0 |
-| v1 | inputiso1n_1 | A=0 SLEEP_B=1 | 0.1889 | 0.1889 | 4.714e-08 | 0 |
-| v1 | clkinvkapwr_1 | A=1 | 0.0648 | 0.1296 | 0.0648 | 0.1296 |
-| v1 | clkinvkapwr_4 | A=1 | 0.171 | 0.3419 | 0.171 | 0.3419 |
-| v1 | clkinvkapwr_8 | A=1 | 0.3419 | 0.6838 | 0.3419 | 0.6838 |
-| v1 | clkinvkapwr_16 | A=1 | 0.6839 | 1.368 | 0.6838 | 1.368 |
-| v1 | clkbufkapwr_1 | A=1 | 0.06737 | 0.06737 | -4.534e-10 | 0.06737 |
-| v1 | clkbufkapwr_2 | A=1 | 0.08548 | 0.05699 | -0.02849 | 0.05699 |
-| v1 | clkbufkapwr_4 | A=1 | 0.1425 | 0.05699 | -0.08548 | 0.05699 |
-| v1 | clkbufkapwr_8 | A=1 | 0.2849 | 0.114 | -0.171 | 0.114 |
-| v1 | clkbufkapwr_16 | A=1 | 0.5699 | 0.228 | -0.3419 | 0.228 |
-| v1 | decapkapwr_3 | always | 0 | 3.758e-20 | 3.758e-20 | 0 |
-| v1 | decapkapwr_4 | always | 0 | 9.211e-22 | 9.211e-22 | 0 |
-| v1 | decapkapwr_6 | always | 0 | 1.519e-23 | 1.519e-23 | 0 |
-| v1 | decapkapwr_8 | always | 0 | -2.033e-24 | -2.033e-24 | 0 |
-| v1 | decapkapwr_12 | always | 0 | 3.811e-25 | 3.811e-25 | 0 |
-| v1 | bleeder_1 | SHORT=1 | 1.795e+07 | 1.795e+07 | -3.766 | 0 |
-| v2 | clkinvkapwr_2 | A=0 | 0.08548 | 4.338e-06 | -0.08548 | 4.338e-06 |
-| v2 | isobufsrc_4 | A=1 SLEEP=0 | 0.05747 | 0.05747 | -1.338e-10 | 0 |
-| v2 | inputiso1p_1 | A=0 SLEEP=1 | 0.000156 | 0.000156 | -3.396e-08 | 0 |
-| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 0.228 | 1.14 | 0.9118 | 0.9118 |
-| v2 | lsbuf_lh_isowell_tap_1 | A=0 | 0.135 | 0.135 | -9.283e-09 | 0 |
-| v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 0.135 | 0.135 | -9.283e-09 | 0 |
-| v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 0.1816 | 0.1816 | 8.514e-09 | 0 |
-| v2 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 0.2956 | 0.2956 | 1.477e-08 | 0 |
-| v2 | lsbuf_lh_isowell_tap_2 | A=0 | 0.1816 | 0.1816 | 8.514e-09 | 0 |
-| v2 | lsbuf_lh_isowell_tap_4 | A=0 | 0.2956 | 0.2956 | 1.477e-08 | 0 |
-| v2 | lsbuf_lh_isowell_4 | A=0 | 0.2956 | 0.2956 | 1.477e-08 | 0 |
-| v2 | isobufsrc_1 | A=1 SLEEP=0 | 0.132 | 0.132 | -1.582e-08 | 0 |
-| v2 | isobufsrc_2 | A=1 SLEEP=0 | 0.1321 | 0.1321 | -2.314e-08 | 0 |
-| v2 | isobufsrc_8 | A=1 SLEEP=0 | 0.1149 | 0.1149 | -2.256e-08 | 0 |
-| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 0.1319 | 0.1319 | -5.315e-09 | 0 |
-| v2 | clkinvkapwr_1 | A=0 | 0.0648 | 2.182e-06 | -0.0648 | 2.182e-06 |
-| v2 | clkinvkapwr_4 | A=0 | 0.171 | 8.675e-06 | -0.171 | 8.675e-06 |
-| v2 | clkinvkapwr_8 | A=0 | 0.3419 | 1.735e-05 | -0.3419 | 1.735e-05 |
-| v2 | clkinvkapwr_16 | A=0 | 0.6839 | 3.471e-05 | -0.6838 | 3.471e-05 |
-| v2 | clkbufkapwr_1 | A=0 | 0.06737 | 0.06737 | -4.535e-10 | 0.06737 |
-| v2 | clkbufkapwr_2 | A=0 | 0.08548 | 0.114 | 0.02849 | 0.114 |
-| v2 | clkbufkapwr_4 | A=0 | 0.1425 | 0.2279 | 0.08548 | 0.2279 |
-| v2 | clkbufkapwr_8 | A=0 | 0.2849 | 0.4559 | 0.171 | 0.4559 |
-| v2 | clkbufkapwr_16 | A=0 | 0.5699 | 0.9118 | 0.3419 | 0.9118 |
-| v2 | decapkapwr_3 | always | 0 | 3.758e-20 | 3.758e-20 | 0 |
-| v2 | decapkapwr_4 | always | 0 | 9.211e-22 | 9.211e-22 | 0 |
-| v2 | decapkapwr_6 | always | 0 | 1.519e-23 | 1.519e-23 | 0 |
-| v2 | decapkapwr_8 | always | 0 | -2.033e-24 | -2.033e-24 | 0 |
-| v2 | decapkapwr_12 | always | 0 | 3.811e-25 | 3.811e-25 | 0 |
-| v2 | bleeder_1 | SHORT=0 | 2.266e-06 | 2.266e-06 | 1.807e-13 | 0 |
-| v3 | clkinvkapwr_2 | A=1 | 0.08548 | 0.171 | 0.08548 | 0.171 |
-| v3 | isobufsrc_4 | A=1 SLEEP=1 | 0.0573 | 0.0573 | 1.213e-06 | 0 |
-| v3 | inputiso1p_1 | A=0 SLEEP=0 | 0.05699 | 0.05699 | 2.99e-09 | 0 |
-| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | 0.05747 | 0.2854 | 0.228 | 0.228 |
-| v3 | lsbuf_lh_isowell_tap_1 | A=1 | 0.192 | 0.192 | -6.733e-09 | 0 |
-| v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 0.192 | 0.192 | -6.733e-09 | 0 |
-| v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 0.1921 | 0.1921 | -4.33e-08 | 0 |
-| v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 0.1922 | 0.1922 | 5.81e-08 | 0 |
-| v3 | lsbuf_lh_isowell_tap_2 | A=1 | 0.1921 | 0.1921 | -4.33e-08 | 0 |
-| v3 | lsbuf_lh_isowell_tap_4 | A=1 | 0.1922 | 0.1922 | 5.81e-08 | 0 |
-| v3 | lsbuf_lh_isowell_4 | A=1 | 0.1922 | 0.1922 | 5.81e-08 | 0 |
-| v3 | isobufsrc_1 | A=1 SLEEP=1 | 0.1319 | 0.1319 | 2.297e-08 | 0 |
-| v3 | isobufsrc_2 | A=1 SLEEP=1 | 0.132 | 0.132 | 1.13e-06 | 0 |
-| v3 | isobufsrc_8 | A=1 SLEEP=1 | 0.5699 | 0.5699 | 4.382e-08 | 0 |
-| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 0.132 | 0.132 | -6.652e-08 | 0 |
-| v3 | clkinvkapwr_1 | A=1 | 0.0648 | 0.1296 | 0.0648 | 0.1296 |
-| v3 | clkinvkapwr_4 | A=1 | 0.171 | 0.3419 | 0.171 | 0.3419 |
-| v3 | clkinvkapwr_8 | A=1 | 0.3419 | 0.6838 | 0.3419 | 0.6838 |
-| v3 | clkinvkapwr_16 | A=1 | 0.6839 | 1.368 | 0.6838 | 1.368 |
-| v3 | clkbufkapwr_1 | A=1 | 0.06737 | 0.06737 | -4.534e-10 | 0.06737 |
-| v3 | clkbufkapwr_2 | A=1 | 0.08548 | 0.05699 | -0.02849 | 0.05699 |
-| v3 | clkbufkapwr_4 | A=1 | 0.1425 | 0.05699 | -0.08548 | 0.05699 |
-| v3 | clkbufkapwr_8 | A=1 | 0.2849 | 0.114 | -0.171 | 0.114 |
-| v3 | clkbufkapwr_16 | A=1 | 0.5699 | 0.228 | -0.3419 | 0.228 |
-| v3 | decapkapwr_3 | always | 0 | 3.758e-20 | 3.758e-20 | 0 |
-| v3 | decapkapwr_4 | always | 0 | 9.211e-22 | 9.211e-22 | 0 |
-| v3 | decapkapwr_6 | always | 0 | 1.519e-23 | 1.519e-23 | 0 |
-| v3 | decapkapwr_8 | always | 0 | -2.033e-24 | -2.033e-24 | 0 |
-| v3 | decapkapwr_12 | always | 0 | 3.811e-25 | 3.811e-25 | 0 |
-| v3 | bleeder_1 | SHORT=1 | 1.795e+07 | 1.795e+07 | -3.766 | 0 |
-| v4 | clkinvkapwr_2 | A=0 | 0.08548 | 4.338e-06 | -0.08548 | 4.338e-06 |
-| v4 | isobufsrc_4 | A=0 SLEEP=1 | 0.228 | 0.228 | 6.156e-06 | 0 |
-| v4 | inputiso1p_1 | A=0 SLEEP=1 | 0.000156 | 0.000156 | -3.396e-08 | 0 |
-| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 0.0573 | 0.9691 | 0.9118 | 0.9118 |
-| v4 | lsbuf_lh_isowell_tap_1 | A=0 | 0.135 | 0.135 | -9.283e-09 | 0 |
-| v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 0.135 | 0.135 | -9.283e-09 | 0 |
-| v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 0.1816 | 0.1816 | 8.514e-09 | 0 |
-| v4 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 0.2956 | 0.2956 | 1.477e-08 | 0 |
-| v4 | lsbuf_lh_isowell_tap_2 | A=0 | 0.1816 | 0.1816 | 8.514e-09 | 0 |
-| v4 | lsbuf_lh_isowell_tap_4 | A=0 | 0.2956 | 0.2956 | 1.477e-08 | 0 |
-| v4 | lsbuf_lh_isowell_4 | A=0 | 0.2956 | 0.2956 | 1.477e-08 | 0 |
-| v4 | isobufsrc_1 | A=0 SLEEP=1 | 0.05699 | 0.05699 | -2.36e-07 | 0 |
-| v4 | isobufsrc_2 | A=0 SLEEP=1 | 0.114 | 0.114 | -8.19e-07 | 0 |
-| v4 | isobufsrc_8 | A=0 SLEEP=1 | 0.456 | 0.456 | 3.553e-05 | 0 |
-| v4 | inputiso1n_1 | A=0 SLEEP_B=1 | 0.1889 | 0.1889 | 4.714e-08 | 0 |
-| v4 | clkinvkapwr_1 | A=0 | 0.0648 | 2.182e-06 | -0.0648 | 2.182e-06 |
-| v4 | clkinvkapwr_4 | A=0 | 0.171 | 8.675e-06 | -0.171 | 8.675e-06 |
-| v4 | clkinvkapwr_8 | A=0 | 0.3419 | 1.735e-05 | -0.3419 | 1.735e-05 |
-| v4 | clkinvkapwr_16 | A=0 | 0.6839 | 3.471e-05 | -0.6838 | 3.471e-05 |
-| v4 | clkbufkapwr_1 | A=0 | 0.06737 | 0.06737 | -4.535e-10 | 0.06737 |
-| v4 | clkbufkapwr_2 | A=0 | 0.08548 | 0.114 | 0.02849 | 0.114 |
-| v4 | clkbufkapwr_4 | A=0 | 0.1425 | 0.2279 | 0.08548 | 0.2279 |
-| v4 | clkbufkapwr_8 | A=0 | 0.2849 | 0.4559 | 0.171 | 0.4559 |
-| v4 | clkbufkapwr_16 | A=0 | 0.5699 | 0.9118 | 0.3419 | 0.9118 |
-| v4 | decapkapwr_3 | always | 0 | 3.758e-20 | 3.758e-20 | 0 |
-| v4 | decapkapwr_4 | always | 0 | 9.211e-22 | 9.211e-22 | 0 |
-| v4 | decapkapwr_6 | always | 0 | 1.519e-23 | 1.519e-23 | 0 |
-| v4 | decapkapwr_8 | always | 0 | -2.033e-24 | -2.033e-24 | 0 |
-| v4 | decapkapwr_12 | always | 0 | 3.811e-25 | 3.811e-25 | 0 |
-| v4 | bleeder_1 | SHORT=0 | 2.266e-06 | 2.266e-06 | 1.807e-13 | 0 |
-| v5 | clkinvkapwr_2 | A=1 | 0.08548 | 0.171 | 0.08548 | 0.171 |
-| v5 | isobufsrc_4 | A=1 SLEEP=0 | 0.05747 | 0.05747 | -1.338e-10 | 0 |
-| v5 | inputiso1p_1 | A=1 SLEEP=0 | 0.1319 | 0.1319 | 1.21e-08 | 0 |
-| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 0.228 | 1.14 | 0.9118 | 0.9118 |
-| v5 | lsbuf_lh_isowell_tap_1 | A=1 | 0.192 | 0.192 | -6.733e-09 | 0 |
-| v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 0.192 | 0.192 | -6.733e-09 | 0 |
-| v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 0.1921 | 0.1921 | -4.33e-08 | 0 |
-| v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 0.1922 | 0.1922 | 5.81e-08 | 0 |
-| v5 | lsbuf_lh_isowell_tap_2 | A=1 | 0.1921 | 0.1921 | -4.33e-08 | 0 |
-| v5 | lsbuf_lh_isowell_tap_4 | A=1 | 0.1922 | 0.1922 | 5.81e-08 | 0 |
-| v5 | lsbuf_lh_isowell_4 | A=1 | 0.1922 | 0.1922 | 5.81e-08 | 0 |
-| v5 | isobufsrc_1 | A=1 SLEEP=0 | 0.132 | 0.132 | -1.582e-08 | 0 |
-| v5 | isobufsrc_2 | A=1 SLEEP=0 | 0.1321 | 0.1321 | -2.314e-08 | 0 |
-| v5 | isobufsrc_8 | A=1 SLEEP=0 | 0.1149 | 0.1149 | -2.256e-08 | 0 |
-| v5 | inputiso1n_1 | A=1 SLEEP_B=0 | 0.1319 | 0.1319 | -5.315e-09 | 0 |
-| v5 | clkinvkapwr_1 | A=1 | 0.0648 | 0.1296 | 0.0648 | 0.1296 |
-| v5 | clkinvkapwr_4 | A=1 | 0.171 | 0.3419 | 0.171 | 0.3419 |
-| v5 | clkinvkapwr_8 | A=1 | 0.3419 | 0.6838 | 0.3419 | 0.6838 |
-| v5 | clkinvkapwr_16 | A=1 | 0.6839 | 1.368 | 0.6838 | 1.368 |
-| v5 | clkbufkapwr_1 | A=1 | 0.06737 | 0.06737 | -4.534e-10 | 0.06737 |
-| v5 | clkbufkapwr_2 | A=1 | 0.08548 | 0.05699 | -0.02849 | 0.05699 |
-| v5 | clkbufkapwr_4 | A=1 | 0.1425 | 0.05699 | -0.08548 | 0.05699 |
-| v5 | clkbufkapwr_8 | A=1 | 0.2849 | 0.114 | -0.171 | 0.114 |
-| v5 | clkbufkapwr_16 | A=1 | 0.5699 | 0.228 | -0.3419 | 0.228 |
-| v5 | decapkapwr_3 | always | 0 | 3.758e-20 | 3.758e-20 | 0 |
-| v5 | decapkapwr_4 | always | 0 | 9.211e-22 | 9.211e-22 | 0 |
-| v5 | decapkapwr_6 | always | 0 | 1.519e-23 | 1.519e-23 | 0 |
-| v5 | decapkapwr_8 | always | 0 | -2.033e-24 | -2.033e-24 | 0 |
-| v5 | decapkapwr_12 | always | 0 | 3.811e-25 | 3.811e-25 | 0 |
-| v5 | bleeder_1 | SHORT=1 | 1.795e+07 | 1.795e+07 | -3.766 | 0 |

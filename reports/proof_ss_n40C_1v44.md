@@ -1,8 +1,8 @@
 # Proof at ss_n40C_1v44
 
-Run: `utdrip proof, 2026-12-21 03:21 UTC`
+Run: `utdrip proof, 2026-12-21 13:22 UTC`
 
-OpenSTA reads the characterisation library and one rail view per supply pin, applies each vector of proof/vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/lpflow_cells.v. The reference is a separate ngspice session for each cell, built by the proof from the same netlist and build/extracted with one source per pin, which solves every state the vectors walk the cell in, once with node 0 at ground and once at the supply level. A combinational cell is read at its plain operating point, a stored level after a held release. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views must meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
+OpenSTA reads the characterisation library, each library released here and one rail view per supply pin, applies each vector of proof/vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/lpflow_cells.v. The reference is a separate ngspice session for each cell, built by the proof from the same netlist and build/extracted with one source per pin, which solves every state the vectors walk the cell in, once with node 0 at ground and once at the supply level. A combinational cell is read at its plain operating point, a stored level after a held release. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views, and report_power on the characterisation library and on each released library, must each meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
 
 | library | file |
 | --- | --- |
@@ -233,12 +233,14 @@ The largest difference between the device bulk currents and I(VPB) was 3.93e-21 
 
 ## Unmodified library against the reference
 
-report_power on the combined characterisation library as written, held to the same instance bound. It covers every cell whose supply pins are all primary_power, because OpenSTA keeps all their groups (bleeder_1, inputiso1n_1, inputiso1p_1, isobufsrc_1, isobufsrc_16, isobufsrc_2, isobufsrc_4, isobufsrc_8, lsbuf_lh_hl_isowell_tap_1, lsbuf_lh_hl_isowell_tap_2, lsbuf_lh_hl_isowell_tap_4, lsbuf_lh_isowell_4, lsbuf_lh_isowell_tap_1, lsbuf_lh_isowell_tap_2 and lsbuf_lh_isowell_tap_4). It can't cover clkbufkapwr_1, clkbufkapwr_16, clkbufkapwr_2, clkbufkapwr_4, clkbufkapwr_8, clkinvkapwr_1, clkinvkapwr_16, clkinvkapwr_2, clkinvkapwr_4, clkinvkapwr_8, decapkapwr_12, decapkapwr_3, decapkapwr_4, decapkapwr_6, decapkapwr_8 and isobufsrckapwr_16, whose backup_power groups OpenSTA drops, so those are held through the rail views alone.
+report_power on the combined characterisation library as written, which holds every cell characterised here, released or not, held to the same instance bound.
 
 | vector | instance | state | report_power | reference | error | allowed | verdict |
 | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
+| v0 | clkinvkapwr_2 | A=0 | 4.598e-06 | 4.598e-06 | 6.71e-14 | 1 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | 0.3517 | 0.3517 | -3.053e-08 | 1 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | 0.2035 | 0.2035 | 4.945e-08 | 1 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 1.758 | 1.758 | -4.157e-06 | 1 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | 0.2082 | 0.2082 | 3.234e-08 | 1 | pass |
 | v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 0.2082 | 0.2082 | 3.234e-08 | 1 | pass |
 | v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 0.2801 | 0.2801 | -4.231e-08 | 1 | pass |
@@ -251,9 +253,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v0 | isobufsrc_8 | A=0 SLEEP=0 | 0.001213 | 0.001212 | 7.191e-07 | 1 | pass |
 | v0 | isobufsrc_16 | A=0 SLEEP=0 | 0.002349 | 0.002388 | -3.949e-05 | 1 | pass |
 | v0 | inputiso1n_1 | A=0 SLEEP_B=0 | 0.2035 | 0.2035 | 2.194e-08 | 1 | pass |
+| v0 | clkinvkapwr_1 | A=0 | 2.312e-06 | 2.312e-06 | -3.176e-13 | 1 | pass |
+| v0 | clkinvkapwr_4 | A=0 | 9.195e-06 | 9.195e-06 | 1.363e-13 | 1 | pass |
+| v0 | clkinvkapwr_8 | A=0 | 1.839e-05 | 1.839e-05 | 2.621e-13 | 1 | pass |
+| v0 | clkinvkapwr_16 | A=0 | 3.679e-05 | 3.679e-05 | -2.076e-12 | 1 | pass |
+| v0 | clkbufkapwr_1 | A=0 | 0.1039 | 0.1039 | 4.389e-08 | 1 | pass |
+| v0 | clkbufkapwr_2 | A=0 | 0.1758 | 0.1758 | -6.782e-10 | 1 | pass |
+| v0 | clkbufkapwr_4 | A=0 | 0.3517 | 0.3517 | 6.338e-09 | 1 | pass |
+| v0 | clkbufkapwr_8 | A=0 | 0.7033 | 0.7033 | -6.843e-08 | 1 | pass |
+| v0 | clkbufkapwr_16 | A=0 | 1.407 | 1.407 | 2.971e-07 | 1 | pass |
+| v0 | decapkapwr_3 | always | 0 | 1.924e-19 | -1.924e-19 | 1 | pass |
+| v0 | decapkapwr_4 | always | 0 | 4.035e-21 | -4.035e-21 | 1 | pass |
+| v0 | decapkapwr_6 | always | 0 | 7.593e-23 | -7.593e-23 | 1 | pass |
+| v0 | decapkapwr_8 | always | 0 | 2.802e-24 | -2.802e-24 | 1 | pass |
+| v0 | decapkapwr_12 | always | 0 | 3.022e-25 | -3.022e-25 | 1 | pass |
 | v0 | bleeder_1 | SHORT=0 | 2.391e-06 | 2.391e-06 | -4.06e-13 | 1 | pass |
+| v1 | clkinvkapwr_2 | A=1 | 0.2637 | 0.2637 | -7.056e-09 | 1 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | 0.3517 | 0.3517 | -3.018e-06 | 1 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | 0.2035 | 0.2035 | 4.467e-08 | 1 | pass |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 1.495 | 1.495 | -2.195e-06 | 1 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | 0.2961 | 0.2961 | 2.539e-08 | 1 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 0.2961 | 0.2961 | 2.539e-08 | 1 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 0.2961 | 0.2961 | 1.346e-08 | 1 | pass |
@@ -266,9 +284,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v1 | isobufsrc_8 | A=0 SLEEP=1 | 0.7035 | 0.7035 | -2.353e-05 | 1 | pass |
 | v1 | isobufsrc_16 | A=0 SLEEP=1 | 1.407 | 1.407 | 1.109e-07 | 1 | pass |
 | v1 | inputiso1n_1 | A=0 SLEEP_B=1 | 0.2914 | 0.2914 | -1.185e-08 | 1 | pass |
+| v1 | clkinvkapwr_1 | A=1 | 0.1999 | 0.1999 | 4.902e-08 | 1 | pass |
+| v1 | clkinvkapwr_4 | A=1 | 0.5275 | 0.5275 | 2.243e-08 | 1 | pass |
+| v1 | clkinvkapwr_8 | A=1 | 1.055 | 1.055 | -1.654e-07 | 1 | pass |
+| v1 | clkinvkapwr_16 | A=1 | 2.11 | 2.11 | -3.489e-07 | 1 | pass |
+| v1 | clkbufkapwr_1 | A=1 | 0.1039 | 0.1039 | 4.389e-08 | 1 | pass |
+| v1 | clkbufkapwr_2 | A=1 | 0.08792 | 0.08792 | 2.987e-09 | 1 | pass |
+| v1 | clkbufkapwr_4 | A=1 | 0.08792 | 0.08792 | 5.727e-09 | 1 | pass |
+| v1 | clkbufkapwr_8 | A=1 | 0.1758 | 0.1758 | 7.592e-09 | 1 | pass |
+| v1 | clkbufkapwr_16 | A=1 | 0.3517 | 0.3517 | 1.518e-08 | 1 | pass |
+| v1 | decapkapwr_3 | always | 0 | 1.924e-19 | -1.924e-19 | 1 | pass |
+| v1 | decapkapwr_4 | always | 0 | 4.035e-21 | -4.035e-21 | 1 | pass |
+| v1 | decapkapwr_6 | always | 0 | 7.593e-23 | -7.593e-23 | 1 | pass |
+| v1 | decapkapwr_8 | always | 0 | 2.802e-24 | -2.802e-24 | 1 | pass |
+| v1 | decapkapwr_12 | always | 0 | 3.022e-25 | -3.022e-25 | 1 | pass |
 | v1 | bleeder_1 | SHORT=1 | 2.125e+07 | 2.125e+07 | -2.391 | 1.062e+06 | pass |
+| v2 | clkinvkapwr_2 | A=0 | 4.598e-06 | 4.598e-06 | 6.71e-14 | 1 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | 0.08844 | 0.08844 | -4.593e-09 | 1 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | 0.0002305 | 0.0002306 | -1.333e-07 | 1 | pass |
+| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 1.758 | 1.758 | 2.686e-07 | 1 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | 0.2082 | 0.2082 | 3.234e-08 | 1 | pass |
 | v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 0.2082 | 0.2082 | 3.234e-08 | 1 | pass |
 | v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 0.2801 | 0.2801 | -4.231e-08 | 1 | pass |
@@ -281,9 +315,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v2 | isobufsrc_8 | A=1 SLEEP=0 | 0.1769 | 0.1769 | 1.414e-08 | 1 | pass |
 | v2 | isobufsrc_16 | A=1 SLEEP=0 | 0.3538 | 0.3538 | 2.928e-08 | 1 | pass |
 | v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 0.2035 | 0.2035 | 2.672e-08 | 1 | pass |
+| v2 | clkinvkapwr_1 | A=0 | 2.312e-06 | 2.312e-06 | -3.176e-13 | 1 | pass |
+| v2 | clkinvkapwr_4 | A=0 | 9.195e-06 | 9.195e-06 | 1.363e-13 | 1 | pass |
+| v2 | clkinvkapwr_8 | A=0 | 1.839e-05 | 1.839e-05 | 2.621e-13 | 1 | pass |
+| v2 | clkinvkapwr_16 | A=0 | 3.679e-05 | 3.679e-05 | -2.076e-12 | 1 | pass |
+| v2 | clkbufkapwr_1 | A=0 | 0.1039 | 0.1039 | 4.389e-08 | 1 | pass |
+| v2 | clkbufkapwr_2 | A=0 | 0.1758 | 0.1758 | -6.782e-10 | 1 | pass |
+| v2 | clkbufkapwr_4 | A=0 | 0.3517 | 0.3517 | 6.338e-09 | 1 | pass |
+| v2 | clkbufkapwr_8 | A=0 | 0.7033 | 0.7033 | -6.843e-08 | 1 | pass |
+| v2 | clkbufkapwr_16 | A=0 | 1.407 | 1.407 | 2.971e-07 | 1 | pass |
+| v2 | decapkapwr_3 | always | 0 | 1.924e-19 | -1.924e-19 | 1 | pass |
+| v2 | decapkapwr_4 | always | 0 | 4.035e-21 | -4.035e-21 | 1 | pass |
+| v2 | decapkapwr_6 | always | 0 | 7.593e-23 | -7.593e-23 | 1 | pass |
+| v2 | decapkapwr_8 | always | 0 | 2.802e-24 | -2.802e-24 | 1 | pass |
+| v2 | decapkapwr_12 | always | 0 | 3.022e-25 | -3.022e-25 | 1 | pass |
 | v2 | bleeder_1 | SHORT=0 | 2.391e-06 | 2.391e-06 | -4.06e-13 | 1 | pass |
+| v3 | clkinvkapwr_2 | A=1 | 0.2637 | 0.2637 | -7.056e-09 | 1 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | 0.08845 | 0.08845 | -6.924e-07 | 1 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | 0.08792 | 0.08792 | 7.014e-10 | 1 | pass |
+| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | 0.4401 | 0.4401 | 1.669e-08 | 1 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | 0.2961 | 0.2961 | 2.539e-08 | 1 | pass |
 | v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 0.2961 | 0.2961 | 2.539e-08 | 1 | pass |
 | v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 0.2961 | 0.2961 | 1.346e-08 | 1 | pass |
@@ -296,9 +346,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v3 | isobufsrc_8 | A=1 SLEEP=1 | 0.8792 | 0.8792 | -7.067e-08 | 1 | pass |
 | v3 | isobufsrc_16 | A=1 SLEEP=1 | 1.758 | 1.758 | 7.467e-08 | 1 | pass |
 | v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 0.2037 | 0.2037 | 3.244e-08 | 1 | pass |
+| v3 | clkinvkapwr_1 | A=1 | 0.1999 | 0.1999 | 4.902e-08 | 1 | pass |
+| v3 | clkinvkapwr_4 | A=1 | 0.5275 | 0.5275 | 2.243e-08 | 1 | pass |
+| v3 | clkinvkapwr_8 | A=1 | 1.055 | 1.055 | -1.654e-07 | 1 | pass |
+| v3 | clkinvkapwr_16 | A=1 | 2.11 | 2.11 | -3.489e-07 | 1 | pass |
+| v3 | clkbufkapwr_1 | A=1 | 0.1039 | 0.1039 | 4.389e-08 | 1 | pass |
+| v3 | clkbufkapwr_2 | A=1 | 0.08792 | 0.08792 | 2.987e-09 | 1 | pass |
+| v3 | clkbufkapwr_4 | A=1 | 0.08792 | 0.08792 | 5.727e-09 | 1 | pass |
+| v3 | clkbufkapwr_8 | A=1 | 0.1758 | 0.1758 | 7.592e-09 | 1 | pass |
+| v3 | clkbufkapwr_16 | A=1 | 0.3517 | 0.3517 | 1.518e-08 | 1 | pass |
+| v3 | decapkapwr_3 | always | 0 | 1.924e-19 | -1.924e-19 | 1 | pass |
+| v3 | decapkapwr_4 | always | 0 | 4.035e-21 | -4.035e-21 | 1 | pass |
+| v3 | decapkapwr_6 | always | 0 | 7.593e-23 | -7.593e-23 | 1 | pass |
+| v3 | decapkapwr_8 | always | 0 | 2.802e-24 | -2.802e-24 | 1 | pass |
+| v3 | decapkapwr_12 | always | 0 | 3.022e-25 | -3.022e-25 | 1 | pass |
 | v3 | bleeder_1 | SHORT=1 | 2.125e+07 | 2.125e+07 | -2.391 | 1.062e+06 | pass |
+| v4 | clkinvkapwr_2 | A=0 | 4.598e-06 | 4.598e-06 | 6.71e-14 | 1 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | 0.3517 | 0.3517 | -3.018e-06 | 1 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | 0.0002305 | 0.0002306 | -1.333e-07 | 1 | pass |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 1.495 | 1.495 | -2.195e-06 | 1 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | 0.2082 | 0.2082 | 3.234e-08 | 1 | pass |
 | v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 0.2082 | 0.2082 | 3.234e-08 | 1 | pass |
 | v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 0.2801 | 0.2801 | -4.231e-08 | 1 | pass |
@@ -311,9 +377,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v4 | isobufsrc_8 | A=0 SLEEP=1 | 0.7035 | 0.7035 | -2.353e-05 | 1 | pass |
 | v4 | isobufsrc_16 | A=0 SLEEP=1 | 1.407 | 1.407 | 1.109e-07 | 1 | pass |
 | v4 | inputiso1n_1 | A=0 SLEEP_B=1 | 0.2914 | 0.2914 | -1.185e-08 | 1 | pass |
+| v4 | clkinvkapwr_1 | A=0 | 2.312e-06 | 2.312e-06 | -3.176e-13 | 1 | pass |
+| v4 | clkinvkapwr_4 | A=0 | 9.195e-06 | 9.195e-06 | 1.363e-13 | 1 | pass |
+| v4 | clkinvkapwr_8 | A=0 | 1.839e-05 | 1.839e-05 | 2.621e-13 | 1 | pass |
+| v4 | clkinvkapwr_16 | A=0 | 3.679e-05 | 3.679e-05 | -2.076e-12 | 1 | pass |
+| v4 | clkbufkapwr_1 | A=0 | 0.1039 | 0.1039 | 4.389e-08 | 1 | pass |
+| v4 | clkbufkapwr_2 | A=0 | 0.1758 | 0.1758 | -6.782e-10 | 1 | pass |
+| v4 | clkbufkapwr_4 | A=0 | 0.3517 | 0.3517 | 6.338e-09 | 1 | pass |
+| v4 | clkbufkapwr_8 | A=0 | 0.7033 | 0.7033 | -6.843e-08 | 1 | pass |
+| v4 | clkbufkapwr_16 | A=0 | 1.407 | 1.407 | 2.971e-07 | 1 | pass |
+| v4 | decapkapwr_3 | always | 0 | 1.924e-19 | -1.924e-19 | 1 | pass |
+| v4 | decapkapwr_4 | always | 0 | 4.035e-21 | -4.035e-21 | 1 | pass |
+| v4 | decapkapwr_6 | always | 0 | 7.593e-23 | -7.593e-23 | 1 | pass |
+| v4 | decapkapwr_8 | always | 0 | 2.802e-24 | -2.802e-24 | 1 | pass |
+| v4 | decapkapwr_12 | always | 0 | 3.022e-25 | -3.022e-25 | 1 | pass |
 | v4 | bleeder_1 | SHORT=0 | 2.391e-06 | 2.391e-06 | -4.06e-13 | 1 | pass |
+| v5 | clkinvkapwr_2 | A=1 | 0.2637 | 0.2637 | -7.056e-09 | 1 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | 0.08844 | 0.08844 | -4.593e-09 | 1 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | 0.2035 | 0.2035 | 4.467e-08 | 1 | pass |
+| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 1.758 | 1.758 | 2.686e-07 | 1 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | 0.2961 | 0.2961 | 2.539e-08 | 1 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 0.2961 | 0.2961 | 2.539e-08 | 1 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 0.2961 | 0.2961 | 1.346e-08 | 1 | pass |
@@ -326,7 +408,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v5 | isobufsrc_8 | A=1 SLEEP=0 | 0.1769 | 0.1769 | 1.414e-08 | 1 | pass |
 | v5 | isobufsrc_16 | A=1 SLEEP=0 | 0.3538 | 0.3538 | 2.928e-08 | 1 | pass |
 | v5 | inputiso1n_1 | A=1 SLEEP_B=0 | 0.2035 | 0.2035 | 2.672e-08 | 1 | pass |
+| v5 | clkinvkapwr_1 | A=1 | 0.1999 | 0.1999 | 4.902e-08 | 1 | pass |
+| v5 | clkinvkapwr_4 | A=1 | 0.5275 | 0.5275 | 2.243e-08 | 1 | pass |
+| v5 | clkinvkapwr_8 | A=1 | 1.055 | 1.055 | -1.654e-07 | 1 | pass |
+| v5 | clkinvkapwr_16 | A=1 | 2.11 | 2.11 | -3.489e-07 | 1 | pass |
+| v5 | clkbufkapwr_1 | A=1 | 0.1039 | 0.1039 | 4.389e-08 | 1 | pass |
+| v5 | clkbufkapwr_2 | A=1 | 0.08792 | 0.08792 | 2.987e-09 | 1 | pass |
+| v5 | clkbufkapwr_4 | A=1 | 0.08792 | 0.08792 | 5.727e-09 | 1 | pass |
+| v5 | clkbufkapwr_8 | A=1 | 0.1758 | 0.1758 | 7.592e-09 | 1 | pass |
+| v5 | clkbufkapwr_16 | A=1 | 0.3517 | 0.3517 | 1.518e-08 | 1 | pass |
+| v5 | decapkapwr_3 | always | 0 | 1.924e-19 | -1.924e-19 | 1 | pass |
+| v5 | decapkapwr_4 | always | 0 | 4.035e-21 | -4.035e-21 | 1 | pass |
+| v5 | decapkapwr_6 | always | 0 | 7.593e-23 | -7.593e-23 | 1 | pass |
+| v5 | decapkapwr_8 | always | 0 | 2.802e-24 | -2.802e-24 | 1 | pass |
+| v5 | decapkapwr_12 | always | 0 | 3.022e-25 | -3.022e-25 | 1 | pass |
 | v5 | bleeder_1 | SHORT=1 | 2.125e+07 | 2.125e+07 | -2.391 | 1.062e+06 | pass |
+
+## Written libraries against the reference
+
+No library is released at this corner, so none is read.
 
 ## Rail views against the reference
 
@@ -1901,217 +2001,3 @@ States whose reference total is under 1 pW, where the instance bound is the floo
 - lpflow_lsbuf_lh_isowell_tap_2 A=1: 0.2961 pW
 - lpflow_lsbuf_lh_isowell_tap_4 A=0: 0.4559 pW
 - lpflow_lsbuf_lh_isowell_tap_4 A=1: 0.2963 pW
-
-## What report_power leaves out
-
-report_power on the combined characterisation library, unmodified, against the reference total. It holds the same cell groups as the written libraries, and every proof instance, released or not. OpenSTA counts only leakage groups on primary_power pins, so the share booked to a backup_power pin (KAPWR) is dropped, and a cell with no counted group is given its cell_leakage_power.
-
-| cell | groups report_power counts | report_power | reference | dropped share |
-| --- | --- | ---: | ---: | ---: |
-| lpflow_clkinvkapwr_2 | none, so cell_leakage_power (0.1319) in every state | 0.1319 | 4.598e-06 to 0.2637 | 4.598e-06 to 0.2637 |
-| lpflow_isobufsrckapwr_16 | 4 on VPWR | 0.08844 to 0.3517 | 0.4401 to 1.758 | 0.3517 to 1.407 |
-| lpflow_clkinvkapwr_1 | none, so cell_leakage_power (0.09997) in every state | 0.09997 | 2.312e-06 to 0.1999 | 2.312e-06 to 0.1999 |
-| lpflow_clkinvkapwr_4 | none, so cell_leakage_power (0.2638) in every state | 0.2638 | 9.195e-06 to 0.5275 | 9.195e-06 to 0.5275 |
-| lpflow_clkinvkapwr_8 | none, so cell_leakage_power (0.5275) in every state | 0.5275 | 1.839e-05 to 1.055 | 1.839e-05 to 1.055 |
-| lpflow_clkinvkapwr_16 | none, so cell_leakage_power (1.055) in every state | 1.055 | 3.679e-05 to 2.11 | 3.679e-05 to 2.11 |
-| lpflow_clkbufkapwr_1 | none, so cell_leakage_power (0.1039) in every state | 0.1039 | 0.1039 | 0.1039 |
-| lpflow_clkbufkapwr_2 | none, so cell_leakage_power (0.1319) in every state | 0.1319 | 0.08792 to 0.1758 | 0.08792 to 0.1758 |
-| lpflow_clkbufkapwr_4 | none, so cell_leakage_power (0.2198) in every state | 0.2198 | 0.08792 to 0.3517 | 0.08792 to 0.3517 |
-| lpflow_clkbufkapwr_8 | none, so cell_leakage_power (0.4396) in every state | 0.4396 | 0.1758 to 0.7033 | 0.1758 to 0.7033 |
-| lpflow_clkbufkapwr_16 | none, so cell_leakage_power (0.8792) in every state | 0.8792 | 0.3517 to 1.407 | 0.3517 to 1.407 |
-| lpflow_decapkapwr_3 | 1 on VPWR | 0 | 1.924e-19 | 0 |
-| lpflow_decapkapwr_4 | 1 on VPWR | 0 | 4.035e-21 | 0 |
-| lpflow_decapkapwr_6 | 1 on VPWR | 0 | 7.593e-23 | 0 |
-| lpflow_decapkapwr_8 | 1 on VPWR | 0 | 2.802e-24 | 0 |
-| lpflow_decapkapwr_12 | 1 on VPWR | 0 | 3.022e-25 | 0 |
-
-Each state walked, over every cell:
-
-| vector | instance | state | report_power | reference | reference − report_power | dropped share |
-| --- | --- | --- | ---: | ---: | ---: | ---: |
-| v0 | clkinvkapwr_2 | A=0 | 0.1319 | 4.598e-06 | -0.1319 | 4.598e-06 |
-| v0 | isobufsrc_4 | A=0 SLEEP=0 | 0.3517 | 0.3517 | 3.053e-08 | 0 |
-| v0 | inputiso1p_1 | A=1 SLEEP=1 | 0.2035 | 0.2035 | -4.945e-08 | 0 |
-| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 0.3517 | 1.758 | 1.407 | 1.407 |
-| v0 | lsbuf_lh_isowell_tap_1 | A=0 | 0.2082 | 0.2082 | -3.234e-08 | 0 |
-| v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 0.2082 | 0.2082 | -3.234e-08 | 0 |
-| v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 0.2801 | 0.2801 | 4.231e-08 | 0 |
-| v0 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 0.4559 | 0.4559 | -1.887e-08 | 0 |
-| v0 | lsbuf_lh_isowell_tap_2 | A=0 | 0.2801 | 0.2801 | 4.231e-08 | 0 |
-| v0 | lsbuf_lh_isowell_tap_4 | A=0 | 0.4559 | 0.4559 | -1.887e-08 | 0 |
-| v0 | lsbuf_lh_isowell_4 | A=0 | 0.4559 | 0.4559 | -1.887e-08 | 0 |
-| v0 | isobufsrc_1 | A=0 SLEEP=0 | 0.08792 | 0.08792 | 2.231e-09 | 0 |
-| v0 | isobufsrc_2 | A=0 SLEEP=0 | 0.1758 | 0.1758 | 5.283e-10 | 0 |
-| v0 | isobufsrc_8 | A=0 SLEEP=0 | 0.001213 | 0.001212 | -7.191e-07 | 0 |
-| v0 | isobufsrc_16 | A=0 SLEEP=0 | 0.002349 | 0.002388 | 3.949e-05 | 0 |
-| v0 | inputiso1n_1 | A=0 SLEEP_B=0 | 0.2035 | 0.2035 | -2.194e-08 | 0 |
-| v0 | clkinvkapwr_1 | A=0 | 0.09997 | 2.312e-06 | -0.09997 | 2.312e-06 |
-| v0 | clkinvkapwr_4 | A=0 | 0.2638 | 9.195e-06 | -0.2637 | 9.195e-06 |
-| v0 | clkinvkapwr_8 | A=0 | 0.5275 | 1.839e-05 | -0.5275 | 1.839e-05 |
-| v0 | clkinvkapwr_16 | A=0 | 1.055 | 3.679e-05 | -1.055 | 3.679e-05 |
-| v0 | clkbufkapwr_1 | A=0 | 0.1039 | 0.1039 | -4.389e-08 | 0.1039 |
-| v0 | clkbufkapwr_2 | A=0 | 0.1319 | 0.1758 | 0.04396 | 0.1758 |
-| v0 | clkbufkapwr_4 | A=0 | 0.2198 | 0.3517 | 0.1319 | 0.3517 |
-| v0 | clkbufkapwr_8 | A=0 | 0.4396 | 0.7033 | 0.2637 | 0.7033 |
-| v0 | clkbufkapwr_16 | A=0 | 0.8792 | 1.407 | 0.5275 | 1.407 |
-| v0 | decapkapwr_3 | always | 0 | 1.924e-19 | 1.924e-19 | 0 |
-| v0 | decapkapwr_4 | always | 0 | 4.035e-21 | 4.035e-21 | 0 |
-| v0 | decapkapwr_6 | always | 0 | 7.593e-23 | 7.593e-23 | 0 |
-| v0 | decapkapwr_8 | always | 0 | 2.802e-24 | 2.802e-24 | 0 |
-| v0 | decapkapwr_12 | always | 0 | 3.022e-25 | 3.022e-25 | 0 |
-| v0 | bleeder_1 | SHORT=0 | 2.391e-06 | 2.391e-06 | 4.06e-13 | 0 |
-| v1 | clkinvkapwr_2 | A=1 | 0.1319 | 0.2637 | 0.1319 | 0.2637 |
-| v1 | isobufsrc_4 | A=0 SLEEP=1 | 0.3517 | 0.3517 | 3.018e-06 | 0 |
-| v1 | inputiso1p_1 | A=1 SLEEP=0 | 0.2035 | 0.2035 | -4.467e-08 | 0 |
-| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 0.08845 | 1.495 | 1.407 | 1.407 |
-| v1 | lsbuf_lh_isowell_tap_1 | A=1 | 0.2961 | 0.2961 | -2.539e-08 | 0 |
-| v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 0.2961 | 0.2961 | -2.539e-08 | 0 |
-| v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 0.2961 | 0.2961 | -1.346e-08 | 0 |
-| v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 0.2963 | 0.2963 | 3.77e-08 | 0 |
-| v1 | lsbuf_lh_isowell_tap_2 | A=1 | 0.2961 | 0.2961 | -1.346e-08 | 0 |
-| v1 | lsbuf_lh_isowell_tap_4 | A=1 | 0.2963 | 0.2963 | 3.77e-08 | 0 |
-| v1 | lsbuf_lh_isowell_4 | A=1 | 0.2963 | 0.2963 | 3.77e-08 | 0 |
-| v1 | isobufsrc_1 | A=0 SLEEP=1 | 0.08792 | 0.08792 | -9.394e-07 | 0 |
-| v1 | isobufsrc_2 | A=0 SLEEP=1 | 0.1758 | 0.1758 | 1.358e-06 | 0 |
-| v1 | isobufsrc_8 | A=0 SLEEP=1 | 0.7035 | 0.7035 | 2.353e-05 | 0 |
-| v1 | isobufsrc_16 | A=0 SLEEP=1 | 1.407 | 1.407 | -1.109e-07 | 0 |
-| v1 | inputiso1n_1 | A=0 SLEEP_B=1 | 0.2914 | 0.2914 | 1.185e-08 | 0 |
-| v1 | clkinvkapwr_1 | A=1 | 0.09997 | 0.1999 | 0.09997 | 0.1999 |
-| v1 | clkinvkapwr_4 | A=1 | 0.2638 | 0.5275 | 0.2637 | 0.5275 |
-| v1 | clkinvkapwr_8 | A=1 | 0.5275 | 1.055 | 0.5275 | 1.055 |
-| v1 | clkinvkapwr_16 | A=1 | 1.055 | 2.11 | 1.055 | 2.11 |
-| v1 | clkbufkapwr_1 | A=1 | 0.1039 | 0.1039 | -4.389e-08 | 0.1039 |
-| v1 | clkbufkapwr_2 | A=1 | 0.1319 | 0.08792 | -0.04396 | 0.08792 |
-| v1 | clkbufkapwr_4 | A=1 | 0.2198 | 0.08792 | -0.1319 | 0.08792 |
-| v1 | clkbufkapwr_8 | A=1 | 0.4396 | 0.1758 | -0.2637 | 0.1758 |
-| v1 | clkbufkapwr_16 | A=1 | 0.8792 | 0.3517 | -0.5275 | 0.3517 |
-| v1 | decapkapwr_3 | always | 0 | 1.924e-19 | 1.924e-19 | 0 |
-| v1 | decapkapwr_4 | always | 0 | 4.035e-21 | 4.035e-21 | 0 |
-| v1 | decapkapwr_6 | always | 0 | 7.593e-23 | 7.593e-23 | 0 |
-| v1 | decapkapwr_8 | always | 0 | 2.802e-24 | 2.802e-24 | 0 |
-| v1 | decapkapwr_12 | always | 0 | 3.022e-25 | 3.022e-25 | 0 |
-| v1 | bleeder_1 | SHORT=1 | 2.125e+07 | 2.125e+07 | 2.391 | 0 |
-| v2 | clkinvkapwr_2 | A=0 | 0.1319 | 4.598e-06 | -0.1319 | 4.598e-06 |
-| v2 | isobufsrc_4 | A=1 SLEEP=0 | 0.08844 | 0.08844 | 4.593e-09 | 0 |
-| v2 | inputiso1p_1 | A=0 SLEEP=1 | 0.0002305 | 0.0002306 | 1.333e-07 | 0 |
-| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 0.3517 | 1.758 | 1.407 | 1.407 |
-| v2 | lsbuf_lh_isowell_tap_1 | A=0 | 0.2082 | 0.2082 | -3.234e-08 | 0 |
-| v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 0.2082 | 0.2082 | -3.234e-08 | 0 |
-| v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 0.2801 | 0.2801 | 4.231e-08 | 0 |
-| v2 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 0.4559 | 0.4559 | -1.887e-08 | 0 |
-| v2 | lsbuf_lh_isowell_tap_2 | A=0 | 0.2801 | 0.2801 | 4.231e-08 | 0 |
-| v2 | lsbuf_lh_isowell_tap_4 | A=0 | 0.4559 | 0.4559 | -1.887e-08 | 0 |
-| v2 | lsbuf_lh_isowell_4 | A=0 | 0.4559 | 0.4559 | -1.887e-08 | 0 |
-| v2 | isobufsrc_1 | A=1 SLEEP=0 | 0.2036 | 0.2036 | -3.825e-08 | 0 |
-| v2 | isobufsrc_2 | A=1 SLEEP=0 | 0.2037 | 0.2037 | -1.837e-09 | 0 |
-| v2 | isobufsrc_8 | A=1 SLEEP=0 | 0.1769 | 0.1769 | -1.414e-08 | 0 |
-| v2 | isobufsrc_16 | A=1 SLEEP=0 | 0.3538 | 0.3538 | -2.928e-08 | 0 |
-| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 0.2035 | 0.2035 | -2.672e-08 | 0 |
-| v2 | clkinvkapwr_1 | A=0 | 0.09997 | 2.312e-06 | -0.09997 | 2.312e-06 |
-| v2 | clkinvkapwr_4 | A=0 | 0.2638 | 9.195e-06 | -0.2637 | 9.195e-06 |
-| v2 | clkinvkapwr_8 | A=0 | 0.5275 | 1.839e-05 | -0.5275 | 1.839e-05 |
-| v2 | clkinvkapwr_16 | A=0 | 1.055 | 3.679e-05 | -1.055 | 3.679e-05 |
-| v2 | clkbufkapwr_1 | A=0 | 0.1039 | 0.1039 | -4.389e-08 | 0.1039 |
-| v2 | clkbufkapwr_2 | A=0 | 0.1319 | 0.1758 | 0.04396 | 0.1758 |
-| v2 | clkbufkapwr_4 | A=0 | 0.2198 | 0.3517 | 0.1319 | 0.3517 |
-| v2 | clkbufkapwr_8 | A=0 | 0.4396 | 0.7033 | 0.2637 | 0.7033 |
-| v2 | clkbufkapwr_16 | A=0 | 0.8792 | 1.407 | 0.5275 | 1.407 |
-| v2 | decapkapwr_3 | always | 0 | 1.924e-19 | 1.924e-19 | 0 |
-| v2 | decapkapwr_4 | always | 0 | 4.035e-21 | 4.035e-21 | 0 |
-| v2 | decapkapwr_6 | always | 0 | 7.593e-23 | 7.593e-23 | 0 |
-| v2 | decapkapwr_8 | always | 0 | 2.802e-24 | 2.802e-24 | 0 |
-| v2 | decapkapwr_12 | always | 0 | 3.022e-25 | 3.022e-25 | 0 |
-| v2 | bleeder_1 | SHORT=0 | 2.391e-06 | 2.391e-06 | 4.06e-13 | 0 |
-| v3 | clkinvkapwr_2 | A=1 | 0.1319 | 0.2637 | 0.1319 | 0.2637 |
-| v3 | isobufsrc_4 | A=1 SLEEP=1 | 0.08845 | 0.08845 | 6.924e-07 | 0 |
-| v3 | inputiso1p_1 | A=0 SLEEP=0 | 0.08792 | 0.08792 | -7.014e-10 | 0 |
-| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | 0.08844 | 0.4401 | 0.3517 | 0.3517 |
-| v3 | lsbuf_lh_isowell_tap_1 | A=1 | 0.2961 | 0.2961 | -2.539e-08 | 0 |
-| v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 0.2961 | 0.2961 | -2.539e-08 | 0 |
-| v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 0.2961 | 0.2961 | -1.346e-08 | 0 |
-| v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 0.2963 | 0.2963 | 3.77e-08 | 0 |
-| v3 | lsbuf_lh_isowell_tap_2 | A=1 | 0.2961 | 0.2961 | -1.346e-08 | 0 |
-| v3 | lsbuf_lh_isowell_tap_4 | A=1 | 0.2963 | 0.2963 | 3.77e-08 | 0 |
-| v3 | lsbuf_lh_isowell_4 | A=1 | 0.2963 | 0.2963 | 3.77e-08 | 0 |
-| v3 | isobufsrc_1 | A=1 SLEEP=1 | 0.2036 | 0.2036 | -6.233e-08 | 0 |
-| v3 | isobufsrc_2 | A=1 SLEEP=1 | 0.2037 | 0.2037 | 5.927e-07 | 0 |
-| v3 | isobufsrc_8 | A=1 SLEEP=1 | 0.8792 | 0.8792 | 7.067e-08 | 0 |
-| v3 | isobufsrc_16 | A=1 SLEEP=1 | 1.758 | 1.758 | -7.467e-08 | 0 |
-| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 0.2037 | 0.2037 | -3.244e-08 | 0 |
-| v3 | clkinvkapwr_1 | A=1 | 0.09997 | 0.1999 | 0.09997 | 0.1999 |
-| v3 | clkinvkapwr_4 | A=1 | 0.2638 | 0.5275 | 0.2637 | 0.5275 |
-| v3 | clkinvkapwr_8 | A=1 | 0.5275 | 1.055 | 0.5275 | 1.055 |
-| v3 | clkinvkapwr_16 | A=1 | 1.055 | 2.11 | 1.055 | 2.11 |
-| v3 | clkbufkapwr_1 | A=1 | 0.1039 | 0.1039 | -4.389e-08 | 0.1039 |
-| v3 | clkbufkapwr_2 | A=1 | 0.1319 | 0.08792 | -0.04396 | 0.08792 |
-| v3 | clkbufkapwr_4 | A=1 | 0.2198 | 0.08792 | -0.1319 | 0.08792 |
-| v3 | clkbufkapwr_8 | A=1 | 0.4396 | 0.1758 | -0.2637 | 0.1758 |
-| v3 | clkbufkapwr_16 | A=1 | 0.8792 | 0.3517 | -0.5275 | 0.3517 |
-| v3 | decapkapwr_3 | always | 0 | 1.924e-19 | 1.924e-19 | 0 |
-| v3 | decapkapwr_4 | always | 0 | 4.035e-21 | 4.035e-21 | 0 |
-| v3 | decapkapwr_6 | always | 0 | 7.593e-23 | 7.593e-23 | 0 |
-| v3 | decapkapwr_8 | always | 0 | 2.802e-24 | 2.802e-24 | 0 |
-| v3 | decapkapwr_12 | always | 0 | 3.022e-25 | 3.022e-25 | 0 |
-| v3 | bleeder_1 | SHORT=1 | 2.125e+07 | 2.125e+07 | 2.391 | 0 |
-| v4 | clkinvkapwr_2 | A=0 | 0.1319 | 4.598e-06 | -0.1319 | 4.598e-06 |
-| v4 | isobufsrc_4 | A=0 SLEEP=1 | 0.3517 | 0.3517 | 3.018e-06 | 0 |
-| v4 | inputiso1p_1 | A=0 SLEEP=1 | 0.0002305 | 0.0002306 | 1.333e-07 | 0 |
-| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 0.08845 | 1.495 | 1.407 | 1.407 |
-| v4 | lsbuf_lh_isowell_tap_1 | A=0 | 0.2082 | 0.2082 | -3.234e-08 | 0 |
-| v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 0.2082 | 0.2082 | -3.234e-08 | 0 |
-| v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 0.2801 | 0.2801 | 4.231e-08 | 0 |
-| v4 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 0.4559 | 0.4559 | -1.887e-08 | 0 |
-| v4 | lsbuf_lh_isowell_tap_2 | A=0 | 0.2801 | 0.2801 | 4.231e-08 | 0 |
-| v4 | lsbuf_lh_isowell_tap_4 | A=0 | 0.4559 | 0.4559 | -1.887e-08 | 0 |
-| v4 | lsbuf_lh_isowell_4 | A=0 | 0.4559 | 0.4559 | -1.887e-08 | 0 |
-| v4 | isobufsrc_1 | A=0 SLEEP=1 | 0.08792 | 0.08792 | -9.394e-07 | 0 |
-| v4 | isobufsrc_2 | A=0 SLEEP=1 | 0.1758 | 0.1758 | 1.358e-06 | 0 |
-| v4 | isobufsrc_8 | A=0 SLEEP=1 | 0.7035 | 0.7035 | 2.353e-05 | 0 |
-| v4 | isobufsrc_16 | A=0 SLEEP=1 | 1.407 | 1.407 | -1.109e-07 | 0 |
-| v4 | inputiso1n_1 | A=0 SLEEP_B=1 | 0.2914 | 0.2914 | 1.185e-08 | 0 |
-| v4 | clkinvkapwr_1 | A=0 | 0.09997 | 2.312e-06 | -0.09997 | 2.312e-06 |
-| v4 | clkinvkapwr_4 | A=0 | 0.2638 | 9.195e-06 | -0.2637 | 9.195e-06 |
-| v4 | clkinvkapwr_8 | A=0 | 0.5275 | 1.839e-05 | -0.5275 | 1.839e-05 |
-| v4 | clkinvkapwr_16 | A=0 | 1.055 | 3.679e-05 | -1.055 | 3.679e-05 |
-| v4 | clkbufkapwr_1 | A=0 | 0.1039 | 0.1039 | -4.389e-08 | 0.1039 |
-| v4 | clkbufkapwr_2 | A=0 | 0.1319 | 0.1758 | 0.04396 | 0.1758 |
-| v4 | clkbufkapwr_4 | A=0 | 0.2198 | 0.3517 | 0.1319 | 0.3517 |
-| v4 | clkbufkapwr_8 | A=0 | 0.4396 | 0.7033 | 0.2637 | 0.7033 |
-| v4 | clkbufkapwr_16 | A=0 | 0.8792 | 1.407 | 0.5275 | 1.407 |
-| v4 | decapkapwr_3 | always | 0 | 1.924e-19 | 1.924e-19 | 0 |
-| v4 | decapkapwr_4 | always | 0 | 4.035e-21 | 4.035e-21 | 0 |
-| v4 | decapkapwr_6 | always | 0 | 7.593e-23 | 7.593e-23 | 0 |
-| v4 | decapkapwr_8 | always | 0 | 2.802e-24 | 2.802e-24 | 0 |
-| v4 | decapkapwr_12 | always | 0 | 3.022e-25 | 3.022e-25 | 0 |
-| v4 | bleeder_1 | SHORT=0 | 2.391e-06 | 2.391e-06 | 4.06e-13 | 0 |
-| v5 | clkinvkapwr_2 | A=1 | 0.1319 | 0.2637 | 0.1319 | 0.2637 |
-| v5 | isobufsrc_4 | A=1 SLEEP=0 | 0.08844 | 0.08844 | 4.593e-09 | 0 |
-| v5 | inputiso1p_1 | A=1 SLEEP=0 | 0.2035 | 0.2035 | -4.467e-08 | 0 |
-| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 0.3517 | 1.758 | 1.407 | 1.407 |
-| v5 | lsbuf_lh_isowell_tap_1 | A=1 | 0.2961 | 0.2961 | -2.539e-08 | 0 |
-| v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 0.2961 | 0.2961 | -2.539e-08 | 0 |
-| v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 0.2961 | 0.2961 | -1.346e-08 | 0 |
-| v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 0.2963 | 0.2963 | 3.77e-08 | 0 |
-| v5 | lsbuf_lh_isowell_tap_2 | A=1 | 0.2961 | 0.2961 | -1.346e-08 | 0 |
-| v5 | lsbuf_lh_isowell_tap_4 | A=1 | 0.2963 | 0.2963 | 3.77e-08 | 0 |
-| v5 | lsbuf_lh_isowell_4 | A=1 | 0.2963 | 0.2963 | 3.77e-08 | 0 |
-| v5 | isobufsrc_1 | A=1 SLEEP=0 | 0.2036 | 0.2036 | -3.825e-08 | 0 |
-| v5 | isobufsrc_2 | A=1 SLEEP=0 | 0.2037 | 0.2037 | -1.837e-09 | 0 |
-| v5 | isobufsrc_8 | A=1 SLEEP=0 | 0.1769 | 0.1769 | -1.414e-08 | 0 |
-| v5 | isobufsrc_16 | A=1 SLEEP=0 | 0.3538 | 0.3538 | -2.928e-08 | 0 |
-| v5 | inputiso1n_1 | A=1 SLEEP_B=0 | 0.2035 | 0.2035 | -2.672e-08 | 0 |
-| v5 | clkinvkapwr_1 | A=1 | 0.09997 | 0.1999 | 0.09997 | 0.1999 |
-| v5 | clkinvkapwr_4 | A=1 | 0.2638 | 0.5275 | 0.2637 | 0.5275 |
-| v5 | clkinvkapwr_8 | A=1 | 0.5275 | 1.055 | 0.5275 | 1.055 |
-| v5 | clkinvkapwr_16 | A=1 | 1.055 | 2.11 | 1.055 | 2.11 |
-| v5 | clkbufkapwr_1 | A=1 | 0.1039 | 0.1039 | -4.389e-08 | 0.1039 |
-| v5 | clkbufkapwr_2 | A=1 | 0.1319 | 0.08792 | -0.04396 | 0.08792 |
-| v5 | clkbufkapwr_4 | A=1 | 0.2198 | 0.08792 | -0.1319 | 0.08792 |
-| v5 | clkbufkapwr_8 | A=1 | 0.4396 | 0.1758 | -0.2637 | 0.1758 |
-| v5 | clkbufkapwr_16 | A=1 | 0.8792 | 0.3517 | -0.5275 | 0.3517 |
-| v5 | decapkapwr_3 | always | 0 | 1.924e-19 | 1.924e-19 | 0 |
-| v5 | decapkapwr_4 | always | 0 | 4.035e-21 | 4.035e-21 | 0 |
-| v5 | decapkapwr_6 | always | 0 | 7.593e-23 | 7.593e-23 | 0 |
-| v5 | decapkapwr_8 | always | 0 | 2.802e-24 | 2.802e-24 | 0 |
-| v5 | decapkapwr_12 | always | 0 | 3.022e-25 | 3.022e-25 | 0 |
-| v5 | bleeder_1 | SHORT=1 | 2.125e+07 | 2.125e+07 | 2.391 | 0 |

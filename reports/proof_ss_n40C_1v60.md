@@ -1,8 +1,8 @@
 # Proof at ss_n40C_1v60
 
-Run: `utdrip proof, 2026-12-21 03:21 UTC`
+Run: `utdrip proof, 2026-12-21 13:22 UTC`
 
-OpenSTA reads the characterisation library and one rail view per supply pin, applies each vector of proof/vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/lpflow_cells.v. The reference is a separate ngspice session for each cell, built by the proof from the same netlist and build/extracted with one source per pin, which solves every state the vectors walk the cell in, once with node 0 at ground and once at the supply level. A combinational cell is read at its plain operating point, a stored level after a held release. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views must meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
+OpenSTA reads the characterisation library, each library released here and one rail view per supply pin, applies each vector of proof/vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/lpflow_cells.v. The reference is a separate ngspice session for each cell, built by the proof from the same netlist and build/extracted with one source per pin, which solves every state the vectors walk the cell in, once with node 0 at ground and once at the supply level. A combinational cell is read at its plain operating point, a stored level after a held release. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views, and report_power on the characterisation library and on each released library, must each meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
 
 | library | file |
 | --- | --- |
@@ -11,6 +11,7 @@ OpenSTA reads the characterisation library and one rail view per supply pin, app
 | KAPWR | build/proof/ss_n40C_1v60/view_KAPWR.lib |
 | LOWLVPWR | build/proof/ss_n40C_1v60/view_LOWLVPWR.lib |
 | VPWRIN | build/proof/ss_n40C_1v60/view_VPWRIN.lib |
+| written named | build/lib/ss_n40C_1v60/utdrip_lpflow_ss_n40C_1v60.lib |
 
 The proof leaves out the instances of the cells that this corner leaves out, with their ports and vector columns:
 
@@ -245,12 +246,14 @@ Every reading of the two agreed to the last printed digit.
 
 ## Unmodified library against the reference
 
-report_power on the combined characterisation library as written, held to the same instance bound. It covers every cell whose supply pins are all primary_power, because OpenSTA keeps all their groups (bleeder_1, inputiso1n_1, inputiso1p_1, inputisolatch_1, isobufsrc_1, isobufsrc_16, isobufsrc_2, isobufsrc_4, isobufsrc_8, lsbuf_lh_hl_isowell_tap_1, lsbuf_lh_hl_isowell_tap_2, lsbuf_lh_hl_isowell_tap_4, lsbuf_lh_isowell_4, lsbuf_lh_isowell_tap_1, lsbuf_lh_isowell_tap_2 and lsbuf_lh_isowell_tap_4). It can't cover clkbufkapwr_1, clkbufkapwr_16, clkbufkapwr_2, clkbufkapwr_4, clkbufkapwr_8, clkinvkapwr_1, clkinvkapwr_16, clkinvkapwr_2, clkinvkapwr_4, clkinvkapwr_8, decapkapwr_12, decapkapwr_3, decapkapwr_4, decapkapwr_6, decapkapwr_8 and isobufsrckapwr_16, whose backup_power groups OpenSTA drops, so those are held through the rail views alone.
+report_power on the combined characterisation library as written, which holds every cell characterised here, released or not, held to the same instance bound.
 
 | vector | instance | state | report_power | reference | error | allowed | verdict |
 | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
+| v0 | clkinvkapwr_2 | A=0 | 5.722e-06 | 5.722e-06 | -1.325e-13 | 1 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | 1.642 | 1.642 | -4.266e-07 | 1 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | 0.9497 | 0.9497 | -4.46e-08 | 1 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 8.208 | 8.208 | -8.356e-06 | 1 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 1.478 | 1.478 | -5.117e-07 | 1 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | 0.9706 | 0.9706 | -6.262e-08 | 1 | pass |
 | v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 0.9706 | 0.9706 | -6.262e-08 | 1 | pass |
@@ -264,9 +267,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v0 | isobufsrc_8 | A=0 SLEEP=0 | 0.007969 | 0.007976 | -6.425e-06 | 1 | pass |
 | v0 | isobufsrc_16 | A=0 SLEEP=0 | 0.01587 | 0.01589 | -2.203e-05 | 1 | pass |
 | v0 | inputiso1n_1 | A=0 SLEEP_B=0 | 0.9497 | 0.9497 | 5.338e-09 | 1 | pass |
+| v0 | clkinvkapwr_1 | A=0 | 2.876e-06 | 2.876e-06 | -2.882e-13 | 1 | pass |
+| v0 | clkinvkapwr_4 | A=0 | 1.144e-05 | 1.144e-05 | -4.355e-12 | 1 | pass |
+| v0 | clkinvkapwr_8 | A=0 | 2.289e-05 | 2.289e-05 | 1.089e-12 | 1 | pass |
+| v0 | clkinvkapwr_16 | A=0 | 4.579e-05 | 4.579e-05 | 7.919e-13 | 1 | pass |
+| v0 | clkbufkapwr_1 | A=0 | 0.4851 | 0.4851 | 4.214e-08 | 1 | pass |
+| v0 | clkbufkapwr_2 | A=0 | 0.8208 | 0.8208 | 2.608e-08 | 1 | pass |
+| v0 | clkbufkapwr_4 | A=0 | 1.642 | 1.642 | 1.097e-07 | 1 | pass |
+| v0 | clkbufkapwr_8 | A=0 | 3.283 | 3.283 | 2.492e-07 | 1 | pass |
+| v0 | clkbufkapwr_16 | A=0 | 6.566 | 6.566 | -3.715e-07 | 1 | pass |
+| v0 | decapkapwr_3 | always | 0 | 1.915e-17 | -1.915e-17 | 1 | pass |
+| v0 | decapkapwr_4 | always | 0 | 2.895e-19 | -2.895e-19 | 1 | pass |
+| v0 | decapkapwr_6 | always | 0 | 4.714e-21 | -4.714e-21 | 1 | pass |
+| v0 | decapkapwr_8 | always | 0 | -5.004e-24 | 5.004e-24 | 1 | pass |
+| v0 | decapkapwr_12 | always | 0 | -2.994e-24 | 2.994e-24 | 1 | pass |
 | v0 | bleeder_1 | SHORT=0 | 2.924e-06 | 2.924e-06 | 2.528e-13 | 1 | pass |
+| v1 | clkinvkapwr_2 | A=1 | 1.231 | 1.231 | -5.725e-07 | 1 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | 1.642 | 1.642 | 9.798e-07 | 1 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | 0.9497 | 0.9497 | -4.5e-08 | 1 | pass |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 6.98 | 6.98 | -2.717e-08 | 1 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 1.608 | 1.608 | -1.637e-06 | 1 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | 1.381 | 1.381 | -1.721e-07 | 1 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 1.381 | 1.381 | -1.721e-07 | 1 | pass |
@@ -280,9 +299,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v1 | isobufsrc_8 | A=0 SLEEP=1 | 3.283 | 3.283 | -1.708e-05 | 1 | pass |
 | v1 | isobufsrc_16 | A=0 SLEEP=1 | 6.566 | 6.566 | -1.246e-07 | 1 | pass |
 | v1 | inputiso1n_1 | A=0 SLEEP_B=1 | 1.36 | 1.36 | 1.762e-07 | 1 | pass |
+| v1 | clkinvkapwr_1 | A=1 | 0.9333 | 0.9333 | -1.022e-07 | 1 | pass |
+| v1 | clkinvkapwr_4 | A=1 | 2.462 | 2.462 | -1.448e-08 | 1 | pass |
+| v1 | clkinvkapwr_8 | A=1 | 4.925 | 4.925 | -2.699e-08 | 1 | pass |
+| v1 | clkinvkapwr_16 | A=1 | 9.849 | 9.849 | -7.301e-08 | 1 | pass |
+| v1 | clkbufkapwr_1 | A=1 | 0.4851 | 0.4851 | 4.214e-08 | 1 | pass |
+| v1 | clkbufkapwr_2 | A=1 | 0.4104 | 0.4104 | -3.566e-08 | 1 | pass |
+| v1 | clkbufkapwr_4 | A=1 | 0.4104 | 0.4104 | 1.424e-08 | 1 | pass |
+| v1 | clkbufkapwr_8 | A=1 | 0.8208 | 0.8208 | 1.507e-08 | 1 | pass |
+| v1 | clkbufkapwr_16 | A=1 | 1.642 | 1.642 | 1.361e-07 | 1 | pass |
+| v1 | decapkapwr_3 | always | 0 | 1.915e-17 | -1.915e-17 | 1 | pass |
+| v1 | decapkapwr_4 | always | 0 | 2.895e-19 | -2.895e-19 | 1 | pass |
+| v1 | decapkapwr_6 | always | 0 | 4.714e-21 | -4.714e-21 | 1 | pass |
+| v1 | decapkapwr_8 | always | 0 | -5.004e-24 | 5.004e-24 | 1 | pass |
+| v1 | decapkapwr_12 | always | 0 | -2.994e-24 | 2.994e-24 | 1 | pass |
 | v1 | bleeder_1 | SHORT=1 | 3.777e+07 | 3.777e+07 | 2.143 | 1.888e+06 | pass |
+| v2 | clkinvkapwr_2 | A=0 | 5.722e-06 | 5.722e-06 | -1.325e-13 | 1 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | 0.4111 | 0.4111 | -2.577e-08 | 1 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | 0.001368 | 0.001368 | 6.262e-08 | 1 | pass |
+| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 8.208 | 8.208 | -1.128e-06 | 1 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1.478 | 1.478 | -5.236e-07 | 1 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | 0.9706 | 0.9706 | -6.262e-08 | 1 | pass |
 | v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 0.9706 | 0.9706 | -6.262e-08 | 1 | pass |
@@ -296,9 +331,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v2 | isobufsrc_8 | A=1 SLEEP=0 | 0.8222 | 0.8222 | -1.13e-08 | 1 | pass |
 | v2 | isobufsrc_16 | A=1 SLEEP=0 | 1.644 | 1.644 | 1.974e-07 | 1 | pass |
 | v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 0.9497 | 0.9497 | 5.732e-09 | 1 | pass |
+| v2 | clkinvkapwr_1 | A=0 | 2.876e-06 | 2.876e-06 | -2.882e-13 | 1 | pass |
+| v2 | clkinvkapwr_4 | A=0 | 1.144e-05 | 1.144e-05 | -4.355e-12 | 1 | pass |
+| v2 | clkinvkapwr_8 | A=0 | 2.289e-05 | 2.289e-05 | 1.089e-12 | 1 | pass |
+| v2 | clkinvkapwr_16 | A=0 | 4.579e-05 | 4.579e-05 | 7.919e-13 | 1 | pass |
+| v2 | clkbufkapwr_1 | A=0 | 0.4851 | 0.4851 | 4.214e-08 | 1 | pass |
+| v2 | clkbufkapwr_2 | A=0 | 0.8208 | 0.8208 | 2.608e-08 | 1 | pass |
+| v2 | clkbufkapwr_4 | A=0 | 1.642 | 1.642 | 1.097e-07 | 1 | pass |
+| v2 | clkbufkapwr_8 | A=0 | 3.283 | 3.283 | 2.492e-07 | 1 | pass |
+| v2 | clkbufkapwr_16 | A=0 | 6.566 | 6.566 | -3.715e-07 | 1 | pass |
+| v2 | decapkapwr_3 | always | 0 | 1.915e-17 | -1.915e-17 | 1 | pass |
+| v2 | decapkapwr_4 | always | 0 | 2.895e-19 | -2.895e-19 | 1 | pass |
+| v2 | decapkapwr_6 | always | 0 | 4.714e-21 | -4.714e-21 | 1 | pass |
+| v2 | decapkapwr_8 | always | 0 | -5.004e-24 | 5.004e-24 | 1 | pass |
+| v2 | decapkapwr_12 | always | 0 | -2.994e-24 | 2.994e-24 | 1 | pass |
 | v2 | bleeder_1 | SHORT=0 | 2.924e-06 | 2.924e-06 | 2.528e-13 | 1 | pass |
+| v3 | clkinvkapwr_2 | A=1 | 1.231 | 1.231 | -5.725e-07 | 1 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | 0.4143 | 0.4143 | -3.004e-06 | 1 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | 0.4104 | 0.4104 | -3.907e-08 | 1 | pass |
+| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | 2.053 | 2.053 | 2.386e-09 | 1 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 1.608 | 1.608 | -1.971e-06 | 1 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | 1.381 | 1.381 | -1.721e-07 | 1 | pass |
 | v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 1.381 | 1.381 | -1.721e-07 | 1 | pass |
@@ -312,9 +363,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v3 | isobufsrc_8 | A=1 SLEEP=1 | 4.104 | 4.104 | 2.668e-08 | 1 | pass |
 | v3 | isobufsrc_16 | A=1 SLEEP=1 | 8.208 | 8.208 | 5.337e-08 | 1 | pass |
 | v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 0.951 | 0.951 | -1.604e-07 | 1 | pass |
+| v3 | clkinvkapwr_1 | A=1 | 0.9333 | 0.9333 | -1.022e-07 | 1 | pass |
+| v3 | clkinvkapwr_4 | A=1 | 2.462 | 2.462 | -1.448e-08 | 1 | pass |
+| v3 | clkinvkapwr_8 | A=1 | 4.925 | 4.925 | -2.699e-08 | 1 | pass |
+| v3 | clkinvkapwr_16 | A=1 | 9.849 | 9.849 | -7.301e-08 | 1 | pass |
+| v3 | clkbufkapwr_1 | A=1 | 0.4851 | 0.4851 | 4.214e-08 | 1 | pass |
+| v3 | clkbufkapwr_2 | A=1 | 0.4104 | 0.4104 | -3.566e-08 | 1 | pass |
+| v3 | clkbufkapwr_4 | A=1 | 0.4104 | 0.4104 | 1.424e-08 | 1 | pass |
+| v3 | clkbufkapwr_8 | A=1 | 0.8208 | 0.8208 | 1.507e-08 | 1 | pass |
+| v3 | clkbufkapwr_16 | A=1 | 1.642 | 1.642 | 1.361e-07 | 1 | pass |
+| v3 | decapkapwr_3 | always | 0 | 1.915e-17 | -1.915e-17 | 1 | pass |
+| v3 | decapkapwr_4 | always | 0 | 2.895e-19 | -2.895e-19 | 1 | pass |
+| v3 | decapkapwr_6 | always | 0 | 4.714e-21 | -4.714e-21 | 1 | pass |
+| v3 | decapkapwr_8 | always | 0 | -5.004e-24 | 5.004e-24 | 1 | pass |
+| v3 | decapkapwr_12 | always | 0 | -2.994e-24 | 2.994e-24 | 1 | pass |
 | v3 | bleeder_1 | SHORT=1 | 3.777e+07 | 3.777e+07 | 2.143 | 1.888e+06 | pass |
+| v4 | clkinvkapwr_2 | A=0 | 5.722e-06 | 5.722e-06 | -1.325e-13 | 1 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | 1.642 | 1.642 | 9.798e-07 | 1 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | 0.001368 | 0.001368 | 6.262e-08 | 1 | pass |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 6.98 | 6.98 | -2.717e-08 | 1 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1.478 | 1.478 | -8.395e-07 | 1 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | 0.9706 | 0.9706 | -6.262e-08 | 1 | pass |
 | v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 0.9706 | 0.9706 | -6.262e-08 | 1 | pass |
@@ -328,9 +395,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v4 | isobufsrc_8 | A=0 SLEEP=1 | 3.283 | 3.283 | -1.708e-05 | 1 | pass |
 | v4 | isobufsrc_16 | A=0 SLEEP=1 | 6.566 | 6.566 | -1.246e-07 | 1 | pass |
 | v4 | inputiso1n_1 | A=0 SLEEP_B=1 | 1.36 | 1.36 | 1.762e-07 | 1 | pass |
+| v4 | clkinvkapwr_1 | A=0 | 2.876e-06 | 2.876e-06 | -2.882e-13 | 1 | pass |
+| v4 | clkinvkapwr_4 | A=0 | 1.144e-05 | 1.144e-05 | -4.355e-12 | 1 | pass |
+| v4 | clkinvkapwr_8 | A=0 | 2.289e-05 | 2.289e-05 | 1.089e-12 | 1 | pass |
+| v4 | clkinvkapwr_16 | A=0 | 4.579e-05 | 4.579e-05 | 7.919e-13 | 1 | pass |
+| v4 | clkbufkapwr_1 | A=0 | 0.4851 | 0.4851 | 4.214e-08 | 1 | pass |
+| v4 | clkbufkapwr_2 | A=0 | 0.8208 | 0.8208 | 2.608e-08 | 1 | pass |
+| v4 | clkbufkapwr_4 | A=0 | 1.642 | 1.642 | 1.097e-07 | 1 | pass |
+| v4 | clkbufkapwr_8 | A=0 | 3.283 | 3.283 | 2.492e-07 | 1 | pass |
+| v4 | clkbufkapwr_16 | A=0 | 6.566 | 6.566 | -3.715e-07 | 1 | pass |
+| v4 | decapkapwr_3 | always | 0 | 1.915e-17 | -1.915e-17 | 1 | pass |
+| v4 | decapkapwr_4 | always | 0 | 2.895e-19 | -2.895e-19 | 1 | pass |
+| v4 | decapkapwr_6 | always | 0 | 4.714e-21 | -4.714e-21 | 1 | pass |
+| v4 | decapkapwr_8 | always | 0 | -5.004e-24 | 5.004e-24 | 1 | pass |
+| v4 | decapkapwr_12 | always | 0 | -2.994e-24 | 2.994e-24 | 1 | pass |
 | v4 | bleeder_1 | SHORT=0 | 2.924e-06 | 2.924e-06 | 2.528e-13 | 1 | pass |
+| v5 | clkinvkapwr_2 | A=1 | 1.231 | 1.231 | -5.725e-07 | 1 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | 0.4111 | 0.4111 | -2.577e-08 | 1 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | 0.9497 | 0.9497 | -4.5e-08 | 1 | pass |
+| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 8.208 | 8.208 | -1.128e-06 | 1 | pass |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 1.608 | 1.608 | -1.53e-06 | 1 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | 1.381 | 1.381 | -1.721e-07 | 1 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 1.381 | 1.381 | -1.721e-07 | 1 | pass |
@@ -344,7 +427,64 @@ report_power on the combined characterisation library as written, held to the sa
 | v5 | isobufsrc_8 | A=1 SLEEP=0 | 0.8222 | 0.8222 | -1.13e-08 | 1 | pass |
 | v5 | isobufsrc_16 | A=1 SLEEP=0 | 1.644 | 1.644 | 1.974e-07 | 1 | pass |
 | v5 | inputiso1n_1 | A=1 SLEEP_B=0 | 0.9497 | 0.9497 | 5.732e-09 | 1 | pass |
+| v5 | clkinvkapwr_1 | A=1 | 0.9333 | 0.9333 | -1.022e-07 | 1 | pass |
+| v5 | clkinvkapwr_4 | A=1 | 2.462 | 2.462 | -1.448e-08 | 1 | pass |
+| v5 | clkinvkapwr_8 | A=1 | 4.925 | 4.925 | -2.699e-08 | 1 | pass |
+| v5 | clkinvkapwr_16 | A=1 | 9.849 | 9.849 | -7.301e-08 | 1 | pass |
+| v5 | clkbufkapwr_1 | A=1 | 0.4851 | 0.4851 | 4.214e-08 | 1 | pass |
+| v5 | clkbufkapwr_2 | A=1 | 0.4104 | 0.4104 | -3.566e-08 | 1 | pass |
+| v5 | clkbufkapwr_4 | A=1 | 0.4104 | 0.4104 | 1.424e-08 | 1 | pass |
+| v5 | clkbufkapwr_8 | A=1 | 0.8208 | 0.8208 | 1.507e-08 | 1 | pass |
+| v5 | clkbufkapwr_16 | A=1 | 1.642 | 1.642 | 1.361e-07 | 1 | pass |
+| v5 | decapkapwr_3 | always | 0 | 1.915e-17 | -1.915e-17 | 1 | pass |
+| v5 | decapkapwr_4 | always | 0 | 2.895e-19 | -2.895e-19 | 1 | pass |
+| v5 | decapkapwr_6 | always | 0 | 4.714e-21 | -4.714e-21 | 1 | pass |
+| v5 | decapkapwr_8 | always | 0 | -5.004e-24 | 5.004e-24 | 1 | pass |
+| v5 | decapkapwr_12 | always | 0 | -2.994e-24 | 2.994e-24 | 1 | pass |
 | v5 | bleeder_1 | SHORT=1 | 3.777e+07 | 3.777e+07 | 2.143 | 1.888e+06 | pass |
+
+## Written libraries against the reference
+
+report_power on each library released at this corner, read as written with the same case analysis, on the proof netlist less the instances of cells the library does not hold, held to the same instance bound (build/lib/ss_n40C_1v60/utdrip_lpflow_ss_n40C_1v60.lib).
+
+| vector | instance | state | report_power | reference | error | allowed | verdict |
+| --- | --- | --- | ---: | ---: | ---: | ---: | --- |
+| v0 | clkinvkapwr_2 | A=0 | 5.722e-06 | 5.722e-06 | -1.325e-13 | 1 | pass |
+| v0 | isobufsrc_4 | A=0 SLEEP=0 | 1.642 | 1.642 | -4.266e-07 | 1 | pass |
+| v0 | inputiso1p_1 | A=1 SLEEP=1 | 0.9497 | 0.9497 | -4.46e-08 | 1 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 8.208 | 8.208 | -8.356e-06 | 1 | pass |
+| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 1.478 | 1.478 | -5.117e-07 | 1 | pass |
+| v0 | lsbuf_lh_isowell_tap_1 | A=0 | 0.9706 | 0.9706 | -6.262e-08 | 1 | pass |
+| v1 | clkinvkapwr_2 | A=1 | 1.231 | 1.231 | -5.725e-07 | 1 | pass |
+| v1 | isobufsrc_4 | A=0 SLEEP=1 | 1.642 | 1.642 | 9.798e-07 | 1 | pass |
+| v1 | inputiso1p_1 | A=1 SLEEP=0 | 0.9497 | 0.9497 | -4.5e-08 | 1 | pass |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 6.98 | 6.98 | -2.717e-08 | 1 | pass |
+| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 1.608 | 1.608 | -1.637e-06 | 1 | pass |
+| v1 | lsbuf_lh_isowell_tap_1 | A=1 | 1.381 | 1.381 | -1.721e-07 | 1 | pass |
+| v2 | clkinvkapwr_2 | A=0 | 5.722e-06 | 5.722e-06 | -1.325e-13 | 1 | pass |
+| v2 | isobufsrc_4 | A=1 SLEEP=0 | 0.4111 | 0.4111 | -2.577e-08 | 1 | pass |
+| v2 | inputiso1p_1 | A=0 SLEEP=1 | 0.001368 | 0.001368 | 6.262e-08 | 1 | pass |
+| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 8.208 | 8.208 | -1.128e-06 | 1 | pass |
+| v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1.478 | 1.478 | -5.236e-07 | 1 | pass |
+| v2 | lsbuf_lh_isowell_tap_1 | A=0 | 0.9706 | 0.9706 | -6.262e-08 | 1 | pass |
+| v3 | clkinvkapwr_2 | A=1 | 1.231 | 1.231 | -5.725e-07 | 1 | pass |
+| v3 | isobufsrc_4 | A=1 SLEEP=1 | 0.4143 | 0.4143 | -3.004e-06 | 1 | pass |
+| v3 | inputiso1p_1 | A=0 SLEEP=0 | 0.4104 | 0.4104 | -3.907e-08 | 1 | pass |
+| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | 2.053 | 2.053 | 2.386e-09 | 1 | pass |
+| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 1.608 | 1.608 | -1.971e-06 | 1 | pass |
+| v3 | lsbuf_lh_isowell_tap_1 | A=1 | 1.381 | 1.381 | -1.721e-07 | 1 | pass |
+| v4 | clkinvkapwr_2 | A=0 | 5.722e-06 | 5.722e-06 | -1.325e-13 | 1 | pass |
+| v4 | isobufsrc_4 | A=0 SLEEP=1 | 1.642 | 1.642 | 9.798e-07 | 1 | pass |
+| v4 | inputiso1p_1 | A=0 SLEEP=1 | 0.001368 | 0.001368 | 6.262e-08 | 1 | pass |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 6.98 | 6.98 | -2.717e-08 | 1 | pass |
+| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1.478 | 1.478 | -8.395e-07 | 1 | pass |
+| v4 | lsbuf_lh_isowell_tap_1 | A=0 | 0.9706 | 0.9706 | -6.262e-08 | 1 | pass |
+| v5 | clkinvkapwr_2 | A=1 | 1.231 | 1.231 | -5.725e-07 | 1 | pass |
+| v5 | isobufsrc_4 | A=1 SLEEP=0 | 0.4111 | 0.4111 | -2.577e-08 | 1 | pass |
+| v5 | inputiso1p_1 | A=1 SLEEP=0 | 0.9497 | 0.9497 | -4.5e-08 | 1 | pass |
+| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 8.208 | 8.208 | -1.128e-06 | 1 | pass |
+| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 1.608 | 1.608 | -1.53e-06 | 1 | pass |
+| v5 | lsbuf_lh_isowell_tap_1 | A=1 | 1.381 | 1.381 | -1.721e-07 | 1 | pass |
 
 ## Rail views against the reference
 
@@ -1896,6 +2036,7 @@ report_power on the combined characterisation library as written, held to the sa
 
 - Instance: v0 isobufsrc_16 (A=0 SLEEP=0) total against the reference: STA 0.01587 pW, SPICE 0.01589 pW, error -2.203e-05 pW against 1 pW.
 - Unmodified library: v0 isobufsrc_16 (A=0 SLEEP=0) unmodified against the reference: STA 0.01587 pW, SPICE 0.01589 pW, error -2.203e-05 pW against 1 pW.
+- Written library: v0 isobufsrckapwr_16 (A=0 SLEEP=1) written against the reference: STA 8.208 pW, SPICE 8.208 pW, error -8.356e-06 pW against 1 pW.
 - View against the reference: v0 isobufsrc_16 (A=0 SLEEP=0) VPWR against the reference: STA 0.01587 pW, SPICE 0.01593 pW, error -6.008e-05 pW against 0.001 pW.
 - View against the states' booking: v1 clkinvkapwr_2 (A=1) KAPWR against the states' booking: STA 1.231 pW, SPICE 1.231 pW, error -5.73e-07 pW against 0.06156 pW.
 
@@ -1943,223 +2084,3 @@ States whose reference total is under 1 pW, where the instance bound is the floo
 - lpflow_isobufsrc_8 A=1 SLEEP=0: 0.8222 pW
 - lpflow_lsbuf_lh_hl_isowell_tap_1 A=0: 0.9706 pW
 - lpflow_lsbuf_lh_isowell_tap_1 A=0: 0.9706 pW
-
-## What report_power leaves out
-
-report_power on the combined characterisation library, unmodified, against the reference total. It holds the same cell groups as the written libraries, and every proof instance, released or not. OpenSTA counts only leakage groups on primary_power pins, so the share booked to a backup_power pin (KAPWR) is dropped, and a cell with no counted group is given its cell_leakage_power.
-
-| cell | groups report_power counts | report_power | reference | dropped share |
-| --- | --- | ---: | ---: | ---: |
-| lpflow_clkinvkapwr_2 | none, so cell_leakage_power (0.6156) in every state | 0.6156 | 5.722e-06 to 1.231 | 5.722e-06 to 1.231 |
-| lpflow_isobufsrckapwr_16 | 4 on VPWR | 0.4111 to 1.642 | 2.053 to 8.208 | 1.642 to 6.566 |
-| lpflow_clkinvkapwr_1 | none, so cell_leakage_power (0.4666) in every state | 0.4666 | 2.876e-06 to 0.9333 | 2.876e-06 to 0.9333 |
-| lpflow_clkinvkapwr_4 | none, so cell_leakage_power (1.231) in every state | 1.231 | 1.144e-05 to 2.462 | 1.144e-05 to 2.462 |
-| lpflow_clkinvkapwr_8 | none, so cell_leakage_power (2.462) in every state | 2.462 | 2.289e-05 to 4.925 | 2.289e-05 to 4.925 |
-| lpflow_clkinvkapwr_16 | none, so cell_leakage_power (4.925) in every state | 4.925 | 4.579e-05 to 9.849 | 4.579e-05 to 9.849 |
-| lpflow_clkbufkapwr_1 | none, so cell_leakage_power (0.4851) in every state | 0.4851 | 0.4851 | 0.4851 |
-| lpflow_clkbufkapwr_2 | none, so cell_leakage_power (0.6156) in every state | 0.6156 | 0.4104 to 0.8208 | 0.4104 to 0.8208 |
-| lpflow_clkbufkapwr_4 | none, so cell_leakage_power (1.026) in every state | 1.026 | 0.4104 to 1.642 | 0.4104 to 1.642 |
-| lpflow_clkbufkapwr_8 | none, so cell_leakage_power (2.052) in every state | 2.052 | 0.8208 to 3.283 | 0.8208 to 3.283 |
-| lpflow_clkbufkapwr_16 | none, so cell_leakage_power (4.104) in every state | 4.104 | 1.642 to 6.566 | 1.642 to 6.566 |
-| lpflow_decapkapwr_3 | 1 on VPWR | 0 | 1.915e-17 | 0 |
-| lpflow_decapkapwr_4 | 1 on VPWR | 0 | 2.895e-19 | 0 |
-| lpflow_decapkapwr_6 | 1 on VPWR | 0 | 4.714e-21 | 0 |
-| lpflow_decapkapwr_8 | 1 on VPWR | 0 | -5.004e-24 | 0 |
-| lpflow_decapkapwr_12 | 1 on VPWR | 0 | -2.994e-24 | 0 |
-
-Each state walked, over every cell:
-
-| vector | instance | state | report_power | reference | reference − report_power | dropped share |
-| --- | --- | --- | ---: | ---: | ---: | ---: |
-| v0 | clkinvkapwr_2 | A=0 | 0.6156 | 5.722e-06 | -0.6156 | 5.722e-06 |
-| v0 | isobufsrc_4 | A=0 SLEEP=0 | 1.642 | 1.642 | 4.266e-07 | 0 |
-| v0 | inputiso1p_1 | A=1 SLEEP=1 | 0.9497 | 0.9497 | 4.46e-08 | 0 |
-| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 1.642 | 8.208 | 6.566 | 6.566 |
-| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 1.478 | 1.478 | 5.117e-07 | 0 |
-| v0 | lsbuf_lh_isowell_tap_1 | A=0 | 0.9706 | 0.9706 | 6.262e-08 | 0 |
-| v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 0.9706 | 0.9706 | 6.262e-08 | 0 |
-| v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 1.306 | 1.306 | 3.728e-07 | 0 |
-| v0 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 2.127 | 2.127 | 3.518e-07 | 0 |
-| v0 | lsbuf_lh_isowell_tap_2 | A=0 | 1.306 | 1.306 | 3.728e-07 | 0 |
-| v0 | lsbuf_lh_isowell_tap_4 | A=0 | 2.127 | 2.127 | 3.518e-07 | 0 |
-| v0 | lsbuf_lh_isowell_4 | A=0 | 2.127 | 2.127 | 3.518e-07 | 0 |
-| v0 | isobufsrc_1 | A=0 SLEEP=0 | 0.4104 | 0.4104 | 9.478e-09 | 0 |
-| v0 | isobufsrc_2 | A=0 SLEEP=0 | 0.8208 | 0.8208 | -2.449e-08 | 0 |
-| v0 | isobufsrc_8 | A=0 SLEEP=0 | 0.007969 | 0.007976 | 6.425e-06 | 0 |
-| v0 | isobufsrc_16 | A=0 SLEEP=0 | 0.01587 | 0.01589 | 2.203e-05 | 0 |
-| v0 | inputiso1n_1 | A=0 SLEEP_B=0 | 0.9497 | 0.9497 | -5.338e-09 | 0 |
-| v0 | clkinvkapwr_1 | A=0 | 0.4666 | 2.876e-06 | -0.4666 | 2.876e-06 |
-| v0 | clkinvkapwr_4 | A=0 | 1.231 | 1.144e-05 | -1.231 | 1.144e-05 |
-| v0 | clkinvkapwr_8 | A=0 | 2.462 | 2.289e-05 | -2.462 | 2.289e-05 |
-| v0 | clkinvkapwr_16 | A=0 | 4.925 | 4.579e-05 | -4.925 | 4.579e-05 |
-| v0 | clkbufkapwr_1 | A=0 | 0.4851 | 0.4851 | -4.214e-08 | 0.4851 |
-| v0 | clkbufkapwr_2 | A=0 | 0.6156 | 0.8208 | 0.2052 | 0.8208 |
-| v0 | clkbufkapwr_4 | A=0 | 1.026 | 1.642 | 0.6156 | 1.642 |
-| v0 | clkbufkapwr_8 | A=0 | 2.052 | 3.283 | 1.231 | 3.283 |
-| v0 | clkbufkapwr_16 | A=0 | 4.104 | 6.566 | 2.462 | 6.566 |
-| v0 | decapkapwr_3 | always | 0 | 1.915e-17 | 1.915e-17 | 0 |
-| v0 | decapkapwr_4 | always | 0 | 2.895e-19 | 2.895e-19 | 0 |
-| v0 | decapkapwr_6 | always | 0 | 4.714e-21 | 4.714e-21 | 0 |
-| v0 | decapkapwr_8 | always | 0 | -5.004e-24 | -5.004e-24 | 0 |
-| v0 | decapkapwr_12 | always | 0 | -2.994e-24 | -2.994e-24 | 0 |
-| v0 | bleeder_1 | SHORT=0 | 2.924e-06 | 2.924e-06 | -2.528e-13 | 0 |
-| v1 | clkinvkapwr_2 | A=1 | 0.6156 | 1.231 | 0.6156 | 1.231 |
-| v1 | isobufsrc_4 | A=0 SLEEP=1 | 1.642 | 1.642 | -9.798e-07 | 0 |
-| v1 | inputiso1p_1 | A=1 SLEEP=0 | 0.9497 | 0.9497 | 4.5e-08 | 0 |
-| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 0.4143 | 6.98 | 6.566 | 6.566 |
-| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 1.608 | 1.608 | 1.637e-06 | 0 |
-| v1 | lsbuf_lh_isowell_tap_1 | A=1 | 1.381 | 1.381 | 1.721e-07 | 0 |
-| v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 1.381 | 1.381 | 1.721e-07 | 0 |
-| v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 1.381 | 1.381 | 7.407e-08 | 0 |
-| v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 1.381 | 1.381 | 1.183e-07 | 0 |
-| v1 | lsbuf_lh_isowell_tap_2 | A=1 | 1.381 | 1.381 | 7.407e-08 | 0 |
-| v1 | lsbuf_lh_isowell_tap_4 | A=1 | 1.381 | 1.381 | 1.183e-07 | 0 |
-| v1 | lsbuf_lh_isowell_4 | A=1 | 1.381 | 1.381 | 1.183e-07 | 0 |
-| v1 | isobufsrc_1 | A=0 SLEEP=1 | 0.4104 | 0.4104 | 3.419e-07 | 0 |
-| v1 | isobufsrc_2 | A=0 SLEEP=1 | 0.8208 | 0.8208 | 6.409e-07 | 0 |
-| v1 | isobufsrc_8 | A=0 SLEEP=1 | 3.283 | 3.283 | 1.708e-05 | 0 |
-| v1 | isobufsrc_16 | A=0 SLEEP=1 | 6.566 | 6.566 | 1.246e-07 | 0 |
-| v1 | inputiso1n_1 | A=0 SLEEP_B=1 | 1.36 | 1.36 | -1.762e-07 | 0 |
-| v1 | clkinvkapwr_1 | A=1 | 0.4666 | 0.9333 | 0.4666 | 0.9333 |
-| v1 | clkinvkapwr_4 | A=1 | 1.231 | 2.462 | 1.231 | 2.462 |
-| v1 | clkinvkapwr_8 | A=1 | 2.462 | 4.925 | 2.462 | 4.925 |
-| v1 | clkinvkapwr_16 | A=1 | 4.925 | 9.849 | 4.925 | 9.849 |
-| v1 | clkbufkapwr_1 | A=1 | 0.4851 | 0.4851 | -4.214e-08 | 0.4851 |
-| v1 | clkbufkapwr_2 | A=1 | 0.6156 | 0.4104 | -0.2052 | 0.4104 |
-| v1 | clkbufkapwr_4 | A=1 | 1.026 | 0.4104 | -0.6156 | 0.4104 |
-| v1 | clkbufkapwr_8 | A=1 | 2.052 | 0.8208 | -1.231 | 0.8208 |
-| v1 | clkbufkapwr_16 | A=1 | 4.104 | 1.642 | -2.462 | 1.642 |
-| v1 | decapkapwr_3 | always | 0 | 1.915e-17 | 1.915e-17 | 0 |
-| v1 | decapkapwr_4 | always | 0 | 2.895e-19 | 2.895e-19 | 0 |
-| v1 | decapkapwr_6 | always | 0 | 4.714e-21 | 4.714e-21 | 0 |
-| v1 | decapkapwr_8 | always | 0 | -5.004e-24 | -5.004e-24 | 0 |
-| v1 | decapkapwr_12 | always | 0 | -2.994e-24 | -2.994e-24 | 0 |
-| v1 | bleeder_1 | SHORT=1 | 3.777e+07 | 3.777e+07 | -2.143 | 0 |
-| v2 | clkinvkapwr_2 | A=0 | 0.6156 | 5.722e-06 | -0.6156 | 5.722e-06 |
-| v2 | isobufsrc_4 | A=1 SLEEP=0 | 0.4111 | 0.4111 | 2.577e-08 | 0 |
-| v2 | inputiso1p_1 | A=0 SLEEP=1 | 0.001368 | 0.001368 | -6.262e-08 | 0 |
-| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 1.642 | 8.208 | 6.566 | 6.566 |
-| v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1.478 | 1.478 | 5.236e-07 | 0 |
-| v2 | lsbuf_lh_isowell_tap_1 | A=0 | 0.9706 | 0.9706 | 6.262e-08 | 0 |
-| v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 0.9706 | 0.9706 | 6.262e-08 | 0 |
-| v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 1.306 | 1.306 | 3.728e-07 | 0 |
-| v2 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 2.127 | 2.127 | 3.518e-07 | 0 |
-| v2 | lsbuf_lh_isowell_tap_2 | A=0 | 1.306 | 1.306 | 3.728e-07 | 0 |
-| v2 | lsbuf_lh_isowell_tap_4 | A=0 | 2.127 | 2.127 | 3.518e-07 | 0 |
-| v2 | lsbuf_lh_isowell_4 | A=0 | 2.127 | 2.127 | 3.518e-07 | 0 |
-| v2 | isobufsrc_1 | A=1 SLEEP=0 | 0.9498 | 0.9498 | -6.215e-08 | 0 |
-| v2 | isobufsrc_2 | A=1 SLEEP=0 | 0.95 | 0.95 | 9.231e-08 | 0 |
-| v2 | isobufsrc_8 | A=1 SLEEP=0 | 0.8222 | 0.8222 | 1.13e-08 | 0 |
-| v2 | isobufsrc_16 | A=1 SLEEP=0 | 1.644 | 1.644 | -1.974e-07 | 0 |
-| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 0.9497 | 0.9497 | -5.732e-09 | 0 |
-| v2 | clkinvkapwr_1 | A=0 | 0.4666 | 2.876e-06 | -0.4666 | 2.876e-06 |
-| v2 | clkinvkapwr_4 | A=0 | 1.231 | 1.144e-05 | -1.231 | 1.144e-05 |
-| v2 | clkinvkapwr_8 | A=0 | 2.462 | 2.289e-05 | -2.462 | 2.289e-05 |
-| v2 | clkinvkapwr_16 | A=0 | 4.925 | 4.579e-05 | -4.925 | 4.579e-05 |
-| v2 | clkbufkapwr_1 | A=0 | 0.4851 | 0.4851 | -4.214e-08 | 0.4851 |
-| v2 | clkbufkapwr_2 | A=0 | 0.6156 | 0.8208 | 0.2052 | 0.8208 |
-| v2 | clkbufkapwr_4 | A=0 | 1.026 | 1.642 | 0.6156 | 1.642 |
-| v2 | clkbufkapwr_8 | A=0 | 2.052 | 3.283 | 1.231 | 3.283 |
-| v2 | clkbufkapwr_16 | A=0 | 4.104 | 6.566 | 2.462 | 6.566 |
-| v2 | decapkapwr_3 | always | 0 | 1.915e-17 | 1.915e-17 | 0 |
-| v2 | decapkapwr_4 | always | 0 | 2.895e-19 | 2.895e-19 | 0 |
-| v2 | decapkapwr_6 | always | 0 | 4.714e-21 | 4.714e-21 | 0 |
-| v2 | decapkapwr_8 | always | 0 | -5.004e-24 | -5.004e-24 | 0 |
-| v2 | decapkapwr_12 | always | 0 | -2.994e-24 | -2.994e-24 | 0 |
-| v2 | bleeder_1 | SHORT=0 | 2.924e-06 | 2.924e-06 | -2.528e-13 | 0 |
-| v3 | clkinvkapwr_2 | A=1 | 0.6156 | 1.231 | 0.6156 | 1.231 |
-| v3 | isobufsrc_4 | A=1 SLEEP=1 | 0.4143 | 0.4143 | 3.004e-06 | 0 |
-| v3 | inputiso1p_1 | A=0 SLEEP=0 | 0.4104 | 0.4104 | 3.907e-08 | 0 |
-| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | 0.4111 | 2.053 | 1.642 | 1.642 |
-| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 1.608 | 1.608 | 1.971e-06 | 0 |
-| v3 | lsbuf_lh_isowell_tap_1 | A=1 | 1.381 | 1.381 | 1.721e-07 | 0 |
-| v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 1.381 | 1.381 | 1.721e-07 | 0 |
-| v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 1.381 | 1.381 | 7.407e-08 | 0 |
-| v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 1.381 | 1.381 | 1.183e-07 | 0 |
-| v3 | lsbuf_lh_isowell_tap_2 | A=1 | 1.381 | 1.381 | 7.407e-08 | 0 |
-| v3 | lsbuf_lh_isowell_tap_4 | A=1 | 1.381 | 1.381 | 1.183e-07 | 0 |
-| v3 | lsbuf_lh_isowell_4 | A=1 | 1.381 | 1.381 | 1.183e-07 | 0 |
-| v3 | isobufsrc_1 | A=1 SLEEP=1 | 0.9506 | 0.9506 | 8.163e-07 | 0 |
-| v3 | isobufsrc_2 | A=1 SLEEP=1 | 0.9516 | 0.9516 | 4.478e-07 | 0 |
-| v3 | isobufsrc_8 | A=1 SLEEP=1 | 4.104 | 4.104 | -2.668e-08 | 0 |
-| v3 | isobufsrc_16 | A=1 SLEEP=1 | 8.208 | 8.208 | -5.337e-08 | 0 |
-| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 0.951 | 0.951 | 1.604e-07 | 0 |
-| v3 | clkinvkapwr_1 | A=1 | 0.4666 | 0.9333 | 0.4666 | 0.9333 |
-| v3 | clkinvkapwr_4 | A=1 | 1.231 | 2.462 | 1.231 | 2.462 |
-| v3 | clkinvkapwr_8 | A=1 | 2.462 | 4.925 | 2.462 | 4.925 |
-| v3 | clkinvkapwr_16 | A=1 | 4.925 | 9.849 | 4.925 | 9.849 |
-| v3 | clkbufkapwr_1 | A=1 | 0.4851 | 0.4851 | -4.214e-08 | 0.4851 |
-| v3 | clkbufkapwr_2 | A=1 | 0.6156 | 0.4104 | -0.2052 | 0.4104 |
-| v3 | clkbufkapwr_4 | A=1 | 1.026 | 0.4104 | -0.6156 | 0.4104 |
-| v3 | clkbufkapwr_8 | A=1 | 2.052 | 0.8208 | -1.231 | 0.8208 |
-| v3 | clkbufkapwr_16 | A=1 | 4.104 | 1.642 | -2.462 | 1.642 |
-| v3 | decapkapwr_3 | always | 0 | 1.915e-17 | 1.915e-17 | 0 |
-| v3 | decapkapwr_4 | always | 0 | 2.895e-19 | 2.895e-19 | 0 |
-| v3 | decapkapwr_6 | always | 0 | 4.714e-21 | 4.714e-21 | 0 |
-| v3 | decapkapwr_8 | always | 0 | -5.004e-24 | -5.004e-24 | 0 |
-| v3 | decapkapwr_12 | always | 0 | -2.994e-24 | -2.994e-24 | 0 |
-| v3 | bleeder_1 | SHORT=1 | 3.777e+07 | 3.777e+07 | -2.143 | 0 |
-| v4 | clkinvkapwr_2 | A=0 | 0.6156 | 5.722e-06 | -0.6156 | 5.722e-06 |
-| v4 | isobufsrc_4 | A=0 SLEEP=1 | 1.642 | 1.642 | -9.798e-07 | 0 |
-| v4 | inputiso1p_1 | A=0 SLEEP=1 | 0.001368 | 0.001368 | -6.262e-08 | 0 |
-| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 0.4143 | 6.98 | 6.566 | 6.566 |
-| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1.478 | 1.478 | 8.395e-07 | 0 |
-| v4 | lsbuf_lh_isowell_tap_1 | A=0 | 0.9706 | 0.9706 | 6.262e-08 | 0 |
-| v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 0.9706 | 0.9706 | 6.262e-08 | 0 |
-| v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 1.306 | 1.306 | 3.728e-07 | 0 |
-| v4 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 2.127 | 2.127 | 3.518e-07 | 0 |
-| v4 | lsbuf_lh_isowell_tap_2 | A=0 | 1.306 | 1.306 | 3.728e-07 | 0 |
-| v4 | lsbuf_lh_isowell_tap_4 | A=0 | 2.127 | 2.127 | 3.518e-07 | 0 |
-| v4 | lsbuf_lh_isowell_4 | A=0 | 2.127 | 2.127 | 3.518e-07 | 0 |
-| v4 | isobufsrc_1 | A=0 SLEEP=1 | 0.4104 | 0.4104 | 3.419e-07 | 0 |
-| v4 | isobufsrc_2 | A=0 SLEEP=1 | 0.8208 | 0.8208 | 6.409e-07 | 0 |
-| v4 | isobufsrc_8 | A=0 SLEEP=1 | 3.283 | 3.283 | 1.708e-05 | 0 |
-| v4 | isobufsrc_16 | A=0 SLEEP=1 | 6.566 | 6.566 | 1.246e-07 | 0 |
-| v4 | inputiso1n_1 | A=0 SLEEP_B=1 | 1.36 | 1.36 | -1.762e-07 | 0 |
-| v4 | clkinvkapwr_1 | A=0 | 0.4666 | 2.876e-06 | -0.4666 | 2.876e-06 |
-| v4 | clkinvkapwr_4 | A=0 | 1.231 | 1.144e-05 | -1.231 | 1.144e-05 |
-| v4 | clkinvkapwr_8 | A=0 | 2.462 | 2.289e-05 | -2.462 | 2.289e-05 |
-| v4 | clkinvkapwr_16 | A=0 | 4.925 | 4.579e-05 | -4.925 | 4.579e-05 |
-| v4 | clkbufkapwr_1 | A=0 | 0.4851 | 0.4851 | -4.214e-08 | 0.4851 |
-| v4 | clkbufkapwr_2 | A=0 | 0.6156 | 0.8208 | 0.2052 | 0.8208 |
-| v4 | clkbufkapwr_4 | A=0 | 1.026 | 1.642 | 0.6156 | 1.642 |
-| v4 | clkbufkapwr_8 | A=0 | 2.052 | 3.283 | 1.231 | 3.283 |
-| v4 | clkbufkapwr_16 | A=0 | 4.104 | 6.566 | 2.462 | 6.566 |
-| v4 | decapkapwr_3 | always | 0 | 1.915e-17 | 1.915e-17 | 0 |
-| v4 | decapkapwr_4 | always | 0 | 2.895e-19 | 2.895e-19 | 0 |
-| v4 | decapkapwr_6 | always | 0 | 4.714e-21 | 4.714e-21 | 0 |
-| v4 | decapkapwr_8 | always | 0 | -5.004e-24 | -5.004e-24 | 0 |
-| v4 | decapkapwr_12 | always | 0 | -2.994e-24 | -2.994e-24 | 0 |
-| v4 | bleeder_1 | SHORT=0 | 2.924e-06 | 2.924e-06 | -2.528e-13 | 0 |
-| v5 | clkinvkapwr_2 | A=1 | 0.6156 | 1.231 | 0.6156 | 1.231 |
-| v5 | isobufsrc_4 | A=1 SLEEP=0 | 0.4111 | 0.4111 | 2.577e-08 | 0 |
-| v5 | inputiso1p_1 | A=1 SLEEP=0 | 0.9497 | 0.9497 | 4.5e-08 | 0 |
-| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 1.642 | 8.208 | 6.566 | 6.566 |
-| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 1.608 | 1.608 | 1.53e-06 | 0 |
-| v5 | lsbuf_lh_isowell_tap_1 | A=1 | 1.381 | 1.381 | 1.721e-07 | 0 |
-| v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 1.381 | 1.381 | 1.721e-07 | 0 |
-| v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 1.381 | 1.381 | 7.407e-08 | 0 |
-| v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 1.381 | 1.381 | 1.183e-07 | 0 |
-| v5 | lsbuf_lh_isowell_tap_2 | A=1 | 1.381 | 1.381 | 7.407e-08 | 0 |
-| v5 | lsbuf_lh_isowell_tap_4 | A=1 | 1.381 | 1.381 | 1.183e-07 | 0 |
-| v5 | lsbuf_lh_isowell_4 | A=1 | 1.381 | 1.381 | 1.183e-07 | 0 |
-| v5 | isobufsrc_1 | A=1 SLEEP=0 | 0.9498 | 0.9498 | -6.215e-08 | 0 |
-| v5 | isobufsrc_2 | A=1 SLEEP=0 | 0.95 | 0.95 | 9.231e-08 | 0 |
-| v5 | isobufsrc_8 | A=1 SLEEP=0 | 0.8222 | 0.8222 | 1.13e-08 | 0 |
-| v5 | isobufsrc_16 | A=1 SLEEP=0 | 1.644 | 1.644 | -1.974e-07 | 0 |
-| v5 | inputiso1n_1 | A=1 SLEEP_B=0 | 0.9497 | 0.9497 | -5.732e-09 | 0 |
-| v5 | clkinvkapwr_1 | A=1 | 0.4666 | 0.9333 | 0.4666 | 0.9333 |
-| v5 | clkinvkapwr_4 | A=1 | 1.231 | 2.462 | 1.231 | 2.462 |
-| v5 | clkinvkapwr_8 | A=1 | 2.462 | 4.925 | 2.462 | 4.925 |
-| v5 | clkinvkapwr_16 | A=1 | 4.925 | 9.849 | 4.925 | 9.849 |
-| v5 | clkbufkapwr_1 | A=1 | 0.4851 | 0.4851 | -4.214e-08 | 0.4851 |
-| v5 | clkbufkapwr_2 | A=1 | 0.6156 | 0.4104 | -0.2052 | 0.4104 |
-| v5 | clkbufkapwr_4 | A=1 | 1.026 | 0.4104 | -0.6156 | 0.4104 |
-| v5 | clkbufkapwr_8 | A=1 | 2.052 | 0.8208 | -1.231 | 0.8208 |
-| v5 | clkbufkapwr_16 | A=1 | 4.104 | 1.642 | -2.462 | 1.642 |
-| v5 | decapkapwr_3 | always | 0 | 1.915e-17 | 1.915e-17 | 0 |
-| v5 | decapkapwr_4 | always | 0 | 2.895e-19 | 2.895e-19 | 0 |
-| v5 | decapkapwr_6 | always | 0 | 4.714e-21 | 4.714e-21 | 0 |
-| v5 | decapkapwr_8 | always | 0 | -5.004e-24 | -5.004e-24 | 0 |
-| v5 | decapkapwr_12 | always | 0 | -2.994e-24 | -2.994e-24 | 0 |
-| v5 | bleeder_1 | SHORT=1 | 3.777e+07 | 3.777e+07 | -2.143 | 0 |

@@ -1,8 +1,8 @@
 # Proof at ss_n40C_1v76
 
-Run: `utdrip proof, 2026-12-21 03:21 UTC`
+Run: `utdrip proof, 2026-12-21 13:22 UTC`
 
-OpenSTA reads the characterisation library and one rail view per supply pin, applies each vector of proof/vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/lpflow_cells.v. The reference is a separate ngspice session for each cell, built by the proof from the same netlist and build/extracted with one source per pin, which solves every state the vectors walk the cell in, once with node 0 at ground and once at the supply level. A combinational cell is read at its plain operating point, a stored level after a held release. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views must meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
+OpenSTA reads the characterisation library, each library released here and one rail view per supply pin, applies each vector of proof/vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/lpflow_cells.v. The reference is a separate ngspice session for each cell, built by the proof from the same netlist and build/extracted with one source per pin, which solves every state the vectors walk the cell in, once with node 0 at ground and once at the supply level. A combinational cell is read at its plain operating point, a stored level after a held release. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views, and report_power on the characterisation library and on each released library, must each meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
 
 | library | file |
 | --- | --- |
@@ -11,6 +11,7 @@ OpenSTA reads the characterisation library and one rail view per supply pin, app
 | KAPWR | build/proof/ss_n40C_1v76/view_KAPWR.lib |
 | LOWLVPWR | build/proof/ss_n40C_1v76/view_LOWLVPWR.lib |
 | VPWRIN | build/proof/ss_n40C_1v76/view_VPWRIN.lib |
+| written named | build/lib/ss_n40C_1v76/utdrip_lpflow_ss_n40C_1v76.lib |
 
 The proof leaves out the instances of the cells that this corner leaves out, with their ports and vector columns:
 
@@ -223,12 +224,14 @@ The largest difference between the device bulk currents and I(VPB) was 2.03e-21 
 
 ## Unmodified library against the reference
 
-report_power on the combined characterisation library as written, held to the same instance bound. It covers every cell whose supply pins are all primary_power, because OpenSTA keeps all their groups (bleeder_1, inputiso1n_1, inputiso1p_1, isobufsrc_1, isobufsrc_16, isobufsrc_2, isobufsrc_4, isobufsrc_8, lsbuf_lh_hl_isowell_tap_1, lsbuf_lh_hl_isowell_tap_2, lsbuf_lh_hl_isowell_tap_4, lsbuf_lh_isowell_4, lsbuf_lh_isowell_tap_1, lsbuf_lh_isowell_tap_2 and lsbuf_lh_isowell_tap_4). It can't cover clkbufkapwr_1, clkbufkapwr_2, clkbufkapwr_4, clkbufkapwr_8, clkinvkapwr_1, clkinvkapwr_2, clkinvkapwr_4, clkinvkapwr_8, decapkapwr_12, decapkapwr_3, decapkapwr_4, decapkapwr_6, decapkapwr_8 and isobufsrckapwr_16, whose backup_power groups OpenSTA drops, so those are held through the rail views alone.
+report_power on the combined characterisation library as written, which holds every cell characterised here, released or not, held to the same instance bound.
 
 | vector | instance | state | report_power | reference | error | allowed | verdict |
 | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
+| v0 | clkinvkapwr_2 | A=0 | 6.987e-06 | 6.987e-06 | 7.766e-14 | 1 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | 5.985 | 5.985 | 6.081e-08 | 1 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | 3.462 | 3.462 | 7.224e-08 | 1 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 29.92 | 29.92 | -3.295e-06 | 1.496 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | 3.537 | 3.537 | -4.464e-07 | 1 | pass |
 | v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 3.537 | 3.537 | -4.464e-07 | 1 | pass |
 | v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 4.761 | 4.761 | -8.053e-08 | 1 | pass |
@@ -241,9 +244,23 @@ report_power on the combined characterisation library as written, held to the sa
 | v0 | isobufsrc_8 | A=0 SLEEP=0 | 0.04548 | 0.04548 | -4.622e-06 | 1 | pass |
 | v0 | isobufsrc_16 | A=0 SLEEP=0 | 0.0909 | 0.09094 | -3.891e-05 | 1 | pass |
 | v0 | inputiso1n_1 | A=0 SLEEP_B=0 | 3.462 | 3.462 | -3.613e-07 | 1 | pass |
+| v0 | clkinvkapwr_1 | A=0 | 3.51e-06 | 3.51e-06 | 3.536e-13 | 1 | pass |
+| v0 | clkinvkapwr_4 | A=0 | 1.397e-05 | 1.397e-05 | -3.112e-12 | 1 | pass |
+| v0 | clkinvkapwr_8 | A=0 | 2.795e-05 | 2.795e-05 | 3.671e-12 | 1 | pass |
+| v0 | clkbufkapwr_1 | A=0 | 1.768 | 1.768 | -1.615e-07 | 1 | pass |
+| v0 | clkbufkapwr_2 | A=0 | 2.992 | 2.992 | 2.321e-07 | 1 | pass |
+| v0 | clkbufkapwr_4 | A=0 | 5.985 | 5.985 | -3.666e-07 | 1 | pass |
+| v0 | clkbufkapwr_8 | A=0 | 11.97 | 11.97 | -4.16e-06 | 1 | pass |
+| v0 | decapkapwr_3 | always | 0 | -4.198e-24 | 4.198e-24 | 1 | pass |
+| v0 | decapkapwr_4 | always | 0 | 3.691e-18 | -3.691e-18 | 1 | pass |
+| v0 | decapkapwr_6 | always | 0 | 5.539e-20 | -5.539e-20 | 1 | pass |
+| v0 | decapkapwr_8 | always | 0 | -5.382e-24 | 5.382e-24 | 1 | pass |
+| v0 | decapkapwr_12 | always | 0 | 1.594e-24 | -1.594e-24 | 1 | pass |
 | v0 | bleeder_1 | SHORT=0 | 3.511e-06 | 3.511e-06 | -7.437e-13 | 1 | pass |
+| v1 | clkinvkapwr_2 | A=1 | 4.488 | 4.488 | -3.44e-07 | 1 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | 5.985 | 5.985 | 3.608e-06 | 1 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | 3.462 | 3.462 | 1.193e-07 | 1 | pass |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 25.46 | 25.46 | -1.867e-06 | 1.273 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | 5.034 | 5.034 | -6.149e-07 | 1 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 5.034 | 5.034 | -6.149e-07 | 1 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 5.034 | 5.034 | 2.774e-07 | 1 | pass |
@@ -256,9 +273,23 @@ report_power on the combined characterisation library as written, held to the sa
 | v1 | isobufsrc_8 | A=0 SLEEP=1 | 11.97 | 11.97 | -1.93e-05 | 1 | pass |
 | v1 | isobufsrc_16 | A=0 SLEEP=1 | 23.94 | 23.94 | -2.978e-06 | 1.197 | pass |
 | v1 | inputiso1n_1 | A=0 SLEEP_B=1 | 4.958 | 4.958 | 7.36e-08 | 1 | pass |
+| v1 | clkinvkapwr_1 | A=1 | 3.402 | 3.402 | 2.55e-07 | 1 | pass |
+| v1 | clkinvkapwr_4 | A=1 | 8.977 | 8.977 | 2.166e-07 | 1 | pass |
+| v1 | clkinvkapwr_8 | A=1 | 17.95 | 17.95 | 3.915e-06 | 1 | pass |
+| v1 | clkbufkapwr_1 | A=1 | 1.768 | 1.768 | -1.615e-07 | 1 | pass |
+| v1 | clkbufkapwr_2 | A=1 | 1.496 | 1.496 | -1.529e-07 | 1 | pass |
+| v1 | clkbufkapwr_4 | A=1 | 1.496 | 1.496 | -2.008e-07 | 1 | pass |
+| v1 | clkbufkapwr_8 | A=1 | 2.992 | 2.992 | -3.569e-07 | 1 | pass |
+| v1 | decapkapwr_3 | always | 0 | -4.198e-24 | 4.198e-24 | 1 | pass |
+| v1 | decapkapwr_4 | always | 0 | 3.691e-18 | -3.691e-18 | 1 | pass |
+| v1 | decapkapwr_6 | always | 0 | 5.539e-20 | -5.539e-20 | 1 | pass |
+| v1 | decapkapwr_8 | always | 0 | -5.382e-24 | 5.382e-24 | 1 | pass |
+| v1 | decapkapwr_12 | always | 0 | 1.594e-24 | -1.594e-24 | 1 | pass |
 | v1 | bleeder_1 | SHORT=1 | 5.985e+07 | 5.985e+07 | 1.718 | 2.993e+06 | pass |
+| v2 | clkinvkapwr_2 | A=0 | 6.987e-06 | 6.987e-06 | 7.766e-14 | 1 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | 1.497 | 1.497 | -4.362e-07 | 1 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | 0.007945 | 0.007945 | 4.814e-08 | 1 | pass |
+| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 29.92 | 29.92 | -4.998e-07 | 1.496 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | 3.537 | 3.537 | -4.464e-07 | 1 | pass |
 | v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 3.537 | 3.537 | -4.464e-07 | 1 | pass |
 | v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 4.761 | 4.761 | -8.053e-08 | 1 | pass |
@@ -271,9 +302,23 @@ report_power on the combined characterisation library as written, held to the sa
 | v2 | isobufsrc_8 | A=1 SLEEP=0 | 2.994 | 2.994 | 4.3e-08 | 1 | pass |
 | v2 | isobufsrc_16 | A=1 SLEEP=0 | 5.989 | 5.989 | 8.6e-08 | 1 | pass |
 | v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 3.462 | 3.462 | -4.083e-07 | 1 | pass |
+| v2 | clkinvkapwr_1 | A=0 | 3.51e-06 | 3.51e-06 | 3.536e-13 | 1 | pass |
+| v2 | clkinvkapwr_4 | A=0 | 1.397e-05 | 1.397e-05 | -3.112e-12 | 1 | pass |
+| v2 | clkinvkapwr_8 | A=0 | 2.795e-05 | 2.795e-05 | 3.671e-12 | 1 | pass |
+| v2 | clkbufkapwr_1 | A=0 | 1.768 | 1.768 | -1.615e-07 | 1 | pass |
+| v2 | clkbufkapwr_2 | A=0 | 2.992 | 2.992 | 2.321e-07 | 1 | pass |
+| v2 | clkbufkapwr_4 | A=0 | 5.985 | 5.985 | -3.666e-07 | 1 | pass |
+| v2 | clkbufkapwr_8 | A=0 | 11.97 | 11.97 | -4.16e-06 | 1 | pass |
+| v2 | decapkapwr_3 | always | 0 | -4.198e-24 | 4.198e-24 | 1 | pass |
+| v2 | decapkapwr_4 | always | 0 | 3.691e-18 | -3.691e-18 | 1 | pass |
+| v2 | decapkapwr_6 | always | 0 | 5.539e-20 | -5.539e-20 | 1 | pass |
+| v2 | decapkapwr_8 | always | 0 | -5.382e-24 | 5.382e-24 | 1 | pass |
+| v2 | decapkapwr_12 | always | 0 | 1.594e-24 | -1.594e-24 | 1 | pass |
 | v2 | bleeder_1 | SHORT=0 | 3.511e-06 | 3.511e-06 | -7.437e-13 | 1 | pass |
+| v3 | clkinvkapwr_2 | A=1 | 4.488 | 4.488 | -3.44e-07 | 1 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | 1.519 | 1.519 | -2.83e-06 | 1 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | 1.496 | 1.496 | -1.643e-07 | 1 | pass |
+| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | 7.482 | 7.482 | -1.04e-06 | 1 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | 5.034 | 5.034 | -6.149e-07 | 1 | pass |
 | v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 5.034 | 5.034 | -6.149e-07 | 1 | pass |
 | v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 5.034 | 5.034 | 2.774e-07 | 1 | pass |
@@ -286,9 +331,23 @@ report_power on the combined characterisation library as written, held to the sa
 | v3 | isobufsrc_8 | A=1 SLEEP=1 | 14.96 | 14.96 | -1.526e-06 | 1 | pass |
 | v3 | isobufsrc_16 | A=1 SLEEP=1 | 29.92 | 29.92 | -3.153e-06 | 1.496 | pass |
 | v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 3.47 | 3.47 | -4.166e-07 | 1 | pass |
+| v3 | clkinvkapwr_1 | A=1 | 3.402 | 3.402 | 2.55e-07 | 1 | pass |
+| v3 | clkinvkapwr_4 | A=1 | 8.977 | 8.977 | 2.166e-07 | 1 | pass |
+| v3 | clkinvkapwr_8 | A=1 | 17.95 | 17.95 | 3.915e-06 | 1 | pass |
+| v3 | clkbufkapwr_1 | A=1 | 1.768 | 1.768 | -1.615e-07 | 1 | pass |
+| v3 | clkbufkapwr_2 | A=1 | 1.496 | 1.496 | -1.529e-07 | 1 | pass |
+| v3 | clkbufkapwr_4 | A=1 | 1.496 | 1.496 | -2.008e-07 | 1 | pass |
+| v3 | clkbufkapwr_8 | A=1 | 2.992 | 2.992 | -3.569e-07 | 1 | pass |
+| v3 | decapkapwr_3 | always | 0 | -4.198e-24 | 4.198e-24 | 1 | pass |
+| v3 | decapkapwr_4 | always | 0 | 3.691e-18 | -3.691e-18 | 1 | pass |
+| v3 | decapkapwr_6 | always | 0 | 5.539e-20 | -5.539e-20 | 1 | pass |
+| v3 | decapkapwr_8 | always | 0 | -5.382e-24 | 5.382e-24 | 1 | pass |
+| v3 | decapkapwr_12 | always | 0 | 1.594e-24 | -1.594e-24 | 1 | pass |
 | v3 | bleeder_1 | SHORT=1 | 5.985e+07 | 5.985e+07 | 1.718 | 2.993e+06 | pass |
+| v4 | clkinvkapwr_2 | A=0 | 6.987e-06 | 6.987e-06 | 7.766e-14 | 1 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | 5.985 | 5.985 | 3.608e-06 | 1 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | 0.007945 | 0.007945 | 4.814e-08 | 1 | pass |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 25.46 | 25.46 | -1.867e-06 | 1.273 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | 3.537 | 3.537 | -4.464e-07 | 1 | pass |
 | v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 3.537 | 3.537 | -4.464e-07 | 1 | pass |
 | v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 4.761 | 4.761 | -8.053e-08 | 1 | pass |
@@ -301,9 +360,23 @@ report_power on the combined characterisation library as written, held to the sa
 | v4 | isobufsrc_8 | A=0 SLEEP=1 | 11.97 | 11.97 | -1.93e-05 | 1 | pass |
 | v4 | isobufsrc_16 | A=0 SLEEP=1 | 23.94 | 23.94 | -2.978e-06 | 1.197 | pass |
 | v4 | inputiso1n_1 | A=0 SLEEP_B=1 | 4.958 | 4.958 | 7.36e-08 | 1 | pass |
+| v4 | clkinvkapwr_1 | A=0 | 3.51e-06 | 3.51e-06 | 3.536e-13 | 1 | pass |
+| v4 | clkinvkapwr_4 | A=0 | 1.397e-05 | 1.397e-05 | -3.112e-12 | 1 | pass |
+| v4 | clkinvkapwr_8 | A=0 | 2.795e-05 | 2.795e-05 | 3.671e-12 | 1 | pass |
+| v4 | clkbufkapwr_1 | A=0 | 1.768 | 1.768 | -1.615e-07 | 1 | pass |
+| v4 | clkbufkapwr_2 | A=0 | 2.992 | 2.992 | 2.321e-07 | 1 | pass |
+| v4 | clkbufkapwr_4 | A=0 | 5.985 | 5.985 | -3.666e-07 | 1 | pass |
+| v4 | clkbufkapwr_8 | A=0 | 11.97 | 11.97 | -4.16e-06 | 1 | pass |
+| v4 | decapkapwr_3 | always | 0 | -4.198e-24 | 4.198e-24 | 1 | pass |
+| v4 | decapkapwr_4 | always | 0 | 3.691e-18 | -3.691e-18 | 1 | pass |
+| v4 | decapkapwr_6 | always | 0 | 5.539e-20 | -5.539e-20 | 1 | pass |
+| v4 | decapkapwr_8 | always | 0 | -5.382e-24 | 5.382e-24 | 1 | pass |
+| v4 | decapkapwr_12 | always | 0 | 1.594e-24 | -1.594e-24 | 1 | pass |
 | v4 | bleeder_1 | SHORT=0 | 3.511e-06 | 3.511e-06 | -7.437e-13 | 1 | pass |
+| v5 | clkinvkapwr_2 | A=1 | 4.488 | 4.488 | -3.44e-07 | 1 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | 1.497 | 1.497 | -4.362e-07 | 1 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | 3.462 | 3.462 | 1.193e-07 | 1 | pass |
+| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 29.92 | 29.92 | -4.998e-07 | 1.496 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | 5.034 | 5.034 | -6.149e-07 | 1 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 5.034 | 5.034 | -6.149e-07 | 1 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 5.034 | 5.034 | 2.774e-07 | 1 | pass |
@@ -316,7 +389,56 @@ report_power on the combined characterisation library as written, held to the sa
 | v5 | isobufsrc_8 | A=1 SLEEP=0 | 2.994 | 2.994 | 4.3e-08 | 1 | pass |
 | v5 | isobufsrc_16 | A=1 SLEEP=0 | 5.989 | 5.989 | 8.6e-08 | 1 | pass |
 | v5 | inputiso1n_1 | A=1 SLEEP_B=0 | 3.462 | 3.462 | -4.083e-07 | 1 | pass |
+| v5 | clkinvkapwr_1 | A=1 | 3.402 | 3.402 | 2.55e-07 | 1 | pass |
+| v5 | clkinvkapwr_4 | A=1 | 8.977 | 8.977 | 2.166e-07 | 1 | pass |
+| v5 | clkinvkapwr_8 | A=1 | 17.95 | 17.95 | 3.915e-06 | 1 | pass |
+| v5 | clkbufkapwr_1 | A=1 | 1.768 | 1.768 | -1.615e-07 | 1 | pass |
+| v5 | clkbufkapwr_2 | A=1 | 1.496 | 1.496 | -1.529e-07 | 1 | pass |
+| v5 | clkbufkapwr_4 | A=1 | 1.496 | 1.496 | -2.008e-07 | 1 | pass |
+| v5 | clkbufkapwr_8 | A=1 | 2.992 | 2.992 | -3.569e-07 | 1 | pass |
+| v5 | decapkapwr_3 | always | 0 | -4.198e-24 | 4.198e-24 | 1 | pass |
+| v5 | decapkapwr_4 | always | 0 | 3.691e-18 | -3.691e-18 | 1 | pass |
+| v5 | decapkapwr_6 | always | 0 | 5.539e-20 | -5.539e-20 | 1 | pass |
+| v5 | decapkapwr_8 | always | 0 | -5.382e-24 | 5.382e-24 | 1 | pass |
+| v5 | decapkapwr_12 | always | 0 | 1.594e-24 | -1.594e-24 | 1 | pass |
 | v5 | bleeder_1 | SHORT=1 | 5.985e+07 | 5.985e+07 | 1.718 | 2.993e+06 | pass |
+
+## Written libraries against the reference
+
+report_power on each library released at this corner, read as written with the same case analysis, on the proof netlist less the instances of cells the library does not hold, held to the same instance bound (build/lib/ss_n40C_1v76/utdrip_lpflow_ss_n40C_1v76.lib).
+
+| vector | instance | state | report_power | reference | error | allowed | verdict |
+| --- | --- | --- | ---: | ---: | ---: | ---: | --- |
+| v0 | clkinvkapwr_2 | A=0 | 6.987e-06 | 6.987e-06 | 7.766e-14 | 1 | pass |
+| v0 | isobufsrc_4 | A=0 SLEEP=0 | 5.985 | 5.985 | 6.081e-08 | 1 | pass |
+| v0 | inputiso1p_1 | A=1 SLEEP=1 | 3.462 | 3.462 | 7.224e-08 | 1 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 29.92 | 29.92 | -3.295e-06 | 1.496 | pass |
+| v0 | lsbuf_lh_isowell_tap_1 | A=0 | 3.537 | 3.537 | -4.464e-07 | 1 | pass |
+| v1 | clkinvkapwr_2 | A=1 | 4.488 | 4.488 | -3.44e-07 | 1 | pass |
+| v1 | isobufsrc_4 | A=0 SLEEP=1 | 5.985 | 5.985 | 3.608e-06 | 1 | pass |
+| v1 | inputiso1p_1 | A=1 SLEEP=0 | 3.462 | 3.462 | 1.193e-07 | 1 | pass |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 25.46 | 25.46 | -1.867e-06 | 1.273 | pass |
+| v1 | lsbuf_lh_isowell_tap_1 | A=1 | 5.034 | 5.034 | -6.149e-07 | 1 | pass |
+| v2 | clkinvkapwr_2 | A=0 | 6.987e-06 | 6.987e-06 | 7.766e-14 | 1 | pass |
+| v2 | isobufsrc_4 | A=1 SLEEP=0 | 1.497 | 1.497 | -4.362e-07 | 1 | pass |
+| v2 | inputiso1p_1 | A=0 SLEEP=1 | 0.007945 | 0.007945 | 4.814e-08 | 1 | pass |
+| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 29.92 | 29.92 | -4.998e-07 | 1.496 | pass |
+| v2 | lsbuf_lh_isowell_tap_1 | A=0 | 3.537 | 3.537 | -4.464e-07 | 1 | pass |
+| v3 | clkinvkapwr_2 | A=1 | 4.488 | 4.488 | -3.44e-07 | 1 | pass |
+| v3 | isobufsrc_4 | A=1 SLEEP=1 | 1.519 | 1.519 | -2.83e-06 | 1 | pass |
+| v3 | inputiso1p_1 | A=0 SLEEP=0 | 1.496 | 1.496 | -1.643e-07 | 1 | pass |
+| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | 7.482 | 7.482 | -1.04e-06 | 1 | pass |
+| v3 | lsbuf_lh_isowell_tap_1 | A=1 | 5.034 | 5.034 | -6.149e-07 | 1 | pass |
+| v4 | clkinvkapwr_2 | A=0 | 6.987e-06 | 6.987e-06 | 7.766e-14 | 1 | pass |
+| v4 | isobufsrc_4 | A=0 SLEEP=1 | 5.985 | 5.985 | 3.608e-06 | 1 | pass |
+| v4 | inputiso1p_1 | A=0 SLEEP=1 | 0.007945 | 0.007945 | 4.814e-08 | 1 | pass |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 25.46 | 25.46 | -1.867e-06 | 1.273 | pass |
+| v4 | lsbuf_lh_isowell_tap_1 | A=0 | 3.537 | 3.537 | -4.464e-07 | 1 | pass |
+| v5 | clkinvkapwr_2 | A=1 | 4.488 | 4.488 | -3.44e-07 | 1 | pass |
+| v5 | isobufsrc_4 | A=1 SLEEP=0 | 1.497 | 1.497 | -4.362e-07 | 1 | pass |
+| v5 | inputiso1p_1 | A=1 SLEEP=0 | 3.462 | 3.462 | 1.193e-07 | 1 | pass |
+| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 29.92 | 29.92 | -4.998e-07 | 1.496 | pass |
+| v5 | lsbuf_lh_isowell_tap_1 | A=1 | 5.034 | 5.034 | -6.149e-07 | 1 | pass |
 
 ## Rail views against the reference
 
@@ -1724,6 +1846,7 @@ report_power on the combined characterisation library as written, held to the sa
 
 - Instance: v0 isobufsrc_16 (A=0 SLEEP=0) total against the reference: STA 0.0909 pW, SPICE 0.09094 pW, error -3.891e-05 pW against 1 pW.
 - Unmodified library: v0 isobufsrc_16 (A=0 SLEEP=0) unmodified against the reference: STA 0.0909 pW, SPICE 0.09094 pW, error -3.891e-05 pW against 1 pW.
+- Written library: v1 isobufsrc_4 (A=0 SLEEP=1) written against the reference: STA 5.985 pW, SPICE 5.985 pW, error 3.608e-06 pW against 1 pW.
 - View against the reference: v0 isobufsrc_16 (A=0 SLEEP=0) VPWR against the reference: STA 0.0909 pW, SPICE 0.09094 pW, error -3.709e-05 pW against 0.004547 pW.
 - View against the states' booking: v0 clkbufkapwr_8 (A=0) KAPWR against the states' booking: STA 11.97 pW, SPICE 11.97 pW, error -4.16e-06 pW against 0.5985 pW.
 
@@ -1744,203 +1867,3 @@ States whose reference total is under 1 pW, where the instance bound is the floo
 - lpflow_inputiso1p_1 A=0 SLEEP=1: 0.007945 pW
 - lpflow_isobufsrc_16 A=0 SLEEP=0: 0.09094 pW
 - lpflow_isobufsrc_8 A=0 SLEEP=0: 0.04548 pW
-
-## What report_power leaves out
-
-report_power on the combined characterisation library, unmodified, against the reference total. It holds the same cell groups as the written libraries, and every proof instance, released or not. OpenSTA counts only leakage groups on primary_power pins, so the share booked to a backup_power pin (KAPWR) is dropped, and a cell with no counted group is given its cell_leakage_power.
-
-| cell | groups report_power counts | report_power | reference | dropped share |
-| --- | --- | ---: | ---: | ---: |
-| lpflow_clkinvkapwr_2 | none, so cell_leakage_power (2.244) in every state | 2.244 | 6.987e-06 to 4.488 | 6.987e-06 to 4.488 |
-| lpflow_isobufsrckapwr_16 | 4 on VPWR | 1.497 to 5.985 | 7.482 to 29.92 | 5.985 to 23.94 |
-| lpflow_clkinvkapwr_1 | none, so cell_leakage_power (1.701) in every state | 1.701 | 3.51e-06 to 3.402 | 3.51e-06 to 3.402 |
-| lpflow_clkinvkapwr_4 | none, so cell_leakage_power (4.488) in every state | 4.488 | 1.397e-05 to 8.977 | 1.397e-05 to 8.977 |
-| lpflow_clkinvkapwr_8 | none, so cell_leakage_power (8.977) in every state | 8.977 | 2.795e-05 to 17.95 | 2.795e-05 to 17.95 |
-| lpflow_clkbufkapwr_1 | none, so cell_leakage_power (1.768) in every state | 1.768 | 1.768 | 1.768 |
-| lpflow_clkbufkapwr_2 | none, so cell_leakage_power (2.244) in every state | 2.244 | 1.496 to 2.992 | 1.496 to 2.992 |
-| lpflow_clkbufkapwr_4 | none, so cell_leakage_power (3.74) in every state | 3.74 | 1.496 to 5.985 | 1.496 to 5.985 |
-| lpflow_clkbufkapwr_8 | none, so cell_leakage_power (7.481) in every state | 7.481 | 2.992 to 11.97 | 2.992 to 11.97 |
-| lpflow_decapkapwr_3 | 1 on VPWR | 0 | -4.198e-24 | 0 |
-| lpflow_decapkapwr_4 | 1 on VPWR | 0 | 3.691e-18 | 0 |
-| lpflow_decapkapwr_6 | 1 on VPWR | 0 | 5.539e-20 | 0 |
-| lpflow_decapkapwr_8 | 1 on VPWR | 0 | -5.382e-24 | 0 |
-| lpflow_decapkapwr_12 | 1 on VPWR | 0 | 1.594e-24 | 0 |
-
-Each state walked, over every cell:
-
-| vector | instance | state | report_power | reference | reference − report_power | dropped share |
-| --- | --- | --- | ---: | ---: | ---: | ---: |
-| v0 | clkinvkapwr_2 | A=0 | 2.244 | 6.987e-06 | -2.244 | 6.987e-06 |
-| v0 | isobufsrc_4 | A=0 SLEEP=0 | 5.985 | 5.985 | -6.081e-08 | 0 |
-| v0 | inputiso1p_1 | A=1 SLEEP=1 | 3.462 | 3.462 | -7.224e-08 | 0 |
-| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 5.985 | 29.92 | 23.94 | 23.94 |
-| v0 | lsbuf_lh_isowell_tap_1 | A=0 | 3.537 | 3.537 | 4.464e-07 | 0 |
-| v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 3.537 | 3.537 | 4.464e-07 | 0 |
-| v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 4.761 | 4.761 | 8.053e-08 | 0 |
-| v0 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 7.754 | 7.754 | 4.618e-08 | 0 |
-| v0 | lsbuf_lh_isowell_tap_2 | A=0 | 4.761 | 4.761 | 8.053e-08 | 0 |
-| v0 | lsbuf_lh_isowell_tap_4 | A=0 | 7.754 | 7.754 | 4.618e-08 | 0 |
-| v0 | lsbuf_lh_isowell_4 | A=0 | 7.754 | 7.754 | 4.618e-08 | 0 |
-| v0 | isobufsrc_1 | A=0 SLEEP=0 | 1.496 | 1.496 | -2.854e-07 | 0 |
-| v0 | isobufsrc_2 | A=0 SLEEP=0 | 2.992 | 2.992 | -2.151e-07 | 0 |
-| v0 | isobufsrc_8 | A=0 SLEEP=0 | 0.04548 | 0.04548 | 4.622e-06 | 0 |
-| v0 | isobufsrc_16 | A=0 SLEEP=0 | 0.0909 | 0.09094 | 3.891e-05 | 0 |
-| v0 | inputiso1n_1 | A=0 SLEEP_B=0 | 3.462 | 3.462 | 3.613e-07 | 0 |
-| v0 | clkinvkapwr_1 | A=0 | 1.701 | 3.51e-06 | -1.701 | 3.51e-06 |
-| v0 | clkinvkapwr_4 | A=0 | 4.488 | 1.397e-05 | -4.488 | 1.397e-05 |
-| v0 | clkinvkapwr_8 | A=0 | 8.977 | 2.795e-05 | -8.977 | 2.795e-05 |
-| v0 | clkbufkapwr_1 | A=0 | 1.768 | 1.768 | 1.615e-07 | 1.768 |
-| v0 | clkbufkapwr_2 | A=0 | 2.244 | 2.992 | 0.7481 | 2.992 |
-| v0 | clkbufkapwr_4 | A=0 | 3.74 | 5.985 | 2.244 | 5.985 |
-| v0 | clkbufkapwr_8 | A=0 | 7.481 | 11.97 | 4.488 | 11.97 |
-| v0 | decapkapwr_3 | always | 0 | -4.198e-24 | -4.198e-24 | 0 |
-| v0 | decapkapwr_4 | always | 0 | 3.691e-18 | 3.691e-18 | 0 |
-| v0 | decapkapwr_6 | always | 0 | 5.539e-20 | 5.539e-20 | 0 |
-| v0 | decapkapwr_8 | always | 0 | -5.382e-24 | -5.382e-24 | 0 |
-| v0 | decapkapwr_12 | always | 0 | 1.594e-24 | 1.594e-24 | 0 |
-| v0 | bleeder_1 | SHORT=0 | 3.511e-06 | 3.511e-06 | 7.437e-13 | 0 |
-| v1 | clkinvkapwr_2 | A=1 | 2.244 | 4.488 | 2.244 | 4.488 |
-| v1 | isobufsrc_4 | A=0 SLEEP=1 | 5.985 | 5.985 | -3.608e-06 | 0 |
-| v1 | inputiso1p_1 | A=1 SLEEP=0 | 3.462 | 3.462 | -1.193e-07 | 0 |
-| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 1.519 | 25.46 | 23.94 | 23.94 |
-| v1 | lsbuf_lh_isowell_tap_1 | A=1 | 5.034 | 5.034 | 6.149e-07 | 0 |
-| v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 5.034 | 5.034 | 6.149e-07 | 0 |
-| v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 5.034 | 5.034 | -2.774e-07 | 0 |
-| v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 5.034 | 5.034 | 1.312e-07 | 0 |
-| v1 | lsbuf_lh_isowell_tap_2 | A=1 | 5.034 | 5.034 | -2.774e-07 | 0 |
-| v1 | lsbuf_lh_isowell_tap_4 | A=1 | 5.034 | 5.034 | 1.312e-07 | 0 |
-| v1 | lsbuf_lh_isowell_4 | A=1 | 5.034 | 5.034 | 1.312e-07 | 0 |
-| v1 | isobufsrc_1 | A=0 SLEEP=1 | 1.496 | 1.496 | -1.288e-06 | 0 |
-| v1 | isobufsrc_2 | A=0 SLEEP=1 | 2.992 | 2.992 | 8.061e-07 | 0 |
-| v1 | isobufsrc_8 | A=0 SLEEP=1 | 11.97 | 11.97 | 1.93e-05 | 0 |
-| v1 | isobufsrc_16 | A=0 SLEEP=1 | 23.94 | 23.94 | 2.978e-06 | 0 |
-| v1 | inputiso1n_1 | A=0 SLEEP_B=1 | 4.958 | 4.958 | -7.36e-08 | 0 |
-| v1 | clkinvkapwr_1 | A=1 | 1.701 | 3.402 | 1.701 | 3.402 |
-| v1 | clkinvkapwr_4 | A=1 | 4.488 | 8.977 | 4.488 | 8.977 |
-| v1 | clkinvkapwr_8 | A=1 | 8.977 | 17.95 | 8.977 | 17.95 |
-| v1 | clkbufkapwr_1 | A=1 | 1.768 | 1.768 | 1.615e-07 | 1.768 |
-| v1 | clkbufkapwr_2 | A=1 | 2.244 | 1.496 | -0.7481 | 1.496 |
-| v1 | clkbufkapwr_4 | A=1 | 3.74 | 1.496 | -2.244 | 1.496 |
-| v1 | clkbufkapwr_8 | A=1 | 7.481 | 2.992 | -4.488 | 2.992 |
-| v1 | decapkapwr_3 | always | 0 | -4.198e-24 | -4.198e-24 | 0 |
-| v1 | decapkapwr_4 | always | 0 | 3.691e-18 | 3.691e-18 | 0 |
-| v1 | decapkapwr_6 | always | 0 | 5.539e-20 | 5.539e-20 | 0 |
-| v1 | decapkapwr_8 | always | 0 | -5.382e-24 | -5.382e-24 | 0 |
-| v1 | decapkapwr_12 | always | 0 | 1.594e-24 | 1.594e-24 | 0 |
-| v1 | bleeder_1 | SHORT=1 | 5.985e+07 | 5.985e+07 | -1.718 | 0 |
-| v2 | clkinvkapwr_2 | A=0 | 2.244 | 6.987e-06 | -2.244 | 6.987e-06 |
-| v2 | isobufsrc_4 | A=1 SLEEP=0 | 1.497 | 1.497 | 4.362e-07 | 0 |
-| v2 | inputiso1p_1 | A=0 SLEEP=1 | 0.007945 | 0.007945 | -4.814e-08 | 0 |
-| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 5.985 | 29.92 | 23.94 | 23.94 |
-| v2 | lsbuf_lh_isowell_tap_1 | A=0 | 3.537 | 3.537 | 4.464e-07 | 0 |
-| v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 3.537 | 3.537 | 4.464e-07 | 0 |
-| v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 4.761 | 4.761 | 8.053e-08 | 0 |
-| v2 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 7.754 | 7.754 | 4.618e-08 | 0 |
-| v2 | lsbuf_lh_isowell_tap_2 | A=0 | 4.761 | 4.761 | 8.053e-08 | 0 |
-| v2 | lsbuf_lh_isowell_tap_4 | A=0 | 7.754 | 7.754 | 4.618e-08 | 0 |
-| v2 | lsbuf_lh_isowell_4 | A=0 | 7.754 | 7.754 | 4.618e-08 | 0 |
-| v2 | isobufsrc_1 | A=1 SLEEP=0 | 3.462 | 3.462 | 6.164e-08 | 0 |
-| v2 | isobufsrc_2 | A=1 SLEEP=0 | 3.463 | 3.463 | -4.006e-07 | 0 |
-| v2 | isobufsrc_8 | A=1 SLEEP=0 | 2.994 | 2.994 | -4.3e-08 | 0 |
-| v2 | isobufsrc_16 | A=1 SLEEP=0 | 5.989 | 5.989 | -8.6e-08 | 0 |
-| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 3.462 | 3.462 | 4.083e-07 | 0 |
-| v2 | clkinvkapwr_1 | A=0 | 1.701 | 3.51e-06 | -1.701 | 3.51e-06 |
-| v2 | clkinvkapwr_4 | A=0 | 4.488 | 1.397e-05 | -4.488 | 1.397e-05 |
-| v2 | clkinvkapwr_8 | A=0 | 8.977 | 2.795e-05 | -8.977 | 2.795e-05 |
-| v2 | clkbufkapwr_1 | A=0 | 1.768 | 1.768 | 1.615e-07 | 1.768 |
-| v2 | clkbufkapwr_2 | A=0 | 2.244 | 2.992 | 0.7481 | 2.992 |
-| v2 | clkbufkapwr_4 | A=0 | 3.74 | 5.985 | 2.244 | 5.985 |
-| v2 | clkbufkapwr_8 | A=0 | 7.481 | 11.97 | 4.488 | 11.97 |
-| v2 | decapkapwr_3 | always | 0 | -4.198e-24 | -4.198e-24 | 0 |
-| v2 | decapkapwr_4 | always | 0 | 3.691e-18 | 3.691e-18 | 0 |
-| v2 | decapkapwr_6 | always | 0 | 5.539e-20 | 5.539e-20 | 0 |
-| v2 | decapkapwr_8 | always | 0 | -5.382e-24 | -5.382e-24 | 0 |
-| v2 | decapkapwr_12 | always | 0 | 1.594e-24 | 1.594e-24 | 0 |
-| v2 | bleeder_1 | SHORT=0 | 3.511e-06 | 3.511e-06 | 7.437e-13 | 0 |
-| v3 | clkinvkapwr_2 | A=1 | 2.244 | 4.488 | 2.244 | 4.488 |
-| v3 | isobufsrc_4 | A=1 SLEEP=1 | 1.519 | 1.519 | 2.83e-06 | 0 |
-| v3 | inputiso1p_1 | A=0 SLEEP=0 | 1.496 | 1.496 | 1.643e-07 | 0 |
-| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | 1.497 | 7.482 | 5.985 | 5.985 |
-| v3 | lsbuf_lh_isowell_tap_1 | A=1 | 5.034 | 5.034 | 6.149e-07 | 0 |
-| v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 5.034 | 5.034 | 6.149e-07 | 0 |
-| v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 5.034 | 5.034 | -2.774e-07 | 0 |
-| v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 5.034 | 5.034 | 1.312e-07 | 0 |
-| v3 | lsbuf_lh_isowell_tap_2 | A=1 | 5.034 | 5.034 | -2.774e-07 | 0 |
-| v3 | lsbuf_lh_isowell_tap_4 | A=1 | 5.034 | 5.034 | 1.312e-07 | 0 |
-| v3 | lsbuf_lh_isowell_4 | A=1 | 5.034 | 5.034 | 1.312e-07 | 0 |
-| v3 | isobufsrc_1 | A=1 SLEEP=1 | 3.468 | 3.468 | 1.878e-07 | 0 |
-| v3 | isobufsrc_2 | A=1 SLEEP=1 | 3.473 | 3.473 | -4.747e-07 | 0 |
-| v3 | isobufsrc_8 | A=1 SLEEP=1 | 14.96 | 14.96 | 1.526e-06 | 0 |
-| v3 | isobufsrc_16 | A=1 SLEEP=1 | 29.92 | 29.92 | 3.153e-06 | 0 |
-| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 3.47 | 3.47 | 4.166e-07 | 0 |
-| v3 | clkinvkapwr_1 | A=1 | 1.701 | 3.402 | 1.701 | 3.402 |
-| v3 | clkinvkapwr_4 | A=1 | 4.488 | 8.977 | 4.488 | 8.977 |
-| v3 | clkinvkapwr_8 | A=1 | 8.977 | 17.95 | 8.977 | 17.95 |
-| v3 | clkbufkapwr_1 | A=1 | 1.768 | 1.768 | 1.615e-07 | 1.768 |
-| v3 | clkbufkapwr_2 | A=1 | 2.244 | 1.496 | -0.7481 | 1.496 |
-| v3 | clkbufkapwr_4 | A=1 | 3.74 | 1.496 | -2.244 | 1.496 |
-| v3 | clkbufkapwr_8 | A=1 | 7.481 | 2.992 | -4.488 | 2.992 |
-| v3 | decapkapwr_3 | always | 0 | -4.198e-24 | -4.198e-24 | 0 |
-| v3 | decapkapwr_4 | always | 0 | 3.691e-18 | 3.691e-18 | 0 |
-| v3 | decapkapwr_6 | always | 0 | 5.539e-20 | 5.539e-20 | 0 |
-| v3 | decapkapwr_8 | always | 0 | -5.382e-24 | -5.382e-24 | 0 |
-| v3 | decapkapwr_12 | always | 0 | 1.594e-24 | 1.594e-24 | 0 |
-| v3 | bleeder_1 | SHORT=1 | 5.985e+07 | 5.985e+07 | -1.718 | 0 |
-| v4 | clkinvkapwr_2 | A=0 | 2.244 | 6.987e-06 | -2.244 | 6.987e-06 |
-| v4 | isobufsrc_4 | A=0 SLEEP=1 | 5.985 | 5.985 | -3.608e-06 | 0 |
-| v4 | inputiso1p_1 | A=0 SLEEP=1 | 0.007945 | 0.007945 | -4.814e-08 | 0 |
-| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 1.519 | 25.46 | 23.94 | 23.94 |
-| v4 | lsbuf_lh_isowell_tap_1 | A=0 | 3.537 | 3.537 | 4.464e-07 | 0 |
-| v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 3.537 | 3.537 | 4.464e-07 | 0 |
-| v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 4.761 | 4.761 | 8.053e-08 | 0 |
-| v4 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 7.754 | 7.754 | 4.618e-08 | 0 |
-| v4 | lsbuf_lh_isowell_tap_2 | A=0 | 4.761 | 4.761 | 8.053e-08 | 0 |
-| v4 | lsbuf_lh_isowell_tap_4 | A=0 | 7.754 | 7.754 | 4.618e-08 | 0 |
-| v4 | lsbuf_lh_isowell_4 | A=0 | 7.754 | 7.754 | 4.618e-08 | 0 |
-| v4 | isobufsrc_1 | A=0 SLEEP=1 | 1.496 | 1.496 | -1.288e-06 | 0 |
-| v4 | isobufsrc_2 | A=0 SLEEP=1 | 2.992 | 2.992 | 8.061e-07 | 0 |
-| v4 | isobufsrc_8 | A=0 SLEEP=1 | 11.97 | 11.97 | 1.93e-05 | 0 |
-| v4 | isobufsrc_16 | A=0 SLEEP=1 | 23.94 | 23.94 | 2.978e-06 | 0 |
-| v4 | inputiso1n_1 | A=0 SLEEP_B=1 | 4.958 | 4.958 | -7.36e-08 | 0 |
-| v4 | clkinvkapwr_1 | A=0 | 1.701 | 3.51e-06 | -1.701 | 3.51e-06 |
-| v4 | clkinvkapwr_4 | A=0 | 4.488 | 1.397e-05 | -4.488 | 1.397e-05 |
-| v4 | clkinvkapwr_8 | A=0 | 8.977 | 2.795e-05 | -8.977 | 2.795e-05 |
-| v4 | clkbufkapwr_1 | A=0 | 1.768 | 1.768 | 1.615e-07 | 1.768 |
-| v4 | clkbufkapwr_2 | A=0 | 2.244 | 2.992 | 0.7481 | 2.992 |
-| v4 | clkbufkapwr_4 | A=0 | 3.74 | 5.985 | 2.244 | 5.985 |
-| v4 | clkbufkapwr_8 | A=0 | 7.481 | 11.97 | 4.488 | 11.97 |
-| v4 | decapkapwr_3 | always | 0 | -4.198e-24 | -4.198e-24 | 0 |
-| v4 | decapkapwr_4 | always | 0 | 3.691e-18 | 3.691e-18 | 0 |
-| v4 | decapkapwr_6 | always | 0 | 5.539e-20 | 5.539e-20 | 0 |
-| v4 | decapkapwr_8 | always | 0 | -5.382e-24 | -5.382e-24 | 0 |
-| v4 | decapkapwr_12 | always | 0 | 1.594e-24 | 1.594e-24 | 0 |
-| v4 | bleeder_1 | SHORT=0 | 3.511e-06 | 3.511e-06 | 7.437e-13 | 0 |
-| v5 | clkinvkapwr_2 | A=1 | 2.244 | 4.488 | 2.244 | 4.488 |
-| v5 | isobufsrc_4 | A=1 SLEEP=0 | 1.497 | 1.497 | 4.362e-07 | 0 |
-| v5 | inputiso1p_1 | A=1 SLEEP=0 | 3.462 | 3.462 | -1.193e-07 | 0 |
-| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 5.985 | 29.92 | 23.94 | 23.94 |
-| v5 | lsbuf_lh_isowell_tap_1 | A=1 | 5.034 | 5.034 | 6.149e-07 | 0 |
-| v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 5.034 | 5.034 | 6.149e-07 | 0 |
-| v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 5.034 | 5.034 | -2.774e-07 | 0 |
-| v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 5.034 | 5.034 | 1.312e-07 | 0 |
-| v5 | lsbuf_lh_isowell_tap_2 | A=1 | 5.034 | 5.034 | -2.774e-07 | 0 |
-| v5 | lsbuf_lh_isowell_tap_4 | A=1 | 5.034 | 5.034 | 1.312e-07 | 0 |
-| v5 | lsbuf_lh_isowell_4 | A=1 | 5.034 | 5.034 | 1.312e-07 | 0 |
-| v5 | isobufsrc_1 | A=1 SLEEP=0 | 3.462 | 3.462 | 6.164e-08 | 0 |
-| v5 | isobufsrc_2 | A=1 SLEEP=0 | 3.463 | 3.463 | -4.006e-07 | 0 |
-| v5 | isobufsrc_8 | A=1 SLEEP=0 | 2.994 | 2.994 | -4.3e-08 | 0 |
-| v5 | isobufsrc_16 | A=1 SLEEP=0 | 5.989 | 5.989 | -8.6e-08 | 0 |
-| v5 | inputiso1n_1 | A=1 SLEEP_B=0 | 3.462 | 3.462 | 4.083e-07 | 0 |
-| v5 | clkinvkapwr_1 | A=1 | 1.701 | 3.402 | 1.701 | 3.402 |
-| v5 | clkinvkapwr_4 | A=1 | 4.488 | 8.977 | 4.488 | 8.977 |
-| v5 | clkinvkapwr_8 | A=1 | 8.977 | 17.95 | 8.977 | 17.95 |
-| v5 | clkbufkapwr_1 | A=1 | 1.768 | 1.768 | 1.615e-07 | 1.768 |
-| v5 | clkbufkapwr_2 | A=1 | 2.244 | 1.496 | -0.7481 | 1.496 |
-| v5 | clkbufkapwr_4 | A=1 | 3.74 | 1.496 | -2.244 | 1.496 |
-| v5 | clkbufkapwr_8 | A=1 | 7.481 | 2.992 | -4.488 | 2.992 |
-| v5 | decapkapwr_3 | always | 0 | -4.198e-24 | -4.198e-24 | 0 |
-| v5 | decapkapwr_4 | always | 0 | 3.691e-18 | 3.691e-18 | 0 |
-| v5 | decapkapwr_6 | always | 0 | 5.539e-20 | 5.539e-20 | 0 |
-| v5 | decapkapwr_8 | always | 0 | -5.382e-24 | -5.382e-24 | 0 |
-| v5 | decapkapwr_12 | always | 0 | 1.594e-24 | 1.594e-24 | 0 |
-| v5 | bleeder_1 | SHORT=1 | 5.985e+07 | 5.985e+07 | -1.718 | 0 |

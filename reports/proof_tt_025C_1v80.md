@@ -1,8 +1,8 @@
 # Proof at tt_025C_1v80
 
-Run: `utdrip proof, 2026-12-21 03:21 UTC`
+Run: `utdrip proof, 2026-12-21 13:22 UTC`
 
-OpenSTA reads the characterisation library and one rail view per supply pin, applies each vector of proof/vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/lpflow_cells.v. The reference is a separate ngspice session for each cell, built by the proof from the same netlist and build/extracted with one source per pin, which solves every state the vectors walk the cell in, once with node 0 at ground and once at the supply level. A combinational cell is read at its plain operating point, a stored level after a held release. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views must meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
+OpenSTA reads the characterisation library, each library released here and one rail view per supply pin, applies each vector of proof/vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/lpflow_cells.v. The reference is a separate ngspice session for each cell, built by the proof from the same netlist and build/extracted with one source per pin, which solves every state the vectors walk the cell in, once with node 0 at ground and once at the supply level. A combinational cell is read at its plain operating point, a stored level after a held release. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views, and report_power on the characterisation library and on each released library, must each meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
 
 | library | file |
 | --- | --- |
@@ -243,12 +243,14 @@ The largest difference between the device bulk currents and I(VPB) was 4.3e-20 A
 
 ## Unmodified library against the reference
 
-report_power on the combined characterisation library as written, held to the same instance bound. It covers every cell whose supply pins are all primary_power, because OpenSTA keeps all their groups (bleeder_1, inputiso0n_1, inputiso0p_1, inputiso1n_1, inputiso1p_1, inputisolatch_1, isobufsrc_1, isobufsrc_16, isobufsrc_2, isobufsrc_4, isobufsrc_8, lsbuf_lh_hl_isowell_tap_1, lsbuf_lh_hl_isowell_tap_2, lsbuf_lh_hl_isowell_tap_4, lsbuf_lh_isowell_4, lsbuf_lh_isowell_tap_1, lsbuf_lh_isowell_tap_2 and lsbuf_lh_isowell_tap_4). It can't cover clkbufkapwr_1, clkbufkapwr_16, clkbufkapwr_2, clkbufkapwr_4, clkbufkapwr_8, clkinvkapwr_1, clkinvkapwr_16, clkinvkapwr_2, clkinvkapwr_4, clkinvkapwr_8, decapkapwr_12, decapkapwr_3, decapkapwr_4, decapkapwr_6, decapkapwr_8 and isobufsrckapwr_16, whose backup_power groups OpenSTA drops, so those are held through the rail views alone.
+report_power on the combined characterisation library as written, which holds every cell characterised here, released or not, held to the same instance bound.
 
 | vector | instance | state | report_power | reference | error | allowed | verdict |
 | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
+| v0 | clkinvkapwr_2 | A=0 | 0.1094 | 0.1094 | 3.226e-08 | 1 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | 11.03 | 11.03 | -8.653e-07 | 1 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | 4.254 | 4.254 | -2.268e-07 | 1 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 54.53 | 54.53 | -1.827e-05 | 2.727 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 8.087 | 8.087 | -2.467e-06 | 1 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | 6.341 | 6.341 | -4.674e-08 | 1 | pass |
 | v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 6.341 | 6.341 | -4.674e-08 | 1 | pass |
@@ -264,9 +266,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v0 | inputiso0n_1 | A=0 SLEEP_B=0 | 2.713 | 2.713 | -2.43e-07 | 1 | pass |
 | v0 | inputiso0p_1 | A=0 SLEEP=0 | 2.805 | 2.805 | -4.564e-07 | 1 | pass |
 | v0 | inputiso1n_1 | A=0 SLEEP_B=0 | 4.313 | 4.313 | -3.527e-07 | 1 | pass |
+| v0 | clkinvkapwr_1 | A=0 | 0.05522 | 0.05522 | -2.649e-09 | 1 | pass |
+| v0 | clkinvkapwr_4 | A=0 | 0.2188 | 0.2188 | -4.449e-08 | 1 | pass |
+| v0 | clkinvkapwr_8 | A=0 | 0.4376 | 0.4376 | 2.002e-08 | 1 | pass |
+| v0 | clkinvkapwr_16 | A=0 | 0.8756 | 0.8756 | -3.036e-08 | 1 | pass |
+| v0 | clkbufkapwr_1 | A=0 | 2.75 | 2.75 | 1.548e-07 | 1 | pass |
+| v0 | clkbufkapwr_2 | A=0 | 5.469 | 5.469 | -9.295e-08 | 1 | pass |
+| v0 | clkbufkapwr_4 | A=0 | 10.88 | 10.88 | 3.93e-06 | 1 | pass |
+| v0 | clkbufkapwr_8 | A=0 | 21.76 | 21.76 | -3.743e-06 | 1.088 | pass |
+| v0 | clkbufkapwr_16 | A=0 | 43.53 | 43.53 | 2.914e-06 | 2.176 | pass |
+| v0 | decapkapwr_3 | always | 0 | -1.262e-25 | 1.262e-25 | 1 | pass |
+| v0 | decapkapwr_4 | always | 0 | 2.462e-16 | -2.462e-16 | 1 | pass |
+| v0 | decapkapwr_6 | always | 0 | -3.6e-32 | 3.6e-32 | 1 | pass |
+| v0 | decapkapwr_8 | always | 0 | 7.2e-33 | -7.2e-33 | 1 | pass |
+| v0 | decapkapwr_12 | always | 0 | 7.2e-32 | -7.2e-32 | 1 | pass |
 | v0 | bleeder_1 | SHORT=0 | 0.002708 | 0.002708 | -1.46e-10 | 1 | pass |
+| v1 | clkinvkapwr_2 | A=1 | 8.121 | 8.121 | 3.484e-07 | 1 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | 11.01 | 11.01 | -2.222e-05 | 1 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | 4.257 | 4.257 | -2.991e-08 | 1 | pass |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 46.74 | 46.74 | -7.62e-07 | 2.337 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 7.22 | 7.22 | -1.921e-06 | 1 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | 8.993 | 8.993 | -1.184e-06 | 1 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 8.993 | 8.993 | -1.184e-06 | 1 | pass |
@@ -282,9 +300,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v1 | inputiso0n_1 | A=0 SLEEP_B=1 | 2.763 | 2.763 | 3.03e-07 | 1 | pass |
 | v1 | inputiso0p_1 | A=0 SLEEP=1 | 6.765 | 6.765 | -9.788e-07 | 1 | pass |
 | v1 | inputiso1n_1 | A=0 SLEEP_B=1 | 6.87 | 6.87 | 1.545e-07 | 1 | pass |
+| v1 | clkinvkapwr_1 | A=1 | 5.297 | 5.297 | -4.126e-07 | 1 | pass |
+| v1 | clkinvkapwr_4 | A=1 | 16.24 | 16.24 | 2.767e-06 | 1 | pass |
+| v1 | clkinvkapwr_8 | A=1 | 32.48 | 32.48 | -3.184e-07 | 1.624 | pass |
+| v1 | clkinvkapwr_16 | A=1 | 64.96 | 64.96 | 1.845e-06 | 3.248 | pass |
+| v1 | clkbufkapwr_1 | A=1 | 2.75 | 2.75 | 1.419e-07 | 1 | pass |
+| v1 | clkbufkapwr_2 | A=1 | 2.817 | 2.817 | 3.61e-07 | 1 | pass |
+| v1 | clkbufkapwr_4 | A=1 | 2.927 | 2.927 | -3.246e-09 | 1 | pass |
+| v1 | clkbufkapwr_8 | A=1 | 5.851 | 5.851 | -1.264e-07 | 1 | pass |
+| v1 | clkbufkapwr_16 | A=1 | 11.7 | 11.7 | -1.953e-06 | 1 | pass |
+| v1 | decapkapwr_3 | always | 0 | -1.262e-25 | 1.262e-25 | 1 | pass |
+| v1 | decapkapwr_4 | always | 0 | 2.462e-16 | -2.462e-16 | 1 | pass |
+| v1 | decapkapwr_6 | always | 0 | -3.6e-32 | 3.6e-32 | 1 | pass |
+| v1 | decapkapwr_8 | always | 0 | 7.2e-33 | -7.2e-33 | 1 | pass |
+| v1 | decapkapwr_12 | always | 0 | 7.2e-32 | -7.2e-32 | 1 | pass |
 | v1 | bleeder_1 | SHORT=1 | 9.463e+07 | 9.463e+07 | -2.108 | 4.731e+06 | pass |
+| v2 | clkinvkapwr_2 | A=0 | 0.1094 | 0.1094 | 3.226e-08 | 1 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | 4.341 | 4.341 | 5.387e-08 | 1 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | 0.3534 | 0.3534 | -8.753e-07 | 1 | pass |
+| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 54.56 | 54.56 | 3.736e-06 | 2.728 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 8.156 | 8.156 | -8.644e-07 | 1 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | 6.341 | 6.341 | -4.674e-08 | 1 | pass |
 | v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 6.341 | 6.341 | -4.674e-08 | 1 | pass |
@@ -300,9 +334,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v2 | inputiso0n_1 | A=1 SLEEP_B=0 | 2.75 | 2.75 | -2.421e-07 | 1 | pass |
 | v2 | inputiso0p_1 | A=1 SLEEP=0 | 8.364 | 8.364 | -3.363e-07 | 1 | pass |
 | v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 4.309 | 4.309 | -8.403e-08 | 1 | pass |
+| v2 | clkinvkapwr_1 | A=0 | 0.05522 | 0.05522 | -2.649e-09 | 1 | pass |
+| v2 | clkinvkapwr_4 | A=0 | 0.2188 | 0.2188 | -4.449e-08 | 1 | pass |
+| v2 | clkinvkapwr_8 | A=0 | 0.4376 | 0.4376 | 2.002e-08 | 1 | pass |
+| v2 | clkinvkapwr_16 | A=0 | 0.8756 | 0.8756 | -3.036e-08 | 1 | pass |
+| v2 | clkbufkapwr_1 | A=0 | 2.75 | 2.75 | 1.548e-07 | 1 | pass |
+| v2 | clkbufkapwr_2 | A=0 | 5.469 | 5.469 | -9.295e-08 | 1 | pass |
+| v2 | clkbufkapwr_4 | A=0 | 10.88 | 10.88 | 3.93e-06 | 1 | pass |
+| v2 | clkbufkapwr_8 | A=0 | 21.76 | 21.76 | -3.743e-06 | 1.088 | pass |
+| v2 | clkbufkapwr_16 | A=0 | 43.53 | 43.53 | 2.914e-06 | 2.176 | pass |
+| v2 | decapkapwr_3 | always | 0 | -1.262e-25 | 1.262e-25 | 1 | pass |
+| v2 | decapkapwr_4 | always | 0 | 2.462e-16 | -2.462e-16 | 1 | pass |
+| v2 | decapkapwr_6 | always | 0 | -3.6e-32 | 3.6e-32 | 1 | pass |
+| v2 | decapkapwr_8 | always | 0 | 7.2e-33 | -7.2e-33 | 1 | pass |
+| v2 | decapkapwr_12 | always | 0 | 7.2e-32 | -7.2e-32 | 1 | pass |
 | v2 | bleeder_1 | SHORT=0 | 0.002708 | 0.002708 | -1.46e-10 | 1 | pass |
+| v3 | clkinvkapwr_2 | A=1 | 8.121 | 8.121 | 3.484e-07 | 1 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | 3.208 | 3.208 | -6.763e-06 | 1 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | 2.817 | 2.817 | -2.357e-07 | 1 | pass |
+| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | 16.04 | 16.04 | -1.819e-06 | 1 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 7.217 | 7.217 | -2.97e-06 | 1 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | 8.993 | 8.993 | -1.184e-06 | 1 | pass |
 | v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 8.993 | 8.993 | -1.184e-06 | 1 | pass |
@@ -318,9 +368,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v3 | inputiso0n_1 | A=1 SLEEP_B=1 | 8.309 | 8.309 | 3.265e-08 | 1 | pass |
 | v3 | inputiso0p_1 | A=1 SLEEP=1 | 6.815 | 6.815 | -5.585e-07 | 1 | pass |
 | v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 4.406 | 4.406 | -1.448e-06 | 1 | pass |
+| v3 | clkinvkapwr_1 | A=1 | 5.297 | 5.297 | -4.126e-07 | 1 | pass |
+| v3 | clkinvkapwr_4 | A=1 | 16.24 | 16.24 | 2.767e-06 | 1 | pass |
+| v3 | clkinvkapwr_8 | A=1 | 32.48 | 32.48 | -3.184e-07 | 1.624 | pass |
+| v3 | clkinvkapwr_16 | A=1 | 64.96 | 64.96 | 1.845e-06 | 3.248 | pass |
+| v3 | clkbufkapwr_1 | A=1 | 2.75 | 2.75 | 1.419e-07 | 1 | pass |
+| v3 | clkbufkapwr_2 | A=1 | 2.817 | 2.817 | 3.61e-07 | 1 | pass |
+| v3 | clkbufkapwr_4 | A=1 | 2.927 | 2.927 | -3.246e-09 | 1 | pass |
+| v3 | clkbufkapwr_8 | A=1 | 5.851 | 5.851 | -1.264e-07 | 1 | pass |
+| v3 | clkbufkapwr_16 | A=1 | 11.7 | 11.7 | -1.953e-06 | 1 | pass |
+| v3 | decapkapwr_3 | always | 0 | -1.262e-25 | 1.262e-25 | 1 | pass |
+| v3 | decapkapwr_4 | always | 0 | 2.462e-16 | -2.462e-16 | 1 | pass |
+| v3 | decapkapwr_6 | always | 0 | -3.6e-32 | 3.6e-32 | 1 | pass |
+| v3 | decapkapwr_8 | always | 0 | 7.2e-33 | -7.2e-33 | 1 | pass |
+| v3 | decapkapwr_12 | always | 0 | 7.2e-32 | -7.2e-32 | 1 | pass |
 | v3 | bleeder_1 | SHORT=1 | 9.463e+07 | 9.463e+07 | -2.108 | 4.731e+06 | pass |
+| v4 | clkinvkapwr_2 | A=0 | 0.1094 | 0.1094 | 3.226e-08 | 1 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | 11.01 | 11.01 | -2.222e-05 | 1 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | 0.3534 | 0.3534 | -8.753e-07 | 1 | pass |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 46.74 | 46.74 | -7.62e-07 | 2.337 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 8.075 | 8.075 | -4.248e-06 | 1 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | 6.341 | 6.341 | -4.674e-08 | 1 | pass |
 | v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 6.341 | 6.341 | -4.674e-08 | 1 | pass |
@@ -336,9 +402,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v4 | inputiso0n_1 | A=0 SLEEP_B=1 | 2.763 | 2.763 | 3.03e-07 | 1 | pass |
 | v4 | inputiso0p_1 | A=0 SLEEP=1 | 6.765 | 6.765 | -9.788e-07 | 1 | pass |
 | v4 | inputiso1n_1 | A=0 SLEEP_B=1 | 6.87 | 6.87 | 1.545e-07 | 1 | pass |
+| v4 | clkinvkapwr_1 | A=0 | 0.05522 | 0.05522 | -2.649e-09 | 1 | pass |
+| v4 | clkinvkapwr_4 | A=0 | 0.2188 | 0.2188 | -4.449e-08 | 1 | pass |
+| v4 | clkinvkapwr_8 | A=0 | 0.4376 | 0.4376 | 2.002e-08 | 1 | pass |
+| v4 | clkinvkapwr_16 | A=0 | 0.8756 | 0.8756 | -3.036e-08 | 1 | pass |
+| v4 | clkbufkapwr_1 | A=0 | 2.75 | 2.75 | 1.548e-07 | 1 | pass |
+| v4 | clkbufkapwr_2 | A=0 | 5.469 | 5.469 | -9.295e-08 | 1 | pass |
+| v4 | clkbufkapwr_4 | A=0 | 10.88 | 10.88 | 3.93e-06 | 1 | pass |
+| v4 | clkbufkapwr_8 | A=0 | 21.76 | 21.76 | -3.743e-06 | 1.088 | pass |
+| v4 | clkbufkapwr_16 | A=0 | 43.53 | 43.53 | 2.914e-06 | 2.176 | pass |
+| v4 | decapkapwr_3 | always | 0 | -1.262e-25 | 1.262e-25 | 1 | pass |
+| v4 | decapkapwr_4 | always | 0 | 2.462e-16 | -2.462e-16 | 1 | pass |
+| v4 | decapkapwr_6 | always | 0 | -3.6e-32 | 3.6e-32 | 1 | pass |
+| v4 | decapkapwr_8 | always | 0 | 7.2e-33 | -7.2e-33 | 1 | pass |
+| v4 | decapkapwr_12 | always | 0 | 7.2e-32 | -7.2e-32 | 1 | pass |
 | v4 | bleeder_1 | SHORT=0 | 0.002708 | 0.002708 | -1.46e-10 | 1 | pass |
+| v5 | clkinvkapwr_2 | A=1 | 8.121 | 8.121 | 3.484e-07 | 1 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | 4.341 | 4.341 | 5.387e-08 | 1 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | 4.257 | 4.257 | -2.991e-08 | 1 | pass |
+| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 54.56 | 54.56 | 3.736e-06 | 2.728 | pass |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 7.177 | 7.177 | -5.537e-07 | 1 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | 8.993 | 8.993 | -1.184e-06 | 1 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 8.993 | 8.993 | -1.184e-06 | 1 | pass |
@@ -354,7 +436,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v5 | inputiso0n_1 | A=1 SLEEP_B=0 | 2.75 | 2.75 | -2.421e-07 | 1 | pass |
 | v5 | inputiso0p_1 | A=1 SLEEP=0 | 8.364 | 8.364 | -3.363e-07 | 1 | pass |
 | v5 | inputiso1n_1 | A=1 SLEEP_B=0 | 4.309 | 4.309 | -8.403e-08 | 1 | pass |
+| v5 | clkinvkapwr_1 | A=1 | 5.297 | 5.297 | -4.126e-07 | 1 | pass |
+| v5 | clkinvkapwr_4 | A=1 | 16.24 | 16.24 | 2.767e-06 | 1 | pass |
+| v5 | clkinvkapwr_8 | A=1 | 32.48 | 32.48 | -3.184e-07 | 1.624 | pass |
+| v5 | clkinvkapwr_16 | A=1 | 64.96 | 64.96 | 1.845e-06 | 3.248 | pass |
+| v5 | clkbufkapwr_1 | A=1 | 2.75 | 2.75 | 1.419e-07 | 1 | pass |
+| v5 | clkbufkapwr_2 | A=1 | 2.817 | 2.817 | 3.61e-07 | 1 | pass |
+| v5 | clkbufkapwr_4 | A=1 | 2.927 | 2.927 | -3.246e-09 | 1 | pass |
+| v5 | clkbufkapwr_8 | A=1 | 5.851 | 5.851 | -1.264e-07 | 1 | pass |
+| v5 | clkbufkapwr_16 | A=1 | 11.7 | 11.7 | -1.953e-06 | 1 | pass |
+| v5 | decapkapwr_3 | always | 0 | -1.262e-25 | 1.262e-25 | 1 | pass |
+| v5 | decapkapwr_4 | always | 0 | 2.462e-16 | -2.462e-16 | 1 | pass |
+| v5 | decapkapwr_6 | always | 0 | -3.6e-32 | 3.6e-32 | 1 | pass |
+| v5 | decapkapwr_8 | always | 0 | 7.2e-33 | -7.2e-33 | 1 | pass |
+| v5 | decapkapwr_12 | always | 0 | 7.2e-32 | -7.2e-32 | 1 | pass |
 | v5 | bleeder_1 | SHORT=1 | 9.463e+07 | 9.463e+07 | -2.108 | 4.731e+06 | pass |
+
+## Written libraries against the reference
+
+No library is released at this corner, so none is read.
 
 ## Rail views against the reference
 
@@ -2021,235 +2121,3 @@ States whose reference total is under 1 pW, where the instance bound is the floo
 - lpflow_decapkapwr_6 always: -3.6e-32 pW
 - lpflow_decapkapwr_8 always: 7.2e-33 pW
 - lpflow_inputiso1p_1 A=0 SLEEP=1: 0.3534 pW
-
-## What report_power leaves out
-
-report_power on the combined characterisation library, unmodified, against the reference total. It holds the same cell groups as the written libraries, and every proof instance, released or not. OpenSTA counts only leakage groups on primary_power pins, so the share booked to a backup_power pin (KAPWR) is dropped, and a cell with no counted group is given its cell_leakage_power.
-
-| cell | groups report_power counts | report_power | reference | dropped share |
-| --- | --- | ---: | ---: | ---: |
-| lpflow_clkinvkapwr_2 | none, so cell_leakage_power (4.115) in every state | 4.115 | 0.1094 to 8.121 | 0.1094 to 8.121 |
-| lpflow_isobufsrckapwr_16 | 4 on VPWR | 3.208 to 11.03 | 16.04 to 54.56 | 11.7 to 43.53 |
-| lpflow_clkinvkapwr_1 | none, so cell_leakage_power (2.676) in every state | 2.676 | 0.05522 to 5.297 | 0.05522 to 5.297 |
-| lpflow_clkinvkapwr_4 | none, so cell_leakage_power (8.23) in every state | 8.23 | 0.2188 to 16.24 | 0.2188 to 16.24 |
-| lpflow_clkinvkapwr_8 | none, so cell_leakage_power (16.46) in every state | 16.46 | 0.4376 to 32.48 | 0.4376 to 32.48 |
-| lpflow_clkinvkapwr_16 | none, so cell_leakage_power (32.92) in every state | 32.92 | 0.8756 to 64.96 | 0.8756 to 64.96 |
-| lpflow_clkbufkapwr_1 | none, so cell_leakage_power (2.75) in every state | 2.75 | 2.75 | 2.75 |
-| lpflow_clkbufkapwr_2 | none, so cell_leakage_power (4.143) in every state | 4.143 | 2.817 to 5.469 | 2.817 to 5.469 |
-| lpflow_clkbufkapwr_4 | none, so cell_leakage_power (6.904) in every state | 6.904 | 2.927 to 10.88 | 2.927 to 10.88 |
-| lpflow_clkbufkapwr_8 | none, so cell_leakage_power (13.81) in every state | 13.81 | 5.851 to 21.76 | 5.851 to 21.76 |
-| lpflow_clkbufkapwr_16 | none, so cell_leakage_power (27.61) in every state | 27.61 | 11.7 to 43.53 | 11.7 to 43.53 |
-| lpflow_decapkapwr_3 | 1 on VPWR | 0 | -1.262e-25 | 0 |
-| lpflow_decapkapwr_4 | 1 on VPWR | 0 | 2.462e-16 | 0 |
-| lpflow_decapkapwr_6 | 1 on VPWR | 0 | -3.6e-32 | 0 |
-| lpflow_decapkapwr_8 | 1 on VPWR | 0 | 7.2e-33 | 0 |
-| lpflow_decapkapwr_12 | 1 on VPWR | 0 | 7.2e-32 | 0 |
-
-Each state walked, over every cell:
-
-| vector | instance | state | report_power | reference | reference − report_power | dropped share |
-| --- | --- | --- | ---: | ---: | ---: | ---: |
-| v0 | clkinvkapwr_2 | A=0 | 4.115 | 0.1094 | -4.006 | 0.1094 |
-| v0 | isobufsrc_4 | A=0 SLEEP=0 | 11.03 | 11.03 | 8.653e-07 | 0 |
-| v0 | inputiso1p_1 | A=1 SLEEP=1 | 4.254 | 4.254 | 2.268e-07 | 0 |
-| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 11.01 | 54.53 | 43.53 | 43.53 |
-| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 8.087 | 8.087 | 2.467e-06 | 0 |
-| v0 | lsbuf_lh_isowell_tap_1 | A=0 | 6.341 | 6.341 | 4.674e-08 | 0 |
-| v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 6.341 | 6.341 | 4.674e-08 | 0 |
-| v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 9.122 | 9.122 | -5.196e-07 | 0 |
-| v0 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 14.54 | 14.54 | 9.852e-07 | 0 |
-| v0 | lsbuf_lh_isowell_tap_2 | A=0 | 9.122 | 9.122 | -5.196e-07 | 0 |
-| v0 | lsbuf_lh_isowell_tap_4 | A=0 | 14.54 | 14.54 | 9.852e-07 | 0 |
-| v0 | lsbuf_lh_isowell_4 | A=0 | 14.54 | 14.54 | 9.852e-07 | 0 |
-| v0 | isobufsrc_1 | A=0 SLEEP=0 | 2.763 | 2.763 | 1.597e-07 | 0 |
-| v0 | isobufsrc_2 | A=0 SLEEP=0 | 5.469 | 5.469 | -4.232e-07 | 0 |
-| v0 | isobufsrc_8 | A=0 SLEEP=0 | 1.406 | 1.406 | 4.69e-06 | 0 |
-| v0 | isobufsrc_16 | A=0 SLEEP=0 | 2.811 | 2.811 | -3.883e-05 | 0 |
-| v0 | inputiso0n_1 | A=0 SLEEP_B=0 | 2.713 | 2.713 | 2.43e-07 | 0 |
-| v0 | inputiso0p_1 | A=0 SLEEP=0 | 2.805 | 2.805 | 4.564e-07 | 0 |
-| v0 | inputiso1n_1 | A=0 SLEEP_B=0 | 4.313 | 4.313 | 3.527e-07 | 0 |
-| v0 | clkinvkapwr_1 | A=0 | 2.676 | 0.05522 | -2.621 | 0.05522 |
-| v0 | clkinvkapwr_4 | A=0 | 8.23 | 0.2188 | -8.011 | 0.2188 |
-| v0 | clkinvkapwr_8 | A=0 | 16.46 | 0.4376 | -16.02 | 0.4376 |
-| v0 | clkinvkapwr_16 | A=0 | 32.92 | 0.8756 | -32.04 | 0.8756 |
-| v0 | clkbufkapwr_1 | A=0 | 2.75 | 2.75 | -1.548e-07 | 2.75 |
-| v0 | clkbufkapwr_2 | A=0 | 4.143 | 5.469 | 1.326 | 5.469 |
-| v0 | clkbufkapwr_4 | A=0 | 6.904 | 10.88 | 3.978 | 10.88 |
-| v0 | clkbufkapwr_8 | A=0 | 13.81 | 21.76 | 7.956 | 21.76 |
-| v0 | clkbufkapwr_16 | A=0 | 27.61 | 43.53 | 15.91 | 43.53 |
-| v0 | decapkapwr_3 | always | 0 | -1.262e-25 | -1.262e-25 | 0 |
-| v0 | decapkapwr_4 | always | 0 | 2.462e-16 | 2.462e-16 | 0 |
-| v0 | decapkapwr_6 | always | 0 | -3.6e-32 | -3.6e-32 | 0 |
-| v0 | decapkapwr_8 | always | 0 | 7.2e-33 | 7.2e-33 | 0 |
-| v0 | decapkapwr_12 | always | 0 | 7.2e-32 | 7.2e-32 | 0 |
-| v0 | bleeder_1 | SHORT=0 | 0.002708 | 0.002708 | 1.46e-10 | 0 |
-| v1 | clkinvkapwr_2 | A=1 | 4.115 | 8.121 | 4.006 | 8.121 |
-| v1 | isobufsrc_4 | A=0 SLEEP=1 | 11.01 | 11.01 | 2.222e-05 | 0 |
-| v1 | inputiso1p_1 | A=1 SLEEP=0 | 4.257 | 4.257 | 2.991e-08 | 0 |
-| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 3.208 | 46.74 | 43.53 | 43.53 |
-| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 7.22 | 7.22 | 1.921e-06 | 0 |
-| v1 | lsbuf_lh_isowell_tap_1 | A=1 | 8.993 | 8.993 | 1.184e-06 | 0 |
-| v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 8.993 | 8.993 | 1.184e-06 | 0 |
-| v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 9.197 | 9.197 | 1.133e-06 | 0 |
-| v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 9.605 | 9.605 | 5.598e-07 | 0 |
-| v1 | lsbuf_lh_isowell_tap_2 | A=1 | 9.197 | 9.197 | 1.133e-06 | 0 |
-| v1 | lsbuf_lh_isowell_tap_4 | A=1 | 9.605 | 9.605 | 5.598e-07 | 0 |
-| v1 | lsbuf_lh_isowell_4 | A=1 | 9.605 | 9.605 | 5.598e-07 | 0 |
-| v1 | isobufsrc_1 | A=0 SLEEP=1 | 2.756 | 2.756 | -1.185e-08 | 0 |
-| v1 | isobufsrc_2 | A=0 SLEEP=1 | 5.456 | 5.456 | -1.845e-06 | 0 |
-| v1 | isobufsrc_8 | A=0 SLEEP=1 | 22.01 | 22.01 | -4.403e-05 | 0 |
-| v1 | isobufsrc_16 | A=0 SLEEP=1 | 44.01 | 44.01 | -4.385e-05 | 0 |
-| v1 | inputiso0n_1 | A=0 SLEEP_B=1 | 2.763 | 2.763 | -3.03e-07 | 0 |
-| v1 | inputiso0p_1 | A=0 SLEEP=1 | 6.765 | 6.765 | 9.788e-07 | 0 |
-| v1 | inputiso1n_1 | A=0 SLEEP_B=1 | 6.87 | 6.87 | -1.545e-07 | 0 |
-| v1 | clkinvkapwr_1 | A=1 | 2.676 | 5.297 | 2.621 | 5.297 |
-| v1 | clkinvkapwr_4 | A=1 | 8.23 | 16.24 | 8.011 | 16.24 |
-| v1 | clkinvkapwr_8 | A=1 | 16.46 | 32.48 | 16.02 | 32.48 |
-| v1 | clkinvkapwr_16 | A=1 | 32.92 | 64.96 | 32.04 | 64.96 |
-| v1 | clkbufkapwr_1 | A=1 | 2.75 | 2.75 | -1.419e-07 | 2.75 |
-| v1 | clkbufkapwr_2 | A=1 | 4.143 | 2.817 | -1.326 | 2.817 |
-| v1 | clkbufkapwr_4 | A=1 | 6.904 | 2.927 | -3.978 | 2.927 |
-| v1 | clkbufkapwr_8 | A=1 | 13.81 | 5.851 | -7.956 | 5.851 |
-| v1 | clkbufkapwr_16 | A=1 | 27.61 | 11.7 | -15.91 | 11.7 |
-| v1 | decapkapwr_3 | always | 0 | -1.262e-25 | -1.262e-25 | 0 |
-| v1 | decapkapwr_4 | always | 0 | 2.462e-16 | 2.462e-16 | 0 |
-| v1 | decapkapwr_6 | always | 0 | -3.6e-32 | -3.6e-32 | 0 |
-| v1 | decapkapwr_8 | always | 0 | 7.2e-33 | 7.2e-33 | 0 |
-| v1 | decapkapwr_12 | always | 0 | 7.2e-32 | 7.2e-32 | 0 |
-| v1 | bleeder_1 | SHORT=1 | 9.463e+07 | 9.463e+07 | 2.108 | 0 |
-| v2 | clkinvkapwr_2 | A=0 | 4.115 | 0.1094 | -4.006 | 0.1094 |
-| v2 | isobufsrc_4 | A=1 SLEEP=0 | 4.341 | 4.341 | -5.387e-08 | 0 |
-| v2 | inputiso1p_1 | A=0 SLEEP=1 | 0.3534 | 0.3534 | 8.753e-07 | 0 |
-| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 11.03 | 54.56 | 43.53 | 43.53 |
-| v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 8.156 | 8.156 | 8.644e-07 | 0 |
-| v2 | lsbuf_lh_isowell_tap_1 | A=0 | 6.341 | 6.341 | 4.674e-08 | 0 |
-| v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 6.341 | 6.341 | 4.674e-08 | 0 |
-| v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 9.122 | 9.122 | -5.196e-07 | 0 |
-| v2 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 14.54 | 14.54 | 9.852e-07 | 0 |
-| v2 | lsbuf_lh_isowell_tap_2 | A=0 | 9.122 | 9.122 | -5.196e-07 | 0 |
-| v2 | lsbuf_lh_isowell_tap_4 | A=0 | 14.54 | 14.54 | 9.852e-07 | 0 |
-| v2 | lsbuf_lh_isowell_4 | A=0 | 14.54 | 14.54 | 9.852e-07 | 0 |
-| v2 | isobufsrc_1 | A=1 SLEEP=0 | 4.461 | 4.461 | 5.767e-07 | 0 |
-| v2 | isobufsrc_2 | A=1 SLEEP=0 | 4.869 | 4.869 | 1.121e-07 | 0 |
-| v2 | isobufsrc_8 | A=1 SLEEP=0 | 8.68 | 8.68 | 9.262e-07 | 0 |
-| v2 | isobufsrc_16 | A=1 SLEEP=0 | 17.36 | 17.36 | 3.532e-06 | 0 |
-| v2 | inputiso0n_1 | A=1 SLEEP_B=0 | 2.75 | 2.75 | 2.421e-07 | 0 |
-| v2 | inputiso0p_1 | A=1 SLEEP=0 | 8.364 | 8.364 | 3.363e-07 | 0 |
-| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 4.309 | 4.309 | 8.403e-08 | 0 |
-| v2 | clkinvkapwr_1 | A=0 | 2.676 | 0.05522 | -2.621 | 0.05522 |
-| v2 | clkinvkapwr_4 | A=0 | 8.23 | 0.2188 | -8.011 | 0.2188 |
-| v2 | clkinvkapwr_8 | A=0 | 16.46 | 0.4376 | -16.02 | 0.4376 |
-| v2 | clkinvkapwr_16 | A=0 | 32.92 | 0.8756 | -32.04 | 0.8756 |
-| v2 | clkbufkapwr_1 | A=0 | 2.75 | 2.75 | -1.548e-07 | 2.75 |
-| v2 | clkbufkapwr_2 | A=0 | 4.143 | 5.469 | 1.326 | 5.469 |
-| v2 | clkbufkapwr_4 | A=0 | 6.904 | 10.88 | 3.978 | 10.88 |
-| v2 | clkbufkapwr_8 | A=0 | 13.81 | 21.76 | 7.956 | 21.76 |
-| v2 | clkbufkapwr_16 | A=0 | 27.61 | 43.53 | 15.91 | 43.53 |
-| v2 | decapkapwr_3 | always | 0 | -1.262e-25 | -1.262e-25 | 0 |
-| v2 | decapkapwr_4 | always | 0 | 2.462e-16 | 2.462e-16 | 0 |
-| v2 | decapkapwr_6 | always | 0 | -3.6e-32 | -3.6e-32 | 0 |
-| v2 | decapkapwr_8 | always | 0 | 7.2e-33 | 7.2e-33 | 0 |
-| v2 | decapkapwr_12 | always | 0 | 7.2e-32 | 7.2e-32 | 0 |
-| v2 | bleeder_1 | SHORT=0 | 0.002708 | 0.002708 | 1.46e-10 | 0 |
-| v3 | clkinvkapwr_2 | A=1 | 4.115 | 8.121 | 4.006 | 8.121 |
-| v3 | isobufsrc_4 | A=1 SLEEP=1 | 3.208 | 3.208 | 6.763e-06 | 0 |
-| v3 | inputiso1p_1 | A=0 SLEEP=0 | 2.817 | 2.817 | 2.357e-07 | 0 |
-| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | 4.341 | 16.04 | 11.7 | 11.7 |
-| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 7.217 | 7.217 | 2.97e-06 | 0 |
-| v3 | lsbuf_lh_isowell_tap_1 | A=1 | 8.993 | 8.993 | 1.184e-06 | 0 |
-| v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 8.993 | 8.993 | 1.184e-06 | 0 |
-| v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 9.197 | 9.197 | 1.133e-06 | 0 |
-| v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 9.605 | 9.605 | 5.598e-07 | 0 |
-| v3 | lsbuf_lh_isowell_tap_2 | A=1 | 9.197 | 9.197 | 1.133e-06 | 0 |
-| v3 | lsbuf_lh_isowell_tap_4 | A=1 | 9.605 | 9.605 | 5.598e-07 | 0 |
-| v3 | lsbuf_lh_isowell_4 | A=1 | 9.605 | 9.605 | 5.598e-07 | 0 |
-| v3 | isobufsrc_1 | A=1 SLEEP=1 | 4.178 | 4.178 | 8.076e-07 | 0 |
-| v3 | isobufsrc_2 | A=1 SLEEP=1 | 4.303 | 4.303 | 2.683e-06 | 0 |
-| v3 | isobufsrc_8 | A=1 SLEEP=1 | 27.07 | 27.07 | 3.064e-06 | 0 |
-| v3 | isobufsrc_16 | A=1 SLEEP=1 | 54.14 | 54.14 | 6.228e-06 | 0 |
-| v3 | inputiso0n_1 | A=1 SLEEP_B=1 | 8.309 | 8.309 | -3.265e-08 | 0 |
-| v3 | inputiso0p_1 | A=1 SLEEP=1 | 6.815 | 6.815 | 5.585e-07 | 0 |
-| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 4.406 | 4.406 | 1.448e-06 | 0 |
-| v3 | clkinvkapwr_1 | A=1 | 2.676 | 5.297 | 2.621 | 5.297 |
-| v3 | clkinvkapwr_4 | A=1 | 8.23 | 16.24 | 8.011 | 16.24 |
-| v3 | clkinvkapwr_8 | A=1 | 16.46 | 32.48 | 16.02 | 32.48 |
-| v3 | clkinvkapwr_16 | A=1 | 32.92 | 64.96 | 32.04 | 64.96 |
-| v3 | clkbufkapwr_1 | A=1 | 2.75 | 2.75 | -1.419e-07 | 2.75 |
-| v3 | clkbufkapwr_2 | A=1 | 4.143 | 2.817 | -1.326 | 2.817 |
-| v3 | clkbufkapwr_4 | A=1 | 6.904 | 2.927 | -3.978 | 2.927 |
-| v3 | clkbufkapwr_8 | A=1 | 13.81 | 5.851 | -7.956 | 5.851 |
-| v3 | clkbufkapwr_16 | A=1 | 27.61 | 11.7 | -15.91 | 11.7 |
-| v3 | decapkapwr_3 | always | 0 | -1.262e-25 | -1.262e-25 | 0 |
-| v3 | decapkapwr_4 | always | 0 | 2.462e-16 | 2.462e-16 | 0 |
-| v3 | decapkapwr_6 | always | 0 | -3.6e-32 | -3.6e-32 | 0 |
-| v3 | decapkapwr_8 | always | 0 | 7.2e-33 | 7.2e-33 | 0 |
-| v3 | decapkapwr_12 | always | 0 | 7.2e-32 | 7.2e-32 | 0 |
-| v3 | bleeder_1 | SHORT=1 | 9.463e+07 | 9.463e+07 | 2.108 | 0 |
-| v4 | clkinvkapwr_2 | A=0 | 4.115 | 0.1094 | -4.006 | 0.1094 |
-| v4 | isobufsrc_4 | A=0 SLEEP=1 | 11.01 | 11.01 | 2.222e-05 | 0 |
-| v4 | inputiso1p_1 | A=0 SLEEP=1 | 0.3534 | 0.3534 | 8.753e-07 | 0 |
-| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 3.208 | 46.74 | 43.53 | 43.53 |
-| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 8.075 | 8.075 | 4.248e-06 | 0 |
-| v4 | lsbuf_lh_isowell_tap_1 | A=0 | 6.341 | 6.341 | 4.674e-08 | 0 |
-| v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 6.341 | 6.341 | 4.674e-08 | 0 |
-| v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 9.122 | 9.122 | -5.196e-07 | 0 |
-| v4 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 14.54 | 14.54 | 9.852e-07 | 0 |
-| v4 | lsbuf_lh_isowell_tap_2 | A=0 | 9.122 | 9.122 | -5.196e-07 | 0 |
-| v4 | lsbuf_lh_isowell_tap_4 | A=0 | 14.54 | 14.54 | 9.852e-07 | 0 |
-| v4 | lsbuf_lh_isowell_4 | A=0 | 14.54 | 14.54 | 9.852e-07 | 0 |
-| v4 | isobufsrc_1 | A=0 SLEEP=1 | 2.756 | 2.756 | -1.185e-08 | 0 |
-| v4 | isobufsrc_2 | A=0 SLEEP=1 | 5.456 | 5.456 | -1.845e-06 | 0 |
-| v4 | isobufsrc_8 | A=0 SLEEP=1 | 22.01 | 22.01 | -4.403e-05 | 0 |
-| v4 | isobufsrc_16 | A=0 SLEEP=1 | 44.01 | 44.01 | -4.385e-05 | 0 |
-| v4 | inputiso0n_1 | A=0 SLEEP_B=1 | 2.763 | 2.763 | -3.03e-07 | 0 |
-| v4 | inputiso0p_1 | A=0 SLEEP=1 | 6.765 | 6.765 | 9.788e-07 | 0 |
-| v4 | inputiso1n_1 | A=0 SLEEP_B=1 | 6.87 | 6.87 | -1.545e-07 | 0 |
-| v4 | clkinvkapwr_1 | A=0 | 2.676 | 0.05522 | -2.621 | 0.05522 |
-| v4 | clkinvkapwr_4 | A=0 | 8.23 | 0.2188 | -8.011 | 0.2188 |
-| v4 | clkinvkapwr_8 | A=0 | 16.46 | 0.4376 | -16.02 | 0.4376 |
-| v4 | clkinvkapwr_16 | A=0 | 32.92 | 0.8756 | -32.04 | 0.8756 |
-| v4 | clkbufkapwr_1 | A=0 | 2.75 | 2.75 | -1.548e-07 | 2.75 |
-| v4 | clkbufkapwr_2 | A=0 | 4.143 | 5.469 | 1.326 | 5.469 |
-| v4 | clkbufkapwr_4 | A=0 | 6.904 | 10.88 | 3.978 | 10.88 |
-| v4 | clkbufkapwr_8 | A=0 | 13.81 | 21.76 | 7.956 | 21.76 |
-| v4 | clkbufkapwr_16 | A=0 | 27.61 | 43.53 | 15.91 | 43.53 |
-| v4 | decapkapwr_3 | always | 0 | -1.262e-25 | -1.262e-25 | 0 |
-| v4 | decapkapwr_4 | always | 0 | 2.462e-16 | 2.462e-16 | 0 |
-| v4 | decapkapwr_6 | always | 0 | -3.6e-32 | -3.6e-32 | 0 |
-| v4 | decapkapwr_8 | always | 0 | 7.2e-33 | 7.2e-33 | 0 |
-| v4 | decapkapwr_12 | always | 0 | 7.2e-32 | 7.2e-32 | 0 |
-| v4 | bleeder_1 | SHORT=0 | 0.002708 | 0.002708 | 1.46e-10 | 0 |
-| v5 | clkinvkapwr_2 | A=1 | 4.115 | 8.121 | 4.006 | 8.121 |
-| v5 | isobufsrc_4 | A=1 SLEEP=0 | 4.341 | 4.341 | -5.387e-08 | 0 |
-| v5 | inputiso1p_1 | A=1 SLEEP=0 | 4.257 | 4.257 | 2.991e-08 | 0 |
-| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 11.03 | 54.56 | 43.53 | 43.53 |
-| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 7.177 | 7.177 | 5.537e-07 | 0 |
-| v5 | lsbuf_lh_isowell_tap_1 | A=1 | 8.993 | 8.993 | 1.184e-06 | 0 |
-| v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 8.993 | 8.993 | 1.184e-06 | 0 |
-| v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 9.197 | 9.197 | 1.133e-06 | 0 |
-| v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 9.605 | 9.605 | 5.598e-07 | 0 |
-| v5 | lsbuf_lh_isowell_tap_2 | A=1 | 9.197 | 9.197 | 1.133e-06 | 0 |
-| v5 | lsbuf_lh_isowell_tap_4 | A=1 | 9.605 | 9.605 | 5.598e-07 | 0 |
-| v5 | lsbuf_lh_isowell_4 | A=1 | 9.605 | 9.605 | 5.598e-07 | 0 |
-| v5 | isobufsrc_1 | A=1 SLEEP=0 | 4.461 | 4.461 | 5.767e-07 | 0 |
-| v5 | isobufsrc_2 | A=1 SLEEP=0 | 4.869 | 4.869 | 1.121e-07 | 0 |
-| v5 | isobufsrc_8 | A=1 SLEEP=0 | 8.68 | 8.68 | 9.262e-07 | 0 |
-| v5 | isobufsrc_16 | A=1 SLEEP=0 | 17.36 | 17.36 | 3.532e-06 | 0 |
-| v5 | inputiso0n_1 | A=1 SLEEP_B=0 | 2.75 | 2.75 | 2.421e-07 | 0 |
-| v5 | inputiso0p_1 | A=1 SLEEP=0 | 8.364 | 8.364 | 3.363e-07 | 0 |
-| v5 | inputiso1n_1 | A=1 SLEEP_B=0 | 4.309 | 4.309 | 8.403e-08 | 0 |
-| v5 | clkinvkapwr_1 | A=1 | 2.676 | 5.297 | 2.621 | 5.297 |
-| v5 | clkinvkapwr_4 | A=1 | 8.23 | 16.24 | 8.011 | 16.24 |
-| v5 | clkinvkapwr_8 | A=1 | 16.46 | 32.48 | 16.02 | 32.48 |
-| v5 | clkinvkapwr_16 | A=1 | 32.92 | 64.96 | 32.04 | 64.96 |
-| v5 | clkbufkapwr_1 | A=1 | 2.75 | 2.75 | -1.419e-07 | 2.75 |
-| v5 | clkbufkapwr_2 | A=1 | 4.143 | 2.817 | -1.326 | 2.817 |
-| v5 | clkbufkapwr_4 | A=1 | 6.904 | 2.927 | -3.978 | 2.927 |
-| v5 | clkbufkapwr_8 | A=1 | 13.81 | 5.851 | -7.956 | 5.851 |
-| v5 | clkbufkapwr_16 | A=1 | 27.61 | 11.7 | -15.91 | 11.7 |
-| v5 | decapkapwr_3 | always | 0 | -1.262e-25 | -1.262e-25 | 0 |
-| v5 | decapkapwr_4 | always | 0 | 2.462e-16 | 2.462e-16 | 0 |
-| v5 | decapkapwr_6 | always | 0 | -3.6e-32 | -3.6e-32 | 0 |
-| v5 | decapkapwr_8 | always | 0 | 7.2e-33 | 7.2e-33 | 0 |
-| v5 | decapkapwr_12 | always | 0 | 7.2e-32 | 7.2e-32 | 0 |
-| v5 | bleeder_1 | SHORT=1 | 9.463e+07 | 9.463e+07 | 2.108 | 0 |

@@ -1,8 +1,8 @@
 # Proof at tt_100C_1v80
 
-Run: `utdrip proof, 2026-12-21 03:21 UTC`
+Run: `utdrip proof, 2026-12-21 13:22 UTC`
 
-OpenSTA reads the characterisation library and one rail view per supply pin, applies each vector of proof/vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/lpflow_cells.v. The reference is a separate ngspice session for each cell, built by the proof from the same netlist and build/extracted with one source per pin, which solves every state the vectors walk the cell in, once with node 0 at ground and once at the supply level. A combinational cell is read at its plain operating point, a stored level after a held release. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views must meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
+OpenSTA reads the characterisation library, each library released here and one rail view per supply pin, applies each vector of proof/vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/lpflow_cells.v. The reference is a separate ngspice session for each cell, built by the proof from the same netlist and build/extracted with one source per pin, which solves every state the vectors walk the cell in, once with node 0 at ground and once at the supply level. A combinational cell is read at its plain operating point, a stored level after a held release. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views, and report_power on the characterisation library and on each released library, must each meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
 
 | library | file |
 | --- | --- |
@@ -243,12 +243,14 @@ The largest difference between the device bulk currents and I(VPB) was 9.46e-20 
 
 ## Unmodified library against the reference
 
-report_power on the combined characterisation library as written, held to the same instance bound. It covers every cell whose supply pins are all primary_power, because OpenSTA keeps all their groups (bleeder_1, inputiso0n_1, inputiso0p_1, inputiso1n_1, inputiso1p_1, inputisolatch_1, isobufsrc_1, isobufsrc_16, isobufsrc_2, isobufsrc_4, isobufsrc_8, lsbuf_lh_hl_isowell_tap_1, lsbuf_lh_hl_isowell_tap_2, lsbuf_lh_hl_isowell_tap_4, lsbuf_lh_isowell_4, lsbuf_lh_isowell_tap_1, lsbuf_lh_isowell_tap_2 and lsbuf_lh_isowell_tap_4). It can't cover clkbufkapwr_1, clkbufkapwr_16, clkbufkapwr_2, clkbufkapwr_4, clkbufkapwr_8, clkinvkapwr_1, clkinvkapwr_16, clkinvkapwr_2, clkinvkapwr_4, clkinvkapwr_8, decapkapwr_12, decapkapwr_3, decapkapwr_4, decapkapwr_6, decapkapwr_8 and isobufsrckapwr_16, whose backup_power groups OpenSTA drops, so those are held through the rail views alone.
+report_power on the combined characterisation library as written, which holds every cell characterised here, released or not, held to the same instance bound.
 
 | vector | instance | state | report_power | reference | error | allowed | verdict |
 | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
+| v0 | clkinvkapwr_2 | A=0 | 12.33 | 12.33 | -3.167e-06 | 1 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | 71.34 | 71.34 | -1.683e-06 | 3.567 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | 24.5 | 24.5 | -9.774e-07 | 1.225 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 281.5 | 281.5 | -5.107e-05 | 14.08 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 62.06 | 62.06 | -3.962e-06 | 3.103 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | 120.3 | 120.3 | -2.432e-05 | 6.014 | pass |
 | v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 120.3 | 120.3 | -2.432e-05 | 6.014 | pass |
@@ -264,9 +266,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v0 | inputiso0n_1 | A=0 SLEEP_B=0 | 19.93 | 19.93 | 2.194e-06 | 1 | pass |
 | v0 | inputiso0p_1 | A=0 SLEEP=0 | 30.22 | 30.22 | -2.695e-06 | 1.511 | pass |
 | v0 | inputiso1n_1 | A=0 SLEEP_B=0 | 33.56 | 33.56 | -8.818e-07 | 1.678 | pass |
+| v0 | clkinvkapwr_1 | A=0 | 7.218 | 7.218 | -4.883e-07 | 1 | pass |
+| v0 | clkinvkapwr_4 | A=0 | 24.66 | 24.66 | -6.334e-06 | 1.233 | pass |
+| v0 | clkinvkapwr_8 | A=0 | 49.31 | 49.31 | 1.133e-06 | 2.466 | pass |
+| v0 | clkinvkapwr_16 | A=0 | 99.35 | 99.35 | -6.237e-06 | 4.967 | pass |
+| v0 | clkbufkapwr_1 | A=0 | 27.53 | 27.53 | 1.932e-06 | 1.377 | pass |
+| v0 | clkbufkapwr_2 | A=0 | 34.1 | 34.1 | 3.536e-06 | 1.705 | pass |
+| v0 | clkbufkapwr_4 | A=0 | 61.03 | 61.03 | 5.546e-06 | 3.052 | pass |
+| v0 | clkbufkapwr_8 | A=0 | 119.9 | 119.9 | 2.33e-05 | 5.996 | pass |
+| v0 | clkbufkapwr_16 | A=0 | 239.8 | 239.8 | -3.639e-05 | 11.99 | pass |
+| v0 | decapkapwr_3 | always | 0 | 1.8e-38 | -1.8e-38 | 1 | pass |
+| v0 | decapkapwr_4 | always | 0 | 1.8e-28 | -1.8e-28 | 1 | pass |
+| v0 | decapkapwr_6 | always | 0 | 0 | 0 | 1 | pass |
+| v0 | decapkapwr_8 | always | 0 | -3.6e-29 | 3.6e-29 | 1 | pass |
+| v0 | decapkapwr_12 | always | 0 | -1.8e-30 | 1.8e-30 | 1 | pass |
 | v0 | bleeder_1 | SHORT=0 | 2.679 | 2.679 | -5.788e-08 | 1 | pass |
+| v1 | clkinvkapwr_2 | A=1 | 42.84 | 42.84 | -2.282e-06 | 2.142 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | 41.69 | 41.69 | 3.652e-06 | 2.084 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | 26.28 | 26.28 | -2.064e-06 | 1.314 | pass |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 300 | 300 | -3.968e-05 | 15 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 67.32 | 67.32 | -4.416e-06 | 3.366 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | 129.1 | 129.1 | 1.173e-05 | 6.456 | pass |
 | v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 129.1 | 129.1 | 1.173e-05 | 6.456 | pass |
@@ -282,9 +300,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v1 | inputiso0n_1 | A=0 SLEEP_B=1 | 24.1 | 24.1 | -1.3e-06 | 1.205 | pass |
 | v1 | inputiso0p_1 | A=0 SLEEP=1 | 27.67 | 27.67 | 2.942e-06 | 1.383 | pass |
 | v1 | inputiso1n_1 | A=0 SLEEP_B=1 | 37.09 | 37.09 | -5.049e-06 | 1.855 | pass |
+| v1 | clkinvkapwr_1 | A=1 | 27.1 | 27.1 | 4.118e-06 | 1.355 | pass |
+| v1 | clkinvkapwr_4 | A=1 | 80.69 | 80.69 | -5.859e-06 | 4.034 | pass |
+| v1 | clkinvkapwr_8 | A=1 | 161.1 | 161.1 | 6.638e-06 | 8.057 | pass |
+| v1 | clkinvkapwr_16 | A=1 | 323.4 | 323.4 | -5.777e-05 | 16.17 | pass |
+| v1 | clkbufkapwr_1 | A=1 | 27.53 | 27.53 | -2.717e-06 | 1.377 | pass |
+| v1 | clkbufkapwr_2 | A=1 | 28.22 | 28.22 | -1.974e-06 | 1.411 | pass |
+| v1 | clkbufkapwr_4 | A=1 | 40.6 | 40.6 | 5.228e-06 | 2.03 | pass |
+| v1 | clkbufkapwr_8 | A=1 | 76.21 | 76.21 | -8.01e-06 | 3.81 | pass |
+| v1 | clkbufkapwr_16 | A=1 | 152.4 | 152.4 | -1.582e-05 | 7.621 | pass |
+| v1 | decapkapwr_3 | always | 0 | 1.8e-38 | -1.8e-38 | 1 | pass |
+| v1 | decapkapwr_4 | always | 0 | 1.8e-28 | -1.8e-28 | 1 | pass |
+| v1 | decapkapwr_6 | always | 0 | 0 | 0 | 1 | pass |
+| v1 | decapkapwr_8 | always | 0 | -3.6e-29 | 3.6e-29 | 1 | pass |
+| v1 | decapkapwr_12 | always | 0 | -1.8e-30 | 1.8e-30 | 1 | pass |
 | v1 | bleeder_1 | SHORT=1 | 8.283e+07 | 8.283e+07 | -1.761 | 4.142e+06 | pass |
+| v2 | clkinvkapwr_2 | A=0 | 12.33 | 12.33 | -3.167e-06 | 1 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | 144 | 144 | 1.645e-05 | 7.202 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | 22.95 | 22.95 | -3.137e-06 | 1.148 | pass |
+| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 311.2 | 311.2 | -3.02e-05 | 15.56 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 67.77 | 67.77 | -1.572e-06 | 3.388 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | 120.3 | 120.3 | -2.432e-05 | 6.014 | pass |
 | v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 120.3 | 120.3 | -2.432e-05 | 6.014 | pass |
@@ -300,9 +334,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v2 | inputiso0n_1 | A=1 SLEEP_B=0 | 24.09 | 24.09 | -3.554e-06 | 1.205 | pass |
 | v2 | inputiso0p_1 | A=1 SLEEP=0 | 39.68 | 39.68 | 4.744e-06 | 1.984 | pass |
 | v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 31.77 | 31.77 | -1.65e-06 | 1.589 | pass |
+| v2 | clkinvkapwr_1 | A=0 | 7.218 | 7.218 | -4.883e-07 | 1 | pass |
+| v2 | clkinvkapwr_4 | A=0 | 24.66 | 24.66 | -6.334e-06 | 1.233 | pass |
+| v2 | clkinvkapwr_8 | A=0 | 49.31 | 49.31 | 1.133e-06 | 2.466 | pass |
+| v2 | clkinvkapwr_16 | A=0 | 99.35 | 99.35 | -6.237e-06 | 4.967 | pass |
+| v2 | clkbufkapwr_1 | A=0 | 27.53 | 27.53 | 1.932e-06 | 1.377 | pass |
+| v2 | clkbufkapwr_2 | A=0 | 34.1 | 34.1 | 3.536e-06 | 1.705 | pass |
+| v2 | clkbufkapwr_4 | A=0 | 61.03 | 61.03 | 5.546e-06 | 3.052 | pass |
+| v2 | clkbufkapwr_8 | A=0 | 119.9 | 119.9 | 2.33e-05 | 5.996 | pass |
+| v2 | clkbufkapwr_16 | A=0 | 239.8 | 239.8 | -3.639e-05 | 11.99 | pass |
+| v2 | decapkapwr_3 | always | 0 | 1.8e-38 | -1.8e-38 | 1 | pass |
+| v2 | decapkapwr_4 | always | 0 | 1.8e-28 | -1.8e-28 | 1 | pass |
+| v2 | decapkapwr_6 | always | 0 | 0 | 0 | 1 | pass |
+| v2 | decapkapwr_8 | always | 0 | -3.6e-29 | 3.6e-29 | 1 | pass |
+| v2 | decapkapwr_12 | always | 0 | -1.8e-30 | 1.8e-30 | 1 | pass |
 | v2 | bleeder_1 | SHORT=0 | 2.679 | 2.679 | -5.788e-08 | 1 | pass |
+| v3 | clkinvkapwr_2 | A=1 | 42.84 | 42.84 | -2.282e-06 | 2.142 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | 60.18 | 60.18 | 3.028e-06 | 3.009 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | 28.52 | 28.52 | -1.817e-06 | 1.426 | pass |
+| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | 296.5 | 296.5 | -2.258e-05 | 14.82 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 66.07 | 66.07 | -4.304e-06 | 3.303 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | 129.1 | 129.1 | 1.173e-05 | 6.456 | pass |
 | v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 129.1 | 129.1 | 1.173e-05 | 6.456 | pass |
@@ -318,9 +368,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v3 | inputiso0n_1 | A=1 SLEEP_B=1 | 32.5 | 32.5 | -9.085e-07 | 1.625 | pass |
 | v3 | inputiso0p_1 | A=1 SLEEP=1 | 31.91 | 31.91 | -4.927e-06 | 1.595 | pass |
 | v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 31.86 | 31.86 | -4.901e-06 | 1.593 | pass |
+| v3 | clkinvkapwr_1 | A=1 | 27.1 | 27.1 | 4.118e-06 | 1.355 | pass |
+| v3 | clkinvkapwr_4 | A=1 | 80.69 | 80.69 | -5.859e-06 | 4.034 | pass |
+| v3 | clkinvkapwr_8 | A=1 | 161.1 | 161.1 | 6.638e-06 | 8.057 | pass |
+| v3 | clkinvkapwr_16 | A=1 | 323.4 | 323.4 | -5.777e-05 | 16.17 | pass |
+| v3 | clkbufkapwr_1 | A=1 | 27.53 | 27.53 | -2.717e-06 | 1.377 | pass |
+| v3 | clkbufkapwr_2 | A=1 | 28.22 | 28.22 | -1.974e-06 | 1.411 | pass |
+| v3 | clkbufkapwr_4 | A=1 | 40.6 | 40.6 | 5.228e-06 | 2.03 | pass |
+| v3 | clkbufkapwr_8 | A=1 | 76.21 | 76.21 | -8.01e-06 | 3.81 | pass |
+| v3 | clkbufkapwr_16 | A=1 | 152.4 | 152.4 | -1.582e-05 | 7.621 | pass |
+| v3 | decapkapwr_3 | always | 0 | 1.8e-38 | -1.8e-38 | 1 | pass |
+| v3 | decapkapwr_4 | always | 0 | 1.8e-28 | -1.8e-28 | 1 | pass |
+| v3 | decapkapwr_6 | always | 0 | 0 | 0 | 1 | pass |
+| v3 | decapkapwr_8 | always | 0 | -3.6e-29 | 3.6e-29 | 1 | pass |
+| v3 | decapkapwr_12 | always | 0 | -1.8e-30 | 1.8e-30 | 1 | pass |
 | v3 | bleeder_1 | SHORT=1 | 8.283e+07 | 8.283e+07 | -1.761 | 4.142e+06 | pass |
+| v4 | clkinvkapwr_2 | A=0 | 12.33 | 12.33 | -3.167e-06 | 1 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | 41.69 | 41.69 | 3.652e-06 | 2.084 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | 22.95 | 22.95 | -3.137e-06 | 1.148 | pass |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 300 | 300 | -3.968e-05 | 15 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 60.98 | 60.98 | -3.73e-07 | 3.049 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | 120.3 | 120.3 | -2.432e-05 | 6.014 | pass |
 | v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 120.3 | 120.3 | -2.432e-05 | 6.014 | pass |
@@ -336,9 +402,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v4 | inputiso0n_1 | A=0 SLEEP_B=1 | 24.1 | 24.1 | -1.3e-06 | 1.205 | pass |
 | v4 | inputiso0p_1 | A=0 SLEEP=1 | 27.67 | 27.67 | 2.942e-06 | 1.383 | pass |
 | v4 | inputiso1n_1 | A=0 SLEEP_B=1 | 37.09 | 37.09 | -5.049e-06 | 1.855 | pass |
+| v4 | clkinvkapwr_1 | A=0 | 7.218 | 7.218 | -4.883e-07 | 1 | pass |
+| v4 | clkinvkapwr_4 | A=0 | 24.66 | 24.66 | -6.334e-06 | 1.233 | pass |
+| v4 | clkinvkapwr_8 | A=0 | 49.31 | 49.31 | 1.133e-06 | 2.466 | pass |
+| v4 | clkinvkapwr_16 | A=0 | 99.35 | 99.35 | -6.237e-06 | 4.967 | pass |
+| v4 | clkbufkapwr_1 | A=0 | 27.53 | 27.53 | 1.932e-06 | 1.377 | pass |
+| v4 | clkbufkapwr_2 | A=0 | 34.1 | 34.1 | 3.536e-06 | 1.705 | pass |
+| v4 | clkbufkapwr_4 | A=0 | 61.03 | 61.03 | 5.546e-06 | 3.052 | pass |
+| v4 | clkbufkapwr_8 | A=0 | 119.9 | 119.9 | 2.33e-05 | 5.996 | pass |
+| v4 | clkbufkapwr_16 | A=0 | 239.8 | 239.8 | -3.639e-05 | 11.99 | pass |
+| v4 | decapkapwr_3 | always | 0 | 1.8e-38 | -1.8e-38 | 1 | pass |
+| v4 | decapkapwr_4 | always | 0 | 1.8e-28 | -1.8e-28 | 1 | pass |
+| v4 | decapkapwr_6 | always | 0 | 0 | 0 | 1 | pass |
+| v4 | decapkapwr_8 | always | 0 | -3.6e-29 | 3.6e-29 | 1 | pass |
+| v4 | decapkapwr_12 | always | 0 | -1.8e-30 | 1.8e-30 | 1 | pass |
 | v4 | bleeder_1 | SHORT=0 | 2.679 | 2.679 | -5.788e-08 | 1 | pass |
+| v5 | clkinvkapwr_2 | A=1 | 42.84 | 42.84 | -2.282e-06 | 2.142 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | 144 | 144 | 1.645e-05 | 7.202 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | 26.28 | 26.28 | -2.064e-06 | 1.314 | pass |
+| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 311.2 | 311.2 | -3.02e-05 | 15.56 | pass |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 71.13 | 71.13 | -4.836e-07 | 3.557 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | 129.1 | 129.1 | 1.173e-05 | 6.456 | pass |
 | v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 129.1 | 129.1 | 1.173e-05 | 6.456 | pass |
@@ -354,7 +436,25 @@ report_power on the combined characterisation library as written, held to the sa
 | v5 | inputiso0n_1 | A=1 SLEEP_B=0 | 24.09 | 24.09 | -3.554e-06 | 1.205 | pass |
 | v5 | inputiso0p_1 | A=1 SLEEP=0 | 39.68 | 39.68 | 4.744e-06 | 1.984 | pass |
 | v5 | inputiso1n_1 | A=1 SLEEP_B=0 | 31.77 | 31.77 | -1.65e-06 | 1.589 | pass |
+| v5 | clkinvkapwr_1 | A=1 | 27.1 | 27.1 | 4.118e-06 | 1.355 | pass |
+| v5 | clkinvkapwr_4 | A=1 | 80.69 | 80.69 | -5.859e-06 | 4.034 | pass |
+| v5 | clkinvkapwr_8 | A=1 | 161.1 | 161.1 | 6.638e-06 | 8.057 | pass |
+| v5 | clkinvkapwr_16 | A=1 | 323.4 | 323.4 | -5.777e-05 | 16.17 | pass |
+| v5 | clkbufkapwr_1 | A=1 | 27.53 | 27.53 | -2.717e-06 | 1.377 | pass |
+| v5 | clkbufkapwr_2 | A=1 | 28.22 | 28.22 | -1.974e-06 | 1.411 | pass |
+| v5 | clkbufkapwr_4 | A=1 | 40.6 | 40.6 | 5.228e-06 | 2.03 | pass |
+| v5 | clkbufkapwr_8 | A=1 | 76.21 | 76.21 | -8.01e-06 | 3.81 | pass |
+| v5 | clkbufkapwr_16 | A=1 | 152.4 | 152.4 | -1.582e-05 | 7.621 | pass |
+| v5 | decapkapwr_3 | always | 0 | 1.8e-38 | -1.8e-38 | 1 | pass |
+| v5 | decapkapwr_4 | always | 0 | 1.8e-28 | -1.8e-28 | 1 | pass |
+| v5 | decapkapwr_6 | always | 0 | 0 | 0 | 1 | pass |
+| v5 | decapkapwr_8 | always | 0 | -3.6e-29 | 3.6e-29 | 1 | pass |
+| v5 | decapkapwr_12 | always | 0 | -1.8e-30 | 1.8e-30 | 1 | pass |
 | v5 | bleeder_1 | SHORT=1 | 8.283e+07 | 8.283e+07 | -1.761 | 4.142e+06 | pass |
+
+## Written libraries against the reference
+
+No library is released at this corner, so none is read.
 
 ## Rail views against the reference
 
@@ -2014,235 +2114,3 @@ States whose reference total is under 1 pW, where the instance bound is the floo
 - lpflow_decapkapwr_4 always: 1.8e-28 pW
 - lpflow_decapkapwr_6 always: 0 pW
 - lpflow_decapkapwr_8 always: -3.6e-29 pW
-
-## What report_power leaves out
-
-report_power on the combined characterisation library, unmodified, against the reference total. It holds the same cell groups as the written libraries, and every proof instance, released or not. OpenSTA counts only leakage groups on primary_power pins, so the share booked to a backup_power pin (KAPWR) is dropped, and a cell with no counted group is given its cell_leakage_power.
-
-| cell | groups report_power counts | report_power | reference | dropped share |
-| --- | --- | ---: | ---: | ---: |
-| lpflow_clkinvkapwr_2 | none, so cell_leakage_power (27.58) in every state | 27.58 | 12.33 to 42.84 | 12.33 to 42.84 |
-| lpflow_isobufsrckapwr_16 | 4 on VPWR | 41.69 to 144 | 281.5 to 311.2 | 152.4 to 239.8 |
-| lpflow_clkinvkapwr_1 | none, so cell_leakage_power (17.16) in every state | 17.16 | 7.218 to 27.1 | 7.218 to 27.1 |
-| lpflow_clkinvkapwr_4 | none, so cell_leakage_power (52.67) in every state | 52.67 | 24.66 to 80.69 | 24.66 to 80.69 |
-| lpflow_clkinvkapwr_8 | none, so cell_leakage_power (105.2) in every state | 105.2 | 49.31 to 161.1 | 49.31 to 161.1 |
-| lpflow_clkinvkapwr_16 | none, so cell_leakage_power (211.4) in every state | 211.4 | 99.35 to 323.4 | 99.35 to 323.4 |
-| lpflow_clkbufkapwr_1 | none, so cell_leakage_power (27.53) in every state | 27.53 | 27.53 | 27.53 |
-| lpflow_clkbufkapwr_2 | none, so cell_leakage_power (31.16) in every state | 31.16 | 28.22 to 34.1 | 28.22 to 34.1 |
-| lpflow_clkbufkapwr_4 | none, so cell_leakage_power (50.81) in every state | 50.81 | 40.6 to 61.03 | 40.6 to 61.03 |
-| lpflow_clkbufkapwr_8 | none, so cell_leakage_power (98.06) in every state | 98.06 | 76.21 to 119.9 | 76.21 to 119.9 |
-| lpflow_clkbufkapwr_16 | none, so cell_leakage_power (196.1) in every state | 196.1 | 152.4 to 239.8 | 152.4 to 239.8 |
-| lpflow_decapkapwr_3 | 1 on VPWR | 0 | 1.8e-38 | 0 |
-| lpflow_decapkapwr_4 | 1 on VPWR | 0 | 1.8e-28 | 0 |
-| lpflow_decapkapwr_6 | 1 on VPWR | 0 | 0 | 0 |
-| lpflow_decapkapwr_8 | 1 on VPWR | 0 | -3.6e-29 | 0 |
-| lpflow_decapkapwr_12 | 1 on VPWR | 0 | -1.8e-30 | 0 |
-
-Each state walked, over every cell:
-
-| vector | instance | state | report_power | reference | reference − report_power | dropped share |
-| --- | --- | --- | ---: | ---: | ---: | ---: |
-| v0 | clkinvkapwr_2 | A=0 | 27.58 | 12.33 | -15.25 | 12.33 |
-| v0 | isobufsrc_4 | A=0 SLEEP=0 | 71.34 | 71.34 | 1.683e-06 | 0 |
-| v0 | inputiso1p_1 | A=1 SLEEP=1 | 24.5 | 24.5 | 9.774e-07 | 0 |
-| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 41.69 | 281.5 | 239.8 | 239.8 |
-| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 62.06 | 62.06 | 3.962e-06 | 0 |
-| v0 | lsbuf_lh_isowell_tap_1 | A=0 | 120.3 | 120.3 | 2.432e-05 | 0 |
-| v0 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 120.3 | 120.3 | 2.432e-05 | 0 |
-| v0 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 131.9 | 131.9 | 5.161e-05 | 0 |
-| v0 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 158.8 | 158.8 | 4.768e-05 | 0 |
-| v0 | lsbuf_lh_isowell_tap_2 | A=0 | 131.9 | 131.9 | 5.161e-05 | 0 |
-| v0 | lsbuf_lh_isowell_tap_4 | A=0 | 158.8 | 158.8 | 4.768e-05 | 0 |
-| v0 | lsbuf_lh_isowell_4 | A=0 | 158.8 | 158.8 | 4.768e-05 | 0 |
-| v0 | isobufsrc_1 | A=0 SLEEP=0 | 23.14 | 23.14 | -5.629e-07 | 0 |
-| v0 | isobufsrc_2 | A=0 SLEEP=0 | 34.07 | 34.07 | 5.838e-07 | 0 |
-| v0 | isobufsrc_8 | A=0 SLEEP=0 | 115.4 | 115.4 | -3.701e-05 | 0 |
-| v0 | isobufsrc_16 | A=0 SLEEP=0 | 225.8 | 225.8 | -7.529e-05 | 0 |
-| v0 | inputiso0n_1 | A=0 SLEEP_B=0 | 19.93 | 19.93 | -2.194e-06 | 0 |
-| v0 | inputiso0p_1 | A=0 SLEEP=0 | 30.22 | 30.22 | 2.695e-06 | 0 |
-| v0 | inputiso1n_1 | A=0 SLEEP_B=0 | 33.56 | 33.56 | 8.818e-07 | 0 |
-| v0 | clkinvkapwr_1 | A=0 | 17.16 | 7.218 | -9.94 | 7.218 |
-| v0 | clkinvkapwr_4 | A=0 | 52.67 | 24.66 | -28.01 | 24.66 |
-| v0 | clkinvkapwr_8 | A=0 | 105.2 | 49.31 | -55.91 | 49.31 |
-| v0 | clkinvkapwr_16 | A=0 | 211.4 | 99.35 | -112 | 99.35 |
-| v0 | clkbufkapwr_1 | A=0 | 27.53 | 27.53 | -1.932e-06 | 27.53 |
-| v0 | clkbufkapwr_2 | A=0 | 31.16 | 34.1 | 2.937 | 34.1 |
-| v0 | clkbufkapwr_4 | A=0 | 50.81 | 61.03 | 10.22 | 61.03 |
-| v0 | clkbufkapwr_8 | A=0 | 98.06 | 119.9 | 21.85 | 119.9 |
-| v0 | clkbufkapwr_16 | A=0 | 196.1 | 239.8 | 43.7 | 239.8 |
-| v0 | decapkapwr_3 | always | 0 | 1.8e-38 | 1.8e-38 | 0 |
-| v0 | decapkapwr_4 | always | 0 | 1.8e-28 | 1.8e-28 | 0 |
-| v0 | decapkapwr_6 | always | 0 | 0 | 0 | 0 |
-| v0 | decapkapwr_8 | always | 0 | -3.6e-29 | -3.6e-29 | 0 |
-| v0 | decapkapwr_12 | always | 0 | -1.8e-30 | -1.8e-30 | 0 |
-| v0 | bleeder_1 | SHORT=0 | 2.679 | 2.679 | 5.788e-08 | 0 |
-| v1 | clkinvkapwr_2 | A=1 | 27.58 | 42.84 | 15.25 | 42.84 |
-| v1 | isobufsrc_4 | A=0 SLEEP=1 | 41.69 | 41.69 | -3.652e-06 | 0 |
-| v1 | inputiso1p_1 | A=1 SLEEP=0 | 26.28 | 26.28 | 2.064e-06 | 0 |
-| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 60.18 | 300 | 239.8 | 239.8 |
-| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 67.32 | 67.32 | 4.416e-06 | 0 |
-| v1 | lsbuf_lh_isowell_tap_1 | A=1 | 129.1 | 129.1 | -1.173e-05 | 0 |
-| v1 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 129.1 | 129.1 | -1.173e-05 | 0 |
-| v1 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 144.1 | 144.1 | 5.346e-05 | 0 |
-| v1 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 176.1 | 176.1 | 1.376e-05 | 0 |
-| v1 | lsbuf_lh_isowell_tap_2 | A=1 | 144.1 | 144.1 | 5.346e-05 | 0 |
-| v1 | lsbuf_lh_isowell_tap_4 | A=1 | 176.1 | 176.1 | 1.376e-05 | 0 |
-| v1 | lsbuf_lh_isowell_4 | A=1 | 176.1 | 176.1 | 1.376e-05 | 0 |
-| v1 | isobufsrc_1 | A=0 SLEEP=1 | 14.93 | 14.93 | 2.594e-06 | 0 |
-| v1 | isobufsrc_2 | A=0 SLEEP=1 | 20.3 | 20.3 | -3.483e-06 | 0 |
-| v1 | isobufsrc_8 | A=0 SLEEP=1 | 77.62 | 77.62 | -2.039e-05 | 0 |
-| v1 | isobufsrc_16 | A=0 SLEEP=1 | 152.6 | 152.6 | -0.000464 | 0 |
-| v1 | inputiso0n_1 | A=0 SLEEP_B=1 | 24.1 | 24.1 | 1.3e-06 | 0 |
-| v1 | inputiso0p_1 | A=0 SLEEP=1 | 27.67 | 27.67 | -2.942e-06 | 0 |
-| v1 | inputiso1n_1 | A=0 SLEEP_B=1 | 37.09 | 37.09 | 5.049e-06 | 0 |
-| v1 | clkinvkapwr_1 | A=1 | 17.16 | 27.1 | 9.94 | 27.1 |
-| v1 | clkinvkapwr_4 | A=1 | 52.67 | 80.69 | 28.01 | 80.69 |
-| v1 | clkinvkapwr_8 | A=1 | 105.2 | 161.1 | 55.91 | 161.1 |
-| v1 | clkinvkapwr_16 | A=1 | 211.4 | 323.4 | 112 | 323.4 |
-| v1 | clkbufkapwr_1 | A=1 | 27.53 | 27.53 | -5.983e-06 | 27.53 |
-| v1 | clkbufkapwr_2 | A=1 | 31.16 | 28.22 | -2.937 | 28.22 |
-| v1 | clkbufkapwr_4 | A=1 | 50.81 | 40.6 | -10.22 | 40.6 |
-| v1 | clkbufkapwr_8 | A=1 | 98.06 | 76.21 | -21.85 | 76.21 |
-| v1 | clkbufkapwr_16 | A=1 | 196.1 | 152.4 | -43.7 | 152.4 |
-| v1 | decapkapwr_3 | always | 0 | 1.8e-38 | 1.8e-38 | 0 |
-| v1 | decapkapwr_4 | always | 0 | 1.8e-28 | 1.8e-28 | 0 |
-| v1 | decapkapwr_6 | always | 0 | 0 | 0 | 0 |
-| v1 | decapkapwr_8 | always | 0 | -3.6e-29 | -3.6e-29 | 0 |
-| v1 | decapkapwr_12 | always | 0 | -1.8e-30 | -1.8e-30 | 0 |
-| v1 | bleeder_1 | SHORT=1 | 8.283e+07 | 8.283e+07 | 1.761 | 0 |
-| v2 | clkinvkapwr_2 | A=0 | 27.58 | 12.33 | -15.25 | 12.33 |
-| v2 | isobufsrc_4 | A=1 SLEEP=0 | 144 | 144 | -1.645e-05 | 0 |
-| v2 | inputiso1p_1 | A=0 SLEEP=1 | 22.95 | 22.95 | 3.137e-06 | 0 |
-| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 71.34 | 311.2 | 239.8 | 239.8 |
-| v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 67.77 | 67.77 | 1.572e-06 | 0 |
-| v2 | lsbuf_lh_isowell_tap_1 | A=0 | 120.3 | 120.3 | 2.432e-05 | 0 |
-| v2 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 120.3 | 120.3 | 2.432e-05 | 0 |
-| v2 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 131.9 | 131.9 | 5.161e-05 | 0 |
-| v2 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 158.8 | 158.8 | 4.768e-05 | 0 |
-| v2 | lsbuf_lh_isowell_tap_2 | A=0 | 131.9 | 131.9 | 5.161e-05 | 0 |
-| v2 | lsbuf_lh_isowell_tap_4 | A=0 | 158.8 | 158.8 | 4.768e-05 | 0 |
-| v2 | lsbuf_lh_isowell_4 | A=0 | 158.8 | 158.8 | 4.768e-05 | 0 |
-| v2 | isobufsrc_1 | A=1 SLEEP=0 | 40.79 | 40.79 | 2.083e-07 | 0 |
-| v2 | isobufsrc_2 | A=1 SLEEP=0 | 72.81 | 72.81 | 7.613e-06 | 0 |
-| v2 | isobufsrc_8 | A=1 SLEEP=0 | 283 | 283 | 9.623e-06 | 0 |
-| v2 | isobufsrc_16 | A=1 SLEEP=0 | 566.1 | 566.1 | 1.925e-05 | 0 |
-| v2 | inputiso0n_1 | A=1 SLEEP_B=0 | 24.09 | 24.09 | 3.554e-06 | 0 |
-| v2 | inputiso0p_1 | A=1 SLEEP=0 | 39.68 | 39.68 | -4.744e-06 | 0 |
-| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 31.77 | 31.77 | 1.65e-06 | 0 |
-| v2 | clkinvkapwr_1 | A=0 | 17.16 | 7.218 | -9.94 | 7.218 |
-| v2 | clkinvkapwr_4 | A=0 | 52.67 | 24.66 | -28.01 | 24.66 |
-| v2 | clkinvkapwr_8 | A=0 | 105.2 | 49.31 | -55.91 | 49.31 |
-| v2 | clkinvkapwr_16 | A=0 | 211.4 | 99.35 | -112 | 99.35 |
-| v2 | clkbufkapwr_1 | A=0 | 27.53 | 27.53 | -1.932e-06 | 27.53 |
-| v2 | clkbufkapwr_2 | A=0 | 31.16 | 34.1 | 2.937 | 34.1 |
-| v2 | clkbufkapwr_4 | A=0 | 50.81 | 61.03 | 10.22 | 61.03 |
-| v2 | clkbufkapwr_8 | A=0 | 98.06 | 119.9 | 21.85 | 119.9 |
-| v2 | clkbufkapwr_16 | A=0 | 196.1 | 239.8 | 43.7 | 239.8 |
-| v2 | decapkapwr_3 | always | 0 | 1.8e-38 | 1.8e-38 | 0 |
-| v2 | decapkapwr_4 | always | 0 | 1.8e-28 | 1.8e-28 | 0 |
-| v2 | decapkapwr_6 | always | 0 | 0 | 0 | 0 |
-| v2 | decapkapwr_8 | always | 0 | -3.6e-29 | -3.6e-29 | 0 |
-| v2 | decapkapwr_12 | always | 0 | -1.8e-30 | -1.8e-30 | 0 |
-| v2 | bleeder_1 | SHORT=0 | 2.679 | 2.679 | 5.788e-08 | 0 |
-| v3 | clkinvkapwr_2 | A=1 | 27.58 | 42.84 | 15.25 | 42.84 |
-| v3 | isobufsrc_4 | A=1 SLEEP=1 | 60.18 | 60.18 | -3.028e-06 | 0 |
-| v3 | inputiso1p_1 | A=0 SLEEP=0 | 28.52 | 28.52 | 1.817e-06 | 0 |
-| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | 144 | 296.5 | 152.4 | 152.4 |
-| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 66.07 | 66.07 | 4.304e-06 | 0 |
-| v3 | lsbuf_lh_isowell_tap_1 | A=1 | 129.1 | 129.1 | -1.173e-05 | 0 |
-| v3 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 129.1 | 129.1 | -1.173e-05 | 0 |
-| v3 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 144.1 | 144.1 | 5.346e-05 | 0 |
-| v3 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 176.1 | 176.1 | 1.376e-05 | 0 |
-| v3 | lsbuf_lh_isowell_tap_2 | A=1 | 144.1 | 144.1 | 5.346e-05 | 0 |
-| v3 | lsbuf_lh_isowell_tap_4 | A=1 | 176.1 | 176.1 | 1.376e-05 | 0 |
-| v3 | lsbuf_lh_isowell_4 | A=1 | 176.1 | 176.1 | 1.376e-05 | 0 |
-| v3 | isobufsrc_1 | A=1 SLEEP=1 | 20.83 | 20.83 | -6.12e-07 | 0 |
-| v3 | isobufsrc_2 | A=1 SLEEP=1 | 33.31 | 33.31 | -2.271e-06 | 0 |
-| v3 | isobufsrc_8 | A=1 SLEEP=1 | 134.3 | 134.3 | -2.455e-05 | 0 |
-| v3 | isobufsrc_16 | A=1 SLEEP=1 | 268.6 | 268.6 | 3.39e-05 | 0 |
-| v3 | inputiso0n_1 | A=1 SLEEP_B=1 | 32.5 | 32.5 | 9.085e-07 | 0 |
-| v3 | inputiso0p_1 | A=1 SLEEP=1 | 31.91 | 31.91 | 4.927e-06 | 0 |
-| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 31.86 | 31.86 | 4.901e-06 | 0 |
-| v3 | clkinvkapwr_1 | A=1 | 17.16 | 27.1 | 9.94 | 27.1 |
-| v3 | clkinvkapwr_4 | A=1 | 52.67 | 80.69 | 28.01 | 80.69 |
-| v3 | clkinvkapwr_8 | A=1 | 105.2 | 161.1 | 55.91 | 161.1 |
-| v3 | clkinvkapwr_16 | A=1 | 211.4 | 323.4 | 112 | 323.4 |
-| v3 | clkbufkapwr_1 | A=1 | 27.53 | 27.53 | -5.983e-06 | 27.53 |
-| v3 | clkbufkapwr_2 | A=1 | 31.16 | 28.22 | -2.937 | 28.22 |
-| v3 | clkbufkapwr_4 | A=1 | 50.81 | 40.6 | -10.22 | 40.6 |
-| v3 | clkbufkapwr_8 | A=1 | 98.06 | 76.21 | -21.85 | 76.21 |
-| v3 | clkbufkapwr_16 | A=1 | 196.1 | 152.4 | -43.7 | 152.4 |
-| v3 | decapkapwr_3 | always | 0 | 1.8e-38 | 1.8e-38 | 0 |
-| v3 | decapkapwr_4 | always | 0 | 1.8e-28 | 1.8e-28 | 0 |
-| v3 | decapkapwr_6 | always | 0 | 0 | 0 | 0 |
-| v3 | decapkapwr_8 | always | 0 | -3.6e-29 | -3.6e-29 | 0 |
-| v3 | decapkapwr_12 | always | 0 | -1.8e-30 | -1.8e-30 | 0 |
-| v3 | bleeder_1 | SHORT=1 | 8.283e+07 | 8.283e+07 | 1.761 | 0 |
-| v4 | clkinvkapwr_2 | A=0 | 27.58 | 12.33 | -15.25 | 12.33 |
-| v4 | isobufsrc_4 | A=0 SLEEP=1 | 41.69 | 41.69 | -3.652e-06 | 0 |
-| v4 | inputiso1p_1 | A=0 SLEEP=1 | 22.95 | 22.95 | 3.137e-06 | 0 |
-| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 60.18 | 300 | 239.8 | 239.8 |
-| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 60.98 | 60.98 | 3.73e-07 | 0 |
-| v4 | lsbuf_lh_isowell_tap_1 | A=0 | 120.3 | 120.3 | 2.432e-05 | 0 |
-| v4 | lsbuf_lh_hl_isowell_tap_1 | A=0 | 120.3 | 120.3 | 2.432e-05 | 0 |
-| v4 | lsbuf_lh_hl_isowell_tap_2 | A=0 | 131.9 | 131.9 | 5.161e-05 | 0 |
-| v4 | lsbuf_lh_hl_isowell_tap_4 | A=0 | 158.8 | 158.8 | 4.768e-05 | 0 |
-| v4 | lsbuf_lh_isowell_tap_2 | A=0 | 131.9 | 131.9 | 5.161e-05 | 0 |
-| v4 | lsbuf_lh_isowell_tap_4 | A=0 | 158.8 | 158.8 | 4.768e-05 | 0 |
-| v4 | lsbuf_lh_isowell_4 | A=0 | 158.8 | 158.8 | 4.768e-05 | 0 |
-| v4 | isobufsrc_1 | A=0 SLEEP=1 | 14.93 | 14.93 | 2.594e-06 | 0 |
-| v4 | isobufsrc_2 | A=0 SLEEP=1 | 20.3 | 20.3 | -3.483e-06 | 0 |
-| v4 | isobufsrc_8 | A=0 SLEEP=1 | 77.62 | 77.62 | -2.039e-05 | 0 |
-| v4 | isobufsrc_16 | A=0 SLEEP=1 | 152.6 | 152.6 | -0.000464 | 0 |
-| v4 | inputiso0n_1 | A=0 SLEEP_B=1 | 24.1 | 24.1 | 1.3e-06 | 0 |
-| v4 | inputiso0p_1 | A=0 SLEEP=1 | 27.67 | 27.67 | -2.942e-06 | 0 |
-| v4 | inputiso1n_1 | A=0 SLEEP_B=1 | 37.09 | 37.09 | 5.049e-06 | 0 |
-| v4 | clkinvkapwr_1 | A=0 | 17.16 | 7.218 | -9.94 | 7.218 |
-| v4 | clkinvkapwr_4 | A=0 | 52.67 | 24.66 | -28.01 | 24.66 |
-| v4 | clkinvkapwr_8 | A=0 | 105.2 | 49.31 | -55.91 | 49.31 |
-| v4 | clkinvkapwr_16 | A=0 | 211.4 | 99.35 | -112 | 99.35 |
-| v4 | clkbufkapwr_1 | A=0 | 27.53 | 27.53 | -1.932e-06 | 27.53 |
-| v4 | clkbufkapwr_2 | A=0 | 31.16 | 34.1 | 2.937 | 34.1 |
-| v4 | clkbufkapwr_4 | A=0 | 50.81 | 61.03 | 10.22 | 61.03 |
-| v4 | clkbufkapwr_8 | A=0 | 98.06 | 119.9 | 21.85 | 119.9 |
-| v4 | clkbufkapwr_16 | A=0 | 196.1 | 239.8 | 43.7 | 239.8 |
-| v4 | decapkapwr_3 | always | 0 | 1.8e-38 | 1.8e-38 | 0 |
-| v4 | decapkapwr_4 | always | 0 | 1.8e-28 | 1.8e-28 | 0 |
-| v4 | decapkapwr_6 | always | 0 | 0 | 0 | 0 |
-| v4 | decapkapwr_8 | always | 0 | -3.6e-29 | -3.6e-29 | 0 |
-| v4 | decapkapwr_12 | always | 0 | -1.8e-30 | -1.8e-30 | 0 |
-| v4 | bleeder_1 | SHORT=0 | 2.679 | 2.679 | 5.788e-08 | 0 |
-| v5 | clkinvkapwr_2 | A=1 | 27.58 | 42.84 | 15.25 | 42.84 |
-| v5 | isobufsrc_4 | A=1 SLEEP=0 | 144 | 144 | -1.645e-05 | 0 |
-| v5 | inputiso1p_1 | A=1 SLEEP=0 | 26.28 | 26.28 | 2.064e-06 | 0 |
-| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 71.34 | 311.2 | 239.8 | 239.8 |
-| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 71.13 | 71.13 | 4.836e-07 | 0 |
-| v5 | lsbuf_lh_isowell_tap_1 | A=1 | 129.1 | 129.1 | -1.173e-05 | 0 |
-| v5 | lsbuf_lh_hl_isowell_tap_1 | A=1 | 129.1 | 129.1 | -1.173e-05 | 0 |
-| v5 | lsbuf_lh_hl_isowell_tap_2 | A=1 | 144.1 | 144.1 | 5.346e-05 | 0 |
-| v5 | lsbuf_lh_hl_isowell_tap_4 | A=1 | 176.1 | 176.1 | 1.376e-05 | 0 |
-| v5 | lsbuf_lh_isowell_tap_2 | A=1 | 144.1 | 144.1 | 5.346e-05 | 0 |
-| v5 | lsbuf_lh_isowell_tap_4 | A=1 | 176.1 | 176.1 | 1.376e-05 | 0 |
-| v5 | lsbuf_lh_isowell_4 | A=1 | 176.1 | 176.1 | 1.376e-05 | 0 |
-| v5 | isobufsrc_1 | A=1 SLEEP=0 | 40.79 | 40.79 | 2.083e-07 | 0 |
-| v5 | isobufsrc_2 | A=1 SLEEP=0 | 72.81 | 72.81 | 7.613e-06 | 0 |
-| v5 | isobufsrc_8 | A=1 SLEEP=0 | 283 | 283 | 9.623e-06 | 0 |
-| v5 | isobufsrc_16 | A=1 SLEEP=0 | 566.1 | 566.1 | 1.925e-05 | 0 |
-| v5 | inputiso0n_1 | A=1 SLEEP_B=0 | 24.09 | 24.09 | 3.554e-06 | 0 |
-| v5 | inputiso0p_1 | A=1 SLEEP=0 | 39.68 | 39.68 | -4.744e-06 | 0 |
-| v5 | inputiso1n_1 | A=1 SLEEP_B=0 | 31.77 | 31.77 | 1.65e-06 | 0 |
-| v5 | clkinvkapwr_1 | A=1 | 17.16 | 27.1 | 9.94 | 27.1 |
-| v5 | clkinvkapwr_4 | A=1 | 52.67 | 80.69 | 28.01 | 80.69 |
-| v5 | clkinvkapwr_8 | A=1 | 105.2 | 161.1 | 55.91 | 161.1 |
-| v5 | clkinvkapwr_16 | A=1 | 211.4 | 323.4 | 112 | 323.4 |
-| v5 | clkbufkapwr_1 | A=1 | 27.53 | 27.53 | -5.983e-06 | 27.53 |
-| v5 | clkbufkapwr_2 | A=1 | 31.16 | 28.22 | -2.937 | 28.22 |
-| v5 | clkbufkapwr_4 | A=1 | 50.81 | 40.6 | -10.22 | 40.6 |
-| v5 | clkbufkapwr_8 | A=1 | 98.06 | 76.21 | -21.85 | 76.21 |
-| v5 | clkbufkapwr_16 | A=1 | 196.1 | 152.4 | -43.7 | 152.4 |
-| v5 | decapkapwr_3 | always | 0 | 1.8e-38 | 1.8e-38 | 0 |
-| v5 | decapkapwr_4 | always | 0 | 1.8e-28 | 1.8e-28 | 0 |
-| v5 | decapkapwr_6 | always | 0 | 0 | 0 | 0 |
-| v5 | decapkapwr_8 | always | 0 | -3.6e-29 | -3.6e-29 | 0 |
-| v5 | decapkapwr_12 | always | 0 | -1.8e-30 | -1.8e-30 | 0 |
-| v5 | bleeder_1 | SHORT=1 | 8.283e+07 | 8.283e+07 | 1.761 | 0 |

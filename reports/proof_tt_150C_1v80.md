@@ -1,8 +1,8 @@
 # Proof at tt_150C_1v80, model extrapolation
 
-Run: `utdrip proof, 2026-12-21 03:21 UTC`
+Run: `utdrip proof, 2026-12-21 13:22 UTC`
 
-OpenSTA reads the characterisation library and one rail view per supply pin, applies each vector of proof/hot_vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/hot_cells.v. The reference is a separate ngspice session for each cell, built by the proof from the same netlist and build/extracted with one source per pin, which solves every state the vectors walk the cell in, once with node 0 at ground and once at the supply level. A combinational cell is read at its plain operating point, a stored level after a held release. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views must meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
+OpenSTA reads the characterisation library, each library released here and one rail view per supply pin, applies each vector of proof/hot_vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/hot_cells.v. The reference is a separate ngspice session for each cell, built by the proof from the same netlist and build/extracted with one source per pin, which solves every state the vectors walk the cell in, once with node 0 at ground and once at the supply level. A combinational cell is read at its plain operating point, a stored level after a held release. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views, and report_power on the characterisation library and on each released library, must each meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
 
 | library | file |
 | --- | --- |
@@ -10,6 +10,7 @@ OpenSTA reads the characterisation library and one rail view per supply pin, app
 | VPWR | build/proof/tt_150C_1v80/view_VPWR.lib |
 | KAPWR | build/proof/tt_150C_1v80/view_KAPWR.lib |
 | LOWLVPWR | build/proof/tt_150C_1v80/view_LOWLVPWR.lib |
+| written named | build/lib/tt_150C_1v80/utdrip_lpflow_tt_150C_1v80.lib |
 
 ## Reference
 
@@ -74,32 +75,87 @@ The largest difference between the device bulk currents and I(VPB) was 3.66e-19 
 
 ## Unmodified library against the reference
 
-report_power on the combined characterisation library as written, held to the same instance bound. It covers every cell whose supply pins are all primary_power, because OpenSTA keeps all their groups (inputiso1p_1, inputisolatch_1, isobufsrc_4 and lsbuf_lh_isowell_tap_1). It can't cover clkinvkapwr_2 and isobufsrckapwr_16, whose backup_power groups OpenSTA drops, so those are held through the rail views alone.
+report_power on the combined characterisation library as written, which holds every cell characterised here, released or not, held to the same instance bound.
 
 | vector | instance | state | report_power | reference | error | allowed | verdict |
 | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
+| v0 | clkinvkapwr_2 | A=0 | 146.5 | 146.5 | 1.753e-06 | 7.326 | pass |
 | v0 | isobufsrc_4 | A=0 SLEEP=0 | 1435 | 1435 | -0.0001163 | 71.77 | pass |
 | v0 | inputiso1p_1 | A=1 SLEEP=1 | 315.8 | 315.8 | -4.159e-05 | 15.79 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 5913 | 5913 | -0.0008427 | 295.6 | pass |
 | v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 1408 | 1408 | -0.0001859 | 70.42 | pass |
 | v0 | lsbuf_lh_isowell_tap_1 | A=0 | 1671 | 1671 | -0.0004198 | 83.54 | pass |
+| v1 | clkinvkapwr_2 | A=1 | 1030 | 1030 | -0.0005359 | 51.48 | pass |
 | v1 | isobufsrc_4 | A=0 SLEEP=1 | 696 | 696 | -9.94e-06 | 34.8 | pass |
 | v1 | inputiso1p_1 | A=1 SLEEP=0 | 347.5 | 347.5 | -4.892e-05 | 17.38 | pass |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 7015 | 7015 | -0.0004199 | 350.8 | pass |
 | v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 1026 | 1026 | -0.000528 | 51.32 | pass |
 | v1 | lsbuf_lh_isowell_tap_1 | A=1 | 1976 | 1976 | -0.0001559 | 98.79 | pass |
+| v2 | clkinvkapwr_2 | A=0 | 146.5 | 146.5 | 1.753e-06 | 7.326 | pass |
 | v2 | isobufsrc_4 | A=1 SLEEP=0 | 1580 | 1580 | 0.0003493 | 79.01 | pass |
 | v2 | inputiso1p_1 | A=0 SLEEP=1 | 370.7 | 370.7 | -1.793e-05 | 18.53 | pass |
+| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 6652 | 6652 | -0.0001478 | 332.6 | pass |
 | v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1442 | 1442 | -0.0002021 | 72.08 | pass |
 | v2 | lsbuf_lh_isowell_tap_1 | A=0 | 1671 | 1671 | -0.0004198 | 83.54 | pass |
+| v3 | clkinvkapwr_2 | A=1 | 1030 | 1030 | -0.0005359 | 51.48 | pass |
 | v3 | isobufsrc_4 | A=1 SLEEP=1 | 1798 | 1798 | -1.999e-06 | 89.92 | pass |
 | v3 | inputiso1p_1 | A=0 SLEEP=0 | 571.8 | 571.8 | -6.394e-05 | 28.59 | pass |
+| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | 3983 | 3983 | 0.0003262 | 199.2 | pass |
 | v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 1007 | 1007 | -0.0002873 | 50.33 | pass |
 | v3 | lsbuf_lh_isowell_tap_1 | A=1 | 1976 | 1976 | -0.0001559 | 98.79 | pass |
+| v4 | clkinvkapwr_2 | A=0 | 146.5 | 146.5 | 1.753e-06 | 7.326 | pass |
 | v4 | isobufsrc_4 | A=0 SLEEP=1 | 696 | 696 | -9.94e-06 | 34.8 | pass |
 | v4 | inputiso1p_1 | A=0 SLEEP=1 | 370.7 | 370.7 | -1.793e-05 | 18.53 | pass |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 7015 | 7015 | -0.0004199 | 350.8 | pass |
 | v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1408 | 1408 | -0.0001402 | 70.41 | pass |
 | v4 | lsbuf_lh_isowell_tap_1 | A=0 | 1671 | 1671 | -0.0004198 | 83.54 | pass |
+| v5 | clkinvkapwr_2 | A=1 | 1030 | 1030 | -0.0005359 | 51.48 | pass |
 | v5 | isobufsrc_4 | A=1 SLEEP=0 | 1580 | 1580 | 0.0003493 | 79.01 | pass |
 | v5 | inputiso1p_1 | A=1 SLEEP=0 | 347.5 | 347.5 | -4.892e-05 | 17.38 | pass |
+| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 6652 | 6652 | -0.0001478 | 332.6 | pass |
+| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 1148 | 1148 | 0.0001739 | 57.41 | pass |
+| v5 | lsbuf_lh_isowell_tap_1 | A=1 | 1976 | 1976 | -0.0001559 | 98.79 | pass |
+
+## Written libraries against the reference
+
+report_power on each library released at this corner, read as written with the same case analysis, on the proof netlist less the instances of cells the library does not hold, held to the same instance bound (build/lib/tt_150C_1v80/utdrip_lpflow_tt_150C_1v80.lib).
+
+| vector | instance | state | report_power | reference | error | allowed | verdict |
+| --- | --- | --- | ---: | ---: | ---: | ---: | --- |
+| v0 | clkinvkapwr_2 | A=0 | 146.5 | 146.5 | 1.753e-06 | 7.326 | pass |
+| v0 | isobufsrc_4 | A=0 SLEEP=0 | 1435 | 1435 | -0.0001163 | 71.77 | pass |
+| v0 | inputiso1p_1 | A=1 SLEEP=1 | 315.8 | 315.8 | -4.159e-05 | 15.79 | pass |
+| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 5913 | 5913 | -0.0008427 | 295.6 | pass |
+| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 1408 | 1408 | -0.0001859 | 70.42 | pass |
+| v0 | lsbuf_lh_isowell_tap_1 | A=0 | 1671 | 1671 | -0.0004198 | 83.54 | pass |
+| v1 | clkinvkapwr_2 | A=1 | 1030 | 1030 | -0.0005359 | 51.48 | pass |
+| v1 | isobufsrc_4 | A=0 SLEEP=1 | 696 | 696 | -9.94e-06 | 34.8 | pass |
+| v1 | inputiso1p_1 | A=1 SLEEP=0 | 347.5 | 347.5 | -4.892e-05 | 17.38 | pass |
+| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 7015 | 7015 | -0.0004199 | 350.8 | pass |
+| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 1026 | 1026 | -0.000528 | 51.32 | pass |
+| v1 | lsbuf_lh_isowell_tap_1 | A=1 | 1976 | 1976 | -0.0001559 | 98.79 | pass |
+| v2 | clkinvkapwr_2 | A=0 | 146.5 | 146.5 | 1.753e-06 | 7.326 | pass |
+| v2 | isobufsrc_4 | A=1 SLEEP=0 | 1580 | 1580 | 0.0003493 | 79.01 | pass |
+| v2 | inputiso1p_1 | A=0 SLEEP=1 | 370.7 | 370.7 | -1.793e-05 | 18.53 | pass |
+| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 6652 | 6652 | -0.0001478 | 332.6 | pass |
+| v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1442 | 1442 | -0.0002021 | 72.08 | pass |
+| v2 | lsbuf_lh_isowell_tap_1 | A=0 | 1671 | 1671 | -0.0004198 | 83.54 | pass |
+| v3 | clkinvkapwr_2 | A=1 | 1030 | 1030 | -0.0005359 | 51.48 | pass |
+| v3 | isobufsrc_4 | A=1 SLEEP=1 | 1798 | 1798 | -1.999e-06 | 89.92 | pass |
+| v3 | inputiso1p_1 | A=0 SLEEP=0 | 571.8 | 571.8 | -6.394e-05 | 28.59 | pass |
+| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | 3983 | 3983 | 0.0003262 | 199.2 | pass |
+| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 1007 | 1007 | -0.0002873 | 50.33 | pass |
+| v3 | lsbuf_lh_isowell_tap_1 | A=1 | 1976 | 1976 | -0.0001559 | 98.79 | pass |
+| v4 | clkinvkapwr_2 | A=0 | 146.5 | 146.5 | 1.753e-06 | 7.326 | pass |
+| v4 | isobufsrc_4 | A=0 SLEEP=1 | 696 | 696 | -9.94e-06 | 34.8 | pass |
+| v4 | inputiso1p_1 | A=0 SLEEP=1 | 370.7 | 370.7 | -1.793e-05 | 18.53 | pass |
+| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 7015 | 7015 | -0.0004199 | 350.8 | pass |
+| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1408 | 1408 | -0.0001402 | 70.41 | pass |
+| v4 | lsbuf_lh_isowell_tap_1 | A=0 | 1671 | 1671 | -0.0004198 | 83.54 | pass |
+| v5 | clkinvkapwr_2 | A=1 | 1030 | 1030 | -0.0005359 | 51.48 | pass |
+| v5 | isobufsrc_4 | A=1 SLEEP=0 | 1580 | 1580 | 0.0003493 | 79.01 | pass |
+| v5 | inputiso1p_1 | A=1 SLEEP=0 | 347.5 | 347.5 | -4.892e-05 | 17.38 | pass |
+| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 6652 | 6652 | -0.0001478 | 332.6 | pass |
 | v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 1148 | 1148 | 0.0001739 | 57.41 | pass |
 | v5 | lsbuf_lh_isowell_tap_1 | A=1 | 1976 | 1976 | -0.0001559 | 98.79 | pass |
 
@@ -332,7 +388,8 @@ report_power on the combined characterisation library as written, held to the sa
 ## Worst cases
 
 - Instance: v1 clkinvkapwr_2 (A=1) total against the reference: STA 1030 pW, SPICE 1030 pW, error -0.0005359 pW against 51.48 pW.
-- Unmodified library: v1 inputisolatch_1 (D=0 SLEEP_B=0 Q=1) unmodified against the reference: STA 1026 pW, SPICE 1026 pW, error -0.000528 pW against 51.32 pW.
+- Unmodified library: v1 clkinvkapwr_2 (A=1) unmodified against the reference: STA 1030 pW, SPICE 1030 pW, error -0.0005359 pW against 51.48 pW.
+- Written library: v1 clkinvkapwr_2 (A=1) written against the reference: STA 1030 pW, SPICE 1030 pW, error -0.0005359 pW against 51.48 pW.
 - View against the reference: v1 clkinvkapwr_2 (A=1) KAPWR against the reference: STA 1030 pW, SPICE 1030 pW, error -0.0005359 pW against 51.48 pW.
 - View against the states' booking: v1 clkinvkapwr_2 (A=1) KAPWR against the states' booking: STA 1030 pW, SPICE 1030 pW, error -0.000536 pW against 51.48 pW.
 
@@ -341,53 +398,3 @@ report_power on the combined characterisation library as written, held to the sa
 States whose reference total is under 1 pW, where the instance bound is the floor and the rail views carry the proof.
 
 - none
-
-## What report_power leaves out
-
-report_power on the combined characterisation library, unmodified, against the reference total. It holds the same cell groups as the written libraries, and every proof instance, released or not. OpenSTA counts only leakage groups on primary_power pins, so the share booked to a backup_power pin (KAPWR) is dropped, and a cell with no counted group is given its cell_leakage_power.
-
-| cell | groups report_power counts | report_power | reference | dropped share |
-| --- | --- | ---: | ---: | ---: |
-| lpflow_clkinvkapwr_2 | none, so cell_leakage_power (588.1) in every state | 588.1 | 146.5 to 1030 | 146.5 to 1030 |
-| lpflow_isobufsrckapwr_16 | 4 on VPWR | 696 to 1798 | 3983 to 7015 | 2403 to 5217 |
-
-Each state walked, over every cell:
-
-| vector | instance | state | report_power | reference | reference − report_power | dropped share |
-| --- | --- | --- | ---: | ---: | ---: | ---: |
-| v0 | clkinvkapwr_2 | A=0 | 588.1 | 146.5 | -441.6 | 146.5 |
-| v0 | isobufsrc_4 | A=0 SLEEP=0 | 1435 | 1435 | 0.0001163 | 0 |
-| v0 | inputiso1p_1 | A=1 SLEEP=1 | 315.8 | 315.8 | 4.159e-05 | 0 |
-| v0 | isobufsrckapwr_16 | A=0 SLEEP=1 | 696 | 5913 | 5217 | 5217 |
-| v0 | inputisolatch_1 | D=0 SLEEP_B=0 Q=0 | 1408 | 1408 | 0.0001859 | 0 |
-| v0 | lsbuf_lh_isowell_tap_1 | A=0 | 1671 | 1671 | 0.0004198 | 0 |
-| v1 | clkinvkapwr_2 | A=1 | 588.1 | 1030 | 441.6 | 1030 |
-| v1 | isobufsrc_4 | A=0 SLEEP=1 | 696 | 696 | 9.94e-06 | 0 |
-| v1 | inputiso1p_1 | A=1 SLEEP=0 | 347.5 | 347.5 | 4.892e-05 | 0 |
-| v1 | isobufsrckapwr_16 | A=1 SLEEP=1 | 1798 | 7015 | 5217 | 5217 |
-| v1 | inputisolatch_1 | D=0 SLEEP_B=0 Q=1 | 1026 | 1026 | 0.000528 | 0 |
-| v1 | lsbuf_lh_isowell_tap_1 | A=1 | 1976 | 1976 | 0.0001559 | 0 |
-| v2 | clkinvkapwr_2 | A=0 | 588.1 | 146.5 | -441.6 | 146.5 |
-| v2 | isobufsrc_4 | A=1 SLEEP=0 | 1580 | 1580 | -0.0003493 | 0 |
-| v2 | inputiso1p_1 | A=0 SLEEP=1 | 370.7 | 370.7 | 1.793e-05 | 0 |
-| v2 | isobufsrckapwr_16 | A=0 SLEEP=0 | 1435 | 6652 | 5217 | 5217 |
-| v2 | inputisolatch_1 | D=1 SLEEP_B=0 Q=0 | 1442 | 1442 | 0.0002021 | 0 |
-| v2 | lsbuf_lh_isowell_tap_1 | A=0 | 1671 | 1671 | 0.0004198 | 0 |
-| v3 | clkinvkapwr_2 | A=1 | 588.1 | 1030 | 441.6 | 1030 |
-| v3 | isobufsrc_4 | A=1 SLEEP=1 | 1798 | 1798 | 1.999e-06 | 0 |
-| v3 | inputiso1p_1 | A=0 SLEEP=0 | 571.8 | 571.8 | 6.394e-05 | 0 |
-| v3 | isobufsrckapwr_16 | A=1 SLEEP=0 | 1580 | 3983 | 2403 | 2403 |
-| v3 | inputisolatch_1 | D=1 SLEEP_B=0 Q=1 | 1007 | 1007 | 0.0002873 | 0 |
-| v3 | lsbuf_lh_isowell_tap_1 | A=1 | 1976 | 1976 | 0.0001559 | 0 |
-| v4 | clkinvkapwr_2 | A=0 | 588.1 | 146.5 | -441.6 | 146.5 |
-| v4 | isobufsrc_4 | A=0 SLEEP=1 | 696 | 696 | 9.94e-06 | 0 |
-| v4 | inputiso1p_1 | A=0 SLEEP=1 | 370.7 | 370.7 | 1.793e-05 | 0 |
-| v4 | isobufsrckapwr_16 | A=1 SLEEP=1 | 1798 | 7015 | 5217 | 5217 |
-| v4 | inputisolatch_1 | D=0 SLEEP_B=1 Q=0 | 1408 | 1408 | 0.0001402 | 0 |
-| v4 | lsbuf_lh_isowell_tap_1 | A=0 | 1671 | 1671 | 0.0004198 | 0 |
-| v5 | clkinvkapwr_2 | A=1 | 588.1 | 1030 | 441.6 | 1030 |
-| v5 | isobufsrc_4 | A=1 SLEEP=0 | 1580 | 1580 | -0.0003493 | 0 |
-| v5 | inputiso1p_1 | A=1 SLEEP=0 | 347.5 | 347.5 | 4.892e-05 | 0 |
-| v5 | isobufsrckapwr_16 | A=0 SLEEP=0 | 1435 | 6652 | 5217 | 5217 |
-| v5 | inputisolatch_1 | D=1 SLEEP_B=1 Q=1 | 1148 | 1148 | -0.0001739 | 0 |
-| v5 | lsbuf_lh_isowell_tap_1 | A=1 | 1976 | 1976 | 0.0001559 | 0 |

@@ -1,6 +1,6 @@
 # Temperature study
 
-Run: `utdrip temperature -j 6, 2026-12-21 03:22 UTC`
+Run: `utdrip temperature -j 2, 2026-12-21 13:10 UTC`
 
 Every figure above 125 C is a model extrapolation, because the models are used there past the highest temperature they are trusted at.
 
@@ -14,7 +14,7 @@ This run took the study sample alone. CI runs the studies on the sample of utdri
 | ss 1.60 V | ss_n40C_1v60.spice | 1.6 | 1e-18 | 0.0001 | 1e-06 | 1e-19 |
 | ff 1.95 V | ff_100C_1v95.spice | 1.95 | 1e-18 | 0.0001 | 1e-06 | 1e-19 |
 
-Every session runs one ngspice thread with itl1 = 500 and itl2 = 500, or itl2 = 10000 in a cell with a stored level. The 59 sessions of 30 cell sweeps took 204.3 s wall.
+Every session runs one ngspice thread with itl1 = 500 and itl2 = 500, or itl2 = 10000 in a cell with a stored level. The 59 sessions of 30 cell sweeps took 337.3 s wall.
 
 ## Activation energy and the 150 C ratio
 

@@ -1,6 +1,6 @@
 # Solver settings
 
-We choose gmin per corner as the lowest candidate at which every state of every cell passes its screen (the screen rule). Each corner below also lists the candidates at which every observation converged, which is the plan's rule, and what that rule would take. reltol, vntol and abstol are the loosest values whose booked state figures move by less than 0.5% when each is tightened tenfold at ss_n40C_1v60 and ss_n40C_1v28, each observation compared on its own, and abstol is held three decades below the smallest resolved pin current. A current that moves by no more than the screening floor (1e-21 A) counts as unmoved. `make study` fails when utdrip.toml holds any setting other than the chosen one.
+We choose gmin per corner as the lowest candidate at which every state of every cell passes its screen (the screen rule). Each corner below also lists the candidates at which every observation converged, which is the plan's rule, and what that rule would take. reltol, vntol and abstol are the loosest values whose booked state figures move by less than 0.5% when each is tightened tenfold at ss_n40C_1v60 and ss_n40C_1v28, each observation compared on its own, and abstol is held three decades below the smallest resolved pin current. A current that moves by no more than the screening floor (1e-21 A) counts as unmoved. `make study` fails when utdrip.toml holds any setting looser (larger) than the chosen one, on whatever cells the run took; a tighter one stands.
 
 The chosen settings apply to every cell in every stage. This run took the study sample alone. CI runs the studies on the sample of utdrip.toml (10 of 34 cells): lpflow_clkinvkapwr_2, lpflow_isobufsrc_4, lpflow_inputiso1p_1, lpflow_isobufsrckapwr_16, lpflow_inputisolatch_1, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_isobufsrc_1, lpflow_clkbufkapwr_1, lpflow_bleeder_1. `make all` runs them on every cell. A corner takes the cells of the libraries characterised there, less the cells it leaves out.
 

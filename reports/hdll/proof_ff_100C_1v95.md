@@ -1,8 +1,8 @@
 # Proof at ff_100C_1v95
 
-Run: `utdrip proof, 2026-12-21 03:28 UTC`
+Run: `utdrip proof, 2026-12-21 13:31 UTC`
 
-OpenSTA reads the characterisation library and one rail view per supply pin, applies each vector of proof/hdll_vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/hdll_cells.v. The reference is a separate ngspice session for each cell, built by the proof from the same netlist and build/extracted with one source per pin, which solves every state the vectors walk the cell in, once with node 0 at ground and once at the supply level. A combinational cell is read at its plain operating point, a stored level after a held release. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views must meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
+OpenSTA reads the characterisation library, each library released here and one rail view per supply pin, applies each vector of proof/hdll_vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/hdll_cells.v. The reference is a separate ngspice session for each cell, built by the proof from the same netlist and build/extracted with one source per pin, which solves every state the vectors walk the cell in, once with node 0 at ground and once at the supply level. A combinational cell is read at its plain operating point, a stored level after a held release. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views, and report_power on the characterisation library and on each released library, must each meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
 
 | library | file |
 | --- | --- |
@@ -72,7 +72,7 @@ The largest difference between the device bulk currents and I(VPB) was 1.71e-19 
 
 ## Unmodified library against the reference
 
-report_power on the combined characterisation library as written, held to the same instance bound. It covers every cell whose supply pins are all primary_power, because OpenSTA keeps all their groups (inputiso0n_1, inputiso0p_1, inputiso1n_1, inputiso1p_1, isobufsrc_1, isobufsrc_16, isobufsrc_2, isobufsrc_4 and isobufsrc_8). Every cell here is covered.
+report_power on the combined characterisation library as written, which holds every cell characterised here, released or not, held to the same instance bound.
 
 | vector | instance | state | report_power | reference | error | allowed | verdict |
 | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
@@ -112,6 +112,10 @@ report_power on the combined characterisation library as written, held to the sa
 | v3 | inputiso0n_1 | A=1 SLEEP_B=1 | 119.7 | 119.7 | -3.136e-05 | 5.986 | pass |
 | v3 | inputiso0p_1 | A=1 SLEEP=1 | 89.45 | 89.45 | 2.546e-06 | 4.472 | pass |
 | v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 115.4 | 115.4 | -1.19e-05 | 5.768 | pass |
+
+## Written libraries against the reference
+
+No library is released at this corner, so none is read.
 
 ## Rail views against the reference
 
@@ -207,46 +211,3 @@ report_power on the combined characterisation library as written, held to the sa
 States whose reference total is under 1 pW, where the instance bound is the floor and the rail views carry the proof.
 
 - none
-
-## What report_power leaves out
-
-report_power on the combined characterisation library, unmodified, against the reference total. It holds the same cell groups as the written libraries, and every proof instance, released or not. OpenSTA counts only leakage groups on primary_power pins, so the share booked to a backup_power pin (KAPWR) is dropped, and a cell with no counted group is given its cell_leakage_power.
-
-| vector | instance | state | report_power | reference | reference − report_power | dropped share |
-| --- | --- | --- | ---: | ---: | ---: | ---: |
-| v0 | inputiso1p_1 | A=0 SLEEP=0 | 117.1 | 117.1 | 4.839e-05 | 0 |
-| v0 | isobufsrc_4 | A=1 SLEEP=1 | 59.73 | 59.73 | 2.475e-06 | 0 |
-| v0 | isobufsrc_1 | A=0 SLEEP=0 | 66.96 | 66.96 | 8.683e-06 | 0 |
-| v0 | isobufsrc_2 | A=0 SLEEP=0 | 76.67 | 76.67 | 2.704e-06 | 0 |
-| v0 | isobufsrc_8 | A=0 SLEEP=0 | 235.9 | 235.9 | 6.87e-05 | 0 |
-| v0 | isobufsrc_16 | A=0 SLEEP=0 | 467.4 | 467.4 | -8.452e-05 | 0 |
-| v0 | inputiso0n_1 | A=0 SLEEP_B=0 | 22.7 | 22.7 | -5.006e-07 | 0 |
-| v0 | inputiso0p_1 | A=0 SLEEP=0 | 108.8 | 108.8 | 8.665e-06 | 0 |
-| v0 | inputiso1n_1 | A=0 SLEEP_B=0 | 152.3 | 152.3 | 2.967e-05 | 0 |
-| v1 | inputiso1p_1 | A=0 SLEEP=1 | 93.36 | 93.36 | 7.161e-06 | 0 |
-| v1 | isobufsrc_4 | A=1 SLEEP=0 | 625 | 625 | -2.737e-05 | 0 |
-| v1 | isobufsrc_1 | A=0 SLEEP=1 | 60.83 | 60.83 | 2.527e-06 | 0 |
-| v1 | isobufsrc_2 | A=0 SLEEP=1 | 66.48 | 66.48 | 3.156e-06 | 0 |
-| v1 | isobufsrc_8 | A=0 SLEEP=1 | 205.6 | 205.6 | 5.669e-05 | 0 |
-| v1 | isobufsrc_16 | A=0 SLEEP=1 | 410.1 | 410.1 | -9.241e-06 | 0 |
-| v1 | inputiso0n_1 | A=0 SLEEP_B=1 | 67.75 | 67.75 | 1.014e-05 | 0 |
-| v1 | inputiso0p_1 | A=0 SLEEP=1 | 44.18 | 44.18 | -3.818e-07 | 0 |
-| v1 | inputiso1n_1 | A=0 SLEEP_B=1 | 139.4 | 139.4 | 3.181e-06 | 0 |
-| v2 | inputiso1p_1 | A=1 SLEEP=0 | 100.8 | 100.8 | 2.644e-05 | 0 |
-| v2 | isobufsrc_4 | A=0 SLEEP=1 | 105.4 | 105.4 | 4.005e-05 | 0 |
-| v2 | isobufsrc_1 | A=1 SLEEP=0 | 174.8 | 174.8 | -3.976e-05 | 0 |
-| v2 | isobufsrc_2 | A=1 SLEEP=0 | 327.7 | 327.7 | 3.678e-05 | 0 |
-| v2 | isobufsrc_8 | A=1 SLEEP=0 | 1244 | 1244 | -7.987e-05 | 0 |
-| v2 | isobufsrc_16 | A=1 SLEEP=0 | 2488 | 2488 | -0.0002923 | 0 |
-| v2 | inputiso0n_1 | A=1 SLEEP_B=0 | 58.04 | 58.04 | 6.266e-06 | 0 |
-| v2 | inputiso0p_1 | A=1 SLEEP=0 | 171.6 | 171.6 | -1.445e-05 | 0 |
-| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 143.7 | 143.7 | 2.374e-05 | 0 |
-| v3 | inputiso1p_1 | A=1 SLEEP=1 | 92.15 | 92.15 | -2.313e-06 | 0 |
-| v3 | isobufsrc_4 | A=0 SLEEP=0 | 127.4 | 127.4 | -4.43e-05 | 0 |
-| v3 | isobufsrc_1 | A=1 SLEEP=1 | 34.71 | 34.71 | -3.442e-06 | 0 |
-| v3 | isobufsrc_2 | A=1 SLEEP=1 | 47.43 | 47.43 | -1.292e-06 | 0 |
-| v3 | isobufsrc_8 | A=1 SLEEP=1 | 124.4 | 124.4 | -1.286e-05 | 0 |
-| v3 | isobufsrc_16 | A=1 SLEEP=1 | 248.8 | 248.8 | -2.573e-05 | 0 |
-| v3 | inputiso0n_1 | A=1 SLEEP_B=1 | 119.7 | 119.7 | 3.136e-05 | 0 |
-| v3 | inputiso0p_1 | A=1 SLEEP=1 | 89.45 | 89.45 | -2.546e-06 | 0 |
-| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 115.4 | 115.4 | 1.19e-05 | 0 |

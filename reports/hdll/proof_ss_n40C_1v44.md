@@ -1,8 +1,8 @@
 # Proof at ss_n40C_1v44
 
-Run: `utdrip proof, 2026-12-21 03:28 UTC`
+Run: `utdrip proof, 2026-12-21 13:31 UTC`
 
-OpenSTA reads the characterisation library and one rail view per supply pin, applies each vector of proof/hdll_vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/hdll_cells.v. The reference is a separate ngspice session for each cell, built by the proof from the same netlist and build/extracted with one source per pin, which solves every state the vectors walk the cell in, once with node 0 at ground and once at the supply level. A combinational cell is read at its plain operating point, a stored level after a held release. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views must meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
+OpenSTA reads the characterisation library, each library released here and one rail view per supply pin, applies each vector of proof/hdll_vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/hdll_cells.v. The reference is a separate ngspice session for each cell, built by the proof from the same netlist and build/extracted with one source per pin, which solves every state the vectors walk the cell in, once with node 0 at ground and once at the supply level. A combinational cell is read at its plain operating point, a stored level after a held release. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views, and report_power on the characterisation library and on each released library, must each meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
 
 | library | file |
 | --- | --- |
@@ -75,7 +75,7 @@ Every reading of the two agreed to the last printed digit.
 
 ## Unmodified library against the reference
 
-report_power on the combined characterisation library as written, held to the same instance bound. It covers every cell whose supply pins are all primary_power, because OpenSTA keeps all their groups (inputiso1n_1, inputiso1p_1, isobufsrc_1, isobufsrc_16, isobufsrc_4 and isobufsrc_8). Every cell here is covered.
+report_power on the combined characterisation library as written, which holds every cell characterised here, released or not, held to the same instance bound.
 
 | vector | instance | state | report_power | reference | error | allowed | verdict |
 | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
@@ -103,6 +103,10 @@ report_power on the combined characterisation library as written, held to the sa
 | v3 | isobufsrc_8 | A=1 SLEEP=1 | 0.1016 | 0.1016 | -4.51e-08 | 1 | pass |
 | v3 | isobufsrc_16 | A=1 SLEEP=1 | 0.2032 | 0.2032 | 1.679e-08 | 1 | pass |
 | v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 0.1556 | 0.1556 | 2.122e-08 | 1 | pass |
+
+## Written libraries against the reference
+
+No library is released at this corner, so none is read.
 
 ## Rail views against the reference
 
@@ -197,34 +201,3 @@ States whose reference total is under 1 pW, where the instance bound is the floo
 - isobufsrc_8 A=0 SLEEP=1: 0.0814 pW
 - isobufsrc_8 A=1 SLEEP=0: 0.02137 pW
 - isobufsrc_8 A=1 SLEEP=1: 0.1016 pW
-
-## What report_power leaves out
-
-report_power on the combined characterisation library, unmodified, against the reference total. It holds the same cell groups as the written libraries, and every proof instance, released or not. OpenSTA counts only leakage groups on primary_power pins, so the share booked to a backup_power pin (KAPWR) is dropped, and a cell with no counted group is given its cell_leakage_power.
-
-| vector | instance | state | report_power | reference | reference − report_power | dropped share |
-| --- | --- | --- | ---: | ---: | ---: | ---: |
-| v0 | inputiso1p_1 | A=0 SLEEP=0 | 0.01016 | 0.01016 | 4.067e-09 | 0 |
-| v0 | isobufsrc_4 | A=1 SLEEP=1 | 0.01026 | 0.01026 | 1.083e-06 | 0 |
-| v0 | isobufsrc_1 | A=0 SLEEP=0 | 0.01016 | 0.01016 | 4.327e-09 | 0 |
-| v0 | isobufsrc_8 | A=0 SLEEP=0 | 0.0003418 | 0.0003542 | 1.242e-05 | 0 |
-| v0 | isobufsrc_16 | A=0 SLEEP=0 | 0.0006591 | 0.0006318 | -2.731e-05 | 0 |
-| v0 | inputiso1n_1 | A=0 SLEEP_B=0 | 0.1555 | 0.1555 | 5.109e-09 | 0 |
-| v1 | inputiso1p_1 | A=0 SLEEP=1 | 0.0002109 | 0.0002109 | 3.377e-08 | 0 |
-| v1 | isobufsrc_4 | A=1 SLEEP=0 | 0.01068 | 0.01068 | -1.849e-09 | 0 |
-| v1 | isobufsrc_1 | A=0 SLEEP=1 | 0.01016 | 0.01016 | -2.124e-07 | 0 |
-| v1 | isobufsrc_8 | A=0 SLEEP=1 | 0.08139 | 0.0814 | 1.155e-05 | 0 |
-| v1 | isobufsrc_16 | A=0 SLEEP=1 | 0.1628 | 0.1628 | 1.179e-08 | 0 |
-| v1 | inputiso1n_1 | A=0 SLEEP_B=1 | 0.1656 | 0.1656 | -1.394e-08 | 0 |
-| v2 | inputiso1p_1 | A=1 SLEEP=0 | 0.1555 | 0.1555 | 8.313e-10 | 0 |
-| v2 | isobufsrc_4 | A=0 SLEEP=1 | 0.0407 | 0.04069 | -1.843e-06 | 0 |
-| v2 | isobufsrc_1 | A=1 SLEEP=0 | 0.1555 | 0.1555 | 1.841e-09 | 0 |
-| v2 | isobufsrc_8 | A=1 SLEEP=0 | 0.02137 | 0.02137 | 4.184e-09 | 0 |
-| v2 | isobufsrc_16 | A=1 SLEEP=0 | 0.04273 | 0.04273 | 1.017e-09 | 0 |
-| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 0.1555 | 0.1555 | -1.086e-09 | 0 |
-| v3 | inputiso1p_1 | A=1 SLEEP=1 | 0.1555 | 0.1555 | -5.363e-09 | 0 |
-| v3 | isobufsrc_4 | A=0 SLEEP=0 | 0.0407 | 0.0407 | 4.616e-09 | 0 |
-| v3 | isobufsrc_1 | A=1 SLEEP=1 | 0.1554 | 0.1554 | 1.817e-07 | 0 |
-| v3 | isobufsrc_8 | A=1 SLEEP=1 | 0.1016 | 0.1016 | 4.51e-08 | 0 |
-| v3 | isobufsrc_16 | A=1 SLEEP=1 | 0.2032 | 0.2032 | -1.679e-08 | 0 |
-| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 0.1556 | 0.1556 | -2.122e-08 | 0 |

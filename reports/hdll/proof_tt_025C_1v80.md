@@ -1,8 +1,8 @@
 # Proof at tt_025C_1v80
 
-Run: `utdrip proof, 2026-12-21 03:28 UTC`
+Run: `utdrip proof, 2026-12-21 13:31 UTC`
 
-OpenSTA reads the characterisation library and one rail view per supply pin, applies each vector of proof/hdll_vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/hdll_cells.v. The reference is a separate ngspice session for each cell, built by the proof from the same netlist and build/extracted with one source per pin, which solves every state the vectors walk the cell in, once with node 0 at ground and once at the supply level. A combinational cell is read at its plain operating point, a stored level after a held release. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views must meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
+OpenSTA reads the characterisation library, each library released here and one rail view per supply pin, applies each vector of proof/hdll_vectors.csv with set_case_analysis, and reports the leakage of every instance of proof/hdll_cells.v. The reference is a separate ngspice session for each cell, built by the proof from the same netlist and build/extracted with one source per pin, which solves every state the vectors walk the cell in, once with node 0 at ground and once at the supply level. A combinational cell is read at its plain operating point, a stored level after a held release. It takes the instance total from the ground side (VGND and VNB), reads each supply from its own source and splits VPB among the supplies by the saved bulk currents of the p-channel devices in it. The sum of the views, and report_power on the characterisation library and on each released library, must each meet max(5% of SPICE, 1 pW) against the reference total. Each view must meet max(5%, 1 fW) against the reference's reading of its rail, and max(5%, 0.01 fW) against the power the states run booked to its pin, or max(5%, 1 fW) where that share is a gmin upper bound. Powers are in pW.
 
 | library | file |
 | --- | --- |
@@ -72,7 +72,7 @@ The largest difference between the device bulk currents and I(VPB) was 1.86e-21 
 
 ## Unmodified library against the reference
 
-report_power on the combined characterisation library as written, held to the same instance bound. It covers every cell whose supply pins are all primary_power, because OpenSTA keeps all their groups (inputiso0n_1, inputiso0p_1, inputiso1n_1, inputiso1p_1, isobufsrc_1, isobufsrc_16, isobufsrc_2, isobufsrc_4 and isobufsrc_8). Every cell here is covered.
+report_power on the combined characterisation library as written, which holds every cell characterised here, released or not, held to the same instance bound.
 
 | vector | instance | state | report_power | reference | error | allowed | verdict |
 | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
@@ -112,6 +112,10 @@ report_power on the combined characterisation library as written, held to the sa
 | v3 | inputiso0n_1 | A=1 SLEEP_B=1 | 6.684 | 6.684 | -3.714e-07 | 1 | pass |
 | v3 | inputiso0p_1 | A=1 SLEEP=1 | 3.89 | 3.89 | 2.731e-07 | 1 | pass |
 | v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 3.537 | 3.537 | -1.129e-06 | 1 | pass |
+
+## Written libraries against the reference
+
+No library is released at this corner, so none is read.
 
 ## Rail views against the reference
 
@@ -216,46 +220,3 @@ States whose reference total is under 1 pW, where the instance bound is the floo
 - isobufsrc_1 A=0 SLEEP=1: 0.6488 pW
 - isobufsrc_4 A=1 SLEEP=1: 0.696 pW
 - isobufsrc_8 A=0 SLEEP=0: 0.6096 pW
-
-## What report_power leaves out
-
-report_power on the combined characterisation library, unmodified, against the reference total. It holds the same cell groups as the written libraries, and every proof instance, released or not. OpenSTA counts only leakage groups on primary_power pins, so the share booked to a backup_power pin (KAPWR) is dropped, and a cell with no counted group is given its cell_leakage_power.
-
-| vector | instance | state | report_power | reference | reference − report_power | dropped share |
-| --- | --- | --- | ---: | ---: | ---: | ---: |
-| v0 | inputiso1p_1 | A=0 SLEEP=0 | 0.7042 | 0.7042 | 2.985e-08 | 0 |
-| v0 | isobufsrc_4 | A=1 SLEEP=1 | 0.696 | 0.696 | 1.297e-06 | 0 |
-| v0 | isobufsrc_1 | A=0 SLEEP=0 | 0.6498 | 0.6498 | 2.455e-08 | 0 |
-| v0 | isobufsrc_2 | A=0 SLEEP=0 | 1.243 | 1.243 | -4.835e-07 | 0 |
-| v0 | isobufsrc_8 | A=0 SLEEP=0 | 0.6096 | 0.6096 | 1.052e-05 | 0 |
-| v0 | isobufsrc_16 | A=0 SLEEP=0 | 1.218 | 1.218 | -3.286e-05 | 0 |
-| v0 | inputiso0n_1 | A=0 SLEEP_B=0 | 0.6002 | 0.6002 | 2.703e-07 | 0 |
-| v0 | inputiso0p_1 | A=0 SLEEP=0 | 0.6919 | 0.6919 | 1.546e-07 | 0 |
-| v0 | inputiso1n_1 | A=0 SLEEP_B=0 | 3.5 | 3.5 | -2.135e-07 | 0 |
-| v1 | inputiso1p_1 | A=0 SLEEP=1 | 0.2972 | 0.2972 | 9.05e-07 | 0 |
-| v1 | isobufsrc_4 | A=1 SLEEP=0 | 2.229 | 2.229 | -5.951e-08 | 0 |
-| v1 | isobufsrc_1 | A=0 SLEEP=1 | 0.6488 | 0.6488 | 1.466e-09 | 0 |
-| v1 | isobufsrc_2 | A=0 SLEEP=1 | 1.241 | 1.241 | -3.387e-07 | 0 |
-| v1 | isobufsrc_8 | A=0 SLEEP=1 | 5.15 | 5.15 | -2.456e-05 | 0 |
-| v1 | isobufsrc_16 | A=0 SLEEP=1 | 10.3 | 10.3 | -0.0002337 | 0 |
-| v1 | inputiso0n_1 | A=0 SLEEP_B=1 | 0.6502 | 0.6502 | -2.112e-09 | 0 |
-| v1 | inputiso0p_1 | A=0 SLEEP=1 | 3.84 | 3.84 | -6.932e-07 | 0 |
-| v1 | inputiso1n_1 | A=0 SLEEP_B=1 | 3.944 | 3.944 | 5.528e-07 | 0 |
-| v2 | inputiso1p_1 | A=1 SLEEP=0 | 3.445 | 3.445 | 6.887e-08 | 0 |
-| v2 | isobufsrc_4 | A=0 SLEEP=1 | 2.576 | 2.576 | 1.994e-06 | 0 |
-| v2 | isobufsrc_1 | A=1 SLEEP=0 | 3.649 | 3.649 | -2.449e-07 | 0 |
-| v2 | isobufsrc_2 | A=1 SLEEP=0 | 4.057 | 4.057 | -1.937e-07 | 0 |
-| v2 | isobufsrc_8 | A=1 SLEEP=0 | 4.455 | 4.455 | -4.73e-07 | 0 |
-| v2 | isobufsrc_16 | A=1 SLEEP=0 | 8.91 | 8.91 | 1.465e-07 | 0 |
-| v2 | inputiso0n_1 | A=1 SLEEP_B=0 | 0.6371 | 0.6371 | -1.838e-08 | 0 |
-| v2 | inputiso0p_1 | A=1 SLEEP=0 | 6.739 | 6.739 | 9.484e-08 | 0 |
-| v2 | inputiso1n_1 | A=1 SLEEP_B=0 | 3.5 | 3.5 | 4.806e-07 | 0 |
-| v3 | inputiso1p_1 | A=1 SLEEP=1 | 3.445 | 3.445 | -1.635e-07 | 0 |
-| v3 | isobufsrc_4 | A=0 SLEEP=0 | 2.579 | 2.579 | 3.607e-07 | 0 |
-| v3 | isobufsrc_1 | A=1 SLEEP=1 | 3.266 | 3.266 | 6.165e-07 | 0 |
-| v3 | isobufsrc_2 | A=1 SLEEP=1 | 3.292 | 3.292 | 2.078e-06 | 0 |
-| v3 | isobufsrc_8 | A=1 SLEEP=1 | 5.936 | 5.936 | 4.898e-07 | 0 |
-| v3 | isobufsrc_16 | A=1 SLEEP=1 | 11.87 | 11.87 | 9.396e-07 | 0 |
-| v3 | inputiso0n_1 | A=1 SLEEP_B=1 | 6.684 | 6.684 | 3.714e-07 | 0 |
-| v3 | inputiso0p_1 | A=1 SLEEP=1 | 3.89 | 3.89 | -2.731e-07 | 0 |
-| v3 | inputiso1n_1 | A=1 SLEEP_B=1 | 3.537 | 3.537 | 1.129e-06 | 0 |

@@ -1,6 +1,6 @@
 # Temperature study
 
-Run: `utdrip temperature -j 6, 2026-12-21 03:27 UTC`
+Run: `utdrip temperature -j 2, 2026-12-21 13:30 UTC`
 
 Every figure above 125 C is a model extrapolation, because the models are used there past the highest temperature they are trusted at.
 
@@ -14,7 +14,7 @@ This run took the study sample alone. CI runs the studies on the sample of utdri
 | ss 1.44 V | ss_n40C_1v44.spice | 1.44 | 1e-18 | 0.0001 | 1e-06 | 1e-19 |
 | ff 1.95 V | ff_100C_1v95.spice | 1.95 | 1e-18 | 0.0001 | 1e-06 | 1e-19 |
 
-Every session runs one ngspice thread with itl1 = 500 and itl2 = 500, or itl2 = 10000 in a cell with a stored level. The 34 sessions of 9 cell sweeps took 17.1 s wall.
+Every session runs one ngspice thread with itl1 = 500 and itl2 = 500, or itl2 = 10000 in a cell with a stored level. The 34 sessions of 9 cell sweeps took 27.0 s wall.
 
 ## Activation energy and the 150 C ratio
 
