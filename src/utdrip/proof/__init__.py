@@ -89,24 +89,13 @@ def prove(config, corner, folder, workers=2):
         cell = config.cell(case.instance.cell)
         reason = "" if reading.passed else f"SPICE reference failed: {reading.reason}"
         shares = {pin: figures[pin][key] for pin in view_pins(config, corner)}
-        totals.append(Check(corner.name, case.vector, case.instance.name, case.label, "total",
-                            sum(shares.values()), reading.total,
-                            allowed(reading.total if reading.passed else 0.0,
-                                    limits["instance_pct"], limits["instance_floor_W"]), reason,
-                            "reference"))
-        totals.append(Check(corner.name, case.vector, case.instance.name, case.label,
-                            bounds.UNMODIFIED, figures["unsplit"][key], reading.total,
-                            allowed(reading.total if reading.passed else 0.0,
-                                    limits["instance_pct"], limits["instance_floor_W"]),
-                            reason, "reference"))
-        for library, found in released.items():
-            if case.instance.name in found.instances:
-                totals.append(Check(corner.name, case.vector, case.instance.name, case.label,
-                                    bounds.WRITTEN, figures[f"written_{library}"][key],
-                                    reading.total,
-                                    allowed(reading.total if reading.passed else 0.0,
-                                            limits["instance_pct"], limits["instance_floor_W"]),
-                                    reason, "reference"))
+        bound = allowed(reading.total if reading.passed else 0.0, limits["instance_pct"],
+                        limits["instance_floor_W"])
+        read = [("total", sum(shares.values())), (bounds.UNMODIFIED, figures["unsplit"][key])]
+        read += [(bounds.WRITTEN, figures[f"written_{library}"][key])
+                 for library, found in released.items() if case.instance.name in found.instances]
+        totals += [Check(corner.name, case.vector, case.instance.name, case.label, view, value,
+                         reading.total, bound, reason, "reference") for view, value in read]
         row = booked.get((cell.name, key_of(case.values)))
         for pin, value in shares.items():
             spice_value = reading.power.get(pin, 0.0) if reading.passed else float("nan")
