@@ -50,6 +50,12 @@ def report_power(library, folder, name):
                      VECTORS, INSTANCES)
 
 
+def report_power_written(found, folder, name):
+    """report_power of a written library on the instances of its own cells."""
+    return sta.parse(sta.run(found.path, found.netlist, "lpflow_two", found.vectors,
+                             folder / name, name), VECTORS, found.instances)
+
+
 def view_file(library, folder, pin):
     path = folder / f"view_{pin}.lib"
     path.write_text(views.build_view(library.read_text(), pin, LEGAL))
@@ -124,8 +130,7 @@ def test_written_library_gives_each_state_its_total(case_config, tmp_path):
     for library, found in written_designs(case_config, case_config.corner(CORNER), TWO,
                                           TWO_VECTORS, netlist, tmp_path / "proof",
                                           root).items():
-        figures |= sta.parse(sta.run(found.path, found.netlist, "lpflow_two", found.vectors,
-                                     tmp_path / "sta", library), VECTORS, found.instances)
+        figures |= report_power_written(found, tmp_path, library)
     vectors = design.read_vectors(netlist, case_config, TWO_VECTORS)
     for case in design.cases(netlist, vectors, case_config):
         label = " ".join(f"{pin}={bit}" for pin, bit in case.values.items())
@@ -313,9 +318,7 @@ def test_written_reading_takes_the_instances_of_its_own_cells(tmp_path):
     kept = design.read_netlist(found["named"].netlist)
     assert [instance.name for instance in kept.instances] == ["clkinvkapwr_2"]
     assert "isobufsrc_4_SLEEP" not in found["named"].vectors.read_text()
-    figures = sta.parse(sta.run(found["named"].path, found["named"].netlist, "lpflow_two",
-                                found["named"].vectors, tmp_path / "sta", "named"),
-                        VECTORS, found["named"].instances)
+    figures = report_power_written(found["named"], tmp_path, "named")
     assert sorted(figures) == [(vector, "clkinvkapwr_2") for vector in VECTORS]
 
 

@@ -62,23 +62,19 @@ def prove(config, corner, folder, workers=2):
                                folder)
     vector_values = {vector: {case.instance.name: case.values for case in walked
                               if case.vector == vector} for vector in vectors}
+    # {name: (library, netlist, vectors, instances)}
+    runs = {name: (path, netlist_path, vectors_path, names) for name, path in libraries.items()}
+    runs |= {f"written_{library}": (found.path, found.netlist, found.vectors, found.instances)
+             for library, found in released.items()}
     with ThreadPoolExecutor(max_workers=2) as pool:
         spice_job = pool.submit(reference_figures, config, corner, group, vector_values,
                                 BUILD / "run" / "proof" / corner.name, workers)
-        sta_jobs = {name: pool.submit(sta.run, path, netlist_path, proof_design.module,
-                                      vectors_path, folder / "sta" / name, name)
-                    for name, path in libraries.items()}
-        written_jobs = {library: pool.submit(sta.run, found.path, found.netlist,
-                                             proof_design.module, found.vectors,
-                                             folder / "sta" / f"written_{library}",
-                                             f"written_{library}")
-                        for library, found in released.items()}
+        sta_jobs = {name: pool.submit(sta.run, path, net, proof_design.module, vec,
+                                      folder / "sta" / name, name)
+                    for name, (path, net, vec, _) in runs.items()}
         readings, agreements = spice_job.result()
-        figures = {name: sta.parse(job.result(), list(vectors), names)
+        figures = {name: sta.parse(job.result(), list(vectors), runs[name][3])
                    for name, job in sta_jobs.items()}
-        for library, job in written_jobs.items():
-            figures[f"written_{library}"] = sta.parse(job.result(), list(vectors),
-                                                      released[library].instances)
 
     limits = config.proof
     booked = states_booking(corner)
